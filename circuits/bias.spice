@@ -18,7 +18,7 @@
 *   over process and temperature. The sub-sampling pump's transconductance, which sets the
 *   loop bandwidth, is such an nmos; the loop filter resistor is rppd as well, so gm*R, and with
 *   it the loop gain, holds. Measured: gm of the ib_ss load diode times RS = 2.03 / 2.00 / 2.05
-*   at typ / slow / fast (benches/bias_dc.sp, gmr_ss). The price: the currents themselves rise
+*   at typ / slow / fast (benches/bias/bias_dc.sp, gmr_ss). The price: the currents themselves rise
 *   with temperature (mobility falls): at tt alone they are -11 % at 0 C and +34 % at 100 C
 *   against 27 C (dev run, not a bench); in the locked corners the resistor corner offsets part
 *   of it (slow = ss/wcs/100 C is the high end, +11 %).
@@ -39,7 +39,7 @@
 *   ib_buf output, 100 uA OUT of this block INTO the pin (two npn13G2 diodes in parallel).
 *   ib_fll output, 50 uA OUT of this block INTO the pin (nmos diode).
 *   Compliance: each output is a plain pmos drain; ib_div at typ gives 48.9 / 48.3 / 47.4 /
-*   46.7 / 45.5 uA at a pin voltage of 0.4 / 0.6 / 0.8 / 0.9 / 1.0 V (benches/bias_dc.sp,
+*   46.7 / 45.5 uA at a pin voltage of 0.4 / 0.6 / 0.8 / 0.9 / 1.0 V (benches/bias/bias_dc.sp,
 *   ib_div_at_*). At slow (vdd 1.14 V) it holds to 0.9 V (53.1 uA) and falls to 48.6 uA at
 *   1.0 V. Keep the load below 0.9 V.
 *
@@ -51,7 +51,7 @@
 *
 * Sizes and the reason for each (gm/ID and ID/W from doc/tables/gmid_*.txt, made by
 * scripts/tables.sh from benches/devices/*.sp, which run L up to 0.5 um; the L = 1 um
-* figures below are operating points of benches/bias_dc.sp at typ)
+* figures below are operating points of benches/bias/bias_dc.sp at typ)
 *   MPB, MPA, outputs: finger W 7 um, L 1 um, 1.75 uA/um (the L 0.5 um table gives gm/ID 12
 *     at that density; at L 1 um |VGS| is about 0.5 V and the saturation voltage near 0.2 V);
 *     I0 = 4 fingers, 50 uA = 8, 100 uA = 16, all fingers equal, so the ratios are counts.
@@ -72,7 +72,7 @@
 *   for ng > 1 they are left 0 and the kit subcircuit computes them.
 *   No wire loads are estimated: every node here is DC (vbp carries 1.9 pF on purpose).
 *
-* Figures (schematic; benches/bias_dc.sp and benches/bias_pd.sp, scripts/sim at each corner)
+* Figures (schematic; benches/bias/bias_dc.sp and benches/bias/bias_pd.sp, scripts/sim at each corner)
 *                        typ (1.2 V)   slow (1.14 V)   fast (1.26 V)
 *   ib_ss  uA            48.8          55.7            51.4
 *   ib_vco uA            47.6          54.7            49.9

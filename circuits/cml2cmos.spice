@@ -15,10 +15,10 @@
 * Sizes: inverters P/N = 2/1 (equal trip points, so the DC-coupled stages after the second
 *   self-biased stage switch near the middle of the swing), L = 0.13 um for speed.
 *   Stage-1 N 2 um / P 4 um: the most gain per input capacitance found in the runs below.
-* MEASURED (benches/cml2cmos_char.sp and build/sim/tspc/explore/c2c3.sp): see the figures block at the
+* MEASURED (benches/cml2cmos/cml2cmos_char.sp and build/sim/tspc/explore/c2c3.sp): see the figures block at the
 *   end of this header; the block does NOT reach 8 GHz at any corner (notes/tspc-cml2cmos-gain.md).
 * Figures (schematic; typ / slow / fast; run folders build/sim/fll/<bench>-typ, -slow, -fast):
-*   benches/cml2cmos_char.sp (differential sine, vddh-0.2 V DC, 0.4 V peak-to-peak per side, 50 ohm;
+*   benches/cml2cmos/cml2cmos_char.sp (differential sine, vddh-0.2 V DC, 0.4 V peak-to-peak per side, 50 ohm;
 *   out loaded by tspc16); out swings rail to rail (below 0.1 vdd and above 0.9 vdd) at:
 *     typ  2-5 GHz (duty 46 / 48 / 49 / 42 % at 2 / 3 / 4 / 5 GHz); at 6 GHz out reaches only
 *          0.46 V, at 7 and 8 GHz about 0.05 V
@@ -29,9 +29,9 @@
 *     278 uA at 8 GHz (not switching); slow 211 / 266 uA at 2 / 3 GHz, 149 uA at 8 GHz;
 *     fast 366 / 459 / 551 / 630 / 692 / 719 / 708 uA at 2 ... 8 GHz
 *   input capacitance of inp at 8 GHz (AC): 9.8 / 9.1 / 10.8 fF
-*   highest frequency at which cml2cmos + tspc16 divide by 16 (benches/tspc_range.sp): 5 / 3 / 7 GHz
-*   en = 0 (benches/tspc_stage.sp): 5.5 / 10.4 / 15.6 nA from vdd, out static at 0 (below 1 uV)
-*   running current at 4 GHz in benches/tspc_stage.sp: 410 / 226 (out not switching) / 554 uA
+*   highest frequency at which cml2cmos + tspc16 divide by 16 (benches/tspc2/tspc_range.sp): 5 / 3 / 7 GHz
+*   en = 0 (benches/tspc2/tspc_stage.sp): 5.5 / 10.4 / 15.6 nA from vdd, out static at 0 (below 1 uV)
+*   running current at 4 GHz in benches/tspc2/tspc_stage.sp: 410 / 226 (out not switching) / 554 uA
 .subckt cml2cmos vdd vss inp inn en out
 * chain a (inp)
 * wire: 10 um of Metal5 from the input pin to the capacitor, 0.09 fF/um (setRC.tcl), guessed length

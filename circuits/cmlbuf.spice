@@ -6,7 +6,7 @@
 *   about 43 x. Non-inverting: outp follows inp. In the macro the I instance drives ck0 (outp) and
 *   ck180 (outn), the Q instance ck90 and ck270. Its job is to isolate the divider from the lane
 *   loads (30 fF each) and from their mismatch, and to sharpen the edges.
-*   Levels at typ (benches/div_op.sp, build/sim/div/op-typ): outputs 2.33 V DC, common emitter
+*   Levels at typ (benches/div2/div_op.sp, build/sim/div/op-typ): outputs 2.33 V DC, common emitter
 *   node 1.45 V, tail emitter 0.068 V, ib 0.87 V.
 *
 * Ports (in the order of the blocks page)
@@ -21,7 +21,7 @@
 *         diodes in parallel take half each; the pin sits at 0.87 V typ (0.82 slow, 0.90 fast).
 *
 * Sizes and the reason for each (npn13G2 table doc/tables/npn13g2.txt; rppd values from
-* benches/div_res.sp at typ, build/sim/div/res-typ)
+* benches/div2/div_res.sp at typ, build/sim/div/res-typ)
 *   Tail current 2.0 mA at typ: with 164 Ohm loads it gives about 0.33 V single-ended, 0.66 V
 *     differential peak-to-peak of DC swing; the output time constant, 164 Ohm x (30 fF of load
 *     + about 10 fF of collector and wire), is 6.6 ps, a 24 GHz corner, three times the 8 GHz
@@ -42,7 +42,7 @@
 *
 * Figures (schematic). Benches, run with scripts/sim at each corner: benches/div.sp (16 GHz input,
 * both instances into 30 fF each; build/sim/div/div-typ, div-slow, div-fast) and
-* benches/div_op.sp (operating point; build/sim/div/op-*):
+* benches/div2/div_op.sp (operating point; build/sim/div/op-*):
 *                                      typ          slow         fast
 *   vddh current, each instance, mA    2.08         2.16         2.31     (div.sp, i_bufi_ma)
 *   output ck0-ck180, diff. pk-pk, V   0.76         0.85         0.78     (div.sp, sw_ck_v)
@@ -50,7 +50,7 @@
 *   ib pin voltage, V                  0.87         0.82         0.90     (div_op.sp)
 *   quadrature error / duty cycle: see circuits/div2.spice (measured at these outputs)
 *   div2 + both cmlbuf from vddh, mW   21.2         20.1         25.0     (div.sp, p_div_mw)
-*   the sweep of benches/div_range.sp (build/sim/div/range-*) reads 0.76 / 0.84 / 0.78 V
+*   the sweep of benches/div2/div_range.sp (build/sim/div/range-*) reads 0.76 / 0.84 / 0.78 V
 *   differential pk-pk at 15-17 GHz input with 0.45 V peak a side.
 * Mismatch: see circuits/div2.spice and notes/div-mismatch-quadrature.md (cmlbuf carries about
 * half of the quadrature error in the one seed split by block). Not run: supply ripple; noise.

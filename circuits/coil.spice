@@ -10,7 +10,7 @@
 * meant); shunt C with a small series R from tp to ct and from tn to ct; a small C across tp-tn.
 * Ideal L, R and C stand here only because they model a drawn coil (the kit has no inductor model).
 *
-* Values (differential, tp to tn with ct grounded, measured by benches/vco_coil.sp at typ,
+* Values (differential, tp to tn with ct grounded, measured by benches/vco/vco_coil.sp at typ,
 * run build/sim/vco/coil-typ):
 *   L halves 2 x 200 pH  -> L_diff = 400 pH (effective 415 pH at 16 GHz, the shunt C lifts it)
 *   R halves 2 x 1.75 ohm -> R_diff = 3.5 ohm series (3.79 ohm effective at 16 GHz with the C branches)

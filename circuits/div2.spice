@@ -16,7 +16,7 @@
 *   and Q while ckn is high: Q lags I by 90 degrees of the output.
 *   Bias: ib into the diode xqr (Nx=1) over rppd 2.38 kOhm; both tails mirror it, about 45 x
 *   (degeneration 0.11 V on the diode's resistor, 0.065 V on each tail's).
-*   Levels at typ (benches/div_op.sp, build/sim/div/op-typ): outputs 2.30 V DC, latch emitter
+*   Levels at typ (benches/div2/div_op.sp, build/sim/div/op-typ): outputs 2.30 V DC, latch emitter
 *   nodes 1.45 V, vcm 1.44 V, tail collectors 0.56 V, tail emitters 0.066 V, ib 0.86 V. The
 *   tail transistor's base-collector junction is forward-biased by about 0.3 V (three levels
 *   stacked under 2.5 V); it still works as a current source at every corner (figures below).
@@ -27,7 +27,7 @@
 *   inp, inn  in: the tank tp/tn, DC 2.5 V (the coil's centre tap), 0.45-0.8 V peak a side,
 *         15.6-16.4 GHz; AC-coupled inside, so the DC level does not matter. Load on the tank:
 *         about 24 fF a side (cin_ls_ff of benches/div.sp, large-signal estimate; small-signal at
-*         the balanced point in cin_div_ff of benches/div_op.sp), nearly all capacitive.
+*         the balanced point in cin_div_ff of benches/div2/div_op.sp), nearly all capacitive.
 *   ip, in  out: I phase, CML, DC 2.30 V typ (2.17 slow, 2.42 fast), about 0.47 V single-ended
 *         peak-to-peak at 16 GHz input; drives the I cmlbuf, one cml2cmos (about 40 fF coupling
 *         capacitor and an inverter gate a side) and 6.8 fF of wire (in the macro).
@@ -36,7 +36,7 @@
 *         diode over 2.38 kOhm: the pin sits at 0.86 V typ (0.80 slow, 0.89 fast).
 *
 * Sizes and the reason for each (npn13G2 table doc/tables/npn13g2.txt, made by scripts/tables.sh;
-* rppd and cap_cmim values from benches/div_res.sp at typ, build/sim/div/res-typ)
+* rppd and cap_cmim values from benches/div2/div_res.sp at typ, build/sim/div/res-typ)
 *   Tail current 2.1 mA a latch at typ (45 x the 47 uA of ib_div): the track and the hold pair
 *     each carry the whole tail when switched, 2.1 mA on one Nx=1 emitter, near the table's peak
 *     fT (415 GHz at 2.47 mA a single emitter; 413 GHz at 1.95 mA). More current would pass the
@@ -65,9 +65,9 @@
 * Figures (schematic). Benches, run with scripts/sim at each corner:
 *   benches/div.sp       16 GHz, 0.5 V peak a side, loads as in the macro; run folders
 *                        build/sim/div/div-typ, div-slow, div-fast
-*   benches/div_range.sp input frequency sweep at 0.45 and 0.8 V peak a side, self-oscillation;
+*   benches/div2/div_range.sp input frequency sweep at 0.45 and 0.8 V peak a side, self-oscillation;
 *                        build/sim/div/range-typ, range-slow, range-fast
-*   benches/div_op.sp    operating point, small-signal input capacitance; build/sim/div/op-*
+*   benches/div2/div_op.sp    operating point, small-signal input capacitance; build/sim/div/op-*
 *                                      typ          slow         fast
 *   vddh current of div2, mA           4.34         4.13         4.90     (div.sp, i_div2_ma)
 *   I output ip-in, diff. pk-pk, V     0.95         0.91         1.00     (div.sp, sw_i_v)

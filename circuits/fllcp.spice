@@ -42,18 +42,18 @@
 * Sizes
 *   Mirrors at L = 0.5 um for output resistance; xmp1 10u/0.5u keeps its current within 13 % down to
 *   0.19 V of headroom (vctl 0.95 V at the slow corner's 1.14 V): operating-point runs of the mirror
-*   alone (build/sim/pfd op1, typ and slow) and benches/fllcp_dc.sp. Ratio 3.5/5 of 50 uA gives about
+*   alone (build/sim/pfd op1, typ and slow) and benches/fllcp/fllcp_dc.sp. Ratio 3.5/5 of 50 uA gives about
 *   32 uA. Switch sizes keep the drop under 60 mV at 32 uA. Hold legs: 1.7 kohm rppd plus the switch,
 *   giving about 0.9 kohm at vctl; 3 uA then moves vctl by under 3.1 mV at every corner.
 *   Device tables in doc/tables were not used; sizes come from the runs named here.
 *
-* Measured (typ / slow / fast), benches/fllcp_dc.sp, fllcp_hold.sp, pfd_sweep.sp
+* Measured (typ / slow / fast), benches/fllcp/fllcp_dc.sp, fllcp_hold.sp, pfd_sweep.sp
 *   source current (up static) at vctl 0.25 / 0.60 / 0.95 V: typ 32.6 / 32.4 / 30.2 uA,
 *     slow 31.0 / 30.7 / 26.8 uA, fast 35.3 / 35.0 / 33.1 uA
 *   sink current (dn static) at vctl 0.25 / 0.60 / 0.95 V: typ 29.1 / 33.5 / 34.1 uA,
 *     slow 28.8 / 32.5 / 32.9 uA, fast 29.7 / 34.9 / 36.1 uA
 *   dead zone (net advance at which the charge per comparison crosses 1 fC, ref leading / fb leading):
-*     typ 261 / 260 ps, slow 363 / 367 ps, fast 185 / 186 ps (benches/pfd_sweep.sp, schematic, run
+*     typ 261 / 260 ps, slow 363 / 367 ps, fast 185 / 186 ps (benches/pfd/pfd_sweep.sp, schematic, run
 *     folders build/sim/fll/pfd_sweep-typ, -slow, -fast; linear interpolation between sweep points:
 *     typ between 250 and 275 ps, slow between 350 and 500 ps, fast between 175 and 200 ps). Charge
 *     within +-150 ps of zero under 0.002 fC at every corner. Pump current from the charge slope
@@ -65,7 +65,7 @@
 *     pump off (en = 0) 0.23 / 1.05 / 0.71 nA
 *   supply current from vdd (ib not included): idle 32.6 / 31.3 / 34.8 uA, sourcing 65 / 62 / 70 uA,
 *     hold 332 / 281 / 389 uA (the divider), off 1 / 2 / 3 nA
-*   en = 0 with the pfd's ref running (benches/pfd_off.sp, run folders build/sim/fll/pfd_off-typ,
+*   en = 0 with the pfd's ref running (benches/pfd/pfd_off.sp, run folders build/sim/fll/pfd_off-typ,
 *     -slow, -fast): supply 0.9-1.05 / 1.9-2.6 / 2.7-3.2 nA (leakage; the 50 uA into ib still flows
 *     to vss through the diode, set by the bias block), current into vctl -0.12..0.23 /
 *     -0.09..1.05 / -0.05..0.71 nA over vctl 0.25-0.95 V: vctl is left alone

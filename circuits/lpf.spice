@@ -15,7 +15,7 @@
 *     R1 = g / (wc C1),
 *     phase margin of the continuous loop = atan(g) - atan(1 / g).
 *   Numbers (typ, schematic):
-*     Kpd  = 3.4e-5 A/rad: benches/sspd_gain.sp with the real pulser, run build/sim/sspd/gain-typ
+*     Kpd  = 3.4e-5 A/rad: benches/sspd/sspd_gain.sp with the real pulser, run build/sim/sspd/gain-typ
 *            (slope 3.45 uA of mean current per ps of tank timing at vctl 0.6 V; held difference
 *            0.184 V peak, pump pulse Tp 418 ps of the 2 ns reference period).
 *     Kvco = 2 pi x 555 MHz/V: oscillator bench (benches/osc.sp) at typ, the slope of band 7 between

@@ -27,10 +27,10 @@
 *
 * Loads (from the sspd sizes, gate width only, not simulated separately): trk and trkb each
 * drive 14 um of sg13_lv gate (2 x 2 um nmos + 2 x 5 um pmos), pls and plsb 6 um each, plus
-* the wire. benches/pulser_timing.sp loads each with 20 fF and refo with 15 fF; the sspd
+* the wire. benches/pulser/pulser_timing.sp loads each with 20 fF and refo with 15 fF; the sspd
 * benches load them with the sspd itself plus 8.5 fF of wire each.
 *
-* Measured (benches/pulser_timing.sp, run folders build/sim/sspd/pulser_timing-{typ,slow,fast};
+* Measured (benches/pulser/pulser_timing.sp, run folders build/sim/sspd/pulser_timing-{typ,slow,fast};
 * times from the ref pin's mid-rail crossing; typ / slow / fast):
 *   ref rise -> trk fall        157 / 212 / 117 ps
 *   trk low (hold)              986 / 981 / 992 ps
@@ -40,10 +40,10 @@
 *   trkb - trk skew, falling    4.6 / 6.8 / 5.4 ps; rising edge of trk 25 / 33 / 17 ps
 *   plsb - pls skew             0.2 / 0.8 / -1.4 ps (rise), -12 / -16 / -8 ps (fall)
 *   ref rise -> refo rise       143 / 194 / 109 ps
-*   supply current              239 / 219 / 264 uA (benches/sspd_ripple.sp, real sspd load)
+*   supply current              239 / 219 / 264 uA (benches/sspd/sspd_ripple.sp, real sspd load)
 * Tp sets the detector gain (Kpd is proportional to Tp / Tref); its corner spread is +20 % / -16 %.
 * Sizes: kit cells picked for the delays above (measured, not from tables); the RC delay line
-* was sized by running benches/pulser_timing.sp (l = 21, 18, 17 um tried).
+* was sized by running benches/pulser/pulser_timing.sp (l = 21, 18, 17 um tried).
 * Not modelled: wire capacitance on the nets inside this cell.
 .subckt pulser vdd vss ref en trk trkb pls plsb refo
 * receiver

@@ -4,7 +4,7 @@
 * Ports: vdd (1.2 V), vss (ground), ref (in, 1.2 V CMOS, 500 MHz, from the pulser's refo),
 *   clk125 (out, 1.2 V CMOS, ref / 4 = 125 MHz, changes on every second rising ref edge).
 * No bias current pin.
-* Measured (benches/tspc_refdiv4.sp, schematic, run folders build/sim/fll/tspc_refdiv4-typ, -slow,
+* Measured (benches/tspc2/tspc_refdiv4.sp, schematic, run folders build/sim/fll/tspc_refdiv4-typ, -slow,
 *   -fast): ref is a 500 MHz PULSE with 50 ps edges behind 50 ohm into the pulser, whose refo clocks
 *   this block and a kit flip-flop clock pin (the pfd's ref input); clk125 drives 20 fF. typ / slow / fast:
 *   divide ratio over 6 clk125 periods 4.000 / 4.000 / 4.000 (divides by 4 at every corner)
@@ -12,7 +12,7 @@
 *     49.2 / 49.6 %
 *   delay, refo rising to clk125 rising (vdd/2): 406 / 568 / 296 ps; from the ref pin 542 / 752 / 400 ps
 *   supply current 21.9 / 20.5 / 23.6 uA
-*   benches/tspc_stage.sp (refo stood in by a kit sg13g2_inv_2, 40 ps edges): ratio 4 at typ, 22.0 uA.
+*   benches/tspc2/tspc_stage.sp (refo stood in by a kit sg13g2_inv_2, 40 ps edges): ratio 4 at typ, 22.0 uA.
 .subckt refdiv4 vdd vss ref clk125
 x1 vdd vss ref vdd q1 qb1 tspc2
 x2 vdd vss qb1 vdd q2 qb2 tspc2

@@ -33,14 +33,14 @@
 *     dec_dn = 1  iff that comparison had the fb edge first;
 *     both 0      if the two edges were closer than the resolution (both captures 0), or the two
 *                 capture flops were caught one old, one new at edge k.
-*     both 1      never (exclusive by the combine gates; both-counts 0 in benches/retime_dec.sp at
+*     both 1      never (exclusive by the combine gates; both-counts 0 in benches/retime/retime_dec.sp at
 *                 every corner).
 *   Latency: exactly one clk125 cycle from the sampling edge k to the output; from the comparison
 *   itself 1 to 2 clk125 cycles (8-16 ns). The benches here let clk125 rise 250 ps after the ref
 *   edge; with that, the comparison of the coincident ref edge completes after edge k, so edge k holds
 *   the comparison of the ref edge 2 ns earlier. The real reference divide-by-4 puts clk125's rising
 *   edge 406 / 568 / 296 ps (typ / slow / fast) after the refo edge that also clocks the pfd
-*   (benches/tspc_refdiv4.sp), while the coincident comparison completes about 390 / 540 / 290 ps
+*   (benches/tspc2/tspc_refdiv4.sp), while the coincident comparison completes about 390 / 540 / 290 ps
 *   after refo (pfd ref-to-up plus capture clock-to-Q, fb not lagging; the slow and fast capture
 *   clock-to-Q are the typ 136 ps scaled by the pfd's own delay, an estimate) plus any lag of fb: so edge k
 *   races the coincident comparison at every corner. The result is still one of the two latest
@@ -57,7 +57,7 @@
 * Ports (vdd 1.2 V +-5 %, CMOS)
 *   up, dn   in   from pfd; each drives one capture flop's clock (its clock inverter, switch and keeper
 *                 gates) and the other flop's D switch: 10.1 fF each (charge on a rising edge / vdd,
-*                 benches/retime_cin.sp, typ; 9.9 slow, 10.3 fast)
+*                 benches/retime/retime_cin.sp, typ; 9.9 slow, 10.3 fast)
 *   clk      in   clk125 from the reference divide-by-4; the clock inverter and the switches of four
 *                 flops: 8.3 fF (typ; 8.0 slow, 8.7 fast)
 *   dec_up, dec_dn  out  inverter outputs (N 1 / P 2 um); load assumed: one logic flop D pin and 200 um
@@ -71,7 +71,7 @@
 * for the 34 fF load (roughly its FO 8 to FO 10; FO 8 takes 75 ps typ in the table).
 *
 * Measured (schematic; pfd + fllcp + retime with 50 ohm, 40 ps sources; typ / slow / fast)
-*   benches/retime_dec.sp (run folders build/sim/fll/retime_dec-typ, -slow, -fast), counts of
+*   benches/retime/retime_dec.sp (run folders build/sim/fll/retime_dec-typ, -slow, -fast), counts of
 *   dec_up / dec_dn over the samples, both-counts 0 in every case:
 *     fb 300 ps late (ref leads), 4 samples: 4/0, 4/0, 4/0
 *     fb 300 ps early, 4 samples: 0/4, 0/4, 0/4
@@ -81,14 +81,14 @@
 *     phase step (fb 300 ps late, then 300 ps early from 21 ns): dec_dn rises 1.55 / 1.56 / 1.55
 *       clk125 cycles after the step, that is about 167 / 232 / 127 ps after the clk edge that
 *       ends the second cycle (the output clock-to-Q into 34 fF and a logic flop)
-*   resolution (benches/retime_res.sp, build/sim/fll/retime_res-typ, -slow, -fast; capture state
+*   resolution (benches/retime/retime_res.sp, build/sim/fll/retime_res-typ, -slow, -fast; capture state
 *     after three comparisons, swept at 25-50 ps): decided at +-100 ps and not at +-75 ps typ;
 *     slow decided at +-150 ps and not at +-125 ps; fast decided at +-75 ps and not at +-50 ps;
-*     benches/pfd_sweep.sp agrees at the dec outputs (typ and fast decided at +-100 ps, slow not at
+*     benches/pfd/pfd_sweep.sp agrees at the dec outputs (typ and fast decided at +-100 ps, slow not at
 *     +-100 ps and decided at +-150 ps)
-*   supply current at 500 MHz (benches/pfd_sweep.sp): at zero phase difference (no decision)
+*   supply current at 500 MHz (benches/pfd/pfd_sweep.sp): at zero phase difference (no decision)
 *     11.0 / 10.3 / 12.0 uA, with ref leading by 1 ns 13.5 / 12.6 / 14.7 uA; with fll_en = 0
-*     (up = dn = 0, clk125 running; benches/pfd_off.sp, run folders build/sim/fll/pfd_off-typ, -slow,
+*     (up = dn = 0, clk125 running; benches/pfd/pfd_off.sp, run folders build/sim/fll/pfd_off-typ, -slow,
 *     -fast) 5.2 / 4.9 / 5.5 uA: the clock load of the four clk125 flops, not leakage (the block has
 *     no enable pin, and clk125 keeps running for the logic)
 .subckt retime vdd vss up dn clk dec_up dec_dn

@@ -27,7 +27,7 @@
 *   vss   ground.
 *   inp, inn  in, analog: the vco tank nodes, DC 2.5 V (vddh), 0.9-1.6 V peak differential at 16 GHz.
 *         AC-coupled inside (no DC current). Load: 9.9 fF per side while tracking (AC at 16 GHz,
-*         benches/sspd_cin.sp typ), plus 0.24 mS of loss per side.
+*         benches/sspd/sspd_cin.sp typ), plus 0.24 mS of loss per side.
 *   trk, trkb in, 1.2 V CMOS from the pulser: 1 / 0 = track. Load about 14 um of sg13_lv gate each
 *         (the main and the dummy gates: 2 x 2 um nmos + 2 x 5 um pmos) plus junctions.
 *   pls, plsb in, 1.2 V CMOS from the pulser: pls = 1 steers the tail into the main pair (pump on);
@@ -42,7 +42,7 @@
 * Sizes and the reason for each (device figures from doc/tables gmid_nmos / gmid_pmos, typ; own runs
 * name their bench)
 *   CCP/CCN cap_cmim 3.45 x 3.45 um (17.9 fF): as large as the tank-load budget of about 10 fF per
-*     side allows (9.9 fF per side measured while tracking, benches/sspd_cin.sp typ); the coupling
+*     side allows (9.9 fF per side measured while tracking, benches/sspd/sspd_cin.sp typ); the coupling
 *     divider against the capacitance of sp/sn (both samplers' junctions and channels) passes 0.62 of
 *     the pin voltage to sp/sn at the sampling instant (gain bench, typ).
 *   RD1/RD2 rhigh 0.5 x 12 um / 0.5 x 29 um: vcm = 0.85 V at typ (operating point), high
@@ -62,7 +62,7 @@
 *   NB nmos 6 / 0.5 um (ng 2) at 50 uA (8.3 uA/um): gm/ID about 10 at L 0.5 um (gmid_nmos typ;
 *     10.6 at the operating point), pin at 0.43 V; l = 0.5 um for the mirror's output resistance
 *     and matching.
-*   NT 4 x 6 / 0.5 um (m 4): tail of 4 x ib; 174 uA at typ with pls = 1 (benches/sspd_op.sp, run
+*   NT 4 x 6 / 0.5 um (m 4): tail of 4 x ib; 174 uA at typ with pls = 1 (benches/sspd/sspd_op.sp, run
 *     folder op-typ): tail node 0.20 V against a saturation voltage of 0.18 V
 *     (notes/sspd-tail-headroom.md).
 *   SM/SD nmos 6 / 0.13 um (ng 2): switches with a 30 mV drop at 174 uA (tail 0.20 V, cs 0.23 V,
@@ -99,7 +99,7 @@
 *   2.3 / 3.1 / 1.8 kohm at typ / slow / fast (notes/sspd-kpd-low.md).
 *
 * Measured figures (schematic; scripts/sim at typ / slow / fast; run folders under build/sim/sspd/)
-*   Gain bench (benches/sspd_gain.sp; run folders gain-typ, gain-slow, gain-fast): real pulser from a
+*   Gain bench (benches/sspd/sspd_gain.sp; run folders gain-typ, gain-slow, gain-fast): real pulser from a
 *   500 MHz ref (50 ohm, 50 ps edges), tank 1.2 V peak differential at 16.0 GHz (30 ohm a side), vctl
 *   held; mean current = charge over two reference cycles / 4 ns; dt = tank's rising differential
 *   zero crossing minus the ref's mid-rail rise, modulo 62.5 ps; 16 timings 3.9 ps apart.
@@ -114,7 +114,7 @@
 *   (fast at vctl 0.9 V from a run of the same deck with vctl 0.9 V alone, run folder
 *   gain-fast-0p9.) The crossing with the falling slope (unstable for Kvco > 0) lies half a period
 *   away.
-*   Ripple bench (benches/sspd_ripple.sp; run folders ripple-typ, ripple-slow, ripple-fast; lock
+*   Ripple bench (benches/sspd/sspd_ripple.sp; run folders ripple-typ, ripple-slow, ripple-fast; lock
 *   timing from the gain bench at vctl 0.6 V, Kpd from the two timings 1.95 ps either side):
 *                                   typ          slow         fast
 *   vctl on lpf: ripple p-p         14.4         17.7         25.7         mV (one cycle, at lock)

@@ -14,7 +14,7 @@
 * MEASURED: see the figures block below; the stage does NOT reach 8.2 GHz at the slow corner
 *   (notes/tspc-tspc2-speed.md).
 * Figures (schematic; typ / slow / fast; run folders build/sim/fll/<bench>-typ, -slow, -fast):
-*   benches/tspc_stage.sp, one stage clocked at 1 GHz through a kit sg13g2_inv_4 (40 ps source edges
+*   benches/tspc2/tspc_stage.sp, one stage clocked at 1 GHz through a kit sg13g2_inv_4 (40 ps source edges
 *   behind 50 ohm), loaded by a second tspc2:
 *     clk rising to qb rising 95 / 133 / 71 ps, to qb falling 127 / 175 / 99 ps,
 *     to q rising 152 / 216 / 113 ps, to q falling 127 / 176 / 95 ps
@@ -22,7 +22,7 @@
 *     ratio 4 within 0.5 %): 7.0 / 5.0 / 8.6 GHz (typ fails at 7.5 GHz, slow at 5.5 GHz; fast
 *     passes the highest point, 8.6 GHz). The 8.2 GHz the helper needs is reached at fast only
 *     (notes/tspc-tspc2-speed.md).
-*   benches/tspc_range.sp, cml2cmos + tspc16 (four of this stage) dividing a CML-like sine by 16:
+*   benches/tspc2/tspc_range.sp, cml2cmos + tspc16 (four of this stage) dividing a CML-like sine by 16:
 *     correct from 1 GHz up to 5 / 3 / 7 GHz (fails at the next point: 5.5 / 4 / 8 GHz); at slow
 *     and typ the cml2cmos front end fails first (its own figures).
 *   tspc16 supply current with a 4 GHz input: 140 / not measured (cml2cmos gives no clock at 4 GHz

@@ -44,7 +44,7 @@
 *         sg13_lv_nmos xmr to vss; the pin sits at 0.55-0.58 V (below the 0.9 V the bias block needs).
 *
 * Sizes and the reason for each (device figures: doc/tables/npn13g2.txt and gmid_nmos.txt, made by
-* the device benches; own runs: benches/vco_dev.sp -> build/sim/vco/dev-typ)
+* the device benches; own runs: benches/vco/vco_dev.sp -> build/sim/vco/dev-typ)
 *   Q1/Q2 Nx = 2: each carries up to the whole tail (5 mA) at the switching peak, 2.5 mA an emitter,
 *     where npn13G2 has its peak fT (415 GHz at 2.2-2.5 mA for Nx = 1, npn13g2.txt typ; 347 GHz from
 *     |h21| at 20 GHz in vco_dev at 2.5 mA); Nx = 1 would run past the fT peak (ikf 2.25 mA), Nx = 3
@@ -56,7 +56,7 @@
 *   Tail finger 2/0.5 um at 50 uA = 25 uA/um: gm/ID about 6.5 /V at L 0.5 um (gmid_nmos.txt typ),
 *     VGS 0.56 V; l = 0.5 um for matching and output resistance. The tail drain (et) sits at
 *     0.66-0.84 V DC, above its saturation voltage at every corner (vco_op). Units 62 + 2/4/9/18:
-*     3.1 mA at code 0 to 4.75 mA at code 15 from 50 uA; chosen from benches/vco_stress.sp so that
+*     3.1 mA at code 0 to 4.75 mA at code 15 from 50 uA; chosen from benches/vco/vco_stress.sp so that
 *     code 0 and code 15 swing alike (1.37 / 1.11 V at typ).
 *   Tail switches 1/0.13 um a unit (Ron about 600 ohm a unit, 30 mV at 50 uA).
 *   Varactor: one 10-finger device had Q 10-13 at 16 GHz (rfmode = 1 gate resistance); single
@@ -75,7 +75,7 @@
 *   Dividers (rppd, w 2 um): bases 2.1 + 4.1 kohm (400 uA, 1 mW: a 20 uA change of base current
 *   moves nb by about 28 mV, settling in 1.5 ns); gates and bank 14.5 + 4.5 + 6.0 kohm (100 uA).
 *
-* Figures (schematic; benches/osc.sp with the bias block, benches/vco_stress.sp, benches/vco_cap.sp)
+* Figures (schematic; benches/osc.sp with the bias block, benches/vco/vco_stress.sp, benches/vco/vco_cap.sp)
 *   Oscillator bench (benches/osc.sp: 16 bands x 4 control voltages 0.25-0.95 V, with the bias
 *   block and estimated tank loads), run by `signoff run signoff/sspll.toml` in a clean clone of
 *   commit 2802817 (CI, 2026-12-19), schematic, typ / slow / fast:

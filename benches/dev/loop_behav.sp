@@ -7,7 +7,7 @@
 *   Kvco 555 MHz/V: oscillator bench, band 7 near 16 GHz (benches/osc.sp at typ).
 *   Detector: held differential amplitude 0.184 V peak for a 1.2 V peak tank (ath = 0.153),
 *   pulse 418 ps of 2 ns, mean-current slope 3.45 uA/ps (Kpd 3.4e-5 A/rad), mean current limited
-*   to about +-27 uA, i.e. +-132 uA during the pulse (benches/sspd_gain.sp, run build/sim/sspd/gain-typ).
+*   to about +-27 uA, i.e. +-132 uA during the pulse (benches/sspd/sspd_gain.sp, run build/sim/sspd/gain-typ).
 *   gm = Kpd / (0.184 V x 418 ps / 2 ns) = 0.88 mS.
 *   Timing as the pulser's: tracking ends 160 ps after the reference edge, the pulse starts 153 ps later.
 * The oscillator starts PHI0 rad away from its lock point: with the sample taken 160 ps after the

@@ -1,5 +1,5 @@
 div_range: input frequency range of div2 (with both cmlbuf) and its self-oscillation frequency
-* Run by hand: scripts/sim benches/div_range.sp CORNER build/sim/div/range-CORNER
+* Run by hand: scripts/sim benches/div2/div_range.sp CORNER build/sim/div/range-CORNER
 * Same drive and loads as the divider and buffer bench (benches/div.sp), except that the I
 * cml2cmos output is left open instead of driving a tspc16 (that far stage does not load div2,
 * whose outputs meet the cml2cmos through its coupling capacitors; this keeps the sweep short).

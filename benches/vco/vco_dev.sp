@@ -1,5 +1,5 @@
 vco_dev: kit device figures used to size the vco (npn13G2 fT and Vbe, sg13_lv_nmos switch Ron and off cap, rfmode=1 varactor C and Q)
-* Run: scripts/sim benches/vco_dev.sp typ build/sim/vco/dev-typ
+* Run: scripts/sim benches/vco/vco_dev.sp typ build/sim/vco/dev-typ
 * A: npn13G2 Nx=1, Vce = 1.0 V, base driven by a current source (AC 1), collector AC-shorted by vcq.
 vcq  cq 0 dc 1.0
 ibq  0 bq dc 10u ac 1

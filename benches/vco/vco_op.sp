@@ -1,5 +1,5 @@
 vco_op: operating point of the vco at code 8, vctl 0.6 V (bias voltages, supply currents, tail current)
-* Run: scripts/sim benches/vco_op.sp CORNER build/sim/vco/op-CORNER
+* Run: scripts/sim benches/vco/vco_op.sp CORNER build/sim/vco/op-CORNER
 vdd  vdd  0 {vdd}
 vddh vddh 0 {vddh}
 vss  vss  0 0

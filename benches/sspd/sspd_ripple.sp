@@ -5,7 +5,7 @@ sspd ripple, leakage, offset, kick-back, supply and compliance bench at 16 GHz, 
 * mid-rail rise, as in the gain bench (source phase = -360 (dt/Ttank + 0.4) degrees, since the
 * first ref edge is at 0.525 ns = 8.4 tank periods).
 * The lock timing dtl is the zero crossing of the mean current with the loop's sign (a later
-* tank crossing pushes vctl up, Kvco > 0), read from benches/sspd_gain.sp at each corner at
+* tank crossing pushes vctl up, Kvco > 0), read from benches/sspd/sspd_gain.sp at each corner at
 * vctl = 0.6 V; the corner is recognised by vdd (1.14 slow, 1.2 typ, 1.26 fast).
 *  xa: tank at dtl, vctl loaded by the lpf block (its present values), .ic 0.6 V, own supplies
 *      -> ripple on vctl over the last reference cycle, drift per cycle (residual current),

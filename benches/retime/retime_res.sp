@@ -1,5 +1,5 @@
 retime_res: resolution of retime's capture flops: capture state against the phase difference of ref and fb
-* pfd + retime as in benches/pfd_sweep.sp (fllcp on the pfd outputs as the real load); ref and fb at
+* pfd + retime as in benches/pfd/pfd_sweep.sp (fllcp on the pfd outputs as the real load); ref and fb at
 * 500 MHz through 50 ohm with 40 ps edges, fb delayed by dt. The capture outputs ca (ref first) and
 * cb (fb first) inside retime are read at 6.9 ns, after three comparisons.
 .option method=trap

@@ -1,5 +1,5 @@
 vco_cap: small-signal tank capacitance of the vco (tp-tn, at its operating point) and input capacitance of vctl, b3..b0, ib
-* Run: scripts/sim benches/vco_cap.sp CORNER build/sim/vco/cap-CORNER
+* Run: scripts/sim benches/vco/vco_cap.sp CORNER build/sim/vco/cap-CORNER
 * tp/tn are held at vddh by sources (the coil and the loads are not in this bench): c_tank_diff is the
 * vco's own differential capacitance at 16 GHz, small-signal at the non-oscillating operating point
 * (the core's capacitance under full swing differs). Input capacitances at 100 MHz.

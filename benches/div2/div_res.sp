@@ -1,5 +1,5 @@
 div_res: kit rppd and cap_cmim values of the div2 and cmlbuf geometries (0.1 V forced for the resistors, 16 GHz AC for the capacitors)
-* Run by hand: scripts/sim benches/div_res.sp typ build/sim/div/res-typ
+* Run by hand: scripts/sim benches/div2/div_res.sp typ build/sim/div/res-typ
 * r1 div2 load 2/1.2 um, r2 cmlbuf load 2/1 um, r3 div2 tail 6/0.45 um, r4 bias diode 1/9 um,
 * r5 clock bias 0.5/20 um, r6 and r7 vcm divider 0.5/4 and 0.5/24 um, r8 cmlbuf tail 6/0.5 um;
 * c1 coupling cap_cmim 5 x 5 um, c2 vcm decoupling 10 x 10 um

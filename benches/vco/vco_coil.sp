@@ -1,5 +1,5 @@
 vco_coil: differential impedance of the coil pi model at 16 GHz (L, R, Q)
-* Run: scripts/sim benches/vco_coil.sp typ build/sim/vco/coil-typ
+* Run: scripts/sim benches/vco/vco_coil.sp typ build/sim/vco/coil-typ
 * A 1 A AC current is forced into tp and out of tn; ct is grounded (it is vddh in the level above).
 xl   tp tn 0 coil
 iin  tn tp dc 0 ac 1

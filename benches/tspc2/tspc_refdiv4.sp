@@ -1,6 +1,6 @@
 tspc_refdiv4: refdiv4 clocked by the pulser's refo: ratio, clk125 swing and duty, delay from ref to clk125, supply current
 * ref: 500 MHz PULSE 0..vdd with 50 ps edges behind 50 ohm into the pulser (en = 1). The pulser's
-* trk, trkb, pls, plsb each carry 20 fF (as in benches/pulser_timing.sp); refo carries refdiv4 and a
+* trk, trkb, pls, plsb each carry 20 fF (as in benches/pulser/pulser_timing.sp); refo carries refdiv4 and a
 * kit sg13g2_dfrbp_1 clock pin (the pfd's ref input). clk125 drives 20 fF (the clock-tree estimate).
 * refdiv4 has its own vdd source. Delay: ref pin rising (vdd/2) to the clk125 rising edge (vdd/2)
 * that follows it, measured on the 8th clk125 rising edge; also from the same edge at refo.

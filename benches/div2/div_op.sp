@@ -1,5 +1,5 @@
 div_op: operating point of div2 and the two cmlbuf, inputs at the tank DC level (vddh), currents from the bias block
-* Run by hand: scripts/sim benches/div_op.sp CORNER build/sim/div/op-CORNER
+* Run by hand: scripts/sim benches/div2/div_op.sp CORNER build/sim/div/op-CORNER
 * Also the small-signal input capacitance of div2 per side at 16 GHz, inputs driven in
 * antiphase (cin_div_ff), at the balanced operating point: an estimate of the load div2 puts on
 * the tank (the large-signal value differs).

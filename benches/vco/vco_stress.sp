@@ -1,5 +1,5 @@
 vco_stress: device voltages of the vco at its largest swing (code 0, vctl 0.95 V) and with every cell on (code 15)
-* Run: scripts/sim benches/vco_stress.sp CORNER build/sim/vco/stress-CORNER
+* Run: scripts/sim benches/vco/vco_stress.sp CORNER build/sim/vco/stress-CORNER
 * ib from the bias block (pd = 0; the other outputs loaded by diodes like their blocks' own).
 .param bit=0
 vdd  vdd  0 {vdd}

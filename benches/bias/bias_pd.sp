@@ -3,7 +3,7 @@ bias_pd: start-up of bias on a vdd ramp, power-down and restart on pd pulses
 * through two kit inverters (sg13g2_inv_1), as from the control logic:
 *   pd = 1 from 2.0 us to 3.0 us (long power-down), then pd = 1 from 4.0 us for 20 ns
 *   (short pulse), then pd = 1 from 5.0 us for 2 ns (glitch).
-* Loads as in benches/bias_dc.sp (diodes on every output, each through a 0 V ammeter).
+* Loads as in benches/bias/bias_dc.sp (diodes on every output, each through a 0 V ammeter).
 * Printed: ib_*_on (uA, mean over 1.8-1.9 us), ib_*_off (uA, mean over 2.8-2.9 us),
 * t_start (ns from t = 0 to ib_ss within 2 % of its final value), t_restart (ns from the
 * falling pd edge at 3.0 us to ib_ss and ib_buf within 2 %), t_restart_short and

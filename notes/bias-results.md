@@ -1,7 +1,7 @@
 # bias: measured figures (schematic)
 
-Runs: `scripts/sim benches/bias_dc.sp CORNER build/sim/bias/bias_dc-CORNER` and
-`scripts/sim benches/bias_pd.sp CORNER build/sim/bias/bias_pd-CORNER`, CORNER = typ, slow,
+Runs: `scripts/sim benches/bias/bias_dc.sp CORNER build/sim/bias/bias_dc-CORNER` and
+`scripts/sim benches/bias/bias_pd.sp CORNER build/sim/bias/bias_pd-CORNER`, CORNER = typ, slow,
 fast. The table in the header of circuits/bias.spice copies these figures.
 
 | figure | typ | slow | fast | bench |

@@ -2,7 +2,7 @@
 
 What failed: with the first sizing of cmlbuf (input pair m=3, tail Nx=2 m=8 over rppd 8/0.5 um,
 about 2.6 mA; loads rppd 2/0.66 um, about 124 Ohm), div2 and the two buffers drew 24.5 mW at typ
-from vddh (benches/div.sp at typ) and 28.5 mW at fast (benches/div_op.sp at fast), against an aim of about 25 mW at typ for
+from vddh (benches/div.sp at typ) and 28.5 mW at fast (benches/div2/div_op.sp at fast), against an aim of about 25 mW at typ for
 the three blocks inside the macro's 60 mW.
 
 Cause: the buffer's output pole sat at about 124 Ohm x 40 fF = 5 ps (32 GHz), four times the 8 GHz

@@ -1,7 +1,7 @@
 # div2 / cmlbuf benches: operating point and step-size failures
 
 Three failures met while building the divider and buffer benches (benches/div.sp,
-benches/div_range.sp); all three are bench or simulator matters, none changed the circuits.
+benches/div2/div_range.sp); all three are bench or simulator matters, none changed the circuits.
 
 ## 1. No operating point with a tspc16 in the deck
 
@@ -20,7 +20,7 @@ the far side.
 
 ## 2. Metastable start
 
-What failed: benches/div_range.sp at 1 GHz input, typ: "timestep too small" at 0.17 ns, at the
+What failed: benches/div2/div_range.sp at 1 GHz input, typ: "timestep too small" at 0.17 ns, at the
 moment the two latches first leave their balanced state (build/sim/div/rt, run log).
 
 Cause: the operating point of a divider with its inputs at vddh is the balanced, metastable
@@ -37,7 +37,7 @@ What failed: with 64 steps an input cycle, every run at or below 2 GHz (steps of
 stopped with "timestep too small", naming a different diode-connected npn13G2 each time
 (the cmlbuf bias diode xbq.xqr, div2's xqd, the bench's own ib_vco load diode xlvc); a
 "temperature limiting function received NaN" warning from the kit's self-heating model precedes
-it (the first sweeps of benches/div_range.sp at typ and slow; their folders, build/sim/div/range-typ
+it (the first sweeps of benches/div2/div_range.sp at typ and slow; their folders, build/sim/div/range-typ
 and range-slow, were reused by the final sweeps). A 150 fF decoupling capacitor on the
 cmlbuf ib node (build/sim/div/rt5), itl4 = 100 (rt6) and rshunt (rt7) did not help.
 

@@ -1,7 +1,7 @@
 # fllcp: the dead zone doubles from the fast to the slow corner
 
 What was measured: the net-advance width at which the pump's charge per comparison crosses 1 fC is
-185 ps fast, 261 ps typ and 365 ps slow (benches/pfd_sweep.sp, schematic, run folders
+185 ps fast, 261 ps typ and 365 ps slow (benches/pfd/pfd_sweep.sp, schematic, run folders
 build/sim/fll/pfd_sweep-fast, -typ, -slow). The slow figure is above the 150-250 ps range the helper
 was meant to have (the pfd's note on its reset pulse), and at slow the sweep's grid (350 ps, then
 500 ps) leaves the edge only bracketed.

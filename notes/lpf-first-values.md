@@ -6,7 +6,7 @@ specification's 30 to 50 MHz.
 
 **Cause.** They were set from hoped block gains: a detector gm of 1 mS behind a track-and-hold
 that passes 0.7 of the tank, and Kvco of 400 MHz/V. The transistor sspd passes only 0.62 x 0.246
-of the tank to its hold nodes (Kpd 3.4e-5 A/rad at typ, benches/sspd_gain.sp), and the oscillator
+of the tank to its hold nodes (Kpd 3.4e-5 A/rad at typ, benches/sspd/sspd_gain.sp), and the oscillator
 bench measured 555 MHz/V near 16 GHz.
 
 **Fix.** circuits/lpf.spice is designed from the measured Kpd and Kvco with the equations in its

@@ -9,4 +9,4 @@ sourced current went from 27 uA to 45 uA during pulses (typ, scratch run `dz1.sp
 Fix: 1 pF cap_cmim from pg to vdd and 1 pF from the nmos mirror gate (ib) to vss; pmos switch 4 um,
 nmos switch 2 um. The charge-sharing step (the switch's drain node sitting at a rail between
 pulses) remains: about 4 fC per pulse that passes the dead-zone gate, which makes the edge of the
-dead zone a step (see `benches/pfd_sweep.sp`).
+dead zone a step (see `benches/pfd/pfd_sweep.sp`).

@@ -11,4 +11,4 @@ Fix: the reset is the single a21oi_2 gate (no extra delay cell: the outputs reac
 about 50 ps after the clock edge, long before the 300 ps reset acts, so no runt can come from the
 reset). The pump's dead zone is applied to the net-advance pulse `up AND NOT dn` (and `dn AND NOT up`),
 whose width is the phase difference itself, so the dead zone no longer depends on the PFD's reset
-pulse. Measured in `benches/pfd_sweep.sp`.
+pulse. Measured in `benches/pfd/pfd_sweep.sp`.

@@ -9,5 +9,5 @@
   `sg13g2_inv_2`, and the splitter is driven from that. The RC delay line is driven from the
   buffered reference (n2) and A passes through two inverters only, so the inverter delays
   on the pulse's two edges partly cancel and the RC sets most of Tp.
-- Runs: `benches/pulser_timing.sp` at typ/slow/fast, run folders
+- Runs: `benches/pulser/pulser_timing.sp` at typ/slow/fast, run folders
   `build/sim/sspd/pulser_timing-*`. Settle delay after the fix: see the pulser header.

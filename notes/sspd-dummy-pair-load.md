@@ -6,7 +6,7 @@
   pair is off (its source floats) and the dummy pair carries the tail. The dummy hold node
   is tracked during the hold, when the dummy pair is on for most of it. The two tracking loads
   differ: AC analysis at 16 GHz gave 7.4 fF per tank side in track and 9.1 fF in hold
-  (`benches/sspd_cin.sp`, first draft, typ). A load that changes at 500 MHz modulates the tank.
+  (`benches/sspd/sspd_cin.sp`, first draft, typ). A load that changes at 500 MHz modulates the tank.
 - Fix: both pairs read the main held voltages (hp/hn). When the tail moves from one pair to
   the other the gate load on hp/hn stays about the same (one pair on, one off), which also
   cuts the kick the pulse edges put on the held voltage. The dummy sampler's hold nodes carry
@@ -14,4 +14,4 @@
 - Check: `build/sim/sspd/cin2.sp` (static AC at 16 GHz): 9.89 fF with pls = 0 and 9.90 fF with
   pls = 1 while tracking. A static AC analysis of the hold state leaves the held nodes floating at
   a DC level the solver picks, so the hold-state figure from it (11.9 fF) is not trusted; the
-  kick-back figures of `benches/sspd_ripple.sp` come from the transient.
+  kick-back figures of `benches/sspd/sspd_ripple.sp` come from the transient.

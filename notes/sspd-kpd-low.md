@@ -1,6 +1,6 @@
 # sspd: detector gain below the hoped 1e-4 A/rad
 
-- What: `benches/sspd_gain.sp` (16 timings 3.9 ps apart over one tank period, real pulser, tank
+- What: `benches/sspd/sspd_gain.sp` (16 timings 3.9 ps apart over one tank period, real pulser, tank
   1.2 V peak differential, vctl held at 0.3 / 0.6 / 0.9 V) gives a slope at the lock point of
   3.4e-5 A/rad at typ, 2.6e-5 at slow and 4.3e-5 at fast (vctl = 0.6 V), 3 to 4 times below the
   1e-4 A/rad that a 0.7 track-and-hold transfer and 1 mS of pair gm would give.

@@ -1,6 +1,6 @@
 # sspd: 14 mV of ripple on vctl at lock (typ)
 
-- What: `benches/sspd_ripple.sp` at typ, tank at the lock timing, vctl on the lpf block (its present
+- What: `benches/sspd/sspd_ripple.sp` at typ, tank at the lock timing, vctl on the lpf block (its present
   values): 14.4 mV peak-to-peak on vctl over a reference cycle (run folder build/sim/sspd/ripple-typ),
   although the mean current there is near zero.
 - Cause: between pulses the main pair carries no current, so the load diodes P1/P2 sit at vdd and the

@@ -9,7 +9,7 @@ at typ, and 0.90, 0.85 and 0.61 at slow. The self-biased stage pair draws 197 uA
 at slow: at the trip point (0.58-0.62 V) both devices are barely above threshold at vdd 1.14-1.2 V,
 so gm per capacitance is low. A chain of such stages loses the signal before it can limit.
 
-Result: cml2cmos (circuits/cml2cmos.spice) works up to about 5 GHz at typ (benches/tspc_range.sp)
+Result: cml2cmos (circuits/cml2cmos.spice) works up to about 5 GHz at typ (benches/tspc2/tspc_range.sp)
 and fails at 8 GHz at every corner.
 
 Fix: not done. What would work is either an NMOS current-mode front end (a differential pair with

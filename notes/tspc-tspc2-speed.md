@@ -24,7 +24,7 @@ TSPC stages run at 4 GHz or below, where they work at every corner. That changes
 (cml2cmos would take a 4 GHz pair, tspc16 would become a divide-by-8), which is outside this block's
 files; the row stays unmet until it is decided.
 
-Later runs (benches/tspc_stage.sp and benches/tspc_range.sp, run folders build/sim/fll/tspc_stage-*,
+Later runs (benches/tspc2/tspc_stage.sp and benches/tspc2/tspc_range.sp, run folders build/sim/fll/tspc_stage-*,
 tspc_range-*): one stage divides correctly up to 7.0 GHz typ, 5.0 GHz slow and 8.6 GHz fast (the
 highest point run); cml2cmos with tspc16 divides by 16 up to 5 / 3 / 7 GHz. The helper still does
 not reach 8.2 GHz at typ or slow; the row stays unmet.

@@ -4,7 +4,7 @@ Cause: with a fixed 100:1 tail (about 4.8-5.5 mA) and 150 fF base coupling capac
 2.0-2.2 V differential peak while code 15 swung 1.1-1.7 V (the bank's switch loss and the lower
 w L of the coil at the low end cut the tank resistance). At code 0 the tank node reached 3.57 V, the
 core's base-collector junction went 0.87 V forward (saturation), Vce reached 2.5 V, and the bank
-switches saw 1.28 V drain to source (run build/sim/vco/stress-{typ,slow,fast}, benches/vco_stress.sp,
+switches saw 1.28 V drain to source (run build/sim/vco/stress-{typ,slow,fast}, benches/vco/vco_stress.sp,
 first version).
 
 Fix: (1) base coupling capacitors cut to 6 x 6 um (about 54 fF), so the base swing is about 0.6 of the
