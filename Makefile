@@ -44,13 +44,18 @@ test-measure: $(BIN)/test_measure $(BIN)/sspll-measure
 # --- end of the measurement section -------------------------------------------
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
-.PHONY: tables loop-typ
+.PHONY: tables loop-typ loop-fine
 # Device tables of the kit (doc/tables/*.txt, generated; see scripts/tables.sh).
 tables:
 	scripts/tables.sh
-# The closed-loop bench at typ outside signoff (build/sim/loop-typ).
+# The closed-loop bench at typ outside signoff (build/sim/loop-typ), at its own step of 1.25 ps.
 loop-typ: all
 	scripts/loop-by-hand typ
+# The same deck at 200 steps a 16 GHz cycle (0.3125 ps, about four times the bench's cost), to
+# check the bench's lock_ppm and spur_dbc at 50 steps a cycle (build/sim/loop-fine; the result
+# is recorded in notes/loop-fine-check.md).
+loop-fine: all
+	LOOP_STEP_PS=0.3125 scripts/loop-by-hand typ build/sim/loop-fine
 
 clean:
 	rm -rf $(BIN) $(OBJ)

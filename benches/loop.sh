@@ -44,8 +44,15 @@ case $corner in
   *) echo "error: no preset for corner $corner" >&2; exit 1 ;;
 esac
 # Run length by count: reference cycles in all; the measurement takes the final 20.
-cycles=${LOOP_CYCLES:-33}
+cycles=${LOOP_CYCLES:-50}
 tref_ps=2000
+# Time step: 1.25 ps, 50 steps a 16 GHz cycle (lock_ppm and spur_dbc are frequency figures);
+# `make loop-fine` runs the same deck at 0.3125 ps (200 steps a cycle) to check the spur.
+step_ps=${LOOP_STEP_PS:-1.25}
+# Pump: on (ss_en = vdd) for the bench; scripts/loop-presets runs the deck with it off.
+case ${LOOP_PUMP:-on} in on) ssen='{vdd}' ;; off) ssen=0 ;; *) echo "error: LOOP_PUMP is on or off" >&2; exit 1 ;; esac
+# The levels above the leaf blocks, in the order they are included.
+levels="tspc4 refdiv4 sspll"
 
 bits() { local c=$1 i out=""; for i in 3 2 1 0; do out+=" $([ $(( (c >> i) & 1 )) = 1 ] && echo vdd || echo vss)"; done; echo "$out"; }
 
@@ -65,15 +72,23 @@ tstop_ps=$((delay_ps + cycles * tref_ps + 100))
   echo "* closed sub-sampling loop at $corner: code $code, vctl $vctl0 V, first reference edge at $delay_ps ps"
   echo ".include $header"
   echo ".include $netlist"
-  for level in tspc16 refdiv4 sspll; do echo ".include $root/circuits/$level.spice"; done
+  for level in $levels; do echo ".include $root/circuits/$level.spice"; done
   echo ".include $dir/ref.spice"
-  sed -e "s/@BITS@/$(bits "$code")/" -e "s/@VCTL0@/$vctl0/g" -e "s/@TSTOP@/${tstop_ps}p/" "$root/benches/loop.sp"
+  sed -e "s/@BITS@/$(bits "$code")/" -e "s/@VCTL0@/$vctl0/g" -e "s/@TSTOP@/${tstop_ps}p/" \
+      -e "s/@STEP@/${step_ps}p/g" -e "s/@SSEN@/$ssen/" "$root/benches/loop.sp"
   echo ".end"
 } > "$dir/loop.sp"
 
 ( cd "$dir" && ngspice -b loop.sp > loop.log 2>&1 ) || { echo "error: ngspice failed, see $dir/loop.log" >&2; tail -20 "$dir/loop.log" >&2; exit 1; }
 if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$dir/loop.log"; then
   echo "error: ngspice reported an error, see $dir/loop.log" >&2; grep -E '^(Error|ERROR)|Timestep too small|aborted' "$dir/loop.log" | head -5 >&2; exit 1
+fi
+if [ "${LOOP_PUMP:-on}" = off ]; then
+  # Preset run (scripts/loop-presets): the free-running frequency over the final reference cycles.
+  "$measure" loop "$dir/loop.txt" --osc 'v(xdut.tp),v(xdut.tn)' --ref 'v(ref)' --n 32 \
+    --cycles "${LOOP_WINDOW:-2}" > "$dir/figures.txt"
+  cat "$dir/figures.txt"
+  exit 0
 fi
 "$measure" loop "$dir/loop.txt" --osc 'v(xdut.tp),v(xdut.tn)' --ref 'v(ref)' --n 32 --cycles 20 \
   --supply 'v(vdd):i(vvdd)' --supply 'v(vddh):i(vvddh)' --phase 1 > "$dir/figures.txt"

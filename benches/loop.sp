@@ -5,11 +5,12 @@ vvddh vddh 0 {vddh}
 vvss  vss  0 0
 * the reference arrives through 50 ohm (its source's impedance) with 50 ps edges
 rref refsrc ref 50
-* control inputs at their run values: helper powered down, sub-sampling pump on, no hold, no pd
+* control inputs at their run values: helper powered down, sub-sampling pump on (the bench
+* sets ss_en to {vdd}; the preset runs of scripts/loop-presets set it to 0), no hold, no pd
 vctlpd pd 0 0
 vhold hold 0 0
 vfllen fll_en 0 0
-vssen ss_en 0 {vdd}
+vssen ss_en 0 @SSEN@
 * the DUT: band bits tied to the rails for the preset code (b3 b2 b1 b0)
 xdut vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 @BITS@ pd hold fll_en ss_en dec_up dec_dn sspll
 * each 8 GHz phase drives 30 fF
@@ -29,7 +30,9 @@ cldd dec_dn vss 5f
 * rshunt and itl1: the operating point at slow failed without them (notes/loop-op-convergence.md)
 .option method=trap rshunt=1e12 itl1=500
 .save v(ref) v(xdut.tp) v(xdut.tn) v(xdut.vctl) v(vdd) v(vddh) i(vvdd) i(vvddh) v(ck0) v(ck90)
-.tran 0.3125p @TSTOP@ 0 0.3125p
+* trap at a fixed step: 50 steps a 16 GHz cycle for the bench (1.25 ps: lock_ppm and spur_dbc are
+* frequency figures), 200 for the check run `make loop-fine` (0.3125 ps)
+.tran @STEP@ @TSTOP@ 0 @STEP@
 .control
 set wr_singlescale
 set wr_vecnames

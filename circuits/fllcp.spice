@@ -36,8 +36,9 @@
 *   hold in    1 = vctl tied to mid-rail and pump off; 0 = hold switches off; 19.3 fF
 *   ib   in    bias: a 50 uA current flows from the bias block INTO this pin, into the diode-connected
 *              nmos xmn0 to vss; pin at 0.44 V typ (0.47 slow, 0.40 fast); 1 pF to vss on the pin
-*   vctl inout the shared control voltage (loop filter 13 pF in series with 1.3 kohm, 0.8 pF
-*              across); up sources current into vctl, dn sinks it. Compliance 0.25-0.95 V.
+*   vctl inout the shared control voltage, on the loop filter of the lpf block (R1 2.21 kohm in
+*              series with C1 8.99 pF, C2 0.32 pF across, typ; see "Against the present loop
+*              filter" below); up sources current into vctl, dn sinks it. Compliance 0.25-0.95 V.
 *
 * Sizes
 *   Mirrors at L = 0.5 um for output resistance; xmp1 10u/0.5u keeps its current within 13 % down to
@@ -60,7 +61,9 @@
 *     between 500 ps and 1 ns: typ 32.8 / 33.3 uA, fast 35.4 / 34.5 uA; at slow the 1 ns points fall
 *     in the PFD's blind zone (see pfd.spice), so no slope figure there
 *   hold: mid-rail 0.595 / 0.564 / 0.629 V (0.496 / 0.495 / 0.499 of vdd), resistance 906 / 1020 / 811 ohm,
-*     shift for 3 uA 2.7 / 3.1 / 2.4 mV, settling of the filter from 0.30 V to within 5 mV 94 / 112 / 78 ns
+*     shift for 3 uA 2.7 / 3.1 / 2.4 mV, settling from 0.30 V to within 5 mV 94 / 112 / 78 ns on the
+*     hold bench's own filter (1.3 kohm in series with 13 pF, 0.8 pF across, older than the lpf
+*     block's values); on the present filter 80 / 95 / 67 ns, computed, not simulated (below)
 *   leakage into vctl with hold = 0 over 0.25-0.95 V: pump enabled and idle 0.31 / 1.19 / 1.01 nA,
 *     pump off (en = 0) 0.23 / 1.05 / 0.71 nA
 *   supply current from vdd (ib not included): idle 32.6 / 31.3 / 34.8 uA, sourcing 65 / 62 / 70 uA,
@@ -69,6 +72,31 @@
 *     -slow, -fast): supply 0.9-1.05 / 1.9-2.6 / 2.7-3.2 nA (leakage; the 50 uA into ib still flows
 *     to vss through the diode, set by the bias block), current into vctl -0.12..0.23 /
 *     -0.09..1.05 / -0.05..0.71 nA over vctl 0.25-0.95 V: vctl is left alone
+*
+* Against the present loop filter (typ / slow / fast; computed from the formulas given here with the
+* measured figures above, not simulated: no bench has run this block on the present filter)
+*   Filter elements as the lpf header gives them (each element run alone, benches/lpf/lpf_elements.sp):
+*     R1 2206 / 2455 / 1981 ohm, C1 8.99 / 9.89 / 8.10 pF, C2 0.322 / 0.354 / 0.290 pF.
+*     Ctot = C1 + C2 + about 50 fF of other loads on vctl (lpf header): 9.36 / 10.29 / 8.44 pF.
+*     (An earlier version of this section used the lpf block's former 53 x 53 and 14 x 14 um
+*     capacitors, 8.44 and 0.30 pF at typ: notes/lpf-cap-value.md.)
+*   hold settling: a source at the held value behind Rh (906 / 1020 / 811 ohm, above) into C2 on
+*     vctl and R1 in series with C1, both from 0.30 V; two-pole step response, time constants about
+*     (Rh + R1) C1 = 28 / 34 / 23 ns and (Rh || R1) C2 = 0.2 ns; time after which vctl stays within
+*     5 mV of the held value: 80 / 95 / 67 ns (typ from the formula; slow and fast scaled from
+*     the 53 um filter's 89 / 63 ns by the ratio of C1).
+*     The same formula on the hold bench's filter gives 93 / 111 / 78 ns against the simulated
+*     94 / 112 / 78 ns.
+*   pull-in rate, at most (one direction's pump on for the whole cycle): source current at vctl 0.6 V
+*     over Ctot, 32.4 / 30.7 / 35.0 uA -> 3.5 / 3.0 / 4.1 V/us (hold bench's filter: 2.3 V/us at typ
+*     on 13.9 pF), about 1.9 GHz/us of oscillator frequency at typ with the oscillator bench's 555 MHz/V
+*     (lpf header). While a long pulse lasts vctl stands up to I x R1 = 72 mV (bench's filter 42 mV)
+*     from C1's voltage (R1 C2 = 0.65 ns).
+*   dead zone against the filter: the 1 fC of the dead-zone criterion moves vctl by 0.11 mV once
+*     shared over Ctot at typ (bench's filter 0.07 mV), and the about 4 fC that a pulse just past the
+*     edge dumps by 0.43 mV (0.29 mV), 0.24 MHz of oscillator frequency at 555 MHz/V.
+*   leakage with hold = 0 (0.31 / 1.19 / 1.01 nA at most, above) drifts vctl by at most 0.03 / 0.12 /
+*     0.12 mV/us.
 .subckt fllcp vdd vss up dn en hold ib vctl
 xen enp hold en vdd vss sg13g2_nor2b_1
 xux upx dn up vdd vss sg13g2_nor2b_1

@@ -47,18 +47,20 @@
 *   C2 here is 0.32 pF: the rest of the 0.376 pF is on vctl already (the estimated 26 fF of wire
 *   in the macro, the varactor's source and drain junctions and the pumps' drains, together about
 *   50 fF by their junction areas).
-* Sizes (element values measured by an ngspice run of each element alone at 10 MHz and DC,
-*   build/sim/lpf/rc-{typ,slow,fast}; cap_cmim about 1.60 fF/um2 with its perimeter at 68.5 um):
-*   R1: rppd w 2 um, l 16.8 um: about 2.21 kohm at typ (rppd gave 2258 ohm at l 17.2 um typ,
-*       2513 slow, 2028 fast, so R1 moves +11 / -10 % with the resistor corner).
-*   C1: two cap_cmim 53 x 53 um in parallel, about 4.5 pF each (a single cap_cmim is kept under
-*       8 pF), moving about +10 / -10 % with the capacitor corner.
-*   C2: cap_cmim 14 x 14 um, about 0.32 pF.
+* Sizes (element values from an ngspice run of each element alone, R1 at DC and each capacitor
+*   by its 10 MHz admittance, benches/lpf/lpf_elements.sp, run folders build/me/capchk/rc-{typ,slow,fast}: typ / slow / fast):
+*   R1: rppd w 2 um, l 16.8 um: 2206 / 2455 / 1981 ohm (+11 / -10 % with the resistor corner).
+*   C1: two cap_cmim 54.7 x 54.7 um in parallel, 4.497 / 4.947 / 4.048 pF each, 8.99 / 9.89 /
+*       8.10 pF together (a single cap_cmim is kept under 8 pF); about 1.50 fF/um2 with its edge.
+*   C2: cap_cmim 14.6 x 14.6 um, 0.322 / 0.354 / 0.290 pF.
+*   The capacitors were 53 x 53 and 14 x 14 um until the run above: the first element check read
+*   the sum of two admittances as one (notes/lpf-cap-value.md), so C1 was 8.44 pF and C2 0.296 pF
+*   at typ, 6 % under the design values, in every loop run before that change.
 *   The bandwidth moves with Kpd Kvco R1: the pump's gm tracks 1/R of the rppd bias resistor
 *   (bias.spice), so Kpd R1 holds over corners to the extent that the held amplitude does.
 .subckt lpf vctl vss
 xr1 vctl m vss rppd w=2u l=16.8u b=0
-xc1a m vss cap_cmim w=53u l=53u
-xc1b m vss cap_cmim w=53u l=53u
-xc2 vctl vss cap_cmim w=14u l=14u
+xc1a m vss cap_cmim w=54.7u l=54.7u
+xc1b m vss cap_cmim w=54.7u l=54.7u
+xc2 vctl vss cap_cmim w=14.6u l=14.6u
 .ends lpf

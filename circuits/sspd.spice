@@ -27,7 +27,8 @@
 *   vss   ground.
 *   inp, inn  in, analog: the vco tank nodes, DC 2.5 V (vddh), 0.9-1.6 V peak differential at 16 GHz.
 *         AC-coupled inside (no DC current). Load: 9.9 fF per side while tracking (AC at 16 GHz,
-*         benches/sspd/sspd_cin.sp typ), plus 0.24 mS of loss per side.
+*         benches/sspd/sspd_cin.sp typ, before the wire loads; not rerun since), plus 0.24 mS of
+*         loss per side.
 *   trk, trkb in, 1.2 V CMOS from the pulser: 1 / 0 = track. Load about 14 um of sg13_lv gate each
 *         (the main and the dummy gates: 2 x 2 um nmos + 2 x 5 um pmos) plus junctions.
 *   pls, plsb in, 1.2 V CMOS from the pulser: pls = 1 steers the tail into the main pair (pump on);
@@ -42,9 +43,10 @@
 * Sizes and the reason for each (device figures from doc/tables gmid_nmos / gmid_pmos, typ; own runs
 * name their bench)
 *   CCP/CCN cap_cmim 3.45 x 3.45 um (17.9 fF): as large as the tank-load budget of about 10 fF per
-*     side allows (9.9 fF per side measured while tracking, benches/sspd/sspd_cin.sp typ); the coupling
-*     divider against the capacitance of sp/sn (both samplers' junctions and channels) passes 0.62 of
-*     the pin voltage to sp/sn at the sampling instant (gain bench, typ).
+*     side allows (9.9 fF per side measured while tracking, benches/sspd/sspd_cin.sp typ, before the
+*     wire loads); the coupling divider against the capacitance of sp/sn (both samplers' junctions
+*     and channels, and the 2.6 fF of wire) passes 0.574 of the pin voltage to sp/sn at the sampling
+*     instant (gain bench, typ, run build/h5-repair/sspd-gain-typ; 0.620 before the wire loads).
 *   RD1/RD2 rhigh 0.5 x 12 um / 0.5 x 29 um: vcm = 0.85 V at typ (operating point), high
 *     enough for the pair's tail to stay out of triode (notes/sspd-tail-headroom.md), low enough for
 *     the pmos of each gate to conduct with a source-gate voltage of about 0.85 V.
@@ -79,43 +81,58 @@
 *   NE 1 / 0.13 um, NOFF 0.5 / 0.13 um, inverter IE1 pmos 1 / 0.13 um and IE2 nmos 0.5 / 0.13 um:
 *     minimum-length logic; CTG cap_cmim 8 x 8 um (about 96 fF) on tg.
 *
-* Detector gain (the equations and each factor as measured, schematic)
+* Detector gain (the equations and each factor as measured, schematic; typ: gain bench with the wire
+*   loads, benches/sspd/sspd_gain.sp, run folder build/h5-repair/sspd-gain-typ; slow and fast: runs
+*   gain-slow and gain-fast under build/sim/sspd/, made before the wire loads were added)
 *   Kpd = A_held x gm x Tp / Tref [A/rad of 16 GHz phase], A_held = A_tank x k_coupling x k_TH, with
 *   A_held the fundamental of the held difference v(hp) - v(hn) against the tank's timing.
 *                                   typ          slow         fast
-*   A_tank (pin, fundamental)       1.205 V      1.202 V      1.206 V   peak differential
-*   k_coupling (sp-sn / pins)       0.620        0.629        0.568     at the sampling instant
-*   k_TH (held / sp-sn)             0.246        0.176        0.317
-*   A_held                          0.184 V      0.133 V      0.217 V   peak differential
-*   gm x Tp / Tref (mean current /  176 uS       187 uS       168 uS    slope near the lock point
+*   A_tank (pin, fundamental)       1.204 V      1.202 V      1.206 V   peak differential
+*   k_coupling (sp-sn / pins)       0.574        0.629        0.568     at the sampling instant
+*   k_TH (held / sp-sn)             0.252        0.176        0.317
+*   A_held                          0.174 V      0.133 V      0.217 V   peak differential
+*   gm x Tp / Tref (mean current /  181 uS       187 uS       168 uS    slope near the lock point
 *     held difference)
 *   Tp (pls at mid-rail)            418 ps       500 ps       351 ps    Tref = 2 ns
-*   gm (effective, from the above)  0.84 mS      0.75 mS      0.96 mS
+*   gm (effective, from the above)  0.86 mS      0.75 mS      0.96 mS
 *   Kpd at vctl = 0.6 V             3.4e-5       2.6e-5       4.3e-5    A/rad of 16 GHz phase
-*   (the product A_held x gm x Tp / Tref gives 3.2e-5 / 2.5e-5 / 3.6e-5: the held difference near
+*   (the product A_held x gm x Tp / Tref gives 3.1e-5 / 2.5e-5 / 3.6e-5: the held difference near
 *   the lock point changes faster than its fundamental, so the slope is 5-20 % above the product)
+*   typ before the wire loads (run gain-typ under build/sim/sspd/): A_tank 1.205 V, k_coupling 0.620,
+*   k_TH 0.246, A_held 0.184 V, 176 uS, Tp 418 ps, gm 0.84 mS, Kpd 3.4e-5 (product 3.2e-5).
 *   Sign: a later tank crossing pushes vctl up at the lock point (stable with the vco's Kvco > 0).
 *   Loop use: with Kvco = 2 pi x 500 MHz/V, Kpd R1 Kvco = 2.5e8 /s needs R1 = 0.0796 / Kpd, i.e.
 *   2.3 / 3.1 / 1.8 kohm at typ / slow / fast (notes/sspd-kpd-low.md).
 *
-* Measured figures (schematic; scripts/sim at typ / slow / fast; run folders under build/sim/sspd/)
-*   Gain bench (benches/sspd/sspd_gain.sp; run folders gain-typ, gain-slow, gain-fast): real pulser from a
-*   500 MHz ref (50 ohm, 50 ps edges), tank 1.2 V peak differential at 16.0 GHz (30 ohm a side), vctl
-*   held; mean current = charge over two reference cycles / 4 ns; dt = tank's rising differential
-*   zero crossing minus the ref's mid-rail rise, modulo 62.5 ps; 16 timings 3.9 ps apart.
+* Measured figures (schematic; scripts/sim at typ / slow / fast; run folders under build/sim/sspd/
+* except the typ gain bench, build/h5-repair/sspd-gain-typ)
+*   Gain bench (benches/sspd/sspd_gain.sp): real pulser from a 500 MHz ref (50 ohm, 50 ps edges),
+*   tank 1.2 V peak differential at 16.0 GHz (30 ohm a side), vctl held; mean current = charge over
+*   two reference cycles / 4 ns; dt = tank's rising differential zero crossing minus the ref's
+*   mid-rail rise, modulo 62.5 ps; 16 timings 3.9 ps apart. typ: run
+*   folder build/h5-repair/sspd-gain-typ, with the wire loads (this cell's cw* and the deck's 8.5 fF
+*   on each pulser clock; the deck leaves out the macro's 5.4 fF of tank wire a side, which behind
+*   its 30 ohm would delay the tank by about 0.16 ps, computed, shifting every timing alike);
+*   slow, fast: run folders gain-slow, gain-fast, before the wire loads.
 *                                   typ          slow         fast
-*   lock dt (vctl 0.3 / 0.6 / 0.9)  49.1/50.5/51.9  38.3/40.5/42.6  16.2/17.3/18.3 ps
-*   slope at lock, vctl 0.6 V       3.45         2.60         4.34      uA/ps (bracketing timings)
-*     over +-5.9 ps                 3.02         2.35         3.56      uA/ps
-*   Kpd, vctl 0.3 / 0.6 / 0.9 V     3.3/3.4/3.4  2.2/2.6/2.5  4.1/4.3/4.4 e-5 A/rad
-*   peak mean current, vctl 0.6 V   +27.7/-26.6  +23.1/-21.4  +28.3/-28.3 uA (the pair clips)
+*   lock dt (vctl 0.3 / 0.6 / 0.9)  48.0/49.5/50.9  38.3/40.5/42.6  16.2/17.3/18.3 ps
+*   slope at lock, vctl 0.6 V       3.41         2.60         4.34      uA/ps (bracketing timings)
+*     over +-5.9 ps                 2.97         2.35         3.56      uA/ps
+*   Kpd, vctl 0.3 / 0.6 / 0.9 V     3.3/3.4/3.0  2.2/2.6/2.5  4.1/4.3/4.4 e-5 A/rad
+*   peak mean current, vctl 0.6 V   +26.6/-25.7  +23.1/-21.4  +28.3/-28.3 uA (the pair clips)
 *   ref -> trk fall / Tp            160/418      212/500      122/351   ps
 *   settling (copy 0, cycle 5 -> 6) 1.3 %        3.4 %        0.8 %     of the mean current
+*   typ before the wire loads (run gain-typ): lock dt 49.1/50.5/51.9 ps, slope 3.45 (3.02 over
+*   +-5.9 ps) uA/ps, Kpd 3.3/3.4/3.4 e-5 A/rad, peak +27.7/-26.6 uA, 160/418 ps, settling 1.3 %.
+*   At vctl 0.9 V (typ) the crossing lies 0.13 ps after copy 13's timing, so the bracketing pair
+*   (copies 13 and 14) sits on the flatter side of the curve; copies 12 and 13 of the same run's
+*   table give 3.41 uA/ps (3.4e-5 A/rad).
 *   (fast at vctl 0.9 V from a run of the same deck with vctl 0.9 V alone, run folder
 *   gain-fast-0p9.) The crossing with the falling slope (unstable for Kvco > 0) lies half a period
 *   away.
-*   Ripple bench (benches/sspd/sspd_ripple.sp; run folders ripple-typ, ripple-slow, ripple-fast; lock
-*   timing from the gain bench at vctl 0.6 V, Kpd from the two timings 1.95 ps either side):
+*   Ripple bench (benches/sspd/sspd_ripple.sp; run folders ripple-typ, ripple-slow, ripple-fast, all
+*   before the wire loads and not rerun; lock timing from the gain bench at vctl 0.6 V before the
+*   wire loads, Kpd from the two timings 1.95 ps either side):
 *                                   typ          slow         fast
 *   vctl on lpf: ripple p-p         14.4         17.7         25.7         mV (one cycle, at lock)
 *     drift, cycle 6                -2.40        -1.08        0.55         mV per cycle (settling)
@@ -141,10 +158,14 @@
 *   the pulsed one: the trim of N2 was made on the pulsed current (notes/sspd-offset-trim.md).
 *   Ripple: notes/sspd-ripple-doublet.md (not fixed).
 *   Not run: mismatch; the tank at other amplitudes than 1.2 V peak differential (the gain scales
-*   with it while the pair is linear). The figures above were measured before the estimated wire
-*   loads below were added (they add about 1 fF to each 18 fF hold node and 2.6 fF to each coupled
-*   node, so the held amplitude and Kpd are expected to fall by a few per cent); the closed-loop
-*   bench runs with them.
+*   with it while the pair is linear). Only the typ gain-bench figures come from a run with the
+*   estimated wire loads below (about 1 fF on each 18 fF hold node, 2.6 fF on each coupled node,
+*   1.7 fF on each mirror and source net); every other figure above (slow and fast gain, ripple
+*   bench, input load, kick-back, supplies, leakage, offset) was measured before they were added and
+*   not rerun; the operating-point and static figures do not depend on capacitors. With them at typ
+*   the coupling factor fell from 0.620 to 0.574, the T&H factor rose from 0.246 to 0.252, the held
+*   amplitude fell 5.6 % and the slope at lock (vctl 0.6 V) 1.2 % (3.45 to 3.41 uA/ps; Kpd 3.4e-5
+*   either way). The closed-loop bench runs with them.
 *
 * Junction areas: explicit for single-finger devices (as=ad=w*0.34u, ps=pd=2*(w+0.34u)); for
 * ng > 1 they are left 0 and the kit subcircuit computes them from w and ng.

@@ -7,6 +7,8 @@ sspd gain bench: mean current into vctl against the tank's timing, 16 GHz tank, 
 * vctl: held by a source at vcv through an ammeter; i(vam) > 0 is current the sspd pushes INTO
 * vctl (vctl would rise). ib: 50 uA bench current source into the ib pin (the bias block's
 * mirror output). trk/trkb/pls/plsb carry 8.5 fF of estimated wire each; refo drives 15 fF.
+* The macro's 5.4 fF of estimated tank wire a side is not on inp/inn here (behind the 30 ohm it
+* would delay the tank by about 0.16 ps, computed, moving every timing alike).
 * dt = (rising zero crossing of the source voltage vtp - vtn) - (ref source mid-rail rise),
 * taken modulo the tank period (from -2 ps), measured in the run (reference cycle 5).
 * Mean current = charge into vctl over reference cycles 5 and 6 (4 ns) / 4 ns; the
