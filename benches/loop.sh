@@ -3,7 +3,7 @@
 #
 # It writes the corner's whole transistor deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the kit's
 # models for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block) and the levels
-# above the leaves (tspc16, refdiv4, sspll), then benches/loop.sp (sources, loads, the run), runs
+# above the leaves (tspc4, refdiv4, sspll), then benches/loop.sp (sources, loads, the run), runs
 # ngspice, and measures the final 20 reference cycles with build/bin/sspll-measure:
 #   lock_ppm  |f_osc / (32 f_ref) - 1| from the oscillator's and the reference's crossing times
 #   spur_dbc  the larger reference sideband of the differential tank voltage, relative to the carrier
@@ -28,19 +28,25 @@ measure=$root/build/bin/sspll-measure
 [ -x "$measure" ] || { echo "error: $measure is not built (make all)" >&2; exit 1; }
 
 # Preset band code and control voltage at each corner, with the reference delay that sets the
-# starting phase error. The band is the one that holds 16.0 GHz nearest the middle of the
-# control range with the loop's own loads, and the voltage is where it reaches 16.0 GHz: both
-# from short runs of this deck with the pump off (ss_en = 0) and four reference cycles (8.6 ns),
-# at two control voltages in the band, the mean vctl and the oscillator's frequency over 4.6 to
-# 8.6 ns interpolated to 16.0 GHz (notes/loop-preset-band.md): typ band 8, 15.995 / 16.034 GHz
-# at 0.701 / 0.760 V; slow band 4, 15.988 / 16.036 GHz at 0.571 / 0.640 V; fast band 12,
-# 15.992 / 16.033 GHz at 0.602 / 0.671 V. The delay puts the first reference edge about 12 ps
-# from the lock point, from the oscillator's crossings in those runs and the detector's lock
-# timing at each corner (sspd.spice: 50.5 / 40.5 / 17.3 ps after the reference edge).
+# starting phase error, all made at the bench's own step of 1.25 ps (trap's phase error at that
+# step lowers the free-running frequency by about 1400 ppm against 0.3125 ps, so presets made at
+# another step are wrong; notes/loop-step-presets.md). The band is the one that holds 16.0 GHz
+# nearest the middle of the control range with the loop's own loads (notes/loop-preset-band.md).
+# The voltage is the mean vctl over the final 40 ns of a settled closed-loop run of this bench
+# (typ 0.736 V and slow 0.612 V after 50 cycles; fast 0.648 V after 24 cycles, still within
+# 0.1 ps a cycle of lock); the pump-off runs of scripts/loop-presets (4 cycles, two control
+# voltages) gave 0.7336 / 0.6124 / 0.6446 V at 16.0 GHz with 657 / 695 / 555 MHz/V.
+# The delay: the oscillator's timing at the first reference edge (from its mid-level at the ref
+# node to the next rising crossing of tp - tn) falls 1 ps for each ps of delay, 32.05 / 32.32 /
+# 30.61 ps at a delay of 470 ps (pump-off runs of 2 cycles at delays 470 to 530 ps, at the presets
+# above); the lock timing, the same time once settled, is 50.74 / 37.76 / 17.02 ps at 1.25 ps
+# (closed-loop runs above). The delays 464 / 477 / 496 ps put the oscillator 12.5 ps early of its
+# lock timing at the first edge at each corner, 2.5 ps more than the 10 ps that the check below
+# asks for.
 case $corner in
-  typ)  code=${LOOP_CODE:-8};  vctl0=${LOOP_VCTL:-0.708}; delay_ps=${REF_DELAY_PS:-490} ;;
-  slow) code=${LOOP_CODE:-4};  vctl0=${LOOP_VCTL:-0.588}; delay_ps=${REF_DELAY_PS:-500} ;;
-  fast) code=${LOOP_CODE:-12}; vctl0=${LOOP_VCTL:-0.613}; delay_ps=${REF_DELAY_PS:-498} ;;
+  typ)  code=${LOOP_CODE:-8};  vctl0=${LOOP_VCTL:-0.736}; delay_ps=${REF_DELAY_PS:-464} ;;
+  slow) code=${LOOP_CODE:-4};  vctl0=${LOOP_VCTL:-0.612}; delay_ps=${REF_DELAY_PS:-477} ;;
+  fast) code=${LOOP_CODE:-12}; vctl0=${LOOP_VCTL:-0.648}; delay_ps=${REF_DELAY_PS:-496} ;;
   *) echo "error: no preset for corner $corner" >&2; exit 1 ;;
 esac
 # Run length by count: reference cycles in all; the measurement takes the final 20.

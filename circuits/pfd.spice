@@ -1,48 +1,108 @@
-* pfd: tri-state phase-frequency detector of two kit flip-flops (helper loop)
+* pfd: tri-state phase-frequency detector of two kit flip-flops, comparing the reference and the
+*   feedback each divided by 4 (helper loop)
 *
-* Topology: two sg13g2_dfrbp_1 with D tied to vdd; ref clocks the "up" flop, fb the "dn" flop.
-* Reset: one sg13g2_a21oi_2, RESET_B = NOT((up AND dn) OR NOT en), drives both RESET_B pins. The
-* reset loop delay is that gate plus the flop's own reset-to-Q (about 300 ps typ when RESET_B is
-* driven by a gate). No further delay cell is used: each output reaches the full rail about 50 ps
-* after its clock edge, long before the reset acts, so no runt comes from the reset (measured
-* peak of up at zero phase difference = 1.02 vdd typ, benches/pfd/pfd_sweep.sp). An earlier nand2 + and2
-* reset gave 456 ps pulses (notes/pfd-reset-pulse.md).
+* Topology
+*   dividers: ref and fb each pass two tspc2 stages (the first stage's qb clocks the second, as in
+*     refdiv4), so the detector sees ref / 4 (r4) and fb / 4 (f4), 125 MHz: one comparison every
+*     8 ns, as often as retime's clk125 reads a decision. en = 0 holds both dividers (tspc2 with
+*     en = 0: q = 1, static) and the detector in reset; both dividers leave that state together
+*     when en rises.
+*   detector: two sg13g2_dfrbp_1 with D tied to vdd; r4 clocks the "up" flop, f4 the "dn" flop.
+*   Reset: one sg13g2_a21oi_2, RESET_B = NOT((up AND dn) OR NOT en), drives both RESET_B pins. The
+*     reset loop delay is that gate plus the flop's own reset-to-Q (about 300 ps typ when RESET_B is
+*     driven by a gate). No further delay cell is used: each output reaches the full rail about 50 ps
+*     after its clock edge, long before the reset acts, so no runt comes from the reset. An earlier
+*     nand2 + and2 reset gave 456 ps pulses (note "pfd: the kit flip-flop's reset makes a long
+*     minimum pulse").
+*
+* Why the dividers (note "pfd: the blind time after each comparison made the band search's
+*   decisions near a coin toss"): after each comparison the detector is blind for a time b (the later
+*   edge's clock-to-Q, the reset, the flop's recovery; about 860 ps at typ, note "pfd: long blind
+*   time after each comparison weakens the frequency decisions"). With a frequency offset the
+*   compared phase walks through the whole compared period; an edge that falls in the blind time
+*   is lost, the detector pairs the wrong edges and reports the wrong sign until the phase has
+*   walked on past a whole period, so a share b / period of the decisions is wrong. At 500 MHz
+*   (2 ns) benches/model-decisions.sh read 13 right against 10 wrong decisions (56.5 %) at typ with
+*   fb 1 % slow (run folder build/h2-pfd/dec0-typ, before the dividers). Dividing both inputs by
+*   4 makes the compared period 8 ns and the wrong share b / 8 ns. A trial of the same bench at slow,
+*   fb 5 % slow, 40 decisions (about two walks of 8 ns): 34 right / 4 wrong (89.5 %) with this
+*   circuit, 36 / 2 with the dividers made of kit toggle flops (sg13g2_dfrbp_1, 136 MOS against 64;
+*   not kept, for the cost in the closed-loop bench), 28 / 8 (77.8 %) with ref and fb only halved
+*   by kit flops (run folders build/h2-pfd/trial-t4s40-slow, trial-d4-slow, trial-d2-slow).
+*   What the dividers change elsewhere:
+*   - each pulse keeps its form (the time difference of the compared edges plus the common reset
+*     pulse); the edges' time difference is that of the 500 MHz edges plus a whole number of
+*     reference periods, set by the dividers' states. Lock of the helper puts f4 on r4, hence fb
+*     on ref.
+*   - the charge per comparison for a given edge difference is the same, but comes every 8 ns: the
+*     helper pump's mean current near phase lock is a quarter of what it was at 500 MHz. During a
+*     frequency walk the right sign lasts (8 ns - b) of every 8 ns of phase instead of (2 ns - b) of
+*     2 ns, so the mean pull-in current in the right direction rises.
+*   - the time for which the wrong sign lasts, b / (e T) reference cycles at a frequency error e
+*     (T = 2 ns), is not shorter; what grows fourfold is the right stretch between two wrong ones.
+*     A band-search window shorter than one walk of 8 ns (4 / e reference cycles: 400 at 1 %) reads
+*     almost all right when it misses the wrong stretch and mostly wrong when it holds it.
 *
 * Ports (all 1.2 V CMOS, vdd 1.2 V +-5 %):
 *   vdd, vss  supply
-*   ref  in   500 MHz reference (the pulser's buffered refo); rising edges count. Charge on a rising
-*             edge 3.7 fF x vdd (input capacitance 3.7 fF, benches/pfd/pfd_sweep.sp, typ; 3.6 slow, 3.9 fast)
-*   fb   in   500 MHz from the divide-by-16 (TSPC); rising edges count. 3.7 fF
-*   en   in   fll_en; 0 holds both flops in reset (up = dn = 0); 1 runs. One kit inverter (about 3 fF)
-*   up   out  high from a ref rising edge until both outputs are high (ref leads: up is wider)
-*   dn   out  high from a fb rising edge until both outputs are high (fb leads: dn is wider)
+*   ref  in   500 MHz reference (the pulser's buffered refo); rising edges count. Load: the clock pin
+*             of one tspc2 (see Measured for its charge)
+*   fb   in   500 MHz from the helper's divider chain (div2 -> hdiv4 -> cml2cmos -> tspc4: tspc4's out,
+*             the q of its last tspc2); rising edges count. Same load as ref
+*   en   in   fll_en; 0 holds the dividers and both flops in reset (up = dn = 0); 1 runs. One kit
+*             inverter and the en pins of four tspc2
+*   up   out  high from an r4 rising edge until both outputs are high (ref leads: up is wider)
+*   dn   out  high from an f4 rising edge until both outputs are high (fb leads: dn is wider)
 *   Outputs are the flops' Q pins, each loaded by the a21oi input, fllcp (5.0 fF) and retime (10.1 fF)
 *   and the estimated route below.
 *
-* Measured (benches/pfd/pfd_sweep.sp, schematic, run folders build/sim/fll/pfd_sweep-typ, -slow, -fast;
-* loads: fllcp and the 78-MOS retime of transistor flops), typ / slow / fast:
-*   reset delay, later output's rise (50 %) to RESET_B fall (50 %): 121 / 168 / 88 ps
-*   minimum up/dn pulse width (both pulses, zero phase difference, 50 %-50 %): 433 / 609 / 319 ps
-*   ref rising edge to up rising: 254 / 350 / 186 ps
-*   supply current at 500 MHz, zero phase difference, with its loads: 112 / 104 / 121 uA
-*   input capacitance of ref and fb (charge on a rising edge / vdd): 3.7 / 3.6 / 3.9 fF
-*   peak of up at zero phase difference: 1.02 / 1.02 / 1.01 vdd (no runt)
-* The earlier retime of kit flip-flops loaded up and dn with 5.4 fF each; the transistor-flop retime
-* loads them with 10.1 fF (benches/retime/retime_cin.sp), and the typ figures above went from 91 / 374 /
-* 218 ps / 96 uA to 121 / 433 / 254 ps / 112 uA.
-* At the slow corner the 609 ps minimum pulse makes the blind zone reach 1 ns of phase difference:
-* the +-1000 ps points of the sweep pair the wrong edges (charge -4.6 fC at +1000 ps, slow).
-* With en = 0 (benches/pfd/pfd_off.sp, run folders build/sim/fll/pfd_off-typ, -slow, -fast; ref running,
-* fb static high as tspc16 leaves it, clk125 running): up and dn stay below 0.4 mV; the supply current
-* is 8.2 / 7.7 / 8.8 uA (typ / slow / fast), not leakage: ref keeps toggling the clock stage inside
-* the kit flop of up. Gating ref and fb with en ahead of the flops (two kit and2, 12 MOS) would
-* leave only leakage; not done.
+* Measured, schematic:
+*   benches/pfd/pfd_timing.sp (scripts/sim, run folders build/h2-pfd/pfd_timing-typ, -slow, -fast; the
+*   macro's loads: fllcp on the lpf block with its bias from the bias block, retime, its outputs into a
+*   kit flop and 34 fF each), typ / slow / fast:
+*     minimum up/dn pulse width (both pulses, zero phase difference, 50 %-50 %): 434 / 609 / 319 ps
+*     reset delay, later output's rise (50 %) to RESET_B fall (50 %): 121 / 169 / 88 ps
+*     ref pin rising edge (the one that r4 follows) to up rising: 563 / 783 / 411 ps (of which the
+*       detector's own clock-to-Q is 254 / 350 / 186 ps, below; the rest is the two tspc2)
+*     peak of up: 1.02 / 1.02 / 1.01 vdd (no runt)
+*     charge on a rising ref or fb edge over vdd: 5.3 / 5.1 / 5.6 fF (tspc2's clock pin)
+*     supply current at zero phase difference, one comparison every 8 ns: 55 / 51 / 59 uA
+*     en = 0 (ref running, fb held at vdd): supply 7.2 / 6.7 / 7.8 uA (the ref-side tspc2 stages
+*       still switch with the clock), up and dn below 0.22 mV
+*   The detector alone, before the dividers (benches/pfd/pfd_sweep.sp, run folders
+*   build/sim/fll/pfd_sweep-typ, -slow, -fast, clocks straight from 50 ohm sources): reset delay,
+*   later output's rise (50 %) to RESET_B fall (50 %) 121 / 168 / 88 ps; minimum up/dn pulse width
+*   433 / 609 / 319 ps; ref rising edge to up rising 254 / 350 / 186 ps; peak of up at zero phase
+*   difference 1.02 / 1.02 / 1.01 vdd (no runt). pfd_sweep.sp, pfd_blind.sp and pfd_off.sp read
+*   comparisons 2 ns apart and were not run with the dividers.
+*   benches/model-decisions.sh (benches/pfd/decisions-by-hand, run folders build/h2-pfd/dec-typ,
+*   -slow, -fast): retimed decisions right / wrong / none over one whole walk of the compared 8 ns,
+*   share = right / (right + wrong):
+*       case (fb against ref)   typ             slow            fast
+*       1 % slow (dec_up right) 88 / 8 / 3      83 / 13 / 3     91 / 6 / 2      91.7 / 86.5 / 93.8 %
+*       1 % fast (dec_dn right) 88 / 9 / 4      84 / 13 / 4     93 / 7 / 1      90.7 / 86.6 / 93.0 %
+*       5 % slow                19 / 0 / 0      16 / 1 / 2      19 / 0 / 0      100 / 94.1 / 100 %
+*       5 % fast                20 / 1 / 0      19 / 2 / 0      20 / 1 / 0      95.2 / 90.5 / 95.2 %
+*     smallest share 90.7 / 86.5 / 93.0 %. The wrong decisions come in one unbroken stretch per walk;
+*     with fb 1 % slow it is 8 / 13 / 6 decisions of 80.8 ps of phase each: b is about 0.65 / 1.05 /
+*     0.48 ns in this setting.
 * A reference or feedback edge that arrives while the reset is active (the minimum pulse width
-* after the previous comparison) is not seen; this blind zone only matters at phase differences
-* near a whole period (frequency offset), where it occasionally swaps one pulse.
+* after the previous comparison) is not seen; with the dividers this blind time is b of every 8 ns.
 .subckt pfd vdd vss ref fb en up dn
-xfu up upb ref vdd rstb vdd vss sg13g2_dfrbp_1
-xfd dn dnb fb vdd rstb vdd vss sg13g2_dfrbp_1
+* dividers: ref / 4 = r4 and fb / 4 = f4, two tspc2 each (the first stage's qb clocks the second)
+xdr1 vdd vss ref en r2 r2b tspc2
+xdr2 vdd vss r2b en r4 r4b tspc2
+xdf1 vdd vss fb en f2 f2b tspc2
+xdf2 vdd vss f2b en f4 f4b tspc2
+* wire: each divider's two nets between its stages and to the flop, about 10 um of Metal2 each at
+* 0.17 fF/um (guessed length)
+cwr2 r2b vss 1.7f
+cwf2 f2b vss 1.7f
+cwr4 r4 vss 1.7f
+cwf4 f4 vss 1.7f
+* detector: ref / 4 clocks the up flop, fb / 4 the dn flop
+xfu up upb r4 vdd rstb vdd vss sg13g2_dfrbp_1
+xfd dn dnb f4 vdd rstb vdd vss sg13g2_dfrbp_1
 xie enb en vdd vss sg13g2_inv_1
 xrs rstb up dn enb vdd vss sg13g2_a21oi_2
 * wire: up route to fllcp and retime, about 60 um of Metal2 at 0.17 fF/um (guessed length)

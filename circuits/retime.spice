@@ -22,11 +22,13 @@
 *            rising edge.
 *
 * Semantics (clk = clk125, rising edges; they follow reference rising edges by the divide-by-4 delay)
-*   Let comparison n be the PFD's comparison of a ref edge with its fb edge; it "completes" when the
-*   later of the two rising edges has reached the PFD output and the capture flop has switched (about
-*   254 ps PFD clock-to-output + 136 ps capture clock-to-Q after the later edge, typ; scratch run,
+*   Let comparison n be the PFD's comparison of a rising edge of ref / 4 with its edge of fb / 4 (the
+*   pfd divides both by 4 ahead of its flops, so it compares once per 8 ns, once per clk125 cycle);
+*   it "completes" when the later of the two rising edges has reached the PFD output and the capture
+*   flop has switched (136 ps capture clock-to-Q after the PFD output, typ; scratch run,
 *   build/sim/fll/dbg, of the first sizing with the narrower master switch). Only the latest
-*   completed comparison is held (four comparisons per clk125 cycle, three are overwritten).
+*   completed comparison is held; with one comparison per clk125 cycle none is overwritten unread
+*   (before the pfd's dividers there were four, and three were overwritten).
 *   After clk rising edge k+1 (plus the output clock-to-Q below):
 *     dec_up = 1  iff the latest comparison completed before clk edge k (by at least the flop's setup
 *                 time) had the ref edge first, by more than the capture resolution;
@@ -36,18 +38,14 @@
 *     both 1      never (exclusive by the combine gates; both-counts 0 in benches/retime/retime_dec.sp at
 *                 every corner).
 *   Latency: exactly one clk125 cycle from the sampling edge k to the output; from the comparison
-*   itself 1 to 2 clk125 cycles (8-16 ns). The benches here let clk125 rise 250 ps after the ref
-*   edge; with that, the comparison of the coincident ref edge completes after edge k, so edge k holds
-*   the comparison of the ref edge 2 ns earlier. The real reference divide-by-4 puts clk125's rising
-*   edge 406 / 568 / 296 ps (typ / slow / fast) after the refo edge that also clocks the pfd
-*   (benches/tspc2/tspc_refdiv4.sp), while the coincident comparison completes about 390 / 540 / 290 ps
-*   after refo (pfd ref-to-up plus capture clock-to-Q, fb not lagging; the slow and fast capture
-*   clock-to-Q are the typ 136 ps scaled by the pfd's own delay, an estimate) plus any lag of fb: so edge k
-*   races the coincident comparison at every corner. The result is still one of the two latest
-*   comparisons (the capture outputs change once per comparison, and the combine keeps the output
-*   exclusive), and a metastable sync 1 has the 8 ns clk125 cycle to settle before sync 2.
-*   Sampling on clk125's falling edge would not help (its half period is two ref periods); a clock
-*   delay of about 1 ns for sync 1 would. Not run: retime_dec with the measured clk125 delay.
+*   itself 1 to 2 clk125 cycles (8-16 ns). Which of the four refo edges of a clk125 cycle the pfd
+*   compares is set by the states of refdiv4 (no reset) and of the pfd's own dividers (they leave
+*   reset when fll_en rises), so a comparison completes at a fixed but unknown point of the clk125
+*   cycle; where it falls within a setup time of edge k, edge k reads it or the one before (8 ns
+*   older). The result is still one of the two latest comparisons (the capture outputs change once
+*   per comparison, and the combine keeps the output exclusive), and a metastable sync 1 has the
+*   8 ns clk125 cycle to settle before sync 2. The real pulser and refdiv4 in front of this block
+*   are run in benches/model-decisions.sh (see its figures below).
 *   en / power-up: there is no reset. With fll_en = 0 the PFD holds up = dn = 0, so the capture
 *   flops keep the last decision and dec_up/dec_dn keep reporting it; the logic must ignore the
 *   outputs while fll_en = 0 and for the first 2 clk125 cycles after fll_en rises (and after power-up).
@@ -70,7 +68,14 @@
 * N 0.6 / P 1.2 um (eight switch gates); output inverters N 1 / P 2 um, the table's own inverter,
 * for the 34 fF load (roughly its FO 8 to FO 10; FO 8 takes 75 ps typ in the table).
 *
-* Measured (schematic; pfd + fllcp + retime with 50 ohm, 40 ps sources; typ / slow / fast)
+* Measured (schematic; typ / slow / fast)
+*   benches/model-decisions.sh with the pfd's dividers (pulser, refdiv4, pfd, fllcp with hold, this
+*   block; one whole walk of the compared 8 ns; run folders build/h2-pfd/dec-typ, -slow, -fast):
+*   smallest share of right decisions over the four cases (fb 1 % and 5 % slow and fast)
+*   90.7 / 86.5 / 93.0 %, no sample with both outputs high; the counts are in the pfd block's header.
+*   The runs below were made with the earlier pfd, which compared ref and fb at 500 MHz without
+*   dividers (pfd + fllcp + retime with 50 ohm, 40 ps sources, clk125 from a source 250 ps after
+*   the ref edge); they were not run again with the dividers.
 *   benches/retime/retime_dec.sp (run folders build/sim/fll/retime_dec-typ, -slow, -fast), counts of
 *   dec_up / dec_dn over the samples, both-counts 0 in every case:
 *     fb 300 ps late (ref leads), 4 samples: 4/0, 4/0, 4/0

@@ -76,18 +76,20 @@
 *   moves nb by about 28 mV, settling in 1.5 ns); gates and bank 14.5 + 4.5 + 6.0 kohm (100 uA).
 *
 * Figures (schematic; benches/osc.sp with the bias block, benches/vco/vco_stress.sp, benches/vco/vco_cap.sp)
-*   Oscillator bench (benches/osc.sp: 16 bands x 4 control voltages 0.25-0.95 V, with the bias
-*   block and estimated tank loads), run by `signoff run signoff/sspll.toml` in a clean clone of
-*   commit 2802817 (CI, 2026-12-19), schematic, typ / slow / fast:
-*     lowest frequency (band 15, 0.25 V)    14.666 / 14.072 / 15.335 GHz  (specification: 15.6 at most)
-*     highest frequency (band 0, 0.95 V)    17.439 / 16.843 / 18.034 GHz  (specification: 16.4 at least)
-*     least overlap of adjacent bands       162.8 / 113.0 / 181.5 MHz (bands 14 and 15 at each corner)
-*     band holding 16 GHz nearest 0.6 V     7 at 0.623 V / 4 at 0.717 V / 11 at 0.586 V
-*     Kvco there (secant of the two points around 16 GHz)  648 / 266 / 535 MHz/V (the slow figure
-*       is the upper segment, 0.72-0.95 V, where the varactor flattens)
-*     least amplitude (half the differential peak-to-peak)  1.034 / 0.911 / 1.305 V
-*   In the closed loop (real div2 and sspd loads) band 8 reaches 16.0 GHz at 0.708 V at typ, with
-*   a slope of 646 MHz/V (benches/loop.sh, preset runs).
+*   Oscillator bench on the tank's real loads (benches/osc.sp: every band at 0.25 and 0.95 V plus
+*   points around 16 GHz, with the bias block, the real div2, both cmlbufs into 30 fF, both hdiv4
+*   held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference, pump
+*   off; 1 ps step), `signoff sim signoff/sspll.toml osc --corner C` on the circuits of 07:26
+*   (run folders build/h4-osc/signoff-osc-C), schematic, typ / slow / fast:
+*     lowest frequency (band 15, 0.25 V)    14.750 / 14.118 / 15.461 GHz  (specification: 15.6 at most)
+*     highest frequency (band 0, 0.95 V)    17.612 / 16.950 / 18.278 GHz  (specification: 16.4 at least)
+*     least overlap of adjacent bands       165.4 / 114.7 / 187.5 MHz (bands 14 and 15 at each corner)
+*     band holding 16 GHz nearest 0.6 V     8 at 0.705 V / 4 at 0.589 V / 12 at 0.597 V
+*     Kvco there (secant of the two points around 16 GHz)  655 / 658 / 540 MHz/V
+*   The figures on the earlier estimated tank loads (CI run of commit 2802817) were 14.666 /
+*   14.072 / 15.335 GHz, 17.439 / 16.843 / 18.034 GHz and 162.8 / 113.0 / 181.5 MHz
+*   (notes/osc-load-estimates.md). The bench's 1 ps step reads about 650 ppm low against
+*   0.3125 ps; the closed-loop bench's 1.25 ps presets are its own (benches/loop.sh).
 .subckt vco vddh vss vctl tp tn b3 b2 b1 b0 ib
 .param ccb=6u cvc=13u mv=32 wsw=8.5u cu=3.2u cfix=8.45u nxq=2
 * ---- cross-coupled core, bases AC-coupled from the opposite tank node

@@ -1,5 +1,7 @@
 #include "cli.hpp"
 
+#include "div.hpp"
+#include "decisions.hpp"
 #include "error.hpp"
 #include "loop.hpp"
 #include "numparse.hpp"
@@ -33,7 +35,20 @@ const char* kUsage =
     "      prints lock_ppm, f_osc_ghz, spur_dbc and, with --supply, power_mw\n"
     "  sspll-measure osc LOG\n"
     "      LOG: ngspice log with lines `oscpt code=<n> vctl=<V> f=<Hz> amp=<V>`\n"
-    "      prints f_low_ghz, f_high_ghz, overlap_mhz, kvco_mhz_v, band16, vctl16, amp_min_v\n";
+    "      prints f_low_ghz, f_high_ghz, overlap_mhz, kvco_mhz_v, band16, vctl16, amp_min_v,\n"
+    "      then for each band bNN (two digits) that reaches 16 GHz kvco16_bNN_mhz_v and\n"
+    "      vctl16_bNN (the slope and control voltage of its crossing nearest 0.6 V)\n"
+    "  sspll-measure div FILE [--i P,N] [--q P,N] [--settle S] [--cycles C]\n"
+    "      FILE: ngspice wrdata file (set wr_singlescale, set wr_vecnames).\n"
+    "      --i P,N     I pair columns (default v(ck0),v(ck180)); --q P,N Q pair (v(ck90),v(ck270))\n"
+    "      --settle S  I cycles left out at the start (default 24); --cycles C measured (default 8)\n"
+    "      prints quad_err_deg, duty_pct, f_out_ghz, swing_i_v, swing_q_v\n"
+    "  sspll-measure decisions [--clk NAME] [--up NAME] [--dn NAME] [--skip N] --count M CASE...\n"
+    "      CASE: NAME:SIGN:FILE, SIGN up or dn (the right answer), FILE an ngspice wrdata file;\n"
+    "      reads dec_up/dec_dn at each falling edge of the clock (default v(clk125), v(dec_up),\n"
+    "      v(dec_dn)), drops the first N (default 0) and counts M (each case takes the --skip\n"
+    "      and --count given before it); prints dec_NAME_right,\n"
+    "      dec_NAME_wrong, dec_NAME_none, dec_NAME_share_pct for each case, then dec_share_min_pct\n";
 
 struct UsageError : MeasureError {
     using MeasureError::MeasureError;
@@ -132,6 +147,47 @@ int cmd_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
     return 0;
 }
 
+int cmd_div(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    if (args.size() < 2) throw UsageError("div needs a waveform file");
+    DivOptions opt;
+    const std::string file = args[1];
+    for (std::size_t k = 2; k < args.size(); ++k) {
+        const std::string& a = args[k];
+        if (k + 1 >= args.size()) throw UsageError("option " + a + " needs a value");
+        const std::string& v = args[++k];
+        if (a == "--i") {
+            split_pair(a, v, ',', opt.i_p, opt.i_n);
+        } else if (a == "--q") {
+            split_pair(a, v, ',', opt.q_p, opt.q_n);
+        } else if (a == "--settle") {
+            long s = 0;
+            if (!parse_long(v, s) || s < 0 || s > 1000000)
+                throw UsageError(a + " needs a whole number of cycles, got '" + v + "'");
+            opt.settle = static_cast<int>(s);
+        } else if (a == "--cycles") {
+            opt.cycles = positive_int(a, v);
+        } else {
+            throw UsageError("unknown option '" + a + "'");
+        }
+    }
+    const DivResult r = measure_div(Waveform::read_wrdata(file), opt);
+    char note[512];
+    std::snprintf(note, sizeof note,
+                  "# window %.6e .. %.6e s, %d cycles after %d; spacings I-Q %.4f, Q-Ib %.4f, "
+                  "Ib-Qb %.4f, Qb-I %.4f deg (worst %d); duty I %.4f %%, Q %.4f %%",
+                  r.w0, r.w1, opt.cycles, opt.settle, r.spacing[0], r.spacing[1], r.spacing[2],
+                  r.spacing[3], r.worst_spacing + 1, r.duty_i, r.duty_q);
+    err << note << "\n";
+    std::ostringstream fig;  // written to `out` only once every figure is good
+    figure(fig, "quad_err_deg", "%.4f", r.quad_err_deg);
+    figure(fig, "duty_pct", "%.4f", r.duty_pct);
+    figure(fig, "f_out_ghz", "%.6f", 1e-9 / r.period);
+    figure(fig, "swing_i_v", "%.4f", r.swing_i);
+    figure(fig, "swing_q_v", "%.4f", r.swing_q);
+    out << fig.str();
+    return 0;
+}
+
 int cmd_osc(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     if (args.size() != 2) throw UsageError("osc needs exactly one log file");
     const OscResult r = measure_osc(read_osc_log(args[1]));
@@ -149,6 +205,93 @@ int cmd_osc(const std::vector<std::string>& args, std::ostream& out, std::ostrea
     figure(fig, "band16", "%.0f", static_cast<double>(r.band16));
     figure(fig, "vctl16", "%.6f", r.vctl16);
     figure(fig, "amp_min_v", "%.6f", r.amp_min);
+    for (const OscCrossing& c : r.crossings) {
+        const std::string tag = osc_band_tag(c.code);
+        figure(fig, ("kvco16_" + tag + "_mhz_v").c_str(), "%.3f", c.kvco / 1e6);
+        figure(fig, ("vctl16_" + tag).c_str(), "%.6f", c.vctl);
+    }
+    out << fig.str();
+    return 0;
+}
+
+// decisions [options] CASE...: counts of the helper detector's retimed decisions.
+int cmd_decisions(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    DecisionOptions opt;
+    bool count_given = false;
+    // each case, its file and the --skip / --count in force where it stands
+    struct Spec {
+        DecisionCase dc;
+        std::string file;
+        DecisionOptions opt;
+    };
+    std::vector<Spec> specs;
+    for (std::size_t k = 1; k < args.size(); ++k) {
+        const std::string& a = args[k];
+        if (a.compare(0, 2, "--") == 0) {
+            if (k + 1 >= args.size()) throw UsageError("option " + a + " needs a value");
+            const std::string& v = args[++k];
+            if (a == "--clk" || a == "--up" || a == "--dn") {
+                if (v.empty()) throw UsageError(a + " needs a column name");
+                (a == "--clk" ? opt.clk : a == "--up" ? opt.up : opt.dn) = v;
+            } else if (a == "--skip") {
+                long n = -1;
+                if (!parse_long(v, n) || n < 0 || n > 1000000)
+                    throw UsageError("--skip needs a whole number of samples, got '" + v + "'");
+                opt.skip = static_cast<int>(n);
+            } else if (a == "--count") {
+                opt.count = positive_int(a, v);
+                count_given = true;
+            } else {
+                throw UsageError("unknown option '" + a + "'");
+            }
+            continue;
+        }
+        // NAME:SIGN:FILE (the file may hold further colons)
+        const auto c1 = a.find(':');
+        const auto c2 = c1 == std::string::npos ? c1 : a.find(':', c1 + 1);
+        if (c2 == std::string::npos || c2 + 1 == a.size())
+            throw UsageError("a case is NAME:SIGN:FILE, got '" + a + "'");
+        DecisionCase dc;
+        dc.name = a.substr(0, c1);
+        const std::string sign = a.substr(c1 + 1, c2 - c1 - 1);
+        bool name_ok = !dc.name.empty();
+        for (char ch : dc.name)
+            name_ok = name_ok && ((ch >= 'a' && ch <= 'z') || (ch >= '0' && ch <= '9') || ch == '_');
+        if (!name_ok) throw UsageError("a case name is lower-case letters, digits and _, got '" + dc.name + "'");
+        if (sign == "up") dc.right = Sign::Up;
+        else if (sign == "dn") dc.right = Sign::Dn;
+        else throw UsageError("the sign of case " + dc.name + " is up or dn, got '" + sign + "'");
+        for (const auto& s : specs)
+            if (s.dc.name == dc.name) throw UsageError("case " + dc.name + " is given twice");
+        if (!count_given) throw UsageError("--count must come before the cases it applies to");
+        specs.push_back({dc, a.substr(c2 + 1), opt});
+    }
+    if (!count_given) throw UsageError("decisions needs --count");
+    if (specs.empty()) throw UsageError("decisions needs at least one case");
+
+    std::vector<DecisionCase> cases;
+    char note[256];
+    for (auto& s : specs) {
+        s.dc.count = count_decisions(Waveform::read_wrdata(s.file), s.dc.right, s.opt);
+        std::snprintf(note, sizeof note,
+                      "# case %s (right: dec_%s): %d samples after %d skipped, from %.6e to %.6e s",
+                      s.dc.name.c_str(), s.dc.right == Sign::Up ? "up" : "dn", s.opt.count, s.opt.skip,
+                      s.dc.count.t_first, s.dc.count.t_last);
+        err << note << "\n";
+        cases.push_back(s.dc);
+    }
+    const std::size_t worst = smallest_share(cases);
+    err << "# smallest share: case " << cases[worst].name << "\n";
+
+    std::ostringstream fig;  // written to `out` only once every figure is good
+    for (const DecisionCase& c : cases) {
+        const std::string p = "dec_" + c.name + "_";
+        figure(fig, (p + "right").c_str(), "%.0f", c.count.right);
+        figure(fig, (p + "wrong").c_str(), "%.0f", c.count.wrong);
+        figure(fig, (p + "none").c_str(), "%.0f", c.count.none);
+        figure(fig, (p + "share_pct").c_str(), "%.2f", c.count.share_pct);
+    }
+    figure(fig, "dec_share_min_pct", "%.2f", cases[worst].count.share_pct);
     out << fig.str();
     return 0;
 }
@@ -160,6 +303,8 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         if (args.empty()) throw UsageError("no command");
         if (args[0] == "loop") return cmd_loop(args, out, err);
         if (args[0] == "osc") return cmd_osc(args, out, err);
+        if (args[0] == "div") return cmd_div(args, out, err);
+        if (args[0] == "decisions") return cmd_decisions(args, out, err);
         if (args[0] == "-h" || args[0] == "--help" || args[0] == "help") {
             err << kUsage;
             return 0;

@@ -27,6 +27,13 @@ double field(const std::string& tok, const std::string& key, const std::string& 
 
 }  // namespace
 
+std::string osc_band_tag(long code) {
+    if (code < 0) throw MeasureError("band code " + std::to_string(code) + " is negative");
+    std::string d = std::to_string(code);
+    if (d.size() < 2) d = "0" + d;
+    return "b" + d;
+}
+
 std::vector<OscPoint> parse_osc_log(std::istream& in, const std::string& origin) {
     std::vector<OscPoint> pts;
     std::string line;
@@ -115,9 +122,16 @@ OscResult measure_osc(const std::vector<OscPoint>& points, double target, double
 
     // 16 GHz crossings: every segment between neighbouring points (in vctl)
     // whose ends lie on either side of the target, or whose right end is on it.
+    // Each band keeps its crossing nearest to vctl_centre (strict: on a tie the
+    // lower vctl, visited first, stays); of those, the nearest over all bands is
+    // the chosen one (strict again: on a tie the lower code stays).
     bool found = false;
     double best = std::numeric_limits<double>::infinity();
     for (const auto& [code, pts] : bands) {
+        bool band_found = false;
+        double band_best = std::numeric_limits<double>::infinity();
+        OscCrossing c;
+        c.code = code;
         for (std::size_t k = 0; k + 1 < pts.size(); ++k) {
             const double a = pts[k].f - target;
             const double b = pts[k + 1].f - target;
@@ -127,13 +141,21 @@ OscResult measure_osc(const std::vector<OscPoint>& points, double target, double
             const double slope = (pts[k + 1].f - pts[k].f) / (pts[k + 1].vctl - pts[k].vctl);
             const double v = pts[k].vctl - a / slope;
             const double dist = std::fabs(v - vctl_centre);
-            if (dist < best) {  // strict: on a tie the lower code (visited first) stays
-                best = dist;
-                found = true;
-                r.band16 = code;
-                r.vctl16 = v;
-                r.kvco = slope;
+            if (dist < band_best) {
+                band_best = dist;
+                band_found = true;
+                c.vctl = v;
+                c.kvco = slope;
             }
+        }
+        if (!band_found) continue;
+        r.crossings.push_back(c);
+        if (band_best < best) {
+            best = band_best;
+            found = true;
+            r.band16 = c.code;
+            r.vctl16 = c.vctl;
+            r.kvco = c.kvco;
         }
     }
     if (!found) {

@@ -19,6 +19,13 @@ struct OscPoint {
     double vctl = 0.0, f = 0.0, amp = 0.0;
 };
 
+// Where one band reaches the target frequency.
+struct OscCrossing {
+    long code = 0;        // the band
+    double vctl = 0.0;    // control voltage of the crossing [V]
+    double kvco = 0.0;    // df/dvctl of the segment that straddles it [Hz/V]
+};
+
 struct OscResult {
     double f_low = 0.0;       // minimum frequency over all points [Hz]
     double f_high = 0.0;      // maximum frequency over all points [Hz]
@@ -29,7 +36,13 @@ struct OscResult {
     double vctl16 = 0.0;      // control voltage of that crossing [V]
     double amp_min = 0.0;     // least amplitude over all points [V]
     int codes = 0;            // number of codes
+    // Every band that reaches the target, in code order, each with its crossing nearest to
+    // vctl_centre (ties: the lower vctl); bands that never reach it are absent.
+    std::vector<OscCrossing> crossings;
 };
+
+// Two-digit tag of a band code for figure names: 8 -> "b08", 15 -> "b15".
+std::string osc_band_tag(long code);
 
 std::vector<OscPoint> parse_osc_log(std::istream& in, const std::string& origin);
 std::vector<OscPoint> read_osc_log(const std::string& path);
@@ -39,7 +52,8 @@ std::vector<OscPoint> read_osc_log(const std::string& path);
 // two points at the same vctl, or no band crosses `target` (16 GHz).
 // Kvco is the slope of the straight segment between the two points that
 // straddle the crossing; the crossing nearest to vctl = `vctl_centre` (0.6 V)
-// is chosen over all bands (ties: the lower code).
+// is chosen over all bands (ties: the lower code) for kvco/band16/vctl16, and
+// each band that reaches the target gets its own crossing in `crossings`.
 OscResult measure_osc(const std::vector<OscPoint>& points, double target = 16.0e9,
                       double vctl_centre = 0.6);
 

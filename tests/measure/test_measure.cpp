@@ -9,6 +9,8 @@
 // `N passed, M failed`; the exit status is non-zero if any check failed. A
 // check that cannot run (e.g. the program is not built) counts as failed.
 #include "measure/cli.hpp"
+#include "measure/decisions.hpp"
+#include "measure/div.hpp"
 #include "measure/error.hpp"
 #include "measure/loop.hpp"
 #include "measure/osc.hpp"
@@ -787,6 +789,113 @@ void test_osc() {
 }
 
 // ---------------------------------------------------------------------------
+// Oscillator tables: the 16 GHz crossing of each band (kvco16_bNN, vctl16_bNN).
+
+// Log of 16 codes at kVctl with f = fn(code, vctl).
+std::string osc_log_fn(const std::function<double(long, double)>& fn) {
+    std::string out = "Circuit: oscillator bench\n";
+    for (long c = 0; c < 16; ++c)
+        for (double v : kVctl) {
+            char buf[160];
+            std::snprintf(buf, sizeof buf, "oscpt code=%ld vctl=%g f=%.9e amp=0.5", c, v, fn(c, v));
+            out += buf;
+            out += "\n";
+        }
+    return out;
+}
+
+void test_osc_bands() {
+    // Two bands reach 16 GHz, one rising and one falling, in both orders; the other fourteen
+    // stay 960 MHz or more away and must get no figure.
+    struct Cross {
+        double vx, kv;  // crossing [V], slope [Hz/V]
+    };
+    auto table = [](Cross c5, Cross c6) {
+        std::vector<Band> b(16);
+        for (int k = 0; k < 16; ++k) b[k] = {k < 5 ? 17e9 + 1e8 * k : 15e9 - 1e8 * k, 100e6};
+        b[5] = {16e9 - c5.kv * (c5.vx - 0.6), c5.kv};
+        b[6] = {16e9 - c6.kv * (c6.vx - 0.6), c6.kv};
+        return b;
+    };
+    const Cross up{0.65, 500e6}, down{0.52, -350e6};
+    const std::pair<Cross, Cross> orders[] = {{up, down}, {down, up}};
+    int n = 0;
+    for (const auto& [c5, c6] : orders) {
+        const std::string name = "gen_osc_bands" + std::to_string(n++) + ".txt";
+        write_text(name, osc_log(table(c5, c6), 0));
+        guarded("osc " + name, [&] {
+            const OscResult r = measure_osc(read_osc_log(path(name)));
+            check(r.crossings.size() == 2, "osc " + name + ": two bands reach 16 GHz",
+                  std::to_string(r.crossings.size()));
+            if (r.crossings.size() != 2) return;
+            check(r.crossings[0].code == 5 && r.crossings[1].code == 6,
+                  "osc " + name + ": the crossings are those of codes 5 and 6, in code order");
+            near(r.crossings[0].vctl, c5.vx, 1e-9, "osc " + name + ": vctl16 of band 5");
+            near(r.crossings[0].kvco / 1e6, c5.kv / 1e6, 1e-3, "osc " + name + ": kvco16 of band 5");
+            near(r.crossings[1].vctl, c6.vx, 1e-9, "osc " + name + ": vctl16 of band 6");
+            near(r.crossings[1].kvco / 1e6, c6.kv / 1e6, 1e-3, "osc " + name + ": kvco16 of band 6");
+            // the chosen crossing is still the one nearest 0.6 V (0.65 V, band of `up`)
+            check(r.band16 == (c5.vx == up.vx ? 5 : 6), "osc " + name + ": band16 nearest 0.6 V",
+                  std::to_string(r.band16));
+            near(r.kvco / 1e6, 500.0, 1e-3, "osc " + name + ": kvco_mhz_v of the chosen band");
+        });
+        const CliRun cr = cli({"osc", path(name)});
+        check(cr.rc == 0, "cli osc " + name + ": exit 0", cr.err);
+        near(figure(cr.out, "kvco16_b05_mhz_v"), c5.kv / 1e6, 1e-3,
+             "cli osc " + name + ": kvco16_b05_mhz_v printed");
+        near(figure(cr.out, "vctl16_b05"), c5.vx, 1e-6, "cli osc " + name + ": vctl16_b05 printed");
+        near(figure(cr.out, "kvco16_b06_mhz_v"), c6.kv / 1e6, 1e-3,
+             "cli osc " + name + ": kvco16_b06_mhz_v printed");
+        near(figure(cr.out, "vctl16_b06"), c6.vx, 1e-6, "cli osc " + name + ": vctl16_b06 printed");
+        check(cr.out.find("_b04") == std::string::npos && cr.out.find("_b07") == std::string::npos &&
+                  cr.out.find("_b4") == std::string::npos,
+              "cli osc " + name + ": no figure for a band that never reaches 16 GHz", cr.out);
+    }
+    // A band that reaches 16 GHz twice keeps the crossing nearer 0.6 V, in both orders:
+    // band 5 rises through 16 GHz at 0.35 V (+2000 MHz/V) and falls through it at 0.75 V
+    // (-2000 MHz/V); mirrored in vctl (v -> 1.2 - v), it rises at 0.45 V and falls at 0.85 V.
+    auto hump = [](double v) {
+        const double fv[] = {15.8e9, 15.9e9, 16.1e9, 16.2e9, 16.2e9, 16.1e9, 15.9e9, 15.8e9, 15.7e9};
+        return fv[static_cast<int>(std::lround((v - 0.2) * 10))];
+    };
+    struct Twice {
+        bool mirror;
+        double vctl, kvco_mhz;
+    };
+    const Twice twice[] = {{false, 0.75, -2000.0}, {true, 0.45, 2000.0}};
+    for (const Twice& t : twice) {
+        const std::string name = std::string("gen_osc_twice") + (t.mirror ? "_mirror" : "") + ".txt";
+        write_text(name, osc_log_fn([&](long c, double v) {
+            if (c != 5) return c < 5 ? 17e9 + 1e8 * c : 15e9 - 1e8 * c;
+            return hump(t.mirror ? 1.2 - v : v);
+        }));
+        guarded("osc " + name, [&] {
+            const OscResult r = measure_osc(read_osc_log(path(name)));
+            check(r.crossings.size() == 1 && r.crossings[0].code == 5,
+                  "osc " + name + ": one band with a crossing, code 5");
+            if (r.crossings.size() != 1) return;
+            near(r.crossings[0].vctl, t.vctl, 1e-9, "osc " + name + ": the crossing nearer 0.6 V");
+            near(r.crossings[0].kvco / 1e6, t.kvco_mhz, 1e-3, "osc " + name + ": its slope");
+        });
+    }
+    // Tags: two digits; a negative code is an error.
+    check(osc_band_tag(8) == "b08" && osc_band_tag(0) == "b00" && osc_band_tag(15) == "b15",
+          "osc: band tags b08, b00, b15");
+    throws([] { osc_band_tag(-1); }, "osc: a negative band code has no tag", "negative");
+    // A garbled line in an otherwise good table prints no figure at all.
+    {
+        std::string text = osc_log(table(up, down), 0);
+        const auto pos = text.find("oscpt code=5 vctl=0.6 f=");
+        check(pos != std::string::npos, "osc: the garbled case finds its line");
+        if (pos != std::string::npos) text.replace(pos + 24, 1, "#");
+        write_text("gen_osc_bands_garbled.txt", text);
+        const CliRun cr = cli({"osc", path("gen_osc_bands_garbled.txt")});
+        check(cr.rc == 1 && cr.out.empty(), "cli osc: a garbled 16 GHz point fails with no figure",
+              "rc " + std::to_string(cr.rc) + ", out '" + cr.out + "'");
+    }
+}
+
+// ---------------------------------------------------------------------------
 // The command line and its output format.
 
 void test_cli() {
@@ -829,12 +938,26 @@ void test_cli() {
         const CliRun r = cli({"osc", path("gen_osc_b.txt")});
         check(r.rc == 0, "cli osc: exit 0", r.err);
         const auto l = lines(r.out);
-        const std::vector<std::string> names = {"f_low_ghz", "f_high_ghz", "overlap_mhz", "kvco_mhz_v",
-                                                "band16", "vctl16", "amp_min_v"};
+        std::vector<std::string> names = {"f_low_ghz", "f_high_ghz", "overlap_mhz", "kvco_mhz_v",
+                                          "band16", "vctl16", "amp_min_v"};
+        // then a pair for each band that reaches 16 GHz over 0.2 to 1.0 V, in code order
+        const std::vector<Band> tb = bands({{4, 200e6}, {12, 330e6}}, false);
+        int reach = 0;
+        for (std::size_t c = 0; c < tb.size(); ++c)
+            if (std::fabs(16e9 - tb[c].base) <= 0.4 * tb[c].kv) {
+                char tag[24];
+                std::snprintf(tag, sizeof tag, "b%02zu", c);
+                names.push_back(std::string("kvco16_") + tag + "_mhz_v");
+                names.push_back(std::string("vctl16_") + tag);
+                ++reach;
+            }
+        check(reach >= 2 && reach <= 6, "cli osc: the test table reaches 16 GHz in 2 to 6 bands",
+              std::to_string(reach));
         bool ok = l.size() == names.size();
         for (std::size_t k = 0; ok && k < l.size(); ++k)
             ok = std::regex_match(l[k], line_re) && l[k].rfind(names[k] + " = ", 0) == 0;
-        check(ok, "cli osc: stdout is exactly the seven figures as `name = number`", r.out);
+        check(ok, "cli osc: stdout is exactly the seven figures and a kvco16/vctl16 pair a band "
+                  "that reaches 16 GHz, as `name = number`", r.out);
         near(figure(r.out, "overlap_mhz"), -58.0, 1e-3, "cli osc: overlap_mhz printed");
         near(figure(r.out, "amp_min_v"), 0.123, 1e-6, "cli osc: amp_min_v printed");
     }
@@ -896,6 +1019,354 @@ void test_tool() {
     check(rc != 0 && rc != -1, "tool: 15 codes exits non-zero", std::to_string(rc));
 }
 
+// ---------------------------------------------------------------------------
+// div: quadrature error and duty cycle of the four 8 GHz phases.
+
+constexpr double kTout = 125e-12;  // 8 GHz output period
+
+// A differential trapezoid of +-0.4 V with 10 ps linear edges, so that its zero
+// crossings lie exactly at the given times: rising at t0 + k T + rise(k) and
+// falling `duty` of a period later (both in periods, at cycle k).
+double trap_wave(double t, double t0, const std::function<double(long)>& rise,
+                 const std::function<double(long)>& duty) {
+    const double e = 5e-12;  // half an edge
+    const long k0 = static_cast<long>(std::floor((t - t0) / kTout));
+    double best = -0.4;
+    for (long k = k0 - 1; k <= k0 + 1; ++k) {
+        const double tr = t0 + (k + rise(k)) * kTout;
+        const double tf = tr + duty(k) * kTout;
+        double v;
+        if (t < tr - e || t > tf + e) v = -0.4;
+        else if (t < tr + e) v = 0.4 * (t - tr) / e;
+        else if (t <= tf - e) v = 0.4;
+        else v = -0.4 * (t - tf) / e;
+        best = std::max(best, v);
+    }
+    return best;
+}
+
+// I and Q pairs around 2.3 V: I rises at 0, Q at q_deg (degrees of the output),
+// with the given duties; cycles k < bad_cycles have Q 20 degrees later.
+std::vector<Signal> div_pairs(double q_deg, double duty_i, double duty_q, long bad_cycles = 0,
+                              const std::string& qp = "v(ck90)") {
+    const double t0 = 40e-12;
+    auto di = [](long) { return 0.0; };
+    auto dq = [q_deg, bad_cycles](long k) { return (q_deg + (k < bad_cycles ? 20.0 : 0.0)) / 360.0; };
+    auto wi = [duty_i](long) { return duty_i / 100.0; };
+    auto wq = [duty_q](long) { return duty_q / 100.0; };
+    auto i = [=](double t) { return trap_wave(t, t0, di, wi); };
+    auto q = [=](double t) { return trap_wave(t, t0, dq, wq); };
+    return {{"v(ck0)", [i](double t) { return 2.3 + 0.5 * i(t); }},
+            {"v(ck180)", [i](double t) { return 2.3 - 0.5 * i(t); }},
+            {qp, [q](double t) { return 2.3 + 0.5 * q(t); }},
+            {"v(ck270)", [q](double t) { return 2.3 - 0.5 * q(t); }}};
+}
+
+DivResult div_file(const std::string& name, DivOptions o = DivOptions()) {
+    return measure_div(Waveform::read_wrdata(path(name)), o);
+}
+
+void test_div() {
+    const double tend = 36 * kTout;   // 35 whole cycles after the first rise at 40 ps
+    const double step = 0.5e-12;      // at most 0.7 ps: 178 samples an output period
+    // Known answer: Q 93 degrees after I, I duty 48 %, Q duty 51 %. Spacings
+    // 93, 172.8 - 93 = 79.8, 93 + 183.6 - 172.8 = 103.8, 360 - 276.6 = 83.4:
+    // the worst is the third, 13.8 degrees; the duty farthest from 50 is I's 48.
+    write_wave("gen_div_a.txt", div_pairs(93.0, 48.0, 51.0), tend, step);
+    guarded("div: known spacings", [] {
+        const DivResult r = div_file("gen_div_a.txt");
+        near(r.spacing[0], 93.0, 1e-3, "div: I rise to Q rise 93 deg");
+        near(r.spacing[1], 79.8, 1e-3, "div: Q rise to I fall 79.8 deg");
+        near(r.spacing[2], 103.8, 1e-3, "div: I fall to Q fall 103.8 deg");
+        near(r.spacing[3], 83.4, 1e-3, "div: Q fall to I rise 83.4 deg");
+        near(r.quad_err_deg, 13.8, 1e-3, "div: quad_err_deg 13.8 (third spacing)");
+        check(r.worst_spacing == 2, "div: the worst spacing is the third");
+        near(r.duty_i, 48.0, 1e-3, "div: I duty 48 %");
+        near(r.duty_q, 51.0, 1e-3, "div: Q duty 51 %");
+        near(r.duty_pct, 48.0, 1e-3, "div: duty_pct is I's 48, sign kept");
+        near(1.0 / r.period, 8e9, 1e3, "div: 8 GHz output");
+        near(r.swing_i, 0.8, 1e-6, "div: I swing 0.8 V differential");
+    });
+    // Worst picked in the other order: Q farther from 50 (52.5 against 49), and
+    // the first spacing the worst (Q 2 deg late, duties 50: 92, 88+..).
+    write_wave("gen_div_b.txt", div_pairs(88.5, 49.0, 52.5), tend, step);
+    guarded("div: Q duty farther", [] {
+        const DivResult r = div_file("gen_div_b.txt");
+        // spacings 88.5, 176.4 - 88.5 = 87.9, 88.5 + 189 - 176.4 = 101.1, 360 - 277.5 = 82.5
+        near(r.duty_pct, 52.5, 1e-3, "div: duty_pct is Q's 52.5");
+        near(r.quad_err_deg, 11.1, 1e-3, "div: quad_err_deg 11.1 (third spacing)");
+    });
+    write_wave("gen_div_c.txt", div_pairs(96.0, 50.0, 50.0), tend, step);
+    guarded("div: Q late, duties 50", [] {
+        const DivResult r = div_file("gen_div_c.txt");
+        // spacings 96, 84, 96, 84
+        near(r.quad_err_deg, 6.0, 1e-3, "div: Q 6 deg late gives 6");
+        near(r.spacing[2], 96.0, 1e-3, "div: I fall to Q fall 96 deg");
+        near(r.spacing[1], 84.0, 1e-3, "div: Q rise to I fall 84 deg");
+        near(r.duty_pct, 50.0, 1e-3, "div: duty 50 %");
+    });
+    write_wave("gen_div_d.txt", div_pairs(90.0, 50.5, 50.0), tend, step);
+    guarded("div: first spacing exact, I duty above 50", [] {
+        const DivResult r = div_file("gen_div_d.txt");
+        // spacings 90, 91.8, 88.2, 90: second spacing the worst, 1.8
+        near(r.quad_err_deg, 1.8, 1e-3, "div: I duty 50.5 % gives 1.8 deg");
+        check(r.worst_spacing == 1, "div: the worst spacing is the second");
+        near(r.duty_pct, 50.5, 1e-3, "div: duty_pct 50.5 (above 50 kept)");
+    });
+    // Q leading I by 90 degrees: spacings 270, -90, 270, -90, an error of 180.
+    write_wave("gen_div_lead.txt", div_pairs(270.0, 50.0, 50.0), tend, step);
+    guarded("div: Q leading", [] {
+        near(div_file("gen_div_lead.txt").quad_err_deg, 180.0, 1e-3, "div: Q leading I gives 180");
+    });
+    // The settling count leaves out the first cycles (Q 20 degrees late there).
+    write_wave("gen_div_settle.txt", div_pairs(90.0, 50.0, 50.0, 10), tend, step);
+    guarded("div: settling", [] {
+        DivOptions o;
+        o.settle = 10;
+        near(div_file("gen_div_settle.txt", o).quad_err_deg, 0.0, 1e-3,
+             "div: the bad cycles before the window are left out");
+        o.settle = 6;
+        // window of 8 cycles, 4 of them 20 deg late: mean spacing 100
+        near(div_file("gen_div_settle.txt", o).quad_err_deg, 10.0, 1e-3,
+             "div: a window over 4 bad cycles of 8 averages them");
+    });
+    // Failures.
+    throws([] { div_file("gen_div_does_not_exist.txt"); }, "div: missing file is an error", "cannot open");
+    throws([] { div_file("gen_bad_garbled.txt"); }, "div: garbled file is an error", "not a number");
+    write_wave("gen_div_noq.txt", div_pairs(90.0, 50.0, 50.0, 0, "v(ckx)"), tend, step);
+    throws([] { div_file("gen_div_noq.txt"); }, "div: missing Q column is an error", "v(ck90)");
+    write_wave("gen_div_short.txt", div_pairs(90.0, 50.0, 50.0), 20 * kTout, step);
+    throws([] { div_file("gen_div_short.txt"); }, "div: too few cycles is an error", "are needed");
+    write_wave("gen_div_coarse.txt", div_pairs(90.0, 50.0, 50.0), tend, 2e-12);
+    throws([] { div_file("gen_div_coarse.txt"); }, "div: a coarse step is an error", "time step");
+    {
+        auto s = div_pairs(90.0, 50.0, 50.0);
+        s[2].f = [](double) { return 2.3; };
+        s[3].f = [](double) { return 2.3; };
+        write_wave("gen_div_qflat.txt", s, tend, step);
+    }
+    throws([] { div_file("gen_div_qflat.txt"); }, "div: a Q pair that does not switch is an error",
+           "Q");
+    {
+        // Q at twice the frequency: two Q rises in each I cycle.
+        auto s = div_pairs(90.0, 50.0, 50.0);
+        s[2].f = [](double t) { return 2.3 + 0.2 * std::sin(2 * kPi * 16e9 * t); };
+        s[3].f = [](double t) { return 2.3 - 0.2 * std::sin(2 * kPi * 16e9 * t); };
+        write_wave("gen_div_q2x.txt", s, tend, step);
+    }
+    throws([] { div_file("gen_div_q2x.txt"); }, "div: a Q at twice the frequency is an error",
+           "more than one");
+    // Command line: the figures, and the failures' exit codes.
+    {
+        const CliRun r = cli({"div", path("gen_div_a.txt")});
+        check(r.rc == 0, "cli div: exit 0", r.err);
+        near(figure(r.out, "quad_err_deg"), 13.8, 1e-3, "cli div: quad_err_deg printed");
+        near(figure(r.out, "duty_pct"), 48.0, 1e-3, "cli div: duty_pct printed");
+        const CliRun s = cli({"div", path("gen_div_settle.txt"), "--settle", "6", "--cycles", "8"});
+        near(figure(s.out, "quad_err_deg"), 10.0, 1e-3, "cli div: --settle and --cycles");
+        const CliRun q = cli({"div", path("gen_div_noq.txt"), "--q", "v(ckx),v(ck270)"});
+        near(figure(q.out, "quad_err_deg"), 0.0, 1e-3, "cli div: --q names the Q pair");
+    }
+    struct DivFail {
+        std::vector<std::string> args;
+        int rc;
+        std::string what;
+    };
+    const DivFail fails[] = {
+        {{"div"}, 2, "div without a file"},
+        {{"div", path("gen_div_does_not_exist.txt")}, 1, "div of a missing file"},
+        {{"div", path("gen_bad_garbled.txt")}, 1, "div of a garbled file"},
+        {{"div", path("gen_div_noq.txt")}, 1, "div with a missing column"},
+        {{"div", path("gen_div_a.txt"), "--settle", "-1"}, 2, "div with a negative --settle"},
+        {{"div", path("gen_div_a.txt"), "--cycles", "x"}, 2, "div with a garbled --cycles"},
+        {{"div", path("gen_div_a.txt"), "--i", "v(ck0)"}, 2, "div --i without a comma"},
+        {{"div", path("gen_div_a.txt"), "--cycles", "1"}, 1, "div over one cycle"},
+    };
+    for (const DivFail& f : fails) {
+        const CliRun r = cli(f.args);
+        check(r.rc == f.rc && r.out.empty(),
+              "cli: " + f.what + " exits " + std::to_string(f.rc) + " with no figure",
+              "rc " + std::to_string(r.rc) + ", out '" + r.out + "'");
+    }
+    if (std::filesystem::exists(g_tool)) {
+        const std::string out = path("gen_div_tool_out.txt");
+        int rc = run_tool("div '" + path("gen_div_b.txt") + "'", out);
+        check(rc == 0, "tool: div exits 0", std::to_string(rc));
+        near(figure(read_text(out), "duty_pct"), 52.5, 1e-3, "tool: div prints duty_pct = 52.5");
+        rc = run_tool("div '" + path("gen_div_short.txt") + "'", out);
+        check(rc != 0 && rc != -1, "tool: div of a short record exits non-zero", std::to_string(rc));
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Counting of the retimed decisions (sspll-measure decisions).
+
+// clk125 (1.2 V, 40 ps edges, 8 ns period, rising at 1 + 8k ns, falling at 5 + 8k ns) with
+// dec_up / dec_dn holding pattern[k] from 0.2 ns after rising edge k to 0.2 ns after the next:
+// 'U' dec_up, 'D' dec_dn, 'N' neither, 'B' both, 'M' dec_up at mid-rail. Sampled at the
+// falling edges, sample k reads pattern[k]; sampled at the rising edges it would read
+// pattern[k - 1].
+double clk125_wave(double t) {
+    double p = (t - 1e-9) / 8e-9 + 0.5;
+    p = p - std::floor(p) - 0.5;  // rising edge at 0, falling at 0.5
+    const double e = 20e-12 / 8e-9;
+    if (std::fabs(p) <= e) return 0.6 + 0.6 * p / e;
+    if (p > e && p < 0.5 - e) return 1.2;
+    if (std::fabs(p - 0.5) <= e) return 0.6 - 0.6 * (p - 0.5) / e;
+    return 0.0;
+}
+
+char dec_at(const std::string& pattern, double t) {
+    const double k = std::floor((t - 1.2e-9) / 8e-9);
+    if (k < 0 || k >= static_cast<double>(pattern.size())) return 'N';
+    return pattern[static_cast<std::size_t>(k)];
+}
+
+void write_dec(const std::string& name, const std::string& pattern, bool clk_runs = true) {
+    const std::string pat = pattern;
+    write_wave(name,
+               {{"v(clk125)", [clk_runs](double t) { return clk_runs ? clk125_wave(t) : 1.2; }},
+                {"v(dec_up)",
+                 [pat](double t) {
+                     const char c = dec_at(pat, t);
+                     return c == 'U' || c == 'B' ? 1.2 : c == 'M' ? 0.6 : 0.0;
+                 }},
+                {"v(dec_dn)",
+                 [pat](double t) {
+                     const char c = dec_at(pat, t);
+                     return c == 'D' || c == 'B' ? 1.2 : 0.0;
+                 }}},
+               1e-9 + 8e-9 * static_cast<double>(pattern.size()) + 0.5e-9, 50e-12);
+}
+
+void test_decisions() {
+    // 13 cycles; skip 2, count 10: samples 2..11 = U U D U N U U U D U (7 U, 2 D, 1 N)
+    write_dec("gen_dec_a.txt", "NDUUDUNUUUDUD");
+    // samples 2..11 = U D U D U D U D U U (6 U, 4 D): 60 %
+    write_dec("gen_dec_b.txt", "DDUDUDUDUDUUU");
+    // one sample both high (counted wrong), one none: U B U U N U U U U U -> 8 right, 1 wrong
+    write_dec("gen_dec_both.txt", "NNUBUUNUUUUUU");
+    write_dec("gen_dec_mid.txt", "NNUUUMUUUUUUU");   // dec_up at mid-rail at sample 5
+    write_dec("gen_dec_none.txt", "UUNNNNNNNNNNN");  // decisions only in the skipped samples
+    write_dec("gen_dec_noclk.txt", "NNUUUUUUUUUUU", false);
+    write_text("gen_dec_garbled.txt", " time v(clk125) v(dec_up) v(dec_dn)\n 0 0 0 0\n 1e-9 1.2 0 1.0x\n"
+                                      " 2e-9 0 0 0\n");
+
+    DecisionOptions o;
+    o.skip = 2;
+    o.count = 10;
+    guarded("decisions: known counts", [&] {
+        const Waveform w = Waveform::read_wrdata(path("gen_dec_a.txt"));
+        const DecisionCount up = count_decisions(w, Sign::Up, o);
+        check(up.right == 7 && up.wrong == 2 && up.none == 1,
+              "decisions: 7 right, 2 wrong, 1 none with dec_up right (falling-edge samples 2..11)",
+              std::to_string(up.right) + "/" + std::to_string(up.wrong) + "/" + std::to_string(up.none));
+        near(up.share_pct, 700.0 / 9.0, 1e-9, "decisions: share 77.78 % with dec_up right");
+        near(up.t_first, 21e-9, 0.05e-9, "decisions: first sample at the third falling edge (21 ns)");
+        const DecisionCount dn = count_decisions(w, Sign::Dn, o);
+        check(dn.right == 2 && dn.wrong == 7 && dn.none == 1,
+              "decisions: the swapped sign swaps right and wrong");
+        near(dn.share_pct, 200.0 / 9.0, 1e-9, "decisions: share 22.22 % with dec_dn right");
+        DecisionOptions o0 = o;
+        o0.skip = 0;
+        const DecisionCount u0 = count_decisions(w, Sign::Up, o0);
+        check(u0.right == 6 && u0.wrong == 2 && u0.none == 2, "decisions: skip 0 counts samples 0..9");
+    });
+    guarded("decisions: both high", [&] {
+        const DecisionCount c = count_decisions(Waveform::read_wrdata(path("gen_dec_both.txt")), Sign::Up, o);
+        check(c.right == 8 && c.wrong == 1 && c.none == 1, "decisions: both outputs high counts wrong",
+              std::to_string(c.right) + "/" + std::to_string(c.wrong) + "/" + std::to_string(c.none));
+    });
+    guarded("decisions: smallest share", [&] {
+        DecisionCase a{"a", Sign::Up, {}}, b{"b", Sign::Up, {}};
+        a.count.share_pct = 77.0;
+        b.count.share_pct = 60.0;
+        check(smallest_share({a, b}) == 1 && smallest_share({b, a}) == 0,
+              "decisions: the smaller share is picked in both orders");
+    });
+    throws([&] { count_decisions(Waveform::read_wrdata(path("gen_dec_mid.txt")), Sign::Up, o); },
+           "decisions: an output at mid-rail is an error", "neither 0 nor 1");
+    throws([&] { count_decisions(Waveform::read_wrdata(path("gen_dec_none.txt")), Sign::Up, o); },
+           "decisions: no decision in the window is an error", "no decision");
+    throws([&] { count_decisions(Waveform::read_wrdata(path("gen_dec_noclk.txt")), Sign::Up, o); },
+           "decisions: a clock that does not switch is an error", "does not switch");
+    throws([&] {
+        DecisionOptions o2 = o;
+        o2.count = 12;
+        count_decisions(Waveform::read_wrdata(path("gen_dec_a.txt")), Sign::Up, o2);
+    }, "decisions: too few clock edges is an error", "fewer than");
+
+    // the command line
+    const std::string fa = path("gen_dec_a.txt"), fb = path("gen_dec_b.txt");
+    for (int order = 0; order < 2; ++order) {
+        std::vector<std::string> args = {"decisions", "--skip", "2", "--count", "10"};
+        if (order == 0) { args.push_back("sa:up:" + fa); args.push_back("sb:up:" + fb); }
+        else { args.push_back("sb:up:" + fb); args.push_back("sa:up:" + fa); }
+        const CliRun r = cli(args);
+        const std::string tag = order == 0 ? " (a, b)" : " (b, a)";
+        check(r.rc == 0, "cli decisions: exit 0" + tag, r.err);
+        near(figure(r.out, "dec_share_min_pct"), 60.0, 0.005, "cli decisions: smallest share 60 %" + tag);
+        near(figure(r.out, "dec_sa_share_pct"), 77.78, 0.005, "cli decisions: dec_sa_share_pct" + tag);
+        near(figure(r.out, "dec_sa_right"), 7.0, 0.0, "cli decisions: dec_sa_right" + tag);
+        near(figure(r.out, "dec_sb_wrong"), 4.0, 0.0, "cli decisions: dec_sb_wrong" + tag);
+        near(figure(r.out, "dec_sa_none"), 1.0, 0.0, "cli decisions: dec_sa_none" + tag);
+    }
+    {
+        const CliRun r = cli({"decisions", "--skip", "2", "--count", "10", "x:dn:" + fa});
+        near(figure(r.out, "dec_x_share_pct"), 22.22, 0.005, "cli decisions: sign dn gives 22.22 %");
+    }
+    {
+        // a later --count applies to the cases after it only: a with 10, b with 8 (samples
+        // 2..9 of b: U D U D U D U D, 50 %)
+        const CliRun r = cli({"decisions", "--skip", "2", "--count", "10", "a:up:" + fa, "--count", "8",
+                              "b:up:" + fb});
+        near(figure(r.out, "dec_a_share_pct"), 77.78, 0.005, "cli decisions: first case keeps --count 10");
+        near(figure(r.out, "dec_b_share_pct"), 50.0, 0.005, "cli decisions: second case takes --count 8");
+        near(figure(r.out, "dec_share_min_pct"), 50.0, 0.005, "cli decisions: smallest of 77.78 and 50");
+    }
+    struct Fail {
+        std::vector<std::string> args;
+        int rc;
+        std::string what;
+    };
+    const std::string ga = "a:up:" + fa;
+    const Fail fails[] = {
+        {{"decisions", "--count", "10", "a:up:" + path("gen_dec_does_not_exist.txt")}, 1, "missing file"},
+        {{"decisions", "--count", "2", "a:up:" + path("gen_dec_garbled.txt")}, 1, "garbled row"},
+        {{"decisions", "--count", "10", "--up", "v(nothere)", ga}, 1, "missing column"},
+        {{"decisions", "--skip", "2", "--count", "12", ga}, 1, "too few edges"},
+        {{"decisions", "--skip", "2", "--count", "10", "a:up:" + path("gen_dec_mid.txt")}, 1, "mid-rail output"},
+        {{"decisions", "--skip", "2", "--count", "10", ga, "b:up:" + path("gen_dec_none.txt")}, 1,
+         "a second case with no decision"},
+        {{"decisions", ga}, 2, "no --count"},
+        {{"decisions", "--count", "10"}, 2, "no case"},
+        {{"decisions", "--count", "10", "a:sideways:" + fa}, 2, "bad sign"},
+        {{"decisions", "--count", "10", "a:up"}, 2, "case without a file"},
+        {{"decisions", "--count", "10", "A-1:up:" + fa}, 2, "bad case name"},
+        {{"decisions", "--count", "10", ga, ga}, 2, "case given twice"},
+        {{"decisions", "--skip", "-1", "--count", "10", ga}, 2, "negative --skip"},
+        {{"decisions", "--count", "0", ga}, 2, "zero --count"},
+        {{"decisions", "--count"}, 2, "option without value"},
+        {{"decisions", ga, "--count", "10"}, 2, "a case before any --count"},
+    };
+    for (const Fail& f : fails) {
+        const CliRun r = cli(f.args);
+        check(r.rc == f.rc && r.out.empty() && r.err.find("sspll-measure: error: ") != std::string::npos,
+              "cli decisions: " + f.what + " exits " + std::to_string(f.rc) + " with no figure",
+              "rc " + std::to_string(r.rc) + ", out '" + r.out + "'");
+    }
+    if (std::filesystem::exists(g_tool)) {
+        const std::string out = path("gen_dec_tool_out.txt");
+        int rc = run_tool("decisions --skip 2 --count 10 'a:up:" + fa + "'", out);
+        check(rc == 0, "tool: decisions exits 0", std::to_string(rc) + " " + read_text(out + ".err"));
+        near(figure(read_text(out), "dec_share_min_pct"), 77.78, 0.005, "tool: prints dec_share_min_pct");
+        rc = run_tool("decisions --skip 2 --count 10 'a:up:" + path("gen_dec_mid.txt") + "'", out);
+        check(rc != 0 && rc != -1, "tool: decisions with a mid-rail output exits non-zero", std::to_string(rc));
+    } else {
+        check(false, "tool: " + g_tool + " is built (decisions)");
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -913,8 +1384,11 @@ int main(int argc, char** argv) {
         test_power();
         test_loop_errors();
         test_osc();
+        test_osc_bands();
         test_cli();
         test_tool();
+        test_decisions();
+        test_div();
     } catch (const std::exception& e) {
         check(false, "test runner", std::string("stopped by an exception: ") + e.what());
     }

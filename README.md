@@ -7,8 +7,8 @@ divider-less: a track-and-hold of sg13_lv switches and cap_cmim samples the osci
 each reference edge, and a pulsed transconductance pump turns the held voltage into charge on a
 passive rppd/cap_cmim filter, so the phase detector sees the oscillator's phase without a
 feedback divider and its noise is not multiplied by 32 squared. A frequency-locked helper
-(cml2cmos, a TSPC divide-by-16, a phase-frequency detector of kit flip-flops and a dead-zone pump)
-brings the oscillator into the sub-sampling loop's capture range and then powers down; control
+(a CML divide-by-4 of npn13G2 latches, cml2cmos, a TSPC divide-by-4, a phase-frequency detector of
+kit flip-flops and a dead-zone pump) brings the oscillator into the sub-sampling loop's capture range and then powers down; control
 logic in SystemVerilog, clocked at 125 MHz from a transistor divide-by-4 of the reference, runs the
 band search and the hand-over. The design follows the sub-sampling architecture of "A 56 GHz 19 fs
 RMS-Jitter Sub-Sampling Phase-Locked Loop for 112 Gbit/s Transceivers" (Kurth et al., Sections II.A
@@ -35,8 +35,8 @@ to II.D), moved to a 16 GHz HBT core and divider on a 2.5 V rail.
                         ^                    |  \---------Q--> cmlbuf --> ck90 / ck270 (30 fF each)
                         |                    | I pair (Q pair: equal dummy load)
                   dec_up/dec_dn              v
-                     retime <-- up/dn -- pfd <-- tspc16 (/16) <-- cml2cmos
-                                          |  ^ refo
+                     retime <-- up/dn -- pfd <-- tspc4 (/4) <-- cml2cmos <-- hdiv4 (CML /4)
+                                          |  ^ refo         (Q pair: a second hdiv4, held off)
                                           v
                                         fllcp (dead zone; hold ties vctl to mid-rail) --> vctl
           bias (rppd constant-gm reference) --> ib of sspd, vco, div2, cmlbuf x2, fllcp
@@ -46,7 +46,8 @@ to II.D), moved to a 16 GHz HBT core and divider on a 2.5 V rail.
 
 Each leaf is one file, `circuits/NAME.spice`, holding `.subckt NAME` with these ports in this order
 (supplies `vdd` 1.2 V and `vddh` 2.5 V, both 5% either way; ground `vss`). No leaf has gained a port.
-The levels above the leaves, `tspc16`, `refdiv4` and the macro `sspll`, are files of their own.
+The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk en out`), `refdiv4`
+(two tspc2) and the macro `sspll`, are files of their own.
 
 | block | rail | ports, in order | what it is |
 |---|---|---|---|
@@ -58,9 +59,10 @@ The levels above the leaves, `tspc16`, `refdiv4` and the macro `sspll`, are file
 | coil | - | tp tn ct | pi model of the tank coil, Q = 11 at 16 GHz, ct to vddh |
 | div2 | vddh | vddh vss inp inn ip in qp qn ib | CML divide-by-2 of two npn13G2 latches |
 | cmlbuf | vddh | vddh vss inp inn outp outn ib | CML buffer, I and Q, each output into 30 fF |
-| cml2cmos | vdd | vdd vss inp inn en out | one 8 GHz phase to 1.2 V CMOS for the helper |
+| hdiv4 | vddh | vddh vss inp inn en outp outn | the helper's CML divide-by-4 of the I phase (8 to 2 GHz), two divide-by-2 stages of npn13G2 latches, own rppd-set tails switched from en; a second instance with en low loads the Q pair alike |
+| cml2cmos | vdd | vdd vss inp inn en out | hdiv4's 2 GHz pair to 1.2 V CMOS for the helper |
 | tspc2 | vdd | vdd vss clk en q qb | one sg13_lv TSPC divide-by-2 stage |
-| pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of kit flip-flops, delay in the reset |
+| pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops with a delay in the reset, on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md) |
 | fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail |
 | retime | vdd | vdd vss up dn clk dec_up dec_dn | transistor flops retiming the detector's decisions into clk125 |
 

@@ -26,3 +26,8 @@ lengthened the minimum up/dn pulse to 433 ps typ, 609 ps slow, 319 ps fast. At s
 then reaches the 1 ns points of the sweep: at +1000 ps the charge per comparison is -4.6 fC (wrong
 sign) and at -1000 ps -0.9 fC, where typ gives +31 / -29 fC. In benches/retime/retime_dec.sp with fb 2 %
 slow the counts were 8 dec_up / 5 dec_dn at typ and 6 / 5 at slow, out of 14.
+
+Later: the share of wrong decisions was measured through the real pulser, refdiv4 and retime, and
+the pfd now divides ref and fb each by 4 ahead of its flops, which makes the wrong share b / 8 ns
+(the note "pfd: the blind time after each comparison made the band search's decisions near a coin
+toss"). The blind time b itself is unchanged.
