@@ -9,8 +9,12 @@
 *
 * Loop: the divider-less sub-sampling loop samples the tank (tp/tn) on each rising reference edge
 * (pulser -> sspd), whose pulsed pump drives vctl; lpf carries vctl, which tunes the vco's varactor.
-* The helper (cml2cmos -> tspc16 -> pfd -> fllcp) shares vctl. The Q pair of the /2 drives a second,
-* identical cml2cmos as a dummy load, so that I and Q see equal loads (quadrature).
+* The helper (hdiv4 -> cml2cmos -> tspc4 -> pfd -> fllcp) shares vctl: hdiv4 divides the I phase
+* by 4 in npn13G2 latches (8 -> 2 GHz), cml2cmos turns its pair into a 1.2 V clock and tspc4
+* divides by 4 again (500 MHz at fb). The Q pair of the /2 drives a second hdiv4 held off (en tied
+* to vss) as a dummy load, so that I and Q see equal loads (quadrature): both present one follower
+* base a side, 5.8 fF each with en low at typ (hdiv4.spice); with the helper on, the I side's is
+* within 1.3 fF of that.
 * pd acts through the bias block, which turns every ib current off; the logic keeps fll_en and
 * ss_en low while pd is high.
 .subckt sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en ss_en dec_up dec_dn
@@ -24,9 +28,10 @@ xdiv   vddh vss tp tn ip in qp qn ib_div div2
 * the two buffers share ib_buf (100 uA): each buffer's diode takes half
 xbufi  vddh vss ip in ck0 ck180 ib_buf cmlbuf
 xbufq  vddh vss qp qn ck90 ck270 ib_buf cmlbuf
-xc2c   vdd vss ip in fll_en fbhf cml2cmos
-xc2cd  vdd vss qp qn fll_en fbhf_dummy cml2cmos
-xdiv16 vdd vss fbhf fll_en fb tspc16
+xhd4i  vddh vss ip in fll_en h4p h4n hdiv4
+xhd4q  vddh vss qp qn vss h4qp h4qn hdiv4
+xc2c   vdd vss h4p h4n fll_en fbhf cml2cmos
+xdiv4  vdd vss fbhf fll_en fb tspc4
 xrdiv  vdd vss refo clk125 refdiv4
 xpfd   vdd vss refo fb fll_en up dn pfd
 xfllcp vdd vss up dn fll_en hold ib_fll vctl fllcp
@@ -38,8 +43,8 @@ cw_tn tn vss 5.4f
 * wire: vctl runs about 150 um of Metal3 from the filter to the varactor and both pumps,
 * 0.17 fF/um = 26 fF (negligible against the filter's C2)
 cw_vctl vctl vss 26f
-* wire: the /2 outputs to the buffers and the helper's cml2cmos, about 40 um of Metal3 each,
-* 0.17 fF/um = 6.8 fF a net
+* wire: the /2 outputs to the buffers and the helper's hdiv4 (I) or its held-off twin (Q), about
+* 40 um of Metal3 each, 0.17 fF/um = 6.8 fF a net
 cw_ip ip vss 6.8f
 cw_in in vss 6.8f
 cw_qp qp vss 6.8f
@@ -51,7 +56,14 @@ cw_pls  pls  vss 8.5f
 cw_plsb plsb vss 8.5f
 * wire: refo to the pfd and the divide-by-4, about 30 um of Metal2 at 0.17 fF/um = 5.1 fF
 cw_refo refo vss 5.1f
-* wire: the helper's 8 GHz CMOS clock to tspc16 and its 500 MHz output to the pfd, about 20 um of
+* wire: hdiv4's 2 GHz pair to cml2cmos, about 20 um of Metal2 each at 0.17 fF/um = 3.4 fF; the
+* held-off twin's outputs end in the same length of wire (no converter), so the Q side's hdiv4
+* is loaded like the I side's apart from the converter's input, which its off state does not see
+cw_h4p  h4p  vss 3.4f
+cw_h4n  h4n  vss 3.4f
+cw_h4qp h4qp vss 3.4f
+cw_h4qn h4qn vss 3.4f
+* wire: the helper's 2 GHz CMOS clock to tspc4 and its 500 MHz output to the pfd, about 20 um of
 * Metal2 each at 0.17 fF/um = 3.4 fF
 cw_fbhf fbhf vss 3.4f
 cw_fb   fb   vss 3.4f

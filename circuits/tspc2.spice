@@ -20,14 +20,19 @@
 *     to q rising 152 / 216 / 113 ps, to q falling 127 / 176 / 95 ps
 *     highest toggle frequency of the points 3, 4, 4.5 ... 8.6 GHz that divides correctly (two stages,
 *     ratio 4 within 0.5 %): 7.0 / 5.0 / 8.6 GHz (typ fails at 7.5 GHz, slow at 5.5 GHz; fast
-*     passes the highest point, 8.6 GHz). The 8.2 GHz the helper needs is reached at fast only
-*     (notes/tspc-tspc2-speed.md).
-*   benches/tspc2/tspc_range.sp, cml2cmos + tspc16 (four of this stage) dividing a CML-like sine by 16:
-*     correct from 1 GHz up to 5 / 3 / 7 GHz (fails at the next point: 5.5 / 4 / 8 GHz); at slow
-*     and typ the cml2cmos front end fails first (its own figures).
-*   tspc16 supply current with a 4 GHz input: 140 / not measured (cml2cmos gives no clock at 4 GHz
-*     slow; 0.4 uA) / 153 uA; tspc16 ratio at 4 GHz 16 / - / 16
-*   en = 0: tspc16 draws 0.69 / 0.99 / 2.2 nA; out (q of the last stage) static at vdd.
+*     passes the highest point, 8.6 GHz). An 8.2 GHz clock is reached at fast only
+*     (notes/tspc-tspc2-speed.md), which is why the helper divides by 4 in CML first (hdiv4) and
+*     its TSPC stages (tspc4) run at 2 GHz and below.
+*   benches/tspc2/tspc_range.sp, cml2cmos + tspc4 (two of this stage) dividing a sine at hdiv4's
+*     levels (0.28 V peak-to-peak a side) by 4, points 0.5, 1, 1.5 ... 5 GHz: correct from 0.5 GHz
+*     up to 4.5 / 3.0 / 5.0 GHz (typ fails at 5 GHz and slow at 3.5 GHz, where the cml2cmos front
+*     end fails first, its own figures; fast passes the highest point); run folders
+*     build/h1-helper/tspc_range-typ, -slow, -fast.
+*   benches/tspc2/tspc_stage.sp at slow (build/h1-helper/tspc_stage-slow; typ and fast not rerun
+*     since the bench moved from tspc16 to tspc4): tspc4 draws 50.8 uA with a 2 GHz input (ratio
+*     4.000), 0.50 nA with en = 0, out static at vdd; cml2cmos 203 uA running, 4.8 nA with en = 0.
+*     Earlier runs of the same stage in tspc16 (four stages, 4 GHz input; build/sim/fll/tspc_stage-*):
+*     140 / - / 153 uA running, 0.69 / 0.99 / 2.2 nA with en = 0.
 *   refdiv4 (two stages): see refdiv4.spice.
 .subckt tspc2 vdd vss clk en q qb
 * stage 1 (p-latch, transparent while clk is low): x = not(q3)

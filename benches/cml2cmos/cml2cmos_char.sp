@@ -1,11 +1,13 @@
 cml2cmos_char: cml2cmos output swing and duty cycle against input frequency, input capacitance, supply current
-* Source: differential sine at vddh levels (DC vddh-0.2 V, 0.4 V peak-to-peak per side) behind 50 ohm;
-* out loads the clk pin of a tspc16 (its real load). The second input's chain is loaded as inside.
+* Source: differential sine at hdiv4's output levels (DC vddh-0.16 V, 0.28 V peak-to-peak per side,
+* the smallest hdiv4 swing, at slow) behind 50 ohm; a sine has slower edges than hdiv4's CML square,
+* so this is the harder input. out loads the clk pin of a tspc4 (its real load). The second input's
+* chain is loaded as inside.
 * Duty = high time / period of out at vdd/2, over the 40th output cycle (blank when out does not
 * cross vdd/2). Swing, current: over input cycles 40 to 59.5 (the run ends at 60).
-* Input capacitance: small-signal AC at 8 GHz, source applied straight to inp (inn held by its
+* Input capacitance: small-signal AC at 2 GHz, source applied straight to inp (inn held by its
 * 50 ohm at the CML DC level), Cin = Im(I)/(2 pi f).
-.param fin=8e9 amp=0.2 vcm={vddh-0.2}
+.param fin=2e9 amp=0.14 vcm={vddh-0.16}
 vdd vdd 0 {vdd}
 vdc vddc 0 {vdd}
 vda vdda 0 {vdd}
@@ -15,7 +17,7 @@ vn sn 0 sin({vcm} {-amp} {fin})
 rp sp inp 50
 rn sn inn 50
 xc vddc 0 inp inn en ck cml2cmos
-xd vdd 0 ck en fb tspc16
+xd vdd 0 ck en fb tspc4
 * AC input-capacitance fixture (separate instance)
 vac acin 0 dc {vcm} ac 1
 vacn acn 0 dc {vcm}
@@ -23,10 +25,10 @@ rac acn acinn 50
 xca vdda 0 acin acinn en ckac cml2cmos
 .option method=trap
 .control
-ac lin 1 8e9 8e9
-let cin_inp = abs(imag(i(vac)))/(2*pi*8e9)
+ac lin 1 2e9 2e9
+let cin_inp = abs(imag(i(vac)))/(2*pi*2e9)
 print cin_inp
-set fl = ( 2e9 3e9 4e9 5e9 6e9 7e9 8e9 )
+set fl = ( 1e9 1.5e9 2e9 2.5e9 3e9 3.5e9 4e9 5e9 )
 foreach f $fl
   alterparam fin=$f
   reset

@@ -1,6 +1,6 @@
 pfd_off: pfd, fllcp and retime with en = 0 (fll_en low): supply currents and current into vctl
 * As in the PLL after the hand-over: ref keeps running at 500 MHz (the pulser's refo runs always;
-* here through 50 ohm with 40 ps edges), fb sits at vdd (tspc16 with en = 0 holds out = 1; through
+* here through 50 ohm with 40 ps edges), fb sits at vdd (the helper divider with en = 0 holds out = 1, as tspc16 did when this ran; through
 * 50 ohm) and clk125 keeps running; hold = 0. vctl is forced to 0.25, 0.60 and 0.95 V by
 * vc, whose current is the pump's current into the filter. Each block has its own vdd source.
 * The fllcp bias current (50 uA into ib) comes from its own rail and is not counted.

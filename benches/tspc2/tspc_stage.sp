@@ -1,11 +1,11 @@
-tspc_stage: tspc2 clk-to-q delay and toggle range, supply currents of cml2cmos, tspc16 and refdiv4 running and with en = 0, refdiv4 ratio
+tspc_stage: tspc2 clk-to-q delay and toggle range, supply currents of cml2cmos, tspc4 and refdiv4 running and with en = 0, refdiv4 ratio
 * Clock drive of the single stage: PULSE 0..vdd with 40 ps edges behind 50 ohm into a kit
 * sg13g2_inv_4, whose output is the stage's clk; the stage's qb clocks a second tspc2 (its real load).
-* Currents: each block on its own vdd source. cml2cmos + tspc16 from the CML-like sine source
-* (vddh-0.2 V DC, 0.4 V peak-to-peak per side, 50 ohm) at fcur; refdiv4 from a 500 MHz PULSE with
+* Currents: each block on its own vdd source. cml2cmos + tspc4 from the CML-like sine source
+* (vddh-0.16 V DC, 0.28 V peak-to-peak per side, hdiv4's levels, 50 ohm) at fcur; refdiv4 from a 500 MHz PULSE with
 * 40 ps edges behind 50 ohm into a kit sg13g2_inv_2 (as refo), clk125 into 20 fF (the stated
 * clock-tree estimate).
-.param fck=1e9 fcur=4e9 amp=0.2 vcm={vddh-0.2} ven=1
+.param fck=1e9 fcur=2e9 amp=0.14 vcm={vddh-0.16} ven=1
 vdd vdd 0 {vdd}
 vdc vddc 0 {vdd}
 vdt vddt 0 {vdd}
@@ -23,7 +23,7 @@ vn sn 0 sin({vcm} {-amp} {fcur})
 rp sp inp 50
 rn sn inn 50
 xc vddc 0 inp inn en ck cml2cmos
-xd vddt 0 ck en fb tspc16
+xd vddt 0 ck en fb tspc4
 xff qf qfb fb 0 vdd vdd 0 sg13g2_dfrbp_1
 * reference divider
 vref rr 0 pulse(0 {vdd} 0 40p 40p 960p 2n)
@@ -67,9 +67,9 @@ echo "tspc2_fmax_toggle = $tspc2_fmax"
 alterparam fck=1e9
 alterparam ven=1
 reset
-tran 12.5p 40n 0 12.5p
+tran 10p 40n 0 10p
 meas tran i_cml2cmos_run avg i(vdc) from=8n to=40n
-meas tran i_tspc16_run avg i(vdt) from=8n to=40n
+meas tran i_tspc4_run avg i(vdt) from=8n to=40n
 meas tran i_refdiv4_run avg i(vdr) from=8n to=40n
 meas tran r1 when v(clk125)=0.6 rise=2
 meas tran r2 when v(clk125)=0.6 rise=4
@@ -79,13 +79,13 @@ meas tran c125min min v(clk125) from=8n to=40n
 meas tran c125max max v(clk125) from=8n to=40n
 meas tran f1 when v(fb)=0.6 rise=2
 meas tran f2 when v(fb)=0.6 rise=4
-let tspc16_ratio_at_fcur = (f2-f1)/2*4e9
-print tspc16_ratio_at_fcur
+let tspc4_ratio_at_fcur = (f2-f1)/2*2e9
+print tspc4_ratio_at_fcur
 alterparam ven=0
 reset
-tran 12.5p 24n 0 12.5p
+tran 10p 24n 0 10p
 meas tran i_cml2cmos_off avg i(vdc) from=16n to=24n
-meas tran i_tspc16_off avg i(vdt) from=16n to=24n
+meas tran i_tspc4_off avg i(vdt) from=16n to=24n
 meas tran fb_off_min min v(fb) from=16n to=24n
 meas tran fb_off_max max v(fb) from=16n to=24n
 meas tran ck_off_max max v(ck) from=16n to=24n

@@ -1,8 +1,11 @@
 // Command line of sspll-measure, as a function so that tests can run it.
 //
 //   sspll-measure loop FILE [--osc P,N] [--ref NAME] [--fref HZ] [--n N]
-//                           [--cycles C] [--supply V:I]...
+//                           [--cycles C] [--supply V:I]... [--phase TOL_PS]
 //   sspll-measure osc LOG
+//   sspll-measure div FILE [--i P,N] [--q P,N] [--settle S] [--cycles C]
+//   sspll-measure decisions [--clk NAME] [--up NAME] [--dn NAME] [--skip N] --count M CASE...
+// The usage text in cli.cpp gives every option.
 //
 // Figures go to `out`, one per line, as `name = number`; nothing else is
 // written to `out`. Notes on what was measured (window, edges, worst pair)

@@ -1,0 +1,138 @@
+* Body of the bench `model`: one point of the helper-range search (benches/model.sh puts the kit's
+* models, the blocks and tspc4 before it and fills in the @...@ fields; by hand, scripts/sim runs a
+* copy with the fields filled in).
+* Drive: a differential sine at twice the phase frequency (@FSRC@ Hz), centred on vddh (the coil's
+* centre tap), 0.6 V peak a side open-circuit, through 231 ohm a side: half the tank's parallel
+* resistance at 16 GHz (463 ohm differential, coil.spice), the impedance that the tank presents to
+* the divider at resonance without the core's negative resistance. With div2's 24 fF and the
+* 5.4 fF of tank wire a side, an RC estimate (not measured here) gives about 0.49 V peak on the
+* tank nets at 16.4 GHz and 0.37 V at 24 GHz: a weaker drive at the top of the range than the
+* oscillator's 0.45 V or more, which div2 still divides (div2.spice: 0.45 V peak to 45 GHz at slow).
+* Blocks as in the macro (sspll.spice): the bias block (pd = 0) feeds div2 and both cmlbufs; div2's
+* I pair drives the I cmlbuf and hdiv4 xhd4i (en = fll_en = vdd), its Q pair the Q cmlbuf and
+* hdiv4 xhd4q (en = vss); every cmlbuf output into 30 fF; 6.8 fF of wire on each div2 output;
+* xhd4i's pair -> cml2cmos -> tspc4 -> the pfd's fb pin (pfd en = fll_en, its ref input held low
+* through 50 ohm); wires as in the macro. Each group of blocks has its own supply source.
+* Start: a 200 uA, 20 ps kick into ip leaves div2's balanced operating point (notes/div-bench-op.md);
+* .ic puts one output of each of xhd4i's two master latches 0.4-0.5 V low for the same reason.
+* Check (strict, by counts): skip the first @NSET@ fb periods of time (16 phase periods each), then
+* take the first @NEDGE@ rising crossings of fb at vdd/2: each of the @NPER@ periods between them
+* must equal 32 source periods within 1/4 of a source period (a missing or extra edge anywhere in
+* the chain moves a period by a whole source period or more), and fb must swing below 0.1 vdd and
+* above 0.9 vdd over that window. A crossing that is not there fails the point.
+.param fsrc=@FSRC@ amp=0.6
+vvdd  vdd   0 {vdd}
+vvddh vddh  0 {vddh}
+vvhh  vhh   0 {vddh}
+vvdc  vdc   0 {vdd}
+vvdt  vdt   0 {vdd}
+vsp sp 0 sin({vddh} {amp} {fsrc} 0 0 0)
+vsn sn 0 sin({vddh} {amp} {fsrc} 0 0 180)
+rsp sp tp 231
+rsn sn tn 231
+* wire: tank nets, as in the macro (60 um of Metal5 at 0.09 fF/um)
+cw_tp tp 0 5.4f
+cw_tn tn 0 5.4f
+* bias block; its outputs that feed no block here are loaded by devices like their blocks' own
+vpd   pd    0 0
+xbias vdd vddh 0 pd ib_ss ib_vco ib_div ib_buf ib_fll bias
+xlss  ib_ss ib_ss 0 0 sg13_lv_nmos w=6u l=0.5u ng=2
+xlfl  ib_fll ib_fll 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xlvc  ib_vco ib_vco nvc 0 npn13G2 Nx=1
+xrvc  nvc 0 0 rppd w=1u l=9u
+xdiv  vddh 0 tp tn ip in qp qn ib_div div2
+xbufi vddh 0 ip in ck0 ck180 ib_buf cmlbuf
+xbufq vddh 0 qp qn ck90 ck270 ib_buf cmlbuf
+cl0   ck0   0 30f
+cl180 ck180 0 30f
+cl90  ck90  0 30f
+cl270 ck270 0 30f
+* wire: div2 outputs, as in the macro
+cw_ip ip 0 6.8f
+cw_in in 0 6.8f
+cw_qp qp 0 6.8f
+cw_qn qn 0 6.8f
+vfllen fll_en 0 {vdd}
+xhd4i vhh 0 ip in fll_en h4p h4n hdiv4
+xhd4q vddh 0 qp qn 0 h4qp h4qn hdiv4
+* wire: hdiv4 outputs, as in the macro
+cw_h4p  h4p  0 3.4f
+cw_h4n  h4n  0 3.4f
+cw_h4qp h4qp 0 3.4f
+cw_h4qn h4qn 0 3.4f
+xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
+cw_fbhf fbhf 0 3.4f
+xdiv4 vdt 0 fbhf fll_en fb tspc4
+cw_fb fb 0 3.4f
+* the pfd: its fb pin is the chain's load; ref held low through 50 ohm. Its en rises from 0 to vdd
+* over 20-70 ps: with the pfd's own TSPC dividers running from the start the operating point did
+* not converge at slow or typ (notes/model-op-convergence.md); from 70 ps on it runs as with fll_en.
+vref refs 0 0
+rref refs refo 50
+vpfden pfd_en 0 pwl(0 0 20p 0 70p {vdd})
+xpfd  vdd 0 refo fb pfd_en up dn pfd
+ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
+* .ic reaches stage 1 inside xhd4i; a kick like div2's into h4p (stage 2's output) starts stage 2
+* (.ic on h4p made the operating point fail, notes/model-op-convergence.md).
+.ic v(xhd4i.aip)=2.1
+ik2 0 h4p pulse(0 200u 20p 2p 2p 20p 1)
+* No rshunt or itl1 (the loop deck's fix): with them the operating point failed at typ once div2
+* and cmlbuf took their later sizes (notes/model-op-convergence.md).
+.option method=trap
+.control
+let fs = @FSRC@
+let tsrc = 1/fs
+let tstep = tsrc/50
+let tfb = 32*tsrc
+let tset = @NSET@*tfb
+let tstop = tset + (@NEDGE@ + 0.5)*tfb
+tran $&tstep $&tstop 0 $&tstep
+let ok = 1
+let vh = v(vdd)[0]/2
+let k = 1
+let t0 = -1
+meas tran t0 when v(fb)=$&vh rise=1 td=$&tset
+if t0 < 0
+  let ok = 0
+  echo "model_fail no fb edge after the settling count"
+end
+let worst = 0
+while k < @NEDGE@
+  let k = k + 1
+  let t1 = -1
+  meas tran t1 when v(fb)=$&vh rise=$&k td=$&tset
+  if t1 < 0
+    let ok = 0
+    echo "model_fail fb edge $&k after the settling count is missing"
+  else
+    if t0 > 0
+      let err = abs((t1-t0)/tsrc - 32)
+      if err > worst
+        let worst = err
+      end
+      if err > 0.25
+        let ok = 0
+        echo "model_fail fb period $&k is $&err source periods off 32"
+      end
+    end
+    let t0 = t1
+  end
+end
+meas tran fbmin min v(fb) from=$&tset to=$&tstop
+meas tran fbmax max v(fb) from=$&tset to=$&tstop
+if fbmin > 0.2*vh
+  let ok = 0
+  echo "model_fail fb stays above 0.1 vdd"
+end
+if fbmax < 1.8*vh
+  let ok = 0
+  echo "model_fail fb stays below 0.9 vdd"
+end
+meas tran ihd4 avg i(vvhh) from=$&tset to=$&tstop
+meas tran ic2c avg i(vvdc) from=$&tset to=$&tstop
+meas tran idv4 avg i(vvdt) from=$&tset to=$&tstop
+let ihd4_ma = -ihd4*1e3
+let ic2c_ua = -ic2c*1e6
+let idv4_ua = -idv4*1e6
+echo "model_point fsrc = $&fs ok = $&ok worst_period_err = $&worst i_hdiv4_ma = $&ihd4_ma i_cml2cmos_ua = $&ic2c_ua i_tspc4_ua = $&idv4_ua"
+.endc
