@@ -28,11 +28,32 @@
 *            pulsed, sampled nature of the detector.
 *     -> C1 + C2 = 5 x 3.4e-5 x 3.49e9 / (2.51e8)^2 = 9.39 pF, C1 = 9.0 pF, C2 = 0.376 pF,
 *        R1 = 5 / (2.51e8 x 9.0e-12) = 2.21 kohm.
-*   In the loop, with its real loads, band 8 reaches 16.0 GHz at 0.708 V with a slope of 646 MHz/V
-*   (the preset runs of benches/loop.sh at typ, notes/loop-preset-band.md), and the tank swings
-*   1.06 V peak differential rather than the detector bench's 1.2 V, so Kpd is about 0.88 x 3.4e-5:
-*   Kpd Kvco is 1.03 times the design value and the crossover about 41 MHz (a continuous-model
-*   estimate, not a measured figure; the bandwidth row is the loop model's).
+*   In the loop, with its real loads, band 8 reaches 16.0 GHz at 0.734 V with a slope of 657 MHz/V
+*   at the loop bench's own step of 1.25 ps (pump-off preset runs, scripts/loop-presets at typ,
+*   build/me/presets-typ; 655 MHz/V at 0.705 V on the oscillator bench's 1 ps step), and the tank
+*   swings 1.06 V peak differential rather than the detector bench's 1.2 V, so Kpd is about
+*   0.88 x 3.4e-5: Kpd Kvco is about 1.2 times the design value and the crossover about 45 MHz (a
+*   continuous-model estimate, not a measured figure; the bandwidth row is the loop model's).
+*   Spur budget, from the loop bench's own runs (scripts/loop-by-hand at each corner, 50 cycles at
+*   1.25 ps, run folders build/me/final-typ, -slow, -fast, schematic; tones of vctl over the final
+*   40 ns by scripts/vctl-tones, typ / slow / fast):
+*     vctl tone at 500 MHz 5.66 / 5.36 / 5.26 mV peak, at 1 GHz 2.92 / 2.61 / 2.93 mV, at 1.5 GHz
+*       1.67 / 1.32 / 1.81 mV; alone, the 500 MHz tone makes a sideband of Kvco v / (2 f_ref) =
+*       -48.6 / -48.6 / -50.7 dBc (Kvco 657 / 695 / 555 MHz/V from the preset runs), and the 1 GHz
+*       tone -60 to -62 dBc;
+*     the bench's spur_dbc: -46.5 / -46.4 / -45.3 dBc, so about 2 to 5 dB come from paths that
+*       these runs do not separate (the sampler's kick on the tank at each edge, the tones'
+*       second-order terms); the specification's -40 dBc holds with 5 dB to spare at fast, and
+*       its stretch figure of -45 dBc by 0.3 dB there.
+*     vctl also carries 12.7 / 10.1 / 15.7 mV peak at 32 GHz: the tank's second harmonic, through
+*       the varactors whose source and drain sit on vctl. It does not reach the reference spur
+*       (it is 2 f_osc, far outside the loop) and the pumps see it on their drains only; the lock
+*       timing in the loop (scripts/loop-timing on the runs above), 50.75 / 37.80 / 16.85 ps, lies
+*       0.6 / 2.8 / 0.6 ps from the detector bench's at the same vctl with a stiff vctl source
+*       (sspd.spice's lock dt, interpolated: 50.1 / 40.6 / 17.45 ps), a bound on what the
+*       harmonic, the smaller tank swing and the other loads move together. A static shift of the
+*       lock timing moves no row of the loop bench; no isolation of the varactor from vctl was
+*       added, and the slow corner's 2.8 ps was not traced to its cause.
 *   Closed loop with these values, block by block (development decks in benches/dev, typ,
 *   sspll-measure loop --phase 1 over the final 20 of 38 reference cycles unless said):
 *     all behavioural (loop_behav.sp, 17 ps starting error): lock_ppm 60 / 43 / 21 / 4 ppm with
@@ -43,7 +64,8 @@
 *       a preset 14 mV off): lock_ppm 25.5, spur -64 dBc;
 *     transistor pulser, sspd, bias and lpf, behavioural oscillator (loop_swap_sspd.sp, 25 ps
 *       start): lock_ppm 24.2, spur -46.7 dBc;
-*     all transistors: the loop bench (benches/loop.sh), about 12 ps start, 33 cycles.
+*     all transistors: the loop bench (benches/loop.sh), 12.5 ps start, 50 cycles at 1.25 ps:
+*       lock_ppm 2.81 / 4.66 / 2.00 at typ / slow / fast (build/me/final-*, the run above).
 *   C2 here is 0.32 pF: the rest of the 0.376 pF is on vctl already (the estimated 26 fF of wire
 *   in the macro, the varactor's source and drain junctions and the pumps' drains, together about
 *   50 fF by their junction areas).

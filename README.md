@@ -123,6 +123,17 @@ the project's benches at the specification's corners (typ, slow, fast) and holds
 specification's limits, copied unchanged into `signoff/sspll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the one list of what is not met or not built yet, each with its reason.
+(`signoff/sspd.limits.toml` holds the drawn sampler's own row; its configuration comes with the
+layout, and until then `sspd_layout` stands in `signoff/pending`.)
+
+The sign-off benches, each run at every corner:
+
+| bench | what it runs | figures |
+|---|---|---|
+| `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off); every band at both ends of the control range and around 16 GHz, 1 ps step | f_low_ghz, f_high_ghz, overlap_mhz, and vctl16 and kvco16 of every band that reaches 16 GHz |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, from a preset band and control voltage with the oscillator 12.5 ps early of its lock timing at the first reference edge; 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle), the final 20 measured | lock_ppm, spur_dbc, power_mw, phase_err0_ps, phase_dev_ps, settle_ns |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd) from a 16 GHz-range source through the tank's impedance; the detector's retimed decisions (pulser, refdiv4, pfd, fllcp, retime) with fb 1 % and 5 % off the reference. The loop model itself is not built yet | fb_fmax_ghz, dec_*_share_pct, dec_share_min_pct |
+| `div` (`benches/div.sp`) | div2 and both cmlbufs into 30 fF, hdiv4 on I running and the held-off one on Q (the helper-on state, the worse of the two for quadrature), from a 16 GHz source of the tank's amplitude and impedance; 20 fixed-seed mismatch samples at each corner | quad_err_deg, duty_pct |
 
 ## How to run
 
@@ -131,21 +142,23 @@ On a fresh machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signo
     bash .ci/run            # installs what it uses, builds, runs the tests, signs off, prints signoff/pending
     make all && make test   # builds the C++ programs and runs their tests only
 
-A whole CI run takes about an hour on 8 cores, over the 30 minutes aimed at: the closed-loop bench
-simulates every device of the macro at 0.3125 ps for 66 ns, about 60 minutes a corner, with the
-three corners side by side (notes/loop-sim-cost.md).
+@CITIME@
 
 While designing, `signoff sim signoff/sspll.toml BENCH --corner typ` runs one bench at one corner;
 `scripts/sim DECK CORNER RUNDIR` runs a development deck by hand and `scripts/loop-by-hand CORNER`
-runs the closed-loop bench outside signoff.
+runs the closed-loop bench outside signoff; `scripts/loop-presets` and `scripts/loop-timing` make
+its presets (notes/loop-step-presets.md), and `make loop-fine` runs it at 200 steps a cycle.
 
 ## Layout of the repository
 
 - `circuits/`: one block a file, hand-written SPICE; each header gives the topology, the reason for
   each size (gm/ID and delay tables in `doc/tables/`, made by `scripts/tables.sh` from the device
   decks in `benches/devices/`) and the measured figures with the runs that made them.
-- `benches/`: plain ngspice decks and the bench scripts; `benches/osc.sp` and `benches/loop.sh` are
-  sign-off benches; `benches/dev/` holds the behavioural development loop, never used by sign-off.
+- `benches/`: plain ngspice decks and the bench scripts. The sign-off benches stand at the top
+  (`osc.sp`, `loop.sh` with `loop.sp`, `model.sh` with `model.sp` and `model-decisions.sh`,
+  `div.sp`); each block's characterisation decks are in `benches/BLOCK/`; `benches/devices/` holds
+  the device decks of the tables and `benches/dev/` the behavioural development loop, never used
+  by sign-off.
 - `src/measure/`, `src/tools/`: the measurement program `sspll-measure` (C++), with its tests in
   `tests/measure/`; test inputs that the project writes go to `tests/cases/`.
 - `signoff/`: the configuration, the locked limits and `pending`.

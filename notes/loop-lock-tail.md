@@ -47,3 +47,7 @@ and REF_DELAY_PS) the oscillator's crossing came 38.7 / 25.0 / 28.4 ps after the
 edge, 11.8 / 12.5 / 11.5 ps from the lock timings above, and each corner moved toward lock with no
 cycle slip over 12.6 ns (typ 53.7 ps at 12.5 ns, an overshoot of 3 ps; slow 37.1 ps, still rising;
 fast 14.6 ps, an overshoot of 2 ps). benches/loop.sh still holds the presets of the CI run above.
+
+**Outcome.** The fix was run with the bench at 1.25 ps (notes/loop-step-presets.md): presets made
+at that step, the oscillator 12.5 ps early of its lock timing at the first edge, 50 cycles:
+lock_ppm 2.81 / 4.66 / 2.00 at typ / slow / fast (build/me/final-*, schematic).

@@ -38,3 +38,14 @@ the presets made again (scripts/loop-presets, scripts/loop-timing).
 (build/me/cl50-typ, -slow; schematic, the lpf capacitors 6 % small, notes/lpf-cap-value.md): a
 quarter of the 20 ppm limit or less, as the behavioural loop's 3.4 ppm at 50 cycles foretold
 (notes/loop-lock-tail.md); 43 cycles would leave about 8.5 ppm, too near half the limit.
+
+**Final presets, run.** benches/loop.sh as committed (typ band 8, 0.736 V, 464 ps; slow band 4,
+0.612 V, 477 ps; fast band 12, 0.648 V, 496 ps; 50 cycles at 1.25 ps), on the circuits with the
+hdiv4 loads, the split div2 and cmlbuf and the lpf capacitors at their design values, run by
+scripts/loop-by-hand at each corner (build/me/final-typ, -slow, -fast, schematic): starting error
+12.7 / 12.5 / 12.4 ps, lock_ppm 2.81 / 4.66 / 2.00, spur_dbc -46.5 / -46.4 / -45.3, phase_dev_ps
+0.06 / 0.11 / 0.04, settle_ns 24 / 30 / 26, power 33.9 / 31.6 / 40.9 mW. (The script itself stopped
+with a shell error after ngspice had finished, because benches/loop.sh was edited while the runs
+were going and bash reads a script as it runs; the figures above are sspll-measure's, run by hand
+on each run's loop.txt with the bench's own command line. Edit a bench script only when none of
+its runs is going, as notes/pfd-bench-script-edit.md says.)
