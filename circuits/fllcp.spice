@@ -53,7 +53,10 @@
 *     slow 31.0 / 30.7 / 26.8 uA, fast 35.3 / 35.0 / 33.1 uA
 *   sink current (dn static) at vctl 0.25 / 0.60 / 0.95 V: typ 29.1 / 33.5 / 34.1 uA,
 *     slow 28.8 / 32.5 / 32.9 uA, fast 29.7 / 34.9 / 36.1 uA
-*   dead zone (net advance at which the charge per comparison crosses 1 fC, ref leading / fb leading):
+*   dead zone (net advance at which the charge per comparison crosses 1 fC, ref leading / fb leading;
+*   measured with the pfd as it was before its inputs were divided by 4, one comparison each 2 ns:
+*   the detector core and its pulses are unchanged, but a comparison now comes each 8 ns, so the
+*   mean pump current for a given phase offset is a quarter; not rerun with the present pfd):
 *     typ 261 / 260 ps, slow 363 / 367 ps, fast 185 / 186 ps (benches/pfd/pfd_sweep.sp, schematic, run
 *     folders build/sim/fll/pfd_sweep-typ, -slow, -fast; linear interpolation between sweep points:
 *     typ between 250 and 275 ps, slow between 350 and 500 ps, fast between 175 and 200 ps). Charge

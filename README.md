@@ -7,11 +7,13 @@ divider-less: a track-and-hold of sg13_lv switches and cap_cmim samples the osci
 each reference edge, and a pulsed transconductance pump turns the held voltage into charge on a
 passive rppd/cap_cmim filter, so the phase detector sees the oscillator's phase without a
 feedback divider and its noise is not multiplied by 32 squared. A frequency-locked helper
-(a CML divide-by-4 of npn13G2 latches, cml2cmos, a TSPC divide-by-4, a phase-frequency detector of
-kit flip-flops and a dead-zone pump) brings the oscillator into the sub-sampling loop's capture range and then powers down; control
-logic in SystemVerilog, clocked at 125 MHz from a transistor divide-by-4 of the reference, runs the
-band search and the hand-over. The design follows the sub-sampling architecture of "A 56 GHz 19 fs
-RMS-Jitter Sub-Sampling Phase-Locked Loop for 112 Gbit/s Transceivers" (Kurth et al., Sections II.A
+(a CML divide-by-4 of npn13G2 latches, cml2cmos, a TSPC divide-by-4, a phase-frequency detector
+of kit flip-flops on its inputs divided by 4, and a dead-zone pump) brings the oscillator into the
+sub-sampling loop's capture range and then powers down; control logic in SystemVerilog, clocked
+at 125 MHz from a transistor divide-by-4 of the reference, runs the band search and the hand-over
+(the logic is not written yet: it stands in `signoff/pending`). The design follows the
+sub-sampling architecture of "A 56 GHz 19 fs RMS-Jitter Sub-Sampling Phase-Locked Loop for
+112 Gbit/s Transceivers" (Kurth et al., Sections II.A
 to II.D), moved to a 16 GHz HBT core and divider on a 2.5 V rail.
 
 ## Block diagram
@@ -59,7 +61,7 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | coil | - | tp tn ct | pi model of the tank coil, Q = 11 at 16 GHz, ct to vddh |
 | div2 | vddh | vddh vss inp inn ip in qp qn ib | CML divide-by-2 of two npn13G2 latches |
 | cmlbuf | vddh | vddh vss inp inn outp outn ib | CML buffer, I and Q, each output into 30 fF |
-| hdiv4 | vddh | vddh vss inp inn en outp outn | the helper's CML divide-by-4 of the I phase (8 to 2 GHz), two divide-by-2 stages of npn13G2 latches, own rppd-set tails switched from en; a second instance with en low loads the Q pair alike |
+| hdiv4 | vddh | vddh vss inp inn en outp outn | the helper's CML divide-by-4 of the I phase (8 to 2 GHz), two divide-by-2 stages of npn13G2 latches, own rppd-set tails switched from en, whose reference current (about 24 uA at typ) is drawn from en itself; a second instance with en low loads the Q pair alike |
 | cml2cmos | vdd | vdd vss inp inn en out | hdiv4's 2 GHz pair to 1.2 V CMOS for the helper |
 | tspc2 | vdd | vdd vss clk en q qb | one sg13_lv TSPC divide-by-2 stage |
 | pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops with a delay in the reset, on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md) |
@@ -72,34 +74,36 @@ Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold f
 
 The table is made by `scripts/results-table` from signoff's `spec/table.md` and `spec/values.csv`
 of the run it names; "schematic" figures come from the transistor schematics with estimated wire
-loads (no layout is extracted yet), "model" rows wait for the loop model. Rows not met or not built
-stand in `signoff/pending` with their reasons.
+loads (no layout is extracted yet), "model" rows wait for the loop model. A mismatch row shows the
+worst of its 20 samples at each corner (the range, for duty). Rows not met or not built stand in
+`signoff/pending` with their reasons.
 
-Recorded run: `bash .ci/run` in a clean clone of commit 2802817 on 2026-12-19 (61 minutes;
-SIGNOFF FAIL, since lock_typ was not yet listed in `signoff/pending`: it missed its limit and now
-stands there with its reason). Made with
-`scripts/results-table build/signoff/sspll/spec "CI run of commit 2802817 (2026-12-19)"`.
+Recorded run: `bash .ci/run` in a clean clone of commit d3c5ab9 on 2026-12-19, with ../shared
+beside it and an empty HOME: `make test` 339 passed, 0 failed; `SIGNOFF OPEN` (every failing item
+listed in `signoff/pending`), exit 0, in 55 minutes (see How to run). Made with
+`scripts/results-table build/signoff/sspll/spec "CI run of commit d3c5ab9 (2026-12-19)"`.
 "not run" marks a corner that the row does not name; "-" a figure that no bench printed yet.
+Commits after d3c5ab9 change only comments, notes, this README and the table's script.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.6658 | 14.0724 | 15.3353 | GHz | met on the schematic | transistors, schematic | CI run of commit 2802817 (2026-12-19) |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.4386 | 16.8427 | 18.0343 | GHz | met on the schematic | transistors, schematic | CI run of commit 2802817 (2026-12-19) |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 162.8 | 113.0 | 181.5 | MHz | met on the schematic | transistors, schematic | CI run of commit 2802817 (2026-12-19) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7497 | 14.1182 | 15.4605 | GHz | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.612 | 16.9495 | 18.2777 | GHz | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.4 | 114.7 | 187.5 | MHz | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
 | lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | - | - | - | us | not measured; pending | model | - |
 | bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | - | - | - | MHz | not measured; pending | model | - |
 | phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | - | - | - | deg | not measured; pending | model | - |
 | jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | - | - | - | ps | not measured; pending | model | - |
 | jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | - | - | - | ps | not measured (stretch) | model | - |
-| helper_range: highest 8 GHz phase that the helper's cml2cmos and tspc16 still divide by 16 correctly, measured on their transistors by the model bench | at least 8.2 | - | - | - | GHz | not measured; pending | model | - |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 125.5327 | not run | not run | ppm | missed on the schematic; pending | transistors, schematic | CI run of commit 2802817 (2026-12-19) |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 125.5327 | 140.219 | 33.2582 | ppm | missed on the schematic; pending | transistors, schematic | CI run of commit 2802817 (2026-12-19) |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.883 | -50.963 | -44.694 | dBc | met on the schematic | transistors, schematic | CI run of commit 2802817 (2026-12-19) |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.883 | -50.963 | -44.694 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit 2802817 (2026-12-19) |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.8646 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit 2802817 (2026-12-19) |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.808 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.808 | 4.6598 | 2.002 | ppm | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -46.502 | -46.378 | -45.268 | dBc | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -46.502 | -46.378 | -45.268 | dBc | met on the schematic (stretch) | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.8895 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
 | agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | - | - | - | % | not measured; pending | no figure yet | - |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | - | - | - | deg | not measured; pending | no figure yet | - |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | - | - | - | % | not measured; pending | no figure yet | - |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9233 (20 samples) | 2.647 (20 samples) | 1.609 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7384 to 50.3103 (20 samples) | 49.6278 to 50.4577 (20 samples) | 49.8018 to 50.2418 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
 | logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | - | not run | not run |  | not measured; pending | no figure yet | - |
 | logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | - | not run | not run |  | not measured; pending | no figure yet | - |
 | logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | - | not run | not run |  | not measured; pending | no figure yet | - |
@@ -109,11 +113,21 @@ stands there with its reason). Made with
 | flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | no figure yet | - |
 | flow_routed: routing violations after the stock OpenROAD flow | at most 0 | - | not run | not run |  | not measured; pending | no figure yet | - |
 
-What the table says, in short: the oscillator covers 14.1 to 18.0 GHz over the corners with its
-bands overlapping by at least 113 MHz; the closed transistor loop holds the oscillator near 16 GHz
-at every corner with a reference spur of -44.7 dBc or better and 33.9 mW at typ, but its frequency
-error over the final 20 reference cycles is still 33 to 140 ppm against 20 ppm: the run starts
-too far off lock and is too short for the filter's slow tail (notes/loop-lock-tail.md).
+What the table says, in short: on the tank's real loads the oscillator covers 14.1 to 18.3 GHz over
+the corners with its bands overlapping by at least 114.7 MHz; the whole transistor loop, started
+12.5 ps off lock from its preset band and control voltage, locks at every corner to 2.0 to 4.7 ppm
+over the final 20 of 50 reference cycles, with a reference spur of -45.3 dBc or better and 33.9 mW
+at typ; the helper's new divider chain divides by 16 up to the search's bound of 12.0 GHz at every
+corner; the duty cycle holds 49.6 to 50.5 % over the 60 mismatch samples, but the quadrature error
+reaches 2.647 degrees at slow against 2 (notes/div-mismatch-quadrature.md). The model rows, the
+agreement, the logic and its flow are not built yet.
+
+The model bench also prints the decision margin that the band search will count on (share of
+right-sign retimed decisions with fb 1 % and 5 % off the reference; no row judges it): at least
+90.7 / 86.5 / 93.0 % at typ / slow / fast in the same run, with the pfd's inputs divided by 4.
+
+A check of the loop bench at 200 steps a cycle (`make loop-fine`, the same deck at 0.3125 ps) is
+recorded in notes/loop-fine-check.md.
 
 ## Sign-off
 
@@ -142,7 +156,22 @@ On a fresh machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signo
     bash .ci/run            # installs what it uses, builds, runs the tests, signs off, prints signoff/pending
     make all && make test   # builds the C++ programs and runs their tests only
 
-@CITIME@
+The recorded CI run (clean clone of commit d3c5ab9) took 55 minutes (3296 s), on 7 of the
+machine's 8 cores (`taskset -c 0-6`; the eighth ran `make loop-fine`, and for its first 20 minutes
+three hand runs of the loop bench shared the seven), over the 30 minutes aimed at. What costs it,
+as wall time of each run in that CI run (signoff runs one ngspice a core, side by side):
+
+| bench | runs | wall time of a run | what sets it |
+|---|---|---|---|
+| loop | 3 corners | 29 to 34 min | the whole macro (with both held-off hdiv4, 37 npn13G2 each) at 1.25 ps for 100 ns |
+| model | 3 corners | 35 to 41 min | about 25 min of it the decision-margin runs: the 1 % cases walk the pfd's 8 ns phase once, about 400 reference cycles each; the divider search is 2 points, about 7 min |
+| osc | 3 corners | 21 to 24 min | 36 to 38 points of 3 ns at 1 ps, each with the real tank loads |
+| div | 60 samples | about 1 min each | 4.2 ns at 0.3125 ps |
+
+signoff starts the runs in the order of the locked rows (osc, model, loop, div), so on 7 or 8 cores
+the third loop corner waits for an osc run to end: the critical path is an osc run and then a loop
+run, about 55 minutes. On 8 cores the same order gives about the same figure. Ways to the 30 minutes
+not taken yet: fewer or shorter osc points, and shorter decision runs.
 
 While designing, `signoff sim signoff/sspll.toml BENCH --corner typ` runs one bench at one corner;
 `scripts/sim DECK CORNER RUNDIR` runs a development deck by hand and `scripts/loop-by-hand CORNER`
