@@ -20,3 +20,9 @@ cycles (13 to settle, the final 20 measured). 478 MOS remain. A 33-cycle run at 
 110 minutes and CI takes well over its 30-minute aim; signoff runs the three corners side by side.
 Still open: trimming the helper path's device count (cml2cmos, tspc16, pfd, fllcp and retime are
 319 of the 478 MOS and sit still during the run) and the matrix cost, which was not measured apart.
+
+**Later.** The bench now runs at 1.25 ps (50 steps a cycle, the step a frequency figure needs) for
+50 reference cycles, with KLU (benches/loop.sp says why), and the helper path changed (hdiv4 twice,
+37 npn13G2 each, tspc4, the pfd with its inputs divided by 4). In the clean-clone CI run of commit
+d3c5ab9 a corner took 29 to 34 minutes of wall time, one core each; `make loop-fine` runs the same
+deck at 0.3125 ps, some three to four times the bench's cost.
