@@ -11,7 +11,7 @@ OBJ = build/obj
 all:
 
 # The project's tests (the README's test command): every test runner below.
-test: test-measure
+test: test-measure test-logic
 
 # Object files: build/obj/src/... from src/..., build/obj/tests/... from tests/...
 $(OBJ)/src/%.o: src/%.cpp
@@ -42,6 +42,13 @@ test-measure: $(BIN)/test_measure $(BIN)/sspll-measure
 	$(BIN)/test_measure tests/cases/measure $(BIN)/sspll-measure
 
 # --- end of the measurement section -------------------------------------------
+
+# --- control logic: Verilator lint, the Icarus reset test and the directed bench ---------
+.PHONY: test-logic
+test-logic:
+	verilator --lint-only -Wall rtl/sspll_ctrl.sv
+	tests/logic/reset-test.sh build/logic/reset-test
+	tests/logic/ctrl-tb.sh build/logic/ctrl-tb
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
 .PHONY: tables loop-typ loop-fine

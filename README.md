@@ -70,6 +70,26 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 
 Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en ss_en dec_up dec_dn`.
 
+## The control logic
+
+`rtl/sspll_ctrl.sv` (SystemVerilog, the ports of the blocks page; clk125, asynchronous reset with a
+synchronous release): start-up sequencer, binary band search MSB first with vctl held at mid-rail
+(a window of 64 retimed decisions a trial after the retiming flop's two cycles), pull-in by the
+helper's pump until two windows in a row balance, hand-over to the sub-sampling pump and helper
+power-down, lock, a periodic lock check with the helper woken, cal_fail at either end of the bank
+or when pull-in runs out (safe state: pd, hold, helper and pump off), and a register block on the
+8-bit bus; its header gives the states, every count with its default and the register map.
+`make test` runs Verilator's lint (`-Wall`, clean), the Icarus reset test (`reset_unknowns`, with a
+negative control that forces an output to x and must be seen) and a directed Icarus bench around a
+rough oscillator and detector model written into the testbench (`directed_failures`,
+`directed_cal_fail_cases`; a failed check there is listed, not a CI failure). The sign-off bench
+`logic` (`benches/logic.sh`) runs the reset test for row logic_reset. The rows logic_bench and
+logic_cal_fail judge the bench with the loops closed around the C++ loop model, which is not built
+yet. Found by the directed bench and not yet settled: in lock, the woken helper's dividers restart
+at an arbitrary phase, so the lock check can read a locked loop as one-sided (CTRL[2] turns the
+check off); and pull-in ends on balance only if the helper settles within the retiming flop's
+resolution, narrower than the pump's dead zone.
+
 ## Results
 
 The table is made by `scripts/results-table` from signoff's `spec/table.md` and `spec/values.csv`
@@ -190,5 +210,6 @@ its presets (notes/loop-step-presets.md), and `make loop-fine` runs it at 200 st
   by sign-off.
 - `src/measure/`, `src/tools/`: the measurement program `sspll-measure` (C++), with its tests in
   `tests/measure/`; test inputs that the project writes go to `tests/cases/`.
+- `rtl/`: the control logic; `tests/logic/`: its reset test and directed bench (Icarus).
 - `signoff/`: the configuration, the locked limits and `pending`.
 - `notes/`: each design failure met on the way, with its cause and fix.
