@@ -11,7 +11,7 @@ OBJ = build/obj
 all:
 
 # The project's tests (the README's test command): every test runner below.
-test: test-measure test-logic
+test: test-measure test-model test-logic
 
 # Object files: build/obj/src/... from src/..., build/obj/tests/... from tests/...
 $(OBJ)/src/%.o: src/%.cpp
@@ -43,6 +43,21 @@ test-measure: $(BIN)/test_measure $(BIN)/sspll-measure
 
 # --- end of the measurement section -------------------------------------------
 
+# --- loop model: its core (src/model) and its tests ---------------------------------------
+MODEL_OBJ = $(patsubst src/%.cpp,$(OBJ)/src/%.o,$(wildcard src/model/*.cpp))
+
+.PHONY: test-model
+all: $(BIN)/test_model
+
+$(BIN)/test_model: $(OBJ)/tests/model/test_model.o $(MODEL_OBJ)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+# The runner writes its parameter files to tests/cases/model.
+test-model: $(BIN)/test_model
+	@mkdir -p tests/cases/model
+	$(BIN)/test_model tests/cases/model
+
 # --- control logic: Verilator lint, the Icarus reset test and the directed bench ---------
 .PHONY: test-logic
 test-logic:
@@ -67,5 +82,6 @@ loop-fine: all
 clean:
 	rm -rf $(BIN) $(OBJ)
 	rm -f tests/cases/measure/gen_*
+	rm -f tests/cases/model/*.params
 
 -include $(shell find $(OBJ) -name '*.d' 2>/dev/null)

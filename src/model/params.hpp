@@ -1,0 +1,88 @@
+// Parameters of the event-driven loop model, one set per corner, and their text
+// format.
+//
+// File format (one entry a line; `#` starts a comment; blank lines are skipped):
+//   name = value                 a scalar, SI units (s, Hz, V, A, ohm, F)
+//   table NAME                   a table: then lines of two numbers "x y",
+//     x y                          strictly increasing x, at least two points,
+//   end                          closed by `end`
+// Tables: `sspd_current` (timing error in s -> mean pump current in A) and one
+// `vco_band_N` per band N = 0..15 (vctl in V -> oscillator frequency in Hz), at
+// least one band. Every scalar below is required; an unknown name, a repeated
+// name, a value that is not a whole number, a table that is not closed or not
+// increasing, or a missing entry throws ModelError naming the file and line.
+#pragma once
+
+#include "table.hpp"
+
+#include <istream>
+#include <map>
+#include <string>
+
+namespace sspll::model {
+
+struct Params {
+    // Reference
+    double f_ref = 0;            // f_ref: reference frequency (Hz), 500 MHz
+
+    // Oscillator: frequency against vctl, one table per band (vco_band_N)
+    std::map<int, Table> vco_band;
+
+    // Sub-sampling detector (sspd with the pulser)
+    Table sspd_current;          // mean pump current (A) against the timing error (s)
+    double sspd_lock_timing = 0; // ref edge to the oscillator's rising crossing at lock (s)
+    double sspd_t_sample = 0;    // ref edge to the sampling instant, the end of tracking (s)
+    double sspd_td = 0;          // sampling instant to the start of the pump pulse (s)
+    double sspd_tp = 0;          // pump pulse width Tp (s)
+
+    // Loop filter (lpf): R1 in series with C1, C2 across
+    double lpf_r1 = 0, lpf_c1 = 0, lpf_c2 = 0;
+
+    // Helper divider chain: oscillator cycles per fb cycle (div2 x hdiv4 x tspc4 = 32)
+    int div_ratio = 0;
+    double div_delay = 0;        // oscillator rising crossing to the fb rising edge (s)
+
+    // pfd: ref and fb each divided by pfd_div (4) inside the block
+    int pfd_div = 0;
+    int pfd_first_edge = 0;      // input rising edges after en rises up to the first divided edge (1..pfd_div)
+    double pfd_delay = 0;        // input pin edge to the output's rise (both sides alike) (s)
+    double pfd_reset_delay = 0;  // later output's rise to RESET_B fall (s)
+    double pfd_min_pulse = 0;    // width of both outputs at zero phase difference (s)
+
+    // fllcp: dead-zone pump and the hold divider
+    double fllcp_i_up = 0;       // source current while up alone is high (A)
+    double fllcp_i_dn = 0;       // sink current while dn alone is high (A)
+    double fllcp_dead_zone = 0;  // net-advance width below which no charge flows (s)
+    double hold_v_mid = 0;       // hold: mid-rail voltage (V)
+    double hold_r = 0;           // hold: resistance of the divider seen from vctl (ohm)
+
+    // refdiv4: clk125 from the reference
+    int refdiv_phase = 0;        // clk125 rises after reference edges n with n % 4 == refdiv_phase
+    double refdiv_delay = 0;     // that reference edge to clk125's rising edge (s)
+
+    // retime (retime.spice, Semantics): each comparison is captured capture_delay after its later
+    // pfd output rose (136 ps typ); sync 1 reads the captures at clk125 edge k if they were set
+    // retime_setup before it (not given in retime.spice: a parameter), sync 2 at edge k+1, and the
+    // dec outputs change retime_clk_to_q after edge k+1 (167 ps typ into 34 fF and a logic flop).
+    // So the logic's flops read at edge k+2 the comparison captured before edge k: 1 to 2 clk125
+    // cycles after the comparison to the output, as retime.spice states.
+    double retime_capture_delay = 0; // later pfd output's rise to the capture flops' new state (s)
+    double retime_resolution = 0;    // edge separations below this give no decision (s)
+    double retime_setup = 0;         // a capture within this time before a clk125 edge is read at the next one (s)
+    double retime_clk_to_q = 0;      // clk125 edge to the dec outputs' change (s)
+
+    // Derived
+    double t_ref() const { return 1.0 / f_ref; }
+    double f_lock() const { return div_ratio * f_ref; }  // 32 f_ref: the carrier at lock
+    const Table& band(int b) const;                      // throws for an absent band
+
+    // Throws ModelError for a value the model cannot run (non-positive times,
+    // elements or currents where they must be positive, a pulse that does not end
+    // before the next reference edge, ...).
+    void validate() const;
+};
+
+Params parse_params(std::istream& in, const std::string& source_name);
+Params read_params(const std::string& path);
+
+}  // namespace sspll::model
