@@ -90,6 +90,24 @@ at an arbitrary phase, so the lock check can read a locked loop as one-sided (CT
 check off); and pull-in ends on balance only if the helper settles within the retiming flop's
 resolution, narrower than the pump's dead zone.
 
+## The loop model (its core so far)
+
+`src/model/` holds the event-driven loop model's core in C++, each step named by the equation it
+implements: the filter's R1, C1, C2 state solved exactly between events (hold's divider by its
+matrix exponential), the oscillator's phase integrated along the band's frequency table, the
+sampler's mean current from its table against the timing error at each reference edge, delivered
+over the pump pulse after its delay, the helper's fb edges, the pfd's states with its reset delay,
+fllcp's currents and dead zone, and retime's latency; and the open-loop gain, continuous and
+sampled, with its unity-gain frequency and phase margin. `tests/model/test_model.cpp` (in
+`make test`, 53 checks) holds known answers: a filter step against its inverse Laplace form, the
+lpf header's design equations (|G| = 1 at 40 MHz, 67.4 degrees continuous), a phase step against a
+second-order closed form and against an exact sampled recursion, a frequency ramp through the pfd
+and retime, and garbled parameter files that must fail. Not built yet: the wrapper around the
+Verilated logic, the parameter files made from block runs at each corner, and the bench `model`'s
+figures (lock_us, bw_mhz, pm_deg, jitter_ps). On the test parameters (the design's linear detector,
+not transistor tables) the model already shows the helper loop alone barely damped on this filter
+(damping about 0.04), a point for the pull-in design.
+
 ## Results
 
 The table is made by `scripts/results-table` from signoff's `spec/table.md` and `spec/values.csv`
@@ -209,7 +227,8 @@ its presets (notes/loop-step-presets.md), and `make loop-fine` runs it at 200 st
   the device decks of the tables and `benches/dev/` the behavioural development loop, never used
   by sign-off.
 - `src/measure/`, `src/tools/`: the measurement program `sspll-measure` (C++), with its tests in
-  `tests/measure/`; test inputs that the project writes go to `tests/cases/`.
+  `tests/measure/`; `src/model/`: the loop model's core, with its tests in `tests/model/`; test
+  inputs that the project writes go to `tests/cases/`.
 - `rtl/`: the control logic; `tests/logic/`: its reset test and directed bench (Icarus).
 - `signoff/`: the configuration, the locked limits and `pending`.
 - `notes/`: each design failure met on the way, with its cause and fix.
