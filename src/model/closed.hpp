@@ -1,0 +1,111 @@
+// The loop model closed around the control logic (sspll_ctrl).
+//
+// `Logic` is the logic's pin interface as the model sees it (the ports of rtl/sspll_ctrl.sv):
+// one rising clk edge at a time, an asynchronous reset, the outputs read after the edge, and the
+// 8-bit register bus. Its implementation around the Verilated RTL is src/model/vl/ (not in this
+// directory's build: it needs Verilator's generated code); this file needs only the standard
+// library and the model core.
+//
+// `ClosedLoop` steps a `Logic` on the model's clk125 edges (loop.hpp, E8):
+//   (C1) at clk125 edge k the logic's input flops take the retimed decisions that the model shows
+//        at that edge (ClockEdge::dec_up / dec_dn), and the edge clocks the logic once;
+//   (C2) after the edge, rst_n takes its scheduled level for the interval after edge k (an
+//        asynchronous assertion acts at once, before the outputs are read);
+//   (C3) the logic's outputs drive the model's controls from the edge's time on:
+//          band   -> Controls::band
+//          ss_en  -> Controls::ss_en, and fll_en -> Controls::fll_en, each forced off by pd
+//          hold   -> Controls::hold
+//        pd has no other effect: the core does not model the bias block or a stopped oscillator
+//        (the logic holds ss_en and fll_en low and hold high whenever pd is high);
+//   (C4) lock, lol and cal_fail are read and recorded with the STATUS register (address 7).
+// The model's clk125 outputs no pin delay into the logic, and the logic's outputs act with no
+// clock-to-output delay (both are far below the 8 ns cycle, and the model's retime latency is
+// counted in the core).
+#pragma once
+
+#include "loop.hpp"
+#include "params.hpp"
+
+#include <functional>
+#include <vector>
+
+namespace sspll::model {
+
+struct LogicOutputs {
+    int band = 8;
+    bool pd = true, hold = true, fll_en = false, ss_en = false;
+    bool lock = false, lol = false, cal_fail = false;
+};
+
+class Logic {
+public:
+    virtual ~Logic() = default;
+    // rst_n low (asserted = true) or high; asserting acts at once (asynchronous).
+    virtual void set_reset(bool asserted) = 0;
+    // One rising clk edge with these decisions at dec_up / dec_dn (and a bus write, if queued).
+    virtual void clock(bool dec_up, bool dec_dn) = 0;
+    virtual LogicOutputs outputs() = 0;
+    // Queues a write of `data` to register `addr` (0..7), made at the next rising clk edge.
+    virtual void write(int addr, int data) = 0;
+    // reg_rdata at `addr` (combinational, between edges).
+    virtual int read(int addr) = 0;
+};
+
+// (C3)
+Controls controls_from(const LogicOutputs& o);
+
+struct ClosedEdge {
+    long k;            // clk125 edge index
+    double t;          // its time (s)
+    bool dec_up, dec_dn;
+    bool rst_n;        // level after the edge (C2)
+    LogicOutputs out;  // after the edge (C3, C4)
+    int status;        // STATUS register after the edge
+    double vctl, f_osc, phase;  // model state at the edge
+};
+
+class ClosedLoop {
+public:
+    // The model starts from s0 (its controls are replaced by the logic's outputs at t = 0).
+    ClosedLoop(const Params& p, const InitialState& s0, Logic& logic);
+
+    // rst_n level for the interval after clk125 edge k (C2); default: always high.
+    std::function<bool(long k)> rst_n_after;
+    // Called after each edge's outputs are read (for example to queue bus writes).
+    std::function<void(ClosedLoop&, long k)> on_edge;
+
+    // Runs the model until `n` more clk125 edges have been processed (a count, not a time).
+    void run_edges(long n);
+
+    Loop& loop() { return loop_; }
+    Logic& logic() { return logic_; }
+    const Params& params() const { return p_; }
+    std::vector<ClosedEdge> edges;
+
+private:
+    Params p_;
+    Logic& logic_;
+    Loop loop_;
+    void edge(Loop& l, const ClockEdge& e);
+};
+
+// Figures of a run from its edges.
+struct RunSummary {
+    long release_k = -1;     // last edge after which rst_n went from low to high
+    double release_t = 0;
+    long lock_k = -1;        // first edge after release_k whose outputs show lock = 1
+    double lock_t = 0;
+    long fail_k = -1;        // first edge after release_k with cal_fail = 1
+    int lock_band = -1;      // band at lock_k
+    bool lost_after_lock = false;   // lock fell after lock_k
+    bool lol_seen = false;          // lol = 1 at any edge after release_k
+    long checks_done = 0;    // lock checks (STATUS state 12 left for state 10) completed after lock_k
+    double lock_us() const { return (lock_t - release_t) * 1e6; }
+};
+RunSummary summarize(const std::vector<ClosedEdge>& edges);
+
+// Mean frequency error of the oscillator (f / (div_ratio f_ref) - 1) over the last `n` edges,
+// from the phase advance between them.
+double mean_frequency_error(const std::vector<ClosedEdge>& edges, const Params& p, long n);
+
+}  // namespace sspll::model
