@@ -102,11 +102,13 @@ sampled, with its unity-gain frequency and phase margin. `tests/model/test_model
 `make test`, 53 checks) holds known answers: a filter step against its inverse Laplace form, the
 lpf header's design equations (|G| = 1 at 40 MHz, 67.4 degrees continuous), a phase step against a
 second-order closed form and against an exact sampled recursion, a frequency ramp through the pfd
-and retime, and garbled parameter files that must fail. Not built yet: the wrapper around the
-Verilated logic, the parameter files made from block runs at each corner, and the bench `model`'s
-figures (lock_us, bw_mhz, pm_deg, jitter_ps). On the test parameters (the design's linear detector,
-not transistor tables) the model already shows the helper loop alone barely damped on this filter
-(damping about 0.04), a point for the pull-in design.
+and retime, and garbled parameter files that must fail. A first wrapper closes the model around the
+Verilated sspll_ctrl (`src/model/closed.*`, `src/model/vl/`, built and run by
+`tests/model/build-closed.sh`, not yet in `make test`): on the core's test parameters (a linear
+detector and linear bands, not transistor tables) every cold start ends in cal_fail, since the
+helper's pull-in loop is barely damped on the shared filter (damping about 0.04;
+notes/model-helper-damping.md). Not built yet: a damped pull-in, the parameter files made from
+block runs at each corner, and the bench `model`'s figures (lock_us, bw_mhz, pm_deg, jitter_ps).
 
 ## Results
 
