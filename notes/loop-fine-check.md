@@ -25,8 +25,9 @@ below are sspll-measure's, run by hand on the run's loop.txt with the bench's co
 
 **Reading.** The spur differs by 0.07 dB, inside the 2 dB that would call for the bench to follow
 the finer step: the bench's 50 steps a cycle serve the spur row. Both lock figures are a fraction
-of the 20 ppm limit; the finer step settles faster because its oscillator, 1400 ppm faster at the
-same vctl (trap's phase error shrinks with the step), locks 25 mV lower, so the bench's preset of
-0.736 V, made at 1.25 ps, is a frequency step at 0.3125 ps as well as a phase step, and the lock
-timing moved by 0.15 ps (50.60 against 50.75 ps, scripts/loop-timing). The presets belong to the
+of the 20 ppm limit. At the finer step the oscillator runs about 1400 ppm faster at the same vctl
+(trap's phase error shrinks with the step) and locks 25 mV lower, so the bench's preset of
+0.736 V, made at 1.25 ps, is a frequency step as well as a phase step at 0.3125 ps; the run still
+settled, and its residual over the final 20 cycles is smaller. Why it is smaller was not looked
+into. The lock timing moved by 0.15 ps (50.60 against 50.75 ps, scripts/loop-timing). The presets belong to the
 bench's own step, as notes/loop-step-presets.md says.
