@@ -118,40 +118,43 @@ loads (no layout is extracted yet), "model" rows wait for the loop model. A mism
 worst of its 20 samples at each corner (the range, for duty). Rows not met or not built stand in
 `signoff/pending` with their reasons.
 
-Recorded run: `bash .ci/run` in a clean clone of commit d3c5ab9 on 2026-12-19, with ../shared
-beside it and an empty HOME: `make test` 339 passed, 0 failed; `SIGNOFF OPEN` (every failing item
-listed in `signoff/pending`), exit 0, in 55 minutes (see How to run). Made with
-`scripts/results-table build/signoff/sspll/spec "CI run of commit d3c5ab9 (2026-12-19)"`.
+Recorded run: `bash .ci/run` in a clean clone of commit ed48797 on 2026-12-19, with ../shared
+beside it and an empty HOME: `make test` 339 passed, 0 failed (measurement), the logic's lint,
+reset test and directed bench (`directed_failures = 0`); `SIGNOFF OPEN` (every failing item listed
+in `signoff/pending`), exit 0, in 40 minutes (see How to run). Made with
+`scripts/results-table build/signoff/sspll/spec "CI run of commit ed48797 (2026-12-19)"`.
 "not run" marks a corner that the row does not name; "-" a figure that no bench printed yet.
-Commits after d3c5ab9 change only comments, notes, this README and the table's script.
+Commits after ed48797 add the loop model's core and its tests to `make test` (53 passed, 0 failed
+in a clean clone; no sign-off bench uses them), a first wrapper of the model around the logic
+that no test runs yet, and comments, notes and this README.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7497 | 14.1182 | 15.4605 | GHz | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.612 | 16.9495 | 18.2777 | GHz | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.4 | 114.7 | 187.5 | MHz | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7497 | 14.1182 | 15.4605 | GHz | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.612 | 16.9495 | 18.2777 | GHz | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.4 | 114.7 | 187.5 | MHz | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
 | lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | - | - | - | us | not measured; pending | model | - |
 | bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | - | - | - | MHz | not measured; pending | model | - |
 | phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | - | - | - | deg | not measured; pending | model | - |
 | jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | - | - | - | ps | not measured; pending | model | - |
 | jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | - | - | - | ps | not measured (stretch) | model | - |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.808 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.808 | 4.6598 | 2.002 | ppm | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -46.502 | -46.378 | -45.268 | dBc | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -46.502 | -46.378 | -45.268 | dBc | met on the schematic (stretch) | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.8895 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.808 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.808 | 4.6598 | 2.002 | ppm | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -46.502 | -46.378 | -45.268 | dBc | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -46.502 | -46.378 | -45.268 | dBc | met on the schematic (stretch) | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.8895 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
 | agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | - | - | - | % | not measured; pending | no figure yet | - |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9233 (20 samples) | 2.647 (20 samples) | 1.609 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7384 to 50.3103 (20 samples) | 49.6278 to 50.4577 (20 samples) | 49.8018 to 50.2418 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit d3c5ab9 (2026-12-19) |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | - | not run | not run |  | not measured; pending | no figure yet | - |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | - | not run | not run |  | not measured; pending | no figure yet | - |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | - | not run | not run |  | not measured; pending | no figure yet | - |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | no figure yet | - |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | no figure yet | - |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | no figure yet | - |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | no figure yet | - |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | - | not run | not run |  | not measured; pending | no figure yet | - |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9233 (20 samples) | 2.647 (20 samples) | 1.609 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7384 to 50.3103 (20 samples) | 49.6278 to 50.4577 (20 samples) | 49.8018 to 50.2418 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | - | not run | not run |  | not measured; pending | logic | - |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit ed48797 (2026-12-19) |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | - | not run | not run |  | not measured; pending | logic | - |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | logic, OpenROAD flow | - |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | logic, OpenROAD flow | - |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | logic, OpenROAD flow | - |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | logic, OpenROAD flow | - |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | - | not run | not run |  | not measured; pending | logic, OpenROAD flow | - |
 
 What the table says, in short: on the tank's real loads the oscillator covers 14.1 to 18.3 GHz over
 the corners with its bands overlapping by at least 114.7 MHz; the whole transistor loop, started
@@ -159,8 +162,9 @@ the corners with its bands overlapping by at least 114.7 MHz; the whole transist
 over the final 20 of 50 reference cycles, with a reference spur of -45.3 dBc or better and 33.9 mW
 at typ; the helper's new divider chain divides by 16 up to the search's bound of 12.0 GHz at every
 corner; the duty cycle holds 49.6 to 50.5 % over the 60 mismatch samples, but the quadrature error
-reaches 2.647 degrees at slow against 2 (notes/div-mismatch-quadrature.md). The model rows, the
-agreement, the logic and its flow are not built yet.
+reaches 2.647 degrees at slow against 2 (notes/div-mismatch-quadrature.md); the logic has no
+unknown output after reset. The model rows, the agreement, the logic's bench around the model and
+its flow are not built yet.
 
 The model bench also prints the decision margin that the band search will count on (share of
 right-sign retimed decisions with fb 1 % and 5 % off the reference; no row judges it): at least
@@ -196,22 +200,24 @@ On a fresh machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signo
     bash .ci/run            # installs what it uses, builds, runs the tests, signs off, prints signoff/pending
     make all && make test   # builds the C++ programs and runs their tests only
 
-The recorded CI run (clean clone of commit d3c5ab9) took 55 minutes (3296 s), on 7 of the
-machine's 8 cores (`taskset -c 0-6`; the eighth ran `make loop-fine`, and for its first 20 minutes
-three hand runs of the loop bench shared the seven), over the 30 minutes aimed at. What costs it,
-as wall time of each run in that CI run (signoff runs one ngspice a core, side by side):
+The recorded CI run (clean clone of commit ed48797) took 40 minutes (2404 s), on 7 of the
+machine's 8 cores (`taskset -c 0-6`; the eighth ran `make loop-fine` for its first 14 minutes),
+over the 30 minutes aimed at. (An earlier run, of commit d3c5ab9, took 55 minutes while three hand
+runs of the loop bench shared its cores.) What costs it, as wall time of each run (signoff runs
+one ngspice a core, side by side):
 
 | bench | runs | wall time of a run | what sets it |
 |---|---|---|---|
-| loop | 3 corners | 29 to 34 min | the whole macro (with both held-off hdiv4, 37 npn13G2 each) at 1.25 ps for 100 ns |
-| model | 3 corners | 35 to 41 min | about 25 min of it the decision-margin runs: the 1 % cases walk the pfd's 8 ns phase once, about 400 reference cycles each; the divider search is 2 points, about 7 min |
-| osc | 3 corners | 21 to 24 min | 36 to 38 points of 3 ns at 1 ps, each with the real tank loads |
-| div | 60 samples | about 1 min each | 4.2 ns at 0.3125 ps |
+| loop | 3 corners | 23 to 26 min | the whole macro (with both held-off hdiv4, 37 npn13G2 each) at 1.25 ps for 100 ns |
+| model | 3 corners | 24 to 29 min | most of it the decision-margin runs: the 1 % cases walk the pfd's 8 ns phase once, about 400 reference cycles each; the divider search is 2 points, about 7 min |
+| osc | 3 corners | 14 to 15 min | 36 to 38 points of 3 ns at 1 ps, each with the real tank loads |
+| div | 60 samples | 39 to 64 s each | 4.2 ns at 0.3125 ps |
+| logic | 1 | under 1 s | the Icarus reset test |
 
-signoff starts the runs in the order of the locked rows (osc, model, loop, div), so on 7 or 8 cores
-the third loop corner waits for an osc run to end: the critical path is an osc run and then a loop
-run, about 55 minutes. On 8 cores the same order gives about the same figure. Ways to the 30 minutes
-not taken yet: fewer or shorter osc points, and shorter decision runs.
+signoff starts the runs in the order of the locked rows (osc, model, loop, div, logic), so on 7 or 8
+cores the third loop corner waits for an osc run to end: the critical path is an osc run and then a
+loop run, about 40 minutes. Ways to the 30 minutes not taken yet: fewer or shorter osc points, and
+shorter decision runs.
 
 While designing, `signoff sim signoff/sspll.toml BENCH --corner typ` runs one bench at one corner;
 `scripts/sim DECK CORNER RUNDIR` runs a development deck by hand and `scripts/loop-by-hand CORNER`
