@@ -58,6 +58,21 @@ test-model: $(BIN)/test_model
 	@mkdir -p tests/cases/model
 	$(BIN)/test_model tests/cases/model
 
+# --- sspll-model: the loop model's command line, linked with the Verilated logic ----------
+# scripts/build-vl.sh makes build/vl/libctrl.a (Verilator's C++ of rtl/sspll_ctrl.sv, its runtime
+# and the wrapper src/model/vl/ctrl_vl.cpp); the subcommands live in src/tools/model/.
+VL_LIB = build/vl/libctrl.a
+SSPLL_MODEL_OBJ = $(OBJ)/src/tools/sspll_model.o \
+  $(patsubst src/%.cpp,$(OBJ)/src/%.o,$(wildcard src/tools/model/*.cpp)) $(MODEL_OBJ)
+all: $(BIN)/sspll-model
+
+$(VL_LIB): rtl/sspll_ctrl.sv src/model/vl/ctrl_vl.cpp src/model/vl/ctrl_vl.hpp src/model/closed.hpp scripts/build-vl.sh
+	scripts/build-vl.sh build/vl
+
+$(BIN)/sspll-model: $(SSPLL_MODEL_OBJ) $(VL_LIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $(SSPLL_MODEL_OBJ) $(VL_LIB) -pthread
+
 # --- control logic: Verilator lint, the Icarus reset test and the directed bench ---------
 .PHONY: test-logic
 test-logic:
