@@ -81,7 +81,7 @@ test-logic:
 	tests/logic/ctrl-tb.sh build/logic/ctrl-tb
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
-.PHONY: tables loop-typ loop-fine
+.PHONY: tables loop-typ loop-fine decisions
 # Device tables of the kit (doc/tables/*.txt, generated; see scripts/tables.sh).
 tables:
 	scripts/tables.sh
@@ -93,6 +93,13 @@ loop-typ: all
 # is recorded in notes/loop-fine-check.md).
 loop-fine: all
 	LOOP_STEP_PS=0.3125 scripts/loop-by-hand typ build/sim/loop-fine
+
+# The helper detector's decision margins (benches/model-decisions.sh: the retimed decisions with fb
+# 1 % and 5 % off the reference) at each corner, about 25 minutes of one core a corner, one corner
+# after another (build/sim/decisions-CORNER; the results are recorded in
+# notes/pfd-blind-share-decisions.md). No sign-off bench runs it.
+decisions: all
+	for c in typ slow fast; do benches/pfd/decisions-by-hand $$c build/sim/decisions-$$c || exit 1; done
 
 clean:
 	rm -rf $(BIN) $(OBJ)

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Decision margin of the helper's detector for the band search, on transistors at one corner.
 #
-# Called by the bench `model` (benches/model.sh) with the signoff command-bench environment
+# Called by benches/pfd/decisions-by-hand (`make decisions`) with the signoff command-bench environment
 # (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER); it works in $SIGNOFF_DIR/decisions
 # and prints `name = value` lines, which the caller passes through. Outside signoff:
 # benches/pfd/decisions-by-hand CORNER [RUNDIR] (it sets what signoff would set).

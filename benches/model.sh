@@ -1,15 +1,32 @@
 #!/usr/bin/env bash
-# Bench `model`: figures of the blocks that the loop model takes, measured on their transistors at
-# one corner. Today it prints:
+# Bench `model`: the loop model's figures at one corner, from block figures measured on their
+# transistors at that corner. It prints:
 #   fb_fmax_ghz  the highest 8 GHz phase frequency, on a 0.1 GHz grid, at which the helper's divider
 #                chain (div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb) divides the phase by 16
-#                correctly on transistors
-# and then the name = value lines of benches/model-decisions.sh (the detector's decision margins),
-# when that script is there; this bench fails if it fails.
+#                correctly on transistors (the search below)
+#   lock_us      cold start of the loop model around the Verilated control logic, from reset
+#                release to lock, band search included, vctl starting at mid-rail (sspll-model cold)
+#   bw_mhz, pm_deg  unity-gain frequency and phase margin of the sampled open-loop gain at the band
+#                the cold start locked in (sspll-model openloop)
+#   jitter_ps    integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz, an estimate, with each
+#                source's share (sspll-model jitter, on the noise figures of benches/model-noise.sh)
+# Its steps, in order, each in $SIGNOFF_DIR:
+#   1. the divider search (below), in model-F10.sp / .log;
+#   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
+#      corner (the oscillator's 16 band tables on its real loads, the sampler's mean current
+#      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime);
+#   3. sspll-model cold params.txt (cold.txt), openloop (openloop.txt);
+#   4. benches/model-noise.sh: the noise figures noise.txt; sspll-model jitter (jitter.txt).
+# A cold start that does not lock within its run prints no lock_us (the row then has no figure and
+# fails); any failure of ngspice, a script or a program that leaves a figure unmade exits non-zero,
+# after the figures made so far are printed.
+# The detector's decision margins (benches/model-decisions.sh, about 25 minutes a corner) are no
+# longer part of this bench: `make decisions` runs them (notes/pfd-blind-share-decisions.md).
 #
-# Each grid point writes one deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the kit's models for the
-# corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block), circuits/tspc4.spice (a level
-# above the leaves) and benches/model.sp (sources, loads, the run and the check), and runs ngspice.
+# The divider search. Each grid point writes one deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the
+# kit's models for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block),
+# circuits/tspc4.spice (a level above the leaves) and benches/model.sp (sources, loads, the run and
+# the check), and runs ngspice.
 # The deck drives the real div2 with a differential sine at twice the phase frequency through
 # 231 ohm a side, half the tank's parallel resistance (the source impedance that the tank presents;
 # model.sp says why), with both cmlbufs into 30 fF, the held-off hdiv4 on the Q pair and the chain
@@ -32,12 +49,12 @@
 # If 8.0 GHz fails, the points 7.0, 6.0, 5.0 and 4.0 GHz are run in turn and the first to pass is
 # printed (an unmet figure); if none passes, the bench fails. The points run are listed on stderr.
 # Cost: about 11.5 fb periods a point at 1600 steps each, 2 points when the bound passes: 417 s of
-# one core for both at slow (build/h1-helper/slowcheck); model-decisions.sh adds its own, about
-# 25 minutes a corner on a loaded machine (signoff sim runs, build/h1-helper/signoff-model-*).
+# one core for both at slow (build/h1-helper/slowcheck).
 #
-# Any failure of ngspice, a deck that prints no result, or a failing model-decisions.sh exits
-# non-zero.
+# The whole script is one brace group that ends in exit: bash reads all of it before it runs any of
+# it, so an edit of this file during a run cannot reach that run.
 set -euo pipefail
+{
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
@@ -117,11 +134,40 @@ else
 fi
 echo "fb_fmax_ghz = $(ghz $fmax10)"
 
-# The decision-margin figures, from their own script with the same environment.
-decisions=$root/benches/model-decisions.sh
-if [ -f "$decisions" ]; then
-  out=$(bash "$decisions") || { echo "error: benches/model-decisions.sh failed" >&2; printf '%s\n' "$out" >&2; exit 1; }
-  printf '%s\n' "$out" | grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' || true
+# 2. The model's parameters at this corner.
+model=$root/build/bin/sspll-model
+[ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
+params=$dir/params.txt
+bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || {
+  echo "error: benches/model-params.sh failed, see $dir/params.log" >&2; tail -20 "$dir/params.log" >&2; exit 1; }
+status=0
+# 3. Cold start around the logic, then the open loop at the band it locked in.
+band_opt=()
+if "$model" cold "$params" > "$dir/cold.txt" 2> "$dir/cold.err"; then
+  grep -E '^lock_us = ' "$dir/cold.txt" || { echo "error: sspll-model cold printed no lock_us" >&2; status=1; }
+  lb=$(sed -nE 's/^lock_band = ([0-9]+)$/\1/p' "$dir/cold.txt" | tail -1)
+  [ -n "$lb" ] && band_opt=(--band "$lb")
 else
-  echo "# benches/model-decisions.sh is not there: no decision-margin figures" >&2
+  echo "# the cold start did not lock (no lock_us), see $dir/cold.txt and $dir/cold.err:" >&2
+  tail -5 "$dir/cold.err" >&2
 fi
+grep -E '^#' "$dir/cold.txt" >&2 || true
+if "$model" openloop "$params" "${band_opt[@]}" > "$dir/openloop.txt" 2>&1; then
+  grep -E '^(bw_mhz|pm_deg) = ' "$dir/openloop.txt"
+  grep -E '^#' "$dir/openloop.txt" >&2 || true
+else
+  echo "error: sspll-model openloop failed, see $dir/openloop.txt" >&2; tail -5 "$dir/openloop.txt" >&2; status=1
+fi
+# 4. Noise figures and the jitter estimate.
+if bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1; then
+  if "$model" jitter "$params" "$dir/noise.txt" "${band_opt[@]}" > "$dir/jitter.txt" 2>&1; then
+    grep -E '^jitter[a-z_]* = ' "$dir/jitter.txt"
+    grep -E '^#' "$dir/jitter.txt" >&2 || true
+  else
+    echo "error: sspll-model jitter failed, see $dir/jitter.txt" >&2; tail -5 "$dir/jitter.txt" >&2; status=1
+  fi
+else
+  echo "error: benches/model-noise.sh failed, see $dir/noise.log" >&2; tail -20 "$dir/noise.log" >&2; status=1
+fi
+exit $status
+}

@@ -58,7 +58,7 @@ int cmd_openloop(int argc, char** argv) {
     const Crossover cc = crossover(g, false);
     const double pi = std::acos(-1.0);
     std::printf("# band %d, lock at vctl %.4f V; Kpd %.4g A/rad (%.3f uA/ps), Kvco %.4g MHz/V\n", band, v_lock,
-                g.kpd, g.kpd * 2 * pi * p.f_lock() * 1e-6 * 1e-12, g.kvco / (2 * pi) / 1e6);
+                g.kpd, g.kpd * 2 * pi * p.f_lock() * 1e-6, g.kvco / (2 * pi) / 1e6);
     std::printf("# delay from the crossing to the pulse %.1f ps, pulse %.1f ps; continuous (G1): %.2f MHz, %.2f deg\n",
                 g.td * 1e12, g.tp * 1e12, cc.fc / 1e6, cc.pm_deg);
     std::printf("bw_mhz = %.3f\n", cs.fc / 1e6);
