@@ -11,7 +11,7 @@ OBJ = build/obj
 all:
 
 # The project's tests (the README's test command): every test runner below.
-test: test-measure test-model test-logic
+test: test-measure test-model test-noise test-logic
 
 # Object files: build/obj/src/... from src/..., build/obj/tests/... from tests/...
 $(OBJ)/src/%.o: src/%.cpp
@@ -58,6 +58,19 @@ test-model: $(BIN)/test_model
 	@mkdir -p tests/cases/model
 	$(BIN)/test_model tests/cases/model
 
+# --- the jitter estimate's shaping and integration (src/model/noise.*): its tests ------------
+# test_noise: known answers (1/f^2 and 1/f^3 integrals, kT/C, a flat source through a first-order
+# loop, R1's transfer, garbled noise files); benches/noise/test_isf.sh: the kick reader on
+# synthetic phase steps.
+.PHONY: test-noise
+all: $(BIN)/test_noise
+$(BIN)/test_noise: $(OBJ)/tests/model/test_noise.o $(MODEL_OBJ)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+test-noise: $(BIN)/test_noise
+	$(BIN)/test_noise
+	benches/noise/test_isf.sh build/test-isf
+
 # --- sspll-model: the loop model's command line, linked with the Verilated logic ----------
 # scripts/build-vl.sh makes build/vl/libctrl.a (Verilator's C++ of rtl/sspll_ctrl.sv, its runtime
 # and the wrapper src/model/vl/ctrl_vl.cpp); the subcommands live in src/tools/model/.
@@ -67,18 +80,29 @@ SSPLL_MODEL_OBJ = $(OBJ)/src/tools/sspll_model.o \
 all: $(BIN)/sspll-model
 
 $(VL_LIB): rtl/sspll_ctrl.sv src/model/vl/ctrl_vl.cpp src/model/vl/ctrl_vl.hpp src/model/closed.hpp scripts/build-vl.sh
-	scripts/build-vl.sh build/vl
+	scripts/build-vl.sh $(@D)
 
 $(BIN)/sspll-model: $(SSPLL_MODEL_OBJ) $(VL_LIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $(SSPLL_MODEL_OBJ) $(VL_LIB) -pthread
 
-# --- control logic: Verilator lint, the Icarus reset test and the directed bench ---------
+# --- control logic: Verilator lint, the Icarus reset test, the directed bench and the bench
+# with the loops closed around the loop model (logic_bench: tests/logic/closed_bench.cpp, linked
+# like sspll-model with the model's core and the Verilated logic; it prints failures and
+# cal_fail_cases, a failed check is a listed miss: it exits non-zero only when a case could not run)
 .PHONY: test-logic
-test-logic:
+all: $(BIN)/logic_bench
+
+$(BIN)/logic_bench: $(OBJ)/tests/logic/closed_bench.o $(MODEL_OBJ) $(VL_LIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $(OBJ)/tests/logic/closed_bench.o $(MODEL_OBJ) $(VL_LIB) -pthread
+
+test-logic: $(BIN)/logic_bench
 	verilator --lint-only -Wall rtl/sspll_ctrl.sv
 	tests/logic/reset-test.sh build/logic/reset-test
 	tests/logic/ctrl-tb.sh build/logic/ctrl-tb
+	$(BIN)/logic_bench
+	$(BIN)/logic_bench tests/cases/model/params-typ.txt
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
 .PHONY: tables loop-typ loop-fine decisions

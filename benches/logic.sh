@@ -1,13 +1,48 @@
 #!/usr/bin/env bash
-# Bench `logic` (a command bench with no corners: the logic is digital): the Icarus reset test of
-# rtl/sspll_ctrl.sv (tests/logic/reset-test.sh, run in $SIGNOFF_DIR), which prints
-#   reset_unknowns  output bits of sspll_ctrl that are x or z at any clk edge after reset release
-# and exits non-zero if iverilog or vvp fails, a result line is missing, or its negative control
-# (an output forced to x) reads no unknown. The self-checking bench with the loops closed around
-# the loop model (failures, cal_fail_cases) is not built yet: the directed Icarus bench
-# tests/logic/ctrl-tb.sh, whose oscillator is a rough model written into the testbench, runs in
-# `make test` and prints its counts under other names, which no row judges.
+# Bench `logic` (a command bench with no corners: the logic is digital). Runs, in $SIGNOFF_DIR:
+#  1. the Icarus reset test of rtl/sspll_ctrl.sv (tests/logic/reset-test.sh), which prints
+#       reset_unknowns  output bits of sspll_ctrl that are x or z at any clk edge after reset release
+#     and exits non-zero if iverilog or vvp fails, a result line is missing, or its negative control
+#     (an output forced to x) reads no unknown;
+#  2. the logic's self-checking bench with the loops closed around the loop model
+#     (tests/logic/closed_bench.cpp, build/bin/logic_bench) on the model's parameters measured on
+#     transistors at typ (tests/cases/model/params-typ.txt, made by benches/model-params.sh; its
+#     first lines name the run),
+#     whose lines
+#       failures        failed checks over every case (row logic_bench)
+#       cal_fail_cases  cases where calibration can't succeed that ended in cal_fail (row logic_cal_fail)
+#     are printed as they come. The binary is brought up to date by `make build/bin/logic_bench`
+#     (one job; Verilator's C++ of the RTL through scripts/build-vl.sh), so the figures are those of
+#     the RTL in the tree. A failed build, a missing binary, a case that could not run (the bench's
+#     exit status) or a result line that is missing or not a whole number fails this bench.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 "$root/tests/logic/reset-test.sh" "$dir/reset-test" | grep -E '^(reset_unknowns|reset_value_errors) = '
+
+bin="$root/build/bin/logic_bench"
+if ! make -s -j1 -C "$root" build/bin/logic_bench >"$dir/logic-bench-build.log" 2>&1; then
+  cat "$dir/logic-bench-build.log" >&2
+  echo "logic: building build/bin/logic_bench failed" >&2
+  exit 1
+fi
+[ -x "$bin" ] || { echo "logic: $bin is missing" >&2; exit 1; }
+rc=0
+params="$root/tests/cases/model/params-typ.txt"
+[ -r "$params" ] || { echo "logic: $params is missing" >&2; exit 1; }
+"$bin" "$params" >"$dir/logic-bench.log" 2>&1 || rc=$?
+if [ "$rc" -ne 0 ]; then
+  tail -20 "$dir/logic-bench.log" >&2
+  echo "logic: logic_bench exited $rc (a case could not run)" >&2
+  exit 1
+fi
+f=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$dir/logic-bench.log")
+c=$(sed -n 's/^cal_fail_cases = \([0-9][0-9]*\)$/\1/p' "$dir/logic-bench.log")
+if [ -z "$f" ] || [ -z "$c" ]; then
+  tail -20 "$dir/logic-bench.log" >&2
+  echo "logic: a result line of logic_bench is missing" >&2
+  exit 1
+fi
+grep -E '^(FAIL|miss:)' "$dir/logic-bench.log" >&2 || true
+echo "failures = $f"
+echo "cal_fail_cases = $c"

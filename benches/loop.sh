@@ -17,6 +17,49 @@
 # 1 ps off lock (settle_ns); the bench fails if the starting error is under 10 ps, since such a
 # run would not show the loop settling. Any failure of ngspice or of the measurement exits non-zero.
 #
+# Agreement with the loop model (row agreement, figure step_err_pct): while the transistor run goes,
+# benches/model-params.sh writes the corner's parameter file in $SIGNOFF_DIR/agree/ with the
+# preset band alone (--bands CODE: that band's table from the oscillator bench's deck, and the
+# sampler's entries from benches/sspd-char.sh; it runs its ngspice decks one at a time, so the
+# bench has at most 2 ngspice processes at once). After the transistor measurement, which also
+# writes the oscillator's timing at each reference edge (sspll-measure loop --edges, edges.txt),
+# build/bin/sspll-model step runs the model from the same band code and the same vctl relative to
+# lock with the sub-sampling pump alone (ss_en = 1, fll_en = 0, hold = 0): the model starts at its
+# own lock voltage (where the band's table gives 32 f_ref) plus the preset's offset from the
+# transistors' settled vctl (the mean over the measurement's window), since the oscillator bench's
+# table comes from a 1 ps step and this bench's 1.25 ps step lowers the frequency (at typ band 8
+# reaches 16 GHz at 0.7049 V on the oscillator bench and near 0.736 V here: run from the preset
+# vctl itself the model would start some 1300 ppm fast; that figure is printed as context),
+# started at the transistors' measured first error,
+# for the same count of reference edges, with the sampler's start-up from its operating point
+# (benches/sspdchar/startup.sh, run after the parameters: the fractions of the settled current
+# that one sampler copy delivers in its first 6 cycles from the operating point, with its first
+# edge at this bench's delay and its timing 12.5 ps early of lock; this bench starts every block
+# from its operating point too), and prints
+#   step_err_pct  the largest |e_model - e_transistors| over the run's reference edges, as a
+#                 percentage of the transistors' starting error; at each edge each side's error is
+#                 its timing (edge to the next rising crossing) less its own settled lock timing
+#                 (the circular mean over the final 20 edges, the window of lock_ppm), wrapped into
+#                 one carrier period, so a fixed difference of lock timing does not count
+# with its context (the model's own lock timing, settling and starting frequency, the largest
+# difference's edge, the figure from the preset vctl itself and the figure with a sampler settled
+# from the first edge) on stderr and per edge in model-step*.txt. Cost: the parameter run (one
+# band) and the start-up run run beside the transistor run, which takes longer, so the bench's
+# wall time grows only by the model runs (under a second); their own time is printed on stderr.
+# Measured (schematic): typ, 50 cycles, `signoff sim ... loop --corner typ -j 1` (run
+# build/h2-agree/signoff-loop-typ, 2497 s wall on a shared machine, 3125 s of CPU for the loop, the
+# parameter run and the start-up run; the parameters were ready before the transistor run ended):
+# lock_ppm 2.808, spur_dbc -46.502, power_mw 33.889, phase_err0_ps 12.744. That run used this
+# script before the model started from its own lock voltage and printed step_err_pct = 44.28 (the
+# model from the preset vctl itself, 1273 ppm fast); the same commands as below on that run's own
+# files give step_err_pct = 17.02 (largest difference 2.17 ps at edge 4, transistors slower), 47.88
+# with a sampler settled from the first edge (notes/agreement-sampler-startup.md). Not rerun
+# since at typ. fast, this script, LOOP_CYCLES=16 (a short run: window of 8 cycles, the loop not
+# yet settled; run build/h2-agree/loop-fast-c16, 959 s wall): step_err_pct = 16.71 (largest
+# difference 2.37 ps at edge 4), 75.60 from the preset vctl itself (1716 ppm fast), 39.59 with a
+# settled sampler. No 50-cycle run at slow or fast with the agreement.
+# With LOOP_CYCLES under 22 (short development runs only) the window is half the run.
+#
 # Run outside signoff with: scripts/loop-by-hand CORNER [RUNDIR] (it sets what signoff would set).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -25,6 +68,7 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
 measure=$root/build/bin/sspll-measure
+model=$root/build/bin/sspll-model
 [ -x "$measure" ] || { echo "error: $measure is not built (make all)" >&2; exit 1; }
 
 # Preset band code and control voltage at each corner, with the reference delay that sets the
@@ -43,10 +87,11 @@ measure=$root/build/bin/sspll-measure
 # (closed-loop runs above). The delays 464 / 477 / 496 ps put the oscillator 12.5 ps early of its
 # lock timing at the first edge at each corner, 2.5 ps more than the 10 ps that the check below
 # asks for.
+# lock_ps: the lock timing above, for the sampler's start-up run of the agreement (below).
 case $corner in
-  typ)  code=${LOOP_CODE:-8};  vctl0=${LOOP_VCTL:-0.736}; delay_ps=${REF_DELAY_PS:-464} ;;
-  slow) code=${LOOP_CODE:-4};  vctl0=${LOOP_VCTL:-0.612}; delay_ps=${REF_DELAY_PS:-477} ;;
-  fast) code=${LOOP_CODE:-12}; vctl0=${LOOP_VCTL:-0.648}; delay_ps=${REF_DELAY_PS:-496} ;;
+  typ)  code=${LOOP_CODE:-8};  vctl0=${LOOP_VCTL:-0.736}; delay_ps=${REF_DELAY_PS:-464}; lock_ps=50.74 ;;
+  slow) code=${LOOP_CODE:-4};  vctl0=${LOOP_VCTL:-0.612}; delay_ps=${REF_DELAY_PS:-477}; lock_ps=37.76 ;;
+  fast) code=${LOOP_CODE:-12}; vctl0=${LOOP_VCTL:-0.648}; delay_ps=${REF_DELAY_PS:-496}; lock_ps=17.02 ;;
   *) echo "error: no preset for corner $corner" >&2; exit 1 ;;
 esac
 # Run length by count: reference cycles in all; the measurement takes the final 20.
@@ -85,6 +130,24 @@ tstop_ps=$((delay_ps + cycles * tref_ps + 100))
   echo ".end"
 } > "$dir/loop.sp"
 
+# The model's parameters for the agreement, beside the transistor run (in its own session, so
+# that an early exit of the bench ends it and its ngspice).
+agree=$dir/agree
+mp_pid=
+if [ "${LOOP_PUMP:-on}" = on ]; then
+  [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
+  [ -f "$root/benches/model-params.sh" ] || { echo "error: benches/model-params.sh is not there" >&2; exit 1; }
+  [ -f "$root/benches/sspdchar/startup.sh" ] || { echo "error: benches/sspdchar/startup.sh is not there" >&2; exit 1; }
+  mkdir -p "$agree"
+  t_mp0=$(date +%s)
+  dt0_ps=$(awk -v l="$lock_ps" 'BEGIN { printf "%.2f", l - 12.5 }')
+  SIGNOFF_DIR=$agree setsid bash -c 'bash "$1"/benches/model-params.sh "$2"/model.params --bands "$3" &&
+    SIGNOFF_DIR="$2"/startup bash "$1"/benches/sspdchar/startup.sh "$2"/startup.txt "$4" "$5"' \
+    agree "$root" "$agree" "$code" "$delay_ps" "$dt0_ps" > "$agree/model-params.out" 2> "$agree/model-params.err" &
+  mp_pid=$!
+  trap '[ -n "$mp_pid" ] && kill -- -"$mp_pid" 2>/dev/null || true' EXIT
+fi
+
 ( cd "$dir" && ngspice -b loop.sp > loop.log 2>&1 ) || { echo "error: ngspice failed, see $dir/loop.log" >&2; tail -20 "$dir/loop.log" >&2; exit 1; }
 if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$dir/loop.log"; then
   echo "error: ngspice reported an error, see $dir/loop.log" >&2; grep -E '^(Error|ERROR)|Timestep too small|aborted' "$dir/loop.log" | head -5 >&2; exit 1
@@ -96,10 +159,42 @@ if [ "${LOOP_PUMP:-on}" = off ]; then
   cat "$dir/figures.txt"
   exit 0
 fi
-"$measure" loop "$dir/loop.txt" --osc 'v(xdut.tp),v(xdut.tn)' --ref 'v(ref)' --n 32 --cycles 20 \
-  --supply 'v(vdd):i(vvdd)' --supply 'v(vddh):i(vvddh)' --phase 1 > "$dir/figures.txt"
+win=20
+[ "$cycles" -ge 22 ] || win=$((cycles / 2))
+"$measure" loop "$dir/loop.txt" --osc 'v(xdut.tp),v(xdut.tn)' --ref 'v(ref)' --n 32 --cycles "$win" \
+  --supply 'v(vdd):i(vvdd)' --supply 'v(vddh):i(vvddh)' --phase 1 --edges "$dir/edges.txt" > "$dir/figures.txt" \
+  2> "$dir/measure.err" || { cat "$dir/measure.err" >&2; exit 1; }
+cat "$dir/measure.err" >&2
 cat "$dir/figures.txt"
 awk '$1 == "phase_err0_ps" { found = 1; if ($3 + 0 < 10) bad = $3 }
      END { if (!found) { print "error: no phase_err0_ps figure" > "/dev/stderr"; exit 1 }
            if (bad != "") { print "error: the starting phase error is " bad " ps, under 10 ps" > "/dev/stderr"; exit 1 } }' \
   "$dir/figures.txt"
+
+# Agreement: the parameter run, then the model from the same preset and starting error.
+t_w0=$(date +%s)
+if ! wait "$mp_pid"; then
+  mp_pid=
+  echo "error: benches/model-params.sh failed, see $agree/model-params.err" >&2; tail -5 "$agree/model-params.err" >&2; exit 1
+fi
+mp_pid=
+echo "# agreement: model parameters in $agree/model.params ($(( $(date +%s) - t_mp0 )) s from their start, $(( $(date +%s) - t_w0 )) s waited after the transistor run)" >&2
+# The transistors' settled vctl: the mean over the measurement's window (its "# window A .. B s").
+dv=$(awk -v vp="$vctl0" 'FNR == NR { if ($1 == "#" && $2 == "window") { a = $3; b = $5 }; next }
+  FNR == 1 { if (a == "" || b == "") exit 1; next }
+  $1 >= a && $1 <= b { if (n > 0) s += 0.5 * ($5 + v) * ($1 - t); else t0 = $1; t = $1; v = $5; n++ }
+  END { if (n < 2 || t <= t0) exit 1; printf "%.6f", vp - s / (t - t0) }' "$dir/measure.err" "$dir/loop.txt") ||
+  { echo "error: no window or vctl column for the transistors' settled vctl" >&2; exit 1; }
+step() { "$model" step "$agree/model.params" --band "$code" --tran "$dir/edges.txt" --window "$win" "$@"; }
+step --vctl-from-lock "$dv" --sspd-startup-file "$agree/startup.txt" --out "$dir/model-step.txt" > "$dir/step.txt" ||
+  { echo "error: sspll-model step failed" >&2; exit 1; }
+grep '^#' "$dir/step.txt" >&2 || true
+# context: the model at the preset vctl itself, and with a sampler settled from the first edge
+step --vctl "$vctl0" --sspd-startup-file "$agree/startup.txt" --out "$dir/model-step-preset.txt" > "$dir/step-preset.txt" ||
+  { echo "error: sspll-model step failed" >&2; exit 1; }
+step --vctl-from-lock "$dv" --out "$dir/model-step-settled.txt" > "$dir/step-settled.txt" ||
+  { echo "error: sspll-model step failed" >&2; exit 1; }
+echo "# the model started at the preset vctl $vctl0 V itself: $(grep '^step_err_pct' "$dir/step-preset.txt") ($(grep 'oscillator at vctl' "$dir/step-preset.txt" | sed 's/^# model: //'))" >&2
+echo "# with the sampler settled from the first edge (no start-up): $(grep '^step_err_pct' "$dir/step-settled.txt")" >&2
+grep -Eq '^step_err_pct = -?[0-9.]+$' "$dir/step.txt" || { echo "error: sspll-model step printed no step_err_pct" >&2; exit 1; }
+grep '^step_err_pct = ' "$dir/step.txt"

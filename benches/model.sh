@@ -7,11 +7,14 @@
 #   lock_us      cold start of the loop model around the Verilated control logic, from reset
 #                release to lock, band search included, vctl starting at mid-rail (sspll-model cold)
 #   bw_mhz, pm_deg  unity-gain frequency and phase margin of the sampled open-loop gain at the band
-#                the cold start locked in (sspll-model openloop)
+#                the cold start locked in (its "# band at lock" line; sspll-model openloop's own
+#                choice of band when the cold start did not lock)
 #   jitter_ps    integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz, an estimate, with each
-#                source's share (sspll-model jitter, on the noise figures of benches/model-noise.sh)
+#                source's share (sspll-model jitter, on the noise figures of benches/model-noise.sh,
+#                at the band that openloop's own rule picks: the band whose lock point lies nearest
+#                the middle of its control range)
 # Its steps, in order, each in $SIGNOFF_DIR:
-#   1. the divider search (below), in model-F10.sp / .log;
+#   1. the divider search (below), in model-F10.sp / .log, run in the background beside step 2;
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
 #      corner (the oscillator's 16 band tables on its real loads, the sampler's mean current
 #      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime);
@@ -107,45 +110,62 @@ point() {
   esac
 }
 
-r=$(point $lo10)
-if [ "$r" = pass ]; then
-  rb=$(point $bound10)
-  if [ "$rb" = pass ]; then
-    fmax10=$bound10
-    echo "# fb_fmax_ghz is the search's bound, $(ghz $bound10) GHz: the chain passed there and was not run above" >&2
+# 1. The divider search, in the background while step 2 runs (two ngspice processes at once for
+# its few minutes); its figure and its lines are printed once both have ended.
+fmax_search() {
+  r=$(point $lo10)
+  if [ "$r" = pass ]; then
+    rb=$(point $bound10)
+    if [ "$rb" = pass ]; then
+      fmax10=$bound10
+      echo "# fb_fmax_ghz is the search's bound, $(ghz $bound10) GHz: the chain passed there and was not run above" >&2
+    else
+      pass10=$lo10; fail10=$bound10
+      while [ $((fail10 - pass10)) -gt 1 ]; do
+        mid=$(( (pass10 + fail10) / 2 ))
+        rm=$(point $mid)
+        if [ "$rm" = pass ]; then pass10=$mid; else fail10=$mid; fi
+      done
+      fmax10=$pass10
+      echo "# fb_fmax_ghz: passes at $(ghz $pass10) GHz, fails at $(ghz $fail10) GHz" >&2
+    fi
   else
-    pass10=$lo10; fail10=$bound10
-    while [ $((fail10 - pass10)) -gt 1 ]; do
-      mid=$(( (pass10 + fail10) / 2 ))
-      rm=$(point $mid)
-      if [ "$rm" = pass ]; then pass10=$mid; else fail10=$mid; fi
+    fmax10=""
+    for f10 in 70 60 50 40; do
+      rl=$(point $f10)
+      if [ "$rl" = pass ]; then fmax10=$f10; break; fi
     done
-    fmax10=$pass10
-    echo "# fb_fmax_ghz: passes at $(ghz $pass10) GHz, fails at $(ghz $fail10) GHz" >&2
+    [ -n "$fmax10" ] || { echo "error: the chain fails at 8.0, 7.0, 6.0, 5.0 and 4.0 GHz: no fb_fmax_ghz" >&2; exit 1; }
+    echo "# fb_fmax_ghz: fails at 8.0 GHz; $(ghz $fmax10) GHz is the highest of the points below it that passes" >&2
   fi
-else
-  fmax10=""
-  for f10 in 70 60 50 40; do
-    rl=$(point $f10)
-    if [ "$rl" = pass ]; then fmax10=$f10; break; fi
-  done
-  [ -n "$fmax10" ] || { echo "error: the chain fails at 8.0, 7.0, 6.0, 5.0 and 4.0 GHz: no fb_fmax_ghz" >&2; exit 1; }
-  echo "# fb_fmax_ghz: fails at 8.0 GHz; $(ghz $fmax10) GHz is the highest of the points below it that passes" >&2
-fi
-echo "fb_fmax_ghz = $(ghz $fmax10)"
-
-# 2. The model's parameters at this corner.
+  echo "fb_fmax_ghz = $(ghz $fmax10)"
+}
 model=$root/build/bin/sspll-model
 [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
+fmax_search > "$dir/fmax.out" 2> "$dir/fmax.err" &
+fmax_pid=$!
+
+# 2. The model's parameters at this corner.
 params=$dir/params.txt
-bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || {
-  echo "error: benches/model-params.sh failed, see $dir/params.log" >&2; tail -20 "$dir/params.log" >&2; exit 1; }
-status=0
+prc=0
+bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
+frc=0
+wait "$fmax_pid" || frc=$?
+cat "$dir/fmax.err" >&2
+if [ "$frc" -ne 0 ]; then
+  echo "error: the divider search failed (exit $frc), see $dir/fmax.err" >&2
+else
+  grep -E '^fb_fmax_ghz = ' "$dir/fmax.out" || { echo "error: the divider search printed no fb_fmax_ghz" >&2; frc=1; }
+fi
+if [ "$prc" -ne 0 ]; then
+  echo "error: benches/model-params.sh failed, see $dir/params.log" >&2; tail -20 "$dir/params.log" >&2; exit 1
+fi
+status=$frc
 # 3. Cold start around the logic, then the open loop at the band it locked in.
 band_opt=()
 if "$model" cold "$params" > "$dir/cold.txt" 2> "$dir/cold.err"; then
   grep -E '^lock_us = ' "$dir/cold.txt" || { echo "error: sspll-model cold printed no lock_us" >&2; status=1; }
-  lb=$(sed -nE 's/^lock_band = ([0-9]+)$/\1/p' "$dir/cold.txt" | tail -1)
+  lb=$(sed -nE 's/^# band at lock = ([0-9]+)$/\1/p' "$dir/cold.txt" | tail -1)
   [ -n "$lb" ] && band_opt=(--band "$lb")
 else
   echo "# the cold start did not lock (no lock_us), see $dir/cold.txt and $dir/cold.err:" >&2
@@ -160,7 +180,8 @@ else
 fi
 # 4. Noise figures and the jitter estimate.
 if bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1; then
-  if "$model" jitter "$params" "$dir/noise.txt" "${band_opt[@]}" > "$dir/jitter.txt" 2>&1; then
+  # The band of the noise file (model-noise.sh takes it by openloop's own rule), not --band.
+  if "$model" jitter "$params" "$dir/noise.txt" > "$dir/jitter.txt" 2>&1; then
     grep -E '^jitter[a-z_]* = ' "$dir/jitter.txt"
     grep -E '^#' "$dir/jitter.txt" >&2 || true
   else

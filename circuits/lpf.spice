@@ -69,9 +69,23 @@
 *   C2 here is 0.32 pF: the rest of the 0.376 pF is on vctl already (the estimated 26 fF of wire
 *   in the macro, the varactor's source and drain junctions and the pumps' drains, together about
 *   50 fF by their junction areas).
+*   R1 raised from 2206 to 2749 ohm (typ) by the loop model's bandwidth. The design above took
+*   Kpd from the detector bench at 1.2 V of tank swing; at the loop's own swing the sampler's
+*   characteristic (benches/sspd-char.sh, run folders build/h2-agree/sspdchar-{typ,slow,fast})
+*   gives 2.55 / 1.66 / 3.59 uA/ps at typ / slow / fast, and the sampled open-loop gain
+*   (sspll-model openloop on the parameter files of benches/model-params.sh at each corner with
+*   those sampler entries, build/lead/p-*.txt) crossed at 36.2 / 26.3 / 38.6 MHz with R1 at
+*   l = 16.8 um: under the specification's 30 MHz at slow. The crossover moves with Kpd Kvco R1
+*   and the corners' spread of it (1.47 from slow to fast) fits inside 30 to 50 MHz (1.67), so R1
+*   is scaled to centre it: the same files with lpf_r1 times 1.25 give 44.0 / 32.0 / 46.9 MHz and
+*   60.4 / 62.0 / 60.4 deg (an estimate from scaled files; the model bench measures the figures
+*   at each corner). C1 and C2 are kept: the zero and the pole move down by 1.25 with R1, which
+*   costs about 1 deg of phase margin. Kpd's own spread over the corners (2.2 from slow to fast)
+*   is what leaves only about 6 % of margin at either end (notes/lpf-bandwidth-slow.md).
 * Sizes (element values from an ngspice run of each element alone, R1 at DC and each capacitor
 *   by its 10 MHz admittance, benches/lpf/lpf_elements.sp, run folders build/me/capchk/rc-{typ,slow,fast}: typ / slow / fast):
-*   R1: rppd w 2 um, l 16.8 um: 2206 / 2455 / 1981 ohm (+11 / -10 % with the resistor corner).
+*   R1: rppd w 2 um, l 21 um: 2749 / 3061 / 2468 ohm (+11 / -10 % with the resistor corner; a DC
+*       run of the element alone, build/lead/r1; at l = 16.8 um it was 2206 / 2455 / 1981 ohm).
 *   C1: two cap_cmim 54.7 x 54.7 um in parallel, 4.497 / 4.947 / 4.048 pF each, 8.99 / 9.89 /
 *       8.10 pF together (a single cap_cmim is kept under 8 pF); about 1.50 fF/um2 with its edge.
 *   C2: cap_cmim 14.6 x 14.6 um, 0.322 / 0.354 / 0.290 pF.
@@ -81,7 +95,7 @@
 *   The bandwidth moves with Kpd Kvco R1: the pump's gm tracks 1/R of the rppd bias resistor
 *   (bias.spice), so Kpd R1 holds over corners to the extent that the held amplitude does.
 .subckt lpf vctl vss
-xr1 vctl m vss rppd w=2u l=16.8u b=0
+xr1 vctl m vss rppd w=2u l=21u b=0
 xc1a m vss cap_cmim w=54.7u l=54.7u
 xc1b m vss cap_cmim w=54.7u l=54.7u
 xc2 vctl vss cap_cmim w=14.6u l=14.6u

@@ -10,6 +10,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <sstream>
 #include <string>
 
@@ -20,7 +21,7 @@ namespace {
 const char* kUsage =
     "usage:\n"
     "  sspll-measure loop FILE [--osc P,N] [--ref NAME] [--fref HZ] [--n N] [--cycles C]\n"
-    "                          [--supply V:I]... [--phase TOL_PS]\n"
+    "                          [--supply V:I]... [--phase TOL_PS] [--edges OUT]\n"
     "      FILE: ngspice wrdata file (set wr_singlescale, set wr_vecnames).\n"
     "      --osc P,N   oscillator columns, v(P)-v(N) is measured (default v(tp),v(tn))\n"
     "      --ref NAME  reference column; the window is its last C rising mid-level periods\n"
@@ -32,6 +33,10 @@ const char* kUsage =
     "      --phase TOL_PS  track the oscillator's timing at each reference edge (needs --ref);\n"
     "                  prints phase_err0_ps, phase_dev_ps and settle_ns (last edge off lock by\n"
     "                  more than TOL_PS, from the first edge)\n"
+    "      --edges OUT with --phase, also writes OUT: one line `k t_edge d e` (s) for each\n"
+    "                  reference edge with an oscillator crossing: d = edge to the next rising\n"
+    "                  crossing, e = d - d_lock wrapped into one carrier period, d_lock the\n"
+    "                  circular mean of d over the window (the settled lock timing)\n"
     "      prints lock_ppm, f_osc_ghz, spur_dbc and, with --supply, power_mw\n"
     "  sspll-measure osc LOG\n"
     "      LOG: ngspice log with lines `oscpt code=<n> vctl=<V> f=<Hz> amp=<V>`\n"
@@ -86,10 +91,38 @@ void split_pair(const std::string& opt, const std::string& s, char sep, std::str
     b = s.substr(pos + 1);
 }
 
+// --edges: the per-edge timing of the oscillator against each reference edge.
+void write_edges(const std::string& path, const std::string& source, const LoopResult& r,
+                 const LoopOptions& opt) {
+    if (!r.has_phase) throw UsageError("--edges needs --phase");
+    std::ostringstream os;
+    char line[160];
+    os << "# sspll-measure loop --edges: per reference edge, from " << source << "\n";
+    std::snprintf(line, sizeof line,
+                  "# carrier period %.9e s (n %d x f_ref %.9g Hz); d_lock %.9e s, the circular "
+                  "mean of d over the final %d reference cycles\n",
+                  1.0 / (opt.n * r.f_ref), opt.n, r.f_ref, r.d_lock, opt.cycles);
+    os << line;
+    os << "# k t_edge_s d_s e_s   (d: edge to the next rising crossing; e = d - d_lock, wrapped)\n";
+    for (std::size_t k = 0; k < r.edge_t.size(); ++k) {
+        if (!std::isfinite(r.edge_t[k]) || !std::isfinite(r.edge_d[k]) || !std::isfinite(r.edge_e[k]))
+            throw MeasureError("edge " + std::to_string(k) + " has a timing that is not finite");
+        std::snprintf(line, sizeof line, "%zu %.12e %.9e %.9e\n", k, r.edge_t[k], r.edge_d[k],
+                      r.edge_e[k]);
+        os << line;
+    }
+    std::ofstream f(path);
+    if (!f) throw MeasureError("cannot write " + path);
+    f << os.str();
+    f.close();
+    if (!f) throw MeasureError("cannot write " + path);
+}
+
 int cmd_loop(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     if (args.size() < 2) throw UsageError("loop needs a waveform file");
     LoopOptions opt;
     const std::string file = args[1];
+    std::string edges_file;
     for (std::size_t k = 2; k < args.size(); ++k) {
         const std::string& a = args[k];
         if (k + 1 >= args.size()) throw UsageError("option " + a + " needs a value");
@@ -109,6 +142,9 @@ int cmd_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
         } else if (a == "--phase") {
             opt.phase = true;
             opt.settle_tol = positive_number(a, v) * 1e-12;
+        } else if (a == "--edges") {
+            if (v.empty()) throw UsageError("--edges needs a file name");
+            edges_file = v;
         } else if (a == "--supply") {
             std::string sv, si;
             split_pair(a, v, ':', sv, si);
@@ -143,6 +179,7 @@ int cmd_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
         figure(fig, "phase_dev_ps", "%.3f", r.phase_dev * 1e12);
         figure(fig, "settle_ns", "%.3f", r.settle * 1e9);
     }
+    if (!edges_file.empty()) write_edges(edges_file, file, r, opt);
     out << fig.str();
     return 0;
 }

@@ -23,7 +23,8 @@
 // into [-T_c / 2, T_c / 2). The figures are |e| at the first edge (the phase
 // error that the loop starts from), the largest |e| over the window (what is
 // left of it at the end) and the time from the first edge to the last edge
-// whose |e| exceeds the settling tolerance.
+// whose |e| exceeds the settling tolerance. Every edge's time, d[k] and e[k]
+// are kept (edge_t, edge_d, edge_e), for `--edges FILE`.
 //
 // Power: ngspice gives the current of a voltage source as flowing into its
 // positive terminal, so a supply source that delivers power reports a
@@ -183,8 +184,13 @@ LoopResult measure_loop(const Waveform& w, const LoopOptions& opt) {
         auto wrap = [tc](double x) { return x - tc * std::floor(x / tc + 0.5); };
         r.phase_err0 = std::fabs(wrap(d.front() - d_lock));
         double last_bad = edge.front();
+        r.d_lock = d_lock - tc * std::floor(d_lock / tc);
         for (std::size_t k = 0; k < edge.size(); ++k) {
-            const double e = std::fabs(wrap(d[k] - d_lock));
+            const double es = wrap(d[k] - d_lock);
+            r.edge_t.push_back(edge[k]);
+            r.edge_d.push_back(d[k]);
+            r.edge_e.push_back(es);
+            const double e = std::fabs(es);
             if (edge[k] >= r.w0 && edge[k] < r.w1) r.phase_dev = std::max(r.phase_dev, e);
             if (e > opt.settle_tol) last_bad = edge[k];
         }

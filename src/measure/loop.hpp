@@ -53,6 +53,10 @@ struct LoopResult {
     double phase_dev = 0.0;      // largest |e| over the window's edges [s]
     double settle = 0.0;         // last edge with |e| > settle_tol, less the first edge [s]
     int phase_edges = 0;         // reference edges with an oscillator crossing
+    double d_lock = 0.0;         // circular mean of d over the window's edges, in [0, T_c) [s]
+    // Per edge (each reference edge with an oscillator crossing, in time order): the edge's
+    // time, d[k] and e[k] as above [s].
+    std::vector<double> edge_t, edge_d, edge_e;
     bool has_power = false;      // true when at least one supply was given
     double power_mw = 0.0;       // sum over supplies
     std::vector<SupplyPower> supplies;

@@ -23,19 +23,31 @@ Loop::Loop(const Params& p, const InitialState& s0)
     reset_at_ = kNever;
     src_on_at_ = snk_on_at_ = kNever;
     fb_target_ = (std::floor(phase_ / p_.div_ratio) + 1) * p_.div_ratio;
+    lcg_ = static_cast<unsigned long long>(p_.fb_restart_seed);
     applied_ = Controls{ctl_.band, ctl_.ss_en, false, ctl_.hold};
     apply_controls();
 }
 
-double Loop::frequency() const { return p_.band(ctl_.band).eval(fs_.v); }
+double Loop::frequency() const { return p_.band(ctl_.band).eval(fs_.v) + df_total_; }
 
-// Current into vctl: the sampler's pulse (S2), fllcp's source or sink (E6), and an external current.
+// Current into vctl: the sampler's pulse (S2), fllcp's source or sink (E6), each scaled by its
+// compliance (P1) at the present vctl, and an external current.
 double Loop::current() const {
+    const double c_up = std::clamp((p_.pump_v_high - fs_.v) / p_.pump_v_knee, 0.0, 1.0);
+    const double c_dn = std::clamp(fs_.v / p_.pump_v_knee, 0.0, 1.0);
     double i = i_ext_;
-    if (pulse_on_) i += pulse_i_;
-    if (src_on_) i += p_.fllcp_i_up;
-    if (snk_on_) i -= p_.fllcp_i_dn;
+    if (pulse_on_) i += pulse_i_ * (pulse_i_ > 0 ? c_up : c_dn);
+    if (src_on_) i += p_.fllcp_i_up * c_up;
+    if (snk_on_) i -= p_.fllcp_i_dn * c_dn;
     return i;
+}
+
+// (E9)
+void Loop::step_bands_at(double t, double df) {
+    if (t < t_) throw ModelError("step_bands_at: the step lies in the past");
+    auto it = band_steps_.begin();
+    while (it != band_steps_.end() && it->first <= t) ++it;
+    band_steps_.insert(it, {t, df});
 }
 
 void Loop::apply_controls() {
@@ -47,6 +59,15 @@ void Loop::apply_controls() {
     }
     if (ctl_.fll_en && !applied_.fll_en) {  // (E5) the pfd's dividers leave reset together
         ref_count_ = fb_count_ = 0;
+        // (E10) the divider chain's wake
+        t_wake_ = t_;
+        if (p_.fb_restart_random) {
+            lcg_ = 6364136223846793005ULL * lcg_ + 1442695040888963407ULL;
+            const long k = static_cast<long>((lcg_ >> 32) % static_cast<unsigned long long>(p_.div_ratio / 2));
+            const double m = std::floor(phase_ / p_.div_ratio) * p_.div_ratio;  // the last multiple
+            fb_target_ = m + 2.0 * k;
+            while (fb_target_ <= phase_) fb_target_ += p_.div_ratio;
+        }
     }
     if (!ctl_.fll_en) {  // pfd held in reset (up = dn = 0), pump off; retime keeps its captures
         up_ = dn_ = false;
@@ -70,6 +91,7 @@ double Loop::next_event_time() const {
     if (!dn_rise_.empty()) t = std::min(t, dn_rise_.front());
     if (!capture_pending_.empty()) t = std::min(t, capture_pending_.front().t);
     if (!clk_pending_.empty()) t = std::min(t, clk_pending_.front());
+    if (!band_steps_.empty()) t = std::min(t, band_steps_.front().first);
     return t;
 }
 
@@ -80,7 +102,7 @@ void Loop::build_pieces(const Trajectory& tv, double t0, double t1, int k0, int 
     if (k0 == k1 || t1 - t0 < 1e-18) {
         double a, s;
         tb.line_of(k0 == k1 ? k0 : tb.segment(tv.at(0.5 * (t0 + t1))), a, s);
-        out.push_back(Piece{t0, t1, a, s});
+        out.push_back(Piece{t0, t1, a + df_total_, s});  // (E9) the step adds to a_k
         return;
     }
     const double tm = 0.5 * (t0 + t1);
@@ -178,6 +200,11 @@ void Loop::run_until(double t_end) {
 }
 
 void Loop::handle_events_at(double t) {
+    // (E9) band-table steps
+    while (!band_steps_.empty() && band_steps_.front().first <= t) {
+        df_total_ += band_steps_.front().second;
+        band_steps_.pop_front();
+    }
     // (E3) pulse end, then start
     if (pulse_end_ <= t) {
         pulse_on_ = false;
@@ -204,7 +231,7 @@ void Loop::handle_events_at(double t) {
     // (E4) fb edges into the pfd's divider
     while (!fb_edges_.empty() && fb_edges_.front() <= t) {
         fb_edges_.pop_front();
-        if (ctl_.fll_en) pfd_div_edge(false, t);
+        if (ctl_.fll_en && t >= t_wake_ + p_.fb_start_delay) pfd_div_edge(false, t);  // (E10)
     }
     // (E5) output rises
     while (!up_rise_.empty() && up_rise_.front() <= t) {

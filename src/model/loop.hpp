@@ -5,7 +5,8 @@
 // and the oscillator's phase by the exact integral of its frequency along that
 // trajectory:
 //
-//   (O1)  f(t) = F_b(v(t))              F_b: band b's table, piecewise linear in vctl
+//   (O1)  f(t) = F_b(v(t)) + df         F_b: band b's table, piecewise linear in vctl; df the
+//                                       sum of the band-table steps made (E9), 0 without one
 //   (O2)  phi(t1) = phi(t0) + int_{t0}^{t1} f dt   (phi in cycles; a rising crossing at each integer)
 //         On a stretch where v stays on one table segment k (F_b = a_k + s_k v):
 //         int f dt = a_k (t1 - t0) + s_k (V(t1) - V(t0)), V the integral of v (F8). The interval
@@ -20,7 +21,8 @@
 //        (S2) I_mean = table(e);  the pump delivers I_mean T_ref as the current
 //             I_p = I_mean T_ref / T_p over [t_n + t_sample + t_d, t_n + t_sample + t_d + T_p].
 //   (E3) pump pulse start and end: the current into vctl changes.
-//   (E4) helper fb edge: phi reaches a multiple of div_ratio (32); fb rises div_delay later.
+//   (E4) helper fb edge: phi reaches a multiple of div_ratio (32), or that multiple plus the
+//        offset that (E10) draws at a wake; fb rises div_delay later.
 //   (E5) pfd: each input divided by pfd_div (the pfd_first_edge-th edge after fll_en rose, then
 //        every pfd_div-th); an output rises pfd_delay after its divided edge unless the detector
 //        is blind; when both are high (the later rise at t_l) both fall at t_l + min_pulse and
@@ -36,6 +38,27 @@
 //        combine of sync 1 (ua = sa & !sb, ub = sb & !sa); sync 1 takes the captures as they
 //        stood at t_k - retime_setup. The dec outputs change retime_clk_to_q after edge k.
 //        The callback on_clk125 runs here and may change the controls.
+//   (E9) band-table step (step_bands_at): from its time on every band's table reads
+//        F_b(v) + df_total, the sum of the steps made so far, in (O1) and (O2) alike (a = a_k + df).
+//        It stands for a drift of the oscillator (for instance with temperature) that the loop
+//        must follow or lose lock over.
+//   (E10) wake of the helper's divider chain (fll_en rises at t_w): with fb_restart_random = 1,
+//        fb's next edge moves to the oscillator's phase m + 2k (m the multiple of div_ratio that
+//        was next, k = u mod (div_ratio / 2), u from a 64-bit linear congruential sequence seeded
+//        with fb_restart_seed: u <- 6364136223846793005 u + 1442695040888963407, its top 32 bits),
+//        then every div_ratio cycles from there, as hdiv4 and tspc4 restarting in state k would
+//        place them; and fb edges before t_w + fb_start_delay do not reach the pfd's divider (the
+//        late first edges of hdiv4). Both off by default (the chain keeps the phase it had at t = 0).
+//
+// Pumps' compliance at the rails (P1): sspd's pump and fllcp both sit on vdd, so neither can
+// drive vctl above vdd (pump_v_high) or below 0 V. Each current into vctl that sources (the
+// sampler's pulse when positive, fllcp's i_up) is scaled by
+//   (P1)  c_up = clamp((pump_v_high - v) / pump_v_knee, 0, 1),
+// and each that sinks (the pulse when negative, fllcp's i_dn) by c_dn = clamp(v / pump_v_knee, 0, 1),
+// with v the vctl at the start of the interval between two events (the scale is held over the
+// interval, as every current is, so the filter's closed form stands). Events come at least every
+// reference edge (2 ns), so vctl can pass a rail only by what one interval's current moves it
+// (a few mV once the scale has fallen). The hold divider and the external current are not scaled.
 //
 // Taken as the parameters give them, and left out:
 //   - the detector's table is one curve (the transistor curve moves with vctl: about 3 ps of lock
@@ -43,11 +66,11 @@
 //     pump's dependence on vctl, are not modelled; the phase is read at the rising crossing, which
 //     is sspd_t_sample - sspd_lock_timing (about 110 ps) before the end of tracking;
 //   - the helper's divider chain starts with fb's edges at the multiples of div_ratio of the
-//     oscillator's phase counted from t = 0 (hdiv4's and tspc4's states are not modelled), and the
-//     pfd's dividers count from fll_en's rise (pfd_first_edge); which reference edge clk125 follows
-//     is refdiv_phase;
+//     oscillator's phase counted from t = 0, and keeps them over every wake unless (E10) is on
+//     (hdiv4's and tspc4's states are otherwise not modelled); the pfd's dividers count from
+//     fll_en's rise (pfd_first_edge); which reference edge clk125 follows is refdiv_phase;
 //   - fllcp's dead zone is a hard switch (the 4 fC that a pulse just past the edge dumps is not
-//     modelled); its currents do not depend on vctl; hold acts at once;
+//     modelled); its currents do not depend on vctl but through (P1); hold acts at once;
 //   - retime's setup time is a hard boundary (no metastability); pd is not modelled.
 #pragma once
 
@@ -55,6 +78,7 @@
 #include "params.hpp"
 
 #include <deque>
+#include <utility>
 #include <functional>
 #include <vector>
 
@@ -107,6 +131,10 @@ public:
 
     Controls& controls() { return ctl_; }   // changes act from the present time
     void set_external_current(double i) { i_ext_ = i; }
+    // (E9) from time t (>= the present time) on, every band's frequency is df higher than before
+    // (steps add up).
+    void step_bands_at(double t, double df);
+    double band_offset() const { return df_total_; }
 
     double time() const { return t_; }
     FilterState filter() const { return fs_; }
@@ -129,6 +157,12 @@ private:
     double phase_ = 0;
     Controls ctl_, applied_;
     double i_ext_ = 0;
+    // (E10)
+    unsigned long long lcg_ = 1;
+    double t_wake_ = -1;
+    // (E9)
+    double df_total_ = 0;
+    std::deque<std::pair<double, double>> band_steps_;  // (time, df), in time order
 
     // (E1)
     long n_ref_ = 0;
@@ -169,7 +203,7 @@ private:
     long k_clk_ = 0;
     bool sa_ = false, sb_ = false, oa_ = false, ob_ = false;
 
-    double current() const;
+    double current() const;  // (P1) included
     bool hold_active() const { return ctl_.hold; }
     void apply_controls();
     double next_event_time() const;

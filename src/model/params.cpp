@@ -34,6 +34,7 @@ struct Scalar {
     const char* name;
     std::function<void(Params&, double)> set;
     bool integer;
+    bool optional = false;  // absent: the default in params.hpp stands
 };
 
 const std::vector<Scalar>& scalars() {
@@ -64,6 +65,11 @@ const std::vector<Scalar>& scalars() {
         {"retime_resolution", [](Params& p, double v) { p.retime_resolution = v; }, false},
         {"retime_setup", [](Params& p, double v) { p.retime_setup = v; }, false},
         {"retime_clk_to_q", [](Params& p, double v) { p.retime_clk_to_q = v; }, false},
+        {"pump_v_high", [](Params& p, double v) { p.pump_v_high = v; }, false, true},
+        {"pump_v_knee", [](Params& p, double v) { p.pump_v_knee = v; }, false, true},
+        {"fb_restart_random", [](Params& p, double v) { p.fb_restart_random = static_cast<int>(v); }, true, true},
+        {"fb_restart_seed", [](Params& p, double v) { p.fb_restart_seed = static_cast<int>(v); }, true, true},
+        {"fb_start_delay", [](Params& p, double v) { p.fb_start_delay = v; }, false, true},
     };
     return list;
 }
@@ -108,6 +114,13 @@ void Params::validate() const {
     nonneg(retime_resolution, "retime_resolution");
     nonneg(retime_setup, "retime_setup");
     nonneg(retime_clk_to_q, "retime_clk_to_q");
+    pos(pump_v_high, "pump_v_high");
+    pos(pump_v_knee, "pump_v_knee");
+    if (!(2 * pump_v_knee <= pump_v_high)) throw ModelError("pump_v_knee must be at most half of pump_v_high");
+    if (fb_restart_random != 0 && fb_restart_random != 1) throw ModelError("fb_restart_random must be 0 or 1");
+    if (fb_restart_random && div_ratio < 2) throw ModelError("fb_restart_random needs div_ratio of at least 2");
+    if (fb_restart_seed < 1) throw ModelError("fb_restart_seed must be at least 1");
+    nonneg(fb_start_delay, "fb_start_delay");
     if (!(sspd_t_sample + sspd_td + sspd_tp < t_ref()))
         throw ModelError("the pump pulse (sspd_t_sample + sspd_td + sspd_tp) must end before the next reference edge");
     if (vco_band.empty()) throw ModelError("no vco_band_N table");
@@ -193,7 +206,7 @@ Params parse_params(std::istream& in, const std::string& src) {
         seen.insert(name);
     }
     for (const auto& c : scalars())
-        if (!seen.count(c.name)) throw ModelError(src + ": missing entry '" + std::string(c.name) + "'");
+        if (!c.optional && !seen.count(c.name)) throw ModelError(src + ": missing entry '" + std::string(c.name) + "'");
     if (!have_sspd) throw ModelError(src + ": missing table 'sspd_current'");
     if (p.vco_band.empty()) throw ModelError(src + ": missing table 'vco_band_N' (at least one band)");
     try {

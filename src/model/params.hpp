@@ -8,7 +8,9 @@
 //   end                          closed by `end`
 // Tables: `sspd_current` (timing error in s -> mean pump current in A) and one
 // `vco_band_N` per band N = 0..15 (vctl in V -> oscillator frequency in Hz), at
-// least one band. Every scalar below is required; an unknown name, a repeated
+// least one band. Every scalar below is required but those marked optional (pump_v_high,
+// pump_v_knee, fb_restart_random, fb_restart_seed, fb_start_delay), which keep their defaults
+// when absent; an unknown name, a repeated
 // name, a value that is not a whole number, a table that is not closed or not
 // increasing, or a missing entry throws ModelError naming the file and line.
 #pragma once
@@ -70,6 +72,21 @@ struct Params {
     double retime_resolution = 0;    // edge separations below this give no decision (s)
     double retime_setup = 0;         // a capture within this time before a clk125 edge is read at the next one (s)
     double retime_clk_to_q = 0;      // clk125 edge to the dec outputs' change (s)
+
+    // Pumps' compliance (loop.hpp, P1): optional entries, defaults below. Both pumps (sspd's and
+    // fllcp) sit on vdd, so neither drives vctl above pump_v_high or below 0 V; each pump's current
+    // falls linearly to zero over the last pump_v_knee before its rail.
+    double pump_v_high = 1.2;        // the pumps' upper rail, vdd (V)
+    double pump_v_knee = 0.1;        // compliance knee: width of the fall to zero at each rail (V)
+
+    // The helper's divider chain at a wake (loop.hpp, E10): optional entries, defaults below.
+    // hdiv4 and tspc4 restart in an arbitrary state when fll_en rises, which moves fb's edges by
+    // an even number of oscillator cycles (div2 runs on); and hdiv4's first edges come late.
+    int fb_restart_random = 0;       // 1: at each rise of fll_en fb's phase moves by 2k cycles,
+                                     // k drawn from 0 .. div_ratio / 2 - 1 (seeded); 0: never moves
+    int fb_restart_seed = 1;         // seed of that draw (a fixed sequence per run)
+    double fb_start_delay = 0;       // fb edges earlier than this after fll_en rises do not reach
+                                     // the pfd (s)
 
     // Derived
     double t_ref() const { return 1.0 / f_ref; }

@@ -20,6 +20,14 @@
 //               each raw decision (up: faster), clipped to the +-150 MHz range.
 //   sub-sampling loop with ss_en = 1: holds f on the target when it is within 20 MHz of it.
 //
+// Changed with the logic's hand-over and lock check (rtl/sspll_ctrl.sv header): the reset values
+// of WIN (48), PULL (0x84) and HAND (0x06); the search's result, which may now lie one band
+// from the exact binary result (a trial counts 24 decisions); the locked outputs, read after the
+// watch that keeps the helper on for 768 cycles from lock; and 8000 cycles for the new lock after
+// a loss of lock (it goes by the helper's pull-in with proof). The model above is unchanged; with
+// it, a search one band off can end at a band that cannot reach the target, which the logic's
+// hand-over then reads as locked (the blind spot its header states).
+//
 // Cases: the register block (reset values, write and read back, STATUS read-only, restart bit
 // reads 0); a forced band (no search); six references whose targets are reached in bands 0, 3,
 // 8, 8, 11 and 15, each checked for the band where the search ends (the highest code whose
@@ -183,7 +191,7 @@ module ctrl_tb;
   endfunction
 
   task automatic case_lock(input real fr);
-    int t;
+    int t, n;
     do_reset(fr);
     run_until_done(4000, t);
     if (!lock) fail($sformatf("f_ref %0.1f MHz: no lock in 4000 cycles (cal_fail=%b band=%0d)",
@@ -192,12 +200,20 @@ module ctrl_tb;
       $display("f_ref %0.1f MHz (target %0.0f MHz): lock at band %0d after %0d cycles (%0.2f us)",
                fr, 32.0 * fr, band, t, t * 0.008);
       if (!band_ok(band, fr)) fail($sformatf("f_ref %0.1f: band %0d cannot reach the target", fr, band));
-      if (search_band !== sar_expected(fr))
-        fail($sformatf("f_ref %0.1f: search ended at band %0d, expected %0d", fr, search_band,
-                       sar_expected(fr)));
-      if (fll_en !== 1'b0 || ss_en !== 1'b1 || hold !== 1'b0 || pd !== 1'b0)
-        fail($sformatf("f_ref %0.1f: locked outputs fll_en=%b ss_en=%b hold=%b pd=%b",
-                       fr, fll_en, ss_en, hold, pd));
+      // the search counts 24 decisions a trial (the second half of WIN = 48, after the helper's
+      // restart): a trial within about 0.5 % of the target may decide either way, which ends the
+      // search one band from the exact binary result
+      if (int'(search_band) - int'(sar_expected(fr)) > 1 ||
+          int'(sar_expected(fr)) - int'(search_band) > 1)
+        fail($sformatf("f_ref %0.1f: search ended at band %0d, expected %0d or a neighbour", fr,
+                       search_band, sar_expected(fr)));
+      // the helper stays on for the watch after lock (LWATCH, 16 x WIN = 768 decisions) and is
+      // then powered down with lock kept
+      n = 0;
+      while (fll_en && lock && n < 1000) begin @(posedge clk); n++; end
+      if (fll_en !== 1'b0 || ss_en !== 1'b1 || hold !== 1'b0 || pd !== 1'b0 || lock !== 1'b1)
+        fail($sformatf("f_ref %0.1f: locked outputs after the watch fll_en=%b ss_en=%b hold=%b pd=%b lock=%b",
+                       fr, fll_en, ss_en, hold, pd, lock));
       if (!locked_ss) fail($sformatf("f_ref %0.1f: model's loop not locked at lock", fr));
     end
   endtask
@@ -249,11 +265,11 @@ module ctrl_tb;
     do_reset(500.0);
     rd(3'd0, 8'h4c, 8'hff, "CTRL reset value");
     rd(3'd1, 8'h88, 8'hff, "BAND reset value and band in use");
-    rd(3'd2, 8'd64, 8'hff, "WIN reset value");
+    rd(3'd2, 8'd48, 8'hff, "WIN reset value");
     rd(3'd3, 8'h52, 8'hff, "START reset value");
     rd(3'd4, 8'h6a, 8'hff, "SRCH reset value");
-    rd(3'd5, 8'h68, 8'hff, "PULL reset value");
-    rd(3'd6, 8'h64, 8'hff, "HAND reset value");
+    rd(3'd5, 8'h84, 8'hff, "PULL reset value");
+    rd(3'd6, 8'h06, 8'hff, "HAND reset value");
     rd(3'd7, 8'h00, 8'hf0, "STATUS after reset");
     for (int a = 1; a <= 6; a++) begin
       logic [7:0] v;
@@ -328,8 +344,8 @@ module ctrl_tb;
     if (!lol) fail("loss of lock: lol not set within 3000 cycles");
     else begin
       $display("loss of lock: lol after %0d cycles", n);
-      run_until_done(4000, t);
-      if (!lock) fail("loss of lock: no new lock");
+      run_until_done(8000, t);   // the new search, the pull-in with proof and its hand-over
+      if (!lock) fail($sformatf("loss of lock: no new lock (cal_fail=%b band=%0d state=%0d)", cal_fail, band, dut.state));
       else $display("loss of lock: lock again at band %0d after %0d cycles", band, t);
     end
 

@@ -387,6 +387,37 @@ void test_phase() {
         o.phase = true;
         loop_file("gen_lock0.txt", o);
     }, "phase: tracking without a reference is an error", "needs a reference");
+    // Per-edge timings: 43 reference edges (0.5 .. 84.5 ns); e[k] carries the sign of the lag
+    // (later crossing: e > 0) and decays as 15 ps exp(-t / tau); d - e is the lock timing.
+    for (const auto& c : cases) {
+        const std::string f = c.file;
+        guarded("phase edges: " + f, [&] {
+            LoopOptions o = ref_opts();
+            o.phase = true;
+            LoopResult r = loop_file(f, o);
+            check(r.edge_t.size() == 43 && r.edge_d.size() == 43 && r.edge_e.size() == 43,
+                  "phase edges: 43 edges in " + f, std::to_string(r.edge_t.size()));
+            if (r.edge_t.size() != 43) return;
+            const double sign = c.d0 > 0 ? 1.0 : -1.0;
+            near(r.edge_e[0], sign * start_error(c.d0), 0.02e-12, "phase edges: signed first error of " + f);
+            near(r.edge_t[0], kRefFirst, 0.05e-12, "phase edges: first edge time of " + f);
+            near(r.edge_t[42], kRefFirst + 42 * 2e-9, 0.05e-12, "phase edges: last edge time of " + f);
+            // edge 5 (10.5 ns): the error at the crossing that follows it (10.5 ns + e for a lag,
+            // 10.5 ns + T_c - e ahead), about 1.84 ps (lag) and 1.81 ps (ahead)
+            double e5 = std::fabs(c.d0);
+            for (int i = 0; i < 50; ++i)
+                e5 = std::fabs(c.d0) * std::exp(-(kRefFirst + 10e-9 + (c.d0 > 0 ? e5 : tc - e5)) / kTau);
+            near(r.edge_e[5], sign * e5, 0.01e-12, "phase edges: error at edge 5 of " + f);
+            near(r.edge_e[42], 0.0, 0.01e-12, "phase edges: settled at the last edge of " + f);
+            bool same = true;
+            for (std::size_t k = 0; k < r.edge_e.size(); ++k) {
+                double x = r.edge_d[k] - r.edge_e[k] - r.d_lock;
+                x -= tc * std::floor(x / tc + 0.5);
+                same = same && std::fabs(x) < 1e-15;
+            }
+            check(same, "phase edges: d - e is the lock timing at every edge of " + f);
+        });
+    }
 }
 
 void test_lock() {
@@ -933,6 +964,57 @@ void test_cli() {
     {
         const CliRun r = cli({"loop", path("gen_spur_lower.txt"), "--ref", "v(ref)"});
         near(figure(r.out, "spur_dbc"), -40.0, 0.1, "cli loop: spur_dbc printed");
+    }
+    {
+        const std::string out = path("out_edges_lag15.txt");
+        std::remove(out.c_str());
+        const CliRun r = cli({"loop", path("gen_phase_lag15.txt"), "--ref", "v(ref)", "--phase", "1",
+                              "--edges", out});
+        check(r.rc == 0, "cli loop --edges: exit 0", r.err);
+        std::ifstream f(out);
+        std::string l;
+        int rows = 0, comments = 0;
+        double k0 = -1, t0 = 0, d0 = 0, e0 = 0;
+        bool parsed = true;
+        while (std::getline(f, l)) {
+            if (l.rfind("#", 0) == 0) { ++comments; continue; }
+            std::istringstream is(l);
+            double k, t, d, e;
+            if (!(is >> k >> t >> d >> e)) { parsed = false; break; }
+            if (rows == 0) { k0 = k; t0 = t; d0 = d; e0 = e; }
+            ++rows;
+        }
+        check(parsed && rows == 43 && comments >= 1,
+              "cli loop --edges: 43 rows of `k t_edge d e` after comment lines",
+              std::to_string(rows) + " rows");
+        near(k0, 0, 0, "cli loop --edges: rows start at edge 0");
+        near(t0, kRefFirst, 0.05e-12, "cli loop --edges: first edge time");
+        // lag 15 ps at the start: e about +7.5 ps (15 ps exp(-0.5 ns / 5 ns) at the crossing), d likewise
+        near(e0, 15e-12 * std::exp(-(kRefFirst + 13.57e-12) / kTau), 0.05e-12, "cli loop --edges: first error, positive for a lag");
+        near(d0, e0, 0.05e-12, "cli loop --edges: d is e plus a lock timing of 0");
+        f.close();
+        std::remove(out.c_str());  // an output, not a test input: not left in the cases folder
+    }
+    {
+        const std::string out = path("out_edges_nophase.txt");
+        std::remove(out.c_str());
+        const CliRun r = cli({"loop", path("gen_phase_lag15.txt"), "--ref", "v(ref)", "--edges", out});
+        check(r.rc != 0 && !std::ifstream(out), "cli loop --edges without --phase fails, no file",
+              r.out + r.err);
+    }
+    {
+        const CliRun r = cli({"loop", path("gen_phase_lag15.txt"), "--ref", "v(ref)", "--phase", "1",
+                              "--edges", path("no_such_dir/edges.txt")});
+        check(r.rc != 0 && r.out.empty(), "cli loop --edges to an unwritable path fails, no figures",
+              r.out + r.err);
+    }
+    {
+        const std::string out = path("out_edges_garbled.txt");
+        std::remove(out.c_str());
+        const CliRun r = cli({"loop", path("gen_phase_lag15.txt"), "--ref", "v(nosuch)", "--phase", "1",
+                              "--edges", out});
+        check(r.rc != 0 && !std::ifstream(out), "cli loop --edges with a missing column fails, no file",
+              r.out + r.err);
     }
     {
         const CliRun r = cli({"osc", path("gen_osc_b.txt")});

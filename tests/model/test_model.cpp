@@ -7,12 +7,14 @@
 #include "model/openloop.hpp"
 #include "model/params.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
 #include <sstream>
 #include <string>
+#include <vector>
 
 using namespace sspll::model;
 
@@ -617,6 +619,179 @@ void test_ramp_decisions() {
           fmt("%.0f wrong", slow_wrong + fast_wrong));
 }
 
+// ---------------------------------------------------------------------------
+// (P1) the pumps' compliance: a helper that sees the oscillator always slow (band 7 below 16 GHz
+// everywhere) sources until vctl stands at the upper rail, one that sees it always fast sinks to
+// 0 V; the sampler's pump with a constant timing error does the same. Ideal current sources would
+// carry vctl past either rail (32 uA into 9.36 pF: 3.4 V/us).
+void test_pump_compliance() {
+    auto with_band = [](const char* tab, const char* extra) {
+        return parse(base_text([=](const std::string& n, const std::string& l) {
+            if (n == "vco_band_7") return std::string(tab);
+            if (n == "retime_clk_to_q" && extra[0]) return l + "\n" + extra;
+            return l;
+        }));
+    };
+    {
+        const Params p = with_band("table vco_band_7\n 0 15.0e9\n 1.2 15.5e9\nend\n", "");
+        check(p.pump_v_high == 1.2 && p.pump_v_knee == 0.1, "compliance: pump_v_high and pump_v_knee default to 1.2 and 0.1 V",
+              fmt("%.3f V, %.3f V", p.pump_v_high, p.pump_v_knee));
+        InitialState s0;
+        s0.filter = FilterState{0.6, 0.6};
+        s0.controls = Controls{7, false, true, false};
+        Loop loop(p, s0);
+        double vmax = -1;
+        loop.on_clk125 = [&](Loop&, const ClockEdge& e) { vmax = std::max(vmax, e.vctl); };
+        loop.run_until(20e-6);
+        const double v = loop.filter().v;
+        check(v > p.pump_v_high - p.pump_v_knee && vmax < p.pump_v_high + 5e-3,
+              "compliance (P1): fllcp's source stops vctl at the upper rail (helper sees slow for 20 us)",
+              fmt("vctl %.4f V at the end, at most %.4f V at a clk125 edge", v, vmax));
+    }
+    {
+        const Params p = with_band("table vco_band_7\n 0 16.5e9\n 1.2 17.0e9\nend\n", "");
+        InitialState s0;
+        s0.filter = FilterState{0.6, 0.6};
+        s0.controls = Controls{7, false, true, false};
+        Loop loop(p, s0);
+        double vmin = 9;
+        loop.on_clk125 = [&](Loop&, const ClockEdge& e) { vmin = std::min(vmin, e.vctl); };
+        loop.run_until(20e-6);
+        const double v = loop.filter().v;
+        check(v < p.pump_v_knee && vmin > -5e-3, "compliance (P1): fllcp's sink stops vctl at 0 V (helper sees fast for 20 us)",
+              fmt("vctl %.4f V at the end, at least %.4f V at a clk125 edge", v, vmin));
+    }
+    {
+        const Params p = with_band("table vco_band_7\n 0 15.0e9\n 1.2 15.5e9\nend\n", "pump_v_high = 1.0");
+        InitialState s0;
+        s0.filter = FilterState{0.6, 0.6};
+        s0.controls = Controls{7, false, true, false};
+        Loop loop(p, s0);
+        loop.run_until(20e-6);
+        const double v = loop.filter().v;
+        check(p.pump_v_high == 1.0 && v > 0.9 && v < 1.005, "compliance (P1): the optional pump_v_high = 1.0 moves the rail",
+              fmt("vctl %.4f V", v));
+    }
+    {
+        // the sampler alone: the oscillator at 16 GHz whatever vctl (a flat table), its crossing
+        // 20 ps after the lock timing at every reference edge: a constant mean current of
+        // 20 ps x 3.41 uA/ps = 68 uA, sourced.
+        Params p = with_band("table vco_band_7\n 0 16.0e9\n 1.2 16.0e9\nend\n", "");
+        InitialState s0;
+        s0.filter = FilterState{0.6, 0.6};
+        s0.phase = 1.0 - 16.0e9 * (p.sspd_lock_timing + 20e-12);  // crossing at lock timing + 20 ps
+        s0.t_ref0 = 0;
+        s0.controls = Controls{7, true, false, false};
+        Loop loop(p, s0);
+        loop.run_until(2e-6);
+        const double v = loop.filter().v, e0 = loop.samples.front().error, im = loop.samples.back().i_mean;
+        check(v > p.pump_v_high - p.pump_v_knee && v < p.pump_v_high + 5e-3 && std::fabs(e0 - 20e-12) < 1e-15 && im > 60e-6,
+              "compliance (P1): the sampler's pump (68 uA mean, sourced) stops vctl at the upper rail",
+              fmt("vctl %.4f V after 2 us, error %.3f ps, mean current %.3g A", v, e0 * 1e12, im));
+    }
+}
+
+// ---------------------------------------------------------------------------
+// (E9) a step of every band's table: with hold on from mid-rail (vctl stays at 0.595 V), a
+// +100 MHz step at 0.5 us adds 100 MHz x 0.5 us = 50 cycles to the phase over 1 us, and the
+// frequency reads 100 MHz higher after it; a second step of -30 MHz adds to the first.
+void test_band_step() {
+    const Params p = parse(base_text());
+    InitialState s0;
+    s0.filter = FilterState{p.hold_v_mid, p.hold_v_mid};
+    s0.controls = Controls{7, false, false, true};
+    Loop loop(p, s0);
+    const double f0 = loop.frequency();
+    loop.step_bands_at(0.5e-6, 100e6);
+    loop.run_until(1e-6);
+    const double ph = loop.phase(), want = f0 * 1e-6 + 100e6 * 0.5e-6;
+    const double f1 = loop.frequency();
+    loop.step_bands_at(1.2e-6, -30e6);
+    loop.run_until(1.5e-6);
+    const double f2 = loop.frequency();
+    check(std::fabs(ph - want) < 1e-6 && std::fabs(f1 - f0 - 100e6) < 1e-3 && std::fabs(f2 - f0 - 70e6) < 1e-3 &&
+              loop.band_offset() == 70e6,
+          "band step (E9): +100 MHz at 0.5 us adds 50 cycles over 1 us; -30 MHz more reads +70 MHz",
+          fmt("phase off by %.3g cycles; f - f0 = %.6f then %.6f MHz", ph - want, (f1 - f0) / 1e6, (f2 - f0) / 1e6));
+    bool threw = false;
+    try {
+        loop.step_bands_at(1.0e-6, 1e6);
+    } catch (const ModelError&) {
+        threw = true;
+    }
+    check(threw, "band step (E9): a step in the past is refused");
+}
+
+// ---------------------------------------------------------------------------
+// (E10) the divider chain's wake: the oscillator at 16 GHz whatever vctl (a flat table), the
+// helper woken 8 times (fll_en low for 8 clk125 edges, then high for 8); the first comparison after
+// each wake gives the ref-to-fb separation. Without fb_restart_random every wake gives the same
+// separation; with it, the separations differ by whole multiples of 2 oscillator cycles (125 ps)
+// and take several values. With fb_start_delay = 4 ns no comparison completes within 4 ns plus
+// the pfd's delay of a wake.
+void test_helper_wake() {
+    auto run = [](const std::string& extra, std::vector<double>& seps, std::vector<double>& lag) {
+        const Params p = parse(base_text([&](const std::string& n, const std::string& l) {
+            if (n == "vco_band_7") return std::string("table vco_band_7\n 0 16.0e9\n 1.2 16.0e9\nend\n");
+            if (n == "fllcp_i_up") return std::string("fllcp_i_up = 0");  // vctl stays: the pumps off
+            if (n == "fllcp_i_dn") return std::string("fllcp_i_dn = 0");
+            if (n == "retime_clk_to_q" && !extra.empty()) return l + "\n" + extra;
+            return l;
+        }));
+        InitialState s0;
+        s0.filter = FilterState{0.6, 0.6};
+        s0.phase = 0.3;
+        s0.controls = Controls{7, false, false, false};
+        Loop loop(p, s0);
+        double t_wake = -1;
+        size_t seen = 0;
+        loop.on_clk125 = [&](Loop& l, const ClockEdge& e) {
+            if (e.k >= 8 && e.k % 16 == 8) {
+                l.controls().fll_en = true;
+                t_wake = e.t;
+            }
+            if (e.k >= 16 && e.k % 16 == 0) l.controls().fll_en = false;
+            if (l.comparisons.size() > seen) {
+                if (t_wake >= 0) {
+                    seps.push_back(l.comparisons[seen].sep);
+                    lag.push_back(l.comparisons[seen].t - t_wake);
+                    t_wake = -1;
+                }
+                seen = l.comparisons.size();
+            }
+        };
+        loop.run_until(8 * 16 * 8e-9 + 20e-9);
+    };
+    std::vector<double> a, la, b, lb, c, lc;
+    run("", a, la);
+    run("fb_restart_random = 1\nfb_restart_seed = 7", b, lb);
+    run("fb_start_delay = 4e-9", c, lc);
+    bool same = a.size() == 8;
+    for (double x : a) same = same && std::fabs(x - a.front()) < 1e-15;
+    check(same, "helper wake (E10): off, every wake gives the same ref-to-fb separation",
+          fmt("%.0f wakes, first separation %.1f ps", a.size(), a.empty() ? 0 : a.front() * 1e12));
+    int distinct = 0;
+    bool even = b.size() == 8;
+    for (size_t i = 0; i < b.size(); ++i) {
+        bool fresh = true;
+        for (size_t j = 0; j < i; ++j)
+            if (std::fabs(b[i] - b[j]) < 1e-15) fresh = false;
+        distinct += fresh;
+        const double q = (b[i] - a.front()) / 125e-12;
+        // mod the divided period (8 ns = 64 steps of 125 ps): whole steps only
+        even = even && std::fabs(q - std::round(q)) < 1e-3;
+    }
+    check(even && distinct >= 3, "helper wake (E10): fb_restart_random moves fb by whole 125 ps steps, several values",
+          fmt("%.0f distinct separations of %.0f", distinct, b.size()));
+    double least = 1;
+    for (double x : lc) least = std::min(least, x);
+    double least0 = 1;
+    for (double x : la) least0 = std::min(least0, x);
+    check(lc.size() == 8 && least >= 4e-9 + 563e-12 && least0 < least,
+          "helper wake (E10): fb_start_delay 4 ns: no comparison within 4 ns + pfd_delay of a wake",
+          fmt("first comparison %.3f ns after a wake at the earliest (%.3f ns without the delay)", least * 1e9, least0 * 1e9));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -633,6 +808,9 @@ int main(int argc, char** argv) {
         test_retime_latency();
         test_helper_pull_in();
         test_ramp_decisions();
+        test_pump_compliance();
+        test_band_step();
+        test_helper_wake();
     } catch (const std::exception& e) {
         check(false, "unexpected exception", e.what());
     }

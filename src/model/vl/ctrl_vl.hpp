@@ -1,6 +1,6 @@
 // The control logic (rtl/sspll_ctrl.sv) Verilated, behind the model's Logic interface
-// (closed.hpp). Built apart from src/model/*.cpp because it needs Verilator's generated code
-// (build/hV/vl) and its runtime; the build lines are in tests/model/build-closed.sh.
+// (closed.hpp). Built apart from src/model/*.cpp because it needs Verilator's generated code and
+// its runtime; scripts/build-vl.sh builds both with this file into build/vl/libctrl.a.
 #pragma once
 
 #include "../closed.hpp"

@@ -1,13 +1,417 @@
-// sspll-model step: not built yet; it fails so that no bench reads a figure from it.
+// sspll-model step PARAMS --band B (--vctl V|lock | --vctl-from-lock DV) (--tran FILE | --err0-ps E) [options]
+// The loop model's response to a phase step from a preset, for the comparison with the closed
+// loop on transistors (benches/loop.sh, row agreement).
+//
+// The core (src/model/loop.hpp) runs with the sub-sampling pump alone (ss_en = 1, fll_en = 0,
+// hold = 0) on band B from the filter at rest at V (vctl = v_m = V, as the loop bench's .ic; with
+// --vctl lock, V is where band B's table gives 32 f_ref, the model's own lock voltage; with
+// --vctl-from-lock DV, that lock voltage plus DV), with
+// the first reference edge at t_ref0 = 0.1 ns, for N reference edges. Its initial phase is set
+// from the starting error E: the oscillator's first rising crossing after the first edge comes at
+// d_lock + E, d_lock being the model's own settled lock timing (below); since d_lock comes from
+// the run itself, the phase is set from sspd_lock_timing first and corrected over up to 10 runs
+// until the model's first error is E within 1 fs (it fails if it misses by more than 0.01 ps).
+//
+// The error at each edge, the same definition for the model and for the transistors
+// (sspll-measure loop --edges, src/measure/loop.cpp): d[k] = edge k to the next rising crossing,
+// d_lock = the circular mean of d over the final W edges (W = the transistors' window, 20), and
+// e[k] = d[k] - d_lock wrapped into one carrier period 1 / (32 f_ref). Each side's error is
+// counted from its own settled lock timing, so a fixed difference of lock timing between the
+// model and the transistors does not count as disagreement.
+//
+// With --tran FILE (the transistors' per-edge file of sspll-measure loop --edges: lines
+// `k t_edge d e`, # comments), E is the transistors' e[0] unless --err0-ps is given, N is the
+// file's edge count unless --edges is given, and it prints
+//   step_err_pct = max over the file's edges k of |e_model[k] - e_tran[k]| / |e_tran[0]| x 100
+// Context lines (#): the model's settled lock timing and sspd_lock_timing, its settling (the time
+// from the first edge to the last edge with |e| over --tol-ps, 1 ps by default), its largest |e|
+// over the window, its frequency at V against 32 f_ref, the vctl at which band B gives 32 f_ref,
+// the same figures of the transistors from the file, and the edge of the largest difference.
+// --out FILE writes per edge: k t_edge d e vctl (the model's, vctl 1 ps before the edge) and, with
+// --tran, e_tran and the difference.
+// The sampler's start-up: the transistor bench starts every block from its DC operating point, and
+// the sampler's first pulses deliver only part of the settled current (benches/sspdchar/startup.sh).
+// --sspd-startup W0,W1,... (fractions) or --sspd-startup-file FILE (that script's `k dt i_mean`
+// rows, divided here by the settled table at the same timing) make the model's pulse at edge k
+// deliver W_k of its current, by an external current of -(1 - W_k) times the pulse over the pulse
+// (Loop::set_external_current; the core has no such parameter). Edges past the list are settled.
+// Diagnostics (never used by the bench; each prints a # line saying so): --x-current X scales the
+// table sspd_current by X, --x-td-ps D adds D ps to sspd_td, --x-c2-ff C adds C fF to lpf_c2.
+// Exit status 0 only when the figures were made; a missing or garbled file or option fails.
 #include "model.hpp"
 
+#include "../../model/error.hpp"
+#include "../../model/loop.hpp"
+#include "../../model/params.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
 
 namespace sspll::tools {
 
-int cmd_step(int, char**) {
-    std::fprintf(stderr, "error: sspll-model step is not built yet\n");
-    return 1;
+using namespace sspll::model;
+
+namespace {
+
+constexpr double kPi = 3.14159265358979323846;
+
+double number(const std::string& opt, const char* s) {
+    char* end = nullptr;
+    errno = 0;
+    const double v = std::strtod(s, &end);
+    if (errno != 0 || end == s || *end != '\0' || !std::isfinite(v))
+        throw ModelError(opt + " needs a number, not '" + std::string(s) + "'");
+    return v;
+}
+
+long whole(const std::string& opt, const char* s, long lo, long hi) {
+    char* end = nullptr;
+    errno = 0;
+    const long v = std::strtol(s, &end, 10);
+    if (errno != 0 || end == s || *end != '\0' || v < lo || v > hi)
+        throw ModelError(opt + " needs a whole number in " + std::to_string(lo) + ".." + std::to_string(hi) +
+                         ", not '" + std::string(s) + "'");
+    return v;
+}
+
+struct Edges {
+    std::vector<double> t, d, e;
+};
+
+// The transistors' per-edge file: `k t_edge d e` rows, k = 0, 1, ... in order; # comments.
+Edges read_edges(const std::string& path) {
+    std::ifstream f(path);
+    if (!f) throw ModelError("cannot read " + path);
+    Edges r;
+    std::string line;
+    int ln = 0;
+    while (std::getline(f, line)) {
+        ++ln;
+        const auto a = line.find_first_not_of(" \t\r");
+        if (a == std::string::npos || line[a] == '#') continue;
+        std::istringstream is(line);
+        std::string tok[4], extra;
+        if (!(is >> tok[0] >> tok[1] >> tok[2] >> tok[3]) || (is >> extra))
+            throw ModelError(path + ":" + std::to_string(ln) + ": a row is `k t_edge d e`");
+        const long k = whole(path + ":" + std::to_string(ln) + ": k", tok[0].c_str(), 0, 1000000);
+        if (k != static_cast<long>(r.t.size()))
+            throw ModelError(path + ":" + std::to_string(ln) + ": edge " + std::to_string(k) + " out of order");
+        r.t.push_back(number(path + ":" + std::to_string(ln) + ": t_edge", tok[1].c_str()));
+        r.d.push_back(number(path + ":" + std::to_string(ln) + ": d", tok[2].c_str()));
+        r.e.push_back(number(path + ":" + std::to_string(ln) + ": e", tok[3].c_str()));
+    }
+    if (r.t.size() < 2) throw ModelError(path + ": fewer than two edges");
+    return r;
+}
+
+double wrap(double x, double tc) { return x - tc * std::floor(x / tc + 0.5); }
+
+// d_lock over the final w edges (circular mean) and e = d - d_lock wrapped, as the measurement.
+double lock_of(const std::vector<double>& d, int w, double tc) {
+    double cs = 0, sn = 0;
+    for (std::size_t k = d.size() - static_cast<std::size_t>(w); k < d.size(); ++k) {
+        cs += std::cos(2 * kPi * d[k] / tc);
+        sn += std::sin(2 * kPi * d[k] / tc);
+    }
+    double dl = std::atan2(sn, cs) / (2 * kPi) * tc;
+    return dl - tc * std::floor(dl / tc);
+}
+
+struct Figures {
+    double settle = 0;   // first edge to the last edge with |e| > tol
+    double dev = 0;      // largest |e| over the final w edges
+    double peak_opp = 0; // largest error of the sign opposite to e[0] (overshoot)
+};
+
+Figures figures_of(const std::vector<double>& t, const std::vector<double>& e, int w, double tol) {
+    Figures f;
+    double last_bad = t.front();
+    const double s0 = e.front() >= 0 ? 1.0 : -1.0;
+    for (std::size_t k = 0; k < e.size(); ++k) {
+        if (std::fabs(e[k]) > tol) last_bad = t[k];
+        if (k + static_cast<std::size_t>(w) >= e.size()) f.dev = std::max(f.dev, std::fabs(e[k]));
+        f.peak_opp = std::max(f.peak_opp, -s0 * e[k]);
+    }
+    f.settle = last_bad - t.front();
+    return f;
+}
+
+// The sampler's start-up (benches/sspdchar/startup.sh): rows `k dt i_mean`, k = 0, 1, ...; each
+// cycle's fraction of the settled current, i_mean / sspd_current(dt - sspd_lock_timing, wrapped).
+std::vector<double> startup_fractions(const std::string& path, const Params& p) {
+    std::ifstream f(path);
+    if (!f) throw ModelError("cannot read " + path);
+    const double tc = 1.0 / p.f_lock();
+    double peak = 0;
+    for (double y : p.sspd_current.y) peak = std::max(peak, std::fabs(y));
+    std::vector<double> w;
+    std::string line;
+    int ln = 0;
+    while (std::getline(f, line)) {
+        ++ln;
+        const auto a = line.find_first_not_of(" \t\r");
+        if (a == std::string::npos || line[a] == '#') continue;
+        std::istringstream is(line);
+        std::string tok[3], extra;
+        const std::string where = path + ":" + std::to_string(ln);
+        if (!(is >> tok[0] >> tok[1] >> tok[2]) || (is >> extra)) throw ModelError(where + ": a row is `k dt i_mean`");
+        if (whole(where + ": k", tok[0].c_str(), 0, 1000) != static_cast<long>(w.size()))
+            throw ModelError(where + ": cycle out of order");
+        const double dt = number(where + ": dt", tok[1].c_str());
+        const double im = number(where + ": i_mean", tok[2].c_str());
+        const double settled = p.sspd_current.eval(wrap(dt - p.sspd_lock_timing, tc));
+        if (!(std::fabs(settled) > 0.2 * peak))
+            throw ModelError(where + ": the settled current at this timing is under a fifth of the peak: no fraction");
+        const double x = im / settled;
+        if (!(x > -0.5 && x < 1.5)) throw ModelError(where + ": a start-up fraction of " + std::to_string(x));
+        w.push_back(x);
+    }
+    if (w.empty()) throw ModelError(path + ": no start-up cycles");
+    return w;
+}
+
+struct ModelRun {
+    std::vector<double> t, d, e, vctl;
+    double d_lock = 0;
+};
+
+ModelRun run_model(const Params& p, int band, double vctl0, double phase0, double t_ref0, int n, int w,
+                   const std::vector<double>& startup) {
+    InitialState s0;
+    s0.filter = FilterState{vctl0, vctl0};
+    s0.phase = phase0;
+    s0.t_ref0 = t_ref0;
+    s0.controls = Controls{band, true, false, false};
+    Loop loop(p, s0);
+    ModelRun r;
+    for (int k = 0; k < n; ++k) {
+        const double tk = t_ref0 + k * p.t_ref();
+        loop.run_until(tk - 1e-12);
+        r.vctl.push_back(loop.filter().v);
+        if (k < static_cast<int>(startup.size())) {
+            // the sampler's start-up: only startup[k] of the pulse's current flows at edge k
+            const double ts = tk + p.sspd_t_sample + p.sspd_td;
+            loop.run_until(ts - 1e-16);
+            if (loop.samples.size() != static_cast<std::size_t>(k + 1))
+                throw ModelError("the model had not sampled edge " + std::to_string(k) + " before its pulse");
+            const double ip = loop.samples.back().i_mean * p.t_ref() / p.sspd_tp;
+            loop.set_external_current(-(1.0 - startup[static_cast<std::size_t>(k)]) * ip);
+            loop.run_until(ts + p.sspd_tp);
+            loop.set_external_current(0.0);
+        }
+    }
+    loop.run_until(t_ref0 + n * p.t_ref() - 1e-12);
+    if (loop.samples.size() < static_cast<std::size_t>(n))
+        throw ModelError("the model sampled " + std::to_string(loop.samples.size()) + " of " + std::to_string(n) +
+                         " reference edges");
+    const double tc = 1.0 / p.f_lock();
+    for (int k = 0; k < n; ++k) {
+        const SampleRecord& s = loop.samples[static_cast<std::size_t>(k)];
+        if (s.n != k) throw ModelError("the model's samples are out of order");
+        r.t.push_back(s.t_ref);
+        r.d.push_back(s.dt);
+    }
+    r.d_lock = lock_of(r.d, w, tc);
+    for (double d : r.d) r.e.push_back(wrap(d - r.d_lock, tc));
+    return r;
+}
+
+}  // namespace
+
+int cmd_step(int argc, char** argv) {
+    if (argc < 1) {
+        std::fprintf(stderr,
+                     "usage: sspll-model step PARAMS --band B (--vctl V|lock | --vctl-from-lock DV) (--tran FILE | --err0-ps E) [--edges N] "
+                     "[--window W] [--tol-ps T] [--out FILE]\n");
+        return 2;
+    }
+    const std::string params_path = argv[0];
+    int band = -1, n = -1, w = 20;
+    double vctl0 = NAN, err0 = NAN, tol = 1e-12;
+    bool vctl_lock = false;
+    double vctl_dv = 0.0;
+    double x_current = 1.0, x_td = 0.0, x_c2 = 0.0;  // diagnostics (--x-...), 1 / 0 / 0 in the bench
+    std::vector<double> startup;                      // --sspd-startup: the sampler's first cycles
+    std::string startup_file;
+    std::string tran_path, out_path;
+    for (int i = 1; i < argc; ++i) {
+        const std::string a = argv[i];
+        if (i + 1 >= argc) throw ModelError("step: option " + a + " needs a value");
+        const char* v = argv[++i];
+        if (a == "--band") band = static_cast<int>(whole(a, v, 0, 15));
+        else if (a == "--vctl") {
+            if (std::string(v) == "lock") vctl_lock = true;
+            else vctl0 = number(a, v);
+        } else if (a == "--vctl-from-lock") {
+            vctl_lock = true;
+            vctl_dv = number(a, v);
+        }
+        else if (a == "--err0-ps") err0 = number(a, v) * 1e-12;
+        else if (a == "--tran") tran_path = v;
+        else if (a == "--edges") n = static_cast<int>(whole(a, v, 2, 100000));
+        else if (a == "--window") w = static_cast<int>(whole(a, v, 1, 100000));
+        else if (a == "--tol-ps") {
+            tol = number(a, v) * 1e-12;
+            if (!(tol > 0)) throw ModelError("--tol-ps must be positive");
+        } else if (a == "--out") out_path = v;
+        else if (a == "--sspd-startup") {
+            std::stringstream ss(v);
+            std::string tok;
+            while (std::getline(ss, tok, ',')) {
+                const double x = number(a, tok.c_str());
+                if (!(x >= 0 && x <= 1.5)) throw ModelError("--sspd-startup takes fractions in 0..1.5, not " + tok);
+                startup.push_back(x);
+            }
+            if (startup.empty()) throw ModelError("--sspd-startup needs at least one fraction");
+        } else if (a == "--sspd-startup-file") {
+            startup_file = v;
+        } else if (a == "--x-current") x_current = number(a, v);
+        else if (a == "--x-td-ps") x_td = number(a, v) * 1e-12;
+        else if (a == "--x-c2-ff") x_c2 = number(a, v) * 1e-15;
+        else throw ModelError("step: unknown option " + a);
+    }
+    if (band < 0) throw ModelError("step: --band is required");
+    if (std::isnan(vctl0) && !vctl_lock) throw ModelError("step: --vctl is required");
+    Params p = read_params(params_path);
+    const bool diag = x_current != 1.0 || x_td != 0.0 || x_c2 != 0.0;
+    for (double& y : p.sspd_current.y) y *= x_current;
+    p.sspd_td += x_td;
+    p.lpf_c2 += x_c2;
+    if (diag)
+        std::printf("# diagnostic run, not the bench's: sspd_current x %.4g, sspd_td %+.1f ps, lpf_c2 %+.1f fF\n",
+                    x_current, x_td * 1e12, x_c2 * 1e15);
+    if (!startup_file.empty()) {
+        if (!startup.empty()) throw ModelError("step: --sspd-startup and --sspd-startup-file exclude each other");
+        startup = startup_fractions(startup_file, p);
+    }
+    const Table& tb = p.band(band);
+    if (vctl_lock) vctl0 = tb.invert(p.f_lock(), "vco_band_" + std::to_string(band)) + vctl_dv;
+    const double tc = 1.0 / p.f_lock();
+
+    Edges tr;
+    const bool have_tran = !tran_path.empty();
+    if (have_tran) {
+        tr = read_edges(tran_path);
+        if (!(std::fabs(tr.e.front()) > 1e-15)) throw ModelError(tran_path + ": the transistors' first error is zero");
+        if (std::isnan(err0)) err0 = tr.e.front();
+        if (n < 0) n = static_cast<int>(tr.t.size());
+        if (n < static_cast<int>(tr.t.size()))
+            throw ModelError("step: --edges " + std::to_string(n) + " is shorter than the transistors' " +
+                             std::to_string(tr.t.size()) + " edges");
+    }
+    if (std::isnan(err0)) throw ModelError("step: --tran or --err0-ps is required");
+    if (!(std::fabs(err0) < 0.5 * tc)) throw ModelError("step: the starting error must lie within half a carrier period");
+    if (n < 0) n = 50;
+    if (w > n) throw ModelError("step: --window is longer than the run");
+    if (!(std::fabs(err0) > 0)) throw ModelError("step: a starting error of zero has no step to compare");
+
+    // The first crossing at d_lock + err0 after the first edge, with the filter at rest (vctl
+    // constant until the first pulse): phase(t) = phase0 + f0 t reaches an integer there.
+    const double t_ref0 = 0.1e-9;
+    const double f0 = tb.eval(vctl0);
+    double d_target_lock = p.sspd_lock_timing;
+    ModelRun m;
+    int iters = 0;
+    for (;;) {
+        double d0 = d_target_lock + err0;
+        d0 -= tc * std::floor(d0 / tc);
+        if (d0 < 0.01e-12) d0 += tc;  // never exactly on the edge
+        double ph = -f0 * (t_ref0 + d0);
+        ph -= std::floor(ph);
+        m = run_model(p, band, vctl0, ph, t_ref0, n, w, startup);
+        ++iters;
+        const double miss = wrap(m.e.front() - err0, tc);
+        if (std::fabs(miss) < 1e-15 || iters >= 10) {
+            if (std::fabs(miss) > 0.01e-12)
+                throw ModelError("step: the model's first error misses the starting error by " +
+                                 std::to_string(miss * 1e12) + " ps");
+            break;
+        }
+        d_target_lock = m.d_lock;
+    }
+
+    const Figures fm = figures_of(m.t, m.e, w, tol);
+    double v_lock = NAN;
+    try {
+        v_lock = tb.invert(p.f_lock(), "vco_band_" + std::to_string(band));
+    } catch (const ModelError&) {
+    }
+    std::printf("# model: band %d, vctl %.4f V, %d reference edges, ss_en 1, fll_en 0, hold 0; first error %.3f ps "
+                "(%d runs to set it)\n",
+                band, vctl0, n, m.e.front() * 1e12, iters);
+    if (!startup.empty()) {
+        std::printf("# model: the sampler's start-up from its operating point: fractions of the settled current at edges 0..%zu:",
+                    startup.size() - 1);
+        for (double x : startup) std::printf(" %.3f", x);
+        std::printf("\n");
+    }
+    std::printf("# model: oscillator at vctl %.4f V: %.6f GHz, %+.0f ppm from 32 f_ref; band %d gives 32 f_ref at "
+                "vctl %.4f V\n",
+                vctl0, f0 / 1e9, (f0 / p.f_lock() - 1) * 1e6, band, v_lock);
+    std::printf("# model: settled lock timing %.3f ps (circular mean over the final %d edges; sspd_lock_timing "
+                "%.3f ps); settling %.3f ns (last edge off by more than %.2f ps); largest |e| over the window "
+                "%.3f ps; overshoot %.3f ps; vctl at the last edge %.4f V\n",
+                m.d_lock * 1e12, w, p.sspd_lock_timing * 1e12, fm.settle * 1e9, tol * 1e12, fm.dev * 1e12,
+                fm.peak_opp * 1e12, m.vctl.back());
+
+    std::vector<double> diff;
+    double worst = 0;
+    std::size_t worst_k = 0;
+    if (have_tran) {
+        const Figures ft = figures_of(tr.t, tr.e, std::min<int>(w, static_cast<int>(tr.e.size())), tol);
+        std::printf("# transistors (%s): %zu edges, first error %.3f ps, settled lock timing %.3f ps, settling "
+                    "%.3f ns, largest |e| over the final %d edges %.3f ps, overshoot %.3f ps\n",
+                    tran_path.c_str(), tr.e.size(), tr.e.front() * 1e12,
+                    lock_of(tr.d, std::min<int>(w, static_cast<int>(tr.d.size())), tc) * 1e12, ft.settle * 1e9, w,
+                    ft.dev * 1e12, ft.peak_opp * 1e12);
+        for (std::size_t k = 0; k < tr.e.size(); ++k) {
+            const double x = m.e[k] - tr.e[k];
+            diff.push_back(x);
+            if (std::fabs(x) > worst) {
+                worst = std::fabs(x);
+                worst_k = k;
+            }
+        }
+        std::printf("# largest difference %.3f ps at edge %zu (model %.3f ps, transistors %.3f ps), against a "
+                    "starting error of %.3f ps\n",
+                    worst * 1e12, worst_k, m.e[worst_k] * 1e12, tr.e[worst_k] * 1e12, tr.e.front() * 1e12);
+    }
+
+    if (!out_path.empty()) {
+        std::ostringstream os;
+        os << "# sspll-model step " << params_path << ": band " << band << ", vctl " << vctl0 << " V, "
+           << n << " edges; d_lock " << m.d_lock << " s (final " << w << " edges)\n";
+        os << "# k t_edge_s d_s e_s vctl_v" << (have_tran ? " e_tran_s diff_s" : "") << "\n";
+        char line[256];
+        for (std::size_t k = 0; k < m.e.size(); ++k) {
+            std::snprintf(line, sizeof line, "%zu %.12e %.9e %.9e %.6f", k, m.t[k], m.d[k], m.e[k], m.vctl[k]);
+            os << line;
+            if (have_tran && k < tr.e.size()) {
+                std::snprintf(line, sizeof line, " %.9e %.9e", tr.e[k], diff[k]);
+                os << line;
+            }
+            os << "\n";
+        }
+        std::ofstream f(out_path);
+        if (!f) throw ModelError("cannot write " + out_path);
+        f << os.str();
+        f.close();
+        if (!f) throw ModelError("cannot write " + out_path);
+    }
+
+    if (have_tran) {
+        const double pct = worst / std::fabs(tr.e.front()) * 100.0;
+        if (!std::isfinite(pct)) throw ModelError("step: step_err_pct is not finite");
+        std::printf("step_err_pct = %.2f\n", pct);
+    }
+    return 0;
 }
 
 }  // namespace sspll::tools

@@ -1,0 +1,426 @@
+#!/usr/bin/env bash
+# The loop model's parameter file at one corner, measured on the project's own circuits:
+#   benches/model-params.sh OUT [--bands all|B1,B2,...]        (default: all 16 bands)
+# Run with the sign-off environment: SIGNOFF_DIR (run folder), SIGNOFF_HEADER (the kit's models
+# for the corner, .temp, vdd and vddh), SIGNOFF_NETLIST (every leaf block of circuits/),
+# SIGNOFF_CORNER (typ, slow or fast). Outside signoff: scripts/params-by-hand CORNER RUNDIR.
+# Every deck and log goes to $SIGNOFF_DIR/model-params/ (with a .spiceinit of one thread and the
+# kit's OSDI models). OUT gets every scalar of src/model/params.hpp, the table sspd_current and
+# one table vco_band_N for each band asked for, each entry after a comment line that says where it
+# comes from. What is run (all at the corner, trap, fixed steps or step limits, no random source):
+#   osc      benches/osc.sp as signoff runs it (the header, the netlist, the deck), restricted to
+#            the bands asked for by a sed on its copy (its "foreach cd" line); its oscpt lines, one
+#            a point, become the tables vco_band_N (vctl in V -> frequency in Hz, sorted by vctl).
+#            All 16 bands: 35 to 38 points, about 14 minutes of one core (the osc bench's own cost).
+#   sspd     benches/sspd-char.sh, with the same environment and SIGNOFF_DIR set to a subfolder:
+#            sspd_lock_timing, sspd_t_sample, sspd_td, sspd_tp and the table sspd_current, copied
+#            as it prints them. The script fails if sspd-char.sh is not there or fails.
+#   lpf      benches/params/lpf.sp: circuits/lpf.spice alone, .ac of its admittance at vctl 0.6 V at
+#            1 kHz and 100 MHz; lpf_r1, lpf_c1, lpf_c2 solved from the two points. lpf_c2 is the
+#            block's own capacitor: the other loads on vctl (its wire, the varactors' and pumps'
+#            junctions) are not in it.
+#   fllcp    benches/params/fllcp.sp: the DC measurement of benches/fllcp/fllcp_dc.sp with the bias
+#            block's ib_fll: fllcp_i_up, fllcp_i_dn at vctl 0.6 V (the model's currents do not
+#            depend on vctl; fllcp.spice gives them at 0.25 and 0.95 V), hold_v_mid, hold_r.
+#   helper   benches/params/helper.sp: the detector path of benches/model-decisions.sp at 500 MHz
+#            (ref through 50 ohm -> pulser -> refo -> pfd and refdiv4; fb from a source through
+#            tspc2's output stage; fllcp into 0.6 V; retime; the logic's loads), fll_en rising at
+#            the start, 2 comparisons with fb's source edges at the reference source's (the
+#            separation at the pfd's outputs is printed), trap at 20 ps at most:
+#            pfd_first_edge, pfd_delay, pfd_reset_delay, pfd_min_pulse (the measurements of
+#            benches/pfd/pfd_timing.sp), refdiv_delay and refdiv_phase (the delay of
+#            benches/tspc2/tspc_refdiv4.sp).
+#   deadzone benches/params/deadzone.sp: fllcp (ib from the bias block, vctl held at 0.6 V behind an
+#            ammeter) with up and dn from sources through kit buffers on their macro loads, one
+#            comparison a 3 ns slot, |up - dn| 100 to 500 ps in 20 ps steps each way, both
+#            falling the helper deck's pfd_min_pulse after the later rise:
+#            fllcp_dead_zone, the 1 fC criterion of benches/pfd/pfd_sweep.sp (with the pfd
+#            stood in by the sources: notes/params-helper-deck-cost.md).
+#   retime   benches/params/retime.sp: retime alone, up/dn through kit buffers and clk125 through
+#            refdiv4's output inverters: retime_resolution and retime_capture_delay (the
+#            capture-state criterion of benches/retime/retime_res.sp, |up - dn| 20 to 220 ps in
+#            10 ps steps each way), retime_setup (sync 1 against clk125, stepped by 20 ps) and
+#            retime_clk_to_q (clk125 to dec_up / dec_dn into the logic's loads).
+#   chain    benches/params/chain.sp: the divider chain of benches/model.sp (div2, hdiv4,
+#            cml2cmos, tspc4 into the pfd's fb pin) from a 16 GHz source at 1.25 ps for 6.1 ns:
+#            div_delay, the tank's rising crossing to fb's rise, traced one stage at a time, and
+#            a check that fb's period is 32 source periods.
+# Taken from circuit headers or the corner, not measured: f_ref = 500e6 (the specification's
+# reference), pump_v_high = the corner's vdd (SIGNOFF_VDD, else the header's .param vdd),
+# div_ratio = 32 (div2 x hdiv4 x tspc4: div2.spice, hdiv4.spice, tspc4.spice; the chain deck
+# checks that fb's period is 32 source periods), pfd_div = 4 (pfd.spice: two tspc2 on each
+# input; the helper deck checks that each comparison comes 4 edges after the one before).
+# Left out, so that the model's defaults hold (they are optional in params.hpp): pump_v_knee (not
+# measured), fb_restart_random and fb_restart_seed (model options), fb_start_delay (hdiv4's
+# start-up after fll_en rises: not run, as hdiv4.spice says; the chain deck starts with en high).
+# Definitions where the model's and the circuit's differ (the comments of OUT give the figures):
+#   - the model's reference edge is the ref pin of the pulser (after its 50 ohm), as in
+#     sspd-char.sh; pfd_delay is from the pfd's own input pins (refo, fb) as params.hpp defines
+#     it, so the pulser's ref -> refo delay (printed as a comment) is not in the model's ref side;
+#     refdiv_delay is from the ref pin.
+#   - refdiv_phase and pfd_first_edge come from the states that refdiv4 and the pfd's dividers
+#     take at the operating point and at fll_en's rise in this deck; refdiv4 has no reset, so
+#     refdiv_phase is this run's, not a property of the circuit.
+#   - retime_setup is the larger of the setups of a capture rising and falling, floored at 0
+#     (params.hpp asks for one non-negative value); the raw figures are printed as comments.
+#   - fllcp_dead_zone is where the charge of a comparison crosses 1 fC; past it the charge grows
+#     about as the pump current times (|up - dn| less a smaller intercept), since the switch's
+#     drain node dumps a few fC at once (fllcp.spice): the line through the larger points is
+#     printed as a comment, and the model's hard switch gives less charge than it for wide
+#     pulses.
+#   - pfd_min_pulse is the later output's width near zero offset (the model's outputs both fall
+#     min_pulse after the later rise).
+# Cost, measured (scripts/params-by-hand, all 16 bands, two corners at a time on a machine of 8
+# cores loaded with 5 to 6 ngspice runs in all; wall times, each ngspice one core):
+#                              typ (final2-typ)   slow (final-slow)   fast (final-fast)
+#   block decks                181 s              203 s               237 s
+#     of which chain           85 s               110 s               149 s
+#     retime / helper          42 / 29 s          40 / 28 s           37 / 27 s
+#   sspd-char.sh               200 s              (stand-in)          (stand-in)
+#   osc (points)               1637 s (36)        1565 s (35)         1807 s (38)
+#   in all                     33.6 min           29.5 min            34.1 min
+# (run folders under build/h1-params; slow and fast ran with a stand-in for sspd-char.sh that
+# runs no simulation, since it did not run to its end then.) The osc deck, the signoff bench's
+# own, sets the cost: about 45 s a point here against 24 s a point in its header's runs, so the
+# whole script exceeds the 20 minutes aimed at on this load. One band takes 2 to 5 points (178 s
+# for band 8 at typ, build/h1-params/run5-typ).
+# It exits non-zero on any ngspice failure, a missing or unparsed result, or a file that
+# read_params would reject: with all bands, build/bin/sspll-model openloop OUT must run (it
+# parses OUT); with some bands, it may fail only for want of a band that reaches 32 f_ref.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+usage() { echo "usage: benches/model-params.sh OUT [--bands all|B1,B2,...]" >&2; exit 2; }
+[ $# -ge 1 ] || usage
+out=$1; shift
+bands=all
+while [ $# -gt 0 ]; do
+  case $1 in
+    --bands) [ $# -ge 2 ] || usage; bands=$2; shift 2 ;;
+    --bands=*) bands=${1#--bands=}; shift ;;
+    *) usage ;;
+  esac
+done
+sdir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+[ -r "$header" ] || { echo "error: $header is not readable" >&2; exit 1; }
+[ -r "$netlist" ] || { echo "error: $netlist is not readable" >&2; exit 1; }
+model=$root/build/bin/sspll-model
+[ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
+header=$(readlink -f "$header"); netlist=$(readlink -f "$netlist")
+P=$root/benches/params
+
+# Bands: all, or a list of distinct codes 0..15.
+if [ "$bands" = all ]; then
+  codes="0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
+else
+  codes=$(printf '%s\n' "$bands" | tr ',' ' ')
+  for b in $codes; do
+    [[ $b =~ ^[0-9]+$ ]] && [ "$b" -le 15 ] || { echo "error: band '$b' is not 0..15" >&2; exit 2; }
+  done
+  [ "$(printf '%s\n' $codes | sort -n | uniq -d)" = "" ] || { echo "error: a band is repeated in '$bands'" >&2; exit 2; }
+  codes=$(printf '%s\n' $codes | sed 's/^0*\([0-9]\)/\1/' | sort -n | tr '\n' ' ' | sed 's/ $//')
+fi
+
+dir=$sdir/model-params
+mkdir -p "$dir"; dir=$(readlink -f "$dir")
+cat > "$dir/.spiceinit" <<EOI
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+EOI
+export SPICE_USERINIT_DIR=$dir PDK=${PDK:-ihp-sg13g2}
+
+# deck NAME TITLE BODY [INCLUDE...] [-- SED...]: writes $dir/NAME.sp = title, the header, the
+# netlist, the includes, the body (its first line dropped when it is a title line) through the
+# sed expressions, .end
+deck() {
+  local name=$1 title=$2 body=$3; shift 3
+  local incs=() seds=()
+  while [ $# -gt 0 ] && [ "$1" != -- ]; do incs+=("$1"); shift; done
+  [ $# -gt 0 ] && shift
+  while [ $# -gt 0 ]; do seds+=(-e "$1"); shift; done
+  {
+    echo "$title"
+    echo ".include $header"
+    echo ".include $netlist"
+    local f; for f in "${incs[@]+"${incs[@]}"}"; do echo ".include $f"; done
+    if [ ${#seds[@]} -gt 0 ]; then sed "${seds[@]}" "$body"; else cat "$body"; fi | grep -v '^\.end\s*$' |
+      awk -v skip="$(head -1 "$body" | grep -q '^\*' && echo 0 || echo 1)" 'NR == 1 && skip == 1 { next } { print }'
+    echo ".end"
+  } > "$dir/$name.sp"
+}
+# run NAME MARK: ngspice on $dir/NAME.sp into $dir/NAME.log; fails on a non-zero exit, an error
+# line, or no line "MARK = 1" in the log. Prints the wall time in s on stdout.
+run() {
+  local name=$1 mark=$2 t0 errs
+  t0=$(date +%s)
+  ( cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1 ) || {
+    echo "error: ngspice failed on $dir/$name.sp, see $dir/$name.log" >&2; tail -20 "$dir/$name.log" >&2; return 1; }
+  errs=$(grep -Ei '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid|singular matrix.*tran|doAnalyses' "$dir/$name.log" || true)
+  if [ -n "$errs" ]; then
+    echo "error: ngspice reported an error in $dir/$name.log" >&2; printf '%s\n' "$errs" | head -5 >&2; return 1
+  fi
+  if [ -n "$mark" ] && ! grep -qE "^$mark = 1\$" "$dir/$name.log"; then
+    echo "error: $dir/$name.log has no line '$mark = 1' (the deck did not finish)" >&2; return 1
+  fi
+  echo $(( $(date +%s) - t0 ))
+}
+# val NAME FILE: the value of the last "NAME = value" line of FILE, which must be a finite number
+val() {
+  local v
+  v=$(grep -E "^$1 = " "$2" | tail -1 | sed -e "s/^$1 = //" -e 's/[[:space:]]*$//')
+  awk -v v="$v" 'BEGIN { if (v !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) exit 1 }' || {
+    echo "error: no number for $1 in $2 (got '$v')" >&2; return 1; }
+  printf '%s\n' "$v"
+}
+
+tmp=$dir/params.txt
+: > "$tmp"
+emit() { printf '%s\n' "$@" >> "$tmp"; }
+# ent COMMENT NAME FILE: the comment, then "NAME = value" with the value of NAME in FILE
+ent() { local v; v=$(val "$2" "$3") || exit 1; emit "$1" "$2 = $v"; }
+stamp=$(date -u +%Y-%m-%dT%H:%M:%SZ)
+emit "# Loop model parameters at corner $corner, made by benches/model-params.sh (bands: $bands)" \
+     "# on $stamp, decks and logs in $dir"
+
+# ---- fixed figures
+emit "# the specification's reference, 500 MHz (not a circuit figure)" "f_ref = 500e6"
+emit "# div2 (2) x hdiv4 (4) x tspc4 (4), their headers; the chain deck below reads fb's period" "div_ratio = 32"
+emit "# pfd.spice: ref and fb each pass two tspc2 inside the block; the helper deck below checks 4 edges a comparison" "pfd_div = 4"
+# the corner's vdd: SIGNOFF_VDD, or the header's .param vdd
+vddc=${SIGNOFF_VDD:-$(awk 'tolower($1) == ".param" { for (i = 2; i <= NF; i++) if ($i ~ /^vdd=/) { sub(/^vdd=/, "", $i); v = $i } } END { print v }' "$header")}
+awk -v v="$vddc" 'BEGIN { exit !(v ~ /^[0-9.]+([eE][-+]?[0-9]+)?$/ && v + 0 > 0) }' || { echo "error: no vdd for the corner (SIGNOFF_VDD or .param vdd in $header)" >&2; exit 1; }
+emit "# both pumps sit on vdd: the corner's supply (SIGNOFF_VDD or the header's .param vdd), not a measurement" "pump_v_high = $vddc" \
+     "# not given here, so the model's defaults hold (src/model/params.hpp): pump_v_knee (the pumps' compliance knee: not" \
+     "# measured by this script), fb_restart_random and fb_restart_seed (options of the model, not circuit figures), and" \
+     "# fb_start_delay (hdiv4's late first edges after fll_en rises: its start-up was not run, hdiv4.spice)"
+
+# ---- lpf
+deck lpf "params-lpf at $corner" "$P/lpf.sp"
+tl=$(run lpf "")
+lpf=$(grep '^lpfpt ' "$dir/lpf.log" | awk '
+  { for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] + 0 }; f[NR] = v["f"]; re[NR] = v["re"]; im[NR] = v["im"] }
+  END {
+    if (NR != 2 || f[1] != 1e3 || f[2] != 1e8) exit 1
+    pi = 3.14159265358979
+    # Y(w) = j w C2 + j w C1 / (1 + j a), a = w R1 C1:  Re Y = w C1 a / (1 + a^2),
+    # Im Y / w = C2 + C1 / (1 + a^2); with Ct = C1 + C2 from 1 kHz: a = w (Ct - Im Y / w) / Re Y
+    ct = im[1] / (2 * pi * f[1]); w = 2 * pi * f[2]
+    a = w * (ct - im[2] / w) / re[2]
+    c1 = re[2] * (1 + a * a) / (w * a); r1 = a / (w * c1); c2 = ct - c1
+    if (!(r1 > 0) || !(c1 > 0) || !(c2 > 0)) exit 1
+    printf "%.6e %.6e %.6e %.6e\n", r1, c1, c2, ct
+  }') || { echo "error: no lpf figures in $dir/lpf.log" >&2; exit 1; }
+read -r r1 c1 c2 ct <<< "$lpf"
+emit "# lpf: circuits/lpf.spice alone, .ac of its admittance at vctl 0.6 V, 1 kHz and 100 MHz (deck $dir/lpf.sp, ${tl} s);" \
+     "# C1 + C2 = $ct F at 1 kHz; R1, C1, C2 solved from both points" \
+     "lpf_r1 = $r1" \
+     "# lpf: as lpf_r1 (C1, the two cap_cmim of the block)" "lpf_c1 = $c1" \
+     "# lpf: as lpf_r1 (C2, the block's cap_cmim on vctl only; the other loads on vctl, about 50 fF by lpf.spice's estimate, are not in it)" "lpf_c2 = $c2"
+
+# ---- fllcp DC
+deck fllcp "params-fllcp at $corner" "$P/fllcp.sp" -- 's/@VCTL@/0.6/g'
+tf=$(run fllcp "")
+iup=$(val fllcp_source_a "$dir/fllcp.log"); idn=$(val fllcp_sink_a "$dir/fllcp.log")
+vmid=$(val fllcp_hold_mid_v "$dir/fllcp.log"); rhold=$(val fllcp_hold_r_ohm "$dir/fllcp.log")
+emit "# fllcp: up static, vctl held at 0.6 V, ib from the bias block's ib_fll (deck $dir/fllcp.sp, ${tf} s)" "fllcp_i_up = $iup" \
+     "# fllcp: dn static, as fllcp_i_up" "fllcp_i_dn = $idn" \
+     "# fllcp: hold = 1, vctl loaded only by the offset source (as fllcp_i_up)" "hold_v_mid = $vmid" \
+     "# fllcp: hold = 1, vctl's shift for -3 to +3 uA into it (as fllcp_i_up)" "hold_r = $rhold"
+
+# ---- helper path at 500 MHz: the pfd's timing and refdiv4
+# fbpwl FILE PERIOD_PS OFFSETS...: vfb's PWL, 40 ps edges, high for half the period, each offset
+# for one group of 4 rising edges, the first edge at 1 ns
+fbpwl() {
+  local f=$1 per=$2; shift 2
+  awk -v offs="$*" -v per="$per" 'BEGIN {
+    n = split(offs, o, " "); printf "vfb fbsrc 0 PWL(0 0"; c = 0
+    for (g = 1; g <= n; g++) for (k = 0; k < 4; k++) {
+      e = (g - 1) * 4 + k; t = 1000 + e * per + o[g]
+      printf " %.1fp 0 %.1fp {vdd} %.1fp {vdd} %.1fp 0", t, t + 40, t + per / 2, t + per / 2 + 40
+      if (++c % 3 == 0) printf "\n+"
+    }
+    printf ")\n" }' > "$f"
+}
+fbpwl "$dir/helper-fb.spice" 2000 0 0
+hstep=20p
+htstop=$(( 1000 + 2 * 8000 + 500 ))
+deck helper "params-helper at $corner: the helper's path at 500 MHz, 2 comparisons" \
+  "$P/helper.sp" "$root/circuits/refdiv4.spice" "$dir/helper-fb.spice" -- \
+  's/@VCTL@/0.6/g' "s/@STEP@/$hstep/g" "s/@TSTOP@/${htstop}p/g"
+th=$(run helper helper_done)
+awk -f "$P/xings.awk" "$dir/helper.txt" > "$dir/helper-xings.txt" || { echo "error: no crossings from $dir/helper.txt" >&2; exit 1; }
+awk -v mode=path -f "$P/helper.awk" "$dir/helper-xings.txt" "$dir/helper.txt" > "$dir/helper-figures.txt" || { echo "error: helper analysis failed" >&2; exit 1; }
+hf=$dir/helper-figures.txt
+hc() { grep "^# $1" "$2" | sed 's/^# /#   /' >> "$tmp"; }
+emit "# helper deck (deck $dir/helper.sp, ${th} s, trap at $hstep at most): ref through 50 ohm -> pulser -> refo -> pfd and refdiv4, fb's source edges at the reference source's, fllcp into 0.6 V, retime and the logic's loads, 2 comparisons"
+hc pfd "$hf"
+ent "# pfd: the refo edge (counted from 1 after fll_en rose) that the first comparison follows; each later one 4 edges on" pfd_first_edge "$hf"
+ent "# pfd: mean of the refo pin -> up rise and fb pin -> dn rise over the comparisons (the pulser's ref -> refo delay is not in it)" pfd_delay "$hf"
+ent "# pfd: later output's rise to RESET_B's fall, comparison 2" pfd_reset_delay "$hf"
+ent "# pfd: width at vdd/2 of the later output (both fall together), comparison 2" pfd_min_pulse "$hf"
+hc refdiv4 "$hf"
+ent "# refdiv4: the phase of reference edges (n from 0 at the deck's first edge) that clk125 follows in this run (refdiv4 has no reset)" refdiv_phase "$hf"
+ent "# refdiv4: ref pin (after 50 ohm) rising to clk125 rising, through the pulser's refo, mean after 4 ns" refdiv_delay "$hf"
+
+# ---- fllcp's dead zone: up/dn from sources through kit buffers, one comparison a 3 ns slot
+# both outputs fall together the pfd's minimum pulse (the helper deck's, at this corner) after
+# the later rise
+dzslot=3000; dzt0=1000; dzminp=$(awk -v p="$(val pfd_min_pulse "$hf")" 'BEGIN { printf "%.0f", p * 1e12 }')
+awk -v sl="$dzslot" -v t0="$dzt0" -v minp="$dzminp" 'BEGIN {
+  # slot 0 at zero separation, then up first and dn first in turn at 100, 120, ... 500 ps
+  s = 0; seps[s++] = 0; for (x = 100; x <= 500; x += 20) { seps[s++] = -x; seps[s++] = x }
+  for (k = 0; k < s; k++) {
+    ts = t0 + k * sl + 200; x = seps[k]
+    if (x < 0) { u = ts; d = ts - x } else { d = ts; u = ts + x }
+    l = (u > d ? u : d) + minp
+    up = up sprintf(" %.1fp 0 %.1fp {vdd} %.1fp {vdd} %.1fp 0", u, u + 40, l, l + 40)
+    dn = dn sprintf(" %.1fp 0 %.1fp {vdd} %.1fp {vdd} %.1fp 0", d, d + 40, l, l + 40)
+    if (k % 3 == 2) { up = up "\n+"; dn = dn "\n+" }
+  }
+  printf "vup upsrc 0 PWL(0 0%s)\nvdn dnsrc 0 PWL(0 0%s)\n", up, dn
+  printf "%d\n", s > "/dev/stderr" }' > "$dir/deadzone-src.spice" 2> "$dir/deadzone-n.txt"
+dzn=$(cat "$dir/deadzone-n.txt")
+dztstop=$(( dzt0 + dzn * dzslot + 200 ))
+deck deadzone "params-deadzone at $corner: fllcp driven on up and dn, $dzn comparisons" "$P/deadzone.sp" "$dir/deadzone-src.spice" -- \
+  's/@VCTL@/0.6/g' 's/@STEP@/20p/g' "s/@TSTOP@/${dztstop}p/g" "s/@SLOT@/$dzslot/g" "s/@MINP@/$dzminp/g"
+tz=$(run deadzone deadzone_done)
+awk -f "$P/xings.awk" "$dir/deadzone.txt" > "$dir/deadzone-xings.txt" || { echo "error: no crossings from $dir/deadzone.txt" >&2; exit 1; }
+awk -v slot="${dzslot}e-12" -v t0="${dzt0}e-12" -v nslot="$dzn" -f "$P/deadzone.awk" "$dir/deadzone-xings.txt" "$dir/deadzone.txt" > "$dir/deadzone-figures.txt" ||
+  { echo "error: dead-zone analysis failed" >&2; exit 1; }
+zf=$dir/deadzone-figures.txt
+emit "# dead-zone deck (deck $dir/deadzone.sp, ${tz} s): fllcp into 0.6 V, up and dn through kit buffers, |up - dn| 100 to 500 ps in 20 ps steps each way, both falling ${dzminp} ps after the later rise"
+hc fllcp "$zf"
+ent "# fllcp: mean of both sides' |up - dn| at which a comparison's charge crosses 1 fC (linear between the bracketing points); the model switches the pump on that long after the first output's rise" fllcp_dead_zone "$zf"
+
+# ---- retime alone: captures (resolution, capture delay), sync 1 setup, output clock-to-q
+rslot=2000; rt0=1000; nset=34
+awk -v sl="$rslot" -v t0="$rt0" -v nset="$nset" 'BEGIN {
+  # capture slots: up first and dn first in turn at 20, 30, ... 220 ps, clk late in the slot
+  s = 0; for (x = 20; x <= 220; x += 10) { seps[s] = x; sg[s++] = 0; seps[s] = x; sg[s++] = 1 }
+  nres = s
+  # sync 1 slots: 300 ps apart, sign alternating; the first with clk at 900 ps (after both
+  # changes: a known state; each clk pulse is high 1 ns and ends before the next rises), then
+  # the clk rise at 100, 120, ... ps after the first edge of the slot
+  for (k = 0; k < nset; k++) { seps[s] = 300; sg[s] = k % 2; ck[s++] = (k == 0) ? 900 : 100 + 20 * (k - 1) }
+  for (k = 0; k < s; k++) {
+    ts = t0 + k * sl + (k < nres ? 200 : 0)
+    if (sg[k] == 0) { u = ts; d = ts + seps[k] } else { d = ts; u = ts + seps[k] }
+    l = ts + seps[k] + 450
+    c = (k < nres) ? t0 + k * sl + 1500 : ts + ck[k]
+    up = up sprintf(" %.1fp 0 %.1fp {vdd} %.1fp {vdd} %.1fp 0", u, u + 40, l, l + 40)
+    dn = dn sprintf(" %.1fp 0 %.1fp {vdd} %.1fp {vdd} %.1fp 0", d, d + 40, l, l + 40)
+    cl = cl sprintf(" %.1fp 0 %.1fp {vdd} %.1fp {vdd} %.1fp 0", c, c + 40, c + 1000, c + 1040)
+    if (k % 3 == 2) { up = up "\n+"; dn = dn "\n+"; cl = cl "\n+" }
+  }
+  printf "vup upsrc 0 PWL(0 0%s)\nvdn dnsrc 0 PWL(0 0%s)\nvck cksrc 0 PWL(0 0%s)\n", up, dn, cl
+  printf "%d\n", nres > "/dev/stderr" }' > "$dir/retime-src.spice" 2> "$dir/retime-n.txt"
+nres=$(cat "$dir/retime-n.txt")
+rtstop=$(( rt0 + (nres + nset) * rslot + 500 ))
+deck retime "params-retime at $corner: captures, sync 1 setup and clock-to-q, $((nres + nset)) slots" "$P/retime.sp" "$dir/retime-src.spice" -- \
+  's/@STEP@/20p/g' "s/@TSTOP@/${rtstop}p/g" "s/@SLOT@/$rslot/g"
+tr=$(run retime retime_done)
+awk -f "$P/xings.awk" "$dir/retime.txt" > "$dir/retime-xings.txt" || { echo "error: no crossings from $dir/retime.txt" >&2; exit 1; }
+awk -v slot="${rslot}e-12" -v t0="${rt0}e-12" -v nres="$nres" -v nslot="$nset" -f "$P/retime.awk" "$dir/retime-xings.txt" > "$dir/retime-figures.txt" ||
+  { echo "error: retime analysis failed" >&2; exit 1; }
+rf=$dir/retime-figures.txt
+emit "# retime deck (deck $dir/retime.sp, ${tr} s): retime alone, up and dn through kit buffers, clk through refdiv4's output inverters;" \
+     "# $nres capture slots (|up - dn| 20 to 220 ps in 10 ps steps each way, sign alternating), $nset sync 1 slots (clk rise stepped by 20 ps), trap at 20 ps at most"
+grep '^# ' "$rf" | sed 's/^# /#   /' >> "$tmp"
+ent "# retime: mean of both sides' midpoints between the largest undecided and the smallest decided |up - dn| (capture state at the slot's end)" retime_resolution "$rf"
+ent "# retime: later output's rise to the capture flop's rise (vdd/2), mean over the decided slots of 200 ps or more" retime_capture_delay "$rf"
+rsraw=$(val retime_setup_raw "$rf")
+ent "# retime: sync 1 setup: for captures rising and falling apart, the midpoint of the largest missed and the smallest read change-to-clk time; the larger of the two (raw $rsraw s, floored at 0)" retime_setup "$rf"
+ent "# retime: clk rise to dec_up / dec_dn change (vdd/2), into 34 fF and a logic flop's input gates, mean" retime_clk_to_q "$rf"
+
+# ---- divider chain: div_delay
+fsrc=16e9; cstep=1.25p; cnset=1; cstop=6.1n
+deck chain "params-chain at $corner: helper divider chain from a 16 GHz source" "$P/chain.sp" "$root/circuits/tspc4.spice" -- \
+  "s/@FSRC@/$fsrc/g" "s/@STEP@/$cstep/g" "s/@TSTOP@/$cstop/g" "s/@NSET@/$cnset/g"
+tc=$(run chain chain_done)
+awk -f "$P/xings.awk" "$dir/chain.txt" > "$dir/chain-xings.txt" || { echo "error: no crossings from $dir/chain.txt" >&2; exit 1; }
+# fb's period must be 32 source periods (div_ratio)
+awk -v tset=2e-9 -v f="$fsrc" '$1 == "x" && $2 == "v(fb)" && $3 == "r" && $4 + 0 > tset { t[++n] = $4 + 0 }
+  END { if (n < 2) exit 1; for (k = 2; k <= n; k++) { p = (t[k] - t[k-1]) * f; if (p < 31.75 || p > 32.25) exit 1 } }' "$dir/chain-xings.txt" ||
+  { echo "error: fb's period in $dir/chain.sp is not 32 source periods (or fewer than 2 fb edges after 2 ns)" >&2; exit 1; }
+awk -v tset=2e-9 -f "$P/chain.awk" "$dir/chain-xings.txt" > "$dir/chain-figures.txt" || { echo "error: chain analysis failed" >&2; exit 1; }
+emit "# chain deck (deck $dir/chain.sp, ${tc} s): div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb pin from a 16 GHz sine through 231 ohm a side, trap at 1.25 ps, fb edges after 2 ns; fb's period checked at 32 source periods"
+grep '^# ' "$dir/chain-figures.txt" | sed 's/^# /#   /' >> "$tmp"
+ent "# chain: fb rise less the tank's rising crossing that its stage-by-stage trace ends on, mean" div_delay "$dir/chain-figures.txt"
+
+# ---- sspd: from benches/sspd-char.sh
+schar=$root/benches/sspd-char.sh
+[ -f "$schar" ] || { echo "error: benches/sspd-char.sh is not there: no sspd_* entries" >&2; exit 1; }
+mkdir -p "$dir/sspd"
+ts0=$(date +%s)
+sout=$(SIGNOFF_DIR=$dir/sspd bash "$schar") || { echo "error: benches/sspd-char.sh failed (run folder $dir/sspd)" >&2; exit 1; }
+tss=$(( $(date +%s) - ts0 ))
+for n in sspd_lock_timing sspd_t_sample sspd_td sspd_tp; do
+  printf '%s\n' "$sout" | grep -qE "^$n = " || { echo "error: benches/sspd-char.sh printed no $n" >&2; exit 1; }
+done
+printf '%s\n' "$sout" | grep -qE '^table sspd_current$' || { echo "error: benches/sspd-char.sh printed no table sspd_current" >&2; exit 1; }
+emit "# sspd: the lines below as benches/sspd-char.sh printed them (run folder $dir/sspd, ${tss} s wall)"
+printf '%s\n' "$sout" | awk '
+  /^table / { intable = 1; print "# sspd: " $2 " as benches/sspd-char.sh printed it"; print; next }
+  intable && /^end$/ { intable = 0; print; next }
+  intable { print; next }
+  /^#/ { print; next }
+  /^[a-z_]+ = / { print "# sspd: " $1 " as benches/sspd-char.sh printed it"; print; next }
+  NF { print "# " $0 }' >> "$tmp"
+
+# ---- osc: the bands
+oscdeck=$root/benches/osc.sp
+nfor=$(grep -cE '^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$' "$oscdeck" || true)
+[ "$nfor" = 1 ] || { echo "error: benches/osc.sp has not exactly one line 'foreach cd 0 1 ... 15'" >&2; exit 1; }
+{
+  head -1 "$oscdeck"
+  echo ".include $header"
+  echo ".include $netlist"
+  tail -n +2 "$oscdeck" | sed -E "s/^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$/foreach cd $codes/"
+} > "$dir/osc.sp"
+grep -qE "^foreach cd $codes\$" "$dir/osc.sp" || { echo "error: the band restriction did not take in $dir/osc.sp" >&2; exit 1; }
+to=$(run osc "")
+emit "# vco bands: benches/osc.sp as signoff runs it (header, netlist, deck), codes $codes (deck $dir/osc.sp, ${to} s);" \
+     "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its log, sorted by vctl"
+grep '^oscpt ' "$dir/osc.log" | awk -v want="$codes" '
+  BEGIN { n = split(want, w, " "); for (k = 1; k <= n; k++) asked[w[k] + 0] = 1 }
+  { for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] }
+    c = v["code"] + 0; x = v["vctl"] + 0; f = v["f"]
+    if (!(c in asked)) { print "error: oscpt of code " c " not asked for" > "/dev/stderr"; bad = 1; exit 1 }
+    if (f !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ || !(f + 0 > 0)) { print "error: code " c " at " x " V: frequency " f > "/dev/stderr"; bad = 1; exit 1 }
+    np[c]++; px[c, np[c]] = x; py[c, np[c]] = f + 0 }
+  END {
+    if (bad) exit 1
+    for (k = 1; k <= n; k++) { c = w[k] + 0
+      if (np[c] < 2) { print "error: code " c " has " (np[c] + 0) " points" > "/dev/stderr"; exit 1 }
+      m = np[c]; for (i = 1; i <= m; i++) { xs[i] = px[c, i]; ys[i] = py[c, i] }
+      for (i = 2; i <= m; i++) { x = xs[i]; y = ys[i]; j = i - 1; while (j >= 1 && xs[j] > x) { xs[j+1] = xs[j]; ys[j+1] = ys[j]; j-- }; xs[j+1] = x; ys[j+1] = y }
+      for (i = 2; i <= m; i++) if (!(xs[i] > xs[i-1])) { print "error: code " c ": vctl " xs[i] " repeated" > "/dev/stderr"; exit 1 }
+      printf "# band %d: %d points, %.6g to %.6g Hz\n", c, m, ys[1], ys[m]
+      printf "table vco_band_%d\n", c
+      for (i = 1; i <= m; i++) printf "  %s %.6e\n", xs[i], ys[i]
+      print "end"
+    }
+  }' >> "$tmp" || { echo "error: bad or missing oscpt lines in $dir/osc.log" >&2; exit 1; }
+
+# ---- the whole file must parse
+if [ "$bands" = all ]; then
+  "$model" openloop "$tmp" > "$dir/openloop.txt" 2>&1 || {
+    echo "error: build/bin/sspll-model openloop rejects $tmp:" >&2; cat "$dir/openloop.txt" >&2; exit 1; }
+else
+  if ! "$model" openloop "$tmp" > "$dir/openloop.txt" 2>&1; then
+    grep -q 'no band of the parameter file reaches' "$dir/openloop.txt" || {
+      echo "error: build/bin/sspll-model openloop rejects $tmp:" >&2; cat "$dir/openloop.txt" >&2; exit 1; }
+  fi
+fi
+sed 's/^/# openloop: /' "$dir/openloop.txt" >> "$tmp"
+mkdir -p "$(dirname "$out")"
+cp "$tmp" "$out"
+echo "# wrote $out (corner $corner, bands $bands)" >&2

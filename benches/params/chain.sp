@@ -1,0 +1,72 @@
+* Body of the helper divider chain deck of benches/model-params.sh (it puts the kit's models, the
+* blocks and circuits/tspc4.spice before it, and fills in the @...@ fields).
+* The circuit of benches/model.sp (the bench `model`'s divider chain, its header says why each
+* part is there): a differential sine of @FSRC@ Hz, 0.6 V peak a side open-circuit, centred on
+* vddh, through 231 ohm a side onto tp/tn (half the tank's parallel resistance), div2 with both
+* cmlbufs into 30 fF, hdiv4 on I (en = fll_en = vdd) and the held-off one on Q, cml2cmos, tspc4
+* and the pfd's fb pin, with the macro's wires; the same kicks and .ic start the dividers.
+* Transient: trap at @STEP@ (50 steps a source cycle), @TSTOP@ in all; the script reads the
+* chain's delay after the first @NSET@ fb periods of time (the dividers settle; benches/model.sp
+* skips 5 for its period check).
+.param fsrc=@FSRC@ amp=0.6
+vvdd  vdd   0 {vdd}
+vvddh vddh  0 {vddh}
+vvhh  vhh   0 {vddh}
+vvdc  vdc   0 {vdd}
+vvdt  vdt   0 {vdd}
+vsp sp 0 sin({vddh} {amp} {fsrc} 0 0 0)
+vsn sn 0 sin({vddh} {amp} {fsrc} 0 0 180)
+rsp sp tp 231
+rsn sn tn 231
+cw_tp tp 0 5.4f
+cw_tn tn 0 5.4f
+vpd   pd    0 0
+xbias vdd vddh 0 pd ib_ss ib_vco ib_div ib_buf ib_fll bias
+xlss  ib_ss ib_ss 0 0 sg13_lv_nmos w=6u l=0.5u ng=2
+xlfl  ib_fll ib_fll 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xlvc  ib_vco ib_vco nvc 0 npn13G2 Nx=1
+xrvc  nvc 0 0 rppd w=1u l=9u
+xdiv  vddh 0 tp tn ip in qp qn ib_div div2
+xbufi vddh 0 ip in ck0 ck180 ib_buf cmlbuf
+xbufq vddh 0 qp qn ck90 ck270 ib_buf cmlbuf
+cl0   ck0   0 30f
+cl180 ck180 0 30f
+cl90  ck90  0 30f
+cl270 ck270 0 30f
+cw_ip ip 0 6.8f
+cw_in in 0 6.8f
+cw_qp qp 0 6.8f
+cw_qn qn 0 6.8f
+vfllen fll_en 0 {vdd}
+xhd4i vhh 0 ip in fll_en h4p h4n hdiv4
+xhd4q vddh 0 qp qn 0 h4qp h4qn hdiv4
+cw_h4p  h4p  0 3.4f
+cw_h4n  h4n  0 3.4f
+cw_h4qp h4qp 0 3.4f
+cw_h4qn h4qn 0 3.4f
+xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
+cw_fbhf fbhf 0 3.4f
+xdiv4 vdt 0 fbhf fll_en fb tspc4
+cw_fb fb 0 3.4f
+vref refs 0 0
+rref refs refo 50
+vpfden pfd_en 0 pwl(0 0 20p 0 70p {vdd})
+xpfd  vdd 0 refo fb pfd_en up dn pfd
+ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
+.ic v(xhd4i.aip)=2.1
+ik2 0 h4p pulse(0 200u 20p 2p 2p 20p 1)
+.option method=trap
+.save v(vdd) v(fb) v(xdiv4.qb1) v(fbhf) v(h4p) v(h4n) v(xhd4i.aip) v(xhd4i.ain) v(ip) v(in) v(tp) v(tn)
+.tran @STEP@ @TSTOP@ 0 @STEP@
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+run
+let d_tank = v(tp) - v(tn)
+let d_div2 = v(ip) - v(in)
+let d_h4s1 = v(xhd4i.aip) - v(xhd4i.ain)
+let d_h4 = v(h4p) - v(h4n)
+wrdata chain.txt v(vdd) v(fb) v(xdiv4.qb1) v(fbhf) d_h4 d_h4s1 d_div2 d_tank
+echo "chain_done = 1"
+.endc

@@ -1,0 +1,71 @@
+* One copy of the sampler under test for benches/sspd-char.sh (the script puts the kit's models,
+* every leaf block and the sources before it, and instantiates this copy once for each timing).
+* A copy: its own bias block (pd = 0; ib_ss feeds the sspd, the other four outputs into nmos
+* diodes like the ib_fll load of the oscillator bench), the real pulser from the shared 500 MHz
+* reference through its own 50 ohm, the sspd with en = ss_en = vdd, vctl held at the corner's
+* lock voltage through an ammeter (i(vam) > 0: current that the sspd pushes INTO vctl), and the
+* tank pins driven by a differential 16 GHz sine (DC vddh, amp peak a side) through 30 ohm a side
+* with the macro's 5.4 fF of tank wire a side (sspll.spice). Parameter ph: the sine's phase (deg).
+* Wires as in the macro: 8.5 fF on each pulser clock, and refo into 15 fF (pfd and refdiv4 inputs
+* with their wire, as in the gain bench benches/sspd/sspd_gain.sp).
+.subckt sspdcopy vdd refs ph=0
+vgnd vss 0 0
+vhh vddh 0 {vddh}
+rref refs ref 50
+ven en 0 {vdd}
+vpd pd 0 0
+xb vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
+xlvc ib_vco ib_vco vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xldv ib_div ib_div vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xlbf ib_buf ib_buf vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xlfl ib_fll ib_fll vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xpul vdd vss ref en trk trkb pls plsb refo pulser
+crefo refo vss 15f
+* wire: trk, trkb, pls, plsb, about 50 um of Metal3 each at 0.17 fF/um (as in the macro)
+cwt trk vss 8.5f
+cwtb trkb vss 8.5f
+cwp pls vss 8.5f
+cwpb plsb vss 8.5f
+vtp tps 0 sin({vddh} {amp} {ftank} 0 0 {ph})
+vtn tns 0 sin({vddh} {amp} {ftank} 0 0 {ph+180})
+rtp tps inp 30
+rtn tns inn 30
+* wire: tank nets, about 60 um of Metal5 a side at 0.09 fF/um (as in the macro)
+cwip inp vss 5.4f
+cwin inn vss 5.4f
+vcs vcx 0 {vcv}
+vam vctl vcx 0
+xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
+.ends sspdcopy
+* The same copy with its tank sine's phase taken from the node phn (radians, a PWL source in the
+* deck): ftank with a phase that the deck holds or ramps, so that the timing can walk from one
+* reference cycle to the next. phs: a phase offset (deg) of the whole sine.
+.subckt sspdwalk vdd refs phn phs=0
+vgnd vss 0 0
+vhh vddh 0 {vddh}
+rref refs ref 50
+ven en 0 {vdd}
+vpd pd 0 0
+xb vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
+xlvc ib_vco ib_vco vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xldv ib_div ib_div vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xlbf ib_buf ib_buf vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xlfl ib_fll ib_fll vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xpul vdd vss ref en trk trkb pls plsb refo pulser
+crefo refo vss 15f
+* wire: trk, trkb, pls, plsb, about 50 um of Metal3 each at 0.17 fF/um (as in the macro)
+cwt trk vss 8.5f
+cwtb trkb vss 8.5f
+cwp pls vss 8.5f
+cwpb plsb vss 8.5f
+btp tps 0 v = {vddh} + {amp} * sin(6.283185307179586 * {ftank} * time + {phs} * 0.017453292519943295 + v(phn))
+btn tns 0 v = {vddh} - {amp} * sin(6.283185307179586 * {ftank} * time + {phs} * 0.017453292519943295 + v(phn))
+rtp tps inp 30
+rtn tns inn 30
+* wire: tank nets, about 60 um of Metal5 a side at 0.09 fF/um (as in the macro)
+cwip inp vss 5.4f
+cwin inn vss 5.4f
+vcs vcx 0 {vcv}
+vam vctl vcx 0
+xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
+.ends sspdwalk

@@ -74,21 +74,31 @@ Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold f
 
 `rtl/sspll_ctrl.sv` (SystemVerilog, the ports of the blocks page; clk125, asynchronous reset with a
 synchronous release): start-up sequencer, binary band search MSB first with vctl held at mid-rail
-(a window of 64 retimed decisions a trial after the retiming flop's two cycles), pull-in by the
-helper's pump until two windows in a row balance, hand-over to the sub-sampling pump and helper
-power-down, lock, a periodic lock check with the helper woken, cal_fail at either end of the bank
-or when pull-in runs out (safe state: pd, hold, helper and pump off), and a register block on the
-8-bit bus; its header gives the states, every count with its default and the register map.
-`make test` runs Verilator's lint (`-Wall`, clean), the Icarus reset test (`reset_unknowns`, with a
-negative control that forces an output to x and must be seen) and a directed Icarus bench around a
-rough oscillator and detector model written into the testbench (`directed_failures`,
-`directed_cal_fail_cases`; a failed check there is listed, not a CI failure). The sign-off bench
-`logic` (`benches/logic.sh`) runs the reset test for row logic_reset. The rows logic_bench and
-logic_cal_fail judge the bench with the loops closed around the C++ loop model, which is not built
-yet. Found by the directed bench and not yet settled: in lock, the woken helper's dividers restart
-at an arbitrary phase, so the lock check can read a locked loop as one-sided (CTRL[2] turns the
-check off); and pull-in ends on balance only if the helper settles within the retiming flop's
-resolution, narrower than the pump's dead zone.
+(the helper restarted before each trial, a window of 48 retimed decisions of which the second 24
+decide), hand-over straight after the search (hold released with the sub-sampling pump and the
+helper together, then a verify window that must read a static phase), lock with a watch of 768
+decisions with the helper still on, helper power-down, a
+periodic lock check with the helper woken (a window of 192 decisions that must not show a walking
+phase: two kinds of up, dn and none), pull-in by the helper alone until its decisions turn after a
+loss of lock, at a forced band or when the verify fails, cal_fail at either end of the bank or when
+pull-in runs out (safe state: pd, hold, helper and pump off), and a register block on the 8-bit
+bus; its header gives the states, every count with its default, the register map and the blind
+spots. `make test` runs Verilator's lint (`-Wall`, clean), the Icarus reset test (`reset_unknowns`,
+with a negative control that forces an output to x and must be seen), a directed Icarus bench
+around a rough oscillator and detector model written into the testbench (`directed_failures`,
+`directed_cal_fail_cases`; a failed check there is listed, not a CI failure) and the logic's bench
+with the loops closed around the C++ loop model (`build/bin/logic_bench`,
+`tests/logic/closed_bench.cpp`: `failures`, `cal_fail_cases`; an optional argument names a
+parameter file). The sign-off bench `logic` (`benches/logic.sh`) runs the reset test for row
+logic_reset and the closed-loop bench for rows logic_bench and logic_cal_fail. On the model's
+built-in test parameters the cold starts lock in 2.96 to 3.11 us; open: a search that ends at a
+band that cannot reach the target by a small margin is read as locked until the watch after lock
+(6.1 us) sees it, or longer when the margin is below 0.13 % (the header's first blind spot;
+notes/logic-unreachable-band-false-lock.md); and with the helper's fb edges starting 4 ns late at
+each wake, as hdiv4's are estimated to, the search ends a band off, a second hand-over puts it
+right and the cold starts lock in 3.77 to 3.96 us, close to the 4 us; with that wake in every
+case (`build/bin/logic_bench --wake`) the bench reports failures = 12
+(notes/logic-search-late-fb-start.md).
 
 ## The loop model (its core so far)
 
@@ -99,16 +109,15 @@ sampler's mean current from its table against the timing error at each reference
 over the pump pulse after its delay, the helper's fb edges, the pfd's states with its reset delay,
 fllcp's currents and dead zone, and retime's latency; and the open-loop gain, continuous and
 sampled, with its unity-gain frequency and phase margin. `tests/model/test_model.cpp` (in
-`make test`, 53 checks) holds known answers: a filter step against its inverse Laplace form, the
+`make test`, 60 checks) holds known answers: a filter step against its inverse Laplace form, the
 lpf header's design equations (|G| = 1 at 40 MHz, 67.4 degrees continuous), a phase step against a
 second-order closed form and against an exact sampled recursion, a frequency ramp through the pfd
-and retime, and garbled parameter files that must fail. A first wrapper closes the model around the
-Verilated sspll_ctrl (`src/model/closed.*`, `src/model/vl/`, built and run by
-`tests/model/build-closed.sh`, not yet in `make test`): on the core's test parameters (a linear
-detector and linear bands, not transistor tables) every cold start ends in cal_fail, since the
-helper's pull-in loop is barely damped on the shared filter (damping about 0.04;
-notes/model-helper-damping.md). Not built yet: a damped pull-in, the parameter files made from
-block runs at each corner, and the bench `model`'s figures (lock_us, bw_mhz, pm_deg, jitter_ps).
+and retime, and garbled parameter files that must fail. The pumps stop at the rails (compliance, loop.hpp P1)
+and every band's table can be stepped at a given time (E9). A wrapper closes the model around the
+Verilated sspll_ctrl (`src/model/closed.*`, `src/model/vl/`, linked from build/vl/libctrl.a):
+the logic's bench above and `sspll-model cold PARAMS [--fref HZ] [--edges N]` (a cold start from
+mid-rail, printing `lock_us`). Not built yet: the parameter files made from block runs at each
+corner, and the rest of the bench `model`'s figures.
 
 ## Results
 

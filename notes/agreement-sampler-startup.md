@@ -1,0 +1,76 @@
+# Agreement: the model answered the phase step about twice as fast as the transistors
+
+**What failed.** The first comparison of the loop model with the closed loop on transistors at typ
+(band 8, vctl 0.736 V, 13.2 ps early at the first edge) gave step_err_pct = 53.6 %, against the
+specification's 20 %. Transistors: a 24-cycle run of the loop bench (scripts/loop-by-hand with
+LOOP_CYCLES=24, run build/h2-agree/loop-typ-c24, schematic), per-edge errors by
+`sspll-measure loop --edges` over a 12-cycle window. Model: `sspll-model step` on a parameter file
+assembled by hand (build/h2-agree/test-typ-static.params: the sampler's entries from a first
+version of benches/sspd-char.sh, one timing a copy from the operating point, 1.2 V peak
+differential at the pins, run build/h2-agree/sspdchar-typ-1; band 8 as a straight line through
+16.0 GHz at 0.7336 V with 657 MHz/V, the loop bench's pump-off presets at its 1.25 ps step; the
+other scalars from tests/cases/model/good.params). The model's error moved 3.9 ps at the first
+edge, the transistors' 0.5 ps; the largest difference, 7.0 ps, came at edge 3.
+
+**Causes, each with the run that showed it.**
+1. The sampler starts from its DC operating point, and so does every block of the loop bench; its
+   coupling, bias and pump nodes reach their periodic state only over several reference cycles.
+   One sampler copy held at the loop's first timing (38.2 ps, 12.1 ps early of lock), from the
+   operating point, delivered -1.6, -16.4, -20.7, -22.4, -23.2, -23.7 uA in its first six cycles,
+   against -23.8 uA settled: 7, 69, 87, 94, 97 and 99 % (build/h2-agree/startup-typ, the deck of
+   benches/sspdchar/startup.sh). The transistor loop's first pump pulse is almost empty, which is
+   the 0.5 ps against 3.9 ps at the first edge. A copy held at one timing also moves its zero
+   crossing from 44.7 ps (cycle 2) and 47.0 ps (cycle 3) towards 50.3 ps settled
+   (build/h2-agree/sspdchar-typ-s2), so a table taken from the operating point after 2 to 5 cycles
+   is wrong as well (the first version read 50.2 ps after 5 cycles).
+2. The tank swings 1.03 V peak differential in the loop at typ (the final 10 ns of
+   build/h2-agree/loop-typ-c24), not the 1.2 V of the gain bench: Kpd falls from 3.47 to 2.57 uA/ps
+   (sspd-char at 1.04 V, build/h2-agree/sspdwalk-typ-1).
+3. Left after those two: the transistors' oscillator follows vctl with a lag. Per reference cycle
+   of the same run, its mean frequency against the mean vctl fits a static 556 MHz/V with 0.95 MHz
+   rms, and a gain of 575 MHz/V of which 0.33 acts at once and the rest through a 1.5 ns lag with
+   0.39 MHz rms (build/h2-agree/kvco-dyn.py on loop-typ-c24). The varactors' gates sit behind
+   9.8 kohm and 290 fF (2.9 ns, vco.spice), and vctl carries loads that lpf_c2 leaves out (the
+   varactors, both pumps' outputs, the wire). The model's oscillator is static in vctl, F_b(v).
+
+4. The parameter file's band comes from the oscillator bench at its 1 ps step, the transistor
+   loop from a 1.25 ps step, whose trap phase error lowers the frequency: band 8 gives 16.0 GHz at
+   0.7049 V in a parameter file of benches/model-params.sh (build/h1-params/run5-typ/
+   params-typ.txt) and near 0.736 V in the loop bench. From the preset vctl itself the model
+   starts 1273 ppm fast and reads 42.1 % on loop-typ-c24 (with the start-up fractions); from its
+   own lock voltage plus the preset's offset from the transistors' settled vctl (+0.2 mV) it reads
+   15.8 % (largest difference 2.1 ps at edge 4). The bench starts the model that way and prints
+   the other figure as context.
+
+**What was done.** benches/sspd-char.sh now walks the timing away from a settled lock (8 lead-in
+cycles, then one step a cycle in both directions, two copies) at the loop's tank amplitude, and
+the loop bench runs benches/sspdchar/startup.sh beside the transistor run and passes the
+sampler's start-up fractions to `sspll-model step --sspd-startup-file`, which takes only that part
+of each of the first six pulses (an external current, since the core has no such parameter). On
+the same transistor run and the hand-assembled file with the walked table (build/h2-agree/
+test-typ-walk.params): 44.5 % with a settled sampler from the first edge, 12.3 % with the start-up
+fractions (largest difference 1.6 ps at edge 4). With the parameter file that the bench itself made
+(benches/model-params.sh --bands 8 inside the 50-cycle run build/h2-agree/signoff-loop-typ) on the
+same 24-cycle transistor run: 15.9 % (largest difference 2.1 ps at edge 4, transistors slower).
+On the 50-cycle run itself (12.7 ps early at the first edge, window of 20 cycles) the same
+commands give 17.0 % (2.17 ps at edge 4); the run, made with the script before the model started
+from its own lock voltage, printed 44.3 % (from the preset vctl itself), and 47.9 % comes with a
+sampler settled from the first edge. What is left is cause 3: the transistors are still slower at
+edges 2 to 6 (2.17 ps behind at edge 4), overshoot alike (1.83 ps against 1.98 ps, both at edge
+9), and settle faster after it (0.35 ps against 1.08 ps at edge 16). Per-edge files:
+build/h2-agree/signoff-loop-typ/spec/loop/typ/edges.txt and build/h2-agree/typ50-model-step.txt.
+At fast, a 16-cycle run of the bench as it stands (build/h2-agree/loop-fast-c16; window of 8
+cycles, not settled): 16.7 % (2.37 ps at edge 4), 75.6 % from the preset vctl itself (1716 ppm
+fast), 39.6 % with a settled sampler. At slow, a 16-cycle transistor run (build/h2-agree/
+loop-slow-c16, window of 8 cycles; the bench's own parameter run failed there, since
+benches/model-params.sh was being changed while it read it) with a file assembled by hand
+(build/h2-agree/test-slow.params: build/h1-params/final-slow/params-slow.txt with the sampler's
+entries of build/h2-agree/sspdchar-slow, start-up from build/h2-agree/startup-slow): 23.4 %, over
+the limit (3.33 ps at edge 2: the model's first pulse pushes the wrong way, since the start-up
+copy's first cycle gave +8.2 uA where the settled sampler gives -17 uA, and the transistors'
+did not); 22.5 % with a settled sampler. Not traced further.
+
+**Not done.** The core has no sampler start-up and no oscillator lag: either belongs in
+src/model/loop.cpp (a start-up parameter of the sampler, or a bench that lets the sampler settle
+before its first pulse, which needs new delay presets; and a first-order lag on part of the
+oscillator's gain, measured on the oscillator bench). lpf_c2 is the block's capacitor alone.

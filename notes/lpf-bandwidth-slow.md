@@ -1,0 +1,20 @@
+# Loop filter: the loop bandwidth fell under 30 MHz at slow
+
+**What failed.** With the loop model's parameters measured at each corner (benches/model-params.sh,
+with the sampler's characteristic of benches/sspd-char.sh at the loop's own tank swing, run folders
+build/h1-params/final-*, build/h2-agree/sspdchar-*), `sspll-model openloop` gave a unity-gain
+frequency of the sampled loop of 36.2 / 26.3 / 38.6 MHz at typ / slow / fast (phase margin
+61.8 / 62.5 / 60.5 deg): under the specification's 30 MHz at slow.
+
+**Cause.** The filter (circuits/lpf.spice) was sized for a crossover of 40 MHz from the detector
+bench's Kpd of 3.45 uA/ps, measured with a 1.2 V peak differential tank swing. In the loop the tank
+swings about 1.03 / 1.01 / 1.26 V, and the sampler gives 2.55 / 1.66 / 3.59 uA/ps at lock. The
+crossover moves with Kpd Kvco R1; Kpd alone spreads by 2.2 from slow to fast (the pump pair's gm
+and the held amplitude both fall at slow), and R1 and Kvco take back part of that (1.47 in all).
+
+**Fix.** R1 scaled by 1.25 (rppd l 16.8 -> 21 um, 2206 -> 2749 ohm at typ), which centres the
+spread of 1.47 inside the 30 to 50 MHz window (1.67): the same parameter files with lpf_r1 times 1.25
+give 44.0 / 32.0 / 46.9 MHz and 60.4 / 62.0 / 60.4 deg (build/lead/q-*.txt). That is an estimate
+from scaled files; the model bench measures the figures at each corner. The margin is about 6 % at
+slow and at fast; more needs a detector gain that holds over the corners (a pump bias that tracks
+the held amplitude), which is not made.
