@@ -97,12 +97,15 @@ $(BIN)/logic_bench: $(OBJ)/tests/logic/closed_bench.o $(MODEL_OBJ) $(VL_LIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $(OBJ)/tests/logic/closed_bench.o $(MODEL_OBJ) $(VL_LIB) -pthread
 
+# LOGIC_PARAMS: the parameter files of the bench's second run (with more than one, every case runs
+# on each, each check named by its file)
+LOGIC_PARAMS = tests/cases/model/params-typ.txt
 test-logic: $(BIN)/logic_bench
 	verilator --lint-only -Wall rtl/sspll_ctrl.sv
 	tests/logic/reset-test.sh build/logic/reset-test
 	tests/logic/ctrl-tb.sh build/logic/ctrl-tb
 	$(BIN)/logic_bench
-	$(BIN)/logic_bench tests/cases/model/params-typ.txt
+	$(BIN)/logic_bench $(LOGIC_PARAMS)
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
 .PHONY: tables loop-typ loop-fine decisions

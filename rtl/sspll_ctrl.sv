@@ -7,8 +7,14 @@
 // detector of 3.41 uA/ps, not transistor tables) on this RTL with its reset values; CASE is the
 // bench's case. "(run L1w, CASE)": the same with `logic_bench --wake` (every case with the model's
 // silicon-like wake of the helper, src/model/loop.hpp E10). Figures named "(run D*)" come from
-// earlier versions of this logic on the same bench and are recorded in notes/logic-*.md. No figure
-// here comes from transistor tables yet.
+// earlier versions of this logic on the same bench and are recorded in notes/logic-*.md.
+// "(run C1, CORNER, CASE)": `logic_bench q-typ.txt q-slow.txt q-fast.txt` on this RTL, the same
+// cases on the parameter files measured on transistors at each corner (16 band tables, the
+// detector's table, the filter, the helper's pfd, fllcp and retime figures), made by
+// benches/model-params.sh on 2026-12-19 and not in the repository; their forced-band case uses the corner's band that
+// reaches 16 GHz nearest the middle of its control range (force_8 at typ, force_4 at slow,
+// force_12 at fast). Figures of runs L1 and L1w that touch the end bands predate the end band's
+// pull-in (ECOUNT below) and are kept where that path is not taken.
 //
 // Clock and reset
 //   clk    clk125, the transistor divide-by-4 of the 500 MHz reference (8 ns). One comparison of
@@ -85,16 +91,24 @@
 //             bit under trial set, bits below 0). Waits the wait -> SCOUNT.
 //   3 SCOUNT  a window of win decisions; the net of its second half (win / 2) decides: net > 0
 //             (slow): the bit under trial is cleared; otherwise it is kept. Bits b3, b2, b1, b0
-//             in turn (MSB first); after b0: final code 0 or 15 -> EWAIT; otherwise -> PWAIT.
-//   4 EWAIT   end check at band 0 or 15 (band 0 is never itself a trial of the search): restart
-//             and wait -> ECOUNT.
-//   5 ECOUNT  one window at the end band, judged like a trial (its second half). cal_fail
-//             (-> FAIL) when the decisions are still one-sided towards outside the bank: band 0
-//             with net >= end_thr (still slow at the highest band), or band 15 with
-//             net <= -end_thr (still fast at the lowest band). Otherwise -> PWAIT.
+//             in turn (MSB first); after b0: final code 0 -> EWAIT; final code 15 -> PWAIT with
+//             the end band's pull-in (endp: band 15 was the last trial and read fast or balanced;
+//             whether it reaches a target below its mid-rail frequency only a pull-in shows);
+//             otherwise -> PWAIT.
+//   4 EWAIT   end check at band 0 (never itself a trial of the search): restart and wait ->
+//             ECOUNT.
+//   5 ECOUNT  one window at band 0, judged like a trial (its second half). Still one-sided
+//             towards outside the bank (net >= end_thr, still slow at the highest band's
+//             mid-rail): -> PWAIT with the end band's pull-in (endp), which proves the reach or
+//             ends in cal_fail, since no neighbour step leaves the bank; otherwise -> PWAIT
+//             (hand-over). Why not cal_fail at once, as before (run C1 on the logic before this
+//             change, fast, cold_487.5 and lol_step_up): band 15 read 48 dn of 48 at +2018 ppm
+//             and +1967 ppm from mid-rail and the search ended in cal_fail, while band 15 reaches
+//             the target 1 % below its mid-rail (notes/logic-end-band-cal-fail.md).
 //   6 PWAIT   pull-in start: restart, hold still 1 (vctl at mid-rail), the wait. Then, without
-//             proof -> HAND (hold released, the sub-sampling pump and the helper together); with
-//             proof (a loss of lock has been seen, or force_band) -> PCOUNT.
+//             proof or endp -> HAND (hold released, the sub-sampling pump and the helper
+//             together); with proof (a loss of lock has been seen, or force_band) or endp (an end
+//             band) -> PCOUNT.
 //   7 PCOUNT  hold released, the helper's pump alone. Windows of win / 2 decisions; the first
 //             window's sign is the reference; the pull-in ends (-> HAND) when a window nets at
 //             most bal_thr in that sign (balanced or turned: the frequency has passed the target,
@@ -175,7 +189,21 @@
 //   lol stays set (sticky) after the new search has locked again, until restart or reset.
 //   Every state code is used; the case statement's default returns to PD.
 //
-// Blind spots (each seen on the model, run L1, or argued above)
+// Blind spots (each seen on the model, runs L1 and C1, or argued above)
+//   - At the slow corner's tables the next blind spot (a band that cannot reach the target by a
+//     small margin) is met by four of the cold starts
+//     (run C1, slow): cold_487.5 locked at band 5 with +814 ppm (only band 6 reaches 15.6 GHz;
+//     its trial read -926 ppm as slow, rightly, and band 5's reach below mid-rail falls 0.08 %
+//     short), sweep_492.5 at band 4 with +1910 ppm (band 5's trial at +169 ppm read slow),
+//     sweep_510 at band 1 with +2126 ppm (band 2's at +387 ppm read slow), edge_498.9 at band 3
+//     with +395 ppm (band 4's at +1178 ppm read slow); each verify read 48 of one kind, and lock
+//     rose at 2.97 to 3.11 us on a loop that is not locked. The watch after lock saw three of them
+//     (lol at 9.0 to 9.4 us); edge_498.9 (+395 ppm) waits for a lock check. Every such case has
+//     the target within 0.12 % of the mid-rail frequency of the band next to the one chosen, where
+//     a trial's sign is set by the helper's start phase more than by the error, or in the zone
+//     above b + 1's mid-rail frequency that b does not reach; a window that sees the stuck loop's
+//     walk needs about 1 / error decisions (2500 at 0.04 %), far past the 4 us. Not fixed
+//     (notes/logic-slow-corner-false-lock.md).
 //   - A band that cannot reach the target by a small margin: when the search ends at b and the
 //     target lies within (step - reach below mid-rail) above b + 1's mid-rail frequency, b cannot
 //     reach it, and the hand-over without proof reads the loop, stuck with vctl at a rail and a
@@ -221,18 +249,20 @@
 //   rt_wait = 2 cycles (SRCH[1:0]): the retiming flop's two clk125 cycles after any change.
 //   wake = 4 cycles (SRCH[3:2] x 2): helper start-up after fll_en rises (hdiv4's first edges come
 //     a few ns late, cml2cmos's coupling settles over a few ns), added to every wait.
-//   end_thr = 12 (SRCH[7:4] x 2): half of the 24 counted; a reference 3 % outside the bank reads
-//     one-sided over the whole window (run L1, above_bank: 47 up, 1 none of 48; below_bank: 46
-//     dn, 1 up, 1 none); a count nearer balance goes on to the pull-in, which has its own count.
+//   end_thr = 12 (SRCH[7:4] x 2): half of band 0's 24 counted: at least that, the end band's
+//     pull-in (endp) before any hand-over; a count nearer balance hands over at once. A reference
+//     3 % outside the bank reads one-sided over the whole window (run L1, above_bank: 47 up,
+//     1 none of 48); so does one the end band reaches 0.2 % from its mid-rail (run C1 before the
+//     change, fast, cold_487.5: 48 dn of 48 at band 15), hence the pull-in, not cal_fail.
 //   pd_hold = 8 cycles (START[3:0] x 4): pd held after reset while clk125 and the synchroniser run.
 //   bias_settle = 40 cycles (START[7:4] x 8): 320 ns against the bias block's 2 % settling after
 //     pd falls of 207 / 294 / 174 ns at typ / slow / fast.
 //   bal_thr = 4 (PULL[3:0]): a pull-in window of win / 2 = 24 decisions has turned when it nets
 //     at most 4 in the first window's sign (at most 14 of its 24 that way).
 //   pull_max = 8 windows (PULL[7:4]; 0 is read as 1): 192 decisions (1.5 us) of pull-in at a
-//     band, then the neighbour step or cal_fail. Used only on the proof path and after a failed
-//     verify (run L1, force_8: lock 3.584 us; force_unreach: cal_fail 5.248 us after release,
-//     after the two neighbour steps).
+//     band, then the neighbour step or cal_fail. Used only on the proof path, at an end band
+//     (endp) and after a failed verify (run L1, force_8: lock 3.584 us; force_unreach: cal_fail
+//     5.248 us after release, after the two neighbour steps).
 //   hand_settle = 48 cycles (HAND[3:0] x 8; 0 gives 1 cycle): see HAND. 24 (HAND = 0x03) locked
 //     the cold starts 0.19 us sooner but, with the silicon-like wake at 500 MHz, let the band one
 //     off pass the verify (run D8: lock on a loop 1.6 % off until the watch saw it).
@@ -258,7 +288,16 @@
 //     from 490 to 510 MHz 2.97 to 3.09 us), against the specification's 4 us. A verify that
 //     steps to the neighbour band adds 8 + 48 + 48 = 104 cycles (0.83 us: the wake_cold_* cases,
 //     3.77 to 3.96 us); a pull-in with proof adds up to 1.5 us a band, and such a cold start takes
-//     over 4 us.
+//     over 4 us. The end band's pull-in (endp) adds 8 + 24 x its windows: at fast, cold_487.5
+//     (band 15, +2018 ppm at mid-rail) took 6 windows and locked in 4.291 us, over the 4 us by
+//     0.29 us (run C1, fast; a listed miss), and 4.094 us from vctl at mid-rail (`sspll-model
+//     cold q-fast.txt --fref 487.5e6`). A pull-in straight from the trial without the restart
+//     locked in 3.832 us but read a slip as a turn 0.23 % below the bank and locked there
+//     (notes/logic-end-band-cal-fail.md). Each corner's cold starts on this RTL (run C1):
+//     typ 3.032 / 3.110 / 2.958 us at 500 / 487.5 / 512.5 MHz, the sweep 2.97 to 3.09 us; slow
+//     3.032 / 3.110 / 2.958 us, the sweep 2.97 to 3.09 us (four of them locked on a loop that is
+//     not locked: the blind spots below); fast 3.032 / 4.291 / 2.958 us, the sweep 2.97 to
+//     3.09 us.
 //
 // Register map (reg_addr[2:0]; reg_we writes reg_wdata at reg_addr on a rising clk edge;
 // reg_rdata is combinational: the register at reg_addr, in the same cycle)
@@ -276,7 +315,8 @@
 //   3 START  rw  [3:0] pd hold x 4 cycles (default 2 = 8), [7:4] bias settle x 8 cycles
 //                (default 5 = 40); 0 gives one cycle                       reset value 0x52
 //   4 SRCH   rw  [1:0] retime wait (default 2), [3:2] helper wake x 2 cycles (default 2 = 4),
-//                [7:4] end threshold x 2 (default 6 = 12)                  reset value 0x6a
+//                [7:4] end threshold x 2: band 0's count for the end band's pull-in
+//                (default 6 = 12)                                          reset value 0x6a
 //   5 PULL   rw  [3:0] turn threshold (default 4), [7:4] pull-in windows a band (default 8)
 //                                                                          reset value 0x84
 //   6 HAND   rw  [3:0] hand-over settle x 8 cycles and lock settle x 2 cycles (default 6 = 48
@@ -474,6 +514,7 @@ module sspll_ctrl (
   logic        first_w;    // the next pull-in window is the first (its sign is the reference)
   logic        s0_fast;    // sign of the first pull-in window: 1 fast (net < 0), 0 slow
   logic        hrst;       // fll_en held low this cycle: the helper's pfd and dividers restart
+  logic        endp;       // the search ended at an end band: its reach is proved by the pull-in
   logic signed [12:0] pull_acc, acc_now;  // net of the pull-in windows so far at this band
   logic        onesided;   // |net| of the window so far at least 3/4 of win (a one-sided walk)
   logic        blank;      // a search or end window's first half: decisions not counted
@@ -521,6 +562,7 @@ module sspll_ctrl (
       first_w <= 1'b1;
       s0_fast <= 1'b0;
       hrst    <= 1'b0;
+      endp    <= 1'b0;
       pull_acc <= 13'sd0;
     end else if (restart) begin
       state   <= ST_PD;
@@ -536,6 +578,7 @@ module sspll_ctrl (
       nb_n    <= 2'd0;
       first_w <= 1'b1;
       hrst    <= 1'b0;
+      endp    <= 1'b0;
     end else begin
       hrst <= 1'b0;
       case (state)
@@ -551,6 +594,7 @@ module sspll_ctrl (
             tmr     <= waitw_m1;
             net     <= 10'sd0;
             nb_n    <= 2'd0;
+            endp    <= 1'b0;
             if (force_band) begin
               code  <= band_ovr;
               state <= ST_PWAIT;
@@ -577,8 +621,11 @@ module sspll_ctrl (
               code <= code_dec;
               hrst <= 1'b1;
               tmr  <= waitw_m1;
-              if (code_dec == 4'd0 || code_dec == 4'd15) state <= ST_EWAIT;
-              else                                       state <= ST_PWAIT;
+              // band 0 is never a trial: its end check reads it first; band 15 was the last
+              // trial, and read fast (or balanced): its reach is proved by the pull-in
+              if (code_dec == 4'd0) state <= ST_EWAIT;
+              else                  state <= ST_PWAIT;
+              endp <= (code_dec == 4'd15);
             end else begin
               code  <= code_next;
               bidx  <= bidx - 2'd1;
@@ -595,15 +642,13 @@ module sspll_ctrl (
         ST_ECOUNT: begin
           if (tmr == 12'd0) begin
             net <= 10'sd0;
-            if ((code == 4'd0 && net_now >= end_thr) ||
-                (code == 4'd15 && net_now <= -end_thr)) begin
-              state  <= ST_FAIL;
-              fail_f <= 1'b1;
-            end else begin
-              state <= ST_PWAIT;
-              tmr   <= waitw_m1;
-              hrst  <= 1'b1;
-            end
+            // still one-sided towards outside the bank at mid-rail: the band may still reach the
+            // target between its mid-rail frequency and its table's end; the pull-in by the
+            // helper alone proves it, or ends in cal_fail (no step leaves the bank)
+            endp  <= (code == 4'd0 && net_now >= end_thr) || (code == 4'd15 && net_now <= -end_thr);
+            state <= ST_PWAIT;
+            tmr   <= waitw_m1;
+            hrst  <= 1'b1;
           end else begin
             tmr <= tmr - 12'd1;
             if (!blank) net <= net_now;
@@ -616,9 +661,9 @@ module sspll_ctrl (
             pull_n   <= 4'd0;
             pull_acc <= 13'sd0;
             first_w  <= 1'b1;
-            if (proof) begin
-              // after a loss of lock, or at a forced band: the helper alone first, until its
-              // decisions turn (the proof that this band reaches the target)
+            if (proof || endp) begin
+              // after a loss of lock, at a forced band, or at an end band: the helper alone
+              // first, until its decisions turn (the proof that this band reaches the target)
               state <= ST_PCOUNT;
               tmr   <= pwin_m1;
             end else begin
@@ -789,6 +834,7 @@ module sspll_ctrl (
               tmr     <= waitw_m1;
               hrst    <= 1'b1;
               nb_n    <= 2'd0;
+              endp    <= 1'b0;
               net     <= 10'sd0;
               if (force_band) begin
                 code  <= band_ovr;

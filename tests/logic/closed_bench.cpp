@@ -1,8 +1,10 @@
 // The logic's self-checking bench: rtl/sspll_ctrl.sv Verilated (src/model/vl/) with the loops
 // closed around the event-driven loop model (src/model/closed.hpp). Usage:
-//   logic_bench [--wake] [PARAMS]
-// PARAMS: a parameter file in the format of src/model/params.hpp (its f_ref is replaced by each
-// case's reference); without it, the built-in test parameters below. --wake runs every case with
+//   logic_bench [--wake] [PARAMS...]
+// PARAMS: parameter files in the format of src/model/params.hpp (each file's f_ref is replaced by
+// each case's reference); every case runs on each file in turn, and with more than one file each
+// check, lock line and miss is named "FILE: " first (FILE as given); without a file, the built-in
+// test parameters below. --wake runs every case with
 // the helper's divider chain waking as silicon's is expected to (loop.hpp, E10: a drawn restart
 // state at every wake, seed 11, fb's first edges 4 ns late); without it only the wake_* cases do. Prints each check (PASS or
 // FAIL), each case's trace and figures, then "lock_us[CASE] = X" for each lock, the misses,
@@ -10,7 +12,9 @@
 // did end in cal_fail) and "cases_not_run = R". A failed check is a listed miss, not an error of
 // the bench: the exit status is 0 when every case ran, 2 when a case could not run (an exception
 // in the model or the logic, or a run that ended without the edges it was given), 1 for a bad
-// argument or an unreadable parameter file.
+// argument or an unreadable parameter file (no case is run then). With more than one file the
+// counts are the sums over the files, and a "# FILE: failures = N, cal_fail_cases = K" line gives
+// each file's.
 //
 // Built-in parameters: the core's test parameters (tests/model/test_model.cpp, base_text: typ
 // figures of the circuits' headers, a linear detector of 3.41 uA/ps to +-31 ps), with 16 bands
@@ -51,7 +55,11 @@
 //   lol_residual  500 MHz; after the first check the tables step so that the locked band's nearer
 //                 end lies 10 MHz (625 ppm) beyond the target: lol within 80 us, then a new lock
 //   force_8       BAND forced to 8 at 500 MHz (no search, the pull-in with proof): a cold start's
-//                 checks
+//                 checks. With a file the forced band is the file's band that reaches 16 GHz with
+//                 its control voltage nearest the middle of the table (the band lock_check_phases
+//                 locks in; band 8 reaches 16 GHz only at typ), and the case is named force_N after
+//                 it (force_8 at typ, force_4 at slow, force_12 at fast, with the corner files
+//                 that benches/model-params.sh made on 2026-12-19)
 //   edge_498.3, edge_498.6, edge_498.9   cold starts with the target 6.7, 16.3 and 25.9 MHz above
 //                 band 8's mid-rail frequency, where the search may end at band 7, which cannot
 //                 reach below 15969 MHz (the logic's first blind spot): a cold start's checks
@@ -87,11 +95,12 @@ namespace {
 
 int g_pass = 0, g_fail = 0, g_not_run = 0, g_cal_fail_cases = 0;
 std::vector<std::string> g_misses, g_lock_lines;
+std::string g_tag;  // "FILE: " with more than one parameter file, else empty
 
 void check(bool ok, const std::string& name, const std::string& detail = "") {
     (ok ? g_pass : g_fail)++;
-    if (!ok) g_misses.push_back(name);
-    std::printf("%s  %s%s%s\n", ok ? "PASS" : "FAIL", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+    if (!ok) g_misses.push_back(g_tag + name);
+    std::printf("%s  %s%s%s%s\n", ok ? "PASS" : "FAIL", g_tag.c_str(), name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
 }
 
 std::string fmt(const char* f, double a = 0, double b = 0, double c = 0, double d = 0) {
@@ -332,8 +341,9 @@ void checks_after(const CaseResult& r, long k0, int& done, bool& lock_fell, bool
 
 void lock_line(const std::string& name, const RunSummary& s, long n_edges) {
     char line[200];
-    if (s.lock_k >= 0) std::snprintf(line, sizeof line, "lock_us[%s] = %.3f", name.c_str(), s.lock_us());
-    else std::snprintf(line, sizeof line, "lock_us[%s] = none (no lock in %ld edges)", name.c_str(), n_edges);
+    const std::string n = g_tag + name;
+    if (s.lock_k >= 0) std::snprintf(line, sizeof line, "lock_us[%s] = %.3f", n.c_str(), s.lock_us());
+    else std::snprintf(line, sizeof line, "lock_us[%s] = none (no lock in %ld edges)", n.c_str(), n_edges);
     g_lock_lines.push_back(line);
     std::printf("  %s\n", line);
 }
@@ -499,7 +509,7 @@ void case_lol_step(const std::string& name, double df, int mode = 0, long n_edge
     check(r.edges.back().out.lock && r.edges.back().out.lol && std::fabs(eps_end) < 20e-6,
           name + ": locked at the end (lol kept, sticky), 20 ppm over the last 250 edges", fmt("%+.4g ppm", eps_end * 1e6));
     char line[160];
-    std::snprintf(line, sizeof line, "lol_us[%s] = %.3f (step to lol), relock_us = %.3f (lol to lock)", name.c_str(), lol_us, relock_us);
+    std::snprintf(line, sizeof line, "lol_us[%s%s] = %.3f (step to lol), relock_us = %.3f (lol to lock)", g_tag.c_str(), name.c_str(), lol_us, relock_us);
     g_lock_lines.push_back(line);
     std::printf("  %s\n", line);
 }
@@ -532,11 +542,12 @@ void case_small_step() {
 // crossing at the lock timing), ss_en on; after 100 edges the helper is woken (fll_en 1, hold 0,
 // as in CWAIT). The helper's fb edges sit j oscillator cycles (62.5 ps each) from the crossing
 // that the sampler locks, j = 0..31. Each phase's check window is judged as CCOUNT does.
-void case_lock_check_phases() {
-    const Params p = params_at(500e6);
-    const double f0 = p.f_lock(), lt = p.sspd_lock_timing;
+// The band whose table reaches p's lock frequency with its control voltage nearest the middle of
+// the table's range (-1 when none reaches it), and that voltage.
+int band_nearest_middle(const Params& p, double& vl) {
+    const double f0 = p.f_lock();
     int band = -1;
-    double vl = 0, best = 1e99;
+    double best = 1e99;
     for (const auto& [b, t] : p.vco_band) {
         if (f0 < t.y.front() || f0 > t.y.back()) continue;
         const double v = t.invert(f0, "band");
@@ -547,6 +558,14 @@ void case_lock_check_phases() {
             vl = v;
         }
     }
+    return band;
+}
+
+void case_lock_check_phases() {
+    const Params p = params_at(500e6);
+    const double f0 = p.f_lock(), lt = p.sspd_lock_timing;
+    double vl = 0;
+    const int band = band_nearest_middle(p, vl);
     if (band < 0) throw ModelError("lock_check_phases: no band reaches 16 GHz");
     std::printf("  locked at band %d, vctl %.4f V; check window %ld decisions after %ld edges, walking when two kinds each > %ld\n", band,
                 vl, kCheckWin, kCheckWait, kMixThr);
@@ -612,31 +631,9 @@ void case_unreachable(const std::string& name, double f_ref, int end_band, long 
     if (failed && safe && s.lock_k < 0) ++g_cal_fail_cases;
 }
 
-}  // namespace
 
-int main(int argc, char** argv) {
-    std::vector<std::string> args(argv + 1, argv + argc);
-    if (!args.empty() && args.front() == "--wake") {
-        g_wake = true;
-        args.erase(args.begin());
-    }
-    if (args.size() > 1 || (!args.empty() && args.front().rfind("--", 0) == 0)) {
-        std::fprintf(stderr, "usage: logic_bench [--wake] [PARAMS]\n");
-        return 1;
-    }
-    const std::string file = args.empty() ? "" : args.front();
-    try {
-        if (!file.empty()) {
-            g_base = read_params(file);
-            g_file = true;
-            if (g_base.vco_band.size() != 16) throw ModelError(file + ": the bench needs 16 band tables");
-        } else {
-            g_base = builtin_params();
-        }
-    } catch (const std::exception& e) {
-        std::fprintf(stderr, "error: %s\n", e.what());
-        return 1;
-    }
+// Every case on g_base (the built-in parameters, or the file `file`).
+void run_all(const std::string& file, std::vector<std::string>& not_run) {
     std::printf("# parameters: %s%s\n", g_file ? file.c_str() : "built-in (the core's test parameters, 16 linear bands)",
                 g_wake ? "; every case with the silicon-like wake (fb_restart_random 1, seed 11, fb_start_delay 4 ns)" : "");
     double lo, hi;
@@ -709,14 +706,22 @@ int main(int argc, char** argv) {
     runs.push_back({"lock_check_phases", [] { case_lock_check_phases(); }});
     runs.push_back({"above_bank", [=] { case_unreachable("above_bank", above, 0, 1500); }});
     runs.push_back({"below_bank", [=] { case_unreachable("below_bank", below, 15, 1500); }});
-    runs.push_back({"force_8", [] {
-        CaseSpec c;
-        c.n_edges = 4500;
-        c.writes.push_back(BusWrite{8, 1, 8});  // BAND = 8, then CTRL: force_band with a restart
-        c.writes.push_back(BusWrite{9, 0, 0x4f});
-        std::printf("  band forced to 8 (no search; it reaches 16 GHz at 0.705 V)\n");
-        case_cold("force_8", c, 2);
-    }});
+    {
+        // built-in: band 8 (16 GHz at 0.705 V); a file: its band that reaches 16 GHz nearest the
+        // middle of its control range
+        double vf = 0.705;
+        const int fb = g_file ? band_nearest_middle(params_at(500e6), vf) : 8;
+        const std::string n = fb >= 0 ? fmt("force_%.0f", fb) : "force_band";
+        runs.push_back({n, [=] {
+            if (fb < 0) throw ModelError("no band of the file reaches 16 GHz");
+            CaseSpec c;
+            c.n_edges = 4500;
+            c.writes.push_back(BusWrite{8, 1, fb});  // BAND = fb, then CTRL: force_band with a restart
+            c.writes.push_back(BusWrite{9, 0, 0x4f});
+            std::printf("  band forced to %d (no search; it reaches 16 GHz at %.3f V)\n", fb, vf);
+            case_cold(n, c, 2);
+        }});
+    }
     for (double f : {498.3e6, 498.6e6, 498.9e6}) {
         CaseSpec c;
         c.f_ref = f;
@@ -747,24 +752,65 @@ int main(int argc, char** argv) {
     }
     runs.push_back({"force_unreach", [] { case_unreachable("force_unreach", 500e6, -1, 4000, 0); }});
 
-    std::vector<std::string> not_run;
     for (const Run& r : runs) {
-        std::printf("case %s\n", r.name.c_str());
+        std::printf("case %s%s\n", g_tag.c_str(), r.name.c_str());
         const int f0 = g_fail;
         try {
             r.f();
         } catch (const std::exception& e) {
             ++g_not_run;
-            not_run.push_back(r.name);
-            std::printf("NOT RUN  %s: %s\n", r.name.c_str(), e.what());
+            not_run.push_back(g_tag + r.name);
+            std::printf("NOT RUN  %s%s: %s\n", g_tag.c_str(), r.name.c_str(), e.what());
             continue;
         }
-        std::printf("case %s: %s\n", r.name.c_str(), g_fail == f0 ? "all checks passed" : fmt("%.0f checks failed", g_fail - f0).c_str());
+        std::printf("case %s%s: %s\n", g_tag.c_str(), r.name.c_str(), g_fail == f0 ? "all checks passed" : fmt("%.0f checks failed", g_fail - f0).c_str());
     }
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    if (!args.empty() && args.front() == "--wake") {
+        g_wake = true;
+        args.erase(args.begin());
+    }
+    for (const std::string& a : args)
+        if (a.rfind("--", 0) == 0) {
+            std::fprintf(stderr, "usage: logic_bench [--wake] [PARAMS...]\n");
+            return 1;
+        }
+    // every file is read before any case runs
+    std::vector<Params> bases;
+    try {
+        for (const std::string& file : args) {
+            bases.push_back(read_params(file));
+            if (bases.back().vco_band.size() != 16) throw ModelError(file + ": the bench needs 16 band tables");
+        }
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "error: %s\n", e.what());
+        return 1;
+    }
+    std::vector<std::string> not_run, per_file;
+    if (args.empty()) {
+        g_base = builtin_params();
+        run_all("", not_run);
+    }
+    for (size_t i = 0; i < args.size(); ++i) {
+        g_base = bases[i];
+        g_file = true;
+        g_tag = args.size() > 1 ? args[i] + ": " : "";
+        const int f0 = g_fail, c0 = g_cal_fail_cases, n0 = g_not_run;
+        run_all(args[i], not_run);
+        per_file.push_back("# " + args[i] + fmt(": failures = %.0f, cal_fail_cases = %.0f, cases_not_run = %.0f", g_fail - f0, g_cal_fail_cases - c0, g_not_run - n0));
+    }
+    g_tag.clear();
     std::printf("\n");
     for (const std::string& l : g_lock_lines) std::printf("%s\n", l.c_str());
     for (const std::string& m : g_misses) std::printf("miss: %s\n", m.c_str());
     for (const std::string& n : not_run) std::printf("not run: %s\n", n.c_str());
+    if (per_file.size() > 1)
+        for (const std::string& l : per_file) std::printf("%s\n", l.c_str());
     std::printf("%d passed, %d failed\n", g_pass, g_fail);
     std::printf("failures = %d\n", g_fail);
     std::printf("cal_fail_cases = %d\n", g_cal_fail_cases);

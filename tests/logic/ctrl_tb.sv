@@ -27,6 +27,10 @@
 // a loss of lock (it goes by the helper's pull-in with proof). The model above is unchanged; with
 // it, a search one band off can end at a band that cannot reach the target, which the logic's
 // hand-over then reads as locked (the blind spot its header states).
+// Changed with the end band's pull-in (the logic no longer calls cal_fail from one window at
+// mid-rail): no expectation changed; the two unreachable references now end in cal_fail after
+// the pull-in by the helper alone at the end band, 748 and 476 cycles after the start instead of
+// 332 (a run of this bench on that RTL), still at bands 0 and 15 in the safe state.
 //
 // Cases: the register block (reset values, write and read back, STATUS read-only, restart bit
 // reads 0); a forced band (no search); six references whose targets are reached in bands 0, 3,

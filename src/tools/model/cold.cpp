@@ -1,16 +1,20 @@
-// sspll-model cold PARAMS [--fref HZ] [--edges N]
+// sspll-model cold PARAMS [--fref HZ]... [--edges N]
 // A cold start of the loop model (src/model/) closed around the Verilated control logic
 // (src/model/vl/, rtl/sspll_ctrl.sv with its reset values): the filter starts at mid-rail
 // (vctl = v_m = hold_v_mid), the oscillator's phase and the first reference edge at t = 0, rst_n
 // low for the first 4 clk125 edges and released after edge 3; the run is N clk125 edges (default
-// 1000, 8 us at 500 MHz), the band search included. --fref replaces the file's f_ref.
-// Prints
-//   lock_us = X      reset release to the first edge whose outputs show lock = 1 (us)
-// and # lines: the band at lock, the mean frequency error after lock (over the edges from the
-// lock to the end of the run, from the phase advance), the run's length, and the time of each
-// state's first entry after the release (the logic's STATUS state codes).
-// No lock within the run: no lock_us line, a message on stderr and exit status 1 (also when the
-// logic ends in cal_fail). A file that cannot be read, or a bad option, exits non-zero too.
+// 1000, 8 us at 500 MHz), the band search included. --fref replaces the file's f_ref; given more
+// than once, one cold start runs at each reference in turn (the same file and edges).
+// Prints, for each reference, # lines: the run's length, the time of each state's first entry
+// after the release (the logic's STATUS state codes), the band at lock, the mean frequency error
+// after lock (over the edges from the lock to the end of the run, from the phase advance), lock
+// and lol at the end, and "# lock_us at f_ref F Hz = X"; then
+//   # band at lock = N   of the run at 500 MHz if one was asked, else of the first reference
+//   lock_us = X          reset release to the first edge whose outputs show lock = 1 (us), the
+//                        largest over the references
+// A reference with no lock within the run (or whose logic ends in cal_fail before a lock): a
+// message on stderr naming it, no lock_us line, and exit status 1 after every reference has run.
+// A file that cannot be read, or a bad option, exits non-zero too.
 #include "model.hpp"
 
 #include "../../model/closed.hpp"
@@ -18,9 +22,12 @@
 #include "../../model/params.hpp"
 #include "../../model/vl/ctrl_vl.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <string>
+#include <vector>
 
 namespace sspll::tools {
 
@@ -38,6 +45,8 @@ const char* state_name(int s) {
     return n[s & 15];
 }
 
+double cold_one(const std::string& path, const model::Params& p, long n, int& band);
+
 }  // namespace
 
 int cmd_cold(int argc, char** argv) {
@@ -46,7 +55,8 @@ int cmd_cold(int argc, char** argv) {
         return 2;
     }
     const std::string path = argv[0];
-    double fref = -1, edges = 1000;
+    double edges = 1000;
+    std::vector<double> frefs;
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
         if ((a == "--fref" || a == "--edges") && i + 1 < argc) {
@@ -55,7 +65,15 @@ int cmd_cold(int argc, char** argv) {
                 std::fprintf(stderr, "error: %s needs a number, got '%s'\n", a.c_str(), argv[i + 1]);
                 return 2;
             }
-            (a == "--fref" ? fref : edges) = v;
+            if (a == "--fref") {
+                if (!(v > 0)) {
+                    std::fprintf(stderr, "error: --fref must be positive\n");
+                    return 2;
+                }
+                frefs.push_back(v);
+            } else {
+                edges = v;
+            }
             ++i;
         } else {
             std::fprintf(stderr, "error: unknown or incomplete option '%s'\n", a.c_str());
@@ -66,15 +84,45 @@ int cmd_cold(int argc, char** argv) {
         std::fprintf(stderr, "error: --edges must be a whole number of at least 10\n");
         return 2;
     }
-    model::Params p = model::read_params(path);
-    if (fref > 0) p.f_ref = fref;
-    else if (fref != -1) {
-        std::fprintf(stderr, "error: --fref must be positive\n");
-        return 2;
-    }
-    p.validate();
+    const model::Params base = model::read_params(path);
+    if (frefs.empty()) frefs.push_back(base.f_ref);
     for (int b = 0; b < 16; ++b)
-        if (!p.vco_band.count(b)) throw model::ModelError(path + ": a cold start needs all 16 band tables; vco_band_" + std::to_string(b) + " is missing");
+        if (!base.vco_band.count(b)) throw model::ModelError(path + ": a cold start needs all 16 band tables; vco_band_" + std::to_string(b) + " is missing");
+    const long n = static_cast<long>(edges);
+    double worst = -1;
+    int band_out = -1;
+    bool band_500 = false, all_locked = true;
+    for (size_t r = 0; r < frefs.size(); ++r) {
+        model::Params p = base;
+        p.f_ref = frefs[r];
+        p.validate();
+        int band = -1;
+        const double us = cold_one(path, p, n, band);
+        if (us < 0) {
+            all_locked = false;
+            continue;
+        }
+        worst = std::max(worst, us);
+        const bool at_500 = std::fabs(frefs[r] - 500e6) < 0.5;
+        if (band_out < 0 || (at_500 && !band_500)) {
+            band_out = band;
+            band_500 = band_500 || at_500;
+        }
+    }
+    if (!all_locked) {
+        std::fprintf(stderr, "error: not every reference locked; no lock_us\n");
+        return 1;
+    }
+    std::printf("# band at lock = %d\n", band_out);
+    std::printf("lock_us = %.4f\n", worst);
+    return 0;
+}
+
+namespace {
+
+// One cold start at p.f_ref: its # lines; returns lock_us, or -1 (a message on stderr) when it
+// does not lock.
+double cold_one(const std::string& path, const model::Params& p, long n, int& band) {
 
     model::VerilatedCtrl logic;
     model::InitialState s0;
@@ -83,7 +131,6 @@ int cmd_cold(int argc, char** argv) {
     s0.t_ref0 = 0;
     model::ClosedLoop cl(p, s0, logic);
     cl.rst_n_after = [](long k) { return k >= 3; };
-    const long n = static_cast<long>(edges);
     cl.run_edges(n);
     const model::RunSummary s = model::summarize(cl.edges);
 
@@ -100,15 +147,16 @@ int cmd_cold(int argc, char** argv) {
         if (s.lock_k >= 0 && e.k > s.lock_k + 2) break;  // the states up to the lock
     }
     if (s.fail_k >= 0 && (s.lock_k < 0 || s.fail_k < s.lock_k)) {
-        std::fprintf(stderr, "error: cal_fail at clk125 edge %ld (band %d), no lock\n", s.fail_k, cl.edges.back().out.band);
-        return 1;
+        std::fprintf(stderr, "error: f_ref %.6g Hz: cal_fail at clk125 edge %ld (band %d), no lock\n", p.f_ref, s.fail_k, cl.edges.back().out.band);
+        return -1;
     }
     if (s.lock_k < 0) {
-        std::fprintf(stderr, "error: no lock within %ld clk125 edges\n", n);
-        return 1;
+        std::fprintf(stderr, "error: f_ref %.6g Hz: no lock within %ld clk125 edges\n", p.f_ref, n);
+        return -1;
     }
     const long after = static_cast<long>(cl.edges.size()) - 1 - s.lock_k;
-    std::printf("# band at lock = %d\n", s.lock_band);
+    band = s.lock_band;
+    std::printf("# band at lock at f_ref %.6g Hz = %d\n", p.f_ref, s.lock_band);
     if (after >= 10) {
         const double eps = model::mean_frequency_error(cl.edges, p, after);
         std::printf("# mean frequency error after lock = %+.4g ppm (over %ld edges, lock to the end)\n", eps * 1e6, after);
@@ -116,8 +164,10 @@ int cmd_cold(int argc, char** argv) {
         std::printf("# mean frequency error after lock: fewer than 10 edges after it\n");
     }
     std::printf("# lock = %d at the end, lol = %d\n", cl.edges.back().out.lock, cl.edges.back().out.lol);
-    std::printf("lock_us = %.4f\n", s.lock_us());
-    return 0;
+    std::printf("# lock_us at f_ref %.6g Hz = %.4f\n", p.f_ref, s.lock_us());
+    return s.lock_us();
 }
+
+}  // namespace
 
 }  // namespace sspll::tools

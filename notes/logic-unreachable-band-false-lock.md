@@ -26,3 +26,8 @@ tables) is seen only by a later check's restart. What would settle it: a compari
 control voltage (a hold level other than mid-rail) or a detector that gives the size of the phase;
 both are circuit changes. A pull-in with proof for every cold start costs 1 to 2 us and stalls in
 the dead zone (notes/logic-pull-in-turn.md).
+
+**At the transistor corners.** With the parameter files measured at each corner, the same blind
+spot locks four cold starts at the slow corner on a band that cannot reach the target (run C1:
+`logic_bench q-typ.txt q-slow.txt q-fast.txt`; none at typ or
+fast): notes/logic-slow-corner-false-lock.md.
