@@ -5,7 +5,11 @@
 #                chain (div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb) divides the phase by 16
 #                correctly on transistors (the search below)
 #   lock_us      cold start of the loop model around the Verilated control logic, from reset
-#                release to lock, band search included, vctl starting at mid-rail (sspll-model cold)
+#                release to lock, band search included, vctl starting at mid-rail (sspll-model cold):
+#                the largest of three cold starts, at 500 MHz and at both ends of the reference
+#                range that the oscillator's 15.6 to 16.4 GHz serves (31.2 to 32.8 times the
+#                reference: 487.5 and 512.5 MHz); each one's figure is a # line on stderr. If any
+#                of the three does not lock, no lock_us is printed
 #   bw_mhz, pm_deg  unity-gain frequency and phase margin of the sampled open-loop gain at the band
 #                the cold start locked in (its "# band at lock" line; sspll-model openloop's own
 #                choice of band when the cold start did not lock)
@@ -163,12 +167,12 @@ fi
 status=$frc
 # 3. Cold start around the logic, then the open loop at the band it locked in.
 band_opt=()
-if "$model" cold "$params" > "$dir/cold.txt" 2> "$dir/cold.err"; then
+if "$model" cold "$params" --fref 500e6 --fref 487.5e6 --fref 512.5e6 > "$dir/cold.txt" 2> "$dir/cold.err"; then
   grep -E '^lock_us = ' "$dir/cold.txt" || { echo "error: sspll-model cold printed no lock_us" >&2; status=1; }
   lb=$(sed -nE 's/^# band at lock = ([0-9]+)$/\1/p' "$dir/cold.txt" | tail -1)
   [ -n "$lb" ] && band_opt=(--band "$lb")
 else
-  echo "# the cold start did not lock (no lock_us), see $dir/cold.txt and $dir/cold.err:" >&2
+  echo "# a cold start did not lock (no lock_us), see $dir/cold.txt and $dir/cold.err:" >&2
   tail -5 "$dir/cold.err" >&2
 fi
 grep -E '^#' "$dir/cold.txt" >&2 || true

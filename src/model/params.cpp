@@ -1,6 +1,7 @@
 #include "params.hpp"
 
 #include "error.hpp"
+#include "text.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -14,21 +15,8 @@ namespace sspll::model {
 
 namespace {
 
-bool whole_double(const std::string& tok, double& v) {
-    if (tok.empty()) return false;
-    const char* s = tok.c_str();
-    char* end = nullptr;
-    errno = 0;
-    v = std::strtod(s, &end);
-    return errno == 0 && end != s && *end == '\0' && std::isfinite(v);
-}
-
-std::string trim(const std::string& s) {
-    const auto a = s.find_first_not_of(" \t\r");
-    if (a == std::string::npos) return "";
-    const auto b = s.find_last_not_of(" \t\r");
-    return s.substr(a, b - a + 1);
-}
+using text::trim;
+using text::whole_double;
 
 struct Scalar {
     const char* name;

@@ -100,24 +100,44 @@ right and the cold starts lock in 3.77 to 3.96 us, close to the 4 us; with that 
 case (`build/bin/logic_bench --wake`) the bench reports failures = 12
 (notes/logic-search-late-fb-start.md).
 
-## The loop model (its core so far)
+## The loop model
 
-`src/model/` holds the event-driven loop model's core in C++, each step named by the equation it
+`src/model/` holds the event-driven loop model in C++, each step named by the equation it
 implements: the filter's R1, C1, C2 state solved exactly between events (hold's divider by its
-matrix exponential), the oscillator's phase integrated along the band's frequency table, the
+matrix exponential), the oscillator's phase integrated along its band's frequency table, the
 sampler's mean current from its table against the timing error at each reference edge, delivered
-over the pump pulse after its delay, the helper's fb edges, the pfd's states with its reset delay,
-fllcp's currents and dead zone, and retime's latency; and the open-loop gain, continuous and
-sampled, with its unity-gain frequency and phase margin. `tests/model/test_model.cpp` (in
-`make test`, 60 checks) holds known answers: a filter step against its inverse Laplace form, the
-lpf header's design equations (|G| = 1 at 40 MHz, 67.4 degrees continuous), a phase step against a
-second-order closed form and against an exact sampled recursion, a frequency ramp through the pfd
-and retime, and garbled parameter files that must fail. The pumps stop at the rails (compliance, loop.hpp P1)
-and every band's table can be stepped at a given time (E9). A wrapper closes the model around the
-Verilated sspll_ctrl (`src/model/closed.*`, `src/model/vl/`, linked from build/vl/libctrl.a):
-the logic's bench above and `sspll-model cold PARAMS [--fref HZ] [--edges N]` (a cold start from
-mid-rail, printing `lock_us`). Not built yet: the parameter files made from block runs at each
-corner, and the rest of the bench `model`'s figures.
+over the pump pulse after its delay, the pumps' compliance at the rails, the helper's fb edges, the
+pfd's states with its reset delay, fllcp's currents and dead zone, and retime's latency; the
+open-loop gain, continuous and sampled, with its unity-gain frequency and phase margin
+(`openloop.hpp`); and the jitter estimate (`noise.hpp`): each noise source shaped by the closed loop
+and integrated from 10 kHz to 100 MHz. A wrapper closes the model around the Verilated sspll_ctrl
+(`src/model/closed.*`, `src/model/vl/`, built by `scripts/build-vl.sh`). The command line
+`sspll-model` (`src/tools/model/`) has four subcommands: `cold` (cold starts around the logic from
+reset release, vctl at mid-rail: `lock_us`), `openloop` (`bw_mhz`, `pm_deg`), `jitter` (`jitter_ps`
+and each source's share) and `step` (the response to a phase step from the loop bench's preset,
+for `step_err_pct`).
+
+Its parameters come from block runs at each corner, made by the bench `model` itself
+(`benches/model-params.sh`): the oscillator's 16 band tables on its real loads (the oscillator
+bench's deck), the sampler's mean current against timing with the real pulser at the loop's own
+tank swing (`benches/sspd-char.sh`), the filter's elements from an .ac of lpf, fllcp's currents,
+dead zone and hold divider, the pfd's delays, refdiv4's and retime's timing and the divider
+chain's delay (`benches/params/`). The noise figures (`benches/model-noise.sh`, `benches/noise/`):
+the oscillator's impulse sensitivity from 32 small charge kicks in one transient and .noise of its
+devices at 32 held bias points over the cycle, the sampler's kT/C and the pump's noise from .noise
+at the held bias, R1's noise, and the reference at a stated profile, assumed, of a low-noise
+100 MHz crystal oscillator multiplied by 5 to 500 MHz: -120 / -138 / -148 / -152 / -153 / -153
+dBc/Hz at 1 kHz / 10 kHz / 100 kHz / 1 MHz / 10 MHz / 100 MHz (47 fs rms from 12 kHz to 20 MHz).
+These are estimates: ngspice has no periodic noise analysis and its devices are silent in
+transient, and no noiseless transient's jitter is given as random jitter.
+
+Tests with known answers in `make test`: `tests/model/test_model.cpp` (a filter step against its
+inverse Laplace form, the lpf header's design equations, a phase step against a second-order closed
+form and an exact sampled recursion, a frequency ramp through the pfd and retime, the pumps'
+compliance, a step of the band tables, garbled parameter files that must fail) and
+`tests/model/test_noise.cpp` (the 1/f^2 and 1/f^3 integrals, kT/C, a flat source through a
+first-order loop, R1's transfer against a direct network solve, garbled noise files), with
+`benches/noise/test_isf.sh` for the kick reader.
 
 ## Results
 
@@ -198,8 +218,9 @@ The sign-off benches, each run at every corner:
 | bench | what it runs | figures |
 |---|---|---|
 | `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off); every band at both ends of the control range and around 16 GHz, 1 ps step | f_low_ghz, f_high_ghz, overlap_mhz, and vctl16 and kvco16 of every band that reaches 16 GHz |
-| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, from a preset band and control voltage with the oscillator 12.5 ps early of its lock timing at the first reference edge; 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle), the final 20 measured | lock_ppm, spur_dbc, power_mw, phase_err0_ps, phase_dev_ps, settle_ns |
-| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd) from a 16 GHz-range source through the tank's impedance; the detector's retimed decisions (pulser, refdiv4, pfd, fllcp, retime) with fb 1 % and 5 % off the reference. The loop model itself is not built yet | fb_fmax_ghz, dec_*_share_pct, dec_share_min_pct |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, from a preset band and control voltage with the oscillator 12.5 ps early of its lock timing at the first reference edge; 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle), the final 20 measured; beside it, the preset band's table and the sampler's characteristic at the corner, and then the loop model from the same band, vctl relative to lock and starting error | lock_ppm, spur_dbc, power_mw, phase_err0_ps, phase_dev_ps, settle_ns, step_err_pct |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd) from a 16 GHz-range source through the tank's impedance; the loop model's parameters measured at the corner (`benches/model-params.sh`) and its noise figures (`benches/model-noise.sh`); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
+| `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`) | reset_unknowns, failures, cal_fail_cases |
 | `div` (`benches/div.sp`) | div2 and both cmlbufs into 30 fF, hdiv4 on I running and the held-off one on Q (the helper-on state, the worse of the two for quadrature), from a 16 GHz source of the tank's amplitude and impedance; 20 fixed-seed mismatch samples at each corner | quad_err_deg, duty_pct |
 
 ## How to run
