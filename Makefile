@@ -99,7 +99,7 @@ $(BIN)/logic_bench: $(OBJ)/tests/logic/closed_bench.o $(MODEL_OBJ) $(VL_LIB)
 
 # LOGIC_PARAMS: the parameter files of the bench's second run (with more than one, every case runs
 # on each, each check named by its file)
-LOGIC_PARAMS = tests/cases/model/params-typ.txt
+LOGIC_PARAMS = tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt tests/cases/model/params-fast.txt
 test-logic: $(BIN)/logic_bench
 	verilator --lint-only -Wall rtl/sspll_ctrl.sv
 	tests/logic/reset-test.sh build/logic/reset-test

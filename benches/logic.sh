@@ -6,8 +6,9 @@
 #     (an output forced to x) reads no unknown;
 #  2. the logic's self-checking bench with the loops closed around the loop model
 #     (tests/logic/closed_bench.cpp, build/bin/logic_bench) on the model's parameters measured on
-#     transistors at typ (tests/cases/model/params-typ.txt, made by benches/model-params.sh; its
-#     first lines name the run),
+#     transistors at each corner (tests/cases/model/params-typ.txt, -slow.txt, -fast.txt, made by
+#     benches/model-params.sh inside the bench `model`; their first lines name the run): every case
+#     runs on each file, and the figures below are the sums over the three,
 #     whose lines
 #       failures        failed checks over every case (row logic_bench)
 #       cal_fail_cases  cases where calibration can't succeed that ended in cal_fail (row logic_cal_fail)
@@ -28,9 +29,13 @@ if ! make -s -j1 -C "$root" build/bin/logic_bench >"$dir/logic-bench-build.log" 
 fi
 [ -x "$bin" ] || { echo "logic: $bin is missing" >&2; exit 1; }
 rc=0
-params="$root/tests/cases/model/params-typ.txt"
-[ -r "$params" ] || { echo "logic: $params is missing" >&2; exit 1; }
-"$bin" "$params" >"$dir/logic-bench.log" 2>&1 || rc=$?
+params=()
+for c in typ slow fast; do
+  f="$root/tests/cases/model/params-$c.txt"
+  [ -r "$f" ] || { echo "logic: $f is missing" >&2; exit 1; }
+  params+=("$f")
+done
+"$bin" "${params[@]}" >"$dir/logic-bench.log" 2>&1 || rc=$?
 if [ "$rc" -ne 0 ]; then
   tail -20 "$dir/logic-bench.log" >&2
   echo "logic: logic_bench exited $rc (a case could not run)" >&2

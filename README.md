@@ -89,16 +89,22 @@ around a rough oscillator and detector model written into the testbench (`direct
 `directed_cal_fail_cases`; a failed check there is listed, not a CI failure) and the logic's bench
 with the loops closed around the C++ loop model (`build/bin/logic_bench`,
 `tests/logic/closed_bench.cpp`: `failures`, `cal_fail_cases`; an optional argument names a
-parameter file). The sign-off bench `logic` (`benches/logic.sh`) runs the reset test for row
-logic_reset and the closed-loop bench for rows logic_bench and logic_cal_fail. On the model's
-built-in test parameters the cold starts lock in 2.96 to 3.11 us; open: a search that ends at a
-band that cannot reach the target by a small margin is read as locked until the watch after lock
-(6.1 us) sees it, or longer when the margin is below 0.13 % (the header's first blind spot;
-notes/logic-unreachable-band-false-lock.md); and with the helper's fb edges starting 4 ns late at
-each wake, as hdiv4's are estimated to, the search ends a band off, a second hand-over puts it
-right and the cold starts lock in 3.77 to 3.96 us, close to the 4 us; with that wake in every
-case (`build/bin/logic_bench --wake`) the bench reports failures = 12
-(notes/logic-search-late-fb-start.md).
+parameter file, or several: every case runs on each). The sign-off bench `logic`
+(`benches/logic.sh`) runs the reset test for row logic_reset and the closed-loop bench on the
+model's parameter files of the three corners (`tests/cases/model/params-*.txt`, made by
+`benches/model-params.sh` inside the bench `model` of a CI run, their first lines naming it) for
+rows logic_bench and logic_cal_fail. What the bench shows (its misses are listed in its output and
+in `signoff/pending`): cold starts lock in 2.96 to 3.11 us at typ and slow and at fast but one, the
+cold start at 487.5 MHz at fast, where the search ends at band 15 and its end window reads
+one-sided at mid-rail, so a pull-in by the helper alone must prove the band first (4.09 us from
+mid-rail in `sspll-model cold`, 4.29 us from a discharged filter in the bench;
+notes/logic-end-band-cal-fail.md); at slow, four cold starts whose target lies within 0.12 % of the
+mid-rail frequency of the band next to the one chosen report lock on a loop that is not locked (the
+verify reads a static phase; the watch after lock catches three of them at 9.0 to 9.4 us;
+notes/logic-slow-corner-false-lock.md); and with the helper's fb edges starting 4 ns late at each
+wake, as hdiv4's are estimated to be (not measured), the wake_* cases miss at every corner
+(notes/logic-search-late-fb-start.md). Every calibration that can't succeed (a reference above or
+below the bank, a forced band that can't reach) ends in cal_fail at every corner.
 
 ## The loop model
 

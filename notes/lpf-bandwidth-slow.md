@@ -18,3 +18,17 @@ give 44.0 / 32.0 / 46.9 MHz and 60.4 / 62.0 / 60.4 deg (build/lead/q-*.txt). Tha
 from scaled files; the model bench measures the figures at each corner. The margin is about 6 % at
 slow and at fast; more needs a detector gain that holds over the corners (a pump bias that tracks
 the held amplitude), which is not made.
+
+**What the fix gave (a second attempt that did not reach the limit).** The bench `model` in the
+clean-clone CI run of commit 1c1e111 measures the open loop at the band where the model's cold start
+at 500 MHz locks, not at the band nearest mid-range: 43.6 / 26.0 / 46.7 MHz and 60.5 / 63.3 /
+60.4 deg at typ / slow / fast (bands 7 / 3 / 12). At slow the search ends at band 3, whose lock
+point sits at 0.30 V, low in the control range, where Kvco is 530 MHz/V against 658 MHz/V at
+band 4's 0.59 V; the estimate above took band 4. The band that a cold start ends in spreads Kvco
+by another 1.24, so with Kpd's 2.2 the crossover over the corners and the tuning range spreads by
+more than the window's 1.67, and no R1 alone puts slow over 30 MHz while fast stays under 50 MHz
+(46.7 MHz at fast leaves 7 %, against 15 % that slow needs). Attempts so far: (1) the filter as
+designed, 26.3 MHz at slow (band 4); (2) R1 times 1.25, 26.0 MHz at slow at the cold start's band 3.
+What would reach it: a detector gain that holds over the corners (the pump pair's bias tracking the
+held amplitude, or its tail set by a constant-gm reference), or a search that ends at the band
+whose lock point lies nearest mid-range; neither is made. Row bandwidth stays pending with 26.0 MHz.
