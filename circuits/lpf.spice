@@ -82,6 +82,10 @@
 *   at each corner). C1 and C2 are kept: the zero and the pole move down by 1.25 with R1, which
 *   costs about 1 deg of phase margin. Kpd's own spread over the corners (2.2 from slow to fast)
 *   is what leaves only about 6 % of margin at either end (notes/lpf-bandwidth-slow.md).
+*   Measured after the change, at the band where the model's cold start locks (bench `model`,
+*   clean-clone CI run of commit 1c1e111): 43.6 / 26.0 / 46.7 MHz and 60.5 / 63.3 / 60.4 deg, bands
+*   7 / 3 / 12: at slow the search's band locks at 0.30 V, where Kvco is 530 MHz/V, so the row
+*   bandwidth is still missed at slow (the same note).
 * Sizes (element values from an ngspice run of each element alone, R1 at DC and each capacitor
 *   by its 10 MHz admittance, benches/lpf/lpf_elements.sp, run folders build/me/capchk/rc-{typ,slow,fast}: typ / slow / fast):
 *   R1: rppd w 2 um, l 21 um: 2749 / 3061 / 2468 ohm (+11 / -10 % with the resistor corner; a DC

@@ -10,8 +10,10 @@ feedback divider and its noise is not multiplied by 32 squared. A frequency-lock
 (a CML divide-by-4 of npn13G2 latches, cml2cmos, a TSPC divide-by-4, a phase-frequency detector
 of kit flip-flops on its inputs divided by 4, and a dead-zone pump) brings the oscillator into the
 sub-sampling loop's capture range and then powers down; control logic in SystemVerilog, clocked
-at 125 MHz from a transistor divide-by-4 of the reference, runs the band search and the hand-over
-(the logic is not written yet: it stands in `signoff/pending`). The design follows the
+at 125 MHz from a transistor divide-by-4 of the reference, runs the band search, the hand-over
+and the lock checks; an event-driven C++ loop model closed around the Verilated logic, on
+parameters measured from the blocks at each corner, gives the cold start, the bandwidth, the phase
+margin and the jitter estimate. The design follows the
 sub-sampling architecture of "A 56 GHz 19 fs RMS-Jitter Sub-Sampling Phase-Locked Loop for
 112 Gbit/s Transceivers" (Kurth et al., Sections II.A
 to II.D), moved to a 16 GHz HBT core and divider on a 2.5 V rail.
@@ -148,65 +150,87 @@ first-order loop, R1's transfer against a direct network solve, garbled noise fi
 ## Results
 
 The table is made by `scripts/results-table` from signoff's `spec/table.md` and `spec/values.csv`
-of the run it names; "schematic" figures come from the transistor schematics with estimated wire
-loads (no layout is extracted yet), "model" rows wait for the loop model. A mismatch row shows the
-worst of its 20 samples at each corner (the range, for duty). Rows not met or not built stand in
-`signoff/pending` with their reasons.
+of the run it names; "transistors, schematic" figures come from the transistor schematics with
+estimated wire loads (no layout is extracted yet); "model" figures come from the loop model on
+parameters that the bench `model` measured on those schematics at the same corner. A mismatch row
+shows the worst of its 20 samples at each corner (the range, for duty). Rows not met or not built
+stand in `signoff/pending` with their reasons.
 
-Recorded run: `bash .ci/run` in a clean clone of commit ed48797 on 2026-12-19, with ../shared
-beside it and an empty HOME: `make test` 339 passed, 0 failed (measurement), the logic's lint,
-reset test and directed bench (`directed_failures = 0`); `SIGNOFF OPEN` (every failing item listed
-in `signoff/pending`), exit 0, in 40 minutes (see How to run). Made with
-`scripts/results-table build/signoff/sspll/spec "CI run of commit ed48797 (2026-12-19)"`.
-"not run" marks a corner that the row does not name; "-" a figure that no bench printed yet.
-Commits after ed48797 add the loop model's core and its tests to `make test` (53 passed, 0 failed
-in a clean clone; no sign-off bench uses them), a first wrapper of the model around the logic
-that no test runs yet, and comments, notes and this README.
+Recorded runs: the clean-clone CI run of commit 1c1e111 on 2026-12-19 (`bash .ci/run`, with
+../shared beside it and an empty HOME): `make test` passed (362 measurement checks, 63 model,
+49 noise, 6 kick-reader, the logic's lint, reset test, directed bench and closed-loop bench), and
+every row below but the oscillator's was measured; its osc bench ran out of its 30-minute time-out
+on a machine that was also carrying other work, so its verdict was FAIL (the time-outs are now 60,
+120 and 120 minutes for osc, model and loop). The oscillator's rows come from the CI run of commit
+ed48797 (the oscillator, its loads and its bench have not changed since). Two rows were measured
+again at commit b87363f with the same programs, since the benches changed after 1c1e111: lock_time
+(`sspll-model cold` at 487.5, 500 and 512.5 MHz on that CI run's parameter files; the run itself
+took 500 MHz alone: 3.032 us at every corner) and the logic rows (`signoff sim signoff/sspll.toml
+logic`, on the three corners' parameter files; the run itself took the typ file alone: 5 failed
+checks, 3 cal_fail cases). The Run column names each figure's run. Made with
+`scripts/results-table build/signoff/sspll/spec "CI run of commit 1c1e111 (2026-12-19)"` and those
+rows replaced. "not run" marks a corner that the row does not name; "-" a figure that no bench
+printed yet.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
 | osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7497 | 14.1182 | 15.4605 | GHz | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
 | osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.612 | 16.9495 | 18.2777 | GHz | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
 | osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.4 | 114.7 | 187.5 | MHz | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | - | - | - | us | not measured; pending | model | - |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | - | - | - | MHz | not measured; pending | model | - |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | - | - | - | deg | not measured; pending | model | - |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | - | - | - | ps | not measured; pending | model | - |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | - | - | - | ps | not measured (stretch) | model | - |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.808 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.808 | 4.6598 | 2.002 | ppm | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -46.502 | -46.378 | -45.268 | dBc | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -46.502 | -46.378 | -45.268 | dBc | met on the schematic (stretch) | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.8895 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | - | - | - | % | not measured; pending | no figure yet | - |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9233 (20 samples) | 2.647 (20 samples) | 1.609 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7384 to 50.3103 (20 samples) | 49.6278 to 50.4577 (20 samples) | 49.8018 to 50.2418 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit ed48797 (2026-12-19) |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | - | not run | not run |  | not measured; pending | logic | - |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit ed48797 (2026-12-19) |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | - | not run | not run |  | not measured; pending | logic | - |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 4.0944 | us | missed at fast; pending | model | sspll-model cold at commit b87363f (worst of 487.5, 500 and 512.5 MHz) on the parameter files of the CI run of commit 1c1e111 |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 43.626 | 26.017 | 46.727 | MHz | missed on the schematic; pending | model | CI run of commit 1c1e111 (2026-12-19) |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.46 | 63.28 | 60.44 | deg | met on the schematic | model | CI run of commit 1c1e111 (2026-12-19) |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.109 | 0.111 | 0.1092 | ps | met on the schematic | model | CI run of commit 1c1e111 (2026-12-19) |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.109 | 0.111 | 0.1092 | ps | met on the schematic (stretch) | model | CI run of commit 1c1e111 (2026-12-19) |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.999 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 2.999 | 4.3565 | 3.0155 | ppm | met on the schematic | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -46.29 | -46.203 | -45.101 | dBc | met on the schematic | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -46.29 | -46.203 | -45.101 | dBc | met on the schematic (stretch) | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.8895 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 17.51 | 29.74 | 12.53 | % | missed on the schematic; pending | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9233 (20 samples) | 2.647 (20 samples) | 1.609 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7384 to 50.3103 (20 samples) | 49.6278 to 50.4577 (20 samples) | 49.8018 to 50.2418 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 1c1e111 (2026-12-19) |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 22 | not run | not run |  | missed; pending | logic | signoff sim logic at commit b87363f (the three corners' parameter files) |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 1c1e111 (2026-12-19) |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9 | not run | not run |  | met | logic | signoff sim logic at commit b87363f (the three corners' parameter files) |
 | flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | logic, OpenROAD flow | - |
 | flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | logic, OpenROAD flow | - |
 | flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | logic, OpenROAD flow | - |
 | flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | - | not run | not run | ns | not measured; pending | logic, OpenROAD flow | - |
 | flow_routed: routing violations after the stock OpenROAD flow | at most 0 | - | not run | not run |  | not measured; pending | logic, OpenROAD flow | - |
 
-What the table says, in short: on the tank's real loads the oscillator covers 14.1 to 18.3 GHz over
-the corners with its bands overlapping by at least 114.7 MHz; the whole transistor loop, started
-12.5 ps off lock from its preset band and control voltage, locks at every corner to 2.0 to 4.7 ppm
-over the final 20 of 50 reference cycles, with a reference spur of -45.3 dBc or better and 33.9 mW
-at typ; the helper's new divider chain divides by 16 up to the search's bound of 12.0 GHz at every
-corner; the duty cycle holds 49.6 to 50.5 % over the 60 mismatch samples, but the quadrature error
-reaches 2.647 degrees at slow against 2 (notes/div-mismatch-quadrature.md); the logic has no
-unknown output after reset. The model rows, the agreement, the logic's bench around the model and
-its flow are not built yet.
+What the table says, in short:
+- **The oscillator** covers 14.1 to 18.3 GHz over the corners on the tank's real loads, its bands
+  overlapping by at least 114.7 MHz.
+- **The loop on transistors**, started 12.5 ps off lock from its preset band and control voltage,
+  locks at every corner to 3.0 to 4.4 ppm over the final 20 of 50 reference cycles, with a reference
+  spur of -45.1 dBc or better and 33.9 mW at typ.
+- **The loop model** (on each corner's measured parameters): the sampled loop crosses over at
+  43.6 / 26.0 / 46.7 MHz with 60.5 / 63.3 / 60.4 degrees of phase margin at typ / slow / fast; the
+  bandwidth misses the specification's 30 MHz at slow (notes/lpf-bandwidth-slow.md). The jitter
+  estimate is 0.109 / 0.111 / 0.109 ps rms (10 kHz to 100 MHz), 75 to 80 % of its variance from
+  the reference's stated profile; the oscillator's share rests on a deliberately high bound of
+  its 1/f^3 part. Cold starts lock in 3.11 us at typ and slow at the worst of 487.5, 500 and
+  512.5 MHz, and in 4.09 us at fast, over the 4 us, at 487.5 MHz.
+- **Model against transistors** on the phase step from the preset: 17.5 / 29.7 / 12.5 %, over the
+  20 % at slow (notes/agreement-sampler-startup.md).
+- **The divider** holds its duty cycle at 49.6 to 50.5 % over the 60 mismatch samples, but the
+  quadrature error reaches 2.647 degrees at slow against 2 (notes/div-mismatch-quadrature.md); the
+  helper's chain divides by 16 up to the search's bound of 12.0 GHz at every corner.
+- **The logic** has no unknown output after reset; its bench around the model ends every
+  calibration that can't succeed in cal_fail (9 cases over the three corners' files) and misses 22
+  checks (listed in the bench's output): the cases with the helper's fb edges starting late at each
+  wake, four false locks at slow, and the 487.5 MHz cold start at fast.
+- Not built: the logic's flow, the drawn sampler, the planted faults and the datasheet.
 
-The model bench also prints the decision margin that the band search will count on (share of
-right-sign retimed decisions with fb 1 % and 5 % off the reference; no row judges it): at least
-90.7 / 86.5 / 93.0 % at typ / slow / fast in the same run, with the pfd's inputs divided by 4.
+The detector's decision margins that the band search counts on (share of right-sign retimed
+decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
+`make decisions` runs them (at least 90.7 / 86.5 / 93.0 % at typ / slow / fast, in the CI run of
+commit ed48797; notes/pfd-blind-share-decisions.md).
 
 A check of the loop bench at 200 steps a cycle (`make loop-fine`, the same deck at 0.3125 ps) is
-recorded in notes/loop-fine-check.md.
+recorded in notes/loop-fine-check.md, on the filter as it was before R1 was raised.
 
 ## Sign-off
 
@@ -236,29 +260,32 @@ On a fresh machine with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signo
     bash .ci/run            # installs what it uses, builds, runs the tests, signs off, prints signoff/pending
     make all && make test   # builds the C++ programs and runs their tests only
 
-The recorded CI run (clean clone of commit ed48797) took 40 minutes (2404 s), on 7 of the
-machine's 8 cores (`taskset -c 0-6`; the eighth ran `make loop-fine` for its first 14 minutes),
-over the 30 minutes aimed at. (An earlier run, of commit d3c5ab9, took 55 minutes while three hand
-runs of the loop bench shared its cores.) What costs it, as wall time of each run (signoff runs
-one ngspice a core, side by side):
+The CI run of commit 1c1e111 took 76 minutes for the sign-off on a machine that also ran
+about three other simulations and builds; alone it is about 45 to 50 minutes (the sum of its runs'
+CPU time over 8 cores), over the 30 minutes aimed at. What costs it, as wall time of each run (signoff runs one bench a core, side by side; the
+model and loop benches run two ngspice processes at once for part of their time, so the machine
+carries up to 13 at the start):
 
-| bench | runs | wall time of a run | what sets it |
+| bench | runs | wall time of a run, alone | what sets it |
 |---|---|---|---|
-| loop | 3 corners | 23 to 26 min | the whole macro (with both held-off hdiv4, 37 npn13G2 each) at 1.25 ps for 100 ns |
-| model | 3 corners | 24 to 29 min | most of it the decision-margin runs: the 1 % cases walk the pfd's 8 ns phase once, about 400 reference cycles each; the divider search is 2 points, about 7 min |
+| loop | 3 corners | about 25 min (42 on a loaded machine) | the whole macro (with both held-off hdiv4, 37 npn13G2 each) at 1.25 ps for 100 ns; beside it the preset band's table (about 3 min) and the sampler's characteristic and start-up (about 5 min) for the agreement |
+| model | 3 corners | about 40 min | the parameters' 16 oscillator band tables on the real loads (the oscillator bench's own deck again, 35 to 38 points), the block decks (about 4 min), the sampler's characteristic (about 4 min), the noise decks (about 5 min); the divider search (2 points, about 7 min) runs beside them |
 | osc | 3 corners | 14 to 15 min | 36 to 38 points of 3 ns at 1 ps, each with the real tank loads |
 | div | 60 samples | 39 to 64 s each | 4.2 ns at 0.3125 ps |
-| logic | 1 | under 1 s | the Icarus reset test |
+| logic | 1 | under a minute | the Icarus reset test and the logic's bench on the three corners' parameter files |
 
-signoff starts the runs in the order of the locked rows (osc, model, loop, div, logic), so on 7 or 8
-cores the third loop corner waits for an osc run to end: the critical path is an osc run and then a
-loop run, about 40 minutes. Ways to the 30 minutes not taken yet: fewer or shorter osc points, and
-shorter decision runs.
+The model bench measures the oscillator's tables itself, so the 16 bands are simulated twice a
+corner (once by the osc bench); that and the loop bench's 25 minutes set CI's time, over the 30
+minutes aimed at. Ways to it not taken yet: fewer or shorter osc points, and a loop bench whose
+oscillator tables come from the same run. `make decisions` runs the detector's decision margins
+(about 25 minutes a corner) outside CI.
 
 While designing, `signoff sim signoff/sspll.toml BENCH --corner typ` runs one bench at one corner;
 `scripts/sim DECK CORNER RUNDIR` runs a development deck by hand and `scripts/loop-by-hand CORNER`
 runs the closed-loop bench outside signoff; `scripts/loop-presets` and `scripts/loop-timing` make
-its presets (notes/loop-step-presets.md), and `make loop-fine` runs it at 200 steps a cycle.
+its presets (notes/loop-step-presets.md), and `make loop-fine` runs it at 200 steps a cycle;
+`scripts/params-by-hand CORNER RUNDIR` makes the model's parameter file of a corner outside
+signoff, and `build/bin/logic_bench [--wake] PARAMS...` runs the logic's bench on any of them.
 
 ## Layout of the repository
 
@@ -266,13 +293,20 @@ its presets (notes/loop-step-presets.md), and `make loop-fine` runs it at 200 st
   each size (gm/ID and delay tables in `doc/tables/`, made by `scripts/tables.sh` from the device
   decks in `benches/devices/`) and the measured figures with the runs that made them.
 - `benches/`: plain ngspice decks and the bench scripts. The sign-off benches stand at the top
-  (`osc.sp`, `loop.sh` with `loop.sp`, `model.sh` with `model.sp` and `model-decisions.sh`,
-  `div.sp`); each block's characterisation decks are in `benches/BLOCK/`; `benches/devices/` holds
-  the device decks of the tables and `benches/dev/` the behavioural development loop, never used
-  by sign-off.
-- `src/measure/`, `src/tools/`: the measurement program `sspll-measure` (C++), with its tests in
-  `tests/measure/`; `src/model/`: the loop model's core, with its tests in `tests/model/`; test
-  inputs that the project writes go to `tests/cases/`.
-- `rtl/`: the control logic; `tests/logic/`: its reset test and directed bench (Icarus).
+  (`osc.sp`, `loop.sh` with `loop.sp`, `model.sh` with `model.sp`, `div.sp`, `logic.sh`), with the
+  scripts that the model and loop benches call: `model-params.sh` (the model's parameters, its decks
+  in `benches/params/`), `sspd-char.sh` (the sampler's characteristic, `benches/sspdchar/`) and
+  `model-noise.sh` (the noise figures, `benches/noise/`); `model-decisions.sh` runs under
+  `make decisions`; each block's characterisation decks are in `benches/BLOCK/`;
+  `benches/devices/` holds the device decks of the tables and `benches/dev/` the behavioural
+  development loop, never used by sign-off.
+- `src/measure/`, `src/tools/sspll_measure.cpp`: the measurement program `sspll-measure` (C++),
+  with its tests in `tests/measure/`; `src/model/`: the loop model, with its tests in
+  `tests/model/`; `src/tools/sspll_model.cpp` and `src/tools/model/`: its command line
+  `sspll-model`; test inputs that the project writes go to `tests/cases/` (the model's parameter
+  files of the three corners, generated by a CI run, in `tests/cases/model/`).
+- `rtl/`: the control logic; `tests/logic/`: its reset test and directed bench (Icarus) and its
+  bench with the loops closed around the model (`closed_bench.cpp`); `scripts/build-vl.sh` builds
+  the Verilated logic.
 - `signoff/`: the configuration, the locked limits and `pending`.
 - `notes/`: each design failure met on the way, with its cause and fix.

@@ -74,3 +74,13 @@ did not); 22.5 % with a settled sampler. Not traced further.
 src/model/loop.cpp (a start-up parameter of the sampler, or a bench that lets the sampler settle
 before its first pulse, which needs new delay presets; and a first-order lag on part of the
 oscillator's gain, measured on the oscillator bench). lpf_c2 is the block's capacitor alone.
+
+**The figures of the first whole run.** The clean-clone CI run of commit 1c1e111 (the bench as it
+stands, 50 cycles at every corner, R1 at 2749 ohm typ) printed step_err_pct = 17.51 / 29.74 / 12.53 %
+at typ / slow / fast: over the specification's 20 % at slow. At slow the largest difference is
+3.74 ps at edge 2 (model -13.09 ps, transistors -9.36 ps, against a starting error of -12.57 ps):
+the start-up run's first fraction is -0.48 of the settled current there, so the model's first pulse
+pushes the wrong way while the transistors' does not; with a sampler settled from the first edge
+the same run reads 30.35 %, and from the preset vctl itself 75.07 %. Row agreement stays pending at
+slow; the two causes above (the sampler's start-up as the model takes it, and the oscillator's lag
+behind vctl) are the next things to model.
