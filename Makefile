@@ -107,6 +107,25 @@ test-logic: $(BIN)/logic_bench
 	$(BIN)/logic_bench
 	$(BIN)/logic_bench $(LOGIC_PARAMS)
 
+# --- the drawn sspd: its GDS from layout/sspd.py (gdstk and the kit's PCells) ------------------
+# build/pyenv: a Python environment on $(PYTHON_EXE) (the machine's Python with the klayout
+# module) with gdstk from the package registry (.ci/run installs it the same way). The GDS is
+# built, never committed; signoff/sspd.toml and signoff/sspll.toml read build/layout/sspd.gds.
+PYTHON_EXE ?= /opt/eda/bin/python3
+PYENV = build/pyenv/bin/python
+.PHONY: layout plots
+all: layout
+layout: build/layout/sspd.gds
+$(PYENV):
+	$(PYTHON_EXE) -m venv --system-site-packages build/pyenv
+	build/pyenv/bin/pip install --quiet gdstk
+build/layout/sspd.gds: layout/sspd.py $(PYENV)
+	@mkdir -p $(@D)
+	$(PYENV) layout/sspd.py $@
+# The layout's picture in the docs (doc/sspd-layout.png, generated, committed).
+plots: build/layout/sspd.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/sspd.gds doc/sspd-layout.png 900
+
 # --- longer runs, by hand (their results are recorded where they are used) ---
 .PHONY: tables loop-typ loop-fine decisions
 # Device tables of the kit (doc/tables/*.txt, generated; see scripts/tables.sh).

@@ -76,22 +76,33 @@ model=$root/build/bin/sspll-model
 # step lowers the free-running frequency by about 1400 ppm against 0.3125 ps, so presets made at
 # another step are wrong; notes/loop-step-presets.md). The band is the one that holds 16.0 GHz
 # nearest the middle of the control range with the loop's own loads (notes/loop-preset-band.md).
-# The voltage is the mean vctl over the final 40 ns of a settled closed-loop run of this bench
-# (typ 0.736 V and slow 0.612 V after 50 cycles; fast 0.648 V after 24 cycles, still within
-# 0.1 ps a cycle of lock); the pump-off runs of scripts/loop-presets (4 cycles, two control
-# voltages) gave 0.7336 / 0.6124 / 0.6446 V at 16.0 GHz with 657 / 695 / 555 MHz/V.
+# The voltage: with the drawn sampler (its extracted layout), the control voltage at which the
+# preset band reaches 16.0 GHz in the pump-off runs of scripts/loop-presets (4 cycles, two control
+# voltages, the sampler clocked): 0.8207 / 0.6956 / 0.7331 V with 573 / 647 / 587 MHz/V at typ /
+# slow / fast (run folders build/sim/presets-x-CORNER). The drawn sampler loads the tank more than
+# the schematic's estimates did: at the earlier presets 0.736 / 0.612 / 0.648 V (which were the
+# mean vctl of settled closed-loop runs on the schematic and matched its pump-off runs within
+# 3 mV) the bands ran 48 / 54 / 52 MHz low. The band codes were not chosen again: at typ band 8
+# now reaches 16 GHz at 0.82 V, still inside the control range of 0.25 to 0.95 V.
 # The delay: the oscillator's timing at the first reference edge (from its mid-level at the ref
-# node to the next rising crossing of tp - tn) falls 1 ps for each ps of delay, 32.05 / 32.32 /
-# 30.61 ps at a delay of 470 ps (pump-off runs of 2 cycles at delays 470 to 530 ps, at the presets
-# above); the lock timing, the same time once settled, is 50.74 / 37.76 / 17.02 ps at 1.25 ps
-# (closed-loop runs above). The delays 464 / 477 / 496 ps put the oscillator 12.5 ps early of its
-# lock timing at the first edge at each corner, 2.5 ps more than the 10 ps that the check below
-# asks for.
+# node to the next rising crossing of tp - tn) falls 1 ps for each ps of delay; the pump-off runs
+# above give 40.05 / 27.22 / 6.40 ps at delays 464 / 477 / 496 ps at the earlier voltages, about
+# 1.5 ps less at the new ones (the higher frequency over the 0.47 to 0.5 ns before the first edge,
+# computed). The lock timing, the same time once settled, was 50.74 / 37.76 / 17.02 ps on the
+# schematic (closed-loop runs at 1.25 ps); the drawn sampler moves the detector's lock point by
+# -1.28 / -1.13 / -1.35 ps on its own bench (bench sspd, schematic with estimated wire loads
+# against the extracted layout; notes/sspd-extraction.md), so 49.5 / 36.6 / 15.7 ps, an estimate.
+# The delays 466 / 478 / 498 ps were to put the oscillator about 12.5 / 12.0 / 12.8 ps early of
+# that lock timing at the first edge. The bench measures the starting error itself
+# (phase_err0_ps): its runs on the drawn sampler (signoff sim, by hand, on the working tree of the
+# commit that brought it in) read 14.54 / 14.83 / 15.96 ps, since the settled lock timing came out
+# later than the estimate (52.35 / 40.69 / 17.56 ps), still 4.5 ps or more above the
+# 10 ps that the check below asks for, and each locked (9.4 / 7.8 / 3.1 ppm).
 # lock_ps: the lock timing above, for the sampler's start-up run of the agreement (below).
 case $corner in
-  typ)  code=${LOOP_CODE:-8};  vctl0=${LOOP_VCTL:-0.736}; delay_ps=${REF_DELAY_PS:-464}; lock_ps=50.74 ;;
-  slow) code=${LOOP_CODE:-4};  vctl0=${LOOP_VCTL:-0.612}; delay_ps=${REF_DELAY_PS:-477}; lock_ps=37.76 ;;
-  fast) code=${LOOP_CODE:-12}; vctl0=${LOOP_VCTL:-0.648}; delay_ps=${REF_DELAY_PS:-496}; lock_ps=17.02 ;;
+  typ)  code=${LOOP_CODE:-8};  vctl0=${LOOP_VCTL:-0.821}; delay_ps=${REF_DELAY_PS:-466}; lock_ps=49.46 ;;
+  slow) code=${LOOP_CODE:-4};  vctl0=${LOOP_VCTL:-0.696}; delay_ps=${REF_DELAY_PS:-478}; lock_ps=36.63 ;;
+  fast) code=${LOOP_CODE:-12}; vctl0=${LOOP_VCTL:-0.733}; delay_ps=${REF_DELAY_PS:-498}; lock_ps=15.67 ;;
   *) echo "error: no preset for corner $corner" >&2; exit 1 ;;
 esac
 # Run length by count: reference cycles in all; the measurement takes the final 20.

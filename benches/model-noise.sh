@@ -154,9 +154,10 @@ echo "# model-noise at $corner: band $band, vctl $vctl V, ${temp_c} C" >&2
 # run NAME: the deck $dir/NAME.sp (already written) through ngspice; fails on any error line.
 run() {
   local name=$1 log=$dir/$1.log errs
-  ( cd "$dir" && ngspice -b "$name.sp" > "$log" 2>&1 ) || {
-    echo "error: ngspice failed on $name, see $log" >&2; tail -20 "$log" >&2; return 1; }
-  errs=$(grep -Ei '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid|singular matrix|no convergence' "$log" || true)
+  # stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
+  ( cd "$dir" && ngspice -b "$name.sp" > "$log" 2> "$log.err" ) || {
+    echo "error: ngspice failed on $name, see $log and $log.err" >&2; tail -20 "$log.err" >&2; return 1; }
+  errs=$(grep -hEi '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid|singular matrix|no convergence' "$log" "$log.err" || true)
   if [ -n "$errs" ]; then
     echo "error: ngspice reported an error on $name, see $log" >&2; printf '%s\n' "$errs" | head -5 >&2; return 1
   fi

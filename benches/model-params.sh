@@ -156,14 +156,16 @@ deck() {
     echo ".end"
   } > "$dir/$name.sp"
 }
-# run NAME MARK: ngspice on $dir/NAME.sp into $dir/NAME.log; fails on a non-zero exit, an error
-# line, or no line "MARK = 1" in the log. Prints the wall time in s on stdout.
+# run NAME MARK: ngspice on $dir/NAME.sp into $dir/NAME.log (its messages on stderr into
+# $dir/NAME.err, so that a note cannot split a printed line of the log:
+# notes/params-log-interleave.md); fails on a non-zero exit, an error line in either file, or no
+# line "MARK = 1" in the log. Prints the wall time in s on stdout.
 run() {
   local name=$1 mark=$2 t0 errs
   t0=$(date +%s)
-  ( cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1 ) || {
-    echo "error: ngspice failed on $dir/$name.sp, see $dir/$name.log" >&2; tail -20 "$dir/$name.log" >&2; return 1; }
-  errs=$(grep -Ei '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid|singular matrix.*tran|doAnalyses' "$dir/$name.log" || true)
+  ( cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err" ) || {
+    echo "error: ngspice failed on $dir/$name.sp, see $dir/$name.log and .err" >&2; tail -20 "$dir/$name.err" >&2; return 1; }
+  errs=$(grep -hEi '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid|singular matrix.*tran|doAnalyses' "$dir/$name.log" "$dir/$name.err" || true)
   if [ -n "$errs" ]; then
     echo "error: ngspice reported an error in $dir/$name.log" >&2; printf '%s\n' "$errs" | head -5 >&2; return 1
   fi
@@ -362,10 +364,12 @@ mkdir -p "$dir/sspd"
 ts0=$(date +%s)
 sout=$(SIGNOFF_DIR=$dir/sspd bash "$schar") || { echo "error: benches/sspd-char.sh failed (run folder $dir/sspd)" >&2; exit 1; }
 tss=$(( $(date +%s) - ts0 ))
+# (here-strings, not pipes: under pipefail a pipe fails if its writer is cut off by a grep -q that
+# stops at its match; one run missed a line that its file held: notes/params-pipefail-grep.md)
 for n in sspd_lock_timing sspd_t_sample sspd_td sspd_tp; do
-  printf '%s\n' "$sout" | grep -qE "^$n = " || { echo "error: benches/sspd-char.sh printed no $n" >&2; exit 1; }
+  grep -qE "^$n = " <<< "$sout" || { echo "error: benches/sspd-char.sh printed no $n" >&2; exit 1; }
 done
-printf '%s\n' "$sout" | grep -qE '^table sspd_current$' || { echo "error: benches/sspd-char.sh printed no table sspd_current" >&2; exit 1; }
+grep -qE '^table sspd_current$' <<< "$sout" || { echo "error: benches/sspd-char.sh printed no table sspd_current" >&2; exit 1; }
 emit "# sspd: the lines below as benches/sspd-char.sh printed them (run folder $dir/sspd, ${tss} s wall)"
 printf '%s\n' "$sout" | awk '
   /^table / { intable = 1; print "# sspd: " $2 " as benches/sspd-char.sh printed it"; print; next }

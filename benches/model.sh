@@ -94,10 +94,11 @@ point() {
       "$root/benches/model.sp"
     echo ".end"
   } > "$deck"
-  ( cd "$dir" && ngspice -b "$(basename "$deck")" > "$log" 2>&1 ) || {
-    echo "error: ngspice failed at $(ghz "$f10") GHz, see $log" >&2; tail -20 "$log" >&2; return 1; }
+  # stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
+  ( cd "$dir" && ngspice -b "$(basename "$deck")" > "$log" 2> "$log.err" ) || {
+    echo "error: ngspice failed at $(ghz "$f10") GHz, see $log and $log.err" >&2; tail -20 "$log.err" >&2; return 1; }
   # A measure that finds no crossing is a failed point (the deck reports it), not a failed run.
-  errs=$(grep -Ei '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid' "$log" \
+  errs=$(grep -hEi '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid' "$log" "$log.err" \
     | grep -Eiv '^\s*error: measure ' || true)
   if [ -n "$errs" ]; then
     echo "error: ngspice reported an error at $(ghz "$f10") GHz, see $log" >&2

@@ -47,11 +47,13 @@
 #                     the table spans the whole wrapped range
 # and # lines: Kpd at lock in uA/ps (bracketing pair, and a least-squares line over |e| <= 5 ps)
 # and A/rad of 16 GHz phase, the pins' amplitude, the settling check (both copies' lead-in
-# cycles 6 and 7 at the same timing), the peak currents, the wall time.
+# last two cycles at the same timing), the peak currents, the wall time.
 # Corner settings, from the loop bench's own runs (benches/loop.sh):
-#   vctl   the loop bench's preset lock voltage: typ 0.736 V, slow 0.612 V, fast 0.648 V
-#   guess  where the lead-in sits: the loop bench's settled lock timing, typ 50.74, slow 37.76,
-#          fast 17.02 ps (loop.sh's header); the measured zero must lie within 10 ps of it, or the
+#   vctl   the loop bench's preset lock voltage: typ 0.821 V, slow 0.696 V, fast 0.733 V (with the
+#          drawn sampler; loop.sh's header)
+#   guess  where the lead-in sits: the loop bench's lock timing, typ 49.46, slow 36.63, fast
+#          15.67 ps (loop.sh's header: the schematic's settled lock timing moved by what the drawn
+#          sampler moved on its own bench); the measured zero must lie within 10 ps of it, or the
 #          script fails (a zero further away would have been measured with an unsettled lead-in)
 #   AMP    open-circuit peak a side, set so that the pins swing as the loop's tank does at the
 #          preset band (the pins get 0.997 of it): typ 0.52 V (the loop bench's tank swung 1.032 V
@@ -67,7 +69,10 @@
 # cycles differed by 2.6 / 0.2 / 0.3 % of the peak current.
 # Settling: the lead-in is not quite settled after 8 cycles: at typ its cycles 6 and 7 differed by
 # 0.66 uA, 2.6 % of the peak current, about 0.25 ps of lock timing a cycle (run
-# build/h2-agree/signoff-loop-typ/spec/loop/typ/agree/model-params/sspd); the script fails above 4 %.
+# build/h2-agree/signoff-loop-typ/spec/loop/typ/agree/model-params/sspd, schematic); the script
+# fails above 4 %. The drawn sampler (larger coupling capacitor, its wire) settles slower: 8
+# cycles left its typ lead-in over the 4 % (1.21 uA between its last two cycles), so the lead-in
+# is now 10 cycles and the check compares its cycles 8 and 9.
 # Any failure of ngspice, a missing or non-finite measurement, a walk that does not step by
 # 2.5 ps (5 ps), no rising zero crossing, one too far from the lead-in, or a lead-in that moves
 # by more than 4 % of the peak exits non-zero with nothing on stdout.
@@ -80,9 +85,9 @@ corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
 mkdir -p "$dir"
 
 case $corner in
-  typ)  vctl=${SSPD_VCTL:-0.736}; guess_ps=50.74; amp=${SSPD_AMP:-0.52} ;;
-  slow) vctl=${SSPD_VCTL:-0.612}; guess_ps=37.76; amp=${SSPD_AMP:-0.508} ;;
-  fast) vctl=${SSPD_VCTL:-0.648}; guess_ps=17.02; amp=${SSPD_AMP:-0.634} ;;
+  typ)  vctl=${SSPD_VCTL:-0.821}; guess_ps=49.46; amp=${SSPD_AMP:-0.52} ;;
+  slow) vctl=${SSPD_VCTL:-0.696}; guess_ps=36.63; amp=${SSPD_AMP:-0.508} ;;
+  fast) vctl=${SSPD_VCTL:-0.733}; guess_ps=15.67; amp=${SSPD_AMP:-0.634} ;;
   *) echo "error: no settings for corner $corner" >&2; exit 1 ;;
 esac
 
@@ -90,7 +95,7 @@ ftank=16e9
 tref_ps=2000
 t0_ps=500          # the reference source's first rising edge starts here
 step_ps=1.25
-lead=8             # cycles 0 .. lead - 1 at the lead-in timing; cycle lead is the first measured
+lead=10            # cycles 0 .. lead - 1 at the lead-in timing; cycle lead is the first measured
 nfine=6            # each copy: 6 steps of shift_ps (to +-15 ps), then ncoarse steps of twice that
 ncoarse=3          # (to +-30 ps)
 nup=$((nfine + ncoarse)); ndn=$nup
@@ -176,11 +181,12 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 EOI
-( cd "$dir" && SPICE_USERINIT_DIR="$dir" PDK=${PDK:-ihp-sg13g2} ngspice -b sspdchar.sp > sspdchar.log 2>&1 ) || {
-  echo "error: ngspice failed, see $dir/sspdchar.log" >&2; tail -20 "$dir/sspdchar.log" >&2; exit 1; }
-if grep -Eiq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|out of interval|meas.*fail' "$dir/sspdchar.log"; then
-  echo "error: ngspice reported an error, see $dir/sspdchar.log" >&2
-  grep -Ei '^(Error|ERROR)|Timestep too small|aborted|out of interval|fail' "$dir/sspdchar.log" | head -5 >&2; exit 1
+# stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
+( cd "$dir" && SPICE_USERINIT_DIR="$dir" PDK=${PDK:-ihp-sg13g2} ngspice -b sspdchar.sp > sspdchar.log 2> sspdchar.err ) || {
+  echo "error: ngspice failed, see $dir/sspdchar.log and .err" >&2; tail -20 "$dir/sspdchar.err" >&2; exit 1; }
+if grep -hEiq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|out of interval|meas.*fail' "$dir/sspdchar.log" "$dir/sspdchar.err"; then
+  echo "error: ngspice reported an error, see $dir/sspdchar.log and .err" >&2
+  grep -hEi '^(Error|ERROR)|Timestep too small|aborted|out of interval|fail' "$dir/sspdchar.log" "$dir/sspdchar.err" | head -5 >&2; exit 1
 fi
 wall=$(( $(date +%s) - start ))
 

@@ -2,7 +2,7 @@
 * transconductance pump with a dummy pair, current into vctl.
 *
 * Topology (sg13_lv_nmos/pmos, rhigh, cap_cmim; vdd = 1.2 V)
-*   Coupling: inp/inn (tank, DC 2.5 V) -> cap_cmim CCP/CCN (17.9 fF) -> sp/sn, biased at vcm through
+*   Coupling: inp/inn (tank, DC 2.5 V) -> cap_cmim CCP/CCN (27.1 fF) -> sp/sn, biased at vcm through
 *   rhigh RBP/RBN; vcm = rhigh divider RD1/RD2 from vdd, decoupled by CDC (about 490 fF).
 *   Main T&H: transmission gates TNP/TPP (sp -> hp) and TNN/TPN (sn -> hn), conducting while trk = 1
 *   (trkb = 0); hold caps CHP/CHN on hp/hn. Holds from each falling trk edge (after each rising ref
@@ -26,9 +26,10 @@
 *   vdd   supply in, 1.2 V +-5 %; current: see the figures below.
 *   vss   ground.
 *   inp, inn  in, analog: the vco tank nodes, DC 2.5 V (vddh), 0.9-1.6 V peak differential at 16 GHz.
-*         AC-coupled inside (no DC current). Load: 9.9 fF per side while tracking (AC at 16 GHz,
-*         benches/sspd/sspd_cin.sp typ, before the wire loads; not rerun since), plus 0.24 mS of
-*         loss per side.
+*         AC-coupled inside (no DC current). Load: about 11.5 fF per side, CCP in series with the
+*         sampled node's capacitance (computed for the drawn block; 9.9 fF per side was measured
+*         while tracking at the first sizes, benches/sspd/sspd_cin.sp typ, before any wire; not
+*         rerun since), plus 0.24 mS of loss per side (same run).
 *   trk, trkb in, 1.2 V CMOS from the pulser: 1 / 0 = track. Load about 14 um of sg13_lv gate each
 *         (the main and the dummy gates: 2 x 2 um nmos + 2 x 5 um pmos) plus junctions.
 *   pls, plsb in, 1.2 V CMOS from the pulser: pls = 1 steers the tail into the main pair (pump on);
@@ -42,11 +43,13 @@
 *
 * Sizes and the reason for each (device figures from doc/tables gmid_nmos / gmid_pmos, typ; own runs
 * name their bench)
-*   CCP/CCN cap_cmim 3.45 x 3.45 um (17.9 fF): as large as the tank-load budget of about 10 fF per
-*     side allows (9.9 fF per side measured while tracking, benches/sspd/sspd_cin.sp typ, before the
-*     wire loads); the coupling divider against the capacitance of sp/sn (both samplers' junctions
-*     and channels, and the 2.6 fF of wire) passes 0.574 of the pin voltage to sp/sn at the sampling
-*     instant (gain bench, typ, run build/h5-repair/sspd-gain-typ; 0.620 before the wire loads).
+*   CCP/CCN cap_cmim 4.25 x 4.25 um (27.1 fF): the coupling divider against the capacitance of
+*     sp/sn (both samplers' junctions and channels, and 9.2 fF of drawn wire) sets the share of the
+*     pin voltage at the sampling instant. First sized 3.45 um (17.9 fF, as large as a tank-load
+*     budget of about 10 fF per side allowed), which passed 0.574 with 2.6 fF of estimated wire
+*     (gain bench, typ, run build/h5-repair/sspd-gain-typ); the drawn wire is 3.5 times that
+*     estimate, so the capacitor was raised to win back the divider, at about 11.5 fF of tank load
+*     per side (notes/sspd-detector-gain-slow.md, attempt 2).
 *   RD1/RD2 rhigh 0.5 x 12 um / 0.5 x 29 um: vcm = 0.85 V at typ (operating point), high
 *     enough for the pair's tail to stay out of triode (notes/sspd-tail-headroom.md), low enough for
 *     the pmos of each gate to conduct with a source-gate voltage of about 0.85 V.
@@ -58,8 +61,10 @@
 *     and the pmos does most of the conduction; the pmos was widened from 3 to 5 um
 *     (notes/sspd-th-attenuation.md). The dummy gates are the same sizes, so both samplers load sp/sn
 *     alike.
-*   CHP/CHN cap_cmim 1.7 x 1.7 um (4.3 fF): small, since the pair's gate already dominates the hold
-*     node (notes/sspd-th-attenuation.md). CDP/CDN 3 x 3 um (13.5 fF) stand in for the gate load the
+*   CHP/CHN cap_cmim 1.15 x 1.15 um (2.0 fF, the kit's smallest MIM: 1.30 um2, rule MIM.f):
+*     small, since the pair's gate already dominates the hold node (notes/sspd-th-attenuation.md)
+*     and the drawn wire adds 5.7 to 6.2 fF to it; first sized 1.7 um (4.3 fF) against 1.0 fF of
+*     estimated wire (notes/sspd-detector-gain-slow.md, attempt 2). CDP/CDN 3 x 3 um (13.5 fF) stand in for the gate load the
 *     main hold node carries.
 *   NB nmos 6 / 0.5 um (ng 2) at 50 uA (8.3 uA/um): gm/ID about 10 at L 0.5 um (gmid_nmos typ;
 *     10.6 at the operating point), pin at 0.43 V; l = 0.5 um for the mirror's output resistance
@@ -80,6 +85,19 @@
 *     N1 to cancel the sinking path's extra gain at vctl = 0.6 V (notes/sspd-offset-trim.md).
 *   NE 1 / 0.13 um, NOFF 0.5 / 0.13 um, inverter IE1 pmos 1 / 0.13 um and IE2 nmos 0.5 / 0.13 um:
 *     minimum-length logic; CTG cap_cmim 8 x 8 um (about 96 fF) on tg.
+*
+* Drawn block: layout/sspd.py (gdstk and the kit's PCells), DRC 0 and LVS match (signoff/sspd.toml);
+*   its extracted netlist (capacitance only, 161 fF of wire) is what every sign-off bench simulates.
+*   Bench sspd (benches/sspd.sp: the tank through its own impedance at 1.2 V peak differential, the
+*   typical pulser's clocks, vctl 0.6 V), extracted layout at typ / slow / fast: detector gain
+*   3.413 / 2.350 / 4.620 uA/ps, lock timing 49.49 / 47.66 / 52.66 ps (the bench's convention), held
+*   fundamental 165.3 / 127.5 / 209.0 mV, kick-back 2.30 / 2.16 / 2.63 mV p-p on one pin; the
+*   schematic at these sizes with no wire gives 4.322 / 3.001 / 5.629 uA/ps
+*   (notes/sspd-extraction.md, runs D and E). The row detector_gain misses at slow
+*   (notes/sspd-detector-gain-slow.md).
+*   Every figure below this paragraph was measured at the first sizes (CCP/CCN 3.45 um, CHP/CHN
+*   1.7 um), on the schematic, with or without the estimated wire loads as each says; none was
+*   rerun on the drawn block.
 *
 * Detector gain (the equations and each factor as measured, schematic; typ: gain bench with the wire
 *   loads, benches/sspd/sspd_gain.sp, run folder build/h5-repair/sspd-gain-typ; slow and fast: runs
@@ -169,17 +187,15 @@
 *
 * Junction areas: explicit for single-finger devices (as=ad=w*0.34u, ps=pd=2*(w+0.34u)); for
 * ng > 1 they are left 0 and the kit subcircuit computes them from w and ng.
-* Wire loads: estimated inside this cell as marked capacitors (cw*), each with its estimate; the
-* benches put 8.5 fF of estimated wire on each of trk, trkb, pls, plsb (about 50 um of Metal3 at
-* 0.17 fF/um), which in the macro is part of the pulser-to-sspd route.
+* Wire loads: none in this cell since it is drawn; the extraction of layout/sspd.py holds the wire
+* (notes/sspd-extraction.md). Until it was drawn the cell held estimated ones (2.6 fF on sp/sn,
+* 1.0 fF on hp/hn, 1.7 fF on d1, d2, d3, cs, csd). The benches put 8.5 fF of estimated wire on each
+* of trk, trkb, pls, plsb (about 50 um of Metal3 at 0.17 fF/um), which in the macro is part of the
+* pulser-to-sspd route, outside this block.
 .subckt sspd vdd vss inp inn trk trkb pls plsb en ib vctl
 * AC coupling from the tank
-xccp inp sp cap_cmim w=3.45u l=3.45u
-xccn inn sn cap_cmim w=3.45u l=3.45u
-* wire: sp/sn from the coupling capacitor to the four switches of its side, about 15 um of Metal2
-* at 0.17 fF/um (the kit platform's layer capacitance, setRC.tcl) = 2.6 fF, an estimate
-cwsp sp vss 2.6f
-cwsn sn vss 2.6f
+xccp inp sp cap_cmim w=4.25u l=4.25u
+xccn inn sn cap_cmim w=4.25u l=4.25u
 * common-mode bias of the sampled side: divider and decoupling
 xrd1 vdd vcm vss rhigh w=0.5u l=12u b=0
 xrd2 vcm vss vss rhigh w=0.5u l=29u b=0
@@ -191,12 +207,8 @@ xtnp sp trk hp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xtpp sp trkb hp vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xtnn sn trk hn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtpn sn trkb hn vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xchp hp vss cap_cmim w=1.7u l=1.7u
-xchn hn vss cap_cmim w=1.7u l=1.7u
-* wire: hp/hn from the switches to the hold capacitor and the two pairs' gates, about 6 um of
-* Metal1 at 0.17 fF/um (setRC.tcl) = 1.0 fF, an estimate
-cwhp hp vss 1.0f
-cwhn hn vss 1.0f
+xchp hp vss cap_cmim w=1.15u l=1.15u
+xchn hn vss cap_cmim w=1.15u l=1.15u
 * dummy track-and-hold: tracks while trk=0
 xdnp sp trkb dp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdpp sp trk dp vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -228,11 +240,4 @@ xp2 d2 d2 vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 xp4 d3 d2 vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 xn1 d3 d3 vss vss sg13_lv_nmos w=4u l=0.26u ng=2
 xn2 vctl d3 vss vss sg13_lv_nmos w=3.55u l=0.26u ng=2
-* wire: the mirror gate nets d1, d2, d3 and the pair's source nets cs, csd, about 10 um of Metal2
-* each at 0.17 fF/um (setRC.tcl) = 1.7 fF, an estimate
-cwd1 d1 vss 1.7f
-cwd2 d2 vss 1.7f
-cwd3 d3 vss 1.7f
-cwcs cs vss 1.7f
-cwcsd csd vss 1.7f
 .ends sspd

@@ -26,9 +26,9 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
 case $corner in
-  typ)  vctl=0.736; amp=0.52 ;;
-  slow) vctl=0.612; amp=0.508 ;;
-  fast) vctl=0.648; amp=0.634 ;;
+  typ)  vctl=0.821; amp=0.52 ;;
+  slow) vctl=0.696; amp=0.508 ;;
+  fast) vctl=0.733; amp=0.634 ;;
   *) echo "error: no settings for corner $corner" >&2; exit 1 ;;
 esac
 mkdir -p "$dir"
@@ -75,9 +75,10 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 EOI
-( cd "$dir" && SPICE_USERINIT_DIR="$dir" PDK=${PDK:-ihp-sg13g2} ngspice -b startup.sp > startup.log 2>&1 ) || {
-  echo "error: ngspice failed, see $dir/startup.log" >&2; tail -20 "$dir/startup.log" >&2; exit 1; }
-if grep -Eiq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|out of interval|meas.*fail' "$dir/startup.log"; then
+# stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
+( cd "$dir" && SPICE_USERINIT_DIR="$dir" PDK=${PDK:-ihp-sg13g2} ngspice -b startup.sp > startup.log 2> startup.err ) || {
+  echo "error: ngspice failed, see $dir/startup.log and .err" >&2; tail -20 "$dir/startup.err" >&2; exit 1; }
+if grep -hEiq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|out of interval|meas.*fail' "$dir/startup.log" "$dir/startup.err"; then
   echo "error: ngspice reported an error, see $dir/startup.log" >&2; exit 1
 fi
 awk -v n=$ncyc '

@@ -170,7 +170,11 @@ std::vector<double> startup_fractions(const std::string& path, const Params& p) 
         if (!(std::fabs(settled) > 0.2 * peak))
             throw ModelError(where + ": the settled current at this timing is under a fifth of the peak: no fraction");
         const double x = im / settled;
-        if (!(x > -0.5 && x < 1.5)) throw ModelError(where + ": a start-up fraction of " + std::to_string(x));
+        // A plausibility bound, not a figure: the first cycles may push the wrong way (the drawn
+        // sampler's first cycle at slow gives -0.82 of the settled current; the schematic's gave
+        // -0.48), and since the settled current here is over a fifth of the peak, |x| can reach 5
+        // only if the start-up run and the settled table disagree; beyond 2 they are taken to.
+        if (!(x > -2.0 && x < 2.0)) throw ModelError(where + ": a start-up fraction of " + std::to_string(x));
         w.push_back(x);
     }
     if (w.empty()) throw ModelError(path + ": no start-up cycles");

@@ -1,0 +1,467 @@
+sspd sign-off bench: detector gain at the lock point on a 16 GHz tank through its impedance, Tref = 2 ns
+*
+* What it judges: the drawn block sspd alone (schematic now, its extracted layout once drawn), for
+* the row detector_gain (kpd_ua_ps >= 2.4 uA/ps at every corner). signoff supplies the models, the
+* corner (vdd, temperature, vddh) and the cell sspd; this deck holds only the bench around it.
+*
+* Drive, and why each part is as it is:
+*   Supplies: vdd from the corner ({vdd}); the tank's DC level is {vddh}, the centre tap of the coil.
+*   Tank: each copy has its own resonant tank on inp/inn: the oscillator coil's pi model with the
+*     values of the coil cell's header (L 2 x 200 pH, R 2 x 1.75 ohm, substrate C 2 x 10 fF with
+*     2 x 25 ohm, 4 fF across), centre tap at vddh, tuned to 16.0 GHz by ctune = 458 fF from each end
+*     to the centre tap (standing in for the varactor, the core and the /2's load), with the macro's
+*     5.4 fF of tank wire a side. ctune was found by an AC sweep of this tank with the sspd's input
+*     load as the sspd header gives it (9.9 fF and 0.24 mS a side): its impedance is real at 16.0 GHz,
+*     about 440 ohm differential. A Norton drive (two antiphase 16 GHz current sources from the centre
+*     tap into tp and tn) stands in for the vco core's commutated tail current. The choice: the
+*     sampler then sees the tank's real impedance (about 440 ohm differential at 16 GHz, a few ohm at
+*     DC and far above 16 GHz through the capacitance), so its loading and its kick-back act on the
+*     tank as in the macro, and not on a stiff source; the core's negative resistance, which in the
+*     running oscillator restores the amplitude, is left out (the drive holds the amplitude instead).
+*     Amplitude: 1.2 V peak differential at the pins. The first pass runs at the current iamp
+*     (2.73 mA a source, from the AC sweep's 440 ohm); it measures the amplitude at the pins, and
+*     the second pass scales the current so that the pins carry 1.2 V peak differential; pins_mv
+*     reports what they carried (the deck fails when it is off by more than 2 %).
+*   Clocks: trk, trkb, pls, plsb from pulse sources with the pulser's waveforms at typ, at 1.2 V
+*     CMOS levels of vdd, each through 100 ohm standing in for the driver (so that the 8.5 fF of
+*     estimated wire, as the earlier sspd decks have, and the gate load draw their charge through an
+*     impedance; the RC, about 3 ps, leaves the edges as set). Times at mid-rail from a virtual
+*     reference rising at 0.525 ns + n x 2 ns (500 MHz); edges from 10 % to 90 %:
+*       trk falls 160 ps after the reference's rise (56 ps edge) and stays low 986 ps (the
+*       reference's high time of 1 ns, less the pulser's own skew);
+*       trkb rises 6 ps after trk falls (43 ps edge), falls with trk's rise;
+*       pls rises 146 ps (the settling delay) after trk falls (42 ps edge), stays high 418 ps (Tp)
+*       and falls (34 ps edge) 422 ps before trk rises, inside the hold;
+*       plsb falls with pls's rise and rises 12 ps before pls falls.
+*     These are the pulser's at typ as it drives this sspd with 8.5 fF of wire a clock, in the gain
+*     bench's setting (ref through 50 ohm, 50 ps edges), read from a one-copy run of pulser + sspd
+*     made for this deck; the delays agree with the pulser cell's header (160 ps to trk's fall,
+*     Tp 418 ps with the sspd's load). The slope depends on the closing edges of trk and trkb: with
+*     trk and trkb crossing together on 40 ps edges and a 153 ps settling delay, the same deck read
+*     2.73 uA/ps at typ (about 20 % less; the held difference's fundamental 155 mV in place of
+*     175 mV), so the clocks follow the pulser's shapes, not an idealised pair.
+*     The same timings serve every corner: the bench judges the detector on the typical pulser's
+*     clocks, so the corner spread of the pulser's delays and Tp (+20 % / -16 %) is not in these
+*     figures.
+*   en: held at vdd by a DC source (the pump enabled, as in lock).
+*   ib: 50 uA from a bench current source into the ib pin (the bias block's mirror output).
+*   vctl: held at 0.6 V by a source through an ammeter vam; i(vam) > 0 is current that the sspd
+*     pushes INTO vctl (vctl would rise).
+*
+* Timing convention: dt = (rising zero crossing of v(inp) - v(inn) at the pins) - (the virtual
+* reference's rise, i.e. the mid-rail fall of trk at copy 0's pin less 160 ps), modulo the tank
+* period (from -2 ps), in the fifth reference cycle. This is the gain bench's convention at typ
+* (there the reference source's mid-rail rise, with the pulser's 160 ps to trk's fall).
+*
+* Copies: eight copies of the tank + sspd (x0..x7) in one transient, and one copy xq with no tank
+* signal. Two passes (alterparam + reset):
+*   pass 1 (coarse): copy k's tank current is timed k/8 of a tank period (7.8125 ps) after copy 0's,
+*     over the whole period; the lock point is the one rising zero crossing of the mean current
+*     against dt (the stable side: a later tank crossing pushes vctl up, for the vco's Kvco > 0),
+*     found by linear interpolation between the bracketing copies;
+*   pass 2 (fine): the eight copies 1/64 of a period (0.977 ps) apart, centred on pass 1's crossing
+*     (+-3.4 ps), with the amplitude corrected; the crossing is found again between the bracketing
+*     copies, and the slope is that pair's (0.977 ps apart).
+* Mean current: charge into vctl over the fifth and sixth reference cycles (4 ns, after 8 ns of
+* settling) / 4 ns.
+*
+* Printed figures (last lines of the log):
+*   kpd_ua_ps   slope of the mean current into vctl against the tank's timing at the lock point, in
+*               uA per ps (pass 2, bracketing pair); the figure of the row detector_gain
+*   lock_dt_ps  dt of the lock point (pass 2), in ps, in the convention above
+*   held_mv     the fundamental (peak) of the held difference v(hp) - v(hn), read at pls's falling
+*               mid-rail crossing, over the eight timings of pass 1, in mV, at pass 1's amplitude at
+*               the pins (printed in the log's pass-1 line, about 1.4 % above 1.2 V at typ); hp and
+*               hn are inner nets of the cell (probed as v(xk.xs.hp)), so on an extracted layout
+*               they must be labelled
+*   kick_mv     kick-back: peak-to-peak of v(inp) of the copy with no tank signal over the sixth
+*               reference cycle, one side, in mV (on the tank, not behind a small resistor)
+*   pins_mv     the tank amplitude at the pins in pass 2: mean over the eight copies of half the
+*               peak-to-peak of v(inp) - v(inn) over the two measured cycles, peak differential, mV
+* If a search fails (no crossing, more than one rising crossing, a crossing outside pass 2's window,
+* a measure that found nothing, or the amplitude off), the deck prints an "Error:" line and none of
+* these figures, so the run fails loudly; a failed meas in ngspice keeps its old value, so every
+* search result is preset to -1 and checked.
+*
+* Integration: trap, at most 1 ps a step over 12.6 ns (at least 12,600 steps a pass), two passes.
+.option method=trap
+.param ftank=16g ctune=458f iamp=2.73m
+* phases of the copies' tank currents, in degrees: ph = -360 (dti / Ttank + 0.4), where dti is the
+* current's timing after the reference's rise (the first rise, 0.525 ns, is 8.4 tank periods)
+.param ph0=-144 ph1=-189 ph2=-234 ph3=-279 ph4=-324 ph5=-369 ph6=-414 ph7=-459
+vsup vdd 0 {vdd}
+vhh vddh 0 {vddh}
+* clocks, period 2 ns; mid-rail crossings: trk falls at 0.685 ns and rises at 1.671 ns, trkb rises
+* at 0.691 ns, pls rises at 0.831 ns and falls at 1.249 ns, plsb falls at 0.831 ns and rises at
+* 1.237 ns (linear edges; 0-100 % = 1.25 x the 10-90 % times in the header above)
+vtrk trks 0 pulse({vdd} 0 0.65n 70p 50p 926p 2n)
+vtrkb trkbs 0 pulse(0 {vdd} 0.6641n 53.75p 50p 934p 2n)
+vpls plss 0 pulse(0 {vdd} 0.805n 52p 42.5p 370.75p 2n)
+vplsb plsbs 0 pulse({vdd} 0 0.805n 52p 42.5p 358.75p 2n)
+ven en 0 {vdd}
+
+* the resonant tank: the coil cell's pi model (values from its header), centre tap ct
+.subckt tank tp tn ct
+l1 tp n1 200p
+r1 n1 ct 1.75
+l2 tn n2 200p
+r2 n2 ct 1.75
+c3 tp n3 10f
+r3 n3 ct 25
+c4 tn n4 10f
+r4 n4 ct 25
+c5 tp tn 4f
+.ends tank
+
+* one copy: clock drivers and wire, the tank with its Norton drive, ib, vctl held through vam
+.subckt one vdd vddh trks trkbs plss plsbs en ph=0 ia=0
+* drivers: 100 ohm each, standing in for the pulser's output stage
+rtk trks trk 100
+rtkb trkbs trkb 100
+rpl plss pls 100
+rplb plsbs plsb 100
+* wire: trk, trkb, pls, plsb each about 50 um of Metal3 from the pulser to the sspd, 0.17 fF/um
+cwt trk 0 8.5f
+* wire: as above
+cwtb trkb 0 8.5f
+* wire: as above
+cwp pls 0 8.5f
+* wire: as above
+cwpb plsb 0 8.5f
+xtk inp inn vddh tank
+* tuning to 16.0 GHz (varactor, core and /2 load stand-in)
+ctp inp vddh {ctune}
+ctn inn vddh {ctune}
+* wire: the macro's tank nets, about 60 um of Metal5 a side at 0.09 fF/um = 5.4 fF
+cwip inp 0 5.4f
+* wire: as above
+cwin inn 0 5.4f
+* Norton drive: current into tp and out of tn (16 GHz, antiphase)
+itp vddh inp sin(0 {ia} {ftank} 0 0 {ph})
+itn vddh inn sin(0 {ia} {ftank} 0 0 {ph+180})
+iib vdd ib 50u
+vcs vcx 0 0.6
+vam vctl vcx 0
+xs vdd 0 inp inn trk trkb pls plsb en ib vctl sspd
+.ends one
+
+x0 vdd vddh trks trkbs plss plsbs en one ph={ph0} ia={iamp}
+x1 vdd vddh trks trkbs plss plsbs en one ph={ph1} ia={iamp}
+x2 vdd vddh trks trkbs plss plsbs en one ph={ph2} ia={iamp}
+x3 vdd vddh trks trkbs plss plsbs en one ph={ph3} ia={iamp}
+x4 vdd vddh trks trkbs plss plsbs en one ph={ph4} ia={iamp}
+x5 vdd vddh trks trkbs plss plsbs en one ph={ph5} ia={iamp}
+x6 vdd vddh trks trkbs plss plsbs en one ph={ph6} ia={iamp}
+x7 vdd vddh trks trkbs plss plsbs en one ph={ph7} ia={iamp}
+* no tank signal: the pins sit at vddh through the coil; kick-back only
+xq vdd vddh trks trkbs plss plsbs en one ph=0 ia=0
+
+.tran 1p 12.6n 0 1p
+.control
+set noaskquit
+set numdgt=10
+set failed = 0
+foreach pass 1 2
+  if $pass = 2
+* pass 2: eight timings 1/64 of a period apart, centred on pass 1's crossing, amplitude corrected
+    let ttk = 1/16e9
+    let dtc = ($dtcv)
+    let dl = ($dlv)
+    foreach j 0 1 2 3 4 5 6 7
+      let dti = dtc - dl + ($j - 3.5)*ttk/64
+      let p = -360*(dti/ttk + 0.4)
+      alterparam ph$j = $&p
+    end
+    alterparam iamp = $iav
+    reset
+  end
+  run
+  let nn = 8
+  let ttk = 1/16e9
+  let tref = 2e-9
+  let bad = 0
+* the corner's vdd, for the clocks' mid-rail level
+  meas tran vddv find v(vdd) at=1n
+  let vmid = vddv/2
+* the virtual reference's fifth rise: trk's fifth mid-rail fall at copy 0's pin less 160 ps
+  let tf5 = -1
+  meas tran tf5 when v(x0.trk)=$&vmid fall=5
+  if tf5 < 0
+    let bad = bad + 1
+  end
+  let tr5 = tf5 - 160e-12
+  let tr6 = tr5 + tref
+  let tr7 = tr5 + 2*tref
+  let tzs = tr5 - 2e-12
+* pls's falling mid-rail crossing in the same cycle: the instant the held difference is read
+  let tq5 = -1
+  meas tran tq5 when v(x0.pls)=$&vmid fall=5
+  if tq5 < 0
+    let bad = bad + 1
+  end
+  let dt = vector(nn)
+  let dti = vector(nn)
+  let ia = vector(nn)
+  let vh = vector(nn)
+  let amp = vector(nn)
+* each copy, written out (a loop variable before a dot, as in x0.inp, is not substituted):
+* mean current into vctl over cycles 5 and 6; the tank's timing at the pins; the timing the
+* pass gave the copy's current (as ph0..ph7 were set); the held difference at pls's fall; the
+* amplitude at the pins
+  meas tran q0 integ i(v.x0.vam) from=$&tr5 to=$&tr7
+  let ia[0] = q0/(2*tref)
+  let dd = v(x0.inp) - v(x0.inn)
+  let tz0 = -1
+  meas tran tz0 when dd=0 rise=1 from=$&tzs
+  if tz0 < 0
+    let bad = bad + 1
+  end
+  let dt[0] = tz0 - tr5
+  if $pass = 1
+    let dti[0] = 0*ttk/8
+  else
+    let dti[0] = ($dtcv) - ($dlv) + (0 - 3.5)*ttk/64
+  end
+  meas tran hp0 find v(x0.xs.hp) at=$&tq5
+  meas tran hn0 find v(x0.xs.hn) at=$&tq5
+  let vh[0] = hp0 - hn0
+  meas tran dmx0 max dd from=$&tr5 to=$&tr7
+  meas tran dmn0 min dd from=$&tr5 to=$&tr7
+  let amp[0] = (dmx0 - dmn0)/2
+  meas tran q1 integ i(v.x1.vam) from=$&tr5 to=$&tr7
+  let ia[1] = q1/(2*tref)
+  let dd = v(x1.inp) - v(x1.inn)
+  let tz1 = -1
+  meas tran tz1 when dd=0 rise=1 from=$&tzs
+  if tz1 < 0
+    let bad = bad + 1
+  end
+  let dt[1] = tz1 - tr5
+  if $pass = 1
+    let dti[1] = 1*ttk/8
+  else
+    let dti[1] = ($dtcv) - ($dlv) + (1 - 3.5)*ttk/64
+  end
+  meas tran hp1 find v(x1.xs.hp) at=$&tq5
+  meas tran hn1 find v(x1.xs.hn) at=$&tq5
+  let vh[1] = hp1 - hn1
+  meas tran dmx1 max dd from=$&tr5 to=$&tr7
+  meas tran dmn1 min dd from=$&tr5 to=$&tr7
+  let amp[1] = (dmx1 - dmn1)/2
+  meas tran q2 integ i(v.x2.vam) from=$&tr5 to=$&tr7
+  let ia[2] = q2/(2*tref)
+  let dd = v(x2.inp) - v(x2.inn)
+  let tz2 = -1
+  meas tran tz2 when dd=0 rise=1 from=$&tzs
+  if tz2 < 0
+    let bad = bad + 1
+  end
+  let dt[2] = tz2 - tr5
+  if $pass = 1
+    let dti[2] = 2*ttk/8
+  else
+    let dti[2] = ($dtcv) - ($dlv) + (2 - 3.5)*ttk/64
+  end
+  meas tran hp2 find v(x2.xs.hp) at=$&tq5
+  meas tran hn2 find v(x2.xs.hn) at=$&tq5
+  let vh[2] = hp2 - hn2
+  meas tran dmx2 max dd from=$&tr5 to=$&tr7
+  meas tran dmn2 min dd from=$&tr5 to=$&tr7
+  let amp[2] = (dmx2 - dmn2)/2
+  meas tran q3 integ i(v.x3.vam) from=$&tr5 to=$&tr7
+  let ia[3] = q3/(2*tref)
+  let dd = v(x3.inp) - v(x3.inn)
+  let tz3 = -1
+  meas tran tz3 when dd=0 rise=1 from=$&tzs
+  if tz3 < 0
+    let bad = bad + 1
+  end
+  let dt[3] = tz3 - tr5
+  if $pass = 1
+    let dti[3] = 3*ttk/8
+  else
+    let dti[3] = ($dtcv) - ($dlv) + (3 - 3.5)*ttk/64
+  end
+  meas tran hp3 find v(x3.xs.hp) at=$&tq5
+  meas tran hn3 find v(x3.xs.hn) at=$&tq5
+  let vh[3] = hp3 - hn3
+  meas tran dmx3 max dd from=$&tr5 to=$&tr7
+  meas tran dmn3 min dd from=$&tr5 to=$&tr7
+  let amp[3] = (dmx3 - dmn3)/2
+  meas tran q4 integ i(v.x4.vam) from=$&tr5 to=$&tr7
+  let ia[4] = q4/(2*tref)
+  let dd = v(x4.inp) - v(x4.inn)
+  let tz4 = -1
+  meas tran tz4 when dd=0 rise=1 from=$&tzs
+  if tz4 < 0
+    let bad = bad + 1
+  end
+  let dt[4] = tz4 - tr5
+  if $pass = 1
+    let dti[4] = 4*ttk/8
+  else
+    let dti[4] = ($dtcv) - ($dlv) + (4 - 3.5)*ttk/64
+  end
+  meas tran hp4 find v(x4.xs.hp) at=$&tq5
+  meas tran hn4 find v(x4.xs.hn) at=$&tq5
+  let vh[4] = hp4 - hn4
+  meas tran dmx4 max dd from=$&tr5 to=$&tr7
+  meas tran dmn4 min dd from=$&tr5 to=$&tr7
+  let amp[4] = (dmx4 - dmn4)/2
+  meas tran q5 integ i(v.x5.vam) from=$&tr5 to=$&tr7
+  let ia[5] = q5/(2*tref)
+  let dd = v(x5.inp) - v(x5.inn)
+  let tz5 = -1
+  meas tran tz5 when dd=0 rise=1 from=$&tzs
+  if tz5 < 0
+    let bad = bad + 1
+  end
+  let dt[5] = tz5 - tr5
+  if $pass = 1
+    let dti[5] = 5*ttk/8
+  else
+    let dti[5] = ($dtcv) - ($dlv) + (5 - 3.5)*ttk/64
+  end
+  meas tran hp5 find v(x5.xs.hp) at=$&tq5
+  meas tran hn5 find v(x5.xs.hn) at=$&tq5
+  let vh[5] = hp5 - hn5
+  meas tran dmx5 max dd from=$&tr5 to=$&tr7
+  meas tran dmn5 min dd from=$&tr5 to=$&tr7
+  let amp[5] = (dmx5 - dmn5)/2
+  meas tran q6 integ i(v.x6.vam) from=$&tr5 to=$&tr7
+  let ia[6] = q6/(2*tref)
+  let dd = v(x6.inp) - v(x6.inn)
+  let tz6 = -1
+  meas tran tz6 when dd=0 rise=1 from=$&tzs
+  if tz6 < 0
+    let bad = bad + 1
+  end
+  let dt[6] = tz6 - tr5
+  if $pass = 1
+    let dti[6] = 6*ttk/8
+  else
+    let dti[6] = ($dtcv) - ($dlv) + (6 - 3.5)*ttk/64
+  end
+  meas tran hp6 find v(x6.xs.hp) at=$&tq5
+  meas tran hn6 find v(x6.xs.hn) at=$&tq5
+  let vh[6] = hp6 - hn6
+  meas tran dmx6 max dd from=$&tr5 to=$&tr7
+  meas tran dmn6 min dd from=$&tr5 to=$&tr7
+  let amp[6] = (dmx6 - dmn6)/2
+  meas tran q7 integ i(v.x7.vam) from=$&tr5 to=$&tr7
+  let ia[7] = q7/(2*tref)
+  let dd = v(x7.inp) - v(x7.inn)
+  let tz7 = -1
+  meas tran tz7 when dd=0 rise=1 from=$&tzs
+  if tz7 < 0
+    let bad = bad + 1
+  end
+  let dt[7] = tz7 - tr5
+  if $pass = 1
+    let dti[7] = 7*ttk/8
+  else
+    let dti[7] = ($dtcv) - ($dlv) + (7 - 3.5)*ttk/64
+  end
+  meas tran hp7 find v(x7.xs.hp) at=$&tq5
+  meas tran hn7 find v(x7.xs.hn) at=$&tq5
+  let vh[7] = hp7 - hn7
+  meas tran dmx7 max dd from=$&tr5 to=$&tr7
+  meas tran dmn7 min dd from=$&tr5 to=$&tr7
+  let amp[7] = (dmx7 - dmn7)/2
+* unwrap each copy's dt next to its current's timing plus the pins' mean offset
+  let off = dt - dti
+  let off = off - ttk*floor(off/ttk + 0.5)
+  let off0 = mean(off)
+  let dev = off - off0
+  let dev = dev - ttk*floor(dev/ttk + 0.5)
+  let dtu = dti + off0 + dev
+  let ampm = mean(amp)
+* rising zero crossings of the mean current (pass 1 wraps round the period, pass 2 does not)
+  let nx = 0
+  let tzc = 0
+  let slp = 0
+  let last = nn - 1
+  if $pass = 2
+    let last = nn - 2
+  end
+  let k = 0
+  while k <= last
+    let k2 = k + 1
+    let wrap = 0
+    if k2 > nn - 1
+      let k2 = 0
+      let wrap = ttk
+    end
+    let i1 = ia[k]
+    let i2 = ia[k2]
+    let t1 = dtu[k]
+    let t2 = dtu[k2] + wrap
+    if i1 < 0
+      if i2 >= 0
+        let nx = nx + 1
+        let tzc = t1 + (-i1)/(i2 - i1)*(t2 - t1)
+        let slp = (i2 - i1)/(t2 - t1)
+      end
+    end
+    let k = k + 1
+  end
+  if nx <> 1
+    let bad = bad + 1
+    echo "sspd bench: pass $pass found $&nx rising zero crossings of the mean current (one expected)"
+  end
+  let tzc = tzc - ttk*floor(tzc/ttk)
+  let dtps = dtu*1e12
+  let iau = ia*1e6
+  echo "sspd bench: pass $pass, dt_ps / mean current uA / held difference V / pins amplitude V"
+  let k = 0
+  while k < nn
+    let c1 = dtps[k]
+    let c2 = iau[k]
+    let c3 = vh[k]
+    let c4 = amp[k]
+    echo "sspd bench: $&c1 $&c2 $&c3 $&c4"
+    let k = k + 1
+  end
+  if bad > 0
+    set failed = 1
+    break
+  end
+  if $pass = 1
+* keep for pass 2: the crossing, the pins' offset, the corrected drive; the held fundamental
+* (2.73e-3 A is the pass-1 tank current, the default of the parameter iamp above)
+    let iac = 2.73e-3*1.2/ampm
+    let ph = 2*pi*dtu/ttk
+    let hc = 2*mean(vh*cos(ph))
+    let hs = 2*mean(vh*sin(ph))
+    let held = 1e3*sqrt(hc^2 + hs^2)
+    set dtcv = $&tzc
+    set dlv = $&off0
+    set iav = $&iac
+    set heldv = $&held
+    let a1 = ampm
+    echo "sspd bench: pass 1 pins amplitude $&a1 V, crossing $&tzc s, tank current $&iac A for pass 2"
+  else
+    if abs(ampm - 1.2) > 0.024
+      set failed = 1
+      echo "sspd bench: pass 2 pins amplitude $&ampm V is off 1.2 V by more than 2 %"
+    end
+* kick-back on one pin of the copy with no tank signal, over cycle 6
+    meas tran kmx max v(xq.inp) from=$&tr6 to=$&tr7
+    meas tran kmn min v(xq.inp) from=$&tr6 to=$&tr7
+    let kick = (kmx - kmn)*1e3
+    let kpd = slp*1e-6
+    let ldt = tzc*1e12
+    let pins = ampm*1e3
+  end
+end
+if $failed = 1
+  echo "Error: sspd bench: the lock search failed; no figures printed"
+else
+  echo "kpd_ua_ps = $&kpd"
+  echo "lock_dt_ps = $&ldt"
+  echo "held_mv = $heldv"
+  echo "kick_mv = $&kick"
+  echo "pins_mv = $&pins"
+end
+.endc
+.end

@@ -84,3 +84,16 @@ pushes the wrong way while the transistors' does not; with a sampler settled fro
 the same run reads 30.35 %, and from the preset vctl itself 75.07 %. Row agreement stays pending at
 slow; the two causes above (the sampler's start-up as the model takes it, and the oscillator's lag
 behind vctl) are the next things to model.
+
+**With the drawn sampler.** The loop bench on the extracted sampler (`signoff sim
+signoff/sspll.toml loop --corner CORNER`, by hand on the working tree of the commit that brought
+the drawn sampler in) reads 25.07 % at typ: the largest difference is 3.65 ps at edge 4, model
+-2.04 ps against transistors -5.68 ps, from a starting error of -14.54 ps. At slow the bench's
+agreement step stopped on the model's plausibility bound for the start-up fractions: the drawn
+sampler's first cycle gives -0.82 of the settled current, and the bound was -0.5. The bound is now
++-2 (src/tools/model/step.cpp says why), and the same step on that run's files reads 43.01 % at
+slow: 6.38 ps at edge 3, model -14.76 ps against transistors -8.38 ps, from a starting error of
+-14.83 ps. The model's first pulses, taken from the start-up fractions, push the wrong way
+for longer than the transistors' do. At fast the same step reads 10.77 % (1.72 ps at edge 7),
+with the parameter run redone by hand on that run's netlist (notes/params-pipefail-grep.md).
+Row agreement stays pending, for the same two causes.

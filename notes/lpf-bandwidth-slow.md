@@ -32,3 +32,14 @@ designed, 26.3 MHz at slow (band 4); (2) R1 times 1.25, 26.0 MHz at slow at the 
 What would reach it: a detector gain that holds over the corners (the pump pair's bias tracking the
 held amplitude, or its tail set by a constant-gm reference), or a search that ends at the band
 whose lock point lies nearest mid-range; neither is made. Row bandwidth stays pending with 26.0 MHz.
+
+**With the drawn sampler** (its extracted layout, and CCP/CCN and CHP/CHN resized for its wire,
+notes/sspd-extraction.md), the bench `model` (`signoff sim signoff/sspll.toml model --corner
+CORNER`, by hand on the working tree of the commit that brought the drawn sampler in) gives
+45.1 / 31.4 / 40.1 MHz and 60.0 / 62.1 / 61.7 deg at typ / slow / fast, all inside the window.
+The drawn sampler loads the tank more, so every band runs about 50 MHz lower. At slow the cold
+start still ends at band 3, but its lock point moved from 0.30 V to 0.40 V, where Kvco is
+625 MHz/V against 530. Kpd there is 1.72 uA/ps against 1.66. At fast the cold start now ends at
+band 11 (lock at 0.43 V, Kvco 437 MHz/V) instead of band 12. Band 12 would give 53.3 MHz.
+So the window is met on the band that the search picks, not with margin over every band. The
+spread described above remains. Row bandwidth left signoff/pending.
