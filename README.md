@@ -80,8 +80,8 @@ Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold f
 
 `layout/sspd.py` places the kit's own devices (the SG13_dev PCells: nmos, pmos, rhigh, cmim,
 ptap1, ntap1, made once per size through the klayout module) and draws every wire with gdstk:
-92.7 x 58.1 um (5385 um2, most of it the 18 x 18 um vcm decoupling capacitor and the 29 um divider
-resistor at the left). One Metal3 channel runs across the block; the sampler (switches, pairs and
+92.7 x 58.1 um (5385 um2 of bounding box, sparse: the 18 x 18 um vcm decoupling capacitor and
+the 29 um divider resistor stand at the lower left, beside rows of 6 um; not compacted yet). One Metal3 channel runs across the block; the sampler (switches, pairs and
 its pmos in an NWell island) is mirrored about the island at the right with its capacitors right
 over their pins (the floor plan and its reasons are in the script's header). `signoff run
 signoff/sspd.toml`: DRC 0 errors in the kit's KLayout deck, LVS match (Magic and netgen), 161 fF

@@ -14,6 +14,9 @@ The runs:
 - D, as C with RBP/RBN joined to the coupling plates on Metal5 (the committed layout), extracted.
 - E, the committed sizes on the schematic with no wire loads (a reference: what the wires take).
 
+Their run folders on the machine that made them: A build/h1-sspdbench/sim-slow, sim-fast and
+build/signoff/sspd.sim.sspd (typ); B to E build/lay/sim-, it1-, it2- and sch2-CORNER.
+
 | figure | corner | A schematic | B extracted | C extracted | D extracted | E schematic |
 |---|---|---|---|---|---|---|
 | kpd_ua_ps (detector gain, uA/ps) | typ | 3.443 | 2.824 | 3.378 | **3.413** | 4.322 |
