@@ -4,8 +4,8 @@
 // transistors, schematic) shaped by the closed loop built from the parameter file PARAMS
 // (src/model/openloop.hpp, G1 and G2, at band B's lock point) and integrated from 10 kHz to
 // 100 MHz on N points evenly spaced in log f (default 2001; noise.hpp, J1 and J2). Without --band,
-// the band that sspll-model openloop chooses, by the same rule: the band whose lock point lies
-// nearest the middle of its table's control range. The delay from sample to charge is counted from
+// the band that sspll-model openloop chooses, by the same function (src/tools/model/band.cpp): the
+// band whose lock point lies nearest the middle of its table's control range. The delay from sample to charge is counted from
 // the oscillator's crossing at lock, as in sspll-model openloop (from_crossing = true).
 // Prints:
 //   jitter_ps          total rms jitter of an 8 GHz phase (s of the 16 GHz oscillator's phase:
@@ -18,6 +18,8 @@
 // (noise.hpp, O6; context only), the sampler's and pump's figures.
 #include "model.hpp"
 
+#include "band.hpp"
+
 #include "../../model/error.hpp"
 #include "../../model/noise.hpp"
 #include "../../model/openloop.hpp"
@@ -26,28 +28,11 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <limits>
 #include <string>
 
 namespace sspll::tools {
 
 using namespace sspll::model;
-
-namespace {
-// The band rule of sspll-model openloop (src/tools/model/openloop.cpp), repeated here.
-int default_band(const Params& p) {
-    int band = -1;
-    double best = std::numeric_limits<double>::infinity();
-    for (const auto& [b, t] : p.vco_band) {
-        if (p.f_lock() < t.y.front() || p.f_lock() > t.y.back()) continue;
-        const double v = t.invert(p.f_lock(), "vco_band_" + std::to_string(b));
-        const double d = std::fabs(v - 0.5 * (t.x.front() + t.x.back()));
-        if (d < best) { best = d; band = b; }
-    }
-    if (band < 0) throw ModelError("jitter: no band of the parameter file reaches 32 f_ref");
-    return band;
-}
-}  // namespace
 
 int cmd_jitter(int argc, char** argv) {
     if (argc < 2) {
@@ -60,10 +45,7 @@ int cmd_jitter(int argc, char** argv) {
     for (int i = 2; i < argc; ++i) {
         const std::string a = argv[i];
         if (a == "--band" && i + 1 < argc) {
-            char* end = nullptr;
-            const long b = std::strtol(argv[++i], &end, 10);
-            if (*end != '\0' || b < 0 || b > 15) throw ModelError("--band takes 0..15, not " + std::string(argv[i]));
-            band = static_cast<int>(b);
+            band = parse_band(argv[++i]);
         } else if (a == "--points" && i + 1 < argc) {
             char* end = nullptr;
             const long n = std::strtol(argv[++i], &end, 10);
@@ -73,7 +55,7 @@ int cmd_jitter(int argc, char** argv) {
             throw ModelError("jitter: unknown argument " + a);
         }
     }
-    if (band < 0) band = default_band(p);
+    if (band < 0) band = default_band(p, "jitter");
     double v_lock = 0;
     const OpenLoop g = open_loop_from_params(p, band, &v_lock, true);
     const Crossover cs = crossover(g, true);

@@ -2,7 +2,7 @@
 // The open-loop gain of the sub-sampling loop built from the parameter file (src/model/openloop.hpp,
 // G1 and G2) at band B's lock point, where F_B(v) = 32 f_ref. Without --band, the band whose lock
 // point lies nearest the middle of its table's control range (the band a search at mid-rail ends
-// near). Prints:
+// near; src/tools/model/band.cpp, shared with sspll-model jitter). Prints:
 //   bw_mhz   unity-gain frequency of the sampled loop gain (G2), MHz
 //   pm_deg   its phase margin, deg
 // and, as context lines, the band, its lock vctl, Kpd, Kvco and the continuous-time (G1) figures.
@@ -10,14 +10,14 @@
 // model's own loop, from_crossing = true): sspd_t_sample + sspd_td - sspd_lock_timing.
 #include "model.hpp"
 
+#include "band.hpp"
+
 #include "../../model/error.hpp"
 #include "../../model/openloop.hpp"
 #include "../../model/params.hpp"
 
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <limits>
 #include <string>
 
 namespace sspll::tools {
@@ -34,24 +34,12 @@ int cmd_openloop(int argc, char** argv) {
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
         if (a == "--band" && i + 1 < argc) {
-            char* end = nullptr;
-            const long b = std::strtol(argv[++i], &end, 10);
-            if (*end != '\0' || b < 0 || b > 15) throw ModelError("--band takes 0..15, not " + std::string(argv[i]));
-            band = static_cast<int>(b);
+            band = parse_band(argv[++i]);
         } else {
             throw ModelError("openloop: unknown argument " + a);
         }
     }
-    if (band < 0) {
-        double best = std::numeric_limits<double>::infinity();
-        for (const auto& [b, t] : p.vco_band) {
-            if (p.f_lock() < t.y.front() || p.f_lock() > t.y.back()) continue;
-            const double v = t.invert(p.f_lock(), "vco_band_" + std::to_string(b));
-            const double d = std::fabs(v - 0.5 * (t.x.front() + t.x.back()));
-            if (d < best) { best = d; band = b; }
-        }
-        if (band < 0) throw ModelError("openloop: no band of the parameter file reaches 32 f_ref");
-    }
+    if (band < 0) band = default_band(p, "openloop");
     double v_lock = 0;
     const OpenLoop g = open_loop_from_params(p, band, &v_lock, true);
     const Crossover cs = crossover(g, true);
