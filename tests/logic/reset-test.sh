@@ -1,15 +1,19 @@
 #!/usr/bin/env bash
 # Icarus reset test of rtl/sspll_ctrl.sv: compiles tests/logic/reset_test.sv with iverilog -g2012,
 # runs it with vvp and prints "reset_unknowns = N" (output bits of sspll_ctrl that are x or z at
-# any clk edge after reset release). Exits non-zero if iverilog or vvp fails, if either line of
-# the test's result is missing, if the test's own negative control (pd forced to x) does not
-# read a non-zero count, or if N or the reset-value errors are not 0.
-# Build and run files go to build/logic/reset-test/ (or $1 if given).
+# any clk edge after a reset asserted from an all-x start and released), "reset_value_errors = N"
+# and "reset_leave_pd_cycles = N" (the rising edge after the release at which pd falls: the
+# sequencer has left PD; the test's header says why 11). Exits non-zero if iverilog or vvp fails,
+# if a line of the test's result is missing, if the test's own negative control (pd forced to x)
+# does not read a non-zero count, if N or the reset-value errors are not 0, or if the sequencer
+# leaves PD at another edge than the test's expected one.
+# Build and run files go to build/logic/reset-test/ (or $1 if given). $2, if given, is the RTL
+# file to test in place of rtl/sspll_ctrl.sv (a scratch copy, to show that the test fails).
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=${1:-$root/build/logic/reset-test}
 mkdir -p "$out" || { echo "reset-test: cannot make $out" >&2; exit 1; }
-rtl=$root/rtl/sspll_ctrl.sv
+rtl=${2:-$root/rtl/sspll_ctrl.sv}
 tb=$root/tests/logic/reset_test.sv
 
 command -v iverilog >/dev/null || { echo "reset-test: iverilog not found" >&2; exit 1; }
@@ -34,8 +38,10 @@ run_one negative -DNEGATIVE_CONTROL || exit 1
 
 u=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$out/reset.log")
 v=$(sed -n 's/^reset_value_errors = \([0-9][0-9]*\)$/\1/p' "$out/reset.log")
+l=$(sed -n 's/^reset_leave_pd_cycles = \([0-9][0-9]*\)$/\1/p' "$out/reset.log")
+le=$(sed -n 's/^reset_leave_pd_expected = \([0-9][0-9]*\)$/\1/p' "$out/reset.log")
 c=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$out/negative.log")
-if [ -z "$u" ] || [ -z "$v" ]; then
+if [ -z "$u" ] || [ -z "$v" ] || [ -z "$l" ] || [ -z "$le" ]; then
   cat "$out/reset.log" >&2
   echo "reset-test: result line missing" >&2
   exit 1
@@ -47,5 +53,6 @@ fi
 grep '^reset value error' "$out/reset.log" >&2
 echo "reset_unknowns = $u"
 echo "reset_value_errors = $v"
+echo "reset_leave_pd_cycles = $l (expected $le)"
 echo "negative_control_unknowns = $c"
-[ "$u" -eq 0 ] && [ "$v" -eq 0 ]
+[ "$u" -eq 0 ] && [ "$v" -eq 0 ] && [ "$l" -eq "$le" ]

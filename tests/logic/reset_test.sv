@@ -1,27 +1,56 @@
 // Reset test of sspll_ctrl (Icarus Verilog, -g2012).
 //
-// rst_n is held low for RST_CYCLES clk125 cycles with every input driven to a known value, then
-// released; the test runs RUN_CYCLES more cycles with known inputs (dec_up / dec_dn from a
-// fixed-seed 16-bit LFSR, never both 1; reg_addr stepping through all eight addresses so that every
-// register is read; reg_we = 0). At every rising and falling clk edge after the release each
+// rst_n starts HIGH at t = 0, so every flop of the design starts x (Icarus gives no initial value);
+// rst_n is asserted (low) ASSERT_NS = 1 ns after t = 0, held for RST_CYCLES clk125 cycles and
+// released 2 ns after a falling edge. Every input is driven to a known value from t = 0. A flop
+// that the reset does not clear stays x through the assertion and shows after the release.
+// The assertion comes before the first rising clk edge (4 ns) on purpose: an edge with the state
+// x and rst_i_n x runs the sequencer's case statement on an x state, whose default branch loads PD
+// (Icarus takes the default for an x selector), so an assertion a few cycles in hides a state
+// register left without reset; so does a reset held low from t = 0, whose first edge runs that
+// default before the synchroniser's output falls (both seen on the scratch copy below). In
+// silicon such a register would start in an arbitrary state, none of which takes the default.
+// After the release the test runs RUN_CYCLES more cycles with known inputs (dec_up / dec_dn from a
+// fixed-seed 16-bit LFSR, never both 1; reg_addr stepping through all eight addresses so that
+// every register is read; reg_we = 0). At every rising and falling clk edge after the release each
 // output bit (band, pd, hold, fll_en, ss_en, lock, lol, cal_fail, reg_rdata: 20 bits) is tested
 // for x or z; a bit that is x or z at any such edge counts once. The test prints
 //   reset_unknowns = N
 // and, as a second figure, the outputs that differ from their reset values (pd = 1, hold = 1,
 // fll_en = 0, ss_en = 0, lock = 0, lol = 0, cal_fail = 0, band = 1000) while rst_n is low, read
-// during the held reset and half a cycle after a second, asynchronous assertion in mid-run:
+// 1 ns after the assertion from x, during the held reset, and 1 ns after a second, asynchronous
+// assertion in mid-run:
 //   reset_value_errors = N
+// and, third, the rising clk edge after the release (1 = the first) at which the sequencer has
+// left its first state, PD, as seen at the pin pd (pd = 1 in PD only, until a fail):
+//   reset_leave_pd_cycles = N
+//   reset_leave_pd_expected = 11   (LEAVE_PD_CYCLES; the script fails on another count)
+// The 11 comes from the header of rtl/sspll_ctrl.sv: the reset synchroniser releases the design's
+// flops 2 rising edges after rst_n rises, PD lasts pd_hold = 8 cycles at the reset value of START
+// (0x52: START[3:0] x 4), and pd reaches the pin through the output flop one edge later:
+// 2 + 8 + 1 = 11. A timer left without reset stays x, so the sequencer never leaves PD (pd stays
+// a known 1, which the unknown count alone does not see: N = 0 here).
 // With +define+NEGATIVE_CONTROL the test forces pd to x after the release, to show that the count
 // sees an unknown output (the script expects a non-zero count from that build).
+//
+// That the test fails on a flop without reset (scratch copies of rtl/sspll_ctrl.sv under
+// build/logic/, not in the repository; `tests/logic/reset-test.sh DIR COPY`, 2026-12-20):
+//   `state <= ST_PD;` taken out of the sequencer's reset branch: reset_unknowns = 10,
+//     reset_leave_pd_cycles = 12 (the state's x start costs one cycle in the default branch);
+//   `tmr <= 12'd7;` taken out of it: reset_unknowns = 0, reset_leave_pd_cycles = 0 (never left);
+// both fail the script. The earlier form of this test (reset low from t = 0) read 0 unknowns on
+// both copies, and the assertion 3 cycles in read 0 and 11 on the first.
 `timescale 1ns / 1ps
 
 module reset_test;
-  localparam int RST_CYCLES = 5;
+  localparam int ASSERT_NS       = 1;   // rst_n high (every flop x) until then: before the first edge
+  localparam int RST_CYCLES      = 5;   // rst_n held low
+  localparam int LEAVE_PD_CYCLES = 11;  // synchroniser 2 + PD 8 + output flop 1 (header above)
   localparam int RUN_CYCLES = 3000;
   localparam int NBITS      = 20;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       dec_up = 1'b0, dec_dn = 1'b0;
   logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'h00;
@@ -44,6 +73,8 @@ module reset_test;
   logic [NBITS-1:0] seen_unknown = '0;
   logic             released = 1'b0;
   int               value_errors = 0;
+  int               leave_pd = 0;       // rising edge after the release at which pd reads 0
+  int               edges_after = 0;
   logic [15:0]      lfsr = 16'hace1;  // fixed seed
 
   task automatic check_unknowns();
@@ -70,10 +101,18 @@ module reset_test;
   end
 
   always @(posedge clk) if (released) check_unknowns();
+  // pd is sampled 1 ns after each rising edge, when the output flop has taken its new value
+  always @(posedge clk)
+    if (released && leave_pd == 0) begin
+      edges_after++;
+      #1 if (pd === 1'b0) leave_pd = edges_after;
+    end
   always @(negedge clk) if (released) check_unknowns();
 
   int n;
   initial begin
+    #(ASSERT_NS) rst_n = 1'b0;
+    #1 check_reset_values("assertion from x");
     repeat (RST_CYCLES) @(posedge clk);
     #2 check_reset_values("held reset");
     @(negedge clk);
@@ -94,6 +133,8 @@ module reset_test;
     for (int i = 0; i < NBITS; i++) if (seen_unknown[i]) n++;
     $display("reset_unknowns = %0d", n);
     $display("reset_value_errors = %0d", value_errors);
+    $display("reset_leave_pd_cycles = %0d", leave_pd);
+    $display("reset_leave_pd_expected = %0d", LEAVE_PD_CYCLES);
     $finish;
   end
 endmodule
