@@ -375,6 +375,9 @@ module sspll_ctrl (
   localparam logic [7:0] SRCH_RST  = 8'h6a;
   localparam logic [7:0] PULL_RST  = 8'h84;
   localparam logic [7:0] HAND_RST  = 8'h06;
+  // the timer's load for PD at reset: the pd hold of START's reset value (START[3:0] x 4 = 8
+  // cycles, minus 1 as every *_m1 below), a constant since the reset branch may load constants only
+  localparam logic [11:0] PDHOLD_RST_M1 = {6'd0, START_RST[3:0], 2'b00} - 12'd1;
 
   // ---------------------------------------------------------------- reset synchroniser
   logic [1:0] rst_sync;
@@ -544,41 +547,68 @@ module sspll_ctrl (
     code_next[bidx - 2'd1] = 1'b1;
   end
 
+  // The sequencer's shared steps (tasks of non-blocking assignments, called only from the
+  // sequencer's always_ff below, which alone drives these registers).
+  // to_pd: PD with every flag and count cleared, the timer loaded with pd_m1: the reset (with
+  // PDHOLD_RST_M1) and a restart (with the pd hold of START as written). code, nb_dir, s0_fast
+  // and pull_acc are not touched: the reset sets them apart, a restart leaves them (band keeps
+  // its code for readback until BIAS loads the first trial; the others are loaded before use).
+  task automatic to_pd(input logic [11:0] pd_m1);
+    state   <= ST_PD;
+    tmr     <= pd_m1;
+    bidx    <= 2'd3;
+    pull_n  <= 4'd0;
+    net     <= 10'sd0;
+    nup     <= 12'd0;
+    ndn     <= 12'd0;
+    nno     <= 12'd0;
+    lol_f   <= 1'b0;
+    fail_f  <= 1'b0;
+    nb_n    <= 2'd0;
+    first_w <= 1'b1;
+    hrst    <= 1'b0;
+    endp    <= 1'b0;
+  endtask
+
+  // new_search: a search from its first trial (SWAIT, band 1000), or the pull-in at the override
+  // when force_band = 1 (PWAIT), with no neighbour step made yet: from BIAS, and after a loss of
+  // lock (CCOUNT, which adds the restart of the helper).
+  task automatic new_search();
+    tmr  <= waitw_m1;
+    net  <= 10'sd0;
+    nb_n <= 2'd0;
+    endp <= 1'b0;
+    if (force_band) begin
+      code  <= band_ovr;
+      state <= ST_PWAIT;
+    end else begin
+      code  <= 4'b1000;
+      bidx  <= 2'd3;
+      state <= ST_SWAIT;
+    end
+  endtask
+
+  // step_band: the neighbour step, to band + 1 (to_higher_code = 1: the oscillator was fast, one
+  // band lower in frequency) or band - 1 (slow), and a new pull-in start with the helper's restart
+  // (PWAIT); the caller has checked step_up_ok or step_dn_ok.
+  task automatic step_band(input logic to_higher_code);
+    code   <= to_higher_code ? code + 4'd1 : code - 4'd1;
+    nb_n   <= nb_n + 2'd1;
+    nb_dir <= to_higher_code;
+    state  <= ST_PWAIT;
+    tmr    <= waitw_m1;
+    hrst   <= 1'b1;
+  endtask
+
   always_ff @(posedge clk or negedge rst_i_n) begin
     if (!rst_i_n) begin
-      state   <= ST_PD;
-      tmr     <= 12'd7;      // pd hold of the reset values (8 cycles)
-      code    <= 4'b1000;
-      bidx    <= 2'd3;
-      pull_n  <= 4'd0;
-      net     <= 10'sd0;
-      nup     <= 12'd0;
-      ndn     <= 12'd0;
-      nno     <= 12'd0;
-      lol_f   <= 1'b0;
-      fail_f  <= 1'b0;
-      nb_n    <= 2'd0;
-      nb_dir  <= 1'b0;
-      first_w <= 1'b1;
-      s0_fast <= 1'b0;
-      hrst    <= 1'b0;
-      endp    <= 1'b0;
+      to_pd(PDHOLD_RST_M1);
+      code     <= 4'b1000;
+      nb_dir   <= 1'b0;
+      s0_fast  <= 1'b0;
       pull_acc <= 13'sd0;
     end else if (restart) begin
-      state   <= ST_PD;
-      tmr     <= pdhold_m1;
-      bidx    <= 2'd3;
-      pull_n  <= 4'd0;
-      net     <= 10'sd0;
-      nup     <= 12'd0;
-      ndn     <= 12'd0;
-      nno     <= 12'd0;
-      lol_f   <= 1'b0;
-      fail_f  <= 1'b0;
-      nb_n    <= 2'd0;
-      first_w <= 1'b1;
-      hrst    <= 1'b0;
-      endp    <= 1'b0;
+      to_pd(pdhold_m1);
     end else begin
       hrst <= 1'b0;
       case (state)
@@ -590,20 +620,8 @@ module sspll_ctrl (
         end
 
         ST_BIAS: begin
-          if (tmr == 12'd0) begin
-            tmr     <= waitw_m1;
-            net     <= 10'sd0;
-            nb_n    <= 2'd0;
-            endp    <= 1'b0;
-            if (force_band) begin
-              code  <= band_ovr;
-              state <= ST_PWAIT;
-            end else begin
-              code  <= 4'b1000;
-              bidx  <= 2'd3;
-              state <= ST_SWAIT;
-            end
-          end else tmr <= tmr - 12'd1;
+          if (tmr == 12'd0) new_search();
+          else tmr <= tmr - 12'd1;
         end
 
         ST_SWAIT, ST_EWAIT: begin
@@ -687,19 +705,9 @@ module sspll_ctrl (
               // the direction from the net of every pull-in window at this band (a single
               // window can hold a wrong stretch)
               if (step_up_ok && acc_now < 13'sd0) begin
-                code    <= code + 4'd1;    // still fast: one band lower in frequency
-                nb_n    <= nb_n + 2'd1;
-                nb_dir  <= 1'b1;
-                state   <= ST_PWAIT;
-                tmr     <= waitw_m1;
-                hrst    <= 1'b1;
+                step_band(1'b1);    // still fast: one band lower in frequency
               end else if (step_dn_ok && acc_now > 13'sd0) begin
-                code    <= code - 4'd1;    // still slow: one band higher in frequency
-                nb_n    <= nb_n + 2'd1;
-                nb_dir  <= 1'b0;
-                state   <= ST_PWAIT;
-                tmr     <= waitw_m1;
-                hrst    <= 1'b1;
+                step_band(1'b0);    // still slow: one band higher in frequency
               end else begin
                 state  <= ST_FAIL;
                 fail_f <= 1'b1;
@@ -738,20 +746,10 @@ module sspll_ctrl (
             net <= 10'sd0;
             if (mixed && !proof && onesided && step_up_ok && net_now < 10'sd0) begin
               // walking and mostly fast: the search ended a band too high; the neighbour step
-              code    <= code + 4'd1;
-              nb_n    <= nb_n + 2'd1;
-              nb_dir  <= 1'b1;
-              state   <= ST_PWAIT;
-              tmr     <= waitw_m1;
-              hrst    <= 1'b1;
+              step_band(1'b1);
             end else if (mixed && !proof && onesided && step_dn_ok && net_now > 10'sd0) begin
               // walking and mostly slow: a band too low
-              code    <= code - 4'd1;
-              nb_n    <= nb_n + 2'd1;
-              nb_dir  <= 1'b0;
-              state   <= ST_PWAIT;
-              tmr     <= waitw_m1;
-              hrst    <= 1'b1;
+              step_band(1'b0);
             end else if (mixed) begin
               // the phase still walks: not grabbed; the pull-in by the helper alone goes on, its
               // count too
@@ -830,20 +828,9 @@ module sspll_ctrl (
             ndn <= 12'd0;
             nno <= 12'd0;
             if (mixed) begin
-              lol_f   <= 1'b1;
-              tmr     <= waitw_m1;
-              hrst    <= 1'b1;
-              nb_n    <= 2'd0;
-              endp    <= 1'b0;
-              net     <= 10'sd0;
-              if (force_band) begin
-                code  <= band_ovr;
-                state <= ST_PWAIT;
-              end else begin
-                code  <= 4'b1000;
-                bidx  <= 2'd3;
-                state <= ST_SWAIT;
-              end
+              lol_f <= 1'b1;
+              hrst  <= 1'b1;
+              new_search();
             end else begin
               state <= ST_LOCKED;
               tmr   <= int_m1;
