@@ -549,6 +549,19 @@ module sspll_ctrl (
 
   // The sequencer's shared steps (tasks of non-blocking assignments, called only from the
   // sequencer's always_ff below, which alone drives these registers).
+  // clear_kinds / count_kinds: the counts of each kind of decision (up, dn, none) of a lock-test
+  // window cleared, or taken on with this cycle's decision.
+  task automatic clear_kinds();
+    nup <= 12'd0;
+    ndn <= 12'd0;
+    nno <= 12'd0;
+  endtask
+  task automatic count_kinds();
+    nup <= nup_now;
+    ndn <= ndn_now;
+    nno <= nno_now;
+  endtask
+
   // to_pd: PD with every flag and count cleared, the timer loaded with pd_m1: the reset (with
   // PDHOLD_RST_M1) and a restart (with the pd hold of START as written). code, nb_dir, s0_fast
   // and pull_acc are not touched: the reset sets them apart, a restart leaves them (band keeps
@@ -559,9 +572,7 @@ module sspll_ctrl (
     bidx    <= 2'd3;
     pull_n  <= 4'd0;
     net     <= 10'sd0;
-    nup     <= 12'd0;
-    ndn     <= 12'd0;
-    nno     <= 12'd0;
+    clear_kinds();
     lol_f   <= 1'b0;
     fail_f  <= 1'b0;
     nb_n    <= 2'd0;
@@ -588,6 +599,14 @@ module sspll_ctrl (
     end
   endtask
 
+  // restart_wait: the helper's restart (fll_en low for this cycle) and the wait before the next
+  // window, in `next` (SWAIT, EWAIT or PWAIT).
+  task automatic restart_wait(input logic [3:0] next);
+    state <= next;
+    tmr   <= waitw_m1;
+    hrst  <= 1'b1;
+  endtask
+
   // step_band: the neighbour step, to band + 1 (to_higher_code = 1: the oscillator was fast, one
   // band lower in frequency) or band - 1 (slow), and a new pull-in start with the helper's restart
   // (PWAIT); the caller has checked step_up_ok or step_dn_ok.
@@ -595,9 +614,7 @@ module sspll_ctrl (
     code   <= to_higher_code ? code + 4'd1 : code - 4'd1;
     nb_n   <= nb_n + 2'd1;
     nb_dir <= to_higher_code;
-    state  <= ST_PWAIT;
-    tmr    <= waitw_m1;
-    hrst   <= 1'b1;
+    restart_wait(ST_PWAIT);
   endtask
 
   always_ff @(posedge clk or negedge rst_i_n) begin
@@ -637,19 +654,14 @@ module sspll_ctrl (
             net <= 10'sd0;
             if (bidx == 2'd0) begin
               code <= code_dec;
-              hrst <= 1'b1;
-              tmr  <= waitw_m1;
               // band 0 is never a trial: its end check reads it first; band 15 was the last
               // trial, and read fast (or balanced): its reach is proved by the pull-in
-              if (code_dec == 4'd0) state <= ST_EWAIT;
-              else                  state <= ST_PWAIT;
+              restart_wait((code_dec == 4'd0) ? ST_EWAIT : ST_PWAIT);
               endp <= (code_dec == 4'd15);
             end else begin
-              code  <= code_next;
-              bidx  <= bidx - 2'd1;
-              state <= ST_SWAIT;
-              tmr   <= waitw_m1;
-              hrst  <= 1'b1;
+              code <= code_next;
+              bidx <= bidx - 2'd1;
+              restart_wait(ST_SWAIT);
             end
           end else begin
             tmr <= tmr - 12'd1;
@@ -663,10 +675,8 @@ module sspll_ctrl (
             // still one-sided towards outside the bank at mid-rail: the band may still reach the
             // target between its mid-rail frequency and its table's end; the pull-in by the
             // helper alone proves it, or ends in cal_fail (no step leaves the bank)
-            endp  <= (code == 4'd0 && net_now >= end_thr) || (code == 4'd15 && net_now <= -end_thr);
-            state <= ST_PWAIT;
-            tmr   <= waitw_m1;
-            hrst  <= 1'b1;
+            endp <= (code == 4'd0 && net_now >= end_thr) || (code == 4'd15 && net_now <= -end_thr);
+            restart_wait(ST_PWAIT);
           end else begin
             tmr <= tmr - 12'd1;
             if (!blank) net <= net_now;
@@ -725,9 +735,7 @@ module sspll_ctrl (
         ST_HAND: begin
           if (tmr == 12'd0) begin
             net <= 10'sd0;
-            nup <= 12'd0;
-            ndn <= 12'd0;
-            nno <= 12'd0;
+            clear_kinds();
             if (verify_en) begin
               state <= ST_VCOUNT;
               tmr   <= proof ? cwin_m1 : win_m1;   // after a loss of lock or at a forced band: 4 x
@@ -740,9 +748,7 @@ module sspll_ctrl (
 
         ST_VCOUNT: begin
           if (tmr == 12'd0) begin
-            nup <= 12'd0;
-            ndn <= 12'd0;
-            nno <= 12'd0;
+            clear_kinds();
             net <= 10'sd0;
             if (mixed && !proof && onesided && step_up_ok && net_now < 10'sd0) begin
               // walking and mostly fast: the search ended a band too high; the neighbour step
@@ -764,17 +770,13 @@ module sspll_ctrl (
           end else begin
             tmr <= tmr - 12'd1;
             net <= net_now;
-            nup <= nup_now;
-            ndn <= ndn_now;
-            nno <= nno_now;
+            count_kinds();
           end
         end
 
         ST_LWATCH: begin
           if (tmr == 12'd0) begin
-            nup <= 12'd0;
-            ndn <= 12'd0;
-            nno <= 12'd0;
+            clear_kinds();
             if (mixed) begin
               // a walk after all (a band that cannot reach the target by a small margin): lol,
               // and the pull-in by the helper alone goes on at this band with its count
@@ -790,9 +792,7 @@ module sspll_ctrl (
             end
           end else begin
             tmr <= tmr - 12'd1;
-            nup <= nup_now;
-            ndn <= ndn_now;
-            nno <= nno_now;
+            count_kinds();
           end
         end
 
@@ -816,17 +816,13 @@ module sspll_ctrl (
           if (tmr == 12'd0) begin
             state <= ST_CCOUNT;
             tmr   <= cwin_m1;
-            nup   <= 12'd0;
-            ndn   <= 12'd0;
-            nno   <= 12'd0;
+            clear_kinds();
           end else tmr <= tmr - 12'd1;
         end
 
         ST_CCOUNT: begin
           if (tmr == 12'd0) begin
-            nup <= 12'd0;
-            ndn <= 12'd0;
-            nno <= 12'd0;
+            clear_kinds();
             if (mixed) begin
               lol_f <= 1'b1;
               hrst  <= 1'b1;
@@ -837,9 +833,7 @@ module sspll_ctrl (
             end
           end else begin
             tmr <= tmr - 12'd1;
-            nup <= nup_now;
-            ndn <= ndn_now;
-            nno <= nno_now;
+            count_kinds();
           end
         end
 
