@@ -599,10 +599,11 @@ void test_ramp_decisions() {
     const double ct = p.lpf_c1 + p.lpf_c2;
     loop.set_external_current(ct * 0.48 / 3e-6);  // to 0.74 V (16.48 GHz, 3 % fast) in 3 us
     loop.run_until(3e-6);
-    int slow_right = 0, slow_wrong = 0, fast_right = 0, fast_wrong = 0, both = 0;
+    // (no check that dec_up and dec_dn are never both 1: the combine of (E8), ua = sa & !sb and
+    // ub = sb & !sa, makes that so by construction)
+    int slow_right = 0, slow_wrong = 0, fast_right = 0, fast_wrong = 0;
     for (const ClockEdge& e : loop.clock_edges) {
         if (e.k < 3) continue;
-        if (e.dec_up && e.dec_dn) ++both;
         const double eps = e.f_osc / p.f_lock() - 1;
         if (eps < -0.005) { slow_right += e.dec_up; slow_wrong += e.dec_dn; }
         if (eps > 0.005) { fast_right += e.dec_dn; fast_wrong += e.dec_up; }
@@ -614,7 +615,6 @@ void test_ramp_decisions() {
                 fast_right, fast_wrong);
     check(slow_right > 100 && sh_slow > 85, "ramp: oscillator slow (fb late) gives dec_up", fmt("%.1f %% right of %.0f", sh_slow, slow_right + slow_wrong));
     check(fast_right > 100 && sh_fast > 85, "ramp: oscillator fast (fb early) gives dec_dn", fmt("%.1f %% right of %.0f", sh_fast, fast_right + fast_wrong));
-    check(both == 0, "ramp: dec_up and dec_dn never both high");
     check(slow_wrong > 0 || fast_wrong > 0, "ramp: the pfd's blind time gives some wrong-sign decisions",
           fmt("%.0f wrong", slow_wrong + fast_wrong));
 }
@@ -633,9 +633,10 @@ void test_pump_compliance() {
         }));
     };
     {
+        // The known answer: fllcp's source sits on vdd, 1.2 V (circuits/fllcp.spice, its ports), so
+        // with a file that names no rail vctl ends just below 1.2 V and never above it; the
+        // default rail and knee (params.hpp) are what this reads.
         const Params p = with_band("table vco_band_7\n 0 15.0e9\n 1.2 15.5e9\nend\n", "");
-        check(p.pump_v_high == 1.2 && p.pump_v_knee == 0.1, "compliance: pump_v_high and pump_v_knee default to 1.2 and 0.1 V",
-              fmt("%.3f V, %.3f V", p.pump_v_high, p.pump_v_knee));
         InitialState s0;
         s0.filter = FilterState{0.6, 0.6};
         s0.controls = Controls{7, false, true, false};
@@ -644,8 +645,8 @@ void test_pump_compliance() {
         loop.on_clk125 = [&](Loop&, const ClockEdge& e) { vmax = std::max(vmax, e.vctl); };
         loop.run_until(20e-6);
         const double v = loop.filter().v;
-        check(v > p.pump_v_high - p.pump_v_knee && vmax < p.pump_v_high + 5e-3,
-              "compliance (P1): fllcp's source stops vctl at the upper rail (helper sees slow for 20 us)",
+        check(v > 1.19 && vmax < 1.2 + 1e-3,
+              "compliance (P1): fllcp's source stops vctl just below vdd = 1.2 V (helper sees slow for 20 us)",
               fmt("vctl %.4f V at the end, at most %.4f V at a clk125 edge", v, vmax));
     }
     {

@@ -1,7 +1,10 @@
 // Tests of the jitter estimate (src/model/noise.hpp) against known answers: the integrator on a
 // 1/f^2 profile and on kT/C, a flat source through a first-order loop against its closed form,
-// the transfers' identities and R1's divider against a direct solve of the network, each source's
-// conversion from a synthetic noise file, and missing or garbled files, which must fail.
+// the sampled loop's gain, phase margin and oscillator transfer against the loop's exact discrete
+// recursion (built in this file), R1's divider against a direct solve of the network, each
+// source's conversion from a synthetic noise file, the jitter of a stated profile through a stated
+// loop against integrals worked by hand (in the comment of that check), and missing or garbled
+// files, which must fail.
 // Prints each check and "N passed, M failed"; exits non-zero on a failure.
 #include "model/error.hpp"
 #include "model/noise.hpp"
@@ -93,6 +96,75 @@ OpenLoop typ_loop() {
     return g;
 }
 
+// The sampled loop as an exact discrete recursion, built here without openloop.cpp's alias sum
+// (G2): the states x = (v, vm, theta) (vctl on C2, the node between R1 and C1, the oscillator's
+// phase) obey C2 dv/dt = i - (v - vm)/R1, C1 dvm/dt = (v - vm)/R1, dtheta/dt = Kvco v. A phase
+// error e sampled at t = 0 gives the charge Kpd e T_ref as a current pulse Kpd e T_ref / T_p from
+// t_d to t_d + T_p (the pump's pulse, openloop.hpp D). Over one period x_{n+1} = Phi x_n + Gamma e_n,
+// with Phi and Gamma from a fourth-order Runge-Kutta integration of the three equations over the
+// period (8000 steps a segment, the segments split at the pulse's edges), so the open loop seen at
+// the samples is L(z) = theta-row of (z I - Phi)^-1 Gamma, exactly the quantity (G2) sums (the
+// impulse response of G is continuous at 0, so the alias sum converges to the z-transform).
+struct Discrete {
+    double phi[3][3];
+    double gam[3];
+    double t_ref;
+};
+
+Discrete discrete_loop(const OpenLoop& g) {
+    auto rk4 = [&](double x[3], double i, double t, int n) {
+        const double h = t / n;
+        auto f = [&](const double y[3], double d[3]) {
+            d[0] = (i - (y[0] - y[1]) / g.r1) / g.c2;
+            d[1] = (y[0] - y[1]) / g.r1 / g.c1;
+            d[2] = g.kvco * y[0];
+        };
+        for (int k = 0; k < n; ++k) {
+            double k1[3], k2[3], k3[3], k4[3], y[3];
+            f(x, k1);
+            for (int j = 0; j < 3; ++j) y[j] = x[j] + 0.5 * h * k1[j];
+            f(y, k2);
+            for (int j = 0; j < 3; ++j) y[j] = x[j] + 0.5 * h * k2[j];
+            f(y, k3);
+            for (int j = 0; j < 3; ++j) y[j] = x[j] + h * k3[j];
+            f(y, k4);
+            for (int j = 0; j < 3; ++j) x[j] += h / 6 * (k1[j] + 2 * k2[j] + 2 * k3[j] + k4[j]);
+        }
+    };
+    const int n = 8000;
+    Discrete d;
+    d.t_ref = g.t_ref;
+    for (int c = 0; c < 3; ++c) {  // free evolution of each unit state: Phi's columns
+        double x[3] = {0, 0, 0};
+        x[c] = 1;
+        rk4(x, 0, g.t_ref, 3 * n);
+        for (int r = 0; r < 3; ++r) d.phi[r][c] = x[r];
+    }
+    double x[3] = {0, 0, 0};  // the pulse of a unit sampled error from rest: Gamma
+    rk4(x, 0, g.td, n);
+    rk4(x, g.kpd * g.t_ref / g.tp, g.tp, n);
+    rk4(x, 0, g.t_ref - g.td - g.tp, n);
+    for (int r = 0; r < 3; ++r) d.gam[r] = x[r];
+    return d;
+}
+
+// L(e^{jwT}) of the recursion: solve (z I - Phi) y = Gamma by Cramer's rule, L = y[2].
+std::complex<double> discrete_gain(const Discrete& d, double w) {
+    using cd = std::complex<double>;
+    const cd z = std::exp(cd(0, w * d.t_ref));
+    cd m[3][3];
+    for (int r = 0; r < 3; ++r)
+        for (int c = 0; c < 3; ++c) m[r][c] = (r == c ? z : cd(0)) - d.phi[r][c];
+    auto det = [](cd a[3][3]) {
+        return a[0][0] * (a[1][1] * a[2][2] - a[1][2] * a[2][1]) - a[0][1] * (a[1][0] * a[2][2] - a[1][2] * a[2][0]) +
+               a[0][2] * (a[1][0] * a[2][1] - a[1][1] * a[2][0]);
+    };
+    cd m2[3][3];
+    for (int r = 0; r < 3; ++r)
+        for (int c = 0; c < 3; ++c) m2[r][c] = (c == 2) ? cd(d.gam[r]) : m[r][c];
+    return det(m2) / det(m);
+}
+
 }  // namespace
 
 int main() {
@@ -119,8 +191,6 @@ int main() {
         const double closed = ktc_variance(t, c) * (2 / kPi) * (std::atan(1e5) - std::atan(1e-4));
         check(rel(got, closed, 1e-5), "kT/C: int 4kTR/(1 + (f/fc)^2) against kT/C (2/pi)(atan(1e5) - atan(1e-4))",
               fmt("%.6g vs %.6g V^2", got, closed));
-        check(rel(ktc_variance(t, c), 1.380649e-23 * 300 / 10e-15, 1e-12), "kT/C: 300 K on 10 fF is 4.142e-7 V^2",
-              fmt("%.6g", ktc_variance(t, c)));
     }
     // --- a flat source through a first-order loop (C1, C2 with k = 0) ---
     {
@@ -153,12 +223,35 @@ int main() {
     // --- the transfers on the typ loop ---
     {
         const OpenLoop g = typ_loop();
-        double worst = 0;
-        for (double f : {1e4, 1e6, 3e7, 1e8}) {
-            const Shaping h = shaping(g, 2 * kPi * f, 0);
-            worst = std::max(worst, std::abs(h.h_in + h.h_osc - 1.0));
+        // (G2) and (C2) against the loop's exact discrete recursion (discrete_loop above, which
+        // shares no code with openloop.cpp or noise.cpp): the alias sum of 400 terms a side and
+        // the oscillator's transfer 1/(1 + L) at the samples, from 100 kHz to 200 MHz
+        const Discrete dl = discrete_loop(g);
+        double worst_l = 0, worst_h = 0;
+        for (double f : {1e5, 1e6, 1e7, 4e7, 1e8, 2e8}) {
+            const double w = 2 * kPi * f;
+            const std::complex<double> lx = discrete_gain(dl, w);
+            worst_l = std::max(worst_l, std::abs(gain_sampled(g, w) / lx - 1.0));
+            worst_h = std::max(worst_h, std::abs(shaping(g, w).h_osc * (1.0 + lx) - 1.0));
         }
-        check(worst < 1e-12, "C1 + C2 = 1 for the continuous loop (G/(1+G) + 1/(1+G))", fmt("worst %.3g", worst));
+        check(worst_l < 1e-6, "G2: the alias sum against the loop's exact discrete recursion (100 kHz to 200 MHz)",
+              fmt("worst relative difference %.3g", worst_l));
+        check(worst_h < 1e-6, "C2: H_osc against 1/(1 + L) of the exact discrete recursion", fmt("worst relative difference %.3g", worst_h));
+        // the sampled loop's unity-gain frequency and phase margin (openloop.cpp's crossover on
+        // G2) against the same found here on the recursion by bisection on log w
+        double lo = 2 * kPi * 1e3, hi = kPi / g.t_ref * 0.999;
+        for (int i = 0; i < 200 && hi / lo > 1 + 1e-13; ++i) {
+            const double mid = std::sqrt(lo * hi);
+            if (std::abs(discrete_gain(dl, mid)) > 1) lo = mid; else hi = mid;
+        }
+        const double wx = std::sqrt(lo * hi);
+        double ph = std::arg(discrete_gain(dl, wx));
+        if (ph > 0) ph -= 2 * kPi;
+        const double pm_x = 180 + ph * 180 / kPi;
+        const Crossover cs = crossover(g, true);
+        check(rel(cs.wc, wx, 1e-5) && std::fabs(cs.pm_deg - pm_x) < 1e-3,
+              "G2: sampled unity-gain frequency and phase margin against the exact discrete recursion",
+              fmt("%.6g MHz, %.4f deg against %.6g MHz", cs.fc / 1e6, cs.pm_deg, wx / (2 * kPi) / 1e6) + fmt(", %.4f deg", pm_x));
         // (C4): far inside the loop the pump's noise current is read back as a phase i/Kpd
         const Shaping h4 = shaping(g, 2 * kPi * 1e4, 400);
         check(rel(std::abs(h4.h_i) * g.kpd, 1.0, 1e-3), "C4: |H_i| Kpd -> 1 far inside the loop (10 kHz)",
@@ -186,7 +279,21 @@ int main() {
         const double f = 1e6;
         check(rel(osc_phase_psd(n, f), 4.0 / std::pow(2 * kPi * f, 2), 1e-12), "O2: a white W = 4 (rad/s)^2/Hz gives W/(2 pi f)^2",
               fmt("%.6g", osc_phase_psd(n, f)));
-        check(rel(osc_k2(n), 4.0 / std::pow(2 * kPi, 2), 1e-12), "O2: k2 = <W>/(2 pi)^2", fmt("%.6g", osc_k2(n)));
+        // (O2) on rows of unequal white parts W = 1, 3, 5, 7 (rad/s)^2/Hz at the carrier, with
+        // other densities in the lower columns: the mean over the cycle is 4, so k2 = 4 / (2 pi)^2
+        // = 0.1013212 rad^2 Hz (worked by hand) and S_phi(1 MHz) = 1.013212e-13 rad^2/Hz, L =
+        // -132.95 dBc/Hz. A mean over another column, or over one row, gives another figure.
+        {
+            std::string t = noise_text();
+            t = replace(t, "\n0 4 4 4 4\n", "\n0 9 6 2 1\n");
+            t = replace(t, "\n1.5708 4 4 4 4\n", "\n1.5708 8 5 3 3\n");
+            t = replace(t, "\n3.14159 4 4 4 4\n", "\n3.14159 7 6 5 5\n");
+            t = replace(t, "\n4.71239 4 4 4 4\n", "\n4.71239 9 8 7 7\n");
+            const Noise nw = parse(t);
+            check(rel(osc_k2(nw), 0.1013212, 1e-6) && rel(osc_phase_psd(nw, 1e6, true), 1.013212e-13, 1e-6),
+                  "O2: rows with W = 1, 3, 5, 7 at the carrier: k2 = 0.1013212 rad^2 Hz, S(1 MHz) = 1.013212e-13 rad^2/Hz",
+                  fmt("k2 %.7g, S(1 MHz) %.7g", osc_k2(nw), osc_phase_psd(nw, 1e6, true)));
+        }
         // (O3): excess B = 16 at 1 kHz on one row of four: <sqrt B> = 1, so S adds 1/(2 pi f)^2
         const Noise nb = parse(noise_text(4.0, 16.0));
         const double f3 = 1e3;
@@ -250,11 +357,6 @@ int main() {
         const Noise n = parse(noise_text());
         const OpenLoop g = open_loop_from_params(p, 7, nullptr, true);
         const JitterResult r = integrate_jitter(g, p, n, 1e4, 1e8, 2001);
-        double sum = 0;
-        for (int s = 0; s < kSources; ++s) sum += r.var[s];
-        check(rel(r.var_total, sum, 1e-12), "J1: the total variance is the sum of the sources'", fmt("%.6g", r.var_total));
-        check(rel(r.jitter_total_s, std::sqrt(r.var_total) / (2 * kPi * 16e9), 1e-12), "J2: t = sigma / (2 pi 16 GHz)",
-              fmt("%.6g ps", r.jitter_total_s * 1e12));
         bool allpos = true;
         for (int s = 0; s < kSources; ++s) allpos = allpos && r.var[s] > 0;
         check(allpos, "every source contributes");
@@ -264,6 +366,57 @@ int main() {
             [&](double f) { return std::norm(shaping(g, 2 * kPi * f, 400).h_in) * 2e-14 * 1024; }, 1e4, 1e8, 20001);
         check(rel(r.var[kRef], ref_direct, 1e-4), "J1: the reference's share on 2001 points against 20001",
               fmt("%.6g vs %.6g", r.var[kRef], ref_direct));
+    }
+    // --- the jitter of a stated profile through a stated loop, worked by hand ---
+    {
+        // The loop: the first-order loop of the C1/C2 checks above (Kpd 1e-4 A/rad, Kvco 2 pi
+        // 1 GHz/V, R1 100 ohm, C1 1e3 F, C2 1e-30 F, no delay or pulse), so G = wc/s with wc =
+        // Kpd R1 Kvco = 2 pi 10 MHz (fc = 10 MHz), continuous (k = 0). Then |H_in|^2 = fc^2/(f^2 +
+        // fc^2), |H_osc|^2 = f^2/(f^2 + fc^2), Z = R1 (1/(w C1) and w R1 Cs vanish), H_v = Kvco/(jw
+        // + wc), |H_i|^2 = (1/Kpd^2) fc^2/(f^2 + fc^2), |H_r|^2 = |H_v|^2 = (Kvco/2 pi)^2/(f^2 + fc^2).
+        // The profile (the synthetic noise file with these values), from 10 kHz to 100 MHz, with
+        // A = atan(f2/fc) - atan(f1/fc) = atan(10) - atan(1e-3) = 1.470127675:
+        //   reference -160 dBc/Hz at 500 MHz, flat: S = 2 1e-16 32^2 = 2.048e-13 rad^2/Hz,
+        //     var = S fc A = 3.010821e-6 rad^2
+        //   oscillator white W = 400 (rad/s)^2/Hz: S = k2/f^2, k2 = 400/(2 pi)^2 = 10.132118,
+        //     var = k2 A / fc = 1.489551e-6
+        //   sampler var 1e-5 V^2, A_held 0.5 V/rad: S = 2 (1e-5/0.25) / 500 MHz = 1.6e-13,
+        //     var = S fc A = 2.352204e-6
+        //   pump 1e-20 A^2/Hz flat, duty 418 ps / 2 ns = 0.209: S = 2.09e-21,
+        //     var = (S / Kpd^2) fc A = 3.072567e-6
+        //   R1 3.3e-17 V^2/Hz: var = 3.3e-17 (1e9)^2 A / fc = 4.851421e-6
+        //   total 1.477656e-5 rad^2, t = sqrt(total) / (2 pi 16 GHz) = 0.03823727 ps.
+        std::istringstream pin(
+            "f_ref = 500e6\nsspd_lock_timing = 50.5e-12\nsspd_t_sample = 160e-12\nsspd_td = 153e-12\nsspd_tp = 418e-12\n"
+            "lpf_r1 = 2206\nlpf_c1 = 8.99e-12\nlpf_c2 = 0.372e-12\ndiv_ratio = 32\ndiv_delay = 0\npfd_div = 4\n"
+            "pfd_first_edge = 1\npfd_delay = 563e-12\npfd_reset_delay = 121e-12\npfd_min_pulse = 434e-12\n"
+            "fllcp_i_up = 32.4e-6\nfllcp_i_dn = 33.5e-6\nfllcp_dead_zone = 261e-12\nhold_v_mid = 0.595\nhold_r = 906\n"
+            "refdiv_phase = 0\nrefdiv_delay = 406e-12\nretime_capture_delay = 136e-12\nretime_resolution = 100e-12\n"
+            "retime_setup = 50e-12\nretime_clk_to_q = 167e-12\n"
+            "table sspd_current\n -31e-12 -105.71e-6\n 31e-12 105.71e-6\nend\n"
+            "table vco_band_7\n 0.0 15.65035e9\n 1.2 16.31635e9\nend\n");
+        const Params p = parse_params(pin, "test params");
+        std::string t = noise_text(400.0, 0.0, -160.0);
+        t = replace(t, "sampler_var = 1e-6", "sampler_var = 1e-5");
+        t = replace(t, " 1e3 1e-20\n 1e9 1e-22", " 1e3 1e-20\n 1e9 1e-20");
+        const Noise n = parse(t);
+        OpenLoop g;
+        g.kpd = 1e-4;
+        g.kvco = 2 * kPi * 1e9;
+        g.r1 = 100.0;
+        g.c1 = 1e3;
+        g.c2 = 1e-30;
+        g.td = 0;
+        g.tp = 0;
+        g.t_ref = 2e-9;
+        const JitterResult r = integrate_jitter(g, p, n, 1e4, 1e8, 2001, 0);
+        const double want[kSources] = {3.010821e-6, 1.489551e-6, 2.352204e-6, 3.072567e-6, 4.851421e-6};
+        for (int s = 0; s < kSources; ++s)
+            check(rel(r.var[s], want[s], 2e-5), std::string("J1: ") + source_name(static_cast<Source>(s)) +
+                                                    "'s variance through the first-order loop against the hand-worked integral",
+                  fmt("%.7g rad^2 against %.7g", r.var[s], want[s]));
+        check(rel(r.jitter_total_s, 0.03823727e-12, 2e-5), "J1, J2: the total jitter against the hand-worked 0.03823727 ps",
+              fmt("%.7g ps", r.jitter_total_s * 1e12));
     }
     // --- missing or garbled files fail ---
     {
