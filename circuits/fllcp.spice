@@ -36,9 +36,10 @@
 *   hold in    1 = vctl tied to mid-rail and pump off; 0 = hold switches off; 19.3 fF
 *   ib   in    bias: a 50 uA current flows from the bias block INTO this pin, into the diode-connected
 *              nmos xmn0 to vss; pin at 0.44 V typ (0.47 slow, 0.40 fast); 1 pF to vss on the pin
-*   vctl inout the shared control voltage, on the loop filter of the lpf block (R1 2.21 kohm in
-*              series with C1 8.99 pF, C2 0.32 pF across, typ; see "Against the present loop
-*              filter" below); up sources current into vctl, dn sinks it. Compliance 0.25-0.95 V.
+*   vctl inout the shared control voltage, on the loop filter of the lpf block (circuits/lpf.spice:
+*              R1 2749 ohm in series with C1 8.99 pF, C2 0.322 pF across, typ; see "Against the
+*              present loop filter" below); up sources current into vctl, dn sinks it. Compliance
+*              0.25-0.95 V.
 *
 * Sizes
 *   Mirrors at L = 0.5 um for output resistance; xmp1 10u/0.5u keeps its current within 13 % down to
@@ -66,7 +67,7 @@
 *   hold: mid-rail 0.595 / 0.564 / 0.629 V (0.496 / 0.495 / 0.499 of vdd), resistance 906 / 1020 / 811 ohm,
 *     shift for 3 uA 2.7 / 3.1 / 2.4 mV, settling from 0.30 V to within 5 mV 94 / 112 / 78 ns on the
 *     hold bench's own filter (1.3 kohm in series with 13 pF, 0.8 pF across, older than the lpf
-*     block's values); on the present filter 80 / 95 / 67 ns, computed, not simulated (below)
+*     block's values); on the present filter 89 / 105 / 75 ns, computed, not simulated (below)
 *   leakage into vctl with hold = 0 over 0.25-0.95 V: pump enabled and idle 0.31 / 1.19 / 1.01 nA,
 *     pump off (en = 0) 0.23 / 1.05 / 0.71 nA
 *   supply current from vdd (ib not included): idle 32.6 / 31.3 / 34.8 uA, sourcing 65 / 62 / 70 uA,
@@ -78,23 +79,23 @@
 *
 * Against the present loop filter (typ / slow / fast; computed from the formulas given here with the
 * measured figures above, not simulated: no bench has run this block on the present filter)
-*   Filter elements as the lpf header gives them (each element run alone, benches/lpf/lpf_elements.sp):
-*     R1 2206 / 2455 / 1981 ohm, C1 8.99 / 9.89 / 8.10 pF, C2 0.322 / 0.354 / 0.290 pF.
+*   Filter elements as the lpf header gives them (each element run alone; R1 rppd 2 x 21 um, C1 two
+*     cap_cmim 54.7 x 54.7 um, C2 cap_cmim 14.6 x 14.6 um in circuits/lpf.spice):
+*     R1 2749 / 3061 / 2468 ohm, C1 8.99 / 9.89 / 8.10 pF, C2 0.322 / 0.354 / 0.290 pF.
 *     Ctot = C1 + C2 + about 50 fF of other loads on vctl (lpf header): 9.36 / 10.29 / 8.44 pF.
-*     (An earlier version of this section used the lpf block's former 53 x 53 and 14 x 14 um
-*     capacitors, 8.44 and 0.30 pF at typ: notes/lpf-cap-value.md.)
-*   hold settling: a source at the held value behind Rh (906 / 1020 / 811 ohm, above) into C2 on
-*     vctl and R1 in series with C1, both from 0.30 V; two-pole step response, time constants about
-*     (Rh + R1) C1 = 28 / 34 / 23 ns and (Rh || R1) C2 = 0.2 ns; time after which vctl stays within
-*     5 mV of the held value: 80 / 95 / 67 ns (typ from the formula; slow and fast scaled from
-*     the 53 um filter's 89 / 63 ns by the ratio of C1).
+*     (Earlier filter values these figures were once computed on: notes/fllcp-filter-figures.md.)
+*   hold settling: a source at the held value behind Rh (906 / 1020 / 811 ohm, above) into C2 (with
+*     the 50 fF) on vctl and R1 in series with C1, both from 0.30 V; two-pole step response, time
+*     constants about (Rh + R1) C1 = 33 / 40 / 27 ns and (Rh || R1) C2 = 0.2 ns; time after which
+*     vctl stays within 5 mV of the held value: 89 / 105 / 75 ns (the step response evaluated at
+*     each corner, notes/fllcp-filter-figures.md).
 *     The same formula on the hold bench's filter gives 93 / 111 / 78 ns against the simulated
 *     94 / 112 / 78 ns.
 *   pull-in rate, at most (one direction's pump on for the whole cycle): source current at vctl 0.6 V
 *     over Ctot, 32.4 / 30.7 / 35.0 uA -> 3.5 / 3.0 / 4.1 V/us (hold bench's filter: 2.3 V/us at typ
 *     on 13.9 pF), about 1.9 GHz/us of oscillator frequency at typ with the oscillator bench's 555 MHz/V
-*     (lpf header). While a long pulse lasts vctl stands up to I x R1 = 72 mV (bench's filter 42 mV)
-*     from C1's voltage (R1 C2 = 0.65 ns).
+*     (lpf header). While a long pulse lasts vctl stands up to I x R1 = 89 / 94 / 86 mV (bench's
+*     filter 42 mV at typ) from C1's voltage (R1 C2 = 0.89 / 1.08 / 0.72 ns).
 *   dead zone against the filter: the 1 fC of the dead-zone criterion moves vctl by 0.11 mV once
 *     shared over Ctot at typ (bench's filter 0.07 mV), and the about 4 fC that a pulse just past the
 *     edge dumps by 0.43 mV (0.29 mV), 0.24 MHz of oscillator frequency at 555 MHz/V.

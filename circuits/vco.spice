@@ -99,7 +99,9 @@ xcb1 tn bq1 cap_cmim w={ccb} l={ccb}
 xcb2 tp bq2 cap_cmim w={ccb} l={ccb}
 xrb1 nb bq1 vss rppd w=1u l=18u
 xrb2 nb bq2 vss rppd w=1u l=18u
-* ---- tail: sg13_lv_nmos mirror 1:100 from the 50 uA that flows into ib
+* ---- tail: sg13_lv_nmos mirror from the 50 uA that flows into ib: the diode xmr is one 2/0.5 um
+* finger, xmt 62 fingers always on, xmt0..xmt3 2 / 4 / 9 / 18 more switched in by b0..b3, so the
+* ratio is 1:62 at code 0 to 1:95 at code 15 (3.1 to 4.75 mA)
 xmr  ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrf  ib ntg vss rppd w=1u l=19u
 xcf  ntg vss cap_cmim w=26u l=26u

@@ -6,15 +6,26 @@
 // model core's test parameters with 16 linear bands 170 MHz apart and 115 MHz of overlap, a linear
 // detector of 3.41 uA/ps, not transistor tables) on this RTL with its reset values; CASE is the
 // bench's case. "(run L1w, CASE)": the same with `logic_bench --wake` (every case with the model's
-// silicon-like wake of the helper, src/model/loop.hpp E10). Figures named "(run D*)" come from
-// earlier versions of this logic on the same bench and are recorded in notes/logic-*.md.
-// "(run C1, CORNER, CASE)": `logic_bench q-typ.txt q-slow.txt q-fast.txt` on this RTL, the same
-// cases on the parameter files measured on transistors at each corner (16 band tables, the
-// detector's table, the filter, the helper's pfd, fllcp and retime figures), made by
-// benches/model-params.sh on 2026-12-19 and not in the repository; their forced-band case uses the corner's band that
-// reaches 16 GHz nearest the middle of its control range (force_8 at typ, force_4 at slow,
-// force_12 at fast). Figures of runs L1 and L1w that touch the end bands predate the end band's
-// pull-in (ECOUNT below) and are kept where that path is not taken.
+// silicon-like wake of the helper, src/model/loop.hpp E10). Their totals on this RTL (commit
+// 359d759, the same as at 499761c): L1 failures = 2 (both edge_498.3, the blind spot of a band
+// that cannot reach, below), cal_fail_cases = 3; L1w failures = 12, cal_fail_cases = 3. Figures
+// named "(run D*)" come from earlier versions of this logic on the same bench and are recorded in
+// notes/logic-*.md.
+// "(run C2, CORNER, CASE)": `build/bin/logic_bench tests/cases/model/params-typ.txt
+// tests/cases/model/params-slow.txt tests/cases/model/params-fast.txt` on this RTL (commit
+// 359d759; its output is the same to the letter as at 499761c, before the sequencer's tasks), the
+// same cases on the parameter files measured on transistors at each corner (16 band tables, the
+// detector's table, the filter, the helper's pfd, fllcp and retime figures; made by
+// benches/model-params.sh inside the sign-off bench `model` with the drawn sampler's extracted
+// layout, each file's first line names its run); their forced-band case uses the corner's band
+// that reaches 16 GHz nearest the middle of its control range (force_7 at typ, force_4 at slow,
+// force_12 at fast). Its totals: failures = 23 (typ 8, slow 9, fast 6), cal_fail_cases = 9 (3 at
+// each corner: above_bank, below_bank, force_unreach); every failed check (a listed miss) is in
+// a wake_* case (the model's silicon-like wake, the blind spot of the late fb start below) but
+// two, slow's sweep_502.5 (the next blind spot below). "(run C1, ...)": the same bench on earlier
+// corner files (q-*.txt, 2026-12-19, not in the repository; notes/logic-corner-runs.md), cited
+// where it explains a choice. Figures of runs L1 and L1w that touch the end bands predate the end
+// band's pull-in (ECOUNT below) and are kept where that path is not taken.
 //
 // Clock and reset
 //   clk    clk125, the transistor divide-by-4 of the 500 MHz reference (8 ns). One comparison of
@@ -23,7 +34,9 @@
 //   rst_n  asynchronous assert, synchronous release: rst_n clears a two-flop synchroniser at once,
 //          and its release reaches the design's flops two clk rising edges later. Every flop of
 //          the design is cleared by the synchroniser's output, so every output is known while
-//          rst_n is low (after the first instant of assertion) and stays known after release.
+//          rst_n is low (after the first instant of assertion) and stays known after release
+//          (tests/logic/reset_test.sv: rst_n asserted from an all-x start, 0 unknown output bits
+//          after release, PD left at the 11th rising edge after release: 2 + 8 + 1).
 //
 // Sign conventions
 //   dec_up = 1: the reference's edge came first, i.e. the oscillator is SLOW (its fb lags).
@@ -189,21 +202,19 @@
 //   lol stays set (sticky) after the new search has locked again, until restart or reset.
 //   Every state code is used; the case statement's default returns to PD.
 //
-// Blind spots (each seen on the model, runs L1 and C1, or argued above)
+// Blind spots (each seen on the model, runs L1, L1w and C2, or argued above)
 //   - At the slow corner's tables the next blind spot (a band that cannot reach the target by a
-//     small margin) is met by four of the cold starts
-//     (run C1, slow): cold_487.5 locked at band 5 with +814 ppm (only band 6 reaches 15.6 GHz;
-//     its trial read -926 ppm as slow, rightly, and band 5's reach below mid-rail falls 0.08 %
-//     short), sweep_492.5 at band 4 with +1910 ppm (band 5's trial at +169 ppm read slow),
-//     sweep_510 at band 1 with +2126 ppm (band 2's at +387 ppm read slow), edge_498.9 at band 3
-//     with +395 ppm (band 4's at +1178 ppm read slow); each verify read 48 of one kind, and lock
-//     rose at 2.97 to 3.11 us on a loop that is not locked. The watch after lock saw three of them
-//     (lol at 9.0 to 9.4 us); edge_498.9 (+395 ppm) waits for a lock check. Every such case has
-//     the target within 0.12 % of the mid-rail frequency of the band next to the one chosen, where
-//     a trial's sign is set by the helper's start phase more than by the error, or in the zone
-//     above b + 1's mid-rail frequency that b does not reach; a window that sees the stuck loop's
-//     walk needs about 1 / error decisions (2500 at 0.04 %), far past the 4 us. Not fixed
-//     (notes/logic-slow-corner-false-lock.md).
+//     small margin) is met by one cold start (run C2, slow, sweep_502.5): band 3's trial at
+//     +190 ppm read slow, so the search ended at band 2, which cannot reach 16.08 GHz; stuck at the
+//     rail (vctl 0.02 V) with +1225 ppm, the verify read 48 dn of 48 and lock rose at 3.017 us on a
+//     loop that is not locked. The watch after lock saw the walk (62 up, 680 dn, 26 none: lol at
+//     9.15 us); the case's 1200 edges end in the pull-in at band 2. Such a case has the target
+//     within about 0.12 % of the mid-rail frequency of the band next to the one chosen, where a
+//     trial's sign is set by the helper's start phase more than by the error, or in the zone above
+//     b + 1's mid-rail frequency that b does not reach; a window that sees the stuck loop's walk
+//     needs about 1 / error decisions (820 at 0.12 %, 2500 at 0.04 %), past the 4 us. Not fixed
+//     (notes/logic-slow-corner-false-lock.md; run C1 met it at four cold starts of its slow file,
+//     notes/logic-corner-runs.md).
 //   - A band that cannot reach the target by a small margin: when the search ends at b and the
 //     target lies within (step - reach below mid-rail) above b + 1's mid-rail frequency, b cannot
 //     reach it, and the hand-over without proof reads the loop, stuck with vctl at a rail and a
@@ -236,6 +247,18 @@
 //     in 4.712 us) and are put right by the watch after lock. A fix needs the pfd to leave reset
 //     after hdiv4 runs (a circuit change); hdiv4's start-up time at each corner is not measured
 //     yet, and a start later than about 5 ns would put every cold start past 4 us.
+//     With the corner tables (run C2: wake_cold_500, wake_cold_487.5, wake_cold_512.5 and
+//     wake_lock_hold at each corner, 12 cases, 21 of the 23 failed checks) the verify puts it right
+//     in 2 cases only: slow wake_cold_487.5 (a pull-in at band 4, the neighbour step to band 5,
+//     lock 7.311 us, over the 4 us) and fast wake_cold_512.5 (lock 3.770 us). In the other 10 the
+//     band one off reads one kind in the verify window (48 dn of 48 while vctl runs to the rail,
+//     where the loop stays +0.42 to +0.69 % off: (ii) above; at typ's band 6 the loop ends
+//     +127 ppm off: (i)), so no step is taken and lock rises at 2.96 to 3.40 us on a loop that is
+//     not locked. The watch after lock sees it in 8 of them (lol about 9.0 to 9.4 us; after the
+//     proof path's neighbour step lock rises again at 12.6 to 17.0 us); typ wake_cold_500 and
+//     wake_lock_hold stay locked at band 6 with +116 ppm after lock and +128 ppm at the end, every
+//     window reading one kind (the watch 768 dn, each lock check 192 up: 2 checks in
+//     wake_cold_500, 7 in wake_lock_hold; (i) above).
 //
 // Counts, defaults and why (reference 500 MHz, clk125 = ref / 4 = 8 ns a cycle)
 //   win = 48 decisions (WIN). A trial counts its second 24: after the restart, (a) lasts at most
@@ -289,15 +312,14 @@
 //     steps to the neighbour band adds 8 + 48 + 48 = 104 cycles (0.83 us: the wake_cold_* cases,
 //     3.77 to 3.96 us); a pull-in with proof adds up to 1.5 us a band, and such a cold start takes
 //     over 4 us. The end band's pull-in (endp) adds 8 + 24 x its windows: at fast, cold_487.5
-//     (band 15, +2018 ppm at mid-rail) took 6 windows and locked in 4.291 us, over the 4 us by
-//     0.29 us (run C1, fast; a listed miss), and 4.094 us from vctl at mid-rail (`sspll-model
-//     cold q-fast.txt --fref 487.5e6`). A pull-in straight from the trial without the restart
-//     locked in 3.832 us but read a slip as a turn 0.23 % below the bank and locked there
-//     (notes/logic-end-band-cal-fail.md). Each corner's cold starts on this RTL (run C1):
-//     typ 3.032 / 3.110 / 2.958 us at 500 / 487.5 / 512.5 MHz, the sweep 2.97 to 3.09 us; slow
-//     3.032 / 3.110 / 2.958 us, the sweep 2.97 to 3.09 us (four of them locked on a loop that is
-//     not locked: the blind spots below); fast 3.032 / 4.291 / 2.958 us, the sweep 2.97 to
-//     3.09 us.
+//     (band 15, -1284 ppm at mid-rail) took 1 window and locked in 3.307 us (run C2, fast; run C1's
+//     fast file took 6 windows and 4.291 us, notes/logic-corner-runs.md). A pull-in straight from
+//     the trial without the restart read a slip as a turn 0.23 % below the bank and locked there
+//     (notes/logic-end-band-cal-fail.md). Each corner's cold starts on this RTL (run C2): typ and
+//     slow 3.032 / 3.110 / 2.958 us at 500 / 487.5 / 512.5 MHz, fast 3.032 / 3.307 / 2.958 us; the
+//     sweep from 490 to 510 MHz 2.97 to 3.09 us at every corner (slow's sweep_502.5 on a loop that
+//     is not locked: the blind spots above); the forced band 3.776 / 3.392 / 2.816 us (force_7,
+//     force_4, force_12).
 //
 // Register map (reg_addr[2:0]; reg_we writes reg_wdata at reg_addr on a rising clk edge;
 // reg_rdata is combinational: the register at reg_addr, in the same cycle)

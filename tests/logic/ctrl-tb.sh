@@ -5,7 +5,8 @@
 # failed check is a listed miss: it is printed and does not fail the script). Exits non-zero if
 # iverilog or vvp fails or either result line is missing, since then the bench did not run.
 # (The rows logic_bench and logic_cal_fail judge the bench with the loops closed around the loop
-# model, which is not built yet; these counts are not theirs.)
+# model, tests/logic/closed_bench.cpp, built as build/bin/logic_bench and run by the bench `logic`,
+# benches/logic.sh, on the three corner parameter files; these directed counts are not theirs.)
 # Build and run files go to build/logic/ctrl-tb/ (or $1 if given).
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
