@@ -96,6 +96,35 @@ OpenLoop typ_loop() {
     return g;
 }
 
+// A parameter file of the typ loop with band 7 (f_ref 500 MHz, 32 f_ref = 16 GHz, T_p 418 ps).
+Params test_params() {
+    std::istringstream pin(
+        "f_ref = 500e6\nsspd_lock_timing = 50.5e-12\nsspd_t_sample = 160e-12\nsspd_td = 153e-12\nsspd_tp = 418e-12\n"
+        "lpf_r1 = 2206\nlpf_c1 = 8.99e-12\nlpf_c2 = 0.372e-12\ndiv_ratio = 32\ndiv_delay = 0\npfd_div = 4\n"
+        "pfd_first_edge = 1\npfd_delay = 563e-12\npfd_reset_delay = 121e-12\npfd_min_pulse = 434e-12\n"
+        "fllcp_i_up = 32.4e-6\nfllcp_i_dn = 33.5e-6\nfllcp_dead_zone = 261e-12\nhold_v_mid = 0.595\nhold_r = 906\n"
+        "refdiv_phase = 0\nrefdiv_delay = 406e-12\nretime_capture_delay = 136e-12\nretime_resolution = 100e-12\n"
+        "retime_setup = 50e-12\nretime_clk_to_q = 167e-12\n"
+        "table sspd_current\n -31e-12 -105.71e-6\n 31e-12 105.71e-6\nend\n"
+        "table vco_band_7\n 0.0 15.65035e9\n 1.2 16.31635e9\nend\n");
+    return parse_params(pin, "test params");
+}
+
+// A first-order loop: Z -> R1 (C1 huge, its pole far below the band; C2 negligible), no delay, no
+// pulse, so G = wc/s with wc = Kpd R1 Kvco = 2 pi 10 MHz.
+OpenLoop first_order_loop() {
+    OpenLoop g;
+    g.kpd = 1e-4;
+    g.kvco = 2 * kPi * 1e9;
+    g.r1 = 100.0;
+    g.c1 = 1e3;
+    g.c2 = 1e-30;
+    g.td = 0;
+    g.tp = 0;
+    g.t_ref = 2e-9;
+    return g;
+}
+
 // The sampled loop as an exact discrete recursion, built here without openloop.cpp's alias sum
 // (G2): the states x = (v, vm, theta) (vctl on C2, the node between R1 and C1, the oscillator's
 // phase) obey C2 dv/dt = i - (v - vm)/R1, C1 dvm/dt = (v - vm)/R1, dtheta/dt = Kvco v. A phase
@@ -195,15 +224,7 @@ int main() {
     // --- a flat source through a first-order loop (C1, C2 with k = 0) ---
     {
         // Z -> R1: C1 huge (its pole far below the band), C2 negligible; no delay, no pulse.
-        OpenLoop g;
-        g.kpd = 1e-4;
-        g.kvco = 2 * kPi * 1e9;
-        g.r1 = 100.0;
-        g.c1 = 1e3;
-        g.c2 = 1e-30;
-        g.td = 0;
-        g.tp = 0;
-        g.t_ref = 2e-9;
+        const OpenLoop g = first_order_loop();
         const double wc = g.kpd * g.r1 * g.kvco, fc = wc / (2 * kPi);  // L = wc / s
         const double s0 = 1e-12, f1 = 1e4, f2 = 1e8;
         const double lo = integrate_log([&](double f) { return s0 * std::norm(shaping(g, 2 * kPi * f, 0).h_in); }, f1, f2, 4001);
@@ -344,16 +365,7 @@ int main() {
     }
     // --- the integration over all sources ---
     {
-        std::istringstream pin(
-            "f_ref = 500e6\nsspd_lock_timing = 50.5e-12\nsspd_t_sample = 160e-12\nsspd_td = 153e-12\nsspd_tp = 418e-12\n"
-            "lpf_r1 = 2206\nlpf_c1 = 8.99e-12\nlpf_c2 = 0.372e-12\ndiv_ratio = 32\ndiv_delay = 0\npfd_div = 4\n"
-            "pfd_first_edge = 1\npfd_delay = 563e-12\npfd_reset_delay = 121e-12\npfd_min_pulse = 434e-12\n"
-            "fllcp_i_up = 32.4e-6\nfllcp_i_dn = 33.5e-6\nfllcp_dead_zone = 261e-12\nhold_v_mid = 0.595\nhold_r = 906\n"
-            "refdiv_phase = 0\nrefdiv_delay = 406e-12\nretime_capture_delay = 136e-12\nretime_resolution = 100e-12\n"
-            "retime_setup = 50e-12\nretime_clk_to_q = 167e-12\n"
-            "table sspd_current\n -31e-12 -105.71e-6\n 31e-12 105.71e-6\nend\n"
-            "table vco_band_7\n 0.0 15.65035e9\n 1.2 16.31635e9\nend\n");
-        const Params p = parse_params(pin, "test params");
+        const Params p = test_params();
         const Noise n = parse(noise_text());
         const OpenLoop g = open_loop_from_params(p, 7, nullptr, true);
         const JitterResult r = integrate_jitter(g, p, n, 1e4, 1e8, 2001);
@@ -386,29 +398,12 @@ int main() {
         //     var = (S / Kpd^2) fc A = 3.072567e-6
         //   R1 3.3e-17 V^2/Hz: var = 3.3e-17 (1e9)^2 A / fc = 4.851421e-6
         //   total 1.477656e-5 rad^2, t = sqrt(total) / (2 pi 16 GHz) = 0.03823727 ps.
-        std::istringstream pin(
-            "f_ref = 500e6\nsspd_lock_timing = 50.5e-12\nsspd_t_sample = 160e-12\nsspd_td = 153e-12\nsspd_tp = 418e-12\n"
-            "lpf_r1 = 2206\nlpf_c1 = 8.99e-12\nlpf_c2 = 0.372e-12\ndiv_ratio = 32\ndiv_delay = 0\npfd_div = 4\n"
-            "pfd_first_edge = 1\npfd_delay = 563e-12\npfd_reset_delay = 121e-12\npfd_min_pulse = 434e-12\n"
-            "fllcp_i_up = 32.4e-6\nfllcp_i_dn = 33.5e-6\nfllcp_dead_zone = 261e-12\nhold_v_mid = 0.595\nhold_r = 906\n"
-            "refdiv_phase = 0\nrefdiv_delay = 406e-12\nretime_capture_delay = 136e-12\nretime_resolution = 100e-12\n"
-            "retime_setup = 50e-12\nretime_clk_to_q = 167e-12\n"
-            "table sspd_current\n -31e-12 -105.71e-6\n 31e-12 105.71e-6\nend\n"
-            "table vco_band_7\n 0.0 15.65035e9\n 1.2 16.31635e9\nend\n");
-        const Params p = parse_params(pin, "test params");
+        const Params p = test_params();
         std::string t = noise_text(400.0, 0.0, -160.0);
         t = replace(t, "sampler_var = 1e-6", "sampler_var = 1e-5");
         t = replace(t, " 1e3 1e-20\n 1e9 1e-22", " 1e3 1e-20\n 1e9 1e-20");
         const Noise n = parse(t);
-        OpenLoop g;
-        g.kpd = 1e-4;
-        g.kvco = 2 * kPi * 1e9;
-        g.r1 = 100.0;
-        g.c1 = 1e3;
-        g.c2 = 1e-30;
-        g.td = 0;
-        g.tp = 0;
-        g.t_ref = 2e-9;
+        const OpenLoop g = first_order_loop();
         const JitterResult r = integrate_jitter(g, p, n, 1e4, 1e8, 2001, 0);
         const double want[kSources] = {3.010821e-6, 1.489551e-6, 2.352204e-6, 3.072567e-6, 4.851421e-6};
         for (int s = 0; s < kSources; ++s)
