@@ -37,7 +37,7 @@
 // build/logic/, not in the repository; `tests/logic/reset-test.sh DIR COPY`, 2026-12-20):
 //   `state <= ST_PD;` taken out of the sequencer's reset branch: reset_unknowns = 10,
 //     reset_leave_pd_cycles = 12 (the state's x start costs one cycle in the default branch);
-//   `tmr <= 12'd7;` taken out of it: reset_unknowns = 0, reset_leave_pd_cycles = 0 (never left);
+//   the timer's load of the pd hold (`tmr <= 12'd7;` in that copy, PDHOLD_RST_M1 now) taken out of it: reset_unknowns = 0, reset_leave_pd_cycles = 0 (never left);
 // both fail the script. The earlier form of this test (reset low from t = 0) read 0 unknowns on
 // both copies, and the assertion 3 cycles in read 0 and 11 on the first.
 `timescale 1ns / 1ps

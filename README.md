@@ -102,28 +102,35 @@ phase: two kinds of up, dn and none), pull-in by the helper alone until its deci
 loss of lock, at a forced band or when the verify fails, cal_fail at either end of the bank or when
 pull-in runs out (safe state: pd, hold, helper and pump off), and a register block on the 8-bit
 bus; its header gives the states, every count with its default, the register map and the blind
-spots. `make test` runs Verilator's lint (`-Wall`, clean), the Icarus reset test (`reset_unknowns`,
-with a negative control that forces an output to x and must be seen), a directed Icarus bench
-around a rough oscillator and detector model written into the testbench (`directed_failures`,
-`directed_cal_fail_cases`; a failed check there is listed, not a CI failure) and the logic's bench
-with the loops closed around the C++ loop model (`build/bin/logic_bench`,
+spots. `make test` runs Verilator's lint (`-Wall`, clean), the Icarus reset test, a directed
+Icarus bench around a rough oscillator and detector model written into the testbench
+(`directed_failures`, `directed_cal_fail_cases`; a failed check there is listed, not a CI failure)
+and the logic's bench with the loops closed around the C++ loop model (`build/bin/logic_bench`,
 `tests/logic/closed_bench.cpp`: `failures`, `cal_fail_cases`; an optional argument names a
-parameter file, or several: every case runs on each). The sign-off bench `logic`
-(`benches/logic.sh`) runs the reset test for row logic_reset and the closed-loop bench on the
-model's parameter files of the three corners (`tests/cases/model/params-*.txt`, made by
-`benches/model-params.sh` inside the bench `model` of a CI run, their first lines naming it) for
-rows logic_bench and logic_cal_fail. What the bench shows (its misses are listed in its output and
-in `signoff/pending`): cold starts lock in 2.96 to 3.11 us at typ and slow and at fast but one, the
-cold start at 487.5 MHz at fast, where the search ends at band 15 and its end window reads
-one-sided at mid-rail, so a pull-in by the helper alone must prove the band first (4.09 us from
-mid-rail in `sspll-model cold`, 4.29 us from a discharged filter in the bench;
-notes/logic-end-band-cal-fail.md); at slow, four cold starts whose target lies within 0.12 % of the
-mid-rail frequency of the band next to the one chosen report lock on a loop that is not locked (the
-verify reads a static phase; the watch after lock catches three of them at 9.0 to 9.4 us;
-notes/logic-slow-corner-false-lock.md); and with the helper's fb edges starting 4 ns late at each
-wake, as hdiv4's are estimated to be (not measured), the wake_* cases miss at every corner
-(notes/logic-search-late-fb-start.md). Every calibration that can't succeed (a reference above or
-below the bank, a forced band that can't reach) ends in cal_fail at every corner.
+parameter file, or several: every case runs on each). The reset test starts with rst_n high, so
+every flop is unknown, asserts it 1 ns in, releases it after 5 cycles and counts the output bits
+that are unknown at any edge after the release (`reset_unknowns`, with a negative control that
+forces an output to x and must be seen); it also checks that the sequencer leaves its first state,
+PD, at the 11th rising edge after the release (2 of the reset synchroniser, 8 of PD's hold, 1 of
+the output flop). A scratch copy with the state register's reset taken out reads 10 unknowns, and
+one with the timer's reset load taken out never leaves PD: both fail the test (the test's header).
+The sign-off bench `logic` (`benches/logic.sh`) runs the reset test for row logic_reset and the
+closed-loop bench on the model's parameter files of the three corners (`tests/cases/model/params-*.txt`,
+made by `benches/model-params.sh` inside the bench `model` of a CI run, their first lines naming
+it) for rows logic_bench and logic_cal_fail. What the bench shows on those files (its misses are
+listed in its output and in `signoff/pending`; `build/bin/logic_bench` on the three files, run on
+the tree of this issue's first repair commit, the RTL header's run C2): 23 failed checks and 9
+cal_fail cases. Cold starts lock in 3.032 / 3.110 / 2.958 us at 500 / 487.5 / 512.5 MHz at typ and
+slow, and 3.032 / 3.307 / 2.958 us at fast; the 490 to 510 MHz sweep locks in 2.97 to 3.09 us at
+every corner. 21 of the 23 misses are wake_* cases, where the helper's fb edges start 4 ns late at
+each wake, as hdiv4's are estimated to (not measured): the search ends one band too high and the
+verify reads a single kind of decision, so lock rises at 2.96 to 3.40 us on a loop that is not
+locked in 10 of the 12 cases; the watch after lock catches 8 of them, which lock again at 12.6 to
+17.0 us, typ's two band-6 cases stay locked at +116 / +128 ppm, and slow's wake_cold_487.5 locks in
+7.311 us (notes/logic-search-late-fb-start.md). The other 2 misses are slow's sweep_502.5: the
+search ends one band off, lock rises at 3.017 us at +1225 ppm and lol follows at 9.15 us
+(notes/logic-slow-corner-false-lock.md). Every calibration that can't succeed (a reference above
+or below the bank, a forced band that can't reach) ends in cal_fail at every corner.
 
 ## The loop model
 
