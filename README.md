@@ -118,8 +118,8 @@ The sign-off bench `logic` (`benches/logic.sh`) runs the reset test for row logi
 closed-loop bench on the model's parameter files of the three corners (`tests/cases/model/params-*.txt`,
 made by `benches/model-params.sh` inside the bench `model` of a CI run, their first lines naming
 it) for rows logic_bench and logic_cal_fail. What the bench shows on those files (its misses are
-listed in its output and in `signoff/pending`; `build/bin/logic_bench` on the three files, run on
-the tree of this issue's first repair commit, the RTL header's run C2): 23 failed checks and 9
+listed in its output and in `signoff/pending`; `build/bin/logic_bench` on the three files at commit
+359d759, the RTL header's run C2): 23 failed checks and 9
 cal_fail cases. Cold starts lock in 3.032 / 3.110 / 2.958 us at 500 / 487.5 / 512.5 MHz at typ and
 slow, and 3.032 / 3.307 / 2.958 us at fast; the 490 to 510 MHz sweep locks in 2.97 to 3.09 us at
 every corner. 21 of the 23 misses are wake_* cases, where the helper's fb edges start 4 ns late at
