@@ -26,23 +26,41 @@ div: divider and buffer bench (div2 + two cmlbuf), quadrature error and duty cyc
 * loaded by kit diodes like their blocks' own. Each block has its own vddh source.
 * Start: a 200 uA, 20 ps current pulse into ip at 20 ps leaves the divider's balanced (metastable)
 * operating point (notes/div-bench-op.md); it is zero from 42 ps on.
-* Transient: trap, fixed 0.3125 ps step (200 steps an input cycle, 400 an output cycle), 4.2 ns.
+* Transient: trap, fixed 1 ps step (62.5 steps an input cycle, 125 an output cycle; the post step
+* refuses a step above 1/100 of the output period), 3.2 ns (3200 steps).
 * The waveforms of the four outputs go to div.txt (wrdata), and the bench's post step,
-*   build/bin/sspll-measure div $SIGNOFF_DIR/div.txt --settle 24 --cycles 8
-* reads the differential zero crossings of ck0-ck180 (I) and ck90-ck270 (Q), leaves out the first 24
-* I cycles (3 ns: bias, coupling and hdiv4 nodes settle) and averages the next 8 (1 ns):
+*   build/bin/sspll-measure div $SIGNOFF_DIR/div.txt --settle 16 --cycles 8
+* reads the differential zero crossings of ck0-ck180 (I) and ck90-ck270 (Q), leaves out the first 16
+* I cycles (2 ns: bias, coupling and hdiv4 nodes settle) and averages the next 8 (1 ns, which ends
+* near 3.08 ns, one output period before the end of the run):
 *   quad_err_deg  the largest |spacing - 90 deg| of the four spacings I rise -> Q rise -> I fall ->
 *                 Q fall -> next I rise (a Q that leads I shows as 180)
 *   duty_pct      the duty cycle (I or Q) farther from 50 %, printed as it is
 *   f_out_ghz, swing_i_v, swing_q_v  output frequency, differential peak-to-peak of each pair
-* and the deck itself prints over the same window (3 ns to the end):
+* and the deck itself prints over the same window (2 ns to the end):
 *   sw_i_v        differential peak-to-peak of ip-in (div2 output)
 *   i_div2_ma, i_bufi_ma, i_bufq_ma  average vddh current of each block, p_div_mw their power
 *   cin_ls_ff     div2's load on each tank net as a capacitance (large-signal estimate)
-* Cost: one run is 13440 fixed steps: 46-47 s of one core at typ and 75-81 s at slow, three
-* samples side by side (build/h3-div/signoff-div-typ, -slow); the 60 samples (20 a corner, shared
-* by both rows) take about an hour of one core. The window could start after 16 cycles instead of
-* 24: at typ, sample 14, the worst spacing reads 1.9305 deg after 16 and 1.9233 after 24 cycles.
+* Step and window, and the check that allows them (notes/div-step-check.md): sample 14, the worst
+* of the rows' 20 at slow (2.647 deg) and at typ (1.923), hand runs of the deck that `signoff sim`
+* wrote, seed and step changed, 4.2 ns, both windows read from one waveform (build/div-hand/):
+*                              quad_err_deg after 24 / 16 cycles   duty_pct after 24 / 16 cycles
+*   slow, 0.3125 ps step       2.6470 / 2.6561                     50.3251 / 50.3247
+*   slow, 0.625 ps step        2.6472 / 2.6570                     50.3275 / 50.3271
+*   slow, 1 ps step            2.6225 / 2.6319                     50.3263 / 50.3260
+*   typ, 0.3125 ps step        1.9233 / 1.9305                     50.2382 / 50.2382
+*   typ, 1 ps, this deck       - / 1.9505                          - / 50.2404
+* and slow, sample 2: 1.4536 deg, 49.6574 % (0.3125 ps, 24 cycles) against 1.4382, 49.6575 (1 ps,
+* 16 cycles). Old deck against this one: -0.015 deg (slow 14), -0.015 (slow 2), +0.027 (typ 14),
+* duty within 0.002 %, inside the 0.1 deg and 0.1 % that a cheaper form of this bench may move
+* them. A 1.25 ps step is refused by the post step (more than 1/100 of an output period).
+* Samples, seeds, corners, devices, loads and drive are those of the old 0.3125 ps, 4.2 ns deck.
+* Cost: one run is 3200 fixed steps (13440 before). CPU of one run on a loaded machine (load
+* about 16 on 8 cores), with signoff's own share: slow 35.8 s (the row's 20 samples,
+* build/div-slow-final), typ 25 to 32 s and fast 32 s (two samples each, build/div-typ-final2,
+* -typ-final, -fast-final); the old deck on the same machine: slow 121 s (build/div-slow-s2-p3125,
+* two samples), typ 98 s (sample 14 by hand). About 30 CPU-minutes for the 60 runs there; the old
+* deck's hour (46-47 s typ, 75-81 s slow on a quieter machine) scales to about 20 minutes.
 * Results (schematic; 20 samples at each corner, the rows' seeds): see circuits/div2.spice and
 * notes/div-mismatch-quadrature.md.
 .param fin=16e9 amp=0.5
@@ -96,6 +114,8 @@ cl2 ck90 0 30f
 cl3 ck270 0 30f
 * start-up kick (see the header)
 ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
+* No KLU: it took 29 % less CPU with the same figures, but its operating point failed at slow,
+* sample 7 (notes/div-step-check.md).
 .option method=trap
 * The run and its figures are in the control block: a .tran line beside a control-block `run`
 * makes ngspice -b run the transient twice and evaluate the .meas lines again after the second
@@ -103,14 +123,14 @@ ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.3125p 4.2n 0 0.3125p
-* swing of div2's I output, supply currents and the tank-side load, from 3 ns to the end
+tran 1p 3.2n 0 1p
+* swing of div2's I output, supply currents and the tank-side load, from 2 ns to the end
 let vi = v(ip) - v(in)
-meas tran imax max vi from=3n to=4.2n
-meas tran imin min vi from=3n to=4.2n
-meas tran idv avg i(vhd) from=3n to=4.2n
-meas tran ibiv avg i(vhbi) from=3n to=4.2n
-meas tran ibqv avg i(vhbq) from=3n to=4.2n
+meas tran imax max vi from=2n to=3.2n
+meas tran imin min vi from=2n to=3.2n
+meas tran idv avg i(vhd) from=2n to=3.2n
+meas tran ibiv avg i(vhbi) from=2n to=3.2n
+meas tran ibqv avg i(vhbq) from=2n to=3.2n
 let vddhv = v(vddh)[0]
 let sw_i_v = imax - imin
 let i_div2_ma = -idv * 1e3
@@ -119,10 +139,10 @@ let i_bufq_ma = -ibqv * 1e3
 let p_div_mw = -(idv + ibiv + ibqv) * vddhv * 1e3
 * tank-side load of div2: peak-to-peak of the input current over that of v(tp), as a capacitance
 * (the current is nearly all capacitive; an estimate, since it is not a pure sine)
-meas tran iinmax max i(vsp) from=3n to=4.2n
-meas tran iinmin min i(vsp) from=3n to=4.2n
-meas tran tpmax max v(tp) from=3n to=4.2n
-meas tran tpmin min v(tp) from=3n to=4.2n
+meas tran iinmax max i(vsp) from=2n to=3.2n
+meas tran iinmin min i(vsp) from=2n to=3.2n
+meas tran tpmax max v(tp) from=2n to=3.2n
+meas tran tpmin min v(tp) from=2n to=3.2n
 let cin_ls_ff = (iinmax - iinmin) / (tpmax - tpmin) / (2 * 3.14159265 * 16e9) * 1e15
 echo "sw_i_v = $&sw_i_v"
 echo "i_div2_ma = $&i_div2_ma"
