@@ -62,8 +62,11 @@ sspd sign-off bench: detector gain at the lock point on a 16 GHz tank through it
 *   pass 2 (fine): the eight copies 1/64 of a period (0.977 ps) apart, centred on pass 1's crossing
 *     (+-3.4 ps), with the amplitude corrected; the crossing is found again between the bracketing
 *     copies, and the slope is that pair's (0.977 ps apart).
-* Mean current: charge into vctl over the fifth and sixth reference cycles (4 ns, after 8 ns of
-* settling) / 4 ns.
+* Mean current: charge into vctl over the fifth reference cycle (2 ns, after 8 ns of settling) /
+* 2 ns. One cycle, not two (the fifth and sixth, 12.6 ns a pass, before): the bench is not
+* settled at 8 ns (at typ kpd read over one cycle rises about 0.5 % from the fifth to the sixth),
+* so the lead-in stays; reading the fifth cycle alone moved kpd_ua_ps by -0.26 % at typ and -0.14 %
+* at slow and lock_dt_ps by -0.05 and -0.006 ps, held_mv not at all (notes/sspd-bench-cost.md).
 *
 * Printed figures (last lines of the log):
 *   kpd_ua_ps   slope of the mean current into vctl against the tank's timing at the lock point, in
@@ -74,16 +77,25 @@ sspd sign-off bench: detector gain at the lock point on a 16 GHz tank through it
 *               the pins (printed in the log's pass-1 line, about 1.4 % above 1.2 V at typ); hp and
 *               hn are inner nets of the cell (probed as v(xk.xs.hp)), so on an extracted layout
 *               they must be labelled
-*   kick_mv     kick-back: peak-to-peak of v(inp) of the copy with no tank signal over the sixth
+*   kick_mv     kick-back: peak-to-peak of v(inp) of the copy with no tank signal over the fifth
 *               reference cycle, one side, in mV (on the tank, not behind a small resistor)
 *   pins_mv     the tank amplitude at the pins in pass 2: mean over the eight copies of half the
-*               peak-to-peak of v(inp) - v(inn) over the two measured cycles, peak differential, mV
+*               peak-to-peak of v(inp) - v(inn) over the measured cycle, peak differential, mV
 * If a search fails (no crossing, more than one rising crossing, a crossing outside pass 2's window,
 * a measure that found nothing, or the amplitude off), the deck prints an "Error:" line and none of
 * these figures, so the run fails loudly; a failed meas in ngspice keeps its old value, so every
 * search result is preset to -1 and checked.
 *
-* Integration: trap, at most 1 ps a step over 12.6 ns (at least 12,600 steps a pass), two passes.
+* Integration: trap, at most 1 ps a step over 10.6 ns (at least 10,600 steps a pass), two passes.
+*
+* Figures and cost (extracted layout, `signoff sim signoff/sspd.toml sspd --corner C -j 1`; CPU of
+* the run on a machine loaded about 16 on 8 cores):
+*                 kpd_ua_ps  lock_dt_ps  held_mv  kick_mv  pins_mv  CPU s   run folder
+*   typ           3.404      49.4404     165.282  2.305    1200.41  516     build/sspd-typ-a
+*   slow          2.34675    47.6588     127.504  2.155    1200.66  482     build/sspd-slow-a
+*   before (two cycles, 12.6 ns a pass; the same deck with a wrdata line after each pass):
+*   typ           3.41297    49.4886     165.282  2.303    1200.39  572     build/sspd-probe-typ
+*   slow          2.35006    47.6647     127.504  2.155    1200.68  575     build/sspd-probe-slow
 .option method=trap
 .param ftank=16g ctune=458f iamp=2.73m
 * phases of the copies' tank currents, in degrees: ph = -360 (dti / Ttank + 0.4), where dti is the
@@ -156,7 +168,7 @@ x7 vdd vddh trks trkbs plss plsbs en one ph={ph7} ia={iamp}
 * no tank signal: the pins sit at vddh through the coil; kick-back only
 xq vdd vddh trks trkbs plss plsbs en one ph=0 ia=0
 
-.tran 1p 12.6n 0 1p
+.tran 1p 10.6n 0 1p
 .control
 set noaskquit
 set numdgt=10
@@ -191,7 +203,6 @@ foreach pass 1 2
   end
   let tr5 = tf5 - 160e-12
   let tr6 = tr5 + tref
-  let tr7 = tr5 + 2*tref
   let tzs = tr5 - 2e-12
 * pls's falling mid-rail crossing in the same cycle: the instant the held difference is read
   let tq5 = -1
@@ -208,8 +219,8 @@ foreach pass 1 2
 * mean current into vctl over cycles 5 and 6; the tank's timing at the pins; the timing the
 * pass gave the copy's current (as ph0..ph7 were set); the held difference at pls's fall; the
 * amplitude at the pins
-  meas tran q0 integ i(v.x0.vam) from=$&tr5 to=$&tr7
-  let ia[0] = q0/(2*tref)
+  meas tran q0 integ i(v.x0.vam) from=$&tr5 to=$&tr6
+  let ia[0] = q0/tref
   let dd = v(x0.inp) - v(x0.inn)
   let tz0 = -1
   meas tran tz0 when dd=0 rise=1 from=$&tzs
@@ -225,11 +236,11 @@ foreach pass 1 2
   meas tran hp0 find v(x0.xs.hp) at=$&tq5
   meas tran hn0 find v(x0.xs.hn) at=$&tq5
   let vh[0] = hp0 - hn0
-  meas tran dmx0 max dd from=$&tr5 to=$&tr7
-  meas tran dmn0 min dd from=$&tr5 to=$&tr7
+  meas tran dmx0 max dd from=$&tr5 to=$&tr6
+  meas tran dmn0 min dd from=$&tr5 to=$&tr6
   let amp[0] = (dmx0 - dmn0)/2
-  meas tran q1 integ i(v.x1.vam) from=$&tr5 to=$&tr7
-  let ia[1] = q1/(2*tref)
+  meas tran q1 integ i(v.x1.vam) from=$&tr5 to=$&tr6
+  let ia[1] = q1/tref
   let dd = v(x1.inp) - v(x1.inn)
   let tz1 = -1
   meas tran tz1 when dd=0 rise=1 from=$&tzs
@@ -245,11 +256,11 @@ foreach pass 1 2
   meas tran hp1 find v(x1.xs.hp) at=$&tq5
   meas tran hn1 find v(x1.xs.hn) at=$&tq5
   let vh[1] = hp1 - hn1
-  meas tran dmx1 max dd from=$&tr5 to=$&tr7
-  meas tran dmn1 min dd from=$&tr5 to=$&tr7
+  meas tran dmx1 max dd from=$&tr5 to=$&tr6
+  meas tran dmn1 min dd from=$&tr5 to=$&tr6
   let amp[1] = (dmx1 - dmn1)/2
-  meas tran q2 integ i(v.x2.vam) from=$&tr5 to=$&tr7
-  let ia[2] = q2/(2*tref)
+  meas tran q2 integ i(v.x2.vam) from=$&tr5 to=$&tr6
+  let ia[2] = q2/tref
   let dd = v(x2.inp) - v(x2.inn)
   let tz2 = -1
   meas tran tz2 when dd=0 rise=1 from=$&tzs
@@ -265,11 +276,11 @@ foreach pass 1 2
   meas tran hp2 find v(x2.xs.hp) at=$&tq5
   meas tran hn2 find v(x2.xs.hn) at=$&tq5
   let vh[2] = hp2 - hn2
-  meas tran dmx2 max dd from=$&tr5 to=$&tr7
-  meas tran dmn2 min dd from=$&tr5 to=$&tr7
+  meas tran dmx2 max dd from=$&tr5 to=$&tr6
+  meas tran dmn2 min dd from=$&tr5 to=$&tr6
   let amp[2] = (dmx2 - dmn2)/2
-  meas tran q3 integ i(v.x3.vam) from=$&tr5 to=$&tr7
-  let ia[3] = q3/(2*tref)
+  meas tran q3 integ i(v.x3.vam) from=$&tr5 to=$&tr6
+  let ia[3] = q3/tref
   let dd = v(x3.inp) - v(x3.inn)
   let tz3 = -1
   meas tran tz3 when dd=0 rise=1 from=$&tzs
@@ -285,11 +296,11 @@ foreach pass 1 2
   meas tran hp3 find v(x3.xs.hp) at=$&tq5
   meas tran hn3 find v(x3.xs.hn) at=$&tq5
   let vh[3] = hp3 - hn3
-  meas tran dmx3 max dd from=$&tr5 to=$&tr7
-  meas tran dmn3 min dd from=$&tr5 to=$&tr7
+  meas tran dmx3 max dd from=$&tr5 to=$&tr6
+  meas tran dmn3 min dd from=$&tr5 to=$&tr6
   let amp[3] = (dmx3 - dmn3)/2
-  meas tran q4 integ i(v.x4.vam) from=$&tr5 to=$&tr7
-  let ia[4] = q4/(2*tref)
+  meas tran q4 integ i(v.x4.vam) from=$&tr5 to=$&tr6
+  let ia[4] = q4/tref
   let dd = v(x4.inp) - v(x4.inn)
   let tz4 = -1
   meas tran tz4 when dd=0 rise=1 from=$&tzs
@@ -305,11 +316,11 @@ foreach pass 1 2
   meas tran hp4 find v(x4.xs.hp) at=$&tq5
   meas tran hn4 find v(x4.xs.hn) at=$&tq5
   let vh[4] = hp4 - hn4
-  meas tran dmx4 max dd from=$&tr5 to=$&tr7
-  meas tran dmn4 min dd from=$&tr5 to=$&tr7
+  meas tran dmx4 max dd from=$&tr5 to=$&tr6
+  meas tran dmn4 min dd from=$&tr5 to=$&tr6
   let amp[4] = (dmx4 - dmn4)/2
-  meas tran q5 integ i(v.x5.vam) from=$&tr5 to=$&tr7
-  let ia[5] = q5/(2*tref)
+  meas tran q5 integ i(v.x5.vam) from=$&tr5 to=$&tr6
+  let ia[5] = q5/tref
   let dd = v(x5.inp) - v(x5.inn)
   let tz5 = -1
   meas tran tz5 when dd=0 rise=1 from=$&tzs
@@ -325,11 +336,11 @@ foreach pass 1 2
   meas tran hp5 find v(x5.xs.hp) at=$&tq5
   meas tran hn5 find v(x5.xs.hn) at=$&tq5
   let vh[5] = hp5 - hn5
-  meas tran dmx5 max dd from=$&tr5 to=$&tr7
-  meas tran dmn5 min dd from=$&tr5 to=$&tr7
+  meas tran dmx5 max dd from=$&tr5 to=$&tr6
+  meas tran dmn5 min dd from=$&tr5 to=$&tr6
   let amp[5] = (dmx5 - dmn5)/2
-  meas tran q6 integ i(v.x6.vam) from=$&tr5 to=$&tr7
-  let ia[6] = q6/(2*tref)
+  meas tran q6 integ i(v.x6.vam) from=$&tr5 to=$&tr6
+  let ia[6] = q6/tref
   let dd = v(x6.inp) - v(x6.inn)
   let tz6 = -1
   meas tran tz6 when dd=0 rise=1 from=$&tzs
@@ -345,11 +356,11 @@ foreach pass 1 2
   meas tran hp6 find v(x6.xs.hp) at=$&tq5
   meas tran hn6 find v(x6.xs.hn) at=$&tq5
   let vh[6] = hp6 - hn6
-  meas tran dmx6 max dd from=$&tr5 to=$&tr7
-  meas tran dmn6 min dd from=$&tr5 to=$&tr7
+  meas tran dmx6 max dd from=$&tr5 to=$&tr6
+  meas tran dmn6 min dd from=$&tr5 to=$&tr6
   let amp[6] = (dmx6 - dmn6)/2
-  meas tran q7 integ i(v.x7.vam) from=$&tr5 to=$&tr7
-  let ia[7] = q7/(2*tref)
+  meas tran q7 integ i(v.x7.vam) from=$&tr5 to=$&tr6
+  let ia[7] = q7/tref
   let dd = v(x7.inp) - v(x7.inn)
   let tz7 = -1
   meas tran tz7 when dd=0 rise=1 from=$&tzs
@@ -365,8 +376,8 @@ foreach pass 1 2
   meas tran hp7 find v(x7.xs.hp) at=$&tq5
   meas tran hn7 find v(x7.xs.hn) at=$&tq5
   let vh[7] = hp7 - hn7
-  meas tran dmx7 max dd from=$&tr5 to=$&tr7
-  meas tran dmn7 min dd from=$&tr5 to=$&tr7
+  meas tran dmx7 max dd from=$&tr5 to=$&tr6
+  meas tran dmn7 min dd from=$&tr5 to=$&tr6
   let amp[7] = (dmx7 - dmn7)/2
 * unwrap each copy's dt next to its current's timing plus the pins' mean offset
   let off = dt - dti
@@ -445,9 +456,9 @@ foreach pass 1 2
       set failed = 1
       echo "sspd bench: pass 2 pins amplitude $&ampm V is off 1.2 V by more than 2 %"
     end
-* kick-back on one pin of the copy with no tank signal, over cycle 6
-    meas tran kmx max v(xq.inp) from=$&tr6 to=$&tr7
-    meas tran kmn min v(xq.inp) from=$&tr6 to=$&tr7
+* kick-back on one pin of the copy with no tank signal, over cycle 5
+    meas tran kmx max v(xq.inp) from=$&tr5 to=$&tr6
+    meas tran kmn min v(xq.inp) from=$&tr5 to=$&tr6
     let kick = (kmx - kmn)*1e3
     let kpd = slp*1e-6
     let ldt = tzc*1e12
