@@ -41,8 +41,9 @@ read in pass 1, would fall by 2.7 % (N = 3) to 7.4 % (N = 2) at typ.
 
 Other cuts looked at: KLU for the nine copies (2 ns of pass 1 at typ, build/sspd-hand/short-typ-def
 and -klu): 48.6 s against 50.1 s of CPU, not worth a change. Fewer coarse copies: with every
-other copy of pass 1 (four points, 15.6 ps apart) the crossing moves by -1.4 to +1.0 ps from the
-eight-copy one at typ, as far as four fine copies would reach, so pass 2 keeps its eight copies
+other copy of pass 1 (four points, 15.6 ps apart, worked out from the probe's currents) the
+crossing lands 1.4 ps before or 1.0 ps after pass 2's lock point at typ, as far as four fine copies
+would reach (+-1.5 ps), so pass 2 keeps its eight copies
 and so does pass 1 (they are the same copies).
 
 **Cut taken.** Both passes read one reference cycle, the fifth (N = 5, W = 1), and run 10.6 ns:
@@ -68,7 +69,7 @@ The typ pair's CPU fell 10 %, the slow pair's 16 %, as the 21.2 against 25.2 ns 
 the machine's load moved during the runs.
 
 What is left as it was: the lead-in of 8 ns. The drift it leaves (kpd about +0.5 % a cycle at
-typ, +0.3 % at slow, still rising after cycle 6) means the figure is that of the fifth cycle, not
-a settled one; a settled figure would be somewhat higher at both corners (not run). Where pass 1's
+typ, +0.3 % at slow, from cycle 5 to cycle 6) means the figure is that of the fifth cycle, not a
+settled one; the trend points to a higher settled figure at both corners (no longer run was made). Where pass 1's
 crossing lands among the fine copies moves kpd by up to 0.3-0.4 % as well (above): both are
 properties of the bench's definition that this cut keeps.
