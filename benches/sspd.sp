@@ -74,9 +74,9 @@ sspd sign-off bench: detector gain at the lock point on a 16 GHz tank through it
 *   lock_dt_ps  dt of the lock point (pass 2), in ps, in the convention above
 *   held_mv     the fundamental (peak) of the held difference v(hp) - v(hn), read at pls's falling
 *               mid-rail crossing, over the eight timings of pass 1, in mV, at pass 1's amplitude at
-*               the pins (printed in the log's pass-1 line, about 1.4 % above 1.2 V at typ); hp and
-*               hn are inner nets of the cell (probed as v(xk.xs.hp)), so on an extracted layout
-*               they must be labelled
+*               the pins (printed in the log's pass-1 line: 1.2019 V at typ, 1.2051 V at slow,
+*               build/sspd-typ-a, -slow-a); hp and hn are inner nets of the cell (probed as
+*               v(xk.xs.hp)), so on an extracted layout they must be labelled
 *   kick_mv     kick-back: peak-to-peak of v(inp) of the copy with no tank signal over the fifth
 *               reference cycle, one side, in mV (on the tank, not behind a small resistor)
 *   pins_mv     the tank amplitude at the pins in pass 2: mean over the eight copies of half the
