@@ -65,8 +65,9 @@ sspd sign-off bench: detector gain at the lock point on a 16 GHz tank through it
 * Mean current: charge into vctl over the fifth reference cycle (2 ns, after 8 ns of settling) /
 * 2 ns. One cycle, not two (the fifth and sixth, 12.6 ns a pass, before): the bench is not
 * settled at 8 ns (at typ kpd read over one cycle rises about 0.5 % from the fifth to the sixth),
-* so the lead-in stays; reading the fifth cycle alone moved kpd_ua_ps by -0.26 % at typ and -0.14 %
-* at slow and lock_dt_ps by -0.05 and -0.006 ps, held_mv not at all (notes/sspd-bench-cost.md).
+* so the lead-in stays; reading the fifth cycle alone moved kpd_ua_ps by -0.26 % at typ, -0.14 % at
+* slow and -0.19 % at fast, lock_dt_ps by -0.05, -0.006 and -0.05 ps, held_mv not at all
+* (notes/sspd-bench-cost.md).
 *
 * Printed figures (last lines of the log):
 *   kpd_ua_ps   slope of the mean current into vctl against the tank's timing at the lock point, in
@@ -93,9 +94,11 @@ sspd sign-off bench: detector gain at the lock point on a 16 GHz tank through it
 *                 kpd_ua_ps  lock_dt_ps  held_mv  kick_mv  pins_mv  CPU s   run folder
 *   typ           3.404      49.4404     165.282  2.305    1200.41  516     build/sspd-typ-a
 *   slow          2.34675    47.6588     127.504  2.155    1200.66  482     build/sspd-slow-a
+*   fast          4.61058    52.6115     209.029  2.631    1199.75  478     build/sspd-fast-a
 *   before (two cycles, 12.6 ns a pass; the same deck with a wrdata line after each pass):
 *   typ           3.41297    49.4886     165.282  2.303    1200.39  572     build/sspd-probe-typ
 *   slow          2.35006    47.6647     127.504  2.155    1200.68  575     build/sspd-probe-slow
+*   fast          4.61953    52.6566     209.029  2.634    1199.78  555     build/sspd-probe-fast
 .option method=trap
 .param ftank=16g ctune=458f iamp=2.73m
 * phases of the copies' tank currents, in degrees: ph = -360 (dti / Ttank + 0.4), where dti is the

@@ -61,12 +61,15 @@ alone):
 | typ, after | 3.40400 (-0.26 %) | 49.4404 (-0.048 ps) | 165.282 | 2.305 | 1200.41 | 516 |
 | slow, before (probe) | 2.35006 | 47.6647 | 127.504 | 2.155 | 1200.68 | 575 |
 | slow, after | 2.34675 (-0.14 %) | 47.6588 (-0.006 ps) | 127.504 | 2.155 | 1200.66 | 482 |
+| fast, before (probe) | 4.61953 | 52.6566 | 209.029 | 2.634 | 1199.78 | 555 |
+| fast, after | 4.61058 (-0.19 %) | 52.6115 (-0.045 ps) | 209.029 | 2.631 | 1199.75 | 478 |
 
-Both inside the tolerance (0.5 %, 0.1 ps), as the probe foretold (-0.27 % and -0.14 %). At slow
+All three inside the tolerance (0.5 %, 0.1 ps), as the probes foretold (-0.27 %, -0.14 %, and
+-0.23 % at fast from build/sspd-probe-fast). At slow
 the row still misses (2.347 against 2.4; 2.350 before): the cut moves it 0.003 uA/ps, away from
 the limit. The "before" CPU is the probe's, which also wrote its waveforms (about 10 MB a pass).
-The typ pair's CPU fell 10 %, the slow pair's 16 %, as the 21.2 against 25.2 ns of transient say;
-the machine's load moved during the runs.
+The CPU fell 10 % (typ), 16 % (slow) and 14 % (fast), about what 21.2 against 25.2 ns of transient
+say; the machine's load moved during the runs.
 
 What is left as it was: the lead-in of 8 ns. The drift it leaves (kpd about +0.5 % a cycle at
 typ, +0.3 % at slow, from cycle 5 to cycle 6) means the figure is that of the fifth cycle, not a
