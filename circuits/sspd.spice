@@ -89,9 +89,11 @@
 * Drawn block: layout/sspd.py (gdstk and the kit's PCells), DRC 0 and LVS match (signoff/sspd.toml);
 *   its extracted netlist (capacitance only, 161 fF of wire) is what every sign-off bench simulates.
 *   Bench sspd (benches/sspd.sp: the tank through its own impedance at 1.2 V peak differential, the
-*   typical pulser's clocks, vctl 0.6 V), extracted layout at typ / slow / fast: detector gain
-*   3.413 / 2.350 / 4.620 uA/ps, lock timing 49.49 / 47.66 / 52.66 ps (the bench's convention), held
-*   fundamental 165.3 / 127.5 / 209.0 mV, kick-back 2.30 / 2.16 / 2.63 mV p-p on one pin; the
+*   typical pulser's clocks, vctl 0.6 V, read over the fifth reference cycle), extracted layout at
+*   typ / slow / fast: detector gain 3.404 / 2.347 / 4.611 uA/ps, lock timing 49.44 / 47.66 /
+*   52.61 ps (the bench's convention), held fundamental 165.3 / 127.5 / 209.0 mV (signoff sim of the
+*   bench sspd, notes/sspd-bench-cost.md); kick-back 2.30 / 2.16 / 2.63 mV p-p on one pin over the
+*   earlier window (notes/sspd-extraction.md, run E); the
 *   schematic at these sizes with no wire gives 4.322 / 3.001 / 5.629 uA/ps
 *   (notes/sspd-extraction.md, runs D and E). The row detector_gain misses at slow
 *   (notes/sspd-detector-gain-slow.md).
