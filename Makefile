@@ -127,7 +127,9 @@ plots: build/layout/sspd.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/sspd.gds doc/sspd-layout.png 900
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
-.PHONY: tables loop-typ loop-fine decisions
+.PHONY: tables loop-typ loop-fine decisions flow
+# The control logic through the stock OpenROAD flow, as the bench flow runs it (build/flow).
+flow: ; flow/run.sh
 # Device tables of the kit (doc/tables/*.txt, generated; see scripts/tables.sh).
 tables:
 	scripts/tables.sh

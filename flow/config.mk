@@ -1,0 +1,46 @@
+# ORFS design configuration of sspll_ctrl on ihp-sg13g2, in the shape of the platform's example
+# ($FLOW_HOME/designs/ihp-sg13g2/gcd/config.mk). flow/run.sh passes it as DESIGN_CONFIG, with
+# WORK_HOME under build/; each setting's reason is given beside it and in flow/run.sh's header.
+SSPLL_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+SSPLL_ROOT := $(patsubst %/,%,$(dir $(SSPLL_FLOW_DIR)))
+
+export DESIGN_NAME     = sspll_ctrl
+export DESIGN_NICKNAME = sspll_ctrl
+export PLATFORM        = ihp-sg13g2
+
+# The RTL is SystemVerilog: yosys reads it through its built-in slang frontend.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(SSPLL_ROOT)/rtl/sspll_ctrl.sv
+export SDC_FILE           = $(SSPLL_FLOW_DIR)/constraint.sdc
+# The same SDC under a name of the project's own: the flow unsets SDC_FILE before POST_CTS_TCL.
+export SSPLL_FLOW_SDC     = $(SSPLL_FLOW_DIR)/constraint.sdc
+
+# Both Liberty corners in every OpenROAD step (the platform's SLOW_LIB_FILES, 1.08 V 125 C, and
+# FAST_LIB_FILES, 1.32 V -40 C), so that setup is repaired at slow and hold at fast together.
+export CORNERS = slow fast
+
+# Floorplan and placement: a small block (about 1,000 cells); a low utilisation and density leave
+# room for the reset tree's and the hold repair's buffers and keep routing easy.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.60
+export TNS_END_PERCENT  = 100
+
+# Routing tracks on the cells' grid and a 30 % layer adjustment (signoff help closing, ihp-sg13g2).
+export MAKE_TRACKS   = $(SSPLL_FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(SSPLL_FLOW_DIR)/fastroute.tcl
+
+# Clock tree: the Liberty's max fanout of 8 binds the tree's buffers too, so at most 8 sinks a
+# cluster, and a buffer distance for the root's wire.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Timing repair after the tree in flow/post_cts.tcl (the SDC read again with the tree built), in
+# place of the stock CTS repair; a hold margin so that the extracted result keeps positive hold.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(SSPLL_FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN      = 0.1
+export SETUP_SLACK_MARGIN     = 0.1
+
+# Fillers without the platform's decap cells (sg13g2_decap_4, _8), whose shapes make routing
+# violations next to routed wires.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
