@@ -19,8 +19,11 @@ export SSPLL_FLOW_SDC     = $(SSPLL_FLOW_DIR)/constraint.sdc
 # FAST_LIB_FILES, 1.32 V -40 C), so that setup is repaired at slow and hold at fast together.
 export CORNERS = slow fast
 
-# Floorplan and placement: a small block (about 1,000 cells); a low utilisation and density leave
-# room for the reset tree's and the hold repair's buffers and keep routing easy.
+# Floorplan and placement: a small block (2,197 cells from synthesis, 160 of them flops; about
+# 2,130 placed, 28,000 um2, after the flow's buffer removal and repairs); 35 % of the core leaves
+# room for the reset tree's and the hold repair's buffers and keeps routing easy. A placement
+# density of 0.45 in place of 0.60 (a run by hand) left the router as many violations to clean
+# (1,067 after its first pass against 922) at the same cost a pass, so 0.60 stays.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100
