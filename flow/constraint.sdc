@@ -30,15 +30,12 @@ set non_clock_inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $non_clock_inputs
 set_load 0.010 [all_outputs]
 
-# Data ports, except rst_n (below). -max: 20 % of the period. -min 0: an outside flop on the same
-# clock may change its output right at the edge, so hold at the input flops is repaired against
-# the clock tree's latency rather than assumed by a budget.
-set data_inputs [list]
-foreach port $non_clock_inputs {
-  if { [get_full_name $port] ne "rst_n" } { lappend data_inputs $port }
-}
-set_input_delay -max [expr {$clk_period * $clk_io_pct}] -clock $clk_name $data_inputs
-set_input_delay -min 0.0 -clock $clk_name $data_inputs
+# Input ports, rst_n too: -max 20 % of the period. -min 0: an outside flop on the same clock may
+# change its output right at the edge, so hold at the input flops is repaired against the clock
+# tree's latency rather than assumed by a budget. rst_n gets the same budget so that every path
+# from it is timed, and the exception below then removes only its paths into the synchroniser.
+set_input_delay -max [expr {$clk_period * $clk_io_pct}] -clock $clk_name $non_clock_inputs
+set_input_delay -min 0.0 -clock $clk_name $non_clock_inputs
 set_output_delay -max [expr {$clk_period * $clk_io_pct}] -clock $clk_name [all_outputs]
 set_output_delay -min 0.0 -clock $clk_name [all_outputs]
 
@@ -51,15 +48,20 @@ set_output_delay -min 0.0 -clock $clk_name [all_outputs]
 #     met or means anything: the first stage (D = 1) may go metastable and has a full cycle to
 #     settle before the second stage samples it, and the second stage's D is the first stage's
 #     output, still 0 at release, so its own clear's release can't change its output. Hence a
-#     false path from rst_n to those two flops alone, and no input delay on rst_n. A path from
-#     rst_n to any other flop (an RTL change that used rst_n directly) would stay timed and show
-#     up as an unconstrained or failing path.
+#     false path from rst_n to those two flops alone (both take rst_n on their clears, so "the
+#     synchroniser" is both stages). A path from rst_n to any other flop (an RTL change that used
+#     rst_n directly) stays timed against the port's budget above.
+#     The two clear pins are named by the flops' instances (rst_sync[0], rst_sync[1] after
+#     synthesis; a tie cell for the first stage's D shares the prefix and has no RESET_B).
+set rst_sync_clears [get_pins {rst_sync*/RESET_B}]
+if { [llength $rst_sync_clears] != 2 } {
+  error "constraint.sdc: [llength $rst_sync_clears] pins match rst_sync*/RESET_B, not the synchroniser's two clears"
+}
 # Exception: rst_n's release into the synchroniser is resolved by the synchroniser itself.
-set_false_path -from [get_ports rst_n] -to [get_cells {rst_sync*}]
+set_false_path -from [get_ports rst_n] -to $rst_sync_clears
 #
 # (2) rst_i_n, the synchroniser's output, is released on a clock edge (a flop's clock-to-Q), so
 #     its recovery and removal at the ~160 clears are timed like data (OpenSTA's recovery/removal
-#     checks, on by default): recovery against the next edge at the slow corner, removal against
-#     the same edge at the fast one. No exception is set on it: the flow's repair_design buffers
+#     checks, on by default): recovery like setup and removal like hold, at each corner. No exception is set on it: the flow's repair_design buffers
 #     the net into a tree (the Liberty's fanout limit of 8) and repair_timing fixes its recovery
 #     and removal like any setup and hold path.

@@ -1,5 +1,53 @@
 #!/usr/bin/env bash
-# Bench `flow` (HEADER TO COME)
+# Bench `flow` (a command bench with no corners): the control logic rtl/sspll_ctrl.sv through the
+# kit's stock OpenROAD flow (ORFS under $FLOW_HOME, default /opt/orfs/flow; nothing under it is
+# edited), then each Liberty corner's own slack read back from the finished layout. It runs, in
+# $SIGNOFF_DIR (build/flow without it; always under build/):
+#  1. `make -f $FLOW_HOME/Makefile finish` with DESIGN_CONFIG = flow/config.mk and WORK_HOME =
+#     RUN/orfs, emptied first: yosys (slang) synthesis, floorplan, placement, clock tree, global and
+#     detailed routing, fillers, finish (extraction with OpenRCX, 6_final.odb, .sdc, .spef, .gds).
+#     `make lvs` fails as installed and is not run.
+#  2. flow/corner.tcl once for slow and once for fast: OpenROAD with that corner's Liberty alone
+#     (the flow's own SLOW_LIB_FILES, FAST_LIB_FILES), 6_final.odb, 6_final.sdc (which carries the
+#     5 % derate; checked) and 6_final.spef; the worst setup and hold slack, recovery and removal
+#     included (logs RUN/readback-CORNER.log). The flow's finish report and 6_report.json give only
+#     the worst over both loaded corners, hence this pass.
+#  3. the violations: the detailed router's DRC report plus the antenna check after routing
+#     (files below, at the end).
+# and prints
+#   setup_slack_slow_ns, hold_slack_slow_ns    slow corner, 1.08 V 125 C (rows flow_setup_slow, flow_hold_slow)
+#   setup_slack_fast_ns, hold_slack_fast_ns    fast corner, 1.32 V -40 C (rows flow_setup_fast, flow_hold_fast)
+#   violations                                 routing DRC + antenna nets (row flow_routed)
+# A missing tool (make, openroad, yosys, klayout) or platform, a failed flow step, a missing or
+# unread report, an unparsed number or a disagreement between a report and the flow's metrics fails
+# the bench (exit 1) before any figure is printed.
+#
+# Settings (flow/config.mk, flow/constraint.sdc; reasons there too):
+#   SYNTH_HDL_FRONTEND = slang      the RTL is SystemVerilog
+#   CORNERS = slow fast             the flow repairs one corner otherwise: setup at slow and hold at
+#                                   fast are repaired in the same session
+#   CORE_UTILIZATION 35, PLACE_DENSITY 0.60   room for the reset tree and hold buffers; a density of
+#                                   0.45 did not ease routing (notes/flow-route-cost.md)
+#   MAKE_TRACKS (flow/make_tracks.tcl)   tracks on the cells' grid, 0.48 in x and 0.42 in y on Metal1
+#                                   to Metal5 (the platform's miss it)
+#   FASTROUTE_TCL (flow/fastroute.tcl)   layer adjustment 0.3, for the detailed router's room
+#   CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100   the Liberty's fanout limit of 8 binds the tree too
+#   SKIP_CTS_REPAIR_TIMING 1, POST_CTS_TCL (flow/post_cts.tcl)   repair after the tree with the SDC
+#                                   read again and the clock propagated (SSPLL_FLOW_SDC: the flow has
+#                                   unset SDC_FILE by then)
+#   HOLD_SLACK_MARGIN 0.1, SETUP_SLACK_MARGIN 0.1   margins so that the extracted result stays positive
+#   FILL_CELLS sg13g2_fill_1 sg13g2_fill_2   no decap cells (their shapes break routing)
+#   NUM_CORES 2 (FLOW_CORES)        the project's cap on OpenROAD and ABC threads
+#   SDC: clk 8 ns; 5 % derate (-early 0.95 -late 1.05); data ports 20 % of the period (-max), -min 0;
+#   rst_n a false path into the two synchroniser flops only; the synchronised reset's recovery and
+#   removal at its ~160 clears timed like data, its net buffered by the flow.
+#
+# Figures (run F1: `signoff sim signoff/sspll.toml flow -j 1 --out build/flow-sim`, commit XXXX,
+# folder build/flow-sim/spec/flow/typ; the layout is the flow's extracted one, OpenRCX parasitics):
+#   FIGURES
+# Cost of run F1: CPUTIME CPU seconds (user + sys of the whole tree, /usr/bin/time around signoff
+# sim), WALLTIME s of wall time on a machine loaded about 2 to 1 (load average 17 on 8 cores); the
+# detailed router takes about three quarters of it.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
