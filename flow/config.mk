@@ -44,6 +44,6 @@ export POST_CTS_TCL           = $(SSPLL_FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 
-# Fillers without the platform's decap cells (sg13g2_decap_4, _8), whose shapes make routing
-# violations next to routed wires.
+# Fillers without the platform's decap cells (sg13g2_decap_4, _8): `signoff help closing` gives
+# fill_1 and fill_2 alone as clean on ihp-sg13g2 (the flow places them after detailed routing).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

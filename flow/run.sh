@@ -2,7 +2,7 @@
 # Bench `flow` (a command bench with no corners): the control logic rtl/sspll_ctrl.sv through the
 # kit's stock OpenROAD flow (ORFS under $FLOW_HOME, default /opt/orfs/flow; nothing under it is
 # edited), then each Liberty corner's own slack read back from the finished layout. It runs, in
-# $SIGNOFF_DIR (build/flow without it; always under build/):
+# $SIGNOFF_DIR (RUN below; build/flow without it; always under build/):
 #  1. `make -f $FLOW_HOME/Makefile finish` with DESIGN_CONFIG = flow/config.mk and WORK_HOME =
 #     RUN/orfs, emptied first: yosys (slang) synthesis, floorplan, placement, clock tree, global and
 #     detailed routing, fillers, finish (extraction with OpenRCX, 6_final.odb, .sdc, .spef, .gds).
@@ -36,27 +36,34 @@
 #                                   read again and the clock propagated (SSPLL_FLOW_SDC: the flow has
 #                                   unset SDC_FILE by then)
 #   HOLD_SLACK_MARGIN 0.1, SETUP_SLACK_MARGIN 0.1   margins so that the extracted result stays positive
-#   FILL_CELLS sg13g2_fill_1 sg13g2_fill_2   no decap cells (their shapes break routing)
+#   FILL_CELLS sg13g2_fill_1 sg13g2_fill_2   no decap cells (signoff help closing, ihp-sg13g2)
 #   NUM_CORES 2 (FLOW_CORES)        the project's cap on OpenROAD and ABC threads
 #   SDC: clk 8 ns; 5 % derate (-early 0.95 -late 1.05); data ports 20 % of the period (-max), -min 0;
 #   rst_n a false path into the two synchroniser flops only; the synchronised reset's recovery and
 #   removal at its ~160 clears timed like data, its net buffered by the flow.
 #
-# Figures (run F1: `signoff sim signoff/sspll.toml flow -j 1 --out build/flow-sim`, commit XXXX,
-# folder build/flow-sim/spec/flow/typ; the layout is the flow's extracted one, OpenRCX parasitics):
-#   FIGURES
-# Cost of run F1: CPUTIME CPU seconds (user + sys of the whole tree, /usr/bin/time around signoff
-# sim), WALLTIME s of wall time on a machine loaded about 2 to 1 (load average 17 on 8 cores); the
-# detailed router takes about three quarters of it.
+# Figures (run F1: `signoff sim signoff/sspll.toml flow -j 1 --out build/flow-sim` at commit
+# e5d35b7, folder build/flow-sim/spec/flow/typ; the flow's routed layout with its OpenRCX
+# parasitics, 5 % derate, 125 MHz; every row met):
+#   setup_slack_slow_ns = 1.1038   at tmr[11]/D, the state timer's next value (the reset's worst
+#                                  recovery 5.259 at nup[10])
+#   hold_slack_slow_ns  = 0.2863   at rst_sync[1]/D (worst removal 0.630)
+#   setup_slack_fast_ns = 3.6629   at the port reg_rdata[2] (the read mux, reg_addr to reg_rdata)
+#   hold_slack_fast_ns  = 0.1141   at up_q/D from the port dec_up, -min 0 (the flow's hold margin
+#                                  is 0.1; worst removal 0.253)
+#   violations          = 0        0 routing, 0 antenna nets
+# The block: 2,197 cells from synthesis (160 flops); 28,042 um2 of cells placed at 36 % of the core.
+# Cost of run F1: 1485 CPU seconds (user 1456 + sys 28 of the whole tree, /usr/bin/time around
+# signoff sim), 1194 s of wall time on a machine loaded about 2 to 1 (load average 14 to 18 on
+# 8 cores); the detailed router takes about three quarters of it (notes/flow-route-cost.md).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 fail() { echo "flow: $*" >&2; exit 1; }
 
-out=${SIGNOFF_DIR:-$root/build/flow}
-mkdir -p "$out"
-out=$(cd "$out" && pwd)
+out=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
 case "$out/" in "$root"/build/*) ;; *) fail "the run folder $out is not under $root/build" ;; esac
+mkdir -p "$out"
 
 for tool in make openroad yosys klayout; do
   command -v "$tool" >/dev/null || fail "$tool is not on PATH"
