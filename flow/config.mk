@@ -44,6 +44,7 @@ export POST_CTS_TCL           = $(SSPLL_FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 
-# Fillers without the platform's decap cells (sg13g2_decap_4, _8): `signoff help closing` gives
-# fill_1 and fill_2 alone as clean on ihp-sg13g2 (the flow places them after detailed routing).
+# Fillers without the platform's decap cells (sg13g2_decap_4, _8), as `signoff help closing` gives
+# for ihp-sg13g2. The stock flow places them after detailed routing, so the router's DRC report
+# does not see them; in the LEF, fill_1 and fill_2 hold only the rows' Metal1 rails.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -13,7 +13,9 @@
 #     included (logs RUN/readback-CORNER.log). The flow's finish report and 6_report.json give only
 #     the worst over both loaded corners, hence this pass.
 #  3. the violations: the detailed router's DRC report plus the antenna check after routing
-#     (files below, at the end).
+#     (files below, at the end). The stock flow places the fillers (fill_1, fill_2: the rows'
+#     Metal1 rails alone) after detailed routing, so the router's report does not see them; the
+#     flow's KLayout DRC (`make drc`) is not run.
 # and prints
 #   setup_slack_slow_ns, hold_slack_slow_ns    slow corner, 1.08 V 125 C (rows flow_setup_slow, flow_hold_slow)
 #   setup_slack_fast_ns, hold_slack_fast_ns    fast corner, 1.32 V -40 C (rows flow_setup_fast, flow_hold_fast)
