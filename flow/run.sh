@@ -58,6 +58,8 @@
 # Cost of run F1: 1485 CPU seconds (user 1456 + sys 28 of the whole tree, /usr/bin/time around
 # signoff sim), 1194 s of wall time on a machine loaded about 2 to 1 (load average 14 to 18 on
 # 8 cores); the detailed router takes about three quarters of it (notes/flow-route-cost.md).
+# Run F2 (`make flow` at commit c202055, build/flow; only comments and the run-folder check changed
+# since F1): the same five figures, 1373 CPU seconds (user 1340 + sys 33), 883 s of wall time.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
