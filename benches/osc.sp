@@ -93,7 +93,7 @@ vpd   pd     0 0
 vfll  fll_en 0 0
 vssen ss_en  0 0
 * the reference: 1.2 V square wave, 50 ps edges, through 50 ohm (its source's impedance)
-vref refsrc 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
+vref refsrc 0 pulse({vdd} 0 1.0n 50p 50p 950p 2n)
 rref refsrc ref 50
 * ---- the blocks, connected as in the macro
 xb    vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
@@ -156,9 +156,11 @@ vb3 b3 0 0
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
-* start-up kick: one base of the pair 0.1 V above its bias (0.66 vddh from the vco's divider);
-* a kick across the tank would put a DC current through the coil at t = 0
-.ic v(xv.bq1)={0.66*vddh+0.1}
+* start: a current pulse into the tank at t = 0, from the circuit's own operating point (no .ic):
+* 24 mA for 10 ps (2 ps edges) into tp and out of tn, 0.24 pC, which leaves the tank near its
+* full swing (1.04 V, half the differential peak-to-peak, at typ band 8) with its coupling
+* capacitors' far nodes where the oscillation keeps them (see the header); 0 A (open) after 12 ps
+ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 * KLU: the two hdiv4 add about 450 nodes of npn13G2 internals, and with the default solver the
 * matrix factorisation took about 3.4 s of a 1 ns run (of 15.7 s) against 0.9 s with KLU
 * (build/h4-osc/cost-h4, cost-h4-klu: the deck with 1 ns of transient, typ); the frequencies agree
@@ -189,12 +191,12 @@ foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   while $pass le 4
     foreach vv $vlist
       alter vvc dc = $vv
-      tran 1p 3.0n 0 1p
+      tran 1p 0.7n 0 1p
       linearize v(tp) v(tn)
       let vd = v(tp) - v(tn)
       let tt = time
       let n = length(vd)
-      let win = (tt ge 1.0n)*(tt le 3.0n)
+      let win = (tt ge 0.1n)*(tt le 0.7n)
       let v1 = vd[1,n-1]
       let v0 = vd[0,n-2]
       let t1 = tt[1,n-1]
