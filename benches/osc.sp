@@ -93,7 +93,7 @@ vpd   pd     0 0
 vfll  fll_en 0 0
 vssen ss_en  0 0
 * the reference: 1.2 V square wave, 50 ps edges, through 50 ohm (its source's impedance)
-vref refsrc 0 pulse({vdd} 0 1.0n 50p 50p 950p 2n)
+vref refsrc 0 pulse(0 {vdd} 0 50p 50p 950p 2n)
 rref refsrc ref 50
 * ---- the blocks, connected as in the macro
 xb    vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
@@ -191,12 +191,12 @@ foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   while $pass le 4
     foreach vv $vlist
       alter vvc dc = $vv
-      tran 1p 0.7n 0 1p
+      tran 1p 0.8n 0 1p
       linearize v(tp) v(tn)
       let vd = v(tp) - v(tn)
       let tt = time
       let n = length(vd)
-      let win = (tt ge 0.1n)*(tt le 0.7n)
+      let win = (tt ge 0.3n)*(tt le 0.8n)
       let v1 = vd[1,n-1]
       let v0 = vd[0,n-2]
       let t1 = tt[1,n-1]
