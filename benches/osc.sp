@@ -161,6 +161,12 @@ vb0 b0 0 0
 * full swing (1.04 V, half the differential peak-to-peak, at typ band 8) with its coupling
 * capacitors' far nodes where the oscillation keeps them (see the header); 0 A (open) after 12 ps
 ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
+* operating point: a first guess of the divider's outputs at their symmetric state (the one the
+* operating point takes: div2's latches carry no signal at DC); without it Newton's path failed
+* at slow, code 2, 0.25 V (NaN in the models, build/osc-slow of commit c7cc69c), and with it the
+* operating point of every code at seven vctl from 0.25 to 0.95 V converged at each corner
+* (build/dev/opsweep-CORNER); a nodeset only guides the first iterations, the solution is the same
+.nodeset v(ip)={vddh-0.2} v(in)={vddh-0.2} v(qp)={vddh-0.2} v(qn)={vddh-0.2}
 * KLU: the two hdiv4 add about 450 nodes of npn13G2 internals, and with the default solver the
 * matrix factorisation took about 3.4 s of a 1 ns run (of 15.7 s) against 0.9 s with KLU
 * (build/h4-osc/cost-h4, cost-h4-klu: the deck with 1 ns of transient, typ); the frequencies agree
