@@ -171,7 +171,11 @@ ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 * matrix factorisation took about 3.4 s of a 1 ns run (of 15.7 s) against 0.9 s with KLU
 * (build/h4-osc/cost-h4, cost-h4-klu: the deck with 1 ns of transient, typ); the frequencies agree
 * to the six digits printed (benches/vco/osc_settle.sp at slow, with and without it)
-.option method=trap noinit klu
+* noopiter: every operating point of the deck needs gmin stepping (the direct Newton iteration
+* never converged in the runs), so it starts there: 10 % less CPU a point at slow, the same
+* frequencies to the six digits printed (build/dev/nA-slow, nB-slow: band 4 at 0.25, 0.95 and
+* 0.6955 V, 53.6 s and 48.5 s)
+.option method=trap noinit klu noopiter
 .control
 set noaskquit
 let vddv = @vdd[dc]
