@@ -1,8 +1,10 @@
 osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, adaptive vctl points
 * Sign-off bench of the oscillator. Cells in it: vco, coil, bias (its ib_vco, ib_ss, ib_div and
 * ib_buf feed the blocks below), pulser, sspd, div2, cmlbuf (I and Q), hdiv4 (I and Q), cml2cmos.
-* Run by hand:
-*   scripts/sim benches/osc.sp typ RUNDIR && build/bin/sspll-measure osc RUNDIR/run.log
+* Run by hand (sspd drawn: signoff simulates its extracted netlist, and so does this helper, from
+* build/extracted/sspd.spice; scripts/sim would take the schematic):
+*   benches/vco/osc_bands.sh benches/osc.sp typ RUNDIR "0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
+*   build/bin/sspll-measure osc RUNDIR/run.log
 * The tank carries what it carries in the closed loop (the macro's connections and wire loads):
 *   - div2 on tp/tn; its I pair into the I cmlbuf and the helper's hdiv4 (en = fll_en = 0, off, as
 *     in the closed-loop run), its Q pair into the Q cmlbuf and the second hdiv4 (en tied low);
@@ -10,14 +12,20 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 *     output carries the clock pin of the helper's tspc4 (5 fF, as in the divider bench), the
 *     Q hdiv4's outputs their wire alone (as in the macro);
 *   - sspd on tp/tn, clocked by the pulser from a 500 MHz reference through 50 ohm with 50 ps edges.
-*     ss_en = 0: the pump's tail is off and vctl is left to the bench, while the pulser's track
-*     clock (trk/trkb) keeps running, so the tank sees the T&H and its dummy switching on every
-*     reference edge as in the loop. (With ss_en = 1 the pump would move vctl through the
-*     bench's impedance, and the point would no longer sit at the vctl it names.) What ss_en = 0
-*     leaves out is the pump pair's gate load on the hold nodes, which the tank sees only through
-*     the T&H and its 17.9 fF coupling capacitors: with the pump on, the frequency at typ moved by
+*     ss_en = 0: the pump's tail is off and vctl is left to the bench. (With ss_en = 1 the pump
+*     would move vctl through the bench's impedance, and the point would no longer sit at the
+*     vctl it names.) The reference rises at t = 0 (low in the operating point), so the sampler
+*     tracks until its own edge (trk falls 0.12 to 0.21 ns after the rising reference edge over
+*     the corners, with the edge's charge injection and kick as in the loop) and then holds, its
+*     dummy tracking, to the point's end at 0.8 ns, before the falling edge at 1.0 ns; the
+*     window counts that hold alone (why: see "Each point"). The tank meets the sampler through
+*     its coupling capacitors CCP/CCN: in circuits/sspd.spice and its extracted netlist,
+*     cap_cmim 4.25 x 4.25 um a side (27.1 fF of area at typ's 1.5 fF/um2, 27.8 fF with the
+*     model's edge term), plus 0.27 fF of extracted wire coupling from inp to sp (inn to sn).
+*     What ss_en = 0 leaves out is the pump pair's gate load on the hold nodes, which the tank sees
+*     only through the T&H and those capacitors: with the pump on, the frequency at typ moved by
 *     the Kvco times the 11 to 19 mV that the pump pushed vctl, and by under 1 MHz beyond that
-*     (benches/vco/osc_settle.sp, its header).
+*     (benches/vco/osc_settle.sp, its header; run with the sampler's first, 17.9 fF capacitors).
 *   - the macro's wire estimates (circuits/sspll.spice): tank nets 5.4 fF a side, div2 outputs
 *     6.8 fF each, the pulser's four clocks 8.5 fF each, refo 5.1 fF, vctl 26 fF, the helper's
 *     clock nets 3.4 fF.
@@ -28,34 +36,46 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * and 2 pF cap_cmim on vctl (the sspd's vctl pin, off, and the 26 fF of wire sit on it too).
 * Band bits: static CMOS levels from {vdd} or 0.
 *
-* Each point: band code and vctl set with alter; an operating point, then a transient from a kick
-* of 0.1 V on one base of the core (.ic; the only inner node the deck names), trap, 1 ps maximum
-* step (54.7 steps a cycle at the highest frequency met, 18.28 GHz at fast; 62 at 16 GHz). The
-* reference's first rising edge is at 0.5 ns and the sampler switches twice a reference period
-* (hold from 0.12 to 0.21 ns after each rising edge over the corners, track from about as long
-* after each falling edge). Window: 1.0 to 3.0 ns, one whole
-* reference period (32 cycles at 16 GHz), so each point's frequency carries the kick of each
-* sampler edge exactly once, as the loop's mean frequency does; both kicks lie inside the window
-* (near 1.66 and 2.66 ns), not at its ends. The window was checked against 9 ns runs of the same
-* deck (benches/vco/osc_settle.sp, band 8, vctl 0.7167 V, scripts/sim, build/h4-osc/settle-CORNER;
-* run before div2 and cmlbuf were split into separate instances, which left their tank load
-* within 0.1 fF a side):
-* frequency in the windows 1-3 / 3-5 / 5-7 / 7-9 ns, GHz
-*   typ   16.0083 / 16.0082 / 16.0077 / 16.0075
-*   slow  15.3743 / 15.3771 / 15.3775 / 15.3777
-*   fast  16.6733 / 16.6714 / 16.6700 / 16.6698
-* so a point reads up to 3.5 MHz from where the oscillator settles (slow low, fast high; the
-* mean vctl itself starts 0.5 to 1.7 mV above its set value and falls back); the bias and tail
-* filters of the vco settle over several ns, and a longer run per point would not fit the
-* bench's cost (notes/osc-sim-cost.md). The error is common to the points of a code, so Kvco and
-* the overlap move much less than vctl16. A window of half a reference period (1.5 to 2.5 ns,
-* one kick) reads 16.0092 / 15.3765 GHz at typ / slow: the kicks matter by about 1 MHz, hence
-* whole periods.
-* Step: trap's own phase error lowers the frequency at 1 ps. The settle deck cut to 3 ns at typ
-* (band 8, 0.7167 V, window 1-3 ns) read 16.0083 GHz at 1 ps and 16.0188 GHz at 0.3125 ps (the
-* loop bench's step; build/h4-osc/settle-1p3n-typ and settle-fine-typ): 650 ppm, so where the
-* loop runs at 0.3125 ps a band reaches 16 GHz about 10 MHz / Kvco (16 mV at typ) below the
-* vctl16 printed here. Kvco and the overlap are differences and move far less.
+* Each point: band code and vctl set with alter; the circuit's own operating point (no .ic), then
+* a transient of 0.8 ns, trap, 1 ps maximum step (54.7 steps a cycle at the highest frequency
+* met, 18.28 GHz; 62 at 16 GHz), that starts from a current pulse into the tank: 24 mA for 10 ps
+* into tp and out of tn (ikick), which leaves the tank near its full swing at once (1.04 V, half
+* the differential peak-to-peak, at typ band 8). Window: 0.3 to 0.8 ns, the sampler's hold from
+* 0.06 ns (slow) to 0.16 ns (fast) after its edge on: 8.0 cycles counted at 16 GHz (7 at
+* 14.1 GHz, the lowest band edge met, 9 at 18.3 GHz). Why so (notes/osc-short-points.md has the runs):
+*   - cost: a point of 0.8 ns costs a quarter to a third of one of 3 ns (the former deck: a kick
+*     of 0.1 V on one base of the core, whose swing took 0.6 ns to grow, and the window 1-3 ns);
+*     the operating point, which needs gmin stepping at every point, is most of the rest.
+*   - no .ic across the tank: 26 mA in each half of the coil, the peak coil current of a full
+*     swing, needs 45 mV across each half's 1.75 ohm in the operating point, which charges every
+*     capacitor that couples the tank to a node of its own (varactor gates, bases, bank cells,
+*     divider and sampler inputs) by as much; the varactor gates then started 65 mV apart, and
+*     the local Kvco of band 8 at typ read 2.6 % low against the 3 ns deck. The pulse leaves the
+*     operating point as it is, and the gates come within 1 mV of each other in 0.25 ns.
+*   - no reference edge beyond the first, by count: about 10 cycles last 0.55 to 0.71 ns, and
+*     the sampler's two edges (hold from 0.12 to 0.21 ns after each rising reference edge, track
+*     as long after each falling one) lie 1 ns apart, so such a window holds one at most, and
+*     weighs it 1.4 to 1.8 times as much as the loop's mean frequency does. In the 3 ns deck at
+*     typ band 8 (0.7049 V, build/dev/wave-typ) the cycles of the hold read 15.9488 GHz, those of
+*     the track 15.9456 GHz and the whole period 15.9481 GHz (the edges' two kicks add about
+*     +1.5 MHz to it): the hold after an edge alone reads within 1 MHz of the period's mean.
+*   - the reference low in the operating point: with it high (the sampler holding from the
+*     start, no edge at all) the operating point failed at typ code 7, 0.4656 V (NaN in the
+*     core's self-heating; build/v2/osc-typ), and with it low the same point converged
+*     (build/dev/op7k-typ).
+*   - what the short run leaves: the divider's bias and common mode and the heating of the
+*     transistors settle for ns after the start (div2's outputs rose 50 mV and its bias node fell
+*     22 mV between 0.15 and 0.55 ns, build/dev/allP-typ), so a point reads up to 5.2 MHz
+*     (0.033 %) below the 3 ns deck at the same vctl (band 8 typ, band 4 slow, band 12 fast; the
+*     band edges of the signoff runs: -4.6 to +3.3 MHz). Kvco over the same 0.1 V agreed within
+*     +0.7 % (typ band 8, slow band 4) and -2.4 % (fast band 12, where the hold's own slope is
+*     that much below the period's); vctl16 moved by -0.2 to +7.6 mV and kvco16 by -0.8 to
+*     -2.4 % (their segments differ a little from the former deck's).
+* Step: trap's own phase error lowers the frequency at 1 ps. The former 3 ns deck (band 8,
+* 0.7167 V, window 1-3 ns, schematic sampler) read 16.0083 GHz at 1 ps and 16.0188 GHz at
+* 0.3125 ps (the loop bench's step; build/h4-osc/settle-1p3n-typ and settle-fine-typ): 650 ppm,
+* so where the loop runs at 0.3125 ps a band reaches 16 GHz about 10 MHz / Kvco (16 mV at typ)
+* below the vctl16 printed here. Kvco and the overlap are differences and move far less.
 * Frequency: from the interpolated rising zero crossings of v(tp)-v(tn) inside the window,
 * f = (crossings - 1) / (last - first); amplitude: half the peak-to-peak of v(tp)-v(tn) there.
 * ngspice's echo gives six significant digits (0.1 MHz at 16 GHz), so a Kvco over 0.1 V reads
@@ -67,24 +87,32 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * already); v3, only if v1 and v2 lie on the same side, on the line through them, kept 5 mV
 * inside the bracket that v2 and the edge make. The segment that straddles 16 GHz is then about
 * 0.1 V wide, and its slope is the band's Kvco at its 16 GHz point (sspll-measure osc:
-* kvco16_bNN_mhz_v, vctl16_bNN). 35 to 38 points a corner (32 edges and 1 to 3 a band for the
-* two or three bands that reach 16 GHz), 3 ns of transient each: 13 to 16 minutes of CPU a
-* corner in the runs below, with the machine's load at 10 to 14 on 8 cores.
+* kvco16_bNN_mhz_v, vctl16_bNN). 36 or 37 points a corner in the runs below (32 edges and 2 or 3
+* a band for the two bands that reach 16 GHz), 0.8 ns of transient each.
 * Output: one line a point, "oscpt code=<n> vctl=<V> f=<Hz> amp=<V>"; nothing else in name = value
 * form; build/bin/sspll-measure osc reads the lines and prints the figures.
-* Figures (schematic, with the macro's estimated wire loads; `signoff sim signoff/sspll.toml osc
-* --corner C -j 1`, run folders build/h4-osc/signoff-osc-typ, -slow, -fast)
+* Figures (schematic blocks, sspd extracted, with the macro's estimated wire loads; `signoff sim
+* signoff/sspll.toml osc --corner C -j 1 --out build/osc-C`, commit a500608)
 *                                        typ        slow       fast
-*   f_low_ghz (band 15 at 0.25 V)        14.750     14.118     15.461   (specification: 15.6 at most)
-*   f_high_ghz (band 0 at 0.95 V)        17.612     16.950     18.278   (specification: 16.4 at least)
-*   overlap_mhz (bands 14 and 15)        165.4      114.7      187.5
-*   band16 / vctl16 V / kvco_mhz_v       8 / 0.7049 / 655   4 / 0.5894 / 658   12 / 0.5973 / 540
+*   f_low_ghz (band 15 at 0.25 V)        14.704     14.078     15.405   (specification: 15.6 at most)
+*   f_high_ghz (band 0 at 0.95 V)        17.536     16.876     18.195   (specification: 16.4 at least)
+*   overlap_mhz (bands 14 and 15)        163.9      113.0      188.4
+*   band16 / vctl16 V / kvco_mhz_v       7 / 0.5410 / 646   4 / 0.6829 / 580   12 / 0.6995 / 575
 *   each band that reaches 16 GHz, vctl16 V and kvco16 MHz/V:
-*     typ   b07 0.4579, 651;  b08 0.7049, 655
-*     slow  b03 0.3045, 530;  b04 0.5894, 658
-*     fast  b11 0.2718, 334;  b12 0.5973, 540;  b13 0.8466, 528
-*   amp_min_v (half the differential peak-to-peak)   1.009      0.890      1.269
-*   points / CPU s                       36 / 877   35 / 791   38 / 948   (machine load 10 to 14)
+*     typ   b07 0.5410, 646;  b08 0.8046, 449
+*     slow  b03 0.3987, 620;  b04 0.6829, 580
+*     fast  b11 0.4306, 449;  b12 0.6995, 575
+*   amp_min_v (half the differential peak-to-peak)   1.010      0.894      1.259
+*   points / CPU s                       36 / 548   37 / 643   36 / 808
+*   (a machine shared with other runs, load 8 to 19 on 8 cores: the same deck without noopiter
+*   took 496 / 585 / 705 s at commit 60792b5, and the former 3 ns deck 46 to 51 s a point, about
+*   1700 to 1850 s a corner, in the same session; notes/osc-short-points.md)
+*   Against the former 3 ns deck on the same circuits (/work/base/runs/osc-C, stopped by the
+*   bench's time-out after 17 to 19 points): the band edges of codes 0 to 8 agree within -2.2 to
+*   +3.3 MHz (typ), -4.6 to +0.7 (slow), -4.5 to +1.9 (fast); codes 14 and 15 at typ (the former
+*   deck restricted to them, build/dev/full-b1415-CORNER) within -5.1 to -0.8 MHz: there the
+*   former deck read f_low 14.7059 / 14.0791 / 15.4085 GHz and overlap 165.4 / 114.6 / 189.4 MHz
+*   (notes/osc-short-points.md).
 vdd  vdd  0 {vdd}
 vddh vddh 0 {vddh}
 vss  vss  0 0
@@ -163,9 +191,11 @@ vb0 b0 0 0
 ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 * operating point: a first guess of the divider's outputs at their symmetric state (the one the
 * operating point takes: div2's latches carry no signal at DC); without it Newton's path failed
-* at slow, code 2, 0.25 V (NaN in the models, build/osc-slow of commit c7cc69c), and with it the
-* operating point of every code at seven vctl from 0.25 to 0.95 V converged at each corner
-* (build/dev/opsweep-CORNER); a nodeset only guides the first iterations, the solution is the same
+* at slow, code 2, 0.25 V (NaN in the models; a signoff run of commit c7cc69c, and alone in
+* build/dev/op2a-slow; with it, op2b-slow), and with it the
+* operating point of every code at seven vctl from 0.25 to 0.95 V converged at typ and slow
+* (build/dev/opsweep-typ, -slow: 112 each), as did every point of the signoff runs at the three
+* corners; a nodeset only guides the first iterations, the solution is the same
 .nodeset v(ip)={vddh-0.2} v(in)={vddh-0.2} v(qp)={vddh-0.2} v(qn)={vddh-0.2}
 * KLU: the two hdiv4 add about 450 nodes of npn13G2 internals, and with the default solver the
 * matrix factorisation took about 3.4 s of a 1 ns run (of 15.7 s) against 0.9 s with KLU
