@@ -121,7 +121,7 @@ Kvco, 3 to 5 MHz over 450 to 590 MHz/V.
 
 
 **CPU.** CPU seconds (user + sys of the whole run, `/usr/bin/time`), on a machine shared by
-several sessions (load 8 to 19 on 8 cores, which moves a run's CPU time by 10 to 20 %):
+several sessions (load 8 to 19 on 8 cores, which moved a run's CPU time by up to a half):
 
 | run | points | CPU s | s a point |
 |---|---|---|---|
@@ -138,7 +138,7 @@ several sessions (load 8 to 19 on 8 cores, which moves a run's CPU time by 10 to
 | signoff typ / slow / fast, commit a500608 (build/osc-typ, -slow, -fast) | 36 / 37 / 36 | 548.0 / 642.5 / 808.0 | 15.2 / 17.4 / 22.4 |
 
 So a point costs a quarter (typ, fast) to a third (slow) of a 3 ns point in the development
-pairs: the transient is 0.27 of its length, and the operating point, which every point reaches
+runs (each band with both decks, within the same hour or two): the transient is 0.27 of its length, and the operating point, which every point reaches
 only by gmin stepping (2.3 s at typ, 4.4 s at slow on this machine: build/dev/opsweep-typ,
 -slow, 112 operating points each), is the rest; noopiter, which starts there, saved 10 % at
 slow. The signoff runs of the final deck read 32 to 47 % of the former deck's 48 s a point
@@ -147,6 +147,6 @@ second while they ran (the fast run shared the machine with two more of these ru
 deck's figures were identical in every run, its CPU time was not. On the former runs' machine
 (877 / 791 / 948 s a corner, header of the former deck) the development ratios come to about
 220 s at typ, 250 to 285 s at slow and 260 s at fast: the aim of 4 minutes is met at typ and
-missed by up to a fifth at slow, where the operating points weigh most. The operating point is
+missed by a tenth at fast and up to a fifth at slow, where the operating points weigh most. The operating point is
 the next cost to cut: every point's gmin stepping, and a deck that reached the direct Newton
 solution (nodesets of more nodes) would leave about 0.27 of the former cost.
