@@ -1,64 +1,71 @@
 #!/usr/bin/env bash
-# Bench `loop`: the closed sub-sampling loop on transistors at one corner.
+# Bench `loop`: the closed sub-sampling loop on transistors at one corner, and the loop model's
+# agreement with it on a reference phase step.
 #
 # It writes the corner's whole transistor deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the kit's
 # models for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block) and the levels
 # above the leaves (tspc4, refdiv4, sspll), then benches/loop.sp (sources, loads, the run), runs
-# ngspice, and measures the final 20 reference cycles with build/bin/sspll-measure:
+# ngspice, and measures with build/bin/sspll-measure over the final 20 reference cycles:
 #   lock_ppm  |f_osc / (32 f_ref) - 1| from the oscillator's and the reference's crossing times
 #   spur_dbc  the larger reference sideband of the differential tank voltage, relative to the carrier
 #   power_mw  both supplies, helper off (fll_en = 0, ss_en = 1), the four phases into 30 fF
-# The loop starts from a preset band code and a preset control voltage (what the band search
-# and the helper's pull-in leave: see the table below) and a phase error: the oscillator starts
-# from a kick at t = 0 and the reference's first edge comes REF_DELAY_PS later, a delay chosen so
-# that the oscillator's crossing at that edge lies at least 10 ps from where the loop settles.
-# The measurement prints that starting error (phase_err0_ps), the error left over the final 20
-# reference cycles (phase_dev_ps) and the time from the first edge to the last edge more than
-# 1 ps off lock (settle_ns); the bench fails if the starting error is under 10 ps, since such a
-# run would not show the loop settling. Any failure of ngspice or of the measurement exits non-zero.
+# The run, by counts of reference cycles (2 ns each, 1.25 ps trap step):
+#   start     the loop starts from a preset band code and control voltage (benches/corners.sh:
+#             what the band search and the helper's pull-in leave) with every block at its
+#             operating point and a phase error: the oscillator starts from a kick at t = 0 and
+#             the reference's first edge comes REF_DELAY_PS later, so that the oscillator lies
+#             about 12.5 ps early of lock there. phase_err0_ps is that starting error (|e| at the
+#             first edge; the bench fails under 10 ps) and settle_ns the time from the first edge
+#             to the last edge before the step more than 1 ps off lock.
+#   step      at reference edge 16 (LOOP_STEP_EDGE) every later edge of the reference's PWL comes
+#             12 ps (LOOP_REF_STEP_PS) earlier: the oscillator then lies 12 ps late, the other way
+#             from the start (the bench fails if the error after the step has the start's sign or
+#             the step is under 10 ps). step_ps is the step, phase_step_ps the measured jump of the
+#             error at that edge, pre_step_dev_ps the largest |e| over the 4 edges before it (what
+#             is left of the start), step_settle_ns the step edge to the last edge more than 1 ps
+#             off lock.
+#   after     24 cycles (LOOP_AFTER) for the step's response to settle, then the window of 20
+#             (LOOP_WINDOW) for lock_ppm, spur_dbc, power_mw and phase_dev_ps (the largest |e|):
+#             60 reference cycles in all.
+# At each edge e = (edge to the next rising crossing of tp - tn) less the settled lock timing (the
+# circular mean of that time over the window), wrapped into one carrier period.
 #
-# Agreement with the loop model (row agreement, figure step_err_pct): while the transistor run goes,
-# benches/model-params.sh writes the corner's parameter file in $SIGNOFF_DIR/agree/ with the
-# preset band alone (--bands CODE: that band's table from the oscillator bench's deck, and the
-# sampler's entries from benches/sspd-char.sh; it runs its ngspice decks one at a time, so the
-# bench has at most 2 ngspice processes at once). After the transistor measurement, which also
-# writes the oscillator's timing at each reference edge (sspll-measure loop --edges, edges.txt),
-# build/bin/sspll-model step runs the model from the same band code and the same vctl relative to
-# lock with the sub-sampling pump alone (ss_en = 1, fll_en = 0, hold = 0): the model starts at its
-# own lock voltage (where the band's table gives 32 f_ref) plus the preset's offset from the
-# transistors' settled vctl (the mean over the measurement's window), since the oscillator bench's
-# table comes from a 1 ps step and this bench's 1.25 ps step lowers the frequency (at typ band 8
-# reaches 16 GHz at 0.7049 V on the oscillator bench and near 0.736 V here: run from the preset
-# vctl itself the model would start some 1300 ppm fast; that figure is printed as context),
-# started at the transistors' measured first error,
-# for the same count of reference edges, with the sampler's start-up from its operating point
-# (benches/sspdchar/startup.sh, run after the parameters: the fractions of the settled current
-# that one sampler copy delivers in its first 6 cycles from the operating point, with its first
-# edge at this bench's delay and its timing 12.5 ps early of lock; this bench starts every block
-# from its operating point too), and prints
-#   step_err_pct  the largest |e_model - e_transistors| over the run's reference edges, as a
-#                 percentage of the transistors' starting error; at each edge each side's error is
-#                 its timing (edge to the next rising crossing) less its own settled lock timing
-#                 (the circular mean over the final 20 edges, the window of lock_ppm), wrapped into
-#                 one carrier period, so a fixed difference of lock timing does not count
-# with its context (the model's own lock timing, settling and starting frequency, the largest
-# difference's edge, the figure from the preset vctl itself and the figure with a sampler settled
-# from the first edge) on stderr and per edge in model-step*.txt. Cost: the parameter run (one
-# band) and the start-up run run beside the transistor run, which takes longer, so the bench's
-# wall time grows only by the model runs (under a second); their own time is printed on stderr.
-# Measured (schematic): typ, 50 cycles, `signoff sim ... loop --corner typ -j 1` (run
-# build/h2-agree/signoff-loop-typ, 2497 s wall on a shared machine, 3125 s of CPU for the loop, the
-# parameter run and the start-up run; the parameters were ready before the transistor run ended):
-# lock_ppm 2.808, spur_dbc -46.502, power_mw 33.889, phase_err0_ps 12.744. That run used this
-# script before the model started from its own lock voltage and printed step_err_pct = 44.28 (the
-# model from the preset vctl itself, 1273 ppm fast); the same commands as below on that run's own
-# files give step_err_pct = 17.02 (largest difference 2.17 ps at edge 4, transistors slower), 47.88
-# with a sampler settled from the first edge (notes/agreement-sampler-startup.md). Not rerun
-# since at typ. fast, this script, LOOP_CYCLES=16 (a short run: window of 8 cycles, the loop not
-# yet settled; run build/h2-agree/loop-fast-c16, 959 s wall): step_err_pct = 16.71 (largest
-# difference 2.37 ps at edge 4), 75.60 from the preset vctl itself (1716 ppm fast), 39.59 with a
-# settled sampler. No 50-cycle run at slow or fast with the agreement.
-# With LOOP_CYCLES under 22 (short development runs only) the window is half the run.
+# Agreement with the loop model (row agreement, figure step_err_pct): a side run makes the
+# corner's model parameters in $SIGNOFF_DIR/agree/ (benches/model-params.sh --bands CODE: the
+# preset band's table from the oscillator bench's deck, the sampler's entries from
+# benches/sspd-char.sh, and the block decks whose entries the parameter reader requires; it runs
+# its ngspice decks one at a time), then the vctl load deck (benches/params/vctl-load.sp: this
+# deck with a source in place of the loop filter, the pump off, vctl stepped by 20 mV; the charge
+# over the step, averaged over whole oscillator periods from 0.1 to 2.5 ns after it, is the load on
+# vctl besides the filter's C2: the varactors, both pumps' outputs and the wire). By default the side run goes beside the transistor run (2
+# ngspice at once); LOOP_SIDE=after runs it after the transistor run (1 at once, same figures).
+# Then build/bin/sspll-model step runs the model on the same band from the settled state, with the
+# sub-sampling pump alone (ss_en = 1, fll_en = 0, hold = 0): the filter at rest at the model's own
+# lock voltage (where the band's table gives 32 f_ref) plus the transistors' settled vctl before
+# the step less their vctl over the window (their offset from their own lock; the oscillator
+# bench's table comes from a 1 ps step and this bench's 1.25 ps step lowers the frequency, so the
+# model does not start from the transistors' vctl itself), its phase at its own lock, then the
+# same reference step (its first error = step_ps), with lpf_c2 plus the measured vctl load, for
+# the edges from the step on, and prints
+#   step_err_pct  the largest |e_model - e_transistors| over the edges from the step on, as a
+#                 percentage of step_ps; each side's error counted from its own settled lock
+#                 timing, so a fixed difference of lock timing does not count
+# with its context on stderr (the model's lock timing, settling, overshoot, the edge of the
+# largest difference, the load figures, and the figure with lpf_c2 alone) and per edge in
+# model-step.txt. Any failure of ngspice, of the measurement or of the side run exits non-zero.
+#
+# Why these counts: the runs of this bench from the same presets settled to 1 ps in 24 to 30 ns
+# (notes/loop-step-presets.md), and the sampler's and the oscillator's start-up lasts about 6
+# cycles (notes/agreement-sampler-startup.md), so the step comes at edge 16 (32 ns). After it,
+# lock_ppm over the window is the phase's drift over 40 ns, and the loop's slow tail sets it: the
+# loop model's own response to a 12 ps step (sspll-model step on tests/cases/model/params-CORNER.txt,
+# with the measured vctl load) drifts by 0.91 / 0.86 / 0.32 ps over a window that starts 18 cycles
+# after the step at typ / slow / fast (about 23 / 22 / 8 ppm), 0.45 / 0.52 / 0.15 ps after 24
+# cycles (11 / 13 / 4 ppm), 0.22 / 0.32 / 0.08 ps after 30 (5 / 8 / 2 ppm); the transistors read
+# about 1.4 times the model's figure on the earlier shape (9.4 ppm at typ 30 cycles after a
+# 14.5 ps start), less what is left of the start's tail, which has the other sign. 24 cycles keep
+# lock_ppm near half of its 20 ppm limit at this cost; 14 (a settling of 1 ps alone) would not.
+# The 20-cycle window is the rows' definition. Figures and cost: see the end of this header.
 #
 # Run outside signoff with: scripts/loop-by-hand CORNER [RUNDIR] (it sets what signoff would set).
 set -euo pipefail
@@ -70,59 +77,54 @@ corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
 measure=$root/build/bin/sspll-measure
 model=$root/build/bin/sspll-model
 [ -x "$measure" ] || { echo "error: $measure is not built (make all)" >&2; exit 1; }
+[ -f "$root/benches/corners.sh" ] || { echo "error: benches/corners.sh is not there" >&2; exit 1; }
+. "$root/benches/corners.sh"
+corner_set "$corner" || exit 1
 
-# Preset band code and control voltage at each corner, with the reference delay that sets the
-# starting phase error, all made at the bench's own step of 1.25 ps (trap's phase error at that
-# step lowers the free-running frequency by about 1400 ppm against 0.3125 ps, so presets made at
-# another step are wrong; notes/loop-step-presets.md). The band is the one that holds 16.0 GHz
-# nearest the middle of the control range with the loop's own loads (notes/loop-preset-band.md).
-# The voltage: with the drawn sampler (its extracted layout), the control voltage at which the
-# preset band reaches 16.0 GHz in the pump-off runs of scripts/loop-presets (4 cycles, two control
-# voltages, the sampler clocked): 0.8207 / 0.6956 / 0.7331 V with 573 / 647 / 587 MHz/V at typ /
-# slow / fast (run folders build/sim/presets-x-CORNER). The drawn sampler loads the tank more than
-# the schematic's estimates did: at the earlier presets 0.736 / 0.612 / 0.648 V (which were the
-# mean vctl of settled closed-loop runs on the schematic and matched its pump-off runs within
-# 3 mV) the bands ran 48 / 54 / 52 MHz low. The band codes were not chosen again: at typ band 8
-# now reaches 16 GHz at 0.82 V, still inside the control range of 0.25 to 0.95 V.
-# The delay: the oscillator's timing at the first reference edge (from its mid-level at the ref
-# node to the next rising crossing of tp - tn) falls 1 ps for each ps of delay; the pump-off runs
-# above give 40.05 / 27.22 / 6.40 ps at delays 464 / 477 / 496 ps at the earlier voltages, about
-# 1.5 ps less at the new ones (the higher frequency over the 0.47 to 0.5 ns before the first edge,
-# computed). The lock timing, the same time once settled, was 50.74 / 37.76 / 17.02 ps on the
-# schematic (closed-loop runs at 1.25 ps); the drawn sampler moves the detector's lock point by
-# -1.28 / -1.13 / -1.35 ps on its own bench (bench sspd, schematic with estimated wire loads
-# against the extracted layout; notes/sspd-extraction.md), so 49.5 / 36.6 / 15.7 ps, an estimate.
-# The delays 466 / 478 / 498 ps were to put the oscillator about 12.5 / 12.0 / 12.8 ps early of
-# that lock timing at the first edge. The bench measures the starting error itself
-# (phase_err0_ps): its runs on the drawn sampler (signoff sim, by hand, on the working tree of the
-# commit that brought it in) read 14.54 / 14.83 / 15.96 ps, since the settled lock timing came out
-# later than the estimate (52.35 / 40.69 / 17.56 ps), still 4.5 ps or more above the
-# 10 ps that the check below asks for, and each locked (9.4 / 7.8 / 3.1 ppm).
-# lock_ps: the lock timing above, for the sampler's start-up run of the agreement (below).
-case $corner in
-  typ)  code=${LOOP_CODE:-8};  vctl0=${LOOP_VCTL:-0.821}; delay_ps=${REF_DELAY_PS:-466}; lock_ps=49.46 ;;
-  slow) code=${LOOP_CODE:-4};  vctl0=${LOOP_VCTL:-0.696}; delay_ps=${REF_DELAY_PS:-478}; lock_ps=36.63 ;;
-  fast) code=${LOOP_CODE:-12}; vctl0=${LOOP_VCTL:-0.733}; delay_ps=${REF_DELAY_PS:-498}; lock_ps=15.67 ;;
-  *) echo "error: no preset for corner $corner" >&2; exit 1 ;;
-esac
-# Run length by count: reference cycles in all; the measurement takes the final 20.
-cycles=${LOOP_CYCLES:-50}
+# Presets (benches/corners.sh): band code, control voltage and first reference edge.
+code=${LOOP_CODE:-$corner_code}; vctl0=${LOOP_VCTL:-$corner_vctl}; delay_ps=${REF_DELAY_PS:-$corner_delay_ps}
+# Counts (reference cycles; the header says why): the step at reference edge step_edge, the
+# response's settling after it, then the measured window.
+step_edge=${LOOP_STEP_EDGE:-16}
+after=${LOOP_AFTER:-24}
+win=${LOOP_WINDOW:-20}
+cycles=$((step_edge + after + win))
+# The reference's phase step: every edge from step_edge on comes ref_step_ps earlier, so that the
+# oscillator's crossing lies ref_step_ps later against it (the start's error is early: the other way).
+ref_step_ps=${LOOP_REF_STEP_PS:-12}
 tref_ps=2000
 # Time step: 1.25 ps, 50 steps a 16 GHz cycle (lock_ppm and spur_dbc are frequency figures);
 # `make loop-fine` runs the same deck at 0.3125 ps (200 steps a cycle) to check the spur.
-step_ps=${LOOP_STEP_PS:-1.25}
-# Pump: on (ss_en = vdd) for the bench; scripts/loop-presets runs the deck with it off.
+tstep_ps=${LOOP_STEP_PS:-1.25}
+# Pump: on (ss_en = vdd) for the bench; scripts/loop-presets runs the deck with it off (and then
+# LOOP_REF_STEP_PS=0 and LOOP_CYCLES set the run alone).
 case ${LOOP_PUMP:-on} in on) ssen='{vdd}' ;; off) ssen=0 ;; *) echo "error: LOOP_PUMP is on or off" >&2; exit 1 ;; esac
+if [ -n "${LOOP_CYCLES:-}" ]; then cycles=$LOOP_CYCLES; fi
+for n in step_edge after win cycles; do
+  [[ ${!n} =~ ^[0-9]+$ ]] || { echo "error: $n is not a whole number: ${!n}" >&2; exit 1; }
+done
+awk -v x="$ref_step_ps" 'BEGIN { exit !(x ~ /^[0-9.]+$/) }' || { echo "error: LOOP_REF_STEP_PS is not a number of ps" >&2; exit 1; }
+if [ "${LOOP_PUMP:-on}" = on ]; then
+  [ "$cycles" -eq $((step_edge + after + win)) ] || { echo "error: with the pump on the run is LOOP_STEP_EDGE + LOOP_AFTER + LOOP_WINDOW cycles" >&2; exit 1; }
+  [ "$step_edge" -ge 2 ] && [ "$after" -ge 1 ] && [ "$win" -ge 2 ] || { echo "error: counts too small" >&2; exit 1; }
+fi
+# The side run's ngspice: beside the transistor run (default) or after it (LOOP_SIDE=after: one
+# ngspice at a time, for a machine shared under a cap on ngspice runs; the figures are the same).
+side=${LOOP_SIDE:-beside}
+case $side in beside|after) ;; *) echo "error: LOOP_SIDE is beside or after" >&2; exit 1 ;; esac
+echo "# loop at $corner: $cycles reference cycles (step at edge $step_edge, $after after it, window $win), side run $side the transistor run" >&2
 # The levels above the leaf blocks, in the order they are included.
 levels="tspc4 refdiv4 sspll"
 
 bits() { local c=$1 i out=""; for i in 3 2 1 0; do out+=" $([ $(( (c >> i) & 1 )) = 1 ] && echo vdd || echo vss)"; done; echo "$out"; }
 
-# Reference: 1.2 V square wave with 50 ps edges, through 50 ohm (in loop.sp), first edge at delay_ps.
-awk -v n="$cycles" -v d0="$delay_ps" -v tr="$tref_ps" 'BEGIN {
+# Reference: 1.2 V square wave with 50 ps edges, through 50 ohm (in loop.sp), first edge at
+# delay_ps; edges step_edge and later ref_step_ps earlier (with the pump off: no step).
+[ "${LOOP_PUMP:-on}" = on ] || ref_step_ps=0
+awk -v n="$cycles" -v d0="$delay_ps" -v tr="$tref_ps" -v ks="$step_edge" -v xs="$ref_step_ps" 'BEGIN {
   printf "vref refsrc 0 PWL(0 0"
   for (k = 0; k < n + 1; k++) {
-    t0 = d0 + k * tr
+    t0 = d0 + k * tr - (k >= ks ? xs : 0)
     printf " %.3fp 0 %.3fp {vdd} %.3fp {vdd} %.3fp 0", t0, t0 + 50, t0 + tr/2, t0 + tr/2 + 50
     if (k % 4 == 3) printf "\n+"
   }
@@ -131,31 +133,57 @@ awk -v n="$cycles" -v d0="$delay_ps" -v tr="$tref_ps" 'BEGIN {
 
 tstop_ps=$((delay_ps + cycles * tref_ps + 100))
 {
-  echo "* closed sub-sampling loop at $corner: code $code, vctl $vctl0 V, first reference edge at $delay_ps ps"
+  echo "* closed sub-sampling loop at $corner: code $code, vctl $vctl0 V, first reference edge at $delay_ps ps, edges $step_edge on ${ref_step_ps} ps earlier"
   echo ".include $header"
   echo ".include $netlist"
   for level in $levels; do echo ".include $root/circuits/$level.spice"; done
   echo ".include $dir/ref.spice"
   sed -e "s/@BITS@/$(bits "$code")/" -e "s/@VCTL0@/$vctl0/g" -e "s/@TSTOP@/${tstop_ps}p/" \
-      -e "s/@STEP@/${step_ps}p/g" -e "s/@SSEN@/$ssen/" "$root/benches/loop.sp"
+      -e "s/@STEP@/${tstep_ps}p/g" -e "s/@SSEN@/$ssen/" "$root/benches/loop.sp"
   echo ".end"
 } > "$dir/loop.sp"
 
-# The model's parameters for the agreement, beside the transistor run (in its own session, so
-# that an early exit of the bench ends it and its ngspice).
+# The side run for the agreement (in its own session, so that an early exit of the bench ends it
+# and its ngspice): the model's parameters with the preset band alone, then the vctl load deck.
 agree=$dir/agree
 mp_pid=
+# (LOOP_PARAMS=FILE, for short development runs only: that parameter file in place of
+# model-params.sh's; the bench then prints a # line saying so.)
+side_run() {
+  SIGNOFF_DIR=$agree setsid bash -c 'if [ -n "$4" ]; then cp "$4" "$2"/model.params; else
+    bash "$1"/benches/model-params.sh "$2"/model.params --bands "$3"; fi &&
+    cd "$2" && ngspice -b vctl-load.sp > vctl-load.log 2> vctl-load.err' \
+    agree "$root" "$agree" "$code" "${LOOP_PARAMS:-}" > "$agree/model-params.out" 2> "$agree/model-params.err" &
+  mp_pid=$!
+}
+[ -z "${LOOP_PARAMS:-}" ] || echo "# development run: model parameters from $LOOP_PARAMS, not measured here" >&2
 if [ "${LOOP_PUMP:-on}" = on ]; then
   [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
   [ -f "$root/benches/model-params.sh" ] || { echo "error: benches/model-params.sh is not there" >&2; exit 1; }
-  [ -f "$root/benches/sspdchar/startup.sh" ] || { echo "error: benches/sspdchar/startup.sh is not there" >&2; exit 1; }
+  for f in vctl-load.sp vctl-load.awk; do
+    [ -f "$root/benches/params/$f" ] || { echo "error: benches/params/$f is not there" >&2; exit 1; }
+  done
   mkdir -p "$agree"
+  # The vctl load deck: the same deck as the loop's with a source in place of the loop filter,
+  # holding vctl at the preset and stepping it by vl_dv at vl_t ns (benches/params/vctl-load.sp).
+  vl_dv=0.02; vl_t=4; vl_stop=7
+  sed 's/^xlpf .*/vload vctl vss PWL(0 '"$vctl0"' '"$vl_t"'n '"$vctl0"' '"$vl_t"'.02n '"$(awk -v v="$vctl0" -v d="$vl_dv" 'BEGIN { printf "%.4f", v + d }')"')/' \
+    "$root/circuits/sspll.spice" > "$agree/sspll-vload.spice"
+  grep -q '^vload vctl vss PWL' "$agree/sspll-vload.spice" || { echo "error: no xlpf line in circuits/sspll.spice to replace" >&2; exit 1; }
+  {
+    echo "* vctl load at $corner: code $code, vctl $vctl0 V, stepped by $vl_dv V at $vl_t ns"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $root/circuits/tspc4.spice"
+    echo ".include $root/circuits/refdiv4.spice"
+    echo ".include $agree/sspll-vload.spice"
+    echo ".include $dir/ref.spice"
+    sed -e "s/@BITS@/$(bits "$code")/" -e "s/@V0@/$vctl0/g" -e "s/@DV@/$vl_dv/g" -e "s/@TSTEP@/${vl_t}n/g" \
+        -e "s/@TSTOP@/${vl_stop}n/" -e "s/@STEP@/${tstep_ps}p/g" "$root/benches/params/vctl-load.sp"
+    echo ".end"
+  } > "$agree/vctl-load.sp"
   t_mp0=$(date +%s)
-  dt0_ps=$(awk -v l="$lock_ps" 'BEGIN { printf "%.2f", l - 12.5 }')
-  SIGNOFF_DIR=$agree setsid bash -c 'bash "$1"/benches/model-params.sh "$2"/model.params --bands "$3" &&
-    SIGNOFF_DIR="$2"/startup bash "$1"/benches/sspdchar/startup.sh "$2"/startup.txt "$4" "$5"' \
-    agree "$root" "$agree" "$code" "$delay_ps" "$dt0_ps" > "$agree/model-params.out" 2> "$agree/model-params.err" &
-  mp_pid=$!
+  [ "$side" = beside ] && side_run
   trap '[ -n "$mp_pid" ] && kill -- -"$mp_pid" 2>/dev/null || true' EXIT
 fi
 
@@ -170,42 +198,85 @@ if [ "${LOOP_PUMP:-on}" = off ]; then
   cat "$dir/figures.txt"
   exit 0
 fi
-win=20
-[ "$cycles" -ge 22 ] || win=$((cycles / 2))
+[ "$side" = after ] && { t_mp0=$(date +%s); side_run; }
 "$measure" loop "$dir/loop.txt" --osc 'v(xdut.tp),v(xdut.tn)' --ref 'v(ref)' --n 32 --cycles "$win" \
-  --supply 'v(vdd):i(vvdd)' --supply 'v(vddh):i(vvddh)' --phase 1 --edges "$dir/edges.txt" > "$dir/figures.txt" \
+  --supply 'v(vdd):i(vvdd)' --supply 'v(vddh):i(vvddh)' --phase 1 --edges "$dir/edges.txt" > "$dir/measure.txt" \
   2> "$dir/measure.err" || { cat "$dir/measure.err" >&2; exit 1; }
 cat "$dir/measure.err" >&2
+# The step's figures from the per-edge file (k t_edge d e): the step edge is the first edge at or
+# after the shifted source edge's time (its mid-level at the ref node comes about 25 ps after).
+t_step=$(awk -v d0="$delay_ps" -v tr="$tref_ps" -v ks="$step_edge" -v xs="$ref_step_ps" 'BEGIN { printf "%.6e", (d0 + ks * tr - xs) * 1e-12 }')
+awk -v ts="$t_step" -v fig="$dir/step-figures.txt" -v cut="$dir/edges-step.txt" '
+  /^#/ { next }
+  { k = $1; t[k] = $2; d[k] = $3; e[k] = $4; if (ks == "" && $2 + 0 >= ts + 0) ks = k; n = k + 1 }
+  END {
+    if (ks == "" || ks < 5 || n - ks < 3) { print "error: no step edge in the per-edge file" > "/dev/stderr"; exit 1 }
+    s0 = e[0] >= 0 ? 1 : -1
+    # the start: first edge to the last edge before the step more than 1 ps off lock
+    lb = t[0]; for (k = 0; k < ks; k++) if (e[k] > 1e-12 || e[k] < -1e-12) lb = t[k]
+    # what is left of the start at the step: the largest |e| over the 4 edges before it
+    pre = 0; for (k = ks - 4; k < ks; k++) { a = e[k] < 0 ? -e[k] : e[k]; if (a > pre) pre = a }
+    # the step: the error at the step edge, less the one before it; the settling after it
+    lbs = t[ks]; for (k = ks; k < n; k++) if (e[k] > 1e-12 || e[k] < -1e-12) lbs = t[k]
+    printf "phase_step_ps = %.3f\n", (e[ks] - e[ks - 1]) * 1e12 > fig
+    printf "pre_step_dev_ps = %.3f\n", pre * 1e12 > fig
+    printf "settle_ns = %.3f\n", (lb - t[0]) * 1e9 > fig
+    printf "step_settle_ns = %.3f\n", (lbs - t[ks]) * 1e9 > fig
+    printf "# step edge %d at %.4f ns: e %.3f ps (edge before %.3f ps); start e %.3f ps\n", ks, t[ks] * 1e9, e[ks] * 1e12, e[ks - 1] * 1e12, e[0] * 1e12 > fig
+    printf "%s\n", (e[ks] * s0 < 0) ? "opposite = 1" : "opposite = 0" > fig
+    print "# sspll-measure loop --edges from the step edge on (edge " ks " of the run as edge 0)" > cut
+    for (k = ks; k < n; k++) printf "%d %s %s %s\n", k - ks, t[k], d[k], e[k] > cut
+    printf "%d\n", ks
+  }' "$dir/edges.txt" > "$dir/step-edge.txt" || exit 1
+{ grep -v '^settle_ns = ' "$dir/measure.txt"; grep -E '^[a-z_0-9]+ = ' "$dir/step-figures.txt" | grep -v '^opposite = '; echo "step_ps = $ref_step_ps"; } > "$dir/figures.txt"
+grep '^#' "$dir/step-figures.txt" >&2
 cat "$dir/figures.txt"
-awk '$1 == "phase_err0_ps" { found = 1; if ($3 + 0 < 10) bad = $3 }
+awk -v xs="$ref_step_ps" '$1 == "phase_err0_ps" { found = 1; if ($3 + 0 < 10) bad = $3 }
+     $1 == "opposite" { opp = $3 }
      END { if (!found) { print "error: no phase_err0_ps figure" > "/dev/stderr"; exit 1 }
-           if (bad != "") { print "error: the starting phase error is " bad " ps, under 10 ps" > "/dev/stderr"; exit 1 } }' \
-  "$dir/figures.txt"
+           if (bad != "") { print "error: the starting phase error is " bad " ps, under 10 ps" > "/dev/stderr"; exit 1 }
+           if (xs + 0 < 10) { print "error: the reference step is " xs " ps, under 10 ps" > "/dev/stderr"; exit 1 }
+           if (opp != 1) { print "error: the error after the step has the sign of the starting error" > "/dev/stderr"; exit 1 } }' \
+  "$dir/figures.txt" "$dir/step-figures.txt"
 
-# Agreement: the parameter run, then the model from the same preset and starting error.
+# Agreement: the side run, then the model from the settled state and the same step.
 t_w0=$(date +%s)
 if ! wait "$mp_pid"; then
   mp_pid=
-  echo "error: benches/model-params.sh failed, see $agree/model-params.err" >&2; tail -5 "$agree/model-params.err" >&2; exit 1
+  echo "error: the side run failed (benches/model-params.sh or the vctl load deck), see $agree/model-params.err" >&2; tail -5 "$agree/model-params.err" >&2; exit 1
 fi
 mp_pid=
-echo "# agreement: model parameters in $agree/model.params ($(( $(date +%s) - t_mp0 )) s from their start, $(( $(date +%s) - t_w0 )) s waited after the transistor run)" >&2
-# The transistors' settled vctl: the mean over the measurement's window (its "# window A .. B s").
-dv=$(awk -v vp="$vctl0" 'FNR == NR { if ($1 == "#" && $2 == "window") { a = $3; b = $5 }; next }
-  FNR == 1 { if (a == "" || b == "") exit 1; next }
-  $1 >= a && $1 <= b { if (n > 0) s += 0.5 * ($5 + v) * ($1 - t); else t0 = $1; t = $1; v = $5; n++ }
-  END { if (n < 2 || t <= t0) exit 1; printf "%.6f", vp - s / (t - t0) }' "$dir/measure.err" "$dir/loop.txt") ||
-  { echo "error: no window or vctl column for the transistors' settled vctl" >&2; exit 1; }
-step() { "$model" step "$agree/model.params" --band "$code" --tran "$dir/edges.txt" --window "$win" "$@"; }
-step --vctl-from-lock "$dv" --sspd-startup-file "$agree/startup.txt" --out "$dir/model-step.txt" > "$dir/step.txt" ||
+echo "# agreement: model parameters in $agree/model.params and the vctl load run ($(( $(date +%s) - t_mp0 )) s from their start, $(( $(date +%s) - t_w0 )) s waited after the transistor measurement)" >&2
+if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$agree/vctl-load.log" "$agree/vctl-load.err" ||
+   ! grep -q '^vctl_load_done = 1' "$agree/vctl-load.log"; then
+  echo "error: the vctl load deck failed, see $agree/vctl-load.log" >&2; exit 1
+fi
+# The load on vctl besides the filter (benches/params/vctl-load.awk): the charge the source delivered
+# over the step, averaged over whole oscillator periods, from 0.1 to 2.5 ns after the step.
+awk -v ts="${vl_t}e-9" -v dv="$vl_dv" -f "$root/benches/params/vctl-load.awk" "$agree/vctl-load.txt" > "$agree/vctl-load-figures.txt" ||
+  { echo "error: no vctl load figure from $agree/vctl-load.txt" >&2; exit 1; }
+grep '^#' "$agree/vctl-load-figures.txt" >&2
+cload=$(awk '$1 == "vctl_load_f" { print $3 }' "$agree/vctl-load-figures.txt")
+# The transistors' settled vctl before the step (mean over the 4 reference cycles before the step
+# edge) and at the end (the measurement's window, its "# window A .. B s"); the model starts at its
+# own lock voltage plus their difference.
+ks=$(cat "$dir/step-edge.txt")
+read -r ta tb <<< "$(awk -v ks="$ks" '!/^#/ && $1 == ks - 4 { a = $2 } !/^#/ && $1 == ks { b = $2 } END { if (a == "" || b == "") exit 1; print a, b }' "$dir/edges.txt")" ||
+  { echo "error: no edges before the step" >&2; exit 1; }
+vmean() { awk -v a="$1" -v b="$2" 'NR == 1 { next } $1 >= a && $1 <= b { if (n > 0) s += 0.5 * ($5 + v) * ($1 - t); else t0 = $1; t = $1; v = $5; n++ }
+  END { if (n < 2 || t <= t0) exit 1; printf "%.6f", s / (t - t0) }' "$dir/loop.txt"; }
+read -r wa wb <<< "$(awk '$1 == "#" && $2 == "window" { print $3, $5 }' "$dir/measure.err")"
+[ -n "${wa:-}" ] && [ -n "${wb:-}" ] || { echo "error: no window in the measurement's output" >&2; exit 1; }
+vpre=$(vmean "$ta" "$tb") && vfin=$(vmean "$wa" "$wb") || { echo "error: no vctl column for the transistors' settled vctl" >&2; exit 1; }
+dv=$(awk -v a="$vpre" -v b="$vfin" 'BEGIN { printf "%.6f", a - b }')
+echo "# transistors' vctl: $vpre V over the 4 cycles before the step, $vfin V over the window" >&2
+step() { "$model" step "$agree/model.params" --band "$code" --tran "$dir/edges-step.txt" --window "$win" --step-ps "$ref_step_ps" "$@"; }
+step --vctl-from-lock "$dv" --vctl-load-f "$cload" --out "$dir/model-step.txt" > "$dir/step.txt" ||
   { echo "error: sspll-model step failed" >&2; exit 1; }
 grep '^#' "$dir/step.txt" >&2 || true
-# context: the model at the preset vctl itself, and with a sampler settled from the first edge
-step --vctl "$vctl0" --sspd-startup-file "$agree/startup.txt" --out "$dir/model-step-preset.txt" > "$dir/step-preset.txt" ||
+# context: the model with the filter's C2 alone on vctl (no load)
+step --vctl-from-lock "$dv" --out "$dir/model-step-noload.txt" > "$dir/step-noload.txt" ||
   { echo "error: sspll-model step failed" >&2; exit 1; }
-step --vctl-from-lock "$dv" --out "$dir/model-step-settled.txt" > "$dir/step-settled.txt" ||
-  { echo "error: sspll-model step failed" >&2; exit 1; }
-echo "# the model started at the preset vctl $vctl0 V itself: $(grep '^step_err_pct' "$dir/step-preset.txt") ($(grep 'oscillator at vctl' "$dir/step-preset.txt" | sed 's/^# model: //'))" >&2
-echo "# with the sampler settled from the first edge (no start-up): $(grep '^step_err_pct' "$dir/step-settled.txt")" >&2
+echo "# with lpf_c2 alone on vctl (no measured load): $(grep '^step_err_pct' "$dir/step-noload.txt")" >&2
 grep -Eq '^step_err_pct = -?[0-9.]+$' "$dir/step.txt" || { echo "error: sspll-model step printed no step_err_pct" >&2; exit 1; }
 grep '^step_err_pct = ' "$dir/step.txt"

@@ -36,9 +36,11 @@ cldd dec_dn vss 5f
 * trap at a fixed step: 50 steps a 16 GHz cycle for the bench (1.25 ps: lock_ppm and spur_dbc are
 * frequency figures), 200 for the check run `make loop-fine` (0.3125 ps)
 .tran @STEP@ @TSTOP@ 0 @STEP@
+* after the run, rusage prints its cost by part (load, matrix, time points, iterations)
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata loop.txt v(ref) v(xdut.tp) v(xdut.tn) v(xdut.vctl) v(vdd) v(vddh) i(vvdd) i(vvddh)
+rusage all
 .endc

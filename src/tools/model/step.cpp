@@ -1,16 +1,17 @@
 // sspll-model step PARAMS --band B (--vctl V|lock | --vctl-from-lock DV) (--tran FILE | --err0-ps E) [options]
-// The loop model's response to a phase step from a preset, for the comparison with the closed
-// loop on transistors (benches/loop.sh, row agreement).
+// The loop model's response to a phase step, for the comparison with the closed loop on
+// transistors (benches/loop.sh, row agreement).
 //
 // The core (src/model/loop.hpp) runs with the sub-sampling pump alone (ss_en = 1, fll_en = 0,
-// hold = 0) on band B from the filter at rest at V (vctl = v_m = V, as the loop bench's .ic; with
-// --vctl lock, V is where band B's table gives 32 f_ref, the model's own lock voltage; with
-// --vctl-from-lock DV, that lock voltage plus DV), with
-// the first reference edge at t_ref0 = 0.1 ns, for N reference edges. Its initial phase is set
-// from the starting error E: the oscillator's first rising crossing after the first edge comes at
-// d_lock + E, d_lock being the model's own settled lock timing (below); since d_lock comes from
-// the run itself, the phase is set from sspd_lock_timing first and corrected over up to 10 runs
-// until the model's first error is E within 1 fs (it fails if it misses by more than 0.01 ps).
+// hold = 0) on band B from the filter at rest at V (vctl = v_m = V; with --vctl lock, V is where
+// band B's table gives 32 f_ref, the model's own lock voltage; with --vctl-from-lock DV, that lock
+// voltage plus DV), with the first reference edge at t_ref0 = 0.1 ns, for N reference edges. Its
+// initial phase is set from the first error E: the oscillator's first rising crossing after the
+// first edge comes at d_lock + E, d_lock being the model's own settled lock timing (below); since
+// d_lock comes from the run itself, the phase is set from sspd_lock_timing first and corrected
+// over up to 10 runs until the model's first error is E within 1 fs (it fails if it misses by
+// more than 0.01 ps). With the filter at rest at the lock voltage the model sits at its own lock
+// before the first edge, so a first error E is a step of the reference's phase by E from lock.
 //
 // The error at each edge, the same definition for the model and for the transistors
 // (sspll-measure loop --edges, src/measure/loop.cpp): d[k] = edge k to the next rising crossing,
@@ -19,22 +20,20 @@
 // counted from its own settled lock timing, so a fixed difference of lock timing between the
 // model and the transistors does not count as disagreement.
 //
-// With --tran FILE (the transistors' per-edge file of sspll-measure loop --edges: lines
-// `k t_edge d e`, # comments), E is the transistors' e[0] unless --err0-ps is given, N is the
-// file's edge count unless --edges is given, and it prints
-//   step_err_pct = max over the file's edges k of |e_model[k] - e_tran[k]| / |e_tran[0]| x 100
+// With --tran FILE (the transistors' per-edge file: lines `k t_edge d e`, # comments; the loop
+// bench gives it the edges from its reference step on), N is the file's edge count unless --edges
+// is given, E is --step-ps S if given (the model at its own lock, then the reference's step of S),
+// else --err0-ps, else the transistors' e[0], and it prints
+//   step_err_pct = max over the file's edges k of |e_model[k] - e_tran[k]| / |S| x 100
+// (with |e_tran[0]| in place of |S| without --step-ps).
 // Context lines (#): the model's settled lock timing and sspd_lock_timing, its settling (the time
 // from the first edge to the last edge with |e| over --tol-ps, 1 ps by default), its largest |e|
 // over the window, its frequency at V against 32 f_ref, the vctl at which band B gives 32 f_ref,
 // the same figures of the transistors from the file, and the edge of the largest difference.
 // --out FILE writes per edge: k t_edge d e vctl (the model's, vctl 1 ps before the edge) and, with
 // --tran, e_tran and the difference.
-// The sampler's start-up: the transistor bench starts every block from its DC operating point, and
-// the sampler's first pulses deliver only part of the settled current (benches/sspdchar/startup.sh).
-// --sspd-startup W0,W1,... (fractions) or --sspd-startup-file FILE (that script's `k dt i_mean`
-// rows, divided here by the settled table at the same timing) make the model's pulse at edge k
-// deliver W_k of its current, by an external current of -(1 - W_k) times the pulse over the pulse
-// (Loop::set_external_current; the core has no such parameter). Edges past the list are settled.
+// --vctl-load-f C: the load on vctl besides the filter's C2 (the varactors, the pumps' outputs,
+// the wire: the loop bench measures it, benches/params/vctl-load.sp), added to lpf_c2 (printed).
 // Diagnostics (never used by the bench; each prints a # line saying so): --x-current X scales the
 // table sspd_current by X, --x-td-ps D adds D ps to sspd_td, --x-c2-ff C adds C fF to lpf_c2.
 // Exit status 0 only when the figures were made; a missing or garbled file or option fails.
@@ -143,51 +142,12 @@ Figures figures_of(const std::vector<double>& t, const std::vector<double>& e, i
     return f;
 }
 
-// The sampler's start-up (benches/sspdchar/startup.sh): rows `k dt i_mean`, k = 0, 1, ...; each
-// cycle's fraction of the settled current, i_mean / sspd_current(dt - sspd_lock_timing, wrapped).
-std::vector<double> startup_fractions(const std::string& path, const Params& p) {
-    std::ifstream f(path);
-    if (!f) throw ModelError("cannot read " + path);
-    const double tc = 1.0 / p.f_lock();
-    double peak = 0;
-    for (double y : p.sspd_current.y) peak = std::max(peak, std::fabs(y));
-    std::vector<double> w;
-    std::string line;
-    int ln = 0;
-    while (std::getline(f, line)) {
-        ++ln;
-        const auto a = line.find_first_not_of(" \t\r");
-        if (a == std::string::npos || line[a] == '#') continue;
-        std::istringstream is(line);
-        std::string tok[3], extra;
-        const std::string where = path + ":" + std::to_string(ln);
-        if (!(is >> tok[0] >> tok[1] >> tok[2]) || (is >> extra)) throw ModelError(where + ": a row is `k dt i_mean`");
-        if (whole(where + ": k", tok[0].c_str(), 0, 1000) != static_cast<long>(w.size()))
-            throw ModelError(where + ": cycle out of order");
-        const double dt = number(where + ": dt", tok[1].c_str());
-        const double im = number(where + ": i_mean", tok[2].c_str());
-        const double settled = p.sspd_current.eval(wrap(dt - p.sspd_lock_timing, tc));
-        if (!(std::fabs(settled) > 0.2 * peak))
-            throw ModelError(where + ": the settled current at this timing is under a fifth of the peak: no fraction");
-        const double x = im / settled;
-        // A plausibility bound, not a figure: the first cycles may push the wrong way (the drawn
-        // sampler's first cycle at slow gives -0.82 of the settled current; the schematic's gave
-        // -0.48), and since the settled current here is over a fifth of the peak, |x| can reach 5
-        // only if the start-up run and the settled table disagree; beyond 2 they are taken to.
-        if (!(x > -2.0 && x < 2.0)) throw ModelError(where + ": a start-up fraction of " + std::to_string(x));
-        w.push_back(x);
-    }
-    if (w.empty()) throw ModelError(path + ": no start-up cycles");
-    return w;
-}
-
 struct ModelRun {
     std::vector<double> t, d, e, vctl;
     double d_lock = 0;
 };
 
-ModelRun run_model(const Params& p, int band, double vctl0, double phase0, double t_ref0, int n, int w,
-                   const std::vector<double>& startup) {
+ModelRun run_model(const Params& p, int band, double vctl0, double phase0, double t_ref0, int n, int w) {
     InitialState s0;
     s0.filter = FilterState{vctl0, vctl0};
     s0.phase = phase0;
@@ -196,20 +156,8 @@ ModelRun run_model(const Params& p, int band, double vctl0, double phase0, doubl
     Loop loop(p, s0);
     ModelRun r;
     for (int k = 0; k < n; ++k) {
-        const double tk = t_ref0 + k * p.t_ref();
-        loop.run_until(tk - 1e-12);
+        loop.run_until(t_ref0 + k * p.t_ref() - 1e-12);
         r.vctl.push_back(loop.filter().v);
-        if (k < static_cast<int>(startup.size())) {
-            // the sampler's start-up: only startup[k] of the pulse's current flows at edge k
-            const double ts = tk + p.sspd_t_sample + p.sspd_td;
-            loop.run_until(ts - 1e-16);
-            if (loop.samples.size() != static_cast<std::size_t>(k + 1))
-                throw ModelError("the model had not sampled edge " + std::to_string(k) + " before its pulse");
-            const double ip = loop.samples.back().i_mean * p.t_ref() / p.sspd_tp;
-            loop.set_external_current(-(1.0 - startup[static_cast<std::size_t>(k)]) * ip);
-            loop.run_until(ts + p.sspd_tp);
-            loop.set_external_current(0.0);
-        }
     }
     loop.run_until(t_ref0 + n * p.t_ref() - 1e-12);
     if (loop.samples.size() < static_cast<std::size_t>(n))
@@ -232,8 +180,8 @@ ModelRun run_model(const Params& p, int band, double vctl0, double phase0, doubl
 int cmd_step(int argc, char** argv) {
     if (argc < 1) {
         std::fprintf(stderr,
-                     "usage: sspll-model step PARAMS --band B (--vctl V|lock | --vctl-from-lock DV) (--tran FILE | --err0-ps E) [--edges N] "
-                     "[--window W] [--tol-ps T] [--out FILE]\n");
+                     "usage: sspll-model step PARAMS --band B (--vctl V|lock | --vctl-from-lock DV) (--tran FILE | --err0-ps E | --step-ps S) "
+                     "[--edges N] [--window W] [--tol-ps T] [--vctl-load-f C] [--out FILE]\n");
         return 2;
     }
     const std::string params_path = argv[0];
@@ -242,8 +190,8 @@ int cmd_step(int argc, char** argv) {
     bool vctl_lock = false;
     double vctl_dv = 0.0;
     double x_current = 1.0, x_td = 0.0, x_c2 = 0.0;  // diagnostics (--x-...), 1 / 0 / 0 in the bench
-    std::vector<double> startup;                      // --sspd-startup: the sampler's first cycles
-    std::string startup_file;
+    double step_s = NAN;                              // --step-ps: the reference's step from lock
+    double c_load = 0.0;                              // --vctl-load-f: vctl's load besides C2
     std::string tran_path, out_path;
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
@@ -265,17 +213,12 @@ int cmd_step(int argc, char** argv) {
             tol = number(a, v) * 1e-12;
             if (!(tol > 0)) throw ModelError("--tol-ps must be positive");
         } else if (a == "--out") out_path = v;
-        else if (a == "--sspd-startup") {
-            std::stringstream ss(v);
-            std::string tok;
-            while (std::getline(ss, tok, ',')) {
-                const double x = number(a, tok.c_str());
-                if (!(x >= 0 && x <= 1.5)) throw ModelError("--sspd-startup takes fractions in 0..1.5, not " + tok);
-                startup.push_back(x);
-            }
-            if (startup.empty()) throw ModelError("--sspd-startup needs at least one fraction");
-        } else if (a == "--sspd-startup-file") {
-            startup_file = v;
+        else if (a == "--step-ps") {
+            step_s = number(a, v) * 1e-12;
+            if (!(std::fabs(step_s) > 0)) throw ModelError("--step-ps must not be zero");
+        } else if (a == "--vctl-load-f") {
+            c_load = number(a, v);
+            if (!(c_load >= 0 && c_load < 1e-9)) throw ModelError("--vctl-load-f takes a capacitance in F, 0 to 1 nF");
         } else if (a == "--x-current") x_current = number(a, v);
         else if (a == "--x-td-ps") x_td = number(a, v) * 1e-12;
         else if (a == "--x-c2-ff") x_c2 = number(a, v) * 1e-15;
@@ -291,10 +234,10 @@ int cmd_step(int argc, char** argv) {
     if (diag)
         std::printf("# diagnostic run, not the bench's: sspd_current x %.4g, sspd_td %+.1f ps, lpf_c2 %+.1f fF\n",
                     x_current, x_td * 1e12, x_c2 * 1e15);
-    if (!startup_file.empty()) {
-        if (!startup.empty()) throw ModelError("step: --sspd-startup and --sspd-startup-file exclude each other");
-        startup = startup_fractions(startup_file, p);
-    }
+    p.lpf_c2 += c_load;
+    if (c_load > 0)
+        std::printf("# model: vctl's load besides the filter, %.1f fF, added to lpf_c2 (now %.1f fF)\n", c_load * 1e15,
+                    p.lpf_c2 * 1e15);
     const Table& tb = p.band(band);
     if (vctl_lock) vctl0 = tb.invert(p.f_lock(), "vco_band_" + std::to_string(band)) + vctl_dv;
     const double tc = 1.0 / p.f_lock();
@@ -304,13 +247,15 @@ int cmd_step(int argc, char** argv) {
     if (have_tran) {
         tr = read_edges(tran_path);
         if (!(std::fabs(tr.e.front()) > 1e-15)) throw ModelError(tran_path + ": the transistors' first error is zero");
-        if (std::isnan(err0)) err0 = tr.e.front();
+        if (!std::isnan(step_s)) err0 = step_s;
+        else if (std::isnan(err0)) err0 = tr.e.front();
         if (n < 0) n = static_cast<int>(tr.t.size());
         if (n < static_cast<int>(tr.t.size()))
             throw ModelError("step: --edges " + std::to_string(n) + " is shorter than the transistors' " +
                              std::to_string(tr.t.size()) + " edges");
     }
-    if (std::isnan(err0)) throw ModelError("step: --tran or --err0-ps is required");
+    if (std::isnan(err0) && !std::isnan(step_s)) err0 = step_s;
+    if (std::isnan(err0)) throw ModelError("step: --tran, --step-ps or --err0-ps is required");
     if (!(std::fabs(err0) < 0.5 * tc)) throw ModelError("step: the starting error must lie within half a carrier period");
     if (n < 0) n = 50;
     if (w > n) throw ModelError("step: --window is longer than the run");
@@ -329,7 +274,7 @@ int cmd_step(int argc, char** argv) {
         if (d0 < 0.01e-12) d0 += tc;  // never exactly on the edge
         double ph = -f0 * (t_ref0 + d0);
         ph -= std::floor(ph);
-        m = run_model(p, band, vctl0, ph, t_ref0, n, w, startup);
+        m = run_model(p, band, vctl0, ph, t_ref0, n, w);
         ++iters;
         const double miss = wrap(m.e.front() - err0, tc);
         if (std::fabs(miss) < 1e-15 || iters >= 10) {
@@ -350,12 +295,6 @@ int cmd_step(int argc, char** argv) {
     std::printf("# model: band %d, vctl %.4f V, %d reference edges, ss_en 1, fll_en 0, hold 0; first error %.3f ps "
                 "(%d runs to set it)\n",
                 band, vctl0, n, m.e.front() * 1e12, iters);
-    if (!startup.empty()) {
-        std::printf("# model: the sampler's start-up from its operating point: fractions of the settled current at edges 0..%zu:",
-                    startup.size() - 1);
-        for (double x : startup) std::printf(" %.3f", x);
-        std::printf("\n");
-    }
     std::printf("# model: oscillator at vctl %.4f V: %.6f GHz, %+.0f ppm from 32 f_ref; band %d gives 32 f_ref at "
                 "vctl %.4f V\n",
                 vctl0, f0 / 1e9, (f0 / p.f_lock() - 1) * 1e6, band, v_lock);
@@ -384,8 +323,10 @@ int cmd_step(int argc, char** argv) {
             }
         }
         std::printf("# largest difference %.3f ps at edge %zu (model %.3f ps, transistors %.3f ps), against a "
-                    "starting error of %.3f ps\n",
-                    worst * 1e12, worst_k, m.e[worst_k] * 1e12, tr.e[worst_k] * 1e12, tr.e.front() * 1e12);
+                    "%s of %.3f ps (the transistors' first error %.3f ps)\n",
+                    worst * 1e12, worst_k, m.e[worst_k] * 1e12, tr.e[worst_k] * 1e12,
+                    std::isnan(step_s) ? "starting error" : "step", (std::isnan(step_s) ? tr.e.front() : step_s) * 1e12,
+                    tr.e.front() * 1e12);
     }
 
     if (!out_path.empty()) {
@@ -411,7 +352,7 @@ int cmd_step(int argc, char** argv) {
     }
 
     if (have_tran) {
-        const double pct = worst / std::fabs(tr.e.front()) * 100.0;
+        const double pct = worst / std::fabs(std::isnan(step_s) ? tr.e.front() : step_s) * 100.0;
         if (!std::isfinite(pct)) throw ModelError("step: step_err_pct is not finite");
         std::printf("step_err_pct = %.2f\n", pct);
     }

@@ -1,0 +1,50 @@
+# The corner table of the loop's benches and scripts, sourced (not run):
+#   . benches/corners.sh; corner_set CORNER      (returns 1 with a message for an unknown corner)
+# sets, for CORNER = typ, slow or fast (the specification's locked corners):
+#   corner_mos corner_rc corner_dio   the kit's model sections: cornerMOSlv/hv.lib mos_$corner_mos,
+#                                     cornerRES/CAP/HBT.lib res_/cap_/hbt_$corner_rc,
+#                                     cornerDIO.lib dio_$corner_dio
+#   corner_vdd corner_vddh corner_temp  the supplies (V) and the temperature (deg C)
+#   corner_code     the loop bench's preset band code
+#   corner_vctl     its preset control voltage (V): where that band reaches 16.0 GHz with the
+#                   loop's loads at the loop bench's 1.25 ps step (benches/loop.sh says how)
+#   corner_delay_ps its first reference edge (ps): puts the oscillator about 12.5 ps early of
+#                   lock at that edge (benches/loop.sh)
+#   corner_lock_ps  the lock timing estimate (ps, reference edge at the ref node to the
+#                   oscillator's next rising crossing; benches/loop.sh)
+#   corner_amp      the open-circuit peak a side of the sampler characteristic's 16 GHz drive (V),
+#                   set so that the pins swing as the loop's tank does (benches/sspd-char.sh)
+# Used by benches/loop.sh, scripts/sim and scripts/loop-by-hand; benches/sspd-char.sh can read its
+# vctl, lock timing and amplitude from corner_vctl, corner_lock_ps and corner_amp.
+# Where the loop presets come from (all at the loop bench's own step of 1.25 ps: trap's phase error
+# at that step lowers the free-running frequency by about 1400 ppm against 0.3125 ps, so presets
+# made at another step are wrong, notes/loop-step-presets.md; a change of the oscillator, its loads
+# or that step needs them made again with scripts/loop-presets and scripts/loop-timing):
+#   code   the band that holds 16.0 GHz nearest the middle of the control range with the loop's
+#          own loads (notes/loop-preset-band.md); at typ band 8 reaches 16 GHz at 0.82 V with the
+#          drawn sampler, still inside the control range of 0.25 to 0.95 V.
+#   vctl   with the drawn sampler (its extracted layout), where the band reaches 16.0 GHz in the
+#          pump-off runs of scripts/loop-presets (4 cycles, two control voltages, the sampler
+#          clocked): 0.8207 / 0.6956 / 0.7331 V with 573 / 647 / 587 MHz/V at typ / slow / fast
+#          (run folders build/sim/presets-x-CORNER; notes/loop-presets-drawn-sampler.md).
+#   delay  the oscillator's timing at the first reference edge falls 1 ps for each ps of delay;
+#          466 / 478 / 498 ps put it about 12.5 / 12.0 / 12.8 ps early of the lock timing
+#          estimate; the loop bench measures the starting error itself (phase_err0_ps, at least
+#          10 ps or it fails).
+#   lock   the schematic's settled lock timing (50.74 / 37.76 / 17.02 ps, closed-loop runs at
+#          1.25 ps) moved by what the drawn sampler moved the detector's lock point on its own
+#          bench (-1.28 / -1.13 / -1.35 ps, notes/sspd-extraction.md): an estimate; the loop
+#          bench's runs on the drawn sampler settled at 52.35 / 40.69 / 17.56 ps.
+#   amp    benches/sspd-char.sh's header says how it was set.
+corner_set() {
+  case ${1:-} in
+    typ)  corner_mos=tt; corner_rc=typ; corner_vdd=1.2;  corner_vddh=2.5;   corner_temp=27
+          corner_code=8;  corner_vctl=0.821; corner_delay_ps=466; corner_lock_ps=49.46; corner_amp=0.52 ;;
+    slow) corner_mos=ss; corner_rc=wcs; corner_vdd=1.14; corner_vddh=2.375; corner_temp=100
+          corner_code=4;  corner_vctl=0.696; corner_delay_ps=478; corner_lock_ps=36.63; corner_amp=0.508 ;;
+    fast) corner_mos=ff; corner_rc=bcs; corner_vdd=1.26; corner_vddh=2.625; corner_temp=0
+          corner_code=12; corner_vctl=0.733; corner_delay_ps=498; corner_lock_ps=15.67; corner_amp=0.634 ;;
+    *) echo "error: no corner '${1:-}' (typ, slow or fast)" >&2; return 1 ;;
+  esac
+  corner_dio=$corner_mos
+}
