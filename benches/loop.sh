@@ -40,18 +40,19 @@
 # vctl besides the filter's C2: the varactors, both pumps' outputs and the wire). By default the side run goes beside the transistor run (2
 # ngspice at once); LOOP_SIDE=after runs it after the transistor run (1 at once, same figures).
 # Then build/bin/sspll-model step runs the model on the same band from the settled state, with the
-# sub-sampling pump alone (ss_en = 1, fll_en = 0, hold = 0): the filter at rest at the model's own
-# lock voltage (where the band's table gives 32 f_ref) plus the transistors' settled vctl before
-# the step less their vctl over the window (their offset from their own lock; the oscillator
-# bench's table comes from a 1 ps step and this bench's 1.25 ps step lowers the frequency, so the
-# model does not start from the transistors' vctl itself), its phase at its own lock, then the
-# same reference step (its first error = step_ps), with lpf_c2 plus the measured vctl load, for
-# the edges from the step on, and prints
+# sub-sampling pump alone (ss_en = 1, fll_en = 0, hold = 0): the filter at rest at the transistors'
+# settled vctl before the step (the mean over the 4 cycles before it), the band's table shifted by a
+# constant so that it gives 32 f_ref at the transistors' vctl over the window (their own lock: the
+# oscillator bench's table comes from a 1 ps step and this bench's 1.25 ps step lowers the
+# frequency by about 1000 to 1400 ppm; the shift keeps the model on the table's slope at the
+# transistors' vctl), its phase at its own lock, then the same reference step (its first error =
+# step_ps), with lpf_c2 plus the measured vctl load, for the edges from the step on, and prints
 #   step_err_pct  the largest |e_model - e_transistors| over the edges from the step on, as a
 #                 percentage of step_ps; each side's error counted from its own settled lock
 #                 timing, so a fixed difference of lock timing does not count
 # with its context on stderr (the model's lock timing, settling, overshoot, the edge of the
-# largest difference, the load figures, and the figure with lpf_c2 alone) and per edge in
+# largest difference, the load figures, the figure from the model's own lock voltage plus the
+# transistors' offset with its table unshifted, and the figure with lpf_c2 alone) and per edge in
 # model-step.txt. Any failure of ngspice, of the measurement or of the side run exits non-zero.
 #
 # Why these counts: the runs of this bench from the same presets settled to 1 ps in 24 to 30 ns
@@ -271,12 +272,16 @@ vpre=$(vmean "$ta" "$tb") && vfin=$(vmean "$wa" "$wb") || { echo "error: no vctl
 dv=$(awk -v a="$vpre" -v b="$vfin" 'BEGIN { printf "%.6f", a - b }')
 echo "# transistors' vctl: $vpre V over the 4 cycles before the step, $vfin V over the window" >&2
 step() { "$model" step "$agree/model.params" --band "$code" --tran "$dir/edges-step.txt" --window "$win" --step-ps "$ref_step_ps" "$@"; }
-step --vctl-from-lock "$dv" --vctl-load-f "$cload" --out "$dir/model-step.txt" > "$dir/step.txt" ||
+step --vctl "$vpre" --lock-vctl "$vfin" --vctl-load-f "$cload" --out "$dir/model-step.txt" > "$dir/step.txt" ||
   { echo "error: sspll-model step failed" >&2; exit 1; }
 grep '^#' "$dir/step.txt" >&2 || true
-# context: the model with the filter's C2 alone on vctl (no load)
-step --vctl-from-lock "$dv" --out "$dir/model-step-noload.txt" > "$dir/step-noload.txt" ||
+# context: the model at its own lock voltage plus the transistors' offset (its table unshifted),
+# and with lpf_c2 alone on vctl (no measured load)
+step --vctl-from-lock "$dv" --vctl-load-f "$cload" --out "$dir/model-step-ownlock.txt" > "$dir/step-ownlock.txt" ||
   { echo "error: sspll-model step failed" >&2; exit 1; }
+step --vctl "$vpre" --lock-vctl "$vfin" --out "$dir/model-step-noload.txt" > "$dir/step-noload.txt" ||
+  { echo "error: sspll-model step failed" >&2; exit 1; }
+echo "# the model at its own lock voltage plus the transistors' offset ($dv V): $(grep '^step_err_pct' "$dir/step-ownlock.txt")" >&2
 echo "# with lpf_c2 alone on vctl (no measured load): $(grep '^step_err_pct' "$dir/step-noload.txt")" >&2
 grep -Eq '^step_err_pct = -?[0-9.]+$' "$dir/step.txt" || { echo "error: sspll-model step printed no step_err_pct" >&2; exit 1; }
 grep '^step_err_pct = ' "$dir/step.txt"

@@ -32,6 +32,10 @@
 // the same figures of the transistors from the file, and the edge of the largest difference.
 // --out FILE writes per edge: k t_edge d e vctl (the model's, vctl 1 ps before the edge) and, with
 // --tran, e_tran and the difference.
+// --lock-vctl VL (with --vctl V): band B's table shifted by a constant so that it gives 32 f_ref at
+// VL, so that the model runs at the transistors' own vctl (V their settled vctl before the step, VL
+// their vctl at the end) on the table's slope there; the loop bench's 1.25 ps step lowers the
+// frequency against the oscillator bench's table by about 1400 ppm, which the shift stands for.
 // --vctl-load-f C: the load on vctl besides the filter's C2 (the varactors, the pumps' outputs,
 // the wire: the loop bench measures it, benches/params/vctl-load.sp), added to lpf_c2 (printed).
 // Diagnostics (never used by the bench; each prints a # line saying so): --x-current X scales the
@@ -181,7 +185,7 @@ int cmd_step(int argc, char** argv) {
     if (argc < 1) {
         std::fprintf(stderr,
                      "usage: sspll-model step PARAMS --band B (--vctl V|lock | --vctl-from-lock DV) (--tran FILE | --err0-ps E | --step-ps S) "
-                     "[--edges N] [--window W] [--tol-ps T] [--vctl-load-f C] [--out FILE]\n");
+                     "[--edges N] [--window W] [--tol-ps T] [--lock-vctl VL] [--vctl-load-f C] [--out FILE]\n");
         return 2;
     }
     const std::string params_path = argv[0];
@@ -192,6 +196,7 @@ int cmd_step(int argc, char** argv) {
     double x_current = 1.0, x_td = 0.0, x_c2 = 0.0;  // diagnostics (--x-...), 1 / 0 / 0 in the bench
     double step_s = NAN;                              // --step-ps: the reference's step from lock
     double c_load = 0.0;                              // --vctl-load-f: vctl's load besides C2
+    double lock_vctl = NAN;                           // --lock-vctl: the band shifted to lock there
     std::string tran_path, out_path;
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
@@ -216,6 +221,8 @@ int cmd_step(int argc, char** argv) {
         else if (a == "--step-ps") {
             step_s = number(a, v) * 1e-12;
             if (!(std::fabs(step_s) > 0)) throw ModelError("--step-ps must not be zero");
+        } else if (a == "--lock-vctl") {
+            lock_vctl = number(a, v);
         } else if (a == "--vctl-load-f") {
             c_load = number(a, v);
             if (!(c_load >= 0 && c_load < 1e-9)) throw ModelError("--vctl-load-f takes a capacitance in F, 0 to 1 nF");
@@ -238,6 +245,18 @@ int cmd_step(int argc, char** argv) {
     if (c_load > 0)
         std::printf("# model: vctl's load besides the filter, %.1f fF, added to lpf_c2 (now %.1f fF)\n", c_load * 1e15,
                     p.lpf_c2 * 1e15);
+    double df_lock = 0.0;
+    if (!std::isnan(lock_vctl)) {
+        // the band's table shifted by a constant so that it gives 32 f_ref at lock_vctl
+        if (vctl_lock) throw ModelError("step: --lock-vctl goes with --vctl V, not with lock or --vctl-from-lock");
+        Table& tbm = p.vco_band.at(band);
+        df_lock = p.f_lock() - tbm.eval(lock_vctl);
+        if (!(std::fabs(df_lock) < 0.02 * p.f_lock()))
+            throw ModelError("step: --lock-vctl would shift the band by more than 2 %");
+        for (double& y : tbm.y) y += df_lock;
+        std::printf("# model: band %d's table shifted by %+.3f MHz (%+.0f ppm) so that it gives 32 f_ref at vctl %.4f V\n",
+                    band, df_lock / 1e6, df_lock / p.f_lock() * 1e6, lock_vctl);
+    }
     const Table& tb = p.band(band);
     if (vctl_lock) vctl0 = tb.invert(p.f_lock(), "vco_band_" + std::to_string(band)) + vctl_dv;
     const double tc = 1.0 / p.f_lock();

@@ -26,7 +26,8 @@ edge, the transistors' 0.5 ps; the largest difference, 7.0 ps, came at edge 3.
 2. The tank swings 1.03 V peak differential in the loop at typ (the final 10 ns of
    build/h2-agree/loop-typ-c24), not the 1.2 V of the gain bench: Kpd falls from 3.47 to 2.57 uA/ps
    (sspd-char at 1.04 V, build/h2-agree/sspdwalk-typ-1).
-3. Left after those two: the transistors' oscillator follows vctl with a lag. Per reference cycle
+3. Left after those two: the transistors' oscillator seemed to follow vctl with a lag (but see
+   "The lag, traced" below: it is not the oscillator's own). Per reference cycle
    of the same run, its mean frequency against the mean vctl fits a static 556 MHz/V with 0.95 MHz
    rms, and a gain of 575 MHz/V of which 0.33 acts at once and the rest through a 1.5 ns lag with
    0.39 MHz rms (build/h2-agree/kvco-dyn.py on loop-typ-c24). The varactors' gates sit behind
@@ -70,7 +71,7 @@ the limit (3.33 ps at edge 2: the model's first pulse pushes the wrong way, sinc
 copy's first cycle gave +8.2 uA where the settled sampler gives -17 uA, and the transistors'
 did not); 22.5 % with a settled sampler. Not traced further.
 
-**Not done.** The core has no sampler start-up and no oscillator lag: either belongs in
+**Not done (then).** The core has no sampler start-up and no oscillator lag: either belongs in
 src/model/loop.cpp (a start-up parameter of the sampler, or a bench that lets the sampler settle
 before its first pulse, which needs new delay presets; and a first-order lag on part of the
 oscillator's gain, measured on the oscillator bench). lpf_c2 is the block's capacitor alone.
@@ -97,3 +98,45 @@ slow: 6.38 ps at edge 3, model -14.76 ps against transistors -8.38 ps, from a st
 for longer than the transistors' do. At fast the same step reads 10.77 % (1.72 ps at edge 7),
 with the parameter run redone by hand on that run's netlist (notes/params-pipefail-grep.md).
 Row agreement stays pending, for the same two causes.
+
+**The lag, traced.** The fit of cause 3 (a third of Kvco at once, the rest through 1.5 ns) came
+from closed-loop cycle means during the start-up and is not the oscillator's own: a 20 mV step of
+vctl from a stiff source at typ, band 8, on the osc bench's loads moved the frequency 97 % of the
+way within the first nanosecond, the varactor gates' mean following vctl by 12 % (2.3 mV). What
+the model left out lies on the vctl node and in the pump:
+- **vctl's load besides the filter.** lpf_c2 is the filter block's own capacitor (325 fF at typ,
+  benches/params/lpf.sp), but vctl also carries the varactors (source and drain on vctl, their
+  gates behind 253 fF of coupling and 9.8 kohm), both pumps' outputs and the 26 fF wire of
+  sspll.spice. Measured on the whole loop deck with a source in place of the filter (the
+  oscillator running on band 8, the reference and the pulser running, the pump off, vctl stepped
+  by 10 mV and by 20 mV at 4 ns; the charge the source delivers over the step, averaged over whole
+  oscillator periods, benches/params/vctl-load.awk): 195 fF and 194 fF at typ (runs
+  build/vload-typ, by hand, and build/t1/typ/agree, the bench's own deck in a short development
+  run), flat from 0.1 to 2.5 ns after the step (192 to 197 fF
+  by half-nanosecond; 1.3 fF rms between periods before it): a capacitance, with no lag of its
+  own. C2 is 60 % larger than the model had it, which moves the filter's pole R1 C1 C2 / (C1 + C2)
+  from about 185 to 120 MHz at typ. The loop bench now measures it at each corner
+  (benches/params/vctl-load.sp, in its side run) and gives the model lpf_c2 plus that load
+  (sspll-model step --vctl-load-f).
+- **The pump pulse's centroid.** The model delivers the pump current as a square pulse from
+  sspd_t_sample + sspd_td (307 ps after the edge at typ) for sspd_tp (417 ps): centroid 516 ps
+  after the reference edge. The transistor pump's current, from the deck of benches/sspd-char.sh
+  at typ with its ammeter current written out (run build/pc-typ, schematic netlist with the
+  extracted sampler), less that of a cycle at the lock timing (which removes the part that does
+  not depend on the timing: the pulser's and the switches' charge), starts about 400 ps after the
+  edge, peaks from 600 to 800 ps, has half its charge by 800 ps and about 15 % after 1 ns: its
+  centroid is 808 ps after the edge (802 to 808 ps for timings of 5 to 15 ps from lock), 292 ps
+  later than the model's. The pump's mirrors (their diode loads' gate capacitance) spread the
+  current past the pulse. In the model a later charge leaves less of the cycle for the changed
+  frequency to act before the next edge (1192 ps against 1484 ps), so the transistors answer the
+  first edges of a step more slowly. The model has no parameter for it; `sspll-model step
+  --x-td-ps 292` (a diagnostic) shows what it does, and the loop bench's notes give that figure.
+- On the loop model's own 12 ps step at typ (tests/cases/model/params-typ.txt), the load moves the
+  error by up to 0.4 ps (edge 6 to 9) and the later centroid by 0.2 ps more: the two together are
+  about 5 % of the step, in the direction the transistors were seen to go.
+
+**The shape changed.** Since the start-up from the operating point (the sampler's first pulses,
+cause 1) set most of the difference on the start from the preset, the loop bench now compares the
+model with the transistors on a reference phase step once the loop has settled
+(notes/loop-agreement-step.md); the start-up fractions (benches/sspdchar/startup.sh and
+sspll-model step --sspd-startup-file) are gone.
