@@ -26,3 +26,18 @@ Still open: trimming the helper path's device count (cml2cmos, tspc16, pfd, fllc
 37 npn13G2 each, tspc4, the pfd with its inputs divided by 4). In the clean-clone CI run of commit
 d3c5ab9 a corner took 29 to 34 minutes of wall time, one core each; `make loop-fine` runs the same
 deck at 0.3125 ps, some three to four times the bench's cost.
+
+**The reference-step shape.** The bench now runs 60 reference cycles (a start from the preset, a
+12 ps reference step at edge 16, 24 cycles for its response, the 20-cycle window:
+notes/loop-agreement-step.md). Profile of its ngspice run from `rusage all` at the end of the
+deck (runs build/loop-typ, -slow, -fast of `signoff sim`, three corners side by side on a machine
+loaded with 16 to 18 processes on 8 cores; ngspice's own timings there count elapsed time, about
+1.6 times the process's CPU time): 97 206 / 97 314 / 97 231 time points for the nominal 96 000 of
+120 ns at 1.25 ps (the reference PWL's 240 breakpoints add 1.3 %), 3.6 / 3.5 / 3.9 Newton
+iterations a point; of the transient's time the device load takes 86 %, the factorisation 6 %,
+truncation-error checks 3 %, the solve 2 %. So the cost is the devices' evaluation a Newton
+iteration, as the first paragraph found; no option of the run (output, breakpoints, solver) holds
+a share worth cutting without changing the transistors' numbers, and only the count of cycles
+sets it. What the cycles are for: the step comes after the start's overshoot has decayed (it had
+not quite at typ and slow at edge 16, 2.2 and 1.9 ps), and lock_ppm after the step is the loop's
+slow tail: fewer cycles after the step raise it (14.2 ppm at typ with 24).
