@@ -46,7 +46,7 @@ After the step the transistors take 40 / 32 / 16 ns to come within 1 ps; lock_pp
 (typ / slow / fast) with the model started at its own lock voltage plus the transistors' offset
 from theirs (the bench of commit 483bce9; 62.58 / 39.54 / 32.53 % with lpf_c2 alone on vctl). The
 oscillator bench's table runs at a 1 ps step and the loop at 1.25 ps, which lowers the frequency by
-about 1000 to 1500 ppm: from its own lock voltage the model sits 37 / 21 / 70 mV below the
+about 1000 to 1500 ppm: from its own lock voltage the model sits 37 / 21 / 40 mV below the
 transistors' vctl, on another part of the band's curve. The bench now starts the model at the
 transistors' vctl with the band's table shifted by a constant to lock at their vctl (-1055 /
 -738 / -1477 ppm; sspll-model step --lock-vctl, commit de5cc87): on the same run folders and their
