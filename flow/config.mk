@@ -28,7 +28,12 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100
 
-# Routing tracks on the cells' grid and a 30 % layer adjustment (signoff help closing, ihp-sg13g2).
+# Routing tracks on the cells' grid (signoff help closing, ihp-sg13g2): the core's origin is snapped
+# to the site (0.48) and the row (3.78 = 9 x 0.42), so tracks from the die's origin at 0.48 in x and
+# 0.42 in y pass through the cells' pin columns and rows. Layer adjustment in flow/fastroute.tcl:
+# 30 % on Metal3 to Metal5 and 80 % on Metal2, whose vertical tracks over the rows the pins' Via1
+# stubs take; the long vertical wires go to Metal4, and the detailed router met 349 violations
+# after its first pass in place of 922 and cost 474 CPU s in place of 1,075 (notes/flow-route-cost.md).
 export MAKE_TRACKS   = $(SSPLL_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(SSPLL_FLOW_DIR)/fastroute.tcl
 
@@ -45,6 +50,9 @@ export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 
 # Fillers without the platform's decap cells (sg13g2_decap_4, _8), as `signoff help closing` gives
-# for ihp-sg13g2. The stock flow places them after detailed routing, so the router's DRC report
-# does not see them; in the LEF, fill_1 and fill_2 hold only the rows' Metal1 rails.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# for ihp-sg13g2; in the LEF, fill_1 and fill_2 hold only the rows' Metal1 rails. The stock flow
+# places them after detailed routing (scripts/fillcell.tcl); its PRE_DETAIL_ROUTE_TCL hook places
+# them here before the router (flow/pre_route_fill.tcl), so that the router's DRC report covers
+# them; the stock fill step then finds no gap and places none.
+export FILL_CELLS          = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(SSPLL_FLOW_DIR)/pre_route_fill.tcl
