@@ -4,8 +4,9 @@
 # edited), then each Liberty corner's own slack read back from the finished layout. It runs, in
 # $SIGNOFF_DIR (RUN below; build/flow without it; always under build/):
 #  1. `make -f $FLOW_HOME/Makefile finish` with DESIGN_CONFIG = flow/config.mk and WORK_HOME =
-#     RUN/orfs, emptied first: yosys (slang) synthesis, floorplan, placement, clock tree, global and
-#     detailed routing, fillers, finish (extraction with OpenRCX, 6_final.odb, .sdc, .spef, .gds).
+#     RUN/orfs, emptied first: yosys (slang) synthesis, floorplan, placement, clock tree, global
+#     routing, fillers (through the stock PRE_DETAIL_ROUTE_TCL hook, flow/pre_route_fill.tcl),
+#     detailed routing, finish (extraction with OpenRCX, 6_final.odb, .sdc, .spef, .gds).
 #     `make lvs` fails as installed and is not run.
 #  2. flow/corner.tcl once for slow and once for fast: OpenROAD with that corner's Liberty alone
 #     (the flow's own SLOW_LIB_FILES, FAST_LIB_FILES), 6_final.odb, 6_final.sdc (which carries the
@@ -13,9 +14,9 @@
 #     included (logs RUN/readback-CORNER.log). The flow's finish report and 6_report.json give only
 #     the worst over both loaded corners, hence this pass.
 #  3. the violations: the detailed router's DRC report plus the antenna check after routing
-#     (files below, at the end). The stock flow places the fillers (fill_1, fill_2: the rows'
-#     Metal1 rails alone) after detailed routing, so the router's report does not see them; the
-#     flow's KLayout DRC (`make drc`) is not run.
+#     (files below, at the end). The fillers (fill_1, fill_2: the rows' Metal1 rails alone) are
+#     placed before detailed routing, so the router's report covers them (the stock flow would
+#     place them after it); the flow's KLayout DRC (`make drc`) is not run.
 # and prints
 #   setup_slack_slow_ns, hold_slack_slow_ns    slow corner, 1.08 V 125 C (rows flow_setup_slow, flow_hold_slow)
 #   setup_slack_fast_ns, hold_slack_fast_ns    fast corner, 1.32 V -40 C (rows flow_setup_fast, flow_hold_fast)
@@ -31,8 +32,15 @@
 #   CORE_UTILIZATION 35, PLACE_DENSITY 0.60   room for the reset tree and hold buffers; a density of
 #                                   0.45 did not ease routing (notes/flow-route-cost.md)
 #   MAKE_TRACKS (flow/make_tracks.tcl)   tracks on the cells' grid, 0.48 in x and 0.42 in y on Metal1
-#                                   to Metal5 (the platform's miss it)
-#   FASTROUTE_TCL (flow/fastroute.tcl)   layer adjustment 0.3, for the detailed router's room
+#                                   to Metal5 (the platform's miss it; the core's origin is snapped
+#                                   to the site and the row, so the pins' columns fall on them)
+#   FASTROUTE_TCL (flow/fastroute.tcl)   layer adjustment 0.3 on Metal3 to Metal5 and 0.8 on Metal2:
+#                                   the pins' Via1 stubs take half of Metal2's vertical tracks over
+#                                   the rows, and the long vertical wires then go to Metal4; the
+#                                   router's first pass met 349 violations in place of 922 and its
+#                                   passes cost 40 % of their CPU (notes/flow-route-cost.md)
+#   PRE_DETAIL_ROUTE_TCL (flow/pre_route_fill.tcl)   the fillers placed before detailed routing, so
+#                                   that its DRC report covers them (signoff help closing)
 #   CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100   the Liberty's fanout limit of 8 binds the tree too
 #   SKIP_CTS_REPAIR_TIMING 1, POST_CTS_TCL (flow/post_cts.tcl)   repair after the tree with the SDC
 #                                   read again and the clock propagated (SSPLL_FLOW_SDC: the flow has
@@ -44,22 +52,23 @@
 #   rst_n a false path into the two synchroniser flops only; the synchronised reset's recovery and
 #   removal at its ~160 clears timed like data, its net buffered by the flow.
 #
-# Figures (run F1: `signoff sim signoff/sspll.toml flow -j 1 --out build/flow-sim` at commit
-# e5d35b7, folder build/flow-sim/spec/flow/typ; the flow's routed layout with its OpenRCX
+# Figures (run F3: `signoff sim signoff/sspll.toml flow -j 1 --out build/flow-final` at commit
+# 0071062, folder build/flow-final/spec/flow/typ; the flow's routed layout with its OpenRCX
 # parasitics, 5 % derate, 125 MHz; every row met):
-#   setup_slack_slow_ns = 1.1038   at tmr[11]/D, the state timer's next value (the reset's worst
-#                                  recovery 5.259 at nup[10])
-#   hold_slack_slow_ns  = 0.2863   at rst_sync[1]/D (worst removal 0.630)
-#   setup_slack_fast_ns = 3.6629   at the port reg_rdata[2] (the read mux, reg_addr to reg_rdata)
-#   hold_slack_fast_ns  = 0.1141   at up_q/D from the port dec_up, -min 0 (the flow's hold margin
-#                                  is 0.1; worst removal 0.253)
-#   violations          = 0        0 routing, 0 antenna nets
-# The block: 2,197 cells from synthesis (160 flops); 28,042 um2 of cells placed at 36 % of the core.
-# Cost of run F1: 1485 CPU seconds (user 1456 + sys 28 of the whole tree, /usr/bin/time around
-# signoff sim), 1194 s of wall time on a machine loaded about 2 to 1 (load average 14 to 18 on
-# 8 cores); the detailed router takes about three quarters of it (notes/flow-route-cost.md).
-# Run F2 (`make flow` at commit c202055, build/flow; only comments and the run-folder check changed
-# since F1): the same five figures, 1373 CPU seconds (user 1340 + sys 33), 883 s of wall time.
+#   setup_slack_slow_ns = 1.7706   at code[3]/D from net[0] (the reset's worst recovery 5.398 at
+#                                  band_ovr[3])
+#   hold_slack_slow_ns  = 0.2948   at rst_sync[1]/D (worst removal 0.925)
+#   setup_slack_fast_ns = 3.6136   at the port reg_rdata[4] from reg_addr[2] (the read mux)
+#   hold_slack_fast_ns  = 0.1233   at dn_q/D from the port dec_dn, -min 0 (the flow's hold margin
+#                                  is 0.1; worst removal 0.356)
+#   violations          = 0        0 routing (fillers included), 0 antenna nets
+# The block: 2,097 cells from synthesis (160 flops); 26,035 um2 of cells placed at 35 % of the
+# core, and 13,734 fillers.
+# Cost of run F3: 1095 CPU seconds (user 1044 + sys 50 of the whole tree, /usr/bin/time around
+# signoff sim), 673 s of wall time; detailed routing 740 CPU s of it (pin access 164, six passes
+# 612: 349, 141, 98, 1, 1, 0 violations), global routing 148.
+# Before (notes/flow-route-cost.md): runs F1 and F2 (an older RTL of 2,197 cells, Metal2 at 0.3)
+# cost 1485 and 1373 CPU s, the router's passes 1075 s (922, 499, 386, 9, 0 violations).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
