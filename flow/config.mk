@@ -32,8 +32,8 @@ export TNS_END_PERCENT  = 100
 # to the site (0.48) and the row (3.78 = 9 x 0.42), so tracks from the die's origin at 0.48 in x and
 # 0.42 in y pass through the cells' pin columns and rows. Layer adjustment in flow/fastroute.tcl:
 # 30 % on Metal3 to Metal5 and 80 % on Metal2, whose vertical tracks over the rows the pins' Via1
-# stubs take; the long vertical wires go to Metal4, and the detailed router met 349 violations
-# after its first pass in place of 922 and cost 474 CPU s in place of 1,075 (notes/flow-route-cost.md).
+# stubs take; the long vertical wires go to Metal4, and the detailed router's first pass met 349
+# violations in place of 829 on the same RTL (runs A and B0, notes/flow-route-cost.md).
 export MAKE_TRACKS   = $(SSPLL_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(SSPLL_FLOW_DIR)/fastroute.tcl
 

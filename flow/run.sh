@@ -35,12 +35,14 @@
 #                                   to Metal5 (the platform's miss it; the core's origin is snapped
 #                                   to the site and the row, so the pins' columns fall on them)
 #   FASTROUTE_TCL (flow/fastroute.tcl)   layer adjustment 0.3 on Metal3 to Metal5 and 0.8 on Metal2:
-#                                   the pins' Via1 stubs take half of Metal2's vertical tracks over
+#                                   the pins' Via1 stubs take many of Metal2's vertical tracks over
 #                                   the rows, and the long vertical wires then go to Metal4; the
-#                                   router's first pass met 349 violations in place of 922 and its
-#                                   passes cost 40 % of their CPU (notes/flow-route-cost.md)
+#                                   router's first pass met 349 violations in place of 829 and its
+#                                   passes cost 474 CPU s in place of 891 (runs A, B0 on the same
+#                                   RTL, notes/flow-route-cost.md)
 #   PRE_DETAIL_ROUTE_TCL (flow/pre_route_fill.tcl)   the fillers placed before detailed routing, so
-#                                   that its DRC report covers them (signoff help closing)
+#                                   that its DRC report covers them (signoff help closing); the
+#                                   router then costs about 125 CPU s more (runs A and F3)
 #   CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100   the Liberty's fanout limit of 8 binds the tree too
 #   SKIP_CTS_REPAIR_TIMING 1, POST_CTS_TCL (flow/post_cts.tcl)   repair after the tree with the SDC
 #                                   read again and the clock propagated (SSPLL_FLOW_SDC: the flow has
@@ -67,8 +69,11 @@
 # Cost of run F3: 1095 CPU seconds (user 1044 + sys 50 of the whole tree, /usr/bin/time around
 # signoff sim), 673 s of wall time; detailed routing 740 CPU s of it (pin access 164, six passes
 # 612: 349, 141, 98, 1, 1, 0 violations), global routing 148.
-# Before (notes/flow-route-cost.md): runs F1 and F2 (an older RTL of 2,197 cells, Metal2 at 0.3)
-# cost 1485 and 1373 CPU s, the router's passes 1075 s (922, 499, 386, 9, 0 violations).
+# Before (notes/flow-route-cost.md): run B0 (flow/run.sh with the settings of 220fb1c, Metal2 at
+# 0.3 and the fillers after routing, on the same RTL; build/base0) cost 1338 CPU s, its router's
+# passes 891 s (829, 483, 350, 6, 0 violations), with setup slow 1.6617, hold slow 0.2947, setup
+# fast 3.5853, hold fast 0.1244 ns, violations 0. Runs F1 and F2 (an older RTL of 2,197 cells)
+# cost 1485 and 1373 CPU s.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}

@@ -1,4 +1,4 @@
-# The logic's flow: the detailed router was three quarters of its cost
+# The logic's flow: the detailed router's Metal2 violations and its cost
 
 **What was found.** The first whole run of the flow (flow/run.sh by hand, build/flow-try1 of the
 h-flow worktree, the flow settings of commit 09a783f) finished clean (0 routing and 0 antenna
@@ -26,7 +26,7 @@ again in detailed routing.
   same or the next 0.48 column (e.g. net _1788_ passing over pin A2 of an a21oi_1), in the
   placed rows.
 Every Metal1 pin is reached by a Via1 up to Metal2 (the router found no planar access point), so
-over each row about half of Metal2's vertical tracks are taken by the pins' own stubs; the global
+over each row many of Metal2's vertical tracks are taken by the pins' own stubs; the global
 router does not count them and, with the same 30 % adjustment on every layer, left nearly all
 the vertical wiring on Metal2 (32.6 mm against 3.6 mm on Metal4), where it crosses the stubs.
 
@@ -37,15 +37,32 @@ this change alone, build/flow-a, commit 220fb1c plus flow/fastroute.tcl of 00710
 router's passes 349, 142, 93, 1, 0 violations (first pass: Metal2 111 spacing, 46 short, 73
 recheck), 474 CPU s for the passes and 616 s for the step; the whole script 964 CPU s (user 919 +
 sys 45), 695 s of wall time. Figures, all met: setup slow 1.8022, hold slow 0.2948, setup fast
-3.6150, hold fast 0.1226 ns, violations 0. Caution: the RTL changed between F2 and run A (the
-behaviour-preserving refactors d41de73, 359d759): synthesis gives 2,097 cells in place of 2,197,
-so run A alone does not separate the two; run B below does.
+3.6150, hold fast 0.1226 ns, violations 0. The RTL changed between F2 and run A (the
+behaviour-preserving refactors d41de73, 359d759: synthesis gives 2,097 cells in place of 2,197),
+so run B0 is the comparison: flow/run.sh with the flow files of 220fb1c (Metal2 at 0.3, fillers
+after routing) on the same RTL (a copy in build/base0, run folder build/base0/build/flow): router
+passes 829, 483, 350, 6, 0 violations (first pass: Metal2 252 spacing, 321 short, 146 recheck),
+891 CPU s for the passes and 1009 s for the step; the whole script 1338 CPU s (user 1297 + sys
+42), 797 s of wall time; setup slow 1.6617, hold slow 0.2947, setup fast 3.5853, hold fast
+0.1244 ns, violations 0. The change: 1338 -> 964 CPU s for the bench, 891 -> 474 for the router's
+passes, every figure met (setup slow 1.66 -> 1.80, the others within 10 ps).
 
 **Change 2, kept: fillers before detailed routing** (flow/pre_route_fill.tcl as the stock flow's
 PRE_DETAIL_ROUTE_TCL hook; no stock file edited): filler_placement with FILL_CELLS, then
 global_connect for their supply pins and check_placement; the router then routes and checks with
 the fillers in place, so 5_route_drc.rpt covers them, and the stock fill step after routing
-finds no gap. Figures and cost: run F3 in flow/run.sh's header.
+finds no gap (it placed 0). Run F3 (`signoff sim signoff/sspll.toml flow -j 1 --out
+build/flow-final`, commit 0071062, both changes): 13,734 fillers placed before the router; its
+passes 349, 141, 98, 1, 1, 0 violations, 612 CPU s (pin access 164 s in place of 127: the fillers
+are instances to it too), the step 740 s; the whole bench 1095 CPU s (user 1044 + sys 50), 673 s
+of wall time; setup slow 1.7706, hold slow 0.2948, setup fast 3.6136, hold fast 0.1233 ns,
+violations 0 (the router's report, fillers included, and the antenna check). The fillers before
+routing cost about 130 CPU s (964 -> 1095) for a DRC report that covers the finished rows.
+
+**Where it stands.** 1338 -> 1095 CPU s on the same RTL (-18 %), with the stronger report. The
+rest: the router's passes about 610 s, pin access twice (global routing about 110 s, detailed
+routing 164 s), the other steps about 150 s. Not tried for lack of time: a Metal2 adjustment
+above 0.8, and cell padding.
 
 **Tried before.** A lower placement density (PLACE_DENSITY 0.45 in place of 0.60, build/flow-try2,
 stopped after two router passes): 1067 and 590 violations after the first two passes, at 4.7 CPU
