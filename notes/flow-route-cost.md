@@ -14,7 +14,7 @@ again in detailed routing.
   to the site and the row (17.76 = 37 x 0.48 in x, 18.90 = 5 rows of 3.78 = 45 x 0.42 in y, in
   6_final.def of F1), the tracks start at 0.48 and 0.42 from the die's origin, and 270 of the 278
   signal pins of the LEF's cells hold a Via1 centred on a 0.48 column (a script over
-  sg13g2_stdcell.lef; the 8 others are in cells this block does not use, or barely). The
+  sg13g2_stdcell.lef; the 8 others are in and4_1, dlhrq_1, dllr_1 and sdfbbp_1). The
   platform's own make_tracks.tcl has 0.48 x 0.48 on Metal1 and Metal3, 0.42 on Metal2 and Metal4
   and 3.48 in x on Metal5: off the grid, as `signoff help closing` says.
 - Global routing of F1 used 26 % of Metal2 and 21 % of Metal3, with no overflow; Metal4 2.5 %,
@@ -23,7 +23,7 @@ again in detailed routing.
   Metal2 of 922. Run D1 (build/diag1: F1's 5_1_grt.odb, `detailed_route -droute_end_iter 1` by
   hand, 826 CPU s) wrote the report after the second pass: 499 violations, 490 of them on Metal2
   (266 spacing, 233 short), between a pin's Via1 stub and another net's vertical wire on the
-  same or the next 0.48 column (e.g. net _1788_ passing over pin A2 of an a21oi_1), in the
+  same or the next 0.48 column (e.g. nets _1788_ and _1890_ shorted on Metal2 beside pin A2, net _1890_, of an a21oi_1), in the
   placed rows.
 Every Metal1 pin is reached by a Via1 up to Metal2 (the router found no planar access point), so
 over each row many of Metal2's vertical tracks are taken by the pins' own stubs; the global
