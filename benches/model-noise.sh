@@ -151,17 +151,12 @@ bit() { awk -v b="$band" -v k="$1" -v v="$vdd" 'BEGIN { printf "%g", (int(b / 2^
 B3=$(bit 3); B2=$(bit 2); B1=$(bit 1); B0=$(bit 0)
 echo "# model-noise at $corner: band $band, vctl $vctl V, ${temp_c} C" >&2
 
-# run NAME: the deck $dir/NAME.sp (already written) through ngspice; fails on any error line.
-run() {
-  local name=$1 log=$dir/$1.log errs
-  # stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
-  ( cd "$dir" && ngspice -b "$name.sp" > "$log" 2> "$log.err" ) || {
-    echo "error: ngspice failed on $name, see $log and $log.err" >&2; tail -20 "$log.err" >&2; return 1; }
-  errs=$(grep -hEi '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid|singular matrix|no convergence' "$log" "$log.err" || true)
-  if [ -n "$errs" ]; then
-    echo "error: ngspice reported an error on $name, see $log" >&2; printf '%s\n' "$errs" | head -5 >&2; return 1
-  fi
-}
+# run NAME: the deck $dir/NAME.sp (already written) through ngspice (benches/lib/ngspice.sh: stderr
+# apart, into NAME.err; fails on any error line, a singular matrix or a failed convergence included).
+source "$root/benches/lib/ngspice.sh"
+ngs_spiceinit "$dir"
+export NGS_PART=noise
+run() { ngs_run --errors 'singular matrix|no convergence' "$dir" "$1"; }
 # deck NAME BODY SED...: header, netlist, the body with the substitutions, .end
 deck() {
   local name=$1 body=$2; shift 2

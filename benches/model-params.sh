@@ -125,17 +125,9 @@ fi
 
 dir=$sdir/model-params
 mkdir -p "$dir"; dir=$(readlink -f "$dir")
-cat > "$dir/.spiceinit" <<EOI
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-EOI
-export SPICE_USERINIT_DIR=$dir PDK=${PDK:-ihp-sg13g2}
+source "$root/benches/lib/ngspice.sh"
+ngs_spiceinit "$dir"
+export NGS_PART=params
 
 # deck NAME TITLE BODY [INCLUDE...] [-- SED...]: writes $dir/NAME.sp = title, the header, the
 # netlist, the includes, the body (its first line dropped when it is a title line) through the
@@ -156,23 +148,17 @@ deck() {
     echo ".end"
   } > "$dir/$name.sp"
 }
-# run NAME MARK: ngspice on $dir/NAME.sp into $dir/NAME.log (its messages on stderr into
-# $dir/NAME.err, so that a note cannot split a printed line of the log:
-# notes/params-log-interleave.md); fails on a non-zero exit, an error line in either file, or no
-# line "MARK = 1" in the log. Prints the wall time in s on stdout.
+# run NAME MARK: ngspice on $dir/NAME.sp into $dir/NAME.log and NAME.err (benches/lib/ngspice.sh:
+# fails on a non-zero exit, an error line in either file, or, with MARK, no line "MARK = 1" in the
+# log). Prints the run's CPU time in s (user + sys) on stdout.
 run() {
-  local name=$1 mark=$2 t0 errs
-  t0=$(date +%s)
-  ( cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err" ) || {
-    echo "error: ngspice failed on $dir/$name.sp, see $dir/$name.log and .err" >&2; tail -20 "$dir/$name.err" >&2; return 1; }
-  errs=$(grep -hEi '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid|singular matrix.*tran|doAnalyses' "$dir/$name.log" "$dir/$name.err" || true)
-  if [ -n "$errs" ]; then
-    echo "error: ngspice reported an error in $dir/$name.log" >&2; printf '%s\n' "$errs" | head -5 >&2; return 1
+  local name=$1 mark=$2
+  if [ -n "$mark" ]; then
+    ngs_run --errors 'singular matrix.*tran|doAnalyses' --mark "^$mark = 1\$" "$dir" "$name" >&2 || return 1
+  else
+    ngs_run --errors 'singular matrix.*tran|doAnalyses' "$dir" "$name" >&2 || return 1
   fi
-  if [ -n "$mark" ] && ! grep -qE "^$mark = 1\$" "$dir/$name.log"; then
-    echo "error: $dir/$name.log has no line '$mark = 1' (the deck did not finish)" >&2; return 1
-  fi
-  echo $(( $(date +%s) - t0 ))
+  ngs_cpu "$dir" "$name"
 }
 # val NAME FILE: the value of the last "NAME = value" line of FILE, which must be a finite number
 val() {
@@ -343,17 +329,29 @@ ent "# retime: sync 1 setup: for captures rising and falling apart, the midpoint
 ent "# retime: clk rise to dec_up / dec_dn change (vdd/2), into 34 fF and a logic flop's input gates, mean" retime_clk_to_q "$rf"
 
 # ---- divider chain: div_delay
-fsrc=16e9; cstep=1.25p; cnset=1; cstop=6.1n
-deck chain "params-chain at $corner: helper divider chain from a 16 GHz source" "$P/chain.sp" "$root/circuits/tspc4.spice" -- \
-  "s/@FSRC@/$fsrc/g" "s/@STEP@/$cstep/g" "s/@TSTOP@/$cstop/g" "s/@NSET@/$cnset/g"
-tc=$(run chain chain_done)
-awk -f "$P/xings.awk" "$dir/chain.txt" > "$dir/chain-xings.txt" || { echo "error: no crossings from $dir/chain.txt" >&2; exit 1; }
+# From the chain deck, or (MODEL_CHAIN_TRACE set, by benches/model.sh) from the traces that the
+# bench model's divider search wrote at 8.0 GHz: benches/model.sp at a 16 GHz source is the
+# circuit, the drive and the step of chain.sp, run longer; the fb edges read are those of chain.sp's
+# run either way (after 2 ns, before its end at 6.1 ns), so div_delay is the same figure.
+fsrc=16e9; cstep=1.25p; cnset=1; cstop=6.1n; ctend=6.1e-9
+if [ -n "${MODEL_CHAIN_TRACE:-}" ]; then
+  [ -s "$MODEL_CHAIN_TRACE" ] || { echo "error: MODEL_CHAIN_TRACE=$MODEL_CHAIN_TRACE is not a file" >&2; exit 1; }
+  ctxt=$MODEL_CHAIN_TRACE
+  csrc="traces $ctxt of the divider search's 8.0 GHz point (benches/model.sp, its CPU time in the search's)"
+else
+  deck chain "params-chain at $corner: helper divider chain from a 16 GHz source" "$P/chain.sp" "$root/circuits/tspc4.spice" -- \
+    "s/@FSRC@/$fsrc/g" "s/@STEP@/$cstep/g" "s/@TSTOP@/$cstop/g" "s/@NSET@/$cnset/g"
+  tc=$(run chain chain_done)
+  ctxt=$dir/chain.txt
+  csrc="deck $dir/chain.sp, ${tc} s"
+fi
+awk -f "$P/xings.awk" "$ctxt" > "$dir/chain-xings.txt" || { echo "error: no crossings from $ctxt" >&2; exit 1; }
 # fb's period must be 32 source periods (div_ratio)
 awk -v tset=2e-9 -v f="$fsrc" '$1 == "x" && $2 == "v(fb)" && $3 == "r" && $4 + 0 > tset { t[++n] = $4 + 0 }
   END { if (n < 2) exit 1; for (k = 2; k <= n; k++) { p = (t[k] - t[k-1]) * f; if (p < 31.75 || p > 32.25) exit 1 } }' "$dir/chain-xings.txt" ||
-  { echo "error: fb's period in $dir/chain.sp is not 32 source periods (or fewer than 2 fb edges after 2 ns)" >&2; exit 1; }
-awk -v tset=2e-9 -f "$P/chain.awk" "$dir/chain-xings.txt" > "$dir/chain-figures.txt" || { echo "error: chain analysis failed" >&2; exit 1; }
-emit "# chain deck (deck $dir/chain.sp, ${tc} s): div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb pin from a 16 GHz sine through 231 ohm a side, trap at 1.25 ps, fb edges after 2 ns; fb's period checked at 32 source periods"
+  { echo "error: fb's period in $ctxt is not 32 source periods (or fewer than 2 fb edges after 2 ns)" >&2; exit 1; }
+awk -v tset=2e-9 -v tend="$ctend" -f "$P/chain.awk" "$dir/chain-xings.txt" > "$dir/chain-figures.txt" || { echo "error: chain analysis failed" >&2; exit 1; }
+emit "# chain ($csrc): div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb pin from a 16 GHz sine through 231 ohm a side, trap at 1.25 ps, fb edges from 2 to 6.1 ns; fb's period checked at 32 source periods"
 grep '^# ' "$dir/chain-figures.txt" | sed 's/^# /#   /' >> "$tmp"
 ent "# chain: fb rise less the tank's rising crossing that its stage-by-stage trace ends on, mean" div_delay "$dir/chain-figures.txt"
 

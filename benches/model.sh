@@ -69,6 +69,18 @@ netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
 [ -r "$header" ] || { echo "error: $header is not readable" >&2; exit 1; }
 [ -r "$netlist" ] || { echo "error: $netlist is not readable" >&2; exit 1; }
+source "$root/benches/lib/ngspice.sh"
+ngs_spiceinit "$dir"
+# Every ngspice run of the bench (its scripts' too) adds a line "PART NAME user sys wall DIR" here.
+export NGS_CPU_LOG=$dir/cpu.txt
+: > "$NGS_CPU_LOG"
+# cost: the CPU time of the bench's ngspice runs by part, a # line on stderr
+cost() {
+  awk '{ c = $3 + $4; if ($1 == "params" && $2 == "osc") p = "osc"; else if ($1 == "params") p = "blocks"; else p = $1
+         s[p] += c; n[p]++; all += c }
+    END { printf "# CPU of the ngspice runs, s: divider search %.0f (%d points), block decks %.0f, sspd-char %.0f, osc %.0f, noise %.0f (%d runs); in all %.0f\n",
+            s["divider"], n["divider"], s["blocks"], s["sspd"], s["osc"], s["noise"], n["noise"], all }' "$NGS_CPU_LOG" >&2
+}
 
 # Counts of the check (see above) and the grid, in tenths of a GHz.
 nset=5
@@ -91,19 +103,14 @@ point() {
     echo ".include $netlist"
     echo ".include $root/circuits/tspc4.spice"
     sed -e "s/@FSRC@/$fsrc/g" -e "s/@NSET@/$nset/g" -e "s/@NEDGE@/$nedge/g" -e "s/@NPER@/$((nedge - 1))/g" \
+      -e "s/@TRACE@/$([ "$f10" = "$lo10" ] && echo 1 || echo 0)/g" -e "s/@TRACEFILE@/model-$f10-chain.txt/g" \
       "$root/benches/model.sp"
     echo ".end"
   } > "$deck"
-  # stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
-  ( cd "$dir" && ngspice -b "$(basename "$deck")" > "$log" 2> "$log.err" ) || {
-    echo "error: ngspice failed at $(ghz "$f10") GHz, see $log and $log.err" >&2; tail -20 "$log.err" >&2; return 1; }
-  # A measure that finds no crossing is a failed point (the deck reports it), not a failed run.
-  errs=$(grep -hEi '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid' "$log" "$log.err" \
-    | grep -Eiv '^\s*error: measure ' || true)
-  if [ -n "$errs" ]; then
-    echo "error: ngspice reported an error at $(ghz "$f10") GHz, see $log" >&2
-    printf '%s\n' "$errs" | head -5 >&2; return 1
-  fi
+  # benches/lib/ngspice.sh: stderr apart, error lines fail the run; a measure that finds no
+  # crossing is a failed point (the deck reports it), not a failed run
+  NGS_PART=divider ngs_run --allow '^\s*error: measure ' "$dir" "model-$f10" ||
+    { echo "error: ngspice failed at $(ghz "$f10") GHz" >&2; return 1; }
   line=$(grep -E '^model_point ' "$log" | tail -1)
   [ -n "$line" ] || { echo "error: no model_point line in $log" >&2; return 1; }
   grep -E '^model_fail ' "$log" | sed "s|^|# $(ghz "$f10") GHz: |" >&2 || true
@@ -115,10 +122,17 @@ point() {
   esac
 }
 
-# 1. The divider search, in the background while step 2 runs (two ngspice processes at once for
-# its few minutes); its figure and its lines are printed once both have ended.
+# 1. The divider search. Its first point, 8.0 GHz, runs first and alone: it also writes the chain's
+# traces (model-80-chain.txt), from which benches/model-params.sh takes div_delay instead of
+# running its own chain deck (the same circuit, drive and step: model-params.sh's header). The
+# rest of the search runs in the background beside step 2 (two ngspice processes at once for
+# its minute or two); its figure and its lines are printed once both have ended.
+: > "$dir/fmax.err"
+r80rc=0
+r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
 fmax_search() {
-  r=$(point $lo10)
+  [ "$r80rc" -eq 0 ] || { echo "error: the 8.0 GHz point did not run (exit $r80rc)" >&2; exit 1; }
+  r=$r80
   if [ "$r" = pass ]; then
     rb=$(point $bound10)
     if [ "$rb" = pass ]; then
@@ -147,13 +161,15 @@ fmax_search() {
 }
 model=$root/build/bin/sspll-model
 [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
-fmax_search > "$dir/fmax.out" 2> "$dir/fmax.err" &
+fmax_search > "$dir/fmax.out" 2>> "$dir/fmax.err" &
 fmax_pid=$!
 
-# 2. The model's parameters at this corner.
+# 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
 params=$dir/params.txt
+chain_env=()
+[ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
 prc=0
-bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
+env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
 frc=0
 wait "$fmax_pid" || frc=$?
 cat "$dir/fmax.err" >&2
@@ -163,7 +179,7 @@ else
   grep -E '^fb_fmax_ghz = ' "$dir/fmax.out" || { echo "error: the divider search printed no fb_fmax_ghz" >&2; frc=1; }
 fi
 if [ "$prc" -ne 0 ]; then
-  echo "error: benches/model-params.sh failed, see $dir/params.log" >&2; tail -20 "$dir/params.log" >&2; exit 1
+  echo "error: benches/model-params.sh failed, see $dir/params.log" >&2; tail -20 "$dir/params.log" >&2; cost; exit 1
 fi
 status=$frc
 # 3. Cold start around the logic, then the open loop at the band it locked in.
@@ -195,5 +211,6 @@ if bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.
 else
   echo "error: benches/model-noise.sh failed, see $dir/noise.log" >&2; tail -20 "$dir/noise.log" >&2; status=1
 fi
+cost
 exit $status
 }

@@ -135,4 +135,15 @@ let ihd4_ma = -ihd4*1e3
 let ic2c_ua = -ic2c*1e6
 let idv4_ua = -idv4*1e6
 echo "model_point fsrc = $&fs ok = $&ok worst_period_err = $&worst i_hdiv4_ma = $&ihd4_ma i_cml2cmos_ua = $&ic2c_ua i_tspc4_ua = $&idv4_ua"
+* The chain's traces, the columns of benches/params/chain.sp's chain.txt, for benches/model-params.sh's
+* div_delay (benches/model.sh sets @TRACE@ to 1 at 8.0 GHz, whose 16 GHz source is chain.sp's).
+if @TRACE@ > 0
+  set wr_singlescale
+  set wr_vecnames
+  let d_tank = v(tp) - v(tn)
+  let d_div2 = v(ip) - v(in)
+  let d_h4s1 = v(xhd4i.aip) - v(xhd4i.ain)
+  let d_h4 = v(h4p) - v(h4n)
+  wrdata @TRACEFILE@ v(vdd) v(fb) v(xdiv4.qb1) v(fbhf) d_h4 d_h4s1 d_div2 d_tank
+end
 .endc

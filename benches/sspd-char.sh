@@ -170,27 +170,16 @@ echo "done"
 EOC
 } > "$dir/sspdchar.sp"
 
-# one thread and the kit's OSDI models, as the other benches' run folders
-cat > "$dir/.spiceinit" <<EOI
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-EOI
-# stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
-( cd "$dir" && SPICE_USERINIT_DIR="$dir" PDK=${PDK:-ihp-sg13g2} ngspice -b sspdchar.sp > sspdchar.log 2> sspdchar.err ) || {
-  echo "error: ngspice failed, see $dir/sspdchar.log and .err" >&2; tail -20 "$dir/sspdchar.err" >&2; exit 1; }
-if grep -hEiq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|out of interval|meas.*fail' "$dir/sspdchar.log" "$dir/sspdchar.err"; then
-  echo "error: ngspice reported an error, see $dir/sspdchar.log and .err" >&2
-  grep -hEi '^(Error|ERROR)|Timestep too small|aborted|out of interval|fail' "$dir/sspdchar.log" "$dir/sspdchar.err" | head -5 >&2; exit 1
-fi
+# one thread and the kit's OSDI models; ngspice with its stderr apart and the error patterns of
+# benches/lib/ngspice.sh, plus a failed measurement or an interval out of range
+source "$root/benches/lib/ngspice.sh"
+ngs_spiceinit "$dir"
+NGS_PART=sspd ngs_run --errors 'out of interval|meas.*fail' --mark '^done$' "$dir" sspdchar ||
+  { echo "error: the sampler's run failed, see $dir/sspdchar.log and .err" >&2; exit 1; }
 wall=$(( $(date +%s) - start ))
 
-awk -v f="$ftank" -v gu="$guess_ps" -v corner="$corner" -v vctl="$vctl" -v amp="$amp" -v wall="$wall" \
+cpu=$(ngs_cpu "$dir" sspdchar)
+awk -v f="$ftank" -v gu="$guess_ps" -v corner="$corner" -v vctl="$vctl" -v amp="$amp" -v wall="$wall" -v cpu="$cpu" \
     -v dir="$dir" -v lead="$lead" -v nup="$nup" -v ndn="$ndn" -v nf="$nfine" -v sh="$shift_ps" '
 function num(x) { return (x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) }
 function fail(m) { print "error: " m > "/dev/stderr"; bad = 1; exit 1 }
@@ -256,7 +245,7 @@ END {
   if (dset > 0.04 * pk) fail("not settled: the last two lead-in cycles differ by " dset " A, over 4 % of the peak")
   if (tsa <= 0 || tdd <= 0 || tpw <= 0) fail("a pulser timing is not positive")
   pi = atan2(0, -1)
-  printf "# sspd-char at %s: vctl %.3f V; %d timings, one a reference cycle, walked from %.2f ps after %d lead-in cycles (copies A up, B down; 2.5 ps steps to +-15 ps, then 5 ps); tank sine %.4g V peak a side open-circuit; run %s, %d s wall\n", corner, vctl, n, gu, lead, amp, dir, wall
+  printf "# sspd-char at %s: vctl %.3f V; %d timings, one a reference cycle, walked from %.2f ps after %d lead-in cycles (copies A up, B down; 2.5 ps steps to +-15 ps, then 5 ps); tank sine %.4g V peak a side open-circuit; run %s, %s s CPU, %d s wall\n", corner, vctl, n, gu, lead, amp, dir, cpu, wall
   printf "# pins: %.4f V peak differential (max %+.4f, min %+.4f over cycle %d of copy A)\n", (amax - amin) / 2, amax, amin, lead
   printf "# Kpd at lock: %.3f uA/ps (bracketing pair), %.3f uA/ps (least squares over |e| <= 5 ps, %d points); %.4g A/rad of 16 GHz phase (bracketing)\n", s_br * 1e-6, s_ls * 1e-6, m, s_br / (2 * pi * f)
   printf "# rising zero crossings: %d; lock timing %.3f ps (lead-in at %.2f ps)\n", nz, lock * 1e12, gu

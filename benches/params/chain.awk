@@ -1,6 +1,6 @@
 # Analysis of the divider chain deck (benches/params/chain.sp) for benches/model-params.sh:
-#   awk -v tset=TSET_S -f chain.awk XINGS
-# For each rising crossing of fb after tset: traced back one stage at a time, each stage's change
+#   awk -v tset=TSET_S [-v tend=TEND_S] -f chain.awk XINGS
+# For each rising crossing of fb after tset (and before tend, when given): traced back one stage at a time, each stage's change
 # to the last change before it of the stage that clocks it: tspc4's first stage qb rising (its
 # second stage's clock), cml2cmos's out rising (fbhf, tspc4's clock), hdiv4's outputs (h4p - h4n)
 # rising (cml2cmos is not inverting; its delay, 191 ps at typ and 275 ps at slow in
@@ -17,7 +17,7 @@ END {
     n = 0; s = 0
     split("v(xdiv4.qb1):r v(fbhf):r d_h4:r d_h4s1: d_div2: d_tank:", st, " ")
     for (k = 1; k <= nx["v(fb)"]; k++) {
-        if (xd["v(fb)", k] != "r" || xt["v(fb)", k] < tset) continue
+        if (xd["v(fb)", k] != "r" || xt["v(fb)", k] < tset || (tend != "" && xt["v(fb)", k] > tend + 0)) continue
         t = xt["v(fb)", k]; tfb = t; path = ""
         for (j = 1; j <= 6; j++) { split(st[j], pr, ":"); tp = lastx(pr[1], t, pr[2]); if (tp < 0) die("no change of " pr[1] " before " t); path = path sprintf(" %.1f", (t - tp) * 1e12); t = tp }
         tr = lastx("d_tank", t, "r"); if (tr < 0) die("no rising tank crossing before " t)

@@ -1,0 +1,74 @@
+# benches/lib/ngspice.sh: how the model bench's scripts run ngspice (sourced, not run).
+# Used by benches/model.sh, benches/model-params.sh, benches/sspd-char.sh and
+# benches/model-noise.sh; usable by any bench script that writes its own decks:
+#   source "$root/benches/lib/ngspice.sh"
+#   ngs_spiceinit DIR                 DIR/.spiceinit: one thread, the kit's OSDI models
+#   ngs_run [options] DIR NAME        ngspice -b NAME.sp in DIR; fails clearly
+#   ngs_cpu DIR NAME                  the CPU seconds (user + sys) of that run
+# ngs_run writes NAME.log (stdout, the lines that the scripts parse) and NAME.err (stderr apart,
+# so that ngspice's notes cannot split a printed line: notes/params-log-interleave.md), and
+# NAME.cpu ("user sys wall" in s, from bash's time of the ngspice process). It returns non-zero,
+# after an "error:" line on stderr, when ngspice exits non-zero, when either file has a line of
+# the error patterns (NGS_ERRORS, and --errors RE added to them) that --allow RE does not
+# excuse, or when --mark RE is given and no line of the log matches it (the deck did not
+# finish). Options:
+#   --errors RE   more error patterns for this run (extended regex, case-insensitive)
+#   --allow RE    error lines that are not errors for this run (e.g. a search's failed measure)
+#   --mark RE     a line that the log must hold (e.g. '^chain_done = 1$')
+# With NGS_CPU_LOG set, each run also appends one line "PART NAME user sys wall DIR" to that
+# file, PART being $NGS_PART (default "-"), so that a bench can sum its parts' CPU time.
+# ngspice runs with SPICE_USERINIT_DIR=DIR (so DIR/.spiceinit is read; ngs_spiceinit writes one)
+# and PDK=${PDK:-ihp-sg13g2}.
+
+NGS_ERRORS='^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid'
+
+ngs_spiceinit() {
+  local d=${1:?ngs_spiceinit DIR}
+  [ -n "${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set (the kit's OSDI models)" >&2; return 1; }
+  mkdir -p "$d"
+  cat > "$d/.spiceinit" <<EOI
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+EOI
+}
+
+ngs_run() {
+  local more='' allow='' mark=''
+  while [ $# -gt 0 ]; do
+    case $1 in
+      --errors) more=$2; shift 2 ;;
+      --allow) allow=$2; shift 2 ;;
+      --mark) mark=$2; shift 2 ;;
+      *) break ;;
+    esac
+  done
+  local d=${1:?ngs_run DIR NAME} name=${2:?ngs_run DIR NAME}
+  local log=$d/$name.log err=$d/$name.err pat=$NGS_ERRORS errs rc=0 TIMEFORMAT='%3U %3S %3R'
+  [ -f "$d/$name.sp" ] || { echo "error: no deck $d/$name.sp" >&2; return 1; }
+  [ -n "$more" ] && pat="$pat|$more"
+  { time ( cd "$d" && SPICE_USERINIT_DIR="$d" PDK=${PDK:-ihp-sg13g2} ngspice -b "$name.sp" > "$log" 2> "$err" ) ; } 2> "$d/$name.cpu" || rc=$?
+  if [ -n "${NGS_CPU_LOG:-}" ]; then
+    printf '%s %s %s %s\n' "${NGS_PART:--}" "$name" "$(tail -1 "$d/$name.cpu")" "$d" >> "$NGS_CPU_LOG"
+  fi
+  if [ "$rc" -ne 0 ]; then
+    echo "error: ngspice failed (exit $rc) on $d/$name.sp, see $log and $err" >&2; tail -20 "$err" >&2; return 1
+  fi
+  errs=$(grep -hEi "$pat" "$log" "$err" || true)
+  if [ -n "$errs" ] && [ -n "$allow" ]; then errs=$(printf '%s\n' "$errs" | grep -Eiv "$allow" || true); fi
+  if [ -n "$errs" ]; then
+    echo "error: ngspice reported an error on $d/$name.sp, see $log and $err:" >&2; printf '%s\n' "$errs" | head -5 >&2; return 1
+  fi
+  if [ -n "$mark" ] && ! grep -qE "$mark" "$log"; then
+    echo "error: $log has no line matching '$mark' (the deck did not finish)" >&2; return 1
+  fi
+}
+
+ngs_cpu() {
+  awk 'NF >= 2 { c = $1 + $2 } END { if (c == "") exit 1; printf "%.1f\n", c }' "${1:?}/${2:?}.cpu"
+}
