@@ -18,12 +18,17 @@
 #                at the band that openloop's own rule picks: the band whose lock point lies nearest
 #                the middle of its control range)
 # Its steps, in order, each in $SIGNOFF_DIR:
-#   1. the divider search (below), in model-F10.sp / .log, run in the background beside step 2;
+#   1. the divider search (below), in model-F10.sp / .log: its 8.0 GHz point first and alone (its
+#      traces, model-80-chain.txt, give step 2 its div_delay), the rest in the background beside
+#      step 2;
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
 #      corner (the oscillator's 16 band tables on its real loads, the sampler's mean current
-#      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime);
+#      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime; the
+#      divider chain's delay from the 8.0 GHz point's traces, MODEL_CHAIN_TRACE);
 #   3. sspll-model cold params.txt (cold.txt), openloop (openloop.txt);
 #   4. benches/model-noise.sh: the noise figures noise.txt; sspll-model jitter (jitter.txt).
+# Every ngspice run goes through benches/lib/ngspice.sh, which logs its CPU time in cpu.txt; the
+# last # line on stderr sums it by part (divider search, block decks, sspd-char, osc, noise).
 # A cold start that does not lock within its run prints no lock_us (the row then has no figure and
 # fails); any failure of ngspice, a script or a program that leaves a figure unmade exits non-zero,
 # after the figures made so far are printed.
@@ -37,14 +42,23 @@
 # The deck drives the real div2 with a differential sine at twice the phase frequency through
 # 231 ohm a side, half the tank's parallel resistance (the source impedance that the tank presents;
 # model.sp says why), with both cmlbufs into 30 fF, the held-off hdiv4 on the Q pair and the chain
-# loaded as in the macro (the pfd's fb pin and the wires of sspll.spice).
+# loaded as in the macro (the pfd's fb pin with the pfd's fb divider behind it, and the wires of
+# sspll.spice; model.sp says why the rest of the pfd is left out).
 #
 # The check of a point (in model.sp), all by counts: the first NSET = 5 fb periods of time
-# (80 phase periods) settle; then the first NEDGE = 6 rising crossings of fb at vdd/2 give 5 periods,
-# each of which must equal 32 source periods (16 phase periods) within 1/4 of a source period, so a
-# missing or an extra edge at any stage of the chain fails the point; fb must also swing below
-# 0.1 vdd and above 0.9 vdd over that window; a crossing that is not there fails the point.
-# Transient: trap, 50 steps a source cycle, fixed.
+# (80 phase periods) settle, NSET80 = 1 at 8.0 GHz; then the first NEDGE = 6 rising crossings of fb
+# at vdd/2 give 5 periods, each of which must equal 32 source periods (16 phase periods) within 1/4
+# of a source period, so a missing or an extra edge at any stage of the chain fails the point; fb
+# must also swing below 0.1 vdd and above 0.9 vdd over that window; a crossing that is not there
+# fails the point. Transient: trap, 50 steps a source cycle, fixed.
+# Why the counts: from the operating point the chain at 8.0 GHz divides correctly from its first
+# fb edge on: its first whole period was 32.37 source periods at typ and 32.13 at slow, every later
+# one 31.92 to 32.07 (alternating long and short; runs
+# build/hm-before-typ/trace-80.txt, build/hm-exp-div/slow-80), so one fb period of settling leaves
+# only settled periods in the window. At 12.0 GHz cml2cmos starts late (its AC-coupled stages
+# re-centre on hdiv4's running level): at slow fbhf missed edges until about 7.3 ns and fb's first
+# two periods were 88 and 95 source periods (build/hm-exp-div/slow-120), so every other point keeps
+# five fb periods (6.7 ns at 12.0 GHz).
 #
 # The search, on the grid of 0.1 GHz from 8.0 GHz up to the bound of 12.0 GHz (8.2 GHz, the
 # specification's limit, with 46 % to spare; the first divide-by-2 of hdiv4 is sized for 9.84 GHz
@@ -84,6 +98,7 @@ cost() {
 
 # Counts of the check (see above) and the grid, in tenths of a GHz.
 nset=5
+nset80=1    # the 8.0 GHz point's own settling count (the header says why)
 nedge=6
 lo10=80
 bound10=120
@@ -102,7 +117,7 @@ point() {
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/circuits/tspc4.spice"
-    sed -e "s/@FSRC@/$fsrc/g" -e "s/@NSET@/$nset/g" -e "s/@NEDGE@/$nedge/g" -e "s/@NPER@/$((nedge - 1))/g" \
+    sed -e "s/@FSRC@/$fsrc/g" -e "s/@NSET@/$([ "$f10" = "$lo10" ] && echo $nset80 || echo $nset)/g" -e "s/@NEDGE@/$nedge/g" -e "s/@NPER@/$((nedge - 1))/g" \
       -e "s/@TRACE@/$([ "$f10" = "$lo10" ] && echo 1 || echo 0)/g" -e "s/@TRACEFILE@/model-$f10-chain.txt/g" \
       "$root/benches/model.sp"
     echo ".end"

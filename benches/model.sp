@@ -11,8 +11,9 @@
 * Blocks as in the macro (sspll.spice): the bias block (pd = 0) feeds div2 and both cmlbufs; div2's
 * I pair drives the I cmlbuf and hdiv4 xhd4i (en = fll_en = vdd), its Q pair the Q cmlbuf and
 * hdiv4 xhd4q (en = vss); every cmlbuf output into 30 fF; 6.8 fF of wire on each div2 output;
-* xhd4i's pair -> cml2cmos -> tspc4 -> the pfd's fb pin (pfd en = fll_en, its ref input held low
-* through 50 ohm); wires as in the macro. Each group of blocks has its own supply source.
+* xhd4i's pair -> cml2cmos -> tspc4 -> the pfd's fb pin, which drives the pfd's fb divider (its two
+* tspc2, en = fll_en; the rest of the pfd is left out, below); wires as in the macro. Each group of
+* blocks has its own supply source.
 * Start: a 200 uA, 20 ps kick into ip leaves div2's balanced operating point (notes/div-bench-op.md);
 * .ic puts one output of each of xhd4i's two master latches 0.4-0.5 V low for the same reason.
 * Check (strict, by counts): skip the first @NSET@ fb periods of time (16 phase periods each), then
@@ -20,6 +21,7 @@
 * must equal 32 source periods within 1/4 of a source period (a missing or extra edge anywhere in
 * the chain moves a period by a whole source period or more), and fb must swing below 0.1 vdd and
 * above 0.9 vdd over that window. A crossing that is not there fails the point.
+* At @TRACE@ = 1 (8.0 GHz) the run also writes the chain's stage traces for div_delay (end of deck).
 .param fsrc=@FSRC@ amp=0.6
 vvdd  vdd   0 {vdd}
 vvddh vddh  0 {vddh}
@@ -64,13 +66,18 @@ xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
 cw_fbhf fbhf 0 3.4f
 xdiv4 vdt 0 fbhf fll_en fb tspc4
 cw_fb fb 0 3.4f
-* the pfd: its fb pin is the chain's load; ref held low through 50 ohm. Its en rises from 0 to vdd
-* over 20-70 ps: with the pfd's own TSPC dividers running from the start the operating point did
-* not converge at slow or typ (notes/model-op-convergence.md); from 70 ps on it runs as with fll_en.
-vref refs 0 0
-rref refs refo 50
+* The pfd's fb side stands in for the pfd: its fb pin is the chain's load, and that pin drives only
+* the pfd's fb divider (two tspc2, xdf1 -> xdf2, with their wires, pfd.spice); the ref divider (its
+* ref held low), the flops and the reset gate are left out, since nothing of theirs reaches fb (with
+* the whole pfd, ref held low through 50 ohm, the chain deck at typ gave the same fb edges and
+* div_delay to 0.1 ps at 1.6 times the CPU time: notes/model-bench-cost.md). en rises from 0 to vdd
+* over 20-70 ps: with the pfd's TSPC dividers running from the start the operating point did not
+* converge at slow or typ (notes/model-op-convergence.md); from 70 ps on it runs as with fll_en.
 vpfden pfd_en 0 pwl(0 0 20p 0 70p {vdd})
-xpfd  vdd 0 refo fb pfd_en up dn pfd
+xpdf1 vdd 0 fb pfd_en pf2 pf2b tspc2
+xpdf2 vdd 0 pf2b pfd_en pf4 pf4b tspc2
+cpwf2 pf2b 0 1.7f
+cpwf4 pf4 0 1.7f
 ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
 * .ic reaches stage 1 inside xhd4i; a kick like div2's into h4p (stage 2's output) starts stage 2
 * (.ic on h4p made the operating point fail, notes/model-op-convergence.md).

@@ -4,7 +4,10 @@
 * part is there): a differential sine of @FSRC@ Hz, 0.6 V peak a side open-circuit, centred on
 * vddh, through 231 ohm a side onto tp/tn (half the tank's parallel resistance), div2 with both
 * cmlbufs into 30 fF, hdiv4 on I (en = fll_en = vdd) and the held-off one on Q, cml2cmos, tspc4
-* and the pfd's fb pin, with the macro's wires; the same kicks and .ic start the dividers.
+* and the pfd's fb pin with the pfd's fb divider behind it, with the macro's wires; the same kicks
+* and .ic start the dividers. The bench `model` does not run this deck: its 8.0 GHz divider point
+* (benches/model.sp at 16 GHz) writes the same traces (benches/model-params.sh, MODEL_CHAIN_TRACE);
+* benches/model-params.sh runs it when called alone (the loop bench, scripts/params-by-hand).
 * Transient: trap at @STEP@ (50 steps a source cycle), @TSTOP@ in all; the script reads the
 * chain's delay after the first @NSET@ fb periods of time (the dividers settle; benches/model.sp
 * skips 5 for its period check).
@@ -48,10 +51,18 @@ xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
 cw_fbhf fbhf 0 3.4f
 xdiv4 vdt 0 fbhf fll_en fb tspc4
 cw_fb fb 0 3.4f
-vref refs 0 0
-rref refs refo 50
+* The pfd's fb side stands in for the pfd: its fb pin is the chain's load, and that pin drives only
+* the pfd's fb divider (two tspc2, xdf1 -> xdf2, with their wires, pfd.spice); the ref divider (its
+* ref held low), the flops and the reset gate are left out, since nothing of theirs reaches fb (with
+* the whole pfd, ref held low through 50 ohm, the chain deck at typ gave the same fb edges and
+* div_delay to 0.1 ps at 1.6 times the CPU time: notes/model-bench-cost.md). en rises from 0 to vdd
+* over 20-70 ps: with the pfd's TSPC dividers running from the start the operating point did not
+* converge at slow or typ (notes/model-op-convergence.md); from 70 ps on it runs as with fll_en.
 vpfden pfd_en 0 pwl(0 0 20p 0 70p {vdd})
-xpfd  vdd 0 refo fb pfd_en up dn pfd
+xpdf1 vdd 0 fb pfd_en pf2 pf2b tspc2
+xpdf2 vdd 0 pf2b pfd_en pf4 pf4b tspc2
+cpwf2 pf2b 0 1.7f
+cpwf4 pf4 0 1.7f
 ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
 .ic v(xhd4i.aip)=2.1
 ik2 0 h4p pulse(0 200u 20p 2p 2p 20p 1)

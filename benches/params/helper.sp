@@ -1,7 +1,7 @@
 * Body of the helper-path deck of benches/model-params.sh (it puts the kit's models, the blocks,
 * refdiv4 and the fb source vfb before it, and fills in the @...@ fields).
 * The helper's detector path as in the macro (circuits/sspll.spice) and as in
-* benches/model-decisions.sp: ref through 50 ohm -> pulser -> refo -> pfd.ref and refdiv4 ->
+* benches/model-decisions.sp (the sampler stood in by its loads, below): ref through 50 ohm -> pulser -> refo -> pfd.ref and refdiv4 ->
 * clk125; fb -> pfd.fb; pfd up/dn -> fllcp and retime; retime -> dec_up/dec_dn -> the logic's
 * input gates. Controls: pd 0, ss_en 0 (the sampler's pump off), hold 0 (the helper pumps),
 * fll_en rising from 0 to vdd over 20-70 ps (a pfd with its TSPC dividers running from the start
@@ -28,7 +28,31 @@ xfbn1 fbqb fbq3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 xfbp2 fb fbqb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xfbn2 fb fbqb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpul   vdd vss ref ss_en trk trkb pls plsb refo pulser
-xsspd  vdd vss vddh vddh trk trkb pls plsb ss_en ib_ss vctl sspd
+* The sampler stands in by its loads: on the pulser's trk, trkb, pls and plsb the gates of the
+* extracted sspd's switches and tail steering devices on each net (trk: 2 x nmos 2u, 2 x pmos 5u;
+* trkb: 2 x pmos 5u, 2 x nmos 2u; pls, plsb: 2 x nmos 3u each, all l = 0.13u, channels on a rail)
+* and its wire capacitance from each net to its other nets, lumped to vss (9.9, 9.2, 2.4 and
+* 2.5 fF); on ib_ss an nmos diode like the sspd's own. The pulser's refo comes off its own buffer
+* (pulser.spice), so these loads reach the figures only through the pulser's receiver: with the
+* whole extracted sspd the deck at typ gave pfd_delay, refdiv_delay and the ref -> refo delay
+* within 0.01 ps at 1.3 times the CPU time (notes/model-bench-cost.md).
+xgt1 vss trk vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgt2 vss trk vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgt3 vdd trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xgt4 vdd trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xgb1 vdd trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xgb2 vdd trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xgb3 vss trkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgb4 vss trkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgp1 vss pls vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xgp2 vss pls vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xgq1 vss plsb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xgq2 vss plsb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+cst trk vss 9.9f
+cstb trkb vss 9.2f
+csp pls vss 2.4f
+cspb plsb vss 2.5f
+xlss ib_ss ib_ss vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 xrdiv  vdd vss refo clk125 refdiv4
 xpfd   vdd vss refo fb fll_en up dn pfd
 xfllcp vdd vss up dn fll_en hold ib_fll vcp fllcp
