@@ -116,12 +116,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:?usage: benches/model-noise.sh OUT PARAMS}
 params=${2:?usage: benches/model-noise.sh OUT PARAMS}
-dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
-[ -r "$header" ] || { echo "error: $header is not readable" >&2; exit 1; }
-[ -r "$netlist" ] || { echo "error: $netlist is not readable" >&2; exit 1; }
+source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
 [ -r "$params" ] || { echo "error: $params is not readable" >&2; exit 1; }
 # SSPLL_MODEL: another build of sspll-model (default: the project's build/bin).
 model=${SSPLL_MODEL:-$root/build/bin/sspll-model}
@@ -153,7 +149,6 @@ echo "# model-noise at $corner: band $band, vctl $vctl V, ${temp_c} C" >&2
 
 # run NAME: the deck $dir/NAME.sp (already written) through ngspice (benches/lib/ngspice.sh: stderr
 # apart, into NAME.err; fails on any error line, a singular matrix or a failed convergence included).
-source "$root/benches/lib/ngspice.sh"
 ngs_spiceinit "$dir"
 export NGS_PART=noise
 run() { ngs_run --errors 'singular matrix|no convergence' "$dir" "$1"; }

@@ -100,12 +100,9 @@ while [ $# -gt 0 ]; do
     *) usage ;;
   esac
 done
-sdir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
-[ -r "$header" ] || { echo "error: $header is not readable" >&2; exit 1; }
-[ -r "$netlist" ] || { echo "error: $netlist is not readable" >&2; exit 1; }
+source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
+sdir=$dir
 model=$root/build/bin/sspll-model
 [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
 header=$(readlink -f "$header"); netlist=$(readlink -f "$netlist")
@@ -125,7 +122,6 @@ fi
 
 dir=$sdir/model-params
 mkdir -p "$dir"; dir=$(readlink -f "$dir")
-source "$root/benches/lib/ngspice.sh"
 ngs_spiceinit "$dir"
 export NGS_PART=params
 

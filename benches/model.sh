@@ -77,13 +77,8 @@
 set -euo pipefail
 {
 root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
-[ -r "$header" ] || { echo "error: $header is not readable" >&2; exit 1; }
-[ -r "$netlist" ] || { echo "error: $netlist is not readable" >&2; exit 1; }
 source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
 ngs_spiceinit "$dir"
 # Every ngspice run of the bench (its scripts' too) adds a line "PART NAME user sys wall DIR" here.
 export NGS_CPU_LOG=$dir/cpu.txt

@@ -78,10 +78,8 @@
 # by more than 4 % of the peak exits non-zero with nothing on stdout.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
 mkdir -p "$dir"
 
 case $corner in
@@ -172,7 +170,6 @@ EOC
 
 # one thread and the kit's OSDI models; ngspice with its stderr apart and the error patterns of
 # benches/lib/ngspice.sh, plus a failed measurement or an interval out of range
-source "$root/benches/lib/ngspice.sh"
 ngs_spiceinit "$dir"
 NGS_PART=sspd ngs_run --errors 'out of interval|meas.*fail' --mark '^done$' "$dir" sspdchar ||
   { echo "error: the sampler's run failed, see $dir/sspdchar.log and .err" >&2; exit 1; }

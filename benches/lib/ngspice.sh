@@ -5,6 +5,7 @@
 #   ngs_spiceinit DIR                 DIR/.spiceinit: one thread, the kit's OSDI models
 #   ngs_run [options] DIR NAME        ngspice -b NAME.sp in DIR; fails clearly
 #   ngs_cpu DIR NAME                  the CPU seconds (user + sys) of that run
+#   ngs_signoff_env                   dir, header, netlist, corner from the sign-off environment
 # ngs_run writes NAME.log (stdout, the lines that the scripts parse) and NAME.err (stderr apart,
 # so that ngspice's notes cannot split a printed line: notes/params-log-interleave.md), and
 # NAME.cpu ("user sys wall" in s, from bash's time of the ngspice process). It returns non-zero,
@@ -71,4 +72,18 @@ ngs_run() {
 
 ngs_cpu() {
   awk 'NF >= 2 { c = $1 + $2 } END { if (c == "") exit 1; printf "%.1f\n", c }' "${1:?}/${2:?}.cpu"
+}
+
+# ngs_signoff_env: a command bench's sign-off environment (SIGNOFF_DIR, SIGNOFF_HEADER with the
+# corner's models, .temp, vdd and vddh, SIGNOFF_NETLIST with every leaf block, SIGNOFF_CORNER) into
+# the caller's variables dir, header, netlist and corner; fails if one is not set or if the header
+# or the netlist cannot be read.
+ngs_signoff_env() {
+  local v
+  for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER; do
+    [ -n "${!v:-}" ] || { echo "error: $v is not set" >&2; return 1; }
+  done
+  dir=$SIGNOFF_DIR header=$SIGNOFF_HEADER netlist=$SIGNOFF_NETLIST corner=$SIGNOFF_CORNER
+  [ -r "$header" ] || { echo "error: $header is not readable" >&2; return 1; }
+  [ -r "$netlist" ] || { echo "error: $netlist is not readable" >&2; return 1; }
 }
