@@ -86,6 +86,9 @@ ik2 0 h4p pulse(0 200u 20p 2p 2p 20p 1)
 * No rshunt or itl1 (the loop deck's fix): with them the operating point failed at typ once div2
 * and cmlbuf took their later sizes (notes/model-op-convergence.md).
 .option method=trap
+* only the vectors that the check and the traces read (saving all cost 14 % more CPU time on the
+* chain deck: notes/model-bench-cost.md)
+.save v(vdd) v(fb) i(vvhh) i(vvdc) i(vvdt) v(xdiv4.qb1) v(fbhf) v(h4p) v(h4n) v(xhd4i.aip) v(xhd4i.ain) v(ip) v(in) v(tp) v(tn)
 .control
 let fs = @FSRC@
 let tsrc = 1/fs

@@ -5,11 +5,18 @@
 # for the corner, .temp, vdd and vddh), SIGNOFF_NETLIST (every leaf block), SIGNOFF_CORNER.
 # benches/model-params.sh calls it and copies what it prints into the model's parameter file.
 #
-# What it runs: $SIGNOFF_DIR/sspdchar.sp, two copies of benches/sspdchar/one.sp (sspdwalk: each
-# its own bias block, the real pulser from one 500 MHz reference of 50 ps edges behind 50 ohm, the
-# sspd with en = 1, vctl held at the corner's lock voltage behind an ammeter, the macro's wire
-# loads), one ngspice transient at a fixed 1.25 ps trap step (the loop bench's), 18 reference
-# cycles. Each copy's tank pins are driven by a differential 16 GHz sine through 30 ohm a side,
+# What it runs: $SIGNOFF_DIR/sspdchar.sp, two copies of the sampler from benches/sspdchar/one.sp
+# (copy A, sspdwalk: its own bias block, the real pulser from one 500 MHz reference of 50 ps edges
+# behind 50 ohm, the sspd with en = 1, vctl held at the corner's lock voltage behind an ammeter,
+# the macro's wire loads; copy B, sspdwalkd: the same sspd, tank drive and vctl, clocked by ideal
+# copies of A's trk, trkb, pls and plsb and fed a copy of the current that A's bias block gives
+# A's sspd, and timed against A's ref pin), one ngspice transient at a fixed 1.25 ps trap step (the
+# loop bench's), 20 reference cycles. Copy B has no pulser and no bias block of its own since they
+# would only repeat A's: with them (two full copies, run build/hm-before-typ/p2/model-params/sspd)
+# the table at typ was the same on A's side, within 0.15 uA (0.56 % of the peak current) on B's,
+# and the lock timing within 0.001 ps, at 1.3 times the CPU time (run build/hm-exp-sspd/rep,
+# notes/model-bench-cost.md); B's sspd does not load A's clocks, and its own kickback onto its
+# clocks is not there. Each copy's tank pins are driven by a differential 16 GHz sine through 30 ohm a side,
 # the approach of benches/sspd/sspd_gain.sp (at 16 GHz the tank's 240 fF differential, coil.spice,
 # presents about 21 ohm a side), with the macro's 5.4 fF of tank wire a side, at the amplitude
 # that the loop's own tank has at the corner's preset band (AMP below).
@@ -60,9 +67,10 @@
 #          peak differential over the final 10 ns of a 24-cycle run, build/h2-agree/loop-typ-c24),
 #          slow 0.508 V and fast 0.634 V (1.013 V and 1.263 V in 4-cycle pump-off runs of the loop
 #          bench, build/h2-agree/amp-slow and amp-fast)
-# Cost (measured, one ngspice of one thread on a shared machine): 248 s wall at typ (inside the
-# loop bench's run build/h2-agree/signoff-loop-typ), 251 s at slow, 246 s at fast (runs
-# build/h2-agree/sspdchar-slow, sspdchar-fast); the # line of wall time gives each run's own.
+# Cost (CPU time of the ngspice run, on a machine of 8 cores loaded with 10 to 16 runs): two full
+# copies 316 s at typ (build/hm-before-typ/p2/model-params/sspd), copy B driven as above 242 s
+# (build/hm-exp-sspd/rep, every vector saved; the deck now saves only those it reads); the # line
+# of CPU and wall time gives each run's own.
 # Results (schematic; those runs): Kpd at lock 2.55 / 1.66 / 3.59 uA/ps (bracketing pair),
 # 2.49 / 1.72 / 3.51 uA/ps (least squares over +-5 ps), lock timing 50.34 / 38.21 / 16.79 ps,
 # pins 1.037 / 1.013 / 1.263 V peak differential, typ / slow / fast; the lead-in's last two
@@ -125,9 +133,14 @@ start=$(date +%s)
   echo "* copy A: later by $shift_ps ps a cycle after the lead-in (phase falls); copy B: earlier"
   echo "vpha pha 0 pwl(0 0 $ramp_t0 0 $ramp_tm -$ramp_wm $ramp_t1 -$ramp_w)"
   echo "vphb phb 0 pwl(0 0 $ramp_t0 0 $ramp_tm $ramp_wm $ramp_t1 $ramp_w)"
-  echo "xa vdd refs pha sspdwalk phs=$phs"
-  echo "xb vdd refs phb sspdwalk phs=$phs"
+  echo "* copy A with its own pulser and bias block; copy B driven by A's clocks and a copy of A's ib"
+  echo "xa vdd refs pha trk trkb pls plsb iba ibs sspdwalk phs=$phs"
+  echo "vib iba ibs 0"
+  echo "fib 0 ibb vib 1"
+  echo "xb vdd phb trk trkb pls plsb ibb sspdwalkd phs=$phs"
   echo ".option method=trap"
+  echo "* only the vectors that the measurements read (all of them cost 14 % more CPU time on the chain deck)"
+  echo ".save v(vdd) v(xa.ref) v(xa.inp) v(xa.inn) v(xb.inp) v(xb.inn) v(trk) v(pls) i(v.xa.vam) i(v.xb.vam)"
   echo ".tran ${step_ps}p ${tstop_ps}p 0 ${step_ps}p"
   echo ".control"
   echo "set noaskquit"
@@ -139,7 +152,7 @@ start=$(date +%s)
     n=$nup
     echo "let dd$c = v(x$c.inp) - v(x$c.inn)"
     for ((j = lead - 2; j <= lead + n + 1; j++)); do
-      echo "meas tran te$c$j when v(x$c.ref)=\$&vmid rise=$((j + 1))"
+      echo "meas tran te$c$j when v(xa.ref)=\$&vmid rise=$((j + 1))"
     done
     for ((j = lead - 2; j <= lead + n; j++)); do
       cat <<EOC
@@ -152,9 +165,9 @@ EOC
     done
   done
   cat <<EOC
-meas tran ts when v(xa.trk)=\$&vmid fall=1 from=\$&tea$lead
-meas tran tpr when v(xa.pls)=\$&vmid rise=1 from=\$&ts
-meas tran tpf when v(xa.pls)=\$&vmid fall=1 from=\$&tpr
+meas tran ts when v(trk)=\$&vmid fall=1 from=\$&tea$lead
+meas tran tpr when v(pls)=\$&vmid rise=1 from=\$&ts
+meas tran tpf when v(pls)=\$&vmid fall=1 from=\$&tpr
 meas tran ampmax max dda from=\$&tea$lead to=\$&tea$((lead + 1))
 meas tran ampmin min dda from=\$&tea$lead to=\$&tea$((lead + 1))
 let tsa = ts - tea$lead

@@ -39,14 +39,17 @@ xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
 .ends sspdcopy
 * The same copy with its tank sine's phase taken from the node phn (radians, a PWL source in the
 * deck): ftank with a phase that the deck holds or ramps, so that the timing can walk from one
-* reference cycle to the next. phs: a phase offset (deg) of the whole sine.
-.subckt sspdwalk vdd refs phn phs=0
+* reference cycle to the next. phs: a phase offset (deg) of the whole sine. Its pulser's clocks
+* trk, trkb, pls, plsb are ports (the deck reads them, and sspdwalkd copies them), and so is the
+* bias block's ib_ss output (ibo) apart from the sspd's ib input (ibi): the deck joins them through
+* an ammeter whose current sspdwalkd copies.
+.subckt sspdwalk vdd refs phn trk trkb pls plsb ibo ibi phs=0
 vgnd vss 0 0
 vhh vddh 0 {vddh}
 rref refs ref 50
 ven en 0 {vdd}
 vpd pd 0 0
-xb vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
+xb vdd vddh vss pd ibo ib_vco ib_div ib_buf ib_fll bias
 xlvc ib_vco ib_vco vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xldv ib_div ib_div vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xlbf ib_buf ib_buf vss vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -67,5 +70,31 @@ cwip inp vss 5.4f
 cwin inn vss 5.4f
 vcs vcx 0 {vcv}
 vam vctl vcx 0
-xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
+xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
 .ends sspdwalk
+* A second walking copy driven by a first one (sspdwalk): the sspd and its tank drive as there, with
+* no pulser and no bias block of its own. Its clocks are ideal copies (voltage-controlled sources,
+* no load on the first copy's pulser) of that copy's trk, trkb, pls, plsb (ports ctrk ... cplsb),
+* and its ib input takes a copy of the current that the first copy's bias block gives its sspd
+* (the deck's current-controlled source into ibi). Both copies see the same reference edges, so
+* the deck times this one against the first copy's ref pin. benches/sspd-char.sh says what this
+* leaves out and what it moved.
+.subckt sspdwalkd vdd phn ctrk ctrkb cpls cplsb ibi phs=0
+vgnd vss 0 0
+vhh vddh 0 {vddh}
+ven en 0 {vdd}
+etrk trk vss ctrk 0 1
+etrkb trkb vss ctrkb 0 1
+epls pls vss cpls 0 1
+eplsb plsb vss cplsb 0 1
+btp tps 0 v = {vddh} + {amp} * sin(6.283185307179586 * {ftank} * time + {phs} * 0.017453292519943295 + v(phn))
+btn tns 0 v = {vddh} - {amp} * sin(6.283185307179586 * {ftank} * time + {phs} * 0.017453292519943295 + v(phn))
+rtp tps inp 30
+rtn tns inn 30
+* wire: tank nets, about 60 um of Metal5 a side at 0.09 fF/um (as in the macro)
+cwip inp vss 5.4f
+cwin inn vss 5.4f
+vcs vcx 0 {vcv}
+vam vctl vcx 0
+xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
+.ends sspdwalkd
