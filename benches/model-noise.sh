@@ -16,15 +16,21 @@
 #  1. osc_isf.sp: vco + coil with the bias block and lumped estimates of the tank's loads (the
 #     macro's wire, the sampler's input and loss, div2's input; div2, cmlbuf, hdiv4 and sspd
 #     themselves are left out), in the band and at the vctl of lock. One transient, trap, 0.3125 ps
-#     steps (200 a 16 GHz cycle, known-here.md): 2 ns to settle, then NK = 32 kicks of charge
+#     steps (200 a 16 GHz cycle, known-here.md): 2 ns to settle, then NK = 24 kicks of charge
 #     QK = 4 fC (a 1 ps current pulse of 4 mA into tp, 1.6 % of the tank's q_max of 250 fC),
-#     one every 12 cycles plus 1.25/32 of a cycle of the oscillator's own period (from a 2.5 ns
-#     run of the same deck without kicks), so their phases step through 1.25 cycles, which leaves
-#     room for the frequency's drift as the bias filters settle (0.16 % over the run at fast); the
-#     run fails if they leave a gap wider than 3/32 of the cycle. The phase jump of each kick
-#     comes from the rising zero crossings of v(tp) - v(tn): 5 before it and 5
+#     one every NCYC = 11 cycles plus 1.25/24 of a cycle of the oscillator's own period (from a
+#     2.5 ns run of the same deck without kicks), so their phases step through 1.25 cycles, which
+#     leaves room for the frequency's drift as the bias filters settle (0.16 % over the run at
+#     fast); the run fails if they leave a gap wider than 3/24 of the cycle. The phase jump of each
+#     kick comes from the rising zero crossings of v(tp) - v(tn): 5 before it and 5
 #     from the 6th after it (the amplitude has settled by then), fitted with one common period
 #     (benches/noise/isf.awk); h_tp(theta) = dphi / QK in rad/C, theta from the rising crossing.
+#     11 cycles is the fewest that these windows allow (a kick's after-window, its crossings 6 to
+#     10, is the next kick's before-window). 24 kicks 11 cycles apart against 32 kicks 12 apart
+#     (19.5 against 26.9 ns): the jitter estimate at typ 0.1078 against 0.1077 ps, the white part
+#     37.04 against 37.24 rad^2 Hz, Gamma_rms 0.380 against 0.383; 20 kicks moved it to 0.1092 ps
+#     (1.4 %), 20 kicks with 16 held phases to 0.1095 ps (runs build/hm-exp-noise/v2-typ, v3-typ,
+#     v1-typ against build/hm-before-typ, one parameter file; notes/model-bench-cost.md).
 #     Kicks of 2 fC (build/h3-noise/lin2fc-typ, an earlier version with 16 phases) read h within
 #     1 to 4 % of the 4 fC run's, except near its zeros, and the same jitter within 0.1 %.
 #     By the core's symmetry h_tn(theta) = h_tp(theta + pi) (mismatch is not run). The same run
@@ -105,11 +111,10 @@
 #   profile is 70 to 80 % of the variance at every corner; the oscillator's share is mostly the
 #   bound on its 1/f^3 part (its white part alone: 0.012 / 0.015 / 0.010 ps).
 #
-# Cost (measured, one core, this script with its ngspice runs; the machine's load about 5 on 8
-# cores): 276 / 304 / 317 s at typ / slow / fast (build/h3-noise/run-typ, run-slow, run-fast,
-# cost.txt), under the 8 minutes of one core a corner; the kicked transient (26 ns at 0.3125 ps)
-# takes about 240 s of it: the rest, the 32 held-phase decks among it, took 67 s without it
-# (build/h3-noise/dev-np32, the typ run's transient reused).
+# Cost (the CPU time of this script and its ngspice runs, its cost.txt; a machine of 8 cores
+# loaded with 10 to 16 runs): 298 s at typ with 32 kicks 12 cycles apart (build/hm-before-typ,
+# the kicked transient 224 s of it, the 32 held-phase decks 44 s, osc_f0 23 s), 198 s with 24
+# kicks 11 apart (build/hm-exp-noise/v2-typ).
 # Any failure of ngspice, a deck that prints no result, or a value that does not parse exits
 # non-zero.
 set -euo pipefail
@@ -125,7 +130,7 @@ model=${SSPLL_MODEL:-$root/build/bin/sspll-model}
 nd=$root/benches/noise
 
 # Counts of the kicked run (see above).
-NK=32; NCYC=12; NB=5; A0=6; A1=10; NP=32
+NK=24; NCYC=11; NB=5; A0=6; A1=10; NP=32
 QK=4e-15; IK=4e-3
 RP=463
 

@@ -18,9 +18,10 @@
 #                at the band that openloop's own rule picks: the band whose lock point lies nearest
 #                the middle of its control range)
 # Its steps, in order, each in $SIGNOFF_DIR:
-#   1. the divider search (below), in model-F10.sp / .log: its 8.0 GHz point first and alone (its
-#      traces, model-80-chain.txt, give step 2 its div_delay), the rest in the background beside
-#      step 2;
+#   1. the divider search (below), in model-F10.sp / .log: its 8.0 GHz point first (its traces,
+#      model-80-chain.txt, give step 2 its div_delay), then the rest; one ngspice at a time, here
+#      as in every step (the sign-off budget is CPU time, and a second process would only shorten
+#      the wall time);
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
 #      corner (the oscillator's 16 band tables on its real loads, the sampler's mean current
 #      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime; the
@@ -41,9 +42,10 @@
 # the check), and runs ngspice.
 # The deck drives the real div2 with a differential sine at twice the phase frequency through
 # 231 ohm a side, half the tank's parallel resistance (the source impedance that the tank presents;
-# model.sp says why), with both cmlbufs into 30 fF, the held-off hdiv4 on the Q pair and the chain
-# loaded as in the macro (the pfd's fb pin with the pfd's fb divider behind it, and the wires of
-# sspll.spice; model.sp says why the rest of the pfd is left out).
+# model.sp says why), with both cmlbufs into 30 fF, the held-off hdiv4's input followers on the Q
+# pair and the chain loaded as in the macro (the pfd's fb pin with the pfd's fb divider behind it,
+# and the wires of sspll.spice; model.sp says why the rest of the held-off hdiv4 and of the pfd
+# are left out).
 #
 # The check of a point (in model.sp), all by counts: the first NSET = 5 fb periods of time
 # (80 phase periods) settle, NSET80 = 1 at 8.0 GHz; then the first NEDGE = 6 rising crossings of fb
@@ -132,11 +134,12 @@ point() {
   esac
 }
 
-# 1. The divider search. Its first point, 8.0 GHz, runs first and alone: it also writes the chain's
-# traces (model-80-chain.txt), from which benches/model-params.sh takes div_delay instead of
-# running its own chain deck (the same circuit, drive and step: model-params.sh's header). The
-# rest of the search runs in the background beside step 2 (two ngspice processes at once for
-# its minute or two); its figure and its lines are printed once both have ended.
+# 1. The divider search. Its first point, 8.0 GHz, also writes the chain's traces
+# (model-80-chain.txt), from which benches/model-params.sh takes div_delay instead of running its
+# own chain deck (the same circuit, drive and step: model-params.sh's header). Its figure and its
+# lines are printed after step 2's figures have been made.
+model=$root/build/bin/sspll-model
+[ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
 : > "$dir/fmax.err"
 r80rc=0
 r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
@@ -169,10 +172,9 @@ fmax_search() {
   fi
   echo "fb_fmax_ghz = $(ghz $fmax10)"
 }
-model=$root/build/bin/sspll-model
-[ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
-fmax_search > "$dir/fmax.out" 2>> "$dir/fmax.err" &
-fmax_pid=$!
+# (in a subshell: its errors exit the search, not the bench)
+frc=0
+( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
 
 # 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
 params=$dir/params.txt
@@ -180,8 +182,6 @@ chain_env=()
 [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
 prc=0
 env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
-frc=0
-wait "$fmax_pid" || frc=$?
 cat "$dir/fmax.err" >&2
 if [ "$frc" -ne 0 ]; then
   echo "error: the divider search failed (exit $frc), see $dir/fmax.err" >&2

@@ -10,7 +10,8 @@
 * oscillator's 0.45 V or more, which div2 still divides (div2.spice: 0.45 V peak to 45 GHz at slow).
 * Blocks as in the macro (sspll.spice): the bias block (pd = 0) feeds div2 and both cmlbufs; div2's
 * I pair drives the I cmlbuf and hdiv4 xhd4i (en = fll_en = vdd), its Q pair the Q cmlbuf and
-* hdiv4 xhd4q (en = vss); every cmlbuf output into 30 fF; 6.8 fF of wire on each div2 output;
+* the held-off hdiv4 (en = vss, its input followers standing in for it, below); every cmlbuf
+* output into 30 fF; 6.8 fF of wire on each div2 output;
 * xhd4i's pair -> cml2cmos -> tspc4 -> the pfd's fb pin, which drives the pfd's fb divider (its two
 * tspc2, en = fll_en; the rest of the pfd is left out, below); wires as in the macro. Each group of
 * blocks has its own supply source.
@@ -56,12 +57,21 @@ cw_qp qp 0 6.8f
 cw_qn qn 0 6.8f
 vfllen fll_en 0 {vdd}
 xhd4i vhh 0 ip in fll_en h4p h4n hdiv4
-xhd4q vddh 0 qp qn 0 h4qp h4qn hdiv4
+* The Q pair's hdiv4 is held off (en = vss: every tail off): its input followers and their off
+* tails stand in for it (their bases, and hdiv4's pin wire, are its load on qp/qn; nothing behind
+* them moves). With no hdiv4 at all on qp/qn the chain deck's fb edges moved by 0.07 ps at typ
+* (notes/model-bench-cost.md).
+xhq1 vddh qp hqe1 0 npn13G2 Nx=1
+xhq2 vddh qn hqe2 0 npn13G2 Nx=1
+xhq3 hqe1 0 0 0 npn13G2 Nx=2 m=3
+xhq4 hqe2 0 0 0 npn13G2 Nx=2 m=3
+cw_hqi1 qp 0 1.7f
+cw_hqi2 qn 0 1.7f
+cw_hqe1 hqe1 0 2.6f
+cw_hqe2 hqe2 0 2.6f
 * wire: hdiv4 outputs, as in the macro
 cw_h4p  h4p  0 3.4f
 cw_h4n  h4n  0 3.4f
-cw_h4qp h4qp 0 3.4f
-cw_h4qn h4qn 0 3.4f
 xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
 cw_fbhf fbhf 0 3.4f
 xdiv4 vdt 0 fbhf fll_en fb tspc4

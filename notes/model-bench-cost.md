@@ -1,0 +1,83 @@
+# model bench: its own simulations cut from about 25 to about 14 CPU-minutes a corner
+
+What was too slow: the bench `model` cost about 40 CPU-minutes a corner; the parts other than the
+oscillator's band tables (the divider search, the block decks of benches/model-params.sh,
+benches/sspd-char.sh and benches/model-noise.sh) took 25.6 CPU-minutes at typ, against the
+10 aimed at.
+
+How it was measured: the CPU time (user + sys) of every ngspice run, on a machine of 8 cores that
+carried 10 to 16 ngspice runs at once throughout (CPU times on it read higher than on an idle
+machine; each comparison below was run under that load). Before: the decks of commit 499761c run
+from a clean copy (build/hm-pristine) with a timing wrapper, at typ, in build/hm-before-typ (the
+header and netlist that signoff wrote for the baseline run /work/base/runs/model-typ); the one
+band of osc that the script needs to run at all is not counted. The bench now logs every run's
+CPU time itself (benches/lib/ngspice.sh, cpu.txt of the run folder; its last # line sums them by
+part).
+
+Before, typ (build/hm-before-typ, cpu.log), CPU s:
+
+| part | runs | CPU s |
+|---|---|---|
+| divider search | 8.0 GHz point (351 s); 12.0 GHz point, the same 18 400 steps (not rerun) | about 700 |
+| block decks | lpf 0.5, fllcp 2.5, helper 29, deadzone 21, retime 39, chain 98.5 | 190 |
+| sspd-char | two full copies, 20 reference cycles | 316 |
+| noise | osc_f0 22.6, osc_isf 224.4, 32 held-phase decks 44.3, ktc / pump / R1 2.3 (script: 298.1) | 298 |
+| in all | | about 1500 |
+
+## The cuts, each against the deck it replaces
+
+1. The chain deck is not run by the bench. benches/model.sp at a 16 GHz source (the divider
+   search's 8.0 GHz point) is the circuit, the drive and the step of benches/params/chain.sp, run
+   longer: that point now writes the chain's traces, and model-params.sh reads div_delay from them
+   (MODEL_CHAIN_TRACE; alone, as for the loop bench, it still runs its chain deck), from the same
+   fb edges (2 to 6.1 ns). Check at typ: the 8.0 GHz point's traces (build/hm-before-typ/trace-80.txt)
+   gave div_delay 5.809540e-10 s, the chain deck 5.809540e-10 s, the same fb edges (3.3374 and
+   5.3334 ns). Saves the chain deck, 98.5 s.
+2. The divider decks (model.sp, chain.sp) keep only the pfd's fb divider (xdf1 -> xdf2, two tspc2
+   with their wires) behind the fb pin; the pfd's ref divider (ref held low), its flops and its
+   reset gate are left out. Check, chain deck: typ 59.6 s against 98.5 s, the same fb edges and
+   div_delay 5.809540e-10 s (build/hm-exp-blocks/chs); slow: div_delay 8.108660e-10 s, the same
+   as the baseline's chain deck at slow (/work/base/runs/model-slow, chain-figures.txt), from the
+   stand-in's 8.0 GHz run (build/hm-exp-div/slow-80).
+3. The held-off hdiv4 on div2's Q pair (en = vss) stands in as its input followers and their off
+   tails (the load on qp/qn). With no hdiv4 there at all the chain deck's edges moved by at most
+   0.07 ps after start-up (fb 0.069 ps, div2 0.070 ps; 3 ns at typ, build/hm-exp-blocks/chs3
+   against chq3) at 0.82 of the CPU time (26.6 against 32.6 s). Check of the stand-in: below.
+4. The divider decks and sspd-char save only the vectors they read (.save): the chain deck with
+   every vector saved took 69.0 s against 59.6 s (build/hm-exp-blocks/chn against chs), the same
+   figures.
+5. The 8.0 GHz point settles one fb period, not five (NSET80 = 1). From the operating point the
+   chain at 8.0 GHz divides from its first fb edge on: its first whole period was 32.37 source
+   periods at typ and 32.13 at slow, every later one 31.92 to 32.07 (build/hm-before-typ/trace-80.txt;
+   build/hm-exp-div/slow-80). The other points keep five: at 12.0 GHz at slow cml2cmos missed
+   edges until about 7.3 ns and fb's first two periods were 88 and 95 source periods
+   (build/hm-exp-div/slow-120); at typ the first was 32.27 and then 31.90 to 32.09
+   (build/hm-exp-div/typ-120).
+6. The helper deck has the sampler's loads in place of the extracted sspd (its switch gates on
+   trk, trkb, pls, plsb and its wire capacitance from them; an nmos diode on ib_ss): refo comes
+   off the pulser's own buffer. Check at typ: 22.4 s against 28.2 s; pfd_delay 585.0603 against
+   585.0625 ps, refdiv_delay 560.113 against 560.123 ps, ref -> refo 143.510 against 143.517 ps,
+   the rest the same (build/hm-exp-blocks/hns against build/hm-before-typ/p2/model-params).
+7. sspd-char's copy B (the walk down) is clocked by ideal copies of copy A's trk, trkb, pls, plsb
+   and fed a copy of the current A's bias block gives A's sspd, and is timed against A's ref pin:
+   no second pulser and bias block. Check at typ: 242 s against 316 s (every vector saved in both);
+   sspd_lock_timing 52.4048 against 52.4053 ps; the table on A's side the same, on B's side within
+   0.15 uA (0.56 % of the 27 uA peak, 0.69 % of that point's own value, at -10 ps); Kpd 2.623
+   against 2.624 uA/ps (build/hm-exp-sspd/rep against build/hm-before-typ/p2/model-params/sspd; the
+   pulser timing line of rep was not measured, its probe names had changed).
+8. Noise: @@NOISE@@
+
+Tried and not taken:
+- deadzone.sp and retime.sp at 40 ps at most a step (against 20): 27 % and 30 % less CPU time,
+  but fllcp_dead_zone moved from 248.5 to 256.9 ps and retime_clk_to_q by 1.35 ps, retime_resolution
+  by 1.0 ps (build/hm-exp-blocks/dz40, rt40). Both keep 20 ps. Their time points are mostly at
+  the 20 ps bound (6237 of 9941 and 5996 of 7286), so the step, not the edges, sets their cost.
+- Noise at 20 kicks, 11 cycles apart, and 16 held phases (against 32, 12 and 32): 184.5 s against
+  298.1 s, but the jitter estimate moved from 0.1077 to 0.1095 ps (1.7 %): the white part read 28.5
+  against 37.2 rad^2 Hz and the bound on the 1/f^3 part moved with the held phases
+  (build/hm-exp-noise/v1-typ).
+- The helper deck's operating point alone (a 10 ps run) takes 4.1 s of its 22 s.
+
+## After
+
+@@AFTER@@
