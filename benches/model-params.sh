@@ -23,7 +23,8 @@
 #            block's ib_fll: fllcp_i_up, fllcp_i_dn at vctl 0.6 V (the model's currents do not
 #            depend on vctl; fllcp.spice gives them at 0.25 and 0.95 V), hold_v_mid, hold_r.
 #   helper   benches/params/helper.sp: the detector path of benches/model-decisions.sp at 500 MHz
-#            (ref through 50 ohm -> pulser -> refo -> pfd and refdiv4; fb from a source through
+#            (ref through 50 ohm -> pulser -> refo -> pfd and refdiv4; the sampler's loads on the
+#            pulser in place of the sampler; fb from a source through
 #            tspc2's output stage; fllcp into 0.6 V; retime; the logic's loads), fll_en rising at
 #            the start, 2 comparisons with fb's source edges at the reference source's (the
 #            separation at the pfd's outputs is printed), trap at 20 ps at most:
@@ -42,9 +43,14 @@
 #            10 ps steps each way), retime_setup (sync 1 against clk125, stepped by 20 ps) and
 #            retime_clk_to_q (clk125 to dec_up / dec_dn into the logic's loads).
 #   chain    benches/params/chain.sp: the divider chain of benches/model.sp (div2, hdiv4,
-#            cml2cmos, tspc4 into the pfd's fb pin) from a 16 GHz source at 1.25 ps for 6.1 ns:
-#            div_delay, the tank's rising crossing to fb's rise, traced one stage at a time, and
-#            a check that fb's period is 32 source periods.
+#            cml2cmos, tspc4 into the pfd's fb pin and fb divider; the held-off hdiv4 as its input
+#            followers) from a 16 GHz source at 1.25 ps for 6.1 ns: div_delay, the tank's rising
+#            crossing to fb's rise, traced one stage at a time, and a check that fb's period is 32
+#            source periods. With MODEL_CHAIN_TRACE set (benches/model.sh), the deck is not run:
+#            the bench's 8.0 GHz divider point, the same circuit, drive and step, wrote the same
+#            traces, and the same fb edges (2 to 6.1 ns) are read from them.
+# Each run's time in OUT's comments is its CPU time (user + sys, benches/lib/ngspice.sh, which
+# also appends it to $NGS_CPU_LOG when that is set).
 # Taken from circuit headers or the corner, not measured: f_ref = 500e6 (the specification's
 # reference), pump_v_high = the corner's vdd (SIGNOFF_VDD, else the header's .param vdd),
 # div_ratio = 32 (div2 x hdiv4 x tspc4: div2.spice, hdiv4.spice, tspc4.spice; the chain deck
