@@ -247,7 +247,7 @@ deck helper "params-helper at $corner: the helper's path at 500 MHz, 2 compariso
   's/@VCTL@/0.6/g' "s/@STEP@/$hstep/g" "s/@TSTOP@/${htstop}p/g"
 th=$(run helper helper_done)
 awk -f "$P/xings.awk" "$dir/helper.txt" > "$dir/helper-xings.txt" || { echo "error: no crossings from $dir/helper.txt" >&2; exit 1; }
-awk -v mode=path -f "$P/helper.awk" "$dir/helper-xings.txt" "$dir/helper.txt" > "$dir/helper-figures.txt" || { echo "error: helper analysis failed" >&2; exit 1; }
+awk -v mode=path -f "$P/charge.awk" -f "$P/helper.awk" "$dir/helper-xings.txt" "$dir/helper.txt" > "$dir/helper-figures.txt" || { echo "error: helper analysis failed" >&2; exit 1; }
 hf=$dir/helper-figures.txt
 hc() { grep "^# $1" "$2" | sed 's/^# /#   /' >> "$tmp"; }
 emit "# helper deck (deck $dir/helper.sp, ${th} s, trap at $hstep at most): ref through 50 ohm -> pulser -> refo -> pfd and refdiv4, fb's source edges at the reference source's, fllcp into 0.6 V, retime and the logic's loads, 2 comparisons"
@@ -283,7 +283,7 @@ deck deadzone "params-deadzone at $corner: fllcp driven on up and dn, $dzn compa
   's/@VCTL@/0.6/g' 's/@STEP@/20p/g' "s/@TSTOP@/${dztstop}p/g" "s/@SLOT@/$dzslot/g" "s/@MINP@/$dzminp/g"
 tz=$(run deadzone deadzone_done)
 awk -f "$P/xings.awk" "$dir/deadzone.txt" > "$dir/deadzone-xings.txt" || { echo "error: no crossings from $dir/deadzone.txt" >&2; exit 1; }
-awk -v slot="${dzslot}e-12" -v t0="${dzt0}e-12" -v nslot="$dzn" -f "$P/deadzone.awk" "$dir/deadzone-xings.txt" "$dir/deadzone.txt" > "$dir/deadzone-figures.txt" ||
+awk -v slot="${dzslot}e-12" -v t0="${dzt0}e-12" -v nslot="$dzn" -f "$P/charge.awk" -f "$P/deadzone.awk" "$dir/deadzone-xings.txt" "$dir/deadzone.txt" > "$dir/deadzone-figures.txt" ||
   { echo "error: dead-zone analysis failed" >&2; exit 1; }
 zf=$dir/deadzone-figures.txt
 emit "# dead-zone deck (deck $dir/deadzone.sp, ${tz} s): fllcp into 0.6 V, up and dn through kit buffers, |up - dn| 100 to 500 ps in 20 ps steps each way, both falling ${dzminp} ps after the later rise"

@@ -1,5 +1,5 @@
 # Analysis of the dead-zone deck (benches/params/deadzone.sp) for benches/model-params.sh:
-#   awk -v slot=SLOT_S -v t0=T0_S -v nslot=N -f deadzone.awk XINGS DATA
+#   awk -v slot=SLOT_S -v t0=T0_S -v nslot=N -f charge.awk -f deadzone.awk XINGS DATA
 # XINGS: xings.awk's output on DATA, the deck's wrdata file (time, v(vdd), v(up), v(dn), i(vam)).
 # Slot s (0..N-1) spans [t0 + s slot, t0 + (s + 1) slot); in each, up and dn rise once. Its
 # separation is up's rise less dn's (negative: up first, the pump sources), its charge the
@@ -11,14 +11,7 @@ function die(msg) { print "error: dead-zone analysis: " msg > "/dev/stderr"; bad
 function abs(x) { return x < 0 ? -x : x }
 FNR == NR { if ($1 == "x" && $3 == "r") { if ($2 == "v(up)") U[++nU] = $4 + 0; if ($2 == "v(dn)") D[++nD] = $4 + 0 }; next }
 FNR == 1 { for (i = 1; i <= NF; i++) if ($i == "i(vam)") ci = i; if (!ci) die("no column i(vam)"); next }
-{ t = $1 + 0; iv = $ci + 0; if (nrow) q += (t - tp) * (iv + ip) / 2; nrow++; T[nrow] = t; Q[nrow] = q; tp = t; ip = iv }
-function qat(t,    lo, hi, mid) {
-    if (t <= T[1]) return 0
-    if (t >= T[nrow]) return Q[nrow]
-    lo = 1; hi = nrow
-    while (hi - lo > 1) { mid = int((lo + hi) / 2); if (T[mid] <= t) lo = mid; else hi = mid }
-    return Q[lo] + (Q[hi] - Q[lo]) * (t - T[lo]) / (T[hi] - T[lo])
-}
+{ qadd($1 + 0, $ci + 0) }
 function inslot(arr, n, a, b,    k) { for (k = 1; k <= n; k++) if (arr[k] >= a && arr[k] < b) return arr[k]; return -1 }
 END {
     if (bad) exit 1

@@ -1,6 +1,6 @@
 # Analysis of the helper deck of benches/model-params.sh (benches/params/helper.sp: pulser,
 # refdiv4, pfd at 500 MHz): the pfd's timing and refdiv4.
-#   awk -v mode=path -f helper.awk XINGS DATA
+#   awk -v mode=path -f charge.awk -f helper.awk XINGS DATA
 # XINGS: the output of xings.awk on DATA; DATA: the deck's wrdata file. Prints name = value lines
 # (SI units) and # lines; exits 1 with a message on stderr when a figure can't be made.
 # Comparisons: each rise of up paired with the rise of dn nearest to it; the pfd's ref pin is
@@ -30,17 +30,8 @@ FNR == NR {
 FNR == 1 { for (i = 1; i <= NF; i++) { if ($i == "i(vam)") ci = i; if ($i == "v(vdd)") cvd = i }; if (!ci) die("no column i(vam)"); next }
 {
     # cumulative charge into vctl, trapezoidal over the simulator's own points
-    t = $1 + 0; iv = $ci + 0
-    if (nrow) q += (t - tp) * (iv + ip) / 2
-    else vth = $cvd / 2
-    nrow++; T[nrow] = t; Q[nrow] = q; tp = t; ip = iv
-}
-function qat(t,    lo, hi, mid) {
-    if (t <= T[1]) return 0
-    if (t >= T[nrow]) return Q[nrow]
-    lo = 1; hi = nrow
-    while (hi - lo > 1) { mid = int((lo + hi) / 2); if (T[mid] <= t) lo = mid; else hi = mid }
-    return Q[lo] + (Q[hi] - Q[lo]) * (t - T[lo]) / (T[hi] - T[lo])
+    if (!nrow) vth = $cvd / 2
+    qadd($1 + 0, $ci + 0)
 }
 END {
     if (bad) exit 1
