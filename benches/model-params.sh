@@ -76,20 +76,19 @@
 #     pulses.
 #   - pfd_min_pulse is the later output's width near zero offset (the model's outputs both fall
 #     min_pulse after the later rise).
-# Cost, measured (scripts/params-by-hand, all 16 bands, two corners at a time on a machine of 8
-# cores loaded with 5 to 6 ngspice runs in all; wall times, each ngspice one core):
-#                              typ (final2-typ)   slow (final-slow)   fast (final-fast)
-#   block decks                181 s              203 s               237 s
-#     of which chain           85 s               110 s               149 s
-#     retime / helper          42 / 29 s          40 / 28 s           37 / 27 s
-#   sspd-char.sh               200 s              (stand-in)          (stand-in)
-#   osc (points)               1637 s (36)        1565 s (35)         1807 s (38)
-#   in all                     33.6 min           29.5 min            34.1 min
-# (run folders under build/h1-params; slow and fast ran with a stand-in for sspd-char.sh that
-# runs no simulation, since it did not run to its end then.) The osc deck, the signoff bench's
-# own, sets the cost: about 45 s a point here against 24 s a point in its header's runs, so the
-# whole script exceeds the 20 minutes aimed at on this load. One band takes 2 to 5 points (178 s
-# for band 8 at typ, build/h1-params/run5-typ).
+# Cost, measured (CPU time of each ngspice run, user + sys; inside the bench model, all 16 bands,
+# runs build/model-typ and build/model-slow, a machine of 8 cores loaded with 10 to 16 runs):
+#                              typ          slow
+#   block decks                87 s         101 s
+#     lpf / fllcp              0.5 / 2.5 s  0.4 / 2.2 s
+#     helper / deadzone        25 / 21 s    32 / 22 s
+#     retime                   38 s         44 s
+#     chain                    (the divider search's 8.0 GHz point's traces, MODEL_CHAIN_TRACE)
+#   sspd-char.sh               248 s        248 s
+#   osc (16 bands)             1683 s       1682 s
+# Run alone, the chain deck takes about 37 s at typ (build/hm-exp-blocks/chq). Before the cuts of
+# notes/model-bench-cost.md (build/hm-before-typ): helper 28 s, chain 98.5 s, sspd-char 316 s. The
+# osc deck, the signoff bench's own, sets the cost.
 # It exits non-zero on any ngspice failure, a missing or unparsed result, or a file that
 # read_params would reject: with all bands, build/bin/sspll-model openloop OUT must run (it
 # parses OUT); with some bands, it may fail only for want of a band that reaches 32 f_ref.

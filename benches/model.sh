@@ -71,8 +71,21 @@
 # that passes, as a divider that fails from its speed does; fb_fmax_ghz is then the highest pass.
 # If 8.0 GHz fails, the points 7.0, 6.0, 5.0 and 4.0 GHz are run in turn and the first to pass is
 # printed (an unmet figure); if none passes, the bench fails. The points run are listed on stderr.
-# Cost: about 11.5 fb periods a point at 1600 steps each, 2 points when the bound passes: 417 s of
-# one core for both at slow (build/h1-helper/slowcheck).
+# Cost: 7.5 fb periods at 8.0 GHz and 11.5 at each other point, at 1600 steps each, 2 points
+# when the bound passes: 296 s of CPU at typ (106 + 190 s) and 290 s at slow (97 + 193 s) in the
+# runs build/model-typ and build/model-slow (the search with every point of 11.5 periods and the
+# whole pfd and held-off hdiv4: about 700 s at typ, build/hm-before-typ; notes/model-bench-cost.md).
+# Both points gave the baseline's figures: 12.0 GHz the same worst_period_err (0.089 typ, 0.12656
+# slow) and currents to the digit, 8.0 GHz 0.0648 / 0.0786 over its earlier window against
+# 0.0590 / 0.0733 (/work/base/runs/model-typ, model-slow, fmax.err).
+#
+# The whole bench's CPU time (its ngspice runs, cpu.txt), runs build/model-CORNER on a machine of 8
+# cores loaded with 10 to 16 runs, the oscillator's tables still at benches/osc.sp's points then:
+#                  divider  block decks  sspd-char  noise   these four   osc     in all
+#   typ            296 s    87 s         248 s      229 s   14.3 min     1683 s  42.4 min
+#   slow           291 s    101 s        248 s      257 s   14.9 min     1682 s  43.0 min
+#   fast           @@FAST@@
+# (before the cuts of notes/model-bench-cost.md, at typ: about 700, 190, 316 and 298 s, 25 min).
 #
 # The whole script is one brace group that ends in exit: bash reads all of it before it runs any of
 # it, so an edit of this file during a run cannot reach that run.

@@ -65,7 +65,14 @@ Before, typ (build/hm-before-typ, cpu.log), CPU s:
    0.15 uA (0.56 % of the 27 uA peak, 0.69 % of that point's own value, at -10 ps); Kpd 2.623
    against 2.624 uA/ps (build/hm-exp-sspd/rep against build/hm-before-typ/p2/model-params/sspd; the
    pulser timing line of rep was not measured, its probe names had changed).
-8. Noise: @@NOISE@@
+8. Noise: 24 kicks, 11 cycles apart (NK, NCYC), against 32 kicks 12 cycles apart: the kicked
+   transient 19.5 against 26.9 ns. 11 cycles is the fewest that isf.awk's windows allow (a kick's
+   after-window, crossings 6 to 10, is the next one's before-window). Check at typ, one parameter
+   file (build/hm-before-typ/params.txt), 32 held phases both: jitter_ps 0.1078 against 0.1077
+   (0.09 %), white part 37.04 against 37.24 rad^2 Hz, Gamma_rms 0.380 against 0.383, the
+   sampler's, pump's and R1's shares unchanged; the script 197.6 against 298.1 s
+   (build/hm-exp-noise/v2-typ against build/hm-before-typ). 20 kicks 11 apart moved jitter_ps to
+   0.1092 (1.4 %, white part 31.79, build/hm-exp-noise/v3-typ): not taken.
 
 Tried and not taken:
 - deadzone.sp and retime.sp at 40 ps at most a step (against 20): 27 % and 30 % less CPU time,
