@@ -87,4 +87,42 @@ Tried and not taken:
 
 ## After
 
-@@AFTER@@
+The whole bench, `signoff sim signoff/sspll.toml model --corner C -j 1 --out build/model-C`, with
+/usr/bin/time around it (build/model-C.time; the oscillator's tables still at benches/osc.sp's
+points of commit 499761c), CPU s from the bench's own cpu.txt:
+
+| corner | divider (8.0 + 12.0 GHz) | block decks | sspd-char | noise | these four | osc | bench in all |
+|---|---|---|---|---|---|---|---|
+| typ | 296 (106 + 190) | 87 | 248 | 229 | 860 (14.3 min) | 1683 | 2559 (42.7 min) |
+| slow | 291 (97 + 193) | 101 | 248 | 257 | 896 (14.9 min) | 1682 | 2594 (43.2 min) |
+| fast | @@FASTROW@@ |
+
+Against about 1500 s (25 min) at typ before. These four parts stay above the 10 CPU-minutes aimed
+at on this machine's load; on it the oscillator's 16 bands also took 1683 s against about 840 s
+(14 minutes) in the osc bench's own header, so an unloaded machine may read about two thirds of
+these times. What is left is set by counts that the checks above keep: the 12.0 GHz point's five
+settling periods (190 s), sspd-char's 10 lead-in cycles (the 4 % settling check), the kicked
+transient's 200 steps a cycle, and the 20 ps step of the retime and dead-zone decks.
+
+Figures against the baseline (/work/base/runs/model-CORNER; its runs were stopped during their osc
+step, so its bench printed no figures): its block-deck figure files and sspd-char table, put into
+this run's parameter file in place of this run's own (build/hm-mkbase.py, the osc tables being the
+same deck's), give the model's figures below. Block figures, this run against the baseline:
+
+| corner | pfd_delay ps | refdiv_delay ps | div_delay ps | sspd_lock_timing ps | sspd table, largest change |
+|---|---|---|---|---|---|
+| typ | 585.060 / 585.063 | 560.113 / 560.123 | 580.955 / 580.954 | 52.4048 / 52.4053 | 0.151 uA (0.56 % of the peak) |
+| slow | 813.454 / 814.061 | 774.929 / 774.616 | 810.865 / 810.866 | 41.2985 / 41.3004 | 0.140 uA (0.78 % of the peak) |
+| fast | @@FASTBLK@@ |
+
+fllcp_dead_zone, the retime figures, pfd_reset_delay, pfd_min_pulse, pfd_first_edge and
+refdiv_phase are the same to the digit (decks not changed); the sampler stand-in moves pfd_delay
+by 0.6 ps at slow, within the 1 ps aimed at.
+
+Model figures, this run / the baseline's block figures with the same osc tables:
+
+| corner | fb_fmax_ghz | lock_us | bw_mhz | pm_deg | jitter_ps (this run's noise / 32 kicks 12 apart on the same parameters) |
+|---|---|---|---|---|---|
+| typ | 12.0 / 12.0 | 3.1097 / 3.1097 | 45.108 / 45.115 | 60.04 / 60.04 | 0.1099 / @@JT@@ |
+| slow | 12.0 / 12.0 | 3.1097 / 3.1097 | 31.424 / 31.431 | 62.11 / 62.10 | 0.1088 / @@JS@@ |
+| fast | @@FASTFIG@@ |
