@@ -114,7 +114,9 @@
 # Cost (the CPU time of this script and its ngspice runs, its cost.txt; a machine of 8 cores
 # loaded with 10 to 16 runs): 298 s at typ with 32 kicks 12 cycles apart (build/hm-before-typ,
 # the kicked transient 224 s of it, the 32 held-phase decks 44 s, osc_f0 23 s), 198 s with 24
-# kicks 11 apart (build/hm-exp-noise/v2-typ).
+# kicks 11 apart (build/hm-exp-noise/v2-typ). In the bench (runs build/model-typ, model-slow):
+# 233 / 261 s at typ / slow, jitter_ps 0.1099 / 0.1088 against 0.1099 / 0.1087 with 32 kicks 12
+# apart on the same parameter files (build/hm-before-noise-typ, -slow: 315 / 349 s).
 # Any failure of ngspice, a deck that prints no result, or a value that does not parse exits
 # non-zero.
 set -euo pipefail

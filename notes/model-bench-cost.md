@@ -104,8 +104,10 @@ these times. What is left is set by counts that the checks above keep: the 12.0 
 settling periods (190 s), sspd-char's 10 lead-in cycles (the 4 % settling check), the kicked
 transient's 200 steps a cycle, and the 20 ps step of the retime and dead-zone decks.
 
-Figures against the baseline (/work/base/runs/model-CORNER; its runs were stopped during their osc
-step, so its bench printed no figures): its block-deck figure files and sspd-char table, put into
+Figures against the baseline (/work/base/runs/model-CORNER at typ and slow; its runs were stopped
+during their osc step, so its bench printed no figures; at fast the decks of commit 499761c run
+in build/hm-before-fast on this run's header and netlist, chain 139 s, helper 25 s, sspd-char
+380 s of CPU): its block-deck figure files and sspd-char table, put into
 this run's parameter file in place of this run's own (build/hm-mkbase.py, the osc tables being the
 same deck's), give the model's figures below. Block figures, this run against the baseline:
 
@@ -113,7 +115,7 @@ same deck's), give the model's figures below. Block figures, this run against th
 |---|---|---|---|---|---|
 | typ | 585.060 / 585.063 | 560.113 / 560.123 | 580.955 / 580.954 | 52.4048 / 52.4053 | 0.151 uA (0.56 % of the peak) |
 | slow | 813.454 / 814.061 | 774.929 / 774.616 | 810.865 / 810.866 | 41.2985 / 41.3004 | 0.140 uA (0.78 % of the peak) |
-| fast | @@FASTBLK@@ |
+| fast | 425.938 / 425.945 | 417.799 / 417.811 | 410.493 / 410.492 | 18.2351 / 18.2351 | 0.160 uA (0.50 % of the peak) |
 
 fllcp_dead_zone, the retime figures, pfd_reset_delay, pfd_min_pulse, pfd_first_edge and
 refdiv_phase are the same to the digit (decks not changed); the sampler stand-in moves pfd_delay
@@ -121,8 +123,13 @@ by 0.6 ps at slow, within the 1 ps aimed at.
 
 Model figures, this run / the baseline's block figures with the same osc tables:
 
-| corner | fb_fmax_ghz | lock_us | bw_mhz | pm_deg | jitter_ps (this run's noise / 32 kicks 12 apart on the same parameters) |
+The jitter's second figure: benches/model-noise.sh of commit 499761c (32 kicks 12 cycles apart) on
+this run's parameter file (build/hm-before-noise-typ, -slow: 315 and 349 s of CPU, against this
+run's 233 and 261 s, cost.txt; band 7 at typ and 4 at slow, as in the bench); with the baseline's
+block figures in the parameter file it reads the same.
+
+| corner | fb_fmax_ghz | lock_us | bw_mhz | pm_deg | jitter_ps |
 |---|---|---|---|---|---|
-| typ | 12.0 / 12.0 | 3.1097 / 3.1097 | 45.108 / 45.115 | 60.04 / 60.04 | 0.1099 / @@JT@@ |
-| slow | 12.0 / 12.0 | 3.1097 / 3.1097 | 31.424 / 31.431 | 62.11 / 62.10 | 0.1088 / @@JS@@ |
+| typ | 12.0 / 12.0 | 3.1097 / 3.1097 | 45.108 / 45.115 | 60.04 / 60.04 | 0.1099 / 0.1099 |
+| slow | 12.0 / 12.0 | 3.1097 / 3.1097 | 31.424 / 31.431 | 62.11 / 62.10 | 0.1088 / 0.1087 |
 | fast | @@FASTFIG@@ |
