@@ -42,7 +42,11 @@ Before, typ (build/hm-before-typ, cpu.log), CPU s:
 3. The held-off hdiv4 on div2's Q pair (en = vss) stands in as its input followers and their off
    tails (the load on qp/qn). With no hdiv4 there at all the chain deck's edges moved by at most
    0.07 ps after start-up (fb 0.069 ps, div2 0.070 ps; 3 ns at typ, build/hm-exp-blocks/chs3
-   against chq3) at 0.82 of the CPU time (26.6 against 32.6 s). Check of the stand-in: below.
+   against chq3) at 0.82 of the CPU time (26.6 against 32.6 s). Check of the stand-in with the
+   pfd's (2.): the chain deck at typ 37.3 s, div_delay 5.809550e-10 s, fb edges the same to 0.1 ps
+   (build/hm-exp-blocks/chq); in the bench, the 12.0 GHz points at typ and slow gave the
+   baseline's worst period error and supply currents to every printed digit, and div_delay came
+   within 0.001 ps at all three corners (tables below).
 4. The divider decks and sspd-char save only the vectors they read (.save): the chain deck with
    every vector saved took 69.0 s against 59.6 s (build/hm-exp-blocks/chn against chs), the same
    figures.
