@@ -84,7 +84,7 @@
 #                  divider  block decks  sspd-char  noise   these four   osc     in all
 #   typ            296 s    87 s         248 s      229 s   14.3 min     1683 s  42.4 min
 #   slow           291 s    101 s        248 s      257 s   14.9 min     1682 s  43.0 min
-#   fast           432 s    88 s         269 s      (noise running when this was written)   1957 s
+#   fast           432 s    88 s         269 s      221 s   16.8 min     1957 s  49.5 min
 # (before the cuts of notes/model-bench-cost.md, at typ: about 700, 190, 316 and 298 s, 25 min).
 #
 # The whole script is one brace group that ends in exit: bash reads all of it before it runs any of

@@ -99,7 +99,7 @@ points of commit 499761c), CPU s from the bench's own cpu.txt:
 |---|---|---|---|---|---|---|---|
 | typ | 296 (106 + 190) | 87 | 248 | 229 | 860 (14.3 min) | 1683 | 2559 (42.7 min) |
 | slow | 291 (97 + 193) | 101 | 248 | 257 | 896 (14.9 min) | 1682 | 2594 (43.2 min) |
-| fast | 432 (165 + 266) | 88 | 269 | (running when this was written) | | 1957 | |
+| fast | 432 (165 + 266) | 88 | 269 | 221 | 1011 (16.8 min) | 1957 | 2984 (49.7 min) |
 
 Against about 1500 s (25 min) at typ before. These four parts stay above the 10 CPU-minutes aimed
 at on this machine's load; on it the oscillator's 16 bands also took 1683 s against about 840 s
@@ -136,4 +136,4 @@ block figures in the parameter file it reads the same.
 |---|---|---|---|---|---|
 | typ | 12.0 / 12.0 | 3.1097 / 3.1097 | 45.108 / 45.115 | 60.04 / 60.04 | 0.1099 / 0.1099 |
 | slow | 12.0 / 12.0 | 3.1097 / 3.1097 | 31.424 / 31.431 | 62.11 / 62.10 | 0.1088 / 0.1087 |
-| fast | 12.0 / (not run) | 3.5036 / 3.5036 | 40.097 / 40.085 | 61.67 / 61.67 | (running when this was written) |
+| fast | 12.0 / (not run) | 3.5036 / 3.5036 | 40.097 / 40.085 | 61.67 / 61.67 | 0.1098 / 0.1098 (this run's noise file with the baseline block figures; 32 kicks not run at fast) |
