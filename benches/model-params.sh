@@ -23,7 +23,8 @@
 #            block's ib_fll: fllcp_i_up, fllcp_i_dn at vctl 0.6 V (the model's currents do not
 #            depend on vctl; fllcp.spice gives them at 0.25 and 0.95 V), hold_v_mid, hold_r.
 #   helper   benches/params/helper.sp: the detector path of benches/model-decisions.sp at 500 MHz
-#            (ref through 50 ohm -> pulser -> refo -> pfd and refdiv4; fb from a source through
+#            (ref through 50 ohm -> pulser -> refo -> pfd and refdiv4; the sampler's loads on the
+#            pulser in place of the sampler; fb from a source through
 #            tspc2's output stage; fllcp into 0.6 V; retime; the logic's loads), fll_en rising at
 #            the start, 2 comparisons with fb's source edges at the reference source's (the
 #            separation at the pfd's outputs is printed), trap at 20 ps at most:
@@ -42,9 +43,14 @@
 #            10 ps steps each way), retime_setup (sync 1 against clk125, stepped by 20 ps) and
 #            retime_clk_to_q (clk125 to dec_up / dec_dn into the logic's loads).
 #   chain    benches/params/chain.sp: the divider chain of benches/model.sp (div2, hdiv4,
-#            cml2cmos, tspc4 into the pfd's fb pin) from a 16 GHz source at 1.25 ps for 6.1 ns:
-#            div_delay, the tank's rising crossing to fb's rise, traced one stage at a time, and
-#            a check that fb's period is 32 source periods.
+#            cml2cmos, tspc4 into the pfd's fb pin and fb divider; the held-off hdiv4 as its input
+#            followers) from a 16 GHz source at 1.25 ps for 6.1 ns: div_delay, the tank's rising
+#            crossing to fb's rise, traced one stage at a time, and a check that fb's period is 32
+#            source periods. With MODEL_CHAIN_TRACE set (benches/model.sh), the deck is not run:
+#            the bench's 8.0 GHz divider point, the same circuit, drive and step, wrote the same
+#            traces, and the same fb edges (2 to 6.1 ns) are read from them.
+# Each run's time in OUT's comments is its CPU time (user + sys, benches/lib/ngspice.sh, which
+# also appends it to $NGS_CPU_LOG when that is set).
 # Taken from circuit headers or the corner, not measured: f_ref = 500e6 (the specification's
 # reference), pump_v_high = the corner's vdd (SIGNOFF_VDD, else the header's .param vdd),
 # div_ratio = 32 (div2 x hdiv4 x tspc4: div2.spice, hdiv4.spice, tspc4.spice; the chain deck
@@ -70,20 +76,19 @@
 #     pulses.
 #   - pfd_min_pulse is the later output's width near zero offset (the model's outputs both fall
 #     min_pulse after the later rise).
-# Cost, measured (scripts/params-by-hand, all 16 bands, two corners at a time on a machine of 8
-# cores loaded with 5 to 6 ngspice runs in all; wall times, each ngspice one core):
-#                              typ (final2-typ)   slow (final-slow)   fast (final-fast)
-#   block decks                181 s              203 s               237 s
-#     of which chain           85 s               110 s               149 s
-#     retime / helper          42 / 29 s          40 / 28 s           37 / 27 s
-#   sspd-char.sh               200 s              (stand-in)          (stand-in)
-#   osc (points)               1637 s (36)        1565 s (35)         1807 s (38)
-#   in all                     33.6 min           29.5 min            34.1 min
-# (run folders under build/h1-params; slow and fast ran with a stand-in for sspd-char.sh that
-# runs no simulation, since it did not run to its end then.) The osc deck, the signoff bench's
-# own, sets the cost: about 45 s a point here against 24 s a point in its header's runs, so the
-# whole script exceeds the 20 minutes aimed at on this load. One band takes 2 to 5 points (178 s
-# for band 8 at typ, build/h1-params/run5-typ).
+# Cost, measured (CPU time of each ngspice run, user + sys; inside the bench model, all 16 bands,
+# runs build/model-typ and build/model-slow, a machine of 8 cores loaded with 10 to 16 runs):
+#                              typ          slow
+#   block decks                87 s         101 s
+#     lpf / fllcp              0.5 / 2.5 s  0.4 / 2.2 s
+#     helper / deadzone        25 / 21 s    32 / 22 s
+#     retime                   38 s         44 s
+#     chain                    (the divider search's 8.0 GHz point's traces, MODEL_CHAIN_TRACE)
+#   sspd-char.sh               248 s        248 s
+#   osc (16 bands)             1683 s       1682 s
+# Run alone, the chain deck takes about 37 s at typ (build/hm-exp-blocks/chq). Before the cuts of
+# notes/model-bench-cost.md (build/hm-before-typ): helper 28 s, chain 98.5 s, sspd-char 316 s. The
+# osc deck, the signoff bench's own, sets the cost.
 # It exits non-zero on any ngspice failure, a missing or unparsed result, or a file that
 # read_params would reject: with all bands, build/bin/sspll-model openloop OUT must run (it
 # parses OUT); with some bands, it may fail only for want of a band that reaches 32 f_ref.
@@ -100,12 +105,9 @@ while [ $# -gt 0 ]; do
     *) usage ;;
   esac
 done
-sdir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
-[ -r "$header" ] || { echo "error: $header is not readable" >&2; exit 1; }
-[ -r "$netlist" ] || { echo "error: $netlist is not readable" >&2; exit 1; }
+source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
+sdir=$dir
 model=$root/build/bin/sspll-model
 [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
 header=$(readlink -f "$header"); netlist=$(readlink -f "$netlist")
@@ -125,17 +127,8 @@ fi
 
 dir=$sdir/model-params
 mkdir -p "$dir"; dir=$(readlink -f "$dir")
-cat > "$dir/.spiceinit" <<EOI
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-EOI
-export SPICE_USERINIT_DIR=$dir PDK=${PDK:-ihp-sg13g2}
+ngs_spiceinit "$dir"
+export NGS_PART=params
 
 # deck NAME TITLE BODY [INCLUDE...] [-- SED...]: writes $dir/NAME.sp = title, the header, the
 # netlist, the includes, the body (its first line dropped when it is a title line) through the
@@ -156,23 +149,17 @@ deck() {
     echo ".end"
   } > "$dir/$name.sp"
 }
-# run NAME MARK: ngspice on $dir/NAME.sp into $dir/NAME.log (its messages on stderr into
-# $dir/NAME.err, so that a note cannot split a printed line of the log:
-# notes/params-log-interleave.md); fails on a non-zero exit, an error line in either file, or no
-# line "MARK = 1" in the log. Prints the wall time in s on stdout.
+# run NAME MARK: ngspice on $dir/NAME.sp into $dir/NAME.log and NAME.err (benches/lib/ngspice.sh:
+# fails on a non-zero exit, an error line in either file, or, with MARK, no line "MARK = 1" in the
+# log). Prints the run's CPU time in s (user + sys) on stdout.
 run() {
-  local name=$1 mark=$2 t0 errs
-  t0=$(date +%s)
-  ( cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err" ) || {
-    echo "error: ngspice failed on $dir/$name.sp, see $dir/$name.log and .err" >&2; tail -20 "$dir/$name.err" >&2; return 1; }
-  errs=$(grep -hEi '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid|singular matrix.*tran|doAnalyses' "$dir/$name.log" "$dir/$name.err" || true)
-  if [ -n "$errs" ]; then
-    echo "error: ngspice reported an error in $dir/$name.log" >&2; printf '%s\n' "$errs" | head -5 >&2; return 1
+  local name=$1 mark=$2
+  if [ -n "$mark" ]; then
+    ngs_run --errors 'singular matrix.*tran|doAnalyses' --mark "^$mark = 1\$" "$dir" "$name" >&2 || return 1
+  else
+    ngs_run --errors 'singular matrix.*tran|doAnalyses' "$dir" "$name" >&2 || return 1
   fi
-  if [ -n "$mark" ] && ! grep -qE "^$mark = 1\$" "$dir/$name.log"; then
-    echo "error: $dir/$name.log has no line '$mark = 1' (the deck did not finish)" >&2; return 1
-  fi
-  echo $(( $(date +%s) - t0 ))
+  ngs_cpu "$dir" "$name"
 }
 # val NAME FILE: the value of the last "NAME = value" line of FILE, which must be a finite number
 val() {
@@ -259,7 +246,7 @@ deck helper "params-helper at $corner: the helper's path at 500 MHz, 2 compariso
   's/@VCTL@/0.6/g' "s/@STEP@/$hstep/g" "s/@TSTOP@/${htstop}p/g"
 th=$(run helper helper_done)
 awk -f "$P/xings.awk" "$dir/helper.txt" > "$dir/helper-xings.txt" || { echo "error: no crossings from $dir/helper.txt" >&2; exit 1; }
-awk -v mode=path -f "$P/helper.awk" "$dir/helper-xings.txt" "$dir/helper.txt" > "$dir/helper-figures.txt" || { echo "error: helper analysis failed" >&2; exit 1; }
+awk -v mode=path -f "$P/charge.awk" -f "$P/helper.awk" "$dir/helper-xings.txt" "$dir/helper.txt" > "$dir/helper-figures.txt" || { echo "error: helper analysis failed" >&2; exit 1; }
 hf=$dir/helper-figures.txt
 hc() { grep "^# $1" "$2" | sed 's/^# /#   /' >> "$tmp"; }
 emit "# helper deck (deck $dir/helper.sp, ${th} s, trap at $hstep at most): ref through 50 ohm -> pulser -> refo -> pfd and refdiv4, fb's source edges at the reference source's, fllcp into 0.6 V, retime and the logic's loads, 2 comparisons"
@@ -295,7 +282,7 @@ deck deadzone "params-deadzone at $corner: fllcp driven on up and dn, $dzn compa
   's/@VCTL@/0.6/g' 's/@STEP@/20p/g' "s/@TSTOP@/${dztstop}p/g" "s/@SLOT@/$dzslot/g" "s/@MINP@/$dzminp/g"
 tz=$(run deadzone deadzone_done)
 awk -f "$P/xings.awk" "$dir/deadzone.txt" > "$dir/deadzone-xings.txt" || { echo "error: no crossings from $dir/deadzone.txt" >&2; exit 1; }
-awk -v slot="${dzslot}e-12" -v t0="${dzt0}e-12" -v nslot="$dzn" -f "$P/deadzone.awk" "$dir/deadzone-xings.txt" "$dir/deadzone.txt" > "$dir/deadzone-figures.txt" ||
+awk -v slot="${dzslot}e-12" -v t0="${dzt0}e-12" -v nslot="$dzn" -f "$P/charge.awk" -f "$P/deadzone.awk" "$dir/deadzone-xings.txt" "$dir/deadzone.txt" > "$dir/deadzone-figures.txt" ||
   { echo "error: dead-zone analysis failed" >&2; exit 1; }
 zf=$dir/deadzone-figures.txt
 emit "# dead-zone deck (deck $dir/deadzone.sp, ${tz} s): fllcp into 0.6 V, up and dn through kit buffers, |up - dn| 100 to 500 ps in 20 ps steps each way, both falling ${dzminp} ps after the later rise"
@@ -343,17 +330,29 @@ ent "# retime: sync 1 setup: for captures rising and falling apart, the midpoint
 ent "# retime: clk rise to dec_up / dec_dn change (vdd/2), into 34 fF and a logic flop's input gates, mean" retime_clk_to_q "$rf"
 
 # ---- divider chain: div_delay
-fsrc=16e9; cstep=1.25p; cnset=1; cstop=6.1n
-deck chain "params-chain at $corner: helper divider chain from a 16 GHz source" "$P/chain.sp" "$root/circuits/tspc4.spice" -- \
-  "s/@FSRC@/$fsrc/g" "s/@STEP@/$cstep/g" "s/@TSTOP@/$cstop/g" "s/@NSET@/$cnset/g"
-tc=$(run chain chain_done)
-awk -f "$P/xings.awk" "$dir/chain.txt" > "$dir/chain-xings.txt" || { echo "error: no crossings from $dir/chain.txt" >&2; exit 1; }
+# From the chain deck, or (MODEL_CHAIN_TRACE set, by benches/model.sh) from the traces that the
+# bench model's divider search wrote at 8.0 GHz: benches/model.sp at a 16 GHz source is the
+# circuit, the drive and the step of chain.sp, run longer; the fb edges read are those of chain.sp's
+# run either way (after 2 ns, before its end at 6.1 ns), so div_delay is the same figure.
+fsrc=16e9; cstep=1.25p; cnset=1; cstop=6.1n; ctend=6.1e-9
+if [ -n "${MODEL_CHAIN_TRACE:-}" ]; then
+  [ -s "$MODEL_CHAIN_TRACE" ] || { echo "error: MODEL_CHAIN_TRACE=$MODEL_CHAIN_TRACE is not a file" >&2; exit 1; }
+  ctxt=$MODEL_CHAIN_TRACE
+  csrc="traces $ctxt of the divider search's 8.0 GHz point (benches/model.sp, its CPU time in the search's)"
+else
+  deck chain "params-chain at $corner: helper divider chain from a 16 GHz source" "$P/chain.sp" "$root/circuits/tspc4.spice" -- \
+    "s/@FSRC@/$fsrc/g" "s/@STEP@/$cstep/g" "s/@TSTOP@/$cstop/g" "s/@NSET@/$cnset/g"
+  tc=$(run chain chain_done)
+  ctxt=$dir/chain.txt
+  csrc="deck $dir/chain.sp, ${tc} s"
+fi
+awk -f "$P/xings.awk" "$ctxt" > "$dir/chain-xings.txt" || { echo "error: no crossings from $ctxt" >&2; exit 1; }
 # fb's period must be 32 source periods (div_ratio)
 awk -v tset=2e-9 -v f="$fsrc" '$1 == "x" && $2 == "v(fb)" && $3 == "r" && $4 + 0 > tset { t[++n] = $4 + 0 }
   END { if (n < 2) exit 1; for (k = 2; k <= n; k++) { p = (t[k] - t[k-1]) * f; if (p < 31.75 || p > 32.25) exit 1 } }' "$dir/chain-xings.txt" ||
-  { echo "error: fb's period in $dir/chain.sp is not 32 source periods (or fewer than 2 fb edges after 2 ns)" >&2; exit 1; }
-awk -v tset=2e-9 -f "$P/chain.awk" "$dir/chain-xings.txt" > "$dir/chain-figures.txt" || { echo "error: chain analysis failed" >&2; exit 1; }
-emit "# chain deck (deck $dir/chain.sp, ${tc} s): div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb pin from a 16 GHz sine through 231 ohm a side, trap at 1.25 ps, fb edges after 2 ns; fb's period checked at 32 source periods"
+  { echo "error: fb's period in $ctxt is not 32 source periods (or fewer than 2 fb edges after 2 ns)" >&2; exit 1; }
+awk -v tset=2e-9 -v tend="$ctend" -f "$P/chain.awk" "$dir/chain-xings.txt" > "$dir/chain-figures.txt" || { echo "error: chain analysis failed" >&2; exit 1; }
+emit "# chain ($csrc): div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb pin from a 16 GHz sine through 231 ohm a side, trap at 1.25 ps, fb edges from 2 to 6.1 ns; fb's period checked at 32 source periods"
 grep '^# ' "$dir/chain-figures.txt" | sed 's/^# /#   /' >> "$tmp"
 ent "# chain: fb rise less the tank's rising crossing that its stage-by-stage trace ends on, mean" div_delay "$dir/chain-figures.txt"
 

@@ -18,12 +18,18 @@
 #                at the band that openloop's own rule picks: the band whose lock point lies nearest
 #                the middle of its control range)
 # Its steps, in order, each in $SIGNOFF_DIR:
-#   1. the divider search (below), in model-F10.sp / .log, run in the background beside step 2;
+#   1. the divider search (below), in model-F10.sp / .log: its 8.0 GHz point first (its traces,
+#      model-80-chain.txt, give step 2 its div_delay), then the rest; one ngspice at a time, here
+#      as in every step (the sign-off budget is CPU time, and a second process would only shorten
+#      the wall time);
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
 #      corner (the oscillator's 16 band tables on its real loads, the sampler's mean current
-#      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime);
+#      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime; the
+#      divider chain's delay from the 8.0 GHz point's traces, MODEL_CHAIN_TRACE);
 #   3. sspll-model cold params.txt (cold.txt), openloop (openloop.txt);
 #   4. benches/model-noise.sh: the noise figures noise.txt; sspll-model jitter (jitter.txt).
+# Every ngspice run goes through benches/lib/ngspice.sh, which logs its CPU time in cpu.txt; the
+# last # line on stderr sums it by part (divider search, block decks, sspd-char, osc, noise).
 # A cold start that does not lock within its run prints no lock_us (the row then has no figure and
 # fails); any failure of ngspice, a script or a program that leaves a figure unmade exits non-zero,
 # after the figures made so far are printed.
@@ -36,15 +42,25 @@
 # the check), and runs ngspice.
 # The deck drives the real div2 with a differential sine at twice the phase frequency through
 # 231 ohm a side, half the tank's parallel resistance (the source impedance that the tank presents;
-# model.sp says why), with both cmlbufs into 30 fF, the held-off hdiv4 on the Q pair and the chain
-# loaded as in the macro (the pfd's fb pin and the wires of sspll.spice).
+# model.sp says why), with both cmlbufs into 30 fF, the held-off hdiv4's input followers on the Q
+# pair and the chain loaded as in the macro (the pfd's fb pin with the pfd's fb divider behind it,
+# and the wires of sspll.spice; model.sp says why the rest of the held-off hdiv4 and of the pfd
+# are left out).
 #
 # The check of a point (in model.sp), all by counts: the first NSET = 5 fb periods of time
-# (80 phase periods) settle; then the first NEDGE = 6 rising crossings of fb at vdd/2 give 5 periods,
-# each of which must equal 32 source periods (16 phase periods) within 1/4 of a source period, so a
-# missing or an extra edge at any stage of the chain fails the point; fb must also swing below
-# 0.1 vdd and above 0.9 vdd over that window; a crossing that is not there fails the point.
-# Transient: trap, 50 steps a source cycle, fixed.
+# (80 phase periods) settle, NSET80 = 1 at 8.0 GHz; then the first NEDGE = 6 rising crossings of fb
+# at vdd/2 give 5 periods, each of which must equal 32 source periods (16 phase periods) within 1/4
+# of a source period, so a missing or an extra edge at any stage of the chain fails the point; fb
+# must also swing below 0.1 vdd and above 0.9 vdd over that window; a crossing that is not there
+# fails the point. Transient: trap, 50 steps a source cycle, fixed.
+# Why the counts: from the operating point the chain at 8.0 GHz divides correctly from its first
+# fb edge on: its first whole period was 32.37 source periods at typ and 32.13 at slow, every later
+# one 31.92 to 32.07 (alternating long and short; runs
+# build/hm-before-typ/trace-80.txt, build/hm-exp-div/slow-80), so one fb period of settling leaves
+# only settled periods in the window. At 12.0 GHz cml2cmos starts late (its AC-coupled stages
+# re-centre on hdiv4's running level): at slow fbhf missed edges until about 7.3 ns and fb's first
+# two periods were 88 and 95 source periods (build/hm-exp-div/slow-120), so every other point keeps
+# five fb periods (6.7 ns at 12.0 GHz).
 #
 # The search, on the grid of 0.1 GHz from 8.0 GHz up to the bound of 12.0 GHz (8.2 GHz, the
 # specification's limit, with 46 % to spare; the first divide-by-2 of hdiv4 is sized for 9.84 GHz
@@ -55,23 +71,44 @@
 # that passes, as a divider that fails from its speed does; fb_fmax_ghz is then the highest pass.
 # If 8.0 GHz fails, the points 7.0, 6.0, 5.0 and 4.0 GHz are run in turn and the first to pass is
 # printed (an unmet figure); if none passes, the bench fails. The points run are listed on stderr.
-# Cost: about 11.5 fb periods a point at 1600 steps each, 2 points when the bound passes: 417 s of
-# one core for both at slow (build/h1-helper/slowcheck).
+# Cost: 7.5 fb periods at 8.0 GHz and 11.5 at each other point, at 1600 steps each, 2 points
+# when the bound passes: 296 s of CPU at typ (106 + 190 s) and 290 s at slow (97 + 193 s) in the
+# runs build/model-typ and build/model-slow (the search with every point of 11.5 periods and the
+# whole pfd and held-off hdiv4: about 700 s at typ, build/hm-before-typ; notes/model-bench-cost.md).
+# Both points gave the baseline's figures: 12.0 GHz the same worst_period_err (0.089 typ, 0.12656
+# slow) and currents to the digit, 8.0 GHz 0.0648 / 0.0786 over its earlier window against
+# 0.0590 / 0.0733 (/work/base/runs/model-typ, model-slow, fmax.err).
+#
+# The whole bench's CPU time (its ngspice runs, cpu.txt), runs build/model-CORNER on a machine of 8
+# cores loaded with 10 to 16 runs, the oscillator's tables still at benches/osc.sp's points then:
+#                  divider  block decks  sspd-char  noise   these four   osc     in all
+#   typ            296 s    87 s         248 s      229 s   14.3 min     1683 s  42.4 min
+#   slow           291 s    101 s        248 s      257 s   14.9 min     1682 s  43.0 min
+#   fast           432 s    88 s         269 s      221 s   16.8 min     1957 s  49.5 min
+# (before the cuts of notes/model-bench-cost.md, at typ: about 700, 190, 316 and 298 s, 25 min).
 #
 # The whole script is one brace group that ends in exit: bash reads all of it before it runs any of
 # it, so an edit of this file during a run cannot reach that run.
 set -euo pipefail
 {
 root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
-[ -r "$header" ] || { echo "error: $header is not readable" >&2; exit 1; }
-[ -r "$netlist" ] || { echo "error: $netlist is not readable" >&2; exit 1; }
+source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
+ngs_spiceinit "$dir"
+# Every ngspice run of the bench (its scripts' too) adds a line "PART NAME user sys wall DIR" here.
+export NGS_CPU_LOG=$dir/cpu.txt
+: > "$NGS_CPU_LOG"
+# cost: the CPU time of the bench's ngspice runs by part, a # line on stderr
+cost() {
+  awk '{ c = $3 + $4; if ($1 == "params" && $2 == "osc") p = "osc"; else if ($1 == "params") p = "blocks"; else p = $1
+         s[p] += c; n[p]++; all += c }
+    END { printf "# CPU of the ngspice runs, s: divider search %.0f (%d points), block decks %.0f, sspd-char %.0f, osc %.0f, noise %.0f (%d runs); in all %.0f\n",
+            s["divider"], n["divider"], s["blocks"], s["sspd"], s["osc"], s["noise"], n["noise"], all }' "$NGS_CPU_LOG" >&2
+}
 
 # Counts of the check (see above) and the grid, in tenths of a GHz.
 nset=5
+nset80=1    # the 8.0 GHz point's own settling count (the header says why)
 nedge=6
 lo10=80
 bound10=120
@@ -90,20 +127,15 @@ point() {
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/circuits/tspc4.spice"
-    sed -e "s/@FSRC@/$fsrc/g" -e "s/@NSET@/$nset/g" -e "s/@NEDGE@/$nedge/g" -e "s/@NPER@/$((nedge - 1))/g" \
+    sed -e "s/@FSRC@/$fsrc/g" -e "s/@NSET@/$([ "$f10" = "$lo10" ] && echo $nset80 || echo $nset)/g" -e "s/@NEDGE@/$nedge/g" -e "s/@NPER@/$((nedge - 1))/g" \
+      -e "s/@TRACE@/$([ "$f10" = "$lo10" ] && echo 1 || echo 0)/g" -e "s/@TRACEFILE@/model-$f10-chain.txt/g" \
       "$root/benches/model.sp"
     echo ".end"
   } > "$deck"
-  # stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
-  ( cd "$dir" && ngspice -b "$(basename "$deck")" > "$log" 2> "$log.err" ) || {
-    echo "error: ngspice failed at $(ghz "$f10") GHz, see $log and $log.err" >&2; tail -20 "$log.err" >&2; return 1; }
-  # A measure that finds no crossing is a failed point (the deck reports it), not a failed run.
-  errs=$(grep -hEi '^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid' "$log" "$log.err" \
-    | grep -Eiv '^\s*error: measure ' || true)
-  if [ -n "$errs" ]; then
-    echo "error: ngspice reported an error at $(ghz "$f10") GHz, see $log" >&2
-    printf '%s\n' "$errs" | head -5 >&2; return 1
-  fi
+  # benches/lib/ngspice.sh: stderr apart, error lines fail the run; a measure that finds no
+  # crossing is a failed point (the deck reports it), not a failed run
+  NGS_PART=divider ngs_run --allow '^\s*error: measure ' "$dir" "model-$f10" ||
+    { echo "error: ngspice failed at $(ghz "$f10") GHz" >&2; return 1; }
   line=$(grep -E '^model_point ' "$log" | tail -1)
   [ -n "$line" ] || { echo "error: no model_point line in $log" >&2; return 1; }
   grep -E '^model_fail ' "$log" | sed "s|^|# $(ghz "$f10") GHz: |" >&2 || true
@@ -115,10 +147,18 @@ point() {
   esac
 }
 
-# 1. The divider search, in the background while step 2 runs (two ngspice processes at once for
-# its few minutes); its figure and its lines are printed once both have ended.
+# 1. The divider search. Its first point, 8.0 GHz, also writes the chain's traces
+# (model-80-chain.txt), from which benches/model-params.sh takes div_delay instead of running its
+# own chain deck (the same circuit, drive and step: model-params.sh's header). Its figure and its
+# lines are printed after step 2's figures have been made.
+model=$root/build/bin/sspll-model
+[ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
+: > "$dir/fmax.err"
+r80rc=0
+r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
 fmax_search() {
-  r=$(point $lo10)
+  [ "$r80rc" -eq 0 ] || { echo "error: the 8.0 GHz point did not run (exit $r80rc)" >&2; exit 1; }
+  r=$r80
   if [ "$r" = pass ]; then
     rb=$(point $bound10)
     if [ "$rb" = pass ]; then
@@ -145,17 +185,16 @@ fmax_search() {
   fi
   echo "fb_fmax_ghz = $(ghz $fmax10)"
 }
-model=$root/build/bin/sspll-model
-[ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
-fmax_search > "$dir/fmax.out" 2> "$dir/fmax.err" &
-fmax_pid=$!
-
-# 2. The model's parameters at this corner.
-params=$dir/params.txt
-prc=0
-bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
+# (in a subshell: its errors exit the search, not the bench)
 frc=0
-wait "$fmax_pid" || frc=$?
+( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
+
+# 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
+params=$dir/params.txt
+chain_env=()
+[ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
+prc=0
+env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
 cat "$dir/fmax.err" >&2
 if [ "$frc" -ne 0 ]; then
   echo "error: the divider search failed (exit $frc), see $dir/fmax.err" >&2
@@ -163,7 +202,7 @@ else
   grep -E '^fb_fmax_ghz = ' "$dir/fmax.out" || { echo "error: the divider search printed no fb_fmax_ghz" >&2; frc=1; }
 fi
 if [ "$prc" -ne 0 ]; then
-  echo "error: benches/model-params.sh failed, see $dir/params.log" >&2; tail -20 "$dir/params.log" >&2; exit 1
+  echo "error: benches/model-params.sh failed, see $dir/params.log" >&2; tail -20 "$dir/params.log" >&2; cost; exit 1
 fi
 status=$frc
 # 3. Cold start around the logic, then the open loop at the band it locked in.
@@ -195,5 +234,6 @@ if bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.
 else
   echo "error: benches/model-noise.sh failed, see $dir/noise.log" >&2; tail -20 "$dir/noise.log" >&2; status=1
 fi
+cost
 exit $status
 }

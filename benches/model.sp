@@ -10,9 +10,11 @@
 * oscillator's 0.45 V or more, which div2 still divides (div2.spice: 0.45 V peak to 45 GHz at slow).
 * Blocks as in the macro (sspll.spice): the bias block (pd = 0) feeds div2 and both cmlbufs; div2's
 * I pair drives the I cmlbuf and hdiv4 xhd4i (en = fll_en = vdd), its Q pair the Q cmlbuf and
-* hdiv4 xhd4q (en = vss); every cmlbuf output into 30 fF; 6.8 fF of wire on each div2 output;
-* xhd4i's pair -> cml2cmos -> tspc4 -> the pfd's fb pin (pfd en = fll_en, its ref input held low
-* through 50 ohm); wires as in the macro. Each group of blocks has its own supply source.
+* the held-off hdiv4 (en = vss, its input followers standing in for it, below); every cmlbuf
+* output into 30 fF; 6.8 fF of wire on each div2 output;
+* xhd4i's pair -> cml2cmos -> tspc4 -> the pfd's fb pin, which drives the pfd's fb divider (its two
+* tspc2, en = fll_en; the rest of the pfd is left out, below); wires as in the macro. Each group of
+* blocks has its own supply source.
 * Start: a 200 uA, 20 ps kick into ip leaves div2's balanced operating point (notes/div-bench-op.md);
 * .ic puts one output of each of xhd4i's two master latches 0.4-0.5 V low for the same reason.
 * Check (strict, by counts): skip the first @NSET@ fb periods of time (16 phase periods each), then
@@ -20,6 +22,7 @@
 * must equal 32 source periods within 1/4 of a source period (a missing or extra edge anywhere in
 * the chain moves a period by a whole source period or more), and fb must swing below 0.1 vdd and
 * above 0.9 vdd over that window. A crossing that is not there fails the point.
+* At @TRACE@ = 1 (8.0 GHz) the run also writes the chain's stage traces for div_delay (end of deck).
 .param fsrc=@FSRC@ amp=0.6
 vvdd  vdd   0 {vdd}
 vvddh vddh  0 {vddh}
@@ -54,23 +57,37 @@ cw_qp qp 0 6.8f
 cw_qn qn 0 6.8f
 vfllen fll_en 0 {vdd}
 xhd4i vhh 0 ip in fll_en h4p h4n hdiv4
-xhd4q vddh 0 qp qn 0 h4qp h4qn hdiv4
+* The Q pair's hdiv4 is held off (en = vss: every tail off): its input followers and their off
+* tails stand in for it (their bases, and hdiv4's pin wire, are its load on qp/qn; nothing behind
+* them moves). With no hdiv4 at all on qp/qn the chain deck's fb edges moved by 0.07 ps at typ
+* (notes/model-bench-cost.md).
+xhq1 vddh qp hqe1 0 npn13G2 Nx=1
+xhq2 vddh qn hqe2 0 npn13G2 Nx=1
+xhq3 hqe1 0 0 0 npn13G2 Nx=2 m=3
+xhq4 hqe2 0 0 0 npn13G2 Nx=2 m=3
+cw_hqi1 qp 0 1.7f
+cw_hqi2 qn 0 1.7f
+cw_hqe1 hqe1 0 2.6f
+cw_hqe2 hqe2 0 2.6f
 * wire: hdiv4 outputs, as in the macro
 cw_h4p  h4p  0 3.4f
 cw_h4n  h4n  0 3.4f
-cw_h4qp h4qp 0 3.4f
-cw_h4qn h4qn 0 3.4f
 xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
 cw_fbhf fbhf 0 3.4f
 xdiv4 vdt 0 fbhf fll_en fb tspc4
 cw_fb fb 0 3.4f
-* the pfd: its fb pin is the chain's load; ref held low through 50 ohm. Its en rises from 0 to vdd
-* over 20-70 ps: with the pfd's own TSPC dividers running from the start the operating point did
-* not converge at slow or typ (notes/model-op-convergence.md); from 70 ps on it runs as with fll_en.
-vref refs 0 0
-rref refs refo 50
+* The pfd's fb side stands in for the pfd: its fb pin is the chain's load, and that pin drives only
+* the pfd's fb divider (two tspc2, xdf1 -> xdf2, with their wires, pfd.spice); the ref divider (its
+* ref held low), the flops and the reset gate are left out, since nothing of theirs reaches fb (with
+* the whole pfd, ref held low through 50 ohm, the chain deck at typ gave the same fb edges and
+* div_delay to 0.1 ps at 1.6 times the CPU time: notes/model-bench-cost.md). en rises from 0 to vdd
+* over 20-70 ps: with the pfd's TSPC dividers running from the start the operating point did not
+* converge at slow or typ (notes/model-op-convergence.md); from 70 ps on it runs as with fll_en.
 vpfden pfd_en 0 pwl(0 0 20p 0 70p {vdd})
-xpfd  vdd 0 refo fb pfd_en up dn pfd
+xpdf1 vdd 0 fb pfd_en pf2 pf2b tspc2
+xpdf2 vdd 0 pf2b pfd_en pf4 pf4b tspc2
+cpwf2 pf2b 0 1.7f
+cpwf4 pf4 0 1.7f
 ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
 * .ic reaches stage 1 inside xhd4i; a kick like div2's into h4p (stage 2's output) starts stage 2
 * (.ic on h4p made the operating point fail, notes/model-op-convergence.md).
@@ -79,6 +96,9 @@ ik2 0 h4p pulse(0 200u 20p 2p 2p 20p 1)
 * No rshunt or itl1 (the loop deck's fix): with them the operating point failed at typ once div2
 * and cmlbuf took their later sizes (notes/model-op-convergence.md).
 .option method=trap
+* only the vectors that the check and the traces read (saving all cost 14 % more CPU time on the
+* chain deck: notes/model-bench-cost.md)
+.save v(vdd) v(fb) i(vvhh) i(vvdc) i(vvdt) v(xdiv4.qb1) v(fbhf) v(h4p) v(h4n) v(xhd4i.aip) v(xhd4i.ain) v(ip) v(in) v(tp) v(tn)
 .control
 let fs = @FSRC@
 let tsrc = 1/fs
@@ -135,4 +155,15 @@ let ihd4_ma = -ihd4*1e3
 let ic2c_ua = -ic2c*1e6
 let idv4_ua = -idv4*1e6
 echo "model_point fsrc = $&fs ok = $&ok worst_period_err = $&worst i_hdiv4_ma = $&ihd4_ma i_cml2cmos_ua = $&ic2c_ua i_tspc4_ua = $&idv4_ua"
+* The chain's traces, the columns of benches/params/chain.sp's chain.txt, for benches/model-params.sh's
+* div_delay (benches/model.sh sets @TRACE@ to 1 at 8.0 GHz, whose 16 GHz source is chain.sp's).
+if @TRACE@ > 0
+  set wr_singlescale
+  set wr_vecnames
+  let d_tank = v(tp) - v(tn)
+  let d_div2 = v(ip) - v(in)
+  let d_h4s1 = v(xhd4i.aip) - v(xhd4i.ain)
+  let d_h4 = v(h4p) - v(h4n)
+  wrdata @TRACEFILE@ v(vdd) v(fb) v(xdiv4.qb1) v(fbhf) d_h4 d_h4s1 d_div2 d_tank
+end
 .endc

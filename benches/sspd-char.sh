@@ -5,11 +5,18 @@
 # for the corner, .temp, vdd and vddh), SIGNOFF_NETLIST (every leaf block), SIGNOFF_CORNER.
 # benches/model-params.sh calls it and copies what it prints into the model's parameter file.
 #
-# What it runs: $SIGNOFF_DIR/sspdchar.sp, two copies of benches/sspdchar/one.sp (sspdwalk: each
-# its own bias block, the real pulser from one 500 MHz reference of 50 ps edges behind 50 ohm, the
-# sspd with en = 1, vctl held at the corner's lock voltage behind an ammeter, the macro's wire
-# loads), one ngspice transient at a fixed 1.25 ps trap step (the loop bench's), 18 reference
-# cycles. Each copy's tank pins are driven by a differential 16 GHz sine through 30 ohm a side,
+# What it runs: $SIGNOFF_DIR/sspdchar.sp, two copies of the sampler from benches/sspdchar/one.sp
+# (copy A, sspdwalk: its own bias block, the real pulser from one 500 MHz reference of 50 ps edges
+# behind 50 ohm, the sspd with en = 1, vctl held at the corner's lock voltage behind an ammeter,
+# the macro's wire loads; copy B, sspdwalkd: the same sspd, tank drive and vctl, clocked by ideal
+# copies of A's trk, trkb, pls and plsb and fed a copy of the current that A's bias block gives
+# A's sspd, and timed against A's ref pin), one ngspice transient at a fixed 1.25 ps trap step (the
+# loop bench's), 20 reference cycles. Copy B has no pulser and no bias block of its own since they
+# would only repeat A's: with them (two full copies, run build/hm-before-typ/p2/model-params/sspd)
+# the table at typ was the same on A's side, within 0.15 uA (0.56 % of the peak current) on B's,
+# and the lock timing within 0.001 ps, at 1.3 times the CPU time (run build/hm-exp-sspd/rep,
+# notes/model-bench-cost.md); B's sspd does not load A's clocks, and its own kickback onto its
+# clocks is not there. Each copy's tank pins are driven by a differential 16 GHz sine through 30 ohm a side,
 # the approach of benches/sspd/sspd_gain.sp (at 16 GHz the tank's 240 fF differential, coil.spice,
 # presents about 21 ohm a side), with the macro's 5.4 fF of tank wire a side, at the amplitude
 # that the loop's own tank has at the corner's preset band (AMP below).
@@ -60,13 +67,18 @@
 #          peak differential over the final 10 ns of a 24-cycle run, build/h2-agree/loop-typ-c24),
 #          slow 0.508 V and fast 0.634 V (1.013 V and 1.263 V in 4-cycle pump-off runs of the loop
 #          bench, build/h2-agree/amp-slow and amp-fast)
-# Cost (measured, one ngspice of one thread on a shared machine): 248 s wall at typ (inside the
-# loop bench's run build/h2-agree/signoff-loop-typ), 251 s at slow, 246 s at fast (runs
-# build/h2-agree/sspdchar-slow, sspdchar-fast); the # line of wall time gives each run's own.
-# Results (schematic; those runs): Kpd at lock 2.55 / 1.66 / 3.59 uA/ps (bracketing pair),
-# 2.49 / 1.72 / 3.51 uA/ps (least squares over +-5 ps), lock timing 50.34 / 38.21 / 16.79 ps,
-# pins 1.037 / 1.013 / 1.263 V peak differential, typ / slow / fast; the lead-in's last two
-# cycles differed by 2.6 / 0.2 / 0.3 % of the peak current.
+# Cost (CPU time of the ngspice run, on a machine of 8 cores loaded with 10 to 16 runs): 248 /
+# 248 / 269 s at typ / slow / fast (build/model-CORNER); two full copies took 316 s at typ and
+# 380 s at fast (build/hm-before-typ/p2/model-params/sspd, build/hm-before-fast/sspd); the # line
+# of CPU and wall time gives each run's own.
+# Results (extracted sampler, copy B driven; runs build/model-typ, model-slow, model-fast,
+# spec/model/CORNER/model-params/sspd): Kpd at lock 2.623 / 1.722 / 3.789 uA/ps (bracketing pair),
+# 2.452 / 1.660 / 3.759 uA/ps (least squares over +-5 ps), lock timing 52.405 / 41.299 / 18.235 ps,
+# pins 1.036 / 1.014 / 1.262 V peak differential, typ / slow / fast; the lead-in's last two cycles
+# differed by 1.98 / 0.04 / 0.10 % of the peak current. Against two full copies (the baseline's
+# runs /work/base/runs/model-typ, model-slow, and build/hm-before-fast at fast): lock timing within
+# 0.001 / 0.002 / 0.0001 ps, the table within 0.15 / 0.14 / 0.16 uA (0.56 / 0.78 / 0.50 % of the peak),
+# the copy-A side of it the same.
 # Settling: the lead-in is not quite settled after 8 cycles: at typ its cycles 6 and 7 differed by
 # 0.66 uA, 2.6 % of the peak current, about 0.25 ps of lock timing a cycle (run
 # build/h2-agree/signoff-loop-typ/spec/loop/typ/agree/model-params/sspd, schematic); the script
@@ -78,10 +90,8 @@
 # by more than 4 % of the peak exits non-zero with nothing on stdout.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
 mkdir -p "$dir"
 
 case $corner in
@@ -127,9 +137,14 @@ start=$(date +%s)
   echo "* copy A: later by $shift_ps ps a cycle after the lead-in (phase falls); copy B: earlier"
   echo "vpha pha 0 pwl(0 0 $ramp_t0 0 $ramp_tm -$ramp_wm $ramp_t1 -$ramp_w)"
   echo "vphb phb 0 pwl(0 0 $ramp_t0 0 $ramp_tm $ramp_wm $ramp_t1 $ramp_w)"
-  echo "xa vdd refs pha sspdwalk phs=$phs"
-  echo "xb vdd refs phb sspdwalk phs=$phs"
+  echo "* copy A with its own pulser and bias block; copy B driven by A's clocks and a copy of A's ib"
+  echo "xa vdd refs pha trk trkb pls plsb iba ibs sspdwalk phs=$phs"
+  echo "vib iba ibs 0"
+  echo "fib 0 ibb vib 1"
+  echo "xb vdd phb trk trkb pls plsb ibb sspdwalkd phs=$phs"
   echo ".option method=trap"
+  echo "* only the vectors that the measurements read (all of them cost 14 % more CPU time on the chain deck)"
+  echo ".save v(vdd) v(xa.ref) v(xa.inp) v(xa.inn) v(xb.inp) v(xb.inn) v(trk) v(pls) i(v.xa.vam) i(v.xb.vam)"
   echo ".tran ${step_ps}p ${tstop_ps}p 0 ${step_ps}p"
   echo ".control"
   echo "set noaskquit"
@@ -141,7 +156,7 @@ start=$(date +%s)
     n=$nup
     echo "let dd$c = v(x$c.inp) - v(x$c.inn)"
     for ((j = lead - 2; j <= lead + n + 1; j++)); do
-      echo "meas tran te$c$j when v(x$c.ref)=\$&vmid rise=$((j + 1))"
+      echo "meas tran te$c$j when v(xa.ref)=\$&vmid rise=$((j + 1))"
     done
     for ((j = lead - 2; j <= lead + n; j++)); do
       cat <<EOC
@@ -154,9 +169,9 @@ EOC
     done
   done
   cat <<EOC
-meas tran ts when v(xa.trk)=\$&vmid fall=1 from=\$&tea$lead
-meas tran tpr when v(xa.pls)=\$&vmid rise=1 from=\$&ts
-meas tran tpf when v(xa.pls)=\$&vmid fall=1 from=\$&tpr
+meas tran ts when v(trk)=\$&vmid fall=1 from=\$&tea$lead
+meas tran tpr when v(pls)=\$&vmid rise=1 from=\$&ts
+meas tran tpf when v(pls)=\$&vmid fall=1 from=\$&tpr
 meas tran ampmax max dda from=\$&tea$lead to=\$&tea$((lead + 1))
 meas tran ampmin min dda from=\$&tea$lead to=\$&tea$((lead + 1))
 let tsa = ts - tea$lead
@@ -170,27 +185,15 @@ echo "done"
 EOC
 } > "$dir/sspdchar.sp"
 
-# one thread and the kit's OSDI models, as the other benches' run folders
-cat > "$dir/.spiceinit" <<EOI
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-EOI
-# stderr apart, so that ngspice's notes cannot split a printed line (notes/params-log-interleave.md)
-( cd "$dir" && SPICE_USERINIT_DIR="$dir" PDK=${PDK:-ihp-sg13g2} ngspice -b sspdchar.sp > sspdchar.log 2> sspdchar.err ) || {
-  echo "error: ngspice failed, see $dir/sspdchar.log and .err" >&2; tail -20 "$dir/sspdchar.err" >&2; exit 1; }
-if grep -hEiq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|out of interval|meas.*fail' "$dir/sspdchar.log" "$dir/sspdchar.err"; then
-  echo "error: ngspice reported an error, see $dir/sspdchar.log and .err" >&2
-  grep -hEi '^(Error|ERROR)|Timestep too small|aborted|out of interval|fail' "$dir/sspdchar.log" "$dir/sspdchar.err" | head -5 >&2; exit 1
-fi
+# one thread and the kit's OSDI models; ngspice with its stderr apart and the error patterns of
+# benches/lib/ngspice.sh, plus a failed measurement or an interval out of range
+ngs_spiceinit "$dir"
+NGS_PART=sspd ngs_run --errors 'out of interval|meas.*fail' --mark '^done$' "$dir" sspdchar ||
+  { echo "error: the sampler's run failed, see $dir/sspdchar.log and .err" >&2; exit 1; }
 wall=$(( $(date +%s) - start ))
 
-awk -v f="$ftank" -v gu="$guess_ps" -v corner="$corner" -v vctl="$vctl" -v amp="$amp" -v wall="$wall" \
+cpu=$(ngs_cpu "$dir" sspdchar)
+awk -v f="$ftank" -v gu="$guess_ps" -v corner="$corner" -v vctl="$vctl" -v amp="$amp" -v wall="$wall" -v cpu="$cpu" \
     -v dir="$dir" -v lead="$lead" -v nup="$nup" -v ndn="$ndn" -v nf="$nfine" -v sh="$shift_ps" '
 function num(x) { return (x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) }
 function fail(m) { print "error: " m > "/dev/stderr"; bad = 1; exit 1 }
@@ -256,7 +259,7 @@ END {
   if (dset > 0.04 * pk) fail("not settled: the last two lead-in cycles differ by " dset " A, over 4 % of the peak")
   if (tsa <= 0 || tdd <= 0 || tpw <= 0) fail("a pulser timing is not positive")
   pi = atan2(0, -1)
-  printf "# sspd-char at %s: vctl %.3f V; %d timings, one a reference cycle, walked from %.2f ps after %d lead-in cycles (copies A up, B down; 2.5 ps steps to +-15 ps, then 5 ps); tank sine %.4g V peak a side open-circuit; run %s, %d s wall\n", corner, vctl, n, gu, lead, amp, dir, wall
+  printf "# sspd-char at %s: vctl %.3f V; %d timings, one a reference cycle, walked from %.2f ps after %d lead-in cycles (copies A up, B down; 2.5 ps steps to +-15 ps, then 5 ps); tank sine %.4g V peak a side open-circuit; run %s, %s s CPU, %d s wall\n", corner, vctl, n, gu, lead, amp, dir, cpu, wall
   printf "# pins: %.4f V peak differential (max %+.4f, min %+.4f over cycle %d of copy A)\n", (amax - amin) / 2, amax, amin, lead
   printf "# Kpd at lock: %.3f uA/ps (bracketing pair), %.3f uA/ps (least squares over |e| <= 5 ps, %d points); %.4g A/rad of 16 GHz phase (bracketing)\n", s_br * 1e-6, s_ls * 1e-6, m, s_br / (2 * pi * f)
   printf "# rising zero crossings: %d; lock timing %.3f ps (lead-in at %.2f ps)\n", nz, lock * 1e12, gu

@@ -4,7 +4,10 @@
 * part is there): a differential sine of @FSRC@ Hz, 0.6 V peak a side open-circuit, centred on
 * vddh, through 231 ohm a side onto tp/tn (half the tank's parallel resistance), div2 with both
 * cmlbufs into 30 fF, hdiv4 on I (en = fll_en = vdd) and the held-off one on Q, cml2cmos, tspc4
-* and the pfd's fb pin, with the macro's wires; the same kicks and .ic start the dividers.
+* and the pfd's fb pin with the pfd's fb divider behind it, with the macro's wires; the same kicks
+* and .ic start the dividers. The bench `model` does not run this deck: its 8.0 GHz divider point
+* (benches/model.sp at 16 GHz) writes the same traces (benches/model-params.sh, MODEL_CHAIN_TRACE);
+* benches/model-params.sh runs it when called alone (the loop bench, scripts/params-by-hand).
 * Transient: trap at @STEP@ (50 steps a source cycle), @TSTOP@ in all; the script reads the
 * chain's delay after the first @NSET@ fb periods of time (the dividers settle; benches/model.sp
 * skips 5 for its period check).
@@ -39,19 +42,36 @@ cw_qp qp 0 6.8f
 cw_qn qn 0 6.8f
 vfllen fll_en 0 {vdd}
 xhd4i vhh 0 ip in fll_en h4p h4n hdiv4
-xhd4q vddh 0 qp qn 0 h4qp h4qn hdiv4
+* The Q pair's hdiv4 is held off (en = vss: every tail off): its input followers and their off
+* tails stand in for it (their bases, and hdiv4's pin wire, are its load on qp/qn; nothing behind
+* them moves). With no hdiv4 at all on qp/qn the chain deck's fb edges moved by 0.07 ps at typ
+* (notes/model-bench-cost.md).
+xhq1 vddh qp hqe1 0 npn13G2 Nx=1
+xhq2 vddh qn hqe2 0 npn13G2 Nx=1
+xhq3 hqe1 0 0 0 npn13G2 Nx=2 m=3
+xhq4 hqe2 0 0 0 npn13G2 Nx=2 m=3
+cw_hqi1 qp 0 1.7f
+cw_hqi2 qn 0 1.7f
+cw_hqe1 hqe1 0 2.6f
+cw_hqe2 hqe2 0 2.6f
 cw_h4p  h4p  0 3.4f
 cw_h4n  h4n  0 3.4f
-cw_h4qp h4qp 0 3.4f
-cw_h4qn h4qn 0 3.4f
 xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
 cw_fbhf fbhf 0 3.4f
 xdiv4 vdt 0 fbhf fll_en fb tspc4
 cw_fb fb 0 3.4f
-vref refs 0 0
-rref refs refo 50
+* The pfd's fb side stands in for the pfd: its fb pin is the chain's load, and that pin drives only
+* the pfd's fb divider (two tspc2, xdf1 -> xdf2, with their wires, pfd.spice); the ref divider (its
+* ref held low), the flops and the reset gate are left out, since nothing of theirs reaches fb (with
+* the whole pfd, ref held low through 50 ohm, the chain deck at typ gave the same fb edges and
+* div_delay to 0.1 ps at 1.6 times the CPU time: notes/model-bench-cost.md). en rises from 0 to vdd
+* over 20-70 ps: with the pfd's TSPC dividers running from the start the operating point did not
+* converge at slow or typ (notes/model-op-convergence.md); from 70 ps on it runs as with fll_en.
 vpfden pfd_en 0 pwl(0 0 20p 0 70p {vdd})
-xpfd  vdd 0 refo fb pfd_en up dn pfd
+xpdf1 vdd 0 fb pfd_en pf2 pf2b tspc2
+xpdf2 vdd 0 pf2b pfd_en pf4 pf4b tspc2
+cpwf2 pf2b 0 1.7f
+cpwf4 pf4 0 1.7f
 ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
 .ic v(xhd4i.aip)=2.1
 ik2 0 h4p pulse(0 200u 20p 2p 2p 20p 1)
