@@ -14,7 +14,7 @@
 #                   oscillator's next rising crossing; benches/loop.sh)
 #   corner_amp      the open-circuit peak a side of the sampler characteristic's 16 GHz drive (V),
 #                   set so that the pins swing as the loop's tank does (benches/sspd-char.sh)
-# Used by benches/loop.sh, scripts/sim and scripts/loop-by-hand; benches/sspd-char.sh can read its
+# Used by benches/loop.sh, benches/sspd-char.sh, scripts/sim and scripts/loop-by-hand; sspd-char.sh reads its
 # vctl, lock timing and amplitude from corner_vctl, corner_lock_ps and corner_amp.
 # Where the loop presets come from (all at the loop bench's own step of 1.25 ps: trap's phase error
 # at that step lowers the free-running frequency by about 1400 ppm against 0.3125 ps, so presets

@@ -11,7 +11,7 @@
 #   osc      benches/osc.sp as signoff runs it (the header, the netlist, the deck), restricted to
 #            the bands asked for by a sed on its copy (its "foreach cd" line); its oscpt lines, one
 #            a point, become the tables vco_band_N (vctl in V -> frequency in Hz, sorted by vctl).
-#            All 16 bands: 35 to 38 points, about 14 minutes of one core (the osc bench's own cost).
+#            All 16 bands: 36 or 37 points of 0.8 ns, the osc bench's own cost (its header gives it).
 #   sspd     benches/sspd-char.sh, with the same environment and SIGNOFF_DIR set to a subfolder:
 #            sspd_lock_timing, sspd_t_sample, sspd_td, sspd_tp and the table sspd_current, copied
 #            as it prints them. The script fails if sspd-char.sh is not there or fails.

@@ -94,12 +94,11 @@ source "$root/benches/lib/ngspice.sh"
 ngs_signoff_env || exit 1
 mkdir -p "$dir"
 
-case $corner in
-  typ)  vctl=${SSPD_VCTL:-0.821}; guess_ps=49.46; amp=${SSPD_AMP:-0.52} ;;
-  slow) vctl=${SSPD_VCTL:-0.696}; guess_ps=36.63; amp=${SSPD_AMP:-0.508} ;;
-  fast) vctl=${SSPD_VCTL:-0.733}; guess_ps=15.67; amp=${SSPD_AMP:-0.634} ;;
-  *) echo "error: no settings for corner $corner" >&2; exit 1 ;;
-esac
+# The corner's loop settings (the loop bench's preset vctl, its lock timing estimate and the
+# drive amplitude) from the one corner table, benches/corners.sh.
+source "$root/benches/corners.sh"
+corner_set "$corner" || exit 1
+vctl=${SSPD_VCTL:-$corner_vctl}; guess_ps=$corner_lock_ps; amp=${SSPD_AMP:-$corner_amp}
 
 ftank=16e9
 tref_ps=2000
