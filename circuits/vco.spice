@@ -78,14 +78,18 @@
 * Figures (schematic; benches/osc.sp with the bias block, benches/vco/vco_stress.sp, benches/vco/vco_cap.sp)
 *   Oscillator bench on the tank's real loads (benches/osc.sp: every band at 0.25 and 0.95 V plus
 *   points around 16 GHz, with the bias block, the real div2, both cmlbufs into 30 fF, both hdiv4
-*   held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference, pump
-*   off; 1 ps step), `signoff sim signoff/sspll.toml osc --corner C` on the circuits of 07:26
-*   (run folders build/h4-osc/signoff-osc-C), schematic, typ / slow / fast:
-*     lowest frequency (band 15, 0.25 V)    14.750 / 14.118 / 15.461 GHz  (specification: 15.6 at most)
-*     highest frequency (band 0, 0.95 V)    17.612 / 16.950 / 18.278 GHz  (specification: 16.4 at least)
-*     least overlap of adjacent bands       165.4 / 114.7 / 187.5 MHz (bands 14 and 15 at each corner)
-*     band holding 16 GHz nearest 0.6 V     8 at 0.705 V / 4 at 0.589 V / 12 at 0.597 V
-*     Kvco there (secant of the two points around 16 GHz)  655 / 658 / 540 MHz/V
+*   held off, cml2cmos, and the sspd (its extracted layout) clocked by the real pulser from a
+*   500 MHz reference, pump off; 0.8 ns points at 1 ps, the sampler holding), `signoff sim
+*   signoff/sspll.toml osc --corner C` at commit a500608 (run folders build/osc-C of that run,
+*   notes/osc-short-points.md), typ / slow / fast:
+*     lowest frequency (band 15, 0.25 V)    14.704 / 14.078 / 15.405 GHz  (specification: 15.6 at most)
+*     highest frequency (band 0, 0.95 V)    17.536 / 16.876 / 18.195 GHz  (specification: 16.4 at least)
+*     least overlap of adjacent bands       163.9 / 113.0 / 188.4 MHz
+*     band holding 16 GHz nearest 0.6 V     7 at 0.541 V / 4 at 0.683 V / 12 at 0.700 V
+*     Kvco there (secant of the two points around 16 GHz)  646 / 580 / 575 MHz/V
+*   On the schematic sampler with its estimated wire and the former 3 ns points (run folders
+*   build/h4-osc/signoff-osc-C, earlier) they were 14.750 / 14.118 / 15.461 GHz, 17.612 / 16.950 /
+*   18.278 GHz and 165.4 / 114.7 / 187.5 MHz.
 *   The figures on the earlier estimated tank loads (CI run of commit 2802817) were 14.666 /
 *   14.072 / 15.335 GHz, 17.439 / 16.843 / 18.034 GHz and 162.8 / 113.0 / 181.5 MHz
 *   (notes/osc-load-estimates.md). The bench's 1 ps step reads about 650 ppm low against
