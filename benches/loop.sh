@@ -53,7 +53,9 @@
 # with its context on stderr (the model's lock timing, settling, overshoot, the edge of the
 # largest difference, the load figures, the figure from the model's own lock voltage plus the
 # transistors' offset with its table unshifted, and the figure with lpf_c2 alone) and per edge in
-# model-step.txt. Any failure of ngspice, of the measurement or of the side run exits non-zero.
+# model-step.txt. Any failure of ngspice or of the measurement exits non-zero; a failure of the side
+# run or of the model after the transistor figures are made leaves step_err_pct unmade (row
+# agreement then fails as not measured) and keeps those figures.
 #
 # Why these counts: the runs of this bench from the same presets settled to 1 ps in 24 to 30 ns
 # (notes/loop-step-presets.md), and the sampler's and the oscillator's start-up lasts about 6
@@ -267,6 +269,19 @@ awk -v xs="$ref_step_ps" '$1 == "phase_err0_ps" { found = 1; if ($3 + 0 < 10) ba
   "$dir/figures.txt" "$dir/step-figures.txt"
 
 # Agreement: the side run, then the model from the settled state and the same step.
+# From here on the transistor figures above are made and checked: a failure of the agreement
+# (the side run, the vctl load, the model) leaves step_err_pct unmade, so row agreement has no
+# figure and fails as not measured, with the error on stderr, while the transistor rows keep their
+# figures (signoff takes no figure from a command that exits non-zero).
+agreement_fail() {
+  local rc=$?
+  [ -n "$mp_pid" ] && kill -- -"$mp_pid" 2>/dev/null || true
+  if [ "$rc" -ne 0 ]; then
+    echo "error: the agreement failed (exit $rc): no step_err_pct; row agreement is not measured, the transistor figures above stand" >&2
+    exit 0
+  fi
+}
+trap agreement_fail EXIT
 t_w0=$(date +%s)
 if ! wait "$mp_pid"; then
   mp_pid=
