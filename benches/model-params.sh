@@ -8,10 +8,11 @@
 # kit's OSDI models). OUT gets every scalar of src/model/params.hpp, the table sspd_current and
 # one table vco_band_N for each band asked for, each entry after a comment line that says where it
 # comes from. What is run (all at the corner, trap, fixed steps or step limits, no random source):
-#   osc      benches/osc.sp as signoff runs it (the header, the netlist, the deck), restricted to
-#            the bands asked for by a sed on its copy (its "foreach cd" line); its oscpt lines, one
-#            a point, become the tables vco_band_N (vctl in V -> frequency in Hz, sorted by vctl).
-#            All 16 bands: 36 or 37 points of 0.8 ns, the osc bench's own cost (its header gives it).
+#   osc      benches/params/bands.sp (the oscillator bench's former deck, points of one whole
+#            reference period: its header says why the model keeps it) with the corner's header
+#            and netlist, restricted to the bands asked for by a sed on its copy (its "foreach cd"
+#            line); its oscpt lines, one a point, become the tables vco_band_N (vctl in V ->
+#            frequency in Hz, sorted by vctl). All 16 bands: 35 to 38 points of 3 ns.
 #   sspd     benches/sspd-char.sh, with the same environment and SIGNOFF_DIR set to a subfolder:
 #            sspd_lock_timing, sspd_t_sample, sspd_td, sspd_tp and the table sspd_current, copied
 #            as it prints them. The script fails if sspd-char.sh is not there or fails.
@@ -379,9 +380,9 @@ printf '%s\n' "$sout" | awk '
   NF { print "# " $0 }' >> "$tmp"
 
 # ---- osc: the bands
-oscdeck=$root/benches/osc.sp
+oscdeck=$root/benches/params/bands.sp
 nfor=$(grep -cE '^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$' "$oscdeck" || true)
-[ "$nfor" = 1 ] || { echo "error: benches/osc.sp has not exactly one line 'foreach cd 0 1 ... 15'" >&2; exit 1; }
+[ "$nfor" = 1 ] || { echo "error: benches/params/bands.sp has not exactly one line 'foreach cd 0 1 ... 15'" >&2; exit 1; }
 {
   head -1 "$oscdeck"
   echo ".include $header"
@@ -390,7 +391,7 @@ nfor=$(grep -cE '^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$' "$oscdec
 } > "$dir/osc.sp"
 grep -qE "^foreach cd $codes\$" "$dir/osc.sp" || { echo "error: the band restriction did not take in $dir/osc.sp" >&2; exit 1; }
 to=$(run osc "")
-emit "# vco bands: benches/osc.sp as signoff runs it (header, netlist, deck), codes $codes (deck $dir/osc.sp, ${to} s);" \
+emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes (deck $dir/osc.sp, ${to} s);" \
      "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its log, sorted by vctl"
 grep '^oscpt ' "$dir/osc.log" | awk -v want="$codes" '
   BEGIN { n = split(want, w, " "); for (k = 1; k <= n; k++) asked[w[k] + 0] = 1 }
