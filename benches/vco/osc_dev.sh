@@ -42,15 +42,7 @@ sspd_cell=${SSPD_CELL:-$root/build/extracted/sspd.spice}
   cat "$ctrl"
   grep -q '^\.end\s*$' "$ctrl" || echo ".end"
 } > "$run/run.sp"
-cat > "$run/.spiceinit" <<EOI
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-EOI
+source "$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)/benches/lib/ngspice.sh"
+ngs_spiceinit "$run" || exit 1
 cd "$run" && SPICE_USERINIT_DIR="$run" PDK=ihp-sg13g2 /usr/bin/time -f "%U %S %e" -o time \
   ngspice -b run.sp > run.log 2> run.err
