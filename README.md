@@ -146,12 +146,14 @@ and integrated from 10 kHz to 100 MHz. A wrapper closes the model around the Ver
 (`src/model/closed.*`, `src/model/vl/`, built by `scripts/build-vl.sh`). The command line
 `sspll-model` (`src/tools/model/`) has four subcommands: `cold` (cold starts around the logic from
 reset release, vctl at mid-rail: `lock_us`), `openloop` (`bw_mhz`, `pm_deg`), `jitter` (`jitter_ps`
-and each source's share) and `step` (the response to a phase step from the loop bench's preset,
-for `step_err_pct`).
+and each source's share) and `step` (the response to the loop bench's reference phase step from
+the settled loop, at the transistors' settled vctl with its band table shifted to lock there and
+the measured load on vctl added to the filter's C2, for `step_err_pct`).
 
 Its parameters come from block runs at each corner, made by the bench `model` itself
-(`benches/model-params.sh`): the oscillator's 16 band tables on its real loads (the oscillator
-bench's deck), the sampler's mean current against timing with the real pulser at the loop's own
+(`benches/model-params.sh`): the oscillator's 16 band tables on its real loads
+(`benches/params/bands.sp`, the oscillator bench's former deck of 3 ns points, each a whole
+reference period), the sampler's mean current against timing with the real pulser at the loop's own
 tank swing (`benches/sspd-char.sh`), the filter's elements from an .ac of lpf, fllcp's currents,
 dead zone and hold divider, the pfd's delays, refdiv4's and retime's timing and the divider
 chain's delay (`benches/params/`). The noise figures (`benches/model-noise.sh`, `benches/noise/`):
@@ -299,25 +301,44 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
-The CI run of commit 1c1e111 took 76 minutes for the sign-off on a machine that also ran
-about three other simulations and builds; alone it is about 45 to 50 minutes (the sum of its runs'
-CPU time over 8 cores), over the 30 minutes aimed at. What costs it, as wall time of each run (signoff runs one bench a core, side by side; the
-model and loop benches run two ngspice processes at once for part of their time, so the machine
-carries up to 13 at the start):
+### What the sign-off costs
 
-| bench | runs | wall time of a run, alone | what sets it |
-|---|---|---|---|
-| loop | 3 corners | about 25 min (42 on a loaded machine) | the whole macro (with both held-off hdiv4, 37 npn13G2 each) at 1.25 ps for 100 ns; beside it the preset band's table (about 3 min) and the sampler's characteristic and start-up (about 5 min) for the agreement |
-| model | 3 corners | about 40 min | the parameters' 16 oscillator band tables on the real loads (the oscillator bench's own deck again, 35 to 38 points), the block decks (about 4 min), the sampler's characteristic (about 4 min), the noise decks (about 5 min); the divider search (2 points, about 7 min) runs beside them |
-| osc | 3 corners | 14 to 15 min | 36 to 38 points of 3 ns at 1 ps, each with the real tank loads |
-| div | 60 samples | 39 to 64 s each | 4.2 ns at 0.3125 ps |
-| logic | 1 | under a minute | the Icarus reset test and the logic's bench on the three corners' parameter files |
+The budget is CPU time, the sum of every run's user and system time, since CI has 120 minutes on
+the machine that submits, which may have 2 cores: the whole sign-off (both configurations, every
+bench at every corner and sample) should take at most 200 CPU-minutes with the four planted faults'
+reruns, at most 140 for the benches and 60 for the faults. **It does not fit yet** (below). Each
+figure is the CPU time of one `signoff sim` run of one bench at one corner, measured with
+`/usr/bin/time` around it (the whole process tree). Every run of this session shared the machine
+with 8 to 18 other processes on 8 cores, which inflates CPU time (the same osc points took 46 to
+51 s each here against 24 s on a machine carrying 10 to 14), so the "after" column is high and its
+quiet-machine figures are lower by an unknown share; the totals of the clean-clone CI run below
+are the ones to plan by.
 
-The model bench measures the oscillator's tables itself, so the 16 bands are simulated twice a
-corner (once by the osc bench); that and the loop bench's 25 minutes set CI's time, over the 30
-minutes aimed at. Ways to it not taken yet: fewer or shorter osc points, and a loop bench whose
-oscillator tables come from the same run. `make decisions` runs the detector's decision margins
-(about 25 minutes a corner) outside CI.
+| bench | runs | CPU a run before (typ / slow / fast) | CPU a run now (typ / slow / fast) | what sets it now |
+|---|---|---|---|---|
+| osc | 3 corners | 877 / 791 / 948 s (36 to 38 points of 3 ns; the deck's header, load 10 to 14) | 548 / 643 / 808 s | 36 or 37 points of 0.8 ns, each an operating point (gmin stepping, about 4 s) and its transient |
+| model | 3 corners | about 1500 s of its own decks at typ (measured this session) plus 1637 / 1565 / 1807 s of band tables (model-params.sh's record, wall, load 5 to 6): about 52 min at typ | 860 / 896 / 1011 s of its own decks (divider search 296 / 291 / 432, block decks 87 / 101 / 88, sspd-char 248 / 248 / 269, noise 229 / 257 / 221) plus 1683 / 1682 / 1957 s of band tables: 42 / 43 / 50 min | the 16 band tables, still of 3 ns points (notes/model-band-tables.md), then the divider search's 12 GHz point |
+| loop | 3 corners | 3125 s at typ, 50 cycles with its side runs (the bench's former header) | 4145 / 4093 / 4396 s (transistor run about 3050 s, side run about 1000 s) | the whole macro at 1.25 ps for 60 reference cycles (120 ns), device evaluation 86 % of it |
+| div | 20 samples a corner | 98 / 121 / - s (this session; 46 / 75 to 81 s in the former header) | about 29 / 36 / 33 s | 3.2 ns at 1 ps |
+| sspd | 3 corners (`signoff/sspd.toml`) | 572 / 575 / 555 s | 516 / 482 / 478 s | eight sampler copies on the extracted layout, two passes of 10.6 ns |
+| logic | 1 | 44 s | 46 s | the closed-loop bench on three parameter files |
+| flow | 1 | - (new) | 1095 s | the detailed router's passes (about 610 s) |
+
+Added up from these runs: about 455 CPU-minutes now (the loop 211, the model 135, the osc bench 33,
+div 32, sspd 25, flow 18, logic 1), against about 340 before by the former README's times of each run alone; the faults'
+reruns come on top. What costs it: the loop bench, whose 60 cycles the new shape needs (16 to
+settle from the preset, 24 for the step's response, the final 20; notes/loop-agreement-step.md),
+and the model's band tables, which stay at 3 ns points because the short points' slope at fast
+moved two model rows past their limits (notes/model-band-tables.md). Cut since the former
+records: the oscillator bench's points (a quarter to a third of their former cost,
+notes/osc-short-points.md), the model's own decks (notes/model-bench-cost.md), the divider
+bench's step (notes/div-step-check.md) and the sampler bench's window (notes/sspd-bench-cost.md).
+Not done: a loop bench cheaper per nanosecond (its transistors are what it measures), band tables
+of full-period points shorter than 3 ns.
+
+CI_RUN_PLACEHOLDER
+
+`make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
 
 While designing, `signoff sim signoff/sspll.toml BENCH --corner typ` runs one bench at one corner;
 `scripts/sim DECK CORNER RUNDIR` runs a development deck by hand and `scripts/loop-by-hand CORNER`
