@@ -183,77 +183,73 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded runs. All of these are `signoff sim`, run by hand one bench and one corner at a time
-(`signoff sim signoff/sspll.toml BENCH --corner CORNER`), on the working tree of the commit that
-brought the drawn sampler in, 2026-12-19:
-- osc, model and loop at each corner;
-- logic, on the three corners' parameter files that those model runs wrote;
-- `signoff run signoff/sspd.toml` for the sampler alone (SIGNOFF OPEN: DRC, LVS and pex pass,
-  detector_gain pending).
-
-Exceptions:
-- The loop bench at slow and fast printed its transistor figures (lock_ppm, spur_dbc,
-  phase_err0_ps), then stopped in its agreement step. At slow the model refused the drawn
-  sampler's start-up fraction of -0.82 against a bound of -0.5, now +-2
-  (notes/agreement-sampler-startup.md). At fast the parameter script reported a missing line that
-  its file holds; the check now reads the text without a pipe. The table takes those runs'
-  printed transistor figures. Agreement at slow and at fast is the same step run by hand on those runs' files. At fast, the
-  parameter script was first rerun, changed, on that run's netlist.
-- The div rows come from the clean-clone CI run of commit 1c1e111. The div bench simulates
-  neither the sampler nor anything that changed since.
-
-The CI run of the commit itself reruns every row.
+Recorded run: the clean-clone CI run of commit 7dd083b (`bash .ci/run` in a fresh clone with
+../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
+2026-12-20): `make test` passed (its closing line counts the logic's listed misses), `signoff run
+signoff/sspll.toml` ended SIGNOFF OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with
+every failed item in `signoff/pending`, exit 0. The table is made by `scripts/results-table` from
+that run's spec folder; the detector_gain row comes from the same run's sampler configuration.
+Commits after 7dd083b change only the README and notes.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7059 | 14.0791 | 15.4085 | GHz | met | transistors, extracted sampler | signoff sim osc, by hand |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5381 | 16.8805 | 18.1999 | GHz | met | transistors, extracted sampler | signoff sim osc, by hand |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.4 | 114.6 | 189.4 | MHz | met | transistors, extracted sampler | signoff sim osc, by hand |
-| lock_time: cold-start lock from reset release, band search included, worst of 487.5, 500 and 512.5 MHz (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met | model | signoff sim model, by hand |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.115 | 31.431 | 40.085 | MHz | met | model | signoff sim model, by hand |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.1 | 61.67 | deg | met | model | signoff sim model, by hand |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1087 | 0.1098 | ps | met | model | signoff sim model, by hand |
-| jitter_stretch: stretch: integrated rms jitter, estimate (model) | at most 1.0 | 0.1099 | 0.1087 | 0.1098 | ps | met (stretch) | model | signoff sim model, by hand |
-| helper_range: highest 8 GHz phase that the helper's divider chain still divides by 16 correctly (transistors) | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met | transistors | signoff sim model, by hand |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 9.443 | not run | not run | ppm | met | transistors, extracted sampler | signoff sim loop, by hand |
-| lock_all: lock on transistors at every corner, the same figure | at most 20 | 9.443 | 7.8026 | 3.1018 | ppm | met | transistors, extracted sampler | signoff sim loop, by hand (slow, fast: the bench's printout, see above) |
-| spur: reference spur at the oscillator, helper off, final 20 reference cycles (transistors) | at most -40 | -46.849 | -44.885 | -44.514 | dBc | met | transistors, extracted sampler | signoff sim loop, by hand (slow, fast: the bench's printout) |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -46.849 | -44.885 | -44.514 | dBc | stretch missed at slow and fast | transistors, extracted sampler | the same |
-| power: power over both supplies at typical, helper off, four phases into 30 fF (transistors) | at most 60 | 33.9041 | not run | not run | mW | met | transistors, extracted sampler | signoff sim loop, by hand |
-| agreement: model against transistors on the closed loop's response to a phase step | at most 20 | 25.07 | 43.01 | 10.77 | % | missed at typ and slow; pending | transistors, extracted sampler, and model | typ: signoff sim loop; slow, fast: its agreement step by hand on those runs' files |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9233 (20 samples) | 2.647 (20 samples) | 1.609 (20 samples) | deg | missed at slow; pending | transistors, schematic | CI run of commit 1c1e111 |
-| duty: duty cycle of each 8 GHz phase into 30 fF, over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7384 to 50.3103 | 49.6278 to 50.4577 | 49.8018 to 50.2418 | % | met | transistors, schematic | CI run of commit 1c1e111 |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model | at most 0 | 23 | not run | not run |  | missed; pending | logic | signoff sim logic, by hand (the three corners' files) |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0 | not run | not run |  | met | logic | signoff sim logic, by hand |
-| logic_cal_fail: cases where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9 | not run | not run |  | met | logic | signoff sim logic, by hand |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routed: the logic's stock OpenROAD flow | slack at least 0; no violation | - | not run | not run | ns | not built; pending | logic, OpenROAD flow | - |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.413 | 2.350 | 4.620 | uA/ps | missed at slow; pending | extracted layout | signoff run signoff/sspd.toml, by hand |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 7dd083b |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 7dd083b |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 7dd083b |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 7dd083b |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 7dd083b |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 7dd083b |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 7dd083b |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 7dd083b |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 7dd083b |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 7dd083b |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 7dd083b |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 7dd083b |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 7dd083b |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 7dd083b (signoff run signoff/sspd.toml) |
 
 What the table says, in short:
-- **The oscillator** covers 14.1 to 18.2 GHz over the corners on the tank's real loads, its bands
-  overlapping by at least 114.6 MHz; the drawn sampler loads the tank about 50 MHz lower than the
-  schematic's estimates did.
-- **The loop on transistors**, started 14.5 to 16.0 ps off lock from its preset band and control
-  voltage, locks at every corner to 3.1 to 9.4 ppm over the final 20 of 50 reference cycles, with
-  a reference spur of -44.5 dBc or better (the stretch goal of -45 dBc is missed at slow and fast)
-  and 33.9 mW at typ.
+- **The oscillator** covers 14.08 to 18.20 GHz over the corners on the tank's real loads, its bands
+  overlapping by at least 113.0 MHz (0.8 ns points; notes/osc-short-points.md).
+- **The loop on transistors**, started 14.1 to 15.9 ps off lock from its preset band and control
+  voltage, settles (30 / 30 / 20 ns to within 1 ps), takes a 12 ps reference step the other way at
+  edge 16 (settled 40 / 32 / 16 ns after it) and locks at every corner to 14.2 / 9.9 / 1.3 ppm over
+  the final 20 of 60 reference cycles, with a reference spur of -44.7 dBc or better (the stretch
+  goal of -45 dBc is missed at fast) and 33.9 mW at typ. lock_typ's margin is 29 % at typ: the
+  window starts 24 cycles after the step, and the step's slow tail is most of the figure
+  (notes/loop-agreement-step.md).
 - **The loop model** (on each corner's measured parameters): the loop crosses over at
   45.1 / 31.4 / 40.1 MHz with 60.0 / 62.1 / 61.7 degrees of phase margin at typ / slow / fast,
   inside the window at the band each cold start ends in (notes/lpf-bandwidth-slow.md). The jitter
   estimate is 0.110 / 0.109 / 0.110 ps rms (10 kHz to 100 MHz), most of its variance from the
   reference's stated profile. Cold starts lock in 3.11 / 3.11 / 3.50 us at the worst of 487.5,
-  500 and 512.5 MHz.
-- **Model against transistors** on the phase step from the preset: 25.1 / 43.0 / 10.8 % at typ /
-  slow / fast, over the 20 % at typ and slow (notes/agreement-sampler-startup.md).
+  500 and 512.5 MHz; at fast that margin is thin: band tables 2 to 5 MHz lower took it to 4.29 us
+  (notes/model-band-tables.md).
+- **Model against transistors** on the reference step from the settled loop: 43.5 / 29.2 / 22.8 %
+  at typ / slow / fast, over the 20 %: the transistors answer the step more slowly than the model
+  (notes/loop-agreement-step.md).
 - **The divider** holds its duty cycle at 49.6 to 50.5 % over the 60 mismatch samples, but the
-  quadrature error reaches 2.647 degrees at slow against 2 (notes/div-mismatch-quadrature.md).
+  quadrature error reaches 2.632 degrees at slow against 2 (notes/div-mismatch-quadrature.md).
 - **The logic** has no unknown output after reset. Its bench around the model ends every
-  calibration that can't succeed in cal_fail (9 cases). It misses 23 checks, listed in the
-  bench's output: the cases with the helper's fb edges starting late at each wake, one false
-  lock at slow, and the 487.5 MHz cold start at slow inside its wake case.
+  calibration that can't succeed in cal_fail (9 cases) and misses 23 checks, listed in the bench's
+  output (the control logic's section above). Its stock OpenROAD flow meets every flow row: setup
+  slack 1.771 / 3.614 ns and hold slack 0.295 / 0.123 ns at the slow / fast Liberty corners with
+  a 5 % derate, no routing or antenna violation.
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
-  misses it at slow by 2 % (notes/sspd-detector-gain-slow.md).
-- Not built: the logic's flow, the planted faults and the datasheet.
+  misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
+- Not built: the planted faults and the datasheet.
 
 The detector's decision margins that the band search counts on (share of right-sign retimed
 decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
@@ -337,7 +333,16 @@ bench's step (notes/div-step-check.md) and the sampler bench's window (notes/ssp
 Not done: a loop bench cheaper per nanosecond (its transistors are what it measures), band tables
 of full-period points shorter than 3 ns.
 
-CI_RUN_PLACEHOLDER
+The clean-clone CI run of commit 7dd083b (`bash .ci/run`, the two configurations side by side, 7
+cores for the macro's and 1 for the sampler's, on this machine's 8 cores with nothing else
+running) took **74 minutes of wall time and 439 CPU-minutes** in all (26,314 s of user and system
+time of the whole run by `/usr/bin/time`, its build and `make test` included), over the 30
+minutes aimed at. The loop bench's transistor runs alone were 3413 / 3384 / 3648 s of ngspice's
+analysis time at typ / slow / fast (their logs' `rusage`), the model bench's ngspice runs 2621 /
+2667 / 2825 s (its own sum, of which the band tables 1801 / 1844 / 1916 s), and the last of the
+three loop runs set the wall time. On a machine of 2 cores the same sign-off needs at least 220
+minutes, past CI's 120: until the loop bench and the model's band tables are cut, it cannot land
+there.
 
 `make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
 
