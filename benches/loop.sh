@@ -70,21 +70,16 @@
 # lock_ppm near half of its 20 ppm limit at this cost; 14 (a settling of 1 ps alone) would not.
 # The 20-cycle window is the rows' definition.
 #
-# Current figures (extracted sampler; `signoff sim signoff/sspll.toml loop --corner C -j 1 --out
-# build/loop-C` on the working tree of commit 483bce9, three corners side by side, LOOP_SIDE=after;
-# typ / slow / fast): phase_err0_ps 14.10 / 14.40 / 15.88, settle_ns 30 / 30 / 20, pre_step_dev_ps
-# 2.81 / 2.57 / 0.44 (the start's tail at the step: at typ and slow it had not settled by edge
-# 16), phase_step_ps 11.77 / 11.79 / 12.07, step_settle_ns 40 / 32 / 16, phase_dev_ps 0.41 / 0.26 /
-# 0.05, lock_ppm 14.21 / 9.87 / 1.28, spur_dbc -47.23 / -45.16 / -44.71, power_mw 33.90 / 31.65 /
-# 40.93; vctl load 193.7 / 202.1 / 206.6 fF; step_err_pct as those runs printed it 62.09 / 34.98 /
-# 24.68 % (the model then started at its own lock voltage plus the transistors' offset, the script
-# of that commit); this script's way (the model at the transistors' vctl, its table shifted to
-# lock there: commit de5cc87), by hand on the same run folders and their parameter files, 43.52 /
-# 29.18 / 22.82 % (largest difference 5.22 ps at edge 5, 3.50 ps at edge 3, 2.74 ps at edge 2 after
-# the step, the transistors slower each time), all over the 20 % limit; with the pump's later
-# charge (sspll-model step --x-td-ps 292, notes/agreement-sampler-startup.md) 42.40 / 27.40 /
-# 19.36 %. What is left: the start's tail at the step (2.2 / 1.9 / 0.4 ps, edge 15) and the
-# transistors' slower slew after the step (notes/loop-agreement-step.md).
+# Current figures (extracted sampler; the clean-clone CI run of commit 7dd083b, `signoff run
+# signoff/sspll.toml`; typ / slow / fast): phase_err0_ps 14.10 / 14.40 / 15.88, settle_ns 30 / 30 /
+# 20, pre_step_dev_ps 2.81 / 2.57 / 0.44 (the start's tail at the step: at typ and slow it had not
+# settled by edge 16), phase_step_ps 11.77 / 11.79 / 12.07, step_settle_ns 40 / 32 / 16,
+# phase_dev_ps 0.41 / 0.26 / 0.05, lock_ppm 14.21 / 9.87 / 1.28, spur_dbc -47.23 / -45.16 /
+# -44.71, power_mw 33.90 at typ, step_err_pct 43.51 / 29.18 / 22.82 % (largest difference 5.22 ps
+# at edge 5 after the step at typ, the transistors slower), over the 20 % limit. The runs of commit
+# 483bce9 (build/loop-C of that worktree) gave the same transistor figures; the history of the
+# model's start and the pump's later charge is in notes/loop-agreement-step.md. What is left: the
+# start's tail at the step and the transistors' slower slew after it.
 # Cost, CPU seconds of the whole signoff sim (user + sys, /usr/bin/time; the transistor run, the
 # side run and the sampler's extraction), three corners side by side on a machine loaded with 16
 # to 18 processes on 8 cores: 4145 / 4093 / 4396 s (wall 5883 / 5825 / 6144 s); of it the
