@@ -150,3 +150,8 @@ deck's figures were identical in every run, its CPU time was not. On the former 
 missed by a tenth at fast and up to a fifth at slow, where the operating points weigh most. The operating point is
 the next cost to cut: every point's gmin stepping, and a deck that reached the direct Newton
 solution (nodesets of more nodes) would leave about 0.27 of the former cost.
+
+**Later: the model keeps the full-period points.** With its 16 band tables from these short points
+the bench `model` read lock_us 4.291 and bw_mhz 52.27 at fast, past their limits; the model's tables
+now come from the former 3 ns deck, kept as benches/params/bands.sp, and only the oscillator bench
+runs the short points (notes/model-band-tables.md).
