@@ -32,7 +32,7 @@
 #
 # Agreement with the loop model (row agreement, figure step_err_pct): a side run makes the
 # corner's model parameters in $SIGNOFF_DIR/agree/ (benches/model-params.sh --bands CODE: the
-# preset band's table from the oscillator bench's deck, the sampler's entries from
+# preset band's table from benches/params/bands.sp, the sampler's entries from
 # benches/sspd-char.sh, and the block decks whose entries the parameter reader requires; it runs
 # its ngspice decks one at a time), then the vctl load deck (benches/params/vctl-load.sp: this
 # deck with a source in place of the loop filter, the pump off, vctl stepped by 20 mV; the charge

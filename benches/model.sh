@@ -23,7 +23,7 @@
 #      as in every step (the sign-off budget is CPU time, and a second process would only shorten
 #      the wall time);
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
-#      corner (the oscillator's 16 band tables on its real loads, the sampler's mean current
+#      corner (the oscillator's 16 band tables on its real loads from benches/params/bands.sp, the sampler's mean current
 #      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime; the
 #      divider chain's delay from the 8.0 GHz point's traces, MODEL_CHAIN_TRACE);
 #   3. sspll-model cold params.txt (cold.txt), openloop (openloop.txt);
@@ -80,7 +80,10 @@
 # 0.0590 / 0.0733 (/work/base/runs/model-typ, model-slow, fmax.err).
 #
 # The whole bench's CPU time (its ngspice runs, cpu.txt), runs build/model-CORNER on a machine of 8
-# cores loaded with 10 to 16 runs, the oscillator's tables still at benches/osc.sp's points then:
+# cores loaded with 10 to 16 runs, the oscillator's tables from the 3 ns points that
+# benches/params/bands.sp now holds (notes/model-band-tables.md); in the clean-clone CI run of commit
+# 7dd083b (8 cores, 8 to 10 runs): 2621 / 2667 / 2825 s in all, of which the tables 1801 / 1844 /
+# 1916 s:
 #                  divider  block decks  sspd-char  noise   these four   osc     in all
 #   typ            296 s    87 s         248 s      229 s   14.3 min     1683 s  42.4 min
 #   slow           291 s    101 s        248 s      257 s   14.9 min     1682 s  43.0 min
