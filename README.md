@@ -189,8 +189,8 @@ Recorded run: the clean-clone CI run of commit 7dd083b (`bash .ci/run` in a fres
 signoff/sspll.toml` ended SIGNOFF OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with
 every failed item in `signoff/pending`, exit 0. The table is made by `scripts/results-table` from
 that run's spec folder; the detector_gain row comes from the same run's sampler configuration.
-Commits after 7dd083b change only the README, notes, a bench header's comments (benches/loop.sh)
-and a development script that no bench runs (benches/vco/osc_dev.sh).
+Commits after 7dd083b change only the README, notes, bench headers' comments (benches/loop.sh,
+benches/model.sh) and a development script that no bench runs (benches/vco/osc_dev.sh).
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
