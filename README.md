@@ -306,25 +306,29 @@ the machine that submits, which may have 2 cores: the whole sign-off (both confi
 bench at every corner and sample) should take at most 200 CPU-minutes with the four planted faults'
 reruns, at most 140 for the benches and 60 for the faults. **It does not fit yet** (below). Each
 figure is the CPU time of one `signoff sim` run of one bench at one corner, measured with
-`/usr/bin/time` around it (the whole process tree). Every run of this session shared the machine
+`/usr/bin/time` around it (the whole process tree); the CI column gives what the clean-clone CI
+run of commit 7dd083b shows of each run: the CPU sums that its benches print or log, else its
+wall time from its run folder's file times (each run had one core of its own there, 8 to 10 runs
+on 8 cores, so wall time is close to its CPU time). Every run of this session shared the machine
 with 8 to 18 other processes on 8 cores, which inflates CPU time (the same osc points took 46 to
 51 s each here against 24 s on a machine carrying 10 to 14), so the "after" column is high and its
 quiet-machine figures are lower by an unknown share; the totals of the clean-clone CI run below
 are the ones to plan by.
 
-| bench | runs | CPU a run before (typ / slow / fast) | CPU a run now (typ / slow / fast) | what sets it now |
-|---|---|---|---|---|
-| osc | 3 corners | 877 / 791 / 948 s (36 to 38 points of 3 ns; the deck's header, load 10 to 14) | 548 / 643 / 808 s | 36 or 37 points of 0.8 ns, each an operating point (gmin stepping, about 4 s) and its transient |
-| model | 3 corners | about 1500 s of its own decks at typ (measured this session) plus 1637 / 1565 / 1807 s of band tables (model-params.sh's record, wall, load 5 to 6): about 52 min at typ | 860 / 896 / 1011 s of its own decks (divider search 296 / 291 / 432, block decks 87 / 101 / 88, sspd-char 248 / 248 / 269, noise 229 / 257 / 221) plus 1683 / 1682 / 1957 s of band tables: 42 / 43 / 50 min | the 16 band tables, still of 3 ns points (notes/model-band-tables.md), then the divider search's 12 GHz point |
-| loop | 3 corners | 3125 s at typ, 50 cycles with its side runs (the bench's former header) | 4145 / 4093 / 4396 s (transistor run about 3050 s, side run about 1000 s) | the whole macro at 1.25 ps for 60 reference cycles (120 ns), device evaluation 86 % of it |
-| div | 20 samples a corner | 98 / 121 / - s (this session; 46 / 75 to 81 s in the former header) | about 29 / 36 / 33 s | 3.2 ns at 1 ps |
-| sspd | 3 corners (`signoff/sspd.toml`) | 572 / 575 / 555 s | 516 / 482 / 478 s | eight sampler copies on the extracted layout, two passes of 10.6 ns |
-| logic | 1 | 44 s | 46 s | the closed-loop bench on three parameter files |
-| flow | 1 | - (new) | 1095 s | the detailed router's passes (about 610 s) |
+| bench | runs | CPU a run before (typ / slow / fast) | CPU a run now, this session's runs (typ / slow / fast) | in the CI run of 7dd083b (typ / slow / fast) | what sets it now |
+|---|---|---|---|---|---|
+| osc | 3 corners | 877 / 791 / 948 s (36 to 38 points of 3 ns; the deck's header, load 10 to 14) | 548 / 643 / 808 s | 569 / 693 / 848 s wall | 36 or 37 points of 0.8 ns, each an operating point (gmin stepping, about 4 s) and its transient |
+| model | 3 corners | about 1500 s of its own decks at typ (measured this session) plus 1637 / 1565 / 1807 s of band tables (model-params.sh's record, wall, load 5 to 6): about 52 min at typ | 860 / 896 / 1011 s of its own decks (divider search 296 / 291 / 432, block decks 87 / 101 / 88, sspd-char 248 / 248 / 269, noise 229 / 257 / 221) plus 1683 / 1682 / 1957 s of band tables: 42 / 43 / 50 min | 2621 / 2667 / 2825 s of CPU (the bench's own sum), 3032 / 3067 / 3226 s wall | the 16 band tables, still of 3 ns points (notes/model-band-tables.md), then the divider search's 12 GHz point |
+| loop | 3 corners | 3125 s at typ, 50 cycles with its side runs (the bench's former header) | 4145 / 4093 / 4396 s (transistor run about 3050 s, side run about 1000 s) | 3413 / 3384 / 3648 s of the transistor runs' analysis (rusage), 3418 / 3388 / 3655 s wall; the side run beside it | the whole macro at 1.25 ps for 60 reference cycles (120 ns), device evaluation 86 % of it |
+| div | 20 samples a corner | 98 / 121 / - s (this session; 46 / 75 to 81 s in the former header) | about 29 / 36 / 33 s | 765 / 813 / 654 s wall for the 20 samples | 3.2 ns at 1 ps |
+| sspd | 3 corners (`signoff/sspd.toml`) | 572 / 575 / 555 s | 516 / 482 / 478 s | 556 s wall at typ (slow and fast overlapped other runs) | eight sampler copies on the extracted layout, two passes of 10.6 ns |
+| logic | 1 | 44 s | 46 s | 40 s wall | the closed-loop bench on three parameter files |
+| flow | 1 | - (new) | 1095 s | 570 s wall on 2 threads | the detailed router's passes (about 610 s) |
 
 Added up from these runs: about 455 CPU-minutes now (the loop 211, the model 135, the osc bench 33,
 div 32, sspd 25, flow 18, logic 1), against about 340 before by the former README's times of each run alone; the faults'
-reruns come on top. What costs it: the loop bench, whose 60 cycles the new shape needs (16 to
+reruns come on top (not built yet: one that moves a model row reruns the model bench at three
+corners, about 135 CPU-minutes at today's cost, more than the 60 set aside for all four). What costs it: the loop bench, whose 60 cycles the new shape needs (16 to
 settle from the preset, 24 for the step's response, the final 20; notes/loop-agreement-step.md),
 and the model's band tables, which stay at 3 ns points because the short points' slope at fast
 moved two model rows past their limits (notes/model-band-tables.md). Cut since the former
