@@ -1,9 +1,16 @@
 #!/usr/bin/env bash
 # Bench `logic` (a command bench with no corners: the logic is digital). Runs, in $SIGNOFF_DIR:
-#  1. the Icarus reset test of rtl/sspll_ctrl.sv (tests/logic/reset-test.sh), which prints
-#       reset_unknowns  output bits of sspll_ctrl that are x or z at any clk edge after reset release
-#     and exits non-zero if iverilog or vvp fails, a result line is missing, or its negative control
-#     (an output forced to x) reads no unknown;
+#  1. the Icarus reset test of rtl/sspll_ctrl.sv (tests/logic/reset-test.sh, with
+#     RESET_TEST_FIGURES=1), which prints
+#       reset_unknowns      output bits of sspll_ctrl that are x or z at any clk edge after reset
+#                           release (row logic_reset)
+#       reset_value_errors  reads while rst_n is low (three of them) at which an output is off its
+#                           reset value (row logic_reset_values)
+#       reset_leave_pd_off  how many edges the sequencer's exit from PD lies off the 11th rising edge
+#                           after release (row logic_reset_leave_pd)
+#     whatever their values (the rows judge them), and fails the bench only if iverilog or vvp
+#     fails, a result line is missing, or its negative control (an output forced to x) reads no
+#     unknown;
 #  2. the logic's self-checking bench with the loops closed around the loop model
 #     (tests/logic/closed_bench.cpp, build/bin/logic_bench) on the model's parameters measured on
 #     transistors at each corner (tests/cases/model/params-typ.txt, -slow.txt, -fast.txt, made by
@@ -19,7 +26,12 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-"$root/tests/logic/reset-test.sh" "$dir/reset-test" | grep -E '^(reset_unknowns|reset_value_errors) = '
+RESET_TEST_FIGURES=1 "$root/tests/logic/reset-test.sh" "$dir/reset-test" > "$dir/reset-test.out" ||
+  { cat "$dir/reset-test.out" >&2; echo "logic: the reset test could not run" >&2; exit 1; }
+for n in reset_unknowns reset_value_errors reset_leave_pd_off; do
+  grep -qE "^$n = [0-9]+\$" "$dir/reset-test.out" || { cat "$dir/reset-test.out" >&2; echo "logic: no $n line from the reset test" >&2; exit 1; }
+done
+grep -E '^(reset_unknowns|reset_value_errors|reset_leave_pd_off) = ' "$dir/reset-test.out"
 
 bin="$root/build/bin/logic_bench"
 if ! make -s -j1 -C "$root" build/bin/logic_bench >"$dir/logic-bench-build.log" 2>&1; then

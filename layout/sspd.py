@@ -379,8 +379,8 @@ def build(out):
     xc = b.cap("cc", xc, yc, None, "sn", False) + 0.8              # CCN (top plate inn)
     xc = b.cap("ch", xc, yc, "hn", "vss", False) + 0.8             # CHN
     xc = b.cap("cd", xc, yc, "dn", "vss", False) + 0.8             # CDN
-    b.label("tm1", "inp", ccp + 2.325, yc + 2.325)
-    b.label("tm1", "inn", ccn + 2.325, yc + 2.325)
+    b.label("tm1", "inp", ccp + plate["cc"] / 2, yc + plate["cc"] / 2)   # the plates' middles
+    b.label("tm1", "inn", ccn + plate["cc"] / 2, yc + plate["cc"] / 2)
     # CTG over the channel at the far left, CDC under it, left of the divider
     b.cap("ctg", 1.0, yp, "tg", "vss", False)
     b.cap("cdc", -25.0, y_ch - 1.0, "vcm", "vss", True)

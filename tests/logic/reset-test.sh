@@ -9,6 +9,10 @@
 # leaves PD at another edge than the test's expected one.
 # Build and run files go to build/logic/reset-test/ (or $1 if given). $2, if given, is the RTL
 # file to test in place of rtl/sspll_ctrl.sv (a scratch copy, to show that the test fails).
+# With RESET_TEST_FIGURES=1 (the sign-off bench `logic`) it prints the same lines and
+# "reset_leave_pd_off = N" (|leave-PD edge - expected edge|) and exits 0 once all of them are
+# measured, whatever they are: there the rows judge the figures, and only a test that could not
+# run (a tool failure, a missing line, a negative control that reads nothing) exits non-zero.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=${1:-$root/build/logic/reset-test}
@@ -55,4 +59,6 @@ echo "reset_unknowns = $u"
 echo "reset_value_errors = $v"
 echo "reset_leave_pd_cycles = $l (expected $le)"
 echo "negative_control_unknowns = $c"
+echo "reset_leave_pd_off = $(( l > le ? l - le : le - l ))"
+[ "${RESET_TEST_FIGURES:-0}" = 1 ] && exit 0
 [ "$u" -eq 0 ] && [ "$v" -eq 0 ] && [ "$l" -eq "$le" ]
