@@ -61,3 +61,12 @@ on 8 cores (so higher than alone):
 About 30 CPU-minutes for the 60 runs on the loaded machine; the old deck's hour on a quieter one
 (46-47 s typ, 75-81 s slow) scales to about 20 minutes. At fast, sample 2 (the worst there with
 the old deck, 1.609 deg, notes/div-mismatch-quadrature.md) reads 1.5808 deg with the new one.
+
+**A shorter settling count does not hold.** Could the deck end 1 ns sooner, with 8 output cycles
+of settling in place of 16? The 20 samples at slow of the present deck (`signoff sim
+signoff/sspll.toml div --corner slow --samples 20 -j 2 --out build/div-slow`, 359 CPU-seconds in
+all on this session's machine, 18 s a sample), each measured again by `sspll-measure div` with
+`--settle 8` and `--settle 4` (8 cycles measured each time): the quadrature error moves by up to
+0.156 degree at 8 (sample 2: 1.4382 at 16, 1.2822 at 8) and 0.45 at 4, and the worst sample (14)
+reads 2.6319 / 2.6843 / 2.7660. The outputs are still settling after 8 cycles (hdiv4's start on
+I and the cmlbufs' common mode), so the deck keeps its 16 and its 3.2 ns.
