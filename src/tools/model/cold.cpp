@@ -1,4 +1,4 @@
-// sspll-model cold PARAMS [--fref HZ]... [--edges N]
+// sspll-model cold PARAMS [--fref HZ]... [--edges N] [--trace FILE]
 // A cold start of the loop model (src/model/) closed around the Verilated control logic
 // (src/model/vl/, rtl/sspll_ctrl.sv with its reset values): the filter starts at mid-rail
 // (vctl = v_m = hold_v_mid), the oscillator's phase and the first reference edge at t = 0, rst_n
@@ -12,6 +12,14 @@
 //   # band at lock = N   of the run at 500 MHz if one was asked, else of the first reference
 //   lock_us = X          reset release to the first edge whose outputs show lock = 1 (us), the
 //                        largest over the references
+// --trace FILE (one reference only) writes the run at every clk125 edge k, as the model holds it at
+// the edge (loop.hpp, E8): k, t_us (the edge's time after the release, us), vctl_v, band (the
+// logic's output), ferr_ppm = the oscillator's mean frequency error since the edge before, from
+// its phase advance, ((phi_k - phi_k-1) / (t_k - t_k-1) / (32 f_ref) - 1) 1e6 (from phi = 0 at
+// t = 0 for the first edge; vctl at the edge carries the pump's ripple, the phase advance does
+// not), theta_ps = the oscillator's phase less 32 f_ref t (both from 0 at t = 0), wrapped into one
+// carrier period and given in ps of it (constant once locked), state (the STATUS state code), lock
+// and lol; the file is written whether or not the run locks.
 // A reference with no lock within the run (or whose logic ends in cal_fail before a lock): a
 // message on stderr naming it, no lock_us line, and exit status 1 after every reference has run.
 // A file that cannot be read, or a bad option, exits non-zero too.
@@ -45,21 +53,24 @@ const char* state_name(int s) {
     return n[s & 15];
 }
 
-double cold_one(const std::string& path, const model::Params& p, long n, int& band);
+double cold_one(const std::string& path, const model::Params& p, long n, int& band, const std::string& trace);
 
 }  // namespace
 
 int cmd_cold(int argc, char** argv) {
     if (argc < 1) {
-        std::fprintf(stderr, "usage: sspll-model cold PARAMS [--fref HZ] [--edges N]\n");
+        std::fprintf(stderr, "usage: sspll-model cold PARAMS [--fref HZ] [--edges N] [--trace FILE]\n");
         return 2;
     }
     const std::string path = argv[0];
     double edges = 1000;
     std::vector<double> frefs;
+    std::string trace;
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
-        if ((a == "--fref" || a == "--edges") && i + 1 < argc) {
+        if (a == "--trace" && i + 1 < argc) {
+            trace = argv[++i];
+        } else if ((a == "--fref" || a == "--edges") && i + 1 < argc) {
             double v;
             if (!parse_number(argv[i + 1], v)) {
                 std::fprintf(stderr, "error: %s needs a number, got '%s'\n", a.c_str(), argv[i + 1]);
@@ -84,6 +95,10 @@ int cmd_cold(int argc, char** argv) {
         std::fprintf(stderr, "error: --edges must be a whole number of at least 10\n");
         return 2;
     }
+    if (!trace.empty() && frefs.size() > 1) {
+        std::fprintf(stderr, "error: --trace writes one run: give at most one --fref\n");
+        return 2;
+    }
     const model::Params base = model::read_params(path);
     if (frefs.empty()) frefs.push_back(base.f_ref);
     for (int b = 0; b < 16; ++b)
@@ -97,7 +112,7 @@ int cmd_cold(int argc, char** argv) {
         p.f_ref = frefs[r];
         p.validate();
         int band = -1;
-        const double us = cold_one(path, p, n, band);
+        const double us = cold_one(path, p, n, band, trace);
         if (us < 0) {
             all_locked = false;
             continue;
@@ -122,7 +137,31 @@ namespace {
 
 // One cold start at p.f_ref: its # lines; returns lock_us, or -1 (a message on stderr) when it
 // does not lock.
-double cold_one(const std::string& path, const model::Params& p, long n, int& band) {
+// --trace: the run at each clk125 edge (the header's columns).
+void write_trace(const std::string& out, const std::string& path, const model::Params& p,
+                 const std::vector<model::ClosedEdge>& edges, const model::RunSummary& s) {
+    std::FILE* f = std::fopen(out.c_str(), "w");
+    if (!f) throw model::ModelError("cannot write " + out);
+    const double tc = 1.0 / p.f_lock();
+    std::fprintf(f, "# sspll-model cold %s: f_ref %.6g Hz, %zu clk125 edges, reset released at edge %ld (%.6f us);"
+                    " lock at edge %ld, %.4f us after the release (-1: no lock)\n",
+                 path.c_str(), p.f_ref, edges.size(), s.release_k, s.release_t * 1e6, s.lock_k,
+                 s.lock_k >= 0 ? s.lock_us() : -1.0);
+    std::fprintf(f, "# k t_us vctl_v band ferr_ppm theta_ps state lock lol\n");
+    double t0 = 0, phi0 = 0;  // the run starts at t = 0 with phi = 0
+    for (const model::ClosedEdge& e : edges) {
+        const double ferr = (e.phase - phi0) / (e.t - t0) / p.f_lock() - 1;
+        t0 = e.t;
+        phi0 = e.phase;
+        double th = e.phase - p.f_lock() * e.t;  // carrier cycles
+        th -= std::floor(th + 0.5);
+        std::fprintf(f, "%ld %.6f %.6f %d %+.3f %+.4f %d %d %d\n", e.k, (e.t - s.release_t) * 1e6, e.vctl,
+                     e.out.band, ferr * 1e6, th * tc * 1e12, e.status & 15, e.out.lock ? 1 : 0, e.out.lol ? 1 : 0);
+    }
+    if (std::fclose(f) != 0) throw model::ModelError("cannot write " + out);
+}
+
+double cold_one(const std::string& path, const model::Params& p, long n, int& band, const std::string& trace) {
 
     model::VerilatedCtrl logic;
     model::InitialState s0;
@@ -133,6 +172,7 @@ double cold_one(const std::string& path, const model::Params& p, long n, int& ba
     cl.rst_n_after = [](long k) { return k >= 3; };
     cl.run_edges(n);
     const model::RunSummary s = model::summarize(cl.edges);
+    if (!trace.empty()) write_trace(trace, path, p, cl.edges, s);
 
     std::printf("# parameters %s, f_ref %.6g Hz, %ld clk125 edges (%.3f us), vctl from %.4f V (hold_v_mid)\n",
                 path.c_str(), p.f_ref, n, n * 4 / p.f_ref * 1e6, p.hold_v_mid);

@@ -1,4 +1,4 @@
-// sspll-model jitter PARAMS NOISE [--band B] [--points N]
+// sspll-model jitter PARAMS NOISE [--band B] [--points N] [--spectra FILE]
 // Integrated jitter of the locked loop, an estimate: the noise sources of the noise file NOISE
 // (src/model/noise.hpp; benches/model-noise.sh makes it at one corner from the blocks'
 // transistors, schematic) shaped by the closed loop built from the parameter file PARAMS
@@ -16,6 +16,10 @@
 // the oscillator's phase noise (white coefficient, 1/f^3 corner of its bound, L at 1 and 10 MHz,
 // Gamma_rms), its share with the reference-current path's signed conversion in place of the bound
 // (noise.hpp, O6; context only), the sampler's and pump's figures.
+// --spectra FILE writes the integration's grid (J1): at each of the N frequencies f, each source's
+// output phase PSD S_s(f) = |H_s|^2 times the source (noise.hpp, output_psd: C1-C5 with O4, R1,
+// S3, P1, Q1) and their sum, single-sided, rad^2/Hz of the 16 GHz oscillator's phase (L(f) =
+// S(f) / 2); columns f_hz ref osc sampler pump r1 total, with the figures above in # lines.
 #include "model.hpp"
 
 #include "band.hpp"
@@ -34,14 +38,48 @@ namespace sspll::tools {
 
 using namespace sspll::model;
 
+namespace {
+
+// --spectra: each source's output phase PSD on the grid of (J1), the header's columns.
+void write_spectra(const std::string& out, const char* params, const char* noise, const OpenLoop& g, const Params& p,
+                   const Noise& nz, int band, const JitterResult& r, double f1, double f2, int n) {
+    std::FILE* f = std::fopen(out.c_str(), "w");
+    if (!f) throw ModelError("cannot write " + out);
+    std::fprintf(f, "# sspll-model jitter %s %s: band %d; output phase PSD of the 16 GHz oscillator by source, "
+                    "single-sided, rad^2/Hz (L = S/2); %d points evenly in ln f, %.0f Hz to %.0f Hz (J1)\n",
+                 params, noise, band, n, f1, f2);
+    std::fprintf(f, "# jitter_ps = %.4f", r.jitter_total_s * 1e12);
+    for (int s = 0; s < kSources; ++s)
+        std::fprintf(f, ", jitter_%s_ps = %.4f", source_name(static_cast<Source>(s)), r.jitter_s[s] * 1e12);
+    std::fprintf(f, "\n# f_hz");
+    for (int s = 0; s < kSources; ++s) std::fprintf(f, " %s", source_name(static_cast<Source>(s)));
+    std::fprintf(f, " total\n");
+    const double a = std::log(f1), hstep = (std::log(f2) - a) / (n - 1);
+    for (int i = 0; i < n; ++i) {
+        const double fi = std::exp(a + i * hstep);
+        double o[kSources], sum = 0;
+        output_psd(g, p, nz, fi, o);
+        std::fprintf(f, "%.6e", fi);
+        for (int s = 0; s < kSources; ++s) {
+            std::fprintf(f, " %.6e", o[s]);
+            sum += o[s];
+        }
+        std::fprintf(f, " %.6e\n", sum);
+    }
+    if (std::fclose(f) != 0) throw ModelError("cannot write " + out);
+}
+
+}  // namespace
+
 int cmd_jitter(int argc, char** argv) {
     if (argc < 2) {
-        std::fprintf(stderr, "usage: sspll-model jitter PARAMS NOISE [--band B] [--points N]\n");
+        std::fprintf(stderr, "usage: sspll-model jitter PARAMS NOISE [--band B] [--points N] [--spectra FILE]\n");
         return 2;
     }
     const Params p = read_params(argv[0]);
     const Noise nz = read_noise(argv[1]);
     int band = -1, points = 2001;
+    std::string spectra;
     for (int i = 2; i < argc; ++i) {
         const std::string a = argv[i];
         if (a == "--band" && i + 1 < argc) {
@@ -51,6 +89,8 @@ int cmd_jitter(int argc, char** argv) {
             const long n = std::strtol(argv[++i], &end, 10);
             if (*end != '\0' || n < 11 || n > 1000000) throw ModelError("--points takes 11..1000000, not " + std::string(argv[i]));
             points = static_cast<int>(n);
+        } else if (a == "--spectra" && i + 1 < argc) {
+            spectra = argv[++i];
         } else {
             throw ModelError("jitter: unknown argument " + a);
         }
@@ -108,6 +148,7 @@ int cmd_jitter(int argc, char** argv) {
                 " would be %.4f ps and the total %.4f ps (context; the figures above keep the bound)\n",
                 rho, std::sqrt(osc_signed) / (2 * pi * p.f_lock()) * 1e12,
                 std::sqrt(r.var_total - r.var[kOsc] + osc_signed) / (2 * pi * p.f_lock()) * 1e12);
+    if (!spectra.empty()) write_spectra(spectra, argv[0], argv[1], g, p, nz, band, r, f1, f2, points);
     std::printf("# integrated phase %.4g mrad rms of the 16 GHz oscillator = %.4g mrad of an 8 GHz phase\n",
                 std::sqrt(r.var_total) * 1e3, 0.5 * std::sqrt(r.var_total) * 1e3);
     return 0;
