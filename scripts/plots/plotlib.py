@@ -9,6 +9,7 @@ matplotlib comes from the package registry into build/pyenv (the Makefile's targ
 import io
 import re
 import subprocess
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -40,8 +41,10 @@ def figure(rows=1, cols=1, **kw):
 
 
 def caption(fig, lines):
-    """Lines of small text at the figure's foot (the run, the source of each figure)."""
-    fig.text(0.01, 0.005, "\n".join(lines), fontsize=7, ha="left", va="bottom", color="0.25")
+    """Lines of small text at the figure's foot (the run, the source of each figure), each wrapped
+    to the figure's width."""
+    out = [w for line in lines for w in textwrap.wrap(line, 160, subsequent_indent="  ")]
+    fig.text(0.01, 0.005, "\n".join(out), fontsize=7, ha="left", va="bottom", color="0.25")
 
 
 def save(fig, png, script, inputs, bottom=0.0):
