@@ -133,7 +133,8 @@ build/layout/sspd.gds: layout/sspd.py $(PYENV)
 #                   by default where `signoff sim signoff/sspll.toml loop --corner typ` writes it
 #   PLOT_NOISE_RUN  a model bench run at typ (its params.txt and noise.txt): by default where
 #                   `signoff sim signoff/sspll.toml model --corner typ` writes it
-# A missing run folder stops the target with its name.
+# A missing run folder stops the target with its name. The committed PNGs name in their captions
+# the runs they were drawn from.
 PLOT_LOOP_RUN ?= build/signoff/sspll.sim.loop/spec/loop/typ
 PLOT_LOOP_NAME ?= signoff sim signoff/sspll.toml loop --corner typ, run folder $(PLOT_LOOP_RUN)
 PLOT_NOISE_RUN ?= build/signoff/sspll.sim.model/spec/model/typ

@@ -28,6 +28,7 @@ import sys
 from pathlib import Path
 
 import plotlib
+from matplotlib.transforms import blended_transform_factory as blended
 
 LIMIT_PCT = 20.0  # the specification's agreement, row agreement of the locked limits
 
@@ -79,8 +80,8 @@ def main(argv):
     a1.plot(k, e_m, "s--", color="tab:red", ms=3, lw=1.0, mfc="none", label="model (sspll-model step)")
     a1.axhline(0, color="0.3", lw=0.5)
     a1.axvline(-0.5, color="k", lw=0.8, ls=":")
-    a1.annotate("reference %.0f ps earlier from here on" % step_ps, (-0.5, max(e_t + e_m)), xytext=(12, 0),
-                textcoords="offset points", fontsize=7.5, va="top")
+    a1.text(-1.0, 0.04, "reference edges %.0f ps\nearlier from edge 0 on" % step_ps, fontsize=7.5, ha="right",
+            va="bottom", transform=blended(a1.transData, a1.transAxes))
     a1.set_ylabel("phase error e (ps)")
     a1.legend(loc="lower right", fontsize=7.5)
     lim = LIMIT_PCT / 100 * abs(step_ps)
@@ -99,9 +100,11 @@ def main(argv):
                  % (step_ps, corner), fontsize=9.5)
     plotlib.caption(fig, ["run: %s" % name,
                           "files: %s of its run folder; each side's e from its own settled lock timing "
-                          "(sspll-measure loop --edges)" % ", ".join(p.name for p in inputs)])
+                          "(sspll-measure loop --edges); the model starts at its own lock (e = %.2f ps at "
+                          "edge 0), the transistors with what is left of the start (e = %.2f ps)"
+                          % (", ".join(p.name for p in inputs), e_m[0], e_t[0])])
     plotlib.save(fig, png, "scripts/plots/lock-phase-step.py",
-                 ["%s of the run %s" % (", ".join(p.name for p in inputs), name)], bottom=0.06)
+                 ["%s of the run %s" % (", ".join(p.name for p in inputs), name)], bottom=0.08)
 
 
 if __name__ == "__main__":
