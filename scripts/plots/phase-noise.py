@@ -79,7 +79,7 @@ def main(argv):
     ax.legend(loc="best", fontsize=7.5, title="source: jitter of an 8 GHz phase, %.0f kHz to %.0f MHz"
               % (f[0] / 1e3, f[-1] / 1e6), title_fontsize=7.5)
     fig.suptitle("Output phase noise by source at %s, locked loop on band %s: an estimate from simulated\n"
-                 "sensitivities and device noise (model, on noise figures from the schematic's transistors)"
+                 "sensitivities and device noise (model, on noise figures from the transistors, extracted sampler)"
                  % (corner, band),
                  fontsize=9.5)
     plotlib.caption(fig, ["run: %s" % name,
