@@ -95,17 +95,21 @@
 # parses OUT); with some bands, it may fail only for want of a band that reaches 32 f_ref.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-usage() { echo "usage: benches/model-params.sh OUT [--bands all|B1,B2,...]" >&2; exit 2; }
+usage() { echo "usage: benches/model-params.sh OUT [--bands all|B1,B2,...] [--jobs N]" >&2; exit 2; }
 [ $# -ge 1 ] || usage
 out=$1; shift
 bands=all
+jobs=1
 while [ $# -gt 0 ]; do
   case $1 in
     --bands) [ $# -ge 2 ] || usage; bands=$2; shift 2 ;;
     --bands=*) bands=${1#--bands=}; shift ;;
+    --jobs) [ $# -ge 2 ] || usage; jobs=$2; shift 2 ;;
+    --jobs=*) jobs=${1#--jobs=}; shift ;;
     *) usage ;;
   esac
 done
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "error: --jobs '$jobs' is not a whole number of 1 or more" >&2; exit 2; }
 source "$root/benches/lib/ngspice.sh"
 ngs_signoff_env || exit 1
 sdir=$dir
@@ -170,6 +174,68 @@ val() {
     echo "error: no number for $1 in $2 (got '$v')" >&2; return 1; }
   printf '%s\n' "$v"
 }
+
+# ---- the band streams (--jobs N, N > 1): the osc step's bands in min(N - 1, bands) ngspice runs of
+# benches/params/bands.sp, started here so that they run beside every other deck of this script
+# (which keep their order, one at a time: N ngspice at once in all). Stream k of S gets the asked
+# codes in places k, k + S, k + 2S, ... of their sorted list (round robin: the two or three bands
+# that reach 16 GHz, and so get extra points, lie next to each other and fall into different
+# streams), each in its own folder osc-k with its own copy of the deck and .spiceinit; the osc
+# step below waits for them and reads their oscpt lines as it reads the single run's.
+oscdeck=$root/benches/params/bands.sp
+oscfor='^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$'
+# oscsp FILE CODES: the osc deck for CODES into FILE, checked
+oscsp() {
+  local nfor
+  nfor=$(grep -cE "$oscfor" "$oscdeck" || true)
+  [ "$nfor" = 1 ] || { echo "error: benches/params/bands.sp has not exactly one line 'foreach cd 0 1 ... 15'" >&2; return 1; }
+  {
+    head -1 "$oscdeck"
+    echo ".include $header"
+    echo ".include $netlist"
+    tail -n +2 "$oscdeck" | sed -E "s/$oscfor/foreach cd $2/"
+  } > "$1"
+  grep -qE "^foreach cd $2\$" "$1" || { echo "error: the band restriction did not take in $1" >&2; return 1; }
+}
+osc_pids=()
+osc_dirs=()
+osc_codes=()
+osc_kill() {
+  local p
+  for p in "${osc_pids[@]+"${osc_pids[@]}"}"; do [ -n "$p" ] && kill -- -"$p" 2>/dev/null || true; done
+}
+if [ "$jobs" -gt 1 ]; then
+  # each stream in its own session, so that an early exit of this script ends it and its ngspice
+  trap osc_kill EXIT
+  trap 'exit 143' TERM INT
+  read -r -a clist <<< "$codes"
+  ns=$(( jobs - 1 < ${#clist[@]} ? jobs - 1 : ${#clist[@]} ))
+  for ((k = 1; k <= ns; k++)); do
+    sc=""
+    for ((i = k - 1; i < ${#clist[@]}; i += ns)); do sc="$sc${sc:+ }${clist[i]}"; done
+    sd=$dir/osc-$k
+    mkdir -p "$sd"
+    ngs_spiceinit "$sd"
+    oscsp "$sd/osc.sp" "$sc" || exit 1
+    setsid bash -c 'source "$1"; ngs_run --errors "singular matrix.*tran|doAnalyses" "$2" osc' osc-stream \
+      "$root/benches/lib/ngspice.sh" "$sd" > "$sd/stream.out" 2> "$sd/stream.err" &
+    osc_pids+=("$!"); osc_dirs+=("$sd"); osc_codes+=("$sc")
+  done
+fi
+# MODEL_DECKS_AFTER=FILE (benches/model.sh, with --jobs): the decks below start once FILE exists
+# (the bench's 8.0 GHz divider point has ended, so that this script's decks do not run beside it);
+# FILE holds the path of that point's chain traces, or nothing if it gave none (then the chain
+# deck runs here). MODEL_DECKS_AFTER_PID: the process that writes FILE (the wait fails if it ends
+# first).
+if [ -n "${MODEL_DECKS_AFTER:-}" ]; then
+  while [ ! -e "$MODEL_DECKS_AFTER" ]; do
+    kill -0 "${MODEL_DECKS_AFTER_PID:?MODEL_DECKS_AFTER needs MODEL_DECKS_AFTER_PID}" 2>/dev/null ||
+      { echo "error: process $MODEL_DECKS_AFTER_PID ended before it wrote $MODEL_DECKS_AFTER" >&2; exit 1; }
+    sleep 1
+  done
+  ctr=$(cat "$MODEL_DECKS_AFTER")
+  if [ -n "$ctr" ]; then export MODEL_CHAIN_TRACE=$ctr; else unset MODEL_CHAIN_TRACE; fi
+fi
 
 tmp=$dir/params.txt
 : > "$tmp"
@@ -380,20 +446,34 @@ printf '%s\n' "$sout" | awk '
   NF { print "# " $0 }' >> "$tmp"
 
 # ---- osc: the bands
-oscdeck=$root/benches/params/bands.sp
-nfor=$(grep -cE '^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$' "$oscdeck" || true)
-[ "$nfor" = 1 ] || { echo "error: benches/params/bands.sp has not exactly one line 'foreach cd 0 1 ... 15'" >&2; exit 1; }
-{
-  head -1 "$oscdeck"
-  echo ".include $header"
-  echo ".include $netlist"
-  tail -n +2 "$oscdeck" | sed -E "s/^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$/foreach cd $codes/"
-} > "$dir/osc.sp"
-grep -qE "^foreach cd $codes\$" "$dir/osc.sp" || { echo "error: the band restriction did not take in $dir/osc.sp" >&2; exit 1; }
-to=$(run osc "")
-emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes (deck $dir/osc.sp, ${to} s);" \
-     "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its log, sorted by vctl"
-grep '^oscpt ' "$dir/osc.log" | awk -v want="$codes" '
+if [ "$jobs" -eq 1 ]; then
+  oscsp "$dir/osc.sp" "$codes" || exit 1
+  to=$(run osc "")
+  emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes (deck $dir/osc.sp, ${to} s);" \
+       "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its log, sorted by vctl"
+  osclogs=("$dir/osc.log")
+else
+  # the streams started above: each must have ended well (benches/lib/ngspice.sh's checks)
+  orc=0; odesc=""; tos=0
+  for ((k = 0; k < ${#osc_pids[@]}; k++)); do
+    src=0; wait "${osc_pids[k]}" || src=$?
+    osc_pids[k]=""
+    sd=${osc_dirs[k]}
+    if [ "$src" -ne 0 ]; then
+      echo "error: band stream $((k + 1)) (codes ${osc_codes[k]}, $sd) failed (exit $src):" >&2; cat "$sd/stream.err" >&2; orc=1; continue
+    fi
+    tk=$(ngs_cpu "$sd" osc)
+    tos=$(awk -v a="$tos" -v b="$tk" 'BEGIN { printf "%.1f", a + b }')
+    odesc="$odesc${odesc:+; }deck $sd/osc.sp: codes ${osc_codes[k]}, ${tk} s"
+  done
+  [ "$orc" -eq 0 ] || exit 1
+  emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes, in ${#osc_dirs[@]} ngspice runs beside the other decks" \
+       "# ($odesc; ${tos} s in all);" \
+       "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its logs, sorted by vctl"
+  osclogs=()
+  for sd in "${osc_dirs[@]}"; do osclogs+=("$sd/osc.log"); done
+fi
+cat "${osclogs[@]}" | grep '^oscpt ' | awk -v want="$codes" '
   BEGIN { n = split(want, w, " "); for (k = 1; k <= n; k++) asked[w[k] + 0] = 1 }
   { for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] }
     c = v["code"] + 0; x = v["vctl"] + 0; f = v["f"]
@@ -412,7 +492,7 @@ grep '^oscpt ' "$dir/osc.log" | awk -v want="$codes" '
       for (i = 1; i <= m; i++) printf "  %s %.6e\n", xs[i], ys[i]
       print "end"
     }
-  }' >> "$tmp" || { echo "error: bad or missing oscpt lines in $dir/osc.log" >&2; exit 1; }
+  }' >> "$tmp" || { echo "error: bad or missing oscpt lines in ${osclogs[*]}" >&2; exit 1; }
 
 # ---- the whole file must parse
 if [ "$bands" = all ]; then

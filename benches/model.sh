@@ -156,9 +156,13 @@ point() {
 # lines are printed after step 2's figures have been made.
 model=$root/build/bin/sspll-model
 [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
+# MODEL_JOBS: the most ngspice runs at once (the header says which run beside which); 1 runs every
+# step one at a time, in the order of the header's list.
+jobs=${MODEL_JOBS:-4}
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "error: MODEL_JOBS='$jobs' is not a whole number of 1 or more" >&2; exit 2; }
+params=$dir/params.txt
 : > "$dir/fmax.err"
 r80rc=0
-r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
 fmax_search() {
   [ "$r80rc" -eq 0 ] || { echo "error: the 8.0 GHz point did not run (exit $r80rc)" >&2; exit 1; }
   r=$r80
@@ -188,16 +192,48 @@ fmax_search() {
   fi
   echo "fb_fmax_ghz = $(ghz $fmax10)"
 }
-# (in a subshell: its errors exit the search, not the bench)
+# the background runs of MODEL_JOBS > 1, ended if the bench exits before it has waited for them
+bg_pids=()
+bg_kill() {
+  local p
+  for p in "${bg_pids[@]+"${bg_pids[@]}"}"; do [ -n "$p" ] && kill "$p" 2>/dev/null || true; done
+}
 frc=0
-( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
-
-# 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
-params=$dir/params.txt
-chain_env=()
-[ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
 prc=0
-env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
+if [ "$jobs" -eq 1 ]; then
+  r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
+  # (in a subshell: its errors exit the search, not the bench)
+  ( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
+  # 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
+  chain_env=()
+  [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
+  env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
+else
+  # Steps 1 and 2 side by side: benches/model-params.sh with --jobs starts its band streams at once
+  # (MODEL_JOBS - 1 of them) and holds its other decks until the 8.0 GHz point has ended
+  # (MODEL_DECKS_AFTER), so that these and the divider points run one at a time beside the streams.
+  trap bg_kill EXIT
+  ready=$dir/model-$lo10.ready
+  rm -f "$ready" "$ready.tmp"
+  MODEL_DECKS_AFTER=$ready MODEL_DECKS_AFTER_PID=$$ bash "$root/benches/model-params.sh" "$params" --jobs "$jobs" > "$dir/params.log" 2>&1 &
+  mp_pid=$!; bg_pids+=("$mp_pid")
+  r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
+  # the point's traces for div_delay, or nothing (then model-params.sh runs its chain deck)
+  if [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ]; then echo "$dir/model-$lo10-chain.txt"; fi > "$ready.tmp"
+  mv "$ready.tmp" "$ready"
+  wait "$mp_pid" || prc=$?
+  bg_pids=()
+  # The rest of the divider search, which nothing waits for, beside the steps 3 and 4 (the noise
+  # decks need the whole parameter file); on a failure of step 2 it runs alone, for its figure.
+  ( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" &
+  fm_pid=$!; bg_pids+=("$fm_pid")
+  if [ "$prc" -eq 0 ]; then
+    bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1 &
+    nz_pid=$!; bg_pids+=("$nz_pid")
+  fi
+  wait "$fm_pid" || frc=$?
+  bg_pids=("${nz_pid:-}")
+fi
 cat "$dir/fmax.err" >&2
 if [ "$frc" -ne 0 ]; then
   echo "error: the divider search failed (exit $frc), see $dir/fmax.err" >&2
@@ -225,8 +261,15 @@ if "$model" openloop "$params" "${band_opt[@]}" > "$dir/openloop.txt" 2>&1; then
 else
   echo "error: sspll-model openloop failed, see $dir/openloop.txt" >&2; tail -5 "$dir/openloop.txt" >&2; status=1
 fi
-# 4. Noise figures and the jitter estimate.
-if bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1; then
+# 4. Noise figures and the jitter estimate (with MODEL_JOBS > 1 the noise decks started above).
+nrc=0
+if [ "$jobs" -eq 1 ]; then
+  bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1 || nrc=$?
+else
+  wait "$nz_pid" || nrc=$?
+  bg_pids=()
+fi
+if [ "$nrc" -eq 0 ]; then
   # The band of the noise file (model-noise.sh takes it by openloop's own rule), not --band.
   if "$model" jitter "$params" "$dir/noise.txt" > "$dir/jitter.txt" 2>&1; then
     grep -E '^jitter[a-z_]* = ' "$dir/jitter.txt"

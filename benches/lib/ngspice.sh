@@ -27,7 +27,10 @@ ngs_spiceinit() {
   local d=${1:?ngs_spiceinit DIR}
   [ -n "${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set (the kit's OSDI models)" >&2; return 1; }
   mkdir -p "$d"
-  cat > "$d/.spiceinit" <<EOI
+  # written aside and renamed into place, so that an ngspice starting in DIR while another script
+  # writes the same file (benches/model.sh runs its divider points beside benches/model-noise.sh in
+  # one folder) reads the whole file, never a part of it
+  cat > "$d/.spiceinit.$$" <<EOI
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -37,6 +40,7 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 EOI
+  mv -f "$d/.spiceinit.$$" "$d/.spiceinit"
 }
 
 ngs_run() {
