@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # The loop model's parameter file at one corner, measured on the project's own circuits:
-#   benches/model-params.sh OUT [--bands all|B1,B2,...]        (default: all 16 bands)
+#   benches/model-params.sh OUT [--bands all|B1,B2,...] [--jobs N]   (default: all 16 bands, N = 1)
 # Run with the sign-off environment: SIGNOFF_DIR (run folder), SIGNOFF_HEADER (the kit's models
 # for the corner, .temp, vdd and vddh), SIGNOFF_NETLIST (every leaf block of circuits/),
 # SIGNOFF_CORNER (typ, slow or fast). Outside signoff: scripts/params-by-hand CORNER RUNDIR.
@@ -50,6 +50,23 @@
 #            source periods. With MODEL_CHAIN_TRACE set (benches/model.sh), the deck is not run:
 #            the bench's 8.0 GHz divider point, the same circuit, drive and step, wrote the same
 #            traces, and the same fb edges (2 to 6.1 ns) are read from them.
+# --jobs N (benches/model.sh gives its MODEL_JOBS; default 1, every deck one at a time, as the loop
+# bench's side run --bands CODE has it): at most N ngspice at once. The osc step's bands then run as
+# min(N - 1, bands asked) ngspice runs of bands.sp started first, stream k of S with the asked codes
+# in places k, k + S, ... of their sorted list (round robin: the bands that reach 16 GHz, and so
+# get extra points, lie next to each other and fall into different streams), each its own copy of
+# the deck and .spiceinit in $SIGNOFF_DIR/model-params/osc-k; every other deck runs beside them, one
+# at a time in the order above; the osc step waits for the streams and reads their oscpt lines
+# into the same tables in the same order and format (a table's rows are sorted by vctl either way).
+# Why: signoff reruns the bench model at three corners for a planted fault after every other bench,
+# and CI has 120 minutes; the tables are two thirds of the bench's CPU time (benches/model.sh's
+# header). With --jobs 4 inside the bench at typ (run build/signoff/sspll.sim.model/spec/model/typ,
+# copied to build/hm-modelpar-j4-typ): 3 streams of 12 points each, 298 / 293 / 311 s of CPU, about
+# 300 to 320 s of wall time for the 902 s of one after another; all 16 tables as in
+# tests/cases/model/params-typ.txt, entry for entry. A failed stream fails the script (after the
+# others have ended); an early exit ends the streams (each runs in its own session).
+# MODEL_DECKS_AFTER=FILE (set by benches/model.sh): every deck but the band streams waits for FILE,
+# which holds the path of the chain traces or nothing (then the chain deck runs here).
 # Each run's time in OUT's comments is its CPU time (user + sys, benches/lib/ngspice.sh, which
 # also appends it to $NGS_CPU_LOG when that is set).
 # Taken from circuit headers or the corner, not measured: f_ref = 500e6 (the specification's
@@ -202,7 +219,8 @@ osc_dirs=()
 osc_codes=()
 osc_kill() {
   local p
-  for p in "${osc_pids[@]+"${osc_pids[@]}"}"; do [ -n "$p" ] && kill -- -"$p" 2>/dev/null || true; done
+  # the stream's session, or the stream itself if it has not yet made its session
+  for p in "${osc_pids[@]+"${osc_pids[@]}"}"; do [ -n "$p" ] && { kill -- -"$p" 2>/dev/null || kill "$p" 2>/dev/null; } || true; done
 }
 if [ "$jobs" -gt 1 ]; then
   # each stream in its own session, so that an early exit of this script ends it and its ngspice

@@ -17,11 +17,10 @@
 #                source's share (sspll-model jitter, on the noise figures of benches/model-noise.sh,
 #                at the band that openloop's own rule picks: the band whose lock point lies nearest
 #                the middle of its control range)
-# Its steps, in order, each in $SIGNOFF_DIR:
+# Its steps, each in $SIGNOFF_DIR (with MODEL_JOBS = 1 one after another in this order, one ngspice
+# at a time; what runs beside what otherwise: "Parallel streams" below):
 #   1. the divider search (below), in model-F10.sp / .log: its 8.0 GHz point first (its traces,
-#      model-80-chain.txt, give step 2 its div_delay), then the rest; one ngspice at a time, here
-#      as in every step (the sign-off budget is CPU time, and a second process would only shorten
-#      the wall time);
+#      model-80-chain.txt, give step 2 its div_delay), then the rest;
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
 #      corner (the oscillator's 16 band tables on its real loads from benches/params/bands.sp, the sampler's mean current
 #      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime; the
@@ -35,6 +34,41 @@
 # after the figures made so far are printed.
 # The detector's decision margins (benches/model-decisions.sh, about 25 minutes a corner) are no
 # longer part of this bench: `make decisions` runs them (notes/pfd-blind-share-decisions.md).
+#
+# Parallel streams. MODEL_JOBS (default 4) is the most ngspice runs at once, each with one thread
+# (a count set here, never taken from the machine's load or the time); MODEL_JOBS = 1 is the bench
+# run one step after another. Why: the sign-off budget is CPU time, and streams leave it as it is,
+# but signoff runs a planted fault that reruns this bench at all three corners after every other
+# bench, and CI has 120 minutes for the whole run; one after another, a corner took 2621 to 2825 s
+# of CPU in the clean-clone CI run of 7dd083b (table below), so at least as long in wall time, and
+# three of them over two hours. With MODEL_JOBS = N > 1:
+#   - from the start, benches/model-params.sh --jobs N runs the band tables as min(N - 1, 16)
+#     ngspice runs of benches/params/bands.sp, each on its share of the codes (round robin; its
+#     header), each in its own folder model-params/osc-K;
+#   - beside them, one line of the other decks, one at a time: the 8.0 GHz divider point, then
+#     model-params.sh's block decks and benches/sspd-char.sh (they wait for the point,
+#     MODEL_DECKS_AFTER, which passes its traces on for div_delay);
+#   - once params.txt is made (the noise decks need it: the band and vctl of lock), the rest of the
+#     divider search (which nothing reads) beside benches/model-noise.sh, and sspll-model cold and
+#     openloop (under a second each); then sspll-model jitter.
+# So never more than N ngspice at once, and every dependency of the list above holds. The decks
+# and their inputs are those of MODEL_JOBS = 1; only when they run changes. A band's points do not
+# depend on the bands run before them in the same ngspice run: band 3 alone and bands 8 and 9 alone
+# gave the oscpt lines of the all-band run of tests/cases/model/params-typ.txt (build/hm-par-test),
+# and the run below gave all 16 tables of that file, entry for entry. Every failure still fails the
+# bench as before: a band stream's makes model-params.sh exit non-zero (after the other streams
+# have ended), and the figures made so far are printed (on a failure of step 2, the divider search
+# runs on alone for its figure first). Every run, each stream's too, adds its line to cpu.txt.
+# Measured (`/usr/bin/time -v signoff sim signoff/sspll.toml model --corner typ`, MODEL_JOBS = 4,
+# run build/signoff/sspll.sim.model/spec/model/typ, copied to build/hm-modelpar-j4-typ; a machine
+# of 8 cores shared with other runs, load 5 to 13): 424 s wall, 1303 s of CPU (1296 s of it ngspice:
+# divider 124 s, block decks 41 s, sspd-char 130 s, osc 902 s in streams of 298 / 293 / 311 s,
+# noise 98 s), figures those of the CI run of 7dd083b at typ (serial): fb_fmax_ghz 12.0,
+# lock_us 3.1097, bw_mhz 45.108, pm_deg 60.04, jitter_ps 0.1099. The same bench with MODEL_JOBS = 1
+# on the same machine, the same header and netlist (run build/hm-par-serial-typ, benches/model.sh
+# with signoff's environment set by hand): 1304 s wall, 1304 s of CPU; every entry of its
+# params.txt and noise.txt, and every figure and # line, the same as the parallel run's. So a
+# corner takes a third of its serial wall time (0.33 here), about 15 minutes at CI's CPU times.
 #
 # The divider search. Each grid point writes one deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the
 # kit's models for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block),
