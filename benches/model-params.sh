@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # The loop model's parameter file at one corner, measured on the project's own circuits:
-#   benches/model-params.sh OUT [--bands all|B1,B2,...]        (default: all 16 bands)
+#   benches/model-params.sh OUT [--bands all|B1,B2,...] [--jobs N]   (default: all 16 bands, N = 1)
 # Run with the sign-off environment: SIGNOFF_DIR (run folder), SIGNOFF_HEADER (the kit's models
 # for the corner, .temp, vdd and vddh), SIGNOFF_NETLIST (every leaf block of circuits/),
 # SIGNOFF_CORNER (typ, slow or fast). Outside signoff: scripts/params-by-hand CORNER RUNDIR.
@@ -50,6 +50,23 @@
 #            source periods. With MODEL_CHAIN_TRACE set (benches/model.sh), the deck is not run:
 #            the bench's 8.0 GHz divider point, the same circuit, drive and step, wrote the same
 #            traces, and the same fb edges (2 to 6.1 ns) are read from them.
+# --jobs N (benches/model.sh gives its MODEL_JOBS; default 1, every deck one at a time, as the loop
+# bench's side run --bands CODE has it): at most N ngspice at once. The osc step's bands then run as
+# min(N - 1, bands asked) ngspice runs of bands.sp started first, stream k of S with the asked codes
+# in places k, k + S, ... of their sorted list (round robin: the bands that reach 16 GHz, and so
+# get extra points, lie next to each other and fall into different streams), each its own copy of
+# the deck and .spiceinit in $SIGNOFF_DIR/model-params/osc-k; every other deck runs beside them, one
+# at a time in the order above; the osc step waits for the streams and reads their oscpt lines
+# into the same tables in the same order and format (a table's rows are sorted by vctl either way).
+# Why: signoff reruns the bench model at three corners for a planted fault after every other bench,
+# and CI has 120 minutes; the tables are two thirds of the bench's CPU time (benches/model.sh's
+# header). With --jobs 4 inside the bench at typ (run build/signoff/sspll.sim.model/spec/model/typ,
+# copied to build/hm-modelpar-j4-typ): 3 streams of 12 points each, 298 / 293 / 311 s of CPU, about
+# 300 to 320 s of wall time for the 902 s of one after another; all 16 tables as in
+# tests/cases/model/params-typ.txt, entry for entry. A failed stream fails the script (after the
+# others have ended); an early exit ends the streams (each runs in its own session).
+# MODEL_DECKS_AFTER=FILE (set by benches/model.sh): every deck but the band streams waits for FILE,
+# which holds the path of the chain traces or nothing (then the chain deck runs here).
 # Each run's time in OUT's comments is its CPU time (user + sys, benches/lib/ngspice.sh, which
 # also appends it to $NGS_CPU_LOG when that is set).
 # Taken from circuit headers or the corner, not measured: f_ref = 500e6 (the specification's
@@ -95,17 +112,21 @@
 # parses OUT); with some bands, it may fail only for want of a band that reaches 32 f_ref.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-usage() { echo "usage: benches/model-params.sh OUT [--bands all|B1,B2,...]" >&2; exit 2; }
+usage() { echo "usage: benches/model-params.sh OUT [--bands all|B1,B2,...] [--jobs N]" >&2; exit 2; }
 [ $# -ge 1 ] || usage
 out=$1; shift
 bands=all
+jobs=1
 while [ $# -gt 0 ]; do
   case $1 in
     --bands) [ $# -ge 2 ] || usage; bands=$2; shift 2 ;;
     --bands=*) bands=${1#--bands=}; shift ;;
+    --jobs) [ $# -ge 2 ] || usage; jobs=$2; shift 2 ;;
+    --jobs=*) jobs=${1#--jobs=}; shift ;;
     *) usage ;;
   esac
 done
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "error: --jobs '$jobs' is not a whole number of 1 or more" >&2; exit 2; }
 source "$root/benches/lib/ngspice.sh"
 ngs_signoff_env || exit 1
 sdir=$dir
@@ -170,6 +191,69 @@ val() {
     echo "error: no number for $1 in $2 (got '$v')" >&2; return 1; }
   printf '%s\n' "$v"
 }
+
+# ---- the band streams (--jobs N, N > 1): the osc step's bands in min(N - 1, bands) ngspice runs of
+# benches/params/bands.sp, started here so that they run beside every other deck of this script
+# (which keep their order, one at a time: N ngspice at once in all). Stream k of S gets the asked
+# codes in places k, k + S, k + 2S, ... of their sorted list (round robin: the two or three bands
+# that reach 16 GHz, and so get extra points, lie next to each other and fall into different
+# streams), each in its own folder osc-k with its own copy of the deck and .spiceinit; the osc
+# step below waits for them and reads their oscpt lines as it reads the single run's.
+oscdeck=$root/benches/params/bands.sp
+oscfor='^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$'
+# oscsp FILE CODES: the osc deck for CODES into FILE, checked
+oscsp() {
+  local nfor
+  nfor=$(grep -cE "$oscfor" "$oscdeck" || true)
+  [ "$nfor" = 1 ] || { echo "error: benches/params/bands.sp has not exactly one line 'foreach cd 0 1 ... 15'" >&2; return 1; }
+  {
+    head -1 "$oscdeck"
+    echo ".include $header"
+    echo ".include $netlist"
+    tail -n +2 "$oscdeck" | sed -E "s/$oscfor/foreach cd $2/"
+  } > "$1"
+  grep -qE "^foreach cd $2\$" "$1" || { echo "error: the band restriction did not take in $1" >&2; return 1; }
+}
+osc_pids=()
+osc_dirs=()
+osc_codes=()
+osc_kill() {
+  local p
+  # the stream's session, or the stream itself if it has not yet made its session
+  for p in "${osc_pids[@]+"${osc_pids[@]}"}"; do [ -n "$p" ] && { kill -- -"$p" 2>/dev/null || kill "$p" 2>/dev/null; } || true; done
+}
+if [ "$jobs" -gt 1 ]; then
+  # each stream in its own session, so that an early exit of this script ends it and its ngspice
+  trap osc_kill EXIT
+  trap 'exit 143' TERM INT
+  read -r -a clist <<< "$codes"
+  ns=$(( jobs - 1 < ${#clist[@]} ? jobs - 1 : ${#clist[@]} ))
+  for ((k = 1; k <= ns; k++)); do
+    sc=""
+    for ((i = k - 1; i < ${#clist[@]}; i += ns)); do sc="$sc${sc:+ }${clist[i]}"; done
+    sd=$dir/osc-$k
+    mkdir -p "$sd"
+    ngs_spiceinit "$sd"
+    oscsp "$sd/osc.sp" "$sc" || exit 1
+    setsid bash -c 'source "$1"; ngs_run --errors "singular matrix.*tran|doAnalyses" "$2" osc' osc-stream \
+      "$root/benches/lib/ngspice.sh" "$sd" > "$sd/stream.out" 2> "$sd/stream.err" &
+    osc_pids+=("$!"); osc_dirs+=("$sd"); osc_codes+=("$sc")
+  done
+fi
+# MODEL_DECKS_AFTER=FILE (benches/model.sh, with --jobs): the decks below start once FILE exists
+# (the bench's 8.0 GHz divider point has ended, so that this script's decks do not run beside it);
+# FILE holds the path of that point's chain traces, or nothing if it gave none (then the chain
+# deck runs here). MODEL_DECKS_AFTER_PID: the process that writes FILE (the wait fails if it ends
+# first).
+if [ -n "${MODEL_DECKS_AFTER:-}" ]; then
+  while [ ! -e "$MODEL_DECKS_AFTER" ]; do
+    kill -0 "${MODEL_DECKS_AFTER_PID:?MODEL_DECKS_AFTER needs MODEL_DECKS_AFTER_PID}" 2>/dev/null ||
+      { echo "error: process $MODEL_DECKS_AFTER_PID ended before it wrote $MODEL_DECKS_AFTER" >&2; exit 1; }
+    sleep 1
+  done
+  ctr=$(cat "$MODEL_DECKS_AFTER")
+  if [ -n "$ctr" ]; then export MODEL_CHAIN_TRACE=$ctr; else unset MODEL_CHAIN_TRACE; fi
+fi
 
 tmp=$dir/params.txt
 : > "$tmp"
@@ -380,20 +464,34 @@ printf '%s\n' "$sout" | awk '
   NF { print "# " $0 }' >> "$tmp"
 
 # ---- osc: the bands
-oscdeck=$root/benches/params/bands.sp
-nfor=$(grep -cE '^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$' "$oscdeck" || true)
-[ "$nfor" = 1 ] || { echo "error: benches/params/bands.sp has not exactly one line 'foreach cd 0 1 ... 15'" >&2; exit 1; }
-{
-  head -1 "$oscdeck"
-  echo ".include $header"
-  echo ".include $netlist"
-  tail -n +2 "$oscdeck" | sed -E "s/^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$/foreach cd $codes/"
-} > "$dir/osc.sp"
-grep -qE "^foreach cd $codes\$" "$dir/osc.sp" || { echo "error: the band restriction did not take in $dir/osc.sp" >&2; exit 1; }
-to=$(run osc "")
-emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes (deck $dir/osc.sp, ${to} s);" \
-     "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its log, sorted by vctl"
-grep '^oscpt ' "$dir/osc.log" | awk -v want="$codes" '
+if [ "$jobs" -eq 1 ]; then
+  oscsp "$dir/osc.sp" "$codes" || exit 1
+  to=$(run osc "")
+  emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes (deck $dir/osc.sp, ${to} s);" \
+       "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its log, sorted by vctl"
+  osclogs=("$dir/osc.log")
+else
+  # the streams started above: each must have ended well (benches/lib/ngspice.sh's checks)
+  orc=0; odesc=""; tos=0
+  for ((k = 0; k < ${#osc_pids[@]}; k++)); do
+    src=0; wait "${osc_pids[k]}" || src=$?
+    osc_pids[k]=""
+    sd=${osc_dirs[k]}
+    if [ "$src" -ne 0 ]; then
+      echo "error: band stream $((k + 1)) (codes ${osc_codes[k]}, $sd) failed (exit $src):" >&2; cat "$sd/stream.err" >&2; orc=1; continue
+    fi
+    tk=$(ngs_cpu "$sd" osc)
+    tos=$(awk -v a="$tos" -v b="$tk" 'BEGIN { printf "%.1f", a + b }')
+    odesc="$odesc${odesc:+; }deck $sd/osc.sp: codes ${osc_codes[k]}, ${tk} s"
+  done
+  [ "$orc" -eq 0 ] || exit 1
+  emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes, in ${#osc_dirs[@]} ngspice runs beside the other decks" \
+       "# ($odesc; ${tos} s in all);" \
+       "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its logs, sorted by vctl"
+  osclogs=()
+  for sd in "${osc_dirs[@]}"; do osclogs+=("$sd/osc.log"); done
+fi
+cat "${osclogs[@]}" | grep '^oscpt ' | awk -v want="$codes" '
   BEGIN { n = split(want, w, " "); for (k = 1; k <= n; k++) asked[w[k] + 0] = 1 }
   { for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] }
     c = v["code"] + 0; x = v["vctl"] + 0; f = v["f"]
@@ -412,7 +510,7 @@ grep '^oscpt ' "$dir/osc.log" | awk -v want="$codes" '
       for (i = 1; i <= m; i++) printf "  %s %.6e\n", xs[i], ys[i]
       print "end"
     }
-  }' >> "$tmp" || { echo "error: bad or missing oscpt lines in $dir/osc.log" >&2; exit 1; }
+  }' >> "$tmp" || { echo "error: bad or missing oscpt lines in ${osclogs[*]}" >&2; exit 1; }
 
 # ---- the whole file must parse
 if [ "$bands" = all ]; then

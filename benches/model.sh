@@ -17,11 +17,10 @@
 #                source's share (sspll-model jitter, on the noise figures of benches/model-noise.sh,
 #                at the band that openloop's own rule picks: the band whose lock point lies nearest
 #                the middle of its control range)
-# Its steps, in order, each in $SIGNOFF_DIR:
+# Its steps, each in $SIGNOFF_DIR (with MODEL_JOBS = 1 one after another in this order, one ngspice
+# at a time; what runs beside what otherwise: "Parallel streams" below):
 #   1. the divider search (below), in model-F10.sp / .log: its 8.0 GHz point first (its traces,
-#      model-80-chain.txt, give step 2 its div_delay), then the rest; one ngspice at a time, here
-#      as in every step (the sign-off budget is CPU time, and a second process would only shorten
-#      the wall time);
+#      model-80-chain.txt, give step 2 its div_delay), then the rest;
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
 #      corner (the oscillator's 16 band tables on its real loads from benches/params/bands.sp, the sampler's mean current
 #      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime; the
@@ -35,6 +34,41 @@
 # after the figures made so far are printed.
 # The detector's decision margins (benches/model-decisions.sh, about 25 minutes a corner) are no
 # longer part of this bench: `make decisions` runs them (notes/pfd-blind-share-decisions.md).
+#
+# Parallel streams. MODEL_JOBS (default 4) is the most ngspice runs at once, each with one thread
+# (a count set here, never taken from the machine's load or the time); MODEL_JOBS = 1 is the bench
+# run one step after another. Why: the sign-off budget is CPU time, and streams leave it as it is,
+# but signoff runs a planted fault that reruns this bench at all three corners after every other
+# bench, and CI has 120 minutes for the whole run; one after another, a corner took 2621 to 2825 s
+# of CPU in the clean-clone CI run of 7dd083b (table below), so at least as long in wall time, and
+# three of them over two hours. With MODEL_JOBS = N > 1:
+#   - from the start, benches/model-params.sh --jobs N runs the band tables as min(N - 1, 16)
+#     ngspice runs of benches/params/bands.sp, each on its share of the codes (round robin; its
+#     header), each in its own folder model-params/osc-K;
+#   - beside them, one line of the other decks, one at a time: the 8.0 GHz divider point, then
+#     model-params.sh's block decks and benches/sspd-char.sh (they wait for the point,
+#     MODEL_DECKS_AFTER, which passes its traces on for div_delay);
+#   - once params.txt is made (the noise decks need it: the band and vctl of lock), the rest of the
+#     divider search (which nothing reads) beside benches/model-noise.sh, and sspll-model cold and
+#     openloop (under a second each); then sspll-model jitter.
+# So never more than N ngspice at once, and every dependency of the list above holds. The decks
+# and their inputs are those of MODEL_JOBS = 1; only when they run changes. A band's points do not
+# depend on the bands run before them in the same ngspice run: band 3 alone and bands 8 and 9 alone
+# gave the oscpt lines of the all-band run of tests/cases/model/params-typ.txt (build/hm-par-test),
+# and the run below gave all 16 tables of that file, entry for entry. Every failure still fails the
+# bench as before: a band stream's makes model-params.sh exit non-zero (after the other streams
+# have ended), and the figures made so far are printed (on a failure of step 2, the divider search
+# runs on alone for its figure first). Every run, each stream's too, adds its line to cpu.txt.
+# Measured (`/usr/bin/time -v signoff sim signoff/sspll.toml model --corner typ`, MODEL_JOBS = 4,
+# run build/signoff/sspll.sim.model/spec/model/typ, copied to build/hm-modelpar-j4-typ; a machine
+# of 8 cores shared with other runs, load 5 to 13): 424 s wall, 1303 s of CPU (1296 s of it ngspice:
+# divider 124 s, block decks 41 s, sspd-char 130 s, osc 902 s in streams of 298 / 293 / 311 s,
+# noise 98 s), figures those of the CI run of 7dd083b at typ (serial): fb_fmax_ghz 12.0,
+# lock_us 3.1097, bw_mhz 45.108, pm_deg 60.04, jitter_ps 0.1099. The same bench with MODEL_JOBS = 1
+# on the same machine, the same header and netlist (run build/hm-par-serial-typ, benches/model.sh
+# with signoff's environment set by hand): 1304 s wall, 1304 s of CPU; every entry of its
+# params.txt and noise.txt, and every figure and # line, the same as the parallel run's. So a
+# corner takes a third of its serial wall time (0.33 here), about 15 minutes at CI's CPU times.
 #
 # The divider search. Each grid point writes one deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the
 # kit's models for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block),
@@ -156,9 +190,13 @@ point() {
 # lines are printed after step 2's figures have been made.
 model=$root/build/bin/sspll-model
 [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
+# MODEL_JOBS: the most ngspice runs at once (the header says which run beside which); 1 runs every
+# step one at a time, in the order of the header's list.
+jobs=${MODEL_JOBS:-4}
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "error: MODEL_JOBS='$jobs' is not a whole number of 1 or more" >&2; exit 2; }
+params=$dir/params.txt
 : > "$dir/fmax.err"
 r80rc=0
-r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
 fmax_search() {
   [ "$r80rc" -eq 0 ] || { echo "error: the 8.0 GHz point did not run (exit $r80rc)" >&2; exit 1; }
   r=$r80
@@ -188,16 +226,48 @@ fmax_search() {
   fi
   echo "fb_fmax_ghz = $(ghz $fmax10)"
 }
-# (in a subshell: its errors exit the search, not the bench)
+# the background runs of MODEL_JOBS > 1, ended if the bench exits before it has waited for them
+bg_pids=()
+bg_kill() {
+  local p
+  for p in "${bg_pids[@]+"${bg_pids[@]}"}"; do [ -n "$p" ] && kill "$p" 2>/dev/null || true; done
+}
 frc=0
-( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
-
-# 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
-params=$dir/params.txt
-chain_env=()
-[ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
 prc=0
-env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
+if [ "$jobs" -eq 1 ]; then
+  r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
+  # (in a subshell: its errors exit the search, not the bench)
+  ( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
+  # 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
+  chain_env=()
+  [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
+  env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
+else
+  # Steps 1 and 2 side by side: benches/model-params.sh with --jobs starts its band streams at once
+  # (MODEL_JOBS - 1 of them) and holds its other decks until the 8.0 GHz point has ended
+  # (MODEL_DECKS_AFTER), so that these and the divider points run one at a time beside the streams.
+  trap bg_kill EXIT
+  ready=$dir/model-$lo10.ready
+  rm -f "$ready" "$ready.tmp"
+  MODEL_DECKS_AFTER=$ready MODEL_DECKS_AFTER_PID=$$ bash "$root/benches/model-params.sh" "$params" --jobs "$jobs" > "$dir/params.log" 2>&1 &
+  mp_pid=$!; bg_pids+=("$mp_pid")
+  r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
+  # the point's traces for div_delay, or nothing (then model-params.sh runs its chain deck)
+  if [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ]; then echo "$dir/model-$lo10-chain.txt"; fi > "$ready.tmp"
+  mv "$ready.tmp" "$ready"
+  wait "$mp_pid" || prc=$?
+  bg_pids=()
+  # The rest of the divider search, which nothing waits for, beside the steps 3 and 4 (the noise
+  # decks need the whole parameter file); on a failure of step 2 it runs alone, for its figure.
+  ( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" &
+  fm_pid=$!; bg_pids+=("$fm_pid")
+  if [ "$prc" -eq 0 ]; then
+    bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1 &
+    nz_pid=$!; bg_pids+=("$nz_pid")
+  fi
+  wait "$fm_pid" || frc=$?
+  bg_pids=("${nz_pid:-}")
+fi
 cat "$dir/fmax.err" >&2
 if [ "$frc" -ne 0 ]; then
   echo "error: the divider search failed (exit $frc), see $dir/fmax.err" >&2
@@ -225,8 +295,15 @@ if "$model" openloop "$params" "${band_opt[@]}" > "$dir/openloop.txt" 2>&1; then
 else
   echo "error: sspll-model openloop failed, see $dir/openloop.txt" >&2; tail -5 "$dir/openloop.txt" >&2; status=1
 fi
-# 4. Noise figures and the jitter estimate.
-if bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1; then
+# 4. Noise figures and the jitter estimate (with MODEL_JOBS > 1 the noise decks started above).
+nrc=0
+if [ "$jobs" -eq 1 ]; then
+  bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1 || nrc=$?
+else
+  wait "$nz_pid" || nrc=$?
+  bg_pids=()
+fi
+if [ "$nrc" -eq 0 ]; then
   # The band of the noise file (model-noise.sh takes it by openloop's own rule), not --band.
   if "$model" jitter "$params" "$dir/noise.txt" > "$dir/jitter.txt" 2>&1; then
     grep -E '^jitter[a-z_]* = ' "$dir/jitter.txt"
