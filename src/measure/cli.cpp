@@ -40,9 +40,11 @@ const char* kUsage =
     "      prints lock_ppm, f_osc_ghz, spur_dbc and, with --supply, power_mw\n"
     "  sspll-measure osc LOG\n"
     "      LOG: ngspice log with lines `oscpt code=<n> vctl=<V> f=<Hz> amp=<V>`\n"
-    "      prints f_low_ghz, f_high_ghz, overlap_mhz, kvco_mhz_v, band16, vctl16, amp_min_v,\n"
-    "      then for each band bNN (two digits) that reaches 16 GHz kvco16_bNN_mhz_v and\n"
-    "      vctl16_bNN (the slope and control voltage of its crossing nearest 0.6 V)\n"
+    "      prints f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz),\n"
+    "      kvco_mhz_v, band16, vctl16 (of the crossing nearest 0.6 V; left out when bands16 is\n"
+    "      0), amp_min_v, then for each band bNN (two digits) that reaches 16 GHz\n"
+    "      kvco16_bNN_mhz_v and vctl16_bNN (the slope and control voltage of its crossing\n"
+    "      nearest 0.6 V)\n"
     "  sspll-measure div FILE [--i P,N] [--q P,N] [--settle S] [--cycles C]\n"
     "      FILE: ngspice wrdata file (set wr_singlescale, set wr_vecnames).\n"
     "      --i P,N     I pair columns (default v(ck0),v(ck180)); --q P,N Q pair (v(ck90),v(ck270))\n"
@@ -229,18 +231,28 @@ int cmd_osc(const std::vector<std::string>& args, std::ostream& out, std::ostrea
     if (args.size() != 2) throw UsageError("osc needs exactly one log file");
     const OscResult r = measure_osc(read_osc_log(args[1]));
     char note[256];
-    std::snprintf(note, sizeof note,
-                  "# %d codes; least overlap between codes %ld and %ld; 16 GHz crossing in code "
-                  "%ld",
-                  r.codes, r.overlap_code, r.overlap_code + 1, r.band16);
+    if (r.crossings.empty())
+        std::snprintf(note, sizeof note,
+                      "# %d codes; least overlap between codes %ld and %ld; no band crosses 16 GHz "
+                      "(the table spans %.4f to %.4f GHz): kvco_mhz_v, band16 and vctl16 are not "
+                      "printed",
+                      r.codes, r.overlap_code, r.overlap_code + 1, r.f_low / 1e9, r.f_high / 1e9);
+    else
+        std::snprintf(note, sizeof note,
+                      "# %d codes; least overlap between codes %ld and %ld; 16 GHz crossing in "
+                      "code %ld",
+                      r.codes, r.overlap_code, r.overlap_code + 1, r.band16);
     err << note << "\n";
     std::ostringstream fig;  // written to `out` only once every figure is good
     figure(fig, "f_low_ghz", "%.6f", r.f_low / 1e9);
     figure(fig, "f_high_ghz", "%.6f", r.f_high / 1e9);
     figure(fig, "overlap_mhz", "%.3f", r.overlap / 1e6);
-    figure(fig, "kvco_mhz_v", "%.3f", r.kvco / 1e6);
-    figure(fig, "band16", "%.0f", static_cast<double>(r.band16));
-    figure(fig, "vctl16", "%.6f", r.vctl16);
+    figure(fig, "bands16", "%.0f", static_cast<double>(r.crossings.size()));
+    if (!r.crossings.empty()) {
+        figure(fig, "kvco_mhz_v", "%.3f", r.kvco / 1e6);
+        figure(fig, "band16", "%.0f", static_cast<double>(r.band16));
+        figure(fig, "vctl16", "%.6f", r.vctl16);
+    }
     figure(fig, "amp_min_v", "%.6f", r.amp_min);
     for (const OscCrossing& c : r.crossings) {
         const std::string tag = osc_band_tag(c.code);

@@ -125,7 +125,6 @@ OscResult measure_osc(const std::vector<OscPoint>& points, double target, double
     // Each band keeps its crossing nearest to vctl_centre (strict: on a tie the
     // lower vctl, visited first, stays); of those, the nearest over all bands is
     // the chosen one (strict again: on a tie the lower code stays).
-    bool found = false;
     double best = std::numeric_limits<double>::infinity();
     for (const auto& [code, pts] : bands) {
         bool band_found = false;
@@ -152,18 +151,12 @@ OscResult measure_osc(const std::vector<OscPoint>& points, double target, double
         r.crossings.push_back(c);
         if (band_best < best) {
             best = band_best;
-            found = true;
             r.band16 = c.code;
             r.vctl16 = c.vctl;
             r.kvco = c.kvco;
         }
     }
-    if (!found) {
-        std::ostringstream os;
-        os << "no oscillator band crosses " << target / 1e9 << " GHz (table spans "
-           << r.f_low / 1e9 << " to " << r.f_high / 1e9 << " GHz)";
-        throw MeasureError(os.str());
-    }
+    // No crossing: band16 stays -1 and crossings empty (osc.hpp says why that is no error).
     return r;
 }
 

@@ -32,7 +32,7 @@ struct OscResult {
     double overlap = 0.0;     // least overlap of adjacent codes [Hz]; < 0 is a gap
     long overlap_code = 0;    // the worst pair is (overlap_code, overlap_code + 1)
     double kvco = 0.0;        // df/dvctl at the chosen 16 GHz crossing [Hz/V]
-    long band16 = 0;          // code of that crossing
+    long band16 = -1;         // code of that crossing; -1 when no band reaches the target
     double vctl16 = 0.0;      // control voltage of that crossing [V]
     double amp_min = 0.0;     // least amplitude over all points [V]
     int codes = 0;            // number of codes
@@ -49,11 +49,15 @@ std::vector<OscPoint> read_osc_log(const std::string& path);
 
 // Figures of a table. Throws MeasureError when there are fewer than 16 codes,
 // the codes are not consecutive integers, a code has fewer than 2 points or
-// two points at the same vctl, or no band crosses `target` (16 GHz).
+// two points at the same vctl.
 // Kvco is the slope of the straight segment between the two points that
 // straddle the crossing; the crossing nearest to vctl = `vctl_centre` (0.6 V)
 // is chosen over all bands (ties: the lower code) for kvco/band16/vctl16, and
 // each band that reaches the target gets its own crossing in `crossings`.
+// When no band crosses `target` (16 GHz), `crossings` is empty and band16 is
+// -1: the table is measured, and its span or overlap shows the hole (a band
+// table whose adjacent bands all overlap and that spans the target always has
+// a crossing), so the rows of f_low, f_high and overlap still get figures.
 OscResult measure_osc(const std::vector<OscPoint>& points, double target = 16.0e9,
                       double vctl_centre = 0.6);
 

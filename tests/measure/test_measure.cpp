@@ -805,8 +805,6 @@ void test_osc() {
         {"gen_osc_bad_15.txt", only15, "15 codes", "15 codes"},
         {"gen_osc_bad_1pt.txt", one_point, "has 1 point", "a code with one point"},
         {"gen_osc_bad_gap.txt", gap_code, "not consecutive", "a missing code"},
-        {"gen_osc_bad_none.txt", osc_log(bands({{0, 3e9}}, false), 0), "no oscillator band crosses",
-         "no band at 16 GHz"},
         {"gen_osc_bad_empty.txt", "Circuit: nothing\n", "0 codes", "a log with no oscpt line"},
     };
     for (const Bad& b : bad) {
@@ -817,6 +815,22 @@ void test_osc() {
     }
     throws([] { read_osc_log(path("gen_osc_does_not_exist.txt")); },
            "osc: missing log file is an error", "cannot open");
+
+    // No band at 16 GHz (every band 3 GHz low) is a measured table, not an error: its span
+    // shows the hole, so the rows still get their figures, and no crossing is made up.
+    const std::vector<Band> low = bands({{0, 3e9}}, false);
+    write_text("gen_osc_none.txt", osc_log(low, 0));
+    const Expect e = expect(low, 0.123);
+    guarded("osc none", [&] {
+        const OscResult r = measure_osc(read_osc_log(path("gen_osc_none.txt")));
+        check(e.band16 == -1, "osc none: the table itself reaches no 16 GHz", std::to_string(e.band16));
+        check(r.crossings.empty(), "osc none: no band's crossing", std::to_string(r.crossings.size()));
+        check(r.band16 == -1, "osc none: band16 = -1", std::to_string(r.band16));
+        near(r.f_low / 1e9, e.f_low / 1e9, 1e-9, "osc none: f_low_ghz");
+        near(r.f_high / 1e9, e.f_high / 1e9, 1e-9, "osc none: f_high_ghz");
+        check(r.f_high < 16e9, "osc none: the span ends under 16 GHz", std::to_string(r.f_high));
+        near(r.overlap, e.overlap, 1e-3, "osc none: overlap");
+    });
 }
 
 // ---------------------------------------------------------------------------
@@ -1020,8 +1034,8 @@ void test_cli() {
         const CliRun r = cli({"osc", path("gen_osc_b.txt")});
         check(r.rc == 0, "cli osc: exit 0", r.err);
         const auto l = lines(r.out);
-        std::vector<std::string> names = {"f_low_ghz", "f_high_ghz", "overlap_mhz", "kvco_mhz_v",
-                                          "band16", "vctl16", "amp_min_v"};
+        std::vector<std::string> names = {"f_low_ghz", "f_high_ghz", "overlap_mhz", "bands16",
+                                          "kvco_mhz_v", "band16", "vctl16", "amp_min_v"};
         // then a pair for each band that reaches 16 GHz over 0.2 to 1.0 V, in code order
         const std::vector<Band> tb = bands({{4, 200e6}, {12, 330e6}}, false);
         int reach = 0;
@@ -1038,7 +1052,7 @@ void test_cli() {
         bool ok = l.size() == names.size();
         for (std::size_t k = 0; ok && k < l.size(); ++k)
             ok = std::regex_match(l[k], line_re) && l[k].rfind(names[k] + " = ", 0) == 0;
-        check(ok, "cli osc: stdout is exactly the seven figures and a kvco16/vctl16 pair a band "
+        check(ok, "cli osc: stdout is exactly the eight figures and a kvco16/vctl16 pair a band "
                   "that reaches 16 GHz, as `name = number`", r.out);
         near(figure(r.out, "overlap_mhz"), -58.0, 1e-3, "cli osc: overlap_mhz printed");
         near(figure(r.out, "amp_min_v"), 0.123, 1e-6, "cli osc: amp_min_v printed");
@@ -1097,8 +1111,20 @@ void test_tool() {
     rc = run_tool("osc '" + path("gen_osc_a.txt") + "'", out);
     check(rc == 0, "tool: osc exits 0", std::to_string(rc));
     near(figure(read_text(out), "overlap_mhz"), 8.0, 1e-3, "tool: prints overlap_mhz = 8");
+    check(figure(read_text(out), "bands16") >= 1, "tool: osc prints bands16 of at least 1");
+    check(read_text(out).find("band16 = ") != std::string::npos, "tool: osc prints band16");
     rc = run_tool("osc '" + path("gen_osc_bad_15.txt") + "'", out);
     check(rc != 0 && rc != -1, "tool: 15 codes exits non-zero", std::to_string(rc));
+    rc = run_tool("osc '" + path("gen_osc_none.txt") + "'", out);
+    check(rc == 0, "tool: osc with no band at 16 GHz exits 0", std::to_string(rc));
+    near(figure(read_text(out), "bands16"), 0.0, 1e-12, "tool: no band at 16 GHz prints bands16 = 0");
+    check(read_text(out).find("band16 = ") == std::string::npos &&
+              read_text(out).find("vctl16 = ") == std::string::npos &&
+              read_text(out).find("kvco_mhz_v = ") == std::string::npos,
+          "tool: no band at 16 GHz prints no band16, vctl16 or kvco_mhz_v");
+    check(read_text(out).find("f_low_ghz = ") != std::string::npos &&
+              read_text(out).find("overlap_mhz = ") != std::string::npos,
+          "tool: no band at 16 GHz still prints f_low_ghz and overlap_mhz");
 }
 
 // ---------------------------------------------------------------------------
