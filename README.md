@@ -277,7 +277,7 @@ The sign-off benches, each run at every corner:
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, and vctl16 and kvco16 of every band that reaches 16 GHz |
+| `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
 | `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured. Beside it, the model's parameters at the preset band and the load on vctl besides the filter (`benches/params/vctl-load.sp`); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
 | `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck, the sampler's characteristic, the block decks) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it at three corners (notes/model-bench-wall-time.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`) | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases |
@@ -298,10 +298,16 @@ at every corner:
 |---|---|---|---|---|
 | `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth of the bench `model`: the crossover moves with Kpd Kvco R1, and the bench on a patched copy at typ read bw_mhz 25.707 (45.108 without it; `signoff sim signoff/sspll.toml model --corner typ`) | the bench `model` at three corners |
 | `logic_state_reset` | sspll.toml | the sequencer's state register without its reset (the reset branch writes out to_pd and leaves out `state <= ST_PD`) | row logic_reset of the bench `logic`: 10 unknown outputs after release (0 without it), and the exit from PD one edge late (`signoff sim signoff/sspll.toml logic` on a patched copy) | the bench `logic`, once |
-| `sspd_coupling_cap` | sspd.toml | the sampler's coupling capacitors CCP and CCN sized 2.15 x 2.15 um instead of 4.25 x 4.25 um, in the schematic and the layout alike (LVS still matches) | row detector_gain of the bench `sspd`: 1.855 uA/ps at typ against 3.404 without it (`signoff sim signoff/sspd.toml sspd --corner typ` on a patched copy) | the sampler's GDS, its extraction and the bench `sspd` at three corners |
+| `vco_bank_units` | sspll.toml | the oscillator bank's cell 2 given the unit count of its neighbour, cell 3 (its capacitors 8 units instead of 4, its switch parts left at 4) | row osc_overlap of the bench `osc`: -772.9 MHz between codes 3 and 4 at typ (163.9 without it; `signoff sim signoff/sspll.toml osc --corner typ` on a patched copy) | the bench `osc` at three corners |
 | `layout_open_via` | sspd.toml | one Via2 left out of `layout/sspd.py`: the dummy MD2's drains open from their net csd | LVS (netgen: an extra net and an unmatched device) | the sampler's GDS and LVS |
 
-No fault weakens the design: each patch lives only in the copy. The bench `logic` prints the
+No fault weakens the design: each patch lives only in the copy. A slip in the drawn sampler
+(its coupling capacitors at a quarter of their area, which read detector_gain 1.855 uA/ps at
+typ) is not among them: signoff judges a row over all its corners as one item, and
+detector_gain already misses at slow, so no fault can turn it from passing into failing
+(notes/fault-sampler-row-already-failing.md). Aiming the oscillator's fault at its bench showed
+that `sspll-measure osc` failed outright on a table with no band at 16 GHz; it now measures such
+a table and the row shows the gap (notes/osc-measure-no-crossing.md). The bench `logic` prints the
 reset test's three checks as figures (reset_unknowns for row logic_reset, reset_value_errors and
 reset_leave_pd_off for the project's own rows logic_reset_values and logic_reset_leave_pd in
 `signoff/sspll.toml`), so that a logic slip reads as a failed row rather than as a bench that
