@@ -152,7 +152,10 @@ and integrated from 10 kHz to 100 MHz. A wrapper closes the model around the Ver
 reset release, vctl at mid-rail: `lock_us`), `openloop` (`bw_mhz`, `pm_deg`), `jitter` (`jitter_ps`
 and each source's share) and `step` (the response to the loop bench's reference phase step from
 the settled loop, at the transistors' settled vctl with its band table shifted to lock there and
-the measured load on vctl added to the filter's C2, for `step_err_pct`).
+the measured load on vctl added to the filter's C2, for `step_err_pct`). For the datasheet's
+plots, `cold ... --trace FILE` writes one reference's cold start per clk125 edge (vctl, band,
+frequency error, phase, state, lock) and `jitter ... --spectra FILE` each source's output phase
+noise on the grid that the jitter is integrated on.
 
 Its parameters come from block runs at each corner, made by the bench `model` itself
 (`benches/model-params.sh`): the oscillator's 16 band tables on its real loads
