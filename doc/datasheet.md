@@ -1,0 +1,277 @@
+# sspll: 16 GHz sub-sampling PLL on IHP SG13G2 — datasheet
+
+The shared receive clock of a four-lane serial receiver: four 8 GHz phases (I and Q pairs, CML)
+from a 500 MHz reference, by a divider-less sub-sampling loop at 16 GHz (32 times the reference),
+with a frequency-locked helper for the band search and pull-in, and its control logic
+`sspll_ctrl` (SystemVerilog, 125 MHz). Everything here is designed on the kit's devices: npn13G2
+for the 16 GHz core, divider and buffers, sg13_lv for the sampler, the pumps and the helper's
+TSPC stages, rppd, rhigh and cap_cmim for the passives. The sampler with its pump (`sspd`) is the
+one drawn block; its extracted layout (capacitance only) stands in for its schematic in every
+simulation of the macro.
+
+Each figure below names its run and says where it comes from:
+- **transistors, extracted sampler**: the transistor schematics of every block with their
+  estimated wire loads, and the sampler's extracted layout;
+- **transistors, schematic**: a block's schematic alone on its bench;
+- **extracted layout**: the sampler alone on its extracted layout;
+- **model**: the C++ loop model around the Verilated logic, on parameters that the sign-off bench
+  `model` measured on those transistors at the same corner;
+- **logic**: the RTL in Icarus or Verilator.
+
+Corners (the specification's, all with the sampler extracted): typ (tt, 1.2 / 2.5 V, 27 °C),
+slow (ss, wcs resistors, capacitors and HBTs, 1.14 / 2.375 V, 100 °C), fast (ff, bcs, 1.26 /
+2.625 V, 0 °C).
+
+## 1. Pins
+
+Macro `sspll` (circuits/sspll.spice), ports in this order:
+`vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en ss_en dec_up dec_dn`.
+
+| pin | dir | level | load or drive | what it is |
+|---|---|---|---|---|
+| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, helper's CMOS, bias | low-voltage supply |
+| vddh | supply | 2.5 V ± 5 % | the oscillator core, div2, both cmlbufs, both hdiv4 | the HBTs' supply |
+| vss | supply | 0 V | | one ground |
+| ref | in | CMOS, 0 to vdd, 500 MHz, about 50 ps edges | one inv_2 of the kit (the pulser's receiver); the benches drive it through 50 ohm | reference |
+| ck0, ck180 | out | CML on vddh, outputs near 2.33 V DC at typ (cmlbuf's header); 0.78 to 0.94 V differential peak-to-peak at 8 GHz into 30 fF at slow over the divider bench's 20 mismatch samples (transistors, schematic: `signoff sim signoff/sspll.toml div --corner slow --samples 20`, 2026-12-20, figures swing_i_v and swing_q_v) | 30 fF each (the lane's load) | the I pair, 8 GHz |
+| ck90, ck270 | out | as ck0 | 30 fF each | the Q pair, 8 GHz |
+| clk125 | out | CMOS, full swing (-0.03 to 1.04 vdd into 20 fF at every corner, refdiv4's header) | 20 fF (the logic's clock tree) | reference divided by 4, clock of sspll_ctrl |
+| b3..b0 | in | CMOS 0 / vdd | the bank switches' gates through rppd (circuits/vco.spice) | band code; a higher code is a lower frequency |
+| pd | in | CMOS; 1 = power-down | bias block and every block's enable | power-down of all but the reference path and its divide-by-4 |
+| hold | in | CMOS; 1 = hold | fllcp's hold switch | ties vctl to mid-rail (band search) |
+| fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd, retime, fllcp | the helper; it draws nothing when 0 |
+| ss_en | in | CMOS; 1 = pump on | the sampler's pump tail | the sub-sampling pump |
+| dec_up, dec_dn | out | CMOS, retimed into clk125 | the logic's input flops | the helper's decisions: up = oscillator slow, dn = fast |
+
+The logic `sspll_ctrl` (rtl/sspll_ctrl.sv): `clk rst_n dec_up dec_dn band[3:0] pd hold fll_en
+ss_en lock lol cal_fail reg_addr[2:0] reg_wdata[7:0] reg_we reg_rdata[7:0]`. clk is clk125;
+rst_n is asserted asynchronously and released synchronously (two flops); every output but
+reg_rdata comes from a flop, so nothing glitches into the macro.
+
+## 2. Modes
+
+| mode | how | what runs |
+|---|---|---|
+| power-down | pd = 1 (the sequencer's PD and FAIL states) | only the pulser's receiver, refo and refdiv4: clk125 and the logic keep running; the bias block and every block it feeds are off |
+| hold | hold = 1 (PD, BIAS and the band search) | fllcp's switch ties vctl to mid-rail; the band code alone sets the frequency |
+| helper on | fll_en = 1 (search, pull-in, hand-over, verify, the watch after lock, each lock check) | hdiv4 on the I phase, cml2cmos, tspc4, pfd (ref and fb each divided by 4 inside), retime and the dead-zone pump fllcp; its decisions reach the logic on dec_up / dec_dn |
+| helper off | fll_en = 0 (LSETTLE, LOCKED; PD, FAIL) | the helper draws nothing; the sub-sampling loop alone holds lock; power_mw is measured here |
+| sub-sampling loop | ss_en = 1 (from the hand-over on) | the sampler's pump drives vctl |
+| forced band | write CTRL[1] = 1 (force_band) and BAND[3:0] (the override), then CTRL[0] = 1 (restart) | no search: the sequencer pulls in at the override band with the helper alone (the proof path), then hands over; a band that cannot reach ends in cal_fail after the two neighbour steps |
+| safe state | cal_fail (FAIL) | pd = 1, hold = 1, fll_en = 0, ss_en = 0, lock = 0; band keeps the code where the search ended, for readback; left only by restart or reset |
+
+Power: only the locked state with the helper off is measured (power_mw 33.9 mW at typ over both
+supplies, four phases into 30 fF: section 5). The draw in power-down, in hold and with the helper
+on is not measured.
+
+## 3. Register map
+
+An 8-bit synchronous bus: reg_we writes reg_wdata at reg_addr on a rising clk edge; reg_rdata is
+the register at reg_addr in the same cycle. A written value takes effect where the sequence next
+loads that count.
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | [0] restart (write 1; self-clearing, reads 0); [1] force_band; [2] lol_chk_en, the periodic lock check; [3] verify after the hand-over; [7:4] lock-check interval x 256 cycles (0 read as 1) | 0x4c |
+| 1 | BAND | rw / ro | [3:0] band override (rw); [7:4] band in use (ro) | 0x08 |
+| 2 | WIN | rw | [7:0] window in decisions of the search, end check and verify (a trial counts its second half); pull-in windows are WIN / 2, a lock check 4 x WIN | 0x30 (48) |
+| 3 | START | rw | [3:0] pd hold x 4 cycles; [7:4] bias settle x 8 cycles | 0x52 (8 and 40 cycles) |
+| 4 | SRCH | rw | [1:0] retime wait; [3:2] helper wake x 2 cycles; [7:4] end threshold x 2 | 0x6a |
+| 5 | PULL | rw | [3:0] turn threshold; [7:4] pull-in windows a band | 0x84 |
+| 6 | HAND | rw | [3:0] hand-over settle x 8 cycles and lock settle x 2 cycles; [7:4] walk threshold | 0x06 |
+| 7 | STATUS | ro | [7] lock; [6] lol (sticky until restart or reset); [5] cal_fail; [3:0] state code | - |
+
+State codes: 0 PD, 1 BIAS, 2 SWAIT, 3 SCOUNT, 4 EWAIT, 5 ECOUNT, 6 PWAIT, 7 PCOUNT, 8 HAND,
+9 LSETTLE, 10 LOCKED, 11 CWAIT, 12 CCOUNT, 13 FAIL, 14 VCOUNT, 15 LWATCH (the RTL's header says
+what each does and why each count is what it is).
+
+## 4. Start-up
+
+From the release of rst_n, with the reset values, at 500 MHz (clk125 = 8 ns a cycle; logic,
+counted in the RTL and run on the logic's bench around the loop model):
+
+| step | cycles | time from release |
+|---|---|---|
+| reset synchroniser | 2 | 16 ns |
+| PD: pd held while clk125 runs | 8 | 80 ns |
+| BIAS: bias settling, hold = 1 (the bias block settles to 2 % in 207 / 294 / 174 ns at typ / slow / fast) | 40 | 400 ns |
+| band search: 4 trials (b3 to b0), each a wait of 8 and a window of 48 decisions with vctl at mid-rail | 224 | 2.192 us |
+| PWAIT: the helper's restart and wait | 8 | 2.256 us |
+| HAND: hold released, the sub-sampling pump on beside the helper | 48 | 2.640 us |
+| VCOUNT: the verify window | 48 | 3.024 us |
+| output flop: lock = 1 | 1 | 3.032 us |
+| LWATCH: 768 decisions with the helper on, then the helper off (LSETTLE 12 cycles) | 780 | 9.27 us |
+
+Cold start to lock, band search included (row lock_time, model, the CI run of commit 7dd083b):
+3.110 / 3.110 / 3.504 us at typ / slow / fast, the worst of 487.5, 500 and 512.5 MHz (the limit
+is 4 us). A verify that steps to the neighbouring band adds 104 cycles (0.83 us); a pull-in with
+proof adds up to 1.5 us a band. After lock the logic checks lock every 1024 cycles (8.2 us) for
+200 cycles with the helper woken.
+
+## 5. Specification
+
+The specification's rows, each with its limit, its figure at each corner, where it comes from and
+the run that made it. Recorded run: the clean-clone CI run of commit 7dd083b (`bash .ci/run` in a
+fresh clone, 2026-12-20), made by `scripts/results-table` from that run's spec folder (signoff's
+`spec/table.md` and `spec/values.csv`); the row detector_gain from the same run's sampler
+configuration. The circuits of the macro are the same in the present tree (later commits change
+the benches' scripts, the logic bench's figures, the plots and the documents; the sampler's pin
+labels moved to its coupling plates' middles, which leaves its extracted netlist as it was).
+A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
+
+| Row | Limit | typ | slow | fast | Unit | Status | From | Run |
+|---|---|---|---|---|---|---|---|---|
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 7dd083b |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 7dd083b |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 7dd083b |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 7dd083b |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 7dd083b |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 7dd083b |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 7dd083b |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 7dd083b |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 7dd083b |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 7dd083b |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 7dd083b |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 7dd083b |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 7dd083b |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 7dd083b |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 7dd083b (signoff run signoff/sspd.toml) |
+
+Also from the bench `logic` (the project's own rows, logic): reset_value_errors 0 and
+reset_leave_pd_off 0 (rows logic_reset_values and logic_reset_leave_pd, at most 0; `signoff sim
+signoff/sspll.toml logic` on the tree of commit 6af3e08, 2026-12-20, which also read
+reset_unknowns 0, failures 23 and cal_fail_cases 9, as the CI run).
+
+## 6. Device stress
+
+Measured at the fast corner (ff / bcs, vdd 1.26 V, vddh 2.625 V, 0 °C: the highest supplies) on
+the transistors with the extracted sampler: the oscillator on its real tank loads at band code 0
+and 15, each at vctl 0.25 and 0.95 V (3 ns from a kick), and the whole loop for 10 reference
+cycles from the fast preset (band 12, vctl 0.733 V), pump off and on, helper off
+(`benches/datasheet/osc_stress.sh fast` and `loop_stress.sh fast off|on`, runs of 2026-12-20 on
+commit f108a61 with those scripts; notes/device-stress.md has every block's worst per terminal
+pair). For every sg13_lv and npn13G2 instance of the flattened netlist (532 and 114 in the loop
+deck; none left out), the largest |V| over the run between each pair of its terminals is read from
+the saved node voltages, against the kit's limits: 1.6 V for every pair of sg13_lv, and for
+npn13G2 vce_max 1.6 V, vbe_max 1.6 V and vbc_max 5.1 V. ngspice's `.option warn=1` (its VBIC check
+of npn13G2) flagged exactly the same instances and pairs, within 0.01 mV; sg13_lv's OSDI model is
+not checked by ngspice, so its pairs come from the node voltages alone.
+
+**Over the limit: npn13G2 collector-emitter, in three places.**
+
+| block, devices | worst Vce, oscillator runs / loop runs | limit | when | what the design could do |
+|---|---|---|---|---|
+| vco core, xq1 xq2 | 2.013 V (code 15, vctl 0.95 V) / 2.001 V | 1.6 V | at the tank's crests, about half of the time | run the core from a rail of its own near 2.1 V, or with less tail current and swing (at a cost in phase noise), or raise the base bias as far as the trough's forward base-collector allows |
+| hdiv4 (both: I with the helper off, Q always held off), the tails xqb3 xqb4, xqa3 xqa4, xqbm7 xqbs7, xqam7 xqas7 | 2.213 / 2.041 / 1.830 / 1.634 V; loop 2.180 / 2.011 / 1.767 V | 1.6 V | static, whenever en = 0: no current flows, the collectors sit near vddh | cascode each tail, or pull the tails' emitters up when en = 0; make the Q side's dummy a passive load |
+| cmlbuf tails xqta xqtb xqtc (I and Q) | 1.721 V / 1.694 V | 1.6 V | always | a larger degeneration resistor (lifting the tail's emitter by 0.15 V or more at the same current), or a lower input common mode from div2 |
+
+**Under the limit, nearest to it:** the varactors' gate-to-bulk 1.580 V (xv.xv2, code 0, vctl
+0.95 V; 1.501 V at vctl 0.25 V), the reference divider's first TSPC stage 1.565 V drain to source
+in the loop (its dynamic node undershoots ground on the clock edge); every other sg13_lv pair at
+1.46 V or less. npn13G2 base-emitter at most 1.076 V and base-collector at most 2.214 V.
+
+**Not measured:** the helper on (the loop deck with fll_en = 1 did not reach an operating point;
+notes/device-stress.md), and the typ and slow corners (lower supplies). These figures stand as a
+part not met in `signoff/pending` (device_stress): the macro as drawn runs three npn13G2
+groups past the kit's vce_max at the fast corner.
+
+## 7. Supply sensitivity
+
+The measurements and their runs are in notes/supply-sensitivity.md.
+
+## 8. Plots
+
+Each plot is generated by a committed script (`make plots`; the scripts in `scripts/plots/`,
+the layout's in `layout/plot.py`) from the run that its caption names.
+
+**Tuning curves** (transistors, extracted sampler): the 16 band tables at each corner as the loop
+model reads them, from the parameter files `tests/cases/model/params-typ.txt`, `-slow.txt` and
+`-fast.txt` (made by `benches/model-params.sh` inside `signoff sim signoff/sspll.toml model` at
+each corner on commit 0a20547, 2026-12-19: each band's table is its two ends, vctl 0.25 and
+0.95 V, and up to two points near 16 GHz, of 3 ns each on the tank's real loads). The shaded
+stripe is the 15.6 to 16.4 GHz that the specification asks of every corner. The sign-off's own
+oscillator rows come from the bench `osc` (section 5).
+
+![tuning curves](tuning-curves.png)
+
+**Lock transient, cold start** (model): `sspll-model cold tests/cases/model/params-typ.txt
+--fref 500e6 --trace`, the loop model around the Verilated logic at typ from the release of
+reset with vctl at mid-rail: the band search's four trials, the hand-over, the verify and the
+lock at 3.032 us.
+
+![cold start](lock-cold-start.png)
+
+**Lock transient, phase step** (transistors, extracted sampler; and the model beside them): the
+loop bench's run at typ (`signoff sim signoff/sspll.toml loop --corner typ` on commit f108a61,
+2026-12-20, the same figures as the CI run of commit 7dd083b): the phase error at each reference
+edge from the preset's start (grey), through the 12 ps reference step and its settling, with the
+loop model's answer to the same step from the same settled state; the largest difference,
+5.22 ps at the fifth edge after the step, is step_err_pct 43.5 % (section 10).
+
+![phase step](lock-phase-step.png)
+
+**Phase noise by source** (model; an estimate from simulated sensitivities and device noise,
+since ngspice has no periodic noise analysis and its devices are silent in transient): the
+locked loop's output phase noise at typ by source, from the model bench's run at typ
+(`signoff sim signoff/sspll.toml model --corner typ` on commit f108a61 with the bench's parallel
+streams, 2026-12-20: jitter_ps 0.1099, as the CI run of commit 7dd083b), through
+`sspll-model jitter --spectra`. The reference's profile is a stated assumption, not a measured
+source; the oscillator's 1/f^3 part is a bound.
+
+![phase noise](phase-noise.png)
+
+**Layout of the sampler** (the drawn block, `layout/sspd.py`; DRC and LVS clean in the CI run of
+commit 7dd083b): 92.7 x 58.1 um.
+
+![sspd layout](sspd-layout.png)
+
+## 9. What changed from the published 22 nm design, and why
+
+The architecture follows "A 56 GHz 19 fs RMS-Jitter Sub-Sampling Phase-Locked Loop for 112 Gbit/s
+Transceivers" (Kurth, Misselwitz, Hecht, Gerfers; IEEE ISCAS 2021), Sections II.A to II.D: a
+track-and-hold with dummy samplers, a pulsed charge pump with a dummy pair, a passive filter of
+two poles and one zero, an LC oscillator with a 4-bit binary bank, and a frequency-locked helper
+with a dead-zone detector that is powered down once the sub-sampling loop holds lock. What
+changed here:
+
+| | published design (22 nm FDSOI CMOS) | this IP (SG13G2) | why |
+|---|---|---|---|
+| frequency plan | 56 GHz from 1 GHz (N = 56) | 16 GHz from 500 MHz (N = 32), four 8 GHz phases | the receiver's four lanes take quadrature 8 GHz clocks; a divide-by-2 makes the phases |
+| oscillator core and divider | CMOS LC oscillator, CML divide-by-2 stages in CMOS | npn13G2 cross-coupled core, CML divide-by-2 of npn13G2 latches, npn13G2 CML buffers | the kit's HBTs switch a 16 GHz tank and divide it with wide margin where its 1.2 V MOS would not give the swing and speed at the slow corner |
+| their supply | 0.9 V core, 1.8 V for the oscillator and the pump's input pair | 2.5 V (vddh) for the core, divider, buffers and hdiv4; 1.2 V for the rest | an HBT core needs headroom for its collector swing over a tail; 2.5 V is the specification's second supply (section 6 gives the stress this puts on the devices) |
+| sampler input | the oscillator through an intermediate buffer | the tank AC-coupled into the T&H (coupling capacitors and a bias divider inside sspd) with a dummy sampler on the other phase | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode |
+| helper's pump | the helper drives the bank's counter only (frequency lock, no pump on the filter) | a dead-zone pump (fllcp) onto the shared filter pulls the frequency in after the search, and its hold switch ties vctl to mid-rail for the search | the bank's bands are about 190 MHz apart, so the search leaves up to about 1 % of error that the sub-sampling loop must not see as a wrong harmonic; the helper's pump brings it within the sub-sampling loop's grab |
+| helper's divider | CML divide-by-2 twice, then C2MOS and a NOR divide-by-7 | CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | a TSPC stage of sg13_lv toggles to 5.0 GHz and the converter to about 3 GHz at the slow corner, against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz at every corner |
+| detector | PFD on the divided output and the reference | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic | the logic reads one decision a clk125 cycle; dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 |
+| band control | a 4-bit up/down counter | a binary search, MSB first, with vctl held at mid-rail, a verify, a watch after lock and periodic lock checks (sspll_ctrl) | the specification asks for a sequencer, a search and lock and loss-of-lock detection; a counter's dither between two codes would also disturb the sub-sampling loop |
+| bandwidth | about 100 MHz (a tenth of 1 GHz) | 30 to 50 MHz (at most a tenth of 500 MHz) | the specification's row; the crossover is set by Kpd Kvco R1 |
+
+## 10. Unmet and open
+
+What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason (the
+figures of the CI run of commit 7dd083b):
+
+| row | figure | limit | why, in short |
+|---|---|---|---|
+| agreement | 43.51 / 29.18 / 22.82 % at typ / slow / fast | at most 20 % | the transistors answer the 12 ps step more slowly than the model; the model's band table has few points near the loop's vctl, the transistors' vctl undershoots after the step, the start's tail is still there at the step at typ and slow, and the pump's charge comes about 292 ps later than the model's pulse (notes/loop-agreement-step.md) |
+| quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
+| detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
+| logic_bench | 23 failed checks over the three corners' parameter files | 0 | the helper's fb edges that start 4 ns late at each wake (an estimate of hdiv4's start, not measured) end the search one band off; one false lock at slow (notes/logic-search-late-fb-start.md, notes/logic-slow-corner-false-lock.md) |
+| spur_stretch (a stretch row, gating nothing) | -44.7 dBc at fast | -45 dBc | |
+
+A receiver team should also read: the lock time at fast (3.50 us) sits close to its 4 us when the
+band tables move by a few MHz (notes/model-band-tables.md); lock_typ (14.2 ppm against 20) is set
+mostly by the step's slow tail in the loop bench's window; the lock flag can rise on a loop that
+is not locked in the cases the logic bench lists (the RTL header's blind spots), which the watch
+after lock catches in most of them within about 6 us.
