@@ -1,11 +1,11 @@
 * osc_pushing.ctl: the control part of the oscillator's supply pushing (benches/datasheet/
 * osc_pushing.sh puts the oscillator bench's netlist before it through benches/vco/osc_dev.sh and
-* fills in @CODE@ and @VCTL@). Five points, one supply stepped at a time: nominal, vddh -/+ 50 mV,
+* fills in @CODE@, @VCTL@, @TSTOP@ and the window @T0@ to @T1@). Five points, one supply stepped at a time: nominal, vddh -/+ 50 mV,
 * vdd -/+ 50 mV. The band bits are CMOS levels of vdd (as the logic drives them), so they follow
 * a vdd step; the reference source keeps its 1.2 V (it is outside the macro).
-* Each point: the circuit's operating point, the bench's kick, 3 ns of trap at a 1 ps step.
+* Each point: the circuit's operating point, the bench's kick, TSTOP (3 ns) of trap at a 1 ps step.
 * Frequency as the oscillator bench counts it (interpolated rising zero crossings of
-* v(tp) - v(tn), f = (crossings - 1) / (last - first)) over 1.0 to 3.0 ns, one whole reference
+* v(tp) - v(tn), f = (crossings - 1) / (last - first)) over T0 to T1 (1.0 to 3.0 ns), one whole reference
 * period (the sampler's falling edge at 1 ns and its rising edge at 2 ns both inside, as in the
 * loop), and, for comparison, over the bench's own hold window 0.3 to 0.8 ns; printed as the
 * offset from 16 GHz in MHz (echo's six significant digits would leave 0.1 MHz of f itself).
@@ -34,7 +34,7 @@ foreach k 0 1 2 3 4
   alter vb1 dc = $&b1
   alter vb0 dc = $&b0
   alter vvc dc = @VCTL@
-  tran 1p 3n 0 1p
+  tran 1p @TSTOP@ 0 1p
   linearize v(tp) v(tn)
   let vd = v(tp) - v(tn)
   let tt = time
@@ -44,7 +44,7 @@ foreach k 0 1 2 3 4
   let t1 = tt[1,n-1]
   let t0 = tt[0,n-2]
   let tc = t0 + (0-v0)*(t1-t0)/(v1-v0+1e-30)
-  let win = (tt ge 1.0n)*(tt le 3.0n)
+  let win = (tt ge @T0@)*(tt le @T1@)
   let r = (v1 gt 0)*(v0 le 0)*win[1,n-1]
   let nr = mean(r)*length(r)
   let tcm = r*tc

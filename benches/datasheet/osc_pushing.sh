@@ -7,7 +7,8 @@
 # band code and vctl of the loop's preset (benches/corners.sh: where the band runs at 16 GHz in the
 # loop deck at its 1.25 ps step; at this deck's 1 ps step it reads a little higher), with vddh and
 # vdd each stepped by -/+ 50 mV, one at a time (five points, benches/datasheet/osc_pushing.ctl),
-# 3 ns each; frequency as the bench counts it, over one whole reference period (1 to 3 ns).
+# 3 ns each; frequency as the bench counts it, over one whole reference period (1 to 3 ns; TSTOP,
+# T0 and T1 set another run length and window, e.g. TSTOP=5n T0=3.0n T1=5.0n).
 # Prints f at each point and pushing_vddh_mhz_v, pushing_vdd_mhz_v = (f(+50 mV) - f(-50 mV)) / 0.1 V
 # with the one-sided slopes (nominal to each side), and the same from the hold window 0.3-0.8 ns.
 # Cost: 108 CPU s for the five points, one ngspice.
@@ -21,7 +22,11 @@ corner=${1:-typ}; run=${2:-$root/build/datasheet/osc-pushing-$corner}
 mkdir -p "$run"; run=$(readlink -f "$run")
 . "$root/benches/corners.sh"; corner_set "$corner"
 code=${CODE:-$corner_code}; vctl=${VCTL:-$corner_vctl}
-sed -e "s/@CODE@/$code/" -e "s/@VCTL@/$vctl/" "$root/benches/datasheet/osc_pushing.ctl" > "$run/point.ctl"
+# the run's length and the window (TSTOP, T0, T1: default 3 ns, 1 to 3 ns, one reference period)
+tstop=${TSTOP:-3n}; t0=${T0:-1.0n}; t1=${T1:-3.0n}
+sed -e "s/@CODE@/$code/" -e "s/@VCTL@/$vctl/" -e "s/@TSTOP@/$tstop/" -e "s/@T0@/$t0/" -e "s/@T1@/$t1/" \
+  "$root/benches/datasheet/osc_pushing.ctl" > "$run/point.ctl"
+grep -qE '@[A-Z0-9]+@' "$run/point.ctl" && { echo "error: a field of osc_pushing.ctl was not filled in" >&2; exit 1; }
 bash "$root/benches/vco/osc_dev.sh" "$run/point.ctl" "$corner" "$run" || true
 grep -q '^osc_pushing_done = 1' "$run/run.log" || { echo "error: the deck did not finish (see $run/run.log, run.err)" >&2; exit 1; }
 if grep -Eiq '^\s*(error|fatal)\b|Timestep too small|aborted' "$run/run.log" "$run/run.err"; then

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # supply_phase: the locked output's phase against the reference, per 10 mV of each supply, from
 # the transistors (a development bench for the datasheet; not a sign-off bench).
-#   benches/datasheet/supply_phase.sh [RUNDIR]     (typ; about an hour of one core)
+#   benches/datasheet/supply_phase.sh [RUNDIR]     (typ; 30 to 45 minutes of one core)
 #   benches/datasheet/supply_phase.sh --measure RUNDIR   (the figures again from RUNDIR/loop.txt)
 # What it runs: the loop bench's closed-loop deck (benches/loop.sp through the same header, cells
 # and levels as benches/loop.sh, sspd as its extracted layout build/extracted/sspd.spice; pump on,
@@ -9,26 +9,33 @@
 # with no reference phase step. The first reference edge comes at DELAY_PS (default 452 ps: the
 # bench's 466 ps less the 14.1 ps starting error that the bench measured at typ, so that the run
 # starts near lock and the start leaves less of a tail), then:
-#   part A  edges 0 to 23 (24 reference cycles): the loop settles on the nominal supplies;
-#   vddh    steps by +DVH (default 50 mV) with a 100 ps ramp, midway between edges 23 and 24;
-#   part B  edges 24 to 41 (18 cycles): the loop settles again;
-#   vdd     steps by +DV (default 10 mV), 100 ps ramp, midway between edges 41 and 42;
-#   part C  edges 42 to 59 (18 cycles).
-# 60 reference cycles in all. Measure: build/bin/sspll-measure loop --phase --edges gives at each
+#   part A  edges 0 to NA-1 (NA = 24 reference cycles): the loop settles on the nominal supplies;
+#   vddh    steps by +DVH (default 50 mV) with a 100 ps ramp, midway between edges NA-1 and NA;
+#   part B  NB cycles (default 30): the loop settles again;
+#   vdd     steps by +DV (default 10 mV), 100 ps ramp, midway between the last edge of B and
+#           the first of C;
+#   part C  NC cycles (default 30).
+# 84 reference cycles in all by default. Why 30 after each step: in the first run, with 18 (run
+# build/datasheet/supply-phase-typ, NB = NC = 18), part B had not settled: the vddh step's
+# frequency push (about -7.5 MHz, benches/datasheet/osc_pushing.sh) leaves a tail that decays by
+# about 0.85 a cycle, and the mean over B's last 8 edges still drifted by -0.59 ps between its
+# first and last 4 edges. Measure: build/bin/sspll-measure loop --phase --edges gives at each
 # rising reference edge (its mid-level at the ref node) the time to the next rising crossing of
 # v(tp) - v(tn), as e = that time less the lock timing of the final 8 cycles, wrapped into one
 # carrier period (the error that benches/loop.sh defines); the settled lock phase of a part is
-# the mean of e over its last 8 edges (A: 16-23, B: 34-41, C: 52-59), and
+# the mean of e over its last 8 edges, and
 #   dphase_vddh_ps_10mv = (B - A) * 10 mV / DVH,   dphase_vdd_ps_10mv = (C - B) * 10 mV / DV
 # (positive: the oscillator's crossing comes later after the reference edge). The wander that the
 # figures stand against: the largest |e - mean| over each part's last 8 edges, and the drift of
-# the mean between the first and last 4 of them.
+# the mean between the first and last 4 of them; and the settled vctl of each part (its mean over
+# the same 8 cycles) and its shift per volt of each step, which with the band's Kvco gives the
+# pushing that the loop took up.
 # Why 50 mV on vddh and 10 mV on vdd: vdd sets the pulser's inverter delays, which set the
 # sampling instant against the reference edge one for one, so its shift was expected well above
 # the settled wander at 10 mV; vddh reaches the loop's timing only through the tank (amplitude,
 # frequency pushing, which the filter's integrator takes up), so its shift was expected small, and
 # 50 mV is scaled to 10 mV (linear).
-# Current figures: see notes/supply-sensitivity.md (the run, its folder and CPU time).
+# Current figures: notes/supply-sensitivity.md (the runs, their folders and CPU times).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 . "$root/benches/datasheet/lib.sh"
@@ -41,7 +48,9 @@ corner_set "$corner"
 code=$corner_code vctl=$corner_vctl
 delay=${DELAY_PS:-452}
 dvh=${DVH:-0.05}; dv=${DV:-0.01}
-tref=2000 na=24 nb=18 nc=18
+# the parts' lengths in reference cycles (the header says why 24, 30 and 30)
+tref=2000 na=${NA:-24} nb=${NB:-30} nc=${NC:-30}
+for n in na nb nc; do [[ ${!n} =~ ^[0-9]+$ ]] && [ "${!n}" -ge 10 ] || { echo "error: $n must be a whole number of 10 or more" >&2; exit 1; }; done
 cycles=$((na + nb + nc))
 tsh=$(awk -v d="$delay" -v k=$na -v tr=$tref 'BEGIN { printf "%.3f", d + (k - 0.5) * tr }')
 tsv=$(awk -v d="$delay" -v k=$((na + nb)) -v tr=$tref 'BEGIN { printf "%.3f", d + (k - 0.5) * tr }')
@@ -88,7 +97,21 @@ awk -v d="$delay" -v tr=$tref -v na=$na -v nb=$nb -v nc=$nc -v dvh="$dvh" -v dv=
     return m }
   END {
     ma = stats(a, n1, "A"); mb = stats(b, n2, "B"); mc = stats(c, n3, "C")
-    printf "dphase_vddh_ps_10mv = %.4f\n", (mb - ma) * 1e12 * 0.01 / dvh
-    printf "dphase_vdd_ps_10mv = %.4f\n", (mc - mb) * 1e12 * 0.01 / dv
+    # a step of 0 (a reference run, for the difference of two runs) prints no per-10-mV figure
+    if (dvh != 0) printf "dphase_vddh_ps_10mv = %.4f\n", (mb - ma) * 1e12 * 0.01 / dvh
+    if (dv != 0) printf "dphase_vdd_ps_10mv = %.4f\n", (mc - mb) * 1e12 * 0.01 / dv
   }' "$run/edges.txt" | tee "$run/figures.txt"
-grep -q '^dphase_vdd_ps_10mv' "$run/figures.txt"
+# the settled vctl of each part: its mean over the same last 8 reference cycles (loop.txt column 5)
+awk -v d="$delay" -v tr=$tref -v na=$na -v nb=$nb -v nc=$nc -v dvh="$dvh" -v dv="$dv" '
+  NR == 1 { next }
+  { t = $1 * 1e12 - d - 25
+    if (t >= (na - 8) * tr && t < na * tr) { sa += $5; ca++ }
+    if (t >= (na + nb - 8) * tr && t < (na + nb) * tr) { sb += $5; cb++ }
+    if (t >= (na + nb + nc - 8) * tr && t < (na + nb + nc) * tr) { sc += $5; cc++ } }
+  END {
+    if (!ca || !cb || !cc) { print "error: no vctl samples in a part" > "/dev/stderr"; exit 1 }
+    printf "vctl_A = %.5f\nvctl_B = %.5f\nvctl_C = %.5f\n", sa / ca, sb / cb, sc / cc
+    if (dvh != 0) printf "dvctl_vddh_mv_per_v = %.2f\n", (sb / cb - sa / ca) / dvh * 1e3
+    if (dv != 0) printf "dvctl_vdd_mv_per_v = %.2f\n", (sc / cc - sb / cb) / dv * 1e3
+  }' "$run/loop.txt" | tee -a "$run/figures.txt"
+grep -q '^phase_C_ps' "$run/figures.txt" && grep -q '^vctl_C' "$run/figures.txt"

@@ -16,7 +16,7 @@ npn13G2 base-emitter or base-collector pair comes near its limit (worst |Vbe| 1.
 | block, instances | worst Vce (oscillator runs / loop runs) | limit | what the design could do |
 |---|---|---|---|
 | vco core, xq1 xq2 | 2.013 V (code 15, vctl 0.95 V) / 2.000 V | 1.6 V | The crest is the tank's top (3.22 V: vddh plus the swing) over the common emitter (1.26 V): run the core from a lower rail of its own (about 2.1 V) or with less tail current and swing (at a cost in phase noise), or raise the base bias as far as the forward base-collector at the trough allows; npn13G2v (vce_max 2.2 V in its card) has the margin but less fT. |
-| hdiv4, both (I with the helper off, Q held off for ever): xqb3 xqb4, xqa3 xqa4, xqbm7 xqbs7, xqam7 xqas7 | 2.213 / 2.041 / 1.830 / 1.634 V; loop 2.181 / 2.011 / 1.767 V (xqam7/xqas7 under 1.6 V there) | 1.6 V | These are the followers' and latches' tail transistors with en = 0: no current, base and emitter at 0 V, the collector on the followers' or latches' nodes near vddh. Cascode each tail (two devices share the 2.2 V), or pull the tails' emitters up to vdd when en = 0; the Q side's dummy could be a passive load (its follower bases, 5.8 fF a side) with no device left to stress; npn13G2v (2.2 V) would still be 13 mV short at fast. |
+| hdiv4, both (I with the helper off, Q held off for ever): xqb3 xqb4, xqa3 xqa4, xqbm7 xqbs7, xqam7 xqas7 | 2.213 / 2.041 / 1.830 / 1.634 V; loop 2.181 / 2.011 / 1.767 V (xqam7/xqas7 under 1.6 V there) | 1.6 V | These are the followers' and latches' tail transistors with en = 0: no current, base and emitter at 0 V, the collector on the followers' or latches' nodes (1.6 to 2.2 V). Cascode each tail (two devices share the 2.2 V), or pull the tails' emitters up to vdd when en = 0; the Q side's dummy could be a passive load (its follower bases, 5.8 fF a side) with no device left to stress; npn13G2v (2.2 V) would still be 13 mV short at fast. |
 | cmlbuf tails, xqta xqtb xqtc (I and Q) | 1.721 V / 1.694 V | 1.6 V | The pair's common emitter (up to 1.82 V) sits on a tail with only 0.11 V across its degeneration: a larger degeneration resistor (lifting the tail's emitter by 0.15 V or more at the same current) or a lower input common mode from div2 brings it under. |
 
 Near their limit but under it: the varactors' gate-to-bulk, 1.580 V (xv.xv2, code 0, vctl
@@ -27,7 +27,7 @@ add margin).
 
 The stress of the powered-down hdiv4 is static (over at every time point of every run, also in
 the operating point); that of the core and the buffers' tails comes with the swing (the core
-over at about 55 % of the time points, at the crests).
+over at about 57 % of the time points, around the crests).
 
 ## How it is measured
 - Limits (the kit's model cards): 1.6 V for every terminal pair of sg13_lv (the PSP model gives
@@ -50,8 +50,9 @@ over at about 55 % of the time points, at the crests).
   time point, one line per npn13G2 and kind that passes its limit, e.g.
   `Instance: q.xh4q.xqbs7.qnpn13g2 Model: xh4q.xqbs7:npn13g2_nx_vbic Time: 0 |Vce|=1.82945 has exceeded Vce_max=1.6`.
   Its counters are one per kind (Vbe, Vbc, Vce) for the whole circuit, not per instance, and
-  stop at `maxwarns`, whose default is 5: with the default a run prints five Vce lines in all
-  (a three-line check with maxwarns=3 printed exactly three). The benches set maxwarns=10000000
+  stop at `maxwarns`, whose default in ngspice's source is 5, so that a run with the default
+  prints five Vce lines in all, however many devices pass (a check on one npn13G2 with
+  maxwarns=3 printed exactly three). The benches set maxwarns=10000000
   and count the lines per instance. In every run below the lines were all |Vce| (no Vbe, no
   Vbc), the (instance, pair) that ngspice flagged were exactly those over the limit by the node
   voltages, and the worst |Vce| it printed agreed with the node figure within 0.01 mV for each.
