@@ -35,7 +35,14 @@
 # the settled wander at 10 mV; vddh reaches the loop's timing only through the tank (amplitude,
 # frequency pushing, which the filter's integrator takes up), so its shift was expected small, and
 # 50 mV is scaled to 10 mV (linear).
-# Current figures: notes/supply-sensitivity.md (the runs, their folders and CPU times).
+# A step of 0 (DVH=0, DV=0) makes a reference run; benches/datasheet/phase_diff.sh takes the
+# difference of two runs edge by edge, which leaves the response to the one step they differ in.
+# Current figures (typ, sspd extracted, transistors; notes/supply-sensitivity.md has all five runs):
+#   build/datasheet/supply-phase-typ-long (defaults, 2432 CPU s): part means A 1.994, B 1.962,
+#   C 0 ps; dphase_vddh_ps_10mv -0.007, dphase_vdd_ps_10mv -1.962 (B still drifting -0.11 ps);
+#   the reference runs -ref-h (DV=0, 2461 s) and -ref-0 (DVH=0 DV=0, 2521 s) give, by difference,
+#   vdd -1.705 ps per 10 mV (22-30 cycles after the step) and vddh +0.025 ps per 10 mV (52-60
+#   cycles after, a 50 mV step scaled; transient peak +0.57 ps per 10 mV).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 . "$root/benches/datasheet/lib.sh"
@@ -101,13 +108,14 @@ awk -v d="$delay" -v tr=$tref -v na=$na -v nb=$nb -v nc=$nc -v dvh="$dvh" -v dv=
     if (dvh != 0) printf "dphase_vddh_ps_10mv = %.4f\n", (mb - ma) * 1e12 * 0.01 / dvh
     if (dv != 0) printf "dphase_vdd_ps_10mv = %.4f\n", (mc - mb) * 1e12 * 0.01 / dv
   }' "$run/edges.txt" | tee "$run/figures.txt"
-# the settled vctl of each part: its mean over the same last 8 reference cycles (loop.txt column 5)
+# the settled vctl of each part: its mean over the 8 reference cycles before the part's end (the
+# next step, or the same time after the last edge for part C; loop.txt column 5)
 awk -v d="$delay" -v tr=$tref -v na=$na -v nb=$nb -v nc=$nc -v dvh="$dvh" -v dv="$dv" '
   NR == 1 { next }
-  { t = $1 * 1e12 - d - 25
-    if (t >= (na - 8) * tr && t < na * tr) { sa += $5; ca++ }
-    if (t >= (na + nb - 8) * tr && t < (na + nb) * tr) { sb += $5; cb++ }
-    if (t >= (na + nb + nc - 8) * tr && t < (na + nb + nc) * tr) { sc += $5; cc++ } }
+  { t = $1 * 1e12 - d
+    if (t >= (na - 8.5) * tr && t < (na - 0.5) * tr) { sa += $5; ca++ }
+    if (t >= (na + nb - 8.5) * tr && t < (na + nb - 0.5) * tr) { sb += $5; cb++ }
+    if (t >= (na + nb + nc - 8.5) * tr && t < (na + nb + nc - 0.5) * tr) { sc += $5; cc++ } }
   END {
     if (!ca || !cb || !cc) { print "error: no vctl samples in a part" > "/dev/stderr"; exit 1 }
     printf "vctl_A = %.5f\nvctl_B = %.5f\nvctl_C = %.5f\n", sa / ca, sb / cb, sc / cc
