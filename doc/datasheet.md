@@ -188,7 +188,19 @@ groups past the kit's vce_max at the fast corner.
 
 ## 7. Supply sensitivity
 
-The measurements and their runs are in notes/supply-sensitivity.md.
+At typ, on the transistors with the extracted sampler (runs of 2026-12-20 on commit f108a61 with
+the scripts of `benches/datasheet/`; notes/supply-sensitivity.md has every run and check):
+
+| figure | vddh (2.5 V) | vdd (1.2 V) | how |
+|---|---|---|---|
+| oscillator pushing at its 16 GHz point (band 8, vctl 0.821 V, the loop's typ preset) | -149.3 MHz/V | -95.0 MHz/V | the oscillator bench's deck on its real loads, each supply stepped by -50 and +50 mV alone (`osc_pushing.sh typ`); a 5 ns run counted over 3 to 5 ns gave -149.4 and -94.3 MHz/V |
+| shift of the locked output's phase against the reference | at most +0.025 ps per 10 mV (below the settled phase's wander; its transient peaks at +0.57 ps per 10 mV five reference cycles after the step) | -1.70 ps per 10 mV (the output's crossing comes earlier as vdd rises) | the closed loop on transistors (the loop bench's deck, pump on, helper off, 1.25 ps), a supply step after the loop has settled, the response taken as the edge-by-edge difference of two runs that differ in that step alone (`supply_phase.sh`, `phase_diff.sh`); vdd by 10 mV, vddh by 50 mV scaled to 10 mV |
+
+What it means for a receiver team: vdd sets the pulser's inverter delays, which place the sampling
+instant against the reference edge, so vdd's noise reaches the output's phase at about 0.17 ps
+per mV inside the loop's bandwidth; vddh's reaches it only as a transient that the loop
+corrects (it pushes the oscillator, and the loop's integrator takes the push up). The loop's
+answer to a supply step settles to 0.1 ps in about 17 to 20 reference cycles.
 
 ## 8. Plots
 
