@@ -190,43 +190,47 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit 7dd083b (`bash .ci/run` in a fresh clone with
-../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
-2026-12-20): `make test` passed (its closing line counts the logic's listed misses), `signoff run
-signoff/sspll.toml` ended SIGNOFF OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with
-every failed item in `signoff/pending`, exit 0. The table is made by `scripts/results-table` from
-that run's spec folder; the detector_gain row comes from the same run's sampler configuration.
-Commits after 7dd083b change only the README, notes, bench headers' comments (benches/loop.sh,
-benches/model.sh) and a development script that no bench runs (benches/vco/osc_dev.sh).
+Recorded run: the clean-clone CI run of commit 5ba78fa (`bash .ci/run` in a fresh clone with
+../shared beside it and an empty HOME, on this machine's 8 cores, 2026-12-20; for its first 40
+minutes two development runs of the loop deck shared the machine): `make test` passed (its
+closing line counts the logic's listed misses), `signoff run signoff/sspll.toml` ended SIGNOFF
+OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with every failed item in
+`signoff/pending`, and the four planted faults were caught (faults 3 of 3 and 1 of 1); exit 0.
+The table is made by `scripts/results-table` from that run's spec folder, with "transistors,
+extracted sampler" written for the rows whose benches hold the sampler; the detector_gain row
+comes from the same run's sampler configuration. Its figures equal those of the CI run of commit
+7dd083b, row for row. Commits after 5ba78fa change only the README, the datasheet, notes,
+signoff/pending's rows with no colon, and the datasheet's development benches
+(benches/datasheet/, which no sign-off bench runs).
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 7dd083b |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 7dd083b |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 7dd083b |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 7dd083b |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 7dd083b |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 7dd083b |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 7dd083b |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 7dd083b |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 7dd083b |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 7dd083b |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 7dd083b |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 7dd083b |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 7dd083b |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 7dd083b |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7dd083b |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 7dd083b |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 7dd083b (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 5ba78fa |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 5ba78fa |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 5ba78fa |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 5ba78fa |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 5ba78fa |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 5ba78fa |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 5ba78fa |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 5ba78fa |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 5ba78fa |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 5ba78fa |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 5ba78fa |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 5ba78fa |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 5ba78fa |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 5ba78fa (signoff run signoff/sspd.toml) |
 
 What the table says, in short:
 - **The oscillator** covers 14.08 to 18.20 GHz over the corners on the tank's real loads, its bands
@@ -257,7 +261,21 @@ What the table says, in short:
   a 5 % derate, no routing or antenna violation.
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
   misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
-- Not built: the planted faults and the datasheet.
+- **The four planted faults** were each caught in the CI run of commit 5ba78fa: the filter's R1 at
+  twice its width by bandwidth (18.3 to 25.7 MHz), the bank cell with its neighbour's units by
+  osc_overlap (-826.6 to -707.9 MHz), the state register without its reset by logic_reset
+  (10 unknown outputs), the via left out of the sampler by LVS.
+- **Device stress** (notes/device-stress.md, the datasheet's section 6), at fast: npn13G2's
+  collector-emitter passes the kit's 1.6 V in the oscillator core (2.01 V at its crests), the
+  powered-down hdiv4 tails (2.21 V) and the cmlbuf tails (1.72 V); no sg13_lv pair reaches 1.6 V.
+  It stands in `signoff/pending` as device_stress, with what the design could do.
+- **Supply** (notes/supply-sensitivity.md): at typ the oscillator pushes -149 MHz/V on vddh and
+  -95 MHz/V on vdd at its 16 GHz point; the locked output's phase moves -1.70 ps per 10 mV of vdd
+  (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
+
+Unmet, each with its reason in `signoff/pending`: agreement at every corner, quadrature at slow,
+the logic bench's 23 listed misses, detector_gain at slow, and the device stress above; the
+stretch row spur_stretch misses at fast.
 
 The detector's decision margins that the band search counts on (share of right-sign retimed
 decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
@@ -340,51 +358,46 @@ registry with pip. The GDS is built, never committed.
 
 The budget is CPU time, the sum of every run's user and system time, since CI has 120 minutes on
 the machine that submits, which may have 2 cores: the whole sign-off (both configurations, every
-bench at every corner and sample) should take at most 200 CPU-minutes with the four planted faults'
-reruns, at most 140 for the benches and 60 for the faults. **It does not fit yet** (below). Each
-figure is the CPU time of one `signoff sim` run of one bench at one corner, measured with
-`/usr/bin/time` around it (the whole process tree); the CI column gives what the clean-clone CI
-run of commit 7dd083b shows of each run: the CPU sums that its benches print or log, else its
-wall time from its run folder's file times (each run had one core of its own there, 8 to 10 runs
-on 8 cores, so wall time is close to its CPU time). Every run of this session shared the machine
-with 8 to 18 other processes on 8 cores, which inflates CPU time (the same osc points took 46 to
-51 s each here against 24 s on a machine carrying 10 to 14), so the "after" column is high and its
-quiet-machine figures are lower by an unknown share; the totals of the clean-clone CI run below
-are the ones to plan by.
+bench at every corner and sample, the four planted faults' reruns) should take at most 200
+CPU-minutes, at most 140 for the benches and 60 for the faults. **It does not fit** (below).
 
-| bench | runs | CPU a run before (typ / slow / fast) | CPU a run now, this session's runs (typ / slow / fast) | in the CI run of 7dd083b (typ / slow / fast) | what sets it now |
-|---|---|---|---|---|---|
-| osc | 3 corners | 877 / 791 / 948 s (36 to 38 points of 3 ns; the deck's header, load 10 to 14) | 548 / 643 / 808 s | 569 / 693 / 848 s wall | 36 or 37 points of 0.8 ns, each an operating point (gmin stepping, about 4 s) and its transient |
-| model | 3 corners | about 1500 s of its own decks at typ (measured this session) plus 1637 / 1565 / 1807 s of band tables (model-params.sh's record, wall, load 5 to 6): about 52 min at typ | 860 / 896 / 1011 s of its own decks (divider search 296 / 291 / 432, block decks 87 / 101 / 88, sspd-char 248 / 248 / 269, noise 229 / 257 / 221) plus 1683 / 1682 / 1957 s of band tables: 42 / 43 / 50 min | 2621 / 2667 / 2825 s of CPU (the bench's own sum), 3032 / 3067 / 3226 s wall | the 16 band tables, still of 3 ns points (notes/model-band-tables.md), then the divider search's 12 GHz point |
-| loop | 3 corners | 3125 s at typ, 50 cycles with its side runs (the bench's former header) | 4145 / 4093 / 4396 s (transistor run about 3050 s, side run about 1000 s) | 3413 / 3384 / 3648 s of the transistor runs' analysis (rusage), 3418 / 3388 / 3655 s wall; the side run beside it | the whole macro at 1.25 ps for 60 reference cycles (120 ns), device evaluation 86 % of it |
-| div | 20 samples a corner | 98 / 121 / - s (this session; 46 / 75 to 81 s in the former header) | about 29 / 36 / 33 s | 765 / 813 / 654 s wall for the 20 samples | 3.2 ns at 1 ps |
-| sspd | 3 corners (`signoff/sspd.toml`) | 572 / 575 / 555 s | 516 / 482 / 478 s | 556 s wall at typ (slow and fast overlapped other runs) | eight sampler copies on the extracted layout, two passes of 10.6 ns |
-| logic | 1 | 44 s | 46 s | 40 s wall | the closed-loop bench on three parameter files |
-| flow | 1 | - (new) | 1095 s | 570 s wall on 2 threads | the detailed router's passes (about 610 s) |
+The clean-clone CI run of commit 5ba78fa (`bash .ci/run`, the two configurations side by side, 7
+cores for the macro's and 1 for the sampler's, on this machine's 8 cores; two development runs of
+the loop deck shared the machine for its first 40 minutes) took **69.8 minutes of wall time and
+328 CPU-minutes** in all (19,661 s of user and system time of the whole run by `/usr/bin/time`, its
+build and `make test` included). `signoff run signoff/sspll.toml` spent 3085 s on its benches
+and 1034 s on its three faults after them (signoff runs the faults last, each fault's checks on
+7 / 3 = 2 cores); `signoff run signoff/sspd.toml` ended 30 minutes after CI began. This session's machine is
+faster than that of the CI run of commit 7dd083b: the same benches that took 439 CPU-minutes
+there without faults took about 240 here (the faults' 85 or so on top), so CPU figures of the
+two runs do not compare.
 
-Added up from these runs: about 455 CPU-minutes now (the loop 211, the model 135, the osc bench 33,
-div 32, sspd 25, flow 18, logic 1), against about 340 before by the former README's times of each run alone; the faults'
-reruns come on top (not built yet: one that moves a model row reruns the model bench at three
-corners, about 135 CPU-minutes at today's cost, more than the 60 set aside for all four). What costs it: the loop bench, whose 60 cycles the new shape needs (16 to
-settle from the preset, 24 for the step's response, the final 20; notes/loop-agreement-step.md),
-and the model's band tables, which stay at 3 ns points because the short points' slope at fast
-moved two model rows past their limits (notes/model-band-tables.md). Cut since the former
-records: the oscillator bench's points (a quarter to a third of their former cost,
-notes/osc-short-points.md), the model's own decks (notes/model-bench-cost.md), the divider
-bench's step (notes/div-step-check.md) and the sampler bench's window (notes/sspd-bench-cost.md).
-Not done: a loop bench cheaper per nanosecond (its transistors are what it measures), band tables
-of full-period points shorter than 3 ns.
+| bench | runs | in the CI run of 5ba78fa, each run (typ / slow / fast) | one run of this session, on a machine shared with 4 to 10 others | what sets it |
+|---|---|---|---|---|
+| osc | 3 corners | 737 / 810 / 1001 s wall (8 cores oversubscribed by the model's streams: wall is not CPU here) | 199 s CPU at typ (`/usr/bin/time`, the patched copy of the fault check) | 36 or 37 points of 0.8 ns, each an operating point and its transient |
+| model | 3 corners | 1229 / 1236 / 1364 s CPU of its ngspice runs (its cpu.txt), 945 / 993 / 1062 s wall with MODEL_JOBS=4 | 1303 s CPU, 424 s wall at typ (notes/model-bench-wall-time.md) | the 16 band tables of 3 ns points (about 900 s of CPU), then the divider search and the noise decks |
+| loop | 3 corners | 2633 / 2150 / 2269 s of ngspice's analysis (its log's elapsed time, one core each) for the transistor run; the side run beside it | 2220 s CPU at typ, transistor and side run (`/usr/bin/time`) | the whole macro at 1.25 ps for 60 reference cycles (97 206 time points), device evaluation most of it |
+| div | 20 samples a corner | 496 s wall for the 60 samples side by side | 359 s CPU for the 20 at slow (18 s a sample) | 3.2 ns at 1 ps; 16 output cycles to settle (8 moved quadrature by 0.16 degree: notes/div-step-check.md) |
+| sspd | 3 corners, one after the other (`signoff/sspd.toml`) | 776 / 1365 / 929 s wall; DRC 797 s | - | eight sampler copies on the extracted layout, two passes of 10.6 ns |
+| logic | 1 | 32 s wall | 45 s CPU (`make test`'s share is similar) | the closed-loop bench on three parameter files |
+| flow | 1 | 339 s wall | - | the detailed router |
+| fault lpf_r1_width | model at 3 corners | 1338 / 1413 / 1483 s CPU of its ngspice runs, 513 / 553 / 518 s wall | 1382 s CPU at typ | as the bench model |
+| fault vco_bank_units | osc at 3 corners | 382 / 428 / 470 s wall | 199 s CPU at typ | as the bench osc |
+| fault logic_state_reset | logic once | 117 s wall (the Verilated bench rebuilt in the copy) | - | the reset test and the closed-loop bench |
+| fault layout_open_via | LVS once | 3 s | - | the sampler's GDS and netgen |
 
-The clean-clone CI run of commit 7dd083b (`bash .ci/run`, the two configurations side by side, 7
-cores for the macro's and 1 for the sampler's, on this machine's 8 cores with nothing else
-running) took **74 minutes of wall time and 439 CPU-minutes** in all (26,314 s of user and system
-time of the whole run by `/usr/bin/time`, its build and `make test` included), over the 30
-minutes aimed at. The loop bench's transistor runs alone were 3413 / 3384 / 3648 s of ngspice's
-analysis time at typ / slow / fast (their logs' `rusage`), the model bench's ngspice runs 2621 /
-2667 / 2825 s (its own sum, of which the band tables 1801 / 1844 / 1916 s), and the last of the
-three loop runs set the wall time. On a machine of 2 cores the same sign-off needs at least 220
-minutes, past CI's 120: until the loop bench and the model's band tables are cut, it cannot land
-there.
+What costs it: the loop bench (three transistor runs of 35 to 45 minutes, about 120 CPU-minutes
+with their side runs), the model bench (about 65 CPU-minutes) and the fault that reruns it (about
+70). Tried and not kept this session: the loop bench at 1.5625 ps (a fifth cheaper) moved lock_ppm
+to 66 ppm, since the presets sit at 1.25 ps's numerical frequency (notes/loop-step-1p5625.md);
+the divider bench with 8 settling cycles moved quadrature by 0.16 degree (notes/div-step-check.md).
+Made this session: the model bench runs its ngspice decks as parallel streams, which leaves its
+CPU time as it was and cuts its wall time to a third, so that the fault's three corners take
+about 17 minutes instead of an hour (notes/model-bench-wall-time.md). On a machine of 2 cores the
+same sign-off needs at least 164 minutes (328 CPU-minutes over 2 cores), past CI's 120: it cannot
+land there. What would: a loop bench cheaper per reference cycle (its transistors are what it
+measures) and band tables cheaper than 36 points of 3 ns (the short points' slope at fast moved
+two model rows past their limits: notes/model-band-tables.md).
 
 `make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
 
