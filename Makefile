@@ -11,7 +11,7 @@ OBJ = build/obj
 all:
 
 # The project's tests (the README's test command): every test runner below.
-test: test-measure test-model test-noise test-logic
+test: test-measure test-model test-noise test-logic test-datasheet
 
 # Object files: build/obj/src/... from src/..., build/obj/tests/... from tests/...
 $(OBJ)/src/%.o: src/%.cpp
@@ -100,6 +100,11 @@ $(BIN)/logic_bench: $(OBJ)/tests/logic/closed_bench.o $(MODEL_OBJ) $(VL_LIB)
 # LOGIC_PARAMS: the parameter files of the bench's second run (with more than one, every case runs
 # on each, each check named by its file)
 LOGIC_PARAMS = tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt tests/cases/model/params-fast.txt
+# The datasheet's stress measurement (benches/datasheet/stress.py): its known-answer self-test.
+.PHONY: test-datasheet
+test-datasheet:
+	benches/datasheet/test_stress.sh build/test-datasheet
+
 test-logic: $(BIN)/logic_bench
 	verilator --lint-only -Wall rtl/sspll_ctrl.sv
 	tests/logic/reset-test.sh build/logic/reset-test
