@@ -116,7 +116,7 @@ fresh clone, 2026-12-20), made by `scripts/results-table` from that run's spec f
 `spec/table.md` and `spec/values.csv`), the same as the README's; the row detector_gain from the
 same run's sampler configuration. "Met on the schematic" is signoff's word for a row of the
 macro's configuration, whose blocks are their transistor schematics but for the sampler, whose
-extracted layout every macro bench simulates. A mismatch row gives the worst of its 20 samples at
+extracted layout every bench that holds it simulates. A mismatch row gives the worst of its 20 samples at
 each corner (the range, for duty).
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
@@ -195,10 +195,11 @@ the scripts of `benches/datasheet/`; notes/supply-sensitivity.md has every run a
 | shift of the locked output's phase against the reference | at most +0.025 ps per 10 mV (below the settled phase's wander; its transient peaks at +0.57 ps per 10 mV five reference cycles after the step) | -1.70 ps per 10 mV (the output's crossing comes earlier as vdd rises) | the closed loop on transistors (the loop bench's deck, pump on, helper off, 1.25 ps), a supply step after the loop has settled, the response taken as the edge-by-edge difference of two runs that differ in that step alone (`supply_phase.sh`, `phase_diff.sh`); vdd by 10 mV, vddh by 50 mV scaled to 10 mV |
 
 What it means for a receiver team: vdd sets the pulser's inverter delays, which place the sampling
-instant against the reference edge, so vdd's noise reaches the output's phase at about 0.17 ps
-per mV inside the loop's bandwidth; vddh's reaches it only as a transient that the loop
-corrects (it pushes the oscillator, and the loop's integrator takes the push up). The loop's
-answer to a supply step settles to 0.1 ps in about 17 to 20 reference cycles.
+instant against the reference edge, so a slow change of vdd moves the locked output's phase by
+about 0.17 ps per mV; vddh moves it only for a while, until the loop corrects it (vddh pushes the
+oscillator, and the loop's integrator takes the push up). These are the settled answers to
+steps: the loop settles to 0.1 ps in about 17 to 20 reference cycles after one; supply noise at
+higher frequencies was not simulated.
 
 ## 8. Plots
 
