@@ -190,47 +190,46 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit 5ba78fa (`bash .ci/run` in a fresh clone with
-../shared beside it and an empty HOME, on this machine's 8 cores, 2026-12-20; for its first 40
-minutes two development runs of the loop deck shared the machine): `make test` passed (its
-closing line counts the logic's listed misses), `signoff run signoff/sspll.toml` ended SIGNOFF
-OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with every failed item in
-`signoff/pending`, and the four planted faults were caught (faults 3 of 3 and 1 of 1); exit 0.
-The table is made by `scripts/results-table` from that run's spec folder, with "transistors,
-extracted sampler" written for the rows whose benches hold the sampler; the detector_gain row
-comes from the same run's sampler configuration. Its figures equal those of the CI run of commit
-7dd083b, row for row. Commits after 5ba78fa change only the README, the datasheet, notes,
-signoff/pending's rows with no colon, and the datasheet's development benches
-(benches/datasheet/, which no sign-off bench runs).
+Recorded run: the clean-clone CI run of commit 321187a (`bash .ci/run` in a fresh clone with
+../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
+2026-12-20): `make test` passed (its closing line counts the logic's listed misses), `signoff run
+signoff/sspll.toml` ended SIGNOFF OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with
+every failed item in `signoff/pending`, and the four planted faults were caught (faults 3 of 3
+and 1 of 1); exit 0. The table is made by `scripts/results-table` from that run's spec folder,
+with "transistors, extracted sampler" written for the rows whose benches hold the sampler; the
+detector_gain row comes from the same run's sampler configuration. The clean-clone CI run of
+commit 5ba78fa gave the same table to the digit, and so did that of commit 7dd083b (before the
+faults). Commits after 321187a change only the README, the datasheet and signoff/pending's
+reasons.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 5ba78fa |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 5ba78fa |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 5ba78fa |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 5ba78fa |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 5ba78fa |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 5ba78fa |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 5ba78fa |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 5ba78fa |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 5ba78fa |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 5ba78fa |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 5ba78fa |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 5ba78fa |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 5ba78fa |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 5ba78fa |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 5ba78fa |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 5ba78fa (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 321187a |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 321187a |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 321187a |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 321187a |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 321187a |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 321187a |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 321187a |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 321187a |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 321187a |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 321187a |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 321187a |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 321187a |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 321187a |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 321187a |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 321187a (signoff run signoff/sspd.toml) |
 
 What the table says, in short:
 - **The oscillator** covers 14.08 to 18.20 GHz over the corners on the tank's real loads, its bands
@@ -261,7 +260,7 @@ What the table says, in short:
   a 5 % derate, no routing or antenna violation.
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
   misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
-- **The four planted faults** were each caught in the CI run of commit 5ba78fa: the filter's R1 at
+- **The four planted faults** were each caught in the CI runs of commits 5ba78fa and 321187a: the filter's R1 at
   twice its width by bandwidth (18.3 to 25.7 MHz), the bank cell with its neighbour's units by
   osc_overlap (-826.6 to -707.9 MHz), the state register without its reset by logic_reset
   (10 unknown outputs), the via left out of the sampler by LVS.
@@ -361,40 +360,42 @@ the machine that submits, which may have 2 cores: the whole sign-off (both confi
 bench at every corner and sample, the four planted faults' reruns) should take at most 200
 CPU-minutes, at most 140 for the benches and 60 for the faults. **It does not fit** (below).
 
-The clean-clone CI run of commit 5ba78fa (`bash .ci/run`, the two configurations side by side, 7
-cores for the macro's and 1 for the sampler's, on this machine's 8 cores; two development runs of
-the loop deck shared the machine for its first 40 minutes) took **69.8 minutes of wall time and
-328 CPU-minutes** in all (19,661 s of user and system time of the whole run by `/usr/bin/time`, its
-build and `make test` included). `signoff run signoff/sspll.toml` spent 3085 s on its benches
-and 1034 s on its three faults after them (signoff runs the faults last, each fault's checks on
-7 / 3 = 2 cores); `signoff run signoff/sspd.toml` ended 30 minutes after CI began. This session's machine is
-faster than that of the CI run of commit 7dd083b: the same benches that took 439 CPU-minutes
-there without faults took about 240 here (the faults' 85 or so on top), so CPU figures of the
-two runs do not compare.
+The clean-clone CI run of commit 321187a (`bash .ci/run`, the two configurations side by side, 7
+cores for the macro's and 1 for the sampler's, on this machine's 8 cores with nothing else
+running) took **70.0 minutes of wall time and 362 CPU-minutes** in all (21,734 s of user and
+system time of the whole run by `/usr/bin/time`, its build and `make test` included).
+`signoff run signoff/sspll.toml` spent 3068 s on its benches and 1046 s on its three faults
+after them (signoff runs the faults last, each fault's checks on 7 / 3 = 2 cores); `signoff run
+signoff/sspd.toml` ended 30 minutes after CI began. The run of commit 5ba78fa the same morning
+took 69.8 minutes and 328 CPU-minutes (two development runs of the loop deck beside it for its
+first 40 minutes): CPU time moves by a tenth from run to run with how the runs share the cores.
+This session's machine is faster than that of the CI run of commit 7dd083b: the same benches
+that took 439 CPU-minutes there without faults took about 270 here (the faults' 90 or so on
+top), so CPU figures of the two machines do not compare.
 
-| bench | runs | in the CI run of 5ba78fa, each run (typ / slow / fast) | one run of this session, on a machine shared with 4 to 10 others | what sets it |
+| bench | runs | in the CI run of 321187a, each run (typ / slow / fast) | one run of this session, on a machine shared with 4 to 10 others | what sets it |
 |---|---|---|---|---|
-| osc | 3 corners | 737 / 810 / 1001 s wall (8 cores oversubscribed by the model's streams: wall is not CPU here) | 199 s CPU at typ (`/usr/bin/time`, the patched copy of the fault check) | 36 or 37 points of 0.8 ns, each an operating point and its transient |
-| model | 3 corners | 1229 / 1236 / 1364 s CPU of its ngspice runs (its cpu.txt), 945 / 993 / 1062 s wall with MODEL_JOBS=4 | 1303 s CPU, 424 s wall at typ (notes/model-bench-wall-time.md) | the 16 band tables of 3 ns points (about 900 s of CPU), then the divider search and the noise decks |
-| loop | 3 corners | 2633 / 2150 / 2269 s of ngspice's analysis (its log's elapsed time, one core each) for the transistor run; the side run beside it | 2220 s CPU at typ, transistor and side run (`/usr/bin/time`) | the whole macro at 1.25 ps for 60 reference cycles (97 206 time points), device evaluation most of it |
-| div | 20 samples a corner | 496 s wall for the 60 samples side by side | 359 s CPU for the 20 at slow (18 s a sample) | 3.2 ns at 1 ps; 16 output cycles to settle (8 moved quadrature by 0.16 degree: notes/div-step-check.md) |
-| sspd | 3 corners, one after the other (`signoff/sspd.toml`) | 776 / 1365 / 929 s wall; DRC 797 s | - | eight sampler copies on the extracted layout, two passes of 10.6 ns |
-| logic | 1 | 32 s wall | 45 s CPU (`make test`'s share is similar) | the closed-loop bench on three parameter files |
-| flow | 1 | 339 s wall | - | the detailed router |
-| fault lpf_r1_width | model at 3 corners | 1338 / 1413 / 1483 s CPU of its ngspice runs, 513 / 553 / 518 s wall | 1382 s CPU at typ | as the bench model |
-| fault vco_bank_units | osc at 3 corners | 382 / 428 / 470 s wall | 199 s CPU at typ | as the bench osc |
-| fault logic_state_reset | logic once | 117 s wall (the Verilated bench rebuilt in the copy) | - | the reset test and the closed-loop bench |
+| osc | 3 corners | 867 / 941 / 1043 s wall (8 cores oversubscribed by the model's streams: wall is not CPU here) | 199 s CPU at typ (`/usr/bin/time`, the patched copy of the fault check) | 36 or 37 points of 0.8 ns, each an operating point and its transient |
+| model | 3 corners | 1646 / 1707 / 1803 s CPU of its ngspice runs (its cpu.txt), 987 / 1023 / 1058 s wall with MODEL_JOBS=4 | 1303 s CPU, 424 s wall at typ (notes/model-bench-wall-time.md) | the 16 band tables of 3 ns points (about 900 s of CPU), then the divider search and the noise decks |
+| loop | 3 corners | 2547 / 1953 / 2121 s of ngspice's analysis (its log's elapsed time, one core each) for the transistor run; the side run beside it | 2220 s CPU at typ, transistor and side run (`/usr/bin/time`) | the whole macro at 1.25 ps for 60 reference cycles (97 206 time points), device evaluation most of it |
+| div | 20 samples a corner | 434 s wall for the 60 samples side by side | 359 s CPU for the 20 at slow (18 s a sample) | 3.2 ns at 1 ps; 16 output cycles to settle (8 moved quadrature by 0.16 degree: notes/div-step-check.md) |
+| sspd | 3 corners, one after the other (`signoff/sspd.toml`) | 1388 / 914 / 787 s wall; DRC 927 s | - | eight sampler copies on the extracted layout, two passes of 10.6 ns |
+| logic | 1 | 31 s wall | - | the closed-loop bench on three parameter files |
+| flow | 1 | 330 s wall | - | the detailed router |
+| fault lpf_r1_width | model at 3 corners | 1364 / 1402 / 1450 s CPU of its ngspice runs, 540 / 553 / 501 s wall | 1382 s CPU at typ | as the bench model |
+| fault vco_bank_units | osc at 3 corners | 393 / 452 / 445 s wall | 199 s CPU at typ | as the bench osc |
+| fault logic_state_reset | logic once | 128 s wall (the Verilated bench rebuilt in the copy) | - | the reset test and the closed-loop bench |
 | fault layout_open_via | LVS once | 3 s | - | the sampler's GDS and netgen |
 
-What costs it: the loop bench (three transistor runs of 35 to 45 minutes, about 120 CPU-minutes
-with their side runs), the model bench (about 65 CPU-minutes) and the fault that reruns it (about
-70). Tried and not kept this session: the loop bench at 1.5625 ps (a fifth cheaper) moved lock_ppm
+What costs it: the loop bench (three transistor runs of 33 to 43 minutes, about 120 CPU-minutes
+with their side runs), the model bench (65 to 86 CPU-minutes in the two CI runs) and the fault
+that reruns it (about 70). Tried and not kept this session: the loop bench at 1.5625 ps (a fifth cheaper) moved lock_ppm
 to 66 ppm, since the presets sit at 1.25 ps's numerical frequency (notes/loop-step-1p5625.md);
 the divider bench with 8 settling cycles moved quadrature by 0.16 degree (notes/div-step-check.md).
 Made this session: the model bench runs its ngspice decks as parallel streams, which leaves its
 CPU time as it was and cuts its wall time to a third, so that the fault's three corners take
 about 17 minutes instead of an hour (notes/model-bench-wall-time.md). On a machine of 2 cores the
-same sign-off needs at least 164 minutes (328 CPU-minutes over 2 cores), past CI's 120: it cannot
+same sign-off needs at least 181 minutes (362 CPU-minutes over 2 cores), past CI's 120: it cannot
 land there. What would: a loop bench cheaper per reference cycle (its transistors are what it
 measures) and band tables cheaper than 36 points of 3 ns (the short points' slope at fast moved
 two model rows past their limits: notes/model-band-tables.md).
