@@ -199,8 +199,7 @@ and 1 of 1); exit 0. The table is made by `scripts/results-table` from that run'
 with "transistors, extracted sampler" written for the rows whose benches hold the sampler; the
 detector_gain row comes from the same run's sampler configuration. The clean-clone CI run of
 commit 5ba78fa gave the same table to the digit, and so did that of commit 7dd083b (before the
-faults). Commits after 321187a change only the README, the datasheet and signoff/pending's
-reasons.
+faults). Commits after 321187a change only the README and the datasheet.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
