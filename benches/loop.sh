@@ -252,7 +252,29 @@ awk -v ts="$t_step" -v fig="$dir/step-figures.txt" -v cut="$dir/edges-step.txt" 
     for (k = ks; k < n; k++) printf "%d %s %s %s\n", k - ks, t[k], d[k], e[k] > cut
     printf "%d\n", ks
   }' "$dir/edges.txt" > "$dir/step-edge.txt" || exit 1
-{ grep -v '^settle_ns = ' "$dir/measure.txt"; grep -E '^[a-z_0-9]+ = ' "$dir/step-figures.txt" | grep -v '^opposite = '; echo "step_ps = $ref_step_ps"; } > "$dir/figures.txt"
+# The lock detector's reads (lockdet, retimed into clk125): at each rising clk125 edge the value of
+# ld_hi and ld_lo at the last time point before it, as the logic's input flops take it; a read is
+# in the window when both are low (both high: no read). Counted over the window of the final
+# reference cycles (ld_reads_final reads, ld_out_final of them not in the window: a locked loop's
+# timing is static inside the window, so none) and over the LOOP_AFTER cycles from the step edge
+# (ld_out_step: the 12 ps step takes the timing out of the window of about +-4 ps, so at least one).
+read -r wa0 wb0 <<< "$(awk '$1 == "#" && $2 == "window" { print $3, $5 }' "$dir/measure.err")"
+[ -n "${wa0:-}" ] && [ -n "${wb0:-}" ] || { echo "error: no window in the measurement's output" >&2; exit 1; }
+awk -v wa="$wa0" -v wb="$wb0" -v ts="$t_step" -v te="$(awk -v t="$t_step" -v n="$after" -v tr="$tref_ps" 'BEGIN { printf "%.6e", t + n * tr * 1e-12 }')" '
+  NR == 1 { if ($2 !~ /clk125/ || $3 !~ /ld_hi/ || $4 !~ /ld_lo/) { print "error: ld.txt has no clk125, ld_hi, ld_lo columns" > "/dev/stderr"; bad = 1; exit 1 } next }
+  { t = $1; c = $2; h = $3; l = $4; th = $5 / 2
+    if (n > 0 && pc < th && c >= th) {
+      tc = pt + (th - pc) / (c - pc) * (t - pt); out = (ph >= th || pl >= th) ? 1 : 0
+      if (tc >= wa && tc <= wb) { nf++; of += out }
+      if (tc >= ts && tc <= te) { ns++; os += out }
+      ne++
+    }
+    pt = t; pc = c; ph = h; pl = l; n++ }
+  END { if (bad) exit 1
+        if (ne < 2) { print "error: ld.txt shows fewer than 2 rising clk125 edges" > "/dev/stderr"; exit 1 }
+        printf "ld_reads_final = %d\nld_out_final = %d\nld_reads_step = %d\nld_out_step = %d\n", nf, of, ns, os }' \
+  "$dir/ld.txt" > "$dir/ld-figures.txt" || { echo "error: the lock detector's reads could not be read from $dir/ld.txt" >&2; exit 1; }
+{ grep -v '^settle_ns = ' "$dir/measure.txt"; grep -E '^[a-z_0-9]+ = ' "$dir/step-figures.txt" | grep -v '^opposite = '; echo "step_ps = $ref_step_ps"; cat "$dir/ld-figures.txt"; } > "$dir/figures.txt"
 grep '^#' "$dir/step-figures.txt" >&2
 cat "$dir/figures.txt"
 awk -v xs="$ref_step_ps" '$1 == "phase_err0_ps" { found = 1; if ($3 + 0 < 10) bad = $3 }

@@ -10,9 +10,15 @@ rref refsrc ref 50
 vctlpd pd 0 0
 vhold hold 0 0
 vfllen fll_en 0 0
+* the helper pump's own enable and the frequency counter's gate and clear: all off (the helper
+* is off in this run)
+vfcpen fcp_en 0 0
+vcnten cnt_en 0 0
+vcntclr cnt_clr 0 0
 vssen ss_en 0 @SSEN@
 * the DUT: band bits tied to the rails for the preset code (b3 b2 b1 b0)
-xdut vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 @BITS@ pd hold fll_en ss_en dec_up dec_dn sspll
+xdut vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 @BITS@ pd hold fll_en fcp_en ss_en dec_up dec_dn
++ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 sspll
 * each 8 GHz phase drives 30 fF
 cl0   ck0   vss 30f
 cl90  ck90  vss 30f
@@ -23,6 +29,19 @@ clclk clk125 vss 20f
 * the decisions drive the logic's input pins, about 5 fF each
 cldu dec_up vss 5f
 cldd dec_dn vss 5f
+* the lock detector's reads and the counter's bits drive the logic's input pins, about 5 fF each
+cldh ld_hi vss 5f
+cldl ld_lo vss 5f
+cc9 c9 vss 5f
+cc8 c8 vss 5f
+cc7 c7 vss 5f
+cc6 c6 vss 5f
+cc5 c5 vss 5f
+cc4 c4 vss 5f
+cc3 c3 vss 5f
+cc2 c2 vss 5f
+cc1 c1 vss 5f
+cc0 c0 vss 5f
 * preset: the control voltage and the filter's series node at the band search's end, and a
 * kick of 0.1 V on one base of the oscillator's core (bias 0.66 vddh from the vco's divider) so
 * that it starts at once (a kick across the tank would put a DC current through the coil at t = 0)
@@ -33,6 +52,7 @@ cldd dec_dn vss 5f
 * solver's all along; the two held-off hdiv4 add about 450 nodes of npn13G2 internals
 .option method=trap rshunt=1e12 itl1=500 klu
 .save v(ref) v(xdut.tp) v(xdut.tn) v(xdut.vctl) v(vdd) v(vddh) i(vvdd) i(vvddh) v(ck0) v(ck90)
+.save v(clk125) v(ld_hi) v(ld_lo)
 * trap at a fixed step: 50 steps a 16 GHz cycle for the bench (1.25 ps: lock_ppm and spur_dbc are
 * frequency figures), 200 for the check run `make loop-fine` (0.3125 ps)
 .tran @STEP@ @TSTOP@ 0 @STEP@
@@ -42,5 +62,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata loop.txt v(ref) v(xdut.tp) v(xdut.tn) v(xdut.vctl) v(vdd) v(vddh) i(vvdd) i(vvddh)
+* the lock detector's retimed reads, as the logic's input flops take them at each clk125 edge
+wrdata ld.txt v(clk125) v(ld_hi) v(ld_lo) v(vdd)
 rusage all
 .endc

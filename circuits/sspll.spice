@@ -2,10 +2,15 @@
 *
 * Ports: vdd (1.2 V) vddh (2.5 V) vss, ref (500 MHz CMOS reference), ck0 ck90 ck180 ck270
 * (8 GHz CML phases, I pair ck0/ck180 and Q pair ck90/ck270, each into 30 fF outside),
-* clk125 (reference / 4, the logic's clock), b3..b0 (band code from the logic), pd (power-down of
-* all but the reference path and the /4), hold (vctl to mid-rail for the band search), fll_en
-* (powers the frequency-locked helper), ss_en (enables the sub-sampling pump), dec_up, dec_dn
-* (the helper detector's decisions retimed into clk125).
+* clk125 (reference / 4, the logic's clock), b3..b0 (band code from the logic), pd (the bias
+* block's power-down: every ib current off), hold (vctl to mid-rail for the band search), fll_en
+* (powers the frequency-locked helper's chain and detector: hdiv4, cml2cmos, tspc4, pfd and
+* fcount's prescaler), fcp_en (the helper pump fllcp's own enable, off from the hand-over on),
+* ss_en (enables the sub-sampling pump and the lock detector), dec_up, dec_dn (the helper
+* detector's decisions retimed into clk125), ld_hi, ld_lo (the lock detector's window reads
+* retimed into clk125: above / below the window; neither = in the window; both = no read),
+* cnt_en, cnt_clr (the frequency counter's gate and clear, from the logic) and c9..c0 (its count of
+* the helper's 1 GHz edges, static once the gate has closed).
 *
 * Loop: the divider-less sub-sampling loop samples the tank (tp/tn) on each rising reference edge
 * (pulser -> sspd), whose pulsed pump drives vctl; lpf carries vctl, which tunes the vco's varactor.
@@ -15,9 +20,16 @@
 * to vss) as a dummy load, so that I and Q see equal loads (quadrature): both present one follower
 * base a side, 5.8 fF each with en low at typ (hdiv4.spice); with the helper on, the I side's is
 * within 1.3 fF of that.
-* pd acts through the bias block, which turns every ib current off; the logic keeps fll_en and
-* ss_en low while pd is high.
-.subckt sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en ss_en dec_up dec_dn
+* Lock detector (lockdet): a small replica track-and-hold on the tank, clocked by the pulser's
+* trk/trkb like the sampler, two clocked comparators on its held difference against a window of
+* about +-4 ps around the pump's null, each reference edge's read retimed into clk125 (ld_hi,
+* ld_lo). Frequency counter (fcount): the helper's 2 GHz CMOS clock (fbhf) divided by 2 and
+* counted in kit flip-flops while the logic's gate cnt_en is high: 8 counts per clk125 cycle at
+* 32 f_ref exactly, for the band search's trials and the hand-over's harmonic check.
+* pd acts through the bias block, which turns every ib current off; the logic keeps fll_en, fcp_en
+* and ss_en low while pd is high.
+.subckt sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
++ dec_up dec_dn ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 xbias  vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
 xpul   vdd vss ref ss_en trk trkb pls plsb refo pulser
 xsspd  vdd vss tp tn trk trkb pls plsb ss_en ib_ss vctl sspd
@@ -34,8 +46,10 @@ xc2c   vdd vss h4p h4n fll_en fbhf cml2cmos
 xdiv4  vdd vss fbhf fll_en fb tspc4
 xrdiv  vdd vss refo clk125 refdiv4
 xpfd   vdd vss refo fb fll_en up dn pfd
-xfllcp vdd vss up dn fll_en hold ib_fll vctl fllcp
+xfllcp vdd vss up dn fcp_en hold ib_fll vctl fllcp
 xret   vdd vss up dn clk125 dec_up dec_dn retime
+xld    vdd vss tp tn trk trkb pls plsb ss_en clk125 ld_hi ld_lo lockdet
+xfcnt  vdd vss fbhf cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 fcount
 * wire: tank nets from the coil to the vco core, the /2 and the sampler: about 60 um of Metal5
 * each side at 0.09 fF/um (the kit platform's layer capacitance) = 5.4 fF a side
 cw_tp tp vss 5.4f
@@ -63,8 +77,14 @@ cw_h4p  h4p  vss 3.4f
 cw_h4n  h4n  vss 3.4f
 cw_h4qp h4qp vss 3.4f
 cw_h4qn h4qn vss 3.4f
-* wire: the helper's 2 GHz CMOS clock to tspc4 and its 500 MHz output to the pfd, about 20 um of
-* Metal2 each at 0.17 fF/um = 3.4 fF
-cw_fbhf fbhf vss 3.4f
+* wire: the helper's 2 GHz CMOS clock to tspc4 and fcount and its 500 MHz output to the pfd,
+* about 20 um of Metal2 each at 0.17 fF/um = 3.4 fF (fbhf: 30 um with fcount's branch, 5.1 fF)
+cw_fbhf fbhf vss 5.1f
 cw_fb   fb   vss 3.4f
+* wire: the lock detector's taps on the tank sit beside the sampler's (within the 5.4 fF above);
+* the pulser's clocks to it, about 20 um of Metal3 each at 0.17 fF/um = 3.4 fF
+cw_ldtrk  trk  vss 3.4f
+cw_ldtrkb trkb vss 3.4f
+cw_ldpls  pls  vss 3.4f
+cw_ldplsb plsb vss 3.4f
 .ends sspll
