@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """The loop bench's reference phase step, transistors and model: doc/lock-phase-step.png (generated).
 
-Usage: scripts/plots/lock-phase-step.py OUT.png RUNDIR CORNER RUN_NAME
-  RUNDIR    a run folder of the loop bench (benches/loop.sh; under signoff, `signoff sim
-            signoff/sspll.toml loop --corner typ` writes build/signoff/sspll.sim.loop/spec/loop/typ)
-  CORNER    the run's corner (typ, slow or fast), for the title
-  RUN_NAME  words naming the run, printed at the figure's foot (e.g. "signoff sim
-            signoff/sspll.toml loop --corner typ on commit abc1234")
+Usage: scripts/plots/lock-phase-step.py OUT.png RUNDIR
+  RUNDIR    a run folder of the loop bench (benches/loop.sh): under `signoff run
+            signoff/sspll.toml` (the CI run) build/signoff/sspll/spec/loop/typ, under `signoff sim
+            signoff/sspll.toml loop --corner typ` build/signoff/sspll.sim.loop/spec/loop/typ. The
+            run and its corner, printed in the title and at the foot, are named from the folder
+            (scripts/plots/plotlib.py, run_of).
 
 Reads from RUNDIR:
   model-step.txt  (required) what build/bin/sspll-model step --out writes in the bench
@@ -45,9 +45,10 @@ def figure_of(path, name):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 3:
         sys.exit(__doc__)
-    png, run, corner, name = argv[1], Path(argv[2]), argv[3], argv[4]
+    png, the_run = argv[1], plotlib.run_of(argv[2], "loop")
+    run, corner, name = the_run.folder, the_run.corner, the_run.name
     ms = run / "model-step.txt"
     rows = plotlib.read_columns(ms, 7)
     k = [int(r[0]) for r in rows]
@@ -104,7 +105,7 @@ def main(argv):
                           "edge 0), the transistors with what is left of the start (e = %.2f ps)"
                           % (", ".join(p.name for p in inputs), e_m[0], e_t[0])])
     plotlib.save(fig, png, "scripts/plots/lock-phase-step.py",
-                 ["%s of the run %s" % (", ".join(p.name for p in inputs), name)], bottom=0.08)
+                 ["%s of the run %s" % (", ".join(p.name for p in inputs), name.replace("`", ""))], bottom=0.08)
 
 
 if __name__ == "__main__":

@@ -2,8 +2,9 @@
 
 Each script draws one PNG in doc/ from the files of one named run; the PNGs are generated and
 committed, the scripts are their generators. This module sets matplotlib up without a display,
-fixes the size (800 x 500 px), reads the run named in a model parameter file's first line, and
-writes a PNG whose text chunk says which script made it from which files.
+fixes the size (800 x 500 px), names a run from its run folder (run_of) or from a model parameter
+file's first line (params_run), and writes a PNG whose text chunk says which script made it from
+which files.
 matplotlib comes from the package registry into build/pyenv (the Makefile's target plots).
 """
 import io
@@ -60,7 +61,7 @@ def save(fig, png, script, inputs, bottom=0.0):
     fig.savefig(buf, format="png", dpi=DPI)
     plt.close(fig)
     # a palette of 96 colours keeps the PNG small (lines and text need few)
-    img = Image.open(buf).convert("RGB").quantize(colors=96, method=Image.Quantize.MEDIANCUT)
+    img = Image.open(buf).convert("RGB").quantize(colors=96, method=Image.Quantize.FASTOCTREE)
     info = PngImagePlugin.PngInfo()
     info.add_text("Title", Path(png).name)
     info.add_text("Description", desc)
@@ -97,6 +98,80 @@ def params_run(path):
     if date:
         run += ", " + date.group(1)
     return run, "extracted layout" in first
+
+
+# A sign-off run's folder: build/signoff/CONFIG/spec/BENCH/POINT under `signoff run
+# signoff/CONFIG.toml` (the CI run), build/signoff/CONFIG.sim.BENCHES/spec/BENCH/POINT under `signoff
+# sim signoff/CONFIG.toml BENCH --corner CORNER`; POINT is the corner's name, with a sample or
+# changes after it (the point's words joined by _).
+RUN_PATH = re.compile(r"(?:^|/)signoff/(?P<cfg>[^/]+?)(?:\.sim\.(?P<sim>[^/]+))?/spec/(?P<bench>[^/]+)/"
+                      r"(?P<point>[^/]+)$")
+
+
+def shown_path(path):
+    """path as a caption shows it: relative to the project when inside it, else from its last
+    `build` folder on (a CI clone's build/signoff/...), else its last four parts; never a path of
+    this machine."""
+    p = Path(path).resolve()
+    try:
+        return str(p.relative_to(ROOT))
+    except ValueError:
+        pass
+    parts = p.parts
+    if "build" in parts:
+        i = len(parts) - 1 - parts[::-1].index("build")
+        return "/".join(parts[i:])
+    return ".../" + "/".join(parts[-4:])
+
+
+class Run:
+    """A run named by its folder: `command` (the signoff command that writes such a folder, or
+    None), `bench`, `corner` and `folder` (as shown), and `name` (the words a caption prints)."""
+
+    def __init__(self, folder, command, bench, corner, shown):
+        self.folder, self.command, self.bench, self.corner, self.shown = folder, command, bench, corner, shown
+        self.name = ("`%s`, run folder %s" % (command, shown) if command else
+                     "run folder %s (not a sign-off run's folder)" % shown)
+
+
+def run_of(folder, bench):
+    """The run whose folder this is, from the folder's path (RUN_PATH): the command and the corner;
+    a folder of another bench fails. A folder outside that pattern is named by its path alone and
+    its corner read from the first line the run wrote in it: header.spice (`* POINT`, a command
+    bench) or run.sp (`* run at CORNER`, a deck bench)."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SystemExit("error: no run folder %s" % folder)
+    shown = shown_path(folder)
+    m = RUN_PATH.search(folder.resolve().as_posix())
+    if m:
+        if m["bench"] != bench:
+            raise SystemExit("error: %s is a run of the bench %s, not %s" % (shown, m["bench"], bench))
+        corner = m["point"].split("_")[0]
+        cmd = ("signoff sim signoff/%s.toml %s --corner %s" % (m["cfg"], bench, corner) if m["sim"] else
+               "signoff run signoff/%s.toml" % m["cfg"])
+        return Run(folder, cmd, bench, corner, shown)
+    for name, pat in (("header.spice", r"^\*\s*(\S+)"), ("run.sp", r"^\*\s*\S+ at (.+)$")):
+        f = folder / name
+        if f.exists():
+            mm = re.match(pat, f.read_text().split("\n", 1)[0])
+            if mm:
+                return Run(folder, None, bench, mm.group(1).strip(), shown)
+    raise SystemExit("error: %s: neither a sign-off run folder (build/signoff/CONFIG[.sim.BENCH]/spec/%s/CORNER)"
+                     " nor one with header.spice or run.sp naming its corner" % (shown, bench))
+
+
+def params_source(path):
+    """The run that made a model parameter file, as (words, extracted): a copy kept in the project
+    (tests/cases/model/, its first line naming the signoff run: params_run), or the model bench's
+    own params.txt in its run folder (named from the folder, run_of, with the time the file's second
+    line gives; whether the sampler was extracted is not in that file: extracted is None)."""
+    first = Path(path).read_text().splitlines()[:2]
+    if first and "`signoff " in first[0]:
+        return params_run(path)
+    run = run_of(Path(path).resolve().parent, "model")
+    m = re.search(r"^# on (\S+)", first[1]) if len(first) > 1 else None
+    return "%s, %s%s" % (Path(path).name, run.name, ", made " + m.group(1) if m else ""), None
 
 
 def read_columns(path, ncol):
