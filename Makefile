@@ -131,19 +131,26 @@ build/layout/sspd.gds: layout/sspd.py $(PYENV)
 # --- the datasheet's plots (doc/*.png, generated, committed; each script's header says what it
 # draws from which files) --------------------------------------------------------------------------
 # matplotlib comes from the package registry into build/pyenv (as gdstk does); nothing of it is
-# committed. The layout's picture (doc/sspd-layout.png) is drawn by layout/plot.py on $(PYTHON_EXE).
-# Two plots read a sign-off run's folder, named here and in their titles (override on the command
-# line, e.g. make plots PLOT_LOOP_RUN=DIR PLOT_LOOP_NAME="signoff sim ... on commit X"):
-#   PLOT_LOOP_RUN   a loop bench run at typ (its model-step.txt, edges.txt, step.txt, figures.txt):
-#                   by default where `signoff sim signoff/sspll.toml loop --corner typ` writes it
-#   PLOT_NOISE_RUN  a model bench run at typ (its params.txt and noise.txt): by default where
-#                   `signoff sim signoff/sspll.toml model --corner typ` writes it
-# A missing run folder stops the target with its name. The committed PNGs name in their captions
-# the runs they were drawn from.
-PLOT_LOOP_RUN ?= build/signoff/sspll.sim.loop/spec/loop/typ
-PLOT_LOOP_NAME ?= signoff sim signoff/sspll.toml loop --corner typ, run folder $(PLOT_LOOP_RUN)
-PLOT_NOISE_RUN ?= build/signoff/sspll.sim.model/spec/model/typ
-PLOT_NOISE_NAME ?= signoff sim signoff/sspll.toml model --corner typ, run folder $(PLOT_NOISE_RUN)
+# committed. The layout's picture (doc/sspd-layout.png) is drawn by layout/plot.py from the GDS
+# that layout/sspd.py draws, on build/pyenv's Python (the klayout module of $(PYTHON_EXE) with
+# matplotlib). Every other plot reads the run folders of one sign-off run and names the run in its
+# caption from the folder itself (its path: scripts/plots/plotlib.py, run_of; the model bench's
+# params.txt adds its time); no run is named by hand.
+#   PLOT_RUN        the configuration's sign-off output: by default build/signoff/sspll, which
+#                   `signoff run signoff/sspll.toml` (the CI run) fills; its spec/BENCH/CORNER
+#                   folders are read through the three below
+#   PLOT_OSC_RUNS   the oscillator bench at typ, slow and fast (run.log, post.log): tuning curves
+#   PLOT_MODEL_RUN  the model bench at typ: its params.txt for the cold start (sspll-model cold) and
+#                   with its noise.txt for the phase noise (sspll-model jitter --spectra)
+#   PLOT_LOOP_RUN   the loop bench at typ (model-step.txt, edges.txt, ...): the phase step
+# One bench run by `signoff sim signoff/sspll.toml BENCH --corner C` lies in
+# build/signoff/sspll.sim.BENCH/spec/BENCH/C: name that folder, e.g.
+#   make plot-step PLOT_LOOP_RUN=build/signoff/sspll.sim.loop/spec/loop/typ
+# A missing run folder or file stops the target with its name.
+PLOT_RUN ?= build/signoff/sspll
+PLOT_OSC_RUNS ?= $(PLOT_RUN)/spec/osc/typ $(PLOT_RUN)/spec/osc/slow $(PLOT_RUN)/spec/osc/fast
+PLOT_MODEL_RUN ?= $(PLOT_RUN)/spec/model/typ
+PLOT_LOOP_RUN ?= $(PLOT_RUN)/spec/loop/typ
 PLOT_PY = build/pyenv/.matplotlib
 PLOTS = scripts/plots
 $(PLOT_PY): $(PYENV)
@@ -151,23 +158,22 @@ $(PLOT_PY): $(PYENV)
 	@touch $@
 .PHONY: plot-layout plot-tuning plot-cold plot-step plot-noise
 plots: plot-layout plot-tuning plot-cold plot-step plot-noise
-plot-layout: build/layout/sspd.gds
-	$(PYTHON_EXE) layout/plot.py build/layout/sspd.gds doc/sspd-layout.png 900
+plot-layout: build/layout/sspd.gds $(PLOT_PY)
+	$(PYENV) layout/plot.py build/layout/sspd.gds doc/sspd-layout.png 900
 plot-tuning: $(PLOT_PY)
-	$(PYENV) $(PLOTS)/tuning-curves.py doc/tuning-curves.png tests/cases/model/params-typ.txt \
-	  tests/cases/model/params-slow.txt tests/cases/model/params-fast.txt
+	$(PYENV) $(PLOTS)/tuning-curves.py doc/tuning-curves.png $(PLOT_OSC_RUNS)
 plot-cold: $(PLOT_PY) $(BIN)/sspll-model
+	@test -f "$(PLOT_MODEL_RUN)/params.txt" || { echo "error: no $(PLOT_MODEL_RUN)/params.txt: set PLOT_MODEL_RUN to a model bench run at typ" >&2; exit 1; }
 	@mkdir -p build/plots
-	$(BIN)/sspll-model cold tests/cases/model/params-typ.txt --fref 500e6 --trace build/plots/cold-typ.txt > build/plots/cold-typ.out
-	$(PYENV) $(PLOTS)/lock-cold-start.py doc/lock-cold-start.png build/plots/cold-typ.txt tests/cases/model/params-typ.txt
+	$(BIN)/sspll-model cold "$(PLOT_MODEL_RUN)/params.txt" --fref 500e6 --trace build/plots/cold-typ.txt > build/plots/cold-typ.out
+	$(PYENV) $(PLOTS)/lock-cold-start.py doc/lock-cold-start.png build/plots/cold-typ.txt "$(PLOT_MODEL_RUN)/params.txt"
 plot-step: $(PLOT_PY)
-	@test -f "$(PLOT_LOOP_RUN)/model-step.txt" || { echo "error: no $(PLOT_LOOP_RUN)/model-step.txt: set PLOT_LOOP_RUN to a loop bench run at typ" >&2; exit 1; }
-	$(PYENV) $(PLOTS)/lock-phase-step.py doc/lock-phase-step.png "$(PLOT_LOOP_RUN)" typ "$(PLOT_LOOP_NAME)"
+	$(PYENV) $(PLOTS)/lock-phase-step.py doc/lock-phase-step.png "$(PLOT_LOOP_RUN)"
 plot-noise: $(PLOT_PY) $(BIN)/sspll-model
-	@test -f "$(PLOT_NOISE_RUN)/params.txt" -a -f "$(PLOT_NOISE_RUN)/noise.txt" || { echo "error: no params.txt and noise.txt in $(PLOT_NOISE_RUN): set PLOT_NOISE_RUN to a model bench run at typ" >&2; exit 1; }
+	@test -f "$(PLOT_MODEL_RUN)/params.txt" -a -f "$(PLOT_MODEL_RUN)/noise.txt" || { echo "error: no params.txt and noise.txt in $(PLOT_MODEL_RUN): set PLOT_MODEL_RUN to a model bench run at typ" >&2; exit 1; }
 	@mkdir -p build/plots
-	$(BIN)/sspll-model jitter "$(PLOT_NOISE_RUN)/params.txt" "$(PLOT_NOISE_RUN)/noise.txt" --spectra build/plots/spectra-typ.txt > build/plots/jitter-typ.out
-	$(PYENV) $(PLOTS)/phase-noise.py doc/phase-noise.png build/plots/spectra-typ.txt typ "$(PLOT_NOISE_NAME)"
+	$(BIN)/sspll-model jitter "$(PLOT_MODEL_RUN)/params.txt" "$(PLOT_MODEL_RUN)/noise.txt" --spectra build/plots/spectra-typ.txt > build/plots/jitter-typ.out
+	$(PYENV) $(PLOTS)/phase-noise.py doc/phase-noise.png "$(PLOT_MODEL_RUN)" build/plots/spectra-typ.txt build/plots/jitter-typ.out
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
 .PHONY: tables loop-typ loop-fine decisions flow

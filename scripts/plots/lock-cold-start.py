@@ -104,7 +104,7 @@ def main(argv):
     handles = [plotlib.plt.Rectangle((0, 0), 1, 1, color=state_of(st)[2]) for st in met]
     fig.legend(handles, ["%d %s: %s" % (st, state_of(st)[0], state_of(st)[1]) for st in met],
                loc="lower center", ncol=3, fontsize=6.5, framealpha=0.9, title="the logic's state (STATUS code, name)",
-               title_fontsize=6.5, bbox_to_anchor=(0.5, 0.03))
+               title_fontsize=6.5, bbox_to_anchor=(0.5, 0.055))
     lines = [a1.get_lines()[0], b.get_lines()[0]]
     a1.legend(lines, [l.get_label() for l in lines], loc="lower left", fontsize=7, framealpha=0.9)
     src = {True: "the blocks' transistor figures with the extracted sampler",
@@ -115,7 +115,7 @@ def main(argv):
                  fontsize=9.5)
     plotlib.caption(fig, ["sspll-model cold %s --fref %.6g: %s (parameters: %s)"
                           % (Path(params).name, fref, Path(trace).name, run)])
-    plotlib.save(fig, png, "scripts/plots/lock-cold-start.py", [trace, params], bottom=0.2)
+    plotlib.save(fig, png, "scripts/plots/lock-cold-start.py", [trace, params], bottom=0.225)
 
 
 def state_of(code):

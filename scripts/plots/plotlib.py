@@ -170,7 +170,7 @@ def params_source(path):
     if first and "`signoff " in first[0]:
         return params_run(path)
     run = run_of(Path(path).resolve().parent, "model")
-    m = re.search(r"^# on (\S+)", first[1]) if len(first) > 1 else None
+    m = re.search(r"^# on ([^,\s]+)", first[1]) if len(first) > 1 else None
     return "%s, %s%s" % (Path(path).name, run.name, ", made " + m.group(1) if m else ""), None
 
 

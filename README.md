@@ -343,10 +343,12 @@ On a fresh machine with ngspice, Magic, netgen and KLayout, the IHP SG13G2 kit u
 
     bash .ci/run            # installs what it uses, builds, runs the tests, signs off, prints signoff/pending
     make all && make test   # builds the C++ programs and the sampler's GDS, and runs the tests only
-    make layout             # build/layout/sspd.gds only; make plots redraws doc/sspd-layout.png
+    make layout             # build/layout/sspd.gds only; make plot-layout redraws doc/sspd-layout.png
     make flow               # the logic's stock OpenROAD flow by hand (flow/run.sh, under build/flow)
-    make plots              # the datasheet's PNGs (matplotlib from the registry into build/pyenv;
-                            # PLOT_LOOP_RUN and PLOT_NOISE_RUN name a loop and a model run at typ)
+    make plots              # the datasheet's PNGs from a sign-off run's folders (matplotlib from the
+                            # registry into build/pyenv; PLOT_RUN=build/signoff/sspll by default, the
+                            # folder `signoff run signoff/sspll.toml` fills; each caption names its run
+                            # from its folder)
 
 The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run`) makes
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
