@@ -329,9 +329,10 @@ void write_loop_cases() {
 
 // Oscillator whose crossings lag a locked carrier by delta(t) = d0 exp(-t / tau):
 // a phase error that settles.
+// With a lock timing tl, the settled crossings stand tl after each reference edge instead of on it.
 constexpr double kTau = 5e-9;
-std::function<double(double)> settling(double d0) {
-    return [d0](double t) { return 2.0 * kPi * kFc * (t - d0 * std::exp(-t / kTau)); };
+std::function<double(double)> settling(double d0, double tl = 0.0) {
+    return [d0, tl](double t) { return 2.0 * kPi * kFc * (t - tl - d0 * std::exp(-t / kTau)); };
 }
 
 // 85.7 ns: the window (44.5 .. 84.5 ns) starts when delta is down to 2 fs.
@@ -340,6 +341,12 @@ void write_phase_cases() {
     write_wave("gen_phase_lag15.txt", with_ref(osc_pair(settling(15e-12)), ref_sig()), kTendPhase,
                kStep);
     write_wave("gen_phase_lead15.txt", with_ref(osc_pair(settling(-15e-12)), ref_sig()),
+               kTendPhase, kStep);
+    // Lock timings of 20 ps (lag) and 5 ps (lead: the first crossings come before their edges,
+    // so d wraps to the next carrier period while e does not).
+    write_wave("gen_phase_lock20_lag15.txt", with_ref(osc_pair(settling(15e-12, 20e-12)), ref_sig()),
+               kTendPhase, kStep);
+    write_wave("gen_phase_lock5_lead15.txt", with_ref(osc_pair(settling(-15e-12, 5e-12)), ref_sig()),
                kTendPhase, kStep);
 }
 
@@ -388,7 +395,7 @@ void test_phase() {
         loop_file("gen_lock0.txt", o);
     }, "phase: tracking without a reference is an error", "needs a reference");
     // Per-edge timings: 43 reference edges (0.5 .. 84.5 ns); e[k] carries the sign of the lag
-    // (later crossing: e > 0) and decays as 15 ps exp(-t / tau); d - e is the lock timing.
+    // (later crossing: e > 0) and decays as 15 ps exp(-t / tau).
     for (const auto& c : cases) {
         const std::string f = c.file;
         guarded("phase edges: " + f, [&] {
@@ -409,13 +416,63 @@ void test_phase() {
                 e5 = std::fabs(c.d0) * std::exp(-(kRefFirst + 10e-9 + (c.d0 > 0 ? e5 : tc - e5)) / kTau);
             near(r.edge_e[5], sign * e5, 0.01e-12, "phase edges: error at edge 5 of " + f);
             near(r.edge_e[42], 0.0, 0.01e-12, "phase edges: settled at the last edge of " + f);
-            bool same = true;
-            for (std::size_t k = 0; k < r.edge_e.size(); ++k) {
-                double x = r.edge_d[k] - r.edge_e[k] - r.d_lock;
-                x -= tc * std::floor(x / tc + 0.5);
-                same = same && std::fabs(x) < 1e-15;
+        });
+    }
+    // Per-edge d and e against the signal's own crossings, for lock timings tl of 0, 20 and 5 ps.
+    // The carrier's phase is 2 pi f_c (t - tl - d0 e^{-t/tau}) and every reference edge t_k =
+    // 0.5 ns + k 2 ns is a whole number of carrier periods, so the crossing nearest after t_k - tl
+    // lies at t_k + x_k with x_k = tl + d0 e^{-(t_k + x_k)/tau} (solved by iteration). Where
+    // x_k < 0 the crossing came before its edge and the next one counts: it lies at t_k + y_k,
+    // y_k = T_c + tl + d0 e^{-(t_k + y_k)/tau}, and x_k is taken as y_k - T_c. Then
+    //   d[k] = x_k, or x_k + T_c where x_k < 0, and e[k] = x_k - tl (the error against the settled
+    //   timing, which the wrap into one period keeps continuous); the settled timing (the
+    //   circular mean over the window, where d0 e^{-t/tau} is below 2 fs) is tl.
+    // Lock timing 20 ps, lag 15 ps: d runs 33.48 -> 20 ps, e 13.48 -> 0 ps. Lock timing 5 ps, lead
+    // 15 ps: x_k is -8.43, -3.99, -1.02 ps at the first three edges (d 54.07, 58.51, 61.48 ps),
+    // then +0.91 ps (d 0.91 ps) rising to 5 ps; e runs -13.43 -> 0 ps without a jump. A wrong sign
+    // gives e of the other sign, a lock timing taken as 0 gives e off by tl, and an e left
+    // unwrapped jumps by 62.5 ps. At lock timing 0 the settled crossings stand within 2 fs of
+    // their edges, where d may read either side of the period's end: d is compared modulo T_c.
+    const struct { const char* file; double d0, tl; } edge_cases[] = {
+        {"gen_phase_lag15.txt", 15e-12, 0.0},
+        {"gen_phase_lead15.txt", -15e-12, 0.0},
+        {"gen_phase_lock20_lag15.txt", 15e-12, 20e-12},
+        {"gen_phase_lock5_lead15.txt", -15e-12, 5e-12}};
+    for (const auto& c : edge_cases) {
+        const std::string f = c.file;
+        guarded("phase edges against the signal: " + f, [&] {
+            LoopOptions o = ref_opts();
+            o.phase = true;
+            LoopResult r = loop_file(f, o);
+            check(r.edge_t.size() == 43 && r.edge_d.size() == 43 && r.edge_e.size() == 43,
+                  "phase edges: 43 edges in " + f, std::to_string(r.edge_t.size()));
+            if (r.edge_t.size() != 43) return;
+            double dl = r.d_lock - c.tl;
+            dl -= tc * std::floor(dl / tc + 0.5);
+            near(dl, 0.0, 0.01e-12, "phase edges: the settled timing of " + f + " is its lock timing " +
+                                        std::to_string(c.tl * 1e12).substr(0, 4) + " ps");
+            double worst_d = 0, worst_e = 0;
+            int wrapped = 0;
+            for (int k = 0; k < 43; ++k) {
+                const double tk = kRefFirst + k * 2e-9;
+                auto solve = [&](double at) {
+                    double y = at;
+                    for (int i = 0; i < 50; ++i) y = at + c.d0 * std::exp(-(tk + y) / kTau);
+                    return y;
+                };
+                double x = solve(c.tl);
+                if (x < 0) x = solve(tc + c.tl) - tc;
+                const double dw = x < 0 ? x + tc : x;
+                wrapped += x < 0;
+                double dd = r.edge_d[k] - dw;
+                dd -= tc * std::floor(dd / tc + 0.5);
+                worst_d = std::max(worst_d, std::fabs(dd));
+                worst_e = std::max(worst_e, std::fabs(r.edge_e[k] - (x - c.tl)));
             }
-            check(same, "phase edges: d - e is the lock timing at every edge of " + f);
+            check(worst_d < 0.01e-12, "phase edges: d at every edge of " + f + " against the signal's crossings",
+                  "worst " + std::to_string(worst_d * 1e12) + " ps, " + std::to_string(wrapped) + " edges with x < 0");
+            check(worst_e < 0.01e-12, "phase edges: e at every edge of " + f + " against x - tl",
+                  "worst " + std::to_string(worst_e * 1e12) + " ps");
         });
     }
 }
@@ -759,7 +816,12 @@ void test_osc() {
     auto replace_first = [&](const std::string& from, const std::string& to) {
         std::string s = good;
         const auto pos = s.find(from);
-        if (pos != std::string::npos) s.replace(pos, from.size(), to);
+        // an edit whose text is not in the good log would test nothing: it fails here, loudly
+        if (pos == std::string::npos) {
+            check(false, "osc errors: the test's edit finds '" + from + "' in the good log");
+            return s;
+        }
+        s.replace(pos, from.size(), to);
         return s;
     };
     struct Bad {
@@ -1005,7 +1067,10 @@ void test_cli() {
         near(t0, kRefFirst, 0.05e-12, "cli loop --edges: first edge time");
         // lag 15 ps at the start: e about +7.5 ps (15 ps exp(-0.5 ns / 5 ns) at the crossing), d likewise
         near(e0, 15e-12 * std::exp(-(kRefFirst + 13.57e-12) / kTau), 0.05e-12, "cli loop --edges: first error, positive for a lag");
-        near(d0, e0, 0.05e-12, "cli loop --edges: d is e plus a lock timing of 0");
+        // the signal's settled crossings stand on the reference edges (lock timing 0), so d is the
+        // same 15 ps exp(-(0.5 ns + 13.57 ps) / 5 ns) = 13.57 ps
+        near(d0, 15e-12 * std::exp(-(kRefFirst + 13.57e-12) / kTau), 0.05e-12,
+             "cli loop --edges: first d, 13.57 ps for a lag 15 ps at lock timing 0");
         f.close();
         std::remove(out.c_str());  // an output, not a test input: not left in the cases folder
     }

@@ -191,12 +191,27 @@ void test_filter() {
     check(worst < 1e-12, "filter: current step from rest against the inverse Laplace form of I/s Z(s)",
           fmt("worst error %.3g V over 20 ns", worst));
 
-    // Composition: 1000 advances of 20 ps equal one of 20 ns (with and without current)
+    // 1000 advances of 20 ps from a charged state (v 0.3 V, v_m 0.5 V) under -3 uA, against the
+    // state worked by hand from the charge q = C1 v_m + C2 v and the difference d = v - v_m:
+    //   q0 = 8.99 pF x 0.5 V + 0.372 pF x 0.3 V = 4.6066 pC,  q(t) = q0 - 3 uA t;
+    //   tau = R1 C1 C2/(C1 + C2) = 2206 x 0.357222 pF = 0.788024 ns,
+    //   d_inf = I R1 C1/(C1 + C2) = -3 uA x 2206 x 0.960265 = -6.355033 mV, d0 = -0.2 V,
+    //   d(t) = d_inf + (d0 - d_inf) e^{-t/tau};  v = (q + C1 d)/Ct,  v_m = (q - C2 d)/Ct, Ct = 9.362 pF.
+    //   At 1 ns (50 steps): e^{-t/tau} = 0.2811135, d = -60.79125 mV, q = 4.6036 pC:
+    //     v = 0.4333568 V, v_m = 0.4941481 V.
+    //   At 20 ns (1000 steps): e^{-t/tau} = 9.5e-12, d = -6.355033 mV, q = 4.5466 pC:
+    //     v = 0.4795416 V, v_m = 0.4858966 V.
+    // (A factor 2 in the current moves v at 20 ns by 12.5 mV; a swapped sign by 25 mV.)
     FilterState s{0.3, 0.5};
-    for (int k = 0; k < 1000; ++k) s = filter_advance(e, s, -3e-6, false, 0, 1, 20e-12);
-    const FilterState s1 = filter_advance(e, FilterState{0.3, 0.5}, -3e-6, false, 0, 1, 20e-9);
-    check(std::fabs(s.v - s1.v) < 1e-12 && std::fabs(s.vm - s1.vm) < 1e-12,
-          "filter: 1000 steps of 20 ps equal one step of 20 ns", fmt("dv %.3g V, dvm %.3g V", s.v - s1.v, s.vm - s1.vm));
+    FilterState s50{};
+    for (int k = 1; k <= 1000; ++k) {
+        s = filter_advance(e, s, -3e-6, false, 0, 1, 20e-12);
+        if (k == 50) s50 = s;
+    }
+    check(std::fabs(s50.v - 0.4333568) < 2e-7 && std::fabs(s50.vm - 0.4941481) < 2e-7 &&
+              std::fabs(s.v - 0.4795416) < 2e-7 && std::fabs(s.vm - 0.4858966) < 2e-7,
+          "filter: 50 and 1000 steps of 20 ps under -3 uA reach the state worked by hand",
+          fmt("1 ns: v %.7f, vm %.7f V; ", s50.v, s50.vm) + fmt("20 ns: v %.7f, vm %.7f V", s.v, s.vm));
 
     // Zero current: charge is conserved, v and vm meet at (C1 vm + C2 v)/Ct
     const FilterState s2 = filter_advance(e, FilterState{0.9, 0.4}, 0, false, 0, 1, 50e-9);
@@ -250,8 +265,6 @@ void test_open_loop() {
     ol.t_ref = 2e-9;
     const double m = std::abs(gain_continuous(ol, wc));
     check(std::fabs(m - 1) < 1e-12, "open loop: |G(j wc)| = 1 at the designed 40 MHz (exact design values)", fmt("|G| = %.15f", m));
-    check(std::fabs(ct - 9.39e-12) < 0.01e-12 && std::fabs(c1 - 9.0e-12) < 0.02e-12 && std::fabs(r1 - 2.21e3) < 10,
-          "open loop: design equations give lpf.spice's C1 + C2, C1, R1", fmt("Ct %.4g F, C1 %.4g F, R1 %.5g ohm", ct, c1, r1));
     Crossover c = crossover(ol, false);
     const double pm0 = (std::atan(g) - std::atan(1 / g)) * 180 / kPi;
     check(std::fabs(c.fc - 40e6) < 1e-6 * 40e6, "open loop: unity-gain frequency 40 MHz", fmt("%.9g Hz", c.fc));
@@ -277,10 +290,22 @@ void test_open_loop() {
                 "(continuous with D: %.4g MHz, %.3f deg)\n", c4.fc / 1e6, c4.pm_deg, c3.fc / 1e6, c3.pm_deg);
     check(std::isfinite(c4.pm_deg) && c4.fc > 30e6 && c4.fc < 50e6, "open loop: the sampled sum (G2) converges to a crossover",
           fmt("%.4g MHz, %.3f deg", c4.fc / 1e6, c4.pm_deg));
-    // Sampled sum at low frequency equals G (the aliases vanish relative to G)
+    // At 100 kHz (x = w/wc = 1/400) against the form worked by hand: with the design values
+    // Kpd Kvco/Ct = wc^2/g, R1 C1 = g/wc and R1 Cs = 1/(g wc), so
+    //   |G| = (1/(g x^2)) sqrt(1 + g^2 x^2) / sqrt(1 + x^2/g^2) sinc(w Tp/2)
+    //       = 32000 x 1.00007812 / 1.000000125 x (1 - 2.9e-9) = 32002.496,
+    //   arg G = -180 deg + atan(g x) - atan(x/g) - w (td + Tp/2)
+    //         = -180 + 0.716146 - 0.028648 - 0.013032 = -179.325520 deg.
+    // The sampled sum (G2) adds aliases of about 1e-6 of that at 100 kHz.
     const double w = 2 * kPi * 1e5;
-    const double rel = std::abs(gain_sampled(ol3, w) / gain_continuous(ol3, w) - 1.0);
-    check(rel < 1e-4, "open loop: (G2) approaches (G1) far below f_ref", fmt("relative difference %.3g at 100 kHz", rel));
+    const std::complex<double> g1 = gain_continuous(ol3, w), g2 = gain_sampled(ol3, w);
+    const double arg1 = std::arg(g1) * 180 / kPi, arg2 = std::arg(g2) * 180 / kPi;
+    check(std::fabs(std::abs(g1) / 32002.496 - 1) < 1e-6 && std::fabs(arg1 + 179.325520) < 1e-5,
+          "open loop: (G1) at 100 kHz against the form worked by hand (32002.496, -179.32552 deg)",
+          fmt("|G| %.3f, arg %.6f deg", std::abs(g1), arg1));
+    check(std::fabs(std::abs(g2) / 32002.496 - 1) < 1e-5 && std::fabs(arg2 + 179.325520) < 1e-4,
+          "open loop: (G2) at 100 kHz against the same hand-worked form (aliases below 1e-5)",
+          fmt("|L| %.3f, arg %.6f deg", std::abs(g2), arg2));
     // From parameters: Kpd from the table slope, Kvco from the band
     Params p = parse(base_text());
     double vl = 0;
@@ -502,19 +527,34 @@ void test_band_end() {
 }
 
 // ---------------------------------------------------------------------------
-// hold ties vctl to the mid-rail divider: the loop's filter follows (F6) with no pump current.
+// hold ties vctl to the mid-rail divider: in the loop, with the helper on and no pump current,
+// vctl from 0.30 V (v_m 0.30 V) follows the two-pole relaxation worked by hand. With y = v - V_h,
+// y_m = v_m - V_h (V_h 0.595 V, R_h 906 ohm, R1 2206 ohm, C1 8.99 pF, C2 0.372 pF):
+//   C2 y' = -(y - y_m)/R1 - y/R_h,  C1 y_m' = (y - y_m)/R1,
+//   s^2 + p s + q = 0,  p = (1/R1 + 1/R_h)/C2 + 1/(R1 C1) = 4.236074e9 /s,
+//                       q = 1/(R1 R_h C1 C2) = 1.496110e17 /s^2,
+//   s1 = -3.561781e7 /s (28.076 ns), s2 = -4.200456e9 /s (0.2381 ns);
+//   y(0) = -0.295 V, y'(0) = (0.295 V / R_h)/C2 = 8.752878e8 V/s, so with y = A1 e^{s1 t} + A2 e^{s2 t}:
+//   A2 = (y'(0) - s1 y(0))/(s2 - s1) = -0.2076384 V, A1 = y(0) - A2 = -0.0873616 V;
+//   v(10 ns) = 0.5338165 V, v(30 ns) = 0.5649903 V, v(60 ns) = 0.5846913 V, v(100 ns) = 0.5925200 V.
+// (R_h twice as large gives 0.5354 V at 30 ns; a missing hold leaves vctl at 0.30 V.)
 void test_hold_in_loop() {
     Params p = parse(base_text());
     InitialState s0;
     s0.filter = FilterState{0.30, 0.30};
     s0.controls = Controls{7, false, true, true};  // helper on, held
     Loop loop(p, s0);
-    loop.run_until(200e-9);
-    const FilterElements fe{p.lpf_r1, p.lpf_c1, p.lpf_c2};
-    const FilterState c = filter_advance(fe, FilterState{0.30, 0.30}, 0, true, p.hold_v_mid, p.hold_r, 200e-9);
-    check(std::fabs(loop.filter().v - c.v) < 1e-12 && std::fabs(loop.filter().v - p.hold_v_mid) < 5e-3,
-          "hold: vctl in the loop follows (F6) toward mid-rail, fllcp off",
-          fmt("%.9f V against %.9f V (mid-rail %.3f V)", loop.filter().v, c.v, p.hold_v_mid));
+    const double ts[] = {10e-9, 30e-9, 60e-9, 100e-9};
+    const double want[] = {0.5338165, 0.5649903, 0.5846913, 0.5925200};
+    double worst = 0;
+    std::string got;
+    for (int k = 0; k < 4; ++k) {
+        loop.run_until(ts[k]);
+        worst = std::max(worst, std::fabs(loop.filter().v - want[k]));
+        got += fmt("%.7f ", loop.filter().v);
+    }
+    check(worst < 1e-6, "hold: vctl in the loop follows the two-pole relaxation worked by hand, fllcp off",
+          "at 10, 30, 60, 100 ns: " + got + fmt("V (worst error %.3g V)", worst));
 }
 
 // ---------------------------------------------------------------------------
@@ -768,9 +808,17 @@ void test_helper_wake() {
     run("fb_restart_random = 1\nfb_restart_seed = 7", b, lb);
     run("fb_start_delay = 4e-9", c, lc);
     bool same = a.size() == 8;
-    for (double x : a) same = same && std::fabs(x - a.front()) < 1e-15;
-    check(same, "helper wake (E10): off, every wake gives the same ref-to-fb separation",
-          fmt("%.0f wakes, first separation %.1f ps", a.size(), a.empty() ? 0 : a.front() * 1e12));
+    // The known answer: the oscillator at exactly 16 GHz from phase 0.3, so fb's edges (phase a
+    // multiple of 32) come at (32 - 0.3)/16 GHz + 2 m ns = 1.98125 + 2 m ns; the reference's at 2 n ns.
+    // The first wake, at clk125 edge 8 (0.406 + 64 ns = 64.406 ns), takes the pfd's first ref edge at
+    // 66 ns and its first fb edge at 65.98125 ns: separation +18.75 ps (fb first), the later rise at
+    // 66 + 0.563 ns, 2.157 ns after the wake. Every wake is 128 ns (64 reference periods) later.
+    for (double x : a) same = same && std::fabs(x - 18.75e-12) < 1e-15;
+    const double lag0 = la.empty() ? 0 : la.front();
+    for (double x : la) same = same && std::fabs(x - 2.157e-9) < 1e-15;
+    check(same, "helper wake (E10): off, every wake gives the separation worked by hand, +18.75 ps, 2.157 ns after it",
+          fmt("%.0f wakes, first separation %.4f ps, ", a.size(), a.empty() ? 0 : a.front() * 1e12) +
+              fmt("first comparison %.4f ns after the wake", lag0 * 1e9));
     int distinct = 0;
     bool even = b.size() == 8;
     for (size_t i = 0; i < b.size(); ++i) {
@@ -788,8 +836,12 @@ void test_helper_wake() {
     for (double x : lc) least = std::min(least, x);
     double least0 = 1;
     for (double x : la) least0 = std::min(least0, x);
-    check(lc.size() == 8 && least >= 4e-9 + 563e-12 && least0 < least,
-          "helper wake (E10): fb_start_delay 4 ns: no comparison within 4 ns + pfd_delay of a wake",
+    // With fb_start_delay 4 ns the first fb edge taken is the one after 64.406 + 4 ns, at 69.98125 ns:
+    // the later rise at 69.98125 + 0.563 ns, 6.13825 ns after the wake (the ref edge at 66 ns is
+    // taken, as without the delay).
+    check(lc.size() == 8 && least >= 4e-9 + 563e-12 && std::fabs(least - 6.13825e-9) < 1e-15 &&
+              std::fabs(least0 - 2.157e-9) < 1e-15,
+          "helper wake (E10): fb_start_delay 4 ns: the first comparison 6.13825 ns after a wake (worked by hand), none within 4 ns + pfd_delay",
           fmt("first comparison %.3f ns after a wake at the earliest (%.3f ns without the delay)", least * 1e9, least0 * 1e9));
 }
 

@@ -1,7 +1,8 @@
 // Tests of the jitter estimate (src/model/noise.hpp) against known answers: the integrator on a
 // 1/f^2 profile and on kT/C, a flat source through a first-order loop against its closed form,
 // the sampled loop's gain, phase margin and oscillator transfer against the loop's exact discrete
-// recursion (built in this file), R1's divider against a direct solve of the network, each
+// recursion (built in this file), the reference's share through the typ filter against the
+// closed-form integral of a third-order system, R1's divider against a direct solve of the network, each
 // source's conversion from a synthetic noise file, the jitter of a stated profile through a stated
 // loop against integrals worked by hand (in the comment of that check), and missing or garbled
 // files, which must fail.
@@ -16,6 +17,7 @@
 #include <cstdio>
 #include <functional>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 
 using namespace sspll::model;
@@ -75,9 +77,15 @@ bool throws(const std::string& text, const std::string& want) {
     return false;
 }
 
+// Replaces the first `a` in s by `b`; a pattern that is not there is an error of the test itself
+// (the edit it stands for would not be made), so it throws and main reports it as a failure.
+struct EditMissing : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
 std::string replace(std::string s, const std::string& a, const std::string& b) {
     const auto k = s.find(a);
-    if (k != std::string::npos) s.replace(k, a.size(), b);
+    if (k == std::string::npos) throw EditMissing("replace: the pattern '" + a + "' is not in the text");
+    s.replace(k, a.size(), b);
     return s;
 }
 
@@ -196,7 +204,19 @@ std::complex<double> discrete_gain(const Discrete& d, double w) {
 
 }  // namespace
 
+int run_checks();
+
 int main() {
+    try {
+        run_checks();
+    } catch (const std::exception& e) {
+        check(false, "a check could not run", e.what());
+    }
+    std::printf("%d passed, %d failed\n", g_pass, g_fail);
+    return g_fail == 0 ? 0 : 1;
+}
+
+int run_checks() {
     // --- the integrator (J1) ---
     {
         const double f1 = 1e4, f2 = 1e8;
@@ -372,12 +392,31 @@ int main() {
         bool allpos = true;
         for (int s = 0; s < kSources; ++s) allpos = allpos && r.var[s] > 0;
         check(allpos, "every source contributes");
-        // the reference alone: flat -140 dBc/Hz through the closed loop, against the same integral
-        // of the transfer done here on 20001 points (the grid's count matters below 1e-4)
-        const double ref_direct = integrate_log(
-            [&](double f) { return std::norm(shaping(g, 2 * kPi * f, 400).h_in) * 2e-14 * 1024; }, 1e4, 1e8, 20001);
-        check(rel(r.var[kRef], ref_direct, 1e-4), "J1: the reference's share on 2001 points against 20001",
-              fmt("%.6g vs %.6g", r.var[kRef], ref_direct));
+    }
+    // --- the reference's share through the typ filter, continuous, against a closed form ---
+    {
+        // The typ loop (typ_loop: Kpd 3.392e-5 A/rad, Kvco 2 pi 555 MHz/V, R1 2206 ohm, C1 8.99 pF,
+        // C2 0.372 pF) without delay or pulse and without aliases (k = 0): with k = Kpd Kvco/Ct,
+        // a = R1 C1, b = R1 Cs,
+        //   H_in = G/(1 + G) = (k a s + k) / (b s^3 + s^2 + k a s + k).
+        // The table integral of a third-order system, H = (b0 s^2 + b1 s + b2)/(a0 s^3 + a1 s^2 +
+        // a2 s + a3):  (1/2 pi) int_-inf^inf |H(jw)|^2 dw = (b0^2 a2 a3 + (b1^2 - 2 b0 b2) a0 a3 +
+        // b2^2 a0 a1) / (2 a0 a3 (a1 a2 - a0 a3)); here b0 = 0, b1 = k a, b2 = k, a0 = b, a1 = 1,
+        // a2 = k a, a3 = k, so it is (k a^2 + 1)/(2 (a - b)), and over f from 0 to infinity
+        //   B_n = int_0^inf |H_in|^2 df = (k a^2 + 1) / (4 (a - b)).
+        // k = 1.263456e16 /s^2, a = 19.83194 ns, b = 0.7880241 ns, k a^2 = 4.969246:
+        //   B_n = 5.969246 / (4 x 19.04392 ns) = 78.36158 MHz.
+        // The reference flat at -140 dBc/Hz seen at 16 GHz: S = 2e-14 x 32^2 = 2.048e-11 rad^2/Hz,
+        // so var = S B_n = 1.604845e-3 rad^2 over 100 Hz to 10 GHz (the tails outside add 1.6e-6).
+        const Params p = test_params();
+        const Noise n = parse(noise_text());
+        OpenLoop g = typ_loop();
+        g.td = 0;
+        g.tp = 0;
+        const JitterResult r = integrate_jitter(g, p, n, 1e2, 1e10, 8001, 0);
+        check(rel(r.var[kRef], 1.604845e-3, 1e-4),
+              "J1: the reference's share through the typ filter (continuous) against S (k a^2 + 1)/(4 (a - b)) = 1.604845e-3 rad^2",
+              fmt("%.7g rad^2", r.var[kRef]));
     }
     // --- the jitter of a stated profile through a stated loop, worked by hand ---
     {
@@ -431,6 +470,13 @@ int main() {
         try { read_noise("/nonexistent/noise.txt"); } catch (const ModelError&) { missing = true; }
         check(missing, "a missing file fails");
     }
-    std::printf("%d passed, %d failed\n", g_pass, g_fail);
-    return g_fail == 0 ? 0 : 1;
+    // The helper itself: a pattern that is not in the text must not pass silently.
+    bool loud = false;
+    try {
+        replace(noise_text(), "no such line", "x");
+    } catch (const EditMissing&) {
+        loud = true;
+    }
+    check(loud, "the test's replace() fails on a pattern that is not in the text");
+    return 0;
 }

@@ -173,11 +173,13 @@ These are estimates: ngspice has no periodic noise analysis and its devices are 
 transient, and no noiseless transient's jitter is given as random jitter.
 
 Tests with known answers in `make test`: `tests/model/test_model.cpp` (a filter step against its
-inverse Laplace form, the lpf header's design equations, a phase step against a second-order closed
-form and an exact sampled recursion, a frequency ramp through the pfd and retime, the pumps'
+inverse Laplace form, the open-loop gain at the lpf header's design values and the hold divider's
+relaxation against forms worked by hand, a phase step against a second-order closed form and an
+exact sampled recursion, a frequency ramp through the pfd and retime, the pumps'
 compliance, a step of the band tables, garbled parameter files that must fail) and
 `tests/model/test_noise.cpp` (the 1/f^2 and 1/f^3 integrals, kT/C, a flat source through a
-first-order loop, R1's transfer against a direct network solve, garbled noise files), with
+first-order loop, the reference's share through the typical filter against a closed-form integral,
+R1's transfer against a direct network solve, garbled noise files), with
 `benches/noise/test_isf.sh` for the kick reader.
 
 ## Results
