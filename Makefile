@@ -116,7 +116,8 @@ test-logic: $(BIN)/logic_bench
 # build/pyenv: a Python environment on $(PYTHON_EXE) (the machine's Python with the klayout
 # module) with gdstk from the package registry (.ci/run installs it the same way). The GDS is
 # built, never committed; signoff/sspd.toml and signoff/sspll.toml read build/layout/sspd.gds.
-PYTHON_EXE ?= /opt/eda/bin/python3
+# PYTHON_EXE comes from the environment (python3 on the PATH if unset: it must have klayout).
+PYTHON_EXE ?= python3
 PYENV = build/pyenv/bin/python
 .PHONY: layout plots
 all: layout

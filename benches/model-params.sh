@@ -7,7 +7,8 @@
 # Every deck and log goes to $SIGNOFF_DIR/model-params/ (with a .spiceinit of one thread and the
 # kit's OSDI models). OUT gets every scalar of src/model/params.hpp, the table sspd_current and
 # one table vco_band_N for each band asked for, each entry after a comment line that says where it
-# comes from. What is run (all at the corner, trap, fixed steps or step limits, no random source):
+# comes from; the decks and folders those lines name are relative to the run folder (SIGNOFF_DIR),
+# e.g. "deck model-params/lpf.sp", and files of the project relative to the project. What is run (all at the corner, trap, fixed steps or step limits, no random source):
 #   osc      benches/params/bands.sp (the oscillator bench's former deck, points of one whole
 #            reference period: its header says why the model keeps it) with the corner's header
 #            and netlist, restricted to the bands asked for by a sed on its copy (its "foreach cd"
@@ -523,6 +524,27 @@ else
   fi
 fi
 sed 's/^/# openloop: /' "$dir/openloop.txt" >> "$tmp"
+
+# ---- paths: every one in OUT relative to the run folder (SIGNOFF_DIR: "deck model-params/lpf.sp")
+# or to the project, $PDK_ROOT by its name; none of this machine's (OUT may be committed, as
+# tests/cases/model/params-*.txt are). The run folder is replaced in its resolved and its given
+# form; a path left absolute after that fails the script.
+rreal=$(readlink -f "$sdir"); rgiven=$(cd "$sdir" && pwd)
+awk -v r1="$rreal" -v r2="$rgiven" -v p="$root" -v k="${PDK_ROOT:-}" '
+  function subst(s, a, b,   o, i) {
+    if (a == "") return s
+    o = ""
+    while ((i = index(s, a)) > 0) { o = o substr(s, 1, i - 1) b; s = substr(s, i + length(a)) }
+    return o s
+  }
+  { s = $0
+    s = subst(s, r1 "/", ""); s = subst(s, r2 "/", ""); s = subst(s, r1, "."); s = subst(s, r2, ".")
+    s = subst(s, p "/", ""); if (k != "") s = subst(s, k, "$PDK_ROOT")
+    print s }' "$tmp" > "$tmp.rel" || { echo "error: could not make the paths of $tmp relative" >&2; exit 1; }
+if grep -nE '(^|[^[:alnum:]_.)/-])/[[:alnum:]_.-]+/' "$tmp.rel" >&2; then
+  echo "error: $tmp keeps the absolute paths above (outside the run folder $rreal and the project)" >&2; exit 1
+fi
+mv "$tmp.rel" "$tmp"
 mkdir -p "$(dirname "$out")"
 cp "$tmp" "$out"
 echo "# wrote $out (corner $corner, bands $bands)" >&2

@@ -111,7 +111,7 @@
 # whole pfd and held-off hdiv4: about 700 s at typ, build/hm-before-typ; notes/model-bench-cost.md).
 # Both points gave the baseline's figures: 12.0 GHz the same worst_period_err (0.089 typ, 0.12656
 # slow) and currents to the digit, 8.0 GHz 0.0648 / 0.0786 over its earlier window against
-# 0.0590 / 0.0733 (/work/base/runs/model-typ, model-slow, fmax.err).
+# 0.0590 / 0.0733 (the baseline's runs/model-typ, model-slow, fmax.err).
 #
 # The whole bench's CPU time (its ngspice runs, cpu.txt), runs build/model-CORNER on a machine of 8
 # cores loaded with 10 to 16 runs, the oscillator's tables from the 3 ns points that

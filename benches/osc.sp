@@ -107,7 +107,7 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 *   (a machine shared with other runs, load 8 to 19 on 8 cores: the same deck without noopiter
 *   took 496 / 585 / 705 s at commit 60792b5, and the former 3 ns deck 46 to 51 s a point, about
 *   1700 to 1850 s a corner, in the same session; notes/osc-short-points.md)
-*   Against the former 3 ns deck on the same circuits (/work/base/runs/osc-C, stopped by the
+*   Against the former 3 ns deck on the same circuits (the baseline's runs/osc-C, stopped by the
 *   bench's time-out after 17 to 19 points): the band edges of codes 0 to 8 agree within -2.2 to
 *   +3.3 MHz (typ), -4.6 to +0.7 (slow), -4.5 to +1.9 (fast); codes 14 and 15 at typ (the former
 *   deck restricted to them, build/dev/full-b1415-CORNER) within -5.1 to -0.8 MHz: there the

@@ -76,7 +76,7 @@
 # 2.452 / 1.660 / 3.759 uA/ps (least squares over +-5 ps), lock timing 52.405 / 41.299 / 18.235 ps,
 # pins 1.036 / 1.014 / 1.262 V peak differential, typ / slow / fast; the lead-in's last two cycles
 # differed by 1.98 / 0.04 / 0.10 % of the peak current. Against two full copies (the baseline's
-# runs /work/base/runs/model-typ, model-slow, and build/hm-before-fast at fast): lock timing within
+# runs runs/model-typ, model-slow, and build/hm-before-fast at fast): lock timing within
 # 0.001 / 0.002 / 0.0001 ps, the table within 0.15 / 0.14 / 0.16 uA (0.56 / 0.78 / 0.50 % of the peak),
 # the copy-A side of it the same.
 # Settling: the lead-in is not quite settled after 8 cycles: at typ its cycles 6 and 7 differed by

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Bench `flow` (a command bench with no corners): the control logic rtl/sspll_ctrl.sv through the
-# kit's stock OpenROAD flow (ORFS under $FLOW_HOME, default /opt/orfs/flow; nothing under it is
+# kit's stock OpenROAD flow (ORFS under $FLOW_HOME, which must be set; nothing under it is
 # edited), then each Liberty corner's own slack read back from the finished layout. It runs, in
 # $SIGNOFF_DIR (RUN below; build/flow without it; always under build/):
 #  1. `make -f $FLOW_HOME/Makefile finish` with DESIGN_CONFIG = flow/config.mk and WORK_HOME =
@@ -76,8 +76,8 @@
 # cost 1485 and 1373 CPU s.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 fail() { echo "flow: $*" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set (the stock OpenROAD flow's folder)"
 
 out=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
 case "$out/" in "$root"/build/*) ;; *) fail "the run folder $out is not under $root/build" ;; esac

@@ -9,7 +9,9 @@ import sys
 
 import klayout.lay as lay
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout/plot.py: PDK_ROOT is not set (the folder that holds ihp-sg13g2)")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech")
 
 
 def main(gds, png, width=900):

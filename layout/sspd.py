@@ -34,7 +34,9 @@ import sys
 
 import gdstk
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout/sspd.py: PDK_ROOT is not set (the folder that holds ihp-sg13g2)")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import pya  # noqa: E402  (the klayout module; loads the kit's PCell library below)
 import sg13g2_pycell_lib  # noqa: E402,F401

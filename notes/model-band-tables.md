@@ -6,7 +6,7 @@ bench `model`, whose 16 band tables came from that same deck, gave at fast lock_
 points (pm_deg 59.14 against 61.67); typ and slow stayed inside (lock_us 3.1097 both, bw_mhz
 44.519 / 31.187 against 45.108 / 31.424, jitter 0.1098 / 0.1089 ps). Runs: `signoff sim
 signoff/sspll.toml model --corner C -j 1` on a clean clone of the merged tree (commit 3aadd0f plus
-the corner table in sspd-char.sh), build folders /work/check/main/runs/model-C, 1183 / 1088 s of
+the corner table in sspd-char.sh), run folders runs/model-C of that clone, 1183 / 1088 s of
 CPU at typ / slow on a machine carrying 3 to 5 runs; the figures of the former points are the bench's
 runs on the same scripts with the former deck (build/model-C of that worktree, notes/model-bench-cost.md).
 

@@ -9,7 +9,7 @@ How it was measured: the CPU time (user + sys) of every ngspice run, on a machin
 carried 10 to 16 ngspice runs at once throughout (CPU times on it read higher than on an idle
 machine; each comparison below was run under that load). Before: the decks of commit 499761c run
 from a clean copy (build/hm-pristine) with a timing wrapper, at typ, in build/hm-before-typ (the
-header and netlist that signoff wrote for the baseline run /work/base/runs/model-typ); the one
+header and netlist that signoff wrote for the baseline's run folder runs/model-typ); the one
 band of osc that the script needs to run at all is not counted. The bench now logs every run's
 CPU time itself (benches/lib/ngspice.sh, cpu.txt of the run folder; its last # line sums them by
 part).
@@ -37,7 +37,7 @@ Before, typ (build/hm-before-typ, cpu.log), CPU s:
    with their wires) behind the fb pin; the pfd's ref divider (ref held low), its flops and its
    reset gate are left out. Check, chain deck: typ 59.6 s against 98.5 s, the same fb edges and
    div_delay 5.809540e-10 s (build/hm-exp-blocks/chs); slow: div_delay 8.108660e-10 s, the same
-   as the baseline's chain deck at slow (/work/base/runs/model-slow, chain-figures.txt), from the
+   as the baseline's chain deck at slow (the baseline's runs/model-slow, chain-figures.txt), from the
    stand-in's 8.0 GHz run (build/hm-exp-div/slow-80).
 3. The held-off hdiv4 on div2's Q pair (en = vss) stands in as its input followers and their off
    tails (the load on qp/qn). With no hdiv4 there at all the chain deck's edges moved by at most
@@ -108,7 +108,7 @@ these times. What is left is set by counts that the checks above keep: the 12.0 
 settling periods (190 s), sspd-char's 10 lead-in cycles (the 4 % settling check), the kicked
 transient's 200 steps a cycle, and the 20 ps step of the retime and dead-zone decks.
 
-Figures against the baseline (/work/base/runs/model-CORNER at typ and slow; its runs were stopped
+Figures against the baseline (its runs/model-CORNER at typ and slow; its runs were stopped
 during their osc step, so its bench printed no figures; at fast the decks of commit 499761c run
 in build/hm-before-fast on this run's header and netlist, chain 139 s, helper 25 s, sspd-char
 380 s of CPU): its block-deck figure files and sspd-char table, put into

@@ -96,7 +96,7 @@ swing's slow settling).
 
 
 **The corners.** `signoff sim signoff/sspll.toml osc --corner C -j 1 --out build/osc-C` of the
-final deck against the baseline runs of the former deck (/work/base/runs/osc-C, the same
+final deck against the baseline runs of the former deck (the baseline's runs/osc-C, the same
 commit's circuits, which stopped at the bench's 60-minute time-out after 17 to 19 of their
 points on a machine loaded to 17 to 19 on 8 cores):
 
@@ -129,7 +129,7 @@ several sessions (load 8 to 19 on 8 cores, which moved a run's CPU time by up to
 | former deck, band 4 slow (full-b4-slow) | 5 | 239.0 | 47.8 |
 | former deck, band 12 fast (full-b12-fast) | 4 | 205.0 | 51.3 |
 | former deck, bands 14-15 typ (full-b1415-typ) | 4 | 166.5 | 41.6 |
-| former deck, signoff baseline typ / slow / fast (/work/base/runs, nice 15, stopped at 60 min) | 17-19 each | 927.5 / 917.6 / 937.6 | about 48 |
+| former deck, signoff baseline typ / slow / fast (the baseline's runs/, nice 15, stopped at 60 min) | 17-19 each | 927.5 / 917.6 / 937.6 | about 48 |
 | short deck, band 8 typ (gT-b8-typ) | 4 | 46.9 | 11.7 |
 | short deck, band 4 slow (gS-b4-slow) | 5 | 84.8 | 17.0 |
 | short deck, band 12 fast (gF-b12-fast) | 4 | 55.9 | 14.0 |
