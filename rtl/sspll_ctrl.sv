@@ -42,7 +42,7 @@ module sspll_ctrl (
   // register reset values
   localparam logic [7:0] CTRL_RST  = 8'h68;  // pull-in rounds 6, neighbour steps 2, no force
   localparam logic [3:0] BAND_RST  = 4'h8;   // band override 1000
-  localparam logic [7:0] WIN_RST   = 8'hf0;  // W = 48 cycles, start wait 3 cycles
+  localparam logic [7:0] WIN_RST   = 8'h70;  // W = 48 cycles, start wait 2 + 1 = 3 cycles
   localparam logic [7:0] START_RST = 8'h52;  // pd hold 8 cycles, bias settle 40 cycles
   localparam logic [7:0] HAND_RST  = 8'h36;  // hand-over settle 24 cycles, 3 count rounds
   localparam logic [7:0] CERT_RST  = 8'd80;  // LCERT = 80 consecutive in-window reads
@@ -113,7 +113,7 @@ module sspll_ctrl (
     pmax       = (ctrl_r[7:4] == 4'd0) ? 4'd1 : ctrl_r[7:4];
     wlen       = (win_r[5:0] == 6'd0) ? 6'd1 : win_r[5:0];
     w8         = {wlen, 3'b000};
-    lead_trial = 8'd1 + ((win_r[7:6] == 2'd0) ? 8'd1 : {6'd0, win_r[7:6]});
+    lead_trial = 8'd3 + {6'd0, win_r[7:6]};   // the restart cycle + the start wait (2 + WIN[7:6])
     lead_hand  = (hand_r[3:0] == 4'd0) ? 8'd2 : {2'b00, hand_r[3:0], 2'b00};
     pd_len     = (start_r[3:0] == 4'd0) ? 8'd1 : {4'd0, start_r[3:0]} << 2;
     bias_len   = (start_r[7:4] == 4'd0) ? 8'd1 : {1'b0, start_r[7:4], 3'b000};

@@ -10,14 +10,16 @@
 // register left without reset; so does a reset held low from t = 0, whose first edge runs that
 // default before the synchroniser's output falls (both seen on the scratch copy below). In
 // silicon such a register would start in an arbitrary state, none of which takes the default.
-// After the release the test runs RUN_CYCLES more cycles with known inputs (dec_up / dec_dn from a
-// fixed-seed 16-bit LFSR, never both 1; reg_addr stepping through all eight addresses so that
-// every register is read; reg_we = 0). At every rising and falling clk edge after the release each
-// output bit (band, pd, hold, fll_en, ss_en, lock, lol, cal_fail, reg_rdata: 20 bits) is tested
-// for x or z; a bit that is x or z at any such edge counts once. The test prints
+// After the release the test runs RUN_CYCLES more cycles with known inputs (dec_up / dec_dn,
+// ld_hi / ld_lo and cnt from a fixed-seed 16-bit LFSR; reg_addr stepping through all eight
+// addresses so that every register is read; reg_we = 0). At every rising and falling clk edge
+// after the release each output bit (band, pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr,
+// lock, lol, cal_fail, reg_rdata: 22 bits) is tested for x or z; a bit that is x or z at any such
+// edge counts once. The test prints
 //   reset_unknowns = N
 // and, as a second figure, the outputs that differ from their reset values (pd = 1, hold = 1,
-// fll_en = 0, ss_en = 0, lock = 0, lol = 0, cal_fail = 0, band = 1000) while rst_n is low, read
+// fll_en = 0, fcp_en = 0, ss_en = 0, cnt_en = 0, cnt_clr = 1, lock = 0, lol = 0, cal_fail = 0,
+// band = 1000) while rst_n is low, read
 // 1 ns after the assertion from x, during the held reset, and 1 ns after a second, asynchronous
 // assertion in mid-run:
 //   reset_value_errors = N
@@ -28,8 +30,8 @@
 // The 11 comes from the header of rtl/sspll_ctrl.sv: the reset synchroniser releases the design's
 // flops 2 rising edges after rst_n rises, PD lasts pd_hold = 8 cycles at the reset value of START
 // (0x52: START[3:0] x 4), and pd reaches the pin through the output flop one edge later:
-// 2 + 8 + 1 = 11. A timer left without reset stays x, so the sequencer never leaves PD (pd stays
-// a known 1, which the unknown count alone does not see: N = 0 here).
+// 2 + 8 + 1 = 11. A cycle counter left without reset stays x, so the sequencer never leaves PD
+// (pd stays a known 1, which the unknown count alone does not see: N = 0 here).
 // With +define+NEGATIVE_CONTROL the test forces pd to x after the release, to show that the count
 // sees an unknown output (the script expects a non-zero count from that build).
 //
@@ -47,28 +49,32 @@ module reset_test;
   localparam int RST_CYCLES      = 5;   // rst_n held low
   localparam int LEAVE_PD_CYCLES = 11;  // synchroniser 2 + PD 8 + output flop 1 (header above)
   localparam int RUN_CYCLES = 3000;
-  localparam int NBITS      = 20;
+  localparam int NBITS      = 22;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       dec_up = 1'b0, dec_dn = 1'b0;
+  logic       ld_hi = 1'b1, ld_lo = 1'b1;
+  logic [9:0] cnt = 10'd0;
   logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
 
   logic [3:0] band;
-  logic       pd, hold, fll_en, ss_en, lock, lol, cal_fail;
+  logic       pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail;
   logic [7:0] reg_rdata;
 
   sspll_ctrl dut (
-      .clk, .rst_n, .dec_up, .dec_dn, .band, .pd, .hold, .fll_en, .ss_en, .lock, .lol,
-      .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata
+      .clk, .rst_n, .dec_up, .dec_dn, .ld_hi, .ld_lo, .cnt, .band, .pd, .hold, .fll_en, .fcp_en,
+      .ss_en, .cnt_en, .cnt_clr, .lock, .lol, .cal_fail, .reg_addr, .reg_wdata, .reg_we,
+      .reg_rdata
   );
 
   always #4 clk = ~clk;  // 125 MHz
 
   logic [NBITS-1:0] outs;
-  assign outs = {band, pd, hold, fll_en, ss_en, lock, lol, cal_fail, reg_rdata};
+  assign outs = {band, pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail,
+                 reg_rdata};
 
   logic [NBITS-1:0] seen_unknown = '0;
   logic             released = 1'b0;
@@ -83,11 +89,12 @@ module reset_test;
   endtask
 
   task automatic check_reset_values(input string where);
-    if (pd !== 1'b1 || hold !== 1'b1 || fll_en !== 1'b0 || ss_en !== 1'b0 || lock !== 1'b0 ||
-        lol !== 1'b0 || cal_fail !== 1'b0 || band !== 4'b1000) begin
+    if (pd !== 1'b1 || hold !== 1'b1 || fll_en !== 1'b0 || fcp_en !== 1'b0 || ss_en !== 1'b0 ||
+        cnt_en !== 1'b0 || cnt_clr !== 1'b1 || lock !== 1'b0 || lol !== 1'b0 ||
+        cal_fail !== 1'b0 || band !== 4'b1000) begin
       value_errors++;
-      $display("reset value error (%s): band=%b pd=%b hold=%b fll_en=%b ss_en=%b lock=%b lol=%b cal_fail=%b",
-               where, band, pd, hold, fll_en, ss_en, lock, lol, cal_fail);
+      $display("reset value error (%s): band=%b pd=%b hold=%b fll_en=%b fcp_en=%b ss_en=%b cnt_en=%b cnt_clr=%b lock=%b lol=%b cal_fail=%b",
+               where, band, pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail);
     end
   endtask
 
@@ -97,6 +104,9 @@ module reset_test;
     lfsr     <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
     dec_up   <= lfsr[0] & ~lfsr[1];
     dec_dn   <= lfsr[1] & ~lfsr[0];
+    ld_hi    <= lfsr[2];
+    ld_lo    <= lfsr[3] & ~lfsr[2];
+    cnt      <= {lfsr[9:0]};
     reg_addr <= reg_addr + 3'd1;
   end
 
