@@ -1,6 +1,271 @@
-// sspll_ctrl: control logic of the 16 GHz sub-sampling PLL (start-up, band search on counts of
-// fcount, hand-over certified by the lock detector's window, loss of lock, cal_fail, registers).
-// Interim header: the full description of the sequence, its counts and blind spots follows.
+// sspll_ctrl: control logic of the 16 GHz sub-sampling PLL: start-up, band search on counts of
+// the helper's edges (fcount), hand-over certified by the lock detector's window (lockdet), loss
+// of lock, cal_fail, register block.
+//
+// No figure of a closed-loop run is quoted here: this RTL has not yet been run inside the loop
+// model (tests/logic/closed_bench.cpp). What has been run on it: Verilator's lint, the Icarus
+// reset test (tests/logic/reset_test.sv) and the directed bench with its own crude macro model
+// (tests/logic/ctrl_tb.sv, whose lock times are no figure of the design). The cycle counts below
+// are counted from this RTL, and the directed bench's cold starts agree with them.
+//
+// Clock and reset
+//   clk    clk125, the transistor divide-by-4 of the reference: 8 ns at 500 MHz, 8.205 ns at
+//          487.5 MHz, 7.805 ns at 512.5 MHz. Every count below is in clk125 cycles.
+//   rst_n  asynchronous assert, synchronous release: rst_n clears a two-flop synchroniser at once,
+//          and its release reaches the design's flops two clk rising edges later. Every flop of
+//          the design is cleared by the synchroniser's output, so every output is known while
+//          rst_n is low (after the first instant of assertion) and stays known after release
+//          (tests/logic/reset_test.sv: 0 unknown output bits after release, PD left at the 11th
+//          rising edge after release: 2 + 8 + 1).
+//   Every output is a flop except reg_rdata (no glitch into the analog macro). ld_hi, ld_lo and
+//   cnt pass through this block's input register; dec_up and dec_dn (the helper pfd's retimed
+//   decisions) stay in the port list but drive nothing: no decision here is taken on them.
+//
+// Sign conventions
+//   band[3:0] = b3..b0 of the binary-weighted cap_cmim bank. A HIGHER code switches in MORE
+//   capacitance, a LOWER frequency: band 0 is the highest band, band 15 the lowest.
+//   cnt: fcount's 1 GHz edges (f_osc / 16) while its synchronised en is high. At f_osc = 32 f_ref
+//   exactly the count gains 8 a clk125 cycle of cnt_en, so a window of W cycles reads 8 W +- 1.
+//   The error of a window is d = count - 8 W: d > 0 the oscillator is FAST (needs a higher code,
+//   or vctl lower), d < 0 SLOW. d / (8 W) is the frequency error (1 count = 0.26 % at W = 48).
+//   ld_hi = ld_lo = 0: the read is in the window (the sampled timing within X of the pump's null,
+//   or of the opposite crossing half a period away); ld_hi or ld_lo = 1: out of the window;
+//   both 1: no read (lockdet off, ss_en = 0), never taken as in-window.
+//
+// Latency counted in every wait (the state register changes at edge E0; its decode reaches the
+// pins through the output flops at E1; a pin read at edge Ej by the input flops is acted on at
+// E(j+1))
+//   - A count round, in states TRIAL, PULL, HAND and CERT, at cycle p of the round (p = 0 at
+//     entry): cnt_clr = 1 for p < lead - 1, cnt_en = 1 for lead <= p < lead + W, the read at
+//     p = lead + W + 3. So cnt_en is high at the pins for exactly W cycles, from E(lead + 1) to
+//     E(lead + W + 1); cnt_clr falls at the pins one cycle before cnt_en rises; the input flops
+//     take cnt at E(lead + W + 3), two cycles after cnt_en fell at the pins (fcount's
+//     synchroniser stops the count about 2 ns after that, and its ripple is far shorter than the
+//     remaining 14 ns); the decision is made at E(lead + W + 4), when the next round starts.
+//     A round lasts lead + W + 4 cycles.
+//   - Start wait (a trial): fll_en is low for the round's first cycle (p = 0, the helper's
+//     restart: its dividers, pfd and fcount's prescaler leave reset together) and high from p = 1,
+//     at the pins from E2. lead = 1 + swait, so cnt_en rises at the pins swait cycles after
+//     fll_en: swait = 3 (24 ns at 500 MHz, 23.4 ns at 512.5 MHz), and the count starts a further
+//     2 ns later (fcount's two-flop synchroniser on its 1 GHz), against fb's first edges 0 to
+//     12 ns after fll_en rises and hdiv4's bias at full current 10 to 15 ns after it: both run
+//     from the same rise, so the chain counts right from 15 ns at the latest; 9 ns of margin
+//     (8.4 ns at 512.5 MHz). The band under trial switches at E1 with the restart, 32 ns before
+//     the count starts.
+//   - PWAIT (before every pull-in): the restart cycle and the same start wait with hold = 1;
+//     then PULL's first round, whose cnt_en rises 2 cycles later still (lead = 2).
+//   - HAND: lead = hand-over settle (24 cycles), cnt_clr high through it; ss_en rises at the
+//     pins at E1, and lockdet's first reads come its latency later.
+//   - PULL and CERT rounds after the first: lead = 2 (cnt_clr one cycle, one cycle clear).
+//   - The lock test: a read taken at edge Ej by the input flops ends the run of LCERT at E(j+1)
+//     (state LOCKED), lock at the pins at E(j+2). The loss-of-lock test the same: the LOUT-th
+//     consecutive out-of-window read taken at Ej, lol = 1 and lock = 0 at the pins at E(j+2).
+//
+// State machine (STATUS[3:0] gives the state code)
+//   0 PD      pd = 1, hold = 1, fll_en = fcp_en = ss_en = 0, cnt_clr = 1. Entered at reset and on
+//             restart; after pd_hold cycles -> BIAS.
+//   1 BIAS    pd released, the same otherwise. After bias_settle cycles: force_band = 0 ->
+//             TRIAL (band 1000, the first trial); force_band = 1 -> PWAIT at BAND[3:0].
+//   2 TRIAL   the search: hold = 1 (vctl at mid-rail), fll_en = 1 (the restart at p = 0),
+//             fcp_en = 0, ss_en = 0; band = the code under trial (the decided bits above, the bit
+//             under trial set, the bits below 0). One count round (lead 1 + swait). Binary, MSB
+//             first: d >= 0 (fast, or exact) keeps the bit, d < 0 (slow) clears it.
+//             The logic keeps the code and |d| of the last trial that read fast (F) and of the
+//             last that read slow (S). After b0 the binary result b is F's code (b = 0 when no
+//             trial read fast) and b + 1 is S's code: a bit is kept only when its trial reads
+//             fast, and every bit below the last fast trial's bit was cleared, so b is that
+//             trial's code; every bit below the last slow trial's bit was kept, so that trial's
+//             code is b + 1. Both neighbours of the target's crossing are therefore measured,
+//             but for b = 0 (every trial slow: band 0 is never a trial of the binary search),
+//             where a fifth trial measures band 0. b = 15 (every trial fast) has no b + 1.
+//             The band kept is the one of b and b + 1 whose |d| is smaller (b on a tie): the
+//             band nearest 32 f_ref at mid-rail within one count. Then |d| <= TOL -> HAND;
+//             |d| > TOL (an end band read beyond its mid-rail by more than TOL, or a gap in the
+//             bank) -> PWAIT, whose pull-in proves the reach or ends in cal_fail.
+//   3 PWAIT   hold = 1 (vctl back to mid-rail), the helper's restart and the start wait ->
+//             PULL. Before every pull-in (an end band, a failed hand-over, a neighbour step, a
+//             forced band).
+//   4 PULL    the pull-in by the helper's pump: fcp_en = 1, hold = 0, ss_en = 0, fll_en = 1. Count
+//             rounds (lead 2, W + 6 cycles each). A round with |d| <= TOL, or whose sign has
+//             turned against the first round's (the frequency has passed the target: this band
+//             reaches it) -> HAND. After PMAX rounds without that: a neighbour step in the
+//             direction of the last round's sign (d > 0, still fast: band + 1; d < 0: band - 1)
+//             -> PWAIT, or FAIL where no step is allowed (below).
+//   5 HAND    the hand-over's first round: hold = 0, ss_en = 1, fcp_en = 0, the helper still on
+//             for fcount (no restart); lead = hand-over settle (24), then a count of W.
+//   6 CERT    the hand-over's further rounds (lead 2), the same outputs. Through HAND and CERT:
+//             run = the number of consecutive in-window reads (an out-of-window read or a "no
+//             read" sets it to 0); cnt_ok = the last round's |d| <= TOL (0 on entry to HAND).
+//             Lock when run reaches LCERT with cnt_ok -> LOCKED. A hand-over that has not
+//             locked by the end of its HTMAX-th round (3 rounds: 24 + 52 + 2 x 54 = 184 cycles,
+//             1.47 us) has failed: the first failure at a band: a neighbour step by the last
+//             round's sign when |d| > TOL (the loop is off by more than the tolerance: the band
+//             does not reach, or a wrong harmonic), otherwise (or with no step allowed) the
+//             pull-in -> PWAIT; the second failure at the band: the neighbour step by the sign of
+//             d (d = 0 or no step allowed: FAIL).
+//   7 LOCKED  lock = 1, ss_en = 1, fll_en = 0 (the helper draws nothing and is never woken while
+//             locked), fcp_en = 0, hold = 0, cnt_clr = 1. oc = the number of consecutive reads
+//             out of the window ("no read" counts as out); oc = LOUT -> lol = 1, lock = 0, and a
+//             new search from TRIAL (band 1000), or PWAIT at BAND[3:0] with force_band = 1.
+//   8 FAIL    cal_fail = 1, the safe state: pd = 1 (everything but the reference path and its
+//             divide-by-4 powered down, so clk125 and this register block keep running), hold = 1
+//             (vctl tied to mid-rail), fll_en = fcp_en = ss_en = cnt_en = 0, lock = 0; band keeps
+//             the code where the search or the pull-in ended, for readback. Left only by restart
+//             or reset.
+//   Codes 9 to 15 are never entered; the case statement's default returns to PD.
+//   A write of 1 to CTRL[0] (restart) sends any state to PD and clears lol and cal_fail.
+//   lol stays set (sticky) after the new search has locked again, until restart or reset.
+//   Neighbour steps: at most NSTEP (2) in a search, the second in the first one's direction only
+//   (a second step back would return to the band that failed), never out of the bank (no step
+//   up from band 15 or down from band 0), none with force_band (a forced band that cannot reach
+//   ends in cal_fail). A step resets the hand-over failures and the pull-in rounds.
+//   Ways to cal_fail: a reference outside the bank (the end band's pull-in rounds stay one-sided
+//   and no step leaves the bank, or its hand-overs fail twice), a forced band that cannot reach,
+//   a band that cannot reach with no step left.
+//
+// Counts, defaults and why (reference 500 MHz unless named)
+//   W = 48 cycles (WIN[5:0]): 384 counts at lock, 1 count = 0.26 %, against bands about 1 %
+//     apart (typ corner's tables) and a wrong harmonic 3.1 % off (12 counts). At most 63, so that
+//     8 W + the bank's widest error stays below the 10-bit counter's wrap (504 counts: a
+//     frequency up to 2.03 x 32 f_ref reads without a wrap).
+//   swait = 3 cycles (2 + WIN[7:6]): see the start wait above.
+//   TOL = 4 counts (LOL[7:4], 1.04 %): the search's result within TOL hands over at once (the
+//     nearest band is within half a band step, about 0.5 %, of the target, plus one count);
+//     the pull-in has reached when within TOL; the hand-over's count must be within TOL: a
+//     locked loop reads 8 W +- 1, a wrong harmonic W / 4 = 12 counts off. TOL must stay below
+//     W / 4 - 1 to rule out a wrong harmonic, and at least 1 not to reject a locked loop.
+//   pd_hold = 8 cycles (START[3:0] x 4): pd held after reset while clk125 and the synchroniser
+//     run.
+//   bias_settle = 40 cycles (START[7:4] x 8): 320 ns at 500 MHz and 312 ns at 512.5 MHz against
+//     the bias block's settling of 207 / 294 / 174 ns at typ / slow / fast after pd falls. Not
+//     trimmed: 36 cycles would leave 281 ns at 512.5 MHz, short of slow's 294 ns.
+//   hand-over settle = 24 cycles (HAND[3:0] x 4): the first count of the hand-over starts after
+//     it, so that it counts the grabbed loop; it ends (p = 75) before the earliest run of LCERT
+//     can end (p = 80), so it costs no lock time.
+//   LCERT = 80 reads (CERT): a loop off by e walks its sampled timing e x t, so LCERT reads in a
+//     window of half-width X certify e < 2 X / ((LCERT - 1) x 8 ns): 15.8 ppm at X = 5 ps,
+//     12.7 ppm at 4 ps, below the 20 ppm; 80 x 8 ns = 640 ns > 2 x 5 ps / 20 ppm = 0.5 us (624 ns
+//     at 512.5 MHz).
+//   HTMAX = 3 rounds (HAND[5:4]): the hand-over's time limit, 184 cycles (1.47 us): room for
+//     the loop's grab and one run of LCERT after a run broken late in the first round.
+//   PMAX = 6 rounds (CTRL[7:4]): 6 x 54 = 324 cycles (2.6 us) of pull-in at a band, against the
+//     helper loop's turn at the frequency's far extreme after about 0.8 us (its loop on the
+//     shared filter is barely damped); a band that cannot reach stays one-sided over them.
+//   NSTEP = 2 (CTRL[3:2]): a search one band off and a band that cannot reach the target by a
+//     small margin lie on the same side.
+//   LOUT = 2 reads (LOL[3:0]): one out-of-window read alone (a noise hit on the comparators)
+//     does not drop lock; two in a row do.
+//
+// Cold-start lock (reset release to lock = 1 at the pin), in cycles of clk125, counted from this
+// RTL with the defaults (edges after the release of rst_n):
+//     synchroniser 2 + PD 8 + BIAS 40 + 4 trials x (1 + 3 + 48 + 4 = 56) 224 = 274 (HAND entered)
+//     + 1 (ss_en's output flop) + L + 79 (the further LCERT - 1 reads) + 1 (the state register)
+//     + 1 (lock's output flop) = 356 + L,
+//   with L = the cycles from ss_en's rise at the pins to the first in-window read at the pins
+//   (lockdet's latency and the loop's grab). The count of the hand-over is read at HAND's
+//   p = 75, before the run can end, so it adds nothing. A fifth trial (a target above band 1's
+//   mid-rail) adds 56.
+//     At 487.5 MHz (8.205 ns): 356 cycles = 2.921 us + L; against 3.6 us (438.7 cycles), L up to
+//     82 cycles (0.67 us) with four trials and up to 26 cycles (0.21 us) with five.
+//     At 500 MHz: 2.848 us + L; at 512.5 MHz: 2.779 us + L (with five trials: 3.216 us + L, L up
+//     to 49 cycles).
+//   The band 1 mid-rail frequencies of the corner parameter files (tests/cases/model/params-typ,
+//   -slow, -fast.txt, the oscillator bench on transistors; the mean of each table's end points:
+//   typ 17.11, slow 16.48, fast 17.76 GHz) lie above 16.4 GHz, so the references 487.5 to
+//   512.5 MHz take four trials (slow's at 512.5 MHz by 0.5 %, two counts). A failed hand-over
+//   costs its 184 cycles and a pull-in (4 + 54 a round) or a step: such a start passes 3.6 us.
+//   (The directed bench's crude model, L = 3 + its grab of 8 + error / 10 MHz cycles, locks its
+//   cold starts in 370 to 378 cycles, 430 with the fifth trial: tests/logic/ctrl-tb.sh on this
+//   RTL, 2026-12-20; not a figure of the design.)
+//
+// Loss of lock (LOCKED)
+//   A loop off by e walks its sampled timing e x 8 ns a read; from anywhere inside a window of
+//   width 2 X it is out after at most 2 X / e, and stays out for the next LOUT reads while
+//   e x 8 ns is below the gap to the other window (31.25 ps - 2 X, 21 to 25 ps: e below about
+//   0.26 %). lol = 1 and lock = 0 at the pin within
+//     2 X / e + (LOUT + ld_lat + 2) cycles,
+//   ld_lat = lockdet's latency, the cycles from the reference edge read to the clk125 edge at
+//   which this block's input flops take it. The count: the first read shown after the timing has
+//   left the window comes at most 1 cycle later (one read a cycle), the LOUT-th LOUT - 1 cycles
+//   after it, each ld_lat late at the input flops, then the state register and lol's output flop
+//   (2): 1 + (LOUT - 1) + ld_lat + 2.
+//   At X = 4 ps and 20 ppm: 400 ns = 50 cycles + LOUT + ld_lat + 2; at 100 ppm 10 cycles + ...
+//   (tests/logic/ctrl_tb.sv checks this bound at 20 ppm, 100 ppm, 0.1 % and 2.5 %.)
+//
+// Blind spots that remain
+//   - Aliasing of the reads. One read a clk125 cycle (every fourth reference edge) sees the
+//     timing modulo the 62.5 ps period, and both windows (31.25 ps apart) read in-window. A loop
+//     that walks at e moves e x 8 ns a read, so at e near k x 3906 ppm (31.25 ps a read, k >= 1)
+//     the reads see only the residue e' = e - k x 3906 ppm: LCERT reads stay in a window when
+//     |e'| < 2 X / ((LCERT - 1) x 8 ns) (12.7 to 15.8 ppm). k = 8 (3.125 %) is a wrong harmonic,
+//     a truly static timing; the hand-over's count rules out |d| > TOL, i.e. e beyond
+//     (TOL + 1) / (8 W) = 1.3 %, so k = 8 is refused, but k = 1, 2, 3 (0.39, 0.78, 1.17 %) pass
+//     the count. Such a false certification needs the unlocked loop to hold its error within
+//     about 15 ppm of one of those three values for the 640 ns, with the helper's pump off and
+//     vctl moved only by the sub-sampling pump, whose mean is not steady while the timing walks;
+//     it is not ruled out by the logic. A smaller TOL (2 counts: e beyond 0.78 %) leaves k = 1
+//     only. The same aliasing applies after lock: lol comes within 2 X / |e'| + ... of the
+//     nearest alias, never for e' = 0.
+//   - After lock the helper is off, so a loop that slips to a neighbouring harmonic (n = 31 or
+//     33, a static timing again) is not seen once it sits there; its transit walks across the
+//     windows at up to 3 %, and lol comes only if LOUT consecutive reads of the transit are out.
+//   - The count's +-1 (the synchroniser's start and stop against the 1 GHz phase): a trial within
+//     one count (0.26 %) of 32 f_ref may read either sign, and the band kept may be the one of
+//     b, b + 1 that is up to two counts (0.52 %) farther; both are then within about half a step
+//     of the target. A band that cannot reach it is put right only by the failed hand-over and
+//     the pull-in or a step, past the 3.6 us.
+//   - A helper start later than the wait (fb's first edge or hdiv4's bias later than 26 ns after
+//     fll_en's rise at the pins) shortens every count by one per ns late (a slow bias in the
+//     search, 0.26 % a ns). WIN[7:6] raises the wait up to 5 cycles (40 ns); each cycle of wait
+//     adds one cycle a trial (4 to a cold start).
+//   - The search assumes a monotonic bank (each higher code lower in frequency); a pair of bands
+//     out of order can end it at a band that is not the nearest, put right, within NSTEP steps,
+//     only by the failed hand-over.
+//   - The pull-in judges a round by its mean count; a round that averages within TOL while the
+//     barely damped helper loop swings through the target hands over at a point of the swing:
+//     the hand-over then fails (184 cycles) and the pull-in runs again from mid-rail.
+//   - The hand-over relies on the sub-sampling loop to grab from the search's mid-rail error (up
+//     to half a band step plus a count, about 0.8 %) with the helper's pump off; it has not been
+//     run in the loop model on this RTL. A loop that does not grab goes to the pull-in, whose
+//     reached criterion (TOL, 1.04 %) is no closer: a loop that needs the pump to bring it within
+//     less than 1 % to grab would fail its hand-overs and end in a step or cal_fail.
+//
+// Register map (reg_addr[2:0]; reg_we writes reg_wdata at reg_addr on a rising clk edge;
+// reg_rdata is combinational: the register at reg_addr in the same cycle). A written field
+// takes effect where the sequence next uses it (a count round's length at its next round, a
+// limit at its next test); force_band and BAND[3:0] at the next search (reset release, restart,
+// loss of lock). "0 read as N": the field's value 0 acts as N, and reads back 0.
+//   0 CTRL   rw  reset 0x68
+//                [0]   restart: a write with [0] = 1 sends the sequence to PD (pd_hold, BIAS, a
+//                      new search) and clears lol and cal_fail; not stored, reads 0
+//                [1]   force_band: no search; the pull-in at BAND[3:0], no neighbour step (0)
+//                [3:2] NSTEP, neighbour steps allowed in a search, 0 to 3 (2)
+//                [7:4] PMAX, pull-in rounds at a band before a step or cal_fail (6; 0 read as 1)
+//                Every write to CTRL rewrites [7:1] from reg_wdata, restart or not: a restart
+//                with the reset values is a write of 0x69; a write of 0x01 restarts with
+//                force_band = 0, NSTEP = 0 and PMAX = 1.
+//   1 BAND   reset 0x88
+//            rw  [3:0] band override for force_band (reset 8 = 1000)
+//            ro  [7:4] band in use (the pins band[3:0]; 1000 at reset); writes to [7:4] ignored
+//   2 WIN    rw  reset 0x70
+//                [5:0] W, the count window in clk125 cycles (48 = 0x30; 0 read as 1)
+//                [7:6] start wait - 2: swait = 2 + WIN[7:6] cycles (1: 3 cycles)
+//   3 START  rw  reset 0x52
+//                [3:0] pd hold x 4 cycles (2: 8; 0 gives 1 cycle)
+//                [7:4] bias settle x 8 cycles (5: 40; 0 gives 1 cycle)
+//   4 HAND   reset 0x36
+//            rw  [3:0] hand-over settle x 4 cycles (6: 24; 0 gives 2 cycles, the least that
+//                      clears the counter)
+//            rw  [5:4] HTMAX, the hand-over's count rounds before it has failed (3; 0 read as 1)
+//            ro  [7:6] 0; writes ignored
+//   5 CERT   rw  reset 0x50
+//                [7:0] LCERT, consecutive in-window reads for lock (80; 0 read as 1)
+//   6 LOL    rw  reset 0x42
+//                [3:0] LOUT, consecutive out-of-window reads for loss of lock (2; 0 read as 1)
+//                [7:4] TOL, count tolerance |count - 8 W| in counts (4)
+//   7 STATUS ro  [7] lock, [6] lol (sticky until restart or reset), [5] cal_fail, [4] 0,
+//                [3:0] state code; writes are ignored
+
 `timescale 1ns / 1ps
 
 module sspll_ctrl (

@@ -35,13 +35,16 @@
 // With +define+NEGATIVE_CONTROL the test forces pd to x after the release, to show that the count
 // sees an unknown output (the script expects a non-zero count from that build).
 //
-// That the test fails on a flop without reset (scratch copies of rtl/sspll_ctrl.sv under
-// build/logic/, not in the repository; `tests/logic/reset-test.sh DIR COPY`, 2026-12-20):
-//   `state <= ST_PD;` taken out of the sequencer's reset branch: reset_unknowns = 10,
+// That the test fails on a flop without reset (scratch copies of rtl/sspll_ctrl.sv, not in the
+// repository; `tests/logic/reset-test.sh DIR COPY`, 2026-12-20, on the RTL with the count-based
+// search and the window-certified lock):
+//   `state <= ST_PD;` taken out of the sequencer's reset branch (to_pd written out by hand without
+//     it, as tests/cases/faults/logic-state-reset.patch does): reset_unknowns = 11,
 //     reset_leave_pd_cycles = 12 (the state's x start costs one cycle in the default branch);
-//   the timer's load of the pd hold (`tmr <= 12'd7;` in that copy, PDHOLD_RST_M1 now) taken out of it: reset_unknowns = 0, reset_leave_pd_cycles = 0 (never left);
-// both fail the script. The earlier form of this test (reset low from t = 0) read 0 unknowns on
-// both copies, and the assertion 3 cycles in read 0 and 11 on the first.
+//   the cycle counter's reset (`p <= 8'd0;`) taken out of it: reset_unknowns = 0,
+//     reset_leave_pd_cycles = 0 (never left);
+// both fail the script. An earlier form of this test (reset low from t = 0) read 0 unknowns on
+// both kinds of copy, and an assertion 3 cycles in read 0 and 11 on the first.
 `timescale 1ns / 1ps
 
 module reset_test;
