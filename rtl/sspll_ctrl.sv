@@ -234,7 +234,9 @@
 // reg_rdata is combinational: the register at reg_addr in the same cycle). A written field
 // takes effect where the sequence next uses it (a count round's length at its next round, a
 // limit at its next test); force_band and BAND[3:0] at the next search (reset release, restart,
-// loss of lock). "0 read as N": the field's value 0 acts as N, and reads back 0.
+// loss of lock). "0 read as N": the field's value 0 acts as N, and reads back 0. A write that
+// shortens a round or a wait already past its new end lets it run on until the 8-bit cycle counter
+// wraps (at most 256 cycles more); no state is left stuck.
 //   0 CTRL   rw  reset 0x68
 //                [0]   restart: a write with [0] = 1 sends the sequence to PD (pd_hold, BIAS, a
 //                      new search) and clears lol and cal_fail; not stored, reads 0
