@@ -7,6 +7,11 @@
 // reset test (tests/logic/reset_test.sv) and the directed bench with its own crude macro model
 // (tests/logic/ctrl_tb.sv, whose lock times are no figure of the design). The cycle counts below
 // are counted from this RTL, and the directed bench's cold starts agree with them.
+// Layout: the stock OpenROAD flow (flow/run.sh, as the sign-off bench `flow` runs it, 2026-12-20,
+// on this RTL at commit ce91ee9; the finished layout with OpenRCX extraction, 5 % derate): setup
+// slack 0.864 ns at slow (1.08 V, 125 C) and 3.943 ns at fast (1.32 V, -40 C), hold slack
+// 0.283 ns at slow and 0.108 ns at fast, 0 routing and antenna violations; design area
+// 22871 um^2 at 37 % utilization.
 //
 // Clock and reset
 //   clk    clk125, the transistor divide-by-4 of the reference: 8 ns at 500 MHz, 8.205 ns at
