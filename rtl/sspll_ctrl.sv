@@ -8,10 +8,11 @@
 // (tests/logic/ctrl_tb.sv, whose lock times are no figure of the design). The cycle counts below
 // are counted from this RTL, and the directed bench's cold starts agree with them.
 // Layout: the stock OpenROAD flow (flow/run.sh, as the sign-off bench `flow` runs it, 2026-12-20,
-// on this RTL at commit ce91ee9; the finished layout with OpenRCX extraction, 5 % derate): setup
-// slack 0.864 ns at slow (1.08 V, 125 C) and 3.943 ns at fast (1.32 V, -40 C), hold slack
-// 0.283 ns at slow and 0.108 ns at fast, 0 routing and antenna violations; design area
-// 22871 um^2 at 37 % utilization.
+// on this RTL at commit ce91ee9; later commits change its comments and signal names only): the
+// finished layout with OpenRCX extraction and the 5 % derate gives setup slack 0.864 ns at slow
+// (1.08 V, 125 C) and 3.943 ns at fast (1.32 V, -40 C), hold slack 0.283 ns at slow and
+// 0.108 ns at fast, 0 routing and antenna violations; design area 22871 um^2 at 37 %
+// utilization.
 //
 // Clock and reset
 //   clk    clk125, the transistor divide-by-4 of the reference: 8 ns at 500 MHz, 8.205 ns at
@@ -41,27 +42,28 @@
 // pins through the output flops at E1; a pin read at edge Ej by the input flops is acted on at
 // E(j+1))
 //   - A count round, in states TRIAL, PULL, HAND and CERT, at cycle p of the round (p = 0 at
-//     entry): cnt_clr = 1 for p < lead - 1, cnt_en = 1 for lead <= p < lead + W, the read at
-//     p = lead + W + 3. So cnt_en is high at the pins for exactly W cycles, from E(lead + 1) to
-//     E(lead + W + 1); cnt_clr falls at the pins one cycle before cnt_en rises; the input flops
-//     take cnt at E(lead + W + 3), two cycles after cnt_en fell at the pins (fcount's
-//     synchroniser stops the count about 2 ns after that, and its ripple is far shorter than the
-//     remaining 14 ns); the decision is made at E(lead + W + 4), when the next round starts.
-//     A round lasts lead + W + 4 cycles.
+//     entry), with pre = the round's cycles before its count window: cnt_clr = 1 for
+//     p < pre - 1, cnt_en = 1 for pre <= p < pre + W, the read at p = pre + W + 3. So cnt_en
+//     is high at the pins for exactly W cycles, from E(pre + 1) to E(pre + W + 1); cnt_clr
+//     falls at the pins one cycle before cnt_en rises; the input flops take cnt at
+//     E(pre + W + 3), two cycles after cnt_en fell at the pins (fcount's synchroniser stops the
+//     count about 2 ns after that, and its ripple is far shorter than the remaining 14 ns); the
+//     decision is made at E(pre + W + 4), when the next round starts.
+//     A round lasts pre + W + 4 cycles.
 //   - Start wait (a trial): fll_en is low for the round's first cycle (p = 0, the helper's
 //     restart: its dividers, pfd and fcount's prescaler leave reset together) and high from p = 1,
-//     at the pins from E2. lead = 1 + swait, so cnt_en rises at the pins swait cycles after
+//     at the pins from E2. pre = 1 + swait, so cnt_en rises at the pins swait cycles after
 //     fll_en: swait = 3 (24 ns at 500 MHz, 23.4 ns at 512.5 MHz), and the count starts a further
 //     2 ns later (fcount's two-flop synchroniser on its 1 GHz), against fb's first edges 0 to
 //     12 ns after fll_en rises and hdiv4's bias at full current 10 to 15 ns after it: both run
-//     from the same rise, so the chain counts right from 15 ns at the latest; 9 ns of margin
-//     (8.4 ns at 512.5 MHz). The band under trial switches at E1 with the restart, 32 ns before
-//     the count starts.
+//     from the same rise, so the chain counts right from 15 ns at the latest; 11 ns of margin
+//     (10.4 ns at 512.5 MHz). The band under trial switches at E1 with the restart, 32 ns before
+//     cnt_en rises.
 //   - PWAIT (before every pull-in): the restart cycle and the same start wait with hold = 1;
-//     then PULL's first round, whose cnt_en rises 2 cycles later still (lead = 2).
-//   - HAND: lead = hand-over settle (24 cycles), cnt_clr high through it; ss_en rises at the
+//     then PULL's first round, whose cnt_en rises 2 cycles later still (pre = 2).
+//   - HAND: pre = hand-over settle (24 cycles), cnt_clr high through it; ss_en rises at the
 //     pins at E1, and lockdet's first reads come its latency later.
-//   - PULL and CERT rounds after the first: lead = 2 (cnt_clr one cycle, one cycle clear).
+//   - PULL and CERT rounds after the first: pre = 2 (cnt_clr one cycle, one cycle clear).
 //   - The lock test: a read taken at edge Ej by the input flops ends the run of LCERT at E(j+1)
 //     (state LOCKED), lock at the pins at E(j+2). The loss-of-lock test the same: the LOUT-th
 //     consecutive out-of-window read taken at Ej, lol = 1 and lock = 0 at the pins at E(j+2).
@@ -73,7 +75,7 @@
 //             TRIAL (band 1000, the first trial); force_band = 1 -> PWAIT at BAND[3:0].
 //   2 TRIAL   the search: hold = 1 (vctl at mid-rail), fll_en = 1 (the restart at p = 0),
 //             fcp_en = 0, ss_en = 0; band = the code under trial (the decided bits above, the bit
-//             under trial set, the bits below 0). One count round (lead 1 + swait). Binary, MSB
+//             under trial set, the bits below 0). One count round (pre 1 + swait). Binary, MSB
 //             first: d >= 0 (fast, or exact) keeps the bit, d < 0 (slow) clears it.
 //             The logic keeps the code and |d| of the last trial that read fast (F) and of the
 //             last that read slow (S). After b0 the binary result b is F's code (b = 0 when no
@@ -91,14 +93,14 @@
 //             PULL. Before every pull-in (an end band, a failed hand-over, a neighbour step, a
 //             forced band).
 //   4 PULL    the pull-in by the helper's pump: fcp_en = 1, hold = 0, ss_en = 0, fll_en = 1. Count
-//             rounds (lead 2, W + 6 cycles each). A round with |d| <= TOL, or whose sign has
+//             rounds (pre 2, W + 6 cycles each). A round with |d| <= TOL, or whose sign has
 //             turned against the first round's (the frequency has passed the target: this band
 //             reaches it) -> HAND. After PMAX rounds without that: a neighbour step in the
 //             direction of the last round's sign (d > 0, still fast: band + 1; d < 0: band - 1)
 //             -> PWAIT, or FAIL where no step is allowed (below).
 //   5 HAND    the hand-over's first round: hold = 0, ss_en = 1, fcp_en = 0, the helper still on
-//             for fcount (no restart); lead = hand-over settle (24), then a count of W.
-//   6 CERT    the hand-over's further rounds (lead 2), the same outputs. Through HAND and CERT:
+//             for fcount (no restart); pre = hand-over settle (24), then a count of W.
+//   6 CERT    the hand-over's further rounds (pre 2), the same outputs. Through HAND and CERT:
 //             run = the number of consecutive in-window reads (an out-of-window read or a "no
 //             read" sets it to 0); cnt_ok = the last round's |d| <= TOL (0 on entry to HAND).
 //             Lock when run reaches LCERT with cnt_ok -> LOCKED. A hand-over that has not
@@ -371,8 +373,8 @@ module sspll_ctrl (
   logic [3:0] pmax;        // pull-in count rounds at a band before a step
   logic [5:0] wlen;        // W, the count window in cycles
   logic [8:0] w8;          // 8 W, the count of a window at f_osc = 32 f_ref
-  logic [7:0] lead_trial;  // restart cycle + start wait
-  logic [7:0] lead_hand;   // hand-over settle (at least 2)
+  logic [7:0] pre_trial;   // restart cycle + start wait
+  logic [7:0] pre_hand;    // hand-over settle (at least 2)
   logic [7:0] pd_len, bias_len;
   logic [1:0] htmax;       // count rounds of a hand-over before it has failed
   logic [7:0] lcert;
@@ -385,8 +387,8 @@ module sspll_ctrl (
     pmax       = (ctrl_r[7:4] == 4'd0) ? 4'd1 : ctrl_r[7:4];
     wlen       = (win_r[5:0] == 6'd0) ? 6'd1 : win_r[5:0];
     w8         = {wlen, 3'b000};
-    lead_trial = 8'd3 + {6'd0, win_r[7:6]};   // the restart cycle + the start wait (2 + WIN[7:6])
-    lead_hand  = (hand_r[3:0] == 4'd0) ? 8'd2 : {2'b00, hand_r[3:0], 2'b00};
+    pre_trial = 8'd3 + {6'd0, win_r[7:6]};   // the restart cycle + the start wait (2 + WIN[7:6])
+    pre_hand  = (hand_r[3:0] == 4'd0) ? 8'd2 : {2'b00, hand_r[3:0], 2'b00};
     pd_len     = (start_r[3:0] == 4'd0) ? 8'd1 : {4'd0, start_r[3:0]} << 2;
     bias_len   = (start_r[7:4] == 4'd0) ? 8'd1 : {1'b0, start_r[7:4], 3'b000};
     htmax      = (hand_r[5:4] == 2'd0) ? 2'd1 : hand_r[5:4];
@@ -447,18 +449,18 @@ module sspll_ctrl (
   logic [3:0]  oc;         // consecutive reads out of the window while locked
   logic        lol_f, fail_f;
 
-  // the round's timing: cnt_en for p in [lead, lead + W), the read at p = lead + W + 3
-  logic [7:0] lead, rd_at;
+  // the round's timing: cnt_en for p in [pre, pre + W), the read at p = pre + W + 3
+  logic [7:0] pre, rd_at;
   logic       en_d;        // cnt_en's decode this cycle
   logic       rd_now;      // cnt_q holds the window's count this cycle
   always_comb begin
     case (state)
-      ST_TRIAL: lead = lead_trial;
-      ST_HAND:  lead = lead_hand;
-      default:  lead = 8'd2;       // PULL, CERT
+      ST_TRIAL: pre = pre_trial;
+      ST_HAND:  pre = pre_hand;
+      default:  pre = 8'd2;       // PULL, CERT
     endcase
-    rd_at  = lead + {2'b00, wlen} + 8'd3;
-    en_d   = (p >= lead) && (p < lead + {2'b00, wlen});
+    rd_at  = pre + {2'b00, wlen} + 8'd3;
+    en_d   = (p >= pre) && (p < pre + {2'b00, wlen});
     rd_now = (p == rd_at);
   end
 
@@ -611,7 +613,7 @@ module sspll_ctrl (
           end
 
         ST_PWAIT:
-          if (p == lead_trial - 8'd1) begin
+          if (p == pre_trial - 8'd1) begin
             state  <= ST_PULL;
             p      <= 8'd0;
             pull_n <= 4'd0;
@@ -702,7 +704,7 @@ module sspll_ctrl (
       fcp_en   <= (state == ST_PULL);
       ss_en    <= (state == ST_HAND) || (state == ST_CERT) || (state == ST_LOCKED);
       cnt_en   <= in_round && en_d;
-      cnt_clr  <= in_round ? (p < lead - 8'd1) : 1'b1;
+      cnt_clr  <= in_round ? (p < pre - 8'd1) : 1'b1;
       lock     <= (state == ST_LOCKED);
       lol      <= lol_f;
       cal_fail <= fail_f;
