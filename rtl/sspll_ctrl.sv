@@ -210,9 +210,9 @@
 //     the count. Such a false certification needs the unlocked loop to hold its error within
 //     about 15 ppm of one of those three values for the 640 ns, with the helper's pump off and
 //     vctl moved only by the sub-sampling pump, whose mean is not steady while the timing walks;
-//     it is not ruled out by the logic. A smaller TOL (2 counts: e beyond 0.78 %) leaves k = 1
-//     only. The same aliasing applies after lock: lol comes within 2 X / |e'| + ... of the
-//     nearest alias, never for e' = 0.
+//     it is not ruled out by the logic. TOL = 1 (e beyond 0.52 %; a locked loop still reads
+//     within +-1) leaves k = 1 only. The same aliasing applies after lock: lol comes within
+//     2 X / |e'| + (LOUT + ld_lat + 2) cycles of the nearest alias, never for e' = 0.
 //   - After lock the helper is off, so a loop that slips to a neighbouring harmonic (n = 31 or
 //     33, a static timing again) is not seen once it sits there; its transit walks across the
 //     windows at up to 3 %, and lol comes only if LOUT consecutive reads of the transit are out.
