@@ -22,10 +22,93 @@ Loop::Loop(const Params& p, const InitialState& s0)
     pulse_start_ = pulse_end_ = kNever;
     reset_at_ = kNever;
     src_on_at_ = snk_on_at_ = kNever;
-    fb_target_ = (std::floor(phase_ / p_.div_ratio) + 1) * p_.div_ratio;
-    lcg_ = static_cast<unsigned long long>(p_.fb_restart_seed);
-    applied_ = Controls{ctl_.band, ctl_.ss_en, false, ctl_.hold};
+    fb_target_ = fc_target_ = kNever;
+    t_chain_start_ = kNever;
+    gen_.seed(static_cast<std::mt19937_64::result_type>(p_.fb_restart_seed));
+    sync_.assign(static_cast<size_t>(p_.fcount_sync_edges), false);
+    count_shown_.push_back({-kNever, 0});
+    // (L1) the pump's null: the rising zero crossing of the table nearest e = 0
+    {
+        const Table& tb = p_.sspd_current;
+        bool found = false;
+        for (size_t i = 0; i + 1 < tb.x.size(); ++i) {
+            const double y0 = tb.y[i], y1 = tb.y[i + 1];
+            if (!(y0 <= 0 && y1 > 0)) continue;
+            const double z = tb.x[i] + (tb.x[i + 1] - tb.x[i]) * (-y0) / (y1 - y0);
+            if (!found || std::fabs(z) < std::fabs(e_null_)) e_null_ = z;
+            found = true;
+        }
+        if (!found) e_null_ = 0;
+    }
+    applied_ = ctl_;
+    applied_.fll_en = false;
+    applied_.cnt_clr = false;
     apply_controls();
+}
+
+// (L2)
+int Loop::lockdet_read(const Params& p, double e, double period) {
+    auto in = [&](double lo_ps, double hi_ps) {
+        const double lo = lo_ps * 1e-12, hi = hi_ps * 1e-12;
+        double d = std::fmod(e - lo, period);
+        if (d < 0) d += period;
+        return d <= hi - lo;
+    };
+    if (in(p.ld_win_lo_ps, p.ld_win_hi_ps) || in(p.ld_win2_lo_ps, p.ld_win2_hi_ps)) return 0;
+    return std::sin(2 * std::acos(-1.0) * e / period) > 0 ? 1 : -1;
+}
+
+// (R1)
+double Loop::reference_frequency(double t) const {
+    if (ramp_.empty() || t <= ramp_.front().first) return ramp_.empty() ? p_.f_ref : ramp_.front().second;
+    if (t >= ramp_.back().first) return ramp_.back().second;
+    size_t i = 0;
+    while (ramp_[i + 1].first <= t) ++i;
+    const auto& [ta, fa] = ramp_[i];
+    const auto& [tb, fb] = ramp_[i + 1];
+    return fa + (fb - fa) * (t - ta) / (tb - ta);
+}
+
+void Loop::ramp_reference(double t0, double t1, double f1) {
+    if (t0 < t_) throw ModelError("ramp_reference: the ramp starts in the past");
+    if (!ramp_.empty() && t0 < ramp_.back().first) throw ModelError("ramp_reference: the ramp starts before the last one ends");
+    if (!(t1 > t0)) throw ModelError("ramp_reference: the ramp must end after it starts");
+    if (!(f1 > 0)) throw ModelError("ramp_reference: the frequency must be positive");
+    const double f0 = reference_frequency(t0);
+    if (ramp_.empty() || ramp_.back().first < t0) ramp_.push_back({t0, f0});
+    ramp_.push_back({t1, f1});
+    // the next edge moves if the ramp starts before it
+    if (n_ref_ > 0 && t_next_ref_ > t0) t_next_ref_ = next_ref_after(t_last_ref_);
+}
+
+// (R1): the time at which the reference's phase has advanced by 1 from t.
+double Loop::next_ref_after(double t) const {
+    if (ramp_.empty()) return t + p_.t_ref();
+    double left = 1.0, a = t;
+    for (int guard = 0; guard < 1000000; ++guard) {
+        double b, s;
+        if (a < ramp_.front().first) {
+            b = ramp_.front().first;
+            s = 0;
+        } else if (a >= ramp_.back().first) {
+            b = kNever;
+            s = 0;
+        } else {
+            size_t i = 0;
+            while (ramp_[i + 1].first <= a) ++i;
+            b = ramp_[i + 1].first;
+            s = (ramp_[i + 1].second - ramp_[i].second) / (ramp_[i + 1].first - ramp_[i].first);
+        }
+        const double fa = reference_frequency(a);
+        const double full = b == kNever ? kNever : fa * (b - a) + 0.5 * s * (b - a) * (b - a);
+        if (full >= left) {
+            const double x = 2 * left / (fa + std::sqrt(std::max(0.0, fa * fa + 2 * s * left)));
+            return a + x;
+        }
+        left -= full;
+        a = b;
+    }
+    throw ModelError("reference ramp: no next edge");
 }
 
 double Loop::frequency() const { return p_.band(ctl_.band).eval(fs_.v) + df_total_; }
@@ -57,17 +140,33 @@ void Loop::apply_controls() {
         pulse_start_ = pulse_end_ = kNever;
         sampler_armed_ = false;
     }
-    if (ctl_.fll_en && !applied_.fll_en) {  // (E5) the pfd's dividers leave reset together
+    if (ctl_.fll_en && !applied_.fll_en) {
+        // (E5) the pfd's dividers leave reset (the ref side at fb / 4's first edge with
+        // pfd_ref_release = 1)
         ref_count_ = fb_count_ = 0;
+        ref_released_ = p_.pfd_ref_release == 0;
         // (E10) the divider chain's wake
-        t_wake_ = t_;
-        if (p_.fb_restart_random) {
-            lcg_ = 6364136223846793005ULL * lcg_ + 1442695040888963407ULL;
-            const long k = static_cast<long>((lcg_ >> 32) % static_cast<unsigned long long>(p_.div_ratio / 2));
-            const double m = std::floor(phase_ / p_.div_ratio) * p_.div_ratio;  // the last multiple
-            fb_target_ = m + 2.0 * k;
-            while (fb_target_ <= phase_) fb_target_ += p_.div_ratio;
+        WakeRecord w{t_, p_.fb_start_delay, -1, -1, -1};
+        if (p_.fb_start_random) {  // (E10a)
+            const double u = static_cast<double>(gen_() >> 11) * 0x1.0p-53;
+            w.delay = p_.fb_start_delay_lo + (p_.fb_start_delay_hi - p_.fb_start_delay_lo) * u;
         }
+        ch_grid_ = !p_.fb_restart_random && !p_.chain_set;
+        if (p_.fb_restart_random) {  // (E10b)
+            w.hdiv4 = static_cast<int>(gen_() % 4);
+            w.tspc4 = static_cast<int>(gen_() % 4);
+            w.fcount = static_cast<int>(gen_() % 2);
+        } else if (p_.chain_set) {
+            w.hdiv4 = p_.chain_hdiv4_state;
+            w.tspc4 = p_.chain_tspc4_state;
+            w.fcount = p_.chain_fcount_state;
+        }
+        ch_h_ = w.hdiv4;
+        ch_ts_ = w.tspc4;
+        ch_c_ = w.fcount;
+        wakes.push_back(w);
+        t_chain_start_ = t_ + w.delay;
+        fb_target_ = fc_target_ = kNever;
     }
     if (!ctl_.fll_en) {  // pfd held in reset (up = dn = 0), pump off; retime keeps its captures
         up_ = dn_ = false;
@@ -75,22 +174,52 @@ void Loop::apply_controls() {
         dn_rise_.clear();
         reset_at_ = kNever;
         blind_until_ = -1;
+        // (E10) the chain stops; (E11) fcount's clock with it
+        t_chain_start_ = kNever;
+        fb_target_ = fc_target_ = kNever;
+        fb_edges_.clear();
+        fc_edges_.clear();
     }
-    if (!ctl_.fll_en || ctl_.hold) {  // fllcp: enp = en AND NOT hold
+    if (!ctl_.fll_en || ctl_.hold || !ctl_.fcp_en) {  // fllcp: enp = fcp_en AND fll_en AND NOT hold
         src_on_ = snk_on_ = false;
         src_on_at_ = snk_on_at_ = kNever;
     }
+    if (ctl_.cnt_clr && (!applied_.cnt_clr || count_ != 0)) clear_count();  // (E11)
     applied_ = ctl_;
+}
+
+// (E11) cnt_clr: the count to 0 at once; a count not yet settled at the pins is gone.
+void Loop::clear_count() {
+    count_ = 0;
+    while (!count_shown_.empty() && count_shown_.back().first > t_) count_shown_.pop_back();
+    count_shown_.push_back({t_, 0});
+}
+
+// (E10c) the chain starts at t_s: its first fb and 1 GHz phases.
+void Loop::chain_start() {
+    t_chain_start_ = kNever;
+    if (ch_grid_) {
+        fb_target_ = (std::floor(phase_ / p_.div_ratio) + 1) * p_.div_ratio;
+        const double h = 0.5 * p_.div_ratio;
+        fc_target_ = (std::floor(phase_ / h) + 1) * h;
+        return;
+    }
+    const int q = p_.div_ratio / 4;
+    const double g = (std::floor(phase_ / 2) + 1) * 2 + 2 * ch_h_;  // j = 1
+    const int a = ch_ts_ & 1, b = ch_ts_ >> 1;
+    fb_target_ = g + q * (a + 2 * b);   // j = 1 + a + 2 b
+    fc_target_ = g + q * ch_c_;         // j = 1 + c
 }
 
 double Loop::next_event_time() const {
     double t = t_next_ref_;
-    t = std::min({t, pulse_start_, pulse_end_, reset_at_, src_on_at_, snk_on_at_});
+    t = std::min({t, pulse_start_, pulse_end_, reset_at_, src_on_at_, snk_on_at_, t_chain_start_});
     if (!fb_edges_.empty()) t = std::min(t, fb_edges_.front());
+    if (!fc_edges_.empty()) t = std::min(t, fc_edges_.front());
     if (!up_rise_.empty()) t = std::min(t, up_rise_.front());
     if (!dn_rise_.empty()) t = std::min(t, dn_rise_.front());
     if (!capture_pending_.empty()) t = std::min(t, capture_pending_.front().t);
-    if (!clk_pending_.empty()) t = std::min(t, clk_pending_.front());
+    if (!clk_pending_.empty()) t = std::min(t, clk_pending_.front().first);
     if (!band_steps_.empty()) t = std::min(t, band_steps_.front().first);
     return t;
 }
@@ -165,7 +294,7 @@ void Loop::run_until(double t_end) {
         const double te = next_event_time();
         const bool last = te > t_end;
         const double t_stop = last ? t_end : te;
-        double target = fb_target_;
+        double target = std::min(fb_target_, fc_target_);
         if (sampler_armed_) target = std::min(target, sample_target_);
         if (advance(t_stop - t_, target)) {
             if (sampler_armed_ && phase_ == sample_target_) {
@@ -177,8 +306,15 @@ void Loop::run_until(double t_end) {
                 e -= period * std::floor(e / period + 0.5);
                 // (S2)
                 const double im = p_.sspd_current.eval(e);
-                samples.push_back(SampleRecord{sample_n_, sample_tn_, dt, e, im});
-                pulse_i_ = im * p_.t_ref() / p_.sspd_tp;
+                // (L1), (L2)
+                double el = e - e_null_;
+                el -= period * std::floor(el / period + 0.5);
+                const int rd = lockdet_read(p_, el, period);
+                samples.push_back(SampleRecord{sample_n_, sample_tn_, dt, e, im, el, rd > 0, rd < 0});
+                reads_.push_back(Read{sample_n_, rd > 0, rd < 0, el});
+                while (reads_.size() > static_cast<size_t>(p_.ld_latency) + 8) reads_.pop_front();
+                const double tr = ramp_.empty() ? p_.t_ref() : t_next_ref_ - sample_tn_;
+                pulse_i_ = im * tr / p_.sspd_tp;
                 pulse_start_ = sample_tn_ + p_.sspd_t_sample + p_.sspd_td;
                 if (pulse_start_ < t_) pulse_start_ = t_;
                 pulse_end_ = pulse_start_ + p_.sspd_tp;
@@ -186,6 +322,10 @@ void Loop::run_until(double t_end) {
             if (phase_ == fb_target_) {  // (E4)
                 fb_edges_.push_back(t_ + p_.div_delay);
                 fb_target_ += p_.div_ratio;
+            }
+            if (phase_ == fc_target_) {  // (E11) the 1 GHz edge
+                fc_edges_.push_back(t_ + p_.fcount_delay);
+                fc_target_ += 0.5 * p_.div_ratio;
             }
             continue;
         }
@@ -228,10 +368,17 @@ void Loop::handle_events_at(double t) {
         snk_on_ = true;
         snk_on_at_ = kNever;
     }
+    // (E10c) the chain starts
+    if (t_chain_start_ <= t) chain_start();
+    // (E11) 1 GHz edges into fcount
+    while (!fc_edges_.empty() && fc_edges_.front() <= t) {
+        fc_edges_.pop_front();
+        fc_edge(t);
+    }
     // (E4) fb edges into the pfd's divider
     while (!fb_edges_.empty() && fb_edges_.front() <= t) {
         fb_edges_.pop_front();
-        if (ctl_.fll_en && t >= t_wake_ + p_.fb_start_delay) pfd_div_edge(false, t);  // (E10)
+        if (ctl_.fll_en) pfd_div_edge(false, t);
     }
     // (E5) output rises
     while (!up_rise_.empty() && up_rise_.front() <= t) {
@@ -255,20 +402,22 @@ void Loop::handle_events_at(double t) {
     // (E1) reference edge
     if (t_next_ref_ <= t) {
         const long n = n_ref_++;
-        t_next_ref_ = t + p_.t_ref();
+        t_last_ref_ = t;
+        t_next_ref_ = next_ref_after(t);  // (R1)
         if (ctl_.ss_en) {
             sampler_armed_ = true;
             sample_target_ = std::floor(phase_) + 1;
             sample_n_ = n;
             sample_tn_ = t;
         }
-        if (ctl_.fll_en) pfd_div_edge(true, t);
-        if (n % 4 == p_.refdiv_phase) clk_pending_.push_back(t + p_.refdiv_delay);
+        if (ctl_.fll_en && ref_released_) pfd_div_edge(true, t);
+        if (n % 4 == p_.refdiv_phase) clk_pending_.push_back({t + p_.refdiv_delay, n});
     }
     // (E8) clk125
-    while (!clk_pending_.empty() && clk_pending_.front() <= t) {
+    while (!clk_pending_.empty() && clk_pending_.front().first <= t) {
+        const long n = clk_pending_.front().second;
         clk_pending_.pop_front();
-        clk_edge(t);
+        clk_edge(t, n);
     }
 }
 
@@ -276,8 +425,25 @@ void Loop::handle_events_at(double t) {
 void Loop::pfd_div_edge(bool ref_side, double t) {
     long& count = ref_side ? ref_count_ : fb_count_;
     ++count;
-    if (count >= p_.pfd_first_edge && (count - p_.pfd_first_edge) % p_.pfd_div == 0)
+    if (count >= p_.pfd_first_edge && (count - p_.pfd_first_edge) % p_.pfd_div == 0) {
+        if (!ref_side && !ref_released_) {  // fb / 4's first edge releases the ref side
+            ref_released_ = true;
+            ref_count_ = 0;
+            return;
+        }
         (ref_side ? up_rise_ : dn_rise_).push_back(t + p_.pfd_delay);
+    }
+}
+
+// (E11)
+void Loop::fc_edge(double t) {
+    if (!ctl_.fll_en) return;
+    if (!ctl_.cnt_clr && sync_.back()) {
+        count_ = (count_ + 1) % 1024;
+        count_shown_.push_back({t + p_.fcount_settle, count_});
+    }
+    for (size_t i = sync_.size() - 1; i > 0; --i) sync_[i] = sync_[i - 1];
+    sync_[0] = ctl_.cnt_en;
 }
 
 void Loop::pfd_rise(bool ref_side, double t) {
@@ -292,7 +458,7 @@ void Loop::pfd_rise(bool ref_side, double t) {
     if (!other) {
         // first edge of a comparison: (E7) clears the other side's capture; (E6) this side's pump
         capture_pending_.push_back(Capture{cap_t, ref_side ? 1 : 0, false});
-        if (ctl_.fll_en && !ctl_.hold) (ref_side ? src_on_at_ : snk_on_at_) = t + p_.fllcp_dead_zone;
+        if (ctl_.fll_en && !ctl_.hold && ctl_.fcp_en) (ref_side ? src_on_at_ : snk_on_at_) = t + p_.fllcp_dead_zone;
         return;
     }
     // later edge: the comparison completes
@@ -318,8 +484,20 @@ bool Loop::capture_at(double t, bool& ca, bool& cb) const {
 }
 
 // (E8)
-void Loop::clk_edge(double t) {
-    ClockEdge e{k_clk_++, t, oa_, ob_, fs_.v, frequency()};
+void Loop::clk_edge(double t, long n_ref) {
+    ClockEdge e{k_clk_++, t, oa_, ob_, fs_.v, frequency(), true, true, -1, std::nan(""), 0};
+    // (L3)
+    if (ctl_.ss_en)
+        for (const Read& r : reads_)
+            if (r.n == n_ref - p_.ld_latency) {
+                e.ld_hi = r.hi;
+                e.ld_lo = r.lo;
+                e.ld_n = r.n;
+                e.ld_error = r.e;
+            }
+    // (K4)
+    while (count_shown_.size() > 1 && count_shown_[1].first <= t) count_shown_.pop_front();
+    e.cnt = count_shown_.front().second;
     oa_ = sa_ && !sb_;
     ob_ = sb_ && !sa_;
     bool ca, cb;

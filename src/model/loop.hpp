@@ -14,41 +14,85 @@
 //         a double crossing inside one sub-step is not seen).
 //
 // Events and what each does:
-//   (E1) reference edge n at t_n = t_ref0 + n T_ref: arms the sampler (ss_en), counts for the pfd's
-//        ref divider (fll_en), schedules clk125 (n % 4 == refdiv_phase) at t_n + refdiv_delay.
+//   (E1) reference edge n at t_n: arms the sampler (ss_en), counts for the pfd's ref divider
+//        (fll_en), schedules clk125 (n % 4 == refdiv_phase) at t_n + refdiv_delay. Edges are where
+//        the reference's phase theta reaches an integer:
+//        (R1) theta(t_{n+1}) - theta(t_n) = int_{t_n}^{t_{n+1}} f_r dt = 1, f_r = f_ref, or with a
+//             reference ramp (ramp_reference) f_r piecewise linear in t: held at its value before
+//             the ramp's start t0, linear from f_r(t0) to f1 at t1, f1 after; on a stretch
+//             f_r = f_a + s (t - a) the edge solves f_a x + s x^2 / 2 = left, x = t - a.
 //   (E2) the oscillator's next rising crossing after t_n, at t_c (phi reaches the next integer):
 //        (S1) dt = t_c - t_n;  e = dt - t_lock, wrapped into [-T/2, T/2), T = 1/f(t_c)
 //        (S2) I_mean = table(e);  the pump delivers I_mean T_ref as the current
-//             I_p = I_mean T_ref / T_p over [t_n + t_sample + t_d, t_n + t_sample + t_d + T_p].
+//             I_p = I_mean T_ref / T_p over [t_n + t_sample + t_d, t_n + t_sample + t_d + T_p]
+//             (T_ref = t_{n+1} - t_n, the present reference period).
+//        lockdet's read of edge n (only with ss_en = 1, from the same e):
+//        (L1) e_l = e - e_0, wrapped into [-T/2, T/2); e_0 the pump's null, the rising zero
+//             crossing of the sspd_current table nearest e = 0 (0 if the table has none)
+//        (L2) in(lo, hi) = ((e_l - lo) mod T) <= hi - lo, the mod into [0, T) (a window taken
+//             modulo the carrier period); in-window (ld_hi = ld_lo = 0) if in(ld_win_lo_ps,
+//             ld_win_hi_ps) or in(ld_win2_lo_ps, ld_win2_hi_ps); else ld_hi = 1 if
+//             sin(2 pi e_l / T) > 0 (0 < e_l < T/2: the high side of the lock window), ld_lo = 1
+//             otherwise.
 //   (E3) pump pulse start and end: the current into vctl changes.
-//   (E4) helper fb edge: phi reaches a multiple of div_ratio (32), or that multiple plus the
-//        offset that (E10) draws at a wake; fb rises div_delay later.
-//   (E5) pfd: each input divided by pfd_div (the pfd_first_edge-th edge after fll_en rose, then
-//        every pfd_div-th); an output rises pfd_delay after its divided edge unless the detector
-//        is blind; when both are high (the later rise at t_l) both fall at t_l + min_pulse and
-//        edges before t_l + min_pulse + reset_delay are lost (RESET_B is low from t_l +
-//        reset_delay until a reset delay after the outputs fell).
+//   (E4) helper fb edge: phi reaches the next fb phase of the running chain (E10c); fb rises
+//        div_delay later.
+//   (E5) pfd: each input divided by pfd_div (the pfd_first_edge-th edge after the divider left
+//        reset, then every pfd_div-th). With pfd_ref_release = 0 both dividers leave reset at
+//        fll_en's rise. With pfd_ref_release = 1 (default) the fb-side divider leaves reset at
+//        fll_en's rise and the ref-side divider at fb / 4's first divided edge, which itself starts
+//        no comparison: the first comparison is ref / 4's first edge after that (the
+//        pfd_first_edge-th reference edge) against fb / 4's next edge. An output rises pfd_delay
+//        after its divided edge unless the detector is blind; when both are high (the later rise
+//        at t_l) both fall at t_l + min_pulse and edges before t_l + min_pulse + reset_delay are
+//        lost (RESET_B is low from t_l + reset_delay until a reset delay after the outputs fell).
 //   (E6) fllcp: up alone high -> source i_up from dead_zone after up rose until dn rises or the
-//        reset; dn alone likewise sinks i_dn; off with hold or fll_en low. hold ties vctl to
-//        hold_v_mid through hold_r (F6).
+//        reset; dn alone likewise sinks i_dn; it pumps only with fcp_en = 1, fll_en = 1 (its pfd
+//        runs) and hold = 0. hold ties vctl to hold_v_mid through hold_r (F6).
 //   (E7) retime: each pfd output rise samples the other output (capture_delay later): the first
 //        edge of a comparison clears the other side's capture, the later edge sets its own
 //        capture if the edges were more than the resolution apart (else 0).
 //   (E8) clk125 edge k: the logic reads dec (what sync 2 held since edge k-1); sync 2 takes the
 //        combine of sync 1 (ua = sa & !sb, ub = sb & !sa); sync 1 takes the captures as they
 //        stood at t_k - retime_setup. The dec outputs change retime_clk_to_q after edge k.
+//        (L3) ld_hi, ld_lo at the clk125 edge that follows reference edge n: the read (L2) of
+//             reference edge n - ld_latency; both 1 if that edge has no read (ss_en was 0, or
+//             the read is not made yet) or if ss_en = 0 at the edge.
+//        (K4) cnt: fcount's count (E11) as settled at the edge's time.
 //        The callback on_clk125 runs here and may change the controls.
 //   (E9) band-table step (step_bands_at): from its time on every band's table reads
 //        F_b(v) + df_total, the sum of the steps made so far, in (O1) and (O2) alike (a = a_k + df).
 //        It stands for a drift of the oscillator (for instance with temperature) that the loop
 //        must follow or lose lock over.
-//   (E10) wake of the helper's divider chain (fll_en rises at t_w): with fb_restart_random = 1,
-//        fb's next edge moves to the oscillator's phase m + 2k (m the multiple of div_ratio that
-//        was next, k = u mod (div_ratio / 2), u from a 64-bit linear congruential sequence seeded
-//        with fb_restart_seed: u <- 6364136223846793005 u + 1442695040888963407, its top 32 bits),
-//        then every div_ratio cycles from there, as hdiv4 and tspc4 restarting in state k would
-//        place them; and fb edges before t_w + fb_start_delay do not reach the pfd's divider (the
-//        late first edges of hdiv4). Both off by default (the chain keeps the phase it had at t = 0).
+//   (E10) wake of the helper's divider chain, at each rise of fll_en (at t_w); one generator
+//        g = std::mt19937_64(fb_restart_seed), seeded once when the Loop is made, never from the
+//        time; per wake, in this order:
+//        (E10a) the start delay D: fb_start_delay, or with fb_start_random = 1
+//               D = lo + (hi - lo) u, u = (g() >> 11) 2^-53 in [0, 1) (lo, hi = fb_start_delay_lo,
+//               fb_start_delay_hi); the chain starts at t_s = t_w + D (hdiv4's bias up).
+//        (E10b) the start state: hdiv4's h in 0..3, tspc4's two tspc2 states a, b (tspc4_state =
+//               a + 2 b) and fcount's TSPC state c; with fb_restart_random = 1 drawn as
+//               h = g() mod 4, tspc4_state = g() mod 4, c = g() mod 2; else the chain_* entries.
+//        (E10c) the chain's edges from t_s, with phi_s = phi(t_s), Q = div_ratio / 4 (8: div2 x
+//               hdiv4) oscillator cycles a cycle of fbhf (cml2cmos's 2 GHz output):
+//               fbhf rises at phi = G + 2 h + Q (j - 1), j = 1, 2, ..., G the first even phase
+//               after phi_s (div2 runs on from t = 0; hdiv4's state moves fbhf by 2 h cycles);
+//               tspc4 (stage 1 toggling on each fbhf rise, stage 2 on stage 1's rise) gives fb at
+//               the fbhf edges j = 1 + a + 2 b (mod 4); fcount's TSPC the 1 GHz at j = 1 + c
+//               (mod 2). With fb_restart_random = 0 and chain_set = 0 the chain keeps the grid
+//               from t = 0 instead: fb at the first multiple of div_ratio after phi_s, then every
+//               div_ratio cycles, the 1 GHz likewise on the multiples of div_ratio / 2 (the
+//               model's former default). While fll_en = 0 the chain makes no edge.
+//        Each wake is recorded (wakes).
+//   (E11) fcount: at each 1 GHz rising edge (the oscillator's crossing at its phase, E10c, plus
+//        fcount_delay): the counter takes one count, modulo 1024, if the last of the
+//        fcount_sync_edges synchroniser flops holds 1 and cnt_clr = 0; then the flops shift, the
+//        first taking cnt_en as it stands at the pins. So with the gate opened at the pins at t_r
+//        and closed at t_f, E_a the first 1 GHz edge after t_r and E_b the first after t_f, the
+//        counted edges are E_{a+N} .. E_{b+N-1} (N = fcount_sync_edges): b - a counts. cnt_clr = 1
+//        clears the count at once and holds it at 0 (the flops' asynchronous reset). The pins show
+//        each count from fcount_settle after its edge (the ripple): a read sees the last count
+//        settled by then. While fll_en = 0 no edge comes: count and flops hold.
 //
 // Pumps' compliance at the rails (P1): sspd's pump and fllcp both sit on vdd, so neither can
 // drive vctl above vdd (pump_v_high) or below 0 V. Each current into vctl that sources (the
@@ -65,10 +109,10 @@
 //     timing over the control range, sspd.spice); its ripple, kick-back and en = 0 leakage, and the
 //     pump's dependence on vctl, are not modelled; the phase is read at the rising crossing, which
 //     is sspd_t_sample - sspd_lock_timing (about 110 ps) before the end of tracking;
-//   - the helper's divider chain starts with fb's edges at the multiples of div_ratio of the
-//     oscillator's phase counted from t = 0, and keeps them over every wake unless (E10) is on
-//     (hdiv4's and tspc4's states are otherwise not modelled); the pfd's dividers count from
-//     fll_en's rise (pfd_first_edge); which reference edge clk125 follows is refdiv_phase;
+//   - the helper's divider chain's state and start delay are set or drawn at each wake (E10);
+//     which reference edge clk125 follows is refdiv_phase; lockdet is read from the main sampler's
+//     timing error against its window edges (no replica's own offset, noise or kick-back beyond
+//     what the window edges say); fcount's ripple is one settle time for every bit;
 //   - fllcp's dead zone is a hard switch (the 4 fC that a pulse just past the edge dumps is not
 //     modelled); its currents do not depend on vctl but through (P1); hold acts at once;
 //   - retime's setup time is a hard boundary (no metastability); pd is not modelled.
@@ -78,6 +122,7 @@
 #include "params.hpp"
 
 #include <deque>
+#include <random>
 #include <utility>
 #include <functional>
 #include <vector>
@@ -89,6 +134,10 @@ struct Controls {
     bool ss_en = false;
     bool fll_en = false;
     bool hold = false;
+    bool fcp_en = true;    // fllcp's own enable (E6); on by default, so that a Controls written
+                           // before fcp_en existed keeps fllcp tied to fll_en and hold
+    bool cnt_en = false;   // fcount's gate at the pins (E11)
+    bool cnt_clr = false;  // fcount's clear (E11)
 };
 
 struct InitialState {
@@ -104,6 +153,9 @@ struct SampleRecord {
     double dt;        // (S1) t_c - t_n
     double error;     // (S1) wrapped timing error
     double i_mean;    // (S2)
+    double ld_error;  // (L1) e_l, s
+    bool ld_hi;       // (L2) lockdet's read of this edge
+    bool ld_lo;
 };
 
 struct ClockEdge {
@@ -113,6 +165,17 @@ struct ClockEdge {
     bool dec_dn;
     double vctl;      // at t
     double f_osc;     // at t
+    bool ld_hi;       // (L3) what the logic reads at this edge
+    bool ld_lo;
+    long ld_n;        // the reference edge whose read ld_hi / ld_lo show (-1: no read)
+    double ld_error;  // that read's e_l (s), NaN without a read
+    int cnt;          // (K4) fcount's count at the pins, 0..1023
+};
+
+struct WakeRecord {   // (E10)
+    double t;         // fll_en's rise
+    double delay;     // (E10a) D
+    int hdiv4, tspc4, fcount;  // (E10b), -1 with the t = 0 grid
 };
 
 struct Comparison {
@@ -135,6 +198,17 @@ public:
     // (steps add up).
     void step_bands_at(double t, double df);
     double band_offset() const { return df_total_; }
+    // (R1) from t0 (>= the present time and >= the last ramp's end) the reference's frequency
+    // moves linearly from its value at t0 to f1 at t1 (> t0), then stays at f1. Ramps add up in
+    // time order.
+    void ramp_reference(double t0, double t1, double f1);
+    double reference_frequency(double t) const;   // (R1) f_r(t)
+    double pump_null() const { return e_null_; }  // (L1) e_0, s
+    int count() const { return count_; }          // (E11) the counter's present state
+
+    // (L2) the read of a wrapped timing error e_l (s) in a carrier period T (s): 0 in-window,
+    // +1 ld_hi, -1 ld_lo.
+    static int lockdet_read(const Params& p, double e_l, double period);
 
     double time() const { return t_; }
     FilterState filter() const { return fs_; }
@@ -144,6 +218,7 @@ public:
     std::vector<SampleRecord> samples;
     std::vector<ClockEdge> clock_edges;
     std::vector<Comparison> comparisons;
+    std::vector<WakeRecord> wakes;
 
 private:
     struct Piece {
@@ -158,8 +233,27 @@ private:
     Controls ctl_, applied_;
     double i_ext_ = 0;
     // (E10)
-    unsigned long long lcg_ = 1;
-    double t_wake_ = -1;
+    std::mt19937_64 gen_;
+    double t_chain_start_;
+    int ch_h_ = 0, ch_ts_ = 0, ch_c_ = 0;
+    bool ch_grid_ = true;
+    double fc_target_;
+    std::deque<double> fc_edges_;
+    // (E11)
+    int count_ = 0;
+    std::vector<bool> sync_;
+    std::deque<std::pair<double, int>> count_shown_;  // (valid from, count), in time order
+    // (L1)-(L3)
+    double e_null_ = 0;
+    struct Read {
+        long n;
+        bool hi, lo;
+        double e;
+    };
+    std::deque<Read> reads_;
+    // (R1)
+    std::vector<std::pair<double, double>> ramp_;  // (t, f_r) breakpoints
+    double next_ref_after(double t) const;
     // (E9)
     double df_total_ = 0;
     std::deque<std::pair<double, double>> band_steps_;  // (time, df), in time order
@@ -167,6 +261,7 @@ private:
     // (E1)
     long n_ref_ = 0;
     double t_next_ref_ = 0;
+    double t_last_ref_ = 0;
     // (E2), (E3)
     bool sampler_armed_ = false;
     double sample_target_ = 0;
@@ -179,6 +274,7 @@ private:
     std::deque<double> fb_edges_;
     // (E5)
     long ref_count_ = 0, fb_count_ = 0;
+    bool ref_released_ = true;
     std::deque<double> up_rise_, dn_rise_;
     bool up_ = false, dn_ = false;
     double t_up_ = 0, t_dn_ = 0;
@@ -199,7 +295,7 @@ private:
     };
     std::deque<CaptureState> capture_hist_;
     // (E8)
-    std::deque<double> clk_pending_;
+    std::deque<std::pair<double, long>> clk_pending_;  // (time, the reference edge it follows)
     long k_clk_ = 0;
     bool sa_ = false, sb_ = false, oa_ = false, ob_ = false;
 
@@ -212,7 +308,10 @@ private:
     void handle_events_at(double t);
     void pfd_rise(bool ref_side, double t);
     void pfd_div_edge(bool ref_side, double t);
-    void clk_edge(double t);
+    void clk_edge(double t, long n_ref);
+    void chain_start();
+    void fc_edge(double t);
+    void clear_count();
     bool capture_at(double t, bool& ca, bool& cb) const;
 };
 

@@ -58,6 +58,22 @@ const std::vector<Scalar>& scalars() {
         {"fb_restart_random", [](Params& p, double v) { p.fb_restart_random = static_cast<int>(v); }, true, true},
         {"fb_restart_seed", [](Params& p, double v) { p.fb_restart_seed = static_cast<int>(v); }, true, true},
         {"fb_start_delay", [](Params& p, double v) { p.fb_start_delay = v; }, false, true},
+        {"fb_start_random", [](Params& p, double v) { p.fb_start_random = static_cast<int>(v); }, true, true},
+        {"fb_start_delay_lo", [](Params& p, double v) { p.fb_start_delay_lo = v; }, false, true},
+        {"fb_start_delay_hi", [](Params& p, double v) { p.fb_start_delay_hi = v; }, false, true},
+        {"chain_set", [](Params& p, double v) { p.chain_set = static_cast<int>(v); }, true, true},
+        {"chain_hdiv4_state", [](Params& p, double v) { p.chain_hdiv4_state = static_cast<int>(v); }, true, true},
+        {"chain_tspc4_state", [](Params& p, double v) { p.chain_tspc4_state = static_cast<int>(v); }, true, true},
+        {"chain_fcount_state", [](Params& p, double v) { p.chain_fcount_state = static_cast<int>(v); }, true, true},
+        {"pfd_ref_release", [](Params& p, double v) { p.pfd_ref_release = static_cast<int>(v); }, true, true},
+        {"fcount_sync_edges", [](Params& p, double v) { p.fcount_sync_edges = static_cast<int>(v); }, true, true},
+        {"fcount_settle", [](Params& p, double v) { p.fcount_settle = v; }, false, true},
+        {"fcount_delay", [](Params& p, double v) { p.fcount_delay = v; }, false, true},
+        {"ld_win_lo_ps", [](Params& p, double v) { p.ld_win_lo_ps = v; }, false},
+        {"ld_win_hi_ps", [](Params& p, double v) { p.ld_win_hi_ps = v; }, false},
+        {"ld_win2_lo_ps", [](Params& p, double v) { p.ld_win2_lo_ps = v; }, false},
+        {"ld_win2_hi_ps", [](Params& p, double v) { p.ld_win2_hi_ps = v; }, false},
+        {"ld_latency", [](Params& p, double v) { p.ld_latency = static_cast<int>(v); }, true},
     };
     return list;
 }
@@ -106,9 +122,23 @@ void Params::validate() const {
     pos(pump_v_knee, "pump_v_knee");
     if (!(2 * pump_v_knee <= pump_v_high)) throw ModelError("pump_v_knee must be at most half of pump_v_high");
     if (fb_restart_random != 0 && fb_restart_random != 1) throw ModelError("fb_restart_random must be 0 or 1");
-    if (fb_restart_random && div_ratio < 2) throw ModelError("fb_restart_random needs div_ratio of at least 2");
-    if (fb_restart_seed < 1) throw ModelError("fb_restart_seed must be at least 1");
+    if (div_ratio % 4 != 0) throw ModelError("div_ratio must be a multiple of 4 (div2 x hdiv4 before tspc4's 4)");
+    if (fb_restart_seed < 0) throw ModelError("fb_restart_seed must not be negative");
+    if (chain_set != 0 && chain_set != 1) throw ModelError("chain_set must be 0 or 1");
+    if (chain_hdiv4_state < 0 || chain_hdiv4_state > 3) throw ModelError("chain_hdiv4_state must lie in 0..3");
+    if (chain_tspc4_state < 0 || chain_tspc4_state > 3) throw ModelError("chain_tspc4_state must lie in 0..3");
+    if (chain_fcount_state < 0 || chain_fcount_state > 1) throw ModelError("chain_fcount_state must lie in 0..1");
+    if (fb_start_random != 0 && fb_start_random != 1) throw ModelError("fb_start_random must be 0 or 1");
     nonneg(fb_start_delay, "fb_start_delay");
+    nonneg(fb_start_delay_lo, "fb_start_delay_lo");
+    if (!(fb_start_delay_hi >= fb_start_delay_lo)) throw ModelError("fb_start_delay_hi must not be below fb_start_delay_lo");
+    if (pfd_ref_release != 0 && pfd_ref_release != 1) throw ModelError("pfd_ref_release must be 0 or 1");
+    if (fcount_sync_edges < 1 || fcount_sync_edges > 8) throw ModelError("fcount_sync_edges must lie in 1..8");
+    nonneg(fcount_settle, "fcount_settle");
+    nonneg(fcount_delay, "fcount_delay");
+    if (!(ld_win_hi_ps >= ld_win_lo_ps)) throw ModelError("ld_win_hi_ps must not be below ld_win_lo_ps");
+    if (!(ld_win2_hi_ps >= ld_win2_lo_ps)) throw ModelError("ld_win2_hi_ps must not be below ld_win2_lo_ps");
+    if (ld_latency < 0 || ld_latency > 64) throw ModelError("ld_latency must lie in 0..64");
     if (!(sspd_t_sample + sspd_td + sspd_tp < t_ref()))
         throw ModelError("the pump pulse (sspd_t_sample + sspd_td + sspd_tp) must end before the next reference edge");
     if (vco_band.empty()) throw ModelError("no vco_band_N table");

@@ -9,8 +9,9 @@
 // Tables: `sspd_current` (timing error in s -> mean pump current in A) and one
 // `vco_band_N` per band N = 0..15 (vctl in V -> oscillator frequency in Hz), at
 // least one band. Every scalar below is required but those marked optional (pump_v_high,
-// pump_v_knee, fb_restart_random, fb_restart_seed, fb_start_delay), which keep their defaults
-// when absent; an unknown name, a repeated
+// pump_v_knee, the wake's fb_* and chain_* entries, pfd_ref_release, the fcount_* entries), which
+// keep their defaults when absent; the ld_* entries are required (their values in ps, as their
+// names say; every other value in SI units); an unknown name, a repeated
 // name, a value that is not a whole number, a table that is not closed or not
 // increasing, or a missing entry throws ModelError naming the file and line.
 #pragma once
@@ -79,14 +80,43 @@ struct Params {
     double pump_v_high = 1.2;        // the pumps' upper rail, vdd (V)
     double pump_v_knee = 0.1;        // compliance knee: width of the fall to zero at each rail (V)
 
-    // The helper's divider chain at a wake (loop.hpp, E10): optional entries, defaults below.
-    // hdiv4 and tspc4 restart in an arbitrary state when fll_en rises, which moves fb's edges by
-    // an even number of oscillator cycles (div2 runs on); and hdiv4's first edges come late.
-    int fb_restart_random = 0;       // 1: at each rise of fll_en fb's phase moves by 2k cycles,
-                                     // k drawn from 0 .. div_ratio / 2 - 1 (seeded); 0: never moves
-    int fb_restart_seed = 1;         // seed of that draw (a fixed sequence per run)
-    double fb_start_delay = 0;       // fb edges earlier than this after fll_en rises do not reach
-                                     // the pfd (s)
+    // The helper's wake (loop.hpp, E10): optional entries, defaults below. At each rise of fll_en
+    // the divider chain (hdiv4, cml2cmos, tspc4 and fcount's TSPC; div2 runs on) starts after a
+    // delay, in a start state; both may be fixed or drawn afresh at each wake from one seeded
+    // generator (std::mt19937_64 seeded with fb_restart_seed, never from the time).
+    int fb_restart_random = 0;       // 1: the chain's start state drawn at each wake (E10b);
+                                     // 0: set by chain_set and the chain_* states below
+    int fb_restart_seed = 1;         // seed of the generator (both draws), >= 0
+    int chain_set = 0;               // with fb_restart_random = 0: 1: each wake starts the chain in
+                                     // the states below; 0: the chain keeps the grid of its edges
+                                     // from t = 0 (fb at the multiples of div_ratio, the 1 GHz at
+                                     // the multiples of div_ratio / 2), the model's former default
+    int chain_hdiv4_state = 0;       // hdiv4's start state h, 0..3 (E10b)
+    int chain_tspc4_state = 0;       // the two tspc2 of tspc4: a + 2 b, 0..3 (E10b)
+    int chain_fcount_state = 0;      // fcount's TSPC, 0..1 (E10b)
+    int fb_start_random = 0;         // 1: the start delay drawn at each wake, uniform over
+                                     // [fb_start_delay_lo, fb_start_delay_hi] (E10a); 0: fixed
+    double fb_start_delay = 0;       // fixed start delay: fll_en's rise to the chain's start (s)
+    double fb_start_delay_lo = 0;    // range of the drawn start delay (s)
+    double fb_start_delay_hi = 0;
+
+    // pfd (loop.hpp, E5): optional entry. 1: the ref-side divide-by-4 leaves reset at fb / 4's
+    // first divided edge, and the first comparison is the next ref / 4 edge against the next
+    // fb / 4 edge; 0: both dividers leave reset together at fll_en's rise (the former pfd).
+    int pfd_ref_release = 1;
+
+    // fcount (loop.hpp, E11): optional entries, defaults below until the block's run gives them.
+    int fcount_sync_edges = 2;       // 1 GHz rising edges of the synchroniser of cnt_en (flops)
+    double fcount_settle = 3e-9;     // a counted edge to the count's bits settled at the pins (s)
+    double fcount_delay = 0;         // the oscillator's crossing to the 1 GHz rising edge (s)
+
+    // lockdet (loop.hpp, L1-L3): required entries. The windows are in ps (as their names say),
+    // relative to the pump's null (the rising zero crossing of sspd_current nearest 0), in the
+    // sampler table's timing convention; each is [lo, hi], taken modulo the carrier period.
+    double ld_win_lo_ps = 0, ld_win_hi_ps = 0;    // the window around the lock crossing
+    double ld_win2_lo_ps = 0, ld_win2_hi_ps = 0;  // the window near the opposite crossing
+    int ld_latency = 0;              // the read of reference edge n shows at the clk125 edge that
+                                     // follows reference edge n + ld_latency
 
     // Derived
     double t_ref() const { return 1.0 / f_ref; }

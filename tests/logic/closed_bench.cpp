@@ -136,6 +136,8 @@ Params builtin_params() {
         {"hold_v_mid", "0.595"}, {"hold_r", "906"}, {"refdiv_phase", "0"}, {"refdiv_delay", "406e-12"},
         {"retime_capture_delay", "136e-12"}, {"retime_resolution", "100e-12"}, {"retime_setup", "50e-12"},
         {"retime_clk_to_q", "167e-12"},
+        {"ld_win_lo_ps", "-4"}, {"ld_win_hi_ps", "4"}, {"ld_win2_lo_ps", "27.25"}, {"ld_win2_hi_ps", "35.25"},
+        {"ld_latency", "2"},
     };
     std::ostringstream o;
     o.precision(12);

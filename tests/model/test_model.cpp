@@ -73,6 +73,16 @@ std::string base_text(const std::function<std::string(const std::string&, const 
         {"retime_resolution", "100e-12"},
         {"retime_setup", "50e-12"},
         {"retime_clk_to_q", "167e-12"},
+        // lockdet's windows and latency: placeholders (about +-4 ps and the opposite crossing's
+        // +27.25 to +35.25 ps, 2 reference edges) until lockdet's run gives them
+        {"ld_win_lo_ps", "-4"},
+        {"ld_win_hi_ps", "4"},
+        {"ld_win2_lo_ps", "27.25"},
+        {"ld_win2_hi_ps", "35.25"},
+        {"ld_latency", "2"},
+        // the pfd as these tests were written for: both dividers leave reset together at fll_en's
+        // rise (the model's default releases the ref side at fb / 4's first edge)
+        {"pfd_ref_release", "0"},
     };
     std::ostringstream o;
     o << "# test parameters\n";
