@@ -11,7 +11,7 @@ OBJ = build/obj
 all:
 
 # The project's tests (the README's test command): every test runner below.
-test: test-measure test-model test-noise test-logic test-datasheet
+test: test-measure test-model test-lockcount test-noise test-logic test-datasheet
 
 # Object files: build/obj/src/... from src/..., build/obj/tests/... from tests/...
 $(OBJ)/src/%.o: src/%.cpp
@@ -57,6 +57,16 @@ $(BIN)/test_model: $(OBJ)/tests/model/test_model.o $(MODEL_OBJ)
 test-model: $(BIN)/test_model
 	@mkdir -p tests/cases/model
 	$(BIN)/test_model tests/cases/model
+
+# --- lockdet's read, fcount, the helper's wake, fcp_en, the pfd's release, the reference ramp
+# (src/model/loop.hpp L1-L3, E5, E6, E10, E11, R1): their tests with known answers
+.PHONY: test-lockcount
+all: $(BIN)/test_lockcount
+$(BIN)/test_lockcount: $(OBJ)/tests/model/test_lockcount.o $(MODEL_OBJ)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+test-lockcount: $(BIN)/test_lockcount
+	$(BIN)/test_lockcount
 
 # --- the jitter estimate's shaping and integration (src/model/noise.*): its tests ------------
 # test_noise: known answers (1/f^2 and 1/f^3 integrals, kT/C, a flat source through a first-order

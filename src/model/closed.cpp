@@ -9,7 +9,10 @@ Controls controls_from(const LogicOutputs& o) {
     c.band = o.band;
     c.ss_en = o.ss_en && !o.pd;
     c.fll_en = o.fll_en && !o.pd;
+    c.fcp_en = o.fcp_en && !o.pd;
     c.hold = o.hold;
+    c.cnt_en = o.cnt_en;
+    c.cnt_clr = o.cnt_clr;
     return c;
 }
 
@@ -27,13 +30,20 @@ ClosedLoop::ClosedLoop(const Params& p, const InitialState& s0, Logic& logic)
 
 // (C1)-(C4)
 void ClosedLoop::edge(Loop& l, const ClockEdge& e) {
-    logic_.clock(e.dec_up, e.dec_dn);
+    LogicInputs in;
+    in.dec_up = e.dec_up;
+    in.dec_dn = e.dec_dn;
+    in.ld_hi = e.ld_hi;
+    in.ld_lo = e.ld_lo;
+    in.cnt = e.cnt;
+    logic_.clock(in);
     const bool r = rst_n_after ? rst_n_after(e.k) : true;
     logic_.set_reset(!r);
     if (on_edge) on_edge(*this, e.k);
     const LogicOutputs o = logic_.outputs();
     l.controls() = controls_from(o);
-    edges.push_back(ClosedEdge{e.k, e.t, e.dec_up, e.dec_dn, r, o, logic_.read(7), e.vctl, e.f_osc, l.phase()});
+    edges.push_back(ClosedEdge{e.k, e.t, e.dec_up, e.dec_dn, e.ld_hi, e.ld_lo, e.cnt, e.ld_n, e.ld_error, r, o,
+                               logic_.read(7), e.vctl, e.f_osc, l.phase()});
 }
 
 void ClosedLoop::run_edges(long n) {

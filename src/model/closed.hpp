@@ -7,16 +7,19 @@
 // library and the model core.
 //
 // `ClosedLoop` steps a `Logic` on the model's clk125 edges (loop.hpp, E8):
-//   (C1) at clk125 edge k the logic's input flops take the retimed decisions that the model shows
-//        at that edge (ClockEdge::dec_up / dec_dn), and the edge clocks the logic once;
+//   (C1) at clk125 edge k the logic's input flops take what the model shows at that edge: the
+//        retimed decisions (ClockEdge::dec_up / dec_dn), lockdet's ld_hi / ld_lo (loop.hpp, L3)
+//        and fcount's count (K4) on cnt[9:0]; and the edge clocks the logic once;
 //   (C2) after the edge, rst_n takes its scheduled level for the interval after edge k (an
 //        asynchronous assertion acts at once, before the outputs are read);
 //   (C3) the logic's outputs drive the model's controls from the edge's time on:
 //          band   -> Controls::band
-//          ss_en  -> Controls::ss_en, and fll_en -> Controls::fll_en, each forced off by pd
+//          ss_en  -> Controls::ss_en, fll_en -> Controls::fll_en and fcp_en -> Controls::fcp_en,
+//                    each forced off by pd
 //          hold   -> Controls::hold
+//          cnt_en -> Controls::cnt_en, cnt_clr -> Controls::cnt_clr (fcount's gate and clear)
 //        pd has no other effect: the core does not model the bias block or a stopped oscillator
-//        (the logic holds ss_en and fll_en low and hold high whenever pd is high);
+//        (the logic holds ss_en, fll_en and fcp_en low and hold high whenever pd is high);
 //   (C4) lock, lol and cal_fail are read and recorded with the STATUS register (address 7).
 // The model's clk125 outputs no pin delay into the logic, and the logic's outputs act with no
 // clock-to-output delay (both are far below the 8 ns cycle, and the model's retime latency is
@@ -34,7 +37,15 @@ namespace sspll::model {
 struct LogicOutputs {
     int band = 8;
     bool pd = true, hold = true, fll_en = false, ss_en = false;
+    bool fcp_en = false, cnt_en = false, cnt_clr = false;
     bool lock = false, lol = false, cal_fail = false;
+};
+
+// The logic's inputs at one rising clk edge (C1).
+struct LogicInputs {
+    bool dec_up = false, dec_dn = false;
+    bool ld_hi = true, ld_lo = true;  // both 1: lockdet's "no read"
+    int cnt = 0;                      // cnt[9:0]
 };
 
 class Logic {
@@ -42,8 +53,15 @@ public:
     virtual ~Logic() = default;
     // rst_n low (asserted = true) or high; asserting acts at once (asynchronous).
     virtual void set_reset(bool asserted) = 0;
-    // One rising clk edge with these decisions at dec_up / dec_dn (and a bus write, if queued).
-    virtual void clock(bool dec_up, bool dec_dn) = 0;
+    // One rising clk edge with these inputs (and a bus write, if queued).
+    virtual void clock(const LogicInputs& in) = 0;
+    // The same with the decisions alone (ld_hi = ld_lo = 1, cnt = 0).
+    void clock(bool dec_up, bool dec_dn) {
+        LogicInputs in;
+        in.dec_up = dec_up;
+        in.dec_dn = dec_dn;
+        clock(in);
+    }
     virtual LogicOutputs outputs() = 0;
     // Queues a write of `data` to register `addr` (0..7), made at the next rising clk edge.
     virtual void write(int addr, int data) = 0;
@@ -58,6 +76,10 @@ struct ClosedEdge {
     long k;            // clk125 edge index
     double t;          // its time (s)
     bool dec_up, dec_dn;
+    bool ld_hi, ld_lo; // (C1) lockdet's pins at the edge
+    int cnt;           // (C1) fcount's count at the edge
+    long ld_n;         // the reference edge whose read ld_hi / ld_lo show (-1: none)
+    double ld_error;   // that read's timing error from the pump's null (s, loop.hpp L1), NaN if none
     bool rst_n;        // level after the edge (C2)
     LogicOutputs out;  // after the edge (C3, C4)
     int status;        // STATUS register after the edge
