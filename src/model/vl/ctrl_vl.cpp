@@ -12,11 +12,14 @@ VerilatedCtrl::VerilatedCtrl() : ctx_(new VerilatedContext) {
     top_->rst_n = 1;
     top_->dec_up = 0;
     top_->dec_dn = 0;
+    top_->ld_hi = 1;
+    top_->ld_lo = 1;
+    top_->cnt = 0;
     top_->reg_we = 0;
     top_->reg_addr = 7;
     top_->reg_wdata = 0;
     top_->eval();
-    for (int i = 0; i < 3; ++i) clock(false, false);
+    for (int i = 0; i < 3; ++i) clock(LogicInputs{});
     set_reset(true);
 }
 
@@ -29,9 +32,12 @@ void VerilatedCtrl::set_reset(bool asserted) {
     top_->eval();
 }
 
-void VerilatedCtrl::clock(bool dec_up, bool dec_dn) {
-    top_->dec_up = dec_up;
-    top_->dec_dn = dec_dn;
+void VerilatedCtrl::clock(const LogicInputs& in) {
+    top_->dec_up = in.dec_up;
+    top_->dec_dn = in.dec_dn;
+    top_->ld_hi = in.ld_hi;
+    top_->ld_lo = in.ld_lo;
+    top_->cnt = static_cast<uint16_t>(in.cnt & 1023);
     if (we_pending_) {
         top_->reg_we = 1;
         top_->reg_addr = static_cast<uint8_t>(w_addr_ & 7);
@@ -53,6 +59,9 @@ LogicOutputs VerilatedCtrl::outputs() {
     o.hold = top_->hold;
     o.fll_en = top_->fll_en;
     o.ss_en = top_->ss_en;
+    o.fcp_en = top_->fcp_en;
+    o.cnt_en = top_->cnt_en;
+    o.cnt_clr = top_->cnt_clr;
     o.lock = top_->lock;
     o.lol = top_->lol;
     o.cal_fail = top_->cal_fail;

@@ -20,7 +20,8 @@ public:
     VerilatedCtrl();
     ~VerilatedCtrl() override;
     void set_reset(bool asserted) override;
-    void clock(bool dec_up, bool dec_dn) override;
+    void clock(const LogicInputs& in) override;
+    using Logic::clock;  // clock(dec_up, dec_dn)
     LogicOutputs outputs() override;
     void write(int addr, int data) override;
     int read(int addr) override;

@@ -48,8 +48,9 @@ bool parse_number(const char* s, double& v) {
 }
 
 const char* state_name(int s) {
-    static const char* n[] = {"PD", "BIAS", "SWAIT", "SCOUNT", "EWAIT", "ECOUNT", "PWAIT", "PCOUNT",
-                              "HAND", "LSETTLE", "LOCKED", "CWAIT", "CCOUNT", "FAIL", "VCOUNT", "LWATCH"};
+    // rtl/sspll_ctrl.sv's state codes (STATUS[3:0])
+    static const char* n[] = {"PD", "BIAS", "TRIAL", "PWAIT", "PULL", "HAND", "CERT", "LOCKED",
+                              "FAIL", "9", "10", "11", "12", "13", "14", "15"};
     return n[s & 15];
 }
 
