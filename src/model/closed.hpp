@@ -121,7 +121,8 @@ struct RunSummary {
     int lock_band = -1;      // band at lock_k
     bool lost_after_lock = false;   // lock fell after lock_k
     bool lol_seen = false;          // lol = 1 at any edge after release_k
-    long checks_done = 0;    // lock checks (STATUS state 12 left for state 10) completed after lock_k
+    long checks_done = 0;    // the former logic's lock checks (STATUS state 12 left for state 10)
+                             // completed after lock_k; the present logic has none (0)
     double lock_us() const { return (lock_t - release_t) * 1e6; }
 };
 RunSummary summarize(const std::vector<ClosedEdge>& edges);
