@@ -105,6 +105,7 @@ Params test_params() {
         "fllcp_i_up = 32.4e-6\nfllcp_i_dn = 33.5e-6\nfllcp_dead_zone = 261e-12\nhold_v_mid = 0.595\nhold_r = 906\n"
         "refdiv_phase = 0\nrefdiv_delay = 406e-12\nretime_capture_delay = 136e-12\nretime_resolution = 100e-12\n"
         "retime_setup = 50e-12\nretime_clk_to_q = 167e-12\n"
+        "ld_win_lo_ps = -4\nld_win_hi_ps = 4\nld_win2_lo_ps = 27.25\nld_win2_hi_ps = 35.25\nld_latency = 2\n"
         "table sspd_current\n -31e-12 -105.71e-6\n 31e-12 105.71e-6\nend\n"
         "table vco_band_7\n 0.0 15.65035e9\n 1.2 16.31635e9\nend\n");
     return parse_params(pin, "test params");
