@@ -1,10 +1,14 @@
-// sspll-model cold PARAMS [--fref HZ]... [--edges N] [--trace FILE]
+// sspll-model cold PARAMS [--fref HZ]... [--edges N] [--trace FILE] [--wake LO_NS HI_NS SEED]
 // A cold start of the loop model (src/model/) closed around the Verilated control logic
 // (src/model/vl/, rtl/sspll_ctrl.sv with its reset values): the filter starts at mid-rail
 // (vctl = v_m = hold_v_mid), the oscillator's phase and the first reference edge at t = 0, rst_n
 // low for the first 4 clk125 edges and released after edge 3; the run is N clk125 edges (default
 // 1000, 8 us at 500 MHz), the band search included. --fref replaces the file's f_ref; given more
 // than once, one cold start runs at each reference in turn (the same file and edges).
+// --wake LO_NS HI_NS SEED: the helper's wake drawn afresh at each rise of fll_en (loop.hpp, E10):
+// the chain's start delay uniform over [LO_NS, HI_NS] ns and its start state, from the generator
+// seeded with SEED (a whole number >= 0; each reference's run starts the generator afresh);
+// without it the file's wake entries (by default no delay, the chain on its t = 0 grid).
 // Prints, for each reference, # lines: the run's length, the time of each state's first entry
 // after the release (the logic's STATUS state codes), the band at lock, the mean frequency error
 // after lock (over the edges from the lock to the end of the run, from the phase advance), lock
@@ -60,17 +64,28 @@ double cold_one(const std::string& path, const model::Params& p, long n, int& ba
 
 int cmd_cold(int argc, char** argv) {
     if (argc < 1) {
-        std::fprintf(stderr, "usage: sspll-model cold PARAMS [--fref HZ] [--edges N] [--trace FILE]\n");
+        std::fprintf(stderr, "usage: sspll-model cold PARAMS [--fref HZ] [--edges N] [--trace FILE] [--wake LO_NS HI_NS SEED]\n");
         return 2;
     }
     const std::string path = argv[0];
     double edges = 1000;
     std::vector<double> frefs;
     std::string trace;
+    bool wake = false;
+    double wake_lo = 0, wake_hi = 0, wake_seed = 0;
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
         if (a == "--trace" && i + 1 < argc) {
             trace = argv[++i];
+        } else if (a == "--wake" && i + 3 < argc) {
+            if (!parse_number(argv[i + 1], wake_lo) || !parse_number(argv[i + 2], wake_hi) ||
+                !parse_number(argv[i + 3], wake_seed) || !(wake_lo >= 0) || !(wake_hi >= wake_lo) ||
+                !(wake_seed >= 0) || wake_seed != std::floor(wake_seed) || wake_seed > 2147483647.0) {
+                std::fprintf(stderr, "error: --wake needs LO_NS >= 0, HI_NS >= LO_NS and a whole SEED >= 0\n");
+                return 2;
+            }
+            wake = true;
+            i += 3;
         } else if ((a == "--fref" || a == "--edges") && i + 1 < argc) {
             double v;
             if (!parse_number(argv[i + 1], v)) {
@@ -111,6 +126,13 @@ int cmd_cold(int argc, char** argv) {
     for (size_t r = 0; r < frefs.size(); ++r) {
         model::Params p = base;
         p.f_ref = frefs[r];
+        if (wake) {
+            p.fb_start_random = 1;
+            p.fb_start_delay_lo = wake_lo * 1e-9;
+            p.fb_start_delay_hi = wake_hi * 1e-9;
+            p.fb_restart_random = 1;
+            p.fb_restart_seed = static_cast<int>(wake_seed);
+        }
         p.validate();
         int band = -1;
         const double us = cold_one(path, p, n, band, trace);
