@@ -52,6 +52,109 @@ device stress, supply sensitivity, the plots and what changed from the published
           bias (rppd constant-gm reference) --> ib of sspd, vco, div2, cmlbuf x2, fllcp
 ```
 
+## Results
+
+"transistors, extracted sampler" figures come from the transistor schematics of every block but
+the sampler, whose drawn layout's extraction (capacitance only) stands in for its schematic; the
+other blocks carry their estimated wire loads. "model" figures come from the loop model on
+parameters that the bench `model` measured on those same netlists at the same corner. "extracted
+layout" is the sampler alone on its own bench. A mismatch row shows the worst of its 20 samples at
+each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
+reasons.
+
+Recorded run: the clean-clone CI run of commit 321187a (`bash .ci/run` in a fresh clone with
+../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
+2026-12-20): `make test` passed (its closing line counts the logic's listed misses), `signoff run
+signoff/sspll.toml` ended SIGNOFF OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with
+every failed item in `signoff/pending`, and the four planted faults were caught (faults 3 of 3
+and 1 of 1); exit 0. The table is made by `scripts/results-table` from that run's spec folder,
+with "transistors, extracted sampler" written for the rows whose benches hold the sampler; the
+detector_gain row comes from the same run's sampler configuration. The clean-clone CI run of
+commit 5ba78fa gave the same table to the digit, and so did that of commit 7dd083b (before the
+faults). Commits after 321187a change only the README and the datasheet.
+
+| Row | Limit | typ | slow | fast | Unit | Status | From | Run |
+|---|---|---|---|---|---|---|---|---|
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 321187a |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 321187a |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 321187a |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 321187a |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 321187a |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 321187a |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 321187a |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 321187a |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 321187a |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 321187a |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 321187a |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 321187a |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 321187a |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 321187a |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 321187a (signoff run signoff/sspd.toml) |
+
+What the table says, in short:
+- **The oscillator** covers 14.08 to 18.20 GHz over the corners on the tank's real loads, its bands
+  overlapping by at least 113.0 MHz (0.8 ns points; notes/osc-short-points.md).
+- **The loop on transistors**, started 14.1 to 15.9 ps off lock from its preset band and control
+  voltage, settles (30 / 30 / 20 ns to within 1 ps), takes a 12 ps reference step the other way at
+  edge 16 (settled 40 / 32 / 16 ns after it) and locks at every corner to 14.2 / 9.9 / 1.3 ppm over
+  the final 20 of 60 reference cycles, with a reference spur of -44.7 dBc or better (the stretch
+  goal of -45 dBc is missed at fast) and 33.9 mW at typ. lock_typ's margin is 29 % at typ: the
+  window starts 24 cycles after the step, and the step's slow tail is most of the figure
+  (notes/loop-agreement-step.md).
+- **The loop model** (on each corner's measured parameters): the loop crosses over at
+  45.1 / 31.4 / 40.1 MHz with 60.0 / 62.1 / 61.7 degrees of phase margin at typ / slow / fast,
+  inside the window at the band each cold start ends in (notes/lpf-bandwidth-slow.md). The jitter
+  estimate is 0.110 / 0.109 / 0.110 ps rms (10 kHz to 100 MHz), most of its variance from the
+  reference's stated profile. Cold starts lock in 3.11 / 3.11 / 3.50 us at the worst of 487.5,
+  500 and 512.5 MHz; at fast that margin is thin: band tables 2 to 5 MHz lower took it to 4.29 us
+  (notes/model-band-tables.md).
+- **Model against transistors** on the reference step from the settled loop: 43.5 / 29.2 / 22.8 %
+  at typ / slow / fast, over the 20 %: the transistors answer the step more slowly than the model
+  (notes/loop-agreement-step.md).
+- **The divider** holds its duty cycle at 49.6 to 50.5 % over the 60 mismatch samples, but the
+  quadrature error reaches 2.632 degrees at slow against 2 (notes/div-mismatch-quadrature.md).
+- **The logic** has no unknown output after reset. Its bench around the model ends every
+  calibration that can't succeed in cal_fail (9 cases) and misses 23 checks, listed in the bench's
+  output (the control logic's section below). Its stock OpenROAD flow meets every flow row: setup
+  slack 1.771 / 3.614 ns and hold slack 0.295 / 0.123 ns at the slow / fast Liberty corners with
+  a 5 % derate, no routing or antenna violation.
+- **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
+  misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
+- **The four planted faults** were each caught in the CI runs of commits 5ba78fa and 321187a: the filter's R1 at
+  twice its width by bandwidth (18.3 to 25.7 MHz), the bank cell with its neighbour's units by
+  osc_overlap (-826.6 to -707.9 MHz), the state register without its reset by logic_reset
+  (10 unknown outputs), the via left out of the sampler by LVS.
+- **Device stress** (notes/device-stress.md, the datasheet's section 6), at fast: npn13G2's
+  collector-emitter passes the kit's 1.6 V in the oscillator core (2.01 V at its crests), the
+  powered-down hdiv4 tails (2.21 V) and the cmlbuf tails (1.72 V); no sg13_lv pair reaches 1.6 V.
+  It stands in `signoff/pending` as device_stress, with what the design could do.
+- **Supply** (notes/supply-sensitivity.md): at typ the oscillator pushes -149 MHz/V on vddh and
+  -95 MHz/V on vdd at its 16 GHz point; the locked output's phase moves -1.70 ps per 10 mV of vdd
+  (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
+
+Unmet, each with its reason in `signoff/pending`: agreement at every corner, quadrature at slow,
+the logic bench's 23 listed misses, detector_gain at slow, and the device stress above; the
+stretch row spur_stretch misses at fast.
+
+The detector's decision margins that the band search counts on (share of right-sign retimed
+decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
+`make decisions` runs them (at least 90.7 / 86.5 / 93.0 % at typ / slow / fast, in the CI run of
+commit ed48797; notes/pfd-blind-share-decisions.md).
+
+A check of the loop bench at 200 steps a cycle (`make loop-fine`, the same deck at 0.3125 ps) is
+recorded in notes/loop-fine-check.md, on the filter as it was before R1 was raised.
+
 ## Blocks and ports
 
 Each leaf is one file, `circuits/NAME.spice`, holding `.subckt NAME` with these ports in this order
@@ -180,109 +283,6 @@ compliance, a step of the band tables, garbled parameter files that must fail) a
 first-order loop, R1's transfer against a direct network solve, garbled noise files), with
 `benches/noise/test_isf.sh` for the kick reader.
 
-## Results
-
-"transistors, extracted sampler" figures come from the transistor schematics of every block but
-the sampler, whose drawn layout's extraction (capacitance only) stands in for its schematic; the
-other blocks carry their estimated wire loads. "model" figures come from the loop model on
-parameters that the bench `model` measured on those same netlists at the same corner. "extracted
-layout" is the sampler alone on its own bench. A mismatch row shows the worst of its 20 samples at
-each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
-reasons.
-
-Recorded run: the clean-clone CI run of commit 321187a (`bash .ci/run` in a fresh clone with
-../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
-2026-12-20): `make test` passed (its closing line counts the logic's listed misses), `signoff run
-signoff/sspll.toml` ended SIGNOFF OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with
-every failed item in `signoff/pending`, and the four planted faults were caught (faults 3 of 3
-and 1 of 1); exit 0. The table is made by `scripts/results-table` from that run's spec folder,
-with "transistors, extracted sampler" written for the rows whose benches hold the sampler; the
-detector_gain row comes from the same run's sampler configuration. The clean-clone CI run of
-commit 5ba78fa gave the same table to the digit, and so did that of commit 7dd083b (before the
-faults). Commits after 321187a change only the README and the datasheet.
-
-| Row | Limit | typ | slow | fast | Unit | Status | From | Run |
-|---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 321187a |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 321187a |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 321187a |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 321187a |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 321187a |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 321187a |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 321187a |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 321187a |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 321187a |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 321187a |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 321187a |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 321187a |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 321187a |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 321187a |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 321187a (signoff run signoff/sspd.toml) |
-
-What the table says, in short:
-- **The oscillator** covers 14.08 to 18.20 GHz over the corners on the tank's real loads, its bands
-  overlapping by at least 113.0 MHz (0.8 ns points; notes/osc-short-points.md).
-- **The loop on transistors**, started 14.1 to 15.9 ps off lock from its preset band and control
-  voltage, settles (30 / 30 / 20 ns to within 1 ps), takes a 12 ps reference step the other way at
-  edge 16 (settled 40 / 32 / 16 ns after it) and locks at every corner to 14.2 / 9.9 / 1.3 ppm over
-  the final 20 of 60 reference cycles, with a reference spur of -44.7 dBc or better (the stretch
-  goal of -45 dBc is missed at fast) and 33.9 mW at typ. lock_typ's margin is 29 % at typ: the
-  window starts 24 cycles after the step, and the step's slow tail is most of the figure
-  (notes/loop-agreement-step.md).
-- **The loop model** (on each corner's measured parameters): the loop crosses over at
-  45.1 / 31.4 / 40.1 MHz with 60.0 / 62.1 / 61.7 degrees of phase margin at typ / slow / fast,
-  inside the window at the band each cold start ends in (notes/lpf-bandwidth-slow.md). The jitter
-  estimate is 0.110 / 0.109 / 0.110 ps rms (10 kHz to 100 MHz), most of its variance from the
-  reference's stated profile. Cold starts lock in 3.11 / 3.11 / 3.50 us at the worst of 487.5,
-  500 and 512.5 MHz; at fast that margin is thin: band tables 2 to 5 MHz lower took it to 4.29 us
-  (notes/model-band-tables.md).
-- **Model against transistors** on the reference step from the settled loop: 43.5 / 29.2 / 22.8 %
-  at typ / slow / fast, over the 20 %: the transistors answer the step more slowly than the model
-  (notes/loop-agreement-step.md).
-- **The divider** holds its duty cycle at 49.6 to 50.5 % over the 60 mismatch samples, but the
-  quadrature error reaches 2.632 degrees at slow against 2 (notes/div-mismatch-quadrature.md).
-- **The logic** has no unknown output after reset. Its bench around the model ends every
-  calibration that can't succeed in cal_fail (9 cases) and misses 23 checks, listed in the bench's
-  output (the control logic's section above). Its stock OpenROAD flow meets every flow row: setup
-  slack 1.771 / 3.614 ns and hold slack 0.295 / 0.123 ns at the slow / fast Liberty corners with
-  a 5 % derate, no routing or antenna violation.
-- **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
-  misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
-- **The four planted faults** were each caught in the CI runs of commits 5ba78fa and 321187a: the filter's R1 at
-  twice its width by bandwidth (18.3 to 25.7 MHz), the bank cell with its neighbour's units by
-  osc_overlap (-826.6 to -707.9 MHz), the state register without its reset by logic_reset
-  (10 unknown outputs), the via left out of the sampler by LVS.
-- **Device stress** (notes/device-stress.md, the datasheet's section 6), at fast: npn13G2's
-  collector-emitter passes the kit's 1.6 V in the oscillator core (2.01 V at its crests), the
-  powered-down hdiv4 tails (2.21 V) and the cmlbuf tails (1.72 V); no sg13_lv pair reaches 1.6 V.
-  It stands in `signoff/pending` as device_stress, with what the design could do.
-- **Supply** (notes/supply-sensitivity.md): at typ the oscillator pushes -149 MHz/V on vddh and
-  -95 MHz/V on vdd at its 16 GHz point; the locked output's phase moves -1.70 ps per 10 mV of vdd
-  (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
-
-Unmet, each with its reason in `signoff/pending`: agreement at every corner, quadrature at slow,
-the logic bench's 23 listed misses, detector_gain at slow, and the device stress above; the
-stretch row spur_stretch misses at fast.
-
-The detector's decision margins that the band search counts on (share of right-sign retimed
-decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
-`make decisions` runs them (at least 90.7 / 86.5 / 93.0 % at typ / slow / fast, in the CI run of
-commit ed48797; notes/pfd-blind-share-decisions.md).
-
-A check of the loop bench at 200 steps a cycle (`make loop-fine`, the same deck at 0.3125 ps) is
-recorded in notes/loop-fine-check.md, on the filter as it was before R1 was raised.
-
 ## Sign-off
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain (it is
@@ -322,7 +322,7 @@ at every corner:
 | `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth of the bench `model`: the crossover moves with Kpd Kvco R1, and the bench on a patched copy at typ read bw_mhz 25.707 (45.108 without it; `signoff sim signoff/sspll.toml model --corner typ`) | the bench `model` at three corners |
 | `logic_state_reset` | sspll.toml | the sequencer's state register without its reset (the reset branch writes out to_pd and leaves out `state <= ST_PD`) | row logic_reset of the bench `logic`: 10 unknown outputs after release (0 without it), and the exit from PD one edge late (`signoff sim signoff/sspll.toml logic` on a patched copy) | the bench `logic`, once |
 | `vco_bank_units` | sspll.toml | the oscillator bank's cell 2 given the unit count of its neighbour, cell 3 (its capacitors 8 units instead of 4, its switch parts left at 4) | row osc_overlap of the bench `osc`: -772.9 MHz between codes 3 and 4 at typ (163.9 without it; `signoff sim signoff/sspll.toml osc --corner typ` on a patched copy) | the bench `osc` at three corners |
-| `layout_open_via` | sspd.toml | one Via2 left out of `layout/sspd.py`: the dummy MD2's drains open from their net csd | LVS (netgen: an extra net and an unmatched device) | the sampler's GDS and LVS |
+| `layout_open_via` | sspd.toml | one Via2 left out of `layout/sspd.py`: one of the dummy MD2's two drain fingers open from its net csd | LVS (netgen: an extra net and an unmatched device) | the sampler's GDS and LVS |
 
 No fault weakens the design: each patch lives only in the copy. A slip in the drawn sampler
 (its coupling capacitors at a quarter of their area, which read detector_gain 1.855 uA/ps at
