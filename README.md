@@ -443,8 +443,9 @@ signoff, and `build/bin/logic_bench [--wake] PARAMS...` runs the logic's bench o
   runs their captions name: `scripts/plots/` for the tuning curves, the lock transients and the
   phase noise, `layout/plot.py` for the layout), and the device tables (`doc/tables/`).
 - `benches/datasheet/`: the datasheet's development benches (device stress at fast, supply
-  pushing and the locked phase against each supply), never run by sign-off; their figures and
-  runs are in notes/device-stress.md and notes/supply-sensitivity.md. Their stress measurement,
+  pushing and the locked phase against each supply, the macro's supply draw in each mode at typ),
+  never run by sign-off; their figures and runs are in notes/device-stress.md,
+  notes/supply-sensitivity.md and notes/mode-power.md. Their stress measurement,
   `stress.py`, has a known-answer self-test that `make test` runs (`test_stress.sh`).
 - `tests/cases/faults/`: the four planted faults' patches (each a deliberate test bug, applied by
   signoff to a copy).

@@ -29,19 +29,19 @@ Macro `sspll` (circuits/sspll.spice), ports in this order:
 
 | pin | dir | level | load or drive | what it is |
 |---|---|---|---|---|
-| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, helper's CMOS, bias | low-voltage supply |
-| vddh | supply | 2.5 V ± 5 % | the oscillator core, div2, both cmlbufs, both hdiv4 | the HBTs' supply |
+| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias | low-voltage supply |
+| vddh | supply | 2.5 V ± 5 % | the oscillator core and its bias dividers, div2, both cmlbufs, both hdiv4 | the HBTs' supply |
 | vss | supply | 0 V | | one ground |
 | ref | in | CMOS, 0 to vdd, 500 MHz, about 50 ps edges | one inv_2 of the kit (the pulser's receiver); the benches drive it through 50 ohm | reference |
-| ck0, ck180 | out | CML on vddh, outputs near 2.33 V DC at typ (cmlbuf's header); 0.78 to 0.94 V differential peak-to-peak at 8 GHz into 30 fF at slow over the divider bench's 20 mismatch samples (transistors, schematic: `signoff sim signoff/sspll.toml div --corner slow --samples 20`, 2026-12-20, figures swing_i_v and swing_q_v) | 30 fF each (the lane's load) | the I pair, 8 GHz |
+| ck0, ck180 | out | CML on vddh: DC level 2.33 / 2.18 / 2.45 V, 0.764 / 0.864 / 0.777 V differential peak-to-peak (0.38 / 0.43 / 0.39 V a side) at 8 GHz into 30 fF at typ / slow / fast, nominal devices, on the divider bench's drive of 0.5 V peak a side (transistors, schematic: `signoff sim signoff/sspll.toml div --corner C --samples 0`, 2026-12-20, swing_i_v and the mean of ck0 over 8 output cycles; notes/ck-output-levels.md); over the divider bench's 20 mismatch samples at slow, 0.78 to 0.94 V on the I pair (swing_i_v; the Q pair 0.77 to 0.96 V, swing_q_v) with the DC level at 2.17 to 2.20 V (`signoff sim signoff/sspll.toml div --corner slow --samples 20`, 2026-12-20) | 30 fF each (the lane's load) | the I pair, 8 GHz |
 | ck90, ck270 | out | as ck0 | 30 fF each | the Q pair, 8 GHz |
 | clk125 | out | CMOS, full swing (-0.03 to 1.04 vdd into 20 fF at every corner, refdiv4's header) | 20 fF (the logic's clock tree) | reference divided by 4, clock of sspll_ctrl |
 | b3..b0 | in | CMOS 0 / vdd | the bank switches' gates through rppd (circuits/vco.spice) | band code; a higher code is a lower frequency |
-| pd | in | CMOS; 1 = power-down | bias block and every block's enable | power-down of all but the reference path and its divide-by-4 |
-| hold | in | CMOS; 1 = hold | fllcp's hold switch | ties vctl to mid-rail (band search) |
-| fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd, retime, fllcp | the helper; it draws nothing when 0 |
-| ss_en | in | CMOS; 1 = pump on | the sampler's pump tail | the sub-sampling pump |
-| dec_up, dec_dn | out | CMOS, retimed into clk125 | the logic's input flops | the helper's decisions: up = oscillator slow, dn = fast |
+| pd | in | CMOS; 1 = power-down | the bias block only (circuits/sspll.spice), 10 fF | turns the bias block's five currents off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias; nothing else reads pd (the logic keeps fll_en and ss_en low while pd is high). What keeps running and drawing: section 2 |
+| hold | in | CMOS; 1 = hold | fllcp's hold switches and its enable gate, 19.3 fF | ties vctl to mid-rail (band search) through fllcp's rppd divider, which draws about 0.33 mA from vdd while hold = 1 (fllcp's header: 332 uA at typ), pd or not |
+| fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd, fllcp (retime has no enable); hdiv4 draws its reference current from this pin (23.7 uA at typ in section 2's run; 20.9 uA in hdiv4's header, its bench), which the driver must source | the helper. With fll_en = 0 it still draws: fllcp's bias diode takes ib_fll (48.8 uA at typ, the bias block's header) whenever pd = 0, the pfd's reference-side dividers switch on refo (7.2 uA at typ, the pfd's header), and retime runs on clk125 |
+| ss_en | in | CMOS; 1 = pump on | the sampler's en (its pump's tail) and the pulser's en (0 holds pls at 0; trk, trkb and refo run on) | the sub-sampling pump |
+| dec_up, dec_dn | out | CMOS, retimed into clk125 | the logic's input flops | the helper's decisions: up = oscillator slow, dn = fast; with fll_en = 0 they hold the last decision (retime has no reset or enable, its header) |
 
 The logic `sspll_ctrl` (rtl/sspll_ctrl.sv): `clk rst_n dec_up dec_dn band[3:0] pd hold fll_en
 ss_en lock lol cal_fail reg_addr[2:0] reg_wdata[7:0] reg_we reg_rdata[7:0]`. clk is clk125;
@@ -52,17 +52,41 @@ reg_rdata comes from a flop, so nothing glitches into the macro.
 
 | mode | how | what runs |
 |---|---|---|
-| power-down | pd = 1 (the sequencer's PD and FAIL states) | only the pulser's receiver, refo and refdiv4: clk125 and the logic keep running; the bias block and every block it feeds are off |
+| power-down | pd = 1 (the sequencer's PD and FAIL states) | the bias block's currents are off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias. Still running: the pulser (receiver, refo, trk and trkb; pls held by ss_en = 0), the sampler's switches on trk, refdiv4 (clk125, so the logic runs on), retime on clk125 and the pfd's reference-side dividers. Still drawing: the rppd bias dividers of the vco and div2 on vddh, and fllcp's hold divider on vdd while hold = 1 (section 2's table) |
 | hold | hold = 1 (PD, BIAS and the band search) | fllcp's switch ties vctl to mid-rail; the band code alone sets the frequency |
 | helper on | fll_en = 1 (search, pull-in, hand-over, verify, the watch after lock, each lock check) | hdiv4 on the I phase, cml2cmos, tspc4, pfd (ref and fb each divided by 4 inside), retime and the dead-zone pump fllcp; its decisions reach the logic on dec_up / dec_dn |
-| helper off | fll_en = 0 (LSETTLE, LOCKED; PD, FAIL) | the helper draws nothing; the sub-sampling loop alone holds lock; power_mw is measured here |
+| helper off | fll_en = 0 (LSETTLE, LOCKED; PD, FAIL) | hdiv4 (I), cml2cmos, tspc4, the pfd's detector and fllcp's pump are off; the sub-sampling loop alone holds lock; power_mw is measured here. Not all of the helper is off: with pd = 0 fllcp's bias diode still takes ib_fll, the pfd's reference-side dividers still switch on refo, and retime (no enable) runs on clk125 |
 | sub-sampling loop | ss_en = 1 (from the hand-over on) | the sampler's pump drives vctl |
 | forced band | write CTRL[1] = 1 (force_band) and BAND[3:0] (the override), then CTRL[0] = 1 (restart) | no search: the sequencer pulls in at the override band with the helper alone (the proof path), then hands over; a band that cannot reach ends in cal_fail after the two neighbour steps |
 | safe state | cal_fail (FAIL) | pd = 1, hold = 1, fll_en = 0, ss_en = 0, lock = 0; band keeps the code where the search ended, for readback; left only by restart or reset |
 
-Power: only the locked state with the helper off is measured (power_mw 33.9 mW at typ over both
-supplies, four phases into 30 fF: section 5). The draw in power-down, in hold and with the helper
-on is not measured.
+**Supply draw in each mode** (transistors, extracted sampler, typ: `benches/datasheet/mode_power.sh
+typ`, runs of 2026-12-20 on the circuits of commit 79e0744, run folder
+build/datasheet/mode-power-typ; notes/mode-power.md). The loop bench's macro deck (the four
+phases into 30 fF, the reference through 50 ohm) with its control inputs tied to the levels that
+the logic drives in each state, one transient a mode, each draw the mean over one clk125 cycle
+(8 ns); the control inputs' currents are drawn by the logic's drivers on vdd and are counted in the
+total.
+
+| mode (the logic's states) | pd hold fll_en ss_en, band | from vdd | from vddh | from the fll_en pin | total | tank | run, CPU |
+|---|---|---|---|---|---|---|---|
+| power-down (PD) | 1 1 0 0, band 8 | 0.549 mA | 0.623 mA | 0 | 2.22 mW | off | 5 ps step, 58 s |
+| band search, helper on (SWAIT, SCOUNT) | 0 1 1 0, band 8 | 1.274 mA | 15.49 mA | 23.7 uA | 40.29 mW | 2.02 V p-p differential | fll_en raised over 50 to 100 ps after the operating point, read 16 to 24 ns later, 2.5 ps step, 429 s |
+| locked, helper off (LOCKED) | 0 0 0 1, band 8, vctl from 0.821 V | 0.848 mA | 13.20 mA | 0 | 34.02 mW | 2.11 V p-p differential | the loop bench's 1.25 ps step, 186 s |
+| cal_fail (FAIL) | 1 1 0 0, band 15 | 0.549 mA | 0.623 mA | 0 | 2.22 mW | off | 5 ps step, 61 s |
+
+Each window's two halves agree within 0.1 mW. The locked figure sits 0.12 mW above the loop
+bench's power_mw (33.90 mW over its final 20 cycles, section 5), read here in the pull-in's first
+cycles. Where the draw goes: in power-down and FAIL, about 0.33 mA of vdd's 0.55 mA is fllcp's
+hold divider (hold = 1 in those states; fllcp's header: 332 uA) and most of the rest the pulser,
+refdiv4, retime and the pfd's reference-side dividers, which run on the reference; the 0.62 mA from
+vddh is the vco's and div2's rppd bias dividers (about 0.5 and 0.12 mA, their headers), which pd
+does not switch. The search draws 6.3 mW more than the locked loop: hdiv4 on I (about 2.3 mA from
+vddh), cml2cmos, tspc4, the pfd and the hold divider on vdd, and hdiv4's reference current from the
+fll_en pin. Not run: the hand-over and verify (helper and pump together), the pull-in by the
+helper (hold low), the slow and fast corners; the time the draw takes to fall after pd rises (a
+run entered from a running state still drew 6.5 mW, and falling, 16 to 24 ns after pd rose:
+notes/mode-power.md).
 
 ## 3. Register map
 
@@ -129,7 +153,7 @@ each corner (the range, for duty).
 | phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 321187a |
 | jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 321187a |
 | jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 321187a |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 321187a |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | at least 12.0 | at least 12.0 | at least 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 321187a |
 | lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
 | lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
 | spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
@@ -147,6 +171,10 @@ each corner (the range, for duty).
 | flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
 | flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 321187a |
 | detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 321187a (signoff run signoff/sspd.toml) |
+
+helper_range reads "at least": the bench's search (benches/model.sh) runs the chain at 8.0 GHz and
+then at its top point, 12.0 GHz, and stops there when that passes, as it did at every corner; the
+chain was not run above 12.0 GHz (signoff prints the figure as 12.0).
 
 Also from the bench `logic` in the same run (the project's own rows, logic): reset_value_errors 0
 and reset_leave_pd_off 0 (rows logic_reset_values and logic_reset_leave_pd, at most 0).
@@ -180,7 +208,9 @@ in the loop (its dynamic node undershoots ground on the clock edge); every other
 1.46 V or less. npn13G2 base-emitter at most 1.076 V and base-collector at most 2.214 V.
 
 **Not measured:** the helper on (the loop deck with fll_en = 1 did not reach an operating point;
-notes/device-stress.md), and the typ and slow corners (lower supplies). These figures stand as a
+notes/device-stress.md; a start with fll_en low, raised after the operating point, does run: the
+search's row of section 2, at typ, notes/mode-power.md; no stress run was made that way), and the
+typ and slow corners (lower supplies). These figures stand as a
 part not met in `signoff/pending` (device_stress): the macro as drawn runs three npn13G2
 groups past the kit's vce_max at the fast corner.
 
@@ -227,8 +257,12 @@ lock at 3.032 us.
 loop bench's run at typ (`signoff sim signoff/sspll.toml loop --corner typ` on commit f108a61,
 2026-12-20, the same figures as the CI run of commit 7dd083b): the phase error at each reference
 edge from the preset's start (grey), through the 12 ps reference step and its settling, with the
-loop model's answer to the same step from the same settled state; the largest difference,
-5.22 ps at the fifth edge after the step, is step_err_pct 43.5 % (section 10).
+loop model's answer to the same step. The two do not start alike: the model starts from its own
+lock, while the transistors start the step with about 2 ps of the start's tail still on them (2.2
+ps off lock at the edge before the step at typ; pre_step_dev_ps 2.81 ps over the 4 edges before
+it; notes/loop-agreement-step.md), and about 2 ps of the difference at the first edges after the
+step is that tail. The largest difference, 5.22 ps at the fifth edge after the step, is
+step_err_pct 43.5 % (section 10).
 
 ![phase step](lock-phase-step.png)
 
@@ -251,22 +285,57 @@ commit 321187a): 92.7 x 58.1 um.
 
 The architecture follows "A 56 GHz 19 fs RMS-Jitter Sub-Sampling Phase-Locked Loop for 112 Gbit/s
 Transceivers" (Kurth, Misselwitz, Hecht, Gerfers; IEEE ISCAS 2021), Sections II.A to II.D: a
-track-and-hold with dummy samplers, a pulsed charge pump with a dummy pair, a passive filter of
-two poles and one zero, an LC oscillator with a 4-bit binary bank, and a frequency-locked helper
-with a dead-zone detector that is powered down once the sub-sampling loop holds lock. What
-changed here:
+track-and-hold with dummy samplers, a charge pump that passes its current only during a pulse in
+the hold phase, with a dummy differential pair, a loop filter that the paper gives only as "a
+simple low-pass with two poles and one zero", an LC oscillator with a 4-bit binary bank, and a
+frequency-locked loop with a dead-zone phase-frequency detector that is turned off once the
+sub-sampling loop holds lock. Every figure of the paper is simulated, not measured (its Section
+III: periodic steady-state simulation in process corners and with Monte Carlo sampling, with
+pre-layout parasitic estimates and the oscillator's extracted layout; its Section IV: a tape-out
+was in preparation), as every figure of this IP is. What changed here:
 
-| | published design (22 nm FDSOI CMOS) | this IP (SG13G2) | why |
+| | published design (22 nm FDSOI CMOS) | this IP (SG13G2) | why, and what was run |
 |---|---|---|---|
 | frequency plan | 56 GHz from 1 GHz (N = 56) | 16 GHz from 500 MHz (N = 32), four 8 GHz phases | the receiver's four lanes take quadrature 8 GHz clocks; a divide-by-2 makes the phases |
-| oscillator core and divider | CMOS LC oscillator, CML divide-by-2 stages in CMOS | npn13G2 cross-coupled core, CML divide-by-2 of npn13G2 latches, npn13G2 CML buffers | the kit's HBTs switch a 16 GHz tank and divide it with wide margin where its 1.2 V MOS would not give the swing and speed at the slow corner |
-| their supply | 0.9 V core, 1.8 V for the oscillator and the pump's input pair | 2.5 V (vddh) for the core, divider, buffers and hdiv4; 1.2 V for the rest | an HBT core needs headroom for its collector swing over a tail; 2.5 V is the specification's second supply (section 6 gives the stress this puts on the devices) |
-| sampler input | the oscillator through an intermediate buffer | the tank AC-coupled into the T&H (coupling capacitors and a bias divider inside sspd) with a dummy sampler on the other phase | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode |
-| helper's pump | the helper drives the bank's counter only (frequency lock, no pump on the filter) | a dead-zone pump (fllcp) onto the shared filter pulls the frequency in after the search, and its hold switch ties vctl to mid-rail for the search | the bank's bands are about 190 MHz apart, so the search leaves up to about 1 % of error that the sub-sampling loop must not see as a wrong harmonic; the helper's pump brings it within the sub-sampling loop's grab |
-| helper's divider | CML divide-by-2 twice, then C2MOS and a NOR divide-by-7 | CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | a TSPC stage of sg13_lv toggles to 5.0 GHz and the converter to about 3 GHz at the slow corner, against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz at every corner |
-| detector | PFD on the divided output and the reference | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic | the logic reads one decision a clk125 cycle; dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 |
-| band control | a 4-bit up/down counter | a binary search, MSB first, with vctl held at mid-rail, a verify, a watch after lock and periodic lock checks (sspll_ctrl) | the specification asks for a sequencer, a search and lock and loss-of-lock detection; a counter's dither between two codes would also disturb the sub-sampling loop |
-| bandwidth | about 100 MHz (a tenth of 1 GHz) | 30 to 50 MHz (at most a tenth of 500 MHz) | the specification's row; the crossover is set by Kpd Kvco R1 |
+| oscillator core and divider | two complementary cross-coupled MOS pairs on a combined resonator (Section II.C); CML divide-by-2 stages of MOS (Section II.D) | npn13G2 cross-coupled core on a hand-written pi model of the coil and a cap_cmim bank; a CML divide-by-2 of npn13G2 latches and npn13G2 CML buffers | the kit's npn13G2 reaches an fT of about 415 GHz at 2.5 mA a single emitter (the device table that div2's header reads), and the core, divider and buffers were designed on it. A MOS core or divider on the kit's 1.2 V sg13_lv was not designed or simulated, so no run compares the two |
+| their supply | 0.9 V core; the oscillator (4.5 mW) and the pump's input pair on 1.8 V (Sections II.B, II.C) | 2.5 V (vddh) for the core, divider, buffers and hdiv4; 1.2 V for the rest | 2.5 V is the specification's second supply, and the HBT blocks run from it; no lower rail for them was simulated. On it the core does not pass the kit's stress limit: at fast the core's npn13G2 reach 2.013 V collector-emitter against vce_max 1.6 V, and the powered-down hdiv4 tails and the cmlbuf tails pass it too (section 6, notes/device-stress.md) |
+| sampler input | the oscillator through an intermediate buffer (an nMOS inverter with a pMOS current-source load, AC-coupled), which also keeps the sampler's load off the oscillator (Section II.A) | the tank AC-coupled straight into the T&H (coupling capacitors and a bias divider inside sspd) | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode. A buffer was not tried |
+| sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 5.7 to 6.2 fF of drawn wire on each held node), and a dummy T&H on clocks swapped, so that the tank sees one conducting sampler at all times (sspd's header) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried |
+| pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a dummy pair, the current steered to vctl during the pump pulse; no feedback amplifier | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
+| loop filter | "a simple low-pass with two poles and one zero"; no elements given (Section II) | passive: R1 in series with C1, C2 across (rppd, cap_cmim; circuits/lpf.spice) | |
+| oscillator calibration | a 4-bit bank of about 500 MHz steps and a 4-bit calibration of the bias current (its top current source) (Section II.C) | the 4-bit bank only; the tail current is fixed by the bias block (ib_vco) | the specification's macro has no bias code; not built |
+| helper's pump | none: the frequency-locked loop drives the bank's 4-bit up/down counter only (Section II.D) | a dead-zone pump (fllcp) onto the shared filter, and a hold switch that ties vctl to mid-rail for the search | the search decides at mid-rail vctl, hence the hold. At the hand-over the sub-sampling loop takes the error that the search leaves (up to about 1 %) itself: its pull is far stronger than the helper's and grabs the oscillator within about 16 reference cycles (the RTL header, HAND; logic run D6). The helper's pump is not on that path: it pulls the frequency in only where the logic needs a pull-in (the RTL header says where) |
+| helper's divider | 56 = 2 x 2 x 2 x 7: two CML divide-by-2 with a buffer between them, a C2MOS divide-by-2 and a NOR-based divide-by-7 of C2MOS latches (Section II.D) | a CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | one sg13_lv TSPC stage toggles to 5.0 GHz and cml2cmos swings rail to rail to 3 GHz at slow (tspc2's and cml2cmos's headers: benches/tspc2/tspc_stage.sp, benches/cml2cmos/cml2cmos_char.sp), against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz |
+| detector | a PFD with a deliberate dead zone on the divided output and the reference (Section II.D) | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic; the dead zone is in fllcp | the logic reads one decision a clk125 cycle; dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 (the pfd's header) |
+| band control | the 4-bit up/down counter, which jumps between two codes while the core locks (Section II.D) | the control logic sspll_ctrl (its header gives the sequence) | the specification asks for a sequencer, a band search, and lock and loss-of-lock detection |
+| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row) | the crossover is set by Kpd Kvco R1 |
+
+**What the published design has that this IP has not:** the oscillator's 4-bit bias-current
+calibration; the combined resonator (inductor and capacitor together in the RF metal, which the
+paper credits with the resonator's quality: here the coil is a pi model with Q = 11 at 16 GHz and
+the bank is cap_cmim, since the kit has no inductor model for ngspice); the intermediate
+oscillator buffer ahead of the sampler; the ping-pong sampler; the pump's feedback amplifier, its
+thick-oxide input pair and split supplies; and a periodic steady-state noise analysis (ngspice has
+none: this IP's jitter is an estimate from simulated sensitivities and device noise).
+
+**Results side by side.** The paper's figures are all simulated (its Section III); this IP's come
+from the runs named (section 5 for the rows). The two are not like for like where the column
+says so.
+
+| figure | published design | its section | simulated or measured | this IP | its run |
+|---|---|---|---|---|---|
+| technology | 22 nm FDSOI CMOS | III | - | IHP SG13G2 (npn13G2, sg13_lv) | - |
+| output | 56 GHz from 1 GHz | II | simulated | 16.0 GHz from 500 MHz; four 8 GHz phases | - |
+| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | 14.70 to 17.54 GHz at typ; 14.08 (slow) to 18.20 GHz (fast) over the corners | osc_low, osc_high; transistors, extracted sampler; CI run of commit 321187a |
+| bank | 4 bits, about 500 MHz a step | II.C | simulated | 4 bits, adjacent bands overlapping by at least 113.0 MHz | osc_overlap, same run |
+| loop bandwidth | around 100 MHz | III, Fig. 8 | simulated | 45.1 / 31.4 / 40.1 MHz at typ / slow / fast | bandwidth; model, same run |
+| integrated jitter | 18.5 fs over 10 kHz to 1 GHz (Fig. 8's caption; Section III's text gives 1 kHz to 1 GHz), 19 fs over 1 kHz to 1 GHz (Table I), at 56 GHz | III, Table I | simulated | 110 / 109 / 110 fs rms over 10 kHz to 100 MHz, an 8 GHz phase; an estimate (not like for like: another range, carrier and reference profile) | jitter; model, same run |
+| phase noise at 1 MHz | -127 dBc/Hz (the locked loop) | Table I | simulated | not given as a figure | - |
+| oscillator alone | -93 dBc/Hz at 1 MHz (the same section also gives -95 dBc/Hz), 4.5 mW from 1.8 V, FoM -181.4 dBc/Hz | II.C | simulated | not run (no periodic noise analysis) | - |
+| reference spur | -38.7 dBc (Table I: -39) | III, Fig. 7 | simulated | -47.2 / -45.2 / -44.7 dBc at the oscillator, helper off | spur; transistors, extracted sampler; same run |
+| power | 32 mW | Table I | simulated | 33.9 mW at typ, locked, helper off, four phases into 30 fF (each mode's draw: section 2) | power; transistors, extracted sampler; same run |
+| FoM | -259 dB | Table I | simulated | not computed (the jitter's range differs) | - |
+| lock time | not given | - | - | 3.11 / 3.11 / 3.50 us from reset release, band search included | lock_time; model, same run |
 
 ## 10. Unmet and open
 
