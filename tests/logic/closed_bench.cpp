@@ -1,80 +1,4 @@
-// The logic's self-checking bench: rtl/sspll_ctrl.sv Verilated (src/model/vl/) with the loops
-// closed around the event-driven loop model (src/model/closed.hpp). Usage:
-//   logic_bench [--wake] [PARAMS...]
-// PARAMS: parameter files in the format of src/model/params.hpp (each file's f_ref is replaced by
-// each case's reference); every case runs on each file in turn, and with more than one file each
-// check, lock line and miss is named "FILE: " first (FILE as given); without a file, the built-in
-// test parameters below. --wake runs every case with
-// the helper's divider chain waking as silicon's is expected to (loop.hpp, E10: a drawn restart
-// state at every wake, seed 11, fb's first edges 4 ns late); without it only the wake_* cases do. Prints each check (PASS or
-// FAIL), each case's trace and figures, then "lock_us[CASE] = X" for each lock, the misses,
-// "failures = N" (failed checks), "cal_fail_cases = K" (cases where calibration can't succeed that
-// did end in cal_fail) and "cases_not_run = R". A failed check is a listed miss, not an error of
-// the bench: the exit status is 0 when every case ran, 2 when a case could not run (an exception
-// in the model or the logic, or a run that ended without the edges it was given), 1 for a bad
-// argument or an unreadable parameter file (no case is run then). With more than one file the
-// counts are the sums over the files, and a "# FILE: failures = N, cal_fail_cases = K" line gives
-// each file's.
-//
-// Built-in parameters: the core's test parameters (tests/model/test_model.cpp, base_text: typ
-// figures of the circuits' headers, a linear detector of 3.41 uA/ps to +-31 ps), with 16 bands
-// in place of its one:
-//   (B1) f_b(v) = F0 - b * 170 MHz + g(v), band 0 the highest; F0 = 17301.725 MHz puts 16.0 GHz in
-//        band 8 at 0.705 V (vco.spice, typ: "band holding 16 GHz nearest 0.6 V: 8 at 0.705 V").
-//   (B2) g(v): 0 at 0.6 V, 555 MHz/V from 0.45 to 0.75 V (the core's test Kvco), 296.25 MHz/V from
-//        0.25 to 0.45 and 0.75 to 0.95 V; held at its end values outside 0.25 to 0.95 V (vco.spice's
-//        usable control range). So a band spans 285 MHz: 170 MHz a step plus 115 MHz of overlap
-//        (osc bench: 114.7 MHz least overlap at slow, 165.4 at typ).
-// The bank then spans 14.609 (band 15, 0.25 V) to 17.444 GHz (band 0, 0.95 V). With a file, the
-// bank's span is read from its tables.
-//
-// Cases (every run a count of clk125 edges; rst_n low from the start, released after edge 3;
-// the filter discharged, vctl 0 V, at t = 0; the logic's reset values throughout but where a case
-// writes a register):
-//   tables        (built-in parameters only) the band tables as (B1)-(B2) state
-//   bus           the register block through the wrapper: reset values, a write and its readback
-//   cold_500, cold_487.5, cold_512.5   cold starts at the reference's middle and both ends: lock
-//                 within 4.0 us of reset release (row lock_time), on a locked loop, no cal_fail,
-//                 locked at the end, and lock held without lol over the lock checks in the run
-//   sweep_*       cold starts at 490, 492.5, ... 510 MHz (the same checks but the lock checks)
-//   slowish_500, fastish_500  cold starts at 500 MHz with the helper's and the detector's figures
-//                 moved towards a slow and a fast corner (not measured corners: fllcp -25 % / +25 %,
-//                 dead zone 365 / 185 ps, retime resolution 150 / 70 ps, pfd delays +20 % / -20 %,
-//                 detector gain -30 % / +30 %, as the circuits' headers span them; the slow one's
-//                 detector also clipped at +-26 uA, as the transistor table clips)
-//   reset_search  cold start at 500 MHz with rst_n low again for 5 edges in the band search: the
-//                 outputs at their reset values at once, then a lock within 4.0 us of the second
-//                 release
-//   lock_hold     500 MHz for 80 us: at least six lock checks on a locked loop, none sets lol
-//   lol_step_down, lol_step_up   500 MHz; after the first lock check every band's table steps by
-//                 -400 / +400 MHz (more than a band's reach from its lock point): lol must be set,
-//                 and the loop must lock again, on a locked loop, within 8 us of lol
-//   small_step    500 MHz; every table steps by 40 MHz after the first check, in the sign that
-//                 moves the locked vctl towards its band's middle (inside the band's reach): the
-//                 sub-sampling loop follows, lock stays and no lol is set over the checks after it
-//   lol_residual  500 MHz; after the first check the tables step so that the locked band's nearer
-//                 end lies 10 MHz (625 ppm) beyond the target: lol within 80 us, then a new lock
-//   force_8       BAND forced to 8 at 500 MHz (no search, the pull-in with proof): a cold start's
-//                 checks. With a file the forced band is the file's band that reaches 16 GHz with
-//                 its control voltage nearest the middle of the table (the band lock_check_phases
-//                 locks in; band 8 reaches 16 GHz only at typ), and the case is named force_N after
-//                 it (force_8 at typ, force_4 at slow, force_12 at fast, with the corner files
-//                 that benches/model-params.sh made on 2026-12-19)
-//   edge_498.3, edge_498.6, edge_498.9   cold starts with the target 6.7, 16.3 and 25.9 MHz above
-//                 band 8's mid-rail frequency, where the search may end at band 7, which cannot
-//                 reach below 15969 MHz (the logic's first blind spot): a cold start's checks
-//   lock_check_phases  the model alone, in lock at 500 MHz, the helper woken as the lock check does,
-//                 the helper's fb at each of the 32 phases of its dividers against the locked
-//                 crossing: no phase may read as a walking phase (the lol test of CCOUNT)
-//   above_bank, below_bank   a reference 3 % above band 0's top and 3 % below band 15's bottom: no
-//                 band reaches it, so each must end in cal_fail in the safe state at that end band
-//   wake_cold_500, wake_cold_487.5, wake_cold_512.5, wake_lock_hold   the cold starts and
-//                 lock_hold again with the helper's divider chain restarting in a drawn state at
-//                 every wake (fb moved by 2k oscillator cycles, seed 11) and its first fb edges
-//                 4 ns late (loop.hpp, E10: fb_restart_random, fb_start_delay), as hdiv4 and tspc4
-//                 do in silicon
-//   force_unreach with BAND forced to 0 at 500 MHz (no search; band 0 cannot reach 16 GHz): must
-//                 end in cal_fail after the pull-in and the neighbour step
+// HEADER (filled in below)
 #include "model/closed.hpp"
 #include "model/error.hpp"
 #include "model/params.hpp"
@@ -93,38 +17,63 @@ using namespace sspll::model;
 
 namespace {
 
-int g_pass = 0, g_fail = 0, g_not_run = 0, g_cal_fail_cases = 0;
-std::vector<std::string> g_misses, g_lock_lines;
-std::string g_tag;  // "FILE: " with more than one parameter file, else empty
+// ---------------------------------------------------------------------------------------------
+// Figures of the oracle (the header's "Oracle")
+constexpr double kMargin = 1e-3;        // a band reaches 32 f_ref with margin: inside its table by 0.1 %
+constexpr double kLockUs = 4.0;         // lock within 4 us of reset release
+constexpr long kWin = 125;              // a 1 us window of clk125 edges
+constexpr double kWinPpm = 20.0;        // |f_osc / (32 f_ref) - 1| in every window with lock high
+constexpr long kRelease = 3;            // rst_n released after clk125 edge 3
+constexpr double kDelayMax = 12e-9;     // the helper's fb start delay: 0 to 12 ns
 
-void check(bool ok, const std::string& name, const std::string& detail = "") {
-    (ok ? g_pass : g_fail)++;
-    if (!ok) g_misses.push_back(g_tag + name);
-    std::printf("%s  %s%s%s%s\n", ok ? "PASS" : "FAIL", g_tag.c_str(), name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+// Case lengths, clk125 edges (8 ns each)
+constexpr long kEdgesReach = 1100;      // 8.8 us: lock by 4 us, then 4.8 us or more of hold
+constexpr long kEdgesZone = 1600;
+constexpr long kEdgesUnreach = 2000;
+constexpr long kEdgesHold = 12500;      // 100 us
+constexpr long kEdgesRamp = 2500;      // 20 us
+constexpr long kRampAfter = 250;        // the ramp starts 2 us after lock rose
+constexpr double kRampRate = 2e-3 / 1e-6;  // 2000 ppm/us
+// The logic's stated time from the walk's start to lol, for a loop that walks at e (the RTL
+// header): 2 X / e + kLolCycles clk125 cycles, X the lock detector's window half-width (the
+// parameter file's, the wider side).
+constexpr double kLolCycles = 8;        // PLACEHOLDER until the RTL states it
+// The register block (rtl/sspll_ctrl.sv's register map)
+constexpr int kCtrlForce = 0x4f;        // CTRL: force_band with a restart (the other bits at reset)
+constexpr int kResetValues[7] = {0x4c, 0x88, 0x30, 0x52, 0x6a, 0x84, 0x06};  // addresses 0..6
+constexpr int kWinAddr = 2;             // a read-write register written and read back
+
+// ---------------------------------------------------------------------------------------------
+struct Failure {
+    std::string file, name, what, figure;
+};
+std::vector<Failure> g_failures;
+std::string g_file;  // the parameter file's name as given ("built-in" without one)
+int g_checks = 0;
+
+bool check(bool ok, const std::string& name, const std::string& what, const std::string& figure) {
+    ++g_checks;
+    if (!ok) g_failures.push_back(Failure{g_file, name, what, figure});
+    return ok;
 }
 
 std::string fmt(const char* f, double a = 0, double b = 0, double c = 0, double d = 0) {
-    char buf[256];
+    char buf[320];
     std::snprintf(buf, sizeof buf, f, a, b, c, d);
     return buf;
 }
 
-constexpr double kF0 = 17301.725e6;   // (B1)
+// ---------------------------------------------------------------------------------------------
+// Built-in parameters (no file given): the core's test parameters (tests/model/test_model.cpp,
+// base_text: typ figures of the circuits' headers, a linear detector of 3.41 uA/ps to +-31 ps)
+// with 16 bands in place of its one: f_b(v) = F0 - b x 170 MHz + g(v), band 0 the highest,
+// F0 = 17301.725 MHz; g(v) 0 at 0.6 V, 555 MHz/V from 0.45 to 0.75 V, 296.25 MHz/V from 0.25 to
+// 0.45 and 0.75 to 0.95 V (a band spans 285 MHz: 170 MHz a step and 115 MHz of overlap); the lock
+// detector's windows +-4 ps around the pump's null and around the opposite crossing, its latency
+// 2 reference edges (placeholders of the size the block's target names, not a measurement).
+constexpr double kF0 = 17301.725e6;
 constexpr double kStep = 170e6;
 
-// The register block's reset values (rtl/sspll_ctrl.sv, register map).
-constexpr int kResetValues[7] = {0x4c, 0x88, 0x30, 0x52, 0x6a, 0x84, 0x06};
-
-// Lock-check counts of the reset values (rtl/sspll_ctrl.sv): CWAIT = retime wait 2 + helper wake 4
-// + 2 flops = 8 edges, CCOUNT = 4 x WIN = 192 decisions, a walking phase when each sign is seen
-// more than HAND[7:4] = 0 times (at least once each).
-constexpr long kCheckWait = 8, kCheckWin = 192, kMixThr = 0;
-
-bool g_file = false;
-bool g_wake = false;  // --wake: every case with the silicon-like wake of the helper (E10)
-Params g_base;
-
-// The core's test parameters (test_model.cpp, base_text), 16 bands (B1)-(B2).
 Params builtin_params() {
     const char* lines[][2] = {
         {"f_ref", "500e6"},
@@ -136,6 +85,8 @@ Params builtin_params() {
         {"hold_v_mid", "0.595"}, {"hold_r", "906"}, {"refdiv_phase", "0"}, {"refdiv_delay", "406e-12"},
         {"retime_capture_delay", "136e-12"}, {"retime_resolution", "100e-12"}, {"retime_setup", "50e-12"},
         {"retime_clk_to_q", "167e-12"},
+        {"ld_win_lo_ps", "-4"}, {"ld_win_hi_ps", "4"}, {"ld_win2_lo_ps", "27.25"}, {"ld_win2_hi_ps", "35.25"},
+        {"ld_latency", "2"},
     };
     std::ostringstream o;
     o.precision(12);
@@ -152,668 +103,596 @@ Params builtin_params() {
     return parse_params(in, "<logic_bench>");
 }
 
-Params params_at(double f_ref, const std::function<void(Params&)>& edit = nullptr) {
-    Params p = g_base;
-    p.f_ref = f_ref;
-    if (g_wake) {
+// ---------------------------------------------------------------------------------------------
+// The bands' reach
+struct Band {
+    double lo, mid, hi;  // the table's ends and its frequency at 0.6 V (Hz)
+};
+
+std::vector<Band> bands_of(const Params& p) {
+    std::vector<Band> out;
+    for (int b = 0; b < 16; ++b) {
+        const Table& t = p.band(b);
+        out.push_back(Band{*std::min_element(t.y.begin(), t.y.end()), t.eval(0.6), *std::max_element(t.y.begin(), t.y.end())});
+    }
+    return out;
+}
+
+enum class Reach { yes, zone, no };
+const char* reach_name(Reach r) { return r == Reach::yes ? "reach" : r == Reach::zone ? "zone" : "unreach"; }
+
+// yes: some band's table holds 32 f_ref at least kMargin inside both its ends; no: every table
+// ends at least kMargin short of it; zone: neither.
+Reach classify(const std::vector<Band>& bs, double f_ref) {
+    const double f = 32 * f_ref;
+    bool any_near = false;
+    for (const Band& b : bs) {
+        if (f >= b.lo * (1 + kMargin) && f <= b.hi * (1 - kMargin)) return Reach::yes;
+        if (f >= b.lo * (1 - kMargin) && f <= b.hi * (1 + kMargin)) any_near = true;
+    }
+    return any_near ? Reach::zone : Reach::no;
+}
+
+// ---------------------------------------------------------------------------------------------
+// The helper's wake
+struct Wake {
+    bool drawn = false;          // the start delay and the chain's state drawn afresh at each wake
+    int seed = 1;                // ... from this seed
+    double delay = 0;            // fixed start delay (s)
+    int hdiv4 = 0, tspc4 = 0, fc = 0;  // fixed chain state
+    int pfd_first = -1;          // the pfd's divide-by-4 start (1..4); -1: the file's
+    int refdiv = -1;             // which reference edge clk125 follows (0..3); -1: the file's
+    std::string text() const {
+        std::string s = drawn ? fmt("drawn per wake (seed %.0f)", seed) :
+                                fmt("delay %.2f ns, chain h%.0f t%.0f", delay * 1e9, hdiv4, tspc4) + fmt(" f%.0f", fc);
+        if (pfd_first >= 0) s += fmt(", pfd %.0f", pfd_first);
+        if (refdiv >= 0) s += fmt(", refdiv %.0f", refdiv);
+        return s;
+    }
+};
+
+void apply_wake(Params& p, const Wake& w) {
+    if (w.drawn) {
         p.fb_restart_random = 1;
-        p.fb_restart_seed = 11;
-        p.fb_start_delay = 4e-9;
+        p.fb_start_random = 1;
+        p.fb_start_delay_lo = 0;
+        p.fb_start_delay_hi = kDelayMax;
+        p.fb_restart_seed = w.seed;
+    } else {
+        p.fb_restart_random = 0;
+        p.fb_start_random = 0;
+        p.fb_start_delay = w.delay;
+        p.chain_set = 1;
+        p.chain_hdiv4_state = w.hdiv4;
+        p.chain_tspc4_state = w.tspc4;
+        p.chain_fcount_state = w.fc;
     }
-    if (edit) edit(p);
-    p.validate();
-    return p;
+    if (w.pfd_first >= 1) p.pfd_first_edge = w.pfd_first;
+    if (w.refdiv >= 0) p.refdiv_phase = w.refdiv;
 }
 
-// The bank's span: the lowest and highest frequency any band reaches.
-void bank_span(const Params& p, double& lo, double& hi) {
-    lo = 1e99;
-    hi = -1e99;
-    for (const auto& [b, t] : p.vco_band) {
-        lo = std::min(lo, *std::min_element(t.y.begin(), t.y.end()));
-        hi = std::max(hi, *std::max_element(t.y.begin(), t.y.end()));
-    }
-}
+// ---------------------------------------------------------------------------------------------
+enum class Kind { cold, hold, ramp, force, bank };
 
-struct BusWrite {
-    long k;  // queued after edge k, made at edge k + 1
-    int addr, data;
-};
-
-struct CaseSpec {
+struct Case {
+    std::string name;
+    Kind kind = Kind::cold;
     double f_ref = 500e6;
-    long n_edges = 3000;
-    long again_k = -1, again_n = 0;            // rst_n low again over [again_k, again_k + again_n)
-    std::vector<BusWrite> writes;
-    double step_df = 0;                         // band-table step (E9) ...
-    int step_after_checks = -1;                 // ... after this many lock checks have ended (-1: none)
-    int step_mode = 0;                          // 0: df as given; 1: |df| in the sign that moves the
-                                                // locked vctl towards its band's middle; 2: the step
-                                                // that puts the band's nearer end |df| beyond the target
-    std::function<void(Params&)> edit;          // parameter edits of the case
+    long n_edges = kEdgesReach;
+    Wake w;
+    int force = -1;              // a forced band (no search)
+    double ramp_ppm = 0;         // ramp: the reference taken this far past the locked band's reach
+    int ramp_dir = 0;            // +1: past the table's top, -1: past its bottom
+    Reach reach = Reach::yes;    // filled in from the file's tables
 };
 
-struct CaseResult {
+// ---------------------------------------------------------------------------------------------
+struct Run {
     std::vector<ClosedEdge> edges;
-    RunSummary s;
+    std::vector<SampleRecord> samples;
     Params p;
-    long step_k = -1;      // edge after which the tables stepped
-    double step_t = 0;
-    double step_df = 0;    // the step made
+    long ramp_k0 = -1;               // the edge the ramp starts at (-1: none)
+    double ramp_t0 = 0, ramp_t1 = 0; // its start and end
+    double ramp_tx = 0;              // the reference passes the locked band's table end
+    double ramp_f1 = 0;
+    int ramp_band = -1;
 };
 
-CaseResult run_case(const CaseSpec& c) {
-    CaseResult r{{}, {}, params_at(c.f_ref, c.edit)};
+Run run_case(const Params& base, const Case& c) {
+    Run r{{}, {}, base};
+    r.p.f_ref = c.f_ref;
+    apply_wake(r.p, c.w);
+    r.p.validate();
     VerilatedCtrl logic;
     InitialState s0;
     s0.filter = FilterState{0.0, 0.0};  // cold: vctl and the filter discharged
-    s0.phase = 0;
-    s0.t_ref0 = 0;
     ClosedLoop cl(r.p, s0, logic);
-    const long ak = c.again_k, an = c.again_n;
-    cl.rst_n_after = [=](long k) { return k >= 3 && !(ak >= 0 && k >= ak && k < ak + an); };
-    int checks = 0;
-    bool in_check = false;
+    cl.rst_n_after = [](long k) { return k >= kRelease; };
+    const int force = c.force;
+    long locked_for = 0;
     cl.on_edge = [&](ClosedLoop& l, long k) {
-        for (const BusWrite& w : c.writes)
-            if (w.k == k) l.logic().write(w.addr, w.data);
-        if (c.step_after_checks >= 0 && r.step_k < 0) {
-            const int st = l.logic().read(7) & 15;
-            if (st == 12) in_check = true;
-            if (in_check && st != 12) {
-                in_check = false;
-                ++checks;
-            }
-            if (checks >= c.step_after_checks) {
-                r.step_k = k;
-                r.step_t = l.loop().time();
-                double df = c.step_df;
-                const Table& tb = l.params().band(l.logic().outputs().band);
-                const double v = l.loop().filter().v, mid = 0.5 * (tb.x.front() + tb.x.back());
-                const double fl = l.params().f_lock() - l.loop().band_offset();
-                if (c.step_mode == 1) df = (v > mid ? 1 : -1) * std::fabs(c.step_df);
-                if (c.step_mode == 2) df = v < mid ? (fl - tb.y.front()) + std::fabs(c.step_df) : (fl - tb.y.back()) - std::fabs(c.step_df);
-                r.step_df = df;
-                l.loop().step_bands_at(l.loop().time(), df);
-            }
+        if (force >= 0) {  // BAND = force, then CTRL: force_band with a restart
+            if (k == 8) l.logic().write(1, force);
+            if (k == 9) l.logic().write(0, kCtrlForce);
         }
+        if (c.kind != Kind::ramp || r.ramp_k0 >= 0) return;
+        locked_for = l.logic().outputs().lock ? locked_for + 1 : 0;
+        if (locked_for < kRampAfter) return;
+        // the ramp: from this edge at kRampRate to the locked band's table end, and c.ramp_ppm past it
+        const Table& tb = l.params().band(l.logic().outputs().band);
+        const double end = c.ramp_dir > 0 ? *std::max_element(tb.y.begin(), tb.y.end()) : *std::min_element(tb.y.begin(), tb.y.end());
+        const double f0 = l.loop().reference_frequency(l.loop().time());
+        const double f1 = end / 32 * (1 + c.ramp_dir * c.ramp_ppm * 1e-6);
+        const double t0 = l.loop().time(), t1 = t0 + std::fabs(f1 / f0 - 1) / kRampRate;
+        l.loop().ramp_reference(t0, t1, f1);
+        r.ramp_k0 = k;
+        r.ramp_t0 = t0;
+        r.ramp_t1 = t1;
+        r.ramp_tx = t0 + (t1 - t0) * (end / 32 - f0) / (f1 - f0);
+        r.ramp_band = l.logic().outputs().band;
+        r.ramp_f1 = f1;
     };
     cl.run_edges(c.n_edges);
-    if (static_cast<long>(cl.edges.size()) != c.n_edges) throw ModelError("run ended without its edges");
-    r.edges = cl.edges;
-    r.s = summarize(r.edges);
+    if (static_cast<long>(cl.edges.size()) != c.n_edges) throw ModelError("the run ended without its edges");
+    r.edges = std::move(cl.edges);
+    r.samples = cl.loop().samples;
     return r;
 }
 
-const char* state_name(int s) {
-    static const char* n[] = {"PD", "BIAS", "SWAIT", "SCOUNT", "EWAIT", "ECOUNT", "PWAIT", "PCOUNT",
-                              "HAND", "LSETTLE", "LOCKED", "CWAIT", "CCOUNT", "FAIL", "VCOUNT", "LWATCH"};
-    return n[s & 15];
-}
+// ---------------------------------------------------------------------------------------------
+// The oracle
+struct Stretch {
+    long k0, k1;  // lock high over edges [k0, k1)
+};
 
-// The decisions of each window the logic judges by its counts of up, dn and none (VCOUNT, LWATCH,
-// CCOUNT), of the end check (ECOUNT, its whole window; the logic counts its second half) and of
-// each stretch of pull-in (PCOUNT, its windows together), as the model shows them at the edges in that state (the
-// logic's own count is one edge later, through its input flop).
-void print_windows(const CaseResult& r, long k0, int max_lines = 24) {
-    int nup = 0, ndn = 0, nno = 0, lines = 0, last = -1;
-    long k_start = 0;
-    for (const ClosedEdge& e : r.edges) {
-        if (e.k < k0) continue;
-        const int st = e.status & 15;
-        if (st != last && (last == 14 || last == 15 || last == 12 || last == 7 || last == 5)) {
-            if (++lines <= max_lines)
-                std::printf("    %s window edges %ld-%ld: up %d, dn %d, none %d\n",
-                            last == 14 ? "VCOUNT" : last == 15 ? "LWATCH" : last == 12 ? "CCOUNT" : last == 5 ? "ECOUNT" : "PCOUNT",
-                            k_start, e.k - 1, nup, ndn, nno);
+std::vector<Stretch> lock_stretches(const Run& r) {
+    std::vector<Stretch> s;
+    long k0 = -1;
+    for (size_t i = 0; i < r.edges.size(); ++i) {
+        const bool l = r.edges[i].out.lock && r.edges[i].rst_n;
+        if (l && k0 < 0) k0 = static_cast<long>(i);
+        if (!l && k0 >= 0) {
+            s.push_back(Stretch{k0, static_cast<long>(i)});
+            k0 = -1;
         }
-        if (st != last) {
-            nup = ndn = nno = 0;
-            k_start = e.k;
-        }
-        nup += e.dec_up && !e.dec_dn;
-        ndn += e.dec_dn && !e.dec_up;
-        nno += e.dec_up == e.dec_dn;
-        last = st;
     }
-    if (lines > max_lines) std::printf("    ... (%d windows, %d shown)\n", lines, max_lines);
+    if (k0 >= 0) s.push_back(Stretch{k0, static_cast<long>(r.edges.size())});
+    return s;
 }
 
-// Each change of state or band from edge k0 on, with vctl and the frequency error at that edge.
-void print_trace(const CaseResult& r, long k0 = 0, int max_lines = 50) {
+// Frequency error over edges [a, b]: 4 reference cycles a clk125 cycle, 32 oscillator cycles each.
+double err_over(const Run& r, long a, long b) {
+    return (r.edges[static_cast<size_t>(b)].phase - r.edges[static_cast<size_t>(a)].phase) / (128.0 * (b - a)) - 1.0;
+}
+
+struct CaseOut {
+    int failed = 0;
+    double lock_us = -1;
+    int band = -1;
+    bool cal_fail = false;
+    double lol_us = -1e9;  // ramp: lol after the ramp's end
+};
+
+CaseOut judge(const Case& c, const Run& r) {
+    CaseOut o;
+    const int f0 = static_cast<int>(g_failures.size());
+    const std::string& n = c.name;
+    const double t_rel = r.edges[kRelease].t;
+    long lock_k = -1, fail_k = -1, lol_k = -1;
+    for (size_t i = kRelease + 1; i < r.edges.size(); ++i) {
+        const LogicOutputs& e = r.edges[i].out;
+        if (lock_k < 0 && e.lock) lock_k = static_cast<long>(i);
+        if (fail_k < 0 && e.cal_fail) fail_k = static_cast<long>(i);
+        if (lol_k < 0 && e.lol) lol_k = static_cast<long>(i);
+    }
+    if (lock_k >= 0) {
+        o.lock_us = (r.edges[static_cast<size_t>(lock_k)].t - t_rel) * 1e6;
+        o.band = r.edges[static_cast<size_t>(lock_k)].out.band;
+    }
+    o.cal_fail = fail_k >= 0;
+
+    // Every case: each 1 us window with lock high within 20 ppm; no cycle slip while lock is high.
+    const std::vector<Stretch> st = lock_stretches(r);
+    double worst = 0;
+    long worst_k = -1;
+    int slips = 0;
+    double slip_t = 0;
+    for (const Stretch& s : st) {
+        for (long a = s.k0; a + kWin <= s.k1 - 1; ++a) {
+            const double e = std::fabs(err_over(r, a, a + kWin)) * 1e6;
+            if (e > worst) {
+                worst = e;
+                worst_k = a;
+            }
+        }
+        const double ta = r.edges[static_cast<size_t>(s.k0)].t, tb = s.k1 < static_cast<long>(r.edges.size()) ? r.edges[static_cast<size_t>(s.k1)].t : 1e99;
+        const SampleRecord* prev = nullptr;
+        for (const SampleRecord& sr : r.samples) {
+            if (sr.t_ref < ta || sr.t_ref >= tb) continue;
+            if (prev && sr.n == prev->n + 1) {
+                const double period = 1.0 / (32 * c.f_ref);
+                if (std::fabs(sr.dt - prev->dt) > 0.5 * period) {
+                    if (!slips) slip_t = sr.t_ref;
+                    ++slips;
+                }
+            }
+            prev = &sr;
+        }
+    }
+    check(worst <= kWinPpm, n, "every 1 us window with lock high within 20 ppm",
+          worst_k < 0 ? "no full window" : fmt("worst %.1f ppm in the window from %.3f us", worst, r.edges[static_cast<size_t>(worst_k)].t * 1e6));
+    check(slips == 0, n, "no cycle slip while lock is high", slips ? fmt("%.0f slips, the first at %.3f us", slips, slip_t * 1e6) : "0");
+
+    if (c.kind == Kind::ramp) {
+        check(r.ramp_k0 >= 0, n, "locked before the ramp (lock high for 2 us, then the ramp)",
+              r.ramp_k0 >= 0 ? fmt("lock at %.3f us, the ramp from %.3f us", o.lock_us, (r.ramp_t0 - t_rel) * 1e6) : "no ramp made");
+        if (r.ramp_k0 >= 0) {
+            const double e = c.ramp_ppm * 1e-6;
+            const double w = (r.p.ld_win_hi_ps - r.p.ld_win_lo_ps) * 1e-12;
+            const double t_dead = r.ramp_t1 + w / e + kLolCycles * 8e-9;
+            long lol_after = -1, lol_before = -1;
+            for (size_t i = static_cast<size_t>(r.ramp_k0); i < r.edges.size(); ++i) {
+                if (!r.edges[i].out.lol) continue;
+                if (r.edges[i].t < r.ramp_tx) lol_before = static_cast<long>(i);
+                else if (lol_after < 0) lol_after = static_cast<long>(i);
+                break;
+            }
+            check(lol_before < 0, n, "no lol while the ramp is inside the band's reach",
+                  lol_before < 0 ? "0" : fmt("lol at %.3f us, %.3f us before the reference left the reach", (r.edges[static_cast<size_t>(lol_before)].t - t_rel) * 1e6,
+                                             (r.ramp_tx - r.edges[static_cast<size_t>(lol_before)].t) * 1e6));
+            const bool in_time = lol_after >= 0 && r.edges[static_cast<size_t>(lol_after)].t <= t_dead;
+            const bool low = lol_after >= 0 && !r.edges[static_cast<size_t>(lol_after)].out.lock;
+            check(in_time && low, n, fmt("lol, with lock low, within (window %.2f ps) / e + %.0f cycles of the ramp's end", w * 1e12, kLolCycles) +
+                  fmt(" (%.3f us at %.0f ppm)", (t_dead - r.ramp_t1) * 1e6, c.ramp_ppm),
+                  lol_after >= 0 ? fmt("lol at %+.3f us from the ramp's end, lock %.0f then", (r.edges[static_cast<size_t>(lol_after)].t - r.ramp_t1) * 1e6,
+                                       r.edges[static_cast<size_t>(lol_after)].out.lock)
+                                 : fmt("no lol in the %.2f us after the ramp's end", (r.edges.back().t - r.ramp_t1) * 1e6));
+            if (lol_after >= 0) o.lol_us = (r.edges[static_cast<size_t>(lol_after)].t - r.ramp_t1) * 1e6;
+        }
+    } else if (c.reach == Reach::yes) {
+        check(lock_k >= 0 && o.lock_us <= kLockUs, n, "lock within 4 us of reset release",
+              lock_k >= 0 ? fmt("%.3f us", o.lock_us) : fmt("no lock in %.1f us", (r.edges.back().t - t_rel) * 1e6));
+        check(fail_k < 0, n, "cal_fail never rises", fail_k < 0 ? "0" : fmt("cal_fail at %.3f us", (r.edges[static_cast<size_t>(fail_k)].t - t_rel) * 1e6));
+        if (lock_k >= 0) {
+            // hold: from the lock to the run's end, lock stays high and lol never rises
+            bool fell = false;
+            for (size_t i = static_cast<size_t>(lock_k); i < r.edges.size(); ++i)
+                if (!r.edges[i].out.lock) fell = true;
+            const double hold_us = (r.edges.back().t - r.edges[static_cast<size_t>(lock_k)].t) * 1e6;
+            check(!fell && lol_k < 0, n, fmt("lock held and no lol over the hold (%.1f us after the lock)", hold_us),
+                  lol_k >= 0 ? fmt("lol at %.3f us", (r.edges[static_cast<size_t>(lol_k)].t - t_rel) * 1e6) : fell ? "lock fell" : "held");
+        }
+    } else if (c.reach == Reach::no) {
+        check(lock_k < 0, n, "lock never rises (no band reaches 32 f_ref)", lock_k < 0 ? "0" : fmt("lock at %.3f us, band %.0f", o.lock_us, o.band));
+        check(fail_k >= 0, n, "cal_fail rises", fail_k >= 0 ? fmt("at %.3f us", (r.edges[static_cast<size_t>(fail_k)].t - t_rel) * 1e6) : fmt("none in %.1f us", (r.edges.back().t - t_rel) * 1e6));
+    }
+    if (c.kind == Kind::bank || (c.kind == Kind::force && c.reach == Reach::no)) {
+        const ClosedEdge& e = r.edges.back();
+        const LogicOutputs& q = e.out;
+        const bool safe = q.cal_fail && q.pd && q.hold && !q.fll_en && !q.ss_en && !q.lock;
+        check(safe, n, "the safe state at the end (cal_fail, pd, hold, helper and pump off, lock 0)",
+              fmt("cal_fail %.0f pd %.0f hold %.0f fll_en %.0f", q.cal_fail, q.pd, q.hold, q.fll_en) + fmt(" ss_en %.0f lock %.0f", q.ss_en, q.lock));
+    }
+    o.failed = static_cast<int>(g_failures.size()) - f0;
+    return o;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Case list (the header's "Cases")
+std::vector<Case> case_list(const Params& p) {
+    const std::vector<Band> bs = bands_of(p);
+    std::vector<Case> cs;
+    auto add = [&](Case c) {
+        c.reach = classify(bs, c.f_ref);
+        if (c.kind == Kind::cold) c.n_edges = c.reach == Reach::yes ? kEdgesReach : c.reach == Reach::zone ? kEdgesZone : kEdgesUnreach;
+        cs.push_back(c);
+    };
+    // (1) the start delay 0 to 12 ns in 0.25 ns steps at 487.5, 500 and 512.5 MHz; the chain state
+    //     and the pfd's and refdiv4's phases turned with the step index j
+    const double spec[3] = {487.5e6, 500e6, 512.5e6};
+    for (double f : spec)
+        for (int j = 0; j <= 48; ++j) {
+            Case c;
+            c.f_ref = f;
+            c.w.delay = 0.25e-9 * j;
+            const int s = (7 * j) % 32;
+            c.w.hdiv4 = s % 4;
+            c.w.tspc4 = (s / 4) % 4;
+            c.w.fc = s / 16;
+            c.w.pfd_first = 1 + j % 4;
+            c.w.refdiv = (j / 4) % 4;
+            c.name = fmt("delay_%g_%05.2fns", f / 1e6, c.w.delay * 1e9);
+            add(c);
+        }
+    // (2) every chain state (hdiv4 x tspc4 x fcount's TSPC: 32) at the 12 ns delay, each with
+    //     every pfd phase at 500 MHz, and with the pfd phase turned at 487.5 and 512.5 MHz
+    for (double f : spec)
+        for (int s = 0; s < 32; ++s)
+            for (int q = 1; q <= 4; ++q) {
+                if (f != 500e6 && q != 1 + s % 4) continue;
+                Case c;
+                c.f_ref = f;
+                c.w.delay = kDelayMax;
+                c.w.hdiv4 = s % 4;
+                c.w.tspc4 = (s / 4) % 4;
+                c.w.fc = s / 16;
+                c.w.pfd_first = q;
+                c.w.refdiv = (s + q) % 4;
+                c.name = fmt("state_%g_h%.0ft%.0ff%.0f", f / 1e6, c.w.hdiv4, c.w.tspc4, c.w.fc) + fmt("_p%.0f", q);
+                add(c);
+            }
+    // (3) the delay and the chain state drawn afresh at each wake: 8 seeds at each of the three
+    for (double f : spec)
+        for (int s = 1; s <= 8; ++s) {
+            Case c;
+            c.f_ref = f;
+            c.w.drawn = true;
+            c.w.seed = s;
+            c.name = fmt("drawn_%g_s%.0f", f / 1e6, s);
+            add(c);
+        }
+    // (4) references dense around each band's mid-rail frequency and each end of its table,
+    //     within 487.5 to 512.5 MHz; each twice: a fixed wake turned with the reference's index i,
+    //     and one drawn per wake (seed 100 + i)
+    const double d_mid[] = {-3e-3, -1e-3, -3e-4, -1e-4, 0, 1e-4, 3e-4, 1e-3, 3e-3};
+    const double d_end[] = {-4e-3, -2e-3, -1e-3, -5e-4, -2e-4, 2e-4, 5e-4, 1e-3, 2e-3, 4e-3};
+    struct Ref {
+        double f;
+        std::string name;
+    };
+    std::vector<Ref> refs;
+    for (int b = 0; b < 16; ++b) {
+        for (double d : d_mid) refs.push_back(Ref{bs[b].mid / 32 * (1 + d), fmt("mid%.0f%+.2f%%", b, d * 100)});
+        for (double d : d_end) refs.push_back(Ref{bs[b].lo / 32 * (1 + d), fmt("lo%.0f%+.2f%%", b, d * 100)});
+        for (double d : d_end) refs.push_back(Ref{bs[b].hi / 32 * (1 + d), fmt("hi%.0f%+.2f%%", b, d * 100)});
+    }
+    int i = 0;
+    for (const Ref& rf : refs) {
+        if (rf.f < 487.5e6 || rf.f > 512.5e6) continue;
+        Case c;
+        c.f_ref = rf.f;
+        c.w.delay = 0.25e-9 * ((13 * i) % 49);
+        const int s = (5 * i) % 32;
+        c.w.hdiv4 = s % 4;
+        c.w.tspc4 = (s / 4) % 4;
+        c.w.fc = s / 16;
+        c.w.pfd_first = 1 + i % 4;
+        c.w.refdiv = (i / 4) % 4;
+        c.name = "ref_" + rf.name + "_fixed";
+        add(c);
+        Case d;
+        d.f_ref = rf.f;
+        d.w.drawn = true;
+        d.w.seed = 100 + i;
+        d.name = "ref_" + rf.name + "_drawn";
+        add(d);
+        ++i;
+    }
+    // (5) the bank's ends: band 15's bottom and band 0's top, inside and beyond, drawn per wake
+    const double d_bank[] = {-4e-3, -1e-3, -2e-4, 2e-4, 1e-3, 4e-3};
+    int j = 0;
+    for (double d : d_bank) {
+        Case c;
+        c.f_ref = bs[15].lo / 32 * (1 + d);
+        c.w.drawn = true;
+        c.w.seed = 200 + j++;
+        c.name = fmt("bank_lo15%+.2f%%", d * 100);
+        add(c);
+        Case e;
+        e.f_ref = bs[0].hi / 32 * (1 + d);
+        e.w.drawn = true;
+        e.w.seed = 200 + j++;
+        e.name = fmt("bank_hi0%+.2f%%", d * 100);
+        add(e);
+    }
+    // (6) beyond the bank: 3 % above band 0's top and below band 15's bottom (no band reaches)
+    {
+        Case c;
+        c.kind = Kind::bank;
+        c.f_ref = bs[0].hi / 32 * 1.03;
+        c.w.drawn = true;
+        c.w.seed = 300;
+        c.name = "above_bank";
+        add(c);
+        c.f_ref = bs[15].lo / 32 * 0.97;
+        c.w.seed = 301;
+        c.name = "below_bank";
+        add(c);
+    }
+    // (7) a forced band that reaches 500 MHz's 16 GHz nearest its table's middle, and band 0 (far
+    //     from reaching 16 GHz at every corner file)
+    {
+        int fb = -1;
+        double best = 1e99;
+        for (int b = 0; b < 16; ++b)
+            if (16e9 >= bs[b].lo * (1 + kMargin) && 16e9 <= bs[b].hi * (1 - kMargin)) {
+                const double m = std::fabs(16e9 - 0.5 * (bs[b].lo + bs[b].hi));
+                if (m < best) {
+                    best = m;
+                    fb = b;
+                }
+            }
+        Case c;
+        c.kind = Kind::force;
+        c.f_ref = 500e6;
+        c.w.drawn = true;
+        c.w.seed = 400;
+        c.n_edges = kEdgesZone;
+        c.force = fb < 0 ? 0 : fb;
+        c.name = fmt("force_%.0f", c.force);
+        c.reach = fb < 0 ? Reach::no : Reach::yes;
+        cs.push_back(c);
+        const bool b0 = 16e9 < bs[0].lo * (1 - kMargin) || 16e9 > bs[0].hi * (1 + kMargin);
+        c.force = 0;
+        c.w.seed = 401;
+        c.n_edges = kEdgesUnreach;
+        c.name = "force_0_unreach";
+        c.reach = b0 ? Reach::no : Reach::yes;
+        cs.push_back(c);
+    }
+    // (8) ramps: a cold start at 500 MHz, then 2 us after lock the reference ramps at 2000 ppm/us
+    //     to 25, 50, 100, 250 or 1000 ppm past the locked band's top or bottom, and stays there
+    {
+        const double xs[] = {25, 50, 100, 250, 1000};
+        int k = 0;
+        for (int dir : {+1, -1})
+            for (double x : xs) {
+                Case c;
+                c.kind = Kind::ramp;
+                c.f_ref = 500e6;
+                c.w.drawn = true;
+                c.w.seed = 600 + k++;
+                c.n_edges = kEdgesRamp;
+                c.ramp_ppm = x;
+                c.ramp_dir = dir;
+                c.reach = classify(bs, c.f_ref);
+                c.name = std::string("ramp_") + (dir > 0 ? "up_" : "down_") + fmt("%.0fppm", x);
+                cs.push_back(c);
+            }
+    }
+    // (9) holds: 100 us at each of the three references, drawn per wake
+    for (double f : spec) {
+        Case c;
+        c.kind = Kind::hold;
+        c.f_ref = f;
+        c.w.drawn = true;
+        c.w.seed = 500 + static_cast<int>(f / 1e6);
+        c.n_edges = kEdgesHold;
+        c.reach = classify(bs, f);
+        c.name = fmt("hold_%g", f / 1e6);
+        cs.push_back(c);
+    }
+    return cs;
+}
+
+// ---------------------------------------------------------------------------------------------
+void print_trace(const Run& r, int max_lines = 40) {
     int last_state = -1, last_band = -1, lines = 0;
-    double vmin = 1e9, vmax = -1e9;
+    bool last_lock = false, last_fail = false;
     for (const ClosedEdge& e : r.edges) {
-        vmin = std::min(vmin, e.vctl);
-        vmax = std::max(vmax, e.vctl);
-    }
-    std::printf("    vctl over the run: %.4f to %.4f V\n", vmin, vmax);
-    for (const ClosedEdge& e : r.edges) {
-        if (e.k < k0) continue;
         const int st = e.status & 15;
-        if (st == last_state && e.out.band == last_band) continue;
-        if ((st == 10 || st == 11 || st == 12) && (last_state == 10 || last_state == 11 || last_state == 12) &&
-            e.out.band == last_band) {
-            last_state = st;
-            continue;  // lock checks are counted, not traced
-        }
+        if (st == last_state && e.out.band == last_band && e.out.lock == last_lock && e.out.cal_fail == last_fail) continue;
         last_state = st;
         last_band = e.out.band;
+        last_lock = e.out.lock;
+        last_fail = e.out.cal_fail;
         if (++lines > max_lines) {
-            std::printf("    ... (trace cut at %d lines)\n", max_lines);
+            std::printf("      ... (trace cut at %d lines)\n", max_lines);
             break;
         }
-        std::printf("    edge %5ld  %8.3f us  %-7s band %2d  vctl %.4f V  f err %+8.0f ppm%s%s%s\n", e.k, e.t * 1e6,
-                    state_name(st), e.out.band, e.vctl, (e.f_osc / r.p.f_lock() - 1) * 1e6, e.out.lock ? "  lock" : "",
-                    e.out.lol ? "  lol" : "", e.out.cal_fail ? "  cal_fail" : "");
-    }
-    print_windows(r, k0);
-}
-
-bool reset_values(const ClosedEdge& e) {
-    const LogicOutputs& o = e.out;
-    return o.band == 8 && o.pd && o.hold && !o.fll_en && !o.ss_en && !o.lock && !o.lol && !o.cal_fail &&
-           e.status == 0;
-}
-
-double mean_err_after(const CaseResult& r, long k, long n) {
-    const std::vector<ClosedEdge> part(r.edges.begin(), r.edges.begin() + k + n + 1);
-    return mean_frequency_error(part, r.p, n);
-}
-
-// Lock checks that ended (CCOUNT left for LOCKED) after edge k0, and whether lock fell or lol rose.
-void checks_after(const CaseResult& r, long k0, int& done, bool& lock_fell, bool& lol_rose) {
-    done = 0;
-    lock_fell = lol_rose = false;
-    bool in = false;
-    for (const ClosedEdge& e : r.edges) {
-        if (e.k <= k0) continue;
-        const int st = e.status & 15;
-        if (!e.out.lock) lock_fell = true;
-        if (e.out.lol) lol_rose = true;
-        if (st == 12) in = true;
-        if (in && st != 12) {
-            in = false;
-            ++done;
-        }
+        std::printf("      edge %5ld %8.3f us  state %2d band %2d  vctl %.4f V  f err %+8.0f ppm%s%s%s%s%s\n", e.k, e.t * 1e6, st,
+                    e.out.band, e.vctl, (e.f_osc / r.p.f_lock() - 1) * 1e6, e.out.hold ? "  hold" : "", e.out.fll_en ? "  fll_en" : "",
+                    e.out.lock ? "  lock" : "", e.out.lol ? "  lol" : "", e.out.cal_fail ? "  cal_fail" : "");
     }
 }
 
-void lock_line(const std::string& name, const RunSummary& s, long n_edges) {
-    char line[200];
-    const std::string n = g_tag + name;
-    if (s.lock_k >= 0) std::snprintf(line, sizeof line, "lock_us[%s] = %.3f", n.c_str(), s.lock_us());
-    else std::snprintf(line, sizeof line, "lock_us[%s] = none (no lock in %ld edges)", n.c_str(), n_edges);
-    g_lock_lines.push_back(line);
-    std::printf("  %s\n", line);
-}
-
-// ---------------------------------------------------------------------------
-void case_tables() {
-    const Params p = params_at(500e6);
-    double least = 1e99, most = -1e99, step_lo = 1e99, step_hi = -1e99;
-    for (int b = 0; b + 1 < 16; ++b) {
-        const double ov = p.band(b + 1).y.back() - p.band(b).y.front();
-        least = std::min(least, ov);
-        most = std::max(most, ov);
-        const double st = p.band(b).eval(0.6) - p.band(b + 1).eval(0.6);
-        step_lo = std::min(step_lo, st);
-        step_hi = std::max(step_hi, st);
-    }
-    const double v16 = p.band(8).invert(16e9, "band 8");
-    check(std::fabs(least - 115e6) < 1 && std::fabs(most - 115e6) < 1 && std::fabs(step_lo - 170e6) < 1 &&
-              std::fabs(step_hi - 170e6) < 1 && std::fabs(v16 - 0.705) < 1e-9,
-          "tables: 16 bands 170 MHz apart, 115 MHz overlap, 16 GHz in band 8 at 0.705 V",
-          fmt("overlap %.1f to %.1f MHz, step %.1f MHz, 16 GHz at %.4f V", least / 1e6, most / 1e6, step_lo / 1e6, v16));
-}
-
-void case_bus() {
+// The register block through the wrapper: reset values, a write and its readback, STATUS read-only.
+void case_bus(const std::string& n) {
     VerilatedCtrl logic;
     logic.set_reset(false);
-    logic.clock(false, false);
-    logic.clock(false, false);
-    bool ok = true;
+    for (int i = 0; i < 3; ++i) logic.clock(false, false);
     std::string got;
+    bool ok = true;
     for (int a = 0; a < 8; ++a) {
         const int v = logic.read(a);
-        char hx[8];
-        std::snprintf(hx, sizeof hx, "%02x ", v);
-        got += hx;
+        got += fmt("%02x ", v);
         if (a < 7 && v != kResetValues[a]) ok = false;
-        if (a == 7 && (v & 0xf0) != 0) ok = false;
     }
-    check(ok, "bus: reset values of CTRL..HAND read back (STATUS flags 0)", got);
-    logic.write(2, 0x40);
+    check(ok, n, "reset values of the registers at 0..6 read back", got);
+    const int st0 = logic.read(7);
+    logic.write(kWinAddr, 0x40);
     logic.clock(false, false);
-    const int win = logic.read(2);
-    logic.write(7, 0xff);
+    const int w = logic.read(kWinAddr);
+    logic.write(7, st0 ^ 0xff);
     logic.clock(false, false);
-    const int status = logic.read(7);
-    char d[64];
-    std::snprintf(d, sizeof d, "WIN %02x, STATUS %02x", win, status);
-    check(win == 0x40 && (status & 0xe0) == 0, "bus: WIN written and read back; STATUS ignores a write", d);
+    const int st1 = logic.read(7);
+    check(w == 0x40, n, "a register written and read back", fmt("%02x at address %.0f", w, kWinAddr));
+    check((st1 & 0xf0) == (st0 & 0xf0), n, "STATUS ignores a write", fmt("%02x before, %02x after", st0, st1));
 }
 
-// ---------------------------------------------------------------------------
-// A cold start: lock within 4.0 us, on a locked loop, no cal_fail, locked at the end; with
-// min_checks > 0 also the lock checks in the run (at least min_checks, none losing lock).
-void case_cold(const std::string& name, CaseSpec c, int min_checks) {
-    std::printf("  cold start, f_ref %.4g MHz (%.4g GHz), %ld clk125 edges\n", c.f_ref / 1e6, 32 * c.f_ref / 1e9, c.n_edges);
-    const CaseResult r = run_case(c);
-    print_trace(r);
-    const RunSummary& s = r.s;
-    const bool locked = s.lock_k >= 0;
-    check(locked, name + ": lock output rises after reset release",
-          locked ? fmt("lock at edge %.0f, band %.0f", s.lock_k, s.lock_band) : "no lock in the run");
-    check(locked && s.lock_us() <= 4.0, name + ": lock within 4.0 us of reset release (row lock_time)",
-          locked ? fmt("%.3f us", s.lock_us()) : "no lock");
-    if (locked && s.lock_k + 100 < static_cast<long>(r.edges.size())) {
-        const double eps = mean_err_after(r, s.lock_k, 100);
-        check(std::fabs(eps) < 20e-6, name + ": lock rises on a locked loop (mean frequency within 20 ppm over the 100 edges after it)",
-              fmt("%+.4g ppm", eps * 1e6));
-    } else {
-        check(false, name + ": lock rises on a locked loop (mean frequency within 20 ppm over the 100 edges after it)",
-              locked ? "the run ends within 100 edges of the lock" : "no lock");
-    }
-    check(s.fail_k < 0, name + ": no cal_fail", s.fail_k < 0 ? "" : fmt("cal_fail at edge %.0f", s.fail_k));
-    const double eps_end = mean_frequency_error(r.edges, r.p, 250);
-    const bool still = r.edges.back().out.lock;
-    check(locked && still && std::fabs(eps_end) < 20e-6, name + ": locked at the end, mean frequency within 20 ppm over the last 250 edges",
-          fmt("%+.4g ppm, lock %.0f at the end", eps_end * 1e6, still));
-    if (min_checks > 0) {
-        int done = 0;
-        bool fell = false, lol = false;
-        if (locked) checks_after(r, s.lock_k, done, fell, lol);
-        check(locked && done >= min_checks && !fell && !lol,
-              name + fmt(": lock held over at least %.0f lock checks (lock stays 1, lol 0)", min_checks),
-              !locked ? "no lock" : fmt("%.0f checks done, lock fell %.0f, lol %.0f", done, fell, lol));
-    }
-    lock_line(name, s, c.n_edges);
-}
+struct FileTotals {
+    int cases = 0, failed_cases = 0, failures = 0, cal_fail_cases = 0, not_run = 0;
+};
 
-// ---------------------------------------------------------------------------
-void case_reset_search() {
-    const long at = 153, len = 5;
-    CaseSpec c;
-    c.again_k = at;
-    c.again_n = len;
-    std::printf("  f_ref 500 MHz, rst_n low again for %ld edges from edge %ld, %ld clk125 edges\n", len, at, c.n_edges);
-    const CaseResult r = run_case(c);
-    print_trace(r);
-    bool during = true, before_in_search = false;
-    int n_low = 0;
-    for (const ClosedEdge& e : r.edges) {
-        if (e.k == at - 1) before_in_search = ((e.status & 15) == 2 || (e.status & 15) == 3);
-        if (e.k >= at && e.k < at + len) {
-            ++n_low;
-            if (e.rst_n || !reset_values(e)) during = false;
-        }
-    }
-    check(before_in_search, "reset_search: the reset comes during the band search (SWAIT or SCOUNT before it)");
-    check(during && n_low == len, "reset_search: every output at its reset value from the assertion on (asynchronous) while rst_n is low",
-          fmt("%.0f edges low", n_low));
-    const RunSummary& s = r.s;
-    const bool second = s.release_k == at + len;
-    check(second && s.lock_k >= 0, "reset_search: locks after the second release",
-          s.lock_k >= 0 ? fmt("lock at edge %.0f, band %.0f", s.lock_k, s.lock_band) : "no lock in the run");
-    check(s.lock_k >= 0 && s.lock_us() <= 4.0, "reset_search: lock within 4.0 us of the second release",
-          s.lock_k >= 0 ? fmt("%.3f us", s.lock_us()) : "no lock");
-    if (s.lock_k >= 0) {
-        const double eps = mean_err_after(r, s.lock_k, 100);
-        check(std::fabs(eps) < 20e-6, "reset_search: lock on a locked loop (20 ppm over 100 edges)", fmt("%+.4g ppm", eps * 1e6));
-    } else {
-        check(false, "reset_search: lock on a locked loop (20 ppm over 100 edges)", "no lock");
-    }
-    lock_line("reset_search, from the second release", s, c.n_edges);
-}
-
-// ---------------------------------------------------------------------------
-// Loss of lock by a step of every band's table after the first lock check.
-void case_lol_step(const std::string& name, double df, int mode = 0, long n_edges = 6000, double relock_max_us = 8.0) {
-    CaseSpec c;
-    c.n_edges = n_edges;
-    c.step_df = df;
-    c.step_mode = mode;
-    c.step_after_checks = 1;
-    if (mode == 2)
-        std::printf("  f_ref 500 MHz; after the first lock check every band's table steps so that the locked band's nearer end "
-                    "lies %.0f MHz beyond the target; %ld edges\n", df / 1e6, c.n_edges);
-    else
-        std::printf("  f_ref 500 MHz; every band's table steps by %+.0f MHz after the first lock check; %ld edges\n", df / 1e6,
-                    c.n_edges);
-    const CaseResult r = run_case(c);
-    print_trace(r);
-    std::printf("  step %+.1f MHz after edge %ld\n", r.step_df / 1e6, r.step_k);
-    const RunSummary& s = r.s;
-    check(s.lock_k >= 0 && r.step_k > s.lock_k, name + ": locked before the step", r.step_k >= 0 ? fmt("step after edge %.0f", r.step_k) : "no step made");
-    if (r.step_k < 0) return;
-    long lol_k = -1, relock_k = -1;
-    for (const ClosedEdge& e : r.edges) {
-        if (e.k <= r.step_k) continue;
-        if (lol_k < 0 && e.out.lol) lol_k = e.k;
-        if (lol_k >= 0 && relock_k < 0 && e.out.lock && !r.edges[static_cast<size_t>(e.k - 1)].out.lock) relock_k = e.k;
-    }
-    const double lol_us = lol_k >= 0 ? (r.edges[static_cast<size_t>(lol_k)].t - r.step_t) * 1e6 : -1;
-    check(lol_k >= 0, name + ": lol set after the step", lol_k >= 0 ? fmt("lol at edge %.0f, %.3f us after the step", lol_k, lol_us) : "no lol");
-    const double relock_us = (lol_k >= 0 && relock_k >= 0) ? (r.edges[static_cast<size_t>(relock_k)].t - r.edges[static_cast<size_t>(lol_k)].t) * 1e6 : -1;
-    check(relock_k >= 0 && relock_us <= relock_max_us, name + fmt(": lock again within %.0f us of lol", relock_max_us),
-          relock_k >= 0 ? fmt("lock at edge %.0f, band %.0f, %.3f us after lol", relock_k, r.edges[static_cast<size_t>(relock_k)].out.band, relock_us)
-                        : "no new lock");
-    if (relock_k >= 0 && relock_k + 100 < static_cast<long>(r.edges.size())) {
-        const double eps = mean_err_after(r, relock_k, 100);
-        check(std::fabs(eps) < 20e-6, name + ": the new lock on a locked loop (20 ppm over 100 edges)", fmt("%+.4g ppm", eps * 1e6));
-    } else {
-        check(false, name + ": the new lock on a locked loop (20 ppm over 100 edges)", "no new lock, or too late in the run");
-    }
-    const double eps_end = mean_frequency_error(r.edges, r.p, 250);
-    check(r.edges.back().out.lock && r.edges.back().out.lol && std::fabs(eps_end) < 20e-6,
-          name + ": locked at the end (lol kept, sticky), 20 ppm over the last 250 edges", fmt("%+.4g ppm", eps_end * 1e6));
-    char line[160];
-    std::snprintf(line, sizeof line, "lol_us[%s%s] = %.3f (step to lol), relock_us = %.3f (lol to lock)", g_tag.c_str(), name.c_str(), lol_us, relock_us);
-    g_lock_lines.push_back(line);
-    std::printf("  %s\n", line);
-}
-
-void case_small_step() {
-    CaseSpec c;
-    c.n_edges = 7000;
-    c.step_df = 40e6;
-    c.step_mode = 1;
-    c.step_after_checks = 1;
-    std::printf("  f_ref 500 MHz; every band's table steps by 40 MHz after the first lock check, in the sign that moves the "
-                "locked vctl towards its band's middle; %ld edges\n", c.n_edges);
-    const CaseResult r = run_case(c);
-    print_trace(r);
-    std::printf("  step %+.1f MHz after edge %ld\n", r.step_df / 1e6, r.step_k);
-    check(r.s.lock_k >= 0 && r.step_k > r.s.lock_k, "small_step: locked before the step");
-    if (r.step_k < 0) return;
-    int done = 0;
-    bool fell = false, lol = false;
-    checks_after(r, r.step_k, done, fell, lol);
-    const double eps_end = mean_frequency_error(r.edges, r.p, 250);
-    check(done >= 3 && !fell && !lol && std::fabs(eps_end) < 20e-6,
-          "small_step: the sub-sampling loop follows a 40 MHz step inside its band's reach: lock held, no lol over 3 or more checks after it",
-          fmt("%.0f checks, lock fell %.0f, lol %.0f", done, fell, lol) + fmt(", %+.4g ppm at the end", eps_end * 1e6));
-}
-
-// ---------------------------------------------------------------------------
-// The lock check on a locked loop at each divider phase, without the logic: the model starts in
-// lock at 500 MHz (the band whose table reaches 16 GHz nearest its middle, vctl there, the
-// crossing at the lock timing), ss_en on; after 100 edges the helper is woken (fll_en 1, hold 0,
-// as in CWAIT). The helper's fb edges sit j oscillator cycles (62.5 ps each) from the crossing
-// that the sampler locks, j = 0..31. Each phase's check window is judged as CCOUNT does.
-// The band whose table reaches p's lock frequency with its control voltage nearest the middle of
-// the table's range (-1 when none reaches it), and that voltage.
-int band_nearest_middle(const Params& p, double& vl) {
-    const double f0 = p.f_lock();
-    int band = -1;
-    double best = 1e99;
-    for (const auto& [b, t] : p.vco_band) {
-        if (f0 < t.y.front() || f0 > t.y.back()) continue;
-        const double v = t.invert(f0, "band");
-        const double mid = 0.5 * (t.x.front() + t.x.back());
-        if (std::fabs(v - mid) < best) {
-            best = std::fabs(v - mid);
-            band = b;
-            vl = v;
-        }
-    }
-    return band;
-}
-
-void case_lock_check_phases() {
-    const Params p = params_at(500e6);
-    const double f0 = p.f_lock(), lt = p.sspd_lock_timing;
-    double vl = 0;
-    const int band = band_nearest_middle(p, vl);
-    if (band < 0) throw ModelError("lock_check_phases: no band reaches 16 GHz");
-    std::printf("  locked at band %d, vctl %.4f V; check window %ld decisions after %ld edges, walking when two kinds each > %ld\n", band,
-                vl, kCheckWin, kCheckWait, kMixThr);
-    const long k_wake = 100;
-    int walking = 0;
-    std::string nets;
-    for (int j = 0; j < 32; ++j) {
-        InitialState s0;
-        s0.filter = FilterState{vl, vl};
-        s0.phase = j + 1.0 - f0 * lt;
-        s0.controls = Controls{band, true, false, false};
-        Loop loop(p, s0);
-        int nup = 0, ndn = 0, nno = 0;
-        loop.on_clk125 = [&](Loop& l, const ClockEdge& e) {
-            if (e.k == k_wake) l.controls().fll_en = true;
-            if (e.k >= k_wake + kCheckWait && e.k < k_wake + kCheckWait + kCheckWin) {
-                nup += e.dec_up && !e.dec_dn;
-                ndn += e.dec_dn && !e.dec_up;
-                nno += e.dec_up == e.dec_dn;
-            }
-        };
-        const long n_edges = k_wake + kCheckWait + kCheckWin + 4;
-        loop.run_until((4.0 * n_edges + 1) * p.t_ref());
-        if (static_cast<long>(loop.clock_edges.size()) < n_edges) throw ModelError("lock_check_phases: run too short");
-        if ((nup > kMixThr) + (ndn > kMixThr) + (nno > kMixThr) >= 2) ++walking;
-        char b[64];
-        std::snprintf(b, sizeof b, "%s%d:%d/%d/%d", j ? " " : "", j, nup, ndn, nno);
-        nets += b;
-    }
-    std::printf("  j:up/dn/none %s\n", nets.c_str());
-    check(walking == 0, "lock_check_phases: a locked loop never reads as a walking phase (two kinds of up, dn, none each seen in 192) at any divider phase",
-          fmt("%.0f of 32 phases read walking", walking));
-}
-
-// ---------------------------------------------------------------------------
-void case_unreachable(const std::string& name, double f_ref, int end_band, long n_edges, int force = -1) {
-    double lo, hi;
-    bank_span(params_at(500e6), lo, hi);
-    CaseSpec c;
-    c.f_ref = f_ref;
-    c.n_edges = n_edges;
-    if (force >= 0) {  // BAND = force, then CTRL: force_band with a restart
-        c.writes.push_back(BusWrite{8, 1, force});
-        c.writes.push_back(BusWrite{9, 0, 0x4f});
-    }
-    std::printf("  f_ref %.4g MHz (%.4g GHz; the bank spans %.4g to %.4g GHz)%s, %ld clk125 edges\n", f_ref / 1e6,
-                32 * f_ref / 1e9, lo / 1e9, hi / 1e9, force >= 0 ? fmt(", band forced to %.0f", force).c_str() : "", n_edges);
-    const CaseResult r = run_case(c);
-    print_trace(r);
-    const RunSummary& s = r.s;
-    const ClosedEdge& e = r.edges.back();
-    const bool failed = s.fail_k >= 0;
-    check(failed, name + ": ends in cal_fail",
-          failed ? fmt("cal_fail at edge %.0f, %.3f us from release", s.fail_k,
-                       (r.edges[static_cast<size_t>(s.fail_k)].t - s.release_t) * 1e6) : "no cal_fail in the run");
-    check(s.lock_k < 0, name + ": never locks");
-    const LogicOutputs& o = e.out;
-    const bool safe = o.cal_fail && (e.status & 15) == 13 && o.pd && o.hold && !o.fll_en && !o.ss_en && !o.lock;
-    check(safe, name + ": the safe state at the end (FAIL: pd, hold, helper and pump off, lock 0)",
-          fmt("state %.0f, pd %.0f hold %.0f fll_en %.0f", e.status & 15, o.pd, o.hold, o.fll_en) + fmt(" ss_en %.0f", o.ss_en));
-    if (end_band >= 0)
-        check(o.band == end_band, name + ": ended at the end band", fmt("band %.0f, expected %.0f", o.band, end_band));
-    if (failed && safe && s.lock_k < 0) ++g_cal_fail_cases;
-}
-
-
-// Every case on g_base (the built-in parameters, or the file `file`).
-void run_all(const std::string& file, std::vector<std::string>& not_run) {
-    std::printf("# parameters: %s%s\n", g_file ? file.c_str() : "built-in (the core's test parameters, 16 linear bands)",
-                g_wake ? "; every case with the silicon-like wake (fb_restart_random 1, seed 11, fb_start_delay 4 ns)" : "");
-    double lo, hi;
-    bank_span(g_base, lo, hi);
-    const double above = hi * 1.03 / 32, below = lo * 0.97 / 32;
-
-    struct Run {
-        std::string name;
-        std::function<void()> f;
-    };
-    std::vector<Run> runs;
-    if (!g_file) runs.push_back({"tables", [] { case_tables(); }});
-    runs.push_back({"bus", [] { case_bus(); }});
-    for (double f : {500e6, 487.5e6, 512.5e6}) {
-        CaseSpec c;
-        c.f_ref = f;
-        c.n_edges = 4500;
-        const std::string n = fmt("cold_%g", f / 1e6);
-        runs.push_back({n, [=] { case_cold(n, c, 2); }});
-    }
-    for (double f = 490e6; f <= 510.01e6; f += 2.5e6) {
-        if (std::fabs(f - 500e6) < 1) continue;
-        CaseSpec c;
-        c.f_ref = f;
-        c.n_edges = 1200;
-        const std::string n = fmt("sweep_%g", f / 1e6);
-        runs.push_back({n, [=] { case_cold(n, c, 0); }});
-    }
+FileTotals run_file(const Params& base) {
+    FileTotals t;
+    const std::vector<Case> cs = case_list(base);
+    std::printf("# %s: N = %zu cases (and the bus case)\n", g_file.c_str(), cs.size() + 1);
     {
-        CaseSpec c;
-        c.n_edges = 4500;
-        c.edit = [](Params& p) {
-            p.fllcp_i_up *= 0.75;
-            p.fllcp_i_dn *= 0.75;
-            p.fllcp_dead_zone = 365e-12;
-            p.retime_resolution = 150e-12;
-            p.pfd_delay *= 1.2;
-            p.pfd_reset_delay *= 1.2;
-            p.pfd_min_pulse *= 1.2;
-            // 2.39 uA/ps, clipped at +-26 uA beyond +-10.9 ps (the transistor table's clip, sspd.spice)
-            p.sspd_current.x = {-31e-12, -10.88e-12, 10.88e-12, 31e-12};
-            p.sspd_current.y = {-26e-6, -26e-6, 26e-6, 26e-6};
-        };
-        runs.push_back({"slowish_500", [=] { case_cold("slowish_500", c, 2); }});
-        CaseSpec d = c;
-        d.edit = [](Params& p) {
-            p.fllcp_i_up *= 1.25;
-            p.fllcp_i_dn *= 1.25;
-            p.fllcp_dead_zone = 185e-12;
-            p.retime_resolution = 70e-12;
-            p.pfd_delay *= 0.8;
-            p.pfd_reset_delay *= 0.8;
-            p.pfd_min_pulse *= 0.8;
-            for (double& y : p.sspd_current.y) y *= 1.3;
-        };
-        runs.push_back({"fastish_500", [=] { case_cold("fastish_500", d, 2); }});
+        ++t.cases;
+        const int f0 = static_cast<int>(g_failures.size());
+        case_bus("bus");
+        const int nf = static_cast<int>(g_failures.size()) - f0;
+        std::printf("case %s bus: the register block; %s\n", g_file.c_str(), nf ? fmt("%.0f checks failed", nf).c_str() : "ok");
+        t.failures += nf;
+        t.failed_cases += nf > 0;
     }
-    runs.push_back({"reset_search", [] { case_reset_search(); }});
-    {
-        CaseSpec c;
-        c.n_edges = 10000;
-        runs.push_back({"lock_hold", [=] { case_cold("lock_hold", c, 6); }});
-    }
-    runs.push_back({"lol_step_down", [] { case_lol_step("lol_step_down", -400e6); }});
-    runs.push_back({"lol_step_up", [] { case_lol_step("lol_step_up", 400e6); }});
-    runs.push_back({"small_step", [] { case_small_step(); }});
-    // the locked band's nearer end 10 MHz (625 ppm) beyond the target: the smallest loss of lock
-    // the case asks the check to see, over 80 us (about nine checks)
-    runs.push_back({"lol_residual", [] { case_lol_step("lol_residual", 10e6, 2, 11000, 80.0); }});
-    runs.push_back({"lock_check_phases", [] { case_lock_check_phases(); }});
-    runs.push_back({"above_bank", [=] { case_unreachable("above_bank", above, 0, 1500); }});
-    runs.push_back({"below_bank", [=] { case_unreachable("below_bank", below, 15, 1500); }});
-    {
-        // built-in: band 8 (16 GHz at 0.705 V); a file: its band that reaches 16 GHz nearest the
-        // middle of its control range
-        double vf = 0.705;
-        const int fb = g_file ? band_nearest_middle(params_at(500e6), vf) : 8;
-        const std::string n = fb >= 0 ? fmt("force_%.0f", fb) : "force_band";
-        runs.push_back({n, [=] {
-            if (fb < 0) throw ModelError("no band of the file reaches 16 GHz");
-            CaseSpec c;
-            c.n_edges = 4500;
-            c.writes.push_back(BusWrite{8, 1, fb});  // BAND = fb, then CTRL: force_band with a restart
-            c.writes.push_back(BusWrite{9, 0, 0x4f});
-            std::printf("  band forced to %d (no search; it reaches 16 GHz at %.3f V)\n", fb, vf);
-            case_cold(n, c, 2);
-        }});
-    }
-    for (double f : {498.3e6, 498.6e6, 498.9e6}) {
-        CaseSpec c;
-        c.f_ref = f;
-        c.n_edges = 4500;
-        const std::string n = fmt("edge_%g", f / 1e6);
-        runs.push_back({n, [=] { case_cold(n, c, 2); }});
-    }
-    // the helper's divider chain restarting in a drawn state at every wake, its first fb edges
-    // 4 ns late (loop.hpp, E10), as hdiv4 and tspc4 do in silicon
-    auto wake = [](Params& p) {
-        p.fb_restart_random = 1;
-        p.fb_restart_seed = 11;
-        p.fb_start_delay = 4e-9;
-    };
-    for (double f : {500e6, 487.5e6, 512.5e6}) {
-        CaseSpec c;
-        c.f_ref = f;
-        c.n_edges = 4500;
-        c.edit = wake;
-        const std::string n = fmt("wake_cold_%g", f / 1e6);
-        runs.push_back({n, [=] { case_cold(n, c, 2); }});
-    }
-    {
-        CaseSpec c;
-        c.n_edges = 10000;
-        c.edit = wake;
-        runs.push_back({"wake_lock_hold", [=] { case_cold("wake_lock_hold", c, 6); }});
-    }
-    runs.push_back({"force_unreach", [] { case_unreachable("force_unreach", 500e6, -1, 4000, 0); }});
-
-    for (const Run& r : runs) {
-        std::printf("case %s%s\n", g_tag.c_str(), r.name.c_str());
-        const int f0 = g_fail;
+    for (const Case& c : cs) {
+        ++t.cases;
+        const int f0 = static_cast<int>(g_failures.size());
         try {
-            r.f();
+            const Run r = run_case(base, c);
+            const CaseOut o = judge(c, r);
+            if (c.reach == Reach::no && o.cal_fail && o.lock_us < 0) ++t.cal_fail_cases;
+            std::printf("case %s %s: f_ref %.6f MHz, %s, %s; lock %s, cal_fail %d, band %d at the end; %s\n", g_file.c_str(), c.name.c_str(),
+                        c.f_ref / 1e6, reach_name(c.reach), c.w.text().c_str(),
+                        o.lock_us >= 0 ? fmt("%.3f us (band %.0f)", o.lock_us, o.band).c_str() : "none", o.cal_fail ? 1 : 0, r.edges.back().out.band,
+                        (o.failed ? fmt("%.0f checks failed", o.failed) : std::string("ok")).c_str());
+            if (c.kind == Kind::ramp && o.lol_us > -1e8)
+                std::printf("  lol_us[%s %s] = %.3f (after the ramp's end, %.0f ppm past band %d's reach)\n", g_file.c_str(), c.name.c_str(), o.lol_us, c.ramp_ppm, r.ramp_band);
+            if (o.failed) print_trace(r);
         } catch (const std::exception& e) {
-            ++g_not_run;
-            not_run.push_back(g_tag + r.name);
-            std::printf("NOT RUN  %s%s: %s\n", g_tag.c_str(), r.name.c_str(), e.what());
-            continue;
+            ++t.not_run;
+            std::printf("NOT RUN  %s %s: %s\n", g_file.c_str(), c.name.c_str(), e.what());
         }
-        std::printf("case %s%s: %s\n", g_tag.c_str(), r.name.c_str(), g_fail == f0 ? "all checks passed" : fmt("%.0f checks failed", g_fail - f0).c_str());
+        const int nf = static_cast<int>(g_failures.size()) - f0;
+        t.failures += nf;
+        t.failed_cases += nf > 0;
     }
+    return t;
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
-    if (!args.empty() && args.front() == "--wake") {
-        g_wake = true;
-        args.erase(args.begin());
-    }
     for (const std::string& a : args)
-        if (a.rfind("--", 0) == 0) {
-            std::fprintf(stderr, "usage: logic_bench [--wake] [PARAMS...]\n");
+        if (a.rfind("-", 0) == 0) {
+            std::fprintf(stderr, "usage: logic_bench [PARAMS...]\n");
             return 1;
         }
-    // every file is read before any case runs
     std::vector<Params> bases;
     try {
         for (const std::string& file : args) {
             bases.push_back(read_params(file));
             if (bases.back().vco_band.size() != 16) throw ModelError(file + ": the bench needs 16 band tables");
         }
+        if (args.empty()) bases.push_back(builtin_params());
     } catch (const std::exception& e) {
         std::fprintf(stderr, "error: %s\n", e.what());
         return 1;
     }
-    std::vector<std::string> not_run, per_file;
-    if (args.empty()) {
-        g_base = builtin_params();
-        run_all("", not_run);
+    std::vector<std::pair<std::string, FileTotals>> totals;
+    for (size_t i = 0; i < bases.size(); ++i) {
+        g_file = args.empty() ? "built-in" : args[i];
+        totals.push_back({g_file, run_file(bases[i])});
     }
-    for (size_t i = 0; i < args.size(); ++i) {
-        g_base = bases[i];
-        g_file = true;
-        g_tag = args.size() > 1 ? args[i] + ": " : "";
-        const int f0 = g_fail, c0 = g_cal_fail_cases, n0 = g_not_run;
-        run_all(args[i], not_run);
-        per_file.push_back("# " + args[i] + fmt(": failures = %.0f, cal_fail_cases = %.0f, cases_not_run = %.0f", g_fail - f0, g_cal_fail_cases - c0, g_not_run - n0));
-    }
-    g_tag.clear();
     std::printf("\n");
-    for (const std::string& l : g_lock_lines) std::printf("%s\n", l.c_str());
-    for (const std::string& m : g_misses) std::printf("miss: %s\n", m.c_str());
-    for (const std::string& n : not_run) std::printf("not run: %s\n", n.c_str());
-    if (per_file.size() > 1)
-        for (const std::string& l : per_file) std::printf("%s\n", l.c_str());
-    std::printf("%d passed, %d failed\n", g_pass, g_fail);
-    std::printf("failures = %d\n", g_fail);
-    std::printf("cal_fail_cases = %d\n", g_cal_fail_cases);
-    std::printf("cases_not_run = %d\n", g_not_run);
-    return g_not_run == 0 ? 0 : 2;
+    for (const Failure& f : g_failures) std::printf("FAIL  %s [%s] %s: %s\n", f.name.c_str(), f.file.c_str(), f.what.c_str(), f.figure.c_str());
+    FileTotals all;
+    for (const auto& [file, t] : totals) {
+        std::printf("logic_bench: %s: %d of %d cases failed (%d failed checks), %d cal_fail cases, %d not run\n", file.c_str(), t.failed_cases,
+                    t.cases, t.failures, t.cal_fail_cases, t.not_run);
+        all.cases += t.cases;
+        all.failed_cases += t.failed_cases;
+        all.failures += t.failures;
+        all.cal_fail_cases += t.cal_fail_cases;
+        all.not_run += t.not_run;
+    }
+    std::printf("logic_bench: %d of %d cases failed, %d of %d checks failed\n", all.failed_cases, all.cases, all.failures, g_checks);
+    std::printf("failures = %d\n", all.failures);
+    std::printf("cal_fail_cases = %d\n", all.cal_fail_cases);
+    std::printf("cases = %d\n", all.cases);
+    std::printf("cases_not_run = %d\n", all.not_run);
+    return all.not_run == 0 ? 0 : 2;
 }
