@@ -1,4 +1,90 @@
-// HEADER (filled in below)
+// The logic's self-checking bench: rtl/sspll_ctrl.sv Verilated (src/model/vl/) with the loops
+// closed around the event-driven loop model (src/model/closed.hpp, loop.hpp). Usage:
+//   logic_bench [PARAMS...]
+// PARAMS: parameter files in the format of src/model/params.hpp; every case below runs on each
+// file in turn (each file's f_ref replaced by the case's reference, its wake entries by the
+// case's wake); without a file, on the built-in parameters below. Serial: one case after the
+// other in one thread, so a run's output is the same at every run.
+//
+// What it runs. Each case is a cold start (vctl and the filter discharged at t = 0, rst_n low
+// from the start and released after clk125 edge 3, the logic's reset values, no bus write but
+// where a case says), of a fixed count of clk125 edges (8 ns each), with the helper's wake as
+// the model draws it (loop.hpp, E10): the fb start delay (fll_en's rise to the chain's start)
+// and the divider chain's start state (hdiv4's h 0..3, tspc4's two TSPC stages 0..3, fcount's
+// TSPC 0..1: 32 states), each fixed or drawn afresh at every wake from a seeded generator; the
+// pfd's divide-by-4 phase (pfd_first_edge 1..4) and refdiv4's phase (which reference edge
+// clk125 follows, refdiv_phase 0..3).
+//
+// Cases (built by this fixed rule from each file's band tables; every seed fixed, nothing drawn
+// from the time). f_b(v) is band b's table; "mid" is f_b(0.6 V) / 32, "lo" and "hi" the table's
+// ends / 32 (the reach of band b at either end of its control range). Names as printed:
+//   bus                  the register block: reset values of addresses 0..6, a write and its
+//                        readback, STATUS read-only (no model)
+//   delay_F_Dns          F = 487.5, 500, 512.5 MHz; the fb start delay D = 0, 0.25, ... 12 ns
+//                        (49 values); with j = D / 0.25 ns the chain state s = 7 j mod 32
+//                        (h = s mod 4, tspc4 = s / 4 mod 4, fcount = s / 16), the pfd phase
+//                        1 + j mod 4, refdiv4's phase j / 4 mod 4               (147 cases)
+//   state_F_hHtTfC_pQ    the 12 ns delay; every chain state (32) with every pfd phase (4) at
+//                        500 MHz, and with the pfd phase 1 + s mod 4 at 487.5 and 512.5 MHz;
+//                        refdiv4's phase (s + Q) mod 4                            (192 cases)
+//   drawn_F_sS           the delay (uniform over 0 to 12 ns) and the chain state drawn afresh at
+//                        every wake, seeds 1 to 8 at each F                         (24 cases)
+//   ref_NAME_fixed, ref_NAME_drawn   references dense around each band's mid-rail frequency
+//                        (mid x (1 + d), d = 0, +-0.01, +-0.03, +-0.1, +-0.3 %: NAME = midB+D%)
+//                        and around each end of its reach (lo or hi x (1 + d), d = +-0.02,
+//                        +-0.05, +-0.1, +-0.2, +-0.4 %: NAME = loB+D%, hiB+D%), those within
+//                        487.5 to 512.5 MHz; each twice: a fixed wake turned with the reference's
+//                        index i (delay 0.25 ns x (13 i mod 49), chain state 5 i mod 32, pfd phase
+//                        1 + i mod 4, refdiv4's phase i / 4 mod 4) and a wake drawn per wake
+//                        (seed 100 + i)                   (typ 286, slow 234, fast 314 cases)
+//   bank_lo15+D%, bank_hi0+D%   band 15's bottom and band 0's top x (1 + d), d = +-0.02, +-0.1,
+//                        +-0.4 %: the bank's ends, inside and beyond; drawn wake    (12 cases)
+//   above_bank, below_bank   3 % above band 0's top, 3 % below band 15's bottom: no band
+//                        reaches; drawn wake                                         (2 cases)
+//   force_B              500 MHz with BAND = B forced (no search; CTRL = 0x6b after BAND at
+//                        edges 8 and 9): B the band whose table holds 16 GHz with the margin
+//                        nearest the table's middle frequency; force_0_unreach: band 0 forced,
+//                        which cannot reach 16 GHz (at the three corner files)       (2 cases)
+//   ramp_up_Xppm, ramp_down_Xppm   a cold start at 500 MHz; 2 us after lock rose the reference
+//                        ramps at 2000 ppm/us (loop.hpp, R1) to X = 25, 50, 100, 250, 1000 ppm
+//                        past the locked band's table top (up) or bottom (down) and stays there
+//                                                                                   (10 cases)
+//   hold_F               100 us at each F, drawn wake                                (3 cases)
+// Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
+// 2000 where none reaches, 2500 for a ramp, 12500 for a hold. N (printed per file):
+// typ 680, slow 628, fast 708; 2016 on the three files.
+//
+// Oracle, per case. A band "reaches" 32 f_ref when its table holds it at least 0.1 % inside both
+// of the table's ends (f_lo x 1.001 <= 32 f_ref <= f_hi x 0.999); "no band reaches" when every
+// table ends at least 0.1 % short of it; between the two (the margin zone) either outcome is
+// allowed. Checks:
+//   - every case: every 1 us window (125 edges, slid by one edge) in which lock is high
+//     throughout has |f_osc / (32 f_ref) - 1| <= 20 ppm (the oscillator's phase advance over the
+//     window against 4 x 32 cycles a clk125 edge: exact under a reference ramp too); and while
+//     lock is high the sampled timing never jumps by more than half a carrier period from one
+//     reference edge to the next (no cycle slip). So lock never rises on an unlocked loop (a
+//     lock-flag lie), in the margin zone too.
+//   - a band reaches: lock within 4 us of reset release; cal_fail never rises; from lock to the
+//     run's end (the hold: at least 4.8 us, 100 us in hold_F) lock stays high and lol never rises.
+//     The hold is checked in the margin zone too when lock rose on a locked loop (every window
+//     within 20 ppm, no slip).
+//   - no band reaches: lock never rises; cal_fail rises within the run (each such case that ends
+//     so, without a lock, counts in cal_fail_cases); above_bank, below_bank, force_0_unreach also
+//     end in the safe state (cal_fail, pd, hold, fll_en 0, ss_en 0, lock 0).
+//   - ramp: locked before the ramp; no lol while the reference is inside the band's reach; lol,
+//     with lock low at its edge, within the logic's stated time after the ramp's end for a loop
+//     walking at e = X: (ld_win_hi_ps - ld_win_lo_ps) / e + LOL_CYCLES clk125 cycles (the RTL
+//     header: 2 X / e + a few cycles).
+// Output: one line a case (its reference, class, wake, lock time, cal_fail, end band), a trace of
+// each case with a failed check; then each failed check "FAIL  CASE [FILE] WHAT: FIGURE"; then
+// "logic_bench: F of N cases failed" per file and in all; then "failures = F" (failed checks, row
+// logic_bench), "cal_fail_cases = K" (row logic_cal_fail), "cases = N" and "cases_not_run = R".
+// A failed check is a listed miss (exit 0); exit 2 when a case could not run (an exception in the
+// model or the logic, a run without its edges); exit 1 for a bad argument or an unreadable file.
+//
+// Cost: COST
+//
+// Results: RESULTS
 #include "model/closed.hpp"
 #include "model/error.hpp"
 #include "model/params.hpp"
@@ -39,8 +125,8 @@ constexpr double kRampRate = 2e-3 / 1e-6;  // 2000 ppm/us
 // parameter file's, the wider side).
 constexpr double kLolCycles = 8;        // PLACEHOLDER until the RTL states it
 // The register block (rtl/sspll_ctrl.sv's register map)
-constexpr int kCtrlForce = 0x4f;        // CTRL: force_band with a restart (the other bits at reset)
-constexpr int kResetValues[7] = {0x4c, 0x88, 0x30, 0x52, 0x6a, 0x84, 0x06};  // addresses 0..6
+constexpr int kCtrlForce = 0x6b;        // CTRL: force_band and restart, the other bits at their reset (0x68)
+constexpr int kResetValues[7] = {0x68, 0x88, 0xf0, 0x52, 0x36, 0x50, 0x42};  // addresses 0..6
 constexpr int kWinAddr = 2;             // a read-write register written and read back
 
 // ---------------------------------------------------------------------------------------------
@@ -349,10 +435,12 @@ CaseOut judge(const Case& c, const Run& r) {
                                  : fmt("no lol in the %.2f us after the ramp's end", (r.edges.back().t - r.ramp_t1) * 1e6));
             if (lol_after >= 0) o.lol_us = (r.edges[static_cast<size_t>(lol_after)].t - r.ramp_t1) * 1e6;
         }
-    } else if (c.reach == Reach::yes) {
-        check(lock_k >= 0 && o.lock_us <= kLockUs, n, "lock within 4 us of reset release",
-              lock_k >= 0 ? fmt("%.3f us", o.lock_us) : fmt("no lock in %.1f us", (r.edges.back().t - t_rel) * 1e6));
-        check(fail_k < 0, n, "cal_fail never rises", fail_k < 0 ? "0" : fmt("cal_fail at %.3f us", (r.edges[static_cast<size_t>(fail_k)].t - t_rel) * 1e6));
+    } else if (c.reach == Reach::yes || (c.reach == Reach::zone && lock_k >= 0 && worst <= kWinPpm && slips == 0)) {
+        if (c.reach == Reach::yes) {
+            check(lock_k >= 0 && o.lock_us <= kLockUs, n, "lock within 4 us of reset release",
+                  lock_k >= 0 ? fmt("%.3f us", o.lock_us) : fmt("no lock in %.1f us", (r.edges.back().t - t_rel) * 1e6));
+            check(fail_k < 0, n, "cal_fail never rises", fail_k < 0 ? "0" : fmt("cal_fail at %.3f us", (r.edges[static_cast<size_t>(fail_k)].t - t_rel) * 1e6));
+        }
         if (lock_k >= 0) {
             // hold: from the lock to the run's end, lock stays high and lol never rises
             bool fell = false;
