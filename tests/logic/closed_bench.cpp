@@ -1,6 +1,8 @@
 // The logic's self-checking bench: rtl/sspll_ctrl.sv Verilated (src/model/vl/) with the loops
 // closed around the event-driven loop model (src/model/closed.hpp, loop.hpp). Usage:
-//   logic_bench [PARAMS...]
+//   logic_bench [--case SUBSTRING] [PARAMS...]
+// (--case: only the cases whose name holds SUBSTRING, for a look at one; the figures are then
+// those of the cases run)
 // PARAMS: parameter files in the format of src/model/params.hpp; every case below runs on each
 // file in turn (each file's f_ref replaced by the case's reference, its wake entries by the
 // case's wake); without a file, on the built-in parameters below. Serial: one case after the
@@ -61,8 +63,9 @@
 //   - every case: every 1 us window (125 edges, slid by one edge) in which lock is high
 //     throughout has |f_osc / (32 f_ref) - 1| <= 20 ppm (the oscillator's phase advance over the
 //     window against 4 x 32 cycles a clk125 edge: exact under a reference ramp too); and while
-//     lock is high the sampled timing never jumps by more than half a carrier period from one
-//     reference edge to the next (no cycle slip). So lock never rises on an unlocked loop (a
+//     lock is high the sampled timing error (from the lock timing, wrapped into +-T/2, loop.hpp
+//     S1) never jumps by more than T/2 from one reference edge to the next: it never passes
+//     +-T/2, so no carrier cycle slips. So lock never rises on an unlocked loop (a
 //     lock-flag lie), in the margin zone too.
 //   - a band reaches: lock within 4 us of reset release; cal_fail never rises; from lock to the
 //     run's end (the hold: at least 4.8 us, 100 us in hold_F) lock stays high and lol never rises.
@@ -135,6 +138,7 @@ struct Failure {
 };
 std::vector<Failure> g_failures;
 std::string g_file;  // the parameter file's name as given ("built-in" without one)
+std::string g_only;  // --case: only the cases whose name holds this
 int g_checks = 0;
 
 bool check(bool ok, const std::string& name, const std::string& what, const std::string& figure) {
@@ -327,28 +331,115 @@ Run run_case(const Params& base, const Case& c) {
 
 // ---------------------------------------------------------------------------------------------
 // The oracle
-struct Stretch {
-    long k0, k1;  // lock high over edges [k0, k1)
+// The lock-flag oracle on a run's edges and samples: over each stretch of edges with lock high,
+// the worst |f_osc / (32 f_ref) - 1| of the 1 us windows (kWin edges, slid by one edge) inside it,
+// from the oscillator's phase advance against 4 x 32 cycles a clk125 edge; a stretch shorter than
+// a window is judged as one window by its walk (the error times its length against 20 ppm x
+// 1 us, reported as the equivalent ppm of a 1 us window); and the slips: consecutive reference
+// edges inside a stretch whose timing error (from the lock timing, wrapped into [-T/2, T/2))
+// jumps by more than T/2.
+struct Oracle {
+    double worst_ppm = 0;
+    long worst_k = -1;   // the worst window's first edge (-1: lock never high)
+    int slips = 0;
+    double slip_t = 0;   // the first slip's reference edge
 };
 
-std::vector<Stretch> lock_stretches(const Run& r) {
-    std::vector<Stretch> s;
+Oracle oracle_of(const std::vector<ClosedEdge>& ed, const std::vector<SampleRecord>& samples, double period) {
+    Oracle q;
+    std::vector<std::pair<long, long>> st;  // lock high over edges [k0, k1)
     long k0 = -1;
-    for (size_t i = 0; i < r.edges.size(); ++i) {
-        const bool l = r.edges[i].out.lock && r.edges[i].rst_n;
+    for (size_t i = 0; i < ed.size(); ++i) {
+        const bool l = ed[i].out.lock && ed[i].rst_n;
         if (l && k0 < 0) k0 = static_cast<long>(i);
         if (!l && k0 >= 0) {
-            s.push_back(Stretch{k0, static_cast<long>(i)});
+            st.push_back({k0, static_cast<long>(i)});
             k0 = -1;
         }
     }
-    if (k0 >= 0) s.push_back(Stretch{k0, static_cast<long>(r.edges.size())});
-    return s;
+    if (k0 >= 0) st.push_back({k0, static_cast<long>(ed.size())});
+    auto err = [&](long a, long b) { return (ed[static_cast<size_t>(b)].phase - ed[static_cast<size_t>(a)].phase) / (128.0 * (b - a)) - 1.0; };
+    for (const auto& [a0, a1] : st) {
+        if (q.worst_k < 0) q.worst_k = a0;
+        if (a1 - 1 - a0 >= kWin) {
+            for (long a = a0; a + kWin <= a1 - 1; ++a) {
+                const double e = std::fabs(err(a, a + kWin)) * 1e6;
+                if (e > q.worst_ppm) {
+                    q.worst_ppm = e;
+                    q.worst_k = a;
+                }
+            }
+        } else if (a1 - 1 > a0) {
+            const double e = std::fabs(err(a0, a1 - 1)) * 1e6 * static_cast<double>(a1 - 1 - a0) / kWin;
+            if (e > q.worst_ppm) {
+                q.worst_ppm = e;
+                q.worst_k = a0;
+            }
+        }
+        const double ta = ed[static_cast<size_t>(a0)].t, tb = a1 < static_cast<long>(ed.size()) ? ed[static_cast<size_t>(a1)].t : 1e99;
+        const SampleRecord* prev = nullptr;
+        for (const SampleRecord& sr : samples) {
+            if (sr.t_ref < ta || sr.t_ref >= tb) continue;
+            if (prev && sr.n == prev->n + 1 && std::fabs(sr.error - prev->error) > 0.5 * period) {
+                if (!q.slips) q.slip_t = sr.t_ref;
+                ++q.slips;
+            }
+            prev = &sr;
+        }
+    }
+    return q;
 }
 
-// Frequency error over edges [a, b]: 4 reference cycles a clk125 cycle, 32 oscillator cycles each.
-double err_over(const Run& r, long a, long b) {
-    return (r.edges[static_cast<size_t>(b)].phase - r.edges[static_cast<size_t>(a)].phase) / (128.0 * (b - a)) - 1.0;
+// The oracle's own test, on made-up edges and samples with known answers: a lock stretch of 3 us
+// walking at 15 ppm and one at 25 ppm (read 15 and 25 ppm, both orders), a stretch of 0.4 us at
+// 60 ppm (its walk: 24 ppm of a 1 us window), 20 ppm with lock low (not judged); a slip (the
+// error passing T/2) inside a lock stretch and one outside it. Throws when a reading is off.
+void oracle_selftest() {
+    const double T = 62.5e-12;
+    auto make = [](std::vector<std::pair<long, double>> segs, std::vector<ClosedEdge>& ed) {
+        ed.clear();
+        double ph = 0;
+        long k = 0;
+        for (const auto& [n, ppm] : segs) {  // n edges with lock high (ppm >= 0) or low (ppm < 0: |ppm|)
+            for (long i = 0; i < n; ++i, ++k) {
+                ClosedEdge e{};
+                e.k = k;
+                e.t = 8e-9 * static_cast<double>(k);
+                e.rst_n = true;
+                e.out.lock = ppm >= 0;
+                e.phase = ph;
+                ed.push_back(e);
+                ph += 128.0 * (1 + std::fabs(ppm) * 1e-6);
+            }
+        }
+    };
+    auto near = [](double a, double b) { return std::fabs(a - b) < 0.05; };
+    std::vector<ClosedEdge> ed;
+    const std::vector<SampleRecord> none;
+    make({{10, -30}, {375, 15}, {10, -30}, {375, 25}, {10, -30}}, ed);
+    const Oracle a = oracle_of(ed, none, T);
+    make({{10, -30}, {375, 25}, {10, -30}, {375, 15}, {10, -30}}, ed);
+    const Oracle b = oracle_of(ed, none, T);
+    make({{10, -20}, {50, 60}, {400, -20}}, ed);
+    const Oracle c = oracle_of(ed, none, T);
+    make({{10, 0}, {400, -20}}, ed);
+    const Oracle d = oracle_of(ed, none, T);
+    // slips: lock high over edges 100..199 (t 0.8 to 1.6 us); the error passes T/2 at 1.2 us and,
+    // outside the stretch, at 0.4 us
+    make({{100, -1}, {100, 0}, {100, -1}}, ed);
+    std::vector<SampleRecord> sm;
+    for (long n = 0; n < 1200; ++n) {
+        const double t = 2e-9 * static_cast<double>(n);
+        double e = 31.25e-12 + (t - 0.4e-6) * (62.5e-12 / 0.8e-6);  // passes T/2 at 0.4 and 1.2 us
+        e -= T * std::floor(e / T + 0.5);
+        sm.push_back(SampleRecord{n, t, 0, e, 0, 0, false, false});
+    }
+    const Oracle e = oracle_of(ed, sm, T);
+    const bool ok = near(a.worst_ppm, 25) && near(b.worst_ppm, 25) && near(c.worst_ppm, 60 * 49.0 / 125) && near(d.worst_ppm, 0) &&
+                    e.slips == 1 && std::fabs(e.slip_t - 1.2e-6) < 4e-9;
+    std::printf("# oracle self-test: %.2f / %.2f ppm (25 expected), short stretch %.2f (%.2f), lock-low %.2f (0), slips %d at %.4f us (1 at 1.2 us): %s\n",
+                a.worst_ppm, b.worst_ppm, c.worst_ppm, 60 * 49.0 / 125, d.worst_ppm, e.slips, e.slip_t * 1e6, ok ? "ok" : "FAILED");
+    if (!ok) throw ModelError("the oracle's self-test failed");
 }
 
 struct CaseOut {
@@ -378,36 +469,12 @@ CaseOut judge(const Case& c, const Run& r) {
     o.cal_fail = fail_k >= 0;
 
     // Every case: each 1 us window with lock high within 20 ppm; no cycle slip while lock is high.
-    const std::vector<Stretch> st = lock_stretches(r);
-    double worst = 0;
-    long worst_k = -1;
-    int slips = 0;
-    double slip_t = 0;
-    for (const Stretch& s : st) {
-        for (long a = s.k0; a + kWin <= s.k1 - 1; ++a) {
-            const double e = std::fabs(err_over(r, a, a + kWin)) * 1e6;
-            if (e > worst) {
-                worst = e;
-                worst_k = a;
-            }
-        }
-        const double ta = r.edges[static_cast<size_t>(s.k0)].t, tb = s.k1 < static_cast<long>(r.edges.size()) ? r.edges[static_cast<size_t>(s.k1)].t : 1e99;
-        const SampleRecord* prev = nullptr;
-        for (const SampleRecord& sr : r.samples) {
-            if (sr.t_ref < ta || sr.t_ref >= tb) continue;
-            if (prev && sr.n == prev->n + 1) {
-                const double period = 1.0 / (32 * c.f_ref);
-                if (std::fabs(sr.dt - prev->dt) > 0.5 * period) {
-                    if (!slips) slip_t = sr.t_ref;
-                    ++slips;
-                }
-            }
-            prev = &sr;
-        }
-    }
-    check(worst <= kWinPpm, n, "every 1 us window with lock high within 20 ppm",
-          worst_k < 0 ? "no full window" : fmt("worst %.1f ppm in the window from %.3f us", worst, r.edges[static_cast<size_t>(worst_k)].t * 1e6));
-    check(slips == 0, n, "no cycle slip while lock is high", slips ? fmt("%.0f slips, the first at %.3f us", slips, slip_t * 1e6) : "0");
+    const Oracle q = oracle_of(r.edges, r.samples, 1.0 / (32 * c.f_ref));
+    const double worst = q.worst_ppm;
+    const int slips = q.slips;
+    check(q.worst_ppm <= kWinPpm, n, "every 1 us window with lock high within 20 ppm (a shorter stretch: its walk within 20 ps)",
+          q.worst_k < 0 ? "no lock" : fmt("worst %.1f ppm in the window from %.3f us", q.worst_ppm, r.edges[static_cast<size_t>(q.worst_k)].t * 1e6));
+    check(q.slips == 0, n, "no cycle slip while lock is high", q.slips ? fmt("%.0f slips, the first at %.3f us", q.slips, q.slip_t * 1e6) : "0");
 
     if (c.kind == Kind::ramp) {
         check(r.ramp_k0 >= 0, n, "locked before the ramp (lock high for 2 us, then the ramp)",
@@ -705,8 +772,8 @@ struct FileTotals {
 FileTotals run_file(const Params& base) {
     FileTotals t;
     const std::vector<Case> cs = case_list(base);
-    std::printf("# %s: N = %zu cases (and the bus case)\n", g_file.c_str(), cs.size() + 1);
-    {
+    std::printf("# %s: N = %zu cases (the bus case among them)\n", g_file.c_str(), cs.size() + 1);
+    if (g_only.empty() || std::string("bus").find(g_only) != std::string::npos) {
         ++t.cases;
         const int f0 = static_cast<int>(g_failures.size());
         case_bus("bus");
@@ -716,6 +783,7 @@ FileTotals run_file(const Params& base) {
         t.failed_cases += nf > 0;
     }
     for (const Case& c : cs) {
+        if (!g_only.empty() && c.name.find(g_only) == std::string::npos) continue;
         ++t.cases;
         const int f0 = static_cast<int>(g_failures.size());
         try {
@@ -743,12 +811,18 @@ FileTotals run_file(const Params& base) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::vector<std::string> args(argv + 1, argv + argc);
-    for (const std::string& a : args)
-        if (a.rfind("-", 0) == 0) {
-            std::fprintf(stderr, "usage: logic_bench [PARAMS...]\n");
+    std::vector<std::string> args;
+    for (int i = 1; i < argc; ++i) {
+        const std::string a = argv[i];
+        if (a == "--case" && i + 1 < argc) {
+            g_only = argv[++i];
+        } else if (a.rfind("-", 0) == 0) {
+            std::fprintf(stderr, "usage: logic_bench [--case SUBSTRING] [PARAMS...]\n");
             return 1;
+        } else {
+            args.push_back(a);
         }
+    }
     std::vector<Params> bases;
     try {
         for (const std::string& file : args) {
@@ -759,6 +833,13 @@ int main(int argc, char** argv) {
     } catch (const std::exception& e) {
         std::fprintf(stderr, "error: %s\n", e.what());
         return 1;
+    }
+    try {
+        oracle_selftest();
+    } catch (const std::exception& e) {
+        std::printf("NOT RUN  every case: %s\n", e.what());
+        std::printf("cases_not_run = 1\n");
+        return 2;
     }
     std::vector<std::pair<std::string, FileTotals>> totals;
     for (size_t i = 0; i < bases.size(); ++i) {
