@@ -1,8 +1,8 @@
 // The logic's self-checking bench: rtl/sspll_ctrl.sv Verilated (src/model/vl/) with the loops
 // closed around the event-driven loop model (src/model/closed.hpp, loop.hpp). Usage:
 //   logic_bench [--case SUBSTRING] [PARAMS...]
-// (--case: only the cases whose name holds SUBSTRING, for a look at one; the figures are then
-// those of the cases run)
+// (--case: only the cases whose name holds SUBSTRING, each with its trace, for a look at one;
+// the figures are then those of the cases run)
 // PARAMS: parameter files in the format of src/model/params.hpp; every case below runs on each
 // file in turn (each file's f_ref replaced by the case's reference, its wake entries by the
 // case's wake); without a file, on the built-in parameters below. Serial: one case after the
@@ -35,10 +35,14 @@
 //                        (mid x (1 + d), d = 0, +-0.01, +-0.03, +-0.1, +-0.3 %: NAME = midB+D%)
 //                        and around each end of its reach (lo or hi x (1 + d), d = +-0.02,
 //                        +-0.05, +-0.1, +-0.2, +-0.4 %: NAME = loB+D%, hiB+D%), those within
-//                        487.5 to 512.5 MHz; each twice: a fixed wake turned with the reference's
-//                        index i (delay 0.25 ns x (13 i mod 49), chain state 5 i mod 32, pfd phase
-//                        1 + i mod 4, refdiv4's phase i / 4 mod 4) and a wake drawn per wake
-//                        (seed 100 + i)                   (typ 286, slow 234, fast 314 cases)
+//                        487.5 to 512.5 MHz; each three times: _fixed, a fixed wake turned with
+//                        the reference's index i (delay 0.25 ns x (13 i mod 49), chain state
+//                        5 i mod 32, pfd phase 1 + i mod 4, refdiv4's phase i / 4 mod 4); _drawn,
+//                        drawn per wake (seed 100 + i); _late, the 12 ns delay (chain state
+//                        (11 i + 3) mod 32, pfd phase 1 + (i + 2) mod 4, refdiv4's phase
+//                        (i / 4 + 2) mod 4)                 (typ 429, slow 351, fast 471 cases)
+//   grid_F               F = 487.5 to 512.5 MHz in 0.25 MHz steps; drawn wake, seed 700 + j
+//                                                                                  (101 cases)
 //   bank_lo15+D%, bank_hi0+D%   band 15's bottom and band 0's top x (1 + d), d = +-0.02, +-0.1,
 //                        +-0.4 %: the bank's ends, inside and beyond; drawn wake    (12 cases)
 //   above_bank, below_bank   3 % above band 0's top, 3 % below band 15's bottom: no band
@@ -76,8 +80,9 @@
 //     end in the safe state (cal_fail, pd, hold, fll_en 0, ss_en 0, lock 0).
 //   - ramp: locked before the ramp; no lol while the reference is inside the band's reach; lol,
 //     with lock low at its edge, within the logic's stated time after the ramp's end for a loop
-//     walking at e = X: (ld_win_hi_ps - ld_win_lo_ps) / e + LOL_CYCLES clk125 cycles (the RTL
-//     header: 2 X / e + a few cycles).
+//     walking at e = X (rtl/sspll_ctrl.sv, "Loss of lock": 2 X / e + (LOUT + ld_lat + 2)
+//     cycles): (ld_win_hi_ps - ld_win_lo_ps) / e + (2 + ld_lat + 2) cycles, ld_lat the clk125
+//     cycles from a read's reference edge to the edge that shows it (1 with the three files).
 // Output: one line a case (its reference, class, wake, lock time, cal_fail, end band), a trace of
 // each case with a failed check; then each failed check "FAIL  CASE [FILE] WHAT: FIGURE"; then
 // "logic_bench: F of N cases failed" per file and in all; then "failures = F" (failed checks, row
@@ -123,13 +128,18 @@ constexpr long kEdgesHold = 12500;      // 100 us
 constexpr long kEdgesRamp = 2500;      // 20 us
 constexpr long kRampAfter = 250;        // the ramp starts 2 us after lock rose
 constexpr double kRampRate = 2e-3 / 1e-6;  // 2000 ppm/us
-// The logic's stated time from the walk's start to lol, for a loop that walks at e (the RTL
-// header): 2 X / e + kLolCycles clk125 cycles, X the lock detector's window half-width (the
-// parameter file's, the wider side).
-constexpr double kLolCycles = 8;        // PLACEHOLDER until the RTL states it
+// The logic's stated time to lol for a loop that walks at e (rtl/sspll_ctrl.sv, "Loss of lock"):
+// 2 X / e + (LOUT + ld_lat + 2) cycles; 2 X = ld_win_hi_ps - ld_win_lo_ps (the file's window
+// around the lock crossing), LOUT = 2 (LOL[3:0] at reset), ld_lat = the clk125 cycles from the
+// read's reference edge to the clk125 edge that shows it: (ld_latency x T_ref + refdiv_delay)
+// rounded up to whole cycles (1 with the files' figures).
+constexpr int kLout = 2;
+double lol_cycles(const Params& p) {
+    return kLout + std::ceil((p.ld_latency * p.t_ref() + p.refdiv_delay) / (4 * p.t_ref())) + 2;
+}
 // The register block (rtl/sspll_ctrl.sv's register map)
 constexpr int kCtrlForce = 0x6b;        // CTRL: force_band and restart, the other bits at their reset (0x68)
-constexpr int kResetValues[7] = {0x68, 0x88, 0xf0, 0x52, 0x36, 0x50, 0x42};  // addresses 0..6
+constexpr int kResetValues[7] = {0x68, 0x88, 0x70, 0x52, 0x36, 0x50, 0x42};  // addresses 0..6
 constexpr int kWinAddr = 2;             // a read-write register written and read back
 
 // ---------------------------------------------------------------------------------------------
@@ -482,7 +492,8 @@ CaseOut judge(const Case& c, const Run& r) {
         if (r.ramp_k0 >= 0) {
             const double e = c.ramp_ppm * 1e-6;
             const double w = (r.p.ld_win_hi_ps - r.p.ld_win_lo_ps) * 1e-12;
-            const double t_dead = r.ramp_t1 + w / e + kLolCycles * 8e-9;
+            const double cyc = lol_cycles(r.p);
+            const double t_dead = r.ramp_t1 + w / e + cyc * 4 * r.p.t_ref();
             long lol_after = -1, lol_before = -1;
             for (size_t i = static_cast<size_t>(r.ramp_k0); i < r.edges.size(); ++i) {
                 if (!r.edges[i].out.lol) continue;
@@ -495,7 +506,7 @@ CaseOut judge(const Case& c, const Run& r) {
                                              (r.ramp_tx - r.edges[static_cast<size_t>(lol_before)].t) * 1e6));
             const bool in_time = lol_after >= 0 && r.edges[static_cast<size_t>(lol_after)].t <= t_dead;
             const bool low = lol_after >= 0 && !r.edges[static_cast<size_t>(lol_after)].out.lock;
-            check(in_time && low, n, fmt("lol, with lock low, within (window %.2f ps) / e + %.0f cycles of the ramp's end", w * 1e12, kLolCycles) +
+            check(in_time && low, n, fmt("lol, with lock low, within (window %.2f ps) / e + %.0f cycles of the ramp's end", w * 1e12, cyc) +
                   fmt(" (%.3f us at %.0f ppm)", (t_dead - r.ramp_t1) * 1e6, c.ramp_ppm),
                   lol_after >= 0 ? fmt("lol at %+.3f us from the ramp's end, lock %.0f then", (r.edges[static_cast<size_t>(lol_after)].t - r.ramp_t1) * 1e6,
                                        r.edges[static_cast<size_t>(lol_after)].out.lock)
@@ -621,7 +632,27 @@ std::vector<Case> case_list(const Params& p) {
         d.w.seed = 100 + i;
         d.name = "ref_" + rf.name + "_drawn";
         add(d);
+        Case l = c;
+        l.w.delay = kDelayMax;
+        const int u = (11 * i + 3) % 32;
+        l.w.hdiv4 = u % 4;
+        l.w.tspc4 = (u / 4) % 4;
+        l.w.fc = u / 16;
+        l.w.pfd_first = 1 + (i + 2) % 4;
+        l.w.refdiv = (i / 4 + 2) % 4;
+        l.name = "ref_" + rf.name + "_late";
+        add(l);
         ++i;
+    }
+    // (4b) a grid over the specification's range: 487.5 to 512.5 MHz in 0.25 MHz steps (101),
+    //      each drawn per wake (seed 700 + j)
+    for (int j = 0; j <= 100; ++j) {
+        Case c;
+        c.f_ref = 487.5e6 + 0.25e6 * j;
+        c.w.drawn = true;
+        c.w.seed = 700 + j;
+        c.name = fmt("grid_%.2f", c.f_ref / 1e6);
+        add(c);
     }
     // (5) the bank's ends: band 15's bottom and band 0's top, inside and beyond, drawn per wake
     const double d_bank[] = {-4e-3, -1e-3, -2e-4, 2e-4, 1e-3, 4e-3};
@@ -735,9 +766,10 @@ void print_trace(const Run& r, int max_lines = 40) {
             std::printf("      ... (trace cut at %d lines)\n", max_lines);
             break;
         }
-        std::printf("      edge %5ld %8.3f us  state %2d band %2d  vctl %.4f V  f err %+8.0f ppm%s%s%s%s%s\n", e.k, e.t * 1e6, st,
-                    e.out.band, e.vctl, (e.f_osc / r.p.f_lock() - 1) * 1e6, e.out.hold ? "  hold" : "", e.out.fll_en ? "  fll_en" : "",
-                    e.out.lock ? "  lock" : "", e.out.lol ? "  lol" : "", e.out.cal_fail ? "  cal_fail" : "");
+        std::printf("      edge %5ld %8.3f us  state %2d band %2d  vctl %.4f V  f err %+8.0f ppm  cnt %4d  ld %d%d  ld_err %+6.1f ps%s%s%s%s%s%s\n", e.k,
+                    e.t * 1e6, st, e.out.band, e.vctl, (e.f_osc / r.p.f_lock() - 1) * 1e6, e.cnt, e.ld_hi, e.ld_lo,
+                    std::isnan(e.ld_error) ? 0.0 : e.ld_error * 1e12, e.out.hold ? "  hold" : "", e.out.fll_en ? "  fll_en" : "",
+                    e.out.fcp_en ? "  fcp_en" : "", e.out.lock ? "  lock" : "", e.out.lol ? "  lol" : "", e.out.cal_fail ? "  cal_fail" : "");
     }
 }
 
@@ -796,7 +828,7 @@ FileTotals run_file(const Params& base) {
                         (o.failed ? fmt("%.0f checks failed", o.failed) : std::string("ok")).c_str());
             if (c.kind == Kind::ramp && o.lol_us > -1e8)
                 std::printf("  lol_us[%s %s] = %.3f (after the ramp's end, %.0f ppm past band %d's reach)\n", g_file.c_str(), c.name.c_str(), o.lol_us, c.ramp_ppm, r.ramp_band);
-            if (o.failed) print_trace(r);
+            if (o.failed || !g_only.empty()) print_trace(r, g_only.empty() ? 40 : 400);
         } catch (const std::exception& e) {
             ++t.not_run;
             std::printf("NOT RUN  %s %s: %s\n", g_file.c_str(), c.name.c_str(), e.what());
