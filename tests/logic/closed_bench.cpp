@@ -69,7 +69,8 @@
 //     window against 4 x 32 cycles a clk125 edge: exact under a reference ramp too); and while
 //     lock is high the sampled timing error (from the lock timing, wrapped into +-T/2, loop.hpp
 //     S1) never jumps by more than T/2 from one reference edge to the next: it never passes
-//     +-T/2, so no carrier cycle slips. So lock never rises on an unlocked loop (a
+//     +-T/2, so no carrier cycle slips; and on every edge with lock high ss_en = 1, hold = 0,
+//     pd = 0 and the helper is off (fll_en = 0, fcp_en = 0: no wake while locked). So lock never rises on an unlocked loop (a
 //     lock-flag lie), in the margin zone too.
 //   - a band reaches: lock within 4 us of reset release; cal_fail never rises; from lock to the
 //     run's end (the hold: at least 4.8 us, 100 us in hold_F) lock stays high and lol never rises.
@@ -484,6 +485,20 @@ CaseOut judge(const Case& c, const Run& r) {
     const int slips = q.slips;
     check(q.worst_ppm <= kWinPpm, n, "every 1 us window with lock high within 20 ppm (a shorter stretch: its walk within 20 ps)",
           q.worst_k < 0 ? "no lock" : fmt("worst %.1f ppm in the window from %.3f us", q.worst_ppm, r.edges[static_cast<size_t>(q.worst_k)].t * 1e6));
+    {
+        // locked: the sub-sampling loop alone (ss_en 1, hold 0), the helper off (fll_en 0,
+        // fcp_en 0: no wake while locked)
+        long bad = 0, first = -1;
+        for (size_t i = 0; i < r.edges.size(); ++i) {
+            const LogicOutputs& e = r.edges[i].out;
+            if (e.lock && (e.fll_en || e.fcp_en || !e.ss_en || e.hold || e.pd)) {
+                if (first < 0) first = static_cast<long>(i);
+                ++bad;
+            }
+        }
+        check(bad == 0, n, "while lock is high: ss_en 1, hold 0, pd 0, the helper off (fll_en 0, fcp_en 0)",
+              bad ? fmt("%.0f edges otherwise, the first at %.3f us", bad, (r.edges[static_cast<size_t>(first)].t - t_rel) * 1e6) : "0");
+    }
     check(q.slips == 0, n, "no cycle slip while lock is high", q.slips ? fmt("%.0f slips, the first at %.3f us", q.slips, q.slip_t * 1e6) : "0");
 
     if (c.kind == Kind::ramp) {
