@@ -41,8 +41,8 @@
 //                        drawn per wake (seed 100 + i); _late, the 12 ns delay (chain state
 //                        (11 i + 3) mod 32, pfd phase 1 + (i + 2) mod 4, refdiv4's phase
 //                        (i / 4 + 2) mod 4)                 (typ 429, slow 351, fast 471 cases)
-//   grid_F               F = 487.5 to 512.5 MHz in 0.25 MHz steps; drawn wake, seed 700 + j
-//                                                                                  (101 cases)
+//   grid_F               F = 487.5 + 0.1 j MHz, j = 0 to 250 (487.5 to 512.5 MHz); drawn wake,
+//                        seed 700 + j                                              (251 cases)
 //   bank_lo15+D%, bank_hi0+D%   band 15's bottom and band 0's top x (1 + d), d = +-0.02, +-0.1,
 //                        +-0.4 %: the bank's ends, inside and beyond; drawn wake    (12 cases)
 //   above_bank, below_bank   3 % above band 0's top, 3 % below band 15's bottom: no band
@@ -659,11 +659,11 @@ std::vector<Case> case_list(const Params& p) {
         add(l);
         ++i;
     }
-    // (4b) a grid over the specification's range: 487.5 to 512.5 MHz in 0.25 MHz steps (101),
+    // (4b) a grid over the specification's range: 487.5 to 512.5 MHz in 0.1 MHz steps (251),
     //      each drawn per wake (seed 700 + j)
-    for (int j = 0; j <= 100; ++j) {
+    for (int j = 0; j <= 250; ++j) {
         Case c;
-        c.f_ref = 487.5e6 + 0.25e6 * j;
+        c.f_ref = 487.5e6 + 0.1e6 * j;
         c.w.drawn = true;
         c.w.seed = 700 + j;
         c.name = fmt("grid_%.2f", c.f_ref / 1e6);
@@ -814,6 +814,7 @@ void case_bus(const std::string& n) {
 
 struct FileTotals {
     int cases = 0, failed_cases = 0, failures = 0, cal_fail_cases = 0, not_run = 0;
+    std::vector<double> lock_us;  // the cold starts' lock times where a band reaches (ramps and holds too)
 };
 
 FileTotals run_file(const Params& base) {
@@ -837,6 +838,7 @@ FileTotals run_file(const Params& base) {
             const Run r = run_case(base, c);
             const CaseOut o = judge(c, r);
             if (c.reach == Reach::no && o.cal_fail && o.lock_us < 0) ++t.cal_fail_cases;
+            if (c.reach == Reach::yes && c.force < 0 && o.lock_us >= 0) t.lock_us.push_back(o.lock_us);
             std::printf("case %s %s: f_ref %.6f MHz, %s, %s; lock %s, cal_fail %d, band %d at the end; %s\n", g_file.c_str(), c.name.c_str(),
                         c.f_ref / 1e6, reach_name(c.reach), c.w.text().c_str(),
                         o.lock_us >= 0 ? fmt("%.3f us (band %.0f)", o.lock_us, o.band).c_str() : "none", o.cal_fail ? 1 : 0, r.edges.back().out.band,
@@ -899,6 +901,13 @@ int main(int argc, char** argv) {
     for (const auto& [file, t] : totals) {
         std::printf("logic_bench: %s: %d of %d cases failed (%d failed checks), %d cal_fail cases, %d not run\n", file.c_str(), t.failed_cases,
                     t.cases, t.failures, t.cal_fail_cases, t.not_run);
+        if (!t.lock_us.empty()) {
+            std::vector<double> v = t.lock_us;
+            std::sort(v.begin(), v.end());
+            const size_t over = static_cast<size_t>(std::count_if(v.begin(), v.end(), [](double x) { return x > kLockUs; }));
+            std::printf("logic_bench: %s: lock_us over %zu locking cold starts where a band reaches: min %.3f, median %.3f, max %.3f; %zu above 4 us\n",
+                        file.c_str(), v.size(), v.front(), v[v.size() / 2], v.back(), over);
+        }
         all.cases += t.cases;
         all.failed_cases += t.failed_cases;
         all.failures += t.failures;
