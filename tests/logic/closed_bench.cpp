@@ -55,7 +55,8 @@
 //                        ramps at 2000 ppm/us (loop.hpp, R1) to X = 25, 50, 100, 250, 1000 ppm
 //                        past the locked band's table top (up) or bottom (down) and stays there
 //                                                                                   (10 cases)
-//   hold_F               100 us at each F, drawn wake                                (3 cases)
+//   hold_F               100 us at F = 487.5, 490, ... 512.5 MHz, drawn wake (seed 500 + j)
+//                                                                                   (11 cases)
 // Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
 // 2000 where none reaches, 2500 for a ramp, 12500 for a hold. N (printed per file):
 // typ 680, slow 628, fast 708; 2016 on the three files.
@@ -751,13 +752,14 @@ std::vector<Case> case_list(const Params& p) {
                 cs.push_back(c);
             }
     }
-    // (9) holds: 100 us at each of the three references, drawn per wake
-    for (double f : spec) {
+    // (9) holds: 100 us at 487.5, 490, ... 512.5 MHz (11), drawn per wake
+    for (int j = 0; j <= 10; ++j) {
+        const double f = 487.5e6 + 2.5e6 * j;
         Case c;
         c.kind = Kind::hold;
         c.f_ref = f;
         c.w.drawn = true;
-        c.w.seed = 500 + static_cast<int>(f / 1e6);
+        c.w.seed = 500 + j;
         c.n_edges = kEdgesHold;
         c.reach = classify(bs, f);
         c.name = fmt("hold_%g", f / 1e6);
