@@ -58,8 +58,9 @@
 //   hold_F               100 us at F = 487.5, 490, ... 512.5 MHz, drawn wake (seed 500 + j)
 //                                                                                   (11 cases)
 // Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
-// 2000 where none reaches, 2500 for a ramp, 12500 for a hold. N (printed per file):
-// typ 680, slow 628, fast 708; 2016 on the three files.
+// 2000 where none reaches, 2500 for a ramp, 12500 for a hold. N (printed per file, the bus case
+// among them): typ 1081, slow 1003, fast 1123; 3207 on the three files (reach / zone / none:
+// typ 1069 / 6 / 5, slow 991 / 6 / 5, fast 1111 / 6 / 5, the bus case aside).
 //
 // Oracle, per case. A band "reaches" 32 f_ref when its table holds it at least 0.1 % inside both
 // of the table's ends (f_lo x 1.001 <= 32 f_ref <= f_hi x 0.999); "no band reaches" when every
@@ -92,9 +93,46 @@
 // A failed check is a listed miss (exit 0); exit 2 when a case could not run (an exception in the
 // model or the logic, a run without its edges); exit 1 for a bad argument or an unreadable file.
 //
-// Cost: COST
+// Cost (serial, one thread; `time build/bin/logic_bench` on the three corner files, on this file's
+// commit, on the 8-core machine shared with other runs): 188.7 s user + 5.8 s sys = 3.2 CPU-minutes
+// for the 3207 cases, 0.06 s a cold start of 1100 edges; without a file (the built-in
+// parameters, 1046 cases) 62 s.
 //
-// Results: RESULTS
+// Results (build/bin/logic_bench tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
+// tests/cases/model/params-fast.txt, the model's figures, not a circuit run; rtl/sspll_ctrl.sv as at
+// its commit 3653cd1, src/model/ as at its commit a1a754b). The three files still lack the lock
+// detector's measured window: their ld_* entries are placeholders appended by hand (the window
+// -4 to +4 ps and +27.25 to +35.25 ps from the pump's null, latency 2 reference edges), not a
+// measurement of lockdet, so every figure that rests on the window (lock, lol, the ramps) waits
+// for lockdet's bench. Every other entry is the corner's measured one (the files' first lines).
+//   failures = 38, cal_fail_cases = 15, cases = 3207; 26 cases failed (typ 4, slow 20, fast 2).
+//   No lock-flag lie: every window with lock high within 20 ppm, no slip, the helper off while
+//   locked, in every case on every file. No lol on a locked loop (every hold, 100 us in hold_F).
+//   Every ramp caught: lol 0.17 to 0.18 us after a ramp's end at 25 ppm (bound 0.36 us), 0.09 us
+//   at 50 ppm, 0.04 us at 100 ppm, before the ramp's end at 250 and 1000 ppm (the walk starts when
+//   the reference leaves the reach); every case where no band reaches ends in cal_fail (5 a file).
+//   Lock times where a band reaches: typ 2.790 / 2.888 / 5.473 us (min / median / max), slow
+//   2.808 / 2.966 / 5.631, fast 2.794 / 2.887 / 5.345.
+//   The misses, each a reference a band reaches with the margin (lock after 4 us, or cal_fail):
+//     typ: bank_hi0-0.40% 5.291 us, bank_hi0-0.10% 5.056 us, ref_hi10+0.40%_late 5.473 us,
+//          grid_493.50 5.260 us;
+//     fast: bank_hi0-0.40% 5.345 us, bank_hi0-0.10% 5.013 us;
+//     slow: cal_fail (no lock) at grid_487.90, 488.20, 493.30, 493.40, 493.50, 493.60, 493.90,
+//          494.40, 511.30, ref_lo2+0.40%_drawn, ref_lo5+0.40%_late, bank_hi0-0.40%; no lock in the
+//          run, no cal_fail: grid_511.40; lock after 4 us: grid_493.70 5.631, grid_511.20 5.423,
+//          ref_lo2+0.40%_late 5.464, ref_lo4+0.40%_fixed / _drawn / _late 5.145 / 5.591 /
+//          5.445, bank_hi0-0.10% 4.061 us.
+//   Their cause, read from the traces (notes/logic-handover-grab.md): the search hands over with
+//   the oscillator at its mid-rail error (0.3 to 0.95 % off), and the sub-sampling loop alone does
+//   not always grab from there within the hand-over's 3 count rounds (184 cycles, 1.47 us): at
+//   typ ref_hi10+0.40%_late it sat at -2911 ppm with vctl static at 0.666 V through all three
+//   (the timing walks, so its pump's mean is about zero). The failed hand-over goes to the
+//   pull-in, whose "passed the target" round hands over again from the far end of the helper's
+//   swing (+0.57 to +0.63 %, vctl at 1.07 to 1.17 V); the loop then locks late in the second
+//   hand-over (lock at 5.0 to 5.6 us), or only at the end of its rounds, with f_osc at 32 f_ref
+//   and the reads in-window but fewer than LCERT consecutive ones: that locked loop is dropped
+//   (cal_fail, or at slow grid_511.40 a neighbour step, on a count of 385 = 8 W + 1, into band 3,
+//   which cannot reach, and no lock in the run).
 #include "model/closed.hpp"
 #include "model/error.hpp"
 #include "model/params.hpp"
