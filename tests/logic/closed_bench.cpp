@@ -49,8 +49,9 @@
 //                        reaches; drawn wake                                         (2 cases)
 //   force_B              500 MHz with BAND = B forced (no search; CTRL = 0x6b after BAND at
 //                        edges 8 and 9): B the band whose table holds 16 GHz with the margin
-//                        nearest the table's middle frequency; force_0_unreach: band 0 forced,
-//                        which cannot reach 16 GHz (at the three corner files)       (2 cases)
+//                        nearest the table's middle frequency (force_7 at typ, force_3 at slow,
+//                        force_12 at fast); force_0_unreach: band 0 forced, which cannot reach
+//                        16 GHz (at the three corner files)                          (2 cases)
 //   ramp_up_Xppm, ramp_down_Xppm   a cold start at 500 MHz; 2 us after lock rose the reference
 //                        ramps at 2000 ppm/us (loop.hpp, R1) to X = 25, 50, 100, 250, 1000 ppm
 //                        past the locked band's table top (up) or bottom (down) and stays there
@@ -112,7 +113,9 @@
 //   at 50 ppm, 0.04 us at 100 ppm, before the ramp's end at 250 and 1000 ppm (the walk starts when
 //   the reference leaves the reach); every case where no band reaches ends in cal_fail (5 a file).
 //   Lock times where a band reaches: typ 2.790 / 2.888 / 5.473 us (min / median / max), slow
-//   2.808 / 2.966 / 5.631, fast 2.794 / 2.887 / 5.345.
+//   2.808 / 2.966 / 5.631, fast 2.794 / 2.887 / 5.345; the forced bands 2.128 / 2.200 / 2.256 us.
+//   Without a file (the built-in parameters, 1046 cases): failures = 0, cal_fail_cases = 5, lock
+//   in 2.802 to 3.221 us.
 //   The misses, each a reference a band reaches with the margin (lock after 4 us, or cal_fail):
 //     typ: bank_hi0-0.40% 5.291 us, bank_hi0-0.10% 5.056 us, ref_hi10+0.40%_late 5.473 us,
 //          grid_493.50 5.260 us;
