@@ -56,10 +56,18 @@
 //                        ramps at 2000 ppm/us (loop.hpp, R1) to X = 25, 50, 100, 250, 1000 ppm
 //                        past the locked band's table top (up) or bottom (down) and stays there
 //                                                                                   (10 cases)
+//   ramp_slow_Xppm       the same at 500 ppm/us, X = 25 and 100 ppm past the nearer end of the
+//                        locked band's table (by vctl against the table's middle)    (2 cases)
+//   ramp_follow_F        F = 487.5, 500, 512.5 MHz; 2 us after lock the reference ramps at
+//                        2000 ppm/us to 0.1 % inside the nearer end, and stays: the loop must
+//                        follow (judged as a reference a band reaches)               (3 cases)
+//   reset_search         500 MHz; rst_n low again for 5 edges from edge 153 (a search trial):
+//                        every output at its reset value while it is low, then the checks of a
+//                        reference a band reaches, from the second release           (1 case)
 //   hold_F               100 us at F = 487.5, 490, ... 512.5 MHz, drawn wake (seed 500 + j)
 //                                                                                   (11 cases)
 // Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
-// 2000 where none reaches, 2500 for a ramp, 12500 for a hold. N (printed per file, the bus case
+// 2000 where none reaches, 2500 for a ramp (5000 for ramp_slow), 12500 for a hold. N (printed per file, the bus case
 // among them): typ 1081, slow 1003, fast 1123; 3207 on the three files (reach / zone / none:
 // typ 1069 / 6 / 5, slow 991 / 6 / 5, fast 1111 / 6 / 5, the bus case aside).
 //
@@ -169,6 +177,7 @@ constexpr long kEdgesZone = 1600;
 constexpr long kEdgesUnreach = 2000;
 constexpr long kEdgesHold = 12500;      // 100 us
 constexpr long kEdgesRamp = 2500;      // 20 us
+constexpr long kEdgesRampSlow = 5000;  // 40 us
 constexpr long kRampAfter = 250;        // the ramp starts 2 us after lock rose
 constexpr double kRampRate = 2e-3 / 1e-6;  // 2000 ppm/us
 // The logic's stated time to lol for a loop that walks at e (rtl/sspll_ctrl.sv, "Loss of lock"):
@@ -325,7 +334,10 @@ struct Case {
     Wake w;
     int force = -1;              // a forced band (no search)
     double ramp_ppm = 0;         // ramp: the reference taken this far past the locked band's reach
-    int ramp_dir = 0;            // +1: past the table's top, -1: past its bottom
+    int ramp_dir = 0;            // +1: past the table's top, -1: past its bottom, 0: the nearer end
+    bool ramp_inside = false;    // ... or to ramp_ppm inside that end (the loop must follow)
+    double ramp_rate = kRampRate;  // the ramp's rate (fraction a second)
+    long again_k = -1, again_n = 0;  // rst_n low again over edges [again_k, again_k + again_n)
     Reach reach = Reach::yes;    // filled in from the file's tables
 };
 
@@ -338,7 +350,7 @@ struct Run {
     double ramp_t0 = 0, ramp_t1 = 0; // its start and end
     double ramp_tx = 0;              // the reference passes the locked band's table end
     double ramp_f1 = 0;
-    int ramp_band = -1;
+    int ramp_band = -1, ramp_dir = 0;
 };
 
 Run run_case(const Params& base, const Case& c) {
@@ -350,7 +362,8 @@ Run run_case(const Params& base, const Case& c) {
     InitialState s0;
     s0.filter = FilterState{0.0, 0.0};  // cold: vctl and the filter discharged
     ClosedLoop cl(r.p, s0, logic);
-    cl.rst_n_after = [](long k) { return k >= kRelease; };
+    const long ak = c.again_k, an = c.again_n;
+    cl.rst_n_after = [=](long k) { return k >= kRelease && !(ak >= 0 && k >= ak && k < ak + an); };
     const int force = c.force;
     long locked_for = 0;
     cl.on_edge = [&](ClosedLoop& l, long k) {
@@ -363,15 +376,17 @@ Run run_case(const Params& base, const Case& c) {
         if (locked_for < kRampAfter) return;
         // the ramp: from this edge at kRampRate to the locked band's table end, and c.ramp_ppm past it
         const Table& tb = l.params().band(l.logic().outputs().band);
-        const double end = c.ramp_dir > 0 ? *std::max_element(tb.y.begin(), tb.y.end()) : *std::min_element(tb.y.begin(), tb.y.end());
+        const int dir = c.ramp_dir ? c.ramp_dir : (l.loop().filter().v > 0.5 * (tb.x.front() + tb.x.back()) ? 1 : -1);
+        const double end = dir > 0 ? *std::max_element(tb.y.begin(), tb.y.end()) : *std::min_element(tb.y.begin(), tb.y.end());
         const double f0 = l.loop().reference_frequency(l.loop().time());
-        const double f1 = end / 32 * (1 + c.ramp_dir * c.ramp_ppm * 1e-6);
-        const double t0 = l.loop().time(), t1 = t0 + std::fabs(f1 / f0 - 1) / kRampRate;
+        const double f1 = end / 32 * (1 + (c.ramp_inside ? -1 : 1) * dir * c.ramp_ppm * 1e-6);
+        const double t0 = l.loop().time(), t1 = t0 + std::fabs(f1 / f0 - 1) / c.ramp_rate;
         l.loop().ramp_reference(t0, t1, f1);
         r.ramp_k0 = k;
         r.ramp_t0 = t0;
         r.ramp_t1 = t1;
-        r.ramp_tx = t0 + (t1 - t0) * (end / 32 - f0) / (f1 - f0);
+        r.ramp_dir = dir;
+        r.ramp_tx = c.ramp_inside ? 1e99 : t0 + (t1 - t0) * (end / 32 - f0) / (f1 - f0);
         r.ramp_band = l.logic().outputs().band;
         r.ramp_f1 = f1;
     };
@@ -507,9 +522,12 @@ CaseOut judge(const Case& c, const Run& r) {
     CaseOut o;
     const int f0 = static_cast<int>(g_failures.size());
     const std::string& n = c.name;
-    const double t_rel = r.edges[kRelease].t;
+    size_t k_rel = kRelease;  // the last edge after which rst_n rose
+    for (size_t i = 1; i < r.edges.size(); ++i)
+        if (r.edges[i].rst_n && !r.edges[i - 1].rst_n) k_rel = i;
+    const double t_rel = r.edges[k_rel].t;
     long lock_k = -1, fail_k = -1, lol_k = -1;
-    for (size_t i = kRelease + 1; i < r.edges.size(); ++i) {
+    for (size_t i = k_rel + 1; i < r.edges.size(); ++i) {
         const LogicOutputs& e = r.edges[i].out;
         if (lock_k < 0 && e.lock) lock_k = static_cast<long>(i);
         if (fail_k < 0 && e.cal_fail) fail_k = static_cast<long>(i);
@@ -543,9 +561,25 @@ CaseOut judge(const Case& c, const Run& r) {
     }
     check(q.slips == 0, n, "no cycle slip while lock is high", q.slips ? fmt("%.0f slips, the first at %.3f us", q.slips, q.slip_t * 1e6) : "0");
 
-    if (c.kind == Kind::ramp) {
+    if (c.kind == Kind::ramp)
         check(r.ramp_k0 >= 0, n, "locked before the ramp (lock high for 2 us, then the ramp)",
               r.ramp_k0 >= 0 ? fmt("lock at %.3f us, the ramp from %.3f us", o.lock_us, (r.ramp_t0 - t_rel) * 1e6) : "no ramp made");
+    if (c.again_k >= 0) {
+        // rst_n low again in the search: every output at its reset value while it is low
+        bool in_search = false, at_reset = true;
+        for (const ClosedEdge& e : r.edges) {
+            if (e.k == c.again_k - 1) in_search = (e.status & 15) == 2;
+            if (e.k >= c.again_k && e.k < c.again_k + c.again_n) {
+                const LogicOutputs& q = e.out;
+                if (e.rst_n || q.band != 8 || !q.pd || !q.hold || q.fll_en || q.fcp_en || q.ss_en || q.cnt_en || !q.cnt_clr || q.lock || q.lol ||
+                    q.cal_fail)
+                    at_reset = false;
+            }
+        }
+        check(in_search, n, "the second reset comes in a search trial", in_search ? "state 2" : "not in state 2");
+        check(at_reset, n, "every output at its reset value while rst_n is low again (asynchronous)", at_reset ? "yes" : "no");
+    }
+    if (c.kind == Kind::ramp && !c.ramp_inside) {
         if (r.ramp_k0 >= 0) {
             const double e = c.ramp_ppm * 1e-6;
             const double w = (r.p.ld_win_hi_ps - r.p.ld_win_lo_ps) * 1e-12;
@@ -572,7 +606,7 @@ CaseOut judge(const Case& c, const Run& r) {
         }
     } else if (c.reach == Reach::yes || (c.reach == Reach::zone && lock_k >= 0 && worst <= kWinPpm && slips == 0)) {
         if (c.reach == Reach::yes) {
-            check(lock_k >= 0 && o.lock_us <= kLockUs, n, "lock within 4 us of reset release",
+            check(lock_k >= 0 && o.lock_us <= kLockUs, n, c.again_k >= 0 ? "lock within 4 us of the second release" : "lock within 4 us of reset release",
                   lock_k >= 0 ? fmt("%.3f us", o.lock_us) : fmt("no lock in %.1f us", (r.edges.back().t - t_rel) * 1e6));
             check(fail_k < 0, n, "cal_fail never rises", fail_k < 0 ? "0" : fmt("cal_fail at %.3f us", (r.edges[static_cast<size_t>(fail_k)].t - t_rel) * 1e6));
         }
@@ -792,6 +826,50 @@ std::vector<Case> case_list(const Params& p) {
                 c.name = std::string("ramp_") + (dir > 0 ? "up_" : "down_") + fmt("%.0fppm", x);
                 cs.push_back(c);
             }
+    }
+    // (8b) ramps that the loop must follow: 2 us after lock the reference ramps to 0.1 % inside
+    //      the locked band's nearer end at 2000 ppm/us, at each F; and slower ramps past the nearer
+    //      end at 500 ppm/us, 25 and 100 ppm past it, at 500 MHz
+    {
+        int k = 0;
+        for (double f : spec) {
+            Case c;
+            c.kind = Kind::ramp;
+            c.f_ref = f;
+            c.w.drawn = true;
+            c.w.seed = 620 + k++;
+            c.n_edges = kEdgesRamp;
+            c.ramp_ppm = 1000;
+            c.ramp_inside = true;
+            c.reach = classify(bs, c.f_ref);
+            c.name = fmt("ramp_follow_%g", f / 1e6);
+            cs.push_back(c);
+        }
+        for (double x : {25.0, 100.0}) {
+            Case c;
+            c.kind = Kind::ramp;
+            c.f_ref = 500e6;
+            c.w.drawn = true;
+            c.w.seed = 630 + k++;
+            c.n_edges = kEdgesRampSlow;
+            c.ramp_ppm = x;
+            c.ramp_rate = 500e-6 / 1e-6;
+            c.reach = classify(bs, c.f_ref);
+            c.name = fmt("ramp_slow_%.0fppm", x);
+            cs.push_back(c);
+        }
+    }
+    // (8c) rst_n low again for 5 edges from edge 153 (a search trial), 500 MHz: the outputs at
+    //      their reset values at once, then a lock within 4 us of the second release
+    {
+        Case c;
+        c.f_ref = 500e6;
+        c.w.drawn = true;
+        c.w.seed = 640;
+        c.again_k = 153;
+        c.again_n = 5;
+        c.name = "reset_search";
+        add(c);
     }
     // (9) holds: 100 us at 487.5, 490, ... 512.5 MHz (11), drawn per wake
     for (int j = 0; j <= 10; ++j) {
