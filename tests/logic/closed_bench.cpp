@@ -68,8 +68,8 @@
 //                                                                                   (11 cases)
 // Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
 // 2000 where none reaches, 2500 for a ramp (5000 for ramp_slow), 12500 for a hold. N (printed per file, the bus case
-// among them): typ 1081, slow 1003, fast 1123; 3207 on the three files (reach / zone / none:
-// typ 1069 / 6 / 5, slow 991 / 6 / 5, fast 1111 / 6 / 5, the bus case aside).
+// among them): typ 1087, slow 1009, fast 1129; 3225 on the three files (reach / zone / none:
+// typ 1075 / 6 / 5, slow 997 / 6 / 5, fast 1117 / 6 / 5, the bus case aside).
 //
 // Oracle, per case. A band "reaches" 32 f_ref when its table holds it at least 0.1 % inside both
 // of the table's ends (f_lo x 1.001 <= 32 f_ref <= f_hi x 0.999); "no band reaches" when every
@@ -103,9 +103,9 @@
 // model or the logic, a run without its edges); exit 1 for a bad argument or an unreadable file.
 //
 // Cost (serial, one thread; `time build/bin/logic_bench` on the three corner files, on this file's
-// commit, on the 8-core machine shared with other runs): 188.7 s user + 5.8 s sys = 3.2 CPU-minutes
-// for the 3207 cases, 0.06 s a cold start of 1100 edges; without a file (the built-in
-// parameters, 1046 cases) 62 s.
+// commit, on the 8-core machine shared with other runs): 187.9 s user + 6.6 s sys = 3.2 CPU-minutes
+// for the 3225 cases, 0.065 s a cold start of 1100 edges, 5.9 s a file's 11 holds of 100 us; without a file (the built-in parameters, 1060 cases) 70.4 s user + 5.4 s sys. Two runs on
+// the three files printed the same output to the letter.
 //
 // Results (build/bin/logic_bench tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
 // tests/cases/model/params-fast.txt, the model's figures, not a circuit run; rtl/sspll_ctrl.sv as at
@@ -114,15 +114,19 @@
 // -4 to +4 ps and +27.25 to +35.25 ps from the pump's null, latency 2 reference edges), not a
 // measurement of lockdet, so every figure that rests on the window (lock, lol, the ramps) waits
 // for lockdet's bench. Every other entry is the corner's measured one (the files' first lines).
-//   failures = 38, cal_fail_cases = 15, cases = 3207; 26 cases failed (typ 4, slow 20, fast 2).
+//   failures = 38, cal_fail_cases = 15, cases = 3225; 26 cases failed (typ 4, slow 20, fast 2).
 //   No lock-flag lie: every window with lock high within 20 ppm, no slip, the helper off while
 //   locked, in every case on every file. No lol on a locked loop (every hold, 100 us in hold_F).
 //   Every ramp caught: lol 0.17 to 0.18 us after a ramp's end at 25 ppm (bound 0.36 us), 0.09 us
 //   at 50 ppm, 0.04 us at 100 ppm, before the ramp's end at 250 and 1000 ppm (the walk starts when
 //   the reference leaves the reach); every case where no band reaches ends in cal_fail (5 a file).
 //   Lock times where a band reaches: typ 2.790 / 2.888 / 5.473 us (min / median / max), slow
-//   2.808 / 2.966 / 5.631, fast 2.794 / 2.887 / 5.345; the forced bands 2.128 / 2.200 / 2.256 us.
-//   Without a file (the built-in parameters, 1046 cases): failures = 0, cal_fail_cases = 5, lock
+//   2.808 / 2.967 / 5.631, fast 2.794 / 2.887 / 5.345; the forced bands 2.128 / 2.200 / 2.256 us.
+//   At 487.5 / 500 / 512.5 MHz over every wake of delay_, state_ and drawn_ (89 / 185 / 89 cases
+//   a file): typ 3.003-3.118 / 2.872-2.896 / 2.833 us, slow 3.430-3.528 / 3.072-3.168 /
+//   2.911-2.935 us, fast 2.946 / 2.872-2.896 / 2.794-2.818 us. The ramps the loop must follow
+//   (ramp_follow_*) and the reset in the search hold lock, with no lol, at every file.
+//   Without a file (the built-in parameters, 1060 cases): failures = 0, cal_fail_cases = 5, lock
 //   in 2.802 to 3.221 us.
 //   The misses, each a reference a band reaches with the margin (lock after 4 us, or cal_fail):
 //     typ: bank_hi0-0.40% 5.291 us, bank_hi0-0.10% 5.056 us, ref_hi10+0.40%_late 5.473 us,

@@ -3,9 +3,9 @@
 **What failed.** The logic's bench (build/bin/logic_bench, tests/logic/closed_bench.cpp) on the
 three corner parameter files (`logic_bench tests/cases/model/params-typ.txt ...-slow.txt
 ...-fast.txt`; rtl/sspll_ctrl.sv at commit 3653cd1, src/model/ at a1a754b; the files' lock
-detector entries are still placeholders, -4 to +4 ps) found 26 of 3207 cases that a band reaches
-with the bench's margin (32 f_ref at least 0.1 % inside the band's table) but that do not lock
-within 4 us: typ 4 (lock at 5.06 to 5.47 us), fast 2 (5.01, 5.35 us), slow 20, of which 12 end in
+detector entries are still placeholders, -4 to +4 ps) found 26 failed cases of 3225, each a
+reference that a band reaches with the bench's margin (32 f_ref at least 0.1 % inside the band's
+table) that does not lock within 4 us: typ 4 (lock at 5.06 to 5.47 us), fast 2 (5.01, 5.35 us), slow 20, of which 12 end in
 cal_fail, one (grid_511.40) ends without lock or cal_fail, and 7 lock at 4.06 to 5.63 us. At slow
 they sit in clusters of the 0.1 MHz grid: 487.9 to 488.2, 493.3 to 494.4 and 511.2 to 511.4 MHz,
 inside the specification's 487.5 to 512.5 MHz. Every lock that rose was on a locked loop (every
