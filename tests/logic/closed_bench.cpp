@@ -67,9 +67,9 @@
 //   hold_F               100 us at F = 487.5, 490, ... 512.5 MHz, drawn wake (seed 500 + j)
 //                                                                                   (11 cases)
 // Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
-// 2000 where none reaches, 2500 for a ramp (5000 for ramp_slow), 12500 for a hold. N (printed per file, the bus case
-// among them): typ 1087, slow 1009, fast 1129; 3225 on the three files (reach / zone / none:
-// typ 1075 / 6 / 5, slow 997 / 6 / 5, fast 1117 / 6 / 5, the bus case aside).
+// 2000 where none reaches, 2500 for a ramp (5000 for ramp_slow), 12500 for a hold. N (printed
+// per file, the bus case among them): typ 1087, slow 1009, fast 1129; 3225 on the three files
+// (reach / zone / none: typ 1075 / 6 / 5, slow 997 / 6 / 5, fast 1117 / 6 / 5, the bus case aside).
 //
 // Oracle, per case. A band "reaches" 32 f_ref when its table holds it at least 0.1 % inside both
 // of the table's ends (f_lo x 1.001 <= 32 f_ref <= f_hi x 0.999); "no band reaches" when every
@@ -81,8 +81,8 @@
 //     lock is high the sampled timing error (from the lock timing, wrapped into +-T/2, loop.hpp
 //     S1) never jumps by more than T/2 from one reference edge to the next: it never passes
 //     +-T/2, so no carrier cycle slips; and on every edge with lock high ss_en = 1, hold = 0,
-//     pd = 0 and the helper is off (fll_en = 0, fcp_en = 0: no wake while locked). So lock never rises on an unlocked loop (a
-//     lock-flag lie), in the margin zone too.
+//     pd = 0 and the helper is off (fll_en = 0, fcp_en = 0: no wake while locked). So lock
+//     never rises on an unlocked loop (a lock-flag lie), in the margin zone too.
 //   - a band reaches: lock within 4 us of reset release; cal_fail never rises; from lock to the
 //     run's end (the hold: at least 4.8 us, 100 us in hold_F) lock stays high and lol never rises.
 //     The hold is checked in the margin zone too when lock rose on a locked loop (every window
@@ -104,8 +104,9 @@
 //
 // Cost (serial, one thread; `time build/bin/logic_bench` on the three corner files, on this file's
 // commit, on the 8-core machine shared with other runs): 187.9 s user + 6.6 s sys = 3.2 CPU-minutes
-// for the 3225 cases, 0.065 s a cold start of 1100 edges, 5.9 s a file's 11 holds of 100 us; without a file (the built-in parameters, 1060 cases) 70.4 s user + 5.4 s sys. Two runs on
-// the three files printed the same output to the letter.
+// for the 3225 cases, 0.065 s a cold start of 1100 edges, 5.9 s a file's 11 holds of 100 us;
+// without a file (the built-in parameters, 1060 cases) 70.4 s user + 5.4 s sys. Two runs on the
+// three files printed the same output to the letter.
 //
 // Results (build/bin/logic_bench tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
 // tests/cases/model/params-fast.txt, the model's figures, not a circuit run; rtl/sspll_ctrl.sv as at
@@ -119,7 +120,8 @@
 //   locked, in every case on every file. No lol on a locked loop (every hold, 100 us in hold_F).
 //   Every ramp caught: lol 0.17 to 0.18 us after a ramp's end at 25 ppm (bound 0.36 us), 0.09 us
 //   at 50 ppm, 0.04 us at 100 ppm, before the ramp's end at 250 and 1000 ppm (the walk starts when
-//   the reference leaves the reach); every case where no band reaches ends in cal_fail (5 a file).
+//   the reference leaves the reach); at 500 ppm/us 0.16 to 0.17 us at 25 ppm, before the end at
+//   100 ppm; every case where no band reaches ends in cal_fail (5 a file).
 //   Lock times where a band reaches: typ 2.790 / 2.888 / 5.473 us (min / median / max), slow
 //   2.808 / 2.967 / 5.631, fast 2.794 / 2.887 / 5.345; the forced bands 2.128 / 2.200 / 2.256 us.
 //   At 487.5 / 500 / 512.5 MHz over every wake of delay_, state_ and drawn_ (89 / 185 / 89 cases
