@@ -130,6 +130,11 @@
 //   (ramp_follow_*) and the reset in the search hold lock, with no lol, at every file.
 //   Without a file (the built-in parameters, 1060 cases): failures = 0, cal_fail_cases = 5, lock
 //   in 2.802 to 3.221 us.
+//   The oracle against a logic that lies (a scratch copy of this RTL with CERT's reset value 1 in
+//   place of 80, lock on one in-window read and a count; not committed): `logic_bench --case
+//   grid_49 tests/cases/model/params-slow.txt` (grid_490.00 to grid_499.90) fails 8 of the 100
+//   cases, 7 of them with lock high on a walking loop (windows at 78 to 296 ppm, slips), where
+//   this RTL fails 7 of the 100 (the cause below), never with a window or a slip.
 //   The misses, each a reference a band reaches with the margin (lock after 4 us, or cal_fail):
 //     typ: bank_hi0-0.40% 5.291 us, bank_hi0-0.10% 5.056 us, ref_hi10+0.40%_late 5.473 us,
 //          grid_493.50 5.260 us;
