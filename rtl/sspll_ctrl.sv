@@ -2,11 +2,14 @@
 // the helper's edges (fcount), hand-over certified by the lock detector's window (lockdet), loss
 // of lock, cal_fail, register block.
 //
-// No figure of a closed-loop run is quoted here: this RTL has not yet been run inside the loop
-// model (tests/logic/closed_bench.cpp). What has been run on it: Verilator's lint, the Icarus
-// reset test (tests/logic/reset_test.sv) and the directed bench with its own crude macro model
-// (tests/logic/ctrl_tb.sv, whose lock times are no figure of the design). The cycle counts below
-// are counted from this RTL, and the directed bench's cold starts agree with them.
+// What has been run on this RTL: Verilator's lint, the Icarus reset test (tests/logic/reset_test.sv),
+// the directed bench with its own crude macro model (tests/logic/ctrl_tb.sv, whose lock times are
+// no figure of the design) and the logic's bench with the loops closed around the C++ loop model
+// (build/bin/logic_bench, tests/logic/closed_bench.cpp, on the three corner parameter files):
+// its figures, the model's and not a circuit run, are under "Closed-loop figures" below. The
+// cycle counts are counted from this RTL. The grab range and the helper's pull-in quoted below
+// come from the loop model alone (src/model/loop.hpp), the oscillator, pumps and filter of the
+// corner files, with the controls set by hand (a scratch driver, not committed).
 // Layout: the stock OpenROAD flow (flow/run.sh, as the sign-off bench `flow` runs it, 2026-12-20,
 // on this RTL at commit ce91ee9; later commits change its comments and signal names only): the
 // finished layout with OpenRCX extraction and the 5 % derate gives setup slack 0.864 ns at slow
@@ -61,9 +64,9 @@
 //     cnt_en rises.
 //   - PWAIT (before every pull-in): the restart cycle and the same start wait with hold = 1;
 //     then PULL's first round, whose cnt_en rises 2 cycles later still (pre = 2).
-//   - HAND: pre = hand-over settle (24 cycles), cnt_clr high through it; ss_en rises at the
-//     pins at E1, and lockdet's first reads come its latency later.
-//   - PULL and CERT rounds after the first: pre = 2 (cnt_clr one cycle, one cycle clear).
+//   - HAND and CERT rounds, PULL rounds after the first: pre = 2 (cnt_clr one cycle, one cycle
+//     clear), so a round lasts W + 6 cycles (54). ss_en rises at the pins at E1 after HAND's entry,
+//     and lockdet's first reads come its latency later. CERT's entry starts a fresh round.
 //   - The lock test: a read taken at edge Ej by the input flops ends the run of LCERT at E(j+1)
 //     (state LOCKED), lock at the pins at E(j+2). The loss-of-lock test the same: the LOUT-th
 //     consecutive out-of-window read taken at Ej, lol = 1 and lock = 0 at the pins at E(j+2).
@@ -85,10 +88,21 @@
 //             code is b + 1. Both neighbours of the target's crossing are therefore measured,
 //             but for b = 0 (every trial slow: band 0 is never a trial of the binary search),
 //             where a fifth trial measures band 0. b = 15 (every trial fast) has no b + 1.
-//             The band kept is the one of b and b + 1 whose |d| is smaller (b on a tie): the
-//             band nearest 32 f_ref at mid-rail within one count. Then |d| <= TOL -> HAND;
-//             |d| > TOL (an end band read beyond its mid-rail by more than TOL, or a gap in the
-//             bank) -> PWAIT, whose pull-in proves the reach or ends in cal_fail.
+//             The band kept and the hand-over, with d_F >= 0 the count error of F and d_S < 0
+//             that of S (a fifth trial that reads slow makes band 0 S, with no F):
+//               (a) S exists, |d_S| <= TOL / 4 (1 count) and F is absent or d_F > TOL / 2
+//                   (2 counts) -> HAND at S, with the slow-side check (HAND below);
+//               (b) else F exists with d_F < TOL (or d_F <= TOL with no S: the bank's bottom
+//                   end) -> HAND at F;
+//               (c) else both exist with |d_S| < TOL -> HAND at S with the check;
+//               (d) else (an end band read beyond its mid-rail by TOL or more, or a gap in the
+//                   bank) -> PWAIT at the nearer of the two, whose pull-in proves the reach or
+//                   ends in cal_fail.
+//             Why: the sub-sampling loop alone grabs far better from a fast oscillator than from a
+//             slow one (see "The hand-over's grab range" below): its mean pump current over a walk
+//             is negative (the sampler's table peaks at -27 uA against +21 uA at typ), so vctl
+//             drifts down, which helps a fast start and hinders a slow one. F is the default; S
+//             only when it reads within one count and F is more than two counts off.
 //   3 PWAIT   hold = 1 (vctl back to mid-rail), the helper's restart and the start wait ->
 //             PULL. Before every pull-in (an end band, a failed hand-over, a neighbour step, a
 //             forced band).
@@ -98,18 +112,29 @@
 //             reaches it) -> HAND. After PMAX rounds without that: a neighbour step in the
 //             direction of the last round's sign (d > 0, still fast: band + 1; d < 0: band - 1)
 //             -> PWAIT, or FAIL where no step is allowed (below).
-//   5 HAND    the hand-over's first round: hold = 0, ss_en = 1, fcp_en = 0, the helper still on
-//             for fcount (no restart); pre = hand-over settle (24), then a count of W.
-//   6 CERT    the hand-over's further rounds (pre 2), the same outputs. Through HAND and CERT:
-//             run = the number of consecutive in-window reads (an out-of-window read or a "no
-//             read" sets it to 0); cnt_ok = the last round's |d| <= TOL (0 on entry to HAND).
-//             Lock when run reaches LCERT with cnt_ok -> LOCKED. A hand-over that has not
-//             locked by the end of its HTMAX-th round (3 rounds: 24 + 52 + 2 x 54 = 184 cycles,
-//             1.47 us) has failed: the first failure at a band: a neighbour step by the last
-//             round's sign when |d| > TOL (the loop is off by more than the tolerance: the band
-//             does not reach, or a wrong harmonic), otherwise (or with no step allowed) the
+//   5 HAND    the hand-over: hold = 0, ss_en = 1, fcp_en = 0, the helper still on for fcount (no
+//             restart). hp counts the cycles from the hand-over's entry (saturating at 255);
+//             run = the number of consecutive in-window reads, counted from the hand-over's start
+//             and never reset at a round's boundary (an out-of-window read or a "no read" sets it
+//             to 0). Count rounds (pre 2) run on; each read keeps its error d for the failure's
+//             decision. When run reaches 8 -> CERT. The slow-side check, once, at hp = hchk
+//             (80 cycles, 0.66 us at 487.5 MHz), only at S kept by (a) or (c): run < 4 there
+//             (the loop has not grabbed) -> the band switches to F in place (ss_en stays, run = 0,
+//             a new round), or without F the hand-over has failed. The time limit: at hp >= htmax
+//             (192 cycles, 1.57 us at 487.5 MHz) the first out-of-window read ends the hand-over
+//             as failed; a run under way is never cut off by it.
+//             A failed hand-over: the first failure at a band: a neighbour step by the last
+//             count's sign when its |d| > TOL (the loop is off by more than the tolerance: the
+//             band does not reach, or a wrong harmonic), otherwise (or with no step allowed) the
 //             pull-in -> PWAIT; the second failure at the band: the neighbour step by the sign of
 //             d (d = 0 or no step allowed: FAIL).
+//   6 CERT    a run of 8 or more under way, the same outputs: a fresh count round starts at entry,
+//             so its window lies inside the run (run >= 8 at its start, its read 53 cycles later,
+//             at run >= 61, before LCERT = 80). cnt_ok = the last count of this CERT within TOL,
+//             cleared by an out-of-window read. Lock when run reaches LCERT with cnt_ok ->
+//             LOCKED. A count outside TOL in CERT (a static timing at a wrong frequency: a wrong
+//             harmonic or an alias) fails the hand-over at once. An out-of-window read -> HAND
+//             (or the failure, past the time limit).
 //   7 LOCKED  lock = 1, ss_en = 1, fll_en = 0 (the helper draws nothing and is never woken while
 //             locked), fcp_en = 0, hold = 0, cnt_clr = 1. oc = the number of consecutive reads
 //             out of the window ("no read" counts as out); oc = LOUT -> lol = 1, lock = 0, and a
@@ -136,25 +161,28 @@
 //     8 W + the bank's widest error stays below the 10-bit counter's wrap (504 counts: a
 //     frequency up to 2.03 x 32 f_ref reads without a wrap).
 //   swait = 3 cycles (2 + WIN[7:6]): see the start wait above.
-//   TOL = 4 counts (LOL[7:4], 1.04 %): the search's result within TOL hands over at once (the
-//     nearest band is within half a band step, about 0.5 %, of the target, plus one count);
-//     the pull-in has reached when within TOL; the hand-over's count must be within TOL: a
-//     locked loop reads 8 W +- 1, a wrong harmonic W / 4 = 12 counts off. TOL must stay below
-//     W / 4 - 1 to rule out a wrong harmonic, and at least 1 not to reject a locked loop.
+//   TOL = 4 counts (LOL[7:4], 1.04 %): the hand-over's count must be within TOL. A locked loop
+//     reads 8 W +- 1 (TOL >= 1). The reads' only alias with lockdet's four edges a clk125 cycle
+//     (below) is a walk of 31.25 ps a reference edge, e = 1.5625 %, 6.0 counts at W = 48 (and its
+//     multiples: 3.125 %, the wrong harmonic, 12 counts); that count reads 5 to 7, so TOL must
+//     stay below 5 to reject it: TOL = 4 does, with one count of margin. The search's choice uses
+//     TOL / 4 and TOL / 2 (1 and 2 counts) and TOL itself (see TRIAL).
 //   pd_hold = 8 cycles (START[3:0] x 4): pd held after reset while clk125 and the synchroniser
 //     run.
 //   bias_settle = 40 cycles (START[7:4] x 8): 320 ns at 500 MHz and 312 ns at 512.5 MHz against
 //     the bias block's settling of 207 / 294 / 174 ns at typ / slow / fast after pd falls. Not
 //     trimmed: 36 cycles would leave 281 ns at 512.5 MHz, short of slow's 294 ns.
-//   hand-over settle = 24 cycles (HAND[3:0] x 4): the first count of the hand-over starts after
-//     it, so that it counts the grabbed loop; it ends (p = 75) before the earliest run of LCERT
-//     can end (p = 80), so it costs no lock time.
 //   LCERT = 80 reads (CERT): a loop off by e walks its sampled timing e x t, so LCERT reads in a
 //     window of half-width X certify e < 2 X / ((LCERT - 1) x 8 ns): 15.8 ppm at X = 5 ps,
 //     12.7 ppm at 4 ps, below the 20 ppm; 80 x 8 ns = 640 ns > 2 x 5 ps / 20 ppm = 0.5 us (624 ns
-//     at 512.5 MHz).
-//   HTMAX = 3 rounds (HAND[5:4]): the hand-over's time limit, 184 cycles (1.47 us): room for
-//     the loop's grab and one run of LCERT after a run broken late in the first round.
+//     at 512.5 MHz). CERT's count makes 61 the least LCERT that can lock.
+//   hchk = 80 cycles ((HAND[3:0] + 4) x 8): the slow-side check. In the model at slow the loop
+//     grabs from S at -0.43 % (487.5 MHz, band 6 at mid-rail) with its run started 62 to 74 cycles
+//     after ss_en (the logic bench's delay_487.5_*, state_487.5_*: lock 3.430 to 3.528 us); a
+//     check at 48 or 64 cycles cut those grabs off and passed 4 us (logic_bench on
+//     params-slow.txt, 89 and 24 failed cases), 80 left 6.
+//   htmax = 192 cycles (HAND[5:4] x 64): the hand-over's time limit; room for a grab from F at
+//     +0.8 % at slow (0.7 to 1.0 us in the model) after a switch at hchk.
 //   PMAX = 6 rounds (CTRL[7:4]): 6 x 54 = 324 cycles (2.6 us) of pull-in at a band, against the
 //     helper loop's turn at the frequency's far extreme after about 0.8 us (its loop on the
 //     shared filter is barely damped); a band that cannot reach stays one-sided over them.
@@ -168,23 +196,49 @@
 //     synchroniser 2 + PD 8 + BIAS 40 + 4 trials x (1 + 3 + 48 + 4 = 56) 224 = 274 (HAND entered)
 //     + 1 (ss_en's output flop) + L + 79 (the further LCERT - 1 reads) + 1 (the state register)
 //     + 1 (lock's output flop) = 356 + L,
-//   with L = the cycles from ss_en's rise at the pins to the first in-window read at the pins
-//   (lockdet's latency and the loop's grab). The count of the hand-over is read at HAND's
-//   p = 75, before the run can end, so it adds nothing. A fifth trial (a target above band 1's
-//   mid-rail) adds 56.
+//   with L = the cycles from ss_en's rise at the pins to the first in-window read of the run
+//   that certifies, at the pins (lockdet's latency and the loop's grab). The certifying count
+//   starts at CERT's entry (run = 8) and is read at run = 61, before the run can end, so it adds
+//   nothing. A fifth trial (a target above band 1's mid-rail) adds 56. A switch from S to F at the
+//   slow-side check adds hchk = 80 cycles to L before F's own grab.
 //     At 487.5 MHz (8.205 ns): 356 cycles = 2.921 us + L; against 3.6 us (438.7 cycles), L up to
-//     82 cycles (0.67 us) with four trials and up to 26 cycles (0.21 us) with five.
+//     82 cycles (0.67 us) with four trials and up to 26 cycles (0.21 us) with five; against 4 us
+//     (487.5 cycles) L up to 131 cycles.
 //     At 500 MHz: 2.848 us + L; at 512.5 MHz: 2.779 us + L (with five trials: 3.216 us + L, L up
 //     to 49 cycles).
 //   The band 1 mid-rail frequencies of the corner parameter files (tests/cases/model/params-typ,
 //   -slow, -fast.txt, the oscillator bench on transistors; the mean of each table's end points:
 //   typ 17.11, slow 16.48, fast 17.76 GHz) lie above 16.4 GHz, so the references 487.5 to
-//   512.5 MHz take four trials (slow's at 512.5 MHz by 0.5 %, two counts). A failed hand-over
-//   costs its 184 cycles and a pull-in (4 + 54 a round) or a step: such a start passes 3.6 us.
+//   512.5 MHz take four trials (slow's at 512.5 MHz by 0.5 %, two counts). A switch from S to F
+//   costs 80 cycles and F's grab; a failed hand-over costs at least its 192 cycles and a pull-in
+//   (4 + 54 a round) or a step: such a start passes 3.6 us, and the switch passes it too.
 //   (The directed bench's crude model, L = 3 + its grab of 8 + error / 10 MHz cycles, locks its
 //   cold starts in 370 to 378 cycles, 430 with the fifth trial: tests/logic/ctrl-tb.sh on this
 //   RTL, 2026-12-20; not a figure of the design.)
 //
+// Closed-loop figures (the loop model's, not a circuit run): build/bin/logic_bench
+// tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
+// tests/cases/model/params-fast.txt on this RTL (its commit that adds this paragraph; only
+// comments changed since the run), src/model/ as at that commit, the files' lock detector
+// entries still the placeholders (-4 to +4 ps, latency 2 reference edges):
+//   failures = 6, cal_fail_cases = 15 (5 a file, each a reference no band reaches), cases =
+//   3225: typ 0, fast 0, slow 6 failed cases. No lock-flag lie (every 1 us window with lock high
+//   within 20 ppm, no slip, the helper off while locked), no lol on a locked loop, every ramp's
+//   lol within the stated time, on every file.
+//   Lock at 487.5 / 500 / 512.5 MHz over every start delay 0 to 12 ns, chain state and pfd phase
+//   the bench tries (delay_, state_, drawn_: 89 / 185 / 89 cases a file): typ 3.003-3.118 /
+//   2.872-2.896 / 2.833 us, slow 3.430-3.528 / 3.144-3.168 / 2.911-2.935 us, fast 2.946-3.093 /
+//   2.872-2.984 / 2.794-2.818 us: within 3.6 us at every corner. Every cold start where a band
+//   reaches: typ 2.790 / 2.888 / 3.942 us (min / median / max), fast 2.794 / 2.888 / 3.983, slow
+//   2.808 / 2.969 / 5.312 with 5 above 4 us; the forced bands 2.128 / 2.200 / 2.256 us.
+//   The misses (slow, each a reference a band reaches): grid_487.90 4.116 us and
+//   ref_lo4+0.40%_late 4.108 us (S at about -0.5 % grabbed late: run started after the check,
+//   the switch to F and F's grab); grid_493.20 5.312 us and grid_493.30 no lock in 8.9 us (S at
+//   -0.49 % does not grab, F at +0.64 % does not within the time limit after the switch, and the
+//   pull-in's hand-overs come from the helper's swing); bank_hi0-0.40 % 4.484 us and
+//   bank_hi0-0.10 % 4.061 us (band 0's top, above the specification's range: the fifth trial
+//   and the pull-in to the rail).
+
 // Loss of lock (LOCKED)
 //   A loop off by e walks its sampled timing e x 8 ns a read; from anywhere inside a window of
 //   width 2 X it is out after at most 2 X / e, and stays out for the next LOUT reads while
@@ -200,19 +254,20 @@
 //   (tests/logic/ctrl_tb.sv checks this bound at 20 ppm, 100 ppm, 0.1 % and 2.5 %.)
 //
 // Blind spots that remain
-//   - Aliasing of the reads. One read a clk125 cycle (every fourth reference edge) sees the
-//     timing modulo the 62.5 ps period, and both windows (31.25 ps apart) read in-window. A loop
-//     that walks at e moves e x 8 ns a read, so at e near k x 3906 ppm (31.25 ps a read, k >= 1)
-//     the reads see only the residue e' = e - k x 3906 ppm: LCERT reads stay in a window when
-//     |e'| < 2 X / ((LCERT - 1) x 8 ns) (12.7 to 15.8 ppm). k = 8 (3.125 %) is a wrong harmonic,
-//     a truly static timing; the hand-over's count rules out |d| > TOL, i.e. e beyond
-//     (TOL + 1) / (8 W) = 1.3 %, so k = 8 is refused, but k = 1, 2, 3 (0.39, 0.78, 1.17 %) pass
-//     the count. Such a false certification needs the unlocked loop to hold its error within
-//     about 15 ppm of one of those three values for the 640 ns, with the helper's pump off and
-//     vctl moved only by the sub-sampling pump, whose mean is not steady while the timing walks;
-//     it is not ruled out by the logic. TOL = 1 (e beyond 0.52 %; a locked loop still reads
-//     within +-1) leaves k = 1 only. The same aliasing applies after lock: lol comes within
-//     2 X / |e'| + (LOUT + ld_lat + 2) cycles of the nearest alias, never for e' = 0.
+//   - Aliasing of the reads. lockdet reports at each rising clk125 edge the OR over the four
+//     reference edges of that clk125 cycle (ld_hi or ld_lo if any of the four was out; in-window
+//     only when all four were in), so the reads are not aliased at 1 / 256 (a walk of half a
+//     period, 31.25 ps, a clk125 cycle: 3906 ppm multiples). With all four edges read, a walk
+//     that returns to a window every reference edge is still unseen: e x 2 ns = 31.25 ps (both
+//     windows, 31.25 ps apart, read in-window), e = 1.5625 %, and its multiples (3.125 % is the
+//     wrong harmonic, a truly static timing). LCERT reads stay in a window when the residue
+//     e' = e - k x 1.5625 % is below 2 X / ((LCERT - 1) x 8 ns) (12.7 to 15.8 ppm). The count
+//     rejects every k >= 1: at W = 48 k = 1 reads 6.0 +- 1 counts, beyond TOL = 4 (see TOL), and
+//     CERT's count lies inside the run. The same aliasing applies after lock: lol comes within
+//     2 X / |e'| + (LOUT + ld_lat + 2) cycles of the nearest alias, never for e' = 0 (a loop that
+//     jumps from lock to 1.5625 % while locked is not seen; its transit is).
+//     The loop model (src/model/loop.hpp, L3) still shows one reference edge a clk125 cycle, so
+//     the figures below were made with the 3906 ppm aliases present; no lock-flag lie was found.
 //   - After lock the helper is off, so a loop that slips to a neighbouring harmonic (n = 31 or
 //     33, a static timing again) is not seen once it sits there; its transit walks across the
 //     windows at up to 3 %, and lol comes only if LOUT consecutive reads of the transit are out.
@@ -229,13 +284,23 @@
 //     out of order can end it at a band that is not the nearest, put right, within NSTEP steps,
 //     only by the failed hand-over.
 //   - The pull-in judges a round by its mean count; a round that averages within TOL while the
-//     barely damped helper loop swings through the target hands over at a point of the swing:
-//     the hand-over then fails (184 cycles) and the pull-in runs again from mid-rail.
-//   - The hand-over relies on the sub-sampling loop to grab from the search's mid-rail error (up
-//     to half a band step plus a count, about 0.8 %) with the helper's pump off; it has not been
-//     run in the loop model on this RTL. A loop that does not grab goes to the pull-in, whose
-//     reached criterion (TOL, 1.04 %) is no closer: a loop that needs the pump to bring it within
-//     less than 1 % to grab would fail its hand-overs and end in a step or cal_fail.
+//     helper loop swings through the target hands over at a point of the swing. In the model the
+//     helper (fllcp through its pfd, the shared filter) barely damps and does not settle: from a
+//     restart the pfd's ref side leads by 0 to 8 ns (its divide-by-4 is released at fb / 4's
+//     first edge), so the pump pushes vctl up first and the frequency swings by about omega_n x
+//     that lead: +-0.4 % with the least lead (pfd_first_edge 4) to the band's ends with the
+//     most (1), with a period of 1.5 to 2.5 us and a limit cycle in the 248 ps dead zone (typ,
+//     band 7, 500 MHz, from +0.5 %). So no count window can hand over from it "within the grab
+//     range" in time: the pull-in stays the fallback (an end band, a failed hand-over, a forced
+//     band), and the normal path hands over from mid-rail at the band the loop grabs from.
+//   - The hand-over's grab range (the model, the sub-sampling loop alone from mid-rail with the
+//     filter settled, run start of 80 in-window reads after ss_en): typ and fast grab from -0.45 %
+//     to +1.0 % within 0.4 us; slow from -0.35 % (0.14 to 0.49 us) and from +0.8 % (0.52 to
+//     0.98 us), not always from -0.45 % (0.30 to 1.05 us, band 12 not at all) nor from +1.0 %.
+//     At slow a target whose S sits at -0.4 to -0.6 % and whose F at +0.6 to +0.8 % (bands
+//     1.1 to 1.2 % apart) is read by counts of +-1 (0.26 %): the choice may take S, which then
+//     grabs late or not, and the switch to F at hchk costs 80 cycles: lock after 4 us there
+//     (see the figures).
 //
 // Register map (reg_addr[2:0]; reg_we writes reg_wdata at reg_addr on a rising clk edge;
 // reg_rdata is combinational: the register at reg_addr in the same cycle). A written field
@@ -263,15 +328,18 @@
 //                [3:0] pd hold x 4 cycles (2: 8; 0 gives 1 cycle)
 //                [7:4] bias settle x 8 cycles (5: 40; 0 gives 1 cycle)
 //   4 HAND   reset 0x36
-//            rw  [3:0] hand-over settle x 4 cycles (6: 24; 0 gives 2 cycles, the least that
-//                      clears the counter)
-//            rw  [5:4] HTMAX, the hand-over's count rounds before it has failed (3; 0 read as 1)
+//            rw  [3:0] hchk, the slow-side check: (HAND[3:0] + 4) x 8 cycles after the
+//                      hand-over's start (6: 80; 32 to 152)
+//            rw  [5:4] htmax, the hand-over's time limit: HAND[5:4] x 64 cycles (3: 192; 0 read
+//                      as 1: 64)
 //            ro  [7:6] 0; writes ignored
 //   5 CERT   rw  reset 0x50
-//                [7:0] LCERT, consecutive in-window reads for lock (80; 0 read as 1)
+//                [7:0] LCERT, consecutive in-window reads for lock (80; 0 read as 1; below 61
+//                      CERT's count, read at run = 61, sets the least)
 //   6 LOL    rw  reset 0x42
 //                [3:0] LOUT, consecutive out-of-window reads for loss of lock (2; 0 read as 1)
-//                [7:4] TOL, count tolerance |count - 8 W| in counts (4)
+//                [7:4] TOL, count tolerance |count - 8 W| in counts (4; the search's choice uses
+//                      TOL / 4 and TOL / 2 as well)
 //   7 STATUS ro  [7] lock, [6] lol (sticky until restart or reset), [5] cal_fail, [4] 0,
 //                [3:0] state code; writes are ignored
 
@@ -374,9 +442,9 @@ module sspll_ctrl (
   logic [5:0] wlen;        // W, the count window in cycles
   logic [8:0] w8;          // 8 W, the count of a window at f_osc = 32 f_ref
   logic [7:0] pre_trial;   // restart cycle + start wait
-  logic [7:0] pre_hand;    // hand-over settle (at least 2)
+  logic [7:0] hchk;        // the hand-over's check of a slow-side band (cycles after entry)
   logic [7:0] pd_len, bias_len;
-  logic [1:0] htmax;       // count rounds of a hand-over before it has failed
+  logic [7:0] htmax;       // the hand-over's time limit (cycles after entry)
   logic [7:0] lcert;
   logic [3:0] lout;
   logic [3:0] tol;
@@ -388,10 +456,10 @@ module sspll_ctrl (
     wlen       = (win_r[5:0] == 6'd0) ? 6'd1 : win_r[5:0];
     w8         = {wlen, 3'b000};
     pre_trial = 8'd3 + {6'd0, win_r[7:6]};   // the restart cycle + the start wait (2 + WIN[7:6])
-    pre_hand  = (hand_r[3:0] == 4'd0) ? 8'd2 : {2'b00, hand_r[3:0], 2'b00};
+    hchk      = {({1'b0, hand_r[3:0]} + 5'd4), 3'b000};   // (HAND[3:0] + 4) x 8: 32 to 152
     pd_len     = (start_r[3:0] == 4'd0) ? 8'd1 : {4'd0, start_r[3:0]} << 2;
     bias_len   = (start_r[7:4] == 4'd0) ? 8'd1 : {1'b0, start_r[7:4], 3'b000};
-    htmax      = (hand_r[5:4] == 2'd0) ? 2'd1 : hand_r[5:4];
+    htmax      = (hand_r[5:4] == 2'd0) ? 8'd64 : {hand_r[5:4], 6'd0};
     lcert      = (cert_r == 8'd0) ? 8'd1 : cert_r;
     lout       = (lol_r[3:0] == 4'd0) ? 4'd1 : lol_r[3:0];
     tol        = lol_r[7:4];
@@ -443,7 +511,11 @@ module sspll_ctrl (
   logic [1:0]  nb;         // neighbour steps made in this search
   logic        nb_dir;     // direction of the first: 1 = to band + 1
   logic        hfail;      // a hand-over at this band has failed once
-  logic [1:0]  hr;         // count rounds of this hand-over done
+  logic [7:0]  hp;         // cycles since the hand-over's start (saturates at 255)
+  logic        on_s;       // the hand-over is on the slow-side band S, and F is there to go to
+  logic        chk_done;   // the slow-side check of this hand-over has been made
+  logic signed [10:0] dl;  // the last completed count's error (HAND, CERT, PULL)
+  logic        dl_v;       // dl holds a count of this hand-over
   logic [7:0]  run;        // consecutive in-window reads
   logic        cnt_ok;     // the last count of this hand-over was within the tolerance
   logic [3:0]  oc;         // consecutive reads out of the window while locked
@@ -456,7 +528,6 @@ module sspll_ctrl (
   always_comb begin
     case (state)
       ST_TRIAL: pre = pre_trial;
-      ST_HAND:  pre = pre_hand;
       default:  pre = 8'd2;       // PULL, CERT
     endcase
     rd_at  = pre + {2'b00, wlen} + 8'd3;
@@ -468,7 +539,9 @@ module sspll_ctrl (
   logic        keep;       // the trial read fast or equal: its bit stays set
   logic        hf_n, hs_n;
   logic [3:0]  cf_n, cs_n, code_dec, code_next, sel_code;
-  logic [10:0] af_n, as_n, sel_adiff;
+  logic [10:0] af_n, as_n, s_ad, g_tol, s_tol;
+  logic        f_ok, s_ok, pick_s, hand_n;
+  logic [3:0]  s_cd;
   always_comb begin
     keep     = !diff[10];
     hf_n     = have_f || keep || fifth;
@@ -481,13 +554,26 @@ module sspll_ctrl (
     if (!keep) code_dec[bidx] = 1'b0;
     code_next = code_dec;
     code_next[bidx - 2'd1] = 1'b1;
-    if (hs_n && (as_n < af_n)) begin
-      sel_code  = cs_n;
-      sel_adiff = as_n;
-    end else begin
-      sel_code  = cf_n;
-      sel_adiff = af_n;
+    // F proper (a band read fast) and S (the nearest band read slow): a fifth trial (band 0) that
+    // read slow is S, and there is then no F
+    f_ok  = hf_n && !(fifth && !keep);
+    s_ok  = hs_n || (fifth && !keep);
+    s_cd  = (fifth && !keep) ? code : cs_n;
+    s_ad  = (fifth && !keep) ? adiff : as_n;
+    g_tol = {8'd0, tol[3:1]};   // TOL / 2: 2 counts, 0.52 % at W = 48
+    s_tol = {9'd0, tol[3:2]};   // TOL / 4: 1 count
+    // the band kept (see the header: "the band kept and the hand-over")
+    pick_s = 1'b0;
+    hand_n = 1'b1;
+    if (s_ok && (s_ad <= s_tol) && (!f_ok || (af_n > g_tol))) pick_s = 1'b1;
+    else if (f_ok && ((af_n < {7'd0, tol}) || (!s_ok && (af_n <= {7'd0, tol}))))
+      pick_s = 1'b0;
+    else if (s_ok && f_ok && (s_ad < {7'd0, tol}))            pick_s = 1'b1;
+    else begin
+      hand_n = 1'b0;                                          // the pull-in at the nearer
+      pick_s = s_ok && (!f_ok || (s_ad < af_n));
     end
+    sel_code = pick_s ? s_cd : cf_n;
   end
 
   // a neighbour step: never with force_band, at most nstep in a search, the second in the
@@ -532,13 +618,29 @@ module sspll_ctrl (
     end
   endtask
 
-  task automatic to_hand();
-    state  <= ST_HAND;
-    p      <= 8'd0;
-    hr     <= 2'd0;
-    run    <= 8'd0;
-    cnt_ok <= 1'b0;
+  task automatic to_hand(input logic slow_side);
+    state    <= ST_HAND;
+    p        <= 8'd0;
+    hp       <= 8'd0;
+    run      <= 8'd0;
+    cnt_ok   <= 1'b0;
+    dl_v     <= 1'b0;
+    on_s     <= slow_side;
+    chk_done <= 1'b0;
   endtask
+
+  // the hand-over has failed: the pull-in, a neighbour step by the last count's sign, or cal_fail
+  // (the last count: this cycle's read where there is one, else the one kept)
+  logic signed [10:0] dlx;
+  logic [10:0] dlx_abs;
+  logic        dlx_v, dl_slow, dl_tol;
+  always_comb begin
+    dlx     = rd_now ? diff : dl;
+    dlx_v   = rd_now || dl_v;
+    dlx_abs = dlx[10] ? 11'(-dlx) : dlx;
+    dl_slow = dlx_v && dlx[10];
+    dl_tol  = !dlx_v || (dlx_abs <= {7'd0, tol});
+  end
 
   task automatic step_band(input logic up);
     code   <= up ? code + 4'd1 : code - 4'd1;
@@ -552,6 +654,21 @@ module sspll_ctrl (
   task automatic to_fail();
     state  <= ST_FAIL;
     fail_f <= 1'b1;
+  endtask
+
+  task automatic hand_failed();
+    p <= 8'd0;
+    if (!hfail && dl_tol) begin
+      hfail <= 1'b1;
+      state <= ST_PWAIT;
+    end else if (!hfail && !dl_slow && step_up_ok) step_band(1'b1);
+    else if (!hfail && dl_slow && step_dn_ok)      step_band(1'b0);
+    else if (!hfail) begin
+      hfail <= 1'b1;
+      state <= ST_PWAIT;
+    end else if (dlx_v && dlx != 11'sd0 && !dl_slow && step_up_ok) step_band(1'b1);
+    else if (dlx_v && dlx != 11'sd0 && dl_slow && step_dn_ok)      step_band(1'b0);
+    else to_fail();
   endtask
 
   always_ff @(posedge clk or negedge rst_i_n) begin
@@ -571,7 +688,11 @@ module sspll_ctrl (
       nb      <= 2'd0;
       nb_dir  <= 1'b0;
       hfail   <= 1'b0;
-      hr      <= 2'd0;
+      hp      <= 8'd0;
+      on_s    <= 1'b0;
+      chk_done <= 1'b0;
+      dl      <= 11'sd0;
+      dl_v    <= 1'b0;
       run     <= 8'd0;
       cnt_ok  <= 1'b0;
       oc      <= 4'd0;
@@ -606,8 +727,10 @@ module sspll_ctrl (
               fifth <= 1'b1;
               code  <= 4'd0;
             end else begin
-              code <= sel_code;
-              if (sel_adiff <= {7'd0, tol}) to_hand();
+              code   <= sel_code;
+              have_f <= f_ok;
+              code_f <= cf_n;
+              if (hand_n) to_hand(pick_s);
               else state <= ST_PWAIT;   // an end band (or a gap): its reach by the pull-in
             end
           end
@@ -625,7 +748,7 @@ module sspll_ctrl (
             pull_n <= pull_n + 4'd1;
             if (pull_n == 4'd0) s0 <= diff[10];
             if (in_tol || (pull_n != 4'd0 && diff[10] != s0)) begin
-              to_hand();       // reached, or passed the target: this band reaches it
+              to_hand(1'b0);   // reached, or passed the target: this band reaches it
             end else if (pull_n + 4'd1 >= pmax) begin
               if (!diff[10] && step_up_ok)      step_band(1'b1);  // still fast: band + 1
               else if (diff[10] && step_dn_ok)  step_band(1'b0);  // still slow: band - 1
@@ -635,29 +758,41 @@ module sspll_ctrl (
 
         ST_HAND, ST_CERT: begin
           run <= run_now;
-          if (rd_now) cnt_ok <= in_tol;
+          hp  <= (hp == 8'hff) ? hp : hp + 8'd1;
+          if (rd_now) begin
+            cnt_ok <= in_tol;
+            dl     <= diff;
+            dl_v   <= 1'b1;
+          end
+          if (state == ST_CERT && !inwin) cnt_ok <= 1'b0;
           if (cert_done) begin
             state <= ST_LOCKED;
             p     <= 8'd0;
             oc    <= 4'd0;
-          end else if (rd_now) begin
-            p  <= 8'd0;
-            hr <= hr + 2'd1;
-            if (hr + 2'd1 >= htmax) begin
-              // the hand-over has not certified: the pull-in, a neighbour step or cal_fail
-              if (!hfail && in_tol) begin
-                hfail <= 1'b1;
-                state <= ST_PWAIT;
-              end else if (!hfail && !diff[10] && step_up_ok) step_band(1'b1);
-              else if (!hfail && diff[10] && step_dn_ok)      step_band(1'b0);
-              else if (!hfail) begin
-                hfail <= 1'b1;
-                state <= ST_PWAIT;
-              end else if (diff != 11'sd0 && !diff[10] && step_up_ok) step_band(1'b1);
-              else if (diff != 11'sd0 && diff[10] && step_dn_ok)      step_band(1'b0);
-              else to_fail();
-            end else state <= ST_CERT;
-          end
+          end else if (state == ST_CERT && rd_now && !in_tol) begin
+            // a static timing with a wrong count (a wrong harmonic, an alias): failed
+            hand_failed();
+          end else if (!inwin && hp >= htmax) begin
+            hand_failed();                     // not locked in time, and no run under way
+          end else if (state == ST_HAND && on_s && !chk_done && hp == hchk) begin
+            // the slow-side band has not grabbed by the check: F, or the pull-in without F
+            chk_done <= 1'b1;
+            if (run_now < 8'd4) begin
+              if (have_f) begin
+                code <= code_f;
+                on_s <= 1'b0;
+                run  <= 8'd0;
+                p    <= 8'd0;
+              end else hand_failed();
+            end
+          end else if (state == ST_HAND && run_now >= 8'd8) begin
+            state  <= ST_CERT;                 // a run under way: a fresh count inside it
+            p      <= 8'd0;
+            cnt_ok <= 1'b0;
+          end else if (state == ST_CERT && !inwin) begin
+            state  <= ST_HAND;                 // the run broke: its count is void
+            p      <= 8'd0;
+          end else if (rd_now) p <= 8'd0;      // the next count round
         end
 
         ST_LOCKED: begin
