@@ -179,8 +179,8 @@
 //   hchk = 80 cycles ((HAND[3:0] + 4) x 8): the slow-side check. In the model at slow the loop
 //     grabs from S at -0.43 % (487.5 MHz, band 6 at mid-rail) with its run started 62 to 74 cycles
 //     after ss_en (the logic bench's delay_487.5_*, state_487.5_*: lock 3.430 to 3.528 us); a
-//     check at 48 or 64 cycles cut those grabs off and passed 4 us (logic_bench on
-//     params-slow.txt, 89 and 24 failed cases), 80 left 6.
+//     check at 48, 64 or 72 cycles cut those grabs off or others and passed 4 us (logic_bench on
+//     params-slow.txt, 89, 24 and 9 failed cases), 80 left 6.
 //   htmax = 192 cycles (HAND[5:4] x 64): the hand-over's time limit; room for a grab from F at
 //     +0.8 % at slow (0.7 to 1.0 us in the model) after a switch at hchk.
 //   PMAX = 6 rounds (CTRL[7:4]): 6 x 54 = 324 cycles (2.6 us) of pull-in at a band, against the
@@ -218,9 +218,10 @@
 //
 // Closed-loop figures (the loop model's, not a circuit run): build/bin/logic_bench
 // tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-// tests/cases/model/params-fast.txt on this RTL (its commit that adds this paragraph; only
-// comments changed since the run), src/model/ as at that commit, the files' lock detector
-// entries still the placeholders (-4 to +4 ps, latency 2 reference edges):
+// tests/cases/model/params-fast.txt on this RTL at its commit 450c8a7 (later commits change its
+// comments only), src/model/ as at that commit, the files' lock detector entries still the
+// placeholders (-4 to +4 ps, latency 2 reference edges); without a file (the built-in
+// parameters, 1060 cases) failures = 0, lock in 2.802 to 3.661 us:
 //   failures = 6, cal_fail_cases = 15 (5 a file, each a reference no band reaches), cases =
 //   3225: typ 0, fast 0, slow 6 failed cases. No lock-flag lie (every 1 us window with lock high
 //   within 20 ppm, no slip, the helper off while locked), no lol on a locked loop, every ramp's
