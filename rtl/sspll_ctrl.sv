@@ -387,7 +387,7 @@ module sspll_ctrl (
   localparam logic [3:0] BAND_RST  = 4'h8;   // band override 1000
   localparam logic [7:0] WIN_RST   = 8'h70;  // W = 48 cycles, start wait 2 + 1 = 3 cycles
   localparam logic [7:0] START_RST = 8'h52;  // pd hold 8 cycles, bias settle 40 cycles
-  localparam logic [7:0] HAND_RST  = 8'h36;  // hand-over settle 24 cycles, 3 count rounds
+  localparam logic [7:0] HAND_RST  = 8'h36;  // slow-side check (6 + 4) x 8 = 80, limit 3 x 64 = 192 cycles
   localparam logic [7:0] CERT_RST  = 8'd80;  // LCERT = 80 consecutive in-window reads
   localparam logic [7:0] LOL_RST   = 8'h42;  // tolerance 4 counts, LOUT = 2
 
