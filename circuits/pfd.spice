@@ -2,12 +2,30 @@
 *   feedback each divided by 4 (helper loop)
 *
 * Topology
-*   dividers: ref and fb each pass two tspc2 stages (the first stage's qb clocks the second, as in
-*     refdiv4), so the detector sees ref / 4 (r4) and fb / 4 (f4), 125 MHz: one comparison every
-*     8 ns, as often as retime's clk125 reads a decision. en = 0 holds both dividers (tspc2 with
-*     en = 0: q = 1, static) and the detector in reset; both dividers leave that state together
-*     when en rises.
-*   detector: two sg13g2_dfrbp_1 with D tied to vdd; r4 clocks the "up" flop, f4 the "dn" flop.
+*   dividers: ref and fb each pass two tspc2 stages, so the detector sees ref / 4 and fb / 4,
+*     125 MHz: one comparison every 8 ns, as often as retime's clk125 reads a decision.
+*     fb side: the first stage's qb clocks the second (as in refdiv4), en = fll_en; the dn flop
+*       takes f4, the second stage's q. en = 0 holds it (tspc2 with en = 0: q = 1, qb = 0, static);
+*       after en rises, f4 falls on fb's 1st rising edge and rises on its 3rd, 7th, 11th, ...
+*     ref side: both stages' en is rel (below), so the ref divider stays held until fb has come;
+*       the first stage's q clocks the second and the up flop takes r4b, the second stage's qb:
+*       r4b rises on the 2nd, 6th, 10th, ... ref rising edge that the released divider sees.
+*   release: one sg13g2_dfrbp_1, D = vdd, RESET_B = en, clocked by f4b (the fb divider's qb, which
+*     rises when f4 first falls, on fb's 1st rising edge); its Q (rel) enables both ref-side stages.
+*     Without it both dividers left reset together with en, and a pfd whose fb starts late (the
+*     helper's chain gives its first fb edge 9 to 11 ns after fll_en, hdiv4.spice) compared fb's
+*     first divided edge with whatever ref edge the ref divider's start phase gave.
+*   First comparison (the rule the loop model copies; figures from benches/pfd/pfd_release.sp,
+*     below): let t_f be fb's first rising edge at the fb pin after en rose. The ref divider counts
+*     the ref rising edges (at the ref pin) later than t_f + t_rel, t_rel = RELTYP / RELSLOW /
+*     RELFAST ps at typ / slow / fast; a ref edge within about 20 ps of that point may fall either
+*     way. The first comparison pairs fb's 3rd rising edge after en (dn) with the 2nd counted ref
+*     edge (up); every later one comes 4 edges on, on both sides. With ref and fb both at 500 MHz
+*     the pair's edges at the pins lie at (ref - fb) in (t_rel - 2 ns, t_rel]: the first compared
+*     phase is the pins' phase difference wrapped into that one-period window, not a start phase
+*     of the dividers. With ref and fb edges together at the pins (t_f on a ref edge) the pair is
+*     fb's 3rd and the ref's next-but-one edge after t_f, both at t_f + 4 ns.
+*   detector: two sg13g2_dfrbp_1 with D tied to vdd; r4b clocks the "up" flop, f4 the "dn" flop.
 *   Reset: one sg13g2_a21oi_2, RESET_B = NOT((up AND dn) OR NOT en), drives both RESET_B pins. The
 *     reset loop delay is that gate plus the flop's own reset-to-Q (about 300 ps typ when RESET_B is
 *     driven by a gate). No further delay cell is used: each output reaches the full rail about 50 ps
@@ -32,7 +50,7 @@
 *   What the dividers change elsewhere:
 *   - each pulse keeps its form (the time difference of the compared edges plus the common reset
 *     pulse); the edges' time difference is that of the 500 MHz edges plus a whole number of
-*     reference periods, set by the dividers' states. Lock of the helper puts f4 on r4, hence fb
+*     reference periods, set by the release (below). Lock of the helper puts f4 on r4b, hence fb
 *     on ref.
 *   - the charge per comparison for a given edge difference is the same, but comes every 8 ns: the
 *     helper pump's mean current near phase lock is a quarter of what it was at 500 MHz. During a
@@ -46,12 +64,12 @@
 * Ports (all 1.2 V CMOS, vdd 1.2 V +-5 %):
 *   vdd, vss  supply
 *   ref  in   500 MHz reference (the pulser's buffered refo); rising edges count. Load: the clock pin
-*             of one tspc2 (see Measured for its charge)
+*             of one tspc2 and one sg13g2_nand2_1 input (see Measured for its charge)
 *   fb   in   500 MHz from the helper's divider chain (div2 -> hdiv4 -> cml2cmos -> tspc4: tspc4's out,
-*             the q of its last tspc2); rising edges count. Same load as ref
-*   en   in   fll_en; 0 holds the dividers and both flops in reset (up = dn = 0); 1 runs. One kit
-*             inverter and the en pins of four tspc2
-*   up   out  high from an r4 rising edge until both outputs are high (ref leads: up is wider)
+*             the q of its last tspc2); rising edges count. Load: the clock pin of one tspc2
+*   en   in   fll_en; 0 holds the dividers, the release and both flops in reset (up = dn = 0);
+*             1 runs. One kit inverter, one nand2 input, two flops' RESET_B, the en pins of two tspc2
+*   up   out  high from an r4b rising edge until both outputs are high (ref leads: up is wider)
 *   dn   out  high from an f4 rising edge until both outputs are high (fb leads: dn is wider)
 *   Outputs are the flops' Q pins, each loaded by the a21oi input, fllcp (5.0 fF) and retime (10.1 fF)
 *   and the estimated route below.
@@ -89,19 +107,36 @@
 * A reference or feedback edge that arrives while the reset is active (the minimum pulse width
 * after the previous comparison) is not seen; with the dividers this blind time is b of every 8 ns.
 .subckt pfd vdd vss ref fb en up dn
-* dividers: ref / 4 = r4 and fb / 4 = f4, two tspc2 each (the first stage's qb clocks the second)
-xdr1 vdd vss ref en r2 r2b tspc2
-xdr2 vdd vss r2b en r4 r4b tspc2
+* dividers: ref / 4 and fb / 4, two tspc2 each. fb side: the first stage's qb clocks the second,
+* the detector's dn flop takes f4 (rises on fb's rising edges 3, 7, 11, ... after en rose). Ref
+* side: held (en = rel) until the release; the first stage's q clocks the second and the up flop
+* takes r4b, the second stage's qb (rises on the 2nd, 6th, 10th, ... ref edge after the release)
+xdr1 vdd vss ref rel2 r2 r2b tspc2
+xdr2 vdd vss r2 rel2 r4 r4b tspc2
 xdf1 vdd vss fb en f2 f2b tspc2
 xdf2 vdd vss f2b en f4 f4b tspc2
+* release: D = 1, clocked by f4b (f4's first fall, on fb's first rising edge after en rose), reset
+* while en = 0; its Q (rel) is retimed on ref's falling edge (refb rising) by a second flop whose
+* Q (rel2) enables the ref-side divider, so that the divider's enable never rises at a ref
+* rising edge. refb = NOT(ref AND en): static while en = 0, so the retiming flop's clock rests
+* while the helper is off
+xrel rel reln f4b vdd en vdd vss sg13g2_dfrbp_1
+xrfi refb ref en vdd vss sg13g2_nand2_1
+xrl2 rel2 rel2n refb rel en vdd vss sg13g2_dfrbp_1
 * wire: each divider's two nets between its stages and to the flop, about 10 um of Metal2 each at
 * 0.17 fF/um (guessed length)
-cwr2 r2b vss 1.7f
+cwr2 r2 vss 1.7f
 cwf2 f2b vss 1.7f
-cwr4 r4 vss 1.7f
+cwr4 r4b vss 1.7f
 cwf4 f4 vss 1.7f
-* detector: ref / 4 clocks the up flop, fb / 4 the dn flop
-xfu up upb r4 vdd rstb vdd vss sg13g2_dfrbp_1
+* wire: f4b to the release flop, rel between the two flops, refb from the inverter, rel2 to the
+* two ref-side stages, about 10, 10, 10 and 20 um of Metal2 at 0.17 fF/um (guessed lengths)
+cwf4b f4b vss 1.7f
+cwrel rel vss 1.7f
+cwrfb refb vss 1.7f
+cwrl2 rel2 vss 3.4f
+* detector: ref / 4 (r4b) clocks the up flop, fb / 4 (f4) the dn flop
+xfu up upb r4b vdd rstb vdd vss sg13g2_dfrbp_1
 xfd dn dnb f4 vdd rstb vdd vss sg13g2_dfrbp_1
 xie enb en vdd vss sg13g2_inv_1
 xrs rstb up dn enb vdd vss sg13g2_a21oi_2

@@ -21,6 +21,8 @@ FNR == NR {
         if ($2 == "v(dn)" && $3 == "r") D[++nD] = $4 + 0
         if ($2 == "v(dn)" && $3 == "f") Df[++nDf] = $4 + 0
         if ($2 == "v(xpfd.rstb)" && $3 == "f") RSB[++nRSB] = $4 + 0
+        if ($2 == "v(xpfd.rel)" && $3 == "r") REL[++nREL] = $4 + 0
+        if ($2 == "v(xpfd.rel2)" && $3 == "r") REL2[++nREL2] = $4 + 0
         if ($2 == "v(clk125)" && $3 == "r") K[++nK] = $4 + 0
         if ($2 == "v(xret.ca)" && $3 == "r") CA[++nCA] = $4 + 0
         if ($2 == "v(xret.cb)" && $3 == "r") CB[++nCB] = $4 + 0
@@ -58,9 +60,19 @@ END {
     }
     # pfd_first_edge: the index (from 1) of the refo rising edge that the first comparison follows,
     # counted from fll_en's rise (70 ps, before the first reference edge); each later comparison
-    # must follow pfd_div (4) edges later, on both sides
+    # must follow pfd_div (4) edges later, on both sides. In this deck fb's edges leave their
+    # source with the reference's, so the fb edge of the first comparison has the same index.
+    # The pfd's rule (pfd.spice): the ref divider is released by fb's first rising edge (v(xpfd.rel)
+    # rises pfd_release_delay after it), retimed on the next falling refo edge (v(xpfd.rel2)); its
+    # first divided edge is the 2nd refo edge after the retimed release, fb's the 3rd fb edge after
+    # fll_en. The deck checks both (the release boundary itself: benches/pfd/pfd_release.sp).
     fe = kro[1]; ffe = kfb[1]
     if (fe != ffe) die("first comparison follows ref edge " fe " but fb edge " ffe)
+    if (nREL != 1 || nREL2 != 1) die(nREL " and " nREL2 " rises of the release flops' Q (v(xpfd.rel), v(xpfd.rel2)), not 1 each")
+    if (REL[1] < F[1] || REL2[1] < REL[1]) die("the release (" REL[1] ", " REL2[1] ") comes before fb's first edge (" F[1] ")")
+    nra = 0; for (k = 1; k <= kro[1]; k++) if (RO[k] > REL2[1]) nra++
+    if (nra != 2) die("first comparison follows the " nra "th refo edge after the release, not the 2nd")
+    if (ffe != 3) die("first comparison follows fb edge " ffe ", not the 3rd")
     for (c = 2; c <= nc; c++) if (kro[c] - kro[c-1] != 4 || kfb[c] - kfb[c-1] != 4) die("comparison " c " is not 4 edges after the one before")
     if (fe < 1 || fe > 4) die("first comparison after " fe " edges")
     # pfd timing on the second comparison (zero offset at the pins)
@@ -70,7 +82,9 @@ END {
     sr /= nc; sf /= nc; sp /= nc
     printf "# pfd at 500 MHz: %d comparisons; refo pin to up rise %.1f ps, fb pin to dn rise %.1f ps (mean of all); ref pin to refo (pulser) %.1f ps\n", nc, sr * 1e12, sf * 1e12, sp * 1e12
     printf "# pfd near zero phase difference (comparison 2, up - dn %.1f ps): up %.1f ps, dn %.1f ps wide; later rise to RESET_B fall %.1f ps\n", sep[2] * 1e12, wu[2] * 1e12, wd[2] * 1e12, rst[2] * 1e12
+    printf "# pfd release: fb's first rising edge (fb pin) to the release flop's Q rising %.1f ps, to the retimed release %.1f ps; the first comparison takes fb's edge %d and the 2nd refo edge after the retimed release\n", (REL[1] - F[1]) * 1e12, (REL2[1] - F[1]) * 1e12, ffe
     printf "pfd_first_edge = %d\n", fe
+    printf "pfd_release_delay = %.6e\n", REL[1] - F[1]
     printf "pfd_delay = %.6e\n", (sr + sf) / 2
     printf "pfd_reset_delay = %.6e\n", rst[2]
     # the model's outputs both fall min_pulse after the later one rose: the later output's width

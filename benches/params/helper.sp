@@ -5,8 +5,9 @@
 * clk125; fb -> pfd.fb; pfd up/dn -> fllcp and retime; retime -> dec_up/dec_dn -> the logic's
 * input gates. Controls: pd 0, ss_en 0 (the sampler's pump off), hold 0 (the helper pumps),
 * fll_en rising from 0 to vdd over 20-70 ps (a pfd with its TSPC dividers running from the start
-* did not reach an operating point: notes/model-op-convergence.md), so the pfd's dividers count
-* from that rise. vctl is held at @VCTL@ V by a source behind an ammeter (vam): the charge of each
+* did not reach an operating point: notes/model-op-convergence.md), so the pfd's fb divider counts
+* from that rise and its release flops start reset; the ref divider counts from the release
+* (v(xpfd.rel) after fb's first edge, retimed on ref's falling edge into v(xpfd.rel2): pfd.spice). vctl is held at @VCTL@ V by a source behind an ammeter (vam): the charge of each
 * comparison is the integral of i(vam) (positive = sourced into vctl).
 * The reference: 500 MHz, 50 ps edges, first rising edge at 1 ns. fb: from a PWL source (vfb, made
 * by the script) through the output stage of tspc2 (as in benches/model-decisions.sp), with its
@@ -79,7 +80,7 @@ cw_plsb plsb vss 8.5f
 cw_du dec_up vss 34f
 cw_dd dec_dn vss 34f
 .option method=trap
-.save v(vdd) v(ref) v(refo) v(fb) v(up) v(dn) v(xpfd.rstb) v(clk125) v(xret.ca) v(xret.cb) i(vam)
+.save v(vdd) v(ref) v(refo) v(fb) v(up) v(dn) v(xpfd.rstb) v(xpfd.rel) v(xpfd.rel2) v(clk125) v(xret.ca) v(xret.cb) i(vam)
 * trap, at most @STEP@ a step; the source edges are breakpoints and the error control shortens
 * the step on every edge
 .tran @STEP@ @TSTOP@ 0 @STEP@
@@ -88,6 +89,6 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 run
-wrdata helper.txt v(vdd) v(ref) v(refo) v(fb) v(up) v(dn) v(xpfd.rstb) v(clk125) v(xret.ca) v(xret.cb) i(vam)
+wrdata helper.txt v(vdd) v(ref) v(refo) v(fb) v(up) v(dn) v(xpfd.rstb) v(xpfd.rel) v(xpfd.rel2) v(clk125) v(xret.ca) v(xret.cb) i(vam)
 echo "helper_done = 1"
 .endc

@@ -5,13 +5,16 @@ pfd_timing: the pfd's own timing at zero phase difference, its input charge and 
 * outputs drive a kit flop each and 34 fF of route. fllcp's 50 uA comes from the bias block.
 * The pfd compares ref / 4 with fb / 4 (circuits/pfd.spice), one comparison every 8 ns; the
 * figures are read on the first comparison after 9 ns.
+* en rises over 20-70 ps (run 1), so that the pfd's release flop starts reset (pfd.spice): fb's
+* first edge at 1 ns releases the ref-side divider, whose first divided edge is the ref edge at
+* 5 ns, compared with fb's third edge, also at 5 ns.
 * Run 2 has en = 0 (fll_en low): supply current with ref running and fb held high (tspc4's
 * output with en = 0).
 .option method=trap
 .param enl=1
 vdp vdd_p 0 {vdd}
 vdo vdd 0 {vdd}
-ven en 0 {enl*vdd}
+ven en 0 pwl(0 0 20p 0 70p {enl*vdd})
 vho hold 0 0
 vpd pd 0 0
 vr rr 0 pulse(0 {vdd} 1n 40p 40p 960p 2n)
