@@ -8,9 +8,12 @@
 * prescaler (one tspc2, en = fll_en, as fcount.spice has it); the Q pair drives the held-off hdiv4's
 * input followers (as benches/params/chain.sp). fll_en rests at 0 from t = 0 and rises at @TEN@
 * through a kit buffer (sg13g2_buf_2, as the logic's output flop drives it) from a 50 ps pulse
-* behind 50 ohm. div2 starts from a kick at 20 ps; hdiv4's latches start from a 2 uA static
-* imbalance into stage 1's master (xhd4i.aip), about 0.8 mV across its load, far under a
-* mismatch offset, so that the symmetric schematic does not sit on its balance point.
+* behind 50 ohm. div2 starts from a kick at 20 ps. hdiv4's latches get a static imbalance of
+* @IMB@ A into stage 1's master output (xhd4i.aip, 397 ohm: 0.8 mV at 2 uA) and into stage 2's
+* (outp = h4p, 789 ohm: 1.6 mV at 2 uA), standing in for the offsets of mismatch (the latches'
+* rppd loads and npn13G2 pairs give offsets of this order); with none, the symmetric schematic
+* leaves its balance point only when its gain has grown numerical noise, later than any real
+* divider (the script's IMB_UA = 0 gives that bound).
 .param fsrc=16e9 amp=0.6
 vvdd  vdd   0 {vdd}
 vvddh vddh  0 {vddh}
@@ -46,7 +49,8 @@ ren enin enb 50
 xenb fll_en enb vdd 0 sg13g2_buf_2
 cw_en fll_en 0 10f
 xhd4i vhh 0 ip in fll_en h4p h4n hdiv4
-iimb vhh xhd4i.aip 2u
+iimb vhh xhd4i.aip @IMB@
+iimb2 vhh h4p @IMB@
 xhq1 vddh qp hqe1 0 npn13G2 Nx=1
 xhq2 vddh qn hqe2 0 npn13G2 Nx=1
 xhq3 hqe1 0 0 0 npn13G2 Nx=2 m=3
