@@ -37,11 +37,40 @@
 *   en    in: fll_en, 1.2 V CMOS. 1 runs, 0 powers down (no current beyond leakage). The pin
 *         also supplies the reference: 23.7 / 23.3 / 27.6 uA at typ / slow / fast (hdiv4_op.sp),
 *         which its driver must source; the Q instance has en tied to vss and draws nothing.
-*         Start-up: after en rises, the bias line nb charges through xrr into the bases of all
-*         twelve tails: 0.37 V of its 0.83 V after 1.5 ns at slow, a time constant of about 2.5 ns
-*         (build/h1-helper/optest-slow/h, a 3 ns run of the model bench's deck with fll_en rising
-*         over 20-70 ps), so the divider needs roughly 10-15 ns to reach full current; the full
-*         start-up was not run.
+*         Start-up (the wake), measured: benches/hdiv4/hdiv4_wake.sh (the chain as in the macro:
+*         a 16 GHz drive through 231 ohm a side -> div2, running from t = 0 -> this block on I ->
+*         cml2cmos -> fbhf (tspc4 and the counter's prescaler on it) -> tspc4 -> fb into the pfd's
+*         fb divider; fll_en rising at 2 ns + phase through a kit buffer; a 2 uA imbalance on each
+*         latch stage standing in for mismatch; trap at 2 ps at most; run folders
+*         build/wake/CORNER-i2-tT-pPHASE). Times from fll_en's rise (vdd / 2), in ns: fbhf's first
+*         rising edge and the first from which every period is 0.5 ns within 1/4 source period;
+*         fb's first rising edge and the first from which every period is 2 ns within the same;
+*         "early": fb rises before the regular ones; "off": the first rise against the steady grid
+*         (ps, wrapped to +-1 ns):
+*           corner  T C  phase  fbhf 1st  fbhf reg.   fb 1st   fb reg.  early     off  CPU s
+*           typ     27     0        7.8        8.3       9.1       9.1      0       0    101
+*           typ     27    83        7.8        8.2       9.1       9.1      0       0     91
+*           typ      0     0   (not run)
+*           typ    100     0   (not run)
+*           slow   100     0       10.1       14.1      14.5      16.6      1     -30    100
+*           slow   100    83   (not run)
+*           slow   100    42   (not run)
+*           slow     0     0       13.6       27.0      28.0      28.0      0       0    189
+*           fast     0     0        5.5        5.5       6.8       6.8      0       0    120
+*           fast     0    42   (not run)
+*           fast   100     0   (not run)
+*         fb's first rising edge: 6.8 to 28.0 ns after fll_en over these runs; regular from
+*         6.8 to 28.0 ns. The range is set by process and temperature; the start phase (0, 42
+*         and 83 ps of div2's 125 ps period) moves it by under 0.1 ns. At slow and 0 C cml2cmos
+*         holds its output at vdd for about 10 ns after hdiv4's output is up (note "helper wake:
+*         at slow and 0 C fb's first rising edge comes 28 ns after fll_en"): the chain's start,
+*         not this block's bias, sets the longest figure. This block's output first passes 50 mV
+*         differential 7.4 / 9.6 / 11.1 / 5.3 ns after fll_en (typ, slow 100 C, slow 0 C, fast 0 C,
+*         phase 0). With no imbalance on stage 2 (the deck's earlier
+*         form, runs build/wake/typ-p0, typ-p42, slow-p0, fast-p0, slow-t0-p0) the typ figure was the same (9.15 / 9.10 ns at phases 0 and 42 ps), fast
+*         7.0 ns, slow 100 C 11.8 ns but off the grid by 0.98 ns (regular from 16.8 ns), and slow
+*         0 C gave no second fb edge within 30 ns. Before these runs: the bias line nb charges
+*         through xrr with a time constant of about 2.5 ns at slow (build/h1-helper/optest-slow/h).
 *   outp, outn  out: the input / 4 (2 GHz at 8 GHz in), CML, DC 2.37 V typ (2.26 slow,
 *         2.47 fast); single-ended peak-to-peak 0.32 V at typ with an 8 GHz input, 0.27 / 0.25 V at
 *         slow with 10 / 12 GHz (hand runs of the chain before the wire loads were added,

@@ -10,21 +10,32 @@
 *     ref side: both stages' en is rel (below), so the ref divider stays held until fb has come;
 *       the first stage's q clocks the second and the up flop takes r4b, the second stage's qb:
 *       r4b rises on the 2nd, 6th, 10th, ... ref rising edge that the released divider sees.
-*   release: one sg13g2_dfrbp_1, D = vdd, RESET_B = en, clocked by f4b (the fb divider's qb, which
-*     rises when f4 first falls, on fb's 1st rising edge); its Q (rel) enables both ref-side stages.
-*     Without it both dividers left reset together with en, and a pfd whose fb starts late (the
-*     helper's chain gives its first fb edge 9 to 11 ns after fll_en, hdiv4.spice) compared fb's
-*     first divided edge with whatever ref edge the ref divider's start phase gave.
-*   First comparison (the rule the loop model copies; figures from benches/pfd/pfd_release.sp,
-*     below): let t_f be fb's first rising edge at the fb pin after en rose. The ref divider counts
-*     the ref rising edges (at the ref pin) later than t_f + t_rel, t_rel = RELTYP / RELSLOW /
-*     RELFAST ps at typ / slow / fast; a ref edge within about 20 ps of that point may fall either
-*     way. The first comparison pairs fb's 3rd rising edge after en (dn) with the 2nd counted ref
-*     edge (up); every later one comes 4 edges on, on both sides. With ref and fb both at 500 MHz
-*     the pair's edges at the pins lie at (ref - fb) in (t_rel - 2 ns, t_rel]: the first compared
-*     phase is the pins' phase difference wrapped into that one-period window, not a start phase
-*     of the dividers. With ref and fb edges together at the pins (t_f on a ref edge) the pair is
-*     fb's 3rd and the ref's next-but-one edge after t_f, both at t_f + 4 ns.
+*   release: an sg13g2_dfrbp_1 with D = vdd, RESET_B = en, clocked by f4b (the fb divider's qb,
+*     which rises when f4 first falls, on fb's 1st rising edge after en): its Q (rel) rises 439 /
+*     614 / 317 ps after that edge (typ / slow / fast). A second sg13g2_dfrbp_1 (RESET_B = en)
+*     retimes rel on ref's falling edge (clock refb = NOT(ref AND en), one sg13g2_nand2_1, so it
+*     rests while en = 0); its Q (rel2) is both ref-side stages' en. The ref divider's enable thus
+*     rises only just after a ref falling edge, half a period before the next rising edge: without
+*     the retiming, a ref edge that met the enable's rise half-toggled the first stage (note "pfd:
+*     a ref edge that met the release could half-toggle the ref divider").
+*     Without any release both dividers left reset together with en, and a pfd whose fb starts
+*     late (the helper's chain gives its first fb edge about 9 to 12 ns after fll_en,
+*     hdiv4.spice) compared fb's first divided edge with whatever ref edge the ref divider's start
+*     phase gave.
+*   First comparison (the rule the loop model copies; benches/pfd/pfd_release.sp, figures below):
+*     let t_f be fb's first rising edge at the fb pin after en rose. The ref divider counts the ref
+*     rising edges at the ref pin that come later than t_f + t_rel, with t_rel = 1.50 / 1.71 /
+*     1.36 ns at typ / slow / fast (a 50 % duty ref with 40 ps edges; t_rel is rel's delay
+*     plus the retiming flop's setup plus half a reference period; an edge within a few ps of the
+*     point was not resolved further). The first comparison pairs fb's 3rd rising edge after en
+*     (dn) with the 2nd counted ref edge (up); every later one comes 4 edges on, on both sides.
+*     With ref and fb both at 500 MHz the pair's edges at the pins lie at (ref - fb) in (t_rel -
+*     2 ns, t_rel]: the first compared phase is the pins' phase difference wrapped into that one-
+*     period window (about -0.5 to +1.5 ns), not a start phase of the dividers. With ref and fb
+*     edges together at the pins (t_f on a ref edge) the pair is fb's 3rd edge and the ref's 2nd
+*     edge after t_f, both at t_f + 4 ns (benches/params/helper.sp: pfd_first_edge = 3 as before).
+*     t_f is the chain's own first edge: where the chain's first fb edges come off its steady
+*     grid (at slow, by up to about 1 ns: hdiv4.spice, wake), the pair follows those edges.
 *   detector: two sg13g2_dfrbp_1 with D tied to vdd; r4b clocks the "up" flop, f4 the "dn" flop.
 *   Reset: one sg13g2_a21oi_2, RESET_B = NOT((up AND dn) OR NOT en), drives both RESET_B pins. The
 *     reset loop delay is that gate plus the flop's own reset-to-Q (about 300 ps typ when RESET_B is
@@ -74,19 +85,43 @@
 *   Outputs are the flops' Q pins, each loaded by the a21oi input, fllcp (5.0 fF) and retime (10.1 fF)
 *   and the estimated route below.
 *
-* Measured, schematic:
-*   benches/pfd/pfd_timing.sp (scripts/sim, run folders build/h2-pfd/pfd_timing-typ, -slow, -fast; the
-*   macro's loads: fllcp on the lpf block with its bias from the bias block, retime, its outputs into a
-*   kit flop and 34 fF each), typ / slow / fast:
-*     minimum up/dn pulse width (both pulses, zero phase difference, 50 %-50 %): 434 / 609 / 319 ps
-*     reset delay, later output's rise (50 %) to RESET_B fall (50 %): 121 / 169 / 88 ps
-*     ref pin rising edge (the one that r4 follows) to up rising: 563 / 783 / 411 ps (of which the
-*       detector's own clock-to-Q is 254 / 350 / 186 ps, below; the rest is the two tspc2)
+* Measured, schematic (this circuit, with the release; run folders build/pfd/<run>):
+*   benches/pfd/pfd_release.sp (scripts/sim; runs rel3-typ, rel3-slow, rel3-fast): fb's first edge
+*   at 3 ns after en, the ref edges dref later (at the pins), 10 + 5 points of 14 ns each:
+*                                                   typ            slow           fast
+*     fb's first edge to rel (first flop's Q)       439 ps         614 ps         317 ps
+*     t_rel: last dref not counted / first counted  1494.5/1500.8  1701.8/1708.0  1354.0/1360.3 ps
+*     first compared phase up - dn at the pins'
+*       dref just past t_rel / just short of it     -573 / +1422   -403 / +1591   -689 / +1306 ps
+*     (up - dn = dref - 2 ns less the path difference when the edge counts, dref less it when it
+*     does not: the pfd's own ref-to-up path is 73 / 110 / 48 ps shorter than its fb-to-dn path
+*     in this deck, whose up and dn carry capacitors for fllcp and retime)
+*   benches/pfd/pfd_timing.sp (scripts/sim, runs pfd_timing3-typ, -slow, -fast; the macro's loads:
+*   fllcp on the lpf block with its bias from the bias block, retime, its outputs into a kit flop
+*   and 34 fF each; en rising at 20-70 ps, ref and fb together at the pins from 1 ns), typ / slow /
+*   fast:
+*     up / dn pulse width at zero phase difference at the pins (50 %-50 %): 467 / 415, 661 / 584,
+*       342 / 304 ps (up rises 52 / 77 / 37 ps before dn: the ref side's path, stage 1's q then
+*       stage 2's qb, is shorter than the fb side's, whose qb also clocks the release flop)
+*     reset delay, later output's rise (50 %) to RESET_B fall (50 %): 103 / 145 / 74 ps
+*     ref pin rising edge (the one that r4b follows) to up rising: 561 / 777 / 411 ps
 *     peak of up: 1.02 / 1.02 / 1.01 vdd (no runt)
-*     charge on a rising ref or fb edge over vdd: 5.3 / 5.1 / 5.6 fF (tspc2's clock pin)
-*     supply current at zero phase difference, one comparison every 8 ns: 55 / 51 / 59 uA
+*     charge on a rising edge over vdd: ref 9.2 / 8.8 / 9.7 fF (tspc2's clock pin and the nand2),
+*       fb 5.3 / 5.1 / 5.6 fF (tspc2's clock pin)
+*     supply current at zero phase difference, one comparison every 8 ns: 71 / 66 / 77 uA
 *     en = 0 (ref running, fb held at vdd): supply 7.2 / 6.7 / 7.8 uA (the ref-side tspc2 stages
-*       still switch with the clock), up and dn below 0.22 mV
+*       still switch with the clock; the nand2 keeps the retiming flop's clock still), up and dn
+*       below 0.21 mV
+*   The helper deck of the loop model's parameters (benches/params/helper.sp with helper.awk, ref
+*   through the pulser, fb's source edges at the reference source's, run by hand in the sign-off
+*   environment's form, runs build/helper/typ3, slow2, fast2): first comparison on fb's 3rd edge
+*   and the 2nd refo edge after the retimed release, as the rule says; pfd_first_edge = 3 at every
+*   corner, as before the release; pfd_delay 605 / 843 / 440 ps
+*   (585 / 814 / 426 ps before the release: the fb side's f4b now also clocks the release flop);
+*   pfd_min_pulse 430 / 599 / 320 ps; fb pin to rel 451 / 631 / 325 ps, to rel2 1321 / 1439 / 1238 ps.
+*   Before the release (the earlier circuit, run folders build/h2-pfd/pfd_timing-typ, -slow, -fast):
+*   minimum pulse 434 / 609 / 319 ps, reset delay 121 / 169 / 88 ps, ref to up 563 / 783 / 411 ps,
+*   ref charge 5.3 / 5.1 / 5.6 fF, supply 55 / 51 / 59 uA at zero phase difference.
 *   The detector alone, before the dividers (benches/pfd/pfd_sweep.sp, run folders
 *   build/sim/fll/pfd_sweep-typ, -slow, -fast, clocks straight from 50 ohm sources): reset delay,
 *   later output's rise (50 %) to RESET_B fall (50 %) 121 / 168 / 88 ps; minimum up/dn pulse width
@@ -94,7 +129,8 @@
 *   difference 1.02 / 1.02 / 1.01 vdd (no runt). pfd_sweep.sp, pfd_blind.sp and pfd_off.sp read
 *   comparisons 2 ns apart and were not run with the dividers.
 *   benches/model-decisions.sh (benches/pfd/decisions-by-hand, run folders build/h2-pfd/dec-typ,
-*   -slow, -fast): retimed decisions right / wrong / none over one whole walk of the compared 8 ns,
+*   -slow, -fast; the circuit before the release, whose first pairing in that bench, fb's 3rd
+*   edge with the ref's 3rd, is the one the release gives there too): retimed decisions right / wrong / none over one whole walk of the compared 8 ns,
 *   share = right / (right + wrong):
 *       case (fb against ref)   typ             slow            fast
 *       1 % slow (dec_up right) 88 / 8 / 3      83 / 13 / 3     91 / 6 / 2      91.7 / 86.5 / 93.8 %
