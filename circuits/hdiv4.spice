@@ -66,11 +66,12 @@
 *         at slow and 0 C fb's first rising edge comes 28 ns after fll_en"): the chain's start,
 *         not this block's bias, sets the longest figure. This block's output first passes 50 mV
 *         differential 7.4 / 9.6 / 11.1 / 5.3 ns after fll_en (typ, slow 100 C, slow 0 C, fast 0 C,
-*         phase 0). With no imbalance on stage 2 (the deck's earlier
-*         form, runs build/wake/typ-p0, typ-p42, slow-p0, fast-p0, slow-t0-p0) the typ figure was the same (9.15 / 9.10 ns at phases 0 and 42 ps), fast
-*         7.0 ns, slow 100 C 11.8 ns but off the grid by 0.98 ns (regular from 16.8 ns), and slow
-*         0 C gave no second fb edge within 30 ns. Before these runs: the bias line nb charges
-*         through xrr with a time constant of about 2.5 ns at slow (build/h1-helper/optest-slow/h).
+*         phase 0). With no imbalance on stage 2 (the deck's earlier form, runs build/wake/typ-p0,
+*         typ-p42, slow-p0, fast-p0, slow-t0-p0) the typ figure was the same (9.15 / 9.10 ns at
+*         phases 0 and 42 ps), fast 7.0 ns, slow 100 C 11.8 ns but off the grid by 0.98 ns
+*         (regular from 16.8 ns), and slow 0 C gave no second fb edge within 30 ns. Before these
+*         runs: the bias line nb charges through xrr with a time constant of about 2.5 ns at slow
+*         (build/h1-helper/optest-slow/h).
 *   outp, outn  out: the input / 4 (2 GHz at 8 GHz in), CML, DC 2.37 V typ (2.26 slow,
 *         2.47 fast); single-ended peak-to-peak 0.32 V at typ with an 8 GHz input, 0.27 / 0.25 V at
 *         slow with 10 / 12 GHz (hand runs of the chain before the wire loads were added,

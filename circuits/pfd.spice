@@ -7,7 +7,7 @@
 *     fb side: the first stage's qb clocks the second (as in refdiv4), en = fll_en; the dn flop
 *       takes f4, the second stage's q. en = 0 holds it (tspc2 with en = 0: q = 1, qb = 0, static);
 *       after en rises, f4 falls on fb's 1st rising edge and rises on its 3rd, 7th, 11th, ...
-*     ref side: both stages' en is rel (below), so the ref divider stays held until fb has come;
+*     ref side: both stages' en is rel2 (below), so the ref divider stays held until fb has come;
 *       the first stage's q clocks the second and the up flop takes r4b, the second stage's qb:
 *       r4b rises on the 2nd, 6th, 10th, ... ref rising edge that the released divider sees.
 *   release: an sg13g2_dfrbp_1 with D = vdd, RESET_B = en, clocked by f4b (the fb divider's qb,
@@ -19,9 +19,9 @@
 *     the retiming, a ref edge that met the enable's rise half-toggled the first stage (note "pfd:
 *     a ref edge that met the release could half-toggle the ref divider").
 *     Without any release both dividers left reset together with en, and a pfd whose fb starts
-*     late (the helper's chain gives its first fb edge about 9 to 12 ns after fll_en,
-*     hdiv4.spice) compared fb's first divided edge with whatever ref edge the ref divider's start
-*     phase gave.
+*     late (the helper's chain gives its first fb edge 6.8 to 28 ns after fll_en over
+*     the corners and temperatures, hdiv4.spice) compared fb's first divided edge with whatever
+*     ref edge the ref divider's start phase gave.
 *   First comparison (the rule the loop model copies; benches/pfd/pfd_release.sp, figures below):
 *     let t_f be fb's first rising edge at the fb pin after en rose. The ref divider counts the ref
 *     rising edges at the ref pin that come later than t_f + t_rel, with t_rel = 1.50 / 1.71 /
@@ -35,7 +35,8 @@
 *     edges together at the pins (t_f on a ref edge) the pair is fb's 3rd edge and the ref's 2nd
 *     edge after t_f, both at t_f + 4 ns (benches/params/helper.sp: pfd_first_edge = 3 as before).
 *     t_f is the chain's own first edge: where the chain's first fb edges come off its steady
-*     grid (at slow, by up to about 1 ns: hdiv4.spice, wake), the pair follows those edges.
+*     grid (30 ps at slow and 100 C; 0.98 ns in a run with no offset on hdiv4's latches:
+*     hdiv4.spice), the pair follows those edges.
 *   detector: two sg13g2_dfrbp_1 with D tied to vdd; r4b clocks the "up" flop, f4 the "dn" flop.
 *   Reset: one sg13g2_a21oi_2, RESET_B = NOT((up AND dn) OR NOT en), drives both RESET_B pins. The
 *     reset loop delay is that gate plus the flop's own reset-to-Q (about 300 ps typ when RESET_B is
@@ -130,7 +131,8 @@
 *   comparisons 2 ns apart and were not run with the dividers.
 *   benches/model-decisions.sh (benches/pfd/decisions-by-hand, run folders build/h2-pfd/dec-typ,
 *   -slow, -fast; the circuit before the release, whose first pairing in that bench, fb's 3rd
-*   edge with the ref's 3rd, is the one the release gives there too): retimed decisions right / wrong / none over one whole walk of the compared 8 ns,
+*   edge with the ref's 3rd, is the one the release gives there too): retimed decisions right /
+*   wrong / none over one whole walk of the compared 8 ns,
 *   share = right / (right + wrong):
 *       case (fb against ref)   typ             slow            fast
 *       1 % slow (dec_up right) 88 / 8 / 3      83 / 13 / 3     91 / 6 / 2      91.7 / 86.5 / 93.8 %

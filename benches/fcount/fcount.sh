@@ -27,7 +27,8 @@
 #                       fc_clk_cin_off_ff the same while stopped
 #   fc_cpu_s            ngspice's CPU time (user + sys)
 # Exits non-zero when ngspice fails or a figure can't be made; prints fc_pass = 0 for a wrong
-# count, a count not cleared or a count present before en.
+# count, a count not cleared, a count present before en, or an output that moves later than 6 ns
+# after en's fall (fcount.spice's stated static time).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 usage="usage: fcount.sh CORNER FCLK_GHZ RUNDIR [W] [PHASE_PS] [STEP_PS]"
@@ -111,7 +112,8 @@ awk -v cpu="$(ngs_cpu "$run" fcount)" -v w="$w" -v fclk="${fghz}e9" -v ton="${to
     # the clk edge windows start a quarter period before the crossing: only edges past that are used
     expect = 8 * w * fclk / 2e9
     err = cnt - expect
-    pass = (err <= 1 && err >= -1 && before == 0 && cleared == 0)
+    # static: the outputs must not move later than the header's stated 6 ns after en's fall
+    pass = (err <= 1 && err >= -1 && before == 0 && cleared == 0 && (tlast - tef) <= 6e-9)
     printf "fc_count = %d\nfc_expect = %.3f\nfc_err = %.3f\n", cnt, expect, err
     printf "fc_before = %d\nfc_cleared = %d\n", before, cleared
     printf "fc_clr_ns = %.3f\n", tclrl ? (tclrl - tcr) * 1e9 : 0
