@@ -50,18 +50,18 @@
 *           corner  T C  phase  fbhf 1st  fbhf reg.   fb 1st   fb reg.  early     off  CPU s
 *           typ     27     0        7.8        8.3       9.1       9.1      0       0    101
 *           typ     27    83        7.8        8.2       9.1       9.1      0       0     91
-*           typ      0     0   (not run)
-*           typ    100     0   (not run)
+*           typ      0     0        8.1        8.6       9.4       9.4      0       0    203
+*           typ    100     0        7.0        7.0       8.4       8.4      0       0    119
 *           slow   100     0       10.1       14.1      14.5      16.6      1     -30    100
-*           slow   100    83   (not run)
-*           slow   100    42   (not run)
+*           slow   100    83       10.2       14.1      14.6      16.6      1     -30    117
+*           slow   100    42       10.1       14.0      14.5      16.5      1     -31     86
 *           slow     0     0       13.6       27.0      28.0      28.0      0       0    189
 *           fast     0     0        5.5        5.5       6.8       6.8      0       0    120
-*           fast     0    42   (not run)
-*           fast   100     0   (not run)
-*         fb's first rising edge: 6.8 to 28.0 ns after fll_en over these runs; regular from
-*         6.8 to 28.0 ns. The range is set by process and temperature; the start phase (0, 42
-*         and 83 ps of div2's 125 ps period) moves it by under 0.1 ns. At slow and 0 C cml2cmos
+*           fast     0    42        5.7        5.7       7.0       7.0      0       0    133
+*           fast   100     0        4.8        4.8       6.0       6.0      0       0    108
+*         fb's first rising edge: 6.0 to 28.0 ns after fll_en over these runs; regular from
+*         6.0 to 28.0 ns. The range is set by process and temperature; the start phase (0, 42
+*         and 83 ps of div2's 125 ps period) moves it by at most 0.21 ns. At slow and 0 C cml2cmos
 *         holds its output at vdd for about 10 ns after hdiv4's output is up (note "helper wake:
 *         at slow and 0 C fb's first rising edge comes 28 ns after fll_en"): the chain's start,
 *         not this block's bias, sets the longest figure. This block's output first passes 50 mV

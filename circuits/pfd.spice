@@ -19,7 +19,7 @@
 *     the retiming, a ref edge that met the enable's rise half-toggled the first stage (note "pfd:
 *     a ref edge that met the release could half-toggle the ref divider").
 *     Without any release both dividers left reset together with en, and a pfd whose fb starts
-*     late (the helper's chain gives its first fb edge 6.8 to 28 ns after fll_en over
+*     late (the helper's chain gives its first fb edge 6.0 to 28 ns after fll_en over
 *     the corners and temperatures, hdiv4.spice) compared fb's first divided edge with whatever
 *     ref edge the ref divider's start phase gave.
 *   First comparison (the rule the loop model copies; benches/pfd/pfd_release.sp, figures below):
@@ -139,7 +139,10 @@
 *       1 % fast (dec_dn right) 88 / 9 / 4      84 / 13 / 4     93 / 7 / 1      90.7 / 86.6 / 93.0 %
 *       5 % slow                19 / 0 / 0      16 / 1 / 2      19 / 0 / 0      100 / 94.1 / 100 %
 *       5 % fast                20 / 1 / 0      19 / 2 / 0      20 / 1 / 0      95.2 / 90.5 / 95.2 %
-*     smallest share 90.7 / 86.5 / 93.0 %. The wrong decisions come in one unbroken stretch per walk;
+*     smallest share 90.7 / 86.5 / 93.0 %. With the release (this circuit; DEC_CASES="slow5 fast5",
+*     run folders build/pfd/dec5-typ, dec5-slow, dec5-fast): 5 % slow DEC5SLOW, 5 % fast DEC5FAST
+*     (typ / slow / fast, right / wrong / none); the 1 % cases were not rerun (1300 to 1450 s of
+*     one core each corner). The wrong decisions come in one unbroken stretch per walk;
 *     with fb 1 % slow it is 8 / 13 / 6 decisions of 80.8 ps of phase each: b is about 0.65 / 1.05 /
 *     0.48 ns in this setting.
 * A reference or feedback edge that arrives while the reset is active (the minimum pulse width

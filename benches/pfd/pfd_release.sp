@@ -4,13 +4,16 @@ pfd_release: which reference edge the pfd's first comparison takes after fb's fi
 * the helper's chain), then every 2 ns; both 500 MHz with 40 ps edges behind 50 ohm, fb through
 * the output stage of tspc2 (as benches/params/helper.sp). up and dn are loaded by the input
 * charge of fllcp and retime that pfd.spice gives (5.0 + 10.1 fF) as capacitors.
-* dref: 100 to 1900 ps in 200 ps steps, then 5 halvings of the interval where j
-* steps (trap at 10 ps at most). For each dref (the ref edge after fb's first at 3 ns + dref, dref in 0 .. 2 ns) the deck prints
+* dref (the ref edge after fb's first at 3 ns + dref, 0 .. 2 ns): 100 to 1900 ps in 200 ps
+* steps, then 5 halvings of the interval where j steps (trap at 10 ps at most; a bisection that
+* assumes one step). For each dref the deck prints
 *   rel dref_ps=... j=... sep_ps=... trel_ps=...
 * j: the index of the ref edge that the first up follows, counted from 1 at the first ref edge
 * later than fb's first (at the pins, vdd / 2); sep_ps: up - dn of that first comparison;
 * trel_ps: fb's first rise (pin) to the release flop's Q (rel) rising. The release rule is read
 * from where j steps from 2 (the first ref edge after fb's counts) to 3 (it does not).
+* Cost: 133 / 140 / 130 s of one core at typ / slow / fast (scripts/sim, run folders
+* build/pfd/rel3-typ, -slow, -fast).
 .option method=trap
 .param dref=0.5n
 vdo vdd 0 {vdd}

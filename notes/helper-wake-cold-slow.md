@@ -6,7 +6,8 @@ process and supply at 0 C, a 50 ns run): hdiv4's output swings from about 11 ns 
 (0.26 V differential at 11 ns, 0.39 V by 17 ns), cml2cmos's output gives its first edges (fbhf 13.6 ns, fb falls at
 14.0 ns) and then sits at vdd from about 14 to 24 ns after fll_en, and only then starts to swing;
 fb's first rising edge comes 28.0 ns after fll_en, regular from there. At typ it is 9.1 ns, at slow
-and 100 C 14.5 ns, at fast and 0 C 6.8 ns (hdiv4.spice has the whole table).
+and 100 C 14.5 ns, at fast and 0 C 6.8 ns; 6.0 to 28.0 ns over the eleven runs (hdiv4.spice has
+the whole table).
 
 Cause (from the waveforms; cml2cmos's internal nodes were not saved in these runs): cml2cmos's two
 AC-coupled self-biased inverter stages start with their gates pulled to vdd (its en = 0 state)
@@ -17,7 +18,7 @@ last stage's input stays off its trip point for about 10 ns.
 
 What it means: the contract's wait of 0 to 12 ns for fb's first edges after fll_en is not met at
 slow and 0 C; the loop model's start delay (fb_start_delay, 4 ns today) needs a range of about
-7 to 28 ns, and the band search's wait before cnt_clr needs at least 28 ns plus margin (or a check
+6 to 28 ns, and the band search's wait before cnt_clr needs at least 28 ns plus margin (or a check
 of fbhf). Not changed here: cml2cmos is not this work's file. A fix there would bias its gates at
 the trip point while en = 0 (a reset to the self-biased point instead of vdd).
 
