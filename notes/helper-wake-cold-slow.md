@@ -16,10 +16,10 @@ step down in common mode as its tails turn on. Near the trip point each stage's 
 its gate-drain capacitance, and at slow and 0 C the feedback resistor is at its highest, so the
 last stage's input stays off its trip point for about 10 ns.
 
-What it means: the contract's wait of 0 to 12 ns for fb's first edges after fll_en is not met at
-slow and 0 C; the loop model's start delay (fb_start_delay, 4 ns today) needs a range of about
+What it means: the band search's assumed wait of 0 to 12 ns for fb's first edges after fll_en
+is not met at slow and 0 C; the loop model's start delay (fb_start_delay, 4 ns today) needs a range of about
 6 to 28 ns, and the band search's wait before cnt_clr needs at least 28 ns plus margin (or a check
-of fbhf). Not changed here: cml2cmos is not this work's file. A fix there would bias its gates at
+of fbhf). cml2cmos is unchanged here; a fix there would bias its gates at
 the trip point while en = 0 (a reset to the self-biased point instead of vdd).
 
 A symmetric run (the deck before its stage-2 imbalance, run build/wake/slow-t0-p0) gave no second
