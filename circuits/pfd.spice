@@ -140,8 +140,9 @@
 *       5 % slow                19 / 0 / 0      16 / 1 / 2      19 / 0 / 0      100 / 94.1 / 100 %
 *       5 % fast                20 / 1 / 0      19 / 2 / 0      20 / 1 / 0      95.2 / 90.5 / 95.2 %
 *     smallest share 90.7 / 86.5 / 93.0 %. With the release (this circuit; DEC_CASES="slow5 fast5",
-*     run folders build/pfd/dec5-typ, dec5-slow, dec5-fast): 5 % slow DEC5SLOW, 5 % fast DEC5FAST
-*     (typ / slow / fast, right / wrong / none); the 1 % cases were not rerun (1300 to 1450 s of
+*     run folders build/pfd/dec5-typ, dec5-slow, dec5-fast): 5 % slow 19/0/0, 16/1/2, 18/0/1,
+*     5 % fast 20/1/0, 19/2/0, 20/1/0 (typ, slow, fast; right / wrong / none), as before but for
+*     one decision at fast; the 1 % cases were not rerun (1300 to 1450 s of
 *     one core each corner). The wrong decisions come in one unbroken stretch per walk;
 *     with fb 1 % slow it is 8 / 13 / 6 decisions of 80.8 ps of phase each: b is about 0.65 / 1.05 /
 *     0.48 ns in this setting.
