@@ -111,6 +111,13 @@ rref refsrc ref 50
 xb    vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
 xpul  vdd vss ref ss_en trk trkb pls plsb refo pulser
 xsspd vdd vss tp tn trk trkb pls plsb ss_en ib_ss vctl sspd
+* the lock detector on the tank, clocked by the pulser as in the macro (its clk125 retiming flops
+* tied off: nothing of theirs reaches the tank), with its clocks' wire (sspll.spice, 3.4 fF each)
+xld   vdd vss tp tn trk trkb pls plsb ss_en vss ld_hi ld_lo lockdet
+cw_ldtrk  trk  vss 3.4f
+cw_ldtrkb trkb vss 3.4f
+cw_ldpls  pls  vss 3.4f
+cw_ldplsb plsb vss 3.4f
 xv    vddh vss vctl tp tn b3 b2 b1 b0 ib_vco vco
 xl    tp tn vddh coil
 xdiv  vddh vss tp tn ip in qp qn ib_div div2

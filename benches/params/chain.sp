@@ -59,6 +59,11 @@ cw_h4n  h4n  0 3.4f
 xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
 cw_fbhf fbhf 0 3.4f
 xdiv4 vdt 0 fbhf fll_en fb tspc4
+* fcount on the same clock net, as in the macro, idle (en = clr = 0: its clock pin is the chain's
+* load, fcount.spice), on a supply of its own; the macro's fbhf wire is 5.1 fF with its branch
+vvdf  vdf   0 {vdd}
+xfcnt vdf 0 fbhf 0 0 fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 fcount
+cw_fbhf2 fbhf 0 1.7f
 cw_fb fb 0 3.4f
 * The pfd's fb side stands in for the pfd: its fb pin is the chain's load, and that pin drives only
 * the pfd's fb divider (two tspc2, xdf1 -> xdf2, with their wires, pfd.spice); the ref divider (its

@@ -36,6 +36,13 @@ cwin inn vss 5.4f
 vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
+* the lock detector on the same pins and clocks, as in the macro (its clk125 flops tied off), with
+* its clocks' wire (sspll.spice, 3.4 fF each)
+xld vdd vss inp inn trk trkb pls plsb en vss ld_hi ld_lo lockdet
+cwlt trk vss 3.4f
+cwltb trkb vss 3.4f
+cwlp pls vss 3.4f
+cwlpb plsb vss 3.4f
 .ends sspdcopy
 * The same copy with its tank sine's phase taken from the node phn (radians, a PWL source in the
 * deck): ftank with a phase that the deck holds or ramps, so that the timing can walk from one
@@ -71,6 +78,13 @@ cwin inn vss 5.4f
 vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
+* the lock detector on the same pins and clocks, as in the macro (its clk125 flops tied off), with
+* its clocks' wire (sspll.spice, 3.4 fF each)
+xld vdd vss inp inn trk trkb pls plsb en vss ld_hi ld_lo lockdet
+cwlt trk vss 3.4f
+cwltb trkb vss 3.4f
+cwlp pls vss 3.4f
+cwlpb plsb vss 3.4f
 .ends sspdwalk
 * A second walking copy driven by a first one (sspdwalk): the sspd and its tank drive as there, with
 * no pulser and no bias block of its own. Its clocks are ideal copies (voltage-controlled sources,
@@ -97,4 +111,7 @@ cwin inn vss 5.4f
 vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
+* the lock detector on the same pins, as in the macro and in the first copy (its clocks are the
+* ideal copies here, so its clock load moves nothing; its clk125 flops tied off)
+xld vdd vss inp inn trk trkb pls plsb en vss ld_hi ld_lo lockdet
 .ends sspdwalkd
