@@ -26,7 +26,6 @@ Loop::Loop(const Params& p, const InitialState& s0)
     t_chain_start_ = kNever;
     gen_.seed(static_cast<std::mt19937_64::result_type>(p_.fb_restart_seed));
     sync_.assign(static_cast<size_t>(p_.fcount_sync_edges), false);
-    count_shown_.push_back({-kNever, 0});
     // (L1) the pump's null: the rising zero crossing of the table nearest e = 0
     {
         const Table& tb = p_.sspd_current;
@@ -141,10 +140,11 @@ void Loop::apply_controls() {
         sampler_armed_ = false;
     }
     if (ctl_.fll_en && !applied_.fll_en) {
-        // (E5) the pfd's dividers leave reset (the ref side at fb / 4's first edge with
-        // pfd_ref_release = 1)
+        // (E5) the pfd's dividers leave reset (with pfd_ref_release = 1 the ref side counts only
+        // the reference edges after fb's first edge + pfd_release_delay)
         ref_count_ = fb_count_ = 0;
         ref_released_ = p_.pfd_ref_release == 0;
+        t_release_ = kNever;
         // (E10) the divider chain's wake
         WakeRecord w{t_, p_.fb_start_delay, -1, -1, -1};
         if (p_.fb_start_random) {  // (E10a)
@@ -185,14 +185,17 @@ void Loop::apply_controls() {
         src_on_at_ = snk_on_at_ = kNever;
     }
     if (ctl_.cnt_clr && (!applied_.cnt_clr || count_ != 0)) clear_count();  // (E11)
+    if (applied_.cnt_en && !ctl_.cnt_en) {  // (E11) the gate closes at the pins
+        t_en_fall_ = t_;
+        if (static_from_ == kNever) static_from_ = t_ + p_.fcount_settle;
+    }
     applied_ = ctl_;
 }
 
-// (E11) cnt_clr: the count to 0 at once; a count not yet settled at the pins is gone.
+// (E11) cnt_clr: the count to 0 at once, static at the pins.
 void Loop::clear_count() {
     count_ = 0;
-    while (!count_shown_.empty() && count_shown_.back().first > t_) count_shown_.pop_back();
-    count_shown_.push_back({t_, 0});
+    static_from_ = t_;
 }
 
 // (E10c) the chain starts at t_s: its first fb and 1 GHz phases.
@@ -410,7 +413,7 @@ void Loop::handle_events_at(double t) {
             sample_n_ = n;
             sample_tn_ = t;
         }
-        if (ctl_.fll_en && ref_released_) pfd_div_edge(true, t);
+        if (ctl_.fll_en && (ref_released_ || t > t_release_)) pfd_div_edge(true, t);
         if (n % 4 == p_.refdiv_phase) clk_pending_.push_back({t + p_.refdiv_delay, n});
     }
     // (E8) clk125
@@ -425,14 +428,12 @@ void Loop::handle_events_at(double t) {
 void Loop::pfd_div_edge(bool ref_side, double t) {
     long& count = ref_side ? ref_count_ : fb_count_;
     ++count;
-    if (count >= p_.pfd_first_edge && (count - p_.pfd_first_edge) % p_.pfd_div == 0) {
-        if (!ref_side && !ref_released_) {  // fb / 4's first edge releases the ref side
-            ref_released_ = true;
-            ref_count_ = 0;
-            return;
-        }
-        (ref_side ? up_rise_ : dn_rise_).push_back(t + p_.pfd_delay);
-    }
+    // fb's first edge after the wake sets the release point (pfd_ref_release = 1)
+    if (!ref_side && count == 1 && !ref_released_) t_release_ = t + p_.pfd_release_delay;
+    // the first divided edge: fb's pfd_first_edge-th; the ref side's 2nd counted edge under the
+    // release rule (pfd.spice), its pfd_first_edge-th without it
+    const long first = (ref_side && p_.pfd_ref_release == 1) ? 2 : p_.pfd_first_edge;
+    if (count >= first && (count - first) % p_.pfd_div == 0) (ref_side ? up_rise_ : dn_rise_).push_back(t + p_.pfd_delay);
 }
 
 // (E11)
@@ -440,7 +441,9 @@ void Loop::fc_edge(double t) {
     if (!ctl_.fll_en) return;
     if (!ctl_.cnt_clr && sync_.back()) {
         count_ = (count_ + 1) % 1024;
-        count_shown_.push_back({t + p_.fcount_settle, count_});
+        // the pins are not static while the gate is open, nor before fcount_settle after its
+        // fall (nor before an edge counted later than that)
+        static_from_ = ctl_.cnt_en ? kNever : std::max({static_from_, t_en_fall_ + p_.fcount_settle, t});
     }
     for (size_t i = sync_.size() - 1; i > 0; --i) sync_[i] = sync_[i - 1];
     sync_[0] = ctl_.cnt_en;
@@ -485,19 +488,31 @@ bool Loop::capture_at(double t, bool& ca, bool& cb) const {
 
 // (E8)
 void Loop::clk_edge(double t, long n_ref) {
-    ClockEdge e{k_clk_++, t, oa_, ob_, fs_.v, frequency(), true, true, -1, std::nan(""), 0};
-    // (L3)
-    if (ctl_.ss_en)
+    ClockEdge e{k_clk_++, t, oa_, ob_, fs_.v, frequency(), true, true, -1, std::nan(""), 0, true};
+    // (L3) the OR over the reads of reference edges n - ld_latency - 3 .. n - ld_latency; every
+    // one of the four must exist, else "no read"
+    if (ctl_.ss_en) {
+        const long last = n_ref - p_.ld_latency;
+        int found = 0;
+        bool hi = false, lo = false;
+        double el = std::nan("");
         for (const Read& r : reads_)
-            if (r.n == n_ref - p_.ld_latency) {
-                e.ld_hi = r.hi;
-                e.ld_lo = r.lo;
-                e.ld_n = r.n;
-                e.ld_error = r.e;
+            if (r.n > last - 4 && r.n <= last) {
+                ++found;
+                hi = hi || r.hi;
+                lo = lo || r.lo;
+                if (r.n == last) el = r.e;
             }
+        if (found == 4) {
+            e.ld_hi = hi;
+            e.ld_lo = lo;
+            e.ld_n = last;
+            e.ld_error = el;
+        }
+    }
     // (K4)
-    while (count_shown_.size() > 1 && count_shown_[1].first <= t) count_shown_.pop_front();
-    e.cnt = count_shown_.front().second;
+    e.cnt_static = t >= static_from_;
+    e.cnt = e.cnt_static ? count_ : (~count_ & 1023);
     oa_ = sa_ && !sb_;
     ob_ = sb_ && !sa_;
     bool ca, cb;

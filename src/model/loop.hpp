@@ -37,12 +37,15 @@
 //   (E3) pump pulse start and end: the current into vctl changes.
 //   (E4) helper fb edge: phi reaches the next fb phase of the running chain (E10c); fb rises
 //        div_delay later.
-//   (E5) pfd: each input divided by pfd_div (the pfd_first_edge-th edge after the divider left
-//        reset, then every pfd_div-th). With pfd_ref_release = 0 both dividers leave reset at
-//        fll_en's rise. With pfd_ref_release = 1 (default) the fb-side divider leaves reset at
-//        fll_en's rise and the ref-side divider at fb / 4's first divided edge, which itself starts
-//        no comparison: the first comparison is ref / 4's first edge after that (the
-//        pfd_first_edge-th reference edge) against fb / 4's next edge. An output rises pfd_delay
+//   (E5) pfd: each input divided by pfd_div. With pfd_ref_release = 0 both dividers leave reset
+//        at fll_en's rise, each divided edge the pfd_first_edge-th input edge after it, then every
+//        pfd_div-th. With pfd_ref_release = 1 (default; circuits/pfd.spice, "First comparison"):
+//        t_f = fb's first rising edge at the pfd's fb pin after fll_en rose (the chain's first fb
+//        edge, E4, div_delay included); the ref-side divider counts the reference edges at t_n >
+//        t_f + pfd_release_delay (t_rel, from the parameter file); the first comparison pairs
+//        fb's pfd_first_edge-th edge after fll_en's rise (the circuit: the 3rd) with the 2nd
+//        counted reference edge, and every later one comes pfd_div edges on, on both sides. (With
+//        ref and fb at 500 MHz the pair lies at ref - fb in (t_rel - 2 ns, t_rel].) An output rises pfd_delay
 //        after its divided edge unless the detector is blind; when both are high (the later rise
 //        at t_l) both fall at t_l + min_pulse and edges before t_l + min_pulse + reset_delay are
 //        lost (RESET_B is low from t_l + reset_delay until a reset delay after the outputs fell).
@@ -55,10 +58,17 @@
 //   (E8) clk125 edge k: the logic reads dec (what sync 2 held since edge k-1); sync 2 takes the
 //        combine of sync 1 (ua = sa & !sb, ub = sb & !sa); sync 1 takes the captures as they
 //        stood at t_k - retime_setup. The dec outputs change retime_clk_to_q after edge k.
-//        (L3) ld_hi, ld_lo at the clk125 edge that follows reference edge n: the read (L2) of
-//             reference edge n - ld_latency; both 1 if that edge has no read (ss_en was 0, or
-//             the read is not made yet) or if ss_en = 0 at the edge.
-//        (K4) cnt: fcount's count (E11) as settled at the edge's time.
+//        (L3) ld_hi, ld_lo at the clk125 edge that follows reference edge n: the OR over the
+//             reads (L2) of the four reference edges n - ld_latency - 3 .. n - ld_latency (the
+//             lock detector's read of one clk125 cycle: in-window only when all four were;
+//             ld_hi = 1 if any read high, ld_lo = 1 if any read low); both 1 if any of the four
+//             has no read (ss_en was 0, or the read is not made yet) or if ss_en = 0 at the edge.
+//             ld_n, ld_error name the last of the four.
+//        (K4) cnt: fcount's count (E11) at the pins: the count itself once static (from
+//             fcount_settle after cnt_en's fall at the pins, fcount's stated 6 ns, or after the
+//             last counted edge if that came later; at once after cnt_clr); while the gate is
+//             open or not yet static the pins show the count with every bit inverted (an
+//             unsettled read that the model makes wrong on purpose: the logic must not take it).
 //        The callback on_clk125 runs here and may change the controls.
 //   (E9) band-table step (step_bands_at): from its time on every band's table reads
 //        F_b(v) + df_total, the sum of the steps made so far, in (O1) and (O2) alike (a = a_k + df).
@@ -90,9 +100,8 @@
 //        first taking cnt_en as it stands at the pins. So with the gate opened at the pins at t_r
 //        and closed at t_f, E_a the first 1 GHz edge after t_r and E_b the first after t_f, the
 //        counted edges are E_{a+N} .. E_{b+N-1} (N = fcount_sync_edges): b - a counts. cnt_clr = 1
-//        clears the count at once and holds it at 0 (the flops' asynchronous reset). The pins show
-//        each count from fcount_settle after its edge (the ripple): a read sees the last count
-//        settled by then. While fll_en = 0 no edge comes: count and flops hold.
+//        clears the count at once and holds it at 0 (the flops' asynchronous reset). The pins as
+//        (K4) says. While fll_en = 0 no edge comes: count and flops hold.
 //
 // Pumps' compliance at the rails (P1): sspd's pump and fllcp both sit on vdd, so neither can
 // drive vctl above vdd (pump_v_high) or below 0 V. Each current into vctl that sources (the
@@ -112,7 +121,8 @@
 //   - the helper's divider chain's state and start delay are set or drawn at each wake (E10);
 //     which reference edge clk125 follows is refdiv_phase; lockdet is read from the main sampler's
 //     timing error against its window edges (no replica's own offset, noise or kick-back beyond
-//     what the window edges say); fcount's ripple is one settle time for every bit;
+//     what the window edges say); fcount's ripple is not modelled (its pins are either static or
+//     garbled, K4);
 //   - fllcp's dead zone is a hard switch (the 4 fC that a pulse just past the edge dumps is not
 //     modelled); its currents do not depend on vctl but through (P1); hold acts at once;
 //   - retime's setup time is a hard boundary (no metastability); pd is not modelled.
@@ -169,7 +179,8 @@ struct ClockEdge {
     bool ld_lo;
     long ld_n;        // the reference edge whose read ld_hi / ld_lo show (-1: no read)
     double ld_error;  // that read's e_l (s), NaN without a read
-    int cnt;          // (K4) fcount's count at the pins, 0..1023
+    int cnt;          // (K4) fcount's count at the pins, 0..1023 (garbled unless cnt_static)
+    bool cnt_static;  // (K4) the pins static: the count itself
 };
 
 struct WakeRecord {   // (E10)
@@ -242,7 +253,8 @@ private:
     // (E11)
     int count_ = 0;
     std::vector<bool> sync_;
-    std::deque<std::pair<double, int>> count_shown_;  // (valid from, count), in time order
+    double static_from_ = -1e300;  // (K4) the pins are static from this time (+inf: not yet)
+    double t_en_fall_ = -1e300;    // the gate's last fall at the pins
     // (L1)-(L3)
     double e_null_ = 0;
     struct Read {
@@ -275,6 +287,7 @@ private:
     // (E5)
     long ref_count_ = 0, fb_count_ = 0;
     bool ref_released_ = true;
+    double t_release_ = 0;  // pfd_ref_release = 1: reference edges after this time are counted
     std::deque<double> up_rise_, dn_rise_;
     bool up_ = false, dn_ = false;
     double t_up_ = 0, t_dn_ = 0;

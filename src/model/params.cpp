@@ -66,6 +66,7 @@ const std::vector<Scalar>& scalars() {
         {"chain_tspc4_state", [](Params& p, double v) { p.chain_tspc4_state = static_cast<int>(v); }, true, true},
         {"chain_fcount_state", [](Params& p, double v) { p.chain_fcount_state = static_cast<int>(v); }, true, true},
         {"pfd_ref_release", [](Params& p, double v) { p.pfd_ref_release = static_cast<int>(v); }, true, true},
+        {"pfd_release_delay", [](Params& p, double v) { p.pfd_release_delay = v; }, false, true},
         {"fcount_sync_edges", [](Params& p, double v) { p.fcount_sync_edges = static_cast<int>(v); }, true, true},
         {"fcount_settle", [](Params& p, double v) { p.fcount_settle = v; }, false, true},
         {"fcount_delay", [](Params& p, double v) { p.fcount_delay = v; }, false, true},
@@ -133,6 +134,7 @@ void Params::validate() const {
     nonneg(fb_start_delay_lo, "fb_start_delay_lo");
     if (!(fb_start_delay_hi >= fb_start_delay_lo)) throw ModelError("fb_start_delay_hi must not be below fb_start_delay_lo");
     if (pfd_ref_release != 0 && pfd_ref_release != 1) throw ModelError("pfd_ref_release must be 0 or 1");
+    nonneg(pfd_release_delay, "pfd_release_delay");
     if (fcount_sync_edges < 1 || fcount_sync_edges > 8) throw ModelError("fcount_sync_edges must lie in 1..8");
     nonneg(fcount_settle, "fcount_settle");
     nonneg(fcount_delay, "fcount_delay");
@@ -225,6 +227,10 @@ Params parse_params(std::istream& in, const std::string& src) {
     }
     for (const auto& c : scalars())
         if (!c.optional && !seen.count(c.name)) throw ModelError(src + ": missing entry '" + std::string(c.name) + "'");
+    // pfd_release_delay is required where the release rule is in force (pfd_ref_release = 1, the
+    // default): a file without it fails rather than run on an invented delay
+    if (p.pfd_ref_release == 1 && !seen.count("pfd_release_delay"))
+        throw ModelError(src + ": missing entry 'pfd_release_delay' (required with pfd_ref_release = 1)");
     if (!have_sspd) throw ModelError(src + ": missing table 'sspd_current'");
     if (p.vco_band.empty()) throw ModelError(src + ": missing table 'vco_band_N' (at least one band)");
     try {

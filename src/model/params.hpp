@@ -10,7 +10,7 @@
 // `vco_band_N` per band N = 0..15 (vctl in V -> oscillator frequency in Hz), at
 // least one band. Every scalar below is required but those marked optional (pump_v_high,
 // pump_v_knee, the wake's fb_* and chain_* entries, pfd_ref_release, the fcount_* entries), which
-// keep their defaults when absent; the ld_* entries are required (their values in ps, as their
+// keep their defaults when absent, and pfd_release_delay, required only with pfd_ref_release = 1; the ld_* entries are required (their values in ps, as their
 // names say; every other value in SI units); an unknown name, a repeated
 // name, a value that is not a whole number, a table that is not closed or not
 // increasing, or a missing entry throws ModelError naming the file and line.
@@ -100,14 +100,20 @@ struct Params {
     double fb_start_delay_lo = 0;    // range of the drawn start delay (s)
     double fb_start_delay_hi = 0;
 
-    // pfd (loop.hpp, E5): optional entry. 1: the ref-side divide-by-4 leaves reset at fb / 4's
-    // first divided edge, and the first comparison is the next ref / 4 edge against the next
-    // fb / 4 edge; 0: both dividers leave reset together at fll_en's rise (the former pfd).
+    // pfd (loop.hpp, E5). pfd_ref_release (optional): 1 (default), the rule of circuits/pfd.spice
+    // ("First comparison"): the ref-side divider counts only the reference edges later than fb's
+    // first rising edge after fll_en's rise plus pfd_release_delay; the first comparison is fb's
+    // pfd_first_edge-th edge (the circuit: 3) against the 2nd counted reference edge, then every
+    // pfd_div-th on both sides; 0: both dividers leave reset together at fll_en's rise (the former
+    // pfd). pfd_release_delay (t_rel, s) is required with pfd_ref_release = 1 (the pfd's header:
+    // 1.50 / 1.71 / 1.36 ns at typ / slow / fast) and ignored with 0.
     int pfd_ref_release = 1;
+    double pfd_release_delay = 0;
 
-    // fcount (loop.hpp, E11): optional entries, defaults below until the block's run gives them.
+    // fcount (loop.hpp, E11): optional entries, defaults below (fcount's header).
     int fcount_sync_edges = 2;       // 1 GHz rising edges of the synchroniser of cnt_en (flops)
-    double fcount_settle = 3e-9;     // a counted edge to the count's bits settled at the pins (s)
+    double fcount_settle = 6e-9;     // cnt_en's fall at the pins to c9..c0 static (s): the header
+                                     // states its outputs static at most 6 ns after en falls
     double fcount_delay = 0;         // the oscillator's crossing to the 1 GHz rising edge (s)
 
     // lockdet (loop.hpp, L1-L3): required entries. The windows are in ps (as their names say),

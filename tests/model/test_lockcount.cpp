@@ -54,6 +54,8 @@ std::string text(double f_osc, const std::string& extra = "",
         {"retime_setup", "50e-12"}, {"retime_clk_to_q", "167e-12"},
         {"ld_win_lo_ps", "-4"}, {"ld_win_hi_ps", "4"}, {"ld_win2_lo_ps", "27.25"}, {"ld_win2_hi_ps", "35.25"},
         {"ld_latency", "2"},
+        // a placeholder: the typ t_rel of the pfd's header (until the parameter files are regenerated)
+        {"pfd_release_delay", "1.50e-9"},
     };
     std::ostringstream o;
     o.precision(15);
@@ -108,12 +110,14 @@ Controls ctl(bool ss_en, bool fll_en, bool hold, bool fcp_en) {
 // t = 0 grid unless `extra` says otherwise), cnt_clr at edge 10, cnt_en from edge 12 to edge
 // 12 + w; returns the count the pins show at edge 12 + w + 3 (and at every edge in `shown`).
 int gate_count(double f_osc, long w, double phase, const std::string& extra = "", std::vector<int>* shown = nullptr,
-               long k_on = 12) {
+               long k_on = 12, std::vector<int>* state = nullptr, std::vector<bool>* is_static = nullptr) {
     const Params p = parse(text(f_osc, extra));
     Loop loop(p, start(phase, ctl(false, true, true, false)));
     int out = -1;
     loop.on_clk125 = [&](Loop& l, const ClockEdge& e) {
         if (shown) shown->push_back(e.cnt);
+        if (state) state->push_back(l.count());
+        if (is_static) is_static->push_back(e.cnt_static);
         if (e.k == k_on - 2) l.controls().cnt_clr = true;
         if (e.k == k_on - 1) l.controls().cnt_clr = false;
         if (e.k == k_on) l.controls().cnt_en = true;
@@ -158,20 +162,26 @@ void test_count() {
     // the synchroniser's length does not change the count (both ends move alike)
     const int c3 = gate_count(16e9, 48, 0.3, "fcount_sync_edges = 3");
     check(c3 == 384, "fcount: a synchroniser of 3 edges still counts 8 W at lock", fmt("%.0f", c3));
-    // settle: with fcount_settle = 10 ns the edge after the gate closes shows a count short of the
-    // final one, the second edge the final; with 3 ns the first edge already shows it
-    std::vector<int> s10, s3;
-    const int f10 = gate_count(16e9, 48, 0.3, "fcount_settle = 10e-9", &s10);
-    const int f3 = gate_count(16e9, 48, 0.3, "", &s3);
+    // settle (K4): the gate's fall at the pins comes at edge 12 + 48; the pins are static from
+    // fcount_settle after it. The default (6 ns, the header's stated figure): the next edge, 8 ns
+    // later, shows the final count; with 10 ns that edge shows the unsettled value (every bit of
+    // the count inverted) and the edge after it the final count
+    std::vector<int> s10, s6, n6;
+    std::vector<bool> st10, st6;
+    const int f10 = gate_count(16e9, 48, 0.3, "fcount_settle = 10e-9", &s10, 12, nullptr, &st10);
+    const int f6 = gate_count(16e9, 48, 0.3, "", &s6, 12, &n6, &st6);
     const long kf = 12 + 48;
-    check(s10.size() > kf + 3 && s10[kf + 1] < f10 && s10[kf + 2] == f10 && s3[kf + 1] == f3,
-          "fcount: the pins show a count fcount_settle after its edge (10 ns: one edge late; 3 ns: at once)",
-          fmt("10 ns: %.0f then %.0f of %.0f; 3 ns: %.0f", s10.size() > kf + 2 ? s10[kf + 1] : -1,
-              s10.size() > kf + 2 ? s10[kf + 2] : -1, f10, s3.size() > kf + 1 ? s3[kf + 1] : -1));
-    // counting while the gate is open: at edge 12 + 20 the pins show between 8 x 20 - 2 sync
-    // edges - the settle and 8 x 20
-    check(s3.size() > 32 && s3[32] >= 155 && s3[32] <= 160, "fcount: while open the count grows 8 a cycle",
-          fmt("%.0f at 20 cycles", s3.size() > 32 ? s3[32] : -1));
+    const bool sz = s10.size() > kf + 3 && s6.size() > kf + 3;
+    check(sz && f10 == 384 && f6 == 384 && !st10[kf + 1] && s10[kf + 1] == (~384 & 1023) && st10[kf + 2] &&
+              s10[kf + 2] == 384 && st6[kf + 1] && s6[kf + 1] == 384,
+          "fcount (K4): the pins static fcount_settle after the gate's fall (6 ns: the next edge; 10 ns: one edge later, "
+          "the edge between unsettled)",
+          sz ? fmt("10 ns: %.0f then %.0f; 6 ns: %.0f (of 384)", s10[kf + 1], s10[kf + 2], s6[kf + 1]) : "too few edges");
+    // counting while the gate is open: at edge 12 + 20 the counter holds between 8 x 20 - 2 sync
+    // edges and 8 x 20; the pins are not static (they show its bits inverted)
+    check(n6.size() > 32 && n6[32] >= 157 && n6[32] <= 160 && !st6[32] && s6[32] == (~n6[32] & 1023),
+          "fcount: while open the count grows 8 a cycle, the pins not static",
+          n6.size() > 32 ? fmt("%.0f at 20 cycles, pins %.0f", n6[32], s6[32]) : "too few edges");
     // cnt_clr: the pins show 0 from the edge after it rose
     {
         const Params p = parse(text(16e9));
@@ -311,16 +321,64 @@ void test_latency() {
                 none += (e.ld_hi && e.ld_lo && e.ld_n < 0) ? 1 : 0;
                 continue;
             }
+            if (want < 3) {  // fewer than four reads before it: no read
+                none += (e.ld_hi && e.ld_lo && e.ld_n < 0) ? 1 : 0;
+                continue;
+            }
+            // the OR over the reads of want - 3 .. want
+            bool hi = false, lo = false, all = true;
+            for (long m = want - 3; m <= want; ++m) {
+                const auto im = by_n.find(m);
+                if (im == by_n.end()) { all = false; break; }
+                hi = hi || im->second->ld_hi;
+                lo = lo || im->second->ld_lo;
+            }
             const auto it = by_n.find(want);
-            if (it != by_n.end() && e.ld_n == want && e.ld_error == it->second->ld_error && e.ld_hi == it->second->ld_hi &&
-                e.ld_lo == it->second->ld_lo)
+            if (all && it != by_n.end() && e.ld_n == want && e.ld_error == it->second->ld_error && e.ld_hi == hi &&
+                e.ld_lo == lo)
                 ++good;
             else
                 ++bad;
         }
-        check(bad == 0 && good >= 38, "lockdet (L3): the clk125 edge after reference edge n shows the read of n - ld_latency, ld_latency " + std::to_string(L),
+        check(bad == 0 && good >= 38, "lockdet (L3): the clk125 edge after reference edge n shows the OR of the reads of n - ld_latency - 3 .. n - ld_latency, ld_latency " + std::to_string(L),
               fmt("%.0f right, %.0f wrong, %.0f edges before any read as no read", good, bad, none));
     }
+}
+
+// (L3) the four-edge OR against the alias at 1 / 256: an oscillator 3906 ppm fast (32 f_ref x
+// (1 + 1 / 256)) walks its sampled timing 4 x 2 ns x (1/256) / (1 + 1/256) = T / 2 a clk125 cycle:
+// every fourth reference edge's read lands in the one window or the other (a read of one edge a
+// clk125 cycle would be in-window at every edge), the three between are out, so the OR reads out
+// at every edge. A static timing (32 f_ref, at 0 and +3 ps) reads in at every edge.
+void test_alias() {
+    std::vector<ClockEdge> ce;
+    std::vector<SampleRecord> sr;
+    // the first crossing 2 walks late, so that the edges 4 k + 2 (those a one-edge read at latency
+    // 2 would show) sit at 0, -T/2, -T, ...: in the one window or the other
+    run_read(16e9 * (1 + 1.0 / 256), 2 * 2e-9 / 257, 60, ce, sr);
+    long out = 0, in = 0, none = 0, every4_in = 0, every4 = 0;
+    for (const ClockEdge& e : ce) {
+        if (e.ld_n < 0) { ++none; continue; }
+        if (e.ld_hi || e.ld_lo) ++out; else ++in;
+    }
+    for (const SampleRecord& r : sr)
+        if (r.n % 4 == 2) {  // the edges a one-edge read at latency 2 would show
+            ++every4;
+            every4_in += (!r.ld_hi && !r.ld_lo) ? 1 : 0;
+        }
+    check(in == 0 && out >= 55 && every4_in == every4 && every4 >= 55,
+          "lockdet (L3): a walk of half a period a clk125 cycle (3906 ppm) reads out of window at every edge",
+          fmt("%.0f out, %.0f in, %.0f no read;", out, in, none) +
+              fmt(" one edge a cycle alone: %.0f of %.0f in-window", every4_in, every4));
+    std::string bad;
+    for (double e0 : {0.0, 3e-12}) {
+        run_read(16e9, e0, 60, ce, sr);
+        long in_s = 0, out_s = 0;
+        for (const ClockEdge& e : ce)
+            if (e.ld_n >= 0) (e.ld_hi || e.ld_lo ? out_s : in_s)++;
+        if (out_s != 0 || in_s < 55) bad += fmt(" %.0f ps: %.0f in, %.0f out;", e0 * 1e12, in_s, out_s);
+    }
+    check(bad.empty(), "lockdet (L3): a static timing (0 and +3 ps) reads in-window at every edge", bad);
 }
 
 // ss_en = 0: both 1; after ss_en rises, both 1 until a read of an edge with ss_en = 1 shows
@@ -333,10 +391,12 @@ void test_no_read() {
     check(all && sr.empty(), "lockdet: ss_en = 0 reads ld_hi = ld_lo = 1 at every edge", fmt("%.0f edges", ce.size()));
     run_read(16e9, 0.0, 30, ce, sr, "", false, 10);
     // ss_en rises at edge 10 (after reference edge 40): edges 41 on are read; edge 11 follows
-    // reference edge 44 and shows 42; in-window (e = 0)
-    bool ok = ce.size() > 12 && ce[10].ld_hi && ce[10].ld_lo && !ce[11].ld_hi && !ce[11].ld_lo && ce[11].ld_n == 42;
-    check(ok, "lockdet: after ss_en rises, in-window from the first edge whose read exists (latency 2)",
-          ce.size() > 12 ? fmt("edge 10: %.0f%.0f, edge 11: %.0f%.0f", ce[10].ld_hi, ce[10].ld_lo, ce[11].ld_hi, ce[11].ld_lo) : "too few edges");
+    // reference edge 44 and would show 39..42, of which 39 and 40 have no read: no read; edge 12
+    // follows 48 and shows 43..46, all read: in-window (e = 0)
+    bool ok = ce.size() > 13 && ce[10].ld_hi && ce[10].ld_lo && ce[11].ld_hi && ce[11].ld_lo && ce[11].ld_n < 0 &&
+              !ce[12].ld_hi && !ce[12].ld_lo && ce[12].ld_n == 46;
+    check(ok, "lockdet: after ss_en rises, in-window from the first edge whose four reads exist (latency 2)",
+          ce.size() > 13 ? fmt("edge 11: %.0f%.0f, edge 12: %.0f%.0f", ce[11].ld_hi, ce[11].ld_lo, ce[12].ld_hi, ce[12].ld_lo) : "too few edges");
 }
 
 // ---------------------------------------------------------------------------
@@ -429,18 +489,32 @@ void test_chain_state() {
 }
 
 // ---------------------------------------------------------------------------
-// (E5) the ref-side release: fb at the multiples of 2 ns (the t = 0 grid), the reference 0.3 ns
-// later; with pfd_ref_release = 1 the first comparison is the reference edge after fb / 4's first
-// edge against fb / 4's second: ref 8 ns - 0.3 ns ahead; with 0 the nearest pair, 0.3 ns
+// (E5) the ref-side release (pfd.spice, "First comparison"): fb on the t = 0 grid (edges at the
+// multiples of 2 ns; fll_en rises at 64.7 ns, so t_f = 66 ns), the reference t0 + 2 ns k. With
+// pfd_ref_release = 1 the ref divider counts the reference edges after t_f + pfd_release_delay and
+// the first comparison pairs fb's 3rd edge (70 ns) with the 2nd counted one:
+//   t0 = 0.3 ns, t_rel 1.5 ns: counted 68.3, 70.3: sep = t_up - t_dn = +0.3 ns;
+//   t_rel 2.5 ns: counted 70.3, 72.3: +2.3 ns (a whole reference period later);
+//   t_rel 2.3 ns -/+ 1 fs: the edge at 68.3 ns counted / not (strictly later): +0.3 / +2.3 ns;
+//   t0 = 1.7 ns (fll_en then rises at 66.1 ns, t_f = 68 ns), t_rel 1.5 ns: counted 69.7, 71.7
+//   against fb's 72 ns: -0.3 ns (ref first);
+// with 0 both dividers leave reset at fll_en's rise: the 3rd edges, +0.3 ns.
 void test_pfd_release() {
-    auto first = [](int rel) {
-        const Params p = parse(text(16e9, "pfd_ref_release = " + std::to_string(rel), [](const std::string& n, const std::string& l) {
+    auto first = [](int rel, double t_rel, double t0) {
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "pfd_ref_release = %d", rel);
+        const std::string r = buf;
+        std::snprintf(buf, sizeof buf, "pfd_release_delay = %.17g", t_rel);
+        const std::string d = buf;
+        const Params p = parse(text(16e9, r, [&](const std::string& n, const std::string& l) {
             if (n == "fllcp_i_up") return std::string("fllcp_i_up = 0");
             if (n == "fllcp_i_dn") return std::string("fllcp_i_dn = 0");
+            if (n == "pfd_first_edge") return std::string("pfd_first_edge = 3");
+            if (n == "pfd_release_delay") return d;
             return l;
         }));
         InitialState s0 = start(0.0, ctl(false, false, true, true));
-        s0.t_ref0 = 0.3e-9;
+        s0.t_ref0 = t0;
         Loop loop(p, s0);
         loop.on_clk125 = [&](Loop& l, const ClockEdge& e) {
             if (e.k == 8) l.controls().fll_en = true;
@@ -448,18 +522,39 @@ void test_pfd_release() {
         loop.run_until(30 * 8e-9);
         return loop.comparisons.empty() ? 1.0 : loop.comparisons.front().sep;
     };
-    // fb early by 0.3 ns: sep = t_up - t_dn = +0.3 ns with both released together
-    const double r1 = first(1), r0 = first(0);
-    check(std::fabs(r1 - (0.3e-9 - 8e-9)) < 1e-15 && std::fabs(r0 - 0.3e-9) < 1e-15,
-          "pfd (E5): ref / 4 released at fb / 4's first edge compares against fb / 4's second (ref 7.7 ns ahead)",
-          fmt("%.1f ps with the release, %.1f ps without", r1 * 1e12, r0 * 1e12));
+    const double a = first(1, 1.5e-9, 0.3e-9), b = first(1, 2.5e-9, 0.3e-9), c = first(1, 2.3e-9 - 1e-15, 0.3e-9),
+                 d = first(1, 2.3e-9 + 1e-15, 0.3e-9), e = first(1, 1.5e-9, 1.7e-9), z = first(0, 1.5e-9, 0.3e-9);
+    auto near = [](double x, double want) { return std::fabs(x - want) < 1e-14; };
+    check(near(a, 0.3e-9) && near(b, 2.3e-9) && near(c, 0.3e-9) && near(d, 2.3e-9) && near(e, -0.3e-9) && near(z, 0.3e-9),
+          "pfd (E5): fb's 3rd edge against the 2nd reference edge later than fb's first + t_rel (+0.3, +2.3, +0.3 / +2.3 "
+          "at the boundary, -0.3 ns; +0.3 ns without the release)",
+          fmt("%.1f, %.1f, %.1f / %.1f ps, ", a * 1e12, b * 1e12, c * 1e12, d * 1e12) + fmt("%.1f; %.1f ps", e * 1e12, z * 1e12));
+    // the release delay is required with the rule in force, not without it
+    std::string msg;
+    const bool f1 = fails(text(16e9, "", [](const std::string& n, const std::string& l) {
+        return n == "pfd_release_delay" ? std::string() : l;
+    }), msg);
+    check(f1 && msg.find("pfd_release_delay") != std::string::npos,
+          "params: pfd_ref_release = 1 (the default) without pfd_release_delay fails to load", msg);
+    std::string msg0;
+    const bool f0 = fails(text(16e9, "pfd_ref_release = 0", [](const std::string& n, const std::string& l) {
+        return n == "pfd_release_delay" ? std::string() : l;
+    }), msg0);
+    check(!f0, "params: pfd_ref_release = 0 loads without pfd_release_delay", msg0);
+    std::string msgn;
+    const bool fn = fails(text(16e9, "", [](const std::string& n, const std::string& l) {
+        return n == "pfd_release_delay" ? std::string("pfd_release_delay = -1e-9") : l;
+    }), msgn);
+    check(fn && msgn.find("pfd_release_delay") != std::string::npos, "params: a negative pfd_release_delay fails to load", msgn);
 }
 
 // (E6) fcp_en: the oscillator 1 % slow, the helper on and hold 0: fllcp pumps up with fcp_en = 1,
 // not at all with fcp_en = 0
 void test_fcp_en() {
     auto dv = [](bool fcp) {
-        const Params p = parse(text(16e9 * 0.99));
+        const Params p = parse(text(16e9 * 0.99, "", [](const std::string& n, const std::string& l) {
+            return n == "pfd_first_edge" ? std::string("pfd_first_edge = 3") : l;  // the circuit's pairing
+        }));
         Loop loop(p, start(0.3, ctl(false, true, false, fcp)));
         loop.run_until(400e-9);
         return loop.filter().v - 0.6;
@@ -551,7 +646,8 @@ void test_params() {
 int main() {
     const std::pair<const char*, void (*)()> tests[] = {
         {"params", test_params},       {"count", test_count},         {"window", test_window_read},
-        {"loop read", test_loop_read}, {"latency", test_latency},     {"no read", test_no_read},
+        {"loop read", test_loop_read}, {"latency", test_latency},     {"alias", test_alias},
+        {"no read", test_no_read},
         {"wake", test_wake},           {"chain", test_chain_state},   {"pfd release", test_pfd_release},
         {"fcp_en", test_fcp_en},       {"ramp", test_ramp},
     };

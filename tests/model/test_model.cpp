@@ -81,8 +81,11 @@ std::string base_text(const std::function<std::string(const std::string&, const 
         {"ld_win2_hi_ps", "35.25"},
         {"ld_latency", "2"},
         // the pfd as these tests were written for: both dividers leave reset together at fll_en's
-        // rise (the model's default releases the ref side at fb / 4's first edge)
+        // rise (the model's default, the pfd's release rule, counts the ref side only after fb's
+        // first edge + pfd_release_delay)
         {"pfd_ref_release", "0"},
+        // a placeholder (the typ t_rel of the pfd's header), unused with pfd_ref_release = 0
+        {"pfd_release_delay", "1.50e-9"},
     };
     std::ostringstream o;
     o << "# test parameters\n";

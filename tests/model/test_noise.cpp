@@ -114,6 +114,8 @@ Params test_params() {
         "refdiv_phase = 0\nrefdiv_delay = 406e-12\nretime_capture_delay = 136e-12\nretime_resolution = 100e-12\n"
         "retime_setup = 50e-12\nretime_clk_to_q = 167e-12\n"
         "ld_win_lo_ps = -4\nld_win_hi_ps = 4\nld_win2_lo_ps = 27.25\nld_win2_hi_ps = 35.25\nld_latency = 2\n"
+        // the pfd's release delay: a placeholder, the typ t_rel of the pfd's header
+        "pfd_release_delay = 1.50e-9\n"
         "table sspd_current\n -31e-12 -105.71e-6\n 31e-12 105.71e-6\nend\n"
         "table vco_band_7\n 0.0 15.65035e9\n 1.2 16.31635e9\nend\n");
     return parse_params(pin, "test params");
