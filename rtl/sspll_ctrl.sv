@@ -53,17 +53,27 @@
 //     count about 2 ns after that, and its ripple is far shorter than the remaining 14 ns); the
 //     decision is made at E(pre + W + 4), when the next round starts.
 //     A round lasts pre + W + 4 cycles.
-//   - Start wait (a trial): fll_en is low for the round's first cycle (p = 0, the helper's
-//     restart: its dividers, pfd and fcount's prescaler leave reset together) and high from p = 1,
-//     at the pins from E2. pre = 1 + swait, so cnt_en rises at the pins swait cycles after
-//     fll_en: swait = 3 (24 ns at 500 MHz, 23.4 ns at 512.5 MHz), and the count starts a further
-//     2 ns later (fcount's two-flop synchroniser on its 1 GHz), against fb's first edges 0 to
-//     12 ns after fll_en rises and hdiv4's bias at full current 10 to 15 ns after it: both run
-//     from the same rise, so the chain counts right from 15 ns at the latest; 11 ns of margin
-//     (10.4 ns at 512.5 MHz). The band under trial switches at E1 with the restart, 32 ns before
-//     cnt_en rises.
-//   - PWAIT (before every pull-in): the restart cycle and the same start wait with hold = 1;
-//     then PULL's first round, whose cnt_en rises 2 cycles later still (pre = 2).
+//   - The helper's wake (the search's first trial): the helper is woken once a search, at the
+//     first trial's entry (fll_en = 1 from p = 0, at the pins from E1; it was low in BIAS or
+//     LOCKED), and runs through every trial of the search and the hand-over: the search decides
+//     on counts, not on the helper pfd, so nothing needs its restart between trials. pre = wake
+//     (WIN[7:6] + 3 = 5 cycles), so cnt_en rises at the pins wake cycles after fll_en: 39.0 ns at
+//     512.5 MHz (40 ns at 500, 41.0 ns at 487.5), and the count starts one or two 1 GHz edges
+//     later (fcount's synchroniser), against fb's first edge 6.0 to 28.0 ns after fll_en rises on
+//     transistors over the corners at 0 and 100 C (hdiv4.spice, the wake table: typ 8.4 to 9.4,
+//     slow 14.5 ns at 100 C and 28.0 ns at 0 C, fast 6.0 to 7.0): 11.0 ns of margin at 512.5 MHz
+//     over 28 ns (9 ns over 28 ns + the synchroniser's 2 ns). A chain that starts after cnt_en's
+//     rise loses about one count a ns late (0.26 % at W = 48).
+//   - Between trials (the search's second to fifth): pre = 2. The band under trial switches at the
+//     pins at E1 (the decision's output flop), cnt_clr is high at the pins from E1 to E2 and
+//     cnt_en rises at E3: two cycles (15.6 ns at 512.5 MHz) after the band switch, against the
+//     bank's switch (fast) and the varactor gate's lag of about 2.9 ns (its 9.8 kohm and 290 fF,
+//     the share of vctl's action behind it; vctl is held at mid-rail through the search).
+//   - PWAIT (before every pull-in, the one place whose pfd must start fresh: fllcp pumps on its
+//     decisions): fll_en low for PWAIT's first cycle (p = 0; the helper's dividers, pfd and
+//     fcount's prescaler leave reset together at its rise), high from p = 1 (pins E2), hold = 1;
+//     PWAIT lasts wake - 1 cycles and PULL's first round has pre = 2, so PULL's first cnt_en
+//     comes wake cycles after fll_en's rise at the pins, as at the first trial.
 //   - HAND and CERT rounds, PULL rounds after the first: pre = 2 (cnt_clr one cycle, one cycle
 //     clear), so a round lasts W + 6 cycles (54). ss_en rises at the pins at E1 after HAND's entry,
 //     and lockdet's first reads come its latency later. CERT's entry starts a fresh round.
@@ -76,9 +86,10 @@
 //             restart; after pd_hold cycles -> BIAS.
 //   1 BIAS    pd released, the same otherwise. After bias_settle cycles: force_band = 0 ->
 //             TRIAL (band 1000, the first trial); force_band = 1 -> PWAIT at BAND[3:0].
-//   2 TRIAL   the search: hold = 1 (vctl at mid-rail), fll_en = 1 (the restart at p = 0),
-//             fcp_en = 0, ss_en = 0; band = the code under trial (the decided bits above, the bit
-//             under trial set, the bits below 0). One count round (pre 1 + swait). Binary, MSB
+//   2 TRIAL   the search: hold = 1 (vctl at mid-rail), fll_en = 1 (risen once, at the first
+//             trial's entry), fcp_en = 0, ss_en = 0; band = the code under trial (the decided bits
+//             above, the bit under trial set, the bits below 0). One count round a trial (pre =
+//             wake at the first, 2 at the others). Binary, MSB
 //             first: d >= 0 (fast, or exact) keeps the bit, d < 0 (slow) clears it.
 //             The logic keeps the code and |d| of the last trial that read fast (F) and of the
 //             last that read slow (S). After b0 the binary result b is F's code (b = 0 when no
@@ -103,9 +114,9 @@
 //             is negative (the sampler's table peaks at -27 uA against +21 uA at typ), so vctl
 //             drifts down, which helps a fast start and hinders a slow one. F is the default; S
 //             only when it reads within one count and F is more than two counts off.
-//   3 PWAIT   hold = 1 (vctl back to mid-rail), the helper's restart and the start wait ->
-//             PULL. Before every pull-in (an end band, a failed hand-over, a neighbour step, a
-//             forced band).
+//   3 PWAIT   hold = 1 (vctl back to mid-rail), the helper's restart (fll_en low one cycle) and
+//             its wake wait -> PULL. Before every pull-in (an end band, a failed hand-over, a
+//             neighbour step, a forced band).
 //   4 PULL    the pull-in by the helper's pump: fcp_en = 1, hold = 0, ss_en = 0, fll_en = 1. Count
 //             rounds (pre 2, W + 6 cycles each). A round with |d| <= TOL, or whose sign has
 //             turned against the first round's (the frequency has passed the target: this band
@@ -113,7 +124,7 @@
 //             direction of the last round's sign (d > 0, still fast: band + 1; d < 0: band - 1)
 //             -> PWAIT, or FAIL where no step is allowed (below).
 //   5 HAND    the hand-over: hold = 0, ss_en = 1, fcp_en = 0, the helper still on for fcount (no
-//             restart). hp counts the cycles from the hand-over's entry (saturating at 255);
+//             restart: it runs on from the search's wake or the pull-in's). hp counts the cycles from the hand-over's entry (saturating at 255);
 //             run = the number of consecutive in-window reads, counted from the hand-over's start
 //             and never reset at a round's boundary (an out-of-window read or a "no read" sets it
 //             to 0). Count rounds (pre 2) run on; each read keeps its error d for the failure's
@@ -160,7 +171,9 @@
 //     apart (typ corner's tables) and a wrong harmonic 3.1 % off (12 counts). At most 63, so that
 //     8 W + the bank's widest error stays below the 10-bit counter's wrap (504 counts: a
 //     frequency up to 2.03 x 32 f_ref reads without a wrap).
-//   swait = 3 cycles (2 + WIN[7:6]): see the start wait above.
+//   wake = 5 cycles (3 + WIN[7:6]): see the helper's wake above; 4 cycles would leave 3.2 ns at
+//     512.5 MHz over 28 ns, 1.2 ns over 28 ns + the synchroniser. It is spent once a search
+//     (and once a pull-in), so the margin costs one cycle of a cold start.
 //   TOL = 4 counts (LOL[7:4], 1.04 %): the hand-over's count must be within TOL. A locked loop
 //     reads 8 W +- 1 (TOL >= 1). The reads' only alias with lockdet's four edges a clk125 cycle
 //     (below) is a walk of 31.25 ps a reference edge, e = 1.5625 %, 6.0 counts at W = 48 (and its
@@ -193,19 +206,22 @@
 //
 // Cold-start lock (reset release to lock = 1 at the pin), in cycles of clk125, counted from this
 // RTL with the defaults (edges after the release of rst_n):
-//     synchroniser 2 + PD 8 + BIAS 40 + 4 trials x (1 + 3 + 48 + 4 = 56) 224 = 274 (HAND entered)
-//     + 1 (ss_en's output flop) + L + 79 (the further LCERT - 1 reads) + 1 (the state register)
-//     + 1 (lock's output flop) = 356 + L,
+//     synchroniser 2 + PD 8 + BIAS 40 + the first trial (wake 5 + 48 + 4 = 57) + 3 trials x
+//     (2 + 48 + 4 = 54) 162 = 269 (HAND entered) + 1 (ss_en's output flop) + L + 79 (the further
+//     LCERT - 1 reads) + 1 (the state register) + 1 (lock's output flop) = 351 + L,
 //   with L = the cycles from ss_en's rise at the pins to the first in-window read of the run
 //   that certifies, at the pins (lockdet's latency and the loop's grab). The certifying count
 //   starts at CERT's entry (run = 8) and is read at run = 61, before the run can end, so it adds
-//   nothing. A fifth trial (a target above band 1's mid-rail) adds 56. A switch from S to F at the
+//   nothing. A fifth trial (a target above band 1's mid-rail) adds 54. A switch from S to F at the
 //   slow-side check adds hchk = 80 cycles to L before F's own grab.
-//     At 487.5 MHz (8.205 ns): 356 cycles = 2.921 us + L; against 3.6 us (438.7 cycles), L up to
-//     82 cycles (0.67 us) with four trials and up to 26 cycles (0.21 us) with five; against 4 us
-//     (487.5 cycles) L up to 131 cycles.
-//     At 500 MHz: 2.848 us + L; at 512.5 MHz: 2.779 us + L (with five trials: 3.216 us + L, L up
-//     to 49 cycles).
+//     At 487.5 MHz (8.205 ns): 351 cycles = 2.880 us + L; against 3.6 us (438.7 cycles), L up to
+//     87 cycles (0.72 us) with four trials and up to 33 cycles (0.27 us) with five; against 4 us
+//     (487.5 cycles) L up to 136 cycles.
+//     At 500 MHz: 2.808 us + L; at 512.5 MHz: 2.739 us + L (with five trials: 3.161 us + L, L up
+//     to 56 cycles).
+//     (A restart before every trial with the same 5-cycle wait would take 4 x (1 + 5 + 48 + 4) =
+//     232 cycles for the four trials against 57 + 162 = 219 here: 13 cycles, 0.11 us, a cold
+//     start.)
 //   The band 1 mid-rail frequencies of the corner parameter files (tests/cases/model/params-typ,
 //   -slow, -fast.txt, the oscillator bench on transistors; the mean of each table's end points:
 //   typ 17.11, slow 16.48, fast 17.76 GHz) lie above 16.4 GHz, so the references 487.5 to
@@ -277,10 +293,11 @@
 //     b, b + 1 that is up to two counts (0.52 %) farther; both are then within about half a step
 //     of the target. A band that cannot reach it is put right only by the failed hand-over and
 //     the pull-in or a step, past the 3.6 us.
-//   - A helper start later than the wait (fb's first edge or hdiv4's bias later than 26 ns after
-//     fll_en's rise at the pins) shortens every count by one per ns late (a slow bias in the
-//     search, 0.26 % a ns). WIN[7:6] raises the wait up to 5 cycles (40 ns); each cycle of wait
-//     adds one cycle a trial (4 to a cold start).
+//   - A helper wake later than the wait (the chain's first edges after cnt_en's rise, 39 ns after
+//     fll_en's at 512.5 MHz) shortens the first trial's count by one per ns late (0.26 %
+//     a ns), and only that trial's: the later trials count a chain that has run since the wake.
+//     WIN[7:6] sets the wait from 3 to 6 cycles (23.4 to 46.8 ns at 512.5 MHz); each cycle adds
+//     one cycle to a search and to a pull-in.
 //   - The search assumes a monotonic bank (each higher code lower in frequency); a pair of bands
 //     out of order can end it at a band that is not the nearest, put right, within NSTEP steps,
 //     only by the failed hand-over.
@@ -322,9 +339,11 @@
 //   1 BAND   reset 0x88
 //            rw  [3:0] band override for force_band (reset 8 = 1000)
 //            ro  [7:4] band in use (the pins band[3:0]; 1000 at reset); writes to [7:4] ignored
-//   2 WIN    rw  reset 0x70
+//   2 WIN    rw  reset 0xb0
 //                [5:0] W, the count window in clk125 cycles (48 = 0x30; 0 read as 1)
-//                [7:6] start wait - 2: swait = 2 + WIN[7:6] cycles (1: 3 cycles)
+//                [7:6] the helper's wake wait - 3: wake = 3 + WIN[7:6] cycles from fll_en's rise
+//                      to cnt_en's at the pins, at the search's first trial and before each
+//                      pull-in (2: 5 cycles)
 //   3 START  rw  reset 0x52
 //                [3:0] pd hold x 4 cycles (2: 8; 0 gives 1 cycle)
 //                [7:4] bias settle x 8 cycles (5: 40; 0 gives 1 cycle)
@@ -385,7 +404,7 @@ module sspll_ctrl (
   // register reset values
   localparam logic [7:0] CTRL_RST  = 8'h68;  // pull-in rounds 6, neighbour steps 2, no force
   localparam logic [3:0] BAND_RST  = 4'h8;   // band override 1000
-  localparam logic [7:0] WIN_RST   = 8'h70;  // W = 48 cycles, start wait 2 + 1 = 3 cycles
+  localparam logic [7:0] WIN_RST   = 8'hb0;  // W = 48 cycles, the helper's wake wait 3 + 2 = 5 cycles
   localparam logic [7:0] START_RST = 8'h52;  // pd hold 8 cycles, bias settle 40 cycles
   localparam logic [7:0] HAND_RST  = 8'h36;  // slow-side check (6 + 4) x 8 = 80, limit 3 x 64 = 192 cycles
   localparam logic [7:0] CERT_RST  = 8'd80;  // LCERT = 80 consecutive in-window reads
@@ -442,7 +461,7 @@ module sspll_ctrl (
   logic [3:0] pmax;        // pull-in count rounds at a band before a step
   logic [5:0] wlen;        // W, the count window in cycles
   logic [8:0] w8;          // 8 W, the count of a window at f_osc = 32 f_ref
-  logic [7:0] pre_trial;   // restart cycle + start wait
+  logic [7:0] wake;        // the helper's wake wait: fll_en's rise to cnt_en's rise at the pins
   logic [7:0] hchk;        // the hand-over's check of a slow-side band (cycles after entry)
   logic [7:0] pd_len, bias_len;
   logic [7:0] htmax;       // the hand-over's time limit (cycles after entry)
@@ -456,7 +475,7 @@ module sspll_ctrl (
     pmax       = (ctrl_r[7:4] == 4'd0) ? 4'd1 : ctrl_r[7:4];
     wlen       = (win_r[5:0] == 6'd0) ? 6'd1 : win_r[5:0];
     w8         = {wlen, 3'b000};
-    pre_trial = 8'd3 + {6'd0, win_r[7:6]};   // the restart cycle + the start wait (2 + WIN[7:6])
+    wake      = 8'd3 + {6'd0, win_r[7:6]};   // 3 + WIN[7:6]: 3 to 6 cycles
     hchk      = {({1'b0, hand_r[3:0]} + 5'd4), 3'b000};   // (HAND[3:0] + 4) x 8: 32 to 152
     pd_len     = (start_r[3:0] == 4'd0) ? 8'd1 : {4'd0, start_r[3:0]} << 2;
     bias_len   = (start_r[7:4] == 4'd0) ? 8'd1 : {1'b0, start_r[7:4], 3'b000};
@@ -504,6 +523,7 @@ module sspll_ctrl (
   logic [3:0]  code;       // band under trial / in use
   logic [1:0]  bidx;       // bit under trial
   logic        fifth;      // the trial under way is the fifth (band 0)
+  logic        wk;         // the trial under way is the search's first: the helper's wake
   logic        have_f, have_s;
   logic [3:0]  code_f, code_s;      // last trial read fast (or equal) / slow
   logic [10:0] adiff_f, adiff_s;    // their |count - 8 W|
@@ -528,8 +548,8 @@ module sspll_ctrl (
   logic       rd_now;      // cnt_q holds the window's count this cycle
   always_comb begin
     case (state)
-      ST_TRIAL: pre = pre_trial;
-      default:  pre = 8'd2;       // PULL, CERT
+      ST_TRIAL: pre = wk ? wake : 8'd2;   // the search's first trial waits for the wake
+      default:  pre = 8'd2;       // PULL, HAND, CERT
     endcase
     rd_at  = pre + {2'b00, wlen} + 8'd3;
     en_d   = (p >= pre) && (p < pre + {2'b00, wlen});
@@ -607,6 +627,7 @@ module sspll_ctrl (
     nb     <= 2'd0;
     hfail  <= 1'b0;
     fifth  <= 1'b0;
+    wk     <= 1'b1;
     have_f <= 1'b0;
     have_s <= 1'b0;
     bidx   <= 2'd3;
@@ -678,6 +699,7 @@ module sspll_ctrl (
       code    <= 4'b1000;
       bidx    <= 2'd3;
       fifth   <= 1'b0;
+      wk      <= 1'b1;
       have_f  <= 1'b0;
       have_s  <= 1'b0;
       code_f  <= 4'd0;
@@ -714,6 +736,7 @@ module sspll_ctrl (
         ST_TRIAL:
           if (rd_now) begin
             p       <= 8'd0;
+            wk      <= 1'b0;
             have_f  <= hf_n;
             code_f  <= cf_n;
             adiff_f <= af_n;
@@ -737,7 +760,7 @@ module sspll_ctrl (
           end
 
         ST_PWAIT:
-          if (p == pre_trial - 8'd1) begin
+          if (p == wake - 8'd2) begin   // fll_en up from p = 1: PULL's cnt_en comes wake cycles later
             state  <= ST_PULL;
             p      <= 8'd0;
             pull_n <= 4'd0;
@@ -835,7 +858,7 @@ module sspll_ctrl (
       pd       <= (state == ST_PD) || (state == ST_FAIL);
       hold     <= (state == ST_PD) || (state == ST_BIAS) || (state == ST_TRIAL) ||
                   (state == ST_PWAIT) || (state == ST_FAIL);
-      fll_en   <= ((state == ST_TRIAL) && (p != 8'd0)) || ((state == ST_PWAIT) && (p != 8'd0)) ||
+      fll_en   <= (state == ST_TRIAL) || ((state == ST_PWAIT) && (p != 8'd0)) ||
                   (state == ST_PULL) || (state == ST_HAND) || (state == ST_CERT);
       fcp_en   <= (state == ST_PULL);
       ss_en    <= (state == ST_HAND) || (state == ST_CERT) || (state == ST_LOCKED);

@@ -180,7 +180,10 @@ constexpr double kLockUs = 4.0;         // lock within 4 us of reset release
 constexpr long kWin = 125;              // a 1 us window of clk125 edges
 constexpr double kWinPpm = 20.0;        // |f_osc / (32 f_ref) - 1| in every window with lock high
 constexpr long kRelease = 3;            // rst_n released after clk125 edge 3
-constexpr double kDelayMax = 12e-9;     // the helper's fb start delay: 0 to 12 ns
+constexpr double kDelayMax = 30e-9;     // the helper's fb start delay tried: 0 to 30 ns
+constexpr int kDelaySteps = 120;        // ... in 0.25 ns steps (121 values)
+constexpr double kDrawLo = 6e-9;        // the drawn delay's two ranges: 6 to 28 ns (the chain's
+constexpr double kDrawHi = 28e-9;       // wake on transistors, hdiv4.spice) and 0 to kDelayMax
 
 // Case lengths, clk125 edges (8 ns each)
 constexpr long kEdgesReach = 1100;      // 8.8 us: lock by 4 us, then 4.8 us or more of hold
@@ -202,7 +205,7 @@ double lol_cycles(const Params& p) {
 }
 // The register block (rtl/sspll_ctrl.sv's register map)
 constexpr int kCtrlForce = 0x6b;        // CTRL: force_band and restart, the other bits at their reset (0x68)
-constexpr int kResetValues[7] = {0x68, 0x88, 0x70, 0x52, 0x36, 0x50, 0x42};  // addresses 0..6
+constexpr int kResetValues[7] = {0x68, 0x88, 0xb0, 0x52, 0x36, 0x50, 0x42};  // addresses 0..6
 constexpr int kWinAddr = 2;             // a read-write register written and read back
 
 // ---------------------------------------------------------------------------------------------
@@ -242,7 +245,7 @@ Params builtin_params() {
         {"f_ref", "500e6"},
         {"sspd_lock_timing", "50.5e-12"}, {"sspd_t_sample", "160e-12"}, {"sspd_td", "153e-12"},
         {"sspd_tp", "418e-12"}, {"lpf_r1", "2206"}, {"lpf_c1", "8.99e-12"}, {"lpf_c2", "0.372e-12"},
-        {"div_ratio", "32"}, {"div_delay", "0"}, {"pfd_div", "4"}, {"pfd_first_edge", "1"},
+        {"div_ratio", "32"}, {"div_delay", "0"}, {"pfd_div", "4"}, {"pfd_first_edge", "3"},
         {"pfd_delay", "563e-12"}, {"pfd_reset_delay", "121e-12"}, {"pfd_min_pulse", "434e-12"},
         {"fllcp_i_up", "32.4e-6"}, {"fllcp_i_dn", "33.5e-6"}, {"fllcp_dead_zone", "261e-12"},
         {"hold_v_mid", "0.595"}, {"hold_r", "906"}, {"refdiv_phase", "0"}, {"refdiv_delay", "406e-12"},
@@ -250,6 +253,8 @@ Params builtin_params() {
         {"retime_clk_to_q", "167e-12"},
         {"ld_win_lo_ps", "-4"}, {"ld_win_hi_ps", "4"}, {"ld_win2_lo_ps", "27.25"}, {"ld_win2_hi_ps", "35.25"},
         {"ld_latency", "2"},
+        // a placeholder: the typ t_rel of the pfd's header (until the parameter files are regenerated)
+        {"pfd_release_delay", "1.50e-9"},
     };
     std::ostringstream o;
     o.precision(12);
@@ -301,12 +306,14 @@ Reach classify(const std::vector<Band>& bs, double f_ref) {
 struct Wake {
     bool drawn = false;          // the start delay and the chain's state drawn afresh at each wake
     int seed = 1;                // ... from this seed
+    bool narrow = false;         // ... the delay over kDrawLo to kDrawHi (else 0 to kDelayMax)
     double delay = 0;            // fixed start delay (s)
     int hdiv4 = 0, tspc4 = 0, fc = 0;  // fixed chain state
     int pfd_first = -1;          // the pfd's divide-by-4 start (1..4); -1: the file's
     int refdiv = -1;             // which reference edge clk125 follows (0..3); -1: the file's
     std::string text() const {
-        std::string s = drawn ? fmt("drawn per wake (seed %.0f)", seed) :
+        std::string s = drawn ? fmt("drawn per wake over %.0f to %.0f ns (seed %.0f)", narrow ? kDrawLo * 1e9 : 0,
+                                    narrow ? kDrawHi * 1e9 : kDelayMax * 1e9, seed) :
                                 fmt("delay %.2f ns, chain h%.0f t%.0f", delay * 1e9, hdiv4, tspc4) + fmt(" f%.0f", fc);
         if (pfd_first >= 0) s += fmt(", pfd %.0f", pfd_first);
         if (refdiv >= 0) s += fmt(", refdiv %.0f", refdiv);
@@ -318,8 +325,8 @@ void apply_wake(Params& p, const Wake& w) {
     if (w.drawn) {
         p.fb_restart_random = 1;
         p.fb_start_random = 1;
-        p.fb_start_delay_lo = 0;
-        p.fb_start_delay_hi = kDelayMax;
+        p.fb_start_delay_lo = w.narrow ? kDrawLo : 0;
+        p.fb_start_delay_hi = w.narrow ? kDrawHi : kDelayMax;
         p.fb_restart_seed = w.seed;
     } else {
         p.fb_restart_random = 0;
@@ -330,7 +337,9 @@ void apply_wake(Params& p, const Wake& w) {
         p.chain_tspc4_state = w.tspc4;
         p.chain_fcount_state = w.fc;
     }
-    if (w.pfd_first >= 1) p.pfd_first_edge = w.pfd_first;
+    // the pfd's start phase is free only for the former pfd (pfd_ref_release = 0); under the
+    // release rule the pairing is the circuit's (fb's pfd_first_edge-th edge of the file)
+    if (w.pfd_first >= 1 && p.pfd_ref_release == 0) p.pfd_first_edge = w.pfd_first;
     if (w.refdiv >= 0) p.refdiv_phase = w.refdiv;
 }
 
@@ -655,11 +664,11 @@ std::vector<Case> case_list(const Params& p) {
         if (c.kind == Kind::cold) c.n_edges = c.reach == Reach::yes ? kEdgesReach : c.reach == Reach::zone ? kEdgesZone : kEdgesUnreach;
         cs.push_back(c);
     };
-    // (1) the start delay 0 to 12 ns in 0.25 ns steps at 487.5, 500 and 512.5 MHz; the chain state
+    // (1) the start delay 0 to 30 ns in 0.25 ns steps at 487.5, 500 and 512.5 MHz; the chain state
     //     and the pfd's and refdiv4's phases turned with the step index j
     const double spec[3] = {487.5e6, 500e6, 512.5e6};
     for (double f : spec)
-        for (int j = 0; j <= 48; ++j) {
+        for (int j = 0; j <= kDelaySteps; ++j) {
             Case c;
             c.f_ref = f;
             c.w.delay = 0.25e-9 * j;
@@ -689,16 +698,19 @@ std::vector<Case> case_list(const Params& p) {
                 c.name = fmt("state_%g_h%.0ft%.0ff%.0f", f / 1e6, c.w.hdiv4, c.w.tspc4, c.w.fc) + fmt("_p%.0f", q);
                 add(c);
             }
-    // (3) the delay and the chain state drawn afresh at each wake: 8 seeds at each of the three
-    for (double f : spec)
-        for (int s = 1; s <= 8; ++s) {
-            Case c;
-            c.f_ref = f;
-            c.w.drawn = true;
-            c.w.seed = s;
-            c.name = fmt("drawn_%g_s%.0f", f / 1e6, s);
-            add(c);
-        }
+    // (3) the delay and the chain state drawn afresh at each wake: 8 seeds at each of the three,
+    //     the delay over 6 to 28 ns (drawn_) and over 0 to 30 ns (drawn30_)
+    for (int wide = 0; wide <= 1; ++wide)
+        for (double f : spec)
+            for (int s = 1; s <= 8; ++s) {
+                Case c;
+                c.f_ref = f;
+                c.w.drawn = true;
+                c.w.narrow = !wide;
+                c.w.seed = s;
+                c.name = fmt(wide ? "drawn30_%g_s%.0f" : "drawn_%g_s%.0f", f / 1e6, s);
+                add(c);
+            }
     // (4) references dense around each band's mid-rail frequency and each end of its table,
     //     within 487.5 to 512.5 MHz; each twice: a fixed wake turned with the reference's index i,
     //     and one drawn per wake (seed 100 + i)
@@ -719,7 +731,7 @@ std::vector<Case> case_list(const Params& p) {
         if (rf.f < 487.5e6 || rf.f > 512.5e6) continue;
         Case c;
         c.f_ref = rf.f;
-        c.w.delay = 0.25e-9 * ((13 * i) % 49);
+        c.w.delay = 0.25e-9 * ((13 * i) % (kDelaySteps + 1));
         const int s = (5 * i) % 32;
         c.w.hdiv4 = s % 4;
         c.w.tspc4 = (s / 4) % 4;

@@ -9,7 +9,8 @@
 //               +-150 MHz around mid-rail (adjacent bands overlap by 110 MHz); hold = 1 ties dv
 //               to 0 at once; pd = 1 stops the helper and the loop.
 //   helper      runs while fll_en = 1, from a start delay after each rise of fll_en drawn afresh
-//               from a seeded generator over 0 to 15 ns (fb's 0 to 12 ns and hdiv4's bias); its
+//               from a seeded generator over 0 to 30 ns (fb's first edge 6 to 28 ns on
+//               transistors over the corners and 0 / 100 C, hdiv4.spice); its
 //               1 GHz (f / 16) restarts at a drawn phase on each wake. With fcp_en = 1 and
 //               hold = 0 its pump moves dv 2 MHz a cycle towards 32 f_ref (a dead zone of 3 MHz),
 //               clipped to the +-150 MHz range.
@@ -164,7 +165,7 @@ module ctrl_tb;
     // ---- helper chain and fcount over this cycle
     if (fll_en && !fll_prev) begin
       t_wake = 0.0;
-      d_start = 15.0 * urand();
+      d_start = 30.0 * urand();
       ph1g = urand();
     end
     rate = f / 16000.0;   // 1 GHz cycles per ns
@@ -390,7 +391,7 @@ module ctrl_tb;
     repeat (3) @(posedge clk);
     rd(3'd0, 8'h68, 8'hff, "CTRL reset value");
     rd(3'd1, 8'h88, 8'hff, "BAND reset value and band in use");
-    rd(3'd2, 8'h70, 8'hff, "WIN reset value");
+    rd(3'd2, 8'hb0, 8'hff, "WIN reset value");
     rd(3'd3, 8'h52, 8'hff, "START reset value");
     rd(3'd4, 8'h36, 8'hff, "HAND reset value");
     rd(3'd5, 8'h50, 8'hff, "CERT reset value");
