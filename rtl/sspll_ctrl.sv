@@ -103,10 +103,11 @@
 //             that of S (a fifth trial that reads slow makes band 0 S, with no F):
 //               (a) S exists, |d_S| <= TOL / 4 (1 count) and F is absent or d_F > TOL / 2
 //                   (2 counts) -> HAND at S, with the slow-side check (HAND below);
-//               (b) else F exists with d_F < TOL (or d_F <= TOL with no S: the bank's bottom
-//                   end) -> HAND at F;
+//               (b) else F exists with d_F <= TOL -> HAND at F (F at TOL, up to 1.3 %, before
+//                   an S more than one count slow: at slow an S at -0.5 to -0.6 % does not grab
+//                   and an F at +1 % grabs within about 0.65 us; logic_bench, slow file);
 //               (c) else both exist with |d_S| < TOL -> HAND at S with the check;
-//               (d) else (an end band read beyond its mid-rail by TOL or more, or a gap in the
+//               (d) else (an end band read beyond its mid-rail by more than TOL, or a gap in the
 //                   bank) -> PWAIT at the nearer of the two, whose pull-in proves the reach or
 //                   ends in cal_fail.
 //             Why: the sub-sampling loop alone grabs far better from a fast oscillator than from a
@@ -234,27 +235,29 @@
 //
 // Closed-loop figures (the loop model's, not a circuit run): build/bin/logic_bench
 // tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-// tests/cases/model/params-fast.txt on this RTL at its commit 450c8a7 (later commits change its
-// comments only), src/model/ as at that commit, the files' lock detector entries still the
-// placeholders (-4 to +4 ps, latency 2 reference edges); without a file (the built-in
-// parameters, 1060 cases) failures = 0, lock in 2.802 to 3.661 us:
-//   failures = 6, cal_fail_cases = 15 (5 a file, each a reference no band reaches), cases =
-//   3225: typ 0, fast 0, slow 6 failed cases. No lock-flag lie (every 1 us window with lock high
+// tests/cases/model/params-fast.txt on this RTL as committed with these lines (src/model/ at the
+// same commit: the pfd's release rule, lockdet's four-edge read, fcount's 6 ns settle), the
+// files' lock detector entries still the placeholders (-4 to +4 ps, latency 2 reference edges)
+// and their pfd_release_delay the pfd header's t_rel (placeholders too); without a file (the
+// built-in parameters, 1300 cases) failures = 0:
+//   failures = 1, cal_fail_cases = 15 (5 a file, each a reference no band reaches), cases =
+//   3945: typ 0, fast 0, slow 1 failed case. No lock-flag lie (every 1 us window with lock high
 //   within 20 ppm, no slip, the helper off while locked), no lol on a locked loop, every ramp's
 //   lol within the stated time, on every file.
-//   Lock at 487.5 / 500 / 512.5 MHz over every start delay 0 to 12 ns, chain state and pfd phase
-//   the bench tries (delay_, state_, drawn_: 89 / 185 / 89 cases a file): typ 3.003-3.118 /
-//   2.872-2.896 / 2.833 us, slow 3.430-3.528 / 3.144-3.168 / 2.911-2.935 us, fast 2.946-3.093 /
-//   2.872-2.984 / 2.794-2.818 us: within 3.6 us at every corner. Every cold start where a band
-//   reaches: typ 2.790 / 2.888 / 3.942 us (min / median / max), fast 2.794 / 2.888 / 3.983, slow
-//   2.808 / 2.969 / 5.312 with 5 above 4 us; the forced bands 2.128 / 2.200 / 2.256 us.
-//   The misses (slow, each a reference a band reaches): grid_487.90 4.116 us and
-//   ref_lo4+0.40%_late 4.108 us (S at about -0.5 % grabbed late: run started after the check,
-//   the switch to F and F's grab); grid_493.20 5.312 us and grid_493.30 no lock in 8.9 us (S at
-//   -0.49 % does not grab, F at +0.64 % does not within the time limit after the switch, and the
-//   pull-in's hand-overs come from the helper's swing); bank_hi0-0.40 % 4.484 us and
-//   bank_hi0-0.10 % 4.061 us (band 0's top, above the specification's range: the fifth trial
-//   and the pull-in to the rail).
+//   Lock at 487.5 / 500 / 512.5 MHz over every start delay 0 to 30 ns, chain state and drawn wake
+//   (6 to 28 ns and 0 to 30 ns) the bench tries (delay_, state_, drawn_, drawn30_: 169 / 265 / 169
+//   cases a file): typ 2.970-3.077 / 2.840-2.864 / 2.786 us, slow 3.397-3.479 / 3.112-3.136 /
+//   2.872-2.896 us, fast 2.921-3.077 / 2.840-2.960 / 2.763-2.779 us: within 3.6 us at every
+//   corner. Every cold start where a band reaches: typ 2.759 / 2.856 / 3.825 us (min / median /
+//   max), fast 2.763 / 2.853 / 3.312, slow 2.776 / 2.991 / 4.930 with 1 above 4 us.
+//   The miss (slow, a reference a band reaches): grid_493.30 4.930 us: S (band 5) at -0.49 %
+//   reads one count slow (the count's +-1) and F (band 4) three fast, so rule (a) takes S, which
+//   does not grab (the slow corner's loop alone from about -0.5 %); the switch to F at hchk, F at
+//   +0.9 % not locked within the time limit, and the pull-in's hand-over locks at 4.93 us.
+//   Rule (b) took F only with d_F < TOL before: ref_lo4+0.40%_late (4.076 us) and grid_493.70
+//   (4.067 us) took S at -0.57 % by (c), which did not grab, and F after the switch; with d_F <=
+//   TOL they take F at once. A stricter (a) (S only when F is more than 3 counts off) failed 2
+//   other slow cases (ref_lo1+0.02%_fixed 4.085 us, ref_lo2+0.02%_late 4.006 us) and was not kept.
 
 // Loss of lock (LOCKED)
 //   A loop off by e walks its sampled timing e x 8 ns a read; from anywhere inside a window of
@@ -283,8 +286,10 @@
 //     CERT's count lies inside the run. The same aliasing applies after lock: lol comes within
 //     2 X / |e'| + (LOUT + ld_lat + 2) cycles of the nearest alias, never for e' = 0 (a loop that
 //     jumps from lock to 1.5625 % while locked is not seen; its transit is).
-//     The loop model (src/model/loop.hpp, L3) still shows one reference edge a clk125 cycle, so
-//     the figures below were made with the 3906 ppm aliases present; no lock-flag lie was found.
+//     The loop model (src/model/loop.hpp, L3) reads the same OR over four reference edges (the
+//     four ending ld_latency edges before the clk125 edge), so the 3906 ppm aliases are gone
+//     from the figures above (tests/model/test_lockcount.cpp: a walk of half a period a clk125
+//     cycle reads out at every edge).
 //   - After lock the helper is off, so a loop that slips to a neighbouring harmonic (n = 31 or
 //     33, a static timing again) is not seen once it sits there; its transit walks across the
 //     windows at up to 3 %, and lol comes only if LOUT consecutive reads of the transit are out.
@@ -303,12 +308,13 @@
 //     only by the failed hand-over.
 //   - The pull-in judges a round by its mean count; a round that averages within TOL while the
 //     helper loop swings through the target hands over at a point of the swing. In the model the
-//     helper (fllcp through its pfd, the shared filter) barely damps and does not settle: from a
-//     restart the pfd's ref side leads by 0 to 8 ns (its divide-by-4 is released at fb / 4's
-//     first edge), so the pump pushes vctl up first and the frequency swings by about omega_n x
-//     that lead: +-0.4 % with the least lead (pfd_first_edge 4) to the band's ends with the
-//     most (1), with a period of 1.5 to 2.5 us and a limit cycle in the 248 ps dead zone (typ,
-//     band 7, 500 MHz, from +0.5 %). So no count window can hand over from it "within the grab
+//     helper (fllcp through its pfd, the shared filter) barely damps and does not settle: the
+//     earlier model of the pfd's release let the ref side lead by 0 to 8 ns after a restart, and
+//     the frequency swung by about omega_n x that lead: +-0.4 % with the least lead to the band's
+//     ends with the most, with a period of 1.5 to 2.5 us and a limit cycle in the 248 ps dead
+//     zone (typ, band 7, 500 MHz, from +0.5 %). The pfd's rule now (circuits/pfd.spice, the
+//     model's E5) puts the first compared pair within one reference period, ref - fb in (t_rel -
+//     2 ns, t_rel]; the swing was not measured again under it. So no count window can hand over from it "within the grab
 //     range" in time: the pull-in stays the fallback (an end band, a failed hand-over, a forced
 //     band), and the normal path hands over from mid-rail at the band the loop grabs from.
 //   - The hand-over's grab range (the model, the sub-sampling loop alone from mid-rail with the
@@ -587,7 +593,7 @@ module sspll_ctrl (
     pick_s = 1'b0;
     hand_n = 1'b1;
     if (s_ok && (s_ad <= s_tol) && (!f_ok || (af_n > g_tol))) pick_s = 1'b1;
-    else if (f_ok && ((af_n < {7'd0, tol}) || (!s_ok && (af_n <= {7'd0, tol}))))
+    else if (f_ok && (af_n <= {7'd0, tol}))
       pick_s = 1'b0;
     else if (s_ok && f_ok && (s_ad < {7'd0, tol}))            pick_s = 1'b1;
     else begin

@@ -14,31 +14,37 @@
 // the model draws it (loop.hpp, E10): the fb start delay (fll_en's rise to the chain's start)
 // and the divider chain's start state (hdiv4's h 0..3, tspc4's two TSPC stages 0..3, fcount's
 // TSPC 0..1: 32 states), each fixed or drawn afresh at every wake from a seeded generator; the
-// pfd's divide-by-4 phase (pfd_first_edge 1..4) and refdiv4's phase (which reference edge
-// clk125 follows, refdiv_phase 0..3).
+// pfd's divide-by-4 phase (pfd_first_edge 1..4; it applies only with pfd_ref_release = 0: under
+// the pfd's release rule, the files' and the built-in parameters', the first pair is the
+// circuit's, fb's pfd_first_edge-th edge (3) against the 2nd counted reference edge, whatever the
+// "pfd Q" a case prints) and refdiv4's phase (which reference edge clk125 follows, refdiv_phase
+// 0..3).
 //
 // Cases (built by this fixed rule from each file's band tables; every seed fixed, nothing drawn
 // from the time). f_b(v) is band b's table; "mid" is f_b(0.6 V) / 32, "lo" and "hi" the table's
 // ends / 32 (the reach of band b at either end of its control range). Names as printed:
 //   bus                  the register block: reset values of addresses 0..6, a write and its
 //                        readback, STATUS read-only (no model)
-//   delay_F_Dns          F = 487.5, 500, 512.5 MHz; the fb start delay D = 0, 0.25, ... 12 ns
-//                        (49 values); with j = D / 0.25 ns the chain state s = 7 j mod 32
+//   delay_F_Dns          F = 487.5, 500, 512.5 MHz; the fb start delay D = 0, 0.25, ... 30 ns
+//                        (121 values; the chain's wake on transistors is 6 to 28 ns,
+//                        hdiv4.spice); with j = D / 0.25 ns the chain state s = 7 j mod 32
 //                        (h = s mod 4, tspc4 = s / 4 mod 4, fcount = s / 16), the pfd phase
-//                        1 + j mod 4, refdiv4's phase j / 4 mod 4               (147 cases)
-//   state_F_hHtTfC_pQ    the 12 ns delay; every chain state (32) with every pfd phase (4) at
+//                        1 + j mod 4, refdiv4's phase j / 4 mod 4               (363 cases)
+//   state_F_hHtTfC_pQ    the 30 ns delay; every chain state (32) with every pfd phase (4) at
 //                        500 MHz, and with the pfd phase 1 + s mod 4 at 487.5 and 512.5 MHz;
 //                        refdiv4's phase (s + Q) mod 4                            (192 cases)
-//   drawn_F_sS           the delay (uniform over 0 to 12 ns) and the chain state drawn afresh at
-//                        every wake, seeds 1 to 8 at each F                         (24 cases)
+//   drawn_F_sS, drawn30_F_sS   the delay (uniform over 6 to 28 ns, drawn_; over 0 to 30 ns,
+//                        drawn30_) and the chain state drawn afresh at every wake, seeds 1 to 8
+//                        at each F                                                  (48 cases)
+//   (every other drawn wake below draws its delay over 0 to 30 ns)
 //   ref_NAME_fixed, ref_NAME_drawn   references dense around each band's mid-rail frequency
 //                        (mid x (1 + d), d = 0, +-0.01, +-0.03, +-0.1, +-0.3 %: NAME = midB+D%)
 //                        and around each end of its reach (lo or hi x (1 + d), d = +-0.02,
 //                        +-0.05, +-0.1, +-0.2, +-0.4 %: NAME = loB+D%, hiB+D%), those within
 //                        487.5 to 512.5 MHz; each three times: _fixed, a fixed wake turned with
-//                        the reference's index i (delay 0.25 ns x (13 i mod 49), chain state
+//                        the reference's index i (delay 0.25 ns x (13 i mod 121), chain state
 //                        5 i mod 32, pfd phase 1 + i mod 4, refdiv4's phase i / 4 mod 4); _drawn,
-//                        drawn per wake (seed 100 + i); _late, the 12 ns delay (chain state
+//                        drawn per wake (seed 100 + i); _late, the 30 ns delay (chain state
 //                        (11 i + 3) mod 32, pfd phase 1 + (i + 2) mod 4, refdiv4's phase
 //                        (i / 4 + 2) mod 4)                 (typ 429, slow 351, fast 471 cases)
 //   grid_F               F = 487.5 + 0.1 j MHz, j = 0 to 250 (487.5 to 512.5 MHz); drawn wake,
@@ -68,8 +74,9 @@
 //                                                                                   (11 cases)
 // Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
 // 2000 where none reaches, 2500 for a ramp (5000 for ramp_slow), 12500 for a hold. N (printed
-// per file, the bus case among them): typ 1087, slow 1009, fast 1129; 3225 on the three files
-// (reach / zone / none: typ 1075 / 6 / 5, slow 997 / 6 / 5, fast 1117 / 6 / 5, the bus case aside).
+// per file, the bus case among them): typ 1327, slow 1249, fast 1369; 3945 on the three files
+// (reach / zone / none: typ 1315 / 6 / 5, slow 1237 / 6 / 5, fast 1357 / 6 / 5, the bus case aside);
+// 1300 without a file.
 //
 // Oracle, per case. A band "reaches" 32 f_ref when its table holds it at least 0.1 % inside both
 // of the table's ends (f_lo x 1.001 <= 32 f_ref <= f_hi x 0.999); "no band reaches" when every
@@ -103,58 +110,39 @@
 // model or the logic, a run without its edges); exit 1 for a bad argument or an unreadable file.
 //
 // Cost (serial, one thread; `time build/bin/logic_bench` on the three corner files, on this file's
-// commit, on the 8-core machine shared with other runs): 187.9 s user + 6.6 s sys = 3.2 CPU-minutes
-// for the 3225 cases, 0.065 s a cold start of 1100 edges, 5.9 s a file's 11 holds of 100 us;
-// without a file (the built-in parameters, 1060 cases) 70.4 s user + 5.4 s sys. Two runs on the
-// three files printed the same output to the letter.
+// commit, on the 8-core machine shared with other runs): 216.2 s user + 5.9 s sys = 3.7 CPU-minutes
+// for the 3945 cases (3.2 CPU-minutes for 3225 before the wider delays); without a file (the
+// built-in parameters, 1300 cases) not timed on this commit.
 //
 // Results (build/bin/logic_bench tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-// tests/cases/model/params-fast.txt, the model's figures, not a circuit run; rtl/sspll_ctrl.sv as at
-// its commit 3653cd1, src/model/ as at its commit a1a754b). The three files still lack the lock
-// detector's measured window: their ld_* entries are placeholders appended by hand (the window
-// -4 to +4 ps and +27.25 to +35.25 ps from the pump's null, latency 2 reference edges), not a
-// measurement of lockdet, so every figure that rests on the window (lock, lol, the ramps) waits
-// for lockdet's bench. Every other entry is the corner's measured one (the files' first lines).
-//   failures = 38, cal_fail_cases = 15, cases = 3225; 26 cases failed (typ 4, slow 20, fast 2).
+// tests/cases/model/params-fast.txt, the model's figures, not a circuit run; rtl/sspll_ctrl.sv and
+// src/model/ as at this file's commit). The three files still lack the lock detector's measured
+// window and the pfd's measured release delay: their ld_* entries (the window -4 to +4 ps and
+// +27.25 to +35.25 ps from the pump's null, latency 2 reference edges) and pfd_release_delay (the
+// pfd header's t_rel, 1.50 / 1.71 / 1.36 ns) are placeholders appended by hand, so every figure
+// that rests on them (lock, lol, the ramps, the pull-in) waits for those benches. Every other
+// entry is the corner's measured one (the files' first lines).
+//   failures = 1, cal_fail_cases = 15, cases = 3945; 1 case failed (typ 0, slow 1, fast 0).
 //   No lock-flag lie: every window with lock high within 20 ppm, no slip, the helper off while
-//   locked, in every case on every file. No lol on a locked loop (every hold, 100 us in hold_F).
-//   Every ramp caught: lol 0.17 to 0.18 us after a ramp's end at 25 ppm (bound 0.36 us), 0.09 us
-//   at 50 ppm, 0.04 us at 100 ppm, before the ramp's end at 250 and 1000 ppm (the walk starts when
-//   the reference leaves the reach); at 500 ppm/us 0.16 to 0.17 us at 25 ppm, before the end at
-//   100 ppm; every case where no band reaches ends in cal_fail (5 a file).
-//   Lock times where a band reaches: typ 2.790 / 2.888 / 5.473 us (min / median / max), slow
-//   2.808 / 2.967 / 5.631, fast 2.794 / 2.887 / 5.345; the forced bands 2.128 / 2.200 / 2.256 us.
-//   At 487.5 / 500 / 512.5 MHz over every wake of delay_, state_ and drawn_ (89 / 185 / 89 cases
-//   a file): typ 3.003-3.118 / 2.872-2.896 / 2.833 us, slow 3.430-3.528 / 3.072-3.168 /
-//   2.911-2.935 us, fast 2.946 / 2.872-2.896 / 2.794-2.818 us. The ramps the loop must follow
-//   (ramp_follow_*) and the reset in the search hold lock, with no lol, at every file.
-//   Without a file (the built-in parameters, 1060 cases): failures = 0, cal_fail_cases = 5, lock
-//   in 2.802 to 3.221 us.
-//   The oracle against a logic that lies (a scratch copy of this RTL with CERT's reset value 1 in
-//   place of 80, lock on one in-window read and a count; not committed): `logic_bench --case
-//   grid_49 tests/cases/model/params-slow.txt` (grid_490.00 to grid_499.90) fails 8 of the 100
-//   cases, 7 of them with lock high on a walking loop (windows at 78 to 296 ppm, slips), where
-//   this RTL fails 7 of the 100 (the cause below), never with a window or a slip.
-//   The misses, each a reference a band reaches with the margin (lock after 4 us, or cal_fail):
-//     typ: bank_hi0-0.40% 5.291 us, bank_hi0-0.10% 5.056 us, ref_hi10+0.40%_late 5.473 us,
-//          grid_493.50 5.260 us;
-//     fast: bank_hi0-0.40% 5.345 us, bank_hi0-0.10% 5.013 us;
-//     slow: cal_fail (no lock) at grid_487.90, 488.20, 493.30, 493.40, 493.50, 493.60, 493.90,
-//          494.40, 511.30, ref_lo2+0.40%_drawn, ref_lo5+0.40%_late, bank_hi0-0.40%; no lock in the
-//          run, no cal_fail: grid_511.40; lock after 4 us: grid_493.70 5.631, grid_511.20 5.423,
-//          ref_lo2+0.40%_late 5.464, ref_lo4+0.40%_fixed / _drawn / _late 5.145 / 5.591 /
-//          5.445, bank_hi0-0.10% 4.061 us.
-//   Their cause, read from the traces (notes/logic-handover-grab.md): the search hands over with
-//   the oscillator at its mid-rail error (0.3 to 0.95 % off), and the sub-sampling loop alone does
-//   not always grab from there within the hand-over's 3 count rounds (184 cycles, 1.47 us): at
-//   typ ref_hi10+0.40%_late it sat at -2911 ppm with vctl static at 0.666 V through all three
-//   (the timing walks, so its pump's mean is about zero). The failed hand-over goes to the
-//   pull-in, whose "passed the target" round hands over again from the far end of the helper's
-//   swing (+0.57 to +0.63 %, vctl at 1.07 to 1.17 V); the loop then locks late in the second
-//   hand-over (lock at 5.0 to 5.6 us), or only at the end of its rounds, with f_osc at 32 f_ref
-//   and the reads in-window but fewer than LCERT consecutive ones: that locked loop is dropped
-//   (cal_fail, or at slow grid_511.40 a neighbour step, on a count of 385 = 8 W + 1, into band 3,
-//   which cannot reach, and no lock in the run).
+//   locked, in every case on every file. No lol on a locked loop (every hold, 100 us in hold_F);
+//   every ramp's lol within the stated time; every case where no band reaches ends in cal_fail
+//   (5 a file).
+//   Lock times where a band reaches: typ 2.759 / 2.856 / 3.825 us (min / median / max), slow
+//   2.776 / 2.991 / 4.930, fast 2.763 / 2.853 / 3.312; the forced bands 1.584 (slow, force_3) /
+//   1.600 (typ, force_7) / 1.632 us (fast, force_12).
+//   At 487.5 / 500 / 512.5 MHz over every wake of delay_, state_, drawn_ and drawn30_ (169 / 265 /
+//   169 cases a file): typ 2.970-3.077 / 2.840-2.864 / 2.786 us, slow 3.397-3.479 / 3.112-3.136 /
+//   2.872-2.896 us, fast 2.921-3.077 / 2.840-2.960 / 2.763-2.779 us.
+//   Without a file: failures = 0, cal_fail_cases = 5, lock 2.771 / 2.856 / 3.482 us over the 1287
+//   cold starts where a band reaches.
+//   The miss (slow): grid_493.30, lock at 4.930 us: S (band 5) at -0.49 % reads one count slow and
+//   F (band 4) three fast, so the logic's rule (a) hands over at S, which does not grab; the
+//   switch to F at the slow-side check, F at +0.9 % not in time, and the pull-in's hand-over
+//   (notes/logic-handover-grab.md).
+//   The oracle against a logic that lies was run on an earlier RTL (a scratch copy with CERT's
+//   reset value 1, lock on one in-window read and a count; not committed): `logic_bench --case
+//   grid_49 tests/cases/model/params-slow.txt` failed 7 of its 100 cases with lock high on a
+//   walking loop (windows at 78 to 296 ppm, slips); the oracle's own self-test runs at every start.
 #include "model/closed.hpp"
 #include "model/error.hpp"
 #include "model/params.hpp"

@@ -1,4 +1,4 @@
-# Logic: hand-overs that do not certify in time drop a loop that is locking (partly fixed: 6 misses left at slow)
+# Logic: hand-overs that do not certify in time drop a loop that is locking (partly fixed: 1 miss left at slow)
 
 **What failed.** The logic's bench (build/bin/logic_bench, tests/logic/closed_bench.cpp) on the
 three corner parameter files (`logic_bench tests/cases/model/params-typ.txt ...-slow.txt
@@ -62,12 +62,32 @@ within 3.6 us. The max over every reference a band reaches: typ 3.942 us, fast 3
 The run with the check at 48 cycles failed 89 cases at slow (it cut off S's grabs at 487.5 MHz,
 which start 62 to 74 cycles after ss_en), at 64 cycles 24 and at 72 cycles 9.
 
-**Left (slow only).** grid_487.90 4.116 us and ref_lo4+0.40%_late 4.108 us: S near -0.5 % does
-not grab, and the check at 80 cycles plus F's grab (about 65 cycles) passes 4 us by 14 cycles;
-grid_493.20 5.312 us and grid_493.30 (no lock in 8.9 us, no cal_fail): S at -0.49 % and then F
-at +0.64 % both sit near a beat where the loop's mean current vanishes, and the pull-in that
-follows hands over from the helper's swing, at the band's end; bank_hi0-0.40% 4.484 us and
-bank_hi0-0.10% 4.061 us (above the specification's range): the fifth trial and a pull-in to the
-top rail. The counts' +-1 (0.26 %) cannot tell these S from the ones that grab; a cure needs a
-finer or longer count on the pair, a pull-in that settles, or a sampler whose mean current over a
-walk is not lopsided.
+**Left after the fix, 6 at slow** (the run above): grid_487.90 4.116 us and ref_lo4+0.40%_late
+4.108 us: S near -0.5 % does not grab, and the check at 80 cycles plus F's grab (about 65 cycles)
+passes 4 us by 14 cycles; grid_493.20 5.312 us and grid_493.30 (no lock in 8.9 us, no cal_fail):
+S at -0.49 % and then F at +0.64 % both sit near a beat where the loop's mean current vanishes,
+and the pull-in that follows hands over from the helper's swing, at the band's end; bank_hi0-0.40%
+4.484 us and bank_hi0-0.10% 4.061 us (above the specification's range): the fifth trial and a
+pull-in to the top rail.
+
+**Second step (rtl/sspll_ctrl.sv and src/model/ at the commit that changes this paragraph).** The
+search now wakes the helper once (notes/logic-helper-wake-once.md), which takes 5 cycles off a
+four-trial start; the model's pfd follows the pfd's release rule (the first pair within one
+reference period) and lockdet's read is the OR of four reference edges. On that RTL, before the
+change below, the bench (now 3945 cases: start delays 0 to 30 ns, drawn 6 to 28 and 0 to 30 ns)
+failed 3 cases, all slow: ref_lo4+0.40%_late 4.076 us, grid_493.70 4.067 us (S, band 5, at
+-0.57 % chosen by rule (c) with F, band 4, at +4 counts = TOL; S did not grab, the switch to F at
+80 cycles, F's grab in about 0.63 us) and grid_493.30 4.930 us. The bank-top cases, grid_487.90
+and the beats at 493.2 MHz locked within 4 us. Change: rule (b) takes F when d_F <= TOL (was
+< TOL), so an F at four counts goes before an S more than one count slow: slow 1 failure, typ 0,
+fast 0 (each file run alone, then the three together). Tried and not kept: rule (a) taking S only
+when F is more than 3 counts off (was 2): slow 2 failures (ref_lo1+0.02%_fixed 4.085 us,
+ref_lo2+0.02%_late 4.006 us).
+
+**Left (slow only): grid_493.30**, lock at 4.930 us: S (band 5) at -0.49 % reads 383 (one count
+slow, the count's +-1: the true error is 1.9 counts) and F (band 4) 387 (+3), so rule (a) takes
+S, which does not grab; the switch to F (+0.9 %) at 80 cycles does not lock within the time
+limit, and the pull-in's hand-over locks at 4.93 us. The counts' +-1 (0.26 %) cannot tell this S
+from the S at -0.3 to -0.45 % that grab (487.5 MHz at slow: band 6 at -0.43 %); a cure needs a
+finer count on the final pair (a longer window there costs about 50 cycles a start), a pull-in
+that settles, or a sampler whose mean current over a walk is not lopsided.

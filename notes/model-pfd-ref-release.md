@@ -22,3 +22,11 @@ a named option of the model's parameter file (pfd_ref_release, 0 or 1), to be se
 circuits/pfd.spice states once its run gives it; until then the model takes the rule above. The
 control logic decides its band search on fcount's counts, not on the pfd's decisions, so the first
 comparison's sign matters only to fllcp's pull-in.
+
+**Later.** circuits/pfd.spice now states its rule ("First comparison"), and the model's
+pfd_ref_release = 1 follows it in place of the rule above (src/model/loop.hpp, E5): the ref-side
+divider counts the reference edges later than fb's first rising edge + pfd_release_delay (t_rel,
+a required entry with that rule: 1.50 / 1.71 / 1.36 ns at typ / slow / fast, placeholders in the
+corner files from the pfd's header until they are regenerated), and the first comparison pairs
+fb's 3rd edge with the 2nd counted reference edge. tests/model/test_lockcount.cpp ("pfd (E5)")
+reads +0.3, +2.3 and -0.3 ns for known edge layouts and both sides of the release boundary.
