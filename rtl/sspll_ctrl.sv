@@ -53,17 +53,27 @@
 //     count about 2 ns after that, and its ripple is far shorter than the remaining 14 ns); the
 //     decision is made at E(pre + W + 4), when the next round starts.
 //     A round lasts pre + W + 4 cycles.
-//   - Start wait (a trial): fll_en is low for the round's first cycle (p = 0, the helper's
-//     restart: its dividers, pfd and fcount's prescaler leave reset together) and high from p = 1,
-//     at the pins from E2. pre = 1 + swait, so cnt_en rises at the pins swait cycles after
-//     fll_en: swait = 3 (24 ns at 500 MHz, 23.4 ns at 512.5 MHz), and the count starts a further
-//     2 ns later (fcount's two-flop synchroniser on its 1 GHz), against fb's first edges 0 to
-//     12 ns after fll_en rises and hdiv4's bias at full current 10 to 15 ns after it: both run
-//     from the same rise, so the chain counts right from 15 ns at the latest; 11 ns of margin
-//     (10.4 ns at 512.5 MHz). The band under trial switches at E1 with the restart, 32 ns before
-//     cnt_en rises.
-//   - PWAIT (before every pull-in): the restart cycle and the same start wait with hold = 1;
-//     then PULL's first round, whose cnt_en rises 2 cycles later still (pre = 2).
+//   - The helper's wake (the search's first trial): the helper is woken once a search, at the
+//     first trial's entry (fll_en = 1 from p = 0, at the pins from E1; it was low in BIAS or
+//     LOCKED), and runs through every trial of the search and the hand-over: the search decides
+//     on counts, not on the helper pfd, so nothing needs its restart between trials. pre = wake
+//     (WIN[7:6] + 3 = 5 cycles), so cnt_en rises at the pins wake cycles after fll_en: 39.0 ns at
+//     512.5 MHz (40 ns at 500, 41.0 ns at 487.5), and the count starts one or two 1 GHz edges
+//     later (fcount's synchroniser), against fb's first edge 6.0 to 28.0 ns after fll_en rises on
+//     transistors over the corners at 0 and 100 C (hdiv4.spice, the wake table: typ 8.4 to 9.4,
+//     slow 14.5 ns at 100 C and 28.0 ns at 0 C, fast 6.0 to 7.0): 11.0 ns of margin at 512.5 MHz
+//     over 28 ns (9 ns over 28 ns + the synchroniser's 2 ns). A chain that starts after cnt_en's
+//     rise loses about one count a ns late (0.26 % at W = 48).
+//   - Between trials (the search's second to fifth): pre = 2. The band under trial switches at the
+//     pins at E1 (the decision's output flop), cnt_clr is high at the pins from E1 to E2 and
+//     cnt_en rises at E3: two cycles (15.6 ns at 512.5 MHz) after the band switch, against the
+//     bank's switch (fast) and the varactor gate's lag of about 2.9 ns (its 9.8 kohm and 290 fF,
+//     the share of vctl's action behind it; vctl is held at mid-rail through the search).
+//   - PWAIT (before every pull-in, the one place whose pfd must start fresh: fllcp pumps on its
+//     decisions): fll_en low for PWAIT's first cycle (p = 0; the helper's dividers, pfd and
+//     fcount's prescaler leave reset together at its rise), high from p = 1 (pins E2), hold = 1;
+//     PWAIT lasts wake - 1 cycles and PULL's first round has pre = 2, so PULL's first cnt_en
+//     comes wake cycles after fll_en's rise at the pins, as at the first trial.
 //   - HAND and CERT rounds, PULL rounds after the first: pre = 2 (cnt_clr one cycle, one cycle
 //     clear), so a round lasts W + 6 cycles (54). ss_en rises at the pins at E1 after HAND's entry,
 //     and lockdet's first reads come its latency later. CERT's entry starts a fresh round.
@@ -76,9 +86,10 @@
 //             restart; after pd_hold cycles -> BIAS.
 //   1 BIAS    pd released, the same otherwise. After bias_settle cycles: force_band = 0 ->
 //             TRIAL (band 1000, the first trial); force_band = 1 -> PWAIT at BAND[3:0].
-//   2 TRIAL   the search: hold = 1 (vctl at mid-rail), fll_en = 1 (the restart at p = 0),
-//             fcp_en = 0, ss_en = 0; band = the code under trial (the decided bits above, the bit
-//             under trial set, the bits below 0). One count round (pre 1 + swait). Binary, MSB
+//   2 TRIAL   the search: hold = 1 (vctl at mid-rail), fll_en = 1 (risen once, at the first
+//             trial's entry), fcp_en = 0, ss_en = 0; band = the code under trial (the decided bits
+//             above, the bit under trial set, the bits below 0). One count round a trial (pre =
+//             wake at the first, 2 at the others). Binary, MSB
 //             first: d >= 0 (fast, or exact) keeps the bit, d < 0 (slow) clears it.
 //             The logic keeps the code and |d| of the last trial that read fast (F) and of the
 //             last that read slow (S). After b0 the binary result b is F's code (b = 0 when no
@@ -92,10 +103,11 @@
 //             that of S (a fifth trial that reads slow makes band 0 S, with no F):
 //               (a) S exists, |d_S| <= TOL / 4 (1 count) and F is absent or d_F > TOL / 2
 //                   (2 counts) -> HAND at S, with the slow-side check (HAND below);
-//               (b) else F exists with d_F < TOL (or d_F <= TOL with no S: the bank's bottom
-//                   end) -> HAND at F;
+//               (b) else F exists with d_F <= TOL -> HAND at F (F at TOL, up to 1.3 %, before
+//                   an S more than one count slow: at slow an S at -0.5 to -0.6 % does not grab
+//                   and an F at +1 % grabs within about 0.65 us; logic_bench, slow file);
 //               (c) else both exist with |d_S| < TOL -> HAND at S with the check;
-//               (d) else (an end band read beyond its mid-rail by TOL or more, or a gap in the
+//               (d) else (an end band read beyond its mid-rail by more than TOL, or a gap in the
 //                   bank) -> PWAIT at the nearer of the two, whose pull-in proves the reach or
 //                   ends in cal_fail.
 //             Why: the sub-sampling loop alone grabs far better from a fast oscillator than from a
@@ -103,9 +115,9 @@
 //             is negative (the sampler's table peaks at -27 uA against +21 uA at typ), so vctl
 //             drifts down, which helps a fast start and hinders a slow one. F is the default; S
 //             only when it reads within one count and F is more than two counts off.
-//   3 PWAIT   hold = 1 (vctl back to mid-rail), the helper's restart and the start wait ->
-//             PULL. Before every pull-in (an end band, a failed hand-over, a neighbour step, a
-//             forced band).
+//   3 PWAIT   hold = 1 (vctl back to mid-rail), the helper's restart (fll_en low one cycle) and
+//             its wake wait -> PULL. Before every pull-in (an end band, a failed hand-over, a
+//             neighbour step, a forced band).
 //   4 PULL    the pull-in by the helper's pump: fcp_en = 1, hold = 0, ss_en = 0, fll_en = 1. Count
 //             rounds (pre 2, W + 6 cycles each). A round with |d| <= TOL, or whose sign has
 //             turned against the first round's (the frequency has passed the target: this band
@@ -113,7 +125,7 @@
 //             direction of the last round's sign (d > 0, still fast: band + 1; d < 0: band - 1)
 //             -> PWAIT, or FAIL where no step is allowed (below).
 //   5 HAND    the hand-over: hold = 0, ss_en = 1, fcp_en = 0, the helper still on for fcount (no
-//             restart). hp counts the cycles from the hand-over's entry (saturating at 255);
+//             restart: it runs on from the search's wake or the pull-in's). hp counts the cycles from the hand-over's entry (saturating at 255);
 //             run = the number of consecutive in-window reads, counted from the hand-over's start
 //             and never reset at a round's boundary (an out-of-window read or a "no read" sets it
 //             to 0). Count rounds (pre 2) run on; each read keeps its error d for the failure's
@@ -160,7 +172,9 @@
 //     apart (typ corner's tables) and a wrong harmonic 3.1 % off (12 counts). At most 63, so that
 //     8 W + the bank's widest error stays below the 10-bit counter's wrap (504 counts: a
 //     frequency up to 2.03 x 32 f_ref reads without a wrap).
-//   swait = 3 cycles (2 + WIN[7:6]): see the start wait above.
+//   wake = 5 cycles (3 + WIN[7:6]): see the helper's wake above; 4 cycles would leave 3.2 ns at
+//     512.5 MHz over 28 ns, 1.2 ns over 28 ns + the synchroniser. It is spent once a search
+//     (and once a pull-in), so the margin costs one cycle of a cold start.
 //   TOL = 4 counts (LOL[7:4], 1.04 %): the hand-over's count must be within TOL. A locked loop
 //     reads 8 W +- 1 (TOL >= 1). The reads' only alias with lockdet's four edges a clk125 cycle
 //     (below) is a walk of 31.25 ps a reference edge, e = 1.5625 %, 6.0 counts at W = 48 (and its
@@ -193,19 +207,22 @@
 //
 // Cold-start lock (reset release to lock = 1 at the pin), in cycles of clk125, counted from this
 // RTL with the defaults (edges after the release of rst_n):
-//     synchroniser 2 + PD 8 + BIAS 40 + 4 trials x (1 + 3 + 48 + 4 = 56) 224 = 274 (HAND entered)
-//     + 1 (ss_en's output flop) + L + 79 (the further LCERT - 1 reads) + 1 (the state register)
-//     + 1 (lock's output flop) = 356 + L,
+//     synchroniser 2 + PD 8 + BIAS 40 + the first trial (wake 5 + 48 + 4 = 57) + 3 trials x
+//     (2 + 48 + 4 = 54) 162 = 269 (HAND entered) + 1 (ss_en's output flop) + L + 79 (the further
+//     LCERT - 1 reads) + 1 (the state register) + 1 (lock's output flop) = 351 + L,
 //   with L = the cycles from ss_en's rise at the pins to the first in-window read of the run
 //   that certifies, at the pins (lockdet's latency and the loop's grab). The certifying count
 //   starts at CERT's entry (run = 8) and is read at run = 61, before the run can end, so it adds
-//   nothing. A fifth trial (a target above band 1's mid-rail) adds 56. A switch from S to F at the
+//   nothing. A fifth trial (a target above band 1's mid-rail) adds 54. A switch from S to F at the
 //   slow-side check adds hchk = 80 cycles to L before F's own grab.
-//     At 487.5 MHz (8.205 ns): 356 cycles = 2.921 us + L; against 3.6 us (438.7 cycles), L up to
-//     82 cycles (0.67 us) with four trials and up to 26 cycles (0.21 us) with five; against 4 us
-//     (487.5 cycles) L up to 131 cycles.
-//     At 500 MHz: 2.848 us + L; at 512.5 MHz: 2.779 us + L (with five trials: 3.216 us + L, L up
-//     to 49 cycles).
+//     At 487.5 MHz (8.205 ns): 351 cycles = 2.880 us + L; against 3.6 us (438.7 cycles), L up to
+//     87 cycles (0.72 us) with four trials and up to 33 cycles (0.27 us) with five; against 4 us
+//     (487.5 cycles) L up to 136 cycles.
+//     At 500 MHz: 2.808 us + L; at 512.5 MHz: 2.739 us + L (with five trials: 3.161 us + L, L up
+//     to 56 cycles).
+//     (A restart before every trial with the same 5-cycle wait would take 4 x (1 + 5 + 48 + 4) =
+//     232 cycles for the four trials against 57 + 162 = 219 here: 13 cycles, 0.11 us, a cold
+//     start.)
 //   The band 1 mid-rail frequencies of the corner parameter files (tests/cases/model/params-typ,
 //   -slow, -fast.txt, the oscillator bench on transistors; the mean of each table's end points:
 //   typ 17.11, slow 16.48, fast 17.76 GHz) lie above 16.4 GHz, so the references 487.5 to
@@ -218,27 +235,29 @@
 //
 // Closed-loop figures (the loop model's, not a circuit run): build/bin/logic_bench
 // tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-// tests/cases/model/params-fast.txt on this RTL at its commit 450c8a7 (later commits change its
-// comments only), src/model/ as at that commit, the files' lock detector entries still the
-// placeholders (-4 to +4 ps, latency 2 reference edges); without a file (the built-in
-// parameters, 1060 cases) failures = 0, lock in 2.802 to 3.661 us:
-//   failures = 6, cal_fail_cases = 15 (5 a file, each a reference no band reaches), cases =
-//   3225: typ 0, fast 0, slow 6 failed cases. No lock-flag lie (every 1 us window with lock high
+// tests/cases/model/params-fast.txt on this RTL as committed with these lines (src/model/ at the
+// same commit: the pfd's release rule, lockdet's four-edge read, fcount's 6 ns settle), the
+// files' lock detector entries still the placeholders (-4 to +4 ps, latency 2 reference edges)
+// and their pfd_release_delay the pfd header's t_rel (placeholders too); without a file (the
+// built-in parameters, 1300 cases) failures = 0:
+//   failures = 1, cal_fail_cases = 15 (5 a file, each a reference no band reaches), cases =
+//   3945: typ 0, fast 0, slow 1 failed case. No lock-flag lie (every 1 us window with lock high
 //   within 20 ppm, no slip, the helper off while locked), no lol on a locked loop, every ramp's
 //   lol within the stated time, on every file.
-//   Lock at 487.5 / 500 / 512.5 MHz over every start delay 0 to 12 ns, chain state and pfd phase
-//   the bench tries (delay_, state_, drawn_: 89 / 185 / 89 cases a file): typ 3.003-3.118 /
-//   2.872-2.896 / 2.833 us, slow 3.430-3.528 / 3.144-3.168 / 2.911-2.935 us, fast 2.946-3.093 /
-//   2.872-2.984 / 2.794-2.818 us: within 3.6 us at every corner. Every cold start where a band
-//   reaches: typ 2.790 / 2.888 / 3.942 us (min / median / max), fast 2.794 / 2.888 / 3.983, slow
-//   2.808 / 2.969 / 5.312 with 5 above 4 us; the forced bands 2.128 / 2.200 / 2.256 us.
-//   The misses (slow, each a reference a band reaches): grid_487.90 4.116 us and
-//   ref_lo4+0.40%_late 4.108 us (S at about -0.5 % grabbed late: run started after the check,
-//   the switch to F and F's grab); grid_493.20 5.312 us and grid_493.30 no lock in 8.9 us (S at
-//   -0.49 % does not grab, F at +0.64 % does not within the time limit after the switch, and the
-//   pull-in's hand-overs come from the helper's swing); bank_hi0-0.40 % 4.484 us and
-//   bank_hi0-0.10 % 4.061 us (band 0's top, above the specification's range: the fifth trial
-//   and the pull-in to the rail).
+//   Lock at 487.5 / 500 / 512.5 MHz over every start delay 0 to 30 ns, chain state and drawn wake
+//   (6 to 28 ns and 0 to 30 ns) the bench tries (delay_, state_, drawn_, drawn30_: 169 / 265 / 169
+//   cases a file): typ 2.970-3.077 / 2.840-2.864 / 2.786 us, slow 3.397-3.479 / 3.112-3.136 /
+//   2.872-2.896 us, fast 2.921-3.077 / 2.840-2.960 / 2.763-2.779 us: within 3.6 us at every
+//   corner. Every cold start where a band reaches: typ 2.759 / 2.856 / 3.825 us (min / median /
+//   max), fast 2.763 / 2.853 / 3.312, slow 2.776 / 2.991 / 4.930 with 1 above 4 us.
+//   The miss (slow, a reference a band reaches): grid_493.30 4.930 us: S (band 5) at -0.49 %
+//   reads one count slow (the count's +-1) and F (band 4) three fast, so rule (a) takes S, which
+//   does not grab (the slow corner's loop alone from about -0.5 %); the switch to F at hchk, F at
+//   +0.9 % not locked within the time limit, and the pull-in's hand-over locks at 4.93 us.
+//   Rule (b) took F only with d_F < TOL before: ref_lo4+0.40%_late (4.076 us) and grid_493.70
+//   (4.067 us) took S at -0.57 % by (c), which did not grab, and F after the switch; with d_F <=
+//   TOL they take F at once. A stricter (a) (S only when F is more than 3 counts off) failed 2
+//   other slow cases (ref_lo1+0.02%_fixed 4.085 us, ref_lo2+0.02%_late 4.006 us) and was not kept.
 
 // Loss of lock (LOCKED)
 //   A loop off by e walks its sampled timing e x 8 ns a read; from anywhere inside a window of
@@ -267,8 +286,10 @@
 //     CERT's count lies inside the run. The same aliasing applies after lock: lol comes within
 //     2 X / |e'| + (LOUT + ld_lat + 2) cycles of the nearest alias, never for e' = 0 (a loop that
 //     jumps from lock to 1.5625 % while locked is not seen; its transit is).
-//     The loop model (src/model/loop.hpp, L3) still shows one reference edge a clk125 cycle, so
-//     the figures below were made with the 3906 ppm aliases present; no lock-flag lie was found.
+//     The loop model (src/model/loop.hpp, L3) reads the same OR over four reference edges (the
+//     four ending ld_latency edges before the clk125 edge), so the 3906 ppm aliases are gone
+//     from the figures above (tests/model/test_lockcount.cpp: a walk of half a period a clk125
+//     cycle reads out at every edge).
 //   - After lock the helper is off, so a loop that slips to a neighbouring harmonic (n = 31 or
 //     33, a static timing again) is not seen once it sits there; its transit walks across the
 //     windows at up to 3 %, and lol comes only if LOUT consecutive reads of the transit are out.
@@ -277,21 +298,23 @@
 //     b, b + 1 that is up to two counts (0.52 %) farther; both are then within about half a step
 //     of the target. A band that cannot reach it is put right only by the failed hand-over and
 //     the pull-in or a step, past the 3.6 us.
-//   - A helper start later than the wait (fb's first edge or hdiv4's bias later than 26 ns after
-//     fll_en's rise at the pins) shortens every count by one per ns late (a slow bias in the
-//     search, 0.26 % a ns). WIN[7:6] raises the wait up to 5 cycles (40 ns); each cycle of wait
-//     adds one cycle a trial (4 to a cold start).
+//   - A helper wake later than the wait (the chain's first edges after cnt_en's rise, 39 ns after
+//     fll_en's at 512.5 MHz) shortens the first trial's count by one per ns late (0.26 %
+//     a ns), and only that trial's: the later trials count a chain that has run since the wake.
+//     WIN[7:6] sets the wait from 3 to 6 cycles (23.4 to 46.8 ns at 512.5 MHz); each cycle adds
+//     one cycle to a search and to a pull-in.
 //   - The search assumes a monotonic bank (each higher code lower in frequency); a pair of bands
 //     out of order can end it at a band that is not the nearest, put right, within NSTEP steps,
 //     only by the failed hand-over.
 //   - The pull-in judges a round by its mean count; a round that averages within TOL while the
 //     helper loop swings through the target hands over at a point of the swing. In the model the
-//     helper (fllcp through its pfd, the shared filter) barely damps and does not settle: from a
-//     restart the pfd's ref side leads by 0 to 8 ns (its divide-by-4 is released at fb / 4's
-//     first edge), so the pump pushes vctl up first and the frequency swings by about omega_n x
-//     that lead: +-0.4 % with the least lead (pfd_first_edge 4) to the band's ends with the
-//     most (1), with a period of 1.5 to 2.5 us and a limit cycle in the 248 ps dead zone (typ,
-//     band 7, 500 MHz, from +0.5 %). So no count window can hand over from it "within the grab
+//     helper (fllcp through its pfd, the shared filter) barely damps and does not settle: the
+//     earlier model of the pfd's release let the ref side lead by 0 to 8 ns after a restart, and
+//     the frequency swung by about omega_n x that lead: +-0.4 % with the least lead to the band's
+//     ends with the most, with a period of 1.5 to 2.5 us and a limit cycle in the 248 ps dead
+//     zone (typ, band 7, 500 MHz, from +0.5 %). The pfd's rule now (circuits/pfd.spice, the
+//     model's E5) puts the first compared pair within one reference period, ref - fb in (t_rel -
+//     2 ns, t_rel]; the swing was not measured again under it. So no count window can hand over from it "within the grab
 //     range" in time: the pull-in stays the fallback (an end band, a failed hand-over, a forced
 //     band), and the normal path hands over from mid-rail at the band the loop grabs from.
 //   - The hand-over's grab range (the model, the sub-sampling loop alone from mid-rail with the
@@ -322,9 +345,11 @@
 //   1 BAND   reset 0x88
 //            rw  [3:0] band override for force_band (reset 8 = 1000)
 //            ro  [7:4] band in use (the pins band[3:0]; 1000 at reset); writes to [7:4] ignored
-//   2 WIN    rw  reset 0x70
+//   2 WIN    rw  reset 0xb0
 //                [5:0] W, the count window in clk125 cycles (48 = 0x30; 0 read as 1)
-//                [7:6] start wait - 2: swait = 2 + WIN[7:6] cycles (1: 3 cycles)
+//                [7:6] the helper's wake wait - 3: wake = 3 + WIN[7:6] cycles from fll_en's rise
+//                      to cnt_en's at the pins, at the search's first trial and before each
+//                      pull-in (2: 5 cycles)
 //   3 START  rw  reset 0x52
 //                [3:0] pd hold x 4 cycles (2: 8; 0 gives 1 cycle)
 //                [7:4] bias settle x 8 cycles (5: 40; 0 gives 1 cycle)
@@ -385,7 +410,7 @@ module sspll_ctrl (
   // register reset values
   localparam logic [7:0] CTRL_RST  = 8'h68;  // pull-in rounds 6, neighbour steps 2, no force
   localparam logic [3:0] BAND_RST  = 4'h8;   // band override 1000
-  localparam logic [7:0] WIN_RST   = 8'h70;  // W = 48 cycles, start wait 2 + 1 = 3 cycles
+  localparam logic [7:0] WIN_RST   = 8'hb0;  // W = 48 cycles, the helper's wake wait 3 + 2 = 5 cycles
   localparam logic [7:0] START_RST = 8'h52;  // pd hold 8 cycles, bias settle 40 cycles
   localparam logic [7:0] HAND_RST  = 8'h36;  // slow-side check (6 + 4) x 8 = 80, limit 3 x 64 = 192 cycles
   localparam logic [7:0] CERT_RST  = 8'd80;  // LCERT = 80 consecutive in-window reads
@@ -442,7 +467,7 @@ module sspll_ctrl (
   logic [3:0] pmax;        // pull-in count rounds at a band before a step
   logic [5:0] wlen;        // W, the count window in cycles
   logic [8:0] w8;          // 8 W, the count of a window at f_osc = 32 f_ref
-  logic [7:0] pre_trial;   // restart cycle + start wait
+  logic [7:0] wake;        // the helper's wake wait: fll_en's rise to cnt_en's rise at the pins
   logic [7:0] hchk;        // the hand-over's check of a slow-side band (cycles after entry)
   logic [7:0] pd_len, bias_len;
   logic [7:0] htmax;       // the hand-over's time limit (cycles after entry)
@@ -456,7 +481,7 @@ module sspll_ctrl (
     pmax       = (ctrl_r[7:4] == 4'd0) ? 4'd1 : ctrl_r[7:4];
     wlen       = (win_r[5:0] == 6'd0) ? 6'd1 : win_r[5:0];
     w8         = {wlen, 3'b000};
-    pre_trial = 8'd3 + {6'd0, win_r[7:6]};   // the restart cycle + the start wait (2 + WIN[7:6])
+    wake      = 8'd3 + {6'd0, win_r[7:6]};   // 3 + WIN[7:6]: 3 to 6 cycles
     hchk      = {({1'b0, hand_r[3:0]} + 5'd4), 3'b000};   // (HAND[3:0] + 4) x 8: 32 to 152
     pd_len     = (start_r[3:0] == 4'd0) ? 8'd1 : {4'd0, start_r[3:0]} << 2;
     bias_len   = (start_r[7:4] == 4'd0) ? 8'd1 : {1'b0, start_r[7:4], 3'b000};
@@ -504,6 +529,7 @@ module sspll_ctrl (
   logic [3:0]  code;       // band under trial / in use
   logic [1:0]  bidx;       // bit under trial
   logic        fifth;      // the trial under way is the fifth (band 0)
+  logic        wk;         // the trial under way is the search's first: the helper's wake
   logic        have_f, have_s;
   logic [3:0]  code_f, code_s;      // last trial read fast (or equal) / slow
   logic [10:0] adiff_f, adiff_s;    // their |count - 8 W|
@@ -528,8 +554,8 @@ module sspll_ctrl (
   logic       rd_now;      // cnt_q holds the window's count this cycle
   always_comb begin
     case (state)
-      ST_TRIAL: pre = pre_trial;
-      default:  pre = 8'd2;       // PULL, CERT
+      ST_TRIAL: pre = wk ? wake : 8'd2;   // the search's first trial waits for the wake
+      default:  pre = 8'd2;       // PULL, HAND, CERT
     endcase
     rd_at  = pre + {2'b00, wlen} + 8'd3;
     en_d   = (p >= pre) && (p < pre + {2'b00, wlen});
@@ -567,7 +593,7 @@ module sspll_ctrl (
     pick_s = 1'b0;
     hand_n = 1'b1;
     if (s_ok && (s_ad <= s_tol) && (!f_ok || (af_n > g_tol))) pick_s = 1'b1;
-    else if (f_ok && ((af_n < {7'd0, tol}) || (!s_ok && (af_n <= {7'd0, tol}))))
+    else if (f_ok && (af_n <= {7'd0, tol}))
       pick_s = 1'b0;
     else if (s_ok && f_ok && (s_ad < {7'd0, tol}))            pick_s = 1'b1;
     else begin
@@ -607,6 +633,7 @@ module sspll_ctrl (
     nb     <= 2'd0;
     hfail  <= 1'b0;
     fifth  <= 1'b0;
+    wk     <= 1'b1;
     have_f <= 1'b0;
     have_s <= 1'b0;
     bidx   <= 2'd3;
@@ -678,6 +705,7 @@ module sspll_ctrl (
       code    <= 4'b1000;
       bidx    <= 2'd3;
       fifth   <= 1'b0;
+      wk      <= 1'b1;
       have_f  <= 1'b0;
       have_s  <= 1'b0;
       code_f  <= 4'd0;
@@ -714,6 +742,7 @@ module sspll_ctrl (
         ST_TRIAL:
           if (rd_now) begin
             p       <= 8'd0;
+            wk      <= 1'b0;
             have_f  <= hf_n;
             code_f  <= cf_n;
             adiff_f <= af_n;
@@ -737,7 +766,7 @@ module sspll_ctrl (
           end
 
         ST_PWAIT:
-          if (p == pre_trial - 8'd1) begin
+          if (p == wake - 8'd2) begin   // fll_en up from p = 1: PULL's cnt_en comes wake cycles later
             state  <= ST_PULL;
             p      <= 8'd0;
             pull_n <= 4'd0;
@@ -835,7 +864,7 @@ module sspll_ctrl (
       pd       <= (state == ST_PD) || (state == ST_FAIL);
       hold     <= (state == ST_PD) || (state == ST_BIAS) || (state == ST_TRIAL) ||
                   (state == ST_PWAIT) || (state == ST_FAIL);
-      fll_en   <= ((state == ST_TRIAL) && (p != 8'd0)) || ((state == ST_PWAIT) && (p != 8'd0)) ||
+      fll_en   <= (state == ST_TRIAL) || ((state == ST_PWAIT) && (p != 8'd0)) ||
                   (state == ST_PULL) || (state == ST_HAND) || (state == ST_CERT);
       fcp_en   <= (state == ST_PULL);
       ss_en    <= (state == ST_HAND) || (state == ST_CERT) || (state == ST_LOCKED);
