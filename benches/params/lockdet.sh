@@ -1,0 +1,82 @@
+#!/usr/bin/env bash
+# The lock detector's entries of the loop model's parameter file at one corner (nominal devices):
+#   benches/params/lockdet.sh            (prints the entries on stdout)
+# Run with the sign-off environment: SIGNOFF_DIR (run folder), SIGNOFF_HEADER (the corner's models,
+# .temp, vdd, vddh), SIGNOFF_NETLIST (every leaf block, lockdet among them), SIGNOFF_CORNER.
+# The deck: benches/params/lockdet.sp with circuits/refdiv4.spice (a level above the leaf blocks)
+# and the corner's settings of benches/corners.sh: the sampler's vctl at the loop's lock voltage
+# and the tank at the loop's own amplitude at the corner's preset band (corner_amp, as
+# benches/sspd-char.sh: the window in ps scales as 1 / amplitude, so the model gets the loop's).
+# The walk: 3 lead-in reference cycles at null_guess - 6 ps, 13 cycles at 1 ps a cycle (to +6 ps),
+# 3 cycles of a fast walk to the opposite crossing (null_guess + 31.25 - 6 ps), 13 cycles at 1 ps
+# a cycle; trap, 1 ps at most a step, 66 ns. null_guess: where the pump null lay in this deck's
+# own runs (table below); the script fails if the measured null is more than 2.5 ps from it (the
+# segments would not span both windows' edges) or if the reader finds anything but two windows.
+# Printed (the model's units: ps, relative to the pump null, in the sampler table's convention of
+# benches/sspd-char.sh: dt = the ref pin's rising mid-level crossing to the next rising zero
+# crossing of v(inp) - v(inn) at the pins; e = dt - sspd_lock_timing, wrapped to the 62.5 ps
+# period): ld_win_lo_ps, ld_win_hi_ps (the window at the lock crossing), ld_win2_lo_ps,
+# ld_win2_hi_ps (the window near the opposite crossing, its centre placed in (0, 62.5) ps, so
+# ld_win2_hi_ps may exceed 31.25: the model wraps), ld_latency (the rising clk125 edge after
+# reference edge n shows the read of edge n - ld_latency), each after a comment line naming the
+# deck. An edge is the midpoint between the last cycle read out of the window and the first read
+# in it (1 ps apart: +-0.5 ps of quantisation).
+set -euo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
+source "$root/benches/corners.sh"
+corner_set "$corner" || exit 1
+mkdir -p "$dir"
+case $corner in
+  typ) guess=@GTYP@ ;; slow) guess=@GSLOW@ ;; fast) guess=@GFAST@ ;;
+esac
+lead=3; nseg=13; njump=3
+ncyc=$((lead + nseg + njump + nseg))
+tstop_ps=$((500 + (ncyc + 1) * 2000 + 200))
+# the phase PWL: constant from 0.1 ns before to 0.3 ns after each reference edge (the sample and
+# the timing read), ramping in between; timing at edge k (k from 0) in ps
+pwl=$(awk -v g="$guess" -v lead=$lead -v ns=$nseg -v nj=$njump -v n=$ncyc 'BEGIN {
+  f = 16e9; pi = atan2(0, -1)
+  for (k = 0; k <= n; k++) {
+    if (k < lead) d = -6; else if (k < lead + ns) d = -6 + (k - lead)
+    else if (k < lead + ns + nj) d = 6 + (k - lead - ns + 1) * (31.25 - 12 - 0) / nj
+    else d = 31.25 - 6 + (k - lead - ns - nj)
+    ph = -2 * pi * f * d * 1e-12; te = 525 + 2000 * k
+    s = s sprintf(" %.1fp %.9f %.1fp %.9f", te - 100 > 0 ? te - 100 : 0, ph, te + 300, ph) }
+  print s }')
+# the sine's phase at 0: its rising crossing at the first edge (525 ps) + guess - 6 ps, with the
+# walk's phase added
+ph0=$(awk -v g="$guess" 'BEGIN { c = 16e9 * (525 + g) * 1e-12; c -= int(c); printf "%.6f", -360 * c }')
+{
+  echo "* lock detector parameter deck at $corner: null guess $guess ps, tank $corner_amp V peak a side"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo ".include $root/circuits/refdiv4.spice"
+  echo ".param ftank=16e9 iamp=$(awk -v a="$corner_amp" 'BEGIN { printf "%.4e", a / 0.6 * 2.73e-3 * 1.2 / 1.19 }') ph0=$ph0 vcv=$corner_vctl tstop=${tstop_ps}p"
+  echo "vphn phn 0 pwl($pwl)"
+  cat "$root/benches/params/lockdet.sp"
+} > "$dir/lockdet.sp"
+ngs_spiceinit "$dir"
+NGS_PART=lockdet ngs_run --mark '^walk_done' "$dir" lockdet ||
+  { echo "error: the lock detector's run failed, see $dir/lockdet.log and .err" >&2; exit 1; }
+cpu=$(ngs_cpu "$dir" lockdet)
+awk -v T=62.5e-12 -v fe=0 -v lead=$lead -v w2pos=1 -f "$root/benches/lockdet/walk.awk" "$dir/walk.dat" > "$dir/lockdet.fig" ||
+  { echo "error: the reader failed on $dir/walk.dat:" >&2; cat "$dir/lockdet.fig" >&2; exit 1; }
+awk -v g="$guess" -v cpu="$cpu" -v corner="$corner" -v deck="$dir/lockdet.sp" '
+function num(x) { return (x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) }
+/^#/ { c[++nc] = $0; next }
+NF == 3 && $2 == "=" { if (!num($3)) { print "error: unparsed " $0 > "/dev/stderr"; exit 1 } v[$1] = $3 }
+END {
+  split("null_ps win_lo_ps win_hi_ps win2_lo_ps win2_hi_ps latency_edges", need, " ")
+  for (k in need) if (!(need[k] in v)) { print "error: the reader gave no " need[k] > "/dev/stderr"; exit 1 }
+  d = v["null_ps"] - g; if (d > 31.25) d -= 62.5; if (d < -31.25) d += 62.5
+  if (d > 2.5 || d < -2.5) { print "error: the pump null " v["null_ps"] " ps lies " d " ps from the guess " g " ps" > "/dev/stderr"; exit 1 }
+  for (k = 1; k <= nc; k++) print c[k]
+  src = sprintf("lockdet deck (%s, %.0f s CPU): whole block and the sampler on one tank, 1 ps a reference edge across both crossings; pump null at %.3f ps", deck, cpu, v["null_ps"])
+  printf "# %s; the window at the lock crossing, lower edge relative to the null\nld_win_lo_ps = %.3f\n", src, v["win_lo_ps"]
+  printf "# lockdet deck, as ld_win_lo_ps: upper edge\nld_win_hi_ps = %.3f\n", v["win_hi_ps"]
+  printf "# lockdet deck, as ld_win_lo_ps: the window near the opposite crossing, lower edge (centre in (0, 62.5) ps; the model wraps)\nld_win2_lo_ps = %.3f\n", v["win2_lo_ps"]
+  printf "# lockdet deck, as ld_win2_lo_ps: upper edge\nld_win2_hi_ps = %.3f\n", v["win2_hi_ps"]
+  printf "# lockdet deck: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the reads of edge n - ld_latency (every clk125 read of the run checked)\nld_latency = %d\n", v["latency_edges"]
+}' "$dir/lockdet.fig"
