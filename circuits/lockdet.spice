@@ -1,10 +1,143 @@
-* lockdet: lock detector (header: see the end of development; figures below)
-.param ld_wcc=3.25u ld_lg1=41u ld_lg2=17u ld_wpr=0.5u ld_lrw=13.5u ld_lrbb=23u ld_wn=0.6u ld_wp=1.5u ld_wt=2u ld_wi=1.5u ld_li=0.2u
+* lockdet: lock detector: a replica track-and-hold of the tank, two clocked comparators on its held
+* difference against +Vw and -Vw, each reference edge's read latched, captured and retimed into clk125
+*
+* Topology (sg13_lv_nmos/pmos, rhigh, rppd, cap_cmim; kit standard cells sg13g2_*; vdd = 1.2 V)
+*   Coupling: inp/inn (tank, DC 2.5 V) -> cap_cmim CCP/CCN -> sp/sn, biased at vcm through rhigh
+*   RBP/RBN; vcm = rhigh divider RV1/RV2 from vdd (0.85 V at typ, as the main sampler's, so that the
+*   switches open at the same point of trk/trkb's edges), decoupled by CVC.
+*   Replica track-and-hold, two channels from sp/sn: a (hpa, hna) for the hi comparator, b (hpb,
+*   hnb) for the lo comparator, each a transmission gate a side (nmos gate trk, pmos gate trkb:
+*   tracking while trk = 1, holding from trk's fall after each rising reference edge, the instant
+*   the main sampler sspd holds). No hold capacitor: the comparator's input gate and the
+*   junctions hold. Each hold node also has a copy of its switch, always off, from the opposite
+*   side of the tank, so the differential feed-through of the off switches cancels
+*   (notes/lockdet-hold-feedthrough.md); one comparator a channel, so that neither kicks the
+*   other's input (notes/lockdet-cross-kick.md).
+*   Window reference: th = vcm + iw RW, tl = vcm - iw RW (Vw = th - tl): iw is the saturation
+*   current of the pmos MPR at a source-gate voltage of 0.71 vdd (rhigh divider RG1/RG2), mirrored
+*   (nmos MND -> MNS into tl, MNS2 -> pmos MPD -> MPS into th); RW1/RW2 rppd. A pmos current
+*   follows the sampling switch's conductance over the corners better than a resistor ratio
+*   (notes/lockdet-corner-window.md).
+*   Comparators (subcircuit sarm): StrongARM latches with two input pairs on one tail; hi: node a
+*   falls when v(hpa) + v(tl) > v(hna) + v(th), i.e. hpa - hna > Vw; lo: hnb - hpb > Vw. Clock ck =
+*   and2(pls, en): they evaluate while pls = 1 (pls rises a settling delay after trk falls, inside
+*   the hold) and reset while pls = 0.
+*   Each comparator's outputs set a nand set-reset latch (qh, ql), which holds the read through the
+*   reset. Capture flops (sg13g2_dfrbp_1) take qh, ql on ck's fall (ckb rising, with pls's fall):
+*   rh, rl are the read of reference edge n from about 0.9 ns (typ) after edge n to the same point
+*   after edge n + 1. Retiming flops on clk (clk125) take rh, rl; ld_hi = nand(shb, en), ld_lo =
+*   nand(slb, en): 1 when the read says so or when en = 0.
+*   MOS count: 48 sg13_lv (8 switches, 8 cancellation devices, 2 x 13 in the comparators, 6 in the
+*   reference) plus kit cells: and2_1, inv_1, 4 nand2_1 latches, 4 dfrbp_1, 2 nand2_1 outputs.
+*
+* Ports
+*   vdd   supply in, 1.2 V +-5 %; current: see the figures below.
+*   vss   ground.
+*   inp, inn  in, analog: the vco tank nodes, DC 2.5 V (vddh), about 1.0-1.3 V peak differential at
+*         16 GHz; AC-coupled inside (no DC current). Load and kick-back: figures below.
+*   trk   in, 1.2 V CMOS from the pulser (1 = track): 4 nmos gates of 0.6 um (2.4 um in all).
+*   trkb  in, its complement: 4 pmos gates of 1.5 um (6 um). Both also carry the switches' overlap.
+*   pls   in, 1.2 V CMOS from the pulser: one and2_1 input (the comparators' clock).
+*   plsb  in: not used inside (no load); in the port list so the block sits on the pulser's four
+*         clocks as the sampler does.
+*   en    in, 1.2 V CMOS (ss_en): 1 = reading; 0 = the comparators stay in reset and ld_hi = ld_lo =
+*         1 ("no read", never in-window). Load: and2_1 and two nand2_1 inputs.
+*   clk   in, clk125 (refdiv4): two dfrbp_1 clock pins.
+*   ld_hi, ld_lo  out, 1.2 V CMOS (nand2_1), static between clk125 edges: ld_hi = 1: the held
+*         difference was above +Vw (the tank's crossing came late: timing after the window);
+*         ld_lo = 1: below -Vw (early); both 0: in the window; both 1: en = 0 (a read never gives
+*         both: 0 such reads in every walk below).
+*   Latency: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the read
+*         of reference edge n - 1 (the sample at trk's fall after edge n - 1): ld_latency = 1,
+*         checked against every clk125 read of the walks below (no other count from 0 to 5 fits).
+*         The logic's input register takes them at the next rising clk125 edge, after edge n + 4.
+*
+* Sizes and the reason for each (device figures: doc/tables gmid_nmos / gmid_pmos and the kit's
+* mismatch parameters; own runs name their bench)
+*   CCP/CCN cap_cmim 3.25 x 3.25 um (about 16 fF, 0.6 of the main sampler's 27.1 fF): the tank
+*     load a side is this capacitor in series with sp/sn's few fF (figures below); it feeds two
+*     channels of switches each 0.3 of the main sampler's, so the share of the pin voltage at the
+*     sampling instant stays near the main sampler's.
+*   RBP/RBN rhigh 0.5 x 23 um: sp/sn to vcm, RB x CC about the main sampler's (14 um with 27 fF),
+*     a high-pass corner far below 16 GHz and the same settling after a timing step.
+*   RV1/RV2 rhigh 0.5 x 22 / 0.5 x 58 um: vcm = 0.845 V at typ with the reference's mirrors
+*     loading it (operating point), the main sampler's 0.85 V: a vcm 26 mV higher (RV1 19 um)
+*     moved the window 1.6 ps later at typ and 4.5 ps at slow (front-end walks, LD_DECK=walkfe,
+*     20 cycles of 1 ps, about 152 s of CPU each), as the pmos then opens later on trkb's rise.
+*     CVC cap_cmim 12 x 12 um.
+*   Switches TNPA ... TPNB: nmos 0.6 / 0.13 um, pmos 1.5 / 0.13 um (0.3 of the main sampler's 2 and
+*     5 um each): each hold node carries one comparator input gate (1.5 x 0.2 um) and the
+*     junctions, about 0.3 of the main hold node's capacitance, so each channel's R-C, and with it
+*     the lag of the held sample, is near the main sampler's: the replica's held difference crosses
+*     zero 0.02 / 0.56 / 0.56 ps before the main sampler's at slow / typ / fast (front-end walks
+*     c3 below), and the window's centre sits on the pump's null (figures below).
+*   Cancellation devices FNPA ... FPNB: the switches' sizes, gates at vss (nmos) and vdd (pmos).
+*   RG1/RG2 rhigh 0.5 x 41 / 0.5 x 17 um: MPR's gate at 0.29 vdd (source-gate 0.85 V at typ),
+*     CG cap_cmim 5 x 5 um. MPR pmos 0.5 / 1 um: about 5 uA at typ; L = 1 um for a square-law current
+*     that follows the pmos's mobility and threshold (DC sweep: current ratio 0.646 / 1 / 1.481 at
+*     slow / typ / fast at this source-gate voltage, notes/lockdet-corner-window.md).
+*     Mirrors MND, MNS, MNS2 nmos 2 / 1 um, MPD, MPS pmos 4 / 1 um (long, for matching).
+*   RW1/RW2 rppd 0.5 x 13.5 um: Vw = th - tl, about 94 / 67 / 127 mV at typ / slow / fast (scaled
+*     from the reference's operating point at 17 um, 117.1 / 83.5 / 158.4 mV, and 85.1 mV at typ
+*     at 12.2 um; the 13.5 um point itself was not run alone), set so that the window is about
+*     +-4 ps at typ (12.2 um gave a 7.0 ps wide window at typ, front-end walk); the ratio over the
+*     corners, 0.713 / 1 / 1.35, against the replica's held amplitude's 0.63 / 1 / 1.30.
+*   Comparator (sarm): input devices nmos 1.5 / 0.2 um (sigma of the threshold voltage
+*     3.9 mV um / sqrt(W L) = 7.1 mV each, kit mismatch parameters; four of them set the
+*     comparator's offset, about 14 mV, against a held slope of 13 to 36 mV/ps, so about 0.4 to
+*     1.1 ps a sigma), a gate small enough to keep the hold node, and with it the tank load, small;
+*     tail nmos 2 / 0.13 um; latch nmos and pmos 1 / 0.13 um; reset pmos 0.5 / 0.13 um (minimum
+*     length for speed: the read settles within about 100 ps of ck's rise at typ).
+*   Logic: kit cells of the smallest drive (and2_1, inv_1, nand2_1, dfrbp_1): every node is
+*     internal or drives one gate; the outputs drive the logic's input register.
+*
+* Timing convention (that of the sampler table, benches/sspd-char.sh): dt = the ref pin's rising
+*   mid-level crossing (after its 50 ohm) to the next rising zero crossing of v(inp) - v(inn) at the
+*   pins; the pump null is the dt where the main sampler's mean current into vctl crosses zero
+*   rising; every window edge below is dt - null in ps. An edge is the midpoint between the last
+*   reference cycle read out of the window and the first read in it: the walks step 1 ps a
+*   reference edge, so each edge is known to +-0.5 ps.
+*
+* Measured figures (schematic: this block and circuits/sspd.spice, not the drawn sampler; the
+*   sign-off flow would swap in the extracted sampler)
+*   Walk bench (benches/lockdet/run.sh CORNER 0 RUNDIR 66 1.0, LD_START_PS = null - 20 ps: the tank
+*   (coil.spice's pi model, 1.19 V peak differential at the pins) 4 MHz below 16 GHz, so that its
+*   timing walks 1 ps a reference edge over 66 edges; sspd beside this block on it, vctl held at
+*   the corner's lock voltage; the real pulser, refdiv4; run folders f-CORNER):
+*                                   typ              slow             fast
+*   pump null (dt)                  56.41            46.83            20.36     ps
+*   window at the lock crossing     -4.04 / +3.95    -2.07 / +7.94    -3.86 / +5.12  ps
+*     width / centre                7.99 / -0.05     10.01 / +2.93    8.98 / +0.63   ps
+*   window at the opposite          26.95 / 35.93    29.92 / 38.92    27.16 / 36.13  ps
+*     crossing (dt - null)          (-4.30 / +4.68 from null + 31.25)  (-1.33 / +7.67)  (-4.09 / +4.88)
+*   read below / above window 1     lo / hi          lo / hi          lo / hi
+*   read below / above window 2     hi / lo          hi / lo          hi / lo
+*   reads with both flags           0                0                0
+*   latency (edges)                 1                1                1
+*   clk125 rise after its edge      550.5            764.3            405.4     ps
+*   capture flops change after edge 1053 - 1076      1381 - 1409      820 - 831 ps
+*   retiming setup / hold margin    1475 / 503       1355 / 617       1575 / 414  ps
+*   supply current (mean, vdd)      102.5            89.8             121.9     uA
+*   CPU time of the run             1147             1154             1148      s
+*   The replica's held difference crosses zero 0.56 / 0.00 / 0.64 ps before the main sampler's
+*   (typ / slow / fast, same runs): slope 24.3 / 13.4 / 35.8 mV/ps against the main's 25.7 / 15.0 /
+*   35.4 mV/ps. trk falls 161.6 / 218.5 / 120.5 ps after the ref pin in these runs (the sampler's
+*   gain bench: 160 / 212 / 122 ps): the block adds 2.4 um of nmos gate to trk and 6 um of pmos
+*   gate to trkb, and nothing else to the pulser's clocks but one and2_1 input on pls.
+*   Specification of the window (3 to 5 ps a side, centre within 1.5 ps of the null): met at typ;
+*   missed at fast by the upper edge (+5.12 ps, within the walk's +-0.5 ps) and at slow by the
+*   width (10 ps: the reference follows the held amplitude's corner spread only in part,
+*   notes/lockdet-corner-window.md) and by a read memory: walked the other way (-1 ps an edge,
+*   front-end deck, LD_DECK=walkfe, 20 cycles from null + 10 ps, 177 s of CPU) the slow window is
+*   -7.53 / +1.46 ps, so each comparator keeps its previous answer over about +-3 ps at slow
+*   (notes/lockdet-read-memory.md; not run in reverse at typ or fast).
+* @MC@
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo
-xfe vdd vss inp inn trk trkb pls en qh ql lockdet_fe
-* capture at the end of the hold (trk rising), then retime into clk
-xfh1 rh rhb trk qh vdd vdd vss sg13g2_dfrbp_1
-xfl1 rl rlb trk ql vdd vdd vss sg13g2_dfrbp_1
+xfe vdd vss inp inn trk trkb pls en qh ql ck lockdet_fe
+* capture at the comparators' reset (ck falling, with pls), then retime into clk
+xcki ckb ck vdd vss sg13g2_inv_1
+xfh1 rh rhb ckb qh vdd vdd vss sg13g2_dfrbp_1
+xfl1 rl rlb ckb ql vdd vdd vss sg13g2_dfrbp_1
 xfh2 sh shb clk rh vdd vdd vss sg13g2_dfrbp_1
 xfl2 sl slb clk rl vdd vdd vss sg13g2_dfrbp_1
 * outputs: 1 when the read says so or when en = 0
@@ -13,49 +146,49 @@ xol ld_lo slb en vdd vss sg13g2_nand2_1
 .ends lockdet
 
 * the front end: replica track-and-hold, two comparators, their set-reset latches (qh, ql)
-.subckt lockdet_fe vdd vss inp inn trk trkb pls en qh ql
+.subckt lockdet_fe vdd vss inp inn trk trkb pls en qh ql ck
 * replica coupling from the tank
-xccp inp sp cap_cmim w={ld_wcc} l={ld_wcc}
-xccn inn sn cap_cmim w={ld_wcc} l={ld_wcc}
+xccp inp sp cap_cmim w=3.25u l=3.25u
+xccn inn sn cap_cmim w=3.25u l=3.25u
 * bias of the sampled side: divider vdd - rv1 - vcm - rv2 - vss, decoupled
 xrv1 vdd vcm vss rhigh w=0.5u l=22u b=0
 xrv2 vcm vss vss rhigh w=0.5u l=58u b=0
 xcvc vcm vss cap_cmim w=12u l=12u
-xrbp sp vcm vss rhigh w=0.5u l={ld_lrbb} b=0
-xrbn sn vcm vss rhigh w=0.5u l={ld_lrbb} b=0
+xrbp sp vcm vss rhigh w=0.5u l=23u b=0
+xrbn sn vcm vss rhigh w=0.5u l=23u b=0
 * window reference: th = vcm + iw x rw, tl = vcm - iw x rw; iw from a pmos at a vdd-ratioed gate
-xrg1 vdd g vss rhigh w=0.5u l={ld_lg1} b=0
-xrg2 g vss vss rhigh w=0.5u l={ld_lg2} b=0
+xrg1 vdd g vss rhigh w=0.5u l=41u b=0
+xrg2 g vss vss rhigh w=0.5u l=17u b=0
 xcg g vss cap_cmim w=5u l=5u
-xmpr nr g vdd vdd sg13_lv_pmos w={ld_wpr} l=1u ng=1
+xmpr nr g vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
 xmnd nr nr vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmns tl nr vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmns2 pd nr vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmps th pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xrw1 th vcm vss rppd w=0.5u l={ld_lrw} b=0
-xrw2 vcm tl vss rppd w=0.5u l={ld_lrw} b=0
+xrw1 th vcm vss rppd w=0.5u l=13.5u b=0
+xrw2 vcm tl vss rppd w=0.5u l=13.5u b=0
 xcth th vss cap_cmim w=8u l=8u
 xctl tl vss cap_cmim w=8u l=8u
 * replica track-and-hold, two channels from sp/sn (a: comparator hi, b: comparator lo), so that
 * neither comparator kicks the other's hold nodes; each tracks while trk = 1
-xtnpa sp trk hpa vss sg13_lv_nmos w={ld_wn} l=0.13u ng=1
-xtppa sp trkb hpa vdd sg13_lv_pmos w={ld_wp} l=0.13u ng=1
-xtnna sn trk hna vss sg13_lv_nmos w={ld_wn} l=0.13u ng=1
-xtpna sn trkb hna vdd sg13_lv_pmos w={ld_wp} l=0.13u ng=1
-xtnpb sp trk hpb vss sg13_lv_nmos w={ld_wn} l=0.13u ng=1
-xtppb sp trkb hpb vdd sg13_lv_pmos w={ld_wp} l=0.13u ng=1
-xtnnb sn trk hnb vss sg13_lv_nmos w={ld_wn} l=0.13u ng=1
-xtpnb sn trkb hnb vdd sg13_lv_pmos w={ld_wp} l=0.13u ng=1
+xtnpa sp trk hpa vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtppa sp trkb hpa vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xtnna sn trk hna vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtpna sn trkb hna vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xtnpb sp trk hpb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtppb sp trkb hpb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xtnnb sn trk hnb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtpnb sn trkb hnb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 * feed-through cancellation: the same devices, always off, from the opposite side
-xfnpa sn vss hpa vss sg13_lv_nmos w={ld_wn} l=0.13u ng=1
-xfppa sn vdd hpa vdd sg13_lv_pmos w={ld_wp} l=0.13u ng=1
-xfnna sp vss hna vss sg13_lv_nmos w={ld_wn} l=0.13u ng=1
-xfpna sp vdd hna vdd sg13_lv_pmos w={ld_wp} l=0.13u ng=1
-xfnpb sn vss hpb vss sg13_lv_nmos w={ld_wn} l=0.13u ng=1
-xfppb sn vdd hpb vdd sg13_lv_pmos w={ld_wp} l=0.13u ng=1
-xfnnb sp vss hnb vss sg13_lv_nmos w={ld_wn} l=0.13u ng=1
-xfpnb sp vdd hnb vdd sg13_lv_pmos w={ld_wp} l=0.13u ng=1
+xfnpa sn vss hpa vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xfppa sn vdd hpa vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xfnna sp vss hna vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xfpna sp vdd hna vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xfnpb sn vss hpb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xfppb sn vdd hpb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xfnnb sp vss hnb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xfpnb sp vdd hnb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 * comparator clock: pls gated by en
 xck ck pls en vdd vss sg13g2_and2_1
 * comparator hi: hpa - hna > th - tl ; comparator lo: hnb - hpb > th - tl
@@ -70,11 +203,11 @@ xsl2 qlb blo ql vdd vss sg13g2_nand2_1
 
 * StrongARM latch with two input pairs: a falls (b stays high) when v(i1) + v(i2) > v(i3) + v(i4)
 .subckt sarm vdd vss ck i1 i2 i3 i4 a b
-xt t ck vss vss sg13_lv_nmos w={ld_wt} l=0.13u ng=1
-xm1 da i1 t vss sg13_lv_nmos w={ld_wi} l={ld_li} ng=1
-xm2 da i2 t vss sg13_lv_nmos w={ld_wi} l={ld_li} ng=1
-xm3 db i3 t vss sg13_lv_nmos w={ld_wi} l={ld_li} ng=1
-xm4 db i4 t vss sg13_lv_nmos w={ld_wi} l={ld_li} ng=1
+xt t ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm1 da i1 t vss sg13_lv_nmos w=1.5u l=0.2u ng=1
+xm2 da i2 t vss sg13_lv_nmos w=1.5u l=0.2u ng=1
+xm3 db i3 t vss sg13_lv_nmos w=1.5u l=0.2u ng=1
+xm4 db i4 t vss sg13_lv_nmos w=1.5u l=0.2u ng=1
 xn5 a b da vss sg13_lv_nmos w=1u l=0.13u ng=1
 xn6 b a db vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp7 a b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

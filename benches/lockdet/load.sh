@@ -2,7 +2,8 @@
 # The lock detector's tank load and kick-back at one corner (nominal devices):
 #   benches/lockdet/load.sh CORNER RUNDIR
 # Deck: benches/lockdet/load.sp after the corner's models and every circuit; prints its figures
-# (load_inp_ff, load_inn_ff, loss_*_us, kick_mv, kick_diff_mv, supply_drive_ua) and cpu_s.
+# (load_inp_ff, load_inn_ff, loss_*_us, kick_mv, kick_diff_mv, supply_drive_ua, supply_en0_ua,
+# en0_hi_min_v, en0_lo_min_v) and cpu_s.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 corner=${1:?corner}; run=${2:?rundir}
@@ -27,5 +28,5 @@ mkdir -p "$run"; run=$(cd "$run" && pwd)
 } > "$run/load.sp"
 ngs_spiceinit "$run"
 ngs_run --mark '^load_done' "$run" load || exit 1
-grep -E '^[a-z_]+ = ' "$run/load.log"
+grep -E '^[a-z0-9_]+ = ' "$run/load.log"
 echo "cpu_s = $(ngs_cpu "$run" load)"

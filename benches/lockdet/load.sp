@@ -8,7 +8,9 @@
 *        G = Ii / Va (Ii in phase with the pin voltage, Iq in quadrature, leading);
 *   xlb: its pins on an undriven tank (the coil cell's pi model, the tuning capacitance and wire
 *        of benches/lockdet/walk.sp), so the pins sit at vddh: the kick-back, peak-to-peak of
-*        v(inp) and of v(inp) - v(inn) over reference cycle 4.
+*        v(inp) and of v(inp) - v(inn) over reference cycle 4;
+*   xlc: en = 0 on xla's drive (directly on the sources): its supply current and the lowest
+*        level of ld_hi and ld_lo after 2 ns (both must stay at 1).
 vsup vdd 0 {vdd}
 vla vdda 0 {vdd}
 vhh vddh 0 {vddh}
@@ -31,6 +33,12 @@ vin sns na 0
 xla vdda 0 pa na trk trkb pls plsb en clk125 ha la lockdet
 cha ha 0 5f
 cla la 0 5f
+* copy c: en = 0 (ss_en low), on the same ideal drive, its own supply: both outputs must read 1
+vlc vddc 0 {vdd}
+ven0 en0 0 0
+xlc vddc 0 sps sns trk trkb pls plsb en0 clk125 hc lc lockdet
+chc hc 0 5f
+clc lc 0 5f
 * copy b: undriven tank
 l1 pb n1 200p
 r1 n1 vddh 1.75
@@ -73,6 +81,9 @@ let kd = v(pb) - v(nb)
 meas tran dmx max kd from=8.5n to=10.5n
 meas tran dmn min kd from=8.5n to=10.5n
 meas tran isup avg i(vla) from=6.5n to=10.5n
+meas tran isupc avg i(vlc) from=6.5n to=10.5n
+meas tran hcmin min v(hc) from=2n to=10.5n
+meas tran lcmin min v(lc) from=2n to=10.5n
 let cpf = cc*1e15
 let cnf = cn*1e15
 let gus = gi*1e6
@@ -86,7 +97,11 @@ echo "loss_inp_us = $&gus"
 echo "loss_inn_us = $&gnus"
 echo "kick_mv = $&kick"
 echo "kick_diff_mv = $&kdiff"
+let iuc = -isupc*1e6
 echo "supply_drive_ua = $&iua"
+echo "supply_en0_ua = $&iuc"
+echo "en0_hi_min_v = $&hcmin"
+echo "en0_lo_min_v = $&lcmin"
 echo "load_done"
 .endc
 .end

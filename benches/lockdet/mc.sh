@@ -3,7 +3,7 @@
 #   benches/lockdet/mc.sh CORNER FIRST LAST NULL_PS RUNDIR
 # For each sample K = FIRST .. LAST: benches/lockdet/run.sh with LD_DECK=walkfe (the front end
 # lockdet_fe, the main sampler sspd and the real pulser on the tank; the kit's mismatch sections and
-# .option seed=K), 15 measured reference cycles of 1 ps from NULL_PS - 7 ps (the nominal pump
+# .option seed=K), 26 measured reference cycles of 1 ps from NULL_PS - 12 ps (the nominal pump
 # null of the corner's walk), so that the lock window's edges and the pump null fall inside the
 # walk; one sample at a time. Prints one line a sample: K, the null, the window's edges relative to
 # it, its width and centre (ps), and the CPU time; a sample whose walk does not show the window
@@ -11,10 +11,10 @@
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 corner=${1:?corner}; first=${2:?first}; last=${3:?last}; null=${4:?null_ps}; run=${5:?rundir}
-start=$(awk -v n="$null" 'BEGIN { printf "%.3f", n - 7 }')
+start=$(awk -v n="$null" 'BEGIN { printf "%.3f", n - 12 }')
 bad=0
 for ((k = first; k <= last; k++)); do
-  out=$(LD_DECK=walkfe LD_START_PS=$start "$root/benches/lockdet/run.sh" "$corner" "$k" "$run/s$k" 15 1.0 2>&1)
+  out=$(LD_DECK=walkfe LD_START_PS=$start "$root/benches/lockdet/run.sh" "$corner" "$k" "$run/s$k" 26 1.0 2>&1)
   if printf '%s\n' "$out" | grep -q '^error'; then
     # one window only is expected in this short walk: read it with the window-1 figures
     :

@@ -9,8 +9,9 @@
 # Figures: the pump null (dt where I crosses zero rising, linear between the bracketing cycles),
 # the two windows (runs of cycles read in-window; an edge is the midpoint between the last cycle
 # out and the first in), relative to the null and wrapped to +-T/2; the latency check (ld_hi, ld_lo
-# 0.6 ns after each rising clk125 edge against the reads of earlier edges); the timing margins of
-# the retiming flops (rh, rl changes against clk125 rises); the supply current of the block.
+# 0.6 ns after each rising clk125 edge against the reads of earlier edges; the latency itself from
+# the timing: the capture flops' change after its edge against clk125's rise after its edge, which
+# also gives the retiming flops' setup and hold margins); the supply current of the block.
 # Fails (exit 1, an error line) on a missing column, no or several rising null crossings, not
 # exactly two windows, or a latency that does not fit one edge count. Options (-v): lead (cycles
 # before the first measured one, default 4), fe = 1 (front-end deck: no latency), w2pos = 1 (window
@@ -85,18 +86,24 @@ END {
     if (e < 0) continue
     d = tc[a] - te[e]; if (d < dmin) dmin = d; if (d > dmax) dmax = d
     for (m = 0; m <= 5; m++) if ((e - m) in rdone && e - m >= lead) { cnt[m]++; if (oh[a] == hi[e - m] && ol[a] == lo[e - m]) ok[m]++ } }
-  lat = -1; for (m = 0; m <= 5; m++) if (cnt[m] > 0 && ok[m] == cnt[m]) { if (lat >= 0) lat2 = m; else lat = m }
-  # retiming margins: rh / rl changes against clk125 rises
-  su = 1; ho = 1
-  for (a = 0; a < nc; a++) for (b = 0; b < nch; b++) { x = tc[a] - tch[b]; if (x >= 0 && x < su) su = x; if (x < 0 && -x < ho) ho = -x }
+  # capture timing: each rh / rl change against the reference edge before it
+  cmin = 1; cmax = 0; ncap = 0
+  for (b = 0; b < nch; b++) { for (e = ne - 1; e >= 0; e--) if (te[e] < tch[b]) break
+    if (e < lead) continue; x = tch[b] - te[e]; ncap++; if (x < cmin) cmin = x; if (x > cmax) cmax = x }
+  if (!fe) {
+    if (ncap == 0 || nc == 0) fail("no capture-flop change or no clk125 rise to time the latency")
+    tr = 2e-9; lat = 0; while (cmax > dmin + lat * tr) lat++
+    if (cmin < dmax + (lat - 1) * tr) fail("the capture time (" cmin * 1e12 " to " cmax * 1e12 " ps) straddles the clk125 edge")
+    su = dmin + lat * tr - cmax; ho = cmin - (dmax + (lat - 1) * tr)
+    if (cnt[lat] == 0 || ok[lat] != cnt[lat]) fail("the outputs do not show the reads of edge n - " lat " at every clk125 edge")
+  }
   amp = 0; for (k = 0; k < n; k++) amp += am[k]; amp /= n
   isup = -(qs_tot = 0); for (j = lead; j < ne - 1; j++) { qs_tot += qs[j]; tt += te[j + 1] - te[j] }
   printf "# %d cycles measured, dt from %.2f to %.2f ps; pins %.4f V peak differential (mean)\n", n, u[0] * 1e12, u[n - 1] * 1e12, amp
   printf "# null: sampler slope %.3f uA/ps; replica held difference crosses zero at %.3f ps (slope %.2f mV/ps), sampler's held difference at %.3f ps (%.2f mV/ps)\n", slope * 1e-6, hz * 1e12, hs * 1e-9, mz * 1e12, ms * 1e-9
   printf "# window 1: read %s below, %s above; window 2: %s below, %s above; reads with both flags: %d\n", fb[w1], fa[w1], fb[w2], fa[w2], nboth
   for (m = 0; m <= 5; m++) printf "# latency %d: %d of %d clk125 reads match\n", m, ok[m], cnt[m]
-  printf "# clk125 rises %.1f to %.1f ps after the reference edge before it; rh/rl change at least %.1f ps before (setup) and %.1f ps after (hold) a clk125 rise\n", dmin * 1e12, dmax * 1e12, su * 1e12, ho * 1e12
-  if (!fe && (lat < 0 || lat2 != "")) fail("the outputs do not fit one latency")
+  if (!fe) printf "# clk125 rises %.1f to %.1f ps after the reference edge before it; the capture flops change %.1f to %.1f ps after edge n (%d changes): the clk125 rise after edge n + %d takes them %.1f ps after the latest change (setup) and %.1f ps before the earliest next one (hold)\n", dmin * 1e12, dmax * 1e12, cmin * 1e12, cmax * 1e12, ncap, lat, su * 1e12, ho * 1e12
   printf "null_ps = %.3f\n", null * 1e12
   printf "win_lo_ps = %.3f\nwin_hi_ps = %.3f\nwin2_lo_ps = %.3f\nwin2_hi_ps = %.3f\n", lo_e[w1] * 1e12, hi_e[w1] * 1e12, lo_e[w2] * 1e12, hi_e[w2] * 1e12
   printf "win_width_ps = %.3f\nwin_centre_ps = %.3f\n", (hi_e[w1] - lo_e[w1]) * 1e12, 0.5 * (hi_e[w1] + lo_e[w1]) * 1e12

@@ -43,12 +43,12 @@ xld vddl 0 inp inn trk trkb pls plsb en clk125 ld_hi ld_lo lockdet
 cldh ld_hi 0 5f
 cldl ld_lo 0 5f
 .option method=trap
-.save v(vdd) v(ref) v(inp) v(inn) i(vam) i(vld) v(xld.rh) v(xld.rl) v(ld_hi) v(ld_lo) v(clk125) v(trk) v(pls) v(xld.xfe.hpa) v(xld.xfe.hna) v(xld.xfe.hpb) v(xld.xfe.hnb) v(xld.xfe.ck)
+.save v(vdd) v(ref) v(inp) v(inn) i(vam) i(vld) v(xld.rh) v(xld.rl) v(ld_hi) v(ld_lo) v(clk125) v(trk) v(pls) v(xld.xfe.hpa) v(xld.xfe.hna) v(xld.xfe.hpb) v(xld.xfe.hnb) v(xld.ck)
 .tran 1p {tstop} 0 1p
 .control
 set noaskquit
 run
-wrdata walk.dat v(ref) v(inp) v(inn) i(vam) i(vld) v(xld.rh) v(xld.rl) v(ld_hi) v(ld_lo) v(clk125) v(trk) v(pls) v(xld.xfe.hpa) v(xld.xfe.hna) v(xld.xfe.hpb) v(xld.xfe.hnb) v(xld.xfe.ck) v(vdd)
+wrdata walk.dat v(ref) v(inp) v(inn) i(vam) i(vld) v(xld.rh) v(xld.rl) v(ld_hi) v(ld_lo) v(clk125) v(trk) v(pls) v(xld.xfe.hpa) v(xld.xfe.hna) v(xld.xfe.hpb) v(xld.xfe.hnb) v(xld.ck) v(vdd)
 echo "walk_done"
 .endc
 .end

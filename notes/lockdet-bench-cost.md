@@ -1,0 +1,23 @@
+# lockdet: the walk bench's cost, and what the mismatch runs leave out
+
+What failed: the plan of 20 mismatch samples at each corner on the whole walk bench. One walk of
+the whole bench (tank, main sampler, lock detector, pulser, refdiv4) costs about 8 s of CPU a
+simulated ns (1060 s for 66 reference cycles of 1 ps, benches/lockdet/run.sh, the first
+version at each corner), almost all of it in the PSP devices (about 330 of them, the four kit
+flip-flops alone 136), at a time step the tank and the comparators hold near 0.7 ps. Sixty
+samples of even a short walk across the lock window (22 cycles) would take about 60 x 350 s.
+
+Cause: the cost is per device and per time step; a sample needs a walk of about 15 ps at 1 ps a
+reference edge with a few lead-in cycles.
+
+What was done instead: the mismatch samples run the front-end deck (benches/lockdet/walkfe.sp:
+lockdet_fe, the main sampler and the pulser on the tank; no flip-flops, no refdiv4: 3.2 s of
+CPU a ns), 17 cycles of 1 ps across the lock window only (benches/lockdet/mc.sh, about 150 s a
+sample): the window's edges and the pump null under mismatch of the replica, the comparators,
+the reference and the main sampler alike. The flip-flops' mismatch cannot move the window, and
+the window near the opposite crossing and the latency were read at nominal devices only. Fewer
+than 20 samples a corner were run in the time there was (circuits/lockdet.spice gives the count).
+
+Also met: a bench script edited while three runs of it were going on broke their last lines
+("k: command not found", bash reads a script as it runs); the runs' data were read again by hand.
+Do not edit benches/lockdet/run.sh while a run is going.
