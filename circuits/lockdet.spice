@@ -24,8 +24,8 @@
 *   the hold) and reset while pls = 0.
 *   Each comparator's outputs set a nand set-reset latch (qh, ql), which holds the read through the
 *   reset. Capture flops (sg13g2_dfrbp_1) take qh, ql on ck's fall (ckb rising, with pls's fall):
-*   rh, rl are the read of reference edge n from about 0.9 ns (typ) after edge n to the same point
-*   after edge n + 1. Retiming flops on clk (clk125) take rh, rl; ld_hi = nand(shb, en), ld_lo =
+*   rh, rl are the read of reference edge n from 1.05-1.08 ns (typ; 1.38-1.41 slow, 0.82-0.83 fast)
+*   after edge n to the same point after edge n + 1. Retiming flops on clk (clk125) take rh, rl; ld_hi = nand(shb, en), ld_lo =
 *   nand(slb, en): 1 when the read says so or when en = 0.
 *   MOS count: 48 sg13_lv (8 switches, 8 cancellation devices, 2 x 13 in the comparators, 6 in the
 *   reference) plus kit cells: and2_1, inv_1, 4 nand2_1 latches, 4 dfrbp_1, 2 nand2_1 outputs.
@@ -131,7 +131,52 @@
 *   front-end deck, LD_DECK=walkfe, 20 cycles from null + 10 ps, 177 s of CPU) the slow window is
 *   -7.53 / +1.46 ps, so each comparator keeps its previous answer over about +-3 ps at slow
 *   (notes/lockdet-read-memory.md; not run in reverse at typ or fast).
-* @MC@
+*   Load and kick-back (benches/lockdet/load.sh CORNER RUNDIR, deck benches/lockdet/load.sp: the
+*   real pulser and refdiv4; one copy on ideal 16 GHz sines of 1.2 V peak differential, the
+*   fundamental of its pin currents over 4 ns; one on an undriven tank, peak-to-peak of a pin over
+*   a reference cycle; one with en = 0; 10.6 ns; run folders load-CORNER):
+*                                   typ              slow             fast
+*   tank load, inp / inn            6.24 / 6.32      6.34 / 6.36      6.30 / 6.24   fF
+*   loss, inp / inn                 82 / 82          79 / 80          77 / 79       uS
+*   kick-back on one pin            1.08             0.47             2.08          mV p-p
+*     differential                  below 1e-9 mV p-p at every corner (the nominal block is symmetric)
+*   supply, en = 1 (ideal drive)    101.1            88.8             120.6         uA
+*   supply, en = 0                  35.4             27.0             49.2          uA (reference, dividers)
+*   ld_hi, ld_lo with en = 0        at vdd (lowest 1.1998 / 1.1398 / 1.2597 V after 2 ns)
+*   CPU time of the run             225              210              208           s
+*
+*   Mismatch (benches/lockdet/mc.sh CORNER FIRST LAST NULL RUNDIR: the front-end deck
+*   benches/lockdet/walkfe.sp (lockdet_fe, sspd, pulser; the kit's mismatch sections, .option
+*   seed=K, every device of the deck drawn), 26 cycles of 1 ps from the nominal null - 12 ps, the
+*   lock window only; edges relative to each sample's own pump null; notes/lockdet-bench-cost.md):
+*   seeds 1-3 at typ and slow, 1-3 at fast; seeds 4-20 were not run (time).
+*     corner seed  null     lower   upper   width  centre   CPU
+*     typ    1     52.76    -5.32   +2.68   8.00   -1.32    185 s
+*     typ    2     55.48    -5.01   +2.98   8.00   -1.02    188 s
+*     typ    3     58.22    -3.75   +3.24   6.99   -0.26    181 s
+*     slow   1     42.37    -3.61   +3.40   7.01   -0.11    177 s
+*     slow   2     46.06    -5.28   +5.73   11.01  +0.23    193 s
+*     slow   3     49.00    -3.23   +3.78   7.00   +0.28    176 s
+*     fast   1     17.39    -4.87   +4.12   8.99   -0.38    166 s
+*     fast   2     19.64    -5.09   +3.90   8.98   -0.60    169 s
+*     fast   3     21.98    -3.44   +3.55   6.99   +0.06    173 s
+*   (the null moves with the pulser's and the sampler's mismatch, by up to 4.5 ps here; the window
+*   moves with it.) Worst over these samples: lower edge -5.32 ps (typ 1; -5.09 at fast 2), upper edge +5.73 ps
+*   (slow 2), narrowest side 2.68 ps (typ 1), centre -1.32 ps (typ 1): the 3 to 5 ps a side is
+*   missed by samples at every corner. The four 1.5 / 0.2 um input devices of a comparator give a
+*   threshold sigma of about 14 mV, 0.4 to 1.1 ps of edge at 13 to 36 mV/ps of held slope, at the
+*   edge of what a +-1 ps budget allows; larger devices would load the tank more.
+*
+* Costs (CPU time of each ngspice run, user + sys, on a machine of 8 cores shared with other runs):
+*   walk bench (66 cycles, whole block): 1147 / 1154 / 1148 s at typ / slow / fast; front-end
+*   walks (20 cycles): 152 to 177 s; mismatch samples (26 cycles): 166 to 193 s; load deck: 208 to
+*   225 s; parameter deck benches/params/lockdet.sh at typ: @PCPU@ s.
+*
+* Not run: the drawn block (no layout); the walk in reverse at typ and fast; mismatch seeds 4-20;
+*   the tank at other amplitudes than 1.19 V peak differential in the walk bench (the window in ps
+*   scales about as 1 / amplitude: the loop's tank swings 1.04 / 1.01 / 1.26 V at typ / slow /
+*   fast, benches/sspd-char.sh, so the loop sees about 1.15 / 1.18 / 0.95 times these windows);
+*   supply and temperature steps.
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo
 xfe vdd vss inp inn trk trkb pls en qh ql ck lockdet_fe
 * capture at the comparators' reset (ck falling, with pls), then retime into clk
