@@ -170,7 +170,12 @@
 * Costs (CPU time of each ngspice run, user + sys, on a machine of 8 cores shared with other runs):
 *   walk bench (66 cycles, whole block): 1147 / 1154 / 1148 s at typ / slow / fast; front-end
 *   walks (20 cycles): 152 to 177 s; mismatch samples (26 cycles): 166 to 193 s; load deck: 208 to
-*   225 s; parameter deck benches/params/lockdet.sh at typ: @PCPU@ s.
+*   225 s; parameter deck benches/params/lockdet.sh at typ: 560 s (its first walk of 86 ns, which
+*   missed the lower edge) and @PCPU@ s (98 ns).
+*   At the loop's own tank amplitude (1.03 V peak differential at typ, the parameter deck's first
+*   run with the schematic sampler) the window at typ reached from below -5.6 ps (the walk's start)
+*   to +5.9 ps around the null at 55.0 ps, and the opposite one from -4.1 to +5.9 ps about null +
+*   31.25 ps: wider than at 1.19 V by more than the 1 / amplitude scaling.
 *
 * Not run: the drawn block (no layout); the walk in reverse at typ and fast; mismatch seeds 4-20;
 *   the tank at other amplitudes than 1.19 V peak differential in the walk bench (the window in ps

@@ -7,11 +7,13 @@
 # and the corner's settings of benches/corners.sh: the sampler's vctl at the loop's lock voltage
 # and the tank at the loop's own amplitude at the corner's preset band (corner_amp, as
 # benches/sspd-char.sh: the window in ps scales as 1 / amplitude, so the model gets the loop's).
-# The walk: 3 lead-in reference cycles at null_guess - 7 ps, 18 cycles at 1 ps a cycle (to +10 ps:
-# the window is wider on its late side at slow), 3 cycles of a fast walk to the opposite crossing
-# (null_guess + 31.25 - 7 ps), 18 cycles at 1 ps a cycle; trap, 1 ps at most a step, 86 ns. null_guess: where the pump null lay in this deck's
+# The walk: 3 lead-in reference cycles at null_guess - 10 ps, 21 cycles at 1 ps a cycle (to +10
+# ps: at the loop's amplitude the window is wider than at 1.2 V; 18 cycles from -7 ps missed its
+# lower edge at typ, run build/ld-params-typ), 3 cycles of a fast walk to the opposite crossing
+# (null_guess + 31.25 - 10 ps), 21 cycles at 1 ps a cycle; trap, 1 ps at most a step, 98 ns. null_guess: where the pump null lay in this deck's
 # own runs (table below); the script fails if the measured null is more than 2.5 ps from it (the
-# segments would not span both windows' edges) or if the reader finds anything but two windows.
+# segments would not span both windows' edges); null_guess at typ from the run above (55.0 ps
+# with the schematic sampler), at slow and fast from the walk bench's nulls less 0.6 ps or if the reader finds anything but two windows.
 # Printed (the model's units: ps, relative to the pump null, in the sampler table's convention of
 # benches/sspd-char.sh: dt = the ref pin's rising mid-level crossing to the next rising zero
 # crossing of v(inp) - v(inn) at the pins; e = dt - sspd_lock_timing, wrapped to the 62.5 ps
@@ -29,9 +31,9 @@ source "$root/benches/corners.sh"
 corner_set "$corner" || exit 1
 mkdir -p "$dir"
 case $corner in
-  typ) guess=55.8 ;; slow) guess=46.2 ;; fast) guess=19.7 ;;
+  typ) guess=55.4 ;; slow) guess=46.2 ;; fast) guess=19.7 ;;
 esac
-lead=3; nseg=18; njump=3
+lead=3; nseg=21; njump=3
 ncyc=$((lead + nseg + njump + nseg))
 tstop_ps=$((500 + (ncyc + 1) * 2000 + 200))
 # the phase PWL: constant from 0.1 ns before to 0.3 ns after each reference edge (the sample and
@@ -39,15 +41,15 @@ tstop_ps=$((500 + (ncyc + 1) * 2000 + 200))
 pwl=$(awk -v g="$guess" -v lead=$lead -v ns=$nseg -v nj=$njump -v n=$ncyc 'BEGIN {
   f = 16e9; pi = atan2(0, -1)
   for (k = 0; k <= n; k++) {
-    if (k < lead) d = -7; else if (k < lead + ns) d = -7 + (k - lead)
-    else if (k < lead + ns + nj) d = 10 + (k - lead - ns + 1) * (31.25 - 17) / (nj + 1)
-    else d = 31.25 - 7 + (k - lead - ns - nj)
-    ph = -2 * pi * f * (d + 7) * 1e-12; te = 525 + 2000 * k
+    if (k < lead) d = -10; else if (k < lead + ns) d = -10 + (k - lead)
+    else if (k < lead + ns + nj) d = 10 + (k - lead - ns + 1) * (31.25 - 20) / (nj + 1)
+    else d = 31.25 - 10 + (k - lead - ns - nj)
+    ph = -2 * pi * f * (d + 10) * 1e-12; te = 525 + 2000 * k
     s = s sprintf(" %.1fp %.9f %.1fp %.9f", te - 100 > 0 ? te - 100 : 0, ph, te + 300, ph) }
   print s }')
 # the sine's phase at 0: its rising crossing at the first edge (525 ps) + guess - 7 ps; the PWL
 # adds the walk from there
-ph0=$(awk -v g="$guess" 'BEGIN { c = 16e9 * (525 + g - 7) * 1e-12; c -= int(c); printf "%.6f", -360 * c }')
+ph0=$(awk -v g="$guess" 'BEGIN { c = 16e9 * (525 + g - 10) * 1e-12; c -= int(c); printf "%.6f", -360 * c }')
 {
   echo "* lock detector parameter deck at $corner: null guess $guess ps, tank $corner_amp V peak a side"
   echo ".include $header"

@@ -21,3 +21,8 @@ than 20 samples a corner were run in the time there was (circuits/lockdet.spice 
 Also met: a bench script edited while three runs of it were going on broke their last lines
 ("k: command not found", bash reads a script as it runs); the runs' data were read again by hand.
 Do not edit benches/lockdet/run.sh while a run is going.
+
+The parameter deck (benches/params/lockdet.sh) first walked -7 to +10 ps around each crossing at
+the loop's own tank amplitude (1.03 V at typ): the window there is wider than at 1.19 V, and the
+first cycle already read in-window, so the reader failed ("a window starts before the walk",
+560 s of CPU). The segments now start at -10 ps (98 ns a run).
