@@ -103,7 +103,7 @@
 *   Walk bench (benches/lockdet/run.sh CORNER 0 RUNDIR 66 1.0, LD_START_PS = null - 20 ps: the tank
 *   (coil.spice's pi model, 1.19 V peak differential at the pins) 4 MHz below 16 GHz, so that its
 *   timing walks 1 ps a reference edge over 66 edges; sspd beside this block on it, vctl held at
-*   the corner's lock voltage; the real pulser, refdiv4; run folders f-CORNER):
+*   the corner's lock voltage; the real pulser, refdiv4; hand runs, folders f-CORNER, not kept):
 *                                   typ              slow             fast
 *   pump null (dt)                  56.41            46.83            20.36     ps
 *   window at the lock crossing     -4.04 / +3.95    -2.07 / +7.94    -3.86 / +5.12  ps
@@ -134,7 +134,7 @@
 *   Load and kick-back (benches/lockdet/load.sh CORNER RUNDIR, deck benches/lockdet/load.sp: the
 *   real pulser and refdiv4; one copy on ideal 16 GHz sines of 1.2 V peak differential, the
 *   fundamental of its pin currents over 4 ns; one on an undriven tank, peak-to-peak of a pin over
-*   a reference cycle; one with en = 0; 10.6 ns; run folders load-CORNER):
+*   a reference cycle; one with en = 0; 10.6 ns; hand runs, folders load-CORNER, not kept):
 *                                   typ              slow             fast
 *   tank load, inp / inn            6.24 / 6.32      6.34 / 6.36      6.30 / 6.24   fF
 *   loss, inp / inn                 82 / 82          79 / 80          77 / 79       uS

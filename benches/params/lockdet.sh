@@ -9,7 +9,7 @@
 # benches/sspd-char.sh: the window in ps scales as 1 / amplitude, so the model gets the loop's).
 # The walk: 3 lead-in reference cycles at null_guess - 10 ps, 21 cycles at 1 ps a cycle (to +10
 # ps: at the loop's amplitude the window is wider than at 1.2 V; 18 cycles from -7 ps missed its
-# lower edge at typ, run build/ld-params-typ), 3 cycles of a fast walk to the opposite crossing
+# lower edge at typ in its first run), 3 cycles of a fast walk to the opposite crossing
 # (null_guess + 31.25 - 10 ps), 21 cycles at 1 ps a cycle; trap, 1 ps at most a step, 98 ns. null_guess: where the pump null lay in this deck's
 # own runs (table below); the script fails if the measured null is more than 2.5 ps from it (the
 # segments would not span both windows' edges); null_guess at typ from the run above (55.0 ps
