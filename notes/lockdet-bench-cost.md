@@ -26,3 +26,7 @@ The parameter deck (benches/params/lockdet.sh) first walked -7 to +10 ps around 
 the loop's own tank amplitude (1.03 V at typ): the window there is wider than at 1.19 V, and the
 first cycle already read in-window, so the reader failed ("a window starts before the walk",
 560 s of CPU). The segments now start at -10 ps (98 ns a run).
+The second run (segments from -10 ps, 848 s of CPU, typ, schematic sampler) failed the same way:
+every read from -9.1 ps to +4.9 ps about the null (55.15 ps) was in-window, the lo comparator
+never fired on that side; the opposite window read -4.0 / +5.5 ps. Not resolved: the parameter
+deck gives no entries yet (see notes/lockdet-read-memory.md for the likely cause).
