@@ -341,6 +341,17 @@ ent "# pfd: the refo edge (counted from 1 after fll_en rose) that the first comp
 ent "# pfd: mean of the refo pin -> up rise and fb pin -> dn rise over the comparisons (the pulser's ref -> refo delay is not in it)" pfd_delay "$hf"
 ent "# pfd: later output's rise to RESET_B's fall, comparison 2" pfd_reset_delay "$hf"
 ent "# pfd: width at vdd/2 of the later output (both fall together), comparison 2" pfd_min_pulse "$hf"
+# pfd_release_delay, the model's t_rel (circuits/pfd.spice, "First comparison"): reference edges
+# later than fb's first edge + t_rel are counted. The helper deck measures fb's first edge to the
+# release flop's Q (its pfd_release_delay line, REL - F); the retiming on the reference's falling
+# edge adds half a reference period (1 ns at f_ref) and the retiming flop's setup, which this script
+# does not run: it is taken from the pfd's release bench as pfd.spice gives it (t_rel 1.50 / 1.71 /
+# 1.36 ns against REL - F 0.439 / 0.614 / 0.317 ns at typ / slow / fast: 0.061 / 0.096 / 0.043 ns).
+case $corner in typ) rsetup=0.061e-9 ;; slow) rsetup=0.096e-9 ;; fast) rsetup=0.043e-9 ;;
+  *) echo "error: no retiming setup of the pfd's release for corner $corner" >&2; exit 1 ;; esac
+relf=$(val pfd_release_delay "$hf") || exit 1
+emit "# pfd: t_rel = the helper deck's fb edge to release flop $relf s + half the reference period + the retiming flop's setup $rsetup s (pfd.spice's release bench, not run here)" \
+     "pfd_release_delay = $(awk -v a="$relf" -v f=500e6 -v s="$rsetup" 'BEGIN { printf "%.6e", a + 0.5 / f + s }')"
 hc refdiv4 "$hf"
 ent "# refdiv4: the phase of reference edges (n from 0 at the deck's first edge) that clk125 follows in this run (refdiv4 has no reset)" refdiv_phase "$hf"
 ent "# refdiv4: ref pin (after 50 ohm) rising to clk125 rising, through the pulser's refo, mean after 4 ns" refdiv_delay "$hf"
@@ -463,6 +474,17 @@ printf '%s\n' "$sout" | awk '
   /^#/ { print; next }
   /^[a-z_]+ = / { print "# sspd: " $1 " as benches/sspd-char.sh printed it"; print; next }
   NF { print "# " $0 }' >> "$tmp"
+
+# ---- lockdet: the lock detector's window (benches/params/lockdet.sh: its deck and reader), the
+# entries and their comment lines as it prints them
+ldsh=$root/benches/params/lockdet.sh
+[ -f "$ldsh" ] || { echo "error: benches/params/lockdet.sh is not there: no ld_* entries" >&2; exit 1; }
+mkdir -p "$dir/lockdet"
+lout=$(SIGNOFF_DIR=$dir/lockdet bash "$ldsh") || { echo "error: benches/params/lockdet.sh failed (run folder $dir/lockdet)" >&2; exit 1; }
+for n in ld_win_lo_ps ld_win_hi_ps ld_win2_lo_ps ld_win2_hi_ps ld_latency; do
+  grep -qE "^$n = " <<< "$lout" || { echo "error: benches/params/lockdet.sh printed no $n" >&2; exit 1; }
+done
+printf '%s\n' "$lout" | grep -E '^(#|ld_[a-z0-9_]+ = )' >> "$tmp"
 
 # ---- osc: the bands
 if [ "$jobs" -eq 1 ]; then
