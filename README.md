@@ -10,8 +10,10 @@ feedback divider and its noise is not multiplied by 32 squared. A frequency-lock
 (a CML divide-by-4 of npn13G2 latches, cml2cmos, a TSPC divide-by-4, a phase-frequency detector
 of kit flip-flops on its inputs divided by 4, and a dead-zone pump) brings the oscillator into the
 sub-sampling loop's capture range and then powers down; control logic in SystemVerilog, clocked
-at 125 MHz from a transistor divide-by-4 of the reference, runs the band search, the hand-over
-and the lock checks; an event-driven C++ loop model closed around the Verilated logic, on
+at 125 MHz from a transistor divide-by-4 of the reference, runs the band search on the counts of
+a frequency counter of the helper's clock (fcount), the hand-over, and lock and loss of lock from
+a lock detector (lockdet) that reads the sub-sampling loop's own sampled timing against a window
+of a few ps; an event-driven C++ loop model closed around the Verilated logic, on
 parameters measured from the blocks at each corner, gives the cold start, the bandwidth, the phase
 margin and the jitter estimate. The sampler is the one drawn block: `layout/sspd.py` draws it from
 the kit's PCells with gdstk, DRC and LVS clean, and every bench simulates its extracted layout.
@@ -28,27 +30,39 @@ device stress, supply sensitivity, the plots and what changed from the published
 
 ```
                  +-------- pulser --------+ trk/trkb, pls/plsb
- ref (500 MHz) --+  (receiver, track      +------------------+
-   through 50 ohm|   clock, pump pulse)   |                  v
-                 |                        |        +------ sspd ------+        +-- lpf --+
-                 |                        |  tp/tn | T&H + dummy,     |  vctl  | R1-C1   |
-                 |  refo                  |  +---->| pulsed gm pump,  |------->|  || C2  |
-                 +------+-----------------+  |     | dummy pair       |   |    +---------+
-                        |                    |     +------------------+   |
-                        v                    |                            v
-                   refdiv4 (/4) -> clk125    |   +---- vco (npn13G2 core, varactor,
-                        |                    +---+     4-bit cap_cmim bank) ----+ coil (pi, Q 11)
-                        v                    |   +------------------------------+
-                  sspll_ctrl (logic)         | tp/tn (16 GHz)
-                  b3..b0, hold, fll_en,      v
-                  ss_en, pd                div2 (CML /2) --I--> cmlbuf --> ck0 / ck180 (30 fF each)
-                        ^                    |  \---------Q--> cmlbuf --> ck90 / ck270 (30 fF each)
-                        |                    | I pair (Q pair: equal dummy load)
-                  dec_up/dec_dn              v
-                     retime <-- up/dn -- pfd <-- tspc4 (/4) <-- cml2cmos <-- hdiv4 (CML /4)
-                                          |  ^ refo         (Q pair: a second hdiv4, held off)
-                                          v
-                                        fllcp (dead zone; hold ties vctl to mid-rail) --> vctl
+ ref (500 MHz) --+  (receiver, track      +-----------------+-------------------------+
+   through 50 ohm|   clock, pump pulse)   |                 v                         v
+                 |                        |       +------ sspd ------+    +------ lockdet ------+
+                 |                        | tp/tn | T&H + dummy,     |    | replica T&H, two    |
+                 |  refo                  |  +--->| pulsed gm pump,  |    | comparators at +-Vw,|
+                 +------+-----------------+  |    | dummy pair       |    | retimed into clk125 |
+                        |                    |    +--------+---------+    +---^---------+-------+
+                        v                    |             | vctl             | tp/tn   | ld_hi/ld_lo
+                   refdiv4 (/4) -> clk125    +-------------|------------------+         |
+                        |  (logic, retime,   |             v                            |
+                        |   lockdet)         |      lpf (R1-C1 || C2)                   |
+                        v                    |             |                            |
+                  sspll_ctrl (logic) <-------|-------------|----------------------------+
+                  b3..b0, pd, hold, fll_en,  |             | vctl
+                  fcp_en, ss_en, cnt_en,     |   +---- vco (npn13G2 core, varactor,
+                  cnt_clr                    +---+     4-bit cap_cmim bank) ----+ coil (pi, Q 11)
+                     ^          ^            |   +------------------------------+
+                     |          |            | tp/tn (16 GHz)
+                     |          |            v
+               dec_up/dec_dn  c9..c0       div2 (CML /2) --I--> cmlbuf --> ck0 / ck180 (30 fF each)
+                     |          |            |  \---------Q--> cmlbuf --> ck90 / ck270 (30 fF each)
+                     |          |            | I pair (Q pair: equal dummy load)
+                     |          |            v
+                     |          |          hdiv4 (CML /4; on the Q pair a second hdiv4, held off)
+                     |          |            |
+                     |          |            v
+                     |          |          cml2cmos -- fbhf (2 GHz) --+--> fcount (/2 to 1 GHz, 10-bit
+                     |          +-------- c9..c0 ---------------------|--- count while cnt_en, cnt_clr)
+                     |                                                v
+                  retime <-- up/dn -- pfd <-- fb ---------------- tspc4 (/4)
+                                       |  ^ refo (its ref side released after fb's first edge)
+                                       v
+                                     fllcp (en = fcp_en; dead zone; hold ties vctl to mid-rail) --> vctl
           bias (rppd constant-gm reference) --> ib of sspd, vco, div2, cmlbuf x2, fllcp
 ```
 
@@ -71,7 +85,13 @@ and 1 of 1); exit 0. The table is made by `scripts/results-table` from that run'
 with "transistors, extracted sampler" written for the rows whose benches hold the sampler; the
 detector_gain row comes from the same run's sampler configuration. The clean-clone CI run of
 commit 5ba78fa gave the same table to the digit, and so did that of commit 7dd083b (before the
-faults). Commits after 321187a change only the README and the datasheet.
+faults). Since that run the macro has gained the lock detector (lockdet), the frequency counter
+(fcount) and fllcp's own enable (fcp_en), the pfd releases its ref side after fb's first edge, and
+the control logic has been rewritten (the band search on fcount's counts, lock from lockdet's
+window reads, no periodic wake of the helper); no CI run has been made on them, so the table's
+figures stand as that run gave them until the next CI run replaces them. Its logic rows
+(logic_bench, logic_reset, logic_cal_fail and the flow rows) come from that run on the former
+logic; the present logic's bench results are in the control logic's section below.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -124,11 +144,14 @@ What the table says, in short:
   (notes/loop-agreement-step.md).
 - **The divider** holds its duty cycle at 49.6 to 50.5 % over the 60 mismatch samples, but the
   quadrature error reaches 2.632 degrees at slow against 2 (notes/div-mismatch-quadrature.md).
-- **The logic** has no unknown output after reset. Its bench around the model ends every
-  calibration that can't succeed in cal_fail (9 cases) and misses 23 checks, listed in the bench's
-  output (the control logic's section below). Its stock OpenROAD flow meets every flow row: setup
-  slack 1.771 / 3.614 ns and hold slack 0.295 / 0.123 ns at the slow / fast Liberty corners with
-  a 5 % derate, no routing or antenna violation.
+- **The logic rows** are those of the CI run of commit 321187a on the former logic (the search on
+  the sign of the helper pfd's decisions, lock read from one kind of decision and checked with
+  the helper woken): no unknown output after reset, every calibration that can't succeed ending
+  in cal_fail (9 cases), 23 missed checks of that bench, and its stock OpenROAD flow meeting every
+  flow row (setup slack 1.771 / 3.614 ns and hold slack 0.295 / 0.123 ns at the slow / fast
+  Liberty corners with a 5 % derate, no routing or antenna violation). The present logic's bench
+  (the model's figures, on parameter files whose lock-detector entries are placeholders) misses 1
+  check of 3945 cases, with 15 cal_fail cases: the control logic's section below.
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
   misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
 - **The four planted faults** were each caught in the CI runs of commits 5ba78fa and 321187a: the filter's R1 at
@@ -144,10 +167,11 @@ What the table says, in short:
   (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
 
 Unmet, each with its reason in `signoff/pending`: agreement at every corner, quadrature at slow,
-the logic bench's 23 listed misses, detector_gain at slow, and the device stress above; the
+logic_bench (23 misses in the table's run on the former logic; 1 on the present logic, the
+control logic's section), detector_gain at slow, and the device stress above; the
 stretch row spur_stretch misses at fast.
 
-The detector's decision margins that the band search counts on (share of right-sign retimed
+The detector's decision margins that the former band search counted on (share of right-sign retimed
 decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
 `make decisions` runs them (at least 90.7 / 86.5 / 93.0 % at typ / slow / fast, in the CI run of
 commit ed48797; notes/pfd-blind-share-decisions.md).
@@ -158,7 +182,9 @@ recorded in notes/loop-fine-check.md, on the filter as it was before R1 was rais
 ## Blocks and ports
 
 Each leaf is one file, `circuits/NAME.spice`, holding `.subckt NAME` with these ports in this order
-(supplies `vdd` 1.2 V and `vddh` 2.5 V, both 5% either way; ground `vss`). No leaf has gained a port.
+(supplies `vdd` 1.2 V and `vddh` 2.5 V, both 5% either way; ground `vss`). No earlier leaf has gained
+a port; two leaves are new, lockdet and fcount, and fllcp's en is now driven by the macro's own
+fcp_en instead of fll_en.
 The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk en out`), `refdiv4`
 (two tspc2) and the macro `sspll`, are files of their own.
 
@@ -175,11 +201,17 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | hdiv4 | vddh | vddh vss inp inn en outp outn | the helper's CML divide-by-4 of the I phase (8 to 2 GHz), two divide-by-2 stages of npn13G2 latches, own rppd-set tails switched from en, whose reference current (about 24 uA at typ) is drawn from en itself; a second instance with en low loads the Q pair alike |
 | cml2cmos | vdd | vdd vss inp inn en out | hdiv4's 2 GHz pair to 1.2 V CMOS for the helper |
 | tspc2 | vdd | vdd vss clk en q qb | one sg13_lv TSPC divide-by-2 stage |
-| pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops with a delay in the reset, on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md) |
-| fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail |
+| pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops with a delay in the reset, on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md). The ref-side divider is released only after fb's first rising edge after en (a kit flop clocked by the fb divider, retimed on ref's falling edge): it counts the ref edges later than that edge plus t_rel = 1.50 / 1.71 / 1.36 ns (typ / slow / fast), so the first compared pair lies at ref - fb in (t_rel - 2 ns, t_rel], not at the dividers' start phase (its header, benches/pfd/pfd_release.sp) |
+| fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail; its en is the macro's fcp_en (pumps only with en = 1 and hold = 0) |
 | retime | vdd | vdd vss up dn clk dec_up dec_dn | transistor flops retiming the detector's decisions into clk125 |
+| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, two StrongARM comparators on its held difference against +-Vw, each reference edge's read latched, captured and retimed into clk (clk125) by kit flops; en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. Its window on the schematic walk bench (benches/lockdet/run.sh): -4.04 / +3.95 ps at typ, -2.07 / +7.94 at slow, -3.86 / +5.12 at fast from the pump's null, a second window near the opposite crossing, a latency of 1 reference edge, 6.2 to 6.4 fF of tank load a side (its header) |
+| fcount | vdd | vdd vss clk en clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 | the band search's frequency counter: a tspc2 prescaler halves clk (fbhf, the helper's 2 GHz) to 1 GHz, a two-flop synchroniser of en (cnt_en) and a 10-bit counter of kit flops count its rising edges while the synchronised en is high; clr (cnt_clr) clears asynchronously; 8 counts a clk125 cycle at f_osc = 32 f_ref, outputs static 6 ns after en falls (384 of 384 at W = 48 at every corner, its header) |
 
-Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en ss_en dec_up dec_dn`.
+Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
+dec_up dec_dn ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`. fll_en powers hdiv4 (I),
+cml2cmos, tspc4 and the pfd (fcount counts only while the helper's clock runs); fcp_en is fllcp's
+enable; ss_en enables the sampler's pump, the pulser's pump pulse and lockdet; lockdet's clk is
+clk125, and fcount's clk is fbhf, the same net as tspc4's clock input.
 
 ## The drawn sampler
 
@@ -198,46 +230,153 @@ notes/sspd-layout-wiring.md). The picture is generated by `layout/plot.py` (`mak
 
 ## The control logic
 
-`rtl/sspll_ctrl.sv` (SystemVerilog, the ports of the blocks page; clk125, asynchronous reset with a
-synchronous release): start-up sequencer, binary band search MSB first with vctl held at mid-rail
-(the helper restarted before each trial, a window of 48 retimed decisions of which the second 24
-decide), hand-over straight after the search (hold released with the sub-sampling pump and the
-helper together, then a verify window that must read a static phase), lock with a watch of 768
-decisions with the helper still on, helper power-down, a
-periodic lock check with the helper woken (a window of 192 decisions that must not show a walking
-phase: two kinds of up, dn and none), pull-in by the helper alone until its decisions turn after a
-loss of lock, at a forced band or when the verify fails, cal_fail at either end of the bank or when
-pull-in runs out (safe state: pd, hold, helper and pump off), and a register block on the 8-bit
-bus; its header gives the states, every count with its default, the register map and the blind
-spots. `make test` runs Verilator's lint (`-Wall`, clean), the Icarus reset test, a directed
-Icarus bench around a rough oscillator and detector model written into the testbench
-(`directed_failures`, `directed_cal_fail_cases`; a failed check there is listed, not a CI failure)
-and the logic's bench with the loops closed around the C++ loop model (`build/bin/logic_bench`,
-`tests/logic/closed_bench.cpp`: `failures`, `cal_fail_cases`; an optional argument names a
-parameter file, or several: every case runs on each). The reset test starts with rst_n high, so
-every flop is unknown, asserts it 1 ns in, releases it after 5 cycles and counts the output bits
-that are unknown at any edge after the release (`reset_unknowns`, with a negative control that
-forces an output to x and must be seen); it also checks that the sequencer leaves its first state,
-PD, at the 11th rising edge after the release (2 of the reset synchroniser, 8 of PD's hold, 1 of
-the output flop). A scratch copy with the state register's reset taken out reads 10 unknowns, and
-one with the timer's reset load taken out never leaves PD: both fail the test (the test's header).
-The sign-off bench `logic` (`benches/logic.sh`) runs the reset test for row logic_reset and the
-closed-loop bench on the model's parameter files of the three corners (`tests/cases/model/params-*.txt`,
-made by `benches/model-params.sh` inside the bench `model` of a CI run, their first lines naming
-it) for rows logic_bench and logic_cal_fail. What the bench shows on those files (its misses are
-listed in its output and in `signoff/pending`; `build/bin/logic_bench` on the three files at commit
-359d759, the RTL header's run C2): 23 failed checks and 9
-cal_fail cases. Cold starts lock in 3.032 / 3.110 / 2.958 us at 500 / 487.5 / 512.5 MHz at typ and
-slow, and 3.032 / 3.307 / 2.958 us at fast; the 490 to 510 MHz sweep locks in 2.97 to 3.09 us at
-every corner. 21 of the 23 misses are wake_* cases, where the helper's fb edges start 4 ns late at
-each wake, as hdiv4's are estimated to (not measured): the search ends one band too high and the
-verify reads a single kind of decision, so lock rises at 2.96 to 3.40 us on a loop that is not
-locked in 10 of the 12 cases; the watch after lock catches 8 of them, which lock again at 12.6 to
-17.0 us, typ's two band-6 cases stay locked at +116 / +128 ppm, and slow's wake_cold_487.5 locks in
-7.311 us (notes/logic-search-late-fb-start.md). The other 2 misses are slow's sweep_502.5: the
-search ends one band off, lock rises at 3.017 us at +1225 ppm and lol follows at 9.15 us
-(notes/logic-slow-corner-false-lock.md). Every calibration that can't succeed (a reference above
-or below the bank, a forced band that can't reach) ends in cal_fail at every corner.
+`rtl/sspll_ctrl.sv` (SystemVerilog, clk125; rst_n asserted asynchronously and released
+synchronously through two flops; every output a flop but reg_rdata). Its ports:
+`clk rst_n dec_up dec_dn ld_hi ld_lo cnt[9:0] band[3:0] pd hold fll_en fcp_en ss_en cnt_en cnt_clr
+lock lol cal_fail reg_addr[2:0] reg_wdata[7:0] reg_we reg_rdata[7:0]`. ld_hi, ld_lo and cnt pass
+through its input register; dec_up and dec_dn stay in the port list and drive nothing: no decision
+is taken on the helper pfd's decisions. The band search decides on counts of fcount, lock comes
+from lockdet's window reads, and the helper is never woken to check lock. The header gives the
+states, every count with its default and reason, the latency in every wait, the register map,
+the cold-start count, the loss-of-lock time and the blind spots; in short (state codes as
+STATUS[3:0] reads them):
+- **PD (0)**, 8 cycles with pd = 1, then **BIAS (1)**, 40 cycles (320 ns at 500 MHz, against the
+  bias block's settling of 207 / 294 / 174 ns at typ / slow / fast), hold = 1 in both.
+- **TRIAL (2)**, the band search with vctl held at mid-rail (hold = 1), fcp_en = 0 and ss_en = 0.
+  The helper is woken once a search: fll_en rises at the first trial and stays high through every
+  trial and the hand-over. Each trial is one count round: cnt_clr, then cnt_en for W = 48 cycles
+  (384 counts at lock, 1 count = 0.26 %), the count read two cycles after cnt_en fell. The first
+  trial waits the helper's wake first (WIN[7:6] + 3 = 5 cycles from fll_en's rise to cnt_en's:
+  39.0 ns at 512.5 MHz, against fb's first edge 6.0 to 28.0 ns after fll_en on transistors,
+  hdiv4.spice); the later trials wait 2 cycles after the band switch. Binary, MSB first, on the
+  sign of d = count - 8 W (d >= 0 keeps the bit). The logic keeps the code and |d| of the last
+  trial that read fast (F) and of the last that read slow (S), the two bands either side of the
+  target (a fifth trial measures band 0 when every trial reads slow), and hands over at S when
+  S is within one count (TOL / 4) and F absent or more than two counts (TOL / 2) off; else at F
+  when d_F <= TOL (4 counts); else at S when |d_S| < TOL; else (an end band read beyond its
+  mid-rail by more than TOL, or a gap in the bank) it goes to the pull-in at the nearer of the two.
+  F is the default because the sub-sampling loop alone grabs far better from a fast oscillator
+  than from a slow one (in the model: -0.45 % to +1.0 % within 0.4 us at typ and fast).
+- **HAND (5)** and **CERT (6)**, the hand-over: hold = 0, ss_en = 1 (the sampler's pump and
+  lockdet), fcp_en = 0, the helper still on for fcount's count. The logic counts consecutive
+  in-window reads from the hand-over's start; at 8 it enters CERT, whose fresh count round lies
+  inside the run (read at run = 61). Lock when the run reaches LCERT = 80 with that count within
+  TOL of 8 W: the count rules out a static timing at a wrong frequency (a wrong harmonic reads 12
+  counts off, the reads' 1.5625 % alias 6). At S a slow-side check at 80 cycles switches the band
+  to F in place when no run of 4 has begun; the hand-over's time limit is 192 cycles, after which
+  the first out-of-window read fails it. A failed hand-over goes to the pull-in or to a neighbour
+  step by the last count's sign (at most 2 steps a search, the second in the first one's
+  direction, never out of the bank, none with force_band).
+- **PWAIT (3)** and **PULL (4)**, the pull-in by the helper's pump: the helper restarted (fll_en low
+  for one cycle, hold = 1), then fcp_en = 1, hold = 0, ss_en = 0; count rounds of 54 cycles until
+  a round reads within TOL or its sign turns against the first round's, then HAND; after PMAX = 6
+  rounds a neighbour step, or cal_fail where none is allowed. Taken for an end band's reach, a
+  failed hand-over, a neighbour step and a forced band.
+- **LOCKED (7)**: lock = 1, ss_en = 1, the helper off (fll_en = fcp_en = 0) and never woken.
+  LOUT = 2 consecutive out-of-window reads ("no read" counts as out) raise lol (sticky until
+  restart or reset), drop lock and start a new search (at BAND[3:0] with force_band).
+- **FAIL (8)**, cal_fail, the safe state: pd = 1, hold = 1, fll_en = fcp_en = ss_en = cnt_en = 0,
+  lock = 0, band kept for readback; left only by restart or reset. Every way to end there: a
+  reference outside the bank, a forced band that cannot reach, a band that cannot reach with no
+  step left. Codes 9 to 15 are never entered.
+
+Counted from the RTL with the reset values (its header): a cold start locks 351 + L cycles after
+reset release, L the cycles from ss_en's rise at the pins to the first in-window read of the run
+that certifies (lockdet's latency and the loop's grab): 2.880 us + L at 487.5 MHz, 2.808 us + L at
+500 MHz, 2.740 us + L at 512.5 MHz; a fifth trial adds 54 cycles and a switch from S to F 80. LCERT
+= 80 reads certify e < 2 X / ((LCERT - 1) x 8 ns) for a window of +-X: 12.7 ppm at X = 4 ps,
+15.8 ppm at 5 ps. lol comes within 2 X / e + (LOUT + ld_lat + 2) cycles of a loop that walks at
+e (ld_lat: the cycles from the reference edge read to the clk125 edge at which the logic's input
+flops take it): at X = 4 ps and 20 ppm, 400 ns (50 cycles) plus those. The header's blind spots:
+the reads' aliases at multiples of 1.5625 % (rejected by the count at the hand-over; after lock,
+a jump straight to an alias is not seen, its transit is), a slip to a neighbouring harmonic after
+lock (the helper is off), the count's +-1 (the band kept may be the farther of the two by up to
+two counts), a helper wake later than the wait (one count lost a ns, on the first trial only), a
+bank that is not monotonic, and the helper's barely damped pull-in (the reason it stays the
+fallback). Its stock OpenROAD flow run in the header (commit ce91ee9, 2026-12-20): setup slack
+0.864 / 3.943 ns and hold slack 0.283 / 0.108 ns at the slow / fast Liberty corners with the 5 %
+derate, no routing or antenna violation, 22871 um2 of design area; the RTL's logic has changed
+since that commit, so these figures are not of the RTL as it stands.
+
+`make test` runs Verilator's lint (`-Wall`), the Icarus reset test, the directed Icarus bench and
+the logic's bench with the loops closed around the loop model, without a parameter file and on
+the three corners' files.
+- **The reset test** (`tests/logic/reset_test.sv`, `tests/logic/reset-test.sh`) starts with rst_n
+  high, so every flop is unknown, asserts it 1 ns in (before the first rising edge), releases it
+  and drives every input known (ld_hi / ld_lo, cnt and the dec pins from a fixed-seed LFSR, every
+  register address read). It prints reset_unknowns, the output bits (22: band, pd, hold, fll_en,
+  fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail, reg_rdata) unknown at any clk edge after the
+  release, with a negative control that forces pd to x and must be seen; reset_value_errors, the
+  outputs off their reset values (pd = 1, hold = 1, fll_en = fcp_en = ss_en = cnt_en = 0, cnt_clr
+  = 1, lock = lol = cal_fail = 0, band = 1000) at three reads while rst_n is low (from x, during the
+  held reset, after a second asynchronous assertion in mid-run); and the edge at which the
+  sequencer leaves PD, which must be the 11th after the release (2 of the synchroniser, 8 of PD,
+  1 of the output flop). On scratch copies (the test's header, 2026-12-20, on the count-based
+  search and the window-certified lock): the state register without its reset reads 11 unknowns
+  and leaves PD at the 12th edge; the cycle counter without its reset never leaves PD; both fail.
+- **The directed bench** (`tests/logic/ctrl_tb.sv`, `tests/logic/ctrl-tb.sh`) runs the logic around
+  a crude model of the macro written into the testbench (round figures near the schematic's: an
+  oscillator, the helper's wake drawn over 0 to 30 ns, fcount, a loop that grabs within 1.25 %, a
+  lockdet with a window of +-4 ps and a latency of two cycles): the register block, a forced band
+  that reaches and one that cannot, cold starts at eight references (the fifth trial among them),
+  an end band whose reach the pull-in decides, two references outside the bank and a restart
+  after them, a reset in mid-search, a locked run of 20000 cycles with lone out-of-window reads
+  that must never raise lol, losses of lock at 20 ppm, 100 ppm, 0.1 % and 2.5 % that must raise
+  lol within the header's bound, and a grab at the wrong harmonic that must never be declared
+  locked. It prints failures and cal_fail_cases; a failed check there is listed, not a CI
+  failure, and its lock times are no figure of the design (370 to 378 cycles for the cold starts,
+  430 with the fifth trial, on the RTL of the header's run).
+- **The logic's bench** (`tests/logic/closed_bench.cpp`, `build/bin/logic_bench [--case SUBSTRING]
+  [PARAMS...]`) closes the Verilated RTL around the loop model; every case runs on each parameter
+  file given (each file's f_ref and wake entries replaced by the case's), serially, every seed
+  fixed. Each case is a cold start of a fixed count of clk125 edges with the helper's wake as the
+  model draws it. Its cases: the register block (bus); delay_ (487.5, 500 and 512.5 MHz with the
+  fb start delay 0 to 30 ns in 0.25 ns steps, 363); state_ (every chain start state at the 30 ns
+  delay, 192); drawn_ and drawn30_ (the delay drawn at every wake over 6 to 28 ns and over 0 to
+  30 ns, 48); ref_ (references dense around each band's mid-rail frequency and around each end
+  of its reach, each with a fixed, a drawn and a 30 ns wake); grid_ (487.5 to 512.5 MHz in 0.1 MHz
+  steps, 251); bank_ (the bank's ends, 12); above_bank and below_bank (no band reaches); force_B
+  and force_0_unreach (a forced band that reaches and one that cannot, CTRL = 0x6b after BAND);
+  ramp_up_, ramp_down_, ramp_slow_ (the reference ramped past the locked band's reach after lock)
+  and ramp_follow_ (a ramp the loop must follow); reset_search (a reset in mid-search); hold_
+  (100 us locked, 11 references). 1327 / 1249 / 1369 cases on the typ / slow / fast file, 3945 on
+  the three, 1300 without a file. The oracle: a band "reaches" when its table holds 32 f_ref at
+  least 0.1 % inside both ends, "no band reaches" when every table ends at least 0.1 % short, and
+  either outcome is allowed between. In every case every 1 us window with lock high throughout is
+  within 20 ppm, the sampled timing never slips a carrier cycle while lock is high, and while
+  lock is high ss_en = 1, hold = 0, pd = 0, fll_en = 0 and fcp_en = 0 (no lock-flag lie, no wake
+  while locked). Where a band reaches: lock within 4 us of reset release, no cal_fail, and lock
+  held without lol to the run's end. Where none reaches: no lock, and cal_fail within the run
+  (above_bank, below_bank and force_0_unreach in the safe state). A ramp: no lol while the
+  reference is inside the band's reach, lol within the logic's stated time after it leaves. It
+  prints `failures` (row logic_bench) and `cal_fail_cases` (row logic_cal_fail); a failed check
+  is a listed miss, a case that cannot run exits 2. Cost: 216.2 s user + 5.9 s sys (3.7
+  CPU-minutes) for the 3945 cases, serial (the bench's header).
+
+  **Results** (the model's, not a circuit run: `build/bin/logic_bench
+  tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
+  tests/cases/model/params-fast.txt` at commit 098b9f7, as the RTL's and the bench's headers give
+  it). The three files' lock-detector entries (the windows -4 to +4 ps and +27.25 to +35.25 ps from
+  the pump's null, a latency of 2 reference edges) and their pfd_release_delay (the pfd header's
+  t_rel) are placeholders appended by hand, so every figure that rests on them (lock, lol, the
+  ramps, the pull-in) waits for those benches: failures = 1, cal_fail_cases = 15 (5 a file),
+  cases = 3945 (typ 0, slow 1, fast 0 failed). No lock-flag lie, no lol on a locked loop, every
+  ramp's lol within the stated time, every case where no band reaches ends in cal_fail, on every
+  file. Lock where a band reaches: typ 2.759 / 2.856 / 3.825 us (min / median / max), slow 2.776 /
+  2.991 / 4.930 us, fast 2.763 / 2.853 / 3.312 us; at 487.5 / 500 / 512.5 MHz over every wake
+  the bench tries (delay_, state_, drawn_, drawn30_): typ 2.970-3.077 / 2.840-2.864 / 2.786 us,
+  slow 3.397-3.479 / 3.112-3.136 / 2.872-2.896 us, fast 2.921-3.077 / 2.840-2.960 / 2.763-2.779
+  us, within 3.6 us at every corner; the forced bands 1.584 us (slow, force_3), 1.600 us (typ,
+  force_7) and 1.632 us (fast, force_12). Without a file (the built-in parameters): failures = 0,
+  cal_fail_cases = 5. The miss, at slow: grid_493.30 locks at 4.930 us: S (band 5) at -0.49 %
+  reads one count slow and F (band 4) three fast, so rule (a) takes S, which does not grab; the
+  switch to F at the slow-side check does not lock in time, and the pull-in's hand-over locks
+  (notes/logic-handover-grab.md; it stands in `signoff/pending`).
+
+The sign-off bench `logic` (`benches/logic.sh`) runs the reset test for rows logic_reset,
+logic_reset_values and logic_reset_leave_pd, and the logic's bench on the three corners' parameter
+files (`tests/cases/model/params-*.txt`, made by `benches/model-params.sh` inside the bench
+`model` of a CI run, their first lines naming it) for rows logic_bench and logic_cal_fail.
 
 ## The loop model
 
@@ -246,19 +385,63 @@ implements: the filter's R1, C1, C2 state solved exactly between events (hold's 
 matrix exponential), the oscillator's phase integrated along its band's frequency table, the
 sampler's mean current from its table against the timing error at each reference edge, delivered
 over the pump pulse after its delay, the pumps' compliance at the rails, the helper's fb edges, the
-pfd's states with its reset delay, fllcp's currents and dead zone, and retime's latency; the
+pfd's states with its reset delay and its ref-side release, fllcp's currents and dead zone on
+its own enable, retime's latency, lockdet's window reads and fcount's count; the
 open-loop gain, continuous and sampled, with its unity-gain frequency and phase margin
 (`openloop.hpp`); and the jitter estimate (`noise.hpp`): each noise source shaped by the closed loop
 and integrated from 10 kHz to 100 MHz. A wrapper closes the model around the Verilated sspll_ctrl
 (`src/model/closed.*`, `src/model/vl/`, built by `scripts/build-vl.sh`). The command line
 `sspll-model` (`src/tools/model/`) has four subcommands: `cold` (cold starts around the logic from
-reset release, vctl at mid-rail: `lock_us`), `openloop` (`bw_mhz`, `pm_deg`), `jitter` (`jitter_ps`
+reset release, vctl at mid-rail: `lock_us`; `--wake` below), `openloop` (`bw_mhz`, `pm_deg`), `jitter` (`jitter_ps`
 and each source's share) and `step` (the response to the loop bench's reference phase step from
 the settled loop, at the transistors' settled vctl with its band table shifted to lock there and
 the measured load on vctl added to the filter's C2, for `step_err_pct`). For the datasheet's
 plots, `cold ... --trace FILE` writes one reference's cold start per clk125 edge (vctl, band,
 frequency error, phase, state, lock) and `jitter ... --spectra FILE` each source's output phase
 noise on the grid that the jitter is integrated on.
+
+The parts added for the new logic (`src/model/loop.hpp`, each named by its equation there):
+- **lockdet** (L1 to L3): at each reference edge with ss_en = 1 the read is taken from the
+  sampler's own timing error, relative to the pump's null (the rising zero crossing of the
+  sampler's table nearest zero), against two windows taken modulo the carrier period, one around
+  the lock crossing and one near the opposite crossing; out of both, ld_hi on the high side and
+  ld_lo on the low side. At each clk125 edge the pins show the OR of the reads of four reference
+  edges, those ending ld_latency edges before it (in-window only when all four were); both 1
+  while ss_en = 0 or while any of the four has no read. The replica's own offset, noise and
+  kick-back are not modelled beyond what the window edges say.
+- **fcount** (E11, K4): the 1 GHz (f_osc / 16) from the helper's chain, running only while
+  fll_en = 1 and after the chain's start; a count on each 1 GHz rising edge while the last of
+  fcount_sync_edges synchroniser flops holds 1, modulo 1024; cnt_clr clears at once. The pins
+  show the count once static (fcount_settle, 6 ns, after cnt_en's fall) and the count with every
+  bit inverted before that, a read made wrong on purpose that the logic must not take.
+- **The helper's wake** (E10): at each rise of fll_en the chain starts after a delay, fixed or drawn
+  afresh at each wake, uniform over a range, and in a start state (hdiv4's, tspc4's two stages'
+  and fcount's prescaler's), fixed or drawn; one generator seeded from the file, never from the
+  time. While fll_en = 0 the chain makes no edge.
+- **The pfd's release** (E5), as circuits/pfd.spice states it: the ref-side divider counts only the
+  reference edges later than fb's first rising edge after fll_en's rise plus pfd_release_delay
+  (t_rel), and the first comparison pairs fb's pfd_first_edge-th edge (3) with the 2nd counted
+  reference edge, so that with ref and fb at 500 MHz it lies at ref - fb in (t_rel - 2 ns, t_rel].
+- **fcp_en** (E6): fllcp pumps only with fcp_en = 1, fll_en = 1 and hold = 0.
+- **A reference ramp** (R1): the reference's frequency held, then linear to a new value, then
+  held, each edge where its phase reaches a whole number (the logic's bench ramps the reference
+  out of a band's reach after lock).
+
+Their parameter file entries: ld_win_lo_ps, ld_win_hi_ps, ld_win2_lo_ps, ld_win2_hi_ps (in ps from
+the pump's null, in the sampler table's timing convention) and ld_latency (reference edges), all
+required: a file without them fails to load; pfd_ref_release (optional, 1 by default: the release
+rule; 0 the former pfd) and pfd_release_delay (required with the release); the wake's optional
+fb_start_delay, fb_start_random with fb_start_delay_lo and fb_start_delay_hi, fb_restart_random,
+fb_restart_seed, chain_set and the chain_hdiv4_state, chain_tspc4_state and chain_fcount_state
+entries (by default no delay and the chain on its grid from t = 0); and fcount's optional
+fcount_sync_edges (2), fcount_settle (6 ns) and fcount_delay (0). `benches/model-params.sh` does
+not write the ld_* entries or pfd_release_delay yet: the three corner files in `tests/cases/model/`
+carry placeholders for them, appended by hand and marked so in the files (the windows -4 to +4 ps
+and +27.25 to +35.25 ps, a latency of 2 reference edges, t_rel 1.50 / 1.71 / 1.36 ns from the pfd's
+header), until the files are regenerated. `sspll-model cold ... --wake LO_NS HI_NS SEED` draws the
+helper's wake afresh at each rise of fll_en: the chain's start delay uniform over [LO_NS, HI_NS]
+ns and its start state, from the generator seeded with SEED (each reference's run starts it
+afresh); without it the file's wake entries hold.
 
 Its parameters come from block runs at each corner, made by the bench `model` itself
 (`benches/model-params.sh`): the oscillator's 16 band tables on its real loads
@@ -279,11 +462,18 @@ Tests with known answers in `make test`: `tests/model/test_model.cpp` (a filter 
 inverse Laplace form, the open-loop gain at the lpf header's design values and the hold divider's
 relaxation against forms worked by hand, a phase step against a second-order closed form and an
 exact sampled recursion, a frequency ramp through the pfd and retime, the pumps'
-compliance, a step of the band tables, garbled parameter files that must fail) and
-`tests/model/test_noise.cpp` (the 1/f^2 and 1/f^3 integrals, kT/C, a flat source through a
-first-order loop, the reference's share through the typical filter against a closed-form integral,
-R1's transfer against a direct network solve, garbled noise files), with
-`benches/noise/test_isf.sh` for the kick reader.
+compliance, a step of the band tables, garbled parameter files that must fail),
+`tests/model/test_lockcount.cpp` (on a flat band table, so that the pumps cannot move the
+oscillator and its timing error and count are known in closed form: fcount's count over a gate,
+the window read at known timing errors in a 62.5 ps period, the read in the running loop, the
+latency, the four-edge OR against the alias at 1 / 256, where an oscillator 3906 ppm fast walks
+half a period a clk125 cycle and must read out at every edge while a static timing reads in,
+"no read" with ss_en = 0, the wake's delay and chain state, the pfd's release against worked
+edge times, fcp_en, a reference ramp's edges against the closed form, and the lockdet entries of
+the parameter file, required and in order) and `tests/model/test_noise.cpp` (the 1/f^2 and 1/f^3
+integrals, kT/C, a flat source through a first-order loop, the reference's share through the
+typical filter against a closed-form integral, R1's transfer against a direct network solve,
+garbled noise files), with `benches/noise/test_isf.sh` for the kick reader.
 
 ## Sign-off
 
@@ -303,7 +493,7 @@ The sign-off benches, each run at every corner:
 | bench | what it runs | figures |
 |---|---|---|
 | `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
-| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured. Beside it, the model's parameters at the preset band and the load on vctl besides the filter (`benches/params/vctl-load.sp`); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured. Beside it, the model's parameters at the preset band and the load on vctl besides the filter (`benches/params/vctl-load.sp`); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final, ld_out_final, ld_reads_step, ld_out_step (the lock detector's retimed reads over the final 20 cycles and the 24 after the step, for the project's rows lockdet_locked, lockdet_reads and lockdet_step), phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
 | `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck, the sampler's characteristic, the block decks) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it at three corners (notes/model-bench-wall-time.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`) | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases |
 | `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations |
@@ -410,7 +600,8 @@ While designing, `signoff sim signoff/sspll.toml BENCH --corner typ` runs one be
 runs the closed-loop bench outside signoff; `scripts/loop-presets` and `scripts/loop-timing` make
 its presets (notes/loop-step-presets.md), and `make loop-fine` runs it at 200 steps a cycle;
 `scripts/params-by-hand CORNER RUNDIR` makes the model's parameter file of a corner outside
-signoff, and `build/bin/logic_bench [--wake] PARAMS...` runs the logic's bench on any of them.
+signoff, and `build/bin/logic_bench [--case SUBSTRING] [PARAMS...]` runs the logic's bench on any of
+them (`--case`: only the cases whose name holds SUBSTRING, each with its trace).
 
 ## Layout of the repository
 
