@@ -16,7 +16,8 @@ Each figure below names its run and says where it comes from:
 - **extracted layout**: the sampler alone on its extracted layout;
 - **model**: the C++ loop model around the Verilated logic, on parameters that the sign-off bench
   `model` measured on those transistors at the same corner;
-- **logic**: the RTL in Icarus or Verilator.
+- **logic**: the RTL in Icarus or Verilator; the logic's closed-loop bench runs it around the loop
+  model, so its figures are the model's.
 
 Corners (the specification's, all with the sampler extracted): typ (tt, 1.2 / 2.5 V, 27 °C),
 slow (ss, wcs resistors, capacitors and HBTs, 1.14 / 2.375 V, 100 °C), fast (ff, bcs, 1.26 /
@@ -25,44 +26,79 @@ slow (ss, wcs resistors, capacitors and HBTs, 1.14 / 2.375 V, 100 °C), fast (ff
 ## 1. Pins
 
 Macro `sspll` (circuits/sspll.spice), ports in this order:
-`vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en ss_en dec_up dec_dn`.
+`vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en dec_up dec_dn
+ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 
 | pin | dir | level | load or drive | what it is |
 |---|---|---|---|---|
-| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias | low-voltage supply |
+| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (102.5 / 89.8 / 121.9 uA at typ / slow / fast with en = 1, its walk bench), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
 | vddh | supply | 2.5 V ± 5 % | the oscillator core and its bias dividers, div2, both cmlbufs, both hdiv4 | the HBTs' supply |
 | vss | supply | 0 V | | one ground |
 | ref | in | CMOS, 0 to vdd, 500 MHz, about 50 ps edges | one inv_2 of the kit (the pulser's receiver); the benches drive it through 50 ohm | reference |
 | ck0, ck180 | out | CML on vddh: DC level 2.33 / 2.18 / 2.45 V, 0.764 / 0.864 / 0.777 V differential peak-to-peak (0.38 / 0.43 / 0.39 V a side) at 8 GHz into 30 fF at typ / slow / fast, nominal devices, on the divider bench's drive of 0.5 V peak a side (transistors, schematic: `signoff sim signoff/sspll.toml div --corner C --samples 0`, 2026-12-20, swing_i_v and the mean of ck0 over 8 output cycles; notes/ck-output-levels.md); over the divider bench's 20 mismatch samples at slow, 0.78 to 0.94 V on the I pair (swing_i_v; the Q pair 0.77 to 0.96 V, swing_q_v) with the DC level at 2.17 to 2.20 V (`signoff sim signoff/sspll.toml div --corner slow --samples 20`, 2026-12-20) | 30 fF each (the lane's load) | the I pair, 8 GHz |
 | ck90, ck270 | out | as ck0 | 30 fF each | the Q pair, 8 GHz |
-| clk125 | out | CMOS, full swing (-0.03 to 1.04 vdd into 20 fF at every corner, refdiv4's header) | 20 fF (the logic's clock tree) | reference divided by 4, clock of sspll_ctrl |
+| clk125 | out | CMOS, full swing (-0.03 to 1.04 vdd into 20 fF at every corner, refdiv4's header) | 20 fF (the logic's clock tree); inside also retime and lockdet (two kit flop clock pins) | reference divided by 4, clock of sspll_ctrl |
 | b3..b0 | in | CMOS 0 / vdd | the bank switches' gates through rppd (circuits/vco.spice) | band code; a higher code is a lower frequency |
-| pd | in | CMOS; 1 = power-down | the bias block only (circuits/sspll.spice), 10 fF | turns the bias block's five currents off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias; nothing else reads pd (the logic keeps fll_en and ss_en low while pd is high). What keeps running and drawing: section 2 |
+| pd | in | CMOS; 1 = power-down | the bias block only (circuits/sspll.spice), 10 fF | turns the bias block's five currents off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias; nothing else reads pd (the logic keeps fll_en, fcp_en and ss_en low while pd is high). What keeps running and drawing: section 2 |
 | hold | in | CMOS; 1 = hold | fllcp's hold switches and its enable gate, 19.3 fF | ties vctl to mid-rail (band search) through fllcp's rppd divider, which draws about 0.33 mA from vdd while hold = 1 (fllcp's header: 332 uA at typ), pd or not |
-| fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd, fllcp (retime has no enable); hdiv4 draws its reference current from this pin (23.7 uA at typ in section 2's run; 20.9 uA in hdiv4's header, its bench), which the driver must source | the helper. With fll_en = 0 it still draws: fllcp's bias diode takes ib_fll (48.8 uA at typ, the bias block's header) whenever pd = 0, the pfd's reference-side dividers switch on refo (7.2 uA at typ, the pfd's header), and retime runs on clk125 |
-| ss_en | in | CMOS; 1 = pump on | the sampler's en (its pump's tail) and the pulser's en (0 holds pls at 0; trk, trkb and refo run on) | the sub-sampling pump |
-| dec_up, dec_dn | out | CMOS, retimed into clk125 | the logic's input flops | the helper's decisions: up = oscillator slow, dn = fast; with fll_en = 0 they hold the last decision (retime has no reset or enable, its header) |
+| fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd (retime has no enable); hdiv4 draws its reference current from this pin (23.7 uA at typ in section 2's run; 20.9 uA in hdiv4's header, its bench), which the driver must source | the helper's chain and detector. fcount counts only while it runs (its clock fbhf stops with fll_en = 0). After each rise fb's first edge comes 6.0 to 28.0 ns later on transistors over the corners at 0 and 100 °C (hdiv4's wake table, benches/hdiv4/hdiv4_wake.sh). With fll_en = 0 it still draws: the pfd's reference-side dividers switch on refo (7.2 uA at typ, the pfd's header), and retime runs on clk125 |
+| fcp_en | in | CMOS; 1 = helper pump on | fllcp's en (2.8 fF, fllcp's header) | fllcp's own enable: it pumps only with fcp_en = 1 and hold = 0 (and its pfd running). The logic raises it only in the pull-in (PULL). fllcp's bias diode takes ib_fll (48.8 uA at typ, the bias block's header) whenever pd = 0 |
+| ss_en | in | CMOS; 1 = pump and lock detector on | the sampler's en (its pump's tail), the pulser's en (0 holds pls at 0; trk, trkb and refo run on) and lockdet's en (one and2_1 and two nand2_1 inputs) | the sub-sampling pump and the lock detector |
+| dec_up, dec_dn | out | CMOS, retimed into clk125 | the logic's input pins (which drive nothing) | the helper's decisions: up = oscillator slow, dn = fast; with fll_en = 0 they hold the last decision (retime has no reset or enable, its header). The present logic takes no decision on them |
+| ld_hi, ld_lo | out | 1.2 V CMOS (kit nand2_1), static between clk125 edges | the logic's input register | the lock detector's window reads, retimed into clk125: ld_hi = 1, the tank's crossing came late (timing after the window); ld_lo = 1, early; both 0, in the window; both 1, no read (ss_en = 0; a read never gives both). The pins after the rising clk125 edge that follows reference edge n show the read of reference edge n - 1 (latency 1 reference edge, lockdet's header) |
+| cnt_en | in | CMOS, from a logic flop (clk125 domain) | one flop D pin and one or3 input (fcount) | the frequency counter's gate: 1 counts the 1 GHz (f_osc / 16) rising edges, after a two-flop synchroniser on the 1 GHz |
+| cnt_clr | in | CMOS; 1 = clear | one sg13g2_inv_2 input (fcount) | clears c9..c0 and the synchroniser at once (the flops' asynchronous reset) |
+| c9..c0 | out | 1.2 V CMOS, kit flop Q pins (sg13g2_dfrbp_1); c0 the least significant bit | the route to the logic's input register | fcount's count: 8 counts a clk125 cycle of cnt_en at f_osc = 32 f_ref, so a gate of W cycles reads 8 W (8 W - 1 at worst) at lock; frequency error = count / (8 W) - 1. Static 6 ns after cnt_en falls (3.76 ns at most in its bench); the logic reads them 16 ns after it dropped cnt_en. Wraps at 1024 |
 
-The logic `sspll_ctrl` (rtl/sspll_ctrl.sv): `clk rst_n dec_up dec_dn band[3:0] pd hold fll_en
-ss_en lock lol cal_fail reg_addr[2:0] reg_wdata[7:0] reg_we reg_rdata[7:0]`. clk is clk125;
-rst_n is asserted asynchronously and released synchronously (two flops); every output but
-reg_rdata comes from a flop, so nothing glitches into the macro.
+The logic `sspll_ctrl` (rtl/sspll_ctrl.sv): `clk rst_n dec_up dec_dn ld_hi ld_lo cnt[9:0] band[3:0]
+pd hold fll_en fcp_en ss_en cnt_en cnt_clr lock lol cal_fail reg_addr[2:0] reg_wdata[7:0] reg_we
+reg_rdata[7:0]`. clk is clk125; rst_n is asserted asynchronously and released synchronously (two
+flops); every output but reg_rdata comes from a flop, so nothing glitches into the macro. Its
+ports to the macro, with their values at reset:
+
+| port | dir | reset | connects to | what it does |
+|---|---|---|---|---|
+| ld_hi, ld_lo | in | read as 1, 1 (no read) | the macro's ld_hi, ld_lo | through the input register; in-window only when both are 0 |
+| cnt[9:0] | in | read as 0 | the macro's c9..c0 | through the input register; taken by the input flops two clk125 cycles after cnt_en fell at the pins |
+| dec_up, dec_dn | in | - | the macro's dec_up, dec_dn | kept in the port list; drive nothing |
+| band[3:0] | out | 1000 | b3..b0 | the band under trial or in use |
+| pd | out | 1 | pd | 1 in PD and FAIL |
+| hold | out | 1 | hold | 1 in PD, BIAS, TRIAL, PWAIT and FAIL |
+| fll_en | out | 0 | fll_en | 1 in TRIAL, PULL, HAND and CERT, and in PWAIT after its first cycle |
+| fcp_en | out | 0 | fcp_en | 1 in PULL only |
+| ss_en | out | 0 | ss_en | 1 in HAND, CERT and LOCKED |
+| cnt_en | out | 0 | cnt_en | high for exactly W cycles of each count round |
+| cnt_clr | out | 1 | cnt_clr | high before each round's window (falls one cycle before cnt_en rises) and in every state without a round |
+| lock | out | 0 | the receiver | 1 in LOCKED |
+| lol | out | 0 | the receiver | loss of lock, sticky until restart or reset |
+| cal_fail | out | 0 | the receiver | 1 in FAIL, the safe state |
 
 ## 2. Modes
 
-| mode | how | what runs |
+The control logic's states (rtl/sspll_ctrl.sv, STATUS[3:0] gives the code) and what runs in each.
+The helper's chain and detector (hdiv4 on I, cml2cmos, tspc4, the pfd, and with them fcount's
+clock) run only during the search, the pull-in and the hand-over (fll_en = 1); fllcp pumps only
+in the pull-in (fcp_en = 1); the sampler's pump and the lock detector run from the hand-over on
+(ss_en = 1).
+
+| mode (states) | pd hold fll_en fcp_en ss_en | what runs |
 |---|---|---|
-| power-down | pd = 1 (the sequencer's PD and FAIL states) | the bias block's currents are off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias. Still running: the pulser (receiver, refo, trk and trkb; pls held by ss_en = 0), the sampler's switches on trk, refdiv4 (clk125, so the logic runs on), retime on clk125 and the pfd's reference-side dividers. Still drawing: the rppd bias dividers of the vco and div2 on vddh, and fllcp's hold divider on vdd while hold = 1 (section 2's table) |
-| hold | hold = 1 (PD, BIAS and the band search) | fllcp's switch ties vctl to mid-rail; the band code alone sets the frequency |
-| helper on | fll_en = 1 (search, pull-in, hand-over, verify, the watch after lock, each lock check) | hdiv4 on the I phase, cml2cmos, tspc4, pfd (ref and fb each divided by 4 inside), retime and the dead-zone pump fllcp; its decisions reach the logic on dec_up / dec_dn |
-| helper off | fll_en = 0 (LSETTLE, LOCKED; PD, FAIL) | hdiv4 (I), cml2cmos, tspc4, the pfd's detector and fllcp's pump are off; the sub-sampling loop alone holds lock; power_mw is measured here. Not all of the helper is off: with pd = 0 fllcp's bias diode still takes ib_fll, the pfd's reference-side dividers still switch on refo, and retime (no enable) runs on clk125 |
-| sub-sampling loop | ss_en = 1 (from the hand-over on) | the sampler's pump drives vctl |
-| forced band | write CTRL[1] = 1 (force_band) and BAND[3:0] (the override), then CTRL[0] = 1 (restart) | no search: the sequencer pulls in at the override band with the helper alone (the proof path), then hands over; a band that cannot reach ends in cal_fail after the two neighbour steps |
-| safe state | cal_fail (FAIL) | pd = 1, hold = 1, fll_en = 0, ss_en = 0, lock = 0; band keeps the code where the search ended, for readback; left only by restart or reset |
+| power-down (PD, 0) | 1 1 0 0 0 | the bias block's currents are off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias. Still running: the pulser (receiver, refo, trk and trkb; pls held by ss_en = 0), the sampler's and lockdet's switches on trk, refdiv4 (clk125, so the logic runs on), retime on clk125 and the pfd's reference-side dividers. Still drawing: the rppd bias dividers of the vco and div2 on vddh, and fllcp's hold divider on vdd while hold = 1 (the table below). Entered at reset and on restart; 8 cycles |
+| bias settling (BIAS, 1) | 0 1 0 0 0 | the bias block settles (207 / 294 / 174 ns to 2 % at typ / slow / fast); vctl at mid-rail; 40 cycles |
+| search (TRIAL, 2) | 0 1 1 0 0 | vctl tied to mid-rail by fllcp's hold divider; the band code alone sets the frequency. The helper's chain runs (woken once, at the first trial) and fcount counts its 1 GHz over each trial's gate (cnt_clr, then cnt_en for W = 48 cycles); the pfd runs but no decision is taken on it; fllcp does not pump |
+| pull-in (PWAIT 3, PULL 4) | PWAIT: 0 1 0 then 1, 0 0; PULL: 0 0 1 1 0 | PWAIT restarts the helper (fll_en low for its first cycle) with vctl at mid-rail; PULL: hold released, fllcp pumps vctl on the pfd's decisions, fcount counts rounds of 54 cycles until the frequency is within TOL of the target or has passed it. Taken for an end band's reach, a failed hand-over, a neighbour step and a forced band |
+| hand-over (HAND 5, CERT 6) | 0 0 1 0 1 | the sampler's pump drives vctl, the lock detector reads each reference edge, fllcp is off; the helper's chain runs on for fcount's count that rules out a wrong harmonic; lock is declared after 80 consecutive in-window reads and a count within TOL (section 4a) |
+| locked (LOCKED, 7) | 0 0 0 0 1 | the sub-sampling loop alone holds lock, the lock detector watches it; the helper is off and never woken (hdiv4 (I), cml2cmos, tspc4, the pfd's detector, fcount's count and fllcp's pump; with pd = 0 fllcp's bias diode still takes ib_fll, the pfd's reference-side dividers still switch on refo, and retime, with no enable, runs on clk125); lock = 1; power_mw is measured in this state |
+| forced band | write BAND[3:0] (the override), then CTRL with [1] = 1 and [0] = 1 (section 3) | no search: the pull-in at the override band (PWAIT, PULL), then the hand-over; no neighbour step, so a band that cannot reach ends in cal_fail. A loss of lock with force_band set goes back to the pull-in at BAND[3:0] |
+| safe state (FAIL, 8) | 1 1 0 0 0 | cal_fail = 1, lock = 0, cnt_en = 0; everything but the reference path and its divide-by-4 powered down as in PD, so clk125 and the register block run on; band keeps the code where the search or the pull-in ended, for readback; left only by restart or reset |
 
 **Supply draw in each mode** (transistors, extracted sampler, typ: `benches/datasheet/mode_power.sh
 typ`, runs of 2026-12-20 on the circuits of commit 79e0744, run folder
-build/datasheet/mode-power-typ; notes/mode-power.md). The loop bench's macro deck (the four
+build/datasheet/mode-power-typ; notes/mode-power.md). These runs are of the macro before the lock
+detector, the frequency counter and fcp_en (fllcp then on fll_en), and of the former logic's
+states; they were not rerun. lockdet adds 102.5 uA at typ from vdd with ss_en = 1 and 35.4 uA
+with it low (its header), fcount 235 uA at typ while counting and 27 uA stopped with its clock
+running (its header). The loop bench's macro deck (the four
 phases into 30 fF, the reference through 50 ohm) with its control inputs tied to the levels that
 the logic drives in each state, one transient a mode, each draw the mean over one clk125 cycle
 (8 ns); the control inputs' currents are drawn by the logic's drivers on vdd and are counted in the
@@ -71,7 +107,7 @@ total.
 | mode (the logic's states) | pd hold fll_en ss_en, band | from vdd | from vddh | from the fll_en pin | total | tank | run, CPU |
 |---|---|---|---|---|---|---|---|
 | power-down (PD) | 1 1 0 0, band 8 | 0.549 mA | 0.623 mA | 0 | 2.22 mW | off | 5 ps step, 58 s |
-| band search, helper on (SWAIT, SCOUNT) | 0 1 1 0, band 8 | 1.274 mA | 15.49 mA | 23.7 uA | 40.29 mW | 2.02 V p-p differential | fll_en raised over 50 to 100 ps after the operating point, read 16 to 24 ns later, 2.5 ps step, 429 s |
+| band search, helper on (the former SWAIT, SCOUNT; now TRIAL) | 0 1 1 0, band 8 | 1.274 mA | 15.49 mA | 23.7 uA | 40.29 mW | 2.02 V p-p differential | fll_en raised over 50 to 100 ps after the operating point, read 16 to 24 ns later, 2.5 ps step, 429 s |
 | locked, helper off (LOCKED) | 0 0 0 1, band 8, vctl from 0.821 V | 0.848 mA | 13.20 mA | 0 | 34.02 mW | 2.11 V p-p differential | the loop bench's 1.25 ps step, 186 s |
 | cal_fail (FAIL) | 1 1 0 0, band 15 | 0.549 mA | 0.623 mA | 0 | 2.22 mW | off | 5 ps step, 61 s |
 
@@ -83,7 +119,7 @@ refdiv4, retime and the pfd's reference-side dividers, which run on the referenc
 vddh is the vco's and div2's rppd bias dividers (about 0.5 and 0.12 mA, their headers), which pd
 does not switch. The search draws 6.3 mW more than the locked loop: hdiv4 on I (about 2.3 mA from
 vddh), cml2cmos, tspc4, the pfd and the hold divider on vdd, and hdiv4's reference current from the
-fll_en pin. Not run: the hand-over and verify (helper and pump together), the pull-in by the
+fll_en pin. Not run: the hand-over (helper and pump together), the pull-in by the
 helper (hold low), the slow and fast corners; the time the draw takes to fall after pd rises (a
 run entered from a running state still drew 6.5 mW, and falling, 16 to 24 ns after pd rose:
 notes/mode-power.md).
@@ -91,46 +127,123 @@ notes/mode-power.md).
 ## 3. Register map
 
 An 8-bit synchronous bus: reg_we writes reg_wdata at reg_addr on a rising clk edge; reg_rdata is
-the register at reg_addr in the same cycle. A written value takes effect where the sequence next
-loads that count.
+combinational, the register at reg_addr in the same cycle. A written field takes effect where the
+sequence next uses it (a count round's length at its next round, a limit at its next test);
+force_band and BAND[3:0] at the next search (reset release, restart, loss of lock). "0 read as N":
+the field's value 0 acts as N and reads back 0. A write that shortens a round or a wait already
+past its new end lets it run on until the 8-bit cycle counter wraps (at most 256 cycles more); no
+state is left stuck. From the RTL's header and its register block:
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0 | CTRL | rw | [0] restart (write 1; self-clearing, reads 0); [1] force_band; [2] lol_chk_en, the periodic lock check; [3] verify after the hand-over; [7:4] lock-check interval x 256 cycles (0 read as 1) | 0x4c |
-| 1 | BAND | rw / ro | [3:0] band override (rw); [7:4] band in use (ro) | 0x08 |
-| 2 | WIN | rw | [7:0] window in decisions of the search, end check and verify (a trial counts its second half); pull-in windows are WIN / 2, a lock check 4 x WIN | 0x30 (48) |
-| 3 | START | rw | [3:0] pd hold x 4 cycles; [7:4] bias settle x 8 cycles | 0x52 (8 and 40 cycles) |
-| 4 | SRCH | rw | [1:0] retime wait; [3:2] helper wake x 2 cycles; [7:4] end threshold x 2 | 0x6a |
-| 5 | PULL | rw | [3:0] turn threshold; [7:4] pull-in windows a band | 0x84 |
-| 6 | HAND | rw | [3:0] hand-over settle x 8 cycles and lock settle x 2 cycles; [7:4] walk threshold | 0x06 |
-| 7 | STATUS | ro | [7] lock; [6] lol (sticky until restart or reset); [5] cal_fail; [3:0] state code | - |
+| 0 | CTRL | rw | [0] restart: a write with [0] = 1 sends the sequence to PD (pd hold, BIAS, a new search) and clears lol and cal_fail; not stored, reads 0. [1] force_band: no search, the pull-in at BAND[3:0], no neighbour step (0). [3:2] NSTEP, neighbour steps allowed in a search, 0 to 3 (2). [7:4] PMAX, pull-in rounds at a band before a step or cal_fail (6; 0 read as 1). **Every write to CTRL rewrites [7:1] from reg_wdata, restart or not**: a restart with the reset values is a write of 0x69; a write of 0x01 restarts with force_band = 0, NSTEP = 0 and PMAX = 1 | 0x68 |
+| 1 | BAND | rw / ro | [3:0] band override for force_band (rw, reset 8 = 1000); [7:4] band in use, the pins band[3:0] (ro, 1000 at reset; writes to [7:4] ignored) | 0x88 |
+| 2 | WIN | rw | [5:0] W, the count window in clk125 cycles (48 = 0x30; 0 read as 1; at most 63, so that a count stays below the 10-bit wrap); [7:6] the helper's wake wait - 3: wake = 3 + WIN[7:6] cycles from fll_en's rise to cnt_en's at the pins, at the search's first trial and before each pull-in (2: 5 cycles) | 0xb0 |
+| 3 | START | rw | [3:0] pd hold x 4 cycles (2: 8; 0 gives 1 cycle); [7:4] bias settle x 8 cycles (5: 40; 0 gives 1 cycle) | 0x52 |
+| 4 | HAND | rw / ro | [3:0] hchk, the slow-side check: (HAND[3:0] + 4) x 8 cycles after the hand-over's start (6: 80; 32 to 152) (rw); [5:4] htmax, the hand-over's time limit: HAND[5:4] x 64 cycles (3: 192; 0 read as 1: 64) (rw); [7:6] read 0, writes ignored | 0x36 |
+| 5 | CERT | rw | [7:0] LCERT, consecutive in-window reads for lock (80; 0 read as 1; below 61 the certifying count, read at run = 61, sets the least) | 0x50 |
+| 6 | LOL | rw | [3:0] LOUT, consecutive out-of-window reads for loss of lock (2; 0 read as 1); [7:4] TOL, the count tolerance \|count - 8 W\| in counts (4; the search's choice uses TOL / 4 and TOL / 2 as well) | 0x42 |
+| 7 | STATUS | ro | [7] lock; [6] lol (sticky until restart or reset); [5] cal_fail; [4] 0; [3:0] state code; writes ignored | - |
 
-State codes: 0 PD, 1 BIAS, 2 SWAIT, 3 SCOUNT, 4 EWAIT, 5 ECOUNT, 6 PWAIT, 7 PCOUNT, 8 HAND,
-9 LSETTLE, 10 LOCKED, 11 CWAIT, 12 CCOUNT, 13 FAIL, 14 VCOUNT, 15 LWATCH (the RTL's header says
-what each does and why each count is what it is).
+State codes: 0 PD, 1 BIAS, 2 TRIAL, 3 PWAIT, 4 PULL, 5 HAND, 6 CERT, 7 LOCKED, 8 FAIL; codes 9 to 15
+are never entered (the sequencer's default returns to PD). The RTL's header says what each does
+and why each count is what it is.
+
+**Forcing a band.** Write BAND (address 1) with the code in [3:0], then CTRL (address 0) with
+[1] = 1 and [0] = 1 and the wanted [7:2]: with the other fields at their reset values that is
+0x6b (PMAX 6, NSTEP 2, force_band 1, restart), the write the logic's bench makes (BAND at one edge,
+CTRL = 0x6b at the next). Since every CTRL write rewrites [7:1], a write of 0x03 forces the band
+with PMAX = 1. A CTRL write with [1] = 1 and [0] = 0 (0x6a) sets force_band without a restart; it
+then acts at the next search, after a loss of lock. With force_band the logic makes no neighbour
+step, so a forced band that cannot reach ends in cal_fail; to return to the search, write CTRL
+with [1] = 0 and [0] = 1 (0x69).
 
 ## 4. Start-up
 
-From the release of rst_n, with the reset values, at 500 MHz (clk125 = 8 ns a cycle; logic,
-counted in the RTL and run on the logic's bench around the loop model):
+From the release of rst_n, with the reset values (counted in the RTL; its header's count, cycles
+of clk125: 8.205 / 8 / 7.805 ns at 487.5 / 500 / 512.5 MHz):
 
-| step | cycles | time from release |
-|---|---|---|
-| reset synchroniser | 2 | 16 ns |
-| PD: pd held while clk125 runs | 8 | 80 ns |
-| BIAS: bias settling, hold = 1 (the bias block settles to 2 % in 207 / 294 / 174 ns at typ / slow / fast) | 40 | 400 ns |
-| band search: 4 trials (b3 to b0), each a wait of 8 and a window of 48 decisions with vctl at mid-rail | 224 | 2.192 us |
-| PWAIT: the helper's restart and wait | 8 | 2.256 us |
-| HAND: hold released, the sub-sampling pump on beside the helper | 48 | 2.640 us |
-| VCOUNT: the verify window | 48 | 3.024 us |
-| output flop: lock = 1 | 1 | 3.032 us |
-| LWATCH: 768 decisions with the helper on, then the helper off (LSETTLE 12 cycles) | 780 | 9.27 us |
+| step | cycles | end, cycles from release | at 487.5 MHz | at 500 MHz | at 512.5 MHz |
+|---|---|---|---|---|---|
+| reset synchroniser | 2 | 2 | 16 ns | 16 ns | 16 ns |
+| PD: pd held while clk125 runs | 8 | 10 | 82 ns | 80 ns | 78 ns |
+| BIAS: bias settling, hold = 1 (the bias block settles to 2 % in 207 / 294 / 174 ns at typ / slow / fast) | 40 | 50 | 0.410 us | 0.400 us | 0.390 us |
+| first trial (b3): the helper's wake wait 5, the count window 48, the read 4 | 57 | 107 | 0.878 us | 0.856 us | 0.835 us |
+| three more trials (b2, b1, b0): 2 + 48 + 4 each | 162 | 269 (HAND entered) | 2.207 us | 2.152 us | 2.100 us |
+| ss_en's output flop | 1 | 270 | 2.215 us | 2.160 us | 2.107 us |
+| L: from ss_en at the pins to the first in-window read of the certifying run (lockdet's latency and the loop's grab) | L | 270 + L | | | |
+| the further LCERT - 1 = 79 in-window reads (the certifying count, started at run = 8, is read at run = 61 and adds nothing) | 79 | 349 + L | | | |
+| the state register, then lock's output flop: lock = 1 | 2 | 351 + L | 2.880 us + L | 2.808 us + L | 2.740 us + L |
 
-Cold start to lock, band search included (row lock_time, model, the CI run of commit 321187a):
-3.110 / 3.110 / 3.504 us at typ / slow / fast, the worst of 487.5, 500 and 512.5 MHz (the limit
-is 4 us). A verify that steps to the neighbouring band adds 104 cycles (0.83 us); a pull-in with
-proof adds up to 1.5 us a band. After lock the logic checks lock every 1024 cycles (8.2 us) for
-200 cycles with the helper woken.
+A fifth trial (a target above band 1's mid-rail frequency) adds 54 cycles (405 + L: 3.161 us + L
+at 512.5 MHz); a switch from S to F at the slow-side check adds 80 cycles to L before F's own grab;
+a failed hand-over costs at least its 192 cycles and a pull-in (4 + 54 cycles a round) or a
+neighbour step. Against the 3.6 us of the lock-time target, L may take up to 87 cycles (0.72 us)
+at 487.5 MHz with four trials, 33 cycles (0.27 us) with five, and up to 56 cycles at 512.5 MHz
+with five. The band 1 mid-rail frequencies of the corner parameter files (typ 17.11, slow 16.48,
+fast 17.76 GHz) lie above 16.4 GHz, so 487.5 to 512.5 MHz takes four trials (the RTL's header).
+
+Cold start to lock in the model (logic, closed around the loop model on the corner parameter
+files whose lock-detector entries and pfd release delay are still placeholders: `build/bin/logic_bench
+tests/cases/model/params-typ.txt ...-slow.txt ...-fast.txt` at commit 098b9f7, the logic's bench's
+header): at 487.5 / 500 / 512.5 MHz over every helper wake the bench tries, typ 2.970-3.077 /
+2.840-2.864 / 2.786 us, slow 3.397-3.479 / 3.112-3.136 / 2.872-2.896 us, fast 2.921-3.077 /
+2.840-2.960 / 2.763-2.779 us; over every reference a band reaches, typ 2.759 / 2.856 / 3.825 us
+(min / median / max), slow 2.776 / 2.991 / 4.930 us (one case above 4 us, grid_493.30), fast 2.763
+/ 2.853 / 3.312 us. A forced band locks in 1.584 to 1.632 us (no search). The row lock_time of
+section 5 (3.110 / 3.110 / 3.504 us) is of the former logic, from the CI run of commit 321187a.
+
+## 4a. Lock and loss of lock
+
+**The lock detector** (lockdet, transistors, schematic: its header's walk bench,
+`benches/lockdet/run.sh CORNER`, the tank walking 1 ps a reference edge over 66 edges at 1.19 V
+peak differential, hand runs; not the extracted sampler, not a drawn lockdet) reads at each
+reference edge whether the tank's sampled timing lies within a window of the main sampler's pump
+null. Its windows, dt - null:
+
+| | typ | slow | fast |
+|---|---|---|---|
+| window at the lock crossing | -4.04 / +3.95 ps | -2.07 / +7.94 ps | -3.86 / +5.12 ps |
+| width / centre | 7.99 / -0.05 ps | 10.01 / +2.93 ps | 8.98 / +0.63 ps |
+| window at the opposite crossing (from null + 31.25 ps) | -4.30 / +4.68 ps | -1.33 / +7.67 ps | -4.09 / +4.88 ps |
+| latency | 1 reference edge | 1 | 1 |
+
+The target of 3 to 5 ps a side with the centre within 1.5 ps is met at typ and missed at fast by
+the upper edge (+5.12 ps, within the walk's +-0.5 ps) and at slow by the width; at slow each
+comparator also keeps its previous answer over about +-3 ps (walked the other way the slow window
+is -7.53 / +1.46 ps: notes/lockdet-read-memory.md), and over 3 mismatch samples a corner the edges
+reach -5.32 and +5.73 ps. The loop's tank swings 1.04 / 1.01 / 1.26 V at typ / slow / fast, so the
+loop sees about 1.15 / 1.18 / 0.95 times these windows (the window scales about as 1 / amplitude);
+at the loop's own amplitude at typ one parameter-deck run read the window from below -5.6 to
++5.9 ps. Tank load 6.2 to 6.4 fF a side, kick-back 0.5 to 2.1 mV p-p on one pin.
+
+**Lock.** The logic declares lock after LCERT = 80 consecutive in-window reads (one a clk125
+cycle, 8 ns) with the hand-over's count within TOL = 4 counts of 8 W (sections 2 and 3). A loop
+off by e walks its sampled timing e x 8 ns a read, so 80 reads in a window of half-width X certify
+e < 2 X / (79 x 8 ns): 12.7 ppm at X = 4 ps, 15.8 ppm at X = 5 ps (the RTL's header); 80 x 8 ns =
+640 ns > 2 x 5 ps / 20 ppm. For a wider window the bound grows with its width (width / 632 ns): the
+slow corner's 10.0 ps gives 15.8 ppm, and the union of both walk directions at slow (-7.53 to
++7.94 ps, 15.5 ps) 24.5 ppm, past the 20 ppm (arithmetic on the figures above, not a run). The
+count rules out a static timing at a wrong frequency: a wrong harmonic reads 12 counts off and a
+walk of 31.25 ps a reference edge (1.5625 %, which both windows read in-window at every edge) 6.
+
+**Loss of lock.** LOUT = 2 consecutive out-of-window reads (a "no read" counts as out) raise lol,
+drop lock and start a new search. For a loop that walks at e, from anywhere inside a window of
+width 2 X, lol = 1 and lock = 0 at the pins within 2 X / e + (LOUT + ld_lat + 2) cycles, ld_lat
+the cycles from the reference edge read to the clk125 edge at which the logic's input flops take
+it (RTL's header): at X = 4 ps and 20 ppm, 400 ns (50 cycles) plus those; at 100 ppm 10 cycles plus
+those; valid while e x 8 ns stays below the gap to the other window (21 to 25 ps: e below about
+0.26 %). lol stays set after the new search has locked again, until restart or reset. In the
+model, every ramp of the logic's bench set lol within that time, and no hold of a locked loop
+(100 us in hold_F) set it.
+
+**Blind spots** (the RTL's header): a walk that returns to a window every reference edge (e =
+1.5625 % and its multiples) is read in-window, rejected by the count at the hand-over; after lock
+a jump straight to such an alias is not seen (its transit is). A slip to a neighbouring harmonic
+after lock (n = 31 or 33, a static timing again) is not seen once it sits there, since the helper
+is off. The count's +-1 (0.26 %) may leave the search at the farther of the two bands either side
+of the target, by up to two counts. A helper wake later than the wait shortens the first trial's
+count by one a ns. The search assumes a monotonic bank.
 
 ## 5. Specification
 
@@ -178,6 +291,19 @@ chain was not run above 12.0 GHz (signoff prints the figure as 12.0).
 
 Also from the bench `logic` in the same run (the project's own rows, logic): reset_value_errors 0
 and reset_leave_pd_off 0 (rows logic_reset_values and logic_reset_leave_pd, at most 0).
+
+The table's logic rows (logic_bench, logic_reset, logic_cal_fail and the flow rows) and the model
+row lock_time come from that CI run on the former logic (the band search on the sign of the
+helper pfd's decisions, lock read from one kind of decision and checked by waking the helper), and
+every row from the macro before the lock detector, the frequency counter and fcp_en; they stand
+until the next CI run replaces them. The present logic's bench (model, not a circuit run:
+`build/bin/logic_bench` on the three corner parameter files at commit 098b9f7, whose lock-detector
+entries and pfd release delay are placeholders until the files are regenerated) gives
+logic_bench 1 failed check (slow, grid_493.30, lock at 4.930 us) of 3945 cases and logic_cal_fail
+15 (5 a file); the lock times are in section 4. The stock flow on the RTL at commit ce91ee9 (its
+header: setup slack 0.864 / 3.943 ns, hold slack 0.283 / 0.108 ns at slow / fast, no violation)
+predates the RTL's later changes to the hand-over and the helper's wake, so it is not of the RTL as
+it stands.
 
 ## 6. Device stress
 
@@ -251,7 +377,8 @@ is the 15.6 to 16.4 GHz that the specification asks of every corner.
 model bench's parameter file at typ, the loop model around the Verilated logic from the release
 of reset with vctl at mid-rail, each of the logic's states shaded and named by its state code
 (on tests/cases/model/params-typ.txt: the band search's four trials, the helper's restart, the
-hand-over, the verify and the lock at 3.032 us).
+hand-over, the verify and the lock at 3.032 us). The picture was drawn on the former logic, whose
+states these are, and has not been redrawn for the present one (its states: section 3).
 
 ![cold start](lock-cold-start.png)
 
@@ -308,9 +435,9 @@ was in preparation), as every figure of this IP is. What changed here:
 | pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a dummy pair, the current steered to vctl during the pump pulse; no feedback amplifier | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
 | loop filter | "a simple low-pass with two poles and one zero"; no elements given (Section II) | passive: R1 in series with C1, C2 across (rppd, cap_cmim; circuits/lpf.spice) | |
 | oscillator calibration | a 4-bit bank of about 500 MHz steps and a 4-bit calibration of the bias current (its top current source) (Section II.C) | the 4-bit bank only; the tail current is fixed by the bias block (ib_vco) | the specification's macro has no bias code; not built |
-| helper's pump | none: the frequency-locked loop drives the bank's 4-bit up/down counter only (Section II.D) | a dead-zone pump (fllcp) onto the shared filter, and a hold switch that ties vctl to mid-rail for the search | the search decides at mid-rail vctl, hence the hold. At the hand-over the sub-sampling loop takes the error that the search leaves (up to about 1 %) itself: its pull is far stronger than the helper's and grabs the oscillator within about 16 reference cycles (the RTL header, HAND; logic run D6). The helper's pump is not on that path: it pulls the frequency in only where the logic needs a pull-in (the RTL header says where) |
+| helper's pump | none: the frequency-locked loop drives the bank's 4-bit up/down counter only (Section II.D) | a dead-zone pump (fllcp) onto the shared filter, and a hold switch that ties vctl to mid-rail for the search | the search decides at mid-rail vctl, hence the hold. At the hand-over the sub-sampling loop takes the error that the search leaves (up to about 1 %) itself: its pull is far stronger than the helper's and grabs the oscillator from -0.45 % to +1.0 % within 0.4 us at typ and fast in the model (the RTL header's grab range; at slow from -0.35 % and from +0.8 %), so the search hands over at the band the loop grabs from. The helper's pump is not on that path: it pulls the frequency in only where the logic needs a pull-in (the RTL header says where) |
 | helper's divider | 56 = 2 x 2 x 2 x 7: two CML divide-by-2 with a buffer between them, a C2MOS divide-by-2 and a NOR-based divide-by-7 of C2MOS latches (Section II.D) | a CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | one sg13_lv TSPC stage toggles to 5.0 GHz and cml2cmos swings rail to rail to 3 GHz at slow (tspc2's and cml2cmos's headers: benches/tspc2/tspc_stage.sp, benches/cml2cmos/cml2cmos_char.sp), against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz |
-| detector | a PFD with a deliberate dead zone on the divided output and the reference (Section II.D) | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic; the dead zone is in fllcp | the logic reads one decision a clk125 cycle; dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 (the pfd's header) |
+| detector | a PFD with a deliberate dead zone on the divided output and the reference (Section II.D) | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic; the dead zone is in fllcp | one comparison a clk125 cycle (fllcp pumps on the pfd's outputs; the present logic takes no decision on the retimed ones, its band search counts fcount's edges); dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 (the pfd's header) |
 | band control | the 4-bit up/down counter, which jumps between two codes while the core locks (Section II.D) | the control logic sspll_ctrl (its header gives the sequence) | the specification asks for a sequencer, a band search, and lock and loss-of-lock detection |
 | bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row) | the crossover is set by Kpd Kvco R1 |
 
@@ -351,12 +478,14 @@ figures of the CI run of commit 321187a):
 | agreement | 43.51 / 29.18 / 22.82 % at typ / slow / fast | at most 20 % | the transistors answer the 12 ps step more slowly than the model; the model's band table has few points near the loop's vctl, the transistors' vctl undershoots after the step, the start's tail is still there at the step at typ and slow, and the pump's charge comes about 292 ps later than the model's pulse (notes/loop-agreement-step.md) |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
 | detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
-| logic_bench | 23 failed checks over the three corners' parameter files | 0 | the helper's fb edges that start 4 ns late at each wake (an estimate of hdiv4's start, not measured) end the search one band off; one false lock at slow (notes/logic-search-late-fb-start.md, notes/logic-slow-corner-false-lock.md) |
+| logic_bench | 23 failed checks in that run, on the former logic; on the present logic 1 failed check of 3945 cases (slow), model, on parameter files whose lock-detector entries are placeholders (`build/bin/logic_bench` on the three corner files at commit 098b9f7) | 0 | in that run: the helper's late fb edges ended the former search one band off, one false lock at slow (notes/logic-search-late-fb-start.md, notes/logic-slow-corner-false-lock.md); now: at slow grid_493.30 locks at 4.930 us, its slow-side band read one count slow (the count's +-1) and taken, not grabbing, then the switch to the fast-side band and the pull-in (notes/logic-handover-grab.md) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast | the kit's vce_max of 1.6 V | section 6 |
 | spur_stretch (a stretch row, gating nothing) | -44.7 dBc at fast | -45 dBc | |
 
 A receiver team should also read: the lock time at fast (3.50 us) sits close to its 4 us when the
 band tables move by a few MHz (notes/model-band-tables.md); lock_typ (14.2 ppm against 20) is set
-mostly by the step's slow tail in the loop bench's window; the lock flag can rise on a loop that
-is not locked in the cases the logic bench lists (the RTL header's blind spots), which the watch
-after lock catches in most of them within about 6 us.
+mostly by the step's slow tail in the loop bench's window; in the model the present logic raised lock on no
+unlocked loop in any of its bench's 3945 cases, but on parameter files whose lock-detector windows
+are placeholders; the lock detector measured on the schematic is wider than 3 to 5 ps a side at
+slow and fast and keeps its previous answer over about +-3 ps at slow (section 4a), and after lock
+a slip to a neighbouring harmonic is not seen (the RTL header's blind spots).
