@@ -32,7 +32,8 @@
 *   vdd, vss   supply
 *   up   in    from pfd.up; rising edge at ref; 5.0 fF (charge on a rising edge / vdd, typ)
 *   dn   in    from pfd.dn; 5.0 fF
-*   en   in    fll_en: 0 = pump off (switches open, bias branch off), vctl high impedance; 2.8 fF
+*   en   in    fcp_en (the logic's own enable of this pump, on only in the pull-in; the macro,
+*              sspll.spice): 0 = pump off (switches open, bias branch off), vctl high impedance; 2.8 fF
 *   hold in    1 = vctl tied to mid-rail and pump off; 0 = hold switches off; 19.3 fF
 *   ib   in    bias: a 50 uA current flows from the bias block INTO this pin, into the diode-connected
 *              nmos xmn0 to vss; pin at 0.44 V typ (0.47 slow, 0.40 fast); 1 pF to vss on the pin

@@ -4,8 +4,9 @@
 * (8 GHz CML phases, I pair ck0/ck180 and Q pair ck90/ck270, each into 30 fF outside),
 * clk125 (reference / 4, the logic's clock), b3..b0 (band code from the logic), pd (the bias
 * block's power-down: every ib current off), hold (vctl to mid-rail for the band search), fll_en
-* (powers the frequency-locked helper's chain and detector: hdiv4, cml2cmos, tspc4, pfd and
-* fcount's prescaler), fcp_en (the helper pump fllcp's own enable, off from the hand-over on),
+* (powers the frequency-locked helper's chain and detector: hdiv4, cml2cmos, tspc4 and pfd; with
+* it low fbhf stands still, so fcount, whose prescaler runs while cnt_en or its synchroniser is
+* high, counts nothing), fcp_en (the helper pump fllcp's own enable, off from the hand-over on),
 * ss_en (enables the sub-sampling pump and the lock detector), dec_up, dec_dn (the helper
 * detector's decisions retimed into clk125), ld_hi, ld_lo (the lock detector's window reads
 * retimed into clk125: above / below the window; neither = in the window; both = no read),

@@ -11,7 +11,9 @@
 // come from the loop model alone (src/model/loop.hpp), the oscillator, pumps and filter of the
 // corner files, with the controls set by hand (a scratch driver, not committed).
 // Layout: the stock OpenROAD flow (flow/run.sh, as the sign-off bench `flow` runs it, 2026-12-20,
-// on this RTL at commit ce91ee9; later commits change its comments and signal names only): the
+// on the RTL of commit ce91ee9, before the hand-over and wake changes of later commits, which
+// changed the logic: these are that RTL's figures, not this one's; the sign-off bench flow runs the
+// present RTL and prints its own): the
 // finished layout with OpenRCX extraction and the 5 % derate gives setup slack 0.864 ns at slow
 // (1.08 V, 125 C) and 3.943 ns at fast (1.32 V, -40 C), hold slack 0.283 ns at slow and
 // 0.108 ns at fast, 0 routing and antenna violations; design area 22871 um^2 at 37 %

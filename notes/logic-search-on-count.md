@@ -29,7 +29,8 @@ and keeps the code and |count - 8 W| of the last fast and the last slow trial, w
 bands either side of the target (band 0 is measured by a fifth trial when every trial reads
 slow); it ends at the nearer of the two. The late start no longer biases a trial (the count
 starts after it), and the band kept is the nearest at mid-rail within one count (0.26 %).
-Cold start with the defaults, counted from the RTL: 356 cycles + the lock detector's latency and
+Cold start with the defaults, counted from the RTL at that commit (since superseded: 351 cycles +
+the latency and the grab once the helper wakes once a search, notes/logic-helper-wake-once.md): 356 cycles + the lock detector's latency and
 the loop's grab (2.921 us + that at 487.5 MHz). Run on this RTL: Verilator's lint, the Icarus reset
 test and the directed bench (tests/logic/ctrl-tb.sh, its own crude model: failures = 0,
 cal_fail_cases = 5, cold starts in 370 to 378 cycles); not yet the closed-loop bench.
