@@ -43,7 +43,7 @@ cc2 c2 vss 5f
 cc1 c1 vss 5f
 cc0 c0 vss 5f
 .ic v(xdut.xvco.bq1)={0.66*vddh+0.1}
-.option method=trap rshunt=1e12 itl1=500 klu
+.option method=trap rshunt=1e12 itl1=500
 .save v(xdut.vctl) i(v.xdut.vload) v(xdut.tp) v(xdut.tn)
 .tran @STEP@ @TSTOP@ 0 @STEP@
 .control

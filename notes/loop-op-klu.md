@@ -1,0 +1,19 @@
+# Loop bench: the operating point failed under KLU once the lock detector and the counter joined
+
+**What failed.** `signoff sim signoff/sspll.toml loop --corner typ` (2026-12-20, the macro with
+lockdet and fcount, presets band 7 at 0.648 V) stopped at the operating point: dynamic and true
+gmin stepping and source stepping failed ("singular matrix" at off devices of the lock detector's
+replica, hdiv4's held-off latches and the varactor), then "Transient op failed, timestep too
+small". The same deck with the preset's .ic at 0.65 V in place of 0.648 V passed, and so did the
+pump-off preset runs: the operating point had become marginal.
+
+**Cause.** KLU, which the deck used since it cut the transient's CPU time (35.1 s against 42.9 s
+over the first 1.5 ns at typ, before these blocks), fails some operating points with a singular
+matrix (a known trap on this machine). The new blocks add nodes that are only weakly defined at the
+operating point (the comparators' tails with their clock low, the counter's idle TSPC stage).
+
+**Fix.** benches/loop.sp and benches/params/vctl-load.sp run without `klu`. Short runs of the deck
+(5 ps, or one reference cycle through scripts/loop-by-hand) reached their operating point with the
+default solver at typ (the signoff deck itself, build/optest R.sp), slow and fast (build/optest/op-slow,
+op-fast). Cost: the transistor run takes the default solver's time, about a fifth more than KLU's
+on the earlier deck (not remeasured on this one).
