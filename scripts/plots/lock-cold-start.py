@@ -29,20 +29,13 @@ import plotlib
 STATES = {
     0: ("PD", "power-down", "0.80"),
     1: ("BIAS", "bias settling", "0.90"),
-    2: ("SWAIT", "search trial: helper start", "#c6dbef"),
-    3: ("SCOUNT", "search trial: decision window", "#9ecae1"),
-    4: ("EWAIT", "end check at band 0: wait", "#c7e9c0"),
-    5: ("ECOUNT", "end check at band 0: window", "#a1d99b"),
-    6: ("PWAIT", "helper restart, vctl held", "#fdd0a2"),
-    7: ("PCOUNT", "pull-in by the helper's pump", "#fdae6b"),
-    8: ("HAND", "hand-over to the sub-sampling loop", "#dadaeb"),
-    14: ("VCOUNT", "verify window", "#bcbddc"),
-    15: ("LWATCH", "lock watch: lock = 1, helper on", "#f2d0ea"),
-    9: ("LSETTLE", "locked, helper off: settle", "#e7b3d9"),
-    10: ("LOCKED", "locked, helper off", "#d98cc4"),
-    11: ("CWAIT", "lock check: helper wait", "#fcbba1"),
-    12: ("CCOUNT", "lock check: window", "#fc9272"),
-    13: ("FAIL", "cal_fail", "#f5c8c8"),
+    2: ("TRIAL", "search trial: count of the helper's edges, vctl held", "#9ecae1"),
+    3: ("PWAIT", "helper restart before a pull-in, vctl held", "#fdd0a2"),
+    4: ("PULL", "pull-in by the helper's pump, judged on counts", "#fdae6b"),
+    5: ("HAND", "hand-over: sub-sampling pump on, window reads counted", "#dadaeb"),
+    6: ("CERT", "certification: in-window run and harmonic count", "#bcbddc"),
+    7: ("LOCKED", "locked, helper off, window watched", "#d98cc4"),
+    8: ("FAIL", "cal_fail", "#f5c8c8"),
 }
 T_END_US = 4.5
 
