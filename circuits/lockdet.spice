@@ -22,13 +22,22 @@
 *   falls when v(hpa) + v(tl) > v(hna) + v(th), i.e. hpa - hna > Vw; lo: hnb - hpb > Vw. Clock ck =
 *   and2(pls, en): they evaluate while pls = 1 (pls rises a settling delay after trk falls, inside
 *   the hold) and reset while pls = 0.
-*   Each comparator's outputs set a nand set-reset latch (qh, ql), which holds the read through the
-*   reset. Capture flops (sg13g2_dfrbp_1) take qh, ql on ck's fall (ckb rising, with pls's fall):
-*   rh, rl are the read of reference edge n from 1.05-1.08 ns (typ; 1.38-1.41 slow, 0.82-0.83 fast)
-*   after edge n to the same point after edge n + 1. Retiming flops on clk (clk125) take rh, rl; ld_hi = nand(shb, en), ld_lo =
-*   nand(slb, en): 1 when the read says so or when en = 0.
+*   Each comparator output drives one inverter (inv_1), and the inverters set and reset a nor
+*   set-reset latch (qh, ql), which holds the read through the comparators' reset. The inverter
+*   makes each comparator output's load the same whatever the latch holds: a nand latch on the
+*   outputs directly made each comparator lean to its previous answer by about 30 mV of input
+*   (+-3 ps of window at slow; notes/lockdet-read-memory.md).
+*   Four-edge history a side: four kit flops (sg13g2_dfrbp_1) in a shift register clocked on ck's
+*   fall (ckb rising, with pls's fall), D of the first the latch's complement output (qhb, qlb);
+*   each stage holds the complement of one edge's read on Q and the read on Q_N, so that en = 0
+*   (the flops' RESET_B) clears every stage to "fired". rh, rh2, rh3, rh4 (rl ... rl4) are the
+*   reads of edges n, n - 1, n - 2, n - 3 from 1.05-1.08 ns (typ; 1.38-1.41 slow, 0.82-0.83 fast,
+*   the earlier capture flops' runs) after edge n to the same point after edge n + 1. An or4_1 a
+*   side gives the OR of the four; retiming flops on clk (clk125) take it; ld_hi = nand(shb, en),
+*   ld_lo = nand(slb, en): 1 when any of the four reads says so or when en = 0.
 *   MOS count: 48 sg13_lv (8 switches, 8 cancellation devices, 2 x 13 in the comparators, 6 in the
-*   reference) plus kit cells: and2_1, inv_1, 4 nand2_1 latches, 4 dfrbp_1, 2 nand2_1 outputs.
+*   reference) plus kit cells: and2_1, 5 inv_1, 4 nor2_1 latches, 10 dfrbp_1 (8 history, 2
+*   retiming), 2 or4_1, 2 nand2_1 outputs.
 *
 * Ports
 *   vdd   supply in, 1.2 V +-5 %; current: see the figures below.
@@ -47,9 +56,15 @@
 *         difference was above +Vw (the tank's crossing came late: timing after the window);
 *         ld_lo = 1: below -Vw (early); both 0: in the window; both 1: en = 0 (a read never gives
 *         both: 0 such reads in every walk below).
-*   Latency: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the read
-*         of reference edge n - 1 (the sample at trk's fall after edge n - 1): ld_latency = 1,
-*         checked against every clk125 read of the walks below (no other count from 0 to 5 fits).
+*   Latency: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the OR
+*         of the reads of edges n - 4 .. n - 1 (the samples at trk's fall after each of them), a
+*         side: ld_latency = 1 in the rule "the OR of edges n - ld_latency - 3 .. n - ld_latency";
+*         in-window only when all four reads were in-window. clk125 rises once every four
+*         reference edges, so each read is in exactly one clk125 read and a timing that walks half
+*         a period in a clk125 cycle cannot be read as static. Checked against every clk125 read
+*         of the runs below (no other count from 0 to 5 fits; @LATRUNS@).
+*         After en rises, the first clk125 reads show "fired" on both sides until four reads have
+*         entered the history (the stages are cleared to "fired" while en = 0).
 *         The logic's input register takes them at the next rising clk125 edge, after edge n + 4.
 *
 * Sizes and the reason for each (device figures: doc/tables gmid_nmos / gmid_pmos and the kit's
@@ -88,8 +103,9 @@
 *     1.1 ps a sigma), a gate small enough to keep the hold node, and with it the tank load, small;
 *     tail nmos 2 / 0.13 um; latch nmos and pmos 1 / 0.13 um; reset pmos 0.5 / 0.13 um (minimum
 *     length for speed: the read settles within about 100 ps of ck's rise at typ).
-*   Logic: kit cells of the smallest drive (and2_1, inv_1, nand2_1, dfrbp_1): every node is
-*     internal or drives one gate; the outputs drive the logic's input register.
+*   Logic: kit cells of the smallest drive (and2_1, inv_1, nor2_1, dfrbp_1, or4_1, nand2_1): every
+*     node is internal or drives one to three gates (ckb: eight flop clocks); the outputs drive
+*     the logic's input register.
 *
 * Timing convention (that of the sampler table, benches/sspd-char.sh): dt = the ref pin's rising
 *   mid-level crossing (after its 50 ohm) to the next rising zero crossing of v(inp) - v(inn) at the
@@ -183,20 +199,31 @@
 *   fast, benches/sspd-char.sh, so the loop sees about 1.15 / 1.18 / 0.95 times these windows);
 *   supply and temperature steps.
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo
-xfe vdd vss inp inn trk trkb pls en qh ql ck lockdet_fe
-* capture at the comparators' reset (ck falling, with pls), then retime into clk
+xfe vdd vss inp inn trk trkb pls en qh qhb ql qlb ck lockdet_fe
+* the last four reference edges' reads, shifted on the comparators' reset (ck falling, with pls):
+* each flop holds the complement of a read on Q (so that en = 0 resets every stage to "fired",
+* Q_N = 1) and the read itself on Q_N; stage 1 takes edge n's read, stage k edge n - k + 1's
 xcki ckb ck vdd vss sg13g2_inv_1
-xfh1 rh rhb ckb qh vdd vdd vss sg13g2_dfrbp_1
-xfl1 rl rlb ckb ql vdd vdd vss sg13g2_dfrbp_1
-xfh2 sh shb clk rh vdd vdd vss sg13g2_dfrbp_1
-xfl2 sl slb clk rl vdd vdd vss sg13g2_dfrbp_1
+xh1 xh1 rh ckb qhb en vdd vss sg13g2_dfrbp_1
+xh2 xh2 rh2 ckb xh1 en vdd vss sg13g2_dfrbp_1
+xh3 xh3 rh3 ckb xh2 en vdd vss sg13g2_dfrbp_1
+xh4 xh4 rh4 ckb xh3 en vdd vss sg13g2_dfrbp_1
+xl1 xl1 rl ckb qlb en vdd vss sg13g2_dfrbp_1
+xl2 xl2 rl2 ckb xl1 en vdd vss sg13g2_dfrbp_1
+xl3 xl3 rl3 ckb xl2 en vdd vss sg13g2_dfrbp_1
+xl4 xl4 rl4 ckb xl3 en vdd vss sg13g2_dfrbp_1
+* the OR over the four reads a side, retimed into clk
+xoh4 oh rh rh2 rh3 rh4 vdd vss sg13g2_or4_1
+xol4 ol rl rl2 rl3 rl4 vdd vss sg13g2_or4_1
+xfh2 sh shb clk oh vdd vdd vss sg13g2_dfrbp_1
+xfl2 sl slb clk ol vdd vdd vss sg13g2_dfrbp_1
 * outputs: 1 when the read says so or when en = 0
 xoh ld_hi shb en vdd vss sg13g2_nand2_1
 xol ld_lo slb en vdd vss sg13g2_nand2_1
 .ends lockdet
 
 * the front end: replica track-and-hold, two comparators, their set-reset latches (qh, ql)
-.subckt lockdet_fe vdd vss inp inn trk trkb pls en qh ql ck
+.subckt lockdet_fe vdd vss inp inn trk trkb pls en qh qhb ql qlb ck
 * replica coupling from the tank
 xccp inp sp cap_cmim w=3.25u l=3.25u
 xccn inn sn cap_cmim w=3.25u l=3.25u
@@ -244,11 +271,16 @@ xck ck pls en vdd vss sg13g2_and2_1
 * comparator hi: hpa - hna > th - tl ; comparator lo: hnb - hpb > th - tl
 xch vdd vss ck hpa tl hna th ahi bhi sarm
 xcl vdd vss ck hnb tl hpb th alo blo sarm
-* set-reset latches (nand): q = 1 after a = 0
-xsh1 qh ahi qhb vdd vss sg13g2_nand2_1
-xsh2 qhb bhi qh vdd vss sg13g2_nand2_1
-xsl1 ql alo qlb vdd vss sg13g2_nand2_1
-xsl2 qlb blo ql vdd vss sg13g2_nand2_1
+* each comparator output into one inverter, so that its load does not depend on the latch's state
+* (notes/lockdet-read-memory.md), then set-reset latches (nor): q = 1 after a = 0, q = 0 after b = 0
+xiah aih ahi vdd vss sg13g2_inv_1
+xibh bih bhi vdd vss sg13g2_inv_1
+xial ail alo vdd vss sg13g2_inv_1
+xibl bil blo vdd vss sg13g2_inv_1
+xsh1 qhb aih qh vdd vss sg13g2_nor2_1
+xsh2 qh bih qhb vdd vss sg13g2_nor2_1
+xsl1 qlb ail ql vdd vss sg13g2_nor2_1
+xsl2 ql bil qlb vdd vss sg13g2_nor2_1
 .ends lockdet_fe
 
 * StrongARM latch with two input pairs: a falls (b stays high) when v(i1) + v(i2) > v(i3) + v(i4)

@@ -9,14 +9,16 @@
 # Figures: the pump null (dt where I crosses zero rising, linear between the bracketing cycles),
 # the two windows (runs of cycles read in-window; an edge is the midpoint between the last cycle
 # out and the first in), relative to the null and wrapped to +-T/2; the latency check (ld_hi, ld_lo
-# 0.6 ns after each rising clk125 edge against the reads of earlier edges; the latency itself from
+# 0.6 ns after each rising clk125 edge after edge n against the OR of the reads of edges n - m - 3
+# .. n - m, a side, for m = 0 .. 5: the block's rule holds for m = the latency; the latency itself from
 # the timing: the capture flops' change after its edge against clk125's rise after its edge, which
 # also gives the retiming flops' setup and hold margins); the supply current of the block.
 # Fails (exit 1, an error line) on a missing column, no or several rising null crossings, not
 # exactly two windows, or a latency that does not fit one edge count. Options (-v): lead (cycles
 # before the first measured one, default 4), fe = 1 (front-end deck: no latency), w2pos = 1 (window
 # 2's centre placed in (0, T) rather than within T/2 of the null), dump = 1 (a line a cycle), one = 1 (a
-# walk across the lock window alone: window 2's figures then repeat window 1's).
+# walk across the lock window alone: window 2's figures then repeat window 1's). A walk of the timing
+# earlier is read in the order of dt (the figures then compare with a walk later).
 function v(k) { return $(2 * k) }
 function xr(k, lev) { return (pv[k] < lev && v(k) >= lev) }
 function xf(k, lev) { return (pv[k] >= lev && v(k) < lev) }
@@ -54,6 +56,12 @@ END {
     d = tz[a] - te[j]; if (n > 0) { while (d < u[n - 1] - T / 2) d += T; while (d > u[n - 1] + T / 2) d -= T }
     u[n] = d; I[n] = q[j] / (te[j + 1] - te[j]); H[n] = hi[j]; L[n] = lo[j]; hrr[n] = hr[j]; hmm[n] = hm[j]
     am[n] = (mx[j] - mn[j]) / 2; jj[n] = j; n++ }
+  # a walk of the timing earlier (WALK_PS < 0): the cycles in the order of dt, so that the null and
+  # the windows are read as for a walk later (each read is still the one made in the walk's order)
+  if (n > 1 && u[n - 1] < u[0]) { rev = 1; for (k = 0; k < n - 1 - k; k++) { b = n - 1 - k
+    x = u[k]; u[k] = u[b]; u[b] = x; x = I[k]; I[k] = I[b]; I[b] = x; x = H[k]; H[k] = H[b]; H[b] = x
+    x = L[k]; L[k] = L[b]; L[b] = x; x = hrr[k]; hrr[k] = hrr[b]; hrr[b] = x; x = hmm[k]; hmm[k] = hmm[b]; hmm[b] = x
+    x = am[k]; am[k] = am[b]; am[b] = x; x = jj[k]; jj[k] = jj[b]; jj[b] = x } }
   if (dump) for (k = 0; k < n; k++) printf "cyc %d dt %.2f I %.2f hi %d lo %d hrep %.1f hmain %.1f\n", k, u[k] * 1e12, I[k] * 1e6, H[k], L[k], hrr[k] * 1e3, hmm[k] * 1e3
   if (n < 10) fail("only " n " measured cycles")
   # null: rising crossing of I against dt
@@ -85,7 +93,8 @@ END {
     for (e = ne - 1; e >= 0; e--) if (te[e] < tc[a]) break
     if (e < 0) continue
     d = tc[a] - te[e]; if (d < dmin) dmin = d; if (d > dmax) dmax = d
-    for (m = 0; m <= 5; m++) if ((e - m) in rdone && e - m >= lead) { cnt[m]++; if (oh[a] == hi[e - m] && ol[a] == lo[e - m]) ok[m]++ } }
+    for (m = 0; m <= 5; m++) if ((e - m) in rdone && e - m - 3 >= lead) { oh4 = hi[e - m] || hi[e - m - 1] || hi[e - m - 2] || hi[e - m - 3]
+      ol4 = lo[e - m] || lo[e - m - 1] || lo[e - m - 2] || lo[e - m - 3]; cnt[m]++; if (oh[a] == oh4 && ol[a] == ol4) ok[m]++ } }
   # capture timing: each rh / rl change against the reference edge before it
   cmin = 1; cmax = 0; ncap = 0
   for (b = 0; b < nch; b++) { for (e = ne - 1; e >= 0; e--) if (te[e] < tch[b]) break
@@ -95,14 +104,14 @@ END {
     tr = 2e-9; lat = 0; while (cmax > dmin + lat * tr) lat++
     if (cmin < dmax + (lat - 1) * tr) fail("the capture time (" cmin * 1e12 " to " cmax * 1e12 " ps) straddles the clk125 edge")
     su = dmin + lat * tr - cmax; ho = cmin - (dmax + (lat - 1) * tr)
-    if (cnt[lat] == 0 || ok[lat] != cnt[lat]) fail("the outputs do not show the reads of edge n - " lat " at every clk125 edge")
+    if (cnt[lat] == 0 || ok[lat] != cnt[lat]) fail("the outputs do not show the OR of the reads of edges n - " (lat + 3) " .. n - " lat " at every clk125 edge")
   }
   amp = 0; for (k = 0; k < n; k++) amp += am[k]; amp /= n
   isup = -(qs_tot = 0); for (j = lead; j < ne - 1; j++) { qs_tot += qs[j]; tt += te[j + 1] - te[j] }
-  printf "# %d cycles measured, dt from %.2f to %.2f ps; pins %.4f V peak differential (mean)\n", n, u[0] * 1e12, u[n - 1] * 1e12, amp
+  printf "# %d cycles measured, dt from %.2f to %.2f ps (walked %s); pins %.4f V peak differential (mean)\n", n, u[0] * 1e12, u[n - 1] * 1e12, (rev ? "earlier, read here in the order of dt" : "later"), amp
   printf "# null: sampler slope %.3f uA/ps; replica held difference crosses zero at %.3f ps (slope %.2f mV/ps), sampler's held difference at %.3f ps (%.2f mV/ps)\n", slope * 1e-6, hz * 1e12, hs * 1e-9, mz * 1e12, ms * 1e-9
   printf "# window 1: read %s below, %s above; window 2: %s below, %s above; reads with both flags: %d\n", fb[w1], fa[w1], fb[w2], fa[w2], nboth
-  for (m = 0; m <= 5; m++) printf "# latency %d: %d of %d clk125 reads match\n", m, ok[m], cnt[m]
+  for (m = 0; m <= 5; m++) printf "# latency %d: %d of %d clk125 reads match the OR of edges n - latency - 3 .. n - latency\n", m, ok[m], cnt[m]
   if (!fe) printf "# clk125 rises %.1f to %.1f ps after the reference edge before it; the capture flops change %.1f to %.1f ps after edge n (%d changes): the clk125 rise after edge n + %d takes them %.1f ps after the latest change (setup) and %.1f ps before the earliest next one (hold)\n", dmin * 1e12, dmax * 1e12, cmin * 1e12, cmax * 1e12, ncap, lat, su * 1e12, ho * 1e12
   printf "null_ps = %.3f\n", null * 1e12
   printf "win_lo_ps = %.3f\nwin_hi_ps = %.3f\nwin2_lo_ps = %.3f\nwin2_hi_ps = %.3f\n", lo_e[w1] * 1e12, hi_e[w1] * 1e12, lo_e[w2] * 1e12, hi_e[w2] * 1e12

@@ -48,11 +48,11 @@ iib vdd ib 50u
 vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd 0 inp inn trk trkb pls plsb en ib vctl sspd
-* the lock detector's front end (circuits/lockdet.spice, lockdet_fe) with the capture flops' D
-* inputs on qh and ql (about 2 fF each)
-xld vddl 0 inp inn trk trkb pls en qh ql ck lockdet_fe
-cqh qh 0 2f
-cql ql 0 2f
+* the lock detector's front end (circuits/lockdet.spice, lockdet_fe) with the first shift flops'
+* D inputs on qhb and qlb (about 2 fF each)
+xld vddl 0 inp inn trk trkb pls en qh qhb ql qlb ck lockdet_fe
+cqh qhb 0 2f
+cql qlb 0 2f
 .option method=trap
 .save v(vdd) v(ref) v(inp) v(inn) i(vam) i(vld) v(qh) v(ql) v(qh) v(ql) v(trk) v(trk) v(pls) v(xld.hpa) v(xld.hna) v(xs.hp) v(xs.hn) v(ck)
 .tran 1p {tstop} 0 1p
