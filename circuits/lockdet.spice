@@ -61,8 +61,10 @@
 *         side: ld_latency = 1 in the rule "the OR of edges n - ld_latency - 3 .. n - ld_latency";
 *         in-window only when all four reads were in-window. clk125 rises once every four
 *         reference edges, so each read is in exactly one clk125 read and a timing that walks half
-*         a period in a clk125 cycle cannot be read as static. Checked against every clk125 read
-*         of the runs below (no other count from 0 to 5 fits; @LATRUNS@).
+*         a period in a clk125 cycle cannot be read as static. The count is set by the timing
+*         (the first history flops change 0.87 to 1.49 ns after edge n, clk125 rises 0.41 to
+*         0.76 ns after its edge) and the rule checked against every clk125 read of the runs
+*         below (parameter deck at each corner, walk bench at typ).
 *         After en rises, the first clk125 reads show "fired" on both sides until four reads have
 *         entered the history (the stages are cleared to "fired" while en = 0).
 *         The logic's input register takes them at the next rising clk125 edge, after edge n + 4.
@@ -116,37 +118,50 @@
 *
 * Measured figures (schematic: this block and circuits/sspd.spice, not the drawn sampler; the
 *   sign-off flow would swap in the extracted sampler)
-*   Walk bench (benches/lockdet/run.sh CORNER 0 RUNDIR 66 1.0, LD_START_PS = null - 20 ps: the tank
-*   (coil.spice's pi model, 1.19 V peak differential at the pins) 4 MHz below 16 GHz, so that its
-*   timing walks 1 ps a reference edge over 66 edges; sspd beside this block on it, vctl held at
-*   the corner's lock voltage; the real pulser, refdiv4; hand runs, folders f-CORNER, not kept):
+*   Parameter deck (benches/params/lockdet.sh at each corner, run by hand with the environment
+*   that the sign-off tool gives it: the corner's header, every leaf block with the schematic
+*   sampler; folders p-CORNER, not kept): the whole block beside sspd on the tank at the loop's
+*   own amplitude (corner_amp of benches/corners.sh, 1.038 / 1.019 / 1.268 at typ / slow / fast V peak differential at the pins),
+*   1 ps a reference edge across each crossing, 98 ns:
 *                                   typ              slow             fast
-*   pump null (dt)                  56.41            46.83            20.36     ps
-*   window at the lock crossing     -4.04 / +3.95    -2.07 / +7.94    -3.86 / +5.12  ps
-*     width / centre                7.99 / -0.05     10.01 / +2.93    8.98 / +0.63   ps
-*   window at the opposite          26.95 / 35.93    29.92 / 38.92    27.16 / 36.13  ps
-*     crossing (dt - null)          (-4.30 / +4.68 from null + 31.25)  (-1.33 / +7.67)  (-4.09 / +4.88)
+*   pump null (dt)                  55.14            44.64            20.60     ps
+*   window at the lock crossing     -6.68 / +3.32    -5.49 / +5.52    -4.68 / +3.30  ps
+*     width / centre                10.00 / -1.68    11.01 / +0.01    7.99 / -0.69   ps
+*   window at the opposite          24.58 / 34.57    26.75 / 36.76    26.59 / 34.57  ps
+*     crossing (dt - null)          (-6.67 / +3.32 from null + 31.25)  (-4.50 / +5.51)  (-4.67 / +3.32)
 *   read below / above window 1     lo / hi          lo / hi          lo / hi
 *   read below / above window 2     hi / lo          hi / lo          hi / lo
 *   reads with both flags           0                0                0
-*   latency (edges)                 1                1                1
+*   latency (edges, OR rule)        1                1                1
+*     clk125 reads checked          10 of 10         10 of 10         10 of 10
 *   clk125 rise after its edge      550.5            764.3            405.4     ps
-*   capture flops change after edge 1053 - 1076      1381 - 1409      820 - 831 ps
-*   retiming setup / hold margin    1475 / 503       1355 / 617       1575 / 414  ps
-*   supply current (mean, vdd)      102.5            89.8             121.9     uA
-*   CPU time of the run             1147             1154             1148      s
-*   The replica's held difference crosses zero 0.56 / 0.00 / 0.64 ps before the main sampler's
-*   (typ / slow / fast, same runs): slope 24.3 / 13.4 / 35.8 mV/ps against the main's 25.7 / 15.0 /
-*   35.4 mV/ps. trk falls 161.6 / 218.5 / 120.5 ps after the ref pin in these runs (the sampler's
-*   gain bench: 160 / 212 / 122 ps): the block adds 2.4 um of nmos gate to trk and 6 um of pmos
-*   gate to trkb, and nothing else to the pulser's clocks but one and2_1 input on pls.
-*   Specification of the window (3 to 5 ps a side, centre within 1.5 ps of the null): met at typ;
-*   missed at fast by the upper edge (+5.12 ps, within the walk's +-0.5 ps) and at slow by the
-*   width (10 ps: the reference follows the held amplitude's corner spread only in part,
-*   notes/lockdet-corner-window.md) and by a read memory: walked the other way (-1 ps an edge,
-*   front-end deck, LD_DECK=walkfe, 20 cycles from null + 10 ps, 177 s of CPU) the slow window is
-*   -7.53 / +1.46 ps, so each comparator keeps its previous answer over about +-3 ps at slow
-*   (notes/lockdet-read-memory.md; not run in reverse at typ or fast).
+*   first history flops change      1117 - 1145      1471 - 1489      867 - 876 ps after edge n
+*   retiming setup / hold margin    1406 / 567       1275 / 706       1530 / 461  ps (from rh, rl;
+*                                   the or4_1's delay comes off the setup margin)
+*   replica's held zero crossing    -1.91            -0.72            -1.06     ps from the null
+*     (slope)                       22.0             12.1             37.3      mV/ps
+*   supply current (mean, vdd)      177.1            158.1            204.6     uA
+*   CPU time of the run             1328             1342             1320      s
+*   The latency is set from the timing (the first history flops' change against clk125's rise);
+*   in these walks, whose reads change at few edges, the count 0 also matched every clk125 read at
+*   typ and fast (11 of 11) and 10 of 11 at slow: the check tells 1 from 2 to 5, not from 0.
+*   The window follows the replica's held zero crossing, which lies 0.7 to 1.9 ps before the
+*   pump null at this amplitude (the main sampler's held difference crosses zero at the same
+*   point, 53.23 / 43.92 / 19.53 ps: the pump's own null sits later than its held zero).
+*   Walk bench (benches/lockdet/run.sh typ 0 RUNDIR 66 1.0, the start at the corner's lock timing
+*   estimate less 20 ps (null - 27 ps): the tank (coil.spice's pi model, 1.19 V peak differential
+*   at the pins) 4 MHz below 16 GHz, so that its timing walks 1 ps a reference edge over 66 edges;
+*   sspd beside this block on it, vctl held at the corner's lock voltage; the real pulser,
+*   refdiv4; a hand run, folder w-typ, not kept):
+@WTAB@
+*   Forward and reverse (front-end deck, LD_DECK=walkfe, 20 cycles of +1 ps from null - 10 ps and
+*   of -1 ps from null + 10 ps, 1.19 V peak differential, nominal devices; a reverse walk is read
+*   in the order of dt; each edge +-0.5 ps; hand runs, not kept):
+@FTAB@
+*   Load and kick-back: from the version with nand latches and four flops (not rerun with the
+*   inverters, the nor latches and the history flops; the tank side of the block, coupling,
+*   switches, comparator inputs, is the same, the supply figures are not: see the parameter
+*   deck's supply above).
 *   Load and kick-back (benches/lockdet/load.sh CORNER RUNDIR, deck benches/lockdet/load.sp: the
 *   real pulser and refdiv4; one copy on ideal 16 GHz sines of 1.2 V peak differential, the
 *   fundamental of its pin currents over 4 ns; one on an undriven tank, peak-to-peak of a pin over
@@ -161,7 +176,8 @@
 *   ld_hi, ld_lo with en = 0        at vdd (lowest 1.1998 / 1.1398 / 1.2597 V after 2 ns)
 *   CPU time of the run             225              210              208           s
 *
-*   Mismatch (benches/lockdet/mc.sh CORNER FIRST LAST NULL RUNDIR: the front-end deck
+*   Mismatch, also from the version with nand latches (its read memory is in these windows, as
+*   each sample walked later; not rerun with the fix): (benches/lockdet/mc.sh CORNER FIRST LAST NULL RUNDIR: the front-end deck
 *   benches/lockdet/walkfe.sp (lockdet_fe, sspd, pulser; the kit's mismatch sections, .option
 *   seed=K, every device of the deck drawn), 26 cycles of 1 ps from the nominal null - 12 ps, the
 *   lock window only; edges relative to each sample's own pump null; notes/lockdet-bench-cost.md):
@@ -184,20 +200,17 @@
 *   edge of what a +-1 ps budget allows; larger devices would load the tank more.
 *
 * Costs (CPU time of each ngspice run, user + sys, on a machine of 8 cores shared with other runs):
-*   walk bench (66 cycles, whole block): 1147 / 1154 / 1148 s at typ / slow / fast; front-end
-*   walks (20 cycles): 152 to 177 s; mismatch samples (26 cycles): 166 to 193 s; load deck: 208 to
-*   225 s; parameter deck benches/params/lockdet.sh at typ: 560 s (its first walk of 86 ns, which
-*   missed the lower edge) and @PCPU@ s (98 ns).
-*   At the loop's own tank amplitude (1.03 V peak differential at typ, the parameter deck's first
-*   run with the schematic sampler) the window at typ reached from below -5.6 ps (the walk's start)
-*   to +5.9 ps around the null at 55.0 ps, and the opposite one from -4.1 to +5.9 ps about null +
-*   31.25 ps: wider than at 1.19 V by more than the 1 / amplitude scaling.
+*   parameter deck benches/params/lockdet.sh (98 ns, whole block): 1328 / 1342 / 1320 s at typ /
+*   slow / fast (848 s with the four flops of the earlier version: the eight history flops cost
+*   about 60 % more); walk bench (66 cycles, whole block): @WCPU@; front-end walks (20 cycles):
+*   @FCPU@; the earlier version's runs: notes/lockdet-bench-cost.md.
 *
-* Not run: the drawn block (no layout); the walk in reverse at typ and fast; mismatch seeds 4-20;
-*   the tank at other amplitudes than 1.19 V peak differential in the walk bench (the window in ps
-*   scales about as 1 / amplitude: the loop's tank swings 1.04 / 1.01 / 1.26 V at typ / slow /
-*   fast, benches/sspd-char.sh, so the loop sees about 1.15 / 1.18 / 0.95 times these windows);
-*   supply and temperature steps.
+* Not run: the drawn block (no layout); the walk bench at slow and fast with this version (the
+*   whole-block figures at those corners are the parameter deck's, at the loop's amplitude);
+*   mismatch seeds with this version (3 a corner exist from the earlier one, 4-20 not run); the
+*   load deck with this version; the tank at other amplitudes than 1.19 V peak differential
+*   (walk bench, front-end walks) and the loop's own (parameter deck); supply and temperature
+*   steps.
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo
 xfe vdd vss inp inn trk trkb pls en qh qhb ql qlb ck lockdet_fe
 * the last four reference edges' reads, shifted on the comparators' reset (ck falling, with pls):

@@ -20,9 +20,11 @@
 # period): ld_win_lo_ps, ld_win_hi_ps (the window at the lock crossing), ld_win2_lo_ps,
 # ld_win2_hi_ps (the window near the opposite crossing, its centre placed in (0, 62.5) ps, so
 # ld_win2_hi_ps may exceed 31.25: the model wraps), ld_latency (the rising clk125 edge after
-# reference edge n shows the read of edge n - ld_latency), each after a comment line naming the
-# deck. An edge is the midpoint between the last cycle read out of the window and the first read
+# reference edge n shows, a side, the OR of the reads of edges n - ld_latency - 3 .. n -
+# ld_latency), each after a comment line naming the deck. An edge is the midpoint between the last cycle read out of the window and the first read
 # in it (1 ps apart: +-0.5 ps of quantisation).
+# Cost: one ngspice run of 98 ns, 1328 / 1342 / 1320 s of CPU at typ / slow / fast (schematic
+# sampler; the block with its eight history flops; notes/lockdet-bench-cost.md).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 source "$root/benches/lib/ngspice.sh"
@@ -80,5 +82,5 @@ END {
   printf "# lockdet deck, as ld_win_lo_ps: upper edge\nld_win_hi_ps = %.3f\n", v["win_hi_ps"]
   printf "# lockdet deck, as ld_win_lo_ps: the window near the opposite crossing, lower edge (centre in (0, 62.5) ps; the model wraps)\nld_win2_lo_ps = %.3f\n", v["win2_lo_ps"]
   printf "# lockdet deck, as ld_win2_lo_ps: upper edge\nld_win2_hi_ps = %.3f\n", v["win2_hi_ps"]
-  printf "# lockdet deck: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the reads of edge n - ld_latency (every clk125 read of the run checked)\nld_latency = %d\n", v["latency_edges"]
+  printf "# lockdet deck: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are, a side, the OR of the reads of edges n - ld_latency - 3 .. n - ld_latency (every clk125 read of the run checked)\nld_latency = %d\n", v["latency_edges"]
 }' "$dir/lockdet.fig"

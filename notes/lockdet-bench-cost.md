@@ -28,5 +28,13 @@ first cycle already read in-window, so the reader failed ("a window starts befor
 560 s of CPU). The segments now start at -10 ps (98 ns a run).
 The second run (segments from -10 ps, 848 s of CPU, typ, schematic sampler) failed the same way:
 every read from -9.1 ps to +4.9 ps about the null (55.15 ps) was in-window, the lo comparator
-never fired on that side; the opposite window read -4.0 / +5.5 ps. Not resolved: the parameter
-deck gives no entries yet (see notes/lockdet-read-memory.md for the likely cause).
+never fired on that side; the opposite window read -4.0 / +5.5 ps. The front-end walks of that
+version at the same amplitude (24 cycles each way, 164 and 166 s of CPU) showed the read memory
+at typ (+-1.4 ps, notes/lockdet-read-memory.md); why the first reads of that run stayed in-window
+as far out as -9.1 ps was not isolated (the run's data were not kept).
+With the memory removed (inverters and nor latches) and the four-edge history in place, the
+parameter deck passes at typ, slow and fast (same script, same walk; 1328 / 1342 / 1320 s of
+CPU, against 848 s for the earlier block: six more flops and two or4_1, about 220 PSP devices, add about
+60 %). Its entries are in circuits/lockdet.spice. A shorter walk (segments of 17 cycles instead
+of 21) would save about 15 %; it was not tried, as the slow window (11 ps wide) leaves little
+room at the segment ends.
