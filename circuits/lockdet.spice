@@ -153,11 +153,43 @@
 *   at the pins) 4 MHz below 16 GHz, so that its timing walks 1 ps a reference edge over 66 edges;
 *   sspd beside this block on it, vctl held at the corner's lock voltage; the real pulser,
 *   refdiv4; a hand run, folder w-typ, not kept):
-@WTAB@
+*                                   typ (slow and fast not run with this version)
+*   pump null (dt)                  56.45     ps
+*   window at the lock crossing     -5.92 / +2.07  ps (width 7.99, centre -1.93)
+*   window at the opposite          26.07 / 34.05  ps (-5.18 / +2.80 from null + 31.25)
+*     crossing (dt - null)
+*   read below / above window 1, 2  lo / hi; hi / lo
+*   reads with both flags           0
+*   latency (edges, OR rule)        1 (16 of 16 clk125 reads; the count 0 also matched 16 of 16,
+*                                   2 to 5 did not)
+*   first history flops change      1117 - 1138 ps after edge n; clk125 rises 550.5 ps after it
+*   retiming setup / hold margin    1413 / 567 ps (from rh, rl)
+*   replica's held zero crossing    -1.87 ps from the null, 24.3 mV/ps (the main sampler's held
+*                                   difference: -0.96 ps, 26.0 mV/ps)
+*   pins                            1.187 V peak differential (mean)
+*   supply current (mean, vdd)      175.0 uA
+*   CPU time of the run             1881 s
 *   Forward and reverse (front-end deck, LD_DECK=walkfe, 20 cycles of +1 ps from null - 10 ps and
 *   of -1 ps from null + 10 ps, 1.19 V peak differential, nominal devices; a reverse walk is read
 *   in the order of dt; each edge +-0.5 ps; hand runs, not kept):
-@FTAB@
+*     corner  walk          null    lower   upper   width  centre  (edges in dt: lower, upper)
+*     typ     later         56.28   -5.83   +2.17   8.00   -1.83   50.45  58.45
+*     typ     earlier       55.82   -6.15   +2.81   8.97   -1.67   49.67  58.64
+*     slow    later         46.79   -5.04   +4.97   10.01  -0.04   41.75  51.75
+*     slow    earlier       46.53   -5.57   +4.42   9.99   -0.57   40.96  50.95
+*     fast    later         20.29   -5.71   +3.28   8.99   -1.21   14.58  23.57
+*     fast    earlier       not run (time)
+*   The two directions agree within the walks' quantisation: each edge is bracketed by the two
+*   reads around it, and the brackets of the two directions overlap for every edge (typ lower
+*   49.95-50.17, upper 58.14-58.95; slow lower 41.25-41.46, upper 51.25-51.45 ps); the
+*   midpoints differ by 0.2 to 0.8 ps, as the two walks' grids are offset. CPU 163 / 165 s (typ),
+*   151 / 151 s (slow: run on a copy of this front end under another name, in the runs that
+*   found the cause), 166 s (fast).
+*   Specification of the window (3 to 5 ps a side, centre within 1.5 ps of the null): with the
+*   memory gone, the window's centre is the replica's held zero crossing, 1.2 to 1.9 ps before
+*   the pump null at typ and fast: missed at typ (centre -1.9 ps, lower edge -5.9 ps at 1.19 V;
+*   -6.7 ps at the loop's amplitude) and at fast by the lower edge (-5.7 ps); at slow the centre
+*   is met and the width (10 to 11 ps) is not (notes/lockdet-corner-window.md).
 *   Load and kick-back: from the version with nand latches and four flops (not rerun with the
 *   inverters, the nor latches and the history flops; the tank side of the block, coupling,
 *   switches, comparator inputs, is the same, the supply figures are not: see the parameter
@@ -202,8 +234,8 @@
 * Costs (CPU time of each ngspice run, user + sys, on a machine of 8 cores shared with other runs):
 *   parameter deck benches/params/lockdet.sh (98 ns, whole block): 1328 / 1342 / 1320 s at typ /
 *   slow / fast (848 s with the four flops of the earlier version: the eight history flops cost
-*   about 60 % more); walk bench (66 cycles, whole block): @WCPU@; front-end walks (20 cycles):
-*   @FCPU@; the earlier version's runs: notes/lockdet-bench-cost.md.
+*   about 60 % more); walk bench (66 cycles, whole block): 1881 s at typ (1147 s for the earlier version); front-end walks (20 cycles):
+*   151 to 166 s; the earlier version's runs: notes/lockdet-bench-cost.md.
 *
 * Not run: the drawn block (no layout); the walk bench at slow and fast with this version (the
 *   whole-block figures at those corners are the parameter deck's, at the loop's amplitude);
