@@ -50,7 +50,8 @@
 *   plsb  in: not used inside (no load); in the port list so the block sits on the pulser's four
 *         clocks as the sampler does.
 *   en    in, 1.2 V CMOS (ss_en): 1 = reading; 0 = the comparators stay in reset and ld_hi = ld_lo =
-*         1 ("no read", never in-window). Load: and2_1 and two nand2_1 inputs.
+*         1 ("no read", never in-window). Load: and2_1, two nand2_1 inputs and
+*         the eight history flops' RESET_B pins.
 *   clk   in, clk125 (refdiv4): two dfrbp_1 clock pins.
 *   ld_hi, ld_lo  out, 1.2 V CMOS (nand2_1), static between clk125 edges: ld_hi = 1: the held
 *         difference was above +Vw (the tank's crossing came late: timing after the window);
@@ -121,7 +122,8 @@
 *   Parameter deck (benches/params/lockdet.sh at each corner, run by hand with the environment
 *   that the sign-off tool gives it: the corner's header, every leaf block with the schematic
 *   sampler; folders p-CORNER, not kept): the whole block beside sspd on the tank at the loop's
-*   own amplitude (corner_amp of benches/corners.sh, 1.038 / 1.019 / 1.268 at typ / slow / fast V peak differential at the pins),
+*   own amplitude (corner_amp of benches/corners.sh: 1.038 / 1.019 / 1.268 V peak differential
+*   at the pins at typ / slow / fast),
 *   1 ps a reference edge across each crossing, 98 ns:
 *                                   typ              slow             fast
 *   pump null (dt)                  55.14            44.64            20.60     ps
