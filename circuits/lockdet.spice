@@ -180,17 +180,17 @@
 *     slow    later         46.79   -5.04   +4.97   10.01  -0.04   41.75  51.75
 *     slow    earlier       46.53   -5.57   +4.42   9.99   -0.57   40.96  50.95
 *     fast    later         20.29   -5.71   +3.28   8.99   -1.21   14.58  23.57
-*     fast    earlier       not run (time)
+*     fast    earlier       19.76   -4.96   +4.00   8.96   -0.48   14.80  23.76
 *   The two directions agree within the walks' quantisation: each edge is bracketed by the two
 *   reads around it, and the brackets of the two directions overlap for every edge (typ lower
-*   49.95-50.17, upper 58.14-58.95; slow lower 41.25-41.46, upper 51.25-51.45 ps); the
-*   midpoints differ by 0.2 to 0.8 ps, as the two walks' grids are offset. CPU 163 / 165 s (typ),
-*   151 / 151 s (slow: run on a copy of this front end under another name, in the runs that
-*   found the cause), 166 s (fast).
+*   49.95-50.17, upper 58.14-58.95; slow lower 41.25-41.46, upper 51.25-51.45; fast lower
+*   14.30-15.08, upper 23.26-24.07 ps); the midpoints differ by 0.2 to 0.8 ps, as the two walks'
+*   grids are offset. CPU 163 / 165 s (typ), 180 / 184 s (slow), 166 / 182 s (fast).
 *   Specification of the window (3 to 5 ps a side, centre within 1.5 ps of the null): with the
 *   memory gone, the window's centre is the replica's held zero crossing, 1.2 to 1.9 ps before
 *   the pump null at typ and fast: missed at typ (centre -1.9 ps, lower edge -5.9 ps at 1.19 V;
-*   -6.7 ps at the loop's amplitude) and at fast by the lower edge (-5.7 ps); at slow the centre
+*   -6.7 ps at the loop's amplitude) and at fast by the lower edge (-5.7 ps walking later, -5.0
+*   walking earlier); at slow the centre
 *   is met and the width (10 to 11 ps) is not (notes/lockdet-corner-window.md).
 *   Load and kick-back: from the version with nand latches and four flops (not rerun with the
 *   inverters, the nor latches and the history flops; the tank side of the block, coupling,
@@ -237,7 +237,7 @@
 *   parameter deck benches/params/lockdet.sh (98 ns, whole block): 1328 / 1342 / 1320 s at typ /
 *   slow / fast (848 s with the four flops of the earlier version: the eight history flops cost
 *   about 60 % more); walk bench (66 cycles, whole block): 1881 s at typ (1147 s for the earlier version); front-end walks (20 cycles):
-*   151 to 166 s; the earlier version's runs: notes/lockdet-bench-cost.md.
+*   163 to 184 s; the earlier version's runs: notes/lockdet-bench-cost.md.
 *
 * Not run: the drawn block (no layout); the walk bench at slow and fast with this version (the
 *   whole-block figures at those corners are the parameter deck's, at the loop's amplitude);
