@@ -22,13 +22,22 @@
 *   falls when v(hpa) + v(tl) > v(hna) + v(th), i.e. hpa - hna > Vw; lo: hnb - hpb > Vw. Clock ck =
 *   and2(pls, en): they evaluate while pls = 1 (pls rises a settling delay after trk falls, inside
 *   the hold) and reset while pls = 0.
-*   Each comparator's outputs set a nand set-reset latch (qh, ql), which holds the read through the
-*   reset. Capture flops (sg13g2_dfrbp_1) take qh, ql on ck's fall (ckb rising, with pls's fall):
-*   rh, rl are the read of reference edge n from 1.05-1.08 ns (typ; 1.38-1.41 slow, 0.82-0.83 fast)
-*   after edge n to the same point after edge n + 1. Retiming flops on clk (clk125) take rh, rl; ld_hi = nand(shb, en), ld_lo =
-*   nand(slb, en): 1 when the read says so or when en = 0.
+*   Each comparator output drives one inverter (inv_1), and the inverters set and reset a nor
+*   set-reset latch (qh, ql), which holds the read through the comparators' reset. The inverter
+*   makes each comparator output's load the same whatever the latch holds: a nand latch on the
+*   outputs directly made each comparator lean to its previous answer by about 30 mV of input
+*   (+-3 ps of window at slow; notes/lockdet-read-memory.md).
+*   Four-edge history a side: four kit flops (sg13g2_dfrbp_1) in a shift register clocked on ck's
+*   fall (ckb rising, with pls's fall), D of the first the latch's complement output (qhb, qlb);
+*   each stage holds the complement of one edge's read on Q and the read on Q_N, so that en = 0
+*   (the flops' RESET_B) clears every stage to "fired". rh, rh2, rh3, rh4 (rl ... rl4) are the
+*   reads of edges n, n - 1, n - 2, n - 3 from 1.05-1.08 ns (typ; 1.38-1.41 slow, 0.82-0.83 fast,
+*   the earlier capture flops' runs) after edge n to the same point after edge n + 1. An or4_1 a
+*   side gives the OR of the four; retiming flops on clk (clk125) take it; ld_hi = nand(shb, en),
+*   ld_lo = nand(slb, en): 1 when any of the four reads says so or when en = 0.
 *   MOS count: 48 sg13_lv (8 switches, 8 cancellation devices, 2 x 13 in the comparators, 6 in the
-*   reference) plus kit cells: and2_1, inv_1, 4 nand2_1 latches, 4 dfrbp_1, 2 nand2_1 outputs.
+*   reference) plus kit cells: and2_1, 5 inv_1, 4 nor2_1 latches, 10 dfrbp_1 (8 history, 2
+*   retiming), 2 or4_1, 2 nand2_1 outputs.
 *
 * Ports
 *   vdd   supply in, 1.2 V +-5 %; current: see the figures below.
@@ -41,15 +50,24 @@
 *   plsb  in: not used inside (no load); in the port list so the block sits on the pulser's four
 *         clocks as the sampler does.
 *   en    in, 1.2 V CMOS (ss_en): 1 = reading; 0 = the comparators stay in reset and ld_hi = ld_lo =
-*         1 ("no read", never in-window). Load: and2_1 and two nand2_1 inputs.
+*         1 ("no read", never in-window). Load: and2_1, two nand2_1 inputs and
+*         the eight history flops' RESET_B pins.
 *   clk   in, clk125 (refdiv4): two dfrbp_1 clock pins.
 *   ld_hi, ld_lo  out, 1.2 V CMOS (nand2_1), static between clk125 edges: ld_hi = 1: the held
 *         difference was above +Vw (the tank's crossing came late: timing after the window);
 *         ld_lo = 1: below -Vw (early); both 0: in the window; both 1: en = 0 (a read never gives
 *         both: 0 such reads in every walk below).
-*   Latency: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the read
-*         of reference edge n - 1 (the sample at trk's fall after edge n - 1): ld_latency = 1,
-*         checked against every clk125 read of the walks below (no other count from 0 to 5 fits).
+*   Latency: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the OR
+*         of the reads of edges n - 4 .. n - 1 (the samples at trk's fall after each of them), a
+*         side: ld_latency = 1 in the rule "the OR of edges n - ld_latency - 3 .. n - ld_latency";
+*         in-window only when all four reads were in-window. clk125 rises once every four
+*         reference edges, so each read is in exactly one clk125 read and a timing that walks half
+*         a period in a clk125 cycle cannot be read as static. The count is set by the timing
+*         (the first history flops change 0.87 to 1.49 ns after edge n, clk125 rises 0.41 to
+*         0.76 ns after its edge) and the rule checked against every clk125 read of the runs
+*         below (parameter deck at each corner, walk bench at typ).
+*         After en rises, the first clk125 reads show "fired" on both sides until four reads have
+*         entered the history (the stages are cleared to "fired" while en = 0).
 *         The logic's input register takes them at the next rising clk125 edge, after edge n + 4.
 *
 * Sizes and the reason for each (device figures: doc/tables gmid_nmos / gmid_pmos and the kit's
@@ -88,8 +106,9 @@
 *     1.1 ps a sigma), a gate small enough to keep the hold node, and with it the tank load, small;
 *     tail nmos 2 / 0.13 um; latch nmos and pmos 1 / 0.13 um; reset pmos 0.5 / 0.13 um (minimum
 *     length for speed: the read settles within about 100 ps of ck's rise at typ).
-*   Logic: kit cells of the smallest drive (and2_1, inv_1, nand2_1, dfrbp_1): every node is
-*     internal or drives one gate; the outputs drive the logic's input register.
+*   Logic: kit cells of the smallest drive (and2_1, inv_1, nor2_1, dfrbp_1, or4_1, nand2_1): every
+*     node is internal or drives one to three gates (ckb: eight flop clocks); the outputs drive
+*     the logic's input register.
 *
 * Timing convention (that of the sampler table, benches/sspd-char.sh): dt = the ref pin's rising
 *   mid-level crossing (after its 50 ohm) to the next rising zero crossing of v(inp) - v(inn) at the
@@ -100,37 +119,83 @@
 *
 * Measured figures (schematic: this block and circuits/sspd.spice, not the drawn sampler; the
 *   sign-off flow would swap in the extracted sampler)
-*   Walk bench (benches/lockdet/run.sh CORNER 0 RUNDIR 66 1.0, LD_START_PS = null - 20 ps: the tank
-*   (coil.spice's pi model, 1.19 V peak differential at the pins) 4 MHz below 16 GHz, so that its
-*   timing walks 1 ps a reference edge over 66 edges; sspd beside this block on it, vctl held at
-*   the corner's lock voltage; the real pulser, refdiv4; hand runs, folders f-CORNER, not kept):
+*   Parameter deck (benches/params/lockdet.sh at each corner, run by hand with the environment
+*   that the sign-off tool gives it: the corner's header, every leaf block with the schematic
+*   sampler; folders p-CORNER, not kept): the whole block beside sspd on the tank at the loop's
+*   own amplitude (corner_amp of benches/corners.sh: 1.038 / 1.019 / 1.268 V peak differential
+*   at the pins at typ / slow / fast),
+*   1 ps a reference edge across each crossing, 98 ns:
 *                                   typ              slow             fast
-*   pump null (dt)                  56.41            46.83            20.36     ps
-*   window at the lock crossing     -4.04 / +3.95    -2.07 / +7.94    -3.86 / +5.12  ps
-*     width / centre                7.99 / -0.05     10.01 / +2.93    8.98 / +0.63   ps
-*   window at the opposite          26.95 / 35.93    29.92 / 38.92    27.16 / 36.13  ps
-*     crossing (dt - null)          (-4.30 / +4.68 from null + 31.25)  (-1.33 / +7.67)  (-4.09 / +4.88)
+*   pump null (dt)                  55.14            44.64            20.60     ps
+*   window at the lock crossing     -6.68 / +3.32    -5.49 / +5.52    -4.68 / +3.30  ps
+*     width / centre                10.00 / -1.68    11.01 / +0.01    7.99 / -0.69   ps
+*   window at the opposite          24.58 / 34.57    26.75 / 36.76    26.59 / 34.57  ps
+*     crossing (dt - null)          (-6.67 / +3.32 from null + 31.25)  (-4.50 / +5.51)  (-4.67 / +3.32)
 *   read below / above window 1     lo / hi          lo / hi          lo / hi
 *   read below / above window 2     hi / lo          hi / lo          hi / lo
 *   reads with both flags           0                0                0
-*   latency (edges)                 1                1                1
+*   latency (edges, OR rule)        1                1                1
+*     clk125 reads checked          10 of 10         10 of 10         10 of 10
 *   clk125 rise after its edge      550.5            764.3            405.4     ps
-*   capture flops change after edge 1053 - 1076      1381 - 1409      820 - 831 ps
-*   retiming setup / hold margin    1475 / 503       1355 / 617       1575 / 414  ps
-*   supply current (mean, vdd)      102.5            89.8             121.9     uA
-*   CPU time of the run             1147             1154             1148      s
-*   The replica's held difference crosses zero 0.56 / 0.00 / 0.64 ps before the main sampler's
-*   (typ / slow / fast, same runs): slope 24.3 / 13.4 / 35.8 mV/ps against the main's 25.7 / 15.0 /
-*   35.4 mV/ps. trk falls 161.6 / 218.5 / 120.5 ps after the ref pin in these runs (the sampler's
-*   gain bench: 160 / 212 / 122 ps): the block adds 2.4 um of nmos gate to trk and 6 um of pmos
-*   gate to trkb, and nothing else to the pulser's clocks but one and2_1 input on pls.
-*   Specification of the window (3 to 5 ps a side, centre within 1.5 ps of the null): met at typ;
-*   missed at fast by the upper edge (+5.12 ps, within the walk's +-0.5 ps) and at slow by the
-*   width (10 ps: the reference follows the held amplitude's corner spread only in part,
-*   notes/lockdet-corner-window.md) and by a read memory: walked the other way (-1 ps an edge,
-*   front-end deck, LD_DECK=walkfe, 20 cycles from null + 10 ps, 177 s of CPU) the slow window is
-*   -7.53 / +1.46 ps, so each comparator keeps its previous answer over about +-3 ps at slow
-*   (notes/lockdet-read-memory.md; not run in reverse at typ or fast).
+*   first history flops change      1117 - 1145      1471 - 1489      867 - 876 ps after edge n
+*   retiming setup / hold margin    1406 / 567       1275 / 706       1530 / 461  ps (from rh, rl;
+*                                   the or4_1's delay comes off the setup margin)
+*   replica's held zero crossing    -1.91            -0.72            -1.06     ps from the null
+*     (slope)                       22.0             12.1             37.3      mV/ps
+*   supply current (mean, vdd)      177.1            158.1            204.6     uA
+*   CPU time of the run             1328             1342             1320      s
+*   The latency is set from the timing (the first history flops' change against clk125's rise);
+*   in these walks, whose reads change at few edges, the count 0 also matched every clk125 read at
+*   typ and fast (11 of 11) and 10 of 11 at slow: the check tells 1 from 2 to 5, not from 0.
+*   The window follows the replica's held zero crossing, which lies 0.7 to 1.9 ps before the
+*   pump null at this amplitude (the main sampler's held difference crosses zero at the same
+*   point, 53.23 / 43.92 / 19.53 ps: the pump's own null sits later than its held zero).
+*   Walk bench (benches/lockdet/run.sh typ 0 RUNDIR 66 1.0, the start at the corner's lock timing
+*   estimate less 20 ps (null - 27 ps): the tank (coil.spice's pi model, 1.19 V peak differential
+*   at the pins) 4 MHz below 16 GHz, so that its timing walks 1 ps a reference edge over 66 edges;
+*   sspd beside this block on it, vctl held at the corner's lock voltage; the real pulser,
+*   refdiv4; a hand run, folder w-typ, not kept):
+*                                   typ (slow and fast not run with this version)
+*   pump null (dt)                  56.45     ps
+*   window at the lock crossing     -5.92 / +2.07  ps (width 7.99, centre -1.93)
+*   window at the opposite          26.07 / 34.05  ps (-5.18 / +2.80 from null + 31.25)
+*     crossing (dt - null)
+*   read below / above window 1, 2  lo / hi; hi / lo
+*   reads with both flags           0
+*   latency (edges, OR rule)        1 (16 of 16 clk125 reads; the count 0 also matched 16 of 16,
+*                                   2 to 5 did not)
+*   first history flops change      1117 - 1138 ps after edge n; clk125 rises 550.5 ps after it
+*   retiming setup / hold margin    1413 / 567 ps (from rh, rl)
+*   replica's held zero crossing    -1.87 ps from the null, 24.3 mV/ps (the main sampler's held
+*                                   difference: -0.96 ps, 26.0 mV/ps)
+*   pins                            1.187 V peak differential (mean)
+*   supply current (mean, vdd)      175.0 uA
+*   CPU time of the run             1881 s
+*   Forward and reverse (front-end deck, LD_DECK=walkfe, 20 cycles of +1 ps from null - 10 ps and
+*   of -1 ps from null + 10 ps, 1.19 V peak differential, nominal devices; a reverse walk is read
+*   in the order of dt; each edge +-0.5 ps; hand runs, not kept):
+*     corner  walk          null    lower   upper   width  centre  (edges in dt: lower, upper)
+*     typ     later         56.28   -5.83   +2.17   8.00   -1.83   50.45  58.45
+*     typ     earlier       55.82   -6.15   +2.81   8.97   -1.67   49.67  58.64
+*     slow    later         46.79   -5.04   +4.97   10.01  -0.04   41.75  51.75
+*     slow    earlier       46.53   -5.57   +4.42   9.99   -0.57   40.96  50.95
+*     fast    later         20.29   -5.71   +3.28   8.99   -1.21   14.58  23.57
+*     fast    earlier       19.76   -4.96   +4.00   8.96   -0.48   14.80  23.76
+*   The two directions agree within the walks' quantisation: each edge is bracketed by the two
+*   reads around it, and the brackets of the two directions overlap for every edge (typ lower
+*   49.95-50.17, upper 58.14-58.95; slow lower 41.25-41.46, upper 51.25-51.45; fast lower
+*   14.30-15.08, upper 23.26-24.07 ps); the midpoints differ by 0.2 to 0.8 ps, as the two walks'
+*   grids are offset. CPU 163 / 165 s (typ), 180 / 184 s (slow), 166 / 182 s (fast).
+*   Specification of the window (3 to 5 ps a side, centre within 1.5 ps of the null): with the
+*   memory gone, the window's centre is the replica's held zero crossing, 1.2 to 1.9 ps before
+*   the pump null at typ and fast: missed at typ (centre -1.9 ps, lower edge -5.9 ps at 1.19 V;
+*   -6.7 ps at the loop's amplitude) and at fast by the lower edge (-5.7 ps walking later, -5.0
+*   walking earlier); at slow the centre
+*   is met and the width (10 to 11 ps) is not (notes/lockdet-corner-window.md).
+*   Load and kick-back: from the version with nand latches and four flops (not rerun with the
+*   inverters, the nor latches and the history flops; the tank side of the block, coupling,
+*   switches, comparator inputs, is the same, the supply figures are not: see the parameter
+*   deck's supply above).
 *   Load and kick-back (benches/lockdet/load.sh CORNER RUNDIR, deck benches/lockdet/load.sp: the
 *   real pulser and refdiv4; one copy on ideal 16 GHz sines of 1.2 V peak differential, the
 *   fundamental of its pin currents over 4 ns; one on an undriven tank, peak-to-peak of a pin over
@@ -145,7 +210,8 @@
 *   ld_hi, ld_lo with en = 0        at vdd (lowest 1.1998 / 1.1398 / 1.2597 V after 2 ns)
 *   CPU time of the run             225              210              208           s
 *
-*   Mismatch (benches/lockdet/mc.sh CORNER FIRST LAST NULL RUNDIR: the front-end deck
+*   Mismatch, also from the version with nand latches (its read memory is in these windows, as
+*   each sample walked later; not rerun with the fix): (benches/lockdet/mc.sh CORNER FIRST LAST NULL RUNDIR: the front-end deck
 *   benches/lockdet/walkfe.sp (lockdet_fe, sspd, pulser; the kit's mismatch sections, .option
 *   seed=K, every device of the deck drawn), 26 cycles of 1 ps from the nominal null - 12 ps, the
 *   lock window only; edges relative to each sample's own pump null; notes/lockdet-bench-cost.md):
@@ -168,35 +234,43 @@
 *   edge of what a +-1 ps budget allows; larger devices would load the tank more.
 *
 * Costs (CPU time of each ngspice run, user + sys, on a machine of 8 cores shared with other runs):
-*   walk bench (66 cycles, whole block): 1147 / 1154 / 1148 s at typ / slow / fast; front-end
-*   walks (20 cycles): 152 to 177 s; mismatch samples (26 cycles): 166 to 193 s; load deck: 208 to
-*   225 s; parameter deck benches/params/lockdet.sh at typ: 560 s (its first walk of 86 ns, which
-*   missed the lower edge) and @PCPU@ s (98 ns).
-*   At the loop's own tank amplitude (1.03 V peak differential at typ, the parameter deck's first
-*   run with the schematic sampler) the window at typ reached from below -5.6 ps (the walk's start)
-*   to +5.9 ps around the null at 55.0 ps, and the opposite one from -4.1 to +5.9 ps about null +
-*   31.25 ps: wider than at 1.19 V by more than the 1 / amplitude scaling.
+*   parameter deck benches/params/lockdet.sh (98 ns, whole block): 1328 / 1342 / 1320 s at typ /
+*   slow / fast (848 s with the four flops of the earlier version: the eight history flops cost
+*   about 60 % more); walk bench (66 cycles, whole block): 1881 s at typ (1147 s for the earlier version); front-end walks (20 cycles):
+*   163 to 184 s; the earlier version's runs: notes/lockdet-bench-cost.md.
 *
-* Not run: the drawn block (no layout); the walk in reverse at typ and fast; mismatch seeds 4-20;
-*   the tank at other amplitudes than 1.19 V peak differential in the walk bench (the window in ps
-*   scales about as 1 / amplitude: the loop's tank swings 1.04 / 1.01 / 1.26 V at typ / slow /
-*   fast, benches/sspd-char.sh, so the loop sees about 1.15 / 1.18 / 0.95 times these windows);
-*   supply and temperature steps.
+* Not run: the drawn block (no layout); the walk bench at slow and fast with this version (the
+*   whole-block figures at those corners are the parameter deck's, at the loop's amplitude);
+*   mismatch seeds with this version (3 a corner exist from the earlier one, 4-20 not run); the
+*   load deck with this version; the tank at other amplitudes than 1.19 V peak differential
+*   (walk bench, front-end walks) and the loop's own (parameter deck); supply and temperature
+*   steps.
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo
-xfe vdd vss inp inn trk trkb pls en qh ql ck lockdet_fe
-* capture at the comparators' reset (ck falling, with pls), then retime into clk
+xfe vdd vss inp inn trk trkb pls en qh qhb ql qlb ck lockdet_fe
+* the last four reference edges' reads, shifted on the comparators' reset (ck falling, with pls):
+* each flop holds the complement of a read on Q (so that en = 0 resets every stage to "fired",
+* Q_N = 1) and the read itself on Q_N; stage 1 takes edge n's read, stage k edge n - k + 1's
 xcki ckb ck vdd vss sg13g2_inv_1
-xfh1 rh rhb ckb qh vdd vdd vss sg13g2_dfrbp_1
-xfl1 rl rlb ckb ql vdd vdd vss sg13g2_dfrbp_1
-xfh2 sh shb clk rh vdd vdd vss sg13g2_dfrbp_1
-xfl2 sl slb clk rl vdd vdd vss sg13g2_dfrbp_1
+xh1 xh1 rh ckb qhb en vdd vss sg13g2_dfrbp_1
+xh2 xh2 rh2 ckb xh1 en vdd vss sg13g2_dfrbp_1
+xh3 xh3 rh3 ckb xh2 en vdd vss sg13g2_dfrbp_1
+xh4 xh4 rh4 ckb xh3 en vdd vss sg13g2_dfrbp_1
+xl1 xl1 rl ckb qlb en vdd vss sg13g2_dfrbp_1
+xl2 xl2 rl2 ckb xl1 en vdd vss sg13g2_dfrbp_1
+xl3 xl3 rl3 ckb xl2 en vdd vss sg13g2_dfrbp_1
+xl4 xl4 rl4 ckb xl3 en vdd vss sg13g2_dfrbp_1
+* the OR over the four reads a side, retimed into clk
+xoh4 oh rh rh2 rh3 rh4 vdd vss sg13g2_or4_1
+xol4 ol rl rl2 rl3 rl4 vdd vss sg13g2_or4_1
+xfh2 sh shb clk oh vdd vdd vss sg13g2_dfrbp_1
+xfl2 sl slb clk ol vdd vdd vss sg13g2_dfrbp_1
 * outputs: 1 when the read says so or when en = 0
 xoh ld_hi shb en vdd vss sg13g2_nand2_1
 xol ld_lo slb en vdd vss sg13g2_nand2_1
 .ends lockdet
 
 * the front end: replica track-and-hold, two comparators, their set-reset latches (qh, ql)
-.subckt lockdet_fe vdd vss inp inn trk trkb pls en qh ql ck
+.subckt lockdet_fe vdd vss inp inn trk trkb pls en qh qhb ql qlb ck
 * replica coupling from the tank
 xccp inp sp cap_cmim w=3.25u l=3.25u
 xccn inn sn cap_cmim w=3.25u l=3.25u
@@ -244,11 +318,16 @@ xck ck pls en vdd vss sg13g2_and2_1
 * comparator hi: hpa - hna > th - tl ; comparator lo: hnb - hpb > th - tl
 xch vdd vss ck hpa tl hna th ahi bhi sarm
 xcl vdd vss ck hnb tl hpb th alo blo sarm
-* set-reset latches (nand): q = 1 after a = 0
-xsh1 qh ahi qhb vdd vss sg13g2_nand2_1
-xsh2 qhb bhi qh vdd vss sg13g2_nand2_1
-xsl1 ql alo qlb vdd vss sg13g2_nand2_1
-xsl2 qlb blo ql vdd vss sg13g2_nand2_1
+* each comparator output into one inverter, so that its load does not depend on the latch's state
+* (notes/lockdet-read-memory.md), then set-reset latches (nor): q = 1 after a = 0, q = 0 after b = 0
+xiah aih ahi vdd vss sg13g2_inv_1
+xibh bih bhi vdd vss sg13g2_inv_1
+xial ail alo vdd vss sg13g2_inv_1
+xibl bil blo vdd vss sg13g2_inv_1
+xsh1 qhb aih qh vdd vss sg13g2_nor2_1
+xsh2 qh bih qhb vdd vss sg13g2_nor2_1
+xsl1 qlb ail ql vdd vss sg13g2_nor2_1
+xsl2 ql bil qlb vdd vss sg13g2_nor2_1
 .ends lockdet_fe
 
 * StrongARM latch with two input pairs: a falls (b stays high) when v(i1) + v(i2) > v(i3) + v(i4)
