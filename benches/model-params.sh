@@ -477,10 +477,21 @@ printf '%s\n' "$sout" | awk '
 
 # ---- lockdet: the lock detector's window (benches/params/lockdet.sh: its deck and reader), the
 # entries and their comment lines as it prints them
+# With some bands only (the loop bench's side run, whose file only `sspll-model step` reads: the
+# sub-sampling loop from its settled state, with the logic and the lock detector out of it) the deck
+# is not run (about 1330 CPU-s a corner) and the entries are written as the window of the model's
+# test parameters, each line saying so; with all bands (the bench model, whose file the logic's
+# bench reads) it is run.
 ldsh=$root/benches/params/lockdet.sh
 [ -f "$ldsh" ] || { echo "error: benches/params/lockdet.sh is not there: no ld_* entries" >&2; exit 1; }
-mkdir -p "$dir/lockdet"
-lout=$(SIGNOFF_DIR=$dir/lockdet bash "$ldsh") || { echo "error: benches/params/lockdet.sh failed (run folder $dir/lockdet)" >&2; exit 1; }
+if [ "$bands" = all ]; then
+  mkdir -p "$dir/lockdet"
+  lout=$(SIGNOFF_DIR=$dir/lockdet bash "$ldsh") || { echo "error: benches/params/lockdet.sh failed (run folder $dir/lockdet)" >&2; exit 1; }
+else
+  lout=$(printf '%s\n' \
+    "# lockdet: NOT MEASURED in this file (bands $bands only: the step reads no lock detector); the window below is that of the model's test parameters (tests/model/test_model.cpp) with the circuit's latency of 1 (lockdet.spice), no circuit figure" \
+    "ld_win_lo_ps = -4" "ld_win_hi_ps = 4" "ld_win2_lo_ps = 27.25" "ld_win2_hi_ps = 35.25" "ld_latency = 1")
+fi
 for n in ld_win_lo_ps ld_win_hi_ps ld_win2_lo_ps ld_win2_hi_ps ld_latency; do
   grep -qE "^$n = " <<< "$lout" || { echo "error: benches/params/lockdet.sh printed no $n" >&2; exit 1; }
 done
