@@ -150,8 +150,10 @@ What the table says, in short:
   in cal_fail (9 cases), 23 missed checks of that bench, and its stock OpenROAD flow meeting every
   flow row (setup slack 1.771 / 3.614 ns and hold slack 0.295 / 0.123 ns at the slow / fast
   Liberty corners with a 5 % derate, no routing or antenna violation). The present logic's bench
-  (the model's figures, on parameter files whose lock-detector entries are placeholders) misses 1
-  check of 3945 cases, with 15 cal_fail cases: the control logic's section below.
+  (the model's figures, on parameter files whose lock-detector entries were then placeholders)
+  misses 1 check of 3945 cases, with 15 cal_fail cases, and on the files as they stand (the lock
+  detector's entries from its parameter deck, run by hand) the same one case: the control logic's
+  section below.
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
   misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
 - **The four planted faults** were each caught in the CI runs of commits 5ba78fa and 321187a: the filter's R1 at
@@ -204,7 +206,7 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops with a delay in the reset, on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md). The ref-side divider is released only after fb's first rising edge after en (a kit flop clocked by the fb divider, retimed on ref's falling edge): it counts the ref edges later than that edge plus t_rel = 1.50 / 1.71 / 1.36 ns (typ / slow / fast), so the first compared pair lies at ref - fb in (t_rel - 2 ns, t_rel], not at the dividers' start phase (its header, benches/pfd/pfd_release.sp) |
 | fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail; its en is the macro's fcp_en (pumps only with en = 1 and hold = 0) |
 | retime | vdd | vdd vss up dn clk dec_up dec_dn | transistor flops retiming the detector's decisions into clk125 |
-| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, two StrongARM comparators on its held difference against +-Vw, each reference edge's read latched, captured and retimed into clk (clk125) by kit flops; en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. Its window on the schematic walk bench (benches/lockdet/run.sh): -4.04 / +3.95 ps at typ, -2.07 / +7.94 at slow, -3.86 / +5.12 at fast from the pump's null, a second window near the opposite crossing, a latency of 1 reference edge, 6.2 to 6.4 fF of tank load a side (its header) |
+| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, two StrongARM comparators on its held difference against +-Vw, each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude (parameter deck benches/params/lockdet.sh, schematic, the schematic sampler, hand runs): -6.68 / +3.32 ps at typ, -5.49 / +5.52 at slow, -4.68 / +3.30 at fast from the pump's null (10.0 / 11.0 / 8.0 ps wide), the second window near the opposite crossing 24.58 / 34.57, 26.75 / 36.76 and 26.59 / 34.57 ps; 177 / 158 / 205 uA from vdd (same runs); 6.2 to 6.4 fF of tank load a side (the earlier version's load deck, not rerun); against the specification's 3 to 5 ps a side with the centre within 1.5 ps of the null, met at fast, missed at typ (lower edge, centre -1.68 ps) and at slow (both sides 0.5 ps over), mismatch not rerun on this version (its header) |
 | fcount | vdd | vdd vss clk en clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 | the band search's frequency counter: a tspc2 prescaler halves clk (fbhf, the helper's 2 GHz) to 1 GHz, a two-flop synchroniser of en (cnt_en) and a 10-bit counter of kit flops count its rising edges while the synchronised en is high; clr (cnt_clr) clears asynchronously; 8 counts a clk125 cycle at f_osc = 32 f_ref, outputs static 6 ns after en falls (384 of 384 at W = 48 at every corner, its header) |
 
 Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
@@ -283,11 +285,14 @@ STATUS[3:0] reads them):
 Counted from the RTL with the reset values (its header): a cold start locks 351 + L cycles after
 reset release, L the cycles from ss_en's rise at the pins to the first in-window read of the run
 that certifies (lockdet's latency and the loop's grab): 2.880 us + L at 487.5 MHz, 2.808 us + L at
-500 MHz, 2.740 us + L at 512.5 MHz; a fifth trial adds 54 cycles and a switch from S to F 80. LCERT
-= 80 reads certify e < 2 X / ((LCERT - 1) x 8 ns) for a window of +-X: 12.7 ppm at X = 4 ps,
-15.8 ppm at 5 ps. lol comes within 2 X / e + (LOUT + ld_lat + 2) cycles of a loop that walks at
-e (ld_lat: the cycles from the reference edge read to the clk125 edge at which the logic's input
-flops take it): at X = 4 ps and 20 ppm, 400 ns (50 cycles) plus those. The header's blind spots:
+500 MHz, 2.740 us + L at 512.5 MHz; a fifth trial adds 54 cycles and a switch from S to F 80. Each
+read is the OR of four reference edges, so LCERT = 80 reads cover 320 consecutive edges, 640 ns
+(80 x 8 ns) at 500 MHz, and certify e < width / 640 ns for a window of that width: with lockdet's
+widths at the loop's amplitude, 10.0 / 11.0 / 8.0 ps at typ / slow / fast (its parameter deck),
+15.6 / 17.2 / 12.5 ppm, all under the 20 ppm (arithmetic on the block's figures, not a run). lol
+comes within width / e + (LOUT + ld_lat + 2) cycles of a loop that walks at e (ld_lat: the cycles
+from the reference edge read to the clk125 edge at which the logic's input flops take it): at
+20 ppm 500 / 550 / 400 ns (62.5 / 68.8 / 50 cycles) plus those. The header's blind spots:
 the reads' aliases at multiples of 1.5625 % (rejected by the count at the hand-over; after lock,
 a jump straight to an alias is not seen, its transit is), a slip to a neighbouring harmonic after
 lock (the helper is off), the count's +-1 (the band kept may be the farther of the two by up to
@@ -317,7 +322,8 @@ the three corners' files.
 - **The directed bench** (`tests/logic/ctrl_tb.sv`, `tests/logic/ctrl-tb.sh`) runs the logic around
   a crude model of the macro written into the testbench (round figures near the schematic's: an
   oscillator, the helper's wake drawn over 0 to 30 ns, fcount, a loop that grabs within 1.25 %, a
-  lockdet with a window of +-4 ps and a latency of two cycles): the register block, a forced band
+  lockdet with a window of +-4 ps and a latency of two cycles, round figures of the bench's own,
+  not the circuit's windows or its latency of 1 reference edge): the register block, a forced band
   that reaches and one that cannot, cold starts at eight references (the fifth trial among them),
   an end band whose reach the pull-in decides, two references outside the bank and a restart
   after them, a reset in mid-search, a locked run of 20000 cycles with lone out-of-window reads
@@ -356,10 +362,16 @@ the three corners' files.
   **Results** (the model's, not a circuit run: `build/bin/logic_bench
   tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
   tests/cases/model/params-fast.txt` at commit 098b9f7, as the RTL's and the bench's headers give
-  it). The three files' lock-detector entries (the windows -4 to +4 ps and +27.25 to +35.25 ps from
-  the pump's null, a latency of 2 reference edges) and their pfd_release_delay (the pfd header's
-  t_rel) are placeholders appended by hand, so every figure that rests on them (lock, lol, the
-  ramps, the pull-in) waits for those benches: failures = 1, cal_fail_cases = 15 (5 a file),
+  it). At that commit the three files' lock-detector entries were placeholders (the windows -4 to
+  +4 ps and +27.25 to +35.25 ps from the pump's null, a latency of 2 reference edges); the files
+  now carry, appended by hand, the entries that the lock detector's parameter deck
+  (`benches/params/lockdet.sh`) printed at each corner on the schematic sampler (-6.679 / +3.322,
+  -5.494 / +5.515 and -4.684 / +3.302 ps, the second windows 24.584 / 34.569, 26.754 / 36.757 and
+  26.585 / 34.566 ps, ld_latency = 1 at typ / slow / fast), and their pfd_release_delay is still
+  the pfd header's t_rel, a placeholder, until the files are regenerated by the bench `model`. On
+  the files as they stand the bench's one miss is the same case, grid_493.30 at slow, at 4.922 us
+  (`signoff/pending`); the other figures below are of the placeholder files and were not restated
+  for the present ones. At commit 098b9f7: failures = 1, cal_fail_cases = 15 (5 a file),
   cases = 3945 (typ 0, slow 1, fast 0 failed). No lock-flag lie, no lol on a locked loop, every
   ramp's lol within the stated time, every case where no band reaches ends in cal_fail, on every
   file. Lock where a band reaches: typ 2.759 / 2.856 / 3.825 us (min / median / max), slow 2.776 /
@@ -406,8 +418,13 @@ The parts added for the new logic (`src/model/loop.hpp`, each named by its equat
   sampler's table nearest zero), against two windows taken modulo the carrier period, one around
   the lock crossing and one near the opposite crossing; out of both, ld_hi on the high side and
   ld_lo on the low side. At each clk125 edge the pins show the OR of the reads of four reference
-  edges, those ending ld_latency edges before it (in-window only when all four were); both 1
-  while ss_en = 0 or while any of the four has no read. The replica's own offset, noise and
+  edges, those ending ld_latency edges before it, n - ld_latency - 3 .. n - ld_latency for the
+  clk125 edge after reference edge n (in-window only when all four were); both 1 while ss_en = 0
+  or while any of the four has no read. The circuit's ld_latency is 1 (circuits/lockdet.spice: the
+  rising clk125 edge after edge n shows the OR of the reads of edges n - 4 .. n - 1, checked
+  against every clk125 read of its parameter deck at the three corners). Reading all four edges
+  removes the alias at 1 / 256: an oscillator 3906 ppm off walks half a period, 31.25 ps, a clk125
+  cycle, so a read of one edge a cycle would read it in the two windows in turn at every read once it starts in one. The replica's own offset, noise and
   kick-back are not modelled beyond what the window edges say.
 - **fcount** (E11, K4): the 1 GHz (f_osc / 16) from the helper's chain, running only while
   fll_en = 1 and after the chain's start; a count on each 1 GHz rising edge while the last of
@@ -434,11 +451,19 @@ rule; 0 the former pfd) and pfd_release_delay (required with the release); the w
 fb_start_delay, fb_start_random with fb_start_delay_lo and fb_start_delay_hi, fb_restart_random,
 fb_restart_seed, chain_set and the chain_hdiv4_state, chain_tspc4_state and chain_fcount_state
 entries (by default no delay and the chain on its grid from t = 0); and fcount's optional
-fcount_sync_edges (2), fcount_settle (6 ns) and fcount_delay (0). `benches/model-params.sh` does
-not write the ld_* entries or pfd_release_delay yet: the three corner files in `tests/cases/model/`
-carry placeholders for them, appended by hand and marked so in the files (the windows -4 to +4 ps
-and +27.25 to +35.25 ps, a latency of 2 reference edges, t_rel 1.50 / 1.71 / 1.36 ns from the pfd's
-header), until the files are regenerated. `sspll-model cold ... --wake LO_NS HI_NS SEED` draws the
+fcount_sync_edges (2), fcount_settle (6 ns) and fcount_delay (0). `benches/model-params.sh` now
+writes both: the ld_* entries from the lock detector's parameter deck (`benches/params/lockdet.sh`,
+the whole block beside the sampler on the tank at the loop's amplitude, about 1330 CPU-s a corner)
+when it makes all bands, as in the bench `model`; with some bands only, as in the loop bench's side
+run, whose file only `sspll-model step` reads, the deck is not run and the entries are written as
+the model's test window (-4 / +4 ps, 27.25 / 35.25 ps, latency 1), each line marked as not
+measured; pfd_release_delay from the helper deck's release flop plus half a reference period and
+the pfd release bench's retiming setup. The three corner files in `tests/cases/model/` predate
+both: appended by hand and marked so in the files, they carry the entries that the lock
+detector's parameter deck printed at each corner on the schematic sampler (-6.679 / +3.322,
+-5.494 / +5.515, -4.684 / +3.302 ps; 24.584 / 34.569, 26.754 / 36.757, 26.585 / 34.566 ps;
+ld_latency = 1 at typ / slow / fast) and, as placeholders, the pfd header's t_rel 1.50 / 1.71 /
+1.36 ns, until the bench `model` of a CI run regenerates them. `sspll-model cold ... --wake LO_NS HI_NS SEED` draws the
 helper's wake afresh at each rise of fll_en: the chain's start delay uniform over [LO_NS, HI_NS]
 ns and its start state, from the generator seeded with SEED (each reference's run starts it
 afresh); without it the file's wake entries hold.
@@ -493,12 +518,29 @@ The sign-off benches, each run at every corner:
 | bench | what it runs | figures |
 |---|---|---|
 | `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
-| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured. Beside it, the model's parameters at the preset band and the load on vctl besides the filter (`benches/params/vctl-load.sp`); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final, ld_out_final, ld_reads_step, ld_out_step (the lock detector's retimed reads over the final 20 cycles and the 24 after the step, for the project's rows lockdet_locked, lockdet_reads and lockdet_step), phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
-| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck, the sampler's characteristic, the block decks) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it at three corners (notes/model-bench-wall-time.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured; the lock detector on the tank, its retimed ld_hi / ld_lo read at every rising clk125 edge as the logic's input flops take them; ngspice's default solver, not KLU (under KLU the operating point failed once the lock detector and the counter joined the macro: notes/loop-op-klu.md). Beside it, the model's parameters at the preset band (the lock detector's parameter deck not run: its entries written as not measured, since the step reads no lock detector) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, also without KLU); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck, the sampler's characteristic, the block decks, the pfd's release delay, and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 1 ps a reference edge across both crossings, 98 ns, about 1330 CPU-s a corner, for the ld_* entries) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it at three corners (notes/model-bench-wall-time.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`) | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases |
 | `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations |
 | `sspd` (`benches/sspd.sp`, in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout: eight copies on a 16 GHz tank through its own impedance (the coil's model tuned to 16 GHz, driven by antiphase currents to 1.2 V peak differential at the pins), clocks with the typical pulser's measured edges, vctl held at 0.6 V; a coarse pass over one tank period and a fine pass 0.98 ps apart around the lock point, each 10.6 ns, read over the fifth reference cycle (notes/sspd-bench-cost.md) | kpd_ua_ps, lock_dt_ps, held_mv, kick_mv, pins_mv |
 | `div` (`benches/div.sp`) | div2 and both cmlbufs into 30 fF, hdiv4 on I running and the held-off one on Q (the helper-on state, the worse of the two for quadrature), from a 16 GHz source of the tank's amplitude and impedance; 20 fixed-seed mismatch samples at each corner, 3.2 ns at 1 ps, 8 output cycles measured after 16 to settle (within 0.03 degree and 0.003 % of the 0.3125 ps deck: notes/div-step-check.md) | quad_err_deg, duty_pct |
+
+The project's own rows on the bench `loop` (in `signoff/sspll.toml`), all three from the lock
+detector's retimed reads in the closed loop on transistors: lockdet_locked, ld_out_final at most 0
+(over the final 20 reference cycles the loop is locked and its timing static, so no read may fall
+outside the window); lockdet_reads, ld_reads_final at least 4 (the 20 cycles hold 5 clk125 reads,
+so a run in which the reads were not taken fails); lockdet_step, ld_out_step at least 1 (the 12 ps
+reference step takes the timing out of the window, at most +3.3 / +5.5 / +3.3 ps at typ / slow /
+fast, so at least one read after it must say so). A lock detector that always reads "in window",
+or never, fails one of them. No run of the bench has made these figures yet: the first will be the
+next CI run.
+
+Each leaf cell is judged by the bench that measures it (`[[cell]]` in `signoff/sspll.toml`, no
+Liberty): vco and coil by `osc`; div2 and cmlbuf by `div`; hdiv4 and fcount by `model` (its chain
+deck loads the helper's clock with fcount, and the logic's bench closes the loop around its
+count); bias, pulser, sspd, lpf, cml2cmos, tspc2, pfd, fllcp, retime and lockdet by `loop` (the
+lock detector read in place through its three rows; its tank load also sits on the oscillator
+bench).
 
 ### Planted faults
 
@@ -546,7 +588,24 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
+`bash .ci/run` took 70 minutes of wall time on this machine's 8 cores at commit 321187a (the costs
+below); that run predates the lock detector, the frequency counter, the loop's new presets and the
+loop deck's change of solver, each of which adds to it, so the time of the next CI run is the
+first figure for the project as it stands.
+
 ### What the sign-off costs
+
+The figures of this section are of the CI run of commit 321187a and of runs of that time. Since
+then the sign-off has gained three costs that no CI run has measured yet, so the costs of the
+project as it stands will be those of the next CI run: the lock detector's parameter deck in the
+bench `model` (about 1330 CPU-s a corner by hand, circuits/lockdet.spice; run again by the fault
+lpf_r1_width, which reruns that bench at three corners; the loop bench's side run does not run
+it); the loop bench's transistor deck and its vctl load deck without KLU (the default solver took
+about a fifth more than KLU over the first 1.5 ns of the earlier deck, not remeasured on this one:
+notes/loop-op-klu.md); and the new blocks, lockdet and fcount, in every deck of the whole macro
+(the loop bench, its vctl load deck), lockdet on the oscillator bench's tank and fcount in the
+model bench's chain decks. No figure for
+them is given here until that run.
 
 The budget is CPU time, the sum of every run's user and system time, since CI has 120 minutes on
 the machine that submits, which may have 2 cores: the whole sign-off (both configurations, every
