@@ -31,7 +31,7 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 
 | pin | dir | level | load or drive | what it is |
 |---|---|---|---|---|
-| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (102.5 / 89.8 / 121.9 uA at typ / slow / fast with en = 1, its walk bench), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
+| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (177.1 / 158.1 / 204.6 uA at typ / slow / fast with en = 1, its parameter deck at the loop's tank amplitude), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
 | vddh | supply | 2.5 V ± 5 % | the oscillator core and its bias dividers, div2, both cmlbufs, both hdiv4 | the HBTs' supply |
 | vss | supply | 0 V | | one ground |
 | ref | in | CMOS, 0 to vdd, 500 MHz, about 50 ps edges | one inv_2 of the kit (the pulser's receiver); the benches drive it through 50 ohm | reference |
@@ -43,9 +43,9 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 | hold | in | CMOS; 1 = hold | fllcp's hold switches and its enable gate, 19.3 fF | ties vctl to mid-rail (band search) through fllcp's rppd divider, which draws about 0.33 mA from vdd while hold = 1 (fllcp's header: 332 uA at typ), pd or not |
 | fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd (retime has no enable); hdiv4 draws its reference current from this pin (23.7 uA at typ in section 2's run; 20.9 uA in hdiv4's header, its bench), which the driver must source | the helper's chain and detector. fcount counts only while it runs (its clock fbhf stops with fll_en = 0). After each rise fb's first edge comes 6.0 to 28.0 ns later on transistors over the corners at 0 and 100 °C (hdiv4's wake table, benches/hdiv4/hdiv4_wake.sh). With fll_en = 0 it still draws: the pfd's reference-side dividers switch on refo (7.2 uA at typ, the pfd's header), and retime runs on clk125 |
 | fcp_en | in | CMOS; 1 = helper pump on | fllcp's en (2.8 fF, fllcp's header) | fllcp's own enable: it pumps only with fcp_en = 1 and hold = 0 (and its pfd running). The logic raises it only in the pull-in (PULL). fllcp's bias diode takes ib_fll (48.8 uA at typ, the bias block's header) whenever pd = 0 |
-| ss_en | in | CMOS; 1 = pump and lock detector on | the sampler's en (its pump's tail), the pulser's en (0 holds pls at 0; trk, trkb and refo run on) and lockdet's en (one and2_1 and two nand2_1 inputs) | the sub-sampling pump and the lock detector |
+| ss_en | in | CMOS; 1 = pump and lock detector on | the sampler's en (its pump's tail), the pulser's en (0 holds pls at 0; trk, trkb and refo run on) and lockdet's en (one and2_1 and two nand2_1 inputs and eight flops' RESET_B pins) | the sub-sampling pump and the lock detector |
 | dec_up, dec_dn | out | CMOS, retimed into clk125 | the logic's input pins (which drive nothing) | the helper's decisions: up = oscillator slow, dn = fast; with fll_en = 0 they hold the last decision (retime has no reset or enable, its header). The present logic takes no decision on them |
-| ld_hi, ld_lo | out | 1.2 V CMOS (kit nand2_1), static between clk125 edges | the logic's input register | the lock detector's window reads, retimed into clk125: ld_hi = 1, the tank's crossing came late (timing after the window); ld_lo = 1, early; both 0, in the window; both 1, no read (ss_en = 0; a read never gives both). The pins after the rising clk125 edge that follows reference edge n show the read of reference edge n - 1 (latency 1 reference edge, lockdet's header) |
+| ld_hi, ld_lo | out | 1.2 V CMOS (kit nand2_1), static between clk125 edges | the logic's input register | the lock detector's window reads, retimed into clk125: ld_hi = 1, the tank's crossing came late (timing after the window); ld_lo = 1, early; both 0, in the window; both 1, no read (ss_en = 0; a read never gives both). The pins after the rising clk125 edge that follows reference edge n show the OR of the reads of reference edges n - 4 .. n - 1, a side (latency 1 reference edge; in-window only when all four were; lockdet's header) |
 | cnt_en | in | CMOS, from a logic flop (clk125 domain) | one flop D pin and one or3 input (fcount) | the frequency counter's gate: 1 counts the 1 GHz (f_osc / 16) rising edges, after a two-flop synchroniser on the 1 GHz |
 | cnt_clr | in | CMOS; 1 = clear | one sg13g2_inv_2 input (fcount) | clears c9..c0 and the synchroniser at once (the flops' asynchronous reset) |
 | c9..c0 | out | 1.2 V CMOS, kit flop Q pins (sg13g2_dfrbp_1); c0 the least significant bit | the route to the logic's input register | fcount's count: 8 counts a clk125 cycle of cnt_en at f_osc = 32 f_ref, so a gate of W cycles reads 8 W (8 W - 1 at worst) at lock; frequency error = count / (8 W) - 1. Static 6 ns after cnt_en falls (3.76 ns at most in its bench); the logic reads them 16 ns after it dropped cnt_en. Wraps at 1024 |
@@ -96,8 +96,9 @@ in the pull-in (fcp_en = 1); the sampler's pump and the lock detector run from t
 typ`, runs of 2026-12-20 on the circuits of commit 79e0744, run folder
 build/datasheet/mode-power-typ; notes/mode-power.md). These runs are of the macro before the lock
 detector, the frequency counter and fcp_en (fllcp then on fll_en), and of the former logic's
-states; they were not rerun. lockdet adds 102.5 uA at typ from vdd with ss_en = 1 and 35.4 uA
-with it low (its header), fcount 235 uA at typ while counting and 27 uA stopped with its clock
+states; they were not rerun. lockdet adds 177.1 uA at typ from vdd with ss_en = 1 (its parameter
+deck at the loop's tank amplitude) and 35.4 uA with it low (the earlier version's load deck, not
+rerun on the present block; its header), fcount 235 uA at typ while counting and 27 uA stopped with its clock
 running (its header). The loop bench's macro deck (the four
 phases into 30 fF, the reference through 50 ohm) with its control inputs tied to the levels that
 the logic drives in each state, one transient a mode, each draw the mean over one clk125 cycle
@@ -184,9 +185,12 @@ with five. The band 1 mid-rail frequencies of the corner parameter files (typ 17
 fast 17.76 GHz) lie above 16.4 GHz, so 487.5 to 512.5 MHz takes four trials (the RTL's header).
 
 Cold start to lock in the model (logic, closed around the loop model on the corner parameter
-files whose lock-detector entries and pfd release delay are still placeholders: `build/bin/logic_bench
+files whose lock-detector entries and pfd release delay were then placeholders, the windows -4 to
++4 ps and a latency of 2 reference edges: `build/bin/logic_bench
 tests/cases/model/params-typ.txt ...-slow.txt ...-fast.txt` at commit 098b9f7, the logic's bench's
-header): at 487.5 / 500 / 512.5 MHz over every helper wake the bench tries, typ 2.970-3.077 /
+header; the files now carry the lock detector's entries from its parameter deck, section 4a, and
+on them the bench's one miss is the same case at 4.922 us, as `signoff/pending` records; the
+figures below were not restated for them): at 487.5 / 500 / 512.5 MHz over every helper wake the bench tries, typ 2.970-3.077 /
 2.840-2.864 / 2.786 us, slow 3.397-3.479 / 3.112-3.136 / 2.872-2.896 us, fast 2.921-3.077 /
 2.840-2.960 / 2.763-2.779 us; over every reference a band reaches, typ 2.759 / 2.856 / 3.825 us
 (min / median / max), slow 2.776 / 2.991 / 4.930 us (one case above 4 us, grid_493.30), fast 2.763
@@ -195,47 +199,81 @@ section 5 (3.110 / 3.110 / 3.504 us) is of the former logic, from the CI run of 
 
 ## 4a. Lock and loss of lock
 
-**The lock detector** (lockdet, transistors, schematic: its header's walk bench,
-`benches/lockdet/run.sh CORNER`, the tank walking 1 ps a reference edge over 66 edges at 1.19 V
-peak differential, hand runs; not the extracted sampler, not a drawn lockdet) reads at each
-reference edge whether the tank's sampled timing lies within a window of the main sampler's pump
-null. Its windows, dt - null:
+**The lock detector** (lockdet, transistors, schematic, beside the schematic sampler; not the
+extracted sampler, not a drawn lockdet) reads at each reference edge whether the tank's sampled
+timing lies within a window of the main sampler's pump null: a replica track-and-hold of the tank,
+two clocked comparators on its held difference against +-Vw, each comparator output through an
+inverter into a nor set-reset latch, so that its load is the same whatever the latch holds (the
+earlier nand latch's state-dependent load made each comparator lean to its previous answer by
+about 30 mV, +-3 ps of window at slow: notes/lockdet-read-memory.md), then a four-flop history a
+side of the last four edges' reads, ORed (or4_1) and retimed into clk125. Its windows at the
+loop's own tank amplitude (1.038 / 1.019 / 1.268 V peak differential at the pins; its header's
+parameter deck, `benches/params/lockdet.sh` at each corner, 1 ps a reference edge across each
+crossing, 98 ns, hand runs, 1328 / 1342 / 1320 CPU-s), dt - null, each edge to +-0.5 ps:
 
 | | typ | slow | fast |
 |---|---|---|---|
-| window at the lock crossing | -4.04 / +3.95 ps | -2.07 / +7.94 ps | -3.86 / +5.12 ps |
-| width / centre | 7.99 / -0.05 ps | 10.01 / +2.93 ps | 8.98 / +0.63 ps |
-| window at the opposite crossing (from null + 31.25 ps) | -4.30 / +4.68 ps | -1.33 / +7.67 ps | -4.09 / +4.88 ps |
-| latency | 1 reference edge | 1 | 1 |
+| window at the lock crossing | -6.679 / +3.322 ps | -5.494 / +5.515 ps | -4.684 / +3.302 ps |
+| width / centre | 10.0 / -1.68 ps | 11.0 / +0.01 ps | 8.0 / -0.69 ps |
+| window at the opposite crossing | 24.584 / 34.569 ps | 26.754 / 36.757 ps | 26.585 / 34.566 ps |
+| the same from null + 31.25 ps | -6.67 / +3.32 ps | -4.50 / +5.51 ps | -4.67 / +3.32 ps |
+| latency (the OR rule, clk125 reads checked) | 1 reference edge (10 of 10) | 1 (10 of 10) | 1 (10 of 10) |
+| supply current from vdd, mean, en = 1 | 177.1 uA | 158.1 uA | 204.6 uA |
 
-The target of 3 to 5 ps a side with the centre within 1.5 ps is met at typ and missed at fast by
-the upper edge (+5.12 ps, within the walk's +-0.5 ps) and at slow by the width; at slow each
-comparator also keeps its previous answer over about +-3 ps (walked the other way the slow window
-is -7.53 / +1.46 ps: notes/lockdet-read-memory.md), and over 3 mismatch samples a corner the edges
-reach -5.32 and +5.73 ps. The loop's tank swings 1.04 / 1.01 / 1.26 V at typ / slow / fast, so the
-loop sees about 1.15 / 1.18 / 0.95 times these windows (the window scales about as 1 / amplitude);
-at the loop's own amplitude at typ one parameter-deck run read the window from below -5.6 to
-+5.9 ps. Tank load 6.2 to 6.4 fF a side, kick-back 0.5 to 2.1 mV p-p on one pin.
+**Its latency and why four edges.** The rising clk125 edge after reference edge n shows on ld_hi
+and ld_lo the OR of the reads of edges n - 4 .. n - 1 a side (in the model's terms ld_latency = 1:
+edges n - ld_latency - 3 .. n - ld_latency), in-window only when all four were; the logic's input
+register takes it at the next rising clk125 edge, after edge n + 4. Each edge's read is in exactly
+one clk125 read. The count was set from the timing (the first history flops change 0.87 to
+1.49 ns after edge n, clk125 rises 0.41 to 0.76 ns after its edge) and checked against every
+clk125 read of the parameter deck; those walks change their reads at few edges, so the check
+tells 1 from 2 to 5 but not from 0. After en rises the first reads show "fired" on both sides
+until four reads have entered the history. The OR is there because clk125 rises once every four
+reference edges: a read of one edge a clk125 cycle would not see an oscillator 3906 ppm (1 / 256)
+off, whose timing walks half a period, 31.25 ps, a clk125 cycle and lands in the two windows in
+turn at every read. Four edges 7.8 ps apart span 23.4 ps, more than any window's width (8 to
+11 ps), and no step of 7.8 ps crosses the 20 to 23 ps between the two windows, so one of the four
+is out at every read (the model reads the same OR; its test_lockcount walks that case).
+
+Against the target of 3 to 5 ps a side with the centre within 1.5 ps of the null, at the loop's
+amplitude: met at fast; missed at typ by the lower edge (-6.7 ps) and the centre (-1.7 ps), and at
+slow by both edges (0.5 ps over, the walk's own step). The window follows the replica's held zero
+crossing, 0.7 to 1.9 ps before the pump null. At 1.19 V peak differential: the walk bench
+(`benches/lockdet/run.sh typ`, the whole block, the tank walking 1 ps a reference edge over 66
+edges) reads -5.92 / +2.07 ps at typ; front-end walks (20 cycles each way) read, walking later /
+earlier, -5.83 / +2.17 and -6.15 / +2.81 ps at typ, -5.04 / +4.97 and -5.57 / +4.42 ps at slow,
+-5.71 / +3.28 and -4.96 / +4.00 ps at fast: the two directions agree within the walks' step, so
+the read memory is gone. Tank load 6.2 to 6.4 fF a side, kick-back 0.5 to 2.1 mV p-p on one pin
+(the earlier version's load deck; the block's tank side is unchanged). Not run on the present
+circuit: mismatch (3 samples a corner exist of the earlier version, with its read memory in them:
+edges out to -5.32 and +5.73 ps; samples 4 to 20 not run at all), the walk bench at slow and fast
+(the whole block's figures there are the parameter deck's), the load deck and the supply with
+en = 0 (35.4 / 27.0 / 49.2 uA on the earlier version), other tank amplitudes, supply and
+temperature steps.
 
 **Lock.** The logic declares lock after LCERT = 80 consecutive in-window reads (one a clk125
-cycle, 8 ns) with the hand-over's count within TOL = 4 counts of 8 W (sections 2 and 3). A loop
-off by e walks its sampled timing e x 8 ns a read, so 80 reads in a window of half-width X certify
-e < 2 X / (79 x 8 ns): 12.7 ppm at X = 4 ps, 15.8 ppm at X = 5 ps (the RTL's header); 80 x 8 ns =
-640 ns > 2 x 5 ps / 20 ppm. For a wider window the bound grows with its width (width / 632 ns): the
-slow corner's 10.0 ps gives 15.8 ppm, and the union of both walk directions at slow (-7.53 to
-+7.94 ps, 15.5 ps) 24.5 ppm, past the 20 ppm (arithmetic on the figures above, not a run). The
-count rules out a static timing at a wrong frequency: a wrong harmonic reads 12 counts off and a
-walk of 31.25 ps a reference edge (1.5625 %, which both windows read in-window at every edge) 6.
+cycle, 8 ns) with the hand-over's count within TOL = 4 counts of 8 W (sections 2 and 3). Each read
+is the OR of four reference edges, so 80 reads cover 320 consecutive edges, 640 ns (80 x 8 ns) at
+500 MHz. A loop off by e walks its sampled timing e x 640 ns over them, so 80 in-window reads
+certify e < width / 640 ns: with the widths at the loop's amplitude, 10.0 / 11.0 / 8.0 ps, 15.6 /
+17.2 / 12.5 ppm at typ / slow / fast, all under the 20 ppm (arithmetic on the figures above, not a
+run). The margins left: at 512.5 MHz the 80 reads last 624 ns (slow 17.6 ppm), and each edge is
+known to +-0.5 ps; slow at 512.5 MHz with a width 1 ps wider gives 12.0 ps / 624 ns = 19.2 ppm.
+The count rules out a static timing at a wrong frequency: a wrong harmonic reads 12 counts off and
+a walk of 31.25 ps a reference edge (1.5625 %, which both windows read in-window at every edge) 6.
 
 **Loss of lock.** LOUT = 2 consecutive out-of-window reads (a "no read" counts as out) raise lol,
-drop lock and start a new search. For a loop that walks at e, from anywhere inside a window of
-width 2 X, lol = 1 and lock = 0 at the pins within 2 X / e + (LOUT + ld_lat + 2) cycles, ld_lat
-the cycles from the reference edge read to the clk125 edge at which the logic's input flops take
-it (RTL's header): at X = 4 ps and 20 ppm, 400 ns (50 cycles) plus those; at 100 ppm 10 cycles plus
-those; valid while e x 8 ns stays below the gap to the other window (21 to 25 ps: e below about
-0.26 %). lol stays set after the new search has locked again, until restart or reset. In the
-model, every ramp of the logic's bench set lol within that time, and no hold of a locked loop
-(100 us in hold_F) set it.
+drop lock and start a new search. For a loop that walks at e, from anywhere inside a window, lol =
+1 and lock = 0 at the pins within width / e + (LOUT + ld_lat + 2) cycles (the RTL's header, which
+writes the width 2 X), ld_lat the cycles from the reference edge read to the clk125 edge at which
+the logic's input flops take it (with this circuit edge m's read is shown at the first rising
+clk125 edge after edge m + 1 and taken at the next: about 1.3 to 2.1 cycles, arithmetic on the
+header's timing): at 20 ppm 500 / 550 / 400 ns (62.5 / 68.8 / 50 cycles) at typ / slow / fast plus
+those; at 100 ppm a fifth of that. Valid while e x 8 ns stays below the gap to the other window
+(31.25 ps less the width, 20 to 23 ps: e below about 0.25 %). lol stays set after the new search
+has locked again, until restart or reset. In the model (on the parameter files' placeholder
+windows of -4 to +4 ps then), every ramp of the logic's bench set lol within that time, and no
+hold of a locked loop (100 us in hold_F) set it.
 
 **Blind spots** (the RTL's header): a walk that returns to a window every reference edge (e =
 1.5625 % and its multiples) is read in-window, rejected by the count at the hand-over; after lock
@@ -292,13 +330,21 @@ chain was not run above 12.0 GHz (signoff prints the figure as 12.0).
 Also from the bench `logic` in the same run (the project's own rows, logic): reset_value_errors 0
 and reset_leave_pd_off 0 (rows logic_reset_values and logic_reset_leave_pd, at most 0).
 
+The project's rows on the lock detector in the closed loop on transistors (bench `loop`, made by no
+run yet; the next CI run is the first): lockdet_locked, at most 0 reads outside the window over the
+final 20 reference cycles (ld_out_final); lockdet_reads, at least 4 reads taken there
+(ld_reads_final; the 20 cycles hold 5); lockdet_step, at least 1 read outside the window over the
+24 cycles after the 12 ps reference step (ld_out_step).
+
 The table's logic rows (logic_bench, logic_reset, logic_cal_fail and the flow rows) and the model
 row lock_time come from that CI run on the former logic (the band search on the sign of the
 helper pfd's decisions, lock read from one kind of decision and checked by waking the helper), and
 every row from the macro before the lock detector, the frequency counter and fcp_en; they stand
 until the next CI run replaces them. The present logic's bench (model, not a circuit run:
 `build/bin/logic_bench` on the three corner parameter files at commit 098b9f7, whose lock-detector
-entries and pfd release delay are placeholders until the files are regenerated) gives
+entries and pfd release delay were then placeholders; the files now carry the lock detector's
+entries from its parameter deck, run by hand, and still the pfd's placeholder, until the bench
+`model` regenerates them) gives
 logic_bench 1 failed check (slow, grid_493.30, lock at 4.930 us) of 3945 cases and logic_cal_fail
 15 (5 a file); the lock times are in section 4. The stock flow on the RTL at commit ce91ee9 (its
 header: setup slack 0.864 / 3.943 ns, hold slack 0.283 / 0.108 ns at slow / fast, no violation)
@@ -478,14 +524,16 @@ figures of the CI run of commit 321187a):
 | agreement | 43.51 / 29.18 / 22.82 % at typ / slow / fast | at most 20 % | the transistors answer the 12 ps step more slowly than the model; the model's band table has few points near the loop's vctl, the transistors' vctl undershoots after the step, the start's tail is still there at the step at typ and slow, and the pump's charge comes about 292 ps later than the model's pulse (notes/loop-agreement-step.md) |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
 | detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
-| logic_bench | 23 failed checks in that run, on the former logic; on the present logic 1 failed check of 3945 cases (slow), model, on parameter files whose lock-detector entries are placeholders (`build/bin/logic_bench` on the three corner files at commit 098b9f7) | 0 | in that run: the helper's late fb edges ended the former search one band off, one false lock at slow (notes/logic-search-late-fb-start.md, notes/logic-slow-corner-false-lock.md); now: at slow grid_493.30 locks at 4.930 us, its slow-side band read one count slow (the count's +-1) and taken, not grabbing, then the switch to the fast-side band and the pull-in (notes/logic-handover-grab.md) |
+| logic_bench | 23 failed checks in that run, on the former logic; on the present logic 1 failed check of 3945 cases (slow), model, on parameter files whose lock-detector entries were then placeholders (`build/bin/logic_bench` on the three corner files at commit 098b9f7); on the files as they stand, with the lock detector's entries from its parameter deck, the same case at 4.922 us | 0 | in that run: the helper's late fb edges ended the former search one band off, one false lock at slow (notes/logic-search-late-fb-start.md, notes/logic-slow-corner-false-lock.md); now: at slow grid_493.30 locks at 4.930 us, its slow-side band read one count slow (the count's +-1) and taken, not grabbing, then the switch to the fast-side band and the pull-in (notes/logic-handover-grab.md) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast | the kit's vce_max of 1.6 V | section 6 |
 | spur_stretch (a stretch row, gating nothing) | -44.7 dBc at fast | -45 dBc | |
 
 A receiver team should also read: the lock time at fast (3.50 us) sits close to its 4 us when the
 band tables move by a few MHz (notes/model-band-tables.md); lock_typ (14.2 ppm against 20) is set
 mostly by the step's slow tail in the loop bench's window; in the model the present logic raised lock on no
-unlocked loop in any of its bench's 3945 cases, but on parameter files whose lock-detector windows
-are placeholders; the lock detector measured on the schematic is wider than 3 to 5 ps a side at
-slow and fast and keeps its previous answer over about +-3 ps at slow (section 4a), and after lock
+unlocked loop in any of its bench's 3945 cases, on parameter files whose lock-detector windows
+were then placeholders; the lock detector measured on the schematic at the loop's amplitude is
+10.0 / 11.0 / 8.0 ps wide at typ / slow / fast, off the 3 to 5 ps a side at typ and slow, which
+80 reads still turn into a certificate under 20 ppm (15.6 / 17.2 / 12.5 ppm), and its mismatch
+has not been run on the present circuit (section 4a); after lock
 a slip to a neighbouring harmonic is not seen (the RTL header's blind spots).
