@@ -188,10 +188,10 @@
 //   bias_settle = 40 cycles (START[7:4] x 8): 320 ns at 500 MHz and 312 ns at 512.5 MHz against
 //     the bias block's settling of 207 / 294 / 174 ns at typ / slow / fast after pd falls. Not
 //     trimmed: 36 cycles would leave 281 ns at 512.5 MHz, short of slow's 294 ns.
-//   LCERT = 80 reads (CERT): a loop off by e walks its sampled timing e x t, so LCERT reads in a
-//     window of half-width X certify e < 2 X / ((LCERT - 1) x 8 ns): 15.8 ppm at X = 5 ps,
-//     12.7 ppm at 4 ps, below the 20 ppm; 80 x 8 ns = 640 ns > 2 x 5 ps / 20 ppm = 0.5 us (624 ns
-//     at 512.5 MHz). CERT's count makes 61 the least LCERT that can lock.
+//   LCERT = 80 reads (CERT): each the OR of four reference edges, so 80 reads cover 320 edges,
+//     640 ns (80 x 8 ns; 624 ns at 512.5 MHz); a loop off by e walks e x 640 ns: they certify
+//     e < width / 640 ns; lockdet's widths 10.0 / 11.0 / 8.0 ps at typ / slow / fast (its parameter
+//     deck, loop amplitude) give 15.6 / 17.2 / 12.5 ppm, below 20. CERT's count: LCERT >= 61 to lock.
 //   hchk = 80 cycles ((HAND[3:0] + 4) x 8): the slow-side check. In the model at slow the loop
 //     grabs from S at -0.43 % (487.5 MHz, band 6 at mid-rail) with its run started 62 to 74 cycles
 //     after ss_en (the logic bench's delay_487.5_*, state_487.5_*: lock 3.430 to 3.528 us); a
@@ -264,15 +264,15 @@
 // Loss of lock (LOCKED)
 //   A loop off by e walks its sampled timing e x 8 ns a read; from anywhere inside a window of
 //   width 2 X it is out after at most 2 X / e, and stays out for the next LOUT reads while
-//   e x 8 ns is below the gap to the other window (31.25 ps - 2 X, 21 to 25 ps: e below about
-//   0.26 %). lol = 1 and lock = 0 at the pin within
+//   e x 8 ns is below the gap to the other window (31.25 ps - 2 X, 20 to 23 ps with lockdet's
+//   widths: e below about 0.25 %). lol = 1 and lock = 0 at the pin within
 //     2 X / e + (LOUT + ld_lat + 2) cycles,
 //   ld_lat = lockdet's latency, the cycles from the reference edge read to the clk125 edge at
 //   which this block's input flops take it. The count: the first read shown after the timing has
 //   left the window comes at most 1 cycle later (one read a cycle), the LOUT-th LOUT - 1 cycles
 //   after it, each ld_lat late at the input flops, then the state register and lol's output flop
 //   (2): 1 + (LOUT - 1) + ld_lat + 2.
-//   At X = 4 ps and 20 ppm: 400 ns = 50 cycles + LOUT + ld_lat + 2; at 100 ppm 10 cycles + ...
+//   At 20 ppm, widths 10.0 / 11.0 / 8.0 ps: 500 / 550 / 400 ns + LOUT + ld_lat + 2 cycles.
 //   (tests/logic/ctrl_tb.sv checks this bound at 20 ppm, 100 ppm, 0.1 % and 2.5 %.)
 //
 // Blind spots that remain
@@ -283,7 +283,7 @@
 //     that returns to a window every reference edge is still unseen: e x 2 ns = 31.25 ps (both
 //     windows, 31.25 ps apart, read in-window), e = 1.5625 %, and its multiples (3.125 % is the
 //     wrong harmonic, a truly static timing). LCERT reads stay in a window when the residue
-//     e' = e - k x 1.5625 % is below 2 X / ((LCERT - 1) x 8 ns) (12.7 to 15.8 ppm). The count
+//     e' = e - k x 1.5625 % is below width / (LCERT x 8 ns) (12.5 to 17.2 ppm). The count
 //     rejects every k >= 1: at W = 48 k = 1 reads 6.0 +- 1 counts, beyond TOL = 4 (see TOL), and
 //     CERT's count lies inside the run. The same aliasing applies after lock: lol comes within
 //     2 X / |e'| + (LOUT + ld_lat + 2) cycles of the nearest alias, never for e' = 0 (a loop that
