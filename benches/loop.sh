@@ -9,6 +9,18 @@
 #   lock_ppm  |f_osc / (32 f_ref) - 1| from the oscillator's and the reference's crossing times
 #   spur_dbc  the larger reference sideband of the differential tank voltage, relative to the carrier
 #   power_mw  both supplies, helper off (fll_en = 0, ss_en = 1), the four phases into 30 fF
+# and the lock detector's retimed reads (lockdet on the tank in the macro, ld_hi / ld_lo taken at
+# each rising clk125 edge as the logic's input flops take them; both low = in the window; each the
+# OR of four reference edges, circuits/lockdet.spice):
+#   ld_reads_final, ld_out_final  the reads over the final 20 reference cycles and how many were
+#             not in the window (the loop is locked there and its timing static: rows
+#             lockdet_reads, at least 4 of the 5, and lockdet_locked, at most 0)
+#   ld_reads_step, ld_out_step    the same over the LOOP_AFTER cycles from the step edge (the
+#             12 ps step takes the timing past the window's upper edge, +3.3 / +5.5 / +3.3 ps at
+#             typ / slow / fast: row lockdet_step, at least 1 out)
+# The deck (benches/loop.sp, and the side run's benches/params/vctl-load.sp) runs ngspice's default
+# solver, not KLU: under KLU the operating point failed once the lock detector and the frequency
+# counter joined the macro (notes/loop-op-klu.md).
 # The run, by counts of reference cycles (2 ns each, 1.25 ps trap step):
 #   start     the loop starts from a preset band code and control voltage (benches/corners.sh:
 #             what the band search and the helper's pull-in leave) with every block at its
@@ -33,8 +45,9 @@
 # Agreement with the loop model (row agreement, figure step_err_pct): a side run makes the
 # corner's model parameters in $SIGNOFF_DIR/agree/ (benches/model-params.sh --bands CODE: the
 # preset band's table from benches/params/bands.sp, the sampler's entries from
-# benches/sspd-char.sh, and the block decks whose entries the parameter reader requires; it runs
-# its ngspice decks one at a time), then the vctl load deck (benches/params/vctl-load.sp: this
+# benches/sspd-char.sh, and the block decks whose entries the parameter reader requires, but not
+# the lock detector's parameter deck, whose entries it writes as not measured since the step reads
+# no lock detector; it runs its ngspice decks one at a time), then the vctl load deck (benches/params/vctl-load.sp: this
 # deck with a source in place of the loop filter, the pump off, vctl stepped by 20 mV; the charge
 # over the step, averaged over whole oscillator periods from 0.1 to 2.5 ns after it, is the load on
 # vctl besides the filter's C2: the varactors, both pumps' outputs and the wire). By default the side run goes beside the transistor run (2
@@ -70,8 +83,11 @@
 # lock_ppm near half of its 20 ppm limit at this cost; 14 (a settling of 1 ps alone) would not.
 # The 20-cycle window is the rows' definition.
 #
-# Current figures (extracted sampler; the clean-clone CI run of commit 7dd083b, `signoff run
-# signoff/sspll.toml`; typ / slow / fast): phase_err0_ps 14.10 / 14.40 / 15.88, settle_ns 30 / 30 /
+# Figures of an earlier macro (extracted sampler; the clean-clone CI run of commit 7dd083b, `signoff
+# run signoff/sspll.toml`; typ / slow / fast). They predate the lock detector and the frequency
+# counter in the macro, the presets that the lock detector's tank load moved (benches/corners.sh)
+# and the change of solver (no KLU), and there were no ld_* figures then; the next CI run replaces
+# them: phase_err0_ps 14.10 / 14.40 / 15.88, settle_ns 30 / 30 /
 # 20, pre_step_dev_ps 2.81 / 2.57 / 0.44 (the start's tail at the step: at typ and slow it had not
 # settled by edge 16), phase_step_ps 11.77 / 11.79 / 12.07, step_settle_ns 40 / 32 / 16,
 # phase_dev_ps 0.41 / 0.26 / 0.05, lock_ppm 14.21 / 9.87 / 1.28, spur_dbc -47.23 / -45.16 /
@@ -80,7 +96,8 @@
 # 483bce9 (build/loop-C of that worktree) gave the same transistor figures; the history of the
 # model's start and the pump's later charge is in notes/loop-agreement-step.md. What is left: the
 # start's tail at the step and the transistors' slower slew after it.
-# Cost, CPU seconds of the whole signoff sim (user + sys, /usr/bin/time; the transistor run, the
+# Cost (the same earlier macro, with KLU; the next CI run replaces it, with the lock detector, the
+# counter and the default solver adding to it), CPU seconds of the whole signoff sim (user + sys, /usr/bin/time; the transistor run, the
 # side run and the sampler's extraction), three corners side by side on a machine loaded with 16
 # to 18 processes on 8 cores: 4145 / 4093 / 4396 s (wall 5883 / 5825 / 6144 s); of it the
 # transistor run about 3050 s a corner (ps) and the side run about 1000 s (its osc deck of one
@@ -257,7 +274,8 @@ awk -v ts="$t_step" -v fig="$dir/step-figures.txt" -v cut="$dir/edges-step.txt" 
 # in the window when both are low (both high: no read). Counted over the window of the final
 # reference cycles (ld_reads_final reads, ld_out_final of them not in the window: a locked loop's
 # timing is static inside the window, so none) and over the LOOP_AFTER cycles from the step edge
-# (ld_out_step: the 12 ps step takes the timing out of the window of about +-4 ps, so at least one).
+# (ld_out_step: the 12 ps step takes the timing past the window's upper edge, +3.3 to +5.5 ps, so
+# at least one).
 read -r wa0 wb0 <<< "$(awk '$1 == "#" && $2 == "window" { print $3, $5 }' "$dir/measure.err")"
 [ -n "${wa0:-}" ] && [ -n "${wb0:-}" ] || { echo "error: no window in the measurement's output" >&2; exit 1; }
 awk -v wa="$wa0" -v wb="$wb0" -v ts="$t_step" -v te="$(awk -v t="$t_step" -v n="$after" -v tr="$tref_ps" 'BEGIN { printf "%.6e", t + n * tr * 1e-12 }')" '
