@@ -51,3 +51,15 @@ corner_set() {
   esac
   corner_dio=$corner_mos
 }
+# corner_libs: after corner_set, the kit's model sections of the corner, the standard cells, the
+# temperature and the supplies as deck lines (a hand-run deck's header; signoff writes its own)
+corner_libs() {
+  local m=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+  echo ".lib $m/cornerMOSlv.lib mos_$corner_mos"
+  echo ".lib $m/cornerMOShv.lib mos_$corner_mos"
+  echo ".lib $m/cornerRES.lib res_$corner_rc"
+  echo ".lib $m/cornerCAP.lib cap_$corner_rc"
+  echo ".lib $m/cornerHBT.lib hbt_$corner_rc"
+  echo ".lib $m/cornerDIO.lib dio_$corner_dio"
+  echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+}

@@ -39,20 +39,13 @@ corner_set "$corner" || exit 2
 source "$root/benches/lib/ngspice.sh"
 mkdir -p "$run"; run=$(readlink -f "$run")
 ngs_spiceinit "$run"
-m=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 ton=$(awk -v p="$phase" 'BEGIN { printf "%.3f", 10 + p / 1000 }')
 toff=$(awk -v a="$ton" -v w="$w" 'BEGIN { printf "%.3f", a + 8 * w }')
 tclr2=$(awk -v a="$toff" 'BEGIN { printf "%.3f", a + 20 }')
 tstop=$(awk -v a="$tclr2" 'BEGIN { printf "%.3f", a + 6 }')
 {
   echo "* fcount at $corner, fclk $fghz GHz, W $w"
-  echo ".lib $m/cornerMOSlv.lib mos_$corner_mos"
-  echo ".lib $m/cornerMOShv.lib mos_$corner_mos"
-  echo ".lib $m/cornerRES.lib res_$corner_rc"
-  echo ".lib $m/cornerCAP.lib cap_$corner_rc"
-  echo ".lib $m/cornerHBT.lib hbt_$corner_rc"
-  echo ".lib $m/cornerDIO.lib dio_$corner_dio"
-  echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+  corner_libs
   echo ".temp $corner_temp"
   echo ".param vdd=$corner_vdd vddh=$corner_vddh"
   echo ".param fclk=${fghz}e9 w=$w ton=${ton}n tclr2=${tclr2}n tstop=${tstop}n"

@@ -35,18 +35,11 @@ temp=${3:-$corner_temp}; phase=${4:-0}; step=${5:-2}; span=${6:-30}; imb=${7:-2}
 source "$root/benches/lib/ngspice.sh"
 mkdir -p "$run"; run=$(readlink -f "$run")
 ngs_spiceinit "$run"
-m=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 ten=$(awk -v p="$phase" 'BEGIN { printf "%.3fp", 2000 + p }')
 tstop=$(awk -v p="$phase" -v s="$span" 'BEGIN { printf "%.0fp", 2000 + p + s * 1000 }')
 {
   echo "* hdiv4_wake at $corner, $temp C, fll_en at $ten, imbalance ${imb} uA"
-  echo ".lib $m/cornerMOSlv.lib mos_$corner_mos"
-  echo ".lib $m/cornerMOShv.lib mos_$corner_mos"
-  echo ".lib $m/cornerRES.lib res_$corner_rc"
-  echo ".lib $m/cornerCAP.lib cap_$corner_rc"
-  echo ".lib $m/cornerHBT.lib hbt_$corner_rc"
-  echo ".lib $m/cornerDIO.lib dio_$corner_dio"
-  echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+  corner_libs
   echo ".temp $temp"
   echo ".param vdd=$corner_vdd vddh=$corner_vddh"
   for b in bias div2 cmlbuf hdiv4 cml2cmos tspc2 tspc4; do echo ".include $root/circuits/$b.spice"; done

@@ -394,17 +394,23 @@ void test_phase() {
         o.phase = true;
         loop_file("gen_lock0.txt", o);
     }, "phase: tracking without a reference is an error", "needs a reference");
+    // The per-edge run of a generated file: --phase on the reference's options; false (with the
+    // check failed) unless it gives the 43 edges of the file.
+    const auto phase_edges = [&](const std::string& f, LoopResult& r) {
+        LoopOptions o = ref_opts();
+        o.phase = true;
+        r = loop_file(f, o);
+        check(r.edge_t.size() == 43 && r.edge_d.size() == 43 && r.edge_e.size() == 43,
+              "phase edges: 43 edges in " + f, std::to_string(r.edge_t.size()));
+        return r.edge_t.size() == 43;
+    };
     // Per-edge timings: 43 reference edges (0.5 .. 84.5 ns); e[k] carries the sign of the lag
     // (later crossing: e > 0) and decays as 15 ps exp(-t / tau).
     for (const auto& c : cases) {
         const std::string f = c.file;
         guarded("phase edges: " + f, [&] {
-            LoopOptions o = ref_opts();
-            o.phase = true;
-            LoopResult r = loop_file(f, o);
-            check(r.edge_t.size() == 43 && r.edge_d.size() == 43 && r.edge_e.size() == 43,
-                  "phase edges: 43 edges in " + f, std::to_string(r.edge_t.size()));
-            if (r.edge_t.size() != 43) return;
+            LoopResult r;
+            if (!phase_edges(f, r)) return;
             const double sign = c.d0 > 0 ? 1.0 : -1.0;
             near(r.edge_e[0], sign * start_error(c.d0), 0.02e-12, "phase edges: signed first error of " + f);
             near(r.edge_t[0], kRefFirst, 0.05e-12, "phase edges: first edge time of " + f);
@@ -441,12 +447,8 @@ void test_phase() {
     for (const auto& c : edge_cases) {
         const std::string f = c.file;
         guarded("phase edges against the signal: " + f, [&] {
-            LoopOptions o = ref_opts();
-            o.phase = true;
-            LoopResult r = loop_file(f, o);
-            check(r.edge_t.size() == 43 && r.edge_d.size() == 43 && r.edge_e.size() == 43,
-                  "phase edges: 43 edges in " + f, std::to_string(r.edge_t.size()));
-            if (r.edge_t.size() != 43) return;
+            LoopResult r;
+            if (!phase_edges(f, r)) return;
             double dl = r.d_lock - c.tl;
             dl -= tc * std::floor(dl / tc + 0.5);
             near(dl, 0.0, 0.01e-12, "phase edges: the settled timing of " + f + " is its lock timing " +
