@@ -221,7 +221,7 @@ osc_codes=()
 osc_kill() {
   local p
   # the stream's session, or the stream itself if it has not yet made its session
-  for p in "${osc_pids[@]+"${osc_pids[@]}"}"; do [ -n "$p" ] && { kill -- -"$p" 2>/dev/null || kill "$p" 2>/dev/null; } || true; done
+  for p in "${osc_pids[@]+"${osc_pids[@]}"}" ${ld_pid:-}; do [ -n "$p" ] && { kill -- -"$p" 2>/dev/null || kill "$p" 2>/dev/null; } || true; done
 }
 if [ "$jobs" -gt 1 ]; then
   # each stream in its own session, so that an early exit of this script ends it and its ngspice
@@ -240,6 +240,18 @@ if [ "$jobs" -gt 1 ]; then
       "$root/benches/lib/ngspice.sh" "$sd" > "$sd/stream.out" 2> "$sd/stream.err" &
     osc_pids+=("$!"); osc_dirs+=("$sd"); osc_codes+=("$sc")
   done
+fi
+# The lock detector's deck (benches/params/lockdet.sh, all bands only; about 1330 CPU-s, longer
+# than any other deck here) also starts here with --jobs N > 1, in its own session beside the band
+# streams and the decks below (N + 1 ngspice at once while it runs); its entries are read where
+# they are written below. With --jobs 1 it runs there, one deck at a time.
+ld_pid=
+ldsh=$root/benches/params/lockdet.sh
+if [ "$jobs" -gt 1 ] && [ "$bands" = all ]; then
+  [ -f "$ldsh" ] || { echo "error: benches/params/lockdet.sh is not there: no ld_* entries" >&2; exit 1; }
+  mkdir -p "$dir/lockdet"
+  SIGNOFF_DIR=$dir/lockdet setsid bash "$ldsh" > "$dir/lockdet/entries.out" 2> "$dir/lockdet/entries.err" &
+  ld_pid=$!
 fi
 # MODEL_DECKS_AFTER=FILE (benches/model.sh, with --jobs): the decks below start once FILE exists
 # (the bench's 8.0 GHz divider point has ended, so that this script's decks do not run beside it);
@@ -482,9 +494,13 @@ printf '%s\n' "$sout" | awk '
 # is not run (about 1330 CPU-s a corner) and the entries are written as the window of the model's
 # test parameters, each line saying so; with all bands (the bench model, whose file the logic's
 # bench reads) it is run.
-ldsh=$root/benches/params/lockdet.sh
 [ -f "$ldsh" ] || { echo "error: benches/params/lockdet.sh is not there: no ld_* entries" >&2; exit 1; }
-if [ "$bands" = all ]; then
+if [ -n "$ld_pid" ]; then
+  lrc=0; wait "$ld_pid" || lrc=$?
+  ld_pid=
+  [ "$lrc" -eq 0 ] || { echo "error: benches/params/lockdet.sh failed (exit $lrc, run folder $dir/lockdet):" >&2; cat "$dir/lockdet/entries.err" >&2; exit 1; }
+  lout=$(cat "$dir/lockdet/entries.out")
+elif [ "$bands" = all ]; then
   mkdir -p "$dir/lockdet"
   lout=$(SIGNOFF_DIR=$dir/lockdet bash "$ldsh") || { echo "error: benches/params/lockdet.sh failed (run folder $dir/lockdet)" >&2; exit 1; }
 else
