@@ -127,6 +127,10 @@
 # The whole script is one brace group that ends in exit: bash reads all of it before it runs any of
 # it, so an edit of this file during a run cannot reach that run.
 set -euo pipefail
+# Priority: this bench and every ngspice it starts run at nice 10, so that on a shared machine the
+# loop bench's single-threaded transistor runs, the sign-off's longest runs, take the cores first
+# and this bench's parallel streams fill what they leave; the figures do not depend on it.
+renice -n 10 $$ > /dev/null 2>&1 || echo "# note: renice failed; the bench runs at its given priority" >&2
 {
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/lib/ngspice.sh"
