@@ -26,7 +26,7 @@
 #          towards the top of the control range: about 100 MHz lower, notes/loop-preset-band.md).
 #   vctl   with the drawn sampler (its extracted layout) and the lock detector, where the band
 #          reaches 16.0 GHz in the pump-off runs of scripts/loop-presets (4 cycles, two control
-#          voltages, the sampler clocked): 0.648 / 0.563 / 0.702 V with 608 / 705 / 677 MHz/V at
+#          voltages, the sampler clocked): 0.648 (set 0.650, below) / 0.563 / 0.702 V with 608 / 705 / 677 MHz/V at
 #          typ / slow / fast (run folders build/presets/CORNER: typ 7 0.65 0.75, slow 3 0.50 0.62,
 #          fast 11 0.58 0.70; notes/loop-presets-lockdet.md).
 #   delay  the oscillator's timing at the first reference edge falls 1 ps for each ps of delay;
@@ -42,7 +42,7 @@
 corner_set() {
   case ${1:-} in
     typ)  corner_mos=tt; corner_rc=typ; corner_vdd=1.2;  corner_vddh=2.5;   corner_temp=27
-          corner_code=7;  corner_vctl=0.648; corner_delay_ps=438; corner_lock_ps=49.46; corner_amp=0.52 ;;
+          corner_code=7;  corner_vctl=0.650; corner_delay_ps=438; corner_lock_ps=49.46; corner_amp=0.52 ;;
     slow) corner_mos=ss; corner_rc=wcs; corner_vdd=1.14; corner_vddh=2.375; corner_temp=100
           corner_code=3;  corner_vctl=0.563; corner_delay_ps=482; corner_lock_ps=36.63; corner_amp=0.508 ;;
     fast) corner_mos=ff; corner_rc=bcs; corner_vdd=1.26; corner_vddh=2.625; corner_temp=0

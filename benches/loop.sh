@@ -173,16 +173,23 @@ awk -v n="$cycles" -v d0="$delay_ps" -v tr="$tref_ps" -v ks="$step_edge" -v xs="
 }' > "$dir/ref.spice"
 
 tstop_ps=$((delay_ps + cycles * tref_ps + 100))
-{
-  echo "* closed sub-sampling loop at $corner: code $code, vctl $vctl0 V, first reference edge at $delay_ps ps, edges $step_edge on ${ref_step_ps} ps earlier"
-  echo ".include $header"
-  echo ".include $netlist"
-  for level in $levels; do echo ".include $root/circuits/$level.spice"; done
-  echo ".include $dir/ref.spice"
-  sed -e "s/@BITS@/$(bits "$code")/" -e "s/@VCTL0@/$vctl0/g" -e "s/@TSTOP@/${tstop_ps}p/" \
-      -e "s/@STEP@/${tstep_ps}p/g" -e "s/@SSEN@/$ssen/" "$root/benches/loop.sp"
-  echo ".end"
-} > "$dir/loop.sp"
+# The deck's solver (@KLU@ in benches/loop.sp): KLU, which takes about a fifth less CPU than
+# ngspice's default solver on this deck; where its operating point fails (it did at typ with the
+# preset 2 mV off, notes/loop-op-klu.md) the run is made again with the default solver, which
+# reached the operating point at every corner. Which one ran is printed on stderr.
+loop_deck() {
+  {
+    echo "* closed sub-sampling loop at $corner: code $code, vctl $vctl0 V, first reference edge at $delay_ps ps, edges $step_edge on ${ref_step_ps} ps earlier"
+    echo ".include $header"
+    echo ".include $netlist"
+    for level in $levels; do echo ".include $root/circuits/$level.spice"; done
+    echo ".include $dir/ref.spice"
+    sed -e "s/@BITS@/$(bits "$code")/" -e "s/@VCTL0@/$vctl0/g" -e "s/@TSTOP@/${tstop_ps}p/" \
+        -e "s/@STEP@/${tstep_ps}p/g" -e "s/@SSEN@/$ssen/" -e "s/@KLU@/$1/" "$root/benches/loop.sp"
+    echo ".end"
+  } > "$dir/loop.sp"
+}
+loop_deck klu
 
 # The side run for the agreement (in its own session, so that an early exit of the bench ends it
 # and its ngspice): the model's parameters with the preset band alone, then the vctl load deck.
@@ -228,7 +235,16 @@ if [ "${LOOP_PUMP:-on}" = on ]; then
   trap '[ -n "$mp_pid" ] && kill -- -"$mp_pid" 2>/dev/null || true' EXIT
 fi
 
-( cd "$dir" && ngspice -b loop.sp > loop.log 2>&1 ) || { echo "error: ngspice failed, see $dir/loop.log" >&2; tail -20 "$dir/loop.log" >&2; exit 1; }
+lrc=0; ( cd "$dir" && ngspice -b loop.sp > loop.log 2>&1 ) || lrc=$?
+if [ "$lrc" -ne 0 ] && grep -q 'operating point could not be simulated' "$dir/loop.log"; then
+  echo "# solver: KLU's operating point failed (its log kept as loop-klu.log); the run again with ngspice's default solver" >&2
+  mv "$dir/loop.log" "$dir/loop-klu.log"
+  loop_deck ""
+  lrc=0; ( cd "$dir" && ngspice -b loop.sp > loop.log 2>&1 ) || lrc=$?
+else
+  echo "# solver: KLU" >&2
+fi
+[ "$lrc" -eq 0 ] || { echo "error: ngspice failed, see $dir/loop.log" >&2; tail -20 "$dir/loop.log" >&2; exit 1; }
 if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$dir/loop.log"; then
   echo "error: ngspice reported an error, see $dir/loop.log" >&2; grep -E '^(Error|ERROR)|Timestep too small|aborted' "$dir/loop.log" | head -5 >&2; exit 1
 fi

@@ -47,11 +47,12 @@ cc0 c0 vss 5f
 * that it starts at once (a kick across the tank would put a DC current through the coil at t = 0)
 .ic v(xdut.vctl)=@VCTL0@ v(xdut.xlpf.m)=@VCTL0@ v(xdut.xvco.bq1)={0.66*vddh+0.1}
 * rshunt and itl1: the operating point at slow failed without them (notes/loop-op-convergence.md)
-* no klu: KLU took 35.1 s of CPU against 42.9 s for the first 1.5 ns of the typ deck before the
-* lock detector and the counter joined the macro; with them the operating point failed under KLU
-* at typ (singular matrix, gmin and source stepping failed; a .ic of vctl 2 mV off passed) and
-* passed with ngspice's default solver at typ, slow and fast (notes/loop-op-klu.md)
-.option method=trap rshunt=1e12 itl1=500
+* @KLU@: klu, or nothing where KLU's operating point fails (benches/loop.sh then runs the deck
+* again with the default solver): KLU took 35.1 s of CPU against 42.9 s for the first 1.5 ns of the
+* typ deck before the lock detector and the counter joined the macro; with them its operating
+* point failed at typ with the preset's .ic at 0.648 V and passed at 0.650 V, at slow and at fast
+* (notes/loop-op-klu.md)
+.option method=trap rshunt=1e12 itl1=500 @KLU@
 .save v(ref) v(xdut.tp) v(xdut.tn) v(xdut.vctl) v(vdd) v(vddh) i(vvdd) i(vvddh) v(ck0) v(ck90)
 .save v(clk125) v(ld_hi) v(ld_lo)
 * trap at a fixed step: 50 steps a 16 GHz cycle for the bench (1.25 ps: lock_ppm and spur_dbc are

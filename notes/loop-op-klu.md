@@ -17,3 +17,11 @@ operating point (the comparators' tails with their clock low, the counter's idle
 default solver at typ (the signoff deck itself, build/optest R.sp), slow and fast (build/optest/op-slow,
 op-fast). Cost: the transistor run takes the default solver's time, about a fifth more than KLU's
 on the earlier deck (not remeasured on this one).
+
+**Then.** With the lock detector's final circuit (its inverters and nor latches, the four-edge
+history) short runs of the deck with KLU (5 reference cycles through scripts/loop-by-hand, stopped
+once the transient had begun; scratch folders) reached the operating point at slow and fast, and at
+typ with the preset's .ic at 0.650 V, not at 0.648 V. KLU is back in the deck (`@KLU@`), the typ
+preset is 0.650 V (2 mV above the preset runs' interpolated 0.6479 V: 1.2 MHz at 608 MHz/V), and
+benches/loop.sh runs the deck again with the default solver wherever KLU's operating point fails,
+saying on stderr which solver ran. The vctl load deck (the side run) keeps the default solver.
