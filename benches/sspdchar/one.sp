@@ -36,13 +36,23 @@ cwin inn vss 5.4f
 vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
-* the lock detector on the same pins and clocks, as in the macro (its clk125 flops tied off), with
-* its clocks' wire (sspll.spice, 3.4 fF each)
-xld vdd vss inp inn trk trkb pls plsb en vss ld_hi ld_lo lockdet
+* the lock detector's load as in the macro, as its loads alone, not the block: on the pulser's
+* clocks its gates (lockdet.spice: four nmos switch gates of 0.6 um on trk, four pmos of 1.5 um on
+* trkb, one and2_1 input on pls, nothing on plsb) with its clocks' wire (sspll.spice, 3.4 fF each),
+* and on the pins its tank load from its load bench at typ (6.3 fF and 82 uS a side); the block in
+* every copy tripled this deck's CPU time (about 12 CPU-minutes a call in the CI run of commit
+* 29307d3, against 250 to 320 s before it)
+xldn vss trk vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xldp vdd trkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xlda ldnc pls vdd vdd vss sg13g2_and2_1
 cwlt trk vss 3.4f
 cwltb trkb vss 3.4f
 cwlp pls vss 3.4f
 cwlpb plsb vss 3.4f
+cldp inp vss 6.3f
+cldn inn vss 6.3f
+rldp inp vddh 12.2k
+rldn inn vddh 12.2k
 .ends sspdcopy
 * The same copy with its tank sine's phase taken from the node phn (radians, a PWL source in the
 * deck): ftank with a phase that the deck holds or ramps, so that the timing can walk from one
@@ -78,13 +88,23 @@ cwin inn vss 5.4f
 vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
-* the lock detector on the same pins and clocks, as in the macro (its clk125 flops tied off), with
-* its clocks' wire (sspll.spice, 3.4 fF each)
-xld vdd vss inp inn trk trkb pls plsb en vss ld_hi ld_lo lockdet
+* the lock detector's load as in the macro, as its loads alone, not the block: on the pulser's
+* clocks its gates (lockdet.spice: four nmos switch gates of 0.6 um on trk, four pmos of 1.5 um on
+* trkb, one and2_1 input on pls, nothing on plsb) with its clocks' wire (sspll.spice, 3.4 fF each),
+* and on the pins its tank load from its load bench at typ (6.3 fF and 82 uS a side); the block in
+* every copy tripled this deck's CPU time (about 12 CPU-minutes a call in the CI run of commit
+* 29307d3, against 250 to 320 s before it)
+xldn vss trk vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xldp vdd trkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xlda ldnc pls vdd vdd vss sg13g2_and2_1
 cwlt trk vss 3.4f
 cwltb trkb vss 3.4f
 cwlp pls vss 3.4f
 cwlpb plsb vss 3.4f
+cldp inp vss 6.3f
+cldn inn vss 6.3f
+rldp inp vddh 12.2k
+rldn inn vddh 12.2k
 .ends sspdwalk
 * A second walking copy driven by a first one (sspdwalk): the sspd and its tank drive as there, with
 * no pulser and no bias block of its own. Its clocks are ideal copies (voltage-controlled sources,
@@ -111,7 +131,10 @@ cwin inn vss 5.4f
 vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
-* the lock detector on the same pins, as in the macro and in the first copy (its clocks are the
-* ideal copies here, so its clock load moves nothing; its clk125 flops tied off)
-xld vdd vss inp inn trk trkb pls plsb en vss ld_hi ld_lo lockdet
+* the lock detector's tank load on the same pins, as in the first copy (its clocks are the ideal
+* copies here, so a clock load moves nothing)
+cldp inp vss 6.3f
+cldn inn vss 6.3f
+rldp inp vddh 12.2k
+rldn inn vddh 12.2k
 .ends sspdwalkd
