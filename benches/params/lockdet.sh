@@ -10,10 +10,14 @@
 # The walk: 3 lead-in reference cycles at null_guess - 10 ps, 21 cycles at 1 ps a cycle (to +10
 # ps: at the loop's amplitude the window is wider than at 1.2 V; 18 cycles from -7 ps missed its
 # lower edge at typ in its first run), 3 cycles of a fast walk to the opposite crossing
-# (null_guess + 31.25 - 10 ps), 21 cycles at 1 ps a cycle; trap, 1 ps at most a step, 98 ns. null_guess: where the pump null lay in this deck's
-# own runs (table below); the script fails if the measured null is more than 2.5 ps from it (the
-# segments would not span both windows' edges); null_guess at typ from the run above (55.0 ps
-# with the schematic sampler), at slow and fast from the walk bench's nulls less 0.6 ps or if the reader finds anything but two windows.
+# (null_guess + 31.25 - 10 ps), 21 cycles at 1 ps a cycle; trap, 1 ps at most a step, 98 ns.
+# null_guess: where the lock window's centre lay in this deck's runs inside the bench model of the
+# CI run of commit 29307d3, with the drawn sampler's extracted layout (pump null + centre: 53.57 +
+# 2.37 / 42.60 + 5.13 / 20.04 + 1.25 ps at typ / slow / fast; the extracted sampler's null lies 1.8
+# to 3.6 ps before the schematic's, and the window's centre after it, so the first guesses, the
+# schematic's nulls, put slow's null 3.6 ps off and failed its former 2.5 ps check). The script fails
+# if either window does not lie inside its walked span with 1 ps to spare, or if the reader finds
+# anything but two windows.
 # Printed (the model's units: ps, relative to the pump null, in the sampler table's convention of
 # benches/sspd-char.sh: dt = the ref pin's rising mid-level crossing to the next rising zero
 # crossing of v(inp) - v(inn) at the pins; e = dt - sspd_lock_timing, wrapped to the 62.5 ps
@@ -33,7 +37,7 @@ source "$root/benches/corners.sh"
 corner_set "$corner" || exit 1
 mkdir -p "$dir"
 case $corner in
-  typ) guess=55.4 ;; slow) guess=46.2 ;; fast) guess=19.7 ;;
+  typ) guess=55.9 ;; slow) guess=47.7 ;; fast) guess=21.3 ;;
 esac
 lead=3; nseg=21; njump=3
 ncyc=$((lead + nseg + njump + nseg))
@@ -75,7 +79,11 @@ END {
   split("null_ps win_lo_ps win_hi_ps win2_lo_ps win2_hi_ps latency_edges", need, " ")
   for (k in need) if (!(need[k] in v)) { print "error: the reader gave no " need[k] > "/dev/stderr"; exit 1 }
   d = v["null_ps"] - g; if (d > 31.25) d -= 62.5; if (d < -31.25) d += 62.5
-  if (d > 2.5 || d < -2.5) { print "error: the pump null " v["null_ps"] " ps lies " d " ps from the guess " g " ps" > "/dev/stderr"; exit 1 }
+  # both windows must lie inside the walked spans (the guess -10 to +10 ps, +21.25 to +41.25 ps)
+  # with 1 ps to spare, or an edge may not have been walked across
+  a1 = d + v["win_lo_ps"]; b1 = d + v["win_hi_ps"]; a2 = d + v["win2_lo_ps"]; b2 = d + v["win2_hi_ps"]
+  if (a1 < -9 || b1 > 9 || a2 < 22.25 || b2 > 40.25) {
+    printf "error: the windows %.3f / %.3f and %.3f / %.3f ps from the guess %s ps (pump null %s ps) are not inside the walked spans with 1 ps to spare\n", a1, b1, a2, b2, g, v["null_ps"] > "/dev/stderr"; exit 1 }
   for (k = 1; k <= nc; k++) print c[k]
   src = sprintf("lockdet deck (%s, %.0f s CPU): whole block and the sampler on one tank, 1 ps a reference edge across both crossings; pump null at %.3f ps", deck, cpu, v["null_ps"])
   printf "# %s; the window at the lock crossing, lower edge relative to the null\nld_win_lo_ps = %.3f\n", src, v["win_lo_ps"]
