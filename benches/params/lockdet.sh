@@ -39,17 +39,17 @@ mkdir -p "$dir"
 case $corner in
   typ) guess=55.9 ;; slow) guess=47.7 ;; fast) guess=21.3 ;;
 esac
-lead=3; nseg=21; njump=3
+lead=3; nseg=11; njump=3; dstep=2
 ncyc=$((lead + nseg + njump + nseg))
 tstop_ps=$((500 + (ncyc + 1) * 2000 + 200))
 # the phase PWL: constant from 0.1 ns before to 0.3 ns after each reference edge (the sample and
 # the timing read), ramping in between; timing at edge k (k from 0) in ps
-pwl=$(awk -v g="$guess" -v lead=$lead -v ns=$nseg -v nj=$njump -v n=$ncyc 'BEGIN {
+pwl=$(awk -v g="$guess" -v lead=$lead -v ns=$nseg -v nj=$njump -v n=$ncyc -v ds=$dstep 'BEGIN {
   f = 16e9; pi = atan2(0, -1)
   for (k = 0; k <= n; k++) {
-    if (k < lead) d = -10; else if (k < lead + ns) d = -10 + (k - lead)
+    if (k < lead) d = -10; else if (k < lead + ns) d = -10 + ds * (k - lead)
     else if (k < lead + ns + nj) d = 10 + (k - lead - ns + 1) * (31.25 - 20) / (nj + 1)
-    else d = 31.25 - 10 + (k - lead - ns - nj)
+    else d = 31.25 - 10 + ds * (k - lead - ns - nj)
     ph = -2 * pi * f * (d + 10) * 1e-12; te = 525 + 2000 * k
     s = s sprintf(" %.1fp %.9f %.1fp %.9f", te - 100 > 0 ? te - 100 : 0, ph, te + 300, ph) }
   print s }')

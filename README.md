@@ -93,6 +93,37 @@ figures stand as that run gave them until the next CI run replaces them. Its log
 (logic_bench, logic_reset, logic_cal_fail and the flow rows) come from that run on the former
 logic; the present logic's bench results are in the control logic's section below.
 
+**The CI run of commit 29307d3, as far as it had come** (a clean-clone `bash .ci/run` with
+../shared beside it and an empty HOME, on this machine's 8 cores, begun 2026-12-20 17:20; its
+loop runs and its faults had not ended when these lines were written, and its slow bench model
+failed at the lock detector deck's check of its guess, mended since). The figures of its benches
+that had ended, from their run folders (build/signoff/sspll/spec/BENCH/CORNER of that clone);
+"model" figures come from the loop model on that run's parameter files, the others from the
+transistors with the drawn sampler's extraction:
+
+| row | typ | slow | fast | limit | from |
+|---|---|---|---|---|---|
+| osc_low (GHz) | 14.6412 | 14.0201 | 15.3360 | at most 15.6 | transistors |
+| osc_high (GHz) | 17.4285 | 16.7734 | 18.0842 | at least 16.4 | transistors |
+| osc_overlap (MHz) | 164.4 | 113.3 | 189.4 | at least 0 | transistors |
+| band holding 16 GHz nearest mid-rail (osc bench) | 7 at 0.659 V | 3 at 0.530 V | 11 at 0.580 V | | transistors |
+| quadrature (deg, worst of 20) | 1.9505 | 2.6319 | 1.5808 | at most 2 | transistors (the divider bench, unchanged) |
+| duty (%, range of 20) | 49.74 to 50.31 | 49.63 to 50.46 | 49.81 to 50.25 | 47 to 53 | transistors |
+| lock_time (us) | 3.0000 | not measured (the deck's check) | 2.9210 | at most 4.0 | model |
+| bandwidth (MHz) | 41.944 | not measured | 54.457 (missed) | 30 to 50 | model |
+| phase_margin (deg) | 60.92 | not measured | 58.58 | at least 50 | model |
+| jitter (ps rms) | 0.1094 | not measured | 0.1104 | at most 1.5 | model, an estimate |
+| helper_range (GHz) | 12.0 | not measured | 12.0 | at least 8.2 | transistors (the chain) |
+| logic_bench | 1 failed check of 3945 cases, 15 cal_fail cases (the parameter files then committed) | | | 0 | model and logic |
+| logic_reset | 0 unknown outputs | | | 0 | logic |
+| flow | setup 1.658 / 3.658 ns, hold 0.289 / 0.118 ns at slow / fast, 0 violations | | | at least 0 | OpenROAD flow |
+| detector_gain (uA/ps, sspd.toml) | 3.404 | 2.347 (missed) | 4.611 | at least 2.4 | extracted layout |
+
+On the parameter files of the present commit (typ and fast from that run's bench model, slow
+still the former one), `build/bin/logic_bench` on the three files: 1 failed check of 3966 cases
+(slow grid_493.30, 4.922 us), 15 cal_fail cases. The table below is the former CI run's, on the
+former logic and circuits, kept until a whole CI run replaces it.
+
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
 | osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
