@@ -241,7 +241,7 @@ if [ "$jobs" -gt 1 ]; then
     osc_pids+=("$!"); osc_dirs+=("$sd"); osc_codes+=("$sc")
   done
 fi
-# The lock detector's deck (benches/params/lockdet.sh, all bands only; about 1330 CPU-s, longer
+# The lock detector's deck (benches/params/lockdet.sh, all bands only; about 810 CPU-s at typ at 2 ps a reference edge, longer
 # than any other deck here) also starts here with --jobs N > 1, in its own session beside the band
 # streams and the decks below (N + 1 ngspice at once while it runs); its entries are read where
 # they are written below. With --jobs 1 it runs there, one deck at a time.
@@ -491,7 +491,7 @@ printf '%s\n' "$sout" | awk '
 # entries and their comment lines as it prints them
 # With some bands only (the loop bench's side run, whose file only `sspll-model step` reads: the
 # sub-sampling loop from its settled state, with the logic and the lock detector out of it) the deck
-# is not run (about 1330 CPU-s a corner) and the entries are written as the window of the model's
+# is not run (about 810 CPU-s at typ) and the entries are written as the window of the model's
 # test parameters, each line saying so; with all bands (the bench model, whose file the logic's
 # bench reads) it is run.
 [ -f "$ldsh" ] || { echo "error: benches/params/lockdet.sh is not there: no ld_* entries" >&2; exit 1; }

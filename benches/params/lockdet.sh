@@ -7,10 +7,13 @@
 # and the corner's settings of benches/corners.sh: the sampler's vctl at the loop's lock voltage
 # and the tank at the loop's own amplitude at the corner's preset band (corner_amp, as
 # benches/sspd-char.sh: the window in ps scales as 1 / amplitude, so the model gets the loop's).
-# The walk: 3 lead-in reference cycles at null_guess - 10 ps, 21 cycles at 1 ps a cycle (to +10
+# The walk: 3 lead-in reference cycles at null_guess - 10 ps, 11 cycles at 2 ps a cycle (to +10
 # ps: at the loop's amplitude the window is wider than at 1.2 V; 18 cycles from -7 ps missed its
 # lower edge at typ in its first run), 3 cycles of a fast walk to the opposite crossing
-# (null_guess + 31.25 - 10 ps), 21 cycles at 1 ps a cycle; trap, 1 ps at most a step, 98 ns.
+# (null_guess + 31.25 - 10 ps), 11 cycles at 2 ps a cycle; trap, 1 ps at most a step, 58 ns. Each
+# edge is known to +-1 ps (the former 21 cycles at 1 ps a cycle, 98 ns and about 1330 to 1620 CPU-s
+# a corner, gave +-0.5 ps: the deck was the longest of the bench model and of the fault that reruns
+# it).
 # null_guess: where the lock window's centre lay in this deck's runs inside the bench model of the
 # CI run of commit 29307d3, with the drawn sampler's extracted layout (pump null + centre: 53.57 +
 # 2.37 / 42.60 + 5.13 / 20.04 + 1.25 ps at typ / slow / fast; the extracted sampler's null lies 1.8

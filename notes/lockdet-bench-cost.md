@@ -38,3 +38,12 @@ CPU, against 848 s for the earlier block: six more flops and two or4_1, about 22
 60 %). Its entries are in circuits/lockdet.spice. A shorter walk (segments of 17 cycles instead
 of 21) would save about 15 %; it was not tried, as the slow window (11 ps wide) leaves little
 room at the segment ends.
+
+**The parameter deck at 2 ps a reference edge.** In the clean-clone CI run of commit 29307d3 the
+deck (21 cycles a segment at 1 ps) took about 1620 CPU-s a corner inside the bench model, the
+longest deck of that bench and of the fault that reruns it, whose wall time it set. It now walks
+11 cycles a segment at 2 ps (58 ns): by hand on that run's typ header and netlist (the extracted
+sampler), 811 CPU-s, pump null 53.63 ps (53.57 at 1 ps), window -3.76 / +6.25 ps (-2.63 / +7.38 at
+1 ps: each edge now known to +-1 ps, so both moved by 1.1 ps), width 10.01 ps (10.01), the second
+window 29.49 / 39.49 ps, latency 1; its check of the windows inside the walked spans passed. Not
+run at slow or fast.
