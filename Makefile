@@ -11,7 +11,7 @@ OBJ = build/obj
 all:
 
 # The project's tests (the README's test command): every test runner below.
-test: test-measure test-model test-lockcount test-noise test-logic test-datasheet
+test: test-measure test-model test-lockcount test-noise test-logic test-datasheet test-loop-reads
 
 # Object files: build/obj/src/... from src/..., build/obj/tests/... from tests/...
 $(OBJ)/src/%.o: src/%.cpp
@@ -215,3 +215,9 @@ clean:
 	rm -f tests/cases/model/*.params
 
 -include $(shell find $(OBJ) -name '*.d' 2>/dev/null)
+
+# --- the loop bench's reader of the lock detector's reads (benches/loop-reads.awk) ----------
+# A known-answer test on synthetic files that it writes to tests/cases/loop/.
+.PHONY: test-loop-reads
+test-loop-reads:
+	bash tests/loop/test_reads.sh

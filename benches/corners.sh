@@ -20,20 +20,23 @@
 # at that step lowers the free-running frequency by about 1400 ppm against 0.3125 ps, so presets
 # made at another step are wrong, notes/loop-step-presets.md; a change of the oscillator, its loads
 # or that step needs them made again with scripts/loop-presets and scripts/loop-timing):
-#   code   the band that holds 16.0 GHz nearest the middle of the control range with the loop's
-#          own loads, the lock detector's 6.3 fF a side among them (notes/loop-presets-lockdet.md):
-#          7 / 3 / 11 at typ / slow / fast (before the lock detector: 8 / 4 / 12, which it pushed
-#          towards the top of the control range: about 100 MHz lower, notes/loop-preset-band.md).
+#   code   the band that holds 16.0 GHz nearest the middle of the control range (0.6 V) with the
+#          loop's own loads, the lock detector with its dummy track-and-hold among them
+#          (notes/loop-presets-lockdet.md): 6 / 3 / 11 at typ / slow / fast (band 7 at typ, the
+#          former preset, now reaches 16.0 GHz at 0.761 V; before the lock detector: 8 / 4 / 12,
+#          notes/loop-preset-band.md).
 #   vctl   with the drawn sampler (its extracted layout) and the lock detector, where the band
 #          reaches 16.0 GHz in the pump-off runs of scripts/loop-presets (4 cycles, two control
-#          voltages, the sampler clocked): 0.648 (set 0.650, below) / 0.563 / 0.702 V with 608 / 705 / 677 MHz/V at
-#          typ / slow / fast (run folders build/presets/CORNER: typ 7 0.65 0.75, slow 3 0.50 0.62,
-#          fast 11 0.58 0.70; notes/loop-presets-lockdet.md).
+#          voltages, the sampler clocked; the loop deck's views, benches/views.spice): 0.523 /
+#          0.625 / 0.707 V with 706 / 666 / 625 MHz/V at typ / slow / fast (2026-12-20, scratch
+#          run folders; typ 6 0.46 0.58, slow 3 0.56 0.68, fast 11 0.70 0.80;
+#          notes/loop-presets-lockdet.md).
 #   delay  the oscillator's timing at the first reference edge falls 1 ps for each ps of delay;
-#          the same runs read cross0_ps 7.18 / 27.10 / 37.46 ps at the former delays 466 / 478 /
-#          498 ps, so 438 / 482 / 534 ps put it about 14 ps early of the lock timing
-#          estimate below; the loop bench measures the starting error itself (phase_err0_ps, at
-#          least 10 ps or it fails).
+#          the same runs read cross0_ps 6.06 / 21.96 / 28.94 ps at the delays 438 / 482 / 534 ps,
+#          and the loop bench's runs of the lock detector without its dummy settled at 54.27 /
+#          42.57 / 19.58 ps, so 465 / 474 / 556 ps put the oscillator about 13 ps early of lock;
+#          the loop bench measures the starting error itself (phase_err0_ps, at least 10 ps and of
+#          the other sign from the step's, or it fails).
 #   lock   the schematic's settled lock timing (50.74 / 37.76 / 17.02 ps, closed-loop runs at
 #          1.25 ps) moved by what the drawn sampler moved the detector's lock point on its own
 #          bench (-1.28 / -1.13 / -1.35 ps, notes/sspd-extraction.md): an estimate; the loop
@@ -42,11 +45,11 @@
 corner_set() {
   case ${1:-} in
     typ)  corner_mos=tt; corner_rc=typ; corner_vdd=1.2;  corner_vddh=2.5;   corner_temp=27
-          corner_code=7;  corner_vctl=0.650; corner_delay_ps=438; corner_lock_ps=49.46; corner_amp=0.52 ;;
+          corner_code=6;  corner_vctl=0.523; corner_delay_ps=465; corner_lock_ps=49.46; corner_amp=0.52 ;;
     slow) corner_mos=ss; corner_rc=wcs; corner_vdd=1.14; corner_vddh=2.375; corner_temp=100
-          corner_code=3;  corner_vctl=0.563; corner_delay_ps=482; corner_lock_ps=36.63; corner_amp=0.508 ;;
+          corner_code=3;  corner_vctl=0.625; corner_delay_ps=474; corner_lock_ps=36.63; corner_amp=0.508 ;;
     fast) corner_mos=ff; corner_rc=bcs; corner_vdd=1.26; corner_vddh=2.625; corner_temp=0
-          corner_code=11; corner_vctl=0.702; corner_delay_ps=534; corner_lock_ps=15.67; corner_amp=0.634 ;;
+          corner_code=11; corner_vctl=0.707; corner_delay_ps=556; corner_lock_ps=15.67; corner_amp=0.634 ;;
     *) echo "error: no corner '${1:-}' (typ, slow or fast)" >&2; return 1 ;;
   esac
   corner_dio=$corner_mos

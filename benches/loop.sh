@@ -2,25 +2,35 @@
 # Bench `loop`: the closed sub-sampling loop on transistors at one corner, and the loop model's
 # agreement with it on a reference phase step.
 #
-# It writes the corner's whole transistor deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the kit's
-# models for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block) and the levels
-# above the leaves (tspc4, refdiv4, sspll), then benches/loop.sp (sources, loads, the run), runs
-# ngspice, and measures with build/bin/sspll-measure over the final 20 reference cycles:
+# It writes the corner's transistor deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the kit's models
+# for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block) and the levels above
+# the leaves (tspc4, refdiv4, and a copy of sspll in the run folder, sspll-loop.spice), then
+# benches/loop.sp (sources, loads, the run), runs ngspice, and measures with
+# build/bin/sspll-measure over the final 20 reference cycles. In the copy of the macro three
+# instances take the views of benches/views.spice, for the deck's cost (about a third of the
+# whole macro's time: notes/loop-views.md): the helper's digital blocks that stand still in this
+# run (the pfd and the counter: fll_en = fcp_en = cnt_en = 0) by their off states, and the lock
+# detector by its front end and first flops, on transistors, whose reads the bench retimes by the
+# block's back-end rule. Every analog block, and every block on the tank, on vctl, on the
+# reference path and on the four phases, is the transistor netlist of circuits/.
 #   lock_ppm  |f_osc / (32 f_ref) - 1| from the oscillator's and the reference's crossing times
 #   spur_dbc  the larger reference sideband of the differential tank voltage, relative to the carrier
-#   power_mw  both supplies, helper off (fll_en = 0, ss_en = 1), the four phases into 30 fF
-# and the lock detector's retimed reads (lockdet on the tank in the macro, ld_hi / ld_lo taken at
-# each rising clk125 edge as the logic's input flops take them; both low = in the window; each the
-# OR of four reference edges, circuits/lockdet.spice):
+#   power_mw  both supplies, helper off (fll_en = 0, ss_en = 1), the four phases into 30 fF; without
+#             the lock detector's back end and the idle helper blocks' draw, about 0.1 mW at typ
+#             (88 uA of vdd: notes/loop-views.md)
+# and the lock detector's retimed reads (its front end on the tank in the macro; ld_hi / ld_lo
+# formed from its first flops by benches/loop-reads.awk, each the OR of four reference edges as
+# circuits/lockdet.spice's back end makes it, counted at each rising clk125 edge as the logic's
+# input flops take them; both low = in the window):
 #   ld_reads_final, ld_out_final  the reads over the final 20 reference cycles and how many were
 #             not in the window (the loop is locked there and its timing static: rows
 #             lockdet_reads, at least 4 of the 5, and lockdet_locked, at most 0)
 #   ld_reads_step, ld_out_step    the same over the LOOP_AFTER cycles from the step edge (the
 #             12 ps step takes the timing past the window's upper edge, +3.3 / +5.5 / +3.3 ps at
 #             typ / slow / fast: row lockdet_step, at least 1 out)
-# The deck (benches/loop.sp, and the side run's benches/params/vctl-load.sp) runs ngspice's default
-# solver, not KLU: under KLU the operating point failed once the lock detector and the frequency
-# counter joined the macro (notes/loop-op-klu.md).
+# The deck (benches/loop.sp) runs KLU, and again with ngspice's default solver where KLU's
+# operating point fails (with the views it failed at fast: notes/loop-op-klu.md); the side run's
+# vctl load deck (benches/params/vctl-load.sp) runs the default solver.
 # The run, by counts of reference cycles (2 ns each, 1.25 ps trap step):
 #   start     the loop starts from a preset band code and control voltage (benches/corners.sh:
 #             what the band search and the helper's pull-in leave) with every block at its
@@ -154,8 +164,24 @@ fi
 side=${LOOP_SIDE:-beside}
 case $side in beside|after) ;; *) echo "error: LOOP_SIDE is beside or after" >&2; exit 1 ;; esac
 echo "# loop at $corner: $cycles reference cycles (step at edge $step_edge, $after after it, window $win), side run $side the transistor run" >&2
-# The levels above the leaf blocks, in the order they are included.
-levels="tspc4 refdiv4 sspll"
+# The levels above the leaf blocks, in the order they are included; the macro itself is a copy of
+# circuits/sspll.spice in the run folder in which three instances take their views (below).
+levels="tspc4 refdiv4"
+# The macro's copy for the loop's decks: the helper's idle blocks and the lock detector's back end
+# by the views of benches/views.spice (its header says why and what each keeps); every other
+# line as in circuits/sspll.spice. Each of the three lines must be found once.
+[ -f "$root/benches/views.spice" ] || { echo "error: benches/views.spice is not there" >&2; exit 1; }
+views="xpfd:pfd:pfd_off xfcnt:fcount:fcount_off xld:lockdet:lockdet_reads"
+sedargs=()
+for v in $views; do
+  IFS=: read -r inst cell view <<< "$v"
+  n=$(grep -Ec "^$inst +.* $cell\$" "$root/circuits/sspll.spice" || true)
+  [ "$n" = 1 ] || { echo "error: circuits/sspll.spice has $n lines '$inst ... $cell' (one expected) for the loop's views" >&2; exit 1; }
+  sedargs+=(-e "s/^\($inst .*\) $cell\$/\1 $view/")
+done
+sed "${sedargs[@]}" "$root/circuits/sspll.spice" > "$dir/sspll-loop.spice"
+[ "$(grep -Ec ' (pfd_off|fcount_off|lockdet_reads)$' "$dir/sspll-loop.spice")" = 3 ] ||
+  { echo "error: the loop's copy of the macro does not carry the three views" >&2; exit 1; }
 
 bits() { local c=$1 i out=""; for i in 3 2 1 0; do out+=" $([ $(( (c >> i) & 1 )) = 1 ] && echo vdd || echo vss)"; done; echo "$out"; }
 
@@ -183,6 +209,8 @@ loop_deck() {
     echo ".include $header"
     echo ".include $netlist"
     for level in $levels; do echo ".include $root/circuits/$level.spice"; done
+    echo ".include $root/benches/views.spice"
+    echo ".include $dir/sspll-loop.spice"
     echo ".include $dir/ref.spice"
     sed -e "s/@BITS@/$(bits "$code")/" -e "s/@VCTL0@/$vctl0/g" -e "s/@TSTOP@/${tstop_ps}p/" \
         -e "s/@STEP@/${tstep_ps}p/g" -e "s/@SSEN@/$ssen/" -e "s/@KLU@/$1/" "$root/benches/loop.sp"
@@ -216,14 +244,15 @@ if [ "${LOOP_PUMP:-on}" = on ]; then
   # holding vctl at the preset and stepping it by vl_dv at vl_t ns (benches/params/vctl-load.sp).
   vl_dv=0.02; vl_t=4; vl_stop=7
   sed 's/^xlpf .*/vload vctl vss PWL(0 '"$vctl0"' '"$vl_t"'n '"$vctl0"' '"$vl_t"'.02n '"$(awk -v v="$vctl0" -v d="$vl_dv" 'BEGIN { printf "%.4f", v + d }')"')/' \
-    "$root/circuits/sspll.spice" > "$agree/sspll-vload.spice"
-  grep -q '^vload vctl vss PWL' "$agree/sspll-vload.spice" || { echo "error: no xlpf line in circuits/sspll.spice to replace" >&2; exit 1; }
+    "$dir/sspll-loop.spice" > "$agree/sspll-vload.spice"
+  grep -q '^vload vctl vss PWL' "$agree/sspll-vload.spice" || { echo "error: no xlpf line in the macro's copy to replace" >&2; exit 1; }
   {
     echo "* vctl load at $corner: code $code, vctl $vctl0 V, stepped by $vl_dv V at $vl_t ns"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/circuits/tspc4.spice"
     echo ".include $root/circuits/refdiv4.spice"
+    echo ".include $root/benches/views.spice"
     echo ".include $agree/sspll-vload.spice"
     echo ".include $dir/ref.spice"
     sed -e "s/@BITS@/$(bits "$code")/" -e "s/@V0@/$vctl0/g" -e "s/@DV@/$vl_dv/g" -e "s/@TSTEP@/${vl_t}n/g" \
@@ -285,30 +314,22 @@ awk -v ts="$t_step" -v fig="$dir/step-figures.txt" -v cut="$dir/edges-step.txt" 
     for (k = ks; k < n; k++) printf "%d %s %s %s\n", k - ks, t[k], d[k], e[k] > cut
     printf "%d\n", ks
   }' "$dir/edges.txt" > "$dir/step-edge.txt" || exit 1
-# The lock detector's reads (lockdet, retimed into clk125): at each rising clk125 edge the value of
-# ld_hi and ld_lo at the last time point before it, as the logic's input flops take it; a read is
-# in the window when both are low (both high: no read). Counted over the window of the final
-# reference cycles (ld_reads_final reads, ld_out_final of them not in the window: a locked loop's
-# timing is static inside the window, so none) and over the LOOP_AFTER cycles from the step edge
-# (ld_out_step: the 12 ps step takes the timing past the window's upper edge, +3.3 to +5.5 ps, so
-# at least one).
+# The lock detector's reads (lockdet, retimed into clk125), formed by benches/loop-reads.awk from
+# the block's first history flops (the view lockdet_reads, benches/views.spice) by its back
+# end's rule, and counted at each rising clk125 edge as the logic's input flops take them; a read
+# is in the window when neither side fired. Counted over the window of the final reference cycles
+# (ld_reads_final reads, ld_out_final of them not in the window: a locked loop's timing is static
+# inside the window, so none) and over the LOOP_AFTER cycles from the step edge (ld_out_step: the
+# 12 ps step takes the timing past the window's upper edge, +3.3 / +5.5 / +3.3 ps at typ / slow /
+# fast, so at least one).
 read -r wa0 wb0 <<< "$(awk '$1 == "#" && $2 == "window" { print $3, $5 }' "$dir/measure.err")"
 [ -n "${wa0:-}" ] && [ -n "${wb0:-}" ] || { echo "error: no window in the measurement's output" >&2; exit 1; }
-awk -v wa="$wa0" -v wb="$wb0" -v ts="$t_step" -v te="$(awk -v t="$t_step" -v n="$after" -v tr="$tref_ps" 'BEGIN { printf "%.6e", t + n * tr * 1e-12 }')" '
-  NR == 1 { if ($2 !~ /clk125/ || $3 !~ /ld_hi/ || $4 !~ /ld_lo/) { print "error: ld.txt has no clk125, ld_hi, ld_lo columns" > "/dev/stderr"; bad = 1; exit 1 } next }
-  { t = $1; c = $2; h = $3; l = $4; th = $5 / 2
-    if (n > 0 && pc < th && c >= th) {
-      tc = pt + (th - pc) / (c - pc) * (t - pt); out = (ph >= th || pl >= th) ? 1 : 0
-      if (tc >= wa && tc <= wb) { nf++; of += out }
-      if (tc >= ts && tc <= te) { ns++; os += out }
-      ne++
-    }
-    pt = t; pc = c; ph = h; pl = l; n++ }
-  END { if (bad) exit 1
-        if (ne < 2) { print "error: ld.txt shows fewer than 2 rising clk125 edges" > "/dev/stderr"; exit 1 }
-        printf "ld_reads_final = %d\nld_out_final = %d\nld_reads_step = %d\nld_out_step = %d\n", nf, of, ns, os }' \
-  "$dir/ld.txt" > "$dir/ld-figures.txt" || { echo "error: the lock detector's reads could not be read from $dir/ld.txt" >&2; exit 1; }
-{ grep -v '^settle_ns = ' "$dir/measure.txt"; grep -E '^[a-z_0-9]+ = ' "$dir/step-figures.txt" | grep -v '^opposite = '; echo "step_ps = $ref_step_ps"; cat "$dir/ld-figures.txt"; } > "$dir/figures.txt"
+[ -f "$root/benches/loop-reads.awk" ] || { echo "error: benches/loop-reads.awk is not there" >&2; exit 1; }
+awk -v wa="$wa0" -v wb="$wb0" -v ts="$t_step" -v te="$(awk -v t="$t_step" -v n="$after" -v tr="$tref_ps" 'BEGIN { printf "%.6e", t + n * tr * 1e-12 }')" \
+  -f "$root/benches/loop-reads.awk" "$dir/ld.txt" > "$dir/ld-figures.txt" ||
+  { echo "error: the lock detector's reads could not be read from $dir/ld.txt" >&2; exit 1; }
+grep '^#' "$dir/ld-figures.txt" >&2 || true
+{ grep -v '^settle_ns = ' "$dir/measure.txt"; grep -E '^[a-z_0-9]+ = ' "$dir/step-figures.txt" | grep -v '^opposite = '; echo "step_ps = $ref_step_ps"; grep -v '^#' "$dir/ld-figures.txt"; } > "$dir/figures.txt"
 grep '^#' "$dir/step-figures.txt" >&2
 cat "$dir/figures.txt"
 awk -v xs="$ref_step_ps" '$1 == "phase_err0_ps" { found = 1; if ($3 + 0 < 10) bad = $3 }

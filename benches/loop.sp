@@ -54,7 +54,9 @@ cc0 c0 vss 5f
 * (notes/loop-op-klu.md)
 .option method=trap rshunt=1e12 itl1=500 @KLU@
 .save v(ref) v(xdut.tp) v(xdut.tn) v(xdut.vctl) v(vdd) v(vddh) i(vvdd) i(vvddh) v(ck0) v(ck90)
-.save v(clk125) v(ld_hi) v(ld_lo)
+* the lock detector: its first flops' reads (rh, rl) and their clock (ckb), from which benches/loop.sh
+* forms the block's retimed reads (benches/loop-reads.awk; its view in benches/views.spice)
+.save v(clk125) v(xdut.xld.rh) v(xdut.xld.rl) v(xdut.xld.ckb)
 * trap at a fixed step: 50 steps a 16 GHz cycle for the bench (1.25 ps: lock_ppm and spur_dbc are
 * frequency figures), 200 for the check run `make loop-fine` (0.3125 ps)
 .tran @STEP@ @TSTOP@ 0 @STEP@
@@ -64,7 +66,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata loop.txt v(ref) v(xdut.tp) v(xdut.tn) v(xdut.vctl) v(vdd) v(vddh) i(vvdd) i(vvddh)
-* the lock detector's retimed reads, as the logic's input flops take them at each clk125 edge
-wrdata ld.txt v(clk125) v(ld_hi) v(ld_lo) v(vdd)
+* the lock detector's reads of each reference edge and the clocks of its back end
+wrdata ld.txt v(clk125) v(xdut.xld.rh) v(xdut.xld.rl) v(xdut.xld.ckb) v(vdd)
 rusage all
 .endc

@@ -211,6 +211,7 @@ oscsp() {
     head -1 "$oscdeck"
     echo ".include $header"
     echo ".include $netlist"
+    echo ".include $root/benches/views.spice"
     tail -n +2 "$oscdeck" | sed -E "s/$oscfor/foreach cd $2/"
   } > "$1"
   grep -qE "^foreach cd $2\$" "$1" || { echo "error: the band restriction did not take in $1" >&2; return 1; }

@@ -127,9 +127,14 @@ rref refsrc ref 50
 xb    vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
 xpul  vdd vss ref ss_en trk trkb pls plsb refo pulser
 xsspd vdd vss tp tn trk trkb pls plsb ss_en ib_ss vctl sspd
-* the lock detector on the tank, clocked by the pulser as in the macro (its clk125 retiming flops
-* tied off: nothing of theirs reaches the tank), with its clocks' wire (sspll.spice, 3.4 fF each)
-xld   vdd vss tp tn trk trkb pls plsb ss_en vss ld_hi ld_lo lockdet
+* the lock detector on the tank, clocked by the pulser as in the macro, with its clocks' wire
+* (sspll.spice, 3.4 fF each): its front end and first flops on transistors, the view lockdet_reads
+* of benches/views.spice, whose front end lockdet_fe comes from the block's own file; the rest of
+* its back end, digital and clocked by clk125 (here tied off), reaches nothing of the tank
+* (notes/loop-views.md: the same band points with the whole block)
+.include ../circuits/lockdet.spice
+.include ../benches/views.spice
+xld   vdd vss tp tn trk trkb pls plsb ss_en vss ld_hi ld_lo lockdet_reads
 cw_ldtrk  trk  vss 3.4f
 cw_ldtrkb trkb vss 3.4f
 cw_ldpls  pls  vss 3.4f

@@ -13,6 +13,14 @@
 *   side of the tank, so the differential feed-through of the off switches cancels
 *   (notes/lockdet-hold-feedthrough.md); one comparator a channel, so that neither kicks the
 *   other's input (notes/lockdet-cross-kick.md).
+*   Dummy track-and-hold, one node a side (dp, dn): the switches of the side's two channels (one
+*   transmission gate of twice their width) with the clocks swapped, so that it tracks while the
+*   hold nodes hold, and on it what those two hold nodes carry: the off copies from the opposite
+*   side and two comparator input gates (an nmos of their size whose source and drain sit at vdd,
+*   as the comparator's input devices' do while it resets). So sp and sn, and through CCP/CCN the
+*   tank, see the same load in both phases: without it the tank's load a side switched at the
+*   reference rate between 7.2 fF with 161 uS (tracking) and 5.4 fF with 7 uS (holding), and the
+*   closed loop's reference spur read -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md).
 *   Window reference: th = vcm + iw RW, tl = vcm - iw RW (Vw = th - tl): iw is the saturation
 *   current of the pmos MPR at a source-gate voltage of 0.71 vdd (rhigh divider RG1/RG2), mirrored
 *   (nmos MND -> MNS into tl, MNS2 -> pmos MPD -> MPS into th); RW1/RW2 rppd. A pmos current
@@ -35,8 +43,8 @@
 *   the earlier capture flops' runs) after edge n to the same point after edge n + 1. An or4_1 a
 *   side gives the OR of the four; retiming flops on clk (clk125) take it; ld_hi = nand(shb, en),
 *   ld_lo = nand(slb, en): 1 when any of the four reads says so or when en = 0.
-*   MOS count: 48 sg13_lv (8 switches, 8 cancellation devices, 2 x 13 in the comparators, 6 in the
-*   reference) plus kit cells: and2_1, 5 inv_1, 4 nor2_1 latches, 10 dfrbp_1 (8 history, 2
+*   MOS count: 58 sg13_lv (8 switches, 8 cancellation devices, 10 in the dummy, 2 x 13 in the
+*   comparators, 6 in the reference) plus kit cells: and2_1, 5 inv_1, 4 nor2_1 latches, 10 dfrbp_1 (8 history, 2
 *   retiming), 2 or4_1, 2 nand2_1 outputs.
 *
 * Ports
@@ -95,10 +103,13 @@
 *     that follows the pmos's mobility and threshold (DC sweep: current ratio 0.646 / 1 / 1.481 at
 *     slow / typ / fast at this source-gate voltage, notes/lockdet-corner-window.md).
 *     Mirrors MND, MNS, MNS2 nmos 2 / 1 um, MPD, MPS pmos 4 / 1 um (long, for matching).
-*   RW1/RW2 rppd 0.5 x 13.5 um: Vw = th - tl, about 94 / 67 / 127 mV at typ / slow / fast (scaled
-*     from the reference's operating point at 17 um, 117.1 / 83.5 / 158.4 mV, and 85.1 mV at typ
-*     at 12.2 um; the 13.5 um point itself was not run alone), set so that the window is about
-*     +-4 ps at typ (12.2 um gave a 7.0 ps wide window at typ, front-end walk); the ratio over the
+*   RW1/RW2 rppd 0.5 x 9.7 um: Vw = th - tl, about 67 / 48 / 91 mV at typ / slow / fast (scaled
+*     from the reference's operating point at 17 um, 117.1 / 83.5 / 158.4 mV), set so that the
+*     window is about 10 ps wide at typ with the dummy track-and-hold: the dummy's off devices on
+*     sp/sn lower the replica's held amplitude, and at 13.5 um (the size before the dummy) the
+*     window at typ widened from 10.0 to 13.9 ps (-5.55 / +8.38 ps), over the 12.8 ps that the
+*     logic's 80 in-window reads certify as 20 ppm, and at slow it ran past the parameter deck's
+*     walk; 9.7 um is 13.5 um x 10.0 / 13.9 (the parameter deck's runs below). The ratio over the
 *     corners, 0.713 / 1 / 1.35, against the replica's held amplitude's 0.63 / 1 / 1.30.
 *   Comparator (sarm): input devices nmos 1.5 / 0.2 um (sigma of the threshold voltage
 *     3.9 mV um / sqrt(W L) = 7.1 mV each, kit mismatch parameters; four of them set the
@@ -117,8 +128,24 @@
 *   reference cycle read out of the window and the first read in it: the walks step 1 ps a
 *   reference edge, so each edge is known to +-0.5 ps.
 *
-* Measured figures (schematic: this block and circuits/sspd.spice, not the drawn sampler; the
-*   sign-off flow would swap in the extracted sampler)
+* Measured figures of this version (the dummy track-and-hold, RW1/RW2 9.7 um): the parameter deck
+*   (benches/params/lockdet.sh) at each corner, run by hand with the environment of the loop
+*   bench's runs of 2026-12-20 (the corner's header, every leaf block, the drawn sampler's
+*   extraction), the whole block beside sspd on the tank at the loop's amplitude, 2 ps a reference
+*   edge, 58 ns; scratch folders:
+*                                   typ              slow             fast
+*   pump null (dt)                  53.85            44.82            21.04     ps
+*   window at the lock crossing     -3.61 / +6.40    -2.71 / +5.30    -3.43 / +4.57  ps
+*     width / centre                10.01 / +1.40    8.01 / +1.30     8.00 / +0.57   ps
+*   window at the opposite          27.64 / 37.64    28.53 / 36.53    27.85 / 35.85  ps
+*   ld_latency                      1                1                1
+*   CPU time                        886              845              862       s (8 cores, loaded 7 to 10)
+*   Each edge is known to +-1 ps (the walk's step). So 80 consecutive in-window reads (640 ns)
+*   certify 15.6 / 12.5 / 12.5 ppm. The figures below are of the version before the dummy, with
+*   RW1/RW2 13.5 um.
+*
+* Measured figures of the version before the dummy (schematic: this block and circuits/sspd.spice,
+*   not the drawn sampler; the sign-off flow would swap in the extracted sampler)
 *   Parameter deck (benches/params/lockdet.sh at each corner, run by hand with the environment
 *   that the sign-off tool gives it: the corner's header, every leaf block with the schematic
 *   sampler; folders p-CORNER, not kept): the whole block beside sspd on the tank at the loop's
@@ -192,23 +219,24 @@
 *   -6.7 ps at the loop's amplitude) and at fast by the lower edge (-5.7 ps walking later, -5.0
 *   walking earlier); at slow the centre
 *   is met and the width (10 to 11 ps) is not (notes/lockdet-corner-window.md).
-*   Load and kick-back: from the version with nand latches and four flops (not rerun with the
-*   inverters, the nor latches and the history flops; the tank side of the block, coupling,
-*   switches, comparator inputs, is the same, the supply figures are not: see the parameter
-*   deck's supply above).
 *   Load and kick-back (benches/lockdet/load.sh CORNER RUNDIR, deck benches/lockdet/load.sp: the
 *   real pulser and refdiv4; one copy on ideal 16 GHz sines of 1.2 V peak differential, the
 *   fundamental of its pin currents over 4 ns; one on an undriven tank, peak-to-peak of a pin over
-*   a reference cycle; one with en = 0; 10.6 ns; hand runs, folders load-CORNER, not kept):
+*   a reference cycle; one with en = 0; 10.6 ns; this version with the dummy track-and-hold,
+*   2026-12-20, scratch folders; the version without it read 6.24 to 6.36 fF and 77 to 82 uS, as
+*   the mean of a load that switched each reference period: notes/lockdet-spur.md):
 *                                   typ              slow             fast
-*   tank load, inp / inn            6.24 / 6.32      6.34 / 6.36      6.30 / 6.24   fF
-*   loss, inp / inn                 82 / 82          79 / 80          77 / 79       uS
-*   kick-back on one pin            1.08             0.47             2.08          mV p-p
-*     differential                  below 1e-9 mV p-p at every corner (the nominal block is symmetric)
-*   supply, en = 1 (ideal drive)    101.1            88.8             120.6         uA
-*   supply, en = 0                  35.4             27.0             49.2          uA (reference, dividers)
+*   tank load, inp / inn            8.87 / 8.87      9.09 / 9.10      8.72 / 8.75   fF
+*   loss, inp / inn                 104 / 103        99 / 99          99 / 101      uS
+*   kick-back on one pin            1.09             0.62             2.22          mV p-p
+*     differential                  below 1e-6 mV p-p at every corner (the nominal block is symmetric)
+*   supply, en = 1 (ideal drive)    176.3            164.2            204.3         uA
+*   supply, en = 0                  35.5             27.0             49.3          uA (reference, dividers)
 *   ld_hi, ld_lo with en = 0        at vdd (lowest 1.1998 / 1.1398 / 1.2597 V after 2 ns)
-*   CPU time of the run             225              210              208           s
+*   CPU time of the run             457              481              469           s (a machine loaded 10 to 13 on 8 cores)
+*   The load over each 62.5 ps carrier period through the reference period (a deck of the block on
+*   ideal sines, typ; notes/lockdet-spur.md): 8.86 fF, 107 uS while the hold nodes track, 8.97 fF,
+*   110 uS while they hold (without the dummy 7.21 fF, 161 uS and 5.37 fF, 7 uS).
 *
 *   Mismatch, also from the version with nand latches (its read memory is in these windows, as
 *   each sample walked later; not rerun with the fix): (benches/lockdet/mc.sh CORNER FIRST LAST NULL RUNDIR: the front-end deck
@@ -290,8 +318,8 @@ xmns tl nr vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmns2 pd nr vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmps th pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xrw1 th vcm vss rppd w=0.5u l=13.5u b=0
-xrw2 vcm tl vss rppd w=0.5u l=13.5u b=0
+xrw1 th vcm vss rppd w=0.5u l=9.7u b=0
+xrw2 vcm tl vss rppd w=0.5u l=9.7u b=0
 xcth th vss cap_cmim w=8u l=8u
 xctl tl vss cap_cmim w=8u l=8u
 * replica track-and-hold, two channels from sp/sn (a: comparator hi, b: comparator lo), so that
@@ -313,6 +341,20 @@ xfnpb sn vss hpb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xfppb sn vdd hpb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xfnnb sp vss hnb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xfpnb sp vdd hnb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+* dummy track-and-hold (notes/lockdet-spur.md): a side, one node that tracks while trk = 0 through
+* a transmission gate of the two channels' width, carrying what the side's two hold nodes carry:
+* their off copies from the opposite side and two comparator input gates (one nmos of twice their
+* width, its source and drain at vdd as the input devices' sit while the comparator resets)
+xdnp sp trkb dp vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xdpp sp trk dp vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xdnn sn trkb dn vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xdpn sn trk dn vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xdfnp sn vss dp vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xdfpp sn vdd dp vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xdfnn sp vss dn vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xdfpn sp vdd dn vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xdgp vdd dp vdd vss sg13_lv_nmos w=3u l=0.2u ng=1
+xdgn vdd dn vdd vss sg13_lv_nmos w=3u l=0.2u ng=1
 * comparator clock: pls gated by en
 xck ck pls en vdd vss sg13g2_and2_1
 * comparator hi: hpa - hna > th - tl ; comparator lo: hnb - hpb > th - tl

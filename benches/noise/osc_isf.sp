@@ -25,12 +25,12 @@ vb2 b2 0 @B2@
 vb1 b1 0 @B1@
 vb0 b0 0 @B0@
 * tank loads (estimates, see above): 5.4 + 9.9 + 24 fF a side; the sampler's loss to the AC ground
-* and the lock detector's 6.3 fF and 82 uS a side (lockdet.spice, its load bench at typ):
-* 45.6 fF, and 0.24 + 0.082 mS = 0.322 mS to the AC ground (3106 ohm)
-cldp tp vss 45.6f
-cldn tn vss 45.6f
-rldp tp vddh 3106
-rldn tn vddh 3106
+* and the lock detector's 8.9 fF and 104 uS a side (lockdet.spice with its dummy track-and-hold,
+* its load bench at typ): 48.2 fF, and 0.24 + 0.104 mS = 0.344 mS to the AC ground (2907 ohm)
+cldp tp vss 48.2f
+cldn tn vss 48.2f
+rldp tp vddh 2907
+rldn tn vddh 2907
 * the kicks: current pulses into tp (PWL from the script)
 ikick 0 tp pwl(0 0 @KICKS@)
 * start-up kick on one base, as in benches/osc.sp (no DC current through the coil)

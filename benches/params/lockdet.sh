@@ -14,11 +14,12 @@
 # edge is known to +-1 ps (the former 21 cycles at 1 ps a cycle, 98 ns and about 1330 to 1620 CPU-s
 # a corner, gave +-0.5 ps: the deck was the longest of the bench model and of the fault that reruns
 # it).
-# null_guess: where the lock window's centre lay in this deck's runs inside the bench model of the
-# CI run of commit 29307d3, with the drawn sampler's extracted layout (pump null + centre: 53.57 +
-# 2.37 / 42.60 + 5.13 / 20.04 + 1.25 ps at typ / slow / fast; the extracted sampler's null lies 1.8
-# to 3.6 ps before the schematic's, and the window's centre after it, so the first guesses, the
-# schematic's nulls, put slow's null 3.6 ps off and failed its former 2.5 ps check). The script fails
+# null_guess: where the lock window's centre lay in this deck's runs by hand with the lock
+# detector's dummy track-and-hold and RW1/RW2 9.7 um, the drawn sampler's extracted layout (pump
+# null + centre: 53.85 + 1.40 / 44.82 + 1.30 / 21.04 + 0.57 ps at typ / slow / fast,
+# circuits/lockdet.spice); before, the centres of the CI run of commit 29307d3 (55.9 / 47.7 / 21.3,
+# the block without the dummy), and first the schematic's nulls, which put slow's null 3.6 ps off
+# and failed the former 2.5 ps check. The script fails
 # if either window does not lie inside its walked span with 1 ps to spare, or if the reader finds
 # anything but two windows.
 # Printed (the model's units: ps, relative to the pump null, in the sampler table's convention of
@@ -29,9 +30,10 @@
 # ld_win2_hi_ps may exceed 31.25: the model wraps), ld_latency (the rising clk125 edge after
 # reference edge n shows, a side, the OR of the reads of edges n - ld_latency - 3 .. n -
 # ld_latency), each after a comment line naming the deck. An edge is the midpoint between the last cycle read out of the window and the first read
-# in it (1 ps apart: +-0.5 ps of quantisation).
-# Cost: one ngspice run of 98 ns, 1328 / 1342 / 1320 s of CPU at typ / slow / fast (schematic
-# sampler; the block with its eight history flops; notes/lockdet-bench-cost.md).
+# in it (2 ps apart: +-1 ps of quantisation).
+# Cost: one ngspice run of 58 ns, 886 / 845 / 862 s of CPU at typ / slow / fast (the block with
+# its dummy track-and-hold, the drawn sampler's extraction; runs by hand on a machine of 8 cores
+# loaded 7 to 10; the former 98 ns deck took 1328 / 1342 / 1320 s: notes/lockdet-bench-cost.md).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 source "$root/benches/lib/ngspice.sh"
@@ -40,7 +42,7 @@ source "$root/benches/corners.sh"
 corner_set "$corner" || exit 1
 mkdir -p "$dir"
 case $corner in
-  typ) guess=55.9 ;; slow) guess=47.7 ;; fast) guess=21.3 ;;
+  typ) guess=55.3 ;; slow) guess=46.1 ;; fast) guess=21.6 ;;
 esac
 lead=3; nseg=11; njump=3; dstep=2
 ncyc=$((lead + nseg + njump + nseg))
@@ -74,7 +76,7 @@ NGS_PART=lockdet ngs_run --mark '^walk_done' "$dir" lockdet ||
 cpu=$(ngs_cpu "$dir" lockdet)
 awk -v T=62.5e-12 -v fe=0 -v lead=$lead -v w2pos=1 -f "$root/benches/lockdet/walk.awk" "$dir/walk.dat" > "$dir/lockdet.fig" ||
   { echo "error: the reader failed on $dir/walk.dat:" >&2; cat "$dir/lockdet.fig" >&2; exit 1; }
-awk -v g="$guess" -v cpu="$cpu" -v corner="$corner" -v deck="$dir/lockdet.sp" '
+awk -v g="$guess" -v cpu="$cpu" -v corner="$corner" -v deck="$dir/lockdet.sp" -v ds="$dstep" '
 function num(x) { return (x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) }
 /^#/ { c[++nc] = $0; next }
 NF == 3 && $2 == "=" { if (!num($3)) { print "error: unparsed " $0 > "/dev/stderr"; exit 1 } v[$1] = $3 }
@@ -88,7 +90,7 @@ END {
   if (a1 < -9 || b1 > 9 || a2 < 22.25 || b2 > 40.25) {
     printf "error: the windows %.3f / %.3f and %.3f / %.3f ps from the guess %s ps (pump null %s ps) are not inside the walked spans with 1 ps to spare\n", a1, b1, a2, b2, g, v["null_ps"] > "/dev/stderr"; exit 1 }
   for (k = 1; k <= nc; k++) print c[k]
-  src = sprintf("lockdet deck (%s, %.0f s CPU): whole block and the sampler on one tank, 1 ps a reference edge across both crossings; pump null at %.3f ps", deck, cpu, v["null_ps"])
+  src = sprintf("lockdet deck (%s, %.0f s CPU): whole block and the sampler on one tank, %s ps a reference edge across both crossings; pump null at %.3f ps", deck, cpu, ds, v["null_ps"])
   printf "# %s; the window at the lock crossing, lower edge relative to the null\nld_win_lo_ps = %.3f\n", src, v["win_lo_ps"]
   printf "# lockdet deck, as ld_win_lo_ps: upper edge\nld_win_hi_ps = %.3f\n", v["win_hi_ps"]
   printf "# lockdet deck, as ld_win_lo_ps: the window near the opposite crossing, lower edge (centre in (0, 62.5) ps; the model wraps)\nld_win2_lo_ps = %.3f\n", v["win2_lo_ps"]

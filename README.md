@@ -237,7 +237,7 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops with a delay in the reset, on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md). The ref-side divider is released only after fb's first rising edge after en (a kit flop clocked by the fb divider, retimed on ref's falling edge): it counts the ref edges later than that edge plus t_rel = 1.50 / 1.71 / 1.36 ns (typ / slow / fast), so the first compared pair lies at ref - fb in (t_rel - 2 ns, t_rel], not at the dividers' start phase (its header, benches/pfd/pfd_release.sp) |
 | fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail; its en is the macro's fcp_en (pumps only with en = 1 and hold = 0) |
 | retime | vdd | vdd vss up dn clk dec_up dec_dn | transistor flops retiming the detector's decisions into clk125 |
-| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, two StrongARM comparators on its held difference against +-Vw, each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude (parameter deck benches/params/lockdet.sh, schematic, the schematic sampler, hand runs): -6.68 / +3.32 ps at typ, -5.49 / +5.52 at slow, -4.68 / +3.30 at fast from the pump's null (10.0 / 11.0 / 8.0 ps wide), the second window near the opposite crossing 24.58 / 34.57, 26.75 / 36.76 and 26.59 / 34.57 ps; 177 / 158 / 205 uA from vdd (same runs); 6.2 to 6.4 fF of tank load a side (the earlier version's load deck, not rerun); against the specification's 3 to 5 ps a side with the centre within 1.5 ps of the null, met at fast, missed at typ (lower edge, centre -1.68 ps) and at slow (both sides 0.5 ps over), mismatch not rerun on this version (its header) |
+| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, with a dummy track-and-hold that tracks while it holds, so that the tank's load stays 8.7 to 9.1 fF and 99 to 104 uS a side in both phases (its load bench at the three corners; without the dummy the load switched each reference period and the loop's reference spur read -29.5 dBc: notes/lockdet-spur.md), two StrongARM comparators on its held difference against +-Vw, each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude (parameter deck benches/params/lockdet.sh by hand with the loop bench's environment, the drawn sampler's extraction, 2 ps a reference edge, so +-1 ps an edge): -3.61 / +6.40 ps at typ, -2.71 / +5.30 at slow, -3.43 / +4.57 at fast from the pump's null (10.0 / 8.0 / 8.0 ps wide, centres +1.40 / +1.30 / +0.57 ps; the window resistors RW1/RW2 cut from 13.5 to 9.7 um since the dummy had widened it to 13.9 ps at typ: notes/lockdet-window-dummy.md); 176 / 164 / 204 uA from vdd (its load bench); against the block's own design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the centres are met at every corner and the sides at fast, not at typ (upper side 6.4 ps) or slow (2.7 / 5.3 ps); mismatch not rerun on this version (its header) |
 | fcount | vdd | vdd vss clk en clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 | the band search's frequency counter: a tspc2 prescaler halves clk (fbhf, the helper's 2 GHz) to 1 GHz, a two-flop synchroniser of en (cnt_en) and a 10-bit counter of kit flops count its rising edges while the synchronised en is high; clr (cnt_clr) clears asynchronously; 8 counts a clk125 cycle at f_osc = 32 f_ref, outputs static 6 ns after en falls (384 of 384 at W = 48 at every corner, its header) |
 
 Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
@@ -548,9 +548,9 @@ The sign-off benches, each run at every corner:
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, and the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
-| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured; the lock detector on the tank, its retimed ld_hi / ld_lo read at every rising clk125 edge as the logic's input flops take them; ngspice's default solver, not KLU (under KLU the operating point failed once the lock detector and the counter joined the macro: notes/loop-op-klu.md). Beside it, the model's parameters at the preset band (the lock detector's parameter deck not run: its entries written as not measured, since the step reads no lock detector) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, also without KLU); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
-| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck, the sampler's characteristic, the block decks, the pfd's release delay, and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, 58 ns, about 810 CPU-s at typ, for the ld_* entries) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept, and the lock detector's deck beside them too, so MODEL_JOBS + 1 while it runs; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it (notes/model-bench-wall-time.md); the bench and its ngspice runs go at nice 10, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
+| `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured; the macro's copy with three views (`benches/views.spice`: the pfd and fcount, digital and static in this run, by their off states; the lock detector by its front end and first flops on transistors; every analog block stays on transistors), about a third of the whole macro's time with the oscillator's timing within 0.007 ps of it (notes/loop-views.md); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU, and ngspice's default solver where KLU's operating point fails (notes/loop-op-klu.md). Beside it, the model's parameters at the preset band (the lock detector's parameter deck not run: its entries written as not measured, since the step reads no lock detector) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro, default solver); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck (with the lock detector's view lockdet_reads, as the oscillator bench), the sampler's characteristic, the block decks, the pfd's release delay, and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, 58 ns, about 810 CPU-s at typ, for the ld_* entries) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept, and the lock detector's deck beside them too, so MODEL_JOBS + 1 while it runs; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it (notes/model-bench-wall-time.md); the bench and its ngspice runs go at nice 10, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`) | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases |
 | `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations |
 | `sspd` (`benches/sspd.sp`, in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout: eight copies on a 16 GHz tank through its own impedance (the coil's model tuned to 16 GHz, driven by antiphase currents to 1.2 V peak differential at the pins), clocks with the typical pulser's measured edges, vctl held at 0.6 V; a coarse pass over one tank period and a fine pass 0.98 ps apart around the lock point, each 10.6 ns, read over the fifth reference cycle (notes/sspd-bench-cost.md) | kpd_ua_ps, lock_dt_ps, held_mv, kick_mv, pins_mv |
@@ -586,7 +586,7 @@ at every corner:
 |---|---|---|---|---|
 | `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth_typ (the project's copy of the locked row bandwidth at typ) of the bench `model`: the crossover moves with Kpd Kvco R1, and the bench on a patched copy at typ read bw_mhz 25.707 (45.108 without it; `signoff sim signoff/sspll.toml model --corner typ`, before the lock detector) | the bench `model` at typ (at three corners, aimed at the locked row bandwidth, in the CI runs before commit 29307d3's) |
 | `logic_state_reset` | sspll.toml | the sequencer's state register without its reset (the reset branch writes out to_pd and leaves out `state <= ST_PD`) | row logic_reset of the bench `logic`: 10 unknown outputs after release (0 without it), and the exit from PD one edge late (`signoff sim signoff/sspll.toml logic` on a patched copy) | the bench `logic`, once |
-| `vco_bank_units` | sspll.toml | the oscillator bank's cell 2 given the unit count of its neighbour, cell 3 (its capacitors 8 units instead of 4, its switch parts left at 4) | row osc_overlap of the bench `osc`: -772.9 MHz between codes 3 and 4 at typ (163.9 without it; `signoff sim signoff/sspll.toml osc --corner typ` on a patched copy) | the bench `osc` at three corners |
+| `vco_bank_units` | sspll.toml | the oscillator bank's cell 2 given the unit count of its neighbour, cell 3 (its capacitors 8 units instead of 4, its switch parts left at 4) | row osc_overlap_typ (the project's copy of the locked row osc_overlap at typ) of the bench `osc`: -772.9 MHz between codes 3 and 4 at typ (163.9 without it; `signoff sim signoff/sspll.toml osc --corner typ` on a patched copy, before the lock detector) | the bench `osc` at typ (at three corners, aimed at the locked row osc_overlap, in the CI runs before this one) |
 | `layout_open_via` | sspd.toml | one Via2 left out of `layout/sspd.py`: one of the dummy MD2's two drain fingers open from its net csd | LVS (netgen: an extra net and an unmatched device) | the sampler's GDS and LVS |
 
 No fault weakens the design: each patch lives only in the copy. A slip in the drawn sampler

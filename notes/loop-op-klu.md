@@ -25,3 +25,12 @@ typ with the preset's .ic at 0.650 V, not at 0.648 V. KLU is back in the deck (`
 preset is 0.650 V (2 mV above the preset runs' interpolated 0.6479 V: 1.2 MHz at 608 MHz/V), and
 benches/loop.sh runs the deck again with the default solver wherever KLU's operating point fails,
 saying on stderr which solver ran. The vctl load deck (the side run) keeps the default solver.
+
+**With the views (notes/loop-views.md).** The deck with the five views of benches/views.spice
+reached KLU's operating point at typ and slow, not at fast (`signoff sim signoff/sspll.toml loop
+--corner fast`, 2026-12-20: "singular matrix" at clk125, then the operating point failed; 23 s),
+where the bench ran the default solver as designed. Short runs of that fast deck (5 ps, KLU,
+scratch folders): the retiming flops' two clock pins put back on clk125, gminsteps=50, itl1=2000 or
+srcsteps=50 did not pass; rshunt=1e10 in place of 1e12 passed. Not taken: rshunt is a conductance
+on every node at every corner, and the presets and figures were made with 1e12; the default solver
+costs the fast run about a fifth more.

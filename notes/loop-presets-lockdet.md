@@ -23,3 +23,28 @@ reference edge moves so that the oscillator starts about 14 ps early of the lock
 (corner_lock_ps, unchanged): 438 / 482 / 534 ps (the timing falls 1 ps a ps of delay). The lock
 timing estimate itself was not remeasured; the loop bench measures its own starting error
 (phase_err0_ps) and fails under 10 ps.
+
+## Again, with the lock detector's dummy track-and-hold
+
+**What was wrong besides.** The loop bench with the presets above (`signoff sim signoff/sspll.toml
+loop --corner CORNER`, 2026-12-20, the loop deck's views) failed its own start check at typ and
+fast: the starting error came out +10.53 ps at typ and +8.57 ps at fast, the sign of the step's
+error (typ) and under 10 ps (fast), and -21.75 ps at slow. The delays above had been moved from
+cross0_ps readings against the lock timing estimate corner_lock_ps, which lies 4.8 to 5.9 ps before
+where those runs settled (54.27 / 42.57 / 19.58 ps against 49.46 / 36.63 / 15.67 ps), and their
+cross0_ps at 438 / 482 / 534 ps came out 2.29 / 20.81 / 28.15 ps, not what a shift of 1 ps a ps
+from the former delays predicted. Those runs also read the reference spur at -29.5 / -30.5 / -28.4
+dBc (notes/lockdet-spur.md), whose fix, the dummy, raised the tank's mean load by 2.6 fF a side.
+
+**Runs.** scripts/loop-presets with the dummy in the block (scratch run folders):
+
+| corner | band | vctl A / B (V) | f (GHz) | kvco (MHz/V) | vctl16 (V) | cross0_ps at the delay |
+|---|---|---|---|---|---|---|
+| typ | 7 | 0.6507 / 0.7703 | 15.92781 / 16.00643 | 657.4 | 0.7605 | 3.07 at 438 ps |
+| typ | 6 | 0.4611 / 0.5810 | 15.95649 / 16.04116 | 706.1 | 0.5227 | 6.06 at 438 ps |
+| slow | 3 | 0.5609 / 0.6804 | 15.95741 / 16.03703 | 666.3 | 0.6248 | 21.96 at 482 ps |
+| fast | 11 | 0.7012 / 0.8007 | 15.99647 / 16.05867 | 625.2 | 0.7069 | 28.94 at 534 ps |
+
+**Fix.** Presets 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V (typ moves to band 6, which holds 16.0
+GHz 0.08 V from the middle of the range against band 7's 0.16 V), first reference edge at 465 /
+474 / 556 ps: the oscillator about 13 ps early of the settled lock timings of those runs.
