@@ -264,12 +264,26 @@ if [ "${LOOP_PUMP:-on}" = on ]; then
   trap '[ -n "$mp_pid" ] && kill -- -"$mp_pid" 2>/dev/null || true' EXIT
 fi
 
-lrc=0; ( cd "$dir" && ngspice -b loop.sp > loop.log 2>&1 ) || lrc=$?
+# The transistor run in a session of its own: where the kernel groups the scheduler by session
+# (autogroup, as on this machine), the run then has a group's share of the machine to itself
+# instead of sharing the sign-off session's with every other bench's runs (notes/ci-autogroup.md);
+# it is killed with the bench (the trap below).
+tr_pid=
+run_loop() {
+  ( cd "$dir" && exec setsid ngspice -b loop.sp > loop.log 2>&1 ) &
+  tr_pid=$!
+  local rc=0
+  wait "$tr_pid" || rc=$?
+  tr_pid=
+  return "$rc"
+}
+trap '[ -n "${tr_pid:-}" ] && kill -- -"$tr_pid" 2>/dev/null; [ -n "${mp_pid:-}" ] && kill -- -"$mp_pid" 2>/dev/null || true' EXIT
+lrc=0; run_loop || lrc=$?
 if [ "$lrc" -ne 0 ] && grep -q 'operating point could not be simulated' "$dir/loop.log"; then
   echo "# solver: KLU's operating point failed (its log kept as loop-klu.log); the run again with ngspice's default solver" >&2
   mv "$dir/loop.log" "$dir/loop-klu.log"
   loop_deck ""
-  lrc=0; ( cd "$dir" && ngspice -b loop.sp > loop.log 2>&1 ) || lrc=$?
+  lrc=0; run_loop || lrc=$?
 else
   echo "# solver: KLU" >&2
 fi

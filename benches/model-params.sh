@@ -200,6 +200,14 @@ val() {
 # that reach 16 GHz, and so get extra points, lie next to each other and fall into different
 # streams), each in its own folder osc-k with its own copy of the deck and .spiceinit; the osc
 # step below waits for them and reads their oscpt lines as it reads the single run's.
+# Each stream runs in a session of its own (so that an early exit can end it with its ngspice).
+# Where the kernel groups the scheduler by session (autogroup, as on this machine), each such
+# session would get as much of the machine as the whole sign-off session that holds the loop
+# bench's transistor runs, the longest; low_group gives the stream's session the nice level 10
+# (the weight of one process at nice 10), where the kernel has no autogroup it does nothing
+# (notes/ci-autogroup.md).
+low_group() { { echo 10 > /proc/self/autogroup; } 2> /dev/null || true; }
+export -f low_group
 oscdeck=$root/benches/params/bands.sp
 oscfor='^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$'
 # oscsp FILE CODES: the osc deck for CODES into FILE, checked
@@ -237,7 +245,7 @@ if [ "$jobs" -gt 1 ]; then
     mkdir -p "$sd"
     ngs_spiceinit "$sd"
     oscsp "$sd/osc.sp" "$sc" || exit 1
-    setsid bash -c 'source "$1"; ngs_run --errors "singular matrix.*tran|doAnalyses" "$2" osc' osc-stream \
+    setsid bash -c 'low_group; source "$1"; ngs_run --errors "singular matrix.*tran|doAnalyses" "$2" osc' osc-stream \
       "$root/benches/lib/ngspice.sh" "$sd" > "$sd/stream.out" 2> "$sd/stream.err" &
     osc_pids+=("$!"); osc_dirs+=("$sd"); osc_codes+=("$sc")
   done
@@ -251,7 +259,7 @@ ldsh=$root/benches/params/lockdet.sh
 if [ "$jobs" -gt 1 ] && [ "$bands" = all ]; then
   [ -f "$ldsh" ] || { echo "error: benches/params/lockdet.sh is not there: no ld_* entries" >&2; exit 1; }
   mkdir -p "$dir/lockdet"
-  SIGNOFF_DIR=$dir/lockdet setsid bash "$ldsh" > "$dir/lockdet/entries.out" 2> "$dir/lockdet/entries.err" &
+  SIGNOFF_DIR=$dir/lockdet setsid bash -c 'low_group; exec bash "$1"' lockdet-stream "$ldsh" > "$dir/lockdet/entries.out" 2> "$dir/lockdet/entries.err" &
   ld_pid=$!
 fi
 # MODEL_DECKS_AFTER=FILE (benches/model.sh, with --jobs): the decks below start once FILE exists

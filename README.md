@@ -550,7 +550,7 @@ The sign-off benches, each run at every corner:
 |---|---|---|
 | `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
 | `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured; the macro's copy with three views (`benches/views.spice`: the pfd and fcount, digital and static in this run, by their off states; the lock detector by its front end and first flops on transistors; every analog block stays on transistors), about a third of the whole macro's time with the oscillator's timing within 0.007 ps of it (notes/loop-views.md); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU, and ngspice's default solver where KLU's operating point fails (notes/loop-op-klu.md). Beside it, the model's parameters at the preset band (the lock detector's parameter deck not run: its entries written as not measured, since the step reads no lock detector) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro, default solver); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
-| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck (with the lock detector's view lockdet_reads, as the oscillator bench), the sampler's characteristic, the block decks, the pfd's release delay, and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, 58 ns, about 810 CPU-s at typ, for the ld_* entries) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept, and the lock detector's deck beside them too, so MODEL_JOBS + 1 while it runs; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it (notes/model-bench-wall-time.md); the bench and its ngspice runs go at nice 10, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck (with the lock detector's view lockdet_reads, as the oscillator bench), the sampler's characteristic, the block decks, the pfd's release delay, and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, 58 ns, about 810 CPU-s at typ, for the ld_* entries) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept, and the lock detector's deck beside them too, so MODEL_JOBS + 1 while it runs; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it (notes/model-bench-wall-time.md); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 10, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`) | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases |
 | `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations |
 | `sspd` (`benches/sspd.sp`, in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout: eight copies on a 16 GHz tank through its own impedance (the coil's model tuned to 16 GHz, driven by antiphase currents to 1.2 V peak differential at the pins), clocks with the typical pulser's measured edges, vctl held at 0.6 V; a coarse pass over one tank period and a fine pass 0.98 ps apart around the lock point, each 10.6 ns, read over the fifth reference cycle (notes/sspd-bench-cost.md) | kpd_ua_ps, lock_dt_ps, held_mv, kick_mv, pins_mv |
