@@ -203,10 +203,11 @@ val() {
 # Each stream runs in a session of its own (so that an early exit can end it with its ngspice).
 # Where the kernel groups the scheduler by session (autogroup, as on this machine), each such
 # session would get as much of the machine as the whole sign-off session that holds the loop
-# bench's transistor runs, the longest; low_group gives the stream's session the nice level 10
-# (the weight of one process at nice 10), where the kernel has no autogroup it does nothing
-# (notes/ci-autogroup.md).
-low_group() { { echo 10 > /proc/self/autogroup; } 2> /dev/null || true; }
+# bench's transistor runs, the longest; low_group gives the stream's session the nice level 5
+# (the weight of one process at nice 5: at 10 the streams, starved while the loop runs lasted,
+# left the bench model's serial tail to the end of the CI run of commit 7b3088d); where the
+# kernel has no autogroup it does nothing (notes/ci-autogroup.md).
+low_group() { { echo 5 > /proc/self/autogroup; } 2> /dev/null || true; }
 export -f low_group
 oscdeck=$root/benches/params/bands.sp
 oscfor='^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$'

@@ -217,7 +217,12 @@ ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 * never converged in the runs), so it starts there: 10 % less CPU a point at slow, the same
 * frequencies to the six digits printed (build/dev/nA-slow, nB-slow: band 4 at 0.25, 0.95 and
 * 0.6955 V, 53.6 s and 48.5 s)
-.option method=trap noinit klu noopiter
+* No KLU since the lock detector's dummy track-and-hold: under KLU one operating point at fast
+* (code 12, vctl 0.8328 V) failed, "timestep too small" with "trouble with xv.xq1", in the CI run
+* of commit 7b3088d, and any ngspice error voids the run; the same point with ngspice's default
+* solver converged (f 15.9493 GHz; a scratch copy of that run's deck). The default solver costs
+* about a sixth more a point (above).
+.option method=trap noinit noopiter
 .control
 set noaskquit
 let vddv = @vdd[dc]

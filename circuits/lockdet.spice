@@ -129,21 +129,24 @@
 *   2 ps a reference edge, so each edge is known to +-1 ps.
 *
 * Measured figures of this version (the dummy track-and-hold, RW1/RW2 9.7 um): the parameter deck
-*   (benches/params/lockdet.sh) at each corner, run by hand with the environment of the loop
-*   bench's runs of 2026-12-20 (the corner's header, every leaf block, the drawn sampler's
-*   extraction), the whole block beside sspd on the tank at the loop's amplitude, 2 ps a reference
-*   edge, 58 ns; scratch folders:
+*   (benches/params/lockdet.sh) inside the bench model of the clean-clone CI run of commit 7b3088d
+*   (the corner's header, every leaf block, the drawn sampler's extraction), the whole block beside
+*   sspd on the tank at the loop's amplitude, 2 ps a reference edge, 58 ns:
 *                                   typ              slow             fast
-*   pump null (dt)                  53.85            44.82            21.04     ps
-*   window at the lock crossing     -3.61 / +6.40    -2.71 / +5.30    -3.43 / +4.57  ps
-*     width / centre                10.01 / +1.40    8.01 / +1.30     8.00 / +0.57   ps
-*   window at the opposite          27.64 / 37.64    28.53 / 36.53    27.85 / 35.85  ps
+*   pump null (dt)                  53.89            44.88            21.02     ps
+*   window at the lock crossing     -4.25 / +5.77    -2.36 / +5.65    -3.12 / +2.88  ps
+*     width / centre                10.01 / +0.76    8.01 / +1.64     6.00 / -0.12   ps
+*   window at the opposite          29.01 / 37.01    28.87 / 36.88    28.17 / 34.16  ps
 *   ld_latency                      1                1                1
-*   CPU time                        886              845              862       s (8 cores, loaded 7 to 10)
+*   CPU time                        958              965              980       s (CI's 8 cores, loaded)
+*   The same deck by hand with the loop bench's netlists a little earlier read -3.61 / +6.40,
+*   -2.71 / +5.30 and -3.43 / +4.57 ps: the walk's 2 ps grid lies differently against each run's
+*   null, so an edge moves by up to 2 ps between runs.
 *   Each edge is known to +-1 ps (the walk's step). So 80 consecutive in-window reads (640 ns)
-*   certify 15.6 / 12.5 / 12.5 ppm. Against the block's design target (3 to 5 ps a side, the
-*   centre within 1.5 ps of the null): the centres are met at every corner, the sides at fast,
-*   not at typ (upper side 6.4 ps) or slow (2.7 / 5.3 ps). The figures of the earlier versions
+*   certify 15.6 / 12.5 / 9.4 ppm. Against the block's design target (3 to 5 ps a side, the
+*   centre within 1.5 ps of the null): the centres are met at typ and fast and missed at slow
+*   (+1.64 ps), the sides missed at typ (upper 5.77 ps), slow (2.36 / 5.65 ps) and fast (upper
+*   2.88 ps), each by less than the walk's step. The figures of the earlier versions
 *   (before the dummy, with RW1/RW2 13.5 um; the walk bench, front-end walks both ways, mismatch
 *   seeds) are in notes/lockdet-history.md.
 *

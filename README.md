@@ -76,133 +76,106 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit 321187a (`bash .ci/run` in a fresh clone with
+Recorded run: the clean-clone CI run of commit 7b3088d (`bash .ci/run` in a fresh clone with
 ../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
-2026-12-20): `make test` passed (its closing line counts the logic's listed misses), `signoff run
-signoff/sspll.toml` ended SIGNOFF OPEN and `signoff run signoff/sspd.toml` SIGNOFF OPEN, each with
-every failed item in `signoff/pending`, and the four planted faults were caught (faults 3 of 3
-and 1 of 1); exit 0. The table is made by `scripts/results-table` from that run's spec folder,
-with "transistors, extracted sampler" written for the rows whose benches hold the sampler; the
-detector_gain row comes from the same run's sampler configuration. The clean-clone CI run of
-commit 5ba78fa gave the same table to the digit, and so did that of commit 7dd083b (before the
-faults). Since that run the macro has gained the lock detector (lockdet), the frequency counter
-(fcount) and fllcp's own enable (fcp_en), the pfd releases its ref side after fb's first edge, and
-the control logic has been rewritten (the band search on fcount's counts, lock from lockdet's
-window reads, no periodic wake of the helper); no CI run has been made on them, so the table's
-figures stand as that run gave them until the next CI run replaces them. Its logic rows
-(logic_bench, logic_reset, logic_cal_fail and the flow rows) come from that run on the former
-logic; the present logic's bench results are in the control logic's section below.
-
-**The CI run of commit 29307d3, as far as it had come** (a clean-clone `bash .ci/run` with
-../shared beside it and an empty HOME, on this machine's 8 cores, begun 2026-12-20 17:20; its
-loop runs and its faults had not ended when these lines were written, and its slow bench model
-failed at the lock detector deck's check of its guess, mended since). The figures of its benches
-that had ended, from their run folders (build/signoff/sspll/spec/BENCH/CORNER of that clone);
-"model" figures come from the loop model on that run's parameter files, the others from the
-transistors with the drawn sampler's extraction:
-
-| row | typ | slow | fast | limit | from |
-|---|---|---|---|---|---|
-| osc_low (GHz) | 14.6412 | 14.0201 | 15.3360 | at most 15.6 | transistors |
-| osc_high (GHz) | 17.4285 | 16.7734 | 18.0842 | at least 16.4 | transistors |
-| osc_overlap (MHz) | 164.4 | 113.3 | 189.4 | at least 0 | transistors |
-| band holding 16 GHz nearest mid-rail (osc bench) | 7 at 0.659 V | 3 at 0.530 V | 11 at 0.580 V | | transistors |
-| quadrature (deg, worst of 20) | 1.9505 | 2.6319 | 1.5808 | at most 2 | transistors (the divider bench, unchanged) |
-| duty (%, range of 20) | 49.74 to 50.31 | 49.63 to 50.46 | 49.81 to 50.25 | 47 to 53 | transistors |
-| lock_time (us) | 3.0000 | not measured (the deck's check) | 2.9210 | at most 4.0 | model |
-| bandwidth (MHz) | 41.944 | not measured | 54.457 (missed) | 30 to 50 | model |
-| phase_margin (deg) | 60.92 | not measured | 58.58 | at least 50 | model |
-| jitter (ps rms) | 0.1094 | not measured | 0.1104 | at most 1.5 | model, an estimate |
-| helper_range (GHz) | 12.0 | not measured | 12.0 | at least 8.2 | transistors (the chain) |
-| logic_bench | 1 failed check of 3945 cases, 15 cal_fail cases (the parameter files then committed) | | | 0 | model and logic |
-| logic_reset | 0 unknown outputs | | | 0 | logic |
-| flow | setup 1.658 / 3.658 ns, hold 0.289 / 0.118 ns at slow / fast, 0 violations | | | at least 0 | OpenROAD flow |
-| detector_gain (uA/ps, sspd.toml) | 3.404 | 2.347 (missed) | 4.611 | at least 2.4 | extracted layout |
-
-On the parameter files of the present commit (typ and fast from that run's bench model, slow
-still the former one), `build/bin/logic_bench` on the three files: 1 failed check of 3966 cases
-(slow grid_493.30, 4.922 us), 15 cal_fail cases. The table below is the former CI run's, on the
-former logic and circuits, kept until a whole CI run replaces it.
+2026-12-21, 1 h 54 min of wall time): `make test` passed; `signoff run signoff/sspd.toml` ended SIGNOFF
+OPEN; `signoff run signoff/sspll.toml` ended SIGNOFF FAIL on two items that no pending row covers,
+both mended since and not yet rerun in CI: the oscillator bench at fast gave no value (one
+operating point, code 12 at 0.8328 V, failed under KLU, and any ngspice error voids a run; the
+deck now runs ngspice's default solver, benches/osc.sp), so osc_low, osc_high and osc_overlap have
+no figure in the table below, and lock_typ's 0.0145 ppm was taken by signoff's unit check for a
+misprinted figure (the loop bench now declares lock_ppm as printed; lock_all holds the same
+figure). Every other failed item is in `signoff/pending`, and the four planted faults were caught
+(faults 3 of 3 in the macro's configuration in 1244 s: lpf_r1_width by bandwidth_typ, vco_bank_units by osc_overlap_typ, logic_state_reset by logic_reset; 1 of 1 in the sampler's: layout_open_via by LVS). The table is made by `scripts/results-table` from that run's spec folder, with
+"transistors, extracted sampler" written for the rows whose benches hold the sampler; the
+detector_gain row comes from the same run's sampler configuration. Its logic rows ran on the
+parameter files then committed (typ and fast from the bench model of the CI run of commit
+29307d3, slow from before the lock detector); the files that this run's bench model made are now
+in `tests/cases/model/`, and on them the logic's bench misses 111 checks (the control logic's
+section below). The oscillator bench with the default solver (`signoff sim signoff/sspll.toml osc
+--corner CORNER` at each corner after the change): f_low 14.597 / 13.981 / 15.284 GHz, f_high 17.361 / 16.710 / 18.011 GHz, overlap 164.6 / 113.4 / 191.4 MHz at typ / slow / fast, typ and slow the same as that run's KLU figures to the printed digit; band 6 at 0.496 V, 3 at 0.611 V and 11 at 0.677 V hold 16 GHz nearest mid-rail.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 321187a |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 321187a |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 321187a |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 321187a |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 321187a |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 12.0 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 321187a |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 321187a |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 321187a |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 321187a |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 321187a |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 321187a |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 321187a |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 321187a |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 321187a |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 321187a (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | - | - | - | GHz | not measured | no figure yet | - |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | - | - | - | GHz | not measured | no figure yet | - |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | - | - | - | MHz | not measured | no figure yet | - |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9259 | 2.8964 | us | met on the schematic | model | CI run of commit 7b3088d |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.097 | 58.781 | MHz | missed on the schematic; pending | model | CI run of commit 7b3088d |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.69 | 57.4 | deg | met on the schematic | model | CI run of commit 7b3088d |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1125 | 0.1118 | ps | met on the schematic | model | CI run of commit 7b3088d |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1125 | 0.1118 | ps | met on the schematic (stretch) | model | CI run of commit 7b3088d |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 11.7 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 7b3088d |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | - | not run | not run | ppm | not measured | no figure yet | - |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 0.0145 | 8.7613 | 0.9552 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.597 | -43.817 | -44.359 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.597 | -43.817 | -44.359 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 7b3088d |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4455 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 25.28 | 35.28 | 24.78 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 7b3088d |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 7b3088d |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 7b3088d |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 1.0 | not run | not run |  | missed; pending | logic | CI run of commit 7b3088d |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 7b3088d |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 7b3088d |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 7b3088d (signoff run signoff/sspd.toml) |
+
+The project's own rows in the same run (`signoff/sspll.toml`): the lock detector's reads in the
+closed loop, lockdet_locked (reads out of the window over the final 20 cycles) 0 / 0 / 0 of
+lockdet_reads 5 / 5 / 5, lockdet_step (out of the window over the 24 cycles after the step) 2 / 2 /
+2 at typ / slow / fast; bandwidth_typ 39.61 MHz and osc_overlap_typ 164.6 MHz (the planted
+faults' rows); logic_reset_values 0 and logic_reset_leave_pd 0.
 
 What the table says, in short:
-- **The oscillator** covers 14.08 to 18.20 GHz over the corners on the tank's real loads, its bands
-  overlapping by at least 113.0 MHz (0.8 ns points; notes/osc-short-points.md).
-- **The loop on transistors**, started 14.1 to 15.9 ps off lock from its preset band and control
-  voltage, settles (30 / 30 / 20 ns to within 1 ps), takes a 12 ps reference step the other way at
-  edge 16 (settled 40 / 32 / 16 ns after it) and locks at every corner to 14.2 / 9.9 / 1.3 ppm over
-  the final 20 of 60 reference cycles, with a reference spur of -44.7 dBc or better (the stretch
-  goal of -45 dBc is missed at fast) and 33.9 mW at typ. lock_typ's margin is 29 % at typ: the
-  window starts 24 cycles after the step, and the step's slow tail is most of the figure
-  (notes/loop-agreement-step.md).
+- **The oscillator** covers 13.98 to 18.01 GHz (the oscillator bench with the default solver, above) over the corners on the tank's real loads, its bands
+  overlapping by at least 113.4 MHz (0.8 ns points; notes/osc-short-points.md). The lock
+  detector's dummy track-and-hold lowered every band by about 0.26 % (notes/lockdet-spur.md).
+- **The loop on transistors**, started 14.0 to 15.7 ps off lock from its preset band and control
+  voltage (bands 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh), settles (30 / 30 /
+  20 ns to within 1 ps), takes a 12 ps reference step the other way at edge 16 (settled 20 / 32 /
+  18 ns after it) and locks at every corner to 0.01 / 8.76 / 0.96 ppm over the final 20 of 60
+  reference cycles, with a reference spur of -43.8 dBc or better (-44.60 / -43.82 / -44.36 dBc;
+  the stretch goal of -45 dBc is missed at every corner) and 33.45 mW at typ (without about 0.1 mW
+  of the views' blocks, notes/loop-views.md). Without its dummy the lock detector's track-and-hold
+  had switched the tank's load each reference period and the spur read -29.5 / -30.5 / -28.4 dBc
+  (notes/lockdet-spur.md). The lock detector reads every locked cycle in its window and the step
+  out of it at every corner.
 - **The loop model** (on each corner's measured parameters): the loop crosses over at
-  45.1 / 31.4 / 40.1 MHz with 60.0 / 62.1 / 61.7 degrees of phase margin at typ / slow / fast,
-  inside the window at the band each cold start ends in (notes/lpf-bandwidth-slow.md). The jitter
-  estimate is 0.110 / 0.109 / 0.110 ps rms (10 kHz to 100 MHz), most of its variance from the
-  reference's stated profile. Cold starts lock in 3.11 / 3.11 / 3.50 us at the worst of 487.5,
-  500 and 512.5 MHz; at fast that margin is thin: band tables 2 to 5 MHz lower took it to 4.29 us
-  (notes/model-band-tables.md).
-- **Model against transistors** on the reference step from the settled loop: 43.5 / 29.2 / 22.8 %
-  at typ / slow / fast, over the 20 %: the transistors answer the step more slowly than the model
-  (notes/loop-agreement-step.md).
+  39.61 / 29.10 / 58.78 MHz with 61.5 / 62.7 / 57.4 degrees of phase margin at typ / slow / fast at the band each cold start
+  ends in: over the window at fast and under it at slow, since the detector's gain spreads by
+  about 1.8 over the corners (notes/lpf-bandwidth-fast.md). The jitter estimate is 0.111 / 0.113 / 0.112 ps rms
+  (10 kHz to 100 MHz), most of its variance from the reference's stated profile. Cold starts lock
+  in 2.921 / 3.926 / 2.896 us at the worst of 487.5, 500 and 512.5 MHz; at slow the 512.5 MHz start ends in the
+  top band and pulls in for 0.84 us, past the 3.6 us target (`signoff/pending`).
+- **Model against transistors** on the reference step from the settled loop: 25.3 / 35.3 / 24.8 %
+  at typ / slow / fast, over the 20 % (notes/loop-agreement-step.md).
 - **The divider** holds its duty cycle at 49.6 to 50.5 % over the 60 mismatch samples, but the
   quadrature error reaches 2.632 degrees at slow against 2 (notes/div-mismatch-quadrature.md).
-- **The logic rows** are those of the CI run of commit 321187a on the former logic (the search on
-  the sign of the helper pfd's decisions, lock read from one kind of decision and checked with
-  the helper woken): no unknown output after reset, every calibration that can't succeed ending
-  in cal_fail (9 cases), 23 missed checks of that bench, and its stock OpenROAD flow meeting every
-  flow row (setup slack 1.771 / 3.614 ns and hold slack 0.295 / 0.123 ns at the slow / fast
-  Liberty corners with a 5 % derate, no routing or antenna violation). The present logic's bench
-  (the model's figures, on parameter files whose lock-detector entries were then placeholders)
-  misses 1 check of 3945 cases, with 15 cal_fail cases, and on the files as they stand (the lock
-  detector's entries from its parameter deck, run by hand) the same one case: the control logic's
-  section below.
+- **The logic rows** of this run: no unknown output after reset, every calibration that can't
+  succeed ending in cal_fail (15 cases), 1 missed check of the logic's bench on the files
+  then committed (111 on this run's own files: the control logic's section), and the stock
+  OpenROAD flow meeting every flow row (setup slack 1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow
+  / fast Liberty corners with a 5 % derate, no routing violation).
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
   misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
-- **The four planted faults** were each caught in the CI runs of commits 5ba78fa and 321187a: the filter's R1 at
-  twice its width by bandwidth (18.3 to 25.7 MHz), the bank cell with its neighbour's units by
-  osc_overlap (-826.6 to -707.9 MHz), the state register without its reset by logic_reset
-  (10 unknown outputs), the via left out of the sampler by LVS.
+- **The four planted faults** were caught in this run: the filter's R1 at twice its width by bandwidth_typ, the bank cell with its neighbour's units by osc_overlap_typ, the state register without its reset by logic_reset, the via left out of the sampler by LVS (faults 3 of 3 and 1 of 1).
 - **Device stress** (notes/device-stress.md, the datasheet's section 6), at fast: npn13G2's
   collector-emitter passes the kit's 1.6 V in the oscillator core (2.01 V at its crests), the
-  powered-down hdiv4 tails (2.21 V) and the cmlbuf tails (1.72 V); no sg13_lv pair reaches 1.6 V.
-  It stands in `signoff/pending` as device_stress, with what the design could do.
-- **Supply** (notes/supply-sensitivity.md): at typ the oscillator pushes -149 MHz/V on vddh and
-  -95 MHz/V on vdd at its 16 GHz point; the locked output's phase moves -1.70 ps per 10 mV of vdd
-  (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
+  powered-down hdiv4 tails (2.21 V) and the cmlbuf tails (1.72 V); no sg13_lv pair reaches 1.6 V
+  (a run before the lock detector's dummy, not rerun). It stands in `signoff/pending` as
+  device_stress, with what the design could do.
+- **Supply** (notes/supply-sensitivity.md, runs before the lock detector): at typ the oscillator
+  pushes -149 MHz/V on vddh and -95 MHz/V on vdd at its 16 GHz point; the locked output's phase
+  moves -1.70 ps per 10 mV of vdd (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
 
-Unmet, each with its reason in `signoff/pending`: agreement at every corner, quadrature at slow,
-logic_bench (23 misses in the table's run on the former logic; 1 on the present logic, the
-control logic's section), detector_gain at slow, and the device stress above; the
-stretch row spur_stretch misses at fast.
+Unmet, each with its reason in `signoff/pending`: agreement at every corner, bandwidth at slow and
+fast, quadrature at slow, logic_bench (111 misses on the present files, 109 of them at slow), the
+lock time's 3.6 us target at slow, detector_gain at slow, and the device stress above; the stretch
+row spur_stretch misses at every corner.
 
 The detector's decision margins that the former band search counted on (share of right-sign retimed
 decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
@@ -237,7 +210,7 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops with a delay in the reset, on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md). The ref-side divider is released only after fb's first rising edge after en (a kit flop clocked by the fb divider, retimed on ref's falling edge): it counts the ref edges later than that edge plus t_rel = 1.50 / 1.71 / 1.36 ns (typ / slow / fast), so the first compared pair lies at ref - fb in (t_rel - 2 ns, t_rel], not at the dividers' start phase (its header, benches/pfd/pfd_release.sp) |
 | fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail; its en is the macro's fcp_en (pumps only with en = 1 and hold = 0) |
 | retime | vdd | vdd vss up dn clk dec_up dec_dn | transistor flops retiming the detector's decisions into clk125 |
-| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, with a dummy track-and-hold that tracks while it holds, so that the tank's load stays 8.7 to 9.1 fF and 99 to 104 uS a side in both phases (its load bench at the three corners; without the dummy the load switched each reference period and the loop's reference spur read -29.5 dBc: notes/lockdet-spur.md), two StrongARM comparators on its held difference against +-Vw, each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude (parameter deck benches/params/lockdet.sh by hand with the loop bench's environment, the drawn sampler's extraction, 2 ps a reference edge, so +-1 ps an edge): -3.61 / +6.40 ps at typ, -2.71 / +5.30 at slow, -3.43 / +4.57 at fast from the pump's null (10.0 / 8.0 / 8.0 ps wide, centres +1.40 / +1.30 / +0.57 ps; the window resistors RW1/RW2 cut from 13.5 to 9.7 um since the dummy had widened it to 13.9 ps at typ: notes/lockdet-window-dummy.md); 176 / 164 / 204 uA from vdd (its load bench); against the block's own design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the centres are met at every corner and the sides at fast, not at typ (upper side 6.4 ps) or slow (2.7 / 5.3 ps); mismatch not rerun on this version (its header) |
+| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, with a dummy track-and-hold that tracks while it holds, so that the tank's load stays 8.7 to 9.1 fF and 99 to 104 uS a side in both phases (its load bench at the three corners; without the dummy the load switched each reference period and the loop's reference spur read -29.5 dBc: notes/lockdet-spur.md), two StrongARM comparators on its held difference against +-Vw, each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude (the parameter deck benches/params/lockdet.sh inside the bench model of the clean-clone CI run of commit 7b3088d, the drawn sampler's extraction, 2 ps a reference edge, so +-1 ps an edge): -4.25 / +5.77 ps at typ, -2.36 / +5.65 at slow, -3.12 / +2.88 at fast from the pump's null (10.0 / 8.0 / 6.0 ps wide, centres +0.76 / +1.64 / -0.12 ps; 80 reads certify 15.6 / 12.5 / 9.4 ppm; the window resistors RW1/RW2 cut from 13.5 to 9.7 um since the dummy had widened it to 13.9 ps at typ: notes/lockdet-window-dummy.md); 176 / 164 / 204 uA from vdd (its load bench); against the block's own design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the centres are met at typ and fast, and each side is within the walk's 2 ps step of it but not inside it at any corner; mismatch not rerun on this version (its header) |
 | fcount | vdd | vdd vss clk en clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 | the band search's frequency counter: a tspc2 prescaler halves clk (fbhf, the helper's 2 GHz) to 1 GHz, a two-flop synchroniser of en (cnt_en) and a 10-bit counter of kit flops count its rising edges while the synchronised en is high; clr (cnt_clr) clears asynchronously; 8 counts a clk125 cycle at f_osc = 32 f_ref, outputs static 6 ns after en falls (384 of 384 at W = 48 at every corner, its header) |
 
 Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
@@ -376,8 +349,8 @@ the three corners' files.
   and force_0_unreach (a forced band that reaches and one that cannot, CTRL = 0x6b after BAND);
   ramp_up_, ramp_down_, ramp_slow_ (the reference ramped past the locked band's reach after lock)
   and ramp_follow_ (a ramp the loop must follow); reset_search (a reset in mid-search); hold_
-  (100 us locked, 11 references). 1327 / 1249 / 1369 cases on the typ / slow / fast file, 3945 on
-  the three, 1300 without a file. The oracle: a band "reaches" when its table holds 32 f_ref at
+  (100 us locked, 11 references). 1321 / 1273 / 1387 cases on the typ / slow / fast file of the CI run of
+  commit 7b3088d, 3981 on the three (the count moves with the files' bands), 1300 without a file. The oracle: a band "reaches" when its table holds 32 f_ref at
   least 0.1 % inside both ends, "no band reaches" when every table ends at least 0.1 % short, and
   either outcome is allowed between. In every case every 1 us window with lock high throughout is
   within 20 ppm, the sampled timing never slips a carrier cycle while lock is high, and while
@@ -388,33 +361,30 @@ the three corners' files.
   reference is inside the band's reach, lol within the logic's stated time after it leaves. It
   prints `failures` (row logic_bench) and `cal_fail_cases` (row logic_cal_fail); a failed check
   is a listed miss, a case that cannot run exits 2. Cost: 216.2 s user + 5.9 s sys (3.7
-  CPU-minutes) for the 3945 cases, serial (the bench's header).
+  CPU-minutes) for 3945 cases, serial (the bench's header).
 
   **Results** (the model's, not a circuit run: `build/bin/logic_bench
   tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-  tests/cases/model/params-fast.txt` at commit 098b9f7, as the RTL's and the bench's headers give
-  it). At that commit the three files' lock-detector entries were placeholders (the windows -4 to
-  +4 ps and +27.25 to +35.25 ps from the pump's null, a latency of 2 reference edges); the files
-  now carry, appended by hand, the entries that the lock detector's parameter deck
-  (`benches/params/lockdet.sh`) printed at each corner on the schematic sampler (-6.679 / +3.322,
-  -5.494 / +5.515 and -4.684 / +3.302 ps, the second windows 24.584 / 34.569, 26.754 / 36.757 and
-  26.585 / 34.566 ps, ld_latency = 1 at typ / slow / fast), and their pfd_release_delay is still
-  the pfd header's t_rel, a placeholder, until the files are regenerated by the bench `model`. On
-  the files as they stand the bench's one miss is the same case, grid_493.30 at slow, at 4.922 us
-  (`signoff/pending`); the other figures below are of the placeholder files and were not restated
-  for the present ones. At commit 098b9f7: failures = 1, cal_fail_cases = 15 (5 a file),
-  cases = 3945 (typ 0, slow 1, fast 0 failed). No lock-flag lie, no lol on a locked loop, every
-  ramp's lol within the stated time, every case where no band reaches ends in cal_fail, on every
-  file. Lock where a band reaches: typ 2.759 / 2.856 / 3.825 us (min / median / max), slow 2.776 /
-  2.991 / 4.930 us, fast 2.763 / 2.853 / 3.312 us; at 487.5 / 500 / 512.5 MHz over every wake
-  the bench tries (delay_, state_, drawn_, drawn30_): typ 2.970-3.077 / 2.840-2.864 / 2.786 us,
-  slow 3.397-3.479 / 3.112-3.136 / 2.872-2.896 us, fast 2.921-3.077 / 2.840-2.960 / 2.763-2.779
-  us, within 3.6 us at every corner; the forced bands 1.584 us (slow, force_3), 1.600 us (typ,
-  force_7) and 1.632 us (fast, force_12). Without a file (the built-in parameters): failures = 0,
-  cal_fail_cases = 5. The miss, at slow: grid_493.30 locks at 4.930 us: S (band 5) at -0.49 %
-  reads one count slow and F (band 4) three fast, so rule (a) takes S, which does not grab; the
-  switch to F at the slow-side check does not lock in time, and the pull-in's hand-over locks
-  (notes/logic-handover-grab.md; it stands in `signoff/pending`).
+  tests/cases/model/params-fast.txt`, on the parameter files that the bench `model` of the
+  clean-clone CI run of commit 7b3088d made, with the lock detector's dummy track-and-hold, its
+  windows from the parameter deck and the pfd's release delay from the helper deck): failures =
+  111 in 110 of 3981 cases (typ 1, slow 109, fast 0), cal_fail_cases = 15 (5 a file). No lock-flag
+  lie, no lol on a locked loop and no wake while locked in any case, every ramp's lol within the
+  stated time (lol_us from -0.42 to +0.25 us after the ramp's end), and every case where no band
+  reaches ends in cal_fail, on every file. Lock where a band reaches: typ 2.755 / 2.880 / 5.308 us
+  (min / median / max), slow 2.769 / 2.929 / 5.373 us, fast 2.771 / 2.840 / 3.367 us; the forced
+  bands 1.592 us (typ, force_6), 1.616 us (slow, force_3) and 1.624 us (fast, force_11). The
+  misses: at slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us; the nominal
+  delay_500_00.00ns at 4.048 us), ref_lo3+0.20%_drawn and grid_488.20 do not lock within their
+  run, grid_488.20, a reference that a band reaches, ends in cal_fail at 5.850 us, and
+  reset_search locks 4.064 us after its second release; at typ bank_lo15+0.10% locks at 5.308 us.
+  The cause at slow: the dummy lowered every band by about 0.26 %, so band 3, the band nearest
+  16 GHz, runs 1684 ppm slow at the search's hold voltage, within a count of the target; in some
+  chain states and wakes the count reads it slow, the search takes band 2, whose lock point lies at
+  0.333 V, and the helper's pull-in takes 1.3 us (notes/logic-search-slow-dummy.md; it stands in
+  `signoff/pending`). Before the dummy (the files of the CI run of commit 29307d3 for typ and
+  fast, an older one for slow) the bench missed 1 check of 3966 cases (grid_493.30 at slow, 4.922
+  us, the same mechanism: notes/logic-handover-grab.md).
 
 The sign-off bench `logic` (`benches/logic.sh`) runs the reset test for rows logic_reset,
 logic_reset_values and logic_reset_leave_pd, and the logic's bench on the three corners' parameter
@@ -550,7 +520,7 @@ The sign-off benches, each run at every corner:
 |---|---|---|
 | `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
 | `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured; the macro's copy with three views (`benches/views.spice`: the pfd and fcount, digital and static in this run, by their off states; the lock detector by its front end and first flops on transistors; every analog block stays on transistors), about a third of the whole macro's time with the oscillator's timing within 0.007 ps of it (notes/loop-views.md); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU, and ngspice's default solver where KLU's operating point fails (notes/loop-op-klu.md). Beside it, the model's parameters at the preset band (the lock detector's parameter deck not run: its entries written as not measured, since the step reads no lock detector) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro, default solver); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
-| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck (with the lock detector's view lockdet_reads, as the oscillator bench), the sampler's characteristic, the block decks, the pfd's release delay, and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, 58 ns, about 810 CPU-s at typ, for the ld_* entries) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept, and the lock detector's deck beside them too, so MODEL_JOBS + 1 while it runs; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it (notes/model-bench-wall-time.md); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 10, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck (with the lock detector's view lockdet_reads, as the oscillator bench), the sampler's characteristic, the block decks, the pfd's release delay, and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, 58 ns, about 810 CPU-s at typ, for the ld_* entries) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept, and the lock detector's deck beside them too, so MODEL_JOBS + 1 while it runs; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it (notes/model-bench-wall-time.md); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`) | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases |
 | `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations |
 | `sspd` (`benches/sspd.sp`, in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout: eight copies on a 16 GHz tank through its own impedance (the coil's model tuned to 16 GHz, driven by antiphase currents to 1.2 V peak differential at the pins), clocks with the typical pulser's measured edges, vctl held at 0.6 V; a coarse pass over one tank period and a fine pass 0.98 ps apart around the lock point, each 10.6 ns, read over the fifth reference cycle (notes/sspd-bench-cost.md) | kpd_ua_ps, lock_dt_ps, held_mv, kick_mv, pins_mv |
@@ -619,71 +589,45 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
-`bash .ci/run` took 70 minutes of wall time on this machine's 8 cores at commit 321187a (the costs
-below); that run predates the lock detector, the frequency counter, the loop's new presets and the
-loop deck's change of solver, each of which adds to it, so the time of the next CI run is the
-first figure for the project as it stands.
+`bash .ci/run` took 1 h 54 min of wall time on this machine's 8 cores at commit 7b3088d (the costs
+below).
 
 ### What the sign-off costs
-
-The figures of this section are of the CI run of commit 321187a and of runs of that time. Since
-then the sign-off has gained three costs that no CI run has measured yet, so the costs of the
-project as it stands will be those of the next CI run: the lock detector's parameter deck in the
-bench `model` (about 1330 to 1620 CPU-s a corner at 1 ps a cycle, 811 CPU-s at typ at the present 2 ps a cycle, run by hand on that CI run's typ netlist; run again by the fault
-lpf_r1_width, which now reruns that bench at typ alone; the loop bench's side run does not run
-it); the loop bench's transistor deck and its vctl load deck without KLU (the default solver took
-about a fifth more than KLU over the first 1.5 ns of the earlier deck, not remeasured on this one:
-notes/loop-op-klu.md); and the new blocks, lockdet and fcount, in every deck of the whole macro
-(the loop bench, its vctl load deck), lockdet on the oscillator bench's tank and fcount in the
-model bench's chain decks. No figure for
-them is given here until that run.
 
 The budget is CPU time, the sum of every run's user and system time, since CI has 120 minutes on
 the machine that submits, which may have 2 cores: the whole sign-off (both configurations, every
 bench at every corner and sample, the four planted faults' reruns) should take at most 200
-CPU-minutes, at most 140 for the benches and 60 for the faults. **It does not fit** (below).
+CPU-minutes. **It does not fit.**
 
-`.ci/run` runs the macro's configuration with two more jobs than the machine has cores (10 on 8), so that the three loop runs start with the other benches rather than after the oscillator bench frees its slots, as they did in the run of commit 29307d3 (loop slow and fast began 33 minutes after the sign-off did); the bench model's nice 10 leaves them the cores. The fault lpf_r1_width now reruns the bench model at typ alone (row bandwidth_typ, a copy of the locked row bandwidth at typ).
+The clean-clone CI run of commit 7b3088d (`bash .ci/run`, the two configurations side by side,
+10 jobs for the macro's and 1 for the sampler's, on this machine's 8 cores with nothing else
+running) took **1 h 54 min of wall time and 515.5 CPU-minutes** in all (user and system time of the
+whole run by `/usr/bin/time`, its build and `make test` included; `signoff run
+signoff/sspll.toml` from 00:08:42 to 01:57 UTC). The CI run of commit aa83822 before it did not
+finish within CI's 120 minutes: with the lock detector and the counter in every deck of the whole
+macro, the loop's transistor runs had twice the devices, and the bench model's streams, each in a
+session of its own, took the cores from them (notes/loop-views.md, notes/ci-autogroup.md). CPU
+time rises with the machine's load (the same band tables took about 1300 s of CPU alone and 1644
+to 1889 s in this run), so figures of runs on a loaded and an idle machine do not compare.
 
-The clean-clone CI run of commit 321187a (`bash .ci/run`, the two configurations side by side, 7
-cores for the macro's and 1 for the sampler's, on this machine's 8 cores with nothing else
-running) took **70.0 minutes of wall time and 362 CPU-minutes** in all (21,734 s of user and
-system time of the whole run by `/usr/bin/time`, its build and `make test` included).
-`signoff run signoff/sspll.toml` spent 3068 s on its benches and 1046 s on its three faults
-after them (signoff runs the faults last, each fault's checks on 7 / 3 = 2 cores); `signoff run
-signoff/sspd.toml` ended 30 minutes after CI began. The run of commit 5ba78fa the same morning
-took 69.8 minutes and 328 CPU-minutes (two development runs of the loop deck beside it for its
-first 40 minutes): CPU time moves by a tenth from run to run with how the runs share the cores.
-This session's machine is faster than that of the CI run of commit 7dd083b: the same benches
-that took 439 CPU-minutes there without faults took about 270 here (the faults' 90 or so on
-top), so CPU figures of the two machines do not compare.
+| bench | runs | in the CI run of 7b3088d (typ / slow / fast) | what sets it |
+|---|---|---|---|
+| loop | 3 corners | transistor run 2339 / 2063 / 2225 s of ngspice's analysis, one core each (default solver at typ, where KLU's operating point failed; KLU at slow and fast); the side run beside it about 650 s of CPU | the macro at 1.25 ps for 60 reference cycles (97 200 time points), with the idle pfd and counter and the lock detector's back end by views (a third of the whole macro's time: notes/loop-views.md) |
+| model | 3 corners | 3625 / 5470 / 4017 s of CPU of its ngspice runs (its cpu.txt): band tables 1644 / 1646 / 1889 s, the lock detector's deck 958 / 965 / 980 s, the divider search 664 / 2475 / 777 s (at slow its 12.0 GHz point fails, so the search runs 10.0 to 11.x GHz), sspd-char 147 to 163 s, noise 137 to 165 s | the band tables (the lock detector's front end alone on the tank: 0.64 of the whole block's time on a band's points) and the lock detector's deck (58 ns of the whole block) |
+| osc | 3 corners | 28 / 30 / 40 minutes of wall time from the sign-off's start, each sharing the sign-off session's scheduler group with the divider samples and the sampler's bench (CPU time not logged); typ and slow gave their figures, fast failed at one KLU operating point (above) | 36 to 39 points of 0.8 ns, each an operating point and its transient |
+| div | 20 samples a corner | the 60 samples from 00:08 to 00:45 UTC, a few at a time beside the other benches | 3.2 ns at 1 ps |
+| sspd | 3 corners, one after the other (`signoff/sspd.toml`) | spec 2615 s and DRC 2088 s of wall time on one job | eight sampler copies on the extracted layout, two passes of 10.6 ns |
+| logic, flow | once each | the flow from 00:44 to 00:52 UTC; the logic bench before it (the closed-loop bench about 4 CPU-minutes) | the closed-loop bench on three parameter files; the detailed router |
+| faults | lpf_r1_width (model at typ), vco_bank_units (osc at typ), logic_state_reset (logic), layout_open_via (LVS) | faults 3 of 3 in the macro's configuration in 1244 s: lpf_r1_width by bandwidth_typ, vco_bank_units by osc_overlap_typ, logic_state_reset by logic_reset; 1 of 1 in the sampler's: layout_open_via by LVS | the bench model at typ most of it |
 
-| bench | runs | in the CI run of 321187a, each run (typ / slow / fast) | one run of this session, on a machine shared with 4 to 10 others | what sets it |
-|---|---|---|---|---|
-| osc | 3 corners | 867 / 941 / 1043 s wall (8 cores oversubscribed by the model's streams: wall is not CPU here) | 199 s CPU at typ (`/usr/bin/time`, the patched copy of the fault check) | 36 or 37 points of 0.8 ns, each an operating point and its transient |
-| model | 3 corners | 1646 / 1707 / 1803 s CPU of its ngspice runs (its cpu.txt), 987 / 1023 / 1058 s wall with MODEL_JOBS=4 | 1303 s CPU, 424 s wall at typ (notes/model-bench-wall-time.md) | the 16 band tables of 3 ns points (about 900 s of CPU), then the divider search and the noise decks |
-| loop | 3 corners | 2547 / 1953 / 2121 s of ngspice's analysis (its log's elapsed time, one core each) for the transistor run; the side run beside it | 2220 s CPU at typ, transistor and side run (`/usr/bin/time`) | the whole macro at 1.25 ps for 60 reference cycles (97 206 time points), device evaluation most of it |
-| div | 20 samples a corner | 434 s wall for the 60 samples side by side | 359 s CPU for the 20 at slow (18 s a sample) | 3.2 ns at 1 ps; 16 output cycles to settle (8 moved quadrature by 0.16 degree: notes/div-step-check.md) |
-| sspd | 3 corners, one after the other (`signoff/sspd.toml`) | 1388 / 914 / 787 s wall; DRC 927 s | - | eight sampler copies on the extracted layout, two passes of 10.6 ns |
-| logic | 1 | 31 s wall | - | the closed-loop bench on three parameter files |
-| flow | 1 | 330 s wall | - | the detailed router |
-| fault lpf_r1_width | model at 3 corners | 1364 / 1402 / 1450 s CPU of its ngspice runs, 540 / 553 / 501 s wall | 1382 s CPU at typ | as the bench model |
-| fault vco_bank_units | osc at 3 corners | 393 / 452 / 445 s wall | 199 s CPU at typ | as the bench osc |
-| fault logic_state_reset | logic once | 128 s wall (the Verilated bench rebuilt in the copy) | - | the reset test and the closed-loop bench |
-| fault layout_open_via | LVS once | 3 s | - | the sampler's GDS and netgen |
-
-What costs it: the loop bench (three transistor runs of 33 to 43 minutes, about 120 CPU-minutes
-with their side runs), the model bench (65 to 86 CPU-minutes in the two CI runs) and the fault
-that reruns it (about 70). Tried and not kept this session: the loop bench at 1.5625 ps (a fifth cheaper) moved lock_ppm
-to 66 ppm, since the presets sit at 1.25 ps's numerical frequency (notes/loop-step-1p5625.md);
-the divider bench with 8 settling cycles moved quadrature by 0.16 degree (notes/div-step-check.md).
-Made this session: the model bench runs its ngspice decks as parallel streams, which leaves its
-CPU time as it was and cuts its wall time to a third, so that the fault's three corners take
-about 17 minutes instead of an hour (notes/model-bench-wall-time.md). On a machine of 2 cores the
-same sign-off needs at least 181 minutes (362 CPU-minutes over 2 cores), past CI's 120: it cannot
-land there. What would: a loop bench cheaper per reference cycle (its transistors are what it
-measures) and band tables cheaper than 36 points of 3 ns (the short points' slope at fast moved
-two model rows past their limits: notes/model-band-tables.md).
+On a machine of 2 cores the same sign-off needs at least 258 minutes (515.5 CPU-minutes over 2
+cores), past CI's 120: it cannot land there. What would bring it inside 200 CPU-minutes: a loop
+bench whose side run reuses the bench model's band tables and sampler characteristic at the same
+corner (about 10 CPU-minutes a corner), the held-off hdiv4 by its input followers in the band
+tables and the oscillator bench (about a quarter of their points' time, to be checked point by
+point at every corner), a lock detector deck that walks the two crossings in two runs side by side
+(its wall time, not its CPU), a divider search that starts from the last corner's figure, and,
+most of all, a closed-loop deck cheaper per reference cycle: its transistors are what it measures.
 
 `make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
 

@@ -16,6 +16,15 @@ all stayed in the sign-off's one session and shared one group's share. The bench
 
 **Fix.** benches/loop.sh runs its transistor deck in a session of its own (setsid, killed with the
 bench), so each of the three has a group; benches/model-params.sh gives each of its streams'
-sessions the group nice level 10 (`echo 10 > /proc/self/autogroup`, which does nothing where the
+sessions a group nice level (`echo N > /proc/self/autogroup`, which does nothing where the
 kernel has no autogroup). A short run checked that the loop's ngspice sits in a group of its own.
 The figures do not depend on it: only when each run gets the cores changes.
+
+**In CI.** The clean-clone CI run of commit 7b3088d (group nice 10): the three loop runs held 95 to
+97 % of a core and ended 40 minutes into the sign-off, but the bench model's streams, held at
+about 10 to 19 % of a core each while they ran, made the slow corner's parameters only after
+45 minutes, and its divider search (serial points of about 5 minutes alone, seven of them since
+its 12.0 GHz point failed) ran on alone until 88 minutes; with the faults the run took 1:53:47 of
+wall time, near CI's 120 minutes. The streams' group nice is 5 since (a weight of 335 against a
+loop run's 1024: each loop run about 0.7 of a core, each stream about 0.24), not yet measured in
+a CI run.

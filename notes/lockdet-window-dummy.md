@@ -18,3 +18,8 @@ corners (scratch folders, the drawn sampler's extraction) read -3.61 / +6.40, -2
 -3.43 / +4.57 ps at typ / slow / fast, 10.0 / 8.0 / 8.0 ps wide, centres +1.40 / +1.30 / +0.57 ps;
 80 reads certify 15.6 / 12.5 / 12.5 ppm. The deck's guesses move to those centres (55.3 / 46.1 /
 21.6 ps).
+
+**In CI.** The bench model's deck of the clean-clone CI run of commit 7b3088d read -4.25 / +5.77,
+-2.36 / +5.65 and -3.12 / +2.88 ps (10.0 / 8.0 / 6.0 ps wide, centres +0.76 / +1.64 / -0.12 ps);
+the walk's 2 ps grid lies differently against each run's null, so an edge moves by up to 2 ps
+between runs. 80 reads certify 15.6 / 12.5 / 9.4 ppm.
