@@ -608,7 +608,12 @@ finish within CI's 120 minutes: with the lock detector and the counter in every 
 macro, the loop's transistor runs had twice the devices, and the bench model's streams, each in a
 session of its own, took the cores from them (notes/loop-views.md, notes/ci-autogroup.md). CPU
 time rises with the machine's load (the same band tables took about 1300 s of CPU alone and 1644
-to 1889 s in this run), so figures of runs on a loaded and an idle machine do not compare.
+to 1889 s in this run), so figures of runs on a loaded and an idle machine do not compare. The run
+came within 6 minutes of CI's 120: the loop runs ended 40 minutes into the sign-off, but the bench
+model's streams, at group nice 10 then, were held back while they lasted, so the slow corner's
+parameters came after 45 minutes and its divider search (seven serial points of about 5 minutes,
+since its 12.0 GHz point fails) ran on alone to 88 minutes, and the faults took 21 minutes after
+it. The streams run at group nice 5 since, not yet measured in a CI run (notes/ci-autogroup.md).
 
 | bench | runs | in the CI run of 7b3088d (typ / slow / fast) | what sets it |
 |---|---|---|---|
