@@ -31,7 +31,7 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 
 | pin | dir | level | load or drive | what it is |
 |---|---|---|---|---|
-| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (177.1 / 158.1 / 204.6 uA at typ / slow / fast with en = 1, its parameter deck at the loop's tank amplitude), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
+| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (182.7 / 163.3 / 210.6 uA at typ / slow / fast with en = 1: the bench model's lock detector deck at the loop's tank amplitude, transistors, extracted sampler, in the clean-clone CI run of commit 7b3088d), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
 | vddh | supply | 2.5 V ± 5 % | the oscillator core and its bias dividers, div2, both cmlbufs, both hdiv4 | the HBTs' supply |
 | vss | supply | 0 V | | one ground |
 | ref | in | CMOS, 0 to vdd, 500 MHz, about 50 ps edges | one inv_2 of the kit (the pulser's receiver); the benches drive it through 50 ohm | reference |
@@ -95,15 +95,15 @@ in the pull-in (fcp_en = 1); the sampler's pump and the lock detector run from t
 **Supply draw in each mode** (transistors, extracted sampler, typ: `benches/datasheet/mode_power.sh
 typ`, runs of 2026-12-20 on the circuits of commit 79e0744, run folder
 build/datasheet/mode-power-typ; notes/mode-power.md). These runs are of the macro before the lock
-detector, the frequency counter and fcp_en (fllcp then on fll_en), and of the former logic's
-states; they were not rerun. lockdet adds 177.1 uA at typ from vdd with ss_en = 1 (its parameter
-deck at the loop's tank amplitude) and 35.4 uA with it low (the earlier version's load deck, not
-rerun on the present block; its header), fcount 235 uA at typ while counting and 27 uA stopped with its clock
-running (its header). The loop bench's macro deck (the four
-phases into 30 fF, the reference through 50 ohm) with its control inputs tied to the levels that
-the logic drives in each state, one transient a mode, each draw the mean over one clk125 cycle
-(8 ns); the control inputs' currents are drawn by the logic's drivers on vdd and are counted in the
-total.
+detector, the frequency counter and fcp_en (fllcp then on fll_en), and of the former logic's states;
+they were not rerun. lockdet adds 182.7 uA at typ from vdd with ss_en = 1 (the bench model's lock
+detector deck at the loop's tank amplitude, transistors, extracted sampler, in the clean-clone CI
+run of commit 7b3088d) and 35.5 uA with it low (its header's load bench on the present block with
+its dummy track-and-hold, a hand run on ideal drive), fcount 235 uA at typ while counting and 27 uA
+stopped with its clock running (its header). The loop bench's macro deck (the four phases into 30
+fF, the reference through 50 ohm) with its control inputs tied to the levels that the logic drives
+in each state, one transient a mode, each draw the mean over one clk125 cycle (8 ns); the control
+inputs' currents are drawn by the logic's drivers on vdd and are counted in the total.
 
 | mode (the logic's states) | pd hold fll_en ss_en, band | from vdd | from vddh | from the fll_en pin | total | tank | run, CPU |
 |---|---|---|---|---|---|---|---|
@@ -112,18 +112,21 @@ total.
 | locked, helper off (LOCKED) | 0 0 0 1, band 8, vctl from 0.821 V | 0.848 mA | 13.20 mA | 0 | 34.02 mW | 2.11 V p-p differential | the loop bench's 1.25 ps step, 186 s |
 | cal_fail (FAIL) | 1 1 0 0, band 15 | 0.549 mA | 0.623 mA | 0 | 2.22 mW | off | 5 ps step, 61 s |
 
-Each window's two halves agree within 0.1 mW. The locked figure sits 0.12 mW above the loop
-bench's power_mw (33.90 mW over its final 20 cycles, section 5), read here in the pull-in's first
-cycles. Where the draw goes: in power-down and FAIL, about 0.33 mA of vdd's 0.55 mA is fllcp's
+Each window's two halves agree within 0.1 mW. The locked figure sat 0.12 mW above the loop bench's
+power_mw of its time (33.90 mW over its final 20 cycles, the CI run of commit 321187a), read here in
+the pull-in's first cycles. The clean-clone CI run of commit 7b3088d reads power_mw 33.45 mW at typ
+(transistors, extracted sampler; section 5) on the macro with the lock detector and the frequency
+counter, from a deck that takes the idle pfd and fcount and the lock detector's back end as views
+(benches/views.spice, notes/loop-views.md) and so leaves out about 0.1 mW of their draw (88 uA of
+vdd at typ). Where the draw goes: in power-down and FAIL, about 0.33 mA of vdd's 0.55 mA is fllcp's
 hold divider (hold = 1 in those states; fllcp's header: 332 uA) and most of the rest the pulser,
 refdiv4, retime and the pfd's reference-side dividers, which run on the reference; the 0.62 mA from
 vddh is the vco's and div2's rppd bias dividers (about 0.5 and 0.12 mA, their headers), which pd
 does not switch. The search draws 6.3 mW more than the locked loop: hdiv4 on I (about 2.3 mA from
 vddh), cml2cmos, tspc4, the pfd and the hold divider on vdd, and hdiv4's reference current from the
-fll_en pin. Not run: the hand-over (helper and pump together), the pull-in by the
-helper (hold low), the slow and fast corners; the time the draw takes to fall after pd rises (a
-run entered from a running state still drew 6.5 mW, and falling, 16 to 24 ns after pd rose:
-notes/mode-power.md).
+fll_en pin. Not run: the hand-over (helper and pump together), the pull-in by the helper (hold low),
+the slow and fast corners; the time the draw takes to fall after pd rises (a run entered from a
+running state still drew 6.5 mW, and falling, 16 to 24 ns after pd rose: notes/mode-power.md).
 
 ## 3. Register map
 
@@ -181,84 +184,123 @@ at 512.5 MHz); a switch from S to F at the slow-side check adds 80 cycles to L b
 a failed hand-over costs at least its 192 cycles and a pull-in (4 + 54 cycles a round) or a
 neighbour step. Against the 3.6 us of the lock-time target, L may take up to 87 cycles (0.72 us)
 at 487.5 MHz with four trials, 33 cycles (0.27 us) with five, and up to 56 cycles at 512.5 MHz
-with five. The band 1 mid-rail frequencies of the corner parameter files (typ 17.11, slow 16.48,
-fast 17.76 GHz) lie above 16.4 GHz, so 487.5 to 512.5 MHz takes four trials (the RTL's header).
+with five. The band 1 mid-rail frequencies of the bench model's parameter files in the clean-clone
+CI run of commit 7b3088d (band tables on transistors, extracted sampler; read at hold_v_mid,
+linear between the tables' points: arithmetic on that run's files) are 16.94 / 16.31 / 17.61 GHz
+at typ / slow / fast. At typ and fast they lie above 16.4 GHz, so 487.5 to 512.5 MHz takes four
+trials; at slow, where the lock detector's dummy track-and-hold has lowered every band, a
+reference above 509.6 MHz takes a fifth, as the cold start at 512.5 MHz below does. (The RTL's
+header gives 17.11 / 16.48 / 17.76 GHz, from earlier parameter files.)
 
-Cold start to lock in the model (logic, closed around the loop model on the corner parameter
-files whose lock-detector entries and pfd release delay were then placeholders, the windows -4 to
-+4 ps and a latency of 2 reference edges: `build/bin/logic_bench
-tests/cases/model/params-typ.txt ...-slow.txt ...-fast.txt` at commit 098b9f7, the logic's bench's
-header; the files now carry the lock detector's entries from its parameter deck, section 4a, and
-on them the bench's one miss is the same case at 4.922 us, as `signoff/pending` records; the
-figures below were not restated for them): at 487.5 / 500 / 512.5 MHz over every helper wake the bench tries, typ 2.970-3.077 /
-2.840-2.864 / 2.786 us, slow 3.397-3.479 / 3.112-3.136 / 2.872-2.896 us, fast 2.921-3.077 /
-2.840-2.960 / 2.763-2.779 us; over every reference a band reaches, typ 2.759 / 2.856 / 3.825 us
-(min / median / max), slow 2.776 / 2.991 / 4.930 us (one case above 4 us, grid_493.30), fast 2.763
-/ 2.853 / 3.312 us. A forced band locks in 1.584 to 1.632 us (no search). The row lock_time of
-section 5 (3.110 / 3.110 / 3.504 us) is of the former logic, from the CI run of commit 321187a.
+Cold start to lock in the model (the bench model's cold starts, the loop model around the
+Verilated logic on that bench's own parameter files, from the release of reset with vctl at
+hold_v_mid: model/CORNER/cold.txt of the clean-clone CI run of commit 7b3088d): at 487.5 / 500 /
+512.5 MHz, typ 2.921 / 2.896 / 2.763 us (band 9 / 6 / 4 at lock), slow 2.946 / 2.848 / 3.926 us
+(band 5 / 3 / 0), fast 2.896 / 2.848 / 2.771 us (band 14 / 11 / 8); the row lock_time takes the
+worst, 2.921 / 3.926 / 2.896 us (section 5), inside the specification's 4 us. At slow and 512.5
+MHz the search takes five trials, enters the hand-over at 2.521 us in band 0, the top band, and
+the certifying run starts 0.835 us later (3.356 us): over the 3.6 us of the lock-time target
+(`signoff/pending`, lock_time_target).
+
+The logic's closed-loop bench (logic, around the loop model) in the same run, on the committed
+parameter files tests/cases/model/params-typ.txt, ...-slow.txt, ...-fast.txt (typ and fast from
+the bench model of the CI run of commit 29307d3, before the lock detector's dummy; slow from before
+the lock detector): 1 failed check of 3966 cases (slow, grid_493.30, lock at 4.922 us: its
+slow-side band read one count slow and taken, then the switch to the fast-side band and the
+pull-in; notes/logic-handover-grab.md), 15 cal_fail cases; over the locking cold starts where a
+band reaches, typ 2.776 / 2.895 / 3.811 us (min / median / max), slow 2.776 / 2.983 / 4.922 us,
+fast 2.764 / 2.841 / 3.329 us. **On the parameter files of the bench model with the lock
+detector's dummy** (`signoff sim signoff/sspll.toml model` at each corner, 2026-12-20, whose band
+tables and lock detector entries this CI run makes again; notes/logic-search-slow-dummy.md) the
+same bench reads 111 failed checks in 110 of 3981 cases: typ 1 (bank_lo15+0.10%, lock at 5.290
+us), slow 109, fast 0. At slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us), two
+do not lock within their run and one of them, grid_488.20, a reference that a band reaches, ends
+in cal_fail; the nominal case at 500 MHz locks at 4.048 us. The cause: band 3, the band nearest
+16 GHz at slow, now reaches 16.0 GHz at 0.625 V while the search holds vctl at 0.564 V, so at the
+hold voltage it runs 1684 ppm slow, less than one count of the trial window; depending on the
+divider chain's start phase and the helper's wake the count reads it one count slow, the search
+takes the fast-side neighbour, band 2 (lock point 0.333 V), and the pull-in from mid-rail takes
+1.3 us before the 640 ns of the lock certificate. Not yet mended; `signoff/pending` lists it
+(logic_bench, lock_time_target). Not restated on the present files: the spread over the helper's
+wake and the forced band's lock time, which the bench at commit 098b9f7 gave on placeholder
+lock-detector entries (typ 2.970-3.077 / 2.840-2.864 / 2.786 us at 487.5 / 500 / 512.5 MHz over
+every wake it tried; a forced band 1.584 to 1.632 us, no search).
 
 ## 4a. Lock and loss of lock
 
-**The lock detector** (lockdet, transistors, schematic, beside the schematic sampler; not the
-extracted sampler, not a drawn lockdet) reads at each reference edge whether the tank's sampled
-timing lies within a window of the main sampler's pump null: a replica track-and-hold of the tank,
-two clocked comparators on its held difference against +-Vw, each comparator output through an
-inverter into a nor set-reset latch, so that its load is the same whatever the latch holds (the
-earlier nand latch's state-dependent load made each comparator lean to its previous answer by
-about 30 mV, +-3 ps of window at slow: notes/lockdet-read-memory.md), then a four-flop history a
-side of the last four edges' reads, ORed (or4_1) and retimed into clk125. Its windows at the
-loop's own tank amplitude (1.038 / 1.019 / 1.268 V peak differential at the pins; its header's
-parameter deck, `benches/params/lockdet.sh` at each corner, 1 ps a reference edge across each
-crossing, 98 ns, hand runs, 1328 / 1342 / 1320 CPU-s), dt - null, each edge to +-0.5 ps:
+**The lock detector** (lockdet, transistors, extracted sampler: the block's schematic beside the
+drawn sampler's extraction on one tank; no drawn lockdet) reads at each reference edge whether the
+tank's sampled timing lies within a window of the main sampler's pump null: a replica track-and-hold
+of the tank, a dummy track-and-hold on swapped clocks beside it, two clocked comparators on its held
+difference against +-Vw, each comparator output through an inverter into a nor set-reset latch, so
+that its load is the same whatever the latch holds (the earlier nand latch's state-dependent load
+made each comparator lean to its previous answer by about 30 mV, +-3 ps of window at slow:
+notes/lockdet-read-memory.md), then a four-flop history a side of the last four edges' reads, ORed
+(or4_1) and retimed into clk125. The dummy keeps the tank's load the same in both phases: without it
+the load a side switched each reference period between 7.2 fF with 161 uS (tracking) and 5.4 fF with
+7 uS (holding), and the closed loop's reference spur read -29.5 / -30.5 dBc at typ / slow (loop
+bench runs of 2026-12-20; notes/lockdet-spur.md); the window resistors went from 13.5 to 9.7 um with
+it: the dummy's off devices lower the replica's held amplitude, which had widened the window to 13.9
+ps at typ (notes/lockdet-window-dummy.md). Its windows at the loop's own tank amplitude (1.028 /
+1.011 / 1.249 V peak differential at the pins), from the bench model's lock detector deck (the whole
+block and the sampler on one tank, 2 ps a reference edge across both crossings, 26 cycles; 958 / 965
+/ 980 CPU-s) in the clean-clone CI run of commit 7b3088d, the ld_win_* entries of
+model/CORNER/params.txt, dt - null (pump null at dt = 53.89 / 44.88 / 21.02 ps), each edge to +-1
+ps:
 
 | | typ | slow | fast |
 |---|---|---|---|
-| window at the lock crossing | -6.679 / +3.322 ps | -5.494 / +5.515 ps | -4.684 / +3.302 ps |
-| width / centre | 10.0 / -1.68 ps | 11.0 / +0.01 ps | 8.0 / -0.69 ps |
-| window at the opposite crossing | 24.584 / 34.569 ps | 26.754 / 36.757 ps | 26.585 / 34.566 ps |
-| the same from null + 31.25 ps | -6.67 / +3.32 ps | -4.50 / +5.51 ps | -4.67 / +3.32 ps |
-| latency (the OR rule, clk125 reads checked) | 1 reference edge (10 of 10) | 1 (10 of 10) | 1 (10 of 10) |
-| supply current from vdd, mean, en = 1 | 177.1 uA | 158.1 uA | 204.6 uA |
+| window at the lock crossing | -4.246 / +5.765 ps | -2.360 / +5.647 ps | -3.118 / +2.882 ps |
+| width / centre | 10.0 / +0.76 ps | 8.0 / +1.64 ps | 6.0 / -0.12 ps |
+| window at the opposite crossing | 29.008 / 37.007 ps | 28.874 / 36.880 ps | 28.168 / 34.163 ps |
+| the same from null + 31.25 ps | -2.24 / +5.76 ps | -2.38 / +5.63 ps | -3.08 / +2.91 ps |
+| latency (the OR rule, clk125 reads checked) | 1 reference edge (5 of 5; 2 also 5 of 5) | 1 (5 of 5; 0: 5 of 6, 2: 4 of 5) | 1 (5 of 5; 0 also 6 of 6) |
+| supply current from vdd, mean, en = 1 | 182.7 uA | 163.3 uA | 210.6 uA |
 
 **Its latency and why four edges.** The rising clk125 edge after reference edge n shows on ld_hi
 and ld_lo the OR of the reads of edges n - 4 .. n - 1 a side (in the model's terms ld_latency = 1:
 edges n - ld_latency - 3 .. n - ld_latency), in-window only when all four were; the logic's input
 register takes it at the next rising clk125 edge, after edge n + 4. Each edge's read is in exactly
 one clk125 read. The count was set from the timing (the first history flops change 0.87 to
-1.49 ns after edge n, clk125 rises 0.41 to 0.76 ns after its edge) and checked against every
-clk125 read of the parameter deck; those walks change their reads at few edges, so the check
-tells 1 from 2 to 5 but not from 0. After en rises the first reads show "fired" on both sides
-until four reads have entered the history. The OR is there because clk125 rises once every four
-reference edges: a read of one edge a clk125 cycle would not see an oscillator 3906 ppm (1 / 256)
-off, whose timing walks half a period, 31.25 ps, a clk125 cycle and lands in the two windows in
-turn at every read. Four edges 7.8 ps apart span 23.4 ps, more than any window's width (8 to
-11 ps), and no step of 7.8 ps crosses the 20 to 23 ps between the two windows, so one of the four
-is out at every read (the model reads the same OR; its test_lockcount walks that case).
+1.49 ns after edge n, clk125 rises 0.41 to 0.76 ns after its edge; the CI run's decks read 0.87 to
+1.49 and 0.41 to 0.76 ns again) and checked against every clk125 read of the parameter deck; those
+walks change their reads at few edges, so one corner's check does not tell 1 from its neighbours
+(typ fits 1 and 2, fast 0 and 1), and only 1 fits every read at all three. After en rises the
+first reads show "fired" on both sides until four reads have entered the history. The OR is there
+because clk125 rises once every four reference edges: a read of one edge a clk125 cycle would not
+see an oscillator 3906 ppm (1 / 256) off, whose timing walks half a period, 31.25 ps, a clk125
+cycle and lands in the two windows in turn at every read. Four edges 7.8 ps apart span 23.4 ps,
+more than any window's width (6 to 10 ps), and no step of 7.8 ps crosses the 21 to 25 ps between
+the two windows, so one of the four is out at every read (the model reads the same OR; its
+test_lockcount walks that case).
 
 Against the target of 3 to 5 ps a side with the centre within 1.5 ps of the null, at the loop's
-amplitude: met at fast; missed at typ by the lower edge (-6.7 ps) and the centre (-1.7 ps), and at
-slow by both edges (0.5 ps over, the walk's own step). The window follows the replica's held zero
-crossing, 0.7 to 1.9 ps before the pump null. At 1.19 V peak differential: the walk bench
-(`benches/lockdet/run.sh typ`, the whole block, the tank walking 1 ps a reference edge over 66
-edges) reads -5.92 / +2.07 ps at typ; front-end walks (20 cycles each way) read, walking later /
-earlier, -5.83 / +2.17 and -6.15 / +2.81 ps at typ, -5.04 / +4.97 and -5.57 / +4.42 ps at slow,
--5.71 / +3.28 and -4.96 / +4.00 ps at fast: the two directions agree within the walks' step, so
-the read memory is gone. Tank load 6.2 to 6.4 fF a side, kick-back 0.5 to 2.1 mV p-p on one pin
-(the earlier version's load deck; the block's tank side is unchanged). Not run on the present
-circuit: mismatch (3 samples a corner exist of the earlier version, with its read memory in them:
-edges out to -5.32 and +5.73 ps; samples 4 to 20 not run at all), the walk bench at slow and fast
-(the whole block's figures there are the parameter deck's), the load deck and the supply with
-en = 0 (35.4 / 27.0 / 49.2 uA on the earlier version), other tank amplitudes, supply and
-temperature steps.
+amplitude: missed at every corner, each by less than the deck's +-1 ps an edge: at typ by the upper
+edge (+5.8 ps), at slow by both edges (-2.4 / +5.6 ps) and the centre (+1.6 ps), at fast by the
+upper edge (+2.9 ps). The window's centre lies within 1.2 ps of the replica's held zero crossing,
+which the same decks put 0.81 / 0.47 ps after and 0.30 ps before the pump null at typ / slow / fast.
+In the closed loop on transistors (bench `loop`: the front end and first flops on transistors, the
+back end by its rule) the CI run read 0 of 5 reads out of the window over the final 20 reference
+cycles and 2 of 6 out over the 24 cycles after the 12 ps step, at every corner (section 5). Tank
+load 8.7 to 9.1 fF and 99 to 104 uS a side, at typ the same within 0.11 fF and 3 uS tracking and
+holding, kick-back 0.6 to 2.2 mV p-p on one pin, supply 35.5 / 27.0 / 49.3 uA with en = 0 (its
+header's load bench on the present block, a hand run of 2026-12-20 on ideal drive, not a CI run).
+The walk bench and the front-end walks ran only on the version before the dummy (RW 13.5 um; at 1.19
+V peak differential the walk bench read -5.92 / +2.07 ps at typ, and the two walking directions
+agreed within the walks' step at every corner, so the read memory was gone:
+notes/lockdet-history.md). Not run on the present circuit: mismatch (3 samples a corner exist of the
+version with nand latches; samples 4 to 20 not run at all), the walk bench and the front-end walks,
+other tank amplitudes, supply and temperature steps.
 
 **Lock.** The logic declares lock after LCERT = 80 consecutive in-window reads (one a clk125
 cycle, 8 ns) with the hand-over's count within TOL = 4 counts of 8 W (sections 2 and 3). Each read
 is the OR of four reference edges, so 80 reads cover 320 consecutive edges, 640 ns (80 x 8 ns) at
 500 MHz. A loop off by e walks its sampled timing e x 640 ns over them, so 80 in-window reads
-certify e < width / 640 ns: with the widths at the loop's amplitude, 10.0 / 11.0 / 8.0 ps, 15.6 /
-17.2 / 12.5 ppm at typ / slow / fast, all under the 20 ppm (arithmetic on the figures above, not a
-run). The margins left: at 512.5 MHz the 80 reads last 624 ns (slow 17.6 ppm), and each edge is
-known to +-0.5 ps; slow at 512.5 MHz with a width 1 ps wider gives 12.0 ps / 624 ns = 19.2 ppm.
+certify e < width / 640 ns: with the widths at the loop's amplitude in the clean-clone CI run of
+commit 7b3088d, 10.0 / 8.0 / 6.0 ps, 15.6 / 12.5 / 9.4 ppm at typ / slow / fast, all under the 20
+ppm (arithmetic on the figures above, not a run). The margins left: at 512.5 MHz the 80 reads last
+624 ns (typ 16.0 ppm), and each edge is known to +-1 ps; typ at 512.5 MHz with a width 2 ps wider
+gives 12.0 ps / 624 ns = 19.2 ppm.
 The count rules out a static timing at a wrong frequency: a wrong harmonic reads 12 counts off and
 a walk of 31.25 ps a reference edge (1.5625 %, which both windows read in-window at every edge) 6.
 
@@ -268,12 +310,14 @@ drop lock and start a new search. For a loop that walks at e, from anywhere insi
 writes the width 2 X), ld_lat the cycles from the reference edge read to the clk125 edge at which
 the logic's input flops take it (with this circuit edge m's read is shown at the first rising
 clk125 edge after edge m + 1 and taken at the next: about 1.3 to 2.1 cycles, arithmetic on the
-header's timing): at 20 ppm 500 / 550 / 400 ns (62.5 / 68.8 / 50 cycles) at typ / slow / fast plus
-those; at 100 ppm a fifth of that. Valid while e x 8 ns stays below the gap to the other window
-(31.25 ps less the width, 20 to 23 ps: e below about 0.25 %). lol stays set after the new search
-has locked again, until restart or reset. In the model (on the parameter files' placeholder
-windows of -4 to +4 ps then), every ramp of the logic's bench set lol within that time, and no
-hold of a locked loop (100 us in hold_F) set it.
+header's timing): at 20 ppm 500 / 400 / 300 ns (62.5 / 50 / 37.5 cycles) at typ / slow / fast plus
+those, on the widths of the CI run of commit 7b3088d; at 100 ppm a fifth of that. Valid while e x
+8 ns stays below the gap to the other window (31.25 ps less the width, 21 to 25 ps: e below about
+0.26 %). lol stays set after the new search
+has locked again, until restart or reset. In the model, every ramp of the logic's bench set lol
+within that time, and no hold of a locked loop (100 us in hold_F) set it: in the clean-clone CI
+run of commit 7b3088d on the committed parameter files (their windows from the lock detector's
+deck before its dummy), as before on placeholder windows of -4 to +4 ps at commit 098b9f7.
 
 **Blind spots** (the RTL's header): a walk that returns to a window every reference edge (e =
 1.5625 % and its multiples) is read in-window, rejected by the count at the hand-over; after lock
@@ -286,85 +330,103 @@ count by one a ns. The search assumes a monotonic bank.
 ## 5. Specification
 
 The specification's rows, each with its limit, its figure at each corner, where it comes from and
-the run that made it. Recorded run: the clean-clone CI run of commit 321187a (`bash .ci/run` in a
-fresh clone, 2026-12-20), made by `scripts/results-table` from that run's spec folder (signoff's
-`spec/table.md` and `spec/values.csv`), the same as the README's; the row detector_gain from the
-same run's sampler configuration. "Met on the schematic" is signoff's word for a row of the
-macro's configuration, whose blocks are their transistor schematics but for the sampler, whose
-extracted layout every bench that holds it simulates. A mismatch row gives the worst of its 20 samples at
-each corner (the range, for duty).
+the run that made it. Recorded run: the clean-clone CI run of commit 7b3088d (`bash .ci/run` in a
+fresh clone, 2026-12-21), made by `scripts/results-table` from that run's spec folder (signoff's
+`spec/table.md` and `spec/values.csv`), with "transistors, extracted sampler" written for the rows
+whose benches hold the sampler; the row detector_gain from the same run's sampler configuration.
+"Met on the schematic" is signoff's word for a row of the macro's configuration, whose blocks are
+their transistor schematics but for the sampler, whose extracted layout every bench that holds it
+simulates. A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
+The run is of the macro with the lock detector (with its dummy track-and-hold), the frequency
+counter and fcp_en, and of the present logic; the loop bench starts from the presets 6 / 3 / 11 at
+0.523 / 0.625 / 0.707 V at typ / slow / fast (benches/corners.sh, notes/loop-presets-lockdet.md)
+and takes views of the idle pfd and fcount and of the lock detector's back end
+(benches/views.spice, notes/loop-views.md), so its power_mw leaves out about 0.1 mW (88 uA of vdd
+at typ) of those blocks' draw. How the run ended: `make test` passed; `signoff run
+signoff/sspll.toml` ended SIGNOFF FAIL, its spec check failed by four rows that `signoff/pending`
+does not list (osc_low, osc_high and osc_overlap without a figure, lock_typ refused: below the
+table) besides the listed ones; `signoff run signoff/sspd.toml` ended SIGNOFF OPEN (DRC and LVS
+clean, detector_gain listed); the planted faults were caught (3 of 3 and 1 of 1); exit 1, after
+1 h 54 min and about 515 CPU-minutes.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.7043 | 14.0783 | 15.4046 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.5359 | 16.8759 | 18.1954 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 163.9 | 113.0 | 188.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 3.1097 | 3.1097 | 3.5036 | us | met on the schematic | model | CI run of commit 321187a |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 45.108 | 31.424 | 40.097 | MHz | met on the schematic | model | CI run of commit 321187a |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.04 | 62.11 | 61.67 | deg | met on the schematic | model | CI run of commit 321187a |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic | model | CI run of commit 321187a |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1099 | 0.1088 | 0.1098 | ps | met on the schematic (stretch) | model | CI run of commit 321187a |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | at least 12.0 | at least 12.0 | at least 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 321187a |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 14.2132 | 9.8703 | 1.282 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.234 | -45.156 | -44.705 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.234 | -45.156 | -44.705 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 321187a |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.9036 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 321187a |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 43.51 | 29.18 | 22.82 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 321187a |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 321187a |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 321187a |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 23.0 | not run | not run |  | missed; pending | logic | CI run of commit 321187a |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 321187a |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 9.0 | not run | not run |  | met | logic | CI run of commit 321187a |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.7706 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2948 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6136 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1233 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 321187a |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 321187a |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 321187a (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | - | - | - | GHz | not measured | no figure yet | - |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | - | - | - | GHz | not measured | no figure yet | - |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | - | - | - | MHz | not measured | no figure yet | - |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9259 | 2.8964 | us | met on the schematic | model | CI run of commit 7b3088d |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.097 | 58.781 | MHz | missed on the schematic; pending | model | CI run of commit 7b3088d |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.69 | 57.4 | deg | met on the schematic | model | CI run of commit 7b3088d |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1125 | 0.1118 | ps | met on the schematic | model | CI run of commit 7b3088d |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1125 | 0.1118 | ps | met on the schematic (stretch) | model | CI run of commit 7b3088d |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | at least 12.0 | 11.7 | at least 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 7b3088d |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | - | not run | not run | ppm | not measured | no figure yet | - |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 0.0145 | 8.7613 | 0.9552 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.597 | -43.817 | -44.359 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.597 | -43.817 | -44.359 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 7b3088d |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4455 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 25.28 | 35.28 | 24.78 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 7b3088d |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 7b3088d |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 7b3088d |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 1.0 | not run | not run |  | missed; pending | logic | CI run of commit 7b3088d |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 7b3088d |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 7b3088d |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 7b3088d |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 7b3088d (signoff run signoff/sspd.toml) |
 
-helper_range reads "at least": the bench's search (benches/model.sh) runs the chain at 8.0 GHz and
-then at its top point, 12.0 GHz, and stops there when that passes, as it did at every corner; the
-chain was not run above 12.0 GHz (signoff prints the figure as 12.0).
+**Rows without a figure in this run.** osc_low, osc_high and osc_overlap: the oscillator bench at
+fast failed one point's operating point (code 12 at vctl 0.8328 V: "Transient op failed, timestep
+too small", osc/fast/run.log), its post-processing did not run, and signoff recorded no figure at
+any corner. Its figures at typ and slow (osc/CORNER/post.log; transistors, extracted sampler):
+f_low 14.597 / 13.981 GHz, f_high 17.361 / 16.710 GHz, least overlap 164.6 / 113.4 MHz, the
+16 GHz crossing nearest mid-rail in band 6 at 0.496 V (typ) and band 3 at 0.611 V (slow); the
+project's row osc_overlap_typ reads the same 164.6 MHz (met). lock_typ: the loop bench printed
+lock_ppm = 0.0145 at typ, which signoff refused ("so it seems not to be printed in ppm") and
+recorded no figure; lock_all holds the same figure at typ and meets its limit at every corner.
+Neither is listed in `signoff/pending`.
+
+helper_range reads "at least" at typ and fast: the bench's search (benches/model.sh) runs the
+chain at 8.0 GHz and then at its top point, 12.0 GHz, and stops there when that passes, as it did
+at typ and fast (signoff prints the figure as 12.0); at slow the chain passes at 11.7 GHz and fails
+at 11.8 GHz.
 
 Also from the bench `logic` in the same run (the project's own rows, logic): reset_value_errors 0
 and reset_leave_pd_off 0 (rows logic_reset_values and logic_reset_leave_pd, at most 0).
 
-The project's rows on the lock detector in the closed loop on transistors (bench `loop`, made by no
-run yet; the next CI run is the first): lockdet_locked, at most 0 reads outside the window over the
-final 20 reference cycles (ld_out_final); lockdet_reads, at least 4 reads taken there
-(ld_reads_final; the 20 cycles hold 5); lockdet_step, at least 1 read outside the window over the
-24 cycles after the 12 ps reference step (ld_out_step).
+The project's rows on the lock detector in the closed loop on transistors (bench `loop`, the front
+end and first flops on transistors, the back end by its rule; the same run), met at every corner:
+lockdet_locked, 0 reads outside the window over the final 20 reference cycles (ld_out_final; at
+most 0); lockdet_reads, 5 reads taken there (ld_reads_final; at least 4); lockdet_step, 2 reads
+outside the window over the 24 cycles after the 12 ps reference step (ld_out_step; at least 1).
 
-The table's logic rows (logic_bench, logic_reset, logic_cal_fail and the flow rows) and the model
-row lock_time come from that CI run on the former logic (the band search on the sign of the
-helper pfd's decisions, lock read from one kind of decision and checked by waking the helper), and
-every row from the macro before the lock detector, the frequency counter and fcp_en; they stand
-until the next CI run replaces them. The present logic's bench (model, not a circuit run:
-`build/bin/logic_bench` on the three corner parameter files at commit 098b9f7, whose lock-detector
-entries and pfd release delay were then placeholders; the files now carry the lock detector's
-entries from its parameter deck, run by hand, and still the pfd's placeholder, until the bench
-`model` regenerates them) gives
-logic_bench 1 failed check (slow, grid_493.30, lock at 4.930 us) of 3945 cases and logic_cal_fail
-15 (5 a file); the lock times are in section 4. The stock flow on the RTL at commit ce91ee9 (its
-header: setup slack 0.864 / 3.943 ns, hold slack 0.283 / 0.108 ns at slow / fast, no violation)
-predates the RTL's later changes to the hand-over and the helper's wake, so it is not of the RTL as
-it stands.
+The logic rows are the present logic's. logic_bench's 1 failed check is on the committed parameter
+files (typ and fast from the bench model of the CI run of commit 29307d3, before the lock
+detector's dummy; slow from before the lock detector): slow grid_493.30, lock at 4.922 us. On the
+parameter files of the bench model with the dummy the same bench reads 111 failed checks in 110 of
+3981 cases, 109 of them at slow (section 4, notes/logic-search-slow-dummy.md); `signoff/pending`
+lists it (logic_bench, lock_time_target). The flow rows are of the RTL as it stands: setup slack
+1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow / fast Liberty corners with a 5 %
+derate, no routing violation.
 
 ## 6. Device stress
 
-Measured at the fast corner (ff / bcs, vdd 1.26 V, vddh 2.625 V, 0 °C: the highest supplies) on
-the transistors with the extracted sampler: the oscillator on its real tank loads at band code 0
-and 15, each at vctl 0.25 and 0.95 V (3 ns from a kick), and the whole loop for 10 reference
-cycles from the fast preset (band 12, vctl 0.733 V), pump off and on, helper off
-(`benches/datasheet/osc_stress.sh fast` and `loop_stress.sh fast off|on`, runs of 2026-12-20 on
-commit f108a61 with those scripts; notes/device-stress.md has every block's worst per terminal
-pair). For every sg13_lv and npn13G2 instance of the flattened netlist (532 and 114 in the loop
-deck; none left out), the largest |V| over the run between each pair of its terminals is read from
-the saved node voltages, against the kit's limits: 1.6 V for every pair of sg13_lv, and for
-npn13G2 vce_max 1.6 V, vbe_max 1.6 V and vbc_max 5.1 V. ngspice's `.option warn=1` (its VBIC check
-of npn13G2) flagged exactly the same instances and pairs, within 0.01 mV; sg13_lv's OSDI model is
-not checked by ngspice, so its pairs come from the node voltages alone.
+Measured at the fast corner (ff / bcs, vdd 1.26 V, vddh 2.625 V, 0 °C: the highest supplies) on the
+transistors with the extracted sampler: the oscillator on its real tank loads at band code 0 and 15,
+each at vctl 0.25 and 0.95 V (3 ns from a kick), and the whole loop for 10 reference cycles from the
+fast preset of that commit (band 12, vctl 0.733 V; the loop bench's preset is now band 11 at 0.707
+V), pump off and on, helper off (`benches/datasheet/osc_stress.sh fast` and `loop_stress.sh fast
+off|on`, runs of 2026-12-20 on commit f108a61 with those scripts, before the lock detector and the
+frequency counter, not rerun on the present macro; notes/device-stress.md has every block's worst
+per terminal pair). For every sg13_lv and npn13G2 instance of the flattened netlist (532 and 114 in
+the loop deck; none left out), the largest |V| over the run between each pair of its terminals is
+read from the saved node voltages, against the kit's limits: 1.6 V for every pair of sg13_lv, and
+for npn13G2 vce_max 1.6 V, vbe_max 1.6 V and vbc_max 5.1 V. ngspice's `.option warn=1` (its VBIC
+check of npn13G2) flagged exactly the same instances and pairs, within 0.01 mV; sg13_lv's OSDI model
+is not checked by ngspice, so its pairs come from the node voltages alone.
 
 **Over the limit: npn13G2 collector-emitter, in three places.**
 
@@ -389,11 +451,12 @@ groups past the kit's vce_max at the fast corner.
 ## 7. Supply sensitivity
 
 At typ, on the transistors with the extracted sampler (runs of 2026-12-20 on commit f108a61 with
-the scripts of `benches/datasheet/`; notes/supply-sensitivity.md has every run and check):
+the scripts of `benches/datasheet/`, before the lock detector and the frequency counter, not rerun
+on the present macro; notes/supply-sensitivity.md has every run and check):
 
 | figure | vddh (2.5 V) | vdd (1.2 V) | how |
 |---|---|---|---|
-| oscillator pushing at its 16 GHz point (band 8, vctl 0.821 V, the loop's typ preset) | -149.3 MHz/V | -95.0 MHz/V | the oscillator bench's deck on its real loads, each supply stepped by -50 and +50 mV alone (`osc_pushing.sh typ`); a 5 ns run counted over 3 to 5 ns gave -149.4 and -94.3 MHz/V |
+| oscillator pushing at its 16 GHz point (band 8, vctl 0.821 V, the loop's typ preset of that commit; it is now band 6 at 0.523 V) | -149.3 MHz/V | -95.0 MHz/V | the oscillator bench's deck on its real loads, each supply stepped by -50 and +50 mV alone (`osc_pushing.sh typ`); a 5 ns run counted over 3 to 5 ns gave -149.4 and -94.3 MHz/V |
 | shift of the locked output's phase against the reference | at most +0.025 ps per 10 mV (below the settled phase's wander; its transient peaks at +0.57 ps per 10 mV five reference cycles after the step) | -1.70 ps per 10 mV (the output's crossing comes earlier as vdd rises) | the closed loop on transistors (the loop bench's deck, pump on, helper off, 1.25 ps), a supply step after the loop has settled, the response taken as the edge-by-edge difference of two runs that differ in that step alone (`supply_phase.sh`, `phase_diff.sh`); vdd by 10 mV, vddh by 50 mV scaled to 10 mV |
 
 What it means for a receiver team: vdd sets the pulser's inverter delays, which place the sampling
@@ -408,7 +471,10 @@ higher frequencies was not simulated.
 Each plot is generated by a committed script (`make plots`; the scripts in `scripts/plots/`,
 the layout's in `layout/plot.py`) from the folders of one sign-off run (`make plots
 PLOT_RUN=build/signoff/sspll`, the folder that `signoff run signoff/sspll.toml` fills); each
-image names at its foot the run it was drawn from, read from the run's folder.
+image names at its foot the run it was drawn from, read from the run's folder. The images here
+were drawn before the lock detector's dummy track-and-hold and the present presets, and have not
+been redrawn from the clean-clone CI run of commit 7b3088d (whose oscillator bench has no figures
+at fast: section 5).
 
 **Tuning curves** (transistors, extracted sampler): the 16 bands at typ, slow and fast as the
 sign-off's oscillator bench `osc` measured them (its `run.log` at each corner: every code at vctl
@@ -437,7 +503,10 @@ lock, while the transistors start the step with about 2 ps of the start's tail s
 ps off lock at the edge before the step at typ; pre_step_dev_ps 2.81 ps over the 4 edges before
 it; notes/loop-agreement-step.md), and about 2 ps of the difference at the first edges after the
 step is that tail. The largest difference, 5.22 ps at the fifth edge after the step, is
-step_err_pct 43.5 % (section 10).
+step_err_pct 43.5 % in that run. The clean-clone CI run of commit 7b3088d (the macro with the lock
+detector, the presets 6 / 3 / 11) reads step_err_pct 25.28 / 35.28 / 24.78 % at typ / slow / fast,
+at typ its largest difference 3.03 ps at the second edge after the step with pre_step_dev_ps 2.41
+ps (section 10); the picture is not redrawn from it.
 
 ![phase step](lock-phase-step.png)
 
@@ -445,16 +514,18 @@ step_err_pct 43.5 % (section 10).
 since ngspice has no periodic noise analysis and its devices are silent in transient): the
 locked loop's output phase noise at typ by source, from the model bench's run at typ
 (`signoff sim signoff/sspll.toml model --corner typ` on commit f108a61 with the bench's parallel
-streams, 2026-12-20: jitter_ps 0.1099, as the CI run of commit 7dd083b), through
+streams, 2026-12-20: jitter_ps 0.1099, as the CI run of commit 7dd083b; the clean-clone CI run of
+commit 7b3088d reads 0.1110 ps at typ, not drawn), through
 `sspll-model jitter --spectra`. The reference's profile is a stated assumption, not a measured
 source; the oscillator's share is drawn whole and in its two parts, its white part and the
 bound on its 1/f^3 part, split by the noise file's own grid.
 
 ![phase noise](phase-noise.png)
 
-**Layout of the sampler** (the drawn block, `layout/sspd.py`; DRC and LVS clean in the CI run of
-commit 321187a): 92.7 x 58.1 um, drawn by `layout/plot.py` from the GDS that `layout/sspd.py`
-writes (`make layout plot-layout`), with its ports and the nets named on its tracks.
+**Layout of the sampler** (the drawn block, `layout/sspd.py`; DRC and LVS clean in the clean-clone
+CI run of commit 7b3088d): 92.7 x 58.1 um, drawn by `layout/plot.py` from the GDS that
+`layout/sspd.py` writes (`make layout plot-layout`), with its ports and the nets named on its
+tracks.
 
 ![sspd layout](sspd-layout.png)
 
@@ -477,7 +548,7 @@ was in preparation), as every figure of this IP is. What changed here:
 | oscillator core and divider | two complementary cross-coupled MOS pairs on a combined resonator (Section II.C); CML divide-by-2 stages of MOS (Section II.D) | npn13G2 cross-coupled core on a hand-written pi model of the coil and a cap_cmim bank; a CML divide-by-2 of npn13G2 latches and npn13G2 CML buffers | the kit's npn13G2 reaches an fT of about 415 GHz at 2.5 mA a single emitter (the device table that div2's header reads), and the core, divider and buffers were designed on it. A MOS core or divider on the kit's 1.2 V sg13_lv was not designed or simulated, so no run compares the two |
 | their supply | 0.9 V core; the oscillator (4.5 mW) and the pump's input pair on 1.8 V (Sections II.B, II.C) | 2.5 V (vddh) for the core, divider, buffers and hdiv4; 1.2 V for the rest | 2.5 V is the specification's second supply, and the HBT blocks run from it; no lower rail for them was simulated. On it the core does not pass the kit's stress limit: at fast the core's npn13G2 reach 2.013 V collector-emitter against vce_max 1.6 V, and the powered-down hdiv4 tails and the cmlbuf tails pass it too (section 6, notes/device-stress.md) |
 | sampler input | the oscillator through an intermediate buffer (an nMOS inverter with a pMOS current-source load, AC-coupled), which also keeps the sampler's load off the oscillator (Section II.A) | the tank AC-coupled straight into the T&H (coupling capacitors and a bias divider inside sspd) | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode. A buffer was not tried |
-| sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 5.7 to 6.2 fF of drawn wire on each held node), and a dummy T&H on clocks swapped, so that the tank sees one conducting sampler at all times (sspd's header) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried |
+| sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 5.7 to 6.2 fF of drawn wire on each held node), and a dummy T&H on clocks swapped, so that the tank sees one conducting sampler at all times (sspd's header); the lock detector's replica track-and-hold has a dummy for the same reason (section 4a) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried |
 | pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a dummy pair, the current steered to vctl during the pump pulse; no feedback amplifier | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
 | loop filter | "a simple low-pass with two poles and one zero"; no elements given (Section II) | passive: R1 in series with C1, C2 across (rppd, cap_cmim; circuits/lpf.spice) | |
 | oscillator calibration | a 4-bit bank of about 500 MHz steps and a 4-bit calibration of the bias current (its top current source) (Section II.C) | the 4-bit bank only; the tail current is fixed by the bias block (ib_vco) | the specification's macro has no bias code; not built |
@@ -485,7 +556,7 @@ was in preparation), as every figure of this IP is. What changed here:
 | helper's divider | 56 = 2 x 2 x 2 x 7: two CML divide-by-2 with a buffer between them, a C2MOS divide-by-2 and a NOR-based divide-by-7 of C2MOS latches (Section II.D) | a CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | one sg13_lv TSPC stage toggles to 5.0 GHz and cml2cmos swings rail to rail to 3 GHz at slow (tspc2's and cml2cmos's headers: benches/tspc2/tspc_stage.sp, benches/cml2cmos/cml2cmos_char.sp), against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz |
 | detector | a PFD with a deliberate dead zone on the divided output and the reference (Section II.D) | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic; the dead zone is in fllcp | one comparison a clk125 cycle (fllcp pumps on the pfd's outputs; the present logic takes no decision on the retimed ones, its band search counts fcount's edges); dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 (the pfd's header) |
 | band control | the 4-bit up/down counter, which jumps between two codes while the core locks (Section II.D) | the control logic sspll_ctrl (its header gives the sequence) | the specification asks for a sequencer, a band search, and lock and loss-of-lock detection |
-| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row) | the crossover is set by Kpd Kvco R1 |
+| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row; 39.6 MHz at typ, 29.1 and 58.8 MHz at slow and fast in the clean-clone CI run of commit 7b3088d, section 10) | the crossover is set by Kpd Kvco R1 |
 
 **What the published design has that this IP has not:** the oscillator's 4-bit bias-current
 calibration; the combined resonator (inductor and capacitor together in the RF metal, which the
@@ -503,37 +574,45 @@ says so.
 |---|---|---|---|---|---|
 | technology | 22 nm FDSOI CMOS | III | - | IHP SG13G2 (npn13G2, sg13_lv) | - |
 | output | 56 GHz from 1 GHz | II | simulated | 16.0 GHz from 500 MHz; four 8 GHz phases | - |
-| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | 14.70 to 17.54 GHz at typ; 14.08 (slow) to 18.20 GHz (fast) over the corners | osc_low, osc_high; transistors, extracted sampler; CI run of commit 321187a |
-| bank | 4 bits, about 500 MHz a step | II.C | simulated | 4 bits, adjacent bands overlapping by at least 113.0 MHz | osc_overlap, same run |
-| loop bandwidth | around 100 MHz | III, Fig. 8 | simulated | 45.1 / 31.4 / 40.1 MHz at typ / slow / fast | bandwidth; model, same run |
-| integrated jitter | 18.5 fs over 10 kHz to 1 GHz (Fig. 8's caption; Section III's text gives 1 kHz to 1 GHz), 19 fs over 1 kHz to 1 GHz (Table I), at 56 GHz | III, Table I | simulated | 110 / 109 / 110 fs rms over 10 kHz to 100 MHz, an 8 GHz phase; an estimate (not like for like: another range, carrier and reference profile) | jitter; model, same run |
+| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | 14.60 to 17.36 GHz at typ, 13.98 to 16.71 GHz at slow; no figure at fast in this run (section 5) | the oscillator bench's figures (rows osc_low, osc_high without a figure); transistors, extracted sampler; clean-clone CI run of commit 7b3088d |
+| bank | 4 bits, about 500 MHz a step | II.C | simulated | 4 bits, adjacent bands overlapping by at least 164.6 MHz at typ and 113.4 MHz at slow | the oscillator bench's figures (row osc_overlap without a figure), same run |
+| loop bandwidth | around 100 MHz | III, Fig. 8 | simulated | 39.6 / 29.1 / 58.8 MHz at typ / slow / fast (outside the specification's 30 to 50 MHz at slow and fast) | bandwidth; model, same run |
+| integrated jitter | 18.5 fs over 10 kHz to 1 GHz (Fig. 8's caption; Section III's text gives 1 kHz to 1 GHz), 19 fs over 1 kHz to 1 GHz (Table I), at 56 GHz | III, Table I | simulated | 111 / 113 / 112 fs rms over 10 kHz to 100 MHz, an 8 GHz phase; an estimate (not like for like: another range, carrier and reference profile) | jitter; model, same run |
 | phase noise at 1 MHz | -127 dBc/Hz (the locked loop) | Table I | simulated | not given as a figure | - |
 | oscillator alone | -93 dBc/Hz at 1 MHz (the same section also gives -95 dBc/Hz), 4.5 mW from 1.8 V, FoM -181.4 dBc/Hz | II.C | simulated | not run (no periodic noise analysis) | - |
-| reference spur | -38.7 dBc (Table I: -39) | III, Fig. 7 | simulated | -47.2 / -45.2 / -44.7 dBc at the oscillator, helper off | spur; transistors, extracted sampler; same run |
-| power | 32 mW | Table I | simulated | 33.9 mW at typ, locked, helper off, four phases into 30 fF (each mode's draw: section 2) | power; transistors, extracted sampler; same run |
+| reference spur | -38.7 dBc (Table I: -39) | III, Fig. 7 | simulated | -44.6 / -43.8 / -44.4 dBc at the oscillator, helper off | spur; transistors, extracted sampler; same run |
+| power | 32 mW | Table I | simulated | 33.4 mW at typ, locked, helper off, four phases into 30 fF, less about 0.1 mW of the idle blocks taken as views (each mode's draw: section 2) | power; transistors, extracted sampler; same run |
 | FoM | -259 dB | Table I | simulated | not computed (the jitter's range differs) | - |
-| lock time | not given | - | - | 3.11 / 3.11 / 3.50 us from reset release, band search included | lock_time; model, same run |
+| lock time | not given | - | - | 2.92 / 3.93 / 2.90 us from reset release, band search included, the worst of 487.5, 500 and 512.5 MHz | lock_time; model, same run |
 
 ## 10. Unmet and open
 
 What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason (the
-figures of the CI run of commit 321187a):
+figures of the clean-clone CI run of commit 7b3088d; device_stress from its own runs):
 
 | row | figure | limit | why, in short |
 |---|---|---|---|
-| agreement | 43.51 / 29.18 / 22.82 % at typ / slow / fast | at most 20 % | the transistors answer the 12 ps step more slowly than the model; the model's band table has few points near the loop's vctl, the transistors' vctl undershoots after the step, the start's tail is still there at the step at typ and slow, and the pump's charge comes about 292 ps later than the model's pulse (notes/loop-agreement-step.md) |
+| agreement | 25.28 / 35.28 / 24.78 % at typ / slow / fast (transistors, extracted sampler, against the model) | at most 20 % | the model starts from its own lock, not from the transistors' state at the step; the band table has 4 points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). Before the lock detector, 43.51 / 29.18 / 22.82 % (the CI run of commit 321187a) |
+| bandwidth | 39.61 / 29.10 / 58.78 MHz at typ / slow / fast (model), at bands 6 / 3 / 11 with Kpd 2.34 / 1.50 / 4.06 uA/ps | 30 to 50 MHz | the loop gain goes with Kpd x R1 x Kvco, and the detector's gain spreads by about 1.8 over the corners, so the crossover leaves the window at both ends; R1 cannot centre both; not yet mended (notes/lpf-bandwidth-fast.md). Before the lock detector, 45.1 / 31.4 / 40.1 MHz |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
-| detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
-| logic_bench | 23 failed checks in that run, on the former logic; on the present logic 1 failed check of 3945 cases (slow), model, on parameter files whose lock-detector entries were then placeholders (`build/bin/logic_bench` on the three corner files at commit 098b9f7); on the files as they stand, with the lock detector's entries from its parameter deck, the same case at 4.922 us | 0 | in that run: the helper's late fb edges ended the former search one band off, one false lock at slow (notes/logic-search-late-fb-start.md, notes/logic-slow-corner-false-lock.md); now: at slow grid_493.30 locks at 4.930 us, its slow-side band read one count slow (the count's +-1) and taken, not grabbing, then the switch to the fast-side band and the pull-in (notes/logic-handover-grab.md) |
-| device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast | the kit's vce_max of 1.6 V | section 6 |
-| spur_stretch (a stretch row, gating nothing) | -44.7 dBc at fast | -45 dBc | |
+| detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout, in the same run (signoff run signoff/sspd.toml) | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
+| logic_bench | 1 failed check of 3966 cases in this run (model), on the committed parameter files (slow grid_493.30, lock at 4.922 us); on the bench model's files with the lock detector's dummy, 111 failed checks in 110 of 3981 cases, 109 at slow | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
+| lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.926 us at slow, 512.5 MHz (model; typ 2.921, fast 2.896 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and ends in band 0, the top band, and the hand-over lasts 0.835 us before the certifying run (section 4) |
+| device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
+| spur_stretch (a stretch row, gating nothing) | -44.6 / -43.8 / -44.4 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
 
-A receiver team should also read: the lock time at fast (3.50 us) sits close to its 4 us when the
-band tables move by a few MHz (notes/model-band-tables.md); lock_typ (14.2 ppm against 20) is set
-mostly by the step's slow tail in the loop bench's window; in the model the present logic raised lock on no
-unlocked loop in any of its bench's 3945 cases, on parameter files whose lock-detector windows
-were then placeholders; the lock detector measured on the schematic at the loop's amplitude is
-10.0 / 11.0 / 8.0 ps wide at typ / slow / fast, off the 3 to 5 ps a side at typ and slow, which
-80 reads still turn into a certificate under 20 ppm (15.6 / 17.2 / 12.5 ppm), and its mismatch
-has not been run on the present circuit (section 4a); after lock
-a slip to a neighbouring harmonic is not seen (the RTL header's blind spots).
+Not in `signoff/pending` and without a figure in this run: osc_low, osc_high and osc_overlap (the
+oscillator bench's operating point failed at one point at fast) and lock_typ (signoff refused the
+printed 0.0145 ppm as perhaps not in ppm); section 5 gives the benches' own figures.
+
+A receiver team should also read: the lock time at slow (3.93 us at 512.5 MHz) sits close to its
+4 us, and on the bench model's parameter files with the lock detector's dummy the logic's bench
+finds slow cold starts up to 5.37 us and one that ends in cal_fail (section 4); at slow the band
+1 mid-rail frequency (16.31 GHz) lies below 16.4 GHz, so references above 509.6 MHz take a fifth
+trial; the loop's bandwidth leaves 30 to 50 MHz at slow and fast; in this run's logic bench every
+case with lock high stayed within 20 ppm over each 1 us window (its check), the one failed check
+being a lock time; the lock detector's windows at the loop's amplitude are 10.0 / 8.0 / 6.0 ps wide
+at typ / slow / fast, each edge within about 1 ps of the 3 to 5 ps a side, which 80 reads turn into
+a certificate under 20 ppm (15.6 / 12.5 / 9.4 ppm), and its mismatch has not been run on the
+present circuit (section 4a); after lock a slip to a neighbouring harmonic is not seen (the RTL
+header's blind spots).
