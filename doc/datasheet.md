@@ -387,7 +387,13 @@ f_low 14.597 / 13.981 GHz, f_high 17.361 / 16.710 GHz, least overlap 164.6 / 113
 project's row osc_overlap_typ reads the same 164.6 MHz (met). lock_typ: the loop bench printed
 lock_ppm = 0.0145 at typ, which signoff refused ("so it seems not to be printed in ppm") and
 recorded no figure; lock_all holds the same figure at typ and meets its limit at every corner.
-Neither is listed in `signoff/pending`.
+Neither is listed in `signoff/pending`: both are mended since that run, not yet in a CI run. The
+oscillator bench runs ngspice's default solver now (benches/osc.sp), and `signoff sim
+signoff/sspll.toml osc --corner CORNER` at the three corners after the change gave every row: f_low
+14.597 / 13.981 / 15.284 GHz, f_high 17.361 / 16.710 / 18.011 GHz, overlap 164.6 / 113.4 / 191.4
+MHz at typ / slow / fast (typ and slow the same as the KLU run to the printed digit; transistors,
+extracted sampler). The loop bench declares lock_ppm as printed (`as_printed`), as signoff offers
+for a figure that is right.
 
 helper_range reads "at least" at typ and fast: the bench's search (benches/model.sh) runs the
 chain at 8.0 GHz and then at its top point, 12.0 GHz, and stops there when that passes, as it did
@@ -574,7 +580,7 @@ says so.
 |---|---|---|---|---|---|
 | technology | 22 nm FDSOI CMOS | III | - | IHP SG13G2 (npn13G2, sg13_lv) | - |
 | output | 56 GHz from 1 GHz | II | simulated | 16.0 GHz from 500 MHz; four 8 GHz phases | - |
-| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | 14.60 to 17.36 GHz at typ, 13.98 to 16.71 GHz at slow; no figure at fast in this run (section 5) | the oscillator bench's figures (rows osc_low, osc_high without a figure); transistors, extracted sampler; clean-clone CI run of commit 7b3088d |
+| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | 14.60 to 17.36 GHz at typ, 13.98 to 16.71 GHz at slow; 15.28 to 18.01 GHz at fast from the bench after its solver change (section 5) | the oscillator bench's figures (rows osc_low, osc_high without a figure); transistors, extracted sampler; clean-clone CI run of commit 7b3088d |
 | bank | 4 bits, about 500 MHz a step | II.C | simulated | 4 bits, adjacent bands overlapping by at least 164.6 MHz at typ and 113.4 MHz at slow | the oscillator bench's figures (row osc_overlap without a figure), same run |
 | loop bandwidth | around 100 MHz | III, Fig. 8 | simulated | 39.6 / 29.1 / 58.8 MHz at typ / slow / fast (outside the specification's 30 to 50 MHz at slow and fast) | bandwidth; model, same run |
 | integrated jitter | 18.5 fs over 10 kHz to 1 GHz (Fig. 8's caption; Section III's text gives 1 kHz to 1 GHz), 19 fs over 1 kHz to 1 GHz (Table I), at 56 GHz | III, Table I | simulated | 111 / 113 / 112 fs rms over 10 kHz to 100 MHz, an 8 GHz phase; an estimate (not like for like: another range, carrier and reference profile) | jitter; model, same run |
@@ -603,7 +609,7 @@ figures of the clean-clone CI run of commit 7b3088d; device_stress from its own 
 
 Not in `signoff/pending` and without a figure in this run: osc_low, osc_high and osc_overlap (the
 oscillator bench's operating point failed at one point at fast) and lock_typ (signoff refused the
-printed 0.0145 ppm as perhaps not in ppm); section 5 gives the benches' own figures.
+printed 0.0145 ppm as perhaps not in ppm); both mended since (section 5), not yet in a CI run.
 
 A receiver team should also read: the lock time at slow (3.93 us at 512.5 MHz) sits close to its
 4 us, and on the bench model's parameter files with the lock detector's dummy the logic's bench

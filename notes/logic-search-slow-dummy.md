@@ -1,10 +1,10 @@
 # Band search at slow after the lock detector's dummy: the band nearest 16 GHz reads one count slow
 
-**Failure.** The logic's bench (`build/bin/logic_bench` on the three parameter files of the bench
-model with the lock detector's dummy track-and-hold: `signoff sim signoff/sspll.toml model` at
-each corner, 2026-12-20, whose band tables and lock detector entries the clean-clone CI run of
-commit 7b3088d makes again) read 111 failed checks in 110 of 3981 cases: typ 1 (bank_lo15+0.10%,
-lock at 5.290 us), slow 109, fast 0. At slow 107 cold starts lock after more than 4 us (4.002 to
+**Failure.** The logic's bench (`build/bin/logic_bench` on the three parameter files that the
+bench model of the clean-clone CI run of commit 7b3088d made, with the lock detector's dummy
+track-and-hold, now in tests/cases/model/; `signoff sim signoff/sspll.toml model` at each corner
+the day before gave the same slow and fast files and the same count) read 111 failed checks in 110 of 3981 cases: typ 1 (bank_lo15+0.10%,
+lock at 5.308 us), slow 109, fast 0. At slow 107 cold starts lock after more than 4 us (4.002 to
 5.373 us, mean 4.32 us over the failures), two do not lock within their run (ref_lo3+0.20%_drawn,
 grid_488.20) and one of them, grid_488.20, a reference that a band reaches, ends in cal_fail at
 5.850 us. The nominal case delay_500_00.00ns locks at 4.048 us. The bench model's own cold start at
