@@ -93,28 +93,18 @@
 # lock_ppm near half of its 20 ppm limit at this cost; 14 (a settling of 1 ps alone) would not.
 # The 20-cycle window is the rows' definition.
 #
-# Figures of an earlier macro (extracted sampler; the clean-clone CI run of commit 7dd083b, `signoff
-# run signoff/sspll.toml`; typ / slow / fast). They predate the lock detector and the frequency
-# counter in the macro, the presets that the lock detector's tank load moved (benches/corners.sh)
-# and the change of solver (no KLU), and there were no ld_* figures then; the next CI run replaces
-# them: phase_err0_ps 14.10 / 14.40 / 15.88, settle_ns 30 / 30 /
-# 20, pre_step_dev_ps 2.81 / 2.57 / 0.44 (the start's tail at the step: at typ and slow it had not
-# settled by edge 16), phase_step_ps 11.77 / 11.79 / 12.07, step_settle_ns 40 / 32 / 16,
-# phase_dev_ps 0.41 / 0.26 / 0.05, lock_ppm 14.21 / 9.87 / 1.28, spur_dbc -47.23 / -45.16 /
-# -44.71, power_mw 33.90 at typ, step_err_pct 43.51 / 29.18 / 22.82 % (largest difference 5.22 ps
-# at edge 5 after the step at typ, the transistors slower), over the 20 % limit. The runs of commit
-# 483bce9 (build/loop-C of that worktree) gave the same transistor figures; the history of the
-# model's start and the pump's later charge is in notes/loop-agreement-step.md. What is left: the
-# start's tail at the step and the transistors' slower slew after it.
-# Cost (the same earlier macro, with KLU; the next CI run replaces it, with the lock detector, the
-# counter and the default solver adding to it), CPU seconds of the whole signoff sim (user + sys, /usr/bin/time; the transistor run, the
-# side run and the sampler's extraction), three corners side by side on a machine loaded with 16
-# to 18 processes on 8 cores: 4145 / 4093 / 4396 s (wall 5883 / 5825 / 6144 s); of it the
-# transistor run about 3050 s a corner (ps) and the side run about 1000 s (its osc deck of one
-# band 232 / 279 s wall at typ / slow, sspd-char.sh 390 s at typ, the block decks 200 s, the vctl
-# load deck about 300 s). ngspice's profile (rusage all): 97 200 time points, 3.5 to 3.9
-# iterations a point, the device load 86 % of the time (notes/loop-sim-cost.md). The earlier
-# 50-cycle shape took 3125 s at typ on a less loaded machine (its start-up run included).
+# Figures (the clean-clone CI run of commit 7b3088d; the lock detector with its dummy, presets
+# 6 / 3 / 11, the views; extracted sampler; typ / slow / fast): phase_err0_ps 14.69 / 15.68 /
+# 14.04, settle_ns 30 / 30 / 20, pre_step_dev_ps 2.41 / 2.43 / 0.59, phase_step_ps 11.80 / 11.81 /
+# 12.05, step_settle_ns 20 / 32 / 18, phase_dev_ps 0.027 / 0.238 / 0.042, lock_ppm 0.0145 / 8.76 /
+# 0.955, spur_dbc -44.60 / -43.82 / -44.36, power_mw 33.45 at typ, ld_reads_final 5, ld_out_final
+# 0, ld_reads_step 6, ld_out_step 2 at every corner, step_err_pct 25.28 / 35.28 / 24.78 % (over the
+# 20 % limit: notes/loop-agreement-step.md). The history of earlier figures is in the notes below.
+# Cost in that run: the transistor run's analysis 2339 / 2063 / 2225 s, one core each at 95 to 97 %
+# of it (default solver at typ, where KLU's operating point failed; KLU at slow and fast), 97 200
+# time points; the side run about 650 s of CPU beside it (its one-band osc deck about 180 s,
+# sspd-char.sh about 150 s, the block decks about 190 s, the vctl load deck about 130 s). The
+# commits after that run changed nothing of this bench's deck but its priority settings elsewhere.
 # Run histories: notes/loop-agreement-step.md, notes/agreement-sampler-startup.md,
 # notes/loop-presets-drawn-sampler.md, notes/loop-step-presets.md, notes/loop-sim-cost.md.
 #

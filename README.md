@@ -613,7 +613,7 @@ came within 6 minutes of CI's 120: the loop runs ended 40 minutes into the sign-
 model's streams, at group nice 10 then, were held back while they lasted, so the slow corner's
 parameters came after 45 minutes and its divider search (seven serial points of about 5 minutes,
 since its 12.0 GHz point fails) ran on alone to 88 minutes, and the faults took 21 minutes after
-it. The streams run at group nice 5 since, not yet measured in a CI run (notes/ci-autogroup.md).
+it. The streams run at group nice 5 since, not yet measured in a CI run (notes/ci-autogroup.md). The commit submitted after that run differs from it by that setting, the oscillator bench's solver (about a sixth more CPU a point, its three runs checked by `signoff sim`) and the loop bench's as_printed; its own CPU figures are not measured here: its landing CI run is the first to measure them.
 
 | bench | runs | in the CI run of 7b3088d (typ / slow / fast) | what sets it |
 |---|---|---|---|
