@@ -102,8 +102,9 @@
 # 20 % limit: notes/loop-agreement-step.md). The history of earlier figures is in the notes below.
 # Cost in that run: the transistor run's analysis 2339 / 2063 / 2225 s, one core each at 95 to 97 %
 # of it (default solver at typ, where KLU's operating point failed; KLU at slow and fast), 97 200
-# time points; the side run about 650 s of CPU beside it (its one-band osc deck about 180 s,
-# sspd-char.sh about 150 s, the block decks about 190 s, the vctl load deck about 130 s). The
+# time points; the side run about 650 s of CPU beside it (in a signoff sim at typ the day before:
+# its one-band osc deck 182 s, sspd-char.sh 144 s, the block decks 176 s, the vctl load deck about
+# 130 s of wall time). The
 # commits after that run changed nothing of this bench's deck but its priority settings elsewhere.
 # Run histories: notes/loop-agreement-step.md, notes/agreement-sampler-startup.md,
 # notes/loop-presets-drawn-sampler.md, notes/loop-step-presets.md, notes/loop-sim-cost.md.
