@@ -23,6 +23,19 @@
 #     (one job; Verilator's C++ of the RTL through scripts/build-vl.sh), so the figures are those of
 #     the RTL in the tree. A failed build, a missing binary, a case that could not run (the bench's
 #     exit status) or a result line that is missing or not a whole number fails this bench.
+# Figures (logic; the closed-loop bench's are the loop model's, not a circuit run):
+#   the clean-clone CI run of commit 7b3088d (this bench in `signoff run signoff/sspll.toml`):
+#     reset_unknowns = 0, reset_value_errors = 0, reset_leave_pd_off = 0; on the parameter files
+#     then committed (typ and fast from the CI run of commit 29307d3, slow from before the lock
+#     detector) failures = 1 of 3966 cases (grid_493.30 at slow), cal_fail_cases = 15.
+#   The last run of the closed-loop bench, `build/bin/logic_bench` on the present files (those of
+#     commit 568e942, which the bench model of that CI run made; the RTL and src/model/ as at
+#     commit 098b9f7, unchanged since but for comments): failures = 111 in 110 of 3981 cases
+#     (typ 1, slow 109, fast 0), cal_fail_cases = 15; the misses, the band search at slow, are in
+#     tests/logic/closed_bench.cpp's header and notes/logic-search-slow-dummy.md.
+# Cost: the closed-loop bench about 4 CPU-minutes in that CI run (3966 cases); 216.2 s user +
+#   5.9 s sys (3.7 CPU-minutes) serial for 3945 cases on the files of commit 098b9f7; the run on
+#   the present files not timed; the reset test's own time not logged.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}

@@ -153,11 +153,17 @@
 //             locked), fcp_en = 0, hold = 0, cnt_clr = 1. oc = the number of consecutive reads
 //             out of the window ("no read" counts as out); oc = LOUT -> lol = 1, lock = 0, and a
 //             new search from TRIAL (band 1000), or PWAIT at BAND[3:0] with force_band = 1.
-//   8 FAIL    cal_fail = 1, the safe state: pd = 1 (everything but the reference path and its
-//             divide-by-4 powered down, so clk125 and this register block keep running), hold = 1
-//             (vctl tied to mid-rail), fll_en = fcp_en = ss_en = cnt_en = 0, lock = 0; band keeps
-//             the code where the search or the pull-in ended, for readback. Left only by restart
-//             or reset.
+//   8 FAIL    cal_fail = 1, the safe state: pd = 1, hold = 1 (vctl tied to mid-rail), fll_en =
+//             fcp_en = ss_en = cnt_en = 0, cnt_clr = 1, lock = 0; band keeps the code where the
+//             search or the pull-in ended, for readback. Left only by restart or reset. The macro
+//             is then as in PD: pd turns the bias block's five currents off (the sampler's pump,
+//             the oscillator, div2, both cmlbufs, fllcp's bias); fll_en = 0 stops hdiv4,
+//             cml2cmos, tspc4, the pfd's fb side and detector and fcount's clock; ss_en = 0 the
+//             lock detector's comparators and the pulser's pump pulse. Still powered and drawing:
+//             the pulser's receiver, refo, trk and trkb, refdiv4 (so clk125 and this register
+//             block keep running), retime, the pfd's reference-side dividers, the lock detector's
+//             window reference and bias dividers, the sampler's vcm divider, fllcp's hold divider
+//             (hold = 1) and the vco's and div2's rppd bias dividers on vddh (circuits/*.spice).
 //   Codes 9 to 15 are never entered; the case statement's default returns to PD.
 //   A write of 1 to CTRL[0] (restart) sends any state to PD and clears lol and cal_fail.
 //   lol stays set (sticky) after the new search has locked again, until restart or reset.
@@ -190,8 +196,9 @@
 //     trimmed: 36 cycles would leave 281 ns at 512.5 MHz, short of slow's 294 ns.
 //   LCERT = 80 reads (CERT): each the OR of four reference edges, so 80 reads cover 320 edges,
 //     640 ns (80 x 8 ns; 624 ns at 512.5 MHz); a loop off by e walks e x 640 ns: they certify
-//     e < width / 640 ns; lockdet's widths 10.0 / 11.0 / 8.0 ps at typ / slow / fast (its parameter
-//     deck, loop amplitude) give 15.6 / 17.2 / 12.5 ppm, below 20. CERT's count: LCERT >= 61 to lock.
+//     e < width / 640 ns; lockdet's widths 10.0 / 8.0 / 6.0 ps at typ / slow / fast (its parameter
+//     deck at the loop's amplitude in the bench model of the clean-clone CI run of commit 7b3088d,
+//     the ld_win_* entries of tests/cases/model/params-*.txt) give 15.6 / 12.5 / 9.4 ppm, below 20. CERT's count: LCERT >= 61 to lock.
 //   hchk = 80 cycles ((HAND[3:0] + 4) x 8): the slow-side check. In the model at slow the loop
 //     grabs from S at -0.43 % (487.5 MHz, band 6 at mid-rail) with its run started 62 to 74 cycles
 //     after ss_en (the logic bench's delay_487.5_*, state_487.5_*: lock 3.430 to 3.528 us); a
@@ -225,10 +232,12 @@
 //     (A restart before every trial with the same 5-cycle wait would take 4 x (1 + 5 + 48 + 4) =
 //     232 cycles for the four trials against 57 + 162 = 219 here: 13 cycles, 0.11 us, a cold
 //     start.)
-//   The band 1 mid-rail frequencies of the corner parameter files (tests/cases/model/params-typ,
-//   -slow, -fast.txt, the oscillator bench on transistors; the mean of each table's end points:
-//   typ 17.11, slow 16.48, fast 17.76 GHz) lie above 16.4 GHz, so the references 487.5 to
-//   512.5 MHz take four trials (slow's at 512.5 MHz by 0.5 %, two counts). A switch from S to F
+//   The band 1 frequencies at the search's hold voltage in the corner parameter files
+//   (tests/cases/model/params-typ, -slow, -fast.txt, the bench model's band tables on
+//   transistors in the clean-clone CI run of commit 7b3088d, read at hold_v_mid, linear between
+//   the tables' points): typ 16.94, slow 16.31, fast 17.61 GHz. At typ and fast they lie above
+//   16.4 GHz, so the references 487.5 to 512.5 MHz take four trials; at slow a reference above
+//   509.6 MHz takes a fifth (512.5 MHz: band 1 reads about 0.6 %, two counts, slow). A switch from S to F
 //   costs 80 cycles and F's grab; a failed hand-over costs at least its 192 cycles and a pull-in
 //   (4 + 54 a round) or a step: such a start passes 3.6 us, and the switch passes it too.
 //   (The directed bench's crude model, L = 3 + its grab of 8 + error / 10 MHz cycles, locks its
@@ -237,25 +246,33 @@
 //
 // Closed-loop figures (the loop model's, not a circuit run): build/bin/logic_bench
 // tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-// tests/cases/model/params-fast.txt on this RTL as committed with these lines (src/model/ at the
-// same commit: the pfd's release rule, lockdet's four-edge read, fcount's 6 ns settle), the
-// files' lock detector entries still the placeholders (-4 to +4 ps, latency 2 reference edges)
-// and their pfd_release_delay the pfd header's t_rel (placeholders too); without a file (the
-// built-in parameters, 1300 cases) failures = 0:
-//   failures = 1, cal_fail_cases = 15 (5 a file, each a reference no band reaches), cases =
-//   3945: typ 0, fast 0, slow 1 failed case. No lock-flag lie (every 1 us window with lock high
-//   within 20 ppm, no slip, the helper off while locked), no lol on a locked loop, every ramp's
-//   lol within the stated time, on every file.
-//   Lock at 487.5 / 500 / 512.5 MHz over every start delay 0 to 30 ns, chain state and drawn wake
-//   (6 to 28 ns and 0 to 30 ns) the bench tries (delay_, state_, drawn_, drawn30_: 169 / 265 / 169
-//   cases a file): typ 2.970-3.077 / 2.840-2.864 / 2.786 us, slow 3.397-3.479 / 3.112-3.136 /
-//   2.872-2.896 us, fast 2.921-3.077 / 2.840-2.960 / 2.763-2.779 us: within 3.6 us at every
-//   corner. Every cold start where a band reaches: typ 2.759 / 2.856 / 3.825 us (min / median /
-//   max), fast 2.763 / 2.853 / 3.312, slow 2.776 / 2.991 / 4.930 with 1 above 4 us.
-//   The miss (slow, a reference a band reaches): grid_493.30 4.930 us: S (band 5) at -0.49 %
-//   reads one count slow (the count's +-1) and F (band 4) three fast, so rule (a) takes S, which
-//   does not grab (the slow corner's loop alone from about -0.5 %); the switch to F at hchk, F at
-//   +0.9 % not locked within the time limit, and the pull-in's hand-over locks at 4.93 us.
+// tests/cases/model/params-fast.txt on the files of commit 568e942, those that the bench model
+// of the clean-clone CI run of commit 7b3088d made (the lock detector with its dummy
+// track-and-hold: its windows from its parameter deck, ld_latency 1, pfd_release_delay from the
+// helper deck), on this RTL's logic and src/model/ as at commit 098b9f7 (unchanged since but for
+// comments):
+//   failures = 111 in 110 of 3981 cases (1321 / 1273 / 1387 on the typ / slow / fast file):
+//   typ 1, slow 109, fast 0; cal_fail_cases = 15 (5 a file, each a reference no band reaches).
+//   No lock-flag lie (every 1 us window with lock high within 20 ppm, no slip, the helper off
+//   while locked), no lol on a locked loop, every ramp's lol within the stated time (0.42 us
+//   before to 0.25 us after the ramp's end), on every file.
+//   Every cold start where a band reaches: typ 2.755 / 2.880 / 5.308 us (min / median / max),
+//   slow 2.769 / 2.929 / 5.373, fast 2.771 / 2.840 / 3.367; the forced bands 1.592 (typ,
+//   force_6), 1.616 (slow, force_3) and 1.624 us (fast, force_11).
+//   The misses: at slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us; the nominal
+//   delay_500_00.00ns at 4.048 us), ref_lo3+0.20%_drawn and grid_488.20 do not lock within
+//   their run, grid_488.20 (a band reaches it) ends in cal_fail at 5.850 us, and reset_search
+//   locks 4.064 us after its second release; at typ bank_lo15+0.10% locks at 5.308 us. At slow
+//   band 3, the band nearest 16 GHz, runs 1684 ppm slow at the search's hold voltage, within a
+//   count of the target: in some chain states and wakes it reads one count slow, the search
+//   takes band 2 (lock point 0.333 V) and the helper's pull-in takes 1.3 us
+//   (notes/logic-search-slow-dummy.md). Not mended yet.
+//   Without a file (the built-in parameters, 1300 cases): failures = 0 (the run on commit
+//   098b9f7). On that commit's files (placeholder lock detector entries, 3945 cases) the bench
+//   failed 1 check, grid_493.30 at slow, 4.930 us: S (band 5) at -0.49 % read one count slow
+//   and F (band 4) three fast, so rule (a) took S, which did not grab; the switch to F at hchk,
+//   F at +0.9 % not locked within the time limit, the pull-in's hand-over locked at 4.93 us
+//   (notes/logic-handover-grab.md).
 //   Rule (b) took F only with d_F < TOL before: ref_lo4+0.40%_late (4.076 us) and grid_493.70
 //   (4.067 us) took S at -0.57 % by (c), which did not grab, and F after the switch; with d_F <=
 //   TOL they take F at once. A stricter (a) (S only when F is more than 3 counts off) failed 2
@@ -264,15 +281,16 @@
 // Loss of lock (LOCKED)
 //   A loop off by e walks its sampled timing e x 8 ns a read; from anywhere inside a window of
 //   width 2 X it is out after at most 2 X / e, and stays out for the next LOUT reads while
-//   e x 8 ns is below the gap to the other window (31.25 ps - 2 X, 20 to 23 ps with lockdet's
-//   widths: e below about 0.25 %). lol = 1 and lock = 0 at the pin within
+//   e x 8 ns is below the gap to the other window (31.25 ps - 2 X, 21 to 25 ps with lockdet's
+//   widths: e below about 0.26 %). lol = 1 and lock = 0 at the pin within
 //     2 X / e + (LOUT + ld_lat + 2) cycles,
 //   ld_lat = lockdet's latency, the cycles from the reference edge read to the clk125 edge at
 //   which this block's input flops take it. The count: the first read shown after the timing has
 //   left the window comes at most 1 cycle later (one read a cycle), the LOUT-th LOUT - 1 cycles
 //   after it, each ld_lat late at the input flops, then the state register and lol's output flop
 //   (2): 1 + (LOUT - 1) + ld_lat + 2.
-//   At 20 ppm, widths 10.0 / 11.0 / 8.0 ps: 500 / 550 / 400 ns + LOUT + ld_lat + 2 cycles.
+//   At 20 ppm, widths 10.0 / 8.0 / 6.0 ps (typ / slow / fast): 500 / 400 / 300 ns + LOUT + ld_lat
+//   + 2 cycles.
 //   (tests/logic/ctrl_tb.sv checks this bound at 20 ppm, 100 ppm, 0.1 % and 2.5 %.)
 //
 // Blind spots that remain
@@ -283,7 +301,7 @@
 //     that returns to a window every reference edge is still unseen: e x 2 ns = 31.25 ps (both
 //     windows, 31.25 ps apart, read in-window), e = 1.5625 %, and its multiples (3.125 % is the
 //     wrong harmonic, a truly static timing). LCERT reads stay in a window when the residue
-//     e' = e - k x 1.5625 % is below width / (LCERT x 8 ns) (12.5 to 17.2 ppm). The count
+//     e' = e - k x 1.5625 % is below width / (LCERT x 8 ns) (9.4 to 15.6 ppm). The count
 //     rejects every k >= 1: at W = 48 k = 1 reads 6.0 +- 1 counts, beyond TOL = 4 (see TOL), and
 //     CERT's count lies inside the run. The same aliasing applies after lock: lol comes within
 //     2 X / |e'| + (LOUT + ld_lat + 2) cycles of the nearest alias, never for e' = 0 (a loop that

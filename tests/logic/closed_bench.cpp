@@ -46,7 +46,8 @@
 //                        5 i mod 32, pfd phase 1 + i mod 4, refdiv4's phase i / 4 mod 4); _drawn,
 //                        drawn per wake (seed 100 + i); _late, the 30 ns delay (chain state
 //                        (11 i + 3) mod 32, pfd phase 1 + (i + 2) mod 4, refdiv4's phase
-//                        (i / 4 + 2) mod 4)                 (typ 429, slow 351, fast 471 cases)
+//                        (i / 4 + 2) mod 4)   (typ 429, slow 351, fast 471 cases on the files of
+//                        commit 098b9f7; the count moves with the files' bands)
 //   grid_F               F = 487.5 + 0.1 j MHz, j = 0 to 250 (487.5 to 512.5 MHz); drawn wake,
 //                        seed 700 + j                                              (251 cases)
 //   bank_lo15+D%, bank_hi0+D%   band 15's bottom and band 0's top x (1 + d), d = +-0.02, +-0.1,
@@ -55,9 +56,10 @@
 //                        reaches; drawn wake                                         (2 cases)
 //   force_B              500 MHz with BAND = B forced (no search; CTRL = 0x6b after BAND at
 //                        edges 8 and 9): B the band whose table holds 16 GHz with the margin
-//                        nearest the table's middle frequency (force_7 at typ, force_3 at slow,
-//                        force_12 at fast); force_0_unreach: band 0 forced, which cannot reach
-//                        16 GHz (at the three corner files)                          (2 cases)
+//                        nearest the table's middle frequency (force_6 at typ, force_3 at slow,
+//                        force_11 at fast on the present files); force_0_unreach: band 0
+//                        forced, which cannot reach 16 GHz (at the three corner files)
+//                                                                                    (2 cases)
 //   ramp_up_Xppm, ramp_down_Xppm   a cold start at 500 MHz; 2 us after lock rose the reference
 //                        ramps at 2000 ppm/us (loop.hpp, R1) to X = 25, 50, 100, 250, 1000 ppm
 //                        past the locked band's table top (up) or bottom (down) and stays there
@@ -74,9 +76,10 @@
 //                                                                                   (11 cases)
 // Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
 // 2000 where none reaches, 2500 for a ramp (5000 for ramp_slow), 12500 for a hold. N (printed
-// per file, the bus case among them): typ 1327, slow 1249, fast 1369; 3945 on the three files
-// (reach / zone / none: typ 1315 / 6 / 5, slow 1237 / 6 / 5, fast 1357 / 6 / 5, the bus case aside);
-// 1300 without a file.
+// per file, the bus case among them): typ 1321, slow 1273, fast 1387, 3981 on the three present
+// files (the Results run below); on the files of commit 098b9f7 typ 1327, slow 1249, fast 1369,
+// 3945 (reach / zone / none: typ 1315 / 6 / 5, slow 1237 / 6 / 5, fast 1357 / 6 / 5, the bus case
+// aside); 1300 without a file.
 //
 // Oracle, per case. A band "reaches" 32 f_ref when its table holds it at least 0.1 % inside both
 // of the table's ends (f_lo x 1.001 <= 32 f_ref <= f_hi x 0.999); "no band reaches" when every
@@ -109,36 +112,38 @@
 // A failed check is a listed miss (exit 0); exit 2 when a case could not run (an exception in the
 // model or the logic, a run without its edges); exit 1 for a bad argument or an unreadable file.
 //
-// Cost (serial, one thread; `time build/bin/logic_bench` on the three corner files, on this file's
-// commit, on the 8-core machine shared with other runs): 216.2 s user + 5.9 s sys = 3.7 CPU-minutes
-// for the 3945 cases (3.2 CPU-minutes for 3225 before the wider delays); without a file (the
-// built-in parameters, 1300 cases) not timed on this commit.
+// Cost (serial, one thread; `time build/bin/logic_bench` on the three corner files of commit
+// 098b9f7, on the 8-core machine shared with other runs): 216.2 s user + 5.9 s sys = 3.7
+// CPU-minutes for the 3945 cases (3.2 CPU-minutes for 3225 before the wider delays). The run on
+// the present files (3981 cases, the Results below) was not timed; without a file (the built-in
+// parameters, 1300 cases) not timed either.
 //
 // Results (build/bin/logic_bench tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-// tests/cases/model/params-fast.txt, the model's figures, not a circuit run; rtl/sspll_ctrl.sv and
-// src/model/ as at this file's commit). The three files still lack the lock detector's measured
-// window and the pfd's measured release delay: their ld_* entries (the window -4 to +4 ps and
-// +27.25 to +35.25 ps from the pump's null, latency 2 reference edges) and pfd_release_delay (the
-// pfd header's t_rel, 1.50 / 1.71 / 1.36 ns) are placeholders appended by hand, so every figure
-// that rests on them (lock, lol, the ramps, the pull-in) waits for those benches. Every other
-// entry is the corner's measured one (the files' first lines).
-//   failures = 1, cal_fail_cases = 15, cases = 3945; 1 case failed (typ 0, slow 1, fast 0).
+// tests/cases/model/params-fast.txt, the model's figures, not a circuit run): the last run, on the
+// files of commit 568e942, which are those that benches/model-params.sh wrote inside the bench
+// model of the clean-clone CI run of commit 7b3088d (copied by scripts/params-from-run, their
+// first lines naming that run; the lock detector with its dummy track-and-hold, its windows and
+// latency from its parameter deck, pfd_release_delay from the helper deck), with this file,
+// rtl/sspll_ctrl.sv and src/model/ as at commit 098b9f7 (unchanged since but for comments):
+//   failures = 111, cal_fail_cases = 15, cases = 3981; 110 cases failed (typ 1, slow 109, fast 0).
 //   No lock-flag lie: every window with lock high within 20 ppm, no slip, the helper off while
 //   locked, in every case on every file. No lol on a locked loop (every hold, 100 us in hold_F);
-//   every ramp's lol within the stated time; every case where no band reaches ends in cal_fail
-//   (5 a file).
-//   Lock times where a band reaches: typ 2.759 / 2.856 / 3.825 us (min / median / max), slow
-//   2.776 / 2.991 / 4.930, fast 2.763 / 2.853 / 3.312; the forced bands 1.584 (slow, force_3) /
-//   1.600 (typ, force_7) / 1.632 us (fast, force_12).
-//   At 487.5 / 500 / 512.5 MHz over every wake of delay_, state_, drawn_ and drawn30_ (169 / 265 /
-//   169 cases a file): typ 2.970-3.077 / 2.840-2.864 / 2.786 us, slow 3.397-3.479 / 3.112-3.136 /
-//   2.872-2.896 us, fast 2.921-3.077 / 2.840-2.960 / 2.763-2.779 us.
-//   Without a file: failures = 0, cal_fail_cases = 5, lock 2.771 / 2.856 / 3.482 us over the 1287
-//   cold starts where a band reaches.
-//   The miss (slow): grid_493.30, lock at 4.930 us: S (band 5) at -0.49 % reads one count slow and
-//   F (band 4) three fast, so the logic's rule (a) hands over at S, which does not grab; the
-//   switch to F at the slow-side check, F at +0.9 % not in time, and the pull-in's hand-over
-//   (notes/logic-handover-grab.md).
+//   every ramp's lol within the stated time (0.42 us before to 0.25 us after the ramp's end);
+//   every case where no band reaches ends in cal_fail (5 a file).
+//   Lock times where a band reaches: typ 2.755 / 2.880 / 5.308 us (min / median / max), slow
+//   2.769 / 2.929 / 5.373, fast 2.771 / 2.840 / 3.367; the forced bands 1.592 (typ, force_6) /
+//   1.616 (slow, force_3) / 1.624 us (fast, force_11).
+//   The misses: at slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us; the nominal
+//   delay_500_00.00ns at 4.048 us), ref_lo3+0.20%_drawn and grid_488.20 do not lock within their
+//   run, grid_488.20 (a reference a band reaches) ends in cal_fail at 5.850 us, and reset_search
+//   locks 4.064 us after its second release; at typ bank_lo15+0.10% locks at 5.308 us. At slow
+//   band 3, the band nearest 16 GHz, runs 1684 ppm slow at the search's hold voltage, within a
+//   count of the target; read one count slow, the search takes band 2 and the helper's pull-in
+//   takes 1.3 us (notes/logic-search-slow-dummy.md).
+//   Without a file (commit 098b9f7): failures = 0, cal_fail_cases = 5, lock 2.771 / 2.856 /
+//   3.482 us over the 1287 cold starts where a band reaches. On the files of commit 098b9f7
+//   (placeholder lock detector entries and pfd_release_delay) the bench failed 1 check of 3945
+//   cases, grid_493.30 at slow, 4.930 us (notes/logic-handover-grab.md).
 //   The oracle against a logic that lies was run on an earlier RTL (a scratch copy with CERT's
 //   reset value 1, lock on one in-window read and a count; not committed): `logic_bench --case
 //   grid_49 tests/cases/model/params-slow.txt` failed 7 of its 100 cases with lock high on a

@@ -149,8 +149,11 @@ What the table says, in short:
   ends in: over the window at fast and under it at slow, since the detector's gain spreads by
   about 1.8 over the corners (notes/lpf-bandwidth-fast.md). The jitter estimate is 0.111 / 0.113 / 0.112 ps rms
   (10 kHz to 100 MHz), most of its variance from the reference's stated profile. Cold starts lock
-  in 2.921 / 3.926 / 2.896 us at the worst of 487.5, 500 and 512.5 MHz; at slow the 512.5 MHz start ends in the
-  top band and pulls in for 0.84 us, past the 3.6 us target (`signoff/pending`).
+  in 2.921 / 3.926 / 2.896 us at the worst of 487.5, 500 and 512.5 MHz; at slow the 512.5 MHz start takes five trials and hands
+  over in the top band, band 0, read fast at the search's hold voltage; there the sub-sampling
+  loop's own grab (ss_en high, fcp_en low: the helper's pump is off in the hand-over) takes
+  0.84 us before the certifying run starts, so the start locks past the 3.6 us target
+  (`signoff/pending`).
 - **Model against transistors** on the reference step from the settled loop: 25.3 / 35.3 / 24.8 %
   at typ / slow / fast, over the 20 % (notes/loop-agreement-step.md).
 - **The divider** holds its duty cycle at 49.6 to 50.5 % over the 60 mismatch samples, but the
@@ -207,7 +210,7 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | hdiv4 | vddh | vddh vss inp inn en outp outn | the helper's CML divide-by-4 of the I phase (8 to 2 GHz), two divide-by-2 stages of npn13G2 latches, own rppd-set tails switched from en, whose reference current (about 24 uA at typ) is drawn from en itself; a second instance with en low loads the Q pair alike |
 | cml2cmos | vdd | vdd vss inp inn en out | hdiv4's 2 GHz pair to 1.2 V CMOS for the helper |
 | tspc2 | vdd | vdd vss clk en q qb | one sg13_lv TSPC divide-by-2 stage |
-| pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops with a delay in the reset, on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md). The ref-side divider is released only after fb's first rising edge after en (a kit flop clocked by the fb divider, retimed on ref's falling edge): it counts the ref edges later than that edge plus t_rel = 1.50 / 1.71 / 1.36 ns (typ / slow / fast), so the first compared pair lies at ref - fb in (t_rel - 2 ns, t_rel], not at the dividers' start phase (its header, benches/pfd/pfd_release.sp) |
+| pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops (D tied to vdd), reset together by one kit gate (sg13g2_a21oi_2: RESET_B = NOT((up AND dn) OR NOT en)) with no delay cell: the reset's delay is that gate's and the flops' own reset-to-Q (about 300 ps at typ), and each output reaches the rail before the reset acts, so no runt; on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md). The ref-side divider is released only after fb's first rising edge after en (a kit flop clocked by the fb divider, retimed on ref's falling edge): it counts the ref edges later than that edge plus t_rel = 1.50 / 1.71 / 1.36 ns (typ / slow / fast), so the first compared pair lies at ref - fb in (t_rel - 2 ns, t_rel], not at the dividers' start phase (its header, benches/pfd/pfd_release.sp) |
 | fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail; its en is the macro's fcp_en (pumps only with en = 1 and hold = 0) |
 | retime | vdd | vdd vss up dn clk dec_up dec_dn | transistor flops retiming the detector's decisions into clk125 |
 | lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, with a dummy track-and-hold that tracks while it holds, so that the tank's load stays 8.7 to 9.1 fF and 99 to 104 uS a side in both phases (its load bench at the three corners; without the dummy the load switched each reference period and the loop's reference spur read -29.5 dBc: notes/lockdet-spur.md), two StrongARM comparators on its held difference against +-Vw, each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude (the parameter deck benches/params/lockdet.sh inside the bench model of the clean-clone CI run of commit 7b3088d, the drawn sampler's extraction, 2 ps a reference edge, so +-1 ps an edge): -4.25 / +5.77 ps at typ, -2.36 / +5.65 at slow, -3.12 / +2.88 at fast from the pump's null (10.0 / 8.0 / 6.0 ps wide, centres +0.76 / +1.64 / -0.12 ps; 80 reads certify 15.6 / 12.5 / 9.4 ppm; the window resistors RW1/RW2 cut from 13.5 to 9.7 um since the dummy had widened it to 13.9 ps at typ: notes/lockdet-window-dummy.md); 176 / 164 / 204 uA from vdd (its load bench); against the block's own design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the centres are met at typ and fast, and each side is within the walk's 2 ps step of it but not inside it at any corner; mismatch not rerun on this version (its header) |
@@ -282,7 +285,14 @@ STATUS[3:0] reads them):
   LOUT = 2 consecutive out-of-window reads ("no read" counts as out) raise lol (sticky until
   restart or reset), drop lock and start a new search (at BAND[3:0] with force_band).
 - **FAIL (8)**, cal_fail, the safe state: pd = 1, hold = 1, fll_en = fcp_en = ss_en = cnt_en = 0,
-  lock = 0, band kept for readback; left only by restart or reset. Every way to end there: a
+  lock = 0, band kept for readback; left only by restart or reset. The macro is then as in PD:
+  pd turns the bias block's five currents off, and with them the sampler's pump, the oscillator,
+  div2, both cmlbufs and fllcp's bias; fll_en = 0 stops hdiv4, cml2cmos, tspc4, the pfd's fb side
+  and detector and fcount's clock. Still powered and drawing: the pulser (receiver, refo, trk and
+  trkb), refdiv4 (so clk125 and the logic with its register block run on), retime, the pfd's
+  reference-side dividers, the lock detector with en = 0 (its window reference and bias dividers),
+  the sampler's vcm divider, fllcp's hold divider (hold = 1) and the rppd bias dividers of the
+  vco and div2 on vddh (the datasheet's section 2). Every way to end there: a
   reference outside the bank, a forced band that cannot reach, a band that cannot reach with no
   step left. Codes 9 to 15 are never entered.
 
@@ -292,11 +302,12 @@ that certifies (lockdet's latency and the loop's grab): 2.880 us + L at 487.5 MH
 500 MHz, 2.740 us + L at 512.5 MHz; a fifth trial adds 54 cycles and a switch from S to F 80. Each
 read is the OR of four reference edges, so LCERT = 80 reads cover 320 consecutive edges, 640 ns
 (80 x 8 ns) at 500 MHz, and certify e < width / 640 ns for a window of that width: with lockdet's
-widths at the loop's amplitude, 10.0 / 11.0 / 8.0 ps at typ / slow / fast (its parameter deck),
-15.6 / 17.2 / 12.5 ppm, all under the 20 ppm (arithmetic on the block's figures, not a run). lol
-comes within width / e + (LOUT + ld_lat + 2) cycles of a loop that walks at e (ld_lat: the cycles
-from the reference edge read to the clk125 edge at which the logic's input flops take it): at
-20 ppm 500 / 550 / 400 ns (62.5 / 68.8 / 50 cycles) plus those. The header's blind spots:
+widths at the loop's amplitude, 10.0 / 8.0 / 6.0 ps at typ / slow / fast (its parameter deck in
+the bench model of the clean-clone CI run of commit 7b3088d, the ld_win_* entries of
+`tests/cases/model/params-*.txt`), 15.6 / 12.5 / 9.4 ppm, all under the 20 ppm (arithmetic on the
+block's figures, not a run). lol comes within width / e + (LOUT + ld_lat + 2) cycles of a loop
+that walks at e (ld_lat: the cycles from the reference edge read to the clk125 edge at which the
+logic's input flops take it): at 20 ppm 500 / 400 / 300 ns (62.5 / 50 / 37.5 cycles) plus those. The header's blind spots:
 the reads' aliases at multiples of 1.5625 % (rejected by the count at the hand-over; after lock,
 a jump straight to an alias is not seen, its transit is), a slip to a neighbouring harmonic after
 lock (the helper is off), the count's +-1 (the band kept may be the farther of the two by up to
@@ -361,7 +372,8 @@ the three corners' files.
   reference is inside the band's reach, lol within the logic's stated time after it leaves. It
   prints `failures` (row logic_bench) and `cal_fail_cases` (row logic_cal_fail); a failed check
   is a listed miss, a case that cannot run exits 2. Cost: 216.2 s user + 5.9 s sys (3.7
-  CPU-minutes) for 3945 cases, serial (the bench's header).
+  CPU-minutes) for 3945 cases on the parameter files of commit 098b9f7, serial (the bench's header;
+  the run on the present files, 3981 cases, was not timed).
 
   **Results** (the model's, not a circuit run: `build/bin/logic_bench
   tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
@@ -459,12 +471,16 @@ when it makes all bands, as in the bench `model`; with some bands only, as in th
 run, whose file only `sspll-model step` reads, the deck is not run and the entries are written as
 the model's test window (-4 / +4 ps, 27.25 / 35.25 ps, latency 1), each line marked as not
 measured; pfd_release_delay from the helper deck's release flop plus half a reference period and
-the pfd release bench's retiming setup. The three corner files in `tests/cases/model/` predate
-both: appended by hand and marked so in the files, they carry the entries that the lock
-detector's parameter deck printed at each corner on the schematic sampler (-6.679 / +3.322,
--5.494 / +5.515, -4.684 / +3.302 ps; 24.584 / 34.569, 26.754 / 36.757, 26.585 / 34.566 ps;
-ld_latency = 1 at typ / slow / fast) and, as placeholders, the pfd header's t_rel 1.50 / 1.71 /
-1.36 ns, until the bench `model` of a CI run regenerates them. `sspll-model cold ... --wake LO_NS HI_NS SEED` draws the
+the pfd release bench's retiming setup. The three corner files in `tests/cases/model/` are the
+files that `benches/model-params.sh` wrote inside the bench `model` of the clean-clone CI run of
+commit 7b3088d (with the drawn sampler's extraction and the lock detector with its dummy
+track-and-hold), copied unchanged by `scripts/params-from-run` below one first line that names
+that run; none is edited by hand, and every circuit entry is measured by that bench's decks
+(f_ref is the specification's 500 MHz and the pumps' supply the corner's, as their comment lines
+say; the entries left out take the model's defaults, as the files list them): the ld_* entries
+from the lock detector's parameter deck (-4.246 / +5.765, -2.360 / +5.647, -3.118 / +2.882 ps;
+29.008 / 37.007, 28.874 / 36.880, 28.168 / 34.163 ps; ld_latency = 1 at typ / slow / fast) and
+pfd_release_delay from the helper deck (1.512 / 1.726 / 1.368 ns). `sspll-model cold ... --wake LO_NS HI_NS SEED` draws the
 helper's wake afresh at each rise of fll_en: the chain's start delay uniform over [LO_NS, HI_NS]
 ns and its start state, from the generator seeded with SEED (each reference's run starts it
 afresh); without it the file's wake entries hold.
@@ -533,8 +549,8 @@ outside the window); lockdet_reads, ld_reads_final at least 4 (the 20 cycles hol
 so a run in which the reads were not taken fails); lockdet_step, ld_out_step at least 1 (the 12 ps
 reference step takes the timing out of the window, at most +3.3 / +5.5 / +3.3 ps at typ / slow /
 fast, so at least one read after it must say so). A lock detector that always reads "in window",
-or never, fails one of them. No run of the bench has made these figures yet: the first will be the
-next CI run.
+or never, fails one of them. The clean-clone CI run of commit 7b3088d read ld_out_final 0 of
+ld_reads_final 5, and ld_out_step 2, at every corner (the Results section).
 
 Each leaf cell is judged by the bench that measures it (`[[cell]]` in `signoff/sspll.toml`, no
 Liberty): vco and coil by `osc`; div2 and cmlbuf by `div`; hdiv4 and fcount by `model` (its chain

@@ -38,7 +38,7 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 | ck0, ck180 | out | CML on vddh: DC level 2.33 / 2.18 / 2.45 V, 0.764 / 0.864 / 0.777 V differential peak-to-peak (0.38 / 0.43 / 0.39 V a side) at 8 GHz into 30 fF at typ / slow / fast, nominal devices, on the divider bench's drive of 0.5 V peak a side (transistors, schematic: `signoff sim signoff/sspll.toml div --corner C --samples 0`, 2026-12-20, swing_i_v and the mean of ck0 over 8 output cycles; notes/ck-output-levels.md); over the divider bench's 20 mismatch samples at slow, 0.78 to 0.94 V on the I pair (swing_i_v; the Q pair 0.77 to 0.96 V, swing_q_v) with the DC level at 2.17 to 2.20 V (`signoff sim signoff/sspll.toml div --corner slow --samples 20`, 2026-12-20) | 30 fF each (the lane's load) | the I pair, 8 GHz |
 | ck90, ck270 | out | as ck0 | 30 fF each | the Q pair, 8 GHz |
 | clk125 | out | CMOS, full swing (-0.03 to 1.04 vdd into 20 fF at every corner, refdiv4's header) | 20 fF (the logic's clock tree); inside also retime and lockdet (two kit flop clock pins) | reference divided by 4, clock of sspll_ctrl |
-| b3..b0 | in | CMOS 0 / vdd | the bank switches' gates through rppd (circuits/vco.spice) | band code; a higher code is a lower frequency |
+| b3..b0 | in | CMOS 0 / vdd | the bank switches' gates through rppd, and directly the gates of the tail's switches (sg13_lv_nmos 1 / 0.13 um: 2 / 4 / 9 / 18 of them on b0 / b1 / b2 / b3) (circuits/vco.spice) | band code; a higher code is a lower frequency, and more tail current: each bit also switches in its share of the oscillator's tail fingers (3.1 mA at code 0 to 4.75 mA at code 15, from ib_vco) |
 | pd | in | CMOS; 1 = power-down | the bias block only (circuits/sspll.spice), 10 fF | turns the bias block's five currents off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias; nothing else reads pd (the logic keeps fll_en, fcp_en and ss_en low while pd is high). What keeps running and drawing: section 2 |
 | hold | in | CMOS; 1 = hold | fllcp's hold switches and its enable gate, 19.3 fF | ties vctl to mid-rail (band search) through fllcp's rppd divider, which draws about 0.33 mA from vdd while hold = 1 (fllcp's header: 332 uA at typ), pd or not |
 | fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd (retime has no enable); hdiv4 draws its reference current from this pin (23.7 uA at typ in section 2's run; 20.9 uA in hdiv4's header, its bench), which the driver must source | the helper's chain and detector. fcount counts only while it runs (its clock fbhf stops with fll_en = 0). After each rise fb's first edge comes 6.0 to 28.0 ns later on transistors over the corners at 0 and 100 °C (hdiv4's wake table, benches/hdiv4/hdiv4_wake.sh). With fll_en = 0 it still draws: the pfd's reference-side dividers switch on refo (7.2 uA at typ, the pfd's header), and retime runs on clk125 |
@@ -83,14 +83,14 @@ in the pull-in (fcp_en = 1); the sampler's pump and the lock detector run from t
 
 | mode (states) | pd hold fll_en fcp_en ss_en | what runs |
 |---|---|---|
-| power-down (PD, 0) | 1 1 0 0 0 | the bias block's currents are off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias. Still running: the pulser (receiver, refo, trk and trkb; pls held by ss_en = 0), the sampler's and lockdet's switches on trk, refdiv4 (clk125, so the logic runs on), retime on clk125 and the pfd's reference-side dividers. Still drawing: the rppd bias dividers of the vco and div2 on vddh, and fllcp's hold divider on vdd while hold = 1 (the table below). Entered at reset and on restart; 8 cycles |
+| power-down (PD, 0) | 1 1 0 0 0 | the bias block's currents are off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias. Still running: the pulser (receiver, refo, trk and trkb; pls held by ss_en = 0), the sampler's and lockdet's switches on trk, refdiv4 (clk125, so the logic runs on), retime on clk125 and the pfd's reference-side dividers. Still drawing: the rppd bias dividers of the vco and div2 on vddh, fllcp's hold divider on vdd while hold = 1 (the table below), the lock detector's window reference and bias dividers with en = 0 (35.5 uA at typ, its header) and the sampler's vcm divider. Entered at reset and on restart; 8 cycles |
 | bias settling (BIAS, 1) | 0 1 0 0 0 | the bias block settles (207 / 294 / 174 ns to 2 % at typ / slow / fast); vctl at mid-rail; 40 cycles |
 | search (TRIAL, 2) | 0 1 1 0 0 | vctl tied to mid-rail by fllcp's hold divider; the band code alone sets the frequency. The helper's chain runs (woken once, at the first trial) and fcount counts its 1 GHz over each trial's gate (cnt_clr, then cnt_en for W = 48 cycles); the pfd runs but no decision is taken on it; fllcp does not pump |
 | pull-in (PWAIT 3, PULL 4) | PWAIT: 0 1 0 then 1, 0 0; PULL: 0 0 1 1 0 | PWAIT restarts the helper (fll_en low for its first cycle) with vctl at mid-rail; PULL: hold released, fllcp pumps vctl on the pfd's decisions, fcount counts rounds of 54 cycles until the frequency is within TOL of the target or has passed it. Taken for an end band's reach, a failed hand-over, a neighbour step and a forced band |
 | hand-over (HAND 5, CERT 6) | 0 0 1 0 1 | the sampler's pump drives vctl, the lock detector reads each reference edge, fllcp is off; the helper's chain runs on for fcount's count that rules out a wrong harmonic; lock is declared after 80 consecutive in-window reads and a count within TOL (section 4a) |
 | locked (LOCKED, 7) | 0 0 0 0 1 | the sub-sampling loop alone holds lock, the lock detector watches it; the helper is off and never woken (hdiv4 (I), cml2cmos, tspc4, the pfd's detector, fcount's count and fllcp's pump; with pd = 0 fllcp's bias diode still takes ib_fll, the pfd's reference-side dividers still switch on refo, and retime, with no enable, runs on clk125); lock = 1; power_mw is measured in this state |
 | forced band | write BAND[3:0] (the override), then CTRL with [1] = 1 and [0] = 1 (section 3) | no search: the pull-in at the override band (PWAIT, PULL), then the hand-over; no neighbour step, so a band that cannot reach ends in cal_fail. A loss of lock with force_band set goes back to the pull-in at BAND[3:0] |
-| safe state (FAIL, 8) | 1 1 0 0 0 | cal_fail = 1, lock = 0, cnt_en = 0; everything but the reference path and its divide-by-4 powered down as in PD, so clk125 and the register block run on; band keeps the code where the search or the pull-in ended, for readback; left only by restart or reset |
+| safe state (FAIL, 8) | 1 1 0 0 0 | cal_fail = 1, lock = 0, cnt_en = 0, cnt_clr = 1; the macro as in PD: off are the bias block's five currents (pd) and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias, the helper's chain and detector (fll_en = 0: hdiv4, cml2cmos, tspc4, the pfd's fb side and detector, and so fcount's clock), fllcp's pump (fcp_en = 0) and the lock detector's comparators and the pulser's pump pulse (ss_en = 0); still powered and drawing are the pulser's receiver, refo, trk and trkb, refdiv4 (so clk125 and the logic with its register block run on), retime, the pfd's reference-side dividers (7.2 uA at typ), the lock detector's window reference and bias dividers (35.5 uA), the sampler's vcm divider, fllcp's hold divider on vdd (hold = 1: 332 uA) and the vco's and div2's rppd bias dividers on vddh (about 0.5 and 0.12 mA); band keeps the code where the search or the pull-in ended, for readback; left only by restart or reset |
 
 **Supply draw in each mode** (transistors, extracted sampler, typ: `benches/datasheet/mode_power.sh
 typ`, runs of 2026-12-20 on the circuits of commit 79e0744, run folder
@@ -198,22 +198,24 @@ hold_v_mid: model/CORNER/cold.txt of the clean-clone CI run of commit 7b3088d): 
 512.5 MHz, typ 2.921 / 2.896 / 2.763 us (band 9 / 6 / 4 at lock), slow 2.946 / 2.848 / 3.926 us
 (band 5 / 3 / 0), fast 2.896 / 2.848 / 2.771 us (band 14 / 11 / 8); the row lock_time takes the
 worst, 2.921 / 3.926 / 2.896 us (section 5), inside the specification's 4 us. At slow and 512.5
-MHz the search takes five trials, enters the hand-over at 2.521 us in band 0, the top band, and
-the certifying run starts 0.835 us later (3.356 us): over the 3.6 us of the lock-time target
-(`signoff/pending`, lock_time_target).
+MHz the search takes five trials and enters the hand-over at 2.521 us in band 0, the top band,
+which reads fast at the search's hold voltage (its table gives 16.50 GHz at hold_v_mid against
+16.40 GHz, +0.6 %: arithmetic on that run's file) and so is F; there the sub-sampling loop grabs
+the oscillator by itself (ss_en = 1, fcp_en = 0: the helper's pump is off in the hand-over, and
+no pull-in is made), and its grab takes 0.835 us: the certifying run starts at 3.356 us, over
+the 3.6 us of the lock-time target (`signoff/pending`, lock_time_target).
 
-The logic's closed-loop bench (logic, around the loop model) in the same run, on the committed
-parameter files tests/cases/model/params-typ.txt, ...-slow.txt, ...-fast.txt (typ and fast from
+The logic's closed-loop bench (logic, around the loop model) in the same run, on the parameter
+files then committed as tests/cases/model/params-typ.txt, ...-slow.txt, ...-fast.txt (typ and fast from
 the bench model of the CI run of commit 29307d3, before the lock detector's dummy; slow from before
 the lock detector): 1 failed check of 3966 cases (slow, grid_493.30, lock at 4.922 us: its
 slow-side band read one count slow and taken, then the switch to the fast-side band and the
 pull-in; notes/logic-handover-grab.md), 15 cal_fail cases; over the locking cold starts where a
 band reaches, typ 2.776 / 2.895 / 3.811 us (min / median / max), slow 2.776 / 2.983 / 4.922 us,
-fast 2.764 / 2.841 / 3.329 us. **On the parameter files of the bench model with the lock
-detector's dummy** (`signoff sim signoff/sspll.toml model` at each corner, 2026-12-20, whose band
-tables and lock detector entries this CI run makes again; notes/logic-search-slow-dummy.md) the
-same bench reads 111 failed checks in 110 of 3981 cases: typ 1 (bank_lo15+0.10%, lock at 5.290
-us), slow 109, fast 0. At slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us), two
+fast 2.764 / 2.841 / 3.329 us. **On the parameter files that this run's bench model made, with
+the lock detector's dummy** (now the committed tests/cases/model/params-*.txt, copied by
+scripts/params-from-run; notes/logic-search-slow-dummy.md) the same bench reads 111 failed checks
+in 110 of 3981 cases: typ 1 (bank_lo15+0.10%, lock at 5.308 us), slow 109, fast 0. At slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us), two
 do not lock within their run and one of them, grid_488.20, a reference that a band reaches, ends
 in cal_fail; the nominal case at 500 MHz locks at 4.048 us. The cause: band 3, the band nearest
 16 GHz at slow, now reaches 16.0 GHz at 0.625 V while the search holds vctl at 0.564 V, so at the
@@ -316,8 +318,10 @@ those, on the widths of the CI run of commit 7b3088d; at 100 ppm a fifth of that
 0.26 %). lol stays set after the new search
 has locked again, until restart or reset. In the model, every ramp of the logic's bench set lol
 within that time, and no hold of a locked loop (100 us in hold_F) set it: in the clean-clone CI
-run of commit 7b3088d on the committed parameter files (their windows from the lock detector's
-deck before its dummy), as before on placeholder windows of -4 to +4 ps at commit 098b9f7.
+run of commit 7b3088d on the parameter files then committed (their windows from the lock
+detector's deck before its dummy), on the files that run's bench model made (the present
+tests/cases/model/params-*.txt, with the widths above: lol from 0.42 us before to 0.25 us after each
+ramp's end), and before on placeholder windows of -4 to +4 ps at commit 098b9f7.
 
 **Blind spots** (the RTL's header): a walk that returns to a window every reference edge (e =
 1.5625 % and its multiples) is read in-window, rejected by the count at the hand-over; after lock
@@ -409,11 +413,11 @@ lockdet_locked, 0 reads outside the window over the final 20 reference cycles (l
 most 0); lockdet_reads, 5 reads taken there (ld_reads_final; at least 4); lockdet_step, 2 reads
 outside the window over the 24 cycles after the 12 ps reference step (ld_out_step; at least 1).
 
-The logic rows are the present logic's. logic_bench's 1 failed check is on the committed parameter
-files (typ and fast from the bench model of the CI run of commit 29307d3, before the lock
+The logic rows are the present logic's. logic_bench's 1 failed check is on the parameter files
+then committed (typ and fast from the bench model of the CI run of commit 29307d3, before the lock
 detector's dummy; slow from before the lock detector): slow grid_493.30, lock at 4.922 us. On the
-parameter files of the bench model with the dummy the same bench reads 111 failed checks in 110 of
-3981 cases, 109 of them at slow (section 4, notes/logic-search-slow-dummy.md); `signoff/pending`
+parameter files that this run's bench model made, with the dummy (now in tests/cases/model/), the
+same bench reads 111 failed checks in 110 of 3981 cases, 109 of them at slow (section 4, notes/logic-search-slow-dummy.md); `signoff/pending`
 lists it (logic_bench, lock_time_target). The flow rows are of the RTL as it stands: setup slack
 1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow / fast Liberty corners with a 5 %
 derate, no routing violation.
@@ -557,7 +561,7 @@ was in preparation), as every figure of this IP is. What changed here:
 | sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 5.7 to 6.2 fF of drawn wire on each held node), and a dummy T&H on clocks swapped, so that the tank sees one conducting sampler at all times (sspd's header); the lock detector's replica track-and-hold has a dummy for the same reason (section 4a) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried |
 | pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a dummy pair, the current steered to vctl during the pump pulse; no feedback amplifier | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
 | loop filter | "a simple low-pass with two poles and one zero"; no elements given (Section II) | passive: R1 in series with C1, C2 across (rppd, cap_cmim; circuits/lpf.spice) | |
-| oscillator calibration | a 4-bit bank of about 500 MHz steps and a 4-bit calibration of the bias current (its top current source) (Section II.C) | the 4-bit bank only; the tail current is fixed by the bias block (ib_vco) | the specification's macro has no bias code; not built |
+| oscillator calibration | a 4-bit bank of about 500 MHz steps and a 4-bit calibration of the bias current (its top current source) (Section II.C) | the 4-bit bank only, with no bias code: the tail is a mirror of the bias block's ib_vco whose fingers b0..b3 switch with the bank's cells (62 always on, 2 / 4 / 9 / 18 more by b0..b3: 3.1 mA at code 0 to 4.75 mA at code 15), so that the swing stays nearly flat over the bank (circuits/vco.spice) | the specification's macro has no bias code; not built |
 | helper's pump | none: the frequency-locked loop drives the bank's 4-bit up/down counter only (Section II.D) | a dead-zone pump (fllcp) onto the shared filter, and a hold switch that ties vctl to mid-rail for the search | the search decides at mid-rail vctl, hence the hold. At the hand-over the sub-sampling loop takes the error that the search leaves (up to about 1 %) itself: its pull is far stronger than the helper's and grabs the oscillator from -0.45 % to +1.0 % within 0.4 us at typ and fast in the model (the RTL header's grab range; at slow from -0.35 % and from +0.8 %), so the search hands over at the band the loop grabs from. The helper's pump is not on that path: it pulls the frequency in only where the logic needs a pull-in (the RTL header says where) |
 | helper's divider | 56 = 2 x 2 x 2 x 7: two CML divide-by-2 with a buffer between them, a C2MOS divide-by-2 and a NOR-based divide-by-7 of C2MOS latches (Section II.D) | a CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | one sg13_lv TSPC stage toggles to 5.0 GHz and cml2cmos swings rail to rail to 3 GHz at slow (tspc2's and cml2cmos's headers: benches/tspc2/tspc_stage.sp, benches/cml2cmos/cml2cmos_char.sp), against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz |
 | detector | a PFD with a deliberate dead zone on the divided output and the reference (Section II.D) | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic; the dead zone is in fllcp | one comparison a clk125 cycle (fllcp pumps on the pfd's outputs; the present logic takes no decision on the retimed ones, its band search counts fcount's edges); dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 (the pfd's header) |
@@ -602,8 +606,8 @@ figures of the clean-clone CI run of commit 7b3088d; device_stress from its own 
 | bandwidth | 39.61 / 29.10 / 58.78 MHz at typ / slow / fast (model), at bands 6 / 3 / 11 with Kpd 2.34 / 1.50 / 4.06 uA/ps | 30 to 50 MHz | the loop gain goes with Kpd x R1 x Kvco, and the detector's gain spreads by about 1.8 over the corners, so the crossover leaves the window at both ends; R1 cannot centre both; not yet mended (notes/lpf-bandwidth-fast.md). Before the lock detector, 45.1 / 31.4 / 40.1 MHz |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
 | detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout, in the same run (signoff run signoff/sspd.toml) | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
-| logic_bench | 1 failed check of 3966 cases in this run (model), on the committed parameter files (slow grid_493.30, lock at 4.922 us); on the bench model's files with the lock detector's dummy, 111 failed checks in 110 of 3981 cases, 109 at slow | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
-| lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.926 us at slow, 512.5 MHz (model; typ 2.921, fast 2.896 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and ends in band 0, the top band, and the hand-over lasts 0.835 us before the certifying run (section 4) |
+| logic_bench | 1 failed check of 3966 cases in this run (model), on the parameter files then committed (slow grid_493.30, lock at 4.922 us); on this run's bench model's files with the lock detector's dummy, now committed, 111 failed checks in 110 of 3981 cases, 109 at slow | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
+| lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.926 us at slow, 512.5 MHz (model; typ 2.921, fast 2.896 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and hands over in band 0, the top band, read fast; the sub-sampling loop's own grab from there (fcp_en low: no pull-in by the helper) takes 0.835 us before the certifying run starts (section 4) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
 | spur_stretch (a stretch row, gating nothing) | -44.6 / -43.8 / -44.4 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
 
