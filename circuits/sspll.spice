@@ -22,8 +22,9 @@
 * base a side, 5.8 fF each with en low at typ (hdiv4.spice); with the helper on, the I side's is
 * within 1.3 fF of that.
 * Lock detector (lockdet): a small replica track-and-hold on the tank, clocked by the pulser's
-* trk/trkb like the sampler, two clocked comparators on its held difference against a window of
-* about +-4 ps around the pump's null, each reference edge's read retimed into clk125 (ld_hi,
+* trk/trkb like the sampler, two clocked comparators on its held difference against a window
+* around the pump's null (10.0 / 8.0 / 6.0 ps wide at typ / slow / fast at the loop's tank
+* amplitude, circuits/lockdet.spice), each reference edge's read retimed into clk125 (ld_hi,
 * ld_lo). Frequency counter (fcount): the helper's 2 GHz CMOS clock (fbhf) divided by 2 and
 * counted in kit flip-flops while the logic's gate cnt_en is high: 8 counts per clk125 cycle at
 * 32 f_ref exactly, for the band search's trials and the hand-over's harmonic check.
