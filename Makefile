@@ -107,7 +107,7 @@ $(BIN)/logic_bench: $(OBJ)/tests/logic/closed_bench.o $(MODEL_OBJ) $(VL_LIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $(OBJ)/tests/logic/closed_bench.o $(MODEL_OBJ) $(VL_LIB) -pthread
 
-# LOGIC_PARAMS: the parameter files of the bench's second run (with more than one, every case runs
+# LOGIC_PARAMS: the parameter files of test-logic-files (with more than one, every case runs
 # on each, each check named by its file)
 LOGIC_PARAMS = tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt tests/cases/model/params-fast.txt
 # The datasheet's stress measurement (benches/datasheet/stress.py): its known-answer self-test.
@@ -115,11 +115,18 @@ LOGIC_PARAMS = tests/cases/model/params-typ.txt tests/cases/model/params-slow.tx
 test-datasheet:
 	benches/datasheet/test_stress.sh build/test-datasheet
 
+# make test runs the logic's bench without a parameter file; its run on the three corners' files
+# (about 7 CPU-minutes) is the sign-off's bench logic (benches/logic.sh), which CI runs in
+# `signoff run`: running it here as well bought no evidence, so it has a target of its own for
+# work by hand, test-logic-files.
 test-logic: $(BIN)/logic_bench
 	verilator --lint-only -Wall rtl/sspll_ctrl.sv
 	tests/logic/reset-test.sh build/logic/reset-test
 	tests/logic/ctrl-tb.sh build/logic/ctrl-tb
 	$(BIN)/logic_bench
+
+.PHONY: test-logic-files
+test-logic-files: $(BIN)/logic_bench
 	$(BIN)/logic_bench $(LOGIC_PARAMS)
 
 # --- the drawn sspd: its GDS from layout/sspd.py (gdstk and the kit's PCells) ------------------

@@ -53,26 +53,41 @@ if ! make -s -j1 -C "$root" build/bin/logic_bench >"$dir/logic-bench-build.log" 
   exit 1
 fi
 [ -x "$bin" ] || { echo "logic: $bin is missing" >&2; exit 1; }
-rc=0
-params=()
+# The three corners' files side by side, one logic_bench a file (each case on a file depends on
+# that file alone: its seeds are fixed per case, never drawn from the order), so the bench's wall
+# time is a third of the serial run's and its CPU time the same; the failures and cal_fail cases
+# are summed over the three runs, and each run's own lines are kept in logic-bench-CORNER.log.
+pids=()
 for c in typ slow fast; do
   f="$root/tests/cases/model/params-$c.txt"
   [ -r "$f" ] || { echo "logic: $f is missing" >&2; exit 1; }
-  params+=("$f")
+  "$bin" "$f" >"$dir/logic-bench-$c.log" 2>&1 &
+  pids+=($!)
 done
-"$bin" "${params[@]}" >"$dir/logic-bench.log" 2>&1 || rc=$?
-if [ "$rc" -ne 0 ]; then
-  tail -20 "$dir/logic-bench.log" >&2
-  echo "logic: logic_bench exited $rc (a case could not run)" >&2
-  exit 1
-fi
-f=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$dir/logic-bench.log")
-c=$(sed -n 's/^cal_fail_cases = \([0-9][0-9]*\)$/\1/p' "$dir/logic-bench.log")
-if [ -z "$f" ] || [ -z "$c" ]; then
-  tail -20 "$dir/logic-bench.log" >&2
-  echo "logic: a result line of logic_bench is missing" >&2
-  exit 1
-fi
-grep -E '^(FAIL|miss:)' "$dir/logic-bench.log" >&2 || true
-echo "failures = $f"
-echo "cal_fail_cases = $c"
+rc=0
+for k in 0 1 2; do wait "${pids[k]}" || rc=$?; done
+fsum=0; csum=0; nsum=0
+for c in typ slow fast; do
+  log=$dir/logic-bench-$c.log
+  if [ "$rc" -ne 0 ]; then tail -20 "$log" >&2; fi
+  f=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
+  k=$(sed -n 's/^cal_fail_cases = \([0-9][0-9]*\)$/\1/p' "$log")
+  n=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$log")
+  if [ -z "$f" ] || [ -z "$k" ] || [ -z "$n" ]; then
+    tail -20 "$log" >&2
+    echo "logic: a result line of logic_bench on the $c file is missing" >&2
+    exit 1
+  fi
+  grep -E '^(FAIL|miss:)' "$log" | sed "s/^/$c: /" >&2 || true
+  echo "# logic_bench on the $c file: failures = $f, cal_fail_cases = $k, cases = $n" >&2
+  fsum=$((fsum + f)); csum=$((csum + k)); nsum=$((nsum + n))
+done
+[ "$rc" -eq 0 ] || { echo "logic: logic_bench exited $rc (a case could not run)" >&2; exit 1; }
+echo "# logic_bench in all: $nsum cases" >&2
+echo "failures = $fsum"
+echo "cal_fail_cases = $csum"
+# This bench's own CPU time (the reset test, the build and the three logic_bench runs: user and
+# system time of every program it waited for, from bash's times)
+# (times written to a file first: in a pipe it would run in a subshell, which has no children)
+times > "$dir/times.txt"
+awk '{ for (i = 1; i <= NF; i++) { split($i, t, /[ms]/); s += t[1] * 60 + t[2] } } END { printf "cpu_s = %.1f\n", s }' "$dir/times.txt"

@@ -170,3 +170,8 @@ echo "hold_slack_slow_ns = ${hold[slow]}"
 echo "setup_slack_fast_ns = ${setup[fast]}"
 echo "hold_slack_fast_ns = ${hold[fast]}"
 echo "violations = $((ndrc + nant))"
+# This bench's own CPU time: user and system time of every program it waited for (the stock flow's
+# make and all it ran, and the two corner passes), from bash's times
+# (times written to a file first: in a pipe it would run in a subshell, which has no children)
+times > "$out/times.txt"
+awk '{ for (i = 1; i <= NF; i++) { split($i, t, /[ms]/); s += t[1] * 60 + t[2] } } END { printf "cpu_s = %.1f\n", s }' "$out/times.txt"
