@@ -34,8 +34,12 @@
 #     (typ 1, slow 109, fast 0), cal_fail_cases = 15; the misses, the band search at slow, are in
 #     tests/logic/closed_bench.cpp's header and notes/logic-search-slow-dummy.md.
 # Cost: the closed-loop bench about 4 CPU-minutes in that CI run (3966 cases); 216.2 s user +
-#   5.9 s sys (3.7 CPU-minutes) serial for 3945 cases on the files of commit 098b9f7; the run on
-#   the present files not timed; the reset test's own time not logged.
+#   5.9 s sys (3.7 CPU-minutes) serial for 3945 cases on the files of commit 098b9f7; on the
+#   present files, the three files side by side (one logic_bench a file, this script by hand in
+#   build/meas/logic2 on a machine of 8 cores loaded 10 to 15): 490.3 s user + 8.7 s sys (8.3
+#   CPU-minutes, the reset test and the build included) in 594 s of wall time, failures 1 / 110 / 0
+#   on the typ / slow / fast files (111 in all, the same as the serial run on the three at once),
+#   cal_fail_cases 5 a file. The bench prints its own CPU time as cpu_s.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
