@@ -55,13 +55,20 @@ div: divider and buffer bench (div2 + two cmlbuf), quadrature error and duty cyc
 * duty within 0.002 %, inside the 0.1 deg and 0.1 % that a cheaper form of this bench may move
 * them. A 1.25 ps step is refused by the post step (more than 1/100 of an output period).
 * Samples, seeds, corners, devices, loads and drive are those of the old 0.3125 ps, 4.2 ns deck.
-* Cost: one run is 3200 fixed steps (13440 before). CPU of one run on a loaded machine (load
-* about 16 on 8 cores), with signoff's own share: slow 35.8 s (the row's 20 samples,
-* build/div-slow-final), typ 25 to 32 s and fast 32 s (two samples each, build/div-typ-final2,
-* -typ-final, -fast-final); the old deck on the same machine: slow 121 s (build/div-slow-s2-p3125,
-* two samples), typ 98 s (sample 14 by hand). About 30 CPU-minutes for the 60 runs there; the old
-* deck's hour (46-47 s typ, 75-81 s slow on a quieter machine) scales to about 20 minutes.
-* Results (schematic; 20 samples at each corner, the rows' seeds): see circuits/div2.spice and
+* Cost: one run is 3200 fixed steps (13440 before the step check above; 3220 time points). The
+* device models' evaluation is most of a step's CPU, so KLU's faster solve saves little at typ
+* and fast and most at slow. CPU a sample with signoff's share, the row's 20 samples, the old deck
+* (default solver) against this one on a machine loaded about 10 to 11 on 8 cores:
+*   slow  38.7 s (build/h-c/div-old-slow)  ->  26.8 s (build/h-c/div-new-slow)
+*   typ   27.1 s (build/meas/div, another load)  ->  28.1 s (build/h-c/div-new-typ)
+*   fast  33.8 s (build/h-c/div-old-fast)  ->  33.4 s (build/h-c/div-new-fast)
+* and, the two solvers run one after the other (ngspice's own CPU, sample 1,
+* build/h-c/hand/ab-*): typ 31.4 -> 28.8 s, fast 36.9 -> 33.5 s. About 30 CPU-minutes for the
+* 60 runs (33 before). The run-to-run spread on this machine is +-15 %.
+* Results (schematic; 20 samples at each corner, the rows' seeds; build/h-c/div-new-typ, -slow,
+* -fast): quad_err_deg worst 1.9505 at typ (sample 14), 2.6319 at slow (14; 3 of 20 over the
+* row's 2: the row misses at slow), 1.5808 at fast (2); duty_pct 49.739-50.309 % at typ,
+* 49.630-50.459 at slow, 49.813-50.251 at fast. See circuits/div2.spice and
 * notes/div-mismatch-quadrature.md.
 .param fin=16e9 amp=0.5
 vdd   vdd   0 {vdd}
@@ -114,9 +121,15 @@ cl2 ck90 0 30f
 cl3 ck270 0 30f
 * start-up kick (see the header)
 ik 0 ip pulse(0 200u 20p 2p 2p 20p 1)
-* No KLU: it took 29 % less CPU with the same figures, but its operating point failed at slow,
-* sample 7 (notes/div-step-check.md).
-.option method=trap
+* KLU, with gminfactor = 20 (the dynamic gmin stepping's factor, 10 by default): an aid to the
+* operating point alone, which ends at the same solution, so the transient is that of the default
+* solver. Without it KLU's operating point failed at slow, sample 7 (a singular matrix at the
+* held-off hdiv4's floating emitters, xh4q); with it all 60 converged (51 in dynamic gmin
+* stepping, 9 of fast's at once). Every figure of the 60 samples equals the default solver's to
+* its last printed digit but two, each by one unit in it, the solvers' rounding: fast sample 11
+* quad_err_deg 1.1884 -> 1.1885, fast 16 i_bufq_ma 2.39615 -> 2.39616 (notes/div-sspd-bench-cost.md,
+* which lists the aids that failed).
+.option method=trap klu gminfactor=20
 * The run and its figures are in the control block: a .tran line beside a control-block `run`
 * makes ngspice -b run the transient twice and evaluate the .meas lines again after the second
 * run, where every param measure fails (notes/div-bench-double-run.md).
@@ -151,5 +164,7 @@ echo "i_bufq_ma = $&i_bufq_ma"
 echo "p_div_mw = $&p_div_mw"
 echo "cin_ls_ff = $&cin_ls_ff"
 wrdata div.txt v(ck0) v(ck180) v(ck90) v(ck270)
+* the run's own CPU time (user + system of this ngspice), a figure: cpu_s (scripts/ngspice-cpu.awk)
+shell awk -f $ROOT/scripts/ngspice-cpu.awk
 .endc
 .end

@@ -54,14 +54,26 @@ sspd sign-off bench: detector gain at the lock point on a 16 GHz tank through it
 * (there the reference source's mid-rail rise, with the pulser's 160 ps to trk's fall).
 *
 * Copies: eight copies of the tank + sspd (x0..x7) in one transient, and one copy xq with no tank
-* signal. Two passes (alterparam + reset):
-*   pass 1 (coarse): copy k's tank current is timed k/8 of a tank period (7.8125 ps) after copy 0's,
-*     over the whole period; the lock point is the one rising zero crossing of the mean current
-*     against dt (the stable side: a later tank crossing pushes vctl up, for the vco's Kvco > 0),
-*     found by linear interpolation between the bracketing copies;
-*   pass 2 (fine): the eight copies 1/64 of a period (0.977 ps) apart, centred on pass 1's crossing
-*     (+-3.4 ps), with the amplitude corrected; the crossing is found again between the bracketing
-*     copies, and the slope is that pair's (0.977 ps apart).
+* signal. The copies share only ideal sources, so each copy's waveforms are its own. Two passes
+* (alterparam + reset), a third only when the second cannot decide:
+*   pass 1 (coarse): all nine copies; copy k's tank current is timed k/8 of a tank period
+*     (7.8125 ps) after copy 0's, over the whole period; the lock point is the one rising zero
+*     crossing of the mean current against dt (the stable side: a later tank crossing pushes vctl
+*     up, for the vco's Kvco > 0), found by linear interpolation between the bracketing copies;
+*   pass 2 (fine): the eight timings j = 0..7, 1/64 of a period (0.977 ps) apart, centred on pass
+*     1's crossing (+-3.4 ps), with the amplitude corrected; of these only x0 (j = 0, whose trk is
+*     the timing reference) and the middle pair x3, x4 are in the circuit (.param fine = 1 drops
+*     the others through .if). The crossing is found between x3 and x4 and the slope is that
+*     pair's (0.977 ps apart), the pair that the eight-copy pass used at each corner: the pair's
+*     middle is pass 1's crossing, and the lock point lands 0.11 ps (typ), 0.09 ps (slow) and
+*     0.05 ps (fast) from it, well inside the pair's +-0.49 ps;
+*   pass 3 (only if pass 2 finds no crossing between x3 and x4): the eight copies at pass 2's
+*     timings (fine = 0), the crossing found again between the bracketing pair, as pass 2 did when
+*     it ran all eight.
+*   Why x3, x4 and x0 alone: the bracketing pair is all that kpd_ua_ps and lock_dt_ps read, and x0
+*   gives the timing reference (its trk carries its own tank's kick-back: with x0 one spacing
+*   later the reference moved by 9 fs, so x0 keeps its timing j = 0); the other five copies and
+*   xq cost two thirds of pass 2 (the CPU goes about with the copies run: 9 + 3 in place of 9 + 9).
 * Mean current: charge into vctl over the fifth reference cycle (2 ns, after 8 ns of settling) /
 * 2 ns. One cycle, not two (the fifth and sixth, 12.6 ns a pass, before): the bench is not
 * settled at 8 ns (at typ kpd read over one cycle rises about 0.5 % from the fifth to the sixth),
@@ -71,36 +83,54 @@ sspd sign-off bench: detector gain at the lock point on a 16 GHz tank through it
 *
 * Printed figures (last lines of the log):
 *   kpd_ua_ps   slope of the mean current into vctl against the tank's timing at the lock point, in
-*               uA per ps (pass 2, bracketing pair); the figure of the row detector_gain
-*   lock_dt_ps  dt of the lock point (pass 2), in ps, in the convention above
+*               uA per ps (pass 2, the pair x3, x4, or pass 3's bracketing pair); the figure of the
+*               row detector_gain
+*   lock_dt_ps  dt of the lock point (pass 2 or 3), in ps, in the convention above
 *   held_mv     the fundamental (peak) of the held difference v(hp) - v(hn), read at pls's falling
 *               mid-rail crossing, over the eight timings of pass 1, in mV, at pass 1's amplitude at
 *               the pins (printed in the log's pass-1 line: 1.2019 V at typ, 1.2051 V at slow,
-*               build/sspd-typ-a, -slow-a); hp and hn are inner nets of the cell (probed as
+*               build/h-c/sspd-typ, -slow); hp and hn are inner nets of the cell (probed as
 *               v(xk.xs.hp)), so on an extracted layout they must be labelled
 *   kick_mv     kick-back: peak-to-peak of v(inp) of the copy with no tank signal over the fifth
-*               reference cycle, one side, in mV (on the tank, not behind a small resistor)
-*   pins_mv     the tank amplitude at the pins in pass 2: mean over the eight copies of half the
-*               peak-to-peak of v(inp) - v(inn) over the measured cycle, peak differential, mV
-* If a search fails (no crossing, more than one rising crossing, a crossing outside pass 2's window,
+*               reference cycle, one side, in mV (on the tank, not behind a small resistor), read
+*               in pass 1 (xq has no tank current, so its pass is the same in both; before, in
+*               pass 2: the same figure at all three corners)
+*   pins_mv     the tank amplitude at the pins in the last pass: mean over its copies (x0, x3,
+*               x4 in pass 2; eight in pass 3) of half the peak-to-peak of v(inp) - v(inn) over
+*               the measured cycle, peak differential, mV; a check of the drive (within 2 % of
+*               1.2 V), no row. Over three copies in place of eight it moved by -0.01 (typ),
+*               -0.04 (slow) and +0.17 mV (fast): the copies' peaks, read on the 1 ps grid,
+*               spread by about 1 mV
+* If a search fails (no crossing, more than one rising crossing, a crossing outside pass 3's window,
 * a measure that found nothing, or the amplitude off), the deck prints an "Error:" line and none of
 * these figures, so the run fails loudly; a failed meas in ngspice keeps its old value, so every
 * search result is preset to -1 and checked.
 *
-* Integration: trap, at most 1 ps a step over 10.6 ns (at least 10,600 steps a pass), two passes.
+* Integration: trap, at most 1 ps a step over 10.6 ns (at least 10,600 steps a pass; 10,818 time
+* points in each pass at every corner), two passes (three if pass 2 cannot decide).
 *
-* Figures and cost (extracted layout, `signoff sim signoff/sspd.toml sspd --corner C -j 1`; CPU of
-* the run on a machine loaded about 16 on 8 cores):
+* Figures and cost (extracted layout, `signoff sim signoff/sspd.toml sspd --corner C --out
+* build/h-c/sspd-C`; CPU of the run with signoff's share, on a machine loaded about 11 on 8 cores):
 *                 kpd_ua_ps  lock_dt_ps  held_mv  kick_mv  pins_mv  CPU s   run folder
-*   typ           3.404      49.4404     165.282  2.305    1200.41  516     build/sspd-typ-a
+*   typ           3.40396    49.4405     165.282  2.305    1200.40  338     build/h-c/sspd-typ
+*   slow          2.34663    47.6589     127.504  2.155    1200.62  332     build/h-c/sspd-slow
+*   fast          4.61068    52.6114     209.029  2.631    1199.92  304     build/h-c/sspd-fast
+*   before (pass 2 on all nine copies; typ on the same machine and load, slow and fast loaded
+*   about 16; build/meas/sspd read the same typ figures at 462 s):
+*   typ           3.40400    49.4404     165.282  2.305    1200.41  552     build/h-c/sspd-old-typ
 *   slow          2.34675    47.6588     127.504  2.155    1200.66  482     build/sspd-slow-a
 *   fast          4.61058    52.6115     209.029  2.631    1199.75  478     build/sspd-fast-a
-*   before (two cycles, 12.6 ns a pass; the same deck with a wrdata line after each pass):
-*   typ           3.41297    49.4886     165.282  2.303    1200.39  572     build/sspd-probe-typ
-*   slow          2.35006    47.6647     127.504  2.155    1200.68  575     build/sspd-probe-slow
-*   fast          4.61953    52.6566     209.029  2.634    1199.78  555     build/sspd-probe-fast
+* So 39 % less CPU at typ on the same load (552 -> 338 s); 31 % and 36 % at slow and fast against
+* runs on a busier machine.
+* kpd_ua_ps moved by -0.001 %, -0.005 % and +0.002 % (3.404, 2.347 and 4.611 to four digits, as
+* before), lock_dt_ps by 0.1 fs, held_mv and kick_mv not at all: with fewer copies in the circuit
+* each time step's Newton iteration ends elsewhere within its tolerance (the mean currents of x3
+* and x4 moved by about 0.5 nA of 2 uA). pins_mv: see above. A copy of the deck with pass 2's grid
+* moved by one spacing, so that pass 3 had to run (build/h-c/sspd-fb-typ), read 3.404 uA/ps from
+* the same pair timings and 605 s of CPU (notes/div-sspd-bench-cost.md).
 .option method=trap
-.param ftank=16g ctune=458f iamp=2.73m
+* fine = 1 (pass 2) leaves copies 1, 2, 5, 6, 7 and xq out of the circuit (the .if blocks below)
+.param ftank=16g ctune=458f iamp=2.73m fine=0
 * phases of the copies' tank currents, in degrees: ph = -360 (dti / Ttank + 0.4), where dti is the
 * current's timing after the reference's rise (the first rise, 0.525 ns, is 8.4 tank periods)
 .param ph0=-144 ph1=-189 ph2=-234 ph3=-279 ph4=-324 ph5=-369 ph6=-414 ph7=-459
@@ -161,24 +191,35 @@ xs vdd 0 inp inn trk trkb pls plsb en ib vctl sspd
 .ends one
 
 x0 vdd vddh trks trkbs plss plsbs en one ph={ph0} ia={iamp}
+* copies 1, 2, 5, 6, 7 and xq are in pass 1 and in the full fine pass only (fine = 0); the
+* short fine pass (fine = 1) keeps x0 (the timing reference) and the middle pair x3, x4
+.if (fine == 0)
 x1 vdd vddh trks trkbs plss plsbs en one ph={ph1} ia={iamp}
 x2 vdd vddh trks trkbs plss plsbs en one ph={ph2} ia={iamp}
+.endif
 x3 vdd vddh trks trkbs plss plsbs en one ph={ph3} ia={iamp}
 x4 vdd vddh trks trkbs plss plsbs en one ph={ph4} ia={iamp}
+.if (fine == 0)
 x5 vdd vddh trks trkbs plss plsbs en one ph={ph5} ia={iamp}
 x6 vdd vddh trks trkbs plss plsbs en one ph={ph6} ia={iamp}
 x7 vdd vddh trks trkbs plss plsbs en one ph={ph7} ia={iamp}
 * no tank signal: the pins sit at vddh through the coil; kick-back only
 xq vdd vddh trks trkbs plss plsbs en one ph=0 ia=0
+.endif
 
 .tran 1p 10.6n 0 1p
 .control
 set noaskquit
 set numdgt=10
 set failed = 0
-foreach pass 1 2
+* full = 1 while all eight copies (and xq) are in the circuit; again = 1 when the short fine pass
+* found no crossing between x3 and x4, so the full fine pass runs (pass 3)
+set full = 1
+set again = 0
+foreach pass 1 2 3
   if $pass = 2
-* pass 2: eight timings 1/64 of a period apart, centred on pass 1's crossing, amplitude corrected
+* pass 2: eight timings 1/64 of a period apart, centred on pass 1's crossing, amplitude corrected;
+* of these only x0, x3 and x4 are in the circuit (fine = 1)
     let ttk = 1/16e9
     let dtc = ($dtcv)
     let dl = ($dlv)
@@ -188,7 +229,18 @@ foreach pass 1 2
       alterparam ph$j = $&p
     end
     alterparam iamp = $iav
+    alterparam fine = 1
     reset
+    set full = 0
+  end
+  if $pass = 3
+    if $again = 0
+      break
+    end
+* pass 3: the eight copies of pass 2's timings, all in the circuit (fine = 0)
+    alterparam fine = 0
+    reset
+    set full = 1
   end
   run
   let nn = 8
@@ -218,8 +270,16 @@ foreach pass 1 2
   let ia = vector(nn)
   let vh = vector(nn)
   let amp = vector(nn)
-* each copy, written out (a loop variable before a dot, as in x0.inp, is not substituted):
-* mean current into vctl over cycles 5 and 6; the tank's timing at the pins; the timing the
+* 1 for each copy in the circuit, 0 for one left out
+  let inc = vector(nn)*0 + 1
+  if $full = 0
+    let inc = vector(nn)*0
+    let inc[0] = 1
+    let inc[3] = 1
+    let inc[4] = 1
+  end
+* each copy in the circuit, written out (a loop variable before a dot, as in x0.inp, is not
+* substituted): mean current into vctl over cycle 5; the tank's timing at the pins; the timing the
 * pass gave the copy's current (as ph0..ph7 were set); the held difference at pls's fall; the
 * amplitude at the pins
   meas tran q0 integ i(v.x0.vam) from=$&tr5 to=$&tr6
@@ -242,46 +302,50 @@ foreach pass 1 2
   meas tran dmx0 max dd from=$&tr5 to=$&tr6
   meas tran dmn0 min dd from=$&tr5 to=$&tr6
   let amp[0] = (dmx0 - dmn0)/2
-  meas tran q1 integ i(v.x1.vam) from=$&tr5 to=$&tr6
-  let ia[1] = q1/tref
-  let dd = v(x1.inp) - v(x1.inn)
-  let tz1 = -1
-  meas tran tz1 when dd=0 rise=1 from=$&tzs
-  if tz1 < 0
-    let bad = bad + 1
+  if $full = 1
+    meas tran q1 integ i(v.x1.vam) from=$&tr5 to=$&tr6
+    let ia[1] = q1/tref
+    let dd = v(x1.inp) - v(x1.inn)
+    let tz1 = -1
+    meas tran tz1 when dd=0 rise=1 from=$&tzs
+    if tz1 < 0
+      let bad = bad + 1
+    end
+    let dt[1] = tz1 - tr5
+    if $pass = 1
+      let dti[1] = 1*ttk/8
+    else
+      let dti[1] = ($dtcv) - ($dlv) + (1 - 3.5)*ttk/64
+    end
+    meas tran hp1 find v(x1.xs.hp) at=$&tq5
+    meas tran hn1 find v(x1.xs.hn) at=$&tq5
+    let vh[1] = hp1 - hn1
+    meas tran dmx1 max dd from=$&tr5 to=$&tr6
+    meas tran dmn1 min dd from=$&tr5 to=$&tr6
+    let amp[1] = (dmx1 - dmn1)/2
   end
-  let dt[1] = tz1 - tr5
-  if $pass = 1
-    let dti[1] = 1*ttk/8
-  else
-    let dti[1] = ($dtcv) - ($dlv) + (1 - 3.5)*ttk/64
+  if $full = 1
+    meas tran q2 integ i(v.x2.vam) from=$&tr5 to=$&tr6
+    let ia[2] = q2/tref
+    let dd = v(x2.inp) - v(x2.inn)
+    let tz2 = -1
+    meas tran tz2 when dd=0 rise=1 from=$&tzs
+    if tz2 < 0
+      let bad = bad + 1
+    end
+    let dt[2] = tz2 - tr5
+    if $pass = 1
+      let dti[2] = 2*ttk/8
+    else
+      let dti[2] = ($dtcv) - ($dlv) + (2 - 3.5)*ttk/64
+    end
+    meas tran hp2 find v(x2.xs.hp) at=$&tq5
+    meas tran hn2 find v(x2.xs.hn) at=$&tq5
+    let vh[2] = hp2 - hn2
+    meas tran dmx2 max dd from=$&tr5 to=$&tr6
+    meas tran dmn2 min dd from=$&tr5 to=$&tr6
+    let amp[2] = (dmx2 - dmn2)/2
   end
-  meas tran hp1 find v(x1.xs.hp) at=$&tq5
-  meas tran hn1 find v(x1.xs.hn) at=$&tq5
-  let vh[1] = hp1 - hn1
-  meas tran dmx1 max dd from=$&tr5 to=$&tr6
-  meas tran dmn1 min dd from=$&tr5 to=$&tr6
-  let amp[1] = (dmx1 - dmn1)/2
-  meas tran q2 integ i(v.x2.vam) from=$&tr5 to=$&tr6
-  let ia[2] = q2/tref
-  let dd = v(x2.inp) - v(x2.inn)
-  let tz2 = -1
-  meas tran tz2 when dd=0 rise=1 from=$&tzs
-  if tz2 < 0
-    let bad = bad + 1
-  end
-  let dt[2] = tz2 - tr5
-  if $pass = 1
-    let dti[2] = 2*ttk/8
-  else
-    let dti[2] = ($dtcv) - ($dlv) + (2 - 3.5)*ttk/64
-  end
-  meas tran hp2 find v(x2.xs.hp) at=$&tq5
-  meas tran hn2 find v(x2.xs.hn) at=$&tq5
-  let vh[2] = hp2 - hn2
-  meas tran dmx2 max dd from=$&tr5 to=$&tr6
-  meas tran dmn2 min dd from=$&tr5 to=$&tr6
-  let amp[2] = (dmx2 - dmn2)/2
   meas tran q3 integ i(v.x3.vam) from=$&tr5 to=$&tr6
   let ia[3] = q3/tref
   let dd = v(x3.inp) - v(x3.inn)
@@ -322,83 +386,97 @@ foreach pass 1 2
   meas tran dmx4 max dd from=$&tr5 to=$&tr6
   meas tran dmn4 min dd from=$&tr5 to=$&tr6
   let amp[4] = (dmx4 - dmn4)/2
-  meas tran q5 integ i(v.x5.vam) from=$&tr5 to=$&tr6
-  let ia[5] = q5/tref
-  let dd = v(x5.inp) - v(x5.inn)
-  let tz5 = -1
-  meas tran tz5 when dd=0 rise=1 from=$&tzs
-  if tz5 < 0
-    let bad = bad + 1
+  if $full = 1
+    meas tran q5 integ i(v.x5.vam) from=$&tr5 to=$&tr6
+    let ia[5] = q5/tref
+    let dd = v(x5.inp) - v(x5.inn)
+    let tz5 = -1
+    meas tran tz5 when dd=0 rise=1 from=$&tzs
+    if tz5 < 0
+      let bad = bad + 1
+    end
+    let dt[5] = tz5 - tr5
+    if $pass = 1
+      let dti[5] = 5*ttk/8
+    else
+      let dti[5] = ($dtcv) - ($dlv) + (5 - 3.5)*ttk/64
+    end
+    meas tran hp5 find v(x5.xs.hp) at=$&tq5
+    meas tran hn5 find v(x5.xs.hn) at=$&tq5
+    let vh[5] = hp5 - hn5
+    meas tran dmx5 max dd from=$&tr5 to=$&tr6
+    meas tran dmn5 min dd from=$&tr5 to=$&tr6
+    let amp[5] = (dmx5 - dmn5)/2
   end
-  let dt[5] = tz5 - tr5
-  if $pass = 1
-    let dti[5] = 5*ttk/8
-  else
-    let dti[5] = ($dtcv) - ($dlv) + (5 - 3.5)*ttk/64
+  if $full = 1
+    meas tran q6 integ i(v.x6.vam) from=$&tr5 to=$&tr6
+    let ia[6] = q6/tref
+    let dd = v(x6.inp) - v(x6.inn)
+    let tz6 = -1
+    meas tran tz6 when dd=0 rise=1 from=$&tzs
+    if tz6 < 0
+      let bad = bad + 1
+    end
+    let dt[6] = tz6 - tr5
+    if $pass = 1
+      let dti[6] = 6*ttk/8
+    else
+      let dti[6] = ($dtcv) - ($dlv) + (6 - 3.5)*ttk/64
+    end
+    meas tran hp6 find v(x6.xs.hp) at=$&tq5
+    meas tran hn6 find v(x6.xs.hn) at=$&tq5
+    let vh[6] = hp6 - hn6
+    meas tran dmx6 max dd from=$&tr5 to=$&tr6
+    meas tran dmn6 min dd from=$&tr5 to=$&tr6
+    let amp[6] = (dmx6 - dmn6)/2
   end
-  meas tran hp5 find v(x5.xs.hp) at=$&tq5
-  meas tran hn5 find v(x5.xs.hn) at=$&tq5
-  let vh[5] = hp5 - hn5
-  meas tran dmx5 max dd from=$&tr5 to=$&tr6
-  meas tran dmn5 min dd from=$&tr5 to=$&tr6
-  let amp[5] = (dmx5 - dmn5)/2
-  meas tran q6 integ i(v.x6.vam) from=$&tr5 to=$&tr6
-  let ia[6] = q6/tref
-  let dd = v(x6.inp) - v(x6.inn)
-  let tz6 = -1
-  meas tran tz6 when dd=0 rise=1 from=$&tzs
-  if tz6 < 0
-    let bad = bad + 1
+  if $full = 1
+    meas tran q7 integ i(v.x7.vam) from=$&tr5 to=$&tr6
+    let ia[7] = q7/tref
+    let dd = v(x7.inp) - v(x7.inn)
+    let tz7 = -1
+    meas tran tz7 when dd=0 rise=1 from=$&tzs
+    if tz7 < 0
+      let bad = bad + 1
+    end
+    let dt[7] = tz7 - tr5
+    if $pass = 1
+      let dti[7] = 7*ttk/8
+    else
+      let dti[7] = ($dtcv) - ($dlv) + (7 - 3.5)*ttk/64
+    end
+    meas tran hp7 find v(x7.xs.hp) at=$&tq5
+    meas tran hn7 find v(x7.xs.hn) at=$&tq5
+    let vh[7] = hp7 - hn7
+    meas tran dmx7 max dd from=$&tr5 to=$&tr6
+    meas tran dmn7 min dd from=$&tr5 to=$&tr6
+    let amp[7] = (dmx7 - dmn7)/2
   end
-  let dt[6] = tz6 - tr5
-  if $pass = 1
-    let dti[6] = 6*ttk/8
-  else
-    let dti[6] = ($dtcv) - ($dlv) + (6 - 3.5)*ttk/64
-  end
-  meas tran hp6 find v(x6.xs.hp) at=$&tq5
-  meas tran hn6 find v(x6.xs.hn) at=$&tq5
-  let vh[6] = hp6 - hn6
-  meas tran dmx6 max dd from=$&tr5 to=$&tr6
-  meas tran dmn6 min dd from=$&tr5 to=$&tr6
-  let amp[6] = (dmx6 - dmn6)/2
-  meas tran q7 integ i(v.x7.vam) from=$&tr5 to=$&tr6
-  let ia[7] = q7/tref
-  let dd = v(x7.inp) - v(x7.inn)
-  let tz7 = -1
-  meas tran tz7 when dd=0 rise=1 from=$&tzs
-  if tz7 < 0
-    let bad = bad + 1
-  end
-  let dt[7] = tz7 - tr5
-  if $pass = 1
-    let dti[7] = 7*ttk/8
-  else
-    let dti[7] = ($dtcv) - ($dlv) + (7 - 3.5)*ttk/64
-  end
-  meas tran hp7 find v(x7.xs.hp) at=$&tq5
-  meas tran hn7 find v(x7.xs.hn) at=$&tq5
-  let vh[7] = hp7 - hn7
-  meas tran dmx7 max dd from=$&tr5 to=$&tr6
-  meas tran dmn7 min dd from=$&tr5 to=$&tr6
-  let amp[7] = (dmx7 - dmn7)/2
-* unwrap each copy's dt next to its current's timing plus the pins' mean offset
-  let off = dt - dti
+* unwrap each copy's dt next to its current's timing plus the pins' mean offset (over the copies
+* in the circuit; a copy's dtu does not depend on that mean)
+  let ninc = mean(inc)*nn
+  let off = (dt - dti)*inc
   let off = off - ttk*floor(off/ttk + 0.5)
-  let off0 = mean(off)
+  let off0 = mean(off*inc)*nn/ninc
   let dev = off - off0
   let dev = dev - ttk*floor(dev/ttk + 0.5)
   let dtu = dti + off0 + dev
-  let ampm = mean(amp)
-* rising zero crossings of the mean current (pass 1 wraps round the period, pass 2 does not)
+  let ampm = mean(amp*inc)*nn/ninc
+* rising zero crossings of the mean current between neighbouring copies: pass 1 wraps round the
+* period, the full fine pass does not, the short one has the one pair x3, x4
   let nx = 0
   let tzc = 0
   let slp = 0
+  let first = 0
   let last = nn - 1
-  if $pass = 2
+  if $pass > 1
     let last = nn - 2
   end
-  let k = 0
+  if $full = 0
+    let first = 3
+    let last = 3
+  end
+  let k = first
   while k <= last
     let k2 = k + 1
     let wrap = 0
@@ -419,22 +497,32 @@ foreach pass 1 2
     end
     let k = k + 1
   end
-  if nx <> 1
-    let bad = bad + 1
-    echo "sspd bench: pass $pass found $&nx rising zero crossings of the mean current (one expected)"
-  end
   let tzc = tzc - ttk*floor(tzc/ttk)
   let dtps = dtu*1e12
   let iau = ia*1e6
   echo "sspd bench: pass $pass, dt_ps / mean current uA / held difference V / pins amplitude V"
   let k = 0
   while k < nn
-    let c1 = dtps[k]
-    let c2 = iau[k]
-    let c3 = vh[k]
-    let c4 = amp[k]
-    echo "sspd bench: $&c1 $&c2 $&c3 $&c4"
+    if inc[k] > 0
+      let c1 = dtps[k]
+      let c2 = iau[k]
+      let c3 = vh[k]
+      let c4 = amp[k]
+      echo "sspd bench: $&c1 $&c2 $&c3 $&c4"
+    end
     let k = k + 1
+  end
+  if $full = 0
+    if nx <> 1
+* the lock point is not between x3 and x4: the full fine pass decides
+      echo "sspd bench: pass 2 found no crossing between x3 and x4; pass 3 runs all eight copies"
+      set again = 1
+      continue
+    end
+  end
+  if nx <> 1
+    let bad = bad + 1
+    echo "sspd bench: pass $pass found $&nx rising zero crossings of the mean current (one expected)"
   end
   if bad > 0
     set failed = 1
@@ -454,28 +542,35 @@ foreach pass 1 2
     set heldv = $&held
     let a1 = ampm
     echo "sspd bench: pass 1 pins amplitude $&a1 V, crossing $&tzc s, tank current $&iac A for pass 2"
-  else
-    if abs(ampm - 1.2) > 0.024
-      set failed = 1
-      echo "sspd bench: pass 2 pins amplitude $&ampm V is off 1.2 V by more than 2 %"
-    end
-* kick-back on one pin of the copy with no tank signal, over cycle 5
+* kick-back on one pin of the copy with no tank signal, over cycle 5 (xq is in pass 1 alone)
     meas tran kmx max v(xq.inp) from=$&tr5 to=$&tr6
     meas tran kmn min v(xq.inp) from=$&tr5 to=$&tr6
     let kick = (kmx - kmn)*1e3
+    set kickv = $&kick
+  else
+    if abs(ampm - 1.2) > 0.024
+      set failed = 1
+      echo "sspd bench: pass $pass pins amplitude $&ampm V is off 1.2 V by more than 2 %"
+    end
     let kpd = slp*1e-6
     let ldt = tzc*1e12
     let pins = ampm*1e3
+    set kpdv = $&kpd
+    set ldtv = $&ldt
+    set pinsv = $&pins
+    break
   end
 end
 if $failed = 1
   echo "Error: sspd bench: the lock search failed; no figures printed"
 else
-  echo "kpd_ua_ps = $&kpd"
-  echo "lock_dt_ps = $&ldt"
+  echo "kpd_ua_ps = $kpdv"
+  echo "lock_dt_ps = $ldtv"
   echo "held_mv = $heldv"
-  echo "kick_mv = $&kick"
-  echo "pins_mv = $&pins"
+  echo "kick_mv = $kickv"
+  echo "pins_mv = $pinsv"
 end
+* the run's own CPU time (user + system of this ngspice), a figure: cpu_s (scripts/ngspice-cpu.awk)
+shell awk -f $ROOT/scripts/ngspice-cpu.awk
 .endc
 .end
