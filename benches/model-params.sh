@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # The loop model's parameter file at one corner, measured on the project's own circuits:
-#   benches/model-params.sh OUT [--bands all|B1,B2,...] [--jobs N]   (default: all 16 bands, N = 1)
+#   benches/model-params.sh OUT [--bands all|B1,B2,...] [--jobs N] [--step-only] [--points V1,V2,...]
+#   (default: all 16 bands, N = 1, every deck)
 # Run with the sign-off environment: SIGNOFF_DIR (run folder), SIGNOFF_HEADER (the kit's models
 # for the corner, .temp, vdd and vddh), SIGNOFF_NETLIST (every leaf block of circuits/),
 # SIGNOFF_CORNER (typ, slow or fast). Outside signoff: scripts/params-by-hand CORNER RUNDIR.
@@ -9,11 +10,26 @@
 # one table vco_band_N for each band asked for, each entry after a comment line that says where it
 # comes from; the decks and folders those lines name are relative to the run folder (SIGNOFF_DIR),
 # e.g. "deck model-params/lpf.sp", and files of the project relative to the project. What is run (all at the corner, trap, fixed steps or step limits, no random source):
-#   osc      benches/params/bands.sp (the oscillator bench's former deck, points of one whole
-#            reference period: its header says why the model keeps it) with the corner's header
-#            and netlist, restricted to the bands asked for by a sed on its copy (its "foreach cd"
-#            line); its oscpt lines, one a point, become the tables vco_band_N (vctl in V ->
-#            frequency in Hz, sorted by vctl). All 16 bands: 35 to 38 points of 3 ns.
+#   osc      the tables vco_band_N (vctl in V -> frequency in Hz, sorted by vctl), from the oscpt
+#            lines (one a point) of two decks with the corner's header and netlist, restricted to the
+#            bands asked for by a sed on their "foreach cd" line (notes/band-tables-points.md):
+#            - with all bands, two phases. Phase 1: benches/osc.sp, the oscillator bench's deck
+#              (points of 0.8 ns, the sampler's hold after its own edge), its rule cut to the band
+#              edges (adapt = 0): every code at 0.25 and 0.95 V, 32 points. Phase 2: for each code
+#              whose two edges lie either side of 16 GHz (two or three codes a corner),
+#              benches/params/bands.sp (points of 3 ns, one whole reference period: its header says
+#              why the model keeps them where slopes matter) with those edges given (given = 1),
+#              its rule from there: v1 on the line between the edges, v2 0.1 V on, v3 where needed,
+#              so that the segment that holds 16 GHz is about 0.1 V wide and both its ends are
+#              3 ns points; where v2 would reach an edge, that edge is run again at 3 ns (phase 3).
+#              A 3 ns point replaces a 0.8 ns one at the same vctl; each row of a table names its
+#              deck. So the model reads 3 ns points where its figures need a slope (the lock band's
+#              Kvco at its lock point: bw_mhz, pm_deg, jitter_ps), and the 0.8 ns edges elsewhere
+#              (the band search's value at the hold voltage, the other bands' ranges), which read
+#              up to 5 MHz from the 3 ns deck, most of them below (0.033 %, benches/osc.sp's header).
+#            - with some bands (the loop bench's side run) or --points: bands.sp alone, its rule
+#              (the edges and up to three points for a code that reaches 16 GHz) or the --points
+#              list; all points 3 ns.
 #   sspd     benches/sspd-char.sh, with the same environment and SIGNOFF_DIR set to a subfolder:
 #            sspd_lock_timing, sspd_t_sample, sspd_td, sspd_tp and the table sspd_current, copied
 #            as it prints them. The script fails if sspd-char.sh is not there or fails.
@@ -52,13 +68,15 @@
 #            the bench's 8.0 GHz divider point, the same circuit, drive and step, wrote the same
 #            traces, and the same fb edges (2 to 6.1 ns) are read from them.
 # --jobs N (benches/model.sh gives its MODEL_JOBS; default 1, every deck one at a time, as the loop
-# bench's side run --bands CODE has it): at most N ngspice at once. The osc step's bands then run as
-# min(N - 1, bands asked) ngspice runs of bands.sp started first, stream k of S with the asked codes
+# bench's side run --bands CODE has it): at most N ngspice at once. The osc step's bands (phase 1
+# with all bands: benches/osc.sp; else bands.sp) then run as
+# min(N - 1, bands asked) ngspice runs started first, stream k of S with the asked codes
 # in places k, k + S, ... of their sorted list (round robin: the bands that reach 16 GHz, and so
 # get extra points, lie next to each other and fall into different streams), each its own copy of
 # the deck and .spiceinit in $SIGNOFF_DIR/model-params/osc-k; every other deck runs beside them, one
 # at a time in the order above; the osc step waits for the streams and reads their oscpt lines
-# into the same tables in the same order and format (a table's rows are sorted by vctl either way).
+# into the same tables in the same order and format (a table's rows are sorted by vctl either way);
+# phase 2's codes (two or three) then run at once, up to N - 1, each in its own folder osc-bC.
 # Why: signoff reruns the bench model at three corners for a planted fault after every other bench,
 # and CI has 120 minutes; the tables are two thirds of the bench's CPU time (benches/model.sh's
 # header). With --jobs 4 inside the bench at typ (run build/signoff/sspll.sim.model/spec/model/typ,
@@ -70,6 +88,20 @@
 # which holds the path of the chain traces or nothing (then the chain deck runs here).
 # Each run's time in OUT's comments is its CPU time (user + sys, benches/lib/ngspice.sh, which
 # also appends it to $NGS_CPU_LOG when that is set).
+# --points V1,V2,... (with --bands, 2 to 5 vctl values; benches/loopgain.sh): each asked band at
+# those vctl values alone in bands.sp (adapt = 0), 3 ns points, no point of its rule.
+# --step-only (the loop bench's side run: benches/model-params.sh OUT --bands CODE --step-only): only
+# what `sspll-model step` reads is measured: the sampler (sspd-char.sh: sspd_lock_timing,
+# sspd_t_sample, sspd_td, sspd_tp, sspd_current), the filter (lpf deck: lpf_r1, lpf_c1, lpf_c2) and
+# the bands asked for (osc step); f_ref, div_ratio, pfd_div and pump_v_high as below. step runs the
+# loop core with ss_en 1, fll_en 0 and hold 0 (src/tools/model/step.cpp): with fll_en 0 the model
+# drops fb's edges before the pfd, so neither div_delay nor the pfd, retime or fllcp's pump act, with
+# hold 0 the hold divider is off, and the lock detector's reads and clk125's edges are only recorded
+# (src/model/loop.cpp). So the fllcp, helper, deadzone, retime, chain and lockdet decks are not run
+# (about 125 CPU-s at typ without lockdet, run build/model-typ) and their entries, which read_params
+# still requires, are written as placeholders (the model's test parameters, tests/model/test_model.cpp,
+# the blocks' typ header figures; the lock detector's as with --bands), after comment lines that say
+# NOT MEASURED and why. The file parses as any other (openloop below).
 # Taken from circuit headers or the corner, not measured: f_ref = 500e6 (the specification's
 # reference), pump_v_high = the corner's vdd (SIGNOFF_VDD, else the header's .param vdd),
 # div_ratio = 32 (div2 x hdiv4 x tspc4: div2.spice, hdiv4.spice, tspc4.spice; the chain deck
@@ -104,7 +136,15 @@
 #     retime                   38 s         44 s
 #     chain                    (the divider search's 8.0 GHz point's traces, MODEL_CHAIN_TRACE)
 #   sspd-char.sh               248 s        248 s
-#   osc (16 bands)             1683 s       1682 s
+#   osc (16 bands)             1683 s       1682 s    (before its two phases: bands.sp alone, 35 to
+#                                                     38 points of 3 ns; see the osc step above)
+# The osc step in two phases (all bands, --step-only, --jobs 1, scripts/params-by-hand typ
+# build/h-b2/tp-typ on a machine loaded with 11 to 15 runs): phase 1 624 s (32 points of 0.8 ns, on
+# a trial of osc.sp with the held-off hdiv4 by a stand-in; the whole blocks, which osc.sp keeps,
+# cost about a quarter more), phase 2 245 s (codes 6 and 7, 2 points each); bands.sp alone took
+# 2059 s at slow on that machine (1620 s in the CI run of commit 7b3088d); the other corners and
+# the estimates for CI's machine (about 810 / 950 / 1390 s at typ / slow / fast) in
+# notes/band-tables-points.md.
 # Run alone, the chain deck takes about 37 s at typ (build/hm-exp-blocks/chq). Before the cuts of
 # notes/model-bench-cost.md (build/hm-before-typ): helper 28 s, chain 98.5 s, sspd-char 316 s. The
 # osc deck, the signoff bench's own, sets the cost.
@@ -113,21 +153,35 @@
 # parses OUT); with some bands, it may fail only for want of a band that reaches 32 f_ref.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-usage() { echo "usage: benches/model-params.sh OUT [--bands all|B1,B2,...] [--jobs N]" >&2; exit 2; }
+usage() { echo "usage: benches/model-params.sh OUT [--bands all|B1,B2,...] [--jobs N] [--step-only] [--points V1,V2,...]" >&2; exit 2; }
 [ $# -ge 1 ] || usage
 out=$1; shift
 bands=all
 jobs=1
+step_only=0
+points=
 while [ $# -gt 0 ]; do
   case $1 in
     --bands) [ $# -ge 2 ] || usage; bands=$2; shift 2 ;;
     --bands=*) bands=${1#--bands=}; shift ;;
     --jobs) [ $# -ge 2 ] || usage; jobs=$2; shift 2 ;;
     --jobs=*) jobs=${1#--jobs=}; shift ;;
+    --step-only) step_only=1; shift ;;
+    --points) [ $# -ge 2 ] || usage; points=$2; shift 2 ;;
+    --points=*) points=${1#--points=}; shift ;;
     *) usage ;;
   esac
 done
 [[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "error: --jobs '$jobs' is not a whole number of 1 or more" >&2; exit 2; }
+# --points: 2 to 5 distinct vctl values in V (0.0 to 1.2), for some bands only
+pointsl=
+if [ -n "$points" ]; then
+  [ "$bands" != all ] || { echo "error: --points goes with --bands B1,B2,..., not with all bands" >&2; exit 2; }
+  pointsl=$(printf '%s\n' "$points" | tr ',' ' ')
+  awk -v l="$pointsl" 'BEGIN { n = split(l, v, " "); if (n < 2 || n > 5) exit 1
+    for (i = 1; i <= n; i++) { if (v[i] !~ /^[0-9]*\.?[0-9]+$/ || v[i] + 0 > 1.2 || (v[i] in seen)) exit 1; seen[v[i]] = 1 } }' ||
+    { echo "error: --points '$points' is not 2 to 5 distinct vctl values of 0 to 1.2 V" >&2; exit 2; }
+fi
 source "$root/benches/lib/ngspice.sh"
 ngs_signoff_env || exit 1
 sdir=$dir
@@ -193,8 +247,8 @@ val() {
   printf '%s\n' "$v"
 }
 
-# ---- the band streams (--jobs N, N > 1): the osc step's bands in min(N - 1, bands) ngspice runs of
-# benches/params/bands.sp, started here so that they run beside every other deck of this script
+# ---- the band streams (--jobs N, N > 1): the osc step's bands (phase 1) in min(N - 1, bands)
+# ngspice runs of benches/osc.sp (all bands) or benches/params/bands.sp, started here so that they run beside every other deck of this script
 # (which keep their order, one at a time: N ngspice at once in all). Stream k of S gets the asked
 # codes in places k, k + S, k + 2S, ... of their sorted list (round robin: the two or three bands
 # that reach 16 GHz, and so get extra points, lie next to each other and fall into different
@@ -210,20 +264,52 @@ val() {
 low_group() { { echo 5 > /proc/self/autogroup; } 2> /dev/null || true; }
 export -f low_group
 oscdeck=$root/benches/params/bands.sp
+edgedeck=$root/benches/osc.sp
 oscfor='^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$'
-# oscsp FILE CODES: the osc deck for CODES into FILE, checked
+# The tables' two ways (the osc step's header above): with all bands (and no --points), two phases:
+# the band edges of every code from the oscillator bench's deck (benches/osc.sp, 0.8 ns points,
+# its own rule cut to the edges), then benches/params/bands.sp (3 ns points) for the codes whose
+# edges lie either side of 16 GHz, from those edges on; with some bands (or --points), bands.sp
+# alone, every point of it.
+if [ "$bands" = all ] && [ -z "$pointsl" ]; then twophase=1; else twophase=0; fi
+# oscsp FILE CODES [MODE [ARGS]]: an osc deck for CODES into FILE, checked. MODE:
+#   full          benches/params/bands.sp, its rule (or the --points list, adapt = 0)
+#   edges         benches/osc.sp cut to the band edges (adapt = 0); its relative includes left out
+#                 (the netlist holds lockdet; views.spice comes first)
+#   given F0 F1   bands.sp for one code with its edges' frequencies given (given = 1, fg0, fg1)
+#   list V...     bands.sp for one code at the vctl list V... alone (adapt = 0)
 oscsp() {
-  local nfor
-  nfor=$(grep -cE "$oscfor" "$oscdeck" || true)
-  [ "$nfor" = 1 ] || { echo "error: benches/params/bands.sp has not exactly one line 'foreach cd 0 1 ... 15'" >&2; return 1; }
+  local out=$1 cds=$2 mode=${3:-full} src nfor
+  shift 3 2>/dev/null || shift $#
+  src=$oscdeck; [ "$mode" = edges ] && src=$edgedeck
+  nfor=$(grep -cE "$oscfor" "$src" || true)
+  [ "$nfor" = 1 ] || { echo "error: ${src#$root/} has not exactly one line 'foreach cd 0 1 ... 15'" >&2; return 1; }
+  local seds=(-e "s/$oscfor/foreach cd $cds/") checks=("foreach cd $cds")
+  local vl=""
+  case $mode in
+    full) if [ -n "$pointsl" ]; then vl=$pointsl; fi ;;
+    edges) seds+=(-e 's/^let adapt = 1$/let adapt = 0/' -e '/^\.include \.\.\/(circuits\/lockdet|benches\/views)\.spice\s*$/d')
+           checks+=("let adapt = 0") ;;
+    given) seds+=(-e 's/^let given = 0$/let given = 1/' -e "s/^let fg0 = 0\$/let fg0 = $1/" -e "s/^let fg1 = 0\$/let fg1 = $2/")
+           checks+=("let given = 1" "let fg0 = $1" "let fg1 = $2") ;;
+    list) vl="$*" ;;
+    *) echo "error: oscsp: mode $mode" >&2; return 1 ;;
+  esac
+  if [ -n "$vl" ]; then
+    seds+=(-e 's/^let adapt = 1$/let adapt = 0/' -e "s/^  set vlist = \\( 0\\.25 0\\.95 \\)\$/  set vlist = ( $vl )/")
+    checks+=("let adapt = 0" "  set vlist = ( $vl )")
+  fi
   {
-    head -1 "$oscdeck"
+    head -1 "$src"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/benches/views.spice"
-    tail -n +2 "$oscdeck" | sed -E "s/$oscfor/foreach cd $2/"
-  } > "$1"
-  grep -qE "^foreach cd $2\$" "$1" || { echo "error: the band restriction did not take in $1" >&2; return 1; }
+    tail -n +2 "$src" | sed -E "${seds[@]}"
+  } > "$out"
+  local c; for c in "${checks[@]}"; do
+    grep -qxF "$c" "$out" || { echo "error: the deck's restriction '$c' did not take in $out" >&2; return 1; }
+  done
+  ! grep -qE '^\.include \.\./' "$out" || { echo "error: a relative include is left in $out" >&2; return 1; }
 }
 osc_pids=()
 osc_dirs=()
@@ -245,7 +331,7 @@ if [ "$jobs" -gt 1 ]; then
     sd=$dir/osc-$k
     mkdir -p "$sd"
     ngs_spiceinit "$sd"
-    oscsp "$sd/osc.sp" "$sc" || exit 1
+    if [ "$twophase" -eq 1 ]; then oscsp "$sd/osc.sp" "$sc" edges || exit 1; else oscsp "$sd/osc.sp" "$sc" full || exit 1; fi
     setsid bash -c 'low_group; source "$1"; ngs_run --errors "singular matrix.*tran|doAnalyses" "$2" osc' osc-stream \
       "$root/benches/lib/ngspice.sh" "$sd" > "$sd/stream.out" 2> "$sd/stream.err" &
     osc_pids+=("$!"); osc_dirs+=("$sd"); osc_codes+=("$sc")
@@ -257,7 +343,7 @@ fi
 # they are written below. With --jobs 1 it runs there, one deck at a time.
 ld_pid=
 ldsh=$root/benches/params/lockdet.sh
-if [ "$jobs" -gt 1 ] && [ "$bands" = all ]; then
+if [ "$jobs" -gt 1 ] && [ "$bands" = all ] && [ "$step_only" -eq 0 ]; then
   [ -f "$ldsh" ] || { echo "error: benches/params/lockdet.sh is not there: no ld_* entries" >&2; exit 1; }
   mkdir -p "$dir/lockdet"
   SIGNOFF_DIR=$dir/lockdet setsid bash -c 'low_group; exec bash "$1"' lockdet-stream "$ldsh" > "$dir/lockdet/entries.out" 2> "$dir/lockdet/entries.err" &
@@ -284,7 +370,7 @@ emit() { printf '%s\n' "$@" >> "$tmp"; }
 # ent COMMENT NAME FILE: the comment, then "NAME = value" with the value of NAME in FILE
 ent() { local v; v=$(val "$2" "$3") || exit 1; emit "$1" "$2 = $v"; }
 stamp=$(date -u +%Y-%m-%dT%H:%M:%SZ)
-emit "# Loop model parameters at corner $corner, made by benches/model-params.sh (bands: $bands)" \
+emit "# Loop model parameters at corner $corner, made by benches/model-params.sh (bands: $bands$([ "$step_only" -eq 0 ] || echo ', --step-only: for sspll-model step alone'))" \
      "# on $stamp, decks and logs in $dir"
 
 # ---- fixed figures
@@ -322,6 +408,25 @@ emit "# lpf: circuits/lpf.spice alone, .ac of its admittance at vctl 0.6 V, 1 kH
      "# lpf: as lpf_r1 (C1, the two cap_cmim of the block)" "lpf_c1 = $c1" \
      "# lpf: as lpf_r1 (C2, the block's cap_cmim on vctl only; the other loads on vctl, about 50 fF by lpf.spice's estimate, are not in it)" "lpf_c2 = $c2"
 
+# ---- with --step-only: the block decks that sspll-model step does not read are not run
+# step (src/tools/model/step.cpp) runs the loop core with ss_en 1, fll_en 0, hold 0: the sampler's
+# pulses (sspd_*, sspd_current) into the filter (lpf_*) on one band's table, f_lock = div_ratio x
+# f_ref, the pumps' compliance (pump_v_high, pump_v_knee). With fll_en 0 the model drops fb's edges
+# before the pfd (so div_delay, pfd_*, retime_* and fllcp's pump never act), with hold 0 the hold
+# divider (hold_v_mid, hold_r) is off, and the lock detector's reads and clk125's edges
+# (refdiv_*) are only recorded. read_params still asks for every entry, so each is written as a
+# placeholder (the model's test parameters, tests/model/test_model.cpp: typ figures of the blocks'
+# headers) after a comment line that says NOT MEASURED and why.
+if [ "$step_only" -eq 1 ]; then
+  na="NOT MEASURED in this file (--step-only: sspll-model step runs with fll_en 0 and hold 0 and reads none of it); placeholder of the model's test parameters (tests/model/test_model.cpp), no circuit figure"
+  emit "# fllcp: $na" "fllcp_i_up = 32.4e-6" "fllcp_i_dn = 33.5e-6" "hold_v_mid = 0.595" "hold_r = 906" \
+       "# pfd (helper deck): $na; pfd_release_delay: the pfd header's typ t_rel" \
+       "pfd_first_edge = 1" "pfd_delay = 563e-12" "pfd_reset_delay = 121e-12" "pfd_min_pulse = 434e-12" "pfd_release_delay = 1.50e-9" \
+       "# refdiv4 (helper deck): $na" "refdiv_phase = 0" "refdiv_delay = 406e-12" \
+       "# fllcp dead zone (deadzone deck): $na" "fllcp_dead_zone = 261e-12" \
+       "# retime (retime deck): $na" "retime_resolution = 100e-12" "retime_capture_delay = 136e-12" "retime_setup = 50e-12" "retime_clk_to_q = 167e-12" \
+       "# chain (chain deck): $na" "div_delay = 0"
+else
 # ---- fllcp DC
 deck fllcp "params-fllcp at $corner" "$P/fllcp.sp" -- 's/@VCTL@/0.6/g'
 tf=$(run fllcp "")
@@ -474,6 +579,7 @@ awk -v tset=2e-9 -v tend="$ctend" -f "$P/chain.awk" "$dir/chain-xings.txt" > "$d
 emit "# chain ($csrc): div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb pin from a 16 GHz sine through 231 ohm a side, trap at 1.25 ps, fb edges from 2 to 6.1 ns; fb's period checked at 32 source periods"
 grep '^# ' "$dir/chain-figures.txt" | sed 's/^# /#   /' >> "$tmp"
 ent "# chain: fb rise less the tank's rising crossing that its stage-by-stage trace ends on, mean" div_delay "$dir/chain-figures.txt"
+fi  # --step-only
 
 # ---- sspd: from benches/sspd-char.sh
 schar=$root/benches/sspd-char.sh
@@ -510,12 +616,12 @@ if [ -n "$ld_pid" ]; then
   ld_pid=
   [ "$lrc" -eq 0 ] || { echo "error: benches/params/lockdet.sh failed (exit $lrc, run folder $dir/lockdet):" >&2; cat "$dir/lockdet/entries.err" >&2; exit 1; }
   lout=$(cat "$dir/lockdet/entries.out")
-elif [ "$bands" = all ]; then
+elif [ "$bands" = all ] && [ "$step_only" -eq 0 ]; then
   mkdir -p "$dir/lockdet"
   lout=$(SIGNOFF_DIR=$dir/lockdet bash "$ldsh") || { echo "error: benches/params/lockdet.sh failed (run folder $dir/lockdet)" >&2; exit 1; }
 else
   lout=$(printf '%s\n' \
-    "# lockdet: NOT MEASURED in this file (bands $bands only: the step reads no lock detector); the window below is that of the model's test parameters (tests/model/test_model.cpp) with the circuit's latency of 1 (lockdet.spice), no circuit figure" \
+    "# lockdet: NOT MEASURED in this file (bands $bands$([ "$step_only" -eq 0 ] || echo ', --step-only'): the step reads no lock detector); the window below is that of the model's test parameters (tests/model/test_model.cpp) with the circuit's latency of 1 (lockdet.spice), no circuit figure" \
     "ld_win_lo_ps = -4" "ld_win_hi_ps = 4" "ld_win2_lo_ps = 27.25" "ld_win2_hi_ps = 35.25" "ld_latency = 1")
 fi
 for n in ld_win_lo_ps ld_win_hi_ps ld_win2_lo_ps ld_win2_hi_ps ld_latency; do
@@ -524,11 +630,15 @@ done
 printf '%s\n' "$lout" | grep -E '^(#|ld_[a-z0-9_]+ = )' >> "$tmp"
 
 # ---- osc: the bands
+# Phase 1 (or the single phase): every asked code, in one run (--jobs 1) or the streams started
+# above; each oscpt line of phase 1 goes to $dir/osc-points.txt tagged "e" (two phases: the
+# oscillator bench's deck, 0.8 ns) or "f" (bands.sp, 3 ns).
+ptag=f; pdeck=benches/params/bands.sp
+[ "$twophase" -eq 1 ] && { ptag=e; pdeck="benches/osc.sp (the oscillator bench's deck, its rule cut to the band edges)"; }
 if [ "$jobs" -eq 1 ]; then
-  oscsp "$dir/osc.sp" "$codes" || exit 1
+  if [ "$twophase" -eq 1 ]; then oscsp "$dir/osc.sp" "$codes" edges || exit 1; else oscsp "$dir/osc.sp" "$codes" full || exit 1; fi
   to=$(run osc "")
-  emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes (deck $dir/osc.sp, ${to} s);" \
-       "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its log, sorted by vctl"
+  odesc="deck $dir/osc.sp, ${to} s"; nrun=1
   osclogs=("$dir/osc.log")
 else
   # the streams started above: each must have ended well (benches/lib/ngspice.sh's checks)
@@ -545,32 +655,74 @@ else
     odesc="$odesc${odesc:+; }deck $sd/osc.sp: codes ${osc_codes[k]}, ${tk} s"
   done
   [ "$orc" -eq 0 ] || exit 1
-  emit "# vco bands: benches/params/bands.sp with the corner's header and netlist, codes $codes, in ${#osc_dirs[@]} ngspice runs beside the other decks" \
-       "# ($odesc; ${tos} s in all);" \
-       "# each row: vctl (V) and the frequency (Hz) of one oscpt point of its logs, sorted by vctl"
+  odesc="$odesc; ${tos} s in all"; nrun=${#osc_dirs[@]}
   osclogs=()
   for sd in "${osc_dirs[@]}"; do osclogs+=("$sd/osc.log"); done
 fi
-cat "${osclogs[@]}" | grep '^oscpt ' | awk -v want="$codes" '
-  BEGIN { n = split(want, w, " "); for (k = 1; k <= n; k++) asked[w[k] + 0] = 1 }
-  { for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] }
-    c = v["code"] + 0; x = v["vctl"] + 0; f = v["f"]
-    if (!(c in asked)) { print "error: oscpt of code " c " not asked for" > "/dev/stderr"; bad = 1; exit 1 }
-    if (f !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ || !(f + 0 > 0)) { print "error: code " c " at " x " V: frequency " f > "/dev/stderr"; bad = 1; exit 1 }
-    np[c]++; px[c, np[c]] = x; py[c, np[c]] = f + 0 }
-  END {
-    if (bad) exit 1
-    for (k = 1; k <= n; k++) { c = w[k] + 0
-      if (np[c] < 2) { print "error: code " c " has " (np[c] + 0) " points" > "/dev/stderr"; exit 1 }
-      m = np[c]; for (i = 1; i <= m; i++) { xs[i] = px[c, i]; ys[i] = py[c, i] }
-      for (i = 2; i <= m; i++) { x = xs[i]; y = ys[i]; j = i - 1; while (j >= 1 && xs[j] > x) { xs[j+1] = xs[j]; ys[j+1] = ys[j]; j-- }; xs[j+1] = x; ys[j+1] = y }
-      for (i = 2; i <= m; i++) if (!(xs[i] > xs[i-1])) { print "error: code " c ": vctl " xs[i] " repeated" > "/dev/stderr"; exit 1 }
-      printf "# band %d: %d points, %.6g to %.6g Hz\n", c, m, ys[1], ys[m]
-      printf "table vco_band_%d\n", c
-      for (i = 1; i <= m; i++) printf "  %s %.6e\n", xs[i], ys[i]
-      print "end"
-    }
-  }' >> "$tmp" || { echo "error: bad or missing oscpt lines in ${osclogs[*]}" >&2; exit 1; }
+cat "${osclogs[@]}" | grep '^oscpt ' | sed "s/^/$ptag /" > "$dir/osc-points.txt" || true
+emit "# vco bands, phase 1: $pdeck with the corner's header and netlist, codes $codes, in $nrun ngspice run(s) ($odesc)"
+# p2run LIST: runs the phase-2 (or 3) decks named in LIST ("NAME ..."; each $dir/NAME/osc.sp
+# written), at most jobs - 1 at once (one at a time with --jobs 1), each in its own session; adds
+# their oscpt lines to osc-points.txt tagged f and their runs to p2desc
+p2desc=""; p2cpu=0
+p2run() {
+  local names=($1) pids=() nm k rc=0 cap=$(( jobs > 1 ? jobs - 1 : 1 ))
+  for ((k = 0; k < ${#names[@]}; k++)); do
+    nm=${names[k]}
+    if [ "$jobs" -eq 1 ]; then
+      ngs_run --errors 'singular matrix.*tran|doAnalyses' "$dir/$nm" osc >&2 || rc=1
+    else
+      setsid bash -c 'low_group; source "$1"; ngs_run --errors "singular matrix.*tran|doAnalyses" "$2" osc' osc-stream \
+        "$root/benches/lib/ngspice.sh" "$dir/$nm" > "$dir/$nm/stream.out" 2> "$dir/$nm/stream.err" &
+      pids+=("$!"); osc_pids+=("$!")
+      if [ ${#pids[@]} -ge "$cap" ] || [ "$k" -eq $(( ${#names[@]} - 1 )) ]; then
+        local p; for p in "${pids[@]}"; do wait "$p" || rc=1; done
+        pids=()
+      fi
+    fi
+  done
+  [ "$rc" -eq 0 ] || { for nm in "${names[@]}"; do cat "$dir/$nm/stream.err" 2>/dev/null; done >&2
+    echo "error: a band run of phase 2 failed (${names[*]} in $dir)" >&2; return 1; }
+  for nm in "${names[@]}"; do
+    grep '^oscpt ' "$dir/$nm/osc.log" | sed 's/^/f /' >> "$dir/osc-points.txt"
+    local t; t=$(ngs_cpu "$dir/$nm" osc)
+    p2cpu=$(awk -v a="$p2cpu" -v b="$t" 'BEGIN { printf "%.1f", a + b }')
+    p2desc="$p2desc${p2desc:+; }deck $dir/$nm/osc.sp ${t} s"
+  done
+}
+if [ "$twophase" -eq 1 ]; then
+  # Phase 2: each code whose two edges lie either side of 16 GHz (either way round): bands.sp with
+  # those edges given, its rule from there (v1 on the line between them, v2, v3), 3 ns points
+  p2=$(awk '$1 == "e" { for (i = 3; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] }
+      c = v["code"] + 0; if (v["vctl"] + 0 == 0.25) lo[c] = v["f"]; else if (v["vctl"] + 0 == 0.95) hi[c] = v["f"] }
+    END { for (c = 0; c < 16; c++) if ((c in lo) && (c in hi)) { a = lo[c] - 16e9; b = hi[c] - 16e9
+      if (a * b <= 0 && a != b) printf "%d %s %s\n", c, lo[c], hi[c] } }' "$dir/osc-points.txt")
+  names=""
+  while read -r c f0 f1; do
+    [ -n "$c" ] || continue
+    mkdir -p "$dir/osc-b$c"; ngs_spiceinit "$dir/osc-b$c"
+    oscsp "$dir/osc-b$c/osc.sp" "$c" given "$f0" "$f1" || exit 1
+    names="$names osc-b$c"
+  done <<< "$p2"
+  if [ -n "$names" ]; then p2run "$names" || exit 1; fi
+  # Phase 3 (rare): a code whose 16 GHz segment still ends on an edge of phase 1 (v2 would have
+  # reached that edge): that edge again in bands.sp (3 ns), so that the slope at the band's 16 GHz
+  # point, its Kvco in the model, comes from two 3 ns points
+  p3=$(awk -v want="$(echo "$p2" | awk '{ printf "%s ", $1 }')" -v mode=edge -f "$P/bandpts.awk" "$dir/osc-points.txt")
+  names=""
+  while read -r c v; do
+    [ -n "$c" ] || continue
+    mkdir -p "$dir/osc-b$c-e"; ngs_spiceinit "$dir/osc-b$c-e"
+    oscsp "$dir/osc-b$c-e/osc.sp" "$c" list "$v" || exit 1
+    names="$names osc-b$c-e"
+  done <<< "$p3"
+  if [ -n "$names" ]; then p2run "$names" || exit 1; fi
+  emit "# vco bands, phase 2: benches/params/bands.sp (3 ns points) for the codes whose phase-1 edges lie either side of 16 GHz ($(echo "$p2" | awk '{ printf "%s%s", (NR > 1 ? " " : ""), $1 }')), from those edges on by its rule${p2desc:+ ($p2desc; ${p2cpu} s in all)}"
+fi
+emit "# each row: vctl (V) and the frequency (Hz) of one oscpt point, sorted by vctl, with its deck: 0.8 ns (benches/osc.sp) or 3 ns (benches/params/bands.sp);" \
+     "# a 3 ns point replaces a 0.8 ns one at the same vctl"
+awk -v want="$codes" -v mode=table -f "$P/bandpts.awk" "$dir/osc-points.txt" >> "$tmp" ||
+  { echo "error: bad or missing oscpt lines in $dir/osc-points.txt (${osclogs[*]})" >&2; exit 1; }
 
 # ---- the whole file must parse
 if [ "$bands" = all ]; then

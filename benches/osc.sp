@@ -1,6 +1,12 @@
 osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, adaptive vctl points
 * Sign-off bench of the oscillator. Cells in it: vco, coil, bias (its ib_vco, ib_ss, ib_div and
-* ib_buf feed the blocks below), pulser, sspd, div2, cmlbuf (I and Q), hdiv4 (I and Q), cml2cmos.
+* ib_buf feed the blocks below), pulser, sspd, div2, cmlbuf (I and Q), hdiv4 (I and Q), cml2cmos,
+* lockdet (its front end). The two hdiv4, held off, stay whole blocks here: a stand-in of their
+* input followers (as benches/params/bands.sp has) read every point 0.4 to 0.5 MHz low at slow on
+* these 0.8 ns points (notes/hdiv4-standin-bands.md).
+* The loop model's band tables take their band edges from this deck too (benches/model-params.sh,
+* phase 1 of its osc step: adapt = 0, each code at 0.25 and 0.95 V alone; the points that the
+* model's Kvco reads come from benches/params/bands.sp, 3 ns; notes/band-tables-points.md).
 * Run by hand (sspd drawn: signoff simulates its extracted netlist, and so does this helper, from
 * build/extracted/sspd.spice; scripts/sim would take the schematic):
 *   benches/vco/osc_bands.sh benches/osc.sp typ RUNDIR "0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
@@ -87,11 +93,24 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * already); v3, only if v1 and v2 lie on the same side, on the line through them, kept 5 mV
 * inside the bracket that v2 and the edge make. The segment that straddles 16 GHz is then about
 * 0.1 V wide, and its slope is the band's Kvco at its 16 GHz point (sspll-measure osc:
-* kvco16_bNN_mhz_v, vctl16_bNN). 36 or 37 points a corner in the runs below (32 edges and 2 or 3
-* a band for the two bands that reach 16 GHz), 0.8 ns of transient each.
+* kvco16_bNN_mhz_v, vctl16_bNN). 35 to 38 points a corner in the runs below (32 edges and 1 to 3
+* a band for the two or three bands that reach 16 GHz), 0.8 ns of transient each.
 * Output: one line a point, "oscpt code=<n> vctl=<V> f=<Hz> amp=<V>"; nothing else in name = value
 * form; build/bin/sspll-measure osc reads the lines and prints the figures.
-* Figures (schematic blocks, sspd extracted, with the macro's estimated wire loads; `signoff sim
+* Figures of this deck with ngspice's default solver (whole hdiv4; `signoff sim signoff/sspll.toml
+* osc --corner C` after the solver change, the README's table): f_low 14.597 / 13.981 / 15.284 GHz,
+* f_high 17.361 / 16.710 / 18.011 GHz, overlap 164.6 / 113.4 / 191.4 MHz at typ / slow / fast;
+* band 6 at 0.496 V, 3 at 0.611 V and 11 at 0.677 V hold 16 GHz nearest mid-rail. Since then it
+* saves only v(tp) and v(tn) (its .save line, below), which moves no solution, and its rule can
+* be cut to the band edges (adapt = 0) for the model's tables. Cost by hand on a machine loaded
+* with 10 to 15 runs on 8 cores (build/h-b2/osc-before-slow, -fast, -typ-sub): about 27 s a point
+* at typ, 29 s at slow (995 s for 35 points) and 42 s at fast; at fast every operating point fails
+* dynamic and true gmin stepping before source stepping converges. A stand-in of the two held-off
+* hdiv4 by their input followers, as benches/params/bands.sp has, cost about a fifth less a point
+* but read every point 0.4 to 0.5 MHz low at slow (within about 0.1 MHz at typ and fast;
+* notes/hdiv4-standin-bands.md), so this deck keeps the whole blocks.
+* Earlier figures (before the lock detector's dummy track-and-hold; schematic
+* blocks, sspd extracted, with the macro's estimated wire loads; `signoff sim
 * signoff/sspll.toml osc --corner C -j 1 --out build/osc-C`, commit a500608)
 *                                        typ        slow       fast
 *   f_low_ghz (band 15 at 0.25 V)        14.704     14.078     15.405   (specification: 15.6 at most)
@@ -223,6 +242,10 @@ ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 * solver converged (f 15.9493 GHz; a scratch copy of that run's deck). The default solver costs
 * about a sixth more a point (above).
 .option method=trap noinit noopiter
+* only the two tank nodes that the control block reads (every node of the deck at every step was
+* kept before): the solution does not depend on what is saved (benches/params/bands.sp with the
+* same line read the CI run's points to the digit at typ and fast, notes/hdiv4-standin-bands.md)
+.save v(tp) v(tn)
 .control
 set noaskquit
 let vddv = @vdd[dc]
@@ -231,6 +254,9 @@ let dvk = 0.1
 * the points of one code, in the order run (at most 5): vctl and f
 let vpts = vector(5)
 let fpts = vector(5)
+* adapt = 1: the rule above; benches/model-params.sh (the loop model's band tables) sets it to 0,
+* so that each code runs the band edges alone
+let adapt = 1
 foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b3 = floor($cd/8)*vddv
   let b2 = (floor($cd/4) - 2*floor($cd/8))*vddv
@@ -278,6 +304,9 @@ foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let ea = fpts[0] - ftarget
     let eb = fpts[1] - ftarget
     set pass = 5
+    if adapt eq 0
+      let np = 9
+    end
     if (np eq 2) and (ea*eb le 0) and (ea ne eb)
       * v1: on the straight line between the edges
       let vn = 0.25 + (0 - ea)*0.7/(eb - ea)

@@ -1,13 +1,30 @@
 bands: the loop model's band tables - vco + coil on the loop's own tank loads, 16 band codes, points of one whole reference period
-* The model's band-table deck, read by benches/model-params.sh (its "osc" step, restricted to the
-* bands asked for by a sed on the "foreach cd" line below). It is the oscillator bench's former deck,
-* kept for the model while the oscillator bench itself (benches/osc.sp) runs 0.8 ns points: those
-* count the sampler's hold alone and agree with this deck within 0.033 % in frequency, which serves
-* the oscillator rows, but their slope reads 2.4 % low at fast band 12 (notes/osc-short-points.md),
-* over the 2 % that the model's Kvco may move, and with tables from them the bench `model` at fast
-* read lock_us 4.291 and bw_mhz 52.27 (against 3.504 and 40.1 from this deck), both past their limits
-* (notes/model-band-tables.md). The loop sees each band's mean frequency over whole reference
-* periods, track and hold, which is what this deck's 1-3 ns window counts. Everything below is the
+* The model's band-table deck of 3 ns points, read by benches/model-params.sh (its "osc" step,
+* restricted to the bands asked for by a sed on the "foreach cd" line below), where the model's
+* figures need a slope. With all bands (the bench model) it runs phase 2 of the osc step: for each
+* code whose band edges (0.25 and 0.95 V, from the oscillator bench's deck benches/osc.sp, phase 1)
+* lie either side of 16 GHz, given = 1 with those edges' frequencies, and this deck runs the points
+* after them by its rule (v1, v2, v3, below), so that the segment of the table that holds 16 GHz,
+* whose slope is the lock band's Kvco in the model (bw_mhz, pm_deg, jitter_ps), has two 3 ns ends.
+* With some bands (the loop bench's side run) it runs its whole rule, edges included; with
+* --points (benches/loopgain.sh) the list given, adapt = 0. Why 3 ns there and 0.8 ns elsewhere: the
+* 0.8 ns points of benches/osc.sp count the sampler's hold alone and agree with this deck within
+* 0.033 % in frequency (the band search reads each band at the hold voltage), but their slope reads
+* 2.4 % low at fast band 12 (notes/osc-short-points.md), over the 2 % that the model's Kvco may
+* move, and with every table from them the bench `model` at fast read lock_us 4.291 and bw_mhz
+* 52.27 (against 3.504 and 40.1 from this deck), both past their limits (notes/model-band-tables.md).
+* The loop sees each band's mean frequency over whole reference periods, track and hold, which is
+* what this deck's 1-3 ns window counts. Counts and cost, the figures of the tables and the check
+* of the two phases against this deck alone: notes/band-tables-points.md.
+* The held-off hdiv4 (both instances, en low) stand in as their input followers (below), and the
+* deck saves the two tank nodes alone and starts each operating point at gmin stepping (noopiter):
+* against the whole blocks of the CI run of commit 7b3088d (tests/cases/model/params-CORNER.txt),
+* every point of the deck at slow (36, run build/h-b2/fin-bands-slow) within 0.1 MHz, its print
+* step, and codes 6 and 7 at typ and 11 and 12 at fast (build/h-b2/fin-bands-typ, -fast) the same
+* to the digit (notes/hdiv4-standin-bands.md). Cost of those runs, on a machine loaded with 11 to
+* 15 runs: 2059 s for the 36 points at slow (57 s a point; 1620 s for 35 in the CI run), 438 and
+* 488 s for 8 points at typ and fast.
+* Everything below is the
 * former bench's header, unchanged but for what it says of itself: it is no longer a sign-off bench
 * of its own; its coupling capacitor figure (17.9 fF) is that of the sampler's first sizes, the
 * drawn sampler's are 4.25 x 4.25 um a side (circuits/sspd.spice).
@@ -127,8 +144,35 @@ xdiv  vddh vss tp tn ip in qp qn ib_div div2
 * the two buffers share ib_buf (100 uA): each buffer's diode takes half
 xbufi vddh vss ip in ck0 ck180 ib_buf cmlbuf
 xbufq vddh vss qp qn ck90 ck270 ib_buf cmlbuf
-xh4i  vddh vss ip in fll_en h4p h4n hdiv4
-xh4q  vddh vss qp qn vss h4qp h4qn hdiv4
+* The two hdiv4 are held off (the I one's en = fll_en = 0, the Q one's en = vss: every tail off,
+* nothing behind the inputs moves): each stands in as its input followers and their off sinks
+* (hdiv4.spice's xqa1-xqa4, the sinks' emitters at vss), the input pins' 1.7 fF and the follower
+* outputs' 2.6 fF of wire (the block's load on ip/in and qp/qn), and its output loads (rppd
+* 1 x 2.8 um to vddh, which hold outp/outn at vddh as the block does with no tail current; the I
+* one's outputs into the cml2cmos, off), as benches/model.sp stands in the Q one. The points agree
+* with the whole blocks' within 0.1 MHz, their print step, at the three corners (the header above;
+* notes/hdiv4-standin-bands.md: the oscillator bench's 0.8 ns points read 0.4 to 0.5 MHz low with
+* it at slow, so that deck keeps the whole blocks).
+xh4ifa vddh ip h4iep vss npn13G2 Nx=1
+xh4ifb vddh in h4ien vss npn13G2 Nx=1
+xh4isa h4iep vss vss vss npn13G2 Nx=2 m=3
+xh4isb h4ien vss vss vss npn13G2 Nx=2 m=3
+cw_h4iip ip vss 1.7f
+cw_h4iin in vss 1.7f
+cw_h4iep h4iep vss 2.6f
+cw_h4ien h4ien vss 2.6f
+xh4irp vddh h4p vss rppd w=1u l=2.8u b=0
+xh4irn vddh h4n vss rppd w=1u l=2.8u b=0
+xh4qfa vddh qp h4qep vss npn13G2 Nx=1
+xh4qfb vddh qn h4qen vss npn13G2 Nx=1
+xh4qsa h4qep vss vss vss npn13G2 Nx=2 m=3
+xh4qsb h4qen vss vss vss npn13G2 Nx=2 m=3
+cw_h4qip qp vss 1.7f
+cw_h4qin qn vss 1.7f
+cw_h4qep h4qep vss 2.6f
+cw_h4qen h4qen vss 2.6f
+xh4qrp vddh h4qp vss rppd w=1u l=2.8u b=0
+xh4qrn vddh h4qn vss rppd w=1u l=2.8u b=0
 xc2c  vdd vss h4p h4n fll_en fbhf cml2cmos
 * ---- loads outside the blocks
 * each 8 GHz phase drives 30 fF (the lane)
@@ -181,11 +225,16 @@ vb0 b0 0 0
 * start-up kick: one base of the pair 0.1 V above its bias (0.66 vddh from the vco's divider);
 * a kick across the tank would put a DC current through the coil at t = 0
 .ic v(xv.bq1)={0.66*vddh+0.1}
-* KLU: the two hdiv4 add about 450 nodes of npn13G2 internals, and with the default solver the
-* matrix factorisation took about 3.4 s of a 1 ns run (of 15.7 s) against 0.9 s with KLU
-* (build/h4-osc/cost-h4, cost-h4-klu: the deck with 1 ns of transient, typ); the frequencies agree
-* to the six digits printed (benches/vco/osc_settle.sp at slow, with and without it)
-.option method=trap noinit klu
+* KLU: with the two whole hdiv4 (about 450 nodes of npn13G2 internals, before their stand-in) the
+* default solver's matrix factorisation took about 3.4 s of a 1 ns run (of 15.7 s) against 0.9 s
+* with KLU (build/h4-osc/cost-h4, cost-h4-klu: the deck with 1 ns of transient, typ); the
+* frequencies agree to the six digits printed (benches/vco/osc_settle.sp at slow, with and without
+* it); kept with the stand-in, whose points read as the whole blocks' (notes/hdiv4-standin-bands.md)
+* noopiter: the operating point starts at gmin stepping (as benches/osc.sp's); .save: only the two
+* tank nodes that the control block reads (every node of the deck at every step was kept before):
+* neither moves a printed point (notes/hdiv4-standin-bands.md)
+.option method=trap noinit klu noopiter
+.save v(tp) v(tn)
 .control
 set noaskquit
 let vddv = @vdd[dc]
@@ -194,6 +243,16 @@ let dvk = 0.1
 * the points of one code, in the order run (at most 5): vctl and f
 let vpts = vector(5)
 let fpts = vector(5)
+* adapt = 1: the rule above (the band edges, then up to three points for a code that reaches
+* 16 GHz); benches/model-params.sh --points sets it to 0 and replaces the first list below (the
+* "set vlist" line), so that each code runs that list alone.
+* given = 1 (benches/model-params.sh's osc step, one code a run): the band edges are not run here;
+* their frequencies fg0 (0.25 V) and fg1 (0.95 V) are given (from the oscillator bench's deck), and
+* the code runs the points after them by the rule above (v1, v2, v3), each printed as an oscpt line
+let given = 0
+let fg0 = 0
+let fg1 = 0
+let adapt = 1
 foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b3 = floor($cd/8)*vddv
   let b2 = (floor($cd/4) - 2*floor($cd/8))*vddv
@@ -209,6 +268,14 @@ foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set pass = 1
   let np = 0
   while $pass le 4
+    if (given eq 1) and (np eq 0)
+      let fpts[0] = fg0
+      let fpts[1] = fg1
+      let vpts[0] = 0.25
+      let vpts[1] = 0.95
+      let np = 2
+      set vlist = ( )
+    end
     foreach vv $vlist
       alter vvc dc = $vv
       tran 1p 3.0n 0 1p
@@ -241,6 +308,9 @@ foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let ea = fpts[0] - ftarget
     let eb = fpts[1] - ftarget
     set pass = 5
+    if adapt eq 0
+      let np = 9
+    end
     if (np eq 2) and (ea*eb le 0) and (ea ne eb)
       * v1: on the straight line between the edges
       let vn = 0.25 + (0 - ea)*0.7/(eb - ea)

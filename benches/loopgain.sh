@@ -1,0 +1,81 @@
+#!/usr/bin/env bash
+# Bench `loopgain` (a command bench; its one row, bandwidth_blocks, is at typ, so signoff runs it
+# at typ alone): the sub-sampling loop's open-loop gain from the blocks' own figures, measured on
+# transistors at the corner, a short bench that sees the loop filter.
+#   benches/loopgain.sh   (with the sign-off environment, as benches/model-params.sh;
+#                          by hand: scripts/params-by-hand's environment, see below)
+# What it runs: benches/model-params.sh OUT --bands B --step-only --points VA,VB in $SIGNOFF_DIR:
+#   - the filter, benches/params/lpf.sp (circuits/lpf.spice alone, .ac of its admittance at
+#     1 kHz and 100 MHz): lpf_r1, lpf_c1, lpf_c2;
+#   - the sampler, benches/sspd-char.sh: sspd_current (its slope at the lock crossing is Kpd),
+#     sspd_lock_timing, sspd_t_sample, sspd_td, sspd_tp;
+#   - the lock band's curve around its lock point: benches/params/bands.sp (the model's band-table
+#     deck, 3 ns points, the 1 to 3 ns window) for band B at the two vctl points VA and VB alone;
+#   every other entry of the file is a placeholder (--step-only: NOT MEASURED lines), which
+#   openloop does not read;
+# then build/bin/sspll-model openloop OUT --band B (src/model/openloop.hpp: Kpd, Kvco = the
+# band's slope between VA and VB at its 32 f_ref point, the filter, the sampler's delay and pulse)
+# and prints
+#   bw_mhz    unity-gain frequency of the sampled open-loop gain (MHz)
+#   pm_deg    its phase margin (deg)
+#   cpu_s     CPU time of the bench (user + sys of the script and every child, s)
+# and # lines: R1, C1, C2, Kpd, Kvco, the lock vctl. It exits non-zero if a deck fails, a figure
+# is missing, or band B's table does not reach 32 f_ref between VA and VB (the lock point has
+# moved: the band and points below are then to be set again).
+# Band and points, per corner: B is the band the bench model's cold start at 500 MHz locks in (the
+# CI run of commit 7b3088d, tests/cases/model/params-CORNER.txt: typ 6, slow 3, fast 11), VA and VB
+# 0.1 V apart about its lock vctl there (0.4976 / 0.6056 / 0.6721 V): typ 0.45 / 0.55 V,
+# slow 0.55 / 0.65 V, fast 0.62 / 0.72 V. So the figure is the model's bandwidth on the blocks'
+# own figures with the band's slope over 0.1 V about the lock point (the bench model takes the
+# segment of its table that holds the lock point, of about 0.1 V too: benches/params/bands.sp).
+# Why this bench: the planted fault lpf_r1_width (R1 at half its resistance,
+# tests/cases/faults/lpf-r1-width.patch) moves the crossover with Kpd Kvco R1; the bench model
+# sees it too, but a rerun of that bench costs about 57 CPU-minutes at typ (3398 s in the CI run of
+# commit 7b3088d), and signoff runs a command fault twice (the patched copy and a clean one).
+# Figures (schematic blocks, sspd extracted; `signoff sim signoff/sspll.toml loopgain --corner typ
+# --out build/lg` in scratch copies of the project, run folders build/h-b2/clean/build/lg and
+# build/h-b2/patched/build/lg, the latter with tests/cases/faults/lpf-r1-width.patch applied):
+#                    R1 (lpf deck)  Kvco (band 6)   bw_mhz   pm_deg   cpu_s
+#   clean tree       2749 ohm       679 MHz/V       41.842   60.95    348
+#   R1 at half       1378 ohm       679 MHz/V       24.070   53.22    334
+# Kpd 2.338 uA/ps (2.326e-05 A/rad) in both, the sampler's delay 256.9 ps and pulse 416.8 ps, lock
+# vctl 0.4967 V. The bench model's own bw_mhz at typ (39.61 in the CI run of commit 7b3088d) has
+# the same Kpd and filter and takes band 6's slope over 0.4013-0.5013 V (641 MHz/V), the segment
+# of its table that holds the lock point: the two differ by that slope alone.
+# Cost: sspd-char.sh most of it (about 230 to 250 s at typ), the two band points about 45 s each,
+# the filter's .ac under 1 s: 334 to 348 CPU-s above, on a machine of 8 cores loaded to 11 to 15
+# (notes/fault-lpf-short-bench.md).
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/lib/ngspice.sh"
+ngs_signoff_env || exit 1
+model=$root/build/bin/sspll-model
+[ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
+case $corner in
+  typ)  band=6;  pts=0.45,0.55 ;;
+  slow) band=3;  pts=0.55,0.65 ;;
+  fast) band=11; pts=0.62,0.72 ;;
+  *) echo "error: no lock band and points for corner $corner" >&2; exit 1 ;;
+esac
+mkdir -p "$dir"
+export NGS_CPU_LOG=$dir/cpu.txt
+: > "$NGS_CPU_LOG"
+out=$dir/loopgain.params
+SIGNOFF_DIR=$dir bash "$root/benches/model-params.sh" "$out" --bands "$band" --step-only --points "$pts" \
+  > "$dir/params.log" 2>&1 || { tail -20 "$dir/params.log" >&2; echo "error: benches/model-params.sh failed (see $dir/params.log)" >&2; exit 1; }
+if ! "$model" openloop "$out" --band "$band" > "$dir/openloop.txt" 2>&1; then
+  cat "$dir/openloop.txt" >&2
+  echo "error: sspll-model openloop failed on $out: band $band may no longer reach 32 f_ref between $pts V at $corner" >&2
+  exit 1
+fi
+for n in bw_mhz pm_deg; do
+  grep -qE "^$n = [-+0-9.eE]+\$" "$dir/openloop.txt" || { cat "$dir/openloop.txt" >&2; echo "error: openloop printed no $n" >&2; exit 1; }
+done
+r1=$(sed -n 's/^lpf_r1 = //p' "$out"); c1=$(sed -n 's/^lpf_c1 = //p' "$out"); c2=$(sed -n 's/^lpf_c2 = //p' "$out")
+echo "# loopgain at $corner: band $band at vctl ${pts/,/ and } V; R1 $r1 ohm, C1 $c1 F, C2 $c2 F (lpf deck); parameter file loopgain.params of the run folder"
+grep -E '^# (band|delay)' "$dir/openloop.txt"
+grep -E '^(bw_mhz|pm_deg) = ' "$dir/openloop.txt"
+awk '{ s += $3 + $4 } END { printf "# CPU of the ngspice runs: %.0f s\n", s }' "$NGS_CPU_LOG"
+times > "$dir/times.txt"
+awk 'function sec(x) { split(x, a, "m"); sub(/s$/, "", a[2]); return a[1] * 60 + a[2] }
+  { t += sec($1) + sec($2) } END { printf "cpu_s = %.0f\n", t }' "$dir/times.txt"
