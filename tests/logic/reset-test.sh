@@ -61,4 +61,8 @@ echo "reset_leave_pd_cycles = $l (expected $le)"
 echo "negative_control_unknowns = $c"
 echo "reset_leave_pd_off = $(( l > le ? l - le : le - l ))"
 [ "${RESET_TEST_FIGURES:-0}" = 1 ] && exit 0
-[ "$u" -eq 0 ] && [ "$v" -eq 0 ] && [ "$l" -eq "$le" ]
+[ "$u" -eq 0 ] && [ "$v" -eq 0 ] && [ "$l" -eq "$le" ] && exit 0
+# a failed test says so in words (the planted fault logic_state_reset runs this script as its
+# command and looks for this line) and exits non-zero
+echo "reset-test: FAILED: $u unknown outputs, $v reset value errors, PD left at edge $l (expected $le)"
+exit 1
