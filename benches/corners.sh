@@ -10,11 +10,14 @@
 #                   loop's loads at the loop bench's 1.25 ps step (benches/loop.sh says how)
 #   corner_delay_ps its first reference edge (ps): puts the oscillator about 12.5 ps early of
 #                   lock at that edge (benches/loop.sh)
+#   corner_loop_delay_ps  the loop bench's own first reference edge (ps): puts the oscillator near
+#                   its lock timing at that edge (benches/loop.sh; corner_delay_ps less the
+#                   starting error that delay gave in the loop bench's CI run of commit 7b3088d)
 #   corner_lock_ps  the lock timing estimate (ps, reference edge at the ref node to the
 #                   oscillator's next rising crossing; benches/loop.sh)
 #   corner_amp      the open-circuit peak a side of the sampler characteristic's 16 GHz drive (V),
 #                   set so that the pins swing as the loop's tank does (benches/sspd-char.sh)
-# Used by benches/loop.sh, benches/sspd-char.sh, scripts/sim and scripts/loop-by-hand; sspd-char.sh reads its
+# Used by benches/loop.sh, benches/sspd-char.sh, benches/datasheet/, scripts/sim and scripts/loop-by-hand; sspd-char.sh reads its
 # vctl, lock timing and amplitude from corner_vctl, corner_lock_ps and corner_amp.
 # Where the loop presets come from (all at the loop bench's own step of 1.25 ps: trap's phase error
 # at that step lowers the free-running frequency by about 1400 ppm against 0.3125 ps, so presets
@@ -34,9 +37,11 @@
 #   delay  the oscillator's timing at the first reference edge falls 1 ps for each ps of delay;
 #          the same runs read cross0_ps 6.06 / 21.96 / 28.94 ps at the delays 438 / 482 / 534 ps,
 #          and the loop bench's runs of the lock detector without its dummy settled at 54.27 /
-#          42.57 / 19.58 ps, so 465 / 474 / 556 ps put the oscillator about 13 ps early of lock;
-#          the loop bench measures the starting error itself (phase_err0_ps, at least 10 ps and of
-#          the other sign from the step's, or it fails).
+#          42.57 / 19.58 ps, so 465 / 474 / 556 ps put the oscillator about 13 ps early of lock
+#          (the datasheet benches benches/datasheet/mode_power.sh and loop_stress.sh start there).
+#   loop delay  the loop bench starts near lock: its CI run of commit 7b3088d read starting errors
+#          of 14.69 / 15.68 / 14.04 ps early at 465 / 474 / 556 ps, so 450 / 458 / 542 ps; the
+#          bench measures the starting error itself (phase_err0_ps, at most 4 ps, or it fails).
 #   lock   the schematic's settled lock timing (50.74 / 37.76 / 17.02 ps, closed-loop runs at
 #          1.25 ps) moved by what the drawn sampler moved the detector's lock point on its own
 #          bench (-1.28 / -1.13 / -1.35 ps, notes/sspd-extraction.md): an estimate; the loop
@@ -45,11 +50,14 @@
 corner_set() {
   case ${1:-} in
     typ)  corner_mos=tt; corner_rc=typ; corner_vdd=1.2;  corner_vddh=2.5;   corner_temp=27
-          corner_code=6;  corner_vctl=0.523; corner_delay_ps=465; corner_lock_ps=49.46; corner_amp=0.52 ;;
+          corner_code=6;  corner_vctl=0.523; corner_delay_ps=465; corner_lock_ps=49.46; corner_amp=0.52
+          corner_loop_delay_ps=450 ;;
     slow) corner_mos=ss; corner_rc=wcs; corner_vdd=1.14; corner_vddh=2.375; corner_temp=100
-          corner_code=3;  corner_vctl=0.625; corner_delay_ps=474; corner_lock_ps=36.63; corner_amp=0.508 ;;
+          corner_code=3;  corner_vctl=0.625; corner_delay_ps=474; corner_lock_ps=36.63; corner_amp=0.508
+          corner_loop_delay_ps=458 ;;
     fast) corner_mos=ff; corner_rc=bcs; corner_vdd=1.26; corner_vddh=2.625; corner_temp=0
-          corner_code=11; corner_vctl=0.707; corner_delay_ps=556; corner_lock_ps=15.67; corner_amp=0.634 ;;
+          corner_code=11; corner_vctl=0.707; corner_delay_ps=556; corner_lock_ps=15.67; corner_amp=0.634
+          corner_loop_delay_ps=542 ;;
     *) echo "error: no corner '${1:-}' (typ, slow or fast)" >&2; return 1 ;;
   esac
   corner_dio=$corner_mos

@@ -6,18 +6,32 @@
 # for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block) and the levels above
 # the leaves (tspc4, refdiv4, and a copy of sspll in the run folder, sspll-loop.spice), then
 # benches/loop.sp (sources, loads, the run), runs ngspice, and measures with
-# build/bin/sspll-measure over the final 20 reference cycles. In the copy of the macro three
-# instances take the views of benches/views.spice, for the deck's cost (about a third of the
-# whole macro's time: notes/loop-views.md): the helper's digital blocks that stand still in this
-# run (the pfd and the counter: fll_en = fcp_en = cnt_en = 0) by their off states, and the lock
-# detector by its front end and first flops, on transistors, whose reads the bench retimes by the
-# block's back-end rule. Every analog block, and every block on the tank, on vctl, on the
-# reference path and on the four phases, is the transistor netlist of circuits/.
+# build/bin/sspll-measure over the final 20 reference cycles. In the copy of the macro six
+# instances take the views of benches/views.spice, for the deck's cost (the deck's cost goes with
+# its devices: notes/loop-views.md, notes/loop-cost-cut.md); each view says what it stands for:
+#   pfd_off, fcount_off  the helper's pfd and counter, digital and still in this run (fll_en =
+#             fcp_en = cnt_en = 0): outputs held at their off states; the pfd's ref pin keeps its gate
+#   cml2cmos_off, tspc4_off  the helper's level converter and divider, powered down (fll_en = 0):
+#             outputs held at their off states; cml2cmos_off keeps each chain's input network up to
+#             its first gate on transistors (the load on hdiv4's outputs), tspc4_off its clock
+#             pin's gates as about 5 fF
+#   retime_off  the helper's retiming flops, whose inputs up / dn stand still: dec_up, dec_dn held
+#             low; clk125 and up / dn loaded by the block's measured pin capacitances at the corner
+#             (benches/retime/retime_cin.sp: 8.3 / 8.0 / 8.7 fF, up / dn 10.1 / 9.9 / 10.3 fF)
+#   lockdet_reads  the lock detector's front end and first flops on transistors, whose reads the
+#             bench retimes by the block's back-end rule (below)
+# Where those blocks run whole on transistors: pfd, cml2cmos, tspc4 (tspc2), retime and fcount in
+# the model bench's decks (benches/model.sh, benches/model-decisions.sh, benches/params/) and their
+# own benches; the lock detector in benches/params/lockdet.sh and benches/lockdet/. Every analog
+# block, and every block on the tank, on vctl, on the reference path and on the four phases (bias,
+# pulser, sspd, lpf, vco, coil, div2, both cmlbuf, both hdiv4, refdiv4, fllcp), is the transistor
+# netlist of circuits/.
 #   lock_ppm  |f_osc / (32 f_ref) - 1| from the oscillator's and the reference's crossing times
 #   spur_dbc  the larger reference sideband of the differential tank voltage, relative to the carrier
 #   power_mw  both supplies, helper off (fll_en = 0, ss_en = 1), the four phases into 30 fF; without
-#             the lock detector's back end and the idle helper blocks' draw, about 0.1 mW at typ
-#             (88 uA of vdd: notes/loop-views.md)
+#             the lock detector's back end and the idle helper blocks' draw, about 0.11 mW at typ
+#             (88 uA of vdd, notes/loop-views.md, and retime's clocked flops, 3.4 uA:
+#             notes/loop-cost-cut.md)
 # and the lock detector's retimed reads (its front end on the tank in the macro; ld_hi / ld_lo
 # formed from its first flops by benches/loop-reads.awk, each the OR of four reference edges as
 # circuits/lockdet.spice's back end makes it, counted at each rising clk125 edge as the logic's
@@ -25,46 +39,56 @@
 #   ld_reads_final, ld_out_final  the reads over the final 20 reference cycles and how many were
 #             not in the window (the loop is locked there and its timing static: rows
 #             lockdet_reads, at least 4 of the 5, and lockdet_locked, at most 0)
-#   ld_reads_step, ld_out_step    the same over the LOOP_AFTER cycles from the step edge (the
-#             12 ps step takes the timing past the window's upper edge, +3.3 / +5.5 / +3.3 ps at
-#             typ / slow / fast: row lockdet_step, at least 1 out)
+#   ld_reads_step, ld_out_step    the same over the LOOP_AFTER cycles from the step edge (5 or 6
+#             reads, as clk125's edges fall in that span; the step takes the timing past the
+#             window's upper edge, +3.3 / +5.5 / +3.3 ps at typ / slow / fast: row lockdet_step,
+#             at least 1 out)
+#   cpu_s     the bench's own CPU time (user + sys of every program it ran and waited for: the
+#             transistor run, the side run with its runs, the measurement and the model; bash's
+#             times), with its parts on a # line of stderr; not a row
 # The deck (benches/loop.sp) runs KLU, and again with ngspice's default solver where KLU's
-# operating point fails (with the views it failed at fast: notes/loop-op-klu.md); the side run's
-# vctl load deck (benches/params/vctl-load.sp) runs the default solver.
+# operating point fails (with the six views it passed at every corner, notes/loop-cost-cut.md;
+# with three it failed at typ and fast: notes/loop-op-klu.md); the side run's vctl load deck
+# (benches/params/vctl-load.sp) runs the default solver.
 # The run, by counts of reference cycles (2 ns each, 1.25 ps trap step):
 #   start     the loop starts from a preset band code and control voltage (benches/corners.sh:
 #             what the band search and the helper's pull-in leave) with every block at its
-#             operating point and a phase error: the oscillator starts from a kick at t = 0 and
-#             the reference's first edge comes REF_DELAY_PS later, so that the oscillator lies
-#             about 12.5 ps early of lock there. phase_err0_ps is that starting error (|e| at the
-#             first edge; the bench fails under 10 ps) and settle_ns the time from the first edge
-#             to the last edge before the step more than 1 ps off lock.
-#   step      at reference edge 16 (LOOP_STEP_EDGE) every later edge of the reference's PWL comes
-#             12 ps (LOOP_REF_STEP_PS) earlier: the oscillator then lies 12 ps late, the other way
-#             from the start (the bench fails if the error after the step has the start's sign or
-#             the step is under 10 ps). step_ps is the step, phase_step_ps the measured jump of the
-#             error at that edge, pre_step_dev_ps the largest |e| over the 4 edges before it (what
-#             is left of the start), step_settle_ns the step edge to the last edge more than 1 ps
-#             off lock.
+#             operating point, near lock: the oscillator starts from a kick at t = 0 and the
+#             reference's first edge comes REF_DELAY_PS later (corner_loop_delay_ps), at about
+#             the loop's lock timing. phase_err0_ps is the starting error (|e| at the first edge;
+#             the bench fails over 4 ps) and settle_ns the time from the first edge to the last
+#             edge before the step more than 1 ps off lock. The sampler's start-up from its
+#             operating point (its zero crossing some 5 ps early in its first cycles,
+#             notes/agreement-sampler-startup.md) still pulls the oscillator early by 1.3 to 5.3 ps
+#             over the first 5 edges (pre_step_dev_ps below; notes/loop-cost-cut.md).
+#   step      at reference edge 6 (LOOP_STEP_EDGE), after the sampler's and the oscillator's
+#             start-up of about 6 cycles, every later edge of the reference's PWL comes 12 ps
+#             (LOOP_REF_STEP_PS) earlier: the oscillator then lies 12 ps late. The step is the
+#             run's acquisition. The bench fails if the step is under 10 ps or the error's jump at
+#             the step edge (phase_step_ps) is under 10 ps. pre_step_dev_ps is the largest |e| over
+#             the 4 edges before it (what is left of the start), step_settle_ns the step edge to
+#             the last edge more than 1 ps off lock.
 #   after     24 cycles (LOOP_AFTER) for the step's response to settle, then the window of 20
 #             (LOOP_WINDOW) for lock_ppm, spur_dbc, power_mw and phase_dev_ps (the largest |e|):
-#             60 reference cycles in all.
+#             50 reference cycles in all.
 # At each edge e = (edge to the next rising crossing of tp - tn) less the settled lock timing (the
 # circular mean of that time over the window), wrapped into one carrier period.
 #
 # Agreement with the loop model (row agreement, figure step_err_pct): a side run makes the
-# corner's model parameters in $SIGNOFF_DIR/agree/ (benches/model-params.sh --bands CODE: the
-# preset band's table from benches/params/bands.sp, the sampler's entries from
-# benches/sspd-char.sh, and the block decks whose entries the parameter reader requires, but not
-# the lock detector's parameter deck, whose entries it writes as not measured since the step reads
-# no lock detector; it runs its ngspice decks one at a time), then the vctl load deck (benches/params/vctl-load.sp: this
-# deck with a source in place of the loop filter, the pump off, vctl stepped by 20 mV; the charge
-# over the step, averaged over whole oscillator periods from 0.1 to 2.5 ns after it, is the load on
-# vctl besides the filter's C2: the varactors, both pumps' outputs and the wire). By default the side run goes beside the transistor run (2
-# ngspice at once); LOOP_SIDE=after runs it after the transistor run (1 at once, same figures).
+# corner's model parameters in $SIGNOFF_DIR/agree/ (benches/model-params.sh --bands CODE
+# --step-only: the preset band's table from benches/params/bands.sp, the sampler's entries from
+# benches/sspd-char.sh and the filter's, the entries that sspll-model step reads; every other
+# entry is written as not measured, and the block decks that only the helper, the hold divider
+# and the lock detector read are not run; one ngspice deck at a time), then the vctl load deck
+# (benches/params/vctl-load.sp: this deck with a source in place of the loop filter, the pump
+# off, vctl stepped by 20 mV at 4 ns, 6.6 ns in all; the charge over the step, averaged over whole
+# oscillator periods from 0.1 to 2.5 ns after it, is the load on vctl besides the filter's C2: the
+# varactors, both pumps' outputs and the wire). By default the side run goes beside the
+# transistor run (2 ngspice at once); LOOP_SIDE=after runs it after the transistor run (1 at
+# once, same figures).
 # Then build/bin/sspll-model step runs the model on the same band from the settled state, with the
 # sub-sampling pump alone (ss_en = 1, fll_en = 0, hold = 0): the filter at rest at the transistors'
-# settled vctl before the step (the mean over the 4 cycles before it), the band's table shifted by a
+# vctl before the step (the mean over the 4 cycles before it), the band's table shifted by a
 # constant so that it gives 32 f_ref at the transistors' vctl over the window (their own lock: the
 # oscillator bench's table comes from a 1 ps step and this bench's 1.25 ps step lowers the
 # frequency by about 1000 to 1400 ppm; the shift keeps the model on the table's slope at the
@@ -78,36 +102,46 @@
 # transistors' offset with its table unshifted, and the figure with lpf_c2 alone) and per edge in
 # model-step.txt. Any failure of ngspice or of the measurement exits non-zero; a failure of the side
 # run or of the model after the transistor figures are made leaves step_err_pct unmade (row
-# agreement then fails as not measured) and keeps those figures.
+# agreement then fails as not measured) and keeps those figures; signoff sim, though, took none of
+# them when the bench printed that error line (build/h-loop/try1-*, whose side runs were stopped:
+# every row "not measured").
 #
-# Why these counts: the runs of this bench from the same presets settled to 1 ps in 24 to 30 ns
-# (notes/loop-step-presets.md), and the sampler's and the oscillator's start-up lasts about 6
-# cycles (notes/agreement-sampler-startup.md), so the step comes at edge 16 (32 ns). After it,
-# lock_ppm over the window is the phase's drift over 40 ns, and the loop's slow tail sets it: the
-# loop model's own response to a 12 ps step (sspll-model step on tests/cases/model/params-CORNER.txt,
-# with the measured vctl load) drifts by 0.91 / 0.86 / 0.32 ps over a window that starts 18 cycles
-# after the step at typ / slow / fast (about 23 / 22 / 8 ppm), 0.45 / 0.52 / 0.15 ps after 24
-# cycles (11 / 13 / 4 ppm), 0.22 / 0.32 / 0.08 ps after 30 (5 / 8 / 2 ppm); the transistors read
-# about 1.4 times the model's figure on the earlier shape (9.4 ppm at typ 30 cycles after a
-# 14.5 ps start), less what is left of the start's tail, which has the other sign. 24 cycles keep
-# lock_ppm near half of its 20 ppm limit at this cost; 14 (a settling of 1 ps alone) would not.
-# The 20-cycle window is the rows' definition.
+# Why these counts: the loop's cost is its devices times its time points (the matrix load is
+# about 85 % of the transient, 3.6 Newton iterations a point), so the run is as short as the rows'
+# windows allow. The 20-cycle window is the rows' definition, and the 24 cycles before it are the
+# step's response, which lock_ppm reads the slow tail of (the loop model's own response to a 12 ps
+# step drifts by 0.45 / 0.52 / 0.15 ps over a window that starts 24 cycles after the step at typ /
+# slow / fast, about 11 / 13 / 4 ppm; 0.91 / 0.86 / 0.32 ps after 18) and over which
+# lockdet_step counts. Before the step, 6 cycles: the sampler's and the oscillator's start-up.
+# The run used to start 14 to 16 ps early of lock and step at edge 16 (60 cycles), the first 16
+# cycles being the start's own acquisition; starting near lock, the step is the acquisition, which
+# takes 10 cycles off the run (notes/loop-cost-cut.md says what that moved: lock_ppm now reads the
+# step's own tail, where the start's tail of the other sign had taken part of it away, and the
+# start's pull by the sampler's start-up is 1.3 to 4.6 ps at the step edge).
 #
-# Figures (the clean-clone CI run of commit 7b3088d; the lock detector with its dummy, presets
-# 6 / 3 / 11, the views; extracted sampler; typ / slow / fast): phase_err0_ps 14.69 / 15.68 /
-# 14.04, settle_ns 30 / 30 / 20, pre_step_dev_ps 2.41 / 2.43 / 0.59, phase_step_ps 11.80 / 11.81 /
-# 12.05, step_settle_ns 20 / 32 / 18, phase_dev_ps 0.027 / 0.238 / 0.042, lock_ppm 0.0145 / 8.76 /
-# 0.955, spur_dbc -44.60 / -43.82 / -44.36, power_mw 33.45 at typ, ld_reads_final 5, ld_out_final
-# 0, ld_reads_step 6, ld_out_step 2 at every corner, step_err_pct 25.28 / 35.28 / 24.78 % (over the
-# 20 % limit: notes/loop-agreement-step.md). The history of earlier figures is in the notes below.
-# Cost in that run: the transistor run's analysis 2339 / 2063 / 2225 s, one core each at 95 to 97 %
-# of it (default solver at typ, where KLU's operating point failed; KLU at slow and fast), 97 200
-# time points; the side run about 650 s of CPU beside it (in a signoff sim at typ the day before:
-# its one-band osc deck 182 s, sspd-char.sh 144 s, the block decks 176 s, the vctl load deck about
-# 130 s of wall time). The
-# commits after that run changed nothing of this bench's deck but its priority settings elsewhere.
-# Run histories: notes/loop-agreement-step.md, notes/agreement-sampler-startup.md,
-# notes/loop-presets-drawn-sampler.md, notes/loop-step-presets.md, notes/loop-sim-cost.md.
+# Figures (signoff sim runs build/h-loop/sim-typ, -slow, -fast, 2026-12-21, on the working tree
+# over commit 7b3088d's; schematic with the extracted sampler; presets 6 / 3 / 11; typ / slow /
+# fast): phase_err0_ps 0.243 / 0.401 / 0.057, settle_ns 10 / 10 / 10, pre_step_dev_ps 5.280 /
+# 2.577 / 3.264, phase_step_ps 13.056 / 12.096 / 12.814, step_settle_ns 20 / 36 / 18, phase_dev_ps
+# 0.028 / 0.337 / 0.037, lock_ppm 1.2402 / 12.7386 / 0.6458, spur_dbc -44.472 / -43.857 / -44.323,
+# power_mw 33.4449 at typ, ld_reads_final 5, ld_out_final 0, ld_reads_step 5, ld_out_step 1 at
+# every corner, vctl load 216.6 / 208.3 / 208.3 fF, step_err_pct 29.30 / 20.68 / 21.56 % (over the
+# 20 % limit at every corner; at typ the largest difference is at the step edge itself, where the
+# transistors start 4.6 ps early of lock). Against the CI run of commit 7b3088d (60 cycles, the
+# start 14 to 16 ps early, three views): lock_ppm 0.0145 / 8.76 / 0.955, spur_dbc -44.60 / -43.82 /
+# -44.36, power_mw 33.45, ld_reads_step 6, ld_out_step 2, step_err_pct 25.28 / 35.28 / 24.78; what
+# moved and why in notes/loop-cost-cut.md (power: 3.4 uA of retime's clocked flops left out, as
+# the view says; the others: the new run's shape).
+# Cost (cpu_s, user + sys on this machine with 11 to 14 runnable processes on 8 cores): 2935 /
+# 2988 / 3119 s, of which the transistor run's ngspice 2204 / 2195 / 2391 s (KLU at every corner,
+# 81 068 / 81 101 / 81 140 time points, 3.6 / 3.5 / 3.9 iterations a point) and the side run about
+# 730 / 792 / 727 s (sspd-char.sh 274 / 266 / 272 s, the band's osc deck 240 / 327 / 272 s, the
+# vctl load deck the rest). The same machine ran the first 20 ns of the old deck in 705 s and of
+# this one in 492 s (build/h-loop/cmp), so at CI's rate (the old deck's 2424 s over 97 202 points
+# at typ) the transistor run is about 1400 s at typ, the side run about 450 s
+# (notes/loop-cost-cut.md). Run histories: notes/loop-cost-cut.md, notes/loop-agreement-step.md,
+# notes/agreement-sampler-startup.md, notes/loop-presets-drawn-sampler.md,
+# notes/loop-step-presets.md, notes/loop-sim-cost.md.
 #
 # Run outside signoff with: scripts/loop-by-hand CORNER [RUNDIR] (it sets what signoff would set).
 set -euo pipefail
@@ -124,10 +158,10 @@ model=$root/build/bin/sspll-model
 corner_set "$corner" || exit 1
 
 # Presets (benches/corners.sh): band code, control voltage and first reference edge.
-code=${LOOP_CODE:-$corner_code}; vctl0=${LOOP_VCTL:-$corner_vctl}; delay_ps=${REF_DELAY_PS:-$corner_delay_ps}
+code=${LOOP_CODE:-$corner_code}; vctl0=${LOOP_VCTL:-$corner_vctl}; delay_ps=${REF_DELAY_PS:-$corner_loop_delay_ps}
 # Counts (reference cycles; the header says why): the step at reference edge step_edge, the
 # response's settling after it, then the measured window.
-step_edge=${LOOP_STEP_EDGE:-16}
+step_edge=${LOOP_STEP_EDGE:-6}
 after=${LOOP_AFTER:-24}
 win=${LOOP_WINDOW:-20}
 cycles=$((step_edge + after + win))
@@ -156,23 +190,45 @@ side=${LOOP_SIDE:-beside}
 case $side in beside|after) ;; *) echo "error: LOOP_SIDE is beside or after" >&2; exit 1 ;; esac
 echo "# loop at $corner: $cycles reference cycles (step at edge $step_edge, $after after it, window $win), side run $side the transistor run" >&2
 # The levels above the leaf blocks, in the order they are included; the macro itself is a copy of
-# circuits/sspll.spice in the run folder in which three instances take their views (below).
+# circuits/sspll.spice in the run folder in which six instances take their views (below).
 levels="tspc4 refdiv4"
 # The macro's copy for the loop's decks: the helper's idle blocks and the lock detector's back end
 # by the views of benches/views.spice (its header says why and what each keeps); every other
-# line as in circuits/sspll.spice. Each of the three lines must be found once.
+# line as in circuits/sspll.spice. Each of the six lines must be found once.
 [ -f "$root/benches/views.spice" ] || { echo "error: benches/views.spice is not there" >&2; exit 1; }
-views="xpfd:pfd:pfd_off xfcnt:fcount:fcount_off xld:lockdet:lockdet_reads"
+# retime_off's pin loads at the corner (benches/retime/retime_cin.sp: clk, and up / dn each)
+case $corner in typ) ret_loads="cclk=8.3f cud=10.1f" ;; slow) ret_loads="cclk=8.0f cud=9.9f" ;; fast) ret_loads="cclk=8.7f cud=10.3f" ;;
+  *) echo "error: no retime_off loads for corner $corner" >&2; exit 1 ;; esac
+views="xpfd:pfd:pfd_off xfcnt:fcount:fcount_off xld:lockdet:lockdet_reads xc2c:cml2cmos:cml2cmos_off xdiv4:tspc4:tspc4_off xret:retime:retime_off"
 sedargs=()
 for v in $views; do
   IFS=: read -r inst cell view <<< "$v"
   n=$(grep -Ec "^$inst +.* $cell\$" "$root/circuits/sspll.spice" || true)
   [ "$n" = 1 ] || { echo "error: circuits/sspll.spice has $n lines '$inst ... $cell' (one expected) for the loop's views" >&2; exit 1; }
-  sedargs+=(-e "s/^\($inst .*\) $cell\$/\1 $view/")
+  args=""; [ "$view" = retime_off ] && args=" $ret_loads"
+  sedargs+=(-e "s/^\($inst .*\) $cell\$/\1 $view$args/")
 done
 sed "${sedargs[@]}" "$root/circuits/sspll.spice" > "$dir/sspll-loop.spice"
-[ "$(grep -Ec ' (pfd_off|fcount_off|lockdet_reads)$' "$dir/sspll-loop.spice")" = 3 ] ||
-  { echo "error: the loop's copy of the macro does not carry the three views" >&2; exit 1; }
+[ "$(grep -Ec ' (pfd_off|fcount_off|lockdet_reads|cml2cmos_off|tspc4_off|retime_off( [a-z]+=[0-9.]+f)*)$' "$dir/sspll-loop.spice")" = 6 ] ||
+  { echo "error: the loop's copy of the macro does not carry the six views" >&2; exit 1; }
+
+# The bench's own CPU time (figure cpu_s): user + sys of this shell and of every program it ran and
+# waited for (bash's times: ngspice, the side run with every run inside it, the measurement and the
+# model), read into $cpu by cpu_read; cpu_report prints the figure and its parts (# line, stderr).
+cpu=0; cpu_tr=0; cpu_side=0
+# times_sum FILE: the sum of the four figures of a times output (the shell's and its children's)
+times_sum() { awk 'function s(x, a) { split(x, a, "m"); sub(/s$/, "", a[2]); return a[1] * 60 + a[2] }
+    NR <= 2 { t += s($1) + s($2) } END { if (NR < 2) exit 1; printf "%.1f", t }' "$1"; }
+cpu_read() {
+  times > "$dir/cpu-times.txt"
+  cpu=$(times_sum "$dir/cpu-times.txt") ||
+    { echo "error: no CPU times from bash's times" >&2; exit 1; }
+}
+cpu_report() {
+  cpu_read
+  echo "# cpu: ${cpu} s in all: the transistor run's ngspice ${cpu_tr} s, the side run ${cpu_side} s (model-params.sh and the vctl load deck), the rest $(awk -v a="$cpu" -v b="$cpu_tr" -v c="$cpu_side" 'BEGIN { printf "%.1f", a - b - c }') s (user + sys)" >&2
+  echo "cpu_s = $cpu"
+}
 
 bits() { local c=$1 i out=""; for i in 3 2 1 0; do out+=" $([ $(( (c >> i) & 1 )) = 1 ] && echo vdd || echo vss)"; done; echo "$out"; }
 
@@ -212,14 +268,17 @@ loop_deck klu
 
 # The side run for the agreement (in its own session, so that an early exit of the bench ends it
 # and its ngspice): the model's parameters with the preset band alone, then the vctl load deck.
+# model-params.sh is read whole before it runs (its text as bash -c's command, its path as $0,
+# from which it finds the project), so that an edit of the file while a run is going cannot make
+# bash read part of one version and part of another (notes/loop-cost-cut.md).
 agree=$dir/agree
 mp_pid=
 # (LOOP_PARAMS=FILE, for short development runs only: that parameter file in place of
 # model-params.sh's; the bench then prints a # line saying so.)
 side_run() {
-  SIGNOFF_DIR=$agree setsid bash -c 'if [ -n "$4" ]; then cp "$4" "$2"/model.params; else
-    bash "$1"/benches/model-params.sh "$2"/model.params --bands "$3"; fi &&
-    cd "$2" && ngspice -b vctl-load.sp > vctl-load.log 2> vctl-load.err' \
+  SIGNOFF_DIR=$agree setsid bash -c '{ if [ -n "$4" ]; then cp "$4" "$2"/model.params; else
+    bash -c "$(cat "$1"/benches/model-params.sh)" "$1"/benches/model-params.sh "$2"/model.params --bands "$3" --step-only; fi &&
+    cd "$2" && ngspice -b vctl-load.sp > vctl-load.log 2> vctl-load.err; }; rc=$?; times > "$2"/side-cpu.txt; exit $rc' \
     agree "$root" "$agree" "$code" "${LOOP_PARAMS:-}" > "$agree/model-params.out" 2> "$agree/model-params.err" &
   mp_pid=$!
 }
@@ -233,7 +292,8 @@ if [ "${LOOP_PUMP:-on}" = on ]; then
   mkdir -p "$agree"
   # The vctl load deck: the same deck as the loop's with a source in place of the loop filter,
   # holding vctl at the preset and stepping it by vl_dv at vl_t ns (benches/params/vctl-load.sp).
-  vl_dv=0.02; vl_t=4; vl_stop=7
+  # 6.6 ns: the figure's last period ends by 6.53 ns (7 ns gave the same figure, notes/loop-cost-cut.md)
+  vl_dv=0.02; vl_t=4; vl_stop=6.6
   sed 's/^xlpf .*/vload vctl vss PWL(0 '"$vctl0"' '"$vl_t"'n '"$vctl0"' '"$vl_t"'.02n '"$(awk -v v="$vctl0" -v d="$vl_dv" 'BEGIN { printf "%.4f", v + d }')"')/' \
     "$dir/sspll-loop.spice" > "$agree/sspll-vload.spice"
   grep -q '^vload vctl vss PWL' "$agree/sspll-vload.spice" || { echo "error: no xlpf line in the macro's copy to replace" >&2; exit 1; }
@@ -269,6 +329,7 @@ run_loop() {
   return "$rc"
 }
 trap '[ -n "${tr_pid:-}" ] && kill -- -"$tr_pid" 2>/dev/null; [ -n "${mp_pid:-}" ] && kill -- -"$mp_pid" 2>/dev/null || true' EXIT
+cpu_read; c0=$cpu
 lrc=0; run_loop || lrc=$?
 if [ "$lrc" -ne 0 ] && grep -q 'operating point could not be simulated' "$dir/loop.log"; then
   echo "# solver: KLU's operating point failed (its log kept as loop-klu.log); the run again with ngspice's default solver" >&2
@@ -277,6 +338,12 @@ if [ "$lrc" -ne 0 ] && grep -q 'operating point could not be simulated' "$dir/lo
   lrc=0; run_loop || lrc=$?
 else
   echo "# solver: KLU" >&2
+fi
+cpu_read; cpu_tr=$(awk -v a="$cpu" -v b="$c0" 'BEGIN { printf "%.1f", a - b }')
+# a side run that ended during the transistor run was reaped (and counted) in that span: its own
+# count (side-cpu.txt, the times of its shell) comes off the transistor run's part
+if [ -s "${agree:-/nonexistent}/side-cpu.txt" ] && cs=$(times_sum "$agree/side-cpu.txt"); then
+  cpu_tr=$(awk -v a="$cpu_tr" -v b="$cs" 'BEGIN { printf "%.1f", a - b }')
 fi
 [ "$lrc" -eq 0 ] || { echo "error: ngspice failed, see $dir/loop.log" >&2; tail -20 "$dir/loop.log" >&2; exit 1; }
 if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$dir/loop.log"; then
@@ -287,6 +354,7 @@ if [ "${LOOP_PUMP:-on}" = off ]; then
   "$measure" loop "$dir/loop.txt" --osc 'v(xdut.tp),v(xdut.tn)' --ref 'v(ref)' --n 32 \
     --cycles "${LOOP_WINDOW:-2}" > "$dir/figures.txt"
   cat "$dir/figures.txt"
+  cpu_report
   exit 0
 fi
 [ "$side" = after ] && { t_mp0=$(date +%s); side_run; }
@@ -302,7 +370,6 @@ awk -v ts="$t_step" -v fig="$dir/step-figures.txt" -v cut="$dir/edges-step.txt" 
   { k = $1; t[k] = $2; d[k] = $3; e[k] = $4; if (ks == "" && $2 + 0 >= ts + 0) ks = k; n = k + 1 }
   END {
     if (ks == "" || ks < 5 || n - ks < 3) { print "error: no step edge in the per-edge file" > "/dev/stderr"; exit 1 }
-    s0 = e[0] >= 0 ? 1 : -1
     # the start: first edge to the last edge before the step more than 1 ps off lock
     lb = t[0]; for (k = 0; k < ks; k++) if (e[k] > 1e-12 || e[k] < -1e-12) lb = t[k]
     # what is left of the start at the step: the largest |e| over the 4 edges before it
@@ -314,7 +381,6 @@ awk -v ts="$t_step" -v fig="$dir/step-figures.txt" -v cut="$dir/edges-step.txt" 
     printf "settle_ns = %.3f\n", (lb - t[0]) * 1e9 > fig
     printf "step_settle_ns = %.3f\n", (lbs - t[ks]) * 1e9 > fig
     printf "# step edge %d at %.4f ns: e %.3f ps (edge before %.3f ps); start e %.3f ps\n", ks, t[ks] * 1e9, e[ks] * 1e12, e[ks - 1] * 1e12, e[0] * 1e12 > fig
-    printf "%s\n", (e[ks] * s0 < 0) ? "opposite = 1" : "opposite = 0" > fig
     print "# sspll-measure loop --edges from the step edge on (edge " ks " of the run as edge 0)" > cut
     for (k = ks; k < n; k++) printf "%d %s %s %s\n", k - ks, t[k], d[k], e[k] > cut
     printf "%d\n", ks
@@ -334,16 +400,19 @@ awk -v wa="$wa0" -v wb="$wb0" -v ts="$t_step" -v te="$(awk -v t="$t_step" -v n="
   -f "$root/benches/loop-reads.awk" "$dir/ld.txt" > "$dir/ld-figures.txt" ||
   { echo "error: the lock detector's reads could not be read from $dir/ld.txt" >&2; exit 1; }
 grep '^#' "$dir/ld-figures.txt" >&2 || true
-{ grep -v '^settle_ns = ' "$dir/measure.txt"; grep -E '^[a-z_0-9]+ = ' "$dir/step-figures.txt" | grep -v '^opposite = '; echo "step_ps = $ref_step_ps"; grep -v '^#' "$dir/ld-figures.txt"; } > "$dir/figures.txt"
+{ grep -v '^settle_ns = ' "$dir/measure.txt"; grep -E '^[a-z_0-9]+ = ' "$dir/step-figures.txt"; echo "step_ps = $ref_step_ps"; grep -v '^#' "$dir/ld-figures.txt"; } > "$dir/figures.txt"
 grep '^#' "$dir/step-figures.txt" >&2
 cat "$dir/figures.txt"
-awk -v xs="$ref_step_ps" '$1 == "phase_err0_ps" { found = 1; if ($3 + 0 < 10) bad = $3 }
-     $1 == "opposite" { opp = $3 }
-     END { if (!found) { print "error: no phase_err0_ps figure" > "/dev/stderr"; exit 1 }
-           if (bad != "") { print "error: the starting phase error is " bad " ps, under 10 ps" > "/dev/stderr"; exit 1 }
+# The run's own checks: it starts near lock (phase_err0_ps at most 4 ps, a third of the step),
+# so that the step is the acquisition the rows read, and the step is seen (the reference's step
+# at least 10 ps, and the error's jump at the step edge, phase_step_ps, at least 10 ps late).
+awk -v xs="$ref_step_ps" '$1 == "phase_err0_ps" { found = 1; if ($3 + 0 > 4) bad = $3 }
+     $1 == "phase_step_ps" { fs = 1; if ($3 + 0 < 10) small = $3 }
+     END { if (!found || !fs) { print "error: no phase_err0_ps or phase_step_ps figure" > "/dev/stderr"; exit 1 }
+           if (bad != "") { print "error: the starting phase error is " bad " ps, over 4 ps (the run starts near lock)" > "/dev/stderr"; exit 1 }
            if (xs + 0 < 10) { print "error: the reference step is " xs " ps, under 10 ps" > "/dev/stderr"; exit 1 }
-           if (opp != 1) { print "error: the error after the step has the sign of the starting error" > "/dev/stderr"; exit 1 } }' \
-  "$dir/figures.txt" "$dir/step-figures.txt"
+           if (small != "") { print "error: the error jumps by " small " ps at the step edge, under 10 ps late" > "/dev/stderr"; exit 1 } }' \
+  "$dir/figures.txt"
 
 # Agreement: the side run, then the model from the settled state and the same step.
 # From here on the transistor figures above are made and checked: a failure of the agreement
@@ -355,16 +424,22 @@ agreement_fail() {
   [ -n "$mp_pid" ] && kill -- -"$mp_pid" 2>/dev/null || true
   if [ "$rc" -ne 0 ]; then
     echo "error: the agreement failed (exit $rc): no step_err_pct; row agreement is not measured, the transistor figures above stand" >&2
+    cpu_report
     exit 0
   fi
 }
 trap agreement_fail EXIT
 t_w0=$(date +%s)
+cpu_read; c0=$cpu
 if ! wait "$mp_pid"; then
   mp_pid=
+  cpu_read; cpu_side=$(awk -v a="$cpu" -v b="$c0" 'BEGIN { printf "%.1f", a - b }')
+[ -s "$agree/side-cpu.txt" ] && cs=$(times_sum "$agree/side-cpu.txt") && cpu_side=$cs
   echo "error: the side run failed (benches/model-params.sh or the vctl load deck), see $agree/model-params.err" >&2; tail -5 "$agree/model-params.err" >&2; exit 1
 fi
 mp_pid=
+cpu_read; cpu_side=$(awk -v a="$cpu" -v b="$c0" 'BEGIN { printf "%.1f", a - b }')
+[ -s "$agree/side-cpu.txt" ] && cs=$(times_sum "$agree/side-cpu.txt") && cpu_side=$cs
 echo "# agreement: model parameters in $agree/model.params and the vctl load run ($(( $(date +%s) - t_mp0 )) s from their start, $(( $(date +%s) - t_w0 )) s waited after the transistor measurement)" >&2
 if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$agree/vctl-load.log" "$agree/vctl-load.err" ||
    ! grep -q '^vctl_load_done = 1' "$agree/vctl-load.log"; then
@@ -403,3 +478,5 @@ echo "# the model at its own lock voltage plus the transistors' offset ($dv V): 
 echo "# with lpf_c2 alone on vctl (no measured load): $(grep '^step_err_pct' "$dir/step-noload.txt")" >&2
 grep -Eq '^step_err_pct = -?[0-9.]+$' "$dir/step.txt" || { echo "error: sspll-model step printed no step_err_pct" >&2; exit 1; }
 grep '^step_err_pct = ' "$dir/step.txt"
+trap - EXIT
+cpu_report

@@ -1,17 +1,23 @@
 * Views of the macro's blocks for the long decks of the tank. benches/loop.sh writes a copy of
-* circuits/sspll.spice in its run folder in which three instances take these views in place of
-* their blocks (the loop deck and the side run's vctl load deck); the oscillator bench
-* (benches/osc.sp) and the model's band tables (benches/params/bands.sp) take lockdet_reads on the
-* tank. Every other block, every analog block among them, stays the transistor netlist of
-* circuits/.
+* circuits/sspll.spice in its run folder in which six instances take these views in place of
+* their blocks (the loop deck and the side run's vctl load deck): pfd_off, fcount_off,
+* cml2cmos_off, tspc4_off and retime_off for the helper's blocks, idle in that run, and
+* lockdet_reads for the lock detector; the oscillator bench (benches/osc.sp) and the model's band
+* tables (benches/params/bands.sp) take lockdet_reads on the tank. Every other block stays the
+* transistor netlist of circuits/: every block that is analog, on the tank, on vctl, on the
+* reference path or on the four phases (bias, pulser, sspd, lpf, vco, coil, div2, both cmlbuf, both
+* hdiv4, refdiv4, fllcp, and the lock detector's front end and first flops).
 *
-* Why: device evaluation is most of the loop deck's time (rusage: the matrix load about 90 % of
-* it, the same 3.5 iterations a time point with or without the views), and its cost goes with the
-* number of MOS devices. Over the first 3 ns of the typ deck (notes/loop-views.md): the whole
+* Why: device evaluation is most of the loop deck's time (rusage: the matrix load about 85 to
+* 90 % of it, the same 3.6 iterations a time point with or without the views), and its cost goes
+* with the number of devices. Over the first 3 ns of the typ deck (notes/loop-views.md): the whole
 * macro (1729 devices, 1122 of them in lockdet, fcount and the powered-down pfd, cml2cmos and
 * tspc4) 106.3 s of transient analysis; those four idle blocks by views 64.0 s; the lock
-* detector's back end past its first flops too 37 to 38 s; no lock detector at all 25.2 s.
-* cml2cmos and tspc4, analog and small (64 devices), stay on transistors.
+* detector's back end past its first flops too 37 to 38 s; no lock detector at all 25.2 s. With
+* the circuits of 2026-12-21 the deck with pfd_off, fcount_off and lockdet_reads held 526 MOS and
+* 114 npn13G2; cml2cmos_off, tspc4_off and retime_off take it to 398 MOS, and the first 3 ns to
+* about three quarters of their CPU time, every printed crossing time of the tank, vctl and vddh's
+* current the same (notes/loop-cost-cut.md).
 *
 * The helper's idle digital blocks. In the loop run fll_en = 0, fcp_en = 0, cnt_en = 0 and
 * cnt_clr = 0 (benches/loop.sp): hdiv4 is off, so h4p/h4n are static, and so are fbhf (cml2cmos
@@ -64,3 +70,56 @@ xl1 xl1 rl ckb qlb en vdd vss sg13g2_dfrbp_1
 rh ld_hi vss 10k
 rl ld_lo vss 10k
 .ends lockdet_reads
+*
+* The helper's idle level converter, divider and retiming flops (with fll_en = 0: see above).
+* Their outputs reach only views or the deck's pin loads (fbhf: tspc4_off and fcount_off; fb:
+* pfd_off's fb pin, which is unconnected in that view; dec_up, dec_dn: 5 fF each), so each view
+* holds its output at its off-state level and keeps the load it puts on what drives it. Each block
+* runs whole on transistors in the model bench: cml2cmos and tspc4 in its divider chain (up to
+* fb_fmax) and retime in its helper and decision decks (benches/model-decisions.sh,
+* benches/params/retime.sp), besides their own benches (benches/cml2cmos/, benches/tspc2/,
+* benches/retime/).
+*   cml2cmos_off  the input network of each chain on transistors as in the block up to its first
+*             gate (the wire, the 5x5 um cap_cmim, the coupled gate node's wire, the en = 0 pull-up
+*             that holds that node at vdd, and the first self-biased inverter's two MOS, whose
+*             gates are on that node): the load hdiv4's outputs h4p / h4n see with en low. The
+*             rest of each chain (its feedback resistor with its open series switch, the second
+*             coupling and the three inverters after it) loads nothing of the input and is static;
+*             out held low (its off state, en = 0) through 10 kohm. 6 of the block's 24 MOS.
+*   tspc4_off   out held at vdd (en = 0 stops both stages with q = 1) through 10 kohm; the clk pin
+*             (fbhf, held low by cml2cmos_off) loaded by the first stage's four clock gates, about
+*             5 fF (W 3.6 um in all at L 0.13 um; an estimate from their area, a static node here).
+*   retime_off  dec_up, dec_dn held low through 10 kohm (the logic ignores them with fll_en = 0;
+*             the block has no reset, so their level from the operating point is arbitrary); the
+*             clock pin loaded by the capacitance it presents, cclk (charge on a rising edge / vdd,
+*             benches/retime/retime_cin.sp: 8.3 / 8.0 / 8.7 fF at typ / slow / fast), and up, dn
+*             by cud each (10.1 / 9.9 / 10.3 fF). benches/loop.sh sets both by the corner. Its
+*             clocked flops' own draw from vdd (clk125 on the four sync flops and the clock
+*             inverter: 3.4 uA at typ over the first 3 ns of the loop deck, 0.004 mW) is left out
+*             of power_mw; the clock pin's charge, which the capacitor takes from refdiv4, is not.
+.subckt cml2cmos_off vdd vss inp inn en out
+cwai inp vss 0.9f
+xac1 inp ga1 cap_cmim w=5u l=5u
+cwag1 ga1 vss 1.7f
+xau1 ga1 en vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xap1 a1 ga1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xan1 a1 ga1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cwbi inn vss 0.9f
+xbc1 inn gb1 cap_cmim w=5u l=5u
+cwbg1 gb1 vss 1.7f
+xbu1 gb1 en vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xbp1 b1 gb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbn1 b1 gb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+ro out vss 10k
+.ends cml2cmos_off
+.subckt tspc4_off vdd vss clk en out
+cclk clk vss 5f
+ro out vdd 10k
+.ends tspc4_off
+.subckt retime_off vdd vss up dn clk dec_up dec_dn cclk=8.3f cud=10.1f
+cck clk vss {cclk}
+cup up vss {cud}
+cdn dn vss {cud}
+ru dec_up vss 10k
+rd dec_dn vss 10k
+.ends retime_off

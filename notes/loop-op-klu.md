@@ -34,3 +34,9 @@ scratch folders): the retiming flops' two clock pins put back on clk125, gminste
 srcsteps=50 did not pass; rshunt=1e10 in place of 1e12 passed. Not taken: rshunt is a conductance
 on every node at every corner, and the presets and figures were made with 1e12; the default solver
 costs the fast run about a fifth more.
+
+**With six views (notes/loop-cost-cut.md).** With cml2cmos_off, tspc4_off and retime_off as well
+(398 MOS in place of 526), KLU's operating point passed at typ, slow and fast with the presets of
+benches/corners.sh (20 ps runs, build/h-loop/op-typ, -slow, -fast) and in the bench's own runs at
+every corner (build/h-loop/sim-typ, -slow, -fast, 2026-12-21): the default solver is no longer
+used at typ. The fallback stays.
