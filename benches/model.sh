@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # Bench `model`: the loop model's figures at one corner, from block figures measured on their
 # transistors at that corner. It prints:
-#   fb_fmax_ghz  the highest 8 GHz phase frequency, on a 0.1 GHz grid, at which the helper's divider
-#                chain (div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb) divides the phase by 16
-#                correctly on transistors (the search below)
+#   fb_fmax_ghz  the highest of the fixed 8 GHz phase frequencies 8.0, 9.0, 10.5 and 12.0 GHz (the
+#                divider points below) at which the helper's divider chain (div2 -> hdiv4 ->
+#                cml2cmos -> tspc4 -> pfd fb) divides the phase by 16 correctly on transistors,
+#                below the lowest point at which it does not
 #   lock_us      cold start of the loop model around the Verilated control logic, from reset
 #                release to lock, band search included, vctl starting at mid-rail (sspll-model cold):
 #                the largest of three cold starts, at 500 MHz and at both ends of the reference
@@ -17,18 +18,24 @@
 #                source's share (sspll-model jitter, on the noise figures of benches/model-noise.sh,
 #                at the band that openloop's own rule picks: the band whose lock point lies nearest
 #                the middle of its control range)
+#   cpu_s        the bench's own CPU time, s (user + sys of every ngspice run, script and program it
+#                started and waited for: bash's times at its end), a cost, not a design figure
 # Its steps, each in $SIGNOFF_DIR (with MODEL_JOBS = 1 one after another in this order, one ngspice
 # at a time; what runs beside what otherwise: "Parallel streams" below):
-#   1. the divider search (below), in model-F10.sp / .log: its 8.0 GHz point first (its traces,
-#      model-80-chain.txt, give step 2 its div_delay), then the rest;
+#   1. the divider points (below), in model-F10.sp / .log: 8.0 GHz first (its traces,
+#      model-80-chain.txt, give step 2 its div_delay), then 12.0 GHz, and 10.5 and 9.0 GHz only if
+#      12.0 GHz fails;
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
 #      corner (the oscillator's 16 band tables on its real loads from benches/params/bands.sp, the sampler's mean current
-#      against timing with the real pulser, the filter, fllcp, pfd, refdiv4 and retime; the
-#      divider chain's delay from the 8.0 GHz point's traces, MODEL_CHAIN_TRACE);
+#      against timing with the real pulser, the filter, fllcp, pfd, refdiv4, retime and the lock
+#      detector's window, benches/params/lockdet.sh; the divider chain's delay from the 8.0 GHz
+#      point's traces, MODEL_CHAIN_TRACE);
 #   3. sspll-model cold params.txt (cold.txt), openloop (openloop.txt);
 #   4. benches/model-noise.sh: the noise figures noise.txt; sspll-model jitter (jitter.txt).
 # Every ngspice run goes through benches/lib/ngspice.sh, which logs its CPU time in cpu.txt; the
-# last # line on stderr sums it by part (divider search, block decks, sspd-char, osc, noise).
+# next to last # line on stderr sums it by part (each divider point, the lock detector's deck,
+# block decks, sspd-char, osc, noise), the last one gives the whole bench's, which is also printed
+# as cpu_s.
 # A cold start that does not lock within its run prints no lock_us (the row then has no figure and
 # fails); any failure of ngspice, a script or a program that leaves a figure unmade exits non-zero,
 # after the figures made so far are printed.
@@ -45,20 +52,31 @@
 #   - from the start, benches/model-params.sh --jobs N runs the band tables as min(N - 1, 16)
 #     ngspice runs of benches/params/bands.sp, each on its share of the codes (round robin; its
 #     header), each in its own folder model-params/osc-K;
+#   - from the start too, model-params.sh's lock detector's deck (benches/params/lockdet.sh, one
+#     ngspice run of 40.7 to 44.7 ns, about 710 to 720 s of CPU at CI's times);
 #   - beside them, one line of the other decks, one at a time: the 8.0 GHz divider point, then
 #     model-params.sh's block decks and benches/sspd-char.sh (they wait for the point,
 #     MODEL_DECKS_AFTER, which passes its traces on for div_delay);
-#   - once params.txt is made (the noise decks need it: the band and vctl of lock), the rest of the
-#     divider search (which nothing reads) beside benches/model-noise.sh, and sspll-model cold and
+#   - and from the start a line of the divider points above 8.0 GHz (which nothing reads): 12.0 GHz,
+#     then, if it failed, 10.5 and 9.0 GHz side by side; it ends about when the band streams do,
+#     or beside the noise decks, so no point runs alone at the end (the search that it replaces
+#     ran seven points of about 5 minutes at slow one after another after step 2, alone on one core
+#     for about 40 minutes at the end of the CI run of commit 7b3088d);
+#   - once params.txt is made (the noise decks need it: the band and vctl of lock),
+#     benches/model-noise.sh beside what is left of the points' line, and sspll-model cold and
 #     openloop (under a second each); then sspll-model jitter.
-# So never more than N ngspice at once, and every dependency of the list above holds. The decks
+# So at most N + 2 ngspice at once (N - 1 band streams, the lock detector's deck, the 8.0 GHz
+# point or the block-deck line after it, the points' line; 6 with N = 4, on 8 cores), N + 3 while
+# 10.5 and 9.0 GHz run side by side (at a corner where 12.0 GHz fails, from about its 7th to its
+# 14th minute at CI's times); before, N + 1 (the lock detector's deck was already one beyond N).
+# Every dependency of the list above holds. The decks
 # and their inputs are those of MODEL_JOBS = 1; only when they run changes. A band's points do not
 # depend on the bands run before them in the same ngspice run: band 3 alone and bands 8 and 9 alone
 # gave the oscpt lines of the all-band run of tests/cases/model/params-typ.txt (build/hm-par-test),
 # and the run below gave all 16 tables of that file, entry for entry. Every failure still fails the
 # bench as before: a band stream's makes model-params.sh exit non-zero (after the other streams
-# have ended), and the figures made so far are printed (on a failure of step 2, the divider search
-# runs on alone for its figure first). Every run, each stream's too, adds its line to cpu.txt.
+# have ended), and the figures made so far are printed (on a failure of step 2, the divider points'
+# line ends first, for its figure). Every run, each stream's too, adds its line to cpu.txt.
 # Measured (`/usr/bin/time -v signoff sim signoff/sspll.toml model --corner typ`, MODEL_JOBS = 4,
 # run build/signoff/sspll.sim.model/spec/model/typ, copied to build/hm-modelpar-j4-typ; a machine
 # of 8 cores shared with other runs, load 5 to 13): 424 s wall, 1303 s of CPU (1296 s of it ngspice:
@@ -70,7 +88,7 @@
 # params.txt and noise.txt, and every figure and # line, the same as the parallel run's. So a
 # corner takes a third of its serial wall time (0.33 here), about 15 minutes at CI's CPU times.
 #
-# The divider search. Each grid point writes one deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the
+# The divider points. Each point writes one deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (the
 # kit's models for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block),
 # circuits/tspc4.spice (a level above the leaves) and benches/model.sp (sources, loads, the run and
 # the check), and runs ngspice.
@@ -96,22 +114,44 @@
 # two periods were 88 and 95 source periods (build/hm-exp-div/slow-120), so every other point keeps
 # five fb periods (6.7 ns at 12.0 GHz).
 #
-# The search, on the grid of 0.1 GHz from 8.0 GHz up to the bound of 12.0 GHz (8.2 GHz, the
-# specification's limit, with 46 % to spare; the first divide-by-2 of hdiv4 is sized for 9.84 GHz
-# at slow and divides to 22 GHz there, so the bound is set by run time, not by the circuit): 8.0 GHz
-# first, then the bound; if the bound passes, fb_fmax_ghz is the bound itself (the chain may divide
-# higher: it was not run there). Otherwise bisection between the highest pass and the lowest fail
-# until they are one grid step apart, which assumes that the chain passes everywhere below a point
-# that passes, as a divider that fails from its speed does; fb_fmax_ghz is then the highest pass.
-# If 8.0 GHz fails, the points 7.0, 6.0, 5.0 and 4.0 GHz are run in turn and the first to pass is
-# printed (an unmet figure); if none passes, the bench fails. The points run are listed on stderr.
-# Cost: 7.5 fb periods at 8.0 GHz and 11.5 at each other point, at 1600 steps each, 2 points
-# when the bound passes: 296 s of CPU at typ (106 + 190 s) and 290 s at slow (97 + 193 s) in the
-# runs build/model-typ and build/model-slow (the search with every point of 11.5 periods and the
+# The points: 8.0 GHz (its traces are needed anyway, for div_delay), 12.0 GHz (the highest: 8.2 GHz,
+# the specification's limit, with 46 % to spare; the first divide-by-2 of hdiv4 is sized for
+# 9.84 GHz at slow and divides to 22 GHz there, so the top is set by run time, not by the circuit),
+# and, only when 12.0 GHz fails, 10.5 and 9.0 GHz. All are printed on stderr with their result
+# ("# fb_fmax_ghz points: ..."). fb_fmax_ghz is the highest point that passes below the lowest one
+# that fails; a pass above a fail is printed as such and not counted. When 12.0 GHz passes, it is
+# the figure (the chain may divide higher: it was not run there) and the points between are not
+# run: as the bisection before it, this takes the chain to divide below a point where it divides,
+# as a divider that fails from its speed does, and it keeps the cost of the corners where 12.0 GHz
+# passes at two points. If 8.0 GHz fails, the points 7.0, 6.0, 5.0 and 4.0 GHz are run in turn down
+# to the first that passes (an unmet figure); if none passes, the bench fails.
+# Why fixed points: the search that they replace (a bisection on a 0.1 GHz grid from 8.0 to
+# 12.0 GHz) ran its points one after another after 12.0 GHz had failed, seven at slow in the CI run
+# of commit 7b3088d (2289 s of CPU, figure 11.7 GHz), the last of them alone at the end of the run;
+# the figure needs only to show the limit met with its margin, not the chain's own top to 0.1 GHz.
+# Each point's deck and check are the search's (the same counts), so each point passes or fails
+# as it did there. Figures: 12.0 / 10.5 / 12.0 GHz at typ / slow / fast. At typ and fast 12.0 GHz
+# passes (the CI run of commit 7b3088d, the same two decks). At slow (this bench's own points,
+# MODEL_JOBS = 1, with stand-ins for model-params.sh and model-noise.sh, run build/h-b1/div-slow;
+# 9.0 GHz in build/h-b1/pt-slow-90, the same deck; a header and netlist made by hand as
+# scripts/params-by-hand makes them, the drawn sampler's extraction): 8.0 GHz passes
+# (worst_period_err 0.0787), 12.0 GHz fails (fb edges 4 to 6 after the settling missing, as in the
+# CI run), 10.5 GHz passes (0.1204), 9.0 GHz passes (0.0829): fb_fmax_ghz 10.5, the point below
+# the search's 11.7 GHz of the CI run of commit 7b3088d that the fixed points hold (the limit,
+# 8.2 GHz, met with 28 % to spare instead of 43 %; the chain is unchanged).
+# Cost: 7.5 fb periods at 8.0 GHz and 11.5 at each other point, at 1600 steps each: 2 points when
+# 12.0 GHz passes, 4 when it fails. CPU in the CI run of commit 7b3088d (the search): 648 / 2289 /
+# 743 s at typ / slow / fast; the points: the same two decks at typ and fast; at slow 427 + 664 +
+# 595 + 641 s for 8.0, 12.0, 10.5 and 9.0 GHz on a machine of 8 cores loaded 7 to 13 (runs
+# above), where each point above 8.0 GHz costs about the same (the same steps), so about 230 +
+# 3 x 340 = 1260 s at the CI run's times against its 2289 s for 8.0 GHz and six more. Before (runs
+# build/model-typ, build/model-slow, the search's 8.0 and 12.0 GHz points): 296 s of CPU at typ
+# (106 + 190 s), 290 s at slow (97 + 193 s) (the search with every point of 11.5 periods and the
 # whole pfd and held-off hdiv4: about 700 s at typ, build/hm-before-typ; notes/model-bench-cost.md).
 # Both points gave the baseline's figures: 12.0 GHz the same worst_period_err (0.089 typ, 0.12656
 # slow) and currents to the digit, 8.0 GHz 0.0648 / 0.0786 over its earlier window against
-# 0.0590 / 0.0733 (the baseline's runs/model-typ, model-slow, fmax.err).
+# 0.0590 / 0.0733 (the baseline's runs/model-typ, model-slow, fmax.err). The history of the points:
+# notes/model-divider-points.md.
 #
 # The whole bench's CPU time (its ngspice runs, cpu.txt), runs build/model-CORNER on a machine of 8
 # cores loaded with 10 to 16 runs, the oscillator's tables from the 3 ns points that
@@ -139,24 +179,39 @@ ngs_spiceinit "$dir"
 # Every ngspice run of the bench (its scripts' too) adds a line "PART NAME user sys wall DIR" here.
 export NGS_CPU_LOG=$dir/cpu.txt
 : > "$NGS_CPU_LOG"
-# cost: the CPU time of the bench's ngspice runs by part, a # line on stderr
+# cost: the CPU time of the bench's ngspice runs by part, a # line on stderr (each divider point a
+# part of its own); then the CPU time of the whole bench, every ngspice run and program that it
+# started and waited for (bash's times: user + sys of the shell and its ended children), as the
+# figure cpu_s on stdout
 cost() {
-  awk '{ c = $3 + $4; if ($1 == "params" && $2 == "osc") p = "osc"; else if ($1 == "params") p = "blocks"; else p = $1
-         s[p] += c; n[p]++; all += c }
-    END { printf "# CPU of the ngspice runs, s: divider search %.0f (%d points), block decks %.0f, sspd-char %.0f, osc %.0f, noise %.0f (%d runs); in all %.0f\n",
-            s["divider"], n["divider"], s["blocks"], s["sspd"], s["osc"], s["noise"], n["noise"], all }' "$NGS_CPU_LOG" >&2
+  awk '{ c = $3 + $4; all += c
+         if ($1 == "divider") { f = $2; sub(/^model-/, "", f); dv = dv sprintf("%s%.1f GHz %.0f", dv == "" ? "" : ", ", f / 10, c); s["divider"] += c; next }
+         if ($1 == "lockdet") { s["lockdet"] += c; n["lockdet"]++; next }
+         if ($1 == "params" && $2 == "osc") p = "osc"; else if ($1 == "params") p = "blocks"; else p = $1
+         s[p] += c; n[p]++ }
+    END { printf "# CPU of the ngspice runs, s: divider points %.0f (%s), lock detector %.0f (%d run), block decks %.0f, sspd-char %.0f, osc %.0f, noise %.0f (%d runs); in all %.0f\n",
+            s["divider"], dv == "" ? "none run" : dv, s["lockdet"], n["lockdet"], s["blocks"], s["sspd"], s["osc"], s["noise"], n["noise"], all }' "$NGS_CPU_LOG" >&2
+  local tb
+  # (times in this shell itself, not in a pipe's subshell, which would count only its own)
+  times > "$dir/times.txt"
+  tb=$(awk 'function sec(x) { split(x, a, "m"); sub(/s$/, "", a[2]); return a[1] * 60 + a[2] }
+    { t += sec($1) + sec($2) } END { printf "%.0f", t }' "$dir/times.txt")
+  echo "# CPU of the whole bench (its ngspice runs, scripts and programs): $tb s" >&2
+  echo "cpu_s = $tb"
 }
 
-# Counts of the check (see above) and the grid, in tenths of a GHz.
+# Counts of the check (see above) and the points, in tenths of a GHz.
 nset=5
 nset80=1    # the 8.0 GHz point's own settling count (the header says why)
 nedge=6
-lo10=80
-bound10=120
+lo10=80          # the first point; its traces give div_delay
+bound10=120      # the highest point
+mid10s="105 90"  # run (in this order) only when the highest point fails
+low10s="70 60 50 40"  # run in turn, down to the first that passes, only when 8.0 GHz fails
 
 ghz() { awk -v f="$1" 'BEGIN { printf "%.1f", f / 10 }'; }
 
-# point F10: run one grid point (phase frequency F10/10 GHz); prints "pass" or "fail" on stdout,
+# point F10: run one point (phase frequency F10/10 GHz); prints "pass" or "fail" on stdout,
 # exits non-zero if the simulation did not give a result.
 point() {
   local f10=$1 fsrc deck log line
@@ -188,47 +243,81 @@ point() {
   esac
 }
 
-# 1. The divider search. Its first point, 8.0 GHz, also writes the chain's traces
-# (model-80-chain.txt), from which benches/model-params.sh takes div_delay instead of running its
-# own chain deck (the same circuit, drive and step: model-params.sh's header). Its figure and its
-# lines are printed after step 2's figures have been made.
+# 1. The divider points. The first, 8.0 GHz, also writes the chain's traces (model-80-chain.txt),
+# from which benches/model-params.sh takes div_delay instead of running its own chain deck (the
+# same circuit, drive and step: model-params.sh's header). upper_line runs the points above it
+# (12.0 GHz, and only if that fails 10.5 and 9.0 GHz, side by side with MODEL_JOBS > 1), each
+# appending "F10 pass|fail" to fmax-upper.txt; fmax_decide takes the figure from all of them (the
+# header's rule). The figure and
+# the points' lines are printed after step 2's figures have been made.
 model=$root/build/bin/sspll-model
 [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
-# MODEL_JOBS: the most ngspice runs at once (the header says which run beside which); 1 runs every
-# step one at a time, in the order of the header's list.
+# MODEL_JOBS = N: model-params.sh's --jobs (N - 1 band streams); the header says what runs beside
+# them (at most N + 2 or N + 3 ngspice at once); 1 runs every step one at a time, in the order of
+# the header's list.
 jobs=${MODEL_JOBS:-4}
 [[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "error: MODEL_JOBS='$jobs' is not a whole number of 1 or more" >&2; exit 2; }
 params=$dir/params.txt
 : > "$dir/fmax.err"
+: > "$dir/fmax-upper.txt"
+: > "$dir/fmax-upper.err"
 r80rc=0
-fmax_search() {
-  [ "$r80rc" -eq 0 ] || { echo "error: the 8.0 GHz point did not run (exit $r80rc)" >&2; exit 1; }
-  r=$r80
-  if [ "$r" = pass ]; then
-    rb=$(point $bound10)
-    if [ "$rb" = pass ]; then
-      fmax10=$bound10
-      echo "# fb_fmax_ghz is the search's bound, $(ghz $bound10) GHz: the chain passed there and was not run above" >&2
-    else
-      pass10=$lo10; fail10=$bound10
-      while [ $((fail10 - pass10)) -gt 1 ]; do
-        mid=$(( (pass10 + fail10) / 2 ))
-        rm=$(point $mid)
-        if [ "$rm" = pass ]; then pass10=$mid; else fail10=$mid; fi
-      done
-      fmax10=$pass10
-      echo "# fb_fmax_ghz: passes at $(ghz $pass10) GHz, fails at $(ghz $fail10) GHz" >&2
-    fi
-  else
-    fmax10=""
-    for f10 in 70 60 50 40; do
-      rl=$(point $f10)
-      if [ "$rl" = pass ]; then fmax10=$f10; break; fi
+urc=0
+# upper_line [side]: with "side", the points below 12.0 GHz run side by side (MODEL_JOBS > 1)
+upper_line() {
+  local r f10 p rc=0 pids=()
+  r=$(point $bound10) || return 1
+  echo "$bound10 $r" >> "$dir/fmax-upper.txt"
+  [ "$r" = fail ] || return 0
+  if [ "${1:-}" = side ]; then
+    for f10 in $mid10s; do
+      ( r=$(point "$f10") || exit 1; echo "$r" > "$dir/fmax-$f10.res" ) & pids+=("$!")
     done
-    [ -n "$fmax10" ] || { echo "error: the chain fails at 8.0, 7.0, 6.0, 5.0 and 4.0 GHz: no fb_fmax_ghz" >&2; exit 1; }
-    echo "# fb_fmax_ghz: fails at 8.0 GHz; $(ghz $fmax10) GHz is the highest of the points below it that passes" >&2
+    for p in "${pids[@]}"; do wait "$p" || rc=1; done
+    [ "$rc" -eq 0 ] || return 1
+    for f10 in $mid10s; do echo "$f10 $(cat "$dir/fmax-$f10.res")" >> "$dir/fmax-upper.txt"; done
+  else
+    for f10 in $mid10s; do
+      r=$(point "$f10") || return 1
+      echo "$f10 $r" >> "$dir/fmax-upper.txt"
+    done
   fi
-  echo "fb_fmax_ghz = $(ghz $fmax10)"
+}
+fmax_decide() {
+  local pts f10 r lf fmax10 line
+  [ "$r80rc" -eq 0 ] || { echo "error: the 8.0 GHz point did not run (exit $r80rc)" >&2; exit 1; }
+  [ "$urc" -eq 0 ] || { echo "error: a divider point above 8.0 GHz did not run (exit $urc), see fmax-upper.err" >&2; exit 1; }
+  pts="$lo10 $r80"$'\n'"$(cat "$dir/fmax-upper.txt")"
+  if [ "$r80" = fail ]; then
+    for f10 in $low10s; do
+      r=$(point "$f10") || exit 1
+      pts="$pts"$'\n'"$f10 $r"
+      [ "$r" = pass ] && break
+    done
+  fi
+  # lf: the lowest point that fails; fmax10: the highest pass below it (any pass if none fails)
+  line=$(sort -n <<< "$pts" | awk 'NF == 2 { f[++n] = $1; r[n] = $2 } END {
+      lf = ""; for (i = 1; i <= n; i++) if (r[i] == "fail" && lf == "") lf = f[i]
+      fm = ""; for (i = 1; i <= n; i++) if (r[i] == "pass" && (lf == "" || f[i] < lf)) fm = f[i]
+      s = ""; for (i = 1; i <= n; i++) s = s sprintf("%s%.1f GHz %s", i > 1 ? ", " : "", f[i] / 10, r[i])
+      print (lf == "" ? "-" : lf), (fm == "" ? "-" : fm), s }')
+  read -r lf fmax10 line <<< "$line"
+  echo "# fb_fmax_ghz points: $line" >&2
+  if [ "$lf" != - ]; then
+    while read -r f10 r; do
+      [ -n "$f10" ] && [ "$r" = pass ] && [ "$f10" -gt "$lf" ] &&
+        echo "# $(ghz "$f10") GHz passes above the fail at $(ghz "$lf") GHz: not counted (the figure is the highest pass below the lowest fail)" >&2
+    done <<< "$pts"
+  fi
+  [ "$fmax10" != - ] || { echo "error: no point passes below the lowest fail ($(ghz "$lf") GHz): no fb_fmax_ghz" >&2; exit 1; }
+  if [ "$fmax10" = "$bound10" ]; then
+    echo "# fb_fmax_ghz is the highest point, $(ghz $bound10) GHz: the chain passed there and was not run above (10.5 and 9.0 GHz run only when it fails)" >&2
+  elif [ "$r80" = fail ]; then
+    echo "# fb_fmax_ghz: fails at 8.0 GHz; $(ghz "$fmax10") GHz is the highest of the points below it that passes" >&2
+  else
+    echo "# fb_fmax_ghz: the highest pass below the lowest fail ($(ghz "$lf") GHz) is $(ghz "$fmax10") GHz" >&2
+  fi
+  echo "fb_fmax_ghz = $(ghz "$fmax10")"
 }
 # the background runs of MODEL_JOBS > 1, ended if the bench exits before it has waited for them
 bg_pids=()
@@ -240,43 +329,48 @@ frc=0
 prc=0
 if [ "$jobs" -eq 1 ]; then
   r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
-  # (in a subshell: its errors exit the search, not the bench)
-  ( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
+  # (in subshells: their errors end the points' line or the figure, not the bench)
+  ( upper_line ) 2>> "$dir/fmax-upper.err" || urc=$?
+  cat "$dir/fmax-upper.err" >> "$dir/fmax.err"
+  ( fmax_decide ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
   # 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
   chain_env=()
   [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
   env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
 else
-  # Steps 1 and 2 side by side: benches/model-params.sh with --jobs starts its band streams at once
-  # (MODEL_JOBS - 1 of them) and holds its other decks until the 8.0 GHz point has ended
-  # (MODEL_DECKS_AFTER), so that these and the divider points run one at a time beside the streams.
+  # Steps 1 and 2 side by side: benches/model-params.sh with --jobs starts its band streams
+  # (MODEL_JOBS - 1 of them) and the lock detector's deck at once and holds its other decks until
+  # the 8.0 GHz point has ended (MODEL_DECKS_AFTER); the points above 8.0 GHz run in a line of
+  # their own from the start, beside all of these.
   trap bg_kill EXIT
   ready=$dir/model-$lo10.ready
   rm -f "$ready" "$ready.tmp"
   MODEL_DECKS_AFTER=$ready MODEL_DECKS_AFTER_PID=$$ bash "$root/benches/model-params.sh" "$params" --jobs "$jobs" > "$dir/params.log" 2>&1 &
   mp_pid=$!; bg_pids+=("$mp_pid")
+  ( upper_line side ) 2>> "$dir/fmax-upper.err" &
+  up_pid=$!; bg_pids+=("$up_pid")
   r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
   # the point's traces for div_delay, or nothing (then model-params.sh runs its chain deck)
   if [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ]; then echo "$dir/model-$lo10-chain.txt"; fi > "$ready.tmp"
   mv "$ready.tmp" "$ready"
   wait "$mp_pid" || prc=$?
-  bg_pids=()
-  # The rest of the divider search, which nothing waits for, beside the steps 3 and 4 (the noise
-  # decks need the whole parameter file); on a failure of step 2 it runs alone, for its figure.
-  ( fmax_search ) > "$dir/fmax.out" 2>> "$dir/fmax.err" &
-  fm_pid=$!; bg_pids+=("$fm_pid")
+  bg_pids=("$up_pid")
+  # the noise decks (they need the whole parameter file) beside what is left of the points' line
   if [ "$prc" -eq 0 ]; then
     bash "$root/benches/model-noise.sh" "$dir/noise.txt" "$params" > "$dir/noise.log" 2>&1 &
     nz_pid=$!; bg_pids+=("$nz_pid")
   fi
-  wait "$fm_pid" || frc=$?
+  wait "$up_pid" || urc=$?
+  cat "$dir/fmax-upper.err" >> "$dir/fmax.err"
+  # (if 8.0 GHz failed, fmax_decide runs the points below it, one at a time, beside the noise decks)
+  ( fmax_decide ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
   bg_pids=("${nz_pid:-}")
 fi
 cat "$dir/fmax.err" >&2
 if [ "$frc" -ne 0 ]; then
-  echo "error: the divider search failed (exit $frc), see $dir/fmax.err" >&2
+  echo "error: the divider points gave no figure (exit $frc), see $dir/fmax.err" >&2
 else
-  grep -E '^fb_fmax_ghz = ' "$dir/fmax.out" || { echo "error: the divider search printed no fb_fmax_ghz" >&2; frc=1; }
+  grep -E '^fb_fmax_ghz = ' "$dir/fmax.out" || { echo "error: the divider points printed no fb_fmax_ghz" >&2; frc=1; }
 fi
 if [ "$prc" -ne 0 ]; then
   echo "error: benches/model-params.sh failed, see $dir/params.log" >&2; tail -20 "$dir/params.log" >&2; cost; exit 1

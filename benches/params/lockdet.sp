@@ -4,8 +4,8 @@
 * As benches/lockdet/walk.sp (the tank's pi model through its own impedance, the main sampler
 * sspd beside the whole lock detector on it, the real pulser from a 500 MHz reference behind
 * 50 ohm, clk125 from the real refdiv4), but the tank's Norton current takes its phase from the
-* node phn, so that the timing walks in two segments of 1 ps a reference edge, one across the lock
-* crossing and one across the opposite crossing, with a fast walk between them.
+* node phn, so that the timing walks in two segments of 2 ps a reference edge, one across the lock
+* crossing's window and one across the opposite crossing's, with a fast walk between them.
 vsup vdd 0 {vdd}
 vld vddl 0 {vdd}
 vhh vddh 0 {vddh}
