@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Bench `model`: the loop model's figures at one corner, from block figures measured on their
 # transistors at that corner. It prints:
-#   fb_fmax_ghz  the highest of the fixed 8 GHz phase frequencies 8.0, 9.0, 10.5 and 12.0 GHz (the
-#                divider points below) at which the helper's divider chain (div2 -> hdiv4 ->
+#   fb_fmax_ghz  the highest of the fixed 8 GHz phase frequencies 12.0, 10.5, 9.0 and 8.0 GHz (the
+#                divider points below; 8.0 GHz only where none above it passes) at which the helper's divider chain (div2 -> hdiv4 ->
 #                cml2cmos -> tspc4 -> pfd fb) divides the phase by 16 correctly on transistors,
 #                below the lowest point at which it does not
 #   lock_us      cold start of the loop model around the Verilated control logic, from reset
@@ -22,14 +22,13 @@
 #                started and waited for: bash's times at its end), a cost, not a design figure
 # Its steps, each in $SIGNOFF_DIR (with MODEL_JOBS = 1 one after another in this order, one ngspice
 # at a time; what runs beside what otherwise: "Parallel streams" below):
-#   1. the divider points (below), in model-F10.sp / .log: 8.0 GHz first (its traces,
-#      model-80-chain.txt, give step 2 its div_delay), then 12.0 GHz, and 10.5 and 9.0 GHz only if
-#      12.0 GHz fails;
+#   1. the divider points (below), in model-F10.sp / .log: 12.0 GHz, 10.5 and 9.0 GHz only if
+#      12.0 GHz fails, 8.0 GHz only if all three fail;
 #   2. benches/model-params.sh: the model's parameter file params.txt, every entry measured at the
 #      corner (the oscillator's 16 band tables on its real loads from benches/params/bands.sp, the sampler's mean current
 #      against timing with the real pulser, the filter, fllcp, pfd, refdiv4, retime and the lock
-#      detector's window, benches/params/lockdet.sh; the divider chain's delay from the 8.0 GHz
-#      point's traces, MODEL_CHAIN_TRACE);
+#      detector's window, benches/params/lockdet.sh; the divider chain's delay from its own chain
+#      deck, benches/params/chain.sp);
 #   3. sspll-model cold params.txt (cold.txt), openloop (openloop.txt);
 #   4. benches/model-noise.sh: the noise figures noise.txt; sspll-model jitter (jitter.txt).
 # Every ngspice run goes through benches/lib/ngspice.sh, which logs its CPU time in cpu.txt; the
@@ -54,9 +53,11 @@
 #     header), each in its own folder model-params/osc-K;
 #   - from the start too, model-params.sh's lock detector's deck (benches/params/lockdet.sh, one
 #     ngspice run of 40.7 to 44.7 ns, about 710 to 720 s of CPU at CI's times);
-#   - beside them, one line of the other decks, one at a time: the 8.0 GHz divider point, then
-#     model-params.sh's block decks and benches/sspd-char.sh (they wait for the point,
-#     MODEL_DECKS_AFTER, which passes its traces on for div_delay);
+#   - beside them, one line of the other decks, one at a time: model-params.sh's block decks, its
+#     chain deck among them, and benches/sspd-char.sh (MODEL_DECKS_AFTER, the file through which
+#     the 8.0 GHz point once passed its traces on, is written empty at once: the chain deck gives
+#     the same div_delay, 5.986385e-10 s at typ both ways, run build/lead/chain against the 8.0 GHz
+#     traces of build/lead/model-typ, for 120 s of CPU against the point's 383 s);
 #   - and from the start a line of the divider points above 8.0 GHz (which nothing reads): 12.0 GHz,
 #     then, if it failed, 10.5 and 9.0 GHz side by side; it ends about when the band streams do,
 #     or beside the noise decks, so no point runs alone at the end (the search that it replaces
@@ -65,8 +66,8 @@
 #   - once params.txt is made (the noise decks need it: the band and vctl of lock),
 #     benches/model-noise.sh beside what is left of the points' line, and sspll-model cold and
 #     openloop (under a second each); then sspll-model jitter.
-# So at most N + 2 ngspice at once (N - 1 band streams, the lock detector's deck, the 8.0 GHz
-# point or the block-deck line after it, the points' line; 6 with N = 4, on 8 cores), N + 3 while
+# So at most N + 2 ngspice at once (N - 1 band streams, the lock detector's deck, the block-deck
+# line, the points' line; 6 with N = 4, on 8 cores), N + 3 while
 # 10.5 and 9.0 GHz run side by side (at a corner where 12.0 GHz fails, from about its 7th to its
 # 14th minute at CI's times); before, N + 1 (the lock detector's deck was already one beyond N).
 # Every dependency of the list above holds. The decks
@@ -114,7 +115,7 @@
 # two periods were 88 and 95 source periods (build/hm-exp-div/slow-120), so every other point keeps
 # five fb periods (6.7 ns at 12.0 GHz).
 #
-# The points: 8.0 GHz (its traces are needed anyway, for div_delay), 12.0 GHz (the highest: 8.2 GHz,
+# The points: 12.0 GHz (the highest: 8.2 GHz,
 # the specification's limit, with 46 % to spare; the first divide-by-2 of hdiv4 is sized for
 # 9.84 GHz at slow and divides to 22 GHz there, so the top is set by run time, not by the circuit),
 # and, only when 12.0 GHz fails, 10.5 and 9.0 GHz. All are printed on stderr with their result
@@ -123,8 +124,10 @@
 # the figure (the chain may divide higher: it was not run there) and the points between are not
 # run: as the bisection before it, this takes the chain to divide below a point where it divides,
 # as a divider that fails from its speed does, and it keeps the cost of the corners where 12.0 GHz
-# passes at two points. If 8.0 GHz fails, the points 7.0, 6.0, 5.0 and 4.0 GHz are run in turn down
-# to the first that passes (an unmet figure); if none passes, the bench fails.
+# passes at one point. 8.0 GHz runs only where none of the three passes (it ran first at every
+# corner before, for its traces, 383 s of CPU at typ in run build/lead/model-typ); if it fails too,
+# the points 7.0, 6.0, 5.0 and 4.0 GHz are run in turn down to the first that passes (an unmet
+# figure); if none passes, the bench fails.
 # Why fixed points: the search that they replace (a bisection on a 0.1 GHz grid from 8.0 to
 # 12.0 GHz) ran its points one after another after 12.0 GHz had failed, seven at slow in the CI run
 # of commit 7b3088d (2289 s of CPU, figure 11.7 GHz), the last of them alone at the end of the run;
@@ -139,8 +142,9 @@
 # CI run), 10.5 GHz passes (0.1204), 9.0 GHz passes (0.0829): fb_fmax_ghz 10.5, the point below
 # the search's 11.7 GHz of the CI run of commit 7b3088d that the fixed points hold (the limit,
 # 8.2 GHz, met with 28 % to spare instead of 43 %; the chain is unchanged).
-# Cost: 7.5 fb periods at 8.0 GHz and 11.5 at each other point, at 1600 steps each: 2 points when
-# 12.0 GHz passes, 4 when it fails. CPU in the CI run of commit 7b3088d (the search): 648 / 2289 /
+# Cost: 7.5 fb periods at 8.0 GHz and 11.5 at each other point, at 1600 steps each: 1 point when
+# 12.0 GHz passes, 3 when it fails (4 where 8.0 GHz must run too; until the present version 8.0 GHz
+# ran at every corner, so 2 and 4). CPU in the CI run of commit 7b3088d (the search): 648 / 2289 /
 # 743 s at typ / slow / fast; the points: the same two decks at typ and fast; at slow 427 + 664 +
 # 595 + 641 s for 8.0, 12.0, 10.5 and 9.0 GHz on a machine of 8 cores loaded 7 to 13 (runs
 # above), where each point above 8.0 GHz costs about the same (the same steps), so about 230 +
@@ -285,9 +289,14 @@ upper_line() {
 }
 fmax_decide() {
   local pts f10 r lf fmax10 line
-  [ "$r80rc" -eq 0 ] || { echo "error: the 8.0 GHz point did not run (exit $r80rc)" >&2; exit 1; }
   [ "$urc" -eq 0 ] || { echo "error: a divider point above 8.0 GHz did not run (exit $urc), see fmax-upper.err" >&2; exit 1; }
-  pts="$lo10 $r80"$'\n'"$(cat "$dir/fmax-upper.txt")"
+  pts=$(cat "$dir/fmax-upper.txt")
+  # 8.0 GHz runs only where no point above it passes (then its own settling count, nset80)
+  r80=skip
+  if ! grep -q ' pass$' <<< "$pts"; then
+    r80=$(point $lo10) || exit 1
+    pts="$pts"$'\n'"$lo10 $r80"
+  fi
   if [ "$r80" = fail ]; then
     for f10 in $low10s; do
       r=$(point "$f10") || exit 1
@@ -328,15 +337,12 @@ bg_kill() {
 frc=0
 prc=0
 if [ "$jobs" -eq 1 ]; then
-  r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
   # (in subshells: their errors end the points' line or the figure, not the bench)
   ( upper_line ) 2>> "$dir/fmax-upper.err" || urc=$?
   cat "$dir/fmax-upper.err" >> "$dir/fmax.err"
   ( fmax_decide ) > "$dir/fmax.out" 2>> "$dir/fmax.err" || frc=$?
-  # 2. The model's parameters at this corner (div_delay from the 8.0 GHz point's traces when it ran).
-  chain_env=()
-  [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ] && chain_env=(MODEL_CHAIN_TRACE="$dir/model-$lo10-chain.txt")
-  env "${chain_env[@]+"${chain_env[@]}"}" bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
+  # 2. The model's parameters at this corner (div_delay from model-params.sh's own chain deck).
+  bash "$root/benches/model-params.sh" "$params" > "$dir/params.log" 2>&1 || prc=$?
 else
   # Steps 1 and 2 side by side: benches/model-params.sh with --jobs starts its band streams
   # (MODEL_JOBS - 1 of them) and the lock detector's deck at once and holds its other decks until
@@ -349,9 +355,9 @@ else
   mp_pid=$!; bg_pids+=("$mp_pid")
   ( upper_line side ) 2>> "$dir/fmax-upper.err" &
   up_pid=$!; bg_pids+=("$up_pid")
-  r80=$(point $lo10 2>> "$dir/fmax.err") || r80rc=$?
-  # the point's traces for div_delay, or nothing (then model-params.sh runs its chain deck)
-  if [ "$r80rc" -eq 0 ] && [ -s "$dir/model-$lo10-chain.txt" ]; then echo "$dir/model-$lo10-chain.txt"; fi > "$ready.tmp"
+  # no traces for div_delay: model-params.sh runs its own chain deck (about 37 s at typ) at once,
+  # where the 8.0 GHz point (about 380 s) held its block decks back before
+  : > "$ready.tmp"
   mv "$ready.tmp" "$ready"
   wait "$mp_pid" || prc=$?
   bg_pids=("$up_pid")
