@@ -171,10 +171,11 @@
 # The whole script is one brace group that ends in exit: bash reads all of it before it runs any of
 # it, so an edit of this file during a run cannot reach that run.
 set -euo pipefail
-# Priority: this bench and every ngspice it starts run at nice 10, so that on a shared machine the
-# loop bench's single-threaded transistor runs, the sign-off's longest runs, take the cores first
-# and this bench's parallel streams fill what they leave; the figures do not depend on it.
-renice -n 10 $$ > /dev/null 2>&1 || echo "# note: renice failed; the bench runs at its given priority" >&2
+# Priority: none of its own (it ran at nice 10 until the clean-clone CI run of commit ebbc823,
+# where, inside the sign-off's scheduler group, its divider points and block decks got 2 to 3 % of
+# a core for the first 24 minutes and would have tailed the run; CI now runs with the kernel's
+# autogroup off and every bench at the same priority: notes/ci-autogroup.md). The figures do not
+# depend on it.
 {
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/lib/ngspice.sh"

@@ -535,12 +535,13 @@ The sign-off benches, each run at every corner:
 | bench | what it runs | figures |
 |---|---|---|
 | `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
-| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 60 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator about 12.5 ps early of lock at the first edge; at edge 16 every later reference edge comes 12 ps earlier (a phase step the other way); 24 cycles for its response to settle, then the final 20 measured; the macro's copy with three views (`benches/views.spice`: the pfd and fcount, digital and static in this run, by their off states; the lock detector by its front end and first flops on transistors; every analog block stays on transistors), about a third of the whole macro's time with the oscillator's timing within 0.007 ps of it (notes/loop-views.md); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU, and ngspice's default solver where KLU's operating point fails (notes/loop-op-klu.md). Beside it, the model's parameters at the preset band (the lock detector's parameter deck not run: its entries written as not measured, since the step reads no lock detector) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro, default solver); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct |
-| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a 16 GHz-range source through the tank's impedance, at 8.0 and 12.0 GHz; the loop model's parameters measured at the corner (`benches/model-params.sh`: the 16 band tables from the osc deck (with the lock detector's view lockdet_reads, as the oscillator bench), the sampler's characteristic, the block decks, the pfd's release delay, and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, 58 ns, about 810 CPU-s at typ, for the ld_* entries) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate; each cut against the deck it replaced is in notes/model-bench-cost.md. Its ngspice runs go as parallel streams, each one thread, at most MODEL_JOBS at once (default 4: the band tables in three runs beside the other decks, every dependency kept, and the lock detector's deck beside them too, so MODEL_JOBS + 1 while it runs; MODEL_JOBS=1 is the serial bench, with the same entries and figures), for the wall time of the fault that reruns it (notes/model-bench-wall-time.md); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps |
-| `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`) | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases |
-| `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations |
-| `sspd` (`benches/sspd.sp`, in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout: eight copies on a 16 GHz tank through its own impedance (the coil's model tuned to 16 GHz, driven by antiphase currents to 1.2 V peak differential at the pins), clocks with the typical pulser's measured edges, vctl held at 0.6 V; a coarse pass over one tank period and a fine pass 0.98 ps apart around the lock point, each 10.6 ns, read over the fifth reference cycle (notes/sspd-bench-cost.md) | kpd_ua_ps, lock_dt_ps, held_mv, kick_mv, pins_mv |
-| `div` (`benches/div.sp`) | div2 and both cmlbufs into 30 fF, hdiv4 on I running and the held-off one on Q (the helper-on state, the worse of the two for quadrature), from a 16 GHz source of the tank's amplitude and impedance; 20 fixed-seed mismatch samples at each corner, 3.2 ns at 1 ps, 8 output cycles measured after 16 to settle (within 0.03 degree and 0.003 % of the 0.3125 ps deck: notes/div-step-check.md) | quad_err_deg, duty_pct |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with six views (`benches/views.spice`: the pfd, fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). After it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter and the band's table, the entries that the step does not read written as not measured) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a source through the tank's impedance at fixed 8 GHz-phase points: 12.0 GHz, and 10.5 and 9.0 GHz side by side only where 12.0 fails, 8.0 GHz only where all three fail (notes/model-divider-points.md); the loop model's parameters measured at the corner (`benches/model-params.sh`: the band tables in two phases, every band's ends at 0.25 and 0.95 V from the oscillator bench's 0.8 ns deck and the bands that straddle 16 GHz at 3 ns points around it from `benches/params/bands.sp`, the held-off hdiv4 there by its input followers (notes/band-tables-points.md, notes/hdiv4-standin-bands.md); the sampler's characteristic; the block decks, the divider chain's delay among them; the pfd's release delay; and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, each walk cut after the window's first out-of-window read, 40.7 to 44.7 ns, for the ld_* entries, notes/lockdet-deck-segments.md) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate. Its ngspice runs go as parallel streams, each one thread (MODEL_JOBS, default 4: the band streams, the lock detector's deck, the line of block decks and the line of divider points side by side, at most MODEL_JOBS + 2 at once; MODEL_JOBS=1 is the serial bench, with the same entries and figures); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps, cpu_s |
+| `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`), one logic_bench a file side by side, their counts summed | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases, cpu_s |
+| `loopgain` (`benches/loopgain.sh`), at typ | the loop's open-loop gain from block figures alone: the filter's .ac (`benches/params/lpf.sp`), the sampler's characteristic (`benches/sspd-char.sh`) and two 3 ns points of the preset band (`model-params.sh --points`), then `sspll-model openloop`; the short bench that sees R1, the planted filter fault's target (notes/fault-lpf-short-bench.md) | bw_mhz, pm_deg (row bandwidth_blocks), cpu_s |
+| `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations, cpu_s |
+| `sspd` (`benches/sspd.sp`, in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout: eight copies on a 16 GHz tank through its own impedance (the coil's model tuned to 16 GHz, driven by antiphase currents to 1.2 V peak differential at the pins), clocks with the typical pulser's measured edges, vctl held at 0.6 V; a coarse pass over one tank period and a fine pass 0.98 ps apart around the lock point on three copies (the timing reference and the pair that brackets the lock point; all eight again where that pair does not), each 10.6 ns, read over the fifth reference cycle (notes/sspd-bench-cost.md, notes/div-sspd-bench-cost.md) | kpd_ua_ps, lock_dt_ps, held_mv, kick_mv, pins_mv, cpu_s |
+| `div` (`benches/div.sp`) | div2 and both cmlbufs into 30 fF, hdiv4 on I running and the held-off one on Q (the helper-on state, the worse of the two for quadrature), from a 16 GHz source of the tank's amplitude and impedance; 20 fixed-seed mismatch samples at each corner, 3.2 ns at 1 ps, 8 output cycles measured after 16 to settle (within 0.03 degree and 0.003 % of the 0.3125 ps deck: notes/div-step-check.md), KLU with a finer gmin stepping so that every sample's operating point converges (notes/div-sspd-bench-cost.md) | quad_err_deg, duty_pct, cpu_s |
 
 The project's own rows on the bench `loop` (in `signoff/sspll.toml`), all three from the lock
 detector's retimed reads in the closed loop on transistors: lockdet_locked, ld_out_final at most 0
@@ -552,12 +553,20 @@ fast, so at least one read after it must say so). A lock detector that always re
 or never, fails one of them. The clean-clone CI run of commit 7b3088d read ld_out_final 0 of
 ld_reads_final 5, and ld_out_step 2, at every corner (the Results section).
 
+Each bench prints its own CPU time as the figure cpu_s (user and system seconds of its ngspice
+runs and programs: `scripts/ngspice-cpu.awk` at the end of a deck's .control, bash's times in the
+command benches), and the project's stretch rows cost_osc, cost_div, cost_model, cost_loop,
+cost_loopgain, cost_logic, cost_flow (and cost_sspd in `signoff/sspd.toml`) print it in the
+sign-off's table without a limit: a CPU time moves with the machine's load, so it gates nothing.
+`scripts/ci-costs` sums the figures by bench and corner from the run folders, and `.ci/run`
+prints it and the whole run's own time (`/usr/bin/time`).
+
 Each leaf cell is judged by the bench that measures it (`[[cell]]` in `signoff/sspll.toml`, no
-Liberty): vco and coil by `osc`; div2 and cmlbuf by `div`; hdiv4 and fcount by `model` (its chain
-deck loads the helper's clock with fcount, and the logic's bench closes the loop around its
-count); bias, pulser, sspd, lpf, cml2cmos, tspc2, pfd, fllcp, retime and lockdet by `loop` (the
-lock detector read in place through its three rows; its tank load also sits on the oscillator
-bench).
+Liberty): vco and coil by `osc`; div2 and cmlbuf by `div`; hdiv4, fcount, cml2cmos, tspc2, pfd
+and retime by `model` (its chain deck loads the helper's clock with fcount, its helper deck runs
+the whole pfd, its retime deck retime, and the logic's bench closes the loop around the count);
+bias, pulser, sspd, lpf, fllcp and lockdet by `loop` (the lock detector read in place through its
+three rows; its tank load also sits on the oscillator bench).
 
 ### Planted faults
 
@@ -565,13 +574,15 @@ Four `[[fault]]` entries, each a slip that a designer could make, each a patch i
 `tests/cases/faults/` whose first lines say that it is a deliberate test bug. `signoff run`
 applies each to a copy of the project (and its build), reruns the one check that must catch it
 there, and passes the fault only if an item that passes in the clean tree fails in the copy; a
-crash is no catch. Each is aimed at the shortest bench that sees it, since a fault reruns its row
-at every corner:
+crash is no catch (a fault given as a command passes when the command fails on the patched copy,
+printing its `says` text, and runs cleanly on a clean one). Each is aimed at the shortest bench
+that sees it, since a fault reruns its row at every corner, and the faults run after every other
+check:
 
 | fault | configuration | the slip | caught by | rerun |
 |---|---|---|---|---|
-| `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth_typ (the project's copy of the locked row bandwidth at typ) of the bench `model`: the crossover moves with Kpd Kvco R1, and the bench on a patched copy at typ read bw_mhz 25.707 (45.108 without it; `signoff sim signoff/sspll.toml model --corner typ`, before the lock detector) | the bench `model` at typ (at three corners, aimed at the locked row bandwidth, in the CI runs before commit 29307d3's) |
-| `logic_state_reset` | sspll.toml | the sequencer's state register without its reset (the reset branch writes out to_pd and leaves out `state <= ST_PD`) | row logic_reset of the bench `logic`: 10 unknown outputs after release (0 without it), and the exit from PD one edge late (`signoff sim signoff/sspll.toml logic` on a patched copy) | the bench `logic`, once |
+| `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth_blocks (the project's row on the short bench `loopgain` at typ: the filter's, the sampler's and the lock band's figures with the model's open-loop gain): the crossover moves with Kpd Kvco R1, and the bench on a patched copy read R1 1378 ohm and bw_mhz 24.07 (2749 ohm and 41.84 on a clean copy; notes/fault-lpf-short-bench.md) | the bench `loopgain` at typ (before, the whole bench `model` at typ, 57 CPU-minutes in the CI run of commit 7b3088d) |
+| `logic_state_reset` | sspll.toml | the sequencer's state register without its reset (the reset branch writes out to_pd and leaves out `state <= ST_PD`) | the Icarus reset test itself (`tests/logic/reset-test.sh`, whose figures the bench `logic`'s row logic_reset reads), run as the fault's command: 11 unknown outputs after release and the exit from PD one edge late on the patched copy, where it fails saying `reset-test: FAILED` (0 and no such line on a clean copy) | the reset test, on the patched copy and on a clean one (a few CPU-seconds; before, the whole bench `logic`, its closed-loop bench on three parameter files included, about 8 CPU-minutes) |
 | `vco_bank_units` | sspll.toml | the oscillator bank's cell 2 given the unit count of its neighbour, cell 3 (its capacitors 8 units instead of 4, its switch parts left at 4) | row osc_overlap_typ (the project's copy of the locked row osc_overlap at typ) of the bench `osc`: -772.9 MHz between codes 3 and 4 at typ (163.9 without it; `signoff sim signoff/sspll.toml osc --corner typ` on a patched copy, before the lock detector) | the bench `osc` at typ (at three corners, aimed at the locked row osc_overlap, in the CI runs before this one) |
 | `layout_open_via` | sspd.toml | one Via2 left out of `layout/sspd.py`: one of the dummy MD2's two drain fingers open from its net csd | LVS (netgen: an extra net and an unmatched device) | the sampler's GDS and LVS |
 

@@ -28,3 +28,21 @@ its 12.0 GHz point failed) ran on alone until 88 minutes; with the faults the ru
 wall time, near CI's 120 minutes. The streams' group nice is 5 since (a weight of 335 against a
 loop run's 1024: each loop run about 0.7 of a core, each stream about 0.24), not yet measured in
 a CI run.
+
+## The autogroup off for the run (the clean-clone CI run of commit ebbc823)
+
+**Failure.** In the clean-clone CI run of commit ebbc823 (stopped 25 minutes into `signoff run`),
+`ps` showed the three loop transistor runs (each in a session of its own) at about 86 % of a core,
+the bench model's lock detector decks and band streams (sessions at group nice 5) at about 36 %,
+and everything left in the sign-off's own session sharing one group's share: the three oscillator
+runs at about 20 % of a core, the sampler's bench at 19 %, and the bench model's divider points
+(nice 10 inside that group) at 2 to 3 % (43 CPU-seconds in 24 minutes). Those runs would have
+run on alone for most of an hour after the loop runs ended.
+
+**Fix.** `.ci/run` turns the kernel's autogroup off for its run (it writes 0 to
+/proc/sys/kernel/sched_autogroup_enabled and puts the former value back when it exits), so every
+process shares the cores alike whatever its session, and the bench model no longer renices itself
+to 10: every ngspice run of every bench then gets the same share, the longest ones end last, and
+the loop runs' and the streams' own sessions (kept: they let a bench end its runs as a group) make
+no scheduler groups. Where the setting cannot be written, CI says so in its first line and runs
+with the machine's own setting.
