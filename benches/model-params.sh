@@ -284,7 +284,9 @@ oscsp() {
   src=$oscdeck; [ "$mode" = edges ] && src=$edgedeck
   nfor=$(grep -cE "$oscfor" "$src" || true)
   [ "$nfor" = 1 ] || { echo "error: ${src#$root/} has not exactly one line 'foreach cd 0 1 ... 15'" >&2; return 1; }
-  local seds=(-e "s/$oscfor/foreach cd $cds/") checks=("foreach cd $cds")
+  # (and $ROOT, which the oscillator bench's deck names for scripts/ngspice-cpu.awk, as signoff
+  # writes it: the project's root)
+  local seds=(-e "s/$oscfor/foreach cd $cds/" -e "s#\\\$ROOT\\b#$root#g") checks=("foreach cd $cds")
   local vl=""
   case $mode in
     full) if [ -n "$pointsl" ]; then vl=$pointsl; fi ;;

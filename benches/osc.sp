@@ -346,5 +346,8 @@ foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   let vddv = @vdd[dc]
 end
+* the run's own CPU time (user + system of this ngspice), a figure: cpu_s (scripts/ngspice-cpu.awk;
+* signoff writes the project's root for $ROOT, and so does benches/model-params.sh in its copies)
+shell awk -f $ROOT/scripts/ngspice-cpu.awk
 .endc
 .end
