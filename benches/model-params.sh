@@ -339,9 +339,10 @@ if [ "$jobs" -gt 1 ]; then
     osc_pids+=("$!"); osc_dirs+=("$sd"); osc_codes+=("$sc")
   done
 fi
-# The lock detector's deck (benches/params/lockdet.sh, all bands only; about 810 CPU-s at typ at 2 ps a reference edge, longer
-# than any other deck here) also starts here with --jobs N > 1, in its own session beside the band
-# streams and the decks below (N + 1 ngspice at once while it runs); its entries are read where
+# The lock detector's deck (benches/params/lockdet.sh, all bands only; 1031 / 1023 / 939 CPU-s at
+# typ / slow / fast in the clean-clone CI run of commit e861a4a, longer than any other deck here)
+# also starts here with --jobs N > 1, in its own session beside the band streams and the decks
+# below (N + 1 ngspice at once while it runs); its entries are read where
 # they are written below. With --jobs 1 it runs there, one deck at a time.
 ld_pid=
 ldsh=$root/benches/params/lockdet.sh

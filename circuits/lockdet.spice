@@ -169,7 +169,10 @@
 *   ideal sines, typ; notes/lockdet-spur.md): 8.86 fF, 107 uS while the hold nodes track, 8.97 fF,
 *   110 uS while they hold (without the dummy 7.21 fF, 161 uS and 5.37 fF, 7 uS).
 *
-* Costs: the parameter deck (58 ns, the whole block) 886 / 845 / 862 s at typ / slow / fast, the
+* Costs: the parameter deck (58 ns, the whole block, in the runs above) 886 / 845 / 862 s at typ /
+*   slow / fast (its walk now cut after each window's edge, 40.7 to 44.7 ns, the same edges at
+*   every corner: 1031 / 1023 / 939 s in the clean-clone CI run of commit e861a4a, with 30
+*   ngspice runs on 8 cores; notes/lockdet-deck-segments.md), the
 *   load bench 457 / 481 / 469 s (both above); the costs of the earlier versions' decks are in
 *   notes/lockdet-history.md and notes/lockdet-bench-cost.md.
 *

@@ -76,96 +76,94 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit 7b3088d (`bash .ci/run` in a fresh clone with
+Recorded run: the clean-clone CI run of commit e861a4a (`bash .ci/run` in a fresh clone with
 ../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
-2026-12-21, 1 h 54 min of wall time): `make test` passed; `signoff run signoff/sspd.toml` ended SIGNOFF
-OPEN; `signoff run signoff/sspll.toml` ended SIGNOFF FAIL on two items that no pending row covers,
-both mended since and not yet rerun in CI: the oscillator bench at fast gave no value (one
-operating point, code 12 at 0.8328 V, failed under KLU, and any ngspice error voids a run; the
-deck now runs ngspice's default solver, benches/osc.sp), so osc_low, osc_high and osc_overlap have
-no figure in the table below, and lock_typ's 0.0145 ppm was taken by signoff's unit check for a
-misprinted figure (the loop bench now declares lock_ppm as printed; lock_all holds the same
-figure). Every other failed item is in `signoff/pending`, and the four planted faults were caught
-(faults 3 of 3 in the macro's configuration in 1244 s: lpf_r1_width by bandwidth_typ, vco_bank_units by osc_overlap_typ, logic_state_reset by logic_reset; 1 of 1 in the sampler's: layout_open_via by LVS). The table is made by `scripts/results-table` from that run's spec folder, with
-"transistors, extracted sampler" written for the rows whose benches hold the sampler; the
-detector_gain row comes from the same run's sampler configuration. Its logic rows ran on the
-parameter files then committed (typ and fast from the bench model of the CI run of commit
-29307d3, slow from before the lock detector); the files that this run's bench model made are now
-in `tests/cases/model/`, and on them the logic's bench misses 111 checks (the control logic's
-section below). The oscillator bench with the default solver (`signoff sim signoff/sspll.toml osc
---corner CORNER` at each corner after the change): f_low 14.597 / 13.981 / 15.284 GHz, f_high 17.361 / 16.710 / 18.011 GHz, overlap 164.6 / 113.4 / 191.4 MHz at typ / slow / fast, typ and slow the same as that run's KLU figures to the printed digit; band 6 at 0.496 V, 3 at 0.611 V and 11 at 0.677 V hold 16 GHz nearest mid-rail.
+2026-12-21, 74.0 minutes of wall time and 459.8 CPU-minutes): `make test` passed; `signoff run
+signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 26 of 30 items, the four failed ones listed; faults 3 of 3) and `signoff run signoff/sspd.toml` SIGNOFF OPEN (DRC 0 errors, LVS match, detector_gain listed; fault 1 of 1), every
+failed item in `signoff/pending`; the four planted faults were caught (faults 3 of 3 in the macro's configuration in 493 s: lpf_r1_width by bandwidth_blocks at 24.07 MHz, vco_bank_units by osc_overlap_typ at -746.9 MHz, logic_state_reset by the reset test, which exited 1 and printed `reset-test: FAILED`; 1 of 1 in the sampler's: layout_open_via by LVS). The table is
+made by `scripts/results-table` from that run's spec folder, with "transistors, extracted
+sampler" written for the rows whose benches hold the sampler; the detector_gain row comes from
+the same run's sampler configuration. Its logic rows ran on the parameter files in
+`tests/cases/model/` (those of the bench model of the clean-clone CI run of commit 7b3088d). The
+commits after it add the oscillator bench's cpu_s line (its copy in the band tables checked to
+give the same points) and documents.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | - | - | - | GHz | not measured | no figure yet | - |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | - | - | - | GHz | not measured | no figure yet | - |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | - | - | - | MHz | not measured | no figure yet | - |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9259 | 2.8964 | us | met on the schematic | model | CI run of commit 7b3088d |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.097 | 58.781 | MHz | missed on the schematic; pending | model | CI run of commit 7b3088d |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.69 | 57.4 | deg | met on the schematic | model | CI run of commit 7b3088d |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1125 | 0.1118 | ps | met on the schematic | model | CI run of commit 7b3088d |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1125 | 0.1118 | ps | met on the schematic (stretch) | model | CI run of commit 7b3088d |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 11.7 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 7b3088d |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | - | not run | not run | ppm | not measured | no figure yet | - |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 0.0145 | 8.7613 | 0.9552 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.597 | -43.817 | -44.359 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.597 | -43.817 | -44.359 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 7b3088d |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4455 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 7b3088d |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 25.28 | 35.28 | 24.78 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 7b3088d |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 7b3088d |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 7b3088d |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 1.0 | not run | not run |  | missed; pending | logic | CI run of commit 7b3088d |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 7b3088d |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 7b3088d |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 7b3088d |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 7b3088d |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.404 | 2.34675 | 4.61058 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 7b3088d (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit e861a4a |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit e861a4a |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit e861a4a |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit e861a4a |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit e861a4a |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit e861a4a |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.2402 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.2402 | 12.7386 | 0.6458 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.472 | -43.857 | -44.323 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.472 | -43.857 | -44.323 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit e861a4a |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4449 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.3 | 20.68 | 21.56 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit e861a4a |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit e861a4a |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit e861a4a |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit e861a4a |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit e861a4a |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit e861a4a |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e861a4a |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e861a4a |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e861a4a |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e861a4a |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit e861a4a |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit e861a4a (signoff run signoff/sspd.toml) |
 
 The project's own rows in the same run (`signoff/sspll.toml`): the lock detector's reads in the
 closed loop, lockdet_locked (reads out of the window over the final 20 cycles) 0 / 0 / 0 of
-lockdet_reads 5 / 5 / 5, lockdet_step (out of the window over the 24 cycles after the step) 2 / 2 /
-2 at typ / slow / fast; bandwidth_typ 39.61 MHz and osc_overlap_typ 164.6 MHz (the planted
-faults' rows); logic_reset_values 0 and logic_reset_leave_pd 0.
+lockdet_reads 5 / 5 / 5, lockdet_step (out of the window over the 24 cycles after the step) 1 / 1 /
+1 at typ / slow / fast (at its limit: the step from near lock reaches +8.5 to +11.5 ps,
+notes/loop-cost-cut.md); bandwidth_blocks 41.84 MHz (the bench loopgain at typ) and
+osc_overlap_typ 164.6 MHz (the planted faults' rows); logic_reset_values 0 and
+logic_reset_leave_pd 0; and each bench's CPU in the cost_* rows (the costs' section below).
 
 What the table says, in short:
-- **The oscillator** covers 13.98 to 18.01 GHz (the oscillator bench with the default solver, above) over the corners on the tank's real loads, its bands
-  overlapping by at least 113.4 MHz (0.8 ns points; notes/osc-short-points.md). The lock
-  detector's dummy track-and-hold lowered every band by about 0.26 % (notes/lockdet-spur.md).
-- **The loop on transistors**, started 14.0 to 15.7 ps off lock from its preset band and control
-  voltage (bands 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh), settles (30 / 30 /
-  20 ns to within 1 ps), takes a 12 ps reference step the other way at edge 16 (settled 20 / 32 /
-  18 ns after it) and locks at every corner to 0.01 / 8.76 / 0.96 ppm over the final 20 of 60
-  reference cycles, with a reference spur of -43.8 dBc or better (-44.60 / -43.82 / -44.36 dBc;
-  the stretch goal of -45 dBc is missed at every corner) and 33.45 mW at typ (without about 0.1 mW
-  of the views' blocks, notes/loop-views.md). Without its dummy the lock detector's track-and-hold
-  had switched the tank's load each reference period and the spur read -29.5 / -30.5 / -28.4 dBc
-  (notes/lockdet-spur.md). The lock detector reads every locked cycle in its window and the step
-  out of it at every corner.
+- **The oscillator** covers 13.98 to 18.01 GHz over the corners on the tank's real loads, its bands
+  overlapping by at least 113.4 MHz (0.8 ns points; notes/osc-short-points.md).
+- **The loop on transistors**, started 0.24 / 0.40 / 0.06 ps off lock from its preset band and
+  control voltage (bands 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh), takes a 12 ps
+  reference step at edge 6 (settled 20 / 36 / 18 ns after it to within 1 ps) and locks at every
+  corner to 1.24 / 12.74 / 0.65 ppm over the final 20 of 50 reference cycles, with a reference
+  spur of -43.9 dBc or better (-44.47 / -43.86 / -44.32 dBc; the stretch goal of -45 dBc is missed at
+  every corner) and 33.44 mW at typ (without the idle blocks' views' draw, about 0.1 mW,
+  notes/loop-views.md). The lock detector reads every locked cycle in its window and the step out
+  of it at every corner.
 - **The loop model** (on each corner's measured parameters): the loop crosses over at
-  39.61 / 29.10 / 58.78 MHz with 61.5 / 62.7 / 57.4 degrees of phase margin at typ / slow / fast at the band each cold start
-  ends in: over the window at fast and under it at slow, since the detector's gain spreads by
-  about 1.8 over the corners (notes/lpf-bandwidth-fast.md). The jitter estimate is 0.111 / 0.113 / 0.112 ps rms
-  (10 kHz to 100 MHz), most of its variance from the reference's stated profile. Cold starts lock
-  in 2.921 / 3.926 / 2.896 us at the worst of 487.5, 500 and 512.5 MHz; at slow the 512.5 MHz start takes five trials and hands
-  over in the top band, band 0, read fast at the search's hold voltage; there the sub-sampling
-  loop's own grab (ss_en high, fcp_en low: the helper's pump is off in the hand-over) takes
-  0.84 us before the certifying run starts, so the start locks past the 3.6 us target
-  (`signoff/pending`).
-- **Model against transistors** on the reference step from the settled loop: 25.3 / 35.3 / 24.8 %
-  at typ / slow / fast, over the 20 % (notes/loop-agreement-step.md).
-- **The divider** holds its duty cycle at 49.6 to 50.5 % over the 60 mismatch samples, but the
+  39.61 / 29.93 / 58.88 MHz with 61.5 / 62.5 / 57.4 degrees of phase margin at typ / slow / fast
+  at the band each cold start ends in: over the window at fast and under it at slow, since the
+  detector's gain spreads by about 1.8 over the corners (notes/lpf-bandwidth-fast.md). The jitter
+  estimate is 0.111 / 0.112 / 0.112 ps rms (10 kHz to 100 MHz), most of its variance from the
+  reference's stated profile. Cold starts lock in 2.921 / 3.957 / 2.913 us at the worst of 487.5,
+  500 and 512.5 MHz; at slow the 512.5 MHz start takes five trials and hands over in the top band,
+  band 0, read fast at the search's hold voltage; there the sub-sampling loop's own grab (ss_en
+  high, fcp_en low: the helper's pump is off in the hand-over) takes about 0.84 us before the
+  certifying run starts, so the start locks past the 3.6 us target (`signoff/pending`).
+- **Model against transistors** on the reference step: 29.30 / 20.68 / 21.56 % at typ / slow /
+  fast, over the 20 % (notes/loop-agreement-step.md, notes/loop-cost-cut.md: at typ the largest
+  difference is at the step edge, which lands on the sampler's own start-up pull).
+- **The helper's divider chain** divides at 12.0 GHz at typ and fast and at 10.5 GHz at slow (its
+  fixed points: 12.0 GHz fails there, as before, and the former search's 11.7 GHz lies between
+  them), over the 8.2 GHz limit at every corner.
+- **The divider** holds its duty cycle at 49.63 to 50.46 % over the 60 mismatch samples, but the
   quadrature error reaches 2.632 degrees at slow against 2 (notes/div-mismatch-quadrature.md).
 - **The logic rows** of this run: no unknown output after reset, every calibration that can't
-  succeed ending in cal_fail (15 cases), 1 missed check of the logic's bench on the files
-  then committed (111 on this run's own files: the control logic's section), and the stock
-  OpenROAD flow meeting every flow row (setup slack 1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow
-  / fast Liberty corners with a 5 % derate, no routing violation).
+  succeed ending in cal_fail (15 cases), 111 failed checks of the logic's bench on the files in
+  `tests/cases/model/` (the control logic's section), and the stock OpenROAD flow meeting every
+  flow row (setup slack 1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow / fast Liberty corners with a 5 % derate, no routing violation).
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
   misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
-- **The four planted faults** were caught in this run: the filter's R1 at twice its width by bandwidth_typ, the bank cell with its neighbour's units by osc_overlap_typ, the state register without its reset by logic_reset, the via left out of the sampler by LVS (faults 3 of 3 and 1 of 1).
+- **The four planted faults** were caught in this run: the filter's R1 at twice its width by
+  bandwidth_blocks, the bank cell with its neighbour's units by osc_overlap_typ, the state
+  register without its reset by the reset test (the fault's command), the via left out of the
+  sampler by LVS.
 - **Device stress** (notes/device-stress.md, the datasheet's section 6), at fast: npn13G2's
   collector-emitter passes the kit's 1.6 V in the oscillator core (2.01 V at its crests), the
   powered-down hdiv4 tails (2.21 V) and the cmlbuf tails (1.72 V); no sg13_lv pair reaches 1.6 V
@@ -176,9 +174,9 @@ What the table says, in short:
   moves -1.70 ps per 10 mV of vdd (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
 
 Unmet, each with its reason in `signoff/pending`: agreement at every corner, bandwidth at slow and
-fast, quadrature at slow, logic_bench (111 misses on the present files, 109 of them at slow), the
-lock time's 3.6 us target at slow, detector_gain at slow, and the device stress above; the stretch
-row spur_stretch misses at every corner.
+fast, quadrature at slow, logic_bench (111 misses on the present files, 110 of them at slow), the
+lock time's 3.6 us target at slow, detector_gain at slow, the device stress above and the
+sign-off's CPU budget (signoff_cpu_budget); the stretch row spur_stretch misses at every corner.
 
 The detector's decision margins that the former band search counted on (share of right-sign retimed
 decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
@@ -466,7 +464,7 @@ fb_restart_seed, chain_set and the chain_hdiv4_state, chain_tspc4_state and chai
 entries (by default no delay and the chain on its grid from t = 0); and fcount's optional
 fcount_sync_edges (2), fcount_settle (6 ns) and fcount_delay (0). `benches/model-params.sh` now
 writes both: the ld_* entries from the lock detector's parameter deck (`benches/params/lockdet.sh`,
-the whole block beside the sampler on the tank at the loop's amplitude, about 810 CPU-s at typ at 2 ps a reference edge, 1330 to 1620 at the former 1 ps)
+the whole block beside the sampler on the tank at the loop's amplitude at 2 ps a reference edge, each walk cut after its window's first out-of-window read: 1031 / 1023 / 939 CPU-s at typ / slow / fast in the clean-clone CI run of commit e861a4a)
 when it makes all bands, as in the bench `model`; with some bands only, as in the loop bench's side
 run, whose file only `sspll-model step` reads, the deck is not run and the entries are written as
 the model's test window (-4 / +4 ps, 27.25 / 35.25 ps, latency 1), each line marked as not
@@ -616,50 +614,60 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
-`bash .ci/run` took 1 h 54 min of wall time on this machine's 8 cores at commit 7b3088d (the costs
-below).
+`bash .ci/run` took 74.0 minutes of wall time and 459.8 CPU-minutes on this machine's 8 cores at
+commit e861a4a (the costs below).
 
 ### What the sign-off costs
 
 The budget is CPU time, the sum of every run's user and system time, since CI has 120 minutes on
 the machine that submits, which may have 2 cores: the whole sign-off (both configurations, every
 bench at every corner and sample, the four planted faults' reruns) should take at most 200
-CPU-minutes. **It does not fit.**
+CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It does not fit yet.**
 
-The clean-clone CI run of commit 7b3088d (`bash .ci/run`, the two configurations side by side,
-10 jobs for the macro's and 1 for the sampler's, on this machine's 8 cores with nothing else
-running) took **1 h 54 min of wall time and 515.5 CPU-minutes** in all (user and system time of the
-whole run by `/usr/bin/time`, its build and `make test` included; `signoff run
-signoff/sspll.toml` from 00:08:42 to 01:57 UTC). The CI run of commit aa83822 before it did not
-finish within CI's 120 minutes: with the lock detector and the counter in every deck of the whole
-macro, the loop's transistor runs had twice the devices, and the bench model's streams, each in a
-session of its own, took the cores from them (notes/loop-views.md, notes/ci-autogroup.md). CPU
-time rises with the machine's load (the same band tables took about 1300 s of CPU alone and 1644
-to 1889 s in this run), so figures of runs on a loaded and an idle machine do not compare. The run
-came within 6 minutes of CI's 120: the loop runs ended 40 minutes into the sign-off, but the bench
-model's streams, at group nice 10 then, were held back while they lasted, so the slow corner's
-parameters came after 45 minutes and its divider search (seven serial points of about 5 minutes,
-since its 12.0 GHz point fails) ran on alone to 88 minutes, and the faults took 21 minutes after
-it. The streams run at group nice 5 since, not yet measured in a CI run (notes/ci-autogroup.md). The commit submitted after that run differs from it by that setting, the oscillator bench's solver (about a sixth more CPU a point, its three runs checked by `signoff sim`) and the loop bench's as_printed; its own CPU figures are not measured here: its landing CI run is the first to measure them.
+The clean-clone CI run of commit e861a4a (`bash .ci/run` in a fresh clone with ../shared beside
+it and an empty HOME, `nproc` 8, nothing else running; its last line prints the whole run's
+`/usr/bin/time`) took **74.0 minutes of wall time and 459.8 CPU-minutes** (user 27458 s, system
+128 s; the build and `make test` included), against 109.2 minutes and 500.6 CPU-minutes for
+commit 3e5a595 in the same kind of run. Each bench prints its own CPU as cpu_s (the rows cost_*),
+and `scripts/ci-costs` sums them from the run folders:
 
-| bench | runs | in the CI run of 7b3088d (typ / slow / fast) | what sets it |
-|---|---|---|---|
-| loop | 3 corners | transistor run 2339 / 2063 / 2225 s of ngspice's analysis, one core each (default solver at typ, where KLU's operating point failed; KLU at slow and fast); the side run beside it about 650 s of CPU | the macro at 1.25 ps for 60 reference cycles (97 200 time points), with the idle pfd and counter and the lock detector's back end by views (a third of the whole macro's time: notes/loop-views.md) |
-| model | 3 corners | 3625 / 5470 / 4017 s of CPU of its ngspice runs (its cpu.txt): band tables 1644 / 1646 / 1889 s, the lock detector's deck 958 / 965 / 980 s, the divider search 664 / 2475 / 777 s (at slow its 12.0 GHz point fails, so the search runs 10.0 to 11.x GHz), sspd-char 147 to 163 s, noise 137 to 165 s | the band tables (the lock detector's front end alone on the tank: 0.64 of the whole block's time on a band's points) and the lock detector's deck (58 ns of the whole block) |
-| osc | 3 corners | 28 / 30 / 40 minutes of wall time from the sign-off's start, each sharing the sign-off session's scheduler group with the divider samples and the sampler's bench (CPU time not logged); typ and slow gave their figures, fast failed at one KLU operating point (above) | 36 to 39 points of 0.8 ns, each an operating point and its transient |
-| div | 20 samples a corner | the 60 samples from 00:08 to 00:45 UTC, a few at a time beside the other benches | 3.2 ns at 1 ps |
-| sspd | 3 corners, one after the other (`signoff/sspd.toml`) | spec 2615 s and DRC 2088 s of wall time on one job | eight sampler copies on the extracted layout, two passes of 10.6 ns |
-| logic, flow | once each | the flow from 00:44 to 00:52 UTC; the logic bench before it (the closed-loop bench about 4 CPU-minutes) | the closed-loop bench on three parameter files; the detailed router |
-| faults | lpf_r1_width (model at typ), vco_bank_units (osc at typ), logic_state_reset (logic), layout_open_via (LVS) | faults 3 of 3 in the macro's configuration in 1244 s: lpf_r1_width by bandwidth_typ, vco_bank_units by osc_overlap_typ, logic_state_reset by logic_reset; 1 of 1 in the sampler's: layout_open_via by LVS | the bench model at typ most of it |
+| part | typ | slow | fast | in all | before (commit 3e5a595's run) | what was cut |
+|---|---|---|---|---|---|---|
+| bench model | 3206 s | 4398 s | 4136 s | 196 min | about 3570 / 5230 / 3870 s (its parts below, with its block decks), about 211 min | the divider at fixed points side by side (12.0 GHz; 10.5 and 9.0 GHz only where it fails; 8.0 GHz only where all fail), div_delay from the chain deck, the band tables in two phases (edges at 0.8 ns, the 16 GHz bands at 3 ns), the held-off hdiv4 by its followers in bands.sp, the lock detector's walk cut after each window's edge |
+| of it: divider points | 583 s | 1673 s | 631 s | 48 min | 648 / 2289 / 743 s, 61 min | a bisection on a 0.1 GHz grid |
+| of it: band tables | 930 s | 1038 s | 1834 s | 63 min | 1619 / 1620 / 1836 s, 85 min | 16 bands of 3 ns points |
+| of it: lock detector's deck | 1031 s | 1023 s | 939 s | 50 min | 972 / 971 / 964 s, 48 min | the 58 ns walk (now 40.7 to 44.7 ns: its CPU did not fall in this run, at 30 ngspice runs on 8 cores) |
+| bench loop | 2541 s | 2548 s | 2674 s | 129 min | about 3074 / 2721 / 2954 s (transistor run 2424 / 2071 / 2304 s and the side run), 146 min | 50 reference cycles instead of 60, five idle blocks by views with their pins' loads, KLU at every corner, the side run without the block decks the step does not read |
+| bench osc | about 14 min | about 15 min | about 28 min | about 57 min (not printed in this run: read off `ps` while it ran; the deck prints cpu_s since) | not logged | none (notes/osc-op-cost.md) |
+| bench div (20 samples a corner) | 537 s | 523 s | 547 s | 27 min | about 30 min | KLU with a finer gmin stepping |
+| bench sspd (`signoff/sspd.toml`) | 281 s | 311 s | 322 s | 15 min | about 23 min | the fine pass on three copies |
+| bench loopgain (typ) | 273 s | | | 4.6 min | (new) | |
+| bench logic | 349 s | | | 5.8 min | about 7 min | its three files side by side |
+| bench flow | 573 s | | | 9.6 min | about 12 min | |
+| faults | loopgain 231 s; osc about 14 min (not printed); the reset test seconds | | | about 18 min (493 s of wall time) | 22 min, 57 of them the bench model at typ | the filter fault on the bench loopgain, the logic fault on the reset test alone |
+| build, `make test`, DRC, LVS, extraction, signoff itself | | | | a few minutes (the build about 2.4 and `make test` about 2.7 CPU-minutes by hand; the rest of the whole run's 459.8 once the cpu_s figures, 390.8, and the oscillator's estimates are taken off) | | make test without a second run of the logic's bench on the three files |
 
-On a machine of 2 cores the same sign-off needs at least 258 minutes (515.5 CPU-minutes over 2
-cores), past CI's 120: it cannot land there. What would bring it inside 200 CPU-minutes: a loop
-bench whose side run reuses the bench model's band tables and sampler characteristic at the same
-corner (about 10 CPU-minutes a corner), the held-off hdiv4 by its input followers in the band
-tables and the oscillator bench (about a quarter of their points' time, to be checked point by
-point at every corner), a lock detector deck that walks the two crossings in two runs side by side
-(its wall time, not its CPU), a divider search that starts from the last corner's figure, and,
-most of all, a closed-loop deck cheaper per reference cycle: its transistors are what it measures.
+CPU time rises with the machine's load: the same bench costs more CPU when 30 ngspice runs share
+8 cores than when 8 do (the bench model at typ took 3332 CPU-s in a `signoff sim` beside a few
+other runs, run build/lead/model-typ, and 3206 s here with its divider's 8.0 GHz point gone; the
+loop's transistor run took 1927 / 1872 / 2044 s of ngspice here, where the former deck and the present one one after the other on a machine loaded with 8 to 14 runs gave 0.58 of the former per run (notes/loop-cost-cut.md)), so the run's figure is that of this machine at this load,
+not of a 2-core machine, where fewer runs share a core's cache. The first CI run of this work
+(commit ebbc823, stopped after 25 minutes of `signoff run`) showed the kernel's autogroup starving the runs that
+signoff starts itself (the oscillator, the divider's samples, the sampler's bench) and the bench
+model's divider points at 2 to 20 % of a core; `.ci/run` now turns the autogroup off for its run
+(notes/ci-autogroup.md), and every run shares the cores alike.
+
+On 2 cores this run needs at least 230 minutes (459.8 CPU-minutes over 2 cores), past CI's 120:
+the sign-off still cannot land there. Its wall time on 8 cores is set by the three loop
+transistor runs (about 31 to 34 CPU-minutes each, single-threaded, ending about 62 minutes into
+`signoff run signoff/sspll.toml`, which ended at 71.6 minutes) and the faults after them (493 s:
+the oscillator bench at typ again, alone with the short bench loopgain). The sampler's
+configuration, beside it on one job, took about as long (DRC 1190 s and its bench's three corners
+2438 s of wall time). What would bring it inside: an oscillator bench in parallel streams and with its
+floating DC nodes defined (at fast every operating point fails both gmin steppings first; its
+rerun for the bank fault is the run's tail), a loop transistor run shorter still (its first 6
+cycles hold the sampler's own start-up pull, notes/loop-cost-cut.md), and fewer runs at once than
+30 on 8 cores, for the CPU time that contention adds.
 
 `make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
 
