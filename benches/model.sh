@@ -157,17 +157,14 @@
 # 0.0590 / 0.0733 (the baseline's runs/model-typ, model-slow, fmax.err). The history of the points:
 # notes/model-divider-points.md.
 #
-# The whole bench's CPU time (its ngspice runs, cpu.txt), runs build/model-CORNER on a machine of 8
-# cores loaded with 10 to 16 runs, the oscillator's tables from the 3 ns points that
-# benches/params/bands.sp now holds (notes/model-band-tables.md); in the clean-clone CI run of commit
-# 7dd083b (8 cores, 8 to 10 runs): 2621 / 2667 / 2825 s in all, of which the tables 1801 / 1844 /
-# 1916 s:
-#                  divider  block decks  sspd-char  noise   these four   osc     in all
-#   typ            296 s    87 s         248 s      229 s   14.3 min     1683 s  42.4 min
-#   slow           291 s    101 s        248 s      257 s   14.9 min     1682 s  43.0 min
-#   fast           432 s    88 s         269 s      221 s   16.8 min     1957 s  49.5 min
-# (before the cuts of notes/model-bench-cost.md, at typ: about 700, 190, 316 and 298 s, 25 min).
-#
+# The whole bench's CPU time in the clean-clone CI run of commit e861a4a (cpu_s; its parts from
+# cpu.txt, s; about 30 ngspice runs on 8 cores for the first 40 minutes):
+#                  divider  lock detector  block decks  sspd-char  osc (tables)  noise   in all
+#   typ            583      1031           250          238        930           167     3206
+#   slow           1673     1023           248          233        1038          173     4398
+#   fast           631      939            293          246        1834          185     4136
+# (the earlier versions' tables: notes/model-bench-cost.md)
+
 # The whole script is one brace group that ends in exit: bash reads all of it before it runs any of
 # it, so an edit of this file during a run cannot reach that run.
 set -euo pipefail

@@ -137,3 +137,21 @@ block figures in the parameter file it reads the same.
 | typ | 12.0 / 12.0 | 3.1097 / 3.1097 | 45.108 / 45.115 | 60.04 / 60.04 | 0.1099 / 0.1099 |
 | slow | 12.0 / 12.0 | 3.1097 / 3.1097 | 31.424 / 31.431 | 62.11 / 62.10 | 0.1088 / 0.1087 |
 | fast | 12.0 / (not run) | 3.5036 / 3.5036 | 40.097 / 40.085 | 61.67 / 61.67 | 0.1098 / 0.1098 (this run's noise file with the baseline block figures; 32 kicks not run at fast) |
+
+## The bench's CPU before the divider's fixed points and the tables' two phases
+
+From the header of benches/model.sh as it stood until commit ebbc823:
+
+```
+The whole bench's CPU time (its ngspice runs, cpu.txt), runs build/model-CORNER on a machine of 8
+cores loaded with 10 to 16 runs, the oscillator's tables from the 3 ns points that
+benches/params/bands.sp now holds (notes/model-band-tables.md); in the clean-clone CI run of commit
+7dd083b (8 cores, 8 to 10 runs): 2621 / 2667 / 2825 s in all, of which the tables 1801 / 1844 /
+1916 s:
+                 divider  block decks  sspd-char  noise   these four   osc     in all
+  typ            296 s    87 s         248 s      229 s   14.3 min     1683 s  42.4 min
+  slow           291 s    101 s        248 s      257 s   14.9 min     1682 s  43.0 min
+  fast           432 s    88 s         269 s      221 s   16.8 min     1957 s  49.5 min
+(before the cuts of notes/model-bench-cost.md, at typ: about 700, 190, 316 and 298 s, 25 min).
+#
+```
