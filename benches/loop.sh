@@ -119,27 +119,19 @@
 # step's own tail, where the start's tail of the other sign had taken part of it away, and the
 # start's pull by the sampler's start-up is 1.3 to 4.6 ps at the step edge).
 #
-# Figures (signoff sim runs build/h-loop/sim-typ, -slow, -fast, 2026-12-21, on the working tree
-# over commit 7b3088d's; schematic with the extracted sampler; presets 6 / 3 / 11; typ / slow /
-# fast): phase_err0_ps 0.243 / 0.401 / 0.057, settle_ns 10 / 10 / 10, pre_step_dev_ps 5.280 /
+# Figures (the clean-clone CI run of commit e861a4a; schematic with the extracted sampler; presets
+# 6 / 3 / 11; typ / slow / fast; the same as the signoff sim runs build/h-loop/sim-CORNER of the
+# same deck): phase_err0_ps 0.243 / 0.401 / 0.057, settle_ns 10 / 10 / 10, pre_step_dev_ps 5.280 /
 # 2.577 / 3.264, phase_step_ps 13.056 / 12.096 / 12.814, step_settle_ns 20 / 36 / 18, phase_dev_ps
 # 0.028 / 0.337 / 0.037, lock_ppm 1.2402 / 12.7386 / 0.6458, spur_dbc -44.472 / -43.857 / -44.323,
 # power_mw 33.4449 at typ, ld_reads_final 5, ld_out_final 0, ld_reads_step 5, ld_out_step 1 at
-# every corner, vctl load 216.6 / 208.3 / 208.3 fF, step_err_pct 29.30 / 20.68 / 21.56 % (over the
-# 20 % limit at every corner; at typ the largest difference is at the step edge itself, where the
-# transistors start 4.6 ps early of lock). Against the CI run of commit 7b3088d (60 cycles, the
-# start 14 to 16 ps early, three views): lock_ppm 0.0145 / 8.76 / 0.955, spur_dbc -44.60 / -43.82 /
-# -44.36, power_mw 33.45, ld_reads_step 6, ld_out_step 2, step_err_pct 25.28 / 35.28 / 24.78; what
-# moved and why in notes/loop-cost-cut.md (power: 3.4 uA of retime's clocked flops left out, as
-# the view says; the others: the new run's shape).
-# Cost (cpu_s, user + sys on this machine with 11 to 14 runnable processes on 8 cores): 2935 /
-# 2988 / 3119 s, of which the transistor run's ngspice 2204 / 2195 / 2391 s (KLU at every corner,
-# 81 068 / 81 101 / 81 140 time points, 3.6 / 3.5 / 3.9 iterations a point) and the side run about
-# 730 / 792 / 727 s (sspd-char.sh 274 / 266 / 272 s, the band's osc deck 240 / 327 / 272 s, the
-# vctl load deck the rest). The same machine ran the first 20 ns of the old deck in 705 s and of
-# this one in 492 s (build/h-loop/cmp), so at CI's rate (the old deck's 2424 s over 97 202 points
-# at typ) the transistor run is about 1400 s at typ, the side run about 450 s
-# (notes/loop-cost-cut.md). Run histories: notes/loop-cost-cut.md, notes/loop-agreement-step.md,
+# every corner, step_err_pct 29.30 / 20.68 / 21.56 % (over the 20 % limit at every corner; at typ
+# the largest difference is at the step edge itself, where the transistors start 4.6 ps early of
+# lock). What moved against the former 60-cycle run and why: notes/loop-cost-cut.md.
+# Cost (cpu_s in that CI run, about 30 ngspice runs on 8 cores for its first 40 minutes): 2541 /
+# 2548 / 2674 s, of which the transistor run's ngspice 1927 / 1872 / 2044 s (KLU at every corner,
+# about 81 100 time points) and the side run 613 / 675 / 629 s (sspd-char.sh, the band's osc deck,
+# the vctl load deck). Run histories: notes/loop-cost-cut.md, notes/loop-agreement-step.md,
 # notes/agreement-sampler-startup.md, notes/loop-presets-drawn-sampler.md,
 # notes/loop-step-presets.md, notes/loop-sim-cost.md.
 #
