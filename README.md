@@ -638,7 +638,7 @@ and `scripts/ci-costs` sums them from the run folders:
 | of it: band tables | 930 s | 1038 s | 1834 s | 63 min | 1619 / 1620 / 1836 s, 85 min | 16 bands of 3 ns points |
 | of it: lock detector's deck | 1031 s | 1023 s | 939 s | 50 min | 972 / 971 / 964 s, 48 min | the 58 ns walk (now 40.7 to 44.7 ns: its CPU did not fall in this run, at 30 ngspice runs on 8 cores) |
 | bench loop | 2541 s | 2548 s | 2674 s | 129 min | about 3074 / 2721 / 2954 s (transistor run 2424 / 2071 / 2304 s and the side run), 146 min | 50 reference cycles instead of 60, five idle blocks by views with their pins' loads, KLU at every corner, the side run without the block decks the step does not read |
-| bench osc | about 14 min | about 15 min | about 28 min | about 57 min (not printed in this run: read off `ps` while it ran; the deck prints cpu_s since) | not logged | none (notes/osc-op-cost.md) |
+| bench osc | about 14 min | about 15 min | about 28 min | about 57 min (not printed in this run: read off `ps` while it ran; the deck prints cpu_s since: 617.9 s at typ alone on the idle machine after the run, `signoff sim signoff/sspll.toml osc --corner typ`, the same figures) | not logged | none (notes/osc-op-cost.md) |
 | bench div (20 samples a corner) | 537 s | 523 s | 547 s | 27 min | about 30 min | KLU with a finer gmin stepping |
 | bench sspd (`signoff/sspd.toml`) | 281 s | 311 s | 322 s | 15 min | about 23 min | the fine pass on three copies |
 | bench loopgain (typ) | 273 s | | | 4.6 min | (new) | |
