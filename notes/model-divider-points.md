@@ -61,3 +61,37 @@ point's traces; a crashed point fails the figure (build/h-b1/flow-fake3); every 
 above a fail, 8.0 GHz failing, no pass at all) gave the figure and lines of the rule
 (build/h-b1/unit/t.sh). The flow of the whole bench with the real
 model-params.sh was not run.
+
+## From the bench's header as it stood before commit 59da7f3
+
+```
+Why fixed points: the search that they replace (a bisection on a 0.1 GHz grid from 8.0 to
+12.0 GHz) ran its points one after another after 12.0 GHz had failed, seven at slow in the CI run
+of commit 7b3088d (2289 s of CPU, figure 11.7 GHz), the last of them alone at the end of the run;
+the figure needs only to show the limit met with its margin, not the chain's own top to 0.1 GHz.
+Each point's deck and check are the search's (the same counts), so each point passes or fails
+as it did there. Figures: 12.0 / 10.5 / 12.0 GHz at typ / slow / fast. At typ and fast 12.0 GHz
+passes (the CI run of commit 7b3088d, the same two decks). At slow (this bench's own points,
+MODEL_JOBS = 1, with stand-ins for model-params.sh and model-noise.sh, run build/h-b1/div-slow;
+9.0 GHz in build/h-b1/pt-slow-90, the same deck; a header and netlist made by hand as
+scripts/params-by-hand makes them, the drawn sampler's extraction): 8.0 GHz passes
+(worst_period_err 0.0787), 12.0 GHz fails (fb edges 4 to 6 after the settling missing, as in the
+CI run), 10.5 GHz passes (0.1204), 9.0 GHz passes (0.0829): fb_fmax_ghz 10.5, the point below
+the search's 11.7 GHz of the CI run of commit 7b3088d that the fixed points hold (the limit,
+8.2 GHz, met with 28 % to spare instead of 43 %; the chain is unchanged).
+Cost: 7.5 fb periods at 8.0 GHz and 11.5 at each other point, at 1600 steps each: 1 point when
+12.0 GHz passes, 3 when it fails (4 where 8.0 GHz must run too; until the present version 8.0 GHz
+ran at every corner, so 2 and 4). CPU in the CI run of commit 7b3088d (the search): 648 / 2289 /
+743 s at typ / slow / fast; the points: the same two decks at typ and fast; at slow 427 + 664 +
+595 + 641 s for 8.0, 12.0, 10.5 and 9.0 GHz on a machine of 8 cores loaded 7 to 13 (runs
+above), where each point above 8.0 GHz costs about the same (the same steps), so about 230 +
+3 x 340 = 1260 s at the CI run's times against its 2289 s for 8.0 GHz and six more. Before (runs
+build/model-typ, build/model-slow, the search's 8.0 and 12.0 GHz points): 296 s of CPU at typ
+(106 + 190 s), 290 s at slow (97 + 193 s) (the search with every point of 11.5 periods and the
+whole pfd and held-off hdiv4: about 700 s at typ, build/hm-before-typ; notes/model-bench-cost.md).
+Both points gave the baseline's figures: 12.0 GHz the same worst_period_err (0.089 typ, 0.12656
+slow) and currents to the digit, 8.0 GHz 0.0648 / 0.0786 over its earlier window against
+0.0590 / 0.0733 (the baseline's runs/model-typ, model-slow, fmax.err). The history of the points:
+notes/model-divider-points.md.
+
+```
