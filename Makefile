@@ -11,7 +11,13 @@ OBJ = build/obj
 all:
 
 # The project's tests (the README's test command): every test runner below.
-test: test-measure test-model test-lockcount test-noise test-logic test-datasheet test-loop-reads
+test: test-measure test-model test-lockcount test-noise test-logic test-datasheet test-loop-reads test-slots
+
+# --- the run slots of benches/lib/ngspice.sh (NGS_SLOTS, set by .ci/run): six tiny runs under two
+# slots never more than two at once, and a malformed NGS_SLOTS fails (a few seconds)
+.PHONY: test-slots
+test-slots:
+	tests/lib/slots-test.sh build/test-slots
 
 # Object files: build/obj/src/... from src/..., build/obj/tests/... from tests/...
 $(OBJ)/src/%.o: src/%.cpp

@@ -20,6 +20,16 @@
 # file, PART being $NGS_PART (default "-"), so that a bench can sum its parts' CPU time.
 # ngspice runs with SPICE_USERINIT_DIR=DIR (so DIR/.spiceinit is read; ngs_spiceinit writes one)
 # and PDK=${PDK:-ihp-sg13g2}.
+# Run slots: with NGS_SLOTS=FOLDER:N set (.ci/run sets it for the whole sign-off), each ngs_run
+# first takes one of N slots, an flock on FOLDER/slot.K (K = 1..N), holds it while its ngspice runs
+# and gives it back after, so that the runs of every bench script of every bench and corner that
+# go through ngs_run (the bench model's decks and streams, the loop bench's side run, the bench
+# loopgain) are never more than N at once, whichever bench started them. A run that finds no free
+# slot waits (a poll every 2 s, which costs no CPU and decides nothing but when the run starts; the
+# time waited is outside the run's .cpu line). Without NGS_SLOTS nothing waits. Why: the same
+# ngspice run costs more CPU the more runs share the cores (the divider bench's deck at typ: 14.8 s
+# alone, 16.7 s with 8 copies at once and 19.1 s with 30 on 8 cores; 27 s a sample in the CI run of
+# commit e861a4a, where about 30 ngspice runs shared the 8 cores: notes/ci-run-slots.md).
 
 NGS_ERRORS='^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid'
 
@@ -57,7 +67,10 @@ ngs_run() {
   local log=$d/$name.log err=$d/$name.err pat=$NGS_ERRORS errs rc=0 TIMEFORMAT='%3U %3S %3R'
   [ -f "$d/$name.sp" ] || { echo "error: no deck $d/$name.sp" >&2; return 1; }
   [ -n "$more" ] && pat="$pat|$more"
+  local slot_fd=''
+  ngs_slot_take || return 1
   { time ( cd "$d" && SPICE_USERINIT_DIR="$d" PDK=${PDK:-ihp-sg13g2} ngspice -b "$name.sp" > "$log" 2> "$err" ) ; } 2> "$d/$name.cpu" || rc=$?
+  [ -z "$slot_fd" ] || exec {slot_fd}>&-
   if [ -n "${NGS_CPU_LOG:-}" ]; then
     printf '%s %s %s %s\n' "${NGS_PART:--}" "$name" "$(tail -1 "$d/$name.cpu")" "$d" >> "$NGS_CPU_LOG"
   fi
@@ -72,6 +85,26 @@ ngs_run() {
   if [ -n "$mark" ] && ! grep -qE "$mark" "$log"; then
     echo "error: $log has no line matching '$mark' (the deck did not finish)" >&2; return 1
   fi
+}
+
+# ngs_slot_take: with NGS_SLOTS=FOLDER:N, wait for a free slot (an flock on FOLDER/slot.K) and
+# leave its open descriptor in the caller's slot_fd (the caller closes it when its run has ended);
+# without NGS_SLOTS, nothing. A malformed NGS_SLOTS fails the run.
+ngs_slot_take() {
+  [ -n "${NGS_SLOTS:-}" ] || return 0
+  local sdir=${NGS_SLOTS%:*} n=${NGS_SLOTS##*:} k fd
+  [[ $n =~ ^[1-9][0-9]*$ ]] && [ "$sdir" != "$NGS_SLOTS" ] ||
+    { echo "error: NGS_SLOTS='$NGS_SLOTS' is not FOLDER:N with N a whole number of 1 or more" >&2; return 1; }
+  mkdir -p "$sdir" || { echo "error: NGS_SLOTS: can't make $sdir" >&2; return 1; }
+  command -v flock > /dev/null || { echo "error: NGS_SLOTS is set but flock is not on PATH" >&2; return 1; }
+  while :; do
+    for ((k = 1; k <= n; k++)); do
+      exec {fd}>> "$sdir/slot.$k" || { echo "error: NGS_SLOTS: can't open $sdir/slot.$k" >&2; return 1; }
+      if flock -n "$fd"; then slot_fd=$fd; return 0; fi
+      exec {fd}>&-
+    done
+    sleep 2
+  done
 }
 
 ngs_cpu() {
