@@ -97,15 +97,22 @@
 # 231 ohm a side, half the tank's parallel resistance (the source impedance that the tank presents;
 # model.sp says why), with both cmlbufs into 30 fF, the held-off hdiv4's input followers on the Q
 # pair and the chain loaded as in the macro (the pfd's fb pin with the pfd's fb divider behind it,
-# and the wires of sspll.spice; model.sp says why the rest of the held-off hdiv4 and of the pfd
-# are left out).
+# fcount's clock pin with the live part of the idle fcount behind it, and the wires of
+# sspll.spice; model.sp says why the rest of the held-off hdiv4, of the pfd and of fcount is left
+# out: nothing of theirs moves or reaches the chain).
 #
 # The check of a point (in model.sp), all by counts: the first NSET = 5 fb periods of time
 # (80 phase periods) settle, NSET80 = 1 at 8.0 GHz; then the first NEDGE = 6 rising crossings of fb
 # at vdd/2 give 5 periods, each of which must equal 32 source periods (16 phase periods) within 1/4
 # of a source period, so a missing or an extra edge at any stage of the chain fails the point; fb
 # must also swing below 0.1 vdd and above 0.9 vdd over that window; a crossing that is not there
-# fails the point. Transient: trap, 50 steps a source cycle, fixed.
+# fails the point. Transient: trap, a fixed step of 1/50 of a source cycle but not below 1.25 ps
+# (50 steps a 16 GHz cycle): 1.25 ps at 9.0 to 12.0 GHz, 1/50 of a source cycle at 8.0 GHz and
+# below. The run is one transient in parts: from 1.6 fb periods after the settling on it pauses
+# once an fb period, and it ends there when the check of the part so far shows that the point has
+# failed whatever follows (a period already off, an edge already more than 32.25 source periods
+# late, or too little time left for the edges still to come); a point that passes runs whole and
+# its check is the whole window's, as before.
 # Why the counts: from the operating point the chain at 8.0 GHz divides correctly from its first
 # fb edge on: its first whole period was 32.37 source periods at typ and 32.13 at slow, every later
 # one 31.92 to 32.07 (alternating long and short; runs
@@ -113,7 +120,10 @@
 # only settled periods in the window. At 12.0 GHz cml2cmos starts late (its AC-coupled stages
 # re-centre on hdiv4's running level): at slow fbhf missed edges until about 7.3 ns and fb's first
 # two periods were 88 and 95 source periods (build/hm-exp-div/slow-120), so every other point keeps
-# five fb periods (6.7 ns at 12.0 GHz).
+# five fb periods (6.7 ns at 12.0 GHz). Fewer would change figures: on the stage traces of the
+# runs named below, one or two fb periods of settling put a period 0.70 source periods off 32 in
+# the window at slow 10.5 GHz (a fail), one put 0.48 at slow 9.0 GHz, and four left the verdicts
+# but moved slow 9.0 GHz's worst_period_err from 0.083 to 0.094 (notes/divider-points-cost.md).
 #
 # The points: 12.0 GHz (the highest: 8.2 GHz,
 # the specification's limit, with 46 % to spare; the first divide-by-2 of hdiv4 is sized for
@@ -128,10 +138,28 @@
 # corner before, for its traces, 383 s of CPU at typ in run build/lead/model-typ); if it fails too,
 # the points 7.0, 6.0, 5.0 and 4.0 GHz are run in turn down to the first that passes (an unmet
 # figure); if none passes, the bench fails.
-# Figures in the clean-clone CI run of commit e861a4a: 12.0 / 10.5 / 12.0 GHz at typ / slow / fast
-# (at slow 12.0 GHz fails, 10.5 and 9.0 GHz pass); divider CPU 583 / 1673 / 631 s. Each point's
-# deck and check are those of the bisection that the points replace (the same counts); why the
-# points, their checks against that search and their earlier costs: notes/model-divider-points.md.
+# Figures (schematic) and cost: each point run by hand through this deck on the header and netlist
+# of the clean-clone CI run of commit e861a4a (copied to build/h-div/ref), one or two ngspice at a
+# time on a machine of 8 cores loaded 5 to 7, runs build/h-div/new1-CORNER-F10:
+#   typ   12.0 GHz pass, worst_period_err 0.089072; 88 s of CPU
+#   slow  12.0 GHz fail (no fb edge after the settling by 8.8 ns, where the run ends), 52 s;
+#         10.5 GHz pass, 0.121034, 99 s; 9.0 GHz pass, 0.08294, 108 s: 259 s
+#   fast  12.0 GHz pass, 0.072968; 128 s
+# (this script's own step 1, point, upper_line side and fmax_decide, on the same files at slow:
+# run build/h-div/flow2-slow, the same lines and fb_fmax_ghz 10.5, 257 s); 8.0 GHz, which runs
+# only where no point above it passes, at typ: pass, 0.064896, 80 s (build/h-div/flow-typ-80)
+# fb_fmax_ghz 12.0 / 10.5 / 12.0 GHz at typ / slow / fast, as in that CI run (divider CPU there
+# 583 / 1673 / 631 s). The deck before (the whole fcount, 1/50 of a source cycle, one run to the
+# end) on the same machine and load: 400 / 1159 / 426 s (12.0 GHz 402 s, 10.5 GHz 372 s, 9.0 GHz
+# 385 s at slow; runs build/h-div/base-CORNER-F10), the same figures as the CI run's to every
+# printed digit. The stand-in of fcount alone gave them to every printed digit too (typ,
+# build/h-div/fc-typ-120); the deck now moves a passing point's worst_period_err by at most
+# 0.0006 (slow 10.5 GHz: 0.121034 against 0.120425) and its currents by at most 0.01 %; the
+# failing point now prints the figures of the part that it ran (at slow 12.0 GHz worst_period_err
+# 0 and i_tspc4_ua 18.9 over 6.7 to 8.8 ns, against 0.1595 and 51.2 over 6.7 to 15.3 ns)
+# (notes/divider-points-cost.md). Each point's deck and check are otherwise those of the bisection
+# that the points replace (the same counts); why the points, their checks against that search and
+# their earlier costs: notes/model-divider-points.md.
 #
 # The whole bench's CPU time in the clean-clone CI run of commit e861a4a (cpu_s; its parts from
 # cpu.txt, s; about 30 ngspice runs on 8 cores for the first 40 minutes):

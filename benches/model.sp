@@ -22,6 +22,18 @@
 * must equal 32 source periods within 1/4 of a source period (a missing or extra edge anywhere in
 * the chain moves a period by a whole source period or more), and fb must swing below 0.1 vdd and
 * above 0.9 vdd over that window. A crossing that is not there fails the point.
+* The run in parts (stop and resume of the one transient): from 1.6 fb periods after the settling
+* count on it pauses once an fb period, and the check of the part so far ends the run where the
+* point has already failed whatever follows: a period off 32 by more than 1/4 of a source period,
+* an edge more than 32.25 source periods after the one before it, or too little time left for the
+* edges still to come (each at least 31.75 source periods after the one before). A point that
+* passes runs to the end, and the whole check above runs on it as before. (At the first pause
+* ngspice prints "doAnalyses: Too many iterations without convergence" and "tran simulation
+* interrupted" on stderr, at later ones "pause requested": the stops, not failures; the run goes
+* on and gives the figures of a run without pauses: notes/divider-points-cost.md.)
+* Step: trap, fixed, 1/50 of the source period but never below 1.25 ps (50 steps a 16 GHz cycle),
+* so 1.25 ps at 9.0 to 12.0 GHz (33 to 44 steps a source cycle) and 1/50 of the source period at
+* 8.0 GHz and below.
 * At @TRACE@ = 1 (8.0 GHz) the run also writes the chain's stage traces for div_delay (end of deck).
 .param fsrc=@FSRC@ amp=0.6
 vvdd  vdd   0 {vdd}
@@ -78,9 +90,26 @@ xdiv4 vdt 0 fbhf fll_en fb tspc4
 * fcount on the same clock net, as in the macro, idle (en = clr = 0: its prescaler is held off and
 * its clock pin is the chain's load, 4.0 / 4.4 / 5.0 fF at typ / slow / fast, fcount.spice), on a
 * supply of its own so that the tspc4 current stays tspc4's; the macro's fbhf wire is 5.1 fF with
-* fcount's branch (sspll.spice)
+* fcount's branch (sspll.spice). Its live part stands in for it, as in fcount.spice: the prescaler
+* tspc2 (the clock pin's only devices) with its wire, the enable gate (its inputs en and the
+* synchroniser's s1, s2 at vss, their operating point: en = 0 and both flops low) and the clock
+* buffer with its wire, loaded by the input inverters of the three flops that it clocks. With the
+* prescaler held off its output p1b stays low, so nothing behind the buffer moves: the twelve
+* flops, the xnor and the clear inverter (420 of the block's 448 MOS) are left out. Against the
+* whole fcount the same figures to every printed digit and the same fb edges at typ, at 0.30 of
+* the CPU time (notes/divider-points-cost.md).
 vvdf  vdf   0 {vdd}
-xfcnt vdf 0 fbhf 0 0 fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 fcount
+xfpre vdf 0 fbhf fpen fp1 fp1b tspc2
+xfpen fpen 0 0 0 vdf 0 sg13g2_or3_1
+xfck fck1 fp1b vdf 0 sg13g2_buf_2
+cfwclk fbhf 0 1.7f
+cfwck1 fck1 0 3.4f
+xfs1n fs1c fck1 0 0 sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+xfs1p fs1c fck1 vdf vdf sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+xfs2n fs2c fck1 0 0 sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+xfs2p fs2c fck1 vdf vdf sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+xfc0n fc0c fck1 0 0 sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+xfc0p fc0c fck1 vdf vdf sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
 cw_fbhf2 fbhf 0 1.7f
 cw_fb fb 0 3.4f
 * The pfd's fb side stands in for the pfd: its fb pin is the chain's load, and that pin drives only
@@ -110,58 +139,138 @@ ik2 0 h4p pulse(0 200u 20p 2p 2p 20p 1)
 let fs = @FSRC@
 let tsrc = 1/fs
 let tstep = tsrc/50
+if tstep < 1/(50*16e9)
+  let tstep = 1/(50*16e9)
+end
 let tfb = 32*tsrc
 let tset = @NSET@*tfb
 let tstop = tset + (@NEDGE@ + 0.5)*tfb
+* the run in parts (the header): pauses at tset + 1.6, 2.6, ... fb periods (tpe: "tp" is a net)
+let ended = 0
+let tpe = tset + 1.6*tfb
+stop when time > $&tpe
 tran $&tstep $&tstop 0 $&tstep
-let ok = 1
 let vh = v(vdd)[0]/2
-let k = 1
-let t0 = -1
-meas tran t0 when v(fb)=$&vh rise=1 td=$&tset
-if t0 < 0
-  let ok = 0
-  echo "model_fail no fb edge after the settling count"
-end
-let worst = 0
-while k < @NEDGE@
-  let k = k + 1
-  let t1 = -1
-  meas tran t1 when v(fb)=$&vh rise=$&k td=$&tset
-  if t1 < 0
-    let ok = 0
-    echo "model_fail fb edge $&k after the settling count is missing"
-  else
-    if t0 > 0
-      let err = abs((t1-t0)/tsrc - 32)
-      if err > worst
-        let worst = err
+while tpe < tstop
+  let nf = 0
+  let te = -1
+  let k = 0
+  let pok = 1
+  let pworst = 0
+  let more = 1
+  while more > 0
+    let k = k + 1
+    let tk = -1
+    meas tran tk when v(fb)=$&vh rise=$&k td=$&tset
+    if tk < 0
+      let more = 0
+    else
+      if te > 0
+        let err = abs((tk-te)/tsrc - 32)
+        if err > pworst
+          let pworst = err
+        end
+        if err > 0.25
+          let pok = 0
+          echo "model_fail fb period $&k is $&err source periods off 32"
+        end
       end
-      if err > 0.25
-        let ok = 0
-        echo "model_fail fb period $&k is $&err source periods off 32"
+      let te = tk
+      let nf = k
+      if k >= @NEDGE@
+        let more = 0
       end
     end
-    let t0 = t1
+  end
+  if nf < @NEDGE@
+    if nf > 0
+      if tpe > te + 32.25*tsrc
+        let pok = 0
+        let k = nf + 1
+        echo "model_fail fb edge $&k after the settling count is missing (none within 32.25 source periods of edge $&nf)"
+      end
+    end
+    if tpe + (@NEDGE@ - 1 - nf)*31.75*tsrc > tstop
+      let pok = 0
+      echo "model_fail fb edges after the settling count: $&nf by $&tpe s, too few to reach @NEDGE@ by tstop"
+    end
+  end
+  if pok < 1
+    let ended = tpe
+    let tpe = tstop
+  else
+    if nf < @NEDGE@
+      let tpe = tpe + tfb
+      delete all
+      if tpe < tstop
+        stop when time > $&tpe
+      end
+    else
+      let tpe = tstop
+      delete all
+    end
+    resume
   end
 end
-meas tran fbmin min v(fb) from=$&tset to=$&tstop
-meas tran fbmax max v(fb) from=$&tset to=$&tstop
-if fbmin > 0.2*vh
-  let ok = 0
-  echo "model_fail fb stays above 0.1 vdd"
+if ended > 0
+  meas tran ihd4 avg i(vvhh) from=$&tset to=$&ended
+  meas tran ic2c avg i(vvdc) from=$&tset to=$&ended
+  meas tran idv4 avg i(vvdt) from=$&tset to=$&ended
+  let ihd4_ma = -ihd4*1e3
+  let ic2c_ua = -ic2c*1e6
+  let idv4_ua = -idv4*1e6
+  echo "model_fail the run ends at $&ended s: the point has failed whatever follows"
+  echo "model_point fsrc = $&fs ok = 0 worst_period_err = $&pworst i_hdiv4_ma = $&ihd4_ma i_cml2cmos_ua = $&ic2c_ua i_tspc4_ua = $&idv4_ua"
+else
+  let ok = 1
+  let vh = v(vdd)[0]/2
+  let k = 1
+  let t0 = -1
+  meas tran t0 when v(fb)=$&vh rise=1 td=$&tset
+  if t0 < 0
+    let ok = 0
+    echo "model_fail no fb edge after the settling count"
+  end
+  let worst = 0
+  while k < @NEDGE@
+    let k = k + 1
+    let t1 = -1
+    meas tran t1 when v(fb)=$&vh rise=$&k td=$&tset
+    if t1 < 0
+      let ok = 0
+      echo "model_fail fb edge $&k after the settling count is missing"
+    else
+      if t0 > 0
+        let err = abs((t1-t0)/tsrc - 32)
+        if err > worst
+          let worst = err
+        end
+        if err > 0.25
+          let ok = 0
+          echo "model_fail fb period $&k is $&err source periods off 32"
+        end
+      end
+      let t0 = t1
+    end
+  end
+  meas tran fbmin min v(fb) from=$&tset to=$&tstop
+  meas tran fbmax max v(fb) from=$&tset to=$&tstop
+  if fbmin > 0.2*vh
+    let ok = 0
+    echo "model_fail fb stays above 0.1 vdd"
+  end
+  if fbmax < 1.8*vh
+    let ok = 0
+    echo "model_fail fb stays below 0.9 vdd"
+  end
+  meas tran ihd4 avg i(vvhh) from=$&tset to=$&tstop
+  meas tran ic2c avg i(vvdc) from=$&tset to=$&tstop
+  meas tran idv4 avg i(vvdt) from=$&tset to=$&tstop
+  let ihd4_ma = -ihd4*1e3
+  let ic2c_ua = -ic2c*1e6
+  let idv4_ua = -idv4*1e6
+  echo "model_point fsrc = $&fs ok = $&ok worst_period_err = $&worst i_hdiv4_ma = $&ihd4_ma i_cml2cmos_ua = $&ic2c_ua i_tspc4_ua = $&idv4_ua"
 end
-if fbmax < 1.8*vh
-  let ok = 0
-  echo "model_fail fb stays below 0.9 vdd"
-end
-meas tran ihd4 avg i(vvhh) from=$&tset to=$&tstop
-meas tran ic2c avg i(vvdc) from=$&tset to=$&tstop
-meas tran idv4 avg i(vvdt) from=$&tset to=$&tstop
-let ihd4_ma = -ihd4*1e3
-let ic2c_ua = -ic2c*1e6
-let idv4_ua = -idv4*1e6
-echo "model_point fsrc = $&fs ok = $&ok worst_period_err = $&worst i_hdiv4_ma = $&ihd4_ma i_cml2cmos_ua = $&ic2c_ua i_tspc4_ua = $&idv4_ua"
 * The chain's traces, the columns of benches/params/chain.sp's chain.txt, for benches/model-params.sh's
 * div_delay (benches/model.sh sets @TRACE@ to 1 at 8.0 GHz, whose 16 GHz source is chain.sp's).
 if @TRACE@ > 0
