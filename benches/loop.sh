@@ -6,9 +6,10 @@
 # for the corner, .temp, vdd and vddh), $SIGNOFF_NETLIST (every leaf block) and the levels above
 # the leaves (tspc4, refdiv4, and a copy of sspll in the run folder, sspll-loop.spice), then
 # benches/loop.sp (sources, loads, the run), runs ngspice, and measures with
-# build/bin/sspll-measure over the final 20 reference cycles. In the copy of the macro six
+# build/bin/sspll-measure over the final 20 reference cycles. In the copy of the macro nine
 # instances take the views of benches/views.spice, for the deck's cost (the deck's cost goes with
-# its devices: notes/loop-views.md, notes/loop-cost-cut.md); each view says what it stands for:
+# its devices: notes/loop-views.md, notes/loop-cost-cut.md, notes/loop-cost-cut-2.md); each view
+# says what it stands for:
 #   pfd_off, fcount_off  the helper's pfd and counter, digital and still in this run (fll_en =
 #             fcp_en = cnt_en = 0): outputs held at their off states; the pfd's ref pin keeps its gate
 #   cml2cmos_off, tspc4_off  the helper's level converter and divider, powered down (fll_en = 0):
@@ -20,18 +21,26 @@
 #             (benches/retime/retime_cin.sp: 8.3 / 8.0 / 8.7 fF, up / dn 10.1 / 9.9 / 10.3 fF)
 #   lockdet_reads  the lock detector's front end and first flops on transistors, whose reads the
 #             bench retimes by the block's back-end rule (below)
-# Where those blocks run whole on transistors: pfd, cml2cmos, tspc4 (tspc2), retime and fcount in
-# the model bench's decks (benches/model.sh, benches/model-decisions.sh, benches/params/) and their
-# own benches; the lock detector in benches/params/lockdet.sh and benches/lockdet/. Every analog
-# block, and every block on the tank, on vctl, on the reference path and on the four phases (bias,
-# pulser, sspd, lpf, vco, coil, div2, both cmlbuf, both hdiv4, refdiv4, fllcp), is the transistor
-# netlist of circuits/.
+#   hdiv4_off (both hdiv4: the helper's, fll_en = 0, and its Q twin, en at vss)  powered down: what
+#             each puts on div2's outputs, its two input followers with their off sinks and the
+#             wire, and its output loads; 8 of its 37 npn13G2 (0.07 to 0.11 fF, 1.5 %, less load on
+#             each div2 output than the block's at 8 GHz), as benches/params/bands.sp has it
+#   fllcp_off  the helper pump, off (fcp_en = 0, hold = 0): every device on vctl and its bias on
+#             transistors as in the block, the seven kit cells that drive its switch gates by
+#             10 kohm to the levels they hold
+# Where those blocks run whole on transistors: pfd, cml2cmos, tspc4 (tspc2), retime, fcount, hdiv4
+# and fllcp in the model bench's decks (benches/model.sh, benches/model-decisions.sh,
+# benches/params/) and their own benches; the lock detector in benches/params/lockdet.sh and
+# benches/lockdet/. Every other block on the tank, on vctl, on the reference path and on the four
+# phases (bias, pulser, sspd, lpf, vco, coil, div2, both cmlbuf, refdiv4) is the transistor netlist
+# of circuits/.
 #   lock_ppm  |f_osc / (32 f_ref) - 1| from the oscillator's and the reference's crossing times
 #   spur_dbc  the larger reference sideband of the differential tank voltage, relative to the carrier
 #   power_mw  both supplies, helper off (fll_en = 0, ss_en = 1), the four phases into 30 fF; without
 #             the lock detector's back end and the idle helper blocks' draw, about 0.11 mW at typ
 #             (88 uA of vdd, notes/loop-views.md, and retime's clocked flops, 3.4 uA:
-#             notes/loop-cost-cut.md)
+#             notes/loop-cost-cut.md; the held-off hdiv4's and the idle pump's cells' leakage,
+#             about 1 and 10 nA, notes/loop-cost-cut-2.md)
 # and the lock detector's retimed reads (its front end on the tank in the macro; ld_hi / ld_lo
 # formed from its first flops by benches/loop-reads.awk, each the OR of four reference edges as
 # circuits/lockdet.spice's back end makes it, counted at each rising clk125 edge as the logic's
@@ -47,7 +56,7 @@
 #             transistor run, the side run with its runs, the measurement and the model; bash's
 #             times), with its parts on a # line of stderr; not a row
 # The deck (benches/loop.sp) runs KLU, and again with ngspice's default solver where KLU's
-# operating point fails (with the six views it passed at every corner, notes/loop-cost-cut.md;
+# operating point fails (with the nine views it passed at every corner, notes/loop-cost-cut-2.md;
 # with three it failed at typ and fast: notes/loop-op-klu.md); the side run's vctl load deck
 # (benches/params/vctl-load.sp) runs the default solver.
 # The run, by counts of reference cycles (2 ns each, 1.25 ps trap step):
@@ -76,7 +85,8 @@
 #
 # Agreement with the loop model (row agreement, figure step_err_pct): a side run makes the
 # corner's model parameters in $SIGNOFF_DIR/agree/ (benches/model-params.sh --bands CODE
-# --step-only: the preset band's table from benches/params/bands.sp, the sampler's entries from
+# --step-only --points V1,V2,V3: the preset band's table from benches/params/bands.sp at the three
+# points of its rule that the step's model reads (band_pts below), the sampler's entries from
 # benches/sspd-char.sh and the filter's, the entries that sspll-model step reads; every other
 # entry is written as not measured, and the block decks that only the helper, the hold divider
 # and the lock detector read are not run; one ngspice deck at a time), then the vctl load deck
@@ -119,21 +129,44 @@
 # step's own tail, where the start's tail of the other sign had taken part of it away, and the
 # start's pull by the sampler's start-up is 1.3 to 4.6 ps at the step edge).
 #
-# Figures (the clean-clone CI run of commit e861a4a; schematic with the extracted sampler; presets
-# 6 / 3 / 11; typ / slow / fast; the same as the signoff sim runs build/h-loop/sim-CORNER of the
-# same deck): phase_err0_ps 0.243 / 0.401 / 0.057, settle_ns 10 / 10 / 10, pre_step_dev_ps 5.280 /
-# 2.577 / 3.264, phase_step_ps 13.056 / 12.096 / 12.814, step_settle_ns 20 / 36 / 18, phase_dev_ps
-# 0.028 / 0.337 / 0.037, lock_ppm 1.2402 / 12.7386 / 0.6458, spur_dbc -44.472 / -43.857 / -44.323,
-# power_mw 33.4449 at typ, ld_reads_final 5, ld_out_final 0, ld_reads_step 5, ld_out_step 1 at
-# every corner, step_err_pct 29.30 / 20.68 / 21.56 % (over the 20 % limit at every corner; at typ
-# the largest difference is at the step edge itself, where the transistors start 4.6 ps early of
-# lock). What moved against the former 60-cycle run and why: notes/loop-cost-cut.md.
-# Cost (cpu_s in that CI run, about 30 ngspice runs on 8 cores for its first 40 minutes): 2541 /
-# 2548 / 2674 s, of which the transistor run's ngspice 1927 / 1872 / 2044 s (KLU at every corner,
-# about 81 100 time points) and the side run 613 / 675 / 629 s (sspd-char.sh, the band's osc deck,
-# the vctl load deck). Run histories: notes/loop-cost-cut.md, notes/loop-agreement-step.md,
-# notes/agreement-sampler-startup.md, notes/loop-presets-drawn-sampler.md,
-# notes/loop-step-presets.md, notes/loop-sim-cost.md.
+# Figures (schematic with the extracted sampler; presets 6 / 3 / 11). At typ, the nine views and
+# the band's three points (signoff sim run build/h-loop2/sim-typ2, 2026-12-21, on the working tree
+# over commit e861a4a's): phase_err0_ps 0.160, settle_ns 10, pre_step_dev_ps 5.269, phase_step_ps
+# 13.064, step_settle_ns 20, phase_dev_ps 0.028, lock_ppm 1.2710, spur_dbc -44.467, power_mw
+# 33.4451, ld_reads_final 5, ld_out_final 0, ld_reads_step 5, ld_out_step 1, vctl load 216.4 fF,
+# step_err_pct 29.01 % (over the 20 % limit; the largest difference is at the step edge itself,
+# where the transistors start 3.5 ps short of the step). Against the six-view deck of the clean-clone
+# CI run of commit e861a4a (phase_err0_ps 0.243, pre_step_dev_ps 5.280, phase_step_ps 13.056,
+# lock_ppm 1.2402, spur_dbc -44.472, power_mw 33.4449, vctl load 216.6 fF, step_err_pct 29.30; the
+# other figures as now): the views move the oscillator's start from its kick by 0.1 to 0.2 ps, as
+# every change of the circuit tried did while the tank is small and the first sampler kick meets it
+# (-0.083 ps at the first edge here), and the loop pulls that in: +0.034 ps at the step edge (so
+# step_err_pct -0.29 points), under 0.001 ps from edge 30 on, which over the 40 ns window is 0.03 ppm
+# of lock_ppm and 0.005 dB of spur; power_mw +0.2 uW of vddh with the window's vctl 48 uV higher
+# (every row keeps its status; notes/loop-cost-cut-2.md). At slow / fast the figures are still those
+# of that CI run with the six views and the rule's band points: phase_err0_ps 0.401 / 0.057,
+# settle_ns 10 / 10, pre_step_dev_ps 2.577 / 3.264, phase_step_ps 12.096 / 12.814, step_settle_ns
+# 36 / 18, phase_dev_ps 0.337 / 0.037, lock_ppm 12.7386 / 0.6458, spur_dbc -43.857 / -44.323,
+# ld_reads_final 5, ld_out_final 0, ld_reads_step 5, ld_out_step 1, vctl load 208.3 / 208.3 fF,
+# step_err_pct 20.68 / 21.56 %; the views move their start as at typ (over the first 3 ns the largest
+# difference of the tank's crossings is 0.13 / 0.12 / 0.14 ps at typ / slow / fast, build/h-loop2/
+# prof/pA1 against pN1, sA-CORNER against sN-CORNER), so they are to move by about as much; the
+# next CI run gives them. What moved against the former 60-cycle run and why:
+# notes/loop-cost-cut.md.
+# Cost. At typ in build/h-loop2/sim-typ2 (this machine with 5 to 8 runs on 8 cores): cpu_s 1338 s,
+# the transistor run's ngspice 1025 s (KLU, 81 071 time points), the side run 312 s (sspd-char.sh
+# 133 s, the band's three points 102 s, the vctl load deck about 77 s). On the same machine the
+# CI deck's first 3 ns took 51.0 / 51.3 s and this deck's 39.8 / 39.0 s, one at a time
+# (build/h-loop2/prof/pA1, pN1, pN2, pA2: 23 % less, the transient alike), the CI run's vctl load
+# deck 95.9 s (build/h-loop2/vlold: the same 216.6 fF), and the band's fourth point about a third
+# of 102 s: the side run about 14 % less at typ and fast (four points to three) and about 20 % at
+# slow (five to three). Applied to the CI run's parts (typ's 23 % to every transistor run: slow's
+# and fast's first 3 ns gave 32 and 23 %, build/h-loop2/prof/sA-CORNER, sN-CORNER), the
+# transistor run is about 1480 / 1440 / 1570 s and the side run about 530 / 535 / 545 s at typ /
+# slow / fast, against 1927 / 1872 / 2044 s and 613 / 675 / 629 s in the CI run of commit e861a4a
+# (cpu_s 2541 / 2548 / 2674 s). Run histories: notes/loop-cost-cut-2.md, notes/loop-cost-cut.md,
+# notes/loop-agreement-step.md, notes/agreement-sampler-startup.md,
+# notes/loop-presets-drawn-sampler.md, notes/loop-step-presets.md, notes/loop-sim-cost.md.
 #
 # Run outside signoff with: scripts/loop-by-hand CORNER [RUNDIR] (it sets what signoff would set).
 set -euo pipefail
@@ -182,16 +215,18 @@ side=${LOOP_SIDE:-beside}
 case $side in beside|after) ;; *) echo "error: LOOP_SIDE is beside or after" >&2; exit 1 ;; esac
 echo "# loop at $corner: $cycles reference cycles (step at edge $step_edge, $after after it, window $win), side run $side the transistor run" >&2
 # The levels above the leaf blocks, in the order they are included; the macro itself is a copy of
-# circuits/sspll.spice in the run folder in which six instances take their views (below).
+# circuits/sspll.spice in the run folder in which nine instances take their views (below).
 levels="tspc4 refdiv4"
-# The macro's copy for the loop's decks: the helper's idle blocks and the lock detector's back end
-# by the views of benches/views.spice (its header says why and what each keeps); every other
-# line as in circuits/sspll.spice. Each of the six lines must be found once.
+# The macro's copy for the loop's decks: the helper's idle blocks (the held-off hdiv4 and the idle
+# pump among them) and the lock detector's back end by the views of benches/views.spice (its
+# header says why and what each keeps); every other line as in circuits/sspll.spice. Each of the
+# nine lines must be found once.
 [ -f "$root/benches/views.spice" ] || { echo "error: benches/views.spice is not there" >&2; exit 1; }
 # retime_off's pin loads at the corner (benches/retime/retime_cin.sp: clk, and up / dn each)
 case $corner in typ) ret_loads="cclk=8.3f cud=10.1f" ;; slow) ret_loads="cclk=8.0f cud=9.9f" ;; fast) ret_loads="cclk=8.7f cud=10.3f" ;;
   *) echo "error: no retime_off loads for corner $corner" >&2; exit 1 ;; esac
-views="xpfd:pfd:pfd_off xfcnt:fcount:fcount_off xld:lockdet:lockdet_reads xc2c:cml2cmos:cml2cmos_off xdiv4:tspc4:tspc4_off xret:retime:retime_off"
+views="xpfd:pfd:pfd_off xfcnt:fcount:fcount_off xld:lockdet:lockdet_reads xc2c:cml2cmos:cml2cmos_off xdiv4:tspc4:tspc4_off xret:retime:retime_off
+  xhd4i:hdiv4:hdiv4_off xhd4q:hdiv4:hdiv4_off xfllcp:fllcp:fllcp_off"
 sedargs=()
 for v in $views; do
   IFS=: read -r inst cell view <<< "$v"
@@ -201,8 +236,8 @@ for v in $views; do
   sedargs+=(-e "s/^\($inst .*\) $cell\$/\1 $view$args/")
 done
 sed "${sedargs[@]}" "$root/circuits/sspll.spice" > "$dir/sspll-loop.spice"
-[ "$(grep -Ec ' (pfd_off|fcount_off|lockdet_reads|cml2cmos_off|tspc4_off|retime_off( [a-z]+=[0-9.]+f)*)$' "$dir/sspll-loop.spice")" = 6 ] ||
-  { echo "error: the loop's copy of the macro does not carry the six views" >&2; exit 1; }
+[ "$(grep -Ec ' (pfd_off|fcount_off|lockdet_reads|cml2cmos_off|tspc4_off|hdiv4_off|fllcp_off|retime_off( [a-z]+=[0-9.]+f)*)$' "$dir/sspll-loop.spice")" = 9 ] ||
+  { echo "error: the loop's copy of the macro does not carry the nine views" >&2; exit 1; }
 
 # The bench's own CPU time (figure cpu_s): user + sys of this shell and of every program it ran and
 # waited for (bash's times: ngspice, the side run with every run inside it, the measurement and the
@@ -265,13 +300,25 @@ loop_deck klu
 # bash read part of one version and part of another (notes/loop-cost-cut.md).
 agree=$dir/agree
 mp_pid=
+# The preset band's points (model-params.sh --points, 3 ns points of benches/params/bands.sp, as
+# its rule runs them): the vctl values that the rule ran for the preset band in the clean-clone CI
+# run of commit e861a4a, less the band edges (0.25 V, and 0.95 V at slow) outside the span that the
+# step's three model runs read (their vctl from the shifted table's lock to the step's peak, and the
+# table's own 32 f_ref crossing for the own-lock context): the table over that span is the rule's,
+# segment for segment, so step_err_pct is the rule's to every digit (notes/loop-cost-cut-2.md).
+# The bench checks after the model that every vctl of the three runs lies within the points' span
+# and fails the agreement if not (the points are then to be set again from the rule's run, as
+# benches/loopgain.sh's are). With LOOP_CODE on another band: the rule, every point.
+case $corner in typ) band_pts=0.4013,0.5013,0.95 ;; slow) band_pts=0.6019,0.6069,0.7069 ;; fast) band_pts=0.6368,0.7368,0.95 ;;
+  *) echo "error: no band points for corner $corner" >&2; exit 1 ;; esac
+[ "$code" = "$corner_code" ] || band_pts=
 # (LOOP_PARAMS=FILE, for short development runs only: that parameter file in place of
 # model-params.sh's; the bench then prints a # line saying so.)
 side_run() {
   SIGNOFF_DIR=$agree setsid bash -c '{ if [ -n "$4" ]; then cp "$4" "$2"/model.params; else
-    bash -c "$(cat "$1"/benches/model-params.sh)" "$1"/benches/model-params.sh "$2"/model.params --bands "$3" --step-only; fi &&
+    bash -c "$(cat "$1"/benches/model-params.sh)" "$1"/benches/model-params.sh "$2"/model.params --bands "$3" --step-only ${5:+--points "$5"}; fi &&
     cd "$2" && ngspice -b vctl-load.sp > vctl-load.log 2> vctl-load.err; }; rc=$?; times > "$2"/side-cpu.txt; exit $rc' \
-    agree "$root" "$agree" "$code" "${LOOP_PARAMS:-}" > "$agree/model-params.out" 2> "$agree/model-params.err" &
+    agree "$root" "$agree" "$code" "${LOOP_PARAMS:-}" "$band_pts" > "$agree/model-params.out" 2> "$agree/model-params.err" &
   mp_pid=$!
 }
 [ -z "${LOOP_PARAMS:-}" ] || echo "# development run: model parameters from $LOOP_PARAMS, not measured here" >&2
@@ -469,6 +516,17 @@ step --vctl "$vpre" --lock-vctl "$vfin" --out "$dir/model-step-noload.txt" > "$d
 echo "# the model at its own lock voltage plus the transistors' offset ($dv V): $(grep '^step_err_pct' "$dir/step-ownlock.txt")" >&2
 echo "# with lpf_c2 alone on vctl (no measured load): $(grep '^step_err_pct' "$dir/step-noload.txt")" >&2
 grep -Eq '^step_err_pct = -?[0-9.]+$' "$dir/step.txt" || { echo "error: sspll-model step printed no step_err_pct" >&2; exit 1; }
+# With the preset band's points (band_pts above): every vctl of the three model runs within their span.
+if [ -n "$band_pts" ] && [ -z "${LOOP_PARAMS:-}" ]; then
+  span=$(awk -v b="vco_band_$code" '$1 == "table" && $2 == b { t = 1; next } t && $1 == "end" { t = 0 }
+    t && NF >= 2 { if (lo == "") lo = $1; hi = $1 } END { if (lo == "") exit 1; print lo, hi }' "$agree/model.params") ||
+    { echo "error: no table vco_band_$code in $agree/model.params" >&2; exit 1; }
+  read -r plo phi <<< "$span"
+  awk -v lo="$plo" -v hi="$phi" '!/^#/ && NF >= 5 { n++; if ($5 + 0 < lo + 0 || $5 + 0 > hi + 0) { bad = FILENAME ", vctl " $5 " V"; exit } }
+    END { if (bad != "" || n < 3) { print "error: a model run'"'"'s vctl lies outside the band points'"'"' span " lo " to " hi " V (" (bad != "" ? bad : "no rows") "): set the points again" > "/dev/stderr"; exit 1 } }' \
+    "$dir/model-step.txt" "$dir/model-step-ownlock.txt" "$dir/model-step-noload.txt" || exit 1
+  echo "# band points $band_pts V: every vctl of the three model runs within $plo to $phi V" >&2
+fi
 grep '^step_err_pct = ' "$dir/step.txt"
 trap - EXIT
 cpu_report

@@ -1,12 +1,14 @@
 * Views of the macro's blocks for the long decks of the tank. benches/loop.sh writes a copy of
-* circuits/sspll.spice in its run folder in which six instances take these views in place of
+* circuits/sspll.spice in its run folder in which nine instances take these views in place of
 * their blocks (the loop deck and the side run's vctl load deck): pfd_off, fcount_off,
-* cml2cmos_off, tspc4_off and retime_off for the helper's blocks, idle in that run, and
-* lockdet_reads for the lock detector; the oscillator bench (benches/osc.sp) and the model's band
-* tables (benches/params/bands.sp) take lockdet_reads on the tank. Every other block stays the
+* cml2cmos_off, tspc4_off and retime_off for the helper's blocks, idle in that run, lockdet_reads
+* for the lock detector, and hdiv4_off (both hdiv4, held off) and fllcp_off (the helper pump, off),
+* which keep on transistors what of them the tank's div2 outputs and vctl see (the end of this
+* file); the oscillator bench (benches/osc.sp) and the model's band tables
+* (benches/params/bands.sp) take lockdet_reads on the tank. Every other block stays the
 * transistor netlist of circuits/: every block that is analog, on the tank, on vctl, on the
-* reference path or on the four phases (bias, pulser, sspd, lpf, vco, coil, div2, both cmlbuf, both
-* hdiv4, refdiv4, fllcp, and the lock detector's front end and first flops).
+* reference path or on the four phases (bias, pulser, sspd, lpf, vco, coil, div2, both cmlbuf,
+* refdiv4, and the lock detector's front end and first flops).
 *
 * Why: device evaluation is most of the loop deck's time (rusage: the matrix load about 85 to
 * 90 % of it, the same 3.6 iterations a time point with or without the views), and its cost goes
@@ -123,3 +125,67 @@ cdn dn vss {cud}
 ru dec_up vss 10k
 rd dec_dn vss 10k
 .ends retime_off
+*
+* The held-off hdiv4 and the idle helper pump (added for the loop's decks; nothing else takes
+* them). In the loop run both hdiv4 are off (the helper's I one with en = fll_en = 0, the Q twin
+* with en tied to vss: no reference current, nb at 0 V, every tail and follower sink off) and the
+* helper pump is off (fcp_en = 0, hold = 0, up = dn = 0 from pfd_off), so nothing in them moves but
+* what the tank's div2 outputs and vctl drive. Each block runs whole on transistors in the model
+* bench's divider chain (hdiv4, fllcp: benches/model.sp, benches/params/chain.sp, helper.sp,
+* fllcp.sp, deadzone.sp) and in its own benches (benches/hdiv4/, benches/fllcp/).
+*   hdiv4_off  what the block puts on div2's outputs with en low: its two input followers
+*             (hdiv4.spice's xqa1/xqa2, collector on vddh, base on the input pin) with their sinks
+*             (xqa3/xqa4, Nx=2 m=3, base and emitter at vss), the input pins' 1.7 fF and the
+*             follower outputs' 2.6 fF of wire, and the two output loads (rppd 1 x 2.8 um to vddh,
+*             which hold outp/outn at vddh as the block does with no tail current), as
+*             benches/params/bands.sp and benches/model.sp stand in for it. Load on each input at
+*             8 GHz, driven differentially at div2's output level (2.30 / 2.175 / 2.425 V):
+*             5.72 / 6.22 / 5.24 fF against the block's 5.80 / 6.32 / 5.31 fF at typ / slow / fast
+*             (1.5 % less: the four clock-pair bases behind the followers, through their floating
+*             emitter nodes), also with a 0.235 V sine; draw from vddh 0.02 nA against the block's
+*             0.11 nA (scratch deck build/h-loop2/cin). 8 npn13G2 and 2 rppd a block in place of
+*             37, 18 and 9 MOS.
+*   fllcp_off  every device on vctl and every node that holds them on transistors as in the block:
+*             the source and sink switches (xmps, xmns) with the mirror outputs under them (xmp1,
+*             xmn1), the bias (xmn0 on ib, xmn2, xmn3, xmp0, xmp3, both cap_cmim) and the hold
+*             divider (xmph, xr1, xr2, xmnh); the enable gate xen stays a kit cell (enp low). The
+*             seven kit cells that drive the switch gates and the hold divider's pmos (xux, xdx,
+*             xud, xdd, xug, xdg, xih: 36 MOS), static with up = dn = hold = 0, are replaced by
+*             10 kohm to the level each holds there (upgb and holdb high, dng low) with the gate
+*             wires' 1.7 fF. The nodes up, dn and hold are static in the run; their gate loads are
+*             left out.
+.subckt hdiv4_off vddh vss inp inn en outp outn
+xfa vddh inp ackp vss npn13G2 Nx=1
+xfb vddh inn ackn vss npn13G2 Nx=1
+xsa ackp vss vss vss npn13G2 Nx=2 m=3
+xsb ackn vss vss vss npn13G2 Nx=2 m=3
+cwinp inp vss 1.7f
+cwinn inn vss 1.7f
+cwackp ackp vss 2.6f
+cwackn ackn vss 2.6f
+xrp vddh outp vss rppd w=1u l=2.8u b=0
+xrn vddh outn vss rppd w=1u l=2.8u b=0
+.ends hdiv4_off
+.subckt fllcp_off vdd vss up dn en hold ib vctl
+xmn0 ib ib vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmn1 nsd ib vss vss sg13_lv_nmos w=3.5u l=0.5u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xmn2 nx ib vss vss sg13_lv_nmos w=3.5u l=0.5u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xmn3 pg enp nx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp0 pg pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmp3 pg enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp1 psd pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmps vctl upgb psd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmns vctl dng nsd vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcpg vdd pg cap_cmim w=26u l=26u
+xcib ib vss cap_cmim w=26u l=26u
+xmph hp holdb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xr1 hp vctl vss rppd w=1u l=6.3u b=0
+xr2 vctl hn vss rppd w=1u l=6.3u b=0
+xmnh hn hold vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+rug upgb vdd 10k
+cwug upgb vss 1.7f
+rdg dng vss 10k
+cwdg dng vss 1.7f
+rhb holdb vdd 10k
+xen enp hold en vdd vss sg13g2_nor2b_1
+.ends fllcp_off
