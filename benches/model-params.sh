@@ -339,11 +339,13 @@ if [ "$jobs" -gt 1 ]; then
     osc_pids+=("$!"); osc_dirs+=("$sd"); osc_codes+=("$sc")
   done
 fi
-# The lock detector's deck (benches/params/lockdet.sh, all bands only; 1031 / 1023 / 939 CPU-s at
-# typ / slow / fast in the clean-clone CI run of commit e861a4a, longer than any other deck here)
-# also starts here with --jobs N > 1, in its own session beside the band streams and the decks
-# below (N + 1 ngspice at once while it runs); its entries are read where
-# they are written below. With --jobs 1 it runs there, one deck at a time.
+# The lock detector's decks (benches/params/lockdet.sh, all bands only: its walk and its latency
+# runs side by side, about 400 CPU-s in all at typ by hand against 818 s for the former single deck
+# on the same load, benches/params/lockdet.sh's header; 1031 / 1023 / 939 CPU-s for that former deck
+# in the clean-clone CI run of commit e861a4a) also start here with --jobs N > 1, in their own
+# session beside the band streams and the decks below (N + 2 ngspice at once while both run; with
+# NGS_SLOTS set, as in CI, every run of them takes a run slot first: benches/lib/ngspice.sh); their
+# entries are read where they are written below. With --jobs 1 they run there.
 ld_pid=
 ldsh=$root/benches/params/lockdet.sh
 if [ "$jobs" -gt 1 ] && [ "$bands" = all ] && [ "$step_only" -eq 0 ]; then
@@ -610,7 +612,7 @@ printf '%s\n' "$sout" | awk '
 # entries and their comment lines as it prints them
 # With some bands only (the loop bench's side run, whose file only `sspll-model step` reads: the
 # sub-sampling loop from its settled state, with the logic and the lock detector out of it) the deck
-# is not run (about 810 CPU-s at typ) and the entries are written as the window of the model's
+# is not run (about 400 CPU-s at typ) and the entries are written as the window of the model's
 # test parameters, each line saying so; with all bands (the bench model, whose file the logic's
 # bench reads) it is run.
 [ -f "$ldsh" ] || { echo "error: benches/params/lockdet.sh is not there: no ld_* entries" >&2; exit 1; }

@@ -51,7 +51,7 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * 14.1 GHz, the lowest band edge met, 9 at 18.3 GHz). Why so (notes/osc-short-points.md has the runs):
 *   - cost: a point of 0.8 ns costs a quarter to a third of one of 3 ns (the former deck: a kick
 *     of 0.1 V on one base of the core, whose swing took 0.6 ns to grow, and the window 1-3 ns);
-*     the operating point, which needs gmin stepping at every point, is most of the rest.
+*     the operating point is most of the rest (at fast, before its .nodeset: "Operating point").
 *   - no .ic across the tank: 26 mA in each half of the coil, the peak coil current of a full
 *     swing, needs 45 mV across each half's 1.75 ohm in the operating point, which charges every
 *     capacitor that couples the tank to a node of its own (varactor gates, bases, bank cells,
@@ -95,19 +95,74 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * 0.1 V wide, and its slope is the band's Kvco at its 16 GHz point (sspll-measure osc:
 * kvco16_bNN_mhz_v, vctl16_bNN). 35 to 38 points a corner in the runs below (32 edges and 1 to 3
 * a band for the two or three bands that reach 16 GHz), 0.8 ns of transient each.
+* Operating point: at typ and slow it starts at gmin stepping (noopiter), which converges at every
+* point (dynamic gmin stepping). At fast, before the .nodeset below, every operating point failed
+* dynamic and true gmin stepping and converged by source stepping, 8 to 18 s of CPU a point (a
+* quarter to two fifths of it). There the deck now gives a first guess of 346 named nodes (.nodeset
+* under `.if (vdd > 1.23)`, the fast corner alone; a .option inside .if is not honoured, so the
+* control block turns noopiter off there) and runs Newton's direct iteration: it converges at every
+* point in about 30 iterations (about a second); any supply above 1.23 V takes this path, and where
+* the direct iteration fails ngspice goes on to gmin stepping as before. A .nodeset of the nodes that
+* nothing holds at DC alone (the lock detector's front-end latch qh/ql, the sampler's pump nodes
+* dp/dn, the held-off hdiv4 internals) did not help: the direct iteration still met a NaN in the
+* core's self-heating and the same gmin and source stepping followed. At typ and slow no table tried
+* converged directly at every point, or not for less CPU than gmin stepping, so they keep the former
+* path and solution (the runs and the subsets of nodes tried: notes/osc-deck-cost.md). The fast
+* solution: every node within the solver's tolerance of the source-stepped one (thermal nodes within
+* 1 mK, dp/dn within 0.3 mV), the latch at the same balanced point (0.6185 V); the frequencies move
+* by 0.01 MHz at most (four points to ten digits, build/h-osc/dev/p45-base-fast, p45-new-fast),
+* which flips the sixth digit of a point that lies that near its rounding: see the figures below.
 * Output: one line a point, "oscpt code=<n> vctl=<V> f=<Hz> amp=<V>"; nothing else in name = value
 * form; build/bin/sspll-measure osc reads the lines and prints the figures.
-* Figures of this deck with ngspice's default solver (whole hdiv4; `signoff sim signoff/sspll.toml
-* osc --corner C` after the solver change, the README's table): f_low 14.597 / 13.981 / 15.284 GHz,
-* f_high 17.361 / 16.710 / 18.011 GHz, overlap 164.6 / 113.4 / 191.4 MHz at typ / slow / fast;
-* band 6 at 0.496 V, 3 at 0.611 V and 11 at 0.677 V hold 16 GHz nearest mid-rail. Since then it
-* saves only v(tp) and v(tn) (its .save line, below), which moves no solution, and its rule can
-* be cut to the band edges (adapt = 0) for the model's tables. Cost by hand on a machine loaded
-* with 10 to 15 runs on 8 cores (build/h-b2/osc-before-slow, -fast, -typ-sub): about 27 s a point
-* at typ, 29 s at slow (995 s for 35 points) and 42 s at fast; at fast every operating point fails
-* dynamic and true gmin stepping before source stepping converges. A stand-in of the two held-off
-* hdiv4 by their input followers, as benches/params/bands.sp has, cost about a fifth less a point
-* but read every point 0.4 to 0.5 MHz low at slow (within about 0.1 MHz at typ and fast;
+* Figures and cost now (schematic blocks, sspd extracted; `signoff sim signoff/sspll.toml osc
+* --corner C --out build/h-osc/after-C`, one corner at a time, with one other ngspice run of these
+* measurements beside it, machine load 3 to 6 on 8 cores; before: the same deck before the fast
+* corner's .nodeset, build/h-osc/before-C, load 5 to 6):
+*                                        typ        slow       fast
+*   f_low_ghz (band 15 at 0.25 V)        14.5971    13.9808    15.2844  (specification: 15.6 at most)
+*   f_high_ghz (band 0 at 0.95 V)        17.3608    16.7102    18.0114  (specification: 16.4 at least)
+*   overlap_mhz (bands 14 and 15)        164.6      113.4      191.4
+*   bands16 / band16                     2 / 6      2 / 3      3 / 11
+*   vctl16 V / kvco_mhz_v                0.49624 / 636   0.61142 / 605   0.67748 / 592
+*   each band that reaches 16 GHz, vctl16 V and kvco16 MHz/V:
+*     typ   b06 0.49624, 636;  b07 0.74322, 568
+*     slow  b02 0.33253, 573.1;  b03 0.61142, 605
+*     fast  b10 0.41402, 458;  b11 0.67748, 592;  b12 0.93087, 517
+*   amp_min_v                            0.983965   0.875212   1.21499
+*   points                               36         35         38
+*   CPU s before / after                 573.9 / 707.0  523.7 / 724.7  1135.6 / 824.4
+*   (CPU-s of one deck on this machine vary by up to 40 % with the load of the hour: at typ and slow
+*   the same path took 707.0 and 724.7 s after against 573.9 and 523.7 s before (the slow run on a
+*   first form of the deck, noopiter set from the control block at typ and slow), and at fast, every
+*   line the same, that form took 829.5 s and the table with 12 more nodes, which signoff ignored,
+*   686.5 s (build/h-osc/after-fast-try2, after-fast-t358); one after the other, 4 fast points took
+*   94 s with the .nodeset against 162 s without, build/h-osc/dev/p45-new-fast, p45-base-fast; the
+*   bench model's band stream osc-1 at fast, its 12 edge points, 477.3 s before and 248.2 s after,
+*   every frequency the same, build/h-osc/devs)
+* Every figure above is the same before and after at each corner (typ and slow run the same path:
+* every oscpt line the same). At fast 36 of the 38 oscpt frequencies are the same and two move in
+* their sixth digit: code 4 at 0.95 V 17.2748 -> 17.2747 GHz and code 5 at 0.25 V 16.6830 -> 16.6831
+* GHz (to ten digits -0.0035 and +0.0082 MHz, the operating point's tolerance; neither point makes a
+* row), and six amplitudes by 1e-5 V. The two points are band edges that the loop model's fast
+* tables take (benches/model-params.sh, phase 1): with both moved in the CI run's fast tables,
+* `sspll-model cold` reads the same lock_us (2.9128 us) and bands at lock (11 / 14 / 8)
+* (build/h-osc/mdl). Weighed and not taken (6 points, codes 0, 7 and 15 at the edges, typ,
+* build/h-osc/dev/f6-*-typ, against f6-base-typ, 95.9 s): a fixed 1.25 ps step (50 steps a 16 GHz
+* cycle) 84.1 s, -12 %, every frequency 5.1 to 9.3 MHz lower (trap's phase error); 0.7 ns of
+* transient, window 0.3-0.7 ns, 87.0 s, -9 %, -0.2 to -0.9 MHz (the divider's bias still settling);
+* 0.7 ns with the window 0.2-0.7 ns (as many cycles), 89.3 s, -7 %, -1.7 to +0.1 MHz. Each moves
+* f_low, f_high or the overlap past its printed digit.
+* Before that: figures of this deck with ngspice's default solver (whole hdiv4; `signoff sim
+* signoff/sspll.toml osc --corner C` after the solver change, the README's table): f_low 14.597 /
+* 13.981 / 15.284 GHz, f_high 17.361 / 16.710 / 18.011 GHz, overlap 164.6 / 113.4 / 191.4 MHz at typ
+* / slow / fast; band 6 at 0.496 V, 3 at 0.611 V and 11 at 0.677 V hold 16 GHz nearest mid-rail.
+* Since then it saves only v(tp) and v(tn) (its .save line, below), which moves no solution, and its
+* rule can be cut to the band edges (adapt = 0) for the model's tables. Cost by hand on a machine
+* loaded with 10 to 15 runs on 8 cores (build/h-b2/osc-before-slow, -fast, -typ-sub): about 27 s a
+* point at typ, 29 s at slow (995 s for 35 points) and 42 s at fast; at fast every operating point
+* fails dynamic and true gmin stepping before source stepping converges. A stand-in of the two
+* held-off hdiv4 by their input followers, as benches/params/bands.sp has, cost about a fifth less a
+* point but read every point 0.4 to 0.5 MHz low at slow (within about 0.1 MHz at typ and fast;
 * notes/hdiv4-standin-bands.md), so this deck keeps the whole blocks.
 * Earlier figures (before the lock detector's dummy track-and-hold; schematic
 * blocks, sspd extracted, with the macro's estimated wire loads; `signoff sim
@@ -228,14 +283,115 @@ ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 * (build/dev/opsweep-typ, -slow: 112 each), as did every point of the signoff runs at the three
 * corners; a nodeset only guides the first iterations, the solution is the same
 .nodeset v(ip)={vddh-0.2} v(in)={vddh-0.2} v(qp)={vddh-0.2} v(qn)={vddh-0.2}
+* the fast corner alone (vdd 1.26 V; typ 1.2, slow 1.14): a first guess of every named node but the
+* held-off hdiv4 internals, the transistors' thermal nodes and the internal nodes of the drawn
+* sampler's devices (signoff renames those), so that Newton's direct iteration converges there
+* (header, "Operating point"): the typ corner's operating point at code 0, 0.25 V, but the lock
+* detector's (xld) and the sampler's (xsspd) nodes, which are the fast corner's own (its front-end
+* latch rests at its balanced point, 0.6185 V, in the fast runs before), 6 digits, in the order
+* ngspice prints the nodes (build/h-osc/ana: op-base-typ.log, op-base-fast.log). Generated lines:
+* scripts/osc-nodeset on those two logs (each from benches/vco/osc_op.ctl through
+* benches/vco/osc_dev.sh) prints them, from .if to .endif, as they stand here.
+.if (vdd > 1.23)
+.nodeset v(ck0)=2.33197 v(ck90)=2.33197 v(ck180)=2.33197 v(ck270)=2.33197 v(fbhf)=6.30066e-08
+.nodeset v(h4n)=2.5 v(h4p)=2.5 v(h4qn)=2.5 v(h4qp)=2.5 v(ib_buf)=0.873487 v(ib_div)=0.864634
+.nodeset v(ib_fll)=0.43824 v(ib_ss)=0.430979 v(ib_vco)=0.559536 v(in)=2.2997 v(ip)=2.2997
+.nodeset v(ld_hi)=0 v(ld_lo)=0 v(pls)=6.31449e-08 v(plsb)=1.2 v(qn)=2.2997 v(qp)=2.2997
+.nodeset v(ref)=1.84227e-09 v(refo)=5.93603e-08 v(tn)=2.49722 v(tp)=2.49722 v(trk)=1.2
+.nodeset v(trkb)=6.83904e-08 v(vctl)=0.25 v(xb.dm)=0.416867 v(xb.na)=0.402469 v(xb.ns)=0.0925873
+.nodeset v(xb.pdb)=1.2 v(xb.su)=0.00846361 v(xb.vbp)=0.71658 v(xb.vcn)=0.882563 v(xb.xc)=0.446316
+.nodeset v(xb.xcf.1)=1.2 v(xb.xrs.dt)=0 v(xbufi.ne)=1.45406 v(xbufi.nr)=0.10631
+.nodeset v(xbufi.nt)=0.0684025 v(xbufi.xq1a.s1)=9.23589e-10 v(xbufi.xq1b.s1)=9.23589e-10
+.nodeset v(xbufi.xq2a.s1)=9.23589e-10 v(xbufi.xq2b.s1)=9.23589e-10 v(xbufi.xqr.s1)=3.4931e-10
+.nodeset v(xbufi.xqta.s1)=1.01866e-09 v(xbufi.xqtb.s1)=1.01866e-09 v(xbufi.xqtc.s1)=1.01866e-09
+.nodeset v(xbufi.xrl1.dt)=0 v(xbufi.xrl2.dt)=0 v(xbufi.xrr.dt)=0 v(xbufi.xrt.dt)=0
+.nodeset v(xbufq.ne)=1.45406 v(xbufq.nr)=0.10631 v(xbufq.nt)=0.0684025 v(xbufq.xq1a.s1)=9.23589e-10
+.nodeset v(xbufq.xq1b.s1)=9.23589e-10 v(xbufq.xq2a.s1)=9.23589e-10 v(xbufq.xq2b.s1)=9.23589e-10
+.nodeset v(xbufq.xqr.s1)=3.4931e-10 v(xbufq.xqta.s1)=1.01866e-09 v(xbufq.xqtb.s1)=1.01866e-09
+.nodeset v(xbufq.xqtc.s1)=1.01866e-09 v(xbufq.xrl1.dt)=0 v(xbufq.xrl2.dt)=0 v(xbufq.xrr.dt)=0
+.nodeset v(xbufq.xrt.dt)=0 v(xc2c.a1)=6.21255e-08 v(xc2c.a2)=8.08297e-08 v(xc2c.a3)=1.2
+.nodeset v(xc2c.ar1)=3.22887e-07 v(xc2c.ar2)=3.41591e-07 v(xc2c.b1)=6.21255e-08
+.nodeset v(xc2c.b2)=8.08297e-08 v(xc2c.b3)=1.2 v(xc2c.b4)=6.30066e-08 v(xc2c.br1)=3.22887e-07
+.nodeset v(xc2c.br2)=3.41591e-07 v(xc2c.ga1)=1.2 v(xc2c.ga2)=1.2 v(xc2c.gb1)=1.2 v(xc2c.gb2)=1.2
+.nodeset v(xc2c.xac1.1)=2.5 v(xc2c.xac2.1)=6.21255e-08 v(xc2c.xar1.dt)=0 v(xc2c.xar2.dt)=0
+.nodeset v(xc2c.xbc1.1)=2.5 v(xc2c.xbc2.1)=6.21255e-08 v(xc2c.xbr1.dt)=0 v(xc2c.xbr2.dt)=0
+.nodeset v(xcvc.1)=0.25 v(xdiv.ckn)=1.40776 v(xdiv.ckp)=1.40776 v(xdiv.me)=0.0657561
+.nodeset v(xdiv.mh)=1.45281 v(xdiv.mt)=1.45281 v(xdiv.mx)=0.561039 v(xdiv.nd)=1.70376
+.nodeset v(xdiv.nr)=0.0993405 v(xdiv.se)=0.0657561 v(xdiv.sh)=1.45281 v(xdiv.st)=1.45281
+.nodeset v(xdiv.sx)=0.561039 v(xdiv.vcm)=1.43783 v(xdiv.xcc1.1)=2.49722 v(xdiv.xcc2.1)=2.49722
+.nodeset v(xdiv.xcd.1)=1.43783 v(xdiv.xqd.s1)=9.98374e-10 v(xdiv.xqm1.s1)=9.10388e-10
+.nodeset v(xdiv.xqm2.s1)=9.10388e-10 v(xdiv.xqm3.s1)=9.10388e-10 v(xdiv.xqm4.s1)=9.10388e-10
+.nodeset v(xdiv.xqm5.s1)=2.86606e-10 v(xdiv.xqm6.s1)=2.86606e-10 v(xdiv.xqm7a.s1)=3.96501e-10
+.nodeset v(xdiv.xqm7b.s1)=3.96501e-10 v(xdiv.xqm7c.s1)=3.96501e-10 v(xdiv.xqm7d.s1)=3.96501e-10
+.nodeset v(xdiv.xqr.s1)=3.45827e-10 v(xdiv.xqs1.s1)=9.10388e-10 v(xdiv.xqs2.s1)=9.10388e-10
+.nodeset v(xdiv.xqs3.s1)=9.10388e-10 v(xdiv.xqs4.s1)=9.10388e-10 v(xdiv.xqs5.s1)=2.86606e-10
+.nodeset v(xdiv.xqs6.s1)=2.86606e-10 v(xdiv.xqs7a.s1)=3.96501e-10 v(xdiv.xqs7b.s1)=3.96501e-10
+.nodeset v(xdiv.xqs7c.s1)=3.96501e-10 v(xdiv.xqs7d.s1)=3.96501e-10 v(xdiv.xr1.dt)=0
+.nodeset v(xdiv.xr2.dt)=0 v(xdiv.xrb1.dt)=0 v(xdiv.xrb2.dt)=0 v(xdiv.xrm1.dt)=0 v(xdiv.xrm2.dt)=0
+.nodeset v(xdiv.xrm7.dt)=0 v(xdiv.xrr.dt)=0 v(xdiv.xrs1.dt)=0 v(xdiv.xrs2.dt)=0 v(xdiv.xrs7.dt)=0
+.nodeset v(xl.n1)=2.49722 v(xl.n2)=2.49722 v(xl.n3)=2.5 v(xl.n4)=2.5 v(xld.ck)=3.82872e-07
+.nodeset v(xld.ckb)=1.26 v(xld.qh)=0.61851 v(xld.qhb)=0.61851 v(xld.ql)=0.61851 v(xld.qlb)=0.61851
+.nodeset v(xld.rh)=1.26 v(xld.rl)=1.26 v(xld.xfe.ahi)=1.26 v(xld.xfe.aih)=2.21864e-07
+.nodeset v(xld.xfe.ail)=2.21864e-07 v(xld.xfe.alo)=1.26 v(xld.xfe.bhi)=1.26
+.nodeset v(xld.xfe.bih)=2.21864e-07 v(xld.xfe.bil)=2.21864e-07 v(xld.xfe.blo)=1.26
+.nodeset v(xld.xfe.dn)=0.905544 v(xld.xfe.dp)=0.905543 v(xld.xfe.g)=0.370489
+.nodeset v(xld.xfe.hna)=0.887033 v(xld.xfe.hnb)=0.887033 v(xld.xfe.hpa)=0.887033
+.nodeset v(xld.xfe.hpb)=0.887033 v(xld.xfe.nr)=0.370058 v(xld.xfe.pd)=0.714113
+.nodeset v(xld.xfe.sn)=0.887033 v(xld.xfe.sp)=0.887033 v(xld.xfe.th)=0.931839
+.nodeset v(xld.xfe.tl)=0.839423 v(xld.xfe.vcm)=0.887036 v(xld.xfe.xccn.1)=2.62197
+.nodeset v(xld.xfe.xccp.1)=2.62197 v(xld.xfe.xcg.1)=0.370489 v(xld.xfe.xch.da)=1.26
+.nodeset v(xld.xfe.xch.db)=1.26 v(xld.xfe.xck.net2)=0.0477922 v(xld.xfe.xck.net4)=1.26
+.nodeset v(xld.xfe.xcl.da)=1.26 v(xld.xfe.xcl.db)=1.26 v(xld.xfe.xcth.1)=0.931839
+.nodeset v(xld.xfe.xctl.1)=0.839423 v(xld.xfe.xcvc.1)=0.887036 v(xld.xfe.xrbn.dt)=0
+.nodeset v(xld.xfe.xrbp.dt)=0 v(xld.xfe.xrg1.dt)=0 v(xld.xfe.xrg2.dt)=0 v(xld.xfe.xrv1.dt)=0
+.nodeset v(xld.xfe.xrv2.dt)=0 v(xld.xfe.xrw1.dt)=0 v(xld.xfe.xrw2.dt)=0
+.nodeset v(xld.xfe.xsh1.net1)=1.22825 v(xld.xfe.xsh2.net1)=1.22825 v(xld.xfe.xsl1.net1)=1.22825
+.nodeset v(xld.xfe.xsl2.net1)=1.22825 v(xld.xh1)=1.74708e-07 v(xld.xh1.clkneg)=2.44328e-07
+.nodeset v(xld.xh1.clkpos)=1.26 v(xld.xh1.db)=1.26 v(xld.xh1.net1)=1.26 v(xld.xh1.net2)=1.26
+.nodeset v(xld.xh1.net3)=1.21584 v(xld.xh1.net4)=3.99091e-07 v(xld.xh1.net5)=5.77803e-07
+.nodeset v(xld.xh1.net6)=1.26 v(xld.xh1.net7)=1.26 v(xld.xh1.net8)=0.0435998
+.nodeset v(xld.xh1.net9)=1.12236 v(xld.xh1.net10)=0.550534 v(xld.xh1.net11)=0.0454735
+.nodeset v(xld.xh1.net12)=3.07673e-08 v(xld.xl1)=1.74708e-07 v(xld.xl1.clkneg)=2.44328e-07
+.nodeset v(xld.xl1.clkpos)=1.26 v(xld.xl1.db)=1.26 v(xld.xl1.net1)=1.26 v(xld.xl1.net2)=1.26
+.nodeset v(xld.xl1.net3)=1.21584 v(xld.xl1.net4)=3.99091e-07 v(xld.xl1.net5)=5.77803e-07
+.nodeset v(xld.xl1.net6)=1.26 v(xld.xl1.net7)=1.26 v(xld.xl1.net8)=0.0435998
+.nodeset v(xld.xl1.net9)=1.12236 v(xld.xl1.net10)=0.550534 v(xld.xl1.net11)=0.0454735
+.nodeset v(xld.xl1.net12)=3.07673e-08 v(xpul.a)=9.48664e-08 v(xpul.a1)=1.2 v(xpul.bb)=7.64715e-08
+.nodeset v(xpul.enb)=1.2 v(xpul.g)=9.3319e-08 v(xpul.m)=1.35508e-07 v(xpul.n1)=1.2
+.nodeset v(xpul.n2)=1.33101e-07 v(xpul.nn)=1.2 v(xpul.o1)=1.2 v(xpul.p1)=1.2 v(xpul.p2)=1.79722e-07
+.nodeset v(xpul.t1)=1.2 v(xpul.t2)=2.10557e-07 v(xpul.x)=1.2 v(xpul.xb3.net1)=1.2 v(xpul.xcd.1)=1.2
+.nodeset v(xpul.xg1.net1)=0.0490594 v(xpul.xrd.dt)=0 v(xpul.y)=1.2 v(xrvc.dt)=0
+.nodeset v(xsspd.cs)=0.915387 v(xsspd.csd)=0.705635 v(xsspd.d1)=1.25525 v(xsspd.d2)=1.25323
+.nodeset v(xsspd.d3)=0.0168948 v(xsspd.dn)=0.870066 v(xsspd.dp)=0.870282 v(xsspd.enb)=1.26
+.nodeset v(xsspd.hn)=0.889545 v(xsspd.hp)=0.889545 v(xsspd.net_49_51_20_38)=0
+.nodeset v(xsspd.net_51_71_20_38)=0 v(xsspd.net_n2_8_n5_48)=0 v(xsspd.net_n5_n22_48)=0
+.nodeset v(xsspd.sn)=0.889545 v(xsspd.sp)=0.889545 v(xsspd.tail)=0.705623 v(xsspd.tg)=7.07688e-08
+.nodeset v(xsspd.vcm)=0.889548 v(xv.bq1)=1.63991 v(xv.bq2)=1.63991 v(xv.et)=0.781561
+.nodeset v(xv.et0)=6.1565e-08 v(xv.et1)=6.15645e-08 v(xv.et2)=6.15642e-08 v(xv.et3)=6.15641e-08
+.nodeset v(xv.g0)=2.8137e-08 v(xv.g1)=2.8137e-08 v(xv.g2)=2.8137e-08 v(xv.g3)=2.8137e-08
+.nodeset v(xv.gv1)=1.05248 v(xv.gv2)=1.05248 v(xv.nb)=1.64609 v(xv.nsw)=0.604647 v(xv.ntg)=0.559534
+.nodeset v(xv.nvg)=1.05248 v(xv.ra0)=0.604646 v(xv.ra1)=0.604646 v(xv.ra2)=0.604646
+.nodeset v(xv.ra3)=0.604646 v(xv.rb0)=0.604646 v(xv.rb1)=0.604646 v(xv.rb2)=0.604646
+.nodeset v(xv.rb3)=0.604646 v(xv.x0)=0.604645 v(xv.x1)=0.604645 v(xv.x2)=0.604645 v(xv.x3)=0.604645
+.nodeset v(xv.xca0.1)=2.49722 v(xv.xca1.1)=2.49722 v(xv.xca2.1)=2.49722 v(xv.xca3.1)=2.49722
+.nodeset v(xv.xcb1.1)=2.49722 v(xv.xcb2.1)=2.49722 v(xv.xcc0.1)=2.49722 v(xv.xcc1.1)=2.49722
+.nodeset v(xv.xcc2.1)=2.49722 v(xv.xcc3.1)=2.49722 v(xv.xcf.1)=0.559534 v(xv.xcfx.1)=2.49722
+.nodeset v(xv.xcv1.1)=2.49722 v(xv.xcv2.1)=2.49722 v(xv.xd1.dt)=0 v(xv.xd2.dt)=0 v(xv.xd3.dt)=0
+.nodeset v(xv.xd4.dt)=0 v(xv.xd5.dt)=0 v(xv.xdc1.1)=1.64609 v(xv.xdc2.1)=1.05248
+.nodeset v(xv.xdc3.1)=0.604647 v(xv.xq1.s1)=1.24116e-09 v(xv.xq2.s1)=1.24116e-09 v(xv.xrb1.dt)=0
+.nodeset v(xv.xrb2.dt)=0 v(xv.xrf.dt)=0 v(xv.xrg0.dt)=0 v(xv.xrg1.dt)=0 v(xv.xrg2.dt)=0
+.nodeset v(xv.xrg3.dt)=0 v(xv.xrsa0.dt)=0 v(xv.xrsa1.dt)=0 v(xv.xrsa2.dt)=0 v(xv.xrsa3.dt)=0
+.nodeset v(xv.xrsb0.dt)=0 v(xv.xrsb1.dt)=0 v(xv.xrsb2.dt)=0 v(xv.xrsb3.dt)=0 v(xv.xrv1.dt)=0
+.nodeset v(xv.xrv2.dt)=0 v(xv.y0)=0.604645 v(xv.y1)=0.604645 v(xv.y2)=0.604645 v(xv.y3)=0.604645
+.endif
 * KLU: the two hdiv4 add about 450 nodes of npn13G2 internals, and with the default solver the
 * matrix factorisation took about 3.4 s of a 1 ns run (of 15.7 s) against 0.9 s with KLU
 * (build/h4-osc/cost-h4, cost-h4-klu: the deck with 1 ns of transient, typ); the frequencies agree
 * to the six digits printed (benches/vco/osc_settle.sp at slow, with and without it)
-* noopiter: every operating point of the deck needs gmin stepping (the direct Newton iteration
-* never converged in the runs), so it starts there: 10 % less CPU a point at slow, the same
-* frequencies to the six digits printed (build/dev/nA-slow, nB-slow: band 4 at 0.25, 0.95 and
-* 0.6955 V, 53.6 s and 48.5 s)
+* noopiter (typ and slow; the control block turns it off at fast): gmin stepping at once, as the
+* direct Newton iteration never converged at every point there: 10 % less CPU a point at slow, the
+* same frequencies to the six digits printed (build/dev/nA-slow, nB-slow: band 4 at 0.25, 0.95 and
+* 0.6955 V, 53.6 s and 48.5 s); the fast corner runs the direct iteration from the .nodeset
 * No KLU since the lock detector's dummy track-and-hold: under KLU one operating point at fast
 * (code 12, vctl 0.8328 V) failed, "timestep too small" with "trouble with xv.xq1", in the CI run
 * of commit 7b3088d, and any ngspice error voids the run; the same point with ngspice's default
@@ -249,6 +405,11 @@ ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 .control
 set noaskquit
 let vddv = @vdd[dc]
+* the fast corner (vdd above 1.23 V, the .nodeset above): noopiter off, so that the operating point
+* runs the direct iteration from the .nodeset first (typ and slow keep noopiter: the header)
+if vddv gt 1.23
+  option noopiter=0
+end
 let ftarget = 16e9
 let dvk = 0.1
 * the points of one code, in the order run (at most 5): vctl and f

@@ -24,6 +24,12 @@ bands: the loop model's band tables - vco + coil on the loop's own tank loads, 1
 * to the digit (notes/hdiv4-standin-bands.md). Cost of those runs, on a machine loaded with 11 to
 * 15 runs: 2059 s for the 36 points at slow (57 s a point; 1620 s for 35 in the CI run), 438 and
 * 488 s for 8 points at typ and fast.
+* Its operating point converges by dynamic gmin stepping at every corner, at fast too (unlike
+* benches/osc.sp's there: the .ic on the core's base and the stand-in differ): the fast corner's
+* .nodeset and direct iteration of benches/osc.sp cut the CI run's three fast phase-2 decks (commit
+* e861a4a, codes 10, 11, 12, 2 points each) by 0 to 3 % on this machine (with it 95.7 / 90.6 /
+* 103.0 s, without 95.5 / 93.2 / 104.4 s, every point the same; build/h-osc/devb), so this deck
+* keeps noopiter alone; its cost is the 3 ns transient (notes/osc-deck-cost.md).
 * Everything below is the
 * former bench's header, unchanged but for what it says of itself: it is no longer a sign-off bench
 * of its own; its coupling capacitor figure (17.9 fF) is that of the sampler's first sizes, the

@@ -317,8 +317,10 @@ derate, no routing or antenna violation, 22871 um2 of design area; the RTL's log
 since that commit, so these figures are not of the RTL as it stands.
 
 `make test` runs Verilator's lint (`-Wall`), the Icarus reset test, the directed Icarus bench and
-the logic's bench with the loops closed around the loop model, without a parameter file and on
-the three corners' files.
+the logic's bench with the loops closed around the loop model without a parameter file (its run on
+the three corners' files is the sign-off's bench logic; `make test-logic-files` runs it by hand),
+and the test of the run slots (`tests/lib/slots-test.sh`: six tiny ngspice runs under two slots of
+`NGS_SLOTS` are never more than two at once, and a malformed `NGS_SLOTS` fails the run).
 - **The reset test** (`tests/logic/reset_test.sv`, `tests/logic/reset-test.sh`) starts with rst_n
   high, so every flop is unknown, asserts it 1 ns in (before the first rising edge), releases it
   and drives every input known (ld_hi / ld_lo, cnt and the dec pins from a fixed-seed LFSR, every
