@@ -66,10 +66,12 @@
 #   - once params.txt is made (the noise decks need it: the band and vctl of lock),
 #     benches/model-noise.sh beside what is left of the points' line, and sspll-model cold and
 #     openloop (under a second each); then sspll-model jitter.
-# So at most N + 2 ngspice at once (N - 1 band streams, the lock detector's deck, the block-deck
-# line, the points' line; 6 with N = 4, on 8 cores), N + 3 while
-# 10.5 and 9.0 GHz run side by side (at a corner where 12.0 GHz fails, from about its 7th to its
-# 14th minute at CI's times); before, N + 1 (the lock detector's deck was already one beyond N).
+# So at most N + 3 ngspice at once (N - 1 band streams, the lock detector's walk and latency runs,
+# the block-deck line, the points' line; 7 with N = 4, on 8 cores), N + 4 while 10.5 and 9.0 GHz
+# run side by side (at a corner where 12.0 GHz fails, after its first sure miss: about a minute of
+# CPU at slow, benches/model.sp); with NGS_SLOTS set, as in CI, every one of them takes a run slot
+# first (benches/lib/ngspice.sh), so the bench scripts of every bench and corner together run no
+# more than the slots at once.
 # Every dependency of the list above holds. The decks
 # and their inputs are those of MODEL_JOBS = 1; only when they run changes. A band's points do not
 # depend on the bands run before them in the same ngspice run: band 3 alone and bands 8 and 9 alone
