@@ -129,42 +129,35 @@
 # step's own tail, where the start's tail of the other sign had taken part of it away, and the
 # start's pull by the sampler's start-up is 1.3 to 4.6 ps at the step edge).
 #
-# Figures (schematic with the extracted sampler; presets 6 / 3 / 11). At typ, the nine views and
-# the band's three points (signoff sim run build/h-loop2/sim-typ2, 2026-12-21, on the working tree
-# over commit e861a4a's): phase_err0_ps 0.160, settle_ns 10, pre_step_dev_ps 5.269, phase_step_ps
-# 13.064, step_settle_ns 20, phase_dev_ps 0.028, lock_ppm 1.2710, spur_dbc -44.467, power_mw
-# 33.4451, ld_reads_final 5, ld_out_final 0, ld_reads_step 5, ld_out_step 1, vctl load 216.4 fF,
-# step_err_pct 29.01 % (over the 20 % limit; the largest difference is at the step edge itself,
-# where the transistors start 3.5 ps short of the step). Against the six-view deck of the clean-clone
-# CI run of commit e861a4a (phase_err0_ps 0.243, pre_step_dev_ps 5.280, phase_step_ps 13.056,
-# lock_ppm 1.2402, spur_dbc -44.472, power_mw 33.4449, vctl load 216.6 fF, step_err_pct 29.30; the
-# other figures as now): the views move the oscillator's start from its kick by 0.1 to 0.2 ps, as
-# every change of the circuit tried did while the tank is small and the first sampler kick meets it
-# (-0.083 ps at the first edge here), and the loop pulls that in: +0.034 ps at the step edge (so
-# step_err_pct -0.29 points), under 0.001 ps from edge 30 on, which over the 40 ns window is 0.03 ppm
-# of lock_ppm and 0.005 dB of spur; power_mw +0.2 uW of vddh with the window's vctl 48 uV higher
-# (every row keeps its status; notes/loop-cost-cut-2.md). At slow / fast the figures are still those
-# of that CI run with the six views and the rule's band points: phase_err0_ps 0.401 / 0.057,
-# settle_ns 10 / 10, pre_step_dev_ps 2.577 / 3.264, phase_step_ps 12.096 / 12.814, step_settle_ns
-# 36 / 18, phase_dev_ps 0.337 / 0.037, lock_ppm 12.7386 / 0.6458, spur_dbc -43.857 / -44.323,
-# ld_reads_final 5, ld_out_final 0, ld_reads_step 5, ld_out_step 1, vctl load 208.3 / 208.3 fF,
-# step_err_pct 20.68 / 21.56 %; the views move their start as at typ (over the first 3 ns the largest
-# difference of the tank's crossings is 0.13 / 0.12 / 0.14 ps at typ / slow / fast, build/h-loop2/
-# prof/pA1 against pN1, sA-CORNER against sN-CORNER), so they are to move by about as much; the
-# next CI run gives them. What moved against the former 60-cycle run and why:
-# notes/loop-cost-cut.md.
-# Cost. At typ in build/h-loop2/sim-typ2 (this machine with 5 to 8 runs on 8 cores): cpu_s 1338 s,
-# the transistor run's ngspice 1025 s (KLU, 81 071 time points), the side run 312 s (sspd-char.sh
-# 133 s, the band's three points 102 s, the vctl load deck about 77 s). On the same machine the
-# CI deck's first 3 ns took 51.0 / 51.3 s and this deck's 39.8 / 39.0 s, one at a time
-# (build/h-loop2/prof/pA1, pN1, pN2, pA2: 23 % less, the transient alike), the CI run's vctl load
-# deck 95.9 s (build/h-loop2/vlold: the same 216.6 fF), and the band's fourth point about a third
-# of 102 s: the side run about 14 % less at typ and fast (four points to three) and about 20 % at
-# slow (five to three). Applied to the CI run's parts (typ's 23 % to every transistor run: slow's
-# and fast's first 3 ns gave 32 and 23 %, build/h-loop2/prof/sA-CORNER, sN-CORNER), the
-# transistor run is about 1480 / 1440 / 1570 s and the side run about 530 / 535 / 545 s at typ /
-# slow / fast, against 1927 / 1872 / 2044 s and 613 / 675 / 629 s in the CI run of commit e861a4a
-# (cpu_s 2541 / 2548 / 2674 s). Run histories: notes/loop-cost-cut-2.md, notes/loop-cost-cut.md,
+# Figures (schematic with the extracted sampler; presets 6 / 3 / 11; the clean-clone CI run of
+# commit 5554fab, typ / slow / fast): phase_err0_ps 0.160 / 0.477 / 0.194, settle_ns 10 / 10 / 10,
+# pre_step_dev_ps 5.269 / 2.555 / 3.293, phase_step_ps 13.064 / 12.079 / 12.806, step_settle_ns
+# 20 / 36 / 18, phase_dev_ps 0.028 / 0.339 / 0.036, lock_ppm 1.2710 / 12.7826 / 0.6279, spur_dbc
+# -44.467 / -43.854 / -44.318, power_mw 33.4451 at typ, ld_reads_final 5, ld_out_final 0,
+# ld_reads_step 5 and ld_out_step 1 at every corner, step_err_pct 29.01 / 20.64 / 21.59 % (over the
+# 20 % limit at every corner; at typ the largest difference is at the step edge itself, where the
+# transistors start 3.5 ps short of the step). The same at typ as the signoff sim run
+# build/h-loop2/sim-typ2 of the same deck (vctl load 216.4 fF there). Against the six-view deck of
+# the clean-clone CI run of commit e861a4a (typ / slow / fast: phase_err0_ps 0.243 / 0.401 / 0.057,
+# pre_step_dev_ps 5.280 / 2.577 / 3.264, phase_step_ps 13.056 / 12.096 / 12.814, lock_ppm 1.2402 /
+# 12.7386 / 0.6458, spur_dbc -44.472 / -43.857 / -44.323, power_mw 33.4449, step_err_pct 29.30 /
+# 20.68 / 21.56; the other figures as now): the views move the oscillator's start from its kick by
+# 0.1 to 0.2 ps, as every change of the circuit tried did while the tank is small and the first
+# sampler kick meets it (-0.083 ps at the first edge at typ), and the loop pulls that in: +0.034 ps
+# at the step edge at typ (so step_err_pct -0.29 points), under 0.001 ps from edge 30 on, which
+# over the 40 ns window is 0.03 ppm of lock_ppm and 0.005 dB of spur; power_mw +0.2 uW of vddh
+# with the window's vctl 48 uV higher (every row keeps its status; notes/loop-cost-cut-2.md). What
+# moved against the former 60-cycle run and why: notes/loop-cost-cut.md.
+# Cost (the same CI run, 8 cores busy): cpu_s 2207 / 2136 / 2336 s, the transistor run's ngspice
+# 1655 / 1599 / 1766 s (KLU, 81 071 time points at typ), the side run 550 / 536 / 569 s, against
+# 2541 / 2548 / 2674 s (transistor runs 1927 / 1872 / 2044 s, side runs 613 / 675 / 629 s) in the
+# CI run of commit e861a4a; the benches whose work did not change cost 1.03 to 1.26 times as much in
+# the later run (the README's cost section), so the cut in work is larger than these figures show.
+# On one machine, one at a time, the former deck's first 3 ns took 51.0 / 51.3 s and this deck's
+# 39.8 / 39.0 s (build/h-loop2/prof/pA1, pN1, pN2, pA2: 23 % less), slow's and fast's 32 and 23 %
+# less (build/h-loop2/prof/sA-CORNER, sN-CORNER); at typ alone, build/h-loop2/sim-typ2, cpu_s 1338
+# s (transistor run 1025 s, side run 312 s: sspd-char.sh 133 s, the band's three points 102 s,
+# the vctl load deck about 77 s). Run histories: notes/loop-cost-cut-2.md, notes/loop-cost-cut.md,
 # notes/loop-agreement-step.md, notes/agreement-sampler-startup.md,
 # notes/loop-presets-drawn-sampler.md, notes/loop-step-presets.md, notes/loop-sim-cost.md.
 #

@@ -163,9 +163,13 @@
 # that the points replace (the same counts); why the points, their checks against that search and
 # their earlier costs: notes/model-divider-points.md.
 #
-# The whole bench's CPU time in the clean-clone CI run of commit e861a4a (cpu_s; its parts from
-# cpu.txt, s; about 30 ngspice runs on 8 cores for the first 40 minutes):
+# The whole bench's CPU time in the clean-clone CI run of commit 5554fab (cpu_s; its parts from
+# cpu.txt, s; 12 to 14 ngspice runs on 8 cores, the bench scripts' runs in 5 run slots):
 #                  divider  lock detector  block decks  sspd-char  osc (tables)  noise   in all
+#   typ            159      534            253          238        977           185     2398
+#   slow           459      545            243          222        1067          196     2790
+#   fast           218      494            286          203        1113          191     2564
+# and in that of commit e861a4a (about 30 ngspice runs on 8 cores for the first 40 minutes):
 #   typ            583      1031           250          238        930           167     3206
 #   slow           1673     1023           248          233        1038          173     4398
 #   fast           631      939            293          246        1834          185     4136

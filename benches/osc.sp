@@ -131,6 +131,8 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 *   amp_min_v                            0.983965   0.875212   1.21499
 *   points                               36         35         38
 *   CPU s before / after                 573.9 / 707.0  523.7 / 724.7  1135.6 / 824.4
+*   CPU s in the clean-clone CI run of commit 5554fab (8 cores busy): 849.7 / 903 / 978.6 (the same
+*   figures as above at every corner)
 *   (CPU-s of one deck on this machine vary by up to 40 % with the load of the hour: at typ and slow
 *   the same path took 707.0 and 724.7 s after against 573.9 and 523.7 s before (the slow run on a
 *   first form of the deck, noopiter set from the control block at typ and slow), and at fast, every

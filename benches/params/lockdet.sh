@@ -97,7 +97,8 @@
 # Beside the former deck at typ on the same load (build/h-ld/M-typ: the walk, then the latency
 # deck, beside build/h-ld/base2-typ): 283 + 118 = 400 s against 818 s, 0.49 of it; the former
 # deck took 1031 / 1023 / 939 s in the clean-clone CI run of commit e861a4a, so about 500 / 500 /
-# 460 s there.
+# 460 s there. In the clean-clone CI run of commit 5554fab: 534 / 545 / 494 s (walk and latency), the
+# entries as the G runs give them at every corner.
 # notes/lockdet-deck-cost.md has the history (and what was tried and not taken).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)

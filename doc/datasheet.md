@@ -114,10 +114,11 @@ inputs' currents are drawn by the logic's drivers on vdd and are counted in the 
 
 Each window's two halves agree within 0.1 mW. The locked figure sat 0.12 mW above the loop bench's
 power_mw of its time (33.90 mW over its final 20 cycles, the CI run of commit 321187a), read here in
-the pull-in's first cycles. The clean-clone CI run of commit e861a4a reads power_mw 33.44 mW at typ
-(transistors, extracted sampler; section 5; 33.45 mW in that of commit 7b3088d) on the macro with
-the lock detector and the frequency counter, from a deck that takes the idle pfd, fcount,
-cml2cmos, tspc4 and retime and the lock detector's back end as views
+the pull-in's first cycles. The clean-clone CI run of commit 5554fab reads power_mw 33.45 mW at typ
+(transistors, extracted sampler; section 5; 33.44 mW in that of commit e861a4a, 33.45 mW in that of
+commit 7b3088d) on the macro with the lock detector and the frequency counter, from a deck that
+takes the idle pfd, fcount, cml2cmos, tspc4, retime, the held-off hdiv4 pair and fllcp's
+gate-holding cells and the lock detector's back end as views
 (benches/views.spice, notes/loop-views.md) and so leaves out about 0.1 mW of their draw (88 uA of
 vdd at typ). Where the draw goes: in power-down and FAIL, about 0.33 mA of vdd's 0.55 mA is fllcp's
 hold divider (hold = 1 in those states; fllcp's header: 332 uA) and most of the rest the pulser,
@@ -335,7 +336,7 @@ count by one a ns. The search assumes a monotonic bank.
 ## 5. Specification
 
 The specification's rows, each with its limit, its figure at each corner, where it comes from and
-the run that made it. Recorded run: the clean-clone CI run of commit e861a4a (`bash .ci/run` in a
+the run that made it. Recorded run: the clean-clone CI run of commit 5554fab (`bash .ci/run` in a
 fresh clone, 2026-12-21), made by `scripts/results-table` from that run's spec folder (signoff's
 `spec/table.md` and `spec/values.csv`), with "transistors, extracted sampler" written for the rows
 whose benches hold the sampler; the row detector_gain from the same run's sampler configuration.
@@ -344,41 +345,41 @@ their transistor schematics but for the sampler, whose extracted layout every be
 simulates. A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
 The loop bench starts near lock from the presets 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V at typ /
 slow / fast (benches/corners.sh) and steps the reference by 12 ps at edge 6 of 50 cycles, with
-the idle pfd, fcount, cml2cmos, tspc4 and retime and the lock detector's back end by views
-(benches/views.spice, notes/loop-cost-cut.md), so its power_mw leaves out about 0.1 mW of those
-blocks' draw. How the run ended: `make test` passed; `signoff run signoff/sspll.toml` ended
+the idle pfd, fcount, cml2cmos, tspc4 and retime, the held-off hdiv4 pair, fllcp's gate-holding
+cells and the lock detector's back end by views (benches/views.spice, notes/loop-cost-cut.md,
+notes/loop-cost-cut-2.md), so its power_mw leaves out about 0.1 mW of those blocks' draw. How the run ended: `make test` passed; `signoff run signoff/sspll.toml` ended
 SIGNOFF OPEN (its spec check 26 of 30 items, the four failed ones listed; faults 3 of 3) and `signoff run signoff/sspd.toml` SIGNOFF OPEN (DRC 0 errors, LVS match, detector_gain listed; fault 1 of 1) (DRC and LVS clean,
 detector_gain listed), every failed item listed in `signoff/pending`; the planted faults were
-caught (faults 3 of 3 in the macro's configuration in 493 s: lpf_r1_width by bandwidth_blocks at 24.07 MHz, vco_bank_units by osc_overlap_typ at -746.9 MHz, logic_state_reset by the reset test, which exited 1 and printed `reset-test: FAILED`; 1 of 1 in the sampler's: layout_open_via by LVS); 74.0 minutes and 459.8 CPU-minutes in all.
+caught (faults 3 of 3 in the macro's configuration in 620 s: lpf_r1_width by bandwidth_blocks at 24.07 MHz, vco_bank_units by osc_overlap_typ at -746.9 MHz, logic_state_reset by the reset test, which exited 1 and printed `reset-test: FAILED`; 1 of 1 in the sampler's: layout_open_via by LVS); 63.4 minutes and 376.0 CPU-minutes in all.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit e861a4a |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit e861a4a |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit e861a4a |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit e861a4a |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit e861a4a |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit e861a4a |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.2402 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.2402 | 12.7386 | 0.6458 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.472 | -43.857 | -44.323 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.472 | -43.857 | -44.323 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit e861a4a |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4449 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit e861a4a |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.3 | 20.68 | 21.56 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit e861a4a |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit e861a4a |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit e861a4a |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit e861a4a |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit e861a4a |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit e861a4a |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e861a4a |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e861a4a |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e861a4a |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e861a4a |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit e861a4a |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit e861a4a (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit 5554fab |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit 5554fab |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit 5554fab |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit 5554fab |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit 5554fab |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 5554fab |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | 12.7826 | 0.6279 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.467 | -43.854 | -44.318 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.467 | -43.854 | -44.318 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 5554fab |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4451 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.01 | 20.64 | 21.59 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 5554fab |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 5554fab |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 5554fab |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit 5554fab |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 5554fab |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 5554fab |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5554fab |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5554fab |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5554fab |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5554fab |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 5554fab |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 5554fab (signoff run signoff/sspd.toml) |
 
 helper_range reads "at least" at typ and fast: the bench runs the chain at its fixed points,
 12.0 GHz first, and stops there when that passes, as it did at typ and fast (signoff prints the
@@ -461,11 +462,11 @@ Each plot is generated by a committed script (`make plots`; the scripts in `scri
 the layout's in `layout/plot.py`) from the folders of one sign-off run (`make plots
 PLOT_RUN=build/signoff/sspll`, the folder that `signoff run signoff/sspll.toml` fills); each
 image names at its foot the run it was drawn from, read from the run's folder. The images here
-are drawn from the clean-clone CI run of commit e861a4a (`make plots` in that run's clean clone,
+are drawn from the clean-clone CI run of commit 5554fab (`make plots` in that run's clean clone,
 after the run).
 
 **Tuning curves** (transistors, extracted sampler): the 16 bands at typ, slow and fast as the
-sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit e861a4a (its
+sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit 5554fab (its
 `run.log` at each corner: every code at vctl
 0.25 and 0.95 V and up to three more points in a band that reaches 16 GHz, each point a transient
 of 0.8 ns on the tank's real loads; section 5), each simulated point marked and joined by
@@ -475,29 +476,29 @@ is the 15.6 to 16.4 GHz that the specification asks of every corner.
 ![tuning curves](tuning-curves.png)
 
 **Lock transient, cold start** (model): `sspll-model cold PARAMS --fref 500e6 --trace` on the
-model bench's parameter file at typ of the clean-clone CI run of commit e861a4a, the loop model
+model bench's parameter file at typ of the clean-clone CI run of commit 5554fab, the loop model
 around the Verilated logic from the release of reset with vctl at mid-rail, each of the logic's
 states shaded and named by its state code (the band search's trials, the hand-over, the
-certification and the lock at 2.888 us in band 6; `make plots`, which names the run from its
+certification and the lock at 2.888 us in band 6, as in the run of commit e861a4a; `make plots`, which names the run from its
 folder).
 
 ![cold start](lock-cold-start.png)
 
 **Lock transient, phase step** (transistors, extracted sampler; and the model beside them): the
-loop bench's run at typ in the clean-clone CI run of commit e861a4a: the phase error at each
+loop bench's run at typ in the clean-clone CI run of commit 5554fab: the phase error at each
 reference edge from the start near lock (grey), through the 12 ps reference step at edge 6 and
 its settling, with the loop model's answer to the same step from the same settled state. The
-transistors meet the step 3.5 ps short of it (first error 8.48 ps against the model's 12.00): the
+transistors meet the step 3.5 ps short of it (first error 8.52 ps against the model's 12.00): the
 sampler's own start-up pulled the oscillator early over the first edges, and the step lands on
 that pull (notes/loop-cost-cut.md); that is the largest difference, at the step edge itself,
-step_err_pct 29.30 % (20.68 / 21.56 % at slow / fast; section 10).
+step_err_pct 29.01 % (20.64 / 21.59 % at slow / fast; section 10).
 
 ![phase step](lock-phase-step.png)
 
 **Phase noise by source** (model; an estimate from simulated sensitivities and device noise,
 since ngspice has no periodic noise analysis and its devices are silent in transient): the
 locked loop's output phase noise at typ by source, from the model bench's run at typ in the
-clean-clone CI run of commit e861a4a (jitter_ps 0.1110), through
+clean-clone CI run of commit 5554fab (jitter_ps 0.1110), through
 `sspll-model jitter --spectra`. The reference's profile is a stated assumption, not a measured
 source; the oscillator's share is drawn whole and in its two parts, its white part and the
 bound on its 1/f^3 part, split by the noise file's own grid.
@@ -505,7 +506,7 @@ bound on its 1/f^3 part, split by the noise file's own grid.
 ![phase noise](phase-noise.png)
 
 **Layout of the sampler** (the drawn block, `layout/sspd.py`; DRC and LVS clean in the clean-clone
-CI run of commit e861a4a): 92.7 x 58.1 um, drawn by `layout/plot.py` from the GDS that
+CI run of commit 5554fab): 92.7 x 58.1 um, drawn by `layout/plot.py` from the GDS that
 `layout/sspd.py` writes (`make layout plot-layout`), with its ports and the nets named on its
 tracks.
 
@@ -538,7 +539,7 @@ was in preparation), as every figure of this IP is. What changed here:
 | helper's divider | 56 = 2 x 2 x 2 x 7: two CML divide-by-2 with a buffer between them, a C2MOS divide-by-2 and a NOR-based divide-by-7 of C2MOS latches (Section II.D) | a CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | one sg13_lv TSPC stage toggles to 5.0 GHz and cml2cmos swings rail to rail to 3 GHz at slow (tspc2's and cml2cmos's headers: benches/tspc2/tspc_stage.sp, benches/cml2cmos/cml2cmos_char.sp), against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz |
 | detector | a PFD with a deliberate dead zone on the divided output and the reference (Section II.D) | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic; the dead zone is in fllcp | one comparison a clk125 cycle (fllcp pumps on the pfd's outputs; the present logic takes no decision on the retimed ones, its band search counts fcount's edges); dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 (the pfd's header) |
 | band control | the 4-bit up/down counter, which jumps between two codes while the core locks (Section II.D) | the control logic sspll_ctrl (its header gives the sequence) | the specification asks for a sequencer, a band search, and lock and loss-of-lock detection |
-| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row; 39.6 MHz at typ, 29.9 and 58.9 MHz at slow and fast in the clean-clone CI run of commit e861a4a, section 10) | the crossover is set by Kpd Kvco R1 |
+| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row; 39.6 MHz at typ, 29.9 and 58.9 MHz at slow and fast in the clean-clone CI run of commit 5554fab, section 10) | the crossover is set by Kpd Kvco R1 |
 
 **What the published design has that this IP has not:** the oscillator's 4-bit bias-current
 calibration; the combined resonator (inductor and capacitor together in the RF metal, which the
@@ -570,19 +571,19 @@ says so.
 ## 10. Unmet and open
 
 What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason (the
-figures of the clean-clone CI run of commit e861a4a; device_stress from its own runs):
+figures of the clean-clone CI run of commit 5554fab; device_stress from its own runs):
 
 | row | figure | limit | why, in short |
 |---|---|---|---|
-| agreement | 29.30 / 20.68 / 21.56 % at typ / slow / fast (transistors, extracted sampler, against the model) | at most 20 % | the step now comes at edge 6 of a run started near lock, and it lands on the sampler's own start-up pull (4.6 / 2.6 / 1.3 ps at the step edge: at typ the largest difference is at the step edge itself, notes/loop-cost-cut.md); the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). Before, 25.28 / 35.28 / 24.78 % (the CI run of commit 7b3088d, 60 cycles from 14 ps off lock) |
+| agreement | 29.01 / 20.64 / 21.59 % at typ / slow / fast (transistors, extracted sampler, against the model) | at most 20 % | the step now comes at edge 6 of a run started near lock, and it lands on the sampler's own start-up pull (4.6 / 2.6 / 1.3 ps at the step edge: at typ the largest difference is at the step edge itself, notes/loop-cost-cut.md); the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). Before, 25.28 / 35.28 / 24.78 % (the CI run of commit 7b3088d, 60 cycles from 14 ps off lock) |
 | bandwidth | 39.61 / 29.93 / 58.88 MHz at typ / slow / fast (model), at bands 6 / 3 / 11 | 30 to 50 MHz | the loop gain goes with Kpd x R1 x Kvco, and the detector's gain spreads by about 1.8 over the corners, so the crossover leaves the window at both ends; R1 cannot centre both; not yet mended (notes/lpf-bandwidth-fast.md). 29.10 / 58.78 MHz at slow / fast in the CI run of commit 7b3088d, before the band tables' two phases (notes/band-tables-points.md) |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
 | detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout, in the same run (signoff run signoff/sspd.toml) | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
 | logic_bench | 111 failed checks in 110 of 3981 cases (model; 1 / 110 / 0 on the typ / slow / fast files of tests/cases/model/, those of the CI run of commit 7b3088d) | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
 | lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.957 us at slow, 512.5 MHz (model; typ 2.921, fast 2.913 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and hands over in band 0, the top band, read fast; the sub-sampling loop's own grab from there (fcp_en low: no pull-in by the helper) takes about 0.84 us before the certifying run starts (section 4) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
-| signoff_cpu_budget (the project's budget, not a row of the specification) | 459.8 CPU-minutes and 74.0 minutes of wall time on 8 cores for the whole CI run | 200 CPU-minutes, 45 minutes | the bench model, the loop bench and the oscillator bench with its fault's rerun (README, "What the sign-off costs") |
-| spur_stretch (a stretch row, gating nothing) | -44.47 / -43.86 / -44.32 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
+| signoff_cpu_budget (the project's budget, not a row of the specification) | 376.0 CPU-minutes and 63.4 minutes of wall time on 8 cores for the whole CI run (459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the bench model, the loop bench and the oscillator bench with its fault's rerun (README, "What the sign-off costs") |
+| spur_stretch (a stretch row, gating nothing) | -44.47 / -43.85 / -44.32 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
 
 A receiver team should also read: the lock time at slow (3.96 us at 512.5 MHz) sits close to its
 4 us, and on the committed parameter files the logic's bench finds slow cold starts up to 5.37 us

@@ -29,3 +29,15 @@ least): the three loop transistor runs, the longest, take no slot and start at o
 that signoff starts itself (the oscillator's corners, the divider's samples, the sampler's bench)
 are signoff's own (its `-j`). Outside CI, with NGS_SLOTS unset, nothing waits. A run that waits for
 a slot polls every 2 s; its .cpu line times only its ngspice.
+
+**What it did.** In the clean-clone CI run of commit 5554fab (5 slots on 8 cores; 63.4 minutes,
+376.0 CPU-minutes) 12 to 14 ngspice runs shared the cores for most of the run instead of about
+30, and the same decks cost as much as before: the divider bench's samples 23.6 to 31.9 s (28.7 s
+for sample 1 at typ; 27 s a sample in the run of commit e861a4a), and the benches whose work had not
+changed 1.03 to 1.26 times their CPU of that run (logic 408 against 349 s, flow 700 against 573 s,
+loopgain 345 against 273 s). So the count of runs at once is not what costs the CPU: with every core
+of this virtual machine busy a run takes about twice its CPU of an idle machine whatever shares the
+cores, and from run to run the machine itself varies by a fifth or more. The slots stay: they keep
+the bench scripts' streams from crowding out the loop runs and the runs that signoff starts, and
+they cost nothing outside CI. A CPU-minute figure of a CI run on 8 busy cores is about twice the
+work's CPU on an idle machine; the README's cost section says so beside the budget.
