@@ -683,7 +683,7 @@ On 2 cores this run needs at least 188 minutes (376.0 CPU-minutes over 2 cores),
 the sign-off still cannot land there. Its wall time on 8 cores: `signoff run signoff/sspll.toml`
 took 60.1 minutes, its spec check 49.7 (the loop bench ended 41 to 44 minutes in at its three
 corners, the bench model 46 to 50 minutes in, its noise decks last, with most cores idle for the
-last 6 minutes or so), then the faults 10.3 minutes, the oscillator bench at typ again alone on
+last few minutes), then the faults 10.3 minutes, the oscillator bench at typ again alone on
 the machine for most of it. What would bring
 it inside: the oscillator bench in parallel streams (its fault's rerun is the run's tail, with
 seven cores idle), the bench model's noise decks started earlier, and about half the work again
