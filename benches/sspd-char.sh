@@ -20,7 +20,7 @@
 # the approach of benches/sspd/sspd_gain.sp (at 16 GHz the tank's 240 fF differential, coil.spice,
 # presents about 21 ohm a side), with the macro's 5.4 fF of tank wire a side, at the amplitude
 # that the loop's own tank has at the corner's preset band (AMP below).
-# The timing: both copies sit at the expected lock timing for the first 8 reference cycles (the
+# The timing: both copies sit at the expected lock timing for the first 10 reference cycles (the
 # lead-in), then copy A's sine is delayed more each cycle and copy B's advanced: 6 steps of 2.5 ps
 # (to +-15 ps) and 3 of 5 ps (to +-30 ps), one timing a reference cycle, so the table covers the
 # whole 62.5 ps cycle (2.5 ps apart within +-15 ps of the lead-in, 5 ps outside, 2.5 ps across
@@ -67,24 +67,12 @@
 #          peak differential over the final 10 ns of a 24-cycle run, build/h2-agree/loop-typ-c24),
 #          slow 0.508 V and fast 0.634 V (1.013 V and 1.263 V in 4-cycle pump-off runs of the loop
 #          bench, build/h2-agree/amp-slow and amp-fast)
-# Cost (CPU time of the ngspice run, on a machine of 8 cores loaded with 10 to 16 runs): 248 /
-# 248 / 269 s at typ / slow / fast (build/model-CORNER); two full copies took 316 s at typ and
-# 380 s at fast (build/hm-before-typ/p2/model-params/sspd, build/hm-before-fast/sspd); the # line
-# of CPU and wall time gives each run's own.
-# Results (extracted sampler, copy B driven; runs build/model-typ, model-slow, model-fast,
-# spec/model/CORNER/model-params/sspd): Kpd at lock 2.623 / 1.722 / 3.789 uA/ps (bracketing pair),
-# 2.452 / 1.660 / 3.759 uA/ps (least squares over +-5 ps), lock timing 52.405 / 41.299 / 18.235 ps,
-# pins 1.036 / 1.014 / 1.262 V peak differential, typ / slow / fast; the lead-in's last two cycles
-# differed by 1.98 / 0.04 / 0.10 % of the peak current. Against two full copies (the baseline's
-# runs runs/model-typ, model-slow, and build/hm-before-fast at fast): lock timing within
-# 0.001 / 0.002 / 0.0001 ps, the table within 0.15 / 0.14 / 0.16 uA (0.56 / 0.78 / 0.50 % of the peak),
-# the copy-A side of it the same.
-# Settling: the lead-in is not quite settled after 8 cycles: at typ its cycles 6 and 7 differed by
-# 0.66 uA, 2.6 % of the peak current, about 0.25 ps of lock timing a cycle (run
-# build/h2-agree/signoff-loop-typ/spec/loop/typ/agree/model-params/sspd, schematic); the script
-# fails above 4 %. The drawn sampler (larger coupling capacitor, its wire) settles slower: 8
-# cycles left its typ lead-in over the 4 % (1.21 uA between its last two cycles), so the lead-in
-# is now 10 cycles and the check compares its cycles 8 and 9.
+# The lead-in is 10 cycles: with 8 the drawn sampler's typ lead-in failed the 4 % check below.
+# Results (extracted sampler, copy B driven; the bench model's runs in the clean-clone CI run of
+# commit 5554fab, spec/model/CORNER/model-params/sspd): Kpd at lock 2.338 / 1.503 / 4.056 uA/ps
+# (bracketing pair), 2.228 / 1.472 / 3.782 uA/ps (least squares over +-5 ps), lock timing 54.616 /
+# 45.496 / 21.604 ps, pins 1.033 / 1.010 / 1.258 V peak differential, typ / slow / fast; cost
+# there 238 / 222 / 203 CPU-s (8 cores busy). History: notes/sspd-char-header-history.md.
 # Any failure of ngspice, a missing or non-finite measurement, a walk that does not step by
 # 2.5 ps (5 ps), no rising zero crossing, one too far from the lead-in, or a lead-in that moves
 # by more than 4 % of the peak exits non-zero with nothing on stdout.
