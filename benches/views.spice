@@ -153,7 +153,9 @@ rd dec_dn vss 10k
 *             xud, xdd, xug, xdg, xih: 36 MOS), static with up = dn = hold = 0, are replaced by
 *             10 kohm to the level each holds there (upgb and holdb high, dng low) with the gate
 *             wires' 1.7 fF. The nodes up, dn and hold are static in the run; their gate loads are
-*             left out.
+*             left out. 10 kohm, not a tie to the rail: with the gates tied straight to the rails
+*             KLU's operating point failed at typ (notes/loop-cost-cut-2.md); no DC current flows
+*             through them, so the value sets no figure.
 .subckt hdiv4_off vddh vss inp inn en outp outn
 xfa vddh inp ackp vss npn13G2 Nx=1
 xfb vddh inn ackn vss npn13G2 Nx=1

@@ -14,7 +14,9 @@ vref refs 0 pulse(0 {vdd} 500p 50p 50p 950p 2n)
 rref refs ref 50
 ven en 0 {vdd}
 xpul vdd 0 ref en trk trkb pls plsb refo pulser
-* refo: its wire, and about the gate capacitance of refdiv4's clock input (not in these decks)
+* refo: its wire (7 fF), and 6 fF for refdiv4's clock input, which these decks leave out: a round
+* figure a little above one tspc2 clock pin with 1.7 fF of wire (4.0 / 4.4 / 5.0 fF at typ / slow /
+* fast, fcount.spice); not measured on refdiv4 itself
 crefo refo 0 7f
 cdiv refo 0 6f
 cwt trk 0 8.5f
