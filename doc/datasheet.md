@@ -582,7 +582,7 @@ figures of the clean-clone CI run of commit 5554fab; device_stress from its own 
 | logic_bench | 111 failed checks in 110 of 3981 cases (model; 1 / 110 / 0 on the typ / slow / fast files of tests/cases/model/, those of the CI run of commit 7b3088d) | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
 | lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.957 us at slow, 512.5 MHz (model; typ 2.921, fast 2.913 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and hands over in band 0, the top band, read fast; the sub-sampling loop's own grab from there (fcp_en low: no pull-in by the helper) takes about 0.84 us before the certifying run starts (section 4) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
-| signoff_cpu_budget (the project's budget, not a row of the specification) | 376.0 CPU-minutes and 63.4 minutes of wall time on 8 cores for the whole CI run (459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the bench model, the loop bench and the oscillator bench with its fault's rerun (README, "What the sign-off costs") |
+| signoff_cpu_budget (the project's budget, not a row of the specification) | 372.8 CPU-minutes and 63.8 minutes of wall time on 8 cores for the whole CI run of commit f6fa595 (376.0 and 63.4 for commit 5554fab, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the bench model, the loop bench and the oscillator bench with its fault's rerun (README, "What the sign-off costs") |
 | spur_stretch (a stretch row, gating nothing) | -44.47 / -43.85 / -44.32 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
 
 A receiver team should also read: the lock time at slow (3.96 us at 512.5 MHz) sits close to its
