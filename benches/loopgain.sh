@@ -4,7 +4,7 @@
 # transistors at the corner, a short bench that sees the loop filter.
 #   benches/loopgain.sh   (with the sign-off environment, as benches/model-params.sh;
 #                          by hand: scripts/params-by-hand's environment, see below)
-# What it runs: benches/model-params.sh OUT --bands B --step-only --points VA,VB in $SIGNOFF_DIR:
+# What it runs: benches/model-params.sh OUT --bands B --step-only --points VA,VB --jobs 2 in $SIGNOFF_DIR:
 #   - the filter, benches/params/lpf.sp (circuits/lpf.spice alone, .ac of its admittance at
 #     1 kHz and 100 MHz): lpf_r1, lpf_c1, lpf_c2;
 #   - the sampler, benches/sspd-char.sh: sspd_current (its slope at the lock crossing is Kpd),
@@ -44,7 +44,10 @@
 # of its table that holds the lock point: the two differ by that slope alone.
 # Cost: sspd-char.sh most of it (about 230 to 250 s at typ), the two band points about 45 s each,
 # the filter's .ac under 1 s: 334 to 348 CPU-s above, on a machine of 8 cores loaded to 11 to 15
-# (notes/fault-lpf-short-bench.md).
+# (notes/fault-lpf-short-bench.md). The band points' deck runs beside the others (model-params.sh
+# --jobs 2: two ngspice at once), so the bench's wall time is about the sampler deck's alone: the
+# planted fault's rerun of this bench comes after the rest of the sign-off, where a serial bench
+# was part of the run's tail.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/lib/ngspice.sh"
@@ -61,7 +64,7 @@ mkdir -p "$dir"
 export NGS_CPU_LOG=$dir/cpu.txt
 : > "$NGS_CPU_LOG"
 out=$dir/loopgain.params
-SIGNOFF_DIR=$dir bash "$root/benches/model-params.sh" "$out" --bands "$band" --step-only --points "$pts" \
+SIGNOFF_DIR=$dir bash "$root/benches/model-params.sh" "$out" --bands "$band" --step-only --points "$pts" --jobs 2 \
   > "$dir/params.log" 2>&1 || { tail -20 "$dir/params.log" >&2; echo "error: benches/model-params.sh failed (see $dir/params.log)" >&2; exit 1; }
 if ! "$model" openloop "$out" --band "$band" > "$dir/openloop.txt" 2>&1; then
   cat "$dir/openloop.txt" >&2

@@ -180,56 +180,15 @@ val() {
 # kernel has no autogroup it does nothing (notes/ci-autogroup.md).
 low_group() { { echo 5 > /proc/self/autogroup; } 2> /dev/null || true; }
 export -f low_group
-oscdeck=$root/benches/params/bands.sp
-edgedeck=$root/benches/osc.sp
-oscfor='^foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\s*$'
 # The tables' two ways (the osc step's header above): with all bands (and no --points), two phases:
 # the band edges of every code from the oscillator bench's deck (benches/osc.sp, 0.8 ns points,
 # its own rule cut to the edges), then benches/params/bands.sp (3 ns points) for the codes whose
 # edges lie either side of 16 GHz, from those edges on; with some bands (or --points), bands.sp
 # alone, every point of it.
 if [ "$bands" = all ] && [ -z "$pointsl" ]; then twophase=1; else twophase=0; fi
-# oscsp FILE CODES [MODE [ARGS]]: an osc deck for CODES into FILE, checked. MODE:
-#   full          benches/params/bands.sp, its rule (or the --points list, adapt = 0)
-#   edges         benches/osc.sp cut to the band edges (adapt = 0); its relative includes left out
-#                 (the netlist holds lockdet; views.spice comes first)
-#   given F0 F1   bands.sp for one code with its edges' frequencies given (given = 1, fg0, fg1)
-#   list V...     bands.sp for one code at the vctl list V... alone (adapt = 0)
-oscsp() {
-  local out=$1 cds=$2 mode=${3:-full} src nfor
-  shift 3 2>/dev/null || shift $#
-  src=$oscdeck; [ "$mode" = edges ] && src=$edgedeck
-  nfor=$(grep -cE "$oscfor" "$src" || true)
-  [ "$nfor" = 1 ] || { echo "error: ${src#$root/} has not exactly one line 'foreach cd 0 1 ... 15'" >&2; return 1; }
-  # (and $ROOT, which the oscillator bench's deck names for scripts/ngspice-cpu.awk, as signoff
-  # writes it: the project's root)
-  local seds=(-e "s/$oscfor/foreach cd $cds/" -e "s#\\\$ROOT\\b#$root#g") checks=("foreach cd $cds")
-  local vl=""
-  case $mode in
-    full) if [ -n "$pointsl" ]; then vl=$pointsl; fi ;;
-    edges) seds+=(-e 's/^let adapt = 1$/let adapt = 0/' -e '/^\.include \.\.\/(circuits\/lockdet|benches\/views)\.spice\s*$/d')
-           checks+=("let adapt = 0") ;;
-    given) seds+=(-e 's/^let given = 0$/let given = 1/' -e "s/^let fg0 = 0\$/let fg0 = $1/" -e "s/^let fg1 = 0\$/let fg1 = $2/")
-           checks+=("let given = 1" "let fg0 = $1" "let fg1 = $2") ;;
-    list) vl="$*" ;;
-    *) echo "error: oscsp: mode $mode" >&2; return 1 ;;
-  esac
-  if [ -n "$vl" ]; then
-    seds+=(-e 's/^let adapt = 1$/let adapt = 0/' -e "s/^  set vlist = \\( 0\\.25 0\\.95 \\)\$/  set vlist = ( $vl )/")
-    checks+=("let adapt = 0" "  set vlist = ( $vl )")
-  fi
-  {
-    head -1 "$src"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $root/benches/views.spice"
-    tail -n +2 "$src" | sed -E "${seds[@]}"
-  } > "$out"
-  local c; for c in "${checks[@]}"; do
-    grep -qxF "$c" "$out" || { echo "error: the deck's restriction '$c' did not take in $out" >&2; return 1; }
-  done
-  ! grep -qE '^\.include \.\./' "$out" || { echo "error: a relative include is left in $out" >&2; return 1; }
-}
+# oscsp FILE CODES [MODE [ARGS]]: an osc deck for CODES into FILE, checked (benches/lib/oscdecks.sh,
+# which the bench osc's script shares; its header lists the modes)
+source "$root/benches/lib/oscdecks.sh"
 osc_pids=()
 osc_dirs=()
 osc_codes=()

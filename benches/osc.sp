@@ -7,6 +7,10 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * The loop model's band tables take their band edges from this deck too (benches/model-params.sh,
 * phase 1 of its osc step: adapt = 0, each code at 0.25 and 0.95 V alone; the points that the
 * model's Kvco reads come from benches/params/bands.sp, 3 ns; notes/band-tables-points.md).
+* The bench osc (benches/osc.sh) runs it in three ngspice runs side by side, the codes dealt round
+* robin (benches/lib/oscdecks.sh, mode bench: this deck whole, its relative includes left out, as
+* the netlist holds lockdet), and reads the oscpt lines in code order: the same lines as one run of
+* the whole deck (benches/osc.sh's header).
 * Run by hand (sspd drawn: signoff simulates its extracted netlist, and so does this helper, from
 * build/extracted/sspd.spice; scripts/sim would take the schematic):
 *   benches/vco/osc_bands.sh benches/osc.sp typ RUNDIR "0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
@@ -112,8 +116,10 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * 1 mK, dp/dn within 0.3 mV), the latch at the same balanced point (0.6185 V); the frequencies move
 * by 0.01 MHz at most (four points to ten digits, build/h-osc/dev/p45-base-fast, p45-new-fast),
 * which flips the sixth digit of a point that lies that near its rounding: see the figures below.
-* Output: one line a point, "oscpt code=<n> vctl=<V> f=<Hz> amp=<V>"; nothing else in name = value
-* form; build/bin/sspll-measure osc reads the lines and prints the figures.
+* Output: one line a point, "oscpt code=<n> vctl=<V> f=<Hz> amp=<V>", and the run's cpu_s; the
+* bench osc (benches/osc.sh) puts the oscpt lines of its three runs in code order, build/bin/sspll-measure
+* osc reads them and prints the figures, and the bench prints its own cpu_s (the three runs' and the
+* measurement's).
 * Figures and cost now (schematic blocks, sspd extracted; `signoff sim signoff/sspll.toml osc
 * --corner C --out build/h-osc/after-C`, one corner at a time, with one other ngspice run of these
 * measurements beside it, machine load 3 to 6 on 8 cores; before: the same deck before the fast
@@ -509,8 +515,9 @@ foreach cd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   let vddv = @vdd[dc]
 end
-* the run's own CPU time (user + system of this ngspice), a figure: cpu_s (scripts/ngspice-cpu.awk;
-* signoff writes the project's root for $ROOT, and so does benches/model-params.sh in its copies)
+* the run's own CPU time (user + system of this ngspice): cpu_s (scripts/ngspice-cpu.awk; the
+* copies of benches/lib/oscdecks.sh, which the bench osc and benches/model-params.sh run, have the
+* project's root for $ROOT; the bench osc prints a cpu_s of its own, not these)
 shell awk -f $ROOT/scripts/ngspice-cpu.awk
 .endc
 .end

@@ -1,6 +1,6 @@
 # benches/lib/ngspice.sh: how the model bench's scripts run ngspice (sourced, not run).
-# Used by benches/model.sh, benches/model-params.sh, benches/sspd-char.sh and
-# benches/model-noise.sh; usable by any bench script that writes its own decks:
+# Used by benches/model.sh, benches/model-params.sh, benches/sspd-char.sh, benches/model-noise.sh
+# and benches/osc.sh; usable by any bench script that writes its own decks:
 #   source "$root/benches/lib/ngspice.sh"
 #   ngs_spiceinit DIR                 DIR/.spiceinit: one thread, the kit's OSDI models
 #   ngs_run [options] DIR NAME        ngspice -b NAME.sp in DIR; fails clearly
@@ -24,12 +24,13 @@
 # first takes one of N slots, an flock on FOLDER/slot.K (K = 1..N), holds it while its ngspice runs
 # and gives it back after, so that the runs of every bench script of every bench and corner that
 # go through ngs_run (the bench model's decks and streams, the loop bench's side run, the bench
-# loopgain) are never more than N at once, whichever bench started them. A run that finds no free
-# slot waits (a poll every 2 s, which costs no CPU and decides nothing but when the run starts; the
+# loopgain, the bench osc's streams) are never more than N at once, whichever bench started them.
+# A run that finds no free slot waits (a poll every 2 s, which costs no CPU and decides nothing but when the run starts; the
 # time waited is outside the run's .cpu line). Without NGS_SLOTS nothing waits. Why: the same
 # ngspice run costs more CPU the more runs share the cores (the divider bench's deck at typ: 14.8 s
 # alone, 16.7 s with 8 copies at once and 19.1 s with 30 on 8 cores; 27 s a sample in the CI run of
-# commit e861a4a, where about 30 ngspice runs shared the 8 cores: notes/ci-run-slots.md).
+# commit e861a4a, where about 30 ngspice runs shared the 8 cores; at another hour eight copies at
+# once cost no more than one alone, and the host's own speed moves more: notes/ci-run-slots.md).
 
 NGS_ERRORS='^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter|is not a valid'
 

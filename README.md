@@ -547,7 +547,7 @@ The sign-off benches, each run at every corner:
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` (`benches/osc.sp`) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
+| `osc` (`benches/osc.sh`: `benches/osc.sp` in three ngspice runs side by side) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
 | `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with six views (`benches/views.spice`: the pfd, fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). After it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter and the band's table, the entries that the step does not read written as not measured) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
 | `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a source through the tank's impedance at fixed 8 GHz-phase points: 12.0 GHz, and 10.5 and 9.0 GHz side by side only where 12.0 fails, 8.0 GHz only where all three fail (notes/model-divider-points.md); the loop model's parameters measured at the corner (`benches/model-params.sh`: the band tables in two phases, every band's ends at 0.25 and 0.95 V from the oscillator bench's 0.8 ns deck and the bands that straddle 16 GHz at 3 ns points around it from `benches/params/bands.sp`, the held-off hdiv4 there by its input followers (notes/band-tables-points.md, notes/hdiv4-standin-bands.md); the sampler's characteristic; the block decks, the divider chain's delay among them; the pfd's release delay; and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, each walk cut after the window's first out-of-window read, 40.7 to 44.7 ns, for the ld_* entries, notes/lockdet-deck-segments.md) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate. Its ngspice runs go as parallel streams, each one thread (MODEL_JOBS, default 4: the band streams, the lock detector's deck, the line of block decks and the line of divider points side by side, at most MODEL_JOBS + 2 at once; MODEL_JOBS=1 is the serial bench, with the same entries and figures); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps, cpu_s |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`), one logic_bench a file side by side, their counts summed | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases, cpu_s |

@@ -41,3 +41,20 @@ cores, and from run to run the machine itself varies by a fifth or more. The slo
 the bench scripts' streams from crowding out the loop runs and the runs that signoff starts, and
 they cost nothing outside CI. A CPU-minute figure of a CI run on 8 busy cores is about twice the
 work's CPU on an idle machine; the README's cost section says so beside the budget.
+
+**Measured again, later the same day (about 17:30 to 18:05 UTC, the machine otherwise idle;
+scratch folders outside the project, not kept).** The same decks, one at a time and then as
+copies at once:
+
+| deck (typ) | alone then | alone now | copies at once now | in the CI run of commit 5554fab |
+|---|---|---|---|---|
+| bench div, sample 1 | 14.8 s | 23.6 s | 24.2 s each with 4, 21.7 s each with 8 | 28.7 s |
+| bench model, the chain deck | 109.4 s | 142.4 s | 163.1 s beside 6 to 8 other runs | 173.6 s |
+| bench osc (three streams, benches/osc.sh) | | 753.6 s (nothing else running) | 707.1 s beside 6 to 8 other runs | 849.7 s (one run of the whole deck) |
+
+So the machine itself ran the same deck 1.3 to 1.6 times slower than it did a few hours before,
+idle both times, and at one hour eight copies at once cost no more than one alone. The CI run's
+figures stand 1.13 to 1.22 times over this hour's idle ones. What the earlier rows read as "about
+twice the CPU on a busy machine" was mostly the host's speed from hour to hour; the surcharge of a
+busy machine is a tenth to a quarter. The budget of 200 CPU-minutes measured in CI is therefore
+about 165 to 180 CPU-minutes of an idle machine's work at its speed of the hour, not about 110.
