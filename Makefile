@@ -11,13 +11,19 @@ OBJ = build/obj
 all:
 
 # The project's tests (the README's test command): every test runner below.
-test: test-measure test-model test-lockcount test-noise test-logic test-datasheet test-loop-reads test-slots
+test: test-measure test-model test-lockcount test-noise test-logic test-datasheet test-loop-reads test-slots test-log-order
 
 # --- the run slots of benches/lib/ngspice.sh (NGS_SLOTS, set by .ci/run): six tiny runs under two
 # slots never more than two at once, and a malformed NGS_SLOTS fails (a few seconds)
 .PHONY: test-slots
 test-slots:
 	tests/lib/slots-test.sh build/test-slots
+
+# --- the log order of benches/lib/ngspice.sh's runs: a deck's shell child's line after every line
+# that ngspice printed before it, none split (a second)
+.PHONY: test-log-order
+test-log-order:
+	tests/lib/log-order-test.sh build/test-log-order
 
 # Object files: build/obj/src/... from src/..., build/obj/tests/... from tests/...
 $(OBJ)/src/%.o: src/%.cpp

@@ -8,6 +8,9 @@
 #   ngs_signoff_env                   dir, header, netlist, corner from the sign-off environment
 # ngs_run writes NAME.log (stdout, the lines that the scripts parse) and NAME.err (stderr apart,
 # so that ngspice's notes cannot split a printed line: notes/params-log-interleave.md), and
+# runs ngspice line-buffered (stdbuf -oL, as signoff runs its own decks): a deck's `shell` child
+# writes to the same log, and with ngspice's output in blocks its line landed inside a line that
+# ngspice had not yet written out (notes/osc-log-split.md), and
 # NAME.cpu ("user sys wall" in s, from bash's time of the ngspice process). It returns non-zero,
 # after an "error:" line on stderr, when ngspice exits non-zero, when either file has a line of
 # the error patterns (NGS_ERRORS, and --errors RE added to them) that --allow RE does not
@@ -68,9 +71,10 @@ ngs_run() {
   local log=$d/$name.log err=$d/$name.err pat=$NGS_ERRORS errs rc=0 TIMEFORMAT='%3U %3S %3R'
   [ -f "$d/$name.sp" ] || { echo "error: no deck $d/$name.sp" >&2; return 1; }
   [ -n "$more" ] && pat="$pat|$more"
+  command -v stdbuf > /dev/null || { echo "error: stdbuf (coreutils) is not on PATH" >&2; return 1; }
   local slot_fd=''
   ngs_slot_take || return 1
-  { time ( cd "$d" && SPICE_USERINIT_DIR="$d" PDK=${PDK:-ihp-sg13g2} ngspice -b "$name.sp" > "$log" 2> "$err" ) ; } 2> "$d/$name.cpu" || rc=$?
+  { time ( cd "$d" && SPICE_USERINIT_DIR="$d" PDK=${PDK:-ihp-sg13g2} stdbuf -oL ngspice -b "$name.sp" > "$log" 2> "$err" ) ; } 2> "$d/$name.cpu" || rc=$?
   [ -z "$slot_fd" ] || exec {slot_fd}>&-
   if [ -n "${NGS_CPU_LOG:-}" ]; then
     printf '%s %s %s %s\n' "${NGS_PART:--}" "$name" "$(tail -1 "$d/$name.cpu")" "$d" >> "$NGS_CPU_LOG"
