@@ -47,7 +47,9 @@
 # (notes/fault-lpf-short-bench.md). The band points' deck runs beside the others (model-params.sh
 # --jobs 2: two ngspice at once), so the bench's wall time is about the sampler deck's alone: the
 # planted fault's rerun of this bench comes after the rest of the sign-off, where a serial bench
-# was part of the run's tail.
+# was part of the run's tail. In the clean-clone CI run of commit de78cad: bw_mhz 41.842, pm_deg
+# 60.95, cpu_s 269 (316 in that of commit f6fa595, one deck at a time), the fault's rerun 265 CPU-s
+# and 24.07 MHz.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/lib/ngspice.sh"

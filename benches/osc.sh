@@ -19,10 +19,16 @@
 # with seven cores idle; three take about a third of its wall time.
 # cpu_s: the three runs' CPU seconds (ngspice's user + sys, benches/lib/ngspice.sh) and the
 # measurement's.
-# Figures (against the deck bench's run of benches/osc.sp whole, the clean-clone CI run of commit
-# f6fa595): see benches/osc.sp's header; the streams' oscpt lines are the same as that run's
-# (run build/h-sh/osc, typ: 36 oscpt lines, diff empty; 707 CPU-s, 280 s of wall time, on a machine
-# loaded with 6 to 8 ngspice runs).
+# Figures: those of benches/osc.sp's header, to the digit. The clean-clone CI run of commit de78cad
+# read f_low_ghz 14.597 / 13.981 / 15.284, f_high_ghz 17.361 / 16.710 / 18.011 and overlap_mhz
+# 164.6 / 113.4 / 191.4 at typ / slow / fast, as the CI runs of commits f6fa595 and 5554fab (the
+# deck whole, one ngspice run); cpu_s 727.3 / 771.5 / 805.7 (849.7 / 903 / 978.6 then, the machine
+# faster at this run's hour: README, "What the sign-off costs"); its planted fault's rerun at typ
+# 585 CPU-s in about 3.7 minutes. Before it, at typ by hand (`signoff sim signoff/sspll.toml osc
+# --corner typ`, run folder build/h-osc4): the 36 oscpt lines those of the CI run of commit
+# 5554fab, diff empty; 753.6 CPU-s, 286 s of wall time, nothing else running.
+# (The first CI run of this bench, commit 6b57d3e, failed at slow on a split log line:
+# notes/osc-log-split.md.)
 # Any failure of a stream, a stream with no oscpt line, or a failure of sspll-measure exits
 # non-zero.
 set -euo pipefail

@@ -76,11 +76,11 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit f6fa595 (`bash .ci/run` in a fresh clone with
+Recorded run: the clean-clone CI run of commit de78cad (`bash .ci/run` in a fresh clone with
 ../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
-2026-12-21, 63.8 minutes of wall time and 372.8 CPU-minutes): `make test` passed; `signoff run
+2026-12-21, 49.7 minutes of wall time and 319.7 CPU-minutes): `make test` passed; `signoff run
 signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 26 of 30 items, the four failed ones
-listed; faults 3 of 3 in 638 s) and `signoff run signoff/sspd.toml` SIGNOFF OPEN (DRC 0 errors,
+listed; faults 3 of 3 in 224 s) and `signoff run signoff/sspd.toml` SIGNOFF OPEN (DRC 0 errors,
 LVS match, detector_gain listed; fault 1 of 1), every failed item in `signoff/pending`; the four
 planted faults were caught (lpf_r1_width by bandwidth_blocks at 24.07 MHz, vco_bank_units by
 osc_overlap_typ at -746.9 MHz, logic_state_reset by the reset test, which exited 1 and printed
@@ -89,43 +89,45 @@ by `scripts/results-table` from that run's spec folder, with "transistors, extra
 written for the rows whose benches hold the sampler; the detector_gain row comes from the same
 run's sampler configuration. Its logic rows ran on the parameter files in `tests/cases/model/`
 (those of the bench model of the clean-clone CI run of commit 7b3088d). The figures are those of the
-CI run of commit 5554fab to every printed digit (the same circuits and benches). Against the CI run of
-commit e861a4a, the figures of the oscillator, the bench model, the divider and the logic are the
-same to their printed digits; the loop bench's moved with its three new views (lock 1.2402 /
-12.7386 / 0.6458 to 1.271 / 12.7826 / 0.6279 ppm, spur -44.472 / -43.857 / -44.323 to -44.467 /
--43.854 / -44.318 dBc, power 33.4449 to 33.4451 mW, agreement 29.30 / 20.68 / 21.56 to 29.01 /
-20.64 / 21.59 %: the views shift the oscillator's start from its kick by 0.1 to 0.2 ps, which the
-loop pulls in, benches/loop.sh's header and notes/loop-cost-cut-2.md). The commits after it
-change comments, notes and documents only.
+CI runs of commits f6fa595 and 5554fab to every printed digit (the same circuits and decks; the
+bench osc now runs its deck in three ngspice runs, whose oscpt lines are those of the one run of
+before). Against the CI run of commit e861a4a, the figures of the oscillator, the bench model, the
+divider and the logic are the same to their printed digits; the loop bench's moved with its three
+new views (lock 1.2402 / 12.7386 / 0.6458 to 1.271 / 12.7826 / 0.6279 ppm, spur -44.472 / -43.857
+/ -44.323 to -44.467 / -43.854 / -44.318 dBc, power 33.4449 to 33.4451 mW, agreement 29.30 / 20.68
+/ 21.56 to 29.01 / 20.64 / 21.59 %: the views shift the oscillator's start from its kick by 0.1 to
+0.2 ps, which the loop pulls in, benches/loop.sh's header and notes/loop-cost-cut-2.md). The
+commits after it change comments, notes and documents only, and scripts/ci-costs (which reads a
+command bench's own log where its run folder holds a deck's log too; CI does not run it).
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit f6fa595 |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit f6fa595 |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit f6fa595 |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit f6fa595 |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit f6fa595 |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit f6fa595 |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit f6fa595 |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit f6fa595 |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit f6fa595 |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit f6fa595 |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | 12.7826 | 0.6279 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit f6fa595 |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.467 | -43.854 | -44.318 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit f6fa595 |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.467 | -43.854 | -44.318 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit f6fa595 |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4451 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit f6fa595 |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.01 | 20.64 | 21.59 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit f6fa595 |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit f6fa595 |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit f6fa595 |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit f6fa595 |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit f6fa595 |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit f6fa595 |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit f6fa595 |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit f6fa595 |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit f6fa595 |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit f6fa595 |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit f6fa595 |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit f6fa595 (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit de78cad |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit de78cad |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit de78cad |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit de78cad |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit de78cad |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit de78cad |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | 12.7826 | 0.6279 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.467 | -43.854 | -44.318 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.467 | -43.854 | -44.318 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit de78cad |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4451 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.01 | 20.64 | 21.59 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit de78cad |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit de78cad |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit de78cad |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit de78cad |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit de78cad |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit de78cad |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit de78cad |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit de78cad (signoff run signoff/sspd.toml) |
 
 The project's own rows in the same run (`signoff/sspll.toml`): the lock detector's reads in the
 closed loop, lockdet_locked (reads out of the window over the final 20 cycles) 0 / 0 / 0 of
@@ -616,7 +618,7 @@ could not run; `make test` still fails on any of them.
 On a fresh machine with ngspice, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`,
 `signoff` on the PATH and `$PYTHON_EXE`, a Python with the klayout module:
 
-    bash .ci/run            # installs what it uses, builds, runs the tests, signs off, prints signoff/pending
+    bash .ci/run            # installs what it uses, builds, runs the tests beside the sign-off, prints signoff/pending
     make all && make test   # builds the C++ programs and the sampler's GDS, and runs the tests only
     make layout             # build/layout/sspd.gds only; make plot-layout redraws doc/sspd-layout.png
     make flow               # the logic's stock OpenROAD flow by hand (flow/run.sh, under build/flow)
@@ -629,68 +631,72 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
-`bash .ci/run` took 63.8 minutes of wall time and 372.8 CPU-minutes on this machine's 8 cores at
-commit f6fa595 (the costs below).
+`bash .ci/run` took 49.7 minutes of wall time and 319.7 CPU-minutes on this machine's 8 cores at
+commit de78cad (the costs below).
 
 ### What the sign-off costs
 
 The budget is CPU time, the sum of every run's user and system time, since CI has 120 minutes on
 the machine that submits, which may have 2 cores: the whole sign-off (both configurations, every
 bench at every corner and sample, the four planted faults' reruns) should take at most 200
-CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It does not fit yet.**
+CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It does not fit, and three
+attempts to make it fit are recorded** (notes/ci-cost-attempt-3.md).
 
-The clean-clone CI run of commit f6fa595 (`bash .ci/run` in a fresh clone with ../shared beside
+The clean-clone CI run of commit de78cad (`bash .ci/run` in a fresh clone with ../shared beside
 it and an empty HOME, `nproc` 8, nothing else running; its last line prints the whole run's
-`/usr/bin/time`) took **63.8 minutes of wall time and 372.8 CPU-minutes** (user 22189 s, system
-178 s; the build and `make test` included), against 63.4 and 376.0 for commit 5554fab (the same
-circuits and benches; every figure the same to its printed digits), 74.0 and 459.8 for commit
-e861a4a and 109.2 and 500.6 for commit 3e5a595 in the same kind of run. Each bench prints its own
-CPU as cpu_s (the rows cost_*), and `scripts/ci-costs` sums them from the run folders (366.2
-CPU-minutes; the other 6.6 are the build, `make test`, DRC, LVS, extraction and signoff itself):
+`/usr/bin/time`) took **49.7 minutes of wall time and 319.7 CPU-minutes** (user 19023 s, system
+158 s; the build and `make test` included), against 63.8 and 372.8 for commit f6fa595, 63.4 and
+376.0 for commit 5554fab, 74.0 and 459.8 for commit e861a4a and 109.2 and 500.6 for commit 3e5a595
+in the same kind of run. Each bench prints its own CPU as cpu_s (the rows cost_*), and
+`scripts/ci-costs` sums them from the run folders (314.2 CPU-minutes; the other 5.5 are the build,
+`make test`, DRC, LVS, extraction and signoff itself):
 
-| part | typ | slow | fast | in all | commit e861a4a's run | what was cut since |
+| part | typ | slow | fast | in all | commit f6fa595's run | what changed since |
 |---|---|---|---|---|---|---|
-| bench model | 2376 s | 2796 s | 2683 s | 130.9 min | 3206 / 4398 / 4136 s, 196 min | its parts below |
-| of it: divider points | 159 s | 416 s | 215 s | 13.2 min | 583 / 1673 / 631 s | the idle fcount by its live part, a 1.25 ps floor on the step, a failing point ended at its first sure miss (benches/model.sh, notes/divider-points-cost.md) |
-| of it: lock detector's decks | 512 s | 516 s | 511 s | 25.6 min | 1031 / 1023 / 939 s | the walk on the front end and its first flops at 1.25 ps, the latency from a short run of the whole block beside it (benches/params/lockdet.sh, notes/lockdet-deck-cost.md) |
-| of it: band tables | 976 s | 1113 s | 1207 s | 54.9 min | 930 / 1038 / 1834 s | at fast the oscillator deck's operating point by direct iteration from a .nodeset (benches/osc.sp, notes/osc-deck-cost.md) |
-| of it: block decks, sampler's characteristic, noise | 665 s | 681 s | 709 s | 34.2 min | about 655 / 664 / 732 s | none |
-| bench loop | 2118 s | 2065 s | 2276 s | 107.7 min | 2541 / 2548 / 2674 s, 129 min | the held-off hdiv4 pair and the idle fllcp by views, the side run on the three band points the step reads (benches/loop.sh, notes/loop-cost-cut-2.md) |
-| of it: transistor run | 1615 s | 1555 s | 1728 s | 81.6 min | 1927 / 1872 / 2044 s | |
-| of it: side run | 500 s | 509 s | 546 s | 25.9 min | 613 to 675 s | |
-| bench osc | 852 s | 895 s | 972 s | 45.3 min | about 14 / 15 / 28 min (not printed then) | at fast the operating point by direct iteration from a .nodeset |
-| bench div (20 samples a corner) | 553 s | 520 s | 552 s | 27.1 min | 537 / 523 / 547 s | none |
-| bench sspd (`signoff/sspd.toml`) | 331 s | 336 s | 314 s | 16.4 min | 281 / 311 / 322 s | none |
-| bench loopgain (typ) | 316 s | | | 5.3 min | 273 s | none |
-| bench logic | 385 s | | | 6.4 min | 349 s | none |
-| bench flow | 653 s | | | 10.9 min | 573 s | none |
-| faults | loopgain 351 s; osc 627 s; the reset test seconds | | | 16.3 min (638 s of wall time) | about 18 min | none |
+| bench model | 1982 s | 2390 s | 2226 s | 110.0 min | 2376 / 2796 / 2683 s | nothing in its decks |
+| of it: divider points | 116 s | 374 s | 160 s | 10.8 min | 159 / 416 / 215 s | |
+| of it: lock detector's decks | 434 s | 398 s | 426 s | 21.0 min | 512 / 516 / 511 s | |
+| of it: band tables | 816 s | 941 s | 977 s | 45.6 min | 976 / 1113 / 1207 s | |
+| of it: block decks, sampler's characteristic, noise | 556 s | 596 s | 609 s | 29.4 min | 665 / 681 / 709 s | |
+| bench loop | 1858 s | 1825 s | 1955 s | 94.0 min | 2118 / 2065 / 2276 s | nothing in its decks |
+| of it: transistor run | 1395 s | 1364 s | 1501 s | 71.0 min | 1615 / 1555 / 1728 s | |
+| of it: side run | 461 s | 461 s | 452 s | 22.9 min | 500 / 509 / 546 s | |
+| bench osc | 727 s | 772 s | 806 s | 38.4 min | 852 / 895 / 972 s | a command bench: benches/osc.sp in three ngspice runs side by side (benches/osc.sh), the same oscpt lines |
+| bench div (20 samples a corner) | 440 s | 465 s | 444 s | 22.5 min | 553 / 520 / 552 s | nothing |
+| bench sspd (`signoff/sspd.toml`) | 274 s | 274 s | 280 s | 13.8 min | 331 / 336 / 314 s | nothing |
+| bench loopgain (typ) | 269 s | | | 4.5 min | 316 s | its band deck beside its sampler deck (the same decks) |
+| bench logic | 383 s | | | 6.4 min | 385 s | nothing |
+| bench flow | 630 s | | | 10.5 min | 653 s | nothing |
+| faults | loopgain 265 s; osc 585 s; the reset test seconds | | | 14.2 min (224 s of wall time) | 16.3 min (638 s of wall time) | the bench osc's three runs at once |
 
-The benches whose work did not change cost more in the run of commit 5554fab than in commit e861a4a's (the logic
-1.17 times, the flow 1.22, loopgain 1.26, the sampler's bench 1.07, the divider's 1.03): the same
-work costs a different CPU time from run to run. On this virtual machine the same ngspice run
-costs about twice as much CPU when every core is busy as when it runs alone: the divider bench's
-sample 1 at typ took 14.8 s alone after the run of commit e861a4a and 28.7 s in the run of commit 5554fab (23.6 to
-31.9 s over the 60 samples), and the bench model's chain deck 109.4 s alone against 173.6 s in that
-run (notes/ci-run-slots.md). Eight copies of the divider's deck at once took 16.7 s each, thirty
-19.1 s; so most of the rise comes with the large decks beside (the loop's and the model's, which
-share the cache and the memory bus) or with the host, not with the count of runs. The run slots of
-that run (the bench scripts' ngspice runs at most 5 at once, `.ci/run` and
-benches/lib/ngspice.sh) did not lower it: the divider's samples cost as much as with about 30 runs
-at once. At a CPU-second's cost of an idle machine the work of this run is roughly half its
-figure; the budget of 200 CPU-minutes measured on 8 busy cores is about 110 CPU-minutes of such
-work.
+The benches whose decks did not change cost 11 to 20 % less CPU than in the run of commit f6fa595
+(the loop 0.86 to 0.88 times, the bench model 0.83 to 0.86, the divider 0.80 to 0.89, the sampler's
+bench 0.82 to 0.89; the flow and the logic's bench 0.96 and 0.99), and the bench osc 0.83 to 0.86,
+its runs the same to the line: the drop from
+372.8 to 319.7 CPU-minutes is the machine's speed of the hour, not less work. The same deck run
+alone on the idle machine took 14.8 s at one hour and 23.6 s a few hours later, and eight copies at
+once cost no more than one alone at the same hour (notes/ci-run-slots.md): the host's speed moves
+by a third from hour to hour, and a busy machine adds a tenth to a quarter.
 
-On 2 cores this run needs at least 186 minutes (372.8 CPU-minutes over 2 cores), past CI's 120:
-the sign-off still cannot land there. Its wall time on 8 cores: `signoff run signoff/sspll.toml`
-took 60.1 minutes in the run of commit 5554fab, its spec check 49.7 (the loop bench ended 41 to 44 minutes in at its three
-corners, the bench model 46 to 50 minutes in, its noise decks last, with most cores idle for the
-last few minutes), then the faults 10.3 minutes, the oscillator bench at typ again alone on
-the machine for most of it. What would bring
-it inside: the oscillator bench in parallel streams (its fault's rerun is the run's tail, with
-seven cores idle), the bench model's noise decks started earlier, and about half the work again
-(the band tables, the loop's transistor runs and the oscillator's points, whose 1 ps steps and
-0.8 ns runs the figures' digits hold: notes/osc-deck-cost.md).
+The wall time did come down, by taking idle cores out of it: the planted faults' reruns took 3.7
+minutes where they took 10.6 in the run of commit f6fa595 (the bench osc's fault ran as one ngspice
+run, alone on the machine, now as three), `make test` runs beside the sign-off (2.6 minutes before
+it), and the spec check took 45.3 minutes against 49.7 in the run of commit 5554fab, its work
+cheaper at this hour (in this run the loop bench ended 30.5 to 39.7 minutes in, the bench model 41.8
+to 45.3). The spec check kept the cores about 83 % busy (about 300 CPU-minutes of benches over its
+45.3 minutes on 8 cores), so the wall time is bound by the work: 45 minutes of wall time would need
+about 30 CPU-minutes less work at this speed, about 290 in all.
+
+On 2 cores this run needs at least 160 minutes (319.7 CPU-minutes over 2 cores), past CI's 120:
+the sign-off still cannot land there. What is left is the rows' own evidence, each deck already cut
+to the points its figures read (notes/ci-cost-attempt-3.md): the loop's transistor runs (80,000
+time points each, 50 a 16 GHz cycle; at 40 its lock figure read 66 ppm), the oscillator's points
+(21.5 s a point alone at typ, a 0.8 ns transient at 1 ps), the divider's 60 samples (not yet
+settled at their window's start), and the repeats across benches that the sign-off's layout keeps,
+each bench simulating what it prints: the bench model's band tables run 32 of the bench osc's
+points again at each corner, and the sampler's characteristic runs in the bench model, the loop
+bench's side run and the bench loopgain (about 65 CPU-minutes of the run of commit 5554fab). 200
+CPU-minutes would need a third of the rows' work gone.
 
 `make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
 

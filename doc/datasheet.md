@@ -336,50 +336,56 @@ count by one a ns. The search assumes a monotonic bank.
 ## 5. Specification
 
 The specification's rows, each with its limit, its figure at each corner, where it comes from and
-the run that made it. Recorded run: the clean-clone CI run of commit 5554fab (`bash .ci/run` in a
+the run that made it. Recorded run: the clean-clone CI run of commit de78cad (`bash .ci/run` in a
 fresh clone, 2026-12-21), made by `scripts/results-table` from that run's spec folder (signoff's
 `spec/table.md` and `spec/values.csv`), with "transistors, extracted sampler" written for the rows
-whose benches hold the sampler; the row detector_gain from the same run's sampler configuration.
-"Met on the schematic" is signoff's word for a row of the macro's configuration, whose blocks are
-their transistor schematics but for the sampler, whose extracted layout every bench that holds it
+whose benches hold the sampler; the row detector_gain from the same run's sampler configuration;
+every figure the same to its printed digit as in the CI run of commit 5554fab. "Met on the
+schematic" is signoff's word for a row of the macro's configuration, whose blocks are their
+transistor schematics but for the sampler, whose extracted layout every bench that holds it
 simulates. A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
 The loop bench starts near lock from the presets 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V at typ /
-slow / fast (benches/corners.sh) and steps the reference by 12 ps at edge 6 of 50 cycles, with
-the idle pfd, fcount, cml2cmos, tspc4 and retime, the held-off hdiv4 pair, fllcp's gate-holding
-cells and the lock detector's back end by views (benches/views.spice, notes/loop-cost-cut.md,
-notes/loop-cost-cut-2.md), so its power_mw leaves out about 0.1 mW of those blocks' draw. How the run ended: `make test` passed; `signoff run signoff/sspll.toml` ended
-SIGNOFF OPEN (its spec check 26 of 30 items, the four failed ones listed; faults 3 of 3) and `signoff run signoff/sspd.toml` SIGNOFF OPEN (DRC 0 errors, LVS match, detector_gain listed; fault 1 of 1) (DRC and LVS clean,
-detector_gain listed), every failed item listed in `signoff/pending`; the planted faults were
-caught (faults 3 of 3 in the macro's configuration in 620 s: lpf_r1_width by bandwidth_blocks at 24.07 MHz, vco_bank_units by osc_overlap_typ at -746.9 MHz, logic_state_reset by the reset test, which exited 1 and printed `reset-test: FAILED`; 1 of 1 in the sampler's: layout_open_via by LVS); 63.4 minutes and 376.0 CPU-minutes in all.
+slow / fast (benches/corners.sh) and steps the reference by 12 ps at edge 6 of 50 cycles, with the
+idle pfd, fcount, cml2cmos, tspc4 and retime, the held-off hdiv4 pair, fllcp's gate-holding cells
+and the lock detector's back end by views (benches/views.spice, notes/loop-cost-cut.md,
+notes/loop-cost-cut-2.md), so its power_mw leaves out about 0.1 mW of those blocks' draw. How the
+run ended: `make test` passed; `signoff run signoff/sspll.toml` ended SIGNOFF OPEN (its spec check
+26 of 30 items, the four failed ones listed; faults 3 of 3) and `signoff run signoff/sspd.toml`
+SIGNOFF OPEN (DRC 0 errors, LVS match, detector_gain listed; fault 1 of 1), every failed item
+listed in `signoff/pending`; the planted faults were caught (faults 3 of 3 in the macro's
+configuration in 224 s: lpf_r1_width by bandwidth_blocks at 24.07 MHz, vco_bank_units by
+osc_overlap_typ at -746.9 MHz, logic_state_reset by the reset test, which exited 1 and printed
+`reset-test: FAILED`; 1 of 1 in the sampler's: layout_open_via by LVS); 49.7 minutes and 319.7
+CPU-minutes in all.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit 5554fab |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit 5554fab |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit 5554fab |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit 5554fab |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit 5554fab |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 5554fab |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | 12.7826 | 0.6279 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.467 | -43.854 | -44.318 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.467 | -43.854 | -44.318 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 5554fab |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4451 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 5554fab |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.01 | 20.64 | 21.59 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 5554fab |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 5554fab |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 5554fab |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit 5554fab |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 5554fab |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 5554fab |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5554fab |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5554fab |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5554fab |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 5554fab |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 5554fab |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit 5554fab (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit de78cad |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit de78cad |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit de78cad |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit de78cad |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit de78cad |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit de78cad |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | 12.7826 | 0.6279 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.467 | -43.854 | -44.318 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.467 | -43.854 | -44.318 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit de78cad |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4451 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.01 | 20.64 | 21.59 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit de78cad |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit de78cad |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit de78cad |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit de78cad |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit de78cad |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit de78cad |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit de78cad |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit de78cad (signoff run signoff/sspd.toml) |
 
 helper_range reads "at least" at typ and fast: the bench runs the chain at its fixed points,
 12.0 GHz first, and stops there when that passes, as it did at typ and fast (signoff prints the
@@ -571,7 +577,8 @@ says so.
 ## 10. Unmet and open
 
 What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason (the
-figures of the clean-clone CI run of commit 5554fab; device_stress from its own runs):
+figures of the clean-clone CI run of commit de78cad, the same as those of commit 5554fab; device_stress
+from its own runs):
 
 | row | figure | limit | why, in short |
 |---|---|---|---|
@@ -582,7 +589,7 @@ figures of the clean-clone CI run of commit 5554fab; device_stress from its own 
 | logic_bench | 111 failed checks in 110 of 3981 cases (model; 1 / 110 / 0 on the typ / slow / fast files of tests/cases/model/, those of the CI run of commit 7b3088d) | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
 | lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.957 us at slow, 512.5 MHz (model; typ 2.921, fast 2.913 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and hands over in band 0, the top band, read fast; the sub-sampling loop's own grab from there (fcp_en low: no pull-in by the helper) takes about 0.84 us before the certifying run starts (section 4) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
-| signoff_cpu_budget (the project's budget, not a row of the specification) | 372.8 CPU-minutes and 63.8 minutes of wall time on 8 cores for the whole CI run of commit f6fa595 (376.0 and 63.4 for commit 5554fab, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the bench model, the loop bench and the oscillator bench with its fault's rerun (README, "What the sign-off costs") |
+| signoff_cpu_budget (the project's budget, not a row of the specification) | 319.7 CPU-minutes and 49.7 minutes of wall time on 8 cores for the whole CI run of commit de78cad (372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a; the drop since f6fa595 mostly the machine's speed of the hour) | 200 CPU-minutes, 45 minutes | three attempts recorded; what is left is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples) and the repeats across benches that each bench's own simulation keeps (README, "What the sign-off costs"; notes/ci-cost-attempt-3.md) |
 | spur_stretch (a stretch row, gating nothing) | -44.47 / -43.85 / -44.32 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
 
 A receiver team should also read: the lock time at slow (3.96 us at 512.5 MHz) sits close to its
