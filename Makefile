@@ -165,7 +165,12 @@ build/layout/sspd.gds: layout/sspd.py $(PYENV)
 # that layout/sspd.py draws, on build/pyenv's Python (the klayout module of $(PYTHON_EXE) with
 # matplotlib). Every other plot reads the run folders of one sign-off run and names the run in its
 # caption from the folder itself (its path: scripts/plots/plotlib.py, run_of; the model bench's
-# params.txt adds its time); no run is named by hand.
+# params.txt adds its time) and the commit of the checkout the run was made in: `git rev-parse
+# --short HEAD` in the project folder that holds the run folder (run_commit; the folder's path is
+# the same in every run), so make plots is run in the run's own checkout while its HEAD is still the
+# run's commit; a commit that cannot be read stops the target. No run is named by hand.
+#   PLOT_RUN_COMMIT the run's commit, for a run folder copied out of its checkout (empty by default:
+#                   read from the checkout); passed to the scripts in their environment
 #   PLOT_RUN        the configuration's sign-off output: by default build/signoff/sspll, which
 #                   `signoff run signoff/sspll.toml` (the CI run) fills; its spec/BENCH/CORNER
 #                   folders are read through the three below
@@ -181,8 +186,10 @@ PLOT_RUN ?= build/signoff/sspll
 PLOT_OSC_RUNS ?= $(PLOT_RUN)/spec/osc/typ $(PLOT_RUN)/spec/osc/slow $(PLOT_RUN)/spec/osc/fast
 PLOT_MODEL_RUN ?= $(PLOT_RUN)/spec/model/typ
 PLOT_LOOP_RUN ?= $(PLOT_RUN)/spec/loop/typ
+PLOT_RUN_COMMIT ?=
 PLOT_PY = build/pyenv/.matplotlib
 PLOTS = scripts/plots
+PLOT_PYENV = PLOT_RUN_COMMIT="$(PLOT_RUN_COMMIT)" $(PYENV)
 $(PLOT_PY): $(PYENV)
 	build/pyenv/bin/pip install --quiet matplotlib
 	@touch $@
@@ -191,19 +198,19 @@ plots: plot-layout plot-tuning plot-cold plot-step plot-noise
 plot-layout: build/layout/sspd.gds $(PLOT_PY)
 	$(PYENV) layout/plot.py build/layout/sspd.gds doc/sspd-layout.png 900
 plot-tuning: $(PLOT_PY)
-	$(PYENV) $(PLOTS)/tuning-curves.py doc/tuning-curves.png $(PLOT_OSC_RUNS)
+	$(PLOT_PYENV) $(PLOTS)/tuning-curves.py doc/tuning-curves.png $(PLOT_OSC_RUNS)
 plot-cold: $(PLOT_PY) $(BIN)/sspll-model
 	@test -f "$(PLOT_MODEL_RUN)/params.txt" || { echo "error: no $(PLOT_MODEL_RUN)/params.txt: set PLOT_MODEL_RUN to a model bench run at typ" >&2; exit 1; }
 	@mkdir -p build/plots
 	$(BIN)/sspll-model cold "$(PLOT_MODEL_RUN)/params.txt" --fref 500e6 --trace build/plots/cold-typ.txt > build/plots/cold-typ.out
-	$(PYENV) $(PLOTS)/lock-cold-start.py doc/lock-cold-start.png build/plots/cold-typ.txt "$(PLOT_MODEL_RUN)/params.txt"
+	$(PLOT_PYENV) $(PLOTS)/lock-cold-start.py doc/lock-cold-start.png build/plots/cold-typ.txt "$(PLOT_MODEL_RUN)/params.txt"
 plot-step: $(PLOT_PY)
-	$(PYENV) $(PLOTS)/lock-phase-step.py doc/lock-phase-step.png "$(PLOT_LOOP_RUN)"
+	$(PLOT_PYENV) $(PLOTS)/lock-phase-step.py doc/lock-phase-step.png "$(PLOT_LOOP_RUN)"
 plot-noise: $(PLOT_PY) $(BIN)/sspll-model
 	@test -f "$(PLOT_MODEL_RUN)/params.txt" -a -f "$(PLOT_MODEL_RUN)/noise.txt" || { echo "error: no params.txt and noise.txt in $(PLOT_MODEL_RUN): set PLOT_MODEL_RUN to a model bench run at typ" >&2; exit 1; }
 	@mkdir -p build/plots
 	$(BIN)/sspll-model jitter "$(PLOT_MODEL_RUN)/params.txt" "$(PLOT_MODEL_RUN)/noise.txt" --spectra build/plots/spectra-typ.txt > build/plots/jitter-typ.out
-	$(PYENV) $(PLOTS)/phase-noise.py doc/phase-noise.png "$(PLOT_MODEL_RUN)" build/plots/spectra-typ.txt build/plots/jitter-typ.out
+	$(PLOT_PYENV) $(PLOTS)/phase-noise.py doc/phase-noise.png "$(PLOT_MODEL_RUN)" build/plots/spectra-typ.txt build/plots/jitter-typ.out
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
 .PHONY: tables loop-typ loop-fine decisions flow

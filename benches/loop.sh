@@ -30,7 +30,7 @@
 # timing over the window, wrapped into one carrier period):
 #   lock_ppm, spur_dbc, power_mw, phase_dev_ps  over the window: |f_osc / (32 f_ref) - 1|, the
 #             larger reference sideband of the tank voltage, both supplies (helper off, phases into
-#             30 fF; about 0.11 mW of the views' blocks left out), the largest |e|
+#             30 fF; about 0.1 mW of the views' blocks left out, benches/views.spice), the largest |e|
 #   phase_err0_ps, settle_ns  the starting error (the bench fails over 4 ps) and the time to the
 #             last edge before the step more than 1 ps off lock
 #   phase_step_ps, pre_step_dev_ps, step_settle_ns  the error's jump at the step edge (the bench
@@ -325,8 +325,8 @@ awk -v ts="$t_step" -v fig="$dir/step-figures.txt" -v cut="$dir/edges-step.txt" 
 # is in the window when neither side fired. Counted over the window of the final reference cycles
 # (ld_reads_final reads, ld_out_final of them not in the window: a locked loop's timing is static
 # inside the window, so none) and over the LOOP_AFTER cycles from the step edge (ld_out_step: the
-# 12 ps step takes the timing past the window's upper edge, +3.3 / +5.5 / +3.3 ps at typ / slow /
-# fast, so at least one).
+# 12 ps step takes the timing past the window's upper edge, to +8.5 / +9.5 / +11.5 ps at typ /
+# slow / fast from the start's pull, notes/loop-cost-cut.md, so at least one).
 read -r wa0 wb0 <<< "$(awk '$1 == "#" && $2 == "window" { print $3, $5 }' "$dir/measure.err")"
 [ -n "${wa0:-}" ] && [ -n "${wb0:-}" ] || { echo "error: no window in the measurement's output" >&2; exit 1; }
 [ -f "$root/benches/loop-reads.awk" ] || { echo "error: benches/loop-reads.awk is not there" >&2; exit 1; }

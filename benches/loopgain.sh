@@ -31,7 +31,10 @@
 # Why this bench: the planted fault lpf_r1_width (R1 at half its resistance,
 # tests/cases/faults/lpf-r1-width.patch) moves the crossover with Kpd Kvco R1; the bench model
 # sees it too, but a rerun of that bench costs about 57 CPU-minutes at typ (3398 s in the CI run of
-# commit 7b3088d), and signoff runs a command fault twice (the patched copy and a clean one).
+# commit 7b3088d), and the fault is a `fails =` fault (signoff/sspll.toml: fails =
+# "spec:bandwidth_blocks"), which reruns its row's bench at the row's corners on the patched copy
+# and compares with the row's result in the run itself: the fault costs one run of the bench it
+# aims at, so the shorter that bench, the cheaper the fault.
 # Figures (schematic blocks, sspd extracted; `signoff sim signoff/sspll.toml loopgain --corner typ
 # --out build/lg` in scratch copies of the project, run folders build/h-b2/clean/build/lg and
 # build/h-b2/patched/build/lg, the latter with tests/cases/faults/lpf-r1-width.patch applied):

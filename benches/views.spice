@@ -23,16 +23,37 @@
 *
 * The helper's idle digital blocks. In the loop run fll_en = 0, fcp_en = 0, cnt_en = 0 and
 * cnt_clr = 0 (benches/loop.sp): hdiv4 is off, so h4p/h4n are static, and so are fbhf (cml2cmos
-* off), fb (tspc4 off), the pfd (off: up = dn = 0) and the counter (its clock fbhf static, its
-* enable low). Nothing of the pfd and the counter moves, and the one input of theirs that does,
-* the pfd's ref pin on refo, keeps its own gate. Each view holds its outputs at the level of its
-* off state; their static draw, with the lock detector's back end's (88 uA of vdd in all at typ,
-* 0.105 mW), is left out of the bench's power_mw (notes/loop-views.md).
-*   pfd:      the ref pin's own gate (the nand2 that gates ref with en, off: its output high), up
-*             and dn low through 10 kohm as the pfd's reset holds them with en = 0
+* off), fb (tspc4 off), the pfd's outputs (off: up = dn = 0) and the counter (its clock fbhf
+* static, its enable low). The one input of theirs that moves is the pfd's ref pin on refo, and
+* with en low the pfd is not static behind it: circuits/pfd.spice puts on ref the clock pin of its
+* first ref-side tspc2 stage (xdr1) and one input of the nand2 that gates ref with en (xrfi), and
+* that stage's clocked gates go on switching with ref while its en (rel2, which the release flops
+* hold low while en is low) is low. So pfd_off keeps those two cells of the block, as the block
+* has them, and the rest (the fb side, the release flops, the detector's flops and reset gate, the
+* second ref-side stage) is left out: all of it is static with en low. Each view holds its
+* outputs at the level of its off state; the static draw of the rest of these views, with the lock
+* detector's back end's, is left out of the bench's power_mw (notes/loop-views.md: 88 uA of vdd in
+* all at typ, 0.105 mW, with the former pfd view, whose ref-side stage's 7.2 uA was among it; that
+* stage now draws in the view, so about 81 uA, arithmetic, the whole deck not rerun).
+*   pfd:      xdr1 (tspc2, clk = ref, its en from the view's en pin in place of rel2: both low
+*             here) and xrfi (sg13g2_nand2_1, ref and en: with en low its output refb stays high),
+*             their output nets' wire as in the block (1.7 fF each), up and dn low through 10 kohm
+*             as the pfd's reset holds them with en = 0; fb unconnected (static at vdd). Why: the
+*             former view kept only the nand2 on ref, which put a third of the block's load on refo
+*             and none of its draw. Check at typ on the schematic (one ngspice run of the scratch
+*             deck build/x/pfdview/deck.sp: the block, this view and the former view side by side,
+*             each on its own vdd and its own ideal 500 MHz ref source with 40 ps edges, en = 0, fb
+*             at vdd, up and dn into 5 fF; 9 ns at 0.5 ps at most, the mean current over 3 to 9 ns,
+*             the charge over the rising edge at 7 ns): the block 7.93 fF on ref (charge over vdd) and
+*             7.199 uA from vdd, this view 7.93 fF and 7.197 uA, the former view 2.38 fF and
+*             0.010 uA; r2 (xdr1's q) stays at vdd in the block (1.197 V at its lowest), so the
+*             second stage it clocks is static. 20 MOS (xdr1's 16 and the nand2's 4) against 4.
 *   fcount:   c9..c0 low through 10 kohm (they drive the 5 fF of the logic's pins in the deck)
 .subckt pfd_off vdd vss ref fb en up dn
+xdr1 vdd vss ref en r2 r2b tspc2
 xrfi refb ref en vdd vss sg13g2_nand2_1
+cwr2 r2 vss 1.7f
+cwrfb refb vss 1.7f
 ru up vss 10k
 rd dn vss 10k
 .ends pfd_off
@@ -78,9 +99,10 @@ rl ld_lo vss 10k
 * pfd_off's fb pin, which is unconnected in that view; dec_up, dec_dn: 5 fF each), so each view
 * holds its output at its off-state level and keeps the load it puts on what drives it. Each block
 * runs whole on transistors in the model bench: cml2cmos and tspc4 in its divider chain (up to
-* fb_fmax) and retime in its helper and decision decks (benches/model-decisions.sh,
+* fb_fmax) and retime in its helper and retime decks (benches/params/helper.sp,
 * benches/params/retime.sp), besides their own benches (benches/cml2cmos/, benches/tspc2/,
-* benches/retime/).
+* benches/retime/); the detector's decision decks (benches/model-decisions.sh) run retime too, but
+* only under `make decisions`: no sign-off bench runs them.
 *   cml2cmos_off  the input network of each chain on transistors as in the block up to its first
 *             gate (the wire, the 5x5 um cap_cmim, the coupled gate node's wire, the en = 0 pull-up
 *             that holds that node at vdd, and the first self-biased inverter's two MOS, whose

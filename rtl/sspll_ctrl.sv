@@ -227,7 +227,7 @@
 //     At 487.5 MHz (8.205 ns): 351 cycles = 2.880 us + L; against 3.6 us (438.7 cycles), L up to
 //     87 cycles (0.72 us) with four trials and up to 33 cycles (0.27 us) with five; against 4 us
 //     (487.5 cycles) L up to 136 cycles.
-//     At 500 MHz: 2.808 us + L; at 512.5 MHz: 2.739 us + L (with five trials: 3.161 us + L, L up
+//     At 500 MHz: 2.808 us + L; at 512.5 MHz: 2.740 us + L (with five trials: 3.161 us + L, L up
 //     to 56 cycles).
 //     (A restart before every trial with the same 5-cycle wait would take 4 x (1 + 5 + 48 + 4) =
 //     232 cycles for the four trials against 57 + 162 = 219 here: 13 cycles, 0.11 us, a cold

@@ -6,8 +6,9 @@ Usage: scripts/plots/lock-cold-start.py OUT.png TRACE PARAMS
           (src/tools/model/cold.cpp: k t_us vctl_v band ferr_ppm theta_ps state lock lol, one row
           per clk125 edge)
   PARAMS  the parameter file it ran on, for the run that made it: the model bench's params.txt in
-          its run folder (make plots: the model bench's run at typ, named from its folder), or a
-          copy in tests/cases/model/ (its first line names the run)
+          its run folder (make plots: the model bench's run at typ, named from its folder with the
+          commit of the checkout it ran in), or a copy in tests/cases/model/ (its first line names
+          the run and its commit)
 
 Plots against the time from reset release: vctl and the band code the logic drives (top), the
 oscillator's mean frequency error over each clk125 period from its phase advance (middle, ppm,

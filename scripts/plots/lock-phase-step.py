@@ -5,8 +5,9 @@ Usage: scripts/plots/lock-phase-step.py OUT.png RUNDIR
   RUNDIR    a run folder of the loop bench (benches/loop.sh): under `signoff run
             signoff/sspll.toml` (the CI run) build/signoff/sspll/spec/loop/typ, under `signoff sim
             signoff/sspll.toml loop --corner typ` build/signoff/sspll.sim.loop/spec/loop/typ. The
-            run and its corner, printed in the title and at the foot, are named from the folder
-            (scripts/plots/plotlib.py, run_of).
+            run and its corner, printed in the title and at the foot, are named from the folder,
+            with the commit of the checkout it ran in (scripts/plots/plotlib.py, run_of,
+            run_commit).
 
 Reads from RUNDIR:
   model-step.txt  (required) what build/bin/sspll-model step --out writes in the bench

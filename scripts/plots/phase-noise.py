@@ -6,7 +6,8 @@ Usage: scripts/plots/phase-noise.py OUT.png RUNDIR SPECTRA JITTER
             noise.txt the two files below were made from: under `signoff run signoff/sspll.toml`
             (the CI run) build/signoff/sspll/spec/model/typ, under `signoff sim signoff/sspll.toml
             model --corner typ` build/signoff/sspll.sim.model/spec/model/typ. The run and its
-            corner are named from the folder (scripts/plots/plotlib.py, run_of).
+            corner are named from the folder, with the commit of the checkout it ran in
+            (scripts/plots/plotlib.py, run_of, run_commit).
   SPECTRA   what `build/bin/sspll-model jitter RUNDIR/params.txt RUNDIR/noise.txt --spectra
             SPECTRA` writes (src/tools/model/jitter.cpp): on the integration's grid, 10 kHz to
             100 MHz evenly in ln f, each source's output phase PSD (rad^2/Hz of the 16 GHz

@@ -3,11 +3,13 @@
 Each script draws one PNG in doc/ from the files of one named run; the PNGs are generated and
 committed, the scripts are their generators. This module sets matplotlib up without a display,
 fixes the size (800 x 500 px), names a run from its run folder (run_of) or from a model parameter
-file's first line (params_run), and writes a PNG whose text chunk says which script made it from
-which files.
+file's first line (params_run), each with the commit of the checkout the run was made in
+(run_commit; a run folder's path is the same in every run, so the path alone does not tell one run
+from another), and writes a PNG whose text chunk says which script made it from which files.
 matplotlib comes from the package registry into build/pyenv (the Makefile's target plots).
 """
 import io
+import os
 import re
 import subprocess
 import textwrap
@@ -85,7 +87,8 @@ def last_commit(path):
 def params_run(path):
     """The run that made a model parameter file, from its first line (benches/model-params.sh
     writes the command and the date there, and tests/cases/model/ keeps that line): the signoff
-    command in backquotes, the date, and whether the sampler was the extracted layout."""
+    command in backquotes, the commit of the run's checkout (the line's "commit HASH"), the date, and
+    whether the sampler was the extracted layout. A line that names no commit fails."""
     first = Path(path).read_text().splitlines()[0]
     cmd = re.search(r"`(signoff [^`]*)`", first)
     date = re.search(r"\b(20\d\d-\d\d-\d\d)\b", first)
@@ -94,7 +97,15 @@ def params_run(path):
     run = cmd.group(1)
     if "commit that adds this file" in first:
         c = last_commit(path)
-        run += " on commit %s" % c if c else " on the commit that adds the file"
+        if not c:
+            raise SystemExit("error: %s: its first line names the commit that adds the file, and git "
+                             "cannot tell which (not in a git checkout?)" % path)
+        run += " on commit %s" % c
+    else:
+        c = re.search(r"\bcommit ([0-9a-f]{7,40})\b", first)
+        if not c:
+            raise SystemExit("error: %s: its first line names no commit of the run" % path)
+        run += " on commit %s" % c.group(1)
     if date:
         run += ", " + date.group(1)
     return run, "extracted layout" in first
@@ -124,21 +135,68 @@ def shown_path(path):
     return ".../" + "/".join(parts[-4:])
 
 
+def checkout_of(folder):
+    """The project folder that holds a run folder: the part of its path before its last `build`
+    folder (a run writes under the project's build/: build/signoff/..., build/sim/...)."""
+    parts = Path(folder).resolve().parts
+    if "build" not in parts:
+        raise SystemExit("error: %s lies in no build folder, so the checkout it was run in is not known; "
+                         "set PLOT_RUN_COMMIT to the commit of that checkout" % shown_path(folder))
+    i = len(parts) - 1 - parts[::-1].index("build")
+    return Path(*parts[:i])
+
+
+def run_commit(folder):
+    """The commit of the checkout where the run in folder was made: PLOT_RUN_COMMIT when it is set
+    (the Makefile passes it on; for a run folder copied out of its checkout), else `git rev-parse
+    --short HEAD` in the project folder that holds the run folder (checkout_of), which must be the
+    top of a git checkout. make plots runs in the run's own clone after the run, so that HEAD is
+    the run's commit. Fails when neither gives a commit: a caption is never drawn without it."""
+    given = os.environ.get("PLOT_RUN_COMMIT", "").strip()
+    if given:
+        if not re.fullmatch(r"[0-9a-f]{7,40}", given):
+            raise SystemExit("error: PLOT_RUN_COMMIT=%r is not a commit hash" % given)
+        return given
+    proj = checkout_of(folder)
+
+    def git(*args):
+        try:
+            return subprocess.run(["git", "-C", str(proj)] + list(args), capture_output=True, text=True,
+                                  check=True).stdout.strip()
+        except (OSError, subprocess.CalledProcessError) as e:
+            err = getattr(e, "stderr", None) or str(e)
+            raise SystemExit("error: cannot read the commit of %s, the checkout that holds the run folder %s "
+                             "(git %s: %s); set PLOT_RUN_COMMIT to that run's commit"
+                             % (shown_path(proj), shown_path(folder), " ".join(args), err.strip()))
+    top = git("rev-parse", "--show-toplevel")
+    if Path(top).resolve() != proj.resolve():
+        raise SystemExit("error: %s, which holds the run folder %s, is not the top of a git checkout (that is "
+                         "%s); set PLOT_RUN_COMMIT to that run's commit"
+                         % (shown_path(proj), shown_path(folder), shown_path(top)))
+    commit = git("rev-parse", "--short", "HEAD")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise SystemExit("error: git rev-parse --short HEAD in %s gave %r, no commit" % (shown_path(proj), commit))
+    return commit
+
+
 class Run:
     """A run named by its folder: `command` (the signoff command that writes such a folder, or
-    None), `bench`, `corner` and `folder` (as shown), and `name` (the words a caption prints)."""
+    None), `bench`, `corner`, `folder` (as shown), `commit` (of the checkout the run was made in,
+    run_commit) and `name` (the words a caption prints)."""
 
-    def __init__(self, folder, command, bench, corner, shown):
+    def __init__(self, folder, command, bench, corner, shown, commit):
         self.folder, self.command, self.bench, self.corner, self.shown = folder, command, bench, corner, shown
-        self.name = ("`%s`, run folder %s" % (command, shown) if command else
-                     "run folder %s (not a sign-off run's folder)" % shown)
+        self.commit = commit
+        self.name = ("`%s` on commit %s, run folder %s" % (command, commit, shown) if command else
+                     "run folder %s on commit %s (not a sign-off run's folder)" % (shown, commit))
 
 
 def run_of(folder, bench):
     """The run whose folder this is, from the folder's path (RUN_PATH): the command and the corner;
     a folder of another bench fails. A folder outside that pattern is named by its path alone and
     its corner read from the first line the run wrote in it: header.spice (`* POINT`, a command
-    bench) or run.sp (`* run at CORNER`, a deck bench)."""
+    bench) or run.sp (`* run at CORNER`, a deck bench). Either way with the commit of the checkout
+    the run was made in (run_commit), which must be readable."""
     folder = Path(folder)
     if not folder.is_dir():
         raise SystemExit("error: no run folder %s" % folder)
@@ -150,13 +208,13 @@ def run_of(folder, bench):
         corner = m["point"].split("_")[0]
         cmd = ("signoff sim signoff/%s.toml %s --corner %s" % (m["cfg"], bench, corner) if m["sim"] else
                "signoff run signoff/%s.toml" % m["cfg"])
-        return Run(folder, cmd, bench, corner, shown)
+        return Run(folder, cmd, bench, corner, shown, run_commit(folder))
     for name, pat in (("header.spice", r"^\*\s*(\S+)"), ("run.sp", r"^\*\s*\S+ at (.+)$")):
         f = folder / name
         if f.exists():
             mm = re.match(pat, f.read_text().split("\n", 1)[0])
             if mm:
-                return Run(folder, None, bench, mm.group(1).strip(), shown)
+                return Run(folder, None, bench, mm.group(1).strip(), shown, run_commit(folder))
     raise SystemExit("error: %s: neither a sign-off run folder (build/signoff/CONFIG[.sim.BENCH]/spec/%s/CORNER)"
                      " nor one with header.spice or run.sp naming its corner" % (shown, bench))
 

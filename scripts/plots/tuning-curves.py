@@ -7,7 +7,8 @@ Usage: scripts/plots/tuning-curves.py OUT.png RUNDIR...
           order given (make plots: typ, slow, fast): under `signoff run signoff/sspll.toml` (the CI
           run) build/signoff/sspll/spec/osc/CORNER, under `signoff sim signoff/sspll.toml osc
           --corner CORNER` build/signoff/sspll.sim.osc/spec/osc/CORNER. The run and its corner are
-          named from the folder (scripts/plots/plotlib.py, run_of).
+          named from the folder, with the commit of the checkout it ran in
+          (scripts/plots/plotlib.py, run_of, run_commit).
 
 Reads from each RUNDIR:
   run.log   (required) the deck's ngspice log, its lines `oscpt code=N vctl=V f=HZ amp=V`, one a

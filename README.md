@@ -137,41 +137,48 @@ notes/loop-cost-cut.md); bandwidth_blocks 41.84 MHz (the bench loopgain at typ) 
 osc_overlap_typ 164.6 MHz (the planted faults' rows); logic_reset_values 0 and
 logic_reset_leave_pd 0; and each bench's CPU in the cost_* rows (the costs' section below).
 
-What the table says, in short:
-- **The oscillator** covers 13.98 to 18.01 GHz over the corners on the tank's real loads, its bands
-  overlapping by at least 113.4 MHz (0.8 ns points; notes/osc-short-points.md).
-- **The loop on transistors**, started 0.24 / 0.40 / 0.06 ps off lock from its preset band and
-  control voltage (bands 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh), takes a 12 ps
-  reference step at edge 6 (settled 20 / 36 / 18 ns after it to within 1 ps) and locks at every
-  corner to 1.24 / 12.74 / 0.65 ppm over the final 20 of 50 reference cycles, with a reference
-  spur of -43.9 dBc or better (-44.47 / -43.86 / -44.32 dBc; the stretch goal of -45 dBc is missed at
-  every corner) and 33.44 mW at typ (without the idle blocks' views' draw, about 0.1 mW,
-  notes/loop-views.md). The lock detector reads every locked cycle in its window and the step out
-  of it at every corner.
-- **The loop model** (on each corner's measured parameters): the loop crosses over at
-  39.61 / 29.93 / 58.88 MHz with 61.5 / 62.5 / 57.4 degrees of phase margin at typ / slow / fast
-  at the band each cold start ends in: over the window at fast and under it at slow, since the
-  detector's gain spreads by about 1.8 over the corners (notes/lpf-bandwidth-fast.md). The jitter
-  estimate is 0.111 / 0.112 / 0.112 ps rms (10 kHz to 100 MHz), most of its variance from the
-  reference's stated profile. Cold starts lock in 2.921 / 3.957 / 2.913 us at the worst of 487.5,
-  500 and 512.5 MHz; at slow the 512.5 MHz start takes five trials and hands over in the top band,
-  band 0, read fast at the search's hold voltage; there the sub-sampling loop's own grab (ss_en
-  high, fcp_en low: the helper's pump is off in the hand-over) takes about 0.84 us before the
-  certifying run starts, so the start locks past the 3.6 us target (`signoff/pending`).
-- **Model against transistors** on the reference step: 29.30 / 20.68 / 21.56 % at typ / slow /
-  fast, over the 20 % (notes/loop-agreement-step.md, notes/loop-cost-cut.md: at typ the largest
-  difference is at the step edge, which lands on the sampler's own start-up pull).
-- **The helper's divider chain** divides at 12.0 GHz at typ and fast and at 10.5 GHz at slow (its
-  fixed points: 12.0 GHz fails there, as before, and the former search's 11.7 GHz lies between
-  them), over the 8.2 GHz limit at every corner.
-- **The divider** holds its duty cycle at 49.63 to 50.46 % over the 60 mismatch samples, but the
-  quadrature error reaches 2.632 degrees at slow against 2 (notes/div-mismatch-quadrature.md).
-- **The logic rows** of this run: no unknown output after reset, every calibration that can't
-  succeed ending in cal_fail (15 cases), 111 failed checks of the logic's bench on the files in
-  `tests/cases/model/` (the control logic's section), and the stock OpenROAD flow meeting every
-  flow row (setup slack 1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow / fast Liberty corners with a 5 % derate, no routing violation).
+What the table says, in short (the rows named hold the recorded run's figures; a figure given
+here names its own run):
+- **The oscillator** covers the specification's 15.6 to 16.4 GHz at every corner on the tank's
+  real loads (rows osc_low and osc_high), its adjacent bands overlapping at every corner (row
+  osc_overlap; 0.8 ns points, notes/osc-short-points.md).
+- **The loop on transistors**, started near lock from its preset band and control voltage (bands
+  6 / 3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh; phase_err0_ps 0.160 / 0.477 /
+  0.194 ps at the first edge in the CI run of commit 5554fab, benches/loop.sh's header), takes a
+  12 ps reference step at edge 6 (step_settle_ns 20 / 36 / 18 ns to within 1 ps in that run, the
+  same header) and locks at every corner within the 20 ppm of rows lock_typ and lock_all over the
+  final 20 of 50 reference cycles, with a reference spur under the spur row's -40 dBc at every
+  corner (the stretch goal of -45 dBc, row spur_stretch, is missed at every corner) and the power
+  row's figure at typ (without the idle blocks' views' draw, about 0.1 mW, notes/loop-views.md).
+  The lock detector reads every locked cycle in its window and the step out of it at every corner
+  (the project's rows above).
+- **The loop model** (on each corner's measured parameters): the loop's crossover (row bandwidth;
+  its phase margin, row phase_margin, over 50 degrees at every corner), at the band each cold start
+  ends in, lies inside the 30 to 50 MHz window at typ, over it at fast and under it at slow, since
+  the detector's gain spreads by about 2 over the corners (row detector_gain: its fast figure
+  over its slow one; notes/lpf-bandwidth-fast.md). The jitter estimate (rows jitter and
+  jitter_stretch, 10 kHz to 100 MHz) takes most of its variance from the reference's stated
+  profile. Cold starts lock within row lock_time's 4 us at the worst of 487.5, 500 and 512.5 MHz; at slow the 512.5 MHz start takes
+  five trials and hands over in the top band, band 0, read fast at the search's hold voltage;
+  there the sub-sampling loop's own grab (ss_en high, fcp_en low: the helper's pump is off in the
+  hand-over) takes about 0.87 us before the certifying state CERT is entered (the datasheet's
+  section 4), so the start locks past the 3.6 us target (`signoff/pending`).
+- **Model against transistors** on the reference step: over the 20 % at every corner (row
+  agreement; notes/loop-agreement-step.md, notes/loop-cost-cut.md: at typ the largest difference
+  is at the step edge, which lands on the sampler's own start-up pull).
+- **The helper's divider chain** (row helper_range) divides at its fixed point of 12.0 GHz at typ
+  and fast; at slow 12.0 GHz fails, as before, and 10.5 GHz passes (the former search's 11.7 GHz
+  lies between them): over the 8.2 GHz limit at every corner.
+- **The divider** holds its duty cycle within row duty's 47 to 53 % over the 60 mismatch samples,
+  but the quadrature error passes the 2 degrees at slow (row quadrature;
+  notes/div-mismatch-quadrature.md).
+- **The logic rows** of this run: no unknown output after reset (logic_reset), every calibration
+  that can't succeed ending in cal_fail (logic_cal_fail), the failed checks of the logic's bench
+  on the files in `tests/cases/model/` (logic_bench; the control logic's section), and the stock
+  OpenROAD flow meeting every flow row (setup and hold slack at the slow / fast Liberty corners
+  with a 5 % derate, no routing violation).
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
-  misses it at slow by 2.2 % (notes/sspd-detector-gain-slow.md).
+  misses it at slow (notes/sspd-detector-gain-slow.md).
 - **The four planted faults** were caught in this run: the filter's R1 at twice its width by
   bandwidth_blocks, the bank cell with its neighbour's units by osc_overlap_typ, the state
   register without its reset by the reset test (the fault's command), the via left out of the
@@ -186,9 +193,10 @@ What the table says, in short:
   moves -1.70 ps per 10 mV of vdd (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
 
 Unmet, each with its reason in `signoff/pending`: agreement at every corner, bandwidth at slow and
-fast, quadrature at slow, logic_bench (111 misses on the present files, 110 of them at slow), the
-lock time's 3.6 us target at slow, detector_gain at slow, the device stress above and the
-sign-off's CPU budget (signoff_cpu_budget); the stretch row spur_stretch misses at every corner.
+fast, quadrature at slow, logic_bench (its misses on the present files nearly all at slow: the
+control logic's section), the lock time's 3.6 us target at slow, detector_gain at slow, the device
+stress above and the sign-off's CPU budget (signoff_cpu_budget); the stretch row spur_stretch
+misses at every corner.
 
 The detector's decision margins that the former band search counted on (share of right-sign retimed
 decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
@@ -209,7 +217,7 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 
 | block | rail | ports, in order | what it is |
 |---|---|---|---|
-| bias | both | vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll | resistor-set (rppd) constant-gm current reference and pmos mirrors |
+| bias | vdd (vddh a port only, unused inside: its header) | vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll | resistor-set (rppd) constant-gm current reference and pmos mirrors |
 | pulser | vdd | vdd vss ref en trk trkb pls plsb refo | reference receiver, track clock of the T&H, pump pulse inside the hold, buffered refo |
 | sspd | vdd | vdd vss inp inn trk trkb pls plsb en ib vctl | AC-coupled T&H with a dummy sampler, pulsed transconductance pump with a dummy pair |
 | lpf | - | vctl vss | passive second-order filter: R1 in series with C1, C2 across (rppd, cap_cmim) |
@@ -550,7 +558,7 @@ The sign-off benches, each run at every corner:
 | bench | what it runs | figures |
 |---|---|---|
 | `osc` (`benches/osc.sh`: `benches/osc.sp` in three ngspice runs side by side) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
-| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with six views (`benches/views.spice`: the pfd, fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). After it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter and the band's table, the entries that the step does not read written as not measured) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with nine instances by views (`benches/views.spice`: fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the pfd likewise, but for the cells it has on ref, its first ref-side divider stage and the nand2 that gates ref, kept as in the block, since with en low that stage still switches with ref (the recorded run's deck had the nand2 alone: the view's header); both hdiv4, held off, by their input followers and loads, and fllcp, off, by every device on vctl; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). After it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter and the band's table, the entries that the step does not read written as not measured) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
 | `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a source through the tank's impedance at fixed 8 GHz-phase points: 12.0 GHz, and 10.5 and 9.0 GHz side by side only where 12.0 fails, 8.0 GHz only where all three fail (notes/model-divider-points.md); the loop model's parameters measured at the corner (`benches/model-params.sh`: the band tables in two phases, every band's ends at 0.25 and 0.95 V from the oscillator bench's 0.8 ns deck and the bands that straddle 16 GHz at 3 ns points around it from `benches/params/bands.sp`, the held-off hdiv4 there by its input followers (notes/band-tables-points.md, notes/hdiv4-standin-bands.md); the sampler's characteristic; the block decks, the divider chain's delay among them; the pfd's release delay; and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, each walk cut after the window's first out-of-window read, 40.7 to 44.7 ns, for the ld_* entries, notes/lockdet-deck-segments.md) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate. Its ngspice runs go as parallel streams, each one thread (MODEL_JOBS, default 4: the band streams, the lock detector's deck, the line of block decks and the line of divider points side by side, at most MODEL_JOBS + 2 at once; MODEL_JOBS=1 is the serial bench, with the same entries and figures); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps, cpu_s |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`), one logic_bench a file side by side, their counts summed | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases, cpu_s |
 | `loopgain` (`benches/loopgain.sh`), at typ | the loop's open-loop gain from block figures alone: the filter's .ac (`benches/params/lpf.sp`), the sampler's characteristic (`benches/sspd-char.sh`) and two 3 ns points of the preset band (`model-params.sh --points`), then `sspll-model openloop`; the short bench that sees R1, the planted filter fault's target (notes/fault-lpf-short-bench.md) | bw_mhz, pm_deg (row bandwidth_blocks), cpu_s |
@@ -563,10 +571,10 @@ detector's retimed reads in the closed loop on transistors: lockdet_locked, ld_o
 (over the final 20 reference cycles the loop is locked and its timing static, so no read may fall
 outside the window); lockdet_reads, ld_reads_final at least 4 (the 20 cycles hold 5 clk125 reads,
 so a run in which the reads were not taken fails); lockdet_step, ld_out_step at least 1 (the 12 ps
-reference step takes the timing out of the window, at most +3.3 / +5.5 / +3.3 ps at typ / slow /
-fast, so at least one read after it must say so). A lock detector that always reads "in window",
-or never, fails one of them. The clean-clone CI run of commit 7b3088d read ld_out_final 0 of
-ld_reads_final 5, and ld_out_step 2, at every corner (the Results section).
+reference step takes the timing past the window's upper edge, to +8.5 / +9.5 / +11.5 ps at typ /
+slow / fast from the start's pull, notes/loop-cost-cut.md, so at least one read after it must say
+so). A lock detector that always reads "in window", or never, fails one of them. The recorded
+run's figures of the three rows are in the Results section (below its table).
 
 Each bench prints its own CPU time as the figure cpu_s (user and system seconds of its ngspice
 runs and programs: `scripts/ngspice-cpu.awk` at the end of a deck's .control, bash's times in the
@@ -625,7 +633,8 @@ On a fresh machine with ngspice, Magic, netgen and KLayout, the IHP SG13G2 kit u
     make plots              # the datasheet's PNGs from a sign-off run's folders (matplotlib from the
                             # registry into build/pyenv; PLOT_RUN=build/signoff/sspll by default, the
                             # folder `signoff run signoff/sspll.toml` fills; each caption names its run
-                            # from its folder)
+                            # from its folder, with the commit of the checkout it ran in: run it there
+                            # while HEAD is the run's commit, or give PLOT_RUN_COMMIT)
 
 The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run`) makes
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package

@@ -32,7 +32,7 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 | pin | dir | level | load or drive | what it is |
 |---|---|---|---|---|
 | vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (182.7 / 163.3 / 210.6 uA at typ / slow / fast with en = 1: the bench model's lock detector deck at the loop's tank amplitude, transistors, extracted sampler, in the clean-clone CI run of commit 7b3088d), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
-| vddh | supply | 2.5 V ± 5 % | the oscillator core and its bias dividers, div2, both cmlbufs, both hdiv4 | the HBTs' supply |
+| vddh | supply | 2.5 V ± 5 % | the oscillator core and its bias dividers, div2, both cmlbufs, both hdiv4 (the bias block has a vddh port but uses nothing of it: it is left unconnected inside, circuits/bias.spice) | the HBTs' supply |
 | vss | supply | 0 V | | one ground |
 | ref | in | CMOS, 0 to vdd, 500 MHz, about 50 ps edges | one inv_2 of the kit (the pulser's receiver); the benches drive it through 50 ohm | reference |
 | ck0, ck180 | out | CML on vddh: DC level 2.33 / 2.18 / 2.45 V, 0.764 / 0.864 / 0.777 V differential peak-to-peak (0.38 / 0.43 / 0.39 V a side) at 8 GHz into 30 fF at typ / slow / fast, nominal devices, on the divider bench's drive of 0.5 V peak a side (transistors, schematic: `signoff sim signoff/sspll.toml div --corner C --samples 0`, 2026-12-20, swing_i_v and the mean of ck0 over 8 output cycles; notes/ck-output-levels.md); over the divider bench's 20 mismatch samples at slow, 0.78 to 0.94 V on the I pair (swing_i_v; the Q pair 0.77 to 0.96 V, swing_q_v) with the DC level at 2.17 to 2.20 V (`signoff sim signoff/sspll.toml div --corner slow --samples 20`, 2026-12-20) | 30 fF each (the lane's load) | the I pair, 8 GHz |
@@ -41,7 +41,7 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 | b3..b0 | in | CMOS 0 / vdd | the bank switches' gates through rppd, and directly the gates of the tail's switches (sg13_lv_nmos 1 / 0.13 um: 2 / 4 / 9 / 18 of them on b0 / b1 / b2 / b3) (circuits/vco.spice) | band code; a higher code is a lower frequency, and more tail current: each bit also switches in its share of the oscillator's tail fingers (3.1 mA at code 0 to 4.75 mA at code 15, from ib_vco) |
 | pd | in | CMOS; 1 = power-down | the bias block only (circuits/sspll.spice), 10 fF | turns the bias block's five currents off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias; nothing else reads pd (the logic keeps fll_en, fcp_en and ss_en low while pd is high). What keeps running and drawing: section 2 |
 | hold | in | CMOS; 1 = hold | fllcp's hold switches and its enable gate, 19.3 fF | ties vctl to mid-rail (band search) through fllcp's rppd divider, which draws about 0.33 mA from vdd while hold = 1 (fllcp's header: 332 uA at typ), pd or not |
-| fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd (retime has no enable); hdiv4 draws its reference current from this pin (23.7 uA at typ in section 2's run; 20.9 uA in hdiv4's header, its bench), which the driver must source | the helper's chain and detector. fcount counts only while it runs (its clock fbhf stops with fll_en = 0). After each rise fb's first edge comes 6.0 to 28.0 ns later on transistors over the corners at 0 and 100 °C (hdiv4's wake table, benches/hdiv4/hdiv4_wake.sh). With fll_en = 0 it still draws: the pfd's reference-side dividers switch on refo (7.2 uA at typ, the pfd's header), and retime runs on clk125 |
+| fll_en | in | CMOS; 1 = helper on | hdiv4 (I), cml2cmos, tspc4, pfd (retime has no enable); hdiv4 draws its reference current from this pin (23.7 / 23.3 / 27.6 uA at typ / slow / fast at the pin, hdiv4's header from its operating-point bench benches/hdiv4/hdiv4_op.sp, of which its reference branch takes 20.9 uA at typ; 23.7 uA at typ in section 2's run too), which the driver must source | the helper's chain and detector. fcount counts only while it runs (its clock fbhf stops with fll_en = 0). After each rise fb's first edge comes 6.0 to 28.0 ns later on transistors over the corners at 0 and 100 °C (hdiv4's wake table, benches/hdiv4/hdiv4_wake.sh). With fll_en = 0 it still draws: the pfd's reference-side dividers switch on refo (7.2 uA at typ, the pfd's header), and retime runs on clk125 |
 | fcp_en | in | CMOS; 1 = helper pump on | fllcp's en (2.8 fF, fllcp's header) | fllcp's own enable: it pumps only with fcp_en = 1 and hold = 0 (and its pfd running). The logic raises it only in the pull-in (PULL). fllcp's bias diode takes ib_fll (48.8 uA at typ, the bias block's header) whenever pd = 0 |
 | ss_en | in | CMOS; 1 = pump and lock detector on | the sampler's en (its pump's tail), the pulser's en (0 holds pls at 0; trk, trkb and refo run on) and lockdet's en (one and2_1 and two nand2_1 inputs and eight flops' RESET_B pins) | the sub-sampling pump and the lock detector |
 | dec_up, dec_dn | out | CMOS, retimed into clk125 | the logic's input pins (which drive nothing) | the helper's decisions: up = oscillator slow, dn = fast; with fll_en = 0 they hold the last decision (retime has no reset or enable, its header). The present logic takes no decision on them |
@@ -114,14 +114,16 @@ inputs' currents are drawn by the logic's drivers on vdd and are counted in the 
 
 Each window's two halves agree within 0.1 mW. The locked figure sat 0.12 mW above the loop bench's
 power_mw of its time (33.90 mW over its final 20 cycles, the CI run of commit 321187a), read here in
-the pull-in's first cycles. The clean-clone CI run of commit 5554fab reads power_mw 33.45 mW at typ
-(transistors, extracted sampler; section 5; 33.44 mW in that of commit e861a4a, 33.45 mW in that of
-commit 7b3088d) on the macro with the lock detector and the frequency counter, from a deck that
+the pull-in's first cycles. The recorded run's power_mw at typ is section 5's row power (transistors,
+extracted sampler) on the macro with the lock detector and the frequency counter, from a deck that
 takes the idle pfd, fcount, cml2cmos, tspc4, retime, the held-off hdiv4 pair and fllcp's
 gate-holding cells and the lock detector's back end as views
 (benches/views.spice, notes/loop-views.md) and so leaves out about 0.1 mW of their draw (88 uA of
-vdd at typ). Where the draw goes: in power-down and FAIL, about 0.33 mA of vdd's 0.55 mA is fllcp's
-hold divider (hold = 1 in those states; fllcp's header: 332 uA) and most of the rest the pulser,
+vdd at typ in notes/loop-views.md's check, with the former pfd view, which kept only the nand2 on
+ref, as the recorded run's deck did; benches/views.spice now keeps the pfd's first ref-side
+divider stage too, whose 7.2 uA at typ it draws, so about 81 uA would be left out: arithmetic, not
+yet in a recorded run). Where the draw goes: in power-down and FAIL, about 0.33 mA of vdd's
+0.55 mA is fllcp's hold divider (hold = 1 in those states; fllcp's header: 332 uA) and most of the rest the pulser,
 refdiv4, retime and the pfd's reference-side dividers, which run on the reference; the 0.62 mA from
 vddh is the vco's and div2's rppd bias dividers (about 0.5 and 0.12 mA, their headers), which pd
 does not switch. The search draws 6.3 mW more than the locked loop: hdiv4 on I (about 2.3 mA from
@@ -191,24 +193,46 @@ CI run of commit 7b3088d (band tables on transistors, extracted sampler; read at
 linear between the tables' points: arithmetic on that run's files) are 16.94 / 16.31 / 17.61 GHz
 at typ / slow / fast. At typ and fast they lie above 16.4 GHz, so 487.5 to 512.5 MHz takes four
 trials; at slow, where the lock detector's dummy track-and-hold has lowered every band, a
-reference above 509.6 MHz takes a fifth, as the cold start at 512.5 MHz below does. (The RTL's
-header gives 17.11 / 16.48 / 17.76 GHz, from earlier parameter files.)
+reference above 509.6 MHz takes a fifth, as the cold start at 512.5 MHz below does (the RTL's
+header gives the same figures, from the same files).
 
-Cold start to lock in the model (the bench model's cold starts, the loop model around the
+Cold start to lock in the model (the bench model's cold starts: the loop model around the
 Verilated logic on that bench's own parameter files, from the release of reset with vctl at
-hold_v_mid: model/CORNER/cold.txt of the clean-clone CI run of commit 7b3088d): at 487.5 / 500 /
-512.5 MHz, typ 2.921 / 2.896 / 2.763 us (band 9 / 6 / 4 at lock), slow 2.946 / 2.848 / 3.926 us
-(band 5 / 3 / 0), fast 2.896 / 2.848 / 2.771 us (band 14 / 11 / 8); the row lock_time takes the
-worst, 2.921 / 3.926 / 2.896 us (section 5), inside the specification's 4 us. At slow and 512.5
-MHz the search takes five trials and enters the hand-over at 2.521 us in band 0, the top band,
-which reads fast at the search's hold voltage (its table gives 16.50 GHz at hold_v_mid against
-16.40 GHz, +0.6 %: arithmetic on that run's file) and so is F; there the sub-sampling loop grabs
-the oscillator by itself (ss_en = 1, fcp_en = 0: the helper's pump is off in the hand-over, and
-no pull-in is made), and its grab takes 0.835 us: the certifying run starts at 3.356 us, over
-the 3.6 us of the lock-time target (`signoff/pending`, lock_time_target).
+hold_v_mid, at 487.5, 500 and 512.5 MHz): the row lock_time (section 5) takes the worst of the
+three references at each corner, inside the specification's 4 us. The recorded run's cold starts
+per reference (its model/CORNER/cold.txt) are not at hand here, so its per-reference figures were
+not rechecked; what the runs at hand give:
+- fast: 2.913 / 2.840 / 2.771 us at 487.5 / 500 / 512.5 MHz (bands 14 / 11 / 8 at lock), the
+  cold starts of the bench model of the clean-clone CI run of commit e861a4a, whose model figures
+  are the recorded run's to their printed digits (README, Results), as `sspll-model cold` on that
+  run's fast parameter file with two band edges moved by 0.1 MHz read them again
+  (notes/osc-deck-cost.md): their worst is the row's fast figure;
+- slow: the worst is the start at 512.5 MHz (`signoff/pending`, lock_time_target, from the CI runs of
+  commits e861a4a and 5554fab); the 487.5 and 500 MHz starts, and every typ start, were not
+  rechecked for the recorded run;
+- on the parameter files of the bench model of the clean-clone CI run of commit 7b3088d
+  (tests/cases/model/params-CORNER.txt, `sspll-model cold` on them with the model as it stands,
+  which reads that run's own cold starts again): typ 2.921 / 2.896 / 2.763 us (band 9 / 6 / 4 at
+  lock), slow 2.946 / 2.848 / 3.926 us (band 5 / 3 / 0), fast 2.896 / 2.848 / 2.771 us (band 14 /
+  11 / 8) at 487.5 / 500 / 512.5 MHz.
 
-The logic's closed-loop bench (logic, around the loop model) in the same run, on the parameter
-files then committed as tests/cases/model/params-typ.txt, ...-slow.txt, ...-fast.txt (typ and fast from
+At slow and 512.5 MHz the search takes five trials and enters the hand-over at 2.521 us (the fifth
+trial's 54 cycles after the four trials' 269) in band 0, the top band, which reads fast at the
+search's hold voltage (on the file of the CI run of commit 7b3088d its table gives 16.50 GHz at
+hold_v_mid against 16.40 GHz, +0.6 %: arithmetic on that file) and so is F; there the sub-sampling
+loop grabs the oscillator by itself (ss_en = 1, fcp_en = 0: the helper's pump is off in the
+hand-over, and no pull-in is made), and its grab takes about 0.866 us: CERT, which the logic enters
+at the run's 8th in-window read, comes at about 3.387 us, 73 cycles (0.570 us) before lock = 1 at
+the pin (arithmetic on the row's slow figure, 3.9571 us, since the count from CERT's entry to lock
+and the hand-over's entry after five trials are fixed by the logic; the recorded run's trace was
+not read). So the start locks past the 3.6 us of the lock-time target (`signoff/pending`,
+lock_time_target). On the file of the CI run of commit 7b3088d the same start's trace
+(`sspll-model cold ... --fref 512.5e6`) reads the hand-over at 2.521 us, CERT at 3.356 us and lock
+at 3.926 us.
+
+The logic's closed-loop bench (logic, around the loop model) in the clean-clone CI run of commit
+7b3088d, on the parameter files then committed as tests/cases/model/params-typ.txt, ...-slow.txt,
+...-fast.txt (typ and fast from
 the bench model of the CI run of commit 29307d3, before the lock detector's dummy; slow from before
 the lock detector): 1 failed check of 3966 cases (slow, grid_493.30, lock at 4.922 us: its
 slow-side band read one count slow and taken, then the switch to the fast-side band and the
@@ -284,8 +308,9 @@ edge (+5.8 ps), at slow by both edges (-2.4 / +5.6 ps) and the centre (+1.6 ps),
 upper edge (+2.9 ps). The window's centre lies within 1.2 ps of the replica's held zero crossing,
 which the same decks put 0.81 / 0.47 ps after and 0.30 ps before the pump null at typ / slow / fast.
 In the closed loop on transistors (bench `loop`: the front end and first flops on transistors, the
-back end by its rule) the CI run read 0 of 5 reads out of the window over the final 20 reference
-cycles and 2 of 6 out over the 24 cycles after the 12 ps step, at every corner (section 5). Tank
+back end by its rule) the recorded run's reads over the final 20 reference cycles and over the 24
+cycles after the 12 ps step are the project's rows lockdet_locked, lockdet_reads and lockdet_step,
+met at every corner (section 5, below its table). Tank
 load 8.7 to 9.1 fF and 99 to 104 uS a side, at typ the same within 0.11 fF and 3 uS tracking and
 holding, kick-back 0.6 to 2.2 mV p-p on one pin, supply 35.5 / 27.0 / 49.3 uA with en = 0 (its
 header's load bench on the present block, a hand run of 2026-12-20 on ideal drive, not a CI run).
@@ -467,9 +492,11 @@ higher frequencies was not simulated.
 Each plot is generated by a committed script (`make plots`; the scripts in `scripts/plots/`,
 the layout's in `layout/plot.py`) from the folders of one sign-off run (`make plots
 PLOT_RUN=build/signoff/sspll`, the folder that `signoff run signoff/sspll.toml` fills); each
-image names at its foot the run it was drawn from, read from the run's folder. The images here
-are drawn from the clean-clone CI run of commit 5554fab (`make plots` in that run's clean clone,
-after the run).
+image names at its foot the run it was drawn from, read from the run's folder, and the commit of
+the checkout the run was made in (`git rev-parse --short HEAD` there, or PLOT_RUN_COMMIT). The
+images here are drawn from the clean-clone CI run of commit 5554fab (`make plots` in that run's
+clean clone, after the run), by the scripts as they were before their footers named the commit:
+their footers name the run folder only, and this section names the commit.
 
 **Tuning curves** (transistors, extracted sampler): the 16 bands at typ, slow and fast as the
 sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit 5554fab (its
@@ -563,16 +590,16 @@ says so.
 |---|---|---|---|---|---|
 | technology | 22 nm FDSOI CMOS | III | - | IHP SG13G2 (npn13G2, sg13_lv) | - |
 | output | 56 GHz from 1 GHz | II | simulated | 16.0 GHz from 500 MHz; four 8 GHz phases | - |
-| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | 14.60 to 17.36 GHz at typ, 13.98 to 16.71 GHz at slow, 15.28 to 18.01 GHz at fast (section 5) | the oscillator bench's figures (rows osc_low, osc_high); transistors, extracted sampler; clean-clone CI run of commit e861a4a |
+| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | 14.60 to 17.36 GHz at typ, 13.98 to 16.71 GHz at slow, 15.28 to 18.01 GHz at fast (section 5) | the oscillator bench's figures (rows osc_low, osc_high); transistors, extracted sampler; the recorded run, the clean-clone CI run of commit de78cad (section 5) |
 | bank | 4 bits, about 500 MHz a step | II.C | simulated | 4 bits, adjacent bands overlapping by at least 164.6 MHz at typ and 113.4 MHz at slow | the oscillator bench's figures (row osc_overlap without a figure), same run |
-| loop bandwidth | around 100 MHz | III, Fig. 8 | simulated | 39.6 / 29.1 / 58.8 MHz at typ / slow / fast (outside the specification's 30 to 50 MHz at slow and fast) | bandwidth; model, same run |
-| integrated jitter | 18.5 fs over 10 kHz to 1 GHz (Fig. 8's caption; Section III's text gives 1 kHz to 1 GHz), 19 fs over 1 kHz to 1 GHz (Table I), at 56 GHz | III, Table I | simulated | 111 / 113 / 112 fs rms over 10 kHz to 100 MHz, an 8 GHz phase; an estimate (not like for like: another range, carrier and reference profile) | jitter; model, same run |
+| loop bandwidth | around 100 MHz | III, Fig. 8 | simulated | 39.6 / 29.9 / 58.9 MHz at typ / slow / fast (outside the specification's 30 to 50 MHz at slow and fast) | bandwidth; model, same run |
+| integrated jitter | 18.5 fs over 10 kHz to 1 GHz (Fig. 8's caption; Section III's text gives 1 kHz to 1 GHz), 19 fs over 1 kHz to 1 GHz (Table I), at 56 GHz | III, Table I | simulated | 111 / 112 / 112 fs rms over 10 kHz to 100 MHz, an 8 GHz phase; an estimate (not like for like: another range, carrier and reference profile) | jitter; model, same run |
 | phase noise at 1 MHz | -127 dBc/Hz (the locked loop) | Table I | simulated | not given as a figure | - |
 | oscillator alone | -93 dBc/Hz at 1 MHz (the same section also gives -95 dBc/Hz), 4.5 mW from 1.8 V, FoM -181.4 dBc/Hz | II.C | simulated | not run (no periodic noise analysis) | - |
-| reference spur | -38.7 dBc (Table I: -39) | III, Fig. 7 | simulated | -44.6 / -43.8 / -44.4 dBc at the oscillator, helper off | spur; transistors, extracted sampler; same run |
+| reference spur | -38.7 dBc (Table I: -39) | III, Fig. 7 | simulated | -44.5 / -43.9 / -44.3 dBc at the oscillator, helper off | spur; transistors, extracted sampler; same run |
 | power | 32 mW | Table I | simulated | 33.4 mW at typ, locked, helper off, four phases into 30 fF, less about 0.1 mW of the idle blocks taken as views (each mode's draw: section 2) | power; transistors, extracted sampler; same run |
 | FoM | -259 dB | Table I | simulated | not computed (the jitter's range differs) | - |
-| lock time | not given | - | - | 2.92 / 3.93 / 2.90 us from reset release, band search included, the worst of 487.5, 500 and 512.5 MHz | lock_time; model, same run |
+| lock time | not given | - | - | 2.92 / 3.96 / 2.91 us from reset release, band search included, the worst of 487.5, 500 and 512.5 MHz | lock_time; model, same run |
 
 ## 10. Unmet and open
 
@@ -583,11 +610,11 @@ from its own runs):
 | row | figure | limit | why, in short |
 |---|---|---|---|
 | agreement | 29.01 / 20.64 / 21.59 % at typ / slow / fast (transistors, extracted sampler, against the model) | at most 20 % | the step now comes at edge 6 of a run started near lock, and it lands on the sampler's own start-up pull (4.6 / 2.6 / 1.3 ps at the step edge: at typ the largest difference is at the step edge itself, notes/loop-cost-cut.md); the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). Before, 25.28 / 35.28 / 24.78 % (the CI run of commit 7b3088d, 60 cycles from 14 ps off lock) |
-| bandwidth | 39.61 / 29.93 / 58.88 MHz at typ / slow / fast (model), at bands 6 / 3 / 11 | 30 to 50 MHz | the loop gain goes with Kpd x R1 x Kvco, and the detector's gain spreads by about 1.8 over the corners, so the crossover leaves the window at both ends; R1 cannot centre both; not yet mended (notes/lpf-bandwidth-fast.md). 29.10 / 58.78 MHz at slow / fast in the CI run of commit 7b3088d, before the band tables' two phases (notes/band-tables-points.md) |
+| bandwidth | 39.61 / 29.93 / 58.88 MHz at typ / slow / fast (model), at bands 6 / 3 / 11 | 30 to 50 MHz | the loop gain goes with Kpd x R1 x Kvco, and the detector's gain spreads by about 2 over the corners (row detector_gain: 4.61 / 2.35 = 1.96 from slow to fast in the same run), so the crossover leaves the window at both ends; R1 cannot centre both; not yet mended (notes/lpf-bandwidth-fast.md). 29.10 / 58.78 MHz at slow / fast in the CI run of commit 7b3088d, before the band tables' two phases (notes/band-tables-points.md) |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
-| detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout, in the same run (signoff run signoff/sspd.toml) | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
+| detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout, in the same run (signoff run signoff/sspd.toml) | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners (about 0.18 at slow against 0.32 at fast on an earlier gain bench: notes/sspd-detector-gain-slow.md) and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
 | logic_bench | 111 failed checks in 110 of 3981 cases (model; 1 / 110 / 0 on the typ / slow / fast files of tests/cases/model/, those of the CI run of commit 7b3088d) | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
-| lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.957 us at slow, 512.5 MHz (model; typ 2.921, fast 2.913 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and hands over in band 0, the top band, read fast; the sub-sampling loop's own grab from there (fcp_en low: no pull-in by the helper) takes about 0.84 us before the certifying run starts (section 4) |
+| lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.957 us at slow, 512.5 MHz (model; typ 2.921, fast 2.913 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and hands over in band 0, the top band, read fast; the sub-sampling loop's own grab from there (fcp_en low: no pull-in by the helper) takes about 0.87 us before CERT is entered (section 4) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
 | signoff_cpu_budget (the project's budget, not a row of the specification) | 319.7 CPU-minutes and 49.7 minutes of wall time on 8 cores for the whole CI run of commit de78cad (372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a; the drop since f6fa595 mostly the machine's speed of the hour) | 200 CPU-minutes, 45 minutes | three attempts recorded; what is left is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples) and the repeats across benches that each bench's own simulation keeps (README, "What the sign-off costs"; notes/ci-cost-attempt-3.md) |
 | spur_stretch (a stretch row, gating nothing) | -44.47 / -43.85 / -44.32 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
