@@ -10,21 +10,32 @@ This script places them and draws every wire itself on the kit's layers.
 
 Floor plan (x to the right, y up), one routing channel across the whole block:
   - a lower row under the channel on a ptap1 rail (vss) with every nmos, and the sampler's pmos in
-    an NWell island of their own with an ntap1; an upper row over the channel in one NWell under
-    an ntap1 rail (vdd) with the enable inverter's pmos and the pump's loads. Each row's gate
+    two NWell islands of their own, each with an ntap1; an upper row over the channel in one NWell
+    under an ntap1 rail (vdd) with the enable inverter's pmos and the pump's loads. Each row's gate
     strap and contact face the channel;
   - the channel holds one horizontal Metal3 track a net, cut to the span of the pins it joins;
     nets whose spans lie apart share a row;
   - lower-row pins rise to their tracks on Metal2; upper-row pins and the capacitors come down on
     Metal4 (a via stack at the pin); the divider's resistors under the channel rise on Metal2;
-  - sources on the rails reach them on Metal1, without the channel;
-  - the sampler (the pairs MD1/M1 and M2/MD2, the switches, the island) is mirrored about the
-    island's middle, p side left and n side right, with its capacitors over the channel right
-    above their pins and RBP/RBN between them; its nets take the lowest tracks, so their rises are
-    short (notes/sspd-layout-wiring.md). Bias, enable, tail and mirrors lie at the left, beside
-    vcm's divider and CDC.
+  - sources on the rails reach them on Metal1, without the channel (an island's pmos reach its
+    ntap1, which rises to vdd on Metal2);
+  - the sampler (the pairs MD1/M1 and M2/MD2, the switches, the islands and the sampling-edge
+    drivers) is mirrored about the drivers in its middle, p side left and n side right, with its
+    capacitors over the channel right above their pins and RBP/RBN between them; its nets take the
+    lowest tracks, so their rises are short (notes/sspd-layout-wiring.md). Bias, enable, tail and
+    mirrors lie at the left, beside vcm's divider and CDC;
+  - the drivers: each serves the switches of both halves (gtp, from GDP/GDN, the main pmos and
+    the dummy nmos; gtn, from GEP/GEN, the main nmos and the dummy pmos), so they sit between the
+    halves, each half's island closed by one driver's pmos (GDP beside DPP, GEP beside DPN) and
+    both drivers' nmos between the islands on a ptap1 piece of their own. The tracks gtp and gtn
+    span only the switches and the drivers (from the outer switches of one half to those of the
+    other); trk and trkb reach only the drivers' gates and share one short row. The ptap1 pieces
+    are joined on Metal1 under the islands. The drivers only push the halves apart: each half's
+    devices and capacitors keep their places against each other (the hold nets' tracks are
+    shorter, since the dummy pair's gates sit at vcm; notes/sspd-layout-sharp-edges.md).
 The p and n halves are mirror images, so their tracks and stacks have the same shapes and nearly
-the same lengths (the extraction: hp 5.65 fF, hn 6.23 fF; notes/sspd-extraction.md).
+the same lengths (the extraction, each net's total in fF: hp 4.71, hn 5.22, sp 9.26, sn 9.66, gtp
+12.71, gtn 13.13; notes/sspd-layout-sharp-edges.md).
 Ports are labelled on their metal in the top cell: vdd and vss on the rails, inp and inn on the
 coupling capacitors' TopMetal1 plates, the rest on their Metal3 tracks. Every inner net of the
 channel carries its schematic name too, so that benches can probe it on the extracted netlist.
@@ -62,7 +73,8 @@ DEVICES = {
     "cc": ("cmim", dict(w="4.25u", l="4.25u")), "ch": ("cmim", dict(w="1.15u", l="1.15u")),
     "cd": ("cmim", dict(w="3u", l="3u")), "cdc": ("cmim", dict(w="18u", l="18u")),
     "ctg": ("cmim", dict(w="8u", l="8u")),
-    "r12": ("rhigh", dict(w="0.5u", l="12u", b="0")), "r29": ("rhigh", dict(w="0.5u", l="29u", b="0")),
+    "gp": ("pmos", dict(w="12u", l="0.13u", ng="2")), "gn": ("nmos", dict(w="4u", l="0.13u", ng="1")),
+    "r6": ("rhigh", dict(w="0.5u", l="6u", b="0")), "r29": ("rhigh", dict(w="0.5u", l="29u", b="0")),
     "r14": ("rhigh", dict(w="0.5u", l="14u", b="0")),
 }
 
@@ -90,14 +102,21 @@ def kit_cells(path):
     return cells
 
 
+TAPS = {}   # (pcell, width, length) -> the tap cell read once (two islands' ntap1 have one length)
+
+
 def kit_tap(pcell, width, length, path):
     """One tap strip of the kit (ptap1 or ntap1) of the given length, read into gdstk."""
+    key = (pcell, width, round(length * 100))
+    if key in TAPS:
+        return TAPS[key]
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.create_cell(pcell, "SG13_dev", dict(w=f"{width}u", l=f"{length:.2f}u"))
     layout.write(path)
     cell = [c for c in gdstk.read_gds(path).cells if c.name == pcell][0]
     cell.name = f"sspd_{pcell}_{round(length * 100)}"
+    TAPS[key] = cell
     return cell
 
 
@@ -130,10 +149,11 @@ class Block:
     def place(self, key, x, y, mirror=False, rotation=0):
         self.top.add(gdstk.Reference(self.cells[key], (g(x), g(y)), rotation=rotation, x_reflection=mirror))
 
-    def mos(self, key, x, y, nets, gate, up):
+    def mos(self, key, x, y, nets, gate, up, rail=None):
         """A transistor with its active's channel-side edge at y (up: the channel is above).
 
-        nets: the net of each source/drain stripe from the left ("rail" = to the row's rail on Metal1).
+        nets: the net of each source/drain stripe from the left ("rail" = to the row's rail on Metal1,
+        or to the y given as rail: an island's ntap1 for its pmos).
         gate: the gate's net; a poly strap joins the fingers beyond the active, with a contact at the
         right. Returns the x just past the device's gate contact."""
         cell = self.cells[key]
@@ -154,7 +174,8 @@ class Block:
         self.pin(gate, xg, y + s * 0.36, up)
         for sx, net in zip(stripes, nets):
             if net == "rail":
-                self.rect("m1", x + sx - 0.08, y - s * w, x + sx + 0.08, self.rail_y(up))
+                y_rail = self.rail_y(up) if rail is None else rail
+                self.rect("m1", x + sx - 0.08, y - s * w, x + sx + 0.08, y_rail)
             else:
                 yv = y - s * 0.16
                 self.rect("m1", x + sx - 0.105, yv - PAD / 2, x + sx + 0.105, yv + PAD / 2)
@@ -172,6 +193,14 @@ class Block:
 
     def rail_y(self, up):
         return self.vss_y if up else self.vdd_y
+
+    def island(self, x0, x1, y_tap, y_top, path):
+        """An NWell island from x0 to x1 (its pmos from x0 + 0.6), up to y_top, with an ntap1 under
+        its pmos from y_tap, tied to vdd on Metal2 beside its last gate contact."""
+        self.tap("ntap1", x0 + 0.6, y_tap, x1 - x0 - 0.6, path)
+        self.stack(x1 - 0.05, y_tap + 0.5, 1, 2)
+        self.drops.append(("vdd", x1 - 0.05, y_tap + 0.5, "m2"))
+        self.rect("nwell", x0, y_tap - 0.3, x1 + 0.3, y_top)
 
     def tap(self, pcell, x, y, length, path):
         """A tap strip along x from x, its lower edge at y (the PCell is drawn along y: turned)."""
@@ -282,72 +311,99 @@ def build(out):
     b = Block(kit_cells(out + ".devices.gds"))
     # rows: the lower row's active tops at yn (channel above), the upper row's bottoms at yp
     b.vss_y = 0.0                  # the ptap1 rail, 0.78 um, from y = -0.78 to 0
-    yn = b.vss_y + 0.6 + 6.0       # room for the tallest (the sampler pmos, 5 um) and its ntap1
+    yn = b.vss_y + 0.6 + 6.0       # the sampler's pmos (5 um), 0.6 um and an ntap1 over the rail
     # Tracks, bottom to top. The sampler's nets lie lowest, next to the lower row that holds the
     # whole sampler, so their rises are short. Its p and n halves lie apart in x, so each pair
     # (hp, hn), (sp, sn), (dp, dn) shares one row, with empty rows between them; vdd runs between
     # the held nets and the tank-driven ones (sp, sn, dp, dn) as a shield against the tank's
-    # feed-through while holding; vss, which the capacitors and the rails reach, lies last.
-    order = [("hp", "hn"), None, "vdd", None, ("sp", "sn"), None, ("dp", "dn"), "trk", "trkb",
-             "cs", "csd", "d1", "d2", "pls", "plsb", "tail", "vctl", "d3", "vcm",
-             "tg", "enb", "en", "ib", "vss"]
+    # feed-through while holding. The switches' gate nets come next: gtp and gtn switch in
+    # opposite senses, so the row of trk and trkb (which reach only the drivers in the middle,
+    # trk the left pair, trkb the right) lies between them, and an empty row keeps gtn off cs
+    # (side by side they coupled 4.1 fF, and gtn to cs 4.7 fF). vss, which the capacitors and the
+    # rails reach, lies last.
+    order = [("hp", "hn"), None, "vdd", None, ("sp", "sn"), None, ("dp", "dn"), "gtp", ("trk", "trkb"),
+             "gtn", None, "cs", "csd", "d1", "d2", "pls", "plsb", "tail", "vctl", "d3", "vcm", "tg",
+             "enb", "en", "ib", "vss"]
     y_ch = yn + 1.2                # first track
     yp = y_ch + (len(order) - 1) * PITCH + 1.3
     b.vdd_y = yp + 4.0 + 0.9       # the ntap1 rail's lower edge (upper row: 4 um loads)
     # lower row, left to right: bias and enable, tail, sink mirror, steering, pairs, the sampler's
-    # nmos, then the sampler's pmos in an NWell island
+    # nmos, then the sampler's pmos in two NWell islands with the drivers between them
     x = 8.0
     x = b.mos("nb", x, yn, ["rail", "ib", "rail"], "ib", True)    # NB
     x = b.mos("n1", x, yn, ["ib", "tg"], "en", True)              # NE
     x = b.mos("nh", x, yn, ["enb", "rail"], "en", True)           # IE2
     x = b.mos("nh", x, yn, ["tg", "rail"], "enb", True)           # NOFF
-    for _ in range(4):                                             # NT, m = 4
+    x_nt = x
+    for _ in range(6):                                             # NT, m = 6
         x = b.mos("nb", x, yn, ["rail", "tail", "rail"], "tg", True)
+    nt_more = 2 * (x - x_nt) / 6   # what the last two tail devices added to the row (m 4 before)
     x = b.mos("m4", x, yn, ["rail", "d3", "rail"], "d3", True)    # N1
     x = b.mos("m3", x, yn, ["rail", "vctl", "rail"], "d3", True)  # N2
     x = b.mos("sw", x, yn, ["csd", "tail", "csd"], "plsb", True)  # SD
     x = b.mos("sw", x, yn, ["cs", "tail", "cs"], "pls", True)     # SM
-    # the sampler, mirrored about the NWell island in its middle: p side left, n side right
-    x = b.mos("pr", x, yn, ["csd", "vdd", "csd"], "hp", True)     # MD1
+    # the sampler, mirrored about the drivers in its middle: p side left, n side right. Each half
+    # is drawn as before (its nmos, then its pmos in an NWell island); between the halves the
+    # drivers' pmos close the islands (GDP right of DPP, GEP left of DPN) and their nmos lie
+    # between the islands on a ptap1 piece of their own. gtp (GDP/GDN) drives TPP, TPN, DNP, DNN,
+    # gtn (GEP/GEN) TNP, TNN, DPP, DPN: each track spans the switches of both halves.
+    x = b.mos("pr", x, yn, ["csd", "vdd", "csd"], "vcm", True)    # MD1
     x = b.mos("pr", x, yn, ["cs", "d1", "cs"], "hp", True)        # M1
-    x = b.mos("n2", x, yn, ["hp", "sp"], "trk", True)             # TNP
-    x = b.mos("n2", x, yn, ["sp", "dp"], "trkb", True)            # DNP
+    x = b.mos("n2", x, yn, ["hp", "sp"], "gtn", True)             # TNP
+    x = b.mos("n2", x, yn, ["sp", "dp"], "gtp", True)             # DNP
     rail_end = x - 0.3
-    xi0 = x + 1.0                  # the NWell island: 0.31 um from N+ active, 0.24 from the ptap
+    # the islands' ntap1 under their pmos: the drivers' 6 um fingers are the tallest
+    y_it = yn - 6.0 - 0.6 - 1.0
+    xi0 = x + 1.0                  # an NWell island: 0.31 um from N+ active, 0.24 from the ptap
     x = xi0 + 0.6
-    x = b.mos("p5", x, yn, ["hp", "sp"], "trkb", True)            # TPP
-    x = b.mos("p5", x, yn, ["sp", "dp"], "trk", True)             # DPP
-    x_mid = x - 0.3
-    x = b.mos("p5", x, yn, ["dn", "sn"], "trk", True)             # DPN
-    x = b.mos("p5", x, yn, ["sn", "hn"], "trkb", True)            # TPN
+    x = b.mos("p5", x, yn, ["hp", "sp"], "gtp", True)             # TPP
+    x = b.mos("p5", x, yn, ["sp", "dp"], "gtn", True)             # DPP
+    x_p = x - 0.3                  # the p side's capacitors are placed from here
+    x = b.mos("gp", x, yn, ["rail", "gtp", "rail"], "trk", True, rail=y_it + 1.0)   # GDP
+    b.island(xi0, x, y_it, yn + 0.6, out + ".ntap_island_p.gds")
+    x = x + 1.0
+    x_mid0 = x
+    x = b.mos("gn", x, yn, ["gtp", "rail"], "trk", True)          # GDN
+    x = b.mos("gn", x, yn, ["rail", "gtn"], "trkb", True)         # GEN
+    # the drivers' nmos on a ptap1 piece, 0.5 um from either island
+    b.tap("ptap1", x_mid0 - 0.2, b.vss_y - 0.78, x - x_mid0 + 0.7, out + ".ptap_middle.gds")
+    x_mid = (x_mid0 - 0.2 + x + 0.5) / 2   # the piece's middle
+    xi0 = x + 1.0
+    x = xi0 + 0.6
+    x = b.mos("gp", x, yn, ["rail", "gtn", "rail"], "trkb", True, rail=y_it + 1.0)  # GEP
+    x_n = x - 0.3                  # the n side's capacitors are placed from here
+    x = b.mos("p5", x, yn, ["dn", "sn"], "gtn", True)             # DPN
+    x = b.mos("p5", x, yn, ["sn", "hn"], "gtp", True)             # TPN
     xi1 = x
-    # the island's ntap1 under its pmos, to vdd on Metal2 beside the last gate contact
-    y_it = yn - 5.0 - 0.6 - 1.0
-    b.tap("ntap1", xi0 + 0.6, y_it, xi1 - xi0 - 0.6, out + ".ntap_island.gds")
-    b.stack(xi1 - 0.05, y_it + 0.5, 1, 2)
-    b.drops.append(("vdd", xi1 - 0.05, y_it + 0.5, "m2"))
-    b.rect("nwell", xi0, y_it - 0.3, xi1 + 0.3, yn + 0.6)
+    b.island(xi0, xi1, y_it, yn + 0.6, out + ".ntap_island_n.gds")
     x = xi1 + 1.0
     x_right0 = x
-    x = b.mos("n2", x, yn, ["dn", "sn"], "trkb", True)            # DNN
-    x = b.mos("n2", x, yn, ["sn", "hn"], "trk", True)             # TNN
+    x = b.mos("n2", x, yn, ["dn", "sn"], "gtp", True)             # DNN
+    x = b.mos("n2", x, yn, ["sn", "hn"], "gtn", True)             # TNN
     x = b.mos("pr", x, yn, ["cs", "d2", "cs"], "hn", True)        # M2
-    x = b.mos("pr", x, yn, ["csd", "vdd", "csd"], "hn", True)     # MD2
+    x = b.mos("pr", x, yn, ["csd", "vdd", "csd"], "vcm", True)    # MD2
     # a ptap1 piece under the n side ties its bodies; Metal2 to vss at its right end
     b.tap("ptap1", x_right0 - 0.2, b.vss_y - 0.78, x - x_right0 + 0.6, out + ".ptap_right.gds")
     b.stack(x + 0.1, b.vss_y - 0.39, 1, 2)
     b.drops.append(("vss", x + 0.1, b.vss_y - 0.39, "m2"))
-    right = x + 0.4
-    # upper row (pmos in one NWell under the vdd rail): enable inverter and the pump's loads
+    # the three ptap1 pieces (the rail, the drivers', the n side's) are joined on Metal1 under the
+    # islands, 0.3 um below their ntap1, so that the drivers' nmos reach vss without the channel
+    y_s = y_it - 0.7
+    b.rect("m1", rail_end - 0.4, y_s, x_right0 + 0.2, y_s + 0.4)
+    for xv in (rail_end - 0.4, x_mid - 0.2, x_right0 - 0.2):
+        b.rect("m1", xv, y_s, xv + 0.4, b.vss_y - 0.78 + 0.2)
+    # upper row (pmos in one NWell under the vdd rail): enable inverter and the pump's loads; the
+    # loads keep their place over the mirror and the pair, which the two more tail devices moved
     x = 14.0
     row_p0 = x
     x = b.mos("p1", x, yp, ["enb", "rail"], "en", False)          # IE1
+    x += nt_more
     x = b.mos("ld", x, yp, ["rail", "d3", "rail", "d3", "rail"], "d2", False)      # P4
     x = b.mos("ld", x, yp, ["rail", "d2", "rail", "d2", "rail"], "d2", False)      # P2
     x = b.mos("ld", x, yp, ["rail", "d1", "rail", "d1", "rail"], "d1", False)      # P1
     x = b.mos("ld", x, yp, ["rail", "vctl", "rail", "vctl", "rail"], "d1", False)  # P3
     row_p1 = x
-    # rails: ptap1 under the lower row (up to the island), ntap1 over the upper row
+    # rails: ptap1 under the lower row (up to the first island), ntap1 over the upper row
     b.tap("ptap1", 1.0, b.vss_y - 0.78, rail_end - 1.0, out + ".ptap.gds")
     b.label("m1", "vss", 2.0, b.vss_y - 0.39)
     b.tap("ntap1", row_p0 - 2.0, b.vdd_y, row_p1 - row_p0 + 2.5, out + ".ntap.gds")
@@ -360,23 +416,25 @@ def build(out):
     b.drops.append(("vdd", row_p0 - 1.0, b.vdd_y + 0.5, "m4"))
     # the divider's resistors under the channel at the left
     b.res("r29", -5.0, y_ch - 1.0, "vcm", "vss", True)             # RD2
-    b.res("r12", -2.8, y_ch - 1.0, "vcm", "vdd", True)             # RD1 (near head vcm)
+    b.res("r6", -2.8, y_ch - 1.0, "vcm", "vdd", True)              # RD1 (near head vcm)
     # the sampler's capacitors over the channel, just above the sampler's tracks (their plates
-    # lie over the upper tracks, Metal5 over Metal3), so that their drops are short; p side left
-    # of the island's middle, n side right, in mirror order; RBP and RBN between them, upright
-    # from over the last track
-    yc = y_ch + order.index("trkb") * PITCH + 1.9
+    # lie over the upper tracks, Metal5 over Metal3), so that their drops are short; each half's
+    # outward from its own side of the drivers (x_p, x_n), in mirror order, so that they stand over
+    # their pins; RBP and RBN between them, upright from over the last track, the drivers' width
+    # apart. The plates' lower edge lies 1.9 um over the trk/trkb row (the drivers' gates reach it
+    # only between RBP and RBN)
+    yc = y_ch + order.index(("trk", "trkb")) * PITCH + 1.9
     y_top = y_ch + (len(order) - 1) * PITCH + 0.8     # the resistors' heads clear the tracks
     plate = {k: b.cells[k].bounding_box()[1][0] - b.cells[k].bounding_box()[0][0] for k in ("cd", "ch", "cc")}
-    xc = x_mid - 2.2 - 0.4 - plate["cc"] - 0.8 - plate["ch"] - 0.8 - plate["cd"]
+    xc = x_p - 2.2 - 0.4 - plate["cc"] - 0.8 - plate["ch"] - 0.8 - plate["cd"]
     xc = b.cap("cd", xc, yc, "dp", "vss", False) + 0.8             # CDP
     xc = b.cap("ch", xc, yc, "hp", "vss", False) + 0.8             # CHP
     ccp = xc
     xc = b.cap("cc", xc, yc, None, "sp", False) + 0.4              # CCP (top plate inp)
     # RBP and RBN reach sp and sn through the coupling capacitors' Metal5 plates beside them
-    xc = b.res("r14", xc, y_top, "sp", "vcm", False, plate=(xc - 1.0, yc + plate["cc"] - 0.6))  # RBP
-    xc = b.res("r14", xc, y_top, "sn", "vcm", False,
-               plate=(xc + 2.4 + 0.6, yc + plate["cc"] - 0.6)) + 0.2                          # RBN
+    b.res("r14", xc, y_top, "sp", "vcm", False, plate=(xc - 1.0, yc + plate["cc"] - 0.6))     # RBP
+    xc = b.res("r14", x_n, y_top, "sn", "vcm", False,
+               plate=(x_n + 2.4 + 0.6, yc + plate["cc"] - 0.6)) + 0.2                        # RBN
     ccn = xc
     xc = b.cap("cc", xc, yc, None, "sn", False) + 0.8              # CCN (top plate inn)
     xc = b.cap("ch", xc, yc, "hn", "vss", False) + 0.8             # CHN
