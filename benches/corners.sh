@@ -35,29 +35,33 @@
 #          run folders; typ 6 0.46 0.58, slow 3 0.56 0.68, fast 11 0.70 0.80;
 #          notes/loop-presets-lockdet.md).
 #   delay  the oscillator's timing at the first reference edge falls 1 ps for each ps of delay;
-#          the same runs read cross0_ps 6.06 / 21.96 / 28.94 ps at the delays 438 / 482 / 534 ps,
-#          and the loop bench's runs of the lock detector without its dummy settled at 54.27 /
-#          42.57 / 19.58 ps, so 465 / 474 / 556 ps put the oscillator about 13 ps early of lock
-#          (the datasheet benches benches/datasheet/mode_power.sh and loop_stress.sh start there).
-#   loop delay  the loop bench starts near lock: its CI run of commit 7b3088d read starting errors
-#          of 14.69 / 15.68 / 14.04 ps early at 465 / 474 / 556 ps, so 450 / 458 / 542 ps; the
-#          bench measures the starting error itself (phase_err0_ps, at most 4 ps, or it fails).
-#   lock   the schematic's settled lock timing (50.74 / 37.76 / 17.02 ps, closed-loop runs at
-#          1.25 ps) moved by what the drawn sampler moved the detector's lock point on its own
-#          bench (-1.28 / -1.13 / -1.35 ps, notes/sspd-extraction.md): an estimate; the loop
-#          bench's runs on the drawn sampler settled at 52.35 / 40.69 / 17.56 ps.
+#          with the former sampler, 465 / 474 / 556 ps put the oscillator about 13 ps early of lock
+#          (pump-off runs of scripts/loop-presets, notes/loop-presets-lockdet.md); the sampler
+#          with its own sampling-edge drivers moved its lock point by -29.96 / -16.46 / +19.75 ps
+#          (the sampler characteristic on its extraction, 54.616 / 45.496 / 21.604 to 24.662 /
+#          29.041 / 41.351 ps, scratch runs of benches/sspd-char.sh, notes/sspd-sharp-edges.md), so
+#          each delay is the former less that move, rounded: 495 / 490 / 536 ps (the datasheet
+#          benches benches/datasheet/mode_power.sh and loop_stress.sh start there).
+#   loop delay  the loop bench starts near lock: 450 / 458 / 542 ps read starting errors of
+#          0.160 / 0.477 / 0.194 ps with the former sampler (its CI run of commit 5554fab), so 480 /
+#          474 / 522 ps, less the same move; the bench measures the starting error itself
+#          (phase_err0_ps, at most 4 ps, or it fails).
+#   lock   the sampler characteristic's lock timing on the drawn sampler with its drivers (the
+#          scratch runs above); the former estimate (49.46 / 36.63 / 15.67 ps) lay 5 to 9 ps under
+#          that characteristic's own lock point, so its walk began off lock; the loop bench's runs on
+#          the former drawn sampler settled 2.3 / 4.8 / 4.0 ps under its characteristic's.
 #   amp    benches/sspd-char.sh's header says how it was set.
 corner_set() {
   case ${1:-} in
     typ)  corner_mos=tt; corner_rc=typ; corner_vdd=1.2;  corner_vddh=2.5;   corner_temp=27
-          corner_code=6;  corner_vctl=0.523; corner_delay_ps=465; corner_lock_ps=49.46; corner_amp=0.52
-          corner_loop_delay_ps=450 ;;
+          corner_code=6;  corner_vctl=0.523; corner_delay_ps=495; corner_lock_ps=24.66; corner_amp=0.52
+          corner_loop_delay_ps=480 ;;
     slow) corner_mos=ss; corner_rc=wcs; corner_vdd=1.14; corner_vddh=2.375; corner_temp=100
-          corner_code=3;  corner_vctl=0.625; corner_delay_ps=474; corner_lock_ps=36.63; corner_amp=0.508
-          corner_loop_delay_ps=458 ;;
+          corner_code=3;  corner_vctl=0.625; corner_delay_ps=490; corner_lock_ps=29.04; corner_amp=0.508
+          corner_loop_delay_ps=474 ;;
     fast) corner_mos=ff; corner_rc=bcs; corner_vdd=1.26; corner_vddh=2.625; corner_temp=0
-          corner_code=11; corner_vctl=0.707; corner_delay_ps=556; corner_lock_ps=15.67; corner_amp=0.634
-          corner_loop_delay_ps=542 ;;
+          corner_code=11; corner_vctl=0.707; corner_delay_ps=536; corner_lock_ps=41.35; corner_amp=0.634
+          corner_loop_delay_ps=522 ;;
     *) echo "error: no corner '${1:-}' (typ, slow or fast)" >&2; return 1 ;;
   esac
   corner_dio=$corner_mos
