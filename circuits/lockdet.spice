@@ -3,24 +3,31 @@
 *
 * Topology (sg13_lv_nmos/pmos, rhigh, rppd, cap_cmim; kit standard cells sg13g2_*; vdd = 1.2 V)
 *   Coupling: inp/inn (tank, DC 2.5 V) -> cap_cmim CCP/CCN -> sp/sn, biased at vcm through rhigh
-*   RBP/RBN; vcm = rhigh divider RV1/RV2 from vdd (0.85 V at typ, as the main sampler's, so that the
-*   switches open at the same point of trk/trkb's edges), decoupled by CVC.
+*   RBP/RBN; vcm = rhigh divider RV1/RV2 from vdd (0.99 V at typ, as the main sampler's, so that the
+*   switches open at the same level of their gate edges), decoupled by CVC.
+*   Sampling-edge drivers, as the main sampler's: two inverters, GDP/GDN (gtp = not trk) and
+*   GEP/GEN (gtn = not trkb), each driving only this block's switch gates (8.4 um each), so that
+*   the replica's switches turn off on an edge of their own, as sspd's do on theirs, and not on the
+*   pulser's trk/trkb (73 / 54 / 41 ps at slow / typ / fast). The dummy below shares them, so the
+*   replica's and the dummy's edges, and the hand-over of the tank load, are simultaneous.
 *   Replica track-and-hold, two channels from sp/sn: a (hpa, hna) for the hi comparator, b (hpb,
-*   hnb) for the lo comparator, each a transmission gate a side (nmos gate trk, pmos gate trkb:
-*   tracking while trk = 1, holding from trk's fall after each rising reference edge, the instant
-*   the main sampler sspd holds). No hold capacitor: the comparator's input gate and the
+*   hnb) for the lo comparator, each a transmission gate a side (nmos gate gtn, pmos gate gtp, the
+*   main sampler's mapping: tracking while trk = 1, holding from gtp's rise after trk's fall after
+*   each rising reference edge, the instant the main sampler sspd holds; the drivers' sizes set
+*   that instant, see below). No hold capacitor: the comparator's input gate and the
 *   junctions hold. Each hold node also has a copy of its switch, always off, from the opposite
 *   side of the tank, so the differential feed-through of the off switches cancels
 *   (notes/lockdet-hold-feedthrough.md); one comparator a channel, so that neither kicks the
 *   other's input (notes/lockdet-cross-kick.md).
 *   Dummy track-and-hold, one node a side (dp, dn): the switches of the side's two channels (one
-*   transmission gate of twice their width) with the clocks swapped, so that it tracks while the
-*   hold nodes hold, and on it what those two hold nodes carry: the off copies from the opposite
-*   side and two comparator input gates (an nmos of their size whose source and drain sit at vdd,
-*   as the comparator's input devices' do while it resets). So sp and sn, and through CCP/CCN the
-*   tank, see the same load in both phases: without it the tank's load a side switched at the
-*   reference rate between 7.2 fF with 161 uS (tracking) and 5.4 fF with 7 uS (holding), and the
-*   closed loop's reference spur read -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md).
+*   transmission gate of twice their width) on the other phase (nmos gate gtp, pmos gate gtn, as the
+*   main sampler's dummy), so that it tracks while the hold nodes hold, and on it what those two
+*   hold nodes carry: the off copies from the opposite side and two comparator input gates (an nmos
+*   of their size whose source and drain sit at vdd, as the comparator's input devices' do while it
+*   resets). So sp and sn, and through CCP/CCN the tank, see the same load in both phases: without
+*   it the tank's load a side switched at the reference rate between 7.2 fF with 161 uS (tracking)
+*   and 5.4 fF with 7 uS (holding), and the closed loop's reference spur read -29.5 / -30.5 dBc at
+*   typ / slow (notes/lockdet-spur.md).
 *   Window reference: th = vcm + iw RW, tl = vcm - iw RW (Vw = th - tl): iw is the saturation
 *   current of the pmos MPR at a source-gate voltage of 0.71 vdd (rhigh divider RG1/RG2), mirrored
 *   (nmos MND -> MNS into tl, MNS2 -> pmos MPD -> MPS into th); RW1/RW2 rppd. A pmos current
@@ -43,17 +50,18 @@
 *   the earlier capture flops' runs) after edge n to the same point after edge n + 1. An or4_1 a
 *   side gives the OR of the four; retiming flops on clk (clk125) take it; ld_hi = nand(shb, en),
 *   ld_lo = nand(slb, en): 1 when any of the four reads says so or when en = 0.
-*   MOS count: 58 sg13_lv (8 switches, 8 cancellation devices, 10 in the dummy, 2 x 13 in the
-*   comparators, 6 in the reference) plus kit cells: and2_1, 5 inv_1, 4 nor2_1 latches, 10 dfrbp_1 (8 history, 2
-*   retiming), 2 or4_1, 2 nand2_1 outputs.
+*   MOS count: 62 sg13_lv (4 in the drivers, 8 switches, 8 cancellation devices, 10 in the dummy,
+*   2 x 13 in the comparators, 6 in the reference) plus kit cells: and2_1, 5 inv_1, 4 nor2_1
+*   latches, 10 dfrbp_1 (8 history, 2 retiming), 2 or4_1, 2 nand2_1 outputs.
 *
 * Ports
 *   vdd   supply in, 1.2 V +-5 %; current: see the figures below.
 *   vss   ground.
 *   inp, inn  in, analog: the vco tank nodes, DC 2.5 V (vddh), about 1.0-1.3 V peak differential at
 *         16 GHz; AC-coupled inside (no DC current). Load and kick-back: figures below.
-*   trk   in, 1.2 V CMOS from the pulser (1 = track): 4 nmos gates of 0.6 um (2.4 um in all).
-*   trkb  in, its complement: 4 pmos gates of 1.5 um (6 um). Both also carry the switches' overlap.
+*   trk   in, 1.2 V CMOS from the pulser (1 = track): one driver inverter's gates, pmos 5 um +
+*         nmos 1.7 um (6.7 um; the main sampler's drivers beside it take 16 um).
+*   trkb  in, its complement: the other driver's gates, the same 6.7 um.
 *   pls   in, 1.2 V CMOS from the pulser: one and2_1 input (the comparators' clock).
 *   plsb  in: not used inside (no load); in the port list so the block sits on the pulser's four
 *         clocks as the sampler does.
@@ -64,7 +72,7 @@
 *   ld_hi, ld_lo  out, 1.2 V CMOS (nand2_1), static between clk125 edges: ld_hi = 1: the held
 *         difference was above +Vw (the tank's crossing came late: timing after the window);
 *         ld_lo = 1: below -Vw (early); both 0: in the window; both 1: en = 0 (a read never gives
-*         both: 0 such reads in every walk below).
+*         both: 0 such reads in every walk below and in the former version's).
 *   Latency: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the OR
 *         of the reads of edges n - 4 .. n - 1 (the samples at trk's fall after each of them), a
 *         side: ld_latency = 1 in the rule "the OR of edges n - ld_latency - 3 .. n - ld_latency";
@@ -72,8 +80,10 @@
 *         reference edges, so each read is in exactly one clk125 read and a timing that walks half
 *         a period in a clk125 cycle cannot be read as static. The count is set by the timing
 *         (the first history flops change 0.87 to 1.49 ns after edge n, clk125 rises 0.41 to
-*         0.76 ns after its edge) and the rule checked against every clk125 read of the runs
-*         below (parameter deck at each corner, walk bench at typ).
+*         0.76 ns after its edge) and the rule checked against every clk125 read of the former
+*         version's runs (parameter deck at each corner, walk bench at typ; not rerun with the
+*         drivers: the comparators' clock and the logic are unchanged, and the front-end walks
+*         below have no flops).
 *         After en rises, the first clk125 reads show "fired" on both sides until four reads have
 *         entered the history (the stages are cleared to "fired" while en = 0).
 *         The logic's input register takes them at the next rising clk125 edge, after edge n + 4.
@@ -86,37 +96,62 @@
 *     sampling instant stays near the main sampler's.
 *   RBP/RBN rhigh 0.5 x 23 um: sp/sn to vcm, RB x CC about the main sampler's (14 um with 27 fF),
 *     a high-pass corner far below 16 GHz and the same settling after a timing step.
-*   RV1/RV2 rhigh 0.5 x 22 / 0.5 x 58 um: vcm = 0.845 V at typ with the reference's mirrors
-*     loading it (operating point), the main sampler's 0.85 V: a vcm 26 mV higher (RV1 19 um)
-*     moved the window 1.6 ps later at typ and 4.5 ps at slow (front-end walks, LD_DECK=walkfe,
-*     20 cycles of 1 ps, about 152 s of CPU each), as the pmos then opens later on trkb's rise.
+*   RV1/RV2 rhigh 0.5 x 10 / 0.5 x 58 um: vcm = 0.990 / 0.948 / 1.034 V at typ / slow / fast
+*     (operating point), the main sampler's 0.992 / 0.943 / 1.041 V: the switches' pmos, which does
+*     most of the conduction, then has the main one's source-gate voltage and turns off at the same
+*     level of its gate edge. The ratio is below the main divider's (RD1/RD2 6 / 29 um): the window
+*     reference's mirrors draw a net current out of vcm (MPS, with under 0.2 V of source-drain
+*     voltage, sources less into th than MNS sinks from tl), and 12 / 58 um read 0.962 / 0.922 /
+*     1.008 V (RW 9.7 um).
 *     CVC cap_cmim 12 x 12 um.
+*   Drivers GDP/GEP pmos 5 / 0.13 um (ng 2), GDN/GEN nmos 1.7 / 0.13 um, the main drivers' 3 : 1:
+*     each drives 8.4 um of switch gate (gtp: 4 pmos of 1.5 um and the dummy's 2 nmos of 1.2 um;
+*     gtn: 4 nmos of 0.6 um and 2 pmos of 3 um), a fan-out of 1.25 against the main drivers' 0.875
+*     (14 um on 16 um), so their edge is slower and later than the main one (gtp's mid-level rise
+*     4.0 / 5.2 / 3.1 ps after the main one at typ / slow / fast, its 20-80 % rise 23.0 / 30.9 /
+*     17.8 ps against 20.2 / 27.2 / 15.7 ps; a scratch transient of both blocks on the real pulser,
+*     no tank). Drivers in the main drivers' ratio (pmos 7.2 / nmos 2.4 um) give the same gate edges
+*     (gtp's rise within 0.2 ps of the main one at typ) but the replica then sampled 2.8 to 4.5 ps
+*     before the main sampler (window centres -3.3 / -3.9 / -3.0 ps at typ / slow / fast): each hold
+*     node carries 1.40 times the main hold node's capacitance per unit of switch width (next item),
+*     so on the same edge its switch stops following the tank earlier. The slower edge of drivers at
+*     0.7 of that ratio moves the replica's instant back onto the main sampler's: the two held
+*     differences cross zero within 0.2 ps of each other at every corner (front-end walks below; 0.8
+*     of the ratio read -1.3 ps at typ; notes/lockdet-sharp-edges.md). They load trk/trkb less than
+*     the former replica's switch gates (8.4 um a clock), and the main sampler's null in the walks
+*     lies 0.3 to 0.9 ps earlier than with those.
 *   Switches TNPA ... TPNB: nmos 0.6 / 0.13 um, pmos 1.5 / 0.13 um (0.3 of the main sampler's 2 and
-*     5 um each): each hold node carries one comparator input gate (1.5 x 0.2 um) and the
-*     junctions, about 0.3 of the main hold node's capacitance, so each channel's R-C, and with it
-*     the lag of the held sample, is near the main sampler's: the replica's held difference crosses
-*     zero 0.02 / 0.56 / 0.56 ps before the main sampler's at slow / typ / fast (front-end walks
-*     c3 below), and the window's centre sits on the pump's null (figures below).
+*     5 um each): each hold node carries one comparator input gate (1.5 x 0.2 um), the switch's
+*     and its cancellation device's junctions: 5.23 / 5.31 / 5.21 fF at typ / slow / fast against
+*     the main hold node's 12.45 / 12.73 / 12.22 fF, now that the main sampler's dummy pair's gates
+*     have left it (18.3 fF at typ before; .ac of the hold state at 16 GHz, scratch deck). That is
+*     1.85 fF plus 11.3 fF per unit of the main's switch size (.ac at 0.3 to 0.45 of it), so no
+*     scale brings the capacitance per unit of width down to the main's 12.45 fF (it would take
+*     about 1.6): 0.45 and 0.6 of the main's, with drivers in proportion, moved the window 0.5 and
+*     1.0 ps at typ while their drivers' gates delayed the pulser's edges and moved the main
+*     sampler's null 3.9 and 7.6 ps later, and they would load sp/sn and the tank more. So the
+*     switches stay at 0.3 (a tank load and a trk/trkb load near the former ones) and the drivers
+*     above set the instant.
 *   Cancellation devices FNPA ... FPNB: the switches' sizes, gates at vss (nmos) and vdd (pmos).
 *   RG1/RG2 rhigh 0.5 x 41 / 0.5 x 17 um: MPR's gate at 0.29 vdd (source-gate 0.85 V at typ),
 *     CG cap_cmim 5 x 5 um. MPR pmos 0.5 / 1 um: about 5 uA at typ; L = 1 um for a square-law current
 *     that follows the pmos's mobility and threshold (DC sweep: current ratio 0.646 / 1 / 1.481 at
 *     slow / typ / fast at this source-gate voltage, notes/lockdet-corner-window.md).
 *     Mirrors MND, MNS, MNS2 nmos 2 / 1 um, MPD, MPS pmos 4 / 1 um (long, for matching).
-*   RW1/RW2 rppd 0.5 x 9.7 um: Vw = th - tl, about 67 / 48 / 91 mV at typ / slow / fast (scaled
-*     from the reference's operating point at 17 um, 117.1 / 83.5 / 158.4 mV), set so that the
-*     window is about 10 ps wide at typ with the dummy track-and-hold: the dummy's off devices on
-*     sp/sn lower the replica's held amplitude, and at 13.5 um (the size before the dummy) the
-*     window at typ widened from 10.0 to 13.9 ps (-5.55 / +8.38 ps), over the 12.8 ps that the
-*     logic's 80 in-window reads certify as 20 ppm, and at slow it ran past the parameter deck's
-*     walk; 9.7 um is 13.5 um x 10.0 / 13.9 (the parameter deck's runs below). The ratio over the
-*     corners, 0.713 / 1 / 1.35, against the replica's held amplitude's 0.63 / 1 / 1.30.
-*   Comparator (sarm): input devices nmos 1.5 / 0.2 um (sigma of the threshold voltage
-*     3.9 mV um / sqrt(W L) = 7.1 mV each, kit mismatch parameters; four of them set the
-*     comparator's offset, about 14 mV, against a held slope of 13 to 36 mV/ps, so about 0.4 to
-*     1.1 ps a sigma), a gate small enough to keep the hold node, and with it the tank load, small;
-*     tail nmos 2 / 0.13 um; latch nmos and pmos 1 / 0.13 um; reset pmos 0.5 / 0.13 um (minimum
-*     length for speed: the read settles within about 100 ps of ck's rise at typ).
+*   RW1/RW2 rppd 0.5 x 12.5 um: Vw = th - tl = 86.4 / 61.5 / 115.7 mV at typ / slow / fast
+*     (operating point), set for a window of about 8 ps (4 ps a side) in the front-end walks, the
+*     middle of the design target's 6 to 10 ps: 9.7 um (the former size, 67.8 / 48.2 / 91.2 mV) read
+*     6 / 6 / 7 ps wide at typ / slow / fast, 14 um 9 / 8 / 10 ps with the fast lower edge at -5.4
+*     ps, 12.5 um 8 / 8 / 9 ps walking later and 7 / 7 / 8 ps walking earlier (figures below). Vw's
+*     ratio over the corners, 0.712 / 1 / 1.34 at slow / typ / fast, against the replica's held
+*     slope at its zero crossing in those walks, 17.4 / 25.7 / 32.5 mV/ps (0.68 / 1 / 1.26). MPS
+*     keeps 0.164 to 0.173 V of source-drain voltage.
+*   Comparator (sarm): input devices nmos 1.5 / 0.2 um (sigma of the threshold voltage 3.9 mV um /
+*     sqrt(W L) = 7.1 mV each, kit mismatch parameters; four of them set the comparator's offset,
+*     about 14 mV, against a held slope of 17 to 34 mV/ps in the walks below, so about 0.4 to 0.8 ps
+*     a sigma), a gate small enough to keep the hold node, and with it the tank load, small; tail
+*     nmos 2 / 0.13 um; latch nmos and pmos 1 / 0.13 um; reset pmos 0.5 / 0.13 um (minimum length
+*     for speed: the read settles within about 100 ps of ck's rise at typ).
 *   Logic: kit cells of the smallest drive (and2_1, inv_1, nor2_1, dfrbp_1, or4_1, nand2_1): every
 *     node is internal or drives one to three gates (ckb: eight flop clocks); the outputs drive
 *     the logic's input register.
@@ -125,62 +160,97 @@
 *   mid-level crossing (after its 50 ohm) to the next rising zero crossing of v(inp) - v(inn) at the
 *   pins; the pump null is the dt where the main sampler's mean current into vctl crosses zero
 *   rising; every window edge below is dt - null in ps. An edge is the midpoint between the last
-*   reference cycle read out of the window and the first read in it: the parameter deck steps
-*   2 ps a reference edge, so each edge is known to +-1 ps.
+*   reference cycle read out of the window and the first read in it: the front-end walks below
+*   step 1 ps a reference edge, so each edge is known to +-0.5 ps.
 *
-* Measured figures of this version (the dummy track-and-hold, RW1/RW2 9.7 um): the parameter deck
-*   (benches/params/lockdet.sh) inside the bench model of the clean-clone CI run of commit 7b3088d
-*   (the corner's header, every leaf block, the drawn sampler's extraction), the whole block beside
-*   sspd on the tank at the loop's amplitude, 2 ps a reference edge, 58 ns:
+* Measured figures of this version (the drivers, vcm 0.99 V, RW1/RW2 12.5 um; schematic: this
+*   block's front end beside circuits/sspd.spice with its own sampling-edge drivers, not the drawn
+*   sampler's extraction): front-end walks, benches/lockdet/run.sh CORNER 0 RUNDIR 20 1.0 with
+*   LD_DECK=walkfe, LD_ONE=1 and LD_START_PS = 19.0 / 24.3 / 34.8 ps (the null less 10 ps), and the
+*   same walked earlier (WALK_PS -1.0 from 39.5 / 44.8 / 55.3 ps, read in the order of dt; its grid
+*   lies 0.5 ps off the first's): lockdet_fe and sspd side by side on the tank at 1.16 to 1.18 V
+*   peak differential at the pins, the real pulser, nominal devices, 21 measured reference cycles;
+*   scratch folders f2/w-CORNER and f2/w-CORNER-rev, not kept:
 *                                   typ              slow             fast
-*   pump null (dt)                  53.89            44.88            21.02     ps
-*   window at the lock crossing     -4.25 / +5.77    -2.36 / +5.65    -3.12 / +2.88  ps
-*     width / centre                10.01 / +0.76    8.01 / +1.64     6.00 / -0.12   ps
-*   window at the opposite          29.01 / 37.01    28.87 / 36.88    28.17 / 34.16  ps
-*   ld_latency                      1                1                1
-*   CPU time                        958              965              980       s (CI's 8 cores, loaded)
-*   The same deck by hand with the loop bench's netlists a little earlier read -3.61 / +6.40,
-*   -2.71 / +5.30 and -3.43 / +4.57 ps: the walk's 2 ps grid lies differently against each run's
-*   null, so an edge moves by up to 2 ps between runs.
-*   Each edge is known to +-1 ps (the walk's step). So 80 consecutive in-window reads (640 ns)
-*   certify 15.6 / 12.5 / 9.4 ppm. Against the block's design target (3 to 5 ps a side, the
-*   centre within 1.5 ps of the null): the centres are met at typ and fast and missed at slow
-*   (+1.64 ps), the sides missed at typ (upper 5.77 ps), slow (2.36 / 5.65 ps) and fast (upper
-*   2.88 ps), each by less than the walk's step. The figures of the earlier versions
-*   (before the dummy, with RW1/RW2 13.5 um; the walk bench, front-end walks both ways, mismatch
-*   seeds) are in notes/lockdet-history.md.
+*   pump null (dt), later / earlier 29.10 / 28.52    34.35 / 33.83    44.82 / 44.29  ps
+*   window, walking later           -3.41 / +4.61    -3.34 / +4.67    -4.41 / +4.60  ps
+*     width / centre                8.01 / +0.60     8.01 / +0.67     9.01 / +0.09   ps
+*   window, walking earlier         -3.12 / +3.87    -3.11 / +3.88    -4.16 / +3.83  ps
+*     width / centre                6.99 / +0.38     6.99 / +0.38     7.99 / -0.17   ps
+*   read below / above the window   lo / hi in every walk; reads with both flags: 0
+*   held zero crossings, ps from the null (later / earlier):
+*     replica's                     +0.39 / +0.35    +0.51 / +0.48    -0.38 / -0.38  ps
+*       its slope                   25.7 mV/ps       17.4 mV/ps       32.5 mV/ps
+*     main sampler's                +0.46 / +0.50    +0.39 / +0.44    -0.25 / -0.18  ps
+*   pins (mean, peak differential)  1.165 / 1.162    1.159 / 1.157    1.180 / 1.178  V
+*   front end's supply (mean)       104.4 / 104.3    91.2 / 91.2      124.9 / 124.7  uA
+*   CPU time of the run             117 / 118        118 / 123        124 / 121      s (user + sys)
+*   The window follows the replica's held zero crossing, within 0.2 ps of the main sampler's at
+*   every corner; the pump's null lies 0.35 to 0.51 ps from that. Against the block's design target
+*   (3 to 5 ps a side, the centre within 1.5 ps of the null): met at every corner in both directions
+*   (narrowest side 3.11 ps, widest 4.67 ps, centres -0.17 to +0.67 ps), each edge known to +-0.5
+*   ps. So 80 consecutive in-window reads (640 ns) certify 10.9 to 14.1 ppm (the width over 640 ns).
+*   The two directions put the null 0.5 to 0.6 ps apart, the lower edges (in dt) 0.3 ps and the
+*   upper ones 1.3 ps apart at every corner, the latter more than the two grids' quantisation allows
+*   (1 ps): a read near the upper edge depends on the walk's direction. The held slope, and with it
+*   the window's width in ps, follows the tank's amplitude: at the loop's own (corner_amp of
+*   benches/corners.sh, 1.04 / 1.02 / 1.27 V peak differential) the window should be about 12 %
+*   wider at typ and slow and 7 % narrower at fast; not run. The pump nulls are those of the main
+*   sampler with this block on the same clocks and tank: the former replica's switch gates had put
+*   them 0.58 / 0.88 / 0.30 ps later (29.68 / 35.23 / 45.12 ps). The former version's figures, and
+*   the walks that led here, are in notes/lockdet-sharp-edges.md; the earlier versions' in
+*   notes/lockdet-history.md.
 *
 *   Load and kick-back (benches/lockdet/load.sh CORNER RUNDIR, deck benches/lockdet/load.sp: the
 *   real pulser and refdiv4; one copy on ideal 16 GHz sines of 1.2 V peak differential, the
 *   fundamental of its pin currents over 4 ns; one on an undriven tank, peak-to-peak of a pin over
-*   a reference cycle; one with en = 0; 10.6 ns; this version with the dummy track-and-hold,
-*   2026-12-20, scratch folders; the version without it read 6.24 to 6.36 fF and 77 to 82 uS, as
-*   the mean of a load that switched each reference period: notes/lockdet-spur.md):
+*   a reference cycle; one with en = 0; 10.6 ns; this version, schematic, scratch folders
+*   f2/load-CORNER, not kept; the former version's figures in brackets, from its runs of
+*   2026-12-20, notes/lockdet-sharp-edges.md):
 *                                   typ              slow             fast
-*   tank load, inp / inn            8.87 / 8.87      9.09 / 9.10      8.72 / 8.75   fF
-*   loss, inp / inn                 104 / 103        99 / 99          99 / 101      uS
-*   kick-back on one pin            1.09             0.62             2.22          mV p-p
-*     differential                  below 1e-6 mV p-p at every corner (the nominal block is symmetric)
-*   supply, en = 1 (ideal drive)    176.3            164.2            204.3         uA
-*   supply, en = 0                  35.5             27.0             49.3          uA (reference, dividers)
+*   tank load, inp / inn            9.35 / 9.33      9.58 / 9.57      9.10 / 9.07   fF
+*                                   (8.87 / 8.87)    (9.09 / 9.10)    (8.72 / 8.75)
+*   loss, inp / inn                 110 / 111        117 / 117        93 / 91       uS
+*                                   (104 / 103)      (99 / 99)        (99 / 101)
+*   kick-back on one pin            2.63 (1.09)      1.46 (0.62)      4.36 (2.22)   mV p-p
+*     differential                  below 1e-8 mV p-p at every corner (the nominal block is
+*                                   symmetric)
+*   supply, en = 1 (ideal drive)    199.6 (176.3)    179.6 (164.2)    265.4 (204.3) uA
+*   supply, en = 0                  57.0 (35.5)      46.8 (27.0)      72.9 (49.3)   uA (reference,
+*                                   dividers, drivers)
 *   ld_hi, ld_lo with en = 0        at vdd (lowest 1.1998 / 1.1398 / 1.2597 V after 2 ns)
-*   CPU time of the run             457              481              469           s (a machine loaded 10 to 13 on 8 cores)
-*   The load over each 62.5 ps carrier period through the reference period (a deck of the block on
-*   ideal sines, typ; notes/lockdet-spur.md): 8.86 fF, 107 uS while the hold nodes track, 8.97 fF,
-*   110 uS while they hold (without the dummy 7.21 fF, 161 uS and 5.37 fF, 7 uS).
+*   CPU time of the run             384              348              356           s
+*   The drivers now take from this block's supply the charge of the switch gates that the pulser
+*   gave before (21.5 / 19.8 / 23.6 uA more with en = 0, mostly theirs); the kick-back on one pin
+*   (common mode) doubled, the differential one stays nil (the cause was not isolated: the
+*   drivers' sharper edges on the switch gates and vcm are what changed); the tank load rose by
+*   0.4 to 0.5 fF a side (vcm 0.99 V: the switches' channels and junctions on sp/sn), which lowers
+*   the bands a little (the loop's presets were not made again here).
+*   The load over each 62.5 ps carrier period through the reference period (a scratch deck of the
+*   block alone on the load deck's ideal sines, the real pulser and refdiv4, 4.5 to 10.5 ns, the
+*   periods wholly inside each phase; folders phase/new-CORNER, not kept):
+*                                   typ              slow             fast
+*   tracking                        9.21 fF, 111.4   9.43 fF, 119.8   8.95 fF, 91.6  uS
+*   holding                         9.16 fF, 111.2   9.39 fF, 118.1   8.88 fF, 93.6  uS
+*   periods with a trk edge         8.91 fF, 93.1    9.12 fF, 92.5    8.82 fF, 93.0  uS
+*   CPU time                        117              110              126            s
+*   The former version on the same deck at typ (folder phase/old-typ, 104 s): tracking 8.67 fF,
+*   107.3 uS; holding 8.81 fF, 109.7 uS; periods with a trk edge 8.51 fF, 77.8 uS. The two phases
+*   now differ by 0.05 fF and 0.2 uS a side (0.14 fF and 2.4 uS before): the dummy's switches share
+*   the replica's drivers, so the load hands over at one instant, as the main sampler's does.
 *
-* Costs: the parameter deck (58 ns, the whole block, in the runs above) 886 / 845 / 862 s at typ /
-*   slow / fast (its walk now cut after each window's edge, 40.7 to 44.7 ns, the same edges at
-*   every corner: 1031 / 1023 / 939 s in the clean-clone CI run of commit e861a4a, with 30
-*   ngspice runs on 8 cores; notes/lockdet-deck-segments.md), the
-*   load bench 457 / 481 / 469 s (both above); the costs of the earlier versions' decks are in
-*   notes/lockdet-history.md and notes/lockdet-bench-cost.md.
+* Costs: the front-end walk (20 cycles, 50 ns) 117 to 124 s, the load bench 348 to 384 s (both
+*   above); the parameter deck (benches/params/lockdet.sh, the whole block) was not run with this
+*   version (the former version's costs, notes/lockdet-sharp-edges.md); the costs of the earlier
+*   versions' decks are in notes/lockdet-history.md and notes/lockdet-bench-cost.md.
 *
-* Not run with this version: the drawn block (no layout); the walk bench (benches/lockdet/run.sh)
-*   and the front-end walks at any corner (the whole-block figures are the parameter deck's, at the
-*   loop's amplitude); mismatch seeds (3 a corner exist from the version with nand latches, 4-20
-*   not run; notes/lockdet-history.md); the tank at other amplitudes than the loop's; supply and
-*   temperature steps.
+* Not run with this version: the parameter deck (the whole block at the loop's amplitude inside
+*   the bench model), the whole-block walk bench (LD_DECK=walk: the latency check, the window at
+*   the opposite crossing, the block's supply with its flops), the loop bench (the reference
+*   spur, specification -40 dBc, target -43 dBc), the drawn sampler's extraction (the walks
+*   include circuits/sspd.spice), the drawn block (no layout), mismatch seeds (3 a corner exist
+*   from the version with nand latches; notes/lockdet-history.md), other tank amplitudes, supply
+*   and temperature steps.
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo
 xfe vdd vss inp inn trk trkb pls en qh qhb ql qlb ck lockdet_fe
 * the last four reference edges' reads, shifted on the comparators' reset (ck falling, with pls):
@@ -211,7 +281,7 @@ xol ld_lo slb en vdd vss sg13g2_nand2_1
 xccp inp sp cap_cmim w=3.25u l=3.25u
 xccn inn sn cap_cmim w=3.25u l=3.25u
 * bias of the sampled side: divider vdd - rv1 - vcm - rv2 - vss, decoupled
-xrv1 vdd vcm vss rhigh w=0.5u l=22u b=0
+xrv1 vdd vcm vss rhigh w=0.5u l=10u b=0
 xrv2 vcm vss vss rhigh w=0.5u l=58u b=0
 xcvc vcm vss cap_cmim w=12u l=12u
 xrbp sp vcm vss rhigh w=0.5u l=23u b=0
@@ -226,20 +296,26 @@ xmns tl nr vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmns2 pd nr vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmps th pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xrw1 th vcm vss rppd w=0.5u l=9.7u b=0
-xrw2 vcm tl vss rppd w=0.5u l=9.7u b=0
+xrw1 th vcm vss rppd w=0.5u l=12.5u b=0
+xrw2 vcm tl vss rppd w=0.5u l=12.5u b=0
 xcth th vss cap_cmim w=8u l=8u
 xctl tl vss cap_cmim w=8u l=8u
+* sampling-edge drivers, as the main sampler's: gtp = not trk (switch pmos, dummy nmos), gtn = not
+* trkb (switch nmos, dummy pmos); 0.7 of the main drivers' ratio to their gate load (header)
+xgdp gtp trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xgdn gtp trk vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xgep gtn trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xgen gtn trkb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
 * replica track-and-hold, two channels from sp/sn (a: comparator hi, b: comparator lo), so that
-* neither comparator kicks the other's hold nodes; each tracks while trk = 1
-xtnpa sp trk hpa vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtppa sp trkb hpa vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xtnna sn trk hna vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtpna sn trkb hna vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xtnpb sp trk hpb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtppb sp trkb hpb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xtnnb sn trk hnb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtpnb sn trkb hnb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+* neither comparator kicks the other's hold nodes; each tracks while trk = 1 (gtn = 1, gtp = 0)
+xtnpa sp gtn hpa vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtppa sp gtp hpa vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xtnna sn gtn hna vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtpna sn gtp hna vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xtnpb sp gtn hpb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtppb sp gtp hpb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xtnnb sn gtn hnb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtpnb sn gtp hnb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 * feed-through cancellation: the same devices, always off, from the opposite side
 xfnpa sn vss hpa vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xfppa sn vdd hpa vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
@@ -253,10 +329,10 @@ xfpnb sp vdd hnb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 * a transmission gate of the two channels' width, carrying what the side's two hold nodes carry:
 * their off copies from the opposite side and two comparator input gates (one nmos of twice their
 * width, its source and drain at vdd as the input devices' sit while the comparator resets)
-xdnp sp trkb dp vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xdpp sp trk dp vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xdnn sn trkb dn vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xdpn sn trk dn vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xdnp sp gtp dp vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xdpp sp gtn dp vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xdnn sn gtp dn vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xdpn sn gtn dn vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xdfnp sn vss dp vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xdfpp sn vdd dp vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xdfnn sp vss dn vss sg13_lv_nmos w=1.2u l=0.13u ng=1

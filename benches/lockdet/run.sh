@@ -10,7 +10,9 @@
 # The walk starts 20 ps before the corner's lock timing estimate (benches/corners.sh), or at
 # LD_START_PS, after 4 lead-in cycles, so the lock window is crossed after the sampler has settled, and covers
 # NCYC x WALK_PS of timing (64 ps by default: both windows). The reader benches/lockdet/walk.awk
-# prints the figures; the CPU time of the ngspice run is printed last (cpu_s).
+# prints the figures; the CPU time of the ngspice run is printed last (cpu_s). LD_ONE=1: a walk
+# across the lock window alone (the front-end walks of a few tens of cycles), read with the
+# reader's option one = 1 (window 2's figures then repeat window 1's).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 corner=${1:?corner}; sample=${2:?sample}; run=${3:?rundir}; ncyc=${4:-128}; walk=${5:-0.5}
@@ -51,7 +53,7 @@ ngs_spiceinit "$run"
 ngs_run --mark '^walk_done' "$run" walk || exit 1
 cpu=$(ngs_cpu "$run" walk)
 fe=0; [ "${LD_DECK:-walk}" = walkfe ] && fe=1
-awk -v T=62.5e-12 -v walk="$walk" -v fe="$fe" -f "$root/benches/lockdet/walk.awk" "$run/walk.dat" > "$run/walk.fig" ||
+awk -v T=62.5e-12 -v walk="$walk" -v fe="$fe" -v one="${LD_ONE:-0}" -f "$root/benches/lockdet/walk.awk" "$run/walk.dat" > "$run/walk.fig" ||
   { echo "error: the reader failed on $run/walk.dat" >&2; cat "$run/walk.fig" >&2; exit 1; }
 cat "$run/walk.fig"
 echo "cpu_s = $cpu"
