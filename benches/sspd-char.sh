@@ -11,7 +11,7 @@
 # the macro's wire loads; copy B, sspdwalkd: the same sspd, tank drive and vctl, clocked by ideal
 # copies of A's trk, trkb, pls and plsb and fed a copy of the current that A's bias block gives
 # A's sspd, and timed against A's ref pin), one ngspice transient at a fixed 1.25 ps trap step (the
-# loop bench's), 20 reference cycles. Copy B has no pulser and no bias block of its own since they
+# loop bench's), 21 reference cycles. Copy B has no pulser and no bias block of its own since they
 # would only repeat A's: with them (two full copies, run build/hm-before-typ/p2/model-params/sspd)
 # the table at typ was the same on A's side, within 0.15 uA (0.56 % of the peak current) on B's,
 # and the lock timing within 0.001 ps, at 1.3 times the CPU time (run build/hm-exp-sspd/rep,
@@ -21,8 +21,8 @@
 # presents about 21 ohm a side), with the macro's 5.4 fF of tank wire a side, at the amplitude
 # that the loop's own tank has at the corner's preset band (AMP below).
 # The timing: both copies sit at the expected lock timing for the first 10 reference cycles (the
-# lead-in), then copy A's sine is delayed more each cycle and copy B's advanced: 6 steps of 2.5 ps
-# (to +-15 ps) and 3 of 5 ps (to +-30 ps), one timing a reference cycle, so the table covers the
+# lead-in), then copy A's sine is delayed more each cycle and copy B's advanced: 2 steps of 1.25 ps
+# (to +-2.5 ps), 5 of 2.5 ps (to +-15 ps) and 3 of 5 ps (to +-30 ps), one timing a reference cycle, so the table covers the
 # whole 62.5 ps cycle (2.5 ps apart within +-15 ps of the lead-in, 5 ps outside, 2.5 ps across
 # the point opposite lock).
 # Why a walk from a settled lock, and not one timing a copy from the operating point (as the gain
@@ -93,20 +93,26 @@ tref_ps=2000
 t0_ps=500          # the reference source's first rising edge starts here
 step_ps=1.25
 lead=10            # cycles 0 .. lead - 1 at the lead-in timing; cycle lead is the first measured
-nfine=6            # each copy: 6 steps of shift_ps (to +-15 ps), then ncoarse steps of twice that
-ncoarse=3          # (to +-30 ps)
-nup=$((nfine + ncoarse)); ndn=$nup
+nhalf=2            # each copy: 2 steps of half shift_ps (to +-2.5 ps), then 5 of shift_ps (to
+nfine=5            # +-15 ps), then ncoarse steps of twice that (to +-30 ps)
+ncoarse=3
+nup=$((nhalf + nfine + ncoarse)); ndn=$nup
 shift_ps=2.5
 ncyc=$((lead + nup + 1))
 tstop_ps=$((t0_ps + ncyc * tref_ps + 100))
 # The phase ramps start at the crossing after edge lead (its mid-rise about 25 ps after the source's
-# edge starts, plus the lead-in timing) and move the sine by shift_ps a reference cycle:
-# d(phase)/dt = -/+ 2 pi ftank shift / Tref, so that the crossing after edge lead + k comes k shift_ps
-# later (earlier); that cycle's own sample, about 110 ps later, sees the sine moved by 0.14 ps.
-ramp=$(awk -v f="$ftank" -v s="$shift_ps" -v t0="$t0_ps" -v tr="$tref_ps" -v l="$lead" -v te="$tstop_ps" -v g="$guess_ps" -v nf="$nfine" 'BEGIN {
-  ts = t0 + l * tr + 25 + g; tm = ts + nf * tr; r = 2 * atan2(0, -1) * f * s * 1e-12 / tr
-  printf "%.3fp %.3fp %.9f %.3fp %.9f", ts, tm, r * (tm - ts), te, r * (tm - ts) + 2 * r * (te - tm) }')
-read -r ramp_t0 ramp_tm ramp_wm ramp_t1 ramp_w <<< "$ramp"
+# edge starts, plus the lead-in timing) and move the sine by shift_ps / 2 a reference cycle for
+# nhalf cycles, then shift_ps a cycle: d(phase)/dt = -/+ 2 pi ftank shift / Tref, so that the crossing
+# after edge lead + k comes that much later (earlier); that cycle's own sample, about 110 ps later,
+# sees the sine moved by 0.14 ps. Why the half steps: the slope at lock is read from the bracketing
+# pair, and on the sampler with sharp sampling edges a pair 2.5 ps apart read about 9 % under one
+# 1 ps apart (the sign-off bench sspd's): the characteristic bends within a few ps of lock.
+ramp=$(awk -v f="$ftank" -v s="$shift_ps" -v t0="$t0_ps" -v tr="$tref_ps" -v l="$lead" -v te="$tstop_ps" -v g="$guess_ps" -v nh="$nhalf" -v nf="$nfine" 'BEGIN {
+  ts = t0 + l * tr + 25 + g; th = ts + nh * tr; tm = th + nf * tr; r = 2 * atan2(0, -1) * f * s * 1e-12 / tr
+  wh = r / 2 * (th - ts); wm = wh + r * (tm - th)
+  printf "%.3fp %.9f %.3fp %.9f %.3fp %.9f", th, wh, tm, wm, te, wm + 2 * r * (te - tm) }')
+read -r ramp_th ramp_wh ramp_tm ramp_wm ramp_t1 ramp_w <<< "$ramp"
+ramp_t0=$(awk -v t0="$t0_ps" -v tr="$tref_ps" -v l="$lead" -v g="$guess_ps" 'BEGIN { printf "%.3fp", t0 + l * tr + 25 + g }')
 # Both sines cross zero rising at the edges' mid-rise (about 25 ps after the source's edge starts)
 # plus the lead-in timing.
 phs=$(awk -v f="$ftank" -v t0="$t0_ps" -v g="$guess_ps" 'BEGIN {
@@ -122,8 +128,8 @@ start=$(date +%s)
   echo "vsup vdd 0 {vdd}"
   echo "vref refs 0 pulse(0 {vdd} ${t0_ps}p 50p 50p 950p 2n)"
   echo "* copy A: later by $shift_ps ps a cycle after the lead-in (phase falls); copy B: earlier"
-  echo "vpha pha 0 pwl(0 0 $ramp_t0 0 $ramp_tm -$ramp_wm $ramp_t1 -$ramp_w)"
-  echo "vphb phb 0 pwl(0 0 $ramp_t0 0 $ramp_tm $ramp_wm $ramp_t1 $ramp_w)"
+  echo "vpha pha 0 pwl(0 0 $ramp_t0 0 $ramp_th -$ramp_wh $ramp_tm -$ramp_wm $ramp_t1 -$ramp_w)"
+  echo "vphb phb 0 pwl(0 0 $ramp_t0 0 $ramp_th $ramp_wh $ramp_tm $ramp_wm $ramp_t1 $ramp_w)"
   echo "* copy A with its own pulser and bias block; copy B driven by A's clocks and a copy of A's ib"
   echo "xa vdd refs pha trk trkb pls plsb iba ibs sspdwalk phs=$phs"
   echo "vib iba ibs 0"
@@ -181,7 +187,7 @@ wall=$(( $(date +%s) - start ))
 
 cpu=$(ngs_cpu "$dir" sspdchar)
 awk -v f="$ftank" -v gu="$guess_ps" -v corner="$corner" -v vctl="$vctl" -v amp="$amp" -v wall="$wall" -v cpu="$cpu" \
-    -v dir="$dir" -v lead="$lead" -v nup="$nup" -v ndn="$ndn" -v nf="$nfine" -v sh="$shift_ps" '
+    -v dir="$dir" -v lead="$lead" -v nup="$nup" -v ndn="$ndn" -v nh="$nhalf" -v nf="$nfine" -v sh="$shift_ps" '
 function num(x) { return (x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) }
 function fail(m) { print "error: " m > "/dev/stderr"; bad = 1; exit 1 }
 function floor(x) { return (x >= 0 || x == int(x)) ? int(x) : int(x) - 1 }
@@ -211,12 +217,12 @@ END {
   n = 0
   u[n] = dt["a", 0]; i[n] = 0.5 * (cur["a", 0] + cur["b", 0]); n++
   for (k = 1; k <= nup; k++) { u[n] = dt["a", k]; while (u[n] < dt["a", 0]) u[n] += T
-    d = u[n] - (k == 1 ? dt["a", 0] : u[n - 1]); want = (k <= nf ? 1 : 2) * sh * 1e-12
+    d = u[n] - (k == 1 ? dt["a", 0] : u[n - 1]); want = (k <= nh ? 0.5 : k <= nh + nf ? 1 : 2) * sh * 1e-12
     if (absv(d - want) > 0.2e-12) fail("copy A, cycle " k + lead ": the timing moved by " d " s, not " want)
     i[n] = cur["a", k]; n++ }
   prev = dt["b", 0]
   for (k = 1; k <= ndn; k++) { u[n] = dt["b", k]; while (u[n] > prev) u[n] -= T
-    d = prev - u[n]; want = (k <= nf ? 1 : 2) * sh * 1e-12
+    d = prev - u[n]; want = (k <= nh ? 0.5 : k <= nh + nf ? 1 : 2) * sh * 1e-12
     if (absv(d - want) > 0.2e-12) fail("copy B, cycle " k + lead ": the timing moved by " d " s, not " want)
     prev = u[n]; i[n] = cur["b", k]; n++ }
   # order by timing (u spans less than one period, from the lead-in - 27.5 ps to + 30 ps)
@@ -246,7 +252,7 @@ END {
   if (dset > 0.04 * pk) fail("not settled: the last two lead-in cycles differ by " dset " A, over 4 % of the peak")
   if (tsa <= 0 || tdd <= 0 || tpw <= 0) fail("a pulser timing is not positive")
   pi = atan2(0, -1)
-  printf "# sspd-char at %s: vctl %.3f V; %d timings, one a reference cycle, walked from %.2f ps after %d lead-in cycles (copies A up, B down; 2.5 ps steps to +-15 ps, then 5 ps); tank sine %.4g V peak a side open-circuit; run %s, %s s CPU, %d s wall\n", corner, vctl, n, gu, lead, amp, dir, cpu, wall
+  printf "# sspd-char at %s: vctl %.3f V; %d timings, one a reference cycle, walked from %.2f ps after %d lead-in cycles (copies A up, B down; 1.25 ps steps to +-2.5 ps, 2.5 ps to +-15 ps, then 5 ps); tank sine %.4g V peak a side open-circuit; run %s, %s s CPU, %d s wall\n", corner, vctl, n, gu, lead, amp, dir, cpu, wall
   printf "# pins: %.4f V peak differential (max %+.4f, min %+.4f over cycle %d of copy A)\n", (amax - amin) / 2, amax, amin, lead
   printf "# Kpd at lock: %.3f uA/ps (bracketing pair), %.3f uA/ps (least squares over |e| <= 5 ps, %d points); %.4g A/rad of 16 GHz phase (bracketing)\n", s_br * 1e-6, s_ls * 1e-6, m, s_br / (2 * pi * f)
   printf "# rising zero crossings: %d; lock timing %.3f ps (lead-in at %.2f ps)\n", nz, lock * 1e12, gu

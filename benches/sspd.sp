@@ -117,10 +117,12 @@ vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
 * the lock detector's load as in the macro (its loads alone, not the block): on the clocks its
-* gates (four nmos switch gates of 0.6 um on trk, four pmos of 1.5 um on trkb, one and2_1 input on
-* pls) with its clocks' wire (3.4 fF each), on the pins its tank load (6.3 fF and 82 uS a side)
-xldn vss trk vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xldp vdd trkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+* gates (its sampling-edge drivers' inputs, an inverter of pmos 5 um and nmos 1.7 um on each of
+* trk and trkb, one and2_1 input on pls) with its clocks' wire (3.4 fF each), on the pins its tank load (9.2 fF and 111 uS a side, its load bench at typ with its drivers)
+xldn vss trk vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xldp vdd trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xldnb vss trkb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xldpb vdd trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 xlda ldnc pls vdd vdd vss sg13g2_and2_1
 * wire: the lock detector's clocks, as in the macro
 cwlt trk vss 3.4f
@@ -130,10 +132,10 @@ cwltb trkb vss 3.4f
 cwlp pls vss 3.4f
 * wire: as above
 cwlpb plsb vss 3.4f
-cldp inp vss 6.3f
-cldn inn vss 6.3f
-rldp inp vddh 12.2k
-rldn inn vddh 12.2k
+cldp inp vss 9.2f
+cldn inn vss 9.2f
+rldp inp vddh 9.0k
+rldn inn vddh 9.0k
 .ends sspdbench
 * the shared sources: vdd, and the 500 MHz reference (0 to vdd, 50 ps edges, first rise at t0)
 vsup vdd 0 {vdd}

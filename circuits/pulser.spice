@@ -5,14 +5,24 @@
 *   n2 -> inv_2 -> inv_4 -> refo
 *   n2 -> inv_2 -> inv_8 -> trkb ; n2 -> pass gate (always on) -> inv_8 -> trk
 *     (the pass gate stands in for one inverter's delay, so trk and trkb cross together)
-*   n2 -> inv_1 -> rppd 0.5/17 um -> cap_cmim 5.8 x 5.8 um (about 50 fF) -> inv_1 -> B
+*   n2 -> eight inv_1 (xdl0..xdl7) -> inv_1 -> rppd 0.5/3 um -> cap_cmim 5.8 x 5.8 um (about 50 fF)
+*     -> inv_1 -> B
 *   g = nor2(B, not en) = Bbar and en ; A = n2 through two inv_1
 *   pls polarity m = not nand2_2(A, g), then a second splitter as for trk: pls (two
 *   inverters) and plsb (pass gate + inverter).
 *   trk = not ref (delayed): it falls after each rising ref edge and rises after each falling
 *   edge, so the hold lasts the reference's high time (half a period for a 50 % reference).
-*   pls rises when A rises and falls when the RC-delayed copy B rises: Tp is set mostly by the
-*   rppd x cap_cmim delay (kit resistor and capacitor spread, about +-10 % each), not by gate delays.
+*   pls rises when A rises and falls when the delayed copy B rises: Tp is set mostly by the chain of
+*   eight inv_1, whose delay follows the MOS corner, supply and temperature, and the rest by the
+*   rppd x cap_cmim delay. Why gate delays: the detector's gain goes with Tp, and its track-and-hold
+*   gives the most at fast and the least at slow (notes/sspd-sharp-edges.md); a Tp that is longest
+*   at slow takes back part of that spread. With the former RC line (rppd 17 um, no chain) Tp was
+*   416 / 500 / 348 ps (typ / slow / fast, +20 / -16 %); with the chain 426 / 613 / 307 ps (+44 /
+*   -28 %), and the sampler characteristic at the loop's amplitude read 3.742 / 6.071 uA/ps at slow /
+*   fast (fast / slow 1.62) against 3.212 / 6.733 (2.10) with the RC line (scratch runs of
+*   benches/sspd-char.sh on the drawn sampler; 4 / 6 / 10 inverters with 10 / 3 / 1 um of rppd gave
+*   slow Tp 561 / 614 / 671 ps; 671 ps left 97 ps between the pulse's end and the hold's, too
+*   little, so eight).
 *
 * Ports (all 1.2 V CMOS):
 *   vdd, vss  supply 1.2 V +-5 % and ground
@@ -30,20 +40,23 @@
 * the wire. benches/pulser/pulser_timing.sp loads each with 20 fF and refo with 15 fF; the sspd
 * benches load them with the sspd itself plus 8.5 fF of wire each.
 *
-* Measured (benches/pulser/pulser_timing.sp, run folders build/sim/sspd/pulser_timing-{typ,slow,fast};
-* times from the ref pin's mid-rail crossing; typ / slow / fast):
-*   ref rise -> trk fall        157 / 212 / 117 ps
+* Measured (benches/pulser/pulser_timing.sp, scripts/sim at typ / slow / fast, scratch run folders
+* build/x/pt-CORNER, 2026-12-22; each output into 20 fF, refo into 15 fF; times from the ref pin's
+* mid-rail crossing; typ / slow / fast):
+*   ref rise -> trk fall        157 / 213 / 117 ps
 *   trk low (hold)              986 / 981 / 992 ps
-*   trk fall -> pls rise        153 / 213 / 115 ps   (settling delay)
-*   Tp (pls high)               416 / 500 / 348 ps   (+20 % / -16 % about typ)
-*   pls fall -> trk rise        417 / 268 / 529 ps   (pulse inside the hold at every corner)
-*   trkb - trk skew, falling    4.6 / 6.8 / 5.4 ps; rising edge of trk 25 / 33 / 17 ps
+*   trk fall -> pls rise        153 / 212 / 114 ps   (settling delay)
+*   Tp (pls high)               426 / 613 / 307 ps   (+44 % / -28 % about typ)
+*   pls fall -> trk rise        407 / 156 / 570 ps   (pulse inside the hold at every corner)
+*   trkb - trk skew, falling    4.5 / 6.7 / 5.4 ps; rising edge of trk 25 / 33 / 17 ps
 *   plsb - pls skew             0.2 / 0.8 / -1.4 ps (rise), -12 / -16 / -8 ps (fall)
-*   ref rise -> refo rise       143 / 194 / 109 ps
-*   supply current              239 / 219 / 264 uA (benches/sspd/sspd_ripple.sp, real sspd load)
-* Tp sets the detector gain (Kpd is proportional to Tp / Tref); its corner spread is +20 % / -16 %.
+*   ref rise -> refo rise       143 / 194 / 108 ps
+*   supply current (the former RC line, benches/sspd/sspd_ripple.sp, real sspd load): 239 / 219 /
+*   264 uA; the chain's eight inv_1 add their switching charge (not rerun).
+* Tp sets the detector gain (Kpd is proportional to Tp / Tref); its corner spread is +44 % / -28 %.
 * Sizes: kit cells picked for the delays above (measured, not from tables); the RC delay line
-* was sized by running benches/pulser/pulser_timing.sp (l = 21, 18, 17 um tried).
+* was first sized by running benches/pulser/pulser_timing.sp (l = 21, 18, 17 um tried), then cut to
+* 3 um with the chain of eight inv_1 (above).
 * Not modelled: wire capacitance on the nets inside this cell.
 .subckt pulser vdd vss ref en trk trkb pls plsb refo
 * receiver
@@ -62,8 +75,16 @@ xt3 trk t2 vdd vss sg13g2_inv_8
 xa1 a1 n2 vdd vss sg13g2_inv_1
 xa2 a a1 vdd vss sg13g2_inv_1
 * pulse-width delay: X = not A, RC to Y, then Z = B, Bbar
-xb1 x n2 vdd vss sg13g2_inv_1
-xrd x y vss rppd w=0.5u l=17u b=0
+xdl0 dl0 n2 vdd vss sg13g2_inv_1
+xdl1 dl1 dl0 vdd vss sg13g2_inv_1
+xdl2 dl2 dl1 vdd vss sg13g2_inv_1
+xdl3 dl3 dl2 vdd vss sg13g2_inv_1
+xdl4 dl4 dl3 vdd vss sg13g2_inv_1
+xdl5 dl5 dl4 vdd vss sg13g2_inv_1
+xdl6 dl6 dl5 vdd vss sg13g2_inv_1
+xdl7 dl7 dl6 vdd vss sg13g2_inv_1
+xb1 x dl7 vdd vss sg13g2_inv_1
+xrd x y vss rppd w=0.5u l=3u b=0
 xcd y vss cap_cmim w=5.8u l=5.8u
 xb2 bb y vdd vss sg13g2_inv_1
 * gate: g = Bbar and en; N = not(A and g); M = pls polarity

@@ -37,22 +37,24 @@ vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
 * the lock detector's load as in the macro, as its loads alone, not the block: on the pulser's
-* clocks its gates (lockdet.spice: four nmos switch gates of 0.6 um on trk, four pmos of 1.5 um on
-* trkb, one and2_1 input on pls, nothing on plsb) with its clocks' wire (sspll.spice, 3.4 fF each),
-* and on the pins its tank load from its load bench at typ (6.3 fF and 82 uS a side); the block in
+* clocks its gates (lockdet.spice: its sampling-edge drivers' inputs, an inverter of pmos 5 um and
+* nmos 1.7 um on each of trk and trkb, one and2_1 input on pls, nothing on plsb) with its clocks' wire (sspll.spice, 3.4 fF each),
+* and on the pins its tank load from its load bench at typ (9.2 fF and 111 uS a side, its load bench at typ with its drivers); the block in
 * every copy tripled this deck's CPU time (about 12 CPU-minutes a call in the CI run of commit
 * 29307d3, against 250 to 320 s before it)
-xldn vss trk vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xldp vdd trkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xldn vss trk vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xldp vdd trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xldnb vss trkb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xldpb vdd trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 xlda ldnc pls vdd vdd vss sg13g2_and2_1
 cwlt trk vss 3.4f
 cwltb trkb vss 3.4f
 cwlp pls vss 3.4f
 cwlpb plsb vss 3.4f
-cldp inp vss 6.3f
-cldn inn vss 6.3f
-rldp inp vddh 12.2k
-rldn inn vddh 12.2k
+cldp inp vss 9.2f
+cldn inn vss 9.2f
+rldp inp vddh 9.0k
+rldn inn vddh 9.0k
 .ends sspdcopy
 * The same copy with its tank sine's phase taken from the node phn (radians, a PWL source in the
 * deck): ftank with a phase that the deck holds or ramps, so that the timing can walk from one
@@ -89,22 +91,24 @@ vcs vcx 0 {vcv}
 vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
 * the lock detector's load as in the macro, as its loads alone, not the block: on the pulser's
-* clocks its gates (lockdet.spice: four nmos switch gates of 0.6 um on trk, four pmos of 1.5 um on
-* trkb, one and2_1 input on pls, nothing on plsb) with its clocks' wire (sspll.spice, 3.4 fF each),
-* and on the pins its tank load from its load bench at typ (6.3 fF and 82 uS a side); the block in
+* clocks its gates (lockdet.spice: its sampling-edge drivers' inputs, an inverter of pmos 5 um and
+* nmos 1.7 um on each of trk and trkb, one and2_1 input on pls, nothing on plsb) with its clocks' wire (sspll.spice, 3.4 fF each),
+* and on the pins its tank load from its load bench at typ (9.2 fF and 111 uS a side, its load bench at typ with its drivers); the block in
 * every copy tripled this deck's CPU time (about 12 CPU-minutes a call in the CI run of commit
 * 29307d3, against 250 to 320 s before it)
-xldn vss trk vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xldp vdd trkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xldn vss trk vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xldp vdd trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xldnb vss trkb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xldpb vdd trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 xlda ldnc pls vdd vdd vss sg13g2_and2_1
 cwlt trk vss 3.4f
 cwltb trkb vss 3.4f
 cwlp pls vss 3.4f
 cwlpb plsb vss 3.4f
-cldp inp vss 6.3f
-cldn inn vss 6.3f
-rldp inp vddh 12.2k
-rldn inn vddh 12.2k
+cldp inp vss 9.2f
+cldn inn vss 9.2f
+rldp inp vddh 9.0k
+rldn inn vddh 9.0k
 .ends sspdwalk
 * A second walking copy driven by a first one (sspdwalk): the sspd and its tank drive as there, with
 * no pulser and no bias block of its own. Its clocks are ideal copies (voltage-controlled sources,
@@ -133,8 +137,8 @@ vam vctl vcx 0
 xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
 * the lock detector's tank load on the same pins, as in the first copy (its clocks are the ideal
 * copies here, so a clock load moves nothing)
-cldp inp vss 6.3f
-cldn inn vss 6.3f
-rldp inp vddh 12.2k
-rldn inn vddh 12.2k
+cldp inp vss 9.2f
+cldn inn vss 9.2f
+rldp inp vddh 9.0k
+rldn inn vddh 9.0k
 .ends sspdwalkd
