@@ -35,33 +35,36 @@
 #          run folders; typ 6 0.46 0.58, slow 3 0.56 0.68, fast 11 0.70 0.80;
 #          notes/loop-presets-lockdet.md).
 #   delay  the oscillator's timing at the first reference edge falls 1 ps for each ps of delay;
-#          with the former sampler, 465 / 474 / 556 ps put the oscillator about 13 ps early of lock
-#          (pump-off runs of scripts/loop-presets, notes/loop-presets-lockdet.md); the sampler
-#          with its own sampling-edge drivers moved its lock point by -29.96 / -16.46 / +19.75 ps
-#          (the sampler characteristic on its extraction, 54.616 / 45.496 / 21.604 to 24.662 /
-#          29.041 / 41.351 ps, scratch runs of benches/sspd-char.sh, notes/sspd-sharp-edges.md), so
-#          each delay is the former less that move, rounded: 495 / 490 / 536 ps (the datasheet
-#          benches benches/datasheet/mode_power.sh and loop_stress.sh start there).
-#   loop delay  the loop bench starts near lock: 450 / 458 / 542 ps read starting errors of
-#          0.160 / 0.477 / 0.194 ps with the former sampler (its CI run of commit 5554fab), so 480 /
-#          474 / 522 ps, less the same move; the bench measures the starting error itself
-#          (phase_err0_ps, at most 4 ps, or it fails).
-#   lock   the sampler characteristic's lock timing on the drawn sampler with its drivers (the
-#          scratch runs above); the former estimate (49.46 / 36.63 / 15.67 ps) lay 5 to 9 ps under
-#          that characteristic's own lock point, so its walk began off lock; the loop bench's runs on
-#          the former drawn sampler settled 2.3 / 4.8 / 4.0 ps under its characteristic's.
+#          the datasheet benches (benches/datasheet/mode_power.sh and loop_stress.sh) start about
+#          13 ps early of lock: each delay is the loop delay below plus the 15 / 16 / 14 ps by which
+#          the two differed before (465 / 474 / 556 against 450 / 458 / 542 ps).
+#   loop delay  the loop bench starts near lock. With the sampler's own sampling-edge drivers its
+#          lock point moved; delays of 480 / 474 / 522 ps (the former 450 / 458 / 542 less the move
+#          of the sampler characteristic's lock point, -29.96 / -16.46 / +19.75 ps) started the loop
+#          3.0 / 3.2 / 3.0 ps early of its settled timing, 27.74 / 33.09 / 43.84 ps (scripts/loop-by-hand
+#          runs, scratch folders, before the sink mirror's N2 went from 3.55 to 4 um, which moves
+#          the pump's null about 0.8 / 1.8 / 0.45 ps later by its offset currents), so 476 / 469 /
+#          518 ps; the bench measures the starting error itself (phase_err0_ps, at most 4 ps, or it
+#          fails).
+#   lock   the sampler characteristic's lock timing on the drawn sampler with its drivers, N2 at
+#          4 um and the lock detector's drivers among its clock loads (scratch runs of
+#          benches/sspd-char.sh, 2026-12-22): 28.96 / 35.09 / 44.71 ps, so that the walk's lead-in
+#          sits at the lock point; the former estimate (49.46 / 36.63 / 15.67 ps, for the former
+#          sampler) lay 5 to 9 ps under that characteristic's own lock point, so its walk began off
+#          lock. The loop bench's runs with the drivers (above) settled 1 to 3 ps from the
+#          characteristic's lock point.
 #   amp    benches/sspd-char.sh's header says how it was set.
 corner_set() {
   case ${1:-} in
     typ)  corner_mos=tt; corner_rc=typ; corner_vdd=1.2;  corner_vddh=2.5;   corner_temp=27
-          corner_code=6;  corner_vctl=0.523; corner_delay_ps=495; corner_lock_ps=24.66; corner_amp=0.52
-          corner_loop_delay_ps=480 ;;
+          corner_code=6;  corner_vctl=0.523; corner_delay_ps=491; corner_lock_ps=28.96; corner_amp=0.52
+          corner_loop_delay_ps=476 ;;
     slow) corner_mos=ss; corner_rc=wcs; corner_vdd=1.14; corner_vddh=2.375; corner_temp=100
-          corner_code=3;  corner_vctl=0.625; corner_delay_ps=490; corner_lock_ps=29.04; corner_amp=0.508
-          corner_loop_delay_ps=474 ;;
+          corner_code=3;  corner_vctl=0.625; corner_delay_ps=485; corner_lock_ps=35.09; corner_amp=0.508
+          corner_loop_delay_ps=469 ;;
     fast) corner_mos=ff; corner_rc=bcs; corner_vdd=1.26; corner_vddh=2.625; corner_temp=0
-          corner_code=11; corner_vctl=0.707; corner_delay_ps=536; corner_lock_ps=41.35; corner_amp=0.634
-          corner_loop_delay_ps=522 ;;
+          corner_code=11; corner_vctl=0.707; corner_delay_ps=532; corner_lock_ps=44.71; corner_amp=0.634
+          corner_loop_delay_ps=518 ;;
     *) echo "error: no corner '${1:-}' (typ, slow or fast)" >&2; return 1 ;;
   esac
   corner_dio=$corner_mos

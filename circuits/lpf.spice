@@ -86,34 +86,35 @@
 *   clean-clone CI run of commit 1c1e111): 43.6 / 26.0 / 46.7 MHz and 60.5 / 63.3 / 60.4 deg, bands
 *   7 / 3 / 12: at slow the search's band locks at 0.30 V, where Kvco is 530 MHz/V, so the row
 *   bandwidth is still missed at slow (the same note).
-*   Re-centred for the sampler with its own sampling-edge drivers (circuits/sspd.spice): its
-*   characteristic on the drawn block's extraction at the loop's amplitude (benches/sspd-char.sh,
-*   scratch runs, notes/lpf-recentre-sharp-edges.md) reads Kpd at lock 4.380 / 3.254 / 6.548
-*   uA/ps at typ / slow / fast, 1.9 / 2.2 / 1.6 times the former sampler's, so R1 is halved and
-*   C1 and C2 doubled: the zero and the pole stay where they were and the crossover moves with
-*   Kpd R1. The loop model on the former corner files with those sampler entries and the filter
-*   scaled by 0.5 / 2 reads 37.2 / 31.3 / 47.8 MHz and 61.9 / 62.0 / 60.3 deg (typ / slow /
-*   fast; 0.55 / 1.82 gives 40.7 / 34.3 / 52.4 MHz), so the ends sit 4 % inside 30 and 50 MHz:
-*   the sampler's spread over the corners (2.0 from slow to fast) is what leaves no more margin.
-*   An estimate from those files; the bench model measures the figures at each corner.
+*   Re-centred for the sampler with its own sampling-edge drivers (circuits/sspd.spice) and the
+*   pulser's gate-delay Tp: the sampler's characteristic on the drawn block's extraction at the
+*   loop's amplitude (benches/sspd-char.sh, scratch runs, notes/lpf-recentre-sharp-edges.md) reads
+*   Kpd at lock 4.890 / 3.954 / 6.314 uA/ps at typ / slow / fast, 2.1 / 2.6 / 1.6 times the former
+*   sampler's, so R1 is scaled by 0.469 and C1 and C2 by 2.15: the zero and the pole stay where
+*   they were and the crossover moves with Kpd R1. The loop model on the former corner files with
+*   those sampler entries and the filter scaled so reads 38.5 / 35.1 / 43.1 MHz and 61.6 / 60.4 /
+*   61.4 deg (typ / slow / fast), the ends 17 % and 14 % inside 30 and 50 MHz (their geometric
+*   mean, 38.9 MHz, near the window's, 38.7). An estimate from those files; the bench model
+*   measures the figures at each corner.
 * Sizes (element values from an ngspice run of each element alone; typ / slow / fast):
-*   R1: rppd w 2 um, l 10.4 um: 1379 ohm at typ (a DC run of the element alone, scratch; 0.502 of
+*   R1: rppd w 2 um, l 9.7 um: 1288 ohm at typ (a DC run of the element alone, scratch; 0.469 of
 *       the former l = 21 um's 2749 / 3061 / 2468 ohm, benches/lpf/lpf_elements.sp, run folders
-*       build/me/capchk/rc-{typ,slow,fast}; its head resistance makes l not quite half).
-*   C1: four cap_cmim 54.7 x 54.7 um in parallel, 4.497 / 4.947 / 4.048 pF each (the former run
-*       above), 17.99 / 19.79 / 16.19 pF together (a single cap_cmim is kept under 8 pF); about
-*       1.50 fF/um2 with its edge.
-*   C2: cap_cmim 21 x 21 um, about 0.66 pF at typ (2.07 times the former 14.6 x 14.6 um's
+*       build/me/capchk/rc-{typ,slow,fast}; its head resistance makes R1 not quite proportional
+*       to l).
+*   C1: four cap_cmim 56.7 x 56.7 um in parallel, about 4.83 pF each at typ (the former 54.7 um's
+*       4.497 / 4.947 / 4.048 pF by area), about 19.3 pF together (a single cap_cmim is kept under
+*       8 pF); about 1.50 fF/um2 with its edge.
+*   C2: cap_cmim 21.5 x 21.5 um, about 0.70 pF at typ (2.17 times the former 14.6 x 14.6 um's
 *       0.322 / 0.354 / 0.290 pF by area, a little less with its edge).
 *   The capacitors were 53 x 53 and 14 x 14 um before the former run: the first element check read
 *   the sum of two admittances as one (notes/lpf-cap-value.md).
 *   The bandwidth moves with Kpd Kvco R1: the pump's gm tracks 1/R of the rppd bias resistor
 *   (bias.spice), so Kpd R1 holds over corners to the extent that the held amplitude does.
 .subckt lpf vctl vss
-xr1 vctl m vss rppd w=2u l=10.4u b=0
-xc1a m vss cap_cmim w=54.7u l=54.7u
-xc1b m vss cap_cmim w=54.7u l=54.7u
-xc1c m vss cap_cmim w=54.7u l=54.7u
-xc1d m vss cap_cmim w=54.7u l=54.7u
-xc2 vctl vss cap_cmim w=21u l=21u
+xr1 vctl m vss rppd w=2u l=9.7u b=0
+xc1a m vss cap_cmim w=56.7u l=56.7u
+xc1b m vss cap_cmim w=56.7u l=56.7u
+xc1c m vss cap_cmim w=56.7u l=56.7u
+xc1d m vss cap_cmim w=56.7u l=56.7u
+xc2 vctl vss cap_cmim w=21.5u l=21.5u
 .ends lpf

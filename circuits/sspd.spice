@@ -87,9 +87,12 @@
 *   P1-P4 pmos 16 / 0.26 um (ng 4): gm/ID about 9 at L 0.26 um; l = 0.26 um for gm/gds (about 47)
 *     at a modest gate capacitance; at 6 x ib the pair's drains sit at 0.51 / 0.58 / 0.68 V (slow /
 *     typ / fast, operating point), the pair keeps 0.26 V of drain-source voltage at slow.
-*   N1 nmos 4 / 0.26 um (ng 2), N2 3.55 / 0.26 um (ng 2): the sink mirror; N2 trimmed narrower than
-*     N1 to cancel the sinking path's extra gain (notes/sspd-offset-trim.md; the trim was made at
-*     4 x ib and not redone: the lock point absorbs the offset).
+*   N1, N2 nmos 4 / 0.26 um (ng 2): the sink mirror, 1:1. At 4 x ib N2 was trimmed to 3.55 um to
+*     cancel the sinking path's extra gain (notes/sspd-offset-trim.md); at 6 x ib that trim left the
+*     pump's null 1.7 / 1.9 / 0.5 ps (typ / slow / fast) before the held difference's zero, which
+*     the lock detector's window is centred on (its parameter deck, scratch runs); N2 = N1 takes
+*     the sinking path's extra 0.11 of current back: about 0.9 / 0.1 / 0.1 ps left, by the pulsed
+*     offset currents that those runs read (notes/sspd-sharp-edges.md).
 *   NE 1 / 0.13 um, NOFF 0.5 / 0.13 um, inverter IE1 pmos 1 / 0.13 um and IE2 nmos 0.5 / 0.13 um:
 *     minimum-length logic; CTG cap_cmim 8 x 8 um (about 96 fF) on tg.
 *
@@ -156,5 +159,5 @@ xp3 vctl d1 vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 xp2 d2 d2 vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 xp4 d3 d2 vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 xn1 d3 d3 vss vss sg13_lv_nmos w=4u l=0.26u ng=2
-xn2 vctl d3 vss vss sg13_lv_nmos w=3.55u l=0.26u ng=2
+xn2 vctl d3 vss vss sg13_lv_nmos w=4u l=0.26u ng=2
 .ends sspd

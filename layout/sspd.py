@@ -69,7 +69,7 @@ DEVICES = {
     "p1": ("pmos", dict(w="1u", l="0.13u", ng="1")), "nh": ("nmos", dict(w="0.5u", l="0.13u", ng="1")),
     "sw": ("nmos", dict(w="6u", l="0.13u", ng="2")), "pr": ("nmos", dict(w="5u", l="0.13u", ng="2")),
     "ld": ("pmos", dict(w="16u", l="0.26u", ng="4")), "m4": ("nmos", dict(w="4u", l="0.26u", ng="2")),
-    "m3": ("nmos", dict(w="3.55u", l="0.26u", ng="2")),
+    "m3": ("nmos", dict(w="4u", l="0.26u", ng="2")),
     "cc": ("cmim", dict(w="4.25u", l="4.25u")), "ch": ("cmim", dict(w="1.15u", l="1.15u")),
     "cd": ("cmim", dict(w="3u", l="3u")), "cdc": ("cmim", dict(w="18u", l="18u")),
     "ctg": ("cmim", dict(w="8u", l="8u")),

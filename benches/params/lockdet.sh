@@ -111,8 +111,8 @@ mkdir -p "$dir"
 # points walked across the lock crossing's window (grid 1: guess + gs - 10 + 2 i ps) and the
 # opposite one's (grid 2: guess + gs + 21.25 + 2 i ps), the first read out above each window
 case $corner in
-  typ) guess=55.3; gs=-0.0985; a1=7; a2=7 ;; slow) guess=46.1; gs=-0.0986; a1=7; a2=7 ;;
-  fast) guess=21.6; gs=-0.0976; a1=6; a2=6 ;;
+  typ) guess=28.8; gs=-0.0985; a1=10; a2=9 ;; slow) guess=35.0; gs=-0.0986; a1=10; a2=9 ;;
+  fast) guess=44.6; gs=-0.0976; a1=10; a2=9 ;;
 esac
 # the ideal clk125 of the latency deck: refdiv4's mid-level fall and rise after the reference edge
 # (ps, from the ref source's 525 ps mid-level point) and its 10-90 % fall and rise times (ps)

@@ -26,3 +26,11 @@
   with more margin; the loop gain's calibration is the fix for that, not the filter.
 - The bench model's own figures at each corner (row bandwidth, README's results table) are the
   measurement; these are estimates from scaled files.
+
+- Again, for the version kept (the pulser's gate-delay Tp, the sink mirror's N2 at 4 um, the lock
+  detector's drivers among the sampler's clock loads): its characteristic (the same scratch runs,
+  lead-in within 0.3 ps of lock) reads 4.890 / 3.954 / 6.314 uA/ps; with the filter at s = 0.502
+  the model read 41.4 / 37.7 / 46.3 MHz (fast 7 % under 50 MHz), so s = 0.469 (R1 rppd 2 x 9.7 um,
+  1288 ohm at typ; C1 four 56.7 um cap_cmim, about 19.3 pF; C2 21.5 um, about 0.70 pF, 2.15 and
+  2.17 times the former): 38.5 / 35.1 / 43.1 MHz and 61.6 / 60.4 / 61.4 deg, 17 % and 14 % inside
+  the window's ends.

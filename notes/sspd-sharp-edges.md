@@ -49,6 +49,27 @@
   worse; Tp, longer at slow (502 against 349 ps), takes back part of it. A spread of 1.5 needs a
   detector whose gain does not follow the tank's amplitude (a limiting buffer between the tank and
   the sampler, as the published design has) or the loop gain's own calibration.
+- On the drawn block (layout/sspd.py redrawn with the drivers between the halves, extracted,
+  capacitance only; the same scratch runs of benches/sspd-char.sh at the corners' loop settings,
+  lead-in within 0.1 ps of the lock point): 4.380 / 3.254 / 6.548 uA/ps at typ / slow / fast
+  (fast / slow 2.01), lock timing 24.66 / 29.04 / 41.35 ps; the sign-off bench sspd on its own
+  pulser read 4.784 / 3.382 / 7.346 (2.17).
+- Attempt 4, on the spread, kept: Tp from gate delays. The pulser's pulse width came mostly from an
+  rppd x cap_cmim delay (Tp 500 / 349 ps at slow / fast). Eight inv_1 in the pulse's delay path
+  and 3 um of rppd make it 613 / 307 ps, longest where the track-and-hold gives least (scratch runs
+  on the drawn block, the walk's 1.25 ps steps near lock):
+
+  | pulse delay line | Tp slow / fast | slow | fast | fast / slow |
+  |---|---|---|---|---|
+  | rppd 17 um (before) | 502 / 349 ps | 3.212 | 6.733 | 2.10 |
+  | 4 x inv_1, rppd 10 um | 561 / 339 ps | 3.476 | 6.559 | 1.89 |
+  | 6 x inv_1, rppd 6 um | 576 / 315 ps | 3.555 | 6.182 | 1.74 |
+  | 8 x inv_1, rppd 3 um (kept) | 614 / 308 ps | 3.742 | 6.071 | 1.62 |
+  | 10 x inv_1, rppd 1 um | 671 / 323 ps | 4.012 | 6.317 | 1.57 |
+
+  Ten inverters left only 97 ps between the pulse's end and the hold's at slow; eight leave 156 ps
+  (benches/pulser/pulser_timing.sp). The row's own figures on this version are the sign-off
+  bench's and the bench model's (README's results table).
 - Fix kept: circuits/sspd.spice (its header gives the sizes' reasons); the lock detector's replica
   follows (circuits/lockdet.spice); the drawn block and the figures on its extraction:
   notes/sspd-layout-sharp-edges.md and README's results table.
