@@ -56,11 +56,11 @@
 # and A/rad of 16 GHz phase, the pins' amplitude, the settling check (both copies' lead-in
 # last two cycles at the same timing), the peak currents, the wall time.
 # Corner settings, from the loop bench's own runs (benches/loop.sh):
-#   vctl   the loop bench's preset lock voltage: typ 0.821 V, slow 0.696 V, fast 0.733 V (with the
-#          drawn sampler; loop.sh's header)
-#   guess  where the lead-in sits: the loop bench's lock timing, typ 49.46, slow 36.63, fast
-#          15.67 ps (loop.sh's header: the schematic's settled lock timing moved by what the drawn
-#          sampler moved on its own bench); the measured zero must lie within 10 ps of it, or the
+#   vctl   the loop bench's preset control voltage (corner_vctl): typ 0.523 V, slow 0.625 V, fast
+#          0.707 V
+#   guess  where the lead-in sits (corner_lock_ps): typ 28.96, slow 35.09, fast 44.71 ps, this
+#          characteristic's own lock point on the drawn sampler with its sampling-edge drivers
+#          (scratch runs, benches/corners.sh); the measured zero must lie within 10 ps of it, or the
 #          script fails (a zero further away would have been measured with an unsettled lead-in)
 #   AMP    open-circuit peak a side, set so that the pins swing as the loop's tank does at the
 #          preset band (the pins get 0.997 of it): typ 0.52 V (the loop bench's tank swung 1.032 V
@@ -74,7 +74,7 @@
 # 45.496 / 21.604 ps, pins 1.033 / 1.010 / 1.258 V peak differential, typ / slow / fast; cost
 # there 238 / 222 / 203 CPU-s (8 cores busy). History: notes/sspd-char-header-history.md.
 # Any failure of ngspice, a missing or non-finite measurement, a walk that does not step by
-# 2.5 ps (5 ps), no rising zero crossing, one too far from the lead-in, or a lead-in that moves
+# 1.25, 2.5 or 5 ps as set, no rising zero crossing, one too far from the lead-in, or a lead-in that moves
 # by more than 4 % of the peak exits non-zero with nothing on stdout.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -96,14 +96,19 @@
 *   NE 1 / 0.13 um, NOFF 0.5 / 0.13 um, inverter IE1 pmos 1 / 0.13 um and IE2 nmos 0.5 / 0.13 um:
 *     minimum-length logic; CTG cap_cmim 8 x 8 um (about 96 fF) on tg.
 *
-* Figures (schematic with estimated wire, the loop model's sampler characteristic, scratch runs of
-* notes/sspd-sharp-edges.md; Kpd at lock, bracketing pair, uA/ps):
-*                                   slow         fast
-*   before these drivers            1.682        4.011     (the drawn block: 1.503 / 4.056)
-*   this version                    3.352        5.950     (fast / slow 1.78, against 2.39)
-* The drawn block's figures on every corner are the sign-off bench sspd's (signoff/sspd.toml) and
-* the bench model's (params.txt "Kpd at lock"); README's results table carries them with their run.
-*
+* Figures (Kpd at lock, uA/ps; the loop model's sampler characteristic, benches/sspd-char.sh, and
+* the sign-off bench sspd, scratch runs of 2026-12-22, notes/sspd-sharp-edges.md):
+*                                   typ          slow         fast      fast / slow
+*   before these drivers, drawn     2.338        1.503        4.056     2.70 (model, CI run of de78cad)
+*   this version, schematic with
+*     estimated wire, RC Tp         4.216        3.352        5.950     1.78 (model)
+*   drawn, with the pulser's gate-
+*     delay Tp and N2 at 4 um       4.890        3.954        6.314     1.60 (model)
+*                                   5.032        3.974        6.846     1.72 (bench sspd)
+* The sign-off figures on every corner are the bench sspd's (signoff/sspd.toml) and the bench
+* model's (params.txt "Kpd at lock"); README's results table carries them with their run.
+* Tank load per side at 16 GHz on the extraction (benches/sspd/sspd_cin.sp, scratch): 14.4 to
+* 14.8 fF and 150 to 280 uS over the corners, track and hold within 0.3 fF of each other.
 * Junction areas: explicit for single-finger devices (as=ad=w*0.34u, ps=pd=2*(w+0.34u)); for
 * ng > 1 they are left 0 and the kit subcircuit computes them from w and ng.
 * Wire loads: none in this cell since it is drawn; the extraction of layout/sspd.py holds the wire.

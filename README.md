@@ -33,9 +33,9 @@ device stress, supply sensitivity, the plots and what changed from the published
  ref (500 MHz) --+  (receiver, track      +-----------------+-------------------------+
    through 50 ohm|   clock, pump pulse)   |                 v                         v
                  |                        |       +------ sspd ------+    +------ lockdet ------+
-                 |                        | tp/tn | T&H + dummy,     |    | replica T&H, two    |
-                 |  refo                  |  +--->| pulsed gm pump,  |    | comparators at +-Vw,|
-                 +------+-----------------+  |    | dummy pair       |    | retimed into clk125 |
+                 |                        | tp/tn | edge drivers,    |    | replica T&H, two    |
+                 |  refo                  |  +--->| T&H + dummy, gm  |    | comparators at +-Vw,|
+                 +------+-----------------+  |    | pump, dummy pair |    | retimed into clk125 |
                         |                    |    +--------+---------+    +---^---------+-------+
                         v                    |             | vctl             | tp/tn   | ld_hi/ld_lo
                    refdiv4 (/4) -> clk125    +-------------|------------------+         |
@@ -142,27 +142,39 @@ here names its own run):
 - **The oscillator** covers the specification's 15.6 to 16.4 GHz at every corner on the tank's
   real loads (rows osc_low and osc_high), its adjacent bands overlapping at every corner (row
   osc_overlap; 0.8 ns points, notes/osc-short-points.md).
-- **The loop on transistors**, started near lock from its preset band and control voltage (bands
-  6 / 3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh; phase_err0_ps 0.160 / 0.477 /
-  0.194 ps at the first edge in the CI run of commit 5554fab, benches/loop.sh's header), takes a
-  12 ps reference step at edge 6 (step_settle_ns 20 / 36 / 18 ns to within 1 ps in that run, the
-  same header) and locks at every corner within the 20 ppm of rows lock_typ and lock_all over the
-  final 20 of 50 reference cycles, with a reference spur under the spur row's -40 dBc at every
-  corner (the stretch goal of -45 dBc, row spur_stretch, is missed at every corner) and the power
-  row's figure at typ (without the idle blocks' views' draw, about 0.1 mW, notes/loop-views.md).
-  The lock detector reads every locked cycle in its window and the step out of it at every corner
-  (the project's rows above).
+- **The loop on transistors**, started near lock from its preset band and control voltage (bands 6 /
+  3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh) at its preset loop delay (476 / 469 / 518
+  ps at typ / slow / fast, moved with the sampler's lock point: delays of 480 / 474 / 522 ps started
+  the loop 3.0 / 3.2 / 3.0 ps early of its settled timing in scratch runs of scripts/loop-by-hand of
+  2026-12-22 on the sampler with its own drivers, transistors, extracted sampler, before the sink
+  mirror's N2 went to 4 um; benches/corners.sh's header; the bench prints its own starting error,
+  phase_err0_ps, and fails above 4 ps), takes a 12 ps reference step at edge 6 (step_settle_ns 20 /
+  36 / 18 ns to within 1 ps in the CI run of commit 5554fab, on the former sampler and filter,
+  benches/loop.sh's header) and locks at every corner within the 20 ppm of rows lock_typ and
+  lock_all over the final 20 of 50 reference cycles, with a reference spur under the spur row's -40
+  dBc at every corner (the stretch goal of -45 dBc, row spur_stretch, is missed at every corner) and
+  the power row's figure at typ (without the idle blocks' views' draw, about 0.1 mW,
+  notes/loop-views.md). The lock detector reads every locked cycle in its window and the step out of
+  it at every corner (the project's rows above).
 - **The loop model** (on each corner's measured parameters): the loop's crossover (row bandwidth;
   its phase margin, row phase_margin, over 50 degrees at every corner), at the band each cold start
   ends in, lies inside the 30 to 50 MHz window at typ, over it at fast and under it at slow, since
-  the detector's gain spreads by about 2 over the corners (row detector_gain: its fast figure
-  over its slow one; notes/lpf-bandwidth-fast.md). The jitter estimate (rows jitter and
-  jitter_stretch, 10 kHz to 100 MHz) takes most of its variance from the reference's stated
-  profile. Cold starts lock within row lock_time's 4 us at the worst of 487.5, 500 and 512.5 MHz; at slow the 512.5 MHz start takes
-  five trials and hands over in the top band, band 0, read fast at the search's hold voltage;
-  there the sub-sampling loop's own grab (ss_en high, fcp_en low: the helper's pump is off in the
-  hand-over) takes about 0.87 us before the certifying state CERT is entered (the datasheet's
-  section 4), so the start locks past the 3.6 us target (`signoff/pending`).
+  the detector's gain spreads by about 2 over the corners (row detector_gain: its fast figure over
+  its slow one; notes/lpf-bandwidth-fast.md). That is the recorded run's design; the filter has
+  since been re-centred for the sampler with its own sampling-edge drivers and the pulser's chain
+  (R1 scaled by 0.469 to 1288 ohm at typ, C1 and C2 by 2.15, so that the zero and the pole stay in
+  place and the crossover moves with Kpd R1: circuits/lpf.spice's header,
+  notes/lpf-recentre-sharp-edges.md), from the loop model's open-loop gain on the committed corner
+  files with the sampler entries of scratch characteristic runs of the kept sampler (model; the
+  sampler's entries from its extraction, 2026-12-22), which put the ends 17 % and 14 % inside 30 and
+  50 MHz: an estimate; the bench model's own figure (row bandwidth) is the measurement. The jitter
+  estimate (rows jitter and jitter_stretch, 10 kHz to 100 MHz) takes most of its variance from the
+  reference's stated profile. Cold starts lock within row lock_time's 4 us at the worst of 487.5,
+  500 and 512.5 MHz; at slow the 512.5 MHz start takes five trials and hands over in the top band,
+  band 0, read fast at the search's hold voltage; there the sub-sampling loop's own grab (ss_en
+  high, fcp_en low: the helper's pump is off in the hand-over) takes about 0.87 us before the
+  certifying state CERT is entered (the datasheet's section 4), so the start locks past the 3.6 us
+  target (`signoff/pending`).
 - **Model against transistors** on the reference step: over the 20 % at every corner (row
   agreement; notes/loop-agreement-step.md, notes/loop-cost-cut.md: at typ the largest difference
   is at the step edge, which lands on the sampler's own start-up pull).
@@ -178,17 +190,24 @@ here names its own run):
   OpenROAD flow meeting every flow row (setup and hold slack at the slow / fast Liberty corners
   with a 5 % derate, no routing violation).
 - **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
-  misses it at slow (notes/sspd-detector-gain-slow.md).
+  misses it at slow (notes/sspd-detector-gain-slow.md), in the recorded run, on the former sampler
+  and on the former bench `sspd` (every copy clocked by sources with the typical pulser's edges on
+  a 1.2 V tank). On the corner's real pulser at the loop's own amplitude (the bench model's
+  characteristic in the same run) that sampler read 37 % under the row's 2.4 uA/ps at slow, fast
+  2.7 times slow; the sampler now has sampling-edge drivers of its own and the bench clocks each
+  copy by its own pulser (the drawn sampler's section, the bench table), so the row's present
+  figures are the next CI run's.
 - **The four planted faults** were caught in this run: the filter's R1 at twice its width by
   bandwidth_blocks, the bank cell with its neighbour's units by osc_overlap_typ, the state
   register without its reset by the reset test (the fault's command), the via left out of the
   sampler by LVS.
 - **Device stress** (notes/device-stress.md, the datasheet's section 6), at fast: npn13G2's
   collector-emitter passes the kit's 1.6 V in the oscillator core (2.01 V at its crests), the
-  powered-down hdiv4 tails (2.21 V) and the cmlbuf tails (1.72 V); no sg13_lv pair reaches 1.6 V
-  (a run before the lock detector's dummy, not rerun). It stands in `signoff/pending` as
-  device_stress, with what the design could do.
-- **Supply** (notes/supply-sensitivity.md, runs before the lock detector): at typ the oscillator
+  powered-down hdiv4 tails (2.21 V) and the cmlbuf tails (1.72 V); no sg13_lv pair reaches 1.6 V (a
+  run before the lock detector's dummy and the sampler's own drivers, not rerun). It stands in
+  `signoff/pending` as device_stress, with what the design could do.
+- **Supply** (notes/supply-sensitivity.md, runs before the lock detector, the sampler's own
+  sampling-edge drivers and the pulser's chain of inverters, not rerun): at typ the oscillator
   pushes -149 MHz/V on vddh and -95 MHz/V on vdd at its 16 GHz point; the locked output's phase
   moves -1.70 ps per 10 mV of vdd (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
 
@@ -204,7 +223,8 @@ decisions with fb 1 % and 5 % off the reference) are no longer a part of the ben
 commit ed48797; notes/pfd-blind-share-decisions.md).
 
 A check of the loop bench at 200 steps a cycle (`make loop-fine`, the same deck at 0.3125 ps) is
-recorded in notes/loop-fine-check.md, on the filter as it was before R1 was raised.
+recorded in notes/loop-fine-check.md, on the former sampler and on the filter as it was before R1
+was first raised (2206 ohm).
 
 ## Blocks and ports
 
@@ -218,9 +238,9 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | block | rail | ports, in order | what it is |
 |---|---|---|---|
 | bias | vdd (vddh a port only, unused inside: its header) | vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll | resistor-set (rppd) constant-gm current reference and pmos mirrors |
-| pulser | vdd | vdd vss ref en trk trkb pls plsb refo | reference receiver, track clock of the T&H, pump pulse inside the hold, buffered refo |
-| sspd | vdd | vdd vss inp inn trk trkb pls plsb en ib vctl | AC-coupled T&H with a dummy sampler, pulsed transconductance pump with a dummy pair |
-| lpf | - | vctl vss | passive second-order filter: R1 in series with C1, C2 across (rppd, cap_cmim) |
+| pulser | vdd | vdd vss ref en trk trkb pls plsb refo | reference receiver, track clock of the T&H, pump pulse inside the hold, buffered refo; the pulse width Tp from a chain of eight inv_1 and 3 um of rppd into about 50 fF (before, 17 um of rppd alone), so that it is longest where the track-and-hold gives least: Tp 426 / 613 / 307 ps at typ / slow / fast, against 416 / 500 / 348 ps with the RC line, the pulse ending 407 / 156 / 570 ps before the hold does (its header: benches/pulser/pulser_timing.sp, schematic, scratch runs of 2026-12-22, each output into 20 fF) |
+| sspd | vdd | vdd vss inp inn trk trkb pls plsb en ib vctl | AC-coupled T&H with a dummy sampler and sampling-edge drivers of its own beside the switches (two inverters, pmos 12 / nmos 4 um: gtp = not trk, gtn = not trkb; the main and dummy switches' gates on gtp and gtn, so that the turn-off edge is the driver's and not the pulser's trkb, 73 / 54 / 41 ps at slow / typ / fast, which averaged the 16 GHz tank over more than a cycle), vcm 0.99 V at typ (RD1 6 um); pulsed transconductance pump with a dummy pair whose gates sit at vcm, off the hold nodes, its tail 6 x ib (was 4), the sink mirror 1:1 (N2 4 um = N1; it was trimmed to 3.55 um at 4 x ib). Why: on the real pulser at the loop's amplitude the former sampler's gain spread 2.7 from slow to fast and missed detector_gain's 2.4 uA/ps at slow by 37 % (the bench model's characteristic in the recorded run); with the drivers and the pulser's chain the spread from slow to fast is 1.60 on that characteristic and 1.72 on the bench `sspd` (extracted layout, scratch runs of 2026-12-22: its header), over the design's target of 1.5; the search and every size's reason are in its header and notes/sspd-sharp-edges.md |
+| lpf | - | vctl vss | passive second-order filter: R1 in series with C1, C2 across (rppd, cap_cmim); re-centred for the sampler with its own drivers and the pulser's chain: R1 rppd 2 x 9.7 um (1288 ohm at typ, was 2749), C1 four cap_cmim of 56.7 um (about 19.3 pF), C2 21.5 um (about 0.70 pF), R1 scaled by 0.469 and C1, C2 by 2.15, so that the zero and the pole stay in place (its header: R1 from a DC run of the element alone, scratch; C1 and C2 by area from the former elements' runs; notes/lpf-recentre-sharp-edges.md) |
 | vco | vddh | vddh vss vctl tp tn b3 b2 b1 b0 ib | npn13G2 cross-coupled core, sg13_lv_nmos varactor, 4-bit binary cap_cmim bank |
 | coil | - | tp tn ct | pi model of the tank coil, Q = 11 at 16 GHz, ct to vddh |
 | div2 | vddh | vddh vss inp inn ip in qp qn ib | CML divide-by-2 of two npn13G2 latches |
@@ -231,7 +251,7 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops (D tied to vdd), reset together by one kit gate (sg13g2_a21oi_2: RESET_B = NOT((up AND dn) OR NOT en)) with no delay cell: the reset's delay is that gate's and the flops' own reset-to-Q (about 300 ps at typ), and each output reaches the rail before the reset acts, so no runt; on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md). The ref-side divider is released only after fb's first rising edge after en (a kit flop clocked by the fb divider, retimed on ref's falling edge): it counts the ref edges later than that edge plus t_rel = 1.50 / 1.71 / 1.36 ns (typ / slow / fast), so the first compared pair lies at ref - fb in (t_rel - 2 ns, t_rel], not at the dividers' start phase (its header, benches/pfd/pfd_release.sp) |
 | fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail; its en is the macro's fcp_en (pumps only with en = 1 and hold = 0) |
 | retime | vdd | vdd vss up dn clk dec_up dec_dn | transistor flops retiming the detector's decisions into clk125 |
-| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold clocked by trk/trkb like the sampler, with a dummy track-and-hold that tracks while it holds, so that the tank's load stays 8.7 to 9.1 fF and 99 to 104 uS a side in both phases (its load bench at the three corners; without the dummy the load switched each reference period and the loop's reference spur read -29.5 dBc: notes/lockdet-spur.md), two StrongARM comparators on its held difference against +-Vw, each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude (the parameter deck benches/params/lockdet.sh inside the bench model of the clean-clone CI run of commit 7b3088d, the drawn sampler's extraction, 2 ps a reference edge, so +-1 ps an edge): -4.25 / +5.77 ps at typ, -2.36 / +5.65 at slow, -3.12 / +2.88 at fast from the pump's null (10.0 / 8.0 / 6.0 ps wide, centres +0.76 / +1.64 / -0.12 ps; 80 reads certify 15.6 / 12.5 / 9.4 ppm; the window resistors RW1/RW2 cut from 13.5 to 9.7 um since the dummy had widened it to 13.9 ps at typ: notes/lockdet-window-dummy.md); 176 / 164 / 204 uA from vdd (its load bench); against the block's own design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the centres are met at typ and fast, and each side is within the walk's 2 ps step of it but not inside it at any corner; mismatch not rerun on this version (its header) |
+| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold that follows the main sampler: sampling-edge drivers of its own (pmos 5 / nmos 1.7 um, 0.7 of the main drivers' ratio to their gate load, since its hold node carries 1.40 times the main one's capacitance per unit of switch width and so stops following the tank earlier on the same edge; notes/lockdet-sharp-edges.md), the sampler's gate mapping and its vcm (0.99 V at typ, RV1 10 um); a dummy track-and-hold on the drivers' other outputs, so that the tank's load stays the same in both phases (9.21 fF tracking, 9.16 fF holding a side at typ, a scratch deck of its header on the schematic; without the dummy the load switched each reference period and the loop's reference spur read -29.5 dBc: notes/lockdet-spur.md); two StrongARM comparators on its held difference against +-Vw (RW1/RW2 12.5 um, set for a window of about 8 ps), each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude are the parameter deck's (benches/params/lockdet.sh, inside the bench model: the ld_win_* entries of the CI run's parameter files, model figures): on this version they are the next CI run's. On the schematic beside circuits/sspd.spice at 1.16 to 1.18 V peak differential (its header's front-end walks, 1 ps a reference edge, scratch runs for commit 5629b03, the sampler's N2 then at 3.55 um, whose move to 4 um puts the null about 0.8 / 1.8 / 0.45 ps later, benches/corners.sh's header): -3.41 / +4.61, -3.34 / +4.67, -4.41 / +4.60 ps from the pump's null at typ / slow / fast walking later (8.0 / 8.0 / 9.0 ps wide), 7.0 / 7.0 / 8.0 ps wide walking earlier, within the block's design target (3 to 5 ps a side, the centre within 1.5 ps of the null) at every corner; at the loop's lower amplitude the header expects them about 12 % wider at typ and slow and 7 % narrower at fast (not run). Tank load 9.35 / 9.58 / 9.10 fF a side, 199.6 / 179.6 / 265.4 uA from vdd with en = 1 and 57.0 / 46.8 / 72.9 uA with en = 0 (its load bench on ideal drive, schematic, the same scratch runs); not run on this version: the whole-block walk bench, the loop bench, mismatch (its header) |
 | fcount | vdd | vdd vss clk en clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 | the band search's frequency counter: a tspc2 prescaler halves clk (fbhf, the helper's 2 GHz) to 1 GHz, a two-flop synchroniser of en (cnt_en) and a 10-bit counter of kit flops count its rising edges while the synchronised en is high; clr (cnt_clr) clears asynchronously; 8 counts a clk125 cycle at f_osc = 32 f_ref, outputs static 6 ns after en falls (384 of 384 at W = 48 at every corner, its header) |
 
 Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
@@ -244,16 +264,37 @@ clk125, and fcount's clk is fbhf, the same net as tspc4's clock input.
 
 ![sspd layout](doc/sspd-layout.png)
 
-`layout/sspd.py` places the kit's own devices (the SG13_dev PCells: nmos, pmos, rhigh, cmim,
-ptap1, ntap1, made once per size through the klayout module) and draws every wire with gdstk:
-92.7 x 58.1 um (5385 um2 of bounding box, sparse: the 18 x 18 um vcm decoupling capacitor and
-the 29 um divider resistor stand at the lower left, beside rows of 6 um; not compacted yet). One Metal3 channel runs across the block; the sampler (switches, pairs and
-its pmos in an NWell island) is mirrored about the island at the right with its capacitors right
-over their pins (the floor plan and its reasons are in the script's header). `signoff run
-signoff/sspd.toml`: DRC 0 errors in the kit's KLayout deck, LVS match (Magic and netgen), 161 fF
-of extracted wire. The extraction cost the detector about a fifth of its gain; the coupling and
-hold capacitors were resized for the drawn wire (notes/sspd-extraction.md,
-notes/sspd-layout-wiring.md). The picture is generated by `layout/plot.py` (`make plots`).
+`layout/sspd.py` places the kit's own devices (the SG13_dev PCells: nmos, pmos, rhigh, cmim, ptap1,
+ntap1, made once per size through the klayout module) and draws every wire with gdstk: 109.7 x 59.1
+um (6481 um2 of bounding box, against 92.7 x 58.1 um before the sampling-edge drivers: 6.1 um of
+width for the two more tail devices, 10.9 um for the drivers between the halves, 1.0 um of height
+for two more track rows; sparse: the 18 x 18 um vcm decoupling capacitor and the 29 um divider
+resistor stand at the lower left, beside rows of 6 um; not compacted yet). One Metal3 channel runs
+across the block; the sampler (switches, pairs, the drivers and its pmos in two NWell islands) is
+mirrored about the drivers in its middle, p side left and n side right, with its capacitors right
+over their pins. The drivers sit between the halves since each serves the switches of both: the
+single NWell island is split in two, each closed by one driver's pmos, with both drivers' nmos
+between them on a ptap1 piece of their own; gtp and gtn, which switch in opposite senses, lie on
+tracks apart (gtp, the short row that trk and trkb share, gtn, an empty row, cs). The floor plan and
+its reasons are in the script's header and notes/sspd-layout-sharp-edges.md. The extraction (Magic,
+capacitance only, each net's total in fF; a scratch extraction of the present script, N2 at 4 um,
+2026-12-22): 192.8 fF of wire (161.0 before the drivers), hp / hn 4.71 / 5.22 (5.65 / 6.23 before:
+the dummy pair's gates are off the hold nets), sp / sn 9.26 / 9.66, gtp / gtn 12.71 / 13.13, trk /
+trkb 3.45 / 4.19 (they now reach only the drivers' gates). Its tank load a side at 16 GHz on the
+drawn block's extraction (benches/sspd/sspd_cin.sp, scratch runs of 2026-12-22), tracking / holding:
+14.7 / 14.8 fF and 191 / 268 uS at typ, 14.8 / 14.7 fF and 215 / 280 uS at slow, 14.4 / 14.7 fF and
+150 / 221 uS at fast: the capacitance within 0.3 fF in both phases, the loss 30 to 47 % higher while
+holding (the bench's hold state had read both samplers on until its alter was mended). DRC 0 errors
+in the kit's KLayout deck and LVS match (Magic and netgen, 52 devices, 28 nets) in scratch runs of
+`signoff run` with `--only drc,lvs,pex` on a copy of `signoff/sspd.toml` (2026-12-22, before N2 went
+to 4 um; the sign-off's own DRC and LVS items on this drawing are the next CI run's; the recorded
+run's, on the former drawing, were clean). Not seen by this extraction: the drivers' supply path
+(about 23 to 28 ohm of vdd track and rise in series with the pull-up of gtp's rise, the sampling
+edge, at the kit's sheet resistance; an rc extraction would tell). The former drawing's extraction
+cost the detector about a fifth of its gain; the coupling and hold capacitors were resized for the
+drawn wire (notes/sspd-extraction.md, notes/sspd-layout-wiring.md). The picture is generated by
+`layout/plot.py` (`make plot-layout`) from the GDS of the script at commit 3b0ac25 (N2 at 4 um),
+with a 10 um scale bar.
 
 ## The control logic
 
@@ -309,7 +350,8 @@ STATUS[3:0] reads them):
   and detector and fcount's clock. Still powered and drawing: the pulser (receiver, refo, trk and
   trkb), refdiv4 (so clk125 and the logic with its register block run on), retime, the pfd's
   reference-side dividers, the lock detector with en = 0 (its window reference and bias dividers),
-  the sampler's vcm divider, fllcp's hold divider (hold = 1) and the rppd bias dividers of the
+  the sampler's and the lock detector's sampling-edge drivers (on trk and trkb, which run on), the
+  sampler's vcm divider, fllcp's hold divider (hold = 1) and the rppd bias dividers of the
   vco and div2 on vddh (the datasheet's section 2). Every way to end there: a
   reference outside the bank, a forced band that cannot reach, a band that cannot reach with no
   step left. Codes 9 to 15 are never entered.
@@ -318,23 +360,27 @@ Counted from the RTL with the reset values (its header): a cold start locks 351 
 reset release, L the cycles from ss_en's rise at the pins to the first in-window read of the run
 that certifies (lockdet's latency and the loop's grab): 2.880 us + L at 487.5 MHz, 2.808 us + L at
 500 MHz, 2.740 us + L at 512.5 MHz; a fifth trial adds 54 cycles and a switch from S to F 80. Each
-read is the OR of four reference edges, so LCERT = 80 reads cover 320 consecutive edges, 640 ns
-(80 x 8 ns) at 500 MHz, and certify e < width / 640 ns for a window of that width: with lockdet's
-widths at the loop's amplitude, 10.0 / 8.0 / 6.0 ps at typ / slow / fast (its parameter deck in
-the bench model of the clean-clone CI run of commit 7b3088d, the ld_win_* entries of
-`tests/cases/model/params-*.txt`), 15.6 / 12.5 / 9.4 ppm, all under the 20 ppm (arithmetic on the
-block's figures, not a run). lol comes within width / e + (LOUT + ld_lat + 2) cycles of a loop
-that walks at e (ld_lat: the cycles from the reference edge read to the clk125 edge at which the
-logic's input flops take it): at 20 ppm 500 / 400 / 300 ns (62.5 / 50 / 37.5 cycles) plus those. The header's blind spots:
-the reads' aliases at multiples of 1.5625 % (rejected by the count at the hand-over; after lock,
-a jump straight to an alias is not seen, its transit is), a slip to a neighbouring harmonic after
-lock (the helper is off), the count's +-1 (the band kept may be the farther of the two by up to
-two counts), a helper wake later than the wait (one count lost a ns, on the first trial only), a
-bank that is not monotonic, and the helper's barely damped pull-in (the reason it stays the
-fallback). Its stock OpenROAD flow run in the header (commit ce91ee9, 2026-12-20): setup slack
-0.864 / 3.943 ns and hold slack 0.283 / 0.108 ns at the slow / fast Liberty corners with the 5 %
-derate, no routing or antenna violation, 22871 um2 of design area; the RTL's logic has changed
-since that commit, so these figures are not of the RTL as it stands.
+read is the OR of four reference edges, so LCERT = 80 reads cover 320 consecutive edges, 640 ns (80
+x 8 ns) at 500 MHz, and certify e < width / 640 ns for a window of that width: the present lock
+detector's front-end walks on the schematic (circuits/lockdet.spice's header, scratch runs, at 1.16
+to 1.18 V peak differential) read 7.0 to 9.0 ps, so 10.9 to 14.1 ppm, under the 20 ppm; its widths
+at the loop's amplitude are the parameter deck's in the bench model (the ld_win_* entries of the CI
+run's parameter files). On the committed `tests/cases/model/params-*.txt` (the bench model of the
+clean-clone CI run of commit 7b3088d, the former lock detector) the widths are 10.0 / 8.0 / 6.0 ps
+at typ / slow / fast, 15.6 / 12.5 / 9.4 ppm (arithmetic on the block's figures, not a run). lol
+comes within width / e + (LOUT + ld_lat + 2) cycles of a loop that walks at e (ld_lat: the cycles
+from the reference edge read to the clk125 edge at which the logic's input flops take it): at 20 ppm
+50 ns a ps of width plus those (350 to 450 ns for the walks' 7.0 to 9.0 ps; 500 / 400 / 300 ns, 62.5
+/ 50 / 37.5 cycles, on the committed files' widths). The header's blind spots: the reads' aliases at
+multiples of 1.5625 % (rejected by the count at the hand-over; after lock, a jump straight to an
+alias is not seen, its transit is), a slip to a neighbouring harmonic after lock (the helper is
+off), the count's +-1 (the band kept may be the farther of the two by up to two counts), a helper
+wake later than the wait (one count lost a ns, on the first trial only), a bank that is not
+monotonic, and the helper's barely damped pull-in (the reason it stays the fallback). Its stock
+OpenROAD flow run in the header (commit ce91ee9, 2026-12-20): setup slack 0.864 / 3.943 ns and hold
+slack 0.283 / 0.108 ns at the slow / fast Liberty corners with the 5 % derate, no routing or antenna
+violation, 22871 um2 of design area; the RTL's logic has changed since that commit, so these figures
+are not of the RTL as it stands.
 
 `make test` runs Verilator's lint (`-Wall`), the Icarus reset test, the directed Icarus bench and
 the logic's bench with the loops closed around the loop model without a parameter file (its run on
@@ -497,8 +543,10 @@ measured; pfd_release_delay from the helper deck's release flop plus half a refe
 the pfd release bench's retiming setup. The three corner files in `tests/cases/model/` are the
 files that `benches/model-params.sh` wrote inside the bench `model` of the clean-clone CI run of
 commit 7b3088d (with the drawn sampler's extraction and the lock detector with its dummy
-track-and-hold), copied unchanged by `scripts/params-from-run` below one first line that names
-that run; none is edited by hand, and every circuit entry is measured by that bench's decks
+track-and-hold; all before the sampler's own sampling-edge drivers, the pulser's chain, the
+re-centred filter and the lock detector's drivers, so that the logic's bench runs on the former
+blocks' figures until the files are made again), copied unchanged by `scripts/params-from-run`
+below one first line that names that run; none is edited by hand, and every circuit entry is measured by that bench's decks
 (f_ref is the specification's 500 MHz and the pumps' supply the corner's, as their comment lines
 say; the entries left out take the model's defaults, as the files list them): the ld_* entries
 from the lock detector's parameter deck (-4.246 / +5.765, -2.360 / +5.647, -3.118 / +2.882 ps;
@@ -559,22 +607,22 @@ The sign-off benches, each run at every corner:
 |---|---|---|
 | `osc` (`benches/osc.sh`: `benches/osc.sp` in three ngspice runs side by side) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
 | `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with nine instances by views (`benches/views.spice`: fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the pfd likewise, but for the cells it has on ref, its first ref-side divider stage and the nand2 that gates ref, kept as in the block, since with en low that stage still switches with ref (the recorded run's deck had the nand2 alone: the view's header); both hdiv4, held off, by their input followers and loads, and fllcp, off, by every device on vctl; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). After it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter and the band's table, the entries that the step does not read written as not measured) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
-| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a source through the tank's impedance at fixed 8 GHz-phase points: 12.0 GHz, and 10.5 and 9.0 GHz side by side only where 12.0 fails, 8.0 GHz only where all three fail (notes/model-divider-points.md); the loop model's parameters measured at the corner (`benches/model-params.sh`: the band tables in two phases, every band's ends at 0.25 and 0.95 V from the oscillator bench's 0.8 ns deck and the bands that straddle 16 GHz at 3 ns points around it from `benches/params/bands.sp`, the held-off hdiv4 there by its input followers (notes/band-tables-points.md, notes/hdiv4-standin-bands.md); the sampler's characteristic; the block decks, the divider chain's delay among them; the pfd's release delay; and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, each walk cut after the window's first out-of-window read, 40.7 to 44.7 ns, for the ld_* entries, notes/lockdet-deck-segments.md) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate. Its ngspice runs go as parallel streams, each one thread (MODEL_JOBS, default 4: the band streams, the lock detector's deck, the line of block decks and the line of divider points side by side, at most MODEL_JOBS + 2 at once; MODEL_JOBS=1 is the serial bench, with the same entries and figures); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps, cpu_s |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a source through the tank's impedance at fixed 8 GHz-phase points: 12.0 GHz, and 10.5 and 9.0 GHz side by side only where 12.0 fails, 8.0 GHz only where all three fail (notes/model-divider-points.md); the loop model's parameters measured at the corner (`benches/model-params.sh`: the band tables in two phases, every band's ends at 0.25 and 0.95 V from the oscillator bench's 0.8 ns deck and the bands that straddle 16 GHz at 3 ns points around it from `benches/params/bands.sp`, the held-off hdiv4 there by its input followers (notes/band-tables-points.md, notes/hdiv4-standin-bands.md); the sampler's characteristic (`benches/sspd-char.sh`: two copies, one with its own pulser and bias block from the 500 MHz reference through 50 ohm, the other clocked by ideal copies of its clocks, the tank at the loop's amplitude and vctl at the corner's preset, 10 reference cycles at the corner's lock timing estimate, then walks each way of 2 steps of 1.25 ps, 5 of 2.5 ps and 3 of 5 ps, 21 reference cycles at a fixed 1.25 ps trap step; Kpd at lock from the bracketing pair, since near lock the steps are 1.25 ps: on the sampler with its sharp sampling edges a pair 2.5 ps apart read about 9 % under a pair 1 ps apart, the bench `sspd`'s, its header); the block decks, the divider chain's delay among them; the pfd's release delay; and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, each walk cut after the window's first out-of-window read (25 reference cycles at every corner with the script's present walk lengths, a1 / a2 = 10 / 9: arithmetic on its case table), for the ld_* entries, notes/lockdet-deck-segments.md) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate. Its ngspice runs go as parallel streams, each one thread (MODEL_JOBS, default 4: the band streams, the lock detector's deck, the line of block decks and the line of divider points side by side, at most MODEL_JOBS + 2 at once; MODEL_JOBS=1 is the serial bench, with the same entries and figures); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps, cpu_s |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`), one logic_bench a file side by side, their counts summed | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases, cpu_s |
-| `loopgain` (`benches/loopgain.sh`), at typ | the loop's open-loop gain from block figures alone: the filter's .ac (`benches/params/lpf.sp`), the sampler's characteristic (`benches/sspd-char.sh`) and two 3 ns points of the preset band (`model-params.sh --points`), then `sspll-model openloop`; the short bench that sees R1, the planted filter fault's target (notes/fault-lpf-short-bench.md) | bw_mhz, pm_deg (row bandwidth_blocks), cpu_s |
+| `loopgain` (`benches/loopgain.sh`), at typ | the loop's open-loop gain from block figures alone: the filter's .ac (`benches/params/lpf.sp`), the sampler's characteristic (`benches/sspd-char.sh`, the same deck as the bench model's) and two 3 ns points of the preset band (`model-params.sh --points`), then `sspll-model openloop`; the short bench that sees R1, the planted filter fault's target (notes/fault-lpf-short-bench.md) | bw_mhz, pm_deg (row bandwidth_blocks), cpu_s |
 | `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations, cpu_s |
-| `sspd` (`benches/sspd.sp`, in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout: eight copies on a 16 GHz tank through its own impedance (the coil's model tuned to 16 GHz, driven by antiphase currents to 1.2 V peak differential at the pins), clocks with the typical pulser's measured edges, vctl held at 0.6 V; a coarse pass over one tank period and a fine pass 0.98 ps apart around the lock point on three copies (the timing reference and the pair that brackets the lock point; all eight again where that pair does not), each 10.6 ns, read over the fifth reference cycle (notes/sspd-bench-cost.md, notes/div-sspd-bench-cost.md) | kpd_ua_ps, lock_dt_ps, held_mv, kick_mv, pins_mv, cpu_s |
+| `sspd` (`benches/sspd.sh` with `benches/sspd.sp`, a command bench in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout, each copy as the macro drives and loads it and each clocked by its own pulser (circuits/pulser.spice on transistors and kit cells) and fed by its own bias block from one ideal 500 MHz reference through 50 ohm; refo into 15 fF, 8.5 fF of wire on each clock, the lock detector's gates and clock wire on trk, trkb, pls and plsb and its tank load on the pins; the tank a differential 16 GHz sine through 30 ohm a side at the loop's own amplitude at the corner (`benches/corners.sh` corner_amp, with 5.4 fF of tank wire a side, the bench model's drive), started at its rising zero crossing; vctl held at the corner's preset lock voltage. The lock point is found over the whole tank period: pass 1, eight copies 62.5 / 8 ps apart and one with no tank signal (the kick-back), 3 reference cycles; pass 2, a pair 1 ps apart about the lock point, 5 cycles, its slope read in cycle 5 (a pass 3 only where that pair does not bracket the lock point); trap at a fixed 1.25 ps, the loop bench's and the bench model's step; it fails if the pins' amplitude is 2 % off or the slope moves more than 3 % from cycle 4 to 5 (benches/sspd.sp's header, notes/sspd-bench-own-pulser.md). Before, every corner's copies were clocked by sources with the typical pulser's edges on a 1.2 V tank with vctl at 0.6 V | kpd_ua_ps (row detector_gain), lock_dt_ps, held_mv, kick_mv, pins_mv, cpu_s |
 | `div` (`benches/div.sp`) | div2 and both cmlbufs into 30 fF, hdiv4 on I running and the held-off one on Q (the helper-on state, the worse of the two for quadrature), from a 16 GHz source of the tank's amplitude and impedance; 20 fixed-seed mismatch samples at each corner, 3.2 ns at 1 ps, 8 output cycles measured after 16 to settle (within 0.03 degree and 0.003 % of the 0.3125 ps deck: notes/div-step-check.md), KLU with a finer gmin stepping so that every sample's operating point converges (notes/div-sspd-bench-cost.md) | quad_err_deg, duty_pct, cpu_s |
 
 The project's own rows on the bench `loop` (in `signoff/sspll.toml`), all three from the lock
 detector's retimed reads in the closed loop on transistors: lockdet_locked, ld_out_final at most 0
 (over the final 20 reference cycles the loop is locked and its timing static, so no read may fall
-outside the window); lockdet_reads, ld_reads_final at least 4 (the 20 cycles hold 5 clk125 reads,
-so a run in which the reads were not taken fails); lockdet_step, ld_out_step at least 1 (the 12 ps
+outside the window); lockdet_reads, ld_reads_final at least 4 (the 20 cycles hold 5 clk125 reads, so
+a run in which the reads were not taken fails); lockdet_step, ld_out_step at least 1 (the 12 ps
 reference step takes the timing past the window's upper edge, to +8.5 / +9.5 / +11.5 ps at typ /
-slow / fast from the start's pull, notes/loop-cost-cut.md, so at least one read after it must say
-so). A lock detector that always reads "in window", or never, fails one of them. The recorded
-run's figures of the three rows are in the Results section (below its table).
+slow / fast from the start's pull on the former sampler, notes/loop-cost-cut.md, so at least one
+read after it must say so). A lock detector that always reads "in window", or never, fails one of
+them. The recorded run's figures of the three rows are in the Results section (below its table).
 
 Each bench prints its own CPU time as the figure cpu_s (user and system seconds of its ngspice
 runs and programs: `scripts/ngspice-cpu.awk` at the end of a deck's .control, bash's times in the
@@ -604,22 +652,24 @@ check:
 
 | fault | configuration | the slip | caught by | rerun |
 |---|---|---|---|---|
-| `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth_blocks (the project's row on the short bench `loopgain` at typ: the filter's, the sampler's and the lock band's figures with the model's open-loop gain): the crossover moves with Kpd Kvco R1, and the bench on a patched copy read R1 1378 ohm and bw_mhz 24.07 (2749 ohm and 41.84 on a clean copy; notes/fault-lpf-short-bench.md) | the bench `loopgain` at typ (before, the whole bench `model` at typ, 57 CPU-minutes in the CI run of commit 7b3088d) |
+| `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth_blocks (the project's row on the short bench `loopgain` at typ: the filter's, the sampler's and the lock band's figures with the model's open-loop gain): the crossover moves with Kpd Kvco R1. R1 is rppd 2 x 9.7 um, 1288 ohm at typ in the clean tree (circuits/lpf.spice's header, a DC run of the element alone, scratch), about half that at 4 um; the patched copy's bw_mhz on the present filter and sampler has not been measured outside CI: the CI run's faults check gives it. On the former filter (R1 2749 ohm) the bench on a patched copy read R1 1378 ohm and bw_mhz 24.07 against 41.84 on a clean copy (notes/fault-lpf-short-bench.md) | the bench `loopgain` at typ (before, the whole bench `model` at typ, 57 CPU-minutes in the CI run of commit 7b3088d) |
 | `logic_state_reset` | sspll.toml | the sequencer's state register without its reset (the reset branch writes out to_pd and leaves out `state <= ST_PD`) | the Icarus reset test itself (`tests/logic/reset-test.sh`, whose figures the bench `logic`'s row logic_reset reads), run as the fault's command: 11 unknown outputs after release and the exit from PD one edge late on the patched copy, where it fails saying `reset-test: FAILED` (0 and no such line on a clean copy) | the reset test, on the patched copy and on a clean one (a few CPU-seconds; before, the whole bench `logic`, its closed-loop bench on three parameter files included, about 8 CPU-minutes) |
 | `vco_bank_units` | sspll.toml | the oscillator bank's cell 2 given the unit count of its neighbour, cell 3 (its capacitors 8 units instead of 4, its switch parts left at 4) | row osc_overlap_typ (the project's copy of the locked row osc_overlap at typ) of the bench `osc`: -772.9 MHz between codes 3 and 4 at typ (163.9 without it; `signoff sim signoff/sspll.toml osc --corner typ` on a patched copy, before the lock detector) | the bench `osc` at typ (at three corners, aimed at the locked row osc_overlap, in the CI runs before this one) |
-| `layout_open_via` | sspd.toml | one Via2 left out of `layout/sspd.py`: one of the dummy MD2's two drain fingers open from its net csd | LVS (netgen: an extra net and an unmatched device) | the sampler's GDS and LVS |
+| `layout_open_via` | sspd.toml | one Via2 left out of `layout/sspd.py`: one of the dummy MD2's two drain fingers open from its net csd | LVS (netgen: an extra net and an unmatched device; with the drivers drawn, the patch regenerated at the script's new lines, a scratch LVS of the patched copy on 2026-12-22 read 19 sg13_lv_nmos against 18 and 29 nets against 28, notes/sspd-layout-sharp-edges.md) | the sampler's GDS and LVS |
 
-No fault weakens the design: each patch lives only in the copy. A slip in the drawn sampler
-(its coupling capacitors at a quarter of their area, which read detector_gain 1.855 uA/ps at
-typ) is not among them: signoff judges a row over all its corners as one item, and
-detector_gain already misses at slow, so no fault can turn it from passing into failing
-(notes/fault-sampler-row-already-failing.md). Aiming the oscillator's fault at its bench showed
-that `sspll-measure osc` failed outright on a table with no band at 16 GHz; it now measures such
-a table and the row shows the gap (notes/osc-measure-no-crossing.md). The bench `logic` prints the
-reset test's three checks as figures (reset_unknowns for row logic_reset, reset_value_errors and
-reset_leave_pd_off for the project's own rows logic_reset_values and logic_reset_leave_pd in
-`signoff/sspll.toml`), so that a logic slip reads as a failed row rather than as a bench that
-could not run; `make test` still fails on any of them.
+No fault weakens the design: each patch lives only in the copy. A slip in the drawn sampler (its
+coupling capacitors at a quarter of their area, which read detector_gain 1.855 uA/ps at typ on the
+former sampler) is not among them: signoff judges a row over all its corners as one item, and
+detector_gain missed at slow in the recorded run, so no fault could turn it from passing into
+failing (notes/fault-sampler-row-already-failing.md). That reason is the former sampler's and the
+former bench's: whether the row passes at every corner on the sampler with its own drivers, so that
+a fault could be aimed at it, is the next CI run's to say. Aiming the oscillator's fault at its
+bench showed that `sspll-measure osc` failed outright on a table with no band at 16 GHz; it now
+measures such a table and the row shows the gap (notes/osc-measure-no-crossing.md). The bench
+`logic` prints the reset test's three checks as figures (reset_unknowns for row logic_reset,
+reset_value_errors and reset_leave_pd_off for the project's own rows logic_reset_values and
+logic_reset_leave_pd in `signoff/sspll.toml`), so that a logic slip reads as a failed row rather
+than as a bench that could not run; `make test` still fails on any of them.
 
 ## How to run
 
@@ -723,7 +773,8 @@ them (`--case`: only the cases whose name holds SUBSTRING, each with its trace).
   each size (gm/ID and delay tables in `doc/tables/`, made by `scripts/tables.sh` from the device
   decks in `benches/devices/`) and the measured figures with the runs that made them.
 - `benches/`: plain ngspice decks and the bench scripts. The sign-off benches stand at the top
-  (`osc.sp`, `loop.sh` with `loop.sp`, `model.sh` with `model.sp`, `div.sp`, `logic.sh`), with the
+  (`osc.sh` with `osc.sp`, `loop.sh` with `loop.sp`, `model.sh` with `model.sp`, `sspd.sh` with
+  `sspd.sp`, `loopgain.sh`, `div.sp`, `logic.sh`), with the
   scripts that the model and loop benches call: `model-params.sh` (the model's parameters, its decks
   in `benches/params/`), `sspd-char.sh` (the sampler's characteristic, `benches/sspdchar/`) and
   `model-noise.sh` (the noise figures, `benches/noise/`); `benches/lib/ngspice.sh` (the one

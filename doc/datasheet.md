@@ -31,7 +31,7 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 
 | pin | dir | level | load or drive | what it is |
 |---|---|---|---|---|
-| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (182.7 / 163.3 / 210.6 uA at typ / slow / fast with en = 1: the bench model's lock detector deck at the loop's tank amplitude, transistors, extracted sampler, in the clean-clone CI run of commit 7b3088d), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
+| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (199.6 / 179.6 / 265.4 uA at typ / slow / fast with en = 1 and 57.0 / 46.8 / 72.9 uA with en = 0, on ideal drive: its header's load bench, transistors, schematic, scratch runs for commit 5629b03; the former block read 182.7 / 163.3 / 210.6 uA at the loop's tank amplitude in the bench model's lock detector deck of the clean-clone CI run of commit 7b3088d), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
 | vddh | supply | 2.5 V ± 5 % | the oscillator core and its bias dividers, div2, both cmlbufs, both hdiv4 (the bias block has a vddh port but uses nothing of it: it is left unconnected inside, circuits/bias.spice) | the HBTs' supply |
 | vss | supply | 0 V | | one ground |
 | ref | in | CMOS, 0 to vdd, 500 MHz, about 50 ps edges | one inv_2 of the kit (the pulser's receiver); the benches drive it through 50 ohm | reference |
@@ -83,24 +83,26 @@ in the pull-in (fcp_en = 1); the sampler's pump and the lock detector run from t
 
 | mode (states) | pd hold fll_en fcp_en ss_en | what runs |
 |---|---|---|
-| power-down (PD, 0) | 1 1 0 0 0 | the bias block's currents are off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias. Still running: the pulser (receiver, refo, trk and trkb; pls held by ss_en = 0), the sampler's and lockdet's switches on trk, refdiv4 (clk125, so the logic runs on), retime on clk125 and the pfd's reference-side dividers. Still drawing: the rppd bias dividers of the vco and div2 on vddh, fllcp's hold divider on vdd while hold = 1 (the table below), the lock detector's window reference and bias dividers with en = 0 (35.5 uA at typ, its header) and the sampler's vcm divider. Entered at reset and on restart; 8 cycles |
+| power-down (PD, 0) | 1 1 0 0 0 | the bias block's currents are off, and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias. Still running: the pulser (receiver, refo, trk and trkb; pls held by ss_en = 0), the sampler's and lockdet's sampling-edge drivers on trk and trkb (and with them their switches), refdiv4 (clk125, so the logic runs on), retime on clk125 and the pfd's reference-side dividers. Still drawing: the rppd bias dividers of the vco and div2 on vddh, fllcp's hold divider on vdd while hold = 1 (the table below), the lock detector's window reference, bias dividers and drivers with en = 0 (57.0 uA at typ, its header's load bench, schematic, scratch), the sampler's drivers on trk and trkb and its vcm divider. Entered at reset and on restart; 8 cycles |
 | bias settling (BIAS, 1) | 0 1 0 0 0 | the bias block settles (207 / 294 / 174 ns to 2 % at typ / slow / fast); vctl at mid-rail; 40 cycles |
 | search (TRIAL, 2) | 0 1 1 0 0 | vctl tied to mid-rail by fllcp's hold divider; the band code alone sets the frequency. The helper's chain runs (woken once, at the first trial) and fcount counts its 1 GHz over each trial's gate (cnt_clr, then cnt_en for W = 48 cycles); the pfd runs but no decision is taken on it; fllcp does not pump |
 | pull-in (PWAIT 3, PULL 4) | PWAIT: 0 1 0 then 1, 0 0; PULL: 0 0 1 1 0 | PWAIT restarts the helper (fll_en low for its first cycle) with vctl at mid-rail; PULL: hold released, fllcp pumps vctl on the pfd's decisions, fcount counts rounds of 54 cycles until the frequency is within TOL of the target or has passed it. Taken for an end band's reach, a failed hand-over, a neighbour step and a forced band |
 | hand-over (HAND 5, CERT 6) | 0 0 1 0 1 | the sampler's pump drives vctl, the lock detector reads each reference edge, fllcp is off; the helper's chain runs on for fcount's count that rules out a wrong harmonic; lock is declared after 80 consecutive in-window reads and a count within TOL (section 4a) |
 | locked (LOCKED, 7) | 0 0 0 0 1 | the sub-sampling loop alone holds lock, the lock detector watches it; the helper is off and never woken (hdiv4 (I), cml2cmos, tspc4, the pfd's detector, fcount's count and fllcp's pump; with pd = 0 fllcp's bias diode still takes ib_fll, the pfd's reference-side dividers still switch on refo, and retime, with no enable, runs on clk125); lock = 1; power_mw is measured in this state |
 | forced band | write BAND[3:0] (the override), then CTRL with [1] = 1 and [0] = 1 (section 3) | no search: the pull-in at the override band (PWAIT, PULL), then the hand-over; no neighbour step, so a band that cannot reach ends in cal_fail. A loss of lock with force_band set goes back to the pull-in at BAND[3:0] |
-| safe state (FAIL, 8) | 1 1 0 0 0 | cal_fail = 1, lock = 0, cnt_en = 0, cnt_clr = 1; the macro as in PD: off are the bias block's five currents (pd) and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias, the helper's chain and detector (fll_en = 0: hdiv4, cml2cmos, tspc4, the pfd's fb side and detector, and so fcount's clock), fllcp's pump (fcp_en = 0) and the lock detector's comparators and the pulser's pump pulse (ss_en = 0); still powered and drawing are the pulser's receiver, refo, trk and trkb, refdiv4 (so clk125 and the logic with its register block run on), retime, the pfd's reference-side dividers (7.2 uA at typ), the lock detector's window reference and bias dividers (35.5 uA), the sampler's vcm divider, fllcp's hold divider on vdd (hold = 1: 332 uA) and the vco's and div2's rppd bias dividers on vddh (about 0.5 and 0.12 mA); band keeps the code where the search or the pull-in ended, for readback; left only by restart or reset |
+| safe state (FAIL, 8) | 1 1 0 0 0 | cal_fail = 1, lock = 0, cnt_en = 0, cnt_clr = 1; the macro as in PD: off are the bias block's five currents (pd) and with them the sampler's pump, the oscillator, div2, both cmlbufs and fllcp's bias, the helper's chain and detector (fll_en = 0: hdiv4, cml2cmos, tspc4, the pfd's fb side and detector, and so fcount's clock), fllcp's pump (fcp_en = 0) and the lock detector's comparators and the pulser's pump pulse (ss_en = 0); still powered and drawing are the pulser's receiver, refo, trk and trkb, refdiv4 (so clk125 and the logic with its register block run on), retime, the pfd's reference-side dividers (7.2 uA at typ), the lock detector's window reference, bias dividers and drivers (57.0 uA), the sampler's drivers and vcm divider, fllcp's hold divider on vdd (hold = 1: 332 uA) and the vco's and div2's rppd bias dividers on vddh (about 0.5 and 0.12 mA); band keeps the code where the search or the pull-in ended, for readback; left only by restart or reset |
 
 **Supply draw in each mode** (transistors, extracted sampler, typ: `benches/datasheet/mode_power.sh
 typ`, runs of 2026-12-20 on the circuits of commit 79e0744, run folder
 build/datasheet/mode-power-typ; notes/mode-power.md). These runs are of the macro before the lock
-detector, the frequency counter and fcp_en (fllcp then on fll_en), and of the former logic's states;
-they were not rerun. lockdet adds 182.7 uA at typ from vdd with ss_en = 1 (the bench model's lock
-detector deck at the loop's tank amplitude, transistors, extracted sampler, in the clean-clone CI
-run of commit 7b3088d) and 35.5 uA with it low (its header's load bench on the present block with
-its dummy track-and-hold, a hand run on ideal drive), fcount 235 uA at typ while counting and 27 uA
-stopped with its clock running (its header). The loop bench's macro deck (the four phases into 30
+detector, the frequency counter and fcp_en (fllcp then on fll_en), before the sampler's own
+sampling-edge drivers (and its tail of 6 x ib), the pulser's chain of inverters and the re-centred
+filter, and of the former logic's states; they were not rerun. lockdet adds 199.6 uA at typ from
+vdd with ss_en = 1 and 57.0 uA with it low (its header's load bench on the present block with its
+drivers, transistors, schematic, scratch runs on ideal drive; the former block read 182.7 uA with
+ss_en = 1 at the loop's tank amplitude in the bench model's lock detector deck of the clean-clone
+CI run of commit 7b3088d), fcount 235 uA at typ while counting and 27 uA stopped with its clock
+running (its header). The loop bench's macro deck (the four phases into 30
 fF, the reference through 50 ohm) with its control inputs tied to the levels that the logic drives
 in each state, one transient a mode, each draw the mean over one clk125 cycle (8 ns); the control
 inputs' currents are drawn by the logic's drivers on vdd and are counted in the total.
@@ -256,80 +258,114 @@ every wake it tried; a forced band 1.584 to 1.632 us, no search).
 
 ## 4a. Lock and loss of lock
 
-**The lock detector** (lockdet, transistors, extracted sampler: the block's schematic beside the
-drawn sampler's extraction on one tank; no drawn lockdet) reads at each reference edge whether the
-tank's sampled timing lies within a window of the main sampler's pump null: a replica track-and-hold
-of the tank, a dummy track-and-hold on swapped clocks beside it, two clocked comparators on its held
-difference against +-Vw, each comparator output through an inverter into a nor set-reset latch, so
-that its load is the same whatever the latch holds (the earlier nand latch's state-dependent load
-made each comparator lean to its previous answer by about 30 mV, +-3 ps of window at slow:
-notes/lockdet-read-memory.md), then a four-flop history a side of the last four edges' reads, ORed
-(or4_1) and retimed into clk125. The dummy keeps the tank's load the same in both phases: without it
-the load a side switched each reference period between 7.2 fF with 161 uS (tracking) and 5.4 fF with
-7 uS (holding), and the closed loop's reference spur read -29.5 / -30.5 dBc at typ / slow (loop
-bench runs of 2026-12-20; notes/lockdet-spur.md); the window resistors went from 13.5 to 9.7 um with
-it: the dummy's off devices lower the replica's held amplitude, which had widened the window to 13.9
-ps at typ (notes/lockdet-window-dummy.md). Its windows at the loop's own tank amplitude (1.028 /
-1.011 / 1.249 V peak differential at the pins), from the bench model's lock detector deck (the whole
-block and the sampler on one tank, 2 ps a reference edge across both crossings, 26 cycles; 958 / 965
-/ 980 CPU-s) in the clean-clone CI run of commit 7b3088d, the ld_win_* entries of
-model/CORNER/params.txt, dt - null (pump null at dt = 53.89 / 44.88 / 21.02 ps), each edge to +-1
-ps:
+**The lock detector** (lockdet, transistors: the block's schematic; no drawn lockdet) reads at
+each reference edge whether the tank's sampled timing lies within a window of the main sampler's
+pump null: a replica track-and-hold of the tank that follows the main sampler (sampling-edge
+drivers of its own, pmos 5 / nmos 1.7 um, on the main sampler's gate mapping, and the main
+sampler's vcm, 0.99 V at typ), a dummy track-and-hold on the drivers' other outputs beside it, two
+clocked comparators on its held difference against +-Vw (RW1/RW2 rppd 12.5 um: Vw 86.4 / 61.5 /
+115.7 mV at typ / slow / fast, operating point), each comparator output through an inverter into a
+nor set-reset latch, so that its load is the same whatever the latch holds (the earlier nand
+latch's state-dependent load made each comparator lean to its previous answer by about 30 mV, +-3
+ps of window at slow: notes/lockdet-read-memory.md), then a four-flop history a side of the last
+four edges' reads, ORed (or4_1) and retimed into clk125.
+
+**Why its own drivers.** The main sampler's switches now turn off on its own drivers' edge (gtp's
+rise, about 20 ps from 20 to 80 % at typ) instead of the pulser's trkb (73 / 54 / 41 ps at slow /
+typ / fast), which moved its sampling instant by -26.6 / -11.6 / +24.8 ps at typ / slow / fast;
+the former replica, still on trk and trkb, then read lo at slow and hi at fast at the pump null,
+never in-window at lock. Drivers in the main drivers' ratio to their gate load gave the same gate
+edges, but the replica sampled 2.8 to 4.5 ps before the main sampler: its hold node carries 1.40
+times the main hold node's capacitance per unit of switch width, so on the same edge its switch
+stops following the tank earlier. Drivers at 0.7 of that ratio, whose edge is slower, put the two
+held differences' zero crossings within 0.2 ps of each other at every corner (front-end walks on
+the schematic, scratch runs for commit 5629b03; notes/lockdet-sharp-edges.md). The dummy keeps
+the tank's load the same in both phases: without it the load a side switched each reference
+period between 7.2 fF with 161 uS (tracking) and 5.4 fF with 7 uS (holding), and the closed
+loop's reference spur read -29.5 / -30.5 dBc at typ / slow (loop bench runs of 2026-12-20;
+notes/lockdet-spur.md); it shares the replica's drivers, so the load hands over at one instant:
+9.21 fF and 111.4 uS a side tracking, 9.16 fF and 111.2 uS holding at typ (a scratch deck of the
+block alone on ideal 16 GHz sines, the real pulser; its header).
+
+**Its windows.** At the loop's own tank amplitude they are the bench model's lock detector deck's
+(benches/params/lockdet.sh: the whole block beside the drawn sampler's extraction on one tank at the
+loop's amplitude, 2 ps a reference edge across both crossings, each edge to +-1 ps), the ld_win_*
+entries of the CI run's model/CORNER/params.txt (model figures); that deck has not been run on this
+version outside CI. On the schematic, from its header's front-end walks (benches/lockdet/run.sh with
+LD_DECK=walkfe: the front end beside circuits/sspd.spice on the tank at 1.16 to 1.18 V peak
+differential at the pins, the real pulser, nominal devices, 1 ps a reference edge, so each edge to
++-0.5 ps, 21 measured reference cycles, walked later and again earlier; scratch runs for commit
+5629b03, with the main sampler's sink mirror N2 then at 3.55 um: at 4 um its null lies about 0.8 /
+1.8 / 0.45 ps later, benches/corners.sh's header), dt - null, and its load bench
+(benches/lockdet/load.sh: ideal 16 GHz sines of 1.2 V peak differential, the real pulser and
+refdiv4; the same scratch runs):
 
 | | typ | slow | fast |
 |---|---|---|---|
-| window at the lock crossing | -4.246 / +5.765 ps | -2.360 / +5.647 ps | -3.118 / +2.882 ps |
-| width / centre | 10.0 / +0.76 ps | 8.0 / +1.64 ps | 6.0 / -0.12 ps |
-| window at the opposite crossing | 29.008 / 37.007 ps | 28.874 / 36.880 ps | 28.168 / 34.163 ps |
-| the same from null + 31.25 ps | -2.24 / +5.76 ps | -2.38 / +5.63 ps | -3.08 / +2.91 ps |
-| latency (the OR rule, clk125 reads checked) | 1 reference edge (5 of 5; 2 also 5 of 5) | 1 (5 of 5; 0: 5 of 6, 2: 4 of 5) | 1 (5 of 5; 0 also 6 of 6) |
-| supply current from vdd, mean, en = 1 | 182.7 uA | 163.3 uA | 210.6 uA |
+| pump null (dt), walking later / earlier | 29.10 / 28.52 ps | 34.35 / 33.83 ps | 44.82 / 44.29 ps |
+| window, walking later | -3.41 / +4.61 ps | -3.34 / +4.67 ps | -4.41 / +4.60 ps |
+| width / centre | 8.01 / +0.60 ps | 8.01 / +0.67 ps | 9.01 / +0.09 ps |
+| window, walking earlier | -3.12 / +3.87 ps | -3.11 / +3.88 ps | -4.16 / +3.83 ps |
+| width / centre | 6.99 / +0.38 ps | 6.99 / +0.38 ps | 7.99 / -0.17 ps |
+| the replica's held zero crossing from the null (later / earlier), its slope | +0.39 / +0.35 ps, 25.7 mV/ps | +0.51 / +0.48 ps, 17.4 mV/ps | -0.38 / -0.38 ps, 32.5 mV/ps |
+| tank load a side, inp / inn | 9.35 / 9.33 fF, 110 / 111 uS | 9.58 / 9.57 fF, 117 / 117 uS | 9.10 / 9.07 fF, 93 / 91 uS |
+| kick-back on one pin (differential below 1e-8 mV) | 2.63 mV p-p | 1.46 mV p-p | 4.36 mV p-p |
+| supply from vdd, en = 1 / en = 0 (ideal drive) | 199.6 / 57.0 uA | 179.6 / 46.8 uA | 265.4 / 72.9 uA |
 
-**Its latency and why four edges.** The rising clk125 edge after reference edge n shows on ld_hi
-and ld_lo the OR of the reads of edges n - 4 .. n - 1 a side (in the model's terms ld_latency = 1:
-edges n - ld_latency - 3 .. n - ld_latency), in-window only when all four were; the logic's input
-register takes it at the next rising clk125 edge, after edge n + 4. Each edge's read is in exactly
-one clk125 read. The count was set from the timing (the first history flops change 0.87 to
-1.49 ns after edge n, clk125 rises 0.41 to 0.76 ns after its edge; the CI run's decks read 0.87 to
-1.49 and 0.41 to 0.76 ns again) and checked against every clk125 read of the parameter deck; those
-walks change their reads at few edges, so one corner's check does not tell 1 from its neighbours
-(typ fits 1 and 2, fast 0 and 1), and only 1 fits every read at all three. After en rises the
-first reads show "fired" on both sides until four reads have entered the history. The OR is there
-because clk125 rises once every four reference edges: a read of one edge a clk125 cycle would not
-see an oscillator 3906 ppm (1 / 256) off, whose timing walks half a period, 31.25 ps, a clk125
-cycle and lands in the two windows in turn at every read. Four edges 7.8 ps apart span 23.4 ps,
-more than any window's width (6 to 10 ps), and no step of 7.8 ps crosses the 21 to 25 ps between
-the two windows, so one of the four is out at every read (the model reads the same OR; its
-test_lockcount walks that case).
+Against the block's design target (3 to 5 ps a side, the centre within 1.5 ps of the null): met
+at every corner in both directions on these walks (narrowest side 3.11 ps, widest 4.67 ps,
+centres -0.17 to +0.67 ps). A read near the upper edge depends on the walk's direction (the two
+directions' upper edges lie 1.3 ps apart, more than their grids' 1 ps allows). The window follows
+the replica's held slope, and with it the tank's amplitude: at the loop's own (corner_amp of
+benches/corners.sh, 1.04 / 1.02 / 1.27 V peak differential) the header expects it about 12 %
+wider at typ and slow and 7 % narrower at fast (not run). Against the former block the kick-back
+on one pin doubled (common mode; the cause was not isolated), the tank load rose by 0.4 to 0.5 fF
+a side and the supply with en = 0 by about 20 uA (the drivers now switch the gates whose charge
+the pulser gave before). The former block (RW1/RW2 9.7 um, switches on trk and trkb, vcm 0.845 V,
+beside the former sampler) read -4.246 / +5.765, -2.360 / +5.647 and -3.118 / +2.882 ps at typ /
+slow / fast, 10.0 / 8.0 / 6.0 ps wide, at the loop's amplitude in the bench model's deck of the
+clean-clone CI run of commit 7b3088d: the windows of the committed parameter files that the
+logic's bench reads (section 4).
 
-Against the target of 3 to 5 ps a side with the centre within 1.5 ps of the null, at the loop's
-amplitude: missed at every corner, each by less than the deck's +-1 ps an edge: at typ by the upper
-edge (+5.8 ps), at slow by both edges (-2.4 / +5.6 ps) and the centre (+1.6 ps), at fast by the
-upper edge (+2.9 ps). The window's centre lies within 1.2 ps of the replica's held zero crossing,
-which the same decks put 0.81 / 0.47 ps after and 0.30 ps before the pump null at typ / slow / fast.
+**Its latency and why four edges.** The rising clk125 edge after reference edge n shows on ld_hi and
+ld_lo the OR of the reads of edges n - 4 .. n - 1 a side (in the model's terms ld_latency = 1: edges
+n - ld_latency - 3 .. n - ld_latency), in-window only when all four were; the logic's input register
+takes it at the next rising clk125 edge, after edge n + 4. Each edge's read is in exactly one clk125
+read. The count was set from the timing (the first history flops change 0.87 to 1.49 ns after edge
+n, clk125 rises 0.41 to 0.76 ns after its edge; the decks of the clean-clone CI run of commit
+7b3088d read 0.87 to 1.49 and 0.41 to 0.76 ns again) and checked against every clk125 read of the
+parameter deck (on the former block; not rerun with the drivers, whose comparators' clock and logic
+are unchanged: its header); those walks change their reads at few edges, so one corner's check does
+not tell 1 from its neighbours (typ fits 1 and 2, fast 0 and 1), and only 1 fits every read at all
+three. After en rises the first reads show "fired" on both sides until four reads have entered the
+history. The OR is there because clk125 rises once every four reference edges: a read of one edge a
+clk125 cycle would not see an oscillator 3906 ppm (1 / 256) off, whose timing walks half a period,
+31.25 ps, a clk125 cycle and lands in the two windows in turn at every read. Four edges 7.8 ps apart
+span 23.4 ps, more than any window's width (6 to 10 ps on the former block, 7 to 9 ps in the present
+one's walks), and no step of 7.8 ps crosses the 21 to 25 ps between the two windows, so one of the
+four is out at every read (the model reads the same OR; its test_lockcount walks that case).
+
 In the closed loop on transistors (bench `loop`: the front end and first flops on transistors, the
 back end by its rule) the recorded run's reads over the final 20 reference cycles and over the 24
-cycles after the 12 ps step are the project's rows lockdet_locked, lockdet_reads and lockdet_step,
-met at every corner (section 5, below its table). Tank
-load 8.7 to 9.1 fF and 99 to 104 uS a side, at typ the same within 0.11 fF and 3 uS tracking and
-holding, kick-back 0.6 to 2.2 mV p-p on one pin, supply 35.5 / 27.0 / 49.3 uA with en = 0 (its
-header's load bench on the present block, a hand run of 2026-12-20 on ideal drive, not a CI run).
-The walk bench and the front-end walks ran only on the version before the dummy (RW 13.5 um; at 1.19
-V peak differential the walk bench read -5.92 / +2.07 ps at typ, and the two walking directions
-agreed within the walks' step at every corner, so the read memory was gone:
-notes/lockdet-history.md). Not run on the present circuit: mismatch (3 samples a corner exist of the
-version with nand latches; samples 4 to 20 not run at all), the walk bench and the front-end walks,
-other tank amplitudes, supply and temperature steps.
+cycles after the 12 ps step are the project's rows lockdet_locked, lockdet_reads and lockdet_step
+(section 5, below its table), on the former block. Not run on the present block (the parameter
+deck and the loop bench only inside CI, no such run recorded here yet): the parameter deck and the
+whole-block walk bench (the latency check, the window at the opposite crossing, the
+supply with its flops), the loop bench (the reference spur), the drawn sampler's extraction
+beside it, mismatch (3 samples a corner exist of the version with nand latches; samples 4 to 20
+not run at all), other tank amplitudes, supply and temperature steps (its header).
 
 **Lock.** The logic declares lock after LCERT = 80 consecutive in-window reads (one a clk125
 cycle, 8 ns) with the hand-over's count within TOL = 4 counts of 8 W (sections 2 and 3). Each read
 is the OR of four reference edges, so 80 reads cover 320 consecutive edges, 640 ns (80 x 8 ns) at
 500 MHz. A loop off by e walks its sampled timing e x 640 ns over them, so 80 in-window reads
-certify e < width / 640 ns: with the widths at the loop's amplitude in the clean-clone CI run of
-commit 7b3088d, 10.0 / 8.0 / 6.0 ps, 15.6 / 12.5 / 9.4 ppm at typ / slow / fast, all under the 20
-ppm (arithmetic on the figures above, not a run). The margins left: at 512.5 MHz the 80 reads last
-624 ns (typ 16.0 ppm), and each edge is known to +-1 ps; typ at 512.5 MHz with a width 2 ps wider
-gives 12.0 ps / 624 ns = 19.2 ppm.
+certify e < width / 640 ns: with the present block's widths on the schematic walks, 7.0 to
+9.0 ps, 10.9 to 14.1 ppm, under the 20 ppm (with the former block's widths at the loop's amplitude
+in the clean-clone CI run of commit 7b3088d, 10.0 / 8.0 / 6.0 ps, 15.6 / 12.5 / 9.4 ppm at typ /
+slow / fast; arithmetic on the figures above, not a run; the widths at the loop's amplitude on
+the present block are the CI run's). The margins left: at 512.5 MHz the 80 reads last 624 ns,
+so 9.0 ps gives 14.4 ppm, and 9.0 ps 12 % wider (the header's expectation at the loop's
+amplitude) 16.2 ppm; a width of 12.5 ps reaches the 20 ppm there.
 The count rules out a static timing at a wrong frequency: a wrong harmonic reads 12 counts off and
 a walk of 31.25 ps a reference edge (1.5625 %, which both windows read in-window at every edge) 6.
 
@@ -339,10 +375,11 @@ drop lock and start a new search. For a loop that walks at e, from anywhere insi
 writes the width 2 X), ld_lat the cycles from the reference edge read to the clk125 edge at which
 the logic's input flops take it (with this circuit edge m's read is shown at the first rising
 clk125 edge after edge m + 1 and taken at the next: about 1.3 to 2.1 cycles, arithmetic on the
-header's timing): at 20 ppm 500 / 400 / 300 ns (62.5 / 50 / 37.5 cycles) at typ / slow / fast plus
-those, on the widths of the CI run of commit 7b3088d; at 100 ppm a fifth of that. Valid while e x
-8 ns stays below the gap to the other window (31.25 ps less the width, 21 to 25 ps: e below about
-0.26 %). lol stays set after the new search
+header's timing): at 20 ppm 50 ns a ps of width plus those, so 350 to 450 ns for the present
+block's 7.0 to 9.0 ps on the schematic walks, and 500 / 400 / 300 ns (62.5 / 50 / 37.5 cycles) at
+typ / slow / fast on the former block's widths of the CI run of commit 7b3088d; at 100 ppm a fifth
+of that. Valid while e x 8 ns stays below the gap to the other window (31.25 ps less the width,
+21 to 25 ps: e below about 0.26 %). lol stays set after the new search
 has locked again, until restart or reset. In the model, every ramp of the logic's bench set lol
 within that time, and no hold of a locked loop (100 us in hold_F) set it: in the clean-clone CI
 run of commit 7b3088d on the parameter files then committed (their windows from the lock
@@ -365,7 +402,12 @@ the run that made it. Recorded run: the clean-clone CI run of commit de78cad (`b
 fresh clone, 2026-12-21), made by `scripts/results-table` from that run's spec folder (signoff's
 `spec/table.md` and `spec/values.csv`), with "transistors, extracted sampler" written for the rows
 whose benches hold the sampler; the row detector_gain from the same run's sampler configuration;
-every figure the same to its printed digit as in the CI run of commit 5554fab. "Met on the
+every figure the same to its printed digit as in the CI run of commit 5554fab. That run is of
+the design before the sampler's own sampling-edge drivers, the pulser's chain of inverters, the
+re-centred loop filter and the lock detector's drivers (commits 05b8e02 to 3b0ac25), and of the
+former bench `sspd` (every corner's copies clocked with the typical pulser's edges on a 1.2 V
+tank): its figures are not those of the circuits as they stand, and no CI run of these is
+recorded here yet. "Met on the
 schematic" is signoff's word for a row of the macro's configuration, whose blocks are their
 transistor schematics but for the sampler, whose extracted layout every bench that holds it
 simulates. A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
@@ -440,8 +482,9 @@ transistors with the extracted sampler: the oscillator on its real tank loads at
 each at vctl 0.25 and 0.95 V (3 ns from a kick), and the whole loop for 10 reference cycles from the
 fast preset of that commit (band 12, vctl 0.733 V; the loop bench's preset is now band 11 at 0.707
 V), pump off and on, helper off (`benches/datasheet/osc_stress.sh fast` and `loop_stress.sh fast
-off|on`, runs of 2026-12-20 on commit f108a61 with those scripts, before the lock detector and the
-frequency counter, not rerun on the present macro; notes/device-stress.md has every block's worst
+off|on`, runs of 2026-12-20 on commit f108a61 with those scripts, before the lock detector, the
+frequency counter, the sampler's own sampling-edge drivers and the pulser's chain of inverters,
+not rerun on the present macro; notes/device-stress.md has every block's worst
 per terminal pair). For every sg13_lv and npn13G2 instance of the flattened netlist (532 and 114 in
 the loop deck; none left out), the largest |V| over the run between each pair of its terminals is
 read from the saved node voltages, against the kit's limits: 1.6 V for every pair of sg13_lv, and
@@ -472,8 +515,9 @@ groups past the kit's vce_max at the fast corner.
 ## 7. Supply sensitivity
 
 At typ, on the transistors with the extracted sampler (runs of 2026-12-20 on commit f108a61 with
-the scripts of `benches/datasheet/`, before the lock detector and the frequency counter, not rerun
-on the present macro; notes/supply-sensitivity.md has every run and check):
+the scripts of `benches/datasheet/`, before the lock detector, the frequency counter, the
+sampler's own sampling-edge drivers, the pulser's chain of inverters and the re-centred filter,
+not rerun on the present macro; notes/supply-sensitivity.md has every run and check):
 
 | figure | vddh (2.5 V) | vdd (1.2 V) | how |
 |---|---|---|---|
@@ -482,7 +526,10 @@ on the present macro; notes/supply-sensitivity.md has every run and check):
 
 What it means for a receiver team: vdd sets the pulser's inverter delays, which place the sampling
 instant against the reference edge, so a slow change of vdd moves the locked output's phase by
-about 0.17 ps per mV; vddh moves it only for a while, until the loop corrects it (vddh pushes the
+about 0.17 ps per mV (in these runs; the sampling instant now comes one more inverter later, at
+the sampler's own driver, and the pump pulse's width from a chain of eight inv_1 whose delay
+follows vdd, so both the phase's and the detector gain's sensitivity to vdd may have moved: not
+rerun); vddh moves it only for a while, until the loop corrects it (vddh pushes the
 oscillator, and the loop's integrator takes the push up). These are the settled answers to
 steps: the loop settles to 0.1 ps in about 17 to 20 reference cycles after one; supply noise at
 higher frequencies was not simulated.
@@ -494,9 +541,11 @@ the layout's in `layout/plot.py`) from the folders of one sign-off run (`make pl
 PLOT_RUN=build/signoff/sspll`, the folder that `signoff run signoff/sspll.toml` fills); each
 image names at its foot the run it was drawn from, read from the run's folder, and the commit of
 the checkout the run was made in (`git rev-parse --short HEAD` there, or PLOT_RUN_COMMIT). The
-images here are drawn from the clean-clone CI run of commit 5554fab (`make plots` in that run's
-clean clone, after the run), by the scripts as they were before their footers named the commit:
-their footers name the run folder only, and this section names the commit.
+images here but the layout's are drawn from the clean-clone CI run of commit 5554fab (`make plots`
+in that run's clean clone, after the run), by the scripts as they were before their footers named
+the commit: their footers name the run folder only, and this section names the commit. They are
+of the design before the sampler's own drivers, the pulser's chain and the re-centred filter. The
+layout's is drawn from the GDS alone (`make plot-layout`), no simulation run.
 
 **Tuning curves** (transistors, extracted sampler): the 16 bands at typ, slow and fast as the
 sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit 5554fab (its
@@ -538,10 +587,14 @@ bound on its 1/f^3 part, split by the noise file's own grid.
 
 ![phase noise](phase-noise.png)
 
-**Layout of the sampler** (the drawn block, `layout/sspd.py`; DRC and LVS clean in the clean-clone
-CI run of commit 5554fab): 92.7 x 58.1 um, drawn by `layout/plot.py` from the GDS that
-`layout/sspd.py` writes (`make layout plot-layout`), with its ports and the nets named on its
-tracks.
+**Layout of the sampler** (the drawn block, `layout/sspd.py`, with its sampling-edge drivers
+between the two halves): 109.7 x 59.1 um, drawn by `layout/plot.py` from the GDS that
+`layout/sspd.py` writes at commit 3b0ac25 (`make layout plot-layout`), with its ports, the nets
+named on its tracks and a 10 um scale bar. This drawing was DRC and LVS clean in scratch runs of
+`signoff run` with `--only drc,lvs,pex` on a copy of `signoff/sspd.toml` (2026-12-22, with the
+sink mirror's N2 at 3.55 um, before it went to 4 um); the sign-off's own DRC and LVS of the present
+script are those of `signoff run signoff/sspd.toml` in the next CI run. The former drawing
+(92.7 x 58.1 um) was DRC and LVS clean in the clean-clone CI run of commit de78cad.
 
 ![sspd layout](sspd-layout.png)
 
@@ -563,16 +616,16 @@ was in preparation), as every figure of this IP is. What changed here:
 | frequency plan | 56 GHz from 1 GHz (N = 56) | 16 GHz from 500 MHz (N = 32), four 8 GHz phases | the receiver's four lanes take quadrature 8 GHz clocks; a divide-by-2 makes the phases |
 | oscillator core and divider | two complementary cross-coupled MOS pairs on a combined resonator (Section II.C); CML divide-by-2 stages of MOS (Section II.D) | npn13G2 cross-coupled core on a hand-written pi model of the coil and a cap_cmim bank; a CML divide-by-2 of npn13G2 latches and npn13G2 CML buffers | the kit's npn13G2 reaches an fT of about 415 GHz at 2.5 mA a single emitter (the device table that div2's header reads), and the core, divider and buffers were designed on it. A MOS core or divider on the kit's 1.2 V sg13_lv was not designed or simulated, so no run compares the two |
 | their supply | 0.9 V core; the oscillator (4.5 mW) and the pump's input pair on 1.8 V (Sections II.B, II.C) | 2.5 V (vddh) for the core, divider, buffers and hdiv4; 1.2 V for the rest | 2.5 V is the specification's second supply, and the HBT blocks run from it; no lower rail for them was simulated. On it the core does not pass the kit's stress limit: at fast the core's npn13G2 reach 2.013 V collector-emitter against vce_max 1.6 V, and the powered-down hdiv4 tails and the cmlbuf tails pass it too (section 6, notes/device-stress.md) |
-| sampler input | the oscillator through an intermediate buffer (an nMOS inverter with a pMOS current-source load, AC-coupled), which also keeps the sampler's load off the oscillator (Section II.A) | the tank AC-coupled straight into the T&H (coupling capacitors and a bias divider inside sspd) | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode. A buffer was not tried |
-| sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 5.7 to 6.2 fF of drawn wire on each held node), and a dummy T&H on clocks swapped, so that the tank sees one conducting sampler at all times (sspd's header); the lock detector's replica track-and-hold has a dummy for the same reason (section 4a) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried |
-| pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a dummy pair, the current steered to vctl during the pump pulse; no feedback amplifier | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
-| loop filter | "a simple low-pass with two poles and one zero"; no elements given (Section II) | passive: R1 in series with C1, C2 across (rppd, cap_cmim; circuits/lpf.spice) | |
+| sampler input | the oscillator through an intermediate buffer (an nMOS inverter with a pMOS current-source load, AC-coupled), which also keeps the sampler's load off the oscillator (Section II.A) | the tank AC-coupled straight into the T&H (coupling capacitors and a bias divider inside sspd, vcm 0.99 V at typ) | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode. A buffer was not tried. Without one the detector's gain follows the tank's amplitude, which is lower at slow (about 1.01 V peak differential against 1.26 V at fast at the preset bands, benches/sspd-char.sh's header): part of the gain's spread over the corners that the filter must span: with the drivers and the pulser's chain it is still 1.72 from slow to fast on the bench `sspd` (extracted layout, a scratch run of 2026-12-22, circuits/sspd.spice's header), over the design's target of 1.5 (`signoff/pending`, sspd_gain_spread), of which the tank's amplitude is 1.25 (notes/sspd-sharp-edges.md) |
+| sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 4.71 / 5.22 fF of drawn wire on the held nodes), sampling-edge drivers of its own beside the switches (two inverters, pmos 12 / nmos 4 um: gtp = not trk, gtn = not trkb), and a dummy T&H on the drivers' other outputs, so that the tank sees one conducting sampler at all times and the load hands over at one instant (sspd's header): 14.4 to 14.8 fF a side at 16 GHz over the corners, tracking and holding within 0.3 fF of each other, the loss 150 to 280 uS, 30 to 47 % higher while holding (benches/sspd/sspd_cin.sp on the extraction, scratch runs of 2026-12-22); the lock detector's replica track-and-hold has drivers of its own and a dummy for the same reasons (section 4a) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried. The drivers: on the pulser's own trkb (73 / 54 / 41 ps edges at slow / typ / fast) the switches' turn-off averaged the 16 GHz tank over more than a cycle, and the drawn sampler's gain on the real pulser at the loop's amplitude spread 2.7 from slow to fast and missed detector_gain's 2.4 uA/ps at slow by 37 % (the bench model's characteristic in the recorded run, section 5); on scratch runs of that characteristic on the schematic with estimated wire (2026-12-22) the drivers were the lever (alone, 40 % more at slow and 6 % at fast), with the raised vcm, the dummy pair off the hold nodes and the tail of 6 x ib after them (notes/sspd-sharp-edges.md, whose table gives each step) |
+| pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a tail of 6 x ib, a dummy pair whose gates sit at vcm (not on the dummy sampler), the current steered to vctl during the pump pulse, a 1:1 sink mirror; no feedback amplifier. The pump pulse's width from a chain of eight inv_1 and a short RC in the pulser, so that it is longest at slow (426 / 613 / 307 ps at typ / slow / fast, circuits/pulser.spice's header, schematic, scratch runs of 2026-12-22) | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; the dummy pair's gates left the hold nodes, which then see only the off pair's gates while tracking; the pulse's width follows the MOS corner so that it takes back part of the track-and-hold's spread, where an RC line's width followed the resistors (416 / 500 / 348 ps); a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
+| loop filter | "a simple low-pass with two poles and one zero"; no elements given (Section II) | passive: R1 in series with C1, C2 across (rppd, cap_cmim; circuits/lpf.spice): R1 rppd 2 x 9.7 um (1288 ohm at typ), C1 four cap_cmim of 56.7 um (about 19.3 pF), C2 21.5 um (about 0.70 pF) | re-centred for the sampler with its own drivers: R1 scaled by 0.469 and C1, C2 by 2.15 from the former values, so that the zero and the pole stay in place and the crossover moves with Kpd R1, from the loop model on the committed corner files with the sampler entries of scratch characteristic runs (model, 2026-12-22; notes/lpf-recentre-sharp-edges.md); the bench model's figure is row bandwidth (section 5) |
 | oscillator calibration | a 4-bit bank of about 500 MHz steps and a 4-bit calibration of the bias current (its top current source) (Section II.C) | the 4-bit bank only, with no bias code: the tail is a mirror of the bias block's ib_vco whose fingers b0..b3 switch with the bank's cells (62 always on, 2 / 4 / 9 / 18 more by b0..b3: 3.1 mA at code 0 to 4.75 mA at code 15), so that the swing stays nearly flat over the bank (circuits/vco.spice) | the specification's macro has no bias code; not built |
 | helper's pump | none: the frequency-locked loop drives the bank's 4-bit up/down counter only (Section II.D) | a dead-zone pump (fllcp) onto the shared filter, and a hold switch that ties vctl to mid-rail for the search | the search decides at mid-rail vctl, hence the hold. At the hand-over the sub-sampling loop takes the error that the search leaves (up to about 1 %) itself: its pull is far stronger than the helper's and grabs the oscillator from -0.45 % to +1.0 % within 0.4 us at typ and fast in the model (the RTL header's grab range; at slow from -0.35 % and from +0.8 %), so the search hands over at the band the loop grabs from. The helper's pump is not on that path: it pulls the frequency in only where the logic needs a pull-in (the RTL header says where) |
 | helper's divider | 56 = 2 x 2 x 2 x 7: two CML divide-by-2 with a buffer between them, a C2MOS divide-by-2 and a NOR-based divide-by-7 of C2MOS latches (Section II.D) | a CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | one sg13_lv TSPC stage toggles to 5.0 GHz and cml2cmos swings rail to rail to 3 GHz at slow (tspc2's and cml2cmos's headers: benches/tspc2/tspc_stage.sp, benches/cml2cmos/cml2cmos_char.sp), against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz |
 | detector | a PFD with a deliberate dead zone on the divided output and the reference (Section II.D) | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic; the dead zone is in fllcp | one comparison a clk125 cycle (fllcp pumps on the pfd's outputs; the present logic takes no decision on the retimed ones, its band search counts fcount's edges); dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 (the pfd's header) |
 | band control | the 4-bit up/down counter, which jumps between two codes while the core locks (Section II.D) | the control logic sspll_ctrl (its header gives the sequence) | the specification asks for a sequencer, a band search, and lock and loss-of-lock detection |
-| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row; 39.6 MHz at typ, 29.9 and 58.9 MHz at slow and fast in the clean-clone CI run of commit 5554fab, section 10) | the crossover is set by Kpd Kvco R1 |
+| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row; the loop model's figure at each corner is row bandwidth, section 5) | the crossover is set by Kpd Kvco R1 |
 
 **What the published design has that this IP has not:** the oscillator's 4-bit bias-current
 calibration; the combined resonator (inductor and capacitor together in the RF metal, which the
@@ -582,30 +635,35 @@ oscillator buffer ahead of the sampler; the ping-pong sampler; the pump's feedba
 thick-oxide input pair and split supplies; and a periodic steady-state noise analysis (ngspice has
 none: this IP's jitter is an estimate from simulated sensitivities and device noise).
 
-**Results side by side.** The paper's figures are all simulated (its Section III); this IP's come
-from the runs named (section 5 for the rows). The two are not like for like where the column
-says so.
+**Results side by side.** The paper's figures are all simulated (its Section III); this IP's are
+the rows of section 5, whose table names their run, each figure at each corner there (the
+recorded run is of the design before the sampler's own drivers, the pulser's chain and the
+re-centred filter, section 5). The two are not like for like where the column says so.
 
 | figure | published design | its section | simulated or measured | this IP | its run |
 |---|---|---|---|---|---|
 | technology | 22 nm FDSOI CMOS | III | - | IHP SG13G2 (npn13G2, sg13_lv) | - |
 | output | 56 GHz from 1 GHz | II | simulated | 16.0 GHz from 500 MHz; four 8 GHz phases | - |
-| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | 14.60 to 17.36 GHz at typ, 13.98 to 16.71 GHz at slow, 15.28 to 18.01 GHz at fast (section 5) | the oscillator bench's figures (rows osc_low, osc_high); transistors, extracted sampler; the recorded run, the clean-clone CI run of commit de78cad (section 5) |
-| bank | 4 bits, about 500 MHz a step | II.C | simulated | 4 bits, adjacent bands overlapping by at least 164.6 MHz at typ and 113.4 MHz at slow | the oscillator bench's figures (row osc_overlap without a figure), same run |
-| loop bandwidth | around 100 MHz | III, Fig. 8 | simulated | 39.6 / 29.9 / 58.9 MHz at typ / slow / fast (outside the specification's 30 to 50 MHz at slow and fast) | bandwidth; model, same run |
-| integrated jitter | 18.5 fs over 10 kHz to 1 GHz (Fig. 8's caption; Section III's text gives 1 kHz to 1 GHz), 19 fs over 1 kHz to 1 GHz (Table I), at 56 GHz | III, Table I | simulated | 111 / 112 / 112 fs rms over 10 kHz to 100 MHz, an 8 GHz phase; an estimate (not like for like: another range, carrier and reference profile) | jitter; model, same run |
+| tuning range | 53 to 60 GHz (Section II.C; Table I: 54 to 60 GHz) | II.C, Table I | simulated | each corner's lowest and highest band ends over the control range, over 15.6 to 16.4 GHz at every corner in the recorded run | rows osc_low, osc_high; transistors, extracted sampler (section 5) |
+| bank | 4 bits, about 500 MHz a step | II.C | simulated | 4 bits, adjacent bands overlapping at every corner in the recorded run | row osc_overlap; transistors, extracted sampler (section 5) |
+| loop bandwidth | around 100 MHz | III, Fig. 8 | simulated | the specification asks 30 to 50 MHz at every corner | row bandwidth; model (section 5) |
+| integrated jitter | 18.5 fs over 10 kHz to 1 GHz (Fig. 8's caption; Section III's text gives 1 kHz to 1 GHz), 19 fs over 1 kHz to 1 GHz (Table I), at 56 GHz | III, Table I | simulated | rms over 10 kHz to 100 MHz, an 8 GHz phase; an estimate (not like for like: another range, carrier and reference profile) | row jitter; model (section 5) |
 | phase noise at 1 MHz | -127 dBc/Hz (the locked loop) | Table I | simulated | not given as a figure | - |
 | oscillator alone | -93 dBc/Hz at 1 MHz (the same section also gives -95 dBc/Hz), 4.5 mW from 1.8 V, FoM -181.4 dBc/Hz | II.C | simulated | not run (no periodic noise analysis) | - |
-| reference spur | -38.7 dBc (Table I: -39) | III, Fig. 7 | simulated | -44.5 / -43.9 / -44.3 dBc at the oscillator, helper off | spur; transistors, extracted sampler; same run |
-| power | 32 mW | Table I | simulated | 33.4 mW at typ, locked, helper off, four phases into 30 fF, less about 0.1 mW of the idle blocks taken as views (each mode's draw: section 2) | power; transistors, extracted sampler; same run |
+| reference spur | -38.7 dBc (Table I: -39) | III, Fig. 7 | simulated | at the oscillator, helper off | row spur; transistors, extracted sampler (section 5) |
+| power | 32 mW | Table I | simulated | at typ, locked, helper off, four phases into 30 fF, less about 0.1 mW of the idle blocks taken as views (each mode's draw: section 2) | row power; transistors, extracted sampler (section 5) |
 | FoM | -259 dB | Table I | simulated | not computed (the jitter's range differs) | - |
-| lock time | not given | - | - | 2.92 / 3.96 / 2.91 us from reset release, band search included, the worst of 487.5, 500 and 512.5 MHz | lock_time; model, same run |
+| lock time | not given | - | - | from reset release, band search included, the worst of 487.5, 500 and 512.5 MHz | row lock_time; model (section 5) |
 
 ## 10. Unmet and open
 
 What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason (the
 figures of the clean-clone CI run of commit de78cad, the same as those of commit 5554fab; device_stress
-from its own runs):
+from its own runs). These are the recorded run's, of the design before the sampler's own
+sampling-edge drivers, the pulser's chain, the re-centred filter and the lock detector's drivers:
+the reasons given for detector_gain and bandwidth are those of the former sampler and filter
+(section 9 says what changed), and a CI run of the present circuits, not recorded here yet, gives
+the rows as they now stand:
 
 | row | figure | limit | why, in short |
 |---|---|---|---|
@@ -619,13 +677,16 @@ from its own runs):
 | signoff_cpu_budget (the project's budget, not a row of the specification) | 319.7 CPU-minutes and 49.7 minutes of wall time on 8 cores for the whole CI run of commit de78cad (372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a; the drop since f6fa595 mostly the machine's speed of the hour) | 200 CPU-minutes, 45 minutes | three attempts recorded; what is left is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples) and the repeats across benches that each bench's own simulation keeps (README, "What the sign-off costs"; notes/ci-cost-attempt-3.md) |
 | spur_stretch (a stretch row, gating nothing) | -44.47 / -43.85 / -44.32 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
 
-A receiver team should also read: the lock time at slow (3.96 us at 512.5 MHz) sits close to its
-4 us, and on the committed parameter files the logic's bench finds slow cold starts up to 5.37 us
-and one that ends in cal_fail (section 4); at slow the band 1 mid-rail frequency (16.31 GHz) lies
-below 16.4 GHz, so references above 509.6 MHz take a fifth trial; the loop's bandwidth leaves 30
-to 50 MHz at slow and fast; in the logic's bench every case with lock high stayed within 20 ppm
-over each 1 us window (its check); the lock detector's windows at the loop's amplitude are
-10.0 / 8.0 / 6.0 ps wide at typ / slow / fast, each edge within about 1 ps of the 3 to 5 ps a
-side, which 80 reads turn into a certificate under 20 ppm (15.6 / 12.5 / 9.4 ppm), and its
-mismatch has not been run on the present circuit (section 4a); after lock a slip to a
-neighbouring harmonic is not seen (the RTL header's blind spots).
+A receiver team should also read: in the recorded run the lock time at slow (3.96 us at 512.5 MHz)
+sits close to its 4 us, and on the committed parameter files the logic's bench finds slow cold
+starts up to 5.37 us and one that ends in cal_fail (section 4); at slow the band 1 mid-rail
+frequency (16.31 GHz) lies below 16.4 GHz, so references above 509.6 MHz take a fifth trial; the
+loop's bandwidth left 30 to 50 MHz at slow and fast in the recorded run, before the filter was
+re-centred (row bandwidth gives it on the present design once a CI run of it is recorded); in the
+logic's bench every case with lock high stayed within 20 ppm over each 1 us window (its check); the
+lock detector's windows on the schematic walks of the present block are 7.0 to 9.0 ps wide, within
+the 3 to 5 ps a side at every corner, which 80 reads turn into a certificate under 20 ppm (10.9 to
+14.1 ppm; the former block's at the loop's amplitude were 10.0 / 8.0 / 6.0 ps at typ / slow / fast,
+15.6 / 12.5 / 9.4 ppm), its windows at the loop's amplitude on the present block are the CI run's
+parameter deck's, and its mismatch has not been run on the present circuit (section 4a); after lock
+a slip to a neighbouring harmonic is not seen (the RTL header's blind spots).

@@ -70,6 +70,12 @@
   Ten inverters left only 97 ps between the pulse's end and the hold's at slow; eight leave 156 ps
   (benches/pulser/pulser_timing.sp). The row's own figures on this version are the sign-off
   bench's and the bench model's (README's results table).
+- Then the sink mirror 1:1 (N2 4 um): at 6 x ib its former trim left the pump's null 1.7 / 1.9 /
+  0.5 ps before the held difference's zero, on which the lock detector's window is centred (its
+  parameter deck, scratch). On the version kept (drawn, the pulser's chain, N2 4 um, the lock
+  detector's drivers among the clock loads; scratch runs of 2026-12-22): the characteristic
+  4.890 / 3.954 / 6.314 uA/ps (fast / slow 1.60), the sign-off bench sspd on its own pulser 5.032 /
+  3.974 / 6.846 (1.72), the two within 2.9 / 0.5 / 8.4 %.
 - Fix kept: circuits/sspd.spice (its header gives the sizes' reasons); the lock detector's replica
   follows (circuits/lockdet.spice); the drawn block and the figures on its extraction:
   notes/sspd-layout-sharp-edges.md and README's results table.
