@@ -240,15 +240,23 @@
 *   the replica's drivers, so the load hands over at one instant, as the main sampler's does.
 *
 * Costs: the front-end walk (20 cycles, 50 ns) 117 to 124 s, the load bench 348 to 384 s (both
-*   above); the parameter deck (benches/params/lockdet.sh, the whole block) was not run with this
-*   version (the former version's costs, notes/lockdet-sharp-edges.md); the costs of the earlier
-*   versions' decks are in notes/lockdet-history.md and notes/lockdet-bench-cost.md.
+*   above); the parameter deck (benches/params/lockdet.sh, the whole block) 264 s at typ by hand;
+*   the costs of the earlier versions' decks are in notes/lockdet-history.md and
+*   notes/lockdet-bench-cost.md.
+* The parameter deck by hand (benches/params/lockdet.sh with the corner's models, every circuit
+*   and the drawn sampler's extraction with the sink mirror 1:1, the sampler characteristic's
+*   lead-ins as benches/corners.sh now has them; scratch runs, 2026-12-22), at the loop's tank
+*   amplitude, from the pump null, typ / slow / fast: window -3.45 / +6.57, -4.43 / +5.51,
+*   -4.33 / +3.68 ps (10.0 / 9.9 / 8.0 ps wide, centres +1.56 / +0.54 / -0.32 ps), the opposite
+*   window +27.84 / +37.81, +28.78 / +36.74, +26.91 / +34.92 ps, ld_latency 1 at every corner; the
+*   bench model's run of the same deck in each CI run gives the figures the model uses. Against
+*   the design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the centre at typ is
+*   0.06 ps over, the upper side 1.6 ps over at typ and 0.5 ps at slow; fast is met (each edge
+*   +-1 ps, the deck's 2 ps step).
 *
-* Not run with this version: the parameter deck (the whole block at the loop's amplitude inside
-*   the bench model), the whole-block walk bench (LD_DECK=walk: the latency check, the window at
-*   the opposite crossing, the block's supply with its flops), the loop bench (the reference
-*   spur, specification -40 dBc, target -43 dBc), the drawn sampler's extraction (the walks
-*   include circuits/sspd.spice), the drawn block (no layout), mismatch seeds (3 a corner exist
+* Not run with this version: the whole-block walk bench (LD_DECK=walk: the latency check, the window at
+*   the opposite crossing, the block's supply with its flops), the drawn sampler's extraction in the front-end walks above (they
+*   include circuits/sspd.spice; the parameter deck above takes the extraction), the drawn block (no layout), mismatch seeds (3 a corner exist
 *   from the version with nand latches; notes/lockdet-history.md), other tank amplitudes, supply
 *   and temperature steps.
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo

@@ -40,8 +40,10 @@
 # guess + gs - 10 + 2 i ps, up to point a1 (the first read out above the lock crossing's window),
 # one cycle of the fast walk at the former deck's last timing (guess + gs + 18.44 ps), then 2 ps a
 # reference edge on grid 2, guess + gs + 21.25 + 2 i ps, up to point a2 (the first read out above
-# the opposite window). a1 / a2 = 7 / 7, 7 / 7, 6 / 6 at typ / slow / fast: 20 / 20 / 18 reference
-# cycles, 40.7 / 40.7 / 36.7 ns. Each edge is known to +-1 ps.
+# the opposite window). a1 / a2 = 10 / 9 at every corner (23 reference cycles), for the windows of
+# the lock detector with its sampling-edge drivers, which reach +6.6 ps above the null at typ (a1 = 8
+# ended inside it at typ and slow in scratch runs of 2026-12-22); before, 7 / 7, 7 / 7, 6 / 6 at typ
+# / slow / fast (20 / 20 / 18 cycles). Each edge is known to +-1 ps.
 # Why these counts: grid 1, its lead-in and grid 2 are those of the former deck (each edge, the
 # null and the reads from the same grid points with the same walk before them); the fast walk
 # between the grids had three cycles (12.81, 15.63, 18.44 ps), of which the two farthest from
@@ -58,10 +60,14 @@
 # reads at every grid point, and each entry within a few thousandths of a ps of the 1 ps deck's
 # (the null itself moves with the grid's position against the time steps by about 0.07 ps a ps,
 # and gs was set from runs of this deck; notes/lockdet-deck-cost.md).
-# null_guess: where the lock window's centre lay in this deck's runs by hand with the lock
-# detector's dummy track-and-hold and RW1/RW2 9.7 um, the drawn sampler's extracted layout (pump
-# null + centre: 53.85 + 1.40 / 44.82 + 1.30 / 21.04 + 0.57 ps at typ / slow / fast,
-# circuits/lockdet.spice); before, the centres of the CI run of commit 29307d3 (55.9 / 47.7 / 21.3,
+# null_guess: where the lock window's centre lay, from the sampler characteristic's lock point on
+# the drawn sampler with its sampling-edge drivers (28.96 / 35.09 / 44.71 ps, benches/corners.sh)
+# less the 0.6 to 0.7 ps by which this deck's null lay under it before, plus the centre of the
+# window of the lock detector with its drivers (about +0.5 ps, its header): 28.8 / 35.0 / 44.6 ps;
+# this deck read nulls 26.80 / 32.15 / 43.36 ps there (1.4 to 2.9 ps under the characteristic's
+# lock point) and windows -3.45 / +6.57, -4.43 / +5.51 and -4.33 / +3.68 ps from them (scratch runs
+# with the extracted sampler, 2026-12-22), every walked span's ends out of the window. Before, with the dummy track-and-hold and
+# RW1/RW2 9.7 um: 53.85 + 1.40 / 44.82 + 1.30 / 21.04 + 0.57 ps; before that, the centres of the CI run of commit 29307d3 (55.9 / 47.7 / 21.3,
 # the block without the dummy), and first the schematic's nulls, which put slow's null 3.6 ps off
 # and failed the former 2.5 ps check. The script fails if a read at either end of a grid's walk
 # (its point 0 or its last point) lies in the window (an edge may then lie outside the walk: move
