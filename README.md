@@ -76,65 +76,65 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit de78cad (`bash .ci/run` in a fresh clone with
+Recorded run: the clean-clone CI run of commit 72cbd79 (`bash .ci/run` in a fresh clone with
 ../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
-2026-12-21, 49.7 minutes of wall time and 319.7 CPU-minutes): `make test` passed; `signoff run
-signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 26 of 30 items, the four failed ones
-listed; faults 3 of 3 in 224 s) and `signoff run signoff/sspd.toml` SIGNOFF OPEN (DRC 0 errors,
-LVS match, detector_gain listed; fault 1 of 1), every failed item in `signoff/pending`; the four
-planted faults were caught (lpf_r1_width by bandwidth_blocks at 24.07 MHz, vco_bank_units by
-osc_overlap_typ at -746.9 MHz, logic_state_reset by the reset test, which exited 1 and printed
-`reset-test: FAILED`; layout_open_via by LVS in the sampler's configuration). The table is made
-by `scripts/results-table` from that run's spec folder, with "transistors, extracted sampler"
-written for the rows whose benches hold the sampler; the detector_gain row comes from the same
-run's sampler configuration. Its logic rows ran on the parameter files in `tests/cases/model/`
-(those of the bench model of the clean-clone CI run of commit 7b3088d). The figures are those of the
-CI runs of commits f6fa595 and 5554fab to every printed digit (the same circuits and decks; the
-bench osc now runs its deck in three ngspice runs, whose oscpt lines are those of the one run of
-before). Against the CI run of commit e861a4a, the figures of the oscillator, the bench model, the
-divider and the logic are the same to their printed digits; the loop bench's moved with its three
-new views (lock 1.2402 / 12.7386 / 0.6458 to 1.271 / 12.7826 / 0.6279 ppm, spur -44.472 / -43.857
-/ -44.323 to -44.467 / -43.854 / -44.318 dBc, power 33.4449 to 33.4451 mW, agreement 29.30 / 20.68
-/ 21.56 to 29.01 / 20.64 / 21.59 %: the views shift the oscillator's start from its kick by 0.1 to
-0.2 ps, which the loop pulls in, benches/loop.sh's header and notes/loop-cost-cut-2.md). The
-commits after it change comments, notes and documents only, and scripts/ci-costs (which reads a
-command bench's own log where its run folder holds a deck's log too; CI does not run it).
+2026-12-22, 43.5 minutes of wall time and 247.1 CPU-minutes): `make test` passed; `signoff run
+signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 27 of 30 items, the three failed ones
+listed; faults 3 of 3 in 123 s) and `signoff run signoff/sspd.toml` SIGNOFF PASS (DRC 0 errors,
+LVS match, detector_gain met at every corner; fault 1 of 1), every failed item in
+`signoff/pending`; the four planted faults were caught (lpf_r1_width by bandwidth_blocks at
+23.788 MHz, vco_bank_units by osc_overlap_typ at -745.3 MHz, logic_state_reset by the reset test,
+which exited 1 and printed `reset-test: FAILED`; layout_open_via by LVS in the sampler's
+configuration). The table is made by `scripts/results-table` from that run's spec folder, with
+"transistors, extracted sampler" written for the rows whose benches hold the sampler; the
+detector_gain row comes from the same run's sampler configuration. Its logic rows ran on the
+parameter files in `tests/cases/model/` (those of the bench model of the clean-clone CI run of
+commit 7b3088d, made with the former sampler: the bench logic reads committed files, not this
+run's). Against the recorded run before it (commit de78cad) the sampler has sampling-edge drivers
+of its own, the pulser's Tp comes from gate delays, the loop filter is re-centred and the lock
+detector's replica follows the sampler (the blocks' headers, notes/sspd-sharp-edges.md): the rows
+bandwidth and detector_gain, missed there, are met here; agreement moved from 29.01 / 20.64 /
+21.59 to 20.75 / 57.51 / 9.22 %. The locked row detector_gain's own words ("a 1.2 V peak
+differential 16 GHz tank ... vctl at 0.6 V") describe the former bench; the bench now drives the
+sampler from its own pulser with the tank at the loop's amplitude and vctl at the corner's preset
+(benches/sspd.sh), and the bench model's characteristic on the same block reads Kpd at lock 4.890
+/ 3.954 / 6.314 uA/ps at typ / slow / fast, 2.9 / 0.5 / 8.4 % under the bench's figure. The
+commits after it change comments, notes and documents only.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit de78cad |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit de78cad |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit de78cad |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit de78cad |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit de78cad |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit de78cad |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | 12.7826 | 0.6279 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.467 | -43.854 | -44.318 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.467 | -43.854 | -44.318 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit de78cad |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4451 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.01 | 20.64 | 21.59 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit de78cad |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit de78cad |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit de78cad |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit de78cad |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit de78cad |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit de78cad |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit de78cad |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit de78cad (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.967 | 15.2752 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9925 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.2 | 190.9 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9703 | 3.4029 | 2.9292 | us | met on the schematic | model | CI run of commit 72cbd79 |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.861 | 32.806 | 43.591 | MHz | met on the schematic | model | CI run of commit 72cbd79 |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 61.11 | 61.32 | deg | met on the schematic | model | CI run of commit 72cbd79 |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1101 | 0.1071 | 0.1083 | ps | met on the schematic | model | CI run of commit 72cbd79 |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1101 | 0.1071 | 0.1083 | ps | met on the schematic (stretch) | model | CI run of commit 72cbd79 |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 72cbd79 |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.7514 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.7514 | 1.9307 | 1.7918 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.266 | -44.182 | -47.586 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.266 | -44.182 | -47.586 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 72cbd79 |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7292 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 20.75 | 57.51 | 9.22 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 72cbd79 |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 72cbd79 |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 72cbd79 |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit 72cbd79 |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 72cbd79 |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 72cbd79 |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.03199 | 3.97358 | 6.84599 | uA/ps | met on the extracted layout | extracted layout | CI run of commit 72cbd79 (signoff run signoff/sspd.toml) |
 
 The project's own rows in the same run (`signoff/sspll.toml`): the lock detector's reads in the
 closed loop, lockdet_locked (reads out of the window over the final 20 cycles) 0 / 0 / 0 of
-lockdet_reads 5 / 5 / 5, lockdet_step (out of the window over the 24 cycles after the step) 1 / 1 /
-1 at typ / slow / fast (at its limit: the step from near lock reaches +8.5 to +11.5 ps,
-notes/loop-cost-cut.md); bandwidth_blocks 41.84 MHz (the bench loopgain at typ) and
-osc_overlap_typ 164.6 MHz (the planted faults' rows); logic_reset_values 0 and
+lockdet_reads 5 / 5 / 5, lockdet_step (out of the window over the 24 cycles after the step) 2 / 2 /
+1 at typ / slow / fast (fast at its limit); bandwidth_blocks 41.32 MHz (the bench loopgain at typ)
+and osc_overlap_typ 165.1 MHz (the planted faults' rows); logic_reset_values 0 and
 logic_reset_leave_pd 0; and each bench's CPU in the cost_* rows (the costs' section below).
 
 What the table says, in short (the rows named hold the recorded run's figures; a figure given
@@ -144,40 +144,33 @@ here names its own run):
   osc_overlap; 0.8 ns points, notes/osc-short-points.md).
 - **The loop on transistors**, started near lock from its preset band and control voltage (bands 6 /
   3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh) at its preset loop delay (476 / 469 / 518
-  ps at typ / slow / fast, moved with the sampler's lock point: delays of 480 / 474 / 522 ps started
-  the loop 3.0 / 3.2 / 3.0 ps early of its settled timing in scratch runs of scripts/loop-by-hand of
-  2026-12-22 on the sampler with its own drivers, transistors, extracted sampler, before the sink
-  mirror's N2 went to 4 um; benches/corners.sh's header; the bench prints its own starting error,
-  phase_err0_ps, and fails above 4 ps), takes a 12 ps reference step at edge 6 (step_settle_ns 20 /
-  36 / 18 ns to within 1 ps in the CI run of commit 5554fab, on the former sampler and filter,
-  benches/loop.sh's header) and locks at every corner within the 20 ppm of rows lock_typ and
-  lock_all over the final 20 of 50 reference cycles, with a reference spur under the spur row's -40
-  dBc at every corner (the stretch goal of -45 dBc, row spur_stretch, is missed at every corner) and
-  the power row's figure at typ (without the idle blocks' views' draw, about 0.1 mW,
-  notes/loop-views.md). The lock detector reads every locked cycle in its window and the step out of
-  it at every corner (the project's rows above).
-- **The loop model** (on each corner's measured parameters): the loop's crossover (row bandwidth;
-  its phase margin, row phase_margin, over 50 degrees at every corner), at the band each cold start
-  ends in, lies inside the 30 to 50 MHz window at typ, over it at fast and under it at slow, since
-  the detector's gain spreads by about 2 over the corners (row detector_gain: its fast figure over
-  its slow one; notes/lpf-bandwidth-fast.md). That is the recorded run's design; the filter has
-  since been re-centred for the sampler with its own sampling-edge drivers and the pulser's chain
-  (R1 scaled by 0.469 to 1288 ohm at typ, C1 and C2 by 2.15, so that the zero and the pole stay in
-  place and the crossover moves with Kpd R1: circuits/lpf.spice's header,
-  notes/lpf-recentre-sharp-edges.md), from the loop model's open-loop gain on the committed corner
-  files with the sampler entries of scratch characteristic runs of the kept sampler (model; the
-  sampler's entries from its extraction, 2026-12-22), which put the ends 17 % and 14 % inside 30 and
-  50 MHz: an estimate; the bench model's own figure (row bandwidth) is the measurement. The jitter
-  estimate (rows jitter and jitter_stretch, 10 kHz to 100 MHz) takes most of its variance from the
-  reference's stated profile. Cold starts lock within row lock_time's 4 us at the worst of 487.5,
-  500 and 512.5 MHz; at slow the 512.5 MHz start takes five trials and hands over in the top band,
-  band 0, read fast at the search's hold voltage; there the sub-sampling loop's own grab (ss_en
-  high, fcp_en low: the helper's pump is off in the hand-over) takes about 0.87 us before the
-  certifying state CERT is entered (the datasheet's section 4), so the start locks past the 3.6 us
-  target (`signoff/pending`).
-- **Model against transistors** on the reference step: over the 20 % at every corner (row
-  agreement; notes/loop-agreement-step.md, notes/loop-cost-cut.md: at typ the largest difference
-  is at the step edge, which lands on the sampler's own start-up pull).
+  ps at typ / slow / fast, moved with the sampler's lock point: benches/corners.sh's header; the
+  bench prints its own starting error, phase_err0_ps, 0.011 / 0.174 / 0.406 ps in this run, and
+  fails above 4 ps), takes a 12 ps reference step at edge 6 (settled to within 1 ps 12 / 24 / 22
+  ns after it in this run, benches/loop.sh's header) and locks at every corner within the 20 ppm of
+  rows lock_typ and lock_all over the final 20 of 50 reference cycles, with a reference spur under
+  the spur row's -40 dBc and under the design's -43 dBc target at every corner (the stretch goal of
+  -45 dBc, row spur_stretch, is met at typ and fast and missed at slow) and the power row's figure
+  at typ (without the idle blocks' views' draw, about 0.1 mW, notes/loop-views.md). The lock
+  detector reads every locked cycle in its window and the step out of it at every corner (the
+  project's rows above).
+- **The loop model** (on each corner's measured parameters): the loop's crossover (row bandwidth)
+  lies inside the 30 to 50 MHz window at every corner, with its phase margin over 60 degrees (row
+  phase_margin), at the band each cold start ends in: the sampler with its own sampling-edge drivers
+  and the pulser's gate-delay Tp spread its gain by 1.60 from slow to fast in the model's
+  characteristic (2.70 before), and the filter is re-centred on it (R1 1288 ohm at typ, C1 and C2
+  2.15 times the former: circuits/lpf.spice's header, notes/lpf-recentre-sharp-edges.md). The
+  jitter estimate (rows jitter and jitter_stretch, 10 kHz to 100 MHz) takes most of its variance
+  from the reference's stated profile. Cold starts lock within row lock_time's 4 us at the worst of
+  487.5, 500 and 512.5 MHz, and within the design's 3.6 us target at every corner in this run (the
+  slow corner's 512.5 MHz start hands over in the top band as before; the sampler's larger gain
+  shortens the sub-sampling loop's own grab there).
+- **Model against transistors** on the reference step: within the 20 % at fast and over it at typ
+  (by 0.75 %) and at slow (row agreement): the model starts from its own lock, not from the
+  transistors' state at the step, its band table has few points around the loop's vctl and no
+  varactor gate lag, and the pump's charge arrives later than the model's pulse
+  (notes/loop-agreement-step.md); at slow the transistors' response to the step is slower than the
+  model's (step_settle_ns 24 against fast's 22 and typ's 12 in this run); not traced further here.
 - **The helper's divider chain** (row helper_range) divides at its fixed point of 12.0 GHz at typ
   and fast; at slow 12.0 GHz fails, as before, and 10.5 GHz passes (the former search's 11.7 GHz
   lies between them): over the 8.2 GHz limit at every corner.
@@ -189,14 +182,12 @@ here names its own run):
   on the files in `tests/cases/model/` (logic_bench; the control logic's section), and the stock
   OpenROAD flow meeting every flow row (setup and hold slack at the slow / fast Liberty corners
   with a 5 % derate, no routing violation).
-- **The drawn sampler**: DRC and LVS clean. Its gain meets detector_gain at typ and fast and
-  misses it at slow (notes/sspd-detector-gain-slow.md), in the recorded run, on the former sampler
-  and on the former bench `sspd` (every copy clocked by sources with the typical pulser's edges on
-  a 1.2 V tank). On the corner's real pulser at the loop's own amplitude (the bench model's
-  characteristic in the same run) that sampler read 37 % under the row's 2.4 uA/ps at slow, fast
-  2.7 times slow; the sampler now has sampling-edge drivers of its own and the bench clocks each
-  copy by its own pulser (the drawn sampler's section, the bench table), so the row's present
-  figures are the next CI run's.
+- **The drawn sampler**: DRC and LVS clean; its gain meets detector_gain at every corner on the
+  bench that clocks each copy by its own pulser at the loop's tank amplitude (benches/sspd.sh), 66 %
+  over the 2.4 uA/ps at slow, and the bench model's characteristic on the same block agrees with
+  it within 10 % at every corner (the recorded run's paragraph above). Its spread from slow to fast,
+  1.72 on the bench, misses the design's target of 1.5 (`signoff/pending`: sspd_gain_spread;
+  notes/sspd-sharp-edges.md, four attempts).
 - **The four planted faults** were caught in this run: the filter's R1 at twice its width by
   bandwidth_blocks, the bank cell with its neighbour's units by osc_overlap_typ, the state
   register without its reset by the reset test (the fault's command), the via left out of the
@@ -211,11 +202,11 @@ here names its own run):
   pushes -149 MHz/V on vddh and -95 MHz/V on vdd at its 16 GHz point; the locked output's phase
   moves -1.70 ps per 10 mV of vdd (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
 
-Unmet, each with its reason in `signoff/pending`: agreement at every corner, bandwidth at slow and
-fast, quadrature at slow, logic_bench (its misses on the present files nearly all at slow: the
-control logic's section), the lock time's 3.6 us target at slow, detector_gain at slow, the device
-stress above and the sign-off's CPU budget (signoff_cpu_budget); the stretch row spur_stretch
-misses at every corner.
+Unmet, each with its reason in `signoff/pending`: agreement at typ and slow, quadrature at slow,
+logic_bench (its misses on the committed files of the former design nearly all at slow: the
+control logic's section), the sampler's gain spread over the corners against its target of 1.5
+(sspd_gain_spread), the device stress above and the sign-off's CPU budget (signoff_cpu_budget);
+the stretch row spur_stretch misses at slow.
 
 The detector's decision margins that the former band search counted on (share of right-sign retimed
 decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
@@ -606,7 +597,7 @@ The sign-off benches, each run at every corner:
 | bench | what it runs | figures |
 |---|---|---|
 | `osc` (`benches/osc.sh`: `benches/osc.sp` in three ngspice runs side by side) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
-| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with nine instances by views (`benches/views.spice`: fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the pfd likewise, but for the cells it has on ref, its first ref-side divider stage and the nand2 that gates ref, kept as in the block, since with en low that stage still switches with ref (the recorded run's deck had the nand2 alone: the view's header); both hdiv4, held off, by their input followers and loads, and fllcp, off, by every device on vctl; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). After it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter and the band's table, the entries that the step does not read written as not measured) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with nine instances by views (`benches/views.spice`: fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the pfd likewise, but for the cells it has on ref, its first ref-side divider stage and the nand2 that gates ref, kept as in the block, since with en low that stage still switches with ref (the view's header); both hdiv4, held off, by their input followers and loads, and fllcp, off, by every device on vctl; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). After it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter and the band's table, the entries that the step does not read written as not measured) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
 | `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a source through the tank's impedance at fixed 8 GHz-phase points: 12.0 GHz, and 10.5 and 9.0 GHz side by side only where 12.0 fails, 8.0 GHz only where all three fail (notes/model-divider-points.md); the loop model's parameters measured at the corner (`benches/model-params.sh`: the band tables in two phases, every band's ends at 0.25 and 0.95 V from the oscillator bench's 0.8 ns deck and the bands that straddle 16 GHz at 3 ns points around it from `benches/params/bands.sp`, the held-off hdiv4 there by its input followers (notes/band-tables-points.md, notes/hdiv4-standin-bands.md); the sampler's characteristic (`benches/sspd-char.sh`: two copies, one with its own pulser and bias block from the 500 MHz reference through 50 ohm, the other clocked by ideal copies of its clocks, the tank at the loop's amplitude and vctl at the corner's preset, 10 reference cycles at the corner's lock timing estimate, then walks each way of 2 steps of 1.25 ps, 5 of 2.5 ps and 3 of 5 ps, 21 reference cycles at a fixed 1.25 ps trap step; Kpd at lock from the bracketing pair, since near lock the steps are 1.25 ps: on the sampler with its sharp sampling edges a pair 2.5 ps apart read about 9 % under a pair 1 ps apart, the bench `sspd`'s, its header); the block decks, the divider chain's delay among them; the pfd's release delay; and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, each walk cut after the window's first out-of-window read (25 reference cycles at every corner with the script's present walk lengths, a1 / a2 = 10 / 9: arithmetic on its case table), for the ld_* entries, notes/lockdet-deck-segments.md) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate. Its ngspice runs go as parallel streams, each one thread (MODEL_JOBS, default 4: the band streams, the lock detector's deck, the line of block decks and the line of divider points side by side, at most MODEL_JOBS + 2 at once; MODEL_JOBS=1 is the serial bench, with the same entries and figures); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps, cpu_s |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`), one logic_bench a file side by side, their counts summed | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases, cpu_s |
 | `loopgain` (`benches/loopgain.sh`), at typ | the loop's open-loop gain from block figures alone: the filter's .ac (`benches/params/lpf.sp`), the sampler's characteristic (`benches/sspd-char.sh`, the same deck as the bench model's) and two 3 ns points of the preset band (`model-params.sh --points`), then `sspll-model openloop`; the short bench that sees R1, the planted filter fault's target (notes/fault-lpf-short-bench.md) | bw_mhz, pm_deg (row bandwidth_blocks), cpu_s |
@@ -698,64 +689,45 @@ commit de78cad (the costs below).
 The budget is CPU time, the sum of every run's user and system time, since CI has 120 minutes on
 the machine that submits, which may have 2 cores: the whole sign-off (both configurations, every
 bench at every corner and sample, the four planted faults' reruns) should take at most 200
-CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It does not fit, and three
-attempts to make it fit are recorded** (notes/ci-cost-attempt-3.md).
+CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It does not fit in CPU time, and
+three attempts to make it fit are recorded** (notes/ci-cost-attempt-3.md); the wall time of the
+run below fits.
 
-The clean-clone CI run of commit de78cad (`bash .ci/run` in a fresh clone with ../shared beside
+The clean-clone CI run of commit 72cbd79 (`bash .ci/run` in a fresh clone with ../shared beside
 it and an empty HOME, `nproc` 8, nothing else running; its last line prints the whole run's
-`/usr/bin/time`) took **49.7 minutes of wall time and 319.7 CPU-minutes** (user 19023 s, system
-158 s; the build and `make test` included), against 63.8 and 372.8 for commit f6fa595, 63.4 and
-376.0 for commit 5554fab, 74.0 and 459.8 for commit e861a4a and 109.2 and 500.6 for commit 3e5a595
-in the same kind of run. Each bench prints its own CPU as cpu_s (the rows cost_*), and
-`scripts/ci-costs` sums them from the run folders (314.2 CPU-minutes; the other 5.5 are the build,
-`make test`, DRC, LVS, extraction and signoff itself):
+`/usr/bin/time`) took **43.5 minutes of wall time and 247.1 CPU-minutes** (user 14709 s, system
+114 s; the build and `make test` included), against 49.7 and 319.7 for commit de78cad, 63.8 and
+372.8 for commit f6fa595, 63.4 and 376.0 for commit 5554fab, 74.0 and 459.8 for commit e861a4a and
+109.2 and 500.6 for commit 3e5a595 in the same kind of run. Each bench prints its own CPU as cpu_s
+(the rows cost_*), and `scripts/ci-costs` sums them from the run folders (243.8 CPU-minutes; the
+other 3.3 are the build, `make test`, DRC, LVS, extraction and signoff itself):
 
-| part | typ | slow | fast | in all | commit f6fa595's run | what changed since |
+| part | typ | slow | fast | in all | commit de78cad's run | what changed since |
 |---|---|---|---|---|---|---|
-| bench model | 1982 s | 2390 s | 2226 s | 110.0 min | 2376 / 2796 / 2683 s | nothing in its decks |
-| of it: divider points | 116 s | 374 s | 160 s | 10.8 min | 159 / 416 / 215 s | |
-| of it: lock detector's decks | 434 s | 398 s | 426 s | 21.0 min | 512 / 516 / 511 s | |
-| of it: band tables | 816 s | 941 s | 977 s | 45.6 min | 976 / 1113 / 1207 s | |
-| of it: block decks, sampler's characteristic, noise | 556 s | 596 s | 609 s | 29.4 min | 665 / 681 / 709 s | |
-| bench loop | 1858 s | 1825 s | 1955 s | 94.0 min | 2118 / 2065 / 2276 s | nothing in its decks |
-| of it: transistor run | 1395 s | 1364 s | 1501 s | 71.0 min | 1615 / 1555 / 1728 s | |
-| of it: side run | 461 s | 461 s | 452 s | 22.9 min | 500 / 509 / 546 s | |
-| bench osc | 727 s | 772 s | 806 s | 38.4 min | 852 / 895 / 972 s | a command bench: benches/osc.sp in three ngspice runs side by side (benches/osc.sh), the same oscpt lines |
-| bench div (20 samples a corner) | 440 s | 465 s | 444 s | 22.5 min | 553 / 520 / 552 s | nothing |
-| bench sspd (`signoff/sspd.toml`) | 274 s | 274 s | 280 s | 13.8 min | 331 / 336 / 314 s | nothing |
-| bench loopgain (typ) | 269 s | | | 4.5 min | 316 s | its band deck beside its sampler deck (the same decks) |
-| bench logic | 383 s | | | 6.4 min | 385 s | nothing |
-| bench flow | 630 s | | | 10.5 min | 653 s | nothing |
-| faults | loopgain 265 s; osc 585 s; the reset test seconds | | | 14.2 min (224 s of wall time) | 16.3 min (638 s of wall time) | the bench osc's three runs at once |
+| bench model | 1112 s | 1275 s | 3351 s | 95.6 min | 1982 / 2390 / 2226 s | the sampler characteristic's walk 21 cycles (20), the lock detector's deck 23 cycles (20 / 20 / 18), the new blocks; at fast its band tables' operating points fall back to gmin and source stepping (below) |
+| bench loop | 963 s | 934 s | 1109 s | 50.1 min | 1858 / 1825 / 1955 s | the new sampler, pulser, filter and lock detector; the pfd's view with its ref-side cells |
+| bench osc | 360 s | 393 s | 2842 s | 59.9 min | 727 / 772 / 806 s | at fast: the .nodeset of benches/osc.sp names the former sampler's extracted nodes (ngspice warns and ignores them), so the operating points fall back to gmin and source stepping |
+| bench div (20 samples a corner) | 179 s | 187 s | 213 s | 9.7 min | 440 / 465 / 444 s | nothing in its deck |
+| bench sspd (`signoff/sspd.toml`) | 195 s | 216 s | 185 s | 9.9 min | 274 / 274 / 280 s | each copy on its own pulser and bias block at the loop's amplitude (benches/sspd.sh) |
+| bench loopgain (typ) | 183 s | | | 3.1 min | 269 s | the sampler characteristic's walk |
+| bench logic | 164 s | | | 2.7 min | 383 s | nothing |
+| bench flow | 280 s | | | 4.7 min | 630 s | nothing |
+| faults | loopgain 167 s; osc 317 s; the reset test seconds | | | 8.1 min (123 s of wall time) | 14.2 min (224 s of wall time) | |
 
-The benches whose decks did not change cost 11 to 20 % less CPU than in the run of commit f6fa595
-(the loop 0.86 to 0.88 times, the bench model 0.83 to 0.86, the divider 0.80 to 0.89, the sampler's
-bench 0.82 to 0.89; the flow and the logic's bench 0.96 and 0.99), and the bench osc 0.83 to 0.86,
-its runs the same to the line: the drop from
-372.8 to 319.7 CPU-minutes is the machine's speed of the hour, not less work. The same deck run
-alone on the idle machine took 14.8 s at one hour and 23.6 s a few hours later, and eight copies at
-once cost no more than one alone at the same hour (notes/ci-run-slots.md): the host's speed moves
-by a third from hour to hour, and a busy machine adds a tenth to a quarter.
+The decks that did not change (div, logic, flow) cost 0.41 to 0.48 of their figures in the run of
+commit de78cad: this hour's machine was about twice as fast (notes/ci-run-slots.md: the host's
+speed moves by a third or more from hour to hour), so the drop from 319.7 to 247.1 CPU-minutes is
+the hour's speed, not less work; the work grew, mostly at fast, where the stale .nodeset costs the
+bench osc about 2400 s and the bench model's band tables about 2000 s against typ and slow. The
+next cost to take is that block: it is generated (scripts/osc-nodeset from two operating-point logs
+of the oscillator deck) and names the drawn sampler's nodes, so it must be made again whenever the
+sampler is redrawn; it was not made again before this run.
 
-The wall time did come down, by taking idle cores out of it: the planted faults' reruns took 3.7
-minutes where they took 10.6 in the run of commit f6fa595 (the bench osc's fault ran as one ngspice
-run, alone on the machine, now as three), `make test` runs beside the sign-off (2.6 minutes before
-it), and the spec check took 45.3 minutes against 49.7 in the run of commit 5554fab, its work
-cheaper at this hour (in this run the loop bench ended 30.5 to 39.7 minutes in, the bench model 41.8
-to 45.3). The spec check kept the cores about 83 % busy (about 300 CPU-minutes of benches over its
-45.3 minutes on 8 cores), so the wall time is bound by the work: 45 minutes of wall time would need
-about 30 CPU-minutes less work at this speed, about 290 in all.
-
-On 2 cores this run needs at least 160 minutes (319.7 CPU-minutes over 2 cores), past CI's 120:
-the sign-off still cannot land there. What is left is the rows' own evidence, each deck already cut
-to the points its figures read (notes/ci-cost-attempt-3.md): the loop's transistor runs (80,000
-time points each, 50 a 16 GHz cycle; at 40 its lock figure read 66 ppm), the oscillator's points
-(21.5 s a point alone at typ, a 0.8 ns transient at 1 ps), the divider's 60 samples (not yet
-settled at their window's start), and the repeats across benches that the sign-off's layout keeps,
-each bench simulating what it prints: the bench model's band tables run 32 of the bench osc's
-points again at each corner, and the sampler's characteristic runs in the bench model, the loop
-bench's side run and the bench loopgain (about 65 CPU-minutes of the run of commit 5554fab). 200
-CPU-minutes would need a third of the rows' work gone.
+On 2 cores this run needs at least 124 minutes (247.1 CPU-minutes over 2 cores), past CI's 120:
+the sign-off still cannot land there, and the 200 CPU-minute budget is still missed
+(`signoff/pending`: signoff_cpu_budget; notes/ci-cost-attempt-3.md records the three attempts and
+what is left: the rows' own evidence, each deck already cut to the points its figures read, and
+the repeats across benches that the sign-off's layout keeps, each bench simulating what it prints).
 
 `make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
 
