@@ -52,16 +52,27 @@
 # transistor run (2 ngspice at once); LOOP_SIDE=after runs it after it (the same figures).
 #
 # Figures (schematic with the extracted sampler; presets 6 / 3 / 11; the clean-clone CI run of
-# commit 5554fab, typ / slow / fast): phase_err0_ps 0.160 / 0.477 / 0.194, settle_ns 10 / 10 / 10,
-# pre_step_dev_ps 5.269 / 2.555 / 3.293, phase_step_ps 13.064 / 12.079 / 12.806, step_settle_ns
-# 20 / 36 / 18, phase_dev_ps 0.028 / 0.339 / 0.036, lock_ppm 1.2710 / 12.7826 / 0.6279, spur_dbc
-# -44.467 / -43.854 / -44.318, power_mw 33.4451 at typ, ld_reads_final 5, ld_out_final 0,
-# ld_reads_step 5 and ld_out_step 1 at every corner, step_err_pct 29.01 / 20.64 / 21.59 % (over the
-# 20 % limit at every corner; at typ the largest difference is at the step edge, where the
-# transistors start 3.5 ps short of the step: the sampler's own start-up pull). Cost in that run
-# (8 cores busy): cpu_s 2207 / 2136 / 2336 s, the transistor run 1655 / 1599 / 1766 s (81 071 time
-# points), the side run 550 / 536 / 569 s. What moved against earlier runs and why, and the costs
-# before: notes/loop-cost-cut-2.md, notes/loop-cost-cut.md, notes/loop-bench-header-history.md.
+# commit 72cbd79, run folders build/signoff/sspll/spec/loop/CORNER, command.log, typ / slow /
+# fast): phase_err0_ps 0.011 / 0.174 / 0.406, settle_ns 10 / 10 / 0, pre_step_dev_ps 1.030 /
+# 3.597 / 0.870, phase_step_ps 12.496 / 11.891 / 12.379 (step_ps 12; the first error after the
+# step 13.526 / 15.447 / 12.089 ps), step_settle_ns 12 / 24 / 22, phase_dev_ps 0.160 / 0.041 /
+# 0.050, lock_ppm 6.7514 / 1.9307 / 1.7918 (f_osc_ghz 16.0001080 / 16.0000309 / 15.9999713),
+# spur_dbc -47.266 / -44.182 / -47.586 (the other sideband -49.650 / -58.391 / -53.484 dBc),
+# power_mw 33.7292 / 31.6993 / 40.9982 (the row power reads typ's), ld_reads_final 5 and
+# ld_out_final 0 at every corner, ld_reads_step 5 at every corner, ld_out_step 2 / 2 / 1,
+# step_err_pct 20.75 / 57.51 / 9.22 % (over the 20 % limit at typ and slow): the largest
+# difference 2.490 / 6.901 / 1.106 ps at edge 3 / 4 / 8 from the step, the transistors' error
+# there 8.225 / 8.395 / -2.184 ps against the model's 5.735 / 1.493 / -1.078 ps, the transistors
+# settling in 12 / 24 / 22 ns and the model in 10 / 22 / 18 ns; the vctl load 213.7 / 206.8 /
+# 205.4 fF; as context, the model at its own lock voltage 20.75 / 57.56 / 9.47 % and with lpf_c2
+# alone on vctl 23.70 / 58.67 / 10.38 %. At slow the transistors meet the step from 3.6 ps off
+# lock (pre_step_dev_ps) and the model's error falls faster over the first edges after the step;
+# why was not traced. Cost in that run (8 cores, the bench scripts' ngspice runs in 5 run slots):
+# cpu_s 962.7 / 934.2 / 1108.8 s, the transistor run's ngspice 736.6 / 711.9 / 794.7 s (KLU at
+# every corner; 81 183 / 81 083 / 81 198 time points), the side run 225.4 / 221.7 / 313.4 s.
+# The figures of the CI run of commit 5554fab (the sampler before its own drivers, the RC pulser
+# and the former filter) and the costs before: notes/loop-bench-header-history.md,
+# notes/loop-cost-cut-2.md, notes/loop-cost-cut.md.
 #
 # Run outside signoff with: scripts/loop-by-hand CORNER [RUNDIR] (it sets what signoff would set).
 set -euo pipefail
@@ -325,8 +336,9 @@ awk -v ts="$t_step" -v fig="$dir/step-figures.txt" -v cut="$dir/edges-step.txt" 
 # is in the window when neither side fired. Counted over the window of the final reference cycles
 # (ld_reads_final reads, ld_out_final of them not in the window: a locked loop's timing is static
 # inside the window, so none) and over the LOOP_AFTER cycles from the step edge (ld_out_step: the
-# 12 ps step takes the timing past the window's upper edge, to +8.5 / +9.5 / +11.5 ps at typ /
-# slow / fast from the start's pull, notes/loop-cost-cut.md, so at least one).
+# 12 ps step takes the timing past the window's upper edge, to 13.5 / 15.4 / 12.1 ps after lock
+# at typ / slow / fast in the clean-clone CI run of commit 72cbd79, +8.5 / +9.5 / +11.5 ps on the
+# former sampler from the start's pull, notes/loop-cost-cut.md, so at least one).
 read -r wa0 wb0 <<< "$(awk '$1 == "#" && $2 == "window" { print $3, $5 }' "$dir/measure.err")"
 [ -n "${wa0:-}" ] && [ -n "${wb0:-}" ] || { echo "error: no window in the measurement's output" >&2; exit 1; }
 [ -f "$root/benches/loop-reads.awk" ] || { echo "error: benches/loop-reads.awk is not there" >&2; exit 1; }

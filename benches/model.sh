@@ -31,16 +31,12 @@
 #      deck, benches/params/chain.sp);
 #   3. sspll-model cold params.txt (cold.txt), openloop (openloop.txt);
 #   4. benches/model-noise.sh: the noise figures noise.txt; sspll-model jitter (jitter.txt).
-# Every ngspice run goes through benches/lib/ngspice.sh, which logs its CPU time in cpu.txt; the
-# next to last # line on stderr sums it by part (each divider point, the lock detector's deck,
-# block decks, sspd-char, osc, noise), the last one gives the whole bench's, which is also printed
-# as cpu_s.
+# Every ngspice run logs its CPU time in cpu.txt (benches/lib/ngspice.sh); the last # lines on
+# stderr sum it by part and in all (cpu_s).
 # A cold start that does not lock within its run prints no lock_us (the row then has no figure and
 # fails); any failure of ngspice, a script or a program that leaves a figure unmade exits non-zero,
 # after the figures made so far are printed.
-# The detector's decision margins (benches/model-decisions.sh, about 25 minutes a corner) are no
-# longer part of this bench: `make decisions` runs them (notes/pfd-blind-share-decisions.md).
-#
+# The detector's decision margins run under `make decisions` only (notes/pfd-blind-share-decisions.md).
 # Parallel streams. MODEL_JOBS (default 4) is the most ngspice runs at once of this bench's own
 # lines (one thread each; a count, never the machine's load); MODEL_JOBS = 1 runs the steps one
 # after another with the same decks, inputs and figures (every entry and figure the same both
@@ -63,16 +59,24 @@
 # periods), and fewer move slow's figures (notes/divider-points-cost.md). The points: 12.0 GHz
 # (46 % above the specification's 8.2 GHz), and only where it fails 10.5 and 9.0 GHz; 8.0 GHz only
 # where all three fail (then 7.0 down to 4.0 GHz); fb_fmax_ghz is the highest pass below the
-# lowest fail. Figures (schematic, the clean-clone CI run of commit 5554fab): fb_fmax_ghz 12.0 /
-# 10.5 / 12.0 GHz at typ / slow / fast (at slow 12.0 GHz fails by a late start: no fb edge from
-# 4.1 to 11.7 ns, then correct division). History: notes/model-divider-points.md.
+# lowest fail. Figures (schematic with the extracted sampler, the clean-clone CI run of commit
+# 72cbd79, run folders build/signoff/sspll/spec/model/CORNER, command.log): fb_fmax_ghz 12.0 /
+# 10.5 / 12.0 GHz at typ / slow / fast (at slow 12.0 GHz misses: a late start, not the chain's
+# speed, notes/model-divider-points.md).
+# Its other figures in that run: lock_us 2.9703 / 3.4029 / 2.9292 (the worst of the three
+# references: at 487.5 MHz at typ and fast, at 512.5 MHz at slow), bw_mhz 40.861 / 32.806 /
+# 43.591 and pm_deg 60.97 / 61.11 / 61.32 at the bands the cold start at 500 MHz locked in, 6 /
+# 2 / 11, jitter_ps 0.1101 / 0.1071 / 0.1083.
 #
-# The bench's CPU in that run (cpu_s; its parts from cpu.txt, s; 8 cores busy):
+# The bench's CPU in that run (cpu_s; its parts from cpu.txt, s; 8 cores, the bench scripts'
+# ngspice runs in 5 run slots):
 #                  divider  lock detector  block decks  sspd-char  osc (tables)  noise   in all
-#   typ            159      534            253          238        977           185     2398
-#   slow           459      545            243          222        1067          196     2790
-#   fast           218      494            286          203        1113          191     2564
-# (3206 / 4398 / 4136 s in that of commit e861a4a; the earlier tables: notes/model-bench-cost.md)
+#   typ            50       265            121          113        439           94      1112
+#   slow           139      243            108          127        505           100     1275
+#   fast           73       238            125          124        2658          95      3351
+# At fast benches/osc.sp's .nodeset names the former sampler's extracted nodes, so the band
+# tables' operating points fall back to gmin and source stepping (README, What the sign-off
+# costs). Former tables: notes/model-bench-header-history.md, notes/model-bench-cost.md.
 # The script is one brace group that ends in exit, so an edit during a run cannot reach that run.
 set -euo pipefail
 # Priority: none of its own (notes/ci-autogroup.md); the figures do not depend on it.

@@ -12,30 +12,22 @@
 # copies of A's trk, trkb, pls and plsb and fed a copy of the current that A's bias block gives
 # A's sspd, and timed against A's ref pin), one ngspice transient at a fixed 1.25 ps trap step (the
 # loop bench's), 21 reference cycles. Copy B has no pulser and no bias block of its own since they
-# would only repeat A's: with them (two full copies, run build/hm-before-typ/p2/model-params/sspd)
-# the table at typ was the same on A's side, within 0.15 uA (0.56 % of the peak current) on B's,
-# and the lock timing within 0.001 ps, at 1.3 times the CPU time (run build/hm-exp-sspd/rep,
-# notes/model-bench-cost.md); B's sspd does not load A's clocks, and its own kickback onto its
-# clocks is not there. Each copy's tank pins are driven by a differential 16 GHz sine through 30 ohm a side,
+# would only repeat A's (the same table within 0.56 % of the peak current at 1.3 times the CPU,
+# notes/model-bench-cost.md). Each copy's tank pins are driven by a differential 16 GHz sine through 30 ohm a side,
 # the approach of benches/sspd/sspd_gain.sp (at 16 GHz the tank's 240 fF differential, coil.spice,
 # presents about 21 ohm a side), with the macro's 5.4 fF of tank wire a side, at the amplitude
 # that the loop's own tank has at the corner's preset band (AMP below).
 # The timing: both copies sit at the expected lock timing for the first 10 reference cycles (the
 # lead-in), then copy A's sine is delayed more each cycle and copy B's advanced: 2 steps of 1.25 ps
-# (to +-2.5 ps), 5 of 2.5 ps (to +-15 ps) and 3 of 5 ps (to +-30 ps), one timing a reference cycle, so the table covers the
-# whole 62.5 ps cycle (2.5 ps apart within +-15 ps of the lead-in, 5 ps outside, 2.5 ps across
+# (to +-2.5 ps), 5 of 2.5 ps (to +-15 ps) and 3 of 5 ps (to +-30 ps), one timing a reference
+# cycle, so the table covers the whole 62.5 ps cycle (2.5 ps apart within +-15 ps of the lead-in, 5 ps outside, 2.5 ps across
 # the point opposite lock).
-# Why a walk from a settled lock, and not one timing a copy from the operating point (as the gain
-# bench): the sampler's coupling and bias nodes settle over several reference cycles (time
-# constant about 4 ns at typ: a copy held at one timing from the operating point crossed zero at
-# 44.7 ps in reference cycle 2 and 47.0 ps in cycle 3, against 50.2 ps in cycles 5-6 at 1.2 V and
-# 50.7-50.9 ps in the settled loop; runs build/h2-agree/sspdchar-typ-s2 and sspdchar-typ-1), and
-# 13 to 17 copies settled for 10 cycles each cost 4 to 5 times the budget of 5 minutes of one
-# core. A walk has a memory of its own: walks of 2.5 ps a cycle from the operating point crossed
-# zero at 52.6 ps going up and 51.0 ps going down (runs build/h2-agree/sspdexp-typ-s2.5 and -s-2.5),
-# so each walk reads about 0.8 ps late in its own direction; walking away from a settled lock in
-# both directions keeps the lock point and the slope next to it settled, and leaves that lag in
-# the far parts of the curve, where they read about 0.8 ps further from lock than settled points.
+# Why a walk from a settled lock, and not one timing a copy from the operating point: the
+# sampler's coupling and bias nodes settle over several reference cycles (about 4 ns at typ), and
+# settled copies at every timing cost 4 to 5 times as much; a walk reads about 0.8 ps late in its
+# own direction, so walking away from a settled lock both ways keeps the lock point and the slope
+# next to it settled and leaves that lag in the far parts of the curve
+# (notes/sspd-char-header-history.md).
 # Measured from the run (reference cycle j, from its edge j to edge j + 1):
 #   dt_j   the reference pin's rising mid-level crossing (ref, after the 50 ohm) to the next
 #          rising zero crossing of v(inp) - v(inn) at the sspd's pins: the definition of
@@ -63,19 +55,27 @@
 #          (scratch runs, benches/corners.sh); the measured zero must lie within 10 ps of it, or the
 #          script fails (a zero further away would have been measured with an unsettled lead-in)
 #   AMP    open-circuit peak a side, set so that the pins swing as the loop's tank does at the
-#          preset band (the pins get 0.997 of it): typ 0.52 V (the loop bench's tank swung 1.032 V
-#          peak differential over the final 10 ns of a 24-cycle run, build/h2-agree/loop-typ-c24),
+#          preset band (the pins got 0.997 of it on the former sampler; 0.989 in the CI run
+#          below, with this sampler and the lock detector's tank load that these decks now
+#          carry): typ 0.52 V (the loop bench's tank swung 1.032 V peak differential over the
+#          final 10 ns of a 24-cycle run, build/h2-agree/loop-typ-c24),
 #          slow 0.508 V and fast 0.634 V (1.013 V and 1.263 V in 4-cycle pump-off runs of the loop
 #          bench, build/h2-agree/amp-slow and amp-fast)
 # The lead-in is 10 cycles: with 8 the drawn sampler's typ lead-in failed the 4 % check below.
-# Results (extracted sampler, copy B driven; the bench model's runs in the clean-clone CI run of
-# commit 5554fab, spec/model/CORNER/model-params/sspd): Kpd at lock 2.338 / 1.503 / 4.056 uA/ps
-# (bracketing pair), 2.228 / 1.472 / 3.782 uA/ps (least squares over +-5 ps), lock timing 54.616 /
-# 45.496 / 21.604 ps, pins 1.033 / 1.010 / 1.258 V peak differential, typ / slow / fast; cost
-# there 238 / 222 / 203 CPU-s (8 cores busy). History: notes/sspd-char-header-history.md.
+# Results (the drawn sampler's extracted layout, the other blocks' schematics; copy B driven; the
+# bench model's runs in the clean-clone CI run of commit 72cbd79, run folders
+# build/signoff/sspll/spec/model/CORNER/model-params/sspd, typ / slow / fast): Kpd at lock 4.890 /
+# 3.954 / 6.314 uA/ps (bracketing pair; 4.865e-05 / 3.933e-05 / 6.28e-05 A/rad of 16 GHz phase),
+# 4.622 / 3.819 / 5.895 uA/ps (least squares over +-5 ps, 6 points), fast / slow 1.60; lock
+# timing 28.745 / 34.928 / 44.415 ps (0.22 / 0.16 / 0.30 ps before the lead-in); pins 1.029 /
+# 1.005 / 1.255 V peak differential; peak mean current +38.49 / -39.69, +33.45 / -38.40 and
+# +38.39 / -46.82 uA; the lead-in's last two cycles within 0.75 % of the peak; sspd_tp 426.7 /
+# 614.2 / 307.9 ps. The sign-off bench sspd reads 2.9 / 0.5 / 8.4 % above the bracketing pair
+# (benches/sspd.sp's header). Cost there 112.6 / 127.2 / 124.0 CPU-s; 131.9 CPU-s in the bench
+# loopgain at typ. History: notes/sspd-char-header-history.md.
 # Any failure of ngspice, a missing or non-finite measurement, a walk that does not step by
-# 1.25, 2.5 or 5 ps as set, no rising zero crossing, one too far from the lead-in, or a lead-in that moves
-# by more than 4 % of the peak exits non-zero with nothing on stdout.
+# 1.25, 2.5 or 5 ps as set, no rising zero crossing, one too far from the lead-in, or a lead-in
+# that moves by more than 4 % of the peak exits non-zero with nothing on stdout.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/lib/ngspice.sh"

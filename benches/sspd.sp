@@ -22,10 +22,8 @@
 *   bench, clocked at every corner by sources with the typical pulser's edges on a 1.2 V tank,
 *   read 3.404 / 2.347 / 4.611 uA/ps.
 * Why the sine starts at td from its rising zero crossing (the operating point sees vddh on both
-*   pins): started at its phase at t = 0, it leaves up to 2 x corner_amp of difference on the
-*   coupling capacitors, which decays over about 4 ns (0.198 V across sp - sn in cycle 1, the
-*   current still moving 0.39 uA a cycle in cycle 10: build/hb/exp1); from its zero crossing, 11 mV
-*   in cycle 1 and under 2 mV from cycle 5 (build/hb/exp3).
+*   pins): from its phase at t = 0 it leaves up to 2 x corner_amp on the coupling capacitors, which
+*   decays over about 4 ns (notes/sspd-bench-own-pulser.md).
 *
 * Timing and current, each copy its own (cycle n: from its ref pin's n-th rise to the next):
 *   dt = the ref pin's rising mid-level crossing (after its 50 ohm) to the next rising zero
@@ -36,21 +34,21 @@
 *   pass 1: eight copies k x 62.5 / 8 ps apart over the whole tank period, and copy q with no
 *     tank signal; read in cycles 2 and 3. The one rising crossing (none or more fails) is placed
 *     in each cycle by the cubic through the bracketing pair and their outer neighbours; pass 2 is
-*     centred on cycle 3's crossing moved on by as much again as it moved from cycle 2 to 3 (the
-*     crossing still drifts: typ 52.48 and 52.97 ps in cycles 2 and 3, 53.60 ps in cycle 5).
+*     centred on cycle 3's crossing moved on by as much again as it moved from cycle 2 to 3 (it
+*     still drifts: 27.49, 27.77 and 28.27 ps in cycles 2, 3 and 5 at typ in the CI run below).
 *   pass 2: a pair 1 ps apart about that point, read in cycles 4 and 5; kpd_ua_ps and lock_dt_ps
 *     from the pair if it brackets the crossing in cycle 5;
 *   pass 3, only if it does not: a pair about the crossing that pass 2's pair extrapolates to; if
 *     that pair does not bracket it either, the bench fails (a copy of the script with pass 2
-*     moved 1.5 ps off ran pass 3 and read 2.5794 uA/ps at typ, build/hb/fb-typ).
+*     moved 1.5 ps off ran pass 3 and read 2.5794 uA/ps at typ on the former sampler,
+*     build/hb/fb-typ; no pass 3 ran in the CI run below).
 * Counts: step 1.25 ps (trap, fixed), the loop bench's and the bench model's, so that the slope
 *   compares with what they integrate (and a fifth cheaper than the former 1 ps). Pass 1 runs
 *   three cycles (6.16 ns): it only places the pair, and its figures (held_mv, kick_mv) come from
-*   cycle 3. Pass 2 runs five (10.16 ns): from cycle 4 to 5 the slope moves +0.8 / +0.3 / +1.4 %
-*   (typ / slow / fast), and pairs held for 20 cycles read 1.8 / 0.8 / 2.6 % more in cycle 20 than
-*   in cycle 5 (build/hb/long-C); each cycle more costs two copies' 2 ns. The bench fails if the
-*   slope moves more than 3 % from cycle 4 to 5. A shared bias block (its current copied into each
-*   copy, build/hb/sb-typ) read the same slope at the same CPU, so each copy keeps its own.
+*   cycle 3. Pass 2 runs five (10.16 ns): from cycle 4 to 5 the slope moves +2.2 / +2.3 / +2.3 %
+*   (typ / slow / fast, the CI run below; the 20-cycle pairs of the note were not rerun on this
+*   sampler); each cycle more costs two copies' 2 ns. The bench fails if the slope moves more than
+*   3 % from cycle 4 to 5.
 *
 * Printed figures ("name = number"; "#" lines give each pass's copies):
 *   kpd_ua_ps   the pair's slope of I against dt in cycle 5, uA/ps; the row detector_gain's figure
@@ -67,16 +65,19 @@
 * crossings in pass 1, a pass 3 pair that misses, the amplitude or the settling check fails the
 * bench with no figure printed.
 *
-* Figures (extracted layout, `signoff sim signoff/sspd.toml sspd --corner C --out
-* build/hb/final-C`, the three corners side by side on 8 cores shared with other runs; the former
-* deck took 110.2 s at typ and 123.4 s at fast in the same hour, build/hb/old-typ, -fast):
+* Figures (extracted layout: the clean-clone CI run of commit 72cbd79, `signoff run
+* signoff/sspd.toml`, run folders build/signoff/sspd/spec/sspd/CORNER, each corner's command.log;
+* beside them the bench model's Kpd at lock, bracketing pair, of the same run,
+* build/signoff/sspll/spec/model/CORNER/params.txt, and how far the bench reads above it):
 *         kpd_ua_ps  lock_dt_ps  held_mv  kick_mv  pins_mv  cpu_s  bench model's Kpd at lock
-*   typ   2.57100    53.5975     120.935  2.6650   1031.69  162.5  2.338 (+10.0 %)
-*   slow  1.52471    44.7800      70.590  1.8500   1008.71  153.2  1.503 (+1.4 %)
-*   fast  4.31901    20.5934     157.935  3.4180   1255.89  162.2  4.056 (+6.5 %)
-* The bench model's figure (bracketing pair, benches/sspd-char.sh) reads lower since its walk
-* reads each timing one cycle after a 2.5 ps step, before the sampler has fully answered it; the
-* fewer steps from its lead-in the pair lies, the lower (notes/sspd-bench-own-pulser.md).
+*   typ   5.03199    28.2694     224.913  3.5960   1029.17  195.1  4.890 (bench +2.9 %)
+*   slow  3.97358    34.7194     107.245  2.4150   1004.21  216.3  3.954 (bench +0.5 %)
+*   fast  6.84599    44.1645     205.984  4.6230   1255.54  185.4  6.314 (bench +8.4 %)
+* Its slope in cycle 4 read 4.9237 / 3.8856 / 6.6912 uA/ps. Scratch runs of the bench (2026-12-22) had read 5.032 /
+* 3.974 / 6.846 uA/ps, the same to three decimals. The row detector_gain (at least 2.4 uA/ps)
+* is met at every corner, slow the lowest; fast / slow 1.72 here, 1.60 on the bench model's.
+* The bench model's walk (benches/sspd-char.sh) reads each timing one cycle after its step, so it
+* reads lower (notes/sspd-bench-own-pulser.md); former figures: notes/sspd-bench-header-history-2.md.
 .subckt sspdbench vdd refs td=0 a=0
 vgnd vss 0 0
 vhh vddh 0 {vddh}

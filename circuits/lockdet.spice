@@ -79,11 +79,12 @@
 *         in-window only when all four reads were in-window. clk125 rises once every four
 *         reference edges, so each read is in exactly one clk125 read and a timing that walks half
 *         a period in a clk125 cycle cannot be read as static. The count is set by the timing
-*         (the first history flops change 0.87 to 1.49 ns after edge n, clk125 rises 0.41 to
-*         0.76 ns after its edge) and the rule checked against every clk125 read of the former
-*         version's runs (parameter deck at each corner, walk bench at typ; not rerun with the
-*         drivers: the comparators' clock and the logic are unchanged, and the front-end walks
-*         below have no flops).
+*         (the first history flops change 0.83 to 1.61 ns after edge n, clk125 rises 0.41 to
+*         0.76 ns after its edge: the parameter deck's latency run at the three corners in the
+*         clean-clone CI run of commit 72cbd79; 0.87 to 1.49 ns on the former version) and the
+*         rule checked against every clk125 read of that run (two a corner, every edge read as
+*         its timing was set), as before against the former version's runs (the parameter deck
+*         at each corner, the walk bench at typ).
 *         After en rises, the first clk125 reads show "fired" on both sides until four reads have
 *         entered the history (the stages are cleared to "fired" while en = 0).
 *         The logic's input register takes them at the next rising clk125 edge, after edge n + 4.
@@ -189,17 +190,20 @@
 *   every corner; the pump's null lies 0.35 to 0.51 ps from that. Against the block's design target
 *   (3 to 5 ps a side, the centre within 1.5 ps of the null): met at every corner in both directions
 *   (narrowest side 3.11 ps, widest 4.67 ps, centres -0.17 to +0.67 ps), each edge known to +-0.5
-*   ps. So 80 consecutive in-window reads (640 ns) certify 10.9 to 14.1 ppm (the width over 640 ns).
+*   ps. So 80 consecutive in-window reads (640 ns) certify 10.9 to 14.1 ppm (the width over 640 ns;
+*   15.7 / 15.5 / 12.5 ppm at typ / slow / fast on the parameter deck's widths below).
 *   The two directions put the null 0.5 to 0.6 ps apart, the lower edges (in dt) 0.3 ps and the
 *   upper ones 1.3 ps apart at every corner, the latter more than the two grids' quantisation allows
 *   (1 ps): a read near the upper edge depends on the walk's direction. The held slope, and with it
 *   the window's width in ps, follows the tank's amplitude: at the loop's own (corner_amp of
 *   benches/corners.sh, 1.04 / 1.02 / 1.27 V peak differential) the window should be about 12 %
-*   wider at typ and slow and 7 % narrower at fast; not run. The pump nulls are those of the main
-*   sampler with this block on the same clocks and tank: the former replica's switch gates had put
-*   them 0.58 / 0.88 / 0.30 ps later (29.68 / 35.23 / 45.12 ps). The former version's figures, and
-*   the walks that led here, are in notes/lockdet-sharp-edges.md; the earlier versions' in
-*   notes/lockdet-history.md.
+*   wider at typ and slow and 7 % narrower at fast; the parameter deck there (below: the front
+*   end with its first flops beside the drawn sampler's extraction, a 2 ps grid, so not like for
+*   like) read it 25 % / 24 % wider and 11 % narrower than these walks walking later. The pump
+*   nulls are those of the main sampler with this block on the same clocks and tank: the former
+*   replica's switch gates had put them 0.58 / 0.88 / 0.30 ps later (29.68 / 35.23 / 45.12 ps).
+*   The former version's figures, and the walks that led here, are in notes/lockdet-sharp-edges.md;
+*   the earlier versions' in notes/lockdet-history.md.
 *
 *   Load and kick-back (benches/lockdet/load.sh CORNER RUNDIR, deck benches/lockdet/load.sp: the
 *   real pulser and refdiv4; one copy on ideal 16 GHz sines of 1.2 V peak differential, the
@@ -240,25 +244,35 @@
 *   the replica's drivers, so the load hands over at one instant, as the main sampler's does.
 *
 * Costs: the front-end walk (20 cycles, 50 ns) 117 to 124 s, the load bench 348 to 384 s (both
-*   above); the parameter deck (benches/params/lockdet.sh, the whole block) 264 s at typ by hand;
-*   the costs of the earlier versions' decks are in notes/lockdet-history.md and
-*   notes/lockdet-bench-cost.md.
-* The parameter deck by hand (benches/params/lockdet.sh with the corner's models, every circuit
-*   and the drawn sampler's extraction with the sink mirror 1:1, the sampler characteristic's
-*   lead-ins as benches/corners.sh now has them; scratch runs, 2026-12-22), at the loop's tank
-*   amplitude, from the pump null, typ / slow / fast: window -3.45 / +6.57, -4.43 / +5.51,
-*   -4.33 / +3.68 ps (10.0 / 9.9 / 8.0 ps wide, centres +1.56 / +0.54 / -0.32 ps), the opposite
-*   window +27.84 / +37.81, +28.78 / +36.74, +26.91 / +34.92 ps, ld_latency 1 at every corner; the
-*   bench model's run of the same deck in each CI run gives the figures the model uses. Against
-*   the design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the centre at typ is
-*   0.06 ps over, the upper side 1.6 ps over at typ and 0.5 ps at slow; fast is met (each edge
-*   +-1 ps, the deck's 2 ps step).
+*   above); the parameter deck (benches/params/lockdet.sh, the whole block) 265 / 243 / 238 s at
+*   typ / slow / fast in the clean-clone CI run of commit 72cbd79 (264 s at typ by hand); the costs
+*   of the earlier versions' decks are in notes/lockdet-history.md and notes/lockdet-bench-cost.md.
+* The parameter deck (benches/params/lockdet.sh with the corner's models, every circuit and the
+*   drawn sampler's extraction with the sink mirror 1:1, at the loop's tank amplitude, the
+*   sampler characteristic's lead-ins of benches/corners.sh): the bench model's run of it in the
+*   clean-clone CI run of commit 72cbd79 (run folders build/signoff/sspll/spec/model/CORNER/
+*   model-params/lockdet; model figures, the entries the model uses; scratch runs of 2026-12-22
+*   read the same to two decimals), from the pump null (26.798 / 32.147 / 43.361 ps), typ / slow /
+*   fast: window -3.445 / +6.573, -4.433 / +5.510, -4.328 / +3.684 ps (10.02 / 9.94 / 8.01 ps
+*   wide, centres +1.56 / +0.54 / -0.32 ps), the opposite window +27.842 / +37.810, +28.780 /
+*   +36.744, +26.911 / +34.918 ps (21.2 to 23.3 ps between the two), ld_latency 1 at every
+*   corner; the replica's held zero crossing +0.84 / +0.39 / -0.00 ps from the null (21.8 / 14.5 /
+*   33.2 mV/ps); pins 1.019 / 0.992 / 1.258 V peak differential. Against the design target (3 to
+*   5 ps a side, the centre within 1.5 ps of the null) the centre at typ is 0.06 ps over, the
+*   upper side 1.57 ps over at typ and 0.51 ps at slow; fast is met (each edge +-1 ps, the deck's
+*   2 ps step).
+* In the closed loop on transistors (bench loop: this block's front end and first flops on
+*   transistors beside the drawn sampler's extraction, the back end by its rule; the same CI run):
+*   5 reads over the final 20 reference cycles and none out of the window at every corner, 2 / 2
+*   / 1 out over the 24 cycles after the 12 ps reference step; the reference spur -47.266 /
+*   -44.182 / -47.586 dBc at typ / slow / fast.
 *
-* Not run with this version: the whole-block walk bench (LD_DECK=walk: the latency check, the window at
-*   the opposite crossing, the block's supply with its flops), the drawn sampler's extraction in the front-end walks above (they
-*   include circuits/sspd.spice; the parameter deck above takes the extraction), the drawn block (no layout), mismatch seeds (3 a corner exist
-*   from the version with nand latches; notes/lockdet-history.md), other tank amplitudes, supply
-*   and temperature steps.
+* Not run with this version: the whole-block walk bench (LD_DECK=walk: the block's supply with
+*   its flops; the parameter deck above covers the latency check and the window at the opposite
+*   crossing), the drawn sampler's extraction in the front-end walks above (they include
+*   circuits/sspd.spice; the parameter deck and the loop bench take the extraction), the drawn
+*   block (no layout), mismatch seeds (3 a corner exist from the version with nand latches;
+*   notes/lockdet-history.md), other tank amplitudes, supply and temperature steps.
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo
 xfe vdd vss inp inn trk trkb pls en qh qhb ql qlb ck lockdet_fe
 * the last four reference edges' reads, shifted on the comparators' reset (ck falling, with pls):

@@ -95,17 +95,28 @@
 *   those sampler entries and the filter scaled so reads 38.5 / 35.1 / 43.1 MHz and 61.6 / 60.4 /
 *   61.4 deg (typ / slow / fast), the ends 17 % and 14 % inside 30 and 50 MHz (their geometric
 *   mean, 38.9 MHz, near the window's, 38.7). An estimate from those files; the bench model
-*   measures the figures at each corner.
+*   measures the figures at each corner: in the clean-clone CI run of commit 72cbd79 (model, on
+*   the blocks' schematics and the drawn sampler's extraction; build/signoff/sspll/spec/model/
+*   CORNER/command.log, at the band the cold start at 500 MHz locks in) 40.861 / 32.806 / 43.591
+*   MHz and 60.97 / 61.11 / 61.32 deg at bands 6 / 2 / 11, inside 30 to 50 MHz at every corner.
+*   At slow the cold start locks in band 2 at 0.368 V, where Kvco is 611 MHz/V; openloop on the
+*   same parameter file at band 3 (0.636 V, 652 MHz/V: its own rule's band) reads 34.867 MHz and
+*   60.43 deg, beside the estimate's 35.1. The bench loopgain at typ in the same run: 41.320 MHz,
+*   60.84 deg.
 * Sizes (element values from an ngspice run of each element alone; typ / slow / fast):
-*   R1: rppd w 2 um, l 9.7 um: 1288 ohm at typ (a DC run of the element alone, scratch; 0.469 of
+*   R1: rppd w 2 um, l 9.7 um: 1288 ohm at typ (a DC run of the element alone, scratch; 1288.5 /
+*       1431.4 / 1159.2 ohm from the bench model's .ac deck of the block in the clean-clone CI run
+*       of commit 72cbd79, which solves R1, C1 and C2 from two frequencies; 0.469 of
 *       the former l = 21 um's 2749 / 3061 / 2468 ohm, benches/lpf/lpf_elements.sp, run folders
 *       build/me/capchk/rc-{typ,slow,fast}; its head resistance makes R1 not quite proportional
 *       to l).
 *   C1: four cap_cmim 56.7 x 56.7 um in parallel, about 4.83 pF each at typ (the former 54.7 um's
-*       4.497 / 4.947 / 4.048 pF by area), about 19.3 pF together (a single cap_cmim is kept under
-*       8 pF); about 1.50 fF/um2 with its edge.
-*   C2: cap_cmim 21.5 x 21.5 um, about 0.70 pF at typ (2.17 times the former 14.6 x 14.6 um's
-*       0.322 / 0.354 / 0.290 pF by area, a little less with its edge).
+*       4.497 / 4.947 / 4.048 pF by area), about 19.3 pF together (19.33 / 21.26 / 17.40 pF in
+*       that CI run's deck; a single cap_cmim is kept under 8 pF); about 1.50 fF/um2 with its
+*       edge.
+*   C2: cap_cmim 21.5 x 21.5 um, about 0.70 pF at typ (0.698 / 0.768 / 0.629 pF in that CI run's
+*       deck; 2.17 times the former 14.6 x 14.6 um's 0.322 / 0.354 / 0.290 pF by area, a little less
+*       with its edge).
 *   The capacitors were 53 x 53 and 14 x 14 um before the former run: the first element check read
 *   the sum of two admittances as one (notes/lpf-cap-value.md).
 *   The bandwidth moves with Kpd Kvco R1: the pump's gm tracks 1/R of the rppd bias resistor

@@ -53,6 +53,17 @@
 *   ref rise -> refo rise       143 / 194 / 108 ps
 *   supply current (the former RC line, benches/sspd/sspd_ripple.sp, real sspd load): 239 / 219 /
 *   264 uA; the chain's eight inv_1 add their switching charge (not rerun).
+* On the macro's loads (the bench model's decks in the clean-clone CI run of commit 72cbd79,
+* build/signoff/sspll/spec/model/CORNER/params.txt; schematic pulser: the sampler characteristic,
+* benches/sspd-char.sh, with the drawn sampler's extraction, the lock detector's gates and 8.5 +
+* 3.4 fF of wire on each clock, refo into 15 fF, times from the ref pin's mid-level rise at vdd/2;
+* the helper deck, benches/params/helper.sp, for refo into the pfd and refdiv4; typ / slow / fast):
+*   ref rise -> trk fall        167.7 / 226.9 / 125.5 ps   (sspd_t_sample)
+*   trk fall -> pls rise        143.8 / 200.9 / 107.3 ps   (sspd_td)
+*   Tp (pls high)               426.7 / 614.2 / 307.9 ps   (sspd_tp; +44 % / -28 % about typ)
+*   ref pin -> refo             146.0 / 196.9 / 112.8 ps   (helper deck)
+* Against the timing bench's loads above: trk falls 9 to 14 ps later, pls rises 7 to 11 ps sooner
+* after it and refo comes 3 to 5 ps later; Tp is the same within 1.2 ps.
 * Tp sets the detector gain (Kpd is proportional to Tp / Tref); its corner spread is +44 % / -28 %.
 * Sizes: kit cells picked for the delays above (measured, not from tables); the RC delay line
 * was first sized by running benches/pulser/pulser_timing.sp (l = 21, 18, 17 um tried), then cut to

@@ -92,21 +92,35 @@
 *     pump's null 1.7 / 1.9 / 0.5 ps (typ / slow / fast) before the held difference's zero, which
 *     the lock detector's window is centred on (its parameter deck, scratch runs); N2 = N1 takes
 *     the sinking path's extra 0.11 of current back: about 0.9 / 0.1 / 0.1 ps left, by the pulsed
-*     offset currents that those runs read (notes/sspd-sharp-edges.md).
+*     offset currents that those runs read (notes/sspd-sharp-edges.md); the lock detector's
+*     parameter deck in the clean-clone CI run of commit 72cbd79 put the held difference's zero
+*     0.84 / 0.39 / 0.00 ps after the pump's null (model figures).
 *   NE 1 / 0.13 um, NOFF 0.5 / 0.13 um, inverter IE1 pmos 1 / 0.13 um and IE2 nmos 0.5 / 0.13 um:
 *     minimum-length logic; CTG cap_cmim 8 x 8 um (about 96 fF) on tg.
 *
 * Figures (Kpd at lock, uA/ps; the loop model's sampler characteristic, benches/sspd-char.sh, and
-* the sign-off bench sspd, scratch runs of 2026-12-22, notes/sspd-sharp-edges.md):
+* the sign-off bench sspd; the scratch rows from runs of 2026-12-22, notes/sspd-sharp-edges.md):
 *                                   typ          slow         fast      fast / slow
 *   before these drivers, drawn     2.338        1.503        4.056     2.70 (model, CI run of de78cad)
 *   this version, schematic with
-*     estimated wire, RC Tp         4.216        3.352        5.950     1.78 (model)
+*     estimated wire, RC Tp         4.216        3.352        5.950     1.78 (model, scratch)
 *   drawn, with the pulser's gate-
-*     delay Tp and N2 at 4 um       4.890        3.954        6.314     1.60 (model)
-*                                   5.032        3.974        6.846     1.72 (bench sspd)
-* The sign-off figures on every corner are the bench sspd's (signoff/sspd.toml) and the bench
-* model's (params.txt "Kpd at lock"); README's results table carries them with their run.
+*     delay Tp and N2 at 4 um       4.890        3.954        6.314     1.60 (model, scratch)
+*                                   5.032        3.974        6.846     1.72 (bench sspd, scratch)
+*   the same, extracted layout, in
+*     the clean-clone CI run of     4.890        3.954        6.314     1.60 (model)
+*     commit 72cbd79                5.03199      3.97358      6.84599   1.72 (bench sspd)
+*     the bench above the model     +2.9 %       +0.5 %       +8.4 %
+* In that CI run (the bench: run folders build/signoff/sspd/spec/sspd/CORNER; the model:
+* build/signoff/sspll/spec/model/CORNER/params.txt) the bench read lock_dt_ps 28.27 / 34.72 /
+* 44.16, the held difference's fundamental 224.9 / 107.2 / 206.0 mV, kick-back 3.60 / 2.42 / 4.62
+* mV p-p on one pin, pins 1.029 / 1.004 / 1.256 V peak differential; the model's characteristic a
+* lock timing of 28.745 / 34.928 / 44.415 ps (least squares over +-5 ps 4.622 / 3.819 / 5.895
+* uA/ps). The row detector_gain (at least 2.4 uA/ps) is met at every corner; the spread from slow
+* to fast, 1.72 on the bench, is over the design's target of 1.5 (signoff/pending,
+* sspd_gain_spread). The same run's signoff/sspd.toml: DRC no violation, LVS 42 devices and 11
+* ports matched, 192.8 fF of extracted wire, 6480.5 um2. The datasheet's section 5
+* (Specification) gives the row with its run.
 * Tank load per side at 16 GHz on the extraction (benches/sspd/sspd_cin.sp, scratch): 14.4 to
 * 14.8 fF and 150 to 280 uS over the corners, track and hold within 0.3 fF of each other.
 * Junction areas: explicit for single-finger devices (as=ad=w*0.34u, ps=pd=2*(w+0.34u)); for

@@ -32,8 +32,9 @@
 #     5 and 9 must show edges 1 .. 4 (0 0) and 5 .. 8 (1 1). Every read is checked against what its
 #     timing was set for, and the rule at every clk125 read. Trap, 2.5 ps at most a step: its
 #     figures are an edge count and flags read far from any window edge (the capture flops change
-#     1118 to 1139 ps after the edge at typ against clk125's rise 550 ps after it, hundreds of ps
-#     from either limit). An in-window read right after a jump of 14 ps from above read hi at slow
+#     1129 to 1144 ps after the edge at typ against clk125's rise 550 ps after it in the clean-clone
+#     CI run of commit 72cbd79, hundreds of ps from either limit; 1118 to 1139 ps on the former
+#     block). An in-window read right after a jump of 14 ps from above read hi at slow
 #     (the block's memory of the former edge, about 0.16 of its timing in the sampler's current),
 #     so every in-window read follows the operating point or another in-window read.
 # The walk: 3 lead-in reference cycles at the grid's point 0, then 2 ps a reference edge on grid 1,
@@ -66,7 +67,8 @@
 # window of the lock detector with its drivers (about +0.5 ps, its header): 28.8 / 35.0 / 44.6 ps;
 # this deck read nulls 26.80 / 32.15 / 43.36 ps there (1.4 to 2.9 ps under the characteristic's
 # lock point) and windows -3.45 / +6.57, -4.43 / +5.51 and -4.33 / +3.68 ps from them (scratch runs
-# with the extracted sampler, 2026-12-22), every walked span's ends out of the window. Before, with the dummy track-and-hold and
+# with the extracted sampler, 2026-12-22, and the clean-clone CI run of commit 72cbd79 alike),
+# every walked span's ends out of the window. Before, with the dummy track-and-hold and
 # RW1/RW2 9.7 um: 53.85 + 1.40 / 44.82 + 1.30 / 21.04 + 0.57 ps; before that, the centres of the CI run of commit 29307d3 (55.9 / 47.7 / 21.3,
 # the block without the dummy), and first the schematic's nulls, which put slow's null 3.6 ps off
 # and failed the former 2.5 ps check. The script fails if a read at either end of a grid's walk
@@ -82,29 +84,32 @@
 # reference edge n shows, a side, the OR of the reads of edges n - ld_latency - 3 .. n -
 # ld_latency), each after a comment line naming the deck. An edge is the midpoint between the last
 # cycle read out of the window and the first read in it (2 ps apart: +-1 ps of quantisation).
-# Current figures (the model's entries, from the schematic blocks with the drawn sampler's
-# extracted layout: the header.spice and cells.spice of the clean-clone CI run of commit
-# e861a4a), runs by hand build/h-ld/G-typ, G-slow, G-fast (the decks as written now but for a
-# comment line; G-typ and G-fast the same traces, bit for bit, as build/h-ld/F4-typ and F4-fast):
-#   corner  ld_win_lo / hi ps  ld_win2_lo / hi ps  latency  null ps  (former deck, CI e861a4a)
-#   typ     -4.246 / 5.765     29.005 / 37.005     1        53.886   (29.006 / 37.006)
-#   slow    -2.360 / 5.647     28.873 / 36.880     1        44.876   (every entry the same)
-#   fast    -3.117 / 2.882     28.165 / 34.160     1        21.023   (-3.118, 28.166 / 34.161)
-# Every read on the same grid points as the former deck's (each window edge between the same two
-# points), so each entry is within 0.0015 ps of it before rounding (typ +0.0006 / +0.0007 /
-# -0.0003 / -0.0009, slow -0.0003 / -0.0002 / +0.0001 / +0.0004, fast +0.0005 / +0.0004 / -0.0015
-# / -0.0012 ps) and five entries move by 0.001 ps in the printed digit: the residue of the step
-# (gs leaves up to about 0.001 ps) and of the one-cycle fast walk (above), below a hundredth of
-# the edges' +-1 ps quantisation; no gs puts all four of fast's within their digits (the former
-# ld_win_lo_ps lies 0.00003 ps from a rounding edge). The null moved by -0.001 to -0.003 ps.
-# Cost: two runs side by side (the wall time about the walk's): walk + latency 305 + 164 /
-# 269 + 153 / 277 + 174 s of CPU at typ / slow / fast in the G runs (231 + 130 at typ and 229 +
-# 134 at fast in F4-typ, F4-fast: this machine's figures moved by about a quarter with its load).
-# Beside the former deck at typ on the same load (build/h-ld/M-typ: the walk, then the latency
-# deck, beside build/h-ld/base2-typ): 283 + 118 = 400 s against 818 s, 0.49 of it; the former
-# deck took 1031 / 1023 / 939 s in the clean-clone CI run of commit e861a4a, so about 500 / 500 /
-# 460 s there. In the clean-clone CI run of commit 5554fab: 534 / 545 / 494 s (walk and latency), the
-# entries as the G runs give them at every corner.
+# Current figures (the model's entries in the clean-clone CI run of commit 72cbd79: the schematic
+# blocks with the drawn sampler's extraction, the lead-ins of benches/corners.sh; run folders
+# build/signoff/sspll/spec/model/CORNER/model-params/lockdet, the entries in that corner's
+# params.txt; model figures):
+#   corner  ld_win_lo / hi ps  ld_win2_lo / hi ps  latency  null ps  width / centre ps
+#   typ     -3.445 / 6.573     27.842 / 37.810     1        26.798   10.019 / +1.564
+#   slow    -4.433 / 5.510     28.780 / 36.744     1        32.147    9.943 / +0.539
+#   fast    -4.328 / 3.684     26.911 / 34.918     1        43.361    8.012 / -0.322
+# The scratch runs of 2026-12-22 (null_guess above) read the same to their two decimals. Every
+# walked span's ends read out of its window; lo below and hi above the lock window, hi below and
+# lo above the opposite one, no read with both flags. The replica's held difference crosses zero
+# +0.841 / +0.390 / -0.004 ps from the null (slope 21.78 / 14.47 / 33.16 mV/ps; the sampler's own
+# held difference within 0.003 ps of it); the pins 1.019 / 0.992 / 1.258 V peak differential
+# (mean); the deck's lock detector supply (the front end, its clock inverter, the first history
+# flops and the six clock-input stand-ins) 153.0 / 135.9 / 180.4 uA. The latency run read every
+# edge as set (x i i i i h h l l) and gave ld_latency 1 at every corner (2 of 2 clk125 reads
+# checked): the capture flops change 1128.8 to 1144.4 / 1586.3 to 1606.4 / 827.3 to 836.2 ps after
+# edge n, clk125 rises 550.4 / 764.3 / 405.4 ps after its edge, which leaves 1406.0 / 1157.8 /
+# 1569.2 ps of setup and 578.3 / 822.0 / 421.9 ps of hold. Against the design target (3 to 5 ps a
+# side, the centre within 1.5 ps of the null): typ's upper side 1.57 ps over and its centre 0.06
+# ps over, slow's upper side 0.51 ps over, fast met (circuits/lockdet.spice).
+# Cost in that run (8 cores, the bench scripts' ngspice runs in 5 run slots): walk + latency
+# 182.7 + 81.8 / 163.9 + 78.7 / 168.0 + 69.4 s of user CPU at typ / slow / fast (265 / 243 / 238
+# s with system time, the bench model's "lock detector" part), two runs side by side, the wall
+# time about the walk's (218 / 164 / 168 s). The figures and costs of the former block and the
+# former decks: notes/lockdet-deck-header-history-2.md.
 # notes/lockdet-deck-cost.md has the history (and what was tried and not taken).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)

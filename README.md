@@ -681,8 +681,8 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
-`bash .ci/run` took 49.7 minutes of wall time and 319.7 CPU-minutes on this machine's 8 cores at
-commit de78cad (the costs below).
+`bash .ci/run` took 43.5 minutes of wall time and 247.1 CPU-minutes on this machine's 8 cores at
+commit 72cbd79 (the costs below).
 
 ### What the sign-off costs
 

@@ -122,9 +122,9 @@ takes the idle pfd, fcount, cml2cmos, tspc4, retime, the held-off hdiv4 pair and
 gate-holding cells and the lock detector's back end as views
 (benches/views.spice, notes/loop-views.md) and so leaves out about 0.1 mW of their draw (88 uA of
 vdd at typ in notes/loop-views.md's check, with the former pfd view, which kept only the nand2 on
-ref, as the recorded run's deck did; benches/views.spice now keeps the pfd's first ref-side
-divider stage too, whose 7.2 uA at typ it draws, so about 81 uA would be left out: arithmetic, not
-yet in a recorded run). Where the draw goes: in power-down and FAIL, about 0.33 mA of vdd's
+ref; the recorded run's deck keeps the pfd's first ref-side divider stage too, whose 7.2 uA at
+typ it draws, so about 81 uA are left out: arithmetic on that check, not measured in the run).
+Where the draw goes: in power-down and FAIL, about 0.33 mA of vdd's
 0.55 mA is fllcp's hold divider (hold = 1 in those states; fllcp's header: 332 uA) and most of the rest the pulser,
 refdiv4, retime and the pfd's reference-side dividers, which run on the reference; the 0.62 mA from
 vddh is the vco's and div2's rppd bias dividers (about 0.5 and 0.12 mA, their headers), which pd
@@ -195,42 +195,44 @@ CI run of commit 7b3088d (band tables on transistors, extracted sampler; read at
 linear between the tables' points: arithmetic on that run's files) are 16.94 / 16.31 / 17.61 GHz
 at typ / slow / fast. At typ and fast they lie above 16.4 GHz, so 487.5 to 512.5 MHz takes four
 trials; at slow, where the lock detector's dummy track-and-hold has lowered every band, a
-reference above 509.6 MHz takes a fifth, as the cold start at 512.5 MHz below does (the RTL's
-header gives the same figures, from the same files).
+reference above 509.6 MHz takes a fifth (the RTL's header gives the same figures, from the same
+files). On the recorded run's parameter files (section 5; the same arithmetic) they are 16.92 /
+16.29 / 17.59 GHz, so at slow a reference above 508.95 MHz takes a fifth trial, as that run's
+cold start at 512.5 MHz below does.
 
 Cold start to lock in the model (the bench model's cold starts: the loop model around the
 Verilated logic on that bench's own parameter files, from the release of reset with vctl at
 hold_v_mid, at 487.5, 500 and 512.5 MHz): the row lock_time (section 5) takes the worst of the
 three references at each corner, inside the specification's 4 us. The recorded run's cold starts
-per reference (its model/CORNER/cold.txt) are not at hand here, so its per-reference figures were
-not rechecked; what the runs at hand give:
-- fast: 2.913 / 2.840 / 2.771 us at 487.5 / 500 / 512.5 MHz (bands 14 / 11 / 8 at lock), the
-  cold starts of the bench model of the clean-clone CI run of commit e861a4a, whose model figures
-  are the recorded run's to their printed digits (README, Results), as `sspll-model cold` on that
-  run's fast parameter file with two band edges moved by 0.1 MHz read them again
-  (notes/osc-deck-cost.md): their worst is the row's fast figure;
-- slow: the worst is the start at 512.5 MHz (`signoff/pending`, lock_time_target, from the CI runs of
-  commits e861a4a and 5554fab); the 487.5 and 500 MHz starts, and every typ start, were not
-  rechecked for the recorded run;
-- on the parameter files of the bench model of the clean-clone CI run of commit 7b3088d
-  (tests/cases/model/params-CORNER.txt, `sspll-model cold` on them with the model as it stands,
-  which reads that run's own cold starts again): typ 2.921 / 2.896 / 2.763 us (band 9 / 6 / 4 at
-  lock), slow 2.946 / 2.848 / 3.926 us (band 5 / 3 / 0), fast 2.896 / 2.848 / 2.771 us (band 14 /
-  11 / 8) at 487.5 / 500 / 512.5 MHz.
+per reference (the clean-clone CI run of commit 72cbd79, build/signoff/sspll/spec/model/CORNER/
+cold.txt; model), lock = 1 at the pin after reset release, with the band at lock:
+
+| corner | 487.5 MHz | 500 MHz | 512.5 MHz | row lock_time |
+|---|---|---|---|---|
+| typ | 2.970 us (band 9) | 2.880 us (band 6) | 2.779 us (band 4) | 2.9703 us |
+| slow | 3.036 us (band 5) | 3.208 us (band 2) | 3.403 us (band 0) | 3.4029 us |
+| fast | 2.929 us (band 14) | 2.872 us (band 11) | 2.779 us (band 8) | 2.9292 us |
+
+Every start enters the hand-over after four trials (2.207 / 2.152 / 2.100 us at 487.5 / 500 /
+512.5 MHz) but slow's at 512.5 MHz, which takes five. On the parameter files of the bench model of
+the clean-clone CI run of commit 7b3088d (tests/cases/model/params-CORNER.txt, the files the
+logic's bench reads; `sspll-model cold` on them with the model as it stands, which reads that
+run's own cold starts again): typ 2.921 / 2.896 / 2.763 us (band 9 / 6 / 4 at lock), slow 2.946 /
+2.848 / 3.926 us (band 5 / 3 / 0), fast 2.896 / 2.848 / 2.771 us (band 14 / 11 / 8) at 487.5 /
+500 / 512.5 MHz.
 
 At slow and 512.5 MHz the search takes five trials and enters the hand-over at 2.521 us (the fifth
 trial's 54 cycles after the four trials' 269) in band 0, the top band, which reads fast at the
-search's hold voltage (on the file of the CI run of commit 7b3088d its table gives 16.50 GHz at
-hold_v_mid against 16.40 GHz, +0.6 %: arithmetic on that file) and so is F; there the sub-sampling
-loop grabs the oscillator by itself (ss_en = 1, fcp_en = 0: the helper's pump is off in the
-hand-over, and no pull-in is made), and its grab takes about 0.866 us: CERT, which the logic enters
-at the run's 8th in-window read, comes at about 3.387 us, 73 cycles (0.570 us) before lock = 1 at
-the pin (arithmetic on the row's slow figure, 3.9571 us, since the count from CERT's entry to lock
-and the hand-over's entry after five trials are fixed by the logic; the recorded run's trace was
-not read). So the start locks past the 3.6 us of the lock-time target (`signoff/pending`,
-lock_time_target). On the file of the CI run of commit 7b3088d the same start's trace
-(`sspll-model cold ... --fref 512.5e6`) reads the hand-over at 2.521 us, CERT at 3.356 us and lock
-at 3.926 us.
+search's hold voltage (on the recorded run's file its table gives 16.48 GHz at hold_v_mid, 0.564
+V, against 16.40 GHz, +0.5 %: arithmetic on that file) and so is F; there the sub-sampling loop
+grabs the oscillator by itself (ss_en = 1, fcp_en = 0: the helper's pump is off in the hand-over,
+and no pull-in is made). In the recorded run's trace (cold.txt) CERT, which the logic enters at
+the run's 8th in-window read, comes at 2.833 us, a grab of 0.312 us, LOCKED at 3.395 us and lock =
+1 at the pin at 3.403 us: inside the 3.6 us of the lock-time target. On the file of the CI run of
+commit 7b3088d the same start's trace (`sspll-model cold ... --fref 512.5e6`) reads the hand-over
+at 2.521 us, CERT at 3.356 us (a grab of 0.835 us) and lock at 3.926 us, past the target. That
+file holds the former sampler (Kpd at lock 1.503 uA/ps at slow, against the recorded run's 3.954)
+and filter; the shorter grab was not traced to either.
 
 The logic's closed-loop bench (logic, around the loop model) in the clean-clone CI run of commit
 7b3088d, on the parameter files then committed as tests/cases/model/params-typ.txt, ...-slow.txt,
@@ -251,7 +253,10 @@ hold voltage it runs 1684 ppm slow, less than one count of the trial window; dep
 divider chain's start phase and the helper's wake the count reads it one count slow, the search
 takes the fast-side neighbour, band 2 (lock point 0.333 V), and the pull-in from mid-rail takes
 1.3 us before the 640 ns of the lock certificate. Not yet mended; `signoff/pending` lists it
-(logic_bench, lock_time_target). Not restated on the present files: the spread over the helper's
+(logic_bench). On the recorded run's slow file band 3 runs 2862 ppm slow at hold_v_mid
+(arithmetic on its table), and that run's cold start at 500 MHz hands over in band 3 and locks in
+band 2 at 0.368 V (the table above), in 3.208 us; the logic's bench was not run on those files.
+Not restated on the present files: the spread over the helper's
 wake and the forced band's lock time, which the bench at commit 098b9f7 gave on placeholder
 lock-detector entries (typ 2.970-3.077 / 2.840-2.864 / 2.786 us at 487.5 / 500 / 512.5 MHz over
 every wake it tried; a forced band 1.584 to 1.632 us, no search).
@@ -288,11 +293,29 @@ notes/lockdet-spur.md); it shares the replica's drivers, so the load hands over 
 block alone on ideal 16 GHz sines, the real pulser; its header).
 
 **Its windows.** At the loop's own tank amplitude they are the bench model's lock detector deck's
-(benches/params/lockdet.sh: the whole block beside the drawn sampler's extraction on one tank at the
-loop's amplitude, 2 ps a reference edge across both crossings, each edge to +-1 ps), the ld_win_*
-entries of the CI run's model/CORNER/params.txt (model figures); that deck has not been run on this
-version outside CI. On the schematic, from its header's front-end walks (benches/lockdet/run.sh with
-LD_DECK=walkfe: the front end beside circuits/sspd.spice on the tank at 1.16 to 1.18 V peak
+(benches/params/lockdet.sh: the front end and its first history flops beside the drawn sampler's
+extraction on one tank at the loop's amplitude, 2 ps a reference edge across both crossings, each
+edge to +-1 ps; the whole block for the latency), the ld_win_* entries of the recorded run's
+build/signoff/sspll/spec/model/CORNER/params.txt (the clean-clone CI run of commit 72cbd79; model
+figures, the windows the model uses; scratch runs of the same deck on 2026-12-22 read the same to
+two decimals), dt - null:
+
+| | typ | slow | fast |
+|---|---|---|---|
+| pump null (dt) | 26.798 ps | 32.147 ps | 43.361 ps |
+| window at the lock crossing | -3.445 / +6.573 ps | -4.433 / +5.510 ps | -4.328 / +3.684 ps |
+| width / centre | 10.02 / +1.56 ps | 9.94 / +0.54 ps | 8.01 / -0.32 ps |
+| window near the opposite crossing | +27.842 / +37.810 ps | +28.780 / +36.744 ps | +26.911 / +34.918 ps |
+| ld_latency | 1 | 1 | 1 |
+| the replica's held zero crossing from the null, its slope | +0.84 ps, 21.8 mV/ps | +0.39 ps, 14.5 mV/ps | -0.00 ps, 33.2 mV/ps |
+| pins (mean, peak differential) | 1.019 V | 0.992 V | 1.258 V |
+
+Against the block's design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the
+upper side is 1.57 ps over at typ and 0.51 ps at slow and typ's centre 0.06 ps over; fast is met.
+The two windows lie 21.2 to 23.3 ps apart.
+
+On the schematic, from its header's front-end walks (benches/lockdet/run.sh with LD_DECK=walkfe:
+the front end beside circuits/sspd.spice on the tank at 1.16 to 1.18 V peak
 differential at the pins, the real pulser, nominal devices, 1 ps a reference edge, so each edge to
 +-0.5 ps, 21 measured reference cycles, walked later and again earlier; scratch runs for commit
 5629b03, with the main sampler's sink mirror N2 then at 3.55 um: at 4 um its null lies about 0.8 /
@@ -312,60 +335,65 @@ refdiv4; the same scratch runs):
 | kick-back on one pin (differential below 1e-8 mV) | 2.63 mV p-p | 1.46 mV p-p | 4.36 mV p-p |
 | supply from vdd, en = 1 / en = 0 (ideal drive) | 199.6 / 57.0 uA | 179.6 / 46.8 uA | 265.4 / 72.9 uA |
 
-Against the block's design target (3 to 5 ps a side, the centre within 1.5 ps of the null): met
-at every corner in both directions on these walks (narrowest side 3.11 ps, widest 4.67 ps,
-centres -0.17 to +0.67 ps). A read near the upper edge depends on the walk's direction (the two
-directions' upper edges lie 1.3 ps apart, more than their grids' 1 ps allows). The window follows
-the replica's held slope, and with it the tank's amplitude: at the loop's own (corner_amp of
-benches/corners.sh, 1.04 / 1.02 / 1.27 V peak differential) the header expects it about 12 %
-wider at typ and slow and 7 % narrower at fast (not run). Against the former block the kick-back
-on one pin doubled (common mode; the cause was not isolated), the tank load rose by 0.4 to 0.5 fF
-a side and the supply with en = 0 by about 20 uA (the drivers now switch the gates whose charge
-the pulser gave before). The former block (RW1/RW2 9.7 um, switches on trk and trkb, vcm 0.845 V,
-beside the former sampler) read -4.246 / +5.765, -2.360 / +5.647 and -3.118 / +2.882 ps at typ /
-slow / fast, 10.0 / 8.0 / 6.0 ps wide, at the loop's amplitude in the bench model's deck of the
-clean-clone CI run of commit 7b3088d: the windows of the committed parameter files that the
-logic's bench reads (section 4).
+Against the block's design target: met at every corner in both directions on these walks
+(narrowest side 3.11 ps, widest 4.67 ps, centres -0.17 to +0.67 ps). A read near the upper edge
+depends on the walk's direction (the two directions' upper edges lie 1.3 ps apart, more than their
+grids' 1 ps allows). The window follows the replica's held slope, and with it the tank's
+amplitude: at the loop's own (corner_amp of benches/corners.sh, 1.04 / 1.02 / 1.27 V peak
+differential) the header expected it about 12 % wider at typ and slow and 7 % narrower at fast;
+the recorded run's deck there, on the extraction and a 2 ps grid (the table above, so not like
+for like), reads it 25 % and 24 % wider and 11 % narrower than these walks walking later. Against
+the former block the kick-back on one pin doubled (common mode; the cause was not isolated), the
+tank load rose by 0.4 to 0.5 fF a side and the supply with en = 0 by about 20 uA (the drivers now
+switch the gates whose charge the pulser gave before). The former block (RW1/RW2 9.7 um, switches
+on trk and trkb, vcm 0.845 V, beside the former sampler) read -4.246 / +5.765, -2.360 / +5.647
+and -3.118 / +2.882 ps at typ / slow / fast, 10.0 / 8.0 / 6.0 ps wide, at the loop's amplitude in
+the bench model's deck of the clean-clone CI run of commit 7b3088d: the windows of the committed
+parameter files that the logic's bench reads (section 4).
 
 **Its latency and why four edges.** The rising clk125 edge after reference edge n shows on ld_hi and
 ld_lo the OR of the reads of edges n - 4 .. n - 1 a side (in the model's terms ld_latency = 1: edges
 n - ld_latency - 3 .. n - ld_latency), in-window only when all four were; the logic's input register
 takes it at the next rising clk125 edge, after edge n + 4. Each edge's read is in exactly one clk125
-read. The count was set from the timing (the first history flops change 0.87 to 1.49 ns after edge
-n, clk125 rises 0.41 to 0.76 ns after its edge; the decks of the clean-clone CI run of commit
-7b3088d read 0.87 to 1.49 and 0.41 to 0.76 ns again) and checked against every clk125 read of the
-parameter deck (on the former block; not rerun with the drivers, whose comparators' clock and logic
-are unchanged: its header); those walks change their reads at few edges, so one corner's check does
-not tell 1 from its neighbours (typ fits 1 and 2, fast 0 and 1), and only 1 fits every read at all
+read. The count was set from the timing (on the former block the first history flops changed 0.87 to
+1.49 ns after edge n and clk125 rose 0.41 to 0.76 ns after its edge, in the decks of the clean-clone
+CI run of commit 7b3088d) and checked against every clk125 read of the parameter deck. On the
+present block, in the recorded run's latency runs (the whole block, every edge read as its timing
+was set), the first history flops change 0.83 to 1.61 ns after edge n and clk125 rises 0.41 to
+0.76 ns after its edge over the three corners, which leaves 1.16 to 1.57 ns of setup and 0.42 to
+0.82 ns of hold at the clk125 edge that takes them, and ld_latency 1 fits every checked read (two a
+corner). The former block's walks changed their reads at few edges, so one corner's check did not
+tell 1 from its neighbours (typ fit 1 and 2, fast 0 and 1), and only 1 fit every read at all
 three. After en rises the first reads show "fired" on both sides until four reads have entered the
 history. The OR is there because clk125 rises once every four reference edges: a read of one edge a
 clk125 cycle would not see an oscillator 3906 ppm (1 / 256) off, whose timing walks half a period,
 31.25 ps, a clk125 cycle and lands in the two windows in turn at every read. Four edges 7.8 ps apart
 span 23.4 ps, more than any window's width (6 to 10 ps on the former block, 7 to 9 ps in the present
-one's walks), and no step of 7.8 ps crosses the 21 to 25 ps between the two windows, so one of the
-four is out at every read (the model reads the same OR; its test_lockcount walks that case).
+one's walks, 8.0 to 10.0 ps in the recorded run's deck), and no step of 7.8 ps crosses the 21 to 25
+ps between the two windows (21.2 to 23.3 ps in the recorded run), so one of the four is out at
+every read (the model reads the same OR; its test_lockcount walks that case).
 
-In the closed loop on transistors (bench `loop`: the front end and first flops on transistors, the
-back end by its rule) the recorded run's reads over the final 20 reference cycles and over the 24
-cycles after the 12 ps step are the project's rows lockdet_locked, lockdet_reads and lockdet_step
-(section 5, below its table), on the former block. Not run on the present block (the parameter
-deck and the loop bench only inside CI, no such run recorded here yet): the parameter deck and the
-whole-block walk bench (the latency check, the window at the opposite crossing, the
-supply with its flops), the loop bench (the reference spur), the drawn sampler's extraction
-beside it, mismatch (3 samples a corner exist of the version with nand latches; samples 4 to 20
+In the closed loop on transistors (bench `loop`: the front end and first flops on transistors
+beside the drawn sampler's extraction, the back end by its rule) the recorded run's reads over the
+final 20 reference cycles and over the 24 cycles after the 12 ps step are the project's rows
+lockdet_locked, lockdet_reads and lockdet_step (section 5, below its table), on the present block:
+5 reads and none out of the window at every corner at lock, 2 / 2 / 1 out after the step. Not run
+on the present block: the whole-block walk bench (the block's supply with its flops; the parameter
+deck covers the latency and the opposite window), the front-end walks beside the drawn sampler's
+extraction, mismatch (3 samples a corner exist of the version with nand latches; samples 4 to 20
 not run at all), other tank amplitudes, supply and temperature steps (its header).
 
 **Lock.** The logic declares lock after LCERT = 80 consecutive in-window reads (one a clk125
 cycle, 8 ns) with the hand-over's count within TOL = 4 counts of 8 W (sections 2 and 3). Each read
 is the OR of four reference edges, so 80 reads cover 320 consecutive edges, 640 ns (80 x 8 ns) at
 500 MHz. A loop off by e walks its sampled timing e x 640 ns over them, so 80 in-window reads
-certify e < width / 640 ns: with the present block's widths on the schematic walks, 7.0 to
-9.0 ps, 10.9 to 14.1 ppm, under the 20 ppm (with the former block's widths at the loop's amplitude
-in the clean-clone CI run of commit 7b3088d, 10.0 / 8.0 / 6.0 ps, 15.6 / 12.5 / 9.4 ppm at typ /
-slow / fast; arithmetic on the figures above, not a run; the widths at the loop's amplitude on
-the present block are the CI run's). The margins left: at 512.5 MHz the 80 reads last 624 ns,
-so 9.0 ps gives 14.4 ppm, and 9.0 ps 12 % wider (the header's expectation at the loop's
-amplitude) 16.2 ppm; a width of 12.5 ps reaches the 20 ppm there.
+certify e < width / 640 ns: with the present block's widths at the loop's amplitude in the
+recorded run's deck, 10.02 / 9.94 / 8.01 ps, 15.7 / 15.5 / 12.5 ppm at typ / slow / fast, under
+the 20 ppm (on its schematic walks, 7.0 to 9.0 ps, 10.9 to 14.1 ppm; with the former block's widths
+at the loop's amplitude in the clean-clone CI run of commit 7b3088d, 10.0 / 8.0 / 6.0 ps, 15.6 /
+12.5 / 9.4 ppm; arithmetic on the figures above, not a run). The margins left: at 512.5 MHz the 80
+reads last 624 ns, so typ's 10.02 ps gives 16.1 ppm; a width of 12.5 ps reaches the 20 ppm
+there.
 The count rules out a static timing at a wrong frequency: a wrong harmonic reads 12 counts off and
 a walk of 31.25 ps a reference edge (1.5625 %, which both windows read in-window at every edge) 6.
 
@@ -375,11 +403,12 @@ drop lock and start a new search. For a loop that walks at e, from anywhere insi
 writes the width 2 X), ld_lat the cycles from the reference edge read to the clk125 edge at which
 the logic's input flops take it (with this circuit edge m's read is shown at the first rising
 clk125 edge after edge m + 1 and taken at the next: about 1.3 to 2.1 cycles, arithmetic on the
-header's timing): at 20 ppm 50 ns a ps of width plus those, so 350 to 450 ns for the present
-block's 7.0 to 9.0 ps on the schematic walks, and 500 / 400 / 300 ns (62.5 / 50 / 37.5 cycles) at
-typ / slow / fast on the former block's widths of the CI run of commit 7b3088d; at 100 ppm a fifth
-of that. Valid while e x 8 ns stays below the gap to the other window (31.25 ps less the width,
-21 to 25 ps: e below about 0.26 %). lol stays set after the new search
+header's timing): at 20 ppm 50 ns a ps of width plus those, so about 500 / 500 / 400 ns (62.6 /
+62.1 / 50.1 cycles) at typ / slow / fast for the present block's widths in the recorded run's deck
+(350 to 450 ns for its 7.0 to 9.0 ps on the schematic walks, and 500 / 400 / 300 ns on the former
+block's widths of the CI run of commit 7b3088d); at 100 ppm a fifth of that. Valid while e x 8 ns
+stays below the gap to the other window (21.2 to 23.3 ps in the recorded run, 21 to 25 ps before:
+e below about 0.26 %). lol stays set after the new search
 has locked again, until restart or reset. In the model, every ramp of the logic's bench set lol
 within that time, and no hold of a locked loop (100 us in hold_F) set it: in the clean-clone CI
 run of commit 7b3088d on the parameter files then committed (their windows from the lock
@@ -398,61 +427,64 @@ count by one a ns. The search assumes a monotonic bank.
 ## 5. Specification
 
 The specification's rows, each with its limit, its figure at each corner, where it comes from and
-the run that made it. Recorded run: the clean-clone CI run of commit de78cad (`bash .ci/run` in a
-fresh clone, 2026-12-21), made by `scripts/results-table` from that run's spec folder (signoff's
-`spec/table.md` and `spec/values.csv`), with "transistors, extracted sampler" written for the rows
-whose benches hold the sampler; the row detector_gain from the same run's sampler configuration;
-every figure the same to its printed digit as in the CI run of commit 5554fab. That run is of
-the design before the sampler's own sampling-edge drivers, the pulser's chain of inverters, the
-re-centred loop filter and the lock detector's drivers (commits 05b8e02 to 3b0ac25), and of the
-former bench `sspd` (every corner's copies clocked with the typical pulser's edges on a 1.2 V
-tank): its figures are not those of the circuits as they stand, and no CI run of these is
-recorded here yet. "Met on the
-schematic" is signoff's word for a row of the macro's configuration, whose blocks are their
-transistor schematics but for the sampler, whose extracted layout every bench that holds it
-simulates. A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
-The loop bench starts near lock from the presets 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V at typ /
-slow / fast (benches/corners.sh) and steps the reference by 12 ps at edge 6 of 50 cycles, with the
-idle pfd, fcount, cml2cmos, tspc4 and retime, the held-off hdiv4 pair, fllcp's gate-holding cells
-and the lock detector's back end by views (benches/views.spice, notes/loop-cost-cut.md,
-notes/loop-cost-cut-2.md), so its power_mw leaves out about 0.1 mW of those blocks' draw. How the
-run ended: `make test` passed; `signoff run signoff/sspll.toml` ended SIGNOFF OPEN (its spec check
-26 of 30 items, the four failed ones listed; faults 3 of 3) and `signoff run signoff/sspd.toml`
-SIGNOFF OPEN (DRC 0 errors, LVS match, detector_gain listed; fault 1 of 1), every failed item
-listed in `signoff/pending`; the planted faults were caught (faults 3 of 3 in the macro's
-configuration in 224 s: lpf_r1_width by bandwidth_blocks at 24.07 MHz, vco_bank_units by
-osc_overlap_typ at -746.9 MHz, logic_state_reset by the reset test, which exited 1 and printed
-`reset-test: FAILED`; 1 of 1 in the sampler's: layout_open_via by LVS); 49.7 minutes and 319.7
-CPU-minutes in all.
+the run that made it. Recorded run: the clean-clone CI run of commit 72cbd79 (`bash .ci/run` in a
+fresh clone, 2026-12-22), made by `scripts/results-table` from that run's spec folder (signoff's
+`spec/table.md` and `spec/values.csv` under build/signoff/sspll), with "transistors, extracted
+sampler" written for the rows whose benches hold the sampler; the row detector_gain from the same
+run's sampler configuration (its `spec/table.md` and `spec/values.csv` under build/signoff/sspd).
+The run is of the circuits as this datasheet describes them: the sampler with its own
+sampling-edge drivers, the pulser's chain of inverters, the re-centred loop filter, the lock
+detector's drivers and the bench `sspd` on the sampler's own pulser (the commits after it change
+headers, notes and documents only). "Met on the schematic" is signoff's word for a row of the
+macro's configuration, whose blocks are their transistor schematics but for the sampler, whose
+extracted layout every bench that holds it simulates. A mismatch row gives the worst of its 20
+samples at each corner (the range, for duty). The loop bench starts near lock from the presets 6
+/ 3 / 11 at 0.523 / 0.625 / 0.707 V at typ / slow / fast (benches/corners.sh) and steps the
+reference by 12 ps at edge 6 of 50 cycles, with the idle pfd, fcount, cml2cmos, tspc4 and retime,
+the held-off hdiv4 pair, fllcp's gate-holding cells and the lock detector's back end by views
+(benches/views.spice, notes/loop-cost-cut.md, notes/loop-cost-cut-2.md), so its power_mw leaves
+out about 0.1 mW of those blocks' draw. The model's bandwidth and phase margin are at the band its
+cold start at 500 MHz locks in: 6 / 2 / 11 (at slow band 2 at 0.368 V, where the band's slope is
+611 MHz/V). How the run ended: `make test` passed; `signoff run signoff/sspll.toml` ended SIGNOFF
+OPEN (its spec check 27 of 30 items, the three failed ones, agreement, quadrature and
+logic_bench, listed in `signoff/pending`; faults 3 of 3) and `signoff run signoff/sspd.toml`
+SIGNOFF PASS (DRC no violation, LVS 42 devices and 11 ports matched, the extraction 192.8 fF of
+wire, spec 2 of 2 with detector_gain met; fault 1 of 1); the planted faults were caught (3 of 3
+in the macro's configuration in 123 s: lpf_r1_width by bandwidth_blocks at 23.788 MHz,
+vco_bank_units by osc_overlap_typ at -745.3 MHz, logic_state_reset by the reset test, which exited
+1 and printed `reset-test: FAILED`; 1 of 1 in the sampler's: layout_open_via by LVS); 43.5 minutes
+of wall time and 247.1 CPU-minutes on 8 cores in all. Rows bandwidth and detector_gain, missed in
+the former recorded run (the clean-clone CI run of commit de78cad, of the design before these
+changes), are met in this one.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.5971 | 13.9808 | 15.2844 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3608 | 16.7102 | 18.0114 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 164.6 | 113.4 | 191.4 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.921 | 3.9571 | 2.9128 | us | met on the schematic | model | CI run of commit de78cad |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 39.61 | 29.925 | 58.876 | MHz | missed on the schematic; pending | model | CI run of commit de78cad |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 61.52 | 62.49 | 57.37 | deg | met on the schematic | model | CI run of commit de78cad |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic | model | CI run of commit de78cad |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.111 | 0.1121 | 0.1119 | ps | met on the schematic (stretch) | model | CI run of commit de78cad |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit de78cad |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 1.271 | 12.7826 | 0.6279 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -44.467 | -43.854 | -44.318 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -44.467 | -43.854 | -44.318 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit de78cad |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.4451 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit de78cad |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 29.01 | 20.64 | 21.59 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit de78cad |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit de78cad |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit de78cad |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit de78cad |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit de78cad |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit de78cad |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit de78cad |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit de78cad |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 3.40396 | 2.34663 | 4.61068 | uA/ps | missed at slow; pending | extracted layout | CI run of commit de78cad (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.967 | 15.2752 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9925 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.2 | 190.9 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9703 | 3.4029 | 2.9292 | us | met on the schematic | model | CI run of commit 72cbd79 |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.861 | 32.806 | 43.591 | MHz | met on the schematic | model | CI run of commit 72cbd79 |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 61.11 | 61.32 | deg | met on the schematic | model | CI run of commit 72cbd79 |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1101 | 0.1071 | 0.1083 | ps | met on the schematic | model | CI run of commit 72cbd79 |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1101 | 0.1071 | 0.1083 | ps | met on the schematic (stretch) | model | CI run of commit 72cbd79 |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 72cbd79 |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.7514 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.7514 | 1.9307 | 1.7918 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.266 | -44.182 | -47.586 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.266 | -44.182 | -47.586 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 72cbd79 |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7292 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 20.75 | 57.51 | 9.22 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 72cbd79 |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 72cbd79 |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 72cbd79 |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit 72cbd79 |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 72cbd79 |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 72cbd79 |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.03199 | 3.97358 | 6.84599 | uA/ps | met | extracted layout | CI run of commit 72cbd79 (signoff run signoff/sspd.toml) |
 
 helper_range reads "at least" at typ and fast: the bench runs the chain at its fixed points,
 12.0 GHz first, and stops there when that passes, as it did at typ and fast (signoff prints the
@@ -462,18 +494,45 @@ former search's 11.7 GHz lies between the points; benches/model.sh).
 Also from the bench `logic` in the same run (the project's own rows, logic): reset_value_errors 0
 and reset_leave_pd_off 0 (rows logic_reset_values and logic_reset_leave_pd, at most 0).
 
-The project's rows on the lock detector in the closed loop on transistors (bench `loop`, the front
-end and first flops on transistors, the back end by its rule; the same run), met at every corner:
-lockdet_locked, 0 reads outside the window over the final 20 reference cycles (ld_out_final; at
-most 0); lockdet_reads, 5 reads taken there (ld_reads_final; at least 4); lockdet_step, 1 read
-outside the window over the 24 cycles after the 12 ps reference step (ld_out_step; at least 1: the
-step from near lock reaches +8.5 to +11.5 ps, past the window's upper edge for one read).
+The project's rows on the lock detector in the closed loop on transistors (bench `loop`, the
+present block's front end and first flops on transistors beside the drawn sampler's extraction,
+the back end by its rule; the same run), met at every corner: lockdet_locked, 0 reads outside the
+window over the final 20 reference cycles (ld_out_final; at most 0); lockdet_reads, 5 reads taken
+there (ld_reads_final; at least 4); lockdet_step, 2 / 2 / 1 reads at typ / slow / fast outside the
+window over the 24 cycles after the 12 ps reference step (ld_out_step; at least 1: the step from
+near lock takes the timing to 13.5 / 15.4 / 12.1 ps after lock, past the window's upper edge).
+
+**The sampler's gain** (row detector_gain: the bench `sspd`, benches/sspd.sh and benches/sspd.sp,
+on the drawn block's extraction; beside it the bench model's Kpd at lock, the bracketing pair of
+its sampler characteristic, benches/sspd-char.sh, from build/signoff/sspll/spec/model/CORNER/
+params.txt; both extracted layout, the same run):
+
+| | typ | slow | fast | fast / slow |
+|---|---|---|---|---|
+| bench `sspd`, kpd_ua_ps | 5.032 uA/ps | 3.974 uA/ps | 6.846 uA/ps | 1.72 |
+| bench model, Kpd at lock | 4.890 uA/ps | 3.954 uA/ps | 6.314 uA/ps | 1.60 |
+| the bench against the model | +2.9 % | +0.5 % | +8.4 % | |
+| lock point, bench / model | 28.27 / 28.75 ps | 34.72 / 34.93 ps | 44.16 / 44.42 ps | |
+| pins, peak differential, bench / model | 1.029 / 1.029 V | 1.004 / 1.005 V | 1.256 / 1.255 V | |
+
+The bench holds each copy at one timing and reads its fifth reference cycle; the model's walk reads
+each timing one cycle after a step, before the sampler has fully answered it, so it reads lower
+(benches/sspd.sp's header, notes/sspd-bench-own-pulser.md). The locked row's text in the
+sampler's limits file (the signoff/sspd.toml configuration's, which the project never edits) still
+describes the former bench's drive: "a 1.2 V peak differential 16 GHz tank through its source
+impedance, real track and pulse clocks, vctl at 0.6 V". The bench now drives each copy's tank at
+the loop's own amplitude at the corner (corner_amp of benches/corners.sh: 0.52 / 0.508 / 0.634 V
+open-circuit a side, 1.03 / 1.00 / 1.26 V peak differential at the pins) through 30 ohm a side,
+clocks each copy from its own pulser and bias block, and holds vctl at the corner's preset
+(corner_vctl: 0.523 / 0.625 / 0.707 V; benches/sspd.sh). The spread from slow to fast, 1.72 on the
+bench, is over the design's target of 1.5 (section 10).
 
 The logic rows are the present logic's. logic_bench's 111 failed checks (in 110 of 3981 cases,
 110 of the checks at slow) are on the parameter files in tests/cases/model/, those that the bench
 model of the clean-clone CI run of commit 7b3088d made (section 4,
-notes/logic-search-slow-dummy.md); `signoff/pending` lists it (logic_bench, lock_time_target). The
-flow rows are of the RTL as it stands: setup slack 1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow / fast Liberty corners with a 5 % derate, no routing violation.
+notes/logic-search-slow-dummy.md); `signoff/pending` lists it (logic_bench). The flow rows are
+of the RTL as it stands: setup slack 1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow
+/ fast Liberty corners with a 5 % derate, no routing violation.
 
 ## 6. Device stress
 
@@ -541,16 +600,15 @@ the layout's in `layout/plot.py`) from the folders of one sign-off run (`make pl
 PLOT_RUN=build/signoff/sspll`, the folder that `signoff run signoff/sspll.toml` fills); each
 image names at its foot the run it was drawn from, read from the run's folder, and the commit of
 the checkout the run was made in (`git rev-parse --short HEAD` there, or PLOT_RUN_COMMIT). The
-images here but the layout's are drawn from the clean-clone CI run of commit 5554fab (`make plots`
-in that run's clean clone, after the run), by the scripts as they were before their footers named
-the commit: their footers name the run folder only, and this section names the commit. They are
-of the design before the sampler's own drivers, the pulser's chain and the re-centred filter. The
-layout's is drawn from the GDS alone (`make plot-layout`), no simulation run.
+images here but the layout's are drawn from the clean-clone CI run of commit 72cbd79 (`make plots`
+in that run's clean clone, after the run; section 5's recorded run), and each footer names that
+commit and its run folder. The layout's is drawn from the GDS alone (`make plot-layout`), no
+simulation run.
 
 **Tuning curves** (transistors, extracted sampler): the 16 bands at typ, slow and fast as the
-sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit 5554fab (its
-`run.log` at each corner: every code at vctl
-0.25 and 0.95 V and up to three more points in a band that reaches 16 GHz, each point a transient
+sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit 72cbd79 (its
+`run.log` at each corner, 36 / 37 / 36 points at typ / slow / fast: every code at vctl 0.25 and
+0.95 V and up to three more points in a band that reaches 16 GHz, each point a transient
 of 0.8 ns on the tank's real loads; section 5), each simulated point marked and joined by
 straight lines, with each band's 16 GHz crossing from the bench's own figures. The shaded stripe
 is the 15.6 to 16.4 GHz that the specification asks of every corner.
@@ -558,29 +616,29 @@ is the 15.6 to 16.4 GHz that the specification asks of every corner.
 ![tuning curves](tuning-curves.png)
 
 **Lock transient, cold start** (model): `sspll-model cold PARAMS --fref 500e6 --trace` on the
-model bench's parameter file at typ of the clean-clone CI run of commit 5554fab, the loop model
+model bench's parameter file at typ of the clean-clone CI run of commit 72cbd79, the loop model
 around the Verilated logic from the release of reset with vctl at mid-rail, each of the logic's
 states shaded and named by its state code (the band search's trials, the hand-over, the
-certification and the lock at 2.888 us in band 6, as in the run of commit e861a4a; `make plots`, which names the run from its
-folder).
+certification and the lock at 2.880 us in band 6, as that run's cold.txt reads it; `make plots`,
+which names the run from its folder).
 
 ![cold start](lock-cold-start.png)
 
 **Lock transient, phase step** (transistors, extracted sampler; and the model beside them): the
-loop bench's run at typ in the clean-clone CI run of commit 5554fab: the phase error at each
+loop bench's run at typ in the clean-clone CI run of commit 72cbd79: the phase error at each
 reference edge from the start near lock (grey), through the 12 ps reference step at edge 6 and
 its settling, with the loop model's answer to the same step from the same settled state. The
-transistors meet the step 3.5 ps short of it (first error 8.52 ps against the model's 12.00): the
-sampler's own start-up pulled the oscillator early over the first edges, and the step lands on
-that pull (notes/loop-cost-cut.md); that is the largest difference, at the step edge itself,
-step_err_pct 29.01 % (20.64 / 21.59 % at slow / fast; section 10).
+transistors meet the step 1.5 ps past it (first error 13.53 ps against the model's 12.00: they
+stood 1.03 ps late at the edge before it), and they come down later than the model: the largest
+difference is 2.49 ps at edge 3 after the step (transistors 8.23 ps, model 5.74 ps),
+step_err_pct 20.75 % (57.51 / 9.22 % at slow / fast; section 10).
 
 ![phase step](lock-phase-step.png)
 
 **Phase noise by source** (model; an estimate from simulated sensitivities and device noise,
 since ngspice has no periodic noise analysis and its devices are silent in transient): the
 locked loop's output phase noise at typ by source, from the model bench's run at typ in the
-clean-clone CI run of commit 5554fab (jitter_ps 0.1110), through
+clean-clone CI run of commit 72cbd79 (jitter_ps 0.1101, band 6), through
 `sspll-model jitter --spectra`. The reference's profile is a stated assumption, not a measured
 source; the oscillator's share is drawn whole and in its two parts, its white part and the
 bound on its 1/f^3 part, split by the noise file's own grid.
@@ -589,12 +647,12 @@ bound on its 1/f^3 part, split by the noise file's own grid.
 
 **Layout of the sampler** (the drawn block, `layout/sspd.py`, with its sampling-edge drivers
 between the two halves): 109.7 x 59.1 um, drawn by `layout/plot.py` from the GDS that
-`layout/sspd.py` writes at commit 3b0ac25 (`make layout plot-layout`), with its ports, the nets
-named on its tracks and a 10 um scale bar. This drawing was DRC and LVS clean in scratch runs of
-`signoff run` with `--only drc,lvs,pex` on a copy of `signoff/sspd.toml` (2026-12-22, with the
-sink mirror's N2 at 3.55 um, before it went to 4 um); the sign-off's own DRC and LVS of the present
-script are those of `signoff run signoff/sspd.toml` in the next CI run. The former drawing
-(92.7 x 58.1 um) was DRC and LVS clean in the clean-clone CI run of commit de78cad.
+`layout/sspd.py` writes at commit 3b0ac25 (`make layout plot-layout`; the script is the same at
+commit 72cbd79), with its ports, the nets named on its tracks and a 10 um scale bar. In the
+clean-clone CI run of commit 72cbd79 `signoff run signoff/sspd.toml` found this drawing DRC clean
+(no violation) and LVS matched (42 devices and 11 ports), 6480.5 um2, with 192.8 fF of extracted
+wire. The former drawing (92.7 x 58.1 um) was DRC and LVS clean in the clean-clone CI run of
+commit de78cad.
 
 ![sspd layout](sspd-layout.png)
 
@@ -616,16 +674,16 @@ was in preparation), as every figure of this IP is. What changed here:
 | frequency plan | 56 GHz from 1 GHz (N = 56) | 16 GHz from 500 MHz (N = 32), four 8 GHz phases | the receiver's four lanes take quadrature 8 GHz clocks; a divide-by-2 makes the phases |
 | oscillator core and divider | two complementary cross-coupled MOS pairs on a combined resonator (Section II.C); CML divide-by-2 stages of MOS (Section II.D) | npn13G2 cross-coupled core on a hand-written pi model of the coil and a cap_cmim bank; a CML divide-by-2 of npn13G2 latches and npn13G2 CML buffers | the kit's npn13G2 reaches an fT of about 415 GHz at 2.5 mA a single emitter (the device table that div2's header reads), and the core, divider and buffers were designed on it. A MOS core or divider on the kit's 1.2 V sg13_lv was not designed or simulated, so no run compares the two |
 | their supply | 0.9 V core; the oscillator (4.5 mW) and the pump's input pair on 1.8 V (Sections II.B, II.C) | 2.5 V (vddh) for the core, divider, buffers and hdiv4; 1.2 V for the rest | 2.5 V is the specification's second supply, and the HBT blocks run from it; no lower rail for them was simulated. On it the core does not pass the kit's stress limit: at fast the core's npn13G2 reach 2.013 V collector-emitter against vce_max 1.6 V, and the powered-down hdiv4 tails and the cmlbuf tails pass it too (section 6, notes/device-stress.md) |
-| sampler input | the oscillator through an intermediate buffer (an nMOS inverter with a pMOS current-source load, AC-coupled), which also keeps the sampler's load off the oscillator (Section II.A) | the tank AC-coupled straight into the T&H (coupling capacitors and a bias divider inside sspd, vcm 0.99 V at typ) | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode. A buffer was not tried. Without one the detector's gain follows the tank's amplitude, which is lower at slow (about 1.01 V peak differential against 1.26 V at fast at the preset bands, benches/sspd-char.sh's header): part of the gain's spread over the corners that the filter must span: with the drivers and the pulser's chain it is still 1.72 from slow to fast on the bench `sspd` (extracted layout, a scratch run of 2026-12-22, circuits/sspd.spice's header), over the design's target of 1.5 (`signoff/pending`, sspd_gain_spread), of which the tank's amplitude is 1.25 (notes/sspd-sharp-edges.md) |
-| sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 4.71 / 5.22 fF of drawn wire on the held nodes), sampling-edge drivers of its own beside the switches (two inverters, pmos 12 / nmos 4 um: gtp = not trk, gtn = not trkb), and a dummy T&H on the drivers' other outputs, so that the tank sees one conducting sampler at all times and the load hands over at one instant (sspd's header): 14.4 to 14.8 fF a side at 16 GHz over the corners, tracking and holding within 0.3 fF of each other, the loss 150 to 280 uS, 30 to 47 % higher while holding (benches/sspd/sspd_cin.sp on the extraction, scratch runs of 2026-12-22); the lock detector's replica track-and-hold has drivers of its own and a dummy for the same reasons (section 4a) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried. The drivers: on the pulser's own trkb (73 / 54 / 41 ps edges at slow / typ / fast) the switches' turn-off averaged the 16 GHz tank over more than a cycle, and the drawn sampler's gain on the real pulser at the loop's amplitude spread 2.7 from slow to fast and missed detector_gain's 2.4 uA/ps at slow by 37 % (the bench model's characteristic in the recorded run, section 5); on scratch runs of that characteristic on the schematic with estimated wire (2026-12-22) the drivers were the lever (alone, 40 % more at slow and 6 % at fast), with the raised vcm, the dummy pair off the hold nodes and the tail of 6 x ib after them (notes/sspd-sharp-edges.md, whose table gives each step) |
-| pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a tail of 6 x ib, a dummy pair whose gates sit at vcm (not on the dummy sampler), the current steered to vctl during the pump pulse, a 1:1 sink mirror; no feedback amplifier. The pump pulse's width from a chain of eight inv_1 and a short RC in the pulser, so that it is longest at slow (426 / 613 / 307 ps at typ / slow / fast, circuits/pulser.spice's header, schematic, scratch runs of 2026-12-22) | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; the dummy pair's gates left the hold nodes, which then see only the off pair's gates while tracking; the pulse's width follows the MOS corner so that it takes back part of the track-and-hold's spread, where an RC line's width followed the resistors (416 / 500 / 348 ps); a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
-| loop filter | "a simple low-pass with two poles and one zero"; no elements given (Section II) | passive: R1 in series with C1, C2 across (rppd, cap_cmim; circuits/lpf.spice): R1 rppd 2 x 9.7 um (1288 ohm at typ), C1 four cap_cmim of 56.7 um (about 19.3 pF), C2 21.5 um (about 0.70 pF) | re-centred for the sampler with its own drivers: R1 scaled by 0.469 and C1, C2 by 2.15 from the former values, so that the zero and the pole stay in place and the crossover moves with Kpd R1, from the loop model on the committed corner files with the sampler entries of scratch characteristic runs (model, 2026-12-22; notes/lpf-recentre-sharp-edges.md); the bench model's figure is row bandwidth (section 5) |
+| sampler input | the oscillator through an intermediate buffer (an nMOS inverter with a pMOS current-source load, AC-coupled), which also keeps the sampler's load off the oscillator (Section II.A) | the tank AC-coupled straight into the T&H (coupling capacitors and a bias divider inside sspd, vcm 0.99 V at typ) | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode. A buffer was not tried. Without one the detector's gain follows the tank's amplitude, which is lower at slow (1.004 V peak differential against 1.256 V at fast at the pins on the bench `sspd` at the loop's amplitude, the recorded run): part of the gain's spread over the corners that the filter must span: with the drivers and the pulser's chain it is still 1.72 from slow to fast on the bench `sspd` (3.974 to 6.846 uA/ps, extracted layout) and 1.60 on the bench model's characteristic (3.954 to 6.314 uA/ps) in the recorded run (section 5), over the design's target of 1.5 (`signoff/pending`, sspd_gain_spread), of which the tank's amplitude is 1.25 (notes/sspd-sharp-edges.md) |
+| sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 4.71 / 5.22 fF of drawn wire on the held nodes), sampling-edge drivers of its own beside the switches (two inverters, pmos 12 / nmos 4 um: gtp = not trk, gtn = not trkb), and a dummy T&H on the drivers' other outputs, so that the tank sees one conducting sampler at all times and the load hands over at one instant (sspd's header): 14.4 to 14.8 fF a side at 16 GHz over the corners, tracking and holding within 0.3 fF of each other, the loss 150 to 280 uS, 30 to 47 % higher while holding (benches/sspd/sspd_cin.sp on the extraction, scratch runs of 2026-12-22); the lock detector's replica track-and-hold has drivers of its own and a dummy for the same reasons (section 4a) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried. The drivers: on the pulser's own trkb (73 / 54 / 41 ps edges at slow / typ / fast) the switches' turn-off averaged the 16 GHz tank over more than a cycle, and the drawn sampler's gain on the real pulser at the loop's amplitude spread 2.7 from slow to fast and missed detector_gain's 2.4 uA/ps at slow by 37 % (1.503 uA/ps, the bench model's characteristic in the clean-clone CI run of commit de78cad); with them the recorded run reads 3.974 uA/ps at slow on the bench `sspd` and 3.954 on the bench model's characteristic (section 5); on scratch runs of that characteristic on the schematic with estimated wire (2026-12-22) the drivers were the lever (alone, 40 % more at slow and 6 % at fast), with the raised vcm, the dummy pair off the hold nodes and the tail of 6 x ib after them (notes/sspd-sharp-edges.md, whose table gives each step) |
+| pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a tail of 6 x ib, a dummy pair whose gates sit at vcm (not on the dummy sampler), the current steered to vctl during the pump pulse, a 1:1 sink mirror; no feedback amplifier. The pump pulse's width from a chain of eight inv_1 and a short RC in the pulser, so that it is longest at slow (426 / 613 / 307 ps at typ / slow / fast on the pulser's timing bench, circuits/pulser.spice's header, schematic, scratch runs of 2026-12-22; 426.7 / 614.2 / 307.9 ps on the macro's loads in the bench model's sampler decks of the recorded run) | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; the dummy pair's gates left the hold nodes, which then see only the off pair's gates while tracking; the pulse's width follows the MOS corner so that it takes back part of the track-and-hold's spread, where an RC line's width followed the resistors (416 / 500 / 348 ps); a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
+| loop filter | "a simple low-pass with two poles and one zero"; no elements given (Section II) | passive: R1 in series with C1, C2 across (rppd, cap_cmim; circuits/lpf.spice): R1 rppd 2 x 9.7 um (1288 ohm at typ), C1 four cap_cmim of 56.7 um (about 19.3 pF), C2 21.5 um (about 0.70 pF) | re-centred for the sampler with its own drivers: R1 scaled by 0.469 and C1, C2 by 2.15 from the former values, so that the zero and the pole stay in place and the crossover moves with Kpd R1, from the loop model on the committed corner files with the sampler entries of scratch characteristic runs (model, 2026-12-22; notes/lpf-recentre-sharp-edges.md), an estimate of 38.5 / 35.1 / 43.1 MHz; the bench model of the recorded run measures 40.86 / 32.81 / 43.59 MHz at 60.97 / 61.11 / 61.32 deg (row bandwidth, section 5), on R1 1288 / 1431 / 1159 ohm from its filter deck |
 | oscillator calibration | a 4-bit bank of about 500 MHz steps and a 4-bit calibration of the bias current (its top current source) (Section II.C) | the 4-bit bank only, with no bias code: the tail is a mirror of the bias block's ib_vco whose fingers b0..b3 switch with the bank's cells (62 always on, 2 / 4 / 9 / 18 more by b0..b3: 3.1 mA at code 0 to 4.75 mA at code 15), so that the swing stays nearly flat over the bank (circuits/vco.spice) | the specification's macro has no bias code; not built |
 | helper's pump | none: the frequency-locked loop drives the bank's 4-bit up/down counter only (Section II.D) | a dead-zone pump (fllcp) onto the shared filter, and a hold switch that ties vctl to mid-rail for the search | the search decides at mid-rail vctl, hence the hold. At the hand-over the sub-sampling loop takes the error that the search leaves (up to about 1 %) itself: its pull is far stronger than the helper's and grabs the oscillator from -0.45 % to +1.0 % within 0.4 us at typ and fast in the model (the RTL header's grab range; at slow from -0.35 % and from +0.8 %), so the search hands over at the band the loop grabs from. The helper's pump is not on that path: it pulls the frequency in only where the logic needs a pull-in (the RTL header says where) |
 | helper's divider | 56 = 2 x 2 x 2 x 7: two CML divide-by-2 with a buffer between them, a C2MOS divide-by-2 and a NOR-based divide-by-7 of C2MOS latches (Section II.D) | a CML divide-by-4 of npn13G2 latches (hdiv4, 8 to 2 GHz) ahead of cml2cmos and two sg13_lv TSPC stages (2 GHz to 500 MHz) | one sg13_lv TSPC stage toggles to 5.0 GHz and cml2cmos swings rail to rail to 3 GHz at slow (tspc2's and cml2cmos's headers: benches/tspc2/tspc_stage.sp, benches/cml2cmos/cml2cmos_char.sp), against the 8.2 GHz that row helper_range asks; after the CML divide-by-4 the CMOS parts run at 2 GHz |
 | detector | a PFD with a deliberate dead zone on the divided output and the reference (Section II.D) | the PFD with ref and fb each divided by 4 inside, one comparison per clk125 cycle, retimed by transistor flops into the logic; the dead zone is in fllcp | one comparison a clk125 cycle (fllcp pumps on the pfd's outputs; the present logic takes no decision on the retimed ones, its band search counts fcount's edges); dividing both inputs cuts the share of wrong-sign decisions from the detector's blind time by 4 (the pfd's header) |
 | band control | the 4-bit up/down counter, which jumps between two codes while the core locks (Section II.D) | the control logic sspll_ctrl (its header gives the sequence) | the specification asks for a sequencer, a band search, and lock and loss-of-lock detection |
-| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row; the loop model's figure at each corner is row bandwidth, section 5) | the crossover is set by Kpd Kvco R1 |
+| bandwidth | around 100 MHz (Section III, Fig. 8) | 30 to 50 MHz (the specification's row; the loop model's figures in the recorded run, 40.86 / 32.81 / 43.59 MHz at typ / slow / fast, row bandwidth, section 5) | the crossover is set by Kpd Kvco R1 |
 
 **What the published design has that this IP has not:** the oscillator's 4-bit bias-current
 calibration; the combined resonator (inductor and capacitor together in the RF metal, which the
@@ -636,9 +694,9 @@ thick-oxide input pair and split supplies; and a periodic steady-state noise ana
 none: this IP's jitter is an estimate from simulated sensitivities and device noise).
 
 **Results side by side.** The paper's figures are all simulated (its Section III); this IP's are
-the rows of section 5, whose table names their run, each figure at each corner there (the
-recorded run is of the design before the sampler's own drivers, the pulser's chain and the
-re-centred filter, section 5). The two are not like for like where the column says so.
+the rows of section 5, whose table names their run (the clean-clone CI run of commit 72cbd79, of
+the circuits as they stand), each figure at each corner there. The two are not like for like
+where the column says so.
 
 | figure | published design | its section | simulated or measured | this IP | its run |
 |---|---|---|---|---|---|
@@ -657,36 +715,38 @@ re-centred filter, section 5). The two are not like for like where the column sa
 
 ## 10. Unmet and open
 
-What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason (the
-figures of the clean-clone CI run of commit de78cad, the same as those of commit 5554fab; device_stress
-from its own runs). These are the recorded run's, of the design before the sampler's own
-sampling-edge drivers, the pulser's chain, the re-centred filter and the lock detector's drivers:
-the reasons given for detector_gain and bandwidth are those of the former sampler and filter
-(section 9 says what changed), and a CI run of the present circuits, not recorded here yet, gives
-the rows as they now stand:
+What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason, with
+the figures of the recorded run (the clean-clone CI run of commit 72cbd79, section 5; device_stress
+from its own runs, logic_bench on the committed parameter files). The rows bandwidth and
+detector_gain, unmet in the former recorded run (the clean-clone CI run of commit de78cad, of the
+design before the sampler's own sampling-edge drivers, the pulser's chain and the re-centred
+filter: 39.61 / 29.93 / 58.88 MHz at typ / slow / fast, and 3.404 / 2.347 / 4.611 uA/ps on the
+former bench `sspd`), are met in this one (section 5), and so is the project's lock-time target
+of 3.6 us: the worst cold start, at slow and 512.5 MHz, locks in 3.403 us in the model (3.957 us
+in the CI runs of commits e861a4a and 5554fab; section 4); `signoff/pending` no longer lists
+them.
 
 | row | figure | limit | why, in short |
 |---|---|---|---|
-| agreement | 29.01 / 20.64 / 21.59 % at typ / slow / fast (transistors, extracted sampler, against the model) | at most 20 % | the step now comes at edge 6 of a run started near lock, and it lands on the sampler's own start-up pull (4.6 / 2.6 / 1.3 ps at the step edge: at typ the largest difference is at the step edge itself, notes/loop-cost-cut.md); the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). Before, 25.28 / 35.28 / 24.78 % (the CI run of commit 7b3088d, 60 cycles from 14 ps off lock) |
-| bandwidth | 39.61 / 29.93 / 58.88 MHz at typ / slow / fast (model), at bands 6 / 3 / 11 | 30 to 50 MHz | the loop gain goes with Kpd x R1 x Kvco, and the detector's gain spreads by about 2 over the corners (row detector_gain: 4.61 / 2.35 = 1.96 from slow to fast in the same run), so the crossover leaves the window at both ends; R1 cannot centre both; not yet mended (notes/lpf-bandwidth-fast.md). 29.10 / 58.78 MHz at slow / fast in the CI run of commit 7b3088d, before the band tables' two phases (notes/band-tables-points.md) |
+| agreement | 20.75 / 57.51 / 9.22 % at typ / slow / fast (transistors, extracted sampler, against the model) | at most 20 % | the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). At slow the transistors settle more slowly after the step than the model (step_settle_ns 24 ns; the largest difference, 6.90 ps at edge 4 after the step, transistors 8.40 ps against the model's 1.49 ps), not traced further. Before, 29.01 / 20.64 / 21.59 % with the former sampler (the CI run of commit de78cad) and 25.28 / 35.28 / 24.78 % on the 60-cycle run from 14 ps off lock (commit 7b3088d) |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
-| detector_gain | 2.347 uA/ps at slow (typ 3.404, fast 4.611), extracted layout, in the same run (signoff run signoff/sspd.toml) | at least 2.4 uA/ps | the track-and-hold factor spreads by about 1.8 over the corners (about 0.18 at slow against 0.32 at fast on an earlier gain bench: notes/sspd-detector-gain-slow.md) and the drawn wire costs the slow corner most; three attempts recorded (notes/sspd-detector-gain-slow.md) |
 | logic_bench | 111 failed checks in 110 of 3981 cases (model; 1 / 110 / 0 on the typ / slow / fast files of tests/cases/model/, those of the CI run of commit 7b3088d) | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
-| lock_time_target (the project's target, 10 % inside the specification's 4 us) | 3.957 us at slow, 512.5 MHz (model; typ 2.921, fast 2.913 us, the worst of 487.5, 500 and 512.5 MHz) | 3.6 us | at slow the search takes five trials and hands over in band 0, the top band, read fast; the sub-sampling loop's own grab from there (fcp_en low: no pull-in by the helper) takes about 0.87 us before CERT is entered (section 4) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
-| signoff_cpu_budget (the project's budget, not a row of the specification) | 319.7 CPU-minutes and 49.7 minutes of wall time on 8 cores for the whole CI run of commit de78cad (372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a; the drop since f6fa595 mostly the machine's speed of the hour) | 200 CPU-minutes, 45 minutes | three attempts recorded; what is left is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples) and the repeats across benches that each bench's own simulation keeps (README, "What the sign-off costs"; notes/ci-cost-attempt-3.md) |
-| spur_stretch (a stretch row, gating nothing) | -44.47 / -43.85 / -44.32 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | the spur row itself (-40 dBc) is met; before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
+| signoff_cpu_budget (the project's budget, not a row of the specification) | 247.1 CPU-minutes and 43.5 minutes of wall time on 8 cores for the whole CI run of commit 72cbd79 (319.7 and 49.7 for commit de78cad, 372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the wall time fits, the CPU time does not (about 124 minutes on 2 cores, past CI's 120); three attempts recorded (notes/ci-cost-attempt-3.md). At fast the oscillator's .nodeset still names the former sampler's extracted nodes, so the bench `osc` (2842.5 CPU-s against 360.3 at typ) and the bench model's band tables (2534 s against 333 s in their first phase) fall back to gmin and source stepping there; the rest is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples) and the repeats across benches that each bench's own simulation keeps (README, "What the sign-off costs") |
+| sspd_gain_spread (the design's target, not a row of the specification) | 1.72 from slow to fast on the bench `sspd` (5.032 / 3.974 / 6.846 uA/ps at typ / slow / fast, extracted layout); 1.60 on the bench model's characteristic (4.890 / 3.954 / 6.314 uA/ps) | 1.5 | the oscillator's own amplitude is 1.25 of it (1.004 V at slow against 1.256 V at fast at the pins, the same bench); a detector whose gain does not follow the tank's amplitude, or the loop gain's calibration, would take the rest; four attempts recorded (notes/sspd-sharp-edges.md); 2.0 before the pulser's gate-delay Tp, 2.7 before the sampling-edge drivers |
+| spur_stretch (a stretch row, gating nothing) | -47.27 / -44.18 / -47.59 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | missed at slow only; the spur row itself (-40 dBc) is met. -44.47 / -43.85 / -44.32 dBc with the former sampler (the CI run of commit de78cad); before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
 
-A receiver team should also read: in the recorded run the lock time at slow (3.96 us at 512.5 MHz)
-sits close to its 4 us, and on the committed parameter files the logic's bench finds slow cold
-starts up to 5.37 us and one that ends in cal_fail (section 4); at slow the band 1 mid-rail
-frequency (16.31 GHz) lies below 16.4 GHz, so references above 509.6 MHz take a fifth trial; the
-loop's bandwidth left 30 to 50 MHz at slow and fast in the recorded run, before the filter was
-re-centred (row bandwidth gives it on the present design once a CI run of it is recorded); in the
-logic's bench every case with lock high stayed within 20 ppm over each 1 us window (its check); the
-lock detector's windows on the schematic walks of the present block are 7.0 to 9.0 ps wide, within
-the 3 to 5 ps a side at every corner, which 80 reads turn into a certificate under 20 ppm (10.9 to
-14.1 ppm; the former block's at the loop's amplitude were 10.0 / 8.0 / 6.0 ps at typ / slow / fast,
-15.6 / 12.5 / 9.4 ppm), its windows at the loop's amplitude on the present block are the CI run's
-parameter deck's, and its mismatch has not been run on the present circuit (section 4a); after lock
-a slip to a neighbouring harmonic is not seen (the RTL header's blind spots).
+A receiver team should also read: in the recorded run the worst cold start (slow, 512.5 MHz) locks
+in 3.40 us, 0.6 us inside the specification's 4 us; on the committed parameter files, which hold
+the former sampler and filter (those of the CI run of commit 7b3088d), the logic's bench finds slow
+cold starts up to 5.37 us and one that ends in cal_fail (section 4), and it was not run on the
+recorded run's files; at slow the band 1 mid-rail frequency (16.29 GHz on the recorded run's
+files) lies below 16.4 GHz, so references above 508.95 MHz take a fifth trial; the loop's
+bandwidth at slow, 32.8 MHz, lies 9 % above the 30 MHz, at band 2, where the cold start at 500
+MHz locks (0.368 V, the band's slope 611 MHz/V); in the logic's bench every case with lock high
+stayed within 20 ppm over each 1 us window (its check); the lock detector's windows at the loop's
+amplitude in the recorded run are 10.02 / 9.94 / 8.01 ps wide, which 80 reads turn into a
+certificate under 20 ppm (15.7 / 15.5 / 12.5 ppm at 500 MHz), their upper side at typ and slow
+past the design target's 5 ps (6.57 / 5.51 ps), and its mismatch has not been run on the present
+circuit (section 4a); after lock a slip to a neighbouring harmonic is not seen (the RTL header's
+blind spots).

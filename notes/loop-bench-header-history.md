@@ -167,3 +167,29 @@ notes/loop-presets-drawn-sampler.md, notes/loop-step-presets.md, notes/loop-sim-
 
 Run outside signoff with: scripts/loop-by-hand CORNER [RUNDIR] (it sets what signoff would set).
 ```
+
+## The Figures paragraph as it stood at commit 72cbd79
+
+Replaced in the header by the figures of the clean-clone CI run of commit 72cbd79. These are the
+clean-clone CI run of commit 5554fab's (the rows' figures the same to their printed digits in
+that of commit de78cad, its costs not), of the design before the sampler's own sampling-edge
+drivers, the pulser's chain of inverters, the re-centred filter and the lock detector's drivers;
+not rerun. Run folders are under build/ and not committed.
+
+```
+Figures (schematic with the extracted sampler; presets 6 / 3 / 11; the clean-clone CI run of
+commit 5554fab, typ / slow / fast): phase_err0_ps 0.160 / 0.477 / 0.194, settle_ns 10 / 10 / 10,
+pre_step_dev_ps 5.269 / 2.555 / 3.293, phase_step_ps 13.064 / 12.079 / 12.806, step_settle_ns
+20 / 36 / 18, phase_dev_ps 0.028 / 0.339 / 0.036, lock_ppm 1.2710 / 12.7826 / 0.6279, spur_dbc
+-44.467 / -43.854 / -44.318, power_mw 33.4451 at typ, ld_reads_final 5, ld_out_final 0,
+ld_reads_step 5 and ld_out_step 1 at every corner, step_err_pct 29.01 / 20.64 / 21.59 % (over the
+20 % limit at every corner; at typ the largest difference is at the step edge, where the
+transistors start 3.5 ps short of the step: the sampler's own start-up pull). Cost in that run
+(8 cores busy): cpu_s 2207 / 2136 / 2336 s, the transistor run 1655 / 1599 / 1766 s (81 071 time
+points), the side run 550 / 536 / 569 s. What moved against earlier runs and why, and the costs
+before: notes/loop-cost-cut-2.md, notes/loop-cost-cut.md, notes/loop-bench-header-history.md.
+```
+
+The same header's reads paragraph gave, for that design, how far the 12 ps step took the timing
+(+8.5 / +9.5 / +11.5 ps at typ / slow / fast, from the start's pull; notes/loop-cost-cut.md); it
+now gives the CI run of commit 72cbd79's beside them.

@@ -145,3 +145,14 @@ a core for the first 24 minutes and would have tailed the run; CI now runs with 
 autogroup off and every bench at the same priority: notes/ci-autogroup.md). The figures do not
 depend on it.
 ```
+
+## Moved from the header (2026-12-22, cut under 80 lines)
+
+- Divider points in the clean-clone CI run of commit 72cbd79: at slow 12.0 GHz ends at its first
+  sure miss (no fb edge after the settling count by 8.8 ns), and 10.5 and 9.0 GHz pass,
+  worst_period_err 0.121 and 0.083; the same figures in the CI run of commit 5554fab, whose full
+  12.0 GHz run at slow showed a late start: no fb edge from 4.1 to 11.7 ns, then correct division.
+- In that run at fast the band tables' first phase took 2534 s against 333 / 375 s at typ / slow
+  (the bench osc at fast 2842.5 s against 360.3 / 393.1 s): benches/osc.sp's fast .nodeset names
+  nodes of the former sampler's extraction, which ngspice warns of and ignores (each deck's
+  osc.err).
