@@ -4,8 +4,9 @@
 loop filter's R1 drawn 4 um wide instead of 2 um, half its resistance) aimed at the row
 bandwidth_typ (model.bw_mhz at typ), so signoff reran the whole bench model at typ on the patched
 copy: 3398 CPU-seconds in the clean-clone CI run of commit 7b3088d (its lock detector deck, the
-divider search, the noise decks and the 16 band tables), and a command fault runs once more on a
-clean copy, so about twice that. The sign-off must fit 200 CPU-minutes for the whole CI run.
+divider search, the noise decks and the 16 band tables). (This note first said that a command
+fault runs once more on a clean copy, so about twice that; the fault is a `fails =` fault, which
+reruns its row's bench on the patched copy alone and compares with the run's own result.) The sign-off must fit 200 CPU-minutes for the whole CI run.
 
 **Fix.** A short bench, benches/loopgain.sh (a command bench, run at typ alone, the corner of its
 one row): benches/model-params.sh --bands 6 --step-only --points 0.45,0.55 measures the filter

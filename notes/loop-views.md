@@ -22,7 +22,9 @@ evaluation, and the lock detector's back end (ten kit flip-flops, two or4, two n
 462 devices) and the idle counter (448) are most of it.
 
 **Fix.** benches/views.spice: off-state views of the pfd and fcount (digital, static in the loop
-run: fll_en = fcp_en = cnt_en = 0; the pfd view keeps the gate on its ref pin), and the view
+run: fll_en = fcp_en = cnt_en = 0; the pfd view kept the gate on its ref pin; since 2026-12-22 it
+keeps the block's ref-side cells, the first ref-side tspc2 stage and the nand2, which still switch
+with ref while en is low: benches/views.spice), and the view
 lockdet_reads: the lock detector's front end (lockdet_fe, from circuits/lockdet.spice) with the
 block's first history flops, whose Q_N is each reference edge's read. cml2cmos and tspc4, off in
 that run too, stay on transistors (64 devices): the specification wants every analog block of the
