@@ -41,11 +41,16 @@
 #             out of the window (rows lockdet_reads, lockdet_locked, lockdet_step)
 #   step_err_pct  row agreement: a side run makes the corner's model parameters in agree/
 #             (benches/model-params.sh --bands CODE --step-only --points: the preset band's table
-#             at the three points the step's model reads, the sampler's and the filter's entries)
-#             and the vctl load deck (benches/params/vctl-load.sp: the load on vctl besides C2);
-#             build/bin/sspll-model step runs the same band from the transistors' settled state
-#             and the same step; the largest |e_model - e_transistors| from the step on, in % of
-#             the step, each side counted from its own lock timing
+#             at the three points the step's model reads, the sampler's and the filter's entries,
+#             the gain sensor's frequency) before the transistor run, and the vctl load deck
+#             (benches/params/vctl-load.sp: the load on vctl besides C2) beside it;
+#             build/bin/sspll-model step runs the same band and gain code from the transistors'
+#             settled state and the same step; the largest |e_model - e_transistors| from the step
+#             on, in % of the step, each side counted from its own lock timing
+# The loop-gain code (k2..k0, the filter's trim): the code that the logic picks at the corner,
+# from the side run's parameter file (the gain sensor's frequency measured at the corner) by
+# build/bin/sspll-model calcode (the Verilated logic's calibration in BIAS); the transistor deck
+# and the model's step both take it, and the bench prints it as a # line.
 #   cpu_s     the bench's own CPU time (every program it ran; bash's times); not a row
 # Any failure of ngspice or of the measurement exits non-zero; a failed side run or model leaves
 # step_err_pct unmade (row agreement then fails as not measured). The side run goes beside the
@@ -164,6 +169,8 @@ cpu_report() {
 }
 
 bits() { local c=$1 i out=""; for i in 3 2 1 0; do out+=" $([ $(( (c >> i) & 1 )) = 1 ] && echo vdd || echo vss)"; done; echo "$out"; }
+# kbits C: the loop-gain code's bits k2 k1 k0 tied to the rails
+kbits() { local c=$1 i out=""; for i in 2 1 0; do out+=" $([ $(( (c >> i) & 1 )) = 1 ] && echo vdd || echo vss)"; done; echo "${out# }"; }
 
 # Reference: 1.2 V square wave with 50 ps edges, through 50 ohm (in loop.sp), first edge at
 # delay_ps; edges step_edge and later ref_step_ps earlier (with the pump off: no step).
@@ -185,22 +192,21 @@ tstop_ps=$((delay_ps + cycles * tref_ps + 100))
 # reached the operating point at every corner. Which one ran is printed on stderr.
 loop_deck() {
   {
-    echo "* closed sub-sampling loop at $corner: code $code, vctl $vctl0 V, first reference edge at $delay_ps ps, edges $step_edge on ${ref_step_ps} ps earlier"
+    echo "* closed sub-sampling loop at $corner: code $code, gain code $kcode, vctl $vctl0 V, first reference edge at $delay_ps ps, edges $step_edge on ${ref_step_ps} ps earlier"
     echo ".include $header"
     echo ".include $netlist"
     for level in $levels; do echo ".include $root/circuits/$level.spice"; done
     echo ".include $root/benches/views.spice"
     echo ".include $dir/sspll-loop.spice"
     echo ".include $dir/ref.spice"
-    sed -e "s/@BITS@/$(bits "$code")/" -e "s/@VCTL0@/$vctl0/g" -e "s/@TSTOP@/${tstop_ps}p/" \
+    sed -e "s/@BITS@/$(bits "$code")/" -e "s/@KBITS@/$(kbits "$kcode")/" -e "s/@VCTL0@/$vctl0/g" -e "s/@TSTOP@/${tstop_ps}p/" \
         -e "s/@STEP@/${tstep_ps}p/g" -e "s/@SSEN@/$ssen/" -e "s/@KLU@/$1/" "$root/benches/loop.sp"
     echo ".end"
   } > "$dir/loop.sp"
 }
-loop_deck klu
-
-# The side run for the agreement (in its own session, so that an early exit of the bench ends it
-# and its ngspice): the model's parameters with the preset band alone, then the vctl load deck.
+# The side run for the agreement: the model's parameters with the preset band alone (first, in the
+# foreground: the loop-gain code below comes from them), then the vctl load deck (in its own
+# session, beside the transistor run, so that an early exit of the bench ends it and its ngspice).
 # model-params.sh is read whole before it runs (its text as bash -c's command, its path as $0,
 # from which it finds the project), so that an edit of the file while a run is going cannot make
 # bash read part of one version and part of another (notes/loop-cost-cut.md).
@@ -219,14 +225,22 @@ case $corner in typ) band_pts=0.4013,0.5013,0.95 ;; slow) band_pts=0.6019,0.6069
   *) echo "error: no band points for corner $corner" >&2; exit 1 ;; esac
 [ "$code" = "$corner_code" ] || band_pts=
 # (LOOP_PARAMS=FILE, for short development runs only: that parameter file in place of
-# model-params.sh's; the bench then prints a # line saying so.)
+# model-params.sh's; LOOP_KCODE=N: the gain code N in place of the logic's pick; the bench then
+# prints a # line saying so.)
+# The loop-gain code k2..k0 (the filter's trim, circuits/ktrim.spice): the code that the logic
+# picks at this corner. The side run's parameter file holds the gain sensor's frequency measured
+# here (benches/params/ksens.sp: circuits/ksens.spice into fcount at the corner); sspll-model
+# calcode runs the Verilated logic from reset through BIAS on it (the sensor's count, the logic's
+# table, rtl/sspll_ctrl.sv) and prints the code, which the transistor deck's k2..k0 and the model's
+# step (--code) then take. With the pump off (scripts/loop-presets' runs): LOOP_KCODE, or the
+# logic's reset code 3.
 side_run() {
-  SIGNOFF_DIR=$agree setsid bash -c '{ if [ -n "$4" ]; then cp "$4" "$2"/model.params; else
-    bash -c "$(cat "$1"/benches/model-params.sh)" "$1"/benches/model-params.sh "$2"/model.params --bands "$3" --step-only ${5:+--points "$5"}; fi &&
-    cd "$2" && ngspice -b vctl-load.sp > vctl-load.log 2> vctl-load.err; }; rc=$?; times > "$2"/side-cpu.txt; exit $rc' \
-    agree "$root" "$agree" "$code" "${LOOP_PARAMS:-}" "$band_pts" > "$agree/model-params.out" 2> "$agree/model-params.err" &
+  setsid bash -c 'cd "$1" && ngspice -b vctl-load.sp > vctl-load.log 2> vctl-load.err; rc=$?; times > side-cpu.txt; exit $rc' \
+    agree "$agree" > "$agree/vctl-load.out" 2> "$agree/vctl-load.run.err" &
   mp_pid=$!
 }
+kcode=${LOOP_KCODE:-}
+cpu_params=0
 [ -z "${LOOP_PARAMS:-}" ] || echo "# development run: model parameters from $LOOP_PARAMS, not measured here" >&2
 if [ "${LOOP_PUMP:-on}" = on ]; then
   [ -x "$model" ] || { echo "error: $model is not built (make all)" >&2; exit 1; }
@@ -235,6 +249,32 @@ if [ "${LOOP_PUMP:-on}" = on ]; then
     [ -f "$root/benches/params/$f" ] || { echo "error: benches/params/$f is not there" >&2; exit 1; }
   done
   mkdir -p "$agree"
+  t_mp0=$(date +%s)
+  cpu_read; cp0=$cpu
+  if [ -n "${LOOP_PARAMS:-}" ]; then
+    cp "$LOOP_PARAMS" "$agree/model.params"
+  else
+    SIGNOFF_DIR=$agree bash -c "$(cat "$root/benches/model-params.sh")" "$root/benches/model-params.sh" "$agree/model.params" \
+      --bands "$code" --step-only ${band_pts:+--points "$band_pts"} --jobs 2 > "$agree/model-params.out" 2> "$agree/model-params.err" ||
+      { echo "error: the side run's benches/model-params.sh failed, see $agree/model-params.err" >&2; tail -5 "$agree/model-params.err" >&2; exit 1; }
+  fi
+  cpu_read; cpu_params=$(awk -v a="$cpu" -v b="$cp0" 'BEGIN { printf "%.1f", a - b }')
+  echo "# side run: model parameters in $agree/model.params ($(( $(date +%s) - t_mp0 )) s, ${cpu_params} CPU-s)" >&2
+  if [ -z "$kcode" ]; then
+    "$model" calcode "$agree/model.params" > "$agree/calcode.txt" 2>&1 ||
+      { cat "$agree/calcode.txt" >&2; echo "error: sspll-model calcode failed on $agree/model.params" >&2; exit 1; }
+    kcode=$(sed -nE 's/^gain_code = ([0-7])$/\1/p' "$agree/calcode.txt")
+    [ -n "$kcode" ] || { cat "$agree/calcode.txt" >&2; echo "error: sspll-model calcode printed no gain_code" >&2; exit 1; }
+    echo "# gain code $kcode: the logic's pick at $corner (sspll-model calcode: $(sed -nE 's/^ksens_count = ([0-9]+)$/sensor count \1/p' "$agree/calcode.txt"), $agree/calcode.txt)" >&2
+  else
+    echo "# development run: gain code $kcode set by LOOP_KCODE, not the logic's pick" >&2
+  fi
+else
+  kcode=${kcode:-3}
+fi
+[[ $kcode =~ ^[0-7]$ ]] || { echo "error: the gain code '$kcode' is not 0..7" >&2; exit 1; }
+loop_deck klu
+if [ "${LOOP_PUMP:-on}" = on ]; then
   # The vctl load deck: the same deck as the loop's with a source in place of the loop filter,
   # holding vctl at the preset and stepping it by vl_dv at vl_t ns (benches/params/vctl-load.sp).
   # 6.6 ns: the figure's last period ends by 6.53 ns (7 ns gave the same figure, notes/loop-cost-cut.md)
@@ -243,7 +283,7 @@ if [ "${LOOP_PUMP:-on}" = on ]; then
     "$dir/sspll-loop.spice" > "$agree/sspll-vload.spice"
   grep -q '^vload vctl vss PWL' "$agree/sspll-vload.spice" || { echo "error: no xlpf line in the macro's copy to replace" >&2; exit 1; }
   {
-    echo "* vctl load at $corner: code $code, vctl $vctl0 V, stepped by $vl_dv V at $vl_t ns"
+    echo "* vctl load at $corner: code $code, gain code $kcode, vctl $vctl0 V, stepped by $vl_dv V at $vl_t ns"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/circuits/tspc4.spice"
@@ -251,7 +291,7 @@ if [ "${LOOP_PUMP:-on}" = on ]; then
     echo ".include $root/benches/views.spice"
     echo ".include $agree/sspll-vload.spice"
     echo ".include $dir/ref.spice"
-    sed -e "s/@BITS@/$(bits "$code")/" -e "s/@V0@/$vctl0/g" -e "s/@DV@/$vl_dv/g" -e "s/@TSTEP@/${vl_t}n/g" \
+    sed -e "s/@BITS@/$(bits "$code")/" -e "s/@KBITS@/$(kbits "$kcode")/" -e "s/@V0@/$vctl0/g" -e "s/@DV@/$vl_dv/g" -e "s/@TSTEP@/${vl_t}n/g" \
         -e "s/@TSTOP@/${vl_stop}n/" -e "s/@STEP@/${tstep_ps}p/g" "$root/benches/params/vctl-load.sp"
     echo ".end"
   } > "$agree/vctl-load.sp"
@@ -381,12 +421,13 @@ if ! wait "$mp_pid"; then
   mp_pid=
   cpu_read; cpu_side=$(awk -v a="$cpu" -v b="$c0" 'BEGIN { printf "%.1f", a - b }')
 [ -s "$agree/side-cpu.txt" ] && cs=$(times_sum "$agree/side-cpu.txt") && cpu_side=$cs
-  echo "error: the side run failed (benches/model-params.sh or the vctl load deck), see $agree/model-params.err" >&2; tail -5 "$agree/model-params.err" >&2; exit 1
+  echo "error: the side run's vctl load deck failed, see $agree/vctl-load.log and $agree/vctl-load.err" >&2; tail -5 "$agree/vctl-load.err" >&2; exit 1
 fi
 mp_pid=
 cpu_read; cpu_side=$(awk -v a="$cpu" -v b="$c0" 'BEGIN { printf "%.1f", a - b }')
 [ -s "$agree/side-cpu.txt" ] && cs=$(times_sum "$agree/side-cpu.txt") && cpu_side=$cs
-echo "# agreement: model parameters in $agree/model.params and the vctl load run ($(( $(date +%s) - t_mp0 )) s from their start, $(( $(date +%s) - t_w0 )) s waited after the transistor measurement)" >&2
+cpu_side=$(awk -v a="$cpu_side" -v b="$cpu_params" 'BEGIN { printf "%.1f", a + b }')
+echo "# agreement: model parameters in $agree/model.params (made before the transistor run) and the vctl load run ($(( $(date +%s) - t_mp0 )) s from their start, $(( $(date +%s) - t_w0 )) s waited after the transistor measurement)" >&2
 if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$agree/vctl-load.log" "$agree/vctl-load.err" ||
    ! grep -q '^vctl_load_done = 1' "$agree/vctl-load.log"; then
   echo "error: the vctl load deck failed, see $agree/vctl-load.log" >&2; exit 1
@@ -410,7 +451,7 @@ read -r wa wb <<< "$(awk '$1 == "#" && $2 == "window" { print $3, $5 }' "$dir/me
 vpre=$(vmean "$ta" "$tb") && vfin=$(vmean "$wa" "$wb") || { echo "error: no vctl column for the transistors' settled vctl" >&2; exit 1; }
 dv=$(awk -v a="$vpre" -v b="$vfin" 'BEGIN { printf "%.6f", a - b }')
 echo "# transistors' vctl: $vpre V over the 4 cycles before the step, $vfin V over the window" >&2
-step() { "$model" step "$agree/model.params" --band "$code" --tran "$dir/edges-step.txt" --window "$win" --step-ps "$ref_step_ps" "$@"; }
+step() { "$model" step "$agree/model.params" --band "$code" --code "$kcode" --tran "$dir/edges-step.txt" --window "$win" --step-ps "$ref_step_ps" "$@"; }
 step --vctl "$vpre" --lock-vctl "$vfin" --vctl-load-f "$cload" --out "$dir/model-step.txt" > "$dir/step.txt" ||
   { echo "error: sspll-model step failed" >&2; exit 1; }
 grep '^#' "$dir/step.txt" >&2 || true

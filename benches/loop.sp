@@ -15,10 +15,12 @@ vfllen fll_en 0 0
 vfcpen fcp_en 0 0
 vcnten cnt_en 0 0
 vcntclr cnt_clr 0 0
+* the gain sensor off (the logic's sens_en is high only while the bias settles, before the search)
+vsensen sens_en 0 0
 vssen ss_en 0 @SSEN@
 * the DUT: band bits tied to the rails for the preset code (b3 b2 b1 b0)
 xdut vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 @BITS@ pd hold fll_en fcp_en ss_en dec_up dec_dn
-+ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 sspll
++ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 @KBITS@ sens_en sspll
 * each 8 GHz phase drives 30 fF
 cl0   ck0   vss 30f
 cl90  ck90  vss 30f

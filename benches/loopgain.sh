@@ -84,9 +84,9 @@ fi
 for n in bw_mhz pm_deg; do
   grep -qE "^$n = [-+0-9.eE]+\$" "$dir/openloop.txt" || { cat "$dir/openloop.txt" >&2; echo "error: openloop printed no $n" >&2; exit 1; }
 done
-r1=$(sed -n 's/^lpf_r1 = //p' "$out"); c1=$(sed -n 's/^lpf_c1 = //p' "$out"); c2=$(sed -n 's/^lpf_c2 = //p' "$out")
-echo "# loopgain at $corner: band $band at vctl ${pts/,/ and } V; R1 $r1 ohm, C1 $c1 F, C2 $c2 F (lpf deck); parameter file loopgain.params of the run folder"
-grep -E '^# (band|delay)' "$dir/openloop.txt"
+c1=$(sed -n 's/^lpf_c1 = //p' "$out"); c2=$(sed -n 's/^lpf_c2 = //p' "$out")
+echo "# loopgain at $corner: band $band at vctl ${pts/,/ and } V; C1 $c1 F, C2 $c2 F (lpf deck); parameter file loopgain.params of the run folder"
+grep -E '^# (gain code|band|delay)' "$dir/openloop.txt"
 grep -E '^(bw_mhz|pm_deg) = ' "$dir/openloop.txt"
 awk '{ s += $3 + $4 } END { printf "# CPU of the ngspice runs: %.0f s\n", s }' "$NGS_CPU_LOG"
 times > "$dir/times.txt"

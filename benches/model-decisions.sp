@@ -25,7 +25,12 @@ xfbn2 fb fbqb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 * the blocks, connected as in the macro
 xpul   vdd vss ref ss_en trk trkb pls plsb refo pulser
 xsspd  vdd vss vddh vddh trk trkb pls plsb ss_en ib_ss vctl sspd
-xlpf   vctl vss lpf
+* the filter with its trim as in the macro: lpf's C1 cold plate c1b on ktrim at code 3 (k2 = 0,
+* k1 = k0 = 1, the logic's reset code), its bits tied to the rails
+* (added with the trim; with it this deck is not run, an operating-point check only,
+* notes/ktrim-design.md)
+xlpf   vctl vss c1b lpf
+xktr   vdd vss c1b vss vdd vdd ktrim
 xrdiv  vdd vss refo clk125 refdiv4
 xpfd   vdd vss refo fb fll_en up dn pfd
 xfllcp vdd vss up dn fll_en hold ib_fll vctl fllcp

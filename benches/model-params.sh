@@ -22,8 +22,12 @@
 #            from the 3 ns deck). With some bands or --points: bands.sp alone, 3 ns points.
 #   sspd     benches/sspd-char.sh (in a subfolder): sspd_lock_timing, sspd_t_sample, sspd_td,
 #            sspd_tp and the table sspd_current, as it prints them.
-#   lpf      benches/params/lpf.sp: lpf.spice's .ac admittance at 1 kHz and 100 MHz: lpf_r1,
-#            lpf_c1, lpf_c2 (the block's own C2; the other loads on vctl are not in it).
+#   lpf      benches/params/lpf.sp: lpf.spice with ktrim.spice on C1's cold plate, the .ac
+#            admittance at 1 kHz and 100 MHz at each trim code 0..7: the table lpf_r1_code (the C1
+#            branch's series resistance by code), lpf_c1, lpf_c2 (at code 3; the block's own C2,
+#            the other loads on vctl are not in it).
+#   ksens    benches/params/ksens.sp: the gain sensor (circuits/ksens.spice) into fcount, its ring's
+#            frequency at fcount's clk pin: ksens_f (in every mode).
 #   fllcp    benches/params/fllcp.sp: the pump's DC currents with the bias block's ib_fll at vctl
 #            0.6 V (fllcp_i_up, fllcp_i_dn), hold_v_mid, hold_r.
 #   helper   benches/params/helper.sp: ref through 50 ohm -> pulser -> pfd and refdiv4, fb from a
@@ -34,7 +38,7 @@
 #   retime   benches/params/retime.sp: retime alone: retime_resolution, retime_capture_delay,
 #            retime_setup, retime_clk_to_q.
 #   chain    benches/params/chain.sp: div2, hdiv4, cml2cmos, tspc4 into the pfd's fb pin and fb
-#            divider (the held-off hdiv4 by its input followers, the idle fcount whole) from a
+#            divider (the held-off hdiv4 by its input followers, the gain sensor's gate and behind it the idle fcount whole) from a
 #            16 GHz source at 1.25 ps for 6.1 ns: div_delay, and fb's period of 32 source periods.
 #            With MODEL_CHAIN_TRACE=FILE set, the deck is not run and the same edges come from FILE.
 #   lockdet  benches/params/lockdet.sh (all bands only): the ld_* entries; with some bands they
@@ -269,25 +273,47 @@ emit "# both pumps sit on vdd: the corner's supply (SIGNOFF_VDD or the header's 
 # ---- lpf
 deck lpf "params-lpf at $corner" "$P/lpf.sp"
 tl=$(run lpf "")
-lpf=$(grep '^lpfpt ' "$dir/lpf.log" | awk '
-  { for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] + 0 }; f[NR] = v["f"]; re[NR] = v["re"]; im[NR] = v["im"] }
+# the C1 branch's resistance at each trim code (lpf + ktrim, benches/params/lpf.sp's 16 points):
+lpfout=$(grep '^lpfpt ' "$dir/lpf.log" | awk '
+  { delete v; for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] }
+    k = v["code"] + 0; f = v["f"] + 0
+    if (v["code"] !~ /^[0-7]$/ || (f != 1e3 && f != 1e8)) exit 1
+    if (f == 1e3) { re1[k] = v["re"] + 0; im1[k] = v["im"] + 0; n1[k]++ } else { re2[k] = v["re"] + 0; im2[k] = v["im"] + 0; n2[k]++ } }
   END {
-    if (NR != 2 || f[1] != 1e3 || f[2] != 1e8) exit 1
-    pi = 3.14159265358979
-    # Y(w) = j w C2 + j w C1 / (1 + j a), a = w R1 C1:  Re Y = w C1 a / (1 + a^2),
+    pi = 3.14159265358979; w1 = 2 * pi * 1e3; w = 2 * pi * 1e8
+    # Y(w) = j w C2 + j w C1 / (1 + j a), a = w R C1:  Re Y = w C1 a / (1 + a^2),
     # Im Y / w = C2 + C1 / (1 + a^2); with Ct = C1 + C2 from 1 kHz: a = w (Ct - Im Y / w) / Re Y
-    ct = im[1] / (2 * pi * f[1]); w = 2 * pi * f[2]
-    a = w * (ct - im[2] / w) / re[2]
-    c1 = re[2] * (1 + a * a) / (w * a); r1 = a / (w * c1); c2 = ct - c1
-    if (!(r1 > 0) || !(c1 > 0) || !(c2 > 0)) exit 1
-    printf "%.6e %.6e %.6e %.6e\n", r1, c1, c2, ct
-  }') || { echo "error: no lpf figures in $dir/lpf.log" >&2; exit 1; }
-read -r r1 c1 c2 ct <<< "$lpf"
-emit "# lpf: circuits/lpf.spice alone, .ac of its admittance at vctl 0.6 V, 1 kHz and 100 MHz (deck $dir/lpf.sp, ${tl} s);" \
-     "# C1 + C2 = $ct F at 1 kHz; R1, C1, C2 solved from both points" \
-     "lpf_r1 = $r1" \
-     "# lpf: as lpf_r1 (C1, the two cap_cmim of the block)" "lpf_c1 = $c1" \
-     "# lpf: as lpf_r1 (C2, the block's cap_cmim on vctl only; the other loads on vctl, about 50 fF by lpf.spice's estimate, are not in it)" "lpf_c2 = $c2"
+    print "table lpf_r1_code"
+    for (k = 0; k < 8; k++) {
+      if (n1[k] != 1 || n2[k] != 1) exit 1
+      ct = im1[k] / w1; a = w * (ct - im2[k] / w) / re2[k]
+      c1 = re2[k] * (1 + a * a) / (w * a); r = a / (w * c1); c2 = ct - c1
+      if (!(r > 0) || !(c1 > 0) || !(c2 > 0)) exit 1
+      if (k > 0 && !(r > rp)) exit 1          # the ladder must rise with the code
+      printf "  %d %.6e\n", k, r; rp = r
+      if (k == 3) { c1k = c1; c2k = c2; ctk = ct }   # C1, C2 at the reset code 3
+    }
+    print "end"
+    printf "lpf_c1 = %.6e\nlpf_c2 = %.6e\n# ct %.6e\n", c1k, c2k, ctk
+  }') || { echo "error: no lpf figures (16 lpfpt lines, codes 0..7 at 1 kHz and 100 MHz, a rising ladder) in $dir/lpf.log" >&2; exit 1; }
+ct=$(sed -n 's/^# ct //p' <<< "$lpfout")
+emit "# lpf: circuits/lpf.spice with circuits/ktrim.spice on C1's cold plate at each code 0..7, .ac of the admittance at vctl 0.6 V," \
+     "# 1 kHz and 100 MHz (deck $dir/lpf.sp, ${tl} s); each code's R (lpf R1 + ktrim), C1, C2 solved from its two points;" \
+     "# C1 + C2 = $ct F at 1 kHz (code 3); table lpf_r1_code: rows 'code ohm', the C1 branch's series resistance" \
+     "$(sed -n '/^table lpf_r1_code$/,/^end$/p' <<< "$lpfout")" \
+     "# lpf: as lpf_r1_code (C1, the four cap_cmim of the block, solved at code 3)" "$(grep '^lpf_c1 = ' <<< "$lpfout")" \
+     "# lpf: as lpf_r1_code (C2, the block's cap_cmim on vctl only, solved at code 3; the other loads on vctl, about 50 fF by lpf.spice's estimate, are not in it)" "$(grep '^lpf_c2 = ' <<< "$lpfout")"
+
+# ---- ksens: the loop-gain sensor's frequency at fcount's clock pin, in every mode (the logic's
+# calibration counts it in BIAS, and sspll-model step, openloop and jitter take the code that the
+# logic picks from it)
+deck ksens "params-ksens at $corner" "$P/ksens.sp"
+tk=$(run ksens "")
+kf=$(sed -nE 's/^ksensf f=([-+0-9.eE]+) .*/\1/p' "$dir/ksens.log" | tail -1)
+awk -v v="$kf" 'BEGIN { exit !(v ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && v + 0 > 1e8 && v + 0 < 1e10) }' ||
+  { echo "error: no sensor frequency (a ksensf line of 0.1 to 10 GHz) in $dir/ksens.log" >&2; exit 1; }
+emit "# ksens: circuits/ksens.spice running (sens_en high) into the real fcount at the corner, the ring's frequency at fcount's clk pin over 20 periods (deck $dir/ksens.sp, ${tk} s)" \
+     "ksens_f = $kf"
 
 # ---- with --step-only: the block decks that sspll-model step does not read are not run
 # step (src/tools/model/step.cpp) runs the loop core with ss_en 1, fll_en 0, hold 0: the sampler's

@@ -12,8 +12,15 @@
 #                reference: 487.5 and 512.5 MHz); each one's figure is a # line on stderr. If any
 #                of the three does not lock, no lock_us is printed
 #   bw_mhz, pm_deg  unity-gain frequency and phase margin of the sampled open-loop gain at the band
-#                the cold start locked in (its "# band at lock" line; sspll-model openloop's own
-#                choice of band when the cold start did not lock)
+#                and the loop-gain code that the cold start at 500 MHz locked in (its "# band at
+#                lock" and "# gain code at lock" lines: the code that the logic's calibration set
+#                from the gain sensor's count; sspll-model openloop's own choice of band and the
+#                logic's code when the cold start did not lock)
+#   bw_range_lo_mhz, bw_range_hi_mhz, pm_range_lo_deg  the least and the largest bandwidth and the
+#                least phase margin over the reference range: a cold start at each of the eleven
+#                references 487.5 to 512.5 MHz in 2.5 MHz steps, then the open loop at each
+#                reference at the band and gain code where its cold start locked (a # range line
+#                each); not printed if one of them does not lock
 #   jitter_ps    integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz, an estimate, with each
 #                source's share (sspll-model jitter, on the noise figures of benches/model-noise.sh,
 #                at the band that openloop's own rule picks: the band whose lock point lies nearest
@@ -293,6 +300,8 @@ if "$model" cold "$params" --fref 500e6 --fref 487.5e6 --fref 512.5e6 > "$dir/co
   grep -E '^lock_us = ' "$dir/cold.txt" || { echo "error: sspll-model cold printed no lock_us" >&2; status=1; }
   lb=$(sed -nE 's/^# band at lock = ([0-9]+)$/\1/p' "$dir/cold.txt" | tail -1)
   [ -n "$lb" ] && band_opt=(--band "$lb")
+  lk=$(sed -nE 's/^# gain code at lock = ([0-7])$/\1/p' "$dir/cold.txt" | tail -1)
+  [ -n "$lb" ] && [ -n "$lk" ] && band_opt+=(--code "$lk")
 else
   echo "# a cold start did not lock (no lock_us), see $dir/cold.txt and $dir/cold.err:" >&2
   tail -5 "$dir/cold.err" >&2
@@ -303,6 +312,37 @@ if "$model" openloop "$params" "${band_opt[@]}" > "$dir/openloop.txt" 2>&1; then
   grep -E '^#' "$dir/openloop.txt" >&2 || true
 else
   echo "error: sspll-model openloop failed, see $dir/openloop.txt" >&2; tail -5 "$dir/openloop.txt" >&2; status=1
+fi
+# 3b. The bandwidth over the reference range: a cold start at each of the eleven references from
+# 487.5 to 512.5 MHz in steps of 2.5 MHz (range.txt), then the open loop at each reference at the
+# band that its cold start locked in and the gain code that the logic picked there
+# (range-REF.txt): bw_range_lo_mhz and bw_range_hi_mhz, the least and the largest bandwidth, and
+# pm_range_lo_deg, the least phase margin. A reference that does not lock leaves the three unmade.
+range_refs="487.5e6 490e6 492.5e6 495e6 497.5e6 500e6 502.5e6 505e6 507.5e6 510e6 512.5e6"
+rargs=(); for r in $range_refs; do rargs+=(--fref "$r"); done
+"$model" cold "$params" "${rargs[@]}" > "$dir/range.txt" 2> "$dir/range.err" || true
+rrc=0; rlines=""
+for r in $range_refs; do
+  fr=$(awk -v r="$r" 'BEGIN { printf "%g", r }')
+  rb=$(awk -v f="$fr" '$2 == "band" && $3 == "at" && $4 == "lock" && $6 == "f_ref" && $7 == f && $8 == "Hz" && $10 ~ /^[0-9]+$/ { print $10 }' "$dir/range.txt")
+  rk=$(awk -v f="$fr" '$2 == "gain" && $3 == "code" && $5 == "lock" && $7 == "f_ref" && $8 == f && $9 == "Hz" && $11 ~ /^[0-7]$/ { print $11 }' "$dir/range.txt")
+  if [ -z "$rb" ] || [ -z "$rk" ]; then
+    echo "error: the cold start at $r Hz gave no band or gain code at lock (see $dir/range.txt, $dir/range.err)" >&2; rrc=1; continue
+  fi
+  if ! "$model" openloop "$params" --fref "$r" --band "$rb" --code "$rk" > "$dir/range-$r.txt" 2>&1; then
+    echo "error: sspll-model openloop failed at $r Hz, band $rb, code $rk (see $dir/range-$r.txt)" >&2; rrc=1; continue
+  fi
+  rbw=$(sed -nE 's/^bw_mhz = ([-+0-9.eE]+)$/\1/p' "$dir/range-$r.txt"); rpm=$(sed -nE 's/^pm_deg = ([-+0-9.eE]+)$/\1/p' "$dir/range-$r.txt")
+  [ -n "$rbw" ] && [ -n "$rpm" ] || { echo "error: openloop at $r Hz printed no bw_mhz or pm_deg" >&2; rrc=1; continue; }
+  echo "# range: f_ref $r Hz, band $rb, gain code $rk: bw_mhz $rbw, pm_deg $rpm" >&2
+  rlines="$rlines$rbw $rpm"$'\n'
+done
+if [ "$rrc" -eq 0 ]; then
+  printf '%s' "$rlines" | awk 'NF == 2 { n++; if (n == 1 || $1 < lo) lo = $1; if (n == 1 || $1 > hi) hi = $1; if (n == 1 || $2 < pm) pm = $2 }
+    END { if (n != 11) exit 1; printf "bw_range_lo_mhz = %.3f\nbw_range_hi_mhz = %.3f\npm_range_lo_deg = %.2f\n", lo, hi, pm }' ||
+    { echo "error: the reference range gave no figures" >&2; status=1; }
+else
+  status=1
 fi
 # 4. Noise figures and the jitter estimate (with MODEL_JOBS > 1 the noise decks started above).
 nrc=0

@@ -87,10 +87,13 @@ cw_h4n  h4n  0 3.4f
 xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
 cw_fbhf fbhf 0 3.4f
 xdiv4 vdt 0 fbhf fll_en fb tspc4
-* fcount on the same clock net, as in the macro, idle (en = clr = 0: its prescaler is held off and
-* its clock pin is the chain's load, 4.0 / 4.4 / 5.0 fF at typ / slow / fast, fcount.spice), on a
-* supply of its own so that the tspc4 current stays tspc4's; the macro's fbhf wire is 5.1 fF with
-* fcount's branch (sspll.spice). Its live part stands in for it, as in fcount.spice: the prescaler
+* The counter's branch of the clock net, as in the macro: the loop-gain sensor (ksens.spice, en = 0:
+* its ring stopped, its output gate passes fbhf; fbhf's load on this branch is that gate's input,
+* 2.7 / 2.4 / 2.9 fF at typ / slow / fast, ksens.spice) and behind it, on its output fck, fcount,
+* idle (en = clr = 0: its prescaler is held off and its clock pin is ck's load, 4.0 / 4.4 / 5.0 fF,
+* fcount.spice), both on a supply of their own so that the tspc4 current stays tspc4's; the macro's
+* fbhf wire is 5.1 fF with the branch (sspll.spice). fcount's live part stands in for it, as in
+* fcount.spice: the prescaler
 * tspc2 (the clock pin's only devices) with its wire, the enable gate (its inputs en and the
 * synchroniser's s1, s2 at vss, their operating point: en = 0 and both flops low) and the clock
 * buffer with its wire, loaded by the input inverters of the three flops that it clocks. With the
@@ -99,10 +102,12 @@ xdiv4 vdt 0 fbhf fll_en fb tspc4
 * whole fcount the same figures to every printed digit and the same fb edges at typ, at 0.30 of
 * the CPU time (notes/divider-points-cost.md).
 vvdf  vdf   0 {vdd}
-xfpre vdf 0 fbhf fpen fp1 fp1b tspc2
+xks   vdf 0 0 fbhf fck ksens
+cw_fck fck 0 0.9f
+xfpre vdf 0 fck fpen fp1 fp1b tspc2
 xfpen fpen 0 0 0 vdf 0 sg13g2_or3_1
 xfck fck1 fp1b vdf 0 sg13g2_buf_2
-cfwclk fbhf 0 1.7f
+cfwclk fck 0 1.7f
 cfwck1 fck1 0 3.4f
 xfs1n fs1c fck1 0 0 sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
 xfs1p fs1c fck1 vdf vdf sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1

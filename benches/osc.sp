@@ -102,7 +102,7 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * Operating point: at typ and slow it starts at gmin stepping (noopiter), which converges at every
 * point (dynamic gmin stepping). At fast, before the .nodeset below, every operating point failed
 * dynamic and true gmin stepping and converged by source stepping, 8 to 18 s of CPU a point (a
-* quarter to two fifths of it). There the deck now gives a first guess of 346 named nodes (.nodeset
+* quarter to two fifths of it). There the deck now gives a first guess of 358 named nodes (.nodeset
 * under `.if (vdd > 1.23)`, the fast corner alone; a .option inside .if is not honoured, so the
 * control block turns noopiter off there) and runs Newton's direct iteration: it converges at every
 * point in about 30 iterations (about a second); any supply above 1.23 V takes this path, and where
@@ -116,6 +116,11 @@ osc: oscillator bench - vco + coil on the loop's own tank loads, 16 band codes, 
 * 1 mK, dp/dn within 0.3 mV), the latch at the same balanced point (0.6185 V); the frequencies move
 * by 0.01 MHz at most (four points to ten digits, build/h-osc/dev/p45-base-fast, p45-new-fast),
 * which flips the sixth digit of a point that lies that near its rounding: see the figures below.
+* The table must name the deck's nodes of today: one that lacked a few nodes (the pulser's delay
+* chain dl0..dl7 after its redesign) sent every fast point back to gmin and source stepping: the
+* bench 2842.5 CPU-s in the CI run of commit 72cbd79, 339.1 s with the table of today and the same
+* figures (build/x/he/osc-fast; notes/osc-nodeset-stale.md). Regenerate it (the comment above the
+* block) whenever a block of the deck gains, loses or renames nodes.
 * Output: one line a point, "oscpt code=<n> vctl=<V> f=<Hz> amp=<V>", and the run's cpu_s; the
 * bench osc (benches/osc.sh) puts the oscpt lines of its three runs in code order, build/bin/sspll-measure
 * osc reads them and prints the figures, and the bench prints its own cpu_s (the three runs' and the
@@ -296,17 +301,22 @@ ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 * sampler's devices (signoff renames those), so that Newton's direct iteration converges there
 * (header, "Operating point"): the typ corner's operating point at code 0, 0.25 V, but the lock
 * detector's (xld) and the sampler's (xsspd) nodes, which are the fast corner's own (its front-end
-* latch rests at its balanced point, 0.6185 V, in the fast runs before), 6 digits, in the order
-* ngspice prints the nodes (build/h-osc/ana: op-base-typ.log, op-base-fast.log). Generated lines:
-* scripts/osc-nodeset on those two logs (each from benches/vco/osc_op.ctl through
-* benches/vco/osc_dev.sh) prints them, from .if to .endif, as they stand here.
+* latch rests at its balanced point, 0.6185 V), 6 digits, in the order ngspice prints the nodes.
+* Generated lines: scripts/osc-nodeset on two logs of benches/vco/osc_op.ctl through
+* benches/vco/osc_dev.sh, at typ and fast, prints them, from .if to .endif, as they stand here.
+* Made again on 2026-12-22 for the drawn sampler with its drivers and the pulser's gate-delay chain
+* (the former table named three of the former extraction's nets, which ngspice ignored with
+* "Nodeset on non-existent node", and lacked 12 nodes of today): logs build/x/he/op-typ/run.log and
+* op-fast/run.log, from a copy of this deck without this block and with its two relative includes
+* resolved (osc-noblock.sp there; osc_dev.sh already holds circuits/lockdet.spice); the extracted
+* sampler build/extracted/sspd.spice, the same lines as the sspd of the CI run's cells.spice.
 .if (vdd > 1.23)
 .nodeset v(ck0)=2.33197 v(ck90)=2.33197 v(ck180)=2.33197 v(ck270)=2.33197 v(fbhf)=6.30066e-08
 .nodeset v(h4n)=2.5 v(h4p)=2.5 v(h4qn)=2.5 v(h4qp)=2.5 v(ib_buf)=0.873487 v(ib_div)=0.864634
 .nodeset v(ib_fll)=0.43824 v(ib_ss)=0.430979 v(ib_vco)=0.559536 v(in)=2.2997 v(ip)=2.2997
-.nodeset v(ld_hi)=0 v(ld_lo)=0 v(pls)=6.31449e-08 v(plsb)=1.2 v(qn)=2.2997 v(qp)=2.2997
+.nodeset v(ld_hi)=0 v(ld_lo)=0 v(pls)=6.34107e-08 v(plsb)=1.2 v(qn)=2.2997 v(qp)=2.2997
 .nodeset v(ref)=1.84227e-09 v(refo)=5.93603e-08 v(tn)=2.49722 v(tp)=2.49722 v(trk)=1.2
-.nodeset v(trkb)=6.83904e-08 v(vctl)=0.25 v(xb.dm)=0.416867 v(xb.na)=0.402469 v(xb.ns)=0.0925873
+.nodeset v(trkb)=9.17039e-08 v(vctl)=0.25 v(xb.dm)=0.416867 v(xb.na)=0.402469 v(xb.ns)=0.0925873
 .nodeset v(xb.pdb)=1.2 v(xb.su)=0.00846361 v(xb.vbp)=0.71658 v(xb.vcn)=0.882563 v(xb.xc)=0.446316
 .nodeset v(xb.xcf.1)=1.2 v(xb.xrs.dt)=0 v(xbufi.ne)=1.45406 v(xbufi.nr)=0.10631
 .nodeset v(xbufi.nt)=0.0684025 v(xbufi.xq1a.s1)=9.23589e-10 v(xbufi.xq1b.s1)=9.23589e-10
@@ -337,20 +347,20 @@ ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 .nodeset v(xdiv.xqs7c.s1)=3.96501e-10 v(xdiv.xqs7d.s1)=3.96501e-10 v(xdiv.xr1.dt)=0
 .nodeset v(xdiv.xr2.dt)=0 v(xdiv.xrb1.dt)=0 v(xdiv.xrb2.dt)=0 v(xdiv.xrm1.dt)=0 v(xdiv.xrm2.dt)=0
 .nodeset v(xdiv.xrm7.dt)=0 v(xdiv.xrr.dt)=0 v(xdiv.xrs1.dt)=0 v(xdiv.xrs2.dt)=0 v(xdiv.xrs7.dt)=0
-.nodeset v(xl.n1)=2.49722 v(xl.n2)=2.49722 v(xl.n3)=2.5 v(xl.n4)=2.5 v(xld.ck)=3.82872e-07
+.nodeset v(xl.n1)=2.49722 v(xl.n2)=2.49722 v(xl.n3)=2.5 v(xl.n4)=2.5 v(xld.ck)=3.84752e-07
 .nodeset v(xld.ckb)=1.26 v(xld.qh)=0.61851 v(xld.qhb)=0.61851 v(xld.ql)=0.61851 v(xld.qlb)=0.61851
 .nodeset v(xld.rh)=1.26 v(xld.rl)=1.26 v(xld.xfe.ahi)=1.26 v(xld.xfe.aih)=2.21864e-07
 .nodeset v(xld.xfe.ail)=2.21864e-07 v(xld.xfe.alo)=1.26 v(xld.xfe.bhi)=1.26
 .nodeset v(xld.xfe.bih)=2.21864e-07 v(xld.xfe.bil)=2.21864e-07 v(xld.xfe.blo)=1.26
-.nodeset v(xld.xfe.dn)=0.905544 v(xld.xfe.dp)=0.905543 v(xld.xfe.g)=0.370489
-.nodeset v(xld.xfe.hna)=0.887033 v(xld.xfe.hnb)=0.887033 v(xld.xfe.hpa)=0.887033
-.nodeset v(xld.xfe.hpb)=0.887033 v(xld.xfe.nr)=0.370058 v(xld.xfe.pd)=0.714113
-.nodeset v(xld.xfe.sn)=0.887033 v(xld.xfe.sp)=0.887033 v(xld.xfe.th)=0.931839
-.nodeset v(xld.xfe.tl)=0.839423 v(xld.xfe.vcm)=0.887036 v(xld.xfe.xccn.1)=2.62197
+.nodeset v(xld.xfe.dn)=0.912527 v(xld.xfe.dp)=0.912528 v(xld.xfe.g)=0.370489 v(xld.xfe.gtn)=1.26
+.nodeset v(xld.xfe.gtp)=3.05559e-07 v(xld.xfe.hna)=1.03408 v(xld.xfe.hnb)=1.03408
+.nodeset v(xld.xfe.hpa)=1.03408 v(xld.xfe.hpb)=1.03408 v(xld.xfe.nr)=0.370058
+.nodeset v(xld.xfe.pd)=0.714113 v(xld.xfe.sn)=1.03408 v(xld.xfe.sp)=1.03408 v(xld.xfe.th)=1.08686
+.nodeset v(xld.xfe.tl)=0.971136 v(xld.xfe.vcm)=1.03409 v(xld.xfe.xccn.1)=2.62197
 .nodeset v(xld.xfe.xccp.1)=2.62197 v(xld.xfe.xcg.1)=0.370489 v(xld.xfe.xch.da)=1.26
 .nodeset v(xld.xfe.xch.db)=1.26 v(xld.xfe.xck.net2)=0.0477922 v(xld.xfe.xck.net4)=1.26
-.nodeset v(xld.xfe.xcl.da)=1.26 v(xld.xfe.xcl.db)=1.26 v(xld.xfe.xcth.1)=0.931839
-.nodeset v(xld.xfe.xctl.1)=0.839423 v(xld.xfe.xcvc.1)=0.887036 v(xld.xfe.xrbn.dt)=0
+.nodeset v(xld.xfe.xcl.da)=1.26 v(xld.xfe.xcl.db)=1.26 v(xld.xfe.xcth.1)=1.08686
+.nodeset v(xld.xfe.xctl.1)=0.971136 v(xld.xfe.xcvc.1)=1.03409 v(xld.xfe.xrbn.dt)=0
 .nodeset v(xld.xfe.xrbp.dt)=0 v(xld.xfe.xrg1.dt)=0 v(xld.xfe.xrg2.dt)=0 v(xld.xfe.xrv1.dt)=0
 .nodeset v(xld.xfe.xrv2.dt)=0 v(xld.xfe.xrw1.dt)=0 v(xld.xfe.xrw2.dt)=0
 .nodeset v(xld.xfe.xsh1.net1)=1.22825 v(xld.xfe.xsh2.net1)=1.22825 v(xld.xfe.xsl1.net1)=1.22825
@@ -364,17 +374,19 @@ ikick tn tp pulse(0 24m 0 2p 2p 8p 1)
 .nodeset v(xld.xl1.net3)=1.21584 v(xld.xl1.net4)=3.99091e-07 v(xld.xl1.net5)=5.77803e-07
 .nodeset v(xld.xl1.net6)=1.26 v(xld.xl1.net7)=1.26 v(xld.xl1.net8)=0.0435998
 .nodeset v(xld.xl1.net9)=1.12236 v(xld.xl1.net10)=0.550534 v(xld.xl1.net11)=0.0454735
-.nodeset v(xld.xl1.net12)=3.07673e-08 v(xpul.a)=9.48664e-08 v(xpul.a1)=1.2 v(xpul.bb)=7.64715e-08
+.nodeset v(xld.xl1.net12)=3.07673e-08 v(xpul.a)=9.48664e-08 v(xpul.a1)=1.2 v(xpul.bb)=7.64713e-08
+.nodeset v(xpul.dl0)=1.2 v(xpul.dl1)=7.72658e-08 v(xpul.dl2)=1.2 v(xpul.dl3)=7.72658e-08
+.nodeset v(xpul.dl4)=1.2 v(xpul.dl5)=7.72658e-08 v(xpul.dl6)=1.2 v(xpul.dl7)=7.72658e-08
 .nodeset v(xpul.enb)=1.2 v(xpul.g)=9.3319e-08 v(xpul.m)=1.35508e-07 v(xpul.n1)=1.2
 .nodeset v(xpul.n2)=1.33101e-07 v(xpul.nn)=1.2 v(xpul.o1)=1.2 v(xpul.p1)=1.2 v(xpul.p2)=1.79722e-07
 .nodeset v(xpul.t1)=1.2 v(xpul.t2)=2.10557e-07 v(xpul.x)=1.2 v(xpul.xb3.net1)=1.2 v(xpul.xcd.1)=1.2
-.nodeset v(xpul.xg1.net1)=0.0490594 v(xpul.xrd.dt)=0 v(xpul.y)=1.2 v(xrvc.dt)=0
-.nodeset v(xsspd.cs)=0.915387 v(xsspd.csd)=0.705635 v(xsspd.d1)=1.25525 v(xsspd.d2)=1.25323
-.nodeset v(xsspd.d3)=0.0168948 v(xsspd.dn)=0.870066 v(xsspd.dp)=0.870282 v(xsspd.enb)=1.26
-.nodeset v(xsspd.hn)=0.889545 v(xsspd.hp)=0.889545 v(xsspd.net_49_51_20_38)=0
-.nodeset v(xsspd.net_51_71_20_38)=0 v(xsspd.net_n2_8_n5_48)=0 v(xsspd.net_n5_n22_48)=0
-.nodeset v(xsspd.sn)=0.889545 v(xsspd.sp)=0.889545 v(xsspd.tail)=0.705623 v(xsspd.tg)=7.07688e-08
-.nodeset v(xsspd.vcm)=0.889548 v(xv.bq1)=1.63991 v(xv.bq2)=1.63991 v(xv.et)=0.781561
+.nodeset v(xpul.xg1.net1)=0.0490594 v(xpul.xrd.dt)=0 v(xpul.y)=1.2 v(xrvc.dt)=0 v(xsspd.cs)=1.03072
+.nodeset v(xsspd.csd)=0.823101 v(xsspd.d1)=1.25502 v(xsspd.d2)=1.25302 v(xsspd.d3)=0.0169698
+.nodeset v(xsspd.dn)=0.884311 v(xsspd.dp)=0.884422 v(xsspd.enb)=1.26 v(xsspd.gtn)=1.26
+.nodeset v(xsspd.gtp)=2.52676e-07 v(xsspd.hn)=1.0409 v(xsspd.hp)=1.0409 v(xsspd.net_55_63_21_38)=0
+.nodeset v(xsspd.net_68_69_21_38)=0 v(xsspd.net_n2_8_0_52)=0 v(xsspd.net_n5_n22_48)=0
+.nodeset v(xsspd.sn)=1.0409 v(xsspd.sp)=1.0409 v(xsspd.tail)=0.822879 v(xsspd.tg)=8.57302e-08
+.nodeset v(xsspd.vcm)=1.0409 v(xv.bq1)=1.63991 v(xv.bq2)=1.63991 v(xv.et)=0.781561
 .nodeset v(xv.et0)=6.1565e-08 v(xv.et1)=6.15645e-08 v(xv.et2)=6.15642e-08 v(xv.et3)=6.15641e-08
 .nodeset v(xv.g0)=2.8137e-08 v(xv.g1)=2.8137e-08 v(xv.g2)=2.8137e-08 v(xv.g3)=2.8137e-08
 .nodeset v(xv.gv1)=1.05248 v(xv.gv2)=1.05248 v(xv.nb)=1.64609 v(xv.nsw)=0.604647 v(xv.ntg)=0.559534

@@ -1,10 +1,15 @@
 * lpf: passive second-order loop filter of the sub-sampling loop, on vctl.
 *
-* Topology: R1 (rppd) from vctl to the series node m, C1 (four cap_cmim in parallel) from m to vss,
-* C2 (cap_cmim) from vctl to vss. Both pumps (sspd, fllcp) and the vco's varactor sit on vctl.
+* Topology: R1 (rppd) from vctl to the series node m, C1 (four cap_cmim in parallel) from m to the
+* port c1b, C2 (cap_cmim) from vctl to vss. Both pumps (sspd, fllcp) and the vco's varactor sit on
+* vctl. c1b, C1's cold plate, goes to the loop-gain trim ktrim (circuits/ktrim.spice: a 3-bit
+* rppd ladder to vss, set once at start-up by the logic), so the C1 branch's series resistance is
+* R1 + ktrim(code), 1000 + 90 x code ohm at typ (below). In every deck that has the trim, lpf and
+* ktrim go together; a deck without it ties c1b to vss (R1 alone).
 *
-* Ports: vctl (inout, the control voltage, 0.25-0.95 V in use), vss (ground). The internal node m
-*   keeps its name: the loop bench presets it with vctl.
+* Ports: vctl (inout, the control voltage, 0.25-0.95 V in use), vss (ground), c1b (inout, C1's
+*   cold plate, at 0 V DC: to ktrim's c1b). The internal node m keeps its name: the loop bench
+*   presets it with vctl.
 *
 * Design (the loop has no divider: the detector sees the oscillator's own phase)
 *   Open-loop gain  G(s) = Kpd * Z(s) * Kvco / s,   Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)),
@@ -103,29 +108,55 @@
 *   same parameter file at band 3 (0.636 V, 652 MHz/V: its own rule's band) reads 34.867 MHz and
 *   60.43 deg, beside the estimate's 35.1. The bench loopgain at typ in the same run: 41.320 MHz,
 *   60.84 deg.
+*   The loop-gain trim (this revision; notes/ktrim-design.md): the bandwidth above moves
+*   with process, supply and temperature (40.9 / 32.8 / 43.6 MHz in that CI run); the loop model
+*   with R1 edited put the needed R1 at about 0.99 / 1.20 / 0.92 times the corner's own at typ /
+*   slow / fast. So R1 is split: lpf keeps a fixed part, and ktrim adds 90 ohm a code step
+*   (codes 0 .. 7, the logic's reset code 3). R1 here is the rest of 1000 ohm at code 0: ktrim's
+*   residue at code 0 (its three on-switches, 21.7 ohm at typ) is counted in it, so the branch
+*   reads 1000 + 90 x code at typ and code 3 (1270.6 ohm) stands where the former R1 (1288.5)
+*   stood, 0.986 of it. The loop's figures above were measured with the former R1 of 1288 ohm and
+*   no trim: the loop with the trim (the macro's loop and model benches) is not run.
+*   The C1 branch's series resistance of lpf + ktrim, solved from the .ac admittance at vctl 0.6 V
+*   (1 kHz and 100 MHz, benches/ktrim/ktrim.sp by `signoff sim` on a scratch copy of the
+*   configuration with the bench added, run folders build/x/ha/s-{typ,slow,fast}), ohm at codes 0
+*   to 7:
+*     typ   1000.0 1090.1 1180.4 1270.6 1360.9 1451.1 1541.5 1631.6  (target 1000 + 90 x code:
+*           at most 0.10 % off; steps 90.1 to 90.4 ohm)
+*     slow  1113.3 1209.9 1306.8 1403.4 1500.6 1597.2 1694.2 1790.5  (steps 96.4 to 97.2)
+*     fast   900.9  984.0 1067.2 1150.6 1233.5 1316.8 1400.2 1483.5  (steps 82.9 to 83.4)
+*   R1 alone in the same deck (c1b on vss): 978.34 / 1085.3 / 881.26 ohm.
 * Sizes (element values from an ngspice run of each element alone; typ / slow / fast):
-*   R1: rppd w 2 um, l 9.7 um: 1288 ohm at typ (a DC run of the element alone, scratch; 1288.5 /
-*       1431.4 / 1159.2 ohm from the bench model's .ac deck of the block in the clean-clone CI run
-*       of commit 72cbd79, which solves R1, C1 and C2 from two frequencies; 0.469 of
-*       the former l = 21 um's 2749 / 3061 / 2468 ohm, benches/lpf/lpf_elements.sp, run folders
-*       build/me/capchk/rc-{typ,slow,fast}; its head resistance makes R1 not quite proportional
-*       to l).
-*   C1: four cap_cmim 56.7 x 56.7 um in parallel, about 4.83 pF each at typ (the former 54.7 um's
+*   R1: rppd w 2 um, l 7.3 um: 978.3 / 1085.3 / 881.3 ohm (DC runs of the element alone,
+*       benches/lpf/lpf_elements.sp, scratch run folders build/x/ha/e-{typ,slow,fast}); l from
+*       the former l = 9.7 um's 1288.5 ohm less its two heads (35 ohm at w 2 um), 129.2 ohm an um.
+*       Before the trim: l 9.7 um, 1288.5 / 1431.4 / 1159.2 ohm (the bench model's .ac deck of the
+*       block in the clean-clone CI run of commit 72cbd79), 0.469 of the former l = 21 um's 2749 /
+*       3061 / 2468 ohm (run folders build/me/capchk/rc-{typ,slow,fast}).
+*   C1: four cap_cmim 56.7 x 56.7 um in parallel, their MINUS pins (taken as the bottom plate,
+*       Metal5) on c1b, where the ladder's few hundred ohms to vss hold the bottom plate's
+*       substrate capacitance (estimated below) out of the loop; about 4.83 pF each at typ
+*       (4.831 / 5.315 / 4.349 pF a plate in the element runs above; the former 54.7 um's
 *       4.497 / 4.947 / 4.048 pF by area), about 19.3 pF together (19.33 / 21.26 / 17.40 pF in
 *       that CI run's deck; a single cap_cmim is kept under 8 pF); about 1.50 fF/um2 with its
 *       edge.
-*   C2: cap_cmim 21.5 x 21.5 um, about 0.70 pF at typ (0.698 / 0.768 / 0.629 pF in that CI run's
+*   C2: cap_cmim 21.5 x 21.5 um, about 0.70 pF at typ (0.697 / 0.766 / 0.627 pF in the element
+*       runs above; 0.698 / 0.768 / 0.629 pF in that CI run's
 *       deck; 2.17 times the former 14.6 x 14.6 um's 0.322 / 0.354 / 0.290 pF by area, a little less
 *       with its edge).
 *   The capacitors were 53 x 53 and 14 x 14 um before the former run: the first element check read
 *   the sum of two admittances as one (notes/lpf-cap-value.md).
 *   The bandwidth moves with Kpd Kvco R1: the pump's gm tracks 1/R of the rppd bias resistor
 *   (bias.spice), so Kpd R1 holds over corners to the extent that the held amplitude does.
-.subckt lpf vctl vss
-xr1 vctl m vss rppd w=2u l=9.7u b=0
-xc1a m vss cap_cmim w=56.7u l=56.7u
-xc1b m vss cap_cmim w=56.7u l=56.7u
-xc1c m vss cap_cmim w=56.7u l=56.7u
-xc1d m vss cap_cmim w=56.7u l=56.7u
+.subckt lpf vctl vss c1b
+xr1 vctl m vss rppd w=2u l=7.3u b=0
+xc1a m c1b cap_cmim w=56.7u l=56.7u
+xc1b m c1b cap_cmim w=56.7u l=56.7u
+xc1c m c1b cap_cmim w=56.7u l=56.7u
+xc1d m c1b cap_cmim w=56.7u l=56.7u
 xc2 vctl vss cap_cmim w=21.5u l=21.5u
+* C1's bottom plates (Metal5, the cap_cmim's MINUS pin) to the substrate, estimated: four plates of
+* about 58 x 58 um at 7.1 aF/um2 plus 27.5 aF/um of edge (the kit's Magic extraction figures for
+* Metal5 over the substrate), about 0.12 pF; the kit's cap_cmim model leaves it out
+cbp1 c1b vss 0.12p
 .ends lpf

@@ -11,7 +11,9 @@
 * detector's decisions retimed into clk125), ld_hi, ld_lo (the lock detector's window reads
 * retimed into clk125: above / below the window; neither = in the window; both = no read),
 * cnt_en, cnt_clr (the frequency counter's gate and clear, from the logic) and c9..c0 (its count of
-* the helper's 1 GHz edges, static once the gate has closed).
+* the helper's 1 GHz edges, static once the gate has closed), k2 k1 k0 (the loop-gain code from
+* the logic: the filter's R1 trim, ktrim) and sens_en (the logic's sensor enable: the gain sensor
+* ksens runs while it is high, during the bias block's settling, and fcount counts it then).
 *
 * Loop: the divider-less sub-sampling loop samples the tank (tp/tn) on each rising reference edge
 * (pulser -> sspd), whose pulsed pump drives vctl; lpf carries vctl, which tunes the vco's varactor.
@@ -28,14 +30,21 @@
 * ld_lo). Frequency counter (fcount): the helper's 2 GHz CMOS clock (fbhf) divided by 2 and
 * counted in kit flip-flops while the logic's gate cnt_en is high: 8 counts per clk125 cycle at
 * 32 f_ref exactly, for the band search's trials and the hand-over's harmonic check.
+* Loop-gain calibration: the gain sensor (ksens, a gated ring of kit cells whose frequency follows
+* the sampler's gain over process and supply) runs while sens_en is high and reaches fcount's clock
+* through its own OR gate with fbhf (ck = fbhf OR ring: the helper is off, fbhf low, while the
+* sensor runs, and the sensor off, its ring low, while the helper runs); the logic reads the count
+* and sets k2..k0, which switch the segments of the trim (ktrim) in series with the filter's C1,
+* at its cold plate: the C1 branch's resistance R1 + R_trim(code) sets the loop's gain.
 * pd acts through the bias block, which turns every ib current off; the logic keeps fll_en, fcp_en
 * and ss_en low while pd is high.
 .subckt sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
-+ dec_up dec_dn ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ dec_up dec_dn ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 k2 k1 k0 sens_en
 xbias  vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll bias
 xpul   vdd vss ref ss_en trk trkb pls plsb refo pulser
 xsspd  vdd vss tp tn trk trkb pls plsb ss_en ib_ss vctl sspd
-xlpf   vctl vss lpf
+xlpf   vctl vss c1b lpf
+xktr   vdd vss c1b k2 k1 k0 ktrim
 xvco   vddh vss vctl tp tn b3 b2 b1 b0 ib_vco vco
 xcoil  tp tn vddh coil
 xdiv   vddh vss tp tn ip in qp qn ib_div div2
@@ -51,7 +60,8 @@ xpfd   vdd vss refo fb fll_en up dn pfd
 xfllcp vdd vss up dn fcp_en hold ib_fll vctl fllcp
 xret   vdd vss up dn clk125 dec_up dec_dn retime
 xld    vdd vss tp tn trk trkb pls plsb ss_en clk125 ld_hi ld_lo lockdet
-xfcnt  vdd vss fbhf cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 fcount
+xks    vdd vss sens_en fbhf fck ksens
+xfcnt  vdd vss fck cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 fcount
 * wire: tank nets from the coil to the vco core, the /2 and the sampler: about 60 um of Metal5
 * each side at 0.09 fF/um (the kit platform's layer capacitance) = 5.4 fF a side
 cw_tp tp vss 5.4f
@@ -80,8 +90,11 @@ cw_h4n  h4n  vss 3.4f
 cw_h4qp h4qp vss 3.4f
 cw_h4qn h4qn vss 3.4f
 * wire: the helper's 2 GHz CMOS clock to tspc4 and fcount and its 500 MHz output to the pfd,
-* about 20 um of Metal2 each at 0.17 fF/um = 3.4 fF (fbhf: 30 um with fcount's branch, 5.1 fF)
+* about 20 um of Metal2 each at 0.17 fF/um = 3.4 fF (fbhf: 30 um with the branch to the sensor's
+* OR gate in front of fcount, 5.1 fF; the gate's output fck to fcount's clock pin beside it, about
+* 5 um, 0.9 fF)
 cw_fbhf fbhf vss 5.1f
+cw_fck  fck  vss 0.9f
 cw_fb   fb   vss 3.4f
 * wire: the lock detector's taps on the tank sit beside the sampler's (within the 5.4 fF above);
 * the pulser's clocks to it, about 20 um of Metal3 each at 0.17 fF/um = 3.4 fF

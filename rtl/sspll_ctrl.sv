@@ -1,6 +1,7 @@
 // sspll_ctrl: control logic of the 16 GHz sub-sampling PLL: start-up, band search on counts of
 // the helper's edges (fcount), hand-over certified by the lock detector's window (lockdet), loss
-// of lock, cal_fail, register block.
+// of lock, cal_fail, the loop-gain calibration (a count of the sensor ring ksens in BIAS, the code
+// kcode of the filter's trim ktrim), register block.
 //
 // What has been run on this RTL: Verilator's lint, the Icarus reset test (tests/logic/reset_test.sv),
 // the directed bench with its own crude macro model (tests/logic/ctrl_tb.sv, whose lock times are
@@ -10,14 +11,22 @@
 // cycle counts are counted from this RTL. The grab range and the helper's pull-in quoted below
 // come from the loop model alone (src/model/loop.hpp), the oscillator, pumps and filter of the
 // corner files, with the controls set by hand (a scratch driver, not committed).
-// Layout: the stock OpenROAD flow (flow/run.sh, as the sign-off bench `flow` runs it, 2026-12-20,
-// on the RTL of commit ce91ee9, before the hand-over and wake changes of later commits, which
-// changed the logic: these are that RTL's figures, not this one's; the sign-off bench flow runs the
-// present RTL and prints its own): the
-// finished layout with OpenRCX extraction and the 5 % derate gives setup slack 0.864 ns at slow
-// (1.08 V, 125 C) and 3.943 ns at fast (1.32 V, -40 C), hold slack 0.283 ns at slow and
-// 0.108 ns at fast, 0 routing and antenna violations; design area 22871 um^2 at 37 %
-// utilization.
+// The loop-gain calibration (sens_en, kcode, KCAL, KCNT; notes/logic-gain-calibration.md), on
+// 2026-12-22: Verilator's lint (-Wall, 0 warnings), the reset test (0 unknown output bits of 26,
+// 0 reset-value errors with kcode = 3 and sens_en = 0, PD left at edge 11) and the directed bench
+// (0 failures, 5 cal_fail cases; its calibration cases listed in its header) were run on this
+// RTL with its table (thresholds KT1 to KT7 and codes KC0 to KC7: "The gain calibration" below),
+// and the closed-loop bench (logic_bench) on the three corners' measured parameter files
+// ("Closed-loop figures" below).
+// Layout: the stock OpenROAD flow (flow/run.sh with SIGNOFF_DIR=build/x/hc/flow, FLOW_CORES=2,
+// as the sign-off bench `flow` runs it, 2026-12-22, on this RTL with the gain calibration; a
+// scratch run, the sign-off bench prints its own): the finished layout with OpenRCX extraction
+// and the 5 % derate gives setup slack 0.8956 ns at slow (1.08 V, 125 C; at hp[3] from cnt_q[3],
+// the hand-over's logic) and 3.8185 ns at fast (1.32 V, -40 C; the port reg_rdata[7] from
+// reg_addr[0], the read mux), hold slack 0.2783 ns at slow and 0.1080 ns at fast (both at ldl_q
+// from the port ld_lo, -min 0), 0 routing and 0 antenna violations; 1983 cells from synthesis
+// (194 flops, every one with its asynchronous clear), design area 27713 um^2 at 36 %
+// utilization; 273 CPU s, 2 min 49 s of wall time.
 //
 // Clock and reset
 //   clk    clk125, the transistor divide-by-4 of the reference: 8 ns at 500 MHz, 8.205 ns at
@@ -28,7 +37,8 @@
 //          rst_n is low (after the first instant of assertion) and stays known after release
 //          (tests/logic/reset_test.sv: 0 unknown output bits after release, PD left at the 11th
 //          rising edge after release: 2 + 8 + 1).
-//   Every output is a flop except reg_rdata (no glitch into the analog macro). ld_hi, ld_lo and
+//   Every output is a flop except reg_rdata (no glitch into the analog macro), sens_en and kcode
+//   too (reset 0 and 3). ld_hi, ld_lo and
 //   cnt pass through this block's input register; dec_up and dec_dn (the helper pfd's retimed
 //   decisions) stay in the port list but drive nothing: no decision here is taken on them.
 //
@@ -66,6 +76,14 @@
 //     slow 14.5 ns at 100 C and 28.0 ns at 0 C, fast 6.0 to 7.0): 11.0 ns of margin at 512.5 MHz
 //     over 28 ns (9 ns over 28 ns + the synchroniser's 2 ns). A chain that starts after cnt_en's
 //     rise loses about one count a ns late (0.26 % at W = 48).
+//   - The gain calibration's round, in BIAS (once a BIAS, p = the cycle since BIAS's entry):
+//     pre = KPRE = 2, W = KW = 32 (fixed, not a register): cnt_clr high at the pins E1 to E2
+//     (it was high in PD), cnt_en high at the pins for exactly 32 cycles, E3 to E35, the read at
+//     p = 37 (the input flops take cnt at E37), the code and KCNT taken at E38, kcode at the pins
+//     at E39 (KCAL[7] = 0). cnt_clr is high again from p = 38 while BIAS lasts. sens_en is high at
+//     the pins from E1 after BIAS's entry to E1 after its exit: the ring runs 2 cycles before
+//     cnt_en rises and stops at TRIAL's (or PWAIT's) E1, before the first trial's cnt_clr falls.
+//     BIAS lasts max(bias_settle, KPRE + KW + 4 = 38) cycles, so the round is always whole.
 //   - Between trials (the search's second to fifth): pre = 2. The band under trial switches at the
 //     pins at E1 (the decision's output flop), cnt_clr is high at the pins from E1 to E2 and
 //     cnt_en rises at E3: two cycles (15.6 ns at 512.5 MHz) after the band switch, against the
@@ -86,8 +104,12 @@
 // State machine (STATUS[3:0] gives the state code)
 //   0 PD      pd = 1, hold = 1, fll_en = fcp_en = ss_en = 0, cnt_clr = 1. Entered at reset and on
 //             restart; after pd_hold cycles -> BIAS.
-//   1 BIAS    pd released, the same otherwise. After bias_settle cycles: force_band = 0 ->
-//             TRIAL (band 1000, the first trial); force_band = 1 -> PWAIT at BAND[3:0].
+//   1 BIAS    pd released, the same otherwise; sens_en = 1 (the gain sensor's ring runs; sens_en
+//             is 0 in every other state) and the gain calibration's count round (pre 2, KW 32,
+//             the read at p = 37): kcode's calibrated value = the table of the count (see "The
+//             gain calibration"), KCNT = the count >> 2. After max(bias_settle, 38) cycles:
+//             force_band = 0 -> TRIAL (band 1000, the first trial); force_band = 1 -> PWAIT at
+//             BAND[3:0].
 //   2 TRIAL   the search: hold = 1 (vctl at mid-rail), fll_en = 1 (risen once, at the first
 //             trial's entry), fcp_en = 0, ss_en = 0; band = the code under trial (the decided bits
 //             above, the bit under trial set, the bits below 0). One count round a trial (pre =
@@ -152,7 +174,8 @@
 //   7 LOCKED  lock = 1, ss_en = 1, fll_en = 0 (the helper draws nothing and is never woken while
 //             locked), fcp_en = 0, hold = 0, cnt_clr = 1. oc = the number of consecutive reads
 //             out of the window ("no read" counts as out); oc = LOUT -> lol = 1, lock = 0, and a
-//             new search from TRIAL (band 1000), or PWAIT at BAND[3:0] with force_band = 1.
+//             new search from TRIAL (band 1000), or PWAIT at BAND[3:0] with force_band = 1;
+//             no BIAS, so no new gain calibration: kcode and KCNT stay.
 //   8 FAIL    cal_fail = 1, the safe state: pd = 1, hold = 1 (vctl tied to mid-rail), fll_en =
 //             fcp_en = ss_en = cnt_en = 0, cnt_clr = 1, lock = 0; band keeps the code where the
 //             search or the pull-in ended, for readback. Left only by restart or reset. The macro
@@ -165,7 +188,9 @@
 //             window reference and bias dividers, the sampler's vcm divider, fllcp's hold divider
 //             (hold = 1) and the vco's and div2's rppd bias dividers on vddh (circuits/*.spice).
 //   Codes 9 to 15 are never entered; the case statement's default returns to PD.
-//   A write of 1 to CTRL[0] (restart) sends any state to PD and clears lol and cal_fail.
+//   A write of 1 to CTRL[0] (restart) sends any state to PD and clears lol and cal_fail; PD then
+//   leads to BIAS, whose count round calibrates the gain again (kcode keeps the last code until
+//   that round's read).
 //   lol stays set (sticky) after the new search has locked again, until restart or reset.
 //   Neighbour steps: at most NSTEP (2) in a search, the second in the first one's direction only
 //   (a second step back would return to the band that failed), never out of the bank (no step
@@ -193,7 +218,38 @@
 //     run.
 //   bias_settle = 40 cycles (START[7:4] x 8): 320 ns at 500 MHz and 312 ns at 512.5 MHz against
 //     the bias block's settling of 207 / 294 / 174 ns at typ / slow / fast after pd falls. Not
-//     trimmed: 36 cycles would leave 281 ns at 512.5 MHz, short of slow's 294 ns.
+//     trimmed: 36 cycles would leave 281 ns at 512.5 MHz, short of slow's 294 ns. BIAS lasts
+//     max(bias_settle, 38): the gain calibration's round (2 + 32 + 4) fits in the 40, so it adds
+//     0 cycles at the defaults; with START[7:4] below 5 BIAS lasts 38 cycles, not less.
+//   The gain calibration (why: the loop's bandwidth follows Kpd x R1 x Kvco over process,
+//     supply and temperature; a gated ring, ksens, on fcount's clk pin while sens_en = 1, sets the
+//     3-bit code of the filter's series trim, ktrim: R1 + trim = 1000 + 90 x code ohm at typ):
+//     KW = 32 cycles: at the ring's planned 1.0 to 2.0 GHz at fcount's clk pin (fcount counts its
+//     rises / 2) a window reads f / 2 x 256 ns = 128 to 256 counts, 0.4 to 0.8 % a count against
+//     the table's steps of about 7 to 9 %, far below the 10-bit counter's wrap (1023: 8 GHz), and
+//     the round fits in BIAS's 40 cycles. The count scales with the clk125 period: 2.5 % more at
+//     487.5 MHz than at 500 (8.205 ns), 2.4 % less at 512.5 MHz, for the same ring.
+//     The table: the count's interval n = (count < KT1) + (count < KT2) + ... + (count < KT7),
+//     KT ascending (a low count, slow silicon, gives a high n), and kcode = KC[n], the interval's
+//     code. KT1..KT7 = 124, 142, 160, 177, 220, 287, 354 counts; KC0..KC7 = 4, 4, 4, 3, 4, 5, 6, 7.
+//     Why: the sensor's counts at 500 MHz on transistors are 133 / 186 / 253 at slow / typ / fast
+//     (benches/ksens/ksens.sp, circuits/ksens.spice's header), and the codes that hold the loop
+//     model's bandwidth nearest 40 MHz over the reference range there are 6 / 3 / 4 (the bench
+//     model's open loop at each code on that corner's blocks, each reference at the band its cold
+//     start locks in, scratch runs of 2026-12-22; notes/loop-gain-calibration.md). The table turns
+//     between typ and fast: the sampler's gain rises 1.29 times from typ to fast, but the
+//     varactor's slope where fast's bands lock is lower (467 to 630 MHz/V against typ's 627 to
+//     714) and the rppd sheet 0.90 of typ's, so fast needs a larger R1 than typ; the table is
+//     measured at the three corners alone, and the codes between slow and typ (5 and 4) follow a
+//     straight line through slow's and typ's. The thresholds lie where that line crosses the half
+//     codes, 177 and 220 halfway (by the line) between typ's count and the next interval's, 287
+//     and 354 beyond fast at the same spacing. Each corner's count sits 4.8 % or more inside its
+//     interval (typ 177 <= 186 < 220; slow 124 <= 133 < 142; fast 220 <= 253 < 287): past the
+//     reference's +-2.5 % and the sensor's 20-sample mismatch spread at typ (1.434 to 1.479 GHz,
+//     183.6 to 189.3 counts, benches/ksens/ksens-mc.sp).
+//     kcode = KCAL[6:4] instead while KCAL[7] = 1 (at the pin one clk edge after the write's
+//     edge); with KCAL[7] back to 0 the last calibrated code returns. Reset 3 (the trim's nominal),
+//     held through PD and BIAS until the first read.
 //   LCERT = 80 reads (CERT): each the OR of four reference edges, so 80 reads cover 320 edges,
 //     640 ns (80 x 8 ns; 624 ns at 512.5 MHz); a loop off by e walks e x 640 ns: they certify
 //     e < width / 640 ns; lockdet's widths 10.0 / 8.0 / 6.0 ps at typ / slow / fast (its parameter
@@ -216,7 +272,8 @@
 //
 // Cold-start lock (reset release to lock = 1 at the pin), in cycles of clk125, counted from this
 // RTL with the defaults (edges after the release of rst_n):
-//     synchroniser 2 + PD 8 + BIAS 40 + the first trial (wake 5 + 48 + 4 = 57) + 3 trials x
+//     synchroniser 2 + PD 8 + BIAS 40 (max(bias_settle 40, the gain round's 38): the calibration
+//     adds 0) + the first trial (wake 5 + 48 + 4 = 57) + 3 trials x
 //     (2 + 48 + 4 = 54) 162 = 269 (HAND entered) + 1 (ss_en's output flop) + L + 79 (the further
 //     LCERT - 1 reads) + 1 (the state register) + 1 (lock's output flop) = 351 + L,
 //   with L = the cycles from ss_en's rise at the pins to the first in-window read of the run
@@ -241,10 +298,26 @@
 //   costs 80 cycles and F's grab; a failed hand-over costs at least its 192 cycles and a pull-in
 //   (4 + 54 a round) or a step: such a start passes 3.6 us, and the switch passes it too.
 //   (The directed bench's crude model, L = 3 + its grab of 8 + error / 10 MHz cycles, locks its
-//   cold starts in 370 to 378 cycles, 430 with the fifth trial: tests/logic/ctrl-tb.sh on this
-//   RTL, 2026-12-20; not a figure of the design.)
+//   cold starts in 365 to 373 cycles, 423 with the fifth trial: tests/logic/ctrl-tb.sh on this
+//   RTL, 2026-12-22, the same counts as its run on the RTL before the gain calibration (the
+//   370 to 378 and 430 written here before, of 2026-12-20, came from an earlier state of the RTL
+//   or of the bench); not a figure of the design.)
 //
 // Closed-loop figures (the loop model's, not a circuit run): build/bin/logic_bench
+// tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
+// tests/cases/model/params-fast.txt on the files of the commit that added the gain calibration
+// (the bench model's parameters in scratch runs on its circuits: the gain sensor and trim
+// measured, five points a band), on this RTL and src/model/ of that commit:
+//   failures = 4 in 4 of 3996 cases (typ 2, slow 1, fast 1); cal_fail_cases = 15 (5 a file, each
+//   a reference no band reaches); no gain-calibration check failed. ref_mid8-0.01%_drawn at typ
+//   (491.529 MHz, band 8) shows lock at 2.873 us and then 1954 cycle slips with lock high (a
+//   lock-flag lie); bank_lo15+0.10% at typ (4.148 us), bank_hi0-0.10% at slow (4.599 us) and
+//   bank_hi0-0.40% at fast (5.171 us), references beside the bank's ends, lock after 4 us. Not
+//   traced further. Every cold start where a band reaches: typ 2.755 / 2.864 / 4.148 us (min /
+//   median / max), slow 2.765 / 2.896 / 4.599, fast 2.755 / 2.872 / 5.171. With the measured
+//   five-point band tables the search's slow-side misses of the earlier files (107 late cold
+//   starts at slow, below) are gone. Earlier runs' figures, kept for the search's record:
+//   (before the calibration) build/bin/logic_bench
 // tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
 // tests/cases/model/params-fast.txt on the files of commit 568e942, those that the bench model
 // of the clean-clone CI run of commit 7b3088d made (the lock detector with its dummy
@@ -294,6 +367,11 @@
 //   (tests/logic/ctrl_tb.sv checks this bound at 20 ppm, 100 ppm, 0.1 % and 2.5 %.)
 //
 // Blind spots that remain
+//   - The gain calibration counts once a BIAS: a temperature or supply drift after start-up is not
+//     followed (a loss of lock does not recalibrate; a restart does). Its count scales with the
+//     clk125 period (+-2.5 % over 487.5 to 512.5 MHz), a third of a table step: near a threshold
+//     the reference alone can move the code by one, and so can the count's +-1 (the synchroniser,
+//     the ring's phase). A ring that does not run (no sensor, sens_en not wired) reads 0: code 7.
 //   - Aliasing of the reads. lockdet reports at each rising clk125 edge the OR over the four
 //     reference edges of that clk125 cycle (ld_hi or ld_lo if any of the four was out; in-window
 //     only when all four were in), so the reads are not aliased at 1 / 256 (a walk of half a
@@ -346,7 +424,7 @@
 //     grabs late or not, and the switch to F at hchk costs 80 cycles: lock after 4 us there
 //     (see the figures).
 //
-// Register map (reg_addr[2:0]; reg_we writes reg_wdata at reg_addr on a rising clk edge;
+// Register map (reg_addr[3:0]; reg_we writes reg_wdata at reg_addr on a rising clk edge;
 // reg_rdata is combinational: the register at reg_addr in the same cycle). A written field
 // takes effect where the sequence next uses it (a count round's length at its next round, a
 // limit at its next test); force_band and BAND[3:0] at the next search (reset release, restart,
@@ -388,6 +466,14 @@
 //                      TOL / 4 and TOL / 2 as well)
 //   7 STATUS ro  [7] lock, [6] lol (sticky until restart or reset), [5] cal_fail, [4] 0,
 //                [3:0] state code; writes are ignored
+//   8 KCAL   reset 0x33
+//            ro  [2:0] the gain code in use (the pins kcode[2:0]; 3 at reset)
+//            ro  [3]   0
+//            rw  [6:4] the gain code's override value (3)
+//            rw  [7]   override enable (0): with it set kcode = KCAL[6:4] at the next clk edge,
+//                      whatever the calibration reads; cleared: the last calibrated code
+//   9 KCNT   ro  reset 0x00: the sensor's last count (BIAS's round) >> 2; writes are ignored
+//   10 to 15     no register: read 0, writes are ignored
 
 `timescale 1ns / 1ps
 
@@ -410,7 +496,9 @@ module sspll_ctrl (
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
-    input  logic [2:0] reg_addr,
+    output logic       sens_en,
+    output logic [2:0] kcode,
+    input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
     output logic [7:0] reg_rdata
@@ -435,6 +523,33 @@ module sspll_ctrl (
   localparam logic [7:0] HAND_RST  = 8'h36;  // slow-side check (6 + 4) x 8 = 80, limit 3 x 64 = 192 cycles
   localparam logic [7:0] CERT_RST  = 8'd80;  // LCERT = 80 consecutive in-window reads
   localparam logic [7:0] LOL_RST   = 8'h42;  // tolerance 4 counts, LOUT = 2
+  localparam logic [2:0] KOVR_RST  = 3'd3;   // KCAL[6:4]: the gain code's override value
+  localparam logic [2:0] KCODE_RST = 3'd3;   // the gain code at reset (the trim's nominal)
+
+  // the gain calibration's count round in BIAS: pre = 2, KW = 32 cycles of cnt_en
+  localparam logic [7:0] KPRE = 8'd2;
+  localparam logic [5:0] KW   = 6'd32;
+  // the gain table's thresholds in counts of the sensor (kcode = the number of them that the
+  // count is below), ascending: from the sensor's counts on transistors at the corners and the
+  // codes the loop needs there (the header's "The gain calibration").
+  localparam logic [9:0] KT1 = 10'd124;
+  localparam logic [9:0] KT2 = 10'd142;
+  localparam logic [9:0] KT3 = 10'd160;
+  localparam logic [9:0] KT4 = 10'd177;
+  localparam logic [9:0] KT5 = 10'd220;
+  localparam logic [9:0] KT6 = 10'd287;
+  localparam logic [9:0] KT7 = 10'd354;
+  // the code of each interval n (n = 0: the count at or above KT7, the fastest silicon; n = 7: below
+  // KT1, the slowest): 6 at slow's count, 3 at typ's, 4 at fast's (the header says why the table
+  // turns between typ and fast)
+  localparam logic [2:0] KC0 = 3'd4;
+  localparam logic [2:0] KC1 = 3'd4;
+  localparam logic [2:0] KC2 = 3'd4;
+  localparam logic [2:0] KC3 = 3'd3;
+  localparam logic [2:0] KC4 = 3'd4;
+  localparam logic [2:0] KC5 = 3'd5;
+  localparam logic [2:0] KC6 = 3'd6;
+  localparam logic [2:0] KC7 = 3'd7;
 
   // ---------------------------------------------------------------- reset synchroniser
   logic [1:0] rst_sync;
@@ -454,9 +569,11 @@ module sspll_ctrl (
   logic [5:0] hand_r;     // HAND[5:0] ([7:6] read 0)
   logic [7:0] cert_r;
   logic [7:0] lol_r;
+  logic [2:0] kovr_v;     // KCAL[6:4]: the gain code's override value
+  logic       kovr_en;    // KCAL[7]: the override on
   logic       restart;
 
-  assign restart = reg_we && (reg_addr == 3'd0) && reg_wdata[0];
+  assign restart = reg_we && (reg_addr == 4'd0) && reg_wdata[0];
 
   always_ff @(posedge clk or negedge rst_i_n) begin
     if (!rst_i_n) begin
@@ -467,16 +584,22 @@ module sspll_ctrl (
       hand_r   <= HAND_RST[5:0];
       cert_r   <= CERT_RST;
       lol_r    <= LOL_RST;
+      kovr_v   <= KOVR_RST;
+      kovr_en  <= 1'b0;
     end else if (reg_we) begin
       case (reg_addr)
-        3'd0:    ctrl_r   <= reg_wdata[7:1];
-        3'd1:    band_ovr <= reg_wdata[3:0];
-        3'd2:    win_r    <= reg_wdata;
-        3'd3:    start_r  <= reg_wdata;
-        3'd4:    hand_r   <= reg_wdata[5:0];
-        3'd5:    cert_r   <= reg_wdata;
-        3'd6:    lol_r    <= reg_wdata;
-        default: ;  // 7: STATUS is read-only
+        4'd0:    ctrl_r   <= reg_wdata[7:1];
+        4'd1:    band_ovr <= reg_wdata[3:0];
+        4'd2:    win_r    <= reg_wdata;
+        4'd3:    start_r  <= reg_wdata;
+        4'd4:    hand_r   <= reg_wdata[5:0];
+        4'd5:    cert_r   <= reg_wdata;
+        4'd6:    lol_r    <= reg_wdata;
+        4'd8: begin
+          kovr_v  <= reg_wdata[6:4];
+          kovr_en <= reg_wdata[7];
+        end
+        default: ;  // 7 STATUS, 9 KCNT: read-only; 10 to 15: no register
       endcase
     end
   end
@@ -489,7 +612,7 @@ module sspll_ctrl (
   logic [8:0] w8;          // 8 W, the count of a window at f_osc = 32 f_ref
   logic [7:0] wake;        // the helper's wake wait: fll_en's rise to cnt_en's rise at the pins
   logic [7:0] hchk;        // the hand-over's check of a slow-side band (cycles after entry)
-  logic [7:0] pd_len, bias_len;
+  logic [7:0] pd_len, bias_set, bias_len;
   logic [7:0] htmax;       // the hand-over's time limit (cycles after entry)
   logic [7:0] lcert;
   logic [3:0] lout;
@@ -504,7 +627,9 @@ module sspll_ctrl (
     wake      = 8'd3 + {6'd0, win_r[7:6]};   // 3 + WIN[7:6]: 3 to 6 cycles
     hchk      = {({1'b0, hand_r[3:0]} + 5'd4), 3'b000};   // (HAND[3:0] + 4) x 8: 32 to 152
     pd_len     = (start_r[3:0] == 4'd0) ? 8'd1 : {4'd0, start_r[3:0]} << 2;
-    bias_len   = (start_r[7:4] == 4'd0) ? 8'd1 : {1'b0, start_r[7:4], 3'b000};
+    bias_set   = (start_r[7:4] == 4'd0) ? 8'd1 : {1'b0, start_r[7:4], 3'b000};
+    // BIAS holds the gain calibration's round whole: at least KPRE + KW + 4 = 38 cycles
+    bias_len   = (bias_set < KPRE + {2'b00, KW} + 8'd4) ? KPRE + {2'b00, KW} + 8'd4 : bias_set;
     htmax      = (hand_r[5:4] == 2'd0) ? 8'd64 : {hand_r[5:4], 6'd0};
     lcert      = (cert_r == 8'd0) ? 8'd1 : cert_r;
     lout       = (lol_r[3:0] == 4'd0) ? 4'd1 : lol_r[3:0];
@@ -567,19 +692,43 @@ module sspll_ctrl (
   logic        cnt_ok;     // the last count of this hand-over was within the tolerance
   logic [3:0]  oc;         // consecutive reads out of the window while locked
   logic        lol_f, fail_f;
+  logic [2:0]  kcal;       // the gain code from the last calibration (reset 3)
+  logic [7:0]  kcnt;       // the sensor's last count >> 2 (KCNT)
 
-  // the round's timing: cnt_en for p in [pre, pre + W), the read at p = pre + W + 3
+  // the round's timing: cnt_en for p in [pre, pre + W), the read at p = pre + W + 3 (in BIAS
+  // the gain calibration's round: pre = KPRE, W = KW)
   logic [7:0] pre, rd_at;
+  logic [5:0] rlen;        // the round's window: W, or KW in BIAS
   logic       en_d;        // cnt_en's decode this cycle
   logic       rd_now;      // cnt_q holds the window's count this cycle
   always_comb begin
     case (state)
       ST_TRIAL: pre = wk ? wake : 8'd2;   // the search's first trial waits for the wake
+      ST_BIAS:  pre = KPRE;
       default:  pre = 8'd2;       // PULL, HAND, CERT
     endcase
-    rd_at  = pre + {2'b00, wlen} + 8'd3;
-    en_d   = (p >= pre) && (p < pre + {2'b00, wlen});
+    rlen   = (state == ST_BIAS) ? KW : wlen;
+    rd_at  = pre + {2'b00, rlen} + 8'd3;
+    en_d   = (p >= pre) && (p < pre + {2'b00, rlen});
     rd_now = (p == rd_at);
+  end
+
+  // the gain table: the count's interval n = the number of thresholds that the sensor's count is
+  // below (a low count, slow silicon, gives a high n), then the interval's code KC[n]
+  logic [2:0] kint, ktab;
+  always_comb begin
+    kint = 3'(cnt_q < KT1) + 3'(cnt_q < KT2) + 3'(cnt_q < KT3) + 3'(cnt_q < KT4) +
+           3'(cnt_q < KT5) + 3'(cnt_q < KT6) + 3'(cnt_q < KT7);
+    case (kint)
+      3'd0:    ktab = KC0;
+      3'd1:    ktab = KC1;
+      3'd2:    ktab = KC2;
+      3'd3:    ktab = KC3;
+      3'd4:    ktab = KC4;
+      3'd5:    ktab = KC5;
+      3'd6:    ktab = KC6;
+      default: ktab = KC7;
+    endcase
   end
 
   // search bookkeeping with this trial's read taken in
@@ -745,6 +894,8 @@ module sspll_ctrl (
       run     <= 8'd0;
       cnt_ok  <= 1'b0;
       oc      <= 4'd0;
+      kcal    <= KCODE_RST;
+      kcnt    <= 8'd0;
     end else if (restart) begin
       to_pd();
     end else begin
@@ -756,8 +907,13 @@ module sspll_ctrl (
             p     <= 8'd0;
           end
 
-        ST_BIAS:
+        ST_BIAS: begin
+          if (rd_now) begin   // the gain calibration's count
+            kcal <= ktab;
+            kcnt <= cnt_q[9:2];
+          end
           if (p == bias_len - 8'd1) new_search();
+        end
 
         ST_TRIAL:
           if (rd_now) begin
@@ -879,6 +1035,8 @@ module sspll_ctrl (
       lock     <= 1'b0;
       lol      <= 1'b0;
       cal_fail <= 1'b0;
+      sens_en  <= 1'b0;
+      kcode    <= KCODE_RST;
     end else begin
       band     <= code;
       pd       <= (state == ST_PD) || (state == ST_FAIL);
@@ -888,25 +1046,32 @@ module sspll_ctrl (
                   (state == ST_PULL) || (state == ST_HAND) || (state == ST_CERT);
       fcp_en   <= (state == ST_PULL);
       ss_en    <= (state == ST_HAND) || (state == ST_CERT) || (state == ST_LOCKED);
-      cnt_en   <= in_round && en_d;
-      cnt_clr  <= in_round ? (p < pre - 8'd1) : 1'b1;
+      cnt_en   <= (in_round || (state == ST_BIAS)) && en_d;
+      // in BIAS cnt_clr is high again after the gain count's read
+      cnt_clr  <= in_round ? (p < pre - 8'd1) :
+                  (state == ST_BIAS) ? ((p < pre - 8'd1) || (p > rd_at)) : 1'b1;
       lock     <= (state == ST_LOCKED);
       lol      <= lol_f;
       cal_fail <= fail_f;
+      sens_en  <= (state == ST_BIAS);
+      kcode    <= kovr_en ? kovr_v : kcal;
     end
   end
 
   // ---------------------------------------------------------------- read mux (combinational)
   always_comb begin
     case (reg_addr)
-      3'd0:    reg_rdata = {ctrl_r, 1'b0};
-      3'd1:    reg_rdata = {band, band_ovr};
-      3'd2:    reg_rdata = win_r;
-      3'd3:    reg_rdata = start_r;
-      3'd4:    reg_rdata = {2'b00, hand_r};
-      3'd5:    reg_rdata = cert_r;
-      3'd6:    reg_rdata = lol_r;
-      default: reg_rdata = {lock, lol, cal_fail, 1'b0, state};
+      4'd0:    reg_rdata = {ctrl_r, 1'b0};
+      4'd1:    reg_rdata = {band, band_ovr};
+      4'd2:    reg_rdata = win_r;
+      4'd3:    reg_rdata = start_r;
+      4'd4:    reg_rdata = {2'b00, hand_r};
+      4'd5:    reg_rdata = cert_r;
+      4'd6:    reg_rdata = lol_r;
+      4'd7:    reg_rdata = {lock, lol, cal_fail, 1'b0, state};
+      4'd8:    reg_rdata = {kovr_en, kovr_v, 1'b0, kcode};
+      4'd9:    reg_rdata = kcnt;
+      default: reg_rdata = 8'd0;
     endcase
   end
 

@@ -24,7 +24,12 @@ xp   vdd vss ref ss_en trk trkb pls plsb refo pulser
 crefo refo vss 15f
 xs   vdd vss tp tn trk trkb pls plsb ss_en ib_ss vctl sspd
 xv   vddh vss vctl tp tn 0 0 0 0 0 vco_beh f0=16.0e9 kvco=646e6 v0=0.708 amp=1.06
-xf   vctl vss lpf
+* the filter with its trim as in the macro: lpf's C1 cold plate c1b on ktrim at code 3 (k2 = 0,
+* k1 = k0 = 1, the logic's reset code), its bits tied to the rails
+* (added with the trim; the figures quoted for this deck are from before it: with the trim it
+* is not run beyond a 50 ps check, notes/ktrim-design.md)
+xf   vctl vss c1b lpf
+xkt  vdd vss c1b vss vdd vdd ktrim
 .ic v(vctl)=0.708 v(xf.m)=0.708 v(xv.ph)=0
 .option method=trap
 .tran 0.3125p 76.6n 0 0.3125p

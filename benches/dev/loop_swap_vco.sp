@@ -23,7 +23,12 @@ xl   tp tn vddh coil
 * tank loads of div2 and sspd: about 33 fF a side in all (notes/loop-preset-band.md)
 ctp tp vss 33f
 ctn tn vss 33f
-xf   vctl vss lpf
+* the filter with its trim as in the macro: lpf's C1 cold plate c1b on ktrim at code 3 (k2 = 0,
+* k1 = k0 = 1, the logic's reset code), its bits tied to the rails
+* (added with the trim; the figures quoted for this deck are from before it: with the trim it
+* is not run, an operating-point check only, notes/ktrim-design.md)
+xf   vctl vss c1b lpf
+xkt  vdd vss c1b vss vdd vdd ktrim
 vtrk trk 0 PULSE(1.2 0 {0.492n+160p} 20p 20p 0.98n 2n)
 vpls pls 0 PULSE(0 1.2 {0.492n+313p} 20p 20p 418p 2n)
 ven  en 0 1.2

@@ -8,7 +8,12 @@
 # list, or empty) for mode full. Modes:
 #   bench         benches/osc.sp, its whole rule (the bench osc's deck); its relative includes left
 #                 out (the netlist holds lockdet; views.spice comes first)
-#   edges         the same, cut to the band edges (adapt = 0)
+#   edges         the same, cut to five fixed points a band (adapt = 0, vctl 0.25, 0.45, 0.6, 0.75
+#                 and 0.95 V): the band edges; mid-rail, where the band search reads each band near
+#                 the hold voltage; and 0.45 and 0.75 V, between which the loop locks over the
+#                 reference range (the band nearest mid-rail locks within about half a band's
+#                 span of it), so that each band's Kvco there is the slope over 0.15 V, not the
+#                 chord from mid-rail to an edge
 #   full          benches/params/bands.sp, its rule (or the --points list, adapt = 0)
 #   given F0 F1   bands.sp for one code with its edges' frequencies given (given = 1, fg0, fg1)
 #   list V...     bands.sp for one code at the vctl list V... alone (adapt = 0)
@@ -49,8 +54,9 @@ oscsp() {
     full) if [ -n "${pointsl:-}" ]; then vl=$pointsl; fi ;;
     bench) seds+=(-e '/^\.include \.\.\/(circuits\/lockdet|benches\/views)\.spice\s*$/d')
            checks+=("let adapt = 1") ;;
-    edges) seds+=(-e 's/^let adapt = 1$/let adapt = 0/' -e '/^\.include \.\.\/(circuits\/lockdet|benches\/views)\.spice\s*$/d')
-           checks+=("let adapt = 0") ;;
+    edges) seds+=(-e 's/^let adapt = 1$/let adapt = 0/' -e '/^\.include \.\.\/(circuits\/lockdet|benches\/views)\.spice\s*$/d'
+                  -e 's/^  set vlist = \( 0\.25 0\.95 \)$/  set vlist = ( 0.25 0.45 0.6 0.75 0.95 )/')
+           checks+=("let adapt = 0" "  set vlist = ( 0.25 0.45 0.6 0.75 0.95 )") ;;
     given) seds+=(-e 's/^let given = 0$/let given = 1/' -e "s/^let fg0 = 0\$/let fg0 = $1/" -e "s/^let fg1 = 0\$/let fg1 = $2/")
            checks+=("let given = 1" "let fg0 = $1" "let fg1 = $2") ;;
     list) vl="$*" ;;

@@ -1,7 +1,11 @@
 # The oscillator points of benches/model-params.sh's osc step, merged into the model's band tables.
 # Input: lines "T oscpt code=<n> vctl=<V> f=<Hz> amp=<V>", T = e (the oscillator bench's deck,
 # benches/osc.sp, 0.8 ns points) or f (benches/params/bands.sp, 3 ns points); a later f point
-# replaces an earlier point of the same code at the same vctl.
+# replaces an earlier point of the same code at the same vctl, and an e point that lies within
+# 0.1 V of an f point of its code is left out (the phase-1 mid-rail point, 0.6 V, beside a lock
+# band's 3 ns points: 0.8 ns points read the frequency within about 5 MHz of the 3 ns deck, which
+# over a segment of 0.06 V would move that segment's slope, the lock band's Kvco, by some 13 %;
+# each lock band's table is then as without the mid-rail point).
 #   awk -v want="CODES" -v mode=table -f bandpts.awk FILE   the tables vco_band_N of the codes in
 #       want, in that order, rows sorted by vctl, each row "  vctl f  # 3 ns" or "# 0.8 ns"; fails
 #       (exit 1) on a code not asked for, a frequency that is not a positive number, a code with
@@ -26,7 +30,14 @@ END {
   for (k = 1; k <= n; k++) {
     c = w[k] + 0; m = np[c] + 0
     if (m < 2) { if (mode == "table") { print "error: code " c " has " m " points" > "/dev/stderr"; exit 1 } else continue }
-    for (i = 1; i <= m; i++) { xs[i] = px[c, i]; ys[i] = fy[pk[c, i]]; ts[i] = tg[pk[c, i]] }
+    m0 = m; m = 0
+    for (i = 1; i <= m0; i++) {
+      if (tg[pk[c, i]] == "e") { near = 0
+        for (j = 1; j <= m0; j++) if (tg[pk[c, j]] == "f" && (px[c, j] - px[c, i] < 0.1 - 1e-9) && (px[c, i] - px[c, j] < 0.1 - 1e-9)) near = 1
+        if (near) continue }
+      m++; xs[m] = px[c, i]; ys[m] = fy[pk[c, i]]; ts[m] = tg[pk[c, i]]
+    }
+    if (m < 2) { if (mode == "table") { print "error: code " c " has " m " points" > "/dev/stderr"; exit 1 } else continue }
     for (i = 2; i <= m; i++) { x = xs[i]; y = ys[i]; tt = ts[i]; j = i - 1
       while (j >= 1 && xs[j] + 0 > x + 0) { xs[j+1] = xs[j]; ys[j+1] = ys[j]; ts[j+1] = ts[j]; j-- }
       xs[j+1] = x; ys[j+1] = y; ts[j+1] = tt }

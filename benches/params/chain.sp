@@ -59,10 +59,19 @@ cw_h4n  h4n  0 3.4f
 xc2c  vdc 0 h4p h4n fll_en fbhf cml2cmos
 cw_fbhf fbhf 0 3.4f
 xdiv4 vdt 0 fbhf fll_en fb tspc4
-* fcount on the same clock net, as in the macro, idle (en = clr = 0: its clock pin is the chain's
-* load, fcount.spice), on a supply of its own; the macro's fbhf wire is 5.1 fF with its branch
+* The counter's branch of the clock net, as in the macro: the loop-gain sensor (ksens.spice) with
+* en tied low (sens_en = 0 while the helper runs: its ring stopped, output low), so its ck =
+* fbhf OR ring passes fbhf through one sg13g2_or2_1 to fcount's clk pin. fbhf's load on this branch
+* is that or2 input (ksens.spice's figure); fcount, idle (en = clr = 0: its clock pin is ck's
+* load, fcount.spice), hangs on ck. Both on a supply of their own; the macro's fbhf wire is 5.1 fF
+* with its branch. With fcount's clk pin (4.0 fF at typ) replaced by the or2's input (2.7 fF) the
+* chain's fb edges came 9.4 ps earlier at typ: div_delay 598.6 -> 589.2 ps (hand runs of this deck
+* before and after, at 1.25 ps for 6.1 ns, read by xings.awk and chain.awk; build/x/hb2/chain).
+* benches/model.sp's divider chain, which stands in for this deck (MODEL_CHAIN_TRACE), needs the
+* same branch for the two to agree.
 vvdf  vdf   0 {vdd}
-xfcnt vdf 0 fbhf 0 0 fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 fcount
+xks   vdf 0 0 fbhf fck ksens
+xfcnt vdf 0 fck 0 0 fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 fcount
 cw_fbhf2 fbhf 0 1.7f
 cw_fb fb 0 3.4f
 * The pfd's fb side stands in for the pfd: its fb pin is the chain's load, and that pin drives only

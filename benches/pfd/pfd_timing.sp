@@ -1,6 +1,7 @@
 pfd_timing: the pfd's own timing at zero phase difference, its input charge and its supply, with the macro's loads
 * ref and fb: 500 MHz, 40 ps edges, through 50 ohm, fb = ref (zero phase difference at the pins).
-* Loads as in the macro: up and dn drive fllcp (en on, hold off, vctl on the lpf block) and retime
+* Loads as in the macro: up and dn drive fllcp (en on, hold off, vctl on the lpf block with
+* its trim ktrim at code 3) and retime
 * (clk125 from a 125 MHz source through 50 ohm) and the 10 fF of route inside the pfd; retime's
 * outputs drive a kit flop each and 34 fF of route. fllcp's 50 uA comes from the bias block.
 * The pfd compares ref / 4 with fb / 4 (circuits/pfd.spice), one comparison every 8 ns; the
@@ -30,7 +31,12 @@ rk kk clk 50
 xpfd vdd_p 0 ref fb en up dn pfd
 xbias vdd vdd 0 pd vss_ss 0 0 0 ib bias
 xcp vdd 0 up dn en hold ib vctl fllcp
-xlpf vctl 0 lpf
+* the filter with its trim as in the macro: lpf's C1 cold plate c1b on ktrim at code 3 (k2 = 0,
+* k1 = k0 = 1, the logic's reset code), its bits tied to the rails
+* (added with the trim; this deck's figures elsewhere are from runs before it: with the trim
+* it is not run, an operating-point check only, notes/ktrim-design.md)
+xlpf vctl 0 c1b lpf
+xktr vdd 0 c1b 0 vdd vdd ktrim
 xrt vdd 0 up dn clk dec_up dec_dn retime
 * unused bias output
 rss vss_ss 0 1k

@@ -7,7 +7,8 @@ sspd ripple, leakage, offset, kick-back, supply and compliance bench at 16 GHz, 
 * The lock timing dtl is the zero crossing of the mean current with the loop's sign (a later
 * tank crossing pushes vctl up, Kvco > 0), read from benches/sspd/sspd_gain.sp at each corner at
 * vctl = 0.6 V; the corner is recognised by vdd (1.14 slow, 1.2 typ, 1.26 fast).
-*  xa: tank at dtl, vctl loaded by the lpf block (its present values), .ic 0.6 V, own supplies
+*  xa: tank at dtl, vctl loaded by the lpf block (its present values) with
+*      its trim ktrim at code 3 on C1's cold plate, .ic 0.6 V, own supplies
 *      -> ripple on vctl over the last reference cycle, drift per cycle (residual current),
 *      supply current of the pulser and of the sspd
 *  xb: no 16 GHz signal (tank pins at vddh through 30 ohm), vctl held at 0.6 V
@@ -50,7 +51,12 @@ xs vdds vss inp inn trk trkb pls plsb ens ib vctl sspd
 vsp vddpa 0 {vdd}
 vss1 vddsa 0 {vdd}
 xa vddpa vddsa refs vca one dt={dtl}
-xfl vca 0 lpf
+* the filter with its trim as in the macro: lpf's C1 cold plate c1b on ktrim at code 3 (k2 = 0,
+* k1 = k0 = 1, the logic's reset code), its bits tied to the rails
+* (added with the trim; the figures of this deck's runs are from before it: with the trim it is
+* not run, an operating-point check only, notes/ktrim-design.md)
+xfl vca 0 cbfl lpf
+xkfl vdd 0 cbfl 0 vdd vdd ktrim
 .ic v(vca)=0.6 v(xfl.m)=0.6
 vcb vcbx 0 0.6
 vab vcb vcbx 0

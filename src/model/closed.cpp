@@ -13,6 +13,8 @@ Controls controls_from(const LogicOutputs& o) {
     c.hold = o.hold;
     c.cnt_en = o.cnt_en;
     c.cnt_clr = o.cnt_clr;
+    c.sens_en = o.sens_en;
+    c.kcode = o.kcode;
     return c;
 }
 
@@ -42,7 +44,7 @@ void ClosedLoop::edge(Loop& l, const ClockEdge& e) {
     if (on_edge) on_edge(*this, e.k);
     const LogicOutputs o = logic_.outputs();
     l.controls() = controls_from(o);
-    edges.push_back(ClosedEdge{e.k, e.t, e.dec_up, e.dec_dn, e.ld_hi, e.ld_lo, e.cnt, e.ld_n, e.ld_error, r, o,
+    edges.push_back(ClosedEdge{e.k, e.t, e.dec_up, e.dec_dn, e.ld_hi, e.ld_lo, e.cnt, e.cnt_static, e.ld_n, e.ld_error, r, o,
                                logic_.read(7), e.vctl, e.f_osc, l.phase()});
 }
 
@@ -73,6 +75,7 @@ RunSummary summarize(const std::vector<ClosedEdge>& edges) {
                 s.lock_k = e.k;
                 s.lock_t = e.t;
                 s.lock_band = e.out.band;
+                s.lock_code = e.out.kcode;
             }
             continue;
         }

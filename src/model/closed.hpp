@@ -18,9 +18,13 @@
 //                    each forced off by pd
 //          hold   -> Controls::hold
 //          cnt_en -> Controls::cnt_en, cnt_clr -> Controls::cnt_clr (fcount's gate and clear)
+//          sens_en -> Controls::sens_en (the sensor runs and clocks fcount, loop.hpp E12; not
+//                    forced by pd: the ring sits on vdd, and the logic raises it only in BIAS)
+//          kcode[2:0] -> Controls::kcode (R1 = lpf_r1_code[kcode] from the edge on, loop.hpp E13)
 //        pd has no other effect: the core does not model the bias block or a stopped oscillator
 //        (the logic holds ss_en, fll_en and fcp_en low and hold high whenever pd is high);
 //   (C4) lock, lol and cal_fail are read and recorded with the STATUS register (address 7).
+// The register bus: reg_addr[3:0] (addresses 0..15; the logic decodes 0..9: 8 KCAL, 9 KCNT).
 // The model's clk125 outputs no pin delay into the logic, and the logic's outputs act with no
 // clock-to-output delay (both are far below the 8 ns cycle, and the model's retime latency is
 // counted in the core).
@@ -39,6 +43,8 @@ struct LogicOutputs {
     bool pd = true, hold = true, fll_en = false, ss_en = false;
     bool fcp_en = false, cnt_en = false, cnt_clr = false;
     bool lock = false, lol = false, cal_fail = false;
+    bool sens_en = false;  // the gain calibration's sensor enable (reset 0)
+    int kcode = 3;         // the gain code k2..k0 (reset 3)
 };
 
 // The logic's inputs at one rising clk edge (C1).
@@ -63,7 +69,7 @@ public:
         clock(in);
     }
     virtual LogicOutputs outputs() = 0;
-    // Queues a write of `data` to register `addr` (0..7), made at the next rising clk edge.
+    // Queues a write of `data` to register `addr` (0..15), made at the next rising clk edge.
     virtual void write(int addr, int data) = 0;
     // reg_rdata at `addr` (combinational, between edges).
     virtual int read(int addr) = 0;
@@ -78,6 +84,7 @@ struct ClosedEdge {
     bool dec_up, dec_dn;
     bool ld_hi, ld_lo; // (C1) lockdet's pins at the edge
     int cnt;           // (C1) fcount's count at the edge
+    bool cnt_static;   // (K4) the pins static at the edge (cnt the count itself)
     long ld_n;         // the reference edge whose read ld_hi / ld_lo show (-1: none)
     double ld_error;   // that read's timing error from the pump's null (s, loop.hpp L1), NaN if none
     bool rst_n;        // level after the edge (C2)
@@ -119,6 +126,7 @@ struct RunSummary {
     double lock_t = 0;
     long fail_k = -1;        // first edge after release_k with cal_fail = 1
     int lock_band = -1;      // band at lock_k
+    int lock_code = -1;      // the gain code (kcode) at lock_k
     bool lost_after_lock = false;   // lock fell after lock_k
     bool lol_seen = false;          // lol = 1 at any edge after release_k
     long checks_done = 0;    // the former logic's lock checks (STATUS state 12 left for state 10)

@@ -14,7 +14,7 @@ constexpr int kSubSteps = 16;
 }  // namespace
 
 Loop::Loop(const Params& p, const InitialState& s0)
-    : p_(p), fe_{p.lpf_r1, p.lpf_c1, p.lpf_c2}, fs_(s0.filter), phase_(s0.phase), ctl_(s0.controls) {
+    : p_(p), fe_{p.r1(s0.controls.kcode), p.lpf_c1, p.lpf_c2}, fs_(s0.filter), phase_(s0.phase), ctl_(s0.controls) {
     p_.validate();
     p_.band(ctl_.band);
     if (s0.t_ref0 < 0) throw ModelError("t_ref0 must not be negative");
@@ -24,6 +24,7 @@ Loop::Loop(const Params& p, const InitialState& s0)
     src_on_at_ = snk_on_at_ = kNever;
     fb_target_ = fc_target_ = kNever;
     t_chain_start_ = kNever;
+    ks_next_ = kNever;
     gen_.seed(static_cast<std::mt19937_64::result_type>(p_.fb_restart_seed));
     sync_.assign(static_cast<size_t>(p_.fcount_sync_edges), false);
     // (L1) the pump's null: the rising zero crossing of the table nearest e = 0
@@ -42,6 +43,7 @@ Loop::Loop(const Params& p, const InitialState& s0)
     applied_ = ctl_;
     applied_.fll_en = false;
     applied_.cnt_clr = false;
+    applied_.sens_en = false;
     apply_controls();
 }
 
@@ -134,6 +136,11 @@ void Loop::step_bands_at(double t, double df) {
 
 void Loop::apply_controls() {
     p_.band(ctl_.band);
+    fe_.r1 = p_.r1(ctl_.kcode);  // (E13) R1 at the code in use; the state (v, v_m) is kept
+    if (ctl_.sens_en && ctl_.fll_en)
+        throw ModelError("sens_en and fll_en both high: fcount's clock would be fbhf OR the sensor (not modelled, loop.hpp E12)");
+    if (ctl_.sens_en && !applied_.sens_en) ks_next_ = t_ + 0.5 / p_.ksens_f;  // (E12a) j = 0
+    if (!ctl_.sens_en) ks_next_ = kNever;                                    // (E12) the ring stops
     if (!ctl_.ss_en) {  // tail off: no pulse, no sample
         pulse_on_ = false;
         pulse_start_ = pulse_end_ = kNever;
@@ -216,7 +223,7 @@ void Loop::chain_start() {
 
 double Loop::next_event_time() const {
     double t = t_next_ref_;
-    t = std::min({t, pulse_start_, pulse_end_, reset_at_, src_on_at_, snk_on_at_, t_chain_start_});
+    t = std::min({t, pulse_start_, pulse_end_, reset_at_, src_on_at_, snk_on_at_, t_chain_start_, ks_next_});
     if (!fb_edges_.empty()) t = std::min(t, fb_edges_.front());
     if (!fc_edges_.empty()) t = std::min(t, fc_edges_.front());
     if (!up_rise_.empty()) t = std::min(t, up_rise_.front());
@@ -378,6 +385,11 @@ void Loop::handle_events_at(double t) {
         fc_edges_.pop_front();
         fc_edge(t);
     }
+    // (E12) the sensor's ck1 edges into fcount
+    while (ks_next_ <= t) {
+        ks_next_ += 2.0 / p_.ksens_f;
+        count_edge(t);
+    }
     // (E4) fb edges into the pfd's divider
     while (!fb_edges_.empty() && fb_edges_.front() <= t) {
         fb_edges_.pop_front();
@@ -439,6 +451,11 @@ void Loop::pfd_div_edge(bool ref_side, double t) {
 // (E11)
 void Loop::fc_edge(double t) {
     if (!ctl_.fll_en) return;
+    count_edge(t);
+}
+
+// (E11), (E12): one ck1 edge, the helper's 1 GHz or the sensor's
+void Loop::count_edge(double t) {
     if (!ctl_.cnt_clr && sync_.back()) {
         count_ = (count_ + 1) % 1024;
         // the pins are not static while the gate is open, nor before fcount_settle after its

@@ -101,7 +101,25 @@
 //        and closed at t_f, E_a the first 1 GHz edge after t_r and E_b the first after t_f, the
 //        counted edges are E_{a+N} .. E_{b+N-1} (N = fcount_sync_edges): b - a counts. cnt_clr = 1
 //        clears the count at once and holds it at 0 (the flops' asynchronous reset). The pins as
-//        (K4) says. While fll_en = 0 no edge comes: count and flops hold.
+//        (K4) says. While fll_en = 0 no edge of the helper's comes (and, with sens_en = 0, none
+//        at all): count and flops hold.
+//   (E12) the gain calibration's sensor (ksens): while sens_en = 1 at the pins, fcount's clk pin
+//        takes the ring (ck = fbhf OR ring, fbhf low while fll_en = 0) and its halving stage
+//        gives ck1 at ksens_f / 2. The ring starts at sens_en's rise t_s (its start delay is
+//        taken as negligible: a few gate delays, under 0.1 ns, against the 256 ns gate of the
+//        count) with its output low; ck1 rises at the ring's first rise and every second one:
+//        (E12a) ck1 edges at t_s + 1 / (2 ksens_f) + 2 j / ksens_f, j = 0, 1, ...
+//        Each ck1 edge counts and shifts the synchroniser exactly as a 1 GHz edge of E11 (the
+//        same gate, clear and fcount_sync_edges; fcount_delay is not added), and the pins follow
+//        (K4). So a gate open at the pins from t_r to t_f counts b - a edges of (E12a), E_a the
+//        first after t_r and E_b the first after t_f: about (t_f - t_r) ksens_f / 2 (at 1.6 GHz
+//        over 32 cycles of 8 ns, 204 or 205 by the grid's phase). At sens_en's fall the ring stops
+//        (no later edge). The logic raises sens_en only while fll_en = 0 (BIAS); both high at
+//        once (ck would be fbhf OR ring) is not modelled: the core throws ModelError.
+//   (E13) the gain code: R1 = lpf_r1_code[kcode] (params.hpp) in (F1)-(F8), kcode 0..7 the
+//        logic's output (Controls::kcode; 3, the logic's reset value, unless set). A change of
+//        kcode changes R1 from the time of the change on; the state (v, v_m) is kept (C1's
+//        charge and C2's: ktrim's switches sit at C1's cold plate and carry no DC).
 //
 // Pumps' compliance at the rails (P1): sspd's pump and fllcp both sit on vdd, so neither can
 // drive vctl above vdd (pump_v_high) or below 0 V. Each current into vctl that sources (the
@@ -148,6 +166,8 @@ struct Controls {
                            // before fcp_en existed keeps fllcp tied to fll_en and hold
     bool cnt_en = false;   // fcount's gate at the pins (E11)
     bool cnt_clr = false;  // fcount's clear (E11)
+    bool sens_en = false;  // the sensor runs and clocks fcount (E12)
+    int kcode = 3;         // the gain code: R1 = lpf_r1_code[kcode] (E13); 3, the logic's reset value
 };
 
 struct InitialState {
@@ -216,6 +236,7 @@ public:
     double reference_frequency(double t) const;   // (R1) f_r(t)
     double pump_null() const { return e_null_; }  // (L1) e_0, s
     int count() const { return count_; }          // (E11) the counter's present state
+    double r1() const { return fe_.r1; }          // (E13) the filter's R1 as last applied
 
     // (L2) the read of a wrapped timing error e_l (s) in a carrier period T (s): 0 in-window,
     // +1 ld_hi, -1 ld_lo.
@@ -253,6 +274,7 @@ private:
     // (E11)
     int count_ = 0;
     std::vector<bool> sync_;
+    double ks_next_;               // (E12) the sensor's next ck1 edge (+inf: the sensor off)
     double static_from_ = -1e300;  // (K4) the pins are static from this time (+inf: not yet)
     double t_en_fall_ = -1e300;    // the gate's last fall at the pins
     // (L1)-(L3)
@@ -324,6 +346,7 @@ private:
     void clk_edge(double t, long n_ref);
     void chain_start();
     void fc_edge(double t);
+    void count_edge(double t);     // (E11), (E12) one ck1 edge into the counter and its synchroniser
     void clear_count();
     bool capture_at(double t, bool& ca, bool& cb) const;
 };

@@ -11,14 +11,14 @@ const double kPi = std::acos(-1.0);
 using cd = std::complex<double>;
 }  // namespace
 
-OpenLoop open_loop_from_params(const Params& p, int band, double* v_lock, bool from_crossing) {
+OpenLoop open_loop_from_params(const Params& p, int band, int code, double* v_lock, bool from_crossing) {
     OpenLoop g;
     const Table& tb = p.band(band);
     const double v = tb.invert(p.f_lock(), "vco_band_" + std::to_string(band));
     if (v_lock) *v_lock = v;
     g.kvco = 2 * kPi * tb.slope_at(v);
     g.kpd = p.sspd_current.slope_at(0.0) / (2 * kPi * p.f_lock());
-    g.r1 = p.lpf_r1;
+    g.r1 = p.r1(code);  // (E13)
     g.c1 = p.lpf_c1;
     g.c2 = p.lpf_c2;
     g.td = from_crossing ? p.sspd_t_sample + p.sspd_td - p.sspd_lock_timing : p.sspd_td;

@@ -34,13 +34,14 @@ struct OpenLoop {
 };
 
 // Kpd from the sspd_current table's slope at zero error, Kvco from band `band`
-// at the vctl where it reaches f_lock (returned in v_lock). t_d:
+// at the vctl where it reaches f_lock (returned in v_lock), R1 = lpf_r1_code[code] (the gain code
+// 0..7, loop.hpp E13; another code throws). t_d:
 //   from_crossing = false: sspd_td, from the sampling instant (the end of tracking) to the pulse,
 //     as lpf.spice's header counts it;
 //   from_crossing = true: sspd_t_sample + sspd_td - sspd_lock_timing, from the oscillator's rising
 //     crossing at lock, where the event model (loop.hpp, S1) reads the phase: the delay of the
 //     event model's own loop.
-OpenLoop open_loop_from_params(const Params& p, int band, double* v_lock = nullptr, bool from_crossing = false);
+OpenLoop open_loop_from_params(const Params& p, int band, int code, double* v_lock = nullptr, bool from_crossing = false);
 
 std::complex<double> filter_z(const OpenLoop& g, double w);     // Z(jw)
 std::complex<double> hold_delay(const OpenLoop& g, double w);   // D(jw)

@@ -32,9 +32,9 @@ const std::vector<Scalar>& scalars() {
         {"sspd_t_sample", [](Params& p, double v) { p.sspd_t_sample = v; }, false},
         {"sspd_td", [](Params& p, double v) { p.sspd_td = v; }, false},
         {"sspd_tp", [](Params& p, double v) { p.sspd_tp = v; }, false},
-        {"lpf_r1", [](Params& p, double v) { p.lpf_r1 = v; }, false},
         {"lpf_c1", [](Params& p, double v) { p.lpf_c1 = v; }, false},
         {"lpf_c2", [](Params& p, double v) { p.lpf_c2 = v; }, false},
+        {"ksens_f", [](Params& p, double v) { p.ksens_f = v; }, false},
         {"div_ratio", [](Params& p, double v) { p.div_ratio = static_cast<int>(v); }, true},
         {"div_delay", [](Params& p, double v) { p.div_delay = v; }, false},
         {"pfd_div", [](Params& p, double v) { p.pfd_div = static_cast<int>(v); }, true},
@@ -87,6 +87,11 @@ const Table& Params::band(int b) const {
     return it->second;
 }
 
+double Params::r1(int code) const {
+    if (code < 0 || code > 7) throw ModelError("gain code " + std::to_string(code) + " is not 0..7");
+    return lpf_r1_code[static_cast<size_t>(code)];
+}
+
 void Params::validate() const {
     auto pos = [](double v, const char* n) {
         if (!(v > 0)) throw ModelError(std::string(n) + " must be positive");
@@ -98,7 +103,10 @@ void Params::validate() const {
     pos(sspd_tp, "sspd_tp");
     nonneg(sspd_t_sample, "sspd_t_sample");
     nonneg(sspd_td, "sspd_td");
-    pos(lpf_r1, "lpf_r1");
+    for (int c = 0; c < 8; ++c)
+        if (!(lpf_r1_code[static_cast<size_t>(c)] > 0))
+            throw ModelError("lpf_r1_code: the resistance at code " + std::to_string(c) + " must be positive");
+    pos(ksens_f, "ksens_f");
     pos(lpf_c1, "lpf_c1");
     pos(lpf_c2, "lpf_c2");
     if (div_ratio < 1) throw ModelError("div_ratio must be at least 1");
@@ -161,7 +169,7 @@ Params parse_params(std::istream& in, const std::string& src) {
     auto fail = [&](const std::string& why) -> void {
         throw ModelError(src + ":" + std::to_string(lineno) + ": " + why);
     };
-    bool have_sspd = false;
+    bool have_sspd = false, have_r1 = false;
     while (std::getline(in, line)) {
         ++lineno;
         const auto hash = line.find('#');
@@ -199,6 +207,15 @@ Params parse_params(std::istream& in, const std::string& src) {
             if (name == "sspd_current") {
                 p.sspd_current = t;
                 have_sspd = true;
+            } else if (name == "lpf_r1_code") {
+                // (E13) 8 rows `code ohm`: the codes 0..7, each once, in order
+                if (t.x.size() != 8) fail("table lpf_r1_code needs 8 rows `code ohm` (codes 0..7), got " + std::to_string(t.x.size()));
+                for (size_t c = 0; c < 8; ++c) {
+                    if (t.x[c] != static_cast<double>(c)) fail("table lpf_r1_code: row " + std::to_string(c + 1) + " must be code " + std::to_string(c));
+                    if (!(t.y[c] > 0)) fail("table lpf_r1_code: the resistance at code " + std::to_string(c) + " must be positive");
+                    p.lpf_r1_code[c] = t.y[c];
+                }
+                have_r1 = true;
             } else if (name.rfind("vco_band_", 0) == 0) {
                 double b;
                 if (!whole_double(name.substr(9), b) || b != std::floor(b) || b < 0 || b > 15)
@@ -217,6 +234,9 @@ Params parse_params(std::istream& in, const std::string& src) {
         const Scalar* s = nullptr;
         for (const auto& c : scalars())
             if (name == c.name) s = &c;
+        if (!s && name == "lpf_r1")
+            fail("'lpf_r1' is no longer an entry: the filter's R1 is table lpf_r1_code (8 rows `code ohm`, R1 at each "
+                 "gain code); a file with lpf_r1 is stale");
         if (!s) fail("unknown entry '" + name + "'");
         if (seen.count(name)) fail("repeated entry '" + name + "'");
         double v;
@@ -232,6 +252,7 @@ Params parse_params(std::istream& in, const std::string& src) {
     if (p.pfd_ref_release == 1 && !seen.count("pfd_release_delay"))
         throw ModelError(src + ": missing entry 'pfd_release_delay' (required with pfd_ref_release = 1)");
     if (!have_sspd) throw ModelError(src + ": missing table 'sspd_current'");
+    if (!have_r1) throw ModelError(src + ": missing table 'lpf_r1_code' (8 rows `code ohm`: R1 at each gain code)");
     if (p.vco_band.empty()) throw ModelError(src + ": missing table 'vco_band_N' (at least one band)");
     try {
         p.validate();

@@ -6,9 +6,12 @@
 //   table NAME                   a table: then lines of two numbers "x y",
 //     x y                          strictly increasing x, at least two points,
 //   end                          closed by `end`
-// Tables: `sspd_current` (timing error in s -> mean pump current in A) and one
+// Tables: `sspd_current` (timing error in s -> mean pump current in A), one
 // `vco_band_N` per band N = 0..15 (vctl in V -> oscillator frequency in Hz), at
-// least one band. Every scalar below is required but those marked optional (pump_v_high,
+// least one band, and `lpf_r1_code` (required: 8 rows `code ohm`, the codes 0..7 each once in
+// order, each the C1 branch's series resistance, lpf's R1 plus ktrim's segments, at that gain
+// code; loop.hpp, E13). The former scalar `lpf_r1` is rejected with a message (a file that still
+// has it is stale: its R1 would not follow the gain code). Every scalar below is required but those marked optional (pump_v_high,
 // pump_v_knee, the wake's fb_* and chain_* entries, pfd_ref_release, the fcount_* entries), which
 // keep their defaults when absent, and pfd_release_delay, required only with pfd_ref_release = 1; the ld_* entries are required (their values in ps, as their
 // names say; every other value in SI units); an unknown name, a repeated
@@ -18,6 +21,7 @@
 
 #include "table.hpp"
 
+#include <array>
 #include <istream>
 #include <map>
 #include <string>
@@ -38,8 +42,14 @@ struct Params {
     double sspd_td = 0;          // sampling instant to the start of the pump pulse (s)
     double sspd_tp = 0;          // pump pulse width Tp (s)
 
-    // Loop filter (lpf): R1 in series with C1, C2 across
-    double lpf_r1 = 0, lpf_c1 = 0, lpf_c2 = 0;
+    // Loop filter (lpf + ktrim): R1 in series with C1, C2 across. R1 is the C1 branch's series
+    // resistance at the gain code in use (loop.hpp, E13): lpf_r1_code[code], code 0..7 (the
+    // logic's kcode; 3 at reset).
+    std::array<double, 8> lpf_r1_code{};  // ohm, by code (table lpf_r1_code)
+    double lpf_c1 = 0, lpf_c2 = 0;
+
+    // The gain calibration's sensor (ksens, loop.hpp E12): required.
+    double ksens_f = 0;          // the ring's frequency at fcount's clk pin while sens_en = 1 (Hz)
 
     // Helper divider chain: oscillator cycles per fb cycle (div2 x hdiv4 x tspc4 = 32)
     int div_ratio = 0;
@@ -128,6 +138,7 @@ struct Params {
     double t_ref() const { return 1.0 / f_ref; }
     double f_lock() const { return div_ratio * f_ref; }  // 32 f_ref: the carrier at lock
     const Table& band(int b) const;                      // throws for an absent band
+    double r1(int code) const;                           // lpf_r1_code[code]; throws unless code is 0..7
 
     // Throws ModelError for a value the model cannot run (non-positive times,
     // elements or currents where they must be positive, a pulse that does not end

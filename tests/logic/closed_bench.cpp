@@ -23,8 +23,8 @@
 // Cases (built by this fixed rule from each file's band tables; every seed fixed, nothing drawn
 // from the time). f_b(v) is band b's table; "mid" is f_b(0.6 V) / 32, "lo" and "hi" the table's
 // ends / 32 (the reach of band b at either end of its control range). Names as printed:
-//   bus                  the register block: reset values of addresses 0..6, a write and its
-//                        readback, STATUS read-only (no model)
+//   bus                  the register block: reset values of addresses 0..6 and of KCAL (8: 0x33),
+//                        a write and its readback, STATUS read-only (no model)
 //   delay_F_Dns          F = 487.5, 500, 512.5 MHz; the fb start delay D = 0, 0.25, ... 30 ns
 //                        (121 values; the chain's wake on transistors is 6 to 28 ns,
 //                        hdiv4.spice); with j = D / 0.25 ns the chain state s = 7 j mod 32
@@ -60,6 +60,8 @@
 //                        force_11 at fast on the present files); force_0_unreach: band 0
 //                        forced, which cannot reach 16 GHz (at the three corner files)
 //                                                                                    (2 cases)
+//   kcal_override_C      500 MHz, C = 1 and 6: KCAL = 0x80 | (C << 4) written at edge 8 (the gain
+//                        code's override on, value C); drawn wake (seed 410 + C)       (2 cases)
 //   ramp_up_Xppm, ramp_down_Xppm   a cold start at 500 MHz; 2 us after lock rose the reference
 //                        ramps at 2000 ppm/us (loop.hpp, R1) to X = 25, 50, 100, 250, 1000 ppm
 //                        past the locked band's table top (up) or bottom (down) and stays there
@@ -74,6 +76,7 @@
 //                        reference a band reaches, from the second release           (1 case)
 //   hold_F               100 us at F = 487.5, 490, ... 512.5 MHz, drawn wake (seed 500 + j)
 //                                                                                   (11 cases)
+// (The counts of N below are those before the two kcal_override cases: each file has 2 more now.)
 // Lengths: 1100 edges (8.8 us) where a band reaches, 1600 in the margin zone and for force_B,
 // 2000 where none reaches, 2500 for a ramp (5000 for ramp_slow), 12500 for a hold. N (printed
 // per file, the bus case among them): typ 1321, slow 1273, fast 1387, 3981 on the three present
@@ -100,6 +103,17 @@
 //   - no band reaches: lock never rises; cal_fail rises within the run (each such case that ends
 //     so, without a lock, counts in cal_fail_cases); above_bank, below_bank, force_0_unreach also
 //     end in the safe state (cal_fail, pd, hold, fll_en 0, ss_en 0, lock 0).
+//   - every case, the gain calibration (rtl/sspll_ctrl.sv, BIAS; loop.hpp E12, E13): after each
+//     BIAS the run leaves, kcode = the table's code of the count the logic read (the count from
+//     the loop's record: fcount's static pins after the gate's fall in BIAS, before the clear),
+//     the table kcode = (count < KT1) + ... + (count < KT7) with KT1..KT7 read from
+//     rtl/sspll_ctrl.sv's localparams (Verilator does not show them to C++); KCAL[2:0] reads it,
+//     KCNT reads the count >> 2; kcode constant (and in 0..7) from the last BIAS's end through
+//     lock to the run's end; with the override (kcal_override_C) kcode = KCAL[2:0] = C from edge
+//     10 to the end (and the BIAS check takes C in place of the table's code); at every edge the
+//     loop's R1 is lpf_r1_code[kcode] of the edge before. At the start the table's self-test: the
+//     logic alone fed each count 0..1023 must give the table's kcode, KCAL and KCNT (a miss, or
+//     a file without the thresholds, stops the bench: no case runs, exit 2).
 //   - ramp: locked before the ramp; no lol while the reference is inside the band's reach; lol,
 //     with lock low at its edge, within the logic's stated time after the ramp's end for a loop
 //     walking at e = X (rtl/sspll_ctrl.sv, "Loss of lock": 2 X / e + (LOUT + ld_lat + 2)
@@ -119,31 +133,22 @@
 // parameters, 1300 cases) not timed either.
 //
 // Results (build/bin/logic_bench tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-// tests/cases/model/params-fast.txt, the model's figures, not a circuit run): the last run, on the
-// files of commit 568e942, which are those that benches/model-params.sh wrote inside the bench
-// model of the clean-clone CI run of commit 7b3088d (copied by scripts/params-from-run, their
-// first lines naming that run; the lock detector with its dummy track-and-hold, its windows and
-// latency from its parameter deck, pfd_release_delay from the helper deck), with this file,
-// rtl/sspll_ctrl.sv and src/model/ as at commit 098b9f7 (unchanged since but for comments):
-//   failures = 111, cal_fail_cases = 15, cases = 3981; 110 cases failed (typ 1, slow 109, fast 0).
-//   No lock-flag lie: every window with lock high within 20 ppm, no slip, the helper off while
-//   locked, in every case on every file. No lol on a locked loop (every hold, 100 us in hold_F);
-//   every ramp's lol within the stated time (0.42 us before to 0.25 us after the ramp's end);
-//   every case where no band reaches ends in cal_fail (5 a file).
-//   Lock times where a band reaches: typ 2.755 / 2.880 / 5.308 us (min / median / max), slow
-//   2.769 / 2.929 / 5.373, fast 2.771 / 2.840 / 3.367; the forced bands 1.592 (typ, force_6) /
-//   1.616 (slow, force_3) / 1.624 us (fast, force_11).
-//   The misses: at slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us; the nominal
-//   delay_500_00.00ns at 4.048 us), ref_lo3+0.20%_drawn and grid_488.20 do not lock within their
-//   run, grid_488.20 (a reference a band reaches) ends in cal_fail at 5.850 us, and reset_search
-//   locks 4.064 us after its second release; at typ bank_lo15+0.10% locks at 5.308 us. At slow
-//   band 3, the band nearest 16 GHz, runs 1684 ppm slow at the search's hold voltage, within a
-//   count of the target; read one count slow, the search takes band 2 and the helper's pull-in
-//   takes 1.3 us (notes/logic-search-slow-dummy.md).
-//   Without a file (commit 098b9f7): failures = 0, cal_fail_cases = 5, lock 2.771 / 2.856 /
-//   3.482 us over the 1287 cold starts where a band reaches. On the files of commit 098b9f7
-//   (placeholder lock detector entries and pfd_release_delay) the bench failed 1 check of 3945
-//   cases, grid_493.30 at slow, 4.930 us (notes/logic-handover-grab.md).
+// tests/cases/model/params-fast.txt, the model's figures, not a circuit run; not timed): on the
+// files that benches/model-params.sh wrote in scratch runs of the bench model on the circuits of
+// the commit that added the gain calibration (their first lines name the runs: the gain sensor's
+// ksens_f and the trim's lpf_r1_code measured, the band tables with five points a band), with this
+// file, rtl/sspll_ctrl.sv (KT1..KT7 = 124 142 160 177 220 287 354, KC0..KC7 = 4 4 4 3 4 5 6 7) and
+// src/model/ of that commit:
+//   failures = 4, cal_fail_cases = 15, cases = 3996; 4 cases failed (typ 2, slow 1, fast 1), no
+//   gain-calibration check failed. The misses: ref_mid8-0.01%_drawn at typ (491.529 MHz, band 8,
+//   the helper's wake drawn, seed 211) shows lock at 2.873 us and then 1954 cycle slips, the first
+//   at 2.907 us, with lock high: a lock-flag lie; three references next to the bank's ends lock
+//   after 4 us: bank_lo15+0.10% at typ 4.148 us, bank_hi0-0.10% at slow 4.599 us, bank_hi0-0.40%
+//   at fast 5.171 us. Not traced further here. Lock times where a band reaches: typ 2.755 / 2.864
+//   / 4.148 us (min / median / max), slow 2.765 / 2.896 / 4.599, fast 2.755 / 2.872 / 5.171.
+//   Built-in (make test-logic): failures = 0 of 1302 cases, cal_fail_cases = 5.
+// The results of earlier runs (before the calibration, and with its first placeholder table and
+// files): notes/logic-bench-results-history.md.
 //   The oracle against a logic that lies was run on an earlier RTL (a scratch copy with CERT's
 //   reset value 1, lock on one in-window read and a count; not committed): `logic_bench --case
 //   grid_49 tests/cases/model/params-slow.txt` failed 7 of its 100 cases with lock high on a
@@ -157,7 +162,9 @@
 #include <cmath>
 #include <cstdio>
 #include <exception>
+#include <fstream>
 #include <functional>
+#include <regex>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -200,6 +207,21 @@ double lol_cycles(const Params& p) {
 constexpr int kCtrlForce = 0x6b;        // CTRL: force_band and restart, the other bits at their reset (0x68)
 constexpr int kResetValues[7] = {0x68, 0x88, 0xb0, 0x52, 0x36, 0x50, 0x42};  // addresses 0..6
 constexpr int kWinAddr = 2;             // a read-write register written and read back
+constexpr int kAddrKcal = 8;            // KCAL: [2:0] the gain code in use, [6:4] its override, [7] the override on
+constexpr int kAddrKcnt = 9;            // KCNT: the sensor's last count >> 2
+constexpr int kKcalReset = 0x33;        // KCAL at reset: code 3, override value 3, override off
+constexpr int kStBias = 1;              // STATUS[3:0] of BIAS
+
+// The gain table (rtl/sspll_ctrl.sv, BIAS): the count's interval n = (count < KT1) + ... +
+// (count < KT7) and kcode = KC[n], its thresholds KT1..KT7 and codes KC0..KC7 read from the RTL's
+// localparams (they are not visible through Verilator's C++); the bench's self-test checks the
+// Verilated logic against it for every count 0..1023.
+std::vector<int> g_kt, g_kc;
+int table_code(int count) {
+    int n = 0;
+    for (int t : g_kt) n += count < t;
+    return g_kc[static_cast<size_t>(n)];
+}
 
 // ---------------------------------------------------------------------------------------------
 struct Failure {
@@ -222,9 +244,17 @@ std::string fmt(const char* f, double a = 0, double b = 0, double c = 0, double 
     return buf;
 }
 
+// A register's value in hex (fmt passes doubles: a %x there would read garbage)
+std::string hex2(int v) {
+    char buf[16];
+    std::snprintf(buf, sizeof buf, "%02x", v & 0xff);
+    return buf;
+}
+
 // ---------------------------------------------------------------------------------------------
 // Built-in parameters (no file given): the core's test parameters (tests/model/test_model.cpp,
-// base_text: typ figures of the circuits' headers, a linear detector of 3.41 uA/ps to +-31 ps)
+// base_text: typ figures of the circuits' headers, a linear detector of 3.41 uA/ps to +-31 ps,
+// ksens_f 1.6 GHz and R1 2206 ohm at gain code 3, (1000 + 90 code) / 1270 of it at the others)
 // with 16 bands in place of its one: f_b(v) = F0 - b x 170 MHz + g(v), band 0 the highest,
 // F0 = 17301.725 MHz; g(v) 0 at 0.6 V, 555 MHz/V from 0.45 to 0.75 V, 296.25 MHz/V from 0.25 to
 // 0.45 and 0.75 to 0.95 V (a band spans 285 MHz: 170 MHz a step and 115 MHz of overlap); the lock
@@ -237,7 +267,7 @@ Params builtin_params() {
     const char* lines[][2] = {
         {"f_ref", "500e6"},
         {"sspd_lock_timing", "50.5e-12"}, {"sspd_t_sample", "160e-12"}, {"sspd_td", "153e-12"},
-        {"sspd_tp", "418e-12"}, {"lpf_r1", "2206"}, {"lpf_c1", "8.99e-12"}, {"lpf_c2", "0.372e-12"},
+        {"sspd_tp", "418e-12"}, {"ksens_f", "1.6e9"}, {"lpf_c1", "8.99e-12"}, {"lpf_c2", "0.372e-12"},
         {"div_ratio", "32"}, {"div_delay", "0"}, {"pfd_div", "4"}, {"pfd_first_edge", "3"},
         {"pfd_delay", "563e-12"}, {"pfd_reset_delay", "121e-12"}, {"pfd_min_pulse", "434e-12"},
         {"fllcp_i_up", "32.4e-6"}, {"fllcp_i_dn", "33.5e-6"}, {"fllcp_dead_zone", "261e-12"},
@@ -253,6 +283,8 @@ Params builtin_params() {
     o.precision(12);
     for (auto& l : lines) o << l[0] << " = " << l[1] << "\n";
     o << "table sspd_current\n  -31e-12 -105.71e-6\n  31e-12 105.71e-6\nend\n";
+    // R1 by gain code: 2206 ohm at code 3 (the former built-in R1), (1000 + 90 code) / 1270 of it
+    o << "table lpf_r1_code\n  0 1737.0\n  1 1893.3\n  2 2049.7\n  3 2206.0\n  4 2362.3\n  5 2518.7\n  6 2675.0\n  7 2831.3\nend\n";
     const double v[4] = {0.25, 0.45, 0.75, 0.95};
     const double g[4] = {-142.5e6, -83.25e6, 83.25e6, 142.5e6};
     for (int b = 0; b < 16; ++b) {
@@ -346,6 +378,7 @@ struct Case {
     long n_edges = kEdgesReach;
     Wake w;
     int force = -1;              // a forced band (no search)
+    int kovr = -1;               // the gain code's override: KCAL = 0x80 | (kovr << 4) at edge 8
     double ramp_ppm = 0;         // ramp: the reference taken this far past the locked band's reach
     int ramp_dir = 0;            // +1: past the table's top, -1: past its bottom, 0: the nearer end
     bool ramp_inside = false;    // ... or to ramp_ppm inside that end (the loop must follow)
@@ -364,10 +397,13 @@ struct Run {
     double ramp_tx = 0;              // the reference passes the locked band's table end
     double ramp_f1 = 0;
     int ramp_band = -1, ramp_dir = 0;
+    std::vector<int> kcal, kcnt;     // KCAL and KCNT read after each edge (the gain calibration)
+    std::vector<double> r1;          // the loop's R1 over the interval before each edge
 };
 
 Run run_case(const Params& base, const Case& c) {
-    Run r{{}, {}, base};
+    Run r;
+    r.p = base;
     r.p.f_ref = c.f_ref;
     apply_wake(r.p, c.w);
     r.p.validate();
@@ -380,6 +416,10 @@ Run run_case(const Params& base, const Case& c) {
     const int force = c.force;
     long locked_for = 0;
     cl.on_edge = [&](ClosedLoop& l, long k) {
+        r.kcal.push_back(l.logic().read(kAddrKcal));
+        r.kcnt.push_back(l.logic().read(kAddrKcnt));
+        r.r1.push_back(l.loop().r1());
+        if (c.kovr >= 0 && k == 8) l.logic().write(kAddrKcal, 0x80 | (c.kovr << 4));
         if (force >= 0) {  // BAND = force, then CTRL: force_band with a restart
             if (k == 8) l.logic().write(1, force);
             if (k == 9) l.logic().write(0, kCtrlForce);
@@ -523,6 +563,147 @@ void oracle_selftest() {
     if (!ok) throw ModelError("the oracle's self-test failed");
 }
 
+// The gain calibration's checks, every case (the header's "Oracle"): each stretch of BIAS (rst_n
+// high) whose end the run reaches: the count at the logic's read, from the loop's record (in BIAS,
+// after fcount's gate fell at the pins, the static pins while cnt_clr was low); kcode at the first
+// edge past BIAS = the table's code of that count, KCAL[2:0] reads it, KCNT = count >> 2. Then
+// kcode constant from the last BIAS's end to lock and to the run's end; with the override
+// (c.kovr) kcode = KCAL[2:0] = the override from edge 10 on (written at edge 9, a flop) instead of
+// the table's code. Every edge: the loop's R1 over the interval before edge i is
+// lpf_r1_code[kcode after edge i - 1].
+void judge_gain(const Case& c, const Run& r, long lock_k) {
+    const std::string& n = c.name;
+    const auto& ed = r.edges;
+    long last_end = -1;  // the first edge past the last BIAS
+    int stretches = 0;
+    std::string bad;
+    for (size_t i = 1; i < ed.size(); ++i) {
+        const bool b_prev = ed[i - 1].rst_n && (ed[i - 1].status & 15) == kStBias;
+        const bool b_now = ed[i].rst_n && (ed[i].status & 15) == kStBias;
+        if (!b_prev || b_now || !ed[i].rst_n) continue;
+        // ed[i] is the first edge past a BIAS stretch ending at ed[i - 1]
+        size_t k0 = i - 1;
+        while (k0 > 0 && ed[k0 - 1].rst_n && (ed[k0 - 1].status & 15) == kStBias) --k0;
+        int count = -1;
+        bool gate = false, closed = false;
+        for (size_t j = k0 + 1; j <= i; ++j) {
+            const ClosedEdge& a = ed[j - 1];
+            if (a.out.cnt_en) gate = true;
+            if (gate && !a.out.cnt_en) closed = true;
+            if (closed && !a.out.cnt_clr && ed[j].cnt_static) count = ed[j].cnt;
+        }
+        ++stretches;
+        last_end = static_cast<long>(i);
+        const int code = ed[i].out.kcode, want = c.kovr >= 0 ? c.kovr : table_code(count);
+        std::string why;
+        if (count < 0) why = "no static count after the gate in BIAS";
+        else if (code != want) why = fmt("kcode %.0f, the table's code of count %.0f is %.0f", code, count, want);
+        else if ((r.kcal[i] & 7) != code) why = fmt("KCAL[2:0] reads %.0f, kcode %.0f", r.kcal[i] & 7, code);
+        else if (r.kcnt[i] != (count >> 2)) why = fmt("KCNT reads %.0f, count %.0f >> 2 = %.0f", r.kcnt[i], count, count >> 2);
+        if (!why.empty() && bad.empty()) bad = fmt("BIAS ending at %.3f us: ", ed[i].t * 1e6) + why;
+    }
+    const bool any = last_end >= 0;
+    check(any && bad.empty(), n, c.kovr >= 0 ? "after BIAS kcode = the override, KCAL[2:0] reads it, KCNT = the count >> 2"
+                                             : "after BIAS kcode = the table's code of the count read (KT1..KT7 and KC0..KC7), KCAL[2:0] reads it, KCNT = the count >> 2",
+          !any ? "the run never left BIAS" : bad.empty() ? fmt("%.0f calibrations, code %.0f", stretches, ed[static_cast<size_t>(last_end)].out.kcode) : bad);
+    if (any) {
+        const int code = ed[static_cast<size_t>(last_end)].out.kcode;
+        long moved = -1;
+        const size_t to = ed.size();
+        for (size_t i = static_cast<size_t>(last_end); i < to; ++i)
+            if (ed[i].out.kcode != code || ed[i].out.kcode < 0 || ed[i].out.kcode > 7) {
+                moved = static_cast<long>(i);
+                break;
+            }
+        check(moved < 0 && code >= 0 && code <= 7, n,
+              lock_k >= 0 ? "kcode in 0..7 and constant from BIAS's end through lock to the run's end" : "kcode in 0..7 and constant from BIAS's end to the run's end",
+              moved < 0 ? fmt("code %.0f", code) : fmt("code %.0f, then %.0f at %.3f us", code, ed[static_cast<size_t>(moved)].out.kcode, ed[static_cast<size_t>(moved)].t * 1e6));
+    }
+    if (c.kovr >= 0) {
+        long off = -1;
+        for (size_t i = 10; i < ed.size(); ++i)
+            if (ed[i].out.kcode != c.kovr || (r.kcal[i] & 7) != c.kovr || (r.kcal[i] & 0xf0) != (0x80 | (c.kovr << 4))) {
+                off = static_cast<long>(i);
+                break;
+            }
+        check(off < 0, n, "with KCAL = 0x" + hex2(0x80 | (c.kovr << 4)) + fmt(" from edge 9: kcode = KCAL[2:0] = %.0f from edge 10 to the run's end", c.kovr),
+              off < 0 ? "held" : fmt("kcode %.0f, KCAL 0x", ed[static_cast<size_t>(off)].out.kcode) + hex2(r.kcal[static_cast<size_t>(off)]) + fmt(" at edge %.0f", off));
+    }
+    long wrong = -1;
+    for (size_t i = 1; i < ed.size(); ++i)
+        if (r.r1[i] != r.p.r1(ed[i - 1].out.kcode)) {
+            wrong = static_cast<long>(i);
+            break;
+        }
+    check(wrong < 0, n, "the loop's R1 = lpf_r1_code[kcode] at every edge (loop.hpp, E13)",
+          wrong < 0 ? "yes" : fmt("%.1f ohm before edge %.0f, kcode %.0f", r.r1[static_cast<size_t>(wrong)], wrong, ed[static_cast<size_t>(wrong) - 1].out.kcode));
+}
+
+// KT1..KT7 and KC0..KC7 from the RTL's text: `localparam logic [9:0] KTn = 10'dNNN;`, n = 1..7
+// each once, ascending, and `localparam logic [2:0] KCn = 3'dN;`, n = 0..7 each once. A file
+// without them, or with the thresholds out of order, throws (no case runs).
+void read_thresholds(const std::string& path) {
+    std::ifstream f(path);
+    if (!f) throw ModelError(path + ": cannot read the gain table's thresholds KT1..KT7");
+    const std::regex re(R"(^\s*localparam\s+logic\s*\[9:0\]\s*KT([1-7])\s*=\s*10'd([0-9]+)\s*;)");
+    const std::regex rc(R"(^\s*localparam\s+logic\s*\[2:0\]\s*KC([0-7])\s*=\s*3'd([0-7])\s*;)");
+    std::vector<int> kt(7, -1), kc(8, -1);
+    std::string line;
+    std::smatch m;
+    while (std::getline(f, line)) {
+        if (std::regex_search(line, m, re)) {
+            const int i = std::stoi(m[1]) - 1;
+            if (kt[static_cast<size_t>(i)] >= 0) throw ModelError(path + ": KT" + m[1].str() + " given twice");
+            kt[static_cast<size_t>(i)] = std::stoi(m[2]);
+        }
+        if (std::regex_search(line, m, rc)) {
+            const int i = std::stoi(m[1]);
+            if (kc[static_cast<size_t>(i)] >= 0) throw ModelError(path + ": KC" + m[1].str() + " given twice");
+            kc[static_cast<size_t>(i)] = std::stoi(m[2]);
+        }
+    }
+    for (int i = 0; i < 7; ++i) {
+        if (kt[static_cast<size_t>(i)] < 0) throw ModelError(path + ": no localparam KT" + std::to_string(i + 1));
+        if (i > 0 && kt[static_cast<size_t>(i)] <= kt[static_cast<size_t>(i - 1)]) throw ModelError(path + ": KT1..KT7 not ascending");
+    }
+    for (int i = 0; i < 8; ++i)
+        if (kc[static_cast<size_t>(i)] < 0) throw ModelError(path + ": no localparam KC" + std::to_string(i));
+    g_kt = kt;
+    g_kc = kc;
+}
+
+// The table's self-test: the Verilated logic alone, released from reset with cnt[9:0] held at
+// each count 0..1023 at every edge, clocked until STATUS leaves BIAS (at most 200 edges); its
+// kcode then must be the table's code of that count. Throws at the first count that differs.
+void table_selftest() {
+    std::string kts;
+    for (int t : g_kt) kts += fmt(" %.0f", t);
+    kts += ", KC0..KC7 =";
+    for (int c : g_kc) kts += fmt(" %.0f", c);
+    for (int count = 0; count < 1024; ++count) {
+        VerilatedCtrl logic;
+        logic.set_reset(false);
+        LogicInputs in;
+        in.cnt = count;
+        bool bias = false, past = false;
+        for (int k = 0; k < 200 && !past; ++k) {
+            logic.clock(in);
+            const int st = logic.read(7) & 15;
+            if (st == kStBias) bias = true;
+            else if (bias) past = true;
+        }
+        if (!past) throw ModelError(fmt("the gain table's self-test: the logic never left BIAS (count %.0f)", count));
+        const int code = logic.outputs().kcode, want = table_code(count);
+        if (code != want || (logic.read(kAddrKcal) & 7) != code || logic.read(kAddrKcnt) != (count >> 2))
+            throw ModelError(fmt("the gain table's self-test: count %.0f gives kcode %.0f, KCAL 0x", count, code) + hex2(logic.read(kAddrKcal)) +
+                             fmt(", KCNT %.0f", logic.read(kAddrKcnt)) +
+                             "; the table (KT1..KT7 =" + kts + ") gives " +
+                             std::to_string(want));
+    }
+    std::printf("# gain table self-test: KT1..KT7 =%s (rtl/sspll_ctrl.sv); the logic alone gives the table's kcode, KCAL and KCNT at every count 0..1023: ok\n",
+                kts.c_str());
+}
+
 struct CaseOut {
     int failed = 0;
     double lock_us = -1;
@@ -636,6 +817,7 @@ CaseOut judge(const Case& c, const Run& r) {
         check(lock_k < 0, n, "lock never rises (no band reaches 32 f_ref)", lock_k < 0 ? "0" : fmt("lock at %.3f us, band %.0f", o.lock_us, o.band));
         check(fail_k >= 0, n, "cal_fail rises", fail_k >= 0 ? fmt("at %.3f us", (r.edges[static_cast<size_t>(fail_k)].t - t_rel) * 1e6) : fmt("none in %.1f us", (r.edges.back().t - t_rel) * 1e6));
     }
+    judge_gain(c, r, lock_k);
     if (c.kind == Kind::bank || (c.kind == Kind::force && c.reach == Reach::no)) {
         const ClosedEdge& e = r.edges.back();
         const LogicOutputs& q = e.out;
@@ -823,6 +1005,17 @@ std::vector<Case> case_list(const Params& p) {
         c.reach = b0 ? Reach::no : Reach::yes;
         cs.push_back(c);
     }
+    // (7b) the gain code's override: KCAL = 0x80 | (C << 4) written at edge 8 (in PD), C = 1 and 6,
+    //      500 MHz, drawn wake
+    for (int kc : {1, 6}) {
+        Case c;
+        c.f_ref = 500e6;
+        c.w.drawn = true;
+        c.w.seed = 410 + kc;
+        c.kovr = kc;
+        c.name = fmt("kcal_override_%.0f", kc);
+        add(c);
+    }
     // (8) ramps: a cold start at 500 MHz, then 2 us after lock the reference ramps at 2000 ppm/us
     //     to 25, 50, 100, 250 or 1000 ppm past the locked band's top or bottom, and stays there
     {
@@ -934,10 +1127,13 @@ void case_bus(const std::string& n) {
     bool ok = true;
     for (int a = 0; a < 8; ++a) {
         const int v = logic.read(a);
-        got += fmt("%02x ", v);
+        got += hex2(v) + " ";
         if (a < 7 && v != kResetValues[a]) ok = false;
     }
     check(ok, n, "reset values of the registers at 0..6 read back", got);
+    const int kcal0 = logic.read(kAddrKcal);
+    check(kcal0 == kKcalReset && logic.outputs().kcode == 3, n, "KCAL at reset 0x33 (code 3, override value 3, off), kcode 3",
+          "KCAL " + hex2(kcal0) + fmt(", kcode %.0f", logic.outputs().kcode));
     const int st0 = logic.read(7);
     logic.write(kWinAddr, 0x40);
     logic.clock(false, false);
@@ -945,8 +1141,8 @@ void case_bus(const std::string& n) {
     logic.write(7, st0 ^ 0xff);
     logic.clock(false, false);
     const int st1 = logic.read(7);
-    check(w == 0x40, n, "a register written and read back", fmt("%02x at address %.0f", w, kWinAddr));
-    check((st1 & 0xf0) == (st0 & 0xf0), n, "STATUS ignores a write", fmt("%02x before, %02x after", st0, st1));
+    check(w == 0x40, n, "a register written and read back", hex2(w) + fmt(" at address %.0f", kWinAddr));
+    check((st1 & 0xf0) == (st0 & 0xf0), n, "STATUS ignores a write", hex2(st0) + " before, " + hex2(st1) + " after");
 }
 
 struct FileTotals {
@@ -1022,6 +1218,8 @@ int main(int argc, char** argv) {
     }
     try {
         oracle_selftest();
+        read_thresholds("rtl/sspll_ctrl.sv");
+        table_selftest();
     } catch (const std::exception& e) {
         std::printf("NOT RUN  every case: %s\n", e.what());
         std::printf("cases_not_run = 1\n");

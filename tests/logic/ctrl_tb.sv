@@ -17,6 +17,10 @@
 //   fcount      counts the 1 GHz rising edges while the synchronised en is high (cnt_en seen
 //               2 ns late, as two 1 GHz edges of synchroniser), cnt_clr = 1 clears it, 10 bits
 //               (wraps at 1024); cnt is the count at the end of each cycle.
+//   ksens       the gain calibration's sensor: while sens_en = 1 a ring of f_sens MHz (at
+//               fcount's clk pin; 1500 MHz unless a case sets it) clocks fcount, which counts
+//               its rises / 2 (the same gate and clear as above), from a drawn phase at each
+//               rise of sens_en; stopped while sens_en = 0.
 //   ss loop     with ss_en = 1 and hold = 0: when f is within 200 MHz (1.25 %) of 32 f_ref and
 //               the band reaches it, it grabs after 8 + |error| / 10 MHz cycles and holds
 //               f = 32 f_ref while the band reaches it (dv within +-150 MHz); otherwise dv stays
@@ -42,7 +46,15 @@
 // of 20000 cycles with single out-of-window reads that must never raise lol; losses of lock at
 // 20 ppm, 100 ppm, 0.1 % and 2.5 % that must raise lol within the time the logic's header states
 // (2 X / e + LOUT + latency + 2 cycles, the model's latency LD_LAT + 1) and lock again, lol staying set; a grab at the wrong
-// harmonic that must never be declared locked. Prints "failures = N" and "cal_fail_cases = N"
+// harmonic that must never be declared locked. The gain calibration: sens_en high exactly in BIAS
+// (checked at every edge of every case: sens_en at the pins = the state before the edge is BIAS),
+// the registers KCAL (reset 0x33) and KCNT (reset 0), addresses 10 to 15 read 0 and ignore writes;
+// eight sensor frequencies whose counts fall in each of the table's eight intervals (the count read
+// within +-1 of f_sens / 2 x 32 cycles, the code the table's, KCNT = count >> 2, the code at the
+// pin kcode from BIAS's end, and a lock after it); the override (KCAL[7] with [6:4]) forces the
+// code at the pin one edge after the write's edge and reads back, and its release returns the calibrated
+// code; a restart recalibrates (a new sensor frequency, a new code); a loss of lock does not
+// (no BIAS between lol and the new lock, KCNT unchanged). Prints "failures = N" and "cal_fail_cases = N"
 // (cases where calibration can't succeed, each checked to end in cal_fail). The lock times that
 // it prints come from this crude model and are no figure of the design.
 `timescale 1ns / 1ps
@@ -58,17 +70,18 @@ module ctrl_tb;
   logic       dec_up = 1'b0, dec_dn = 1'b0;
   logic       ld_hi = 1'b1, ld_lo = 1'b1;
   logic [9:0] cnt = 10'd0;
-  logic [2:0] reg_addr = 3'd7;
+  logic [3:0] reg_addr = 4'd7;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
   logic [3:0] band;
-  logic       pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail;
+  logic       pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail, sens_en;
+  logic [2:0] kcode;
   logic [7:0] reg_rdata;
 
   sspll_ctrl dut (
       .clk, .rst_n, .dec_up, .dec_dn, .ld_hi, .ld_lo, .cnt, .band, .pd, .hold, .fll_en, .fcp_en,
-      .ss_en, .cnt_en, .cnt_clr, .lock, .lol, .cal_fail, .reg_addr, .reg_wdata, .reg_we,
-      .reg_rdata
+      .ss_en, .cnt_en, .cnt_clr, .lock, .lol, .cal_fail, .sens_en, .kcode, .reg_addr,
+      .reg_wdata, .reg_we, .reg_rdata
   );
 
   real tclk = 8.0;   // ns
@@ -95,6 +108,9 @@ module ctrl_tb;
   int  seed = 7;
   int  ldpipe_h[0:LD_LAT-1];
   int  ldpipe_l[0:LD_LAT-1];
+  real f_sens = 1500.0;    // the sensor's ring at fcount's clk pin, MHz
+  real phs = 0.0;          // fcount's prescaler on the ring (ring rises / 2), cycles
+  logic sens_prev = 1'b0;
 
   function automatic real fmid(input logic [3:0] b);
     return 17600.0 - 190.0 * b;
@@ -170,6 +186,7 @@ module ctrl_tb;
     end
     rate = f / 16000.0;   // 1 GHz cycles per ns
     dt = tclk / 16.0;
+    if (sens_en && !sens_prev) phs = urand();
     for (int s = 0; s < 16; s++) begin
       tm = (s + 0.5) * dt;
       gate = (tm < 2.0) ? en_prev : cnt_en;
@@ -180,8 +197,15 @@ module ctrl_tb;
         ph1g = ph1g + rate * dt;
         if (gate && !cnt_clr) count = count + ($floor(ph1g) > $floor(ph0) ? int'($floor(ph1g) - $floor(ph0)) : 0);
       end
+      if (sens_en) begin   // the sensor's ring through fcount's prescaler
+        real ps0;
+        ps0 = phs;
+        phs = phs + f_sens / 2000.0 * dt;
+        if (gate && !cnt_clr) count = count + ($floor(phs) > $floor(ps0) ? int'($floor(phs) - $floor(ps0)) : 0);
+      end
       if (cnt_clr) count = 0;
     end
+    sens_prev = sens_en;
     if (fll_en) t_wake = t_wake + tclk;
     cnt <= 10'(count % 1024);
     en_prev = cnt_en;
@@ -259,6 +283,44 @@ module ctrl_tb;
     $display("FAIL: %s", msg);
   endtask
 
+  // ---- the gain calibration
+  // the logic's table (rtl/sspll_ctrl.sv: the interval n below KT1 to KT7, its code KC0 to KC7),
+  // written out again
+  function automatic logic [2:0] ktable(input int c);
+    int k;
+    logic [2:0] kc [8];
+    kc = '{3'd4, 3'd4, 3'd4, 3'd3, 3'd4, 3'd5, 3'd6, 3'd7};
+    k = 0;
+    if (c < 124) k++;
+    if (c < 142) k++;
+    if (c < 160) k++;
+    if (c < 177) k++;
+    if (c < 220) k++;
+    if (c < 287) k++;
+    if (c < 354) k++;
+    return kc[k];
+  endfunction
+
+  // sens_en at the pins after an edge must be 1 exactly when the state before the edge was BIAS;
+  // cnt_en's cycles while sens_en is high are counted (KW = 32 a calibration)
+  logic [3:0] st_before = 4'd0;
+  int  sens_errors = 0;
+  logic bias_seen = 1'b0;   // the state BIAS since the flag was last cleared
+  int  cal_count = -1;      // the sensor's count that the logic read at BIAS's round
+  int  sens_en_cycles = 0;  // cnt_en high cycles with sens_en high, since the flag was cleared
+  always @(negedge clk) st_before = dut.state;
+  always @(posedge clk) begin
+    #0.02;
+    if (rst_n && dut.rst_i_n && sens_en !== (st_before == 4'd1)) begin
+      sens_errors++;
+      if (sens_errors <= 5)
+        fail($sformatf("sens_en = %b after an edge from state %0d", sens_en, st_before));
+    end
+    if (dut.state == 4'd1) bias_seen = 1'b1;
+    if (sens_en && cnt_en) sens_en_cycles++;
+    if (dut.state == 4'd1 && dut.rd_now) cal_count = dut.cnt_q;
+  end
+
   task automatic do_reset(input real fr);
     rst_n = 1'b0;
     f_ref = fr; tclk = 4000.0 / fr; dv = 0.0; drift = 0.0; psi = 0.1; harm = 0; glitch = 0;
@@ -326,7 +388,7 @@ module ctrl_tb;
                        fr, pd, hold, fll_en, fcp_en, ss_en, lock));
       repeat (500) @(posedge clk);
       if (!cal_fail || pd !== 1'b1) fail($sformatf("f_ref %0.3f: left the safe state", fr));
-      reg_addr = 3'd7;
+      reg_addr = 4'd7;
       #1 if (reg_rdata[5] !== 1'b1 || reg_rdata[3:0] !== 4'd8)
         fail($sformatf("f_ref %0.3f: status reads %h", fr, reg_rdata));
     end
@@ -336,6 +398,8 @@ module ctrl_tb;
   // just out of the band's reach so that the loop walks at e (ppm)
   task automatic case_lol(input real e_ppm);
     int t, n, bound;
+    logic [2:0] k0;
+    logic [7:0] kc0;
     do_reset(500.0);
     run_until_done(3000, t);
     if (!lock) begin fail($sformatf("lol %0.0f ppm: no first lock", e_ppm)); return; end
@@ -346,6 +410,10 @@ module ctrl_tb;
     // LD_LAT cycles later and taken by the logic's input flop one edge after that
     bound = int'($ceil(2.0 * XPS / (e_ppm * 1.0e-6 * tclk * 1000.0))) + LOUT + (LD_LAT + 1) + 2;
     n = 0;
+    bias_seen = 1'b0;
+    k0 = kcode;
+    kc0 = dut.kcnt;
+    f_sens = 1171.9;   // a recalibration would read another code (7, not 4 or 5)
     while (!lol && n < 100000) begin @(posedge clk); n++; end
     if (!lol) fail($sformatf("lol %0.0f ppm: no lol in 100000 cycles", e_ppm));
     else begin
@@ -362,11 +430,15 @@ module ctrl_tb;
         if (!lol) fail($sformatf("lol %0.0f ppm: lol not sticky", e_ppm));
         if (!reaches(band, 16000.0)) fail($sformatf("lol %0.0f ppm: new lock at band %0d that cannot reach", e_ppm, band));
         check_locked_outputs($sformatf("lol %0.0f ppm", e_ppm));
+        if (bias_seen || kcode !== k0 || dut.kcnt !== kc0)
+          fail($sformatf("lol %0.0f ppm: recalibrated (BIAS seen %b, kcode %0d -> %0d)", e_ppm,
+                         bias_seen, k0, kcode));
       end
     end
+    f_sens = 1500.0;
   endtask
 
-  task automatic rd(input logic [2:0] a, input logic [7:0] expect_v, input logic [7:0] mask,
+  task automatic rd(input logic [3:0] a, input logic [7:0] expect_v, input logic [7:0] mask,
                     input string what);
     @(negedge clk);
     reg_addr = a;
@@ -376,11 +448,43 @@ module ctrl_tb;
                      expect_v, mask));
   endtask
 
-  task automatic wr(input logic [2:0] a, input logic [7:0] v);
+  task automatic wr(input logic [3:0] a, input logic [7:0] v);
     @(negedge clk);
     reg_addr = a; reg_wdata = v; reg_we = 1'b1;
     @(negedge clk);
-    reg_we = 1'b0; reg_addr = 3'd7;
+    reg_we = 1'b0; reg_addr = 4'd7;
+  endtask
+
+  // a cold start with the sensor at fs MHz: the count read in BIAS, its code, KCNT and the pin
+  task automatic case_kcal(input real fs);
+    int t, n, cexp;
+    logic [2:0] kexp;
+    f_sens = fs;
+    cal_count = -1;
+    do_reset(500.0);
+    sens_en_cycles = 0;
+    n = 0;
+    while (dut.state != 4'd2 && n < 200) begin @(posedge clk); n++; end
+    repeat (2) @(posedge clk);
+    #1;
+    cexp = int'(fs / 2000.0 * 32.0 * tclk);
+    kexp = ktable(cal_count);
+    if (cal_count < 0) fail($sformatf("kcal %0.1f MHz: no count read in BIAS", fs));
+    else begin
+      if (cal_count > cexp + 1 || cal_count < cexp - 1)
+        fail($sformatf("kcal %0.1f MHz: count %0d, expected %0d +- 1 (32 cycles)", fs, cal_count, cexp));
+      if (kcode !== kexp)
+        fail($sformatf("kcal %0.1f MHz: count %0d, kcode %0d, the table's %0d", fs, cal_count, kcode, kexp));
+      if (sens_en_cycles != 32)
+        fail($sformatf("kcal %0.1f MHz: cnt_en high %0d cycles with sens_en, not 32", fs, sens_en_cycles));
+    end
+    rd(4'd9, 8'(cal_count >> 2), 8'hff, "KCNT after the calibration");
+    rd(4'd8, {1'b0, 3'd3, 1'b0, kexp}, 8'hff, "KCAL after the calibration");
+    run_until_done(3000, t);
+    if (!lock) fail($sformatf("kcal %0.1f MHz: no lock (cal_fail=%b band=%0d)", fs, cal_fail, band));
+    else if (kcode !== kexp) fail($sformatf("kcal %0.1f MHz: kcode %0d at lock", fs, kcode));
+    else $display("kcal: sensor %0.1f MHz: count %0d (%0d expected), code %0d, KCNT %0d, lock after %0d more cycles",
+                  fs, cal_count, cexp, kcode, cal_count >> 2, t);
   endtask
 
   initial begin
@@ -389,6 +493,7 @@ module ctrl_tb;
     // ---- register block: reset values, write and read back, status
     do_reset(500.0);
     repeat (3) @(posedge clk);
+    #1 if (kcode !== 3'd3 || sens_en !== 1'b0) fail($sformatf("after reset kcode=%0d sens_en=%b", kcode, sens_en));
     rd(3'd0, 8'h68, 8'hff, "CTRL reset value");
     rd(3'd1, 8'h88, 8'hff, "BAND reset value and band in use");
     rd(3'd2, 8'hb0, 8'hff, "WIN reset value");
@@ -397,13 +502,17 @@ module ctrl_tb;
     rd(3'd5, 8'h50, 8'hff, "CERT reset value");
     rd(3'd6, 8'h42, 8'hff, "LOL reset value");
     rd(3'd7, 8'h00, 8'hf0, "STATUS after reset");
+    rd(4'd8, 8'h33, 8'hff, "KCAL reset value (override 3, off; code 3)");
+    rd(4'd9, 8'h00, 8'hff, "KCNT reset value");
+    for (int a = 10; a <= 15; a++) rd(a[3:0], 8'h00, 8'hff, "no register (10 to 15)");
     for (int a = 1; a <= 6; a++) begin
       logic [7:0] v;
       v = 8'h35 + 8'(a * 17);
-      wr(a[2:0], v);
-      rd(a[2:0], v, (a == 1) ? 8'h0f : (a == 4) ? 8'h3f : 8'hff, "written value");
-      if (a == 4) rd(a[2:0], 8'h00, 8'hc0, "HAND[7:6] read 0");
+      wr(a[3:0], v);
+      rd(a[3:0], v, (a == 1) ? 8'h0f : (a == 4) ? 8'h3f : 8'hff, "written value");
+      if (a == 4) rd(a[3:0], 8'h00, 8'hc0, "HAND[7:6] read 0");
     end
+
     wr(3'd7, 8'hff);
     rd(3'd7, 8'h00, 8'he0, "STATUS after a write (read-only)");
     wr(3'd0, 8'h69);   // restart bit with the reset values; restart reads 0
@@ -432,6 +541,61 @@ module ctrl_tb;
     if (!cal_fail || band !== 4'd5 || seen_lock)
       fail($sformatf("forced band 5 (cannot reach 16 GHz): cal_fail=%b band=%0d lock seen=%b", cal_fail, band, seen_lock));
     else $display("forced band 5 (cannot reach 16 GHz): cal_fail at band 5 after %0d cycles", t);
+
+    // ---- the gain calibration: a count in each of the table's eight codes (f_sens x 0.128 counts)
+    case_kcal(859.4);    // 110 counts: interval 7, code 7
+    case_kcal(1039.1);   // 133: interval 6, code 6 (the slow corner's count on transistors)
+    case_kcal(1171.9);   // 150: 5, 5
+    case_kcal(1312.5);   // 168: 4, 4
+    case_kcal(1546.9);   // 198: 3, 3 (near the typ corner's 186)
+    case_kcal(1976.6);   // 253: 2, 4 (the fast corner's)
+    case_kcal(2500.0);   // 320: 1, 4
+    case_kcal(2968.8);   // 380: 0, 4
+    // the override: forced at once (two edges after the write), read back; released: the
+    // calibrated code (4, from the last case) again
+    wr(4'd8, 8'hd0);     // enable, value 5
+    @(posedge clk);
+    #1 if (kcode !== 3'd5) fail($sformatf("override 5: kcode %0d", kcode));
+    rd(4'd8, 8'hd5, 8'hff, "KCAL with the override 5 on");
+    wr(4'd8, 8'hf0);     // enable, value 7
+    @(posedge clk);
+    #1 if (kcode !== 3'd7) fail($sformatf("override 7: kcode %0d", kcode));
+    rd(4'd8, 8'hf7, 8'hff, "KCAL with the override 7 on");
+    wr(4'd8, 8'h70);     // disable, value 7 kept
+    @(posedge clk);
+    #1 if (kcode !== 3'd4) fail($sformatf("override off: kcode %0d, the calibrated 4", kcode));
+    rd(4'd8, 8'h74, 8'hff, "KCAL with the override off");
+    // writes to KCNT and to 10 to 15 change nothing (KCNT, KCAL and LOL keep their values;
+    // the sequence is locked, past BIAS, so no count comes between)
+    wr(4'd6, 8'h42);
+    wr(4'd9, 8'hff);
+    for (int a = 10; a <= 15; a++) wr(a[3:0], 8'hff);
+    rd(4'd9, 8'(cal_count >> 2), 8'hff, "KCNT after a write (read-only)");
+    for (int a = 10; a <= 15; a++) rd(a[3:0], 8'h00, 8'hff, "10 to 15 after a write");
+    rd(4'd8, 8'h74, 8'hff, "KCAL after writes to 9 to 15");
+    rd(4'd6, 8'h42, 8'hff, "LOL after writes to 9 to 15");
+    // a restart recalibrates: a new sensor frequency (168 counts: code 4) through PD and BIAS;
+    // the override on across a restart keeps the forced code and the calibration runs under it
+    f_sens = 1312.5;
+    bias_seen = 1'b0;
+    wr(4'd0, 8'h69);
+    n = 0;
+    while (dut.state != 4'd2 && n < 200) begin @(posedge clk); n++; end
+    repeat (2) @(posedge clk);
+    #1 if (!bias_seen || kcode !== 3'd4) fail($sformatf("restart: BIAS seen %b, kcode %0d (expected 4)", bias_seen, kcode));
+    rd(4'd9, 8'(168 >> 2), 8'hfe, "KCNT after the restart's calibration");
+    wr(4'd8, 8'he0);     // override 6 on
+    f_sens = 859.4;      // 110 counts: 7
+    wr(4'd0, 8'h69);
+    n = 0;
+    while (dut.state != 4'd2 && n < 200) begin @(posedge clk); n++; end
+    repeat (2) @(posedge clk);
+    #1 if (kcode !== 3'd6) fail($sformatf("restart with the override 6 on: kcode %0d", kcode));
+    rd(4'd8, 8'he6, 8'hff, "KCAL: override 6 on across a restart");
+    wr(4'd8, 8'h30);     // override off: the restart's calibration, 7
+    @(posedge clk);
+    #1 if (kcode !== 3'd7) fail($sformatf("override off after the restart: kcode %0d (expected 7)", kcode));
+    f_sens = 1500.0;
 
     // ---- cold starts (reachable targets)
     case_lock(500.0, 3000);
@@ -501,6 +665,7 @@ module ctrl_tb;
     else $display("wrong harmonic (the loop grabs 33 f_ref): never locked, cal_fail at band %0d after %0d cycles", band, t);
     harm = 0;
 
+    if (sens_errors > 0) $display("sens_en errors = %0d (the first 5 listed)", sens_errors);
     $display("failures = %0d", failures);
     $display("cal_fail_cases = %0d", cal_fail_cases);
     $finish;

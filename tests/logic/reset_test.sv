@@ -11,15 +11,15 @@
 // default before the synchroniser's output falls (both seen on the scratch copy below). In
 // silicon such a register would start in an arbitrary state, none of which takes the default.
 // After the release the test runs RUN_CYCLES more cycles with known inputs (dec_up / dec_dn,
-// ld_hi / ld_lo and cnt from a fixed-seed 16-bit LFSR; reg_addr stepping through all eight
-// addresses so that every register is read; reg_we = 0). At every rising and falling clk edge
-// after the release each output bit (band, pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr,
-// lock, lol, cal_fail, reg_rdata: 22 bits) is tested for x or z; a bit that is x or z at any such
-// edge counts once. The test prints
+// ld_hi / ld_lo and cnt from a fixed-seed 16-bit LFSR; reg_addr stepping through all sixteen
+// addresses so that every register is read, 10 to 15 too; reg_we = 0). At every rising and falling
+// clk edge after the release each output bit (band, pd, hold, fll_en, fcp_en, ss_en, cnt_en,
+// cnt_clr, lock, lol, cal_fail, sens_en, kcode, reg_rdata: 26 bits) is tested for x or z; a bit
+// that is x or z at any such edge counts once. The test prints
 //   reset_unknowns = N
 // and, as a second figure, the outputs that differ from their reset values (pd = 1, hold = 1,
 // fll_en = 0, fcp_en = 0, ss_en = 0, cnt_en = 0, cnt_clr = 1, lock = 0, lol = 0, cal_fail = 0,
-// band = 1000) while rst_n is low, read
+// band = 1000, sens_en = 0, kcode = 3) while rst_n is low, read
 // 1 ns after the assertion from x, during the held reset, and 1 ns after a second, asynchronous
 // assertion in mid-run:
 //   reset_value_errors = N
@@ -41,6 +41,12 @@
 //   `state <= ST_PD;` taken out of the sequencer's reset branch (to_pd written out by hand without
 //     it, as tests/cases/faults/logic-state-reset.patch does): reset_unknowns = 11,
 //     reset_leave_pd_cycles = 12 (the state's x start costs one cycle in the default branch);
+//     on the RTL with the gain calibration (2026-12-22, the patch applied to a copy with
+//     `patch -p1 --batch --forward`): reset_unknowns = 12 (sens_en too), reset_leave_pd_cycles =
+//     12, the script fails;
+//   the calibrated gain code's reset (`kcal <= KCODE_RST;`) taken out (2026-12-22):
+//     reset_unknowns = 6 (kcode and reg_rdata's bits that read it until BIAS's count),
+//     reset_value_errors = 0 (the pin's own flop is reset), the script fails;
 //   the cycle counter's reset (`p <= 8'd0;`) taken out of it: reset_unknowns = 0,
 //     reset_leave_pd_cycles = 0 (never left);
 // both fail the script. An earlier form of this test (reset low from t = 0) read 0 unknowns on
@@ -52,32 +58,33 @@ module reset_test;
   localparam int RST_CYCLES      = 5;   // rst_n held low
   localparam int LEAVE_PD_CYCLES = 11;  // synchroniser 2 + PD 8 + output flop 1 (header above)
   localparam int RUN_CYCLES = 3000;
-  localparam int NBITS      = 22;
+  localparam int NBITS      = 26;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       dec_up = 1'b0, dec_dn = 1'b0;
   logic       ld_hi = 1'b1, ld_lo = 1'b1;
   logic [9:0] cnt = 10'd0;
-  logic [2:0] reg_addr = 3'd0;
+  logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
 
   logic [3:0] band;
-  logic       pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail;
+  logic       pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail, sens_en;
+  logic [2:0] kcode;
   logic [7:0] reg_rdata;
 
   sspll_ctrl dut (
       .clk, .rst_n, .dec_up, .dec_dn, .ld_hi, .ld_lo, .cnt, .band, .pd, .hold, .fll_en, .fcp_en,
-      .ss_en, .cnt_en, .cnt_clr, .lock, .lol, .cal_fail, .reg_addr, .reg_wdata, .reg_we,
-      .reg_rdata
+      .ss_en, .cnt_en, .cnt_clr, .lock, .lol, .cal_fail, .sens_en, .kcode, .reg_addr, .reg_wdata,
+      .reg_we, .reg_rdata
   );
 
   always #4 clk = ~clk;  // 125 MHz
 
   logic [NBITS-1:0] outs;
   assign outs = {band, pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail,
-                 reg_rdata};
+                 sens_en, kcode, reg_rdata};
 
   logic [NBITS-1:0] seen_unknown = '0;
   logic             released = 1'b0;
@@ -94,10 +101,11 @@ module reset_test;
   task automatic check_reset_values(input string where);
     if (pd !== 1'b1 || hold !== 1'b1 || fll_en !== 1'b0 || fcp_en !== 1'b0 || ss_en !== 1'b0 ||
         cnt_en !== 1'b0 || cnt_clr !== 1'b1 || lock !== 1'b0 || lol !== 1'b0 ||
-        cal_fail !== 1'b0 || band !== 4'b1000) begin
+        cal_fail !== 1'b0 || band !== 4'b1000 || sens_en !== 1'b0 || kcode !== 3'd3) begin
       value_errors++;
-      $display("reset value error (%s): band=%b pd=%b hold=%b fll_en=%b fcp_en=%b ss_en=%b cnt_en=%b cnt_clr=%b lock=%b lol=%b cal_fail=%b",
-               where, band, pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail);
+      $display("reset value error (%s): band=%b pd=%b hold=%b fll_en=%b fcp_en=%b ss_en=%b cnt_en=%b cnt_clr=%b lock=%b lol=%b cal_fail=%b sens_en=%b kcode=%b",
+               where, band, pd, hold, fll_en, fcp_en, ss_en, cnt_en, cnt_clr, lock, lol, cal_fail,
+               sens_en, kcode);
     end
   endtask
 
@@ -110,7 +118,7 @@ module reset_test;
     ld_hi    <= lfsr[2];
     ld_lo    <= lfsr[3] & ~lfsr[2];
     cnt      <= {lfsr[9:0]};
-    reg_addr <= reg_addr + 3'd1;
+    reg_addr <= reg_addr + 4'd1;
   end
 
   always @(posedge clk) if (released) check_unknowns();

@@ -45,7 +45,7 @@ std::string text(double f_osc, const std::string& extra = "",
                  const std::function<std::string(const std::string&, const std::string&)>& edit = nullptr) {
     const char* lines[][2] = {
         {"f_ref", "500e6"}, {"sspd_lock_timing", "50.5e-12"}, {"sspd_t_sample", "160e-12"},
-        {"sspd_td", "153e-12"}, {"sspd_tp", "418e-12"}, {"lpf_r1", "2206"}, {"lpf_c1", "8.99e-12"},
+        {"sspd_td", "153e-12"}, {"sspd_tp", "418e-12"}, {"ksens_f", "1.6e9"}, {"lpf_c1", "8.99e-12"},
         {"lpf_c2", "0.372e-12"}, {"div_ratio", "32"}, {"div_delay", "0"}, {"pfd_div", "4"},
         {"pfd_first_edge", "1"}, {"pfd_delay", "563e-12"}, {"pfd_reset_delay", "121e-12"},
         {"pfd_min_pulse", "434e-12"}, {"fllcp_i_up", "32.4e-6"}, {"fllcp_i_dn", "33.5e-6"},
@@ -66,6 +66,8 @@ std::string text(double f_osc, const std::string& extra = "",
     }
     o << extra << "\n";
     o << "table sspd_current\n  -31e-12 -105.71e-6\n  31e-12 105.71e-6\nend\n";
+    // R1 by gain code: 2206 ohm (lpf.spice's former typ R1) at the reset code 3, (1000 + 90 code) / 1270 of it
+    o << "table lpf_r1_code\n  0 1737.0\n  1 1893.3\n  2 2049.7\n  3 2206.0\n  4 2362.3\n  5 2518.7\n  6 2675.0\n  7 2831.3\nend\n";
     o << "table vco_band_7\n  0.0 " << f_osc << "\n  1.2 " << f_osc << "\nend\n";
     return o.str();
 }

@@ -1,6 +1,7 @@
 // Tests of the loop model (src/model) against known answers. Prints each check
 // and "N passed, M failed"; exits non-zero on a failure. Optional argument: a
 // directory for the parameter files that the file-reading checks write.
+#include "model/closed.hpp"
 #include "model/error.hpp"
 #include "model/filter.hpp"
 #include "model/loop.hpp"
@@ -43,8 +44,16 @@ std::string fmt(const char* f, double a, double b = 0, double c = 0) {
 // retime: capture 136 ps, resolution 100 ps, clock-to-output 167 ps (retime.spice); retime_setup
 // 50 ps, div_delay 0 and pfd_first_edge 1 are not from a run. A linear detector table (slope
 // 3.41 uA/ps, sspd.spice typ at vctl 0.6 V, where the transistor table clips at about +-26 uA
-// instead) and a linear band (555 MHz/V through 16 GHz at 0.63 V, lpf.spice). Entries may be
-// replaced through `edit`.
+// instead) and a linear band (555 MHz/V through 16 GHz at 0.63 V, lpf.spice). R1 by gain code
+// (table lpf_r1_code): 2206 ohm at code 3 (the logic's reset code, the Loop's default), (1000 + 90
+// code) / 1270 of it at the others (the trim's design steps); ksens_f 1.6 GHz, near the sensor's typ figure.
+// Entries may be replaced through `edit`.
+const char* const kR1Table =
+    "table lpf_r1_code\n  0 1737.0\n  1 1893.3\n  2 2049.7\n  3 2206.0\n  4 2362.3\n  5 2518.7\n  6 2675.0\n  7 2831.3\nend\n";
+
+// Every code's R1 set to r (for the tests that set the filter by hand)
+void set_r1(Params& p, double r) { p.lpf_r1_code.fill(r); }
+
 std::string base_text(const std::function<std::string(const std::string&, const std::string&)>& edit = nullptr) {
     const char* lines[][2] = {
         {"f_ref", "500e6"},
@@ -52,7 +61,7 @@ std::string base_text(const std::function<std::string(const std::string&, const 
         {"sspd_t_sample", "160e-12"},
         {"sspd_td", "153e-12"},
         {"sspd_tp", "418e-12"},
-        {"lpf_r1", "2206"},
+        {"ksens_f", "1.6e9"},
         {"lpf_c1", "8.99e-12"},
         {"lpf_c2", "0.372e-12"},
         {"div_ratio", "32"},
@@ -96,11 +105,13 @@ std::string base_text(const std::function<std::string(const std::string&, const 
     }
     std::string t1 = "table sspd_current\n  -31e-12 -105.71e-6\n  31e-12 105.71e-6\nend\n";
     std::string t2 = "table vco_band_7\n  0.0 15.65035e9\n  1.2 16.31635e9\nend\n";
+    std::string t3 = kR1Table;
     if (edit) {
         t1 = edit("sspd_current", t1);
         t2 = edit("vco_band_7", t2);
+        t3 = edit("lpf_r1_code", t3);
     }
-    o << t1 << t2;
+    o << t1 << t3 << t2;  // the band last: a band table without end runs to the end of the file
     return o.str();
 }
 
@@ -123,7 +134,7 @@ bool fails(const std::string& text, std::string& msg) {
 // ---------------------------------------------------------------------------
 void test_params(const std::string& dir) {
     Params p = parse(base_text());
-    check(p.f_ref == 500e6 && p.div_ratio == 32 && p.pfd_div == 4 && p.lpf_r1 == 2206 &&
+    check(p.f_ref == 500e6 && p.div_ratio == 32 && p.pfd_div == 4 && p.r1(3) == 2206 && p.r1(0) == 1737.0 && p.r1(7) == 2831.3 && p.ksens_f == 1.6e9 &&
               p.vco_band.count(7) == 1 && p.sspd_current.x.size() == 2,
           "params: the base file parses with its values");
     check(std::fabs(p.band(7).eval(0.63) - 16.0e9) < 1.0, "params: band table evaluates (16 GHz at 0.63 V)");
@@ -134,7 +145,7 @@ void test_params(const std::string& dir) {
     };
     const Case cases[] = {
         {"missing entry (hold_r)", [](const std::string& n, const std::string& l) { return n == "hold_r" ? "" : l; }},
-        {"garbled number (2.21k)", [](const std::string& n, const std::string& l) { return n == "lpf_r1" ? "lpf_r1 = 2.21k" : l; }},
+        {"garbled number (8.99p)", [](const std::string& n, const std::string& l) { return n == "lpf_c1" ? "lpf_c1 = 8.99p" : l; }},
         {"empty value", [](const std::string& n, const std::string& l) { return n == "lpf_c1" ? "lpf_c1 =" : l; }},
         {"unknown entry", [](const std::string& n, const std::string& l) { return n == "f_ref" ? l + "\nf_rev = 1" : l; }},
         {"repeated entry", [](const std::string& n, const std::string& l) { return n == "sspd_tp" ? l + "\n" + l : l; }},
@@ -146,13 +157,38 @@ void test_params(const std::string& dir) {
         {"table of one point", [](const std::string& n, const std::string& l) { return n == "sspd_current" ? "table sspd_current\n 0 0\nend\n" : l; }},
         {"missing table sspd_current", [](const std::string& n, const std::string& l) { return n == "sspd_current" ? "" : l; }},
         {"bad band number", [](const std::string& n, const std::string& l) { return n == "vco_band_7" ? "table vco_band_x\n 0 15e9\n 1 16e9\nend\n" : l; }},
-        {"negative resistance", [](const std::string& n, const std::string& l) { return n == "lpf_r1" ? "lpf_r1 = -2206" : l; }},
+        {"negative resistance (lpf_r1_code at code 5)", [](const std::string& n, const std::string& l) { return n == "lpf_r1_code" ? "table lpf_r1_code\n 0 1737\n 1 1893\n 2 2050\n 3 2206\n 4 2362\n 5 -2519\n 6 2675\n 7 2831\nend\n" : l; }},
+        // (E12), (E13): the gain calibration's entries
+        {"missing table lpf_r1_code", [](const std::string& n, const std::string& l) { return n == "lpf_r1_code" ? "" : l; }},
+        {"missing entry ksens_f", [](const std::string& n, const std::string& l) { return n == "ksens_f" ? "" : l; }},
+        {"garbled ksens_f (1.6G)", [](const std::string& n, const std::string& l) { return n == "ksens_f" ? "ksens_f = 1.6G" : l; }},
+        {"ksens_f zero", [](const std::string& n, const std::string& l) { return n == "ksens_f" ? "ksens_f = 0" : l; }},
+        {"lpf_r1_code of 7 rows", [](const std::string& n, const std::string& l) { return n == "lpf_r1_code" ? "table lpf_r1_code\n 0 1737\n 1 1893\n 2 2050\n 3 2206\n 4 2362\n 5 2519\n 6 2675\nend\n" : l; }},
+        {"lpf_r1_code with codes 1..8", [](const std::string& n, const std::string& l) { return n == "lpf_r1_code" ? "table lpf_r1_code\n 1 1737\n 2 1893\n 3 2050\n 4 2206\n 5 2362\n 6 2519\n 7 2675\n 8 2831\nend\n" : l; }},
+        {"lpf_r1_code with a code 2.5", [](const std::string& n, const std::string& l) { return n == "lpf_r1_code" ? "table lpf_r1_code\n 0 1737\n 1 1893\n 2.5 2050\n 3 2206\n 4 2362\n 5 2519\n 6 2675\n 7 2831\nend\n" : l; }},
         {"pulse past the next reference edge", [](const std::string& n, const std::string& l) { return n == "sspd_tp" ? "sspd_tp = 1.8e-9" : l; }},
     };
     for (const Case& c : cases) {
         std::string msg;
         const bool f = fails(base_text(c.edit), msg);
         check(f, std::string("params: garbled file fails: ") + c.name, msg);
+    }
+
+    // A stale file: the former scalar lpf_r1 beside the table is rejected, with a message naming it
+    {
+        std::string msg;
+        const bool f = fails(base_text([](const std::string& n, const std::string& l) { return n == "lpf_c1" ? "lpf_r1 = 2206\n" + l : l; }), msg);
+        check(f && msg.find("lpf_r1") != std::string::npos && msg.find("stale") != std::string::npos,
+              "params: a stale file with the scalar lpf_r1 fails (as stale)", msg);
+    }
+    {
+        bool thrown = false;
+        try {
+            p.r1(8);
+        } catch (const ModelError&) {
+            thrown = true;
+        }
+        check(thrown, "params: R1 at a code outside 0..7 (8) throws");
     }
 
     // The same through a file
@@ -322,13 +358,16 @@ void test_open_loop() {
     // From parameters: Kpd from the table slope, Kvco from the band
     Params p = parse(base_text());
     double vl = 0;
-    const OpenLoop op = open_loop_from_params(p, 7, &vl);
+    const OpenLoop op = open_loop_from_params(p, 7, 3, &vl);
     const double kpd_exp = (105.71e-6 / 31e-12) / (2 * kPi * 16e9);
     check(std::fabs(op.kpd / kpd_exp - 1) < 1e-12 && std::fabs(op.kvco / (2 * kPi * 555e6) - 1) < 1e-9 && std::fabs(vl - 0.63) < 1e-9,
           "open loop: Kpd from the table's slope, Kvco and the lock vctl from the band",
           fmt("Kpd %.4g A/rad, Kvco/2pi %.4g Hz/V, v %.4f V", op.kpd, op.kvco / (2 * kPi), vl));
     const Crossover cp = crossover(op, false), cps = crossover(op, true);
-    const OpenLoop opx = open_loop_from_params(p, 7, nullptr, true);
+    const OpenLoop opx = open_loop_from_params(p, 7, 3, nullptr, true);
+    const OpenLoop op0 = open_loop_from_params(p, 7, 0, nullptr, true), op7 = open_loop_from_params(p, 7, 7, nullptr, true);
+    check(op.r1 == 2206 && op0.r1 == 1737.0 && op7.r1 == 2831.3, "open loop: R1 = lpf_r1_code[code] (E13)",
+          fmt("codes 3 / 0 / 7: %.1f / %.1f / %.1f ohm", op.r1, op0.r1, op7.r1));
     check(std::fabs(opx.td - (160e-12 + 153e-12 - 50.5e-12)) < 1e-18 && op.td == 153e-12,
           "open loop: delay from the sampling instant or from the crossing", fmt("%.4g ps / %.4g ps", op.td * 1e12, opx.td * 1e12));
     const Crossover cx = crossover(opx, true);
@@ -352,7 +391,7 @@ void test_phase_step() {
     const double ct = K / (wn * wn), rr = 2 * zeta * wn / K;
     p.lpf_c2 = ct / 2000;
     p.lpf_c1 = ct - p.lpf_c2;
-    p.lpf_r1 = rr * ct / p.lpf_c1;
+    set_r1(p, rr * ct / p.lpf_c1);
     const double delta = 1e-12;  // 1 ps late
     InitialState s0;
     s0.filter = FilterState{0.63, 0.63};
@@ -441,7 +480,7 @@ void test_discrete_step() {
     Params p = parse(base_text());  // lpf.spice's filter, 3.41 uA/ps, 555 MHz/V
     const double f0 = p.f_lock(), T = p.t_ref();
     const double S = 105.71e-6 / 31e-12, kv = 555e6;
-    const double R1 = p.lpf_r1, C1 = p.lpf_c1, C2 = p.lpf_c2;
+    const double R1 = p.r1(3), C1 = p.lpf_c1, C2 = p.lpf_c2;  // the Loop's code: 3
     const double A[4][4] = {{-1 / (R1 * C2), 1 / (R1 * C2), 0, 1 / C2},
                             {1 / (R1 * C1), -1 / (R1 * C1), 0, 0},
                             {1, 0, 0, 0},
@@ -504,7 +543,7 @@ void test_phase_breakpoint() {
     loop.set_external_current(i);
     loop.run_until(t_end);
     // v(t) = v0 + I/Ct (t + (a - b)(1 - e^{-t/b})); its integral W(t) = v0 t + I/Ct (t^2/2 + (a - b)(t - b (1 - e^{-t/b})))
-    const double ct = p.lpf_c1 + p.lpf_c2, a = p.lpf_r1 * p.lpf_c1, b = p.lpf_r1 * p.lpf_c1 * p.lpf_c2 / ct;
+    const double ct = p.lpf_c1 + p.lpf_c2, a = p.r1(3) * p.lpf_c1, b = p.r1(3) * p.lpf_c1 * p.lpf_c2 / ct;
     auto v = [&](double t) { return 0.2 + i / ct * (t + (a - b) * (1 - std::exp(-t / b))); };
     auto W = [&](double t) { return 0.2 * t + i / ct * (0.5 * t * t + (a - b) * (t - b * (1 - std::exp(-t / b)))); };
     double lo = 0, hi = t_end;  // v rises monotonically: the crossing of 0.5 V
@@ -630,7 +669,7 @@ void test_helper_pull_in() {
     const double eps = loop.frequency() / p.f_lock() - 1;
     const double ct = p.lpf_c1 + p.lpf_c2, kv = 2 * kPi * 555e6;
     const double wn = std::sqrt(p.fllcp_i_up * kv / (2 * kPi * p.div_ratio * p.pfd_div * ct));
-    const double zeta = wn * p.lpf_r1 * p.lpf_c1 / 2;
+    const double zeta = wn * p.r1(3) * p.lpf_c1 / 2;
     std::printf("  helper alone from 15.65 GHz: error %.4g ppm after 0.2 us, %.4g ppm after 20 us (vctl %.4f V); "
                 "linear estimate fn %.3g kHz, zeta %.3f\n", eps1 * 1e6, eps * 1e6, loop.filter().v, wn / (2 * kPi) / 1e3, zeta);
     check(eps1 > -0.022 + 0.005, "helper: fllcp pulls the frequency up from 2.2 % slow", fmt("%.4g ppm after 0.2 us", eps1 * 1e6));
@@ -858,6 +897,123 @@ void test_helper_wake() {
           fmt("first comparison %.3f ns after a wake at the earliest (%.3f ns without the delay)", least * 1e9, least0 * 1e9));
 }
 
+
+// ---------------------------------------------------------------------------
+// The gain calibration (loop.hpp, E12 and E13; closed.hpp, C3).
+// (E12) The sensor's count: sens_en = 1 from t = 0 (fll_en = 0), ck1 at ksens_f / 2 on the grid
+// t_j = 1 / (2 ksens_f) + 2 j / ksens_f; the gate open at the pins from t_r to t_r + 256 ns (32
+// cycles of 8 ns, the logic's round in BIAS). The known answer: b - a, E_a the first grid edge
+// after t_r, E_b the first after t_f: at 1.6 GHz with t_r = 16 ns, a = 13 (16.5625 ns), b = 218
+// (272.8125 ns): 205; with t_r = 16.6 ns, a = 14, b = 218: 204. At 0.8 GHz (half): 102 or 103.
+int sensor_count(double ksens_f, double t_r, bool sens_en, int* pins = nullptr, bool* pins_static = nullptr) {
+    Params p = parse(base_text());
+    p.ksens_f = ksens_f;
+    InitialState s0;
+    s0.filter = FilterState{0.6, 0.6};
+    s0.controls = Controls{7, false, false, false};
+    s0.controls.sens_en = sens_en;
+    Loop loop(p, s0);
+    loop.run_until(t_r);
+    loop.controls().cnt_en = true;
+    loop.run_until(t_r + 256e-9);
+    loop.controls().cnt_en = false;
+    loop.run_until(t_r + 256e-9 + 30e-9);  // past fcount_settle (6 ns) and a clk125 edge
+    if (pins) *pins = loop.clock_edges.back().cnt;
+    if (pins_static) *pins_static = loop.clock_edges.back().cnt_static;
+    return loop.count();
+}
+
+int grid_count(double f, double t_r, double t_f) {
+    auto first_after = [&](double t) { return static_cast<int>(std::floor((t - 0.5 / f) / (2.0 / f))) + 1; };
+    return first_after(t_f) - first_after(t_r);
+}
+
+void test_gain_calibration() {
+    int pins = -1;
+    bool st = false;
+    const int n205 = sensor_count(1.6e9, 16e-9, true, &pins, &st);
+    check(n205 == 205 && grid_count(1.6e9, 16e-9, 272e-9) == 205 && pins == 205 && st,
+          "E12: the sensor's count at 1.6 GHz over 32 cycles of 8 ns from 16 ns: 205 (pins static, the same)",
+          fmt("%.0f counts, pins %.0f (static %.0f)", n205, pins, st));
+    const int n204 = sensor_count(1.6e9, 16.6e-9, true);
+    check(n204 == 204 && grid_count(1.6e9, 16.6e-9, 272.6e-9) == 204, "E12: the same gate from 16.6 ns: 204 (the grid's phase)",
+          fmt("%.0f counts", n204));
+    const int n08 = sensor_count(0.8e9, 16e-9, true);
+    check(n08 == grid_count(0.8e9, 16e-9, 272e-9) && (n08 == 102 || n08 == 103), "E12: at 0.8 GHz half the count (102 or 103)",
+          fmt("%.0f counts (grid %.0f)", n08, grid_count(0.8e9, 16e-9, 272e-9)));
+    const int n0 = sensor_count(1.6e9, 16e-9, false);
+    check(n0 == 0, "E12: sens_en = 0 and fll_en = 0: no edge, the count stays 0 with the gate open", fmt("%.0f counts", n0));
+    {
+        bool thrown = false;
+        std::string msg = "no exception";
+        try {
+            Params p = parse(base_text());
+            InitialState s0;
+            s0.filter = FilterState{0.6, 0.6};
+            s0.controls = Controls{7, false, true, false};
+            s0.controls.sens_en = true;
+            Loop loop(p, s0);
+            loop.run_until(20e-9);
+        } catch (const ModelError& e) {
+            thrown = true;
+            msg = e.what();
+        }
+        check(thrown, "E12: sens_en and fll_en both high throws (fbhf OR ring not modelled)", msg);
+    }
+    // (E13) R1 follows kcode: the filter under a constant 10 uA into vctl, hold off, no pump; after
+    // 30 ns (tau = R1 Cs under 1.1 ns) d = v - v_m = I R1 C1 / (C1 + C2): at code 0 (1737.0 ohm)
+    // 16.68 mV, at code 7 (2831.3 ohm) 27.19 mV. At the change v and v_m are kept, and v's slope
+    // jumps from about I / (C1 + C2) to (I - d / R1_new) / C2 (R1 at code 7).
+    {
+        Params p = parse(base_text());
+        const double I = 10e-6, ct = p.lpf_c1 + p.lpf_c2;
+        InitialState s0;
+        s0.filter = FilterState{0.5, 0.5};
+        s0.controls = Controls{7, false, false, false};
+        s0.controls.kcode = 0;
+        Loop loop(p, s0);
+        loop.set_external_current(I);
+        loop.run_until(30e-9);
+        const FilterState a = loop.filter();
+        const double d0 = a.v - a.vm, d0x = I * 1737.0 * p.lpf_c1 / ct;
+        loop.controls().kcode = 7;
+        loop.run_until(30e-9);
+        const FilterState b = loop.filter();
+        loop.run_until(30e-9 + 1e-12);
+        const FilterState c = loop.filter();
+        const double slope = (c.v - b.v) / 1e-12, slope_x = (I - d0 / 2831.3) / p.lpf_c2;
+        loop.run_until(60e-9);
+        const FilterState e = loop.filter();
+        const double d7 = e.v - e.vm, d7x = I * 2831.3 * p.lpf_c1 / ct;
+        check(std::fabs(d0 / d0x - 1) < 1e-3, "E13: R1 at code 0: d = I R1 C1 / (C1 + C2)", fmt("%.4f mV (%.4f expected)", d0 * 1e3, d0x * 1e3));
+        check(b.v == a.v && b.vm == a.vm, "E13: a change of kcode keeps v and v_m (C1's charge)",
+              fmt("v %.6f -> %.6f, v_m %.6f", a.v, b.v, a.vm) + fmt(" -> %.6f", b.vm));
+        check(std::fabs(slope / slope_x - 1) < 0.02, "E13: v's slope just after the change is (I - d / R1(7)) / C2",
+              fmt("%.4g V/s (%.4g expected; %.4g with R1 unchanged)", slope, slope_x, (I - d0 / 1737.0) / p.lpf_c2));
+        check(std::fabs(d7 / d7x - 1) < 1e-3, "E13: R1 at code 7 after the change: d = I R1 C1 / (C1 + C2)",
+              fmt("%.4f mV (%.4f expected)", d7 * 1e3, d7x * 1e3));
+        bool thrown = false;
+        try {
+            loop.controls().kcode = 8;
+            loop.run_until(61e-9);
+        } catch (const ModelError&) {
+            thrown = true;
+        }
+        check(thrown, "E13: a code outside 0..7 (8) throws");
+    }
+    // (C3) the logic's sens_en and kcode into the controls (sens_en not forced by pd)
+    {
+        LogicOutputs o;
+        o.pd = true;
+        o.sens_en = true;
+        o.kcode = 6;
+        const Controls c = controls_from(o);
+        LogicOutputs r;
+        const Controls cr = controls_from(r);
+        check(c.sens_en && c.kcode == 6 && !cr.sens_en && cr.kcode == 3, "C3: sens_en and kcode from the logic's outputs (reset: 0 and 3)",
+              fmt("sens_en %.0f kcode %.0f; at reset %.0f", c.sens_en, c.kcode, cr.sens_en) + fmt(" %.0f", cr.kcode));
+    }
+}
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -877,6 +1033,7 @@ int main(int argc, char** argv) {
         test_pump_compliance();
         test_band_step();
         test_helper_wake();
+        test_gain_calibration();
     } catch (const std::exception& e) {
         check(false, "unexpected exception", e.what());
     }

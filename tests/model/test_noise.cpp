@@ -108,7 +108,7 @@ OpenLoop typ_loop() {
 Params test_params() {
     std::istringstream pin(
         "f_ref = 500e6\nsspd_lock_timing = 50.5e-12\nsspd_t_sample = 160e-12\nsspd_td = 153e-12\nsspd_tp = 418e-12\n"
-        "lpf_r1 = 2206\nlpf_c1 = 8.99e-12\nlpf_c2 = 0.372e-12\ndiv_ratio = 32\ndiv_delay = 0\npfd_div = 4\n"
+        "ksens_f = 1.6e9\nlpf_c1 = 8.99e-12\nlpf_c2 = 0.372e-12\ndiv_ratio = 32\ndiv_delay = 0\npfd_div = 4\n"
         "pfd_first_edge = 1\npfd_delay = 563e-12\npfd_reset_delay = 121e-12\npfd_min_pulse = 434e-12\n"
         "fllcp_i_up = 32.4e-6\nfllcp_i_dn = 33.5e-6\nfllcp_dead_zone = 261e-12\nhold_v_mid = 0.595\nhold_r = 906\n"
         "refdiv_phase = 0\nrefdiv_delay = 406e-12\nretime_capture_delay = 136e-12\nretime_resolution = 100e-12\n"
@@ -117,7 +117,9 @@ Params test_params() {
         // the pfd's release delay: a placeholder, the typ t_rel of the pfd's header
         "pfd_release_delay = 1.50e-9\n"
         "table sspd_current\n -31e-12 -105.71e-6\n 31e-12 105.71e-6\nend\n"
-        "table vco_band_7\n 0.0 15.65035e9\n 1.2 16.31635e9\nend\n");
+        "table vco_band_7\n 0.0 15.65035e9\n 1.2 16.31635e9\nend\n"
+        // R1 by gain code: 2206 ohm at code 3, the code of the jitter check below
+        "table lpf_r1_code\n  0 1737.0\n  1 1893.3\n  2 2049.7\n  3 2206.0\n  4 2362.3\n  5 2518.7\n  6 2675.0\n  7 2831.3\nend\n");
     return parse_params(pin, "test params");
 }
 
@@ -390,7 +392,7 @@ int run_checks() {
     {
         const Params p = test_params();
         const Noise n = parse(noise_text());
-        const OpenLoop g = open_loop_from_params(p, 7, nullptr, true);
+        const OpenLoop g = open_loop_from_params(p, 7, 3, nullptr, true);
         const JitterResult r = integrate_jitter(g, p, n, 1e4, 1e8, 2001);
         bool allpos = true;
         for (int s = 0; s < kSources; ++s) allpos = allpos && r.var[s] > 0;

@@ -40,7 +40,7 @@ void VerilatedCtrl::clock(const LogicInputs& in) {
     top_->cnt = static_cast<uint16_t>(in.cnt & 1023);
     if (we_pending_) {
         top_->reg_we = 1;
-        top_->reg_addr = static_cast<uint8_t>(w_addr_ & 7);
+        top_->reg_addr = static_cast<uint8_t>(w_addr_ & 15);
         top_->reg_wdata = static_cast<uint8_t>(w_data_ & 255);
     }
     top_->eval();
@@ -65,6 +65,8 @@ LogicOutputs VerilatedCtrl::outputs() {
     o.lock = top_->lock;
     o.lol = top_->lol;
     o.cal_fail = top_->cal_fail;
+    o.sens_en = top_->sens_en;
+    o.kcode = top_->kcode & 7;
     return o;
 }
 
@@ -75,7 +77,7 @@ void VerilatedCtrl::write(int addr, int data) {
 }
 
 int VerilatedCtrl::read(int addr) {
-    top_->reg_addr = static_cast<uint8_t>(addr & 7);
+    top_->reg_addr = static_cast<uint8_t>(addr & 15);
     top_->eval();
     return top_->reg_rdata;
 }

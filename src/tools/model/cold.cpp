@@ -10,10 +10,12 @@
 // seeded with SEED (a whole number >= 0; each reference's run starts the generator afresh);
 // without it the file's wake entries (by default no delay, the chain on its t = 0 grid).
 // Prints, for each reference, # lines: the run's length, the time of each state's first entry
-// after the release (the logic's STATUS state codes), the band at lock, the mean frequency error
+// after the release (the logic's STATUS state codes), the band and the gain code (kcode, the
+// calibration's in BIAS, loop.hpp E12 and E13) at lock, the mean frequency error
 // after lock (over the edges from the lock to the end of the run, from the phase advance), lock
 // and lol at the end, and "# lock_us at f_ref F Hz = X"; then
 //   # band at lock = N   of the run at 500 MHz if one was asked, else of the first reference
+//   # gain code at lock = N   of the same run
 //   lock_us = X          reset release to the first edge whose outputs show lock = 1 (us), the
 //                        largest over the references
 // --trace FILE (one reference only) writes the run at every clk125 edge k, as the model holds it at
@@ -58,7 +60,7 @@ const char* state_name(int s) {
     return n[s & 15];
 }
 
-double cold_one(const std::string& path, const model::Params& p, long n, int& band, const std::string& trace);
+double cold_one(const std::string& path, const model::Params& p, long n, int& band, int& code, const std::string& trace);
 
 }  // namespace
 
@@ -121,7 +123,7 @@ int cmd_cold(int argc, char** argv) {
         if (!base.vco_band.count(b)) throw model::ModelError(path + ": a cold start needs all 16 band tables; vco_band_" + std::to_string(b) + " is missing");
     const long n = static_cast<long>(edges);
     double worst = -1;
-    int band_out = -1;
+    int band_out = -1, code_out = -1;
     bool band_500 = false, all_locked = true;
     for (size_t r = 0; r < frefs.size(); ++r) {
         model::Params p = base;
@@ -134,8 +136,8 @@ int cmd_cold(int argc, char** argv) {
             p.fb_restart_seed = static_cast<int>(wake_seed);
         }
         p.validate();
-        int band = -1;
-        const double us = cold_one(path, p, n, band, trace);
+        int band = -1, code = -1;
+        const double us = cold_one(path, p, n, band, code, trace);
         if (us < 0) {
             all_locked = false;
             continue;
@@ -144,6 +146,7 @@ int cmd_cold(int argc, char** argv) {
         const bool at_500 = std::fabs(frefs[r] - 500e6) < 0.5;
         if (band_out < 0 || (at_500 && !band_500)) {
             band_out = band;
+            code_out = code;
             band_500 = band_500 || at_500;
         }
     }
@@ -152,6 +155,7 @@ int cmd_cold(int argc, char** argv) {
         return 1;
     }
     std::printf("# band at lock = %d\n", band_out);
+    std::printf("# gain code at lock = %d\n", code_out);
     std::printf("lock_us = %.4f\n", worst);
     return 0;
 }
@@ -184,7 +188,7 @@ void write_trace(const std::string& out, const std::string& path, const model::P
     if (std::fclose(f) != 0) throw model::ModelError("cannot write " + out);
 }
 
-double cold_one(const std::string& path, const model::Params& p, long n, int& band, const std::string& trace) {
+double cold_one(const std::string& path, const model::Params& p, long n, int& band, int& code, const std::string& trace) {
 
     model::VerilatedCtrl logic;
     model::InitialState s0;
@@ -219,7 +223,10 @@ double cold_one(const std::string& path, const model::Params& p, long n, int& ba
     }
     const long after = static_cast<long>(cl.edges.size()) - 1 - s.lock_k;
     band = s.lock_band;
+    code = s.lock_code;
     std::printf("# band at lock at f_ref %.6g Hz = %d\n", p.f_ref, s.lock_band);
+    std::printf("# gain code at lock at f_ref %.6g Hz = %d\n", p.f_ref, s.lock_code);
+    std::printf("# R1 at lock = lpf_r1_code[%d] = %.1f ohm\n", s.lock_code, p.r1(s.lock_code));
     if (after >= 10) {
         const double eps = model::mean_frequency_error(cl.edges, p, after);
         std::printf("# mean frequency error after lock = %+.4g ppm (over %ld edges, lock to the end)\n", eps * 1e6, after);

@@ -1,4 +1,4 @@
-// sspll-model jitter PARAMS NOISE [--band B] [--points N] [--spectra FILE]
+// sspll-model jitter PARAMS NOISE [--band B] [--code C] [--points N] [--spectra FILE]
 // Integrated jitter of the locked loop, an estimate: the noise sources of the noise file NOISE
 // (src/model/noise.hpp; benches/model-noise.sh makes it at one corner from the blocks'
 // transistors, schematic) shaped by the closed loop built from the parameter file PARAMS
@@ -6,7 +6,10 @@
 // 100 MHz on N points evenly spaced in log f (default 2001; noise.hpp, J1 and J2). Without --band,
 // the band that sspll-model openloop chooses, by the same function (src/tools/model/band.cpp): the
 // band whose lock point lies nearest the middle of its table's control range. The delay from sample to charge is counted from
-// the oscillator's crossing at lock, as in sspll-model openloop (from_crossing = true).
+// the oscillator's crossing at lock, as in sspll-model openloop (from_crossing = true). The loop's
+// R1 = lpf_r1_code[C] (src/model/loop.hpp, E13), C from --code or, without it, the code the logic
+// picks at the file's f_ref (as sspll-model openloop); R1's noise source stays the noise file's
+// (its r1 and r1_psd, lpf's R1 alone as that bench ran it; ktrim's segments' noise is not in it).
 // Prints:
 //   jitter_ps          total rms jitter of an 8 GHz phase (s of the 16 GHz oscillator's phase:
 //                      the 8 GHz phase has half its phase at half its frequency), ps
@@ -23,6 +26,7 @@
 #include "model.hpp"
 
 #include "band.hpp"
+#include "calcode.hpp"
 
 #include "../../model/error.hpp"
 #include "../../model/noise.hpp"
@@ -73,17 +77,20 @@ void write_spectra(const std::string& out, const char* params, const char* noise
 
 int cmd_jitter(int argc, char** argv) {
     if (argc < 2) {
-        std::fprintf(stderr, "usage: sspll-model jitter PARAMS NOISE [--band B] [--points N] [--spectra FILE]\n");
+        std::fprintf(stderr, "usage: sspll-model jitter PARAMS NOISE [--band B] [--code C] [--points N] [--spectra FILE]\n");
         return 2;
     }
     const Params p = read_params(argv[0]);
     const Noise nz = read_noise(argv[1]);
     int band = -1, points = 2001;
     std::string spectra;
+    const char* code_text = nullptr;
     for (int i = 2; i < argc; ++i) {
         const std::string a = argv[i];
         if (a == "--band" && i + 1 < argc) {
             band = parse_band(argv[++i]);
+        } else if (a == "--code" && i + 1 < argc) {
+            code_text = argv[++i];
         } else if (a == "--points" && i + 1 < argc) {
             char* end = nullptr;
             const long n = std::strtol(argv[++i], &end, 10);
@@ -96,8 +103,10 @@ int cmd_jitter(int argc, char** argv) {
         }
     }
     if (band < 0) band = default_band(p, "jitter");
+    std::string why;
+    const int code = code_of(p, argv[0], code_text, why);
     double v_lock = 0;
-    const OpenLoop g = open_loop_from_params(p, band, &v_lock, true);
+    const OpenLoop g = open_loop_from_params(p, band, code, &v_lock, true);
     const Crossover cs = crossover(g, true);
     const double f1 = 1e4, f2 = 1e8;
     const JitterResult r = integrate_jitter(g, p, nz, f1, f2, points);
@@ -106,6 +115,8 @@ int cmd_jitter(int argc, char** argv) {
     std::printf("# estimate: noise sources from the blocks' transistors (schematic, ngspice .noise and an ISF\n"
                 "# from charge kicks), shaped by the loop model's closed loop; integrated %.0f Hz to %.0f MHz on %d points\n",
                 f1, f2 / 1e6, points);
+    std::printf("# gain code %d (%s): R1 = lpf_r1_code[%d] = %.1f ohm in the loop (R1's noise: the noise file's r1, %.1f ohm)\n",
+                code, why.c_str(), code, g.r1, nz.r1);
     std::printf("# band %d, lock at vctl %.4f V; loop bandwidth (G2) %.3f MHz, phase margin %.2f deg\n", band, v_lock,
                 cs.fc / 1e6, cs.pm_deg);
     if (nz.band != band)

@@ -9,5 +9,6 @@ int cmd_cold(int argc, char** argv);      // cold.cpp
 int cmd_openloop(int argc, char** argv);  // openloop.cpp
 int cmd_jitter(int argc, char** argv);    // jitter.cpp
 int cmd_step(int argc, char** argv);      // step.cpp
+int cmd_calcode(int argc, char** argv);   // calcode.cpp
 
 }  // namespace sspll::tools

@@ -40,8 +40,13 @@
 // the wire: the loop bench measures it, benches/params/vctl-load.sp), added to lpf_c2 (printed).
 // Diagnostics (never used by the bench; each prints a # line saying so): --x-current X scales the
 // table sspd_current by X, --x-td-ps D adds D ps to sspd_td, --x-c2-ff C adds C fF to lpf_c2.
+// --code C: the gain code 0..7, R1 = lpf_r1_code[C] (src/model/loop.hpp, E13); without it, the code
+// the logic picks at the file's f_ref (as sspll-model calcode, src/tools/model/calcode.cpp); a # line
+// names the code and its R1.
 // Exit status 0 only when the figures were made; a missing or garbled file or option fails.
 #include "model.hpp"
+
+#include "calcode.hpp"
 
 #include "../../model/error.hpp"
 #include "../../model/loop.hpp"
@@ -151,12 +156,13 @@ struct ModelRun {
     double d_lock = 0;
 };
 
-ModelRun run_model(const Params& p, int band, double vctl0, double phase0, double t_ref0, int n, int w) {
+ModelRun run_model(const Params& p, int band, int code, double vctl0, double phase0, double t_ref0, int n, int w) {
     InitialState s0;
     s0.filter = FilterState{vctl0, vctl0};
     s0.phase = phase0;
     s0.t_ref0 = t_ref0;
     s0.controls = Controls{band, true, false, false};
+    s0.controls.kcode = code;
     Loop loop(p, s0);
     ModelRun r;
     for (int k = 0; k < n; ++k) {
@@ -185,7 +191,7 @@ int cmd_step(int argc, char** argv) {
     if (argc < 1) {
         std::fprintf(stderr,
                      "usage: sspll-model step PARAMS --band B (--vctl V|lock | --vctl-from-lock DV) (--tran FILE | --err0-ps E | --step-ps S) "
-                     "[--edges N] [--window W] [--tol-ps T] [--lock-vctl VL] [--vctl-load-f C] [--out FILE]\n");
+                     "[--edges N] [--window W] [--tol-ps T] [--lock-vctl VL] [--vctl-load-f C] [--code C] [--out FILE]\n");
         return 2;
     }
     const std::string params_path = argv[0];
@@ -198,6 +204,7 @@ int cmd_step(int argc, char** argv) {
     double c_load = 0.0;                              // --vctl-load-f: vctl's load besides C2
     double lock_vctl = NAN;                           // --lock-vctl: the band shifted to lock there
     std::string tran_path, out_path;
+    const char* code_text = nullptr;                  // --code: the gain code
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
         if (i + 1 >= argc) throw ModelError("step: option " + a + " needs a value");
@@ -212,6 +219,7 @@ int cmd_step(int argc, char** argv) {
         }
         else if (a == "--err0-ps") err0 = number(a, v) * 1e-12;
         else if (a == "--tran") tran_path = v;
+        else if (a == "--code") code_text = v;
         else if (a == "--edges") n = static_cast<int>(whole(a, v, 2, 100000));
         else if (a == "--window") w = static_cast<int>(whole(a, v, 1, 100000));
         else if (a == "--tol-ps") {
@@ -234,6 +242,9 @@ int cmd_step(int argc, char** argv) {
     if (band < 0) throw ModelError("step: --band is required");
     if (std::isnan(vctl0) && !vctl_lock) throw ModelError("step: --vctl is required");
     Params p = read_params(params_path);
+    std::string code_why;
+    const int code = code_of(p, params_path, code_text, code_why);  // from the file as read
+    std::printf("# model: gain code %d (%s): R1 = lpf_r1_code[%d] = %.1f ohm\n", code, code_why.c_str(), code, p.r1(code));
     const bool diag = x_current != 1.0 || x_td != 0.0 || x_c2 != 0.0;
     for (double& y : p.sspd_current.y) y *= x_current;
     p.sspd_td += x_td;
@@ -293,7 +304,7 @@ int cmd_step(int argc, char** argv) {
         if (d0 < 0.01e-12) d0 += tc;  // never exactly on the edge
         double ph = -f0 * (t_ref0 + d0);
         ph -= std::floor(ph);
-        m = run_model(p, band, vctl0, ph, t_ref0, n, w);
+        m = run_model(p, band, code, vctl0, ph, t_ref0, n, w);
         ++iters;
         const double miss = wrap(m.e.front() - err0, tc);
         if (std::fabs(miss) < 1e-15 || iters >= 10) {

@@ -220,9 +220,10 @@ was first raised (2206 ohm).
 ## Blocks and ports
 
 Each leaf is one file, `circuits/NAME.spice`, holding `.subckt NAME` with these ports in this order
-(supplies `vdd` 1.2 V and `vddh` 2.5 V, both 5% either way; ground `vss`). No earlier leaf has gained
-a port; two leaves are new, lockdet and fcount, and fllcp's en is now driven by the macro's own
-fcp_en instead of fll_en.
+(supplies `vdd` 1.2 V and `vddh` 2.5 V, both 5% either way; ground `vss`). One leaf has gained a
+port: lpf's c1b, the cold plate of its C1, where the loop-gain trim sits. Four leaves are new: lockdet,
+fcount, and the loop-gain calibration's sensor ksens and trim ktrim; fllcp's en is now driven by the
+macro's own fcp_en instead of fll_en.
 The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk en out`), `refdiv4`
 (two tspc2) and the macro `sspll`, are files of their own.
 
@@ -231,7 +232,9 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | bias | vdd (vddh a port only, unused inside: its header) | vdd vddh vss pd ib_ss ib_vco ib_div ib_buf ib_fll | resistor-set (rppd) constant-gm current reference and pmos mirrors |
 | pulser | vdd | vdd vss ref en trk trkb pls plsb refo | reference receiver, track clock of the T&H, pump pulse inside the hold, buffered refo; the pulse width Tp from a chain of eight inv_1 and 3 um of rppd into about 50 fF (before, 17 um of rppd alone), so that it is longest where the track-and-hold gives least: Tp 426 / 613 / 307 ps at typ / slow / fast, against 416 / 500 / 348 ps with the RC line, the pulse ending 407 / 156 / 570 ps before the hold does (its header: benches/pulser/pulser_timing.sp, schematic, scratch runs of 2026-12-22, each output into 20 fF) |
 | sspd | vdd | vdd vss inp inn trk trkb pls plsb en ib vctl | AC-coupled T&H with a dummy sampler and sampling-edge drivers of its own beside the switches (two inverters, pmos 12 / nmos 4 um: gtp = not trk, gtn = not trkb; the main and dummy switches' gates on gtp and gtn, so that the turn-off edge is the driver's and not the pulser's trkb, 73 / 54 / 41 ps at slow / typ / fast, which averaged the 16 GHz tank over more than a cycle), vcm 0.99 V at typ (RD1 6 um); pulsed transconductance pump with a dummy pair whose gates sit at vcm, off the hold nodes, its tail 6 x ib (was 4), the sink mirror 1:1 (N2 4 um = N1; it was trimmed to 3.55 um at 4 x ib). Why: on the real pulser at the loop's amplitude the former sampler's gain spread 2.7 from slow to fast and missed detector_gain's 2.4 uA/ps at slow by 37 % (the bench model's characteristic in the recorded run); with the drivers and the pulser's chain the spread from slow to fast is 1.60 on that characteristic and 1.72 on the bench `sspd` (extracted layout, scratch runs of 2026-12-22: its header), over the design's target of 1.5; the search and every size's reason are in its header and notes/sspd-sharp-edges.md |
-| lpf | - | vctl vss | passive second-order filter: R1 in series with C1, C2 across (rppd, cap_cmim); re-centred for the sampler with its own drivers and the pulser's chain: R1 rppd 2 x 9.7 um (1288 ohm at typ, was 2749), C1 four cap_cmim of 56.7 um (about 19.3 pF), C2 21.5 um (about 0.70 pF), R1 scaled by 0.469 and C1, C2 by 2.15, so that the zero and the pole stay in place (its header: R1 from a DC run of the element alone, scratch; C1 and C2 by area from the former elements' runs; notes/lpf-recentre-sharp-edges.md) |
+| lpf | - | vctl vss c1b | passive second-order filter: R1 in series with C1, C2 across (rppd, cap_cmim); C1's cold plate is the port c1b, on the trim ktrim (C1 blocks DC, so the trim's switches sit at 0 V). R1 rppd 2 x 7.3 um (978 ohm at typ), so that R1 + ktrim = 1000 + 90 x code ohm at typ; C1 four cap_cmim of 56.7 um (about 19.3 pF) and an estimated 0.12 pF from its bottom plates to the substrate, C2 21.5 um (about 0.71 pF) (its header; benches/ktrim/ktrim.sp, scratch runs of 2026-12-22) |
+| ktrim | vdd | vdd vss c1b k2 k1 k0 | the loop-gain trim: three rppd segments (4, 2 and 1 units of 93 ohm) in series from C1's cold plate to vss, each shorted by an sg13_lv_nmos (48 / 96 / 192 um, inverse to its segment, so that the on-switches' residue falls linearly with the code) when its bit is 0, gates from kit inverters; the C1 branch 1000.0 to 1631.6 ohm in steps of 90.1 to 90.3 ohm at typ (1113 to 1791 at slow, 901 to 1484 at fast, the rppd sheet's corner), leakage at most 383 pA (slow) with the cold plate at 5 mV (its header; benches/ktrim/ktrim.sp, schematic, scratch runs of 2026-12-22) |
+| ksens | vdd | vdd vss en fbhf ck | the loop-gain sensor: a gated ring of kit cells (a nand2 and ten inv_1, en = sens_en) whose frequency follows the sampler's gain over process and supply; ck = fbhf OR ring (or2_1), so that fcount counts the ring while the sensor runs (the helper off) and the helper's clock otherwise (the ring stopped, its output low). 1.452 / 1.036 / 1.976 GHz at ck at typ / slow / fast, 186 / 133 / 253 counts over the logic's 32-cycle gate; 0.77 % sigma over 20 mismatch samples at typ; 165 uA running at typ, under 3 nA stopped; fbhf's load 2.7 fF at typ (its header; benches/ksens/, schematic, scratch runs of 2026-12-22) |
 | vco | vddh | vddh vss vctl tp tn b3 b2 b1 b0 ib | npn13G2 cross-coupled core, sg13_lv_nmos varactor, 4-bit binary cap_cmim bank |
 | coil | - | tp tn ct | pi model of the tank coil, Q = 11 at 16 GHz, ct to vddh |
 | div2 | vddh | vddh vss inp inn ip in qp qn ib | CML divide-by-2 of two npn13G2 latches |
@@ -246,10 +249,11 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | fcount | vdd | vdd vss clk en clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 | the band search's frequency counter: a tspc2 prescaler halves clk (fbhf, the helper's 2 GHz) to 1 GHz, a two-flop synchroniser of en (cnt_en) and a 10-bit counter of kit flops count its rising edges while the synchronised en is high; clr (cnt_clr) clears asynchronously; 8 counts a clk125 cycle at f_osc = 32 f_ref, outputs static 6 ns after en falls (384 of 384 at W = 48 at every corner, its header) |
 
 Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
-dec_up dec_dn ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`. fll_en powers hdiv4 (I),
-cml2cmos, tspc4 and the pfd (fcount counts only while the helper's clock runs); fcp_en is fllcp's
-enable; ss_en enables the sampler's pump, the pulser's pump pulse and lockdet; lockdet's clk is
-clk125, and fcount's clk is fbhf, the same net as tspc4's clock input.
+dec_up dec_dn ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 k2 k1 k0 sens_en`. fll_en
+powers hdiv4 (I), cml2cmos, tspc4 and the pfd; fcp_en is fllcp's enable; ss_en enables the sampler's
+pump, the pulser's pump pulse and lockdet; lockdet's clk is clk125; fcount's clk is ksens's ck, which
+is fbhf (the same net as tspc4's clock input) while the sensor is off and the sensor's ring while
+sens_en is high; k2..k0, the loop-gain code from the logic, set ktrim.
 
 ## The drawn sampler
 
@@ -292,7 +296,9 @@ with a 10 um scale bar.
 `rtl/sspll_ctrl.sv` (SystemVerilog, clk125; rst_n asserted asynchronously and released
 synchronously through two flops; every output a flop but reg_rdata). Its ports:
 `clk rst_n dec_up dec_dn ld_hi ld_lo cnt[9:0] band[3:0] pd hold fll_en fcp_en ss_en cnt_en cnt_clr
-lock lol cal_fail reg_addr[2:0] reg_wdata[7:0] reg_we reg_rdata[7:0]`. ld_hi, ld_lo and cnt pass
+lock lol cal_fail sens_en kcode[2:0] reg_addr[3:0] reg_wdata[7:0] reg_we reg_rdata[7:0]` (sens_en and
+kcode, the loop-gain calibration's, are new, and reg_addr has widened to four bits for its two
+registers). ld_hi, ld_lo and cnt pass
 through its input register; dec_up and dec_dn stay in the port list and drive nothing: no decision
 is taken on the helper pfd's decisions. The band search decides on counts of fcount, lock comes
 from lockdet's window reads, and the helper is never woken to check lock. The header gives the
@@ -301,6 +307,16 @@ the cold-start count, the loss-of-lock time and the blind spots; in short (state
 STATUS[3:0] reads them):
 - **PD (0)**, 8 cycles with pd = 1, then **BIAS (1)**, 40 cycles (320 ns at 500 MHz, against the
   bias block's settling of 207 / 294 / 174 ns at typ / slow / fast), hold = 1 in both.
+  **The loop-gain calibration runs inside BIAS** and costs no lock time: sens_en = 1 for the whole
+  state, the gain sensor ksens clocks fcount, one count round (cnt_clr, then cnt_en for KW = 32
+  cycles, the read 3 cycles after) reads its count, and the code kcode = k2..k0 of the filter's
+  trim ktrim is a look-up table of the count's interval among the thresholds 124, 142, 160, 177,
+  220, 287 and 354: codes 7, 6, 5, 4, 3, 4, 4, 4 from the lowest interval up. The corners' counts
+  on transistors, 133 / 186 / 253 at slow / typ / fast at 500 MHz, give codes 6 / 3 / 4, each
+  count at least 4.8 % inside its interval; the table turns between typ and fast because fast's
+  varactor is flatter where its bands lock (notes/loop-gain-calibration.md). KCAL (address 8)
+  reads the code in use and overrides it (KCAL[7] = 1 sets kcode = KCAL[6:4] at once); KCNT (9)
+  reads the count >> 2. A restart recalibrates; a loss of lock does not.
 - **TRIAL (2)**, the band search with vctl held at mid-rail (hold = 1), fcp_en = 0 and ss_en = 0.
   The helper is woken once a search: fll_en rises at the first trial and stays high through every
   trial and the hand-over. Each trial is one count round: cnt_clr, then cnt_en for W = 48 cycles
@@ -643,7 +659,7 @@ check:
 
 | fault | configuration | the slip | caught by | rerun |
 |---|---|---|---|---|
-| `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth_blocks (the project's row on the short bench `loopgain` at typ: the filter's, the sampler's and the lock band's figures with the model's open-loop gain): the crossover moves with Kpd Kvco R1. R1 is rppd 2 x 9.7 um, 1288 ohm at typ in the clean tree (circuits/lpf.spice's header, a DC run of the element alone, scratch), about half that at 4 um; the patched copy's bw_mhz on the present filter and sampler has not been measured outside CI: the CI run's faults check gives it. On the former filter (R1 2749 ohm) the bench on a patched copy read R1 1378 ohm and bw_mhz 24.07 against 41.84 on a clean copy (notes/fault-lpf-short-bench.md) | the bench `loopgain` at typ (before, the whole bench `model` at typ, 57 CPU-minutes in the CI run of commit 7b3088d) |
+| `lpf_r1_width` | sspll.toml | the loop filter's R1 (rppd) drawn 4 um wide instead of 2 um: half its resistance | row bandwidth_blocks (the project's row on the short bench `loopgain` at typ: the filter's, the sampler's and the lock band's figures with the model's open-loop gain at the gain code that the logic picks): the crossover moves with Kpd Kvco R1. R1 is rppd 2 x 7.3 um, 978 ohm at typ, and with the trim at code 3 (the logic's pick at typ) the C1 branch reads 1270.6 ohm in the clean tree and 784.3 ohm with the patch (circuits/ktrim.spice's header, benches/ktrim/ktrim.sp, scratch runs of 2026-12-22); the bench `loopgain` read 40.741 MHz on the clean tree (`signoff sim`, scratch), and the model's open loop on that run's parameter file with the branch's table lowered by R1's half read 27.09 MHz, under the row's 30 MHz (arithmetic and a model run by hand, not the patched copy's bench: the CI run's faults check gives that) | the bench `loopgain` at typ (before, the whole bench `model` at typ, 57 CPU-minutes in the CI run of commit 7b3088d) |
 | `logic_state_reset` | sspll.toml | the sequencer's state register without its reset (the reset branch writes out to_pd and leaves out `state <= ST_PD`) | the Icarus reset test itself (`tests/logic/reset-test.sh`, whose figures the bench `logic`'s row logic_reset reads), run as the fault's command: 11 unknown outputs after release and the exit from PD one edge late on the patched copy, where it fails saying `reset-test: FAILED` (0 and no such line on a clean copy) | the reset test, on the patched copy and on a clean one (a few CPU-seconds; before, the whole bench `logic`, its closed-loop bench on three parameter files included, about 8 CPU-minutes) |
 | `vco_bank_units` | sspll.toml | the oscillator bank's cell 2 given the unit count of its neighbour, cell 3 (its capacitors 8 units instead of 4, its switch parts left at 4) | row osc_overlap_typ (the project's copy of the locked row osc_overlap at typ) of the bench `osc`: -772.9 MHz between codes 3 and 4 at typ (163.9 without it; `signoff sim signoff/sspll.toml osc --corner typ` on a patched copy, before the lock detector) | the bench `osc` at typ (at three corners, aimed at the locked row osc_overlap, in the CI runs before this one) |
 | `layout_open_via` | sspd.toml | one Via2 left out of `layout/sspd.py`: one of the dummy MD2's two drain fingers open from its net csd | LVS (netgen: an extra net and an unmatched device; with the drivers drawn, the patch regenerated at the script's new lines, a scratch LVS of the patched copy on 2026-12-22 read 19 sg13_lv_nmos against 18 and 29 nets against 28, notes/sspd-layout-sharp-edges.md) | the sampler's GDS and LVS |

@@ -27,7 +27,7 @@ slow (ss, wcs resistors, capacitors and HBTs, 1.14 / 2.375 V, 100 °C), fast (ff
 
 Macro `sspll` (circuits/sspll.spice), ports in this order:
 `vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en dec_up dec_dn
-ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
+ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 k2 k1 k0 sens_en`.
 
 | pin | dir | level | load or drive | what it is |
 |---|---|---|---|---|
@@ -48,11 +48,13 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0`.
 | ld_hi, ld_lo | out | 1.2 V CMOS (kit nand2_1), static between clk125 edges | the logic's input register | the lock detector's window reads, retimed into clk125: ld_hi = 1, the tank's crossing came late (timing after the window); ld_lo = 1, early; both 0, in the window; both 1, no read (ss_en = 0; a read never gives both). The pins after the rising clk125 edge that follows reference edge n show the OR of the reads of reference edges n - 4 .. n - 1, a side (latency 1 reference edge; in-window only when all four were; lockdet's header) |
 | cnt_en | in | CMOS, from a logic flop (clk125 domain) | one flop D pin and one or3 input (fcount) | the frequency counter's gate: 1 counts the 1 GHz (f_osc / 16) rising edges, after a two-flop synchroniser on the 1 GHz |
 | cnt_clr | in | CMOS; 1 = clear | one sg13g2_inv_2 input (fcount) | clears c9..c0 and the synchroniser at once (the flops' asynchronous reset) |
+| k2, k1, k0 | in | CMOS 0 / vdd, static after start-up | one sg13g2_inv_1 input each (ktrim), whose output drives its switch's gate (48 / 96 / 192 um of sg13_lv_nmos on k2 / k1 / k0) | the loop-gain code from the logic (kcode): the filter's C1 branch is R1 + ktrim = 1000 + 90 x code ohm at typ (1113 + 96.8 x code at slow, 901 + 83.2 x code at fast, the rppd sheet's corner; benches/ktrim/ktrim.sp, schematic, scratch runs of 2026-12-22) |
+| sens_en | in | CMOS; 1 = the gain sensor runs | one nand2_1 input (ksens) | runs the gain sensor's ring (1.452 / 1.036 / 1.976 GHz at typ / slow / fast, 165 / 109 / 243 uA from vdd; under 3 nA stopped), which then clocks fcount through the sensor's or2 (the helper must be off, fbhf low); the logic raises it in BIAS only |
 | c9..c0 | out | 1.2 V CMOS, kit flop Q pins (sg13g2_dfrbp_1); c0 the least significant bit | the route to the logic's input register | fcount's count: 8 counts a clk125 cycle of cnt_en at f_osc = 32 f_ref, so a gate of W cycles reads 8 W (8 W - 1 at worst) at lock; frequency error = count / (8 W) - 1. Static 6 ns after cnt_en falls (3.76 ns at most in its bench); the logic reads them 16 ns after it dropped cnt_en. Wraps at 1024 |
 
 The logic `sspll_ctrl` (rtl/sspll_ctrl.sv): `clk rst_n dec_up dec_dn ld_hi ld_lo cnt[9:0] band[3:0]
-pd hold fll_en fcp_en ss_en cnt_en cnt_clr lock lol cal_fail reg_addr[2:0] reg_wdata[7:0] reg_we
-reg_rdata[7:0]`. clk is clk125; rst_n is asserted asynchronously and released synchronously (two
+pd hold fll_en fcp_en ss_en cnt_en cnt_clr lock lol cal_fail sens_en kcode[2:0] reg_addr[3:0] reg_wdata[7:0]
+reg_we reg_rdata[7:0]`. clk is clk125; rst_n is asserted asynchronously and released synchronously (two
 flops); every output but reg_rdata comes from a flop, so nothing glitches into the macro. Its
 ports to the macro, with their values at reset:
 
@@ -72,6 +74,8 @@ ports to the macro, with their values at reset:
 | lock | out | 0 | the receiver | 1 in LOCKED |
 | lol | out | 0 | the receiver | loss of lock, sticky until restart or reset |
 | cal_fail | out | 0 | the receiver | 1 in FAIL, the safe state |
+| sens_en | out | 0 | sens_en | 1 in BIAS only: the gain sensor runs and fcount counts it |
+| kcode[2:0] | out | 3 | k2..k0 | the loop-gain code: set at the end of BIAS from the sensor's count (or KCAL's override), then held |
 
 ## 2. Modes
 
@@ -154,6 +158,9 @@ state is left stuck. From the RTL's header and its register block:
 | 5 | CERT | rw | [7:0] LCERT, consecutive in-window reads for lock (80; 0 read as 1; below 61 the certifying count, read at run = 61, sets the least) | 0x50 |
 | 6 | LOL | rw | [3:0] LOUT, consecutive out-of-window reads for loss of lock (2; 0 read as 1); [7:4] TOL, the count tolerance \|count - 8 W\| in counts (4; the search's choice uses TOL / 4 and TOL / 2 as well) | 0x42 |
 | 7 | STATUS | ro | [7] lock; [6] lol (sticky until restart or reset); [5] cal_fail; [4] 0; [3:0] state code; writes ignored | - |
+| 8 | KCAL | ro / rw | [2:0] the loop-gain code in use, the pins kcode (ro); [3] reads 0; [6:4] the override value (rw, reset 3); [7] override enable (rw, reset 0): while 1, kcode = [6:4] one clk edge after the write's edge; back to 0, the last calibrated code returns | 0x33 |
+| 9 | KCNT | ro | [7:0] the gain sensor's last count >> 2 (the count over KW = 32 cycles in BIAS) | 0x00 |
+| 10 to 15 | - | ro | read 0; writes ignored | 0x00 |
 
 State codes: 0 PD, 1 BIAS, 2 TRIAL, 3 PWAIT, 4 PULL, 5 HAND, 6 CERT, 7 LOCKED, 8 FAIL; codes 9 to 15
 are never entered (the sequencer's default returns to PD). The RTL's header says what each does
@@ -177,7 +184,7 @@ of clk125: 8.205 / 8 / 7.805 ns at 487.5 / 500 / 512.5 MHz):
 |---|---|---|---|---|---|
 | reset synchroniser | 2 | 2 | 16 ns | 16 ns | 16 ns |
 | PD: pd held while clk125 runs | 8 | 10 | 82 ns | 80 ns | 78 ns |
-| BIAS: bias settling, hold = 1 (the bias block settles to 2 % in 207 / 294 / 174 ns at typ / slow / fast) | 40 | 50 | 0.410 us | 0.400 us | 0.390 us |
+| BIAS: bias settling, hold = 1 (the bias block settles to 2 % in 207 / 294 / 174 ns at typ / slow / fast); inside it the loop-gain calibration: sens_en = 1, the count round (cnt_clr, cnt_en for 32 cycles, the read 3 cycles after, p = 37), kcode set at the next edge (at the pins 39 cycles after BIAS's entry); BIAS lasts max(bias settle, 38) cycles, so the calibration adds nothing at the reset values | 40 | 50 | 0.410 us | 0.400 us | 0.390 us |
 | first trial (b3): the helper's wake wait 5, the count window 48, the read 4 | 57 | 107 | 0.878 us | 0.856 us | 0.835 us |
 | three more trials (b2, b1, b0): 2 + 48 + 4 each | 162 | 269 (HAND entered) | 2.207 us | 2.152 us | 2.100 us |
 | ss_en's output flop | 1 | 270 | 2.215 us | 2.160 us | 2.107 us |
