@@ -56,28 +56,28 @@
 # step_err_pct unmade (row agreement then fails as not measured). The side run goes beside the
 # transistor run (2 ngspice at once); LOOP_SIDE=after runs it after it (the same figures).
 #
-# Figures (schematic with the extracted sampler; presets 6 / 3 / 11; the clean-clone CI run of
-# commit 72cbd79, run folders build/signoff/sspll/spec/loop/CORNER, command.log, typ / slow /
-# fast): phase_err0_ps 0.011 / 0.174 / 0.406, settle_ns 10 / 10 / 0, pre_step_dev_ps 1.030 /
-# 3.597 / 0.870, phase_step_ps 12.496 / 11.891 / 12.379 (step_ps 12; the first error after the
-# step 13.526 / 15.447 / 12.089 ps), step_settle_ns 12 / 24 / 22, phase_dev_ps 0.160 / 0.041 /
-# 0.050, lock_ppm 6.7514 / 1.9307 / 1.7918 (f_osc_ghz 16.0001080 / 16.0000309 / 15.9999713),
-# spur_dbc -47.266 / -44.182 / -47.586 (the other sideband -49.650 / -58.391 / -53.484 dBc),
-# power_mw 33.7292 / 31.6993 / 40.9982 (the row power reads typ's), ld_reads_final 5 and
-# ld_out_final 0 at every corner, ld_reads_step 5 at every corner, ld_out_step 2 / 2 / 1,
-# step_err_pct 20.75 / 57.51 / 9.22 % (over the 20 % limit at typ and slow): the largest
-# difference 2.490 / 6.901 / 1.106 ps at edge 3 / 4 / 8 from the step, the transistors' error
-# there 8.225 / 8.395 / -2.184 ps against the model's 5.735 / 1.493 / -1.078 ps, the transistors
-# settling in 12 / 24 / 22 ns and the model in 10 / 22 / 18 ns; the vctl load 213.7 / 206.8 /
-# 205.4 fF; as context, the model at its own lock voltage 20.75 / 57.56 / 9.47 % and with lpf_c2
-# alone on vctl 23.70 / 58.67 / 10.38 %. At slow the transistors meet the step from 3.6 ps off
-# lock (pre_step_dev_ps) and the model's error falls faster over the first edges after the step;
-# why was not traced. Cost in that run (8 cores, the bench scripts' ngspice runs in 5 run slots):
-# cpu_s 962.7 / 934.2 / 1108.8 s, the transistor run's ngspice 736.6 / 711.9 / 794.7 s (KLU at
-# every corner; 81 183 / 81 083 / 81 198 time points), the side run 225.4 / 221.7 / 313.4 s.
-# The figures of the CI run of commit 5554fab (the sampler before its own drivers, the RC pulser
-# and the former filter) and the costs before: notes/loop-bench-header-history.md,
-# notes/loop-cost-cut-2.md, notes/loop-cost-cut.md.
+# Figures (schematic with the extracted sampler; presets 6 / 3 / 11, gain codes 3 / 6 / 4 as the
+# logic picks them; the clean-clone CI run of commit aafe562, run folders
+# build/signoff/sspll/spec/loop/CORNER, command.log, typ / slow / fast): phase_err0_ps 0.059 /
+# 0.065 / 0.387, settle_ns 10 / 10 / 0, pre_step_dev_ps 1.072 / 3.205 / 0.929, phase_step_ps
+# 12.487 / 11.851 / 12.397 (step_ps 12; the first error after the step 13.559 / 14.718 / 12.090
+# ps), step_settle_ns 12 / 12 / 20, phase_dev_ps 0.157 / 0.102 / 0.048, lock_ppm 6.5774 / 4.7285 /
+# 1.7426 (f_osc_ghz 16.0001052 / 16.0000757 / 15.9999721), spur_dbc -47.372 / -44.219 / -47.601
+# (the other sideband -49.488 / -60.176 / -53.475 dBc), power_mw 33.7292 / 31.6993 / 40.9983 (the
+# row power reads typ's), ld_reads_final 5 and ld_out_final 0 at every corner, ld_reads_step 5 at
+# every corner, ld_out_step 2 / 2 / 1, step_err_pct 21.09 / 52.31 / 9.60 % (over the 20 % limit at
+# typ and slow): the largest difference 2.531 / 6.278 / 1.152 ps at edge 3 / 4 / 7 from the step,
+# the transistors' error there 8.348 / 6.576 / -2.131 ps against the model's 5.817 / 0.299 /
+# -0.979 ps, the transistors settling in 12 / 12 / 20 ns and the model in 10 / 18 / 8 ns; the vctl
+# load 213.7 / 206.8 / 205.4 fF; as context, the model at its own lock voltage 21.09 / 52.58 /
+# 9.75 % and with lpf_c2 alone on vctl 23.99 / 54.18 / 10.90 %. At slow the model's error falls
+# faster over the first edges after the step; why was not traced. Cost in that run (8 cores, the
+# bench scripts' ngspice runs in 5 run slots): cpu_s 1074.9 / 1088.0 / 1150.2 s, the transistor
+# run's ngspice 767.0 / 790.9 / 856.6 s (KLU at every corner), the side run 307.0 / 296.3 / 292.9 s
+# (its model parameters before the transistor run, its vctl load deck beside it).
+# The figures of the CI runs of commits 72cbd79 (before the gain calibration) and 5554fab (the
+# sampler before its own drivers, the RC pulser and the former filter) and the costs before:
+# notes/loop-bench-header-history.md, notes/loop-cost-cut-2.md, notes/loop-cost-cut.md.
 #
 # Run outside signoff with: scripts/loop-by-hand CORNER [RUNDIR] (it sets what signoff would set).
 set -euo pipefail

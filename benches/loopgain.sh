@@ -35,24 +35,27 @@
 # fails = "spec:bandwidth_blocks"), which reruns its row's bench at the row's corners on the
 # patched copy and compares with the row's result in the run itself: the fault costs one run of
 # the bench it aims at, so the shorter that bench, the cheaper the fault.
-# Figures (schematic blocks, sspd extracted; the clean-clone CI run of commit 72cbd79: the run
+# Figures (schematic blocks, sspd extracted; the clean-clone CI run of commit aafe562: the run
 # folder build/signoff/sspll/spec/loopgain/typ, and the planted fault lpf_r1_width's rerun of this
 # bench on the patched copy, build/signoff/sspll/faults/lpf_r1_width/run/spec/loopgain/typ; each
-# one's command.log):
-#                    R1 (lpf deck)  Kvco (band 6)   bw_mhz   pm_deg   cpu_s
-#   clean tree       1288 ohm       685 MHz/V       41.320   60.84    183
-#   R1 at half        646 ohm       685 MHz/V       23.788   53.11    167
+# one's command.log), at the gain code that the logic picks from the gain sensor's count (3, count
+# 186 at typ; the filter's C1 branch lpf R1 + ktrim at that code):
+#                    R (lpf + ktrim, code 3)  Kvco (band 6)   bw_mhz   pm_deg   cpu_s
+#   clean tree       1270.6 ohm               685 MHz/V       40.741   60.78    185
+#   R1 at half        784.3 ohm               685 MHz/V       27.122   57.92    209
 # Kpd 4.890 uA/ps (4.865e-05 A/rad) in both, the sampler's delay 282.8 ps and pulse 426.7 ps, lock
-# vctl 0.5242 V; the continuous estimate (G1) 40.91 / 23.57 MHz. The fault's 23.788 MHz lies under
+# vctl 0.5242 V; the continuous estimate (G1) 40.35 / 26.90 MHz. The fault's 27.122 MHz lies under
 # the row's 30 MHz, so the fault is caught. The bench model's own bw_mhz at typ in the same run
-# (40.861 MHz, 60.97 deg) has the same Kpd and filter and takes band 6's slope over 0.4358-0.5358
-# V (677 MHz/V), the segment of its table that holds the lock point: the two differ by that slope
-# alone. The cold start at 500 MHz of that run's bench model locked in bands 6 / 2 / 11 at 0.5243 /
-# 0.3676 / 0.6897 V (typ / slow / fast): typ's points still hold the lock point; slow's band and
-# points above are those of the CI run of commit 7b3088d and would be set again for a run at slow
-# (signoff runs typ alone).
-# Cost: sspd-char.sh most of it (131.9 CPU-s at typ in that run, 119.6 s in the fault's rerun), the
-# two band points in one deck 40.7 s (46.8 s), the filter's .ac under 1 s: cpu_s 183 and 167 above
+# (40.290 MHz, 60.90 deg) has the same Kpd, filter and code and takes band 6's slope over
+# 0.4358-0.5358 V (677 MHz/V), the segment of its table that holds the lock point: the two differ
+# by that slope alone. The cold start at 500 MHz of that run's bench model locked in bands 6 / 3 /
+# 10 (typ / slow / fast): typ's points still hold the lock point; slow's and fast's bands and
+# points above are earlier runs' and would be set again for a run there (signoff runs typ alone).
+# Earlier figures (R1 fixed, 1288 ohm: 41.320 MHz, the fault 23.788): notes/loopgain-header-history-2.md.
+# Cost: sspd-char.sh most of it (131.9 CPU-s at typ in the run of commit 72cbd79, 119.6 s in the fault's rerun), the
+# two band points in one deck 40.7 s (46.8 s), the filter's .ac under 1 s: cpu_s 183 and 167 in
+# the run of commit 72cbd79, 185 and 209 in that of commit aafe562 (the gain sensor's deck, about
+# 25 s, added)
 # (8 cores, the bench scripts' ngspice runs in 5 run slots; notes/fault-lpf-short-bench.md). The
 # band points' deck runs beside the others (model-params.sh --jobs 2: two ngspice at once), so the
 # bench's wall time is about the sampler deck's alone: the planted fault's rerun of this bench

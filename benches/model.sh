@@ -67,23 +67,27 @@
 # (46 % above the specification's 8.2 GHz), and only where it fails 10.5 and 9.0 GHz; 8.0 GHz only
 # where all three fail (then 7.0 down to 4.0 GHz); fb_fmax_ghz is the highest pass below the
 # lowest fail. Figures (schematic with the extracted sampler, the clean-clone CI run of commit
-# 72cbd79, run folders build/signoff/sspll/spec/model/CORNER, command.log): fb_fmax_ghz 12.0 /
+# aafe562, run folders build/signoff/sspll/spec/model/CORNER, command.log): fb_fmax_ghz 12.0 /
 # 10.5 / 12.0 GHz at typ / slow / fast (at slow 12.0 GHz misses: a late start, not the chain's
 # speed, notes/model-divider-points.md).
-# Its other figures in that run: lock_us 2.9703 / 3.4029 / 2.9292 (the worst of the three
-# references: at 487.5 MHz at typ and fast, at 512.5 MHz at slow), bw_mhz 40.861 / 32.806 /
-# 43.591 and pm_deg 60.97 / 61.11 / 61.32 at the bands the cold start at 500 MHz locked in, 6 /
-# 2 / 11, jitter_ps 0.1101 / 0.1071 / 0.1083.
+# Its other figures in that run: lock_us 2.9128 / 3.5122 / 3.0605 (the worst of the three
+# references: at 487.5 MHz at typ and fast, at 512.5 MHz at slow), bw_mhz 40.290 / 40.061 /
+# 35.674 and pm_deg 60.90 / 56.66 / 62.53 at the bands and gain codes the cold start at 500 MHz
+# locked in, bands 6 / 3 / 10, codes 3 / 6 / 4 (the logic's calibration: 40.861 / 32.806 /
+# 43.591 MHz in the run of commit 72cbd79, before it); over the reference range bw_range_lo_mhz
+# 38.438 / 37.014 / 35.674, bw_range_hi_mhz 41.545 / 42.890 / 46.348, pm_range_lo_deg 60.66 /
+# 55.28 / 60.75; jitter_ps 0.1101 / 0.1102 / 0.1089.
 #
 # The bench's CPU in that run (cpu_s; its parts from cpu.txt, s; 8 cores, the bench scripts'
 # ngspice runs in 5 run slots):
 #                  divider  lock detector  block decks  sspd-char  osc (tables)  noise   in all
-#   typ            50       265            121          113        439           94      1112
-#   slow           139      243            108          127        505           100     1275
-#   fast           73       238            125          124        2658          95      3351
-# At fast benches/osc.sp's .nodeset names the former sampler's extracted nodes, so the band
-# tables' operating points fall back to gmin and source stepping (README, What the sign-off
-# costs). Former tables: notes/model-bench-header-history.md, notes/model-bench-cost.md.
+#   typ            70       265            154          119        902           93      1633
+#   slow           204      288            132          114        1033          102     1906
+#   fast           79       276            157          108        1007          97      1753
+# The band tables' first phase has five points a band (two before: 333 / 375 / 2534 s, the last
+# on the stale .nodeset at fast, against 807 / 913 / 906 s now); the block decks hold the gain
+# sensor's deck (about 25 s). Former tables: notes/model-bench-header-history.md,
+# notes/model-bench-cost.md.
 # The script is one brace group that ends in exit, so an edit during a run cannot reach that run.
 set -euo pipefail
 # Priority: none of its own (notes/ci-autogroup.md); the figures do not depend on it.

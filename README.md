@@ -76,65 +76,79 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit 72cbd79 (`bash .ci/run` in a fresh clone with
+Recorded run: the clean-clone CI run of commit aafe562 (`bash .ci/run` in a fresh clone with
 ../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
-2026-12-22, 43.5 minutes of wall time and 247.1 CPU-minutes): `make test` passed; `signoff run
-signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 27 of 30 items, the three failed ones
-listed; faults 3 of 3 in 123 s) and `signoff run signoff/sspd.toml` SIGNOFF PASS (DRC 0 errors,
-LVS match, detector_gain met at every corner; fault 1 of 1), every failed item in
-`signoff/pending`; the four planted faults were caught (lpf_r1_width by bandwidth_blocks at
-23.788 MHz, vco_bank_units by osc_overlap_typ at -745.3 MHz, logic_state_reset by the reset test,
-which exited 1 and printed `reset-test: FAILED`; layout_open_via by LVS in the sampler's
-configuration). The table is made by `scripts/results-table` from that run's spec folder, with
-"transistors, extracted sampler" written for the rows whose benches hold the sampler; the
-detector_gain row comes from the same run's sampler configuration. Its logic rows ran on the
-parameter files in `tests/cases/model/` (those of the bench model of the clean-clone CI run of
-commit 7b3088d, made with the former sampler: the bench logic reads committed files, not this
-run's). Against the recorded run before it (commit de78cad) the sampler has sampling-edge drivers
-of its own, the pulser's Tp comes from gate delays, the loop filter is re-centred and the lock
-detector's replica follows the sampler (the blocks' headers, notes/sspd-sharp-edges.md): the rows
-bandwidth and detector_gain, missed there, are met here; agreement moved from 29.01 / 20.64 /
-21.59 to 20.75 / 57.51 / 9.22 %. The locked row detector_gain's own words ("a 1.2 V peak
-differential 16 GHz tank ... vctl at 0.6 V") describe the former bench; the bench now drives the
-sampler from its own pulser with the tank at the loop's amplitude and vctl at the corner's preset
-(benches/sspd.sh), and the bench model's characteristic on the same block reads Kpd at lock 4.890
-/ 3.954 / 6.314 uA/ps at typ / slow / fast, 2.9 / 0.5 / 8.4 % under the bench's figure. The
-commits after it change comments, notes and documents only.
+2026-12-22, 39.6 minutes of wall time and 227.2 CPU-minutes, its largest process 0.90 GiB):
+`make test` passed; `signoff run signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 41 of 44
+items, the three failed ones, agreement, quadrature and logic_bench, listed; faults 3 of 3 in
+155 s) and `signoff run signoff/sspd.toml` SIGNOFF PASS (DRC 0 errors, LVS match, detector_gain
+met at every corner; fault 1 of 1), every failed item in `signoff/pending`; the four planted
+faults were caught (lpf_r1_width by bandwidth_blocks at 27.122 MHz, vco_bank_units by
+osc_overlap_typ at -745.3 MHz, logic_state_reset by the reset test, which exited 1 and printed
+`reset-test: FAILED`; layout_open_via by LVS in the sampler's configuration). The table is made
+by `scripts/results-table` from that run's spec folder, with "transistors, extracted sampler"
+written for the rows whose benches hold the sampler; the detector_gain row comes from the same
+run's sampler configuration. Its logic rows ran on the parameter files in `tests/cases/model/`
+(scratch runs of the bench model on the circuits of that commit, their first lines naming them:
+the bench logic reads committed files, not this run's; the run's own files are the same decks'
+outputs). Against the recorded run before it (commit 72cbd79) the loop calibrates its own gain
+(the gain sensor ksens, the trim ktrim, the logic's table: the control logic's section,
+notes/loop-gain-calibration.md), the model's band tables hold five points a band, and the
+oscillator deck's .nodeset at fast names the present nodes: the bandwidth moved from 40.86 /
+32.81 / 43.59 to 40.29 / 40.06 / 35.67 MHz at typ / slow / fast, within the design's own 35 to 45
+MHz, and over the reference range 487.5 to 512.5 MHz it stays within 35.7 to 46.3 MHz (the
+project's rows below); the logic's bench on the new files fails 4 checks instead of 111. The
+locked row detector_gain's own words ("a 1.2 V peak differential 16 GHz tank ... vctl at 0.6 V")
+describe the former bench; the bench drives the sampler from its own pulser with the tank at the
+loop's amplitude and vctl at the corner's preset (benches/sspd.sh), and the bench model's
+characteristic on the same block reads Kpd at lock 4.890 / 3.954 / 6.314 uA/ps at typ / slow /
+fast, 2.9 / 0.5 / 8.4 % under the bench's figure. The commits after it change comments, notes,
+plots and documents only.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.967 | 15.2752 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9925 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.2 | 190.9 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9703 | 3.4029 | 2.9292 | us | met on the schematic | model | CI run of commit 72cbd79 |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.861 | 32.806 | 43.591 | MHz | met on the schematic | model | CI run of commit 72cbd79 |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 61.11 | 61.32 | deg | met on the schematic | model | CI run of commit 72cbd79 |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1101 | 0.1071 | 0.1083 | ps | met on the schematic | model | CI run of commit 72cbd79 |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1101 | 0.1071 | 0.1083 | ps | met on the schematic (stretch) | model | CI run of commit 72cbd79 |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 72cbd79 |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.7514 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.7514 | 1.9307 | 1.7918 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.266 | -44.182 | -47.586 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.266 | -44.182 | -47.586 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 72cbd79 |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7292 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 20.75 | 57.51 | 9.22 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 72cbd79 |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 72cbd79 |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 72cbd79 |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit 72cbd79 |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 72cbd79 |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 72cbd79 |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.03199 | 3.97358 | 6.84599 | uA/ps | met on the extracted layout | extracted layout | CI run of commit 72cbd79 (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.967 | 15.2752 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9925 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.2 | 190.9 | MHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5122 | 3.0605 | us | met on the schematic | model | CI run of commit aafe562 |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.29 | 40.061 | 35.674 | MHz | met on the schematic | model | CI run of commit aafe562 |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.9 | 56.66 | 62.53 | deg | met on the schematic | model | CI run of commit aafe562 |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1101 | 0.1102 | 0.1089 | ps | met on the schematic | model | CI run of commit aafe562 |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1101 | 0.1102 | 0.1089 | ps | met on the schematic (stretch) | model | CI run of commit aafe562 |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.5774 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.5774 | 4.7285 | 1.7426 | ppm | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.372 | -44.219 | -47.601 | dBc | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.372 | -44.219 | -47.601 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit aafe562 |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7292 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.09 | 52.31 | 9.6 | % | missed on the schematic; pending | transistors, schematic | CI run of commit aafe562 |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit aafe562 |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit aafe562 |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit aafe562 |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit aafe562 |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.03199 | 3.97358 | 6.84599 | uA/ps | met on the extracted layout | extracted layout | CI run of commit aafe562 (signoff run signoff/sspd.toml) |
 
-The project's own rows in the same run (`signoff/sspll.toml`): the lock detector's reads in the
-closed loop, lockdet_locked (reads out of the window over the final 20 cycles) 0 / 0 / 0 of
-lockdet_reads 5 / 5 / 5, lockdet_step (out of the window over the 24 cycles after the step) 2 / 2 /
-1 at typ / slow / fast (fast at its limit); bandwidth_blocks 41.32 MHz (the bench loopgain at typ)
-and osc_overlap_typ 165.1 MHz (the planted faults' rows); logic_reset_values 0 and
+The project's own rows in the same run (`signoff/sspll.toml`): the loop's gain as the calibration
+sets it (bench model), bandwidth_target 40.29 / 40.06 / 35.67 MHz (35 to 45) and
+phase_margin_target 60.90 / 56.66 / 62.53 degrees (55) at typ / slow / fast, and over the eleven
+references 487.5 to 512.5 MHz bandwidth_range_low 38.44 / 37.01 / 35.67 MHz (30),
+bandwidth_range_high 41.55 / 42.89 / 46.35 MHz (50) and phase_margin_range 60.66 / 55.28 / 60.75
+degrees (50); the gain sensor, ksens_f 1.452 / 1.036 / 1.976 GHz (1.0 to 2.3), ksens_count
+0.114 / 0.409 / 0.127 counts off an ideal counter (within 1), ksens_off 0.69 / 1.20 / 2.21 nA
+(20), and over 20 mismatch samples at typ ksens_mismatch 0.77 % (sigma over mean, 2 %) and
+ksens_code_typ 1.434 to 1.479 GHz (1.383 to 1.718, the interval of typ's code); the trim,
+ktrim_monotonic 90.1 / 96.4 / 82.9 ohm (smallest step, above 0), ktrim_linearity 0.21 / 0.45 /
+0.35 % (2), ktrim_codes_typ 0.10 % (2) and ktrim_leakage 146 / 383 / 251 pA (1000); the lock
+detector's reads in the closed loop, lockdet_locked (reads out of the window over the final 20
+cycles) 0 / 0 / 0 of lockdet_reads 5 / 5 / 5, lockdet_step (out of the window over the 24 cycles
+after the step) 2 / 2 / 1 (fast at its limit); bandwidth_blocks 40.741 MHz (the bench loopgain at
+typ) and osc_overlap_typ 165.1 MHz (the planted faults' rows); logic_reset_values 0 and
 logic_reset_leave_pd 0; and each bench's CPU in the cost_* rows (the costs' section below).
 
 What the table says, in short (the rows named hold the recorded run's figures; a figure given
@@ -145,32 +159,38 @@ here names its own run):
 - **The loop on transistors**, started near lock from its preset band and control voltage (bands 6 /
   3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh) at its preset loop delay (476 / 469 / 518
   ps at typ / slow / fast, moved with the sampler's lock point: benches/corners.sh's header; the
-  bench prints its own starting error, phase_err0_ps, 0.011 / 0.174 / 0.406 ps in this run, and
-  fails above 4 ps), takes a 12 ps reference step at edge 6 (settled to within 1 ps 12 / 24 / 22
-  ns after it in this run, benches/loop.sh's header) and locks at every corner within the 20 ppm of
+  bench prints its own starting error, phase_err0_ps, 0.059 / 0.065 / 0.387 ps in this run, and
+  fails above 4 ps), with the loop-gain code that the logic picks at the corner (3 / 6 / 4: the
+  gain sensor's frequency measured in the bench's side run, the Verilated logic's table by
+  `sspll-model calcode`), takes a 12 ps reference step at edge 6 (settled to within 1 ps 12 / 12 /
+  20 ns after it in this run, benches/loop.sh's header) and locks at every corner within the 20 ppm of
   rows lock_typ and lock_all over the final 20 of 50 reference cycles, with a reference spur under
   the spur row's -40 dBc and under the design's -43 dBc target at every corner (the stretch goal of
   -45 dBc, row spur_stretch, is met at typ and fast and missed at slow) and the power row's figure
   at typ (without the idle blocks' views' draw, about 0.1 mW, notes/loop-views.md). The lock
   detector reads every locked cycle in its window and the step out of it at every corner (the
   project's rows above).
-- **The loop model** (on each corner's measured parameters): the loop's crossover (row bandwidth)
-  lies inside the 30 to 50 MHz window at every corner, with its phase margin over 60 degrees (row
-  phase_margin), at the band each cold start ends in: the sampler with its own sampling-edge drivers
-  and the pulser's gate-delay Tp spread its gain by 1.60 from slow to fast in the model's
-  characteristic (2.70 before), and the filter is re-centred on it (R1 1288 ohm at typ, C1 and C2
-  2.15 times the former: circuits/lpf.spice's header, notes/lpf-recentre-sharp-edges.md). The
-  jitter estimate (rows jitter and jitter_stretch, 10 kHz to 100 MHz) takes most of its variance
-  from the reference's stated profile. Cold starts lock within row lock_time's 4 us at the worst of
-  487.5, 500 and 512.5 MHz, and within the design's 3.6 us target at every corner in this run (the
-  slow corner's 512.5 MHz start hands over in the top band as before; the sampler's larger gain
-  shortens the sub-sampling loop's own grab there).
+- **The loop model** (on each corner's measured parameters): the loop calibrates its own gain at
+  start-up (the control logic's section): the gain sensor's count, 186 / 133 / 253 at typ / slow /
+  fast, picks the trim code 3 / 6 / 4, and the loop's crossover (row bandwidth) lies at 40.29 /
+  40.06 / 35.67 MHz at the band and code of the 500 MHz cold start, inside the specification's 30
+  to 50 MHz and the design's 35 to 45, with its phase margin at 56.7 degrees or more (rows
+  phase_margin and phase_margin_target); over the eleven references 487.5 to 512.5 MHz, each at the
+  band and code where its cold start locks, it stays within 35.7 to 46.3 MHz and 55.3 degrees or
+  more. Before the calibration (the CI run of commit 72cbd79) it read 40.86 / 32.81 / 43.59 MHz.
+  fast's table entry is 4, above typ's 3: fast's varactor is flatter where its bands lock (467 to
+  630 MHz/V against typ's 627 to 714), which outweighs its sampler's 1.29 times the gain
+  (notes/loop-gain-calibration.md, three recorded attempts). The jitter estimate (rows jitter and
+  jitter_stretch, 10 kHz to 100 MHz) takes most of its variance from the reference's stated
+  profile. Cold starts lock within row lock_time's 4 us at the worst of 487.5, 500 and 512.5 MHz,
+  and within the design's 3.6 us target at every corner in this run (at slow 3.51 us at 512.5 MHz,
+  where the search takes a fifth trial and ends in band 0).
 - **Model against transistors** on the reference step: within the 20 % at fast and over it at typ
-  (by 0.75 %) and at slow (row agreement): the model starts from its own lock, not from the
+  (by 1.09 %) and at slow (row agreement): the model starts from its own lock, not from the
   transistors' state at the step, its band table has few points around the loop's vctl and no
   varactor gate lag, and the pump's charge arrives later than the model's pulse
   (notes/loop-agreement-step.md); at slow the transistors' response to the step is slower than the
-  model's (step_settle_ns 24 against fast's 22 and typ's 12 in this run); not traced further here.
+  model's (52.31 % at slow, with the slow code's larger R1; 57.51 % before it); not traced further here.
 - **The helper's divider chain** (row helper_range) divides at its fixed point of 12.0 GHz at typ
   and fast; at slow 12.0 GHz fails, as before, and 10.5 GHz passes (the former search's 11.7 GHz
   lies between them): over the 8.2 GHz limit at every corner.
@@ -179,7 +199,8 @@ here names its own run):
   notes/div-mismatch-quadrature.md).
 - **The logic rows** of this run: no unknown output after reset (logic_reset), every calibration
   that can't succeed ending in cal_fail (logic_cal_fail), the failed checks of the logic's bench
-  on the files in `tests/cases/model/` (logic_bench; the control logic's section), and the stock
+  on the files in `tests/cases/model/` (logic_bench, 4 of 3996 cases: a lock-flag lie at typ and
+  three late starts beside the bank's ends; the control logic's section), and the stock
   OpenROAD flow meeting every flow row (setup and hold slack at the slow / fast Liberty corners
   with a 5 % derate, no routing violation).
 - **The drawn sampler**: DRC and LVS clean; its gain meets detector_gain at every corner on the
@@ -189,7 +210,7 @@ here names its own run):
   1.72 on the bench, misses the design's target of 1.5 (`signoff/pending`: sspd_gain_spread;
   notes/sspd-sharp-edges.md, four attempts).
 - **The four planted faults** were caught in this run: the filter's R1 at twice its width by
-  bandwidth_blocks, the bank cell with its neighbour's units by osc_overlap_typ, the state
+  bandwidth_blocks (27.122 MHz), the bank cell with its neighbour's units by osc_overlap_typ, the state
   register without its reset by the reset test (the fault's command), the via left out of the
   sampler by LVS.
 - **Device stress** (notes/device-stress.md, the datasheet's section 6), at fast: npn13G2's
@@ -203,8 +224,8 @@ here names its own run):
   moves -1.70 ps per 10 mV of vdd (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
 
 Unmet, each with its reason in `signoff/pending`: agreement at typ and slow, quadrature at slow,
-logic_bench (its misses on the committed files of the former design nearly all at slow: the
-control logic's section), the sampler's gain spread over the corners against its target of 1.5
+logic_bench (a lock-flag lie at typ and three late cold starts beside the bank's ends: the control
+logic's section), the sampler's gain spread over the corners against its target of 1.5
 (sspd_gain_spread), the device stress above and the sign-off's CPU budget (signoff_cpu_budget);
 the stretch row spur_stretch misses at slow.
 
@@ -433,8 +454,13 @@ and the test of the run slots (`tests/lib/slots-test.sh`: six tiny ngspice runs 
   and force_0_unreach (a forced band that reaches and one that cannot, CTRL = 0x6b after BAND);
   ramp_up_, ramp_down_, ramp_slow_ (the reference ramped past the locked band's reach after lock)
   and ramp_follow_ (a ramp the loop must follow); reset_search (a reset in mid-search); hold_
-  (100 us locked, 11 references). 1321 / 1273 / 1387 cases on the typ / slow / fast file of the CI run of
-  commit 7b3088d, 3981 on the three (the count moves with the files' bands), 1300 without a file. The oracle: a band "reaches" when its table holds 32 f_ref at
+  (100 us locked, 11 references); kcal_override_1 and kcal_override_6 (the gain code forced by
+  KCAL). 1320 / 1281 / 1395 cases on the present typ / slow / fast files, 3996 on the three (the
+  count moves with the files' bands), 1302 without a file. In every case the gain calibration is
+  checked: after BIAS kcode is the logic's table's code of the count read (the table's thresholds
+  and codes read from the RTL's text, and a self-test of the logic alone at every count 0 to
+  1023), KCAL and KCNT read them back, the code holds to the run's end, and the loop's R1 is the
+  filter's at that code at every edge. The oracle: a band "reaches" when its table holds 32 f_ref at
   least 0.1 % inside both ends, "no band reaches" when every table ends at least 0.1 % short, and
   either outcome is allowed between. In every case every 1 us window with lock high throughout is
   within 20 ppm, the sampled timing never slips a carrier cycle while lock is high, and while
@@ -450,26 +476,21 @@ and the test of the run slots (`tests/lib/slots-test.sh`: six tiny ngspice runs 
 
   **Results** (the model's, not a circuit run: `build/bin/logic_bench
   tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
-  tests/cases/model/params-fast.txt`, on the parameter files that the bench `model` of the
-  clean-clone CI run of commit 7b3088d made, with the lock detector's dummy track-and-hold, its
-  windows from the parameter deck and the pfd's release delay from the helper deck): failures =
-  111 in 110 of 3981 cases (typ 1, slow 109, fast 0), cal_fail_cases = 15 (5 a file). No lock-flag
-  lie, no lol on a locked loop and no wake while locked in any case, every ramp's lol within the
-  stated time (lol_us from -0.42 to +0.25 us after the ramp's end), and every case where no band
-  reaches ends in cal_fail, on every file. Lock where a band reaches: typ 2.755 / 2.880 / 5.308 us
-  (min / median / max), slow 2.769 / 2.929 / 5.373 us, fast 2.771 / 2.840 / 3.367 us; the forced
-  bands 1.592 us (typ, force_6), 1.616 us (slow, force_3) and 1.624 us (fast, force_11). The
-  misses: at slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us; the nominal
-  delay_500_00.00ns at 4.048 us), ref_lo3+0.20%_drawn and grid_488.20 do not lock within their
-  run, grid_488.20, a reference that a band reaches, ends in cal_fail at 5.850 us, and
-  reset_search locks 4.064 us after its second release; at typ bank_lo15+0.10% locks at 5.308 us.
-  The cause at slow: the dummy lowered every band by about 0.26 %, so band 3, the band nearest
-  16 GHz, runs 1684 ppm slow at the search's hold voltage, within a count of the target; in some
-  chain states and wakes the count reads it slow, the search takes band 2, whose lock point lies at
-  0.333 V, and the helper's pull-in takes 1.3 us (notes/logic-search-slow-dummy.md; it stands in
-  `signoff/pending`). Before the dummy (the files of the CI run of commit 29307d3 for typ and
-  fast, an older one for slow) the bench missed 1 check of 3966 cases (grid_493.30 at slow, 4.922
-  us, the same mechanism: notes/logic-handover-grab.md).
+  tests/cases/model/params-fast.txt`, on the parameter files of scratch runs of the bench `model`
+  on the circuits of commit aafe562, the gain sensor and trim measured and five points a band; the
+  clean-clone CI run of that commit read the same): failures = 4 in 4 of 3996 cases (typ 2, slow 1,
+  fast 1), cal_fail_cases = 15 (5 a file), no gain-calibration check failed. The misses:
+  ref_mid8-0.01%_drawn at typ (491.529 MHz, band 8, the helper's wake drawn) shows lock at 2.873
+  us and then 1954 cycle slips with lock high, a lock-flag lie; bank_lo15+0.10% at typ (4.148 us),
+  bank_hi0-0.10% at slow (4.599 us) and bank_hi0-0.40% at fast (5.171 us), references beside the
+  bank's ends, lock after 4 us; none traced further here. Lock where a band reaches: typ 2.755 /
+  2.864 / 4.148 us (min / median / max), slow 2.765 / 2.896 / 4.599 us, fast 2.755 / 2.872 / 5.171
+  us. On the former files (the bench model of the clean-clone CI run of commit 7b3088d, two points
+  a band away from 16 GHz) the bench failed 111 checks in 110 of 3981 cases, 107 of them late cold
+  starts at slow, where band 3 read one count slow at the search's hold voltage, on a segment of
+  its table between 0.25 and 0.635 V, and the search took band 2 (notes/logic-search-slow-dummy.md);
+  on the five-point tables, which hold a point near the hold voltage, those misses are gone (not
+  traced further). Earlier results: notes/logic-bench-results-history.md.
 
 The sign-off bench `logic` (`benches/logic.sh`) runs the reset test for rows logic_reset,
 logic_reset_values and logic_reset_leave_pd, and the logic's bench on the three corners' parameter
@@ -548,12 +569,10 @@ run, whose file only `sspll-model step` reads, the deck is not run and the entri
 the model's test window (-4 / +4 ps, 27.25 / 35.25 ps, latency 1), each line marked as not
 measured; pfd_release_delay from the helper deck's release flop plus half a reference period and
 the pfd release bench's retiming setup. The three corner files in `tests/cases/model/` are the
-files that `benches/model-params.sh` wrote inside the bench `model` of the clean-clone CI run of
-commit 7b3088d (with the drawn sampler's extraction and the lock detector with its dummy
-track-and-hold; all before the sampler's own sampling-edge drivers, the pulser's chain, the
-re-centred filter and the lock detector's drivers, so that the logic's bench runs on the former
-blocks' figures until the files are made again), copied unchanged by `scripts/params-from-run`
-below one first line that names that run; none is edited by hand, and every circuit entry is measured by that bench's decks
+files that `benches/model-params.sh` wrote inside scratch runs of the bench `model` (`signoff sim
+signoff/sspll.toml model --corner CORNER`) on the circuits of commit aafe562, with the gain sensor,
+the trim and five points a band, copied unchanged by `scripts/params-from-run` below one first
+line that names those runs; none is edited by hand, and every circuit entry is measured by that bench's decks
 (f_ref is the specification's 500 MHz and the pumps' supply the corner's, as their comment lines
 say; the entries left out take the model's defaults, as the files list them): the ld_* entries
 from the lock detector's parameter deck (-4.246 / +5.765, -2.360 / +5.647, -3.118 / +2.882 ps;
@@ -613,13 +632,16 @@ The sign-off benches, each run at every corner:
 | bench | what it runs | figures |
 |---|---|---|
 | `osc` (`benches/osc.sh`: `benches/osc.sp` in three ngspice runs side by side) | vco and coil on the tank's real loads: div2, both cmlbufs into 30 fF, both hdiv4 held off, cml2cmos, the sspd clocked by the real pulser from a 500 MHz reference through 50 ohm (pump off), and the lock detector's front end and first flops (the view lockdet_reads of `benches/views.spice`: its back end reaches nothing of the tank; the same 36 points to the printed digit, notes/loop-views.md); every band at both ends of the control range (0.25 and 0.95 V) and 1 to 3 points around 16 GHz; each point 0.8 ns at 1 ps from a current pulse into the tank, counting 0.3 to 0.8 ns, the sampler's hold after its own edge (within 0.033 % in frequency of the former 3 ns points: notes/osc-short-points.md) | f_low_ghz, f_high_ghz, overlap_mhz, bands16 (how many bands reach 16 GHz), and vctl16 and kvco16 of every band that reaches 16 GHz |
-| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with nine instances by views (`benches/views.spice`: fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the pfd likewise, but for the cells it has on ref, its first ref-side divider stage and the nand2 that gates ref, kept as in the block, since with en low that stage still switches with ref (the view's header); both hdiv4, held off, by their input followers and loads, and fllcp, off, by every device on vctl; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). After it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter and the band's table, the entries that the step does not read written as not measured) and the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); then the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
-| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a source through the tank's impedance at fixed 8 GHz-phase points: 12.0 GHz, and 10.5 and 9.0 GHz side by side only where 12.0 fails, 8.0 GHz only where all three fail (notes/model-divider-points.md); the loop model's parameters measured at the corner (`benches/model-params.sh`: the band tables in two phases, every band's ends at 0.25 and 0.95 V from the oscillator bench's 0.8 ns deck and the bands that straddle 16 GHz at 3 ns points around it from `benches/params/bands.sp`, the held-off hdiv4 there by its input followers (notes/band-tables-points.md, notes/hdiv4-standin-bands.md); the sampler's characteristic (`benches/sspd-char.sh`: two copies, one with its own pulser and bias block from the 500 MHz reference through 50 ohm, the other clocked by ideal copies of its clocks, the tank at the loop's amplitude and vctl at the corner's preset, 10 reference cycles at the corner's lock timing estimate, then walks each way of 2 steps of 1.25 ps, 5 of 2.5 ps and 3 of 5 ps, 21 reference cycles at a fixed 1.25 ps trap step; Kpd at lock from the bracketing pair, since near lock the steps are 1.25 ps: on the sampler with its sharp sampling edges a pair 2.5 ps apart read about 9 % under a pair 1 ps apart, the bench `sspd`'s, its header); the block decks, the divider chain's delay among them; the pfd's release delay; and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, each walk cut after the window's first out-of-window read (25 reference cycles at every corner with the script's present walk lengths, a1 / a2 = 10 / 9: arithmetic on its case table), for the ld_* entries, notes/lockdet-deck-segments.md) and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz, its open-loop gain and its jitter estimate. Its ngspice runs go as parallel streams, each one thread (MODEL_JOBS, default 4: the band streams, the lock detector's deck, the line of block decks and the line of divider points side by side, at most MODEL_JOBS + 2 at once; MODEL_JOBS=1 is the serial bench, with the same entries and figures); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, jitter_ps and each source's jitter_*_ps, cpu_s |
+| `loop` (`benches/loop.sh`) | the whole macro on transistors, helper off, 50 reference cycles at 1.25 ps (50 steps a 16 GHz cycle): from a preset band and control voltage (`benches/corners.sh`) with the oscillator near lock at the first edge (the bench fails a start more than 4 ps off); at edge 6 every later reference edge comes 12 ps earlier (a phase step, the acquisition that the agreement reads); 24 cycles for its response to settle, then the final 20 measured (notes/loop-cost-cut.md); the macro's copy with nine instances by views (`benches/views.spice`: fcount, cml2cmos, tspc4 and retime, digital or powered down and static in this run, by their off states with their pins' loads; the pfd likewise, but for the cells it has on ref, its first ref-side divider stage and the nand2 that gates ref, kept as in the block, since with en low that stage still switches with ref (the view's header); both hdiv4, held off, by their input followers and loads, and fllcp, off, by every device on vctl; the lock detector by its front end and first flops on transistors; every analog block, every block on the tank, on vctl, on the reference path and on the four phases stays on transistors); the lock detector's retimed reads formed from its first flops by its back end's rule (`benches/loop-reads.awk`) at every rising clk125 edge as the logic's input flops take them; KLU at every corner (notes/loop-op-klu.md). Before it, the model's parameters at the preset band (`benches/model-params.sh --step-only`: the sampler's characteristic, the filter at every trim code, the gain sensor's frequency and the band's table, the entries that the step does not read written as not measured), from which `sspll-model calcode` gives the loop-gain code that the logic picks at the corner (the deck's k2..k0 and the model's step take it); beside it, the load on vctl besides the filter (`benches/params/vctl-load.sp`, on the same copy of the macro); after it, the loop model on the step alone, from the transistors' settled state | lock_ppm, spur_dbc, power_mw, ld_reads_final and ld_out_final (the lock detector's reads over the final 20 cycles and how many of them were not in the window), ld_reads_step and ld_out_step (the same over the 24 cycles from the step edge), for the project's rows lockdet_locked, lockdet_reads and lockdet_step, phase_err0_ps, step_ps, phase_step_ps, pre_step_dev_ps, settle_ns, step_settle_ns, phase_dev_ps, step_err_pct, cpu_s |
+| `model` (`benches/model.sh`) | the helper's divider chain (div2, hdiv4, cml2cmos, tspc4 into the pfd's fb divider) from a source through the tank's impedance at fixed 8 GHz-phase points: 12.0 GHz, and 10.5 and 9.0 GHz side by side only where 12.0 fails, 8.0 GHz only where all three fail (notes/model-divider-points.md); the loop model's parameters measured at the corner (`benches/model-params.sh`: the band tables in two phases, every band at five points (0.25, 0.45, 0.6, 0.75 and 0.95 V) from the oscillator bench's 0.8 ns deck and the bands that straddle 16 GHz at 3 ns points around it from `benches/params/bands.sp` (a 0.8 ns point within 0.1 V of a 3 ns point of its band left out), the held-off hdiv4 there by its input followers (notes/band-tables-points.md, notes/hdiv4-standin-bands.md); the sampler's characteristic (`benches/sspd-char.sh`: two copies, one with its own pulser and bias block from the 500 MHz reference through 50 ohm, the other clocked by ideal copies of its clocks, the tank at the loop's amplitude and vctl at the corner's preset, 10 reference cycles at the corner's lock timing estimate, then walks each way of 2 steps of 1.25 ps, 5 of 2.5 ps and 3 of 5 ps, 21 reference cycles at a fixed 1.25 ps trap step; Kpd at lock from the bracketing pair, since near lock the steps are 1.25 ps: on the sampler with its sharp sampling edges a pair 2.5 ps apart read about 9 % under a pair 1 ps apart, the bench `sspd`'s, its header); the block decks, the divider chain's delay among them; the pfd's release delay; and the lock detector's parameter deck `benches/params/lockdet.sh`, the whole block beside the sampler on the tank at the loop's amplitude walked 2 ps a reference edge across both crossings, each walk cut after the window's first out-of-window read (25 reference cycles at every corner with the script's present walk lengths, a1 / a2 = 10 / 9: arithmetic on its case table), for the ld_* entries, notes/lockdet-deck-segments.md) the gain sensor's frequency into fcount (`benches/params/ksens.sp`) and the filter's C1 branch at every trim code (`benches/params/lpf.sp`, lpf with ktrim); and its noise figures (`benches/model-noise.sh`, 24 kicks); the model's cold starts around the Verilated logic at 487.5, 500 and 512.5 MHz (the logic's gain calibration in each), its open-loop gain at the band and gain code where the 500 MHz start locks, a cold start at each of the eleven references 487.5 to 512.5 MHz in 2.5 MHz steps with the open loop at each one's band and code, and its jitter estimate. Its ngspice runs go as parallel streams, each one thread (MODEL_JOBS, default 4: the band streams, the lock detector's deck, the line of block decks and the line of divider points side by side, at most MODEL_JOBS + 2 at once; MODEL_JOBS=1 is the serial bench, with the same entries and figures); the bench and its ngspice runs go at nice 10, its streams' sessions at the scheduler group's nice 5, and each loop transistor run has a session of its own, so that on a shared machine the loop bench's single-threaded transistor runs keep their cores (notes/ci-autogroup.md) | fb_fmax_ghz, lock_us, bw_mhz, pm_deg, bw_range_lo_mhz, bw_range_hi_mhz, pm_range_lo_deg, jitter_ps and each source's jitter_*_ps, cpu_s |
 | `logic` (`benches/logic.sh`), no corners | the Icarus reset test of sspll_ctrl, and the logic's bench with the loops closed around the loop model on the parameter files of the three corners (`tests/cases/model/params-*.txt`), one logic_bench a file side by side, their counts summed | reset_unknowns, reset_value_errors, reset_leave_pd_off, failures, cal_fail_cases, cpu_s |
-| `loopgain` (`benches/loopgain.sh`), at typ | the loop's open-loop gain from block figures alone: the filter's .ac (`benches/params/lpf.sp`), the sampler's characteristic (`benches/sspd-char.sh`, the same deck as the bench model's) and two 3 ns points of the preset band (`model-params.sh --points`), then `sspll-model openloop`; the short bench that sees R1, the planted filter fault's target (notes/fault-lpf-short-bench.md) | bw_mhz, pm_deg (row bandwidth_blocks), cpu_s |
+| `loopgain` (`benches/loopgain.sh`), at typ | the loop's open-loop gain from block figures alone, at the gain code that the logic picks from the gain sensor's frequency (`benches/params/ksens.sp`): the filter's .ac at every trim code (`benches/params/lpf.sp`), the sampler's characteristic (`benches/sspd-char.sh`, the same deck as the bench model's) and two 3 ns points of the preset band (`model-params.sh --points`), then `sspll-model openloop`; the short bench that sees R1, the planted filter fault's target (notes/fault-lpf-short-bench.md) | bw_mhz, pm_deg (row bandwidth_blocks), cpu_s |
 | `flow` (`flow/run.sh`), no corners | sspll_ctrl through the kit's stock OpenROAD flow on ihp-sg13g2 at 125 MHz (slang synthesis, CORNERS = slow fast, a 5 % derate in the SDC, the asynchronous reset's own constraint, placed, clock tree, fillers before detailed routing, routed, finished), then each Liberty corner's own setup and hold slack from 6_final.odb with that corner's Liberty alone, and the router's DRC and antenna counts from the flow's final reports | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, violations, cpu_s |
 | `sspd` (`benches/sspd.sh` with `benches/sspd.sp`, a command bench in `signoff/sspd.toml`) | the drawn sampler alone on its extracted layout, each copy as the macro drives and loads it and each clocked by its own pulser (circuits/pulser.spice on transistors and kit cells) and fed by its own bias block from one ideal 500 MHz reference through 50 ohm; refo into 15 fF, 8.5 fF of wire on each clock, the lock detector's gates and clock wire on trk, trkb, pls and plsb and its tank load on the pins; the tank a differential 16 GHz sine through 30 ohm a side at the loop's own amplitude at the corner (`benches/corners.sh` corner_amp, with 5.4 fF of tank wire a side, the bench model's drive), started at its rising zero crossing; vctl held at the corner's preset lock voltage. The lock point is found over the whole tank period: pass 1, eight copies 62.5 / 8 ps apart and one with no tank signal (the kick-back), 3 reference cycles; pass 2, a pair 1 ps apart about the lock point, 5 cycles, its slope read in cycle 5 (a pass 3 only where that pair does not bracket the lock point); trap at a fixed 1.25 ps, the loop bench's and the bench model's step; it fails if the pins' amplitude is 2 % off or the slope moves more than 3 % from cycle 4 to 5 (benches/sspd.sp's header, notes/sspd-bench-own-pulser.md). Before, every corner's copies were clocked by sources with the typical pulser's edges on a 1.2 V tank with vctl at 0.6 V | kpd_ua_ps (row detector_gain), lock_dt_ps, held_mv, kick_mv, pins_mv, cpu_s |
 | `div` (`benches/div.sp`) | div2 and both cmlbufs into 30 fF, hdiv4 on I running and the held-off one on Q (the helper-on state, the worse of the two for quadrature), from a 16 GHz source of the tank's amplitude and impedance; 20 fixed-seed mismatch samples at each corner, 3.2 ns at 1 ps, 8 output cycles measured after 16 to settle (within 0.03 degree and 0.003 % of the 0.3125 ps deck: notes/div-step-check.md), KLU with a finer gmin stepping so that every sample's operating point converges (notes/div-sspd-bench-cost.md) | quad_err_deg, duty_pct, cpu_s |
+| `ksens` (`benches/ksens/ksens.sp`) | the gain sensor (ksens) into the real fcount, sens_en, cnt_clr and cnt_en from sources through kit buffers in the logic's order, the logic's 32-cycle gate of 8 ns, the count read after it; the ring's frequency from its edges, its stage delays, its supply running and stopped, fbhf through its gate with the ring stopped; trap at a fixed 10 ps step (27,420 steps) | ksens_f_ghz, ksens_count, ksens_count_err (rows ksens_f, ksens_count), ksens_ioff_na (ksens_off), cpu_s |
+| `ksens_mc` (`benches/ksens/ksens-mc.sp`), 20 mismatch samples at typ | the sensor's ring alone on fcount's clock pin (its tspc2), 25 ns at 10 ps | ksens_f_ghz (rows ksens_mismatch, ksens_code_typ), cpu_s |
+| `ktrim` (`benches/ktrim/ktrim.sp`) | lpf with ktrim at each code 0 to 7: the C1 branch's series resistance from the .ac admittance at vctl 0.6 V (1 kHz and 100 MHz), R1 alone, the residue at code 0, and the off switches' drain current at code 7 with the cold plate at 5 mV | r_code0_ohm .. r_code7_ohm, step_min_ohm, step_dnl_max_pct, code_err_max_pct (rows ktrim_monotonic, ktrim_linearity, ktrim_codes_typ), leak_pa (ktrim_leakage), cpu_s |
 
 The project's own rows on the bench `loop` (in `signoff/sspll.toml`), all three from the lock
 detector's retimed reads in the closed loop on transistors: lockdet_locked, ld_out_final at most 0
@@ -709,38 +731,39 @@ CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It does not fit 
 three attempts to make it fit are recorded** (notes/ci-cost-attempt-3.md); the wall time of the
 run below fits.
 
-The clean-clone CI run of commit 72cbd79 (`bash .ci/run` in a fresh clone with ../shared beside
+The clean-clone CI run of commit aafe562 (`bash .ci/run` in a fresh clone with ../shared beside
 it and an empty HOME, `nproc` 8, nothing else running; its last line prints the whole run's
-`/usr/bin/time`) took **43.5 minutes of wall time and 247.1 CPU-minutes** (user 14709 s, system
-114 s; the build and `make test` included), against 49.7 and 319.7 for commit de78cad, 63.8 and
-372.8 for commit f6fa595, 63.4 and 376.0 for commit 5554fab, 74.0 and 459.8 for commit e861a4a and
-109.2 and 500.6 for commit 3e5a595 in the same kind of run. Each bench prints its own CPU as cpu_s
-(the rows cost_*), and `scripts/ci-costs` sums them from the run folders (243.8 CPU-minutes; the
-other 3.3 are the build, `make test`, DRC, LVS, extraction and signoff itself):
+`/usr/bin/time`) took **39.6 minutes of wall time and 227.2 CPU-minutes** (user 13517 s, system
+117 s; the build and `make test` included; its largest process 0.90 GiB), against 43.5 and 247.1
+for commit 72cbd79, 49.7 and 319.7 for commit de78cad, 63.8 and 372.8 for commit f6fa595, 63.4 and
+376.0 for commit 5554fab, 74.0 and 459.8 for commit e861a4a and 109.2 and 500.6 for commit 3e5a595
+in the same kind of run. Each bench prints its own CPU as cpu_s (the rows cost_*), and
+`scripts/ci-costs` sums them from the run folders (223.7 CPU-minutes; the other 3.5 are the build,
+`make test`, DRC, LVS, extraction and signoff itself):
 
-| part | typ | slow | fast | in all | commit de78cad's run | what changed since |
+| part | typ | slow | fast | in all | commit 72cbd79's run | what changed since |
 |---|---|---|---|---|---|---|
-| bench model | 1112 s | 1275 s | 3351 s | 95.6 min | 1982 / 2390 / 2226 s | the sampler characteristic's walk 21 cycles (20), the lock detector's deck 23 cycles (20 / 20 / 18), the new blocks; at fast its band tables' operating points fall back to gmin and source stepping (below) |
-| bench loop | 963 s | 934 s | 1109 s | 50.1 min | 1858 / 1825 / 1955 s | the new sampler, pulser, filter and lock detector; the pfd's view with its ref-side cells |
-| bench osc | 360 s | 393 s | 2842 s | 59.9 min | 727 / 772 / 806 s | at fast: the .nodeset of benches/osc.sp names the former sampler's extracted nodes (ngspice warns and ignores them), so the operating points fall back to gmin and source stepping |
-| bench div (20 samples a corner) | 179 s | 187 s | 213 s | 9.7 min | 440 / 465 / 444 s | nothing in its deck |
-| bench sspd (`signoff/sspd.toml`) | 195 s | 216 s | 185 s | 9.9 min | 274 / 274 / 280 s | each copy on its own pulser and bias block at the loop's amplitude (benches/sspd.sh) |
-| bench loopgain (typ) | 183 s | | | 3.1 min | 269 s | the sampler characteristic's walk |
-| bench logic | 164 s | | | 2.7 min | 383 s | nothing |
-| bench flow | 280 s | | | 4.7 min | 630 s | nothing |
-| faults | loopgain 167 s; osc 317 s; the reset test seconds | | | 8.1 min (123 s of wall time) | 14.2 min (224 s of wall time) | |
+| bench model | 1633 s | 1906 s | 1753 s | 88.2 min | 1112 / 1275 / 3351 s | the band tables' first phase at five points a band (two before), the gain sensor's parameter deck, eleven cold starts over the reference range; at fast the oscillator deck's .nodeset names the present nodes again (its operating points had fallen back to gmin and source stepping) |
+| bench loop | 1075 s | 1088 s | 1150 s | 55.2 min | 963 / 934 / 1109 s | the side run's parameters before the transistor run (the gain code comes from them), the gain sensor's deck in it |
+| bench osc | 399 s | 433 s | 385 s | 20.3 min | 360 / 393 / 2842 s | the fast corner's .nodeset made again (notes/osc-nodeset-stale.md) |
+| bench ksens | 334 s | 301 s | 313 s | 15.8 min | (new) | the gain sensor into the real fcount over the logic's 256 ns gate, 27,420 steps of 10 ps |
+| bench ksens_mc (20 samples at typ) | 69 s | | | 1.2 min | (new) | |
+| bench ktrim | under 1 s | under 1 s | under 1 s | under 0.1 min | (new) | |
+| bench div (20 samples a corner) | 210 s | 191 s | 206 s | 10.1 min | 179 / 187 / 213 s | nothing in its deck |
+| bench sspd (`signoff/sspd.toml`) | 236 s | 204 s | 214 s | 10.9 min | 195 / 216 / 185 s | nothing in its deck |
+| bench loopgain (typ) | 185 s | | | 3.1 min | 183 s | the filter at every trim code and the gain sensor's deck |
+| bench logic | 195 s | | | 3.3 min | 164 s | the calibration's cases |
+| bench flow | 372 s | | | 6.2 min | 280 s | the calibration's registers (194 flops) |
+| faults | loopgain 209 s; osc 356 s; the reset test seconds | | | 9.4 min (155 s of wall time) | 8.1 min (123 s of wall time) | |
 
-The decks that did not change (div, logic, flow) cost 0.41 to 0.48 of their figures in the run of
-commit de78cad: this hour's machine was about twice as fast (notes/ci-run-slots.md: the host's
-speed moves by a third or more from hour to hour), so the drop from 319.7 to 247.1 CPU-minutes is
-the hour's speed, not less work; the work grew, mostly at fast, where the stale .nodeset costs the
-bench osc about 2400 s and the bench model's band tables about 2000 s against typ and slow. The
-next cost to take is that block: it is generated (scripts/osc-nodeset from two operating-point logs
-of the oscillator deck) and names the drawn sampler's nodes, so it must be made again whenever the
-sampler is redrawn; it was not made again before this run.
+The .nodeset made again took about 2460 CPU-s off the bench osc at fast; the bench model's band
+tables' first phase went from 2534 to 906 CPU-s at fast with five points a band in place of two
+(807 and 913 s at typ and slow, against 333 and 375 before); the new blocks' benches added about
+1020 s. The bench ksens is the largest new part: fcount's 400 transistors at 10 ps steps over
+the logic's whole gate; a shorter gate would cost less but would not count what the logic counts.
 
-On 2 cores this run needs at least 124 minutes (247.1 CPU-minutes over 2 cores), past CI's 120:
-the sign-off still cannot land there, and the 200 CPU-minute budget is still missed
+On 2 cores this run needs at least 114 minutes (227.2 CPU-minutes over 2 cores), inside CI's 120
+only if both cores stay busy to the end; the 200 CPU-minute budget is still missed
 (`signoff/pending`: signoff_cpu_budget; notes/ci-cost-attempt-3.md records the three attempts and
 what is left: the rows' own evidence, each deck already cut to the points its figures read, and
 the repeats across benches that the sign-off's layout keeps, each bench simulating what it prints).

@@ -203,22 +203,23 @@ linear between the tables' points: arithmetic on that run's files) are 16.94 / 1
 at typ / slow / fast. At typ and fast they lie above 16.4 GHz, so 487.5 to 512.5 MHz takes four
 trials; at slow, where the lock detector's dummy track-and-hold has lowered every band, a
 reference above 509.6 MHz takes a fifth (the RTL's header gives the same figures, from the same
-files). On the recorded run's parameter files (section 5; the same arithmetic) they are 16.92 /
-16.29 / 17.59 GHz, so at slow a reference above 508.95 MHz takes a fifth trial, as that run's
-cold start at 512.5 MHz below does.
+files). On the recorded run's parameter files (section 5; the same arithmetic, on tables of five
+points a band) they are 16.94 / 16.32 / 17.58 GHz, so at slow a reference above about 510.2 MHz
+takes a fifth trial, as that run's cold start at 512.5 MHz below does.
 
 Cold start to lock in the model (the bench model's cold starts: the loop model around the
 Verilated logic on that bench's own parameter files, from the release of reset with vctl at
 hold_v_mid, at 487.5, 500 and 512.5 MHz): the row lock_time (section 5) takes the worst of the
 three references at each corner, inside the specification's 4 us. The recorded run's cold starts
-per reference (the clean-clone CI run of commit 72cbd79, build/signoff/sspll/spec/model/CORNER/
-cold.txt; model), lock = 1 at the pin after reset release, with the band at lock:
+per reference (the clean-clone CI run of commit aafe562, build/signoff/sspll/spec/model/CORNER/
+cold.txt; model), lock = 1 at the pin after reset release, with the band at lock (the gain code
+3 / 6 / 4 at typ / slow / fast at every reference):
 
 | corner | 487.5 MHz | 500 MHz | 512.5 MHz | row lock_time |
 |---|---|---|---|---|
-| typ | 2.970 us (band 9) | 2.880 us (band 6) | 2.779 us (band 4) | 2.9703 us |
-| slow | 3.036 us (band 5) | 3.208 us (band 2) | 3.403 us (band 0) | 3.4029 us |
-| fast | 2.929 us (band 14) | 2.872 us (band 11) | 2.779 us (band 8) | 2.9292 us |
+| typ | 2.913 us (band 9) | 2.872 us (band 6) | 2.763 us (band 4) | 2.9128 us |
+| slow | 2.905 us (band 5) | 2.888 us (band 3) | 3.512 us (band 0) | 3.5122 us |
+| fast | 3.061 us (band 13) | 3.016 us (band 10) | 2.763 us (band 8) | 3.0605 us |
 
 Every start enters the hand-over after four trials (2.207 / 2.152 / 2.100 us at 487.5 / 500 /
 512.5 MHz) but slow's at 512.5 MHz, which takes five. On the parameter files of the bench model of
@@ -303,9 +304,9 @@ block alone on ideal 16 GHz sines, the real pulser; its header).
 (benches/params/lockdet.sh: the front end and its first history flops beside the drawn sampler's
 extraction on one tank at the loop's amplitude, 2 ps a reference edge across both crossings, each
 edge to +-1 ps; the whole block for the latency), the ld_win_* entries of the recorded run's
-build/signoff/sspll/spec/model/CORNER/params.txt (the clean-clone CI run of commit 72cbd79; model
-figures, the windows the model uses; scratch runs of the same deck on 2026-12-22 read the same to
-two decimals), dt - null:
+build/signoff/sspll/spec/model/CORNER/params.txt (the clean-clone CI run of commit aafe562, the
+same to every digit as that of commit 72cbd79; model figures, the windows the model uses), dt -
+null:
 
 | | typ | slow | fast |
 |---|---|---|---|
@@ -431,67 +432,107 @@ is off. The count's +-1 (0.26 %) may leave the search at the farther of the two 
 of the target, by up to two counts. A helper wake later than the wait shortens the first trial's
 count by one a ns. The search assumes a monotonic bank.
 
+## 4b. Loop-gain calibration
+
+The loop's bandwidth is Kpd x R1 x Kvco to first order, and each of the three moves with process,
+supply and temperature: without a calibration (R1 fixed at 1288 ohm) the bench model read 40.86 /
+32.81 / 43.59 MHz at typ / slow / fast (the clean-clone CI run of commit 72cbd79). The macro now
+sets its own loop gain at start-up, inside BIAS, which lasted 40 cycles already: no lock time.
+
+- **The sensor** (ksens): a gated ring of kit cells, a nand2_1 and ten inv_1, run while sens_en
+  is high. Its output reaches fcount's clock pin through an or2_1 with the helper's clock fbhf
+  (the helper is off in BIAS), so the band search's own counter counts it: 1.452 / 1.036 / 1.976
+  GHz at ck at typ / slow / fast, 186 / 133 / 253 counts over the logic's 32-cycle gate at 500 MHz
+  (the bench ksens, benches/ksens/ksens.sp, schematic, in the clean-clone CI run of commit
+  aafe562); over 20 fixed-seed mismatch samples at typ 1.434 to 1.479 GHz, sigma 0.77 % (the bench
+  ksens_mc, benches/ksens/ksens-mc.sp, the same run). The ring follows
+  the sampler's gain over process and supply (0.71 / 1.36 of typ against the sampler's 0.79 /
+  1.36).
+- **The trim** (ktrim): three rppd segments of 1, 2 and 4 units (93 ohm a unit at typ), each
+  shorted by an sg13_lv_nmos when its bit is 0, in series with the filter's C1 at its cold plate,
+  where C1 blocks DC: the switches see 0 V, full gate drive and no DC. The C1 branch reads 1000.0
+  to 1631.6 ohm in steps of 90.1 to 90.3 ohm at typ (1113 to 1791 at slow, 901 to 1484 at fast),
+  leakage at most 383 pA (the bench ktrim, benches/ktrim/ktrim.sp, schematic, the same run).
+- **The table** (rtl/sspll_ctrl.sv): the count's interval among 124, 142, 160, 177, 220, 287 and
+  354 gives the code 7, 6, 5, 4, 3, 4, 4, 4 from the lowest interval up; the corners' counts give
+  6 / 3 / 4 at slow / typ / fast, each at least 4.8 % inside its interval (past the reference's
+  +-2.5 % and the sensor's mismatch spread). The table turns between typ and fast: the sampler's
+  gain rises 1.29 times from typ to fast, but fast's varactor is flatter where its bands lock
+  (467 to 630 MHz/V against typ's 627 to 714) and its rppd sheet is 0.90 of typ's.
+- **Registers**: KCAL (8) reads the code in use and overrides it (KCAL[7] = 1, the code in
+  KCAL[6:4], at once); KCNT (9) reads the count >> 2. A restart recalibrates; a loss of lock
+  does not. To force a code: write KCAL = 0x80 | (code << 4).
+- **The result** (bench model, the model's figures; the clean-clone CI run of commit aafe562,
+  section 5):
+  bandwidth 40.29 / 40.06 / 35.67 MHz at typ / slow / fast at the 500 MHz cold start's band and
+  code, phase margin 60.9 / 56.7 / 62.5 degrees; over the reference range 487.5 to 512.5 MHz in
+  2.5 MHz steps, each reference at the band and code where its cold start locks, 38.4 to 41.5 /
+  37.0 to 42.9 / 35.7 to 46.3 MHz, phase margin at least 60.7 / 55.3 / 60.8 degrees.
+- **Not covered**: the table comes from the three sign-off corners only (a part at typ process
+  and 100 C was not run, and the ring follows temperature less closely than the sampler does); a
+  drift after start-up is not followed; neither block is drawn. notes/loop-gain-calibration.md
+  records the three attempts and their figures.
+
 ## 5. Specification
 
 The specification's rows, each with its limit, its figure at each corner, where it comes from and
-the run that made it. Recorded run: the clean-clone CI run of commit 72cbd79 (`bash .ci/run` in a
+the run that made it. Recorded run: the clean-clone CI run of commit aafe562 (`bash .ci/run` in a
 fresh clone, 2026-12-22), made by `scripts/results-table` from that run's spec folder (signoff's
 `spec/table.md` and `spec/values.csv` under build/signoff/sspll), with "transistors, extracted
 sampler" written for the rows whose benches hold the sampler; the row detector_gain from the same
 run's sampler configuration (its `spec/table.md` and `spec/values.csv` under build/signoff/sspd).
-The run is of the circuits as this datasheet describes them: the sampler with its own
-sampling-edge drivers, the pulser's chain of inverters, the re-centred loop filter, the lock
-detector's drivers and the bench `sspd` on the sampler's own pulser (the commits after it change
-headers, notes and documents only). "Met on the schematic" is signoff's word for a row of the
-macro's configuration, whose blocks are their transistor schematics but for the sampler, whose
-extracted layout every bench that holds it simulates. A mismatch row gives the worst of its 20
-samples at each corner (the range, for duty). The loop bench starts near lock from the presets 6
-/ 3 / 11 at 0.523 / 0.625 / 0.707 V at typ / slow / fast (benches/corners.sh) and steps the
-reference by 12 ps at edge 6 of 50 cycles, with the idle pfd, fcount, cml2cmos, tspc4 and retime,
-the held-off hdiv4 pair, fllcp's gate-holding cells and the lock detector's back end by views
-(benches/views.spice, notes/loop-cost-cut.md, notes/loop-cost-cut-2.md), so its power_mw leaves
-out about 0.1 mW of those blocks' draw. The model's bandwidth and phase margin are at the band its
-cold start at 500 MHz locks in: 6 / 2 / 11 (at slow band 2 at 0.368 V, where the band's slope is
-611 MHz/V). How the run ended: `make test` passed; `signoff run signoff/sspll.toml` ended SIGNOFF
-OPEN (its spec check 27 of 30 items, the three failed ones, agreement, quadrature and
-logic_bench, listed in `signoff/pending`; faults 3 of 3) and `signoff run signoff/sspd.toml`
-SIGNOFF PASS (DRC no violation, LVS 42 devices and 11 ports matched, the extraction 192.8 fF of
-wire, spec 2 of 2 with detector_gain met; fault 1 of 1); the planted faults were caught (3 of 3
-in the macro's configuration in 123 s: lpf_r1_width by bandwidth_blocks at 23.788 MHz,
-vco_bank_units by osc_overlap_typ at -745.3 MHz, logic_state_reset by the reset test, which exited
-1 and printed `reset-test: FAILED`; 1 of 1 in the sampler's: layout_open_via by LVS); 43.5 minutes
-of wall time and 247.1 CPU-minutes on 8 cores in all. Rows bandwidth and detector_gain, missed in
-the former recorded run (the clean-clone CI run of commit de78cad, of the design before these
-changes), are met in this one.
+The run is of the circuits as this datasheet describes them, with the loop-gain calibration
+(section 4b; the commits after it change headers, notes, plots and documents only). "Met on the
+schematic" is signoff's word for a row of the macro's configuration, whose blocks are their
+transistor schematics but for the sampler, whose extracted layout every bench that holds it
+simulates. A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
+The loop bench starts near lock from the presets 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V at typ /
+slow / fast (benches/corners.sh), with the loop-gain code that the logic picks at the corner (3 /
+6 / 4), and steps the reference by 12 ps at edge 6 of 50 cycles, with the idle pfd, fcount,
+cml2cmos, tspc4 and retime, the held-off hdiv4 pair, fllcp's gate-holding cells and the lock
+detector's back end by views (benches/views.spice, notes/loop-cost-cut.md,
+notes/loop-cost-cut-2.md), so its power_mw leaves out about 0.1 mW of those blocks' draw. The
+model's bandwidth and phase margin are at the band and gain code where its cold start at 500 MHz
+locks: bands 6 / 3 / 10, codes 3 / 6 / 4. How the run ended: `make test` passed; `signoff run
+signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 41 of 44 items, the three failed ones,
+agreement, quadrature and logic_bench, listed in `signoff/pending`; faults 3 of 3) and `signoff
+run signoff/sspd.toml` SIGNOFF PASS (DRC no violation, LVS 42 devices and 11 ports matched, the
+extraction 192.8 fF of wire, spec 2 of 2 with detector_gain met; fault 1 of 1); the planted
+faults were caught (3 of 3 in the macro's configuration in 155 s: lpf_r1_width by
+bandwidth_blocks at 27.122 MHz, vco_bank_units by osc_overlap_typ at -745.3 MHz,
+logic_state_reset by the reset test, which exited 1 and printed `reset-test: FAILED`; 1 of 1 in
+the sampler's: layout_open_via by LVS); 39.6 minutes of wall time and 227.2 CPU-minutes on 8 cores
+in all. Against the former recorded run (the clean-clone CI run of commit 72cbd79, without the
+calibration) the bandwidth moved from 40.86 / 32.81 / 43.59 to 40.29 / 40.06 / 35.67 MHz.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.967 | 15.2752 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9925 | GHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.2 | 190.9 | MHz | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9703 | 3.4029 | 2.9292 | us | met on the schematic | model | CI run of commit 72cbd79 |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.861 | 32.806 | 43.591 | MHz | met on the schematic | model | CI run of commit 72cbd79 |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 61.11 | 61.32 | deg | met on the schematic | model | CI run of commit 72cbd79 |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1101 | 0.1071 | 0.1083 | ps | met on the schematic | model | CI run of commit 72cbd79 |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1101 | 0.1071 | 0.1083 | ps | met on the schematic (stretch) | model | CI run of commit 72cbd79 |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 72cbd79 |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.7514 | not run | not run | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.7514 | 1.9307 | 1.7918 | ppm | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.266 | -44.182 | -47.586 | dBc | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.266 | -44.182 | -47.586 | dBc | missed on the schematic (stretch) | transistors, extracted sampler | CI run of commit 72cbd79 |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7292 | not run | not run | mW | met on the schematic | transistors, extracted sampler | CI run of commit 72cbd79 |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 20.75 | 57.51 | 9.22 | % | missed on the schematic; pending | transistors, extracted sampler | CI run of commit 72cbd79 |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 72cbd79 |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 72cbd79 |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 111.0 | not run | not run |  | missed; pending | logic | CI run of commit 72cbd79 |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 72cbd79 |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 72cbd79 |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.658 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2885 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.6576 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1178 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 72cbd79 |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.03199 | 3.97358 | 6.84599 | uA/ps | met | extracted layout | CI run of commit 72cbd79 (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.967 | 15.2752 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9925 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.2 | 190.9 | MHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5122 | 3.0605 | us | met on the schematic | model | CI run of commit aafe562 |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.29 | 40.061 | 35.674 | MHz | met on the schematic | model | CI run of commit aafe562 |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.9 | 56.66 | 62.53 | deg | met on the schematic | model | CI run of commit aafe562 |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1101 | 0.1102 | 0.1089 | ps | met on the schematic | model | CI run of commit aafe562 |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1101 | 0.1102 | 0.1089 | ps | met on the schematic (stretch) | model | CI run of commit aafe562 |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.5774 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.5774 | 4.7285 | 1.7426 | ppm | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.372 | -44.219 | -47.601 | dBc | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.372 | -44.219 | -47.601 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit aafe562 |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7292 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.09 | 52.31 | 9.6 | % | missed on the schematic; pending | transistors, schematic | CI run of commit aafe562 |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit aafe562 |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit aafe562 |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit aafe562 |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit aafe562 |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit aafe562 |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit aafe562 |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.03199 | 3.97358 | 6.84599 | uA/ps | met on the extracted layout | extracted layout | CI run of commit aafe562 (signoff run signoff/sspd.toml) |
 
 helper_range reads "at least" at typ and fast: the bench runs the chain at its fixed points,
 12.0 GHz first, and stops there when that passes, as it did at typ and fast (signoff prints the
@@ -507,7 +548,21 @@ the back end by its rule; the same run), met at every corner: lockdet_locked, 0 
 window over the final 20 reference cycles (ld_out_final; at most 0); lockdet_reads, 5 reads taken
 there (ld_reads_final; at least 4); lockdet_step, 2 / 2 / 1 reads at typ / slow / fast outside the
 window over the 24 cycles after the 12 ps reference step (ld_out_step; at least 1: the step from
-near lock takes the timing to 13.5 / 15.4 / 12.1 ps after lock, past the window's upper edge).
+near lock takes the timing to 13.6 / 14.7 / 12.1 ps after lock, past the window's upper edge).
+
+The project's rows on the loop-gain calibration (section 4b; the same run), met at every corner:
+bandwidth_target 40.29 / 40.06 / 35.67 MHz (35 to 45) and phase_margin_target 60.90 / 56.66 /
+62.53 degrees (at least 55) at typ / slow / fast, at the 500 MHz cold start's band and code (model);
+over the eleven references 487.5 to 512.5 MHz, each at the band and code where its cold start
+locks (model), bandwidth_range_low 38.44 / 37.01 / 35.67 MHz (at least 30), bandwidth_range_high
+41.55 / 42.89 / 46.35 MHz (at most 50) and phase_margin_range 60.66 / 55.28 / 60.75 degrees (at
+least 50); the gain sensor (transistors, schematic): ksens_f 1.452 / 1.036 / 1.976 GHz (1.0 to
+2.3), ksens_count 0.114 / 0.409 / 0.127 counts from an ideal counter (within 1), ksens_off 0.69 /
+1.20 / 2.21 nA (at most 20), ksens_mismatch 0.77 % over 20 samples at typ (at most 2 %) and
+ksens_code_typ 1.434 to 1.479 GHz over them (1.383 to 1.718: every sample reads typ's code); the
+trim (transistors, schematic): ktrim_monotonic 90.1 / 96.4 / 82.9 ohm (the least step, above 0),
+ktrim_linearity 0.21 / 0.45 / 0.35 % (at most 2), ktrim_codes_typ 0.10 % (at most 2) and
+ktrim_leakage 146 / 383 / 251 pA (at most 1000).
 
 **The sampler's gain** (row detector_gain: the bench `sspd`, benches/sspd.sh and benches/sspd.sp,
 on the drawn block's extraction; beside it the bench model's Kpd at lock, the bracketing pair of
@@ -607,13 +662,13 @@ the layout's in `layout/plot.py`) from the folders of one sign-off run (`make pl
 PLOT_RUN=build/signoff/sspll`, the folder that `signoff run signoff/sspll.toml` fills); each
 image names at its foot the run it was drawn from, read from the run's folder, and the commit of
 the checkout the run was made in (`git rev-parse --short HEAD` there, or PLOT_RUN_COMMIT). The
-images here but the layout's are drawn from the clean-clone CI run of commit 72cbd79 (`make plots`
+images here but the layout's are drawn from the clean-clone CI run of commit aafe562 (`make plots`
 in that run's clean clone, after the run; section 5's recorded run), and each footer names that
 commit and its run folder. The layout's is drawn from the GDS alone (`make plot-layout`), no
 simulation run.
 
 **Tuning curves** (transistors, extracted sampler): the 16 bands at typ, slow and fast as the
-sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit 72cbd79 (its
+sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit aafe562 (its
 `run.log` at each corner, 36 / 37 / 36 points at typ / slow / fast: every code at vctl 0.25 and
 0.95 V and up to three more points in a band that reaches 16 GHz, each point a transient
 of 0.8 ns on the tank's real loads; section 5), each simulated point marked and joined by
@@ -623,29 +678,30 @@ is the 15.6 to 16.4 GHz that the specification asks of every corner.
 ![tuning curves](tuning-curves.png)
 
 **Lock transient, cold start** (model): `sspll-model cold PARAMS --fref 500e6 --trace` on the
-model bench's parameter file at typ of the clean-clone CI run of commit 72cbd79, the loop model
+model bench's parameter file at typ of the clean-clone CI run of commit aafe562, the loop model
 around the Verilated logic from the release of reset with vctl at mid-rail, each of the logic's
-states shaded and named by its state code (the band search's trials, the hand-over, the
-certification and the lock at 2.880 us in band 6, as that run's cold.txt reads it; `make plots`,
+states shaded and named by its state code (BIAS with the gain calibration, the band search's
+trials, the hand-over, the certification and the lock at 2.872 us in band 6 with gain code 3, as
+that run's cold.txt reads it; `make plots`,
 which names the run from its folder).
 
 ![cold start](lock-cold-start.png)
 
 **Lock transient, phase step** (transistors, extracted sampler; and the model beside them): the
-loop bench's run at typ in the clean-clone CI run of commit 72cbd79: the phase error at each
-reference edge from the start near lock (grey), through the 12 ps reference step at edge 6 and
-its settling, with the loop model's answer to the same step from the same settled state. The
-transistors meet the step 1.5 ps past it (first error 13.53 ps against the model's 12.00: they
-stood 1.03 ps late at the edge before it), and they come down later than the model: the largest
-difference is 2.49 ps at edge 3 after the step (transistors 8.23 ps, model 5.74 ps),
-step_err_pct 20.75 % (57.51 / 9.22 % at slow / fast; section 10).
+loop bench's run at typ in the clean-clone CI run of commit aafe562 (gain code 3): the phase error
+at each reference edge from the start near lock (grey), through the 12 ps reference step at edge 6
+and its settling, with the loop model's answer to the same step from the same settled state. The
+transistors meet the step 1.6 ps past it (first error 13.56 ps against the model's 12.00: they
+stood 1.07 ps late at the edge before it), and they come down later than the model: the largest
+difference is 2.53 ps at edge 3 after the step (transistors 8.35 ps, model 5.82 ps),
+step_err_pct 21.09 % (52.31 / 9.60 % at slow / fast; section 10).
 
 ![phase step](lock-phase-step.png)
 
 **Phase noise by source** (model; an estimate from simulated sensitivities and device noise,
 since ngspice has no periodic noise analysis and its devices are silent in transient): the
 locked loop's output phase noise at typ by source, from the model bench's run at typ in the
-clean-clone CI run of commit 72cbd79 (jitter_ps 0.1101, band 6), through
+clean-clone CI run of commit aafe562 (jitter_ps 0.1101, band 6), through
 `sspll-model jitter --spectra`. The reference's profile is a stated assumption, not a measured
 source; the oscillator's share is drawn whole and in its two parts, its white part and the
 bound on its 1/f^3 part, split by the noise file's own grid.
@@ -655,8 +711,8 @@ bound on its 1/f^3 part, split by the noise file's own grid.
 **Layout of the sampler** (the drawn block, `layout/sspd.py`, with its sampling-edge drivers
 between the two halves): 109.7 x 59.1 um, drawn by `layout/plot.py` from the GDS that
 `layout/sspd.py` writes at commit 3b0ac25 (`make layout plot-layout`; the script is the same at
-commit 72cbd79), with its ports, the nets named on its tracks and a 10 um scale bar. In the
-clean-clone CI run of commit 72cbd79 `signoff run signoff/sspd.toml` found this drawing DRC clean
+commit aafe562), with its ports, the nets named on its tracks and a 10 um scale bar. In the
+clean-clone CI run of commit aafe562 `signoff run signoff/sspd.toml` found this drawing DRC clean
 (no violation) and LVS matched (42 devices and 11 ports), 6480.5 um2, with 192.8 fF of extracted
 wire. The former drawing (92.7 x 58.1 um) was DRC and LVS clean in the clean-clone CI run of
 commit de78cad.
@@ -701,7 +757,7 @@ thick-oxide input pair and split supplies; and a periodic steady-state noise ana
 none: this IP's jitter is an estimate from simulated sensitivities and device noise).
 
 **Results side by side.** The paper's figures are all simulated (its Section III); this IP's are
-the rows of section 5, whose table names their run (the clean-clone CI run of commit 72cbd79, of
+the rows of section 5, whose table names their run (the clean-clone CI run of commit aafe562, of
 the circuits as they stand), each figure at each corner there. The two are not like for like
 where the column says so.
 
@@ -723,37 +779,33 @@ where the column says so.
 ## 10. Unmet and open
 
 What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason, with
-the figures of the recorded run (the clean-clone CI run of commit 72cbd79, section 5; device_stress
-from its own runs, logic_bench on the committed parameter files). The rows bandwidth and
-detector_gain, unmet in the former recorded run (the clean-clone CI run of commit de78cad, of the
-design before the sampler's own sampling-edge drivers, the pulser's chain and the re-centred
-filter: 39.61 / 29.93 / 58.88 MHz at typ / slow / fast, and 3.404 / 2.347 / 4.611 uA/ps on the
-former bench `sspd`), are met in this one (section 5), and so is the project's lock-time target
-of 3.6 us: the worst cold start, at slow and 512.5 MHz, locks in 3.403 us in the model (3.957 us
-in the CI runs of commits e861a4a and 5554fab; section 4); `signoff/pending` no longer lists
-them.
+the figures of the recorded run (the clean-clone CI run of commit aafe562, section 5; device_stress
+from its own runs, logic_bench on the committed parameter files). The loop's bandwidth, met in the
+former recorded run at 40.86 / 32.81 / 43.59 MHz (the clean-clone CI run of commit 72cbd79, slow
+2.8 MHz from the specification's 30), now sits at 40.29 / 40.06 / 35.67 MHz with the loop-gain
+calibration, and within 35.7 to 46.3 MHz over the reference range (section 4b).
 
 | row | figure | limit | why, in short |
 |---|---|---|---|
-| agreement | 20.75 / 57.51 / 9.22 % at typ / slow / fast (transistors, extracted sampler, against the model) | at most 20 % | the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). At slow the transistors settle more slowly after the step than the model (step_settle_ns 24 ns; the largest difference, 6.90 ps at edge 4 after the step, transistors 8.40 ps against the model's 1.49 ps), not traced further. Before, 29.01 / 20.64 / 21.59 % with the former sampler (the CI run of commit de78cad) and 25.28 / 35.28 / 24.78 % on the 60-cycle run from 14 ps off lock (commit 7b3088d) |
+| agreement | 21.09 / 52.31 / 9.60 % at typ / slow / fast (transistors, extracted sampler, against the model), each with the gain code the logic picks (3 / 6 / 4) | at most 20 % | the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). At slow the transistors settle more slowly after the step than the model, not traced further. Before, 20.75 / 57.51 / 9.22 % without the calibration (the CI run of commit 72cbd79), 29.01 / 20.64 / 21.59 % with the former sampler (the CI run of commit de78cad) |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
-| logic_bench | 111 failed checks in 110 of 3981 cases (model; 1 / 110 / 0 on the typ / slow / fast files of tests/cases/model/, those of the CI run of commit 7b3088d) | 0 | at slow the band nearest 16 GHz runs 1684 ppm slow at the search's hold voltage, less than a count of the trial window; read one count slow, the search takes its fast-side neighbour and the pull-in from mid-rail takes 1.3 us (notes/logic-search-slow-dummy.md, notes/logic-handover-grab.md) |
+| logic_bench | 4 failed checks in 4 of 3996 cases (model; 2 / 1 / 1 on the typ / slow / fast files of tests/cases/model/, scratch runs of the bench model on the circuits of commit aafe562) | 0 | ref_mid8-0.01%_drawn at typ (491.529 MHz, band 8) shows lock at 2.873 us and then 1954 cycle slips with lock high, a lock-flag lie of the lock certificate; three references beside the bank's ends lock after 4 us (4.148 / 4.599 / 5.171 us at typ / slow / fast); not traced further (tests/logic/closed_bench.cpp's header). On the former files (the CI run of commit 7b3088d) 111 failed checks, nearly all late cold starts at slow (notes/logic-search-slow-dummy.md) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
-| signoff_cpu_budget (the project's budget, not a row of the specification) | 247.1 CPU-minutes and 43.5 minutes of wall time on 8 cores for the whole CI run of commit 72cbd79 (319.7 and 49.7 for commit de78cad, 372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the wall time fits, the CPU time does not (about 124 minutes on 2 cores, past CI's 120); three attempts recorded (notes/ci-cost-attempt-3.md). At fast the oscillator's .nodeset still names the former sampler's extracted nodes, so the bench `osc` (2842.5 CPU-s against 360.3 at typ) and the bench model's band tables (2534 s against 333 s in their first phase) fall back to gmin and source stepping there; the rest is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples) and the repeats across benches that each bench's own simulation keeps (README, "What the sign-off costs") |
-| sspd_gain_spread (the design's target, not a row of the specification) | 1.72 from slow to fast on the bench `sspd` (5.032 / 3.974 / 6.846 uA/ps at typ / slow / fast, extracted layout); 1.60 on the bench model's characteristic (4.890 / 3.954 / 6.314 uA/ps) | 1.5 | the oscillator's own amplitude is 1.25 of it (1.004 V at slow against 1.256 V at fast at the pins, the same bench); a detector whose gain does not follow the tank's amplitude, or the loop gain's calibration, would take the rest; four attempts recorded (notes/sspd-sharp-edges.md); 2.0 before the pulser's gate-delay Tp, 2.7 before the sampling-edge drivers |
-| spur_stretch (a stretch row, gating nothing) | -47.27 / -44.18 / -47.59 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | missed at slow only; the spur row itself (-40 dBc) is met. -44.47 / -43.85 / -44.32 dBc with the former sampler (the CI run of commit de78cad); before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md), before the lock detector -47.2 / -45.2 / -44.7 dBc |
+| signoff_cpu_budget (the project's budget, not a row of the specification) | 227.2 CPU-minutes and 39.6 minutes of wall time on 8 cores for the whole CI run of commit aafe562 (247.1 and 43.5 for commit 72cbd79, 319.7 and 49.7 for commit de78cad, 372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the wall time fits, the CPU time does not (at least 114 minutes on 2 cores, inside CI's 120 only with both cores busy to the end); three attempts recorded (notes/ci-cost-attempt-3.md); the rest is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples, the gain sensor's count) and the repeats across benches that each bench's own simulation keeps (README, "What the sign-off costs") |
+| sspd_gain_spread (the design's target, not a row of the specification) | 1.72 from slow to fast on the bench `sspd` (5.032 / 3.974 / 6.846 uA/ps at typ / slow / fast, extracted layout); 1.60 on the bench model's characteristic (4.890 / 3.954 / 6.314 uA/ps) | 1.5 | the oscillator's own amplitude is 1.25 of it (1.004 V at slow against 1.256 V at fast at the pins, the same bench); four attempts recorded (notes/sspd-sharp-edges.md); 2.0 before the pulser's gate-delay Tp, 2.7 before the sampling-edge drivers. The loop's own spread is now taken by the loop-gain calibration (section 4b), while the detector's stays as measured |
+| spur_stretch (a stretch row, gating nothing) | -47.37 / -44.22 / -47.60 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | missed at slow only; the spur row itself (-40 dBc) is met. -47.27 / -44.18 / -47.59 dBc without the calibration (the CI run of commit 72cbd79), -44.47 / -43.85 / -44.32 dBc with the former sampler (that of commit de78cad); before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md) |
 
-A receiver team should also read: in the recorded run the worst cold start (slow, 512.5 MHz) locks
-in 3.40 us, 0.6 us inside the specification's 4 us; on the committed parameter files, which hold
-the former sampler and filter (those of the CI run of commit 7b3088d), the logic's bench finds slow
-cold starts up to 5.37 us and one that ends in cal_fail (section 4), and it was not run on the
-recorded run's files; at slow the band 1 mid-rail frequency (16.29 GHz on the recorded run's
-files) lies below 16.4 GHz, so references above 508.95 MHz take a fifth trial; the loop's
-bandwidth at slow, 32.8 MHz, lies 9 % above the 30 MHz, at band 2, where the cold start at 500
-MHz locks (0.368 V, the band's slope 611 MHz/V); in the logic's bench every case with lock high
-stayed within 20 ppm over each 1 us window (its check); the lock detector's windows at the loop's
-amplitude in the recorded run are 10.02 / 9.94 / 8.01 ps wide, which 80 reads turn into a
-certificate under 20 ppm (15.7 / 15.5 / 12.5 ppm at 500 MHz), their upper side at typ and slow
+A receiver team should also read: in the recorded run the worst cold start (slow, 512.5 MHz)
+locks in 3.51 us, 0.49 us inside the specification's 4 us, after a fifth trial (at slow the band 1
+frequency at the search's hold voltage, 16.32 GHz on the recorded run's tables, lies below 16.4
+GHz, so references above about 510.2 MHz take a fifth trial); on the committed parameter files
+(scratch runs of the bench model on the same circuits) the logic's bench finds one lock-flag lie at
+typ (491.529 MHz: lock, then cycle slips with lock high) and three late starts beside the bank's
+ends, up to 5.17 us (section 4); the loop's bandwidth lies within 35.7 to 46.3 MHz over the
+corners and the reference range, with its phase margin at least 55.3 degrees (slow, 502.5 MHz),
+from a table set at the three sign-off corners only (section 4b); the lock detector's windows at
+the loop's amplitude in the recorded run are 10.02 / 9.94 / 8.01 ps wide, which 80 reads turn into
+a certificate under 20 ppm (15.7 / 15.5 / 12.5 ppm at 500 MHz), their upper side at typ and slow
 past the design target's 5 ps (6.57 / 5.51 ps), and its mismatch has not been run on the present
 circuit (section 4a); after lock a slip to a neighbouring harmonic is not seen (the RTL header's
 blind spots).

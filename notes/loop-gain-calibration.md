@@ -26,7 +26,16 @@
 | none (CI run of commit 72cbd79) | R1 fixed | edges only, 3 ns points at the lock bands | 40.86 / 32.81 / 43.59 MHz | not measured |
 | 1 | monotone, 6 / 3 / 2 | edges and 0.6 V | 40.29 / 40.06 / 31.51 MHz | typ 27.9 to 40.8, fast 28.8 to 39.2 MHz |
 | 2 | the same | five points a band (0.25, 0.45, 0.6, 0.75, 0.95 V) | 40.29 / 40.06 / 31.51 MHz | typ 38.4 to 41.5, slow 37.0 to 42.9, fast 31.5 to 40.8 MHz |
-| 3 | a look-up table, 6 / 3 / 4 | five points a band | 40.29 / 40.06 / 35.67 MHz | fast 35.7 to 46.3 MHz (the open loop by hand on attempt 2's fast file) |
+| 3 | a look-up table, 6 / 3 / 4 | five points a band | 40.29 / 40.06 / 35.67 MHz | typ 38.4 to 41.5, slow 37.0 to 42.9, fast 35.7 to 46.3 MHz |
+
+Attempt 3's figures are those of the bench model at fast run again with the table (`signoff sim`,
+scratch) and, to the printed digit, of the clean-clone CI run of commit aafe562 (rows bandwidth,
+bandwidth_target, bandwidth_range_low and _high, phase_margin_target and phase_margin_range, all
+met; PM 60.90 / 56.66 / 62.53 degrees at 500 MHz, at least 60.66 / 55.28 / 60.75 over the range).
+The loop on transistors with the codes 3 / 6 / 4 in the same run: lock 6.58 / 4.73 / 1.74 ppm
+(6.75 / 1.93 / 1.79 before), spur -47.37 / -44.22 / -47.60 dBc (-47.27 / -44.18 / -47.59), jitter
+0.110 / 0.110 / 0.109 ps (0.110 / 0.107 / 0.108): slow's lock figure rose with its larger R1 and
+stays a quarter of the 20 ppm.
 
 - Attempt 1: with the mid-rail point the band search reads each band where it holds vctl; at fast
   it now ends in band 10 (it ended in band 11 on the edges alone), whose lock point lies at
@@ -47,6 +56,13 @@
   1694 ohm) keeps 55.3 degrees at its worst reference (502.5 MHz), against the target of 55.
 
 ## What is not covered
+- The code comes from the sensor's count alone. A second input, the search's result (the kept
+  band's count error at the hold voltage, which says on which side of mid-rail the loop will lock),
+  was not built: with five points a band the spread over the reference range within a corner is
+  1.08 / 1.16 / 1.30 times at typ / slow / fast, inside the 30 to 50 MHz at every reference, and
+  the varactor's slope against vctl differs in shape between the corners (fast's is lowest below
+  mid-rail: 467 to 575 MHz/V below 0.52 V against 521 to 630 above 0.54 V; typ's and slow's vary less), so a side
+  correction would need a table of its own per corner class.
 - The table comes from the three sign-off corners alone: a part at typ process and 100 C, or at
   fast process and 100 C, was not run; the ring follows process and supply more closely than
   temperature (the sampler's gain fell 16 % at typ and 100 C while an inverter ring ran 2 %

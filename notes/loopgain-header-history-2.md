@@ -29,3 +29,24 @@ and 24.07 MHz.
 The same header's reason for this bench gave the bench model's cost at typ as about 57
 CPU-minutes (3398 s in the CI run of commit 7b3088d); it now gives the CI run of commit 72cbd79's
 (1112 s) beside it.
+
+## The figures of the clean-clone CI run of commit 72cbd79 (R1 fixed, before the loop-gain trim), moved from the header
+
+```
+# Figures (schematic blocks, sspd extracted; the clean-clone CI run of commit 72cbd79: the run
+# folder build/signoff/sspll/spec/loopgain/typ, and the planted fault lpf_r1_width's rerun of this
+# bench on the patched copy, build/signoff/sspll/faults/lpf_r1_width/run/spec/loopgain/typ; each
+# one's command.log):
+#                    R1 (lpf deck)  Kvco (band 6)   bw_mhz   pm_deg   cpu_s
+#   clean tree       1288 ohm       685 MHz/V       41.320   60.84    183
+#   R1 at half        646 ohm       685 MHz/V       23.788   53.11    167
+# Kpd 4.890 uA/ps (4.865e-05 A/rad) in both, the sampler's delay 282.8 ps and pulse 426.7 ps, lock
+# vctl 0.5242 V; the continuous estimate (G1) 40.91 / 23.57 MHz. The fault's 23.788 MHz lies under
+# the row's 30 MHz, so the fault is caught. The bench model's own bw_mhz at typ in the same run
+# (40.861 MHz, 60.97 deg) has the same Kpd and filter and takes band 6's slope over 0.4358-0.5358
+# V (677 MHz/V), the segment of its table that holds the lock point: the two differ by that slope
+# alone. The cold start at 500 MHz of that run's bench model locked in bands 6 / 2 / 11 at 0.5243 /
+# 0.3676 / 0.6897 V (typ / slow / fast): typ's points still hold the lock point; slow's band and
+# points above are those of the CI run of commit 7b3088d and would be set again for a run at slow
+# (signoff runs typ alone).
+```
