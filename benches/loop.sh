@@ -47,11 +47,9 @@
 #             build/bin/sspll-model step runs the same band and gain code from the transistors'
 #             settled state and the same step; the largest |e_model - e_transistors| from the step
 #             on, in % of the step, each side counted from its own lock timing
-# The loop-gain code (k2..k0, the filter's trim): the code that the logic picks at the corner,
-# from the side run's parameter file (the gain sensor's frequency measured at the corner) by
-# build/bin/sspll-model calcode (the Verilated logic's calibration in BIAS); the transistor deck
-# and the model's step both take it, and the bench prints it as a # line.
 #   cpu_s     the bench's own CPU time (every program it ran; bash's times); not a row
+# The gain code k2..k0 is the logic's pick: sspll-model calcode on the side run's parameter file
+# (the gain sensor measured here); the deck and the model's step take it (a # line prints it).
 # Any failure of ngspice or of the measurement exits non-zero; a failed side run or model leaves
 # step_err_pct unmade (row agreement then fails as not measured). The side run goes beside the
 # transistor run (2 ngspice at once); LOOP_SIDE=after runs it after it (the same figures).

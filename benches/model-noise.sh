@@ -48,9 +48,8 @@
 #  4. sspd_pump.sp: pls high, the hold nodes held at the sampled common mode: .noise of the current
 #     into vctl held at the lock voltage, 1 kHz to 1 GHz, and the static transconductance from
 #     v(hp) - v(hn) to that current. The duty Tp/Tref (PARAMS) is applied in src/model/noise.hpp.
-#  5. lpf_r1.sp: the filter's C1 branch, lpf.spice's R1 with ktrim.spice at code 3 (the logic's
-#     reset code, not always the code that the calibration picks at the corner, whose R1 differs
-#     by 90 ohm a code step): its value and its noise voltage density.
+#  5. lpf_r1.sp: the filter's C1 branch, R1 with ktrim at code 3 (the reset code, not always the
+#     calibration's, 90 ohm a code step away): its value and its noise voltage density.
 # The reference: no simulation, a stated profile (below), written to OUT as it stands.
 #
 # The reference profile assumed: a low-noise 100 MHz crystal oscillator multiplied by 5 to

@@ -2,9 +2,9 @@
 # Bench `model`: the loop model's figures at one corner, from block figures measured on their
 # transistors at that corner. It prints:
 #   fb_fmax_ghz  the highest of the fixed 8 GHz phase frequencies 12.0, 10.5, 9.0 and 8.0 GHz (the
-#                divider points below; 8.0 GHz only where none above it passes) at which the helper's divider chain (div2 -> hdiv4 ->
-#                cml2cmos -> tspc4 -> pfd fb) divides the phase by 16 correctly on transistors,
-#                below the lowest point at which it does not
+#                divider points below; 8.0 GHz only where none above it passes) at which the
+#                helper's divider chain (div2 -> hdiv4 -> cml2cmos -> tspc4 -> pfd fb) divides the
+#                phase by 16 correctly on transistors, below the lowest point at which it does not
 #   lock_us      cold start of the loop model around the Verilated control logic, from reset
 #                release to lock, band search included, vctl starting at mid-rail (sspll-model cold):
 #                the largest of three cold starts, at 500 MHz and at both ends of the reference
@@ -55,17 +55,8 @@
 # while 10.5 and 9.0 GHz run); with NGS_SLOTS set, as in CI, each takes a run slot first. Why: the
 # wall time of CI's 120 minutes (the runs behind it: notes/model-bench-header-history.md).
 #
-# The divider points (benches/model.sp says why each load and stand-in): the real div2 driven by a
-# differential sine at twice the phase frequency through 231 ohm a side (half the tank's parallel
-# resistance), both cmlbufs into 30 fF, the held-off hdiv4 by its input followers, the chain
-# loaded as in the macro (the pfd's fb divider, the live part of the idle fcount, the wires). The
-# check, by counts: NSET = 5 fb periods of settling (1 at 8.0 GHz), then 6 rising fb crossings
-# give 5 periods, each 32 source periods within 1/4 of one, and fb's full swing; trap at 1/50 of
-# a source cycle but not below 1.25 ps; a failing point ends at its first sure miss. Five periods
-# because at 12.0 GHz cml2cmos starts late (at slow fb's first two periods were 88 and 95 source
-# periods), and fewer move slow's figures (notes/divider-points-cost.md). The points: 12.0 GHz
-# (46 % above the specification's 8.2 GHz), and only where it fails 10.5 and 9.0 GHz; 8.0 GHz only
-# where all three fail (then 7.0 down to 4.0 GHz); fb_fmax_ghz is the highest pass below the
+# The divider points (benches/model.sp says why each load and stand-in; the check by counts, the
+# points' order and why: notes/model-divider-points.md): fb_fmax_ghz is the highest pass below the
 # lowest fail. Figures (schematic with the extracted sampler, the clean-clone CI run of commit
 # aafe562, run folders build/signoff/sspll/spec/model/CORNER, command.log): fb_fmax_ghz 12.0 /
 # 10.5 / 12.0 GHz at typ / slow / fast (at slow 12.0 GHz misses: a late start, not the chain's
@@ -73,10 +64,9 @@
 # Its other figures in that run: lock_us 2.9128 / 3.5122 / 3.0605 (the worst of the three
 # references: at 487.5 MHz at typ and fast, at 512.5 MHz at slow), bw_mhz 40.290 / 40.061 /
 # 35.674 and pm_deg 60.90 / 56.66 / 62.53 at the bands and gain codes the cold start at 500 MHz
-# locked in, bands 6 / 3 / 10, codes 3 / 6 / 4 (the logic's calibration: 40.861 / 32.806 /
-# 43.591 MHz in the run of commit 72cbd79, before it); over the reference range bw_range_lo_mhz
-# 38.438 / 37.014 / 35.674, bw_range_hi_mhz 41.545 / 42.890 / 46.348, pm_range_lo_deg 60.66 /
-# 55.28 / 60.75; jitter_ps 0.1101 / 0.1102 / 0.1089.
+# locked in, bands 6 / 3 / 10, codes 3 / 6 / 4; over the reference range bw_range_lo_mhz 38.438
+# / 37.014 / 35.674, bw_range_hi_mhz 41.545 / 42.890 / 46.348, pm_range_lo_deg 60.66 / 55.28 /
+# 60.75; jitter_ps 0.1101 / 0.1102 / 0.1089.
 #
 # The bench's CPU in that run (cpu_s; its parts from cpu.txt, s; 8 cores, the bench scripts'
 # ngspice runs in 5 run slots):
@@ -84,10 +74,8 @@
 #   typ            70       265            154          119        902           93      1633
 #   slow           204      288            132          114        1033          102     1906
 #   fast           79       276            157          108        1007          97      1753
-# The band tables' first phase has five points a band (two before: 333 / 375 / 2534 s, the last
-# on the stale .nodeset at fast, against 807 / 913 / 906 s now); the block decks hold the gain
-# sensor's deck (about 25 s). Former tables: notes/model-bench-header-history.md,
-# notes/model-bench-cost.md.
+# The band tables' first phase has five points a band; the block decks hold the gain sensor's.
+# Former tables: notes/model-bench-header-history.md, notes/model-bench-cost.md.
 # The script is one brace group that ends in exit, so an edit during a run cannot reach that run.
 set -euo pipefail
 # Priority: none of its own (notes/ci-autogroup.md); the figures do not depend on it.

@@ -156,3 +156,10 @@ depend on it.
   (the bench osc at fast 2842.5 s against 360.3 / 393.1 s): benches/osc.sp's fast .nodeset names
   nodes of the former sampler's extraction, which ngspice warns of and ignores (each deck's
   osc.err).
+
+## The clean-clone CI run of commit aafe562 against that of commit 72cbd79 (from the header)
+
+The band tables' first phase with five points a band cost 807 / 913 / 906 CPU-s at typ / slow /
+fast against 333 / 375 / 2534 s with two (the last on the stale .nodeset at fast); the gain
+sensor's parameter deck about 25 s. bw_mhz before the loop-gain calibration: 40.861 / 32.806 /
+43.591 MHz (the run of commit 72cbd79).

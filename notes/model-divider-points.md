@@ -95,3 +95,20 @@ slow) and currents to the digit, 8.0 GHz 0.0648 / 0.0786 over its earlier window
 notes/model-divider-points.md.
 
 ```
+
+## The divider points' check, as the bench model's header gave it (moved here to keep the header short)
+
+```
+# The divider points (benches/model.sp says why each load and stand-in): the real div2 driven by a
+# differential sine at twice the phase frequency through 231 ohm a side (half the tank's parallel
+# resistance), both cmlbufs into 30 fF, the held-off hdiv4 by its input followers, the chain
+# loaded as in the macro (the pfd's fb divider, the live part of the idle fcount, the wires). The
+# check, by counts: NSET = 5 fb periods of settling (1 at 8.0 GHz), then 6 rising fb crossings
+# give 5 periods, each 32 source periods within 1/4 of one, and fb's full swing; trap at 1/50 of
+# a source cycle but not below 1.25 ps; a failing point ends at its first sure miss. Five periods
+# because at 12.0 GHz cml2cmos starts late (at slow fb's first two periods were 88 and 95 source
+# periods), and fewer move slow's figures (notes/divider-points-cost.md). The points: 12.0 GHz
+# (46 % above the specification's 8.2 GHz), and only where it fails 10.5 and 9.0 GHz; 8.0 GHz only
+# where all three fail (then 7.0 down to 4.0 GHz); fb_fmax_ghz is the highest pass below the
+# lowest fail.
+```
