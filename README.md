@@ -13,7 +13,9 @@ sub-sampling loop's capture range and then powers down; control logic in SystemV
 at 125 MHz from a transistor divide-by-4 of the reference, runs the band search on the counts of
 a frequency counter of the helper's clock (fcount), the hand-over, and lock and loss of lock from
 a lock detector (lockdet) that reads the sub-sampling loop's own sampled timing against a window
-of a few ps; an event-driven C++ loop model closed around the Verilated logic, on
+of a few ps, and the loop-gain calibration: while the bias settles it counts a gated ring (ksens)
+on the same counter and sets a 3-bit trim (ktrim) of the filter's R1, so that the loop's bandwidth
+holds near 40 MHz over process, supply and temperature; an event-driven C++ loop model closed around the Verilated logic, on
 parameters measured from the blocks at each corner, gives the cold start, the bandwidth, the phase
 margin and the jitter estimate. The sampler is the one drawn block: `layout/sspd.py` draws it from
 the kit's PCells with gdstk, DRC and LVS clean, and every bench simulates its extracted layout.
@@ -40,12 +42,13 @@ device stress, supply sensitivity, the plots and what changed from the published
                         v                    |             | vctl             | tp/tn   | ld_hi/ld_lo
                    refdiv4 (/4) -> clk125    +-------------|------------------+         |
                         |  (logic, retime,   |             v                            |
-                        |   lockdet)         |      lpf (R1-C1 || C2)                   |
+                        |   lockdet)         |      lpf (R1-C1-ktrim || C2)             |
                         v                    |             |                            |
                   sspll_ctrl (logic) <-------|-------------|----------------------------+
                   b3..b0, pd, hold, fll_en,  |             | vctl
                   fcp_en, ss_en, cnt_en,     |   +---- vco (npn13G2 core, varactor,
-                  cnt_clr                    +---+     4-bit cap_cmim bank) ----+ coil (pi, Q 11)
+                  cnt_clr, k2..k0 (ktrim),   +---+     4-bit cap_cmim bank) ----+ coil (pi, Q 11)
+                  sens_en (ksens)            |
                      ^          ^            |   +------------------------------+
                      |          |            | tp/tn (16 GHz)
                      |          |            v
@@ -56,7 +59,7 @@ device stress, supply sensitivity, the plots and what changed from the published
                      |          |          hdiv4 (CML /4; on the Q pair a second hdiv4, held off)
                      |          |            |
                      |          |            v
-                     |          |          cml2cmos -- fbhf (2 GHz) --+--> fcount (/2 to 1 GHz, 10-bit
+                     |          |          cml2cmos -- fbhf (2 GHz) --+--> ksens (OR ring) --> fcount (/2, 10-bit
                      |          +-------- c9..c0 ---------------------|--- count while cnt_en, cnt_clr)
                      |                                                v
                   retime <-- up/dn -- pfd <-- fb ---------------- tspc4 (/4)
