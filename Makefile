@@ -213,7 +213,7 @@ plot-noise: $(PLOT_PY) $(BIN)/sspll-model
 	$(PLOT_PYENV) $(PLOTS)/phase-noise.py doc/phase-noise.png "$(PLOT_MODEL_RUN)" build/plots/spectra-typ.txt build/plots/jitter-typ.out
 
 # --- longer runs, by hand (their results are recorded where they are used) ---
-.PHONY: tables loop-typ loop-fine decisions flow
+.PHONY: tables loop-typ loop-fine decisions flow lockdet-mm
 # The control logic through the stock OpenROAD flow, as the bench flow runs it (build/flow).
 flow: ; flow/run.sh
 # Device tables of the kit (doc/tables/*.txt, generated; see scripts/tables.sh).
@@ -234,6 +234,13 @@ loop-fine: all
 # notes/pfd-blind-share-decisions.md). No sign-off bench runs it.
 decisions: all
 	for c in typ slow fast; do benches/pfd/decisions-by-hand $$c build/sim/decisions-$$c || exit 1; done
+
+# The lock detector's window against each part's own pump null over a fixed-seed mismatch run at
+# each corner (scripts/lockdet-mm: the bench benches/lockdet/mm.sh through `signoff sim
+# benches/lockdet/mm.toml`, nominal devices and 10 samples a corner, about 4 to 5 CPU-hours; the
+# results are recorded in doc/tables/lockdet-mm.txt, which it writes). No sign-off bench runs it.
+lockdet-mm: all
+	scripts/lockdet-mm
 
 clean:
 	rm -rf $(BIN) $(OBJ)

@@ -17,7 +17,8 @@
 #     macro's wire, the sampler's input and loss, div2's input; div2, cmlbuf, hdiv4 and sspd
 #     themselves are left out), in the band and at the vctl of lock. One transient, trap, 0.3125 ps
 #     steps (200 a 16 GHz cycle, known-here.md): 2 ns to settle, then NK = 24 kicks of charge
-#     QK = 4 fC (a 1 ps current pulse of 4 mA into tp, 1.6 % of the tank's q_max of 250 fC),
+#     QK = 4 fC (a current pulse of 4.27 mA into tp, 0.94 ps at full height, one step up and one
+#     down, every corner on the step grid; 1.6 % of the tank's q_max of 250 fC),
 #     one every NCYC = 11 cycles plus 1.25/24 of a cycle of the oscillator's own period (from a
 #     2.5 ns run of the same deck without kicks), so their phases step through 1.25 cycles, which
 #     leaves room for the frequency's drift as the bias filters settle (0.16 % over the run at
@@ -92,7 +93,11 @@ nd=$root/benches/noise
 
 # Counts of the kicked run (see above).
 NK=24; NCYC=11; NB=5; A0=6; A1=10; NP=32
-QK=4e-15; IK=4e-3
+# QK: the kick's charge; H: the kicked deck's fixed step (benches/noise/osc_isf.sp's tran line);
+# IK: the pulse's height, so that its trapezoid (one step up, two at full height, one down) holds
+# QK. Every corner of the pulse lies on the step grid (tk0 and dtk are rounded to it below).
+QK=4e-15; H=0.3125e-12
+IK=$(awk -v q=$QK -v h=$H 'BEGIN { printf "%.6e", q / (3 * h) }')
 RP=463
 
 num='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
@@ -148,12 +153,16 @@ grep -q '^isf_done' "$dir/osc_f0.log" || { echo "error: osc_f0 did not finish" >
 tnom=$(awk 'NF >= 2 { t = $1; v = $2; if (n++ && pv <= 0 && v > 0 && t > 1.5e-9) { c = pt + (0 - pv) * (t - pt) / (v - pv); if (!k++) c0 = c; c1 = c }
   pt = t; pv = v } END { if (k < 10) exit 1; printf "%.6e", (c1 - c0) / (k - 1) }' "$dir/f0.dat") \
   || { echo "error: the oscillator does not oscillate in osc_f0 (fewer than 10 crossings after 1.5 ns)" >&2; exit 1; }
-tk0=$(awk -v t="$tnom" 'BEGIN { printf "%.6e", 2e-9 + 0.5 * t }')
-dtk=$(awk -v t="$tnom" -v n=$NCYC -v k=$NK 'BEGIN { printf "%.6e", (n + 1.25 / k) * t }')
+# tk0 and dtk on the step grid, so that every kick's corners fall on the deck's own time points:
+# a corner a hair off the grid stopped the kicked run with "Timestep too small" at slow (2026-12-22,
+# notes/model-noise-kick-grid.md); the rounding moves each kick by at most half a step (0.16 ps,
+# 0.9 degrees of a 16 GHz cycle) from the spacing's ideal, and the reader takes the rounded times
+tk0=$(awk -v t="$tnom" -v h=$H 'BEGIN { x = 2e-9 + 0.5 * t; printf "%.9e", int(x / h + 0.5) * h }')
+dtk=$(awk -v t="$tnom" -v n=$NCYC -v k=$NK -v h=$H 'BEGIN { x = (n + 1.25 / k) * t; printf "%.9e", int(x / h + 0.5) * h }')
 tstop=$(awk -v a="$tk0" -v d="$dtk" -v k=$NK -v t="$tnom" 'BEGIN { printf "%.6e", a + (k - 1) * d + 14 * t }')
-kicks=$(awk -v a="$tk0" -v d="$dtk" -v k=$NK -v i=$IK 'BEGIN {
+kicks=$(awk -v a="$tk0" -v d="$dtk" -v k=$NK -v i=$IK -v h=$H 'BEGIN {
   for (m = 0; m < k; m++) { c = a + m * d
-    printf "+ %.6e 0 %.6e %g %.6e %g %.6e 0\n", c - 0.6e-12, c - 0.4e-12, i, c + 0.4e-12, i, c + 0.6e-12 } }')
+    printf "+ %.9e 0 %.9e %g %.9e %g %.9e 0\n", c - 2 * h, c - h, i, c + h, i, c + 2 * h } }')
 isf_deck osc_isf "$tstop" "$kicks" isf.dat
 run osc_isf
 grep -q '^isf_done' "$dir/osc_isf.log" || { echo "error: osc_isf did not finish" >&2; exit 1; }

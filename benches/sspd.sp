@@ -120,10 +120,10 @@ xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
 * the lock detector's load as in the macro (its loads alone, not the block): on the clocks its
 * gates (its sampling-edge drivers' inputs, an inverter of pmos 5 um and nmos 1.7 um on each of
 * trk and trkb, one and2_1 input on pls) with its clocks' wire (3.4 fF each), on the pins its tank load (9.2 fF and 111 uS a side, its load bench at typ with its drivers)
-xldn vss trk vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xldp vdd trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xldnb vss trkb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xldpb vdd trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xldn vss trk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xldp vdd trk vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
+xldnb vss trkb vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xldpb vdd trkb vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
 xlda ldnc pls vdd vdd vss sg13g2_and2_1
 * wire: the lock detector's clocks, as in the macro
 cwlt trk vss 3.4f

@@ -59,9 +59,9 @@
 *   vss   ground.
 *   inp, inn  in, analog: the vco tank nodes, DC 2.5 V (vddh), about 1.0-1.3 V peak differential at
 *         16 GHz; AC-coupled inside (no DC current). Load and kick-back: figures below.
-*   trk   in, 1.2 V CMOS from the pulser (1 = track): one driver inverter's gates, pmos 5 um +
-*         nmos 1.7 um (6.7 um; the main sampler's drivers beside it take 16 um).
-*   trkb  in, its complement: the other driver's gates, the same 6.7 um.
+*   trk   in, 1.2 V CMOS from the pulser (1 = track): one driver inverter's gates, pmos 5.4 um +
+*         nmos 1.8 um (7.2 um; the main sampler's drivers beside it take 16 um).
+*   trkb  in, its complement: the other driver's gates, the same 7.2 um.
 *   pls   in, 1.2 V CMOS from the pulser: one and2_1 input (the comparators' clock).
 *   plsb  in: not used inside (no load); in the port list so the block sits on the pulser's four
 *         clocks as the sampler does.
@@ -72,19 +72,17 @@
 *   ld_hi, ld_lo  out, 1.2 V CMOS (nand2_1), static between clk125 edges: ld_hi = 1: the held
 *         difference was above +Vw (the tank's crossing came late: timing after the window);
 *         ld_lo = 1: below -Vw (early); both 0: in the window; both 1: en = 0 (a read never gives
-*         both: 0 such reads in every walk below and in the former version's).
+*         both: 0 such reads over the mismatch run's 33 parts, whose reader fails on one).
 *   Latency: ld_hi / ld_lo after the rising clk125 edge that follows reference edge n are the OR
 *         of the reads of edges n - 4 .. n - 1 (the samples at trk's fall after each of them), a
 *         side: ld_latency = 1 in the rule "the OR of edges n - ld_latency - 3 .. n - ld_latency";
 *         in-window only when all four reads were in-window. clk125 rises once every four
 *         reference edges, so each read is in exactly one clk125 read and a timing that walks half
 *         a period in a clk125 cycle cannot be read as static. The count is set by the timing
-*         (the first history flops change 0.83 to 1.61 ns after edge n, clk125 rises 0.41 to
-*         0.76 ns after its edge: the parameter deck's latency run at the three corners in the
-*         clean-clone CI run of commit 72cbd79; 0.87 to 1.49 ns on the former version) and the
-*         rule checked against every clk125 read of that run (two a corner, every edge read as
-*         its timing was set), as before against the former version's runs (the parameter deck
-*         at each corner, the walk bench at typ).
+*         (the first history flops change 0.82 to 1.60 ns after edge n, clk125 rises 0.41 to
+*         0.76 ns after its edge: the parameter deck's latency run at the three corners, figures
+*         below) and the rule checked against every clk125 read of that run (two a corner, every
+*         edge read as its timing was set), as before against the former versions' runs.
 *         After en rises, the first clk125 reads show "fired" on both sides until four reads have
 *         entered the history (the stages are cleared to "fired" while en = 0).
 *         The logic's input register takes them at the next rising clk125 edge, after edge n + 4.
@@ -105,22 +103,21 @@
 *     voltage, sources less into th than MNS sinks from tl), and 12 / 58 um read 0.962 / 0.922 /
 *     1.008 V (RW 9.7 um).
 *     CVC cap_cmim 12 x 12 um.
-*   Drivers GDP/GEP pmos 5 / 0.13 um (ng 2), GDN/GEN nmos 1.7 / 0.13 um, the main drivers' 3 : 1:
-*     each drives 8.4 um of switch gate (gtp: 4 pmos of 1.5 um and the dummy's 2 nmos of 1.2 um;
-*     gtn: 4 nmos of 0.6 um and 2 pmos of 3 um), a fan-out of 1.25 against the main drivers' 0.875
-*     (14 um on 16 um), so their edge is slower and later than the main one (gtp's mid-level rise
-*     4.0 / 5.2 / 3.1 ps after the main one at typ / slow / fast, its 20-80 % rise 23.0 / 30.9 /
-*     17.8 ps against 20.2 / 27.2 / 15.7 ps; a scratch transient of both blocks on the real pulser,
-*     no tank). Drivers in the main drivers' ratio (pmos 7.2 / nmos 2.4 um) give the same gate edges
-*     (gtp's rise within 0.2 ps of the main one at typ) but the replica then sampled 2.8 to 4.5 ps
-*     before the main sampler (window centres -3.3 / -3.9 / -3.0 ps at typ / slow / fast): each hold
-*     node carries 1.40 times the main hold node's capacitance per unit of switch width (next item),
-*     so on the same edge its switch stops following the tank earlier. The slower edge of drivers at
-*     0.7 of that ratio moves the replica's instant back onto the main sampler's: the two held
-*     differences cross zero within 0.2 ps of each other at every corner (front-end walks below; 0.8
-*     of the ratio read -1.3 ps at typ; notes/lockdet-sharp-edges.md). They load trk/trkb less than
-*     the former replica's switch gates (8.4 um a clock), and the main sampler's null in the walks
-*     lies 0.3 to 0.9 ps earlier than with those.
+*   Drivers GDP/GEP pmos 5.4 / 0.13 um (ng 2), GDN/GEN nmos 1.8 / 0.13 um, the main drivers' 3 : 1
+*     and 0.75 of their width per um of gate driven: each drives 8.4 um of switch gate (gtp: 4 pmos
+*     of 1.5 um and the dummy's 2 nmos of 1.2 um; gtn: 4 nmos of 0.6 um and 2 pmos of 3 um), so their
+*     edge is a little slower and later than the main one. The drivers set the replica's sampling
+*     instant against the main sampler's, and with it the window's place against the pump's null.
+*     In the main drivers' ratio the replica sampled 2.8 to 4.5 ps before the main sampler (window
+*     centres -3.3 / -3.9 / -3.0 ps at typ / slow / fast): each hold node carries 1.40 times the main
+*     hold node's capacitance per unit of switch width, so on the same edge its switch stops
+*     following the tank earlier. 0.7 of the ratio put the two held zero crossings within 0.2 ps of
+*     each other (notes/lockdet-sharp-edges.md). But the pump's null moves 2.7 to 2.9 ps later from
+*     vctl 0.35 to 0.70 V while the window stays put (the lock detector sees the tank, not the pump),
+*     and 0.7 left the window's centre 0.9 / 1.3 ps after the mean of the nulls at those two
+*     voltages at typ / slow. 0.75 puts the centre within 0.35 ps of that mean at every corner
+*     (figures below), and 0.8 0.65 ps before it at slow (the mismatch bench on nominal devices,
+*     notes/lockdet-mismatch.md). Their gates load trk and trkb with 7.2 um a clock.
 *   Switches TNPA ... TPNB: nmos 0.6 / 0.13 um, pmos 1.5 / 0.13 um (0.3 of the main sampler's 2 and
 *     5 um each): each hold node carries one comparator input gate (1.5 x 0.2 um), the switch's
 *     and its cancellation device's junctions: 5.23 / 5.31 / 5.21 fF at typ / slow / fast against
@@ -140,19 +137,27 @@
 *     slow / typ / fast at this source-gate voltage, notes/lockdet-corner-window.md).
 *     Mirrors MND, MNS, MNS2 nmos 2 / 1 um, MPD, MPS pmos 4 / 1 um (long, for matching).
 *   RW1/RW2 rppd 0.5 x 12.5 um: Vw = th - tl = 86.4 / 61.5 / 115.7 mV at typ / slow / fast
-*     (operating point), set for a window of about 8 ps (4 ps a side) in the front-end walks, the
-*     middle of the design target's 6 to 10 ps: 9.7 um (the former size, 67.8 / 48.2 / 91.2 mV) read
-*     6 / 6 / 7 ps wide at typ / slow / fast, 14 um 9 / 8 / 10 ps with the fast lower edge at -5.4
-*     ps, 12.5 um 8 / 8 / 9 ps walking later and 7 / 7 / 8 ps walking earlier (figures below). Vw's
-*     ratio over the corners, 0.712 / 1 / 1.34 at slow / typ / fast, against the replica's held
-*     slope at its zero crossing in those walks, 17.4 / 25.7 / 32.5 mV/ps (0.68 / 1 / 1.26). MPS
-*     keeps 0.164 to 0.173 V of source-drain voltage.
-*   Comparator (sarm): input devices nmos 1.5 / 0.2 um (sigma of the threshold voltage 3.9 mV um /
-*     sqrt(W L) = 7.1 mV each, kit mismatch parameters; four of them set the comparator's offset,
-*     about 14 mV, against a held slope of 17 to 34 mV/ps in the walks below, so about 0.4 to 0.8 ps
-*     a sigma), a gate small enough to keep the hold node, and with it the tank load, small; tail
-*     nmos 2 / 0.13 um; latch nmos and pmos 1 / 0.13 um; reset pmos 0.5 / 0.13 um (minimum length
-*     for speed: the read settles within about 100 ps of ck's rise at typ).
+*     (operating point), set for a window of about 8 ps (4 ps a side), the middle of the design
+*     target's 6 to 10 ps, in the former version's front-end walks: 9.7 um read 6 / 6 / 7 ps wide
+*     at typ / slow / fast, 14 um 9 / 8 / 10 ps (notes/lockdet-header-history-3.md). At the loop's
+*     amplitude the mismatch run reads 9.0 / 9.0 / 8.0 ps (figures below). Vw's ratio over the
+*     corners, 0.712 / 1 / 1.34 at slow / typ / fast, against the replica's held slope at its zero
+*     crossing in those walks, 17.4 / 25.7 / 32.5 mV/ps (0.68 / 1 / 1.26). MPS keeps 0.164 to
+*     0.173 V of source-drain voltage.
+*   Comparator (sarm): input devices nmos 1.5 / 0.2 um, a gate small enough to keep the hold node,
+*     and with it the tank load, small. Larger inputs, 3 / 0.3 um, divided the held node's signal by
+*     about 2 when the comparator fired, and widened the window as much (notes/lockdet-mismatch.md).
+*     Tail nmos 1.5 / 0.13 um; latch nmos 3 / 0.26 um; latch pmos 1 / 0.13 um; reset pmos
+*     0.5 / 0.13 um. Why the latch nmos are large:
+*       - each side's current is shared by its signal input and its reference input, so the inputs
+*         give little gain before the latch decides;
+*       - a latch nmos's mismatch then reaches the input doubled: a 10 mV offset on one's gate moved
+*         the threshold by 20 mV, against 12 mV for the held input and 8 mV for the reference input;
+*       - at 1 / 0.13 um (the former size, where the 2 nm length mismatch also weighs) they set most
+*         of the comparator's offset: 30 to 50 mV rms at slow on ideal inputs, against 16.6 mV at
+*         3 / 0.26 um with the tail at 1.5 um (5 seeds).
+*     It decides within 361 ps of its clock's source edge at slow, against 667 ps at the former
+*     sizes (a scratch deck of one comparator, notes/lockdet-mismatch.md).
 *   Logic: kit cells of the smallest drive (and2_1, inv_1, nor2_1, dfrbp_1, or4_1, nand2_1): every
 *     node is internal or drives one to three gates (ckb: eight flop clocks); the outputs drive
 *     the logic's input register.
@@ -161,118 +166,74 @@
 *   mid-level crossing (after its 50 ohm) to the next rising zero crossing of v(inp) - v(inn) at the
 *   pins; the pump null is the dt where the main sampler's mean current into vctl crosses zero
 *   rising; every window edge below is dt - null in ps. An edge is the midpoint between the last
-*   reference cycle read out of the window and the first read in it: the front-end walks below
+*   reference cycle read out of the window and the first read in it: the mismatch bench's walks
 *   step 1 ps a reference edge, so each edge is known to +-0.5 ps.
 *
-* Measured figures of this version (the drivers, vcm 0.99 V, RW1/RW2 12.5 um; schematic: this
-*   block's front end beside circuits/sspd.spice with its own sampling-edge drivers, not the drawn
-*   sampler's extraction): front-end walks, benches/lockdet/run.sh CORNER 0 RUNDIR 20 1.0 with
-*   LD_DECK=walkfe, LD_ONE=1 and LD_START_PS = 19.0 / 24.3 / 34.8 ps (the null less 10 ps), and the
-*   same walked earlier (WALK_PS -1.0 from 39.5 / 44.8 / 55.3 ps, read in the order of dt; its grid
-*   lies 0.5 ps off the first's): lockdet_fe and sspd side by side on the tank at 1.16 to 1.18 V
-*   peak differential at the pins, the real pulser, nominal devices, 21 measured reference cycles;
-*   scratch folders f2/w-CORNER and f2/w-CORNER-rev, not kept:
+* Figures of this version (schematic, beside the drawn sampler's extraction unless said):
+*   The mismatch run (make lockdet-mm: benches/lockdet/mm.sh through `signoff sim
+*   benches/lockdet/mm.toml`, recorded in doc/tables/lockdet-mm.txt with its run; scratch folders
+*   not kept). This block's front end and first flops (the view lockdet_reads) beside the sampler
+*   on their pulser and bias block, the tank at the loop's amplitude, every part read at its own
+*   settled pump null at vctl 0.35 and 0.70 V, the window walked 1 ps a reference edge (each edge
+*   +-0.5 ps); times are dt in ps:
 *                                   typ              slow             fast
-*   pump null (dt), later / earlier 29.10 / 28.52    34.35 / 33.83    44.82 / 44.29  ps
-*   window, walking later           -3.41 / +4.61    -3.34 / +4.67    -4.41 / +4.60  ps
-*     width / centre                8.01 / +0.60     8.01 / +0.67     9.01 / +0.09   ps
-*   window, walking earlier         -3.12 / +3.87    -3.11 / +3.88    -4.16 / +3.83  ps
-*     width / centre                6.99 / +0.38     6.99 / +0.38     7.99 / -0.17   ps
-*   read below / above the window   lo / hi in every walk; reads with both flags: 0
-*   held zero crossings, ps from the null (later / earlier):
-*     replica's                     +0.39 / +0.35    +0.51 / +0.48    -0.38 / -0.38  ps
-*       its slope                   25.7 mV/ps       17.4 mV/ps       32.5 mV/ps
-*     main sampler's                +0.46 / +0.50    +0.39 / +0.44    -0.25 / -0.18  ps
-*   pins (mean, peak differential)  1.165 / 1.162    1.159 / 1.157    1.180 / 1.178  V
-*   front end's supply (mean)       104.4 / 104.3    91.2 / 91.2      124.9 / 124.7  uA
-*   CPU time of the run             117 / 118        118 / 123        124 / 121      s (user + sys)
-*   The window follows the replica's held zero crossing, within 0.2 ps of the main sampler's at
-*   every corner; the pump's null lies 0.35 to 0.51 ps from that. Against the block's design target
-*   (3 to 5 ps a side, the centre within 1.5 ps of the null): met at every corner in both directions
-*   (narrowest side 3.11 ps, widest 4.67 ps, centres -0.17 to +0.67 ps), each edge known to +-0.5
-*   ps. So 80 consecutive in-window reads (640 ns) certify 10.9 to 14.1 ppm (the width over 640 ns;
-*   15.7 / 15.5 / 12.5 ppm at typ / slow / fast on the parameter deck's widths below).
-*   The two directions put the null 0.5 to 0.6 ps apart, the lower edges (in dt) 0.3 ps and the
-*   upper ones 1.3 ps apart at every corner, the latter more than the two grids' quantisation allows
-*   (1 ps): a read near the upper edge depends on the walk's direction. The held slope, and with it
-*   the window's width in ps, follows the tank's amplitude: at the loop's own (corner_amp of
-*   benches/corners.sh, 1.04 / 1.02 / 1.27 V peak differential) the window should be about 12 %
-*   wider at typ and slow and 7 % narrower at fast; the parameter deck there (below: the front
-*   end with its first flops beside the drawn sampler's extraction, a 2 ps grid, so not like for
-*   like) read it 25 % / 24 % wider and 11 % narrower than these walks walking later. The pump
-*   nulls are those of the main sampler with this block on the same clocks and tank: the former
-*   replica's switch gates had put them 0.58 / 0.88 / 0.30 ps later (29.68 / 35.23 / 45.12 ps).
-*   The former version's figures, and the walks that led here, are in notes/lockdet-sharp-edges.md;
-*   the earlier versions' in notes/lockdet-history.md.
-*
+*   nominal: nulls at 0.35 / 0.70 V 30.910 / 32.702  36.000 / 38.820  46.236 / 47.390
+*     window                        27.197 / 36.196  33.249 / 42.250  42.894 / 50.894
+*     least margin, width, centre   3.494, 9.0, -0.11  2.751, 9.0, +0.34  3.343, 8.0, +0.08
+*   10 fixed-seed samples a corner:
+*     reads out at the nulls        0 of 80          0 of 80          0 of 80
+*     least margin                  2.706            0.853            2.369
+*     widths                        8.0 to 12.0      7.0 to 13.0      7.0 to 12.0
+*   (margin: a null's distance to the nearer edge, the least of the two nulls; centre: the
+*   window's centre less the two nulls' mean.) Every part holds its null in the window, but not
+*   with the design's margin of 1.0 ps at slow, and three parts' windows are 12 to 13 ps wide
+*   against the design's 12.0 (the certificate: signoff/pending, notes/lockdet-mismatch.md).
+*   The spread is about 1.3 ps an edge at slow: the comparators about 0.9 ps, the replica's own
+*   track-and-hold about 0.7 ps, the sampler and its pump about 0.5 ps (that note's split runs).
 *   Load and kick-back (benches/lockdet/load.sh CORNER RUNDIR, deck benches/lockdet/load.sp: the
 *   real pulser and refdiv4; one copy on ideal 16 GHz sines of 1.2 V peak differential, the
-*   fundamental of its pin currents over 4 ns; one on an undriven tank, peak-to-peak of a pin over
-*   a reference cycle; one with en = 0; 10.6 ns; this version, schematic, scratch folders
-*   f2/load-CORNER, not kept; the former version's figures in brackets, from its runs of
-*   2026-12-20, notes/lockdet-sharp-edges.md):
+*   fundamental of its pin currents over 4 ns; one on an undriven tank, the peak-to-peak of a pin
+*   over a reference cycle; one with en = 0; 10.6 ns; scratch folders, not kept, 2026-12-22):
 *                                   typ              slow             fast
-*   tank load, inp / inn            9.35 / 9.33      9.58 / 9.57      9.10 / 9.07   fF
-*                                   (8.87 / 8.87)    (9.09 / 9.10)    (8.72 / 8.75)
+*   tank load, inp / inn            9.35 / 9.33      9.58 / 9.56      9.10 / 9.08   fF
 *   loss, inp / inn                 110 / 111        117 / 117        93 / 91       uS
-*                                   (104 / 103)      (99 / 99)        (99 / 101)
-*   kick-back on one pin            2.63 (1.09)      1.46 (0.62)      4.36 (2.22)   mV p-p
-*     differential                  below 1e-8 mV p-p at every corner (the nominal block is
-*                                   symmetric)
-*   supply, en = 1 (ideal drive)    199.6 (176.3)    179.6 (164.2)    265.4 (204.3) uA
-*   supply, en = 0                  57.0 (35.5)      46.8 (27.0)      72.9 (49.3)   uA (reference,
-*                                   dividers, drivers)
+*   kick-back on one pin            2.62             1.72             4.44          mV p-p
+*     differential                  below 1e-7 mV p-p at every corner
+*   supply, en = 1 (ideal drive)    212.4            193.6            277.7         uA
+*   supply, en = 0                  57.5             47.3             73.4          uA
 *   ld_hi, ld_lo with en = 0        at vdd (lowest 1.1998 / 1.1398 / 1.2597 V after 2 ns)
-*   CPU time of the run             384              348              356           s
-*   The drivers now take from this block's supply the charge of the switch gates that the pulser
-*   gave before (21.5 / 19.8 / 23.6 uA more with en = 0, mostly theirs); the kick-back on one pin
-*   (common mode) doubled, the differential one stays nil (the cause was not isolated: the
-*   drivers' sharper edges on the switch gates and vcm are what changed); the tank load rose by
-*   0.4 to 0.5 fF a side (vcm 0.99 V: the switches' channels and junctions on sp/sn), which lowers
-*   the bands a little (the loop's presets were not made again here).
-*   The load over each 62.5 ps carrier period through the reference period (a scratch deck of the
-*   block alone on the load deck's ideal sines, the real pulser and refdiv4, 4.5 to 10.5 ns, the
-*   periods wholly inside each phase; folders phase/new-CORNER, not kept):
+*   CPU time of the run             540              529              519           s
+*   The tank load is that of the former sizes to 0.02 fF, so the loop's presets stand; the
+*   comparators' larger latch and the drivers draw 13 to 14 uA more with en = 1.
+*   The parameter deck (benches/params/lockdet.sh inside the bench model, the entries the model
+*   uses: this block's front end and first flops beside the drawn sampler's extraction on one tank
+*   at the loop's amplitude, 2 ps a reference edge across both crossings, each edge +-1 ps; the
+*   whole block for the latency), scratch runs of the bench model, 2026-12-22 (the committed
+*   tests/cases/model/params-*.txt; model figures), dt - null in ps:
 *                                   typ              slow             fast
-*   tracking                        9.21 fF, 111.4   9.43 fF, 119.8   8.95 fF, 91.6  uS
-*   holding                         9.16 fF, 111.2   9.39 fF, 118.1   8.88 fF, 93.6  uS
-*   periods with a trk edge         8.91 fF, 93.1    9.12 fF, 92.5    8.82 fF, 93.0  uS
-*   CPU time                        117              110              126            s
-*   The former version on the same deck at typ (folder phase/old-typ, 104 s): tracking 8.67 fF,
-*   107.3 uS; holding 8.81 fF, 109.7 uS; periods with a trk edge 8.51 fF, 77.8 uS. The two phases
-*   now differ by 0.05 fF and 0.2 uS a side (0.14 fF and 2.4 uS before): the dummy's switches share
-*   the replica's drivers, so the load hands over at one instant, as the main sampler's does.
-*
-* Costs: the front-end walk (20 cycles, 50 ns) 117 to 124 s, the load bench 348 to 384 s (both
-*   above); the parameter deck (benches/params/lockdet.sh, the whole block) 265 / 243 / 238 s at
-*   typ / slow / fast in the clean-clone CI run of commit 72cbd79 (264 s at typ by hand); the costs
-*   of the earlier versions' decks are in notes/lockdet-history.md and notes/lockdet-bench-cost.md.
-* The parameter deck (benches/params/lockdet.sh with the corner's models, every circuit and the
-*   drawn sampler's extraction with the sink mirror 1:1, at the loop's tank amplitude, the
-*   sampler characteristic's lead-ins of benches/corners.sh): the bench model's run of it in the
-*   clean-clone CI run of commit 72cbd79 (run folders build/signoff/sspll/spec/model/CORNER/
-*   model-params/lockdet; model figures, the entries the model uses; scratch runs of 2026-12-22
-*   read the same to two decimals), from the pump null (26.798 / 32.147 / 43.361 ps), typ / slow /
-*   fast: window -3.445 / +6.573, -4.433 / +5.510, -4.328 / +3.684 ps (10.02 / 9.94 / 8.01 ps
-*   wide, centres +1.56 / +0.54 / -0.32 ps), the opposite window +27.842 / +37.810, +28.780 /
-*   +36.744, +26.911 / +34.918 ps (21.2 to 23.3 ps between the two), ld_latency 1 at every
-*   corner; the replica's held zero crossing +0.84 / +0.39 / -0.00 ps from the null (21.8 / 14.5 /
-*   33.2 mV/ps); pins 1.019 / 0.992 / 1.258 V peak differential. Against the design target (3 to
-*   5 ps a side, the centre within 1.5 ps of the null) the centre at typ is 0.06 ps over, the
-*   upper side 1.57 ps over at typ and 0.51 ps at slow; fast is met (each edge +-1 ps, the deck's
-*   2 ps step).
-* In the closed loop on transistors (bench loop: this block's front end and first flops on
-*   transistors beside the drawn sampler's extraction, the back end by its rule; the same CI run):
-*   5 reads over the final 20 reference cycles and none out of the window at every corner, 2 / 2
-*   / 1 out over the 24 cycles after the 12 ps reference step; the reference spur -47.266 /
-*   -44.182 / -47.586 dBc at typ / slow / fast.
-*
-* Not run with this version: the whole-block walk bench (LD_DECK=walk: the block's supply with
-*   its flops; the parameter deck above covers the latency check and the window at the opposite
-*   crossing), the drawn sampler's extraction in the front-end walks above (they include
-*   circuits/sspd.spice; the parameter deck and the loop bench take the extraction), the drawn
-*   block (no layout), mismatch seeds (3 a corner exist from the version with nand latches;
-*   notes/lockdet-history.md), other tank amplitudes, supply and temperature steps.
+*   pump null (dt)                  27.267           32.807           43.716
+*   window at the lock crossing     -3.913 / +4.101  -5.092 / +4.851  -4.681 / +3.331
+*     width / centre                8.01 / +0.09     9.94 / -0.12     8.01 / -0.68
+*   window near the opposite one    27.374 / 35.360  26.096 / 36.085  26.558 / 34.565
+*   ld_latency                      1                1                1
+*   first flops change after edge n 1120 - 1136      1575 - 1595      821 - 830  ps
+*   clk125 rises after its edge     550              764              405        ps
+*   retiming setup / hold margin    1414 / 570       1169 / 811       1576 / 415 ps
+*   pins (mean, peak differential)  1.019            0.992            1.258      V
+*   Its widths and the mismatch run's nominal ones differ by up to 1 ps, within their grids' +-1
+*   and +-0.5 ps an edge (the deck holds vctl at the corner's preset, the mismatch bench at 0.35
+*   and 0.70 V).
+*   In the closed loop on transistors (bench loop: the front end and first flops beside the drawn
+*   sampler's extraction, the back end by its rule) the reads at lock and after the 12 ps step are
+*   the project's rows lockdet_locked, lockdet_reads and lockdet_step (their figures: the README's
+*   results, from the recorded CI run).
+* Not run with this version: the whole-block walk bench (LD_DECK=walk: the block's supply with its
+*   flops; the parameter deck covers the latency check and the window at the opposite crossing),
+*   the front-end walk bench (benches/lockdet/run.sh, LD_DECK=walkfe: the mismatch bench reads the
+*   same windows at each part's own null), the drawn block (no layout), other tank amplitudes,
+*   supply and temperature steps. The former version's figures are in
+*   notes/lockdet-header-history-3.md, the earlier ones in notes/lockdet-sharp-edges.md and
+*   notes/lockdet-history.md.
 .subckt lockdet vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo
 xfe vdd vss inp inn trk trkb pls en qh qhb ql qlb ck lockdet_fe
 * the last four reference edges' reads, shifted on the comparators' reset (ck falling, with pls):
@@ -324,10 +285,10 @@ xcth th vss cap_cmim w=8u l=8u
 xctl tl vss cap_cmim w=8u l=8u
 * sampling-edge drivers, as the main sampler's: gtp = not trk (switch pmos, dummy nmos), gtn = not
 * trkb (switch nmos, dummy pmos); 0.7 of the main drivers' ratio to their gate load (header)
-xgdp gtp trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xgdn gtp trk vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xgep gtn trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xgen gtn trkb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xgdp gtp trk vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
+xgdn gtp trk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xgep gtn trkb vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
+xgen gtn trkb vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
 * replica track-and-hold, two channels from sp/sn (a: comparator hi, b: comparator lo), so that
 * neither comparator kicks the other's hold nodes; each tracks while trk = 1 (gtn = 1, gtp = 0)
 xtnpa sp gtn hpa vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -380,13 +341,13 @@ xsl2 ql bil qlb vdd vss sg13g2_nor2_1
 
 * StrongARM latch with two input pairs: a falls (b stays high) when v(i1) + v(i2) > v(i3) + v(i4)
 .subckt sarm vdd vss ck i1 i2 i3 i4 a b
-xt t ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xt t ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xm1 da i1 t vss sg13_lv_nmos w=1.5u l=0.2u ng=1
 xm2 da i2 t vss sg13_lv_nmos w=1.5u l=0.2u ng=1
 xm3 db i3 t vss sg13_lv_nmos w=1.5u l=0.2u ng=1
 xm4 db i4 t vss sg13_lv_nmos w=1.5u l=0.2u ng=1
-xn5 a b da vss sg13_lv_nmos w=1u l=0.13u ng=1
-xn6 b a db vss sg13_lv_nmos w=1u l=0.13u ng=1
+xn5 a b da vss sg13_lv_nmos w=3u l=0.26u ng=1
+xn6 b a db vss sg13_lv_nmos w=3u l=0.26u ng=1
 xp7 a b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xp8 b a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr1 a ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

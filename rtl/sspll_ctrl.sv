@@ -252,9 +252,12 @@
 //     held through PD and BIAS until the first read.
 //   LCERT = 80 reads (CERT): each the OR of four reference edges, so 80 reads cover 320 edges,
 //     640 ns (80 x 8 ns; 624 ns at 512.5 MHz); a loop off by e walks e x 640 ns: they certify
-//     e < width / 640 ns; lockdet's widths 10.0 / 8.0 / 6.0 ps at typ / slow / fast (its parameter
-//     deck at the loop's amplitude in the bench model of the clean-clone CI run of commit 7b3088d,
-//     the ld_win_* entries of tests/cases/model/params-*.txt) give 15.6 / 12.5 / 9.4 ppm, below 20. CERT's count: LCERT >= 61 to lock.
+//     e < width / 640 ns; lockdet's widths 8.0 / 9.9 / 8.0 ps at typ / slow / fast (its parameter
+//     deck at the loop's amplitude in scratch runs of the bench model, 2026-12-22, the ld_win_*
+//     entries of tests/cases/model/params-*.txt) give 12.5 / 15.5 / 12.5 ppm at 500 MHz and at most
+//     15.9 ppm at 512.5 MHz, below 20; over a fixed-seed mismatch run the widths reach 12 to 13 ps
+//     on three of 30 parts (doc/tables/lockdet-mm.txt), about 20 ppm. CERT's count: LCERT >= 61 to
+//     lock.
 //   hchk = 80 cycles ((HAND[3:0] + 4) x 8): the slow-side check. In the model at slow the loop
 //     grabs from S at -0.43 % (487.5 MHz, band 6 at mid-rail) with its run started 62 to 74 cycles
 //     after ss_en (the logic bench's delay_487.5_*, state_487.5_*: lock 3.430 to 3.528 us); a
@@ -362,7 +365,7 @@
 //   left the window comes at most 1 cycle later (one read a cycle), the LOUT-th LOUT - 1 cycles
 //   after it, each ld_lat late at the input flops, then the state register and lol's output flop
 //   (2): 1 + (LOUT - 1) + ld_lat + 2.
-//   At 20 ppm, widths 10.0 / 8.0 / 6.0 ps (typ / slow / fast): 500 / 400 / 300 ns + LOUT + ld_lat
+//   At 20 ppm, widths 8.0 / 9.9 / 8.0 ps (typ / slow / fast): 400 / 500 / 400 ns + LOUT + ld_lat
 //   + 2 cycles.
 //   (tests/logic/ctrl_tb.sv checks this bound at 20 ppm, 100 ppm, 0.1 % and 2.5 %.)
 //

@@ -42,10 +42,10 @@ xs vdd vss inp inn trk trkb pls plsb en ib_ss vctl sspd
 * and on the pins its tank load from its load bench at typ (9.2 fF and 111 uS a side, its load bench at typ with its drivers); the block in
 * every copy tripled this deck's CPU time (about 12 CPU-minutes a call in the CI run of commit
 * 29307d3, against 250 to 320 s before it)
-xldn vss trk vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xldp vdd trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xldnb vss trkb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xldpb vdd trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xldn vss trk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xldp vdd trk vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
+xldnb vss trkb vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xldpb vdd trkb vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
 xlda ldnc pls vdd vdd vss sg13g2_and2_1
 cwlt trk vss 3.4f
 cwltb trkb vss 3.4f
@@ -96,10 +96,10 @@ xs vdd vss inp inn trk trkb pls plsb en ibi vctl sspd
 * and on the pins its tank load from its load bench at typ (9.2 fF and 111 uS a side, its load bench at typ with its drivers); the block in
 * every copy tripled this deck's CPU time (about 12 CPU-minutes a call in the CI run of commit
 * 29307d3, against 250 to 320 s before it)
-xldn vss trk vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xldp vdd trk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xldnb vss trkb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xldpb vdd trkb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xldn vss trk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xldp vdd trk vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
+xldnb vss trkb vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xldpb vdd trkb vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
 xlda ldnc pls vdd vdd vss sg13g2_and2_1
 cwlt trk vss 3.4f
 cwltb trkb vss 3.4f
