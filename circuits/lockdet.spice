@@ -182,7 +182,7 @@
 *     least margin, width, centre   3.494, 9.0, -0.11  2.751, 9.0, +0.34  3.343, 8.0, +0.08
 *   10 fixed-seed samples a corner:
 *     reads out at the nulls        0 of 80          0 of 80          0 of 80
-*     least margin                  2.706            0.853            2.369
+*     least margin                  2.706            0.853            2.394
 *     widths                        8.0 to 12.0      7.0 to 13.0      7.0 to 12.0
 *   (margin: a null's distance to the nearer edge, the least of the two nulls; centre: the
 *   window's centre less the two nulls' mean.) Every part holds its null in the window, but not

@@ -135,17 +135,17 @@
 // Results (build/bin/logic_bench tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
 // tests/cases/model/params-fast.txt, the model's figures, not a circuit run; not timed): on the
 // files that benches/model-params.sh wrote in scratch runs of the bench model on the circuits of
-// the commit that added the gain calibration (their first lines name the runs: the gain sensor's
-// ksens_f and the trim's lpf_r1_code measured, the band tables with five points a band), with this
-// file, rtl/sspll_ctrl.sv (KT1..KT7 = 124 142 160 177 220 287 354, KC0..KC7 = 4 4 4 3 4 5 6 7) and
-// src/model/ of that commit:
-//   failures = 4, cal_fail_cases = 15, cases = 3996; 4 cases failed (typ 2, slow 1, fast 1), no
-//   gain-calibration check failed. The misses: ref_mid8-0.01%_drawn at typ (491.529 MHz, band 8,
-//   the helper's wake drawn, seed 211) shows lock at 2.873 us and then 1954 cycle slips, the first
-//   at 2.907 us, with lock high: a lock-flag lie; three references next to the bank's ends lock
-//   after 4 us: bank_lo15+0.10% at typ 4.148 us, bank_hi0-0.10% at slow 4.599 us, bank_hi0-0.40%
-//   at fast 5.171 us. Not traced further here. Lock times where a band reaches: typ 2.755 / 2.864
-//   / 4.148 us (min / median / max), slow 2.765 / 2.896 / 4.599, fast 2.755 / 2.872 / 5.171.
+// commit b6b23a3 (their first lines name the runs: the lock detector's comparators resized and its
+// window re-centred, its windows 8.0 / 9.9 / 8.0 ps wide at typ / slow / fast), with this file,
+// rtl/sspll_ctrl.sv and src/model/ of that commit:
+//   failures = 4, cal_fail_cases = 15, cases = 3996; 4 cases failed (typ 1, slow 2, fast 1), no
+//   gain-calibration check failed. Every miss is a reference next to the bank's ends that locks
+//   after 4 us: bank_lo15+0.10% at typ 4.157 us, bank_hi0-0.10% at slow 4.668 us and
+//   bank_lo15+0.10% at slow 4.010 us, bank_hi0-0.40% at fast 5.171 us. Not traced further here.
+//   Lock times where a band reaches: typ 2.755 / 2.856 / 4.157 us (min / median / max), slow
+//   2.765 / 2.896 / 4.668, fast 2.755 / 2.871 / 5.171. The former files' lock-flag lie at typ
+//   (ref_mid8-0.01%_drawn) is gone: with typ's window 8.0 ps wide against 10.0, the certificate is
+//   tighter.
 //   Built-in (make test-logic): failures = 0 of 1302 cases, cal_fail_cases = 5.
 // The results of earlier runs (before the calibration, and with its first placeholder table and
 // files): notes/logic-bench-results-history.md.

@@ -269,7 +269,7 @@ The levels above the leaves, `tspc4` (two tspc2, 2 GHz to 500 MHz: `vdd vss clk 
 | pfd | vdd | vdd vss ref fb en up dn | phase-frequency detector of two kit flip-flops (D tied to vdd), reset together by one kit gate (sg13g2_a21oi_2: RESET_B = NOT((up AND dn) OR NOT en)) with no delay cell: the reset's delay is that gate's and the flops' own reset-to-Q (about 300 ps at typ), and each output reaches the rail before the reset acts, so no runt; on ref and fb each divided by 4 by two tspc2 stages inside the block: one comparison per clk125 cycle, so the share of wrong-sign decisions falls from b / 2 ns to b / 8 ns (b the detector's blind time; notes/pfd-blind-share-decisions.md). The ref-side divider is released only after fb's first rising edge after en (a kit flop clocked by the fb divider, retimed on ref's falling edge): it counts the ref edges later than that edge plus t_rel = 1.50 / 1.71 / 1.36 ns (typ / slow / fast), so the first compared pair lies at ref - fb in (t_rel - 2 ns, t_rel], not at the dividers' start phase (its header, benches/pfd/pfd_release.sp) |
 | fllcp | vdd | vdd vss up dn en hold ib vctl | dead-zone helper pump; hold ties vctl to mid-rail; its en is the macro's fcp_en (pumps only with en = 1 and hold = 0) |
 | retime | vdd | vdd vss up dn clk dec_up dec_dn | transistor flops retiming the detector's decisions into clk125 |
-| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks: an AC-coupled replica track-and-hold that follows the main sampler: sampling-edge drivers of its own (pmos 5 / nmos 1.7 um, 0.7 of the main drivers' ratio to their gate load, since its hold node carries 1.40 times the main one's capacitance per unit of switch width and so stops following the tank earlier on the same edge; notes/lockdet-sharp-edges.md), the sampler's gate mapping and its vcm (0.99 V at typ, RV1 10 um); a dummy track-and-hold on the drivers' other outputs, so that the tank's load stays the same in both phases (9.21 fF tracking, 9.16 fF holding a side at typ, a scratch deck of its header on the schematic; without the dummy the load switched each reference period and the loop's reference spur read -29.5 dBc: notes/lockdet-spur.md); two StrongARM comparators on its held difference against +-Vw (RW1/RW2 12.5 um, set for a window of about 8 ps), each comparator output through an inverter into a nor set-reset latch (the same load whatever the latch holds, so no read memory: notes/lockdet-read-memory.md), a four-edge history of kit flops a side ORed (or4_1) and retimed into clk (clk125); en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude are the parameter deck's (benches/params/lockdet.sh, inside the bench model: the ld_win_* entries of the CI run's parameter files, model figures): on this version they are the next CI run's. On the schematic beside circuits/sspd.spice at 1.16 to 1.18 V peak differential (its header's front-end walks, 1 ps a reference edge, scratch runs for commit 5629b03, the sampler's N2 then at 3.55 um, whose move to 4 um puts the null about 0.8 / 1.8 / 0.45 ps later, benches/corners.sh's header): -3.41 / +4.61, -3.34 / +4.67, -4.41 / +4.60 ps from the pump's null at typ / slow / fast walking later (8.0 / 8.0 / 9.0 ps wide), 7.0 / 7.0 / 8.0 ps wide walking earlier, within the block's design target (3 to 5 ps a side, the centre within 1.5 ps of the null) at every corner; at the loop's lower amplitude the header expects them about 12 % wider at typ and slow and 7 % narrower at fast (not run). Tank load 9.35 / 9.58 / 9.10 fF a side, 199.6 / 179.6 / 265.4 uA from vdd with en = 1 and 57.0 / 46.8 / 72.9 uA with en = 0 (its load bench on ideal drive, schematic, the same scratch runs); not run on this version: the whole-block walk bench, the loop bench, mismatch (its header) |
+| lockdet | vdd | vdd vss inp inn trk trkb pls plsb en clk ld_hi ld_lo | lock detector on the tank (tp/tn) and the pulser's four clocks. An AC-coupled replica track-and-hold that follows the main sampler: sampling-edge drivers of its own (pmos 5.4 / nmos 1.8 um, 0.75 of the main drivers' ratio to their gate load, so that the window's centre lies within 0.35 ps of the mean of the pump's nulls at vctl 0.35 and 0.70 V at every corner), the sampler's gate mapping and its vcm (0.99 V at typ, RV1 10 um). A dummy track-and-hold on the drivers' other outputs keeps the tank's load the same in both phases (without it the loop's reference spur read -29.5 dBc: notes/lockdet-spur.md). Two StrongARM comparators on its held difference against +-Vw (RW1/RW2 12.5 um), their latch nmos 3 / 0.26 um and tail 1.5 um: at 1 / 0.13 um the latch nmos set most of the comparators' offset, 30 to 50 mV rms at slow (notes/lockdet-mismatch.md). Each comparator output goes through an inverter into a nor set-reset latch (the same load whatever the latch holds: notes/lockdet-read-memory.md), then a four-edge history of kit flops a side, ORed (or4_1) and retimed into clk (clk125). en (ss_en) = 0 gives ld_hi = ld_lo = 1, "no read"; ld_hi = 1 late, ld_lo = 1 early, both 0 in the window. The rising clk125 edge after reference edge n shows the OR of the reads of edges n - 4 .. n - 1 (ld_latency = 1). Its windows at the loop's tank amplitude are the parameter deck's (benches/params/lockdet.sh, inside the bench model; the ld_win_* entries, model figures): -3.91 / +4.10, -5.09 / +4.85 and -4.68 / +3.33 ps from the pump's null at typ / slow / fast (8.0 / 9.9 / 8.0 ps wide; scratch runs of the bench model of 2026-12-22, the committed tests/cases/model/params-*.txt). Under mismatch (make lockdet-mm, doc/tables/lockdet-mm.txt: each part at its own settled pump null at vctl 0.35 and 0.70 V, nominal devices and 10 fixed-seed samples a corner, beside the drawn sampler's extraction): every part reads 0 out of the window at its null. The least margin to an edge is 2.71 / 0.85 / 2.39 ps at typ / slow / fast and the widths are 7 to 13 ps. The design's margin of 1.0 ps and width of 12.0 ps are missed (signoff/pending: lockdet_mismatch_margin, lockdet_mismatch_width). Tank load 9.35 / 9.58 / 9.10 fF a side; 212.4 / 193.6 / 277.7 uA from vdd with en = 1 and 57.5 / 47.3 / 73.4 uA with en = 0 (its load bench on ideal drive, schematic, scratch runs). Not run on this version: the whole-block walk bench (its header) |
 | fcount | vdd | vdd vss clk en clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 | the band search's frequency counter: a tspc2 prescaler halves clk (fbhf, the helper's 2 GHz) to 1 GHz, a two-flop synchroniser of en (cnt_en) and a 10-bit counter of kit flops count its rising edges while the synchronised en is high; clr (cnt_clr) clears asynchronously; 8 counts a clk125 cycle at f_osc = 32 f_ref, outputs static 6 ns after en falls (384 of 384 at W = 48 at every corner, its header) |
 
 Macro: `sspll vdd vddh vss ref ck0 ck90 ck180 ck270 clk125 b3 b2 b1 b0 pd hold fll_en fcp_en ss_en
@@ -772,6 +772,11 @@ what is left: the rows' own evidence, each deck already cut to the points its fi
 the repeats across benches that the sign-off's layout keeps, each bench simulating what it prints).
 
 `make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
+`make lockdet-mm` runs the lock detector's mismatch run (benches/lockdet/mm.sh through `signoff
+sim benches/lockdet/mm.toml`: 33 parts of 5 to 8 CPU-minutes each, about 40 minutes on 8 cores)
+outside CI, whose 2-core budget it would break, and records its results in
+doc/tables/lockdet-mm.txt; it exits non-zero when one of its rows is missed, with the table
+written.
 
 While designing, `signoff sim signoff/sspll.toml BENCH --corner typ` runs one bench at one corner;
 `scripts/sim DECK CORNER RUNDIR` runs a development deck by hand and `scripts/loop-by-hand CORNER`

@@ -31,7 +31,7 @@ ld_hi ld_lo cnt_en cnt_clr c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 k2 k1 k0 sens_en`.
 
 | pin | dir | level | load or drive | what it is |
 |---|---|---|---|---|
-| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (199.6 / 179.6 / 265.4 uA at typ / slow / fast with en = 1 and 57.0 / 46.8 / 72.9 uA with en = 0, on ideal drive: its header's load bench, transistors, schematic, scratch runs for commit 5629b03; the former block read 182.7 / 163.3 / 210.6 uA at the loop's tank amplitude in the bench model's lock detector deck of the clean-clone CI run of commit 7b3088d), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
+| vdd | supply | 1.2 V ± 5 % | the sampler, pumps, pulser, refdiv4, helper's CMOS (cml2cmos, tspc4, pfd, retime), fllcp, bias, lockdet (212.4 / 193.6 / 277.7 uA at typ / slow / fast with en = 1 and 57.5 / 47.3 / 73.4 uA with en = 0, on ideal drive: its header's load bench, transistors, schematic, scratch runs of 2026-12-22 on the present block), fcount (235 / 219 / 255 uA counting at 2 GHz, its bench) | low-voltage supply |
 | vddh | supply | 2.5 V ± 5 % | the oscillator core and its bias dividers, div2, both cmlbufs, both hdiv4 (the bias block has a vddh port but uses nothing of it: it is left unconnected inside, circuits/bias.spice) | the HBTs' supply |
 | vss | supply | 0 V | | one ground |
 | ref | in | CMOS, 0 to vdd, 500 MHz, about 50 ps edges | one inv_2 of the kit (the pulser's receiver); the benches drive it through 50 ohm | reference |
@@ -101,11 +101,9 @@ typ`, runs of 2026-12-20 on the circuits of commit 79e0744, run folder
 build/datasheet/mode-power-typ; notes/mode-power.md). These runs are of the macro before the lock
 detector, the frequency counter and fcp_en (fllcp then on fll_en), before the sampler's own
 sampling-edge drivers (and its tail of 6 x ib), the pulser's chain of inverters and the re-centred
-filter, and of the former logic's states; they were not rerun. lockdet adds 199.6 uA at typ from
-vdd with ss_en = 1 and 57.0 uA with it low (its header's load bench on the present block with its
-drivers, transistors, schematic, scratch runs on ideal drive; the former block read 182.7 uA with
-ss_en = 1 at the loop's tank amplitude in the bench model's lock detector deck of the clean-clone
-CI run of commit 7b3088d), fcount 235 uA at typ while counting and 27 uA stopped with its clock
+filter, and of the former logic's states; they were not rerun. lockdet adds 212.4 uA at typ from
+vdd with ss_en = 1 and 57.5 uA with it low (its header's load bench on the present block,
+transistors, schematic, scratch runs on ideal drive), fcount 235 uA at typ while counting and 27 uA stopped with its clock
 running (its header). The loop bench's macro deck (the four phases into 30
 fF, the reference through 50 ohm) with its control inputs tied to the levels that the logic drives
 in each state, one transient a mode, each draw the mean over one clk125 cycle (8 ns); the control
@@ -273,156 +271,159 @@ every wake it tried; a forced band 1.584 to 1.632 us, no search).
 
 **The lock detector** (lockdet, transistors: the block's schematic; no drawn lockdet) reads at
 each reference edge whether the tank's sampled timing lies within a window of the main sampler's
-pump null: a replica track-and-hold of the tank that follows the main sampler (sampling-edge
-drivers of its own, pmos 5 / nmos 1.7 um, on the main sampler's gate mapping, and the main
-sampler's vcm, 0.99 V at typ), a dummy track-and-hold on the drivers' other outputs beside it, two
-clocked comparators on its held difference against +-Vw (RW1/RW2 rppd 12.5 um: Vw 86.4 / 61.5 /
-115.7 mV at typ / slow / fast, operating point), each comparator output through an inverter into a
-nor set-reset latch, so that its load is the same whatever the latch holds (the earlier nand
-latch's state-dependent load made each comparator lean to its previous answer by about 30 mV, +-3
-ps of window at slow: notes/lockdet-read-memory.md), then a four-flop history a side of the last
-four edges' reads, ORed (or4_1) and retimed into clk125.
+pump null. Its parts:
+- a replica track-and-hold of the tank that follows the main sampler: sampling-edge drivers of its
+  own (pmos 5.4 / nmos 1.8 um), the main sampler's gate mapping and its vcm (0.99 V at typ);
+- a dummy track-and-hold on the drivers' other outputs beside it;
+- two clocked StrongARM comparators on the held difference against +-Vw (RW1/RW2 rppd 12.5 um:
+  Vw 86.4 / 61.5 / 115.7 mV at typ / slow / fast, operating point), with latch nmos of
+  3 / 0.26 um and a tail of 1.5 um. At 1 / 0.13 um the latch set most of their offset (under
+  mismatch, below);
+- each comparator output through an inverter into a nor set-reset latch, so that its load is the
+  same whatever the latch holds. The earlier nand latch's state-dependent load made each comparator
+  lean to its previous answer by about 30 mV, +-3 ps of window at slow
+  (notes/lockdet-read-memory.md);
+- a four-flop history a side of the last four edges' reads, ORed (or4_1) and retimed into clk125.
 
-**Why its own drivers.** The main sampler's switches now turn off on its own drivers' edge (gtp's
-rise, about 20 ps from 20 to 80 % at typ) instead of the pulser's trkb (73 / 54 / 41 ps at slow /
-typ / fast), which moved its sampling instant by -26.6 / -11.6 / +24.8 ps at typ / slow / fast;
-the former replica, still on trk and trkb, then read lo at slow and hi at fast at the pump null,
-never in-window at lock. Drivers in the main drivers' ratio to their gate load gave the same gate
-edges, but the replica sampled 2.8 to 4.5 ps before the main sampler: its hold node carries 1.40
-times the main hold node's capacitance per unit of switch width, so on the same edge its switch
-stops following the tank earlier. Drivers at 0.7 of that ratio, whose edge is slower, put the two
-held differences' zero crossings within 0.2 ps of each other at every corner (front-end walks on
-the schematic, scratch runs for commit 5629b03; notes/lockdet-sharp-edges.md). The dummy keeps
-the tank's load the same in both phases: without it the load a side switched each reference
-period between 7.2 fF with 161 uS (tracking) and 5.4 fF with 7 uS (holding), and the closed
-loop's reference spur read -29.5 / -30.5 dBc at typ / slow (loop bench runs of 2026-12-20;
-notes/lockdet-spur.md); it shares the replica's drivers, so the load hands over at one instant:
-9.21 fF and 111.4 uS a side tracking, 9.16 fF and 111.2 uS holding at typ (a scratch deck of the
-block alone on ideal 16 GHz sines, the real pulser; its header).
+**Why its own drivers.** The main sampler's switches turn off on its own drivers' edge (gtp's
+rise, about 20 ps from 20 to 80 % at typ), not on the pulser's trkb (73 / 54 / 41 ps at slow / typ
+/ fast). That moved its sampling instant by -26.6 / -11.6 / +24.8 ps at typ / slow / fast, and a
+replica still on trk and trkb then read lo at slow and hi at fast at the pump null, never
+in-window at lock.
+- Drivers in the main drivers' ratio to their gate load gave the same gate edges, but the replica
+  sampled 2.8 to 4.5 ps before the main sampler. Its hold node carries 1.40 times the main hold
+  node's capacitance per unit of switch width, so on the same edge its switch stops following the
+  tank earlier.
+- Drivers at 0.7 of that ratio, whose edge is slower, put the two held zero crossings within
+  0.2 ps of each other (notes/lockdet-sharp-edges.md).
+- But the pump's null moves 2.7 to 2.9 ps later from vctl 0.35 to 0.70 V, while the window, which
+  sees the tank and not the pump, stays put. At 0.7 the window's centre lay 0.9 / 1.3 ps after the
+  mean of the two nulls at typ / slow. The present 0.75 puts it within 0.35 ps of that mean at
+  every corner (the mismatch run below, nominal devices).
 
-**Its windows.** At the loop's own tank amplitude they are the bench model's lock detector deck's
-(benches/params/lockdet.sh: the front end and its first history flops beside the drawn sampler's
-extraction on one tank at the loop's amplitude, 2 ps a reference edge across both crossings, each
-edge to +-1 ps; the whole block for the latency), the ld_win_* entries of the recorded run's
-build/signoff/sspll/spec/model/CORNER/params.txt (the clean-clone CI run of commit aafe562, the
-same to every digit as that of commit 72cbd79; model figures, the windows the model uses), dt -
-null:
+The dummy keeps the tank's load the same in both phases. Without it the load a side switched each
+reference period between 7.2 fF with 161 uS (tracking) and 5.4 fF with 7 uS (holding), and the
+closed loop's reference spur read -29.5 / -30.5 dBc at typ / slow (loop bench runs of 2026-12-20;
+notes/lockdet-spur.md). It shares the replica's drivers, so the load hands over at one instant.
+The block's tank load is 9.35 / 9.58 / 9.10 fF and 110 / 117 / 93 uS a side at typ / slow / fast,
+with 212 / 194 / 278 uA from vdd with en = 1 and 57.5 / 47.3 / 73.4 uA with en = 0 (its load
+bench, benches/lockdet/load.sh, on ideal 16 GHz sines of 1.2 V peak differential; scratch runs of
+2026-12-22, its header).
+
+**Its windows.** At the loop's own tank amplitude they are the bench model's lock detector deck's:
+- benches/params/lockdet.sh: the front end and its first history flops beside the drawn sampler's
+  extraction on one tank, 2 ps a reference edge across both crossings, each edge to +-1 ps; the
+  whole block for the latency;
+- the ld_win_* entries of the committed tests/cases/model/params-*.txt, from scratch runs of the
+  bench model on the present circuits (2026-12-22; model figures, the windows the model and the
+  logic's bench use).
+
+In dt - null:
 
 | | typ | slow | fast |
 |---|---|---|---|
-| pump null (dt) | 26.798 ps | 32.147 ps | 43.361 ps |
-| window at the lock crossing | -3.445 / +6.573 ps | -4.433 / +5.510 ps | -4.328 / +3.684 ps |
-| width / centre | 10.02 / +1.56 ps | 9.94 / +0.54 ps | 8.01 / -0.32 ps |
-| window near the opposite crossing | +27.842 / +37.810 ps | +28.780 / +36.744 ps | +26.911 / +34.918 ps |
+| pump null (dt) | 27.267 ps | 32.807 ps | 43.716 ps |
+| window at the lock crossing | -3.913 / +4.101 ps | -5.092 / +4.851 ps | -4.681 / +3.331 ps |
+| width / centre | 8.01 / +0.09 ps | 9.94 / -0.12 ps | 8.01 / -0.68 ps |
+| window near the opposite crossing | +27.374 / +35.360 ps | +26.096 / +36.085 ps | +26.558 / +34.565 ps |
 | ld_latency | 1 | 1 | 1 |
-| the replica's held zero crossing from the null, its slope | +0.84 ps, 21.8 mV/ps | +0.39 ps, 14.5 mV/ps | -0.00 ps, 33.2 mV/ps |
 | pins (mean, peak differential) | 1.019 V | 0.992 V | 1.258 V |
 
 Against the block's design target (3 to 5 ps a side, the centre within 1.5 ps of the null) the
-upper side is 1.57 ps over at typ and 0.51 ps at slow and typ's centre 0.06 ps over; fast is met.
-The two windows lie 21.2 to 23.3 ps apart.
+slow lower side lies 0.09 ps past 5 ps, inside the deck's +-1 ps a side. Everything else is met.
+The two windows lie 21.2 to 23.3 ps apart. The former version's front-end walks on the schematic
+and its load figures are in notes/lockdet-header-history-3.md.
 
-On the schematic, from its header's front-end walks (benches/lockdet/run.sh with LD_DECK=walkfe:
-the front end beside circuits/sspd.spice on the tank at 1.16 to 1.18 V peak
-differential at the pins, the real pulser, nominal devices, 1 ps a reference edge, so each edge to
-+-0.5 ps, 21 measured reference cycles, walked later and again earlier; scratch runs for commit
-5629b03, with the main sampler's sink mirror N2 then at 3.55 um: at 4 um its null lies about 0.8 /
-1.8 / 0.45 ps later, benches/corners.sh's header), dt - null, and its load bench
-(benches/lockdet/load.sh: ideal 16 GHz sines of 1.2 V peak differential, the real pulser and
-refdiv4; the same scratch runs):
+**Under mismatch** (make lockdet-mm, outside CI for its cost; doc/tables/lockdet-mm.txt records
+its run, from which these figures come). The bench:
+- benches/lockdet/mm.sh, configuration benches/lockdet/mm.toml;
+- the lock detector's front end and first flops beside the drawn sampler's extraction on their
+  pulser and bias block, the tank at the loop's amplitude;
+- an ideal servo on the sampler's own charge settles each part at its own pump null, at vctl 0.35
+  and 0.70 V (the ends of the control range where the loop model's cold starts lock over the
+  reference range: 0.388 to 0.661 V over the corners);
+- it counts the reads out of the window there, then walks the window's edges 1 ps a reference
+  edge (each edge +-0.5 ps);
+- nominal devices and 10 fixed-seed mismatch samples a corner.
 
-| | typ | slow | fast |
-|---|---|---|---|
-| pump null (dt), walking later / earlier | 29.10 / 28.52 ps | 34.35 / 33.83 ps | 44.82 / 44.29 ps |
-| window, walking later | -3.41 / +4.61 ps | -3.34 / +4.67 ps | -4.41 / +4.60 ps |
-| width / centre | 8.01 / +0.60 ps | 8.01 / +0.67 ps | 9.01 / +0.09 ps |
-| window, walking earlier | -3.12 / +3.87 ps | -3.11 / +3.88 ps | -4.16 / +3.83 ps |
-| width / centre | 6.99 / +0.38 ps | 6.99 / +0.38 ps | 7.99 / -0.17 ps |
-| the replica's held zero crossing from the null (later / earlier), its slope | +0.39 / +0.35 ps, 25.7 mV/ps | +0.51 / +0.48 ps, 17.4 mV/ps | -0.38 / -0.38 ps, 32.5 mV/ps |
-| tank load a side, inp / inn | 9.35 / 9.33 fF, 110 / 111 uS | 9.58 / 9.57 fF, 117 / 117 uS | 9.10 / 9.07 fF, 93 / 91 uS |
-| kick-back on one pin (differential below 1e-8 mV) | 2.63 mV p-p | 1.46 mV p-p | 4.36 mV p-p |
-| supply from vdd, en = 1 / en = 0 (ideal drive) | 199.6 / 57.0 uA | 179.6 / 46.8 uA | 265.4 / 72.9 uA |
+The results:
+- Every part reads 0 out of the window at its null, at both control voltages and every corner.
+- The least distance of a null to the window's nearer edge (margin) is 2.706 / 0.853 / 2.394 ps
+  at typ / slow / fast over the samples, against 3.494 / 2.751 / 3.343 ps nominal. The windows are
+  8.0 to 12.0 / 7.0 to 13.0 / 7.0 to 12.0 ps wide, against 9.0 / 9.0 / 8.0 ps nominal.
+- The design's margin of 1.0 ps is missed at slow. The design's 12.0 ps width, above which a part's
+  80 reads no longer certify under 20 ppm at 512.5 MHz, is reached or passed on three parts. Both
+  stand in signoff/pending (lockdet_mismatch_margin, lockdet_mismatch_width).
+- The spread left is about 1.3 ps an edge at slow. By runs with mismatch on some devices only, the
+  comparators give about 0.9 ps, the replica's own track-and-hold about 0.7 ps, and the sampler and
+  its pump about 0.5 ps (notes/lockdet-mismatch.md, with three attempts).
 
-Against the block's design target: met at every corner in both directions on these walks
-(narrowest side 3.11 ps, widest 4.67 ps, centres -0.17 to +0.67 ps). A read near the upper edge
-depends on the walk's direction (the two directions' upper edges lie 1.3 ps apart, more than their
-grids' 1 ps allows). The window follows the replica's held slope, and with it the tank's
-amplitude: at the loop's own (corner_amp of benches/corners.sh, 1.04 / 1.02 / 1.27 V peak
-differential) the header expected it about 12 % wider at typ and slow and 7 % narrower at fast;
-the recorded run's deck there, on the extraction and a 2 ps grid (the table above, so not like
-for like), reads it 25 % and 24 % wider and 11 % narrower than these walks walking later. Against
-the former block the kick-back on one pin doubled (common mode; the cause was not isolated), the
-tank load rose by 0.4 to 0.5 fF a side and the supply with en = 0 by about 20 uA (the drivers now
-switch the gates whose charge the pulser gave before). The former block (RW1/RW2 9.7 um, switches
-on trk and trkb, vcm 0.845 V, beside the former sampler) read -4.246 / +5.765, -2.360 / +5.647
-and -3.118 / +2.882 ps at typ / slow / fast, 10.0 / 8.0 / 6.0 ps wide, at the loop's amplitude in
-the bench model's deck of the clean-clone CI run of commit 7b3088d: the windows of the committed
-parameter files that the logic's bench reads (section 4).
+Before the comparators' latch was resized, two of 10 slow samples had the null outside the window
+at 0.35 V: every read there was out, and such a part never declares lock. Three had an edge more
+than 8 ps from the null.
 
-**Its latency and why four edges.** The rising clk125 edge after reference edge n shows on ld_hi and
-ld_lo the OR of the reads of edges n - 4 .. n - 1 a side (in the model's terms ld_latency = 1: edges
-n - ld_latency - 3 .. n - ld_latency), in-window only when all four were; the logic's input register
-takes it at the next rising clk125 edge, after edge n + 4. Each edge's read is in exactly one clk125
-read. The count was set from the timing (on the former block the first history flops changed 0.87 to
-1.49 ns after edge n and clk125 rose 0.41 to 0.76 ns after its edge, in the decks of the clean-clone
-CI run of commit 7b3088d) and checked against every clk125 read of the parameter deck. On the
-present block, in the recorded run's latency runs (the whole block, every edge read as its timing
-was set), the first history flops change 0.83 to 1.61 ns after edge n and clk125 rises 0.41 to
-0.76 ns after its edge over the three corners, which leaves 1.16 to 1.57 ns of setup and 0.42 to
-0.82 ns of hold at the clk125 edge that takes them, and ld_latency 1 fits every checked read (two a
-corner). The former block's walks changed their reads at few edges, so one corner's check did not
-tell 1 from its neighbours (typ fit 1 and 2, fast 0 and 1), and only 1 fit every read at all
-three. After en rises the first reads show "fired" on both sides until four reads have entered the
-history. The OR is there because clk125 rises once every four reference edges: a read of one edge a
-clk125 cycle would not see an oscillator 3906 ppm (1 / 256) off, whose timing walks half a period,
-31.25 ps, a clk125 cycle and lands in the two windows in turn at every read. Four edges 7.8 ps apart
-span 23.4 ps, more than any window's width (6 to 10 ps on the former block, 7 to 9 ps in the present
-one's walks, 8.0 to 10.0 ps in the recorded run's deck), and no step of 7.8 ps crosses the 21 to 25
-ps between the two windows (21.2 to 23.3 ps in the recorded run), so one of the four is out at
-every read (the model reads the same OR; its test_lockcount walks that case).
+**Its latency and why four edges.** The rising clk125 edge after reference edge n shows on ld_hi
+and ld_lo the OR of the reads of edges n - 4 .. n - 1 a side, in-window only when all four were.
+In the model's terms ld_latency = 1: edges n - ld_latency - 3 .. n - ld_latency. The logic's input
+register takes it at the next rising clk125 edge, after edge n + 4. Each edge's read is in exactly
+one clk125 read.
+- The count is set from the timing and checked against every clk125 read of the parameter deck's
+  latency runs (the whole block, every edge read as its timing was set; two reads a corner, and
+  ld_latency 1 fits each).
+- In those runs the first history flops change 0.82 to 1.60 ns after edge n, and clk125 rises 0.41
+  to 0.76 ns after its edge. That leaves 1.17 to 1.58 ns of setup and 0.42 to 0.81 ns of hold at
+  the clk125 edge that takes them.
+- After en rises the first reads show "fired" on both sides until four reads have entered the
+  history.
+- The OR is there because clk125 rises once every four reference edges. A read of one edge a clk125
+  cycle would not see an oscillator 3906 ppm (1 / 256) off: its timing walks half a period,
+  31.25 ps, a clk125 cycle, and lands in the two windows in turn at every read.
+- Four edges 7.8 ps apart span 23.4 ps, more than any window's width (8.0 to 9.9 ps in the deck, up
+  to 13 ps over the mismatch run). No step of 7.8 ps crosses the 21.2 to 23.3 ps between the two
+  windows, so one of the four is out at every read. The model reads the same OR; its
+  test_lockcount walks that case.
 
 In the closed loop on transistors (bench `loop`: the front end and first flops on transistors
-beside the drawn sampler's extraction, the back end by its rule) the recorded run's reads over the
+beside the drawn sampler's extraction, the back end by its rule), the recorded run's reads over the
 final 20 reference cycles and over the 24 cycles after the 12 ps step are the project's rows
-lockdet_locked, lockdet_reads and lockdet_step (section 5, below its table), on the present block:
-5 reads and none out of the window at every corner at lock, 2 / 2 / 1 out after the step. Not run
-on the present block: the whole-block walk bench (the block's supply with its flops; the parameter
-deck covers the latency and the opposite window), the front-end walks beside the drawn sampler's
-extraction, mismatch (3 samples a corner exist of the version with nand latches; samples 4 to 20
-not run at all), other tank amplitudes, supply and temperature steps (its header).
+lockdet_locked, lockdet_reads and lockdet_step (section 5, below its table). Not run on the
+present block: the whole-block walk bench (the block's supply with its flops; the parameter deck
+covers the latency and the opposite window), other tank amplitudes, and supply and temperature
+steps (its header).
 
-**Lock.** The logic declares lock after LCERT = 80 consecutive in-window reads (one a clk125
-cycle, 8 ns) with the hand-over's count within TOL = 4 counts of 8 W (sections 2 and 3). Each read
-is the OR of four reference edges, so 80 reads cover 320 consecutive edges, 640 ns (80 x 8 ns) at
-500 MHz. A loop off by e walks its sampled timing e x 640 ns over them, so 80 in-window reads
-certify e < width / 640 ns: with the present block's widths at the loop's amplitude in the
-recorded run's deck, 10.02 / 9.94 / 8.01 ps, 15.7 / 15.5 / 12.5 ppm at typ / slow / fast, under
-the 20 ppm (on its schematic walks, 7.0 to 9.0 ps, 10.9 to 14.1 ppm; with the former block's widths
-at the loop's amplitude in the clean-clone CI run of commit 7b3088d, 10.0 / 8.0 / 6.0 ps, 15.6 /
-12.5 / 9.4 ppm; arithmetic on the figures above, not a run). The margins left: at 512.5 MHz the 80
-reads last 624 ns, so typ's 10.02 ps gives 16.1 ppm; a width of 12.5 ps reaches the 20 ppm
-there.
-The count rules out a static timing at a wrong frequency: a wrong harmonic reads 12 counts off and
+**Lock.** The logic declares lock after LCERT = 80 consecutive in-window reads (one a clk125 cycle,
+8 ns), with the hand-over's count within TOL = 4 counts of 8 W (sections 2 and 3).
+- Each read is the OR of four reference edges, so 80 reads cover 320 consecutive edges, 640 ns
+  (80 x 8 ns) at 500 MHz.
+- A loop off by e walks its sampled timing e x 640 ns over them, so 80 in-window reads certify
+  e < width / 640 ns.
+- With the deck's widths, 8.01 / 9.94 / 8.01 ps, that is 12.5 / 15.5 / 12.5 ppm at typ / slow /
+  fast, under the 20 ppm (arithmetic on the figures above, not a run).
+- At 512.5 MHz the 80 reads last 624 ns: 12.8 / 15.9 / 12.8 ppm. A width of 12.48 ps reaches the
+  20 ppm there.
+- Over the mismatch run the nominal windows are 8.0 to 9.0 ps, but three parts' are 12 to 13 ps
+  (about 20 ppm), the pending row lockdet_mismatch_width.
+
+The count rules out a static timing at a wrong frequency: a wrong harmonic reads 12 counts off, and
 a walk of 31.25 ps a reference edge (1.5625 %, which both windows read in-window at every edge) 6.
 
 **Loss of lock.** LOUT = 2 consecutive out-of-window reads (a "no read" counts as out) raise lol,
-drop lock and start a new search. For a loop that walks at e, from anywhere inside a window, lol =
-1 and lock = 0 at the pins within width / e + (LOUT + ld_lat + 2) cycles (the RTL's header, which
-writes the width 2 X), ld_lat the cycles from the reference edge read to the clk125 edge at which
-the logic's input flops take it (with this circuit edge m's read is shown at the first rising
-clk125 edge after edge m + 1 and taken at the next: about 1.3 to 2.1 cycles, arithmetic on the
-header's timing): at 20 ppm 50 ns a ps of width plus those, so about 500 / 500 / 400 ns (62.6 /
-62.1 / 50.1 cycles) at typ / slow / fast for the present block's widths in the recorded run's deck
-(350 to 450 ns for its 7.0 to 9.0 ps on the schematic walks, and 500 / 400 / 300 ns on the former
-block's widths of the CI run of commit 7b3088d); at 100 ppm a fifth of that. Valid while e x 8 ns
-stays below the gap to the other window (21.2 to 23.3 ps in the recorded run, 21 to 25 ps before:
-e below about 0.26 %). lol stays set after the new search
-has locked again, until restart or reset. In the model, every ramp of the logic's bench set lol
-within that time, and no hold of a locked loop (100 us in hold_F) set it: in the clean-clone CI
-run of commit 7b3088d on the parameter files then committed (their windows from the lock
-detector's deck before its dummy), on the files that run's bench model made (the present
-tests/cases/model/params-*.txt, with the widths above: lol from 0.42 us before to 0.25 us after each
-ramp's end), and before on placeholder windows of -4 to +4 ps at commit 098b9f7.
+drop lock and start a new search.
+- For a loop that walks at e, from anywhere inside a window, lol = 1 and lock = 0 at the pins
+  within width / e + (LOUT + ld_lat + 2) cycles. The RTL's header writes the width 2 X.
+- ld_lat is the cycles from the reference edge read to the clk125 edge at which the logic's input
+  flops take it. With this circuit edge m's read is shown at the first rising clk125 edge after
+  edge m + 1 and taken at the next: about 1.3 to 2.1 cycles (arithmetic on the header's timing).
+- At 20 ppm that is 50 ns a ps of width plus those cycles: about 400 / 500 / 400 ns (50.1 / 62.1 /
+  50.1 cycles) at typ / slow / fast for the deck's widths. At 100 ppm it is a fifth of that.
+- Valid while e x 8 ns stays below the gap to the other window (21.2 to 23.3 ps): e below about
+  0.26 %.
+- lol stays set after the new search has locked again, until restart or reset.
+
+In the model, every ramp of the logic's bench set lol within that time, and no hold of a locked
+loop (100 us in hold_F) set it: in the clean-clone CI run of commit 7b3088d on the parameter files
+then committed, and before on placeholder windows of -4 to +4 ps at commit 098b9f7. The present
+files' cases are the recorded run's bench logic (section 5).
 
 **Blind spots** (the RTL's header): a walk that returns to a window every reference edge (e =
 1.5625 % and its multiples) is read in-window, rejected by the count at the hand-over; after lock

@@ -79,14 +79,18 @@ input doubled. Its length, 0.13 um, also gives its 2 nm length mismatch a large 
    - The drivers: 0.75 of the main drivers' ratio, against 0.7. That moved the window about 1 ps
      earlier against the null, so that its centre lies within 0.35 ps of the two nulls' mean at
      every corner.
-   - The mismatch run of this version: `make lockdet-mm` on scratch copies of the circuits,
-     2026-12-22, the first table of doc/tables/lockdet-mm.txt's kind. Over the nominal devices and
-     10 samples at each corner:
+   - The mismatch run of this version: `make lockdet-mm` on commit b6b23a3, 2026-12-22, recorded
+     in doc/tables/lockdet-mm.txt. Over the nominal devices and 10 samples at each corner:
      - 0 reads out of the window at every part's null, at both control voltages;
-     - the least margin 0.853 ps (slow, sample 3) against 2.751 / 3.494 / 3.343 ps nominal at
-       slow / typ / fast;
-     - widths 7.0 to 13.0 ps (over 12 ps at slow sample 9 and at fast sample 9, 12.0), nominal
-       9.0 / 9.0 / 8.0 ps.
+     - the least margin 0.853 ps (slow, sample 3), with 2.706 / 2.394 ps at typ / fast, against
+       3.494 / 2.751 / 3.343 ps nominal at typ / slow / fast;
+     - widths 7.0 to 13.0 ps: 13.0 at slow sample 9, 12.0 at typ and fast sample 9. Nominal 9.0 /
+       9.0 / 8.0 ps.
+   - A scratch run of the same circuits with walks of 8 ps (the bench's version before, 2026-12-22)
+     read every part alike to 0.003 ps but one. At fast sample 2 the lower edge came 1 ps later
+     (margin 2.369, width 7.0 ps). The walk earlier begins after the walk later, so its first reads
+     carry a memory of where that walk ended. An edge read 1 ps apart by two walks is within the
+     bench's +-0.5 ps an edge only by a hair.
    - The remaining spread is about 1.3 ps an edge at slow. Its parts, by the split runs: the
      comparators about 0.9 ps, the replica's own track-and-hold about 0.7 ps, and the sampler
      and its pump about 0.5 ps.

@@ -43,3 +43,26 @@ parameter files replaced the earlier ones; the header keeps the present run's fi
 //   (placeholder lock detector entries and pfd_release_delay) the bench failed 1 check of 3945
 //   cases, grid_493.30 at slow, 4.930 us (notes/logic-handover-grab.md).
 ```
+
+## On the files of the commit that added the gain calibration
+
+Moved from tests/logic/closed_bench.cpp's header when the parameter files were made again on the
+circuits of commit b6b23a3 (the lock detector's comparators resized and its window re-centred):
+
+```
+// Results (build/bin/logic_bench tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
+// tests/cases/model/params-fast.txt, the model's figures, not a circuit run; not timed): on the
+// files that benches/model-params.sh wrote in scratch runs of the bench model on the circuits of
+// the commit that added the gain calibration (their first lines name the runs: the gain sensor's
+// ksens_f and the trim's lpf_r1_code measured, the band tables with five points a band), with this
+// file, rtl/sspll_ctrl.sv (KT1..KT7 = 124 142 160 177 220 287 354, KC0..KC7 = 4 4 4 3 4 5 6 7) and
+// src/model/ of that commit:
+//   failures = 4, cal_fail_cases = 15, cases = 3996; 4 cases failed (typ 2, slow 1, fast 1), no
+//   gain-calibration check failed. The misses: ref_mid8-0.01%_drawn at typ (491.529 MHz, band 8,
+//   the helper's wake drawn, seed 211) shows lock at 2.873 us and then 1954 cycle slips, the first
+//   at 2.907 us, with lock high: a lock-flag lie; three references next to the bank's ends lock
+//   after 4 us: bank_lo15+0.10% at typ 4.148 us, bank_hi0-0.10% at slow 4.599 us, bank_hi0-0.40%
+//   at fast 5.171 us. Not traced further here. Lock times where a band reaches: typ 2.755 / 2.864
+//   / 4.148 us (min / median / max), slow 2.765 / 2.896 / 4.599, fast 2.755 / 2.872 / 5.171.
+```
+
