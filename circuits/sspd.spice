@@ -111,15 +111,21 @@
 *     the clean-clone CI run of     4.890        3.954        6.314     1.60 (model)
 *     commit 72cbd79                5.03199      3.97358      6.84599   1.72 (bench sspd)
 *     the bench above the model     +2.9 %       +0.5 %       +8.4 %
+*   the same, with the lock detector's
+*     drivers at 0.75 of the ratio on
+*     its clocks, the clean-clone CI
+*     run of commit accbfaf         4.857        3.936        6.357     1.62 (model)
+*                                   5.01612      3.95786      6.84687   1.73 (bench sspd)
 * In that CI run (the bench: run folders build/signoff/sspd/spec/sspd/CORNER; the model:
 * build/signoff/sspll/spec/model/CORNER/params.txt) the bench read lock_dt_ps 28.27 / 34.72 /
 * 44.16, the held difference's fundamental 224.9 / 107.2 / 206.0 mV, kick-back 3.60 / 2.42 / 4.62
 * mV p-p on one pin, pins 1.029 / 1.004 / 1.256 V peak differential; the model's characteristic a
 * lock timing of 28.745 / 34.928 / 44.415 ps (least squares over +-5 ps 4.622 / 3.819 / 5.895
 * uA/ps). The row detector_gain (at least 2.4 uA/ps) is met at every corner; the spread from slow
-* to fast, 1.72 on the bench, is over the design's target of 1.5 (signoff/pending,
-* sspd_gain_spread). The same run's signoff/sspd.toml: DRC no violation, LVS 42 devices and 11
-* ports matched, 192.8 fF of extracted wire, 6480.5 um2. The datasheet's section 5
+* to fast, 1.73 on the bench in the CI run of commit accbfaf, is over the design's target of 1.5
+* (signoff/pending, sspd_gain_spread). That run read lock_dt_ps 28.67 / 35.28 / 44.47 and pins
+* 1.028 / 1.005 / 1.255 V. The signoff/sspd.toml of both runs: DRC no violation, LVS 42 devices and
+* 11 ports matched, 192.8 fF of extracted wire, 6480.5 um2. The datasheet's section 5
 * (Specification) gives the row with its run.
 * Tank load per side at 16 GHz on the extraction (benches/sspd/sspd_cin.sp, scratch): 14.4 to
 * 14.8 fF and 150 to 280 uS over the corners, track and hold within 0.3 fF of each other.

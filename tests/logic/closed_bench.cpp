@@ -144,8 +144,8 @@
 //   bank_lo15+0.10% at slow 4.010 us, bank_hi0-0.40% at fast 5.171 us. Not traced further here.
 //   Lock times where a band reaches: typ 2.755 / 2.856 / 4.157 us (min / median / max), slow
 //   2.765 / 2.896 / 4.668, fast 2.755 / 2.871 / 5.171. The former files' lock-flag lie at typ
-//   (ref_mid8-0.01%_drawn) is gone: with typ's window 8.0 ps wide against 10.0, the certificate is
-//   tighter.
+//   (ref_mid8-0.01%_drawn) passes on these files, whose typ window is 8.0 ps wide against 10.0
+//   (not traced).
 //   Built-in (make test-logic): failures = 0 of 1302 cases, cal_fail_cases = 5.
 // The results of earlier runs (before the calibration, and with its first placeholder table and
 // files): notes/logic-bench-results-history.md.

@@ -79,80 +79,102 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit aafe562 (`bash .ci/run` in a fresh clone with
-../shared beside it and an empty HOME, on this machine's 8 cores with nothing else running,
-2026-12-22, 39.6 minutes of wall time and 227.2 CPU-minutes, its largest process 0.90 GiB):
-`make test` passed; `signoff run signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 41 of 44
-items, the three failed ones, agreement, quadrature and logic_bench, listed; faults 3 of 3 in
-155 s) and `signoff run signoff/sspd.toml` SIGNOFF PASS (DRC 0 errors, LVS match, detector_gain
-met at every corner; fault 1 of 1), every failed item in `signoff/pending`; the four planted
-faults were caught (lpf_r1_width by bandwidth_blocks at 27.122 MHz, vco_bank_units by
-osc_overlap_typ at -745.3 MHz, logic_state_reset by the reset test, which exited 1 and printed
-`reset-test: FAILED`; layout_open_via by LVS in the sampler's configuration). The table is made
-by `scripts/results-table` from that run's spec folder, with "transistors, extracted sampler"
-written for the rows whose benches hold the sampler; the detector_gain row comes from the same
-run's sampler configuration. Its logic rows ran on the parameter files in `tests/cases/model/`
-(scratch runs of the bench model on the circuits of that commit, their first lines naming them:
-the bench logic reads committed files, not this run's; the run's own files are the same decks'
-outputs). Against the recorded run before it (commit 72cbd79) the loop calibrates its own gain
-(the gain sensor ksens, the trim ktrim, the logic's table: the control logic's section,
-notes/loop-gain-calibration.md), the model's band tables hold five points a band, and the
-oscillator deck's .nodeset at fast names the present nodes: the bandwidth moved from 40.86 /
-32.81 / 43.59 to 40.29 / 40.06 / 35.67 MHz at typ / slow / fast, within the design's own 35 to 45
-MHz, and over the reference range 487.5 to 512.5 MHz it stays within 35.7 to 46.3 MHz (the
-project's rows below); the logic's bench on the new files fails 4 checks instead of 111. The
-locked row detector_gain's own words ("a 1.2 V peak differential 16 GHz tank ... vctl at 0.6 V")
-describe the former bench; the bench drives the sampler from its own pulser with the tank at the
-loop's amplitude and vctl at the corner's preset (benches/sspd.sh), and the bench model's
-characteristic on the same block reads Kpd at lock 4.890 / 3.954 / 6.314 uA/ps at typ / slow /
-fast, 2.9 / 0.5 / 8.4 % under the bench's figure. The commits after it change comments, notes,
-plots and documents only.
+Recorded run: the clean-clone CI run of commit accbfaf (`bash .ci/run` in a fresh clone with
+../shared beside it and an empty HOME, on this machine's 8 cores with nothing else of this project
+running, 2026-12-22, 68.4 minutes of wall time and 393.6 CPU-minutes, its largest process
+0.93 GiB; the costs' section below says why the host read slower than at the run before). Its
+verdicts:
+- `make test` passed.
+- `signoff run signoff/sspll.toml` ended SIGNOFF OPEN: its spec check passed 41 of 44 items, and
+  the three failed ones (agreement, quadrature and logic_bench) are listed. Faults 3 of 3 in
+  205 s.
+- `signoff run signoff/sspd.toml` ended SIGNOFF PASS: DRC 0 errors, LVS match, detector_gain met
+  at every corner, fault 1 of 1.
+- Every failed item is in `signoff/pending`.
+- The four planted faults were caught: lpf_r1_width by bandwidth_blocks at 26.958 MHz,
+  vco_bank_units by osc_overlap_typ at -745.3 MHz, logic_state_reset by the reset test (which
+  exited 1 and printed `reset-test: FAILED`), and layout_open_via by LVS in the sampler's
+  configuration.
+
+The table is made by `scripts/results-table` from that run's spec folder, with "transistors,
+extracted sampler" written for the rows whose benches hold the sampler. The detector_gain row comes
+from the same run's sampler configuration. Its logic rows ran on the parameter files in
+`tests/cases/model/`, scratch runs of the bench model on the circuits of commit b6b23a3 (their
+first lines name them). The bench logic reads committed files, not this run's, but this run's own
+files hold the same entries to the last digit.
+
+Against the recorded run before it (commit aafe562), the lock detector's comparators have larger
+latch nmos and its drivers re-centre its window on the pump's null over the control range (the
+lock detector's row below and notes/lockdet-mismatch.md). Its windows at the loop's amplitude are
+now 8.0 / 9.9 / 8.0 ps wide at typ / slow / fast, against 10.0 / 9.9 / 8.0. The kicked oscillator
+deck of the jitter estimate puts its kicks on the step grid (notes/model-noise-kick-grid.md). Every
+row met before is met: the bandwidth reads 40.03 / 39.90 / 35.91 MHz against 40.29 / 40.06 /
+35.67 MHz, and the logic's bench still fails 4 checks, now all late cold starts beside the bank's
+ends.
+
+The locked row detector_gain's own words ("a 1.2 V peak differential 16 GHz tank ... vctl at 0.6
+V") describe the former bench. The bench drives the sampler from its own pulser, with the tank at
+the loop's amplitude and vctl at the corner's preset (benches/sspd.sh). The bench model's
+characteristic on the same block reads Kpd at lock 4.857 / 3.936 / 6.357 uA/ps at typ / slow /
+fast, 3.2 / 0.6 / 7.2 % under the bench's figure. The commits after this run change comments,
+notes, plots and documents only.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.967 | 15.2752 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9925 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.2 | 190.9 | MHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5122 | 3.0605 | us | met on the schematic | model | CI run of commit aafe562 |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.29 | 40.061 | 35.674 | MHz | met on the schematic | model | CI run of commit aafe562 |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.9 | 56.66 | 62.53 | deg | met on the schematic | model | CI run of commit aafe562 |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1101 | 0.1102 | 0.1089 | ps | met on the schematic | model | CI run of commit aafe562 |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1101 | 0.1102 | 0.1089 | ps | met on the schematic (stretch) | model | CI run of commit aafe562 |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.5774 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.5774 | 4.7285 | 1.7426 | ppm | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.372 | -44.219 | -47.601 | dBc | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.372 | -44.219 | -47.601 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit aafe562 |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7292 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.09 | 52.31 | 9.6 | % | missed on the schematic; pending | transistors, schematic | CI run of commit aafe562 |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit aafe562 |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit aafe562 |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit aafe562 |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit aafe562 |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.03199 | 3.97358 | 6.84599 | uA/ps | met on the extracted layout | extracted layout | CI run of commit aafe562 (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.9671 | 15.2753 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9926 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.1 | 191.0 | MHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5044 | 3.0441 | us | met on the schematic | model | CI run of commit accbfaf |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.028 | 39.899 | 35.907 | MHz | met on the schematic | model | CI run of commit accbfaf |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 56.75 | 62.5 | deg | met on the schematic | model | CI run of commit accbfaf |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic | model | CI run of commit accbfaf |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic (stretch) | model | CI run of commit accbfaf |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | 5.0833 | 1.7287 | ppm | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.321 | -44.176 | -47.611 | dBc | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.321 | -44.176 | -47.611 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit accbfaf |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7472 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.64 | 52.39 | 9.84 | % | missed on the schematic; pending | transistors, schematic | CI run of commit accbfaf |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit accbfaf |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit accbfaf |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit accbfaf |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit accbfaf |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.01612 | 3.95786 | 6.84687 | uA/ps | met on the extracted layout | extracted layout | CI run of commit accbfaf (signoff run signoff/sspd.toml) |
 
-The project's own rows in the same run (`signoff/sspll.toml`): the loop's gain as the calibration
-sets it (bench model), bandwidth_target 40.29 / 40.06 / 35.67 MHz (35 to 45) and
-phase_margin_target 60.90 / 56.66 / 62.53 degrees (55) at typ / slow / fast, and over the eleven
-references 487.5 to 512.5 MHz bandwidth_range_low 38.44 / 37.01 / 35.67 MHz (30),
-bandwidth_range_high 41.55 / 42.89 / 46.35 MHz (50) and phase_margin_range 60.66 / 55.28 / 60.75
-degrees (50); the gain sensor, ksens_f 1.452 / 1.036 / 1.976 GHz (1.0 to 2.3), ksens_count
-0.114 / 0.409 / 0.127 counts off an ideal counter (within 1), ksens_off 0.69 / 1.20 / 2.21 nA
-(20), and over 20 mismatch samples at typ ksens_mismatch 0.77 % (sigma over mean, 2 %) and
-ksens_code_typ 1.434 to 1.479 GHz (1.383 to 1.718, the interval of typ's code); the trim,
-ktrim_monotonic 90.1 / 96.4 / 82.9 ohm (smallest step, above 0), ktrim_linearity 0.21 / 0.45 /
-0.35 % (2), ktrim_codes_typ 0.10 % (2) and ktrim_leakage 146 / 383 / 251 pA (1000); the lock
-detector's reads in the closed loop, lockdet_locked (reads out of the window over the final 20
-cycles) 0 / 0 / 0 of lockdet_reads 5 / 5 / 5, lockdet_step (out of the window over the 24 cycles
-after the step) 2 / 2 / 1 (fast at its limit); bandwidth_blocks 40.741 MHz (the bench loopgain at
-typ) and osc_overlap_typ 165.1 MHz (the planted faults' rows); logic_reset_values 0 and
-logic_reset_leave_pd 0; and each bench's CPU in the cost_* rows (the costs' section below).
+The project's own rows in the same run (`signoff/sspll.toml`), at typ / slow / fast where they run
+at every corner:
+- The loop's gain as the calibration sets it (bench model): bandwidth_target 40.03 / 39.90 /
+  35.91 MHz (35 to 45) and phase_margin_target 60.97 / 56.75 / 62.50 degrees (55).
+- Over the eleven references 487.5 to 512.5 MHz: bandwidth_range_low 38.19 / 36.86 / 35.91 MHz
+  (30), bandwidth_range_high 41.24 / 42.71 / 46.65 MHz (50) and phase_margin_range 60.75 / 55.37
+  / 60.68 degrees (50).
+- The gain sensor: ksens_f 1.452 / 1.036 / 1.976 GHz (1.0 to 2.3), ksens_count 0.114 / 0.409 /
+  0.127 counts off an ideal counter (within 1), ksens_off 0.69 / 1.20 / 2.21 nA (20). Over 20
+  mismatch samples at typ: ksens_mismatch 0.77 % (sigma over mean, 2 %) and ksens_code_typ 1.434
+  to 1.479 GHz (1.383 to 1.718, the interval of typ's code).
+- The trim: ktrim_monotonic 90.1 / 96.4 / 82.9 ohm (smallest step, above 0), ktrim_linearity
+  0.21 / 0.45 / 0.35 % (2), ktrim_codes_typ 0.10 % (2) and ktrim_leakage 146 / 383 / 251 pA
+  (1000).
+- The lock detector's reads in the closed loop: lockdet_locked (reads out of the window over the
+  final 20 cycles) 0 / 0 / 0 of lockdet_reads 5 / 5 / 5, and lockdet_step (out of the window over
+  the 24 cycles after the step) 2 / 2 / 1 (fast at its limit).
+- The planted faults' rows: bandwidth_blocks 40.476 MHz (the bench loopgain at typ) and
+  osc_overlap_typ 165.1 MHz.
+- logic_reset_values 0 and logic_reset_leave_pd 0.
+- Each bench's CPU in the cost_* rows (the costs' section below).
+
+The lock detector's mismatch run is not a part of this run (its cost: `make lockdet-mm`, How to
+run). Its record, doc/tables/lockdet-mm.txt on commit b6b23a3, reads 0 reads out of the window at
+every part's own pump null over the nominal devices and 10 samples a corner. Its least margin to
+an edge is 0.853 ps at slow and its widest window 13.0 ps, against the design's 1.0 and 12.0 ps
+(`signoff/pending`: lockdet_mismatch_margin, lockdet_mismatch_width).
 
 What the table says, in short (the rows named hold the recorded run's figures; a figure given
 here names its own run):
@@ -162,7 +184,7 @@ here names its own run):
 - **The loop on transistors**, started near lock from its preset band and control voltage (bands 6 /
   3 / 11 at 0.523 / 0.625 / 0.707 V, benches/corners.sh) at its preset loop delay (476 / 469 / 518
   ps at typ / slow / fast, moved with the sampler's lock point: benches/corners.sh's header; the
-  bench prints its own starting error, phase_err0_ps, 0.059 / 0.065 / 0.387 ps in this run, and
+  bench prints its own starting error, phase_err0_ps, 0.383 / 0.528 / 0.040 ps in this run, and
   fails above 4 ps), with the loop-gain code that the logic picks at the corner (3 / 6 / 4: the
   gain sensor's frequency measured in the bench's side run, the Verilated logic's table by
   `sspll-model calcode`), takes a 12 ps reference step at edge 6 (settled to within 1 ps 12 / 12 /
@@ -175,25 +197,25 @@ here names its own run):
   project's rows above).
 - **The loop model** (on each corner's measured parameters): the loop calibrates its own gain at
   start-up (the control logic's section): the gain sensor's count, 186 / 133 / 253 at typ / slow /
-  fast, picks the trim code 3 / 6 / 4, and the loop's crossover (row bandwidth) lies at 40.29 /
-  40.06 / 35.67 MHz at the band and code of the 500 MHz cold start, inside the specification's 30
+  fast, picks the trim code 3 / 6 / 4, and the loop's crossover (row bandwidth) lies at 40.03 /
+  39.90 / 35.91 MHz at the band and code of the 500 MHz cold start, inside the specification's 30
   to 50 MHz and the design's 35 to 45, with its phase margin at 56.7 degrees or more (rows
   phase_margin and phase_margin_target); over the eleven references 487.5 to 512.5 MHz, each at the
-  band and code where its cold start locks, it stays within 35.7 to 46.3 MHz and 55.3 degrees or
+  band and code where its cold start locks, it stays within 35.9 to 46.7 MHz and 55.4 degrees or
   more. Before the calibration (the CI run of commit 72cbd79) it read 40.86 / 32.81 / 43.59 MHz.
   fast's table entry is 4, above typ's 3: fast's varactor is flatter where its bands lock (467 to
   630 MHz/V against typ's 627 to 714), which outweighs its sampler's 1.29 times the gain
   (notes/loop-gain-calibration.md, three recorded attempts). The jitter estimate (rows jitter and
   jitter_stretch, 10 kHz to 100 MHz) takes most of its variance from the reference's stated
   profile. Cold starts lock within row lock_time's 4 us at the worst of 487.5, 500 and 512.5 MHz,
-  and within the design's 3.6 us target at every corner in this run (at slow 3.51 us at 512.5 MHz,
+  and within the design's 3.6 us target at every corner in this run (at slow 3.50 us at 512.5 MHz,
   where the search takes a fifth trial and ends in band 0).
 - **Model against transistors** on the reference step: within the 20 % at fast and over it at typ
-  (by 1.09 %) and at slow (row agreement): the model starts from its own lock, not from the
+  (by 1.64 %) and at slow (row agreement): the model starts from its own lock, not from the
   transistors' state at the step, its band table has few points around the loop's vctl and no
   varactor gate lag, and the pump's charge arrives later than the model's pulse
   (notes/loop-agreement-step.md); at slow the transistors' response to the step is slower than the
-  model's (52.31 % at slow, with the slow code's larger R1; 57.51 % before it); not traced further here.
+  model's (52.39 % at slow, with the slow code's larger R1; 57.51 % before it); not traced further here.
 - **The helper's divider chain** (row helper_range) divides at its fixed point of 12.0 GHz at typ
   and fast; at slow 12.0 GHz fails, as before, and 10.5 GHz passes (the former search's 11.7 GHz
   lies between them): over the 8.2 GHz limit at every corner.
@@ -202,18 +224,18 @@ here names its own run):
   notes/div-mismatch-quadrature.md).
 - **The logic rows** of this run: no unknown output after reset (logic_reset), every calibration
   that can't succeed ending in cal_fail (logic_cal_fail), the failed checks of the logic's bench
-  on the files in `tests/cases/model/` (logic_bench, 4 of 3996 cases: a lock-flag lie at typ and
-  three late starts beside the bank's ends; the control logic's section), and the stock
+  on the files in `tests/cases/model/` (logic_bench, 4 of 3996 cases, all late starts beside the
+  bank's ends; the control logic's section), and the stock
   OpenROAD flow meeting every flow row (setup and hold slack at the slow / fast Liberty corners
   with a 5 % derate, no routing violation).
 - **The drawn sampler**: DRC and LVS clean; its gain meets detector_gain at every corner on the
-  bench that clocks each copy by its own pulser at the loop's tank amplitude (benches/sspd.sh), 66 %
+  bench that clocks each copy by its own pulser at the loop's tank amplitude (benches/sspd.sh), 65 %
   over the 2.4 uA/ps at slow, and the bench model's characteristic on the same block agrees with
   it within 10 % at every corner (the recorded run's paragraph above). Its spread from slow to fast,
-  1.72 on the bench, misses the design's target of 1.5 (`signoff/pending`: sspd_gain_spread;
+  1.73 on the bench, misses the design's target of 1.5 (`signoff/pending`: sspd_gain_spread;
   notes/sspd-sharp-edges.md, four attempts).
 - **The four planted faults** were caught in this run: the filter's R1 at twice its width by
-  bandwidth_blocks (27.122 MHz), the bank cell with its neighbour's units by osc_overlap_typ, the state
+  bandwidth_blocks (26.958 MHz), the bank cell with its neighbour's units by osc_overlap_typ, the state
   register without its reset by the reset test (the fault's command), the via left out of the
   sampler by LVS.
 - **Device stress** (notes/device-stress.md, the datasheet's section 6), at fast: npn13G2's
@@ -227,10 +249,11 @@ here names its own run):
   moves -1.70 ps per 10 mV of vdd (the pulser's delays) and at most 0.025 ps per 10 mV of vddh.
 
 Unmet, each with its reason in `signoff/pending`: agreement at typ and slow, quadrature at slow,
-logic_bench (a lock-flag lie at typ and three late cold starts beside the bank's ends: the control
-logic's section), the sampler's gain spread over the corners against its target of 1.5
-(sspd_gain_spread), the device stress above and the sign-off's CPU budget (signoff_cpu_budget);
-the stretch row spur_stretch misses at slow.
+logic_bench (four late cold starts beside the bank's ends: the control logic's section), the
+sampler's gain spread over the corners against its target of 1.5 (sspd_gain_spread), the lock
+detector's margin and width under mismatch against the design's 1.0 and 12.0 ps
+(lockdet_mismatch_margin, lockdet_mismatch_width), the device stress above and the sign-off's CPU
+budget (signoff_cpu_budget); the stretch row spur_stretch misses at slow.
 
 The detector's decision margins that the former band search counted on (share of right-sign retimed
 decisions with fb 1 % and 5 % off the reference) are no longer a part of the bench `model`:
@@ -480,15 +503,19 @@ and the test of the run slots (`tests/lib/slots-test.sh`: six tiny ngspice runs 
   **Results** (the model's, not a circuit run: `build/bin/logic_bench
   tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
   tests/cases/model/params-fast.txt`, on the parameter files of scratch runs of the bench `model`
-  on the circuits of commit aafe562, the gain sensor and trim measured and five points a band; the
-  clean-clone CI run of that commit read the same): failures = 4 in 4 of 3996 cases (typ 2, slow 1,
-  fast 1), cal_fail_cases = 15 (5 a file), no gain-calibration check failed. The misses:
-  ref_mid8-0.01%_drawn at typ (491.529 MHz, band 8, the helper's wake drawn) shows lock at 2.873
-  us and then 1954 cycle slips with lock high, a lock-flag lie; bank_lo15+0.10% at typ (4.148 us),
-  bank_hi0-0.10% at slow (4.599 us) and bank_hi0-0.40% at fast (5.171 us), references beside the
-  bank's ends, lock after 4 us; none traced further here. Lock where a band reaches: typ 2.755 /
-  2.864 / 4.148 us (min / median / max), slow 2.765 / 2.896 / 4.599 us, fast 2.755 / 2.872 / 5.171
-  us. On the former files (the bench model of the clean-clone CI run of commit 7b3088d, two points
+  on the circuits of commit b6b23a3; the clean-clone CI run of commit accbfaf read the same):
+  failures = 4 in 4 of 3996 cases (typ 1, slow 2, fast 1), cal_fail_cases = 15 (5 a file), no
+  gain-calibration check failed.
+  - The misses are all references beside the bank's ends that lock after 4 us: bank_lo15+0.10% at
+    typ (4.157 us), bank_hi0-0.10% and bank_lo15+0.10% at slow (4.668 and 4.010 us) and
+    bank_hi0-0.40% at fast (5.171 us). None is traced further here.
+  - Lock where a band reaches: typ 2.755 / 2.856 / 4.157 us (min / median / max), slow 2.765 /
+    2.896 / 4.668 us, fast 2.755 / 2.871 / 5.171 us.
+  - The files before them (commit aafe562's circuits, the lock detector's window 10.0 ps wide at
+    typ) failed 4 checks too, one of them a lock-flag lie at typ (ref_mid8-0.01%_drawn: lock, then
+    1954 cycle slips with lock high); that case passes on the present files, whose typ window is
+    8.0 ps wide against 10.0 (not traced).
+  On the files before those (the bench model of the clean-clone CI run of commit 7b3088d, two points
   a band away from 16 GHz) the bench failed 111 checks in 110 of 3981 cases, 107 of them late cold
   starts at slow, where band 3 read one count slow at the search's hold voltage, on a segment of
   its table between 0.25 and 0.635 V, and the search took band 2 (notes/logic-search-slow-dummy.md);
@@ -573,9 +600,9 @@ the model's test window (-4 / +4 ps, 27.25 / 35.25 ps, latency 1), each line mar
 measured; pfd_release_delay from the helper deck's release flop plus half a reference period and
 the pfd release bench's retiming setup. The three corner files in `tests/cases/model/` are the
 files that `benches/model-params.sh` wrote inside scratch runs of the bench `model` (`signoff sim
-signoff/sspll.toml model --corner CORNER`) on the circuits of commit aafe562, with the gain sensor,
-the trim and five points a band, copied unchanged by `scripts/params-from-run` below one first
-line that names those runs; none is edited by hand, and every circuit entry is measured by that bench's decks
+signoff/sspll.toml model --corner CORNER`) on the circuits of commit b6b23a3, with the gain sensor,
+the trim and five points a band, copied unchanged below one first line that names those runs (in
+the format of `scripts/params-from-run`, which reads a sign-off run folder); none is edited by hand, and every circuit entry is measured by that bench's decks
 (f_ref is the specification's 500 MHz and the pumps' supply the corner's, as their comment lines
 say; the entries left out take the model's defaults, as the files list them): the ld_* entries
 from the lock detector's parameter deck (-4.246 / +5.765, -2.360 / +5.647, -3.118 / +2.882 ps;
@@ -722,8 +749,8 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
-`bash .ci/run` took 43.5 minutes of wall time and 247.1 CPU-minutes on this machine's 8 cores at
-commit 72cbd79 (the costs below).
+`bash .ci/run` took 68.4 minutes of wall time and 393.6 CPU-minutes on this machine's 8 cores at
+commit accbfaf (the costs below).
 
 ### What the sign-off costs
 
@@ -734,42 +761,50 @@ CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It does not fit 
 three attempts to make it fit are recorded** (notes/ci-cost-attempt-3.md); the wall time of the
 run below fits.
 
-The clean-clone CI run of commit aafe562 (`bash .ci/run` in a fresh clone with ../shared beside
-it and an empty HOME, `nproc` 8, nothing else running; its last line prints the whole run's
-`/usr/bin/time`) took **39.6 minutes of wall time and 227.2 CPU-minutes** (user 13517 s, system
-117 s; the build and `make test` included; its largest process 0.90 GiB), against 43.5 and 247.1
-for commit 72cbd79, 49.7 and 319.7 for commit de78cad, 63.8 and 372.8 for commit f6fa595, 63.4 and
-376.0 for commit 5554fab, 74.0 and 459.8 for commit e861a4a and 109.2 and 500.6 for commit 3e5a595
-in the same kind of run. Each bench prints its own CPU as cpu_s (the rows cost_*), and
-`scripts/ci-costs` sums them from the run folders (223.7 CPU-minutes; the other 3.5 are the build,
-`make test`, DRC, LVS, extraction and signoff itself):
+The clean-clone CI run of commit accbfaf (`bash .ci/run` in a fresh clone with ../shared beside it
+and an empty HOME, `nproc` 8, nothing else of this project running; its last line prints the whole
+run's `/usr/bin/time`) took **68.4 minutes of wall time and 393.6 CPU-minutes** (user 23403 s,
+system 212 s; the build and `make test` included; its largest process 0.93 GiB). That is against
+39.6 and 227.2 for commit aafe562, 43.5 and 247.1 for commit 72cbd79, 49.7 and 319.7 for commit
+de78cad, 63.8 and 372.8 for commit f6fa595, 63.4 and 376.0 for commit 5554fab, 74.0 and 459.8 for
+commit e861a4a and 109.2 and 500.6 for commit 3e5a595, in the same kind of run. Each bench prints
+its own CPU as cpu_s (the rows cost_*), and `scripts/ci-costs` sums them from the run folders
+(388.2 CPU-minutes; the other 5.4 are the build, `make test`, DRC, LVS, extraction and signoff
+itself):
 
-| part | typ | slow | fast | in all | commit 72cbd79's run | what changed since |
+| part | typ | slow | fast | in all | commit aafe562's run | what changed since |
 |---|---|---|---|---|---|---|
-| bench model | 1633 s | 1906 s | 1753 s | 88.2 min | 1112 / 1275 / 3351 s | the band tables' first phase at five points a band (two before), the gain sensor's parameter deck, eleven cold starts over the reference range; at fast the oscillator deck's .nodeset names the present nodes again (its operating points had fallen back to gmin and source stepping) |
-| bench loop | 1075 s | 1088 s | 1150 s | 55.2 min | 963 / 934 / 1109 s | the side run's parameters before the transistor run (the gain code comes from them), the gain sensor's deck in it |
-| bench osc | 399 s | 433 s | 385 s | 20.3 min | 360 / 393 / 2842 s | the fast corner's .nodeset made again (notes/osc-nodeset-stale.md) |
-| bench ksens | 334 s | 301 s | 313 s | 15.8 min | (new) | the gain sensor into the real fcount over the logic's 256 ns gate, 27,420 steps of 10 ps |
-| bench ksens_mc (20 samples at typ) | 69 s | | | 1.2 min | (new) | |
-| bench ktrim | under 1 s | under 1 s | under 1 s | under 0.1 min | (new) | |
-| bench div (20 samples a corner) | 210 s | 191 s | 206 s | 10.1 min | 179 / 187 / 213 s | nothing in its deck |
-| bench sspd (`signoff/sspd.toml`) | 236 s | 204 s | 214 s | 10.9 min | 195 / 216 / 185 s | nothing in its deck |
-| bench loopgain (typ) | 185 s | | | 3.1 min | 183 s | the filter at every trim code and the gain sensor's deck |
-| bench logic | 195 s | | | 3.3 min | 164 s | the calibration's cases |
-| bench flow | 372 s | | | 6.2 min | 280 s | the calibration's registers (194 flops) |
-| faults | loopgain 209 s; osc 356 s; the reset test seconds | | | 9.4 min (155 s of wall time) | 8.1 min (123 s of wall time) | |
+| bench model | 2891 s | 3500 s | 3206 s | 159.95 min | 1633 / 1906 / 1753 s | the kicked oscillator deck's kicks on the step grid |
+| bench loop | 2037 s | 1482 s | 1804 s | 88.7 min | 1075 / 1088 / 1150 s | the lock detector's comparators (larger latch nmos), in its front end on transistors |
+| bench osc | 656 s | 661 s | 762 s | 34.7 min | 399 / 433 / 385 s | the same, on the tank |
+| bench ksens | 589 s | 545 s | 629 s | 29.4 min | 334 / 301 / 313 s | nothing in its deck |
+| bench ksens_mc (20 samples at typ) | 134 s | | | 2.2 min | 69 s | nothing in its deck |
+| bench ktrim | about 1 s | about 1 s | about 1 s | under 0.1 min | under 1 s | nothing in its deck |
+| bench div (20 samples a corner) | 330 s | 469 s | 495 s | 21.6 min | 210 / 191 / 206 s | nothing in its deck |
+| bench sspd (`signoff/sspd.toml`) | 348 s | 340 s | 320 s | 16.8 min | 236 / 204 / 214 s | the lock detector's driver gates on the clocks, 0.4 um wider |
+| bench loopgain (typ) | 358 s | | | 6.0 min | 185 s | nothing in its decks |
+| bench logic | 367 s | | | 6.1 min | 195 s | the cases' own files (the same count) |
+| bench flow | 660 s | | | 11.0 min | 372 s | nothing (comments in the RTL) |
+| faults | loopgain 273 s; osc 437 s; the reset test seconds | | | 11.8 min (205 s of wall time) | 9.4 min (155 s of wall time) | |
 
-The .nodeset made again took about 2460 CPU-s off the bench osc at fast; the bench model's band
-tables' first phase went from 2534 to 906 CPU-s at fast with five points a band in place of two
-(807 and 913 s at typ and slow, against 333 and 375 before); the new blocks' benches added about
-1020 s. The bench ksens is the largest new part: fcount's 400 transistors at 10 ps steps over
-the logic's whole gate; a shorter gate would cost less but would not count what the logic counts.
+Every bench cost 1.4 to 2.5 times what it cost in the run of commit aafe562, those that this
+commit does not touch as much as the others: the divider's samples 1.6 to 2.5 times, the flow
+(OpenROAD, no ngspice) 1.8 times, the logic's bench (the C++ model) 1.9 times, the gain sensor's
+1.8 to 2.0 times. So the host, or what else ran on it, differed from that run's hour; this
+commit's own share is not separable in these figures. A divider sample alone on the idle machine
+at 22:13 took 13.0 CPU-s (`signoff sim signoff/sspll.toml div --corner typ --samples 2 -j 1`),
+against 10.5 s a sample inside the run of commit aafe562 and 16.5 to 24.8 s inside this one. The
+wall time rose too: the loop bench's side runs took 1422 / 2833 / 2425 s of wall time for 445 /
+357 / 418 CPU-s at typ / slow / fast, most of it waiting for the bench scripts' run slots
+(benches/lib/ngspice.sh) behind the bench model's streams. So its transistor runs started 24, 48
+and 41 minutes into the run, and the last two ran alone at its end.
 
-On 2 cores this run needs at least 114 minutes (227.2 CPU-minutes over 2 cores), inside CI's 120
-only if both cores stay busy to the end; the 200 CPU-minute budget is still missed
-(`signoff/pending`: signoff_cpu_budget; notes/ci-cost-attempt-3.md records the three attempts and
-what is left: the rows' own evidence, each deck already cut to the points its figures read, and
-the repeats across benches that the sign-off's layout keeps, each bench simulating what it prints).
+On 2 cores a run at this run's cost needs about 197 minutes (393.6 CPU-minutes over 2 cores), past
+CI's 120; at the cost of the run of commit aafe562, 114 minutes, inside 120 only if both cores stay
+busy to the end. The 200 CPU-minute budget is missed either way (`signoff/pending`:
+signoff_cpu_budget; notes/ci-cost-attempt-3.md records the three attempts and what is left: the
+rows' own evidence, each deck already cut to the points its figures read, and the repeats across
+benches that the sign-off's layout keeps, each bench simulating what it prints).
 
 `make decisions` runs the detector's decision margins (about 25 minutes a corner) outside CI.
 `make lockdet-mm` runs the lock detector's mismatch run (benches/lockdet/mm.sh through `signoff

@@ -209,59 +209,43 @@ Cold start to lock in the model (the bench model's cold starts: the loop model a
 Verilated logic on that bench's own parameter files, from the release of reset with vctl at
 hold_v_mid, at 487.5, 500 and 512.5 MHz): the row lock_time (section 5) takes the worst of the
 three references at each corner, inside the specification's 4 us. The recorded run's cold starts
-per reference (the clean-clone CI run of commit aafe562, build/signoff/sspll/spec/model/CORNER/
+per reference (the clean-clone CI run of commit accbfaf, build/signoff/sspll/spec/model/CORNER/
 cold.txt; model), lock = 1 at the pin after reset release, with the band at lock (the gain code
 3 / 6 / 4 at typ / slow / fast at every reference):
 
 | corner | 487.5 MHz | 500 MHz | 512.5 MHz | row lock_time |
 |---|---|---|---|---|
 | typ | 2.913 us (band 9) | 2.872 us (band 6) | 2.763 us (band 4) | 2.9128 us |
-| slow | 2.905 us (band 5) | 2.888 us (band 3) | 3.512 us (band 0) | 3.5122 us |
-| fast | 3.061 us (band 13) | 3.016 us (band 10) | 2.763 us (band 8) | 3.0605 us |
+| slow | 2.905 us (band 5) | 2.896 us (band 3) | 3.504 us (band 0) | 3.5044 us |
+| fast | 3.044 us (band 13) | 3.008 us (band 10) | 2.763 us (band 8) | 3.0441 us |
 
 Every start enters the hand-over after four trials (2.207 / 2.152 / 2.100 us at 487.5 / 500 /
-512.5 MHz) but slow's at 512.5 MHz, which takes five. On the parameter files of the bench model of
-the clean-clone CI run of commit 7b3088d (tests/cases/model/params-CORNER.txt, the files the
-logic's bench reads; `sspll-model cold` on them with the model as it stands, which reads that
-run's own cold starts again): typ 2.921 / 2.896 / 2.763 us (band 9 / 6 / 4 at lock), slow 2.946 /
-2.848 / 3.926 us (band 5 / 3 / 0), fast 2.896 / 2.848 / 2.771 us (band 14 / 11 / 8) at 487.5 /
-500 / 512.5 MHz.
+512.5 MHz) but slow's at 512.5 MHz, which takes five. The committed parameter files
+(tests/cases/model/params-CORNER.txt, the files the logic's bench reads) hold the same entries as
+the recorded run's own, so `sspll-model cold` on them reads these cold starts again.
 
 At slow and 512.5 MHz the search takes five trials and enters the hand-over at 2.521 us (the fifth
-trial's 54 cycles after the four trials' 269) in band 0, the top band, which reads fast at the
+trial's 54 cycles after the four trials' 269) in band 0, the top band. Band 0 reads fast at the
 search's hold voltage (on the recorded run's file its table gives 16.48 GHz at hold_v_mid, 0.564
-V, against 16.40 GHz, +0.5 %: arithmetic on that file) and so is F; there the sub-sampling loop
+V, against 16.40 GHz, +0.5 %: arithmetic on that file) and so is F. There the sub-sampling loop
 grabs the oscillator by itself (ss_en = 1, fcp_en = 0: the helper's pump is off in the hand-over,
-and no pull-in is made). In the recorded run's trace (cold.txt) CERT, which the logic enters at
-the run's 8th in-window read, comes at 2.833 us, a grab of 0.312 us, LOCKED at 3.395 us and lock =
-1 at the pin at 3.403 us: inside the 3.6 us of the lock-time target. On the file of the CI run of
-commit 7b3088d the same start's trace (`sspll-model cold ... --fref 512.5e6`) reads the hand-over
-at 2.521 us, CERT at 3.356 us (a grab of 0.835 us) and lock at 3.926 us, past the target. That
-file holds the former sampler (Kpd at lock 1.503 uA/ps at slow, against the recorded run's 3.954)
-and filter; the shorter grab was not traced to either.
+and no pull-in is made). In the recorded run's trace (`sspll-model cold ... --fref 512.5e6
+--trace` on that file) CERT, which the logic enters at the run's 8th in-window read, comes at
+2.935 us, a grab of 0.414 us; LOCKED at 3.497 us and lock = 1 at the pin at 3.504 us, inside the
+3.6 us of the lock-time target. The former recorded run's file (commit aafe562, the lock detector's
+window at slow 9.9 ps wide, as now) read CERT at 2.833 us and lock at 3.403 us; the later CERT was
+not traced.
 
-The logic's closed-loop bench (logic, around the loop model) in the clean-clone CI run of commit
-7b3088d, on the parameter files then committed as tests/cases/model/params-typ.txt, ...-slow.txt,
-...-fast.txt (typ and fast from
-the bench model of the CI run of commit 29307d3, before the lock detector's dummy; slow from before
-the lock detector): 1 failed check of 3966 cases (slow, grid_493.30, lock at 4.922 us: its
-slow-side band read one count slow and taken, then the switch to the fast-side band and the
-pull-in; notes/logic-handover-grab.md), 15 cal_fail cases; over the locking cold starts where a
-band reaches, typ 2.776 / 2.895 / 3.811 us (min / median / max), slow 2.776 / 2.983 / 4.922 us,
-fast 2.764 / 2.841 / 3.329 us. **On the parameter files that this run's bench model made, with
-the lock detector's dummy** (now the committed tests/cases/model/params-*.txt, copied by
-scripts/params-from-run; notes/logic-search-slow-dummy.md) the same bench reads 111 failed checks
-in 110 of 3981 cases: typ 1 (bank_lo15+0.10%, lock at 5.308 us), slow 109, fast 0. At slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us), two
-do not lock within their run and one of them, grid_488.20, a reference that a band reaches, ends
-in cal_fail; the nominal case at 500 MHz locks at 4.048 us. The cause: band 3, the band nearest
-16 GHz at slow, now reaches 16.0 GHz at 0.625 V while the search holds vctl at 0.564 V, so at the
-hold voltage it runs 1684 ppm slow, less than one count of the trial window; depending on the
-divider chain's start phase and the helper's wake the count reads it one count slow, the search
-takes the fast-side neighbour, band 2 (lock point 0.333 V), and the pull-in from mid-rail takes
-1.3 us before the 640 ns of the lock certificate. Not yet mended; `signoff/pending` lists it
-(logic_bench). On the recorded run's slow file band 3 runs 2862 ppm slow at hold_v_mid
-(arithmetic on its table), and that run's cold start at 500 MHz hands over in band 3 and locks in
-band 2 at 0.368 V (the table above), in 3.208 us; the logic's bench was not run on those files.
+The logic's closed-loop bench (logic, around the loop model) on the committed parameter files
+(tests/cases/model/params-*.txt, scratch runs of the bench model on the circuits of commit b6b23a3;
+the recorded run's bench logic reads these files) fails 4 checks in 4 of 3996 cases. Every miss is a
+reference beside the bank's ends that locks after 4 us: bank_lo15+0.10% at typ (4.157 us),
+bank_hi0-0.10% and bank_lo15+0.10% at slow (4.668 and 4.010 us), bank_hi0-0.40% at fast
+(5.171 us). 15 cases end in cal_fail, as they must. Over the locking cold starts where a band
+reaches, the lock times are typ 2.755 / 2.856 / 4.157 us (min / median / max), slow 2.765 / 2.896 /
+4.668 us and fast 2.755 / 2.871 / 5.171 us (tests/logic/closed_bench.cpp's header;
+`signoff/pending`: logic_bench). The former files' results, before the lock detector's
+comparators were resized, are in notes/logic-bench-results-history.md.
 Not restated on the present files: the spread over the helper's
 wake and the forced band's lock time, which the bench at commit 098b9f7 gave on placeholder
 lock-detector entries (typ 2.970-3.077 / 2.840-2.864 / 2.786 us at 487.5 / 500 / 512.5 MHz over
@@ -316,7 +300,7 @@ bench, benches/lockdet/load.sh, on ideal 16 GHz sines of 1.2 V peak differential
   whole block for the latency;
 - the ld_win_* entries of the committed tests/cases/model/params-*.txt, from scratch runs of the
   bench model on the present circuits (2026-12-22; model figures, the windows the model and the
-  logic's bench use).
+  logic's bench use). The recorded run's bench model (section 5) read the same entries.
 
 In dt - null:
 
@@ -445,7 +429,7 @@ sets its own loop gain at start-up, inside BIAS, which lasted 40 cycles already:
   (the helper is off in BIAS), so the band search's own counter counts it: 1.452 / 1.036 / 1.976
   GHz at ck at typ / slow / fast, 186 / 133 / 253 counts over the logic's 32-cycle gate at 500 MHz
   (the bench ksens, benches/ksens/ksens.sp, schematic, in the clean-clone CI run of commit
-  aafe562); over 20 fixed-seed mismatch samples at typ 1.434 to 1.479 GHz, sigma 0.77 % (the bench
+  accbfaf); over 20 fixed-seed mismatch samples at typ 1.434 to 1.479 GHz, sigma 0.77 % (the bench
   ksens_mc, benches/ksens/ksens-mc.sp, the same run). The ring follows
   the sampler's gain over process and supply (0.71 / 1.36 of typ against the sampler's 0.79 /
   1.36).
@@ -463,12 +447,12 @@ sets its own loop gain at start-up, inside BIAS, which lasted 40 cycles already:
 - **Registers**: KCAL (8) reads the code in use and overrides it (KCAL[7] = 1, the code in
   KCAL[6:4], at once); KCNT (9) reads the count >> 2. A restart recalibrates; a loss of lock
   does not. To force a code: write KCAL = 0x80 | (code << 4).
-- **The result** (bench model, the model's figures; the clean-clone CI run of commit aafe562,
+- **The result** (bench model, the model's figures; the clean-clone CI run of commit accbfaf,
   section 5):
-  bandwidth 40.29 / 40.06 / 35.67 MHz at typ / slow / fast at the 500 MHz cold start's band and
-  code, phase margin 60.9 / 56.7 / 62.5 degrees; over the reference range 487.5 to 512.5 MHz in
-  2.5 MHz steps, each reference at the band and code where its cold start locks, 38.4 to 41.5 /
-  37.0 to 42.9 / 35.7 to 46.3 MHz, phase margin at least 60.7 / 55.3 / 60.8 degrees.
+  bandwidth 40.03 / 39.90 / 35.91 MHz at typ / slow / fast at the 500 MHz cold start's band and
+  code, phase margin 61.0 / 56.8 / 62.5 degrees; over the reference range 487.5 to 512.5 MHz in
+  2.5 MHz steps, each reference at the band and code where its cold start locks, 38.2 to 41.2 /
+  36.9 to 42.7 / 35.9 to 46.7 MHz, phase margin at least 60.8 / 55.4 / 60.7 degrees.
 - **Not covered**: the table comes from the three sign-off corners only (a part at typ process
   and 100 C was not run, and the ring follows temperature less closely than the sampler does); a
   drift after start-up is not followed; neither block is drawn. notes/loop-gain-calibration.md
@@ -477,63 +461,77 @@ sets its own loop gain at start-up, inside BIAS, which lasted 40 cycles already:
 ## 5. Specification
 
 The specification's rows, each with its limit, its figure at each corner, where it comes from and
-the run that made it. Recorded run: the clean-clone CI run of commit aafe562 (`bash .ci/run` in a
-fresh clone, 2026-12-22), made by `scripts/results-table` from that run's spec folder (signoff's
+the run that made it.
+
+Recorded run: the clean-clone CI run of commit accbfaf (`bash .ci/run` in a fresh clone,
+2026-12-22). The table is made by `scripts/results-table` from that run's spec folder (signoff's
 `spec/table.md` and `spec/values.csv` under build/signoff/sspll), with "transistors, extracted
-sampler" written for the rows whose benches hold the sampler; the row detector_gain from the same
-run's sampler configuration (its `spec/table.md` and `spec/values.csv` under build/signoff/sspd).
-The run is of the circuits as this datasheet describes them, with the loop-gain calibration
-(section 4b; the commits after it change headers, notes, plots and documents only). "Met on the
-schematic" is signoff's word for a row of the macro's configuration, whose blocks are their
-transistor schematics but for the sampler, whose extracted layout every bench that holds it
-simulates. A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
-The loop bench starts near lock from the presets 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V at typ /
-slow / fast (benches/corners.sh), with the loop-gain code that the logic picks at the corner (3 /
-6 / 4), and steps the reference by 12 ps at edge 6 of 50 cycles, with the idle pfd, fcount,
-cml2cmos, tspc4 and retime, the held-off hdiv4 pair, fllcp's gate-holding cells and the lock
-detector's back end by views (benches/views.spice, notes/loop-cost-cut.md,
-notes/loop-cost-cut-2.md), so its power_mw leaves out about 0.1 mW of those blocks' draw. The
-model's bandwidth and phase margin are at the band and gain code where its cold start at 500 MHz
-locks: bands 6 / 3 / 10, codes 3 / 6 / 4. How the run ended: `make test` passed; `signoff run
-signoff/sspll.toml` ended SIGNOFF OPEN (its spec check 41 of 44 items, the three failed ones,
-agreement, quadrature and logic_bench, listed in `signoff/pending`; faults 3 of 3) and `signoff
-run signoff/sspd.toml` SIGNOFF PASS (DRC no violation, LVS 42 devices and 11 ports matched, the
-extraction 192.8 fF of wire, spec 2 of 2 with detector_gain met; fault 1 of 1); the planted
-faults were caught (3 of 3 in the macro's configuration in 155 s: lpf_r1_width by
-bandwidth_blocks at 27.122 MHz, vco_bank_units by osc_overlap_typ at -745.3 MHz,
-logic_state_reset by the reset test, which exited 1 and printed `reset-test: FAILED`; 1 of 1 in
-the sampler's: layout_open_via by LVS); 39.6 minutes of wall time and 227.2 CPU-minutes on 8 cores
-in all. Against the former recorded run (the clean-clone CI run of commit 72cbd79, without the
-calibration) the bandwidth moved from 40.86 / 32.81 / 43.59 to 40.29 / 40.06 / 35.67 MHz.
+sampler" written for the rows whose benches hold the sampler. The row detector_gain comes from the
+same run's sampler configuration (its `spec/table.md` and `spec/values.csv` under
+build/signoff/sspd).
+- The run is of the circuits as this datasheet describes them: the lock detector's comparators
+  with their latch nmos at 3 / 0.26 um and its window re-centred (section 4a). The commits after it
+  change headers, notes, plots and documents only.
+- "Met on the schematic" is signoff's word for a row of the macro's configuration. Its blocks are
+  their transistor schematics but for the sampler, whose extracted layout every bench that holds
+  it simulates.
+- A mismatch row gives the worst of its 20 samples at each corner (the range, for duty).
+- The loop bench starts near lock from the presets 6 / 3 / 11 at 0.523 / 0.625 / 0.707 V at typ /
+  slow / fast (benches/corners.sh), with the loop-gain code that the logic picks at the corner (3 /
+  6 / 4). It steps the reference by 12 ps at edge 6 of 50 cycles.
+- In that deck the idle pfd, fcount, cml2cmos, tspc4 and retime, the held-off hdiv4 pair, fllcp's
+  gate-holding cells and the lock detector's back end are views (benches/views.spice,
+  notes/loop-cost-cut.md, notes/loop-cost-cut-2.md), so its power_mw leaves out about 0.1 mW of
+  those blocks' draw.
+- The model's bandwidth and phase margin are at the band and gain code where its cold start at
+  500 MHz locks: bands 6 / 3 / 10, codes 3 / 6 / 4.
+
+How the run ended:
+- `make test` passed.
+- `signoff run signoff/sspll.toml` ended SIGNOFF OPEN: its spec check passed 41 of 44 items, and
+  the three failed ones (agreement, quadrature and logic_bench) are listed in `signoff/pending`.
+- `signoff run signoff/sspd.toml` ended SIGNOFF PASS: DRC no violation, LVS match, spec 2 of 2
+  with detector_gain met, fault 1 of 1.
+- The planted faults were caught, 3 of 3 in the macro's configuration in 205 s: lpf_r1_width by
+  bandwidth_blocks at 26.958 MHz, vco_bank_units by osc_overlap_typ at -745.3 MHz, and
+  logic_state_reset by the reset test, which exited 1 and printed `reset-test: FAILED`. In the
+  sampler's configuration, 1 of 1: layout_open_via by LVS.
+- 68.4 minutes of wall time and 393.6 CPU-minutes on 8 cores in all. Every bench cost 1.4 to 2.5
+  times its figure in the run of commit aafe562, those this commit does not touch too (README,
+  What the sign-off costs).
+
+Against the former recorded run (the clean-clone CI run of commit aafe562) every row reads as
+before to its last digits or near them: the bandwidth 40.03 / 39.90 / 35.91 against 40.29 / 40.06
+/ 35.67 MHz, the agreement 21.64 / 52.39 / 9.84 against 21.09 / 52.31 / 9.60 %.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.967 | 15.2752 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9925 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.2 | 190.9 | MHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5122 | 3.0605 | us | met on the schematic | model | CI run of commit aafe562 |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.29 | 40.061 | 35.674 | MHz | met on the schematic | model | CI run of commit aafe562 |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.9 | 56.66 | 62.53 | deg | met on the schematic | model | CI run of commit aafe562 |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1101 | 0.1102 | 0.1089 | ps | met on the schematic | model | CI run of commit aafe562 |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1101 | 0.1102 | 0.1089 | ps | met on the schematic (stretch) | model | CI run of commit aafe562 |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.5774 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.5774 | 4.7285 | 1.7426 | ppm | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.372 | -44.219 | -47.601 | dBc | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.372 | -44.219 | -47.601 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit aafe562 |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7292 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.09 | 52.31 | 9.6 | % | missed on the schematic; pending | transistors, schematic | CI run of commit aafe562 |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit aafe562 |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit aafe562 |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit aafe562 |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit aafe562 |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit aafe562 |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit aafe562 |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.03199 | 3.97358 | 6.84599 | uA/ps | met on the extracted layout | extracted layout | CI run of commit aafe562 (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.9671 | 15.2753 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9926 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.1 | 191.0 | MHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5044 | 3.0441 | us | met on the schematic | model | CI run of commit accbfaf |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.028 | 39.899 | 35.907 | MHz | met on the schematic | model | CI run of commit accbfaf |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 56.75 | 62.5 | deg | met on the schematic | model | CI run of commit accbfaf |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic | model | CI run of commit accbfaf |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic (stretch) | model | CI run of commit accbfaf |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | 5.0833 | 1.7287 | ppm | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.321 | -44.176 | -47.611 | dBc | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.321 | -44.176 | -47.611 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit accbfaf |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7472 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.64 | 52.39 | 9.84 | % | missed on the schematic; pending | transistors, schematic | CI run of commit accbfaf |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit accbfaf |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit accbfaf |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit accbfaf |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit accbfaf |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit accbfaf |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit accbfaf |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.01612 | 3.95786 | 6.84687 | uA/ps | met on the extracted layout | extracted layout | CI run of commit accbfaf (signoff run signoff/sspd.toml) |
 
 helper_range reads "at least" at typ and fast: the bench runs the chain at its fixed points,
 12.0 GHz first, and stops there when that passes, as it did at typ and fast (signoff prints the
@@ -549,21 +547,23 @@ the back end by its rule; the same run), met at every corner: lockdet_locked, 0 
 window over the final 20 reference cycles (ld_out_final; at most 0); lockdet_reads, 5 reads taken
 there (ld_reads_final; at least 4); lockdet_step, 2 / 2 / 1 reads at typ / slow / fast outside the
 window over the 24 cycles after the 12 ps reference step (ld_out_step; at least 1: the step from
-near lock takes the timing to 13.6 / 14.7 / 12.1 ps after lock, past the window's upper edge).
+near lock takes the timing past the window's upper edge).
 
-The project's rows on the loop-gain calibration (section 4b; the same run), met at every corner:
-bandwidth_target 40.29 / 40.06 / 35.67 MHz (35 to 45) and phase_margin_target 60.90 / 56.66 /
-62.53 degrees (at least 55) at typ / slow / fast, at the 500 MHz cold start's band and code (model);
-over the eleven references 487.5 to 512.5 MHz, each at the band and code where its cold start
-locks (model), bandwidth_range_low 38.44 / 37.01 / 35.67 MHz (at least 30), bandwidth_range_high
-41.55 / 42.89 / 46.35 MHz (at most 50) and phase_margin_range 60.66 / 55.28 / 60.75 degrees (at
-least 50); the gain sensor (transistors, schematic): ksens_f 1.452 / 1.036 / 1.976 GHz (1.0 to
-2.3), ksens_count 0.114 / 0.409 / 0.127 counts from an ideal counter (within 1), ksens_off 0.69 /
-1.20 / 2.21 nA (at most 20), ksens_mismatch 0.77 % over 20 samples at typ (at most 2 %) and
-ksens_code_typ 1.434 to 1.479 GHz over them (1.383 to 1.718: every sample reads typ's code); the
-trim (transistors, schematic): ktrim_monotonic 90.1 / 96.4 / 82.9 ohm (the least step, above 0),
-ktrim_linearity 0.21 / 0.45 / 0.35 % (at most 2), ktrim_codes_typ 0.10 % (at most 2) and
-ktrim_leakage 146 / 383 / 251 pA (at most 1000).
+The project's rows on the loop-gain calibration (section 4b; the same run), met at every corner, at
+typ / slow / fast:
+- at the 500 MHz cold start's band and code (model): bandwidth_target 40.03 / 39.90 / 35.91 MHz
+  (35 to 45) and phase_margin_target 60.97 / 56.75 / 62.50 degrees (at least 55);
+- over the eleven references 487.5 to 512.5 MHz, each at the band and code where its cold start
+  locks (model): bandwidth_range_low 38.19 / 36.86 / 35.91 MHz (at least 30), bandwidth_range_high
+  41.24 / 42.71 / 46.65 MHz (at most 50) and phase_margin_range 60.75 / 55.37 / 60.68 degrees (at
+  least 50);
+- the gain sensor (transistors, schematic): ksens_f 1.452 / 1.036 / 1.976 GHz (1.0 to 2.3),
+  ksens_count 0.114 / 0.409 / 0.127 counts from an ideal counter (within 1), ksens_off 0.69 / 1.20
+  / 2.21 nA (at most 20), ksens_mismatch 0.77 % over 20 samples at typ (at most 2 %) and
+  ksens_code_typ 1.434 to 1.479 GHz over them (1.383 to 1.718: every sample reads typ's code);
+- the trim (transistors, schematic): ktrim_monotonic 90.1 / 96.4 / 82.9 ohm (the least step, above
+  0), ktrim_linearity 0.21 / 0.45 / 0.35 % (at most 2), ktrim_codes_typ 0.10 % (at most 2) and
+  ktrim_leakage 146 / 383 / 251 pA (at most 1000).
 
 **The sampler's gain** (row detector_gain: the bench `sspd`, benches/sspd.sh and benches/sspd.sp,
 on the drawn block's extraction; beside it the bench model's Kpd at lock, the bracketing pair of
@@ -572,11 +572,11 @@ params.txt; both extracted layout, the same run):
 
 | | typ | slow | fast | fast / slow |
 |---|---|---|---|---|
-| bench `sspd`, kpd_ua_ps | 5.032 uA/ps | 3.974 uA/ps | 6.846 uA/ps | 1.72 |
-| bench model, Kpd at lock | 4.890 uA/ps | 3.954 uA/ps | 6.314 uA/ps | 1.60 |
-| the bench against the model | +2.9 % | +0.5 % | +8.4 % | |
-| lock point, bench / model | 28.27 / 28.75 ps | 34.72 / 34.93 ps | 44.16 / 44.42 ps | |
-| pins, peak differential, bench / model | 1.029 / 1.029 V | 1.004 / 1.005 V | 1.256 / 1.255 V | |
+| bench `sspd`, kpd_ua_ps | 5.016 uA/ps | 3.958 uA/ps | 6.847 uA/ps | 1.73 |
+| bench model, Kpd at lock | 4.857 uA/ps | 3.936 uA/ps | 6.357 uA/ps | 1.62 |
+| the bench against the model | +3.3 % | +0.6 % | +7.7 % | |
+| lock point, bench | 28.67 ps | 35.28 ps | 44.47 ps | |
+| pins, peak differential, bench | 1.028 V | 1.005 V | 1.255 V | |
 
 The bench holds each copy at one timing and reads its fifth reference cycle; the model's walk reads
 each timing one cycle after a step, before the sampler has fully answered it, so it reads lower
@@ -587,15 +587,14 @@ impedance, real track and pulse clocks, vctl at 0.6 V". The bench now drives eac
 the loop's own amplitude at the corner (corner_amp of benches/corners.sh: 0.52 / 0.508 / 0.634 V
 open-circuit a side, 1.03 / 1.00 / 1.26 V peak differential at the pins) through 30 ohm a side,
 clocks each copy from its own pulser and bias block, and holds vctl at the corner's preset
-(corner_vctl: 0.523 / 0.625 / 0.707 V; benches/sspd.sh). The spread from slow to fast, 1.72 on the
+(corner_vctl: 0.523 / 0.625 / 0.707 V; benches/sspd.sh). The spread from slow to fast, 1.73 on the
 bench, is over the design's target of 1.5 (section 10).
 
-The logic rows are the present logic's. logic_bench's 111 failed checks (in 110 of 3981 cases,
-110 of the checks at slow) are on the parameter files in tests/cases/model/, those that the bench
-model of the clean-clone CI run of commit 7b3088d made (section 4,
-notes/logic-search-slow-dummy.md); `signoff/pending` lists it (logic_bench). The flow rows are
-of the RTL as it stands: setup slack 1.658 / 3.658 ns and hold slack 0.289 / 0.118 ns at the slow
-/ fast Liberty corners with a 5 % derate, no routing violation.
+The logic rows are the present logic's. logic_bench's 4 failed checks (in 4 of 3996 cases, all
+late cold starts beside the bank's ends) are on the parameter files in tests/cases/model/, scratch
+runs of the bench model on the circuits of commit b6b23a3 (section 4); `signoff/pending` lists it
+(logic_bench). The flow rows are of the RTL as it stands: setup slack 1.038 / 3.957 ns and hold
+slack 0.286 / 0.117 ns at the slow / fast Liberty corners with a 5 % derate, no routing violation.
 
 ## 6. Device stress
 
@@ -663,13 +662,13 @@ the layout's in `layout/plot.py`) from the folders of one sign-off run (`make pl
 PLOT_RUN=build/signoff/sspll`, the folder that `signoff run signoff/sspll.toml` fills); each
 image names at its foot the run it was drawn from, read from the run's folder, and the commit of
 the checkout the run was made in (`git rev-parse --short HEAD` there, or PLOT_RUN_COMMIT). The
-images here but the layout's are drawn from the clean-clone CI run of commit aafe562 (`make plots`
+images here but the layout's are drawn from the clean-clone CI run of commit accbfaf (`make plots`
 in that run's clean clone, after the run; section 5's recorded run), and each footer names that
 commit and its run folder. The layout's is drawn from the GDS alone (`make plot-layout`), no
 simulation run.
 
 **Tuning curves** (transistors, extracted sampler): the 16 bands at typ, slow and fast as the
-sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit aafe562 (its
+sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit accbfaf (its
 `run.log` at each corner, 36 / 37 / 36 points at typ / slow / fast: every code at vctl 0.25 and
 0.95 V and up to three more points in a band that reaches 16 GHz, each point a transient
 of 0.8 ns on the tank's real loads; section 5), each simulated point marked and joined by
@@ -679,7 +678,7 @@ is the 15.6 to 16.4 GHz that the specification asks of every corner.
 ![tuning curves](tuning-curves.png)
 
 **Lock transient, cold start** (model): `sspll-model cold PARAMS --fref 500e6 --trace` on the
-model bench's parameter file at typ of the clean-clone CI run of commit aafe562, the loop model
+model bench's parameter file at typ of the clean-clone CI run of commit accbfaf, the loop model
 around the Verilated logic from the release of reset with vctl at mid-rail, each of the logic's
 states shaded and named by its state code (BIAS with the gain calibration, the band search's
 trials, the hand-over, the certification and the lock at 2.872 us in band 6 with gain code 3, as
@@ -689,20 +688,20 @@ which names the run from its folder).
 ![cold start](lock-cold-start.png)
 
 **Lock transient, phase step** (transistors, extracted sampler; and the model beside them): the
-loop bench's run at typ in the clean-clone CI run of commit aafe562 (gain code 3): the phase error
+loop bench's run at typ in the clean-clone CI run of commit accbfaf (gain code 3): the phase error
 at each reference edge from the start near lock (grey), through the 12 ps reference step at edge 6
 and its settling, with the loop model's answer to the same step from the same settled state. The
-transistors meet the step 1.6 ps past it (first error 13.56 ps against the model's 12.00: they
-stood 1.07 ps late at the edge before it), and they come down later than the model: the largest
-difference is 2.53 ps at edge 3 after the step (transistors 8.35 ps, model 5.82 ps),
-step_err_pct 21.09 % (52.31 / 9.60 % at slow / fast; section 10).
+transistors meet the step 1.6 ps past it (first error 13.64 ps against the model's 12.00: they
+stood 1.11 ps late at the edge before it), and they come down later than the model: the largest
+difference is 2.60 ps at edge 3 after the step (transistors 8.58 ps, model 5.98 ps),
+step_err_pct 21.64 % (52.39 / 9.84 % at slow / fast; section 10).
 
 ![phase step](lock-phase-step.png)
 
 **Phase noise by source** (model; an estimate from simulated sensitivities and device noise,
 since ngspice has no periodic noise analysis and its devices are silent in transient): the
 locked loop's output phase noise at typ by source, from the model bench's run at typ in the
-clean-clone CI run of commit aafe562 (jitter_ps 0.1101, band 6), through
+clean-clone CI run of commit accbfaf (jitter_ps 0.1096, band 6), through
 `sspll-model jitter --spectra`. The reference's profile is a stated assumption, not a measured
 source; the oscillator's share is drawn whole and in its two parts, its white part and the
 bound on its 1/f^3 part, split by the noise file's own grid.
@@ -712,8 +711,8 @@ bound on its 1/f^3 part, split by the noise file's own grid.
 **Layout of the sampler** (the drawn block, `layout/sspd.py`, with its sampling-edge drivers
 between the two halves): 109.7 x 59.1 um, drawn by `layout/plot.py` from the GDS that
 `layout/sspd.py` writes at commit 3b0ac25 (`make layout plot-layout`; the script is the same at
-commit aafe562), with its ports, the nets named on its tracks and a 10 um scale bar. In the
-clean-clone CI run of commit aafe562 `signoff run signoff/sspd.toml` found this drawing DRC clean
+commit accbfaf), with its ports, the nets named on its tracks and a 10 um scale bar. In the
+clean-clone CI run of commit accbfaf `signoff run signoff/sspd.toml` found this drawing DRC clean
 (no violation) and LVS matched (42 devices and 11 ports), 6480.5 um2, with 192.8 fF of extracted
 wire. The former drawing (92.7 x 58.1 um) was DRC and LVS clean in the clean-clone CI run of
 commit de78cad.
@@ -758,7 +757,7 @@ thick-oxide input pair and split supplies; and a periodic steady-state noise ana
 none: this IP's jitter is an estimate from simulated sensitivities and device noise).
 
 **Results side by side.** The paper's figures are all simulated (its Section III); this IP's are
-the rows of section 5, whose table names their run (the clean-clone CI run of commit aafe562, of
+the rows of section 5, whose table names their run (the clean-clone CI run of commit accbfaf, of
 the circuits as they stand), each figure at each corner there. The two are not like for like
 where the column says so.
 
@@ -780,33 +779,35 @@ where the column says so.
 ## 10. Unmet and open
 
 What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason, with
-the figures of the recorded run (the clean-clone CI run of commit aafe562, section 5; device_stress
-from its own runs, logic_bench on the committed parameter files). The loop's bandwidth, met in the
-former recorded run at 40.86 / 32.81 / 43.59 MHz (the clean-clone CI run of commit 72cbd79, slow
-2.8 MHz from the specification's 30), now sits at 40.29 / 40.06 / 35.67 MHz with the loop-gain
-calibration, and within 35.7 to 46.3 MHz over the reference range (section 4b).
+the figures of the recorded run (the clean-clone CI run of commit accbfaf, section 5; device_stress
+from its own runs, logic_bench on the committed parameter files, the lock detector's rows from
+its mismatch run, doc/tables/lockdet-mm.txt). The loop's bandwidth sits at 40.03 / 39.90 / 35.91
+MHz with the loop-gain calibration, and within 35.9 to 46.7 MHz over the reference range (section
+4b).
 
 | row | figure | limit | why, in short |
 |---|---|---|---|
-| agreement | 21.09 / 52.31 / 9.60 % at typ / slow / fast (transistors, extracted sampler, against the model), each with the gain code the logic picks (3 / 6 / 4) | at most 20 % | the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). At slow the transistors settle more slowly after the step than the model, not traced further. Before, 20.75 / 57.51 / 9.22 % without the calibration (the CI run of commit 72cbd79), 29.01 / 20.64 / 21.59 % with the former sampler (the CI run of commit de78cad) |
+| agreement | 21.64 / 52.39 / 9.84 % at typ / slow / fast (transistors, extracted sampler, against the model), each with the gain code the logic picks (3 / 6 / 4) | at most 20 % | the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). At slow the transistors settle more slowly after the step than the model, not traced further. Before, 21.09 / 52.31 / 9.60 % before the lock detector's comparators were resized (the CI run of commit aafe562), 20.75 / 57.51 / 9.22 % without the calibration (that of commit 72cbd79), 29.01 / 20.64 / 21.59 % with the former sampler (that of commit de78cad) |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
-| logic_bench | 4 failed checks in 4 of 3996 cases (model; 2 / 1 / 1 on the typ / slow / fast files of tests/cases/model/, scratch runs of the bench model on the circuits of commit aafe562) | 0 | ref_mid8-0.01%_drawn at typ (491.529 MHz, band 8) shows lock at 2.873 us and then 1954 cycle slips with lock high, a lock-flag lie of the lock certificate; three references beside the bank's ends lock after 4 us (4.148 / 4.599 / 5.171 us at typ / slow / fast); not traced further (tests/logic/closed_bench.cpp's header). On the former files (the CI run of commit 7b3088d) 111 failed checks, nearly all late cold starts at slow (notes/logic-search-slow-dummy.md) |
+| logic_bench | 4 failed checks in 4 of 3996 cases (model; 1 / 2 / 1 on the typ / slow / fast files of tests/cases/model/, scratch runs of the bench model on the circuits of commit b6b23a3) | 0 | every one a reference beside the bank's ends that locks after 4 us: 4.157 us at typ, 4.668 and 4.010 us at slow, 5.171 us at fast; not traced further (tests/logic/closed_bench.cpp's header). On the files before (commit aafe562's circuits) 4 failed checks as well, one of them a lock-flag lie at typ that passes now (section 4) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
-| signoff_cpu_budget (the project's budget, not a row of the specification) | 227.2 CPU-minutes and 39.6 minutes of wall time on 8 cores for the whole CI run of commit aafe562 (247.1 and 43.5 for commit 72cbd79, 319.7 and 49.7 for commit de78cad, 372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the wall time fits, the CPU time does not (at least 114 minutes on 2 cores, inside CI's 120 only with both cores busy to the end); three attempts recorded (notes/ci-cost-attempt-3.md); the rest is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples, the gain sensor's count) and the repeats across benches that each bench's own simulation keeps (README, "What the sign-off costs") |
-| sspd_gain_spread (the design's target, not a row of the specification) | 1.72 from slow to fast on the bench `sspd` (5.032 / 3.974 / 6.846 uA/ps at typ / slow / fast, extracted layout); 1.60 on the bench model's characteristic (4.890 / 3.954 / 6.314 uA/ps) | 1.5 | the oscillator's own amplitude is 1.25 of it (1.004 V at slow against 1.256 V at fast at the pins, the same bench); four attempts recorded (notes/sspd-sharp-edges.md); 2.0 before the pulser's gate-delay Tp, 2.7 before the sampling-edge drivers. The loop's own spread is now taken by the loop-gain calibration (section 4b), while the detector's stays as measured |
-| spur_stretch (a stretch row, gating nothing) | -47.37 / -44.22 / -47.60 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | missed at slow only; the spur row itself (-40 dBc) is met. -47.27 / -44.18 / -47.59 dBc without the calibration (the CI run of commit 72cbd79), -44.47 / -43.85 / -44.32 dBc with the former sampler (that of commit de78cad); before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md) |
+| signoff_cpu_budget (the project's budget, not a row of the specification) | 393.6 CPU-minutes and 68.4 minutes of wall time on 8 cores for the whole CI run of commit accbfaf (227.2 and 39.6 for commit aafe562, 247.1 and 43.5 for commit 72cbd79, 319.7 and 49.7 for commit de78cad, 372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | in the run of commit accbfaf every bench, those its commit does not touch too, cost 1.4 to 2.5 times its figure in the run of commit aafe562: the host or its load differed from that hour (README, "What the sign-off costs"); on 2 cores a run at that cost needs about 197 minutes, past CI's 120, and one at commit aafe562's 114; three attempts recorded (notes/ci-cost-attempt-3.md); the rest is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples, the gain sensor's count) and the repeats across benches that each bench's own simulation keeps |
+| sspd_gain_spread (the design's target, not a row of the specification) | 1.73 from slow to fast on the bench `sspd` (5.016 / 3.958 / 6.847 uA/ps at typ / slow / fast, extracted layout); 1.62 on the bench model's characteristic (4.857 / 3.936 / 6.357 uA/ps) | 1.5 | the oscillator's own amplitude is 1.25 of it (1.005 V at slow against 1.255 V at fast at the pins, the same bench); four attempts recorded (notes/sspd-sharp-edges.md); 2.0 before the pulser's gate-delay Tp, 2.7 before the sampling-edge drivers. The loop's own spread is now taken by the loop-gain calibration (section 4b), while the detector's stays as measured |
+| spur_stretch (a stretch row, gating nothing) | -47.32 / -44.18 / -47.61 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | missed at slow only; the spur row itself (-40 dBc) is met. -47.37 / -44.22 / -47.60 dBc in the CI run of commit aafe562, -44.47 / -43.85 / -44.32 dBc with the former sampler (that of commit de78cad); before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md) |
+| lockdet_mismatch_margin (the design's target, not a row of the specification) | 0.853 ps at slow (sample 3), 2.706 / 2.394 ps at typ / fast: the least distance of a part's own settled pump null, at vctl 0.35 and 0.70 V, to its window's nearer edge, over the nominal devices and 10 fixed-seed samples a corner (make lockdet-mm, doc/tables/lockdet-mm.txt); every part reads 0 out of the window at its null | at least 1.0 ps | the comparators give about 0.9 ps an edge at slow, the replica's own track-and-hold about 0.7 ps, the sampler and its pump about 0.5 ps; three attempts recorded (notes/lockdet-mismatch.md). Before the comparators' latch nmos went to 3 / 0.26 um, two of 10 slow parts read every read out of the window at their null (section 4a) |
+| lockdet_mismatch_width (the design's target, not a row of the specification) | 13.0 ps at slow (sample 9), 12.0 ps at typ and fast (sample 9): the widest window of a part over the same run; nominal 9.0 / 9.0 / 8.0 ps | at most 12.0 ps | above 12.48 ps a part's 80 reads at 512.5 MHz no longer certify under 20 ppm; the same comparators' offsets and the same three attempts (notes/lockdet-mismatch.md) |
 
 A receiver team should also read: in the recorded run the worst cold start (slow, 512.5 MHz)
-locks in 3.51 us, 0.49 us inside the specification's 4 us, after a fifth trial (at slow the band 1
+locks in 3.50 us, 0.50 us inside the specification's 4 us, after a fifth trial (at slow the band 1
 frequency at the search's hold voltage, 16.32 GHz on the recorded run's tables, lies below 16.4
 GHz, so references above about 510.2 MHz take a fifth trial); on the committed parameter files
-(scratch runs of the bench model on the same circuits) the logic's bench finds one lock-flag lie at
-typ (491.529 MHz: lock, then cycle slips with lock high) and three late starts beside the bank's
-ends, up to 5.17 us (section 4); the loop's bandwidth lies within 35.7 to 46.3 MHz over the
-corners and the reference range, with its phase margin at least 55.3 degrees (slow, 502.5 MHz),
+(scratch runs of the bench model on the same circuits) the logic's bench finds four late starts
+beside the bank's ends, up to 5.17 us (section 4); the loop's bandwidth lies within 35.9 to 46.7
+MHz over the corners and the reference range, with its phase margin at least 55.4 degrees (slow),
 from a table set at the three sign-off corners only (section 4b); the lock detector's windows at
-the loop's amplitude in the recorded run are 10.02 / 9.94 / 8.01 ps wide, which 80 reads turn into
-a certificate under 20 ppm (15.7 / 15.5 / 12.5 ppm at 500 MHz), their upper side at typ and slow
-past the design target's 5 ps (6.57 / 5.51 ps), and its mismatch has not been run on the present
-circuit (section 4a); after lock a slip to a neighbouring harmonic is not seen (the RTL header's
+the loop's amplitude in the recorded run are 8.01 / 9.94 / 8.01 ps wide, which 80 reads turn into
+a certificate under 20 ppm (12.5 / 15.5 / 12.5 ppm at 500 MHz). Over a fixed-seed mismatch run
+every part holds its own pump null in its window at vctl 0.35 and 0.70 V, but at slow one part's
+null lies only 0.85 ps from an edge and three windows are 12 to 13 ps wide, about 20 ppm for those
+parts (section 4a); after lock a slip to a neighbouring harmonic is not seen (the RTL header's
 blind spots).

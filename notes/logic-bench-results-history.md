@@ -66,3 +66,30 @@ circuits of commit b6b23a3 (the lock detector's comparators resized and its wind
 //   / 4.148 us (min / median / max), slow 2.765 / 2.896 / 4.599, fast 2.755 / 2.872 / 5.171.
 ```
 
+## The datasheet's account of the bench on the files of commits 29307d3 and 7b3088d
+
+Moved from the datasheet's section 4 when the parameter files were made again on the circuits of
+commit b6b23a3:
+
+The logic's closed-loop bench (logic, around the loop model) in the clean-clone CI run of commit
+7b3088d, on the parameter files then committed as tests/cases/model/params-typ.txt, ...-slow.txt,
+...-fast.txt (typ and fast from
+the bench model of the CI run of commit 29307d3, before the lock detector's dummy; slow from before
+the lock detector): 1 failed check of 3966 cases (slow, grid_493.30, lock at 4.922 us: its
+slow-side band read one count slow and taken, then the switch to the fast-side band and the
+pull-in; notes/logic-handover-grab.md), 15 cal_fail cases; over the locking cold starts where a
+band reaches, typ 2.776 / 2.895 / 3.811 us (min / median / max), slow 2.776 / 2.983 / 4.922 us,
+fast 2.764 / 2.841 / 3.329 us. **On the parameter files that this run's bench model made, with
+the lock detector's dummy** (now the committed tests/cases/model/params-*.txt, copied by
+scripts/params-from-run; notes/logic-search-slow-dummy.md) the same bench reads 111 failed checks
+in 110 of 3981 cases: typ 1 (bank_lo15+0.10%, lock at 5.308 us), slow 109, fast 0. At slow 107 cold starts lock after more than 4 us (4.002 to 5.373 us), two
+do not lock within their run and one of them, grid_488.20, a reference that a band reaches, ends
+in cal_fail; the nominal case at 500 MHz locks at 4.048 us. The cause: band 3, the band nearest
+16 GHz at slow, now reaches 16.0 GHz at 0.625 V while the search holds vctl at 0.564 V, so at the
+hold voltage it runs 1684 ppm slow, less than one count of the trial window; depending on the
+divider chain's start phase and the helper's wake the count reads it one count slow, the search
+takes the fast-side neighbour, band 2 (lock point 0.333 V), and the pull-in from mid-rail takes
+1.3 us before the 640 ns of the lock certificate. Not yet mended; `signoff/pending` lists it
+(logic_bench). On the recorded run's slow file band 3 runs 2862 ppm slow at hold_v_mid
+(arithmetic on its table), and that run's cold start at 500 MHz hands over in band 3 and locks in
+band 2 at 0.368 V (the table above), in 3.208 us; the logic's bench was not run on those files.
