@@ -17,14 +17,13 @@
 #     macro's wire, the sampler's input and loss, div2's input; div2, cmlbuf, hdiv4 and sspd
 #     themselves are left out), in the band and at the vctl of lock. One transient, trap, 0.3125 ps
 #     steps (200 a 16 GHz cycle, known-here.md): 2 ns to settle, then NK = 24 kicks of charge
-#     QK = 4 fC (a current pulse of 4.27 mA into tp, 0.94 ps at full height, one step up and one
-#     down, every corner on the step grid; 1.6 % of the tank's q_max of 250 fC),
-#     one every NCYC = 11 cycles plus 1.25/24 of a cycle of the oscillator's own period (from a
-#     2.5 ns run of the same deck without kicks), so their phases step through 1.25 cycles, which
-#     leaves room for the frequency's drift as the bias filters settle (0.16 % over the run at
-#     fast); the run fails if they leave a gap wider than 3/24 of the cycle. The phase jump of each
-#     kick comes from the rising zero crossings of v(tp) - v(tn): 5 before it and 5
-#     from the 6th after it (the amplitude has settled by then), fitted with one common period
+#     QK = 4 fC (a trapezoid of 4.27 mA into tp with its corners on the step grid, 1.6 % of the
+#     tank's q_max of 250 fC), one every NCYC = 11 cycles plus 1.25/24 of a cycle of the
+#     oscillator's own period (from a 2.5 ns run of the same deck without kicks), so their phases
+#     step through 1.25 cycles, which leaves room for the frequency's drift as the bias filters
+#     settle (0.16 % over the run at fast); the run fails if they leave a gap over 3/24 cycle.
+#     The phase jump of each kick comes from the rising zero crossings of v(tp) - v(tn): 5 before
+#     it and 5 from the 6th after it (the amplitude has settled by then), fitted with one period
 #     (benches/noise/isf.awk); h_tp(theta) = dphi / QK in rad/C, theta from the rising crossing.
 #     11 cycles is the fewest that these windows allow (a kick's after-window, its crossings 6 to
 #     10, is the next kick's before-window); 24 kicks read the jitter within 0.1 % of 32 (the runs:
