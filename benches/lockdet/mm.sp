@@ -22,10 +22,10 @@
 * The tank's timing: the sine's crossings are delayed by v(tau) + v(walk) ps (1 V = 1 ps).
 *   The servo (the loop's own action on the timing, here ideal and in the bench): taui integrates
 *   the sampler's current, -i(vam) / ctau (a later crossing gives current into vctl, which moves
-*   the timing earlier); tau samples taui (through the buffer btb) once a reference cycle through the switch ssmp, closed
-*   for 20 ps by vsmp 1.9 ns after each reference edge (in the track phase, after the pump's pulse
-*   and its tail), so that each cycle runs at one timing and the charge of a whole cycle sets the
-*   next one; vsmp stops when the walks begin, and tau holds.
+*   the timing earlier). tau samples taui once a reference cycle, through the buffer btb and the
+*   switch ssmp, which vsmp closes for 20 ps 1.9 ns after each reference edge (in the track phase,
+*   after the pump's pulse and its tail). So each cycle runs at one timing, and the charge of a
+*   whole cycle sets the next one; vsmp stops when the walks begin, and tau holds.
 vsup vdd 0 {vdd}
 vhh vddh 0 {vddh}
 vref refs 0 pulse(0 {vdd} {t0} 60p 60p 940p 2n)
