@@ -147,7 +147,8 @@
 *   Comparator (sarm): input devices nmos 1.5 / 0.2 um, a gate small enough to keep the hold node,
 *     and with it the tank load, small. Larger inputs, 3 / 0.3 um, divided the held node's signal by
 *     about 2 when the comparator fired, and widened the window as much (notes/lockdet-mismatch.md).
-*     Tail nmos 1.5 / 0.13 um; latch nmos 3 / 0.26 um; latch pmos 1 / 0.13 um; reset pmos
+*     Tail nmos 1.5 / 0.13 um (less current than the former 2 um, so the inputs work at a higher
+*     gm/ID before the latch decides); latch nmos 3 / 0.26 um; latch pmos 1 / 0.13 um; reset pmos
 *     0.5 / 0.13 um. Why the latch nmos are large:
 *       - each side's current is shared by its signal input and its reference input, so the inputs
 *         give little gain before the latch decides;
