@@ -58,3 +58,8 @@ figures stand 1.13 to 1.22 times over this hour's idle ones. What the earlier ro
 twice the CPU on a busy machine" was mostly the host's speed from hour to hour; the surcharge of a
 busy machine is a tenth to a quarter. The budget of 200 CPU-minutes measured in CI is therefore
 about 165 to 180 CPU-minutes of an idle machine's work at its speed of the hour, not about 110.
+
+**Later.** The drawn sampler's bench, once a deck that signoff ran itself, became a command bench
+(benches/sspd.sh) whose passes go through `ngs_run`, so under `.ci/run` it took the macro's slots
+too, and its waits counted against its own 40-minute time-out; that failed one CI run.
+`.ci/run` now runs the sampler's configuration with NGS_SLOTS unset (notes/ci-sspd-slot-timeout.md).
