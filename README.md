@@ -79,15 +79,14 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit accbfaf (`bash .ci/run` in a fresh clone with
+Recorded run: the clean-clone CI run of commit 0431199 (`bash .ci/run` in a fresh clone with
 ../shared beside it and an empty HOME, on this machine's 8 cores with nothing else of this project
-running, 2026-12-22, 68.4 minutes of wall time and 393.6 CPU-minutes, its largest process
-0.93 GiB; the costs' section below says why the host read slower than at the run before). Its
-verdicts:
+running, 2026-12-22 23:40 to 2026-12-23 00:53 UTC, 72.6 minutes of wall time and 422.1
+CPU-minutes, its largest process 0.91 GiB; the costs' section below compares them). Its verdicts:
 - `make test` passed.
 - `signoff run signoff/sspll.toml` ended SIGNOFF OPEN: its spec check passed 41 of 44 items, and
   the three failed ones (agreement, quadrature and logic_bench) are listed. Faults 3 of 3 in
-  205 s.
+  304 s.
 - `signoff run signoff/sspd.toml` ended SIGNOFF PASS: DRC 0 errors, LVS match, detector_gain met
   at every corner, fault 1 of 1.
 - Every failed item is in `signoff/pending`.
@@ -103,14 +102,15 @@ from the same run's sampler configuration. Its logic rows ran on the parameter f
 first lines name them). The bench logic reads committed files, not this run's, but this run's own
 files hold the same entries to the last digit.
 
-Against the recorded run before it (commit aafe562), the lock detector's comparators have larger
-latch nmos and its drivers re-centre its window on the pump's null over the control range (the
-lock detector's row below and notes/lockdet-mismatch.md). Its windows at the loop's amplitude are
-now 8.0 / 9.9 / 8.0 ps wide at typ / slow / fast, against 10.0 / 9.9 / 8.0. The kicked oscillator
-deck of the jitter estimate puts its kicks on the step grid (notes/model-noise-kick-grid.md). Every
-row met before is met: the bandwidth reads 40.03 / 39.90 / 35.91 MHz against 40.29 / 40.06 /
-35.67 MHz, and the logic's bench still fails 4 checks, now all late cold starts beside the bank's
-ends.
+Against the recorded run before it (commit accbfaf), besides comments, notes and documents only
+`.ci/run` changed: the drawn sampler's configuration runs with the bench scripts' run slots unset,
+so that its bench no longer waits for the macro's slots inside its own 40-minute time-out
+(notes/ci-sspd-slot-timeout.md; the CI run of commit 72c53bd, the same circuits, had failed there).
+Every figure of the table and of the sampler's configuration is the same to the last digit as in
+that run; only the CPU times differ (the costs' section). Against the run of commit aafe562, the
+lock detector's comparators have larger latch nmos and its drivers re-centre its window on the
+pump's null over the control range (the lock detector's row below and notes/lockdet-mismatch.md);
+its windows at the loop's amplitude are 8.0 / 9.9 / 8.0 ps wide at typ / slow / fast.
 
 The locked row detector_gain's own words ("a 1.2 V peak differential 16 GHz tank ... vctl at 0.6
 V") describe the former bench. The bench drives the sampler from its own pulser, with the tank at
@@ -121,32 +121,32 @@ notes, plots and documents only.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.9671 | 15.2753 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9926 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.1 | 191.0 | MHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5044 | 3.0441 | us | met on the schematic | model | CI run of commit accbfaf |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.028 | 39.899 | 35.907 | MHz | met on the schematic | model | CI run of commit accbfaf |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 56.75 | 62.5 | deg | met on the schematic | model | CI run of commit accbfaf |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic | model | CI run of commit accbfaf |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic (stretch) | model | CI run of commit accbfaf |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | 5.0833 | 1.7287 | ppm | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.321 | -44.176 | -47.611 | dBc | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.321 | -44.176 | -47.611 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit accbfaf |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7472 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.64 | 52.39 | 9.84 | % | missed on the schematic; pending | transistors, schematic | CI run of commit accbfaf |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit accbfaf |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit accbfaf |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit accbfaf |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit accbfaf |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit accbfaf |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit accbfaf |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit accbfaf |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.01612 | 3.95786 | 6.84687 | uA/ps | met on the extracted layout | extracted layout | CI run of commit accbfaf (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.9671 | 15.2753 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9926 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.1 | 191.0 | MHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5044 | 3.0441 | us | met on the schematic | model | CI run of commit 0431199 |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.028 | 39.899 | 35.907 | MHz | met on the schematic | model | CI run of commit 0431199 |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 56.75 | 62.5 | deg | met on the schematic | model | CI run of commit 0431199 |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic | model | CI run of commit 0431199 |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic (stretch) | model | CI run of commit 0431199 |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | 5.0833 | 1.7287 | ppm | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.321 | -44.176 | -47.611 | dBc | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.321 | -44.176 | -47.611 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit 0431199 |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7472 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.64 | 52.39 | 9.84 | % | missed on the schematic; pending | transistors, schematic | CI run of commit 0431199 |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 0431199 |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 0431199 |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit 0431199 |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 0431199 |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 0431199 |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 0431199 |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.01612 | 3.95786 | 6.84687 | uA/ps | met on the extracted layout | extracted layout | CI run of commit 0431199 (signoff run signoff/sspd.toml) |
 
 The project's own rows in the same run (`signoff/sspll.toml`), at typ / slow / fast where they run
 at every corner:
@@ -503,7 +503,7 @@ and the test of the run slots (`tests/lib/slots-test.sh`: six tiny ngspice runs 
   **Results** (the model's, not a circuit run: `build/bin/logic_bench
   tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
   tests/cases/model/params-fast.txt`, on the parameter files of scratch runs of the bench `model`
-  on the circuits of commit b6b23a3; the clean-clone CI run of commit accbfaf read the same):
+  on the circuits of commit b6b23a3; the clean-clone CI run of commit 0431199 read the same):
   failures = 4 in 4 of 3996 cases (typ 1, slow 2, fast 1), cal_fail_cases = 15 (5 a file), no
   gain-calibration check failed.
   - The misses are all references beside the bank's ends that lock after 4 us: bank_lo15+0.10% at
@@ -749,57 +749,56 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
-`bash .ci/run` took 68.4 minutes of wall time and 393.6 CPU-minutes on this machine's 8 cores at
-commit accbfaf (the costs below).
+`bash .ci/run` took 72.6 minutes of wall time and 422.1 CPU-minutes on this machine's 8 cores at
+commit 0431199 (the costs below).
 
 ### What the sign-off costs
 
 The budget is CPU time, the sum of every run's user and system time, since CI has 120 minutes on
 the machine that submits, which may have 2 cores: the whole sign-off (both configurations, every
 bench at every corner and sample, the four planted faults' reruns) should take at most 200
-CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It does not fit in CPU time, and
-three attempts to make it fit are recorded** (notes/ci-cost-attempt-3.md); the wall time of the
-run below fits.
+CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It fits in neither, and three
+attempts to make it fit are recorded** (notes/ci-cost-attempt-3.md).
 
-The clean-clone CI run of commit accbfaf (`bash .ci/run` in a fresh clone with ../shared beside it
+The clean-clone CI run of commit 0431199 (`bash .ci/run` in a fresh clone with ../shared beside it
 and an empty HOME, `nproc` 8, nothing else of this project running; its last line prints the whole
-run's `/usr/bin/time`) took **68.4 minutes of wall time and 393.6 CPU-minutes** (user 23403 s,
-system 212 s; the build and `make test` included; its largest process 0.93 GiB). That is against
-39.6 and 227.2 for commit aafe562, 43.5 and 247.1 for commit 72cbd79, 49.7 and 319.7 for commit
-de78cad, 63.8 and 372.8 for commit f6fa595, 63.4 and 376.0 for commit 5554fab, 74.0 and 459.8 for
-commit e861a4a and 109.2 and 500.6 for commit 3e5a595, in the same kind of run. Each bench prints
-its own CPU as cpu_s (the rows cost_*), and `scripts/ci-costs` sums them from the run folders
-(388.2 CPU-minutes; the other 5.4 are the build, `make test`, DRC, LVS, extraction and signoff
-itself):
+run's `/usr/bin/time`) took **72.6 minutes of wall time and 422.1 CPU-minutes** (user 25098 s,
+system 227 s; the build and `make test` included; its largest process 0.91 GiB). That is against
+68.4 and 393.6 for commit accbfaf (the same circuits and benches), 39.6 and 227.2 for commit
+aafe562, 43.5 and 247.1 for commit 72cbd79, 49.7 and 319.7 for commit de78cad, 63.8 and 372.8 for
+commit f6fa595, 63.4 and 376.0 for commit 5554fab, 74.0 and 459.8 for commit e861a4a and 109.2
+and 500.6 for commit 3e5a595, in the same kind of run. Each bench prints its own CPU as cpu_s (the
+rows cost_*), and `scripts/ci-costs` sums them from the run folders (414.9 CPU-minutes; the other
+7.2 are the build, `make test`, DRC, LVS, extraction and signoff itself):
 
-| part | typ | slow | fast | in all | commit aafe562's run | what changed since |
-|---|---|---|---|---|---|---|
-| bench model | 2891 s | 3500 s | 3206 s | 159.95 min | 1633 / 1906 / 1753 s | the kicked oscillator deck's kicks on the step grid |
-| bench loop | 2037 s | 1482 s | 1804 s | 88.7 min | 1075 / 1088 / 1150 s | the lock detector's comparators (larger latch nmos), in its front end on transistors |
-| bench osc | 656 s | 661 s | 762 s | 34.7 min | 399 / 433 / 385 s | the same, on the tank |
-| bench ksens | 589 s | 545 s | 629 s | 29.4 min | 334 / 301 / 313 s | nothing in its deck |
-| bench ksens_mc (20 samples at typ) | 134 s | | | 2.2 min | 69 s | nothing in its deck |
-| bench ktrim | about 1 s | about 1 s | about 1 s | under 0.1 min | under 1 s | nothing in its deck |
-| bench div (20 samples a corner) | 330 s | 469 s | 495 s | 21.6 min | 210 / 191 / 206 s | nothing in its deck |
-| bench sspd (`signoff/sspd.toml`) | 348 s | 340 s | 320 s | 16.8 min | 236 / 204 / 214 s | the lock detector's driver gates on the clocks, 0.4 um wider |
-| bench loopgain (typ) | 358 s | | | 6.0 min | 185 s | nothing in its decks |
-| bench logic | 367 s | | | 6.1 min | 195 s | the cases' own files (the same count) |
-| bench flow | 660 s | | | 11.0 min | 372 s | nothing (comments in the RTL) |
-| faults | loopgain 273 s; osc 437 s; the reset test seconds | | | 11.8 min (205 s of wall time) | 9.4 min (155 s of wall time) | |
+| part | typ | slow | fast | in all | commit accbfaf's run |
+|---|---|---|---|---|---|
+| bench model | 3082 s | 3628 s | 3364 s | 167.9 min | 2891 / 3500 / 3206 s |
+| bench loop | 1949 s | 1811 s | 2055 s | 96.9 min | 2037 / 1482 / 1804 s |
+| bench osc | 676 s | 812 s | 816 s | 38.4 min | 656 / 661 / 762 s |
+| bench ksens | 603 s | 525 s | 647 s | 29.6 min | 589 / 545 / 629 s |
+| bench ksens_mc (20 samples at typ) | 123 s | | | 2.1 min | 134 s |
+| bench ktrim | about 1 s | about 1 s | about 1 s | under 0.1 min | about 1 s a corner |
+| bench div (20 samples a corner) | 465 s | 469 s | 409 s | 22.4 min | 330 / 469 / 495 s |
+| bench sspd (`signoff/sspd.toml`) | 345 s | 363 s | 333 s | 17.4 min | 348 / 340 / 320 s |
+| bench loopgain (typ) | 388 s | | | 6.5 min | 358 s |
+| bench logic | 320 s | | | 5.3 min | 367 s |
+| bench flow | 677 s | | | 11.3 min | 660 s |
+| faults | loopgain 393 s; osc 635 s; the reset test seconds | | | 17.1 min (304 s of wall time) | 11.8 min (205 s of wall time) |
 
-Every bench cost 1.4 to 2.5 times what it cost in the run of commit aafe562, those that this
-commit does not touch as much as the others: the divider's samples 1.6 to 2.5 times, the flow
-(OpenROAD, no ngspice) 1.8 times, the logic's bench (the C++ model) 1.9 times, the gain sensor's
-1.8 to 2.0 times. So the host, or what else ran on it, differed from that run's hour; this
-commit's own share is not separable in these figures. A divider sample alone on the idle machine
-at 22:13 took 13.0 CPU-s (`signoff sim signoff/sspll.toml div --corner typ --samples 2 -j 1`),
-against 10.5 s a sample inside the run of commit aafe562 and 16.5 to 24.8 s inside this one. The
-wall time rose too: the loop bench's side runs took 1422 / 2833 / 2425 s of wall time for 445 /
-357 / 418 CPU-s at typ / slow / fast, most of it waiting for the bench scripts' run slots
-(benches/lib/ngspice.sh) behind the bench model's streams. So its transistor runs started 24, 48
-and 41 minutes into the run, and the last two ran alone at its end.
+No deck of a bench changed between the two runs, so their differences, 0.83 to 1.45 a bench and
+corner, are the host's and the load's from hour to hour, not the design's. The wall time is set by
+the three loop runs: each waits for its side run (the corner's model parameters for the agreement
+row, through the bench scripts' run slots, benches/lib/ngspice.sh, behind the bench model's
+streams), so their transistor runs started 38, 41 and 47 minutes into the run at typ / fast /
+slow. The last other bench (loopgain) ended 43 minutes in; from then on only the loop bench ran,
+on at most 3 of the 8 cores (the slow side run to 47 minutes, then the three transistor runs, the
+last of which ended 67.5 minutes in), and the faults' reruns followed. In the sampler's
+configuration, which no longer takes the run slots, each corner's first ngspice pass started
+within 10 s of its deck (16 minutes' wait at slow in the run of commit accbfaf;
+notes/ci-sspd-slot-timeout.md); its spec check took 1081 s of wall time against 2322 s.
 
-On 2 cores a run at this run's cost needs about 197 minutes (393.6 CPU-minutes over 2 cores), past
+On 2 cores a run at this run's cost needs about 211 minutes (422.1 CPU-minutes over 2 cores), past
 CI's 120; at the cost of the run of commit aafe562, 114 minutes, inside 120 only if both cores stay
 busy to the end. The 200 CPU-minute budget is missed either way (`signoff/pending`:
 signoff_cpu_budget; notes/ci-cost-attempt-3.md records the three attempts and what is left: the
