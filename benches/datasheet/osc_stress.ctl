@@ -6,6 +6,9 @@
 * whole run (not per instance), capped by maxwarns, so maxwarns is set far above the lines a run
 * can print (3000 time points times the 30-odd npn13G2 of the deck).
 .option warn=1 maxwarns=10000000
+* every node: the oscillator bench's netlist saves only v(tp) v(tn) (its .save line), and
+* stress.py needs every device terminal
+.save all
 .control
 set noaskquit
 alter vb3 dc = @B3@

@@ -3,9 +3,10 @@
 #   benches/vco/osc_dev.sh CTRL CORNER RUNDIR [NETDECK]
 # RUNDIR/run.sp = a title line, the corner's header (the kit's models, .temp, vdd, vddh; as
 # scripts/params-by-hand writes it), every leaf block of circuits/ (sspd: its extracted netlist,
-# build/extracted/sspd.spice, or SSPD_CELL), the netlist of NETDECK (default benches/osc.sp: every
-# line before its .control, its .ic lines left out) and then CTRL (its own .ic lines, .option and
-# .control block). ngspice runs with one thread; RUNDIR/time holds "user sys wall" seconds of it.
+# build/extracted/sspd.spice, or SSPD_CELL), benches/views.spice, the netlist of NETDECK (default
+# benches/osc.sp: every line before its .control, its .ic lines and its two relative includes left
+# out) and then CTRL (its own .ic lines, .option and .control block). ngspice runs with one
+# thread; RUNDIR/time holds "user sys wall" seconds of it.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 ctrl=$(readlink -f "$1"); corner=$2; run=$3; net=$(readlink -f "${4:-$root/benches/osc.sp}")
@@ -38,7 +39,11 @@ sspd_cell=${SSPD_CELL:-$root/build/extracted/sspd.spice}
       *) cat "$f" ;;
     esac
   done
-  tail -n +2 "$net" | awk '/^\.control/ { exit } /^\.ic / { next } { print }'
+  # osc.sp's two relative includes (lockdet, already above, and the views) are left out and the
+  # views file written here, as benches/lib/oscdecks.sh does for the bench osc
+  cat "$root/benches/views.spice"
+  tail -n +2 "$net" | awk '/^\.control/ { exit } /^\.ic / { next }
+    /^\.include \.\.\/(circuits\/lockdet|benches\/views)\.spice[ \t]*$/ { next } { print }'
   cat "$ctrl"
   grep -q '^\.end\s*$' "$ctrl" || echo ".end"
 } > "$run/run.sp"
