@@ -2,28 +2,29 @@
 # osc_stress: device stress of the oscillator and the blocks on its tank at the ends of its
 # tuning (a development bench for the datasheet; not a sign-off bench).
 #   benches/datasheet/osc_stress.sh [CORNER] [RUNDIR]        (default fast, build/datasheet/osc-stress-CORNER)
-# What it runs: the oscillator bench's netlist (benches/osc.sp before its .control: vco, coil,
-# bias, pulser, sspd as its extracted layout build/extracted/sspd.spice, div2, both cmlbuf into
-# 30 fF, both hdiv4, cml2cmos, the macro's wire estimates; through benches/vco/osc_dev.sh) at the
-# four points band code 0 and 15 by vctl 0.25 and 0.95 V (the bench's band edges), each its own
-# ngspice (JOBS at once, default 2), from the circuit's operating point and the bench's 24 mA, 10 ps kick,
-# then TSTOP (default 3 ns) of trap at a 1 ps step with every node saved
-# (benches/datasheet/osc_stress.ctl). benches/datasheet/stress.py then reads the flattened
-# instance list (ngspice `listing expand`) and the node voltages, and prints for each block and
-# terminal pair of sg13_lv (d g s b) and npn13G2 (c b e substrate) the worst |V| with its
+# What it runs: the oscillator bench's netlist (benches/osc.sp before its .control: vco, coil, bias,
+# pulser, sspd as its extracted layout build/extracted/sspd.spice or SSPD_CELL, div2, both cmlbuf
+# into 30 fF, both hdiv4, cml2cmos, lockdet's front end, the macro's wire estimates; through
+# benches/vco/osc_dev.sh) at the four points band code 0 and 15 by vctl 0.25 and 0.95 V (the bench's
+# band edges), each its own ngspice (JOBS at once, default 2), from the circuit's operating point
+# and the bench's 24 mA, 10 ps kick, then TSTOP (default 3 ns) of trap at a 1 ps step with every
+# node saved (benches/datasheet/osc_stress.ctl). benches/datasheet/stress.py then reads the
+# flattened instance list (ngspice `listing expand`) and the node voltages, and prints for each
+# block and terminal pair of sg13_lv (d g s b) and npn13G2 (c b e substrate) the worst |V| with its
 # instance, over the whole run and from 1 ns on (after the kick), and ngspice's own npn13G2
 # safe-operating-area lines (.option warn=1), counted and checked against the node figures; then the
-# worst over the four points (RUNDIR/combined-all.txt, .md).
-# Cost: 24 to 41 CPU s a point (the operating point with gmin stepping is a good part), some
-# 100 to 170 CPU s for the four.
-# Current figures (fast, sspd extracted, schematic blocks with the macro's wire estimates; run
-# build/datasheet/osc-stress-fast, JOBS=1, 27.1 / 27.2 / 24.2 / 24.5 CPU s for c0/0.25, c0/0.95,
-# c15/0.25, c15/0.95): no sg13_lv pair reaches 1.6 V (worst: the varactor's gate to bulk, xv.xv2
-# 1.580 V at code 0, vctl 0.95 V; 1.501 V at vctl 0.25 V); npn13G2 Vce over 1.6 V at every point
-# for the same 24 instances: the vco core xv.xq1/xq2 2.013 V (code 15, 0.95 V), both hdiv4's tail
-# devices with en = 0 up to 2.213 V (xqb3/xqb4), the cmlbuf tails xqta-c 1.721 V; ngspice's SOA
-# lines (65043 / 64801 / 65767 / 65542, all |Vce|) flag exactly those 24 and agree with the node
-# figures within 0.01 mV. Tables and what the design could do: notes/device-stress.md.
+# worst over the four points (RUNDIR/combined-all.txt, .md). Cost: 62 to 122 CPU s a point in the
+# runs below (the operating point with gmin stepping is a good part).
+# Current figures (runs of 2026-12-23 on commit 5f3fd36, JOBS=4, sspd as the extracted netlist of
+# the clean-clone CI run of commit 0431199 through SSPD_CELL; 496 instances a point, 382 sg13_lv
+# and 114 npn13G2; 62 to 76 CPU s a point at typ and slow, 115 to 122 at fast): npn13G2 Vce over
+# 1.6 V at every point of every corner in the vco core xv.xq1/xq2 (1.973 / 1.987 / 2.013 V at
+# typ / slow / fast, code 15, vctl 0.95 V) and both hdiv4's tail devices with en = 0 (xqb3/xqb4
+# 2.150 / 2.147 / 2.213 V), and at fast alone in the cmlbuf tails xqta-c (1.571 / 1.466 / 1.720 V);
+# 18 / 18 / 24 (instance, pair) over; no sg13_lv pair reaches 1.6 V (worst: the varactor's gate to
+# bulk, 1.486 / 1.434 / 1.572 V); ngspice's SOA lines (all |Vce|) flag exactly the same pairs and
+# agree with the node figures within 0.01 mV. Tables, the former run at fast and what the design
+# could do: notes/device-stress.md.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 corner=${1:-fast}; out=${2:-$root/build/datasheet/osc-stress-$corner}

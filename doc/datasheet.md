@@ -604,18 +604,23 @@ each at vctl 0.25 and 0.95 V (3 ns from a kick), and the whole loop for 10 refer
 fast preset of that commit (band 12, vctl 0.733 V; the loop bench's preset is now band 11 at 0.707
 V), pump off and on, helper off (`benches/datasheet/osc_stress.sh fast` and `loop_stress.sh fast
 off|on`, runs of 2026-12-20 on commit f108a61 with those scripts, before the lock detector, the
-frequency counter, the sampler's own sampling-edge drivers and the pulser's chain of inverters,
-not rerun on the present macro; notes/device-stress.md has every block's worst
-per terminal pair). For every sg13_lv and npn13G2 instance of the flattened netlist (532 and 114 in
-the loop deck; none left out), the largest |V| over the run between each pair of its terminals is
-read from the saved node voltages, against the kit's limits: 1.6 V for every pair of sg13_lv, and
-for npn13G2 vce_max 1.6 V, vbe_max 1.6 V and vbc_max 5.1 V. ngspice's `.option warn=1` (its VBIC
-check of npn13G2) flagged exactly the same instances and pairs, within 0.01 mV; sg13_lv's OSDI model
-is not checked by ngspice, so its pairs come from the node voltages alone.
+frequency counter, the sampler's own sampling-edge drivers and the pulser's chain of inverters, not
+rerun on the present macro; notes/device-stress.md has every block's worst per terminal pair). The
+oscillator runs were repeated at typ, slow and fast on the present circuits (`osc_stress.sh`, runs
+of 2026-12-23 on commit 5f3fd36, notes/device-stress.md): at fast they read the over-limit figures
+below within 1 mV, and the vco core and the powered-down hdiv4 tails pass vce_max at typ and slow
+too, failing there, the cmlbuf tails at fast alone; the loop runs stand at fast alone. For every
+sg13_lv and npn13G2 instance of the flattened netlist (532 and 114 in the loop deck; none left out),
+the largest |V| over the run between each pair of its terminals is read from the saved node
+voltages, against the kit's limits: 1.6 V for every pair of sg13_lv, and for npn13G2 vce_max 1.6 V,
+vbe_max 1.6 V and vbc_max 5.1 V. ngspice's `.option warn=1` (its VBIC check of npn13G2) flagged
+exactly the same instances and pairs, within 0.01 mV; sg13_lv's OSDI model is not checked by
+ngspice, so its pairs come from the node voltages alone.
 
-**Over the limit: npn13G2 collector-emitter, in three places.**
+**Over the limit: npn13G2 collector-emitter, in three places** (the vco core and the powered-down
+hdiv4 tails at every corner, the cmlbuf tails at fast; figures at fast).
 
-| block, devices | worst Vce, oscillator runs / loop runs | limit | when | what the design could do |
+| block, devices | worst Vce at fast, oscillator runs / loop runs | limit | when | what the design could do |
 |---|---|---|---|---|
 | vco core, xq1 xq2 | 2.013 V (code 15, vctl 0.95 V) / 2.001 V | 1.6 V | at the tank's crests, about half of the time | run the core from a rail of its own near 2.1 V, or with less tail current and swing (at a cost in phase noise), or raise the base bias as far as the trough's forward base-collector allows |
 | hdiv4 (both: I with the helper off, Q always held off), the tails xqb3 xqb4, xqa3 xqa4, xqbm7 xqbs7, xqam7 xqas7 | 2.213 / 2.041 / 1.830 / 1.634 V; loop 2.180 / 2.011 / 1.767 V | 1.6 V | static, whenever en = 0: no current flows, the collectors sit near vddh | cascode each tail, or pull the tails' emitters up when en = 0; make the Q side's dummy a passive load |
@@ -629,9 +634,9 @@ in the loop (its dynamic node undershoots ground on the clock edge); every other
 **Not measured:** the helper on (the loop deck with fll_en = 1 did not reach an operating point;
 notes/device-stress.md; a start with fll_en low, raised after the operating point, does run: the
 search's row of section 2, at typ, notes/mode-power.md; no stress run was made that way), and the
-typ and slow corners (lower supplies). These figures stand as a
-part not met in `signoff/pending` (device_stress): the macro as drawn runs three npn13G2
-groups past the kit's vce_max at the fast corner.
+loop runs at typ and slow. These figures stand as a part not met in `signoff/pending`
+(device_stress): the macro as drawn runs the vco core and the powered-down hdiv4 tails past the
+kit's vce_max at every corner (figures at fast), and the cmlbuf tails at fast.
 
 ## 7. Supply sensitivity
 
@@ -736,7 +741,7 @@ was in preparation), as every figure of this IP is. What changed here:
 |---|---|---|---|
 | frequency plan | 56 GHz from 1 GHz (N = 56) | 16 GHz from 500 MHz (N = 32), four 8 GHz phases | the receiver's four lanes take quadrature 8 GHz clocks; a divide-by-2 makes the phases |
 | oscillator core and divider | two complementary cross-coupled MOS pairs on a combined resonator (Section II.C); CML divide-by-2 stages of MOS (Section II.D) | npn13G2 cross-coupled core on a hand-written pi model of the coil and a cap_cmim bank; a CML divide-by-2 of npn13G2 latches and npn13G2 CML buffers | the kit's npn13G2 reaches an fT of about 415 GHz at 2.5 mA a single emitter (the device table that div2's header reads), and the core, divider and buffers were designed on it. A MOS core or divider on the kit's 1.2 V sg13_lv was not designed or simulated, so no run compares the two |
-| their supply | 0.9 V core; the oscillator (4.5 mW) and the pump's input pair on 1.8 V (Sections II.B, II.C) | 2.5 V (vddh) for the core, divider, buffers and hdiv4; 1.2 V for the rest | 2.5 V is the specification's second supply, and the HBT blocks run from it; no lower rail for them was simulated. On it the core does not pass the kit's stress limit: at fast the core's npn13G2 reach 2.013 V collector-emitter against vce_max 1.6 V, and the powered-down hdiv4 tails and the cmlbuf tails pass it too (section 6, notes/device-stress.md) |
+| their supply | 0.9 V core; the oscillator (4.5 mW) and the pump's input pair on 1.8 V (Sections II.B, II.C) | 2.5 V (vddh) for the core, divider, buffers and hdiv4; 1.2 V for the rest | 2.5 V is the specification's second supply, and the HBT blocks run from it; no lower rail for them was simulated. On it the core's npn13G2 pass the kit's vce_max of 1.6 V at every corner (figures at fast: 2.013 V collector-emitter), and so do the powered-down hdiv4 tails; the cmlbuf tails pass it at fast (section 6, notes/device-stress.md) |
 | sampler input | the oscillator through an intermediate buffer (an nMOS inverter with a pMOS current-source load, AC-coupled), which also keeps the sampler's load off the oscillator (Section II.A) | the tank AC-coupled straight into the T&H (coupling capacitors and a bias divider inside sspd, vcm 0.99 V at typ) | the tank swings around 2.5 V, above the 1.2 V switches' range; the coupling divider sets the sampled swing and its common mode. A buffer was not tried. Without one the detector's gain follows the tank's amplitude, which is lower at slow (1.004 V peak differential against 1.256 V at fast at the pins on the bench `sspd` at the loop's amplitude, the recorded run): part of the gain's spread over the corners that the filter must span: with the drivers and the pulser's chain it is still 1.72 from slow to fast on the bench `sspd` (3.974 to 6.846 uA/ps, extracted layout) and 1.60 on the bench model's characteristic (3.954 to 6.314 uA/ps) in the recorded run (section 5), over the design's target of 1.5 (`signoff/pending`, sspd_gain_spread), of which the tank's amplitude is 1.25 (notes/sspd-sharp-edges.md) |
 | sampler | a ping-pong T&H of four transmission gates, 5 fF sampling capacitors, so that the oscillator's load stays even (Section II.A) | one T&H of transmission gates a side with 2.0 fF hold capacitors (and 4.71 / 5.22 fF of drawn wire on the held nodes), sampling-edge drivers of its own beside the switches (two inverters, pmos 12 / nmos 4 um: gtp = not trk, gtn = not trkb), and a dummy T&H on the drivers' other outputs, so that the tank sees one conducting sampler at all times and the load hands over at one instant (sspd's header): 14.4 to 14.8 fF a side at 16 GHz over the corners, tracking and holding within 0.3 fF of each other, the loss 150 to 280 uS, 30 to 47 % higher while holding (benches/sspd/sspd_cin.sp on the extraction, scratch runs of 2026-12-22); the lock detector's replica track-and-hold has drivers of its own and a dummy for the same reasons (section 4a) | the dummy keeps the tank's load constant over the reference cycle; a ping-pong sampler was not tried. The drivers: on the pulser's own trkb (73 / 54 / 41 ps edges at slow / typ / fast) the switches' turn-off averaged the 16 GHz tank over more than a cycle, and the drawn sampler's gain on the real pulser at the loop's amplitude spread 2.7 from slow to fast and missed detector_gain's 2.4 uA/ps at slow by 37 % (1.503 uA/ps, the bench model's characteristic in the clean-clone CI run of commit de78cad); with them the recorded run reads 3.974 uA/ps at slow on the bench `sspd` and 3.954 on the bench model's characteristic (section 5); on scratch runs of that characteristic on the schematic with estimated wire (2026-12-22) the drivers were the lever (alone, 40 % more at slow and 6 % at fast), with the raised vcm, the dummy pair off the hold nodes and the tail of 6 x ib after them (notes/sspd-sharp-edges.md, whose table gives each step) |
 | pump | thick-oxide pMOS input pair on 1.8 V, a second identical pair behind the dummy sampler, a feedback amplifier that holds its operating point during the transitions, split supplies (Section II.B) | sg13_lv nmos pairs on 1.2 V, a tail of 6 x ib, a dummy pair whose gates sit at vcm (not on the dummy sampler), the current steered to vctl during the pump pulse, a 1:1 sink mirror; no feedback amplifier. The pump pulse's width from a chain of eight inv_1 and a short RC in the pulser, so that it is longest at slow (426 / 613 / 307 ps at typ / slow / fast on the pulser's timing bench, circuits/pulser.spice's header, schematic, scratch runs of 2026-12-22; 426.7 / 614.2 / 307.9 ps on the macro's loads in the bench model's sampler decks of the recorded run) | the coupling divider and its bias (vcm) set the pair's input inside the 1.2 V rail; the dummy pair's gates left the hold nodes, which then see only the off pair's gates while tracking; the pulse's width follows the MOS corner so that it takes back part of the track-and-hold's spread, where an RC line's width followed the resistors (416 / 500 / 348 ps); a feedback amplifier was not tried (the pump's charge comes about 292 ps later than the model's pulse, one of the causes that section 10 gives for the agreement row) |
@@ -790,7 +795,7 @@ MHz with the loop-gain calibration, and within 35.9 to 46.7 MHz over the referen
 | agreement | 21.64 / 52.39 / 9.84 % at typ / slow / fast (transistors, extracted sampler, against the model), each with the gain code the logic picks (3 / 6 / 4) | at most 20 % | the model starts from its own lock, not from the transistors' state at the step; the band table has few points around the loop's vctl and no varactor gate lag; the pump's charge arrives later than the model's pulse (notes/loop-agreement-step.md). At slow the transistors settle more slowly after the step than the model, not traced further. Before, 21.09 / 52.31 / 9.60 % before the lock detector's comparators were resized (the CI run of commit aafe562), 20.75 / 57.51 / 9.22 % without the calibration (that of commit 72cbd79), 29.01 / 20.64 / 21.59 % with the former sampler (that of commit de78cad) |
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
 | logic_bench | 4 failed checks in 4 of 3996 cases (model; 1 / 2 / 1 on the typ / slow / fast files of tests/cases/model/, scratch runs of the bench model on the circuits of commit b6b23a3) | 0 | every one a reference beside the bank's ends that locks after 4 us: 4.157 us at typ, 4.668 and 4.010 us at slow, 5.171 us at fast; not traced further (tests/logic/closed_bench.cpp's header). On the files before (commit aafe562's circuits) 4 failed checks as well, one of them a lock-flag lie at typ that passes now (section 4) |
-| device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter 2.013 V in the vco core, 2.213 V in the powered-down hdiv4 tails, 1.721 V in the cmlbuf tails, at fast (runs on commit f108a61, not rerun) | the kit's vce_max of 1.6 V | section 6 |
+| device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter past the limit in the vco core and the powered-down hdiv4 tails at every corner (figures at fast: 2.013 and 2.213 V), and in the cmlbuf tails at fast (1.721 V); runs on commit f108a61, the oscillator runs repeated at every corner on commit 5f3fd36 | the kit's vce_max of 1.6 V | section 6 |
 | signoff_cpu_budget (the project's budget, not a row of the specification) | 422.1 CPU-minutes and 72.6 minutes of wall time on 8 cores for the whole CI run of commit 0431199 (393.6 and 68.4 for commit accbfaf, of the same circuits and benches; 227.2 and 39.6 for commit aafe562, 247.1 and 43.5 for commit 72cbd79, 319.7 and 49.7 for commit de78cad, 372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the same decks cost 0.83 to 1.45 times their figures of the run of commit accbfaf, bench by bench and corner by corner: the host or its load differs from hour to hour (README, "What the sign-off costs"); the wall time is set by the loop bench's three transistor runs, which start behind their side runs and end alone on 3 of the 8 cores; on 2 cores a run at that cost needs about 211 minutes, past CI's 120, and one at commit aafe562's 114; three attempts recorded (notes/ci-cost-attempt-3.md); the rest is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples, the gain sensor's count) and the repeats across benches that each bench's own simulation keeps |
 | sspd_gain_spread (the design's target, not a row of the specification) | 1.73 from slow to fast on the bench `sspd` (5.016 / 3.958 / 6.847 uA/ps at typ / slow / fast, extracted layout); 1.62 on the bench model's characteristic (4.857 / 3.936 / 6.357 uA/ps) | 1.5 | the oscillator's own amplitude is 1.25 of it (1.005 V at slow against 1.255 V at fast at the pins, the same bench); four attempts recorded (notes/sspd-sharp-edges.md); 2.0 before the pulser's gate-delay Tp, 2.7 before the sampling-edge drivers. The loop's own spread is now taken by the loop-gain calibration (section 4b), while the detector's stays as measured |
 | spur_stretch (a stretch row, gating nothing) | -47.32 / -44.18 / -47.61 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | missed at slow only; the spur row itself (-40 dBc) is met. -47.37 / -44.22 / -47.60 dBc in the CI run of commit aafe562, -44.47 / -43.85 / -44.32 dBc with the former sampler (that of commit de78cad); before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md) |

@@ -1,4 +1,4 @@
-# Device stress at the fast corner: the oscillator at its tuning ends and the loop
+# Device stress: the oscillator at its tuning ends at every corner, and the loop at fast
 
 Development benches for the datasheet (benches/datasheet/; not sign-off benches, not in
 signoff/*.toml). Every figure here is from ngspice on the schematic blocks with the macro's
@@ -6,9 +6,12 @@ estimated wire loads and the sampler as its **extracted layout** (build/extracte
 capacitance only; benches/vco/osc_dev.sh and benches/datasheet/lib.sh take it by default, as
 scripts/loop-by-hand does; the run decks' sspd subcircuit is that file's). Corner fast: ff / bcs,
 vdd 1.26 V, vddh 2.625 V, 0 C. Runs of 2026-12-20 from the worktree at commit f108a61 with
-benches/datasheet/ as committed beside this note.
+benches/datasheet/ as committed beside this note, but for the section "The oscillator at every
+corner on the present circuits" (runs of 2026-12-23 on commit 5f3fd36, typ, slow and fast).
 
 ## Summary: what passes its limit, and what the design could do
+The table's figures are at fast. The vco core and the powered-down hdiv4 tails pass vce_max at typ
+and slow too (the oscillator runs at every corner, below); the cmlbuf tails at fast alone.
 Only npn13G2 collector-emitter passes a limit; no sg13_lv terminal pair reaches 1.6 V, and no
 npn13G2 base-emitter or base-collector pair comes near its limit (worst |Vbe| 1.076 V, worst
 |Vbc| 2.214 V against 5.1 V).
@@ -201,6 +204,43 @@ input diode):
 | xv | npn13G2 | vcsub | 3.217 | xv.xq2 | c0/0.95 | 1.19 | none |
 | xv | npn13G2 | vesub | 1.255 | xv.xq1 | c0/0.95 | 0.04 | none |
 
+## The oscillator at every corner on the present circuits
+`benches/datasheet/osc_stress.sh typ`, `slow` and `fast` (JOBS=4; typ and slow side by side on 8
+cores, then fast alone; run folders build/datasheet/osc-stress-typ, -slow and -fast-now), runs of
+2026-12-23 on commit 5f3fd36: the circuits of the recorded run (the clean-clone CI run of commit
+0431199) with the lock detector's front end and first flops on the tank (the view lockdet_reads),
+and the sampler as that run's extracted netlist (its sign-off folder's netlists/sspd.spice, through
+SSPD_CELL). The same four points and the same 3 ns from the kick as above; 496 instances a run (382
+sg13_lv, 114 npn13G2), none left out; ngspice's SOA lines flag exactly the (instance, pair) over the
+limit by the node voltages, their worst values within 0.01 mV. CPU 62 to 76 s a point at typ and
+slow, 115 to 122 s at fast (no .nodeset here: every point's operating point by ngspice's dynamic
+gmin stepping).
+
+Worst collector-emitter over the four points (the whole run; the core's from 1 ns on, after the
+kick, in brackets):
+
+| group | typ (vdd 1.2 V, vddh 2.5 V, 27 C) | slow (1.14 / 2.375 V, 100 C) | fast (1.26 / 2.625 V, 0 C) | limit |
+|---|---|---|---|---|
+| vco core xv.xq1 xq2 (code 15, vctl 0.95 V) | **1.973** (1.967) V | **1.987** (1.986) V | **2.013** (2.013) V | 1.6 V |
+| hdiv4 tails xqb3 xqb4, en = 0 | **2.150** V | **2.147** V | **2.213** V | 1.6 V |
+| hdiv4 tails xqa3 xqa4 | **1.981** V | **1.950** V | **2.041** V | 1.6 V |
+| hdiv4 tails xqbm7 xqbs7 | **1.831** V | **1.916** V | **1.830** V | 1.6 V |
+| hdiv4 tails xqam7 xqas7 | **1.639** V | **1.681** V | **1.634** V | 1.6 V |
+| cmlbuf tails xqta xqtb xqtc | 1.571 V | 1.466 V | **1.720** V | 1.6 V |
+| (instance, pair) over the limit | 18 | 18 | 24 | |
+
+- The core and the powered-down hdiv4 tails pass vce_max at every corner. The lower supplies of
+  typ and slow do not bring them under: from fast to slow vddh falls by 0.25 V and the core's
+  worst by 26 mV (typ's is the lowest of the three), the xqb tails' by 66 mV, and the xqbm7 /
+  xqam7 tails read higher at slow than at fast. Why the core's crest hardly follows vddh was not
+  traced; its fixes (above) are the same at every corner.
+- The cmlbuf tails pass it at fast alone: at typ and slow they stay 29 and 134 mV under it.
+- The fast figures are those of the runs on commit f108a61 above within 1 mV (the cmlbuf tails
+  1.720 against 1.721 V); the varactor's gate-to-bulk reads 1.572 V against 1.580 V, the nearest
+  sg13_lv pair to its limit at every corner (1.486 V at typ, 1.434 V at slow).
+- At typ and slow no npn13G2 base-emitter or base-collector pair nears its limit (base-emitter
+  1.066 V at most, in div2; base-collector 2.152 V, the hdiv4 tails).
+
 ## The loop: 10 reference cycles at fast, pump off and on
 `benches/datasheet/loop_stress.sh fast off` and `... fast on`, run folders
 build/datasheet/loop-stress-fast-off and -on: the loop bench's deck (benches/loop.sp with the
@@ -373,6 +413,14 @@ stress-all.tsv, build/datasheet/loop-combined-all.md; blocks are the macro's ins
   bench holds the helper off; cold start and the band search run in the model), so no run of
   this deck with the helper on had converged before. Fix not made; a start from a .nodeset of the helper's
   nodes (the divider bench's and the fllcp bench's operating points) is the first thing to try.
-- Only the fast corner was run (the highest supplies); typ and slow were not. pd = 1 and
-  hold = 1 were not run; the hdiv4 figures above are the powered-down state that pd and fll_en = 0
-  share for that block.
+- The loop runs were made at fast alone; the oscillator runs at every corner (above). pd = 1
+  and hold = 1 were not run; the hdiv4 figures above are the powered-down state that pd and
+  fll_en = 0 share for that block.
+- The oscillator stress bench had stopped running on the present oscillator deck: since the lock
+  detector joined benches/osc.sp, its netlist carries two relative includes (the lock detector's
+  file and the views) and a `.save v(tp) v(tn)` line. osc_stress.sh first ended on "Could not
+  find include file ../circuits/lockdet.spice", then on stress.py's "node xb.pdb (a device
+  terminal) was not saved". Fix (commit 5f3fd36): benches/vco/osc_dev.sh leaves the two includes
+  out and writes benches/views.spice itself (the lock detector is among the leaf blocks it
+  writes), as benches/lib/oscdecks.sh does for the bench osc; osc_stress.ctl adds `.save all`.
+  benches/datasheet/osc_pushing.sh goes through the same osc_dev.sh and was not rerun.
