@@ -79,14 +79,14 @@ layout" is the sampler alone on its own bench. A mismatch row shows the worst of
 each corner (the range, for duty). Rows not met or not built stand in `signoff/pending` with their
 reasons.
 
-Recorded run: the clean-clone CI run of commit 0431199 (`bash .ci/run` in a fresh clone with
+Recorded run: the clean-clone CI run of commit e464ae5 (`bash .ci/run` in a fresh clone with
 ../shared beside it and an empty HOME, on this machine's 8 cores with nothing else of this project
-running, 2026-12-22 23:40 to 2026-12-23 00:53 UTC, 72.6 minutes of wall time and 422.1
-CPU-minutes, its largest process 0.91 GiB; the costs' section below compares them). Its verdicts:
+running, 2026-12-23 02:20 to 03:25 UTC, 65.1 minutes of wall time and 414.1 CPU-minutes, its
+largest process 0.92 GiB; the costs' section below compares them). Its verdicts:
 - `make test` passed.
 - `signoff run signoff/sspll.toml` ended SIGNOFF OPEN: its spec check passed 41 of 44 items, and
   the three failed ones (agreement, quadrature and logic_bench) are listed. Faults 3 of 3 in
-  304 s.
+  222 s.
 - `signoff run signoff/sspd.toml` ended SIGNOFF PASS: DRC 0 errors, LVS match, detector_gain met
   at every corner, fault 1 of 1.
 - Every failed item is in `signoff/pending`.
@@ -102,12 +102,14 @@ from the same run's sampler configuration. Its logic rows ran on the parameter f
 first lines name them). The bench logic reads committed files, not this run's, but this run's own
 files hold the same entries to the last digit.
 
-Against the recorded run before it (commit accbfaf), besides comments, notes and documents only
-`.ci/run` changed: the drawn sampler's configuration runs with the bench scripts' run slots unset,
-so that its bench no longer waits for the macro's slots inside its own 40-minute time-out
-(notes/ci-sspd-slot-timeout.md; the CI run of commit 72c53bd, the same circuits, had failed there).
-Every figure of the table and of the sampler's configuration is the same to the last digit as in
-that run; only the CPU times differ (the costs' section). Against the run of commit aafe562, the
+Against the recorded run before it (commit 0431199), besides comments, notes and documents only
+two development scripts changed (benches/vco/osc_dev.sh and benches/datasheet/osc_stress.ctl, the
+device-stress bench's, which no step of CI runs). Every figure of the table and of the sampler's
+configuration is the same to the last digit as in that run, and so are the oscillator bench's log,
+the loop bench's figure files and the bench model's cold starts at each corner; only the CPU
+times differ (the costs' section). The run of commit 0431199 differed from that of commit accbfaf
+in `.ci/run` alone: the drawn sampler's configuration runs with the bench scripts' run slots
+unset (notes/ci-sspd-slot-timeout.md). Against the run of commit aafe562, the
 lock detector's comparators have larger latch nmos and its drivers re-centre its window on the
 pump's null over the control range (the lock detector's row below and notes/lockdet-mismatch.md);
 its windows at the loop's amplitude are 8.0 / 9.9 / 8.0 ps wide at typ / slow / fast.
@@ -121,32 +123,32 @@ notes, plots and documents only.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.9671 | 15.2753 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9926 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.1 | 191.0 | MHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5044 | 3.0441 | us | met on the schematic | model | CI run of commit 0431199 |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.028 | 39.899 | 35.907 | MHz | met on the schematic | model | CI run of commit 0431199 |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 56.75 | 62.5 | deg | met on the schematic | model | CI run of commit 0431199 |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic | model | CI run of commit 0431199 |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic (stretch) | model | CI run of commit 0431199 |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | 5.0833 | 1.7287 | ppm | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.321 | -44.176 | -47.611 | dBc | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.321 | -44.176 | -47.611 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit 0431199 |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7472 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.64 | 52.39 | 9.84 | % | missed on the schematic; pending | transistors, schematic | CI run of commit 0431199 |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 0431199 |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit 0431199 |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 0431199 |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 0431199 |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.01612 | 3.95786 | 6.84687 | uA/ps | met on the extracted layout | extracted layout | CI run of commit 0431199 (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.9671 | 15.2753 | GHz | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9926 | GHz | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.1 | 191.0 | MHz | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5044 | 3.0441 | us | met on the schematic | model | CI run of commit e464ae5 |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.028 | 39.899 | 35.907 | MHz | met on the schematic | model | CI run of commit e464ae5 |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 56.75 | 62.5 | deg | met on the schematic | model | CI run of commit e464ae5 |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic | model | CI run of commit e464ae5 |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic (stretch) | model | CI run of commit e464ae5 |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | 5.0833 | 1.7287 | ppm | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.321 | -44.176 | -47.611 | dBc | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.321 | -44.176 | -47.611 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit e464ae5 |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7472 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.64 | 52.39 | 9.84 | % | missed on the schematic; pending | transistors, schematic | CI run of commit e464ae5 |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit e464ae5 |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit e464ae5 |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit e464ae5 |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit e464ae5 |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.01612 | 3.95786 | 6.84687 | uA/ps | met on the extracted layout | extracted layout | CI run of commit e464ae5 (signoff run signoff/sspd.toml) |
 
 The project's own rows in the same run (`signoff/sspll.toml`), at typ / slow / fast where they run
 at every corner:
@@ -504,7 +506,7 @@ and the test of the run slots (`tests/lib/slots-test.sh`: six tiny ngspice runs 
   **Results** (the model's, not a circuit run: `build/bin/logic_bench
   tests/cases/model/params-typ.txt tests/cases/model/params-slow.txt
   tests/cases/model/params-fast.txt`, on the parameter files of scratch runs of the bench `model`
-  on the circuits of commit b6b23a3; the clean-clone CI run of commit 0431199 read the same):
+  on the circuits of commit b6b23a3; the clean-clone CI run of commit e464ae5 read the same):
   failures = 4 in 4 of 3996 cases (typ 1, slow 2, fast 1), cal_fail_cases = 15 (5 a file), no
   gain-calibration check failed.
   - The misses are all references beside the bank's ends that lock after 4 us: bank_lo15+0.10% at
@@ -750,8 +752,8 @@ The layout script needs gdstk, which is not on the machine: `make` (and `.ci/run
 `build/pyenv`, a Python environment on `$PYTHON_EXE`, and installs gdstk there from the package
 registry with pip. The GDS is built, never committed.
 
-`bash .ci/run` took 72.6 minutes of wall time and 422.1 CPU-minutes on this machine's 8 cores at
-commit 0431199 (the costs below).
+`bash .ci/run` took 65.1 minutes of wall time and 414.1 CPU-minutes on this machine's 8 cores at
+commit e464ae5 (the costs below).
 
 ### What the sign-off costs
 
@@ -761,45 +763,47 @@ bench at every corner and sample, the four planted faults' reruns) should take a
 CPU-minutes and, on 8 cores, at most 45 minutes of wall time. **It fits in neither, and three
 attempts to make it fit are recorded** (notes/ci-cost-attempt-3.md).
 
-The clean-clone CI run of commit 0431199 (`bash .ci/run` in a fresh clone with ../shared beside it
+The clean-clone CI run of commit e464ae5 (`bash .ci/run` in a fresh clone with ../shared beside it
 and an empty HOME, `nproc` 8, nothing else of this project running; its last line prints the whole
-run's `/usr/bin/time`) took **72.6 minutes of wall time and 422.1 CPU-minutes** (user 25098 s,
-system 227 s; the build and `make test` included; its largest process 0.91 GiB). That is against
-68.4 and 393.6 for commit accbfaf (the same circuits and benches), 39.6 and 227.2 for commit
-aafe562, 43.5 and 247.1 for commit 72cbd79, 49.7 and 319.7 for commit de78cad, 63.8 and 372.8 for
-commit f6fa595, 63.4 and 376.0 for commit 5554fab, 74.0 and 459.8 for commit e861a4a and 109.2
-and 500.6 for commit 3e5a595, in the same kind of run. Each bench prints its own CPU as cpu_s (the
-rows cost_*), and `scripts/ci-costs` sums them from the run folders (414.9 CPU-minutes; the other
-7.2 are the build, `make test`, DRC, LVS, extraction and signoff itself):
+run's `/usr/bin/time`) took **65.1 minutes of wall time and 414.1 CPU-minutes** (user 24671 s,
+system 173 s; the build and `make test` included; its largest process 0.92 GiB). That is against
+72.6 and 422.1 for commit 0431199 and 68.4 and 393.6 for commit accbfaf (both of the same circuits
+and benches), 39.6 and 227.2 for commit aafe562, 43.5 and 247.1 for commit 72cbd79, 49.7 and
+319.7 for commit de78cad, 63.8 and 372.8 for commit f6fa595, 63.4 and 376.0 for commit 5554fab,
+74.0 and 459.8 for commit e861a4a and 109.2 and 500.6 for commit 3e5a595, in the same kind of
+run. Each bench prints its own CPU as cpu_s (the rows cost_*), and `scripts/ci-costs` sums them
+from the run folders (408.6 CPU-minutes; the other 5.5 are the build, `make test`, DRC, LVS,
+extraction and signoff itself):
 
-| part | typ | slow | fast | in all | commit accbfaf's run |
+| part | typ | slow | fast | in all | commit 0431199's run |
 |---|---|---|---|---|---|
-| bench model | 3082 s | 3628 s | 3364 s | 167.9 min | 2891 / 3500 / 3206 s |
-| bench loop | 1949 s | 1811 s | 2055 s | 96.9 min | 2037 / 1482 / 1804 s |
-| bench osc | 676 s | 812 s | 816 s | 38.4 min | 656 / 661 / 762 s |
-| bench ksens | 603 s | 525 s | 647 s | 29.6 min | 589 / 545 / 629 s |
-| bench ksens_mc (20 samples at typ) | 123 s | | | 2.1 min | 134 s |
+| bench model | 3175 s | 3502 s | 3186 s | 164.4 min | 3082 / 3628 / 3364 s |
+| bench loop | 1960 s | 2080 s | 2354 s | 106.6 min | 1949 / 1811 / 2055 s |
+| bench osc | 634 s | 711 s | 610 s | 32.6 min | 676 / 812 / 816 s |
+| bench ksens | 639 s | 564 s | 609 s | 30.2 min | 603 / 525 / 647 s |
+| bench ksens_mc (20 samples at typ) | 121 s | | | 2.0 min | 123 s |
 | bench ktrim | about 1 s | about 1 s | about 1 s | under 0.1 min | about 1 s a corner |
-| bench div (20 samples a corner) | 465 s | 469 s | 409 s | 22.4 min | 330 / 469 / 495 s |
-| bench sspd (`signoff/sspd.toml`) | 345 s | 363 s | 333 s | 17.4 min | 348 / 340 / 320 s |
-| bench loopgain (typ) | 388 s | | | 6.5 min | 358 s |
-| bench logic | 320 s | | | 5.3 min | 367 s |
-| bench flow | 677 s | | | 11.3 min | 660 s |
-| faults | loopgain 393 s; osc 635 s; the reset test seconds | | | 17.1 min (304 s of wall time) | 11.8 min (205 s of wall time) |
+| bench div (20 samples a corner) | 343 s | 368 s | 467 s | 19.6 min | 465 / 469 / 409 s |
+| bench sspd (`signoff/sspd.toml`) | 298 s | 290 s | 352 s | 15.7 min | 345 / 363 / 333 s |
+| bench loopgain (typ) | 416 s | | | 6.9 min | 388 s |
+| bench logic | 374 s | | | 6.2 min | 320 s |
+| bench flow | 706 s | | | 11.8 min | 677 s |
+| faults | loopgain 296 s; osc 462 s; the reset test seconds | | | 12.6 min (222 s of wall time) | 17.1 min (304 s of wall time) |
 
-No deck of a bench changed between the two runs, so their differences, 0.83 to 1.45 a bench and
-corner, are the host's and the load's from hour to hour, not the design's. The wall time is set by
-the three loop runs: each waits for its side run (the corner's model parameters for the agreement
-row, through the bench scripts' run slots, benches/lib/ngspice.sh, behind the bench model's
-streams), so their transistor runs started 38, 41 and 47 minutes into the run at typ / fast /
-slow. The last other bench (loopgain) ended 43 minutes in; from then on only the loop bench ran,
-on at most 3 of the 8 cores (the slow side run to 47 minutes, then the three transistor runs, the
-last of which ended 67.5 minutes in), and the faults' reruns followed. In the sampler's
-configuration, which no longer takes the run slots, each corner's first ngspice pass started
-within 10 s of its deck (16 minutes' wait at slow in the run of commit accbfaf;
-notes/ci-sspd-slot-timeout.md); its spec check took 1081 s of wall time against 2322 s.
+No deck of a bench changed between the two runs, so their differences, 0.74 to 1.17 a bench and
+corner (the faults' reruns 0.73 and 0.75), are the host's and the load's from hour to hour, not
+the design's. The wall time is set by the three loop runs: each waits for its side run (the
+corner's model parameters for the agreement row, through the bench scripts' run slots,
+benches/lib/ngspice.sh, behind the bench model's streams), so their transistor runs started 22.6,
+25.9 and 38.7 minutes into the run at fast / slow / typ (38 to 47 minutes in the run of commit
+0431199; why the side runs had their slots sooner this time was not traced). The last
+other bench (the bench model at fast) ended 54.3 minutes in; from then on only the loop bench's
+typ run ran, on one of the 8 cores, to 61.4 minutes, and the faults' reruns followed. In the
+sampler's configuration, whose corners run one after another (`-j 1`) and take no run slots, each
+corner's first ngspice pass started within 17 s of its turn; its spec check took 1051 s of wall
+time against 1081 s.
 
-On 2 cores a run at this run's cost needs about 211 minutes (422.1 CPU-minutes over 2 cores), past
+On 2 cores a run at this run's cost needs about 207 minutes (414.1 CPU-minutes over 2 cores), past
 CI's 120; at the cost of the run of commit aafe562, 114 minutes, inside 120 only if both cores stay
 busy to the end. The 200 CPU-minute budget is missed either way (`signoff/pending`:
 signoff_cpu_budget; notes/ci-cost-attempt-3.md records the three attempts and what is left: the

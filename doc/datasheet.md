@@ -209,7 +209,7 @@ Cold start to lock in the model (the bench model's cold starts: the loop model a
 Verilated logic on that bench's own parameter files, from the release of reset with vctl at
 hold_v_mid, at 487.5, 500 and 512.5 MHz): the row lock_time (section 5) takes the worst of the
 three references at each corner, inside the specification's 4 us. The recorded run's cold starts
-per reference (the clean-clone CI run of commit 0431199, build/signoff/sspll/spec/model/CORNER/
+per reference (the clean-clone CI run of commit e464ae5, build/signoff/sspll/spec/model/CORNER/
 cold.txt; model), lock = 1 at the pin after reset release, with the band at lock (the gain code
 3 / 6 / 4 at typ / slow / fast at every reference):
 
@@ -447,7 +447,7 @@ sets its own loop gain at start-up, inside BIAS, which lasted 40 cycles already:
 - **Registers**: KCAL (8) reads the code in use and overrides it (KCAL[7] = 1, the code in
   KCAL[6:4], at once); KCNT (9) reads the count >> 2. A restart recalibrates; a loss of lock
   does not. To force a code: write KCAL = 0x80 | (code << 4).
-- **The result** (bench model, the model's figures; the clean-clone CI run of commit 0431199,
+- **The result** (bench model, the model's figures; the clean-clone CI run of commit e464ae5,
   section 5):
   bandwidth 40.03 / 39.90 / 35.91 MHz at typ / slow / fast at the 500 MHz cold start's band and
   code, phase margin 61.0 / 56.8 / 62.5 degrees; over the reference range 487.5 to 512.5 MHz in
@@ -463,8 +463,8 @@ sets its own loop gain at start-up, inside BIAS, which lasted 40 cycles already:
 The specification's rows, each with its limit, its figure at each corner, where it comes from and
 the run that made it.
 
-Recorded run: the clean-clone CI run of commit 0431199 (`bash .ci/run` in a fresh clone,
-2026-12-22 to 23). The table is made by `scripts/results-table` from that run's spec folder (signoff's
+Recorded run: the clean-clone CI run of commit e464ae5 (`bash .ci/run` in a fresh clone,
+2026-12-23). The table is made by `scripts/results-table` from that run's spec folder (signoff's
 `spec/table.md` and `spec/values.csv` under build/signoff/sspll), with "transistors, extracted
 sampler" written for the rows whose benches hold the sampler. The row detector_gain comes from the
 same run's sampler configuration (its `spec/table.md` and `spec/values.csv` under
@@ -492,46 +492,46 @@ How the run ended:
   the three failed ones (agreement, quadrature and logic_bench) are listed in `signoff/pending`.
 - `signoff run signoff/sspd.toml` ended SIGNOFF PASS: DRC no violation, LVS match, spec 2 of 2
   with detector_gain met, fault 1 of 1.
-- The planted faults were caught, 3 of 3 in the macro's configuration in 304 s: lpf_r1_width by
+- The planted faults were caught, 3 of 3 in the macro's configuration in 222 s: lpf_r1_width by
   bandwidth_blocks at 26.958 MHz, vco_bank_units by osc_overlap_typ at -745.3 MHz, and
   logic_state_reset by the reset test, which exited 1 and printed `reset-test: FAILED`. In the
   sampler's configuration, 1 of 1: layout_open_via by LVS.
-- 72.6 minutes of wall time and 422.1 CPU-minutes on 8 cores in all (README, What the sign-off
+- 65.1 minutes of wall time and 414.1 CPU-minutes on 8 cores in all (README, What the sign-off
   costs).
 
-Against the former recorded run (the clean-clone CI run of commit accbfaf, of the same circuits
-and benches) every figure of the table reads the same to its last digit; only `.ci/run` changed
-between the two commits (the drawn sampler's configuration no longer takes the bench scripts' run
-slots, notes/ci-sspd-slot-timeout.md), besides comments, notes and documents.
+Against the former recorded run (the clean-clone CI run of commit 0431199, of the same circuits
+and benches) every figure of the table reads the same to its last digit; between the two commits
+only two development scripts of the device-stress bench changed (section 6), which no step of CI
+runs, besides comments, notes and documents.
 
 | Row | Limit | typ | slow | fast | Unit | Status | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.9671 | 15.2753 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9926 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.1 | 191.0 | MHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5044 | 3.0441 | us | met on the schematic | model | CI run of commit 0431199 |
-| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.028 | 39.899 | 35.907 | MHz | met on the schematic | model | CI run of commit 0431199 |
-| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 56.75 | 62.5 | deg | met on the schematic | model | CI run of commit 0431199 |
-| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic | model | CI run of commit 0431199 |
-| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic (stretch) | model | CI run of commit 0431199 |
-| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | 5.0833 | 1.7287 | ppm | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.321 | -44.176 | -47.611 | dBc | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.321 | -44.176 | -47.611 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit 0431199 |
-| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7472 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.64 | 52.39 | 9.84 | % | missed on the schematic; pending | transistors, schematic | CI run of commit 0431199 |
-| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit 0431199 |
-| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit 0431199 |
-| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit 0431199 |
-| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit 0431199 |
-| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit 0431199 |
-| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit 0431199 |
-| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.01612 | 3.95786 | 6.84687 | uA/ps | met on the extracted layout | extracted layout | CI run of commit 0431199 (signoff run signoff/sspd.toml) |
+| osc_low: oscillator: lowest frequency of the lowest band over the usable control range (transistors) | at most 15.6 | 14.582 | 13.9671 | 15.2753 | GHz | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| osc_high: oscillator: highest frequency of the highest band over the usable control range (transistors) | at least 16.4 | 17.3377 | 16.6899 | 17.9926 | GHz | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| osc_overlap: oscillator: least overlap of two adjacent bands, positive where they overlap (transistors) | at least 0 | 165.1 | 114.1 | 191.0 | MHz | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| lock_time: cold-start lock from reset release, band search included (model) | at most 4.0 | 2.9128 | 3.5044 | 3.0441 | us | met on the schematic | model | CI run of commit e464ae5 |
+| bandwidth: loop bandwidth: unity-gain frequency of the open-loop gain (model) | at least 30 and at most 50 | 40.028 | 39.899 | 35.907 | MHz | met on the schematic | model | CI run of commit e464ae5 |
+| phase_margin: phase margin at the unity-gain frequency (model) | at least 50 | 60.97 | 56.75 | 62.5 | deg | met on the schematic | model | CI run of commit e464ae5 |
+| jitter: integrated rms jitter of an 8 GHz phase, 10 kHz to 100 MHz; an estimate from simulated sensitivities and device noise (model) | at most 1.5 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic | model | CI run of commit e464ae5 |
+| jitter_stretch: stretch: integrated rms jitter, 10 kHz to 100 MHz, estimate (model) | at most 1.0 | 0.1096 | 0.1101 | 0.1088 | ps | met on the schematic (stretch) | model | CI run of commit e464ae5 |
+| helper_range: highest 8 GHz phase that the helper's divider chain (hdiv4, cml2cmos, tspc4) still divides by 16 correctly, measured on their transistors by the model bench | at least 8.2 | 12.0 | 10.5 | 12.0 | GHz | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| lock_typ: lock on transistors at typical: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | not run | not run | ppm | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| lock_all: lock on transistors at every corner: \|f_osc / (32 f_ref) - 1\| over the final 20 reference cycles | at most 20 | 6.6088 | 5.0833 | 1.7287 | ppm | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| spur: reference spur at the oscillator, helper off, from the final 20 reference cycles of the closed-loop run (transistors) | at most -40 | -47.321 | -44.176 | -47.611 | dBc | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| spur_stretch: stretch: reference spur, helper off (transistors) | at most -45 | -47.321 | -44.176 | -47.611 | dBc | missed on the schematic (stretch) | transistors, schematic | CI run of commit e464ae5 |
+| power: power over both supplies at typical, helper off, all four phases loaded with 30 fF (transistors) | at most 60 | 33.7472 | not run | not run | mW | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| agreement: model against transistors on the closed loop's response to a phase step, at the same corner | at most 20 | 21.64 | 52.39 | 9.84 | % | missed on the schematic; pending | transistors, schematic | CI run of commit e464ae5 |
+| quadrature: quadrature error of the four 8 GHz phases into 30 fF, worst over the mismatch run, untrimmed (transistors) | at most 2 | 1.9505 (20 samples) | 2.6319 (20 samples) | 1.5808 (20 samples) | deg | missed on the schematic; pending | transistors, schematic | CI run of commit e464ae5 |
+| duty: duty cycle of each 8 GHz phase into 30 fF, worst over the mismatch run, untrimmed (transistors) | at least 47 and at most 53 | 49.7387 to 50.309 (20 samples) | 49.6298 to 50.4587 (20 samples) | 49.8126 to 50.2511 (20 samples) | % | met on the schematic | transistors, schematic | CI run of commit e464ae5 |
+| logic_bench: failed checks of the logic's self-checking bench, loops closed around the model, a calibration that can't succeed among its cases | at most 0 | 4.0 | not run | not run |  | missed; pending | logic | CI run of commit e464ae5 |
+| logic_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0.0 | not run | not run |  | met | logic | CI run of commit e464ae5 |
+| logic_cal_fail: cases of the logic's bench where calibration can't succeed, each of which must end in cal_fail | at least 1 | 15.0 | not run | not run |  | met | logic | CI run of commit e464ae5 |
+| flow_setup_slow: setup slack at the slow corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 1.038 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| flow_hold_slow: hold slack at the slow corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.2863 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| flow_setup_fast: setup slack at the fast corner, 5% derate, 125 MHz (stock OpenROAD flow) | at least 0 | 3.9566 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| flow_hold_fast: hold slack at the fast corner, 5% derate (stock OpenROAD flow) | at least 0 | 0.1172 | not run | not run | ns | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| flow_routed: routing violations after the stock OpenROAD flow | at most 0 | 0.0 | not run | not run |  | met | logic, OpenROAD flow | CI run of commit e464ae5 |
+| detector_gain (signoff/sspd.toml): mean pump current per ps of tank timing at the lock point, the sampler alone | at least 2.4 | 5.01612 | 3.95786 | 6.84687 | uA/ps | met on the extracted layout | extracted layout | CI run of commit e464ae5 (signoff run signoff/sspd.toml) |
 
 helper_range reads "at least" at typ and fast: the bench runs the chain at its fixed points,
 12.0 GHz first, and stops there when that passes, as it did at typ and fast (signoff prints the
@@ -667,13 +667,13 @@ the layout's in `layout/plot.py`) from the folders of one sign-off run (`make pl
 PLOT_RUN=build/signoff/sspll`, the folder that `signoff run signoff/sspll.toml` fills); each
 image names at its foot the run it was drawn from, read from the run's folder, and the commit of
 the checkout the run was made in (`git rev-parse --short HEAD` there, or PLOT_RUN_COMMIT). The
-images here but the layout's are drawn from the clean-clone CI run of commit 0431199 (`make plots`
+images here but the layout's are drawn from the clean-clone CI run of commit e464ae5 (`make plots`
 in that run's clean clone, after the run; section 5's recorded run), and each footer names that
 commit and its run folder. The layout's is drawn from the GDS alone (`make plot-layout`), no
 simulation run.
 
 **Tuning curves** (transistors, extracted sampler): the 16 bands at typ, slow and fast as the
-sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit 0431199 (its
+sign-off's oscillator bench `osc` measured them in the clean-clone CI run of commit e464ae5 (its
 `run.log` at each corner, 36 / 37 / 36 points at typ / slow / fast: every code at vctl 0.25 and
 0.95 V and up to three more points in a band that reaches 16 GHz, each point a transient
 of 0.8 ns on the tank's real loads; section 5), each simulated point marked and joined by
@@ -683,7 +683,7 @@ is the 15.6 to 16.4 GHz that the specification asks of every corner.
 ![tuning curves](tuning-curves.png)
 
 **Lock transient, cold start** (model): `sspll-model cold PARAMS --fref 500e6 --trace` on the
-model bench's parameter file at typ of the clean-clone CI run of commit 0431199, the loop model
+model bench's parameter file at typ of the clean-clone CI run of commit e464ae5, the loop model
 around the Verilated logic from the release of reset with vctl at mid-rail, each of the logic's
 states shaded and named by its state code (BIAS with the gain calibration, the band search's
 trials, the hand-over, the certification and the lock at 2.872 us in band 6 with gain code 3, as
@@ -693,7 +693,7 @@ which names the run from its folder).
 ![cold start](lock-cold-start.png)
 
 **Lock transient, phase step** (transistors, extracted sampler; and the model beside them): the
-loop bench's run at typ in the clean-clone CI run of commit 0431199 (gain code 3): the phase error
+loop bench's run at typ in the clean-clone CI run of commit e464ae5 (gain code 3): the phase error
 at each reference edge from the start near lock (grey), through the 12 ps reference step at edge 6
 and its settling, with the loop model's answer to the same step from the same settled state. The
 transistors meet the step 1.6 ps past it (first error 13.64 ps against the model's 12.00: they
@@ -706,7 +706,7 @@ step_err_pct 21.64 % (52.39 / 9.84 % at slow / fast; section 10).
 **Phase noise by source** (model; an estimate from simulated sensitivities and device noise,
 since ngspice has no periodic noise analysis and its devices are silent in transient): the
 locked loop's output phase noise at typ by source, from the model bench's run at typ in the
-clean-clone CI run of commit 0431199 (jitter_ps 0.1096, band 6), through
+clean-clone CI run of commit e464ae5 (jitter_ps 0.1096, band 6), through
 `sspll-model jitter --spectra`. The reference's profile is a stated assumption, not a measured
 source; the oscillator's share is drawn whole and in its two parts, its white part and the
 bound on its 1/f^3 part, split by the noise file's own grid.
@@ -716,8 +716,8 @@ bound on its 1/f^3 part, split by the noise file's own grid.
 **Layout of the sampler** (the drawn block, `layout/sspd.py`, with its sampling-edge drivers
 between the two halves): 109.7 x 59.1 um, drawn by `layout/plot.py` from the GDS that
 `layout/sspd.py` writes at commit 3b0ac25 (`make layout plot-layout`; the script is the same at
-commit 0431199), with its ports, the nets named on its tracks and a 10 um scale bar. In the
-clean-clone CI run of commit 0431199 `signoff run signoff/sspd.toml` found this drawing DRC clean
+commit e464ae5), with its ports, the nets named on its tracks and a 10 um scale bar. In the
+clean-clone CI run of commit e464ae5 `signoff run signoff/sspd.toml` found this drawing DRC clean
 (no violation) and LVS matched (42 devices and 11 ports), 6480.5 um2, with 192.8 fF of extracted
 wire. The former drawing (92.7 x 58.1 um) was DRC and LVS clean in the clean-clone CI run of
 commit de78cad.
@@ -762,7 +762,7 @@ thick-oxide input pair and split supplies; and a periodic steady-state noise ana
 none: this IP's jitter is an estimate from simulated sensitivities and device noise).
 
 **Results side by side.** The paper's figures are all simulated (its Section III); this IP's are
-the rows of section 5, whose table names their run (the clean-clone CI run of commit 0431199, of
+the rows of section 5, whose table names their run (the clean-clone CI run of commit e464ae5, of
 the circuits as they stand), each figure at each corner there. The two are not like for like
 where the column says so.
 
@@ -784,7 +784,7 @@ where the column says so.
 ## 10. Unmet and open
 
 What the sign-off does not meet yet, each row as `signoff/pending` lists it with its reason, with
-the figures of the recorded run (the clean-clone CI run of commit 0431199, section 5; device_stress
+the figures of the recorded run (the clean-clone CI run of commit e464ae5, section 5; device_stress
 from its own runs, logic_bench on the committed parameter files, the lock detector's rows from
 its mismatch run, doc/tables/lockdet-mm.txt). The loop's bandwidth sits at 40.03 / 39.90 / 35.91
 MHz with the loop-gain calibration, and within 35.9 to 46.7 MHz over the reference range (section
@@ -796,7 +796,7 @@ MHz with the loop-gain calibration, and within 35.9 to 46.7 MHz over the referen
 | quadrature | 2.632 deg at slow (worst of 20 samples; typ 1.951, fast 1.581) | at most 2 deg | the cmlbufs' input pairs and div2's hold pairs under mismatch, and the helper-on hdiv4 load on I; three sizings tried (notes/div-mismatch-quadrature.md) |
 | logic_bench | 4 failed checks in 4 of 3996 cases (model; 1 / 2 / 1 on the typ / slow / fast files of tests/cases/model/, scratch runs of the bench model on the circuits of commit b6b23a3) | 0 | every one a reference beside the bank's ends that locks after 4 us: 4.157 us at typ, 4.668 and 4.010 us at slow, 5.171 us at fast; not traced further (tests/logic/closed_bench.cpp's header). On the files before (commit aafe562's circuits) 4 failed checks as well, one of them a lock-flag lie at typ that passes now (section 4) |
 | device_stress (a part of the project, not a row of the specification) | npn13G2 collector-emitter past the limit in the vco core and the powered-down hdiv4 tails at every corner (figures at fast: 2.013 and 2.213 V), and in the cmlbuf tails at fast (1.721 V); runs on commit f108a61, the oscillator runs repeated at every corner on commit 5f3fd36 | the kit's vce_max of 1.6 V | section 6 |
-| signoff_cpu_budget (the project's budget, not a row of the specification) | 422.1 CPU-minutes and 72.6 minutes of wall time on 8 cores for the whole CI run of commit 0431199 (393.6 and 68.4 for commit accbfaf, of the same circuits and benches; 227.2 and 39.6 for commit aafe562, 247.1 and 43.5 for commit 72cbd79, 319.7 and 49.7 for commit de78cad, 372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the same decks cost 0.83 to 1.45 times their figures of the run of commit accbfaf, bench by bench and corner by corner: the host or its load differs from hour to hour (README, "What the sign-off costs"); the wall time is set by the loop bench's three transistor runs, which start behind their side runs and end alone on 3 of the 8 cores; on 2 cores a run at that cost needs about 211 minutes, past CI's 120, and one at commit aafe562's 114; three attempts recorded (notes/ci-cost-attempt-3.md); the rest is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples, the gain sensor's count) and the repeats across benches that each bench's own simulation keeps |
+| signoff_cpu_budget (the project's budget, not a row of the specification) | 414.1 CPU-minutes and 65.1 minutes of wall time on 8 cores for the whole CI run of commit e464ae5 (422.1 and 72.6 for commit 0431199 and 393.6 and 68.4 for commit accbfaf, of the same circuits and benches; 227.2 and 39.6 for commit aafe562, 247.1 and 43.5 for commit 72cbd79, 319.7 and 49.7 for commit de78cad, 372.8 and 63.8 for commit f6fa595, 459.8 and 74.0 for commit e861a4a) | 200 CPU-minutes, 45 minutes | the same decks cost 0.74 to 1.17 times their figures of the run of commit 0431199, bench by bench and corner by corner: the host or its load differs from hour to hour (README, "What the sign-off costs"); the wall time is set by the loop bench's three transistor runs, which start behind their side runs, the last of them alone on one of the 8 cores for its final 7 minutes; on 2 cores a run at that cost needs about 207 minutes, past CI's 120, and one at commit aafe562's 114; three attempts recorded (notes/ci-cost-attempt-3.md); the rest is the rows' own evidence (the loop's transistor runs, the oscillator's points, the divider's samples, the gain sensor's count) and the repeats across benches that each bench's own simulation keeps |
 | sspd_gain_spread (the design's target, not a row of the specification) | 1.73 from slow to fast on the bench `sspd` (5.016 / 3.958 / 6.847 uA/ps at typ / slow / fast, extracted layout); 1.62 on the bench model's characteristic (4.857 / 3.936 / 6.357 uA/ps) | 1.5 | the oscillator's own amplitude is 1.25 of it (1.005 V at slow against 1.255 V at fast at the pins, the same bench); four attempts recorded (notes/sspd-sharp-edges.md); 2.0 before the pulser's gate-delay Tp, 2.7 before the sampling-edge drivers. The loop's own spread is now taken by the loop-gain calibration (section 4b), while the detector's stays as measured |
 | spur_stretch (a stretch row, gating nothing) | -47.32 / -44.18 / -47.61 dBc at typ / slow / fast (transistors, extracted sampler) | -45 dBc | missed at slow only; the spur row itself (-40 dBc) is met. -47.37 / -44.22 / -47.60 dBc in the CI run of commit aafe562, -44.47 / -43.85 / -44.32 dBc with the former sampler (that of commit de78cad); before the lock detector's dummy -29.5 / -30.5 dBc at typ / slow (notes/lockdet-spur.md) |
 | lockdet_mismatch_margin (the design's target, not a row of the specification) | 0.853 ps at slow (sample 3), 2.706 / 2.394 ps at typ / fast: the least distance of a part's own settled pump null, at vctl 0.35 and 0.70 V, to its window's nearer edge, over the nominal devices and 10 fixed-seed samples a corner (make lockdet-mm, doc/tables/lockdet-mm.txt); every part reads 0 out of the window at its null | at least 1.0 ps | the comparators give about 0.9 ps an edge at slow, the replica's own track-and-hold about 0.7 ps, the sampler and its pump about 0.5 ps; three attempts recorded (notes/lockdet-mismatch.md). Before the comparators' latch nmos went to 3 / 0.26 um, two of 10 slow parts read every read out of the window at their null (section 4a) |
